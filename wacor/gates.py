@@ -1,0 +1,109 @@
+"""Every sign-off gate in one place: the limit, and a check that returns a verdict.
+
+Each check returns a GateResult (never raises on a miss) so that reports can list
+all misses; `require` turns a list of results into one error. tests/test_gates.py
+puts a case just past every limit, on each side and of each kind.
+"""
+from __future__ import annotations
+
+import math
+import statistics
+from dataclasses import dataclass
+
+# --- limits (the brief and issue #2) -------------------------------------------
+RADIUS_TARGET = 3.0
+RADIUS_TOL = 1e-9
+PLAYBACK_REL_TOL = 0.01          # ION and beta: 1 % relative
+PLAYBACK_VT_TOL_V = 0.002        # VT: 2 mV absolute
+KIT_MEDIAN_EXTRACTED = 0.10      # median |error| vs kit tt tables, extracted netlists
+KIT_MEDIAN_PLAIN = 0.25          # ... plain netlists
+POINT_REL_TOL = 0.05             # direct transistor-level runs: worst point, 5 % ...
+POINT_ABS_TOL_NS = 0.002         # ... or 2 ps, whichever is larger
+PATH_REL_TOL = 0.10              # whole timed paths: 10 %
+
+
+@dataclass(frozen=True)
+class GateResult:
+    gate: str          # which gate
+    where: str         # what was checked (arc, figure, corner ...)
+    value: float       # the measured error (or radius)
+    limit: float       # the limit it was held to
+    ok: bool
+
+    def __str__(self) -> str:
+        verdict = "ok" if self.ok else "MISS"
+        return f"[{verdict}] {self.gate} {self.where}: {self.value:.6g} (limit {self.limit:.6g})"
+
+
+class GateFailure(AssertionError):
+    def __init__(self, misses: list[GateResult]):
+        self.misses = misses
+        super().__init__("gate(s) missed:\n" + "\n".join(str(m) for m in misses))
+
+
+def require(results: list[GateResult]) -> list[GateResult]:
+    misses = [r for r in results if not r.ok]
+    if misses:
+        raise GateFailure(misses)
+    return results
+
+
+def _finite(*xs: float) -> bool:
+    return all(isinstance(x, (int, float)) and math.isfinite(x) for x in xs)
+
+
+def radius(x: list[float], where: str) -> GateResult:
+    r = math.sqrt(sum(v * v for v in x))
+    dev = abs(r - RADIUS_TARGET)
+    return GateResult("radius", where, r, RADIUS_TOL, _finite(r) and dev <= RADIUS_TOL)
+
+
+def playback(key: str, target: float, model: float) -> GateResult:
+    """One fitted figure played back: relative for ion_a/beta, volts for vt_v."""
+    if key.endswith("_vt_v"):
+        err = model - target
+        return GateResult("playback", key, err, PLAYBACK_VT_TOL_V,
+                          _finite(err) and abs(err) <= PLAYBACK_VT_TOL_V)
+    if target == 0 or not _finite(target, model):
+        return GateResult("playback", key, math.inf, PLAYBACK_REL_TOL, False)
+    err = (model - target) / abs(target)
+    return GateResult("playback", key, err, PLAYBACK_REL_TOL, abs(err) <= PLAYBACK_REL_TOL)
+
+
+def relative_error(value: float, reference: float) -> float:
+    if reference == 0 or not _finite(value, reference):
+        return math.inf
+    return (value - reference) / abs(reference)
+
+
+def kit_median(errors: list[float], netlist_kind: str, where: str) -> GateResult:
+    """Median |relative error| against the kit's tt tables for one netlist kind."""
+    limit = {"extracted": KIT_MEDIAN_EXTRACTED, "plain": KIT_MEDIAN_PLAIN}[netlist_kind]
+    if not errors or not all(_finite(e) for e in errors):
+        return GateResult(f"kit_median_{netlist_kind}", where, math.inf, limit, False)
+    med = statistics.median(abs(e) for e in errors)
+    return GateResult(f"kit_median_{netlist_kind}", where, med, limit, med <= limit)
+
+
+def point(value_ns: float, reference_ns: float, where: str) -> GateResult:
+    """A value against a direct transistor-level run: |err| <= max(5 %, 2 ps).
+
+    The reported value is the error in units of the allowed error (1.0 = at the
+    limit), so one figure covers both kinds of bound.
+    """
+    if not _finite(value_ns, reference_ns):
+        return GateResult("point", where, math.inf, 1.0, False)
+    allowed = max(POINT_REL_TOL * abs(reference_ns), POINT_ABS_TOL_NS)
+    ratio = abs(value_ns - reference_ns) / allowed
+    return GateResult("point", where, ratio, 1.0, ratio <= 1.0)
+
+
+def path(value_ns: float, reference_ns: float, where: str) -> GateResult:
+    """A whole timed path's arrival against ngspice: 10 % relative."""
+    err = relative_error(value_ns, reference_ns)
+    return GateResult("path", where, err, PATH_REL_TOL, abs(err) <= PATH_REL_TOL)
+
+
+def zero_count(count: int, what: str, where: str) -> GateResult:
+    """Tool output must hold no Warning/Error lines."""
+    return GateResult(f"no_{what}", where, float(count), 0.0, count == 0)

@@ -1,0 +1,185 @@
+"""Plain typed records passed between the stages, and their JSON form.
+
+Units are in the names: *_a amperes, *_v volts, *_ns nanoseconds, *_pf picofarads,
+beta in the paper's units (gm_max * 1e6 / |Vds|, i.e. uA/V^2).
+All device figures are magnitudes (PMOS ION, VT and beta are reported positive), so
+"slower" always means lower ION, lower beta, higher VT.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, field, fields, is_dataclass
+from pathlib import Path
+from typing import Any, get_args, get_origin, get_type_hints
+
+GEOMETRIES = ("long_wide", "short_wide", "short_narrow")
+FIGURES = ("ion_a", "beta", "vt_v")
+DEVICES = ("nmos", "pmos")
+
+# +1: a larger value is faster; -1: a larger value is slower
+FAST_SIGN = {"ion_a": +1, "beta": +1, "vt_v": -1}
+
+
+def figure_key(device: str, geometry: str, figure: str) -> str:
+    return f"{device}_{geometry}_{figure}"
+
+
+FIGURE_KEYS = tuple(figure_key(d, g, f) for d in DEVICES for g in GEOMETRIES for f in FIGURES)
+
+
+def split_key(key: str) -> tuple[str, str, str]:
+    """'nmos_short_wide_ion_a' -> ('nmos', 'short_wide', 'ion_a')."""
+    dev, rest = key.split("_", 1)
+    for g in GEOMETRIES:
+        if rest.startswith(g + "_"):
+            return dev, g, rest[len(g) + 1:]
+    raise KeyError(key)
+
+
+@dataclass(frozen=True)
+class Geometry:
+    name: str      # one of GEOMETRIES
+    w_um: float
+    l_um: float
+
+
+@dataclass
+class DieFigures:
+    die: int
+    stat_values: dict[str, float]     # the die's draw of the kit's statistical params
+    figures: dict[str, float]         # FIGURE_KEYS -> value
+
+
+@dataclass
+class McResult:
+    kit: str
+    n_dies: int
+    seed: int
+    geometries: dict[str, dict[str, Geometry]]   # device -> geometry name -> Geometry
+    vds_lin_v: float                             # |Vds| for beta and VT (0.1 V)
+    vdd_v: float                                 # |Vgs| = |Vds| for ION
+    temp_c: float
+    nominal: dict[str, float]                    # figures at the stat-param means
+    dies: list[DieFigures]
+
+
+@dataclass
+class Corner:
+    name: str                 # TT, SS, FF, FS, SF: the selection rule it won
+    label: str                # two letters from its own NMOS/PMOS ION, NMOS first
+    levels: list[int]         # grid levels in {-1, 0, 1}, one per kept component
+    x: list[float]            # component-space point (levels scaled to radius 3)
+    radius: float             # |x|
+    figures: dict[str, float]  # FIGURE_KEYS -> value, mapped back from x
+    fraction: float = 0.0     # Eq. (4) joint cumulative proportion achieved
+    rule: str = ""            # how it was chosen (eq4, or the tie-break used)
+
+
+@dataclass
+class CornerSet:
+    k: int
+    explained_variance: list[float]       # per component, all components
+    corners: list[Corner]
+    mean: list[float] = field(default_factory=list)       # per FIGURE_KEYS
+    std: list[float] = field(default_factory=list)        # per FIGURE_KEYS
+    loadings: list[list[float]] = field(default_factory=list)  # k x 18 (rows: components)
+
+
+@dataclass
+class Playback:
+    target: float
+    model: float
+    error: float     # relative for ion_a and beta, absolute volts for vt_v
+
+
+@dataclass
+class DeviceFit:
+    params: dict[str, float]         # the nine hook values (see models.hook_name)
+    playback: dict[str, Playback]    # figure key -> Playback
+
+
+@dataclass
+class CornerFit:
+    corner: str                      # corner name as in corners.json, e.g. "SS"
+    devices: dict[str, DeviceFit]    # "nmos"/"pmos"
+
+
+# ---------------------------------------------------------------- char records
+@dataclass
+class Table2D:
+    """A Liberty table: index_1 = input transition (ns), index_2 = load (pF)."""
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]        # [len(index_1)][len(index_2)], ns
+
+
+@dataclass
+class TimingArc:
+    related_pin: str
+    pin: str
+    timing_sense: str                # positive_unate | negative_unate | non_unate
+    cell_rise: Table2D
+    cell_fall: Table2D
+    rise_transition: Table2D
+    fall_transition: Table2D
+    side_inputs: dict[str, int] = field(default_factory=dict)  # held levels while measured
+    when: str = ""
+
+
+@dataclass
+class PinChar:
+    name: str
+    direction: str                   # input | output
+    capacitance_pf: float = 0.0      # inputs: measured; outputs: 0
+    function: str = ""               # outputs: Liberty function
+
+
+@dataclass
+class CellChar:
+    name: str                        # e.g. sky130_fd_sc_hd__nand3_1
+    area: float
+    pins: list[PinChar]
+    arcs: list[TimingArc]
+    netlist_kind: str                # extracted | plain
+    corner: str                      # tt, epSS, ...
+
+
+# ---------------------------------------------------------------- JSON helpers
+def to_json(obj: Any) -> Any:
+    if is_dataclass(obj):
+        return asdict(obj)
+    if isinstance(obj, list):
+        return [to_json(x) for x in obj]
+    if isinstance(obj, dict):
+        return {k: to_json(v) for k, v in obj.items()}
+    return obj
+
+
+def from_json(cls: Any, data: Any) -> Any:
+    """Rebuild a record (or list/dict of records) from its JSON form."""
+    origin = get_origin(cls)
+    if origin is list:
+        (inner,) = get_args(cls)
+        return [from_json(inner, x) for x in data]
+    if origin is dict:
+        _, inner = get_args(cls)
+        return {k: from_json(inner, v) for k, v in data.items()}
+    if is_dataclass(cls):
+        hints = get_type_hints(cls)
+        kwargs = {f.name: from_json(hints[f.name], data[f.name])
+                  for f in fields(cls) if f.name in data}
+        return cls(**kwargs)
+    return data
+
+
+def save(path: Path, obj: Any) -> None:
+    """Write atomically, so a crash never leaves a half-written stage output."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(json.dumps(to_json(obj), indent=1, sort_keys=False) + "\n")
+    tmp.replace(path)
+
+
+def load(path: Path, cls: Any) -> Any:
+    return from_json(cls, json.loads(Path(path).read_text()))
