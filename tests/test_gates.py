@@ -1,0 +1,93 @@
+"""Every gate in wacor/gates.py, with a case just inside and just past each limit,
+on each side and of each kind (relative and absolute)."""
+import math
+
+import pytest
+
+from wacor import gates
+
+
+def test_radius_inside_and_just_past_both_sides():
+    assert gates.radius([3.0, 0.0], "x").ok
+    assert gates.radius([3 / math.sqrt(2)] * 2, "x").ok
+    assert not gates.radius([3.0 + 2e-9], "x").ok
+    assert not gates.radius([3.0 - 2e-9], "x").ok
+    assert gates.radius([3.0 + 0.5e-9], "x").ok
+    assert not gates.radius([float("nan"), 3.0], "x").ok
+
+
+@pytest.mark.parametrize("figure", ["ion_a", "beta"])
+def test_playback_relative_both_sides(figure):
+    key = f"nmos_short_wide_{figure}"
+    t = 2.0
+    assert gates.playback(key, t, t * 1.0099).ok
+    assert gates.playback(key, t, t * 0.9901).ok
+    assert not gates.playback(key, t, t * 1.0101).ok
+    assert not gates.playback(key, t, t * 0.9899).ok
+    assert not gates.playback(key, 0.0, 0.0).ok
+
+
+def test_playback_vt_absolute_both_sides():
+    key = "pmos_long_wide_vt_v"
+    assert gates.playback(key, 0.5, 0.5019).ok
+    assert gates.playback(key, 0.5, 0.4981).ok
+    assert not gates.playback(key, 0.5, 0.5021).ok
+    assert not gates.playback(key, 0.5, 0.4979).ok
+    # a 2 mV VT error on a small VT must not pass as "relative"
+    assert not gates.playback(key, 0.1, 0.1025).ok
+
+
+@pytest.mark.parametrize("kind,limit", [("extracted", 0.10), ("plain", 0.25)])
+def test_kit_median_both_sides(kind, limit):
+    inside = [limit * 0.99, -limit * 0.99, 0.0]
+    past_hi = [limit * 1.01, limit * 1.01, 0.0]
+    past_lo = [-limit * 1.01, -limit * 1.01, 0.0]
+    assert gates.kit_median(inside, kind, "arc").ok
+    assert not gates.kit_median(past_hi, kind, "arc").ok
+    assert not gates.kit_median(past_lo, kind, "arc").ok
+    assert not gates.kit_median([], kind, "arc").ok
+    assert not gates.kit_median([float("nan")], kind, "arc").ok
+
+
+def test_point_relative_bound_both_sides():
+    ref = 0.200  # ns: 5 % = 10 ps > 2 ps, the relative bound rules
+    assert gates.point(ref * 1.049, ref, "p").ok
+    assert gates.point(ref * 0.951, ref, "p").ok
+    assert not gates.point(ref * 1.051, ref, "p").ok
+    assert not gates.point(ref * 0.949, ref, "p").ok
+
+
+def test_point_absolute_bound_both_sides():
+    ref = 0.020  # ns: 5 % = 1 ps < 2 ps, the absolute bound rules
+    assert gates.point(ref + 0.0019, ref, "p").ok
+    assert gates.point(ref - 0.0019, ref, "p").ok
+    assert not gates.point(ref + 0.0021, ref, "p").ok
+    assert not gates.point(ref - 0.0021, ref, "p").ok
+
+
+def test_point_catches_factor_two_swap_and_nan():
+    assert not gates.point(0.4, 0.2, "p").ok
+    assert not gates.point(0.1, 0.2, "p").ok
+    assert not gates.point(float("nan"), 0.2, "p").ok
+
+
+def test_path_both_sides():
+    assert gates.path(1.099, 1.0, "p").ok
+    assert gates.path(0.901, 1.0, "p").ok
+    assert not gates.path(1.101, 1.0, "p").ok
+    assert not gates.path(0.899, 1.0, "p").ok
+    assert not gates.path(1.0, 0.0, "p").ok
+
+
+def test_zero_count():
+    assert gates.zero_count(0, "warnings", "sta").ok
+    assert not gates.zero_count(1, "warnings", "sta").ok
+
+
+def test_require_raises_with_every_miss_listed():
+    res = [gates.path(1.2, 1.0, "a"), gates.path(1.0, 1.0, "b"), gates.point(2, 1, "c")]
+    with pytest.raises(gates.GateFailure) as exc:
+        gates.require(res)
+    assert len(exc.value.misses) == 2
+    assert "a" in str(exc.value) and "c" in str(exc.value)
+    assert gates.require([gates.path(1.0, 1.0, "b")])
