@@ -1,0 +1,129 @@
+"""Comparison with the kit's tt tables: errors at the same grid points, per arc and
+table, one median per netlist kind held to gates.kit_median (10 % extracted,
+25 % plain), with a case just past each limit on each side.
+
+Records here are made from the kit's values times a factor, only to be compared
+with the kit; they are never written into a library."""
+import copy
+import statistics
+
+import pytest
+
+from wacor import compare, gates
+from wacor.kit import NoKit, open_kit
+from wacor.kitlib import DELAY_TABLES, kit_liberty_path, read_kit_library
+from wacor.records import CellChar, PinChar, Table2D, TimingArc
+
+CELLS = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"]
+
+
+@pytest.fixture(scope="module")
+def kit_cells():
+    try:
+        return read_kit_library(kit_liberty_path(open_kit("sky130A"), "sky130_fd_sc_hd"),
+                                CELLS).cells
+    except NoKit as exc:
+        pytest.skip(f"nokit: {exc}")
+
+
+def from_kit(kit_cells, kind, factor=lambda i, j, v: v, positions=None):
+    """Records whose every value is factor(i, j, kit value) at kit grid positions."""
+    out = []
+    for name in CELLS:
+        kc = kit_cells[name]
+        arcs = []
+        for t in kc.timings:
+            tabs = {}
+            for tn in DELAY_TABLES:
+                kt = t.tables[tn]
+                p1 = positions or range(len(kt.index_1))
+                p2 = positions or range(len(kt.index_2))
+                tabs[tn] = Table2D([kt.index_1[i] for i in p1], [kt.index_2[j] for j in p2],
+                                   [[factor(i, j, kt.values[i][j]) for j in p2] for i in p1])
+            arcs.append(TimingArc(t.related_pin, t.pin, t.timing_sense, **tabs))
+        pins = [PinChar(p.name, p.direction, p.capacitance_pf * 1.02 if p.direction == "input"
+                        else 0.0, p.function) for p in kc.pins.values()]
+        out.append(CellChar(name, kc.area, pins, arcs, kind, "tt"))
+    return out
+
+
+def test_identical_records_have_zero_error(kit_cells):
+    res = compare.compare_with_kit(from_kit(kit_cells, "extracted"), kit_cells)
+    assert res.gate.ok and res.gate.value == 0.0
+    # nand3: 3 arcs, inv_8: 1 arc; 4 tables each, 49 points
+    assert len(res.tables) == 4 * 4 and len(res.all_errors()) == 4 * 4 * 49
+    assert all(s.ok for s in res.senses)
+    assert res.capacitance_errors and all(
+        e == pytest.approx(0.02) for e in res.capacitance_errors.values())
+    s = res.summary()
+    assert s["ok"] and s["points"] == 784 and set(s["per_cell_median_abs"]) == set(CELLS)
+
+
+@pytest.mark.parametrize("kind,factor,ok", [
+    ("extracted", 1.0999, True), ("extracted", 1.1001, False),
+    ("extracted", 0.9001, True), ("extracted", 0.8999, False),
+    ("plain", 1.2499, True), ("plain", 1.2501, False),
+    ("plain", 0.7501, True), ("plain", 0.7499, False),
+])
+def test_kit_median_just_inside_and_past_each_limit(kit_cells, kind, factor, ok):
+    res = compare.compare_with_kit(
+        from_kit(kit_cells, kind, lambda i, j, v: v * factor), kit_cells)
+    assert res.gate.ok == ok
+    assert res.gate.gate == f"kit_median_{kind}"
+    assert res.gate.value == pytest.approx(abs(factor - 1), rel=1e-9)
+
+
+def test_the_median_not_the_worst(kit_cells):
+    """Fewer than half the points far off: the median gate still passes, and the
+    per-arc worst reports them."""
+    res = compare.compare_with_kit(
+        from_kit(kit_cells, "extracted",
+                 lambda i, j, v: v * (1.5 if (i + j) % 3 == 0 else 1.05)), kit_cells)
+    assert res.gate.ok and res.gate.value == pytest.approx(0.05)
+    assert max(abs(t.worst) for t in res.tables) == pytest.approx(0.5)
+    table = res.tables[0]
+    assert table.median_abs == pytest.approx(statistics.median(abs(e) for e in table.errors))
+
+
+def test_ci_subset_grid_compares_at_the_same_points(kit_cells):
+    recs = from_kit(kit_cells, "plain", lambda i, j, v: v * (1 + 0.01 * i), positions=[0, 3, 6])
+    res = compare.compare_with_kit(recs, kit_cells)
+    assert len(res.all_errors()) == 16 * 9
+    # errors line up with the kit positions 0, 3, 6 (0 %, 3 %, 6 %; sign flips where
+    # a kit value is negative, e.g. inv_8 fall delay at slow input and small load)
+    assert sorted({round(abs(e), 9) for e in res.all_errors()}) == [0.0, 0.03, 0.06]
+
+
+def test_off_grid_point_is_refused(kit_cells):
+    recs = from_kit(kit_cells, "extracted")
+    recs[0].arcs[0].cell_rise.index_2[2] *= 1.01
+    with pytest.raises(compare.CompareError, match="not a point of the kit grid"):
+        compare.compare_with_kit(recs, kit_cells)
+
+
+def test_wrong_sense_is_reported(kit_cells):
+    recs = from_kit(kit_cells, "extracted")
+    recs[1].arcs[0].timing_sense = "positive_unate"
+    res = compare.compare_with_kit(recs, kit_cells)
+    misses = [s for s in res.senses if not s.ok]
+    assert len(misses) == 1 and "inv_8" in misses[0].where
+    assert not res.summary()["ok"]
+
+
+def test_kinds_compared_separately(kit_cells):
+    sets = {"extracted": from_kit(kit_cells, "extracted", lambda i, j, v: v * 1.08),
+            "plain": from_kit(kit_cells, "plain", lambda i, j, v: v * 0.70)}
+    res = compare.compare_kinds(sets, kit_cells)
+    assert res["extracted"].gate.ok and not res["plain"].gate.ok
+    mixed = copy.deepcopy(sets["extracted"])
+    mixed[0].netlist_kind = "plain"
+    with pytest.raises(compare.CompareError, match="one netlist kind"):
+        compare.compare_with_kit(mixed, kit_cells)
+
+
+def test_nan_error_fails(kit_cells):
+    recs = from_kit(kit_cells, "extracted")
+    recs[0].arcs[0].cell_fall.values[0][0] = float("nan")
+    res = compare.compare_with_kit(recs, kit_cells)
+    assert not res.gate.ok and res.gate.value == float("inf")
+    assert gates.kit_median([0.0], "extracted", "x").ok

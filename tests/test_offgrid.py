@@ -1,0 +1,141 @@
+"""Off-grid check: fixed points strictly between grid points; OpenSTA's interpolated
+delay and slew against a direct reference, held to gates.point (the larger of 5 %
+and 2 ps), with cases just inside and just past each kind of bound on each side.
+
+The direct reference here is the synthetic model itself (bilinear, so OpenSTA's
+interpolation is exact at any point), which lets each bound be approached by a
+hair; the char stage's simulate_arc_points plugs in through char_simulator."""
+import pytest
+
+from cases import synthetic
+from wacor import liberty, offgrid
+from wacor.kit import NoKit, open_kit
+from wacor.kitlib import DELAY_TABLES, kit_liberty_path, read_kit_library
+
+LIB = "sky130_fd_sc_hd"
+
+
+@pytest.fixture(scope="module")
+def kitlib():
+    try:
+        return read_kit_library(kit_liberty_path(open_kit("sky130A"), LIB), list(synthetic.CELLS))
+    except NoKit as exc:
+        pytest.skip(f"nokit: {exc}")
+
+
+def _model(tab, s, c):
+    """The synthetic table as the function it samples (linear in slew and load)."""
+    i1, i2, v = tab.index_1, tab.index_2, tab.values
+    ds = (v[1][0] - v[0][0]) / (i1[1] - i1[0])
+    dc = (v[0][1] - v[0][0]) / (i2[1] - i2[0])
+    return v[0][0] + ds * (s - i1[0]) + dc * (c - i2[0])
+
+
+def simulator(recs, change=lambda v: v):
+    """A 'direct run' from the model behind `recs`; change() perturbs its answer."""
+    by = {(c.name, a.related_pin, a.pin): a for c in recs for a in c.arcs}
+
+    def simulate(cell, arc, points):
+        a = by[(cell, arc.related_pin, arc.pin)]
+        assert arc.timing_sense == "negative_unate"
+        out = []
+        for s, c in points:   # both input edges at slew s
+            out.append(tuple(change(_model(getattr(a, t), s, c)) for t in DELAY_TABLES))
+        return out
+    return simulate
+
+
+def test_points_are_strictly_between_grid_points(kitlib):
+    for name in synthetic.CELLS:
+        s, c = kitlib.cells[name].grid()
+        for grid_s, grid_c in ((s, c), ([s[0], s[3], s[6]], [c[0], c[3], c[6]])):
+            pts = offgrid.offgrid_points(grid_s, grid_c)
+            assert len(pts) == len(offgrid.OFFGRID_FRACTIONS)
+            for ps, pc in pts:
+                assert all(abs(ps - g) > 1e-3 * g for g in grid_s)
+                assert all(abs(pc - g) > 1e-3 * g for g in grid_c)
+                assert grid_s[0] < ps < grid_s[-1] and grid_c[0] < pc < grid_c[-1]
+
+
+def test_a_point_on_the_grid_is_refused():
+    with pytest.raises(offgrid.OffGridError):
+        offgrid.offgrid_points([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], fractions=((0.5, 0.25),))
+    with pytest.raises(offgrid.OffGridError):     # too close (within the 5 % margin)
+        offgrid.offgrid_points([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], fractions=((0.26, 0.49),))
+
+
+@pytest.fixture(scope="module")
+def lib_and_recs(kitlib, tmp_path_factory):
+    recs = synthetic.cells({n: kitlib.cells[n].grid() for n in synthetic.CELLS})
+    p = tmp_path_factory.mktemp("lib") / "sky130_fd_sc_hd__epSS_025C_1v80.lib"
+    liberty.write_liberty(p, kitlib.header, recs, "epSS", LIB, kitlib.cells)
+    return p, recs
+
+
+def test_exact_reference_passes(lib_and_recs, tmp_path):
+    p, recs = lib_and_recs
+    res = offgrid.check_offgrid(p, simulator(recs), tmp_path)
+    # 4 arcs x 4 points x 4 values
+    assert len(res.points) == 16 and len(res.results) == 64
+    assert res.ok and res.worst.value < 1e-3
+    assert res.summary()["ok"]
+
+
+@pytest.mark.parametrize("kind,change,ok", [
+    # reference = OpenSTA / (1 +- e): relative error e against the reference
+    ("relative", lambda v: v / 1.0498, True),
+    ("relative", lambda v: v / 1.0502, False),
+    ("relative", lambda v: v / 0.9502, True),
+    ("relative", lambda v: v / 0.9498, False),
+    # reference = OpenSTA -+ d on values below 40 ps: the 2 ps bound
+    ("absolute", lambda v: v - 0.00199, True),
+    ("absolute", lambda v: v - 0.00201, False),
+    ("absolute", lambda v: v + 0.00199, True),
+    ("absolute", lambda v: v + 0.00201, False),
+])
+def test_point_gate_just_inside_and_past_each_bound(kind, change, ok, kitlib, tmp_path):
+    name = "sky130_fd_sc_hd__inv_8"
+    grid = {name: kitlib.cells[name].grid()}
+    recs = synthetic.cells(grid, scale=3.0 if kind == "relative" else 0.05)
+    p = tmp_path / "x.lib"
+    liberty.write_liberty(p, kitlib.header, recs, "epSS", LIB, kitlib.cells)
+    res = offgrid.check_offgrid(p, simulator(recs, change), tmp_path / "w")
+    vals = [v for pt in res.points for v in pt.sta.values()]
+    if kind == "relative":
+        assert min(vals) > 0.045          # 5 % of the reference > 2 ps everywhere
+    else:
+        assert max(vals) < 0.035          # 2 ps > 5 % everywhere
+    assert res.ok == ok
+    if not ok:
+        assert all(1.0 < g.value < 1.01 for g in res.results)
+
+
+def test_limited_to_named_cells(lib_and_recs, tmp_path):
+    p, recs = lib_and_recs
+    res = offgrid.check_offgrid(p, simulator(recs), tmp_path,
+                                cells=["sky130_fd_sc_hd__inv_8"])
+    assert {pt.cell for pt in res.points} == {"sky130_fd_sc_hd__inv_8"}
+    with pytest.raises(offgrid.OffGridError):
+        offgrid.check_offgrid(p, simulator(recs), tmp_path, cells=["nope"])
+
+
+def test_char_simulator_plugs_in(kitlib, tmp_path):
+    """The char stage's direct-point simulation bound by char_simulator: one off-grid
+    point of inv_8 with the kit's combined tt models and the extracted netlist, next
+    to OpenSTA on the kit's own tt library at the same point. Plumbing only (shape,
+    edges, order of the four values): the agreement bound is loose on purpose, since
+    kit-facts puts extracted netlists 5-10 % off the kit tables."""
+    char = pytest.importorskip("wacor.char")
+    from wacor import sta
+    kit = open_kit("sky130A")
+    name = "sky130_fd_sc_hd__inv_8"
+    deck = char.build_kit_combined_deck(kit, tmp_path / "models")
+    sim = offgrid.char_simulator(deck, "extracted", kitlib.header, tmp_path / "sim")
+    arc = next(t for t in kitlib.cells[name].timings if t.related_pin == "A")
+    (pt,) = offgrid.offgrid_points(*kitlib.cells[name].grid(), fractions=((0.42, 0.42),))
+    (direct,) = sim(name, arc, [pt])
+    got = sta.cell_timing(kit_liberty_path(kit, LIB), name, ["A"], ["Y"],
+                          [sta.ArcQuery("A", "Y", pt[0], pt[0], pt[1])], tmp_path / "sta")
+    v = got.values[0]
+    for have, want in zip((v.delay_rise, v.delay_fall, v.slew_rise, v.slew_fall), direct):
+        assert want > 0 and abs(have - want) / want < 0.3, (have, want)

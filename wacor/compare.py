@@ -1,0 +1,171 @@
+"""Our characterisation against the kit's shipped tt tables, at the same grid points.
+
+For each cell, arc and table (cell_rise, cell_fall, rise_transition, fall_transition)
+the relative error (ours - kit) / kit at every grid point of our table (which must lie
+on the kit table's grid; the CI grid is a subset). The sign-off figure is the median
+|error| over all of one netlist kind's points, held to gates.kit_median (10 %
+extracted, 25 % plain). Input pin capacitances are compared too (reported, not gated).
+Kit values are read by kitlib and only ever compared with, never written.
+"""
+from __future__ import annotations
+
+import math
+import statistics
+from dataclasses import dataclass, field
+
+from . import gates
+from .kitlib import DELAY_TABLES, KitCell, KitTiming
+from .records import CellChar, Table2D, TimingArc
+
+GRID_REL_TOL = 1e-4      # an index of ours equals a kit index to this (kit prints 7 digits)
+
+
+class CompareError(ValueError):
+    """Our records and the kit's do not line up (a missing arc or an off-grid point)."""
+
+
+@dataclass
+class TableErrors:
+    cell: str
+    related_pin: str
+    pin: str
+    timing_sense: str
+    table: str                       # cell_rise ...
+    points: list[tuple[float, float]]   # (input slew ns, load pF)
+    ours: list[float]
+    kit: list[float]
+    errors: list[float]              # relative, signed
+
+    @property
+    def median_abs(self) -> float:
+        return statistics.median(abs(e) for e in self.errors)
+
+    @property
+    def median_signed(self) -> float:
+        return statistics.median(self.errors)
+
+    @property
+    def worst(self) -> float:
+        return max(self.errors, key=abs)
+
+
+@dataclass
+class KitComparison:
+    netlist_kind: str
+    corner: str
+    tables: list[TableErrors]
+    capacitance_errors: dict[str, float] = field(default_factory=dict)   # "cell/pin" -> rel
+    gate: gates.GateResult | None = None
+    senses: list[gates.GateResult] = field(default_factory=list)   # ours == kit, exactly
+
+    def all_errors(self) -> list[float]:
+        return [e for t in self.tables for e in t.errors]
+
+    def per_cell_median(self) -> dict[str, float]:
+        cells: dict[str, list[float]] = {}
+        for t in self.tables:
+            cells.setdefault(t.cell, []).extend(t.errors)
+        return {c: statistics.median(abs(e) for e in es) for c, es in cells.items()}
+
+    def per_table_kind_median(self) -> dict[str, float]:
+        kinds: dict[str, list[float]] = {}
+        for t in self.tables:
+            kinds.setdefault(t.table, []).extend(t.errors)
+        return {k: statistics.median(abs(e) for e in es) for k, es in kinds.items()}
+
+    def summary(self) -> dict:
+        return {
+            "netlist_kind": self.netlist_kind, "corner": self.corner,
+            "points": len(self.all_errors()),
+            "median_abs": self.gate.value if self.gate else math.nan,
+            "limit": self.gate.limit if self.gate else math.nan,
+            "ok": bool(self.gate and self.gate.ok) and all(s.ok for s in self.senses),
+            "sense_misses": [str(s) for s in self.senses if not s.ok],
+            "per_cell_median_abs": self.per_cell_median(),
+            "per_table_median_abs": self.per_table_kind_median(),
+            "arcs": [{"cell": t.cell, "arc": f"{t.related_pin}->{t.pin}", "table": t.table,
+                      "median_abs": t.median_abs, "median_signed": t.median_signed,
+                      "worst": t.worst, "points": len(t.errors)} for t in self.tables],
+            "capacitance": self.capacitance_errors,
+        }
+
+
+def _positions(ours: list[float], kit: list[float], what: str) -> list[int]:
+    pos = []
+    for v in ours:
+        hits = [k for k, kv in enumerate(kit) if math.isclose(v, kv, rel_tol=GRID_REL_TOL)]
+        if len(hits) != 1:
+            raise CompareError(f"{what}: {v} is not a point of the kit grid {kit}")
+        pos.append(hits[0])
+    return pos
+
+
+def _kit_timing(kit_cell: KitCell, arc: TimingArc) -> KitTiming:
+    cands = [t for t in kit_cell.timings
+             if t.related_pin == arc.related_pin and t.pin == arc.pin
+             and t.timing_type in ("combinational", "")
+             and all(k in t.tables for k in DELAY_TABLES)]
+    if arc.when:
+        cands = [t for t in cands if t.when == arc.when] or cands
+    if len(cands) > 1:
+        cands = [t for t in cands if t.timing_sense == arc.timing_sense] or cands
+    if len(cands) != 1:
+        raise CompareError(f"{kit_cell.name} {arc.related_pin}->{arc.pin} "
+                           f"({arc.timing_sense}): {len(cands)} kit arcs match")
+    return cands[0]
+
+
+def compare_table(ours: Table2D, kit: Table2D, what: str) -> tuple[list, list, list, list]:
+    p1 = _positions(ours.index_1, kit.index_1, f"{what} index_1")
+    p2 = _positions(ours.index_2, kit.index_2, f"{what} index_2")
+    pts, o, k, e = [], [], [], []
+    for i, ki in enumerate(p1):
+        for j, kj in enumerate(p2):
+            pts.append((ours.index_1[i], ours.index_2[j]))
+            o.append(ours.values[i][j])
+            k.append(kit.values[ki][kj])
+            e.append(gates.relative_error(ours.values[i][j], kit.values[ki][kj]))
+    return pts, o, k, e
+
+
+def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> KitComparison:
+    """Every arc and table of `cells` (one netlist kind) against the kit's tt tables."""
+    kinds = {c.netlist_kind for c in cells}
+    corners = {c.corner for c in cells}
+    if len(kinds) != 1:
+        raise CompareError(f"one netlist kind at a time, got {sorted(kinds)}")
+    kind = kinds.pop()
+    tables: list[TableErrors] = []
+    caps: dict[str, float] = {}
+    senses: list[gates.GateResult] = []
+    for c in cells:
+        if c.name not in kit_cells:
+            raise CompareError(f"{c.name} is not in the kit library read")
+        kc = kit_cells[c.name]
+        if not c.arcs:
+            raise CompareError(f"{c.name}: no arcs")
+        for a in c.arcs:
+            kt = _kit_timing(kc, a)
+            same = kt.timing_sense == a.timing_sense
+            senses.append(gates.GateResult(
+                "sense", f"{c.name} {a.related_pin}->{a.pin} {a.timing_sense} "
+                f"(kit {kt.timing_sense})", 0.0 if same else 1.0, 0.0, same))
+            for name in DELAY_TABLES:
+                what = f"{c.name} {a.related_pin}->{a.pin} {name}"
+                pts, o, k, e = compare_table(getattr(a, name), kt.tables[name], what)
+                tables.append(TableErrors(c.name, a.related_pin, a.pin, a.timing_sense, name,
+                                          pts, o, k, e))
+        for p in c.pins:
+            if p.direction == "input" and p.name in kc.pins:
+                caps[f"{c.name}/{p.name}"] = gates.relative_error(
+                    p.capacitance_pf, kc.pins[p.name].capacitance_pf)
+    out = KitComparison(kind, "/".join(sorted(corners)), tables, caps, senses=senses)
+    out.gate = gates.kit_median(out.all_errors(), kind,
+                                f"{kind} {out.corner} vs kit tt ({len(out.all_errors())} points)")
+    return out
+
+
+def compare_kinds(sets: dict[str, list[CellChar]], kit_cells: dict[str, KitCell]
+                  ) -> dict[str, KitComparison]:
+    """{netlist kind: records} -> {netlist kind: comparison}, one kit_median gate each."""
+    return {kind: compare_with_kit(cells, kit_cells) for kind, cells in sets.items()}

@@ -1,0 +1,159 @@
+"""Off-grid check: OpenSTA's interpolation in a written library against direct
+transistor-level runs at (slew, load) points the tables were never built from.
+
+The points are fixed here, as fractions of each table's span in log space (the kit
+grids are geometric), and each is verified to lie strictly between two grid points of
+the library's own table (by at least OFFGRID_MARGIN of the gap, in log space), so no
+point is ever a table point: neither on the full 7x7 grid nor on the CI's 3x3 subset.
+Each of OpenSTA's four numbers per point and arc (delay and slew of both output
+edges) is held to gates.point (the larger of 5 % and 2 ps), worst point reported.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Sequence
+
+from . import gates
+from .liberty import arc_groups, read_back
+from .records import CellChar, TimingArc
+
+# (input slew, load) as fractions of the table's log span: fixed, never grid points
+OFFGRID_FRACTIONS: tuple[tuple[float, float], ...] = (
+    (0.25, 0.42),      # on a geometric 7-point grid: positions 1.5 / 2.5 ...
+    (0.58, 0.08),      # ... 3.5 / 0.5; on a 3-point subset 0.5 / 0.84, 1.16 / 0.16
+    (0.75, 0.75),
+    (0.42, 0.92),
+)
+OFFGRID_MARGIN = 0.05      # at least 5 % of the (log) gap away from either grid point
+
+# (cell, arc, [(slew ns, load pF)]) -> per point (cell_rise, cell_fall,
+#  rise_transition, fall_transition) in ns; e.g. char.simulate_arc_points bound to
+# the corner's models (see char_simulator)
+Simulator = Callable[[str, TimingArc, list[tuple[float, float]]],
+                     list[tuple[float, float, float, float]]]
+
+KEYS = (("delay_rise", 0), ("delay_fall", 1), ("slew_rise", 2), ("slew_fall", 3))
+
+
+class OffGridError(ValueError):
+    pass
+
+
+def _between(v: float, grid: Sequence[float]) -> bool:
+    lv = math.log(v)
+    for a, b in zip(grid, grid[1:]):
+        la, lb = math.log(a), math.log(b)
+        if la < lv < lb:
+            gap = lb - la
+            return (lv - la) > OFFGRID_MARGIN * gap and (lb - lv) > OFFGRID_MARGIN * gap
+    return False
+
+
+def offgrid_points(index_1: Sequence[float], index_2: Sequence[float],
+                   fractions=OFFGRID_FRACTIONS) -> list[tuple[float, float]]:
+    """The fixed points for one table grid, each verified strictly off the grid."""
+    if min(index_1) <= 0 or min(index_2) <= 0:
+        raise OffGridError("grid indices must be positive (log spacing)")
+    pts = []
+    for f1, f2 in fractions:
+        s = index_1[0] * (index_1[-1] / index_1[0]) ** f1
+        c = index_2[0] * (index_2[-1] / index_2[0]) ** f2
+        if not (_between(s, index_1) and _between(c, index_2)):
+            raise OffGridError(f"point ({s:g}, {c:g}) from fractions ({f1}, {f2}) is not "
+                               f"strictly between grid points of {list(index_1)} / "
+                               f"{list(index_2)}")
+        pts.append((s, c))
+    return pts
+
+
+@dataclass
+class OffGridPoint:
+    cell: str
+    related_pin: str
+    pin: str
+    slew_ns: float
+    load_pf: float
+    sta: dict[str, float]          # delay_rise, delay_fall, slew_rise, slew_fall (ns)
+    direct: dict[str, float]
+    gates: list[gates.GateResult]
+
+
+@dataclass
+class OffGridResult:
+    liberty: Path
+    points: list[OffGridPoint]
+
+    @property
+    def results(self) -> list[gates.GateResult]:
+        return [g for p in self.points for g in p.gates]
+
+    @property
+    def worst(self) -> gates.GateResult:
+        return max(self.results, key=lambda g: g.value)
+
+    @property
+    def ok(self) -> bool:
+        return all(g.ok for g in self.results)
+
+    def summary(self) -> dict:
+        w = self.worst
+        return {"liberty": str(self.liberty), "points": len(self.points),
+                "checks": len(self.results), "ok": self.ok,
+                "worst": {"where": w.where, "ratio_of_allowed": w.value},
+                "misses": [str(g) for g in self.results if not g.ok]}
+
+
+def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
+                  cells: list[str] | None = None) -> OffGridResult:
+    """OpenSTA's interpolated values from `liberty` vs `simulate` at the fixed points.
+
+    The arcs and grids are read back from the library itself; `cells` limits the
+    check to those cells (full names). Arcs sharing (related_pin, pin) are combined
+    as OpenSTA does (largest of them).
+    """
+    from . import sta
+
+    liberty = Path(liberty)
+    lib_cells: list[CellChar] = read_back(liberty).cells
+    if cells is not None:
+        missing = set(cells) - {c.name for c in lib_cells}
+        if missing:
+            raise OffGridError(f"{liberty}: no cells {sorted(missing)}")
+        lib_cells = [c for c in lib_cells if c.name in cells]
+    out: list[OffGridPoint] = []
+    for cell in lib_cells:
+        groups = arc_groups(cell)
+        queries, meta = [], []
+        for (rp, pin), arcs in groups.items():
+            tab = arcs[0].cell_rise
+            pts = offgrid_points(tab.index_1, tab.index_2)
+            direct = [simulate(cell.name, a, pts) for a in arcs]
+            for k, (s, c) in enumerate(pts):
+                rows = [d[k] for d in direct]
+                ref = {key: max(r[i] for r in rows) for key, i in KEYS}
+                queries.append(sta.ArcQuery(rp, pin, s, s, c))
+                meta.append((rp, pin, s, c, ref))
+        inputs = [p.name for p in cell.pins if p.direction == "input"]
+        outputs = [p.name for p in cell.pins if p.direction == "output"]
+        got = sta.cell_timing(liberty, cell.name, inputs, outputs, queries,
+                              Path(work_dir) / cell.name)
+        for (rp, pin, s, c, ref), val in zip(meta, got.values):
+            have = {key: getattr(val, key) for key, _ in KEYS}
+            res = [gates.point(have[key], ref[key],
+                               f"{cell.name} {rp}->{pin} {key} slew {s:.5g} ns "
+                               f"load {c:.5g} pF") for key, _ in KEYS]
+            out.append(OffGridPoint(cell.name, rp, pin, s, c, have, ref, res))
+    return OffGridResult(liberty, out)
+
+
+def char_simulator(models_include: Path | str, netlist_kind: str, header, work_dir: Path,
+                   **kwargs) -> Simulator:
+    """A Simulator from wacor.char.simulate_arc_points for one corner's models."""
+    from .char import simulate_arc_points
+
+    def simulate(cell: str, arc: TimingArc, points: list[tuple[float, float]]):
+        return simulate_arc_points(cell, arc, points, models_include, netlist_kind,
+                                   Path(work_dir), header, **kwargs)
+    return simulate

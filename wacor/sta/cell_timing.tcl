@@ -1,0 +1,43 @@
+# Wacor: OpenSTA's interpolated delay and slew of single cell arcs.
+#
+# Set by the runner (wacor/sta.py) before this file is sourced:
+#   liberty   the library to read
+#   verilog   a one-cell netlist: module $top with instance u1 of $cell, one port per pin
+#   top cell  module and cell names
+#   inputs    the cell's input pins;  outputs: its output pins
+#   queries   {from to slew_rise_ps slew_fall_ps load_ff} ...
+#   out_file  where the results go (stdout is kept for OpenSTA's own messages)
+# Units are fixed here (ps, fF) whatever the library says, so a library whose
+# units are wrong shows up as wrong values.
+# Writes per query:  ARC from to sense delay_rise delay_fall slew_rise slew_fall
+# and per input pin: CAP pin capacitance
+
+read_liberty $liberty
+# after read_liberty: the first library read sets the command units
+set_cmd_units -time ps -capacitance fF
+read_verilog $verilog
+link_design $top
+
+set inst [get_cells u1]
+set fh [open $out_file w]
+foreach q $queries {
+  lassign $q from to slew_rise slew_fall load
+  foreach p $inputs {
+    if { $p ne $from } { set_disable_timing -from $p -to $to $inst }
+  }
+  set_input_transition -rise $slew_rise [get_ports $from]
+  set_input_transition -fall $slew_fall [get_ports $from]
+  set_load $load [get_ports $to]
+  set edge [get_timing_edges -from [get_pins u1/$from] -to [get_pins u1/$to]]
+  set out [get_pins u1/$to]
+  puts $fh [list ARC $from $to [get_property $edge sense] \
+              [get_property $edge delay_max_rise] [get_property $edge delay_max_fall] \
+              [get_property $out slew_max_rise] [get_property $out slew_max_fall]]
+  foreach p $inputs {
+    if { $p ne $from } { unset_disable_timing -from $p -to $to $inst }
+  }
+}
+foreach p $inputs {
+  puts $fh [list CAP $p [get_property [get_lib_pins */$cell/$p] capacitance]]
+}
+close $fh
