@@ -52,6 +52,11 @@ def run_ngspice(deck_path: Path, point: str = "-", timeout_s: float | None = Non
     """
     deck_path = Path(deck_path)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    # ngspice 45 ignores OMP_NUM_THREADS (measured: 1.8 cores busy per run); it reads
+    # its own `num_threads` variable, which a .spiceinit in the run folder sets.
+    init = deck_path.parent / ".spiceinit"
+    if not init.exists():
+        init.write_text("set num_threads=1\n")
     try:
         proc = subprocess.run(
             ["ngspice", "-b", deck_path.name],

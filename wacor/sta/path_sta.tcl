@@ -1,0 +1,51 @@
+# Wacor: OpenSTA (3.1.0) on the routed sign-off path.
+#
+# The caller (wacor/pathcheck.py) writes a driver that sets these variables and then
+# sources this file:
+#   liberty verilog top spef sdc   inputs
+#   arcs                           {inst from_pin to_pin ...}: cell arcs to report_dcalc
+#   wps_prefix wps_subckts wps_models power ground   write_path_spice arguments
+#   sdf                            the SDF to write (after read_spef)
+# Output sections are fenced by "WACOR_BEGIN <name>" / "WACOR_END <name>" lines.
+# Any Warning or Error line is a failure (counted by the caller).
+
+foreach v {liberty verilog top spef sdc arcs wps_prefix wps_subckts wps_models
+           power ground sdf} {
+  if { ![info exists $v] } {
+    puts "Error: path_sta.tcl: variable $v is not set"
+    exit 2
+  }
+}
+
+read_liberty $liberty
+read_verilog $verilog
+link_design $top
+read_spef $spef
+read_sdc $sdc
+
+puts "WACOR_BEGIN annotation"
+report_parasitic_annotation
+puts "WACOR_END annotation"
+
+puts "WACOR_BEGIN checks_text"
+report_checks -path_delay max -digits 6 -fields {slew cap input_pins}
+puts "WACOR_END checks_text"
+
+puts "WACOR_BEGIN checks_json"
+report_checks -path_delay max -format json
+puts "WACOR_END checks_json"
+
+foreach {inst from_pin to_pin} $arcs {
+  puts "WACOR_BEGIN dcalc $inst $from_pin $to_pin"
+  report_dcalc -from $inst/$from_pin -to $inst/$to_pin -digits 6
+  puts "WACOR_END dcalc"
+}
+
+# the worst path as an ngspice deck (its quirks are fixed by the caller in a copy)
+write_path_spice -path_args {-path_delay max} -spice_file $wps_prefix \
+  -lib_subckt_file $wps_subckts -model_file $wps_models \
+  -power $power -ground $ground -simulator ngspice
+
+# SDF from the extracted parasitics: read_spef above comes before write_sdf
+write_sdf -digits 6 $sdf
+puts "WACOR_DONE"
