@@ -24,7 +24,7 @@ STAGES = {
     "fit": ("wacor.fit", "fit/fit.json"),
     "char": ("wacor.char", "char/done.json"),
     "liberty": ("wacor.liberty", "liberty/done.json"),
-    "signoff": ("wacor.signoff", "signoff/report.json"),
+    "signoff": ("wacor.signoff", "signoff/done.json"),
 }
 ORDER = list(STAGES)
 

@@ -1,0 +1,452 @@
+"""The char stage against independent simulations, planted faults and its own rules.
+
+The reference is a hand-written deck (tests/cases/char/indep_edge.sp): one ngspice
+process per point, a PWL edge with explicit corner times, ngspice's .meas. Nothing of
+wacor.char's deck, stimulus or measurement code is used for it.
+"""
+from __future__ import annotations
+
+import dataclasses
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from wacor import char, gates
+from wacor.char import (CharError, ModelSource, Thresholds, include_line, parse_function,
+                        side_inputs_for, simulate_arc_points)
+from wacor.extract import cell_netlist
+from wacor.kit import NoKit, open_kit
+from wacor.kitlib import KitCell, KitPin, kit_liberty_path, read_kit_library
+from wacor.models import build_model_deck
+from wacor.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases" / "char"
+LIB = "sky130_fd_sc_hd"
+NAND3, INV8 = f"{LIB}__nand3_1", f"{LIB}__inv_8"
+GRID = [0, 6]          # a 2x2 corner subset of each 7x7 grid: smallest and largest
+
+# side-input levels written by hand from the cells' logic (nand3: the others at 1)
+HAND_SIDES = {
+    (NAND3, "A"): {"B": 1, "C": 1},
+    (NAND3, "B"): {"A": 1, "C": 1},
+    (NAND3, "C"): {"A": 1, "B": 1},
+    (INV8, "A"): {},
+}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    try:
+        return open_kit("sky130A")
+    except NoKit as exc:  # the only reason a test here may skip
+        pytest.skip(f"nokit: {exc}")
+
+
+@pytest.fixture(scope="module")
+def kitlib(kit):
+    return read_kit_library(kit_liberty_path(kit, LIB), [NAND3, INV8])
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    return tmp_path_factory.mktemp("char")
+
+
+@pytest.fixture(scope="module")
+def models(kit, work):
+    return build_model_deck(kit, work / "models").path
+
+
+@pytest.fixture(scope="module")
+def combined(kit, work):
+    return char.build_kit_combined_deck(kit, work / "kit_tt")
+
+
+# two (netlist kind, model family) cases: the legacy tt deck on extracted netlists and
+# the kit's combined tt models on plain netlists
+CASES_KF = [("extracted", "tt"), ("plain", "kit_tt")]
+
+
+@pytest.fixture(scope="module", params=CASES_KF, ids=[f"{k}-{f}" for k, f in CASES_KF])
+def case(request, kit, work, models, combined):
+    kind, family = request.param
+    mfile = models if family == "tt" else combined
+    src = ModelSource(family, include_line(mfile), mfile, "legacy" if family == "tt"
+                      else "combined")
+    out = char.characterise([NAND3, INV8], kit, LIB, [src], [kind], GRID, work, 2)
+    return {"kind": kind, "family": family, "models": mfile,
+            "chars": {c.name: c for c in out[(family, kind)]}}
+
+
+@pytest.fixture(scope="module")
+def chars(case):
+    return case["chars"]
+
+
+def test_unknown_kit_is_nokit():
+    with pytest.raises(NoKit):
+        open_kit("nokit")
+
+
+# ------------------------------------------------------------------ the independent deck
+def _meas(out: str) -> dict[str, float]:
+    vals = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M):
+        try:
+            vals[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return vals
+
+
+def independent_edge(folder: Path, netlist: Path, cell: str, models: Path, related: str,
+                     out_pin: str, sides: dict, in_edge: str, slew_ns: float, load_pf: float,
+                     vdd: float, temp: float, derate: float, max_load_pf: float) -> dict:
+    """One edge with the hand-written deck; returns delay/slew (ns), C (pF), levels."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sub = next(l for l in netlist.read_text().splitlines()
+               if l.lower().startswith(f".subckt {cell.lower()} "))
+    ports = sub.split()[2:]
+    power = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    nodes = [power.get(p) or ("in" if p == related else "out" if p == out_pin else p.lower())
+             for p in ports]
+    # Liberty: a table transition s stands for a 20-80 % time of s * derate; a linear
+    # ramp spends 60 % of its full swing between 20 % and 80 %
+    t_start = 0.1e-9
+    t_end = t_start + slew_ns * 1e-9 * derate / 0.6
+    tstop = t_end + 1e-9 + 10e-9 * load_pf / max_load_pf
+    v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    out_edge = "fall" if in_edge == "rise" else "rise"   # both cells invert
+    deck = Template((CASES / "indep_edge.sp").read_text()).substitute(
+        models=models, netlist=netlist, temp=temp, vdd=vdd,
+        side_sources="\n".join(f"VS_{p} {p.lower()} 0 DC {lvl * vdd}"
+                               for p, lvl in sides.items()) or "* none",
+        v0=v0, v1=v1, t_start=t_start, t_end=t_end, cl=f"{load_pf}p",
+        nodes=" ".join(nodes), subckt=cell, tstop=tstop, t_last=tstop - 2e-12,
+        v_in_mid=vdd / 2, v_out_mid=vdd / 2,
+        in_dir="RISE" if in_edge == "rise" else "FALL",
+        out_dir="RISE" if out_edge == "rise" else "FALL",
+        v_trig=0.2 * vdd if out_edge == "rise" else 0.8 * vdd,
+        v_targ=0.8 * vdd if out_edge == "rise" else 0.2 * vdd,
+        v_in_trig=0.2 * vdd if in_edge == "rise" else 0.8 * vdd,
+        v_in_targ=0.8 * vdd if in_edge == "rise" else 0.2 * vdd)
+    path = folder / "indep.sp"
+    path.write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                          text=True, timeout=600)
+    out = proc.stdout + proc.stderr
+    m = _meas(out)
+    missing = [k for k in ("delay", "slew", "ramp", "q", "out_first", "out_last") if k not in m]
+    assert proc.returncode == 0 and not missing, f"{path}: {missing}\n{out[-2000:]}"
+    dv = v1 - v0
+    return {"delay": m["delay"] / 1e-9, "slew": m["slew"] / 1e-9 / derate,
+            "ramp": m["ramp"] / 1e-9, "cap": -m["q"] / dv / 1e-12,
+            "first": m["out_first"], "last": m["out_last"], "out_edge": out_edge}
+
+
+@pytest.fixture(scope="module")
+def independent(kit, kitlib, work, case):
+    """The independent runs at every characterised point of every arc, both edges."""
+    h = kitlib.header
+    chars, models, kind = case["chars"], case["models"], case["kind"]
+    tag = f"{kind}_{case['family']}"
+    jobs = []
+    for name, cc in chars.items():
+        net = cell_netlist(kit, LIB, name, kind, work / "char" / "netlists" / LIB)
+        max_load = max(kitlib.cells[name].grid()[1])
+        for arc in cc.arcs:
+            t = arc.cell_rise
+            for i, s in enumerate(t.index_1):
+                for j, c in enumerate(t.index_2):
+                    for edge in ("rise", "fall"):
+                        jobs.append(((name, arc.related_pin, arc.pin, i, j, edge), dict(
+                            folder=work / "indep" / tag / f"{name}_{arc.related_pin}_{i}{j}{edge}",
+                            netlist=net.path, cell=name, models=models,
+                            related=arc.related_pin, out_pin=arc.pin,
+                            sides=HAND_SIDES[(name, arc.related_pin)], in_edge=edge,
+                            slew_ns=s, load_pf=c, vdd=h.vdd_v, temp=h.temp_c,
+                            derate=float(h.attrs["slew_derate_from_library"]),
+                            max_load_pf=max_load)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        res = list(pool.map(lambda j: independent_edge(**j[1]), jobs))
+    return {k: r for (k, _), r in zip(jobs, res)}
+
+
+def _allowed(ref: float) -> float:
+    return max(gates.POINT_REL_TOL * abs(ref), gates.POINT_ABS_TOL_NS)
+
+
+def test_tables_agree_with_independent_runs(chars, independent):
+    misses = []
+    n = 0
+    worst = 0.0
+    for name, cc in chars.items():
+        for arc in cc.arcs:
+            for i, s in enumerate(arc.cell_rise.index_1):
+                for j, c in enumerate(arc.cell_rise.index_2):
+                    for edge in ("rise", "fall"):
+                        ind = independent[(name, arc.related_pin, arc.pin, i, j, edge)]
+                        oe = ind["out_edge"]
+                        for table, ref in ((f"cell_{oe}", ind["delay"]),
+                                           (f"{oe}_transition", ind["slew"])):
+                            val = getattr(arc, table).values[i][j]
+                            r = gates.point(val, ref, f"{name} {arc.related_pin} {table} "
+                                                      f"s={s} c={c}")
+                            n += 1
+                            worst = max(worst, r.value)
+                            if not r.ok:
+                                misses.append(f"{r} ours {val:.5g} ref {ref:.5g}")
+    assert n == 4 * 4 * 4          # 4 arcs x 4 points x (delay, slew) x 2 edges
+    print(f"worst point error / allowed: {worst:.2e}")
+    assert not misses, "\n".join(misses)
+
+
+def test_the_comparison_would_catch_a_swap(chars, independent):
+    """On every arc some point has rise and fall apart by more than the tolerance, so a
+    rise/fall swap there could not pass the comparison above."""
+    for name, cc in chars.items():
+        for arc in cc.arcs:
+            caught = False
+            for i in range(2):
+                for j in range(2):
+                    for kind in ("cell", "transition"):
+                        if kind == "cell":
+                            r, f = arc.cell_rise.values[i][j], arc.cell_fall.values[i][j]
+                        else:
+                            r, f = (arc.rise_transition.values[i][j],
+                                    arc.fall_transition.values[i][j])
+                        if abs(r - f) > _allowed(r) and abs(r - f) > _allowed(f):
+                            caught = True
+            assert caught, f"{name} {arc.related_pin}: rise/fall too close to test a swap"
+
+
+def test_sense_and_side_inputs(chars, independent):
+    for name, cc in chars.items():
+        for arc in cc.arcs:
+            assert arc.side_inputs == HAND_SIDES[(name, arc.related_pin)]
+            ind = independent[(name, arc.related_pin, arc.pin, 0, 0, "rise")]
+            # independent: input rising drives the output from high to low
+            assert ind["first"] > 0.9 * 1.8 and ind["last"] < 0.1 * 1.8
+            assert arc.timing_sense == "negative_unate"
+            assert arc.when == ""
+
+
+def test_input_capacitance_agrees_with_independent_charge(chars, independent):
+    for name, cc in chars.items():
+        for pin in cc.pins:
+            if pin.direction != "input":
+                continue
+            ref = [independent[(name, pin.name, cc.arcs[0].pin, 0, 0, e)]["cap"]
+                   for e in ("rise", "fall")]
+            ref_c = sum(ref) / 2
+            assert ref_c > 0
+            assert abs(pin.capacitance_pf - ref_c) <= 0.05 * ref_c, (name, pin.name,
+                                                                    pin.capacitance_pf, ref)
+        # capacitance is a pin figure, in pF: a few fF for nand3_1, tens for inv_8
+    assert 0.001 < chars[NAND3].pins[0].capacitance_pf < 0.005
+    assert 0.010 < chars[INV8].pins[0].capacitance_pf < 0.040
+
+
+def test_grid_subset_indices_are_the_kits(case, chars, kitlib):
+    for name, cc in chars.items():
+        slews, loads = kitlib.cells[name].grid()
+        for arc in cc.arcs:
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                t = getattr(arc, k)
+                assert t.index_1 == [slews[i] for i in GRID]
+                assert t.index_2 == [loads[i] for i in GRID]
+                assert len(t.values) == 2 and all(len(r) == 2 for r in t.values)
+                if k.endswith("transition"):
+                    assert all(v > 0 for r in t.values for v in r)
+        assert cc.netlist_kind == case["kind"] and cc.corner == case["family"]
+
+
+def test_results_resume_from_disk(kit, work, case, chars, monkeypatch):
+    """A second run reads every point back and starts no ngspice."""
+    def no_run(*a, **k):
+        raise AssertionError("ngspice started although every point is on disk")
+    monkeypatch.setattr(char, "run_ngspice", no_run)
+    m = case["models"]
+    src = ModelSource(case["family"], include_line(m), m, "?")
+    again = char.characterise([NAND3, INV8], kit, LIB, [src], [case["kind"]], GRID, work, 2)
+    for cc in again[(case["family"], case["kind"])]:
+        assert cc.arcs[0].cell_fall.values == chars[cc.name].arcs[0].cell_fall.values
+
+
+# ------------------------------------------------------------------ planted fault
+def test_planted_fault_doubled_length_moves_the_arc(kit, kitlib, work, combined):
+    """nand3_1's NMOS with gate A gets twice its length: the A->Y output fall (through
+    that transistor) moves outside the point tolerance; caught by value, no error."""
+    net = cell_netlist(kit, LIB, NAND3, "extracted", work / "fault" / "netlists")
+    lines = net.path.read_text().splitlines()
+    k = next(i for i, l in enumerate(lines)
+             if l.startswith("X") and l.split()[2] == "A" and "nfet_01v8" in l)
+    assert "l=0.15" in lines[k]
+    lines[k] = lines[k].replace("l=0.15", "l=0.3")
+    faulty = work / "fault" / "nand3_1_long_a.sp"
+    faulty.write_text("\n".join(lines) + "\n")
+    slews, loads = kitlib.cells[NAND3].grid()
+    pts = [(slews[3], loads[3]), (slews[1], loads[5])]
+    arc = kitlib.cells[NAND3].timings[0]
+    assert arc.related_pin == "A"
+    # the kit's combined (continuous) models: the legacy cards are binned and have no
+    # bin at W=0.65/L=0.30, where ngspice stops with "could not find a valid modelname"
+    good = simulate_arc_points(NAND3, arc, pts, combined, "extracted", work / "fault" / "good",
+                               kitlib.header)
+    bad = simulate_arc_points(NAND3, arc, pts, combined, "extracted", work / "fault" / "bad",
+                              kitlib.header, netlist=faulty)
+    for g, b in zip(good, bad):
+        assert not gates.point(b[1], g[1], "cell_fall A").ok     # the fall moves
+        assert b[1] > g[1]                                        # ... slower
+        assert b[3] > g[3]
+
+
+# ------------------------------------------------------------------ failures
+def test_failed_point_raises_spice_error_naming_deck_and_point(kit, kitlib, work, models):
+    arc = kitlib.cells[NAND3].timings[0]
+    # the second point's load is negative: that run breaks down in ngspice
+    pts = [(0.01, 0.0005), (0.01, -0.002)]
+    with pytest.raises(SpiceError) as ei:
+        simulate_arc_points(NAND3, arc, pts, models, "plain", work / "fail",
+                            kitlib.header)
+    msg = str(ei.value)
+    assert ei.value.deck.endswith("deck.sp") and Path(ei.value.deck).exists()
+    assert NAND3 in msg and "A->Y" in msg and "slew 0.01" in msg and "load -0.002" in msg
+
+
+def test_output_that_never_toggles_is_an_error_not_a_value(kit, kitlib, work, models):
+    """A netlist whose pull-down is cut: the output never falls; SpiceError, no value."""
+    net = cell_netlist(kit, LIB, NAND3, "plain", work / "stuck" / "netlists")
+    text = net.path.read_text()
+    stuck = work / "stuck" / "nand3_1_open.sp"
+    # the NMOS at the bottom of the stack (source VGND) loses its ground
+    stuck.write_text(re.sub(r"^(X\d+ )VGND( C )", r"\1nfloat\2", text, flags=re.M))
+    assert stuck.read_text() != text
+    arc = kitlib.cells[NAND3].timings[0]
+    with pytest.raises(SpiceError) as ei:
+        simulate_arc_points(NAND3, arc, [(0.01, 0.0005)], models, "plain", work / "stuck",
+                            kitlib.header, netlist=stuck)
+    assert "slew 0.01" in str(ei.value) and "load 0.0005" in str(ei.value)
+
+
+# ------------------------------------------------------------------ the input ramp
+def _ramp_time(kit, kitlib, work, models, derate: float, slew: float, edge: str) -> float:
+    """Render wacor.char's own deck for one point and measure its input ramp with
+    ngspice's meas (20 % to 80 % of VDD)."""
+    h = dataclasses.replace(kitlib.header, attrs=dict(kitlib.header.attrs,
+                                                      slew_derate_from_library=str(derate)))
+    th = Thresholds.from_header(h)
+    kc = kitlib.cells[NAND3]
+    side, out = side_inputs_for(kc, "A", "Y", "negative_unate")
+    plan = char.ArcPlan("A", "Y", "negative_unate", "", side, out)
+    net = cell_netlist(kit, LIB, NAND3, "plain", work / "ramp" / "netlists")
+    job = char.EdgeJob(NAND3, "plain", "tt", net, include_line(models), "-", kc, plan, edge,
+                       th, 0.1465)
+    p = char.PointSpec(slew, 0.002)
+    deck = char._render_batch(job, [(0, p, 5e-9)])
+    d = "RISE" if edge == "rise" else "FALL"
+    a, b = (0.36, 1.44) if edge == "rise" else (1.44, 0.36)
+    deck = deck.replace("destroy all",
+                        f"meas tran ramp TRIG v(p_a) VAL={a} {d}=1 TARG v(p_a) VAL={b} {d}=1")
+    folder = work / "ramp" / f"d{derate}_{edge}_{slew}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=300)
+    return _meas(proc.stdout)["ramp"] / 1e-9
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.75])
+def test_input_ramp_threshold_time_is_the_slew(kit, kitlib, work, models, derate):
+    """The ramp's measured 20-80 % time is slew * slew_derate_from_library (Liberty:
+    table transitions are derated to give the trip-point time), i.e. the slew itself
+    for hd (d = 1.0); a library transition is the measured time / d."""
+    for slew, edge in ((0.0531329, "rise"), (0.650743, "fall")):
+        got = _ramp_time(kit, kitlib, work, models, derate, slew, edge)
+        assert got == pytest.approx(slew * derate, rel=1e-4), (derate, slew, edge)
+        th = Thresholds.from_header(dataclasses.replace(
+            kitlib.header, attrs=dict(kitlib.header.attrs, slew_derate_from_library=str(derate))))
+        assert th.lib_transition(got * 1e-9) == pytest.approx(slew, rel=1e-4)
+
+
+# ------------------------------------------------------------------ model families
+def test_sizes_resolve_in_both_model_families(kit, work, models, combined):
+    """W/L of every device as the simulator sees them (op-point listing), for both
+    netlist kinds, in the legacy deck and in the kit's combined-tt deck."""
+    for mfile in (models, combined):
+        for kind in ("extracted", "plain"):
+            net = cell_netlist(kit, LIB, NAND3, kind, work / "sizes" / "netlists")
+            folder = work / "sizes" / f"{mfile.parent.name}_{kind}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "op.sp").write_text(
+                f'* sizes\n.include "{mfile}"\n.include "{net.path}"\n'
+                f".options num_threads=1\nX1 a b c 0 0 vdd vdd y {NAND3}\n"
+                "vdd vdd 0 1.8\nva a 0 1.8\nvb b 0 1.8\nvc c 0 1.8\n"
+                ".control\nop\nshow all : w l\n.endc\n.end\n")
+            out = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True,
+                                 text=True, timeout=300).stdout
+            ws, ls, names = [], [], []
+            for line in out.splitlines():
+                f = line.split()
+                if f[:1] == ["device"]:
+                    names = f[1:]
+                elif f[:1] in (["w"], ["l"]):
+                    vals = [float(x) for n, x in zip(names, f[1:]) if n.startswith("m.")]
+                    (ws if f[0] == "w" else ls).extend(vals)
+            assert sorted(ws) == pytest.approx([6.5e-7] * 3 + [1e-6] * 3), (mfile, kind, out)
+            assert ls == pytest.approx([1.5e-7] * 6), (mfile, kind)
+
+
+def test_small_combined_deck_equals_the_full_library(kit, kitlib, work, combined):
+    """The two-device combined deck gives the full sky130.lib.spice tt result."""
+    arc = kitlib.cells[INV8].timings[0]
+    slews, loads = kitlib.cells[INV8].grid()
+    pts = [(slews[2], loads[4])]
+    small = simulate_arc_points(INV8, arc, pts, combined, "plain", work / "cmp_small",
+                                kitlib.header)
+    full = simulate_arc_points(INV8, arc, pts, f'.lib "{kit.combined_lib}" tt', "plain",
+                               work / "cmp_full", kitlib.header)
+    for a, b in zip(small[0], full[0]):
+        assert a == pytest.approx(b, rel=1e-6)
+
+
+# ------------------------------------------------------------------ pure logic
+def test_function_parser():
+    f = parse_function("(!A) | (!B) | (!C)")
+    assert [f({"A": a, "B": b, "C": c}) for a in (0, 1) for b in (0, 1) for c in (0, 1)] == \
+        [1, 1, 1, 1, 1, 1, 1, 0]
+    g = parse_function("(A1&A2) | B1")
+    assert g({"A1": 1, "A2": 1, "B1": 0}) == 1 and g({"A1": 1, "A2": 0, "B1": 0}) == 0
+    x = parse_function("(A&!B) | (!A&B)")
+    assert [x({"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [0, 1, 1, 0]
+    assert parse_function("A ^ B")({"A": 1, "B": 1}) == 0
+    assert parse_function("A' B")({"A": 0, "B": 1}) == 1
+    assert parse_function("!((A1|A2)&(B1|B2))").pins == {"A1", "A2", "B1", "B2"}
+    with pytest.raises(ValueError):
+        parse_function("(A&B")
+
+
+def _fake_cell(func: str, inputs: list[str]) -> KitCell:
+    pins = {p: KitPin(p, "input") for p in inputs}
+    pins["Y"] = KitPin("Y", "output", function=func)
+    return KitCell("fake", 1.0, pins, [], {})
+
+
+def test_side_inputs_from_the_function():
+    o22ai = _fake_cell("(!A1&!A2) | (!B1&!B2)", ["A1", "A2", "B1", "B2"])
+    side, out = side_inputs_for(o22ai, "A1", "Y", "negative_unate")
+    assert side["A2"] == 0 and (side["B1"] or side["B2"]) and out == {0: 1, 1: 0}
+    xor = _fake_cell("(A&!B) | (!A&B)", ["A", "B"])
+    assert side_inputs_for(xor, "A", "Y", "positive_unate")[0] == {"B": 0}
+    assert side_inputs_for(xor, "A", "Y", "negative_unate")[0] == {"B": 1}
+    mux2 = _fake_cell("(A0&!S) | (A1&S)", ["A0", "A1", "S"])
+    side, _ = side_inputs_for(mux2, "S", "Y", "positive_unate")
+    assert side == {"A0": 0, "A1": 1}
+    side, _ = side_inputs_for(mux2, "A0", "Y", "positive_unate", when="!S&A1")
+    assert side == {"A1": 1, "S": 0}
+    with pytest.raises(CharError):
+        side_inputs_for(_fake_cell("A&B", ["A", "B"]), "A", "Y", "negative_unate")

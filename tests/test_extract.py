@@ -1,0 +1,146 @@
+"""Extraction of the kit cells with Magic (capacitance only) and the plain netlist kind."""
+import re
+from pathlib import Path
+
+import pytest
+
+from wacor.extract import (ExtractError, Subckt, cell_netlist, check_devices,
+                           extract_cell, in_kit_port_order, parse_subckts, plain_netlist,
+                           read_netlist, render_tcl, spice_number)
+from wacor.kit import NoKit, open_kit
+
+LIB = "sky130_fd_sc_hd"
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+
+# what the hd cells hold (counted from the cells' function and drive, not read from
+# a kit file): nand3_1 = 3 series NMOS + 3 parallel PMOS; inv_8 = 8 NMOS + 8 PMOS
+EXPECTED = {
+    "sky130_fd_sc_hd__nand3_1": {
+        "ports": ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        "devices": {(NFET, 0.65, 0.15): 3, (PFET, 1.0, 0.15): 3},
+        "gates": {"A": 2, "B": 2, "C": 2},
+    },
+    "sky130_fd_sc_hd__inv_8": {
+        "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        "devices": {(NFET, 0.65, 0.15): 8, (PFET, 1.0, 0.15): 8},
+        "gates": {"A": 16},
+    },
+}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    try:
+        return open_kit("sky130A")
+    except NoKit as exc:  # the only reason a test here may skip
+        pytest.skip(f"nokit: {exc}")
+
+
+@pytest.fixture(scope="module")
+def nets_dir(tmp_path_factory):
+    return tmp_path_factory.mktemp("netlists")
+
+
+def test_unknown_kit_is_nokit():
+    with pytest.raises(NoKit):
+        open_kit("nokit")
+
+
+def test_spice_numbers():
+    assert spice_number("650000u") == pytest.approx(0.65)
+    assert spice_number("1e+06u") == pytest.approx(1.0)
+    assert spice_number("0.15") == pytest.approx(0.15)
+    assert spice_number("2.5meg") == pytest.approx(2.5e6)
+
+
+@pytest.mark.parametrize("cell", sorted(EXPECTED))
+@pytest.mark.parametrize("kind", ["extracted", "plain"])
+def test_devices_models_and_port_order(kit, nets_dir, cell, kind):
+    net = cell_netlist(kit, LIB, cell, kind, nets_dir)
+    exp = EXPECTED[cell]
+    assert net.ports == exp["ports"]
+    got = {}
+    for d in net.devices:
+        k = (d.model, round(d.w_um, 4), round(d.l_um, 4))
+        got[k] = got.get(k, 0) + 1
+    assert got == exp["devices"]
+    gates = {}
+    for d in net.devices:
+        gates[d.g] = gates.get(d.g, 0) + 1
+    assert gates == exp["gates"]
+    # the file's own .subckt line carries the kit's port order
+    text = net.path.read_text()
+    line = next(l for l in text.splitlines() if l.startswith(f".subckt {cell} "))
+    assert line.split()[2:] == exp["ports"]
+    assert Path(net.path).is_relative_to(nets_dir)  # written to the run folder only
+
+
+def test_extracted_has_parasitics_plain_has_none(kit, nets_dir):
+    for cell in EXPECTED:
+        ext = cell_netlist(kit, LIB, cell, "extracted", nets_dir)
+        plain = cell_netlist(kit, LIB, cell, "plain", nets_dir)
+        etext, ptext = ext.path.read_text(), plain.path.read_text()
+        caps = re.findall(r"^C\d+ \S+ \S+ ([0-9.e+-]+)f", etext, re.M)
+        assert len(caps) > 10
+        assert sum(float(c) for c in caps) > 1.0          # fF of wiring capacitance
+        assert all({"ad", "as", "pd", "ps"} <= set(d.params) for d in ext.devices)
+        assert not re.search(r"^C", ptext, re.M)
+        assert not any("ad" in d.params for d in plain.devices)
+
+
+def test_extraction_is_cached(kit, nets_dir):
+    cell = "sky130_fd_sc_hd__nand3_1"
+    net = extract_cell(kit, LIB, cell, nets_dir)
+    mtime = net.path.stat().st_mtime_ns
+    log = nets_dir / f"magic_{cell}" / "magic.log"
+    log_mtime = log.stat().st_mtime_ns
+    again = extract_cell(kit, LIB, cell, nets_dir)
+    assert again.path.stat().st_mtime_ns == mtime
+    assert log.stat().st_mtime_ns == log_mtime            # magic did not run again
+
+
+def test_wrong_device_count_is_an_error(kit, nets_dir, tmp_path):
+    cell = "sky130_fd_sc_hd__nand3_1"
+    net = cell_netlist(kit, LIB, cell, "extracted", nets_dir)
+    ref = plain_netlist(kit, LIB, cell, nets_dir)
+    lines = net.path.read_text().splitlines()
+    first_dev = next(i for i, l in enumerate(lines) if l.startswith("X"))
+    bad = tmp_path / "missing_device.sp"
+    bad.write_text("\n".join(lines[:first_dev] + lines[first_dev + 1:]) + "\n")
+    with pytest.raises(ExtractError, match="5 devices"):
+        check_devices(read_netlist(bad, cell, "extracted"), ref)
+    # a wrong width is an error as well
+    wide = tmp_path / "wide_device.sp"
+    wide.write_text(net.path.read_text().replace("w=0.65", "w=0.75", 1))
+    with pytest.raises(ExtractError, match="differ"):
+        check_devices(read_netlist(wide, cell, "extracted"), ref)
+    # an unknown device model is an error
+    odd = tmp_path / "odd_model.sp"
+    odd.write_text(net.path.read_text().replace(NFET, "sky130_fd_pr__nfet_01v8_lvt", 1))
+    with pytest.raises(ExtractError, match="lvt"):
+        read_netlist(odd, cell, "extracted")
+
+
+def test_port_order_wrapper(kit, nets_dir, tmp_path):
+    """An extraction with another port order is wrapped into the kit's order."""
+    cell = "sky130_fd_sc_hd__nand3_1"
+    ext = parse_subckts(cell_netlist(kit, LIB, cell, "extracted", nets_dir).path.read_text())[cell]
+    shuffled = Subckt(ext.name, list(reversed(ext.ports)), ext.lines)
+    kit_order = EXPECTED[cell]["ports"]
+    f = tmp_path / "wrapped.sp"
+    f.write_text(in_kit_port_order(shuffled, kit_order))
+    net = read_netlist(f, cell, "extracted")
+    assert net.ports == kit_order
+    assert len(net.devices) == 6
+    check_devices(net, plain_netlist(kit, LIB, cell, nets_dir))
+    with pytest.raises(ExtractError):
+        in_kit_port_order(Subckt(cell, kit_order[:-1] + ["Z"], ext.lines), kit_order)
+
+
+def test_tcl_template_is_filled_completely():
+    text = render_tcl(load_commands="load x.mag", out_dir="/tmp/x", out_spice="/tmp/x/y.spice")
+    assert "$" not in text.replace("$PDK_ROOT", "")
+    assert "ext2spice cthresh 0" in text
+    assert "extresist" not in text            # capacitance only (kit-facts)
+    with pytest.raises(ValueError):
+        render_tcl(load_commands="load x.mag")

@@ -1,0 +1,228 @@
+"""The `signoff` stage: every gate on what the run wrote, one report, non-zero exit
+on any miss.
+
+Gates (wacor/gates.py holds the limits):
+  radius      every equal-probability corner at 3 in component space
+  labels      every corner's label agrees with its own figures
+  playback    each fitted corner's model deck, played back fresh, hits its nine points
+  sta_read    OpenSTA reads every Liberty (and the path's SPEF and SDF) with no
+              Warning/Error line
+  yosys       Yosys maps the small design onto every Liberty; equivalence proven
+  kit_median  our tt tables vs the kit's tt tables: median error per netlist kind
+  offgrid     OpenSTA interpolation vs direct ngspice at fixed off-grid points (ep corner)
+  path        report_dcalc arcs and write_path_spice arrival vs ngspice (placed and
+              routed path, SPEF with the spec's RC rules for the corner), SDF read back
+"""
+from __future__ import annotations
+
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import gates, records
+from .kit import open_kit
+from .kitlib import read_kit_library, kit_liberty_path
+
+
+def _log(msg: str) -> None:
+    print(f"[wacor] signoff: {msg}", file=sys.stderr, flush=True)
+
+
+def _gate_dicts(results: list[gates.GateResult]) -> list[dict]:
+    return [dict(gate=r.gate, where=r.where, value=r.value, limit=r.limit, ok=r.ok)
+            for r in results]
+
+
+def _ep_corners(run_dir: Path) -> list[str]:
+    lib_dir = run_dir / "fit" / "models"
+    return sorted(d.name for d in lib_dir.iterdir() if d.name.startswith("ep")) \
+        if lib_dir.is_dir() else []
+
+
+def run(cfg, run_dir: Path) -> dict:
+    from . import compare, corners, fit, liberty, offgrid, pathcheck, sdc, sta, synth
+    from .char import kit_cell
+    from .extract import cell_netlist
+
+    run_dir = Path(run_dir)
+    out_dir = run_dir / "signoff"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    kit = open_kit(cfg.kit)
+    spec = sdc.load_spec()
+    cells = [cfg.cell_name(c) for c in cfg.cells]
+    report: dict = {"config": cfg.name, "sections": {}}
+    all_results: list[gates.GateResult] = []
+    timings: dict[str, float] = {}
+
+    def section(name: str, results: list[gates.GateResult], info: dict) -> None:
+        all_results.extend(results)
+        misses = [str(r) for r in results if not r.ok]
+        report["sections"][name] = {"ok": not misses, "checks": len(results),
+                                    "misses": misses, **info}
+        _log(f"{name}: {len(results)} checks, {len(misses)} missed")
+
+    # ---- corners: radius and labels ------------------------------------------
+    t0 = time.perf_counter()
+    cs = records.load(run_dir / "corners" / "corners.json", records.CornerSet)
+    radius_res = corners.check_radii(cs)
+    section("radius", radius_res, {"radii": {c.name: c.radius for c in cs.corners}})
+    label_res = corners.check_labels(cs)
+    section("labels", label_res, {"labels": {c.name: c.label for c in cs.corners}})
+    report["pca"] = {"k": cs.k, "explained_variance": cs.explained_variance[:cs.k + 2],
+                     "fractions": {c.name: c.fraction for c in cs.corners},
+                     "rules": {c.name: c.rule for c in cs.corners}}
+
+    # ---- playback of every fitted corner ----------------------------------------
+    fits = json.loads((run_dir / "fit" / "fit.json").read_text())
+    by_name = {c.name: c for c in cs.corners}
+    pb_results, pb_info = [], {}
+    for name in cfg.characterise:
+        c = by_name[name]
+        lc = fit.libcorner_name(c)
+        model = run_dir / "fit" / "models" / lc / "models.lib.sp"
+        _, res = fit.playback(kit, out_dir / "playback" / lc, {}, c.figures, model_path=model)
+        pb_results += res
+        pb_info[lc] = {"worst_of_gate": max(abs(r.value) / r.limit for r in res),
+                       "errors": {r.where: r.value for r in res}}
+    section("playback", pb_results, pb_info)
+    if "TT" in fits:
+        report["tt_nominal_vs_mc_mean"] = {
+            dev: {k: v["error"] for k, v in d["playback"].items()}
+            for dev, d in fits["TT"]["devices"].items()}
+    timings["corners_fit_checks"] = time.perf_counter() - t0
+
+    # ---- Liberty: OpenSTA reads, Yosys maps ------------------------------------
+    t0 = time.perf_counter()
+    libs = sorted((run_dir / "liberty").glob("*.lib"))
+    if not libs:
+        raise FileNotFoundError(f"{run_dir / 'liberty'} holds no Liberty: run `wacor char`")
+    sta_res = []
+    for lib in libs:
+        try:
+            sta.read_check([lib], out_dir / "sta_read" / lib.stem)
+            sta_res.append(gates.zero_count(0, "sta_warnings", lib.name))
+        except sta.StaError as exc:
+            sta_res.append(gates.zero_count(max(1, len(exc.lines or [])), "sta_warnings",
+                                            f"{lib.name}: {exc}"))
+    section("sta_read", sta_res, {"libraries": [p.name for p in libs]})
+    ys_res = []
+    for lib in libs:
+        try:
+            m = synth.map_and_prove(lib, out_dir / "yosys" / lib.stem)
+            ys_res.append(m.equivalence)
+        except synth.YosysError as exc:
+            ys_res.append(gates.zero_count(1, "yosys", f"{lib.name}: {exc}"))
+    section("yosys", ys_res, {})
+    timings["liberty_checks"] = time.perf_counter() - t0
+
+    # ---- against the kit's tt tables ----------------------------------------
+    t0 = time.perf_counter()
+    kit_lib = read_kit_library(kit_liberty_path(kit, cfg.library), cells)
+    kit_res, kit_info = [], {}
+    for family in ("tt", "kit_tt"):
+        for kind in cfg.netlist_kinds:
+            p = run_dir / "char" / family / kind / "cells.json"
+            ours = records.load(p, list[records.CellChar])
+            cmp_ = compare.compare_with_kit(ours, kit_lib.cells)
+            kit_info[f"{family}/{kind}"] = cmp_.summary()
+            if family == "tt":  # the gate: our re-characterised tt vs the kit's tables
+                kit_res.append(cmp_.gate)
+                kit_res += cmp_.senses
+    fam = {f: {k: kit_info[f"{f}/{k}"]["median_abs"] for k in cfg.netlist_kinds}
+           for f in ("tt", "kit_tt")}
+    closer = {k: ("legacy (tt)" if fam["tt"][k] < fam["kit_tt"][k] else "combined (kit_tt)")
+              for k in cfg.netlist_kinds}
+    section("kit_median", kit_res, {"comparisons": kit_info, "family_medians": fam,
+                                    "kit_tables_follow_more_closely": closer})
+    timings["kit_compare"] = time.perf_counter() - t0
+
+    # ---- off-grid and path at each ep corner --------------------------------
+    netlist_dir = out_dir / "netlists"
+    nets = [cell_netlist(kit, cfg.library, c, "extracted", netlist_dir).path for c in cells]
+    header = kit_lib.header
+    for lc in _ep_corners(run_dir):
+        t0 = time.perf_counter()
+        lib = liberty.library_path(run_dir, cfg.library, lc, header)
+        models = run_dir / "fit" / "models" / lc / "models.lib.sp"
+        sim = offgrid.char_simulator(models, "extracted", header, out_dir / "offgrid" / lc)
+        og = offgrid.check_offgrid(lib, sim, out_dir / "offgrid" / lc / "sta", cells=cells)
+        section(f"offgrid_{lc}", og.results, og.summary())
+        timings[f"offgrid_{lc}"] = time.perf_counter() - t0
+        t0 = time.perf_counter()
+        pr = pathcheck.check_path(out_dir / "path" / lc, lib, models, nets,
+                                  spec.rc_rules(lc), lc, spec)
+        section(f"path_{lc}", pr.gates, pr.summary())
+        timings[f"path_{lc}"] = time.perf_counter() - t0
+
+    report["timings_s"] = {k: round(v, 2) for k, v in timings.items()}
+    stage_t = run_dir / "timings.json"
+    if stage_t.exists():
+        report["stage_timings_s"] = json.loads(stage_t.read_text())
+    report["ok"] = all(r.ok for r in all_results)
+    report["gates"] = _gate_dicts(all_results)
+    records.save(out_dir / "report.json", report)
+    (out_dir / "report.md").write_text(markdown(report))
+    gates.require(all_results)  # only a passing sign-off marks the stage done (cli)
+    return report
+
+
+def _pct(x: float) -> str:
+    return f"{100 * x:+.2f} %"
+
+
+def markdown(rep: dict) -> str:
+    """A short human report of the sign-off figures."""
+    s = rep["sections"]
+    lines = [f"# Wacor sign-off report ({rep['config']})", "",
+             f"Overall: **{'PASS' if rep.get('ok') else 'FAIL'}**", "",
+             "| section | checks | missed |", "|---|---|---|"]
+    for name, sec in s.items():
+        lines.append(f"| {name} | {sec['checks']} | {len(sec['misses'])} |")
+    p = rep["pca"]
+    lines += ["", "## Corners", "",
+              f"k = {p['k']}; explained variance (first components): "
+              + ", ".join(f"{v:.3f}" for v in p["explained_variance"]), "",
+              "| corner | label | radius | Eq. 4 fraction | rule |", "|---|---|---|---|---|"]
+    for name, r in s["radius"]["radii"].items():
+        lines.append(f"| {name} | {s['labels']['labels'].get(name, '')} | {r:.12f} | "
+                     f"{p['fractions'][name]:.3f} | {p['rules'][name]} |")
+    lines += ["", "## Playback (fitted corners, fresh ngspice run)", ""]
+    for lc, info in s["playback"].items():
+        if not isinstance(info, dict) or "errors" not in info:
+            continue
+        lines.append(f"- {lc}: worst {info['worst_of_gate']:.3f} of the gate")
+        for k, v in info["errors"].items():
+            unit = f"{1000 * v:+.3f} mV" if k.endswith("_vt_v") else _pct(v)
+            lines.append(f"  - {k}: {unit}")
+    km = s["kit_median"]
+    lines += ["", "## Against the kit's tt tables", "",
+              "| models | netlist | median abs error |", "|---|---|---|"]
+    for key, cmp_ in km["comparisons"].items():
+        fam, kind = key.split("/")
+        lines.append(f"| {fam} | {kind} | {100 * cmp_['median_abs']:.2f} % |")
+    lines += ["", f"The kit's tables follow more closely: {km['kit_tables_follow_more_closely']}",
+              "", "Per arc and table (our tt):", "",
+              "| netlist | cell | arc | table | median | worst |", "|---|---|---|---|---|---|"]
+    for key, cmp_ in km["comparisons"].items():
+        if not key.startswith("tt/"):
+            continue
+        for a in cmp_["arcs"]:
+            lines.append(f"| {key.split('/')[1]} | {a['cell'].split('__')[-1]} | {a['arc']} | "
+                         f"{a['table']} | {_pct(a['median_signed'])} | {_pct(a['worst'])} |")
+    for name, sec in s.items():
+        if name.startswith("offgrid_"):
+            w = sec.get("worst", {})
+            lines += ["", f"## Off-grid ({name[8:]})", "",
+                      f"{sec.get('points')} points, {sec['checks']} checks; worst "
+                      f"{w.get('ratio_of_allowed', float('nan')):.3f} of the allowed error at "
+                      f"{w.get('where', '')}"]
+        if name.startswith("path_"):
+            lines += ["", f"## Placed-and-routed path ({name[5:]})", "",
+                      "```", json.dumps({k: v for k, v in sec.items()
+                                         if k not in ("misses",)}, indent=1)[:4000], "```"]
+    if "stage_timings_s" in rep:
+        lines += ["", "## Wall times (s)", "", "| stage | s |", "|---|---|"]
+        lines += [f"| {k} | {v} |" for k, v in rep["stage_timings_s"].items()]
+        lines += [f"| signoff: {k} | {v} |" for k, v in rep["timings_s"].items()]
+    return "\n".join(lines) + "\n"
