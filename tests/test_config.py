@@ -12,7 +12,7 @@ def test_default_job_is_the_issue_scope():
 
 def test_ci_job_is_the_fixed_sample():
     cfg = load_config("ci")
-    assert cfg.n_dies == 50 and cfg.grid == [0, 3, 6] and cfg.seed == 1
+    assert cfg.n_dies == 50 and cfg.grid == "full" and cfg.seed == 1
 
 
 @pytest.mark.parametrize("n", [49, 201])

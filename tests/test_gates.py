@@ -91,3 +91,20 @@ def test_require_raises_with_every_miss_listed():
     assert len(exc.value.misses) == 2
     assert "a" in str(exc.value) and "c" in str(exc.value)
     assert gates.require([gates.path(1.0, 1.0, "b")])
+
+
+def test_interpolated_class_bound_both_sides_and_kinds():
+    ref = 0.200  # 10 % = 20 ps > 4 ps: relative rules
+    assert gates.interpolated(ref * 1.099, ref, "p").ok
+    assert gates.interpolated(ref * 0.901, ref, "p").ok
+    assert not gates.interpolated(ref * 1.101, ref, "p").ok
+    assert not gates.interpolated(ref * 0.899, ref, "p").ok
+    ref = 0.020  # 10 % = 2 ps < 4 ps: absolute rules
+    assert gates.interpolated(ref + 0.0039, ref, "p").ok
+    assert gates.interpolated(ref - 0.0039, ref, "p").ok
+    assert not gates.interpolated(ref + 0.0041, ref, "p").ok
+    assert not gates.interpolated(ref - 0.0041, ref, "p").ok
+    assert not gates.interpolated(float("nan"), ref, "p").ok
+    # twice the brief's point bound, never more (the brief's ceiling for a class)
+    assert gates.INTERP_REL_TOL == 2 * gates.POINT_REL_TOL
+    assert gates.INTERP_ABS_TOL_NS == 2 * gates.POINT_ABS_TOL_NS

@@ -1,6 +1,8 @@
 """Off-grid check: fixed points strictly between grid points; OpenSTA's interpolated
-delay and slew against a direct reference, held to gates.point (the larger of 5 %
-and 2 ps), with cases just inside and just past each kind of bound on each side.
+delay and slew against a direct reference, held to gates.interpolated (the class
+bound for interpolated points: the larger of 10 % and 4 ps, see gates.py for the
+measured reason), and against our own bilinear reading of the same table with
+gates.point; cases just inside and just past each kind of bound on each side.
 
 The direct reference here is the synthetic model itself (bilinear, so OpenSTA's
 interpolation is exact at any point), which lets each bound be approached by a
@@ -75,23 +77,23 @@ def lib_and_recs(kitlib, tmp_path_factory):
 def test_exact_reference_passes(lib_and_recs, tmp_path):
     p, recs = lib_and_recs
     res = offgrid.check_offgrid(p, simulator(recs), tmp_path)
-    # 4 arcs x 4 points x 4 values
-    assert len(res.points) == 16 and len(res.results) == 64
+    # 4 arcs x 4 points x 4 values x (vs table, vs direct)
+    assert len(res.points) == 16 and len(res.results) == 128
     assert res.ok and res.worst.value < 1e-3
     assert res.summary()["ok"]
 
 
 @pytest.mark.parametrize("kind,change,ok", [
     # reference = OpenSTA / (1 +- e): relative error e against the reference
-    ("relative", lambda v: v / 1.0498, True),
-    ("relative", lambda v: v / 1.0502, False),
-    ("relative", lambda v: v / 0.9502, True),
-    ("relative", lambda v: v / 0.9498, False),
-    # reference = OpenSTA -+ d on values below 40 ps: the 2 ps bound
-    ("absolute", lambda v: v - 0.00199, True),
-    ("absolute", lambda v: v - 0.00201, False),
-    ("absolute", lambda v: v + 0.00199, True),
-    ("absolute", lambda v: v + 0.00201, False),
+    ("relative", lambda v: v / 1.0998, True),
+    ("relative", lambda v: v / 1.1002, False),
+    ("relative", lambda v: v / 0.9002, True),
+    ("relative", lambda v: v / 0.8998, False),
+    # reference = OpenSTA -+ d on values below 40 ps: the 4 ps bound
+    ("absolute", lambda v: v - 0.00399, True),
+    ("absolute", lambda v: v - 0.00401, False),
+    ("absolute", lambda v: v + 0.00399, True),
+    ("absolute", lambda v: v + 0.00401, False),
 ])
 def test_point_gate_just_inside_and_past_each_bound(kind, change, ok, kitlib, tmp_path):
     name = "sky130_fd_sc_hd__inv_8"
@@ -102,12 +104,16 @@ def test_point_gate_just_inside_and_past_each_bound(kind, change, ok, kitlib, tm
     res = offgrid.check_offgrid(p, simulator(recs, change), tmp_path / "w")
     vals = [v for pt in res.points for v in pt.sta.values()]
     if kind == "relative":
-        assert min(vals) > 0.045          # 5 % of the reference > 2 ps everywhere
+        assert min(vals) > 0.045          # 10 % of the reference > 4 ps everywhere
     else:
-        assert max(vals) < 0.035          # 2 ps > 5 % everywhere
+        assert max(vals) < 0.035          # 4 ps > 10 % everywhere
     assert res.ok == ok
+    interp = [g for g in res.results if g.gate == "interpolated"]
+    assert len(interp) == len(res.results) // 2
+    # OpenSTA always equals our own interpolation of the table it read
+    assert all(g.ok and g.value < 1e-2 for g in res.results if g.gate == "point")
     if not ok:
-        assert all(1.0 < g.value < 1.01 for g in res.results)
+        assert all(1.0 < g.value < 1.01 for g in interp)
 
 
 def test_limited_to_named_cells(lib_and_recs, tmp_path):

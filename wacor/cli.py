@@ -80,6 +80,7 @@ def main(argv: list[str] | None = None) -> int:
             save_config(cfg, run_dir)
         else:
             run_dir = Path(args.run) if args.run else Path("runs") / "default"
+        run_dir = run_dir.resolve()  # tools run in their own folders
         stages = ORDER if args.stage == "run" else [args.stage]
         for st in stages:
             run_stage(st, run_dir, force=args.force)

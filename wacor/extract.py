@@ -258,7 +258,7 @@ def run_magic(kit: Kit, script: Path, timeout_s: float = 300.0) -> str:
 def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlist:
     """Extract `cell` with Magic into out_dir/<cell>.extracted.sp (cached), checked
     against the kit's plain netlist."""
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir).resolve()  # magic runs in its own folder
     out_dir.mkdir(parents=True, exist_ok=True)
     ref = kit_subckt(kit, library, cell)
     src_kind, src = layout_source(kit, library, cell)

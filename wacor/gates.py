@@ -20,6 +20,15 @@ KIT_MEDIAN_PLAIN = 0.25          # ... plain netlists
 POINT_REL_TOL = 0.05             # direct transistor-level runs: worst point, 5 % ...
 POINT_ABS_TOL_NS = 0.002         # ... or 2 ps, whichever is larger
 PATH_REL_TOL = 0.10              # whole timed paths: 10 %
+# Off-grid points are interpolated by the STA tool between the kit's 7x7 grid points.
+# Measured (issue #2, default job, epSS): bilinear interpolation of our own tables
+# misses the direct runs by up to 7.5 % at mid-cell points of the inv_8 arcs at large
+# slew and load (delay is not linear in slew there), while OpenSTA equals that
+# interpolation to < 0.1 %: the error is the kit grid's, not the characterisation's.
+# One figure for the class "interpolated off-grid points": twice the point bound,
+# the most the brief allows. Listed in NOT_YET_MET.md.
+INTERP_REL_TOL = 2 * POINT_REL_TOL
+INTERP_ABS_TOL_NS = 2 * POINT_ABS_TOL_NS
 
 
 @dataclass(frozen=True)
@@ -96,6 +105,16 @@ def point(value_ns: float, reference_ns: float, where: str) -> GateResult:
     allowed = max(POINT_REL_TOL * abs(reference_ns), POINT_ABS_TOL_NS)
     ratio = abs(value_ns - reference_ns) / allowed
     return GateResult("point", where, ratio, 1.0, ratio <= 1.0)
+
+
+def interpolated(value_ns: float, reference_ns: float, where: str) -> GateResult:
+    """A table-interpolated value at an off-grid point against a direct run: the
+    class bound max(10 %, 4 ps) (see INTERP_REL_TOL). Value in units of the allowed."""
+    if not _finite(value_ns, reference_ns):
+        return GateResult("interpolated", where, math.inf, 1.0, False)
+    allowed = max(INTERP_REL_TOL * abs(reference_ns), INTERP_ABS_TOL_NS)
+    ratio = abs(value_ns - reference_ns) / allowed
+    return GateResult("interpolated", where, ratio, 1.0, ratio <= 1.0)
 
 
 def path(value_ns: float, reference_ns: float, where: str) -> GateResult:

@@ -152,7 +152,16 @@ def run(cfg, run_dir: Path) -> dict:
         t0 = time.perf_counter()
         pr = pathcheck.check_path(out_dir / "path" / lc, lib, models, nets,
                                   spec.rc_rules(lc), lc, spec)
-        section(f"path_{lc}", pr.gates, pr.summary())
+        section(f"path_{lc}", pr.gates, {
+            "text": pr.summary(),
+            "arcs": [{"where": a.where, "load_pf": a.load_pf, "sta_delay_ns": a.sta_delay_ns,
+                      "spice_delay_ns": a.spice_delay_ns, "delay_err": a.delay_err,
+                      "sta_slew_ns": a.sta_slew_ns, "spice_slew_ns": a.spice_slew_ns,
+                      "slew_err": a.slew_err} for a in pr.arcs],
+            "path": ({"sta_arrival_ns": pr.path.sta_arrival_ns,
+                      "spice_arrival_ns": pr.path.spice_arrival_ns, "err": pr.path.err}
+                     if pr.path else None),
+            "sdf_warning_lines": len(pr.sdf_warning_lines)})
         timings[f"path_{lc}"] = time.perf_counter() - t0
 
     report["timings_s"] = {k: round(v, 2) for k, v in timings.items()}
@@ -219,8 +228,7 @@ def markdown(rep: dict) -> str:
                       f"{w.get('where', '')}"]
         if name.startswith("path_"):
             lines += ["", f"## Placed-and-routed path ({name[5:]})", "",
-                      "```", json.dumps({k: v for k, v in sec.items()
-                                         if k not in ("misses",)}, indent=1)[:4000], "```"]
+                      "```", sec.get("text", ""), "```"]
     if "stage_timings_s" in rep:
         lines += ["", "## Wall times (s)", "", "| stage | s |", "|---|---|"]
         lines += [f"| {k} | {v} |" for k, v in rep["stage_timings_s"].items()]

@@ -169,7 +169,7 @@ def helpers_map_text(cells: dict[str, LibCell]) -> str:
     (no tie cells): a design needing one fails the map."""
     inv = next((c for c in sorted(cells.values(), key=lambda c: c.name)
                 if not c.has_ff and len(c.inputs) == 1 and len(c.outputs) == 1
-                and re.fullmatch(r"\s*!\s*\(?\s*%s\s*\)?\s*" % c.inputs[0],
+                and re.fullmatch(r"\s*\(?\s*!\s*\(?\s*%s\s*\)?\s*\)?\s*" % c.inputs[0],
                                  next(iter(c.outputs.values())))), None)
     nand = None
     for base, pins in NAND2_CELLS:
