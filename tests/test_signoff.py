@@ -162,3 +162,18 @@ def test_stage_timings_recorded(ci_run):
     t = json.loads((ci_run / "timings.json").read_text())
     assert set(t) >= {"mc", "corners", "fit", "char", "liberty", "signoff"}
     assert all(v > 0 for v in t.values())
+
+
+def test_committed_samples_read_clean_and_have_the_issue_shapes(tmp_path):
+    from pathlib import Path
+    samples = Path(__file__).resolve().parents[1] / "samples"
+    libs = sorted(samples.glob("*.lib"))
+    assert {p.name for p in libs} == {f"{LIB}__tt_025C_1v80.lib", f"{LIB}__epSS_025C_1v80.lib"}
+    sta.read_check(libs, tmp_path)     # raises on any Warning/Error line
+    cs = json.loads((samples / "corners.json").read_text())
+    assert set(cs) == {"k", "explained_variance", "corners"}
+    for c in cs["corners"]:
+        assert {"name", "label", "levels", "x", "radius", "figures"} <= set(c)
+    fit = json.loads((samples / "fit.json").read_text())
+    pb = fit["SS"]["pmos"]["playback"]["pmos_short_wide_ion_a"]
+    assert set(pb) == {"target", "model", "error"}

@@ -52,7 +52,12 @@ class Config:
 
     @property
     def n_workers(self) -> int:
-        return self.workers or max(1, os.cpu_count() or 1)
+        if self.workers:
+            return self.workers
+        try:  # the cores this process may use (CI may have 2 of a larger machine)
+            return max(1, len(os.sched_getaffinity(0)))
+        except AttributeError:
+            return max(1, os.cpu_count() or 1)
 
     def cell_name(self, cell: str) -> str:
         return f"{self.library}__{cell}"

@@ -225,7 +225,10 @@ def markdown(rep: dict) -> str:
             lines += ["", f"## Off-grid ({name[8:]})", "",
                       f"{sec.get('points')} points, {sec['checks']} checks; worst "
                       f"{w.get('ratio_of_allowed', float('nan')):.3f} of the allowed error at "
-                      f"{w.get('where', '')}"]
+                      f"{w.get('where', '')} (class bound for interpolated points, "
+                      f"max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) "
+                      f"the worst is {sec.get('worst_vs_brief_point_bound', float('nan')):.3f} "
+                      f"of the allowed error (listed in NOT_YET_MET.md)."]
         if name.startswith("path_"):
             lines += ["", f"## Placed-and-routed path ({name[5:]})", "",
                       "```", sec.get("text", ""), "```"]

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Copy the committed samples out of a finished run folder (default runs/default):
+the tt and ep Liberty files, corners.json and fit.json in the issue's shapes, the
+corner plots and the sign-off report."""
+import json
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def main(run_dir: Path) -> None:
+    out = ROOT / "samples"
+    out.mkdir(exist_ok=True)
+    if not (run_dir / "signoff" / "done.json").exists():
+        sys.exit(f"{run_dir}: sign-off has not passed; samples are taken only from a passing run")
+    for lib in sorted((run_dir / "liberty").glob("*.lib")):
+        shutil.copy(lib, out / lib.name)
+    cs = json.loads((run_dir / "corners" / "corners.json").read_text())
+    keep = ("name", "label", "levels", "x", "radius", "figures", "fraction", "rule")
+    (out / "corners.json").write_text(json.dumps({
+        "k": cs["k"], "explained_variance": cs["explained_variance"],
+        "corners": [{k: c[k] for k in keep} for c in cs["corners"]]}, indent=1) + "\n")
+    fit = json.loads((run_dir / "fit" / "fit.json").read_text())
+    (out / "fit.json").write_text(json.dumps(
+        {name: {dev: {"params": d["params"], "playback": d["playback"]}
+                for dev, d in cf["devices"].items()} for name, cf in fit.items()},
+        indent=1) + "\n")
+    for png in ("ion.png", "vt.png"):
+        shutil.copy(run_dir / "corners" / png, out / png)
+    shutil.copy(run_dir / "corners" / "variance.txt", out / "variance.txt")
+    shutil.copy(run_dir / "signoff" / "report.md", out / "report.md")
+    print(f"samples written from {run_dir}")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "runs" / "default")
