@@ -24,7 +24,7 @@ CELLS = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"]
 
 # ------------------------------------------------------------------ unit pieces
 def test_spef_network_reader_and_load_network():
-    nets = pc.read_spef(CASES / "small.spef")
+    nets = pc.read_spef(CASES / "small_spef.txt")
     assert set(nets) == {"a", "y"}
     y = nets["y"]
     assert y.total_pf == pytest.approx(0.004)
@@ -48,7 +48,7 @@ def test_spef_network_reader_and_load_network():
 
 def test_spef_cap_sum_must_match_the_dnet_total(tmp_path):
     bad = tmp_path / "bad.spef"
-    bad.write_text((CASES / "small.spef").read_text().replace("*D_NET *2 4.0", "*D_NET *2 5.0"))
+    bad.write_text((CASES / "small_spef.txt").read_text().replace("*D_NET *2 4.0", "*D_NET *2 5.0"))
     with pytest.raises(pc.PathCheckError, match="caps sum"):
         pc.read_spef(bad)
 
