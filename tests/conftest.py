@@ -18,3 +18,22 @@ def ci_run() -> Path:
     rc = cli.main(["run", "--config", "ci", "--run", str(run_dir)])
     assert rc == 0, f"wacor run --config ci failed (exit {rc}); see {run_dir}/signoff/report.md"
     return run_dir
+
+
+@pytest.fixture(scope="session")
+def kit():
+    """The installed sky130A kit; a machine without it reports `nokit`, the only
+    reason a test may skip."""
+    from wacor.kit import NoKit, open_kit
+    try:
+        return open_kit("sky130A")
+    except NoKit as exc:
+        pytest.skip(f"nokit: {exc}")
+
+
+@pytest.fixture(scope="session")
+def kitlib(kit):
+    """The kit's hd tt Liberty: header and the two cells of issue #2."""
+    from wacor.kitlib import kit_liberty_path, read_kit_library
+    lib = "sky130_fd_sc_hd"
+    return read_kit_library(kit_liberty_path(kit, lib), [f"{lib}__nand3_1", f"{lib}__inv_8"])

@@ -20,7 +20,7 @@ from wacor.char import (CharError, ModelSource, Thresholds, include_line, parse_
                         side_inputs_for, simulate_arc_points)
 from wacor.extract import cell_netlist
 from wacor.kit import NoKit, open_kit
-from wacor.kitlib import KitCell, KitPin, kit_liberty_path, read_kit_library
+from wacor.kitlib import KitCell, KitPin
 from wacor.models import build_model_deck
 from wacor.spice import SpiceError
 
@@ -37,18 +37,6 @@ HAND_SIDES = {
     (INV8, "A"): {},
 }
 
-
-@pytest.fixture(scope="module")
-def kit():
-    try:
-        return open_kit("sky130A")
-    except NoKit as exc:  # the only reason a test here may skip
-        pytest.skip(f"nokit: {exc}")
-
-
-@pytest.fixture(scope="module")
-def kitlib(kit):
-    return read_kit_library(kit_liberty_path(kit, LIB), [NAND3, INV8])
 
 
 @pytest.fixture(scope="module")

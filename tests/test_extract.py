@@ -28,13 +28,6 @@ EXPECTED = {
 }
 
 
-@pytest.fixture(scope="module")
-def kit():
-    try:
-        return open_kit("sky130A")
-    except NoKit as exc:  # the only reason a test here may skip
-        pytest.skip(f"nokit: {exc}")
-
 
 @pytest.fixture(scope="module")
 def nets_dir(tmp_path_factory):

@@ -17,13 +17,6 @@ SHIFTS = {d: v for d, v in json.loads((CASES / "fit_known_shifts.json").read_tex
           if d in ("nmos", "pmos")}
 
 
-@pytest.fixture(scope="module")
-def kit():
-    try:
-        return open_kit("sky130A")
-    except NoKit as exc:  # the only reason a test here may skip
-        pytest.skip(f"nokit: {exc}")
-
 
 @pytest.fixture(scope="module")
 def targets(kit, tmp_path_factory):

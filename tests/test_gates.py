@@ -108,3 +108,18 @@ def test_interpolated_class_bound_both_sides_and_kinds():
     # twice the brief's point bound, never more (the brief's ceiling for a class)
     assert gates.INTERP_REL_TOL == 2 * gates.POINT_REL_TOL
     assert gates.INTERP_ABS_TOL_NS == 2 * gates.POINT_ABS_TOL_NS
+
+
+def test_capacitance_relative_both_sides():
+    assert gates.capacitance(0.0020998, 0.002, "A").ok        # +4.99 %
+    assert gates.capacitance(0.001901, 0.002, "A").ok
+    assert not gates.capacitance(0.002102, 0.002, "A").ok     # +5.1 %
+    assert not gates.capacitance(0.001898, 0.002, "A").ok
+    assert not gates.capacitance(2.0, 0.002, "A").ok          # fF written as pF
+    assert not gates.capacitance(float("nan"), 0.002, "A").ok
+
+
+def test_sense_exact():
+    assert gates.sense("negative_unate", "negative_unate", "A->Y").ok
+    assert not gates.sense("positive_unate", "negative_unate", "A->Y").ok
+    assert not gates.sense("non_unate", "negative_unate", "A->Y").ok

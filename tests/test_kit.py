@@ -15,10 +15,6 @@ def test_unknown_kit_is_nokit():
         open_kit("nokit")
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit("sky130A")
-
 
 @pytest.fixture(scope="module")
 def deck(kit, tmp_path_factory):

@@ -12,20 +12,12 @@ import pytest
 from cases import synthetic
 from wacor import gates, liberty, records, sta
 from wacor.config import Config
-from wacor.kit import NoKit, open_kit
-from wacor.kitlib import DELAY_TABLES, kit_liberty_path, parse_liberty, read_kit_library
+from wacor.kitlib import DELAY_TABLES, parse_liberty
 
 LIB = "sky130_fd_sc_hd"
 NAND3 = "sky130_fd_sc_hd__nand3_1"
 INV8 = "sky130_fd_sc_hd__inv_8"
 
-
-@pytest.fixture(scope="module")
-def kitlib():
-    try:
-        return read_kit_library(kit_liberty_path(open_kit("sky130A"), LIB), list(synthetic.CELLS))
-    except NoKit as exc:
-        pytest.skip(f"nokit: {exc}")
 
 
 @pytest.fixture(scope="module")

@@ -17,13 +17,6 @@ from wacor.spice import SpiceError, run_ngspice
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    try:
-        return open_kit("sky130A")
-    except NoKit as exc:  # the only reason a test here may skip
-        pytest.skip(f"nokit: {exc}")
-
 
 @pytest.fixture(scope="module")
 def deck(kit, tmp_path_factory):

@@ -11,18 +11,11 @@ import pytest
 
 from cases import synthetic
 from wacor import liberty, offgrid
-from wacor.kit import NoKit, open_kit
-from wacor.kitlib import DELAY_TABLES, kit_liberty_path, read_kit_library
+from wacor.kit import open_kit
+from wacor.kitlib import DELAY_TABLES, kit_liberty_path
 
 LIB = "sky130_fd_sc_hd"
 
-
-@pytest.fixture(scope="module")
-def kitlib():
-    try:
-        return read_kit_library(kit_liberty_path(open_kit("sky130A"), LIB), list(synthetic.CELLS))
-    except NoKit as exc:
-        pytest.skip(f"nokit: {exc}")
 
 
 def _model(tab, s, c):

@@ -132,7 +132,8 @@ def test_liberty_as_opensta_reads_it_agrees_with_independent_runs(independent_at
         for (rp, i, j), v in zip(keys, got.values):
             rise_in = ind[(cell.name, rp, i, j, "rise")]   # output falls
             fall_in = ind[(cell.name, rp, i, j, "fall")]   # output rises
-            assert rise_in["out_edge"] == "fall" and v.sense == "negative_unate"
+            assert rise_in["out_edge"] == "fall"   # independent: the cell inverts
+            gates.require([gates.sense(v.sense, "negative_unate", f"{cell.name} {rp}")])
             checks = [gates.point(v.delay_fall, rise_in["delay"], f"{cell.name} {rp} fall"),
                       gates.point(v.delay_rise, fall_in["delay"], f"{cell.name} {rp} rise"),
                       gates.point(v.slew_fall, rise_in["slew"], f"{cell.name} {rp} fall tr"),
@@ -142,7 +143,7 @@ def test_liberty_as_opensta_reads_it_agrees_with_independent_runs(independent_at
         for pin in inputs:
             ref = [(ind[(cell.name, pin, 1, 1, e)]["cap"]) for e in ("rise", "fall")]
             ref_c = sum(ref) / 2
-            assert abs(got.pin_caps[pin] - ref_c) <= gates.POINT_REL_TOL * ref_c, pin
+            gates.require([gates.capacitance(got.pin_caps[pin], ref_c, f"{cell.name}/{pin}")])
 
 
 def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(independent_at_epss):

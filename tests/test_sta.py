@@ -7,19 +7,10 @@ import pytest
 
 from cases import synthetic
 from wacor import gates, liberty, sta
-from wacor.kit import NoKit, open_kit
-from wacor.kitlib import kit_liberty_path, read_kit_library
 
 LIB = "sky130_fd_sc_hd"
 NAND3 = "sky130_fd_sc_hd__nand3_1"
 
-
-@pytest.fixture(scope="module")
-def kitlib():
-    try:
-        return read_kit_library(kit_liberty_path(open_kit("sky130A"), LIB), list(synthetic.CELLS))
-    except NoKit as exc:
-        pytest.skip(f"nokit: {exc}")
 
 
 @pytest.fixture(scope="module")

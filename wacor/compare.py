@@ -146,10 +146,8 @@ def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> Ki
             raise CompareError(f"{c.name}: no arcs")
         for a in c.arcs:
             kt = _kit_timing(kc, a)
-            same = kt.timing_sense == a.timing_sense
-            senses.append(gates.GateResult(
-                "sense", f"{c.name} {a.related_pin}->{a.pin} {a.timing_sense} "
-                f"(kit {kt.timing_sense})", 0.0 if same else 1.0, 0.0, same))
+            senses.append(gates.sense(a.timing_sense, kt.timing_sense,
+                                      f"{c.name} {a.related_pin}->{a.pin}"))
             for name in DELAY_TABLES:
                 what = f"{c.name} {a.related_pin}->{a.pin} {name}"
                 pts, o, k, e = compare_table(getattr(a, name), kt.tables[name], what)

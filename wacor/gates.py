@@ -20,6 +20,7 @@ KIT_MEDIAN_PLAIN = 0.25          # ... plain netlists
 POINT_REL_TOL = 0.05             # direct transistor-level runs: worst point, 5 % ...
 POINT_ABS_TOL_NS = 0.002         # ... or 2 ps, whichever is larger
 PATH_REL_TOL = 0.10              # whole timed paths: 10 %
+CAP_REL_TOL = 0.05               # input pin capacitance vs an independent run: 5 %
 # Off-grid points are interpolated by the STA tool between the kit's 7x7 grid points.
 # Measured (issue #2, default job, epSS): bilinear interpolation of our own tables
 # misses the direct runs by up to 7.5 % at mid-cell points of the inv_8 arcs at large
@@ -121,6 +122,19 @@ def path(value_ns: float, reference_ns: float, where: str) -> GateResult:
     """A whole timed path's arrival against ngspice: 10 % relative."""
     err = relative_error(value_ns, reference_ns)
     return GateResult("path", where, err, PATH_REL_TOL, abs(err) <= PATH_REL_TOL)
+
+
+def capacitance(value_pf: float, reference_pf: float, where: str) -> GateResult:
+    """An input pin capacitance against an independent run: 5 % relative."""
+    err = relative_error(value_pf, reference_pf)
+    return GateResult("capacitance", where, err, CAP_REL_TOL, abs(err) <= CAP_REL_TOL)
+
+
+def sense(value: str, reference: str, where: str) -> GateResult:
+    """A timing_sense must equal the reference exactly (value 1.0 = differs)."""
+    same = value == reference
+    return GateResult("sense", f"{where} {value} (reference {reference})",
+                      0.0 if same else 1.0, 0.0, same)
 
 
 def zero_count(count: int, what: str, where: str) -> GateResult:

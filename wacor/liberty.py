@@ -476,7 +476,7 @@ def check_liberty_against(reference_cells: list[CellChar], liberty_path: Path,
     (input rise slew index i, fall slew index n-1-i, every load), OpenSTA's delay and
     slew of both output edges are checked with gates.point; the arc's timing sense is
     checked exactly (gate 'sense', 0 = same); each input capacitance is checked
-    relatively against gates.POINT_REL_TOL (gate 'capacitance').
+    relatively with gates.capacitance (5 %).
     Returns every result (ok or not); a tool warning/error raises sta.StaError.
     OpenSTA's files go to work_dir (a temporary folder when None).
     """
@@ -512,16 +512,12 @@ def check_liberty_against(reference_cells: list[CellChar], liberty_path: Path,
         for (rp, pin), arcs in groups.items():
             want = combined_sense(arcs)
             have = got.senses.get((rp, pin), "missing")
-            results.append(gates.GateResult("sense", f"{cell.name} {rp}->{pin} "
-                                            f"{have} (reference {want})",
-                                            0.0 if have == want else 1.0, 0.0, have == want))
+            results.append(gates.sense(have, want, f"{cell.name} {rp}->{pin}"))
         for p in cell.pins:
             if p.direction != "input":
                 continue
-            err = gates.relative_error(got.pin_caps.get(p.name, math.nan), p.capacitance_pf)
-            results.append(gates.GateResult("capacitance", f"{cell.name}/{p.name}", err,
-                                            gates.POINT_REL_TOL,
-                                            abs(err) <= gates.POINT_REL_TOL))
+            results.append(gates.capacitance(got.pin_caps.get(p.name, math.nan),
+                                             p.capacitance_pf, f"{cell.name}/{p.name}"))
     return results
 
 
