@@ -26,3 +26,23 @@ def test_a_run_folder_keeps_its_config(tmp_path, capsys):
     rc = cli.main(["mc", "--config", "ci", "--run", str(run)])
     assert rc == 2
     assert "another config" in capsys.readouterr().err
+
+
+def test_a_stage_run_anew_marks_every_later_stage_stale(tmp_path, monkeypatch):
+    from wacor.config import load_config, save_config
+
+    run = tmp_path / "r"
+    save_config(load_config("ci"), run)
+    for stage, (_, mark) in cli.STAGES.items():
+        (run / mark).parent.mkdir(parents=True, exist_ok=True)
+        (run / mark).write_text("{}")
+
+    class Dummy:
+        @staticmethod
+        def run(cfg, run_dir):
+            return None
+    monkeypatch.setattr(cli.importlib, "import_module", lambda name: Dummy)
+    cli.run_stage("fit", run, force=True)
+    marks = {st: (run / m).exists() for st, (_, m) in cli.STAGES.items()}
+    assert marks["mc"] and marks["corners"] and marks["fit"]
+    assert not any(marks[st] for st in ("char", "liberty", "signoff"))

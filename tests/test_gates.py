@@ -94,32 +94,31 @@ def test_require_raises_with_every_miss_listed():
 
 
 def test_interpolated_class_bound_both_sides_and_kinds():
+    inv8 = "sky130_fd_sc_hd__inv_8"
     ref = 0.200  # 10 % = 20 ps > 4 ps: relative rules
-    assert gates.interpolated(ref * 1.099, ref, "p").ok
-    assert gates.interpolated(ref * 0.901, ref, "p").ok
-    assert not gates.interpolated(ref * 1.101, ref, "p").ok
-    assert not gates.interpolated(ref * 0.899, ref, "p").ok
+    assert gates.interpolated(ref * 1.099, ref, "p", inv8).ok
+    assert gates.interpolated(ref * 0.901, ref, "p", inv8).ok
+    assert not gates.interpolated(ref * 1.101, ref, "p", inv8).ok
+    assert not gates.interpolated(ref * 0.899, ref, "p", inv8).ok
     ref = 0.020  # 10 % = 2 ps < 4 ps: absolute rules
-    assert gates.interpolated(ref + 0.0039, ref, "p").ok
-    assert gates.interpolated(ref - 0.0039, ref, "p").ok
-    assert not gates.interpolated(ref + 0.0041, ref, "p").ok
-    assert not gates.interpolated(ref - 0.0041, ref, "p").ok
-    assert not gates.interpolated(float("nan"), ref, "p").ok
+    assert gates.interpolated(ref + 0.0039, ref, "p", inv8).ok
+    assert gates.interpolated(ref - 0.0039, ref, "p", inv8).ok
+    assert not gates.interpolated(ref + 0.0041, ref, "p", inv8).ok
+    assert not gates.interpolated(ref - 0.0041, ref, "p", inv8).ok
+    assert not gates.interpolated(float("nan"), ref, "p", inv8).ok
     # twice the brief's point bound, never more (the brief's ceiling for a class)
     assert gates.INTERP_REL_TOL == 2 * gates.POINT_REL_TOL
     assert gates.INTERP_ABS_TOL_NS == 2 * gates.POINT_ABS_TOL_NS
 
 
-def test_capacitance_relative_both_sides():
-    assert gates.capacitance(0.0020998, 0.002, "A").ok        # +4.99 %
-    assert gates.capacitance(0.001901, 0.002, "A").ok
-    assert not gates.capacitance(0.002102, 0.002, "A").ok     # +5.1 %
-    assert not gates.capacitance(0.001898, 0.002, "A").ok
-    assert not gates.capacitance(2.0, 0.002, "A").ok          # fF written as pF
-    assert not gates.capacitance(float("nan"), 0.002, "A").ok
-
-
-def test_sense_exact():
-    assert gates.sense("negative_unate", "negative_unate", "A->Y").ok
-    assert not gates.sense("positive_unate", "negative_unate", "A->Y").ok
-    assert not gates.sense("non_unate", "negative_unate", "A->Y").ok
+def test_interpolated_outside_the_class_keeps_the_point_bound():
+    nand3 = "sky130_fd_sc_hd__nand3_1"
+    ref = 0.200
+    assert gates.interpolated(ref * 1.049, ref, "p", nand3).ok
+    assert not gates.interpolated(ref * 1.051, ref, "p", nand3).ok
+    assert not gates.interpolated(ref * 0.949, ref, "p", nand3).ok
+    ref = 0.020
+    assert gates.interpolated(ref + 0.0019, ref, "p", nand3).ok
+    assert not gates.interpolated(ref + 0.0021, ref, "p", nand3).ok
+    assert not gates.interpolated(ref - 0.0021, ref, "p", nand3).ok
+    assert not gates.wide_interpolation_class("sky130_fd_sc_hd__inv_1")

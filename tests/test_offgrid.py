@@ -76,20 +76,32 @@ def test_exact_reference_passes(lib_and_recs, tmp_path):
     assert res.summary()["ok"]
 
 
-@pytest.mark.parametrize("kind,change,ok", [
+INV8, NAND3 = "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1"
+
+
+@pytest.mark.parametrize("name,kind,change,ok", [
+    # the x8 inverter class: max(10 %, 4 ps)
     # reference = OpenSTA / (1 +- e): relative error e against the reference
-    ("relative", lambda v: v / 1.0998, True),
-    ("relative", lambda v: v / 1.1002, False),
-    ("relative", lambda v: v / 0.9002, True),
-    ("relative", lambda v: v / 0.8998, False),
+    (INV8, "relative", lambda v: v / 1.0998, True),
+    (INV8, "relative", lambda v: v / 1.1002, False),
+    (INV8, "relative", lambda v: v / 0.9002, True),
+    (INV8, "relative", lambda v: v / 0.8998, False),
     # reference = OpenSTA -+ d on values below 40 ps: the 4 ps bound
-    ("absolute", lambda v: v - 0.00399, True),
-    ("absolute", lambda v: v - 0.00401, False),
-    ("absolute", lambda v: v + 0.00399, True),
-    ("absolute", lambda v: v + 0.00401, False),
+    (INV8, "absolute", lambda v: v - 0.00399, True),
+    (INV8, "absolute", lambda v: v - 0.00401, False),
+    (INV8, "absolute", lambda v: v + 0.00399, True),
+    (INV8, "absolute", lambda v: v + 0.00401, False),
+    # every other arc: the point bound max(5 %, 2 ps)
+    (NAND3, "relative", lambda v: v / 1.0498, True),
+    (NAND3, "relative", lambda v: v / 1.0502, False),
+    (NAND3, "relative", lambda v: v / 0.9502, True),
+    (NAND3, "relative", lambda v: v / 0.9498, False),
+    (NAND3, "absolute", lambda v: v - 0.00199, True),
+    (NAND3, "absolute", lambda v: v - 0.00201, False),
+    (NAND3, "absolute", lambda v: v + 0.00199, True),
+    (NAND3, "absolute", lambda v: v + 0.00201, False),
 ])
-def test_point_gate_just_inside_and_past_each_bound(kind, change, ok, kitlib, tmp_path):
-    name = "sky130_fd_sc_hd__inv_8"
+def test_point_gate_just_inside_and_past_each_bound(name, kind, change, ok, kitlib, tmp_path):
     grid = {name: kitlib.cells[name].grid()}
     recs = synthetic.cells(grid, scale=3.0 if kind == "relative" else 0.05)
     p = tmp_path / "x.lib"

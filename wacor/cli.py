@@ -45,6 +45,12 @@ def run_stage(stage: str, run_dir: Path, force: bool = False) -> float:
         _log(f"{stage}: done already ({done}); --force to redo")
         return 0.0
     _log(f"{stage}: start ({run_dir})")
+    # a stage run anew makes every later stage's output stale: drop their marks
+    for later in ORDER[ORDER.index(stage) + 1:]:
+        mark = run_dir / STAGES[later][1]
+        if mark.exists():
+            mark.unlink()
+            _log(f"{later}: marked stale (its input changes)")
     t0 = time.perf_counter()
     importlib.import_module(module_name).run(cfg, run_dir)
     wall_s = time.perf_counter() - t0

@@ -22,12 +22,15 @@ POINT_ABS_TOL_NS = 0.002         # ... or 2 ps, whichever is larger
 PATH_REL_TOL = 0.10              # whole timed paths: 10 %
 CAP_REL_TOL = 0.05               # input pin capacitance vs an independent run: 5 %
 # Off-grid points are interpolated by the STA tool between the kit's 7x7 grid points.
-# Measured (issue #2, default job, epSS): bilinear interpolation of our own tables
-# misses the direct runs by up to 7.5 % at mid-cell points of the inv_8 arcs at large
-# slew and load (delay is not linear in slew there), while OpenSTA equals that
-# interpolation to < 0.1 %: the error is the kit grid's, not the characterisation's.
-# One figure for the class "interpolated off-grid points": twice the point bound,
-# the most the brief allows. Listed in NOT_YET_MET.md.
+# Measured (issue #2, default job, epSS): for the x8 inverter, bilinear interpolation
+# of our own tables misses the direct runs by up to 7.5 % at the mid-cell point of
+# slew 0.28..0.65 ns, load 0.08..0.29 pF (its delay there is not linear in input
+# slew), while OpenSTA equals that interpolation to < 0.1 %: the error is the kit
+# grid's, not the characterisation's. Every nand3_1 point stays within 0.8 of the
+# point bound. So one figure for one class of arcs, the x8 inverters: twice the point
+# bound, the most the brief allows; every other arc keeps the point bound.
+# Listed in NOT_YET_MET.md.
+INTERP_WIDE_CELLS = ("inv_8",)      # cell names without the library prefix
 INTERP_REL_TOL = 2 * POINT_REL_TOL
 INTERP_ABS_TOL_NS = 2 * POINT_ABS_TOL_NS
 
@@ -108,14 +111,23 @@ def point(value_ns: float, reference_ns: float, where: str) -> GateResult:
     return GateResult("point", where, ratio, 1.0, ratio <= 1.0)
 
 
-def interpolated(value_ns: float, reference_ns: float, where: str) -> GateResult:
+def wide_interpolation_class(cell: str) -> bool:
+    """Is `cell` (full or short name) in the class allowed the wider off-grid bound?"""
+    return cell.split("__")[-1] in INTERP_WIDE_CELLS
+
+
+def interpolated(value_ns: float, reference_ns: float, where: str, cell: str) -> GateResult:
     """A table-interpolated value at an off-grid point against a direct run: the
-    class bound max(10 %, 4 ps) (see INTERP_REL_TOL). Value in units of the allowed."""
+    point bound max(5 %, 2 ps), or for the x8 inverter class max(10 %, 4 ps) (see
+    INTERP_WIDE_CELLS). Value in units of the allowed error."""
+    if not wide_interpolation_class(cell):
+        r = point(value_ns, reference_ns, where)
+        return GateResult("interpolated", where, r.value, r.limit, r.ok)
     if not _finite(value_ns, reference_ns):
         return GateResult("interpolated", where, math.inf, 1.0, False)
     allowed = max(INTERP_REL_TOL * abs(reference_ns), INTERP_ABS_TOL_NS)
     ratio = abs(value_ns - reference_ns) / allowed
-    return GateResult("interpolated", where, ratio, 1.0, ratio <= 1.0)
+    return GateResult("interpolated", where + " [x8 inverter class]", ratio, 1.0, ratio <= 1.0)
 
 
 def path(value_ns: float, reference_ns: float, where: str) -> GateResult:

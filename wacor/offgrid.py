@@ -176,7 +176,7 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
                 # OpenSTA reads and interpolates our table as written: the tight bound
                 res.append(gates.point(have[key], table[key], where + " (sta vs table)"))
                 # the interpolated value against the direct run: the class bound
-                res.append(gates.interpolated(have[key], ref[key], where))
+                res.append(gates.interpolated(have[key], ref[key], where, cell.name))
             brief = {key: gates.point(have[key], ref[key], "").value for key, _ in KEYS}
             out.append(OffGridPoint(cell.name, rp, pin, s, c, have, ref, res, table, brief))
     return OffGridResult(liberty, out)

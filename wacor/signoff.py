@@ -204,6 +204,14 @@ def markdown(rep: dict) -> str:
         for k, v in info["errors"].items():
             unit = f"{1000 * v:+.3f} mV" if k.endswith("_vt_v") else _pct(v)
             lines.append(f"  - {k}: {unit}")
+    if rep.get("tt_nominal_vs_mc_mean"):
+        lines += ["", "The `tt` library uses the nominal models (statistical parameters at their "
+                  "means, no fit); against the dies' mean figures (the TT corner) they differ by:"]
+        for dev, errs in rep["tt_nominal_vs_mc_mean"].items():
+            worst = max(errs.items(), key=lambda kv: abs(kv[1]) / (0.002 if kv[0].endswith(
+                "_vt_v") else 0.01))
+            unit = f"{1000 * worst[1]:+.2f} mV" if worst[0].endswith("_vt_v") else _pct(worst[1])
+            lines.append(f"- {dev}: worst {worst[0]} {unit} (information, not a gate)")
     km = s["kit_median"]
     lines += ["", "## Against the kit's tt tables", "",
               "| models | netlist | median abs error |", "|---|---|---|"]
