@@ -89,10 +89,11 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   the pin between the settled states ÷ the swing, mean of rise and fall. 1 ps step.
   The kit's combined-library tt is characterised too (`char/kit_tt`), to report which
   family the kit's tables follow.
-- **Off-grid points** are held to a class bound of max(10 %, 4 ps), twice the brief's
-  point bound, for a measured reason (grid interpolation; see `wacor/gates.py` and
-  `NOT_YET_MET.md`); OpenSTA's reading of the table is held to max(5 %, 2 ps) against
-  our own bilinear interpolation of it.
+- **Off-grid points** are held to the brief's max(5 %, 2 ps), except one class of arcs,
+  the x8 inverters (inv_8), held to max(10 %, 4 ps), twice the bound, for a measured
+  reason (interpolation on the kit's grid; see `wacor/gates.py` and `NOT_YET_MET.md`);
+  OpenSTA's reading of each table is held to max(5 %, 2 ps) against our own bilinear
+  interpolation of it.
 - **Placed-and-routed path.** Six stages (nand3_1/inv_8) placed and routed with a plain
   OpenROAD script, extracted with the RC rules the spec pairs with the corner; each
   `report_dcalc` arc is simulated with the SPEF RC network as its load; the
