@@ -21,7 +21,9 @@ def main(run_dir: Path) -> None:
     keep = ("name", "label", "levels", "x", "radius", "figures", "fraction", "rule")
     (out / "corners.json").write_text(json.dumps({
         "k": cs["k"], "explained_variance": cs["explained_variance"],
-        "corners": [{k: c[k] for k in keep} for c in cs["corners"]]}, indent=1) + "\n")
+        "corners": [{k: c[k] for k in keep} for c in cs["corners"]],
+        # what maps x back to figures (and figures back to x)
+        "mean": cs["mean"], "std": cs["std"], "loadings": cs["loadings"]}, indent=1) + "\n")
     fit = json.loads((run_dir / "fit" / "fit.json").read_text())
     (out / "fit.json").write_text(json.dumps(
         {name: {dev: {"params": d["params"], "playback": d["playback"]}

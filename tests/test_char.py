@@ -1,8 +1,9 @@
 """The char stage against independent simulations, planted faults and its own rules.
 
-The reference is a hand-written deck (tests/cases/char/indep_edge.sp): one ngspice
-process per point, a PWL edge with explicit corner times, ngspice's .meas. Nothing of
-wacor.char's deck, stimulus or measurement code is used for it.
+The reference is wacor.reference (deck wacor/decks/ref_edge.sp): one ngspice process
+per point, a PWL edge with explicit corner times, ngspice's .meas, the output edge from
+the measured levels and side inputs from its own function evaluator. Nothing of
+wacor.char's deck, stimulus, measurement or function parser is used for it.
 """
 from __future__ import annotations
 
@@ -11,20 +12,19 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from string import Template
 
 import pytest
 
-from wacor import char, gates
+from wacor import char, gates, records, reference
 from wacor.char import (CharError, ModelSource, Thresholds, include_line, parse_function,
                         side_inputs_for, simulate_arc_points)
+from wacor.config import Config
 from wacor.extract import cell_netlist
 from wacor.kit import NoKit, open_kit
 from wacor.kitlib import KitCell, KitPin
 from wacor.models import build_model_deck
 from wacor.spice import SpiceError
 
-CASES = Path(__file__).parent / "cases" / "char"
 LIB = "sky130_fd_sc_hd"
 NAND3, INV8 = f"{LIB}__nand3_1", f"{LIB}__inv_8"
 GRID = [0, 6]          # a 2x2 corner subset of each 7x7 grid: smallest and largest
@@ -80,7 +80,7 @@ def test_unknown_kit_is_nokit():
         open_kit("nokit")
 
 
-# ------------------------------------------------------------------ the independent deck
+# ------------------------------------------------------------------ the independent reference
 def _meas(out: str) -> dict[str, float]:
     vals = {}
     for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M):
@@ -91,76 +91,31 @@ def _meas(out: str) -> dict[str, float]:
     return vals
 
 
-def independent_edge(folder: Path, netlist: Path, cell: str, models: Path, related: str,
-                     out_pin: str, sides: dict, in_edge: str, slew_ns: float, load_pf: float,
-                     vdd: float, temp: float, derate: float, max_load_pf: float) -> dict:
-    """One edge with the hand-written deck; returns delay/slew (ns), C (pF), levels."""
-    folder.mkdir(parents=True, exist_ok=True)
-    sub = next(l for l in netlist.read_text().splitlines()
-               if l.lower().startswith(f".subckt {cell.lower()} "))
-    ports = sub.split()[2:]
-    power = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-    nodes = [power.get(p) or ("in" if p == related else "out" if p == out_pin else p.lower())
-             for p in ports]
-    # Liberty: a table transition s stands for a 20-80 % time of s * derate; a linear
-    # ramp spends 60 % of its full swing between 20 % and 80 %
-    t_start = 0.1e-9
-    t_end = t_start + slew_ns * 1e-9 * derate / 0.6
-    tstop = t_end + 1e-9 + 10e-9 * load_pf / max_load_pf
-    v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-    out_edge = "fall" if in_edge == "rise" else "rise"   # both cells invert
-    deck = Template((CASES / "indep_edge.sp").read_text()).substitute(
-        models=models, netlist=netlist, temp=temp, vdd=vdd,
-        side_sources="\n".join(f"VS_{p} {p.lower()} 0 DC {lvl * vdd}"
-                               for p, lvl in sides.items()) or "* none",
-        v0=v0, v1=v1, t_start=t_start, t_end=t_end, cl=f"{load_pf}p",
-        nodes=" ".join(nodes), subckt=cell, tstop=tstop, t_last=tstop - 2e-12,
-        v_in_mid=vdd / 2, v_out_mid=vdd / 2,
-        in_dir="RISE" if in_edge == "rise" else "FALL",
-        out_dir="RISE" if out_edge == "rise" else "FALL",
-        v_trig=0.2 * vdd if out_edge == "rise" else 0.8 * vdd,
-        v_targ=0.8 * vdd if out_edge == "rise" else 0.2 * vdd,
-        v_in_trig=0.2 * vdd if in_edge == "rise" else 0.8 * vdd,
-        v_in_targ=0.8 * vdd if in_edge == "rise" else 0.2 * vdd)
-    path = folder / "indep.sp"
-    path.write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                          text=True, timeout=600)
-    out = proc.stdout + proc.stderr
-    m = _meas(out)
-    missing = [k for k in ("delay", "slew", "ramp", "q", "out_first", "out_last") if k not in m]
-    assert proc.returncode == 0 and not missing, f"{path}: {missing}\n{out[-2000:]}"
-    dv = v1 - v0
-    return {"delay": m["delay"] / 1e-9, "slew": m["slew"] / 1e-9 / derate,
-            "ramp": m["ramp"] / 1e-9, "cap": -m["q"] / dv / 1e-12,
-            "first": m["out_first"], "last": m["out_last"], "out_edge": out_edge}
-
-
 @pytest.fixture(scope="module")
 def independent(kit, kitlib, work, case):
-    """The independent runs at every characterised point of every arc, both edges."""
+    """wacor.reference at every characterised point of every arc, both input edges
+    (its own side inputs from the function; output edges from the measured levels)."""
     h = kitlib.header
     chars, models, kind = case["chars"], case["models"], case["kind"]
     tag = f"{kind}_{case['family']}"
     jobs = []
     for name, cc in chars.items():
         net = cell_netlist(kit, LIB, name, kind, work / "char" / "netlists" / LIB)
-        max_load = max(kitlib.cells[name].grid()[1])
+        func = next(p.function for p in cc.pins if p.direction == "output")
+        inputs = [p.name for p in cc.pins if p.direction == "input"]
         for arc in cc.arcs:
+            sides = reference.side_inputs(func, arc.related_pin, inputs)
             t = arc.cell_rise
             for i, s in enumerate(t.index_1):
                 for j, c in enumerate(t.index_2):
                     for edge in ("rise", "fall"):
                         jobs.append(((name, arc.related_pin, arc.pin, i, j, edge), dict(
-                            folder=work / "indep" / tag / f"{name}_{arc.related_pin}_{i}{j}{edge}",
-                            netlist=net.path, cell=name, models=models,
-                            related=arc.related_pin, out_pin=arc.pin,
-                            sides=HAND_SIDES[(name, arc.related_pin)], in_edge=edge,
-                            slew_ns=s, load_pf=c, vdd=h.vdd_v, temp=h.temp_c,
-                            derate=float(h.attrs["slew_derate_from_library"]),
-                            max_load_pf=max_load)))
+                            cell=name, netlist=net.path, models=models,
+                            related_pin=arc.related_pin, out_pin=arc.pin, sides=sides,
+                            in_edge=edge, slew_ns=s, load_pf=c, header=h,
+                            work_dir=work / "indep" / tag / f"{name}_{arc.related_pin}_{i}{j}{edge}")))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        res = list(pool.map(lambda j: independent_edge(**j[1]), jobs))
+        res = list(pool.map(lambda j: reference.simulate_edge(**j[1]), jobs))
     return {k: r for (k, _), r in zip(jobs, res)}
 
 
@@ -178,9 +133,9 @@ def test_tables_agree_with_independent_runs(chars, independent):
                 for j, c in enumerate(arc.cell_rise.index_2):
                     for edge in ("rise", "fall"):
                         ind = independent[(name, arc.related_pin, arc.pin, i, j, edge)]
-                        oe = ind["out_edge"]
-                        for table, ref in ((f"cell_{oe}", ind["delay"]),
-                                           (f"{oe}_transition", ind["slew"])):
+                        oe = ind.out_edge
+                        for table, ref in ((f"cell_{oe}", ind.delay_ns),
+                                           (f"{oe}_transition", ind.transition_ns)):
                             val = getattr(arc, table).values[i][j]
                             r = gates.point(val, ref, f"{name} {arc.related_pin} {table} "
                                                       f"s={s} c={c}")
@@ -214,11 +169,20 @@ def test_the_comparison_would_catch_a_swap(chars, independent):
 
 def test_sense_and_side_inputs(chars, independent):
     for name, cc in chars.items():
+        func = next(p.function for p in cc.pins if p.direction == "output")
+        inputs = [p.name for p in cc.pins if p.direction == "input"]
         for arc in cc.arcs:
             assert arc.side_inputs == HAND_SIDES[(name, arc.related_pin)]
-            ind = independent[(name, arc.related_pin, arc.pin, 0, 0, "rise")]
-            # independent: input rising drives the output from high to low
-            assert ind["first"] > 0.9 * 1.8 and ind["last"] < 0.1 * 1.8
+            assert reference.side_inputs(func, arc.related_pin, inputs) == arc.side_inputs
+            for i in range(2):
+                for j in range(2):
+                    rise = independent[(name, arc.related_pin, arc.pin, i, j, "rise")]
+                    fall = independent[(name, arc.related_pin, arc.pin, i, j, "fall")]
+                    # independent: input rising drives the output from high to low
+                    assert rise.out_first_v > 0.9 * 1.8 and rise.out_last_v < 0.1 * 1.8
+                    assert fall.out_first_v < 0.1 * 1.8 and fall.out_last_v > 0.9 * 1.8
+                    # char's sense is the one the reference measures
+                    assert arc.timing_sense == reference.sense_of(rise.out_edge, fall.out_edge)
             assert arc.timing_sense == "negative_unate"
             assert arc.when == ""
 
@@ -228,7 +192,7 @@ def test_input_capacitance_agrees_with_independent_charge(chars, independent):
         for pin in cc.pins:
             if pin.direction != "input":
                 continue
-            ref = [independent[(name, pin.name, cc.arcs[0].pin, 0, 0, e)]["cap"]
+            ref = [independent[(name, pin.name, cc.arcs[0].pin, 0, 0, e)].cap_pf
                    for e in ("rise", "fall")]
             ref_c = sum(ref) / 2
             assert ref_c > 0

@@ -1,4 +1,5 @@
-"""The corners stage on synthetic Monte Carlo data (no ngspice, runs in seconds)."""
+"""The corners stage on synthetic Monte Carlo data (no ngspice, runs in seconds), and
+the label gate from simulation (wacor.devref on model decks, a few ngspice runs)."""
 from __future__ import annotations
 
 import copy
@@ -9,9 +10,10 @@ import numpy as np
 import pytest
 
 from wacor import corners as C
-from wacor import gates
+from wacor import devref, gates
+from wacor.models import build_model_deck, hook_name
 from wacor.config import Config
-from wacor.records import (DEVICES, FAST_SIGN, FIGURE_KEYS, CornerSet, DieFigures,
+from wacor.records import (DEVICES, FAST_SIGN, FIGURE_KEYS, Corner, CornerSet, DieFigures,
                            Geometry, McResult, load, save, split_key)
 
 # ------------------------------------------------------------------ fixtures
@@ -127,6 +129,71 @@ def test_tt_is_origin_and_exempt_from_radius_gate(skewed):
     assert [tt.figures[k] for k in FIGURE_KEYS] == cs.mean
     assert tt.label == "TT"
     assert "corner TT" not in {r.where for r in C.check_radii(cs)}
+
+
+# ---------------------------------------------------- projection from figures
+def test_projection_passes_on_a_real_build(skewed, shared):
+    for _, cs in (skewed, shared):
+        res = C.check_projection(cs)
+        skewed_names = [c.name for c in cs.corners if c.name != "TT"]
+        assert len(res) == 2 * len(skewed_names)
+        assert all(r.ok for r in res), [str(r) for r in res if not r.ok]
+        for c in cs.corners:
+            x = C.project_back(cs, c.figures)
+            assert np.max(np.abs(np.subtract(x, c.x))) < 1e-12
+            if c.name != "TT":
+                assert abs(np.linalg.norm(x) - 3.0) < 1e-12
+
+
+def test_projection_fails_on_scaled_loadings(skewed):
+    """Loadings 0.1 % too large: every stored |x| is still 3 (check_radii passes),
+    but the figures project back to |x| = 3/1.001."""
+    _, cs = skewed
+    bad = copy.deepcopy(cs)
+    bad.loadings = (np.asarray(cs.loadings) * 1.001).tolist()
+    assert all(r.ok for r in C.check_radii(bad))                 # blind to it
+    res = C.check_projection(bad)
+    assert res and not any(r.ok for r in res)                    # radius and equality
+    radii = [r for r in res if r.gate == "radius"]
+    assert all(abs(r.value - 3.0 / 1.001) < 1e-9 for r in radii)
+    with pytest.raises(gates.GateFailure):
+        gates.require(res)
+
+
+@pytest.mark.parametrize("key", FIGURE_KEYS)
+def test_projection_fails_when_a_figure_moves_one_sigma(skewed, key):
+    _, cs = skewed
+    bad = copy.deepcopy(cs)
+    ff = _by_name(bad)["FF"]
+    ff.figures[key] += cs.std[FIGURE_KEYS.index(key)]
+    res = C.check_projection(bad)
+    misses = {r.where for r in res if not r.ok}
+    assert "corner FF (projected back vs stored x)" in misses
+    assert all(w.startswith("corner FF") for w in misses)        # the others untouched
+    assert all(r.ok for r in C.check_radii(bad))                 # blind to it
+
+
+@pytest.mark.parametrize("delta,ok", [(0.99e-9, True), (-0.99e-9, True),
+                                      (1.01e-9, False), (-1.01e-9, False)])
+def test_projection_gate_just_past_limit(skewed, delta, ok):
+    assert gates.projection([1.0, 2.0 + delta], [1.0, 2.0], "x").ok is ok
+    _, cs = skewed
+    bad = copy.deepcopy(cs)
+    sf = _by_name(bad)["SF"]
+    sf.x = [sf.x[0] + delta] + sf.x[1:]
+    res = {r.where: r for r in C.check_projection(bad)}
+    assert res["corner SF (projected back vs stored x)"].ok is ok
+    assert res["corner SF (projected back from its figures)"].ok   # from figures
+
+
+def test_projection_gate_malformed():
+    assert not gates.projection([1.0], [1.0, 2.0], "x").ok
+    assert not gates.projection([float("nan"), 2.0], [1.0, 2.0], "x").ok
+    cs = CornerSet(k=1, explained_variance=[1.0], corners=[
+        Corner(name="FF", label="FF", levels=[1], x=[3.0], radius=3.0,
+                 figures={k: 1.0 for k in FIGURE_KEYS})])
+    res = C.check_projection(cs)                   # no mean/std/loadings: a miss
+    assert len(res) == 1 and not res[0].ok and "loadings" in res[0].where
 
 
 # -------------------------------------------------------------- k selection
@@ -283,7 +350,9 @@ def _figs(n_shift, p_shift):
 
 @pytest.mark.parametrize("n,p,label", [
     (0.01, -0.01, "FS"), (-0.01, 0.01, "SF"), (0.02, 0.03, "FF"), (-0.2, -0.1, "SS"),
-    (0.004, -0.004, "TT"), (0.006, 0.004, "FT"), (0.0, -0.006, "TS"),
+    # just inside and just past the +-0.5 % band, on each side, for each device
+    (0.00499, -0.00499, "TT"), (0.00501, 0.00499, "FT"), (-0.00499, -0.00501, "TS"),
+    (-0.00501, 0.00501, "SF"), (0.00499, 0.00501, "TF"), (-0.00501, -0.00499, "ST"),
 ])
 def test_label_from_short_wide_ion(n, p, label):
     assert C.label_of(*_figs(n, p)) == label
@@ -325,6 +394,74 @@ def test_planted_swapped_skew_label_is_caught(skewed):
         gates.require(results)
     assert "label FS nmos" in str(exc.value)
     assert all(r.ok for r in C.check_labels(cs))   # the original is untouched
+
+
+# -------------------------------------------------- labels from simulation
+# Stand-ins for fitted corner models: model decks written by models.build_model_deck
+# with nine-parameter hook shifts, exactly as the fit stage writes
+# fit/models/<corner>/models.lib.sp; mobility +-10 % makes one device type fast and
+# the other slow.
+SKEW_SHIFTS = {"FS": {"nmos": 0.10, "pmos": -0.10}, "SF": {"nmos": -0.10, "pmos": 0.10}}
+
+
+@pytest.fixture(scope="module")
+def simulated(kit, tmp_path_factory):
+    """devref figures of the nominal deck and of an FS and an SF model deck, and a
+    CornerSet (mean = nominal) whose stored corners carry those figures."""
+    d = tmp_path_factory.mktemp("label_sim")
+    figs = {"TT": devref.figures(kit, build_model_deck(kit, d / "tt").path, d / "run_tt")}
+    for name, s in SKEW_SHIFTS.items():
+        deck = build_model_deck(kit, d / name,
+                                shifts={dev: {"u0": v} for dev, v in s.items()})
+        assert hook_name("nmos", "u0") in deck.hooks
+        figs[name] = devref.figures(kit, deck.path, d / f"run_{name}")
+    mean = [figs["TT"][k] for k in FIGURE_KEYS]
+    corners = [Corner(name=n, label=n, levels=[0], x=[0.0], radius=0.0, figures=dict(f))
+               for n, f in figs.items()]
+    cs = CornerSet(k=1, explained_variance=[1.0], corners=corners, mean=mean,
+                   std=[1.0] * len(FIGURE_KEYS), loadings=[[1.0] * len(FIGURE_KEYS)])
+    return figs, cs
+
+
+def test_label_from_simulation_passes_for_correct_corners(simulated):
+    figs, cs = simulated
+    for name in ("TT", "FS", "SF"):
+        res = C.check_labels_from(cs, name, figs[name])
+        assert len(res) == 2 and all(r.ok for r in res), [str(r) for r in res]
+    by = _by_name(cs)
+    # the skews are far outside the band: the check has something to see
+    assert C.device_shift(figs["FS"], dict(zip(FIGURE_KEYS, cs.mean)), "nmos") > 4 * C.LABEL_BAND
+    assert C.device_shift(figs["FS"], dict(zip(FIGURE_KEYS, cs.mean)), "pmos") < -4 * C.LABEL_BAND
+    assert by["FS"].label == "FS" and by["SF"].label == "SF"
+
+
+def test_planted_fs_sf_swap_caught_from_simulation(simulated):
+    """FS and SF labels swapped in the stored set, and the stored figures swapped with
+    them so that the stored-figure check agrees (check_labels is blind): the label
+    recomputed from each corner's simulated models misses on both devices."""
+    figs, cs = simulated
+    planted = copy.deepcopy(cs)
+    by = _by_name(planted)
+    by["FS"].label, by["SF"].label = "SF", "FS"
+    by["FS"].figures, by["SF"].figures = dict(figs["SF"]), dict(figs["FS"])
+    assert all(r.ok for r in C.check_labels(planted))            # blind to it
+    for name, wrong in (("FS", "SF"), ("SF", "FS")):
+        res = C.check_labels_from(planted, name, figs[name])
+        assert not any(r.ok for r in res), [str(r) for r in res]
+        assert {r.where for r in res} == {f"{name} nmos (labelled {wrong[0]}, from simulation)",
+                                          f"{name} pmos (labelled {wrong[1]}, from simulation)"}
+        with pytest.raises(gates.GateFailure, match=f"label_simulated {name} nmos"):
+            gates.require(res)
+    # the label-only swap is caught the same way
+    only = copy.deepcopy(cs)
+    b2 = _by_name(only)
+    b2["FS"].label, b2["SF"].label = "SF", "FS"
+    assert not any(r.ok for r in C.check_labels_from(only, "FS", figs["FS"]))
+    assert not any(r.ok for r in C.check_labels_from(only, "SF", figs["SF"]))
+    with pytest.raises(C.CornersError):
+        C.check_labels_from(cs, "XX", figs["FS"])
+    missing = {k: v for k, v in figs["FS"].items() if k != "pmos_short_wide_ion_a"}
+    assert not all(r.ok for r in C.check_labels_from(cs, "FS", missing))
 
 
 # ---------------------------------------------------- corners on synthetic data

@@ -5,8 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from test_mc import independent_run  # the independent deck (tests/cases/iv_independent.sp)
-from wacor import fit, gates, mc, records
+from wacor import devref, fit, gates, mc, records
 from wacor.config import Config
 from wacor.kit import NoKit, open_kit
 from wacor.models import NINE_PARAMS, hook_name
@@ -77,9 +76,9 @@ def test_fit_run_writes_and_plays_back(kit, fitted, targets):
         for p, v in df.params.items():
             m = re.search(rf"^\.param {hook_name(dev, p)} = (\S+)$", text, re.M)
             assert float(m.group(1)) == pytest.approx(v, rel=1e-9, abs=1e-30)
-    # independent playback: the other deck (tests/cases/iv_independent.sp) on the
+    # independent playback: wacor.devref (its own deck, no mc/measure code) on the
     # written model deck meets every target within the gate
-    figs = independent_run(ep, run_dir / "independent", "epSS independent playback")
+    figs = devref.figures(kit, ep, run_dir / "independent")
     for k in FIGURE_KEYS:
         assert gates.playback(k, shifted[k], figs[k]).ok, (k, figs[k], shifted[k])
 

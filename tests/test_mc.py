@@ -1,21 +1,16 @@
-"""The mc stage: die-global draws, the figure evaluator, and an independent deck."""
+"""The mc stage: die-global draws, the figure evaluator against wacor.devref."""
 import copy
 import json
 import re
-from pathlib import Path
-from string import Template
 
 import pytest
 
-from wacor import gates, mc, records
+from wacor import devref, gates, mc, records
 from wacor.config import Config
 from wacor.kit import NoKit, open_kit
 from wacor.models import build_model_deck
 from wacor.records import FIGURE_KEYS, Geometry, McResult
-from wacor.spice import SpiceError, run_ngspice
-
-CASES = Path(__file__).resolve().parent / "cases"
-
+from wacor.spice import SpiceError
 
 
 @pytest.fixture(scope="module")
@@ -54,25 +49,6 @@ def test_draws_are_seeded(deck):
     assert set(a[0]) == {p.name for p in deck.stat_params}
 
 
-def independent_run(model_path: Path, folder: Path, name: str) -> dict[str, float]:
-    """tests/cases/iv_independent.sp on a given model deck: the 18 figures it prints."""
-    folder.mkdir(parents=True, exist_ok=True)
-    text = Template((CASES / "iv_independent.sp").read_text()).substitute(
-        model_path=str(Path(model_path).resolve()))
-    (folder / "ind.sp").write_text(text)
-    out = run_ngspice(folder / "ind.sp", name)
-    figs = {m.group(1): float(m.group(2)) for m in
-            re.finditer(r"^((?:nmos|pmos)_\w+?_(?:ion_a|beta|vt_v)) = (\S+)$", out, re.M)}
-    assert sorted(figs) == sorted(FIGURE_KEYS)
-    return figs
-
-
-def independent_figures(kit, tmp: Path, stat_values=None, name="ind") -> dict[str, float]:
-    """The independent deck on a model deck with the die written in as numbers."""
-    model = build_model_deck(kit, tmp / name, stat_values=stat_values)
-    return independent_run(model.path, tmp / name, name)
-
-
 def assert_agree(ours, ref, what):
     for k in FIGURE_KEYS:
         if k.endswith("_vt_v"):
@@ -85,14 +61,16 @@ def assert_agree(ours, ref, what):
 
 def test_independent_simulation(kit, deck, tmp_path):
     """mc's figures (alterparam path, VCVS-mirrored PMOS, 5 mV, five-point gm and a
-    parabola) against a separate deck (die written as numbers, PMOS at vdd, 1 mV,
-    ngspice deriv/meas), at the nominal die and one drawn die. Tolerances (1e-5 ION,
-    0.1 % beta, 0.2 mV VT) catch a factor 2, swapped NMOS/PMOS, VT without Vds/2."""
+    parabola) against wacor.devref (die written as numbers, PMOS at vdd, 1 mV,
+    ngspice deriv/meas, op point for ION), at the nominal die and one drawn die.
+    Tolerances (1e-5 ION, 0.1 % beta, 0.2 mV VT) catch a factor 2, swapped
+    NMOS/PMOS, VT without Vds/2."""
     die = mc.draw_dies(deck.stat_params, 1, seed=11)[0]
     ours = mc.simulate_figures(kit, tmp_path / "mc", [{}, die], model_path=deck.path,
                                labels=["nominal", "die"])
-    ref_nom = independent_figures(kit, tmp_path, None, "nominal")
-    ref_die = independent_figures(kit, tmp_path, die, "die")
+    ref_nom = devref.figures(kit, deck.path, tmp_path / "nominal")
+    die_deck = build_model_deck(kit, tmp_path / "die", stat_values=die)
+    ref_die = devref.figures(kit, die_deck.path, tmp_path / "die")
     assert_agree(ours[0], ref_nom, "nominal")
     assert_agree(ours[1], ref_die, "die")
     # the die really moved the figures (so the check above is not nominal twice)

@@ -25,8 +25,8 @@ CELLS = [f"{LIB}__nand3_1", f"{LIB}__inv_8"]
 def test_signoff_report_passes_every_section(ci_run):
     rep = json.loads((ci_run / "signoff" / "report.json").read_text())
     assert rep["ok"] is True
-    want = {"radius", "labels", "playback", "sta_read", "yosys", "kit_median",
-            "offgrid_epSS", "path_epSS"}
+    want = {"radius", "projection", "labels", "playback", "playback_independent",
+            "labels_simulated", "sta_read", "yosys", "kit_median", "offgrid_epSS", "path_epSS"}
     assert want <= set(rep["sections"])
     for name in want:
         sec = rep["sections"][name]
@@ -172,7 +172,7 @@ def test_committed_samples_read_clean_and_have_the_issue_shapes(tmp_path):
     assert {p.name for p in libs} == {f"{LIB}__tt_025C_1v80.lib", f"{LIB}__epSS_025C_1v80.lib"}
     sta.read_check(libs, tmp_path)     # raises on any Warning/Error line
     cs = json.loads((samples / "corners.json").read_text())
-    assert set(cs) == {"k", "explained_variance", "corners"}
+    assert {"k", "explained_variance", "corners"} <= set(cs)
     for c in cs["corners"]:
         assert {"name", "label", "levels", "x", "radius", "figures"} <= set(c)
     fit = json.loads((samples / "fit.json").read_text())

@@ -7,8 +7,10 @@ header, the cells' pins/functions/arc list and each table's index lists):
 * For each timing arc the kit lists (related_pin -> pin), the other inputs are held at
   levels that let the related pin switch the output with the kit's timing_sense; they
   are derived from the output's Liberty function (and its `when`, if any). The output
-  must really toggle between the rails the function predicts, and the sense the
-  simulation shows must be the kit's (else CharError).
+  edge of every point is taken from the simulated waveform (the rail it starts at and
+  the other rail it settles at), never from the function; it must be the edge the
+  function predicts, and the timing_sense written is the one the measured edges show,
+  which must be the kit's (else CharError naming cell, arc and point).
 * One transient per (input edge, slew, load): the related pin is a linear ramp, the
   output drives a capacitor of `load` (library capacitance units). The ramp's
   full-swing duration is ``slew * derate / ((upper - lower) / 100)``: Liberty's
@@ -39,10 +41,11 @@ run in parallel threads (cfg.n_workers, the costliest first), each in its own fo
 one ngspice thread each. Results are kept per
 point on disk, so a run resumes where it stopped.
 
-Model sets (libcorner): tt and ep<label> from run_dir/fit/models/<libcorner>/
-models.lib.sp (until the fit stage has written them: stand-ins, the legacy nominal
-deck and the statistical parameters 1.5 sigma slow, flagged in char/<lc>/models.json),
-and kit_tt, the kit's combined-family tt models reduced to the cells' devices.
+Model sets (libcorner): tt plus ep<label> for each corner of cfg.characterise (labels
+from run_dir/corners/corners.json), each from run_dir/fit/models/<libcorner>/
+models.lib.sp written by the fit stage (missing: CharError, run `wacor fit` first; no
+stand-ins), and kit_tt, the kit's combined-family tt models reduced to the cells'
+devices.
 
 Public:
   run(cfg, run_dir)                  the stage (tt, ep*, kit_tt) x kinds -> cells.json
@@ -72,7 +75,6 @@ from . import records
 from .extract import CellNetlist, cell_netlist, read_netlist
 from .kit import Kit, open_kit
 from .kitlib import KitCell, KitLibrary, LibHeader, kit_liberty_path, read_kit_library
-from .models import build_model_deck, statistical_params
 from .records import CellChar, PinChar, Table2D, TimingArc
 from .spice import DECKS_DIR, SpiceError, render, run_ngspice
 
@@ -334,7 +336,6 @@ class ModelSource:
     include: str                # the deck line that loads the models
     path: Path | None           # the file (for the cache key)
     family: str                 # legacy | combined
-    standin: bool = False       # a stand-in for a fit stage output that does not exist yet
 
     def digest(self) -> str:
         h = hashlib.sha1(self.include.encode())
@@ -397,43 +398,44 @@ def build_kit_combined_deck(kit: Kit, out_dir: Path, corner: str = "tt",
     return path
 
 
-# stand-in slow corner while the fit stage has written nothing: the statistical
-# parameters moved 1.5 sigma in the direction that slows a device
-STANDIN_SIGMA = 1.5
-_SLOW_SIGN = (("threshold", +1), ("tox", +1), ("poly_cd", +1), ("mobility", -1),
-              ("saturation", -1), ("diff_cd", -1))
+def libcorners(cfg, run_dir: Path) -> list[str]:
+    """`tt`, then `ep<label>` for every corner of cfg.characterise, the labels read from
+    run_dir/corners/corners.json (named as wacor.fit names its model folders)."""
+    from .fit import libcorner_name
 
-
-def standin_slow_values(kit: Kit) -> dict[str, float]:
-    out = {}
-    for name, sp in statistical_params(kit).items():
-        sign = next((s for key, s in _SLOW_SIGN if key in name), 0)
-        out[name] = sp.mean + sign * STANDIN_SIGMA * sp.sigma
+    path = Path(run_dir) / "corners" / "corners.json"
+    if not path.exists():
+        raise CharError(f"{path} does not exist: run `wacor corners` and `wacor fit` first")
+    cs = records.load(path, records.CornerSet)
+    by_name = {c.name: c for c in cs.corners}
+    missing = [c for c in cfg.characterise if c not in by_name]
+    if missing:
+        raise CharError(f"corners {missing} asked for by the config are not in {path}")
+    out = ["tt"]
+    for c in cfg.characterise:
+        lc = libcorner_name(by_name[c])
+        if lc in out:
+            raise CharError(f"corner {c} would be characterised as {lc} twice")
+        out.append(lc)
     return out
 
 
 def model_sources(cfg, run_dir: Path, kit: Kit) -> list[ModelSource]:
-    """tt and the ep* corners (the fit stage's models, or stand-ins), then kit_tt."""
+    """tt and the ep* corners the config asks for, each from the fit stage's
+    run_dir/fit/models/<libcorner>/models.lib.sp (no stand-ins: a missing file is a
+    CharError), then kit_tt (the kit's combined-family tt models)."""
     run_dir = Path(run_dir)
     fit_dir = run_dir / "fit" / "models"
-    found = sorted(d.name for d in fit_dir.iterdir()
-                   if (d / "models.lib.sp").exists()) if fit_dir.is_dir() else []
     srcs: list[ModelSource] = []
-    if found:
-        if "tt" not in found:
-            raise CharError(f"{fit_dir} has no tt models (found {found})")
-        for n in ["tt"] + [x for x in found if x != "tt"]:
-            p = fit_dir / n / "models.lib.sp"
-            srcs.append(ModelSource(n, include_line(p), p, "legacy"))
-    else:
-        _log(f"no fit models under {fit_dir}: using stand-ins (tt = the legacy nominal deck, "
-             f"ep<corner> = statistical parameters at {STANDIN_SIGMA} sigma slow)")
-        base = run_dir / "char" / "standin_models"
-        tt = build_model_deck(kit, base / "tt").path
-        srcs.append(ModelSource("tt", include_line(tt), tt, "legacy", standin=True))
-        for c in cfg.characterise:
-            p = build_model_deck(kit, base / f"ep{c}", stat_values=standin_slow_values(kit)).path
-            srcs.append(ModelSource(f"ep{c}", include_line(p), p, "legacy", standin=True))
+    wanted = libcorners(cfg, run_dir)
+    missing = [lc for lc in wanted if not (fit_dir / lc / "models.lib.sp").is_file()]
+    if missing:
+        raise CharError(f"no fitted models for {missing}: "
+                        + ", ".join(str(fit_dir / lc / "models.lib.sp") for lc in missing)
+                        + " missing; run `wacor fit` first")
+    for lc in wanted:
+        p = fit_dir / lc / "models.lib.sp"
+        srcs.append(ModelSource(lc, include_line(p), p, "legacy"))
     kt = build_kit_combined_deck(kit, run_dir / "char" / "models" / "kit_tt", "tt")
     srcs.append(ModelSource("kit_tt", include_line(kt), kt, "combined"))
     return srcs
@@ -613,6 +615,36 @@ def _render_batch(job: EdgeJob, pts: list[tuple[int, PointSpec, float]]) -> str:
         subckt=job.netlist.subckt, runs="\n".join(runs))
 
 
+def _rail(v: float, vdd: float, frac: float) -> float | None:
+    """The rail (0 or vdd) v is within frac * vdd of, else None."""
+    if abs(v) <= frac * vdd:
+        return 0.0
+    if abs(v - vdd) <= frac * vdd:
+        return vdd
+    return None
+
+
+def _edge_from_levels(start_v: float, end_v: float, vdd: float) -> str:
+    """The output edge the measured levels show: from one rail to the other, or an
+    error (the output did not toggle or is not at a rail)."""
+    a, b = _rail(start_v, vdd, START_FRAC), _rail(end_v, vdd, SETTLE_FRAC)
+    if a is None or b is None or a == b:
+        raise ValueError(f"output levels {start_v:.4g} V -> {end_v:.4g} V are not a "
+                         f"rail-to-rail edge")
+    return "rise" if b > a else "fall"
+
+
+def _check_edge(job: EdgeJob, p: PointSpec, out_edge: str, start_v: float,
+                end_v: float) -> None:
+    """The measured output edge must be the one the function predicts (CharError)."""
+    exp = job.arc.expected_out_edge(job.in_edge)
+    if out_edge != exp:
+        raise CharError(f"{job.point_name(p)}: the output {out_edge}s (measured "
+                        f"{start_v:.3f} V -> {end_v:.3f} V), the function "
+                        f"{job.kcell.pins[job.arc.pin].function!r} says it {exp}s: the "
+                        f"netlist does not follow the function")
+
+
 def _measure(job: EdgeJob, p: PointSpec, raw: Path, tstop: float, deck: Path) -> EdgeResult:
     name = job.point_name(p)
     try:
@@ -632,18 +664,17 @@ def _measure(job: EdgeJob, p: PointSpec, raw: Path, tstop: float, deck: Path) ->
         raise SpiceError(deck, name, f"transient stopped at {t[-1]:.4g} s of {tstop:.4g} s")
     vdd, th = job.th.vdd_v, job.th
     in_edge = job.in_edge
-    out_edge = job.arc.expected_out_edge(in_edge)
-    start_rail = vdd if out_edge == "fall" else 0.0
-    end_rail = vdd - start_rail
-    if abs(vout[0] - start_rail) > START_FRAC * vdd:
-        other = vdd - start_rail
-        if abs(vout[0] - other) <= START_FRAC * vdd:
-            raise CharError(f"{name}: output starts at {vout[0]:.3f} V, the opposite of the "
-                            f"function's level: the netlist does not follow "
-                            f"{job.kcell.pins[job.arc.pin].function!r}")
+    # the output edge is what the waveform shows (start and end levels), never the
+    # function's; it is then held to the function (and _assemble holds the sense
+    # these edges show to the kit's)
+    start_rail = _rail(float(vout[0]), vdd, START_FRAC)
+    if start_rail is None:
         raise SpiceError(deck, name, f"output starts at {vout[0]:.3f} V, not at a rail")
+    end_rail = vdd - start_rail
     if abs(vout[-1] - end_rail) > SETTLE_FRAC * vdd:
         raise _Short()
+    out_edge = _edge_from_levels(float(vout[0]), float(vout[-1]), vdd)
+    _check_edge(job, p, out_edge, float(vout[0]), float(vout[-1]))
     # the ramp: measured between the slew thresholds, as a Liberty transition
     rising_in = in_edge == "rise"
     lo, hi = th.slew_lower_pct[in_edge] / 100 * vdd, th.slew_upper_pct[in_edge] / 100 * vdd
@@ -750,7 +781,13 @@ def run_edge(job: EdgeJob, points: list[PointSpec], folder: Path) -> list[EdgeRe
     for k, p in enumerate(points):
         f = pdir / f"{p.key(job.in_edge)}.json"
         if f.exists():
-            results[k] = records.from_json(EdgeResult, json.loads(f.read_text()))
+            r = records.from_json(EdgeResult, json.loads(f.read_text()))
+            try:   # the edge from the stored measured levels, as _measure derives it
+                r.out_edge = _edge_from_levels(r.out_start_v, r.out_end_v, job.th.vdd_v)
+            except ValueError as exc:
+                raise CharError(f"{job.point_name(p)}: stored point {f}: {exc}") from None
+            _check_edge(job, p, r.out_edge, r.out_start_v, r.out_end_v)
+            results[k] = r
         else:
             todo.append(k)
     growth = {k: 1.0 for k in todo}
@@ -922,15 +959,32 @@ def _assemble(cell: str, kind: str, libcorner: str, kcell: KitCell, plans: list[
     arcs = []
     for plan in plans:
         rr, rf = results[(plan.folder, "rise")], results[(plan.folder, "fall")]
-        sense = sense_from_edges(rr[0].out_edge, rf[0].out_edge)
-        for r in rr + rf:
-            exp = plan.expected_out_edge(r.in_edge)
-            if r.out_edge != exp:
-                raise CharError(f"{cell} {plan.label}: input {r.in_edge} gave output "
-                                f"{r.out_edge}, the function says {exp}")
-        if plan.kit_sense in ("positive_unate", "negative_unate") and sense != plan.kit_sense:
-            raise CharError(f"{cell} {plan.label} ({kind}, {libcorner}): simulation shows "
-                            f"{sense}, the kit lists {plan.kit_sense}")
+        # the sense from the measured output edges, point by point (each edge was held
+        # to the function in _measure; here every point's pair to the kit's sense)
+        senses = set()
+        by_point = {(b.slew, b.load): b for b in rf}
+        if len(by_point) != len(rr) or any((a.slew, a.load) not in by_point for a in rr):
+            raise CharError(f"{cell} {plan.label}: the input rise and fall runs cover "
+                            f"different points")
+        for a in rr:
+            b = by_point[(a.slew, a.load)]
+            s_ab = sense_from_edges(a.out_edge, b.out_edge)
+            senses.add(s_ab)
+            for r in (a, b):
+                exp = plan.expected_out_edge(r.in_edge)
+                if r.out_edge != exp:
+                    raise CharError(f"{cell} {plan.label} ({kind}, {libcorner}), input "
+                                    f"{r.in_edge}, slew {r.slew:g}, load {r.load:g}: the "
+                                    f"output {r.out_edge}s (measured), the function says {exp}")
+            if (plan.kit_sense in ("positive_unate", "negative_unate")
+                    and s_ab != plan.kit_sense):
+                raise CharError(f"{cell} {plan.label} ({kind}, {libcorner}), slew {a.slew:g}, "
+                                f"load {a.load:g}: the measured output edges show {s_ab}, "
+                                f"the kit lists {plan.kit_sense}")
+        if len(senses) != 1:
+            raise CharError(f"{cell} {plan.label} ({kind}, {libcorner}): the measured sense "
+                            f"differs between points: {sorted(senses)}")
+        sense = senses.pop()
         tabs: dict[str, list[list[float]]] = {
             k: [[math.nan] * len(l_sel) for _ in s_sel]
             for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
@@ -1030,15 +1084,16 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
             records.save(odir / "cells.json", cc)
             (run_dir / "char" / src.libcorner / "models.json").write_text(json.dumps(
                 {"libcorner": src.libcorner, "include": src.include,
-                 "path": str(src.path) if src.path else None, "family": src.family,
-                 "standin": src.standin}, indent=1) + "\n")
+                 "path": str(src.path) if src.path else None, "family": src.family},
+                indent=1) + "\n")
     _log(f"done in {time.time() - t0:.1f} s")
     return out
 
 
 def run(cfg, run_dir: Path) -> dict[tuple[str, str], list[CellChar]]:
-    """The char stage: for tt, every ep* corner and kit_tt, for every netlist kind,
-    write run_dir/char/<libcorner>/<kind>/cells.json (list[CellChar])."""
+    """The char stage: for tt, the ep<label> corner of every corner in cfg.characterise
+    (the fit stage's models must exist: CharError otherwise) and kit_tt, for every
+    netlist kind, write run_dir/char/<libcorner>/<kind>/cells.json (list[CellChar])."""
     run_dir = Path(run_dir)
     kit = open_kit(cfg.kit)
     sources = model_sources(cfg, run_dir, kit)

@@ -61,7 +61,20 @@ strength (short channel, no narrow-width effects). A corner named FS may carry
 another label if its devices measure that way (reported, not hidden).
 `check_labels` recomputes every label and returns one GateResult per corner and
 device (value = r, limit = LABEL_BAND); a swapped skew label shows as a miss whose
-value sits on the wrong side of nominal.
+value sits on the wrong side of nominal. It reads the stored figures with the same
+function that made the label, so it guards the file, not the pipeline:
+`check_labels_from(cs, name, simulated)` recomputes the label from figures simulated
+on the corner's FITTED models (wacor.devref on fit/models/ep<label>/models.lib.sp),
+so a mislabelled skew shows from simulation.
+
+Gates that do not just re-read what was stored
+----------------------------------------------
+`check_radii` holds |x| of the stored x, which is scale_levels output by
+construction. `check_projection` recovers x from each corner's 18 stored figures
+through the pseudo-inverse of the kept loadings (`project_back`: z = (y - mean)/std,
+x = pinv(loadings^T) z) and holds it to radius 3 (gates.radius) and to the stored x
+(gates.projection, 1e-9): a wrong loadings scale or figures that are not the
+mapping of x fail. `build` applies all three.
 
 Plots: dies, the bivariate 3-sigma ellipse (Mahalanobis distance 3 from the two
 figures' sample covariance -- the projection of the 3-sigma hyper-ellipsoid), every
@@ -318,9 +331,75 @@ def check_labels(cs: CornerSet) -> list[gates.GateResult]:
     return out
 
 
+def check_labels_from(cs: CornerSet, name: str,
+                      simulated_figures: dict[str, float]) -> list[gates.GateResult]:
+    """The label of corner `name` recomputed from figures SIMULATED on its fitted
+    models (e.g. devref.figures on fit/models/ep<label>/models.lib.sp) against the
+    set's mean; one result per device (value = relative short/wide ION shift,
+    limit = LABEL_BAND), ok when the letter equals the stored one.
+
+    Unlike `check_labels` this does not read the stored figures, so a stored label
+    that agrees with wrong stored figures (a mislabelled skew) still shows here.
+    """
+    by = {c.name: c for c in cs.corners}
+    if name not in by:
+        raise CornersError(f"no corner {name!r} in the corner set")
+    c = by[name]
+    mean = dict(zip(FIGURE_KEYS, cs.mean))
+    out = []
+    for i, dev in enumerate(DEVICES):
+        given = c.label[i] if len(c.label) == 2 else "?"
+        key = _ion_key(dev)
+        v = simulated_figures.get(key, math.nan)
+        shift = ((v - mean[key]) / abs(mean[key])
+                 if isinstance(v, (int, float)) and math.isfinite(v) else math.nan)
+        out.append(gates.GateResult("label_simulated",
+                                    f"{name} {dev} (labelled {given}, from simulation)",
+                                    shift, LABEL_BAND,
+                                    math.isfinite(shift) and letter(shift) == given))
+    return out
+
+
 def check_radii(cs: CornerSet) -> list[gates.GateResult]:
     """gates.radius on every corner but TT, from each corner's own x."""
     return [gates.radius(c.x, f"corner {c.name}") for c in cs.corners if c.name != "TT"]
+
+
+def project_back(cs: CornerSet, figures: dict[str, float]) -> list[float]:
+    """The component-space point recovered from 18 figures: z = (y - mean) / std,
+    x = pinv(loadings^T) z (least squares through the kept loadings)."""
+    missing = [k for k in FIGURE_KEYS if k not in figures]
+    if missing:
+        raise CornersError(f"figures lack {missing}")
+    y = np.array([figures[k] for k in FIGURE_KEYS], dtype=float)
+    mean, std = np.asarray(cs.mean, dtype=float), np.asarray(cs.std, dtype=float)
+    load = np.asarray(cs.loadings, dtype=float)
+    if mean.shape != y.shape or std.shape != y.shape or load.shape != (cs.k, len(FIGURE_KEYS)):
+        raise CornersError(f"corner set has mean {mean.shape}, std {std.shape}, loadings "
+                           f"{load.shape}; expected ({len(FIGURE_KEYS)},) and "
+                           f"({cs.k}, {len(FIGURE_KEYS)})")
+    z = (y - mean) / std
+    return [float(v) for v in np.linalg.pinv(load.T) @ z]
+
+
+def check_projection(cs: CornerSet) -> list[gates.GateResult]:
+    """For every corner but TT, from its stored FIGURES (not its stored x): the
+    back-projected x at radius 3 (gates.radius) and equal to the stored x
+    (gates.projection). A wrong loadings scale, or figures that are not the mapping
+    of x, fail here although `check_radii` (|stored x|) passes."""
+    out = []
+    for c in cs.corners:
+        if c.name == "TT":
+            continue
+        try:
+            x = project_back(cs, c.figures)
+        except CornersError as exc:   # a set that cannot be projected is a miss
+            out.append(gates.GateResult("projection", f"corner {c.name}: {exc}",
+                                        math.inf, gates.PROJECTION_TOL, False))
+            continue
+        out.append(gates.radius(x, f"corner {c.name} (projected back from its figures)"))
+        out.append(gates.projection(x, c.x, f"corner {c.name} (projected back vs stored x)"))
+    return out
 
 
 # ---------------------------------------------------------------------- build
@@ -354,6 +433,7 @@ def build(y: np.ndarray, threshold: float) -> CornerSet:
     cs = CornerSet(k=k, explained_variance=[float(v) for v in explained], corners=corners,
                    mean=p.mean.tolist(), std=p.std.tolist(), loadings=load.tolist())
     gates.require(check_radii(cs))
+    gates.require(check_projection(cs))
     gates.require(check_labels(cs))
     return cs
 

@@ -152,3 +152,19 @@ def sense(value: str, reference: str, where: str) -> GateResult:
 def zero_count(count: int, what: str, where: str) -> GateResult:
     """Tool output must hold no Warning/Error lines."""
     return GateResult(f"no_{what}", where, float(count), 0.0, count == 0)
+
+
+# --- back-projection of a corner (corners.check_projection) ----------------------
+# The component-space point recovered from a corner's 18 figures through the
+# pseudo-inverse of the kept loadings must equal the stored x: floating-point
+# rounding only (measured <= 3e-15 on the default job), so a wrong loadings scale or a
+# mapping error (1e-3 and up) fails.
+PROJECTION_TOL = 1e-9
+
+
+def projection(x_back: list[float], x_stored: list[float], where: str) -> GateResult:
+    """max |x_back - x_stored| over the components, held to PROJECTION_TOL."""
+    if len(x_back) != len(x_stored) or not _finite(*x_back, *x_stored):
+        return GateResult("projection", where, math.inf, PROJECTION_TOL, False)
+    dev = max((abs(a - b) for a, b in zip(x_back, x_stored)), default=0.0)
+    return GateResult("projection", where, dev, PROJECTION_TOL, dev <= PROJECTION_TOL)

@@ -39,6 +39,7 @@ VG_STEP_V = 0.005      # gate step of the triode sweep
 VG_MAX_V = 2.5
 DIES_PER_CHUNK = 5     # dies per ngspice process in the mc stage
 DECK = "iv.sp"
+SETTING_DECK = "iv_setting.sp"   # one setting of its .control block
 
 _GEOMS = (Geometry("long_wide", 7.0, 8.0),
           Geometry("short_wide", 7.0, 0.15),
@@ -102,16 +103,13 @@ def render_iv_deck(model_path: Path, settings: list[dict[str, float]],
     ctl = []
     for i, s in enumerate(settings):
         s_low = {k.lower(): float(v) for k, v in s.items()}
-        for n in names:  # every name in every setting: alterparam values persist
-            ctl.append(f"alterparam {n}={_fmt(s_low.get(n, base[n]))}")
-        if names:
-            ctl.append("reset")
-        ctl += [f"alter vdn dc={_fmt(VDS_LIN_V)}",
-                f"dc vgn 0 {_fmt(VG_MAX_V)} {_fmt(vg_step_v)}",
-                f"wrdata lin_{i}.txt {vecs}",
-                f"alter vdn dc={_fmt(VDD_V)}",
-                f"dc vgn {_fmt(VDD_V)} {_fmt(VDD_V)} 0.1",
-                f"wrdata ion_{i}.txt {vecs}"]
+        # every name in every setting: alterparam values persist across settings
+        alters = [f"alterparam {n}={_fmt(s_low.get(n, base[n]))}" for n in names]
+        ctl.append(render(SETTING_DECK, index=i, vectors=vecs,
+                          alterparams="\n".join(alters + (["reset"] if names else []))
+                          or "* no parameter change",
+                          vds_lin_v=_fmt(VDS_LIN_V), vg_max_v=_fmt(VG_MAX_V),
+                          vg_step_v=_fmt(vg_step_v), vdd_v=_fmt(VDD_V)).rstrip())
     values = {"model_path": str(Path(model_path).resolve()), "temp_c": _fmt(TEMP_C),
               "vds_lin_v": _fmt(VDS_LIN_V), "vdd_v": _fmt(VDD_V), "control": "\n".join(ctl),
               "nmos_cell": DEVICE_CELL_NAMES[NMOS], "pmos_cell": DEVICE_CELL_NAMES[PMOS]}

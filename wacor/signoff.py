@@ -41,7 +41,8 @@ def _ep_corners(run_dir: Path) -> list[str]:
 
 
 def run(cfg, run_dir: Path) -> dict:
-    from . import compare, corners, fit, liberty, offgrid, pathcheck, sdc, sta, synth
+    from . import (compare, corners, devref, fit, liberty, offgrid, pathcheck, sdc, sta,
+                   synth)
     from .char import kit_cell
     from .extract import cell_netlist
 
@@ -62,21 +63,25 @@ def run(cfg, run_dir: Path) -> dict:
                                     "misses": misses, **info}
         _log(f"{name}: {len(results)} checks, {len(misses)} missed")
 
-    # ---- corners: radius and labels ------------------------------------------
+    # ---- corners: radius, projection and labels --------------------------------
     t0 = time.perf_counter()
     cs = records.load(run_dir / "corners" / "corners.json", records.CornerSet)
     radius_res = corners.check_radii(cs)
     section("radius", radius_res, {"radii": {c.name: c.radius for c in cs.corners}})
+    # each corner's 18 figures projected back through the loadings: radius 3 and the
+    # stored x again (catches a mapping or scaling error the stored x cannot show)
+    section("projection", corners.check_projection(cs), {})
     label_res = corners.check_labels(cs)
     section("labels", label_res, {"labels": {c.name: c.label for c in cs.corners}})
     report["pca"] = {"k": cs.k, "explained_variance": cs.explained_variance[:cs.k + 2],
                      "fractions": {c.name: c.fraction for c in cs.corners},
                      "rules": {c.name: c.rule for c in cs.corners}}
 
-    # ---- playback of every fitted corner ----------------------------------------
+    # ---- playback of every fitted corner: the fit's evaluator and an independent
+    # deck (wacor/devref.py, no code shared with mc/measure); labels from the latter
     fits = json.loads((run_dir / "fit" / "fit.json").read_text())
     by_name = {c.name: c for c in cs.corners}
-    pb_results, pb_info = [], {}
+    pb_results, pb_info, ind_results, ind_info, lab_sim = [], {}, [], {}, []
     for name in cfg.characterise:
         c = by_name[name]
         lc = fit.libcorner_name(c)
@@ -85,7 +90,15 @@ def run(cfg, run_dir: Path) -> dict:
         pb_results += res
         pb_info[lc] = {"worst_of_gate": max(abs(r.value) / r.limit for r in res),
                        "errors": {r.where: r.value for r in res}}
+        sim = devref.figures(kit, model, out_dir / "playback_independent" / lc)
+        res = [gates.playback(k, c.figures[k], sim[k]) for k in records.FIGURE_KEYS]
+        ind_results += res
+        ind_info[lc] = {"worst_of_gate": max(abs(r.value) / r.limit for r in res),
+                        "errors": {r.where: r.value for r in res}}
+        lab_sim += corners.check_labels_from(cs, name, sim)
     section("playback", pb_results, pb_info)
+    section("playback_independent", ind_results, ind_info)
+    section("labels_simulated", lab_sim, {})
     if "TT" in fits:
         report["tt_nominal_vs_mc_mean"] = {
             dev: {k: v["error"] for k, v in d["playback"].items()}
@@ -212,6 +225,11 @@ def markdown(rep: dict) -> str:
                 "_vt_v") else 0.01))
             unit = f"{1000 * worst[1]:+.2f} mV" if worst[0].endswith("_vt_v") else _pct(worst[1])
             lines.append(f"- {dev}: worst {worst[0]} {unit} (information, not a gate)")
+    ind = s.get("playback_independent", {})
+    for lc, info in ind.items():
+        if isinstance(info, dict) and "worst_of_gate" in info:
+            lines.append(f"- {lc}, independent deck (wacor/devref.py): worst "
+                         f"{info['worst_of_gate']:.3f} of the gate")
     km = s["kit_median"]
     lines += ["", "## Against the kit's tt tables", "",
               "| models | netlist | median abs error |", "|---|---|---|"]

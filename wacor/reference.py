@@ -1,0 +1,621 @@
+"""An independent transistor-level reference for a written Liberty, at sign-off.
+
+Nothing here comes from wacor.char: not its deck, stimulus, measurement, thresholds
+record or function parser. What is shared with the rest of Wacor is only the
+plumbing (wacor.spice.render / run_ngspice / SpiceError, extract's .subckt reader,
+kitlib's header record, liberty.read_back, sta.cell_timing, the gates).
+
+One edge (`simulate_edge`): one ngspice process per point, deck wacor/decks/ref_edge.sp.
+
+* The related pin is a PWL edge: flat until T_START, then linear over the full-swing
+  time  slew * slew_derate_from_library / ((upper - lower) / 100)  (Liberty: a table
+  transition t stands for a slew-threshold to slew-threshold time t * derate), the
+  thresholds and the derate read from the kit header passed in. ngspice's .meas
+  measures the ramp again and it must equal slew * derate (RAMP_TOL).
+* The other inputs are DC sources at the levels given (`side_inputs` derives them
+  from the Liberty function); power/nwell pins at VDD, ground/pwell pins at 0.
+* ngspice's .meas gives: the input's threshold crossing, the output's level just
+  before the edge (out_first) and at the end of the window (out_last), the output's
+  last crossing of the delay and slew thresholds of BOTH output edges, and the
+  charge the input source delivers (INTEG of its current).
+* The output edge is what the levels show: it must start within START_FRAC of VDD of
+  one rail and end within SETTLE_FRAC of VDD of the other; rise if it ends higher.
+  It is never taken from the function. An output that has not settled is run again
+  with a longer window (never extrapolated); one that never crosses is an error.
+* delay = output crossing (output_threshold_pct of that edge) - input crossing
+  (input_threshold_pct of the input edge); transition = slew-threshold time of that
+  edge / derate; input capacitance = charge / swing (both states settled DC, so it
+  includes the Miller charge); check_liberty takes the mean of the rise and fall runs.
+* Any failed run, missing crossing or non-finite value raises SpiceError naming the
+  deck and the point. Each point is cached in its folder (resumable).
+
+Side inputs (`side_inputs`): the Liberty `function` is translated token by token to
+a Python expression over 0/1 integers (! and postfix ' -> ~, & * and adjacency -> &,
+^ -> ^, | + -> |, parentheses kept; Python's precedence ~ > & > ^ > | is Liberty's),
+evaluated with no builtins, and the other inputs' assignments enumerated. Candidates
+are the assignments under which the related pin toggles the output (and `when`, if
+given, holds). An input's non-controlling value for the arc is the level under which
+the related pin toggles the output for more settings of the remaining inputs (nand:
+1, nor: 0; a mux data input or an xor input has none: a tie). The chosen assignment
+has the most other inputs at their non-controlling values; ties go to the first in
+pin order with 0 before 1.
+
+Public:
+  simulate_edge(cell, netlist, models, related_pin, out_pin, sides, in_edge, slew_ns,
+                load_pf, header, work_dir, *, pg_pins=None) -> RefEdge
+  side_inputs(function, related_pin, inputs, when="") -> dict[pin, 0|1]
+  eval_function(function, levels) -> 0|1
+  reference_simulator(models, netlists, header, work_dir, liberty_functions, *,
+                      pg_pins=None, n_workers=2) -> offgrid.Simulator
+  check_liberty(liberty, models, netlists, header, work_dir, points=((1, 1), (5, 5)),
+                *, n_workers=2) -> list[gates.GateResult]
+  functions_of(liberty) / functions_of_cells(cells) / pg_pins_of(liberty): what
+                                     reference_simulator takes
+"""
+from __future__ import annotations
+
+import hashlib
+import itertools
+import json
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import gates
+from .extract import parse_subckts
+from .spice import DECKS_DIR, SpiceError, render, run_ngspice
+
+DECK = "ref_edge.sp"
+T_START_S = 50e-12           # the input edge starts here (DC operating point before)
+TSTEP_S = 1e-12              # maximum time step
+START_FRAC = 0.10            # the output starts within 10 % of VDD of a rail ...
+SETTLE_FRAC = 0.01           # ... and ends within 1 % of VDD of the other
+RAMP_TOL = 1e-3              # measured input slew-threshold time vs slew * derate
+WINDOW_BASE_S = 0.5e-9       # settling window after the ramp: base + per pF of load
+WINDOW_PER_PF_S = 15e-9
+WINDOW_GROWTH = 4.0          # an unsettled point is run again with a 4x window ...
+MAX_RUNS = 4                 # ... at most this many runs per point
+MAX_WORKERS = 3              # never more ngspice processes at once from here
+
+# sky130 pg pin names, used when the caller gives no pg_pins (name -> pg_type)
+DEFAULT_PG = {"VPWR": "primary_power", "VPB": "nwell", "VGND": "primary_ground",
+              "VNB": "pwell"}
+_POWER = ("primary_power", "nwell", "backup_power")
+_GROUND = ("primary_ground", "pwell", "backup_ground")
+
+
+class RefError(RuntimeError):
+    """The reference cannot be set up for an arc (function, pins, edges)."""
+
+
+# ====================================================================== functions
+_FTOK = re.compile(r"\s*(?:(?P<id>[A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?)|(?P<const>[01])"
+                   r"|(?P<op>[!&|^*+()'])|(?P<bad>\S))")
+_CACHE: dict[str, tuple] = {}
+
+
+def _translate(text: str) -> tuple[str, list[str]]:
+    """A Liberty boolean function as a Python expression over v0, v1, ... (0/1 ints)."""
+    out: list[str] = []
+    names: list[str] = []
+    prev_operand = False          # the previous token ends an operand
+    for m in _FTOK.finditer(text):
+        if m.group("bad"):
+            raise ValueError(f"function {text!r}: unexpected {m.group('bad')!r}")
+        if m.group("id") or m.group("const"):
+            if prev_operand:
+                out.append("&")                       # adjacency is AND
+            if m.group("id"):
+                name = m.group("id")
+                if name not in names:
+                    names.append(name)
+                out.append(f"v{names.index(name)}")
+            else:
+                out.append(m.group("const"))
+            prev_operand = True
+            continue
+        op = m.group("op")
+        if op in "!(" and prev_operand:
+            out.append("&")
+        if op == "!":
+            out.append("~")
+            prev_operand = False
+        elif op == "(":
+            out.append("(")
+            prev_operand = False
+        elif op == ")":
+            out.append(")")
+            prev_operand = True
+        elif op == "'":                               # postfix NOT of the last operand
+            if not prev_operand or not out:
+                raise ValueError(f"function {text!r}: ' follows no operand")
+            k = len(out) - 1
+            if out[k] == ")":
+                depth = 0
+                for k in range(len(out) - 1, -1, -1):
+                    depth += {")": 1, "(": -1}.get(out[k], 0)
+                    if depth == 0:
+                        break
+            while k > 0 and out[k - 1] == "~":        # a prefix NOT belongs to the operand
+                k -= 1
+            out[k:] = ["(~"] + out[k:] + [")"]
+        else:                                         # binary operators
+            out.append({"&": "&", "*": "&", "|": "|", "+": "|", "^": "^"}[op])
+            prev_operand = False
+    if not out:
+        raise ValueError("empty function")
+    return " ".join(out), names
+
+
+def _compiled(text: str):
+    if text not in _CACHE:
+        expr, names = _translate(text)
+        try:
+            code = compile(f"({expr}) & 1", f"<liberty function {text!r}>", "eval")
+        except SyntaxError as exc:
+            raise ValueError(f"function {text!r}: not a boolean expression ({exc.msg})") \
+                from None
+        _CACHE[text] = (code, names)
+    return _CACHE[text]
+
+
+def function_pins(function: str) -> list[str]:
+    """The pin names a Liberty function uses, in order of appearance."""
+    return list(_compiled(function)[1])
+
+
+def eval_function(function: str, levels: dict[str, int]) -> int:
+    """The Liberty function's value (0/1) for pin levels (0/1)."""
+    code, names = _compiled(function)
+    missing = [n for n in names if n not in levels]
+    if missing:
+        raise ValueError(f"function {function!r}: no level for {missing}")
+    env = {f"v{k}": int(levels[n]) & 1 for k, n in enumerate(names)}
+    return int(eval(code, {"__builtins__": {}}, env))  # noqa: S307 (our own translation)
+
+
+def side_inputs(function: str, related_pin: str, inputs: list[str],
+                when: str = "") -> dict[str, int]:
+    """Levels of the other inputs under which `related_pin` toggles the output.
+
+    See the module doc for the rule (non-controlling values first, then pin order with
+    0 before 1). Raises RefError when no assignment lets the related pin through.
+    """
+    unknown = [p for p in function_pins(function) if p not in inputs]
+    if when:
+        unknown += [p for p in function_pins(when) if p not in inputs]
+    if unknown:
+        raise RefError(f"function {function!r} / when {when!r} names {sorted(set(unknown))}, "
+                       f"not among the inputs {inputs}")
+    if related_pin not in inputs:
+        raise RefError(f"{related_pin} is not among the inputs {inputs}")
+    others = [p for p in inputs if p != related_pin]
+    cands: list[tuple[int, ...]] = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        env = dict(zip(others, levels))
+        out = [eval_function(function, {**env, related_pin: x}) for x in (0, 1)]
+        if out[0] == out[1]:
+            continue
+        if when and not all(eval_function(when, {**env, related_pin: x}) for x in (0, 1)):
+            continue
+        cands.append(levels)
+    if not cands:
+        raise RefError(f"no levels of {others} let {related_pin} toggle {function!r}"
+                       + (f" when {when!r}" if when else ""))
+    nonctrl: list[int | None] = []
+    for k in range(len(others)):
+        n1 = sum(c[k] for c in cands)
+        n0 = len(cands) - n1
+        nonctrl.append(1 if n1 > n0 else 0 if n0 > n1 else None)
+
+    def score(c):
+        return sum(1 for k, v in enumerate(c) if nonctrl[k] is not None and v == nonctrl[k])
+    best = max(score(c) for c in cands)
+    chosen = min(c for c in cands if score(c) == best)   # pin order, 0 before 1
+    return dict(zip(others, chosen))
+
+
+# ====================================================================== one edge
+@dataclass
+class RefEdge:
+    delay_ns: float
+    transition_ns: float        # Liberty transition: slew-threshold time / derate
+    cap_pf: float               # charge into the related pin / swing
+    out_edge: str               # rise | fall, from the measured levels
+    out_first_v: float
+    out_last_v: float
+    in_edge: str = ""
+    deck: str = ""
+
+
+@dataclass(frozen=True)
+class _Trip:
+    """The kit header's trip points, read here (not wacor.char.Thresholds)."""
+    vdd: float
+    temp: float
+    in_pct: dict
+    out_pct: dict
+    lower_pct: dict
+    upper_pct: dict
+    derate: float
+
+
+def _trip(header) -> _Trip:
+    a = header.attrs
+
+    def pct(stem):
+        return {e: float(a[f"{stem}_{e}"]) for e in ("rise", "fall")}
+    return _Trip(vdd=float(header.vdd_v), temp=float(header.temp_c),
+                 in_pct=pct("input_threshold_pct"), out_pct=pct("output_threshold_pct"),
+                 lower_pct=pct("slew_lower_threshold_pct"),
+                 upper_pct=pct("slew_upper_threshold_pct"),
+                 derate=float(a.get("slew_derate_from_library", 1.0)))
+
+
+def _ports(netlist: Path, cell: str) -> list[str]:
+    subs = parse_subckts(Path(netlist).read_text())
+    if cell not in subs:
+        raise RefError(f"{netlist}: no .subckt {cell}")
+    return list(subs[cell].ports)
+
+
+def _pg_node(port: str, pg_pins: dict[str, str]) -> str | None:
+    kind = pg_pins.get(port)
+    if kind is None:
+        return None
+    if kind in _POWER:
+        return "vdd"
+    if kind in _GROUND:
+        return "0"
+    raise RefError(f"pg pin {port} of type {kind!r}")
+
+
+def _models_line(models) -> str:
+    s = str(models)
+    return s.strip() if s.lstrip().startswith(".") else f'.include "{Path(models).resolve()}"'
+
+
+def _parse_meas(out: str) -> dict[str, float]:
+    vals = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", out, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def _digest(*parts) -> str:
+    h = hashlib.sha1()
+    for p in parts:
+        h.update(p if isinstance(p, bytes) else str(p).encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_pin: str,
+                  sides: dict, in_edge: str, slew_ns: float, load_pf: float, header,
+                  work_dir: Path, *, pg_pins: dict[str, str] | None = None) -> RefEdge:
+    """One input edge of one arc at one (slew ns, load pF) point, in its own folder.
+
+    cell: full name; netlist: a file with `.subckt <cell>`; models: a model file (or a
+    deck line starting with '.'); sides: level 0/1 of every other input; header: the
+    kit's LibHeader (supply, temperature, trip points, slew derate); pg_pins: port ->
+    pg_type (default: sky130's VPWR/VPB/VGND/VNB). Cached in work_dir/ref.json.
+    Raises SpiceError naming the deck and the point on any failure or missing crossing.
+    """
+    if in_edge not in ("rise", "fall"):
+        raise ValueError(f"in_edge must be rise or fall, not {in_edge!r}")
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    deck_path = work_dir / "ref_edge.sp"
+    tp = _trip(header)
+    pg = dict(pg_pins) if pg_pins is not None else DEFAULT_PG
+    point = (f"cell {cell}, arc {related_pin}->{out_pin}, input {in_edge}, sides "
+             f"{dict(sorted(sides.items()))}, slew {slew_ns:g} ns, load {load_pf:g} pF")
+    ports = _ports(netlist, cell)
+    nodes, inputs = {}, []
+    for p in ports:
+        n = _pg_node(p, pg)
+        if n is None:
+            n = f"pin_{p.lower()}"
+            if p != out_pin:
+                inputs.append(p)
+        nodes[p] = n
+    if related_pin not in inputs or out_pin not in ports:
+        raise RefError(f"{point}: ports {ports} lack the arc's pins")
+    undriven = [p for p in inputs if p != related_pin and p not in sides]
+    if undriven or set(sides) - set(inputs):
+        raise RefError(f"{point}: sides {sides} do not cover the inputs {inputs}")
+    vdd = tp.vdd
+    v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    span = (tp.upper_pct[in_edge] - tp.lower_pct[in_edge]) / 100.0
+    t_full = slew_ns * 1e-9 * tp.derate / span
+    t_end = T_START_S + t_full
+    lo_in = tp.lower_pct[in_edge] / 100 * vdd
+    hi_in = tp.upper_pct[in_edge] / 100 * vdd
+    a_in, b_in = (lo_in, hi_in) if in_edge == "rise" else (hi_in, lo_in)
+    side_src = "\n".join(f"vside_{p.lower()} {nodes[p]} 0 dc {float(lvl) * vdd:.6g}"
+                         for p, lvl in sorted(sides.items())) or "* (none)"
+    models_line = _models_line(models)
+
+    def deck_text(tstop: float) -> str:
+        return render(
+            DECK, title=point, models_line=models_line, netlist=Path(netlist).resolve(),
+            temp_c=f"{tp.temp:g}", vdd_node="vdd", vdd_v=f"{vdd:.6g}", side_sources=side_src,
+            in_node=nodes[related_pin], out_node=nodes[out_pin], v0=f"{v0:.6g}",
+            v1=f"{v1:.6g}", t_start=f"{T_START_S:.6e}", t_end=f"{t_end:.9e}",
+            cload_f=f"{load_pf * 1e-12:.9e}",
+            instance_nodes=" ".join(nodes[p] for p in ports), subckt=cell,
+            tstep=f"{TSTEP_S:.3e}", tstop=f"{tstop:.6e}", t_last=f"{tstop - TSTEP_S:.6e}",
+            v_in_th=f"{tp.in_pct[in_edge] / 100 * vdd:.6g}",
+            in_dir="RISE" if in_edge == "rise" else "FALL",
+            v_in_a=f"{a_in:.6g}", v_in_b=f"{b_in:.6g}",
+            v_out_th_rise=f"{tp.out_pct['rise'] / 100 * vdd:.6g}",
+            v_out_th_fall=f"{tp.out_pct['fall'] / 100 * vdd:.6g}",
+            v_lower_rise=f"{tp.lower_pct['rise'] / 100 * vdd:.6g}",
+            v_upper_rise=f"{tp.upper_pct['rise'] / 100 * vdd:.6g}",
+            v_lower_fall=f"{tp.lower_pct['fall'] / 100 * vdd:.6g}",
+            v_upper_fall=f"{tp.upper_pct['fall'] / 100 * vdd:.6g}")
+
+    window = WINDOW_BASE_S + WINDOW_PER_PF_S * max(load_pf, 0.0)
+    first_deck = deck_text(t_end + window)
+    mtext = Path(models).read_bytes() if models_line.startswith(".include") else models_line
+    key = _digest(first_deck, mtext, Path(netlist).read_bytes(),
+                  (DECKS_DIR / DECK).read_text(), START_FRAC, SETTLE_FRAC, RAMP_TOL,
+                  WINDOW_GROWTH, MAX_RUNS)
+    cache = work_dir / "ref.json"
+    if cache.exists():
+        try:
+            got = json.loads(cache.read_text())
+            if got.get("key") == key:
+                return RefEdge(**got["edge"])
+        except (ValueError, TypeError, KeyError):
+            pass
+    for attempt in range(MAX_RUNS):
+        tstop = t_end + window
+        deck_path.write_text(deck_text(tstop))
+        out = run_ngspice(deck_path, point=point, timeout_s=3600, allow=("Error: measure",))
+        m = _parse_meas(out)
+        failed = re.findall(r"\.meas\w*\s+tran\s+(\w+)\s.*failed!", out, re.I)
+        for need in ("out_first", "out_last"):
+            if need not in m:
+                raise SpiceError(deck_path, point, f"no output level ({need}); failed: {failed}")
+        first, last = m["out_first"], m["out_last"]
+        if abs(first) <= START_FRAC * vdd:
+            start_rail = 0.0
+        elif abs(first - vdd) <= START_FRAC * vdd:
+            start_rail = vdd
+        else:
+            raise SpiceError(deck_path, point, f"the output starts at {first:.4g} V, not at "
+                                               f"a rail")
+        end_rail = vdd - start_rail
+        if abs(last - end_rail) <= SETTLE_FRAC * vdd:
+            break
+        crossed = any(k in m for k in ("t_out_rise", "t_out_fall", "t_lower_rise",
+                                       "t_upper_rise", "t_lower_fall", "t_upper_fall"))
+        if not crossed and abs(last - start_rail) <= SETTLE_FRAC * vdd:
+            raise SpiceError(deck_path, point, f"no crossing: the output stays at "
+                                               f"{last:.4g} V (it does not toggle)")
+        window *= WINDOW_GROWTH
+    else:
+        raise SpiceError(deck_path, point, f"the output did not settle at a rail: "
+                                           f"{m['out_last']:.4g} V at {tstop * 1e9:.4g} ns")
+    out_edge = "rise" if end_rail > start_rail else "fall"
+    need = ["t_in", "ramp", f"t_out_{out_edge}", f"t_lower_{out_edge}",
+            f"t_upper_{out_edge}", "q_in"]
+    missing = [k for k in need if k not in m]
+    if missing:
+        raise SpiceError(deck_path, point, f"no crossing for {missing} (output {out_edge}; "
+                                           f"ngspice: failed {failed})")
+    want_ramp = slew_ns * 1e-9 * tp.derate
+    if abs(m["ramp"] - want_ramp) > RAMP_TOL * want_ramp:
+        raise SpiceError(deck_path, point, f"input ramp measures {m['ramp']:.6g} s between the "
+                                           f"slew thresholds, wanted {want_ramp:.6g} s")
+    t_lo, t_hi = m[f"t_lower_{out_edge}"], m[f"t_upper_{out_edge}"]
+    span_t = (t_hi - t_lo) if out_edge == "rise" else (t_lo - t_hi)
+    if not span_t > 0:
+        raise SpiceError(deck_path, point, f"output {out_edge}: slew thresholds crossed in "
+                                           f"the wrong order ({t_lo:.6g}, {t_hi:.6g} s)")
+    edge = RefEdge(delay_ns=(m[f"t_out_{out_edge}"] - m["t_in"]) / 1e-9,
+                   transition_ns=span_t / tp.derate / 1e-9,
+                   cap_pf=-m["q_in"] / (v1 - v0) / 1e-12, out_edge=out_edge,
+                   out_first_v=first, out_last_v=last, in_edge=in_edge, deck=str(deck_path))
+    for name in ("delay_ns", "transition_ns", "cap_pf"):
+        if not math.isfinite(getattr(edge, name)):
+            raise SpiceError(deck_path, point, f"{name} is not finite")
+    cache.write_text(json.dumps({"key": key, "point": point, "edge": asdict(edge)},
+                                indent=1) + "\n")
+    return edge
+
+
+# ====================================================================== arcs
+def sense_of(out_for_rise: str, out_for_fall: str) -> str:
+    """The timing sense the measured output edges show."""
+    if (out_for_rise, out_for_fall) == ("fall", "rise"):
+        return "negative_unate"
+    if (out_for_rise, out_for_fall) == ("rise", "fall"):
+        return "positive_unate"
+    return "non_unate"
+
+
+def _inputs(netlist: Path, cell: str, outputs, pg: dict[str, str]) -> list[str]:
+    return [p for p in _ports(netlist, cell) if p not in pg and p not in outputs]
+
+
+def _folder(work_dir: Path, cell: str, rp: str, pin: str, sides: dict, edge: str,
+            s: float, c: float) -> Path:
+    tag = "".join(f"{k}{v}" for k, v in sorted(sides.items())) or "none"
+    return Path(work_dir) / cell / f"{rp}-{pin}_{tag}" / f"in{edge}_s{s:.6g}_l{c:.6g}"
+
+
+def _run_all(jobs: list[dict], n_workers: int) -> list[RefEdge]:
+    n = max(1, min(n_workers, MAX_WORKERS))
+    if n == 1 or len(jobs) <= 1:
+        return [simulate_edge(**j) for j in jobs]
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        futs = [pool.submit(simulate_edge, **j) for j in jobs]
+        return [f.result() for f in futs]
+
+
+def functions_of(liberty: Path) -> dict[str, dict[str, str]]:
+    """{cell: {output pin: function}} of a Liberty file (for reference_simulator)."""
+    from .liberty import read_back
+    return {c.name: {p.name: p.function for p in c.pins if p.direction == "output"}
+            for c in read_back(Path(liberty)).cells}
+
+
+def functions_of_cells(cells) -> dict[str, dict[str, str]]:
+    """{cell: {output pin: function}} of records.CellChar records."""
+    return {c.name: {p.name: p.function for p in c.pins if p.direction == "output"}
+            for c in cells}
+
+
+def pg_pins_of(liberty: Path) -> dict[str, dict[str, str]]:
+    """{cell: {pg pin: pg_type}} of a Liberty file."""
+    from .liberty import read_back
+    return read_back(Path(liberty)).pg_pins
+
+
+def reference_simulator(models: Path, netlists: dict[str, Path], header, work_dir: Path,
+                        liberty_functions: dict[str, dict[str, str]], *,
+                        pg_pins: dict[str, dict[str, str]] | None = None, n_workers: int = 2):
+    """An offgrid.Simulator: (cell, arc, [(slew ns, load pF)]) -> per point
+    (cell_rise, cell_fall, rise_transition, fall_transition) in ns, from simulate_edge.
+
+    liberty_functions: {cell: {output pin: Liberty function}} (functions_of(lib));
+    the side inputs come from side_inputs (arc.when respected). Both input edges of
+    every point are run (n_workers ngspice at once, at most MAX_WORKERS); the output
+    edges are the measured ones, and they must be one rise and one fall (RefError).
+    """
+    work_dir = Path(work_dir)
+
+    def simulate(cell: str, arc, points):
+        if cell not in netlists or cell not in liberty_functions:
+            raise RefError(f"no netlist or function for {cell}")
+        funcs = liberty_functions[cell]
+        pg = (pg_pins or {}).get(cell) or DEFAULT_PG
+        if arc.pin not in funcs or not funcs[arc.pin]:
+            raise RefError(f"{cell}: output {arc.pin} has no function")
+        inputs = _inputs(netlists[cell], cell, funcs, pg)
+        sides = side_inputs(funcs[arc.pin], arc.related_pin, inputs,
+                            getattr(arc, "when", "") or "")
+        jobs = []
+        for s, c in points:
+            for edge in ("rise", "fall"):
+                jobs.append(dict(cell=cell, netlist=netlists[cell], models=models,
+                                 related_pin=arc.related_pin, out_pin=arc.pin, sides=sides,
+                                 in_edge=edge, slew_ns=float(s), load_pf=float(c),
+                                 header=header, pg_pins=pg,
+                                 work_dir=_folder(work_dir, cell, arc.related_pin, arc.pin,
+                                                  sides, edge, s, c)))
+        res = _run_all(jobs, n_workers)
+        rows = []
+        for k, (s, c) in enumerate(points):
+            a, b = res[2 * k], res[2 * k + 1]
+            by = {a.out_edge: a, b.out_edge: b}
+            if set(by) != {"rise", "fall"}:
+                raise RefError(f"{cell} {arc.related_pin}->{arc.pin} slew {s:g} load {c:g}: "
+                               f"both input edges give an output {a.out_edge} (measured)")
+            rows.append((by["rise"].delay_ns, by["fall"].delay_ns,
+                         by["rise"].transition_ns, by["fall"].transition_ns))
+        return rows
+    return simulate
+
+
+# ====================================================================== a Liberty
+def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header,
+                  work_dir: Path, points=((1, 1), (5, 5)), *,
+                  n_workers: int = 2) -> list[gates.GateResult]:
+    """Hold a written Liberty, as OpenSTA reads it, to the independent reference.
+
+    For every cell and arc, at each (slew index, load index) of the arc's own table
+    indices: OpenSTA's delay and transition of both output edges (gates.point) against
+    the reference's measured output edges; the arc's timing_sense (gates.sense)
+    against the sense the measured edges show; every input pin's capacitance
+    (gates.capacitance) against the mean charge of its rise and fall runs at the first
+    point of the first arc it starts. Arcs sharing (related pin, pin) are combined as
+    OpenSTA combines them (the larger value). Returns every result; a simulation
+    failure raises SpiceError, an OpenSTA warning raises sta.StaError.
+    """
+    from . import sta
+    from .liberty import read_back
+
+    liberty = Path(liberty)
+    work_dir = Path(work_dir)
+    lib = read_back(liberty)
+    results: list[gates.GateResult] = []
+    for cell in lib.cells:
+        if cell.name not in netlists:
+            raise RefError(f"{liberty}: no netlist given for {cell.name}")
+        net = Path(netlists[cell.name])
+        pg = lib.pg_pins.get(cell.name) or DEFAULT_PG
+        outputs = {p.name: p.function for p in cell.pins if p.direction == "output"}
+        inputs = [p.name for p in cell.pins if p.direction == "input"]
+        net_inputs = _inputs(net, cell.name, outputs, pg)
+        if sorted(net_inputs) != sorted(inputs):
+            raise RefError(f"{cell.name}: Liberty inputs {inputs}, netlist inputs {net_inputs}")
+        jobs, meta = [], []
+        for a_idx, arc in enumerate(cell.arcs):
+            func = outputs.get(arc.pin)
+            if not func:
+                raise RefError(f"{cell.name}: output {arc.pin} has no function")
+            sides = side_inputs(func, arc.related_pin, inputs, arc.when)
+            t = arc.cell_rise
+            for i, j in points:
+                if not (0 <= i < len(t.index_1) and 0 <= j < len(t.index_2)):
+                    raise RefError(f"{cell.name} {arc.related_pin}->{arc.pin}: no grid point "
+                                   f"({i}, {j}) in a {len(t.index_1)}x{len(t.index_2)} table")
+                s, c = t.index_1[i], t.index_2[j]
+                for edge in ("rise", "fall"):
+                    meta.append((a_idx, i, j, edge))
+                    jobs.append(dict(cell=cell.name, netlist=net, models=models,
+                                     related_pin=arc.related_pin, out_pin=arc.pin,
+                                     sides=sides, in_edge=edge, slew_ns=s, load_pf=c,
+                                     header=header, pg_pins=pg,
+                                     work_dir=_folder(work_dir, cell.name, arc.related_pin,
+                                                      arc.pin, sides, edge, s, c)))
+        ref = dict(zip(meta, _run_all(jobs, n_workers)))
+        # the reference per (related pin, pin) group and point, by measured output edge
+        groups: dict[tuple[str, str], list[int]] = {}
+        for a_idx, arc in enumerate(cell.arcs):
+            groups.setdefault((arc.related_pin, arc.pin), []).append(a_idx)
+        queries, qmeta = [], []
+        for (rp, pin), idxs in groups.items():
+            t = cell.arcs[idxs[0]].cell_rise
+            for i, j in points:
+                queries.append(sta.ArcQuery(rp, pin, t.index_1[i], t.index_1[i], t.index_2[j]))
+                qmeta.append((rp, pin, idxs, i, j, t.index_1[i], t.index_2[j]))
+        got = sta.cell_timing(liberty, cell.name, inputs, list(outputs), queries,
+                              work_dir / "sta" / cell.name)
+        for (rp, pin, idxs, i, j, s, c), val in zip(qmeta, got.values):
+            want: dict[str, list[float]] = {k: [] for k in
+                                            ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}
+            for a in idxs:
+                for edge in ("rise", "fall"):
+                    r = ref[(a, i, j, edge)]
+                    want[f"delay_{r.out_edge}"].append(r.delay_ns)
+                    want[f"slew_{r.out_edge}"].append(r.transition_ns)
+            for key, vals in want.items():
+                where = (f"{cell.name} {rp}->{pin} {key} slew[{i}] {s:.6g} ns "
+                         f"load[{j}] {c:.6g} pF")
+                results.append(gates.point(getattr(val, key), max(vals) if vals else math.nan,
+                                           where))
+        for (rp, pin), idxs in groups.items():
+            senses = set()
+            for a in idxs:
+                for i, j in points:
+                    senses.add(sense_of(ref[(a, i, j, "rise")].out_edge,
+                                        ref[(a, i, j, "fall")].out_edge))
+            ref_sense = senses.pop() if len(senses) == 1 else "non_unate"
+            results.append(gates.sense(got.senses.get((rp, pin), "missing"), ref_sense,
+                                       f"{cell.name} {rp}->{pin}"))
+        i0, j0 = points[0]
+        for p in inputs:
+            a = next((k for k, arc in enumerate(cell.arcs) if arc.related_pin == p), None)
+            if a is None:
+                raise RefError(f"{cell.name}: input {p} starts no arc; its capacitance "
+                               f"needs a run of its own (not yet)")
+            cap = (ref[(a, i0, j0, "rise")].cap_pf + ref[(a, i0, j0, "fall")].cap_pf) / 2
+            results.append(gates.capacitance(got.pin_caps.get(p, math.nan), cap,
+                                             f"{cell.name}/{p}"))
+    return results

@@ -99,7 +99,11 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   `report_dcalc` arc is simulated with the SPEF RC network as its load; the
   `write_path_spice` deck is run after fixing its 3.1.0 quirks (1e-3 Ω shorts, `.temp`,
   endpoint load, a `.meas`). SDF is written after `read_spef` and read back.
-- **Planted faults** (tests): VT without the Vds/2 term (`test_measure`, `test_mc`);
+- **Independent references.** Sign-off plays each fitted corner back twice: with the
+  fit's own evaluator and with `wacor/devref.py` (its own deck and ngspice-side maths,
+  no code shared with `mc`/`measure`), and re-labels the corner from the latter.
+- **Planted faults** (tests): VT without the Vds/2 term (`test_measure`, `test_mc`,
+  `test_devref`: caught against the independent deck);
   a skew corner with the other skew's label (`test_corners`); rise and fall swapped,
   a unit off by 1000, a wrong `timing_sense` (`test_liberty`); one transistor's length
   doubled (`test_char`: the legacy cards have no bin at L = 0.30 µm for W = 0.65 µm,
