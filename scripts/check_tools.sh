@@ -24,4 +24,20 @@ need python3  "python3 --version" "Python 3.11"
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/sky130A" ]; then
     echo "check_tools: MISSING kit sky130A under PDK_ROOT=${PDK_ROOT:-/opt/pdk}" >&2; fail=1
 fi
+# The OpenROAD flow folder: its sky130hd platform gives the place-and-route LEFs and
+# the nominal OpenRCX rules the spec pairs with tt (spec/signoff.toml, ${FLOW_HOME}).
+plat="${FLOW_HOME:-}/platforms/sky130hd"
+if [ -z "${FLOW_HOME:-}" ]; then
+    echo "check_tools: MISSING FLOW_HOME: FLOW_HOME is not set; it must name the OpenROAD flow folder holding platforms/sky130hd (lef/sky130_fd_sc_hd.tlef, lef/sky130_fd_sc_hd_merged.lef, rcx_patterns.rules)" >&2
+    fail=1
+else
+    flow_ok=1
+    for f in lef/sky130_fd_sc_hd.tlef lef/sky130_fd_sc_hd_merged.lef rcx_patterns.rules; do
+        if [ ! -f "$plat/$f" ]; then
+            echo "check_tools: MISSING FLOW_HOME platform file: FLOW_HOME=$FLOW_HOME has no platforms/sky130hd/$f" >&2
+            fail=1; flow_ok=0
+        fi
+    done
+    if [ $flow_ok -eq 1 ]; then echo "check_tools: FLOW_HOME ok ($plat)"; fi
+fi
 exit $fail

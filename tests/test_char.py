@@ -285,6 +285,84 @@ def test_output_that_never_toggles_is_an_error_not_a_value(kit, kitlib, work, mo
     assert "slew 0.01" in str(ei.value) and "load 0.0005" in str(ei.value)
 
 
+def test_measured_output_edge_that_contradicts_the_function_is_a_char_error(kit, kitlib,
+                                                                             work, models):
+    """nand3_1's netlist with an inverter after it (an AND3 under the NAND3 name): the
+    output edge is read from the waveform (input rise -> output rise), so it disagrees
+    with the function: CharError naming the cell, the arc and the point."""
+    net = cell_netlist(kit, LIB, NAND3, "plain", work / "and3" / "netlists")
+    text = net.path.read_text()
+    core = f"{NAND3}__core"
+    body = re.sub(rf"^\.subckt {NAND3} ", f".subckt {core} ", text, flags=re.M)
+    wrapped = work / "and3" / "and3_as_nand3.sp"
+    wrapped.write_text(body + f"\n.subckt {NAND3} A B C VGND VNB VPB VPWR Y\n"
+                       f"xcore A B C VGND VNB VPB VPWR yn {core}\n"
+                       "X100 Y yn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+                       "X101 Y yn VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                       ".ends\n")
+    arc = kitlib.cells[NAND3].timings[0]
+    with pytest.raises(CharError) as ei:
+        simulate_arc_points(NAND3, arc, [(0.05, 0.002)], models, "plain", work / "and3",
+                            kitlib.header, netlist=wrapped)
+    msg = str(ei.value)
+    assert NAND3 in msg and "A->Y" in msg and "slew 0.05" in msg and "load 0.002" in msg
+    assert "the output rises (measured" in msg and "says it falls" in msg
+
+
+# ------------------------------------------------------------------ the stage's models
+def _corners_json(run_dir: Path, ss_label: str = "SS") -> None:
+    zero = {}
+    cs = records.CornerSet(k=1, explained_variance=[1.0], corners=[
+        records.Corner("TT", "TT", [0], [0.0], 0.0, zero),
+        records.Corner("SS", ss_label, [-1], [-3.0], 3.0, zero)])
+    records.save(run_dir / "corners" / "corners.json", cs)
+
+
+def _models_file(run_dir: Path, lc: str) -> Path:
+    p = run_dir / "fit" / "models" / lc / "models.lib.sp"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(f"* {lc}\n")
+    return p
+
+
+def test_stage_takes_only_the_fit_models_it_is_asked_for(kit, tmp_path):
+    """tt plus ep<label> for each configured corner, each from fit/models; no
+    stand-ins, and a stray model folder is not characterised."""
+    cfg = Config(characterise=["SS"])
+    with pytest.raises(CharError, match="wacor fit"):        # no corners.json yet
+        char.model_sources(cfg, tmp_path, kit)
+    _corners_json(tmp_path)
+    with pytest.raises(CharError) as ei:                      # no models at all
+        char.model_sources(cfg, tmp_path, kit)
+    assert "tt" in str(ei.value) and "epSS" in str(ei.value)
+    assert "run `wacor fit` first" in str(ei.value)
+    _models_file(tmp_path, "tt")
+    with pytest.raises(CharError) as ei:                      # tt only
+        char.model_sources(cfg, tmp_path, kit)
+    assert "epSS" in str(ei.value) and "'tt'" not in str(ei.value)
+    with pytest.raises(CharError, match="epSS"):              # the stage itself
+        char.run(cfg, tmp_path)
+    ep = _models_file(tmp_path, "epSS")
+    _models_file(tmp_path, "epFF")                            # stray: not asked for
+    srcs = char.model_sources(cfg, tmp_path, kit)
+    assert [s.libcorner for s in srcs] == ["tt", "epSS", "kit_tt"]
+    assert srcs[1].path == ep and srcs[1].family == "legacy" and str(ep.resolve()) in srcs[1].include
+    assert srcs[2].family == "combined"
+    assert not hasattr(char, "standin_slow_values")
+
+
+def test_stage_names_the_corner_by_its_label(kit, tmp_path):
+    """The SS corner labelled FS by its own figures is characterised as epFS."""
+    _corners_json(tmp_path, ss_label="FS")
+    _models_file(tmp_path, "tt")
+    _models_file(tmp_path, "epSS")                            # the wrong name: not used
+    with pytest.raises(CharError, match="epFS"):
+        char.model_sources(Config(characterise=["SS"]), tmp_path, kit)
+    _models_file(tmp_path, "epFS")
+    srcs = char.model_sources(Config(characterise=["SS"]), tmp_path, kit)
+    assert [s.libcorner for s in srcs] == ["tt", "epFS", "kit_tt"]
+
+
 # ------------------------------------------------------------------ the input ramp
 def _ramp_time(kit, kitlib, work, models, derate: float, slew: float, edge: str) -> float:
     """Render wacor.char's own deck for one point and measure its input ramp with

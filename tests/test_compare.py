@@ -5,6 +5,7 @@ table, one median per netlist kind held to gates.kit_median (10 % extracted,
 Records here are made from the kit's values times a factor, only to be compared
 with the kit; they are never written into a library."""
 import copy
+import dataclasses
 import statistics
 
 import pytest
@@ -127,3 +128,29 @@ def test_nan_error_fails(kit_cells):
     res = compare.compare_with_kit(recs, kit_cells)
     assert not res.gate.ok and res.gate.value == float("inf")
     assert gates.kit_median([0.0], "extracted", "x").ok
+
+
+def _with_when(kit_cells, kit_whens, our_when):
+    """inv_8's A->Y kit arc split into arcs with the `when`s given (same tables),
+    and our record of it carrying `our_when`."""
+    kc = copy.deepcopy(kit_cells)
+    inv = kc[CELLS[1]]
+    (t,) = inv.timings
+    inv.timings = [dataclasses.replace(t, when=w) for w in kit_whens]
+    recs = from_kit(kit_cells, "extracted")
+    recs[1].arcs[0].when = our_when
+    return recs, kc
+
+
+def test_when_must_match_exactly_one_kit_arc(kit_cells):
+    """A state-dependent arc is compared with the kit arc of its own `when`: one match
+    is compared; no match (even with a single kit arc of another state) or two
+    matches is an error, never a fall-back."""
+    recs, kc = _with_when(kit_cells, ["A", "!A"], "A")
+    assert compare.compare_with_kit(recs, kc).gate.ok
+    recs, kc = _with_when(kit_cells, ["!A"], "A")
+    with pytest.raises(compare.CompareError, match="0 kit arcs have that `when`"):
+        compare.compare_with_kit(recs, kc)
+    recs, kc = _with_when(kit_cells, ["A", "A"], "A")
+    with pytest.raises(compare.CompareError, match="2 kit arcs have that `when`"):
+        compare.compare_with_kit(recs, kc)

@@ -136,8 +136,7 @@ def test_char_simulator_plugs_in(kitlib, tmp_path):
     to OpenSTA on the kit's own tt library at the same point. Plumbing only (shape,
     edges, order of the four values): the agreement bound is loose on purpose, since
     kit-facts puts extracted netlists 5-10 % off the kit tables."""
-    char = pytest.importorskip("wacor.char")
-    from wacor import sta
+    from wacor import char, sta
     kit = open_kit("sky130A")
     name = "sky130_fd_sc_hd__inv_8"
     deck = char.build_kit_combined_deck(kit, tmp_path / "models")

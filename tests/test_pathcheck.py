@@ -118,6 +118,52 @@ def test_warning_counter_counts_a_planted_line():
     assert not gates.zero_count(n, "sdf_warnings", "x").ok
 
 
+def test_openroad_warning_allow_list():
+    """Only DRT-0349 about a cut layer of the technology LEF passes; every other line
+    holding "warning" (any case, any id, any layer) is gated."""
+    platform = pc.default_platform()
+    cuts = pc.tech_lef_cut_layers(pc.platform_lefs(platform)[0])
+    assert cuts == {"mcon", "via", "via2", "via3", "via4"}
+    allowed = [f"[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported. "
+               f"Skipping for layer {c}" for c in sorted(cuts)]
+    gated = [
+        "[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported. "
+        "Skipping for layer met1",                                   # not a cut layer
+        "[WARNING DRT-0349] something else entirely",                # same id, other text
+        "[WARNING STA-1245] x.lib line 92, unknown timing_sense sideways_unate.",
+        "[WARNING GRT-0097] No global routing found for nets.",
+        "Warning: x.lib line 3, library has no cells.",
+        "   warning: lower case, indented",
+    ]
+    log = "\n".join(["[INFO DRT-0167] List of default vias:"] + allowed + gated
+                     + ["WACOR_STEP done 1"])
+    got_gated, got_allowed = pc.openroad_warnings(log, cuts)
+    assert got_allowed == allowed
+    assert got_gated == [g.strip() for g in gated]
+    assert set(pc.OPENROAD_ALLOWED_WARNINGS) == {"DRT-0349"}
+
+
+def test_sdc_values_have_no_defaults(spec):
+    """Every SDC value comes from the spec (or is given in full)."""
+    with pytest.raises(TypeError):
+        pc.SdcValues()
+    v = pc.SdcValues.from_spec(spec)
+    assert (v.clock_period_ns, v.input_transition_ns, v.output_load_pf, v.clock_name) == (
+        spec.clock_period_ns, spec.input_transition_ns, spec.output_load_pf, spec.clock_name)
+
+
+def test_a_failed_path_measure_raises_naming_deck_and_point(tmp_path):
+    deck = tmp_path / "path_fixed.sp"
+    ok = "wacor_arrival       =  1.02e-09 targ=  1.12e-09 trig=  1.0e-10\n" \
+         "wacor_end_slew      =  8.1e-11 targ=  1.2e-09 trig=  1.1e-09\n"
+    assert pc.path_measures(ok, deck, "p") == (1.02e-09, 8.1e-11)
+    failed = ok.splitlines()[0] + "\nwacor_end_slew      =  failed\n"
+    with pytest.raises(pc.SpiceError, match=r"path_fixed\.sp.*tt: worst.*endpoint slew"):
+        pc.path_measures(failed, deck, "tt: worst path din->dout")
+    with pytest.raises(pc.SpiceError, match="arrival"):
+        pc.path_measures(ok.splitlines()[1], deck, "tt: worst path din->dout")
+
+
 # ------------------------------------------------------------------ end to end
 @pytest.fixture(scope="module")
 def tt_inputs(tmp_path_factory):
@@ -165,7 +211,14 @@ def test_end_to_end_nominal_corner_holds_its_gates(tt_report):
     assert {(a.in_edge, a.out_edge) for a in r.arcs} == {("rise", "fall"), ("fall", "rise")}
     kinds = {g.gate for g in r.gates}
     assert {"point", "path", "no_sdf_warnings", "no_sdf_unannotated", "no_sta_warnings",
-            "no_spef_unannotated"} <= kinds
+            "no_spef_unannotated", "no_openroad_warnings"} <= kinds
+    # OpenROAD printed only the tech LEF's allowed lines (two per cut layer)
+    assert r.openroad_warning_lines == []
+    assert len(r.openroad_allowed_lines) == 10
+    assert all("[WARNING DRT-0349]" in ln for ln in r.openroad_allowed_lines)
+    # what a sign-off timing run needs is named in the report
+    assert r.top == "path6" and r.case_analysis == {"en_b": 1, "en_c": 1}
+    assert Path(r.routed_verilog).is_file() and Path(r.spef).is_file()
     assert sum(g.gate == "point" for g in r.gates) == 24
     assert r.path.pins[0] == "din^" and r.path.pins[-1].startswith("dout")
     assert r.sdf_warning_lines == [] and r.sdf_unannotated == 0
@@ -255,6 +308,41 @@ def test_planted_sdf_warning_is_counted(tt_inputs, tt_report, tmp_path):
     # the written SDF itself reads back clean
     lines, unann = pc.read_back_sdf(sdf, tt_inputs["liberty"], routed, "path6", tmp_path / "ok")
     assert lines == [] and unann == 0
+
+
+def test_planted_liberty_warning_in_openroad_misses_the_gate(tt_inputs, spec, tmp_path):
+    """A Liberty with an unknown timing_sense: OpenROAD reads it with a warning (and
+    routes on); the OpenROAD warning gate misses on that line."""
+    bad = tmp_path / "planted.lib"
+    bad.write_text(tt_inputs["liberty"].read_text().replace(
+        'timing_sense : "negative_unate"', 'timing_sense : "sideways_unate"', 1))
+    design, platform = pc.PathDesign(), pc.default_platform()
+    sdc = pc.write_sdc(tmp_path / "path6.sdc", pc.SdcValues.from_spec(spec), design, spec)
+    pc.place_and_route(tmp_path / "pnr", bad, spec.rc_rules("tt"), sdc, design,
+                       pc.FlowParams(), platform)
+    gate, gated, allowed = pc.openroad_gate(tmp_path / "pnr" / "openroad.log",
+                                            pc.platform_lefs(platform)[0], "planted")
+    assert not gate.ok and gate.value >= 1
+    assert any("sideways_unate" in ln for ln in gated), gated
+    assert all("DRT-0349" in ln for ln in allowed) and allowed
+
+
+def test_signoff_timing_of_the_routed_path(tt_inputs, tt_report, spec, tmp_path):
+    """The derated sign-off run on the routed design, called with the PathReport's
+    fields: every gate holds and the late derate multiplies the path's delay."""
+    from wacor import timing
+    r = tt_report
+    rep = timing.signoff_timing(tt_inputs["liberty"], Path(r.routed_verilog), r.top,
+                                Path(r.spef), spec, r.corner, tmp_path,
+                                case_analysis=r.case_analysis)
+    assert rep.ok, rep.summary()
+    assert (rep.setup.startpoint, rep.setup.endpoint) == ("din", "dout")
+    assert rep.late_ratio == pytest.approx(spec.derate_late, abs=1e-4)
+    assert rep.setup.net_delay_ns / rep.setup.net_delay_underated_ns == pytest.approx(
+        spec.derate_late, abs=1e-3)
+    # the underated arrival is the one the path check compared with ngspice
+    assert rep.setup.delay_underated_ns == pytest.approx(r.path.sta_arrival_ns, abs=1e-5)
+    print("\n" + rep.summary())
 
 
 def test_tool_failure_names_tool_and_step(tt_inputs, spec, tmp_path):

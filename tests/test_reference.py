@@ -89,7 +89,7 @@ def test_reference_agrees_with_char_tables(chars, models, nets, kitlib, work):
                     worst = max(worst, r.value)
                     if not r.ok:
                         misses.append(f"{r}: char {have:.5g}, reference {row[k]:.5g}")
-    print(f"char tables vs reference: {n} values, worst {worst:.3f} of the allowed error")
+    print(f"char tables vs reference: {n} values, worst {worst:.2e} of the allowed error")
     assert n == 4 * 2 * 4
     assert not misses, "\n".join(misses)
 

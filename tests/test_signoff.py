@@ -3,15 +3,14 @@
 `ci_run` (tests/conftest.py) runs mc -> corners -> fit -> char -> liberty -> signoff
 into runs/ci; the sign-off stage fails the run on any gate miss. These tests then
 check the outputs themselves, and hold the written Liberty, as OpenSTA reads it, to
-the hand-written independent deck of tests/cases/char (not wacor.char's code path).
+the independent reference wacor.reference (its own deck and .meas, output edges and
+sense from the measured levels; not wacor.char's code path).
 """
 import json
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from test_char import HAND_SIDES, independent_edge
-from wacor import gates, records, sta
+from wacor import gates, records, reference, sta
 from wacor.extract import cell_netlist
 from wacor.kit import open_kit
 from wacor.kitlib import kit_liberty_path, read_kit_library
@@ -79,83 +78,59 @@ def test_two_liberty_files_with_the_corner_named(ci_run):
                 assert len(a.cell_rise.index_1) == 7 and len(a.cell_rise.index_2) == 7
 
 
+POINTS = ((1, 1), (5, 5))   # (slew index, load index): small/small and large/large
+
+
 @pytest.fixture(scope="module")
-def independent_at_epss(ci_run, tmp_path_factory):
-    """The hand-written deck at the epSS corner's models, at two grid points of every
-    arc (small slew/small load and large slew/large load), both input edges."""
+def reference_at_epss(ci_run, tmp_path_factory):
+    """wacor.reference.check_liberty on the written epSS Liberty with the epSS models
+    and the extracted netlists, at two grid points of every arc, both input edges; and
+    the reference's own rows at those points (read back from its per-point cache)."""
     kit = open_kit()
     kitlib = read_kit_library(kit_liberty_path(kit, LIB), CELLS)
-    h = kitlib.header
     models = ci_run / "fit" / "models" / "epSS" / "models.lib.sp"
-    work = tmp_path_factory.mktemp("indep_epss")
-    lib = read_back(ci_run / "liberty" / f"{LIB}__epSS_025C_1v80.lib")
-    jobs = []
-    for cell in lib.cells:
-        net = cell_netlist(kit, LIB, cell.name, "extracted", work / "netlists")
-        max_load = max(kitlib.cells[cell.name].grid()[1])
-        for arc in cell.arcs:
-            t = arc.cell_rise
-            for i, j in ((1, 1), (5, 5)):
-                for edge in ("rise", "fall"):
-                    jobs.append(((cell.name, arc.related_pin, i, j, edge), dict(
-                        folder=work / f"{cell.name}_{arc.related_pin}_{i}{j}{edge}",
-                        netlist=net.path, cell=cell.name, models=models,
-                        related=arc.related_pin, out_pin=arc.pin,
-                        sides=HAND_SIDES[(cell.name, arc.related_pin)], in_edge=edge,
-                        slew_ns=t.index_1[i], load_pf=t.index_2[j], vdd=h.vdd_v,
-                        temp=h.temp_c, derate=float(h.attrs["slew_derate_from_library"]),
-                        max_load_pf=max_load)))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        res = list(pool.map(lambda j: independent_edge(**j[1]), jobs))
-    return lib, {k: r for (k, _), r in zip(jobs, res)}
-
-
-def test_liberty_as_opensta_reads_it_agrees_with_independent_runs(independent_at_epss,
-                                                                  ci_run, tmp_path):
-    """Delay, transition (both edges) and timing sense of every arc, and every input
-    pin capacitance of the written epSS Liberty, against the independent deck:
-    catches a factor of 2, a rise/fall swap, a wrong sense, min taken for max and a
-    unit off by 1000."""
-    lib, ind = independent_at_epss
     path = ci_run / "liberty" / f"{LIB}__epSS_025C_1v80.lib"
-    for cell in lib.cells:
-        inputs = [p.name for p in cell.pins if p.direction == "input"]
-        outputs = [p.name for p in cell.pins if p.direction == "output"]
-        queries, keys = [], []
-        for arc in cell.arcs:
-            t = arc.cell_rise
-            for i, j in ((1, 1), (5, 5)):
-                queries.append(sta.ArcQuery(arc.related_pin, arc.pin, t.index_1[i],
-                                            t.index_1[i], t.index_2[j]))
-                keys.append((arc.related_pin, i, j))
-        got = sta.cell_timing(path, cell.name, inputs, outputs, queries, tmp_path / cell.name)
-        for (rp, i, j), v in zip(keys, got.values):
-            rise_in = ind[(cell.name, rp, i, j, "rise")]   # output falls
-            fall_in = ind[(cell.name, rp, i, j, "fall")]   # output rises
-            assert rise_in["out_edge"] == "fall"   # independent: the cell inverts
-            gates.require([gates.sense(v.sense, "negative_unate", f"{cell.name} {rp}")])
-            checks = [gates.point(v.delay_fall, rise_in["delay"], f"{cell.name} {rp} fall"),
-                      gates.point(v.delay_rise, fall_in["delay"], f"{cell.name} {rp} rise"),
-                      gates.point(v.slew_fall, rise_in["slew"], f"{cell.name} {rp} fall tr"),
-                      gates.point(v.slew_rise, fall_in["slew"], f"{cell.name} {rp} rise tr")]
-            gates.require(checks)
-            # a swap of rise and fall would miss here: they differ by more than the bound
-        for pin in inputs:
-            ref = [(ind[(cell.name, pin, 1, 1, e)]["cap"]) for e in ("rise", "fall")]
-            ref_c = sum(ref) / 2
-            gates.require([gates.capacitance(got.pin_caps[pin], ref_c, f"{cell.name}/{pin}")])
+    work = tmp_path_factory.mktemp("ref_epss")
+    nets = {c: cell_netlist(kit, LIB, c, "extracted", work / "netlists").path for c in CELLS}
+    results = reference.check_liberty(path, models, nets, kitlib.header, work / "ref",
+                                      points=POINTS)
+    sim = reference.reference_simulator(models, nets, kitlib.header, work / "ref",
+                                        reference.functions_of(path),
+                                        pg_pins=reference.pg_pins_of(path))
+    lib = read_back(path)
+    rows = {(c.name, a.related_pin): sim(c.name, a, [(a.cell_rise.index_1[i],
+                                                       a.cell_rise.index_2[j])
+                                                      for i, j in POINTS])
+            for c in lib.cells for a in c.arcs}
+    return lib, results, rows
 
 
-def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(independent_at_epss):
+def test_liberty_as_opensta_reads_it_agrees_with_the_reference(reference_at_epss):
+    """Delay and transition of both output edges and the timing sense of every arc,
+    and every input pin capacitance of the written epSS Liberty, as OpenSTA reads it,
+    against the independent reference: catches a factor of 2, a rise/fall swap (see
+    the next test), a wrong sense, min taken for max and a unit off by 1000."""
+    lib, results, _ = reference_at_epss
+    n_arcs = sum(len(c.arcs) for c in lib.cells)
+    n_inputs = sum(1 for c in lib.cells for p in c.pins if p.direction == "input")
+    kinds = {}
+    for r in results:
+        kinds[r.gate] = kinds.get(r.gate, 0) + 1
+    assert kinds == {"point": 4 * len(POINTS) * n_arcs, "sense": n_arcs,
+                     "capacitance": n_inputs}
+    # both cells invert: the reference measures negative_unate on every arc
+    assert all("(reference negative_unate)" in r.where for r in results if r.gate == "sense")
+    gates.require(results)
+
+
+def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(reference_at_epss):
     """So the test above would catch a swapped edge on each cell."""
-    lib, ind = independent_at_epss
+    lib, _, rows = reference_at_epss
     for cell in lib.cells:
         seen = False
         for arc in cell.arcs:
-            for i, j in ((1, 1), (5, 5)):
-                r = ind[(cell.name, arc.related_pin, i, j, "fall")]["delay"]
-                f = ind[(cell.name, arc.related_pin, i, j, "rise")]["delay"]
-                seen |= not gates.point(r, f, "swap").ok
+            for cell_rise, cell_fall, _, _ in rows[(cell.name, arc.related_pin)]:
+                seen |= not gates.point(cell_rise, cell_fall, "swap").ok
         assert seen, cell.name
 
 

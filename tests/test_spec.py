@@ -110,11 +110,41 @@ def test_corner_rc_pairs(raw, spec):
     for corner, r in raw["rc"].items():
         try:
             p = spec.rc_rules(corner)
-        except sdc.NoKit as exc:
+        except sdc.NoKit as exc:       # only a file of the kit (under $PDK_ROOT)
+            assert "${PDK_ROOT}" in r["file"], exc
             pytest.skip(f"nokit: {exc}")
         assert hashlib.sha256(p.read_bytes()).hexdigest() == r["sha256"]
     with pytest.raises(sdc.SpecError, match="no RC rules"):
         spec.rc_rules("epXX")
+
+
+def test_missing_flow_home_is_an_error_not_nokit(spec, monkeypatch, tmp_path):
+    """$FLOW_HOME names the OpenROAD flow folder (platforms/sky130hd), a tool the
+    machine must have: missing, or without the file, it fails (SpecError naming it
+    and scripts/check_tools.sh), it is not reported as a missing kit."""
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    for corner in ("tt", "epFS"):
+        with pytest.raises(sdc.SpecError, match=r"\$\{FLOW_HOME\} is not set.*check_tools"):
+            spec.rc_rules(corner)
+    with pytest.raises(sdc.SpecError, match="FLOW_HOME"):
+        sdc.write_sta_preamble(spec, tmp_path / "pre.tcl", "tt")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(sdc.SpecError, match="no file"):
+        spec.rc_rules("tt")
+    assert not issubclass(sdc.SpecError, sdc.NoKit)
+
+
+def test_flow_home_is_checked_by_check_tools(tmp_path):
+    """scripts/check_tools.sh names FLOW_HOME with a clear message when it is unset
+    or holds no sky130hd platform."""
+    import subprocess
+    script = Path(__file__).resolve().parent.parent / "scripts" / "check_tools.sh"
+    env = {k: v for k, v in os.environ.items() if k != "FLOW_HOME"}
+    out = subprocess.run(["bash", str(script)], env=env, capture_output=True, text=True)
+    assert out.returncode != 0 and "FLOW_HOME is not set" in out.stderr, out.stderr
+    env["FLOW_HOME"] = str(tmp_path)
+    out = subprocess.run(["bash", str(script)], env=env, capture_output=True, text=True)
+    assert out.returncode != 0 and "platforms/sky130hd" in out.stderr, out.stderr
 
 
 def test_spec_values_equal_the_loaded_spec(spec, raw):

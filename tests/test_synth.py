@@ -1,6 +1,6 @@
 """Yosys maps the small design onto only the cells of a written Liberty and proves it
-equivalent; a mis-mapped netlist fails the proof; only real warning/error lines fail
-a run."""
+equivalent; a mis-mapped netlist fails the proof; any line holding "warning" or
+"error" (any case, any indentation) fails a run."""
 import re
 
 import pytest
@@ -76,19 +76,51 @@ def test_an_inverter_where_a_nand_was_fails(mapped, written, tmp_path):
 
 
 def test_which_lines_count_as_yosys_warnings():
-    log = "\n".join([
+    """Any line holding "warning" or "error", in any case and at any indentation or
+    position, counts (the rule of wacor/sta.py); nothing is let through."""
+    noisy = [
         "Warning: Replacing memory \\x with list of registers.",      # Yosys log_warning
         "ERROR: Found 1 unproven $equiv cells in 'equiv_status -assert'.",
         "Warnings: 1 unique messages, 1 total",                      # Yosys summary
         "ABC: Warning: The network is combinational.",               # ABC, relayed
         "ABC: Error: something",
-        "Found and reported 0 problems.",                            # not warnings
-        "-- Running command `read_verilog warning_error.v' --",
-        "  Of those cells 2 are proven and 0 are unproven.",
-        "   Warning-free design",
+        "/tmp/x/design.v:4: Warning: Identifier `\\t' is implicitly declared.",
+        "   warning: indented, lower case",
+        "\tWARNING: tab-indented, upper case",
+        "  Error in line 3",
+        "something went wrong: error",
+        "-- Running command `read_verilog warning_error.v' --",     # a name: still counts
         "Number of warnings: 0",
-    ])
-    assert synth.noise_lines(log) == log.splitlines()[:5]
+    ]
+    quiet = [
+        "Found and reported 0 problems.",
+        "  Of those cells 2 are proven and 0 are unproven.",
+        "-- Running command `read_verilog aoi3.v' --",
+        "ABC: + &fraig -x",
+        "End of script. Logfile hash: 0123abcd",
+    ]
+    log = "\n".join(q for pair in zip(noisy, quiet + [""] * len(noisy)) for q in pair)
+    assert synth.noise_lines(log) == noisy
+
+
+def test_an_implicitly_declared_identifier_fails_the_map(written, tmp_path):
+    """A real Yosys warning: its line starts with the file name, not with "Warning:"."""
+    src = tmp_path / "implicit.v"
+    src.write_text("module aoi3 (a, b, c, d, e, y);\n  input a, b, c, d, e;\n  output y;\n"
+                   "  assign t = a & b & c;\n  assign y = ~(t | (d & e));\nendmodule\n")
+    with pytest.raises(synth.YosysError) as exc:
+        synth.map_design([src], "aoi3", written, tmp_path / "m")
+    assert any("implicitly declared" in ln and "Warning" in ln for ln in exc.value.lines), \
+        exc.value.lines
+
+
+def test_the_clean_map_log_holds_no_noise(mapped):
+    """The real map and equivalence logs of a clean run pass the any-case rule
+    untouched (no line allowed through: there is none to allow)."""
+    work = mapped.netlist.parent
+    for log in ("map.log", "equiv.log"):
+        text = (work / log).read_text()
+        assert text.strip() and synth.noise_lines(text) == [], log
 
 
 def test_genlib_function_translation():

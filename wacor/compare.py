@@ -105,13 +105,19 @@ def _kit_timing(kit_cell: KitCell, arc: TimingArc) -> KitTiming:
              if t.related_pin == arc.related_pin and t.pin == arc.pin
              and t.timing_type in ("combinational", "")
              and all(k in t.tables for k in DELAY_TABLES)]
+    what = f"{kit_cell.name} {arc.related_pin}->{arc.pin} ({arc.timing_sense})"
     if arc.when:
-        cands = [t for t in cands if t.when == arc.when] or cands
+        # a state-dependent arc is compared with the kit arc of the same `when` only:
+        # exactly one must match (no fall-back to another state)
+        same = [t for t in cands if t.when == arc.when]
+        if len(same) != 1:
+            raise CompareError(f"{what} when {arc.when!r}: {len(same)} kit arcs have that "
+                               f"`when` (kit: {sorted(t.when for t in cands)})")
+        return same[0]
     if len(cands) > 1:
-        cands = [t for t in cands if t.timing_sense == arc.timing_sense] or cands
+        cands = [t for t in cands if t.timing_sense == arc.timing_sense]
     if len(cands) != 1:
-        raise CompareError(f"{kit_cell.name} {arc.related_pin}->{arc.pin} "
-                           f"({arc.timing_sense}): {len(cands)} kit arcs match")
+        raise CompareError(f"{what}: {len(cands)} kit arcs match")
     return cands[0]
 
 

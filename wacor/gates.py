@@ -168,3 +168,25 @@ def projection(x_back: list[float], x_stored: list[float], where: str) -> GateRe
         return GateResult("projection", where, math.inf, PROJECTION_TOL, False)
     dev = max((abs(a - b) for a, b in zip(x_back, x_stored)), default=0.0)
     return GateResult("projection", where, dev, PROJECTION_TOL, dev <= PROJECTION_TOL)
+
+
+# --- sign-off timing (wacor/timing.py) ------------------------------------------
+SLACK_MIN_NS = 0.0               # setup and hold: worst slack >= 0 (met)
+DERATE_RATIO_TOL = 1e-3          # derated / underated path delay = the spec's derate
+
+
+def slack(value_ns: float, kind: str, where: str) -> GateResult:
+    """A worst slack (kind 'setup' or 'hold') must be met: >= 0 ns."""
+    ok = _finite(value_ns) and value_ns >= SLACK_MIN_NS
+    return GateResult(f"{kind}_slack", where, value_ns if _finite(value_ns) else -math.inf,
+                      SLACK_MIN_NS, ok)
+
+
+def derate_ratio(ratio: float, derate: float, kind: str, where: str) -> GateResult:
+    """The derated / underated delay of one path must equal the spec's derate
+    (kind 'late' or 'early') within DERATE_RATIO_TOL; the value is the difference."""
+    if not _finite(ratio, derate):
+        return GateResult(f"derate_{kind}", where, math.inf, DERATE_RATIO_TOL, False)
+    diff = ratio - derate
+    return GateResult(f"derate_{kind}", f"{where} (ratio {ratio:.6f}, derate {derate:g})",
+                      diff, DERATE_RATIO_TOL, abs(diff) <= DERATE_RATIO_TOL)

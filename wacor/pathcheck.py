@@ -27,6 +27,11 @@
 3. A fresh OpenSTA session (`wacor/sta/path_sdf_read.tcl`) reads the SDF back:
    Warning/Error lines and unannotated arcs are held to `gates.zero_count`.
 
+OpenROAD: any line holding "error" (any case) stops the check (PathCheckError); every
+line holding "warning" (any case) is held to zero (`openroad_warnings` gate), except the
+documented allow-list OPENROAD_ALLOWED_WARNINGS (warnings the kit's technology LEF
+itself causes, matched by message id and text).
+
 Models and cell netlists are parameters (the fit stage's `models.lib.sp`, or a file
 holding a `.lib ... tt` line; the extracted or plain netlists). Nothing from the kit is
 copied into the repository; the run folder gets only what a tool needs.
@@ -40,7 +45,8 @@ Warning/Error lines are counted into a gate instead (`read_back_sdf`).
 
 Derates: the spec's set_timing_derate is NOT applied here. This check compares delay
 models (Liberty + SPEF in OpenSTA against transistor-level ngspice), so it uses
-underated delays; derating belongs to the sign-off timing report.
+underated delays; derating belongs to the sign-off timing report
+(wacor.timing.signoff_timing on the routed design this check leaves behind).
 """
 from __future__ import annotations
 
@@ -89,13 +95,14 @@ class PathCheckError(RuntimeError):
 # ------------------------------------------------------------------ parameters
 @dataclass(frozen=True)
 class SdcValues:
-    """What the spec gives the path's SDC (units in the names)."""
-    clock_period_ns: float = 2.0
-    input_transition_ns: float = 0.05
-    output_load_pf: float = 0.01
-    input_delay_ns: float = 0.0
-    output_delay_ns: float = 0.0
-    clock_name: str = "vclk"
+    """What the spec gives the path's SDC (units in the names). No defaults: every
+    value comes from spec/signoff.toml (`from_spec`) or is given in full."""
+    clock_period_ns: float
+    input_transition_ns: float
+    output_load_pf: float
+    input_delay_ns: float
+    output_delay_ns: float
+    clock_name: str
 
     @classmethod
     def from_spec(cls, spec) -> "SdcValues":
@@ -228,7 +235,14 @@ class PathReport:
     sta_warning_lines: list[str] = field(default_factory=list)
     sdf_warning_lines: list[str] = field(default_factory=list)
     sdf_unannotated: int = -1
-    openroad_warning_lines: list[str] = field(default_factory=list)
+    openroad_warning_lines: list[str] = field(default_factory=list)   # gated (not allowed)
+    openroad_allowed_lines: list[str] = field(default_factory=list)   # OPENROAD_ALLOWED_WARNINGS
+    # what a sign-off timing run (wacor.timing.signoff_timing) of the routed design needs
+    top: str = ""
+    routed_verilog: str = ""          # OpenROAD's write_verilog
+    spef: str = ""                    # OpenRCX's write_spef (the corner's RC rules)
+    sdc_file: str = ""                # the SDC the path was placed and timed with
+    case_analysis: dict[str, int] = field(default_factory=dict)   # side-input port -> level
     nets_pf: dict[str, float] = field(default_factory=dict)
     side_values: dict[str, int] = field(default_factory=dict)   # "u1/B" -> held level
     timings_s: dict[str, float] = field(default_factory=dict)
@@ -272,6 +286,8 @@ class PathReport:
                          f" ({p.err * 100:+.2f} %)")
         lines.append(f"  SDF read-back: {len(self.sdf_warning_lines)} warning/error lines, "
                      f"{self.sdf_unannotated} unannotated arcs")
+        lines.append(f"  OpenROAD: {len(self.openroad_warning_lines)} warning line(s) outside the "
+                     f"allow-list, {len(self.openroad_allowed_lines)} allowed (tech LEF)")
         lines.append("  timings: " + ", ".join(f"{k} {v:.2f} s" for k, v in self.timings_s.items()))
         for g in self.misses:
             lines.append(f"  {g}")
@@ -286,6 +302,71 @@ def _finite_json(x):
     if isinstance(x, (list, tuple)):
         return [_finite_json(v) for v in x]
     return x
+
+
+# ------------------------------------------------------------------ OpenROAD warnings
+# Every OpenROAD warning line (any case) fails the path check, except the ones below:
+# warnings that come from the kit's own technology LEF, matched by message id and
+# text. One entry, measured on every run of path_pnr.tcl (2 lines per cut layer):
+#
+# DRT-0349 "LEF58_ENCLOSURE with no CUTCLASS is not supported. Skipping for layer L"
+#   The sky130hd technology LEF (platform lef/sky130_fd_sc_hd.tlef) gives each cut
+#   layer (mcon, via, via2, via3, via4) an ENCLOSURE BELOW and an ENCLOSURE ABOVE
+#   rule; OpenROAD's database keeps them as LEF 5.8 cut-enclosure rules, and the
+#   detailed router skips those that name no CUTCLASS, one line per rule. It is a
+#   manufacturing (DRC) rule on how far metal must extend past a via cut. The router
+#   still drops the LEF's own fixed VIA definitions, OpenRCX extracts the geometry
+#   actually routed, and every delay, slew and capacitance downstream comes from that
+#   SPEF: no timing figure depends on the skipped check. The layer named must be a
+#   cut layer of the technology LEF read, so the same id about anything else fails.
+OPENROAD_ALLOWED_WARNINGS: dict[str, tuple[str, str]] = {
+    "DRT-0349": (r"LEF58_ENCLOSURE with no CUTCLASS is not supported\. "
+                 r"Skipping for layer (?P<cut_layer>\S+)",
+                 "tech LEF cut-layer ENCLOSURE rules the detailed router does not check "
+                 "(DRC only; the SPEF is extracted from the routed geometry)"),
+}
+_OR_WARNING = re.compile(r"warning", re.IGNORECASE)
+_OR_ERROR = re.compile(r"error", re.IGNORECASE)
+_OR_TAGGED = re.compile(r"^\s*\[WARNING ([A-Z]+-\d+)\]\s*(.*?)\s*$")
+
+
+def tech_lef_cut_layers(tech_lef: Path) -> set[str]:
+    """The names of the CUT layers a technology LEF defines."""
+    text = re.sub(r"#[^\n]*", "", Path(tech_lef).read_text())
+    return {m.group(1) for m in re.finditer(r"^\s*LAYER\s+(\S+)\s*\n\s*TYPE\s+CUT\s*;",
+                                            text, re.M)}
+
+
+def openroad_warnings(text: str, cut_layers: set[str]) -> tuple[list[str], list[str]]:
+    """(gated, allowed): every line holding "warning" (any case) that is not an
+    OPENROAD_ALLOWED_WARNINGS entry about a cut layer in `cut_layers` is gated."""
+    gated, allowed = [], []
+    for ln in text.splitlines():
+        if not _OR_WARNING.search(ln):
+            continue
+        m = _OR_TAGGED.match(ln)
+        ok = False
+        if m and m.group(1) in OPENROAD_ALLOWED_WARNINGS:
+            mm = re.fullmatch(OPENROAD_ALLOWED_WARNINGS[m.group(1)][0], m.group(2))
+            ok = bool(mm) and mm.group("cut_layer") in cut_layers
+        (allowed if ok else gated).append(ln.strip())
+    return gated, allowed
+
+
+def openroad_gate(log: Path, tech_lef: Path, where: str
+                  ) -> tuple[GateResult, list[str], list[str]]:
+    """The OpenROAD log's warnings held to zero (the allow-list apart):
+    (gate, gated lines, allowed lines)."""
+    gated, allowed = openroad_warnings(Path(log).read_text(), tech_lef_cut_layers(tech_lef))
+    gate = gates.zero_count(len(gated), "openroad_warnings",
+                            f"{where} ({len(allowed)} allowed tech-LEF line(s))")
+    return gate, gated, allowed
+
+
+def platform_lefs(platform: Path) -> tuple[Path, Path]:
+    """(technology LEF, merged cell LEF) of the sky130hd platform folder."""
+    return (Path(platform) / "lef" / "sky130_fd_sc_hd.tlef",
+            Path(platform) / "lef" / "sky130_fd_sc_hd_merged.lef")
 
 
 # ------------------------------------------------------------------ tool runners
@@ -651,8 +732,7 @@ def place_and_route(out_dir: Path, liberty: Path, rc_rules: Path, sdc: Path,
                     design: PathDesign, flow: FlowParams, platform: Path) -> dict[str, float]:
     """OpenROAD: floorplan, place, route, extract. Returns step wall times (s)."""
     out_dir.mkdir(parents=True, exist_ok=True)
-    tech_lef = platform / "lef" / "sky130_fd_sc_hd.tlef"
-    cell_lef = platform / "lef" / "sky130_fd_sc_hd_merged.lef"
+    tech_lef, cell_lef = platform_lefs(platform)
     for p in (tech_lef, cell_lef, rc_rules, liberty):
         if not Path(p).exists():
             raise PathCheckError("OpenROAD", FLOW_DIR / "path_pnr.tcl", "inputs", f"missing {p}")
@@ -690,7 +770,9 @@ def place_and_route(out_dir: Path, liberty: Path, rc_rules: Path, sdc: Path,
         step = reached[-1] if reached else "start"
         raise PathCheckError("OpenROAD", script, step, str(exc).split(": ", 1)[-1]) from None
     wall = time.monotonic() - t0
-    errors = [ln for ln in out.splitlines() if re.search(r"\[ERROR|^Error", ln)]
+    # any line holding "error" (any case) stops the step; warnings are gated by the
+    # caller (openroad_gate)
+    errors = [ln.strip() for ln in out.splitlines() if _OR_ERROR.search(ln)]
     if errors:
         raise PathCheckError("OpenROAD", script, "place-and-route", "; ".join(errors[:5]))
     steps = [(m.group(1), int(m.group(2)))
@@ -932,6 +1014,16 @@ def _measures(out: str) -> dict[str, float]:
 
 
 # ------------------------------------------------------------------ ngspice: path
+def path_measures(out: str, deck: Path, point: str) -> tuple[float, float]:
+    """(arrival s, endpoint slew s) from the fixed path deck's ngspice output; a
+    failed or missing .meas of either raises SpiceError naming the deck and point."""
+    vals = _measures(out)
+    for name, what in (("wacor_arrival", "arrival"), ("wacor_end_slew", "endpoint slew")):
+        if name not in vals:
+            raise SpiceError(deck, point, f"no {what} measured (.meas {name} failed or absent)")
+    return vals["wacor_arrival"], vals["wacor_end_slew"]
+
+
 def fix_path_deck(src: Path, dst: Path, *, temp_c: float, startpoint: str, endpoint: str,
                   start_edge: str, end_edge: str, endpoint_load_pf: float,
                   th: Thresholds) -> Path:
@@ -977,7 +1069,17 @@ def fix_path_deck(src: Path, dst: Path, *, temp_c: float, startpoint: str, endpo
 
 # ------------------------------------------------------------------ the check
 def default_platform() -> Path:
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
+    """$FLOW_HOME/platforms/sky130hd (scripts/check_tools.sh checks FLOW_HOME)."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise PathCheckError("OpenROAD", FLOW_DIR / "path_pnr.tcl", "inputs",
+                             "FLOW_HOME is not set: it must name the OpenROAD flow folder "
+                             "holding platforms/sky130hd (see scripts/check_tools.sh)")
+    p = Path(home) / "platforms" / "sky130hd"
+    if not p.is_dir():
+        raise PathCheckError("OpenROAD", FLOW_DIR / "path_pnr.tcl", "inputs",
+                             f"FLOW_HOME={home}: no platform folder {p}")
+    return p
 
 
 def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | str,
@@ -992,8 +1094,11 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     file holding a `.lib ... <corner>` line); netlists: the cell netlist file(s) or a
     folder of them; rc_rules: the OpenRCX rules the spec pairs with the corner
     (spec.rc_rules(corner)); sdc_values: a wacor.sdc.Spec (the SDC is then written by
-    wacor.sdc from the spec), an SdcValues or a dict of its fields.
+    wacor.sdc from the spec; None loads spec/signoff.toml), an SdcValues or a dict
+    of all its fields.
     Writes run_dir/report.json; returns the PathReport (gate misses do not raise).
+    The report names what a sign-off timing run of the routed design needs
+    (`top`, `routed_verilog`, `spef`, `case_analysis`; see wacor.timing).
     """
     t_all = time.monotonic()
     run_dir = Path(run_dir).resolve()
@@ -1003,9 +1108,10 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
         if not p.exists():
             raise PathCheckError("inputs", p, "inputs", f"{what} file does not exist")
     spec = None
-    if sdc_values is None:
-        sdc_values = SdcValues()
-    elif isinstance(sdc_values, dict):
+    if sdc_values is None:                            # the spec itself
+        from .sdc import load_spec
+        sdc_values = load_spec()
+    if isinstance(sdc_values, dict):
         sdc_values = SdcValues.from_mapping(sdc_values)
     elif not isinstance(sdc_values, SdcValues):      # a wacor.sdc.Spec
         spec = sdc_values
@@ -1027,9 +1133,14 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     pnr = run_dir / "pnr"
     sdc = write_sdc(run_dir / "sta" / f"{design.top}.sdc", sdc_values, design, spec)
     tm.update(place_and_route(pnr, liberty, rc_rules, sdc, design, flow, platform))
-    report.openroad_warning_lines = problem_lines((pnr / "openroad.log").read_text())
+    or_gate, report.openroad_warning_lines, report.openroad_allowed_lines = openroad_gate(
+        pnr / "openroad.log", platform_lefs(platform)[0], f"{corner}: OpenROAD place-and-route")
+    report.gates.append(or_gate)
     spef = pnr / f"{design.top}.spef"
     routed_v = pnr / f"{design.top}_routed.v"
+    report.top, report.routed_verilog, report.spef = design.top, str(routed_v), str(spef)
+    report.sdc_file = str(sdc)
+    report.case_analysis = dict(design.case_values)
 
     # netlists for ngspice and write_path_spice
     spice_dir = run_dir / "spice"
@@ -1156,15 +1267,14 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     t0 = time.monotonic()
     out = run_ngspice(fixed, point=f"{corner}: worst path {design.startpoint}->{design.endpoint}")
     tm["spice_path"] = time.monotonic() - t0
-    vals = _measures(out)
-    if "wacor_arrival" not in vals:
-        raise SpiceError(fixed, "worst path", "no arrival measured")
+    arrival_s, end_slew_s = path_measures(
+        out, fixed, f"{corner}: worst path {design.startpoint}->{design.endpoint}")
     p = PathArrival(startpoint=design.startpoint, endpoint=design.endpoint,
                     start_edge=pins[0][1], end_edge=pins[-1][1],
                     pins=[f"{n}{'^' if e == 'rise' else 'v'}" for n, e in pins],
                     sta_arrival_ns=arrival - sdc_values.input_delay_ns,
-                    spice_arrival_ns=vals["wacor_arrival"] / 1e-9,
-                    spice_end_slew_ns=vals.get("wacor_end_slew", math.nan) / 1e-9 / th.derate,
+                    spice_arrival_ns=arrival_s / 1e-9,
+                    spice_end_slew_ns=end_slew_s / 1e-9 / th.derate,
                     sta_end_slew_ns=end_slew, deck=str(fixed))
     p.gate = gates.path(p.sta_arrival_ns, p.spice_arrival_ns,
                         f"{corner} path {design.startpoint}->{design.endpoint} arrival")

@@ -77,6 +77,7 @@ WINDOW_BASE_S = 0.5e-9       # settling window after the ramp: base + per pF of 
 WINDOW_PER_PF_S = 15e-9
 WINDOW_GROWTH = 4.0          # an unsettled point is run again with a 4x window ...
 MAX_RUNS = 4                 # ... at most this many runs per point
+STOP_GRID_S = 10e-12         # stop times on a 10 ps grid (see _stop_time)
 MAX_WORKERS = 3              # never more ngspice processes at once from here
 
 # sky130 pg pin names, used when the caller gives no pg_pins (name -> pg_type)
@@ -292,6 +293,13 @@ def _digest(*parts) -> str:
     return h.hexdigest()
 
 
+def _stop_time(t: float) -> float:
+    """t rounded up to whole STOP_GRID_S. Measured: a stop time off the step grid
+    (3.0575 ns after a ramp ending at 2.55 ns) made ngspice 45 end with "Timestep too
+    small" at the stop time itself."""
+    return math.ceil(t / STOP_GRID_S - 1e-9) * STOP_GRID_S
+
+
 def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_pin: str,
                   sides: dict, in_edge: str, slew_ns: float, load_pf: float, header,
                   work_dir: Path, *, pg_pins: dict[str, str] | None = None) -> RefEdge:
@@ -358,8 +366,9 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
             v_upper_fall=f"{tp.upper_pct['fall'] / 100 * vdd:.6g}")
 
     window = WINDOW_BASE_S + WINDOW_PER_PF_S * max(load_pf, 0.0)
-    first_deck = deck_text(t_end + window)
-    mtext = Path(models).read_bytes() if models_line.startswith(".include") else models_line
+    first_deck = deck_text(_stop_time(t_end + window))
+    mtext = (Path(models).read_bytes() if models_line.startswith(".include")
+             and Path(models).is_file() else models_line)   # (a missing file: ngspice says)
     key = _digest(first_deck, mtext, Path(netlist).read_bytes(),
                   (DECKS_DIR / DECK).read_text(), START_FRAC, SETTLE_FRAC, RAMP_TOL,
                   WINDOW_GROWTH, MAX_RUNS)
@@ -372,7 +381,7 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
         except (ValueError, TypeError, KeyError):
             pass
     for attempt in range(MAX_RUNS):
-        tstop = t_end + window
+        tstop = _stop_time(t_end + window)
         deck_path.write_text(deck_text(tstop))
         out = run_ngspice(deck_path, point=point, timeout_s=3600, allow=("Error: measure",))
         m = _parse_meas(out)

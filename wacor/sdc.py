@@ -27,18 +27,29 @@ class RcRule:
     sha256: str
 
     def path(self) -> Path:
-        """The file on this machine; NoKit if it (or its variable) is missing, and
-        SpecError if its content is not the one the spec names."""
+        """The file on this machine. A file of the kit (under ${PDK_ROOT}) that is
+        missing is NoKit; a missing ${FLOW_HOME} (the OpenROAD flow folder holding
+        platforms/sky130hd, a tool the machine must have, see scripts/check_tools.sh)
+        or a file missing under it is a SpecError, as is content other than the one
+        the spec names."""
+        used = set()
+
         def sub(m):
             name = m.group(1)
+            used.add(name)
             if name == "PDK_ROOT":
                 return str(pdk_root())
-            if name not in os.environ:
-                raise NoKit(f"RC rules for {self.corner}: ${{{name}}} is not set")
+            if not os.environ.get(name):
+                hint = (": it must name the OpenROAD flow folder holding platforms/sky130hd "
+                        "(scripts/check_tools.sh)" if name == "FLOW_HOME" else "")
+                raise SpecError(f"RC rules for {self.corner}: ${{{name}}} is not set{hint}")
             return os.environ[name]
         p = Path(re.sub(r"\$\{(\w+)\}", sub, self.file))
         if not p.is_file():
-            raise NoKit(f"RC rules for {self.corner}: no file {p}")
+            if used == {"PDK_ROOT"}:
+                raise NoKit(f"RC rules for {self.corner}: no file {p}")
+            raise SpecError(f"RC rules for {self.corner}: no file {p} "
+                            f"(from {self.file}; see scripts/check_tools.sh)")
         digest = hashlib.sha256(p.read_bytes()).hexdigest()
         if digest != self.sha256:
             raise SpecError(f"RC rules for {self.corner}: {p} has sha256 {digest}, "

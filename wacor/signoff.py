@@ -9,7 +9,9 @@ Gates (wacor/gates.py holds the limits):
               Warning/Error line
   yosys       Yosys maps the small design onto every Liberty; equivalence proven
   kit_median  our tt tables vs the kit's tt tables: median error per netlist kind
-  offgrid     OpenSTA interpolation vs direct ngspice at fixed off-grid points (ep corner)
+  reference   every Liberty, as OpenSTA reads it, vs an independent deck at grid points:
+              delay, transition, timing_sense (measured), input capacitance
+  offgrid     OpenSTA interpolation vs the independent deck at fixed off-grid points
   path        report_dcalc arcs and write_path_spice arrival vs ngspice (placed and
               routed path, SPEF with the spec's RC rules for the corner), SDF read back
 """
@@ -41,8 +43,8 @@ def _ep_corners(run_dir: Path) -> list[str]:
 
 
 def run(cfg, run_dir: Path) -> dict:
-    from . import (compare, corners, devref, fit, liberty, offgrid, pathcheck, sdc, sta,
-                   synth)
+    from . import (compare, corners, devref, fit, liberty, offgrid, pathcheck, reference,
+                   sdc, sta, synth)
     from .char import kit_cell
     from .extract import cell_netlist
 
@@ -150,15 +152,37 @@ def run(cfg, run_dir: Path) -> dict:
                                     "kit_tables_follow_more_closely": closer})
     timings["kit_compare"] = time.perf_counter() - t0
 
-    # ---- off-grid and path at each ep corner --------------------------------
+    # ---- every Liberty against the independent reference (wacor/reference.py:
+    # its own deck, stimulus, .meas and function evaluator, nothing of wacor.char) --
     netlist_dir = out_dir / "netlists"
-    nets = [cell_netlist(kit, cfg.library, c, "extracted", netlist_dir).path for c in cells]
+    net_of = {c: cell_netlist(kit, cfg.library, c, "extracted", netlist_dir).path
+              for c in cells}
+    nets = list(net_of.values())
     header = kit_lib.header
+    for lc in ["tt"] + _ep_corners(run_dir):
+        t0 = time.perf_counter()
+        lib = liberty.library_path(run_dir, cfg.library, lc, header)
+        models = run_dir / "fit" / "models" / lc / "models.lib.sp"
+        res = reference.check_liberty(lib, models, net_of, header, out_dir / "reference" / lc,
+                                      n_workers=cfg.n_workers)
+        kinds: dict[str, int] = {}
+        for r in res:
+            kinds[r.gate] = kinds.get(r.gate, 0) + 1
+        section(f"reference_{lc}", res, {
+            "checks_by_kind": kinds,
+            "worst_point_of_allowed": max((r.value for r in res if r.gate == "point"),
+                                          default=float("nan"))})
+        timings[f"reference_{lc}"] = time.perf_counter() - t0
+
+    # ---- off-grid and path at each ep corner --------------------------------
     for lc in _ep_corners(run_dir):
         t0 = time.perf_counter()
         lib = liberty.library_path(run_dir, cfg.library, lc, header)
         models = run_dir / "fit" / "models" / lc / "models.lib.sp"
-        sim = offgrid.char_simulator(models, "extracted", header, out_dir / "offgrid" / lc)
+        sim = reference.reference_simulator(models, net_of, header, out_dir / "offgrid" / lc,
+                                            reference.functions_of(lib),
+                                            pg_pins=reference.pg_pins_of(lib),
+                                            n_workers=cfg.n_workers)
         og = offgrid.check_offgrid(lib, sim, out_dir / "offgrid" / lc / "sta", cells=cells)
         section(f"offgrid_{lc}", og.results, og.summary())
         timings[f"offgrid_{lc}"] = time.perf_counter() - t0

@@ -10,10 +10,14 @@ through dfflibmap when the library has them.
 Equivalence: equiv_make / equiv_simple / equiv_induct / equiv_status -assert, with
 the library read without -lib so each cell is its Liberty `function`.
 
-Yosys's own warnings are the lines that start with "Warning:" (log_warning), its
-errors those that start with "ERROR:", and its closing summary "Warnings: N ..."
-when it printed any; ABC's messages come prefixed "ABC: " and its warnings/errors
-count too. Any of those, or a non-zero exit, fails the run.
+Noise rule (the same as wacor/sta.py's): every line of the log that holds "warning"
+or "error" in any case, wherever it stands in the line, fails the run, as does a
+non-zero exit. That covers Yosys's "Warning:"/"ERROR:" lines, its closing summary
+"Warnings: N ...", ABC's relayed "ABC: Warning:"/"ABC: Error:" lines, and indented or
+lower-case variants. No line is allowed through: our scripts print none of these in
+a clean run (the map script runs ABC without scorr/dretime, whose chatter would), so
+a benign line is removed at its cause in the script, never by an exception here.
+The log echoes file names; keep "warning"/"error" out of folder and file names.
 """
 from __future__ import annotations
 
@@ -34,7 +38,7 @@ YOSYS_EXE = "yosys"
 SMALL_DESIGN = DESIGNS_DIR / "aoi3.v"
 SMALL_TOP = "aoi3"
 
-_NOISE = re.compile(r"^(Warning:|ERROR:|Warnings: \d+|ABC: (Warning|Error|ERROR))")
+_NOISE = re.compile(r"warning|error", re.IGNORECASE)
 
 # ABC's genlib reader needs constants, a buffer and a 2-input NAND besides the
 # library's cells; these helpers are mapped onto library cells after ABC.
@@ -60,7 +64,8 @@ class NotEquivalent(YosysError):
 
 
 def noise_lines(log: str) -> list[str]:
-    return [ln for ln in log.splitlines() if _NOISE.match(ln)]
+    """The lines of a Yosys log that hold "warning" or "error" (any case, anywhere)."""
+    return [ln for ln in log.splitlines() if _NOISE.search(ln)]
 
 
 def _tcl(v) -> str:

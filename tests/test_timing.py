@@ -1,0 +1,217 @@
+"""Derated sign-off timing (wacor/timing.py, wacor/sta/signoff_timing.tcl).
+
+A four-stage netlist with a hand-written SPEF (tests/cases/path/timing4*), timed with
+a Wacor Liberty of the synthetic tables, the spec's SDC and its derate preamble:
+the late derate multiplies cell and net delays alike (the ratio gate), a clock period
+just below the one that leaves zero setup slack misses the setup gate (and one just
+above holds it), a max_capacitance (max_transition) just below the largest load
+(slew) makes a violator, just above none. The routed sign-off path itself is timed in
+tests/test_pathcheck.py through the PathReport's fields.
+"""
+from __future__ import annotations
+
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+
+from cases import synthetic
+from wacor import gates, liberty, sdc, timing
+
+CASES = Path(__file__).resolve().parent / "cases" / "path"
+VERILOG = CASES / "timing4.v"
+SPEF = CASES / "timing4_spef.txt"
+TOP = "timing4"
+CASE = {"en": 1}
+CORNER = "epSS"
+STEP = 1e-3          # how far past each limit: 1 ps, 1e-3 of the load / slew
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return sdc.load_spec()
+
+
+@pytest.fixture(scope="module")
+def lib(kitlib, tmp_path_factory):
+    recs = synthetic.cells({n: kitlib.cells[n].grid() for n in synthetic.CELLS})
+    p = tmp_path_factory.mktemp("lib") / "sky130_fd_sc_hd__epSS_025C_1v80.lib"
+    liberty.write_liberty(p, kitlib.header, recs, "epSS", "sky130_fd_sc_hd", kitlib.cells)
+    return p
+
+
+def run(lib, spec, work, **changes):
+    s = dataclasses.replace(spec, **changes) if changes else spec
+    return timing.signoff_timing(lib, VERILOG, TOP, SPEF, s, CORNER, work, case_analysis=CASE)
+
+
+@pytest.fixture(scope="module")
+def base(lib, spec, tmp_path_factory):
+    return run(lib, spec, tmp_path_factory.mktemp("base"))
+
+
+def _gate(rep, name):
+    (g,) = [g for g in rep.gates if g.gate == name]
+    return g
+
+
+def test_the_hand_case_holds_every_gate(base, spec):
+    r = base
+    assert r.ok, r.summary()
+    assert {g.gate for g in r.gates} == {
+        "no_sta_warnings", "setup_slack", "hold_slack", "no_max_slew_violators",
+        "no_max_capacitance_violators", "derate_late", "derate_early"}
+    # the spec's values are the ones applied
+    assert (r.derate_late, r.derate_early) == (spec.derate_late, spec.derate_early)
+    text = Path(r.sdc).read_text()
+    assert f"set_max_capacitance {spec.max_capacitance_pf!r}" in text
+    assert f"set_max_transition {spec.max_transition_ns!r}" in text
+    assert "set_case_analysis 1 [get_ports {en}]" in text
+    pre = Path(r.preamble).read_text()
+    assert f"set_timing_derate -late {spec.derate_late!r}" in pre
+    # the path: din through the four cells to dout, a cell arc and a net arc a stage
+    s = r.setup
+    assert (s.startpoint, s.endpoint) == ("din", "dout")
+    assert [p.pin for p in s.points] == ["din", "u1/A", "u1/Y", "u2/A", "u2/Y", "u3/A",
+                                         "u3/Y", "u4/A", "u4/Y", "dout"]
+    assert [p.kind for p in s.points].count("cell") == 4
+    assert [p.kind for p in s.points].count("net") == 5
+    # slack = period - output delay - arrival (the clock is ideal, not derated)
+    assert r.setup_slack_ns == pytest.approx(
+        spec.clock_period_ns - spec.output_delay_ns - s.arrival_ns, abs=1e-6)
+    assert r.hold_slack_ns == pytest.approx(r.hold.arrival_ns + spec.output_delay_ns, abs=1e-6)
+    # the startpoint is the input delay, which no derate touches
+    # (OpenSTA keeps times as 32-bit floats: 0.5 ns reads back as 0.49999998 ns)
+    assert s.points[0].arrival_ns == pytest.approx(spec.input_delay_ns, rel=1e-7)
+    assert s.points[0].arrival_underated_ns == pytest.approx(spec.input_delay_ns, rel=1e-7)
+    print("\n" + r.summary())
+
+
+def test_the_late_derate_multiplies_cell_and_net_delays(base, spec):
+    s, h = base.setup, base.hold
+    # every net carries a delay of its own (the SPEF's resistance), so nets count
+    assert s.net_delay_underated_ns > 0.002, s.net_delay_underated_ns
+    assert s.cell_delay_ns / s.cell_delay_underated_ns == pytest.approx(spec.derate_late, abs=1e-4)
+    assert s.net_delay_ns / s.net_delay_underated_ns == pytest.approx(spec.derate_late, abs=1e-4)
+    assert base.late_ratio == pytest.approx(spec.derate_late, abs=1e-4)
+    assert h.ratio == pytest.approx(spec.derate_early, abs=1e-4)
+    # the derated arrival is not the underated one: the derate acts
+    assert s.arrival_ns - s.arrival_underated_ns == pytest.approx(
+        (spec.derate_late - 1) * s.delay_underated_ns, abs=1e-6)
+    assert s.arrival_ns - s.arrival_underated_ns > 0.01
+
+
+def test_derates_follow_the_spec(lib, spec, base, tmp_path):
+    """Other derates in the spec: the ratio follows them and the gate holds; the
+    underated figures do not move; no derate at all gives ratio 1, which the gate at
+    the spec's 1.05 would miss."""
+    r = run(lib, spec, tmp_path / "d", derate_late=1.1, derate_early=0.9)
+    assert r.ok, r.summary()
+    assert r.late_ratio == pytest.approx(1.1, abs=1e-4)
+    assert r.early_ratio == pytest.approx(0.9, abs=1e-4)
+    assert r.setup.arrival_underated_ns == pytest.approx(base.setup.arrival_underated_ns, rel=1e-7)
+    one = run(lib, spec, tmp_path / "one", derate_late=1.0, derate_early=1.0)
+    assert one.late_ratio == pytest.approx(1.0, abs=1e-6)
+    assert one.setup.arrival_ns == pytest.approx(base.setup.arrival_underated_ns, rel=1e-7)
+    missed = gates.derate_ratio(one.late_ratio, spec.derate_late, "late", "no derate applied")
+    assert not missed.ok
+
+
+@pytest.mark.parametrize("delta,ok", [(+STEP, True), (-STEP, False)])
+def test_setup_slack_gate_just_past_its_limit(lib, spec, base, tmp_path, delta, ok):
+    """The period that leaves exactly zero setup slack, +- 1 ps."""
+    period = spec.clock_period_ns - base.setup_slack_ns + delta
+    r = run(lib, spec, tmp_path, clock_period_ns=period)
+    g = _gate(r, "setup_slack")
+    assert g.ok == ok and g.value == pytest.approx(delta, abs=1e-5), g
+    assert _gate(r, "hold_slack").ok
+    assert r.ok == ok
+
+
+@pytest.mark.parametrize("factor,ok", [(1 + STEP, True), (1 - STEP, False)])
+def test_max_capacitance_gate_just_past_its_limit(lib, spec, base, tmp_path, factor, ok):
+    """max_capacitance 1e-3 above / below the largest load any driver sees (u1/Y and
+    u3/Y: 8 fF of wire + the inv_8 pin)."""
+    worst = base.worst_capacitance_pf
+    assert 0.005 < worst < spec.max_capacitance_pf
+    r = run(lib, spec, tmp_path, max_capacitance_pf=worst * factor)
+    g = _gate(r, "no_max_capacitance_violators")
+    assert g.ok == ok, r.summary()
+    assert _gate(r, "no_max_slew_violators").ok
+    assert r.worst_capacitance_pf == pytest.approx(worst, rel=1e-6)
+    if not ok:
+        assert {(v.check, v.pin) for v in r.violators} == {
+            ("max_capacitance", "u1/Y"), ("max_capacitance", "u3/Y")}
+        assert g.value == 2
+        # 24 aF over: inside OpenSTA's fuzzy 1 fF, so its own count says none; the
+        # gate compares exactly and does not lean on that count
+        assert r.sta_violation_counts["max_capacitance"] == 0
+
+
+def test_opensta_counts_a_violation_past_its_fuzzy_band(lib, spec, base, tmp_path):
+    """2 fF under the largest load: OpenSTA's own count and list agree with ours."""
+    r = run(lib, spec, tmp_path, max_capacitance_pf=base.worst_capacitance_pf - 0.002)
+    assert r.sta_violation_counts["max_capacitance"] == r.violation_counts["max_capacitance"] == 2
+    assert {v.pin for v in r.sta_violators} == {v.pin for v in r.violators} == {"u1/Y", "u3/Y"}
+    assert not r.ok
+
+
+@pytest.mark.parametrize("factor,ok", [(1 + STEP, True), (1 - STEP, False)])
+def test_max_transition_gate_just_past_its_limit(lib, spec, base, tmp_path, factor, ok):
+    worst = base.worst_slew_ns
+    assert 0.01 < worst < spec.max_transition_ns
+    r = run(lib, spec, tmp_path, max_transition_ns=worst * factor)
+    assert _gate(r, "no_max_slew_violators").ok == ok, r.summary()
+    assert _gate(r, "no_max_capacitance_violators").ok
+    if not ok:
+        assert {v.check for v in r.violators} == {"max_slew"}
+
+
+def test_a_planted_liberty_warning_fails_the_run(lib, spec, tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(lib.read_text().replace('timing_sense : "negative_unate"',
+                                           'timing_sense : "sideways_unate"', 1))
+    with pytest.raises(timing.TimingError) as exc:
+        timing.signoff_timing(bad, VERILOG, TOP, SPEF, spec, CORNER, tmp_path / "w",
+                              case_analysis=CASE)
+    assert exc.value.tool == "OpenSTA" and "signoff_timing.tcl" in exc.value.script
+    assert "sideways_unate" in str(exc.value)
+
+
+def test_without_case_analysis_the_side_input_paths_are_timed(lib, spec, tmp_path):
+    """en free: en has an input delay and paths of its own (both nand3s), so the
+    case analysis the caller passes is what keeps them out."""
+    r = timing.signoff_timing(lib, VERILOG, TOP, SPEF, spec, CORNER, tmp_path)
+    assert "set_case_analysis" not in Path(r.sdc).read_text()
+    assert re.search(r"set_input_delay .* \[get_ports \{din en\}\]", Path(r.sdc).read_text())
+    # the worst paths now start at en (both nand3s see it; B/C are the slower pins)
+    assert r.setup.startpoint == "en" and r.hold.startpoint == "en"
+
+
+def test_results_and_violators_parsers():
+    text = """max slew
+
+Pin                                    Limit    Slew   Slack
+------------------------------------------------------------
+u4/A                                    0.20    0.32   -0.12 (VIOLATED)
+
+max capacitance
+
+Pin                                    Limit     Cap   Slack
+------------------------------------------------------------
+u3/Y                                    0.02    0.02   -0.00 (VIOLATED)
+
+"""
+    v = timing.parse_violators(text)
+    assert [(x.check, x.pin, x.slack) for x in v] == [("max_slew", "u4/A", -0.12),
+                                                      ("max_capacitance", "u3/Y", -0.0)]
+    with pytest.raises(timing.TimingError, match="cannot parse"):
+        timing.parse_violators(text + "u9/Y something else\n")
+    with pytest.raises(timing.TimingError, match="incomplete"):
+        timing.parse_results("SLACK max 1.0\nSLACK min 1.0\nDONE\n")
+    with pytest.raises(timing.TimingError, match="no constrained"):
+        timing.parse_results("NOPATH derated_max\n")
+    with pytest.raises(timing.TimingError, match="cannot parse"):
+        timing.parse_results("SLACK max 1.0 extra\n")
+    assert timing.netlist_ports(VERILOG, TOP) == (["din", "en"], ["dout"])

@@ -102,6 +102,13 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
 - **Independent references.** Sign-off plays each fitted corner back twice: with the
   fit's own evaluator and with `wacor/devref.py` (its own deck and ngspice-side maths,
   no code shared with `mc`/`measure`), and re-labels the corner from the latter.
+  Every Liberty written is read by OpenSTA and held, at grid points of every arc, to
+  `wacor/reference.py` (its own PWL deck `decks/ref_edge.sp`, `.meas`, side inputs
+  from its own evaluator of the Liberty `function`, output edge and so `timing_sense`
+  from the measured levels, pin charge for capacitance): delay and transition with
+  the point bound, sense exactly, capacitance 5 %. The off-grid points use the same
+  reference, so nothing of `wacor.char` checks itself. `char` itself also takes each
+  output edge from the waveform and stops when it disagrees with the cell's function.
 - **Planted faults** (tests): VT without the Vds/2 term (`test_measure`, `test_mc`,
   `test_devref`: caught against the independent deck);
   a skew corner with the other skew's label (`test_corners`); rise and fall swapped,

@@ -10,10 +10,12 @@ JSON files in a run folder `runs/<name>/` (git-ignored):
 | fit | `wacor/fit.py` | `corners/corners.json`, `mc/mc.json` | `fit/fit.json` (`{corner: CornerFit}`), `fit/models/<libcorner>/models.lib.sp` |
 | char | `wacor/char.py`, `wacor/extract.py`, `wacor/kitlib.py`, decks `wacor/decks/*.sp` | fit models | `char/<libcorner>/<kind>/cells.json` (`list[CellChar]`) |
 | liberty | `wacor/liberty.py` | char | `liberty/<library>__<libcorner>_025C_1v80.lib` |
-| signoff | `wacor/signoff.py`, `wacor/sta/*.tcl`, `wacor/yosys/*.ys`, `wacor/flow/*.tcl`, `spec/signoff.toml` | everything | `signoff/report.json`, `signoff/report.md`; non-zero exit on any gate miss |
+| signoff | `wacor/signoff.py`, `wacor/sta/*.tcl`, `wacor/yosys/*`, `wacor/flow/*.tcl`, `spec/signoff.toml`; independent references `wacor/devref.py` (devices) and `wacor/reference.py` (cell edges) | everything | `signoff/report.json`, `signoff/report.md`; non-zero exit on any gate miss |
 
 `<libcorner>` is `tt` (the nominal legacy models re-characterised: statistical parameters
-at their means, no shifts) or `ep` + label (`epSS`, ...). `<kind>` is `extracted` or `plain`.
+at their means, no shifts) or `ep` + label (`epSS`, ...), one for each corner in the
+job's `characterise` list; `char` refuses to run without the fit's models for each.
+`<kind>` is `extracted` or `plain`. A stage run anew marks every later stage stale.
 
 Shared pieces (owned by the lead; ask before changing a signature):
 - `wacor/kit.py` — kit paths, `NoKit` (a test of a kit that is absent reports `nokit`).
