@@ -25,7 +25,8 @@ def test_signoff_report_passes_every_section(ci_run):
     rep = json.loads((ci_run / "signoff" / "report.json").read_text())
     assert rep["ok"] is True
     want = {"radius", "projection", "labels", "playback", "playback_independent",
-            "labels_simulated", "sta_read", "yosys", "kit_median", "offgrid_epSS", "path_epSS"}
+            "labels_simulated", "sta_read", "yosys", "kit_median", "reference_tt",
+            "reference_epSS", "offgrid_epSS", "path_epSS", "timing_epSS"}
     assert want <= set(rep["sections"])
     for name in want:
         sec = rep["sections"][name]

@@ -14,6 +14,8 @@ Gates (wacor/gates.py holds the limits):
   offgrid     OpenSTA interpolation vs the independent deck at fixed off-grid points
   path        report_dcalc arcs and write_path_spice arrival vs ngspice (placed and
               routed path, SPEF with the spec's RC rules for the corner), SDF read back
+  timing      the derated sign-off timing of that path: the spec's SDC, derates and
+              limits; setup and hold slack, limit violators, the derates acting
 """
 from __future__ import annotations
 
@@ -44,7 +46,7 @@ def _ep_corners(run_dir: Path) -> list[str]:
 
 def run(cfg, run_dir: Path) -> dict:
     from . import (compare, corners, devref, fit, liberty, offgrid, pathcheck, reference,
-                   sdc, sta, synth)
+                   sdc, sta, synth, timing)
     from .char import kit_cell
     from .extract import cell_netlist
 
@@ -200,6 +202,16 @@ def run(cfg, run_dir: Path) -> dict:
                      if pr.path else None),
             "sdf_warning_lines": len(pr.sdf_warning_lines)})
         timings[f"path_{lc}"] = time.perf_counter() - t0
+        # the sign-off timing report on the routed path: the spec's SDC, derates and
+        # limits, the corner's SPEF (wacor/timing.py)
+        t0 = time.perf_counter()
+        tr = timing.signoff_timing(lib, Path(pr.routed_verilog), pr.top, Path(pr.spef), spec,
+                                   lc, out_dir / "timing" / lc, case_analysis=pr.case_analysis)
+        section(f"timing_{lc}", tr.gates, {
+            "text": tr.summary() if isinstance(tr.summary(), str) else json.dumps(tr.summary()),
+            "setup_slack_ns": tr.setup_slack_ns, "hold_slack_ns": tr.hold_slack_ns,
+            "late_ratio": tr.late_ratio, "early_ratio": tr.early_ratio})
+        timings[f"timing_{lc}"] = time.perf_counter() - t0
 
     report["timings_s"] = {k: round(v, 2) for k, v in timings.items()}
     stage_t = run_dir / "timings.json"
@@ -279,6 +291,12 @@ def markdown(rep: dict) -> str:
                       f"max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) "
                       f"the worst is {sec.get('worst_vs_brief_point_bound', float('nan')):.3f} "
                       f"of the allowed error (listed in NOT_YET_MET.md)."]
+        if name.startswith("timing_"):
+            lines += ["", f"## Sign-off timing, derated ({name[7:]})", "",
+                      f"setup slack {sec['setup_slack_ns']:.3f} ns, hold slack "
+                      f"{sec['hold_slack_ns']:.3f} ns, late derate ratio "
+                      f"{sec['late_ratio']:.6f}, early {sec['early_ratio']:.6f}", "",
+                      "```", sec.get("text", ""), "```"]
         if name.startswith("path_"):
             lines += ["", f"## Placed-and-routed path ({name[5:]})", "",
                       "```", sec.get("text", ""), "```"]
