@@ -47,11 +47,15 @@ def test_opensta_reads_it_with_no_warning_or_error(written, tmp_path):
 def test_read_back_equals_records(written, cells):
     back = liberty.read_back(written)
     assert liberty.records_equal(back.cells, cells)
-    # exact: numbers are written with repr, units are 1ns / 1pf
+    # numbers are written to 10 significant digits, units are 1ns / 1pf
     for a, b in zip(back.cells, cells):
         for x, y in zip(a.arcs, b.arcs):
             for t in DELAY_TABLES:
-                assert getattr(x, t) == getattr(y, t)
+                tx, ty = getattr(x, t), getattr(y, t)
+                assert tx.index_1 == pytest.approx(ty.index_1, rel=1e-9)
+                assert tx.index_2 == pytest.approx(ty.index_2, rel=1e-9)
+                for rx, ry in zip(tx.values, ty.values):
+                    assert rx == pytest.approx(ry, rel=1e-9, abs=1e-15)
     assert {c.corner for c in back.cells} == {"epSS"}
     assert {c.netlist_kind for c in back.cells} == {"extracted"}
 
@@ -247,8 +251,8 @@ def test_units_follow_the_header(kitlib, cells, tmp_path):
     path = tmp_path / "psff.lib"
     liberty.write_liberty(path, hdr, cells, "epSS", LIB, kitlib.cells)
     text = path.read_text()
-    assert 'time_unit : "1ps";' in text and 'capacitive_load_unit (1.0, "ff");' in text
-    assert liberty.records_equal(liberty.read_back(path).cells, cells, rel=1e-12)
+    assert 'time_unit : "1ps";' in text and 'capacitive_load_unit (1, "ff");' in text
+    assert liberty.records_equal(liberty.read_back(path).cells, cells, rel=1e-9)
     res = liberty.check_liberty_against(cells, path, tmp_path / "chk")
     assert all(r.ok for r in res)
 

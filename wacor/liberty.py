@@ -76,7 +76,9 @@ def _num(x: float) -> str:
     x = float(x)
     if not math.isfinite(x):
         raise LibertyWriteError(f"not a finite number: {x}")
-    return repr(x)
+    # 10 significant digits: far below any gate (5e-11 relative), and the same run
+    # always writes the same text
+    return f"{x:.10g}"
 
 
 def _list(xs) -> str:

@@ -5,13 +5,19 @@ Overall: **PASS**
 | section | checks | missed |
 |---|---|---|
 | radius | 4 | 0 |
+| projection | 8 | 0 |
 | labels | 10 | 0 |
 | playback | 18 | 0 |
+| playback_independent | 18 | 0 |
+| labels_simulated | 2 | 0 |
 | sta_read | 2 | 0 |
 | yosys | 2 | 0 |
 | kit_median | 10 | 0 |
+| reference_tt | 40 | 0 |
+| reference_epSS | 40 | 0 |
 | offgrid_epSS | 128 | 0 |
-| path_epSS | 29 | 0 |
+| path_epSS | 30 | 0 |
+| timing_epSS | 7 | 0 |
 
 ## Corners
 
@@ -46,6 +52,11 @@ k = 4; explained variance (first components): 0.449, 0.300, 0.140, 0.068, 0.022,
   - pmos_short_narrow_ion_a: -0.00 %
   - pmos_short_narrow_beta: -0.00 %
   - pmos_short_narrow_vt_v: +0.002 mV
+
+The `tt` library uses the nominal models (statistical parameters at their means, no fit); against the dies' mean figures (the TT corner) they differ by:
+- nmos: worst nmos_short_narrow_vt_v -4.91 mV (information, not a gate)
+- pmos: worst pmos_short_wide_vt_v +4.99 mV (information, not a gate)
+- epSS, independent deck (wacor/devref.py): worst 0.024 of the gate
 
 ## Against the kit's tt tables
 
@@ -97,7 +108,7 @@ Per arc and table (our tt):
 
 ## Off-grid (epSS)
 
-16 points, 128 checks; worst 0.747 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF (class bound for interpolated points, max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.495 of the allowed error (listed in NOT_YET_MET.md).
+16 points, 128 checks; worst 0.747 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [x8 inverter class] (class bound for interpolated points, max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.495 of the allowed error (listed in NOT_YET_MET.md).
 
 ## Placed-and-routed path (epSS)
 
@@ -117,20 +128,37 @@ path check, corner epSS: ok
   u6 (inv_8) Av->Y^            load  21.713 fF  delay sta  147.779 spice  149.315 ps ( -1.03 %)  slew sta   78.543 spice   80.784 ps ( -2.77 %)  [lumped C: delay -2.06 %]
   path din^->dout^: sta 1090.012 ps spice 1020.025 ps (+6.86 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
-  timings: pnr_wall 1.70 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.39 s, or_extract 0.00 s, or_write 0.02 s, sta 0.05 s, spice_arcs 3.13 s, spice_arcs_lumped 3.11 s, spice_path 6.94 s, sdf_readback 0.04 s, total 14.99 s
+  OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
+  timings: pnr_wall 1.88 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.60 s, or_extract 0.00 s, or_write 0.01 s, sta 0.06 s, spice_arcs 4.57 s, spice_arcs_lumped 4.87 s, spice_path 10.74 s, sdf_readback 0.06 s, total 22.21 s
+```
+
+## Sign-off timing, derated (epSS)
+
+setup slack 2.855 ns, hold slack 1.891 ns, late derate ratio 1.050000, early 0.950000
+
+```
+sign-off timing, corner epSS (path6): ok
+  derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
+  setup slack 2855.487 ps (din->dout, arrival 1644.513 ps, underated 1590.012 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050009)
+  hold slack 1891.478 ps (din->dout, arrival 1391.478 ps, underated 1438.398 ps; path delay ratio 0.950000)
+  worst slew 0.3203 ns (limit 1.5), worst load 0.02459 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
 ```
 
 ## Wall times (s)
 
 | stage | s |
 |---|---|
-| mc | 6.52 |
-| corners | 1.3 |
-| fit | 12.78 |
-| char | 28.48 |
-| liberty | 0.15 |
-| signoff: corners_fit_checks | 0.24 |
-| signoff: liberty_checks | 0.4 |
-| signoff: kit_compare | 0.08 |
-| signoff: offgrid_epSS | 0.2 |
-| signoff: path_epSS | 15.0 |
+| mc | 3.83 |
+| corners | 1.16 |
+| fit | 12.08 |
+| char | 41.67 |
+| liberty | 0.19 |
+| signoff | 37.93 |
+| signoff: corners_fit_checks | 0.79 |
+| signoff: liberty_checks | 0.47 |
+| signoff: kit_compare | 0.09 |
+| signoff: reference_tt | 0.14 |
+| signoff: reference_epSS | 0.14 |
+| signoff: offgrid_epSS | 0.18 |
+| signoff: path_epSS | 22.21 |
+| signoff: timing_epSS | 0.07 |
