@@ -79,6 +79,7 @@ from .records import CellChar, PinChar, Table2D, TimingArc
 from .spice import DECKS_DIR, SpiceError, render, run_ngspice
 
 DECK = "char_arc.sp"
+POINT_DECK = "char_point.sp"     # one point of its .control block
 T0_S = 20e-12                 # ramp start (the run starts from the DC operating point)
 TSTEP_S = 1e-12               # maximum time step (kit-facts: 5 ps errs up to 15 %)
 SETTLE_FRAC = 0.01            # the output must end within 1 % of VDD of its final rail
@@ -587,21 +588,14 @@ def _render_batch(job: EdgeJob, pts: list[tuple[int, PointSpec, float]]) -> str:
     in_node, out_node = nodes[job.arc.related_pin], nodes[job.arc.pin]
     runs = []
     for k, p, tstop in pts:
-        tfull = job.th.ramp_full_s(p.slew, job.in_edge)
-        cload = p.load * job.th.cap_scale_f
         # `alter` moves the ramp and the load without re-reading the deck (the same
-        # numbers as alterparam + reset, measured, in half the time for the legacy
-        # deck); ngspice reports back what it holds, and wacor checks it
-        runs += [f"echo wacor-point-start {k}",
-                 f"alter @vin[pwl] = [ 0 {v0:g} {T0_S:.9e} {v0:g} {T0_S + tfull:.9e} {v1:g} ]",
-                 f"alter cload = {cload:.9e}",
-                 "let wacor_c = @cload[capacitance]",
-                 "let wacor_pwl = @vin[pwl]",
-                 f"echo wacor-applied {k} $&wacor_c $&wacor_pwl",
-                 f"tran {TSTEP_S:.3e} {tstop:.6e} 0 {TSTEP_S:.3e}",
-                 f"write pt{k}.raw v({in_node}) v({out_node}) i(vin)",
-                 "destroy all",
-                 f"echo wacor-point-done {k}"]
+        # numbers as alterparam + reset, measured, in half the time for the legacy deck)
+        tfull = job.th.ramp_full_s(p.slew, job.in_edge)
+        runs.append(render(POINT_DECK, index=k, v0=f"{v0:g}", v1=f"{v1:g}",
+                           t0=f"{T0_S:.9e}", t_end=f"{T0_S + tfull:.9e}",
+                           cload_f=f"{p.load * job.th.cap_scale_f:.9e}",
+                           tstep=f"{TSTEP_S:.3e}", tstop=f"{tstop:.6e}",
+                           in_node=in_node, out_node=out_node).rstrip())
     first = pts[0][1]
     return render(
         DECK,

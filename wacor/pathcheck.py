@@ -958,21 +958,17 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
         s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
     # long enough for any answer within a factor of several of OpenSTA's
     tstop = t0 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns))
-    arcs = "\n".join([
-        f"* arc {i}: {a.where}, input slew {a.input_slew_ns:.6g} ns, net {a.net} "
-        f"total {a.load_pf:.6g} pF (pins {a.pin_pf:.6g} + wire {a.wire_pf:.6g})",
-        f"vin in 0 pwl(0 {v0} {t0}n {v0} {t0 + ramp:.9g}n {v1})",
-        f"xarc {' '.join(nodes)} {a.cell}",
-        "* load"] + list(load))
-    meas = "\n".join([
-        f".meas tran d trig v(in) val={vin:.6g} {a.in_edge}=1 "
-        f"targ v(out) val={vout:.6g} {a.out_edge}=1",
-        f".meas tran s trig v(out) val={s_trig:.6g} {a.out_edge}=1 "
-        f"targ v(out) val={s_targ:.6g} {a.out_edge}=1"])
     return render("path_arcs.sp", corner=corner, models=Path(models).resolve(),
                   cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
-                  vdd_v=th.vdd_v, arcs=arcs, step_ps=ARC_STEP_PS, tstop_ns=f"{tstop:.6g}",
-                  max_step_ps=ARC_MAX_STEP_PS, measures=meas)
+                  vdd_v=th.vdd_v, arc_index=i,
+                  arc_comment=(f"{a.where}, input slew {a.input_slew_ns:.6g} ns, net {a.net} "
+                               f"total {a.load_pf:.6g} pF (pins {a.pin_pf:.6g} + wire "
+                               f"{a.wire_pf:.6g})"),
+                  v0=v0, v1=v1, t0=t0, t_end=f"{t0 + ramp:.9g}", nodes=" ".join(nodes),
+                  cell=a.cell, load="\n".join(load), step_ps=ARC_STEP_PS,
+                  tstop_ns=f"{tstop:.6g}", max_step_ps=ARC_MAX_STEP_PS,
+                  v_in_th=f"{vin:.6g}", v_out_th=f"{vout:.6g}", in_edge=a.in_edge,
+                  out_edge=a.out_edge, s_trig=f"{s_trig:.6g}", s_targ=f"{s_targ:.6g}")
 
 
 def simulate_arcs(arcs: list[ArcCheck], loads: list[list[str]], deck_dir: Path, models: Path,

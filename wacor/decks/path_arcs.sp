@@ -14,9 +14,15 @@
 vwacor_vdd wacor_vdd 0 ${vdd_v}
 vwacor_vss wacor_vss 0 0
 
-${arcs}
+* arc ${arc_index}: ${arc_comment}
+vin in 0 pwl(0 ${v0} ${t0}n ${v0} ${t_end}n ${v1})
+xarc ${nodes} ${cell}
+* load
+${load}
 
 .tran ${step_ps}p ${tstop_ns}n 0 ${max_step_ps}p
 
-${measures}
+* delay: input threshold to output threshold; slew: output slew thresholds
+.meas tran d trig v(in) val=${v_in_th} ${in_edge}=1 targ v(out) val=${v_out_th} ${out_edge}=1
+.meas tran s trig v(out) val=${s_trig} ${out_edge}=1 targ v(out) val=${s_targ} ${out_edge}=1
 .end

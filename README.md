@@ -119,12 +119,25 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
 
 ## Measured (default job, 8 cores)
 
-See `samples/report.md` for the full sign-off report. k = 4 (cumulative explained
-variance 0.449, 0.748, 0.889, 0.957); every corner at radius 3 (|r − 3| < 1e-12);
-epSS playback worst 0.024 of the gate; median |error| against the kit's tt tables:
-our tt 6.6 % (extracted) and 15.9 % (plain), the kit's combined tt 8.5 % and 9.2 %;
-off-grid worst 0.75 of the class bound (1.49 of the brief's); report_dcalc vs ngspice
-worst 2.1 % (delay), 2.9 % (slew); path arrival +6.9 % (OpenSTA 1090 ps, ngspice 1020 ps).
+See `samples/report.md` for the full sign-off report.
+- PCA: k = 4 (cumulative explained variance 0.449, 0.748, 0.889, 0.957); every corner
+  at radius 3 (|r − 3| < 1e-12), also when projected back from its figures.
+- Corners (short/wide ION vs the dies' mean): SS −8.5 % / −14.2 % (Eq. 4 fraction 0.41),
+  FF +8.5 % / +14.2 % (0.37); the Eq. (4) skews tie at fraction 0 and measure SS and FF.
+- epSS playback: worst 0.024 of the gate (fit evaluator and independent deck alike).
+- Median |error| against the kit's tt tables: our tt 6.6 % (extracted), 15.9 % (plain);
+  the kit's combined tt 8.5 % and 9.2 %: with extracted netlists the kit's tables sit
+  closer to the legacy family, with plain netlists closer to the combined one (by cell:
+  nand3_1 closer to legacy, inv_8 to combined).
+- Every Liberty vs the independent reference at grid points: worst 4e-4 of the bound.
+- Off-grid at epSS: worst 0.75 of the x8-inverter class bound (1.49 of the brief's);
+  nand3_1 within the brief's bound.
+- Routed path at epSS: report_dcalc vs ngspice worst 2.1 % (delay), 2.9 % (slew); path
+  arrival +6.9 % (OpenSTA 1090 ps, ngspice 1020 ps); SDF read back with no warning;
+  derated timing: setup slack 2.86 ns, hold 1.89 ns, no limit violators.
+- Wall times: mc 3.8 s, corners 1.2 s, fit 12.1 s, char 41.7 s, liberty 0.2 s,
+  signoff 25 s; the whole default job 97 s. CI (`bash .ci/run`) on 2 cores of a clean
+  clone: about 7.5 minutes.
 
 ## Layout
 
