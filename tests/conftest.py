@@ -37,3 +37,10 @@ def kitlib(kit):
     from wacor.kitlib import kit_liberty_path, read_kit_library
     lib = "sky130_fd_sc_hd"
     return read_kit_library(kit_liberty_path(kit, lib), [f"{lib}__nand3_1", f"{lib}__inv_8"])
+
+
+@pytest.fixture(scope="session")
+def models(kit, tmp_path_factory):
+    """The nominal legacy model deck (statistical parameters at their means)."""
+    from wacor.models import build_model_deck
+    return build_model_deck(kit, tmp_path_factory.mktemp("models")).path

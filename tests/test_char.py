@@ -22,7 +22,6 @@ from wacor.config import Config
 from wacor.extract import cell_netlist
 from wacor.kit import NoKit, open_kit
 from wacor.kitlib import KitCell, KitPin
-from wacor.models import build_model_deck
 from wacor.spice import SpiceError
 
 LIB = "sky130_fd_sc_hd"
@@ -43,10 +42,6 @@ HAND_SIDES = {
 def work(tmp_path_factory):
     return tmp_path_factory.mktemp("char")
 
-
-@pytest.fixture(scope="module")
-def models(kit, work):
-    return build_model_deck(kit, work / "models").path
 
 
 @pytest.fixture(scope="module")

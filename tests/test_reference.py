@@ -16,7 +16,6 @@ import pytest
 from wacor import char, gates, liberty, offgrid, reference
 from wacor.char import ModelSource, include_line
 from wacor.extract import cell_netlist
-from wacor.models import build_model_deck
 from wacor.reference import RefError, side_inputs
 from wacor.spice import SpiceError
 
@@ -30,10 +29,6 @@ POINTS = ((0, 0), (1, 1))      # ... which are the written 2x2 tables' (0, 0) an
 def work(tmp_path_factory):
     return tmp_path_factory.mktemp("reference")
 
-
-@pytest.fixture(scope="module")
-def models(kit, work):
-    return build_model_deck(kit, work / "models").path
 
 
 @pytest.fixture(scope="module")

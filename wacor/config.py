@@ -63,17 +63,22 @@ class Config:
         return f"{self.library}__{cell}"
 
 
+def read_toml(path: Path, error: type[Exception], what: str) -> dict:
+    """A TOML file's table; a missing or malformed file raises `error`."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"no {what} {path}") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise error(f"{path}: {exc}") from None
+
+
 def load_config(path: str | Path | None = None) -> Config:
     """A TOML file, or the embedded default when path is None."""
     path = Path(path) if path else CONFIGS_DIR / "default.toml"
     if not path.exists() and (CONFIGS_DIR / f"{path}.toml").exists():
         path = CONFIGS_DIR / f"{path}.toml"
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ConfigError(f"no config file {path}") from None
-    except tomllib.TOMLDecodeError as exc:
-        raise ConfigError(f"{path}: {exc}") from None
+    data = read_toml(path, ConfigError, "config file")
     known = set(Config.__dataclass_fields__)
     unknown = set(data) - known
     if unknown:

@@ -48,6 +48,19 @@ class GateResult:
         return f"[{verdict}] {self.gate} {self.where}: {self.value:.6g} (limit {self.limit:.6g})"
 
 
+class GatedReport:
+    """For a report record holding `gates` (a list of GateResult): its misses and verdict."""
+    gates: list[GateResult]
+
+    @property
+    def misses(self) -> list[GateResult]:
+        return [g for g in self.gates if not g.ok]
+
+    @property
+    def ok(self) -> bool:
+        return bool(self.gates) and not self.misses
+
+
 class GateFailure(AssertionError):
     def __init__(self, misses: list[GateResult]):
         self.misses = misses

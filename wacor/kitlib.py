@@ -192,6 +192,7 @@ class KitPin:
     max_capacitance_pf: float = 0.0
     max_transition_ns: float = 0.0
     clock: bool = False
+    attrs: dict[str, str] = field(default_factory=dict)   # every simple attribute, as written
 
 
 @dataclass
@@ -252,7 +253,7 @@ def _kit_cell(g: Group, templates: dict) -> KitCell:
             capacitance_pf=float(a.get("capacitance", 0) or 0),
             max_capacitance_pf=float(a.get("max_capacitance", 0) or 0),
             max_transition_ns=float(a.get("max_transition", 0) or 0),
-            clock=a.get("clock", "false") == "true")
+            clock=a.get("clock", "false") == "true", attrs=dict(a))
         for t in p.sub("timing"):
             tables = {}
             cons = {}

@@ -7,7 +7,7 @@
    floorplanned, placed, globally and detail routed and extracted with the RC rules
    the spec pairs with the corner; SPEF, DEF and the routed Verilog go to `pnr/`.
 2. OpenSTA (`wacor/sta/path_sta.tcl`) reads the Liberty, the routed Verilog, the SPEF
-   and the SDC (`wacor/sta/path.sdc`, values from the spec), then
+   and the SDC (written by `wacor.sdc` from the spec), then
    * `report_dcalc` of every cell arc on the path (both edges). Each arc is simulated
      in ngspice (`wacor/decks/path_arcs.sp`) with the same input slew and the same
      load, held to `gates.point` for delay and output slew at the driver pin.
@@ -58,13 +58,13 @@ import subprocess
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
-from string import Template
 from typing import Sequence
 
 from . import gates
 from .gates import GateResult
+from .records import finite_json
 from .sta import StaError, noise_lines, preamble, run_script
-from .kitlib import LibHeader, _cell_text, parse_liberty, read_kit_library
+from .kitlib import LibHeader, read_kit_library
 from .spice import SpiceError, render, run_ngspice
 from concurrent.futures import ThreadPoolExecutor
 
@@ -112,13 +112,6 @@ class SdcValues:
                    output_load_pf=spec.output_load_pf, input_delay_ns=spec.input_delay_ns,
                    output_delay_ns=spec.output_delay_ns, clock_name=spec.clock_name)
 
-    @classmethod
-    def from_mapping(cls, values: dict) -> "SdcValues":
-        known = set(cls.__dataclass_fields__)
-        bad = set(values) - known
-        if bad:
-            raise ValueError(f"unknown SDC values {sorted(bad)}; known: {sorted(known)}")
-        return cls(**values)
 
 
 @dataclass(frozen=True)
@@ -222,7 +215,7 @@ class PathArrival:
 
 
 @dataclass
-class PathReport:
+class PathReport(gates.GatedReport):
     corner: str
     run_dir: str
     liberty: str
@@ -248,14 +241,6 @@ class PathReport:
     timings_s: dict[str, float] = field(default_factory=dict)
     gates: list[GateResult] = field(default_factory=list)
 
-    @property
-    def misses(self) -> list[GateResult]:
-        return [g for g in self.gates if not g.ok]
-
-    @property
-    def ok(self) -> bool:
-        return bool(self.gates) and not self.misses
-
     def to_json(self) -> dict:
         d = asdict(self)
         d["ok"] = self.ok
@@ -267,7 +252,7 @@ class PathReport:
             a["slew_err"] = rec.slew_err
         if self.path is not None:
             d["path"]["err"] = self.path.err
-        return _finite_json(d)
+        return finite_json(d)
 
     def summary(self) -> str:
         lines = [f"path check, corner {self.corner}: {'ok' if self.ok else 'MISS'}"]
@@ -294,14 +279,6 @@ class PathReport:
         return "\n".join(lines)
 
 
-def _finite_json(x):
-    if isinstance(x, float):
-        return x if math.isfinite(x) else str(x)
-    if isinstance(x, dict):
-        return {k: _finite_json(v) for k, v in x.items()}
-    if isinstance(x, (list, tuple)):
-        return [_finite_json(v) for v in x]
-    return x
 
 
 # ------------------------------------------------------------------ OpenROAD warnings
@@ -539,12 +516,8 @@ class LibCellInfo:
 
 def read_liberty_cells(liberty: Path, cells: Sequence[str]) -> tuple[LibHeader, dict[str, LibCellInfo]]:
     lib = read_kit_library(liberty, list(cells))
-    text = Path(liberty).read_text()
-    info = {}
-    for c in cells:
-        g = parse_liberty('library ("x") {\n' + _cell_text(text, c) + "\n}\n").sub("cell")[0]
-        info[c] = LibCellInfo(pins={p.name: dict(p.attrs) for p in g.sub("pin")},
-                              pg_pins={p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")})
+    info = {c: LibCellInfo(pins={n: dict(p.attrs) for n, p in lib.cells[c].pins.items()},
+                           pg_pins=dict(lib.cells[c].pg_pins)) for c in cells}
     return lib.header, info
 
 
@@ -790,26 +763,16 @@ def place_and_route(out_dir: Path, liberty: Path, rc_rules: Path, sdc: Path,
     return times
 
 
-def write_sdc(path: Path, sdc: SdcValues, design: PathDesign, spec=None) -> Path:
-    """The path's SDC: from the spec with wacor.sdc (when a Spec is given: the same
-    writer, and so the same values, as every other sign-off step), else from the
-    template wacor/sta/path.sdc."""
-    if spec is not None:
-        from .sdc import write_sdc as spec_write_sdc
-        ports, _ = read_verilog_netlist(design.verilog)
-        inputs = [p for p, d in ports.items() if d == "input"]
-        outputs = [p for p, d in ports.items() if d == "output"]
-        return spec_write_sdc(spec, path, inputs, outputs,
-                              case_analysis=dict(design.case_values))
-    case = "\n".join(f"set_case_analysis {v} [get_ports {p}]" for p, v in design.case_values)
-    text = Template((STA_DIR / "path.sdc").read_text()).substitute(
-        clock_name=sdc.clock_name, clock_period_ns=sdc.clock_period_ns,
-        input_delay_ns=sdc.input_delay_ns, output_delay_ns=sdc.output_delay_ns,
-        input_transition_ns=sdc.input_transition_ns, output_load_pf=sdc.output_load_pf,
-        startpoint=design.startpoint, endpoint=design.endpoint, case_analysis=case)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+def write_sdc(path: Path, sdc: SdcValues, design: PathDesign, spec) -> Path:
+    """The path's SDC, written by wacor.sdc from the spec: the same writer, and so the
+    same values, as every other sign-off step (`sdc` is what the spec gives the path)."""
+    from .sdc import write_sdc as spec_write_sdc
+    if SdcValues.from_spec(spec) != sdc:
+        raise ValueError("the path's SDC values must be the spec's")
+    ports, _ = read_verilog_netlist(design.verilog)
+    inputs = [p for p, d in ports.items() if d == "input"]
+    outputs = [p for p, d in ports.items() if d == "output"]
+    return spec_write_sdc(spec, path, inputs, outputs, case_analysis=dict(design.case_values))
 
 
 def path_arcs(ports: dict[str, str], insts: dict[str, VInst], libinfo: dict[str, LibCellInfo],
@@ -884,6 +847,9 @@ def parse_path_text(text: str) -> tuple[float, list[tuple[str, str]]]:
 # ------------------------------------------------------------------ ngspice: arcs
 @dataclass(frozen=True)
 class Thresholds:
+    """The header's trip points as this check's ngspice decks use them. Kept apart from
+    wacor.char.Thresholds on purpose: the tables were built with char's, so measuring
+    with the same code here would hide an error in it."""
     vdd_v: float
     temp_c: float
     in_rise: float
@@ -1080,7 +1046,7 @@ def default_platform() -> Path:
 
 def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | str,
                netlists: Path | str | Sequence[Path | str], rc_rules: Path | str,
-               corner: str, sdc_values: "SdcValues | Spec | dict | None" = None, *,
+               corner: str, spec: "Spec | None" = None, *,
                design: PathDesign = PathDesign(), flow: FlowParams = FlowParams(),
                platform: Path | None = None) -> PathReport:
     """The placed-and-routed path check for one corner (see the module doc).
@@ -1089,9 +1055,8 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     models_include: a spice file both ngspice decks `.include` (a model deck, or a
     file holding a `.lib ... <corner>` line); netlists: the cell netlist file(s) or a
     folder of them; rc_rules: the OpenRCX rules the spec pairs with the corner
-    (spec.rc_rules(corner)); sdc_values: a wacor.sdc.Spec (the SDC is then written by
-    wacor.sdc from the spec; None loads spec/signoff.toml), an SdcValues or a dict
-    of all its fields.
+    (spec.rc_rules(corner)); spec: the wacor.sdc.Spec the SDC is written from by
+    wacor.sdc (None loads spec/signoff.toml).
     Writes run_dir/report.json; returns the PathReport (gate misses do not raise).
     The report names what a sign-off timing run of the routed design needs
     (`top`, `routed_verilog`, `spef`, `case_analysis`; see wacor.timing).
@@ -1103,15 +1068,10 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     for p, what in ((liberty, "Liberty"), (models_include, "models"), (rc_rules, "RC rules")):
         if not p.exists():
             raise PathCheckError("inputs", p, "inputs", f"{what} file does not exist")
-    spec = None
-    if sdc_values is None:                            # the spec itself
+    if spec is None:
         from .sdc import load_spec
-        sdc_values = load_spec()
-    if isinstance(sdc_values, dict):
-        sdc_values = SdcValues.from_mapping(sdc_values)
-    elif not isinstance(sdc_values, SdcValues):      # a wacor.sdc.Spec
-        spec = sdc_values
-        sdc_values = SdcValues.from_spec(spec)
+        spec = load_spec()
+    sdc_values = SdcValues.from_spec(spec)
     platform = Path(platform) if platform else default_platform()
     files = netlist_files(netlists)
     report = PathReport(corner=corner, run_dir=str(run_dir), liberty=str(liberty),

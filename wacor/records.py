@@ -8,6 +8,7 @@ All device figures are magnitudes (PMOS ION, VT and beta are reported positive),
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import asdict, dataclass, field, fields, is_dataclass
 from pathlib import Path
 from typing import Any, get_args, get_origin, get_type_hints
@@ -153,6 +154,17 @@ def to_json(obj: Any) -> Any:
     if isinstance(obj, dict):
         return {k: to_json(v) for k, v in obj.items()}
     return obj
+
+
+def finite_json(x: Any) -> Any:
+    """x with every non-finite float as its string ('nan', 'inf'): strict JSON."""
+    if isinstance(x, float):
+        return x if math.isfinite(x) else str(x)
+    if isinstance(x, dict):
+        return {k: finite_json(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [finite_json(v) for v in x]
+    return x
 
 
 def from_json(cls: Any, data: Any) -> Any:

@@ -7,10 +7,10 @@ from __future__ import annotations
 import hashlib
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .config import read_toml
 from .kit import NoKit, pdk_root
 
 SPEC_PATH = Path(__file__).resolve().parent.parent / "spec" / "signoff.toml"
@@ -93,12 +93,7 @@ def _num(d: dict, key: str, where: str, positive: bool = True) -> float:
 
 def load_spec(path: str | Path | None = None) -> Spec:
     path = Path(path) if path else SPEC_PATH
-    try:
-        d = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"no spec file {path}") from None
-    except tomllib.TOMLDecodeError as exc:
-        raise SpecError(f"{path}: {exc}") from None
+    d = read_toml(path, SpecError, "spec file")
     known = {"units", "clock", "io", "derate", "limits", "rc"}
     if set(d) - known:
         raise SpecError(f"{path}: unknown sections {sorted(set(d) - known)}")

@@ -47,7 +47,6 @@ def _ep_corners(run_dir: Path) -> list[str]:
 def run(cfg, run_dir: Path) -> dict:
     from . import (compare, corners, devref, fit, liberty, offgrid, pathcheck, reference,
                    sdc, sta, synth, timing)
-    from .char import kit_cell
     from .extract import cell_netlist
 
     run_dir = Path(run_dir)

@@ -29,6 +29,7 @@ from pathlib import Path
 
 from . import gates
 from .kitlib import parse_liberty
+from .sta import noise_lines  # one rule for every tool log: "warning"/"error", any case
 
 YOSYS_DIR = Path(__file__).resolve().parent / "yosys"
 DESIGNS_DIR = Path(__file__).resolve().parent / "designs"
@@ -37,8 +38,6 @@ YOSYS_EXE = "yosys"
 # the small design the sign-off maps onto every library written
 SMALL_DESIGN = DESIGNS_DIR / "aoi3.v"
 SMALL_TOP = "aoi3"
-
-_NOISE = re.compile(r"warning|error", re.IGNORECASE)
 
 # ABC's genlib reader needs constants, a buffer and a 2-input NAND besides the
 # library's cells; these helpers are mapped onto library cells after ABC.
@@ -61,11 +60,6 @@ class YosysError(RuntimeError):
 
 class NotEquivalent(YosysError):
     """equiv_status -assert found unproven outputs: the netlists differ."""
-
-
-def noise_lines(log: str) -> list[str]:
-    """The lines of a Yosys log that hold "warning" or "error" (any case, anywhere)."""
-    return [ln for ln in log.splitlines() if _NOISE.search(ln)]
 
 
 def _tcl(v) -> str:

@@ -41,6 +41,7 @@ from pathlib import Path
 
 from . import gates, sdc
 from .gates import GateResult
+from .records import finite_json
 from .sta import STA_DIR, StaError, run_script
 
 SCRIPT = STA_DIR / "signoff_timing.tcl"
@@ -133,7 +134,7 @@ class LimitCheck:
 
 
 @dataclass
-class TimingReport:
+class TimingReport(gates.GatedReport):
     corner: str
     top: str
     liberty: str
@@ -170,14 +171,6 @@ class TimingReport:
     def early_ratio(self) -> float:
         return self.hold.ratio
 
-    @property
-    def misses(self) -> list[GateResult]:
-        return [g for g in self.gates if not g.ok]
-
-    @property
-    def ok(self) -> bool:
-        return bool(self.gates) and not self.misses
-
     def to_json(self) -> dict:
         d = asdict(self)
         d["ok"] = self.ok
@@ -189,7 +182,7 @@ class TimingReport:
                         cell_delay_underated_ns=p.cell_delay_underated_ns,
                         net_delay_ns=p.net_delay_ns,
                         net_delay_underated_ns=p.net_delay_underated_ns, ratio=p.ratio)
-        return _finite_json(d)
+        return finite_json(d)
 
     def summary(self) -> str:
         s, h = self.setup, self.hold
@@ -220,14 +213,6 @@ def _r(a: float, b: float) -> str:
     return f"{a / b:.6f}" if b > 0 else "n/a"
 
 
-def _finite_json(x):
-    if isinstance(x, float):
-        return x if math.isfinite(x) else str(x)
-    if isinstance(x, dict):
-        return {k: _finite_json(v) for k, v in x.items()}
-    if isinstance(x, (list, tuple)):
-        return [_finite_json(v) for v in x]
-    return x
 
 
 # ------------------------------------------------------------------ the netlist's ports
