@@ -122,3 +122,28 @@ def test_interpolated_outside_the_class_keeps_the_point_bound():
     assert not gates.interpolated(ref + 0.0021, ref, "p", nand3).ok
     assert not gates.interpolated(ref - 0.0021, ref, "p", nand3).ok
     assert not gates.wide_interpolation_class("sky130_fd_sc_hd__inv_1")
+
+
+def test_projection_both_sides():
+    assert gates.projection([3.0, 0.0], [3.0 + 0.9e-9, 0.0], "SS").ok
+    assert gates.projection([3.0, 0.0], [3.0 - 0.9e-9, 0.0], "SS").ok
+    assert not gates.projection([3.0, 0.0], [3.0 + 1.1e-9, 0.0], "SS").ok
+    assert not gates.projection([3.0, 0.0], [3.0 - 1.1e-9, 0.0], "SS").ok
+    assert not gates.projection([3.0], [3.0, 0.0], "SS").ok
+    assert not gates.projection([float("nan"), 0.0], [3.0, 0.0], "SS").ok
+
+
+def test_slack_just_past_zero():
+    assert gates.slack(0.0, "setup", "p").ok
+    assert gates.slack(1e-6, "hold", "p").ok
+    assert not gates.slack(-1e-6, "setup", "p").ok
+    assert not gates.slack(float("nan"), "hold", "p").ok
+
+
+def test_derate_ratio_both_sides():
+    assert gates.derate_ratio(1.05 + 0.0009, 1.05, "late", "p").ok
+    assert gates.derate_ratio(1.05 - 0.0009, 1.05, "late", "p").ok
+    assert not gates.derate_ratio(1.05 + 0.0011, 1.05, "late", "p").ok
+    assert not gates.derate_ratio(1.05 - 0.0011, 1.05, "late", "p").ok
+    assert not gates.derate_ratio(1.0, 0.95, "early", "p").ok   # derate not applied
+    assert not gates.derate_ratio(float("nan"), 0.95, "early", "p").ok
