@@ -18,9 +18,12 @@ def main(run_dir: Path) -> None:
     for lib in sorted((run_dir / "liberty").glob("*.lib")):
         shutil.copy(lib, out / lib.name)
     cs = json.loads((run_dir / "corners" / "corners.json").read_text())
-    keep = ("name", "label", "levels", "x", "radius", "figures", "fraction", "rule")
+    keep = ("name", "label", "levels", "x", "radius", "figures", "fraction", "rule",
+            "rule_fraction", "rule_figures")
     (out / "corners.json").write_text(json.dumps({
-        "k": cs["k"], "explained_variance": cs["explained_variance"],
+        "k": cs["k"], "k_total": cs["k_total"], "k_skew": cs["k_skew"],
+        "explained_variance": cs["explained_variance"],
+        "skew_explained_variance": cs["skew_explained_variance"],
         "corners": [{k: c[k] for k in keep} for c in cs["corners"]],
         # what maps x back to figures (and figures back to x)
         "mean": cs["mean"], "std": cs["std"], "loadings": cs["loadings"]}, indent=1) + "\n")

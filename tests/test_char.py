@@ -346,6 +346,15 @@ def test_stage_takes_only_the_fit_models_it_is_asked_for(kit, tmp_path):
     assert not hasattr(char, "standin_slow_values")
 
 
+def test_ep_corners_take_only_the_signoff_kind():
+    """tt and kit_tt with every kind (the kit comparison); ep corners extracted only,
+    the kind their Liberty is written from."""
+    kinds = ["extracted", "plain"]
+    assert char.kinds_for("tt", kinds) == kinds == char.kinds_for("kit_tt", kinds)
+    for lc in ("epSS", "epFF", "epFS", "epSF"):
+        assert char.kinds_for(lc, kinds) == ["extracted"]
+
+
 def test_stage_names_the_corner_by_its_label(kit, tmp_path):
     """The SS corner labelled FS by its own figures is characterised as epFS."""
     _corners_json(tmp_path, ss_label="FS")

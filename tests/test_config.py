@@ -6,12 +6,20 @@ from wacor.config import Config, ConfigError, load_config
 def test_default_job_is_the_issue_scope():
     cfg = load_config()
     assert (cfg.kit, cfg.library, cfg.n_dies, cfg.seed) == ("sky130A", "sky130_fd_sc_hd", 100, 1)
-    assert cfg.cells == ["nand3_1", "inv_8"] and cfg.characterise == ["SS"]
+    assert cfg.cells == ["nand3_1", "inv_8"]
+    assert cfg.characterise == ["SS", "FF", "FS", "SF"]            # issue #5: all four
     assert cfg.grid == "full"
+
+
+def test_libraries_need_the_extracted_kind():
+    with pytest.raises(ConfigError, match="must hold 'extracted'"):
+        Config(netlist_kinds=["plain"]).validate()
+    Config(netlist_kinds=["extracted"]).validate()
 
 
 def test_ci_job_is_the_fixed_sample():
     cfg = load_config("ci")
+    assert cfg.characterise == ["SS", "FF", "FS", "SF"]
     assert cfg.n_dies == 50 and cfg.grid == "full" and cfg.seed == 1
 
 

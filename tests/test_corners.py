@@ -213,8 +213,36 @@ def test_select_k_on_pca_boundary():
     ev = C.pca(y).explained
     cum = np.cumsum(ev)
     for j in range(3):
-        assert C.build(y, float(cum[j]) - 1e-7).k == j + 1
-        assert C.build(y, float(cum[j]) + 1e-7).k == j + 2
+        assert C.build(y, float(cum[j]) - 1e-7).k_total == j + 1
+        assert C.build(y, float(cum[j]) + 1e-7).k_total == j + 2
+
+
+def test_k_skew_on_its_boundary_and_k_is_the_larger():
+    y = synth_figures(n=80, seed=5)
+    p = C.pca(y)
+    cum = np.cumsum(C.skew_explained(p))
+    for j in range(3):
+        for t, inside in ((float(cum[j]) - 1e-7, True), (float(cum[j]) + 1e-7, False)):
+            k, k_total, k_skew = C.choose_k(p, t)
+            assert (k_skew == j + 1) == inside and k_skew >= j + 1
+            assert k == max(k_total, k_skew) and k_total == C.select_k(p.explained, t)
+
+
+def test_skew_share_is_the_kept_variance_of_the_mismatch():
+    """Independently of the eigen-share formula: project the dies' standardised figures
+    onto the first k components and take the variance of z(NMOS) - z(PMOS) short/wide
+    ION there, against its variance in full."""
+    y = synth_figures(n=120, seed=4, shared=1.0, nmos_only=0.4, pmos_only=0.4)
+    p = C.pca(y)
+    z = (y - p.mean) / p.std
+    iN = FIGURE_KEYS.index("nmos_short_wide_ion_a")
+    iP = FIGURE_KEYS.index("pmos_short_wide_ion_a")
+    full = np.var(z[:, iN] - z[:, iP], ddof=1)
+    cum = np.cumsum(C.skew_explained(p))
+    for k in (1, 3, 6, 18):
+        zk = z @ p.vectors[:, :k] @ p.vectors[:, :k].T
+        assert np.var(zk[:, iN] - zk[:, iP], ddof=1) / full == pytest.approx(cum[k - 1],
+                                                                             abs=1e-9)
 
 
 def test_k_beyond_grid_cap_is_a_clear_error():
@@ -487,22 +515,32 @@ def test_skew_corners_move_devices_apart(skewed):
     assert C.device_shift(by["FS"].figures, mean, "pmos") < 0
     assert C.device_shift(by["SF"].figures, mean, "nmos") < 0
     assert C.device_shift(by["SF"].figures, mean, "pmos") > 0
-    assert by["FS"].fraction > 0 and by["SF"].fraction > 0
+    assert by["FS"].rule_fraction > 0.3 and by["SF"].rule_fraction > 0.3
+    assert by["FS"].rule_figures == list(C.SKEW_FIGURES) == by["SF"].rule_figures
 
 
 def test_fractions_recomputed(skewed):
+    """Both fractions by a direct count over the dies, and the rule's maximum among
+    its candidates (all non-origin points for FF/SS, the skew points for FS/SF)."""
     y, cs = skewed
+    lv = C.grid_levels(cs.k)
+    ys = C.to_figures(C.scale_levels(lv), np.asarray(cs.mean), np.asarray(cs.std),
+                      np.asarray(cs.loadings))
+    mean = dict(zip(FIGURE_KEYS, cs.mean))
     for c in cs.corners:
         if c.name == "TT":
             continue
-        got = C.eq4_fraction(np.array([c.figures[k] for k in FIGURE_KEYS]), y,
-                             C.direction(c.name))[0]
-        assert got == c.fraction
-        # no other grid point does better (Eq. 4 is the primary rule)
-        lv = C.grid_levels(cs.k)
-        ys = C.to_figures(C.scale_levels(lv), np.asarray(cs.mean), np.asarray(cs.std),
-                          np.asarray(cs.loadings))
-        assert C.eq4_fraction(ys, y, C.direction(c.name)).max() == pytest.approx(got)
+        d = C.direction(c.name)
+        fy = np.array([c.figures[k] for k in FIGURE_KEYS])
+        assert np.mean(np.all(y * d < fy * d, axis=1)) == c.fraction
+        cols = [FIGURE_KEYS.index(k) for k in c.rule_figures]
+        assert np.mean(np.all(y[:, cols] * d[cols] < fy[cols] * d[cols], axis=1)) \
+            == c.rule_fraction
+        ok = [i for i in range(1, len(lv)) if c.name not in ("FS", "SF")
+              or C.label_of(dict(zip(FIGURE_KEYS, ys[i])), mean) == c.name]
+        best = max(np.mean(np.all(y[:, cols] * d[cols] < ys[i, cols] * d[cols], axis=1))
+                   for i in ok)
+        assert best == pytest.approx(c.rule_fraction)
 
 
 # --------------------------------------------------------------- the stage
@@ -570,17 +608,38 @@ def test_run_unreadable(tmp_path):
         C.run(Config(), tmp_path)
 
 
-def test_notes_flag_degenerate_skews():
-    """One dominant shared factor -> k = 1: the skews can only be the SS/FF points."""
-    y = synth_figures(n=100, seed=1, shared=1.5, nmos_only=0.4, pmos_only=0.4)
-    cs = C.build(y, 0.90)
-    assert cs.k == 1
-    by = _by_name(cs)
-    assert by["FS"].levels in ([1], [-1]) and by["FS"].label in ("FF", "SS")
-    got = C.notes(cs)
-    assert any(n.startswith(f"corner FS measures as {by['FS'].label}") for n in got)
-    assert any("are the same grid point" in n for n in got)
-    assert "notes" in C.variance_table(cs, 0.90)
+def test_no_skew_on_the_grid_is_a_named_error():
+    """NMOS and PMOS moving almost as one: no grid point moves them apart by the label
+    band, so corners stops naming the skew instead of writing a corner that is none."""
+    # device-only factors 75x smaller than the shared one: at radius 3 they move one
+    # device's ION by ~0.3 %, inside the label band, so no point is a skew
+    y = synth_figures(n=100, seed=1, shared=1.5, nmos_only=0.02, pmos_only=0.02,
+                      short_cd=0.0, noise=0.0)
+    p = C.pca(y)
+    k, k_total, k_skew = C.choose_k(p, 0.90)
+    assert k_total == 1 and k_skew in (2, 3)     # the mismatch is kept; it is just small
+    with pytest.raises(C.CornersError, match=r"no point of the 3\^\d+ grid measures as FS"):
+        C.build(y, 0.90)
+
+
+def test_named_corner_that_measures_otherwise_is_a_named_error(skewed):
+    _, cs = skewed
+    bad = copy.deepcopy(cs)
+    ss = _by_name(bad)["SS"]
+    ss.label = "ST"
+    with pytest.raises(C.CornersError, match=r"corner SS .* measures as ST"):
+        C.require_named_labels(bad)
+    C.require_named_labels(cs)                   # the real set passes
+
+
+def test_notes_flag_shared_grid_points(skewed):
+    _, cs = skewed
+    dup = copy.deepcopy(cs)
+    by = _by_name(dup)
+    by["SF"].levels = list(by["FS"].levels)
+    assert any("FS and SF are the same grid point" in n for n in C.notes(dup))
+    assert "notes" in C.variance_table(dup, 0.90)
+    assert not C.notes(cs)
 
 
 def test_eq3_weighs_ion_only():
@@ -597,6 +656,14 @@ def test_eq3_weighs_ion_only():
     assert list(levels[i]) == [0, 1] and rule.startswith("eq4-tie:eq3")
     # FS: NMOS ION up, PMOS ION down wins
     nmos = np.array([k.startswith("nmos") for k in FIGURE_KEYS])
-    z = np.vstack([np.zeros(18), np.where(ion & nmos, 1.0, 0.0), np.where(ion & ~nmos, -1.5, 0.0)])
-    i, _, _ = C.choose("FS", levels, z, z, dies)
-    assert list(levels[i]) == [0, 1]
+    z = np.vstack([np.zeros(18), np.where(ion & nmos, 1.0, 0.0) + np.where(ion & ~nmos, -0.5, 0.0),
+                   np.where(ion & nmos, 0.5, 0.0) + np.where(ion & ~nmos, -1.5, 0.0)])
+    y = 1.0 + 0.1 * z                        # figures; the dies' mean is 1
+    i, _, rule = C.choose("FS", levels, y, z, dies + 1.0, mean=np.ones(18))
+    assert list(levels[i]) == [0, 1] and "tie:eq3" in rule
+    # row 1 moves only NMOS: not a skew, so never an FS candidate, however it scores
+    y1 = 1.0 + 0.1 * np.vstack([np.zeros(18), np.where(ion & nmos, 9.0, 0.0), z[2]])
+    i, _, rule = C.choose("FS", levels, y1, z, dies + 1.0, mean=np.ones(18))
+    assert list(levels[i]) == [0, 1] and rule.startswith("eq4[short_wide ION pair] of 1 FS")
+    with pytest.raises(C.CornersError, match="needs the dies' mean"):
+        C.choose("FS", levels, y, z, dies)

@@ -1,5 +1,6 @@
 """The mc stage: die-global draws, the figure evaluator against wacor.devref."""
 import copy
+import math
 import json
 import re
 
@@ -140,3 +141,17 @@ def test_run_is_seeded_and_resumable(kit, tmp_path):
     spread = mc.ion_spread(res)
     assert all(v > 0 for v in spread.values())
     json.dumps(records.to_json(res))
+
+
+def test_late_gm_peak_die_measures(kit, deck, tmp_path, monkeypatch):
+    """Seed 3, die 41 (lvhp_mobility +2.3 sigma): its PMOS short/narrow gm still rose
+    at |Vgs| = 2.5 V, the old sweep's end, and `mc` stopped for a hold-out seed. The
+    sweep now runs to mc.VG_MAX_V: the peak is interior and the die measures."""
+    die = mc.draw_dies(deck.stat_params, 42, seed=3)[41]
+    (figs,) = mc.simulate_figures(kit, tmp_path, [die], labels=["seed 3 die 41"])
+    assert all(math.isfinite(v) for v in figs.values())
+    assert 0.0 < figs["pmos_short_narrow_vt_v"] < mc.VG_MAX_V
+    # with the old sweep end the same die stops, naming itself and the reason
+    monkeypatch.setattr(mc, "VG_MAX_V", 2.5)
+    with pytest.raises(SpiceError, match=r"seed 3 die 41.*no interior maximum"):
+        mc.simulate_figures(kit, tmp_path / "old", [die], labels=["seed 3 die 41"])

@@ -19,20 +19,29 @@ from wacor.records import FIGURE_KEYS
 
 LIB = "sky130_fd_sc_hd"
 CELLS = [f"{LIB}__nand3_1", f"{LIB}__inv_8"]
+LIBCORNERS = ("tt", "epSS", "epFF", "epFS", "epSF")
 
 
 def test_signoff_report_passes_every_section(ci_run):
     rep = json.loads((ci_run / "signoff" / "report.json").read_text())
     assert rep["ok"] is True
     want = {"radius", "projection", "labels", "playback", "playback_independent",
-            "labels_simulated", "sta_read", "yosys", "kit_median", "reference_tt",
-            "reference_epSS", "offgrid_epSS", "path_epSS", "timing_epSS"}
+            "labels_simulated", "sta_read", "yosys", "kit_median", "corner_order"}
+    # every gate at every corner written, tt included (issue #5)
+    want |= {f"{g}_{lc}" for g in ("reference", "offgrid", "path", "timing")
+             for lc in LIBCORNERS}
     assert want <= set(rep["sections"])
     for name in want:
         sec = rep["sections"][name]
         assert sec["ok"] and sec["checks"] > 0 and not sec["misses"], name
     assert all(g["ok"] for g in rep["gates"])
     assert (ci_run / "signoff" / "report.md").read_text().count("PASS") == 1
+    # each fitted corner played back (fit's evaluator and the independent deck), and
+    # each corner's sta_read / yosys on its own library
+    for sec in ("playback", "playback_independent"):
+        assert set(rep["sections"][sec]) >= {lc for lc in LIBCORNERS if lc != "tt"}
+    assert rep["sections"]["sta_read"]["checks"] == len(LIBCORNERS)
+    assert rep["sections"]["yosys"]["checks"] == len(LIBCORNERS)
 
 
 def test_corners_file_and_radius(ci_run):
@@ -45,27 +54,41 @@ def test_corners_file_and_radius(ci_run):
         r = sum(x * x for x in c["x"]) ** 0.5
         assert (abs(r - 3) <= 1e-9) if c["name"] != "TT" else r == 0
         assert all(l in (-1, 0, 1) for l in c["levels"]) and len(c["levels"]) == cs["k"]
-    ss = next(c for c in cs["corners"] if c["name"] == "SS")
+    by = {c["name"]: c for c in cs["corners"]}
     mean = dict(zip(FIGURE_KEYS, cs["mean"]))
     # the slow corner is slow in ION on every geometry of both devices
-    assert all(ss["figures"][k] < mean[k] for k in FIGURE_KEYS if k.endswith("_ion_a"))
-    assert ss["label"] == "SS"
+    assert all(by["SS"]["figures"][k] < mean[k] for k in FIGURE_KEYS if k.endswith("_ion_a"))
+    # every corner measures as its name: the skews are real skews (short/wide ION
+    # of NMOS and PMOS moving apart, each beyond the +-0.5 % band, recomputed here)
+    for name in ("SS", "FF", "FS", "SF"):
+        assert by[name]["label"] == name
+        for dev, letter in zip(("nmos", "pmos"), name):
+            k = f"{dev}_short_wide_ion_a"
+            shift = by[name]["figures"][k] / mean[k] - 1
+            assert (shift > 0.005) if letter == "F" else (shift < -0.005), (name, dev, shift)
+        assert 0 <= by[name]["fraction"] <= by[name]["rule_fraction"] <= 1
+    assert by["FS"]["rule_figures"] == ["nmos_short_wide_ion_a", "pmos_short_wide_ion_a"]
+    assert cs["k"] == max(cs["k_total"], cs["k_skew"])
 
 
 def test_fit_file_shape_and_playback(ci_run):
     fit = json.loads((ci_run / "fit" / "fit.json").read_text())
-    ss = fit["SS"]["devices"]
-    for dev in ("nmos", "pmos"):
-        assert set(ss[dev]["params"]) == {"vth0", "u0", "a0", "dvt0", "pclm", "lint", "k3",
-                                          "b0", "wint"}
-        assert len(ss[dev]["playback"]) == 9
-        for key, pb in ss[dev]["playback"].items():
-            assert gates.playback(key, pb["target"], pb["model"]).ok, key
-    assert (ci_run / "fit" / "models" / "epSS" / "models.lib.sp").exists()
+    assert sorted(fit) == ["FF", "FS", "SF", "SS", "TT"]
+    for name in ("SS", "FF", "FS", "SF"):
+        devs = fit[name]["devices"]
+        for dev in ("nmos", "pmos"):
+            assert set(devs[dev]["params"]) == {"vth0", "u0", "a0", "dvt0", "pclm", "lint",
+                                                "k3", "b0", "wint"}
+            assert len(devs[dev]["playback"]) == 9
+            for key, pb in devs[dev]["playback"].items():
+                assert gates.playback(key, pb["target"], pb["model"]).ok, (name, key)
+        assert (ci_run / "fit" / "models" / f"ep{name}" / "models.lib.sp").exists()
 
 
-def test_two_liberty_files_with_the_corner_named(ci_run):
-    for corner in ("tt", "epSS"):
+def test_five_liberty_files_with_the_corner_named(ci_run):
+    assert sorted(p.name for p in (ci_run / "liberty").glob("*.lib")) == sorted(
+        f"{LIB}__{lc}_025C_1v80.lib" for lc in LIBCORNERS)
+    for corner in LIBCORNERS:
         p = ci_run / "liberty" / f"{LIB}__{corner}_025C_1v80.lib"
         text = p.read_text()
         assert f'library ("{LIB}__{corner}_025C_1v80")' in text or \
@@ -145,12 +168,19 @@ def test_committed_samples_read_clean_and_have_the_issue_shapes(tmp_path):
     from pathlib import Path
     samples = Path(__file__).resolve().parents[1] / "samples"
     libs = sorted(samples.glob("*.lib"))
-    assert {p.name for p in libs} == {f"{LIB}__tt_025C_1v80.lib", f"{LIB}__epSS_025C_1v80.lib"}
+    assert {p.name for p in libs} == {f"{LIB}__{lc}_025C_1v80.lib" for lc in LIBCORNERS}
     sta.read_check(libs, tmp_path)     # raises on any Warning/Error line
     cs = json.loads((samples / "corners.json").read_text())
     assert {"k", "explained_variance", "corners"} <= set(cs)
     for c in cs["corners"]:
-        assert {"name", "label", "levels", "x", "radius", "figures"} <= set(c)
+        assert {"name", "label", "levels", "x", "radius", "figures", "fraction",
+                "rule_fraction", "rule"} <= set(c)
+        assert c["label"] == c["name"]                  # real FS and SF among them
+    assert {c["name"] for c in cs["corners"]} == {"TT", "SS", "FF", "FS", "SF"}
     fit = json.loads((samples / "fit.json").read_text())
-    pb = fit["SS"]["pmos"]["playback"]["pmos_short_wide_ion_a"]
-    assert set(pb) == {"target", "model", "error"}
+    assert sorted(fit) == ["FF", "FS", "SF", "SS", "TT"]
+    for name in ("SS", "FF", "FS", "SF"):
+        for dev in ("nmos", "pmos"):
+            for key, pb in fit[name][dev]["playback"].items():
+                assert set(pb) == {"target", "model", "error"}
+                assert gates.playback(key, pb["target"], pb["model"]).ok, (name, key)

@@ -54,7 +54,7 @@ MAX_RUNS = 4               # ... at most 4 runs
 STOP_GRID_S = 10e-12       # reference: stop times on a 10 ps grid
 STOP_NOISE = 1e-9          # ... less this many grid units of float noise
 VG_STEP_V = 0.001          # devref: 1 mV gate step
-VG_SPAN_V = 2.5            # devref: |Vgs| swept 0 .. 2.5 V
+VG_SPAN_V = 3.5            # devref: |Vgs| swept 0 .. 3.5 V
 
 HAIR = 1e-3          # relative to the allowed deviation: far above float noise here
 INSIDE, PAST = 1 - HAIR, 1 + HAIR
@@ -520,7 +520,7 @@ D_PEAK = HAIR * VG_STEP_V       # 1 uV: a hair of one gate step
     ("nan", False), ("inf", False)])
 def test_gm_peak_inside_sweep(tmp_path, monkeypatch, dev, geo, v, ok):
     """VG_STEP_V < peak < VG_SPAN_V - VG_STEP_V, both strict: a peak at the first or
-    last interior sample (1 mV, 2.499 V) is refused as well as one at the sweep end."""
+    last interior sample (1 mV, 3.499 V) is refused as well as one at the sweep end."""
     f = _figures(tmp_path, monkeypatch, **{f"devref_{figure_key(dev, geo, 'peak_v')}": v})
     if ok:
         assert isinstance(f, dict), f

@@ -1038,6 +1038,18 @@ def _execute(tasks: list[_Task], n_workers: int) -> dict[int, list[EdgeResult]]:
     return out
 
 
+SIGNOFF_KIND = "extracted"   # the netlist kind the Liberty files are written from
+
+
+def kinds_for(libcorner: str, kinds: list[str]) -> list[str]:
+    """The netlist kinds a model set is characterised with: tt and kit_tt with every
+    kind of the job (the comparison with the kit's tt tables), an ep corner with the
+    sign-off kind only (its Liberty is written from it; nothing reads another kind)."""
+    if libcorner in ("tt", "kit_tt"):
+        return list(kinds)
+    return [k for k in kinds if k == SIGNOFF_KIND]
+
+
 def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSource],
                  kinds: list[str], grid, run_dir: Path, n_workers: int,
                  nets_dir: Path | None = None) -> dict[tuple[str, str], list[CellChar]]:
@@ -1046,11 +1058,12 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
     lib = read_kit_library(kit_liberty_path(kit, library), cells)
     th = Thresholds.from_header(lib.header)
     nets_dir = nets_dir or run_dir / "char" / "netlists" / library
-    nets = {(c, k): cell_netlist(kit, library, c, k, nets_dir) for c in cells for k in kinds}
+    nets = {(c, k): cell_netlist(kit, library, c, k, nets_dir) for c in cells
+            for k in sorted({k for src in sources for k in kinds_for(src.libcorner, kinds)})}
     all_tasks: list[_Task] = []
     layout = {}
     for src in sources:
-        for kind in kinds:
+        for kind in kinds_for(src.libcorner, kinds):
             out_dir = run_dir / "char" / src.libcorner / kind
             for c in cells:
                 tasks, plans, s_sel, l_sel = _tasks_for(src, kind, c, nets[(c, kind)],
@@ -1063,7 +1076,7 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
     results = _execute(all_tasks, n_workers)
     out: dict[tuple[str, str], list[CellChar]] = {}
     for src in sources:
-        for kind in kinds:
+        for kind in kinds_for(src.libcorner, kinds):
             cc = []
             for c in cells:
                 first, tasks, plans, s_sel, l_sel = layout[(src.libcorner, kind, c)]

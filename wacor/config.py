@@ -24,7 +24,7 @@ class Config:
     n_dies: int = 100
     seed: int = 1
     variance_threshold: float = 0.90
-    characterise: list[str] = field(default_factory=lambda: ["SS"])
+    characterise: list[str] = field(default_factory=lambda: ["SS", "FF", "FS", "SF"])
     netlist_kinds: list[str] = field(default_factory=lambda: ["extracted", "plain"])
     grid: str | list[int] = "full"
     workers: int = 0
@@ -40,6 +40,9 @@ class Config:
         bad = [k for k in self.netlist_kinds if k not in ("extracted", "plain")]
         if bad:
             raise ConfigError(f"unknown netlist kinds {bad}")
+        if "extracted" not in self.netlist_kinds:
+            raise ConfigError("netlist_kinds must hold 'extracted': the Liberty files are "
+                              "written from the extracted netlists")
         if self.grid != "full":
             if (not isinstance(self.grid, list) or not self.grid
                     or any(not isinstance(i, int) or not 0 <= i <= 6 for i in self.grid)):

@@ -8,11 +8,20 @@ Method
 1. Standardise the 18 figures over the dies: z = (y - mean) / std, std with ddof=1.
 2. PCA of z: eigen-decomposition (numpy eigh) of the 18x18 correlation matrix,
    eigenvalues sorted descending. `explained_variance` is every component's share of
-   the total (all 18, summing to 1). k is the smallest count whose cumulative share
-   is >= cfg.variance_threshold (1e-12 slack for rounding only; see `select_k`).
-   Sign convention, so the levels in corners.json are reproducible: each component is
-   turned so that +1 is "faster" on balance (sum of FAST_SIGN-weighted eigenvector
-   entries >= 0; if that sum is ~0, its largest-magnitude entry is made positive).
+   the total (all 18, summing to 1). Sign convention, so the levels in corners.json
+   are reproducible: each component is turned so that +1 is "faster" on balance (sum
+   of FAST_SIGN-weighted eigenvector entries >= 0; if that sum is ~0, its
+   largest-magnitude entry is made positive).
+   k (`choose_k`) is the larger of k_total, the smallest count whose cumulative share
+   of the total variance is >= cfg.variance_threshold (the paper's rule; 1e-12 slack
+   for rounding only, see `select_k`), and k_skew, the smallest count that keeps the
+   same share of the variance of the NMOS/PMOS mismatch s = z(NMOS short/wide ION) -
+   z(PMOS short/wide ION) (component j holds lambda_j (c . v_j)^2 of it, `skew_explained`).
+   Why: with the kit's statistics NMOS and PMOS share most variance (tox, CD; short/wide
+   ION correlate ~0.87), so the mismatch is ~4 % of the total variance and lives in
+   components 2, 3, 5 and 7; on the default job's dies k_total = 4 keeps only 56 % of it
+   and, for several seeds, no point of that 3^4 grid moves NMOS and PMOS apart at all.
+   k_skew = 5..7 on every seed tried (the paper itself kept seven components).
 3. Loadings (k x 18, one row per kept component) are eigenvector * sqrt(eigenvalue),
    so x is in units of sigma: x ~ N(0, I_k) reproduces the kept part of the
    correlation matrix, and the 3-sigma hyper-ellipsoid of the figures is the sphere
@@ -24,31 +33,36 @@ Method
    k is capped at MAX_K (3^10 = 59049 points) so the exhaustive grid search stays
    small; a larger k is a clear error, not a slow run.
 
-Named corners (Eq. 4, joint cumulative proportion over all 18 figures)
-----------------------------------------------------------------------
+Named corners (`RULES`; Eq. 4 = joint cumulative proportion, Eq. 3 = single objective)
+-------------------------------------------------------------------------------------
 Each name has a direction d (one +-1 per figure; d = +1 where a larger value is
 "more of what this corner is after"):
-  FF: d = FAST_SIGN                  (dies slower than the corner in every figure)
-  SS: d = -FAST_SIGN                 (dies faster in every figure)
-  FS: d = FAST_SIGN on NMOS figures, -FAST_SIGN on PMOS figures
-      (dies whose NMOS figures are all slower AND PMOS figures all faster)
-  SF: the mirror of FS.
-`eq4_fraction` = share of dies with d*y_die < d*y_corner strictly in every figure.
-The corner is the non-origin grid point with the largest fraction (rule "eq4").
-
-Tie-break (the fraction is a count over dies, so ties are exact; they are common,
-e.g. skews at fraction 0 when NMOS and PMOS share most variance): among the tied
-points only, maximise the paper's Eq. (3) single objective F = sum_f w_f d_f z_f at
-the corner, with equal weights on the six standardised ION figures (three geometries,
-both devices) and zero on beta and VT -- FF: mean standardised ION; SS: minus that;
-FS: (NMOS ION - PMOS ION)/2 in sigma units; SF the reverse. Eq. (3) is meant as a
-regression model of one prominent circuit performance; for cell delay that is drive
-current, and it is the quantity the label reads. (With equal weights on all 18
-figures, a first look at the kit's dies gave an "FS" point whose NMOS VT was low but
-whose NMOS and PMOS ION were both slow, i.e. an SS corner by drive.)
-rule = "eq4-tie:eq3 (N points at fraction F)". If F also ties (|dF| <= 1e-9) the
-lexicographically smallest levels tuple (-1 < 0 < 1) wins and the rule ends ":lex". TT is the origin (levels 0, x = 0, radius 0, figures = mean, rule "origin",
-fraction = its own FF-sense Eq. 4 share, for reference only); it has no radius gate.
+  FF: d = FAST_SIGN;  SS: d = -FAST_SIGN
+  FS: d = FAST_SIGN on NMOS figures, -FAST_SIGN on PMOS figures;  SF: the mirror.
+Eq. (4) over a set of figures F: the share of dies with d*y_die < d*y_corner strictly
+in every figure of F. `Corner.fraction` is always over all 18 figures,
+`Corner.rule_fraction` over the rule's own figures (`rule_figures`).
+  FF, SS: the non-origin grid point with the largest Eq. (4) over all 18 figures.
+  FS, SF: among the grid points that MEASURE as the name (their short/wide ION label,
+      below: NMOS and PMOS apart by more than the band, each the named way), the one
+      with the largest Eq. (4) over the pair that sets a cell's relative pull-down /
+      pull-up drive, NMOS and PMOS short/wide ION (SKEW_FIGURES). Over all 18 figures
+      a skew bounds no die (fraction 0 at every grid point: NMOS and PMOS share tox
+      and CD), and over the pair alone the best point is often not a skew at all
+      (PMOS -20 %, NMOS -1 %: it bounds the dies by the PMOS move alone). No grid point
+      measuring as the name: CornersError (raise variance_threshold), never a corner
+      that is not a skew.
+Tie-break (the fraction is a count over dies, so ties are exact): among the tied points
+only, maximise the paper's Eq. (3) single objective F = sum_f w_f d_f z_f at the
+corner, with equal weights on the rule's Eq. (3) figures: the six standardised ION
+figures for FF/SS (cell drive strength), the short/wide ION pair for FS/SF (F is then
+the NMOS-minus-PMOS speed in sigma units). rule = "eq4-tie:eq3 (N points at fraction
+F)" (FF/SS) or "eq4[short_wide ION pair] of M FS points, tie:eq3 (...)". If F also ties
+(|dF| <= 1e-9) the lexicographically smallest levels tuple (-1 < 0 < 1) wins and the
+rule ends ":lex". TT is the origin (levels 0, x = 0, radius 0, figures = mean, rule
+"origin", fraction = its own FF-sense Eq. 4 share, for reference only); it has no
+radius gate. Every named corner must measure as its name (`require_named_labels`:
+CornersError otherwise), since its Liberty is named by the label.
 
 Labels (from a corner's OWN figures, never its name or position)
 ----------------------------------------------------------------
@@ -106,6 +120,9 @@ LABEL_BAND = 0.005         # +-0.5 % of nominal short/wide ION -> letter T
 LABEL_GEOMETRY = "short_wide"
 LABEL_FIGURE = "ion_a"
 PLOT_GEOMETRY = "short_wide"
+# The figures a skew rule weighs: the pair that sets a cell's relative pull-down /
+# pull-up drive (the label's own figures).
+SKEW_FIGURES = ("nmos_short_wide_ion_a", "pmos_short_wide_ion_a")
 
 
 class CornersError(ValueError):
@@ -195,6 +212,36 @@ def loadings(p: Pca, k: int) -> np.ndarray:
     return (p.vectors[:, :k] * np.sqrt(lam)).T
 
 
+def skew_vector() -> np.ndarray:
+    """c with c . z = z(NMOS short/wide ION) - z(PMOS short/wide ION): the standardised
+    NMOS/PMOS drive mismatch that the skew corners are about."""
+    c = np.zeros(len(FIGURE_KEYS))
+    c[FIGURE_KEYS.index(SKEW_FIGURES[0])] = 1.0
+    c[FIGURE_KEYS.index(SKEW_FIGURES[1])] = -1.0
+    return c
+
+
+def skew_explained(p: Pca) -> np.ndarray:
+    """Each component's share of the variance of c . z (c = `skew_vector`):
+    lambda_j (c . v_j)^2 / c'Rc, with c'Rc = sum_j lambda_j (c . v_j)^2."""
+    share = np.clip(p.eigenvalues, 0.0, None) * (p.vectors.T @ skew_vector()) ** 2
+    total = share.sum()
+    if not total > 1e-12:       # NMOS and PMOS move as one: no mismatch to keep
+        out = np.zeros_like(share)
+        out[0] = 1.0
+        return out
+    return share / total
+
+
+def choose_k(p: Pca, threshold: float) -> tuple[int, int, int]:
+    """(k, k_total, k_skew): k_total keeps `threshold` of the total variance (the
+    paper's rule), k_skew `threshold` of the NMOS/PMOS mismatch variance; k is the
+    larger, so the grid holds the skews it is searched for (module doc)."""
+    k_total = select_k(p.explained, threshold)
+    k_skew = select_k(skew_explained(p), threshold)
+    return max(k_total, k_skew), k_total, k_skew
+
+
 # ---------------------------------------------------------------------- grid
 def grid_levels(k: int) -> np.ndarray:
     """All 3^k level combinations, (3^k, k) ints in {-1, 0, 1}, lexicographic order."""
@@ -224,6 +271,23 @@ def to_figures(x: np.ndarray, mean: np.ndarray, std: np.ndarray,
 
 
 # ------------------------------------------------------------ Eq. (4) and (3)
+ION_KEYS = tuple(k for k in FIGURE_KEYS if split_key(k)[2] in EQ3_FIGURES)
+
+
+@dataclass(frozen=True)
+class Rule:
+    """How a named corner is chosen on the grid (module doc)."""
+    figures: tuple[str, ...]       # Eq. (4) counts dies over these figures
+    eq3_figures: tuple[str, ...]   # Eq. (3) tie-break: equal weights on these
+    skew: bool                     # candidates: only grid points that measure as the name
+
+
+RULES = {"FF": Rule(FIGURE_KEYS, ION_KEYS, False),
+         "SS": Rule(FIGURE_KEYS, ION_KEYS, False),
+         "FS": Rule(SKEW_FIGURES, SKEW_FIGURES, True),
+         "SF": Rule(SKEW_FIGURES, SKEW_FIGURES, True)}
+
+
 def direction(name: str) -> np.ndarray:
     """The +-1 per figure that a corner of this name pushes towards (see module doc)."""
     s = fast_sign_vector()
@@ -233,6 +297,10 @@ def direction(name: str) -> np.ndarray:
     if name not in table:
         raise CornersError(f"no selection rule for corner {name!r}")
     return table[name]
+
+
+def columns(keys: Sequence[str]) -> np.ndarray:
+    return np.array([FIGURE_KEYS.index(k) for k in keys], dtype=int)
 
 
 def eq4_counts(corner_y: np.ndarray, dies_y: np.ndarray, d: np.ndarray,
@@ -252,40 +320,68 @@ def eq4_fraction(corner_y: np.ndarray, dies_y: np.ndarray, d: np.ndarray) -> np.
     return eq4_counts(corner_y, dies_y, d) / len(dies_y)
 
 
-def eq3_weights() -> np.ndarray:
-    """Eq. (3) weights: equal on the standardised ION figures (EQ3_FIGURES), 0 elsewhere."""
-    w = np.array([split_key(k)[2] in EQ3_FIGURES for k in FIGURE_KEYS], dtype=float)
+def eq3_weights(keys: Sequence[str] = ION_KEYS) -> np.ndarray:
+    """Eq. (3) weights over all 18 figures: equal on `keys`, 0 elsewhere."""
+    w = np.array([k in keys for k in FIGURE_KEYS], dtype=float)
     return w / w.sum()
 
 
-def eq3_objective(corner_z: np.ndarray, d: np.ndarray) -> np.ndarray:
+def eq3_objective(corner_z: np.ndarray, d: np.ndarray,
+                  keys: Sequence[str] = ION_KEYS) -> np.ndarray:
     """Eq. (3) single objective: sum_f w_f * d_f * z_f (w from `eq3_weights`)."""
-    return np.atleast_2d(corner_z) @ (d * eq3_weights())
+    return np.atleast_2d(corner_z) @ (d * eq3_weights(keys))
+
+
+def grid_labels(corner_y: np.ndarray, mean: np.ndarray) -> np.ndarray:
+    """The label of every grid row (as `label_of`), vectorised."""
+    cy = np.atleast_2d(corner_y)
+    out = []
+    for dev in DEVICES:
+        i = FIGURE_KEYS.index(_ion_key(dev))
+        r = (cy[:, i] - mean[i]) / abs(mean[i])
+        out.append(np.where(r > LABEL_BAND, "F", np.where(r < -LABEL_BAND, "S", "T")))
+    return np.char.add(out[0], out[1])
 
 
 def choose(name: str, levels: np.ndarray, corner_y: np.ndarray, corner_z: np.ndarray,
-           dies_y: np.ndarray) -> tuple[int, float, str]:
-    """Pick the grid row for a named corner: Eq. (4), ties by Eq. (3), then levels.
-
-    Rows whose levels are all zero (the origin) are never candidates.
-    Returns (row index, fraction, rule).
-    """
-    d = direction(name)
+           dies_y: np.ndarray, mean: np.ndarray | None = None) -> tuple[int, float, str]:
+    """Pick the grid row for a named corner: Eq. (4) over the rule's figures among its
+    candidates, ties by Eq. (3), then levels. The origin is never a candidate; a skew
+    rule takes only rows that measure as `name` (needs `mean`, the dies' mean).
+    Returns (row index, Eq. (4) fraction over the rule's figures, rule)."""
+    rule = RULES.get(name)
+    if rule is None:
+        raise CornersError(f"no selection rule for corner {name!r}")
     cand = np.nonzero(np.any(levels != 0, axis=1))[0]
-    counts = eq4_counts(corner_y[cand], dies_y, d)
+    what = ""
+    if rule.skew:
+        if mean is None:
+            raise CornersError(f"the {name} rule needs the dies' mean to label grid points")
+        cand = cand[grid_labels(corner_y[cand], np.asarray(mean)) == name]
+        what = f"eq4[short_wide ION pair] of {len(cand)} {name} points"
+        if not len(cand):
+            raise CornersError(
+                f"no point of the 3^{levels.shape[1]} grid measures as {name} (NMOS and "
+                f"PMOS short/wide ION apart by more than {LABEL_BAND:.1%} each way): the "
+                f"kept components hold too little NMOS/PMOS mismatch; raise "
+                f"variance_threshold")
+    cols = columns(rule.figures)
+    d = direction(name)
+    counts = eq4_counts(corner_y[cand][:, cols], dies_y[:, cols], d[cols])
     best = counts.max()
     tied = cand[counts == best]
     frac = float(best) / len(dies_y)
+    base = what or "eq4"
     if len(tied) == 1:
-        return int(tied[0]), frac, "eq4"
-    obj = eq3_objective(corner_z[tied], d)
+        return int(tied[0]), frac, base
+    obj = eq3_objective(corner_z[tied], d, rule.eq3_figures)
     top = obj.max()
     tied2 = tied[obj >= top - EQ3_TIE_TOL]
-    rule = f"eq4-tie:eq3 ({len(tied)} points at fraction {frac:.4g})"
+    text = f"{base}{', ' if what else '-'}tie:eq3 ({len(tied)} points at fraction {frac:.4g})"
     if len(tied2) == 1:
-        return int(tied2[0]), frac, rule
+        return int(tied2[0]), frac, text
     pick = min(tied2, key=lambda i: tuple(levels[i]))
-    return int(pick), frac, rule + f":lex ({len(tied2)} points at eq3 {top:.6g})"
+    return int(pick), frac, text + f":lex ({len(tied2)} points at eq3 {top:.6g})"
 
 
 # --------------------------------------------------------------------- labels
@@ -406,8 +502,7 @@ def check_projection(cs: CornerSet) -> list[gates.GateResult]:
 def build(y: np.ndarray, threshold: float) -> CornerSet:
     """All of the stage but file I/O: figures (n, 18) -> CornerSet (gates applied)."""
     p = pca(y)
-    explained = p.explained
-    k = select_k(explained, threshold)
+    k, k_total, k_skew = choose_k(p, threshold)
     load = loadings(p, k)
     levels = grid_levels(k)
     xs = scale_levels(levels)
@@ -415,38 +510,53 @@ def build(y: np.ndarray, threshold: float) -> CornerSet:
     ys = p.mean + p.std * zs
     mean_d = dict(zip(FIGURE_KEYS, p.mean.tolist()))
 
-    def make(name: str, i: int | None, frac: float, rule: str) -> Corner:
+    def make(name: str, i: int | None, rule_frac: float, rule: str) -> Corner:
         if i is None:
             lv, x, fy = [0] * k, [0.0] * k, p.mean.copy()
         else:
             lv, x, fy = levels[i].tolist(), xs[i].tolist(), ys[i]
         figs = dict(zip(FIGURE_KEYS, (float(v) for v in fy)))
+        d = direction("FF" if name == "TT" else name)
         return Corner(name=name, label=label_of(figs, mean_d), levels=[int(v) for v in lv],
                       x=[float(v) for v in x], radius=math.sqrt(sum(v * v for v in x)),
-                      figures=figs, fraction=frac, rule=rule)
+                      figures=figs, fraction=float(eq4_fraction(fy, y, d)[0]), rule=rule,
+                      rule_fraction=rule_frac,
+                      rule_figures=list(RULES[name].figures if name in RULES else ()))
 
-    tt_frac = float(eq4_fraction(p.mean, y, direction("FF"))[0])
-    corners = [make("TT", None, tt_frac, "origin")]
+    corners = [make("TT", None, 0.0, "origin")]
+    corners[0].rule_fraction = corners[0].fraction
     for name in SKEWED:
-        i, frac, rule = choose(name, levels, ys, zs, y)
+        i, frac, rule = choose(name, levels, ys, zs, y, p.mean)
         corners.append(make(name, i, frac, rule))
-    cs = CornerSet(k=k, explained_variance=[float(v) for v in explained], corners=corners,
-                   mean=p.mean.tolist(), std=p.std.tolist(), loadings=load.tolist())
+    cs = CornerSet(k=k, explained_variance=[float(v) for v in p.explained], corners=corners,
+                   mean=p.mean.tolist(), std=p.std.tolist(), loadings=load.tolist(),
+                   k_total=k_total, k_skew=k_skew,
+                   skew_explained_variance=[float(v) for v in skew_explained(p)])
     gates.require(check_radii(cs))
     gates.require(check_projection(cs))
     gates.require(check_labels(cs))
+    require_named_labels(cs)
     return cs
+
+
+def require_named_labels(cs: CornerSet) -> None:
+    """Every equal-probability corner must measure as its name (its Liberty is named by
+    the label): a named error, never a characterised mislabel."""
+    mean = dict(zip(FIGURE_KEYS, cs.mean))
+    for c in cs.corners:
+        if c.name != "TT" and c.label != c.name:
+            raise CornersError(
+                f"corner {c.name} (grid point {c.levels}, rule {c.rule}) measures as "
+                f"{c.label}: short/wide ION NMOS {device_shift(c.figures, mean, 'nmos'):+.2%}"
+                f", PMOS {device_shift(c.figures, mean, 'pmos'):+.2%} against the dies' "
+                f"mean (band +-{LABEL_BAND:.1%}); it is not characterised")
 
 
 # --------------------------------------------------------------------- report
 def notes(cs: CornerSet) -> list[str]:
-    """Facts worth a reader's eye that are not failures: a corner that measures
-    differently from its name, or two names that chose the same grid point."""
+    """Facts worth a reader's eye that are not failures: two names that chose the
+    same grid point."""
     out = []
-    for c in cs.corners:
-        if c.label != c.name:
-            out.append(f"corner {c.name} measures as {c.label} (short_wide ION); "
-                       f"its label says so")
     seen: dict[tuple[int, ...], str] = {}
     for c in cs.corners:
         key = tuple(c.levels)
@@ -459,18 +569,25 @@ def notes(cs: CornerSet) -> list[str]:
 
 def variance_table(cs: CornerSet, threshold: float) -> str:
     lines = [f"PCA of the {len(FIGURE_KEYS)} standardised figures (correlation matrix)",
-             f"variance_threshold = {threshold:g}  ->  k = {cs.k}", "",
-             f"{'comp':>4} {'explained':>10} {'cumulative':>11}  kept"]
-    cum = 0.0
-    for j, e in enumerate(cs.explained_variance):
+             f"variance_threshold = {threshold:g}: k_total = {cs.k_total} (total variance), "
+             f"k_skew = {cs.k_skew} (variance of z(NMOS) - z(PMOS) short/wide ION)  ->  "
+             f"k = {cs.k}", "",
+             f"{'comp':>4} {'explained':>10} {'cumulative':>11} {'skew share':>11} "
+             f"{'skew cum.':>10}  kept"]
+    cum = cum_s = 0.0
+    skew = cs.skew_explained_variance or [math.nan] * len(cs.explained_variance)
+    for j, (e, sk) in enumerate(zip(cs.explained_variance, skew)):
         cum += e
-        lines.append(f"{j + 1:>4} {e:>10.4f} {cum:>11.4f}  {'*' if j < cs.k else ''}")
+        cum_s += sk
+        lines.append(f"{j + 1:>4} {e:>10.4f} {cum:>11.4f} {sk:>11.4f} {cum_s:>10.4f}  "
+                     f"{'*' if j < cs.k else ''}")
     mean = dict(zip(FIGURE_KEYS, cs.mean))
-    lines += ["", "corners (ION shifts: short_wide, relative to the dies' mean)",
-              f"{'name':<4} {'label':<5} {'fraction':>8} {'nmos_ion':>9} {'pmos_ion':>9}"
-              f"  levels  rule"]
+    lines += ["", "corners (ION shifts: short_wide, relative to the dies' mean; Eq. (4) "
+              "fraction over all 18 figures and over the rule's figures)",
+              f"{'name':<4} {'label':<5} {'eq4 all':>8} {'eq4 rule':>8} {'nmos_ion':>9} "
+              f"{'pmos_ion':>9}  levels  rule"]
     for c in cs.corners:
-        lines.append(f"{c.name:<4} {c.label:<5} {c.fraction:>8.3f} "
+        lines.append(f"{c.name:<4} {c.label:<5} {c.fraction:>8.3f} {c.rule_fraction:>8.3f} "
                      f"{device_shift(c.figures, mean, 'nmos'):>+9.2%} "
                      f"{device_shift(c.figures, mean, 'pmos'):>+9.2%}  "
                      f"{c.levels}  {c.rule}")
@@ -478,59 +595,6 @@ def variance_table(cs: CornerSet, threshold: float) -> str:
     if extra:
         lines += ["", "notes"] + [f"- {n}" for n in extra]
     return "\n".join(lines) + "\n"
-
-
-def _ellipse(a: np.ndarray, b: np.ndarray, nsig: float = 3.0, n: int = 200) -> np.ndarray:
-    cov = np.cov(np.vstack([a, b]))
-    chol = np.linalg.cholesky(cov)
-    t = np.linspace(0, 2 * np.pi, n)
-    circ = np.vstack([np.cos(t), np.sin(t)]) * nsig
-    return (chol @ circ).T + np.array([a.mean(), b.mean()])
-
-
-def plot(cs: CornerSet, dies_y: np.ndarray, out_dir: Path) -> list[Path]:
-    """ion.png and vt.png (short_wide geometry)."""
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
-
-    k = cs.k
-    load = np.asarray(cs.loadings)
-    mean, std = np.asarray(cs.mean), np.asarray(cs.std)
-    grid_y = to_figures(scale_levels(grid_levels(k)), mean, std, load)
-    colours = {"TT": "black", "SS": "tab:blue", "FF": "tab:red", "FS": "tab:green",
-               "SF": "tab:purple"}
-    specs = [("ion.png", "ion_a", 1e6, "ION (uA)"), ("vt.png", "vt_v", 1e3, "VT (mV)")]
-    out = []
-    for fname, fig_name, scale, unit in specs:
-        kx = FIGURE_KEYS.index(figure_key("nmos", PLOT_GEOMETRY, fig_name))
-        ky = FIGURE_KEYS.index(figure_key("pmos", PLOT_GEOMETRY, fig_name))
-        a, b = dies_y[:, kx] * scale, dies_y[:, ky] * scale
-        fig = Figure(figsize=(7, 6), dpi=110)
-        FigureCanvasAgg(fig)
-        ax = fig.add_subplot()
-        ax.scatter(a, b, s=12, c="0.55", label=f"dies (n={len(a)})", zorder=2)
-        ell = _ellipse(a, b)
-        ax.plot(ell[:, 0], ell[:, 1], "k--", lw=1, label="3-sigma ellipse (bivariate)")
-        ax.scatter(grid_y[:, kx] * scale, grid_y[:, ky] * scale, s=18, marker="x",
-                   c="tab:orange", alpha=0.8, label=f"3^{k} grid points (radius 3)", zorder=3)
-        for c in cs.corners:
-            cx, cy = c.figures[FIGURE_KEYS[kx]] * scale, c.figures[FIGURE_KEYS[ky]] * scale
-            col = colours.get(c.name, "black")
-            ax.scatter([cx], [cy], s=70, c=col, edgecolors="black", zorder=4)
-            ax.annotate(f"{c.name}/{c.label}", (cx, cy), xytext=(6, 6),
-                        textcoords="offset points", fontsize=10, weight="bold", color=col,
-                        zorder=5)
-        ax.set_xlabel(f"NMOS {PLOT_GEOMETRY} {unit}")
-        ax.set_ylabel(f"PMOS {PLOT_GEOMETRY} {unit}")
-        ax.set_title(f"{fig_name}: dies, 3-sigma ellipse and corners "
-                     f"(k={k}, name/label)", fontsize=10)
-        ax.grid(True, alpha=0.3)
-        ax.legend(fontsize=8, loc="best")
-        fig.tight_layout()
-        path = Path(out_dir) / fname
-        fig.savefig(path)
-        out.append(path)
-    return out
 
 
 # ------------------------------------------------------------------ the stage
@@ -549,6 +613,7 @@ def run(cfg, run_dir: Path) -> CornerSet:
     out = run_dir / "corners"
     out.mkdir(parents=True, exist_ok=True)
     (out / "variance.txt").write_text(variance_table(cs, cfg.variance_threshold))
+    from .corners_plot import plot
     plot(cs, y, out)
     save(out / "corners.json", cs)
     for n in notes(cs):

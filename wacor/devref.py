@@ -38,7 +38,7 @@ from .spice import SpiceError, render, run_ngspice
 DECK = "iv_ref.sp"
 VDS_V = 0.1            # |Vds| of the triode sweep (beta, VT)
 VDD_V = 1.8            # |Vgs| = |Vds| for ION, and the PMOS supply
-VG_SPAN_V = 2.5        # |Vgs| swept 0 .. 2.5 V (slow PMOS long/wide peak past 1.8 V)
+VG_SPAN_V = 3.5        # |Vgs| swept 0 .. 3.5 V (slow PMOS peaks past 1.8 V, rare dies past 2.5 V)
 VG_STEP_V = 0.001      # 1 mV gate step
 TEMP_C = 25.0
 

@@ -21,7 +21,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import subprocess
 import threading
 from collections import Counter
 from dataclasses import asdict, dataclass, field
@@ -29,6 +28,7 @@ from pathlib import Path
 from string import Template
 
 from .kit import Kit, NoKit
+from .tool import run_logged
 
 MAGIC_DIR = Path(__file__).resolve().parent / "magic"
 KINDS = ("extracted", "plain")
@@ -239,19 +239,15 @@ def run_magic(kit: Kit, script: Path, timeout_s: float = 300.0) -> str:
     kit.require(rc)
     env = dict(os.environ, PDK_ROOT=str(kit.root.parent))
     try:
-        proc = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-            cwd=script.parent, capture_output=True, text=True, env=env, timeout=timeout_s,
-            stdin=subprocess.DEVNULL)
+        run = run_logged(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                         script.parent, "magic.log", env=env, timeout_s=timeout_s)
     except FileNotFoundError:
         raise ExtractError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"magic hung on {script}") from None
-    out = proc.stdout + proc.stderr
-    (script.parent / "magic.log").write_text(out)
-    if proc.returncode != 0 or "wacor-extract-done" not in out:
-        tail = " | ".join(out.strip().splitlines()[-8:])
-        raise ExtractError(f"magic failed on {script} (exit {proc.returncode}): {tail}")
+    if run.timed_out:
+        raise ExtractError(f"magic hung on {script}: {run.hang_detail()}")
+    out = run.text
+    if run.returncode != 0 or "wacor-extract-done" not in out:
+        raise ExtractError(f"magic failed on {script} (exit {run.returncode}): {run.tail()}")
     return out
 
 

@@ -215,6 +215,20 @@ def libcorner_name(corner: records.Corner) -> str:
     return "tt" if corner.name == "TT" else f"ep{corner.label}"
 
 
+def _fit_one(kit: Kit, fit_dir: Path, name: str, c: records.Corner, n_workers: int
+             ) -> CornerFit:
+    t0 = time.time()
+    progress(f"fit: corner {name} (label {c.label}) ...")
+    cf, info = fit_corner(kit, fit_dir / "work" / name, name, c.figures,
+                          fit_dir / "models" / libcorner_name(c), n_workers)
+    worst = max(abs(p.error) / (gates.PLAYBACK_VT_TOL_V if k.endswith("_vt_v")
+                                else gates.PLAYBACK_REL_TOL)
+                for d in cf.devices.values() for k, p in d.playback.items())
+    progress(f"fit: corner {name} -> {libcorner_name(c)} in {time.time() - t0:.1f} s "
+             f"({info}); worst playback {worst:.3f} of the gate")
+    return cf
+
+
 def run(cfg, run_dir: Path) -> dict[str, CornerFit]:
     """The fit stage: reads corners/corners.json, writes fit/fit.json and
     fit/models/<libcorner>/models.lib.sp (tt: the nominal models, no shifts)."""
@@ -245,17 +259,12 @@ def run(cfg, run_dir: Path) -> dict[str, CornerFit]:
     pb, _ = playback(kit, fit_dir / "work" / "TT", zero, tt.figures, model_path=deck.path)
     out["TT"] = CornerFit(corner="TT", devices={dev: DeviceFit(params=zero[dev], playback=pb[dev])
                                                 for dev in DEVICE_TYPES})
-    for name in cfg.characterise:
-        c = by_name[name]
-        t0 = time.time()
-        progress(f"fit: corner {name} (label {c.label}) ...")
-        cf, info = fit_corner(kit, fit_dir / "work" / name, name, c.figures,
-                              fit_dir / "models" / libcorner_name(c), cfg.n_workers)
-        out[name] = cf
-        worst = max(abs(p.error) / (gates.PLAYBACK_VT_TOL_V if k.endswith("_vt_v")
-                                    else gates.PLAYBACK_REL_TOL)
-                    for d in cf.devices.values() for k, p in d.playback.items())
-        progress(f"fit: corner {name} -> {libcorner_name(c)} in {time.time() - t0:.1f} s "
-                 f"({info}); worst playback {worst:.3f} of the gate")
+    # corners in parallel, two device fits each: n_workers // 2 corners at a time
+    n_par = max(1, min(len(cfg.characterise), cfg.n_workers // 2))
+    with ThreadPoolExecutor(max_workers=n_par) as pool:
+        futs = {name: pool.submit(_fit_one, kit, fit_dir, name, by_name[name], cfg.n_workers)
+                for name in cfg.characterise}
+        for name in cfg.characterise:          # the config's order, whatever finishes first
+            out[name] = futs[name].result()
     records.save(fit_dir / "fit.json", out)
     return out

@@ -22,12 +22,12 @@ POINT_ABS_TOL_NS = 0.002         # ... or 2 ps, whichever is larger
 PATH_REL_TOL = 0.10              # whole timed paths: 10 %
 CAP_REL_TOL = 0.05               # input pin capacitance vs an independent run: 5 %
 # Off-grid points are interpolated by the STA tool between the kit's 7x7 grid points.
-# Measured (issue #2, default job, epSS): for the x8 inverter, bilinear interpolation
-# of our own tables misses the direct runs by up to 7.5 % at the mid-cell point of
-# slew 0.28..0.65 ns, load 0.08..0.29 pF (its delay there is not linear in input
-# slew), while OpenSTA equals that interpolation to < 0.1 %: the error is the kit
-# grid's, not the characterisation's. Every nand3_1 point stays within 0.8 of the
-# point bound. So one figure for one class of arcs, the x8 inverters: twice the point
+# Measured (issues #2 and #5, default job): for the x8 inverter, bilinear
+# interpolation of our own tables misses the direct runs by up to 7.5 % (epSS) ...
+# 9.6 % (epFS; tt 8.2 %) at the mid-cell point of slew 0.28..0.65 ns, load
+# 0.08..0.29 pF (its delay there is not linear in input slew), while OpenSTA equals
+# that interpolation to < 0.1 %: the error is the kit grid's, not the
+# characterisation's. Every nand3_1 point stays within the point bound. So one figure for one class of arcs, the x8 inverters: twice the point
 # bound, the most the brief allows; every other arc keeps the point bound.
 # Listed in NOT_YET_MET.md.
 INTERP_WIDE_CELLS = ("inv_8",)      # cell names without the library prefix
@@ -203,3 +203,18 @@ def derate_ratio(ratio: float, derate: float, kind: str, where: str) -> GateResu
     diff = ratio - derate
     return GateResult(f"derate_{kind}", f"{where} (ratio {ratio:.6f}, derate {derate:g})",
                       diff, DERATE_RATIO_TOL, abs(diff) <= DERATE_RATIO_TOL)
+
+
+# --- corner order at cell level (issue #5) ------------------------------------------
+ORDER_MIN_TT_DELAY_NS = 0.005    # points where the tt delay exceeds 5 ps are compared
+ORDER_MARGIN = 0.0               # (ep - tt) / tt must lie strictly on the expected side
+
+
+def corner_order(ep_ns: float, tt_ns: float, expect: int, where: str) -> GateResult:
+    """A corner's delay against tt's on the side its label says: expect +1 = later,
+    -1 = earlier. value = expect * (ep - tt) / tt, ok when > ORDER_MARGIN."""
+    if expect not in (1, -1):
+        raise ValueError(f"expect must be +1 (later) or -1 (earlier), got {expect!r}")
+    v = expect * (ep_ns - tt_ns) / abs(tt_ns) if _finite(ep_ns, tt_ns) and tt_ns else math.nan
+    return GateResult("corner_order", where, v, ORDER_MARGIN,
+                      math.isfinite(v) and v > ORDER_MARGIN)

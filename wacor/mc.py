@@ -36,7 +36,7 @@ VG_STEP_V = 0.005      # gate step of the triode sweep
 # The triode sweep runs past the supply: the hvt PMOS long/wide gm peaks at
 # |Vg| = 1.45 V nominally and beyond 1.8 V in slow dies (the kit's legacy ss), and
 # gm_max must be a true interior maximum for the figures to be smooth.
-VG_MAX_V = 2.5
+VG_MAX_V = 3.5
 DIES_PER_CHUNK = 5     # dies per ngspice process in the mc stage
 DECK = "iv.sp"
 SETTING_DECK = "iv_setting.sp"   # one setting of its .control block

@@ -54,7 +54,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -66,6 +65,7 @@ from .records import finite_json
 from .sta import StaError, noise_lines, preamble, run_script
 from .kitlib import LibHeader, read_kit_library
 from .spice import SpiceError, render, run_ngspice
+from .tool import run_logged
 from concurrent.futures import ThreadPoolExecutor
 
 PKG = Path(__file__).resolve().parent
@@ -76,6 +76,10 @@ DESIGNS_DIR = PKG / "designs"
 # ngspice accuracy options for both decks (the transient step is set per deck)
 SPICE_OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
 SHORT_MIN_OHM = 1e-3          # ngspice 45 stops on OpenSTA's 1e-4 ohm shorts (kit-facts)
+# Hang guard for the P&R run (about 2 s): OpenROAD 26Q2 can deadlock while exiting
+# after an RCX error (a double free in the RC model's destructor, then its SIGABRT
+# handler waits on the allocator lock its own thread holds; 2 of 40 runs here).
+OPENROAD_PNR_TIMEOUT_S = 180.0
 ARC_STEP_PS = 0.1
 ARC_MAX_STEP_PS = 0.5
 ARC_T0_NS = 0.1               # quiet time before each input ramp
@@ -356,19 +360,15 @@ def _run_tool(cmd: list[str], cwd: Path, tool: str, script: Path, step: str,
               log_name: str, timeout_s: float = 600.0) -> str:
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, env=env,
-                              timeout=timeout_s, stdin=subprocess.DEVNULL)
+        run = run_logged(cmd, cwd, log_name, env=env, timeout_s=timeout_s)
     except FileNotFoundError:
         raise PathCheckError(tool, script, step, f"{cmd[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PathCheckError(tool, script, step, "hung (no answer)") from None
-    out = proc.stdout + proc.stderr
-    (cwd / log_name).write_text(out)
-    if proc.returncode != 0:
-        tail = " | ".join(out.strip().splitlines()[-6:])
+    if run.timed_out:  # the log streamed as the tool ran: the caller reads its step
+        raise PathCheckError(tool, script, step, run.hang_detail())
+    if run.returncode != 0:
         raise PathCheckError(tool, script, step,
-                             f"exit code {proc.returncode} (log {cwd / log_name}): {tail}")
-    return out
+                             f"exit code {run.returncode} (log {run.log_path}): {run.tail(6)}")
+    return run.text
 
 
 def _sta(script: Path, params: dict, work_dir: Path, step: str) -> str:
@@ -735,7 +735,7 @@ def place_and_route(out_dir: Path, liberty: Path, rc_rules: Path, sdc: Path,
     try:
         out = _run_tool(["openroad", "-no_init", "-no_splash", "-exit", "-threads",
                          str(flow.threads), driver.name], out_dir, "OpenROAD", script,
-                        "place-and-route", "openroad.log")
+                        "place-and-route", "openroad.log", timeout_s=OPENROAD_PNR_TIMEOUT_S)
     except PathCheckError as exc:
         # name the step the script had reached (its WACOR_STEP lines)
         log = out_dir / "openroad.log"

@@ -72,8 +72,10 @@ class Corner:
     x: list[float]            # component-space point (levels scaled to radius 3)
     radius: float             # |x|
     figures: dict[str, float]  # FIGURE_KEYS -> value, mapped back from x
-    fraction: float = 0.0     # Eq. (4) joint cumulative proportion achieved
+    fraction: float = 0.0     # Eq. (4) joint cumulative proportion over all 18 figures
     rule: str = ""            # how it was chosen (eq4, or the tie-break used)
+    rule_fraction: float = 0.0  # Eq. (4) over the figures its rule counts (rule_figures)
+    rule_figures: list[str] = field(default_factory=list)
 
 
 @dataclass
@@ -84,6 +86,9 @@ class CornerSet:
     mean: list[float] = field(default_factory=list)       # per FIGURE_KEYS
     std: list[float] = field(default_factory=list)        # per FIGURE_KEYS
     loadings: list[list[float]] = field(default_factory=list)  # k x 18 (rows: components)
+    k_total: int = 0          # components for the threshold of the total variance
+    k_skew: int = 0           # ... of the NMOS - PMOS short/wide ION variance
+    skew_explained_variance: list[float] = field(default_factory=list)  # per component
 
 
 @dataclass

@@ -38,15 +38,16 @@ def _gate_dicts(results: list[gates.GateResult]) -> list[dict]:
             for r in results]
 
 
-def _ep_corners(run_dir: Path) -> list[str]:
-    lib_dir = run_dir / "fit" / "models"
-    return sorted(d.name for d in lib_dir.iterdir() if d.name.startswith("ep")) \
-        if lib_dir.is_dir() else []
+def _lib_corners(cs: records.CornerSet, cfg) -> dict[str, str]:
+    """libcorner -> label, tt first, then the config's corners in its order."""
+    from .fit import libcorner_name
+    by = {c.name: c for c in cs.corners}
+    return {"tt": "TT", **{libcorner_name(by[n]): by[n].label for n in cfg.characterise}}
 
 
 def run(cfg, run_dir: Path) -> dict:
-    from . import (compare, corners, devref, fit, liberty, offgrid, pathcheck, reference,
-                   sdc, sta, synth, timing)
+    from . import (cellorder, compare, corners, devref, fit, liberty, mcmm, offgrid,
+                   pathcheck, reference, sdc, sta, synth, timing)
     from .extract import cell_netlist
 
     run_dir = Path(run_dir)
@@ -76,9 +77,15 @@ def run(cfg, run_dir: Path) -> dict:
     section("projection", corners.check_projection(cs), {})
     label_res = corners.check_labels(cs)
     section("labels", label_res, {"labels": {c.name: c.label for c in cs.corners}})
-    report["pca"] = {"k": cs.k, "explained_variance": cs.explained_variance[:cs.k + 2],
+    mean = dict(zip(records.FIGURE_KEYS, cs.mean))
+    report["pca"] = {"k": cs.k, "k_total": cs.k_total, "k_skew": cs.k_skew,
+                     "explained_variance": cs.explained_variance[:cs.k + 2],
                      "fractions": {c.name: c.fraction for c in cs.corners},
-                     "rules": {c.name: c.rule for c in cs.corners}}
+                     "rule_fractions": {c.name: c.rule_fraction for c in cs.corners},
+                     "rules": {c.name: c.rule for c in cs.corners},
+                     "ion_shifts": {c.name: {d: corners.device_shift(c.figures, mean, d)
+                                             for d in records.DEVICES} for c in cs.corners}}
+    lib_corners = _lib_corners(cs, cfg)
 
     # ---- playback of every fitted corner: the fit's evaluator and an independent
     # deck (wacor/devref.py, no code shared with mc/measure); labels from the latter
@@ -160,7 +167,7 @@ def run(cfg, run_dir: Path) -> dict:
               for c in cells}
     nets = list(net_of.values())
     header = kit_lib.header
-    for lc in ["tt"] + _ep_corners(run_dir):
+    for lc in lib_corners:
         t0 = time.perf_counter()
         lib = liberty.library_path(run_dir, cfg.library, lc, header)
         models = run_dir / "fit" / "models" / lc / "models.lib.sp"
@@ -175,8 +182,19 @@ def run(cfg, run_dir: Path) -> dict:
                                           default=float("nan"))})
         timings[f"reference_{lc}"] = time.perf_counter() - t0
 
-    # ---- off-grid and path at each ep corner --------------------------------
-    for lc in _ep_corners(run_dir):
+    # ---- labels at cell level: each corner's delays on its label's side of tt's --
+    t0 = time.perf_counter()
+    lib_of = {lc: liberty.library_path(run_dir, cfg.library, lc, header) for lc in lib_corners}
+    order = cellorder.check_libraries(lib_of["tt"], {lc: (lab, lib_of[lc])
+                                                     for lc, lab in lib_corners.items()
+                                                     if lc != "tt"})
+    section("corner_order", order, {
+        "tables": len(order), "least_margin": min((r.value for r in order),
+                                                  default=float("nan"))})
+    timings["corner_order"] = time.perf_counter() - t0
+
+    # ---- off-grid, path and derated timing at every corner, tt included ----------
+    for lc in lib_corners:
         t0 = time.perf_counter()
         lib = liberty.library_path(run_dir, cfg.library, lc, header)
         models = run_dir / "fit" / "models" / lc / "models.lib.sp"
@@ -212,6 +230,17 @@ def run(cfg, run_dir: Path) -> dict:
             "late_ratio": tr.late_ratio, "early_ratio": tr.early_ratio})
         timings[f"timing_{lc}"] = time.perf_counter() - t0
 
+    # ---- multi-corner STA as a user runs it: one OpenSTA session, every corner's
+    # Liberty and SPEF (wacor/mcmm.py, wacor/sta/mcmm.tcl) ------------------------
+    t0 = time.perf_counter()
+    mm = mcmm.mcmm_timing(**mcmm.run_inputs(run_dir), spec=spec, work_dir=out_dir / "mcmm")
+    section("mcmm", mm.gates, {
+        "setup_slack_ns": mm.setup_slack_ns, "setup_corner": mm.setup_corner,
+        "hold_slack_ns": mm.hold_slack_ns, "hold_corner": mm.hold_corner,
+        "per_corner": {c: {"setup_ns": v.setup_slack_ns, "hold_ns": v.hold_slack_ns}
+                       for c, v in mm.corners.items()}, "text": mm.summary()})
+    timings["mcmm"] = time.perf_counter() - t0
+
     report["timings_s"] = {k: round(v, 2) for k, v in timings.items()}
     stage_t = run_dir / "timings.json"
     if stage_t.exists():
@@ -238,12 +267,24 @@ def markdown(rep: dict) -> str:
         lines.append(f"| {name} | {sec['checks']} | {len(sec['misses'])} |")
     p = rep["pca"]
     lines += ["", "## Corners", "",
-              f"k = {p['k']}; explained variance (first components): "
+              f"k = {p['k']} (k_total {p.get('k_total')} for the total variance, k_skew "
+              f"{p.get('k_skew')} for the NMOS/PMOS short/wide ION mismatch); explained "
+              "variance (first components): "
               + ", ".join(f"{v:.3f}" for v in p["explained_variance"]), "",
-              "| corner | label | radius | Eq. 4 fraction | rule |", "|---|---|---|---|---|"]
+              "| corner | label | radius | NMOS ION | PMOS ION | Eq. 4 (18 figures) | "
+              "Eq. 4 (rule's figures) | rule |", "|---|---|---|---|---|---|---|---|"]
     for name, r in s["radius"]["radii"].items():
+        sh = p.get("ion_shifts", {}).get(name, {})
         lines.append(f"| {name} | {s['labels']['labels'].get(name, '')} | {r:.12f} | "
-                     f"{p['fractions'][name]:.3f} | {p['rules'][name]} |")
+                     f"{_pct(sh.get('nmos', float('nan')))} | "
+                     f"{_pct(sh.get('pmos', float('nan')))} | {p['fractions'][name]:.3f} | "
+                     f"{p.get('rule_fractions', {}).get(name, float('nan')):.3f} | "
+                     f"{p['rules'][name]} |")
+    co = s.get("corner_order")
+    if co:
+        lines += ["", f"Labels at cell level: {co['checks']} delay tables (points with tt "
+                  f"delay > 5 ps), least margin {_pct(co['least_margin'])} on the label's "
+                  f"side of tt, {len(co['misses'])} missed."]
     lines += ["", "## Playback (fitted corners, fresh ngspice run)", ""]
     for lc, info in s["playback"].items():
         if not isinstance(info, dict) or "errors" not in info:
@@ -299,6 +340,14 @@ def markdown(rep: dict) -> str:
         if name.startswith("path_"):
             lines += ["", f"## Placed-and-routed path ({name[5:]})", "",
                       "```", sec.get("text", ""), "```"]
+    mm = s.get("mcmm")
+    if mm:
+        lines += ["", "## Multi-corner STA (one OpenSTA session, every corner)", "",
+                  f"worst setup slack {mm['setup_slack_ns']:.3f} ns at {mm['setup_corner']}, "
+                  f"worst hold slack {mm['hold_slack_ns']:.3f} ns at {mm['hold_corner']}", "",
+                  "| corner | setup slack (ns) | hold slack (ns) |", "|---|---|---|"]
+        lines += [f"| {c} | {v['setup_ns']:.4f} | {v['hold_ns']:.4f} |"
+                  for c, v in mm["per_corner"].items()]
     if "stage_timings_s" in rep:
         lines += ["", "## Wall times (s)", "", "| stage | s |", "|---|---|"]
         lines += [f"| {k} | {v} |" for k, v in rep["stage_timings_s"].items()]

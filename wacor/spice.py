@@ -8,9 +8,10 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 from pathlib import Path
 from string import Template
+
+from .tool import run_logged
 
 DECKS_DIR = Path(__file__).resolve().parent / "decks"
 
@@ -58,29 +59,21 @@ def run_ngspice(deck_path: Path, point: str = "-", timeout_s: float | None = Non
     if not init.exists():
         init.write_text("set num_threads=1\n")
     try:
-        proc = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=deck_path.parent, capture_output=True, text=True, env=env,
-            timeout=timeout_s, stdin=subprocess.DEVNULL,
-        )
-    except subprocess.TimeoutExpired:
-        raise SpiceError(deck_path, point, "hung (no answer)") from None
+        run = run_logged(["ngspice", "-b", deck_path.name], deck_path.parent,
+                         deck_path.stem + ".out.txt", env=env, timeout_s=timeout_s)
     except FileNotFoundError:
         raise SpiceError(deck_path, point, "ngspice is not on PATH") from None
-    out = proc.stdout + proc.stderr
-    (deck_path.parent / (deck_path.stem + ".out.txt")).write_text(out)
-    if proc.returncode != 0:
-        raise SpiceError(deck_path, point, f"exit code {proc.returncode}: {_tail(out)}")
+    if run.timed_out:
+        raise SpiceError(deck_path, point, run.hang_detail())
+    out = run.text
+    if run.returncode != 0:
+        raise SpiceError(deck_path, point, f"exit code {run.returncode}: {run.tail()}")
     for m in _FATAL.finditer(out):
         line = out[out.rfind("\n", 0, m.start()) + 1: out.find("\n", m.end())]
         if any(a in line for a in allow):
             continue
         raise SpiceError(deck_path, point, line.strip())
     return out
-
-
-def _tail(text: str, n: int = 8) -> str:
-    return " | ".join(text.strip().splitlines()[-n:])
 
 
 def read_wrdata(path: Path, ncols: int) -> list[list[float]]:

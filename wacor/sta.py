@@ -11,11 +11,11 @@ from __future__ import annotations
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import gates
+from .tool import run_logged
 
 STA_DIR = Path(__file__).resolve().parent / "sta"
 STA_EXE = "sta"
@@ -95,20 +95,17 @@ def run_script(script: str | Path, params: dict, work_dir: Path,
     driver.write_text(preamble(params) + f"source {tcl_value(str(script.resolve()))}\n")
     env = dict(os.environ)
     try:
-        proc = subprocess.run(
-            [STA_EXE, "-no_init", "-no_splash", "-exit", driver.name], cwd=work_dir,
-            capture_output=True, text=True, timeout=timeout_s, stdin=subprocess.DEVNULL,
-            env=env)
-    except subprocess.TimeoutExpired:
-        raise StaError(script.name, "hung (no answer)") from None
+        run = run_logged([STA_EXE, "-no_init", "-no_splash", "-exit", driver.name],
+                         work_dir, "sta.log", env=env, timeout_s=timeout_s)
     except FileNotFoundError:
         raise StaError(script.name, f"{STA_EXE} is not on PATH") from None
-    out = proc.stdout + proc.stderr
-    (work_dir / "sta.log").write_text(out)
+    if run.timed_out:
+        raise StaError(script.name, run.hang_detail())
+    out = run.text
     bad = noise_lines(out)
     gate = gates.zero_count(len(bad), "sta_warnings", f"{script.name} in {work_dir}")
-    if proc.returncode != 0:
-        raise StaError(script.name, f"exit code {proc.returncode}: "
+    if run.returncode != 0:
+        raise StaError(script.name, f"exit code {run.returncode}: "
                        + " | ".join((bad or out.strip().splitlines())[-5:]), bad)
     if not gate.ok:
         raise StaError(script.name, f"{len(bad)} Warning/Error line(s): "

@@ -22,13 +22,13 @@ The log echoes file names; keep "warning"/"error" out of folder and file names.
 from __future__ import annotations
 
 import re
-import subprocess
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import gates
 from .kitlib import parse_liberty
+from .tool import run_logged
 from .sta import noise_lines  # one rule for every tool log: "warning"/"error", any case
 
 YOSYS_DIR = Path(__file__).resolve().parent / "yosys"
@@ -77,18 +77,16 @@ def run_yosys(script: str, params: dict, work_dir: Path,
     driver.write_text("".join(f"set {k} {_tcl(v)}\n" for k, v in params.items())
                       + f"source {_tcl(str(path))}\n")
     try:
-        proc = subprocess.run([YOSYS_EXE, "-c", driver.name], cwd=work_dir,
-                              capture_output=True, text=True, timeout=timeout_s,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise YosysError(script, "hung (no answer)") from None
+        run = run_logged([YOSYS_EXE, "-c", driver.name], work_dir, f"{script}.log",
+                         timeout_s=timeout_s)
     except FileNotFoundError:
         raise YosysError(script, f"{YOSYS_EXE} is not on PATH") from None
-    log = proc.stdout + proc.stderr
-    (work_dir / f"{script}.log").write_text(log)
+    if run.timed_out:
+        raise YosysError(script, run.hang_detail())
+    log = run.text
     bad = noise_lines(log)
-    if proc.returncode != 0 or bad:
-        detail = (f"exit code {proc.returncode}; " if proc.returncode else "") + \
+    if run.returncode != 0 or bad:
+        detail = (f"exit code {run.returncode}; " if run.returncode else "") + \
             f"{len(bad)} warning/error line(s): " + " | ".join(bad[:5])
         cls = NotEquivalent if any("unproven $equiv" in b for b in bad) else YosysError
         raise cls(script, detail, bad)

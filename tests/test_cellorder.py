@@ -1,0 +1,143 @@
+"""Labels mean what they say at cell level (wacor.cellorder): each corner's delays on
+its label's side of tt's, at every grid point where tt's delay exceeds 5 ps; and the
+skew mislabel (epFS's models written under epSF) caught by those delays."""
+from __future__ import annotations
+
+import copy
+import shutil
+
+import pytest
+
+from cases import synthetic
+from wacor import cellorder, gates
+from wacor.liberty import read_back
+
+LIB = "sky130_fd_sc_hd"
+CORNERS = {"epSS": "SS", "epFF": "FF", "epFS": "FS", "epSF": "SF"}
+
+
+# --------------------------------------------------------------- the gate itself
+@pytest.mark.parametrize("expect", [1, -1])
+def test_order_gate_just_inside_and_just_past(expect):
+    tt = 0.1
+    inside = gates.corner_order(tt * (1 + expect * 1e-9), tt, expect, "x")
+    assert inside.ok and 0 < inside.value < 2e-9
+    on = gates.corner_order(tt, tt, expect, "x")                # equal is not "later"
+    assert not on.ok and on.value == 0
+    past = gates.corner_order(tt * (1 - expect * 1e-9), tt, expect, "x")
+    assert not past.ok and -2e-9 < past.value < 0
+    assert not gates.corner_order(float("nan"), tt, expect, "x").ok
+    assert not gates.corner_order(tt, 0.0, expect, "x").ok
+    with pytest.raises(ValueError):
+        gates.corner_order(tt, tt, 0, "x")
+
+
+@pytest.mark.parametrize("label,table,sense,want", [
+    ("SS", "cell_rise", "negative_unate", 1), ("SS", "cell_fall", "positive_unate", 1),
+    ("FF", "cell_fall", "non_unate", -1), ("FF", "cell_rise", "negative_unate", -1),
+    # skews: a rising output of an inverting stage is PMOS-driven, a falling one NMOS
+    ("FS", "cell_rise", "negative_unate", 1), ("FS", "cell_fall", "negative_unate", -1),
+    ("SF", "cell_rise", "negative_unate", -1), ("SF", "cell_fall", "negative_unate", 1),
+    # both devices on both edges of a multi-stage arc: no skew expectation
+    ("FS", "cell_rise", "positive_unate", None), ("SF", "cell_fall", "non_unate", None),
+    ("TT", "cell_rise", "negative_unate", None), ("TS", "cell_rise", "negative_unate", 1),
+    ("TS", "cell_fall", "negative_unate", None),
+])
+def test_expected_sign(label, table, sense, want):
+    assert cellorder.expected_sign(label, table, sense) == want
+
+
+def test_bad_label_is_an_error():
+    with pytest.raises(ValueError, match="two letters"):
+        cellorder.expected_sign("epSS", "cell_rise", "negative_unate")
+
+
+# ------------------------------------------------------ synthetic libraries
+@pytest.fixture(scope="module")
+def grids(kitlib):
+    return {n: kitlib.cells[n].grid() for n in synthetic.CELLS}
+
+
+def _scaled(cells, rise: float, fall: float):
+    out = copy.deepcopy(cells)
+    for c in out:
+        for a in c.arcs:
+            a.cell_rise.values = [[v * rise for v in r] for r in a.cell_rise.values]
+            a.cell_fall.values = [[v * fall for v in r] for r in a.cell_fall.values]
+    return out
+
+
+@pytest.mark.parametrize("label,rise,fall", [
+    ("SS", 1.01, 1.01), ("FF", 0.99, 0.99), ("FS", 1.01, 0.99), ("SF", 0.99, 1.01)])
+def test_each_label_passes_its_own_move_and_misses_every_other(grids, label, rise, fall):
+    tt = synthetic.cells(grids, corner="tt")
+    ep = _scaled(tt, rise, fall)
+    n_tables = 2 * sum(len(c.arcs) for c in tt)
+    res = cellorder.check_order(label, "ep" + label, ep, tt)
+    assert len(res) == n_tables and all(r.ok for r in res), [str(r) for r in res if not r.ok]
+    assert all(r.value == pytest.approx(0.01, rel=1e-6) for r in res)
+    for other in set(CORNERS.values()) - {label}:
+        bad = cellorder.check_order(other, "ep" + other, ep, tt)
+        # the tables whose expected side differs miss, by the value (-1 %), no others
+        wrong = [r for r in bad if not r.ok]
+        n_diff = sum(1 for t in ("cell_rise", "cell_fall")
+                     if cellorder.expected_sign(other, t, "negative_unate")
+                     != cellorder.expected_sign(label, t, "negative_unate"))
+        assert len(wrong) == n_diff * n_tables // 2
+        assert all(r.value == pytest.approx(-0.01, rel=1e-6) for r in wrong)
+
+
+def test_points_at_or_below_5ps_are_not_compared(grids):
+    """One point moved the wrong way: caught when tt there is just above 5 ps, not
+    when it is at 5 ps."""
+    tt = synthetic.cells(grids, corner="tt")
+    for at, caught in ((gates.ORDER_MIN_TT_DELAY_NS * (1 + 1e-6), True),
+                       (gates.ORDER_MIN_TT_DELAY_NS, False)):
+        t2 = copy.deepcopy(tt)
+        t2[0].arcs[0].cell_fall.values[0][0] = at
+        ep = _scaled(t2, 1.02, 1.02)
+        ep[0].arcs[0].cell_fall.values[0][0] = at * 0.9          # earlier at SS
+        res = cellorder.check_order("SS", "epSS", ep, t2)
+        miss = [r for r in res if not r.ok]
+        assert (len(miss) == 1) == caught, [str(r) for r in miss]
+        if caught:
+            assert "cell_fall" in miss[0].where and miss[0].value == pytest.approx(-0.1)
+
+
+def test_a_cell_or_arc_missing_from_tt_is_an_error(grids):
+    tt = synthetic.cells(grids, corner="tt")
+    ep = _scaled(tt, 1.02, 1.02)
+    with pytest.raises(ValueError, match="not in the tt library"):
+        cellorder.check_order("SS", "epSS", ep, tt[:1])
+
+
+# ---------------------------------------------------------- the CI run's libraries
+def _lib(run, corner):
+    return run / "liberty" / f"{LIB}__{corner}_025C_1v80.lib"
+
+
+def test_every_written_corner_is_on_its_side_of_tt(ci_run):
+    libs = {lc: (lab, _lib(ci_run, lc)) for lc, lab in CORNERS.items()}
+    res = cellorder.check_libraries(_lib(ci_run, "tt"), libs)
+    n_arcs = sum(len(c.arcs) for c in read_back(_lib(ci_run, "tt")).cells)
+    assert len(res) == 2 * n_arcs * len(CORNERS)      # every arc inverts: skews too
+    gates.require(res)
+    assert min(r.value for r in res) > 0
+
+
+def test_planted_skew_mislabel_caught_by_delays(ci_run, tmp_path):
+    """epFS's models written under epSF: the library the char stage writes from them
+    (the epFS Liberty) read as epSF. Caught on both edges of every arc by the value,
+    the delay on the wrong side of tt's; the true epSF passes."""
+    planted = tmp_path / f"{LIB}__epSF_025C_1v80.lib"
+    shutil.copy(_lib(ci_run, "epFS"), planted)
+    res = cellorder.check_libraries(_lib(ci_run, "tt"), {"epSF": ("SF", planted)})
+    assert res and not any(r.ok for r in res), [str(r) for r in res if r.ok]
+    assert all(r.value < 0 for r in res)
+    tables = {r.where.split(" than tt")[0] for r in res}
+    assert any("A->Y cell_rise earlier" in t for t in tables)
+    assert any("A->Y cell_fall later" in t for t in tables)
+    with pytest.raises(gates.GateFailure, match="corner_order epSF"):
+        gates.require(res)
+    good = cellorder.check_libraries(_lib(ci_run, "tt"), {"epSF": ("SF", _lib(ci_run, "epSF"))})
+    assert all(r.ok for r in good)

@@ -1,0 +1,65 @@
+"""Plots of the `corners` stage: NMOS vs PMOS short/wide ION and VT, the dies, the
+bivariate 3-sigma ellipse, every grid point and each corner marked name/label."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from .corners import PLOT_GEOMETRY, grid_levels, scale_levels, to_figures
+from .records import FIGURE_KEYS, CornerSet, figure_key
+
+
+def _ellipse(a: np.ndarray, b: np.ndarray, nsig: float = 3.0, n: int = 200) -> np.ndarray:
+    cov = np.cov(np.vstack([a, b]))
+    chol = np.linalg.cholesky(cov)
+    t = np.linspace(0, 2 * np.pi, n)
+    circ = np.vstack([np.cos(t), np.sin(t)]) * nsig
+    return (chol @ circ).T + np.array([a.mean(), b.mean()])
+
+
+def plot(cs: CornerSet, dies_y: np.ndarray, out_dir: Path) -> list[Path]:
+    """ion.png and vt.png (short_wide geometry)."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    k = cs.k
+    load = np.asarray(cs.loadings)
+    mean, std = np.asarray(cs.mean), np.asarray(cs.std)
+    grid_y = to_figures(scale_levels(grid_levels(k)), mean, std, load)
+    colours = {"TT": "black", "SS": "tab:blue", "FF": "tab:red", "FS": "tab:green",
+               "SF": "tab:purple"}
+    specs = [("ion.png", "ION", 1e6, "ION (µA)"), ("vt.png", "VT", 1e3, "VT (mV)")]
+    out = []
+    for fname, fig_name, scale, unit in specs:
+        fig_key = "ion_a" if fig_name == "ION" else "vt_v"
+        kx = FIGURE_KEYS.index(figure_key("nmos", PLOT_GEOMETRY, fig_key))
+        ky = FIGURE_KEYS.index(figure_key("pmos", PLOT_GEOMETRY, fig_key))
+        a, b = dies_y[:, kx] * scale, dies_y[:, ky] * scale
+        fig = Figure(figsize=(7, 6), dpi=110)
+        FigureCanvasAgg(fig)
+        ax = fig.add_subplot()
+        ax.scatter(a, b, s=12, c="0.55", label=f"dies (n={len(a)})", zorder=2)
+        ell = _ellipse(a, b)
+        ax.plot(ell[:, 0], ell[:, 1], "k--", lw=1, label="3-sigma ellipse (bivariate)")
+        ax.scatter(grid_y[:, kx] * scale, grid_y[:, ky] * scale, s=10, marker="x",
+                   c="tab:orange", alpha=0.35, label=f"3^{k} grid points (radius 3)", zorder=3)
+        for c in cs.corners:
+            cx, cy = c.figures[FIGURE_KEYS[kx]] * scale, c.figures[FIGURE_KEYS[ky]] * scale
+            col = colours.get(c.name, "black")
+            ax.scatter([cx], [cy], s=70, c=col, edgecolors="black", zorder=4)
+            ax.annotate(f"{c.name}/{c.label}", (cx, cy), xytext=(6, 6),
+                        textcoords="offset points", fontsize=10, weight="bold", color=col,
+                        zorder=5)
+        geom = PLOT_GEOMETRY.replace("_", "/")
+        ax.set_xlabel(f"NMOS {geom} {unit}")
+        ax.set_ylabel(f"PMOS {geom} {unit}")
+        ax.set_title(f"{geom} {fig_name}, NMOS vs PMOS: dies, 3-sigma ellipse, corners\n"
+                     f"(k = {k}; each corner marked name/measured label)", fontsize=10)
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=8, loc="best")
+        fig.tight_layout()
+        path = Path(out_dir) / fname
+        fig.savefig(path)
+        out.append(path)
+    return out

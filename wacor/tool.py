@@ -1,0 +1,90 @@
+"""One runner for every external tool (ngspice, OpenSTA, Yosys, OpenROAD, Magic).
+
+The tool writes its stdout straight into `log_path` while it runs, and its stderr into
+a sibling file `<log>.stderr` that is appended to the log (and removed) when the tool
+stops. So the log is there, as far as the tool got, even when the tool hangs, and the
+finished log and `ToolRun.text` are exactly what `capture_output=True` used to give:
+stdout followed by stderr. (The two streams are kept apart rather than merged with
+stderr=STDOUT because a tool's stdout is block-buffered when it goes to a file, so an
+unbuffered stderr line could land in the middle of a stdout line the callers parse.)
+
+The tool runs in its own session (start_new_session), stdin from /dev/null. The
+timeout is a hang guard only, never a work limit: when it runs out the whole process
+group is killed and the run comes back with `timed_out` set; the caller raises its own
+error, naming the last thing the log shows (`hang_detail`, or the caller's own step
+markers in `text`). A missing executable raises FileNotFoundError, as subprocess does.
+"""
+from __future__ import annotations
+
+import os
+import signal
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+
+@dataclass(frozen=True)
+class ToolRun:
+    cmd: tuple[str, ...]
+    log_path: Path
+    returncode: int       # negative: killed by that signal (-9 after a timeout)
+    text: str             # stdout then stderr, as the log holds them
+    timed_out: bool
+    seconds: float
+
+    def lines(self) -> list[str]:
+        return self.text.strip().splitlines()
+
+    def tail(self, n: int = 8) -> str:
+        """The last n lines of output, joined with ' | '."""
+        return " | ".join(self.lines()[-n:])
+
+    def hang_detail(self) -> str:
+        """'hung (no answer) ...' naming the wall time, the last line the tool printed
+        and the log."""
+        last = self.lines()[-1:] or ["(no output)"]
+        return (f"hung (no answer) for {self.seconds:.0f} s; last output line: "
+                f"{last[0].strip()!r} (log {self.log_path})")
+
+
+def _kill_group(proc: subprocess.Popen) -> None:
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    proc.wait()
+
+
+def run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | None = None,
+               timeout_s: float | None = None) -> ToolRun:
+    """Run cmd in cwd, streaming its output into log_path (relative to cwd if not
+    absolute); wait at most timeout_s (None: no limit), then kill its process group."""
+    cwd = Path(cwd)
+    log = cwd / log_path
+    log.parent.mkdir(parents=True, exist_ok=True)
+    err = log.with_name(log.name + ".stderr")
+    t0 = time.monotonic()
+    timed_out = False
+    with open(log, "wb") as out_f, open(err, "wb") as err_f:
+        try:
+            proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                                    stdout=out_f, stderr=err_f, start_new_session=True)
+        except BaseException:
+            err_f.close()
+            err.unlink()
+            raise
+        try:
+            proc.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            timed_out = True
+        finally:
+            if proc.poll() is None:  # timed out, or interrupted while waiting
+                _kill_group(proc)
+    seconds = time.monotonic() - t0
+    with open(log, "ab") as out_f:
+        out_f.write(err.read_bytes())
+    err.unlink()
+    text = log.read_text(errors="replace")
+    return ToolRun(cmd=tuple(cmd), log_path=log, returncode=proc.returncode, text=text,
+                   timed_out=timed_out, seconds=seconds)

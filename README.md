@@ -7,18 +7,24 @@ geometries, NMOS and PMOS); PCA; corners on the 3-sigma sphere of the principal
 components; nine BSIM parameters fitted per corner; then Liberty for the cells at
 each new corner, proven with OpenSTA, Yosys and ngspice.
 
-First release scope (issue #2): kit sky130A, `sky130_fd_sc_hd`, cells `nand3_1` and
-`inv_8`, the kit's own `tt` re-characterised and the equal-probability slow–slow
-corner `epSS`.
+Scope today (issues #2 and #5): kit sky130A, `sky130_fd_sc_hd`, cells `nand3_1` and
+`inv_8`; five libraries: the kit's own `tt` re-characterised and the four
+equal-probability corners `epSS`, `epFF`, `epFS`, `epSF` (real NMOS/PMOS skews), every
+sign-off gate at every corner, and one multi-corner OpenSTA session over all five.
 
 ## Set-up on a fresh machine
 
-Run the main job (the embedded default: the scope above, 100 dies, seed 1) into `runs/default/`:
+Run the main job (the embedded default: the scope above, 100 dies, seed 1) into `runs/default/`
+(about 3 minutes on 8 cores):
 
     python3 -m pip install -r requirements.txt && bin/wacor run
 
 Run the tests (installs what they import, checks the EDA tools, runs the pipeline on
-CI's fixed sample into `runs/ci/`, then every test; `.ci/run` calls this):
+CI's fixed sample into `runs/ci/`, then every test; `.ci/run` calls this). CI's fixed
+sample (`wacor/configs/ci.toml`): 50 dies, seed 1; cells nand3_1 and inv_8 on the
+kit's full 7x7 grids; tt and the four ep corners (extracted netlists; plain netlists
+and the kit's combined tt at tt only, for the kit-table comparison); the six-stage
+placed-and-routed path at every corner; off-grid points fixed in `wacor/offgrid.py`:
 
     bash scripts/test.sh
 
@@ -40,12 +46,15 @@ resumes; `--force` redoes. Progress goes to stderr, wall times to `timings.json`
 | stage | module | writes |
 |---|---|---|
 | `mc` | `wacor/mc.py`, `wacor/measure.py`, deck `wacor/decks/iv.sp` | `mc/mc.json`: 18 figures per die |
-| `corners` | `wacor/corners.py` | `corners/corners.json`, `variance.txt`, `ion.png`, `vt.png` |
+| `corners` | `wacor/corners.py`, `wacor/corners_plot.py` | `corners/corners.json`, `variance.txt`, `ion.png`, `vt.png` |
 | `fit` | `wacor/fit.py` (evaluator in `mc.py`; model deck `wacor/models.py`) | `fit/fit.json`, `fit/models/<corner>/models.lib.sp` |
-| `char` | `wacor/char.py`, `wacor/extract.py` (Magic), deck `wacor/decks/char_arc.sp` | `char/<corner>/<extracted|plain>/cells.json` |
+| `char` | `wacor/char.py`, `wacor/extract.py` (Magic), deck `wacor/decks/char_arc.sp` | `char/<corner>/<extracted|plain>/cells.json` (ep corners: extracted only) |
 | `liberty` | `wacor/liberty.py` (header from the kit via `wacor/kitlib.py`) | `liberty/sky130_fd_sc_hd__<corner>_025C_1v80.lib` |
-| `signoff` | `wacor/signoff.py`, `sta.py`, `synth.py`, `compare.py`, `offgrid.py`, `pathcheck.py`; Tcl in `wacor/sta`, `wacor/flow`, `wacor/yosys` | `signoff/report.json`, `report.md`; exit 1 on any gate miss |
+| `signoff` | `wacor/signoff.py`, `sta.py`, `synth.py`, `compare.py`, `offgrid.py`, `pathcheck.py`, `timing.py`, `cellorder.py`, `mcmm.py`; Tcl in `wacor/sta`, `wacor/flow`, `wacor/yosys` | `signoff/report.json`, `report.md`; exit 1 on any gate miss |
 
+Every tool (ngspice, OpenSTA, Yosys, OpenROAD, Magic) runs through `wacor/tool.py`,
+which streams its output into a log in the run folder while it runs, so a tool that
+hangs is stopped by the runner's safety timeout with the last step it reached named.
 Gates and their limits live in one place, `wacor/gates.py`; sign-off values (clock,
 input transition, load, derates, limits, corner → RC-rule pairs) in `spec/signoff.toml`.
 Samples of a passing default run are committed in `samples/` (`scripts/update_samples.py`).
@@ -66,22 +75,45 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   the triode sweep at |Vds| = 0.1 V; VT = the tangent at max gm crossing zero current,
   minus |Vds|/2. All magnitudes; PMOS figures positive. The triode sweep runs to 2.5 V
   because slow PMOS long/wide dies peak in gm beyond 1.8 V.
-- **Corners.** The 18 figures are standardised; PCA; k components up to 90 % explained
-  variance; the 3^k grid with non-zero levels scaled to (9/u)^1/2 (radius 3 in σ units).
-  FF, SS, FS, SF by Eq. (4)'s joint cumulative proportion over all 18 figures. Ties
-  (the skews tie at zero: NMOS and PMOS share tox and CD) are broken among the tied
-  points by Eq. (3) with equal weights on the six standardised ION figures (FS:
-  maximise NMOS minus PMOS speed), then lexicographically; `rule` records which
-  decided. Labels come from each corner's own short/wide ION against the dies' mean
-  (±0.5 % band), NMOS first — so on the default job the Eq. (4) "FS" point, slow in
-  both devices (NMOS −6.3 %, PMOS −34 %), is labelled `SS`, as the kit-facts note
-  predicts. Two corners with one label would share a file name; `fit` refuses that.
+- **Corners.** The 18 figures are standardised; PCA of their correlation matrix.
+  k is the larger of the count that keeps 90 % of the total variance (the paper's
+  rule) and the count that keeps 90 % of the variance of the NMOS/PMOS mismatch
+  z(NMOS short/wide ION) − z(PMOS short/wide ION). Why: with the kit's statistics
+  NMOS and PMOS share most variance (tox, CD; short/wide ION correlate 0.87), so the
+  mismatch is ~4 % of the total and sits in components 2, 3, 5 and 7; the default
+  job's 4 components keep only 56 % of it, and for seeds 2, 4 and 5 no point of that
+  3^4 grid moved NMOS and PMOS apart at all. On every seed tried (1–5, 50/100/200
+  dies) k is then 5–7 (the paper kept seven). The 3^k grid, non-zero levels scaled
+  to (9/u)^1/2: radius 3 in σ units.
+  FF and SS: Eq. (4)'s joint cumulative proportion over all 18 figures; ties by
+  Eq. (3) with equal weights on the six standardised ION figures, then
+  lexicographically. FS and SF: among the grid points that measure as the name
+  (NMOS and PMOS short/wide ION apart by more than ±0.5 % each, the named way), the one
+  with the largest Eq. (4) proportion over the pair that sets a cell's relative
+  pull-down/pull-up drive, NMOS and PMOS short/wide ION; ties by Eq. (3) on that pair
+  (NMOS minus PMOS speed). Over all 18 figures a skew bounds no die (0 at every grid
+  point), and over the pair alone the best point is often no skew (PMOS −20 %, NMOS
+  −1 %), which is why the candidates are the skew points. No grid point measuring
+  as the name, or a named corner that measures otherwise: `corners` stops with a
+  named error; nothing mislabelled is characterised. Each corner records both Eq. (4)
+  fractions (18 figures and the rule's figures) and the rule that decided. Labels
+  come from each corner's own short/wide ION against the dies' mean (±0.5 % band),
+  NMOS first, and are checked again from figures simulated on the fitted models
+  (`labels_simulated`) and at cell level (below).
+- **Labels at cell level** (`wacor/cellorder.py`, section `corner_order`): for every arc
+  and delay table, at every grid point where tt's delay exceeds 5 ps, epSS must be
+  later than tt and epFF earlier on both output edges; epFS later on the PMOS-driven
+  edge (rising output of these inverting cells) and earlier on the NMOS-driven one;
+  epSF the reverse. A skew is not checked on a non-inverting arc (both devices in
+  each edge).
 - **Fit.** vth0, u0, a0, dvt0, pclm, lint, k3, b0, wint, shifted in every bin of the
   card (relative for u0, a0, pclm; additive otherwise), `scipy.optimize.least_squares`
   with the finite-difference Jacobian run as one batch in one ngspice process. Gate:
   1 % on ION and beta, 2 mV on VT, all nine points, played back fresh.
 - **Characterisation.** Cells extracted from the kit layout with Magic (capacitance
   only, `ext2spice cthresh 0`), and the kit's plain netlist as the second kind.
+  The ep corners are characterised with the extracted netlists only (their Liberty is
+  written from them); tt also with the plain netlists, for the kit-table comparison.
   Units, thresholds, `slew_derate_from_library`, operating conditions and each cell's
   grid are read from the kit's tt Liberty header and its tables' indices, never its
   values. Liberty transition = measured 20–80 % time ÷ derate; the input ramp's
@@ -94,8 +126,11 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   reason (interpolation on the kit's grid; see `wacor/gates.py` and `NOT_YET_MET.md`);
   OpenSTA's reading of each table is held to max(5 %, 2 ps) against our own bilinear
   interpolation of it.
-- **Placed-and-routed path.** Six stages (nand3_1/inv_8) placed and routed with a plain
-  OpenROAD script, extracted with the RC rules the spec pairs with the corner; each
+- **Placed-and-routed path**, at every corner (tt included). Six stages
+  (nand3_1/inv_8) placed and routed with a plain OpenROAD script (the placement and
+  routing come out identical at every corner), extracted with the RC rules
+  `spec/signoff.toml` pairs with the corner (tt, epFS, epSF: the platform's nominal
+  rules; epSS: the kit's max, epFF: its min); each
   `report_dcalc` arc is simulated with the SPEF RC network as its load; the
   `write_path_spice` deck is run after fixing its 3.1.0 quirks (1e-3 Ω shorts, `.temp`,
   endpoint load, a `.meas`). SDF is written after `read_spef` and read back.
@@ -111,11 +146,35 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   output edge from the waveform and stops when it disagrees with the cell's function.
 - **Planted faults** (tests): VT without the Vds/2 term (`test_measure`, `test_mc`,
   `test_devref`: caught against the independent deck);
-  a skew corner with the other skew's label (`test_corners`); rise and fall swapped,
+  a skew corner with the other skew's label (`test_corners`: from the stored and from
+  the simulated figures; `test_cellorder`: epFS's Liberty written under epSF, caught on
+  both edges of every arc by its delays against tt's); rise and fall swapped,
   a unit off by 1000, a wrong `timing_sense` (`test_liberty`); one transistor's length
   doubled (`test_char`: the legacy cards have no bin at L = 0.30 µm for W = 0.65 µm,
   so that fault is simulated with the kit's combined tt models, which take any length;
   it is caught by the arc's delay, not by a simulator error).
+
+## Using the corners in OpenSTA or OpenROAD
+
+`wacor/sta/mcmm.tcl` is the one multi-corner script sign-off runs (`python3 -m
+wacor.mcmm runs/default` runs it on a finished run folder, with each corner's SPEF of
+the routed path). The lines a user adds (OpenSTA 3.1.0; in OpenROAD replace
+`read_verilog`/`link_design` with `read_lef`/`read_def`):
+
+```tcl
+set corners {tt epSS epFF epFS epSF}
+define_corners {*}$corners                     ;# before any read_liberty
+foreach c $corners { read_liberty -corner $c sky130_fd_sc_hd__${c}_025C_1v80.lib }
+read_verilog design.v; link_design top
+foreach c $corners { read_spef -corner $c design_$c.spef }   ;# -corner on every SPEF
+read_sdc design.sdc                            ;# after the corners and SPEFs
+report_checks -path_delay min_max              ;# "Corner:" names the corner of each path
+foreach c $corners { puts "$c setup [worst_slack -max -corner $c] hold [worst_slack -min -corner $c]" }
+```
+
+In 3.1.0 `report_worst_slack` takes no `-corner`, `read_spef` without `-corner` does
+not keep the corners apart, and with `define_scene` an SDC read before the scenes
+were defined lost its `set_load`. Sign-off also times each corner alone and requires the same slacks.
 
 ## Measured (default job, 8 cores)
 
