@@ -176,27 +176,37 @@ In 3.1.0 `report_worst_slack` takes no `-corner`, `read_spef` without `-corner` 
 not keep the corners apart, and with `define_scene` an SDC read before the scenes
 were defined lost its `set_load`. Sign-off also times each corner alone and requires the same slacks.
 
-## Measured (default job, 8 cores)
+## Measured (default job)
 
-See `samples/report.md` for the full sign-off report.
-- PCA: k = 4 (cumulative explained variance 0.449, 0.748, 0.889, 0.957); every corner
-  at radius 3 (|r − 3| < 1e-12), also when projected back from its figures.
-- Corners (short/wide ION vs the dies' mean): SS −8.5 % / −14.2 % (Eq. 4 fraction 0.41),
-  FF +8.5 % / +14.2 % (0.37); the Eq. (4) skews tie at fraction 0 and measure SS and FF.
-- epSS playback: worst 0.024 of the gate (fit evaluator and independent deck alike).
+See `samples/report.md` for the full sign-off report and `samples/variance.txt` for the PCA.
+- PCA: k_total = 4 (cumulative explained variance 0.449, 0.748, 0.889, 0.957), k_skew = 7
+  (the NMOS/PMOS mismatch: 0.43, 0.56, 0.56, 0.56, 0.78, 0.78, 0.98 kept) -> k = 7;
+  every corner at radius 3 (|r − 3| < 1e-12), also when projected back from its figures.
+- Corners (short/wide ION vs the dies' mean; Eq. (4) over 18 figures / over the rule's):
+  SS −8.5 % / −14.2 % (0.41 / 0.41), FF +9.6 % / +13.9 % (0.38 / 0.38),
+  FS +4.1 % / −9.1 % (0.00 / 0.59), SF −4.1 % / +9.1 % (0.00 / 0.60).
+- Playback, worst of the gate (fit evaluator = independent deck): epSS 0.024, epFF 0.027,
+  epFS 0.041, epSF 0.002.
+- Labels at cell level: 32 delay tables, every point with tt delay > 5 ps on the label's
+  side; least margin 2.3 % (epFS inv_8 cell_rise at the smallest load).
 - Median |error| against the kit's tt tables: our tt 6.6 % (extracted), 15.9 % (plain);
-  the kit's combined tt 8.5 % and 9.2 %: with extracted netlists the kit's tables sit
-  closer to the legacy family, with plain netlists closer to the combined one (by cell:
-  nand3_1 closer to legacy, inv_8 to combined).
+  the kit's combined tt 8.5 % and 9.2 %.
 - Every Liberty vs the independent reference at grid points: worst 4e-4 of the bound.
-- Off-grid at epSS: worst 0.75 of the x8-inverter class bound (1.49 of the brief's);
-  nand3_1 within the brief's bound.
-- Routed path at epSS: report_dcalc vs ngspice worst 2.1 % (delay), 2.9 % (slew); path
-  arrival +6.9 % (OpenSTA 1090 ps, ngspice 1020 ps); SDF read back with no warning;
-  derated timing: setup slack 2.86 ns, hold 1.89 ns, no limit violators.
-- Wall times: mc 3.8 s, corners 1.2 s, fit 12.1 s, char 41.7 s, liberty 0.2 s,
-  signoff 25 s; the whole default job 97 s. CI (`bash .ci/run`) on 2 cores of a clean
-  clone: about 7.5 minutes.
+- Off-grid, worst point as a share of the brief's max(5 %, 2 ps): nand3_1 0.67 (tt),
+  0.63 (epSS), 0.78 (epFF), 0.71 (epFS), 0.71 (epSF); inv_8 1.64, 1.49, 1.84, 1.92, 1.42
+  (the x8-inverter class bound is 2; `NOT_YET_MET.md`).
+- Routed path (report_dcalc vs ngspice, worst delay / slew; write_path_spice arrival):
+  tt 2.6 % / 3.9 %, +6.4 %; epSS 2.1 % / 2.9 %, +6.9 %; epFF 5.5 % / 4.3 % (within
+  2 ps), +6.3 %; epFS 4.2 % / 4.5 %, +5.9 %; epSF 2.3 % / 3.2 %, +6.9 %. SDF read back
+  with no warning at every corner; derated setup slack 2.85–3.25 ns, hold 1.57–1.89 ns.
+- Multi-corner session: worst setup slack 2.855 ns at epSS, worst hold 1.574 ns at epFF,
+  each corner equal to its single-corner run.
+- Wall times (a fresh default job on 6 cores): mc 2.8 s, corners 0.8 s, fit 14.9 s
+  (four corners in parallel), char 46.5 s (8 model/netlist sets x 2 cells x 7x7),
+  liberty 0.1 s, signoff 101 s (the routed path about 15 s a corner); the whole job
+  2 min 47 s, byte-identical Liberty to an earlier run with the same seed. CI
+  (`bash .ci/run`) on 2 cores of a clean clone, empty HOME: 7 min 10 s (pipeline on
+  CI's sample 4.6 min, 663 tests).
 
 ## Layout
 
