@@ -24,7 +24,7 @@ def ci_run() -> Path:
 def kit():
     """The installed sky130A kit; a machine without it reports `nokit`, the only
     reason a test may skip."""
-    from wacor.kit import NoKit, open_kit
+    from wacor.core.kit import NoKit, open_kit
     try:
         return open_kit("sky130A")
     except NoKit as exc:
@@ -34,7 +34,7 @@ def kit():
 @pytest.fixture(scope="session")
 def kitlib(kit):
     """The kit's hd tt Liberty: header and the two cells of issue #2."""
-    from wacor.kitlib import kit_liberty_path, read_kit_library
+    from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
     lib = "sky130_fd_sc_hd"
     return read_kit_library(kit_liberty_path(kit, lib), [f"{lib}__nand3_1", f"{lib}__inv_8"])
 
@@ -42,5 +42,5 @@ def kitlib(kit):
 @pytest.fixture(scope="session")
 def models(kit, tmp_path_factory):
     """The nominal legacy model deck (statistical parameters at their means)."""
-    from wacor.models import build_model_deck
+    from wacor.stats.models import build_model_deck
     return build_model_deck(kit, tmp_path_factory.mktemp("models")).path

@@ -9,8 +9,9 @@ import shutil
 import pytest
 
 from cases import synthetic
-from wacor import cellorder, gates
-from wacor.liberty import read_back
+from wacor.core import gates
+from wacor.signoff import cellorder
+from wacor.liberty.writer import read_back
 
 LIB = "sky130_fd_sc_hd"
 CORNERS = {"epSS": "SS", "epFF": "FF", "epFS": "FS", "epSF": "SF"}

@@ -15,14 +15,16 @@ from pathlib import Path
 
 import pytest
 
-from wacor import char, gates, records, reference
-from wacor.char import (CharError, ModelSource, Thresholds, include_line, parse_function,
+from wacor.signoff.refs import reference
+from wacor.core import gates, records
+from wacor.char import stage as char
+from wacor.char.stage import (CharError, ModelSource, Thresholds, include_line, parse_function,
                         side_inputs_for, simulate_arc_points)
-from wacor.config import Config
-from wacor.extract import cell_netlist
-from wacor.kit import NoKit, open_kit
-from wacor.kitlib import KitCell, KitPin
-from wacor.spice import SpiceError
+from wacor.core.config import Config
+from wacor.char.extract import cell_netlist
+from wacor.core.kit import NoKit, open_kit
+from wacor.liberty.kitlib import KitCell, KitPin
+from wacor.core.spice import SpiceError
 
 LIB = "sky130_fd_sc_hd"
 NAND3, INV8 = f"{LIB}__nand3_1", f"{LIB}__inv_8"

@@ -29,7 +29,7 @@ def test_a_run_folder_keeps_its_config(tmp_path, capsys):
 
 
 def test_a_stage_run_anew_marks_every_later_stage_stale(tmp_path, monkeypatch):
-    from wacor.config import load_config, save_config
+    from wacor.core.config import load_config, save_config
 
     run = tmp_path / "r"
     save_config(load_config("ci"), run)

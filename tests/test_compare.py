@@ -10,10 +10,11 @@ import statistics
 
 import pytest
 
-from wacor import compare, gates
-from wacor.kit import NoKit, open_kit
-from wacor.kitlib import DELAY_TABLES, kit_liberty_path, read_kit_library
-from wacor.records import CellChar, PinChar, Table2D, TimingArc
+from wacor.core import gates
+from wacor.signoff import compare
+from wacor.core.kit import NoKit, open_kit
+from wacor.liberty.kitlib import DELAY_TABLES, kit_liberty_path, read_kit_library
+from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
 
 CELLS = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"]
 

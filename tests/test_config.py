@@ -1,6 +1,6 @@
 import pytest
 
-from wacor.config import Config, ConfigError, load_config
+from wacor.core.config import Config, ConfigError, load_config
 
 
 def test_default_job_is_the_issue_scope():

@@ -9,11 +9,12 @@ import math
 import numpy as np
 import pytest
 
-from wacor import corners as C
-from wacor import devref, gates
-from wacor.models import build_model_deck, hook_name
-from wacor.config import Config
-from wacor.records import (DEVICES, FAST_SIGN, FIGURE_KEYS, Corner, CornerSet, DieFigures,
+from wacor.stats import corners as C
+from wacor.core import gates
+from wacor.signoff.refs import devref
+from wacor.stats.models import build_model_deck, hook_name
+from wacor.core.config import Config
+from wacor.core.records import (DEVICES, FAST_SIGN, FIGURE_KEYS, Corner, CornerSet, DieFigures,
                            Geometry, McResult, load, save, split_key)
 
 # ------------------------------------------------------------------ fixtures

@@ -8,10 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from wacor import devref, gates, mc, measure
-from wacor.models import build_model_deck
-from wacor.records import FIGURE_KEYS, Geometry
-from wacor.spice import DECKS_DIR, SpiceError
+from wacor.stats import mc, measure
+from wacor.core import gates
+from wacor.signoff.refs import devref
+from wacor.stats.models import build_model_deck
+from wacor.core.records import FIGURE_KEYS, Geometry
+from wacor.core.spice import SpiceError
 
 # Agreement of mc.simulate_figures with devref on a correct evaluator: 1e-5 relative
 # on ION, 0.1 % on beta, 0.2 mV on VT (measured: < 1e-6, < 4e-6, < 1 uV).
@@ -61,7 +63,7 @@ def test_shares_no_code_with_mc():
             imported.update(a.name.split(".")[-1] for a in node.names)
     assert not imported & {"mc", "measure", "fit", "numpy"}, imported
     assert devref.DECK != mc.DECK
-    deck = (DECKS_DIR / devref.DECK).read_text()
+    deck = (devref.DECKS_DIR / devref.DECK).read_text()
     for word in ("deriv(", "meas dc", "max_at", "\nop\n"):
         assert word in deck, word
     assert devref.VG_STEP_V != mc.VG_STEP_V

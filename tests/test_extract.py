@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from wacor.extract import (ExtractError, Subckt, cell_netlist, check_devices,
+from wacor.char.extract import (ExtractError, Subckt, cell_netlist, check_devices,
                            extract_cell, in_kit_port_order, parse_subckts, plain_netlist,
                            read_netlist, render_tcl, spice_number)
-from wacor.kit import NoKit, open_kit
+from wacor.core.kit import NoKit, open_kit
 
 LIB = "sky130_fd_sc_hd"
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"

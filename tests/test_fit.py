@@ -5,11 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from wacor import devref, fit, gates, mc, records
-from wacor.config import Config
-from wacor.kit import NoKit, open_kit
-from wacor.models import NINE_PARAMS, hook_name
-from wacor.records import FIGURE_KEYS, Corner, CornerFit, CornerSet
+from wacor.core import gates, records
+from wacor.stats import fit, mc
+from wacor.signoff.refs import devref
+from wacor.core.config import Config
+from wacor.core.kit import NoKit, open_kit
+from wacor.stats.models import NINE_PARAMS, hook_name
+from wacor.core.records import FIGURE_KEYS, Corner, CornerFit, CornerSet
 
 CASES = Path(__file__).resolve().parent / "cases"
 SHIFTS = {d: v for d, v in json.loads((CASES / "fit_known_shifts.json").read_text()).items()

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from wacor import gates
+from wacor.core import gates
 
 
 def test_radius_inside_and_just_past_both_sides():

@@ -4,10 +4,10 @@ import subprocess
 
 import pytest
 
-from wacor.kit import NoKit, open_kit
-from wacor.kitlib import kit_liberty_path, read_kit_library
-from wacor.models import NINE_PARAMS, build_model_deck, hook_name
-from wacor.spice import SpiceError, run_ngspice
+from wacor.core.kit import NoKit, open_kit
+from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
+from wacor.stats.models import NINE_PARAMS, build_model_deck, hook_name
+from wacor.core.spice import SpiceError, run_ngspice
 
 
 def test_unknown_kit_is_nokit():

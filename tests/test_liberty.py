@@ -10,9 +10,11 @@ from pathlib import Path
 import pytest
 
 from cases import synthetic
-from wacor import gates, liberty, records, sta
-from wacor.config import Config
-from wacor.kitlib import DELAY_TABLES, parse_liberty
+from wacor.signoff.tools import sta
+from wacor.core import gates, records
+from wacor.liberty import writer as liberty
+from wacor.core.config import Config
+from wacor.liberty.kitlib import DELAY_TABLES, parse_liberty
 
 LIB = "sky130_fd_sc_hd"
 NAND3 = "sky130_fd_sc_hd__nand3_1"

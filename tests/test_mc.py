@@ -6,12 +6,14 @@ import re
 
 import pytest
 
-from wacor import devref, gates, mc, records
-from wacor.config import Config
-from wacor.kit import NoKit, open_kit
-from wacor.models import build_model_deck
-from wacor.records import FIGURE_KEYS, Geometry, McResult
-from wacor.spice import SpiceError
+from wacor.stats import mc
+from wacor.core import gates, records
+from wacor.signoff.refs import devref
+from wacor.core.config import Config
+from wacor.core.kit import NoKit, open_kit
+from wacor.stats.models import build_model_deck
+from wacor.core.records import FIGURE_KEYS, Geometry, McResult
+from wacor.core.spice import SpiceError
 
 
 @pytest.fixture(scope="module")

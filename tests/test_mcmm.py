@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from wacor import mcmm, sdc, timing
+from wacor.signoff import mcmm, sdc, timing
 
 ROOT = Path(__file__).resolve().parents[1]
 TOL_NS = 1e-6
@@ -125,7 +125,7 @@ def test_a_missing_or_doubled_file_is_a_named_error(inputs, spec, tmp_path):
         _run(inputs, spec, tmp_path / "w4", spefs={c: inputs["spefs"][c]})
     # from the command line: a message and exit 2, no traceback
     (tmp_path / "empty" / "liberty").mkdir(parents=True)
-    p = subprocess.run([sys.executable, "-m", "wacor.mcmm", str(tmp_path / "empty")],
+    p = subprocess.run([sys.executable, "-m", "wacor.signoff.mcmm", str(tmp_path / "empty")],
                        cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert p.returncode == 2 and "Traceback" not in p.stderr, p.stderr
     assert "McmmError" in p.stderr and "no Liberty files" in p.stderr, p.stderr

@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 from scipy.optimize import minimize_scalar
 
-from wacor import gates, measure
+from wacor.stats import measure
+from wacor.core import gates
 
 VDS = 0.1
 VG = np.arange(0.0, 2.0 + 1e-9, 0.005)   # the cubic stays positive (u < c/d)

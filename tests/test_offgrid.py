@@ -10,9 +10,10 @@ hair; the char stage's simulate_arc_points plugs in through char_simulator."""
 import pytest
 
 from cases import synthetic
-from wacor import liberty, offgrid
-from wacor.kit import open_kit
-from wacor.kitlib import DELAY_TABLES, kit_liberty_path
+from wacor.signoff import offgrid
+from wacor.liberty import writer as liberty
+from wacor.core.kit import open_kit
+from wacor.liberty.kitlib import DELAY_TABLES, kit_liberty_path
 
 LIB = "sky130_fd_sc_hd"
 
@@ -136,7 +137,8 @@ def test_char_simulator_plugs_in(kitlib, tmp_path):
     to OpenSTA on the kit's own tt library at the same point. Plumbing only (shape,
     edges, order of the four values): the agreement bound is loose on purpose, since
     kit-facts puts extracted netlists 5-10 % off the kit tables."""
-    from wacor import char, sta
+    from wacor.signoff.tools import sta
+    from wacor.char import stage as char
     kit = open_kit("sky130A")
     name = "sky130_fd_sc_hd__inv_8"
     deck = char.build_kit_combined_deck(kit, tmp_path / "models")

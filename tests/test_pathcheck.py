@@ -15,8 +15,8 @@ from pathlib import Path
 
 import pytest
 
-from wacor import gates
-from wacor import pathcheck as pc
+from wacor.core import gates
+from wacor.signoff import pathcheck as pc
 
 CASES = Path(__file__).resolve().parent / "cases" / "path"
 CELLS = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"]
@@ -169,10 +169,11 @@ def test_a_failed_path_measure_raises_naming_deck_and_point(tmp_path):
 def tt_inputs(tmp_path_factory):
     """A Wacor Liberty for nand3_1 + inv_8 at tt (char stage, extracted netlists, full
     grid) with the models and netlists it was made from."""
-    from wacor import char, liberty
-    from wacor.kit import open_kit
-    from wacor.kitlib import kit_liberty_path, read_kit_library
-    from wacor.models import build_model_deck
+    from wacor.char import stage as char
+    from wacor.liberty import writer as liberty
+    from wacor.core.kit import open_kit
+    from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
+    from wacor.stats.models import build_model_deck
 
     run = tmp_path_factory.mktemp("path_tt")
     kit = open_kit("sky130A")
@@ -191,7 +192,7 @@ def tt_inputs(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def spec():
-    from wacor.sdc import load_spec
+    from wacor.signoff.sdc import load_spec
     return load_spec()
 
 
@@ -236,7 +237,7 @@ def test_end_to_end_nominal_corner_holds_its_gates(tt_report):
 def test_arc_deck_reproduces_the_liberty_at_grid_points(tt_inputs, tt_report, tmp_path):
     """The arc deck measures as char characterises (same ramp, thresholds, derate): at
     grid points of the table (no interpolation) it gives the Liberty's own numbers."""
-    from wacor.kitlib import read_kit_library
+    from wacor.liberty.kitlib import read_kit_library
     lib = read_kit_library(tt_inputs["liberty"], CELLS)
     arcs, loads = [], []
     for c in CELLS:
@@ -330,7 +331,7 @@ def test_planted_liberty_warning_in_openroad_misses_the_gate(tt_inputs, spec, tm
 def test_signoff_timing_of_the_routed_path(tt_inputs, tt_report, spec, tmp_path):
     """The derated sign-off run on the routed design, called with the PathReport's
     fields: every gate holds and the late derate multiplies the path's delay."""
-    from wacor import timing
+    from wacor.signoff import timing
     r = tt_report
     rep = timing.signoff_timing(tt_inputs["liberty"], Path(r.routed_verilog), r.top,
                                 Path(r.spef), spec, r.corner, tmp_path,

@@ -13,11 +13,15 @@ from pathlib import Path
 
 import pytest
 
-from wacor import char, gates, liberty, offgrid, reference
-from wacor.char import ModelSource, include_line
-from wacor.extract import cell_netlist
-from wacor.reference import RefError, side_inputs
-from wacor.spice import SpiceError
+from wacor.signoff.refs import reference
+from wacor.signoff import offgrid
+from wacor.core import gates
+from wacor.char import stage as char
+from wacor.liberty import writer as liberty
+from wacor.char.stage import ModelSource, include_line
+from wacor.char.extract import cell_netlist
+from wacor.signoff.refs.reference import RefError, side_inputs
+from wacor.core.spice import SpiceError
 
 LIB = "sky130_fd_sc_hd"
 NAND3, INV8 = f"{LIB}__nand3_1", f"{LIB}__inv_8"

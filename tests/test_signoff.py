@@ -10,12 +10,14 @@ import json
 
 import pytest
 
-from wacor import gates, records, reference, sta
-from wacor.extract import cell_netlist
-from wacor.kit import open_kit
-from wacor.kitlib import kit_liberty_path, read_kit_library
-from wacor.liberty import read_back
-from wacor.records import FIGURE_KEYS
+from wacor.signoff.tools import sta
+from wacor.signoff.refs import reference
+from wacor.core import gates, records
+from wacor.char.extract import cell_netlist
+from wacor.core.kit import open_kit
+from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
+from wacor.liberty.writer import read_back
+from wacor.core.records import FIGURE_KEYS
 
 LIB = "sky130_fd_sc_hd"
 CELLS = [f"{LIB}__nand3_1", f"{LIB}__inv_8"]

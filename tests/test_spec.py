@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from wacor import sdc, sta
+from wacor.signoff.tools import sta
+from wacor.signoff import sdc
 
 SPEC = Path(__file__).resolve().parent.parent / "spec" / "signoff.toml"
 
@@ -161,9 +162,9 @@ def test_spec_values_equal_the_loaded_spec(spec, raw):
 
 def test_opensta_reads_sdc_and_preamble_cleanly(spec, tmp_path):
     from cases import synthetic
-    from wacor import liberty
-    from wacor.kit import NoKit, open_kit
-    from wacor.kitlib import kit_liberty_path, read_kit_library
+    from wacor.liberty import writer as liberty
+    from wacor.core.kit import NoKit, open_kit
+    from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
     try:
         kl = read_kit_library(kit_liberty_path(open_kit(), "sky130_fd_sc_hd"),
                               list(synthetic.CELLS))

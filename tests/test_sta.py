@@ -6,7 +6,9 @@ import copy
 import pytest
 
 from cases import synthetic
-from wacor import gates, liberty, sta
+from wacor.signoff.tools import sta
+from wacor.core import gates
+from wacor.liberty import writer as liberty
 
 LIB = "sky130_fd_sc_hd"
 NAND3 = "sky130_fd_sc_hd__nand3_1"

@@ -6,9 +6,10 @@ import re
 import pytest
 
 from cases import synthetic
-from wacor import liberty, synth
-from wacor.kit import NoKit, open_kit
-from wacor.kitlib import kit_liberty_path, read_kit_library
+from wacor.signoff.tools import synth
+from wacor.liberty import writer as liberty
+from wacor.core.kit import NoKit, open_kit
+from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
 
 LIB = "sky130_fd_sc_hd"
 NAND3 = "sky130_fd_sc_hd__nand3_1"

@@ -17,7 +17,9 @@ from pathlib import Path
 import pytest
 
 from cases import synthetic
-from wacor import gates, liberty, sdc, timing
+from wacor.signoff import sdc, timing
+from wacor.core import gates
+from wacor.liberty import writer as liberty
 
 CASES = Path(__file__).resolve().parent / "cases" / "path"
 VERILOG = CASES / "timing4.v"

@@ -28,12 +28,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wacor import char, compare, offgrid
-from wacor.char import ArcPlan, EdgeJob, EdgeResult, PointSpec, Thresholds
-from wacor.extract import CellNetlist
-from wacor.kitlib import KitCell, KitPin
-from wacor.records import Table2D
-from wacor.spice import SpiceError
+from wacor.signoff import compare, offgrid
+from wacor.char import stage as char
+from wacor.char.stage import ArcPlan, EdgeJob, EdgeResult, PointSpec, Thresholds
+from wacor.char.extract import CellNetlist
+from wacor.liberty.kitlib import KitCell, KitPin
+from wacor.core.records import Table2D
+from wacor.core.spice import SpiceError
 
 # the documented values, written out (not read from the modules), so a changed
 # constant fails here as a moved limit would

@@ -35,11 +35,11 @@ from pathlib import Path
 
 import pytest
 
-from wacor import devref, reference
-from wacor.kitlib import LibHeader
-from wacor.records import DEVICES, FIGURE_KEYS, GEOMETRIES, figure_key
-from wacor.reference import RefError
-from wacor.spice import SpiceError
+from wacor.signoff.refs import devref, reference
+from wacor.liberty.kitlib import LibHeader
+from wacor.core.records import DEVICES, FIGURE_KEYS, GEOMETRIES, figure_key
+from wacor.signoff.refs.reference import RefError
+from wacor.core.spice import SpiceError
 
 # the documented values, written out (not read from the modules), so a changed
 # constant fails here as a moved limit would

@@ -11,9 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from wacor import pathcheck as pc
-from wacor import spice, sta, synth
-from wacor.tool import run_logged
+from wacor.signoff import pathcheck as pc
+from wacor.signoff.tools import sta, synth
+from wacor.core import spice
+from wacor.core.tool import run_logged
 
 
 def _gone(pid: int) -> bool:
@@ -180,7 +181,7 @@ def test_openroad_log(tmp_path):
 
 
 def test_magic_log(kit, tmp_path):
-    from wacor import extract
+    from wacor.char import extract
     script = tmp_path / "m.tcl"
     script.write_text('puts "wacor-extract-done"\nquit -noprompt\n')
     out = extract.run_magic(kit, script, timeout_s=120)

@@ -13,18 +13,18 @@ import sys
 import time
 from pathlib import Path
 
-from .config import ConfigError, load_config, run_config, save_config
-from .kit import NoKit
-from .spice import SpiceError
+from wacor.core.config import ConfigError, load_config, run_config, save_config
+from wacor.core.kit import NoKit
+from wacor.core.spice import SpiceError
 
 # stage name -> (module, output that marks it done)
 STAGES = {
-    "mc": ("wacor.mc", "mc/mc.json"),
-    "corners": ("wacor.corners", "corners/corners.json"),
-    "fit": ("wacor.fit", "fit/fit.json"),
-    "char": ("wacor.char", "char/done.json"),
-    "liberty": ("wacor.liberty", "liberty/done.json"),
-    "signoff": ("wacor.signoff", "signoff/done.json"),
+    "mc": ("wacor.stats.mc", "mc/mc.json"),
+    "corners": ("wacor.stats.corners", "corners/corners.json"),
+    "fit": ("wacor.stats.fit", "fit/fit.json"),
+    "char": ("wacor.char.stage", "char/done.json"),
+    "liberty": ("wacor.liberty.writer", "liberty/done.json"),
+    "signoff": ("wacor.signoff.stage", "signoff/done.json"),
 }
 ORDER = list(STAGES)
 

@@ -8,7 +8,7 @@ off by 1000 shows up as values.
 """
 from __future__ import annotations
 
-from wacor.records import CellChar, PinChar, Table2D, TimingArc
+from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
 
 # cell -> (inputs, output, function, area, pin caps pF, pull-down ns/pF, pull-up ns/pF)
 CELLS = {

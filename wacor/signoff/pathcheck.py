@@ -59,18 +59,19 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Sequence
 
-from . import gates
-from .gates import GateResult
-from .records import finite_json
-from .sta import StaError, noise_lines, preamble, run_script
-from .kitlib import LibHeader, read_kit_library
-from .spice import SpiceError, render, run_ngspice
-from .tool import run_logged
+from wacor.core import gates
+from wacor.core.gates import GateResult
+from wacor.core.records import finite_json
+from wacor.signoff.tools.sta import STA_DIR, StaError, noise_lines, preamble, run_script
+from wacor.liberty.kitlib import LibHeader, read_kit_library
+from wacor.core.spice import SpiceError, render, run_ngspice
+from wacor.core.tool import run_logged
 from concurrent.futures import ThreadPoolExecutor
 
+DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
+
 PKG = Path(__file__).resolve().parent
-FLOW_DIR = PKG / "flow"
-STA_DIR = PKG / "sta"
+FLOW_DIR = PKG / "tools" / "flow"
 DESIGNS_DIR = PKG / "designs"
 
 # ngspice accuracy options for both decks (the transient step is set per deck)
@@ -766,7 +767,7 @@ def place_and_route(out_dir: Path, liberty: Path, rc_rules: Path, sdc: Path,
 def write_sdc(path: Path, sdc: SdcValues, design: PathDesign, spec) -> Path:
     """The path's SDC, written by wacor.sdc from the spec: the same writer, and so the
     same values, as every other sign-off step (`sdc` is what the spec gives the path)."""
-    from .sdc import write_sdc as spec_write_sdc
+    from wacor.signoff.sdc import write_sdc as spec_write_sdc
     if SdcValues.from_spec(spec) != sdc:
         raise ValueError("the path's SDC values must be the spec's")
     ports, _ = read_verilog_netlist(design.verilog)
@@ -924,7 +925,7 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
         s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
     # long enough for any answer within a factor of several of OpenSTA's
     tstop = t0 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns))
-    return render("path_arcs.sp", corner=corner, models=Path(models).resolve(),
+    return render(DECKS_DIR / "path_arcs.sp", corner=corner, models=Path(models).resolve(),
                   cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
                   vdd_v=th.vdd_v, arc_index=i,
                   arc_comment=(f"{a.where}, input slew {a.input_slew_ns:.6g} ns, net {a.net} "
@@ -1019,7 +1020,7 @@ def fix_path_deck(src: Path, dst: Path, *, temp_c: float, startpoint: str, endpo
         s_trig, s_targ = th.vdd_v * th.slew_lo_rise, th.vdd_v * th.slew_hi_rise
     else:
         s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
-    out.append(render("path_fix.sp", temp_c=temp_c, options=SPICE_OPTIONS,
+    out.append(render(DECKS_DIR / "path_fix.sp", temp_c=temp_c, options=SPICE_OPTIONS,
                       endpoint=endpoint, endpoint_load_pf=f"{endpoint_load_pf:.9g}",
                       startpoint=startpoint, start_edge=start_edge, end_edge=end_edge,
                       vth_in_v=f"{vin:.6g}", vth_out_v=f"{vout:.6g}",
@@ -1069,7 +1070,7 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
         if not p.exists():
             raise PathCheckError("inputs", p, "inputs", f"{what} file does not exist")
     if spec is None:
-        from .sdc import load_spec
+        from wacor.signoff.sdc import load_spec
         spec = load_spec()
     sdc_values = SdcValues.from_spec(spec)
     platform = Path(platform) if platform else default_platform()

@@ -39,10 +39,11 @@ import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import gates, sdc
-from .gates import GateResult
-from .records import finite_json
-from .sta import STA_DIR, StaError, run_script
+from wacor.signoff import sdc
+from wacor.core import gates
+from wacor.core.gates import GateResult
+from wacor.core.records import finite_json
+from wacor.signoff.tools.sta import STA_DIR, StaError, run_script
 
 SCRIPT = STA_DIR / "signoff_timing.tcl"
 SLACK_AGREE_NS = 1e-6      # worst_slack (ns) and the path end's slack (s) read the same number

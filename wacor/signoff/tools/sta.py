@@ -14,8 +14,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import gates
-from .tool import run_logged
+from wacor.core import gates
+from wacor.core.tool import run_logged
 
 STA_DIR = Path(__file__).resolve().parent / "sta"
 STA_EXE = "sta"

@@ -71,12 +71,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import records
-from .extract import CellNetlist, cell_netlist, read_netlist
-from .kit import Kit, open_kit
-from .kitlib import KitCell, KitLibrary, LibHeader, kit_liberty_path, read_kit_library
-from .records import CellChar, PinChar, Table2D, TimingArc
-from .spice import DECKS_DIR, SpiceError, render, run_ngspice
+from wacor.core import records
+from wacor.char.extract import CellNetlist, cell_netlist, read_netlist
+from wacor.core.kit import Kit, open_kit
+from wacor.liberty.kitlib import KitCell, KitLibrary, LibHeader, kit_liberty_path, read_kit_library
+from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
+from wacor.core.spice import SpiceError, render, run_ngspice
+
+DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
 
 DECK = "char_arc.sp"
 POINT_DECK = "char_point.sp"     # one point of its .control block
@@ -402,7 +404,7 @@ def build_kit_combined_deck(kit: Kit, out_dir: Path, corner: str = "tt",
 def libcorners(cfg, run_dir: Path) -> list[str]:
     """`tt`, then `ep<label>` for every corner of cfg.characterise, the labels read from
     run_dir/corners/corners.json (named as wacor.fit names its model folders)."""
-    from .fit import libcorner_name
+    from wacor.stats.fit import libcorner_name
 
     path = Path(run_dir) / "corners" / "corners.json"
     if not path.exists():
@@ -591,14 +593,14 @@ def _render_batch(job: EdgeJob, pts: list[tuple[int, PointSpec, float]]) -> str:
         # `alter` moves the ramp and the load without re-reading the deck (the same
         # numbers as alterparam + reset, measured, in half the time for the legacy deck)
         tfull = job.th.ramp_full_s(p.slew, job.in_edge)
-        runs.append(render(POINT_DECK, index=k, v0=f"{v0:g}", v1=f"{v1:g}",
+        runs.append(render(DECKS_DIR / POINT_DECK, index=k, v0=f"{v0:g}", v1=f"{v1:g}",
                            t0=f"{T0_S:.9e}", t_end=f"{T0_S + tfull:.9e}",
                            cload_f=f"{p.load * job.th.cap_scale_f:.9e}",
                            tstep=f"{TSTEP_S:.3e}", tstop=f"{tstop:.6e}",
                            in_node=in_node, out_node=out_node).rstrip())
     first = pts[0][1]
     return render(
-        DECK,
+        DECKS_DIR / DECK,
         title=f"{job.cell} {job.arc.label} input {job.in_edge} ({job.kind}, {job.libcorner})",
         models_line=job.models, netlist=job.netlist.path.resolve(), temp_c=f"{job.th.temp_c:g}",
         tfull0=f"{job.th.ramp_full_s(first.slew, job.in_edge):.9e}",

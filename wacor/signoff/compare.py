@@ -13,9 +13,9 @@ import math
 import statistics
 from dataclasses import dataclass, field
 
-from . import gates
-from .kitlib import DELAY_TABLES, KitCell, KitTiming
-from .records import CellChar, Table2D, TimingArc
+from wacor.core import gates
+from wacor.liberty.kitlib import DELAY_TABLES, KitCell, KitTiming
+from wacor.core.records import CellChar, Table2D, TimingArc
 
 GRID_REL_TOL = 1e-4      # an index of ours equals a kit index to this (kit prints 7 digits)
 

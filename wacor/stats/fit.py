@@ -22,11 +22,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import gates, records
-from .kit import DEVICE_TYPES, Kit, open_kit
-from .mc import progress, simulate_figures
-from .models import NINE_PARAMS, build_model_deck, hook_name
-from .records import FIGURES, GEOMETRIES, CornerFit, CornerSet, DeviceFit, Playback, figure_key
+from wacor.core import gates, records
+from wacor.core.kit import DEVICE_TYPES, Kit, open_kit
+from wacor.stats.mc import progress, simulate_figures
+from wacor.stats.models import NINE_PARAMS, build_model_deck, hook_name
+from wacor.core.records import FIGURES, GEOMETRIES, CornerFit, CornerSet, DeviceFit, Playback, figure_key
 
 # One unit of each scaled fit variable, in the hook's own units (see models.py:
 # u0, a0, pclm are relative factors; the rest add to the card's value).

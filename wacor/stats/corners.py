@@ -106,8 +106,8 @@ from typing import Sequence
 
 import numpy as np
 
-from . import gates
-from .records import (DEVICES, FAST_SIGN, FIGURE_KEYS, Corner, CornerSet, McResult,
+from wacor.core import gates
+from wacor.core.records import (DEVICES, FAST_SIGN, FIGURE_KEYS, Corner, CornerSet, McResult,
                       figure_key, load, save, split_key)
 
 CORNER_NAMES = ("TT", "SS", "FF", "FS", "SF")
@@ -613,7 +613,7 @@ def run(cfg, run_dir: Path) -> CornerSet:
     out = run_dir / "corners"
     out.mkdir(parents=True, exist_ok=True)
     (out / "variance.txt").write_text(variance_table(cs, cfg.variance_threshold))
-    from .corners_plot import plot
+    from wacor.stats.corners_plot import plot
     plot(cs, y, out)
     save(out / "corners.json", cs)
     for n in notes(cs):

@@ -17,7 +17,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import DEVICE_CELL_NAMES, DEVICE_TYPES, Kit, NMOS, PMOS
+from wacor.core.kit import DEVICE_CELL_NAMES, DEVICE_TYPES, Kit, NMOS, PMOS
 
 NINE_PARAMS = ("vth0", "u0", "a0", "dvt0", "pclm", "lint", "k3", "b0", "wint")
 # Relative shifts (value * (1 + s)) for parameters whose scale varies by bin;

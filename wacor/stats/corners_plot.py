@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .corners import PLOT_GEOMETRY, grid_levels, scale_levels, to_figures
-from .records import FIGURE_KEYS, CornerSet, figure_key
+from wacor.stats.corners import PLOT_GEOMETRY, grid_levels, scale_levels, to_figures
+from wacor.core.records import FIGURE_KEYS, CornerSet, figure_key
 
 
 def _ellipse(a: np.ndarray, b: np.ndarray, nsig: float = 3.0, n: int = 200) -> np.ndarray:

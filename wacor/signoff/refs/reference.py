@@ -63,9 +63,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import gates
-from .extract import parse_subckts
-from .spice import DECKS_DIR, SpiceError, render, run_ngspice
+from wacor.core import gates
+from wacor.char.extract import parse_subckts
+from wacor.core.spice import SpiceError, render, run_ngspice
+
+DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
 
 DECK = "ref_edge.sp"
 T_START_S = 50e-12           # the input edge starts here (DC operating point before)
@@ -348,7 +350,7 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
 
     def deck_text(tstop: float) -> str:
         return render(
-            DECK, title=point, models_line=models_line, netlist=Path(netlist).resolve(),
+            DECKS_DIR / DECK, title=point, models_line=models_line, netlist=Path(netlist).resolve(),
             temp_c=f"{tp.temp:g}", vdd_node="vdd", vdd_v=f"{vdd:.6g}", side_sources=side_src,
             in_node=nodes[related_pin], out_node=nodes[out_pin], v0=f"{v0:.6g}",
             v1=f"{v1:.6g}", t_start=f"{T_START_S:.6e}", t_end=f"{t_end:.9e}",
@@ -468,7 +470,7 @@ def _run_all(jobs: list[dict], n_workers: int) -> list[RefEdge]:
 
 def functions_of(liberty: Path) -> dict[str, dict[str, str]]:
     """{cell: {output pin: function}} of a Liberty file (for reference_simulator)."""
-    from .liberty import read_back
+    from wacor.liberty.writer import read_back
     return {c.name: {p.name: p.function for p in c.pins if p.direction == "output"}
             for c in read_back(Path(liberty)).cells}
 
@@ -481,7 +483,7 @@ def functions_of_cells(cells) -> dict[str, dict[str, str]]:
 
 def pg_pins_of(liberty: Path) -> dict[str, dict[str, str]]:
     """{cell: {pg pin: pg_type}} of a Liberty file."""
-    from .liberty import read_back
+    from wacor.liberty.writer import read_back
     return read_back(Path(liberty)).pg_pins
 
 
@@ -546,8 +548,8 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
     OpenSTA combines them (the larger value). Returns every result; a simulation
     failure raises SpiceError, an OpenSTA warning raises sta.StaError.
     """
-    from . import sta
-    from .liberty import read_back
+    from wacor.signoff.tools import sta
+    from wacor.liberty.writer import read_back
 
     liberty = Path(liberty)
     work_dir = Path(work_dir)

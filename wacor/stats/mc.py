@@ -23,11 +23,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, records
-from .kit import DEVICE_CELL_NAMES, Kit, NMOS, PMOS, open_kit
-from .models import StatParam, build_model_deck
-from .records import DEVICES, FIGURE_KEYS, GEOMETRIES, DieFigures, Geometry, McResult, figure_key
-from .spice import DECKS_DIR, SpiceError, render, run_ngspice
+from wacor.core import records
+from wacor.stats import measure
+from wacor.core.kit import DEVICE_CELL_NAMES, Kit, NMOS, PMOS, open_kit
+from wacor.stats.models import StatParam, build_model_deck
+from wacor.core.records import DEVICES, FIGURE_KEYS, GEOMETRIES, DieFigures, Geometry, McResult, figure_key
+from wacor.core.spice import SpiceError, render, run_ngspice
+
+DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
 
 VDS_LIN_V = 0.1        # |Vds| of the triode sweep (beta, VT)
 VDD_V = 1.8            # |Vgs| = |Vds| for ION
@@ -105,7 +108,7 @@ def render_iv_deck(model_path: Path, settings: list[dict[str, float]],
         s_low = {k.lower(): float(v) for k, v in s.items()}
         # every name in every setting: alterparam values persist across settings
         alters = [f"alterparam {n}={_fmt(s_low.get(n, base[n]))}" for n in names]
-        ctl.append(render(SETTING_DECK, index=i, vectors=vecs,
+        ctl.append(render(DECKS_DIR / SETTING_DECK, index=i, vectors=vecs,
                           alterparams="\n".join(alters + (["reset"] if names else []))
                           or "* no parameter change",
                           vds_lin_v=_fmt(VDS_LIN_V), vg_max_v=_fmt(VG_MAX_V),
@@ -118,7 +121,7 @@ def render_iv_deck(model_path: Path, settings: list[dict[str, float]],
             geo = geometries[d][g]
             values[f"{d}_{g}_w"] = _fmt(geo.w_um)
             values[f"{d}_{g}_l"] = _fmt(geo.l_um)
-    return render(DECK, **values)
+    return render(DECKS_DIR / DECK, **values)
 
 
 def simulate_figures(kit: Kit, work_dir: Path, settings: list[dict[str, float]], *,

@@ -27,8 +27,8 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from string import Template
 
-from .kit import Kit, NoKit
-from .tool import run_logged
+from wacor.core.kit import Kit, NoKit
+from wacor.core.tool import run_logged
 
 MAGIC_DIR = Path(__file__).resolve().parent / "magic"
 KINDS = ("extracted", "plain")

@@ -24,9 +24,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import gates, records
-from .kit import open_kit
-from .kitlib import read_kit_library, kit_liberty_path
+from wacor.core import gates, records
+from wacor.core.kit import open_kit
+from wacor.liberty.kitlib import read_kit_library, kit_liberty_path
 
 
 def _log(msg: str) -> None:
@@ -40,15 +40,18 @@ def _gate_dicts(results: list[gates.GateResult]) -> list[dict]:
 
 def _lib_corners(cs: records.CornerSet, cfg) -> dict[str, str]:
     """libcorner -> label, tt first, then the config's corners in its order."""
-    from .fit import libcorner_name
+    from wacor.stats.fit import libcorner_name
     by = {c.name: c for c in cs.corners}
     return {"tt": "TT", **{libcorner_name(by[n]): by[n].label for n in cfg.characterise}}
 
 
 def run(cfg, run_dir: Path) -> dict:
-    from . import (cellorder, compare, corners, devref, fit, liberty, mcmm, offgrid,
-                   pathcheck, reference, sdc, sta, synth, timing)
-    from .extract import cell_netlist
+    from wacor.signoff.tools import sta, synth
+    from wacor.signoff.refs import devref, reference
+    from wacor.stats import corners, fit
+    from wacor.signoff import cellorder, compare, mcmm, offgrid, pathcheck, sdc, timing
+    from wacor.liberty import writer as liberty
+    from wacor.char.extract import cell_netlist
 
     run_dir = Path(run_dir)
     out_dir = run_dir / "signoff"

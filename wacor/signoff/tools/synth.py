@@ -26,13 +26,13 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import gates
-from .kitlib import parse_liberty
-from .tool import run_logged
-from .sta import noise_lines  # one rule for every tool log: "warning"/"error", any case
+from wacor.core import gates
+from wacor.liberty.kitlib import parse_liberty
+from wacor.core.tool import run_logged
+from wacor.signoff.tools.sta import noise_lines  # one rule for every tool log: "warning"/"error", any case
 
 YOSYS_DIR = Path(__file__).resolve().parent / "yosys"
-DESIGNS_DIR = Path(__file__).resolve().parent / "designs"
+DESIGNS_DIR = Path(__file__).resolve().parents[1] / "designs"
 YOSYS_EXE = "yosys"
 
 # the small design the sign-off maps onto every library written
@@ -63,7 +63,7 @@ class NotEquivalent(YosysError):
 
 
 def _tcl(v) -> str:
-    from .sta import tcl_value
+    from wacor.signoff.tools.sta import tcl_value
     return tcl_value(v)
 
 

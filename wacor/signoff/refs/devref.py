@@ -31,9 +31,11 @@ import math
 import re
 from pathlib import Path
 
-from .kit import DEVICE_CELL_NAMES, NMOS, PMOS, Kit
-from .records import DEVICES, FIGURE_KEYS, GEOMETRIES, Geometry, figure_key
-from .spice import SpiceError, render, run_ngspice
+from wacor.core.kit import DEVICE_CELL_NAMES, NMOS, PMOS, Kit
+from wacor.core.records import DEVICES, FIGURE_KEYS, GEOMETRIES, Geometry, figure_key
+from wacor.core.spice import SpiceError, render, run_ngspice
+
+DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
 
 DECK = "iv_ref.sp"
 VDS_V = 0.1            # |Vds| of the triode sweep (beta, VT)
@@ -102,7 +104,7 @@ def render_deck(model_path: Path, geometries: dict[str, dict[str, Geometry]] | N
             geo = geometries[d][g]
             values[f"{d}_{g}_w"] = _num(geo.w_um)
             values[f"{d}_{g}_l"] = _num(geo.l_um)
-    return render(DECK, **values)
+    return render(DECKS_DIR / DECK, **values)
 
 
 def figures(kit: Kit, model_path: Path, work_dir: Path,

@@ -9,7 +9,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .records import Table2D
+from wacor.core.records import Table2D
 
 
 class LibertyParseError(ValueError):
@@ -295,7 +295,7 @@ def read_kit_library(path: Path, cells: list[str]) -> KitLibrary:
     """Header and the named cells (full names) of a kit Liberty file."""
     path = Path(path)
     if not path.exists():
-        from .kit import NoKit
+        from wacor.core.kit import NoKit
         raise NoKit(f"no Liberty file {path}")
     text = path.read_text()
     first_cell = re.search(r"\n\s*cell\s*\(", text)

@@ -1,7 +1,7 @@
 """One small renderer for the `.sp` deck templates and one ngspice runner.
 
-Templates live in wacor/decks/*.sp and use Python `string.Template` `${name}`
-placeholders. Every run gets its own folder; a failed run raises SpiceError
+Templates live in a `decks/` folder beside the code that fills them (each package's
+DECKS_DIR) and use Python `string.Template` `${name}` placeholders. Every run gets its own folder; a failed run raises SpiceError
 naming the deck and the point it was simulating.
 """
 from __future__ import annotations
@@ -11,9 +11,8 @@ import re
 from pathlib import Path
 from string import Template
 
-from .tool import run_logged
+from wacor.core.tool import run_logged
 
-DECKS_DIR = Path(__file__).resolve().parent / "decks"
 
 
 class SpiceError(RuntimeError):
@@ -25,9 +24,10 @@ class SpiceError(RuntimeError):
         super().__init__(f"ngspice failed: deck {deck}, point {point}: {detail}")
 
 
-def render(template_name: str, **values) -> str:
-    """Fill wacor/decks/<template_name> with values; a missing value is an error."""
-    text = (DECKS_DIR / template_name).read_text()
+def render(template: Path, **values) -> str:
+    """Fill the deck template at `template` with values; a missing value is an error."""
+    template_name = Path(template).name
+    text = Path(template).read_text()
     try:
         return Template(text).substitute(**{k: str(v) for k, v in values.items()})
     except KeyError as exc:  # a placeholder with no value

@@ -19,10 +19,11 @@ import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import gates, sdc, timing
-from .gates import GateResult
-from .kit import NoKit
-from .sta import STA_DIR, StaError, run_script
+from wacor.signoff import sdc, timing
+from wacor.core import gates
+from wacor.core.gates import GateResult
+from wacor.core.kit import NoKit
+from wacor.signoff.tools.sta import STA_DIR, StaError, run_script
 
 SCRIPT = STA_DIR / "mcmm.tcl"
 _LIB_NAME = re.compile(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)

@@ -22,9 +22,9 @@ import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import gates
-from .kitlib import DELAY_TABLES, Group, KitCell, LibHeader, floats, parse_liberty
-from .records import CellChar, PinChar, Table2D, TimingArc
+from wacor.core import gates
+from wacor.liberty.kitlib import DELAY_TABLES, Group, KitCell, LibHeader, floats, parse_liberty
+from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
@@ -482,7 +482,7 @@ def check_liberty_against(reference_cells: list[CellChar], liberty_path: Path,
     Returns every result (ok or not); a tool warning/error raises sta.StaError.
     OpenSTA's files go to work_dir (a temporary folder when None).
     """
-    from . import sta
+    from wacor.signoff.tools import sta
 
     if work_dir is None:
         import tempfile
@@ -530,9 +530,10 @@ def library_path(run_dir: Path, library: str, corner: str, header: LibHeader) ->
 
 def run(cfg, run_dir: Path) -> list[Path]:
     """Write one library per characterised libcorner (not kit_tt) from `extracted`."""
-    from . import records, sta
-    from .kit import open_kit
-    from .kitlib import kit_liberty_path, read_kit_library
+    from wacor.signoff.tools import sta
+    from wacor.core import records
+    from wacor.core.kit import open_kit
+    from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
 
     run_dir = Path(run_dir)
     kit = open_kit(cfg.kit)

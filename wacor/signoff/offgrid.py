@@ -15,9 +15,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
 
-from . import gates
-from .liberty import arc_groups, read_back
-from .records import CellChar, TimingArc
+from wacor.core import gates
+from wacor.liberty.writer import arc_groups, read_back
+from wacor.core.records import CellChar, TimingArc
 
 # (input slew, load) as fractions of the table's log span: fixed, never grid points
 OFFGRID_FRACTIONS: tuple[tuple[float, float], ...] = (
@@ -140,7 +140,7 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
     check to those cells (full names). Arcs sharing (related_pin, pin) are combined
     as OpenSTA does (largest of them).
     """
-    from . import sta
+    from wacor.signoff.tools import sta
 
     liberty = Path(liberty)
     lib_cells: list[CellChar] = read_back(liberty).cells
@@ -185,7 +185,7 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
 def char_simulator(models_include: Path | str, netlist_kind: str, header, work_dir: Path,
                    **kwargs) -> Simulator:
     """A Simulator from wacor.char.simulate_arc_points for one corner's models."""
-    from .char import simulate_arc_points
+    from wacor.char.stage import simulate_arc_points
 
     def simulate(cell: str, arc: TimingArc, points: list[tuple[float, float]]):
         return simulate_arc_points(cell, arc, points, models_include, netlist_kind,

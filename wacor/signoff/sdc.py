@@ -10,10 +10,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .config import read_toml
-from .kit import NoKit, pdk_root
+from wacor.core.config import read_toml
+from wacor.core.kit import NoKit, pdk_root
 
-SPEC_PATH = Path(__file__).resolve().parent.parent / "spec" / "signoff.toml"
+SPEC_PATH = Path(__file__).resolve().parents[2] / "spec" / "signoff.toml"
 
 
 class SpecError(ValueError):
