@@ -11,7 +11,7 @@ import pytest
 from cases import synthetic
 from wacor.core import gates
 from wacor.signoff import cellorder
-from wacor.liberty.writer import read_back
+from wacor.liberty.reader import read_back
 
 LIB = "sky130_fd_sc_hd"
 CORNERS = {"epSS": "SS", "epFF": "FF", "epFS": "FS", "epSF": "SF"}

@@ -18,8 +18,16 @@ import pytest
 from wacor.signoff.refs import reference
 from wacor.core import gates, records
 from wacor.char import stage as char
-from wacor.char.stage import (CharError, ModelSource, Thresholds, include_line, parse_function,
-                        side_inputs_for, simulate_arc_points)
+from wacor.char import sources as char_sources
+from wacor.char import runner as char_runner
+from wacor.char import arcs as char_arcs
+from wacor.char.common import CharError
+from wacor.core.errors import StageOutputError
+from wacor.char.sources import ModelSource, include_line
+from wacor.char.waveform import Thresholds
+from wacor.char.functions import parse_function
+from wacor.char.arcs import side_inputs_for
+from wacor.char.stage import simulate_arc_points
 from wacor.core.config import Config
 from wacor.char.extract import cell_netlist
 from wacor.core.kit import NoKit, open_kit
@@ -48,7 +56,7 @@ def work(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def combined(kit, work):
-    return char.build_kit_combined_deck(kit, work / "kit_tt")
+    return char_sources.build_kit_combined_deck(kit, work / "kit_tt")
 
 
 # two (netlist kind, model family) cases: the legacy tt deck on extracted netlists and
@@ -218,7 +226,7 @@ def test_results_resume_from_disk(kit, work, case, chars, monkeypatch):
     """A second run reads every point back and starts no ngspice."""
     def no_run(*a, **k):
         raise AssertionError("ngspice started although every point is on disk")
-    monkeypatch.setattr(char, "run_ngspice", no_run)
+    monkeypatch.setattr(char_runner, "run_ngspice", no_run)
     m = case["models"]
     src = ModelSource(case["family"], include_line(m), m, "?")
     again = char.characterise([NAND3, INV8], kit, LIB, [src], [case["kind"]], GRID, work, 2)
@@ -326,22 +334,22 @@ def test_stage_takes_only_the_fit_models_it_is_asked_for(kit, tmp_path):
     """tt plus ep<label> for each configured corner, each from fit/models; no
     stand-ins, and a stray model folder is not characterised."""
     cfg = Config(characterise=["SS"])
-    with pytest.raises(CharError, match="wacor fit"):        # no corners.json yet
-        char.model_sources(cfg, tmp_path, kit)
+    with pytest.raises(StageOutputError, match="corners.json does not exist: run `wacor corners"):
+        char_sources.model_sources(cfg, tmp_path, kit)
     _corners_json(tmp_path)
     with pytest.raises(CharError) as ei:                      # no models at all
-        char.model_sources(cfg, tmp_path, kit)
+        char_sources.model_sources(cfg, tmp_path, kit)
     assert "tt" in str(ei.value) and "epSS" in str(ei.value)
     assert "run `wacor fit` first" in str(ei.value)
     _models_file(tmp_path, "tt")
     with pytest.raises(CharError) as ei:                      # tt only
-        char.model_sources(cfg, tmp_path, kit)
+        char_sources.model_sources(cfg, tmp_path, kit)
     assert "epSS" in str(ei.value) and "'tt'" not in str(ei.value)
     with pytest.raises(CharError, match="epSS"):              # the stage itself
         char.run(cfg, tmp_path)
     ep = _models_file(tmp_path, "epSS")
     _models_file(tmp_path, "epFF")                            # stray: not asked for
-    srcs = char.model_sources(cfg, tmp_path, kit)
+    srcs = char_sources.model_sources(cfg, tmp_path, kit)
     assert [s.libcorner for s in srcs] == ["tt", "epSS", "kit_tt"]
     assert srcs[1].path == ep and srcs[1].family == "legacy" and str(ep.resolve()) in srcs[1].include
     assert srcs[2].family == "combined"
@@ -363,9 +371,9 @@ def test_stage_names_the_corner_by_its_label(kit, tmp_path):
     _models_file(tmp_path, "tt")
     _models_file(tmp_path, "epSS")                            # the wrong name: not used
     with pytest.raises(CharError, match="epFS"):
-        char.model_sources(Config(characterise=["SS"]), tmp_path, kit)
+        char_sources.model_sources(Config(characterise=["SS"]), tmp_path, kit)
     _models_file(tmp_path, "epFS")
-    srcs = char.model_sources(Config(characterise=["SS"]), tmp_path, kit)
+    srcs = char_sources.model_sources(Config(characterise=["SS"]), tmp_path, kit)
     assert [s.libcorner for s in srcs] == ["tt", "epFS", "kit_tt"]
 
 
@@ -378,12 +386,12 @@ def _ramp_time(kit, kitlib, work, models, derate: float, slew: float, edge: str)
     th = Thresholds.from_header(h)
     kc = kitlib.cells[NAND3]
     side, out = side_inputs_for(kc, "A", "Y", "negative_unate")
-    plan = char.ArcPlan("A", "Y", "negative_unate", "", side, out)
+    plan = char_arcs.ArcPlan("A", "Y", "negative_unate", "", side, out)
     net = cell_netlist(kit, LIB, NAND3, "plain", work / "ramp" / "netlists")
-    job = char.EdgeJob(NAND3, "plain", "tt", net, include_line(models), "-", kc, plan, edge,
+    job = char_runner.EdgeJob(NAND3, "plain", "tt", net, include_line(models), "-", kc, plan, edge,
                        th, 0.1465)
-    p = char.PointSpec(slew, 0.002)
-    deck = char._render_batch(job, [(0, p, 5e-9)])
+    p = char_runner.PointSpec(slew, 0.002)
+    deck = char_runner._render_batch(job, [(0, p, 5e-9)])
     d = "RISE" if edge == "rise" else "FALL"
     a, b = (0.36, 1.44) if edge == "rise" else (1.44, 0.36)
     deck = deck.replace("destroy all",

@@ -49,3 +49,51 @@ def test_unknown_key_and_missing_file(tmp_path):
         load_config(p)
     with pytest.raises(ConfigError, match="no config file"):
         load_config(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("bad, said", [
+    (dict(n_dies="100"), "n_dies must be an integer, got '100' (a string): write n_dies = 100"),
+    (dict(n_dies=100.0), "n_dies must be an integer, got 100.0 (a number)"),
+    (dict(seed=True), "seed must be an integer, got True"),
+    (dict(cells="nand3_1"), "cells must be a list of strings, got 'nand3_1'"),
+    (dict(cells=["nand3_1", 3]), "cells must be a list of strings"),
+    (dict(variance_threshold="0.9"), "variance_threshold must be a number, got '0.9'"),
+    (dict(grid=["0"]), "grid must be a string or a list of integers"),
+    (dict(characterise=["SS", "SS"]), "characterise names ['SS'] more than once"),
+    (dict(seed=-1), "seed must be >= 0"),
+])
+def test_types_and_ranges_are_one_clear_line(bad, said):
+    with pytest.raises(ConfigError) as ex:
+        Config(**bad).validate()
+    assert said in str(ex.value) and "\n" not in str(ex.value)
+
+
+def test_a_number_where_a_float_belongs_is_fine():
+    assert Config(variance_threshold=1).validate().variance_threshold == 1
+
+
+def test_a_job_file_error_names_the_file(tmp_path):
+    p = tmp_path / "job.toml"
+    p.write_text('n_dies = "100"\n')
+    with pytest.raises(ConfigError, match=r"job\.toml: n_dies must be an integer"):
+        load_config(p)
+
+
+def test_the_whole_job_is_validated_kit_and_cells(kit):
+    from wacor.core.config import validate_job
+    from wacor.core.kit import NoKit
+    assert validate_job(Config()).name == "sky130A"
+    with pytest.raises(NoKit, match="kit 'nokit' is not installed.*fix `kit`"):
+        validate_job(Config(kit="nokit"), "j.toml")
+    with pytest.raises(NoKit, match="fix `library`"):
+        validate_job(Config(library="sky130_fd_sc_zz"), "j.toml")
+    with pytest.raises(ConfigError, match=r"j\.toml: cells \['nand9_9'\] are not in"):
+        validate_job(Config(cells=["inv_8", "nand9_9"]), "j.toml")
+
+
+def test_whole_job_validation_is_cheap(kit):
+    import time
+    from wacor.core.config import validate_job
+    t0 = time.perf_counter()
+    validate_job(Config())
+    assert time.perf_counter() - t0 < 1.0

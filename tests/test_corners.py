@@ -10,10 +10,12 @@ import numpy as np
 import pytest
 
 from wacor.stats import corners as C
+from wacor.stats import corners_report
 from wacor.core import gates
 from wacor.signoff.refs import devref
 from wacor.stats.models import build_model_deck, hook_name
 from wacor.core.config import Config
+from wacor.core.errors import StageOutputError
 from wacor.core.records import (DEVICES, FAST_SIGN, FIGURE_KEYS, Corner, CornerSet, DieFigures,
                            Geometry, McResult, load, save, split_key)
 
@@ -605,7 +607,7 @@ def test_run_missing_figure(tmp_path):
 def test_run_unreadable(tmp_path):
     (tmp_path / "mc").mkdir()
     (tmp_path / "mc" / "mc.json").write_text("{not json")
-    with pytest.raises(C.CornersError, match="not a readable McResult"):
+    with pytest.raises(StageOutputError, match=r"mc\.json cannot be read .*wacor mc --force"):
         C.run(Config(), tmp_path)
 
 
@@ -638,9 +640,9 @@ def test_notes_flag_shared_grid_points(skewed):
     dup = copy.deepcopy(cs)
     by = _by_name(dup)
     by["SF"].levels = list(by["FS"].levels)
-    assert any("FS and SF are the same grid point" in n for n in C.notes(dup))
-    assert "notes" in C.variance_table(dup, 0.90)
-    assert not C.notes(cs)
+    assert any("FS and SF are the same grid point" in n for n in corners_report.notes(dup))
+    assert "notes" in corners_report.variance_table(dup, 0.90)
+    assert not corners_report.notes(cs)
 
 
 def test_eq3_weighs_ion_only():

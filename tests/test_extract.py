@@ -1,12 +1,15 @@
 """Extraction of the kit cells with Magic (capacitance only) and the plain netlist kind."""
+import json
+import random
 import re
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from wacor.char.extract import (ExtractError, Subckt, cell_netlist, check_devices,
-                           extract_cell, in_kit_port_order, parse_subckts, plain_netlist,
-                           read_netlist, render_tcl, spice_number)
+from wacor.char.extract import (ExtractError, Subckt, canonical_body, cell_netlist,
+                           check_devices, extract_cell, in_kit_port_order, parse_subckts,
+                           plain_netlist, read_netlist, render_tcl, spice_number)
 from wacor.core.kit import NoKit, open_kit
 
 LIB = "sky130_fd_sc_hd"
@@ -137,3 +140,97 @@ def test_tcl_template_is_filled_completely():
     assert "extresist" not in text            # capacitance only (kit-facts)
     with pytest.raises(ValueError):
         render_tcl(load_commands="load x.mag")
+
+
+# ------------------------------------------------------------------ canonical order
+# a small netlist written by hand in Magic's form: devices, then coupling capacitors
+# (one 0-valued, two on the same node pair, one in exponent notation)
+HAND_DEVICES = [
+    "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15",
+    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15",
+]
+HAND_CAPS = ["Y A 0.82932f", "VGND Y 0.57481f", "a_109_47# B 0", "VPWR A 0.15267f",
+             "Y VPB 0.03479f", "A VPB 0.25409f", "Y A 0.1f", "VPB VNB 8.7055e-16",
+             "VGND VPB 0.00793f", "A VNB 0.50414f"]
+
+
+def _shuffled_caps(seed: int) -> list[str]:
+    caps = list(HAND_CAPS)
+    random.Random(seed).shuffle(caps)
+    return HAND_DEVICES + [f"C{i} {c}" for i, c in enumerate(caps)]
+
+
+def _cap_multiset(lines: list[str]) -> Counter:
+    return Counter((f[1], f[2], spice_number(f[3]))
+                   for f in (l.split() for l in lines) if f[0][0] in "Cc")
+
+
+def test_canonical_order_does_not_depend_on_magics_order():
+    a, b = _shuffled_caps(1), _shuffled_caps(2)
+    assert a != b and _cap_multiset(a) == _cap_multiset(b)
+    ca, cb = canonical_body(a), canonical_body(b)
+    assert ca == cb
+    assert canonical_body(ca) == ca                             # idempotent
+    assert ca[:2] == HAND_DEVICES                               # devices as written, in place
+    assert _cap_multiset(ca) == _cap_multiset(a)                # same node pairs and values
+    caps = ca[2:]
+    assert [l.split()[0] for l in caps] == [f"C{i}" for i in range(len(HAND_CAPS))]
+    keys = [(f[1], f[2], spice_number(f[3])) for f in (l.split() for l in caps)]
+    assert keys == sorted(keys)
+    assert caps[0] == "C0 A VNB 0.50414f"
+    assert caps[6:8] == ["C6 Y A 0.1f", "C7 Y A 0.82932f"]     # the value breaks a tie
+    with pytest.raises(ExtractError, match="capacitor"):
+        canonical_body(HAND_DEVICES + ["C0 Y A"])
+
+
+def test_written_text_is_canonical_whatever_the_order():
+    """The file text (header, ports, devices kept byte for byte) from two orders."""
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    texts = []
+    for seed in (3, 4):
+        raw = (f".subckt inv A VGND VNB VPB VPWR Y\n" + "\n".join(_shuffled_caps(seed))
+               + "\n.ends\n")
+        texts.append(in_kit_port_order(parse_subckts(raw)["inv"], ports))
+    assert texts[0] == texts[1]
+    lines = texts[0].splitlines()
+    assert lines[0] == ".subckt inv A VGND VNB VPB VPWR Y" and lines[-1] == ".ends"
+    assert lines[1:3] == HAND_DEVICES
+    # wrapped (Magic's port order differs): the core's capacitors are canonical as well
+    rev = Subckt("inv", list(reversed(ports)), _shuffled_caps(5))
+    wrapped = in_kit_port_order(rev, ports)
+    assert canonical_body(_shuffled_caps(5)) == parse_subckts(wrapped)["inv__magic"].lines
+
+
+def test_extraction_twice_gives_identical_netlists(kit, tmp_path):
+    """Magic's capacitor order varies between extractions; the written files do not."""
+    for cell in EXPECTED:
+        runs = [cell_netlist(kit, LIB, cell, "extracted", tmp_path / d) for d in "abc"]
+        texts = [n.path.read_bytes() for n in runs]
+        assert texts[0] == texts[1] == texts[2], cell
+        for d in "abc":                                   # Magic ran in each fresh folder
+            assert (tmp_path / d / f"magic_{cell}" / "magic.log").exists()
+        # against Magic's own file: same devices as written, same capacitors
+        raw = parse_subckts((tmp_path / "a" / f"magic_{cell}" / f"{cell}.spice").read_text())
+        ours = parse_subckts(texts[0].decode())[cell].lines
+        assert [l for l in ours if l[0] != "C"] == [l for l in raw[cell].lines if l[0] != "C"]
+        assert _cap_multiset(ours) == _cap_multiset(raw[cell].lines)
+
+
+def test_netlist_of_an_older_post_processing_is_rewritten(kit, tmp_path):
+    """A cached file without the current netlist form in its stamp is extracted again."""
+    cell = "sky130_fd_sc_hd__inv_8"
+    net = extract_cell(kit, LIB, cell, tmp_path)
+    good = net.path.read_text()
+    meta_path = tmp_path / f"{cell}.extracted.json"
+    meta = json.loads(meta_path.read_text())
+    meta["sources"] = [s for s in meta["sources"] if s[0] != "netlist_form"]
+    meta_path.write_text(json.dumps(meta))
+    lines = good.splitlines()
+    caps = [i for i, l in enumerate(lines) if l.startswith("C")]
+    old = list(lines)
+    for i, j in zip(caps, reversed(caps)):                # an old, uncanonical order
+        old[i] = f"C{i} " + lines[j].split(None, 1)[1]
+    net.path.write_text("\n".join(old) + "\n")
+    again = extract_cell(kit, LIB, cell, tmp_path)
+    assert again.path.read_text() == good
+    assert json.loads(meta_path.read_text())["sources"][-1] == ["netlist_form", 2]

@@ -13,6 +13,9 @@ from cases import synthetic
 from wacor.signoff.tools import sta
 from wacor.core import gates, records
 from wacor.liberty import writer as liberty
+from wacor.liberty import stage as lib_stage
+from wacor.liberty import reader as lib_reader
+from wacor.liberty import faults as lib_faults
 from wacor.core.config import Config
 from wacor.liberty.kitlib import DELAY_TABLES, parse_liberty
 
@@ -47,8 +50,8 @@ def test_opensta_reads_it_with_no_warning_or_error(written, tmp_path):
 
 
 def test_read_back_equals_records(written, cells):
-    back = liberty.read_back(written)
-    assert liberty.records_equal(back.cells, cells)
+    back = lib_reader.read_back(written)
+    assert lib_reader.records_equal(back.cells, cells)
     # numbers are written to 10 significant digits, units are 1ns / 1pf
     for a, b in zip(back.cells, cells):
         for x, y in zip(a.arcs, b.arcs):
@@ -118,7 +121,7 @@ def test_cells_pins_and_tables(written, kitlib, cells):
 
 
 def test_independent_check_passes_on_the_written_library(written, cells, tmp_path):
-    res = liberty.check_liberty_against(cells, written, tmp_path)
+    res = lib_faults.check_liberty_against(cells, written, tmp_path)
     # 2 cells, 4 arcs, 49 points, 4 values + 4 senses + 4 capacitances
     assert len(res) == 4 * 49 * 4 + 4 + 4
     assert all(r.ok for r in res), [str(r) for r in res if not r.ok][:5]
@@ -133,7 +136,7 @@ def _arc(cells, cell, rp):
 FAULT_ARC = (NAND3, "B", "Y")
 
 
-@pytest.mark.parametrize("fault", liberty.FAULTS)
+@pytest.mark.parametrize("fault", lib_faults.FAULTS)
 def test_planted_fault_caught_by_a_value_on_its_arc(fault, written, cells, tmp_path):
     cell, rp, pin = FAULT_ARC
     a = _arc(cells, cell, rp)
@@ -143,9 +146,9 @@ def test_planted_fault_caught_by_a_value_on_its_arc(fault, written, cells, tmp_p
                    for rr, ff in zip(a.cell_rise.values, a.cell_fall.values)
                    for r, f in zip(rr, ff))
     bad = tmp_path / f"{fault}.lib"
-    bad.write_text(liberty.plant_fault(written.read_text(), fault, cell, rp, pin))
+    bad.write_text(lib_faults.plant_fault(written.read_text(), fault, cell, rp, pin))
     sta.read_check([bad], tmp_path / "read")          # reads cleanly: no tool error
-    res = liberty.check_liberty_against(cells, bad, tmp_path / "chk")
+    res = lib_faults.check_liberty_against(cells, bad, tmp_path / "chk")
     misses = [r for r in res if not r.ok]
     assert misses, fault
     # every miss is on the arc concerned (its related pin for the capacitance)
@@ -170,7 +173,7 @@ def test_header_time_unit_off_by_1000_caught_by_values(written, cells, tmp_path)
     assert 'time_unit : "1ns";' in text
     bad.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1ps";'))
     sta.read_check([bad], tmp_path / "read")
-    res = liberty.check_liberty_against(cells, bad, tmp_path / "chk")
+    res = lib_faults.check_liberty_against(cells, bad, tmp_path / "chk")
     pts = [r for r in res if r.gate == "point"]
     misses = [r for r in pts if not r.ok]
     # every arc misses, nearly everywhere (the slew axis is read in ps too, so the
@@ -216,7 +219,7 @@ def test_point_gate_limits_through_the_library_check(kind, change, ok, kitlib, t
     lib_recs = _scaled(ref, change)
     path = tmp_path / "x.lib"
     liberty.write_liberty(path, kitlib.header, lib_recs, "epSS", LIB, kitlib.cells)
-    res = [r for r in liberty.check_liberty_against(ref, path, tmp_path / "chk")
+    res = [r for r in lib_faults.check_liberty_against(ref, path, tmp_path / "chk")
            if r.gate == "point"]
     assert all(r.ok for r in res) == ok
     if not ok:   # every point is past the limit, by a hair
@@ -254,8 +257,8 @@ def test_units_follow_the_header(kitlib, cells, tmp_path):
     liberty.write_liberty(path, hdr, cells, "epSS", LIB, kitlib.cells)
     text = path.read_text()
     assert 'time_unit : "1ps";' in text and 'capacitive_load_unit (1, "ff");' in text
-    assert liberty.records_equal(liberty.read_back(path).cells, cells, rel=1e-9)
-    res = liberty.check_liberty_against(cells, path, tmp_path / "chk")
+    assert lib_reader.records_equal(lib_reader.read_back(path).cells, cells, rel=1e-9)
+    res = lib_faults.check_liberty_against(cells, path, tmp_path / "chk")
     assert all(r.ok for r in res)
 
 
@@ -268,14 +271,14 @@ def test_stage_writes_one_library_per_corner(kitlib, tmp_path):
     (tmp_path / "char" / "netlists" / LIB).mkdir(parents=True)      # not a corner
     records.save(tmp_path / "char" / "tt" / "plain" / "cells.json",
                  synthetic.cells(grids, corner="tt", kind="plain", scale=3.0))
-    written = liberty.run(Config(), tmp_path)
+    written = lib_stage.run(Config(), tmp_path)
     assert sorted(p.name for p in written) == ["sky130_fd_sc_hd__epSS_025C_1v80.lib",
                                                "sky130_fd_sc_hd__tt_025C_1v80.lib"]
     assert all(p.parent == tmp_path / "liberty" for p in written)
     for p in written:
-        back = liberty.read_back(p)
+        back = lib_reader.read_back(p)
         corner = back.cells[0].corner
         recs = records.load(tmp_path / "char" / corner / "extracted" / "cells.json",
                             list[records.CellChar])
-        assert liberty.records_equal(back.cells, recs)
+        assert lib_reader.records_equal(back.cells, recs)
     json.dumps([str(p) for p in written])

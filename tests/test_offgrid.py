@@ -139,9 +139,10 @@ def test_char_simulator_plugs_in(kitlib, tmp_path):
     kit-facts puts extracted netlists 5-10 % off the kit tables."""
     from wacor.signoff.tools import sta
     from wacor.char import stage as char
+    from wacor.char import sources as char_sources
     kit = open_kit("sky130A")
     name = "sky130_fd_sc_hd__inv_8"
-    deck = char.build_kit_combined_deck(kit, tmp_path / "models")
+    deck = char_sources.build_kit_combined_deck(kit, tmp_path / "models")
     sim = offgrid.char_simulator(deck, "extracted", kitlib.header, tmp_path / "sim")
     arc = next(t for t in kitlib.cells[name].timings if t.related_pin == "A")
     (pt,) = offgrid.offgrid_points(*kitlib.cells[name].grid(), fractions=((0.42, 0.42),))

@@ -17,6 +17,10 @@ import pytest
 
 from wacor.core import gates
 from wacor.signoff import pathcheck as pc
+from wacor.signoff.tools import pnr
+from wacor.signoff import pathspice
+from wacor.signoff import pathrecords
+from wacor.signoff import pathfiles
 
 CASES = Path(__file__).resolve().parent / "cases" / "path"
 CELLS = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"]
@@ -24,13 +28,13 @@ CELLS = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"]
 
 # ------------------------------------------------------------------ unit pieces
 def test_spef_network_reader_and_load_network():
-    nets = pc.read_spef(CASES / "small_spef.txt")
+    nets = pathfiles.read_spef(CASES / "small_spef.txt")
     assert set(nets) == {"a", "y"}
     y = nets["y"]
     assert y.total_pf == pytest.approx(0.004)
     assert ("u1:Y", "O") in y.conns and ("u2:A", "I") in y.conns
     assert y.res[1] == ("y:2", "u2:A", 0.0001)
-    rc = pc.load_network(y, "u1:Y", {"u2:A": 0.002}, port_load_pf=0.01)
+    rc = pathfiles.load_network(y, "u1:Y", {"u2:A": 0.002}, port_load_pf=0.01)
     text = "\n".join(rc)
     # the 1e-4 ohm short is raised to 1e-3 (ngspice 45 stops on 1e-4)
     assert re.search(r"^rw1 \S+ \S+ 0\.001$", text, re.M)
@@ -39,18 +43,18 @@ def test_spef_network_reader_and_load_network():
     assert sum(caps) == pytest.approx(0.004 + 0.002 + 0.01)
     # the coupling cap hangs on this net's node, not on the other net's
     assert any(ln.startswith("cx0 ") and "y_2" in ln for ln in rc)
-    lumped = pc.load_network(y, "u1:Y", {"u2:A": 0.002}, 0.01, lumped=True)
+    lumped = pathfiles.load_network(y, "u1:Y", {"u2:A": 0.002}, 0.01, lumped=True)
     assert lumped == ["cload out 0 0.016p"]
     # the planted fault's load: no wire, no coupling
-    bare = pc.load_network(y, "u1:Y", {"u2:A": 0.002}, 0.01, with_wire=False)
+    bare = pathfiles.load_network(y, "u1:Y", {"u2:A": 0.002}, 0.01, with_wire=False)
     assert not [ln for ln in bare if ln.startswith(("cw", "cx"))]
 
 
 def test_spef_cap_sum_must_match_the_dnet_total(tmp_path):
     bad = tmp_path / "bad.spef"
     bad.write_text((CASES / "small_spef.txt").read_text().replace("*D_NET *2 4.0", "*D_NET *2 5.0"))
-    with pytest.raises(pc.PathCheckError, match="caps sum"):
-        pc.read_spef(bad)
+    with pytest.raises(pathrecords.PathCheckError, match="caps sum"):
+        pathfiles.read_spef(bad)
 
 
 def test_dcalc_parser():
@@ -64,17 +68,17 @@ def test_dcalc_parser():
 
 def test_liberty_function_evaluation():
     f = "(!A) | (!B) | (!C)"
-    assert pc._lib_eval(f, {"A": 1, "B": 1, "C": 1}) == 0
-    assert pc._lib_eval(f, {"A": 0, "B": 1, "C": 1}) == 1
-    assert pc._lib_eval("A B' + C", {"A": 1, "B": 0, "C": 0}) == 1
-    assert pc._lib_eval("(A^B)", {"A": 1, "B": 1}) == 0
+    assert pathfiles._lib_eval(f, {"A": 1, "B": 1, "C": 1}) == 0
+    assert pathfiles._lib_eval(f, {"A": 0, "B": 1, "C": 1}) == 1
+    assert pathfiles._lib_eval("A B' + C", {"A": 1, "B": 0, "C": 0}) == 1
+    assert pathfiles._lib_eval("(A^B)", {"A": 1, "B": 1}) == 0
 
 
 def test_path_deck_fixes(tmp_path):
-    th = pc.Thresholds(vdd_v=1.8, temp_c=25.0, in_rise=0.5, in_fall=0.5, out_rise=0.5,
+    th = pathspice.Thresholds(vdd_v=1.8, temp_c=25.0, in_rise=0.5, in_fall=0.5, out_rise=0.5,
                        out_fall=0.5, slew_lo_rise=0.2, slew_hi_rise=0.8, slew_lo_fall=0.2,
                        slew_hi_fall=0.8, derate=1.0, time_scale_ns=1.0)
-    out = pc.fix_path_deck(CASES / "wps_deck.sp", tmp_path / "fixed.sp", temp_c=25.0,
+    out = pathspice.fix_path_deck(CASES / "wps_deck.sp", tmp_path / "fixed.sp", temp_c=25.0,
                            startpoint="din", endpoint="dout", start_edge="rise",
                            end_edge="fall", endpoint_load_pf=0.01, th=th)
     text = out.read_text()
@@ -96,24 +100,24 @@ def test_wrappers_read_cleanly_by_write_path_spice_rules(tmp_path):
     src.write_text(".subckt cellx A Y VGND VNB VPB VPWR\n"
                    "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n")
-    plain, core, wraps, ports = pc.write_cell_netlists([src], ["cellx"], tmp_path / "out")
+    plain, core, wraps, ports = pathfiles.write_cell_netlists([src], ["cellx"], tmp_path / "out")
     assert ports == {"cellx": ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]}
     lines = [ln for ln in wraps.read_text().splitlines() if ln and not ln.startswith("*")]
     assert lines == [".subckt cellx A Y VGND VNB VPB VPWR",
                      "Xcore A Y VGND VNB VPB VPWR wacor_core__cellx", ".ends cellx"]
     assert ".subckt wacor_core__cellx A Y VGND VNB VPB VPWR" in core.read_text()
     assert ".subckt cellx " in plain.read_text()
-    with pytest.raises(pc.PathCheckError, match="no .subckt celly"):
-        pc.write_cell_netlists([src], ["celly"], tmp_path / "out2")
-    with pytest.raises(pc.PathCheckError, match="defined twice"):
-        pc.write_cell_netlists([src, src], ["cellx"], tmp_path / "out3")
+    with pytest.raises(pathrecords.PathCheckError, match="no .subckt celly"):
+        pathfiles.write_cell_netlists([src], ["celly"], tmp_path / "out2")
+    with pytest.raises(pathrecords.PathCheckError, match="defined twice"):
+        pathfiles.write_cell_netlists([src, src], ["cellx"], tmp_path / "out3")
 
 
 def test_warning_counter_counts_a_planted_line():
     clean = "Startpoint: din\nsomething\n"
-    assert gates.zero_count(len(pc.problem_lines(clean)), "sdf_warnings", "x").ok
+    assert gates.zero_count(len(pnr.problem_lines(clean)), "sdf_warnings", "x").ok
     planted = clean + "Warning: path6.sdf line 12, instance u99 not found.\n"
-    n = len(pc.problem_lines(planted))
+    n = len(pnr.problem_lines(planted))
     assert n == 1
     assert not gates.zero_count(n, "sdf_warnings", "x").ok
 
@@ -121,8 +125,8 @@ def test_warning_counter_counts_a_planted_line():
 def test_openroad_warning_allow_list():
     """Only DRT-0349 about a cut layer of the technology LEF passes; every other line
     holding "warning" (any case, any id, any layer) is gated."""
-    platform = pc.default_platform()
-    cuts = pc.tech_lef_cut_layers(pc.platform_lefs(platform)[0])
+    platform = pnr.default_platform()
+    cuts = pnr.tech_lef_cut_layers(pnr.platform_lefs(platform)[0])
     assert cuts == {"mcon", "via", "via2", "via3", "via4"}
     allowed = [f"[WARNING DRT-0349] LEF58_ENCLOSURE with no CUTCLASS is not supported. "
                f"Skipping for layer {c}" for c in sorted(cuts)]
@@ -137,17 +141,17 @@ def test_openroad_warning_allow_list():
     ]
     log = "\n".join(["[INFO DRT-0167] List of default vias:"] + allowed + gated
                      + ["WACOR_STEP done 1"])
-    got_gated, got_allowed = pc.openroad_warnings(log, cuts)
+    got_gated, got_allowed = pnr.openroad_warnings(log, cuts)
     assert got_allowed == allowed
     assert got_gated == [g.strip() for g in gated]
-    assert set(pc.OPENROAD_ALLOWED_WARNINGS) == {"DRT-0349"}
+    assert set(pnr.OPENROAD_ALLOWED_WARNINGS) == {"DRT-0349"}
 
 
 def test_sdc_values_have_no_defaults(spec):
     """Every SDC value comes from the spec (or is given in full)."""
     with pytest.raises(TypeError):
-        pc.SdcValues()
-    v = pc.SdcValues.from_spec(spec)
+        pathrecords.SdcValues()
+    v = pathrecords.SdcValues.from_spec(spec)
     assert (v.clock_period_ns, v.input_transition_ns, v.output_load_pf, v.clock_name) == (
         spec.clock_period_ns, spec.input_transition_ns, spec.output_load_pf, spec.clock_name)
 
@@ -156,12 +160,12 @@ def test_a_failed_path_measure_raises_naming_deck_and_point(tmp_path):
     deck = tmp_path / "path_fixed.sp"
     ok = "wacor_arrival       =  1.02e-09 targ=  1.12e-09 trig=  1.0e-10\n" \
          "wacor_end_slew      =  8.1e-11 targ=  1.2e-09 trig=  1.1e-09\n"
-    assert pc.path_measures(ok, deck, "p") == (1.02e-09, 8.1e-11)
+    assert pathspice.path_measures(ok, deck, "p") == (1.02e-09, 8.1e-11)
     failed = ok.splitlines()[0] + "\nwacor_end_slew      =  failed\n"
-    with pytest.raises(pc.SpiceError, match=r"path_fixed\.sp.*tt: worst.*endpoint slew"):
-        pc.path_measures(failed, deck, "tt: worst path din->dout")
-    with pytest.raises(pc.SpiceError, match="arrival"):
-        pc.path_measures(ok.splitlines()[1], deck, "tt: worst path din->dout")
+    with pytest.raises(pathspice.SpiceError, match=r"path_fixed\.sp.*tt: worst.*endpoint slew"):
+        pathspice.path_measures(failed, deck, "tt: worst path din->dout")
+    with pytest.raises(pathspice.SpiceError, match="arrival"):
+        pathspice.path_measures(ok.splitlines()[1], deck, "tt: worst path din->dout")
 
 
 # ------------------------------------------------------------------ end to end
@@ -170,6 +174,7 @@ def tt_inputs(tmp_path_factory):
     """A Wacor Liberty for nand3_1 + inv_8 at tt (char stage, extracted netlists, full
     grid) with the models and netlists it was made from."""
     from wacor.char import stage as char
+    from wacor.char import sources as char_sources
     from wacor.liberty import writer as liberty
     from wacor.core.kit import open_kit
     from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
@@ -178,7 +183,7 @@ def tt_inputs(tmp_path_factory):
     run = tmp_path_factory.mktemp("path_tt")
     kit = open_kit("sky130A")
     models = build_model_deck(kit, run / "models" / "tt").path
-    src = char.ModelSource("tt", char.include_line(models), models, "legacy")
+    src = char_sources.ModelSource("tt", char_sources.include_line(models), models, "legacy")
     out = char.characterise(CELLS, kit, "sky130_fd_sc_hd", [src], ["extracted"], "full",
                             run, n_workers=2)
     lib = read_kit_library(kit_liberty_path(kit, "sky130_fd_sc_hd"), CELLS)
@@ -247,13 +252,13 @@ def test_arc_deck_reproduces_the_liberty_at_grid_points(tt_inputs, tt_report, tm
         for ie, oe, dk, sk in (("rise", "fall", "cell_fall", "fall_transition"),
                                ("fall", "rise", "cell_rise", "rise_transition")):
             inst = "u1" if "nand3" in c else "u2"
-            arcs.append(pc.ArcCheck(inst=inst, cell=c, from_pin="A", to_pin="Y", in_edge=ie,
+            arcs.append(pathrecords.ArcCheck(inst=inst, cell=c, from_pin="A", to_pin="Y", in_edge=ie,
                                     out_edge=oe, input_slew_ns=s, load_pf=l, wire_pf=0,
                                     pin_pf=l, sta_total_pf=l, sta_ceff_pf=l, sta_rpi_ohm=0,
                                     sta_delay_ns=t.tables[dk].values[i][j],
                                     sta_slew_ns=t.tables[sk].values[i][j]))
             loads.append([f"cload out 0 {l}p"])
-    rep = pc.PathReport(**{**tt_report.__dict__, "arcs": arcs})
+    rep = pathrecords.PathReport(**{**tt_report.__dict__, "arcs": arcs})
     res = pc.rerun_arcs(rep, loads, tmp_path)
     for a, (d, sl) in zip(arcs, res):
         # a convention slip (10-90 slews, 0-100 ramp, another threshold) moves these by
@@ -317,12 +322,12 @@ def test_planted_liberty_warning_in_openroad_misses_the_gate(tt_inputs, spec, tm
     bad = tmp_path / "planted.lib"
     bad.write_text(tt_inputs["liberty"].read_text().replace(
         'timing_sense : "negative_unate"', 'timing_sense : "sideways_unate"', 1))
-    design, platform = pc.PathDesign(), pc.default_platform()
-    sdc = pc.write_sdc(tmp_path / "path6.sdc", pc.SdcValues.from_spec(spec), design, spec)
-    pc.place_and_route(tmp_path / "pnr", bad, spec.rc_rules("tt"), sdc, design,
-                       pc.FlowParams(), platform)
-    gate, gated, allowed = pc.openroad_gate(tmp_path / "pnr" / "openroad.log",
-                                            pc.platform_lefs(platform)[0], "planted")
+    design, platform = pathrecords.PathDesign(), pnr.default_platform()
+    sdc = pc.write_sdc(tmp_path / "path6.sdc", pathrecords.SdcValues.from_spec(spec), design, spec)
+    pnr.place_and_route(tmp_path / "pnr", bad, spec.rc_rules("tt"), sdc, design,
+                       pathrecords.FlowParams(), platform)
+    gate, gated, allowed = pnr.openroad_gate(tmp_path / "pnr" / "openroad.log",
+                                            pnr.platform_lefs(platform)[0], "planted")
     assert not gate.ok and gate.value >= 1
     assert any("sideways_unate" in ln for ln in gated), gated
     assert all("DRT-0349" in ln for ln in allowed) and allowed
@@ -349,7 +354,7 @@ def test_signoff_timing_of_the_routed_path(tt_inputs, tt_report, spec, tmp_path)
 def test_tool_failure_names_tool_and_step(tt_inputs, spec, tmp_path):
     rules = tmp_path / "garbage.rules"
     rules.write_text("this is not an OpenRCX rules file\n")
-    with pytest.raises(pc.PathCheckError) as exc:
+    with pytest.raises(pathrecords.PathCheckError) as exc:
         pc.check_path(tmp_path / "run", tt_inputs["liberty"], tt_inputs["models"],
                       tt_inputs["netlists"], rules, "tt", spec)
     assert exc.value.tool == "OpenROAD" and "path_pnr.tcl" in exc.value.script

@@ -18,8 +18,10 @@ from wacor.signoff import offgrid
 from wacor.core import gates
 from wacor.char import stage as char
 from wacor.liberty import writer as liberty
-from wacor.char.stage import ModelSource, include_line
+from wacor.liberty import faults as lib_faults
+from wacor.char.sources import ModelSource, include_line
 from wacor.char.extract import cell_netlist
+from wacor.signoff.refs import reffunction
 from wacor.signoff.refs.reference import RefError, side_inputs
 from wacor.core.spice import SpiceError
 
@@ -125,7 +127,7 @@ def test_reference_edges_and_side_inputs_are_measured(models, nets, kitlib, work
 
 # ------------------------------------------------------------------ planted faults
 def _faulty(written: Path, work: Path, fault: str, cell: str, rp: str, pin: str) -> Path:
-    text = liberty.plant_fault(written.read_text(), fault, cell, rp, pin)
+    text = lib_faults.plant_fault(written.read_text(), fault, cell, rp, pin)
     p = work / "faults" / fault / written.name
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text)
@@ -238,7 +240,7 @@ def test_side_inputs_from_function_strings():
 
 
 def test_function_evaluator():
-    f = reference.eval_function
+    f = reffunction.eval_function
     assert [f("(!A) | (!B) | (!C)", {"A": a, "B": b, "C": c})
             for a in (0, 1) for b in (0, 1) for c in (0, 1)] == [1, 1, 1, 1, 1, 1, 1, 0]
     assert [f("A ^ B", {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [0, 1, 1, 0]

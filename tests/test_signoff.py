@@ -16,7 +16,7 @@ from wacor.core import gates, records
 from wacor.char.extract import cell_netlist
 from wacor.core.kit import open_kit
 from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
-from wacor.liberty.writer import read_back
+from wacor.liberty.reader import read_back
 from wacor.core.records import FIGURE_KEYS
 
 LIB = "sky130_fd_sc_hd"

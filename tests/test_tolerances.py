@@ -2,14 +2,14 @@
 from outside (fails), on each side (above and below) of each kind (relative and
 absolute term):
 
-* char.SETTLE_FRAC: the output's last sample within 1 % of VDD of its final rail
+* char_waveform.SETTLE_FRAC: the output's last sample within 1 % of VDD of its final rail
   (`abs(end - rail) > SETTLE_FRAC * vdd` re-runs the point longer: _Short);
-* char.START_FRAC: its first sample within 10 % of VDD of a rail (`_rail`, `<=`;
+* char_waveform.START_FRAC: its first sample within 10 % of VDD of a rail (`_rail`, `<=`;
   past it: SpiceError "not at a rail");
-* char.RAMP_TOL: the ramp's measured slew-threshold time vs the requested slew
+* char_runner.RAMP_TOL: the ramp's measured slew-threshold time vs the requested slew
   (`abs(in_tr - slew) > RAMP_TOL * slew + 1e-6`, library units: SpiceError);
 * the 2e-5 relative (+ 1e-24 F absolute) check of the load and ramp end that ngspice
-  echoes back (`wacor-applied`) against the request, in char._run_chunk;
+  echoes back (`wacor-applied`) against the request, in char_runner._run_chunk;
 * compare.GRID_REL_TOL: an index of ours equals a kit index to 1e-4
   (math.isclose, relative to the larger of the two: CompareError);
 * offgrid.OFFGRID_MARGIN: an off-grid point at least 5 % of its (log) gap away from
@@ -30,7 +30,11 @@ import pytest
 
 from wacor.signoff import compare, offgrid
 from wacor.char import stage as char
-from wacor.char.stage import ArcPlan, EdgeJob, EdgeResult, PointSpec, Thresholds
+from wacor.char import waveform as char_waveform
+from wacor.char import runner as char_runner
+from wacor.char.arcs import ArcPlan
+from wacor.char.runner import EdgeJob, EdgeResult, PointSpec
+from wacor.char.waveform import Thresholds
 from wacor.char.extract import CellNetlist
 from wacor.liberty.kitlib import KitCell, KitPin
 from wacor.core.records import Table2D
@@ -89,7 +93,7 @@ def _waveform(job: EdgeJob, ramp_full_s: float, start_v: float, end_v: float
     from start_v to end_v in 100 ps and holds. Sampled at every corner (exact)."""
     rising_in = job.in_edge == "rise"
     v0, v1 = (0.0, VDD) if rising_in else (VDD, 0.0)
-    t_in = [0.0, char.T0_S, char.T0_S + ramp_full_s]
+    t_in = [0.0, char_runner.T0_S, char_runner.T0_S + ramp_full_s]
     o0 = t_in[-1] + 10e-12
     t_out = [0.0, o0, o0 + 100e-12]
     tstop = t_out[-1] + 1e-9
@@ -102,14 +106,14 @@ def _waveform(job: EdgeJob, ramp_full_s: float, start_v: float, end_v: float
 def _measure(tmp_path: Path, in_edge: str, start_v: float, end_v: float,
              slew: float = 0.1, measured_slew: float | None = None,
              derate: float = 1.0) -> EdgeResult:
-    """char._measure on a synthetic waveform: the ramp measures `measured_slew`
+    """char_runner._measure on a synthetic waveform: the ramp measures `measured_slew`
     (library units) where `slew` was requested."""
     job = _job(tmp_path, in_edge, derate)
     full = job.th.ramp_full_s(slew if measured_slew is None else measured_slew, in_edge)
     cols, tstop = _waveform(job, full, start_v, end_v)
     raw = tmp_path / "pt0.raw"
     _write_raw(raw, cols)
-    return char._measure(job, PointSpec(slew=slew, load=0.01), raw, tstop,
+    return char_runner._measure(job, PointSpec(slew=slew, load=0.01), raw, tstop,
                          tmp_path / "deck.sp")
 
 
@@ -138,7 +142,7 @@ def test_settle_frac_end_level(tmp_path, in_edge, side, factor, ok):
         r = _measure(tmp_path, in_edge, start, end)
         assert r.out_end_v == end
     else:
-        with pytest.raises(char._Short):      # not settled: run_edge re-runs it longer
+        with pytest.raises(char_runner._Short):      # not settled: run_edge re-runs it longer
             _measure(tmp_path, in_edge, start, end)
 
 
@@ -167,16 +171,16 @@ def test_stored_levels_just_inside_and_past(rail, side, which, frac):
     inside, past = rail + (v - rail) * INSIDE, rail + (v - rail) * PAST
     levels = (lambda x: (x, other)) if which == "start" else (lambda x: (other, x))
     want = "rise" if levels(rail)[1] > levels(rail)[0] else "fall"
-    assert char._edge_from_levels(*levels(inside), VDD) == want
+    assert char_waveform.edge_from_levels(*levels(inside), VDD) == want
     with pytest.raises(ValueError, match="not a rail-to-rail edge"):
-        char._edge_from_levels(*levels(past), VDD)
+        char_waveform.edge_from_levels(*levels(past), VDD)
 
 
 def test_rail_limit_itself_is_inside():
     """`_rail` compares with <=: a level exactly frac * VDD off the 0 rail counts."""
     for frac in (START_FRAC, SETTLE_FRAC):
-        assert char._rail(frac * VDD, VDD, frac) == 0.0
-        assert char._rail(-frac * VDD, VDD, frac) == 0.0
+        assert char_waveform.rail(frac * VDD, VDD, frac) == 0.0
+        assert char_waveform.rail(-frac * VDD, VDD, frac) == 0.0
 
 
 # ====================================================================== RAMP_TOL
@@ -219,8 +223,8 @@ def _fake_ngspice(job: EdgeJob, pts, perturb):
             cols, tstop = _waveform(job, full, a, b)
             _write_raw(folder / f"pt{k}.raw", cols)
             v0, v1 = (0.0, VDD) if job.in_edge == "rise" else (VDD, 0.0)
-            c, t1 = perturb(k, p.load * job.th.cap_scale_f, char.T0_S + full)
-            got = [c, 0.0, v0, char.T0_S, v0, t1, v1]
+            c, t1 = perturb(k, p.load * job.th.cap_scale_f, char_runner.T0_S + full)
+            got = [c, 0.0, v0, char_runner.T0_S, v0, t1, v1]
             lines.append(f"wacor-point-start {k}")
             lines.append(f"wacor-applied {k} " + " ".join(repr(float(x)) for x in got))
             lines.append(f"wacor-point-done {k}")
@@ -232,9 +236,9 @@ def _chunk(tmp_path, monkeypatch, load, perturb, in_edge="rise", slew=0.1):
     job = _job(tmp_path, in_edge)
     p = PointSpec(slew=slew, load=load)
     full = job.th.ramp_full_s(slew, in_edge)
-    pts = [(0, p, char.T0_S + full + 10e-12 + 100e-12 + 1e-9)]
-    monkeypatch.setattr(char, "run_ngspice", _fake_ngspice(job, pts, perturb))
-    return char._run_chunk(job, tmp_path / "run", pts)
+    pts = [(0, p, char_runner.T0_S + full + 10e-12 + 100e-12 + 1e-9)]
+    monkeypatch.setattr(char_runner, "run_ngspice", _fake_ngspice(job, pts, perturb))
+    return char_runner._run_chunk(job, tmp_path / "run", pts)
 
 
 def test_applied_exact_passes(tmp_path, monkeypatch):

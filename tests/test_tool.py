@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from wacor.signoff import pathcheck as pc
+from wacor.signoff.tools import pnr
+from wacor.signoff import pathrecords
 from wacor.signoff.tools import sta, synth
 from wacor.core import spice
 from wacor.core.tool import run_logged
@@ -90,23 +91,23 @@ def _fake_openroad(tmp_path: Path, monkeypatch, tail: str) -> dict:
     exe.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     plat = tmp_path / "platform"
-    for p in pc.platform_lefs(plat):
+    for p in pnr.platform_lefs(plat):
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text("")
     files = {k: tmp_path / n for k, n in (("liberty", "x.lib"), ("rc_rules", "x.rules"),
                                           ("sdc", "x.sdc"))}
     for p in files.values():
         p.write_text("")
-    return dict(out_dir=tmp_path / "pnr", design=pc.PathDesign(), flow=pc.FlowParams(),
+    return dict(out_dir=tmp_path / "pnr", design=pathrecords.PathDesign(), flow=pathrecords.FlowParams(),
                 platform=plat, **files)
 
 
 def test_openroad_hang_names_the_step_from_the_streamed_log(tmp_path, monkeypatch):
     args = _fake_openroad(tmp_path, monkeypatch, "sleep 30")
-    orig = pc._run_tool
-    monkeypatch.setattr(pc, "_run_tool", lambda *a, **k: orig(*a, **{**k, "timeout_s": 1.0}))
-    with pytest.raises(pc.PathCheckError) as exc:
-        pc.place_and_route(**args)
+    orig = pnr._run_tool
+    monkeypatch.setattr(pnr, "_run_tool", lambda *a, **k: orig(*a, **{**k, "timeout_s": 1.0}))
+    with pytest.raises(pathrecords.PathCheckError) as exc:
+        pnr.place_and_route(**args)
     assert exc.value.tool == "OpenROAD" and exc.value.step == "extract"
     assert re.search(r"hung \(no answer\) for \d+ s; last output line: 'WACOR_STEP extract 3'",
                      str(exc.value))
@@ -115,8 +116,8 @@ def test_openroad_hang_names_the_step_from_the_streamed_log(tmp_path, monkeypatc
 
 def test_openroad_nonzero_exit_names_step_and_log(tmp_path, monkeypatch):
     args = _fake_openroad(tmp_path, monkeypatch, "echo '[ERROR RCX-0000] bad rules' >&2; exit 1")
-    with pytest.raises(pc.PathCheckError) as exc:
-        pc.place_and_route(**args)
+    with pytest.raises(pathrecords.PathCheckError) as exc:
+        pnr.place_and_route(**args)
     log = args["out_dir"] / "openroad.log"
     assert exc.value.step == "extract"
     assert f"exit code 1 (log {log}): " in str(exc.value)
@@ -175,7 +176,7 @@ def test_yosys_log(tmp_path, monkeypatch):
 
 def test_openroad_log(tmp_path):
     (tmp_path / "hi.tcl").write_text('puts "WACOR_STEP hello 1"\n')
-    out = pc._run_tool(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
+    out = pnr._run_tool(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
                         "hi.tcl"], tmp_path, "OpenROAD", tmp_path / "hi.tcl", "hello", "or.log")
     assert "WACOR_STEP hello 1" in out and (tmp_path / "or.log").read_text() == out
 

@@ -13,6 +13,11 @@ differs is wrapped. The extracted devices are checked against the plain netlist:
 same count, same models (a ``special_`` variant counts as its base device), same
 W/L multiset, same gate nets for gates on ports. Any difference is an ExtractError.
 
+Magic writes the same coupling capacitors in another order on each extraction (and
+ngspice sums them in the order given, so delays moved in their last digits): the
+extracted netlist is written with its capacitors in a canonical order
+(`canonical_body`), so two extractions give byte-identical files.
+
 Nothing is copied into the repository: all output goes to ``out_dir``. Results are
 cached per folder (a second call reuses the files after re-checking them).
 """
@@ -29,9 +34,13 @@ from string import Template
 
 from wacor.core.kit import Kit, NoKit
 from wacor.core.tool import run_logged
+from wacor.core.errors import ToolFailure
 
 MAGIC_DIR = Path(__file__).resolve().parent / "magic"
 KINDS = ("extracted", "plain")
+# version of the text written from Magic's netlist; part of the cache stamp, so a file
+# written by an older post-processing is extracted again (2: capacitors in canonical order)
+NETLIST_FORM = 2
 
 # device subckts the model decks define (wacor.models and the combined-tt deck)
 KNOWN_MODELS = (
@@ -42,7 +51,7 @@ KNOWN_MODELS = (
 )
 
 
-class ExtractError(RuntimeError):
+class ExtractError(ToolFailure, RuntimeError):
     """Extraction failed, or its netlist disagrees with the kit's plain netlist."""
 
 
@@ -261,8 +270,12 @@ def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlis
     cdl = kit_spice_path(kit, library) if src_kind == "gds" else None
     final = out_dir / f"{cell}.extracted.sp"
     meta_path = out_dir / f"{cell}.extracted.json"
-    stamp = _source_stamp(src, kit.magicrc, MAGIC_DIR / "extract.tcl")
-    meta = json.loads(meta_path.read_text()) if meta_path.exists() else None
+    stamp = _source_stamp(src, kit.magicrc, MAGIC_DIR / "extract.tcl") + [
+        ["netlist_form", NETLIST_FORM]]
+    try:   # an unreadable stamp: extracted again
+        meta = json.loads(meta_path.read_text()) if meta_path.exists() else None
+    except (OSError, ValueError):
+        meta = None
     if not (final.exists() and meta and meta.get("sources") == stamp):
         work = out_dir / f"magic_{cell}"
         work.mkdir(parents=True, exist_ok=True)
@@ -292,13 +305,41 @@ def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlis
     return net
 
 
+def canonical_body(lines: list[str]) -> list[str]:
+    """Body lines of an extracted subckt with its capacitors in a canonical order.
+
+    Magic writes the same coupling capacitors in another order on each extraction (its
+    hash-table walk); devices, their order and each capacitor's node order and value
+    do not vary. The capacitor lines (C...) are sorted by (node 1, node 2, value, rest
+    of the line) and renamed C0, C1, ... in that order, into the places capacitors held.
+    Every other line stays as it is, where it is; a capacitor keeps its nodes, their
+    order, its value and any parameters as Magic wrote them (only its name changes)."""
+    slots, caps = [], []
+    for i, line in enumerate(lines):
+        if line[:1] not in "Cc":
+            continue
+        rest = (line.split(None, 1) + [""])[1]       # all but the name, as written
+        f = rest.split()
+        try:
+            value = spice_number(f[2])
+        except (IndexError, ValueError):
+            raise ExtractError(f"cannot read capacitor line {line!r}") from None
+        slots.append(i)
+        caps.append(((f[0], f[1], value, rest), rest))
+    out = list(lines)
+    for k, (i, (_, rest)) in enumerate(zip(slots, sorted(caps))):
+        out[i] = f"C{k} {rest}"
+    return out
+
+
 def in_kit_port_order(ext: Subckt, kit_ports: list[str]) -> str:
-    """The extracted subckt's text with the kit's port order: as it is when the orders
-    agree, else renamed <cell>__magic inside a wrapper <cell> in the kit's order."""
+    """The extracted subckt's text with the kit's port order (capacitors in canonical
+    order, `canonical_body`): as it is when the orders agree, else renamed
+    <cell>__magic inside a wrapper <cell> in the kit's order."""
     if sorted(ext.ports) != sorted(kit_ports):
         raise ExtractError(f"{ext.name}: extracted ports {ext.ports} differ from the kit's "
                            f"{kit_ports}")
-    body = "\n".join(ext.lines)
+    body = "\n".join(canonical_body(ext.lines))
     if ext.ports == list(kit_ports):
         return f".subckt {ext.name} {' '.join(ext.ports)}\n{body}\n.ends\n"
     core = f"{ext.name}__magic"

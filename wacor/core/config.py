@@ -1,18 +1,27 @@
-"""The job description: one TOML file, validated once, stored in the run folder."""
+"""The job description: one TOML file, stored in the run folder. `validate_job` checks
+it whole (types and ranges of every key, the kit, every cell in the kit's Liberty)
+before any stage runs; every error is a ConfigError or NoKit (exit 2, one line)."""
 from __future__ import annotations
 
+import difflib
 import json
 import os
 import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
+from types import UnionType
+from typing import Union, get_args, get_origin, get_type_hints
+
+from wacor.core.errors import BadInput
+from wacor.core.kit import NoKit, open_kit
+from wacor.core.records import shown
 
 CONFIGS_DIR = Path(__file__).resolve().parent / "configs"
 KNOWN_CORNERS = ("SS", "FF", "FS", "SF")
 
 
-class ConfigError(ValueError):
-    pass
+class ConfigError(BadInput, ValueError):
+    """The job is wrong (exit 2)."""
 
 
 @dataclass
@@ -30,6 +39,7 @@ class Config:
     workers: int = 0
 
     def validate(self) -> "Config":
+        self._check_types()
         if not 50 <= self.n_dies <= 200:
             raise ConfigError(f"n_dies must be 50..200 (brief), got {self.n_dies}")
         if not 0.0 < self.variance_threshold <= 1.0:
@@ -49,9 +59,25 @@ class Config:
                 raise ConfigError(f"grid must be 'full' or index positions 0..6, got {self.grid}")
         if not self.cells:
             raise ConfigError("no cells")
+        for key in ("cells", "characterise", "netlist_kinds"):
+            twice = sorted({v for v in getattr(self, key) if getattr(self, key).count(v) > 1})
+            if twice:
+                raise ConfigError(f"{key} names {twice} more than once")
+        if self.seed < 0:
+            raise ConfigError(f"seed must be >= 0, got {self.seed}")
         if self.workers < 0:
             raise ConfigError("workers must be >= 0")
         return self
+
+    def _check_types(self) -> None:
+        """Every key of the type its default has (an integer, not the string "100")."""
+        for key, hint in get_type_hints(Config).items():
+            value = getattr(self, key)
+            if not _type_ok(value, hint):
+                hint_txt = (f": write {key} = {value} without quotes"
+                            if isinstance(value, str) and _type_ok(_number(value), hint) else "")
+                raise ConfigError(f"{key} must be {_describe(hint)}, got {value!r} "
+                                  f"({_describe(type(value))}){hint_txt}")
 
     @property
     def n_workers(self) -> int:
@@ -66,6 +92,44 @@ class Config:
         return f"{self.library}__{cell}"
 
 
+_NAMES = {str: "a string", int: "an integer", float: "a number", bool: "true/false",
+          list: "a list", dict: "a table"}
+
+
+def _type_ok(value, hint) -> bool:
+    origin = get_origin(hint)
+    if origin in (Union, UnionType):
+        return any(_type_ok(value, h) for h in get_args(hint))
+    if origin is list:
+        (inner,) = get_args(hint)
+        return isinstance(value, list) and all(_type_ok(v, inner) for v in value)
+    if isinstance(value, bool):
+        return hint is bool
+    if hint is float:
+        return isinstance(value, (int, float))
+    return isinstance(value, hint)
+
+
+def _describe(hint) -> str:
+    origin = get_origin(hint)
+    if origin in (Union, UnionType):
+        return " or ".join(_describe(h) for h in get_args(hint))
+    if origin is list:
+        inner = _describe(get_args(hint)[0]).split(" ", 1)[-1]
+        return f"a list of {inner}s"
+    return _NAMES.get(hint, getattr(hint, "__name__", str(hint)))
+
+
+def _number(text: str):
+    """'100' -> 100, '0.9' -> 0.9, anything else unchanged."""
+    for conv in (int, float):
+        try:
+            return conv(text)
+        except ValueError:
+            pass
+    return text
+
+
 def read_toml(path: Path, error: type[Exception], what: str) -> dict:
     """A TOML file's table; a missing or malformed file raises `error`."""
     try:
@@ -76,17 +140,32 @@ def read_toml(path: Path, error: type[Exception], what: str) -> dict:
         raise error(f"{path}: {exc}") from None
 
 
-def load_config(path: str | Path | None = None) -> Config:
-    """A TOML file, or the embedded default when path is None."""
+def job_path(path: str | Path | None = None) -> Path:
+    """The job file: a path, a name in CONFIGS_DIR, or the embedded default (None)."""
     path = Path(path) if path else CONFIGS_DIR / "default.toml"
     if not path.exists() and (CONFIGS_DIR / f"{path}.toml").exists():
         path = CONFIGS_DIR / f"{path}.toml"
+    return path
+
+
+def load_config(path: str | Path | None = None) -> Config:
+    """A TOML file, or the embedded default when path is None; types and ranges checked
+    (ConfigError naming the file and the key)."""
+    path = job_path(path)
     data = read_toml(path, ConfigError, "config file")
-    known = set(Config.__dataclass_fields__)
-    unknown = set(data) - known
+    return _config_from(data, shown(path))
+
+
+def _config_from(data, where: str) -> Config:
+    if not isinstance(data, dict):
+        raise ConfigError(f"{where}: not a table of keys")
+    unknown = set(data) - set(Config.__dataclass_fields__)
     if unknown:
-        raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
-    return Config(**data).validate()
+        raise ConfigError(f"{where}: unknown keys {sorted(unknown)}")
+    try:
+        return Config(**data).validate()
+    except ConfigError as exc:
+        raise ConfigError(f"{where}: {exc}") from None
 
 
 def save_config(cfg: Config, run_dir: Path) -> None:
@@ -94,8 +173,69 @@ def save_config(cfg: Config, run_dir: Path) -> None:
     (run_dir / "config.json").write_text(json.dumps(asdict(cfg), indent=1) + "\n")
 
 
-def run_config(run_dir: Path) -> Config:
+def stored_job(run_dir: Path) -> dict | None:
+    """The job a run folder was made with, as stored (None: none stored yet)."""
     p = Path(run_dir) / "config.json"
     if not p.exists():
+        return None
+    try:
+        data = json.loads(p.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as exc:
+        raise ConfigError(f"{shown(p)} cannot be read ({str(exc).splitlines()[0]}): run the "
+                          f"job again with `--config <job> --force --run {shown(run_dir)}`"
+                          ) from None
+    if not isinstance(data, dict):
+        raise ConfigError(f"{shown(p)} is not a job: run the job again with "
+                          f"`--config <job> --force --run {shown(run_dir)}`")
+    return data
+
+
+def run_config(run_dir: Path) -> Config:
+    data = stored_job(run_dir)
+    if data is None:
         raise ConfigError(f"{run_dir} has no config.json: run `wacor mc` first")
-    return Config(**json.loads(p.read_text())).validate()
+    return _config_from(data, shown(Path(run_dir) / "config.json"))
+
+
+# The first stage whose result depends on each key: a job changed in a key is redone
+# from there (name and workers change no result).
+FIRST_STAGE = {"kit": "mc", "n_dies": "mc", "seed": "mc", "variance_threshold": "corners",
+               "characterise": "fit", "library": "char", "cells": "char",
+               "netlist_kinds": "char", "grid": "char"}
+
+
+def changed_keys(cfg: Config, stored: dict | None) -> list[str]:
+    """The keys in which `cfg` differs from a stored job (all of them if none)."""
+    new = json.loads(json.dumps(asdict(cfg)))
+    if stored is None:
+        return sorted(new)
+    return sorted(k for k in set(new) | set(stored) if new.get(k) != stored.get(k))
+
+
+def validate_job(cfg: Config, where: str = "the job"):
+    """The whole job, checked before any stage runs: types and ranges, the kit, the
+    library, and every cell in the kit's Liberty. Returns the kit; NoKit or
+    ConfigError (exit 2) naming `where` and the key to fix."""
+    from wacor.liberty.kitlib import cell_names, kit_liberty_path
+    try:
+        cfg.validate()
+    except ConfigError as exc:
+        raise ConfigError(f"{where}: {exc}") from None
+    try:
+        kit = open_kit(cfg.kit)
+    except NoKit as exc:
+        raise NoKit(f"{where}: {exc}: fix `kit` in the job or set PDK_ROOT") from None
+    try:
+        lib = kit_liberty_path(kit, cfg.library)
+        kit.require(lib)
+    except NoKit as exc:
+        raise NoKit(f"{where}: {exc}: fix `library` in the job") from None
+    names = cell_names(lib)
+    missing = [c for c in cfg.cells if cfg.cell_name(c) not in names]
+    if missing:
+        short = sorted(n.split("__", 1)[-1] for n in names)
+        near = sorted({m for c in missing for m in difflib.get_close_matches(c, short, n=3)})
+        hint = f" (close: {', '.join(near)})" if near else ""
+        raise ConfigError(f"{where}: cells {missing} are not in the kit's {cfg.library} "
+                          f"Liberty {lib}{hint}: fix `cells`")
+    return kit

@@ -10,6 +10,8 @@ import math
 import statistics
 from dataclasses import dataclass
 
+from wacor.core.errors import GateMissed
+
 # --- limits (the brief and issue #2) -------------------------------------------
 RADIUS_TARGET = 3.0
 RADIUS_TOL = 1e-9
@@ -61,7 +63,7 @@ class GatedReport:
         return bool(self.gates) and not self.misses
 
 
-class GateFailure(AssertionError):
+class GateFailure(GateMissed, AssertionError):
     def __init__(self, misses: list[GateResult]):
         self.misses = misses
         super().__init__("gate(s) missed:\n" + "\n".join(str(m) for m in misses))

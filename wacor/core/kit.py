@@ -8,8 +8,10 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from wacor.core.errors import BadInput
 
-class NoKit(RuntimeError):
+
+class NoKit(BadInput, RuntimeError):
     """The named kit (or one of its files) is not on this machine."""
 
 

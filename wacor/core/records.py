@@ -13,6 +13,8 @@ from dataclasses import asdict, dataclass, field, fields, is_dataclass
 from pathlib import Path
 from typing import Any, get_args, get_origin, get_type_hints
 
+from wacor.core.errors import StageOutputError
+
 GEOMETRIES = ("long_wide", "short_wide", "short_narrow")
 FIGURES = ("ion_a", "beta", "vt_v")
 DEVICES = ("nmos", "pmos")
@@ -200,3 +202,42 @@ def save(path: Path, obj: Any) -> None:
 
 def load(path: Path, cls: Any) -> Any:
     return from_json(cls, json.loads(Path(path).read_text()))
+
+
+def shown(path: Path) -> str:
+    """A path as a user typed it: relative to the working folder when inside it."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+def _run_folder(path: Path) -> Path:
+    """The run folder holding a stage output: the nearest folder with a config.json."""
+    for d in Path(path).resolve().parents:
+        if (d / "config.json").is_file():
+            return d
+    return Path(path).resolve().parent.parent
+
+
+def _why(exc: Exception) -> str:
+    if isinstance(exc, KeyError):
+        return f"no {exc.args[0]!r}" if exc.args else "a key is missing"
+    return str(exc).splitlines()[0] if str(exc) else type(exc).__name__
+
+
+def load_stage(path: Path, cls: Any, stage: str, run_dir: Path | None = None) -> Any:
+    """Read a stage output as `cls`; missing or unreadable: StageOutputError (exit 2)
+    naming the file and the stage to rerun. run_dir: the run folder (default: the
+    nearest folder above `path` holding a config.json)."""
+    path = Path(path)
+    run = shown(run_dir if run_dir is not None else _run_folder(path))
+    if not path.is_file():
+        raise StageOutputError(f"{shown(path)} does not exist: run `wacor {stage} --run {run}`")
+    try:
+        return load(path, cls)
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError,
+            AttributeError, IndexError) as exc:
+        raise StageOutputError(f"{shown(path)} cannot be read ({_why(exc)}): rerun "
+                               f"`wacor {stage} --force --run {run}`") from None

@@ -11,11 +11,12 @@ import re
 from pathlib import Path
 from string import Template
 
+from wacor.core.errors import ToolFailure
 from wacor.core.tool import run_logged
 
 
 
-class SpiceError(RuntimeError):
+class SpiceError(ToolFailure, RuntimeError):
     """ngspice failed or returned no usable result for a named deck and point."""
 
     def __init__(self, deck: Path | str, point: str, detail: str):

@@ -10,115 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from wacor.core.records import Table2D
-
-
-class LibertyParseError(ValueError):
-    pass
-
-
-# ------------------------------------------------------------------ generic parser
-@dataclass
-class Group:
-    kind: str                         # cell, pin, timing, library ...
-    args: list[str]                   # cell ("name") -> ["name"]
-    attrs: dict[str, str] = field(default_factory=dict)           # simple attributes
-    complex: dict[str, list[list[str]]] = field(default_factory=dict)  # index_1("...") ...
-    groups: list["Group"] = field(default_factory=list)
-
-    def sub(self, kind: str) -> list["Group"]:
-        return [g for g in self.groups if g.kind == kind]
-
-    @property
-    def name(self) -> str:
-        return self.args[0] if self.args else ""
-
-
-_TOKEN = re.compile(r'''
-    (?P<ws>\s+|\\\n|/\*.*?\*/|//[^\n]*)
-  | (?P<str>"(?:[^"\\]|\\.)*")
-  | (?P<punct>[{}();:,])
-  | (?P<word>[^\s{}();:,"]+)
-''', re.VERBOSE | re.DOTALL)
-
-
-def _tokens(text: str):
-    pos = 0
-    n = len(text)
-    while pos < n:
-        m = _TOKEN.match(text, pos)
-        if not m:
-            raise LibertyParseError(f"bad character at offset {pos}: {text[pos:pos + 20]!r}")
-        pos = m.end()
-        if m.lastgroup == "ws":
-            continue
-        tok = m.group(m.lastgroup)
-        if m.lastgroup == "str":
-            yield ("str", tok[1:-1].replace("\\\n", ""))
-        else:
-            yield (m.lastgroup, tok)
-
-
-def parse_liberty(text: str) -> Group:
-    """Parse Liberty text into a tree of Groups (attributes kept as strings)."""
-    toks = list(_tokens(text))
-    pos = 0
-
-    def parse_group_body(group: Group) -> None:
-        nonlocal pos
-        while True:
-            if pos >= len(toks):
-                raise LibertyParseError(f"unterminated group {group.kind}({group.args})")
-            kind, tok = toks[pos]
-            if tok == "}" and kind == "punct":
-                pos += 1
-                return
-            if kind not in ("word", "str"):
-                raise LibertyParseError(f"unexpected {tok!r} in {group.kind}")
-            name = tok
-            pos += 1
-            k2, t2 = toks[pos]
-            if t2 == ":":  # simple attribute
-                pos += 1
-                vals = []
-                while not (toks[pos][1] in (";", "}") and toks[pos][0] == "punct"):
-                    vals.append(toks[pos][1])
-                    pos += 1
-                if toks[pos][1] == ";":
-                    pos += 1
-                group.attrs[name] = " ".join(vals)
-            elif t2 == "(":
-                pos += 1
-                args = []
-                while not (toks[pos][1] == ")" and toks[pos][0] == "punct"):
-                    if toks[pos][1] != ",":
-                        args.append(toks[pos][1])
-                    pos += 1
-                pos += 1
-                if pos < len(toks) and toks[pos][1] == "{":
-                    pos += 1
-                    child = Group(kind=name, args=args)
-                    parse_group_body(child)
-                    group.groups.append(child)
-                else:
-                    if pos < len(toks) and toks[pos][1] == ";":
-                        pos += 1
-                    group.complex.setdefault(name, []).append(args)
-            else:
-                raise LibertyParseError(f"unexpected {t2!r} after {name!r}")
-
-    # top: library (name) { ... }
-    if len(toks) < 4 or toks[0][1] != "library":
-        raise LibertyParseError("not a Liberty library")
-    top = Group(kind="library", args=[toks[2][1]])
-    pos = 5 if toks[3][1] == ")" else 4
-    if toks[pos - 1][1] != "{":
-        raise LibertyParseError("library group has no body")
-    parse_group_body(top)
-    return top
-
-
-def floats(s: str) -> list[float]:
-    return [float(x) for x in s.replace("\\", " ").replace(",", " ").split()]
+from wacor.liberty.parse import Group, LibertyParseError, floats, parse_liberty  # noqa: F401
 
 
 # ------------------------------------------------------------------ kit records
@@ -274,7 +166,7 @@ def _kit_cell(g: Group, templates: dict) -> KitCell:
 
 def _cell_text(text: str, cell: str) -> str:
     """The text of one cell group (the kit files are 13 MB: parse only what is used)."""
-    m = re.search(r'\n\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+    m = re.search(_CELL_HEAD + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not m:
         raise LibertyParseError(f"cell {cell} not in library")
     depth = 0
@@ -333,6 +225,15 @@ def read_kit_library(path: Path, cells: list[str]) -> KitLibrary:
         g = parse_liberty('library ("x") {\n' + _cell_text(text, c) + "\n}\n").sub("cell")[0]
         out[c] = _kit_cell(g, templates)
     return KitLibrary(path=path, header=header, cells=out)
+
+
+_CELL_HEAD = r'\n\s*cell\s*\(\s*"?'
+
+
+def cell_names(path: Path) -> set[str]:
+    """The names of the cells a Liberty file holds (a text scan, ~40 ms for the kit's
+    13 MB hd library; nothing parsed)."""
+    return set(re.findall(_CELL_HEAD + r'([^"\s)]+)"?\s*\)', Path(path).read_text()))
 
 
 def kit_liberty_path(kit, library: str, corner: str = "tt_025C_1v80") -> Path:

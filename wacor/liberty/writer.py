@@ -19,19 +19,23 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass, field, replace
 from pathlib import Path
-
-from wacor.core import gates
-from wacor.liberty.kitlib import DELAY_TABLES, Group, KitCell, LibHeader, floats, parse_liberty
+from wacor.core.errors import BadInput
+from wacor.liberty.kitlib import DELAY_TABLES, KitCell, LibHeader
 from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
 
+
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
 
 # header attributes copied from the kit, in this order (those present in the kit)
 _HEADER_STRINGS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
                    "leakage_power_unit", "bus_naming_style")
+
+
 _HEADER_NUMBERS = (
     "default_max_transition", "default_input_pin_cap", "default_output_pin_cap",
     "default_inout_pin_cap", "default_fanout_load",
@@ -41,6 +45,8 @@ _HEADER_NUMBERS = (
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
     "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
 )
+
+
 _REQUIRED = ("time_unit", "input_threshold_pct_rise", "input_threshold_pct_fall",
              "output_threshold_pct_rise", "output_threshold_pct_fall",
              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -49,7 +55,7 @@ _REQUIRED = ("time_unit", "input_threshold_pct_rise", "input_threshold_pct_fall"
              "default_max_transition")
 
 
-class LibertyWriteError(ValueError):
+class LibertyWriteError(BadInput, ValueError):
     """The records cannot make a valid library (nothing is written)."""
 
 
@@ -288,298 +294,6 @@ def write_liberty(path: Path, header: LibHeader, cells: list[CellChar], corner: 
     return path
 
 
-# ------------------------------------------------------------------ reader
-@dataclass
-class ReadBack:
-    """A written library read back with kitlib.parse_liberty, in ns and pF."""
-    name: str
-    attrs: dict[str, str]
-    capacitive_load_unit: tuple[float, str]
-    operating_conditions: dict[str, dict[str, str]]
-    voltage_map: list[tuple[str, float]]
-    cells: list[CellChar]
-    max_capacitance_pf: dict[str, dict[str, float]] = field(default_factory=dict)
-    pg_pins: dict[str, dict[str, str]] = field(default_factory=dict)
-
-
-_COMMENT = re.compile(r"/\* wacor corner=(\S+) netlist_kind=(\S+?):")
-
-
-def read_back(path: Path) -> ReadBack:
-    """Read a library written by write_liberty back into CellChar records.
-
-    TimingArc.side_inputs are not part of Liberty and come back empty.
-    """
-    text = Path(path).read_text()
-    top = parse_liberty(text)
-    m = _COMMENT.search(text)
-    corner, kind = (m.group(1), m.group(2)) if m else ("", "")
-    cap = top.complex["capacitive_load_unit"][0]
-    hdr = LibHeader(library=top.name, attrs=dict(top.attrs),
-                    capacitive_load_unit=(float(cap[0]), cap[1]),
-                    operating_conditions={}, voltage_map=[], templates={})
-    tf = _time_factor(hdr)
-    cf = _cap_factor(hdr)
-    cells: list[CellChar] = []
-    maxcap: dict[str, dict[str, float]] = {}
-    pgs: dict[str, dict[str, str]] = {}
-    for g in top.sub("cell"):
-        pins: list[PinChar] = []
-        arcs: list[TimingArc] = []
-        for p in g.sub("pin"):
-            d = p.attrs.get("direction", "")
-            pins.append(PinChar(name=p.name, direction=d,
-                                capacitance_pf=float(p.attrs.get("capacitance", 0)) / cf,
-                                function=p.attrs.get("function", "")))
-            if "max_capacitance" in p.attrs:
-                maxcap.setdefault(g.name, {})[p.name] = float(p.attrs["max_capacitance"]) / cf
-            for t in p.sub("timing"):
-                tabs = {tg.kind: _read_table(tg, tf, cf) for tg in t.groups
-                        if tg.kind in DELAY_TABLES}
-                arcs.append(TimingArc(related_pin=t.attrs.get("related_pin", ""), pin=p.name,
-                                      timing_sense=t.attrs.get("timing_sense", ""),
-                                      when=t.attrs.get("when", ""), **tabs))
-        pgs[g.name] = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
-        cells.append(CellChar(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
-                              arcs=arcs, netlist_kind=kind, corner=corner))
-    return ReadBack(
-        name=top.name, attrs=dict(top.attrs), capacitive_load_unit=(float(cap[0]), cap[1]),
-        operating_conditions={o.name: dict(o.attrs) for o in top.sub("operating_conditions")},
-        voltage_map=[(a[0], float(a[1])) for a in top.complex.get("voltage_map", [])],
-        cells=cells, max_capacitance_pf=maxcap, pg_pins=pgs)
-
-
-def _read_table(g: Group, tf: float, cf: float) -> Table2D:
-    return Table2D(index_1=[x / tf for x in floats(g.complex["index_1"][0][0])],
-                   index_2=[x / cf for x in floats(g.complex["index_2"][0][0])],
-                   values=[[v / tf for v in floats(r)] for r in g.complex["values"][0]])
-
-
-# ------------------------------------------------------------------ planted faults
-FAULTS = ("swap_rise_fall", "table_in_ps", "cap_in_ff", "wrong_sense")
-
-
-def _block_end(text: str, open_brace: int) -> int:
-    depth = 0
-    for i in range(open_brace, len(text)):
-        if text[i] == "{":
-            depth += 1
-        elif text[i] == "}":
-            depth -= 1
-            if depth == 0:
-                return i + 1
-    raise ValueError("unbalanced braces")
-
-
-def _find_block(text: str, start: int, end: int, head: str) -> tuple[int, int]:
-    m = re.compile(head).search(text, start, end)
-    if not m:
-        raise ValueError(f"no block {head!r}")
-    ob = text.index("{", m.start())
-    return m.start(), _block_end(text, ob)
-
-
-def _timing_span(text: str, cell: str, related_pin: str, pin: str) -> tuple[int, int]:
-    c0, c1 = _find_block(text, 0, len(text), r'cell \("' + re.escape(cell) + r'"\) \{')
-    p0, p1 = _find_block(text, c0, c1, r'pin \("' + re.escape(pin) + r'"\) \{')
-    pos = p0
-    while True:
-        t0, t1 = _find_block(text, pos, p1, r"timing \(\) \{")
-        if f'related_pin : "{related_pin}";' in text[t0:t1]:
-            return t0, t1
-        pos = t1
-
-
-def plant_fault(text: str, fault: str, cell: str, related_pin: str, pin: str) -> str:
-    """A copy of a written library with one fault planted on one arc.
-
-    swap_rise_fall: the arc's cell_rise and cell_fall tables trade places.
-    table_in_ps:    the arc's cell_rise values are written in ps (x1000) under time_unit 1ns.
-    cap_in_ff:      the arc's related input pin capacitance is written in fF (x1000).
-    wrong_sense:    the arc's timing_sense flipped (negative <-> positive unate).
-    """
-    if fault == "cap_in_ff":
-        c0, c1 = _find_block(text, 0, len(text), r'cell \("' + re.escape(cell) + r'"\) \{')
-        p0, p1 = _find_block(text, c0, c1, r'pin \("' + re.escape(related_pin) + r'"\) \{')
-        blk = text[p0:p1]
-        new = re.sub(r"capacitance : (\S+);",
-                     lambda m: f"capacitance : {_num(float(m.group(1)) * 1000)};", blk, count=1)
-        if new == blk:
-            raise ValueError("no capacitance to plant on")
-        return text[:p0] + new + text[p1:]
-    t0, t1 = _timing_span(text, cell, related_pin, pin)
-    blk = text[t0:t1]
-    if fault == "swap_rise_fall":
-        new = (blk.replace("cell_rise (", "@@R@@").replace("cell_fall (", "cell_rise (")
-               .replace("@@R@@", "cell_fall ("))
-    elif fault == "wrong_sense":
-        flip = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
-        m = re.search(r'timing_sense : "(\w+)";', blk)
-        if not m or m.group(1) not in flip:
-            raise ValueError(f"cannot flip sense {m.group(1) if m else None}")
-        new = blk.replace(m.group(0), f'timing_sense : "{flip[m.group(1)]}";')
-    elif fault == "table_in_ps":
-        g0, g1 = _find_block(blk, 0, len(blk), r"cell_rise \(")
-        tab = blk[g0:g1]
-        v = tab.index("values (")
-        vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
-                      lambda m: _num(float(m.group(0)) * 1000), tab[v + len("values ("):])
-        new = blk[:g0] + tab[:v + len("values (")] + vals + blk[g1:]
-    else:
-        raise ValueError(f"unknown fault {fault!r}; known {FAULTS}")
-    if new == blk:
-        raise ValueError(f"fault {fault} changed nothing")
-    return text[:t0] + new + text[t1:]
-
-
-# ------------------------------------------------------------------ checks
-def _rf_index(n: int, i: int) -> tuple[int, int]:
-    """Grid point i: the input rises with slew index i and falls with n-1-i, so every
-    table entry is read once through each edge and a wrong sense reads another entry."""
-    return i, n - 1 - i
-
-
-def expected_arc_values(arcs: list[TimingArc], i_rise: int, i_fall: int, j: int) -> dict:
-    """What a correct library gives for one (related_pin, pin) pair when the input
-    rises with slew index i_rise and falls with i_fall, at load index j: the output
-    rise/fall delay and slew, the largest over the pair's arcs (as OpenSTA takes)."""
-    out = {}
-    for edge, dtab, stab in (("rise", "cell_rise", "rise_transition"),
-                             ("fall", "cell_fall", "fall_transition")):
-        d, s = [], []
-        for a in arcs:
-            same, other = (i_rise, i_fall) if edge == "rise" else (i_fall, i_rise)
-            rows = {"positive_unate": [same], "negative_unate": [other],
-                    "non_unate": [i_rise, i_fall]}[a.timing_sense]
-            d += [getattr(a, dtab).values[i][j] for i in rows]
-            s += [getattr(a, stab).values[i][j] for i in rows]
-        out[f"delay_{edge}"] = max(d)
-        out[f"slew_{edge}"] = max(s)
-    return out
-
-
-def combined_sense(arcs: list[TimingArc]) -> str:
-    senses = {a.timing_sense for a in arcs}
-    return senses.pop() if len(senses) == 1 else "non_unate"
-
-
-def arc_groups(cell: CellChar) -> dict[tuple[str, str], list[TimingArc]]:
-    groups: dict[tuple[str, str], list[TimingArc]] = {}
-    for a in cell.arcs:
-        groups.setdefault((a.related_pin, a.pin), []).append(a)
-    return groups
-
-
-def check_liberty_against(reference_cells: list[CellChar], liberty_path: Path,
-                          work_dir: Path | None = None) -> list[gates.GateResult]:
-    """Read `liberty_path` with OpenSTA and hold it to an independent reference.
-
-    For every arc of every reference cell, at every point of the reference's grid
-    (input rise slew index i, fall slew index n-1-i, every load), OpenSTA's delay and
-    slew of both output edges are checked with gates.point; the arc's timing sense is
-    checked exactly (gate 'sense', 0 = same); each input capacitance is checked
-    relatively with gates.capacitance (5 %).
-    Returns every result (ok or not); a tool warning/error raises sta.StaError.
-    OpenSTA's files go to work_dir (a temporary folder when None).
-    """
-    from wacor.signoff.tools import sta
-
-    if work_dir is None:
-        import tempfile
-        with tempfile.TemporaryDirectory(prefix="wacor_libcheck_") as tmp:
-            return check_liberty_against(reference_cells, liberty_path, Path(tmp))
-    results: list[gates.GateResult] = []
-    work_dir = Path(work_dir)
-    for cell in reference_cells:
-        groups = arc_groups(cell)
-        queries, expect = [], []
-        for (rp, pin), arcs in groups.items():
-            tab = arcs[0].cell_rise
-            n1, n2 = len(tab.index_1), len(tab.index_2)
-            for i in range(n1):
-                ir, ifall = _rf_index(n1, i)
-                for j in range(n2):
-                    queries.append(sta.ArcQuery(rp, pin, tab.index_1[ir], tab.index_1[ifall],
-                                                tab.index_2[j]))
-                    expect.append((rp, pin, ir, ifall, j, expected_arc_values(arcs, ir, ifall, j)))
-        inputs = [p.name for p in cell.pins if p.direction == "input"]
-        outputs = [p.name for p in cell.pins if p.direction == "output"]
-        got = sta.cell_timing(liberty_path, cell.name, inputs, outputs, queries,
-                              work_dir / cell.name)
-        for (rp, pin, ir, ifall, j, exp), val in zip(expect, got.values):
-            for key, ref in exp.items():
-                where = (f"{cell.name} {rp}->{pin} {key} "
-                         f"slew_rise[{ir}] slew_fall[{ifall}] load[{j}]")
-                results.append(gates.point(getattr(val, key), ref, where))
-        for (rp, pin), arcs in groups.items():
-            want = combined_sense(arcs)
-            have = got.senses.get((rp, pin), "missing")
-            results.append(gates.sense(have, want, f"{cell.name} {rp}->{pin}"))
-        for p in cell.pins:
-            if p.direction != "input":
-                continue
-            results.append(gates.capacitance(got.pin_caps.get(p.name, math.nan),
-                                             p.capacitance_pf, f"{cell.name}/{p.name}"))
-    return results
-
-
 # ------------------------------------------------------------------ stage
 def library_path(run_dir: Path, library: str, corner: str, header: LibHeader) -> Path:
     return Path(run_dir) / "liberty" / f"{library_full_name(library, corner, header)}.lib"
-
-
-def run(cfg, run_dir: Path) -> list[Path]:
-    """Write one library per characterised libcorner (not kit_tt) from `extracted`."""
-    from wacor.signoff.tools import sta
-    from wacor.core import records
-    from wacor.core.kit import open_kit
-    from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
-
-    run_dir = Path(run_dir)
-    kit = open_kit(cfg.kit)
-    names = [cfg.cell_name(c) for c in cfg.cells]
-    kitlib = read_kit_library(kit_liberty_path(kit, cfg.library), names)
-    char_dir = run_dir / "char"
-    # a libcorner folder holds <kind>/cells.json (char/netlists and kit_tt are not ones)
-    corners = sorted(d.name for d in char_dir.iterdir()
-                     if d.is_dir() and d.name != "kit_tt" and any(d.glob("*/cells.json"))
-                     ) if char_dir.is_dir() else []
-    if not corners:
-        raise FileNotFoundError(f"{char_dir}: no characterised corners; run `wacor char`")
-    written = []
-    for corner in corners:
-        src = char_dir / corner / "extracted" / "cells.json"
-        if not src.exists():
-            raise FileNotFoundError(f"{src}: libraries are written from the extracted "
-                                    "netlists' records")
-        cells = records.load(src, list[CellChar])
-        missing = set(names) - {c.name for c in cells}
-        if missing:
-            raise LibertyWriteError(f"{corner}: no records for {sorted(missing)}")
-        path = library_path(run_dir, cfg.library, corner, kitlib.header)
-        write_liberty(path, kitlib.header, cells, corner, cfg.library, kitlib.cells)
-        back = read_back(path)
-        if not records_equal(back.cells, cells):
-            raise LibertyWriteError(f"{path}: read back differs from the records")
-        written.append(path)
-    sta.read_check(written, run_dir / "liberty" / "sta_read")
-    return written
-
-
-def records_equal(a: list[CellChar], b: list[CellChar], rel: float = 1e-9) -> bool:
-    """Records equal up to float formatting (side_inputs, not in Liberty, ignored)."""
-    def norm(cells):
-        return [replace(c, arcs=[replace(x, side_inputs={}) for x in c.arcs]) for c in cells]
-
-    def close(x, y):
-        if isinstance(x, float) or isinstance(y, float):
-            return math.isclose(float(x), float(y), rel_tol=rel, abs_tol=1e-15)
-        if isinstance(x, (list, tuple)):
-            return len(x) == len(y) and all(close(u, v) for u, v in zip(x, y))
-        if isinstance(x, dict):
-            return x.keys() == y.keys() and all(close(x[k], y[k]) for k in x)
-        if hasattr(x, "__dataclass_fields__"):
-            return type(x) is type(y) and all(close(getattr(x, f), getattr(y, f))
-                                              for f in x.__dataclass_fields__)
-        return x == y
-    return close(norm(a), norm(b))

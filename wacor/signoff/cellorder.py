@@ -92,7 +92,7 @@ def check_order(label: str, corner: str, ep_cells: list[CellChar], tt_cells: lis
 def check_libraries(tt_lib: Path, corner_libs: dict[str, tuple[str, Path]]
                     ) -> list[gates.GateResult]:
     """corner_libs: libcorner -> (label, Liberty path); each read back and held to tt."""
-    from wacor.liberty.writer import read_back
+    from wacor.liberty.reader import read_back
     tt_cells = read_back(tt_lib).cells
     out = []
     for corner, (label, path) in corner_libs.items():

@@ -16,11 +16,12 @@ from dataclasses import dataclass, field
 from wacor.core import gates
 from wacor.liberty.kitlib import DELAY_TABLES, KitCell, KitTiming
 from wacor.core.records import CellChar, Table2D, TimingArc
+from wacor.core.errors import BadInput
 
 GRID_REL_TOL = 1e-4      # an index of ours equals a kit index to this (kit prints 7 digits)
 
 
-class CompareError(ValueError):
+class CompareError(BadInput, ValueError):
     """Our records and the kit's do not line up (a missing arc or an off-grid point)."""
 
 

@@ -22,6 +22,7 @@ from pathlib import Path
 from wacor.signoff import sdc, timing
 from wacor.core import gates
 from wacor.core.gates import GateResult
+from wacor.core.records import load_stage
 from wacor.core.kit import NoKit
 from wacor.signoff.tools.sta import STA_DIR, StaError, run_script
 
@@ -223,7 +224,7 @@ def run_inputs(run_dir: Path) -> dict:
         rj = run_dir / "signoff" / "path" / c / "report.json"
         if not rj.is_file():
             raise _err("inputs", f"no routed path for corner {c}", rj)
-        r = json.loads(rj.read_text())
+        r = load_stage(rj, dict, "signoff", run_dir)
         pnr = rj.parent / "pnr"
         spefs[c], netlists[c] = pnr / f"{r['top']}.spef", pnr / f"{r['top']}_routed.v"
         seen.add((r["top"], json.dumps(r["case_analysis"], sort_keys=True)))

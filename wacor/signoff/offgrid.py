@@ -16,8 +16,10 @@ from pathlib import Path
 from typing import Callable, Sequence
 
 from wacor.core import gates
-from wacor.liberty.writer import arc_groups, read_back
+from wacor.liberty.faults import arc_groups
+from wacor.liberty.reader import read_back
 from wacor.core.records import CellChar, TimingArc
+from wacor.core.errors import BadInput
 
 # (input slew, load) as fractions of the table's log span: fixed, never grid points
 OFFGRID_FRACTIONS: tuple[tuple[float, float], ...] = (
@@ -57,7 +59,7 @@ def bilinear(table, s: float, c: float) -> float:
             + (1 - ts) * tc * v[i][j + 1] + ts * tc * v[i + 1][j + 1])
 
 
-class OffGridError(ValueError):
+class OffGridError(BadInput, ValueError):
     pass
 
 

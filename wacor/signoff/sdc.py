@@ -12,11 +12,12 @@ from pathlib import Path
 
 from wacor.core.config import read_toml
 from wacor.core.kit import NoKit, pdk_root
+from wacor.core.errors import BadInput
 
 SPEC_PATH = Path(__file__).resolve().parents[2] / "spec" / "signoff.toml"
 
 
-class SpecError(ValueError):
+class SpecError(BadInput, ValueError):
     pass
 
 

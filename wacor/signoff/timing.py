@@ -44,19 +44,14 @@ from wacor.core import gates
 from wacor.core.gates import GateResult
 from wacor.core.records import finite_json
 from wacor.signoff.tools.sta import STA_DIR, StaError, run_script
+from wacor.core.errors import StepFailure
 
 SCRIPT = STA_DIR / "signoff_timing.tcl"
 SLACK_AGREE_NS = 1e-6      # worst_slack (ns) and the path end's slack (s) read the same number
 
 
-class TimingError(RuntimeError):
+class TimingError(StepFailure):
     """A tool failed or answered something not understood: names tool, script, step."""
-
-    def __init__(self, tool: str, script: Path | str, step: str, detail: str):
-        self.tool = tool
-        self.script = str(script)
-        self.step = step
-        super().__init__(f"{tool} failed in step '{step}' ({script}): {detail}")
 
 
 @dataclass
@@ -364,24 +359,9 @@ def _timed_path(check: str, der: dict, und: dict) -> TimedPath:
 
 
 # ------------------------------------------------------------------ the run
-def signoff_timing(liberty: Path, verilog: Path, top: str, spef: Path, spec, corner: str,
-                   work_dir: Path, case_analysis: dict | None = None, *,
-                   clock_port: str | None = None) -> TimingReport:
-    """Derated sign-off timing of a routed design (see the module doc).
-
-    liberty: the corner's Liberty; verilog: the routed netlist (module `top`); spef:
-    its extraction; spec: a wacor.sdc.Spec (spec/signoff.toml); corner: the spec's
-    corner name (the preamble names its RC rules, which must be on this machine);
-    case_analysis: port -> 0/1 for side inputs held by set_case_analysis; clock_port:
-    a clock port, else the clock is virtual. Writes work_dir/<top>.sdc, preamble.tcl,
-    results.txt, violators.txt, limits.txt, checks.txt, sta.log, report.json.
-    """
-    work_dir = Path(work_dir).resolve()
-    work_dir.mkdir(parents=True, exist_ok=True)
-    liberty, verilog, spef = (Path(p).resolve() for p in (liberty, verilog, spef))
-    for p, what in ((liberty, "Liberty"), (verilog, "routed netlist"), (spef, "SPEF")):
-        if not p.is_file():
-            raise TimingError("inputs", p, "inputs", f"{what} file does not exist")
+def _run_sta(liberty: Path, verilog: Path, top: str, spef: Path, spec, corner: str,
+             work_dir: Path, case_analysis: dict | None, clock_port: str | None):
+    """Write the SDC and the preamble, run signoff_timing.tcl; its result files."""
     inputs, outputs = netlist_ports(verilog, top)
     if clock_port:
         if clock_port not in inputs:
@@ -407,22 +387,13 @@ def signoff_timing(liberty: Path, verilog: Path, top: str, spef: Path, spec, cor
         if not f.exists():
             raise TimingError("OpenSTA", SCRIPT, "report", f"{f.name} was not written "
                               f"(log {work_dir / 'sta.log'})")
-    res = parse_results(files["results"].read_text())
-    sta_viols = parse_violators(files["violators"].read_text())
-    checks = parse_check_types(files["limits"].read_text())
-    viols = [c for c in checks if c.violated]
-    paths = res["paths"]
-    setup = _timed_path("setup", paths["derated_max"], paths["underated_max"])
-    hold = _timed_path("hold", paths["derated_min"], paths["underated_min"])
-    # two readings of one number: worst_slack (ns) and the worst path end's (s)
-    for kind, p, mm in (("setup", setup, "max"), ("hold", hold, "min")):
-        if abs(res["slack"][mm] - p.slack_ns) > SLACK_AGREE_NS:
-            raise TimingError("OpenSTA", SCRIPT, f"{kind} slack",
-                              f"worst_slack -{mm} {res['slack'][mm]} ns and the worst path's "
-                              f"{p.slack_ns} ns disagree")
-    sta_counts = res["violations"]
-    counts = {}
-    ours = {(v.check, v.pin) for v in viols}
+    return run, sdc_file, preamble, files
+
+
+def _limit_counts(res: dict, sta_viols: list, checks: list) -> dict[str, int]:
+    """Our count of max_slew / max_capacitance violators from the full listing, after
+    checking OpenSTA's own count, list and worst slack agree with it."""
+    sta_counts, counts = res["violations"], {}
     for check in ("max_slew", "max_capacitance"):
         listed = sum(v.check == check for v in sta_viols)
         if listed != sta_counts[check]:
@@ -440,25 +411,18 @@ def signoff_timing(liberty: Path, verilog: Path, top: str, spef: Path, spec, cor
                               f"{check}: worst listed slack {min(c.slack for c in mine)} "
                               f"is not the worst {api_slack}")
         counts[check] = sum(c.violated for c in mine)
-    missing = {(v.check, v.pin) for v in sta_viols} - ours
+    missing = {(v.check, v.pin) for v in sta_viols} - {(v.check, v.pin)
+                                                       for v in checks if v.violated}
     if missing:
         raise TimingError("OpenSTA", SCRIPT, "report_check_types",
                           f"OpenSTA's violators {sorted(missing)} are met in the full listing")
-    (sl_slack, sl_lim), (cap_slack, cap_lim) = res["worst"]["max_slew"], res["worst"]["max_capacitance"]
-    rep = TimingReport(
-        corner=corner, top=top, liberty=str(liberty), verilog=str(verilog), spef=str(spef),
-        sdc=str(sdc_file), preamble=str(preamble), work_dir=str(work_dir),
-        derate_early=spec.derate_early, derate_late=spec.derate_late,
-        max_transition_ns=spec.max_transition_ns, max_capacitance_pf=spec.max_capacitance_pf,
-        clock_period_ns=spec.clock_period_ns,
-        setup_slack_ns=res["slack"]["max"], hold_slack_ns=res["slack"]["min"],
-        setup=setup, hold=hold, violation_counts=counts,
-        sta_violation_counts=dict(sta_counts), limit_checks=checks, violators=viols,
-        sta_violators=sta_viols,
-        worst_slew_ns=sl_lim - sl_slack, worst_slew_limit_ns=sl_lim,
-        worst_capacitance_pf=cap_lim - cap_slack, worst_capacitance_limit_pf=cap_lim)
-    where = f"{corner} {top}"
-    rep.gates = [
+    return counts
+
+
+def _gates(rep: "TimingReport", spec, run) -> list:
+    where = f"{rep.corner} {rep.top}"
+    setup, hold, counts = rep.setup, rep.hold, rep.violation_counts
+    return [
         # run_script raised on any Warning/Error line: the session was clean
         gates.zero_count(int(run.gate.value), "sta_warnings",
                          f"{where}: OpenSTA reading Liberty, netlist, SPEF, SDC, derates"),
@@ -473,5 +437,56 @@ def signoff_timing(liberty: Path, verilog: Path, top: str, spef: Path, spec, cor
         gates.derate_ratio(hold.ratio, spec.derate_early, "early",
                            f"{where} hold path derated/underated delay"),
     ]
+
+
+def signoff_timing(liberty: Path, verilog: Path, top: str, spef: Path, spec, corner: str,
+                   work_dir: Path, case_analysis: dict | None = None, *,
+                   clock_port: str | None = None) -> TimingReport:
+    """Derated sign-off timing of a routed design (see the module doc).
+
+    liberty: the corner's Liberty; verilog: the routed netlist (module `top`); spef:
+    its extraction; spec: a wacor.signoff.sdc.Spec (spec/signoff.toml); corner: the
+    spec's corner name (the preamble names its RC rules, which must be on this
+    machine); case_analysis: port -> 0/1 for side inputs held by set_case_analysis;
+    clock_port: a clock port, else the clock is virtual. Writes work_dir/<top>.sdc,
+    preamble.tcl, results.txt, violators.txt, limits.txt, checks.txt, sta.log,
+    report.json.
+    """
+    work_dir = Path(work_dir).resolve()
+    work_dir.mkdir(parents=True, exist_ok=True)
+    liberty, verilog, spef = (Path(p).resolve() for p in (liberty, verilog, spef))
+    for p, what in ((liberty, "Liberty"), (verilog, "routed netlist"), (spef, "SPEF")):
+        if not p.is_file():
+            raise TimingError("inputs", p, "inputs", f"{what} file does not exist")
+    run, sdc_file, preamble, files = _run_sta(liberty, verilog, top, spef, spec, corner,
+                                              work_dir, case_analysis, clock_port)
+    res = parse_results(files["results"].read_text())
+    sta_viols = parse_violators(files["violators"].read_text())
+    checks = parse_check_types(files["limits"].read_text())
+    paths = res["paths"]
+    setup = _timed_path("setup", paths["derated_max"], paths["underated_max"])
+    hold = _timed_path("hold", paths["derated_min"], paths["underated_min"])
+    # two readings of one number: worst_slack (ns) and the worst path end's (s)
+    for kind, p, mm in (("setup", setup, "max"), ("hold", hold, "min")):
+        if abs(res["slack"][mm] - p.slack_ns) > SLACK_AGREE_NS:
+            raise TimingError("OpenSTA", SCRIPT, f"{kind} slack",
+                              f"worst_slack -{mm} {res['slack'][mm]} ns and the worst path's "
+                              f"{p.slack_ns} ns disagree")
+    counts = _limit_counts(res, sta_viols, checks)
+    (sl_slack, sl_lim), (cap_slack, cap_lim) = (res["worst"]["max_slew"],
+                                                res["worst"]["max_capacitance"])
+    rep = TimingReport(
+        corner=corner, top=top, liberty=str(liberty), verilog=str(verilog), spef=str(spef),
+        sdc=str(sdc_file), preamble=str(preamble), work_dir=str(work_dir),
+        derate_early=spec.derate_early, derate_late=spec.derate_late,
+        max_transition_ns=spec.max_transition_ns, max_capacitance_pf=spec.max_capacitance_pf,
+        clock_period_ns=spec.clock_period_ns,
+        setup_slack_ns=res["slack"]["max"], hold_slack_ns=res["slack"]["min"],
+        setup=setup, hold=hold, violation_counts=counts,
+        sta_violation_counts=dict(res["violations"]), limit_checks=checks,
+        violators=[c for c in checks if c.violated], sta_violators=sta_viols,
+        worst_slew_ns=sl_lim - sl_slack, worst_slew_limit_ns=sl_lim,
+        worst_capacitance_pf=cap_lim - cap_slack, worst_capacitance_limit_pf=cap_lim)
+    rep.gates = _gates(rep, spec, run)
     (work_dir / "report.json").write_text(json.dumps(rep.to_json(), indent=1))
     return rep

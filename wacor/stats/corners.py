@@ -107,8 +107,9 @@ from typing import Sequence
 import numpy as np
 
 from wacor.core import gates
+from wacor.core.errors import BadInput
 from wacor.core.records import (DEVICES, FAST_SIGN, FIGURE_KEYS, Corner, CornerSet, McResult,
-                      figure_key, load, save, split_key)
+                      figure_key, load_stage, save, shown, split_key)
 
 CORNER_NAMES = ("TT", "SS", "FF", "FS", "SF")
 SKEWED = ("SS", "FF", "FS", "SF")
@@ -125,7 +126,7 @@ PLOT_GEOMETRY = "short_wide"
 SKEW_FIGURES = ("nmos_short_wide_ion_a", "pmos_short_wide_ion_a")
 
 
-class CornersError(ValueError):
+class CornersError(BadInput, ValueError):
     """Bad input to the corners stage (missing file, too few dies, NaN, ...)."""
 
 
@@ -552,51 +553,6 @@ def require_named_labels(cs: CornerSet) -> None:
                 f"mean (band +-{LABEL_BAND:.1%}); it is not characterised")
 
 
-# --------------------------------------------------------------------- report
-def notes(cs: CornerSet) -> list[str]:
-    """Facts worth a reader's eye that are not failures: two names that chose the
-    same grid point."""
-    out = []
-    seen: dict[tuple[int, ...], str] = {}
-    for c in cs.corners:
-        key = tuple(c.levels)
-        if key in seen:
-            out.append(f"corners {seen[key]} and {c.name} are the same grid point {list(key)}")
-        else:
-            seen[key] = c.name
-    return out
-
-
-def variance_table(cs: CornerSet, threshold: float) -> str:
-    lines = [f"PCA of the {len(FIGURE_KEYS)} standardised figures (correlation matrix)",
-             f"variance_threshold = {threshold:g}: k_total = {cs.k_total} (total variance), "
-             f"k_skew = {cs.k_skew} (variance of z(NMOS) - z(PMOS) short/wide ION)  ->  "
-             f"k = {cs.k}", "",
-             f"{'comp':>4} {'explained':>10} {'cumulative':>11} {'skew share':>11} "
-             f"{'skew cum.':>10}  kept"]
-    cum = cum_s = 0.0
-    skew = cs.skew_explained_variance or [math.nan] * len(cs.explained_variance)
-    for j, (e, sk) in enumerate(zip(cs.explained_variance, skew)):
-        cum += e
-        cum_s += sk
-        lines.append(f"{j + 1:>4} {e:>10.4f} {cum:>11.4f} {sk:>11.4f} {cum_s:>10.4f}  "
-                     f"{'*' if j < cs.k else ''}")
-    mean = dict(zip(FIGURE_KEYS, cs.mean))
-    lines += ["", "corners (ION shifts: short_wide, relative to the dies' mean; Eq. (4) "
-              "fraction over all 18 figures and over the rule's figures)",
-              f"{'name':<4} {'label':<5} {'eq4 all':>8} {'eq4 rule':>8} {'nmos_ion':>9} "
-              f"{'pmos_ion':>9}  levels  rule"]
-    for c in cs.corners:
-        lines.append(f"{c.name:<4} {c.label:<5} {c.fraction:>8.3f} {c.rule_fraction:>8.3f} "
-                     f"{device_shift(c.figures, mean, 'nmos'):>+9.2%} "
-                     f"{device_shift(c.figures, mean, 'pmos'):>+9.2%}  "
-                     f"{c.levels}  {c.rule}")
-    extra = notes(cs)
-    if extra:
-        lines += ["", "notes"] + [f"- {n}" for n in extra]
-    return "\n".join(lines) + "\n"
-
-
 # ------------------------------------------------------------------ the stage
 def run(cfg, run_dir: Path) -> CornerSet:
     """Read run_dir/mc/mc.json, write run_dir/corners/{corners.json,variance.txt,*.png}."""
@@ -604,16 +560,17 @@ def run(cfg, run_dir: Path) -> CornerSet:
     mc_path = run_dir / "mc" / "mc.json"
     if not mc_path.exists():
         raise CornersError(f"{mc_path} not found: run the mc stage first")
+    mc = load_stage(mc_path, McResult, "mc", run_dir)
     try:
-        mc = load(mc_path, McResult)
-    except (ValueError, KeyError, TypeError) as exc:
-        raise CornersError(f"{mc_path} is not a readable McResult: {exc}") from None
-    y = figure_matrix(mc)
+        y = figure_matrix(mc)
+    except CornersError as exc:   # the file reads but its figures cannot be used
+        raise CornersError(f"{shown(mc_path)}: {exc}; rerun "
+                           f"`wacor mc --force --run {shown(run_dir)}`") from None
     cs = build(y, cfg.variance_threshold)
     out = run_dir / "corners"
     out.mkdir(parents=True, exist_ok=True)
+    from wacor.stats.corners_report import notes, plot, variance_table
     (out / "variance.txt").write_text(variance_table(cs, cfg.variance_threshold))
-    from wacor.stats.corners_plot import plot
     plot(cs, y, out)
     save(out / "corners.json", cs)
     for n in notes(cs):

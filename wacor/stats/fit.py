@@ -23,6 +23,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from wacor.core import gates, records
+from wacor.core.errors import BadInput, simulation_failure
 from wacor.core.kit import DEVICE_TYPES, Kit, open_kit
 from wacor.stats.mc import progress, simulate_figures
 from wacor.stats.models import NINE_PARAMS, build_model_deck, hook_name
@@ -55,7 +56,7 @@ class _Converged(Exception):
     pass
 
 
-class FitError(RuntimeError):
+class FitError(BadInput, RuntimeError):
     """A corner could not be fitted within the playback gate."""
 
 
@@ -200,10 +201,12 @@ def fit_corner(kit: Kit, work_dir: Path, name: str, target: dict[str, float],
     if misses:
         worst = max(misses, key=lambda g: abs(g.value) / g.limit)
         dev = worst.where.split("_", 1)[0]
-        raise FitError(f"corner {name}: device {dev}, figure {worst.where}: playback error "
-                       f"{worst.value:.4g} beyond the gate {worst.limit:g} "
-                       f"(fit residuals, gate units: {res[dev].residual}); "
-                       + "; ".join(str(m) for m in misses))
+        # the fit's simulations could not meet the gate: a simulation failure (exit 3)
+        raise simulation_failure(FitError(
+            f"corner {name}: device {dev}, figure {worst.where}: playback error "
+            f"{worst.value:.4g} beyond the gate {worst.limit:g} "
+            f"(fit residuals, gate units: {res[dev].residual}); "
+            + "; ".join(str(m) for m in misses)))
     cf = CornerFit(corner=name, devices={dev: DeviceFit(params=res[dev].params, playback=pb[dev])
                                          for dev in DEVICE_TYPES})
     info = {dev: {"runs": res[dev].n_runs, "settings": res[dev].n_settings,
@@ -234,7 +237,8 @@ def run(cfg, run_dir: Path) -> dict[str, CornerFit]:
     fit/models/<libcorner>/models.lib.sp (tt: the nominal models, no shifts)."""
     kit = open_kit(cfg.kit)
     run_dir = Path(run_dir)
-    cs: CornerSet = records.load(run_dir / "corners" / "corners.json", CornerSet)
+    cs: CornerSet = records.load_stage(run_dir / "corners" / "corners.json", CornerSet,
+                                       "corners", run_dir)
     by_name = {c.name: c for c in cs.corners}
     if "TT" not in by_name:
         raise FitError(f"{run_dir / 'corners' / 'corners.json'} has no TT corner")

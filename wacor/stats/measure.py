@@ -21,8 +21,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from wacor.core.errors import ToolFailure
 
-class MeasureError(ValueError):
+
+class MeasureError(ToolFailure, ValueError):
     """The I-V arrays cannot give a figure (too short, not uniform, no gm peak...)."""
 
 

@@ -55,20 +55,19 @@ Public:
 from __future__ import annotations
 
 import hashlib
-import itertools
 import json
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
-
 from wacor.core import gates
 from wacor.char.extract import parse_subckts
 from wacor.core.spice import SpiceError, render, run_ngspice
+from wacor.signoff.refs.reffunction import RefError, side_inputs
+
 
 DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
-
 DECK = "ref_edge.sp"
 T_START_S = 50e-12           # the input edge starts here (DC operating point before)
 TSTEP_S = 1e-12              # maximum time step
@@ -82,142 +81,14 @@ MAX_RUNS = 4                 # ... at most this many runs per point
 STOP_GRID_S = 10e-12         # stop times on a 10 ps grid (see _stop_time)
 MAX_WORKERS = 3              # never more ngspice processes at once from here
 
+
 # sky130 pg pin names, used when the caller gives no pg_pins (name -> pg_type)
 DEFAULT_PG = {"VPWR": "primary_power", "VPB": "nwell", "VGND": "primary_ground",
               "VNB": "pwell"}
+
+
 _POWER = ("primary_power", "nwell", "backup_power")
 _GROUND = ("primary_ground", "pwell", "backup_ground")
-
-
-class RefError(RuntimeError):
-    """The reference cannot be set up for an arc (function, pins, edges)."""
-
-
-# ====================================================================== functions
-_FTOK = re.compile(r"\s*(?:(?P<id>[A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?)|(?P<const>[01])"
-                   r"|(?P<op>[!&|^*+()'])|(?P<bad>\S))")
-_CACHE: dict[str, tuple] = {}
-
-
-def _translate(text: str) -> tuple[str, list[str]]:
-    """A Liberty boolean function as a Python expression over v0, v1, ... (0/1 ints)."""
-    out: list[str] = []
-    names: list[str] = []
-    prev_operand = False          # the previous token ends an operand
-    for m in _FTOK.finditer(text):
-        if m.group("bad"):
-            raise ValueError(f"function {text!r}: unexpected {m.group('bad')!r}")
-        if m.group("id") or m.group("const"):
-            if prev_operand:
-                out.append("&")                       # adjacency is AND
-            if m.group("id"):
-                name = m.group("id")
-                if name not in names:
-                    names.append(name)
-                out.append(f"v{names.index(name)}")
-            else:
-                out.append(m.group("const"))
-            prev_operand = True
-            continue
-        op = m.group("op")
-        if op in "!(" and prev_operand:
-            out.append("&")
-        if op == "!":
-            out.append("~")
-            prev_operand = False
-        elif op == "(":
-            out.append("(")
-            prev_operand = False
-        elif op == ")":
-            out.append(")")
-            prev_operand = True
-        elif op == "'":                               # postfix NOT of the last operand
-            if not prev_operand or not out:
-                raise ValueError(f"function {text!r}: ' follows no operand")
-            k = len(out) - 1
-            if out[k] == ")":
-                depth = 0
-                for k in range(len(out) - 1, -1, -1):
-                    depth += {")": 1, "(": -1}.get(out[k], 0)
-                    if depth == 0:
-                        break
-            while k > 0 and out[k - 1] == "~":        # a prefix NOT belongs to the operand
-                k -= 1
-            out[k:] = ["(~"] + out[k:] + [")"]
-        else:                                         # binary operators
-            out.append({"&": "&", "*": "&", "|": "|", "+": "|", "^": "^"}[op])
-            prev_operand = False
-    if not out:
-        raise ValueError("empty function")
-    return " ".join(out), names
-
-
-def _compiled(text: str):
-    if text not in _CACHE:
-        expr, names = _translate(text)
-        try:
-            code = compile(f"({expr}) & 1", f"<liberty function {text!r}>", "eval")
-        except SyntaxError as exc:
-            raise ValueError(f"function {text!r}: not a boolean expression ({exc.msg})") \
-                from None
-        _CACHE[text] = (code, names)
-    return _CACHE[text]
-
-
-def function_pins(function: str) -> list[str]:
-    """The pin names a Liberty function uses, in order of appearance."""
-    return list(_compiled(function)[1])
-
-
-def eval_function(function: str, levels: dict[str, int]) -> int:
-    """The Liberty function's value (0/1) for pin levels (0/1)."""
-    code, names = _compiled(function)
-    missing = [n for n in names if n not in levels]
-    if missing:
-        raise ValueError(f"function {function!r}: no level for {missing}")
-    env = {f"v{k}": int(levels[n]) & 1 for k, n in enumerate(names)}
-    return int(eval(code, {"__builtins__": {}}, env))  # noqa: S307 (our own translation)
-
-
-def side_inputs(function: str, related_pin: str, inputs: list[str],
-                when: str = "") -> dict[str, int]:
-    """Levels of the other inputs under which `related_pin` toggles the output.
-
-    See the module doc for the rule (non-controlling values first, then pin order with
-    0 before 1). Raises RefError when no assignment lets the related pin through.
-    """
-    unknown = [p for p in function_pins(function) if p not in inputs]
-    if when:
-        unknown += [p for p in function_pins(when) if p not in inputs]
-    if unknown:
-        raise RefError(f"function {function!r} / when {when!r} names {sorted(set(unknown))}, "
-                       f"not among the inputs {inputs}")
-    if related_pin not in inputs:
-        raise RefError(f"{related_pin} is not among the inputs {inputs}")
-    others = [p for p in inputs if p != related_pin]
-    cands: list[tuple[int, ...]] = []
-    for levels in itertools.product((0, 1), repeat=len(others)):
-        env = dict(zip(others, levels))
-        out = [eval_function(function, {**env, related_pin: x}) for x in (0, 1)]
-        if out[0] == out[1]:
-            continue
-        if when and not all(eval_function(when, {**env, related_pin: x}) for x in (0, 1)):
-            continue
-        cands.append(levels)
-    if not cands:
-        raise RefError(f"no levels of {others} let {related_pin} toggle {function!r}"
-                       + (f" when {when!r}" if when else ""))
-    nonctrl: list[int | None] = []
-    for k in range(len(others)):
-        n1 = sum(c[k] for c in cands)
-        n0 = len(cands) - n1
-        nonctrl.append(1 if n1 > n0 else 0 if n0 > n1 else None)
-
-    def score(c):
-        return sum(1 for k, v in enumerate(c) if nonctrl[k] is not None and v == nonctrl[k])
-    best = max(score(c) for c in cands)
-    chosen = min(c for c in cands if score(c) == best)   # pin order, 0 before 1
-    return dict(zip(others, chosen))
 
 
 # ====================================================================== one edge
@@ -302,26 +173,9 @@ def _stop_time(t: float) -> float:
     return math.ceil(t / STOP_GRID_S - 1e-9) * STOP_GRID_S
 
 
-def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_pin: str,
-                  sides: dict, in_edge: str, slew_ns: float, load_pf: float, header,
-                  work_dir: Path, *, pg_pins: dict[str, str] | None = None) -> RefEdge:
-    """One input edge of one arc at one (slew ns, load pF) point, in its own folder.
-
-    cell: full name; netlist: a file with `.subckt <cell>`; models: a model file (or a
-    deck line starting with '.'); sides: level 0/1 of every other input; header: the
-    kit's LibHeader (supply, temperature, trip points, slew derate); pg_pins: port ->
-    pg_type (default: sky130's VPWR/VPB/VGND/VNB). Cached in work_dir/ref.json.
-    Raises SpiceError naming the deck and the point on any failure or missing crossing.
-    """
-    if in_edge not in ("rise", "fall"):
-        raise ValueError(f"in_edge must be rise or fall, not {in_edge!r}")
-    work_dir = Path(work_dir)
-    work_dir.mkdir(parents=True, exist_ok=True)
-    deck_path = work_dir / "ref_edge.sp"
-    tp = _trip(header)
-    pg = dict(pg_pins) if pg_pins is not None else DEFAULT_PG
-    point = (f"cell {cell}, arc {related_pin}->{out_pin}, input {in_edge}, sides "
-             f"{dict(sorted(sides.items()))}, slew {slew_ns:g} ns, load {load_pf:g} pF")
+def _nodes(netlist: Path, cell: str, related_pin: str, out_pin: str, sides: dict,
+           pg: dict[str, str], point: str) -> tuple[list[str], dict[str, str]]:
+    """The subckt's ports in order and the node each one is tied to (rails by pg type)."""
     ports = _ports(netlist, cell)
     nodes, inputs = {}, []
     for p in ports:
@@ -336,53 +190,39 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
     undriven = [p for p in inputs if p != related_pin and p not in sides]
     if undriven or set(sides) - set(inputs):
         raise RefError(f"{point}: sides {sides} do not cover the inputs {inputs}")
+    return ports, nodes
+
+
+def _deck_values(tp: _Trip, in_edge: str, slew_ns: float, load_pf: float, ports, nodes,
+                 related_pin: str, out_pin: str, sides: dict) -> tuple[dict, float]:
+    """The ref_edge.sp values that do not depend on the stop time, and the ramp's end."""
     vdd = tp.vdd
     v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
     span = (tp.upper_pct[in_edge] - tp.lower_pct[in_edge]) / 100.0
-    t_full = slew_ns * 1e-9 * tp.derate / span
-    t_end = T_START_S + t_full
+    t_end = T_START_S + slew_ns * 1e-9 * tp.derate / span
     lo_in = tp.lower_pct[in_edge] / 100 * vdd
     hi_in = tp.upper_pct[in_edge] / 100 * vdd
     a_in, b_in = (lo_in, hi_in) if in_edge == "rise" else (hi_in, lo_in)
     side_src = "\n".join(f"vside_{p.lower()} {nodes[p]} 0 dc {float(lvl) * vdd:.6g}"
                          for p, lvl in sorted(sides.items())) or "* (none)"
-    models_line = _models_line(models)
+    volts = {f"v_{what}_{e}": f"{getattr(tp, f'{what}_pct')[e] / 100 * vdd:.6g}"
+             for what in ("lower", "upper") for e in ("rise", "fall")}
+    return dict(
+        temp_c=f"{tp.temp:g}", vdd_node="vdd", vdd_v=f"{vdd:.6g}", side_sources=side_src,
+        in_node=nodes[related_pin], out_node=nodes[out_pin], v0=f"{v0:.6g}",
+        v1=f"{v1:.6g}", t_start=f"{T_START_S:.6e}", t_end=f"{t_end:.9e}",
+        cload_f=f"{load_pf * 1e-12:.9e}", instance_nodes=" ".join(nodes[p] for p in ports),
+        tstep=f"{TSTEP_S:.3e}", v_in_th=f"{tp.in_pct[in_edge] / 100 * vdd:.6g}",
+        in_dir="RISE" if in_edge == "rise" else "FALL", v_in_a=f"{a_in:.6g}",
+        v_in_b=f"{b_in:.6g}", v_out_th_rise=f"{tp.out_pct['rise'] / 100 * vdd:.6g}",
+        v_out_th_fall=f"{tp.out_pct['fall'] / 100 * vdd:.6g}", **volts), t_end
 
-    def deck_text(tstop: float) -> str:
-        return render(
-            DECKS_DIR / DECK, title=point, models_line=models_line, netlist=Path(netlist).resolve(),
-            temp_c=f"{tp.temp:g}", vdd_node="vdd", vdd_v=f"{vdd:.6g}", side_sources=side_src,
-            in_node=nodes[related_pin], out_node=nodes[out_pin], v0=f"{v0:.6g}",
-            v1=f"{v1:.6g}", t_start=f"{T_START_S:.6e}", t_end=f"{t_end:.9e}",
-            cload_f=f"{load_pf * 1e-12:.9e}",
-            instance_nodes=" ".join(nodes[p] for p in ports), subckt=cell,
-            tstep=f"{TSTEP_S:.3e}", tstop=f"{tstop:.6e}", t_last=f"{tstop - TSTEP_S:.6e}",
-            v_in_th=f"{tp.in_pct[in_edge] / 100 * vdd:.6g}",
-            in_dir="RISE" if in_edge == "rise" else "FALL",
-            v_in_a=f"{a_in:.6g}", v_in_b=f"{b_in:.6g}",
-            v_out_th_rise=f"{tp.out_pct['rise'] / 100 * vdd:.6g}",
-            v_out_th_fall=f"{tp.out_pct['fall'] / 100 * vdd:.6g}",
-            v_lower_rise=f"{tp.lower_pct['rise'] / 100 * vdd:.6g}",
-            v_upper_rise=f"{tp.upper_pct['rise'] / 100 * vdd:.6g}",
-            v_lower_fall=f"{tp.lower_pct['fall'] / 100 * vdd:.6g}",
-            v_upper_fall=f"{tp.upper_pct['fall'] / 100 * vdd:.6g}")
 
-    window = WINDOW_BASE_S + WINDOW_PER_PF_S * max(load_pf, 0.0)
-    first_deck = deck_text(_stop_time(t_end + window))
-    mtext = (Path(models).read_bytes() if models_line.startswith(".include")
-             and Path(models).is_file() else models_line)   # (a missing file: ngspice says)
-    key = _digest(first_deck, mtext, Path(netlist).read_bytes(),
-                  (DECKS_DIR / DECK).read_text(), START_FRAC, SETTLE_FRAC, RAMP_TOL,
-                  WINDOW_GROWTH, MAX_RUNS)
-    cache = work_dir / "ref.json"
-    if cache.exists():
-        try:
-            got = json.loads(cache.read_text())
-            if got.get("key") == key:
-                return RefEdge(**got["edge"])
-        except (ValueError, TypeError, KeyError):
-            pass
-    for attempt in range(MAX_RUNS):
+def _settled_run(deck_text, deck_path: Path, point: str, vdd: float, t_end: float,
+                 window: float) -> tuple[dict, list, float, float, float]:
+    """Run with a growing window until the output settles at the other rail.
+    Returns (measures, failed measures, start rail, end rail, stop time)."""
+    for _ in range(MAX_RUNS):
         tstop = _stop_time(t_end + window)
         deck_path.write_text(deck_text(tstop))
         out = run_ngspice(deck_path, point=point, timeout_s=3600, allow=("Error: measure",))
@@ -401,16 +241,20 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
                                                f"a rail")
         end_rail = vdd - start_rail
         if abs(last - end_rail) <= SETTLE_FRAC * vdd:
-            break
+            return m, failed, start_rail, end_rail, tstop
         crossed = any(k in m for k in ("t_out_rise", "t_out_fall", "t_lower_rise",
                                        "t_upper_rise", "t_lower_fall", "t_upper_fall"))
         if not crossed and abs(last - start_rail) <= SETTLE_FRAC * vdd:
             raise SpiceError(deck_path, point, f"no crossing: the output stays at "
                                                f"{last:.4g} V (it does not toggle)")
         window *= WINDOW_GROWTH
-    else:
-        raise SpiceError(deck_path, point, f"the output did not settle at a rail: "
-                                           f"{m['out_last']:.4g} V at {tstop * 1e9:.4g} ns")
+    raise SpiceError(deck_path, point, f"the output did not settle at a rail: "
+                                       f"{m['out_last']:.4g} V at {tstop * 1e9:.4g} ns")
+
+
+def _edge(m: dict, failed: list, start_rail: float, end_rail: float, tp: _Trip,
+          in_edge: str, slew_ns: float, deck_path: Path, point: str) -> RefEdge:
+    """Delay, transition and pin charge from the measures, each checked."""
     out_edge = "rise" if end_rail > start_rail else "fall"
     need = ["t_in", "ramp", f"t_out_{out_edge}", f"t_lower_{out_edge}",
             f"t_upper_{out_edge}", "q_in"]
@@ -427,13 +271,65 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
     if not span_t > 0:
         raise SpiceError(deck_path, point, f"output {out_edge}: slew thresholds crossed in "
                                            f"the wrong order ({t_lo:.6g}, {t_hi:.6g} s)")
+    swing = tp.vdd if in_edge == "rise" else -tp.vdd
     edge = RefEdge(delay_ns=(m[f"t_out_{out_edge}"] - m["t_in"]) / 1e-9,
                    transition_ns=span_t / tp.derate / 1e-9,
-                   cap_pf=-m["q_in"] / (v1 - v0) / 1e-12, out_edge=out_edge,
-                   out_first_v=first, out_last_v=last, in_edge=in_edge, deck=str(deck_path))
+                   cap_pf=-m["q_in"] / swing / 1e-12, out_edge=out_edge,
+                   out_first_v=m["out_first"], out_last_v=m["out_last"], in_edge=in_edge,
+                   deck=str(deck_path))
     for name in ("delay_ns", "transition_ns", "cap_pf"):
         if not math.isfinite(getattr(edge, name)):
             raise SpiceError(deck_path, point, f"{name} is not finite")
+    return edge
+
+
+def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_pin: str,
+                  sides: dict, in_edge: str, slew_ns: float, load_pf: float, header,
+                  work_dir: Path, *, pg_pins: dict[str, str] | None = None) -> RefEdge:
+    """One input edge of one arc at one (slew ns, load pF) point, in its own folder.
+
+    cell: full name; netlist: a file with `.subckt <cell>`; models: a model file (or a
+    deck line starting with '.'); sides: level 0/1 of every other input; header: the
+    kit's LibHeader (supply, temperature, trip points, slew derate); pg_pins: port ->
+    pg_type (default: sky130's VPWR/VPB/VGND/VNB). Cached in work_dir/ref.json.
+    Raises SpiceError naming the deck and the point on any failure or missing crossing.
+    """
+    if in_edge not in ("rise", "fall"):
+        raise ValueError(f"in_edge must be rise or fall, not {in_edge!r}")
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    deck_path = work_dir / "ref_edge.sp"
+    tp = _trip(header)
+    point = (f"cell {cell}, arc {related_pin}->{out_pin}, input {in_edge}, sides "
+             f"{dict(sorted(sides.items()))}, slew {slew_ns:g} ns, load {load_pf:g} pF")
+    ports, nodes = _nodes(netlist, cell, related_pin, out_pin, sides,
+                          dict(pg_pins) if pg_pins is not None else DEFAULT_PG, point)
+    values, t_end = _deck_values(tp, in_edge, slew_ns, load_pf, ports, nodes, related_pin,
+                                 out_pin, sides)
+    models_line = _models_line(models)
+
+    def deck_text(tstop: float) -> str:
+        return render(DECKS_DIR / DECK, title=point, models_line=models_line,
+                      netlist=Path(netlist).resolve(), subckt=cell, tstop=f"{tstop:.6e}",
+                      t_last=f"{tstop - TSTEP_S:.6e}", **values)
+
+    window = WINDOW_BASE_S + WINDOW_PER_PF_S * max(load_pf, 0.0)
+    mtext = (Path(models).read_bytes() if models_line.startswith(".include")
+             and Path(models).is_file() else models_line)   # (a missing file: ngspice says)
+    key = _digest(deck_text(_stop_time(t_end + window)), mtext, Path(netlist).read_bytes(),
+                  (DECKS_DIR / DECK).read_text(), START_FRAC, SETTLE_FRAC, RAMP_TOL,
+                  WINDOW_GROWTH, MAX_RUNS)
+    cache = work_dir / "ref.json"
+    if cache.exists():
+        try:
+            got = json.loads(cache.read_text())
+            if got.get("key") == key:
+                return RefEdge(**got["edge"])
+        except (ValueError, TypeError, KeyError):
+            pass
+    m, failed, start_rail, end_rail, _ = _settled_run(deck_text, deck_path, point, tp.vdd,
+                                                      t_end, window)
+    edge = _edge(m, failed, start_rail, end_rail, tp, in_edge, slew_ns, deck_path, point)
     cache.write_text(json.dumps({"key": key, "point": point, "edge": asdict(edge)},
                                 indent=1) + "\n")
     return edge
@@ -470,7 +366,7 @@ def _run_all(jobs: list[dict], n_workers: int) -> list[RefEdge]:
 
 def functions_of(liberty: Path) -> dict[str, dict[str, str]]:
     """{cell: {output pin: function}} of a Liberty file (for reference_simulator)."""
-    from wacor.liberty.writer import read_back
+    from wacor.liberty.reader import read_back
     return {c.name: {p.name: p.function for p in c.pins if p.direction == "output"}
             for c in read_back(Path(liberty)).cells}
 
@@ -483,7 +379,7 @@ def functions_of_cells(cells) -> dict[str, dict[str, str]]:
 
 def pg_pins_of(liberty: Path) -> dict[str, dict[str, str]]:
     """{cell: {pg pin: pg_type}} of a Liberty file."""
-    from wacor.liberty.writer import read_back
+    from wacor.liberty.reader import read_back
     return read_back(Path(liberty)).pg_pins
 
 
@@ -534,6 +430,71 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
 
 
 # ====================================================================== a Liberty
+def _cell_jobs(cell, net: Path, models: Path, header, pg, inputs, outputs, points,
+               work_dir: Path) -> tuple[list[dict], list[tuple]]:
+    """One reference run per (arc, grid point, input edge) of a cell."""
+    jobs, meta = [], []
+    for a_idx, arc in enumerate(cell.arcs):
+        func = outputs.get(arc.pin)
+        if not func:
+            raise RefError(f"{cell.name}: output {arc.pin} has no function")
+        sides = side_inputs(func, arc.related_pin, inputs, arc.when)
+        t = arc.cell_rise
+        for i, j in points:
+            if not (0 <= i < len(t.index_1) and 0 <= j < len(t.index_2)):
+                raise RefError(f"{cell.name} {arc.related_pin}->{arc.pin}: no grid point "
+                               f"({i}, {j}) in a {len(t.index_1)}x{len(t.index_2)} table")
+            s, c = t.index_1[i], t.index_2[j]
+            for edge in ("rise", "fall"):
+                meta.append((a_idx, i, j, edge))
+                jobs.append(dict(cell=cell.name, netlist=net, models=models,
+                                 related_pin=arc.related_pin, out_pin=arc.pin,
+                                 sides=sides, in_edge=edge, slew_ns=s, load_pf=c,
+                                 header=header, pg_pins=pg,
+                                 work_dir=_folder(work_dir, cell.name, arc.related_pin,
+                                                  arc.pin, sides, edge, s, c)))
+    return jobs, meta
+
+
+def _point_results(cell, groups, points, ref, got, qmeta) -> list[gates.GateResult]:
+    """OpenSTA's delay and transition of both output edges against the reference's
+    measured output edges (the larger over the arcs of a group, as OpenSTA combines)."""
+    out = []
+    for (rp, pin, idxs, i, j, s, c), val in zip(qmeta, got.values):
+        want: dict[str, list[float]] = {k: [] for k in
+                                        ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}
+        for a in idxs:
+            for edge in ("rise", "fall"):
+                r = ref[(a, i, j, edge)]
+                want[f"delay_{r.out_edge}"].append(r.delay_ns)
+                want[f"slew_{r.out_edge}"].append(r.transition_ns)
+        for key, vals in want.items():
+            where = f"{cell.name} {rp}->{pin} {key} slew[{i}] {s:.6g} ns load[{j}] {c:.6g} pF"
+            out.append(gates.point(getattr(val, key), max(vals) if vals else math.nan, where))
+    return out
+
+
+def _sense_and_cap_results(cell, groups, points, ref, got, inputs) -> list[gates.GateResult]:
+    """Each group's timing_sense against the sense the measured edges show; each input
+    pin's capacitance against the mean charge of its rise and fall runs."""
+    out = []
+    for (rp, pin), idxs in groups.items():
+        senses = {sense_of(ref[(a, i, j, "rise")].out_edge, ref[(a, i, j, "fall")].out_edge)
+                  for a in idxs for i, j in points}
+        ref_sense = senses.pop() if len(senses) == 1 else "non_unate"
+        out.append(gates.sense(got.senses.get((rp, pin), "missing"), ref_sense,
+                               f"{cell.name} {rp}->{pin}"))
+    i0, j0 = points[0]
+    for p in inputs:
+        a = next((k for k, arc in enumerate(cell.arcs) if arc.related_pin == p), None)
+        if a is None:
+            raise RefError(f"{cell.name}: input {p} starts no arc; its capacitance "
+                           f"needs a run of its own (not yet)")
+        cap = (ref[(a, i0, j0, "rise")].cap_pf + ref[(a, i0, j0, "fall")].cap_pf) / 2
+        out.append(gates.capacitance(got.pin_caps.get(p, math.nan), cap, f"{cell.name}/{p}"))
+    return out
+
+
 def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header,
                   work_dir: Path, points=((1, 1), (5, 5)), *,
                   n_workers: int = 2) -> list[gates.GateResult]:
@@ -549,10 +510,9 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
     failure raises SpiceError, an OpenSTA warning raises sta.StaError.
     """
     from wacor.signoff.tools import sta
-    from wacor.liberty.writer import read_back
+    from wacor.liberty.reader import read_back
 
-    liberty = Path(liberty)
-    work_dir = Path(work_dir)
+    liberty, work_dir = Path(liberty), Path(work_dir)
     lib = read_back(liberty)
     results: list[gates.GateResult] = []
     for cell in lib.cells:
@@ -565,28 +525,9 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
         net_inputs = _inputs(net, cell.name, outputs, pg)
         if sorted(net_inputs) != sorted(inputs):
             raise RefError(f"{cell.name}: Liberty inputs {inputs}, netlist inputs {net_inputs}")
-        jobs, meta = [], []
-        for a_idx, arc in enumerate(cell.arcs):
-            func = outputs.get(arc.pin)
-            if not func:
-                raise RefError(f"{cell.name}: output {arc.pin} has no function")
-            sides = side_inputs(func, arc.related_pin, inputs, arc.when)
-            t = arc.cell_rise
-            for i, j in points:
-                if not (0 <= i < len(t.index_1) and 0 <= j < len(t.index_2)):
-                    raise RefError(f"{cell.name} {arc.related_pin}->{arc.pin}: no grid point "
-                                   f"({i}, {j}) in a {len(t.index_1)}x{len(t.index_2)} table")
-                s, c = t.index_1[i], t.index_2[j]
-                for edge in ("rise", "fall"):
-                    meta.append((a_idx, i, j, edge))
-                    jobs.append(dict(cell=cell.name, netlist=net, models=models,
-                                     related_pin=arc.related_pin, out_pin=arc.pin,
-                                     sides=sides, in_edge=edge, slew_ns=s, load_pf=c,
-                                     header=header, pg_pins=pg,
-                                     work_dir=_folder(work_dir, cell.name, arc.related_pin,
-                                                      arc.pin, sides, edge, s, c)))
+        jobs, meta = _cell_jobs(cell, net, models, header, pg, inputs, outputs, points,
+                                work_dir)
         ref = dict(zip(meta, _run_all(jobs, n_workers)))
-        # the reference per (related pin, pin) group and point, by measured output edge
         groups: dict[tuple[str, str], list[int]] = {}
         for a_idx, arc in enumerate(cell.arcs):
             groups.setdefault((arc.related_pin, arc.pin), []).append(a_idx)
@@ -598,35 +539,6 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
                 qmeta.append((rp, pin, idxs, i, j, t.index_1[i], t.index_2[j]))
         got = sta.cell_timing(liberty, cell.name, inputs, list(outputs), queries,
                               work_dir / "sta" / cell.name)
-        for (rp, pin, idxs, i, j, s, c), val in zip(qmeta, got.values):
-            want: dict[str, list[float]] = {k: [] for k in
-                                            ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}
-            for a in idxs:
-                for edge in ("rise", "fall"):
-                    r = ref[(a, i, j, edge)]
-                    want[f"delay_{r.out_edge}"].append(r.delay_ns)
-                    want[f"slew_{r.out_edge}"].append(r.transition_ns)
-            for key, vals in want.items():
-                where = (f"{cell.name} {rp}->{pin} {key} slew[{i}] {s:.6g} ns "
-                         f"load[{j}] {c:.6g} pF")
-                results.append(gates.point(getattr(val, key), max(vals) if vals else math.nan,
-                                           where))
-        for (rp, pin), idxs in groups.items():
-            senses = set()
-            for a in idxs:
-                for i, j in points:
-                    senses.add(sense_of(ref[(a, i, j, "rise")].out_edge,
-                                        ref[(a, i, j, "fall")].out_edge))
-            ref_sense = senses.pop() if len(senses) == 1 else "non_unate"
-            results.append(gates.sense(got.senses.get((rp, pin), "missing"), ref_sense,
-                                       f"{cell.name} {rp}->{pin}"))
-        i0, j0 = points[0]
-        for p in inputs:
-            a = next((k for k, arc in enumerate(cell.arcs) if arc.related_pin == p), None)
-            if a is None:
-                raise RefError(f"{cell.name}: input {p} starts no arc; its capacitance "
-                               f"needs a run of its own (not yet)")
-            cap = (ref[(a, i0, j0, "rise")].cap_pf + ref[(a, i0, j0, "fall")].cap_pf) / 2
-            results.append(gates.capacitance(got.pin_caps.get(p, math.nan), cap,
-                                             f"{cell.name}/{p}"))
+        results += _point_results(cell, groups, points, ref, got, qmeta)
+        results += _sense_and_cap_results(cell, groups, points, ref, got, inputs)
     return results

@@ -16,13 +16,14 @@ from pathlib import Path
 
 from wacor.core import gates
 from wacor.core.tool import run_logged
+from wacor.core.errors import ToolFailure
 
 STA_DIR = Path(__file__).resolve().parent / "sta"
 STA_EXE = "sta"
 _NOISE = re.compile(r"warning|error", re.IGNORECASE)
 
 
-class StaError(RuntimeError):
+class StaError(ToolFailure, RuntimeError):
     """OpenSTA exited non-zero or printed a Warning/Error line."""
 
     def __init__(self, script: str, detail: str, lines: list[str] | None = None):

@@ -30,6 +30,7 @@ from wacor.core import gates
 from wacor.liberty.kitlib import parse_liberty
 from wacor.core.tool import run_logged
 from wacor.signoff.tools.sta import noise_lines  # one rule for every tool log: "warning"/"error", any case
+from wacor.core.errors import ToolFailure
 
 YOSYS_DIR = Path(__file__).resolve().parent / "yosys"
 DESIGNS_DIR = Path(__file__).resolve().parents[1] / "designs"
@@ -51,7 +52,7 @@ GENLIB_HELPERS = (
 NAND2_CELLS = (("nand2", {"A": "A", "B": "B"}), ("nand3", {"A": "A", "B": "B", "C": "B"}),
                ("nand4", {"A": "A", "B": "B", "C": "B", "D": "B"}))
 
-class YosysError(RuntimeError):
+class YosysError(ToolFailure, RuntimeError):
     def __init__(self, script: str, detail: str, lines: list[str] | None = None):
         self.script = script
         self.lines = lines or []

@@ -1,13 +1,17 @@
-"""Plots of the `corners` stage: NMOS vs PMOS short/wide ION and VT, the dies, the
-bivariate 3-sigma ellipse, every grid point and each corner marked name/label."""
+"""What the `corners` stage shows a reader: variance.txt (the PCA, k and the corners
+with both Eq. (4) fractions), notes, and the plots (NMOS vs PMOS short/wide ION and
+VT: the dies, the bivariate 3-sigma ellipse, every grid point, each corner marked
+name/label)."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import numpy as np
 
-from wacor.stats.corners import PLOT_GEOMETRY, grid_levels, scale_levels, to_figures
 from wacor.core.records import FIGURE_KEYS, CornerSet, figure_key
+from wacor.stats.corners import (PLOT_GEOMETRY, device_shift, grid_levels, scale_levels,
+                                 to_figures)
 
 
 def _ellipse(a: np.ndarray, b: np.ndarray, nsig: float = 3.0, n: int = 200) -> np.ndarray:
@@ -63,3 +67,47 @@ def plot(cs: CornerSet, dies_y: np.ndarray, out_dir: Path) -> list[Path]:
         fig.savefig(path)
         out.append(path)
     return out
+
+
+def notes(cs: CornerSet) -> list[str]:
+    """Facts worth a reader's eye that are not failures: two names that chose the
+    same grid point."""
+    out = []
+    seen: dict[tuple[int, ...], str] = {}
+    for c in cs.corners:
+        key = tuple(c.levels)
+        if key in seen:
+            out.append(f"corners {seen[key]} and {c.name} are the same grid point {list(key)}")
+        else:
+            seen[key] = c.name
+    return out
+
+
+def variance_table(cs: CornerSet, threshold: float) -> str:
+    lines = [f"PCA of the {len(FIGURE_KEYS)} standardised figures (correlation matrix)",
+             f"variance_threshold = {threshold:g}: k_total = {cs.k_total} (total variance), "
+             f"k_skew = {cs.k_skew} (variance of z(NMOS) - z(PMOS) short/wide ION)  ->  "
+             f"k = {cs.k}", "",
+             f"{'comp':>4} {'explained':>10} {'cumulative':>11} {'skew share':>11} "
+             f"{'skew cum.':>10}  kept"]
+    cum = cum_s = 0.0
+    skew = cs.skew_explained_variance or [math.nan] * len(cs.explained_variance)
+    for j, (e, sk) in enumerate(zip(cs.explained_variance, skew)):
+        cum += e
+        cum_s += sk
+        lines.append(f"{j + 1:>4} {e:>10.4f} {cum:>11.4f} {sk:>11.4f} {cum_s:>10.4f}  "
+                     f"{'*' if j < cs.k else ''}")
+    mean = dict(zip(FIGURE_KEYS, cs.mean))
+    lines += ["", "corners (ION shifts: short_wide, relative to the dies' mean; Eq. (4) "
+              "fraction over all 18 figures and over the rule's figures)",
+              f"{'name':<4} {'label':<5} {'eq4 all':>8} {'eq4 rule':>8} {'nmos_ion':>9} "
+              f"{'pmos_ion':>9}  levels  rule"]
+    for c in cs.corners:
+        lines.append(f"{c.name:<4} {c.label:<5} {c.fraction:>8.3f} {c.rule_fraction:>8.3f} "
+                     f"{device_shift(c.figures, mean, 'nmos'):>+9.2%} "
+                     f"{device_shift(c.figures, mean, 'pmos'):>+9.2%}  "
+                     f"{c.levels}  {c.rule}")
+    extra = notes(cs)
+    if extra:
+        lines += ["", "notes"] + [f"- {n}" for n in extra]
+    return "\n".join(lines) + "\n"

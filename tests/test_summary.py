@@ -1,0 +1,67 @@
+"""The end-of-run summary (issue 6, item 5), from a hand-made sign-off report."""
+from wacor.summary import summary, summary_of_run
+
+
+def arc(delay_err, slew_err):
+    return {"where": "u1", "load_pf": 0.02, "sta_delay_ns": 0.2, "spice_delay_ns": 0.2,
+            "delay_err": delay_err, "sta_slew_ns": 0.2, "spice_slew_ns": 0.2,
+            "slew_err": slew_err}
+
+
+def sec(**info):
+    return {"ok": True, "checks": 2, "misses": [], **info}
+
+
+def _report(ok=True):
+    rep = {"config": "t", "ok": ok, "pca": {
+        "k": 7, "k_total": 4, "k_skew": 7,
+        "ion_shifts": {"TT": {"nmos": 0.0, "pmos": 0.0},
+                       "SS": {"nmos": -0.085, "pmos": -0.142},
+                       "FS": {"nmos": 0.041, "pmos": -0.091}}},
+        "sections": {
+            "labels": sec(labels={"TT": "TT", "SS": "SS", "FS": "FS"}),
+            "playback": sec(epSS={"worst_of_gate": 0.024}, epFS={"worst_of_gate": 0.041}),
+            "playback_independent": sec(epSS={"worst_of_gate": 0.03}),
+            "sta_read": sec(libraries=["lib__epSS_025C_1v80.lib", "lib__tt_025C_1v80.lib"]),
+            "kit_median": sec(family_medians={"tt": {"extracted": 0.066, "plain": 0.159},
+                                              "kit_tt": {"extracted": 0.085, "plain": 0.092}}),
+            "offgrid_tt": sec(worst={"ratio_of_allowed": 0.82}, worst_vs_brief_point_bound=1.64),
+            "path_tt": sec(arcs=[arc(0.01, -0.039), arc(-0.026, 0.02)], path={"err": 0.064}),
+            "mcmm": sec(setup_slack_ns=2.855, setup_corner="epSS", hold_slack_ns=1.574,
+                        hold_corner="epFF")}}
+    if not ok:
+        rep["sections"]["offgrid_tt"]["misses"] = ["offgrid tt: 1.2 of the bound"]
+    return rep
+
+
+def test_summary_has_the_headline_figures(tmp_path):
+    text = summary(_report(), tmp_path / "r")
+    lines = text.splitlines()
+    assert lines[0] == "sign-off PASS: 0 of 16 checks missed (t)"
+    assert lines[1].startswith("Liberty: ")     # none on disk: the ones sign-off read
+    assert lines[1].endswith("r/liberty/lib__{epSS,tt}_025C_1v80.lib (2 files)")
+    assert "signoff/report.md" in lines[2]
+    assert "k = 7 (k_total 4, k_skew 7)" in text
+    assert "SS=SS NMOS -8.5 % PMOS -14.2 %; FS=FS NMOS +4.1 % PMOS -9.1 %" in text
+    assert "worst playback, share of the gate: 0.041 (epFS); independent deck 0.030 (epSS)" in text
+    assert "extracted 6.6 %, plain 15.9 %" in text
+    assert "tt 0.82 / 1.64" in text
+    assert "tt 2.6 % / 3.9 %, +6.4 %" in text
+    assert "worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF" in text
+    assert len(lines) <= 12
+
+
+def test_a_failed_sign_off_says_fail_and_where(tmp_path):
+    text = summary(_report(ok=False), tmp_path)
+    assert text.startswith("sign-off FAIL: 1 of 16 checks missed (t)\nmissed: offgrid_tt (1)")
+
+
+def test_summary_lists_the_libraries_written(tmp_path):
+    (tmp_path / "liberty").mkdir()
+    for c in ("tt", "epFF"):
+        (tmp_path / "liberty" / f"x__{c}_025C_1v80.lib").write_text("")
+    assert "x__{epFF,tt}_025C_1v80.lib (2 files)" in summary(_report(), tmp_path)
+
+
+def test_no_report_no_summary(tmp_path):
+    assert summary_of_run(tmp_path) is None

@@ -1,0 +1,178 @@
+"""Planted faults on a written Liberty text (rise and fall swapped, a unit off by 1000,
+a wrong timing_sense) and the check that catches each by value on its arc."""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+from wacor.core import gates
+from wacor.core.records import CellChar, TimingArc
+from wacor.liberty.writer import _num
+
+
+# ------------------------------------------------------------------ planted faults
+FAULTS = ("swap_rise_fall", "table_in_ps", "cap_in_ff", "wrong_sense")
+
+
+def _block_end(text: str, open_brace: int) -> int:
+    depth = 0
+    for i in range(open_brace, len(text)):
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return i + 1
+    raise ValueError("unbalanced braces")
+
+
+def _find_block(text: str, start: int, end: int, head: str) -> tuple[int, int]:
+    m = re.compile(head).search(text, start, end)
+    if not m:
+        raise ValueError(f"no block {head!r}")
+    ob = text.index("{", m.start())
+    return m.start(), _block_end(text, ob)
+
+
+def _timing_span(text: str, cell: str, related_pin: str, pin: str) -> tuple[int, int]:
+    c0, c1 = _find_block(text, 0, len(text), r'cell \("' + re.escape(cell) + r'"\) \{')
+    p0, p1 = _find_block(text, c0, c1, r'pin \("' + re.escape(pin) + r'"\) \{')
+    pos = p0
+    while True:
+        t0, t1 = _find_block(text, pos, p1, r"timing \(\) \{")
+        if f'related_pin : "{related_pin}";' in text[t0:t1]:
+            return t0, t1
+        pos = t1
+
+
+def plant_fault(text: str, fault: str, cell: str, related_pin: str, pin: str) -> str:
+    """A copy of a written library with one fault planted on one arc.
+
+    swap_rise_fall: the arc's cell_rise and cell_fall tables trade places.
+    table_in_ps:    the arc's cell_rise values are written in ps (x1000) under time_unit 1ns.
+    cap_in_ff:      the arc's related input pin capacitance is written in fF (x1000).
+    wrong_sense:    the arc's timing_sense flipped (negative <-> positive unate).
+    """
+    if fault == "cap_in_ff":
+        c0, c1 = _find_block(text, 0, len(text), r'cell \("' + re.escape(cell) + r'"\) \{')
+        p0, p1 = _find_block(text, c0, c1, r'pin \("' + re.escape(related_pin) + r'"\) \{')
+        blk = text[p0:p1]
+        new = re.sub(r"capacitance : (\S+);",
+                     lambda m: f"capacitance : {_num(float(m.group(1)) * 1000)};", blk, count=1)
+        if new == blk:
+            raise ValueError("no capacitance to plant on")
+        return text[:p0] + new + text[p1:]
+    t0, t1 = _timing_span(text, cell, related_pin, pin)
+    blk = text[t0:t1]
+    if fault == "swap_rise_fall":
+        new = (blk.replace("cell_rise (", "@@R@@").replace("cell_fall (", "cell_rise (")
+               .replace("@@R@@", "cell_fall ("))
+    elif fault == "wrong_sense":
+        flip = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+        m = re.search(r'timing_sense : "(\w+)";', blk)
+        if not m or m.group(1) not in flip:
+            raise ValueError(f"cannot flip sense {m.group(1) if m else None}")
+        new = blk.replace(m.group(0), f'timing_sense : "{flip[m.group(1)]}";')
+    elif fault == "table_in_ps":
+        g0, g1 = _find_block(blk, 0, len(blk), r"cell_rise \(")
+        tab = blk[g0:g1]
+        v = tab.index("values (")
+        vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
+                      lambda m: _num(float(m.group(0)) * 1000), tab[v + len("values ("):])
+        new = blk[:g0] + tab[:v + len("values (")] + vals + blk[g1:]
+    else:
+        raise ValueError(f"unknown fault {fault!r}; known {FAULTS}")
+    if new == blk:
+        raise ValueError(f"fault {fault} changed nothing")
+    return text[:t0] + new + text[t1:]
+
+
+# ------------------------------------------------------------------ checks
+def _rf_index(n: int, i: int) -> tuple[int, int]:
+    """Grid point i: the input rises with slew index i and falls with n-1-i, so every
+    table entry is read once through each edge and a wrong sense reads another entry."""
+    return i, n - 1 - i
+
+
+def expected_arc_values(arcs: list[TimingArc], i_rise: int, i_fall: int, j: int) -> dict:
+    """What a correct library gives for one (related_pin, pin) pair when the input
+    rises with slew index i_rise and falls with i_fall, at load index j: the output
+    rise/fall delay and slew, the largest over the pair's arcs (as OpenSTA takes)."""
+    out = {}
+    for edge, dtab, stab in (("rise", "cell_rise", "rise_transition"),
+                             ("fall", "cell_fall", "fall_transition")):
+        d, s = [], []
+        for a in arcs:
+            same, other = (i_rise, i_fall) if edge == "rise" else (i_fall, i_rise)
+            rows = {"positive_unate": [same], "negative_unate": [other],
+                    "non_unate": [i_rise, i_fall]}[a.timing_sense]
+            d += [getattr(a, dtab).values[i][j] for i in rows]
+            s += [getattr(a, stab).values[i][j] for i in rows]
+        out[f"delay_{edge}"] = max(d)
+        out[f"slew_{edge}"] = max(s)
+    return out
+
+
+def combined_sense(arcs: list[TimingArc]) -> str:
+    senses = {a.timing_sense for a in arcs}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def arc_groups(cell: CellChar) -> dict[tuple[str, str], list[TimingArc]]:
+    groups: dict[tuple[str, str], list[TimingArc]] = {}
+    for a in cell.arcs:
+        groups.setdefault((a.related_pin, a.pin), []).append(a)
+    return groups
+
+
+def check_liberty_against(reference_cells: list[CellChar], liberty_path: Path,
+                          work_dir: Path | None = None) -> list[gates.GateResult]:
+    """Read `liberty_path` with OpenSTA and hold it to an independent reference.
+
+    For every arc of every reference cell, at every point of the reference's grid
+    (input rise slew index i, fall slew index n-1-i, every load), OpenSTA's delay and
+    slew of both output edges are checked with gates.point; the arc's timing sense is
+    checked exactly (gate 'sense', 0 = same); each input capacitance is checked
+    relatively with gates.capacitance (5 %).
+    Returns every result (ok or not); a tool warning/error raises sta.StaError.
+    OpenSTA's files go to work_dir (a temporary folder when None).
+    """
+    from wacor.signoff.tools import sta
+
+    if work_dir is None:
+        import tempfile
+        with tempfile.TemporaryDirectory(prefix="wacor_libcheck_") as tmp:
+            return check_liberty_against(reference_cells, liberty_path, Path(tmp))
+    results: list[gates.GateResult] = []
+    work_dir = Path(work_dir)
+    for cell in reference_cells:
+        groups = arc_groups(cell)
+        queries, expect = [], []
+        for (rp, pin), arcs in groups.items():
+            tab = arcs[0].cell_rise
+            n1, n2 = len(tab.index_1), len(tab.index_2)
+            for i in range(n1):
+                ir, ifall = _rf_index(n1, i)
+                for j in range(n2):
+                    queries.append(sta.ArcQuery(rp, pin, tab.index_1[ir], tab.index_1[ifall],
+                                                tab.index_2[j]))
+                    expect.append((rp, pin, ir, ifall, j, expected_arc_values(arcs, ir, ifall, j)))
+        inputs = [p.name for p in cell.pins if p.direction == "input"]
+        outputs = [p.name for p in cell.pins if p.direction == "output"]
+        got = sta.cell_timing(liberty_path, cell.name, inputs, outputs, queries,
+                              work_dir / cell.name)
+        for (rp, pin, ir, ifall, j, exp), val in zip(expect, got.values):
+            for key, ref in exp.items():
+                where = (f"{cell.name} {rp}->{pin} {key} "
+                         f"slew_rise[{ir}] slew_fall[{ifall}] load[{j}]")
+                results.append(gates.point(getattr(val, key), ref, where))
+        for (rp, pin), arcs in groups.items():
+            want = combined_sense(arcs)
+            have = got.senses.get((rp, pin), "missing")
+            results.append(gates.sense(have, want, f"{cell.name} {rp}->{pin}"))
+        for p in cell.pins:
+            if p.direction != "input":
+                continue
+            results.append(gates.capacitance(got.pin_caps.get(p.name, math.nan),
+                                             p.capacitance_pf, f"{cell.name}/{p.name}"))
+    return results

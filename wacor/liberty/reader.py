@@ -1,0 +1,97 @@
+"""Our own Liberty files read back (through liberty/parse.py) into CellChar records in
+ns and pF, and the record comparison the writer's round trip is held to."""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+from wacor.liberty.kitlib import DELAY_TABLES, Group, LibHeader, floats, parse_liberty
+from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
+from wacor.liberty.writer import _cap_factor, _time_factor
+
+
+# ------------------------------------------------------------------ reader
+@dataclass
+class ReadBack:
+    """A written library read back with kitlib.parse_liberty, in ns and pF."""
+    name: str
+    attrs: dict[str, str]
+    capacitive_load_unit: tuple[float, str]
+    operating_conditions: dict[str, dict[str, str]]
+    voltage_map: list[tuple[str, float]]
+    cells: list[CellChar]
+    max_capacitance_pf: dict[str, dict[str, float]] = field(default_factory=dict)
+    pg_pins: dict[str, dict[str, str]] = field(default_factory=dict)
+
+
+_COMMENT = re.compile(r"/\* wacor corner=(\S+) netlist_kind=(\S+?):")
+
+
+def read_back(path: Path) -> ReadBack:
+    """Read a library written by write_liberty back into CellChar records.
+
+    TimingArc.side_inputs are not part of Liberty and come back empty.
+    """
+    text = Path(path).read_text()
+    top = parse_liberty(text)
+    m = _COMMENT.search(text)
+    corner, kind = (m.group(1), m.group(2)) if m else ("", "")
+    cap = top.complex["capacitive_load_unit"][0]
+    hdr = LibHeader(library=top.name, attrs=dict(top.attrs),
+                    capacitive_load_unit=(float(cap[0]), cap[1]),
+                    operating_conditions={}, voltage_map=[], templates={})
+    tf = _time_factor(hdr)
+    cf = _cap_factor(hdr)
+    cells: list[CellChar] = []
+    maxcap: dict[str, dict[str, float]] = {}
+    pgs: dict[str, dict[str, str]] = {}
+    for g in top.sub("cell"):
+        pins: list[PinChar] = []
+        arcs: list[TimingArc] = []
+        for p in g.sub("pin"):
+            d = p.attrs.get("direction", "")
+            pins.append(PinChar(name=p.name, direction=d,
+                                capacitance_pf=float(p.attrs.get("capacitance", 0)) / cf,
+                                function=p.attrs.get("function", "")))
+            if "max_capacitance" in p.attrs:
+                maxcap.setdefault(g.name, {})[p.name] = float(p.attrs["max_capacitance"]) / cf
+            for t in p.sub("timing"):
+                tabs = {tg.kind: _read_table(tg, tf, cf) for tg in t.groups
+                        if tg.kind in DELAY_TABLES}
+                arcs.append(TimingArc(related_pin=t.attrs.get("related_pin", ""), pin=p.name,
+                                      timing_sense=t.attrs.get("timing_sense", ""),
+                                      when=t.attrs.get("when", ""), **tabs))
+        pgs[g.name] = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
+        cells.append(CellChar(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
+                              arcs=arcs, netlist_kind=kind, corner=corner))
+    return ReadBack(
+        name=top.name, attrs=dict(top.attrs), capacitive_load_unit=(float(cap[0]), cap[1]),
+        operating_conditions={o.name: dict(o.attrs) for o in top.sub("operating_conditions")},
+        voltage_map=[(a[0], float(a[1])) for a in top.complex.get("voltage_map", [])],
+        cells=cells, max_capacitance_pf=maxcap, pg_pins=pgs)
+
+
+def _read_table(g: Group, tf: float, cf: float) -> Table2D:
+    return Table2D(index_1=[x / tf for x in floats(g.complex["index_1"][0][0])],
+                   index_2=[x / cf for x in floats(g.complex["index_2"][0][0])],
+                   values=[[v / tf for v in floats(r)] for r in g.complex["values"][0]])
+
+
+def records_equal(a: list[CellChar], b: list[CellChar], rel: float = 1e-9) -> bool:
+    """Records equal up to float formatting (side_inputs, not in Liberty, ignored)."""
+    def norm(cells):
+        return [replace(c, arcs=[replace(x, side_inputs={}) for x in c.arcs]) for c in cells]
+
+    def close(x, y):
+        if isinstance(x, float) or isinstance(y, float):
+            return math.isclose(float(x), float(y), rel_tol=rel, abs_tol=1e-15)
+        if isinstance(x, (list, tuple)):
+            return len(x) == len(y) and all(close(u, v) for u, v in zip(x, y))
+        if isinstance(x, dict):
+            return x.keys() == y.keys() and all(close(x[k], y[k]) for k in x)
+        if hasattr(x, "__dataclass_fields__"):
+            return type(x) is type(y) and all(close(getattr(x, f), getattr(y, f))
+                                              for f in x.__dataclass_fields__)
+        return x == y
+    return close(norm(a), norm(b))

@@ -1,0 +1,322 @@
+"""Files the path check reads, independently of OpenSTA: cell subckts (and the
+renamed copies write_path_spice needs), the Liberty pins, the routed Verilog, and the
+SPEF, turned into each arc's RC load network."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Sequence
+from wacor.liberty.kitlib import LibHeader, read_kit_library
+from wacor.signoff.pathrecords import PathCheckError
+
+
+SHORT_MIN_OHM = 1e-3          # ngspice 45 stops on OpenSTA's 1e-4 ohm shorts (kit-facts)
+
+
+# ------------------------------------------------------------------ file readers
+def read_subckts(paths: Sequence[Path]) -> dict[str, list[str]]:
+    """Every .subckt in the files: name -> its lines (continuations joined)."""
+    subs: dict[str, list[str]] = {}
+    for p in paths:
+        cur: list[str] | None = None
+        logical: list[str] = []
+        for raw in Path(p).read_text().splitlines():
+            if raw.startswith("+") and logical:
+                logical[-1] += " " + raw[1:].strip()
+            else:
+                logical.append(raw.rstrip())
+        for line in logical:
+            w = line.split()
+            if not w:
+                continue
+            head = w[0].lower()
+            if head == ".subckt":
+                if w[1] in subs:
+                    raise PathCheckError("netlist", p, "cells",
+                                         f".subckt {w[1]} is defined twice in {list(paths)}")
+                cur = [line]
+                subs[w[1]] = cur
+                continue
+            if cur is not None:
+                cur.append(line)
+                if head == ".ends":
+                    cur = None
+    return subs
+
+
+def _instance_master(line: str) -> str | None:
+    w = line.split()
+    if not w or w[0][0].lower() != "x":
+        return None
+    names = [t for t in w[1:] if "=" not in t]
+    return names[-1] if names else None
+
+
+def subckt_closure(subs: dict[str, list[str]], names: Sequence[str]) -> list[str]:
+    """names and every subckt they instantiate that the files define, callees first."""
+    order: list[str] = []
+    seen: set[str] = set()
+
+    def visit(n: str) -> None:
+        if n in seen:
+            return
+        seen.add(n)
+        for line in subs[n][1:]:
+            m = _instance_master(line)
+            if m and m in subs:
+                visit(m)
+        order.append(n)
+
+    for n in names:
+        if n not in subs:
+            raise PathCheckError("netlist", "-", "cells", f"no .subckt {n} in the cell netlists")
+        visit(n)
+    return order
+
+
+def netlist_files(netlists: Path | str | Sequence[Path | str]) -> list[Path]:
+    if isinstance(netlists, (str, Path)):
+        netlists = [netlists]
+    files: list[Path] = []
+    for n in netlists:
+        p = Path(n)
+        if p.is_dir():
+            files += sorted(q for q in p.iterdir() if q.suffix in (".sp", ".spice", ".cir"))
+        elif p.exists():
+            files.append(p)
+        else:
+            raise PathCheckError("netlist", p, "cells", "no such file or folder")
+    if not files:
+        raise PathCheckError("netlist", str(netlists), "cells", "no netlist files")
+    return files
+
+
+def write_cell_netlists(files: Sequence[Path], cells: Sequence[str], out_dir: Path
+                        ) -> tuple[Path, Path, Path, dict[str, list[str]]]:
+    """From the netlists, write into out_dir:
+    cells.sp       the cells (and what they call) under their own names (arc decks);
+    cells_core.sp  the same, each cell renamed wacor_core__<cell>;
+    cells_wps.sp   one-line wrappers <cell> -> wacor_core__<cell> for write_path_spice.
+
+    OpenSTA 3.1.0's subckt reader takes, for each X line, the last word of the NEXT
+    line as a callee (kit-facts: it misreads the kit's file). A wrapper whose only X
+    line is followed by `.ends <cell>` reads cleanly; the cores reach ngspice through
+    the model file the deck includes. Returns the paths and each cell's port list."""
+    subs = read_subckts(files)
+    order = subckt_closure(subs, cells)
+    plain, core, wraps = [], [], []
+    ports: dict[str, list[str]] = {}
+    for n in order:
+        body = subs[n]
+        plain.append("\n".join(body))
+        if n in cells:
+            p = body[0].split()[2:]
+            ports[n] = p
+            core.append("\n".join([f".subckt wacor_core__{n} {' '.join(p)}"] + body[1:]))
+            wraps.append(f".subckt {n} {' '.join(p)}\n"
+                         f"Xcore {' '.join(p)} wacor_core__{n}\n.ends {n}")
+        else:
+            core.append("\n".join(body))
+    out_dir.mkdir(parents=True, exist_ok=True)
+    src = ", ".join(str(f) for f in files)
+    head = f"* written by wacor.pathcheck from {src}\n"
+    p_plain = out_dir / "cells.sp"
+    p_core = out_dir / "cells_core.sp"
+    p_wrap = out_dir / "cells_wps.sp"
+    p_plain.write_text(head + "\n\n".join(plain) + "\n")
+    p_core.write_text(head + "\n\n".join(core) + "\n")
+    p_wrap.write_text(head + "\n\n".join(wraps) + "\n")
+    return p_plain, p_core, p_wrap, ports
+
+
+@dataclass
+class LibCellInfo:
+    pins: dict[str, dict[str, str]]      # pin -> attrs (direction, function, caps)
+    pg_pins: dict[str, str]              # pin -> pg_type
+
+
+def read_liberty_cells(liberty: Path, cells: Sequence[str]) -> tuple[LibHeader, dict[str, LibCellInfo]]:
+    lib = read_kit_library(liberty, list(cells))
+    info = {c: LibCellInfo(pins={n: dict(p.attrs) for n, p in lib.cells[c].pins.items()},
+                           pg_pins=dict(lib.cells[c].pg_pins)) for c in cells}
+    return lib.header, info
+
+
+def pin_cap_pf(info: LibCellInfo, pin: str, edge: str, header: LibHeader) -> float:
+    a = info.pins[pin]
+    v = a.get(f"{edge}_capacitance", a.get("capacitance"))
+    if v is None:
+        raise PathCheckError("liberty", "-", "pin caps", f"pin {pin} has no capacitance")
+    return float(v) * header.cap_scale_f() / 1e-12
+
+
+@dataclass
+class SpefNet:
+    """One D_NET, names through the NAME_MAP ('u1:Y' for a pin, 'n1:10' inside)."""
+    name: str
+    total_pf: float
+    conns: list[tuple[str, str]]                  # (node, I/O/B)
+    ground_caps: list[tuple[str, float]]          # (node, pF)
+    coupling_caps: list[tuple[str, str, float]]   # (node here, node elsewhere, pF)
+    res: list[tuple[str, str, float]]             # (node, node, ohm)
+
+    def cap_sum_pf(self) -> float:
+        return sum(c for _, c in self.ground_caps) + sum(c for _, _, c in self.coupling_caps)
+
+
+def read_spef(spef: Path) -> dict[str, SpefNet]:
+    """The D_NETs of a SPEF file (capacitance in pF, resistance in ohm)."""
+    name_map: dict[str, str] = {}
+    c_scale = 1.0
+    r_scale = 1.0
+    nets: dict[str, SpefNet] = {}
+    section = ""
+    cur: SpefNet | None = None
+
+    def name(tok: str) -> str:
+        # *12:A -> u3:A ; *5:10 -> n1:10 ; *5 -> n1 ; din -> din
+        base, sep, rest = tok.partition(":")
+        return name_map.get(base, base) + sep + rest
+
+    for line in Path(spef).read_text().splitlines():
+        w = line.split()
+        if not w or w[0].startswith("//"):
+            continue
+        if w[0] == "*C_UNIT":
+            c_scale = float(w[1]) * {"PF": 1.0, "FF": 1e-3, "NF": 1e3}[w[2].upper()]
+        elif w[0] == "*R_UNIT":
+            r_scale = float(w[1]) * {"OHM": 1.0, "KOHM": 1e3}[w[2].upper()]
+        elif w[0] == "*NAME_MAP":
+            section = "*NAME_MAP"
+        elif w[0] == "*D_NET":
+            cur = SpefNet(name(w[1]), float(w[2]) * c_scale, [], [], [], [])
+            nets[cur.name] = cur
+            section = "*D_NET"
+        elif w[0] in ("*CONN", "*CAP", "*RES"):
+            section = w[0]
+        elif w[0] == "*END":
+            cur = None
+            section = ""
+        elif w[0] in ("*PORTS", "*POWER_NETS", "*GROUND_NETS"):
+            section = w[0]
+        elif section == "*NAME_MAP" and w[0].startswith("*") and w[0][1:].isdigit():
+            name_map[w[0]] = w[1]
+        elif cur is not None and section == "*CONN" and w[0] in ("*P", "*I"):
+            cur.conns.append((name(w[1]), w[2]))
+        elif cur is not None and section == "*CAP" and len(w) == 3:
+            cur.ground_caps.append((name(w[1]), float(w[2]) * c_scale))
+        elif cur is not None and section == "*CAP" and len(w) == 4:
+            cur.coupling_caps.append((name(w[1]), name(w[2]), float(w[3]) * c_scale))
+        elif cur is not None and section == "*RES" and len(w) == 4:
+            cur.res.append((name(w[1]), name(w[2]), float(w[3]) * r_scale))
+    for n in nets.values():
+        if abs(n.cap_sum_pf() - n.total_pf) > 1e-6 * max(1.0, n.total_pf) + 1e-9:
+            raise PathCheckError("SPEF", spef, "read", f"net {n.name}: caps sum to "
+                                 f"{n.cap_sum_pf():.6g} pF, D_NET says {n.total_pf:.6g}")
+    return nets
+
+
+def load_network(net: SpefNet, driver: str, pin_caps: dict[str, float], port_load_pf: float,
+                 with_wire: bool = True, lumped: bool = False) -> list[str]:
+    """ngspice lines of an output net's load as seen from the driver pin (node `out`).
+
+    lumped=False: the SPEF RC network, coupling caps grounded on their own side (as
+    OpenSTA does), each receiver's Liberty pin cap at its pin node, the SDC load at the
+    port node. lumped=True: one capacitor of the same total. with_wire=False drops the
+    wire (and coupling) capacitance: the planted "no wire cap" fault.
+    pin_caps: receiver node ('u2:A') -> pF; port_load_pf goes on the net's output port.
+    """
+    wire = net.cap_sum_pf() if with_wire else 0.0
+    ports_out = [n for n, d in net.conns if ":" not in n and d in ("O", "B")]
+    total = wire + sum(pin_caps.values()) + port_load_pf * len(ports_out)
+    if lumped:
+        return [f"cload out 0 {total:.9g}p"]
+    nodes: dict[str, str] = {driver: "out"}
+
+    def node(n: str) -> str:
+        if n not in nodes:
+            nodes[n] = f"w{len(nodes)}_{_node(n)}"
+        return nodes[n]
+
+    lines = []
+    for k, (a, b, r) in enumerate(net.res):
+        lines.append(f"rw{k} {node(a)} {node(b)} {max(r, SHORT_MIN_OHM):.9g}")
+    if with_wire:
+        for k, (a, c) in enumerate(net.ground_caps):
+            if c > 0:
+                lines.append(f"cw{k} {node(a)} 0 {c:.9g}p")
+        own = ({net.name} | {n for n, _ in net.conns} | {n for n, _ in net.ground_caps}
+               | {x for a, b, _ in net.res for x in (a, b)})
+        for k, (a, b, c) in enumerate(net.coupling_caps):
+            here = [x for x in (a, b) if x in own or x.split(":")[0] == net.name]
+            if len(here) != 1:
+                raise PathCheckError("SPEF", net.name, "load network",
+                                     f"coupling cap {a} {b}: cannot tell which side is this net")
+            if c > 0:
+                lines.append(f"cx{k} {node(here[0])} 0 {c:.9g}p")
+    for k, (pin, c) in enumerate(sorted(pin_caps.items())):
+        lines.append(f"cpin{k} {node(pin)} 0 {c:.9g}p")
+    for k, p in enumerate(ports_out):
+        lines.append(f"cport{k} {node(p)} 0 {port_load_pf:.9g}p")
+    if not net.res and len(nodes) > 1:
+        raise PathCheckError("SPEF", net.name, "load network", "capacitance on nodes with no "
+                             "resistor to the driver")
+    return lines
+
+
+@dataclass
+class VInst:
+    name: str
+    cell: str
+    conns: dict[str, str]        # pin -> net
+
+
+def read_verilog_netlist(path: Path) -> tuple[dict[str, str], dict[str, VInst]]:
+    """Ports (name -> input/output) and instances of a flat structural Verilog file."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
+    ports: dict[str, str] = {}
+    for m in re.finditer(r"\b(input|output)\s+([^;]+);", text):
+        for n in m.group(2).split(","):
+            ports[n.strip()] = m.group(1)
+    insts: dict[str, VInst] = {}
+    for m in re.finditer(r"\b(sky130_\w+)\s+(\w+)\s*\((.*?)\)\s*;", text, re.S):
+        conns = {a: b.strip() for a, b in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", m.group(3))}
+        insts[m.group(2)] = VInst(m.group(2), m.group(1), conns)
+    return ports, insts
+
+
+def _lib_eval(function: str, values: dict[str, int]) -> int:
+    """Evaluate a Liberty boolean function (! ' & * | + ^ and juxtaposition)."""
+    expr = function.replace('"', "").strip()
+    # postfix ' (negation) -> prefix !
+    expr = re.sub(r"(\w+)'", r"!\1", expr)
+    toks = re.findall(r"\w+|[!&*|+^()]", expr)
+    py = []
+    prev_operand = False
+    for t in toks:
+        is_operand = t == "(" or t == "!" or re.fullmatch(r"\w+", t) is not None
+        if prev_operand and is_operand:
+            py.append(" and ")                       # juxtaposition = AND
+        if t in ("&", "*"):
+            py.append(" and ")
+        elif t in ("|", "+"):
+            py.append(" or ")
+        elif t == "^":
+            py.append(" ^ ")
+        elif t == "!":
+            py.append(" not ")
+        elif t in "()":
+            py.append(t)
+        elif t in ("0", "1"):
+            py.append(t)
+        else:
+            if t not in values:
+                raise ValueError(f"function {function!r}: no value for {t}")
+            py.append(str(int(values[t])))
+        prev_operand = t not in ("&", "*", "|", "+", "^", "!", "(")
+    return int(bool(eval("".join(py), {"__builtins__": {}}, {})))
+
+
+def _node(s: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", s)

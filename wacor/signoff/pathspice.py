@@ -1,0 +1,203 @@
+"""The path check's ngspice side: one deck per report_dcalc arc (the same slew and
+load network), and write_path_spice's deck with its OpenSTA 3.1.0 quirks fixed."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from wacor.liberty.kitlib import LibHeader
+from wacor.core.spice import SpiceError, render, run_ngspice
+from concurrent.futures import ThreadPoolExecutor
+from wacor.signoff.pathfiles import LibCellInfo, SHORT_MIN_OHM, _node
+from wacor.signoff.pathrecords import ArcCheck, PathCheckError
+
+
+DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
+
+
+# ngspice accuracy options for both decks (the transient step is set per deck)
+SPICE_OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
+ARC_STEP_PS = 0.1
+ARC_MAX_STEP_PS = 0.5
+ARC_T0_NS = 0.1               # quiet time before each input ramp
+
+
+# ------------------------------------------------------------------ ngspice: arcs
+@dataclass(frozen=True)
+class Thresholds:
+    """The header's trip points as this check's ngspice decks use them. Kept apart from
+    wacor.char.Thresholds on purpose: the tables were built with char's, so measuring
+    with the same code here would hide an error in it."""
+    vdd_v: float
+    temp_c: float
+    in_rise: float
+    in_fall: float
+    out_rise: float
+    out_fall: float
+    slew_lo_rise: float
+    slew_hi_rise: float
+    slew_lo_fall: float
+    slew_hi_fall: float
+    derate: float
+    time_scale_ns: float     # Liberty time unit in ns
+
+    @classmethod
+    def from_header(cls, h: LibHeader) -> "Thresholds":
+        temp = float(h.attrs.get("nom_temperature", h.temp_c))
+        return cls(vdd_v=h.vdd_v, temp_c=temp,
+                   in_rise=h.num("input_threshold_pct_rise") / 100,
+                   in_fall=h.num("input_threshold_pct_fall") / 100,
+                   out_rise=h.num("output_threshold_pct_rise") / 100,
+                   out_fall=h.num("output_threshold_pct_fall") / 100,
+                   slew_lo_rise=h.num("slew_lower_threshold_pct_rise") / 100,
+                   slew_hi_rise=h.num("slew_upper_threshold_pct_rise") / 100,
+                   slew_lo_fall=h.num("slew_lower_threshold_pct_fall") / 100,
+                   slew_hi_fall=h.num("slew_upper_threshold_pct_fall") / 100,
+                   derate=h.num("slew_derate_from_library"),
+                   time_scale_ns=h.time_scale_s() / 1e-9)
+
+    def ramp_ns(self, slew_ns: float, edge: str) -> float:
+        """0-100 % time of a linear ramp whose Liberty slew is slew_ns."""
+        lo, hi = ((self.slew_lo_rise, self.slew_hi_rise) if edge == "rise"
+                  else (self.slew_lo_fall, self.slew_hi_fall))
+        return slew_ns * self.derate / (hi - lo)
+
+
+def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: Path,
+                  ports: list[str], info: LibCellInfo, side_values: dict[tuple[str, str], int],
+                  th: Thresholds, corner: str) -> str:
+    """The ngspice deck of one arc: its cell, a linear input ramp with the arc's input
+    slew, the load `load` (spice lines hanging on node `out`, the driver pin), and .meas
+    of delay (d) and output slew (s) at the driver pin."""
+    nodes = []
+    for p in ports:
+        pg = info.pg_pins.get(p)
+        if pg in ("primary_power", "backup_power", "nwell"):
+            nodes.append("wacor_vdd")
+        elif pg in ("primary_ground", "backup_ground", "pwell"):
+            nodes.append("wacor_vss")
+        elif p == a.from_pin:
+            nodes.append("in")
+        elif p == a.to_pin:
+            nodes.append("out")
+        elif info.pins.get(p, {}).get("direction") == "input":
+            nodes.append("wacor_vdd" if side_values[(a.inst, p)] else "wacor_vss")
+        elif info.pins.get(p, {}).get("direction") == "output":
+            nodes.append(f"open_{_node(p)}")
+        else:
+            raise PathCheckError("netlist", cells_sp, "arc deck",
+                                 f"{a.cell}: subckt port {p} is not a Liberty pin")
+    ramp = th.ramp_ns(a.input_slew_ns, a.in_edge)
+    v0, v1 = (0.0, th.vdd_v) if a.in_edge == "rise" else (th.vdd_v, 0.0)
+    t0 = ARC_T0_NS
+    vin = th.vdd_v * (th.in_rise if a.in_edge == "rise" else th.in_fall)
+    vout = th.vdd_v * (th.out_rise if a.out_edge == "rise" else th.out_fall)
+    if a.out_edge == "rise":
+        s_trig, s_targ = th.vdd_v * th.slew_lo_rise, th.vdd_v * th.slew_hi_rise
+    else:
+        s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
+    # long enough for any answer within a factor of several of OpenSTA's
+    tstop = t0 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns))
+    return render(DECKS_DIR / "path_arcs.sp", corner=corner, models=Path(models).resolve(),
+                  cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
+                  vdd_v=th.vdd_v, arc_index=i,
+                  arc_comment=(f"{a.where}, input slew {a.input_slew_ns:.6g} ns, net {a.net} "
+                               f"total {a.load_pf:.6g} pF (pins {a.pin_pf:.6g} + wire "
+                               f"{a.wire_pf:.6g})"),
+                  v0=v0, v1=v1, t0=t0, t_end=f"{t0 + ramp:.9g}", nodes=" ".join(nodes),
+                  cell=a.cell, load="\n".join(load), step_ps=ARC_STEP_PS,
+                  tstop_ns=f"{tstop:.6g}", max_step_ps=ARC_MAX_STEP_PS,
+                  v_in_th=f"{vin:.6g}", v_out_th=f"{vout:.6g}", in_edge=a.in_edge,
+                  out_edge=a.out_edge, s_trig=f"{s_trig:.6g}", s_targ=f"{s_targ:.6g}")
+
+
+def simulate_arcs(arcs: list[ArcCheck], loads: list[list[str]], deck_dir: Path, models: Path,
+                  cells_sp: Path, ports: dict[str, list[str]], libinfo: dict[str, LibCellInfo],
+                  side_values: dict[tuple[str, str], int], th: Thresholds, corner: str,
+                  workers: int = 2) -> list[tuple[float, float]]:
+    """One ngspice run per arc (each its own deck and adaptive step), `workers` at a
+    time, arc k loaded by loads[k]; returns (delay ns, slew ns) per arc. A failed or
+    unmeasured run raises SpiceError naming the deck and the arc."""
+    if len(loads) != len(arcs):
+        raise ValueError("one load per arc")
+    deck_dir = Path(deck_dir)
+    deck_dir.mkdir(parents=True, exist_ok=True)
+    decks = []
+    for i, a in enumerate(arcs):
+        d = deck_dir / f"arc{i:02d}_{_node(a.inst)}_{a.from_pin}{a.in_edge}.sp"
+        d.write_text(arc_deck_text(i, a, loads[i], models, cells_sp, ports[a.cell],
+                                   libinfo[a.cell], side_values, th, corner))
+        decks.append(d)
+
+    def one(k: int) -> tuple[float, float]:
+        a = arcs[k]
+        point = f"{corner}: arc {a.where}, slew {a.input_slew_ns:.4g} ns, load {a.load_pf:.4g} pF"
+        out = run_ngspice(decks[k], point=point)
+        vals = _measures(out)
+        if "d" not in vals or "s" not in vals:
+            raise SpiceError(decks[k], point, "measurement missing")
+        return vals["d"] / 1e-9, vals["s"] / 1e-9 / th.derate
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(one, range(len(arcs))))
+
+
+def _measures(out: str) -> dict[str, float]:
+    vals = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+\d.eE]+)\s+targ", out, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    return vals   # a failed .meas is simply absent: the caller raises SpiceError
+
+
+# ------------------------------------------------------------------ ngspice: path
+def path_measures(out: str, deck: Path, point: str) -> tuple[float, float]:
+    """(arrival s, endpoint slew s) from the fixed path deck's ngspice output; a
+    failed or missing .meas of either raises SpiceError naming the deck and point."""
+    vals = _measures(out)
+    for name, what in (("wacor_arrival", "arrival"), ("wacor_end_slew", "endpoint slew")):
+        if name not in vals:
+            raise SpiceError(deck, point, f"no {what} measured (.meas {name} failed or absent)")
+    return vals["wacor_arrival"], vals["wacor_end_slew"]
+
+
+def fix_path_deck(src: Path, dst: Path, *, temp_c: float, startpoint: str, endpoint: str,
+                  start_edge: str, end_edge: str, endpoint_load_pf: float,
+                  th: Thresholds) -> Path:
+    """A copy of OpenSTA's deck with its quirks fixed (see the module doc)."""
+    text = Path(src).read_text()
+    lines = text.splitlines()
+    out = []
+    skip_print = False
+    for line in lines:
+        w = line.split()
+        if skip_print:
+            if line.startswith("+"):
+                continue
+            skip_print = False
+        if w and w[0].lower() == ".print":
+            skip_print = True
+            continue
+        if w and w[0][0] in "rR" and len(w) == 4:
+            try:
+                r = float(w[3])
+            except ValueError:
+                r = None
+            if r is not None and r < SHORT_MIN_OHM:
+                line = f"{w[0]} {w[1]} {w[2]} {SHORT_MIN_OHM:g}"
+        if w and w[0].lower() == ".end":
+            continue
+        out.append(line)
+    vin = th.vdd_v * (th.in_rise if start_edge == "rise" else th.in_fall)
+    vout = th.vdd_v * (th.out_rise if end_edge == "rise" else th.out_fall)
+    if end_edge == "rise":
+        s_trig, s_targ = th.vdd_v * th.slew_lo_rise, th.vdd_v * th.slew_hi_rise
+    else:
+        s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
+    out.append(render(DECKS_DIR / "path_fix.sp", temp_c=temp_c, options=SPICE_OPTIONS,
+                      endpoint=endpoint, endpoint_load_pf=f"{endpoint_load_pf:.9g}",
+                      startpoint=startpoint, start_edge=start_edge, end_edge=end_edge,
+                      vth_in_v=f"{vin:.6g}", vth_out_v=f"{vout:.6g}",
+                      slew_trig_v=f"{s_trig:.6g}", slew_targ_v=f"{s_targ:.6g}"))
+    out.append(".end")
+    dst.write_text("\n".join(out) + "\n")
+    return dst

@@ -1,0 +1,130 @@
+"""The human sign-off report (report.md) from report.json's record: one function a
+part, each returning its lines."""
+from __future__ import annotations
+
+NAN = float("nan")
+
+
+def _pct(x: float) -> str:
+    return f"{100 * x:+.2f} %"
+
+
+def _overview(rep: dict) -> list[str]:
+    lines = [f"# Wacor sign-off report ({rep['config']})", "",
+             f"Overall: **{'PASS' if rep.get('ok') else 'FAIL'}**", "",
+             "| section | checks | missed |", "|---|---|---|"]
+    return lines + [f"| {name} | {sec['checks']} | {len(sec['misses'])} |"
+                    for name, sec in rep["sections"].items()]
+
+
+def _corners(rep: dict) -> list[str]:
+    s, p = rep["sections"], rep["pca"]
+    lines = ["", "## Corners", "",
+             f"k = {p['k']} (k_total {p.get('k_total')} for the total variance, k_skew "
+             f"{p.get('k_skew')} for the NMOS/PMOS short/wide ION mismatch); explained "
+             "variance (first components): "
+             + ", ".join(f"{v:.3f}" for v in p["explained_variance"]), "",
+             "| corner | label | radius | NMOS ION | PMOS ION | Eq. 4 (18 figures) | "
+             "Eq. 4 (rule's figures) | rule |", "|---|---|---|---|---|---|---|---|"]
+    for name, r in s["radius"]["radii"].items():
+        sh = p.get("ion_shifts", {}).get(name, {})
+        lines.append(f"| {name} | {s['labels']['labels'].get(name, '')} | {r:.12f} | "
+                     f"{_pct(sh.get('nmos', NAN))} | {_pct(sh.get('pmos', NAN))} | "
+                     f"{p['fractions'][name]:.3f} | "
+                     f"{p.get('rule_fractions', {}).get(name, NAN):.3f} | {p['rules'][name]} |")
+    co = s.get("corner_order")
+    if co:
+        lines += ["", f"Labels at cell level: {co['checks']} delay tables (points with tt "
+                  f"delay > 5 ps), least margin {_pct(co['least_margin'])} on the label's "
+                  f"side of tt, {len(co['misses'])} missed."]
+    return lines
+
+
+def _unit(key: str, v: float, digits: int = 3) -> str:
+    return f"{1000 * v:+.{digits}f} mV" if key.endswith("_vt_v") else _pct(v)
+
+
+def _playback(rep: dict) -> list[str]:
+    s = rep["sections"]
+    lines = ["", "## Playback (fitted corners, fresh ngspice run)", ""]
+    for lc, info in s["playback"].items():
+        if isinstance(info, dict) and "errors" in info:
+            lines.append(f"- {lc}: worst {info['worst_of_gate']:.3f} of the gate")
+            lines += [f"  - {k}: {_unit(k, v)}" for k, v in info["errors"].items()]
+    if rep.get("tt_nominal_vs_mc_mean"):
+        lines += ["", "The `tt` library uses the nominal models (statistical parameters at their "
+                  "means, no fit); against the dies' mean figures (the TT corner) they differ by:"]
+        for dev, errs in rep["tt_nominal_vs_mc_mean"].items():
+            k, v = max(errs.items(), key=lambda kv: abs(kv[1]) / (
+                0.002 if kv[0].endswith("_vt_v") else 0.01))
+            lines.append(f"- {dev}: worst {k} {_unit(k, v, 2)} (information, not a gate)")
+    for lc, info in s.get("playback_independent", {}).items():
+        if isinstance(info, dict) and "worst_of_gate" in info:
+            lines.append(f"- {lc}, independent deck (wacor/signoff/refs/devref.py): worst "
+                         f"{info['worst_of_gate']:.3f} of the gate")
+    return lines
+
+
+def _kit(rep: dict) -> list[str]:
+    km = rep["sections"]["kit_median"]
+    lines = ["", "## Against the kit's tt tables", "",
+             "| models | netlist | median abs error |", "|---|---|---|"]
+    for key, cmp_ in km["comparisons"].items():
+        fam, kind = key.split("/")
+        lines.append(f"| {fam} | {kind} | {100 * cmp_['median_abs']:.2f} % |")
+    lines += ["", f"The kit's tables follow more closely: {km['kit_tables_follow_more_closely']}",
+              "", "Per arc and table (our tt):", "",
+              "| netlist | cell | arc | table | median | worst |", "|---|---|---|---|---|---|"]
+    for key, cmp_ in km["comparisons"].items():
+        if key.startswith("tt/"):
+            lines += [f"| {key.split('/')[1]} | {a['cell'].split('__')[-1]} | {a['arc']} | "
+                      f"{a['table']} | {_pct(a['median_signed'])} | {_pct(a['worst'])} |"
+                      for a in cmp_["arcs"]]
+    return lines
+
+
+def _per_corner(name: str, sec: dict) -> list[str]:
+    if name.startswith("offgrid_"):
+        w = sec.get("worst", {})
+        return ["", f"## Off-grid ({name[8:]})", "",
+                f"{sec.get('points')} points, {sec['checks']} checks; worst "
+                f"{w.get('ratio_of_allowed', NAN):.3f} of the allowed error at "
+                f"{w.get('where', '')} (class bound for interpolated points, "
+                f"max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) "
+                f"the worst is {sec.get('worst_vs_brief_point_bound', NAN):.3f} "
+                f"of the allowed error (listed in NOT_YET_MET.md)."]
+    if name.startswith("timing_"):
+        return ["", f"## Sign-off timing, derated ({name[7:]})", "",
+                f"setup slack {sec['setup_slack_ns']:.3f} ns, hold slack "
+                f"{sec['hold_slack_ns']:.3f} ns, late derate ratio "
+                f"{sec['late_ratio']:.6f}, early {sec['early_ratio']:.6f}", "",
+                "```", sec.get("text", ""), "```"]
+    if name.startswith("path_"):
+        return ["", f"## Placed-and-routed path ({name[5:]})", "",
+                "```", sec.get("text", ""), "```"]
+    return []
+
+
+def _mcmm_and_times(rep: dict) -> list[str]:
+    lines = []
+    mm = rep["sections"].get("mcmm")
+    if mm:
+        lines += ["", "## Multi-corner STA (one OpenSTA session, every corner)", "",
+                  f"worst setup slack {mm['setup_slack_ns']:.3f} ns at {mm['setup_corner']}, "
+                  f"worst hold slack {mm['hold_slack_ns']:.3f} ns at {mm['hold_corner']}", "",
+                  "| corner | setup slack (ns) | hold slack (ns) |", "|---|---|---|"]
+        lines += [f"| {c} | {v['setup_ns']:.4f} | {v['hold_ns']:.4f} |"
+                  for c, v in mm["per_corner"].items()]
+    if "stage_timings_s" in rep:
+        lines += ["", "## Wall times (s)", "", "| stage | s |", "|---|---|"]
+        lines += [f"| {k} | {v} |" for k, v in rep["stage_timings_s"].items()]
+        lines += [f"| signoff: {k} | {v} |" for k, v in rep["timings_s"].items()]
+    return lines
+
+
+def markdown(rep: dict) -> str:
+    """A short human report of the sign-off figures."""
+    lines = _overview(rep) + _corners(rep) + _playback(rep) + _kit(rep)
+    for name, sec in rep["sections"].items():
+        lines += _per_corner(name, sec)
+    return "\n".join(lines + _mcmm_and_times(rep)) + "\n"

@@ -1,0 +1,119 @@
+"""The few lines `wacor run` (and `wacor signoff`) print on stdout at the end: the
+verdict, what was written, and the headline figures, from signoff/report.json."""
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+
+from wacor.core.records import load_stage, shown
+
+NAN = float("nan")
+
+
+def _pct(x: float, sign: bool = True) -> str:
+    return "n/a" if x is None or not math.isfinite(x) else (
+        f"{100 * x:+.1f} %" if sign else f"{100 * x:.1f} %")
+
+
+def _per_corner(sections: dict, prefix: str) -> dict[str, dict]:
+    return {name[len(prefix):]: sec for name, sec in sections.items() if name.startswith(prefix)}
+
+
+def _libraries(run_dir: Path, sections: dict) -> str:
+    files = sorted(p.name for p in (Path(run_dir) / "liberty").glob("*.lib"))
+    files = files or list(sections.get("sta_read", {}).get("libraries", []))
+    if not files:
+        return "none"
+    folder = shown(Path(run_dir) / "liberty")
+    if len(files) == 1:
+        return f"{folder}/{files[0]}"
+    head = os.path.commonprefix(files)
+    tail = os.path.commonprefix([f[len(head):][::-1] for f in files])[::-1]
+    mids = [f[len(head):len(f) - len(tail)] for f in files]
+    return f"{folder}/{head}{{{','.join(mids)}}}{tail} ({len(files)} files)"
+
+
+def _verdict(rep: dict) -> list[str]:
+    s = rep.get("sections", {})
+    checks = sum(sec.get("checks", 0) for sec in s.values())
+    missed = {n: len(sec.get("misses", [])) for n, sec in s.items() if sec.get("misses")}
+    n_missed = sum(missed.values())
+    word = "PASS" if rep.get("ok") and not n_missed else "FAIL"
+    lines = [f"sign-off {word}: {n_missed} of {checks} checks missed ({rep.get('config', '?')})"]
+    if missed:
+        lines.append("missed: " + ", ".join(f"{n} ({k})" for n, k in missed.items()))
+    return lines
+
+
+def _corners(rep: dict) -> list[str]:
+    p = rep.get("pca", {})
+    labels = rep.get("sections", {}).get("labels", {}).get("labels", {})
+    shifts = p.get("ion_shifts", {})
+    parts = [f"{name}={labels.get(name, '?')} NMOS {_pct(sh.get('nmos', NAN))} "
+             f"PMOS {_pct(sh.get('pmos', NAN))}" for name, sh in shifts.items() if name != "TT"]
+    return [f"k = {p.get('k', '?')} (k_total {p.get('k_total', '?')}, "
+            f"k_skew {p.get('k_skew', '?')})",
+            "corners (label, short/wide ION vs the dies' mean): " + ("; ".join(parts) or "n/a")]
+
+
+def _worst(infos: dict) -> str:
+    got = {lc: i["worst_of_gate"] for lc, i in infos.items()
+           if isinstance(i, dict) and "worst_of_gate" in i}
+    if not got:
+        return "n/a"
+    lc = max(got, key=got.get)
+    return f"{got[lc]:.3f} ({lc})"
+
+
+def _figures(rep: dict) -> list[str]:
+    s = rep.get("sections", {})
+    med = s.get("kit_median", {}).get("family_medians", {})
+    kit = ", ".join(f"{kind} {_pct(v, False)}" for kind, v in med.get("tt", {}).items())
+    comb = ", ".join(f"{kind} {_pct(v, False)}" for kind, v in med.get("kit_tt", {}).items())
+    og = "; ".join(
+        f"{lc} {sec.get('worst', {}).get('ratio_of_allowed', NAN):.2f} / "
+        f"{sec.get('worst_vs_brief_point_bound', NAN):.2f}"
+        for lc, sec in _per_corner(s, "offgrid_").items())
+    return [f"worst playback, share of the gate: {_worst(s.get('playback', {}))}; "
+            f"independent deck {_worst(s.get('playback_independent', {}))}",
+            f"kit median |error| vs the kit's tt tables: {kit or 'n/a'}"
+            + (f" (the kit's combined tt: {comb})" if comb else ""),
+            f"off-grid worst, share of its bound / of max(5 %, 2 ps): {og or 'n/a'}"]
+
+
+def _path_one(sec: dict) -> str:
+    arcs = sec.get("arcs", [])
+    d = max((abs(a["delay_err"]) for a in arcs), default=NAN)
+    w = max((abs(a["slew_err"]) for a in arcs), default=NAN)
+    arr = (sec.get("path") or {}).get("err", NAN)
+    return f"{_pct(d, False)} / {_pct(w, False)}, {_pct(arr)}"
+
+
+def _paths(rep: dict) -> list[str]:
+    s = rep.get("sections", {})
+    paths = "; ".join(f"{lc} {_path_one(sec)}" for lc, sec in _per_corner(s, "path_").items())
+    lines = [f"routed path vs ngspice, worst delay / slew, arrival: {paths or 'n/a'}"]
+    mm = s.get("mcmm")
+    if mm:
+        lines.append(f"MCMM: worst setup slack {mm.get('setup_slack_ns', NAN):.3f} ns at "
+                     f"{mm.get('setup_corner', '?')}, worst hold slack "
+                     f"{mm.get('hold_slack_ns', NAN):.3f} ns at {mm.get('hold_corner', '?')}")
+    return lines
+
+
+def summary(rep: dict, run_dir: Path) -> str:
+    """The end-of-run summary of a sign-off report (a dict as in report.json)."""
+    report = shown(Path(run_dir) / "signoff" / "report.md")
+    lines = _verdict(rep) + [f"Liberty: {_libraries(run_dir, rep.get('sections', {}))}",
+                             f"report: {report} (and report.json)"]
+    lines += _corners(rep) + _figures(rep) + _paths(rep)
+    return "\n".join(lines) + "\n"
+
+
+def summary_of_run(run_dir: Path) -> str | None:
+    """The summary of the run folder's sign-off report; None when there is none."""
+    path = Path(run_dir) / "signoff" / "report.json"
+    if not path.is_file():
+        return None
+    return summary(load_stage(path, dict, "signoff", run_dir), run_dir)

@@ -21,41 +21,71 @@ Run the main job (the embedded default: the scope above, 100 dies, seed 1) into 
 
 Run the tests (installs what they import, checks the EDA tools, runs the pipeline on
 CI's fixed sample into `runs/ci/`, then every test; `.ci/run` calls this). CI's fixed
-sample (`wacor/configs/ci.toml`): 50 dies, seed 1; cells nand3_1 and inv_8 on the
+sample (`wacor/core/configs/ci.toml`): 50 dies, seed 1; cells nand3_1 and inv_8 on the
 kit's full 7x7 grids; tt and the four ep corners (extracted netlists; plain netlists
 and the kit's combined tt at tt only, for the kit-table comparison); the six-stage
-placed-and-routed path at every corner; off-grid points fixed in `wacor/offgrid.py`:
+placed-and-routed path at every corner; off-grid points fixed in `wacor/signoff/offgrid.py`:
 
     bash scripts/test.sh
 
 The EDA tools come with the machine (ngspice 45, OpenSTA `sta` 3.1.0, Yosys 0.69,
 OpenROAD 26Q2, Magic 8.3, the kit under `$PDK_ROOT`); `scripts/check_tools.sh`
 fails with a clear message where one is missing or of another version.
-Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest);
-every package the brief names is served, the fit uses scipy (`least_squares`), not lmfit.
+Python packages are pinned in `requirements.txt` (numpy, scipy, matplotlib, pytest,
+liberty-parser with the lark, sympy and mpmath it imports); every package the brief names
+is served, the fit uses scipy (`least_squares`), not lmfit. Liberty is read with
+liberty-parser (GPL-3.0-or-later), the kit's file one needed cell at a time: whole, the
+13 MB hd tt file takes 4.6–16 s with it against 1–2.7 s with the tokenizer it replaced
+(`wacor/liberty/parse.py`); Liberty is written by Wacor's own writer.
 `bin/wacor` runs the package from the checkout; `pip install -e .` (pyproject.toml)
 gives the same `wacor` command.
 
+## Exit codes and errors
+
+The whole job is checked before any stage runs (types and ranges of every key, the
+kit, every cell in the kit's Liberty), and the outputs the first stage reads are read;
+a job or an output that fails changes nothing in the run folder (`--force` included).
+`wacor run` and `wacor signoff` end with a short summary on stdout; every sub-command
+has its own `--help`. Classes and codes: `wacor/core/errors.py`.
+
+| exit | meaning | example (stderr) |
+|---|---|---|
+| 0 | every stage asked for finished; sign-off: every gate passed | `sign-off PASS: 0 of 1264 checks missed (default)` (stdout) |
+| 1 | a sign-off gate missed (the summary still printed) | `wacor: sign-off failed: gate(s) missed:` then one line a miss, e.g. `[MISS] playback nmos_short_wide_ion_a: 0.0123 (limit 0.01)` |
+| 2 | bad input: the job, the kit, a cell, a stage output that cannot be read; one line naming it and what to do | `` wacor: error: runs/x/mc/mc.json cannot be read (Unterminated string starting at: line 101 column 5 (char 2985)): rerun `wacor mc --force --run runs/x` `` |
+| 3 | a tool or simulation failure, naming the deck or script and the point | `wacor: tool failure: ngspice failed: deck /home/me/wacor/runs/x/mc/work_3/iv.sp, point die 17: no output lin_2.txt` |
+
+Anything else is an internal error: one line ending "please report it", exit 4;
+`--debug` shows the traceback.
+
 ## The pipeline
 
-One module per stage, plain typed records (`wacor/records.py`) between them, JSON in
-the run folder. `wacor <stage>` runs one stage, `wacor run` all of them; a finished
-stage (and, inside `mc` and `char`, a finished chunk) is kept, so an interrupted run
-resumes; `--force` redoes. Progress goes to stderr, wall times to `timings.json`.
+The folder tree is the pipeline (`docs/architecture.md` has one line a module): `wacor/core`
+(config, kit, records, gates, the deck renderer and ngspice runner, the tool runner,
+errors), then the stages as subpackages `wacor/stats` → `wacor/char` → `wacor/liberty` →
+`wacor/signoff` (with `signoff/refs`, the independent references, and `signoff/tools`,
+the OpenSTA/Yosys/OpenROAD runners). Plain typed records (`wacor/core/records.py`)
+pass between them as JSON in the run folder. Deck templates, Tcl and Yosys scripts sit
+beside the code that fills them. `wacor <stage>` runs one stage, `wacor run` all of them;
+a finished stage (and, inside `mc` and `char`, a finished chunk or point) is kept, so an
+interrupted run resumes; `--force` redoes. Progress goes to stderr (`char`: points done
+of the total, and how many were reused from an earlier run), wall times to
+`timings.json`. Two runs with the same seed write the same bytes (Magic's parasitic
+capacitors are written in a canonical order).
 
-| stage | module | writes |
+| stage | package | writes |
 |---|---|---|
-| `mc` | `wacor/mc.py`, `wacor/measure.py`, deck `wacor/decks/iv.sp` | `mc/mc.json`: 18 figures per die |
-| `corners` | `wacor/corners.py`, `wacor/corners_plot.py` | `corners/corners.json`, `variance.txt`, `ion.png`, `vt.png` |
-| `fit` | `wacor/fit.py` (evaluator in `mc.py`; model deck `wacor/models.py`) | `fit/fit.json`, `fit/models/<corner>/models.lib.sp` |
-| `char` | `wacor/char.py`, `wacor/extract.py` (Magic), deck `wacor/decks/char_arc.sp` | `char/<corner>/<extracted|plain>/cells.json` (ep corners: extracted only) |
-| `liberty` | `wacor/liberty.py` (header from the kit via `wacor/kitlib.py`) | `liberty/sky130_fd_sc_hd__<corner>_025C_1v80.lib` |
-| `signoff` | `wacor/signoff.py`, `sta.py`, `synth.py`, `compare.py`, `offgrid.py`, `pathcheck.py`, `timing.py`, `cellorder.py`, `mcmm.py`; Tcl in `wacor/sta`, `wacor/flow`, `wacor/yosys` | `signoff/report.json`, `report.md`; exit 1 on any gate miss |
+| `mc` | `wacor/stats/mc.py`, `measure.py`, `models.py`, decks `stats/decks/iv*.sp` | `mc/mc.json`: 18 figures per die |
+| `corners` | `wacor/stats/corners.py`, `corners_report.py` | `corners/corners.json`, `variance.txt`, `ion.png`, `vt.png` |
+| `fit` | `wacor/stats/fit.py` (evaluator in `mc.py`) | `fit/fit.json`, `fit/models/<corner>/models.lib.sp` |
+| `char` | `wacor/char/` (extract: Magic; arcs, runner, combinational, waveform; decks `char/decks`) | `char/<corner>/<extracted|plain>/cells.json` (ep corners: extracted only) |
+| `liberty` | `wacor/liberty/` (kitlib: the kit's header and grids; writer; reader; parse: liberty-parser) | `liberty/sky130_fd_sc_hd__<corner>_025C_1v80.lib` |
+| `signoff` | `wacor/signoff/` (one module a check; `refs/`, `tools/`; Tcl in `tools/sta`, `tools/flow`, `tools/yosys`) | `signoff/report.json`, `report.md`; exit 1 on any gate miss |
 
-Every tool (ngspice, OpenSTA, Yosys, OpenROAD, Magic) runs through `wacor/tool.py`,
+Every tool (ngspice, OpenSTA, Yosys, OpenROAD, Magic) runs through `wacor/core/tool.py`,
 which streams its output into a log in the run folder while it runs, so a tool that
 hangs is stopped by the runner's safety timeout with the last step it reached named.
-Gates and their limits live in one place, `wacor/gates.py`; sign-off values (clock,
+Gates and their limits live in one place, `wacor/core/gates.py`; sign-off values (clock,
 input transition, load, derates, limits, corner → RC-rule pairs) in `spec/signoff.toml`.
 Samples of a passing default run are committed in `samples/` (`scripts/update_samples.py`).
 
@@ -66,7 +96,7 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   kit's `mc` sections are not die-to-die; Wacor draws the kit's 15 statistical process
   parameters that reach these two legacy (pm3) cards once per die in Python
   (numpy `default_rng(seed)`, N(0, σ) from `critical.spice`) and writes them as plain
-  numbers into a small two-device deck (`wacor/models.py`, written into the run folder,
+  numbers into a small two-device deck (`wacor/stats/models.py`, written into the run folder,
   loads in 0.2 s). Many dies run in one ngspice process with `alterparam` + `reset`.
   The nominal (`tt`) models are that deck with every statistical parameter at its mean.
 - **Geometries** (the largest the micro-binned cards accept): long/wide W/L = 7/8 µm,
@@ -100,7 +130,7 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   come from each corner's own short/wide ION against the dies' mean (±0.5 % band),
   NMOS first, and are checked again from figures simulated on the fitted models
   (`labels_simulated`) and at cell level (below).
-- **Labels at cell level** (`wacor/cellorder.py`, section `corner_order`): for every arc
+- **Labels at cell level** (`wacor/signoff/cellorder.py`, section `corner_order`): for every arc
   and delay table, at every grid point where tt's delay exceeds 5 ps, epSS must be
   later than tt and epFF earlier on both output edges; epFS later on the PMOS-driven
   edge (rising output of these inverting cells) and earlier on the NMOS-driven one;
@@ -123,7 +153,7 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   family the kit's tables follow.
 - **Off-grid points** are held to the brief's max(5 %, 2 ps), except one class of arcs,
   the x8 inverters (inv_8), held to max(10 %, 4 ps), twice the bound, for a measured
-  reason (interpolation on the kit's grid; see `wacor/gates.py` and `NOT_YET_MET.md`);
+  reason (interpolation on the kit's grid; see `wacor/core/gates.py` and `NOT_YET_MET.md`);
   OpenSTA's reading of each table is held to max(5 %, 2 ps) against our own bilinear
   interpolation of it.
 - **Placed-and-routed path**, at every corner (tt included). Six stages
@@ -135,10 +165,10 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   `write_path_spice` deck is run after fixing its 3.1.0 quirks (1e-3 Ω shorts, `.temp`,
   endpoint load, a `.meas`). SDF is written after `read_spef` and read back.
 - **Independent references.** Sign-off plays each fitted corner back twice: with the
-  fit's own evaluator and with `wacor/devref.py` (its own deck and ngspice-side maths,
+  fit's own evaluator and with `wacor/signoff/refs/devref.py` (its own deck and ngspice-side maths,
   no code shared with `mc`/`measure`), and re-labels the corner from the latter.
   Every Liberty written is read by OpenSTA and held, at grid points of every arc, to
-  `wacor/reference.py` (its own PWL deck `decks/ref_edge.sp`, `.meas`, side inputs
+  `wacor/signoff/refs/reference.py` (its own PWL deck `refs/decks/ref_edge.sp`, `.meas`, side inputs
   from its own evaluator of the Liberty `function`, output edge and so `timing_sense`
   from the measured levels, pin charge for capacitance): delay and transition with
   the point bound, sense exactly, capacitance 5 %. The off-grid points use the same
@@ -156,8 +186,8 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
 
 ## Using the corners in OpenSTA or OpenROAD
 
-`wacor/sta/mcmm.tcl` is the one multi-corner script sign-off runs (`python3 -m
-wacor.mcmm runs/default` runs it on a finished run folder, with each corner's SPEF of
+`wacor/signoff/tools/sta/mcmm.tcl` is the one multi-corner script sign-off runs (`python3 -m
+wacor.signoff.mcmm runs/default` runs it on a finished run folder, with each corner's SPEF of
 the routed path). The lines a user adds (OpenSTA 3.1.0; in OpenROAD replace
 `read_verilog`/`link_design` with `read_lef`/`read_def`):
 
@@ -210,8 +240,8 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
 
 ## Layout
 
-`wacor/` the package (stage modules, `decks/*.sp` templates, `sta/*.tcl`, `flow/*.tcl`,
-`yosys/`, `magic/`, `designs/`, `configs/*.toml`); `spec/` sign-off values; `tests/`
+`wacor/` the package (`core/`, `stats/`, `char/`, `liberty/`, `signoff/`; each with its
+`decks/*.sp`, Tcl or Yosys scripts beside its code); `spec/` sign-off values; `tests/`
 (inputs the project writes itself in `tests/cases/`, files taken from elsewhere in
 `tests/fixtures/`); `samples/`; `docs/architecture.md`. Nothing from the kit is copied
 into the repository: every file a tool needs at run time is written into the run folder.
