@@ -8,13 +8,16 @@ wacor.char's deck, stimulus, measurement or function parser is used for it.
 from __future__ import annotations
 
 import dataclasses
+import math
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from cases import synthetic
 from wacor.signoff.refs import reference
 from wacor.core import gates, records
 from wacor.char import stage as char
@@ -24,12 +27,13 @@ from wacor.char import arcs as char_arcs
 from wacor.char.common import CharError
 from wacor.core.errors import StageOutputError
 from wacor.char.sources import ModelSource, include_line
-from wacor.char.waveform import Thresholds
+from wacor.char.waveform import MeasureError, Thresholds, measure_edge
 from wacor.char.functions import parse_function
 from wacor.char.arcs import side_inputs_for
 from wacor.char.stage import simulate_arc_points
 from wacor.core.config import Config
-from wacor.char.extract import cell_netlist
+from wacor.char.extract import cell_netlist, read_netlist
+from wacor.liberty.writer import MIN_TRANSITION_NS, LibertyWriteError, write_liberty
 from wacor.core.kit import NoKit, open_kit
 from wacor.liberty.kitlib import KitCell, KitPin
 from wacor.core.spice import SpiceError
@@ -172,7 +176,8 @@ def test_the_comparison_would_catch_a_swap(chars, independent):
             assert caught, f"{name} {arc.related_pin}: rise/fall too close to test a swap"
 
 
-def test_sense_and_side_inputs(chars, independent):
+def test_sense_and_side_inputs(chars, independent, kitlib):
+    vdd = kitlib.header.vdd_v
     for name, cc in chars.items():
         func = next(p.function for p in cc.pins if p.direction == "output")
         inputs = [p.name for p in cc.pins if p.direction == "input"]
@@ -184,8 +189,10 @@ def test_sense_and_side_inputs(chars, independent):
                     rise = independent[(name, arc.related_pin, arc.pin, i, j, "rise")]
                     fall = independent[(name, arc.related_pin, arc.pin, i, j, "fall")]
                     # independent: input rising drives the output from high to low
-                    assert rise.out_first_v > 0.9 * 1.8 and rise.out_last_v < 0.1 * 1.8
-                    assert fall.out_first_v < 0.1 * 1.8 and fall.out_last_v > 0.9 * 1.8
+                    # (within the reference's own start and settle bands of the rails)
+                    hi, lo = vdd * (1 - reference.START_FRAC), vdd * reference.SETTLE_FRAC
+                    assert rise.out_first_v > hi and rise.out_last_v < lo
+                    assert fall.out_first_v < vdd - hi and fall.out_last_v > vdd - lo
                     # char's sense is the one the reference measures
                     assert arc.timing_sense == reference.sense_of(rise.out_edge, fall.out_edge)
             assert arc.timing_sense == "negative_unate"
@@ -201,11 +208,28 @@ def test_input_capacitance_agrees_with_independent_charge(chars, independent):
                    for e in ("rise", "fall")]
             ref_c = sum(ref) / 2
             assert ref_c > 0
-            assert abs(pin.capacitance_pf - ref_c) <= 0.05 * ref_c, (name, pin.name,
-                                                                    pin.capacitance_pf, ref)
-        # capacitance is a pin figure, in pF: a few fF for nand3_1, tens for inv_8
-    assert 0.001 < chars[NAND3].pins[0].capacitance_pf < 0.005
-    assert 0.010 < chars[INV8].pins[0].capacitance_pf < 0.040
+            r = gates.capacitance(pin.capacitance_pf, ref_c, f"{name}/{pin.name}")
+            assert r.ok, (str(r), ref)
+
+
+def _gate_area_um2(kit, work, cell: str, kind: str, pin: str) -> float:
+    """Sum of W*L over the transistors whose gate is `pin`, from the simulated netlist."""
+    net = cell_netlist(kit, LIB, cell, kind, work / "char" / "netlists" / LIB)
+    return sum(d.w_um * d.l_um for d in net.devices if d.g == pin)
+
+
+def test_input_capacitance_scales_with_gate_area(kit, work, case, chars):
+    """Physics: inv_8's A drives eight of the NMOS/PMOS pairs nand3_1's A drives (same
+    devices, oxide and length), so its capacitance is the gate-area ratio (8) times
+    nand3_1's, within gates.CAP_REL_TOL (the extracted wiring moves it ~4 %). A
+    factor of 2 (or 1000) on either cell is far outside."""
+    area = {n: _gate_area_um2(kit, work, n, case["kind"], "A") for n in (NAND3, INV8)}
+    assert area[INV8] / area[NAND3] == pytest.approx(8.0, rel=1e-12)
+    cap = {n: next(p.capacitance_pf for p in chars[n].pins if p.name == "A")
+           for n in (NAND3, INV8)}
+    r = gates.capacitance(cap[INV8] / cap[NAND3], area[INV8] / area[NAND3],
+                          "inv_8/A over nand3_1/A vs gate-area ratio")
+    assert r.ok, (str(r), cap, area)
 
 
 def test_grid_subset_indices_are_the_kits(case, chars, kitlib):
@@ -234,32 +258,290 @@ def test_results_resume_from_disk(kit, work, case, chars, monkeypatch):
         assert cc.arcs[0].cell_fall.values == chars[cc.name].arcs[0].cell_fall.values
 
 
-# ------------------------------------------------------------------ planted fault
-def test_planted_fault_doubled_length_moves_the_arc(kit, kitlib, work, combined):
-    """nand3_1's NMOS with gate A gets twice its length: the A->Y output fall (through
-    that transistor) moves outside the point tolerance; caught by value, no error."""
-    net = cell_netlist(kit, LIB, NAND3, "extracted", work / "fault" / "netlists")
-    lines = net.path.read_text().splitlines()
+# ------------------------------------------------------------------ planted faults at the gate
+# nand3_1 through wacor.char with the kit's combined tt models (they take any length:
+# the legacy cards have no bin at W = 0.65 um, L = 0.30 um), its Liberty written with
+# the kit header, and that Liberty held by sign-off's reference gate
+# (refs.reference.check_liberty: the same models, the CLEAN extracted netlist).
+GATE_GRID = [1, 5]                                  # kit grid positions characterised
+GATE_POINTS = ((0, 0), (0, 1), (1, 0), (1, 1))      # every point of the 2x2 tables
+GATE_ARCS = ("A->Y", "B->Y", "C->Y")
+GATE_KEYS = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
+KEY_TABLE = {"delay_rise": "cell_rise", "delay_fall": "cell_fall",
+             "slew_rise": "rise_transition", "slew_fall": "fall_transition"}
+
+
+class _Gate:
+    """One characterisation per planted fault (memoised) and the reference gate on it."""
+
+    def __init__(self, kit, kitlib, work, combined):
+        self.kit, self.kitlib, self.combined = kit, kitlib, combined
+        self.dir = work / "gate"
+        self.nets = self.dir / "netlists"
+        self.clean = cell_netlist(kit, LIB, NAND3, "extracted", self.nets)
+        self._cells: dict[str, records.CellChar] = {}
+
+    def cells(self, tag: str, patches=()) -> records.CellChar:
+        """nand3_1 characterised by wacor.char with `patches` ((object, name, value))
+        set for the run only."""
+        if tag not in self._cells:
+            src = ModelSource("kit_tt", include_line(self.combined), self.combined, "combined")
+            with pytest.MonkeyPatch.context() as mp:
+                for obj, name, value in patches:
+                    mp.setattr(obj, name, value)
+                out = char.characterise([NAND3], self.kit, LIB, [src], ["extracted"],
+                                        GATE_GRID, self.dir / tag, 2, nets_dir=self.nets)
+            (self._cells[tag],) = out[("kit_tt", "extracted")]
+        return self._cells[tag]
+
+    def liberty(self, tag: str, cell: records.CellChar) -> Path:
+        return write_liberty(self.dir / tag / "nand3_1.lib", self.kitlib.header, [cell],
+                             "kit_tt", LIB, self.kitlib.cells)
+
+    def held(self, tag: str, cell: records.CellChar) -> list[gates.GateResult]:
+        """The Liberty of `cell` against the reference (cached: one reference run)."""
+        return reference.check_liberty(self.liberty(tag, cell), self.combined,
+                                       {NAND3: self.clean.path}, self.kitlib.path,
+                                       self.dir / "reference", points=GATE_POINTS)
+
+
+@pytest.fixture(scope="module")
+def gate(kit, kitlib, work, combined):
+    return _Gate(kit, kitlib, work, combined)
+
+
+def _points(results) -> dict[tuple[str, str], list[gates.GateResult]]:
+    """The point results by (arc, key), in GATE_POINTS order."""
+    out: dict[tuple[str, str], list[gates.GateResult]] = {}
+    for r in results:
+        if r.gate == "point":
+            f = r.where.split()
+            out.setdefault((f[1], f[2]), []).append(r)
+    assert sorted(out) == sorted((a, k) for a in GATE_ARCS for k in GATE_KEYS)
+    assert all(len(v) == len(GATE_POINTS) for v in out.values())
+    return out
+
+
+def _values(cell: records.CellChar, arc: str, key: str) -> list[float]:
+    a = next(x for x in cell.arcs if f"{x.related_pin}->{x.pin}" == arc)
+    t = getattr(a, KEY_TABLE[key]).values
+    return [t[i][j] for i, j in GATE_POINTS]
+
+
+def _show(tag: str, good, bad, pts) -> None:
+    """The planted fault's table values against the good run's, per arc and table
+    point, and the gate's verdicts at its own points (run pytest -s)."""
+    for arc in GATE_ARCS:
+        for key in GATE_KEYS:
+            vals = " ".join(f"{g * 1e3:.2f}->{b * 1e3:.2f}" for g, b in
+                            zip(_values(good, arc, key), _values(bad, arc, key)))
+            ratios = "; ".join(f"{r.value:.2f} at {r.where.split(key, 1)[-1].strip()}"
+                               for r in pts[(arc, key)])
+            print(f"[{tag}] {arc} {key} ps {vals} | gate {ratios}")
+
+
+def test_the_good_netlist_passes_the_reference_gate(gate):
+    res = gate.held("good", gate.cells("good"))
+    assert len(res) == len(GATE_ARCS) * (len(GATE_POINTS) * len(GATE_KEYS) + 1) + 3
+    assert [str(r) for r in res if not r.ok] == []
+
+
+def test_doubled_length_is_caught_by_the_reference_gate(gate):
+    """A's NMOS with twice its length, planted after extraction (so extract's device
+    check cannot stop it): the reference on the clean netlist misses it by value.
+    Measured: the NMOS stack is in series in every output fall, so every arc's fall
+    (delay and, but for B/C at the largest slew and smallest load, transition) moves
+    out of max(5 %, 2 ps) at every point; no arc escapes. At the largest load the rise
+    (the PMOS of the arc and the load) stays inside on every arc; pin A's capacitance
+    misses (A's NMOS gate area doubles), B's and C's do not."""
+    lines = gate.clean.path.read_text().splitlines()
     k = next(i for i, l in enumerate(lines)
              if l.startswith("X") and l.split()[2] == "A" and "nfet_01v8" in l)
     assert "l=0.15" in lines[k]
     lines[k] = lines[k].replace("l=0.15", "l=0.3")
-    faulty = work / "fault" / "nand3_1_long_a.sp"
+    faulty = gate.dir / "nand3_1_long_a.sp"
     faulty.write_text("\n".join(lines) + "\n")
-    slews, loads = kitlib.cells[NAND3].grid()
-    pts = [(slews[3], loads[3]), (slews[1], loads[5])]
-    arc = kitlib.cells[NAND3].timings[0]
-    assert arc.related_pin == "A"
-    # the kit's combined (continuous) models: the legacy cards are binned and have no
-    # bin at W=0.65/L=0.30, where ngspice stops with "could not find a valid modelname"
-    good = simulate_arc_points(NAND3, arc, pts, combined, "extracted", work / "fault" / "good",
-                               kitlib.header)
-    bad = simulate_arc_points(NAND3, arc, pts, combined, "extracted", work / "fault" / "bad",
-                              kitlib.header, netlist=faulty)
-    for g, b in zip(good, bad):
-        assert not gates.point(b[1], g[1], "cell_fall A").ok     # the fall moves
-        assert b[1] > g[1]                                        # ... slower
-        assert b[3] > g[3]
+
+    def read_faulty(kit, library, cell, kind, out_dir):     # char's cell_netlist, planted
+        return read_netlist(faulty, cell, kind)
+    good = gate.cells("good")
+    bad = gate.cells("long_a", [(char, "cell_netlist", read_faulty)])
+    res = gate.held("long_a", bad)
+    pts = _points(res)
+    _show("long_a", good, bad, pts)
+    for arc in GATE_ARCS:
+        assert all(not r.ok and r.value > 1 for r in pts[(arc, "delay_fall")]), arc
+        assert all(b > g for g, b in zip(_values(good, arc, "delay_fall"),
+                                         _values(bad, arc, "delay_fall")))
+        for key in ("delay_rise", "slew_rise"):     # largest load: j = 1
+            assert all(r.ok for (i, j), r in zip(GATE_POINTS, pts[(arc, key)]) if j == 1)
+    assert all(not r.ok for r in pts[("A->Y", "slew_fall")])
+    caps = {r.where.split("/")[-1]: r for r in res if r.gate == "capacitance"}
+    print("[long_a] pin capacitance:", "; ".join(str(r) for r in caps.values()))
+    assert not caps["A"].ok and caps["A"].value > gates.CAP_REL_TOL
+    assert caps["B"].ok and caps["C"].ok
+    assert all(r.ok for r in res if r.gate == "sense")
+
+
+def _header_read_as(**attrs):
+    """Thresholds.from_header as if the kit header said `attrs`: char's reading only
+    (the Liberty and the reference keep the kit's header)."""
+    real = Thresholds.from_header.__func__
+    return classmethod(lambda cls, h: real(cls, dataclasses.replace(
+        h, attrs=dict(h.attrs, **attrs))))
+
+
+def _both_edges(stem: str, value: float) -> dict[str, str]:
+    return {f"{stem}_{e}": str(value) for e in ("rise", "fall")}
+
+
+def test_slew_thresholds_moved_are_caught_by_value(gate, kitlib):
+    """The header's 20/80 read as 10/90 by char: every transition of every arc comes
+    out longer and misses the reference gate at every point."""
+    lo, hi = (kitlib.header.num(f"slew_{w}_threshold_pct_rise") for w in ("lower", "upper"))
+    moved = {**_both_edges("slew_lower_threshold_pct", lo / 2),
+             **_both_edges("slew_upper_threshold_pct", 100 - (100 - hi) / 2)}
+    assert (lo, hi) == (20.0, 80.0) and moved["slew_upper_threshold_pct_fall"] == "90.0"
+    good = gate.cells("good")
+    bad = gate.cells("slew_10_90", [(Thresholds, "from_header", _header_read_as(**moved))])
+    pts = _points(gate.held("slew_10_90", bad))
+    _show("slew_10_90", good, bad, pts)
+    for arc in GATE_ARCS:
+        for key in ("slew_rise", "slew_fall"):
+            assert all(not r.ok for r in pts[(arc, key)]), (arc, key)
+            assert all(b > g * (1 + gates.POINT_REL_TOL) for g, b in
+                       zip(_values(good, arc, key), _values(bad, arc, key)))
+
+
+def test_output_delay_threshold_moved_is_caught_by_value(gate, kitlib):
+    """The output's 50 % read as 40 %: a rising output passes 40 % earlier, a falling
+    one later; every delay of every arc misses the reference gate, every transition
+    is the good one."""
+    mid = kitlib.header.num("output_threshold_pct_rise")
+    assert mid == 50.0 == kitlib.header.num("output_threshold_pct_fall")
+    good = gate.cells("good")
+    bad = gate.cells("out_40", [(Thresholds, "from_header", _header_read_as(
+        **_both_edges("output_threshold_pct", mid - 10)))])
+    pts = _points(gate.held("out_40", bad))
+    _show("out_40", good, bad, pts)
+    for arc in GATE_ARCS:
+        for key, later in (("delay_rise", False), ("delay_fall", True)):
+            assert all(not r.ok for r in pts[(arc, key)]), (arc, key)
+            assert all((b > g) == later for g, b in zip(_values(good, arc, key),
+                                                          _values(bad, arc, key)))
+        for key in ("slew_rise", "slew_fall"):
+            assert _values(bad, arc, key) == _values(good, arc, key)
+
+
+def _output_levels_swapped():
+    """Thresholds.edge_levels with the output's two slew thresholds exchanged."""
+    real = Thresholds.edge_levels
+
+    def swapped(self, edge, side):
+        lv = real(self, edge, side)
+        if side != "output":
+            return lv
+        return dataclasses.replace(lv, first_v=lv.second_v, second_v=lv.first_v)
+    return swapped
+
+
+def test_output_slew_thresholds_swapped_give_a_value_the_writer_refuses(gate):
+    """Swapped, char measures what it measured: every transition is the good one
+    negated (no SpiceError), the delays are untouched; the Liberty writer refuses the
+    first non-positive transition, naming the arc, the table, the point and the value."""
+    good = gate.cells("good")
+    bad = gate.cells("swapped", [(Thresholds, "edge_levels", _output_levels_swapped())])
+    for arc in GATE_ARCS:
+        for key in GATE_KEYS:
+            g, b = _values(good, arc, key), _values(bad, arc, key)
+            assert b == ([-x for x in g] if key.startswith("slew") else g), (arc, key)
+    first = _values(bad, "A->Y", "slew_rise")[0]
+    with pytest.raises(LibertyWriteError) as ei:
+        gate.liberty("swapped", bad)
+    msg = str(ei.value)
+    assert f"{NAND3} A->Y rise_transition: {first:.6g} ns at slew[0]" in msg, msg
+    assert first < 0
+
+
+# ------------------------------------------------------------------ measurement, synthetic
+def _edge_wave(edge: str, vdd: float, step: float | None) -> tuple[np.ndarray, np.ndarray]:
+    """A linear rail-to-rail edge over 100 ps from 20 ps, held 1 ns: sampled at its
+    corners only (step None: every threshold inside one segment) or every `step`."""
+    knots = [0.0, 20e-12, 120e-12, 1.12e-9]
+    t = np.array(knots) if step is None else np.arange(0.0, knots[-1] + step / 2, step)
+    v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    return t, np.interp(t, knots, [v0, v0, v1, v1])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("step", [None, 1e-12], ids=["corners", "1ps"])
+def test_measured_edge_is_what_was_measured(kitlib, edge, step):
+    """Thresholds as char reads them from the header, and as it would read them moved or
+    swapped: each gives its own value on the same edge; swapped gives the slew time
+    negated (before: a silently negative value on the corner-sampled edge, a 'no
+    crossing' SpiceError on the 1 ps one)."""
+    h = kitlib.header
+    t, v = _edge_wave(edge, h.vdd_v, step)
+    at = lambda pct: 20e-12 + (pct if edge == "rise" else 100 - pct) / 100 * 100e-12  # noqa: E731
+    lo, hi = h.num(f"slew_lower_threshold_pct_{edge}"), h.num(f"slew_upper_threshold_pct_{edge}")
+    mid = h.num(f"output_threshold_pct_{edge}")
+
+    def measured(**attrs):
+        th = Thresholds.from_header(dataclasses.replace(h, attrs=dict(h.attrs, **attrs)))
+        return measure_edge(t, v, edge, th.edge_levels(edge, "output"), "output")
+    good = measured()
+    assert good.t_mid_s == pytest.approx(at(mid), rel=1e-9)
+    assert good.span_s == pytest.approx((hi - lo) / 100 * 100e-12, rel=1e-9)
+    swapped = measured(**{f"slew_lower_threshold_pct_{edge}": str(hi),
+                          f"slew_upper_threshold_pct_{edge}": str(lo)})
+    assert swapped.span_s == pytest.approx(-good.span_s, rel=1e-9)
+    moved = measured(**{f"slew_lower_threshold_pct_{edge}": "10",
+                        f"slew_upper_threshold_pct_{edge}": "90"})
+    assert moved.span_s == pytest.approx(0.8 * 100e-12, rel=1e-9)
+    assert measured(**{f"output_threshold_pct_{edge}": "40"}).t_mid_s == pytest.approx(
+        at(40), rel=1e-9)
+
+
+def test_a_level_not_crossed_exactly_once_is_an_error(kitlib):
+    """Each level once, in the edge's direction: a glitch back through a threshold
+    (three crossings), a runt that never reaches it and an edge the other way are
+    MeasureErrors naming the level; a sample exactly at a level is one crossing."""
+    th = Thresholds.from_header(kitlib.header)
+    lv = th.edge_levels("rise", "output")
+    vdd, up = th.vdd_v, lv.second_v
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-11
+    cases = {"crossed 3 times": [0, 0, vdd, up - 0.01, vdd, vdd],
+             "crossed 0 times": [0, 0, up - 0.01, up - 0.01, up - 0.01, up - 0.01],
+             "crossed 1 times (fall": [vdd, vdd, 0, 0, 0, 0]}
+    for what, v in cases.items():
+        with pytest.raises(MeasureError, match=re.escape(what)):
+            measure_edge(t, np.array(v, dtype=float), "rise", lv, "output")
+    v = np.array([0, 0, up, vdd, vdd, vdd], dtype=float)
+    got = measure_edge(t, v, "rise", lv, "output")
+    assert got.t_second_s == pytest.approx(2e-11, rel=1e-12)
+
+
+# ------------------------------------------------------------------ the writer's transition check
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("value,ok", [(math.ulp(0.0), True), (0.0, False), (-math.ulp(0.0), False)],
+                         ids=["just_inside", "at_the_bound", "just_past"])
+def test_writer_refuses_a_non_positive_transition(kitlib, tmp_path, table, value, ok):
+    """A transition must be > MIN_TRANSITION_NS (0: a time between two thresholds of
+    one edge); a delay may be negative and is written."""
+    assert MIN_TRANSITION_NS == 0.0
+    (cell,) = synthetic.cells({NAND3: kitlib.cells[NAND3].grid()}, corner="tt")
+    arc = cell.arcs[1]
+    getattr(arc, table).values[2][3] = value
+    arc.cell_rise.values[0][0] = -0.004
+    path = tmp_path / "x.lib"
+    if ok:
+        write_liberty(path, kitlib.header, [cell], "tt", LIB, kitlib.cells)
+        assert path.exists()
+        return
+    with pytest.raises(LibertyWriteError, match=re.escape(
+            f"{NAND3} B->Y {table}: {value:.6g} ns at slew[2]")):
+        write_liberty(path, kitlib.header, [cell], "tt", LIB, kitlib.cells)
+    assert not path.exists()
 
 
 # ------------------------------------------------------------------ failures
@@ -380,7 +662,7 @@ def test_stage_names_the_corner_by_its_label(kit, tmp_path):
 # ------------------------------------------------------------------ the input ramp
 def _ramp_time(kit, kitlib, work, models, derate: float, slew: float, edge: str) -> float:
     """Render wacor.char's own deck for one point and measure its input ramp with
-    ngspice's meas (20 % to 80 % of VDD)."""
+    ngspice's meas (between the kit header's slew thresholds)."""
     h = dataclasses.replace(kitlib.header, attrs=dict(kitlib.header.attrs,
                                                       slew_derate_from_library=str(derate)))
     th = Thresholds.from_header(h)
@@ -388,12 +670,15 @@ def _ramp_time(kit, kitlib, work, models, derate: float, slew: float, edge: str)
     side, out = side_inputs_for(kc, "A", "Y", "negative_unate")
     plan = char_arcs.ArcPlan("A", "Y", "negative_unate", "", side, out)
     net = cell_netlist(kit, LIB, NAND3, "plain", work / "ramp" / "netlists")
+    slews, loads = kc.grid()
     job = char_runner.EdgeJob(NAND3, "plain", "tt", net, include_line(models), "-", kc, plan, edge,
-                       th, 0.1465)
-    p = char_runner.PointSpec(slew, 0.002)
+                              th, max(loads))              # the kit grid's largest load
+    p = char_runner.PointSpec(slew, loads[0])
     deck = char_runner._render_batch(job, [(0, p, 5e-9)])
     d = "RISE" if edge == "rise" else "FALL"
-    a, b = (0.36, 1.44) if edge == "rise" else (1.44, 0.36)
+    # the kit header's slew thresholds of this edge, in the order the ramp passes them
+    lo, hi = (h.num(f"slew_{w}_threshold_pct_{edge}") / 100 * h.vdd_v for w in ("lower", "upper"))
+    a, b = (lo, hi) if edge == "rise" else (hi, lo)
     deck = deck.replace("destroy all",
                         f"meas tran ramp TRIG v(p_a) VAL={a} {d}=1 TARG v(p_a) VAL={b} {d}=1")
     folder = work / "ramp" / f"d{derate}_{edge}_{slew}"

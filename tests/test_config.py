@@ -14,7 +14,7 @@ def test_default_job_is_the_issue_scope():
 def test_libraries_need_the_extracted_kind():
     with pytest.raises(ConfigError, match="must hold 'extracted'"):
         Config(netlist_kinds=["plain"]).validate()
-    Config(netlist_kinds=["extracted"]).validate()
+    assert Config(netlist_kinds=["extracted"]).validate().netlist_kinds == ["extracted"]
 
 
 def test_ci_job_is_the_fixed_sample():

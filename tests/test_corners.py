@@ -497,7 +497,7 @@ def test_planted_fs_sf_swap_caught_from_simulation(simulated):
 
 # ---------------------------------------------------- corners on synthetic data
 def test_shared_factor_ss_slow_ff_fast_everywhere(shared):
-    _, cs = shared
+    y, cs = shared
     s = C.fast_sign_vector()
     mean = np.asarray(cs.mean)
     by = _by_name(cs)
@@ -506,19 +506,36 @@ def test_shared_factor_ss_slow_ff_fast_everywhere(shared):
     assert np.all(s * (ff - mean) > 0), "FF must be faster than the mean in every figure"
     assert np.all(s * (ss - mean) < 0), "SS must be slower than the mean in every figure"
     assert by["FF"].label == "FF" and by["SS"].label == "SS"
-    assert by["FF"].fraction > 0.3 and by["SS"].fraction > 0.3
+    # independent computation: each bounds more dies than the mean itself would
+    for name in ("FF", "SS"):
+        assert by[name].fraction > _share_bounded(y, cs.mean, name), name
     assert by["FF"].rule.startswith("eq4") and by["SS"].rule.startswith("eq4")
 
 
+def _share_bounded(y, point, name, keys=FIGURE_KEYS) -> float:
+    """The share of the dies (rows of y) slower than `point` in the sense of corner
+    `name` on every figure of `keys` (Eq. 4 counted directly)."""
+    cols = [FIGURE_KEYS.index(k) for k in keys]
+    d = C.direction(name)[cols]
+    return float(np.mean(np.all(y[:, cols] * d < np.asarray(point)[cols] * d, axis=1)))
+
+
 def test_skew_corners_move_devices_apart(skewed):
-    _, cs = skewed
+    y, cs = skewed
     by = _by_name(cs)
     mean = dict(zip(FIGURE_KEYS, cs.mean))
-    assert C.device_shift(by["FS"].figures, mean, "nmos") > 0
-    assert C.device_shift(by["FS"].figures, mean, "pmos") < 0
-    assert C.device_shift(by["SF"].figures, mean, "nmos") < 0
-    assert C.device_shift(by["SF"].figures, mean, "pmos") > 0
-    assert by["FS"].rule_fraction > 0.3 and by["SF"].rule_fraction > 0.3
+    # apart by more than the label band (spec: +-0.5 % of the mean short/wide ION),
+    # each device its named way
+    band = 0.005
+    assert C.device_shift(by["FS"].figures, mean, "nmos") > band
+    assert C.device_shift(by["FS"].figures, mean, "pmos") < -band
+    assert C.device_shift(by["SF"].figures, mean, "nmos") < -band
+    assert C.device_shift(by["SF"].figures, mean, "pmos") > band
+    # independent computation: each bounds more dies (Eq. 4 over its rule's pair) than
+    # the mean itself would, by a count over the dies
+    for name in ("FS", "SF"):
+        assert by[name].rule_fraction > _share_bounded(y, cs.mean, name,
+                                                       by[name].rule_figures), name
     assert by["FS"].rule_figures == list(C.SKEW_FIGURES) == by["SF"].rule_figures
 
 
@@ -552,8 +569,8 @@ def test_run_writes_everything(tmp_path):
     save(tmp_path / "mc" / "mc.json", synth_mc(y))
     cs = C.run(Config(), tmp_path)
     out = tmp_path / "corners"
-    for f in ("corners.json", "variance.txt", "ion.png", "vt.png"):
-        assert (out / f).stat().st_size > 0, f
+    for f in ("ion.png", "vt.png"):           # spec: a PNG file's 8-byte signature
+        assert (out / f).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", f
     data = json.loads((out / "corners.json").read_text())
     assert {"k", "explained_variance", "corners"} <= set(data)       # committed sample form
     for c in data["corners"]:
@@ -648,8 +665,9 @@ def test_notes_flag_shared_grid_points(skewed):
 def test_eq3_weighs_ion_only():
     """Among Eq. 4-tied points, better ION beats better VT/beta."""
     w = C.eq3_weights()
-    assert w.sum() == pytest.approx(1.0)
-    assert all((w[i] > 0) == k.endswith("_ion_a") for i, k in enumerate(FIGURE_KEYS))
+    # README: equal weights on the six standardised ION figures, none on the others
+    assert list(w) == pytest.approx([1 / 6 if k.endswith("_ion_a") else 0.0
+                                     for k in FIGURE_KEYS])
     ion = np.array([k.endswith("_ion_a") for k in FIGURE_KEYS])
     s = C.fast_sign_vector()
     levels = np.array([[0, 0], [1, 0], [0, 1]])

@@ -4,6 +4,7 @@ It must share no code with the Monte Carlo evaluator (mc.py + measure.py), agree
 with it tightly on a correct evaluator, and so catch a fault planted in measure.py
 that a playback through mc.simulate_figures could not see."""
 import ast
+import re
 from pathlib import Path
 
 import pytest
@@ -15,11 +16,21 @@ from wacor.stats.models import build_model_deck
 from wacor.core.records import FIGURE_KEYS, Geometry
 from wacor.core.spice import SpiceError
 
-# Agreement of mc.simulate_figures with devref on a correct evaluator: 1e-5 relative
-# on ION, 0.1 % on beta, 0.2 mV on VT (measured: < 1e-6, < 4e-6, < 1 uV).
-ION_REL = 1e-5
-BETA_REL = 1e-3
-VT_ABS_V = 2e-4
+# Agreement of mc.simulate_figures with devref on a correct evaluator:
+# - ION (an operating point in both): numerics. Both decks converge every current to
+#   reltol of itself (`.option reltol`, read below from each deck), so two correct
+#   evaluations of one model agree to a few reltol: 10 x reltol.
+# - beta and VT (a gm peak found two ways: 5 mV steps and a parabola vs 1 mV steps and
+#   ngspice's deriv): the gate. Sign-off plays the fitted models back through devref
+#   and holds them to the playback gate (1 %, 2 mV) while the fit stops within
+#   STOP_FRACTION (5 %) of it through mc; a tenth of the gate for the evaluators'
+#   difference keeps that independent playback a test of the fit, not of them.
+# Each is far below what a factor of 2, swapped NMOS/PMOS or VT without |Vds|/2
+# (50 mV) would give.
+DECK_RELTOL = 1e-6
+ION_REL = 10 * DECK_RELTOL
+BETA_REL = gates.PLAYBACK_REL_TOL / 10
+VT_ABS_V = gates.PLAYBACK_VT_TOL_V / 10
 
 
 @pytest.fixture(scope="module")
@@ -64,6 +75,10 @@ def test_shares_no_code_with_mc():
     assert not imported & {"mc", "measure", "fit", "numpy"}, imported
     assert devref.DECK != mc.DECK
     deck = (devref.DECKS_DIR / devref.DECK).read_text()
+    # the solver tolerance ION_REL rests on, in both decks
+    for text in (deck, (mc.DECKS_DIR / mc.DECK).read_text()):
+        (reltol,) = re.findall(r"^\.option .*\breltol=(\S+)", text, re.M)
+        assert float(reltol) == DECK_RELTOL
     for word in ("deriv(", "meas dc", "max_at", "\nop\n"):
         assert word in deck, word
     assert devref.VG_STEP_V != mc.VG_STEP_V
@@ -82,9 +97,12 @@ def test_agrees_with_mc_at_nominal_and_a_drawn_die(kit, decks, reference, tmp_pa
     assert sorted(ref_nom) == sorted(FIGURE_KEYS)
     assert_agree(ours[0], ref_nom, "nominal")
     assert_agree(ours[1], ref_die, "die")
-    # the die really moved the figures (so the check above is not nominal twice)
-    assert abs(ref_die["pmos_short_narrow_ion_a"] / ref_nom["pmos_short_narrow_ion_a"] - 1) > 0.01
-    # magnitudes: PMOS positive, and far from NMOS (a swap could not pass above)
+    # the die really moved the figures (so the check above is not nominal twice): by
+    # more than the 1 % playback gate (spec), a thousand times the ION tolerance above
+    assert not gates.playback("pmos_short_narrow_ion_a", ref_nom["pmos_short_narrow_ion_a"],
+                              ref_die["pmos_short_narrow_ion_a"]).ok
+    # magnitudes: PMOS positive (enhancement devices: VT > 0 too), and far from NMOS,
+    # so a swap could not pass above (physics: electrons ~2-3x the holes' mobility)
     assert all(v > 0 for v in ref_nom.values())
     assert ref_nom["nmos_short_wide_ion_a"] > 2 * ref_nom["pmos_short_wide_ion_a"]
 
@@ -110,7 +128,8 @@ def test_planted_vt_fault_in_measure_is_caught(kit, decks, reference, tmp_path, 
     for k in FIGURE_KEYS:
         g = gates.playback(k, ref_nom[k], bad[k])
         if k.endswith("_vt_v"):
-            assert bad[k] - ref_nom[k] == pytest.approx(0.05, abs=VT_ABS_V), k
+            # physics: the dropped term is |Vds|/2 = 0.1 V / 2 = 25 gates of 2 mV
+            assert bad[k] - ref_nom[k] == pytest.approx(0.1 / 2, abs=VT_ABS_V), k
             assert not g.ok and abs(g.value) > 20 * gates.PLAYBACK_VT_TOL_V, g
         else:
             assert g.ok, g                             # ION and beta are untouched

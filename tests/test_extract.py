@@ -10,7 +10,6 @@ import pytest
 from wacor.char.extract import (ExtractError, Subckt, canonical_body, cell_netlist,
                            check_devices, extract_cell, in_kit_port_order, parse_subckts,
                            plain_netlist, read_netlist, render_tcl, spice_number)
-from wacor.core.kit import NoKit, open_kit
 
 LIB = "sky130_fd_sc_hd"
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
@@ -35,11 +34,6 @@ EXPECTED = {
 @pytest.fixture(scope="module")
 def nets_dir(tmp_path_factory):
     return tmp_path_factory.mktemp("netlists")
-
-
-def test_unknown_kit_is_nokit():
-    with pytest.raises(NoKit):
-        open_kit("nokit")
 
 
 def test_spice_numbers():
@@ -77,6 +71,9 @@ def test_extracted_has_parasitics_plain_has_none(kit, nets_dir):
         plain = cell_netlist(kit, LIB, cell, "plain", nets_dir)
         etext, ptext = ext.path.read_text(), plain.path.read_text()
         caps = re.findall(r"^C\d+ \S+ \S+ ([0-9.e+-]+)f", etext, re.M)
+        # physics: a cell's ports and internal nodes couple to one another and to the
+        # wells, more than ten pairs; and a few um of local wiring per node at ~0.1
+        # fF/um make well over 1 fF
         assert len(caps) > 10
         assert sum(float(c) for c in caps) > 1.0          # fF of wiring capacitance
         assert all({"ad", "as", "pd", "ps"} <= set(d.params) for d in ext.devices)

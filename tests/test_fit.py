@@ -1,5 +1,6 @@
 """The fit stage: nine hooks per device fitted to a reachable target, the playback gate."""
 import json
+import math
 import re
 from pathlib import Path
 
@@ -9,7 +10,6 @@ from wacor.core import gates, records
 from wacor.stats import fit, mc
 from wacor.signoff.refs import devref
 from wacor.core.config import Config
-from wacor.core.kit import NoKit, open_kit
 from wacor.stats.models import NINE_PARAMS, hook_name
 from wacor.core.records import FIGURE_KEYS, Corner, CornerFit, CornerSet
 
@@ -41,16 +41,25 @@ def fitted(kit, targets, tmp_path_factory):
     return run_dir, out
 
 
-def test_unknown_kit_is_nokit():
-    with pytest.raises(NoKit):
-        open_kit("nokit")
-
-
 def test_targets_moved(targets):
+    """The target is a real move, and the one physics says: every shift in
+    fit_known_shifts.json slows its device (vth0 up in magnitude, u0 down; lint, wint,
+    pclm, a0 and k3 shifts small beside them), so every ION and beta falls and every VT
+    rises. Every figure but one moves by more than its playback gate: NMOS short/wide
+    beta, where u0's -3 % and lint's +2 nm (a shorter effective channel: +2.7 % on
+    0.15 um) pull against each other, moves less."""
     nominal, shifted = targets
-    # the target is a real move: every device figure off nominal by more than its gate
-    misses = [k for k in FIGURE_KEYS if not gates.playback(k, shifted[k], nominal[k]).ok]
-    assert len(misses) >= 12, misses
+    for k in FIGURE_KEYS:
+        slower = shifted[k] > nominal[k] if k.endswith("_vt_v") else shifted[k] < nominal[k]
+        assert slower, (k, nominal[k], shifted[k])
+    misses = {k for k in FIGURE_KEYS if not gates.playback(k, shifted[k], nominal[k]).ok}
+    assert misses >= set(FIGURE_KEYS) - {"nmos_short_wide_beta"}, sorted(set(FIGURE_KEYS) - misses)
+    # physics: on the long/wide device (W = 7 um, L = 8 um) short- and narrow-channel
+    # terms vanish, so VT moves one for one with |vth0|'s shift, within the 2 mV gate
+    for dev in ("nmos", "pmos"):
+        k = f"{dev}_long_wide_vt_v"
+        assert shifted[k] - nominal[k] == pytest.approx(abs(SHIFTS[dev]["vth0"]),
+                                                        abs=gates.PLAYBACK_VT_TOL_V), k
 
 
 def test_fit_run_writes_and_plays_back(kit, fitted, targets):
@@ -85,21 +94,42 @@ def test_fit_run_writes_and_plays_back(kit, fitted, targets):
         assert gates.playback(k, shifted[k], figs[k]).ok, (k, figs[k], shifted[k])
 
 
-def test_playback_gate_just_past_each_limit(fitted):
-    """Cases just past the playback limit, each side and kind, on the fitted figures."""
-    _, out = fitted
-    for dev, df in out["SS"].devices.items():
-        for k, pb in df.playback.items():
-            t = pb.target
-            if k.endswith("_vt_v"):
-                inside = [t + 0.00199, t - 0.00199]
-                outside = [t + 0.00201, t - 0.00201]
-            else:
-                inside = [t * 1.0099, t * 0.9901]
-                outside = [t * 1.0101, t * 0.9899]
-            assert all(gates.playback(k, t, m).ok for m in inside), k
-            assert not any(gates.playback(k, t, m).ok for m in outside), k
-            assert not gates.playback(k, t, float("nan")).ok
+# the playback gate (spec, README "Fit"): 1 % on ION and beta, 2 mV on VT
+PB_REL, PB_VT_V = 0.01, 0.002
+HAIR = 1e-3
+# made-up targets (a VT of 1 V: 2 mV is 0.2 % of it, so a relative gate on VT, or an
+# absolute one on ION or beta, would decide each case below the other way)
+PB_TARGET = {"ion_a": 1e-4, "beta": 300.0, "vt_v": 1.0}
+
+
+@pytest.mark.parametrize("side", [+1.0, -1.0])
+@pytest.mark.parametrize("factor,ok", [(1 - HAIR, True), (1 + HAIR, False), (None, False)])
+def test_playback_holds_each_figure_to_its_own_gate(tmp_path, monkeypatch, side, factor, ok):
+    """fit.playback with the fresh run replaced by figures placed by a hair: one figure
+    at a time just inside / just past its gate (or NaN), the others exact. Exactly
+    that figure misses, under its own name, with the error recorded in its own units;
+    the gate itself, inside and past on each side, is tests/test_gates.py."""
+    target = {k: PB_TARGET[next(q for q in PB_TARGET if k.endswith("_" + q))] * (1 + i / 100)
+              for i, k in enumerate(FIGURE_KEYS)}         # no two alike
+    for key in FIGURE_KEYS:
+        vt = key.endswith("_vt_v")
+        want = math.nan if factor is None else side * factor * (PB_VT_V if vt else PB_REL)
+        model = dict(target)
+        model[key] = (target[key] + want if vt else target[key] * (1 + want))
+        monkeypatch.setattr(fit, "simulate_figures",
+                            lambda kit, work, settings, **kw: [dict(model)])
+        out, results = fit.playback(None, tmp_path, {}, target,
+                                    model_path=tmp_path / "models.lib.sp")
+        assert sorted(out) == ["nmos", "pmos"]
+        assert sorted(k for d in out.values() for k in d) == sorted(FIGURE_KEYS)
+        assert {g.where for g in results if not g.ok} == (set() if ok else {key}), key
+        pb = out[key.split("_", 1)[0]][key]
+        assert pb.target == target[key]
+        if factor is None:
+            assert math.isnan(pb.model), key
+        else:
+            assert pb.model == model[key]
+            assert pb.error == pytest.approx(want, rel=1e-9), key
 
 
 def test_fit_corner_stops_on_a_miss(kit, targets, tmp_path, monkeypatch):

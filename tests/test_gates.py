@@ -1,5 +1,7 @@
-"""Every gate in wacor/gates.py, with a case just inside and just past each limit,
-on each side and of each kind (relative and absolute)."""
+"""Every gate in wacor/core/gates.py, with a case just inside and just past each limit,
+on each side and of each kind (relative and absolute); tests/test_limits.py adds the
+capacitance gate, the hold slack, the early derate and the radius from below, with the
+hair computed from each constant (docs/limits.md lists them all)."""
 import math
 
 import pytest

@@ -35,14 +35,15 @@ def test_model_deck_holds_the_fifteen_statistical_params(deck):
         assert re.search(rf"^\.param {s.name} = [-0-9.e+]+$", text, re.M), s.name
 
 
-def test_hooks_in_every_bin(deck):
+def test_hooks_in_every_bin(kit, deck):
+    """Each of the nine hooks once in every bin of the device's card: as many uses as
+    the kit's legacy card has .model bins (kit)."""
     text = deck.path.read_text()
-    nbins = {"nmos": 0, "pmos": 0}
-    for dev in nbins:
+    for dev in ("nmos", "pmos"):
+        nbins = len(re.findall(r"^\s*\.model\s", kit.pm3_card(dev).read_text(), re.M | re.I))
         for p in NINE_PARAMS:
             n = text.count(hook_name(dev, p) + "}") + text.count(hook_name(dev, p) + ")")
-            nbins[dev] = nbins[dev] or n
-            assert n == nbins[dev] and n > 50, (dev, p, n)
+            assert n == nbins > 1, (dev, p, n, nbins)
 
 
 def _ion(tmp_path, deck, alter=""):
@@ -69,7 +70,10 @@ def test_a_hook_moves_the_device_and_zero_shift_is_nominal(tmp_path, deck):
     base = _ion(tmp_path, deck)
     slower = _ion(tmp_path, deck, "alterparam wacor_nmos_vth0=0.05")
     same = _ion(tmp_path, deck, "alterparam wacor_nmos_vth0=0")
-    assert slower < base * 0.97
+    # physics (alpha-power law, Id ~ (Vgs - VT)^alpha): +50 mV of VT takes
+    # alpha * 0.05 / (Vgs - VT) off ION; alpha 1..2 and Vgs - VT 1.0..1.4 V at
+    # Vgs = 1.8 V give 3.6 % .. 10 %. A wrong sign or a doubled shift falls outside.
+    assert 0.90 < slower / base < 1 - 0.036
     assert same == pytest.approx(base, rel=1e-9)
 
 
@@ -84,7 +88,7 @@ def test_failed_deck_names_deck_and_point(tmp_path):
 def test_kit_liberty_header_and_grid(kit):
     lib = read_kit_library(kit_liberty_path(kit, "sky130_fd_sc_hd"),
                            ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"])
-    h = lib.header
+    h = lib.header          # every value below: kit (the hd tt Liberty's header and grid)
     assert h.attrs["time_unit"].strip('"') == "1ns"
     assert h.capacitive_load_unit == (1.0, "pf")
     assert float(h.attrs["slew_derate_from_library"]) == 1.0

@@ -2,7 +2,6 @@
 parser reads it back equal to the records, and planted faults are each caught by a
 value outside its tolerance on the arc concerned (not by a tool error)."""
 import copy
-import json
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -157,14 +156,40 @@ def test_planted_fault_caught_by_a_value_on_its_arc(fault, written, cells, tmp_p
     gates_missed = {m.gate for m in misses}
     if fault == "cap_in_ff":
         assert gates_missed == {"capacitance"}
-        assert max(m.value for m in misses) > 900         # x1000, relative error 999
-    elif fault == "wrong_sense":
-        # values: the wrong input edge's slew is read, far outside the tolerance
-        assert "point" in gates_missed and "sense" in gates_missed
-        assert max(m.value for m in misses if m.gate == "point") > 5
+        # independent computation: x1000 is a relative error of 1000 - 1 (float32)
+        assert max(m.value for m in misses) == pytest.approx(999, rel=1e-5)
+        return
+    if fault == "wrong_sense":
+        assert gates_missed == {"point", "sense"}
     else:
         assert gates_missed == {"point"}
-        assert max(m.value for m in misses) > (1000 if fault == "table_in_ps" else 3)
+    # independent computation of the worst point: OpenSTA reads the planted table at
+    # the grid point the reference holds it to
+    assert max(m.value for m in misses if m.gate == "point") == pytest.approx(
+        _worst_planted(a, fault), rel=1e-5)
+
+
+def _bound_units(read: float, right: float) -> float:
+    """|read - right| in units of the point bound max(5 %, 2 ps) (spec)."""
+    return abs(read - right) / max(0.05 * abs(right), 0.002)
+
+
+def _worst_planted(a, fault: str) -> float:
+    """The largest point error the fault makes on arc a, from the records alone:
+    swap_rise_fall reads each delay table in place of the other; table_in_ps reads
+    cell_rise x 1000; wrong_sense reads every table at the other input edge's slew
+    (row n-1-i for row i: the check drives rise and fall at mirrored slew indices)."""
+    rise, fall = a.cell_rise.values, a.cell_fall.values
+    n = len(rise)
+    if fault == "swap_rise_fall":
+        pairs = [(x, y) for t, u in ((rise, fall), (fall, rise))
+                 for rt, ru in zip(t, u) for x, y in zip(ru, rt)]
+    elif fault == "table_in_ps":
+        pairs = [(1000 * v, v) for row in rise for v in row]
+    else:
+        pairs = [(getattr(a, t).values[n - 1 - i][j], getattr(a, t).values[i][j])
+                 for t in DELAY_TABLES for i in range(n) for j in range(n)]
+    return max(_bound_units(x, y) for x, y in pairs)
 
 
 def test_header_time_unit_off_by_1000_caught_by_values(written, cells, tmp_path):
@@ -177,7 +202,8 @@ def test_header_time_unit_off_by_1000_caught_by_values(written, cells, tmp_path)
     pts = [r for r in res if r.gate == "point"]
     misses = [r for r in pts if not r.ok]
     # every arc misses, nearly everywhere (the slew axis is read in ps too, so the
-    # extrapolated linear tables can cross the right value at a few points)
+    # extrapolated linear tables can cross the right value at a few points: a tenth of
+    # them allowed), and by a factor of the order of 1000 somewhere: far past 10 bounds
     assert {m.where.split()[1] for m in misses} == {"A->Y", "B->Y", "C->Y"}
     assert len(misses) > 0.9 * len(pts), (len(misses), len(pts))
     assert max(r.value for r in misses) > 10
@@ -281,4 +307,3 @@ def test_stage_writes_one_library_per_corner(kitlib, tmp_path):
         recs = records.load(tmp_path / "char" / corner / "extracted" / "cells.json",
                             list[records.CellChar])
         assert lib_reader.records_equal(back.cells, recs)
-    json.dumps([str(p) for p in written])

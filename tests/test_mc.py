@@ -1,8 +1,7 @@
 """The mc stage: die-global draws, the figure evaluator against wacor.devref."""
 import copy
-import math
-import json
 import re
+import statistics
 
 import pytest
 
@@ -10,7 +9,6 @@ from wacor.stats import mc
 from wacor.core import gates, records
 from wacor.signoff.refs import devref
 from wacor.core.config import Config
-from wacor.core.kit import NoKit, open_kit
 from wacor.stats.models import build_model_deck
 from wacor.core.records import FIGURE_KEYS, Geometry, McResult
 from wacor.core.spice import SpiceError
@@ -21,11 +19,6 @@ def deck(kit, tmp_path_factory):
     return build_model_deck(kit, tmp_path_factory.mktemp("models"))
 
 
-def test_unknown_kit_is_nokit():
-    with pytest.raises(NoKit):
-        open_kit("nokit")
-
-
 def test_geometries_lie_in_one_bin_each(kit):
     """The legacy cards are micro-binned: every test geometry must have exactly one bin."""
     geos = mc.default_geometries()
@@ -33,11 +26,13 @@ def test_geometries_lie_in_one_bin_each(kit):
         text = kit.pm3_card(dev).read_text()
         bins = re.findall(r"lmin\s*=\s*(\S+)\s+lmax\s*=\s*(\S+)\s+wmin\s*=\s*(\S+)\s+wmax\s*=\s*(\S+)",
                           text)
-        assert len(bins) > 10
+        # kit: one lmin/lmax/wmin/wmax range for every .model bin of the card
+        assert len(bins) == len(re.findall(r"^\s*\.model\s", text, re.M | re.I)) > 1
         for g in geos[dev].values():
             hits = [b for b in bins if float(b[0]) <= g.l_um * 1e-6 <= float(b[1])
                     and float(b[2]) <= g.w_um * 1e-6 <= float(b[3])]
             assert len(hits) == 1, (dev, g, hits)
+    # spec (README): W/L = 7/8 um long/wide, 0.42/0.15 um short/narrow
     assert geos["nmos"]["long_wide"] == Geometry("long_wide", 7.0, 8.0)
     assert geos["pmos"]["short_narrow"] == Geometry("short_narrow", 0.42, 0.15)
 
@@ -48,48 +43,29 @@ def test_draws_are_seeded(deck):
     c = mc.draw_dies(deck.stat_params, 5, seed=4)
     assert a == b and a != c
     assert mc.draw_dies(deck.stat_params, 8, seed=3)[:5] == a   # die i ignores n_dies
-    assert len(deck.stat_params) == 15
+    assert len(deck.stat_params) == 15      # kit: the 15 that reach the two pm3 cards
     assert set(a[0]) == {p.name for p in deck.stat_params}
 
 
-def assert_agree(ours, ref, what):
+def test_planted_vt_fault_is_caught_by_the_independent_deck(kit, deck, tmp_path):
+    """mc's VT without the -|Vds|/2 term (half_vds=False): wacor.devref (its own deck
+    and ngspice maths) at the nominal die holds the correct figures to the playback
+    gate and misses the faulty VT on every geometry. The agreement of all 18 figures
+    at a nominal and a drawn die, to a tenth of the gate, is
+    test_devref.py::test_agrees_with_mc_at_nominal_and_a_drawn_die."""
+    (good,) = mc.simulate_figures(kit, tmp_path / "good", [{}], model_path=deck.path)
+    (bad,) = mc.simulate_figures(kit, tmp_path / "bad", [{}], model_path=deck.path,
+                                 half_vds=False)
+    ref = devref.figures(kit, deck.path, tmp_path / "ref")
     for k in FIGURE_KEYS:
+        assert gates.playback(k, ref[k], good[k]).ok, (k, good[k], ref[k])
         if k.endswith("_vt_v"):
-            assert abs(ours[k] - ref[k]) < 2e-4, (what, k, ours[k], ref[k])
-        elif k.endswith("_beta"):
-            assert ours[k] == pytest.approx(ref[k], rel=1e-3), (what, k)
+            # physics: the dropped term is |Vds|/2 = 0.1 V / 2 (README), the same
+            # simulation otherwise, so the shift is exact to float rounding
+            assert bad[k] - good[k] == pytest.approx(0.1 / 2, abs=1e-12), k
+            assert not gates.playback(k, ref[k], bad[k]).ok, k
         else:
-            assert ours[k] == pytest.approx(ref[k], rel=1e-5), (what, k)
-
-
-def test_independent_simulation(kit, deck, tmp_path):
-    """mc's figures (alterparam path, VCVS-mirrored PMOS, 5 mV, five-point gm and a
-    parabola) against wacor.devref (die written as numbers, PMOS at vdd, 1 mV,
-    ngspice deriv/meas, op point for ION), at the nominal die and one drawn die.
-    Tolerances (1e-5 ION, 0.1 % beta, 0.2 mV VT) catch a factor 2, swapped
-    NMOS/PMOS, VT without Vds/2."""
-    die = mc.draw_dies(deck.stat_params, 1, seed=11)[0]
-    ours = mc.simulate_figures(kit, tmp_path / "mc", [{}, die], model_path=deck.path,
-                               labels=["nominal", "die"])
-    ref_nom = devref.figures(kit, deck.path, tmp_path / "nominal")
-    die_deck = build_model_deck(kit, tmp_path / "die", stat_values=die)
-    ref_die = devref.figures(kit, die_deck.path, tmp_path / "die")
-    assert_agree(ours[0], ref_nom, "nominal")
-    assert_agree(ours[1], ref_die, "die")
-    # the die really moved the figures (so the check above is not nominal twice)
-    assert abs(ours[1]["pmos_short_narrow_ion_a"] / ours[0]["pmos_short_narrow_ion_a"] - 1) > 0.01
-    # PMOS and NMOS are far apart: a swap could not pass the tolerances above
-    assert ours[0]["nmos_short_wide_ion_a"] > 2 * ours[0]["pmos_short_wide_ion_a"]
-
-    # planted fault: VT without the -Vds/2 term is 50 mV off the independent value,
-    # and the playback gate (2 mV) catches it on every VT
-    bad = mc.simulate_figures(kit, tmp_path / "bad", [{}], model_path=deck.path,
-                              half_vds=False)[0]
-    for k in FIGURE_KEYS:
-        if k.endswith("_vt_v"):
-            assert bad[k] - ref_nom[k] == pytest.approx(0.05, abs=2e-4)
-            assert not gates.playback(k, ref_nom[k], bad[k]).ok
-            assert gates.playback(k, ref_nom[k], ours[0][k]).ok
+            assert bad[k] == good[k], k               # ION and beta untouched
 
 
 def test_identical_devices_share_the_die(kit, deck, tmp_path):
@@ -125,7 +101,7 @@ def test_run_is_seeded_and_resumable(kit, tmp_path):
     assert saved == res
     assert res.n_dies == 4 and [d.die for d in res.dies] == [0, 1, 2, 3]
     assert res.geometries == mc.default_geometries()
-    assert (res.vds_lin_v, res.vdd_v, res.temp_c) == (0.1, 1.8, 25.0)
+    assert (res.vds_lin_v, res.vdd_v, res.temp_c) == (0.1, 1.8, 25.0)     # spec (README)
     assert sorted(res.nominal) == sorted(FIGURE_KEYS)
     # resumable: finished chunks are not re-run
     outs = sorted((tmp_path / "a" / "mc").glob("*/iv.out.txt"))
@@ -140,9 +116,13 @@ def test_run_is_seeded_and_resumable(kit, tmp_path):
     assert all(o.figures[k] != r.figures[k] for o, r in zip(other.dies, res.dies)
                for k in FIGURE_KEYS)
     assert other.nominal == res.nominal
+    # independent computation: the sample standard deviation over the mean, in %
     spread = mc.ion_spread(res)
-    assert all(v > 0 for v in spread.values())
-    json.dumps(records.to_json(res))
+    assert set(spread) == {k for k in FIGURE_KEYS if k.endswith("_ion_a")}
+    for k, v in spread.items():
+        ion = [d.figures[k] for d in res.dies]
+        assert v == pytest.approx(100 * statistics.stdev(ion) / statistics.mean(ion),
+                                  rel=1e-9), k
 
 
 def test_late_gm_peak_die_measures(kit, deck, tmp_path, monkeypatch):
@@ -151,8 +131,13 @@ def test_late_gm_peak_die_measures(kit, deck, tmp_path, monkeypatch):
     sweep now runs to mc.VG_MAX_V: the peak is interior and the die measures."""
     die = mc.draw_dies(deck.stat_params, 42, seed=3)[41]
     (figs,) = mc.simulate_figures(kit, tmp_path, [die], labels=["seed 3 die 41"])
-    assert all(math.isfinite(v) for v in figs.values())
-    assert 0.0 < figs["pmos_short_narrow_vt_v"] < mc.VG_MAX_V
+    # independent computation: wacor.devref (its own sweep to the same end, 1 mV
+    # step, ngspice maths) on the die written as numbers; every figure within the
+    # playback gate, the late-peaking PMOS short/narrow ones included
+    die_deck = build_model_deck(kit, tmp_path / "die", stat_values=die)
+    ref = devref.figures(kit, die_deck.path, tmp_path / "ref")
+    for k in FIGURE_KEYS:
+        assert gates.playback(k, ref[k], figs[k]).ok, (k, figs[k], ref[k])
     # with the old sweep end the same die stops, naming itself and the reason
     monkeypatch.setattr(mc, "VG_MAX_V", 2.5)
     with pytest.raises(SpiceError, match=r"seed 3 die 41.*no interior maximum"):

@@ -43,6 +43,8 @@ def test_smooth_curve_against_dense_reference():
     gm_ref = G(r.x)
     vt_ref = r.x - I(r.x) / gm_ref - VDS / 2
     f = measure.figures(VG, I(VG), VDS, ion=I(1.8))
+    # independent computation (the analytic peak, maximised by scipy); what is left is
+    # the 5 mV grid's finite differences and parabola, far below the 1 % / 2 mV gate
     assert f["beta"] == pytest.approx(gm_ref * 1e6 / VDS, rel=1e-5)
     assert f["vt_v"] == pytest.approx(vt_ref, abs=1e-6)
     assert f["ion_a"] == pytest.approx(I(1.8), rel=1e-12)

@@ -7,12 +7,14 @@ gates.point; cases just inside and just past each kind of bound on each side.
 The direct reference here is the synthetic model itself (bilinear, so OpenSTA's
 interpolation is exact at any point), which lets each bound be approached by a
 hair; the char stage's simulate_arc_points plugs in through char_simulator."""
+import math
+
 import pytest
 
 from cases import synthetic
+from wacor.core import gates
 from wacor.signoff import offgrid
 from wacor.liberty import writer as liberty
-from wacor.core.kit import open_kit
 from wacor.liberty.kitlib import DELAY_TABLES, kit_liberty_path
 
 LIB = "sky130_fd_sc_hd"
@@ -41,16 +43,25 @@ def simulator(recs, change=lambda v: v):
     return simulate
 
 
+def _log_share(v: float, grid: list[float]) -> float:
+    """How far v lies from the nearer of the two grid points around it, as a share of
+    the log gap between them (independent computation)."""
+    (k,) = [k for k in range(len(grid) - 1) if grid[k] < v < grid[k + 1]]
+    a, b = math.log(grid[k]), math.log(grid[k + 1])
+    return min(math.log(v) - a, b - math.log(v)) / (b - a)
+
+
 def test_points_are_strictly_between_grid_points(kitlib):
+    """At least offgrid's margin (5 % of the local log gap) from every grid point, on
+    the kit's grid and on CI's 3x3 subset of it."""
     for name in synthetic.CELLS:
         s, c = kitlib.cells[name].grid()
         for grid_s, grid_c in ((s, c), ([s[0], s[3], s[6]], [c[0], c[3], c[6]])):
             pts = offgrid.offgrid_points(grid_s, grid_c)
             assert len(pts) == len(offgrid.OFFGRID_FRACTIONS)
             for ps, pc in pts:
-                assert all(abs(ps - g) > 1e-3 * g for g in grid_s)
-                assert all(abs(pc - g) > 1e-3 * g for g in grid_c)
-                assert grid_s[0] < ps < grid_s[-1] and grid_c[0] < pc < grid_c[-1]
+                assert _log_share(ps, grid_s) > offgrid.OFFGRID_MARGIN, (name, ps)
+                assert _log_share(pc, grid_c) > offgrid.OFFGRID_MARGIN, (name, pc)
 
 
 def test_a_point_on_the_grid_is_refused():
@@ -73,6 +84,8 @@ def test_exact_reference_passes(lib_and_recs, tmp_path):
     res = offgrid.check_offgrid(p, simulator(recs), tmp_path)
     # 4 arcs x 4 points x 4 values x (vs table, vs direct)
     assert len(res.points) == 16 and len(res.results) == 128
+    # exact reference: only the writer's 10 digits and OpenSTA's 32-bit floats
+    # (~1e-7 relative) remain, against a bound of 5 %: well under 1e-3 of it
     assert res.ok and res.worst.value < 1e-3
     assert res.summary()["ok"]
 
@@ -109,6 +122,8 @@ def test_point_gate_just_inside_and_past_each_bound(name, kind, change, ok, kitl
     liberty.write_liberty(p, kitlib.header, recs, "epSS", LIB, kitlib.cells)
     res = offgrid.check_offgrid(p, simulator(recs, change), tmp_path / "w")
     vals = [v for pt in res.points for v in pt.sta.values()]
+    # spec: the bounds cross at 40 ps (10 % of 40 ps = 4 ps; 5 % of 40 ps = 2 ps);
+    # every value well to one side of it, so only one kind of bound is in play
     if kind == "relative":
         assert min(vals) > 0.045          # 10 % of the reference > 4 ps everywhere
     else:
@@ -116,9 +131,9 @@ def test_point_gate_just_inside_and_past_each_bound(name, kind, change, ok, kitl
     assert res.ok == ok
     interp = [g for g in res.results if g.gate == "interpolated"]
     assert len(interp) == len(res.results) // 2
-    # OpenSTA always equals our own interpolation of the table it read
+    # OpenSTA always equals our own interpolation of the table it read (float32 noise)
     assert all(g.ok and g.value < 1e-2 for g in res.results if g.gate == "point")
-    if not ok:
+    if not ok:      # placed 2e-4 past the bound: every point past it, by that hair
         assert all(1.0 < g.value < 1.01 for g in interp)
 
 
@@ -131,24 +146,36 @@ def test_limited_to_named_cells(lib_and_recs, tmp_path):
         offgrid.check_offgrid(p, simulator(recs), tmp_path, cells=["nope"])
 
 
-def test_char_simulator_plugs_in(kitlib, tmp_path):
+def test_char_simulator_plugs_in(kit, kitlib, tmp_path):
     """The char stage's direct-point simulation bound by char_simulator: one off-grid
-    point of inv_8 with the kit's combined tt models and the extracted netlist, next
-    to OpenSTA on the kit's own tt library at the same point. Plumbing only (shape,
-    edges, order of the four values): the agreement bound is loose on purpose, since
-    kit-facts puts extracted netlists 5-10 % off the kit tables."""
+    point of inv_8 with the kit's combined tt models and the extracted netlist,
+    against the independent reference (wacor.signoff.refs.reference: its own deck and
+    .meas) on the same models, netlist and point, held to the point bound (spec:
+    max(5 %, 2 ps)): same edges, same order of the four values, same units. Rise and
+    fall differ by far more than the bound here, so a swapped edge shows. Next to
+    OpenSTA on the kit's own tt library at the same point, within the kit-table gate
+    for extracted netlists (10 %, gates.kit_median's limit: kit-facts puts extracted
+    netlists 5-10 % off the kit's tables)."""
     from wacor.signoff.tools import sta
-    from wacor.char import stage as char
+    from wacor.signoff.refs import reference
     from wacor.char import sources as char_sources
-    kit = open_kit("sky130A")
+    from wacor.char.extract import cell_netlist
     name = "sky130_fd_sc_hd__inv_8"
     deck = char_sources.build_kit_combined_deck(kit, tmp_path / "models")
     sim = offgrid.char_simulator(deck, "extracted", kitlib.header, tmp_path / "sim")
     arc = next(t for t in kitlib.cells[name].timings if t.related_pin == "A")
     (pt,) = offgrid.offgrid_points(*kitlib.cells[name].grid(), fractions=((0.42, 0.42),))
     (direct,) = sim(name, arc, [pt])
+    nets = {name: cell_netlist(kit, LIB, name, "extracted", tmp_path / "nets").path}
+    ref_sim = reference.reference_simulator(deck, nets, kitlib.header, tmp_path / "ref",
+                                            {name: {"Y": "!A"}},
+                                            pg_pins={name: kitlib.cells[name].pg_pins})
+    (ref,) = ref_sim(name, arc, [pt])
+    for what, have, want in zip(DELAY_TABLES, direct, ref):
+        assert gates.point(have, want, what).ok, (what, have, want)
+    assert not gates.point(direct[0], direct[1], "rise vs fall").ok      # cell_rise/fall
     got = sta.cell_timing(kit_liberty_path(kit, LIB), name, ["A"], ["Y"],
                           [sta.ArcQuery("A", "Y", pt[0], pt[0], pt[1])], tmp_path / "sta")
     v = got.values[0]
     for have, want in zip((v.delay_rise, v.delay_fall, v.slew_rise, v.slew_fall), direct):
-        assert want > 0 and abs(have - want) / want < 0.3, (have, want)
+        assert abs(gates.relative_error(have, want)) <= gates.KIT_MEDIAN_EXTRACTED, (have, want)

@@ -1,4 +1,4 @@
-"""The placed-and-routed path check (wacor/pathcheck.py).
+"""The placed-and-routed path check (wacor/signoff/pathcheck.py).
 
 End to end on the nominal corner: the two cells are characterised by the char stage
 (tt legacy models, extracted netlists, the kit's full 7x7 grid) and written as a Wacor
@@ -9,6 +9,8 @@ nand3_1 A->Y cell_fall table is doubled, and a warning line planted in the SDF, 
 caught by a value outside its gate on the arc or file concerned.
 """
 from __future__ import annotations
+
+import dataclasses
 
 import re
 from pathlib import Path
@@ -352,13 +354,44 @@ def test_signoff_timing_of_the_routed_path(tt_inputs, tt_report, spec, tmp_path)
 
 
 def test_tool_failure_names_tool_and_step(tt_inputs, spec, tmp_path):
+    """OpenROAD fails and exits (the design's top is not in the netlist: link_design
+    stops): the error names the tool, the script and the step it reached, and the log
+    it streamed. (A garbage RC rules file no longer reaches OpenROAD: see below.)"""
+    design = dataclasses.replace(pathrecords.PathDesign(), top="no_such_top")
+    with pytest.raises(pathrecords.PathCheckError) as exc:
+        pc.check_path(tmp_path / "run", tt_inputs["liberty"], tt_inputs["models"],
+                      tt_inputs["netlists"], spec.rc_rules("tt"), "tt", spec, design=design)
+    assert exc.value.tool == "OpenROAD" and "path_pnr.tcl" in exc.value.script
+    assert exc.value.step == "read", str(exc.value)
+    assert "exit code 1" in str(exc.value) and "hung" not in str(exc.value)
+    assert "no_such_top" in (tmp_path / "run" / "pnr" / "openroad.log").read_text()
+
+
+def test_garbage_rules_file_is_a_named_error_before_openroad(tt_inputs, spec, tmp_path):
     rules = tmp_path / "garbage.rules"
     rules.write_text("this is not an OpenRCX rules file\n")
     with pytest.raises(pathrecords.PathCheckError) as exc:
         pc.check_path(tmp_path / "run", tt_inputs["liberty"], tt_inputs["models"],
                       tt_inputs["netlists"], rules, "tt", spec)
-    assert exc.value.tool == "OpenROAD" and "path_pnr.tcl" in exc.value.script
-    assert exc.value.step == "extract", str(exc.value)
+    assert (exc.value.tool, exc.value.step) == ("OpenRCX rules", "inputs")
+    assert "not an OpenRCX rules file" in str(exc.value)
+    assert not (tmp_path / "run" / "pnr" / "openroad.log").exists()   # OpenROAD never ran
+
+
+def test_rcx_rules_check_on_the_spec_files_and_cut_copies(spec, tmp_path):
+    """Every rules file the spec pairs with a corner passes; the same file cut short
+    (its last density model not closed) or without its header fails."""
+    for corner in ("tt", "epSS", "epFF", "epFS", "epSF"):
+        pnr.check_rcx_rules(spec.rc_rules(corner))
+    text = spec.rc_rules("tt").read_text()
+    cut = tmp_path / "cut.rules"
+    cut.write_text(text[:text.rindex("END DensityModel")])
+    with pytest.raises(pathrecords.PathCheckError, match="1 DensityModel and 0 END"):
+        pnr.check_rcx_rules(cut)
+    headless = tmp_path / "headless.rules"
+    headless.write_text(text.replace(pnr.RCX_HEADER, "", 1))
+    with pytest.raises(pathrecords.PathCheckError, match="first line"):
+        pnr.check_rcx_rules(headless)
 
 
 def _scale_table(text: str, cell: str, related: str, pin: str, table: str, k: float) -> str:

@@ -7,6 +7,8 @@ the independent reference wacor.reference (its own deck and .meas, output edges 
 sense from the measured levels; not wacor.char's code path).
 """
 import json
+import math
+from pathlib import Path
 
 import pytest
 
@@ -15,8 +17,9 @@ from wacor.signoff.refs import reference
 from wacor.core import gates, records
 from wacor.char.extract import cell_netlist
 from wacor.core.kit import open_kit
-from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
+from wacor.liberty.kitlib import DELAY_TABLES, kit_liberty_path, read_kit_library
 from wacor.liberty.reader import read_back
+from wacor.core.config import load_config
 from wacor.core.records import FIGURE_KEYS
 
 LIB = "sky130_fd_sc_hd"
@@ -48,7 +51,11 @@ def test_signoff_report_passes_every_section(ci_run):
 
 def test_corners_file_and_radius(ci_run):
     cs = json.loads((ci_run / "corners" / "corners.json").read_text())
-    assert cs["k"] >= 1 and sum(cs["explained_variance"][:cs["k"]]) >= 0.90
+    # the paper's rule with CI's variance threshold: k_total is the first count whose
+    # cumulative explained variance reaches it
+    thr = load_config("ci").variance_threshold
+    cum = [sum(cs["explained_variance"][:n]) for n in range(1, len(cs["explained_variance"]) + 1)]
+    assert cs["k_total"] == next(n for n, c in enumerate(cum, 1) if c >= thr)
     names = {c["name"] for c in cs["corners"]}
     assert names == {"TT", "SS", "FF", "FS", "SF"}
     for c in cs["corners"]:
@@ -87,7 +94,7 @@ def test_fit_file_shape_and_playback(ci_run):
         assert (ci_run / "fit" / "models" / f"ep{name}" / "models.lib.sp").exists()
 
 
-def test_five_liberty_files_with_the_corner_named(ci_run):
+def test_five_liberty_files_with_the_corner_named(ci_run, kitlib):
     assert sorted(p.name for p in (ci_run / "liberty").glob("*.lib")) == sorted(
         f"{LIB}__{lc}_025C_1v80.lib" for lc in LIBCORNERS)
     for corner in LIBCORNERS:
@@ -100,8 +107,9 @@ def test_five_liberty_files_with_the_corner_named(ci_run):
         lib = read_back(p)
         assert {c.name for c in lib.cells} == set(CELLS)
         for c in lib.cells:
-            for a in c.arcs:
-                assert len(a.cell_rise.index_1) == 7 and len(a.cell_rise.index_2) == 7
+            for a in c.arcs:      # CI's grid is the kit's full 7x7 (kit)
+                assert (a.cell_rise.index_1, a.cell_rise.index_2) == \
+                    tuple(map(list, kitlib.cells[c.name].grid()))
 
 
 POINTS = ((1, 1), (5, 5))   # (slew index, load index): small/small and large/large
@@ -161,28 +169,125 @@ def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(reference_at_epss):
 
 
 def test_stage_timings_recorded(ci_run):
+    """timings.json: each stage's wall time, in seconds. Independent readings of the
+    same times: a stage marked by done.json records its wall time there too (the same
+    number, rounded to 0.01 s); and a stage cannot have taken longer than from the
+    output of the stage before it to its own output (file times: a stage starts after
+    its inputs are written and writes its output before it ends), 0.1 s allowed for
+    the little a stage does after writing its output."""
     t = json.loads((ci_run / "timings.json").read_text())
-    assert set(t) >= {"mc", "corners", "fit", "char", "liberty", "signoff"}
-    assert all(v > 0 for v in t.values())
+    order = ["mc", "corners", "fit", "char", "liberty", "signoff"]
+    assert set(t) == set(order)
+    for stage in ("char", "liberty", "signoff"):
+        done = json.loads((ci_run / stage / "done.json").read_text())
+        assert done["stage"] == stage and t[stage] == round(done["wall_s"], 2), stage
+    marks = [ci_run / m for m in ("config.json", "mc/mc.json", "corners/corners.json",
+                                  "fit/fit.json", "char/done.json", "liberty/done.json",
+                                  "signoff/done.json")]
+    times = [m.stat().st_mtime for m in marks]
+    for stage, before, after in zip(order, times, times[1:]):
+        assert 0 < t[stage] <= after - before + 0.1, (stage, t[stage], after - before)
+
+
+SAMPLES = Path(__file__).resolve().parents[1] / "samples"
 
 
 def test_committed_samples_read_clean_and_have_the_issue_shapes(tmp_path):
-    from pathlib import Path
-    samples = Path(__file__).resolve().parents[1] / "samples"
-    libs = sorted(samples.glob("*.lib"))
+    libs = sorted(SAMPLES.glob("*.lib"))
     assert {p.name for p in libs} == {f"{LIB}__{lc}_025C_1v80.lib" for lc in LIBCORNERS}
     sta.read_check(libs, tmp_path)     # raises on any Warning/Error line
-    cs = json.loads((samples / "corners.json").read_text())
+    cs = json.loads((SAMPLES / "corners.json").read_text())
     assert {"k", "explained_variance", "corners"} <= set(cs)
     for c in cs["corners"]:
         assert {"name", "label", "levels", "x", "radius", "figures", "fraction",
                 "rule_fraction", "rule"} <= set(c)
         assert c["label"] == c["name"]                  # real FS and SF among them
     assert {c["name"] for c in cs["corners"]} == {"TT", "SS", "FF", "FS", "SF"}
-    fit = json.loads((samples / "fit.json").read_text())
+    fit = json.loads((SAMPLES / "fit.json").read_text())
     assert sorted(fit) == ["FF", "FS", "SF", "SS", "TT"]
     for name in ("SS", "FF", "FS", "SF"):
         for dev in ("nmos", "pmos"):
             for key, pb in fit[name][dev]["playback"].items():
                 assert set(pb) == {"target", "model", "error"}
                 assert gates.playback(key, pb["target"], pb["model"]).ok, (name, key)
+
+
+def test_committed_corners_hold_their_values():
+    """samples/corners.json (the default job), recomputed from its own numbers: k by
+    the 90 % rule on both variance lists (spec: the job's variance_threshold), every
+    corner on the 3-sigma sphere (gate) at its grid levels scaled to (9/u)^1/2
+    (README), its figures the map of x back (mean + std * loadings^T x), and its label
+    from its short/wide ION against the mean, +-0.5 % (README)."""
+    thr = load_config().variance_threshold
+    cs = json.loads((SAMPLES / "corners.json").read_text())
+
+    def k_by_rule(ev):
+        cum = [sum(ev[:n]) for n in range(1, len(ev) + 1)]
+        return next(n for n, c in enumerate(cum, 1) if c >= thr)
+    assert cs["k_total"] == k_by_rule(cs["explained_variance"])
+    assert cs["k_skew"] == k_by_rule(cs["skew_explained_variance"])
+    assert cs["k"] == max(cs["k_total"], cs["k_skew"]) == len(cs["loadings"])
+    mean = dict(zip(FIGURE_KEYS, cs["mean"]))
+    std = dict(zip(FIGURE_KEYS, cs["std"]))
+    for c in cs["corners"]:
+        u = sum(1 for lv in c["levels"] if lv)
+        want_x = [lv * math.sqrt(9 / u) if u else 0.0 for lv in c["levels"]]
+        assert c["x"] == pytest.approx(want_x, abs=1e-12), c["name"]
+        assert gates.radius(c["x"], c["name"]).ok if c["name"] != "TT" else u == 0
+        for j, key in enumerate(FIGURE_KEYS):
+            y = mean[key] + std[key] * sum(row[j] * x for row, x in zip(cs["loadings"], c["x"]))
+            assert c["figures"][key] == pytest.approx(y, rel=1e-9, abs=1e-15), (c["name"], key)
+        label = ""
+        for dev in ("nmos", "pmos"):
+            k = f"{dev}_short_wide_ion_a"
+            shift = c["figures"][k] / mean[k] - 1
+            label += "F" if shift > 0.005 else "S" if shift < -0.005 else "T"
+        assert label == c["name"], (c["name"], label)
+
+
+def test_committed_fit_plays_back_the_committed_corners():
+    """samples/fit.json: the targets are the figures of the committed corners, the TT
+    corner is the nominal models (no shift), and every recorded error is the playback
+    gate's own reading of its target and model."""
+    cs = {c["name"]: c for c in json.loads((SAMPLES / "corners.json").read_text())["corners"]}
+    fit = json.loads((SAMPLES / "fit.json").read_text())
+    assert all(v == 0.0 for dev in fit["TT"].values() for v in dev["params"].values())
+    for name, devs in fit.items():
+        for dev, d in devs.items():
+            assert sorted(d["playback"]) == sorted(k for k in FIGURE_KEYS if k.startswith(dev))
+            for key, pb in d["playback"].items():
+                assert pb["target"] == pytest.approx(cs[name]["figures"][key], rel=1e-12)
+                assert pb["error"] == pytest.approx(
+                    gates.playback(key, pb["target"], pb["model"]).value, rel=1e-9, abs=1e-15)
+
+
+def test_committed_libraries_on_the_kit_grid_and_in_corner_order(kitlib):
+    """The committed Liberty: every table on the kit's grid (kit), and at every grid
+    point where tt's delay exceeds 5 ps (README, labels at cell level; physics: both
+    cells invert, so the rising output is the PMOS-driven edge) epSS later than tt
+    and epFF earlier on both edges, epFS later rising and earlier falling, epSF the
+    reverse."""
+    libs = {lc: {c.name: c for c in read_back(SAMPLES / f"{LIB}__{lc}_025C_1v80.lib").cells}
+            for lc in LIBCORNERS}
+    later = {"epSS": ("cell_rise", "cell_fall"), "epFF": (), "epFS": ("cell_rise",),
+             "epSF": ("cell_fall",)}
+    for lc, cells in libs.items():
+        assert set(cells) == set(CELLS)
+        for name, cell in cells.items():
+            grid = kitlib.cells[name].grid()
+            for arc in cell.arcs:
+                assert arc.timing_sense == "negative_unate"
+                for t in DELAY_TABLES:
+                    assert (getattr(arc, t).index_1, getattr(arc, t).index_2) == \
+                        tuple(map(list, grid)), (lc, name, t)
+                if lc == "tt":
+                    continue
+                tt = next(a for a in libs["tt"][name].arcs if a.related_pin == arc.related_pin)
+                for t in ("cell_rise", "cell_fall"):
+                    # physics: at the slowest input and the largest load of the grid a
+                    # delay is far above 5 ps, so every table is compared somewhere
+                    assert getattr(tt, t).values[-1][-1] > 0.005
+                    for row, trow in zip(getattr(arc, t).values, getattr(tt, t).values):
+                        for v, tv in zip(row, trow):
+                            if tv > 0.005:
+                                assert (v > tv) == (t in later[lc]), (lc, name, t, v, tv)

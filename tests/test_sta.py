@@ -1,13 +1,16 @@
 """The OpenSTA runner: it fails on any Warning/Error line and on a non-zero exit, and
 its arc values (interpolated delay and slew) are right in ns and pF whatever units
-the library uses."""
+the library uses; with two timing groups for one pair it reads the worst, and a copy
+of cell_timing.tcl reading min for max is caught by value where it is used."""
 import copy
 
 import pytest
 
-from cases import synthetic
+from cases import synthetic, two_groups
+from wacor.signoff import offgrid
 from wacor.signoff.tools import sta
 from wacor.core import gates
+from wacor.liberty import faults as lib_faults
 from wacor.liberty import writer as liberty
 
 LIB = "sky130_fd_sc_hd"
@@ -131,3 +134,67 @@ def test_other_inputs_do_not_set_the_output_slew(kitlib, recs, tmp_path):
     assert got.values[0].slew_rise == pytest.approx(b.rise_transition.values[6][0], rel=1e-6)
     assert got.values[1].slew_rise == pytest.approx(a.rise_transition.values[0][0], rel=1e-6)
     assert got.values[1].slew_fall == pytest.approx(a.fall_transition.values[0][0], rel=1e-6)
+
+
+# ------------------------------------------------------------------ two timing groups
+@pytest.fixture(scope="module")
+def two(kitlib, tmp_path_factory):
+    """nand3 A->Y as two timing groups 2x apart (tests/cases/two_groups.py)."""
+    recs = two_groups.records({n: kitlib.cells[n].grid() for n in synthetic.CELLS})
+    p = tmp_path_factory.mktemp("two") / "two.lib"
+    return liberty.write_liberty(p, kitlib.header, recs, "epSS", LIB, kitlib.cells), recs
+
+
+QS = [sta.ArcQuery("A", "Y", 0.037, 0.41, 0.0042), sta.ArcQuery("A", "Y", 0.9, 0.02, 0.1),
+      sta.ArcQuery("B", "Y", 0.2, 0.05, 0.03)]
+
+
+def test_cell_timing_reads_the_worst_of_two_timing_groups(two, tmp_path):
+    """Two groups for one pair are two OpenSTA edges: cell_timing gives the larger
+    (the latest arrival, the largest slew), each input edge at its own slew."""
+    lib, recs = two
+    got = sta.cell_timing(lib, NAND3, ["A", "B", "C"], ["Y"], QS, tmp_path)
+    for q, val in zip(QS, got.values):
+        want = two_groups.values(recs[0], q.related_pin, q.slew_rise_ns, q.slew_fall_ns,
+                                 q.load_pf)
+        assert val.sense == "negative_unate"
+        for k, w in want.items():
+            assert getattr(val, k) == pytest.approx(w, rel=1e-6, abs=1e-9), (q, k)
+    res = offgrid.check_offgrid(lib, two_groups.simulator(recs), tmp_path / "offgrid")
+    assert res.ok, res.summary()["misses"]
+    assert not [r for r in lib_faults.check_liberty_against(recs, lib, tmp_path / "lc")
+                if not r.ok]
+
+
+@pytest.mark.parametrize("old,new,keys", [
+    ("arrival_max_", "arrival_min_", ("delay_rise", "delay_fall")),
+    ("slew_max_", "slew_min_", ("slew_rise", "slew_fall")),
+])
+def test_min_for_max_in_cell_timing_is_caught_by_value(two, tmp_path, monkeypatch, old, new,
+                                                       keys):
+    """A copy of cell_timing.tcl reading min for max returns the smaller group, and
+    that is caught by value on A->Y alone: in sign-off by off-grid's OpenSTA-vs-table
+    gate, in the Liberty tests by faults.check_liberty_against."""
+    lib, recs = two
+    src = sta.STA_DIR / "cell_timing.tcl"
+    text = src.read_text()
+    assert text.count(old) == 2
+    mutant = tmp_path / "sta"
+    mutant.mkdir()
+    (mutant / "cell_timing.tcl").write_text(text.replace(old, new))
+    monkeypatch.setattr(sta, "STA_DIR", mutant)
+    got = sta.cell_timing(lib, NAND3, ["A", "B", "C"], ["Y"], QS, tmp_path / "q")
+    for q, val in zip(QS, got.values):
+        low = two_groups.values(recs[0], q.related_pin, q.slew_rise_ns, q.slew_fall_ns,
+                                q.load_pf, pick=min)
+        for k in keys:
+            assert getattr(val, k) == pytest.approx(low[k], rel=1e-6, abs=1e-9), (q, k)
+    og = offgrid.check_offgrid(lib, two_groups.simulator(recs), tmp_path / "offgrid")
+    misses = [g for g in og.results if not g.ok]
+    assert misses and all(g.where.startswith(f"{NAND3} A->Y {keys[0][:5]}") and g.value > 2
+                          for g in misses), misses
+    assert {g.where.split()[2] for g in misses if g.where.endswith("(sta vs table)")} \
+        == set(keys)
+    lc = [r for r in lib_faults.check_liberty_against(recs, lib, tmp_path / "lc") if not r.ok]
+    assert lc and {r.where.split()[2] for r in lc} == set(keys)
+    assert all(r.where.startswith(f"{NAND3} A->Y") and r.value > 2 for r in lc)

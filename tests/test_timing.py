@@ -28,6 +28,9 @@ TOP = "timing4"
 CASE = {"en": 1}
 CORNER = "epSS"
 STEP = 1e-3          # how far past each limit: 1 ps, 1e-3 of the load / slew
+# derate ratios: a tenth of the gate (gates.DERATE_RATIO_TOL, 1e-3); OpenSTA's 32-bit
+# times leave ~1e-7
+RATIO_ABS = gates.DERATE_RATIO_TOL / 10
 
 
 @pytest.fixture(scope="module")
@@ -56,6 +59,94 @@ def base(lib, spec, tmp_path_factory):
 def _gate(rep, name):
     (g,) = [g for g in rep.gates if g.gate == name]
     return g
+
+
+# ---- independent computation of the hand case, from the SPEF, the synthetic Liberty
+# and the spec (nothing read from an OpenSTA run)
+def _spef_nets() -> dict[str, dict]:
+    """Per net of timing4_spef.txt: total capacitance (pF); its connections as
+    (kind *P/*I, SPEF node, pin name, direction, cell); node caps (fF); resistors."""
+    names, nets, cur, section = {}, {}, None, None
+    for line in SPEF.read_text().splitlines():
+        w = line.split()
+        if not w or w[0].startswith("//"):
+            continue
+        if w[0] == "*NAME_MAP":
+            section = "names"
+        elif section == "names" and w[0][1:].isdigit():
+            names[w[0]] = w[1]
+        elif w[0] == "*D_NET":
+            cur = nets.setdefault(names[w[1]], {"total_pf": float(w[2]) * 1e-3, "conn": [],
+                                                "caps_ff": {}, "res": []})
+            section = None
+        elif w[0] in ("*CONN", "*CAP", "*RES"):
+            section = w[0]
+        elif w[0] == "*END":
+            cur = section = None
+        elif section == "*CONN":
+            inst, _, port = w[1].partition(":")
+            pin = f"{names[inst]}/{port}" if port else w[1]
+            cur["conn"].append((w[0], w[1], pin, w[2], w[4] if len(w) > 4 else None))
+        elif section == "*CAP":
+            cur["caps_ff"][w[1]] = float(w[2])
+        elif section == "*RES":
+            cur["res"].append((w[1], w[2], float(w[3])))
+    return nets
+
+
+def _pin_caps_pf(net: dict, spec) -> dict[str, float]:
+    """What sits on each connection node beyond the SPEF: the synthetic Liberty's
+    capacitance of an input pin, the spec's load on an output port."""
+    out = {}
+    for kind, node, pin, d, cell in net["conn"]:
+        if kind == "*I" and d == "I":
+            ins, _, _, _, caps, _, _ = synthetic.CELLS[cell]
+            out[node] = caps[ins.index(pin.split("/")[1])]
+        elif kind == "*P" and d == "O":
+            out[node] = spec.output_load_pf
+    return out
+
+
+def _driver(net: dict) -> tuple[str, str]:
+    (drv,) = [(node, pin) for kind, node, pin, d, _ in net["conn"]
+              if (kind, d) in (("*P", "I"), ("*I", "O"))]
+    return drv
+
+
+def _driver_loads(spec) -> dict[str, float]:
+    """The load each driver (cell output or input port) sees, in pF."""
+    return {_driver(net)[1]: net["total_pf"] + sum(_pin_caps_pf(net, spec).values())
+            for net in _spef_nets().values()}
+
+
+def _elmore_ns(spec) -> dict[str, float]:
+    """Elmore delay (ns) from its driver to every input pin of a net: the sum, over the
+    resistors on the way, of R times all the capacitance beyond it."""
+    out = {}
+    for net in _spef_nets().values():
+        cap = {n: c * 1e-15 for n, c in net["caps_ff"].items()}
+        for node, c in _pin_caps_pf(net, spec).items():
+            cap[node] = cap.get(node, 0.0) + c * 1e-12
+        adj: dict[str, list] = {}
+        for a, b, r in net["res"]:
+            adj.setdefault(a, []).append((b, r))
+            adj.setdefault(b, []).append((a, r))
+        root = _driver(net)[0]
+
+        def beyond(n, parent):        # capacitance of the subtree at n
+            return cap.get(n, 0.0) + sum(beyond(m, n) for m, _ in adj.get(n, []) if m != parent)
+
+        def walk(n, parent, t):
+            delay[n] = t
+            for m, r in adj.get(n, []):
+                if m != parent:
+                    walk(m, n, t + r * beyond(m, n))
+        delay: dict[str, float] = {}
+        walk(root, None, 0.0)
+        for kind, node, pin, d, _ in net["conn"]:
+            if (kind, d) in (("*I", "I"), ("*P", "O")):       # every load: pins, port
+                out[pin] = delay[node] / 1e-9
+    return out
 
 
 def test_the_hand_case_holds_every_gate(base, spec):
@@ -92,16 +183,26 @@ def test_the_hand_case_holds_every_gate(base, spec):
 
 def test_the_late_derate_multiplies_cell_and_net_delays(base, spec):
     s, h = base.setup, base.hold
-    # every net carries a delay of its own (the SPEF's resistance), so nets count
-    assert s.net_delay_underated_ns > 0.002, s.net_delay_underated_ns
-    assert s.cell_delay_ns / s.cell_delay_underated_ns == pytest.approx(spec.derate_late, abs=1e-4)
-    assert s.net_delay_ns / s.net_delay_underated_ns == pytest.approx(spec.derate_late, abs=1e-4)
-    assert base.late_ratio == pytest.approx(spec.derate_late, abs=1e-4)
-    assert h.ratio == pytest.approx(spec.derate_early, abs=1e-4)
-    # the derated arrival is not the underated one: the derate acts
+    # every net driven by a cell carries a delay of its own (the SPEF's resistance),
+    # so nets count: independent computation, the Elmore delay of the hand RC tree
+    # (physics: a ramp far slower than the net, 0.09-0.41 ns against RC <= 10 ps, is
+    # delayed by the net's first moment; 5 % covers the rest). din, driven by the port
+    # itself rather than a cell, is left out.
+    elmore = _elmore_ns(spec)
+    pts = s.points
+    nets = [(a, b) for a, b in zip(pts, pts[1:]) if b.kind == "net" and a.pin != "din"]
+    assert [b.pin for _, b in nets] == ["u2/A", "u3/A", "u4/A", "dout"]
+    for a, b in nets:
+        assert b.arrival_underated_ns - a.arrival_underated_ns == pytest.approx(
+            elmore[b.pin], rel=0.05), b.pin
+    assert s.cell_delay_ns / s.cell_delay_underated_ns == pytest.approx(spec.derate_late, abs=RATIO_ABS)
+    assert s.net_delay_ns / s.net_delay_underated_ns == pytest.approx(spec.derate_late, abs=RATIO_ABS)
+    assert base.late_ratio == pytest.approx(spec.derate_late, abs=RATIO_ABS)
+    assert h.ratio == pytest.approx(spec.derate_early, abs=RATIO_ABS)
+    # the derated arrival is not the underated one: the derate acts (on a delay the
+    # nets above already make non-zero)
     assert s.arrival_ns - s.arrival_underated_ns == pytest.approx(
         (spec.derate_late - 1) * s.delay_underated_ns, abs=1e-6)
-    assert s.arrival_ns - s.arrival_underated_ns > 0.01
 
 
 def test_derates_follow_the_spec(lib, spec, base, tmp_path):
@@ -110,8 +211,8 @@ def test_derates_follow_the_spec(lib, spec, base, tmp_path):
     the spec's 1.05 would miss."""
     r = run(lib, spec, tmp_path / "d", derate_late=1.1, derate_early=0.9)
     assert r.ok, r.summary()
-    assert r.late_ratio == pytest.approx(1.1, abs=1e-4)
-    assert r.early_ratio == pytest.approx(0.9, abs=1e-4)
+    assert r.late_ratio == pytest.approx(1.1, abs=RATIO_ABS)
+    assert r.early_ratio == pytest.approx(0.9, abs=RATIO_ABS)
     assert r.setup.arrival_underated_ns == pytest.approx(base.setup.arrival_underated_ns, rel=1e-7)
     one = run(lib, spec, tmp_path / "one", derate_late=1.0, derate_early=1.0)
     assert one.late_ratio == pytest.approx(1.0, abs=1e-6)
@@ -126,33 +227,50 @@ def test_setup_slack_gate_just_past_its_limit(lib, spec, base, tmp_path, delta, 
     period = spec.clock_period_ns - base.setup_slack_ns + delta
     r = run(lib, spec, tmp_path, clock_period_ns=period)
     g = _gate(r, "setup_slack")
-    assert g.ok == ok and g.value == pytest.approx(delta, abs=1e-5), g
+    assert g.ok == ok and g.value == pytest.approx(delta, abs=1e-5), g    # 1 % of the step
     assert _gate(r, "hold_slack").ok
     assert r.ok == ok
 
 
+def test_every_load_is_the_spef_plus_the_pins(spec, base):
+    """Each checked driver's load, as OpenSTA reads it, against the independent sum of
+    the SPEF net, the Liberty pin capacitances on it and the spec's output load
+    (float32: 1e-6). en is held constant by the case analysis: not checked."""
+    loads = _driver_loads(spec)
+    got = {c.pin: c.value for c in base.limit_checks if c.check == "max_capacitance"}
+    assert set(got) == set(loads) - {"en"}
+    for pin, v in got.items():
+        assert v == pytest.approx(loads[pin], rel=1e-6), pin
+    assert base.worst_capacitance_pf == pytest.approx(max(got.values()), rel=1e-6)
+
+
 @pytest.mark.parametrize("factor,ok", [(1 + STEP, True), (1 - STEP, False)])
 def test_max_capacitance_gate_just_past_its_limit(lib, spec, base, tmp_path, factor, ok):
-    """max_capacitance 1e-3 above / below the largest load any driver sees (u1/Y and
-    u3/Y: 8 fF of wire + the inv_8 pin)."""
-    worst = base.worst_capacitance_pf
-    assert 0.005 < worst < spec.max_capacitance_pf
+    """max_capacitance 1e-3 above / below the largest load any driver sees: u1/Y and
+    u3/Y, 8 fF of wire + the inv_8 pin (independent computation: _driver_loads)."""
+    loads = {p: v for p, v in _driver_loads(spec).items() if p != "en"}
+    worst = max(loads.values())
+    heaviest = {p for p, v in loads.items() if v == worst}
+    assert heaviest == {"u1/Y", "u3/Y"}
     r = run(lib, spec, tmp_path, max_capacitance_pf=worst * factor)
     g = _gate(r, "no_max_capacitance_violators")
     assert g.ok == ok, r.summary()
     assert _gate(r, "no_max_slew_violators").ok
-    assert r.worst_capacitance_pf == pytest.approx(worst, rel=1e-6)
+    assert r.worst_capacitance_pf == pytest.approx(worst, rel=1e-6)     # float32
     if not ok:
         assert {(v.check, v.pin) for v in r.violators} == {
-            ("max_capacitance", "u1/Y"), ("max_capacitance", "u3/Y")}
-        assert g.value == 2
-        # 24 aF over: inside OpenSTA's fuzzy 1 fF, so its own count says none; the
-        # gate compares exactly and does not lean on that count
+            ("max_capacitance", p) for p in heaviest}
+        assert g.value == len(heaviest)
+        # STEP x 24.1 fF = 24 aF over: inside OpenSTA's fuzzy 1 fF (1e-15 in SI units,
+        # timing.py), so its own count says none; the gate compares exactly and does
+        # not lean on that count
+        assert worst * STEP < 1e-3
         assert r.sta_violation_counts["max_capacitance"] == 0
 
 
 def test_opensta_counts_a_violation_past_its_fuzzy_band(lib, spec, base, tmp_path):
-    """2 fF under the largest load: OpenSTA's own count and list agree with ours."""
+    """2 fF under the largest load (twice OpenSTA's fuzzy 1 fF): OpenSTA's own count
+    and list agree with ours."""
     r = run(lib, spec, tmp_path, max_capacitance_pf=base.worst_capacitance_pf - 0.002)
     assert r.sta_violation_counts["max_capacitance"] == r.violation_counts["max_capacitance"] == 2
     assert {v.pin for v in r.sta_violators} == {v.pin for v in r.violators} == {"u1/Y", "u3/Y"}
@@ -161,8 +279,16 @@ def test_opensta_counts_a_violation_past_its_fuzzy_band(lib, spec, base, tmp_pat
 
 @pytest.mark.parametrize("factor,ok", [(1 + STEP, True), (1 - STEP, False)])
 def test_max_transition_gate_just_past_its_limit(lib, spec, base, tmp_path, factor, ok):
+    """The worst slew is u1's falling output into u2's inv_8 pin (24.1 fF on the
+    nand3's weak pull-down). Independent computation: the synthetic nand3 A->Y
+    fall_transition at the spec's input transition and the net's whole load. Physics:
+    OpenSTA's effective capacitance lies below the whole load, by about the net's
+    400 ohm over the driver's ~12 kohm (the table's 17.1 ns/pF / ln 4), 3 %: within
+    10 % below; and the input ramp's and the wire's own slew add at most 2 % on top."""
     worst = base.worst_slew_ns
-    assert 0.01 < worst < spec.max_transition_ns
+    table = lambda s, c: 0.009 + 0.09 * s + 1.9 * 9.0 * c       # noqa: E731 (synthetic.py)
+    est = table(spec.input_transition_ns, _driver_loads(spec)["u1/Y"])
+    assert 0.90 * est < worst < 1.02 * est, (worst, est)
     r = run(lib, spec, tmp_path, max_transition_ns=worst * factor)
     assert _gate(r, "no_max_slew_violators").ok == ok, r.summary()
     assert _gate(r, "no_max_capacitance_violators").ok

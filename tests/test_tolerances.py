@@ -15,11 +15,12 @@ absolute term):
 * offgrid.OFFGRID_MARGIN: an off-grid point at least 5 % of its (log) gap away from
   the grid point below and the grid point above (strict `>`: OffGridError).
 
-No ngspice and no kit: the char checks run on synthetic piecewise-linear waveforms
+No ngspice: the char checks run on synthetic piecewise-linear waveforms
 written as ngspice binary raw files (linear interpolation between samples that hold
 every corner is exact, so a level or a threshold time can be placed by a hair), and
 the echo check runs _run_chunk with run_ngspice replaced by a function that writes
-those raw files and prints the echo lines."""
+those raw files and prints the echo lines. The kit is read only for its grid (the
+slews and loads of its hd tt Liberty, through wacor.liberty.kitlib)."""
 from __future__ import annotations
 
 import math
@@ -119,16 +120,42 @@ def _measure(tmp_path: Path, in_edge: str, start_v: float, end_v: float,
 
 # rails of each input edge on the inverter: (output start rail, output end rail)
 RAILS = {"rise": (VDD, 0.0), "fall": (0.0, VDD)}
+NAND3 = "sky130_fd_sc_hd__nand3_1"
+
+
+def _kit_grid(kitlib) -> tuple[list[float], list[float]]:
+    """kit: the slews (ns) and loads (pF) of nand3_1's tables in the kit's tt Liberty."""
+    return kitlib.cells[NAND3].grid()
+
+
+def _assert_as_built(r: EdgeResult, in_edge: str, slew: float = 0.1, derate: float = 1.0,
+                     start: float | None = None, end: float | None = None) -> None:
+    """Independent computation from _waveform's construction: the input crosses 50 %
+    of VDD at T0 + full/2; the output, a straight line from `start` to `end` over
+    100 ps starting 10 ps after the ramp ends, crosses 50 % of VDD the share
+    (VDD/2 - start) / (end - start) of the way, and spends 0.6 VDD / |end - start| of
+    its 100 ps between 20 % and 80 % (/ derate as a Liberty transition); the ramp
+    measures the slew asked for; no current flows into the pin."""
+    a, b = RAILS[in_edge]
+    start, end = (a if start is None else start), (b if end is None else end)
+    full_ns = slew * derate / 0.6                     # 20-80 % is 0.6 of the swing
+    assert r.out_edge == ("fall" if in_edge == "rise" else "rise")
+    assert r.in_transition_ns == pytest.approx(slew, rel=1e-9)
+    assert r.delay_ns == pytest.approx(
+        full_ns / 2 + 0.010 + 0.100 * (VDD / 2 - start) / (end - start), rel=1e-9)
+    assert r.transition_ns == pytest.approx(0.100 * 0.6 * VDD / abs(end - start) / derate,
+                                            rel=1e-9)
+    assert (r.out_start_v, r.out_end_v) == (start, end)
+    assert r.cap_pf == 0.0
 
 
 def test_synthetic_waveform_measures_as_built(tmp_path):
     """The harness itself: an exact waveform gives the exact slew, the rail levels and
     the edge; so every deviation below is the one placed by the test."""
     for in_edge, (a, b) in RAILS.items():
-        r = _measure(tmp_path, in_edge, a, b, slew=0.1)
-        assert r.out_edge == ("fall" if in_edge == "rise" else "rise")
-        assert r.in_transition_ns == pytest.approx(0.1, rel=1e-12)
-        assert (r.out_start_v, r.out_end_v) == (a, b)
+        for derate in (1.0, 0.5):
+            _assert_as_built(_measure(tmp_path, in_edge, a, b, slew=0.1, derate=derate),
+                             in_edge, slew=0.1, derate=derate)
 
 
 # ====================================================================== SETTLE_FRAC
@@ -139,8 +166,7 @@ def test_settle_frac_end_level(tmp_path, in_edge, side, factor, ok):
     start, rail = RAILS[in_edge]
     end = rail + SIDES[side] * factor * SETTLE_FRAC * VDD
     if ok:
-        r = _measure(tmp_path, in_edge, start, end)
-        assert r.out_end_v == end
+        _assert_as_built(_measure(tmp_path, in_edge, start, end), in_edge, end=end)
     else:
         with pytest.raises(char_runner._Short):      # not settled: run_edge re-runs it longer
             _measure(tmp_path, in_edge, start, end)
@@ -154,8 +180,7 @@ def test_start_frac_start_level(tmp_path, in_edge, side, factor, ok):
     rail, end = RAILS[in_edge]
     start = rail + SIDES[side] * factor * START_FRAC * VDD
     if ok:
-        r = _measure(tmp_path, in_edge, start, end)
-        assert r.out_start_v == start
+        _assert_as_built(_measure(tmp_path, in_edge, start, end), in_edge, start=start)
     else:
         with pytest.raises(SpiceError, match="not at a rail"):
             _measure(tmp_path, in_edge, start, end)
@@ -184,30 +209,51 @@ def test_rail_limit_itself_is_inside():
 
 
 # ====================================================================== RAMP_TOL
-# the kit grid's smallest slew (where the 1e-6 absolute term is ~9 % of the bound, so
-# dropping it would fail the inside case) and its largest (the relative term rules)
-@pytest.mark.parametrize("slew", [0.01, 1.5])
+RAMP_ABS_NS = 1e-6        # char: ... + 1e-6 ns absolute
+
+
+# the kit grid's smallest slew (0.01 ns: the absolute term is ~9 % of the bound, so the
+# inside case lies past the relative term alone) and its largest (the relative rules)
+@pytest.mark.parametrize("end_of_grid", [0, -1])
 @pytest.mark.parametrize("in_edge", ["rise", "fall"])
 @pytest.mark.parametrize("side", SIDES)                          # ramp too slow / too fast
 @pytest.mark.parametrize("factor,ok", [(INSIDE, True), (PAST, False)])
 @pytest.mark.parametrize("derate", [1.0, 0.5])
-def test_ramp_tol(tmp_path, slew, in_edge, side, factor, ok, derate):
-    bound = RAMP_TOL * slew + 1e-6
+def test_ramp_tol(tmp_path, kitlib, end_of_grid, in_edge, side, factor, ok, derate):
+    slew = _kit_grid(kitlib)[0][end_of_grid]
+    bound = RAMP_TOL * slew + RAMP_ABS_NS
     measured = slew + SIDES[side] * factor * bound
     start, end = RAILS[in_edge]
     if ok:
         r = _measure(tmp_path, in_edge, start, end, slew=slew, measured_slew=measured,
                      derate=derate)
         assert r.in_transition_ns == pytest.approx(measured, rel=1e-9)
+        # the output is measured as built on the ramp as it is (measured, not asked)
+        assert r.delay_ns == pytest.approx(measured * derate / 0.6 / 2 + 0.060, rel=1e-9)
+        assert r.transition_ns == pytest.approx(0.060 / derate, rel=1e-9)
     else:
         with pytest.raises(SpiceError, match="input ramp measures"):
             _measure(tmp_path, in_edge, start, end, slew=slew, measured_slew=measured,
                      derate=derate)
 
 
-def test_ramp_tol_absolute_term_matters():
-    """At the kit's smallest slew the inside case lies beyond the relative term alone."""
-    assert 0.01 * RAMP_TOL < INSIDE * (RAMP_TOL * 0.01 + 1e-6)
+@pytest.mark.parametrize("end_of_grid", [0, -1])
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("extra,ok", [(0.5, True), (1.5, False)])
+def test_ramp_tol_absolute_term_is_the_same_at_both_ends_of_the_grid(
+        tmp_path, kitlib, end_of_grid, side, extra, ok):
+    """Past the relative term by half the absolute term: accepted, at 0.01 ns and at
+    1.5 ns alike (the term adds; it does not scale with the slew); by one and a half
+    times it: refused. At 1.5 ns the absolute term is 1e-6 / 1.5e-3 of the bound, far
+    inside the hairs of test_ramp_tol, so only this test sees it there."""
+    slew = _kit_grid(kitlib)[0][end_of_grid]
+    measured = slew + SIDES[side] * (RAMP_TOL * slew + extra * RAMP_ABS_NS)
+    if ok:
+        r = _measure(tmp_path, "rise", VDD, 0.0, slew=slew, measured_slew=measured)
+        assert r.in_transition_ns == pytest.approx(measured, rel=1e-9)
+    else:
+        with pytest.raises(SpiceError, match="input ramp measures"):
+            _measure(tmp_path, "rise", VDD, 0.0, slew=slew, measured_slew=measured)
 
 
 # ====================================================================== wacor-applied echo
@@ -242,8 +288,9 @@ def _chunk(tmp_path, monkeypatch, load, perturb, in_edge="rise", slew=0.1):
 
 
 def test_applied_exact_passes(tmp_path, monkeypatch):
-    res = _chunk(tmp_path, monkeypatch, 0.01, lambda k, c, t1: (c, t1))
-    assert isinstance(res[0], EdgeResult)
+    r = _chunk(tmp_path, monkeypatch, 0.01, lambda k, c, t1: (c, t1))[0]    # point 0
+    _assert_as_built(r, "rise")
+    assert (r.slew, r.load) == (0.1, 0.01)             # the point asked for
 
 
 @pytest.mark.parametrize("what", ["load", "ramp_end"])
@@ -258,8 +305,9 @@ def test_applied_relative(tmp_path, monkeypatch, what, in_edge, side, factor, ok
             return c + s * (2e-5 * abs(c) + 1e-24), t1
         return c, t1 + s * 2e-5 * t1
     if ok:
-        res = _chunk(tmp_path, monkeypatch, 0.01, perturb, in_edge)
-        assert isinstance(res[0], EdgeResult)
+        r = _chunk(tmp_path, monkeypatch, 0.01, perturb, in_edge)[0]
+        _assert_as_built(r, in_edge)
+        assert r.load == 0.01                           # the request, not the echo
     else:
         with pytest.raises(SpiceError, match="ngspice holds load/ramp"):
             _chunk(tmp_path, monkeypatch, 0.01, perturb, in_edge)
@@ -271,15 +319,20 @@ def test_applied_absolute_floor_at_zero_load(tmp_path, monkeypatch, side, factor
     """A zero load: only the 1e-24 F absolute term allows anything."""
     perturb = lambda k, c, t1: (c + SIDES[side] * factor * 1e-24, t1)   # noqa: E731
     if ok:
-        assert isinstance(_chunk(tmp_path, monkeypatch, 0.0, perturb)[0], EdgeResult)
+        r = _chunk(tmp_path, monkeypatch, 0.0, perturb)[0]
+        _assert_as_built(r, "rise")
+        assert r.load == 0.0
     else:
         with pytest.raises(SpiceError, match="ngspice holds load/ramp"):
             _chunk(tmp_path, monkeypatch, 0.0, perturb)
 
 
 # ====================================================================== GRID_REL_TOL
-KIT_SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
-KIT_LOADS = [0.0005, 0.00127, 0.00323, 0.0082, 0.0208, 0.0529, 0.134]
+def _kit_table(kitlib) -> Table2D:
+    """The kit's grid (kit) with made-up values (a value tells its position)."""
+    slews, loads = _kit_grid(kitlib)
+    return Table2D(list(slews), list(loads),
+                   [[float(i * 10 + j) for j in range(len(loads))] for i in range(len(slews))])
 
 
 def _off_by(kv: float, side: str, factor: float) -> float:
@@ -294,14 +347,13 @@ def _off_by(kv: float, side: str, factor: float) -> float:
 @pytest.mark.parametrize("pos", [0, 3, 6])
 @pytest.mark.parametrize("side", SIDES)
 @pytest.mark.parametrize("factor,ok", [(INSIDE, True), (PAST, False)])
-def test_grid_rel_tol(index, pos, side, factor, ok):
-    kit = Table2D(KIT_SLEWS, KIT_LOADS, [[float(i * 10 + j) for j in range(7)]
-                                          for i in range(7)])
+def test_grid_rel_tol(kitlib, index, pos, side, factor, ok):
+    kit = _kit_table(kitlib)
     grid = list(getattr(kit, index))
     ours_grid = [grid[0], grid[3], grid[6]]          # the CI subset
     ours_grid[[0, 3, 6].index(pos)] = _off_by(grid[pos], side, factor)
-    i1 = ours_grid if index == "index_1" else [KIT_SLEWS[0], KIT_SLEWS[3], KIT_SLEWS[6]]
-    i2 = ours_grid if index == "index_2" else [KIT_LOADS[0], KIT_LOADS[3], KIT_LOADS[6]]
+    i1 = ours_grid if index == "index_1" else [kit.index_1[q] for q in (0, 3, 6)]
+    i2 = ours_grid if index == "index_2" else [kit.index_2[q] for q in (0, 3, 6)]
     ours = Table2D(i1, i2, [[1.0] * 3 for _ in range(3)])
     if ok:
         pts, o, k, e = compare.compare_table(ours, kit, "syn")
@@ -312,13 +364,25 @@ def test_grid_rel_tol(index, pos, side, factor, ok):
             compare.compare_table(ours, kit, "syn")
 
 
-def test_grid_rel_tol_side_bounds_are_the_isclose_ones():
-    """The two sides differ (isclose is relative to the larger value); the hair must
-    straddle each side's own bound, not only the nominal 1e-4."""
+@pytest.mark.parametrize("index", ["index_1", "index_2"])
+@pytest.mark.parametrize("side", SIDES)
+def test_grid_match_is_relative_to_the_larger_value(kitlib, index, side):
+    """An index GRID_REL_TOL x (1 +- GRID_REL_TOL / 2) off a kit index, in the narrow
+    window where the two readings of "relative" disagree: above the kit value, past
+    1e-4 of the kit value but within 1e-4 of ours (the larger); below it, within 1e-4
+    of the kit value (the larger) but past 1e-4 of ours. Both are kit points: the
+    match is relative to the larger of the two, on either side (CompareError else)."""
     r = GRID_REL_TOL
-    assert r / (1 - r) - r < HAIR * r          # the asymmetry is inside one hair ...
-    assert math.isclose(_off_by(1.0, "above", INSIDE), 1.0, rel_tol=r)
-    assert not math.isclose(_off_by(1.0, "above", PAST), 1.0, rel_tol=r)
+    d = r * (1 + r / 2) if side == "above" else r * (1 - r / 2)
+    kit = _kit_table(kitlib)
+    grid = list(getattr(kit, index))
+    ours_grid = [grid[0], grid[3] * (1 + SIDES[side] * d), grid[6]]
+    i1 = ours_grid if index == "index_1" else [kit.index_1[q] for q in (0, 3, 6)]
+    i2 = ours_grid if index == "index_2" else [kit.index_2[q] for q in (0, 3, 6)]
+    pts, _, k, _ = compare.compare_table(Table2D(i1, i2, [[1.0] * 3 for _ in range(3)]),
+                                         kit, "syn")
+    assert len(pts) == 9
+    assert k == [kit.values[i][j] for i in (0, 3, 6) for j in (0, 3, 6)]
 
 
 # ====================================================================== OFFGRID_MARGIN

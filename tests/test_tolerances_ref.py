@@ -22,11 +22,12 @@ wacor.devref.figures (one ngspice run of iv_ref.sp, printed values):
 * gm peaks inside the sweep: VG_STEP_V < peak < VG_SPAN_V - VG_STEP_V, strict;
 * ION and beta positive (`not v > 0` fails), VT of either sign; every value finite.
 
-No ngspice and no kit: run_ngspice is replaced, in the module under test, by a
-function that returns the text ngspice would print (`name = value` lines), with
-values written by repr (read back exactly), so a level or a time is placed by a hair.
-Where the comparison itself (<= vs <) matters, the limit itself and the next float
-past it are tried too. Scratch files go to pytest's tmp_path."""
+No ngspice: run_ngspice is replaced, in the module under test, by a function that
+returns the text ngspice would print (`name = value` lines), with values written by
+repr (read back exactly), so a level or a time is placed by a hair. Where the
+comparison itself (<= vs <) matters, the last float inside the limit and the first
+past it are tried too. The kit is read only for its grid's slews (its hd tt Liberty,
+through wacor.liberty.kitlib). Scratch files go to pytest's tmp_path."""
 from __future__ import annotations
 
 import math
@@ -162,6 +163,17 @@ def _ok(res) -> reference.RefEdge:
     return r
 
 
+def _as_built(res, in_edge: str, derate: float = 1.0) -> reference.RefEdge:
+    """Accepted, and measured as _meas placed it (independent computation): the output
+    edge the levels show, 20 ps after the input, 20 ps between its slew thresholds
+    (/ derate as a Liberty transition)."""
+    r = _ok(res)
+    assert r.out_edge == OUT_EDGE[in_edge]
+    assert r.delay_ns == pytest.approx(0.02, rel=1e-9)
+    assert r.transition_ns == pytest.approx(0.02 / derate, rel=1e-9)
+    return r
+
+
 def _refused(res, match: str) -> SpiceError:
     r, _ = res
     assert isinstance(r, SpiceError), f"accepted: {r}"
@@ -176,12 +188,9 @@ def test_synthetic_meas_measures_as_built(tmp_path, monkeypatch, in_edge, derate
     delay/transition placed; so every refusal below is the deviation placed by the test."""
     res = _edge(tmp_path, monkeypatch, _meas(in_edge, derate=derate), in_edge,
                 derate=derate)
-    r = _ok(res)
+    r = _as_built(res, in_edge, derate)
     assert len(res[1].decks) == 1
-    assert r.out_edge == OUT_EDGE[in_edge]
     assert (r.out_first_v, r.out_last_v) == RAILS[in_edge]
-    assert r.delay_ns == pytest.approx(0.02, rel=1e-9)
-    assert r.transition_ns == pytest.approx(0.02 / derate, rel=1e-9)
 
 
 # ====================================================================== START_FRAC
@@ -249,44 +258,51 @@ def test_at_start_rail_with_a_crossing_is_rerun(tmp_path, monkeypatch, in_edge):
     """The no-crossing error needs both: at the start rail AND no crossing measured."""
     back = _meas(in_edge, out_last=RAILS[in_edge][0])          # crossed, came back
     res = _edge(tmp_path, monkeypatch, [back, _meas(in_edge)], in_edge)
-    _ok(res)
+    assert _as_built(res, in_edge).out_last_v == RAILS[in_edge][1]   # the second run's
     assert len(res[1].decks) == 2
 
 
-def test_level_limits_themselves_are_inside(tmp_path, monkeypatch):
-    """All three level checks compare with <=: a level exactly frac * VDD off the 0 rail
-    counts (the 0 rail: abs(x - 0.0) is x exactly); the next float past it does not."""
-    lim_s, lim_e = START_FRAC * VDD, SETTLE_FRAC * VDD
-    past_s, past_e = math.nextafter(lim_s, 1.0), math.nextafter(lim_e, 1.0)
-    # start: the output rises from 0 (input fall)
-    _ok(_edge(tmp_path, monkeypatch, _meas("fall", out_first=lim_s), "fall", sub="s0"))
-    _refused(_edge(tmp_path, monkeypatch, _meas("fall", out_first=past_s), "fall",
-                   sub="s1"), "not at a rail")
-    # end: the output falls to 0 (input rise)
-    res = _edge(tmp_path, monkeypatch, _meas("rise", out_last=lim_e), "rise", sub="e0")
-    assert _ok(res).out_last_v == lim_e and len(res[1].decks) == 1
-    res = _edge(tmp_path, monkeypatch, _meas("rise", out_last=past_e), "rise", sub="e1")
-    _refused(res, "did not settle")
-    # no crossing, stays at its start rail 0 (input fall)
-    _refused(_edge(tmp_path, monkeypatch, _no_crossing(_meas("fall", out_last=lim_e)),
-                   "fall", sub="n0"), "no crossing")
-    _refused(_edge(tmp_path, monkeypatch, _no_crossing(_meas("fall", out_last=past_e)),
-                   "fall", sub="n1"), "did not settle")
+def _last_inside(rail: float, frac: float, side: str) -> tuple[float, float]:
+    """The last float x with abs(x - rail) <= frac * VDD on `side` of the rail, and
+    the first one past it (the comparison the reference makes, in the same floats)."""
+    b, away = frac * VDD, SIDES[side] * math.inf
+    x = rail + SIDES[side] * b
+    while abs(x - rail) > b:
+        x = math.nextafter(x, -away)
+    while abs(math.nextafter(x, away) - rail) <= b:
+        x = math.nextafter(x, away)
+    return x, math.nextafter(x, away)
 
 
-@pytest.mark.parametrize("frac", [START_FRAC, SETTLE_FRAC])
+@pytest.mark.parametrize("rail", [0.0, VDD])
 @pytest.mark.parametrize("side", SIDES)
-def test_no_float_at_the_vdd_rail_limits(frac, side):
-    """Why the limit itself is tried at the 0 rail only: at 1.8 V no float lies exactly
-    frac * VDD from VDD (searched 40 floats around it), so <= and < act alike there and
-    the hair cases of the tests above are the whole story on that rail."""
-    b = frac * VDD
-    x = VDD + SIDES[side] * b
-    for _ in range(20):
-        x = math.nextafter(x, -math.inf)
-    for _ in range(40):
-        assert abs(x - VDD) != b
-        x = math.nextafter(x, math.inf)
+def test_level_limits_to_the_float(tmp_path, monkeypatch, rail, side):
+    """All three level checks compare with <=: the last float inside each limit passes,
+    the next float past it does not, on either side of either rail. At the 0 rail the
+    limit itself is that float (abs(x - 0.0) is x exactly); at 1.8 V no float lies
+    exactly frac * VDD from VDD, so the nearest ones are tried."""
+    first_in, first_past = _last_inside(rail, START_FRAC, side)
+    last_in, last_past = _last_inside(rail, SETTLE_FRAC, side)
+    if rail == 0.0:
+        assert (abs(first_in), abs(last_in)) == (START_FRAC * VDD, SETTLE_FRAC * VDD)
+    from_rail = "fall" if rail == 0.0 else "rise"      # input edge: output leaves `rail`
+    to_rail = "rise" if rail == 0.0 else "fall"        # input edge: output ends at `rail`
+    # start
+    r = _as_built(_edge(tmp_path, monkeypatch, _meas(from_rail, out_first=first_in),
+                        from_rail, sub="s0"), from_rail)
+    assert r.out_first_v == first_in
+    _refused(_edge(tmp_path, monkeypatch, _meas(from_rail, out_first=first_past),
+                   from_rail, sub="s1"), "not at a rail")
+    # end
+    res = _edge(tmp_path, monkeypatch, _meas(to_rail, out_last=last_in), to_rail, sub="e0")
+    assert _as_built(res, to_rail).out_last_v == last_in and len(res[1].decks) == 1
+    res = _edge(tmp_path, monkeypatch, _meas(to_rail, out_last=last_past), to_rail, sub="e1")
+    _refused(res, "did not settle")
+    # no crossing, stays at its start rail
+    _refused(_edge(tmp_path, monkeypatch, _no_crossing(_meas(from_rail, out_last=last_in)),
+                   from_rail, sub="n0"), "no crossing")
+    _refused(_edge(tmp_path, monkeypatch, _no_crossing(_meas(from_rail, out_last=last_past)),
+                   from_rail, sub="n1"), "did not settle")
 
 
 # ====================================================================== MAX_RUNS, growth
@@ -307,7 +323,7 @@ def test_max_runs_and_window_growth(tmp_path, monkeypatch, n_unsettled, ok, load
     fake = res[1]
     assert len(fake.decks) == MAX_RUNS
     if ok:
-        _ok(res)
+        _as_built(res, "rise")
     else:
         err = _refused(res, "did not settle")
         assert f"at {fake.tstops()[-1] * 1e9:.4g} ns" in str(err)
@@ -316,20 +332,22 @@ def test_max_runs_and_window_growth(tmp_path, monkeypatch, n_unsettled, ok, load
 
 
 # ====================================================================== RAMP_TOL
-# the kit grid's smallest and largest slew; relative only: unlike char's RAMP_TOL there
-# is no absolute term, so at 0.01 ns the bound is 1e-14 s
-@pytest.mark.parametrize("slew", [0.01, 1.5])
+# the kit grid's smallest and largest slew (kit: nand3_1's tables); relative only:
+# unlike char's RAMP_TOL there is no absolute term, so at 0.01 ns the bound is 1e-14 s
+@pytest.mark.parametrize("end_of_grid", [0, -1])
 @pytest.mark.parametrize("in_edge", ["rise", "fall"])
 @pytest.mark.parametrize("side", SIDES)                          # ramp too slow / too fast
 @pytest.mark.parametrize("factor,ok", [(INSIDE, True), (PAST, False)])
 @pytest.mark.parametrize("derate", [1.0, 0.5])
-def test_ramp_tol(tmp_path, monkeypatch, slew, in_edge, side, factor, ok, derate):
+def test_ramp_tol(tmp_path, monkeypatch, kitlib, end_of_grid, in_edge, side, factor, ok,
+                  derate):
+    slew = kitlib.cells["sky130_fd_sc_hd__nand3_1"].grid()[0][end_of_grid]
     want = _want_ramp(slew, derate)
     ramp = want * (1 + SIDES[side] * factor * RAMP_TOL)
     res = _edge(tmp_path, monkeypatch, _meas(in_edge, slew, derate, ramp=ramp), in_edge,
                 slew, derate)
     if ok:
-        _ok(res)
+        _as_built(res, in_edge, derate)
     else:
         _refused(res, "input ramp measures")
 
@@ -359,7 +377,7 @@ def test_ramp_limit_itself_is_inside(tmp_path, monkeypatch, derate, in_edge):
         res = _edge(tmp_path, monkeypatch, _meas(in_edge, slew, derate, ramp=ramp), in_edge,
                     slew, derate, sub=f"r{n}")
         if ok:
-            _ok(res)
+            _as_built(res, in_edge, derate)
         else:
             _refused(res, "input ramp measures")
 
@@ -378,8 +396,8 @@ def test_slew_thresholds_in_order(tmp_path, monkeypatch, in_edge, step, ok):
                          else (f"t_upper_{oe}", f"t_lower_{oe}"))
     m = _meas(in_edge, **{first_k: t_first, second_k: t_second})
     res = _edge(tmp_path, monkeypatch, m, in_edge)
-    if ok:
-        assert 0 < _ok(res).transition_ns < 1e-9
+    if ok:          # one float apart: a transition of that float step (s -> ns)
+        assert _ok(res).transition_ns == pytest.approx((t_second - t_first) / 1e-9, rel=1e-9)
     else:
         _refused(res, "wrong order")
 
@@ -463,12 +481,21 @@ NOMINAL = {"ion_a": 5e-4, "beta": 300.0, "vt_v": 0.4}
 LO, HI = VG_STEP_V, VG_SPAN_V - VG_STEP_V       # the open interval a gm peak must lie in
 
 
+def _as_printed(**over) -> dict[str, object]:
+    """The 18 figures _figs_text prints (no gm peaks), `over` replacing: each its kind's
+    NOMINAL value times (1 + its position / 100), so that no two are equal and a
+    figure read under another's name shows."""
+    f: dict[str, object] = {
+        k: next(v for q, v in NOMINAL.items() if k.endswith("_" + q)) * (1 + i / 100)
+        for i, k in enumerate(FIGURE_KEYS)}
+    f.update(over)
+    return f
+
+
 def _figs_text(over: dict[str, object]) -> str:
     """ngspice's stdout for iv_ref.sp: the announced analyses, then `name = value`
     for the 18 figures and the 6 gm peak positions (values by repr, or text)."""
-    vals: dict[str, object] = {}
-    for key in FIGURE_KEYS:
-        vals[key] = next(v for q, v in NOMINAL.items() if key.endswith("_" + q))
+    vals: dict[str, object] = dict(_as_printed())
     for p in PEAKS:
         vals[p] = 0.9
     vals.update(over)
@@ -500,11 +527,7 @@ def _figures(tmp_path: Path, monkeypatch, **over):
 
 def test_devref_harness_reads_as_built(tmp_path, monkeypatch):
     f = _figures(tmp_path, monkeypatch)
-    assert isinstance(f, dict), f
-    assert set(f) == set(FIGURE_KEYS)
-    assert f["nmos_long_wide_ion_a"] == NOMINAL["ion_a"]
-    assert f["pmos_short_narrow_beta"] == NOMINAL["beta"]
-    assert f["nmos_short_wide_vt_v"] == NOMINAL["vt_v"]
+    assert f == _as_printed()           # each figure read under its own name, exactly
 
 
 # ====================================================================== gm peak inside
@@ -523,7 +546,7 @@ def test_gm_peak_inside_sweep(tmp_path, monkeypatch, dev, geo, v, ok):
     last interior sample (1 mV, 3.499 V) is refused as well as one at the sweep end."""
     f = _figures(tmp_path, monkeypatch, **{f"devref_{figure_key(dev, geo, 'peak_v')}": v})
     if ok:
-        assert isinstance(f, dict), f
+        assert f == _as_printed()              # the peak position is a check, not a figure
     else:
         assert isinstance(f, SpiceError), f
         assert "no interior maximum" in str(f)
@@ -540,7 +563,7 @@ def test_ion_beta_positive(tmp_path, monkeypatch, key, v, ok):
     negative is refused (device type or wiring)."""
     f = _figures(tmp_path, monkeypatch, **{key: v})
     if ok:
-        assert isinstance(f, dict) and f[key] == v, f
+        assert f == _as_printed(**{key: v})
     else:
         assert isinstance(f, SpiceError) and "is not positive" in str(f), f
         assert f.point.startswith(key)
@@ -551,7 +574,7 @@ def test_ion_beta_positive(tmp_path, monkeypatch, key, v, ok):
 def test_vt_of_either_sign_accepted(tmp_path, monkeypatch, key, v):
     """VT minus |Vds|/2 has no sign check (a depletion-like die is a value, not an error)."""
     f = _figures(tmp_path, monkeypatch, **{key: v})
-    assert isinstance(f, dict) and f[key] == v, f
+    assert f == _as_printed(**{key: v})
 
 
 @pytest.mark.parametrize("key", ["nmos_long_wide_ion_a", "pmos_short_wide_beta",

@@ -98,6 +98,9 @@ def _fake_openroad(tmp_path: Path, monkeypatch, tail: str) -> dict:
                                           ("sdc", "x.sdc"))}
     for p in files.values():
         p.write_text("")
+    # the smallest text pnr.check_rcx_rules accepts: the fake tool never reads it
+    files["rc_rules"].write_text(f"{pnr.RCX_HEADER}\nLayerCount 1\nDensityModel 0\n"
+                                 f"END DensityModel 0\n")
     return dict(out_dir=tmp_path / "pnr", design=pathrecords.PathDesign(), flow=pathrecords.FlowParams(),
                 platform=plat, **files)
 

@@ -21,7 +21,8 @@ from wacor.core.spice import SpiceError, render, run_ngspice
 from wacor.char.arcs import ArcPlan
 from wacor.char.common import CharError, log
 from wacor.char.sources import ModelSource
-from wacor.char.waveform import SETTLE_FRAC, START_FRAC, Thresholds, edge_from_levels, rail, crossing, read_raw
+from wacor.char.waveform import (SETTLE_FRAC, START_FRAC, EdgeTimes, MeasureError, Thresholds,
+                                 edge_from_levels, measure_edge, rail, read_raw)
 
 
 DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
@@ -34,6 +35,9 @@ MAX_EXTENSIONS = 5
 CHUNK_POINTS = 49             # points per ngspice process
 TASK_POINTS = 25              # points per parallel task (a 7x7 arc edge: two tasks)
 RAMP_TOL = 1e-3               # the ramp's measured threshold time vs the request
+# the measurement's rules, part of every cached point's key (2: each level crossed
+# exactly once, slew time as measured)
+MEASURE_FORM = 2
 
 
 # ====================================================================== one edge
@@ -86,7 +90,7 @@ class EdgeJob:
                      json.dumps(self.th.key(), sort_keys=True),
                      json.dumps(asdict(self.arc), sort_keys=True), self.in_edge,
                      (DECKS_DIR / DECK).read_text(), str(T0_S), str(TSTEP_S),
-                     str(SETTLE_FRAC)):
+                     str(SETTLE_FRAC), str(MEASURE_FORM)):
             h.update(part.encode())
         return h.hexdigest()
 
@@ -167,6 +171,19 @@ def _check_edge(job: EdgeJob, p: PointSpec, out_edge: str, start_v: float,
                         f"netlist does not follow the function")
 
 
+def _edge_times(job: EdgeJob, t, vin, vout, out_edge: str, deck: Path, name: str
+                ) -> tuple[EdgeTimes, EdgeTimes]:
+    """The input ramp's and the output edge's crossing times (waveform.measure_edge:
+    every level crossed exactly once, else SpiceError naming the level)."""
+    th = job.th
+    try:
+        return (measure_edge(t, vin, job.in_edge, th.edge_levels(job.in_edge, "input"),
+                             "input"),
+                measure_edge(t, vout, out_edge, th.edge_levels(out_edge, "output"), "output"))
+    except MeasureError as exc:
+        raise SpiceError(deck, name, str(exc)) from None
+
+
 def _measure(job: EdgeJob, p: PointSpec, raw: Path, tstop: float, deck: Path) -> EdgeResult:
     name = job.point_name(p)
     try:
@@ -197,32 +214,17 @@ def _measure(job: EdgeJob, p: PointSpec, raw: Path, tstop: float, deck: Path) ->
         raise _Short()
     out_edge = edge_from_levels(float(vout[0]), float(vout[-1]), vdd)
     _check_edge(job, p, out_edge, float(vout[0]), float(vout[-1]))
-    # the ramp: measured between the slew thresholds, as a Liberty transition
-    rising_in = in_edge == "rise"
-    lo, hi = th.slew_lower_pct[in_edge] / 100 * vdd, th.slew_upper_pct[in_edge] / 100 * vdd
-    a, b = (lo, hi) if rising_in else (hi, lo)
-    ta, tb = crossing(t, vin, a, rising_in), crossing(t, vin, b, rising_in)
-    tin = crossing(t, vin, th.input_pct[in_edge] / 100 * vdd, rising_in)
-    rising_out = out_edge == "rise"
-    lo_o = th.slew_lower_pct[out_edge] / 100 * vdd
-    hi_o = th.slew_upper_pct[out_edge] / 100 * vdd
-    c, d = (lo_o, hi_o) if rising_out else (hi_o, lo_o)
-    tout = crossing(t, vout, th.output_pct[out_edge] / 100 * vdd, rising_out)
-    tc = crossing(t, vout, c, rising_out)
-    td = crossing(t, vout, d, rising_out, after=tc if tc is not None else -math.inf)
-    missing = [n for n, v in (("input slew", ta), ("input slew", tb), ("input delay", tin),
-                              ("output delay", tout), ("output slew", tc),
-                              ("output slew", td)) if v is None]
-    if missing:
-        raise SpiceError(deck, name, f"no crossing for {sorted(set(missing))}")
-    in_tr = th.lib_transition(tb - ta)
+    ti, to = _edge_times(job, t, vin, vout, out_edge, deck, name)
+    in_tr = th.lib_transition(ti.span_s)
     if abs(in_tr - p.slew) > RAMP_TOL * p.slew + 1e-6:
         raise SpiceError(deck, name, f"input ramp measures {in_tr:.6g}, requested {p.slew:g}")
     q = -float(np.trapezoid(iin, t))          # charge into the pin (source current is
-    dv = (vdd if rising_in else -vdd)          # negative when it drives current out)
+    dv = (vdd if in_edge == "rise" else -vdd)  # negative when it drives current out)
     cap_pf = q / dv / 1e-12
-    delay_ns = (tout - tin) / 1e-9
-    tran_ns = th.to_ns(th.lib_transition(td - tc))
+    delay_ns = (to.t_mid_s - ti.t_mid_s) / 1e-9
+    # as measured: a non-positive transition (thresholds out of order) stays a value;
+    # the Liberty writer refuses it by that value (writer.MIN_TRANSITION_NS)
+    tran_ns = th.to_ns(th.lib_transition(to.span_s))
     for n, v in (("delay", delay_ns), ("transition", tran_ns), ("capacitance", cap_pf)):
         if not math.isfinite(v):
             raise SpiceError(deck, name, f"{n} is not finite")

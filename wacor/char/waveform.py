@@ -1,8 +1,15 @@
 """Measurement in one place: thresholds from the kit header, ngspice binary raw files,
-threshold crossings (linear interpolation), rails and output edges from levels."""
+threshold crossings (linear interpolation), rails and output edges from levels.
+
+An edge is measured at three levels (`Thresholds.edge_levels`): its delay threshold and
+its two slew thresholds, in the order the header says an edge of that direction passes
+them (rise: lower then upper; fall: upper then lower). Each level must be crossed
+exactly once over the whole waveform, in the edge's direction (`crossing_once`; not
+crossed, crossed twice or the wrong way: MeasureError). The slew time is then what was
+measured, second minus first (`EdgeTimes.span_s`), never reordered: thresholds read in
+the wrong order give a negative time, a value the gates see, not an error."""
 from __future__ import annotations
 
-import math
 import numpy as np
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -38,6 +45,16 @@ class Thresholds:
                    slew_upper_pct=pair("slew_upper_threshold_pct"),
                    derate=float(h.attrs.get("slew_derate_from_library", 1.0)),
                    time_scale_s=h.time_scale_s(), cap_scale_f=h.cap_scale_f())
+
+    def edge_levels(self, edge: str, side: str) -> "EdgeLevels":
+        """The volts an edge ('rise'|'fall') of the input or output (`side`) is measured
+        at: its delay threshold (input_/output_threshold_pct) and its slew thresholds
+        in the order the header gives them for that direction (rise: lower, upper)."""
+        mid = {"input": self.input_pct, "output": self.output_pct}[side][edge]
+        lo = self.slew_lower_pct[edge] / 100 * self.vdd_v
+        hi = self.slew_upper_pct[edge] / 100 * self.vdd_v
+        first, second = (lo, hi) if edge == "rise" else (hi, lo)
+        return EdgeLevels(mid / 100 * self.vdd_v, first, second)
 
     def slew_span(self, edge: str) -> float:
         """Fraction of the swing between the slew thresholds (0.6 for 20/80)."""
@@ -90,20 +107,57 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
 
 
-def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool,
-             after: float = -math.inf) -> float | None:
-    """First time after `after` that v crosses `level` in the given direction."""
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    idx = idx[t[idx + 1] > after]
-    if idx.size == 0:
-        return None
-    k = idx[0]
-    frac = s[k] / (s[k] - s[k + 1])
-    return float(t[k] + frac * (t[k + 1] - t[k]))
+class MeasureError(ValueError):
+    """A level the waveform does not cross exactly once, in the edge's direction."""
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float) -> list[tuple[float, str]]:
+    """Every crossing of `level` as (time, 'rise'|'fall'), linearly interpolated; a
+    sample at the level counts as above it (so a touch and return is two crossings)."""
+    above = np.asarray(v) >= level
+    out = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        frac = (level - v[k]) / (v[k + 1] - v[k])
+        out.append((float(t[k] + frac * (t[k + 1] - t[k])), "rise" if above[k + 1] else "fall"))
+    return out
+
+
+def crossing_once(t: np.ndarray, v: np.ndarray, level: float, edge: str, what: str) -> float:
+    """The time of the one crossing of `level`, which must be in direction `edge`."""
+    got = crossings(t, v, level)
+    if len(got) != 1 or got[0][1] != edge:
+        seen = ", ".join(f"{d} at {x:.6g} s" for x, d in got) or "none"
+        raise MeasureError(f"{what} {level:.4g} V crossed {len(got)} times ({seen}); "
+                           f"wanted once, {edge}")
+    return got[0][0]
+
+
+@dataclass(frozen=True)
+class EdgeLevels:
+    mid_v: float                # delay threshold
+    first_v: float              # slew threshold an edge of this direction passes first
+    second_v: float             # ... and second (per the header's lower/upper)
+
+
+@dataclass(frozen=True)
+class EdgeTimes:
+    t_mid_s: float
+    t_first_s: float
+    t_second_s: float
+
+    @property
+    def span_s(self) -> float:
+        """The slew-threshold time as measured (second minus first): negative when the
+        thresholds were read in the wrong order."""
+        return self.t_second_s - self.t_first_s
+
+
+def measure_edge(t: np.ndarray, v: np.ndarray, edge: str, lv: EdgeLevels,
+                 what: str) -> EdgeTimes:
+    """The three crossing times of one edge (each level crossed exactly once)."""
+    return EdgeTimes(crossing_once(t, v, lv.mid_v, edge, f"{what} delay threshold"),
+                     crossing_once(t, v, lv.first_v, edge, f"{what} first slew threshold"),
+                     crossing_once(t, v, lv.second_v, edge, f"{what} second slew threshold"))
 
 
 def rail(v: float, vdd: float, frac: float) -> float | None:

@@ -1,8 +1,10 @@
 """Every sign-off gate in one place: the limit, and a check that returns a verdict.
 
 Each check returns a GateResult (never raises on a miss) so that reports can list
-all misses; `require` turns a list of results into one error. tests/test_gates.py
-puts a case just past every limit, on each side and of each kind.
+all misses; `require` turns a list of results into one error. tests/test_gates.py and
+tests/test_limits.py put a case just inside and just past every limit, on each side and
+of each kind. Limits on tool output and inputs (not gates) are named constants beside
+their checks; docs/limits.md lists every limit of the package with its tests.
 """
 from __future__ import annotations
 
@@ -185,7 +187,7 @@ def projection(x_back: list[float], x_stored: list[float], where: str) -> GateRe
     return GateResult("projection", where, dev, PROJECTION_TOL, dev <= PROJECTION_TOL)
 
 
-# --- sign-off timing (wacor/timing.py) ------------------------------------------
+# --- sign-off timing (wacor/signoff/timing.py) ---------------------------------
 SLACK_MIN_NS = 0.0               # setup and hold: worst slack >= 0 (met)
 DERATE_RATIO_TOL = 1e-3          # derated / underated path delay = the spec's derate
 

@@ -25,6 +25,11 @@ class ReadBack:
     pg_pins: dict[str, dict[str, str]] = field(default_factory=dict)
 
 
+# the round trip: records equal to RECORDS_REL_TOL (the writer prints 10 significant
+# digits), or RECORDS_ABS_TOL for values at zero
+RECORDS_REL_TOL = 1e-9
+RECORDS_ABS_TOL = 1e-15
+
 _COMMENT = re.compile(r"/\* wacor corner=(\S+) netlist_kind=(\S+?):")
 
 
@@ -78,14 +83,14 @@ def _read_table(g: Group, tf: float, cf: float) -> Table2D:
                    values=[[v / tf for v in floats(r)] for r in g.complex["values"][0]])
 
 
-def records_equal(a: list[CellChar], b: list[CellChar], rel: float = 1e-9) -> bool:
+def records_equal(a: list[CellChar], b: list[CellChar], rel: float = RECORDS_REL_TOL) -> bool:
     """Records equal up to float formatting (side_inputs, not in Liberty, ignored)."""
     def norm(cells):
         return [replace(c, arcs=[replace(x, side_inputs={}) for x in c.arcs]) for c in cells]
 
     def close(x, y):
         if isinstance(x, float) or isinstance(y, float):
-            return math.isclose(float(x), float(y), rel_tol=rel, abs_tol=1e-15)
+            return math.isclose(float(x), float(y), rel_tol=rel, abs_tol=RECORDS_ABS_TOL)
         if isinstance(x, (list, tuple)):
             return len(x) == len(y) and all(close(u, v) for u, v in zip(x, y))
         if isinstance(x, dict):

@@ -31,6 +31,14 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 
+# A transition is the time between an edge's two slew thresholds, so it is > 0 (a
+# delay may be negative: not held here). A non-positive one comes from thresholds
+# measured out of order; OpenSTA 3.1.0 reads it as 0 without a warning, so it is
+# refused here, by its value, naming cell, arc, table and point.
+MIN_TRANSITION_NS = 0.0          # every transition must be strictly above this
+TRANSITION_TABLES = ("rise_transition", "fall_transition")
+
+
 # header attributes copied from the kit, in this order (those present in the kit)
 _HEADER_STRINGS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
                    "leakage_power_unit", "bus_naming_style")
@@ -124,6 +132,16 @@ def _check_table(t: Table2D, where: str) -> None:
                 raise LibertyWriteError(f"{where}: a value is not finite")
 
 
+def _check_transitions(t: Table2D, where: str) -> None:
+    """Every value of a transition table > MIN_TRANSITION_NS (LibertyWriteError)."""
+    for i, row in enumerate(t.values):
+        for j, v in enumerate(row):
+            if not v > MIN_TRANSITION_NS:
+                raise LibertyWriteError(
+                    f"{where}: {v:.6g} ns at slew[{i}] {t.index_1[i]:g} ns, load[{j}] "
+                    f"{t.index_2[j]:g} pF (a transition must be > {MIN_TRANSITION_NS:g} ns)")
+
+
 def _validate(cell: CellChar) -> None:
     pins = {p.name: p for p in cell.pins}
     if len(pins) != len(cell.pins):
@@ -146,6 +164,8 @@ def _validate(cell: CellChar) -> None:
             raise LibertyWriteError(f"{where}: timing_sense {a.timing_sense!r}")
         for t in DELAY_TABLES:
             _check_table(getattr(a, t), f"{where} {t}")
+        for t in TRANSITION_TABLES:
+            _check_transitions(getattr(a, t), f"{where} {t}")
 
 
 def _output_function(cell: CellChar, pin: PinChar, kit_cell: KitCell | None) -> str:

@@ -12,6 +12,10 @@ from wacor.signoff.pathrecords import PathCheckError
 
 
 SHORT_MIN_OHM = 1e-3          # ngspice 45 stops on OpenSTA's 1e-4 ohm shorts (kit-facts)
+# A D_NET's caps must sum to its total: to SPEF_CAP_REL_TOL of the larger of the total
+# and 1 pF, plus SPEF_CAP_ABS_TOL_PF (the file prints its numbers rounded).
+SPEF_CAP_REL_TOL = 1e-6
+SPEF_CAP_ABS_TOL_PF = 1e-9
 
 
 # ------------------------------------------------------------------ file readers
@@ -211,7 +215,8 @@ def read_spef(spef: Path) -> dict[str, SpefNet]:
         elif cur is not None and section == "*RES" and len(w) == 4:
             cur.res.append((name(w[1]), name(w[2]), float(w[3]) * r_scale))
     for n in nets.values():
-        if abs(n.cap_sum_pf() - n.total_pf) > 1e-6 * max(1.0, n.total_pf) + 1e-9:
+        allowed = SPEF_CAP_REL_TOL * max(1.0, n.total_pf) + SPEF_CAP_ABS_TOL_PF
+        if abs(n.cap_sum_pf() - n.total_pf) > allowed:
             raise PathCheckError("SPEF", spef, "read", f"net {n.name}: caps sum to "
                                  f"{n.cap_sum_pf():.6g} pF, D_NET says {n.total_pf:.6g}")
     return nets

@@ -192,7 +192,7 @@ def check_kit_tables(so: Signoff, kit_lib: KitLibrary) -> None:
 def check_reference(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary) -> None:
     """One Liberty against the independent reference (refs/reference.py: its own deck,
     stimulus, .meas and function evaluator, nothing of wacor.char) at grid points."""
-    res = reference.check_liberty(lib, so.models(lc), net_of, kit_lib.header,
+    res = reference.check_liberty(lib, so.models(lc), net_of, kit_lib.path,
                                   so.out_dir / "reference" / lc, n_workers=so.cfg.n_workers)
     kinds: dict[str, int] = {}
     for r in res:
@@ -214,7 +214,7 @@ def check_order(so: Signoff, lib_of: dict[str, Path], lib_corners: dict[str, str
 
 
 def check_offgrid(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary) -> None:
-    sim = reference.reference_simulator(so.models(lc), net_of, kit_lib.header,
+    sim = reference.reference_simulator(so.models(lc), net_of, kit_lib.path,
                                         so.out_dir / "offgrid" / lc,
                                         reference.functions_of(lib),
                                         pg_pins=reference.pg_pins_of(lib),

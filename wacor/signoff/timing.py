@@ -48,6 +48,11 @@ from wacor.core.errors import StepFailure
 
 SCRIPT = STA_DIR / "signoff_timing.tcl"
 SLACK_AGREE_NS = 1e-6      # worst_slack (ns) and the path end's slack (s) read the same number
+LISTED_WORST_TOL = 1e-8    # the listing's worst check slack (9 digits) is the API's (float)
+# a report_check_types row's slack is its limit - value to 1.5 units of its last printed
+# digit, or CHECK_ROW_REL_TOL of the larger of the two (OpenSTA keeps 32-bit floats)
+CHECK_ROW_DIGITS_TOL = 1.5
+CHECK_ROW_REL_TOL = 1e-6
 
 
 class TimingError(StepFailure):
@@ -316,8 +321,9 @@ def parse_check_types(text: str) -> list[LimitCheck]:
                        float(m.group(4)))
         # printed to `digits` decimals from 32-bit floats (OpenSTA's storage)
         digits = len(m.group(4).split(".")[-1]) if "." in m.group(4) else 0
-        if abs(c.limit - c.value - c.slack) > max(1.5 * 10.0 ** -digits,
-                                                  1e-6 * max(abs(c.limit), abs(c.value))):
+        if abs(c.limit - c.value - c.slack) > max(CHECK_ROW_DIGITS_TOL * 10.0 ** -digits,
+                                                  CHECK_ROW_REL_TOL * max(abs(c.limit),
+                                                                          abs(c.value))):
             raise TimingError("OpenSTA", SCRIPT, "report_check_types",
                               f"slack is not limit - value in {line!r}")
         out.append(c)
@@ -406,7 +412,7 @@ def _limit_counts(res: dict, sta_viols: list, checks: list) -> dict[str, int]:
                               f"no pin has a {check} check (is the SDC read?)")
         # the listing's worst is the one OpenSTA's API reports (9 digits vs float)
         api_slack = res["worst"][check][0]
-        if abs(min(c.slack for c in mine) - api_slack) > 1e-8:
+        if abs(min(c.slack for c in mine) - api_slack) > LISTED_WORST_TOL:
             raise TimingError("OpenSTA", SCRIPT, "report_check_types",
                               f"{check}: worst listed slack {min(c.slack for c in mine)} "
                               f"is not the worst {api_slack}")

@@ -116,6 +116,7 @@ SKEWED = ("SS", "FF", "FS", "SF")
 MAX_K = 10
 K_SLACK = 1e-12            # rounding slack in the cumulative explained variance
 EQ3_TIE_TOL = 1e-9         # Eq. (3) objectives closer than this are a tie
+ZERO_VAR_REL_TOL = 1e-9    # a figure whose std is not above this x |mean| did not vary
 EQ3_FIGURES = ("ion_a",)   # the figures Eq. (3) weighs (cell drive strength)
 LABEL_BAND = 0.005         # +-0.5 % of nominal short/wide ION -> letter T
 LABEL_GEOMETRY = "short_wide"
@@ -152,7 +153,7 @@ def figure_matrix(mc: McResult) -> np.ndarray:
     y = np.asarray(rows, dtype=float)
     std = y.std(axis=0, ddof=1)
     mean = y.mean(axis=0)
-    flat = [k for k, s, m in zip(FIGURE_KEYS, std, mean) if not s > 1e-9 * abs(m)]
+    flat = [k for k, s, m in zip(FIGURE_KEYS, std, mean) if not s > ZERO_VAR_REL_TOL * abs(m)]
     if flat:
         raise CornersError(f"zero-variance figure(s) {flat}: cannot standardise "
                            f"(did the Monte Carlo draw anything per die?)")

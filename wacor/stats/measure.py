@@ -24,6 +24,12 @@ import numpy as np
 from wacor.core.errors import ToolFailure
 
 
+# The gate sweep must be uniform: every step within STEP_REL_TOL of the mean step, plus
+# STEP_ABS_TOL_V for rounding in the sweep values (ngspice's own sweeps pass by far).
+STEP_REL_TOL = 1e-6
+STEP_ABS_TOL_V = 1e-12
+
+
 class MeasureError(ToolFailure, ValueError):
     """The I-V arrays cannot give a figure (too short, not uniform, no gm peak...)."""
 
@@ -44,7 +50,7 @@ def _uniform_step(vg: np.ndarray) -> float:
         raise MeasureError(f"need a 1-D gate sweep of at least 7 points, got shape {vg.shape}")
     steps = np.diff(vg)
     h = float(np.mean(steps))
-    if h <= 0 or np.max(np.abs(steps - h)) > 1e-6 * abs(h) + 1e-12:
+    if h <= 0 or np.max(np.abs(steps - h)) > STEP_REL_TOL * abs(h) + STEP_ABS_TOL_V:
         raise MeasureError("gate sweep must be uniform and increasing")
     return h
 

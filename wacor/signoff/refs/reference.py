@@ -1,16 +1,26 @@
 """An independent transistor-level reference for a written Liberty, at sign-off.
 
 Nothing here comes from wacor.char: not its deck, stimulus, measurement, thresholds
-record or function parser. What is shared with the rest of Wacor is only the
-plumbing (wacor.spice.render / run_ngspice / SpiceError, extract's .subckt reader,
-kitlib's header record, liberty.read_back, sta.cell_timing, the gates).
+record or function parser. The reference owns what it checks against:
+* the trip points, supply and temperature: its own reading of the kit Liberty's
+  header (refkit.read_trip), not kitlib's header record;
+* the port order: the cell's .SUBCKT line in the kit's CDL (refkit), the netlist's
+  own .subckt line read by its own few lines and held to it (ports, order, and total
+  transistor width per kind, gate pin and length), not extract's reader;
+* the written Liberty: its own reading through liberty-parser (refliberty), not the
+  read-back of wacor.liberty.reader;
+* the STA query: its own Tcl (refs/ref_query.tcl, refsta), not sta.cell_timing: each
+  input edge at its own slew, the worst over a pair's timing groups.
+Shared: the plumbing (wacor.core.spice render / run_ngspice / SpiceError, the OpenSTA
+runner sta.run_script), liberty-parser itself, the model deck and the extracted
+netlist it is given (the same files char used), and the gates.
 
 One edge (`simulate_edge`): one ngspice process per point, deck wacor/decks/ref_edge.sp.
 
 * The related pin is a PWL edge: flat until T_START, then linear over the full-swing
   time  slew * slew_derate_from_library / ((upper - lower) / 100)  (Liberty: a table
   transition t stands for a slew-threshold to slew-threshold time t * derate), the
-  thresholds and the derate read from the kit header passed in. ngspice's .meas
+  thresholds and the derate read from the kit header (refkit). ngspice's .meas
   measures the ramp again and it must equal slew * derate (RAMP_TOL).
 * The other inputs are DC sources at the levels given (`side_inputs` derives them
   from the Liberty function); power/nwell pins at VDD, ground/pwell pins at 0.
@@ -51,6 +61,10 @@ Public:
                 *, n_workers=2) -> list[gates.GateResult]
   functions_of(liberty) / functions_of_cells(cells) / pg_pins_of(liberty): what
                                      reference_simulator takes
+  fall_index(n, i): the slew index the input falls with at grid point i
+`header` everywhere: the kit Liberty's path (sign-off; refkit reads its header and the
+CDL beside it), a refkit.RefKit, or a record with the trip points for synthetic cases
+(kitlib.LibHeader: its attributes, and the netlist's own port order).
 """
 from __future__ import annotations
 
@@ -62,8 +76,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 from wacor.core import gates
-from wacor.char.extract import parse_subckts
 from wacor.core.spice import SpiceError, render, run_ngspice
+from wacor.signoff.refs import refliberty, refsta
+from wacor.signoff.refs.refkit import Trip, instance_ports, ref_kit
 from wacor.signoff.refs.reffunction import RefError, side_inputs
 
 
@@ -102,37 +117,6 @@ class RefEdge:
     out_last_v: float
     in_edge: str = ""
     deck: str = ""
-
-
-@dataclass(frozen=True)
-class _Trip:
-    """The kit header's trip points, read here (not wacor.char.Thresholds)."""
-    vdd: float
-    temp: float
-    in_pct: dict
-    out_pct: dict
-    lower_pct: dict
-    upper_pct: dict
-    derate: float
-
-
-def _trip(header) -> _Trip:
-    a = header.attrs
-
-    def pct(stem):
-        return {e: float(a[f"{stem}_{e}"]) for e in ("rise", "fall")}
-    return _Trip(vdd=float(header.vdd_v), temp=float(header.temp_c),
-                 in_pct=pct("input_threshold_pct"), out_pct=pct("output_threshold_pct"),
-                 lower_pct=pct("slew_lower_threshold_pct"),
-                 upper_pct=pct("slew_upper_threshold_pct"),
-                 derate=float(a.get("slew_derate_from_library", 1.0)))
-
-
-def _ports(netlist: Path, cell: str) -> list[str]:
-    subs = parse_subckts(Path(netlist).read_text())
-    if cell not in subs:
-        raise RefError(f"{netlist}: no .subckt {cell}")
-    return list(subs[cell].ports)
 
 
 def _pg_node(port: str, pg_pins: dict[str, str]) -> str | None:
@@ -174,9 +158,11 @@ def _stop_time(t: float) -> float:
 
 
 def _nodes(netlist: Path, cell: str, related_pin: str, out_pin: str, sides: dict,
-           pg: dict[str, str], point: str) -> tuple[list[str], dict[str, str]]:
-    """The subckt's ports in order and the node each one is tied to (rails by pg type)."""
-    ports = _ports(netlist, cell)
+           pg: dict[str, str], point: str, cdl: Path | None
+           ) -> tuple[list[str], dict[str, str]]:
+    """The ports in the CDL's order (refkit.instance_ports) and the node each one is
+    tied to (rails by pg type)."""
+    ports = instance_ports(netlist, cell, cdl)
     nodes, inputs = {}, []
     for p in ports:
         n = _pg_node(p, pg)
@@ -193,7 +179,7 @@ def _nodes(netlist: Path, cell: str, related_pin: str, out_pin: str, sides: dict
     return ports, nodes
 
 
-def _deck_values(tp: _Trip, in_edge: str, slew_ns: float, load_pf: float, ports, nodes,
+def _deck_values(tp: Trip, in_edge: str, slew_ns: float, load_pf: float, ports, nodes,
                  related_pin: str, out_pin: str, sides: dict) -> tuple[dict, float]:
     """The ref_edge.sp values that do not depend on the stop time, and the ramp's end."""
     vdd = tp.vdd
@@ -252,7 +238,7 @@ def _settled_run(deck_text, deck_path: Path, point: str, vdd: float, t_end: floa
                                        f"{m['out_last']:.4g} V at {tstop * 1e9:.4g} ns")
 
 
-def _edge(m: dict, failed: list, start_rail: float, end_rail: float, tp: _Trip,
+def _edge(m: dict, failed: list, start_rail: float, end_rail: float, tp: Trip,
           in_edge: str, slew_ns: float, deck_path: Path, point: str) -> RefEdge:
     """Delay, transition and pin charge from the measures, each checked."""
     out_edge = "rise" if end_rail > start_rail else "fall"
@@ -290,7 +276,9 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
 
     cell: full name; netlist: a file with `.subckt <cell>`; models: a model file (or a
     deck line starting with '.'); sides: level 0/1 of every other input; header: the
-    kit's LibHeader (supply, temperature, trip points, slew derate); pg_pins: port ->
+    kit Liberty's path (trip points, supply, temperature read from its header; port
+    order from the CDL beside it), a refkit.RefKit, or for synthetic cases a record
+    with the trip points (kitlib.LibHeader; the netlist's own port order); pg_pins: port ->
     pg_type (default: sky130's VPWR/VPB/VGND/VNB). Cached in work_dir/ref.json.
     Raises SpiceError naming the deck and the point on any failure or missing crossing.
     """
@@ -299,11 +287,13 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
     deck_path = work_dir / "ref_edge.sp"
-    tp = _trip(header)
+    kit = ref_kit(header)
+    tp = kit.trip
     point = (f"cell {cell}, arc {related_pin}->{out_pin}, input {in_edge}, sides "
              f"{dict(sorted(sides.items()))}, slew {slew_ns:g} ns, load {load_pf:g} pF")
     ports, nodes = _nodes(netlist, cell, related_pin, out_pin, sides,
-                          dict(pg_pins) if pg_pins is not None else DEFAULT_PG, point)
+                          dict(pg_pins) if pg_pins is not None else DEFAULT_PG, point,
+                          kit.cdl)
     values, t_end = _deck_values(tp, in_edge, slew_ns, load_pf, ports, nodes, related_pin,
                                  out_pin, sides)
     models_line = _models_line(models)
@@ -345,8 +335,9 @@ def sense_of(out_for_rise: str, out_for_fall: str) -> str:
     return "non_unate"
 
 
-def _inputs(netlist: Path, cell: str, outputs, pg: dict[str, str]) -> list[str]:
-    return [p for p in _ports(netlist, cell) if p not in pg and p not in outputs]
+def _inputs(netlist: Path, cell: str, outputs, pg: dict[str, str],
+            cdl: Path | None) -> list[str]:
+    return [p for p in instance_ports(netlist, cell, cdl) if p not in pg and p not in outputs]
 
 
 def _folder(work_dir: Path, cell: str, rp: str, pin: str, sides: dict, edge: str,
@@ -356,19 +347,26 @@ def _folder(work_dir: Path, cell: str, rp: str, pin: str, sides: dict, edge: str
 
 
 def _run_all(jobs: list[dict], n_workers: int) -> list[RefEdge]:
+    """simulate_edge for every job; jobs with one folder (two timing groups of a pair
+    with the same side inputs) are one run, never two at once in one folder."""
+    first: dict[str, int] = {}
+    uniq: list[dict] = []
+    for j in jobs:
+        if str(j["work_dir"]) not in first:
+            first[str(j["work_dir"])] = len(uniq)
+            uniq.append(j)
     n = max(1, min(n_workers, MAX_WORKERS))
-    if n == 1 or len(jobs) <= 1:
-        return [simulate_edge(**j) for j in jobs]
-    with ThreadPoolExecutor(max_workers=n) as pool:
-        futs = [pool.submit(simulate_edge, **j) for j in jobs]
-        return [f.result() for f in futs]
+    if n == 1 or len(uniq) <= 1:
+        res = [simulate_edge(**j) for j in uniq]
+    else:
+        with ThreadPoolExecutor(max_workers=n) as pool:
+            res = [f.result() for f in [pool.submit(simulate_edge, **j) for j in uniq]]
+    return [res[first[str(j["work_dir"])]] for j in jobs]
 
 
 def functions_of(liberty: Path) -> dict[str, dict[str, str]]:
-    """{cell: {output pin: function}} of a Liberty file (for reference_simulator)."""
-    from wacor.liberty.reader import read_back
-    return {c.name: {p.name: p.function for p in c.pins if p.direction == "output"}
-            for c in read_back(Path(liberty)).cells}
+    """{cell: {output pin: function}} of a Liberty file (the reference's own reading)."""
+    return {c.name: dict(c.functions) for c in refliberty.read_liberty(Path(liberty))}
 
 
 def functions_of_cells(cells) -> dict[str, dict[str, str]]:
@@ -378,9 +376,8 @@ def functions_of_cells(cells) -> dict[str, dict[str, str]]:
 
 
 def pg_pins_of(liberty: Path) -> dict[str, dict[str, str]]:
-    """{cell: {pg pin: pg_type}} of a Liberty file."""
-    from wacor.liberty.reader import read_back
-    return read_back(Path(liberty)).pg_pins
+    """{cell: {pg pin: pg_type}} of a Liberty file (the reference's own reading)."""
+    return {c.name: dict(c.pg_pins) for c in refliberty.read_liberty(Path(liberty))}
 
 
 def reference_simulator(models: Path, netlists: dict[str, Path], header, work_dir: Path,
@@ -389,12 +386,15 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
     """An offgrid.Simulator: (cell, arc, [(slew ns, load pF)]) -> per point
     (cell_rise, cell_fall, rise_transition, fall_transition) in ns, from simulate_edge.
 
+    header: as simulate_edge takes it (sign-off: the kit Liberty's path).
     liberty_functions: {cell: {output pin: Liberty function}} (functions_of(lib));
     the side inputs come from side_inputs (arc.when respected). Both input edges of
-    every point are run (n_workers ngspice at once, at most MAX_WORKERS); the output
-    edges are the measured ones, and they must be one rise and one fall (RefError).
+    every point are run at the point's slew (n_workers ngspice at once, at most
+    MAX_WORKERS); the output edges are the measured ones, and they must be one rise
+    and one fall (RefError).
     """
     work_dir = Path(work_dir)
+    kit = ref_kit(header)
 
     def simulate(cell: str, arc, points):
         if cell not in netlists or cell not in liberty_functions:
@@ -403,7 +403,7 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
         pg = (pg_pins or {}).get(cell) or DEFAULT_PG
         if arc.pin not in funcs or not funcs[arc.pin]:
             raise RefError(f"{cell}: output {arc.pin} has no function")
-        inputs = _inputs(netlists[cell], cell, funcs, pg)
+        inputs = _inputs(netlists[cell], cell, funcs, pg, kit.cdl)
         sides = side_inputs(funcs[arc.pin], arc.related_pin, inputs,
                             getattr(arc, "when", "") or "")
         jobs = []
@@ -412,7 +412,7 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
                 jobs.append(dict(cell=cell, netlist=netlists[cell], models=models,
                                  related_pin=arc.related_pin, out_pin=arc.pin, sides=sides,
                                  in_edge=edge, slew_ns=float(s), load_pf=float(c),
-                                 header=header, pg_pins=pg,
+                                 header=kit, pg_pins=pg,
                                  work_dir=_folder(work_dir, cell, arc.related_pin, arc.pin,
                                                   sides, edge, s, c)))
         res = _run_all(jobs, n_workers)
@@ -430,62 +430,92 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
 
 
 # ====================================================================== a Liberty
-def _cell_jobs(cell, net: Path, models: Path, header, pg, inputs, outputs, points,
+def fall_index(n: int, i: int) -> int:
+    """The slew index the input FALLS with at grid point i (it rises with i): the
+    mirror n-1-i (the middle of an odd grid: its first row), so the two input edges
+    have different slews and a wrong timing_sense reads other table entries."""
+    k = n - 1 - i
+    return (0 if i > 0 else 1) if k == i and n > 1 else k
+
+
+def _cell_jobs(cell: refliberty.RefCell, net: Path, models: Path, kit, pg, points,
                work_dir: Path) -> tuple[list[dict], list[tuple]]:
-    """One reference run per (arc, grid point, input edge) of a cell."""
+    """One reference run per (arc, grid point, input edge), each edge at its own slew."""
     jobs, meta = [], []
     for a_idx, arc in enumerate(cell.arcs):
-        func = outputs.get(arc.pin)
+        func = cell.functions.get(arc.pin)
         if not func:
             raise RefError(f"{cell.name}: output {arc.pin} has no function")
-        sides = side_inputs(func, arc.related_pin, inputs, arc.when)
-        t = arc.cell_rise
+        sides = side_inputs(func, arc.related_pin, cell.inputs, arc.when)
+        n1, n2 = len(arc.slews_ns), len(arc.loads_pf)
         for i, j in points:
-            if not (0 <= i < len(t.index_1) and 0 <= j < len(t.index_2)):
+            if not (0 <= i < n1 and 0 <= j < n2):
                 raise RefError(f"{cell.name} {arc.related_pin}->{arc.pin}: no grid point "
-                               f"({i}, {j}) in a {len(t.index_1)}x{len(t.index_2)} table")
-            s, c = t.index_1[i], t.index_2[j]
-            for edge in ("rise", "fall"):
+                               f"({i}, {j}) in a {n1}x{n2} table")
+            c = arc.loads_pf[j]
+            for edge, k in (("rise", i), ("fall", fall_index(n1, i))):
+                s = arc.slews_ns[k]
                 meta.append((a_idx, i, j, edge))
                 jobs.append(dict(cell=cell.name, netlist=net, models=models,
                                  related_pin=arc.related_pin, out_pin=arc.pin,
                                  sides=sides, in_edge=edge, slew_ns=s, load_pf=c,
-                                 header=header, pg_pins=pg,
+                                 header=kit, pg_pins=pg,
                                  work_dir=_folder(work_dir, cell.name, arc.related_pin,
                                                   arc.pin, sides, edge, s, c)))
     return jobs, meta
 
 
-def _point_results(cell, groups, points, ref, got, qmeta) -> list[gates.GateResult]:
+def _queries(cell: refliberty.RefCell, points) -> tuple[dict, list, list]:
+    """The timing groups of each (related pin, pin) and one query per group and point."""
+    groups: dict[tuple[str, str], list[int]] = {}
+    for a_idx, arc in enumerate(cell.arcs):
+        groups.setdefault((arc.related_pin, arc.pin), []).append(a_idx)
+    queries, qmeta = [], []
+    for (rp, pin), idxs in groups.items():
+        arc = cell.arcs[idxs[0]]
+        grids = {(tuple(cell.arcs[a].slews_ns), tuple(cell.arcs[a].loads_pf)) for a in idxs}
+        if len(grids) != 1:
+            raise RefError(f"{cell.name} {rp}->{pin}: the timing groups have other grids")
+        for i, j in points:
+            k = fall_index(len(arc.slews_ns), i)
+            s_r, s_f, c = arc.slews_ns[i], arc.slews_ns[k], arc.loads_pf[j]
+            queries.append(refsta.Query(rp, pin, s_r, s_f, c))
+            qmeta.append((rp, pin, idxs, i, k, j,
+                          f"slew_rise[{i}] {s_r:.6g} ns slew_fall[{k}] {s_f:.6g} ns "
+                          f"load[{j}] {c:.6g} pF"))
+    return groups, queries, qmeta
+
+
+def _point_results(cell, ref, got: refsta.CellAnswers, qmeta) -> list[gates.GateResult]:
     """OpenSTA's delay and transition of both output edges against the reference's
-    measured output edges (the larger over the arcs of a group, as OpenSTA combines)."""
+    measured output edges (the larger over the timing groups of a pair)."""
     out = []
-    for (rp, pin, idxs, i, j, s, c), val in zip(qmeta, got.values):
-        want: dict[str, list[float]] = {k: [] for k in
-                                        ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}
+    for (rp, pin, idxs, i, _k, j, at), ans in zip(qmeta, got.answers):
+        want: dict[str, list[float]] = {k: [] for k in refsta.KEYS}
         for a in idxs:
             for edge in ("rise", "fall"):
                 r = ref[(a, i, j, edge)]
                 want[f"delay_{r.out_edge}"].append(r.delay_ns)
                 want[f"slew_{r.out_edge}"].append(r.transition_ns)
         for key, vals in want.items():
-            where = f"{cell.name} {rp}->{pin} {key} slew[{i}] {s:.6g} ns load[{j}] {c:.6g} pF"
-            out.append(gates.point(getattr(val, key), max(vals) if vals else math.nan, where))
+            out.append(gates.point(getattr(ans, key), max(vals) if vals else math.nan,
+                                   f"{cell.name} {rp}->{pin} {key} {at}"))
     return out
 
 
-def _sense_and_cap_results(cell, groups, points, ref, got, inputs) -> list[gates.GateResult]:
-    """Each group's timing_sense against the sense the measured edges show; each input
-    pin's capacitance against the mean charge of its rise and fall runs."""
+def _sense_and_cap_results(cell, groups, points, ref, got) -> list[gates.GateResult]:
+    """Each pair's timing_sense (OpenSTA's) against the sense the measured edges show;
+    each input pin's capacitance against the mean charge of its rise and fall runs."""
     out = []
+    senses = {(a.query.related_pin, a.query.pin): a.sense for a in got.answers}
     for (rp, pin), idxs in groups.items():
-        senses = {sense_of(ref[(a, i, j, "rise")].out_edge, ref[(a, i, j, "fall")].out_edge)
-                  for a in idxs for i, j in points}
-        ref_sense = senses.pop() if len(senses) == 1 else "non_unate"
-        out.append(gates.sense(got.senses.get((rp, pin), "missing"), ref_sense,
+        seen = {sense_of(ref[(a, i, j, "rise")].out_edge, ref[(a, i, j, "fall")].out_edge)
+                for a in idxs for i, j in points}
+        ref_sense = seen.pop() if len(seen) == 1 else "non_unate"
+        out.append(gates.sense(senses.get((rp, pin), "missing"), ref_sense,
                                f"{cell.name} {rp}->{pin}"))
     i0, j0 = points[0]
-    for p in inputs:
+    for p in cell.inputs:
         a = next((k for k, arc in enumerate(cell.arcs) if arc.related_pin == p), None)
         if a is None:
             raise RefError(f"{cell.name}: input {p} starts no arc; its capacitance "
@@ -500,45 +530,34 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
                   n_workers: int = 2) -> list[gates.GateResult]:
     """Hold a written Liberty, as OpenSTA reads it, to the independent reference.
 
-    For every cell and arc, at each (slew index, load index) of the arc's own table
-    indices: OpenSTA's delay and transition of both output edges (gates.point) against
-    the reference's measured output edges; the arc's timing_sense (gates.sense)
-    against the sense the measured edges show; every input pin's capacitance
-    (gates.capacitance) against the mean charge of its rise and fall runs at the first
-    point of the first arc it starts. Arcs sharing (related pin, pin) are combined as
-    OpenSTA combines them (the larger value). Returns every result; a simulation
-    failure raises SpiceError, an OpenSTA warning raises sta.StaError.
+    header: as simulate_edge takes it (sign-off: the kit Liberty's path). For every
+    cell and arc, at each (slew index i, load index j) of the arc's own table indices,
+    the input rising with slew i and falling with slew fall_index(n, i):
+    OpenSTA's delay and transition of both output edges, the worst over the pair's
+    timing groups (refsta, ref_query.tcl), against the reference's measured output
+    edges (gates.point); the pair's timing_sense (gates.sense) against the sense the
+    measured edges show; every input pin's capacitance (gates.capacitance) against the
+    mean charge of its rise and fall runs at the first point of the first arc it
+    starts. Returns every result; a simulation failure raises SpiceError, an OpenSTA
+    warning raises sta.StaError.
     """
-    from wacor.signoff.tools import sta
-    from wacor.liberty.reader import read_back
-
     liberty, work_dir = Path(liberty), Path(work_dir)
-    lib = read_back(liberty)
+    kit = ref_kit(header)
     results: list[gates.GateResult] = []
-    for cell in lib.cells:
+    for cell in refliberty.read_liberty(liberty):
         if cell.name not in netlists:
             raise RefError(f"{liberty}: no netlist given for {cell.name}")
         net = Path(netlists[cell.name])
-        pg = lib.pg_pins.get(cell.name) or DEFAULT_PG
-        outputs = {p.name: p.function for p in cell.pins if p.direction == "output"}
-        inputs = [p.name for p in cell.pins if p.direction == "input"]
-        net_inputs = _inputs(net, cell.name, outputs, pg)
-        if sorted(net_inputs) != sorted(inputs):
-            raise RefError(f"{cell.name}: Liberty inputs {inputs}, netlist inputs {net_inputs}")
-        jobs, meta = _cell_jobs(cell, net, models, header, pg, inputs, outputs, points,
-                                work_dir)
+        pg = cell.pg_pins or DEFAULT_PG
+        net_inputs = _inputs(net, cell.name, cell.functions, pg, kit.cdl)
+        if sorted(net_inputs) != sorted(cell.inputs):
+            raise RefError(f"{cell.name}: Liberty inputs {cell.inputs}, netlist inputs "
+                           f"{net_inputs}")
+        jobs, meta = _cell_jobs(cell, net, models, kit, pg, points, work_dir)
         ref = dict(zip(meta, _run_all(jobs, n_workers)))
-        groups: dict[tuple[str, str], list[int]] = {}
-        for a_idx, arc in enumerate(cell.arcs):
-            groups.setdefault((arc.related_pin, arc.pin), []).append(a_idx)
-        queries, qmeta = [], []
-        for (rp, pin), idxs in groups.items():
-            t = cell.arcs[idxs[0]].cell_rise
-            for i, j in points:
-                queries.append(sta.ArcQuery(rp, pin, t.index_1[i], t.index_1[i], t.index_2[j]))
-                qmeta.append((rp, pin, idxs, i, j, t.index_1[i], t.index_2[j]))
-        got = sta.cell_timing(liberty, cell.name, inputs, list(outputs), queries,
-                              work_dir / "sta" / cell.name)
-        results += _point_results(cell, groups, points, ref, got, qmeta)
-        results += _sense_and_cap_results(cell, groups, points, ref, got, inputs)
+        groups, queries, qmeta = _queries(cell, points)
+        got = refsta.query_cell(liberty, cell.name, cell.inputs, list(cell.functions),
+                                queries, work_dir / "sta" / cell.name)
+        results += _point_results(cell, ref, got, qmeta)
+        results += _sense_and_cap_results(cell, groups, points, ref, got)
     return results

@@ -118,6 +118,33 @@ def _snap(x: float, pitch: float) -> float:
     return round(round(x / pitch) * pitch, 4)
 
 
+RCX_HEADER = "Extraction Rules for OpenRCX"
+
+
+def check_rcx_rules(rules: Path) -> None:
+    """A named error before OpenROAD runs when `rules` is not an OpenRCX rules file:
+    fed one, OpenROAD 26Q2 stops with RCX-0487 and then can deadlock while exiting (see
+    OPENROAD_PNR_TIMEOUT_S). Checks what every rules file holds: the header line, a
+    LayerCount, and density models that begin and end."""
+    try:
+        text = Path(rules).read_text(errors="replace")
+    except OSError as exc:
+        raise PathCheckError("OpenRCX rules", rules, "inputs", f"cannot be read: {exc}") from None
+    lines = [ln.strip() for ln in text.splitlines() if ln.strip()]
+    problems = []
+    if not lines or lines[0] != RCX_HEADER:
+        problems.append(f"first line is not {RCX_HEADER!r}")
+    if not any(re.fullmatch(r"LayerCount \d+", ln) for ln in lines):
+        problems.append("no 'LayerCount N' line")
+    starts = sum(bool(re.fullmatch(r"DensityModel \d+", ln)) for ln in lines)
+    ends = sum(bool(re.fullmatch(r"END DensityModel \d+", ln)) for ln in lines)
+    if not starts or starts != ends:
+        problems.append(f"{starts} DensityModel and {ends} END DensityModel lines")
+    if problems:
+        raise PathCheckError("OpenRCX rules", rules, "inputs",
+                             "not an OpenRCX rules file: " + "; ".join(problems))
+
+
 def place_and_route(out_dir: Path, liberty: Path, rc_rules: Path, sdc: Path,
                     design: PathDesign, flow: FlowParams, platform: Path) -> dict[str, float]:
     """OpenROAD: floorplan, place, route, extract. Returns step wall times (s)."""
@@ -126,6 +153,7 @@ def place_and_route(out_dir: Path, liberty: Path, rc_rules: Path, sdc: Path,
     for p in (tech_lef, cell_lef, rc_rules, liberty):
         if not Path(p).exists():
             raise PathCheckError("OpenROAD", FLOW_DIR / "path_pnr.tcl", "inputs", f"missing {p}")
+    check_rcx_rules(rc_rules)
     # core area on the site grid (so OpenROAD does not snap it with a warning)
     m_x = _snap(flow.core_margin_um, flow.site_w_um)
     m_y = _snap(flow.core_margin_um, flow.site_h_um)

@@ -187,7 +187,9 @@ def cell_timing(liberty: Path, cell: str, inputs: list[str], outputs: list[str],
     """OpenSTA's delay and slew of single arcs of one cell, read from `liberty`.
 
     One process for all queries; the other inputs' arcs to the output are disabled
-    while an arc is measured, so the output slew is that arc's own. Returns ns and pF.
+    while an arc is measured, so the output slew is that arc's own. Several timing
+    groups of one pair give the worst of them (latest arrival, largest slew: see
+    cell_timing.tcl). Returns ns and pF.
     """
     work_dir = Path(work_dir)
     verilog = one_cell_netlist(cell, inputs, outputs, work_dir / "one_cell.v")

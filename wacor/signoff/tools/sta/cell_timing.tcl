@@ -11,6 +11,10 @@
 # units are wrong shows up as wrong values.
 # Writes per query:  ARC from to sense delay_rise delay_fall slew_rise slew_fall
 # and per input pin: CAP pin capacitance
+# Several timing groups between one pair of pins (e.g. with different `when`) are one
+# OpenSTA edge each: the delay is the output pin's latest arrival (input delay 0)
+# and the slew its largest, so the worst group is what is read (as sign-off takes
+# it); the sense is the groups' common sense, or non_unate.
 
 read_liberty $liberty
 # after read_liberty: the first library read sets the command units
@@ -28,11 +32,21 @@ foreach q $queries {
   set_input_transition -rise $slew_rise [get_ports $from]
   set_input_transition -fall $slew_fall [get_ports $from]
   set_load $load [get_ports $to]
-  set edge [get_timing_edges -from [get_pins u1/$from] -to [get_pins u1/$to]]
+  set_input_delay 0 [get_ports $from]
   set out [get_pins u1/$to]
-  puts $fh [list ARC $from $to [get_property $edge sense] \
-              [get_property $edge delay_max_rise] [get_property $edge delay_max_fall] \
-              [get_property $out slew_max_rise] [get_property $out slew_max_fall]]
+  set senses {}
+  foreach edge [get_timing_edges -from [get_pins u1/$from] -to $out] {
+    lappend senses [get_property $edge sense]
+  }
+  set senses [lsort -unique $senses]
+  set sense [expr { [llength $senses] == 1 ? [lindex $senses 0] : "non_unate" }]
+  # the slews first: OpenSTA 3.1.0 crashes on an arrival asked for before any delay
+  set slew_r [get_property $out slew_max_rise]
+  set slew_f [get_property $out slew_max_fall]
+  puts $fh [list ARC $from $to $sense \
+              [get_property $out arrival_max_rise] [get_property $out arrival_max_fall] \
+              $slew_r $slew_f]
+  unset_input_delay [get_ports $from]
   foreach p $inputs {
     if { $p ne $from } { unset_disable_timing -from $p -to $to $inst }
   }

@@ -165,24 +165,45 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   `write_path_spice` deck is run after fixing its 3.1.0 quirks (1e-3 Ω shorts, `.temp`,
   endpoint load, a `.meas`). SDF is written after `read_spef` and read back.
 - **Independent references.** Sign-off plays each fitted corner back twice: with the
-  fit's own evaluator and with `wacor/signoff/refs/devref.py` (its own deck and ngspice-side maths,
-  no code shared with `mc`/`measure`), and re-labels the corner from the latter.
-  Every Liberty written is read by OpenSTA and held, at grid points of every arc, to
-  `wacor/signoff/refs/reference.py` (its own PWL deck `refs/decks/ref_edge.sp`, `.meas`, side inputs
-  from its own evaluator of the Liberty `function`, output edge and so `timing_sense`
-  from the measured levels, pin charge for capacitance): delay and transition with
-  the point bound, sense exactly, capacitance 5 %. The off-grid points use the same
-  reference, so nothing of `wacor.char` checks itself. `char` itself also takes each
-  output edge from the waveform and stops when it disagrees with the cell's function.
-- **Planted faults** (tests): VT without the Vds/2 term (`test_measure`, `test_mc`,
-  `test_devref`: caught against the independent deck);
-  a skew corner with the other skew's label (`test_corners`: from the stored and from
-  the simulated figures; `test_cellorder`: epFS's Liberty written under epSF, caught on
-  both edges of every arc by its delays against tt's); rise and fall swapped,
-  a unit off by 1000, a wrong `timing_sense` (`test_liberty`); one transistor's length
-  doubled (`test_char`: the legacy cards have no bin at L = 0.30 µm for W = 0.65 µm,
-  so that fault is simulated with the kit's combined tt models, which take any length;
-  it is caught by the arc's delay, not by a simulator error).
+  fit's own evaluator and with `wacor/signoff/refs/devref.py` (its own deck and
+  ngspice-side maths, no code shared with `mc`/`measure`), and re-labels the corner from
+  the latter. Every Liberty written is read by OpenSTA and held, at grid points of every
+  arc, to `wacor/signoff/refs/reference.py`, which owns what it checks against: its own
+  PWL deck (`refs/decks/ref_edge.sp`, `.meas`), its own reading of the Liberty
+  (`refliberty.py`, through liberty-parser) and of the kit header's thresholds
+  (`refkit.py`), the port order from the kit's CDL (a netlist with other ports, another
+  order or other transistor widths is a named error), its own evaluator of the Liberty
+  `function` for side inputs, and its own OpenSTA query (`refs/ref_query.tcl`) that asks
+  each input edge at its own slew (so a flipped `timing_sense` reads other table entries
+  and misses by value) and reads the worst of an arc's timing groups. Output edges and so
+  `timing_sense` come from the measured levels, capacitance from the pin charge; delay
+  and transition are held to the point bound, sense exactly, capacitance 5 %. Sign-off
+  extracts its own netlists from the layout, so a fault in char's netlist (one
+  transistor's length doubled) misses at the reference's grid points by value. The
+  off-grid points use the same reference, so nothing of `wacor.char` checks itself.
+  Where a piece stays shared (liberty-parser; the model-deck writer), a test shows a slip
+  in it caught elsewhere by a value (off-grid's OpenSTA-vs-table gate; the playback of
+  each corner's figures).
+- **Planted faults and mutations.** `scripts/mutate.py` applies each mutation to a
+  scratch copy of the repository and runs the tests that must catch it; each is caught
+  by a value on the arc or figure concerned (the table it prints is in the closing note
+  of issue #7): min taken for max in either STA query, a flipped `timing_sense`,
+  cell_fall written from cell_rise, one transistor's length doubled, char's output slew
+  thresholds swapped (the transition comes out negative and the writer refuses it,
+  naming arc, point and value) or moved, VT without the Vds/2 term. The tests also plant:
+  a skew corner with the other skew's label (`test_corners`, and `test_cellorder`: epFS's
+  Liberty written under epSF, caught on both edges of every arc by its delays against
+  tt's); rise and fall swapped, a unit off by 1000, a wrong `timing_sense`
+  (`test_liberty`, `test_reference`); one transistor's length doubled (`test_char`: the
+  legacy cards have no bin at L = 0.30 µm for W = 0.65 µm, so that fault is simulated
+  with the kit's combined tt models, which take any length). Every limit has a
+  just-inside and a just-past case on each side and of each kind: `docs/limits.md`.
+- **Tool hangs.** Every tool's output streams into its log while it runs. OpenROAD 26Q2
+  can deadlock while exiting after an OpenRCX error (a double free in its RC model's
+  destructor, then its SIGABRT handler waits on the allocator lock its own thread holds:
+  2 of 40 runs fed a garbage rules file); the RC rules file is now checked before
+  OpenROAD runs (a named error), and a 180 s guard (the run takes about 2 s) names the
+  last step reached if a hang ever recurs.
 
 ## Using the corners in OpenSTA or OpenROAD
 

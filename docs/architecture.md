@@ -25,8 +25,11 @@ wacor/
                          pathcheck (+ pathrecords, pathfiles, pathspice, decks/path_*.sp,
                          designs/), timing, mcmm, sdc (the spec's SDC and preamble)
     refs/                the independent references: devref (devices, decks/iv_ref.sp),
-                         reference (cell edges, decks/ref_edge.sp), reffunction (its own
-                         reading of a Liberty function)
+                         reference (cell edges, decks/ref_edge.sp), and what the
+                         reference owns: reffunction (its reading of a Liberty function),
+                         refliberty (its reading of a Liberty), refkit (the kit header's
+                         thresholds, the CDL port order), refsta + ref_query.tcl (its
+                         OpenSTA query)
     tools/               the tool runners: sta (+ sta/*.tcl), synth (+ yosys/), pnr
                          (OpenROAD, flow/path_pnr.tcl)
 ```
@@ -59,7 +62,7 @@ Shared pieces:
   statistical params as plain numbers and the nine-parameter hooks `wacor_<dev>_<param>`
   (relative for u0/a0/pclm, additive otherwise). Both can be moved with
   `alterparam NAME=V` + `reset` inside one ngspice process.
-- `wacor/core/gates.py` — every tolerance and its check.
+- `wacor/core/gates.py` — every sign-off gate and its limit; the tolerances that guard tool output and inputs are named constants beside their checks. `docs/limits.md` lists every limit with its just-inside and just-past tests (`tests/test_limits.py`, `test_gates.py`, `test_tolerances*.py`).
 - `wacor/core/config.py` — the job (`core/configs/default.toml`, `core/configs/ci.toml`).
 
 Conventions: units in names; figure keys `{nmos,pmos}_{long_wide,short_wide,short_narrow}_{ion_a,beta,vt_v}`
