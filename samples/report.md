@@ -132,10 +132,10 @@ Labels at cell level: 32 delay tables (points with tt delay > 5 ps), least margi
 The `tt` library uses the nominal models (statistical parameters at their means, no fit); against the dies' mean figures (the TT corner) they differ by:
 - nmos: worst nmos_short_narrow_vt_v -4.91 mV (information, not a gate)
 - pmos: worst pmos_short_wide_vt_v +4.99 mV (information, not a gate)
-- epSS, independent deck (wacor/devref.py): worst 0.024 of the gate
-- epFF, independent deck (wacor/devref.py): worst 0.027 of the gate
-- epFS, independent deck (wacor/devref.py): worst 0.041 of the gate
-- epSF, independent deck (wacor/devref.py): worst 0.002 of the gate
+- epSS, independent deck (wacor/signoff/refs/devref.py): worst 0.024 of the gate
+- epFF, independent deck (wacor/signoff/refs/devref.py): worst 0.027 of the gate
+- epFS, independent deck (wacor/signoff/refs/devref.py): worst 0.041 of the gate
+- epSF, independent deck (wacor/signoff/refs/devref.py): worst 0.002 of the gate
 
 ## Against the kit's tt tables
 
@@ -208,7 +208,7 @@ path check, corner tt: ok
   path din^->dout^: sta 868.494 ps spice 816.079 ps (+6.42 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.07 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 1.50 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 3.63 s, spice_arcs_lumped 3.74 s, spice_path 7.46 s, sdf_readback 0.07 s, total 17.06 s
+  timings: pnr_wall 2.17 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 1.78 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 3.74 s, spice_arcs_lumped 3.88 s, spice_path 8.99 s, sdf_readback 0.07 s, total 19.00 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -246,7 +246,7 @@ path check, corner epSS: ok
   path din^->dout^: sta 1090.012 ps spice 1020.025 ps (+6.86 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.92 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.58 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.71 s, spice_arcs_lumped 3.74 s, spice_path 6.59 s, sdf_readback 0.07 s, total 16.12 s
+  timings: pnr_wall 2.02 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.66 s, or_extract 0.01 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.23 s, spice_arcs_lumped 3.92 s, spice_path 8.99 s, sdf_readback 0.07 s, total 19.37 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -284,7 +284,7 @@ path check, corner epFF: ok
   path din^->dout^: sta 710.157 ps spice 667.959 ps (+6.32 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.02 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.68 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.60 s, spice_arcs_lumped 3.67 s, spice_path 7.65 s, sdf_readback 0.07 s, total 17.09 s
+  timings: pnr_wall 2.02 s, or_read 0.10 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.68 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.64 s, spice_arcs_lumped 3.86 s, spice_path 7.81 s, sdf_readback 0.07 s, total 17.49 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -322,7 +322,7 @@ path check, corner epFS: ok
   path din^->dout^: sta 796.688 ps spice 752.273 ps (+5.90 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.37 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.03 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.36 s, spice_arcs_lumped 2.89 s, spice_path 5.68 s, sdf_readback 0.07 s, total 14.45 s
+  timings: pnr_wall 2.27 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.94 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.04 s, spice_arcs_lumped 3.82 s, spice_path 7.38 s, sdf_readback 0.07 s, total 17.73 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -360,7 +360,7 @@ path check, corner epSF: ok
   path din^->dout^: sta 958.164 ps spice 896.437 ps (+6.89 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.47 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.18 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 2.87 s, spice_arcs_lumped 3.07 s, spice_path 6.09 s, sdf_readback 0.03 s, total 13.61 s
+  timings: pnr_wall 2.07 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.72 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 4.09 s, spice_arcs_lumped 4.03 s, spice_path 10.08 s, sdf_readback 0.07 s, total 20.44 s
 ```
 
 ## Sign-off timing, derated (epSF)
@@ -391,34 +391,33 @@ worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF
 
 | stage | s |
 |---|---|
-| mc | 0.4 |
-| corners | 1.11 |
-| fit | 13.33 |
-| char | 1.94 |
-| liberty | 0.2 |
-| signoff | 108.61 |
-| signoff: corners_fit_checks | 3.14 |
-| signoff: liberty_checks | 1.55 |
-| signoff: kit_compare | 0.09 |
-| signoff: reference_tt | 0.17 |
-| signoff: reference_epSS | 0.16 |
-| signoff: reference_epFF | 0.17 |
-| signoff: reference_epFS | 0.17 |
-| signoff: reference_epSF | 0.17 |
-| signoff: corner_order | 0.02 |
-| signoff: offgrid_tt | 0.2 |
-| signoff: path_tt | 17.07 |
+| mc | 6.06 |
+| corners | 1.23 |
+| fit | 24.97 |
+| char | 96.42 |
+| liberty | 0.27 |
+| signoff: corners_fit_checks | 3.48 |
+| signoff: liberty_checks | 1.52 |
+| signoff: kit_compare | 0.13 |
+| signoff: reference_tt | 4.32 |
+| signoff: reference_epSS | 4.12 |
+| signoff: reference_epFF | 3.19 |
+| signoff: reference_epFS | 4.02 |
+| signoff: reference_epSF | 3.62 |
+| signoff: corner_order | 0.07 |
+| signoff: offgrid_tt | 8.32 |
+| signoff: path_tt | 19.01 |
 | signoff: timing_tt | 0.07 |
-| signoff: offgrid_epSS | 0.2 |
-| signoff: path_epSS | 16.12 |
+| signoff: offgrid_epSS | 8.28 |
+| signoff: path_epSS | 19.37 |
 | signoff: timing_epSS | 0.07 |
-| signoff: offgrid_epFF | 0.19 |
-| signoff: path_epFF | 17.09 |
+| signoff: offgrid_epFF | 7.66 |
+| signoff: path_epFF | 17.49 |
 | signoff: timing_epFF | 0.07 |
-| signoff: offgrid_epFS | 0.19 |
-| signoff: path_epFS | 14.45 |
+| signoff: offgrid_epFS | 8.02 |
+| signoff: path_epFS | 17.73 |
 | signoff: timing_epFS | 0.07 |
-| signoff: offgrid_epSF | 0.19 |
-| signoff: path_epSF | 13.62 |
+| signoff: offgrid_epSF | 8.45 |
+| signoff: path_epSF | 20.44 |
 | signoff: timing_epSF | 0.07 |
-| signoff: mcmm | 0.43 |
+| signoff: mcmm | 0.47 |
