@@ -69,19 +69,19 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00262580566;
+            capacitance : 0.002643151809;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002704627634;
+            capacitance : 0.002722438362;
         }
         pin ("C") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002583937111;
+            capacitance : 0.002601744448;
         }
         pin ("Y") {
             direction : "output";
@@ -96,46 +96,46 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03415630757, 0.04006641048, 0.05477237522, 0.09147554047, 0.1846344351, 0.4236526712, 1.039085749", \
-                        "0.03940999426, 0.04533499199, 0.06020574496, 0.09728342106, 0.1908155641, 0.4300676019, 1.045610819", \
-                        "0.0531752332, 0.05892941511, 0.07364489184, 0.1108755421, 0.2048755699, 0.4445319489, 1.060298495", \
-                        "0.08396345218, 0.09130176924, 0.1068744137, 0.1436195273, 0.2377044301, 0.4778506225, 1.094008275", \
-                        "0.1361258816, 0.1479916366, 0.1733188554, 0.2211027595, 0.3151600472, 0.5552285988, 1.171804454", \
-                        "0.2266665732, 0.2452178646, 0.2854897847, 0.3626733774, 0.4938768268, 0.7357771664, 1.351886057", \
-                        "0.3958483251, 0.4231736384, 0.4836647429, 0.6038292395, 0.8148772728, 1.151215693, 1.769960049");
+                    values ("0.0349343366, 0.04100653908, 0.05611267873, 0.09381910864, 0.1895279464, 0.4350934337, 1.067389299", \
+                        "0.04007218382, 0.04615983984, 0.06143502977, 0.09952405239, 0.1956107818, 0.4414127668, 1.073819801", \
+                        "0.05358723908, 0.05950079261, 0.07461904726, 0.1128681953, 0.2094314902, 0.4556425197, 1.08827461", \
+                        "0.08383242228, 0.09134312188, 0.10729195, 0.1450496453, 0.2417058938, 0.4884142133, 1.121440446", \
+                        "0.1344618328, 0.1465472511, 0.1724043749, 0.2213115409, 0.3179035719, 0.5645383879, 1.197983899", \
+                        "0.2216519085, 0.2403204733, 0.2810514488, 0.3596236503, 0.4938309224, 0.7422335358, 1.375199979", \
+                        "0.3842840953, 0.4114748719, 0.4718737129, 0.592773159, 0.8072686831, 1.151279808, 1.786741638");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0267932038, 0.03121534145, 0.04243095284, 0.07095336648, 0.1440184328, 0.33201731, 0.8163508546", \
-                        "0.03008275065, 0.03456462567, 0.04590868173, 0.07459476512, 0.1477848731, 0.3358504513, 0.820213348", \
-                        "0.03817995388, 0.04305400643, 0.05436269336, 0.08319305123, 0.1565625724, 0.3447453597, 0.8291649396", \
-                        "0.04780717766, 0.05513959126, 0.07129519599, 0.1037072248, 0.177056737, 0.3653415964, 0.8498347169", \
-                        "0.05207650857, 0.06327469042, 0.08786226624, 0.1365336737, 0.2251970317, 0.4132468798, 0.8976334617", \
-                        "0.03561253371, 0.05246991652, 0.0896857512, 0.1636543397, 0.2969021138, 0.5254230559, 1.008633495", \
-                        "-0.03889089244, -0.01400049105, 0.0411572521, 0.1519164781, 0.3537641713, 0.6965720137, 1.268357917");
+                    values ("0.02765612977, 0.03221540854, 0.04377973132, 0.07318595731, 0.1485013811, 0.3422800584, 0.8414977465", \
+                        "0.03088000534, 0.03550483816, 0.0472056465, 0.07678490068, 0.1522347816, 0.3460853669, 0.8453349364", \
+                        "0.03897333439, 0.04393347289, 0.05556382561, 0.08529937778, 0.1609421382, 0.3549197983, 0.8542310152", \
+                        "0.04882691122, 0.05626550546, 0.07267282521, 0.1056472479, 0.1812904239, 0.3753829337, 0.8747759177", \
+                        "0.05359786207, 0.06488736382, 0.08974439497, 0.1391028203, 0.2292628984, 0.4230006212, 0.9222943845", \
+                        "0.03880461516, 0.05562658613, 0.09288922673, 0.1673951961, 0.3023917053, 0.5347542577, 1.032677938", \
+                        "-0.03092467415, -0.006219158831, 0.04859501825, 0.1590701268, 0.3620024714, 0.709253308, 1.291098427");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03032435411, 0.03783014811, 0.05717578814, 0.1070298834, 0.2355337517, 0.5667104273, 1.420197368", \
-                        "0.03032112919, 0.03782890216, 0.05717543393, 0.107029894, 0.2355343678, 0.566710274, 1.420197264", \
-                        "0.03124847539, 0.03808673873, 0.05717488233, 0.1070286382, 0.2355343541, 0.5667104173, 1.42019737", \
-                        "0.04417498828, 0.04881413756, 0.06309258635, 0.10756856, 0.2355344249, 0.5667102091, 1.42019738", \
-                        "0.07298140875, 0.08017698161, 0.09558771851, 0.128781284, 0.2383455122, 0.5667104259, 1.420197381", \
-                        "0.1193316113, 0.1313776865, 0.1568457607, 0.204106374, 0.2913851694, 0.5727677652, 1.420197344", \
-                        "0.1941904485, 0.2130328968, 0.2543771752, 0.333357994, 0.4640417005, 0.6912260008, 1.429080679");
+                    values ("0.03117270745, 0.03890291956, 0.0588155461, 0.1101334985, 0.2424112302, 0.5833100067, 1.461853891", \
+                        "0.03117627636, 0.03890350837, 0.05881364395, 0.1101335658, 0.242410889, 0.5833100383, 1.461853846", \
+                        "0.03209917585, 0.03914574498, 0.05881234709, 0.1101332868, 0.2424112776, 0.5833099355, 1.461853899", \
+                        "0.04526037492, 0.05006062584, 0.06481218594, 0.1106692339, 0.242410806, 0.5833099455, 1.461853816", \
+                        "0.0744825009, 0.08195714376, 0.09791948235, 0.1322274131, 0.2452508309, 0.5833099133, 1.461853894", \
+                        "0.1205942545, 0.1331010744, 0.159640392, 0.2088321963, 0.2991376383, 0.5894354527, 1.461853899", \
+                        "0.1948161129, 0.2139838948, 0.2563819686, 0.3383527938, 0.4745571518, 0.7097671053, 1.470822638");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02527480549, 0.03101356666, 0.04575043749, 0.08362780248, 0.1811608018, 0.4324786568, 1.080130249", \
-                        "0.02506227759, 0.03089950531, 0.0457228102, 0.0836271771, 0.1811610265, 0.4324786537, 1.080130252", \
-                        "0.02899256691, 0.03370959332, 0.0467679035, 0.08355626251, 0.1811610509, 0.4324786818, 1.080130273", \
-                        "0.04157306098, 0.04722190649, 0.06035474566, 0.09051232352, 0.1812976707, 0.4324785741, 1.080130268", \
-                        "0.06528087465, 0.07289787072, 0.08977630792, 0.1249716933, 0.2016631355, 0.4330099165, 1.080130265", \
-                        "0.1061759445, 0.1175978887, 0.142464368, 0.1914581983, 0.2837906602, 0.4800136824, 1.080543075", \
-                        "0.1772712599, 0.1942891703, 0.2315330606, 0.3050285828, 0.4371222157, 0.6720985002, 1.178530085");
+                    values ("0.02600855441, 0.03192078518, 0.04709048519, 0.08608341731, 0.1864924783, 0.4452196618, 1.111965218", \
+                        "0.02582289267, 0.03181449202, 0.04706604475, 0.08608255814, 0.186491985, 0.4452197052, 1.111965237", \
+                        "0.02952915356, 0.03442993849, 0.04796372875, 0.08602845888, 0.1864929474, 0.4452197262, 1.11196526", \
+                        "0.04221895985, 0.04799913263, 0.06143627673, 0.09257331967, 0.1865444144, 0.4452194348, 1.111965228", \
+                        "0.06589185315, 0.07368709881, 0.09096751955, 0.1269987764, 0.2060848992, 0.4455442027, 1.11196512", \
+                        "0.1066512264, 0.1182008848, 0.1434914431, 0.1936208915, 0.2881955124, 0.4907007501, 1.112126592", \
+                        "0.1780833213, 0.1951011623, 0.2324532083, 0.3067627941, 0.4417576374, 0.6825172299, 1.205779814");
                 }
             }
             timing () {
@@ -145,46 +145,46 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04481052685, 0.05051252203, 0.0649307725, 0.1014104343, 0.1944574752, 0.4334388513, 1.048864563", \
-                        "0.05003825794, 0.05583156288, 0.07044658261, 0.1072296027, 0.200558138, 0.4397081886, 1.05521367", \
-                        "0.0635732273, 0.06933424789, 0.08397937533, 0.1209894639, 0.2147032222, 0.4541687374, 1.069843848", \
-                        "0.09677628332, 0.1027990101, 0.1171444565, 0.1539130483, 0.2477641738, 0.4876179, 1.103591959", \
-                        "0.1572135736, 0.1669741318, 0.1887622417, 0.2322216868, 0.3254648029, 0.5652587847, 1.181535503", \
-                        "0.2602426073, 0.2757285965, 0.3106351082, 0.380872755, 0.5056767485, 0.7460954174, 1.361884982", \
-                        "0.4465395038, 0.4697537365, 0.522982091, 0.6332271725, 0.8342080284, 1.162955718, 1.780275604");
+                    values ("0.04589902256, 0.05175504515, 0.06656312144, 0.1040375606, 0.1996259101, 0.4451510715, 1.077437997", \
+                        "0.05100320303, 0.05695305784, 0.07196374481, 0.10974615, 0.2056209091, 0.4513165944, 1.083683691", \
+                        "0.06427345445, 0.07019220232, 0.08523693458, 0.1232552863, 0.2195232424, 0.4655381449, 1.098076455", \
+                        "0.09694713949, 0.1031041878, 0.1178423371, 0.1556158883, 0.2520296154, 0.4984390492, 1.131278505", \
+                        "0.1559521705, 0.1659183333, 0.1881935704, 0.2326962829, 0.3284770735, 0.5748273835, 1.207969133", \
+                        "0.2555350883, 0.2711980004, 0.3066168071, 0.378212708, 0.50591171, 0.7528181182, 1.385455028", \
+                        "0.43506702, 0.4582260464, 0.5115103657, 0.6226430126, 0.8270355809, 1.163306815, 1.79732349");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0339212045, 0.038321603, 0.04950217022, 0.07798998453, 0.1510331632, 0.3390214656, 0.8233501228", \
-                        "0.03728221259, 0.04175379253, 0.05306326667, 0.08169919198, 0.1548511268, 0.3428964002, 0.8272500732", \
-                        "0.04451651709, 0.04920767569, 0.06069803219, 0.0895646775, 0.1629267904, 0.3510965102, 0.8355078232", \
-                        "0.05450379007, 0.06095165029, 0.07558256746, 0.1073768625, 0.1812279837, 0.3697154704, 0.8542865818", \
-                        "0.06121199525, 0.07115351467, 0.0931312701, 0.1372202776, 0.2224205404, 0.412313562, 0.8974035983", \
-                        "0.04761714255, 0.06323791635, 0.09764123361, 0.165691149, 0.288174743, 0.508308211, 0.9961467674", \
-                        "-0.02376694466, 0.0001128669938, 0.05289350686, 0.1579007383, 0.346468147, 0.6639528174, 1.219891224");
+                    values ("0.03502009992, 0.03955757785, 0.05108726756, 0.08045720773, 0.1557496409, 0.3495172152, 0.8487301504", \
+                        "0.03833205715, 0.04294732421, 0.05461339996, 0.08414316097, 0.159553117, 0.3533826369, 0.8526229155", \
+                        "0.04551098597, 0.05030907873, 0.06215491245, 0.09192612671, 0.167560452, 0.3615235694, 0.8608259695", \
+                        "0.05556887377, 0.06213461394, 0.07705942381, 0.1095721259, 0.1856935011, 0.3799852983, 0.8794546394", \
+                        "0.06246010399, 0.07253609283, 0.09484080632, 0.1396707372, 0.2267033703, 0.4222458135, 0.9222312352", \
+                        "0.04984068964, 0.06550055736, 0.100093086, 0.168846654, 0.2931576141, 0.5178389286, 1.020251859", \
+                        "-0.01747491454, 0.006197742906, 0.05864316589, 0.1635089622, 0.3533694863, 0.6753023343, 1.242813349");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03844317581, 0.04600367958, 0.06545280205, 0.1154873977, 0.2442197831, 0.5756484092, 1.429388718", \
-                        "0.0384405763, 0.04600014026, 0.0654537993, 0.1154891431, 0.2442197228, 0.5756485325, 1.429388789", \
-                        "0.03843576528, 0.04600342408, 0.06545187715, 0.1154902816, 0.2442196392, 0.5756482186, 1.429388732", \
-                        "0.04711432551, 0.05283515693, 0.06894388384, 0.1155738085, 0.2442190699, 0.5756485187, 1.429388717", \
-                        "0.07701066327, 0.08373030631, 0.09851150687, 0.133479046, 0.2462068185, 0.575648529, 1.429388758", \
-                        "0.1268327829, 0.1379251908, 0.1618202724, 0.2074973713, 0.2958545593, 0.5808931353, 1.429388744", \
-                        "0.2049829035, 0.2231655853, 0.2629554963, 0.3393197997, 0.4676967062, 0.6960268254, 1.437645366");
+                    values ("0.03959887931, 0.04738235119, 0.06740651982, 0.1189161127, 0.251428769, 0.592591463, 1.471399562", \
+                        "0.03959868212, 0.04737955975, 0.06740376957, 0.1189161067, 0.2514286845, 0.5925915943, 1.471399564", \
+                        "0.03958813922, 0.04737805177, 0.06740501244, 0.1189163108, 0.2514287817, 0.5925915503, 1.471399599", \
+                        "0.04841681573, 0.05432863691, 0.07094657106, 0.1189932329, 0.2514284252, 0.5925914657, 1.471399486", \
+                        "0.07890699619, 0.0858470791, 0.1010796093, 0.1372052036, 0.2534361775, 0.5925915489, 1.471399542", \
+                        "0.1287959128, 0.1403083072, 0.1651457647, 0.2125408012, 0.3038918377, 0.5978964812, 1.471399506", \
+                        "0.2059678445, 0.2245731176, 0.2655498022, 0.3448780019, 0.4785361946, 0.7148594121, 1.479736132");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02532686754, 0.03104348257, 0.04575678277, 0.08362783243, 0.1811607567, 0.4324786284, 1.080130945", \
-                        "0.02535732687, 0.03105664624, 0.045758516, 0.0836280479, 0.1811609017, 0.4324786256, 1.080130234", \
-                        "0.02756374183, 0.03270726268, 0.0464570851, 0.08364153435, 0.1811608862, 0.4324785121, 1.080130153", \
-                        "0.03808677966, 0.04318372723, 0.05577003288, 0.0881655733, 0.1813752979, 0.4324786463, 1.080130164", \
-                        "0.06008841392, 0.06635023078, 0.08095830504, 0.114017207, 0.1949758829, 0.4331393658, 1.08013021", \
-                        "0.1007457646, 0.1094948906, 0.1294524834, 0.1714889837, 0.2581764575, 0.464948816, 1.080860686", \
-                        "0.1733587267, 0.1858612108, 0.2146410502, 0.2747923747, 0.3896869676, 0.6126219322, 1.147406011");
+                    values ("0.02606599656, 0.03194617072, 0.04709497829, 0.08608445718, 0.186492972, 0.4452194376, 1.111965396", \
+                        "0.02609257306, 0.03196478497, 0.04709975465, 0.08608402732, 0.1864928836, 0.4452194215, 1.11196511", \
+                        "0.02816783276, 0.0334926125, 0.04769712878, 0.08609378221, 0.1864926623, 0.4452193329, 1.111965154", \
+                        "0.03876425951, 0.04398252991, 0.05680689413, 0.09037223644, 0.1866181833, 0.4452196792, 1.111965123", \
+                        "0.06098564941, 0.06737588839, 0.08229156009, 0.1161274978, 0.1996857772, 0.4457122465, 1.111965155", \
+                        "0.1017902823, 0.1106587957, 0.1309783809, 0.1739586239, 0.2627623102, 0.4762380827, 1.112442188", \
+                        "0.174549269, 0.1871240983, 0.2161440507, 0.277206895, 0.3947839143, 0.6234314053, 1.175968472");
                 }
             }
             timing () {
@@ -194,46 +194,46 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.05088409211, 0.0566672744, 0.0712595788, 0.1080332191, 0.2014346585, 0.4407017124, 1.056308443", \
-                        "0.05653840075, 0.06237680887, 0.07707566228, 0.1139880951, 0.2075198069, 0.4468629799, 1.062504912", \
-                        "0.07045594531, 0.07631316999, 0.09107863212, 0.1281481226, 0.2218849183, 0.4613834604, 1.07710829", \
-                        "0.1042364379, 0.1099369503, 0.124563493, 0.1615576738, 0.2553913438, 0.4950824301, 1.110951367", \
-                        "0.1710335206, 0.179735597, 0.1995547875, 0.240252864, 0.3335950854, 0.5731782956, 1.189147299", \
-                        "0.2841259899, 0.2979146075, 0.3295762495, 0.3951023832, 0.5150350514, 0.7545376484, 1.369943884", \
-                        "0.4849019533, 0.505757092, 0.5543758778, 0.6575050911, 0.8504838217, 1.172746619, 1.788877345");
+                    values ("0.05217124741, 0.0581109138, 0.07309778605, 0.110870723, 0.2068204958, 0.4526343645, 1.085102007", \
+                        "0.05770444839, 0.06370020054, 0.07879580972, 0.1167151348, 0.2127936376, 0.4586836567, 1.091186911", \
+                        "0.07135725206, 0.07737396043, 0.09254092898, 0.1306215001, 0.2269126415, 0.4729612472, 1.105548518", \
+                        "0.1045816225, 0.1104419439, 0.1254680394, 0.1634733401, 0.2598657295, 0.5061106483, 1.138843558", \
+                        "0.1700693096, 0.1789623151, 0.199236735, 0.240926181, 0.3368237159, 0.5829563911, 1.215786204", \
+                        "0.2797536837, 0.2937370685, 0.3259214173, 0.3927604051, 0.5154929675, 0.761479299, 1.393722403", \
+                        "0.4736265819, 0.4944843487, 0.5432624426, 0.6473673944, 0.8436948453, 1.173336084, 1.806145263");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03645302988, 0.04083358883, 0.05199033663, 0.08045525392, 0.1534845648, 0.3414641672, 0.8257913335", \
-                        "0.0397463227, 0.04419759622, 0.05547208465, 0.08407572414, 0.1572067764, 0.3452421123, 0.8295917377", \
-                        "0.04602824175, 0.05058660766, 0.06199112253, 0.09078610047, 0.1640995054, 0.352244422, 0.8366453315", \
-                        "0.05478964375, 0.0603972157, 0.07368964645, 0.1044331567, 0.1780758021, 0.3664499424, 0.8509712823", \
-                        "0.06121488199, 0.0694835663, 0.0880419935, 0.1268001163, 0.2085886465, 0.3981740831, 0.8830382268", \
-                        "0.04723570737, 0.06053795807, 0.08995535334, 0.1485565398, 0.2566515533, 0.4688814826, 0.956311708", \
-                        "-0.02903087924, -0.007557861972, 0.03962477688, 0.1326014778, 0.2982190533, 0.5809782312, 1.121655322");
+                    values ("0.03767469601, 0.04219466469, 0.05369813154, 0.08304445977, 0.1583218622, 0.3520810137, 0.8512917416", \
+                        "0.04093954914, 0.04553120999, 0.05716245959, 0.08665651662, 0.1620445077, 0.3558631897, 0.8550990493", \
+                        "0.04717924857, 0.0518654429, 0.06362933269, 0.0933290255, 0.1689127669, 0.3628501804, 0.8621417983", \
+                        "0.05598394014, 0.06171469668, 0.07532094516, 0.1068379637, 0.1827489432, 0.3769286303, 0.8763483907", \
+                        "0.06247950263, 0.07088410579, 0.08976669062, 0.1292945526, 0.2130661537, 0.408313576, 0.9080802899", \
+                        "0.04893196022, 0.0623433311, 0.092058624, 0.1514414334, 0.2614289918, 0.4786395419, 0.9806160051", \
+                        "-0.02458257255, -0.00318094629, 0.04393457602, 0.1371513057, 0.3042972732, 0.5916398411, 1.144980911");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04581041488, 0.05341992183, 0.07294465655, 0.1230756564, 0.2519728162, 0.5836416205, 1.437667357", \
-                        "0.04580758249, 0.05341778709, 0.07294461999, 0.1230712498, 0.2519725575, 0.5836413519, 1.437667426", \
-                        "0.04575448354, 0.05339906729, 0.07294297533, 0.1230714988, 0.2519723455, 0.5836416861, 1.43766741", \
-                        "0.05140365225, 0.05777215953, 0.07500619907, 0.1230617125, 0.2519725238, 0.5836416655, 1.437667387", \
-                        "0.08052874283, 0.08695324259, 0.1011627471, 0.1382373487, 0.2534166421, 0.5836416764, 1.437667415", \
-                        "0.1326326652, 0.143044919, 0.1658433288, 0.2104139205, 0.3000880338, 0.5882746964, 1.43766746", \
-                        "0.2145064297, 0.2317647824, 0.269877392, 0.3440317942, 0.4707220862, 0.7004301303, 1.445433012");
+                    values ("0.04722532937, 0.0550645166, 0.07516990111, 0.1267838182, 0.2594726363, 0.6008880741, 1.479994969", \
+                        "0.04722065608, 0.05506297183, 0.07516944736, 0.1267841963, 0.2594728764, 0.6008881908, 1.479995023", \
+                        "0.04717439429, 0.05504486755, 0.07516549738, 0.1267819497, 0.2594729805, 0.6008882835, 1.479995041", \
+                        "0.05291715922, 0.05949194421, 0.0772626348, 0.1267713555, 0.2594732289, 0.6008881543, 1.479994957", \
+                        "0.08266361379, 0.08927973876, 0.1038853777, 0.1422040294, 0.2609331725, 0.6008881455, 1.479994991", \
+                        "0.135120217, 0.145908697, 0.1695497307, 0.2156912471, 0.3083698522, 0.6055752153, 1.479995017", \
+                        "0.2159920222, 0.2336994675, 0.2730118013, 0.3500393754, 0.4818097669, 0.7195121148, 1.487835831");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02533236901, 0.03104428322, 0.04575336135, 0.0836265587, 0.1811616016, 0.4324780797, 1.080130116", \
-                        "0.02534651545, 0.03105343107, 0.04575858758, 0.08362689228, 0.1811605009, 0.4324782164, 1.080130142", \
-                        "0.02648737467, 0.03189492212, 0.04608108107, 0.08363491575, 0.1811603851, 0.4324783437, 1.080130132", \
-                        "0.03376945846, 0.03892983035, 0.0521525251, 0.0866604925, 0.1813964357, 0.4324786537, 1.080130263", \
-                        "0.05234574568, 0.05794548912, 0.07161216358, 0.1051123149, 0.1913469132, 0.4333838146, 1.080130205", \
-                        "0.0902998555, 0.09760612362, 0.114673836, 0.1525059748, 0.238455106, 0.4577906341, 1.08167491", \
-                        "0.164090738, 0.1737641979, 0.1967561662, 0.2468648743, 0.3488832673, 0.569436656, 1.134708373");
+                    values ("0.02606542116, 0.03195234387, 0.04709738676, 0.08608258906, 0.1864923103, 0.445219711, 1.111965804", \
+                        "0.02608442569, 0.03195742082, 0.04709555102, 0.08608391721, 0.1864926204, 0.4452197253, 1.111965249", \
+                        "0.02713880492, 0.03271846077, 0.04735849998, 0.08608968151, 0.1864929853, 0.4452196979, 1.111965257", \
+                        "0.03441362414, 0.03971286329, 0.05327141945, 0.08892982587, 0.186657717, 0.4452197094, 1.111965181", \
+                        "0.0532096214, 0.05892531042, 0.07289318963, 0.107258935, 0.1962079937, 0.4459553557, 1.111965221", \
+                        "0.09156349193, 0.09896430317, 0.1163274106, 0.1549901736, 0.2431650623, 0.4694284213, 1.113181798", \
+                        "0.1660498222, 0.1757356782, 0.1988786413, 0.2497075396, 0.3540857784, 0.580613685, 1.164060681");
                 }
             }
         }
@@ -260,7 +260,7 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.02019928559;
+            capacitance : 0.02033839548;
         }
         pin ("Y") {
             direction : "output";
@@ -275,46 +275,46 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.01746496598, 0.01878122775, 0.02336197958, 0.03874463013, 0.09031619458, 0.2701582846, 0.9099464109", \
-                        "0.02351684516, 0.02473235527, 0.02904659176, 0.04408386215, 0.09585821971, 0.2761979314, 0.9162377131", \
-                        "0.03665544245, 0.0383543743, 0.04356653962, 0.05815095599, 0.1095450171, 0.2902756154, 0.9307442891", \
-                        "0.05803213295, 0.06079695979, 0.06928633176, 0.09089321209, 0.1428725207, 0.3233358586, 0.964271451", \
-                        "0.09532869016, 0.09963355001, 0.1130407678, 0.147908207, 0.2209877103, 0.4011345024, 1.041944102", \
-                        "0.1670070797, 0.173183423, 0.1927963577, 0.2461093058, 0.3634006389, 0.5833447212, 1.222337522", \
-                        "0.3150465258, 0.3236163665, 0.3510689726, 0.4276054557, 0.6069982084, 0.9583086596, 1.641785344");
+                    values ("0.0177670108, 0.01912709539, 0.02383354795, 0.03965135544, 0.09263605908, 0.2774011984, 0.9347180636", \
+                        "0.02371526369, 0.02496885815, 0.02939768723, 0.04485481473, 0.09805850962, 0.2833333686, 0.9409053846", \
+                        "0.03664851528, 0.03838434665, 0.04371754068, 0.0586707176, 0.1114810336, 0.2971636951, 0.9551733683", \
+                        "0.05736109142, 0.0601716013, 0.06882111595, 0.09090847425, 0.144253633, 0.3296636757, 0.9881506983", \
+                        "0.09330417696, 0.09761781954, 0.1111131443, 0.1464999679, 0.221196275, 0.4062133396, 1.064566278", \
+                        "0.1625944156, 0.1687018007, 0.1881539365, 0.2414893251, 0.3605000758, 0.5856468242, 1.242110959", \
+                        "0.3058415538, 0.314272343, 0.3413083693, 0.4169852957, 0.5966101756, 0.9540845367, 1.655147231");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.009353209936, 0.009832597211, 0.0115088696, 0.017098173, 0.03612150402, 0.1032882068, 0.3427945136", \
-                        "0.01189945507, 0.01268116729, 0.01511137939, 0.02141113605, 0.04053509705, 0.1077671353, 0.3472961092", \
-                        "0.01364438315, 0.01488847997, 0.0187523152, 0.02881279218, 0.0508452901, 0.118117021, 0.3576721803", \
-                        "0.01179908264, 0.01377064274, 0.01989577602, 0.03585656182, 0.07015369649, 0.1421440614, 0.3816320423", \
-                        "-0.001095004647, 0.002001935967, 0.01162046521, 0.03675872176, 0.09092186206, 0.1949480693, 0.4371036944", \
-                        "-0.04334909087, -0.03854872765, -0.02361730845, 0.01553050029, 0.1006041942, 0.2638919486, 0.5661856535", \
-                        "-0.1583682167, -0.1511302562, -0.1284603671, -0.06836479531, 0.06376961158, 0.3202995232, 0.7906324733");
+                    values ("0.009634698355, 0.01014270206, 0.01188111437, 0.01770806301, 0.03752748083, 0.1074821527, 0.356917734", \
+                        "0.0122643067, 0.01305496317, 0.01552905426, 0.02197308685, 0.04190441208, 0.1119317043, 0.3613924686", \
+                        "0.01406905957, 0.01533375808, 0.01926738051, 0.02952089427, 0.05213440241, 0.1222140863, 0.3717067192", \
+                        "0.01236966033, 0.01435779465, 0.02055074502, 0.03676322469, 0.07174024849, 0.1460870122, 0.3955241878", \
+                        "-1.700930834e-05, 0.0030780698, 0.01271049984, 0.03802818278, 0.09303700389, 0.199198298, 0.450667101", \
+                        "-0.04082879408, -0.03606226314, -0.02120876412, 0.01789303474, 0.1035966128, 0.2696948771, 0.5789819071", \
+                        "-0.1520711696, -0.1449226683, -0.1224980633, -0.06284621761, 0.06917641759, 0.3283307461, 0.8076181849");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.01070432907, 0.01223257589, 0.01769777613, 0.03718087816, 0.1067727407, 0.3552405217, 1.242325878", \
-                        "0.01074583457, 0.01223732192, 0.01769859575, 0.03718361422, 0.1067741522, 0.3552403606, 1.242325836", \
-                        "0.01680935032, 0.01759337575, 0.02114055702, 0.03760625919, 0.1067740246, 0.3552403522, 1.24232583", \
-                        "0.02760512693, 0.02938865059, 0.03481158385, 0.04853844902, 0.1074588676, 0.3552402976, 1.242325765", \
-                        "0.0451153514, 0.04807371164, 0.05705123697, 0.07927128472, 0.1287926052, 0.3552402306, 1.24232583", \
-                        "0.07320383281, 0.07768809706, 0.09182648528, 0.1287736511, 0.2032907058, 0.3843215084, 1.242325829", \
-                        "0.1247199806, 0.1307723327, 0.1504887461, 0.206133514, 0.3298177458, 0.5499955709, 1.261735333");
+                    values ("0.0109933093, 0.0125676025, 0.01818059003, 0.0382384182, 0.1098706182, 0.3656330275, 1.278761482", \
+                        "0.0110119155, 0.01256769283, 0.01817378503, 0.03823781522, 0.1098718931, 0.365633001, 1.278761535", \
+                        "0.01720076209, 0.01802871761, 0.02169207194, 0.03865851533, 0.1098706691, 0.3656330329, 1.27876152", \
+                        "0.0281890438, 0.03003082912, 0.0356378383, 0.04979163009, 0.1105594151, 0.365632773, 1.278761445", \
+                        "0.04549094316, 0.04854211873, 0.05787366422, 0.0809911092, 0.132235115, 0.3656327382, 1.278761539", \
+                        "0.07315721567, 0.0776797472, 0.09205625873, 0.1302067763, 0.2078617448, 0.3951472505, 1.27876153", \
+                        "0.1244315668, 0.1304509921, 0.1501236073, 0.2062916107, 0.3341660439, 0.5633295193, 1.298401544");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.00393627948, 0.004390852837, 0.006149838676, 0.01297354458, 0.03731827866, 0.124271739, 0.4347202836", \
-                        "0.006383332691, 0.006902138008, 0.008538671858, 0.01382267317, 0.03732149008, 0.1242722284, 0.4347200029", \
-                        "0.0107932923, 0.0115647398, 0.01399920823, 0.02049244085, 0.03946267683, 0.1242712251, 0.4347202614", \
-                        "0.01879659941, 0.02005549699, 0.02386811048, 0.03362834152, 0.05531924308, 0.1264114818, 0.4347202953", \
-                        "0.03318839781, 0.03516297422, 0.04118946769, 0.05648389456, 0.08910827626, 0.1562139931, 0.4347621597", \
-                        "0.05998166479, 0.06303879353, 0.07239276863, 0.09625889067, 0.1469652604, 0.2454315225, 0.4765354768", \
-                        "0.1115035507, 0.1161078178, 0.1304538094, 0.1676284187, 0.2467127552, 0.3985272586, 0.6859337433");
+                    values ("0.003984787545, 0.00448330331, 0.006414871792, 0.01347263791, 0.03877627449, 0.1291244913, 0.4516971773", \
+                        "0.006452955422, 0.006988707377, 0.008627358437, 0.01422192024, 0.03877717533, 0.1291247197, 0.4516973167", \
+                        "0.01093210132, 0.01174939582, 0.01423192319, 0.02085010269, 0.04070230198, 0.1291248055, 0.4516970426", \
+                        "0.01898598886, 0.02026275333, 0.0241729825, 0.03416484788, 0.05633863616, 0.1309175867, 0.4516970347", \
+                        "0.03338065951, 0.03538003144, 0.0415002584, 0.05713473776, 0.09058572858, 0.1597393274, 0.4516973218", \
+                        "0.06031156317, 0.0633824917, 0.0728000989, 0.09695198195, 0.1487937374, 0.2497664385, 0.4907570302", \
+                        "0.1122545915, 0.1168500485, 0.1312044099, 0.1685655905, 0.2486751941, 0.4042301522, 0.6987244201");
                 }
             }
         }

@@ -69,19 +69,19 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002612079527;
+            capacitance : 0.002598607738;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002676586593;
+            capacitance : 0.002663799012;
         }
         pin ("C") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002555553754;
+            capacitance : 0.002542792486;
         }
         pin ("Y") {
             direction : "output";
@@ -96,46 +96,46 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03158316527, 0.03693574202, 0.05031920013, 0.08393712314, 0.1695990661, 0.3896486004, 0.9563875276", \
-                        "0.03694087196, 0.04233802713, 0.05588200922, 0.08977520579, 0.1756798608, 0.3958730498, 0.9626777502", \
-                        "0.05034009005, 0.05562847324, 0.06912227674, 0.1032073034, 0.1894545974, 0.409906261, 0.9768454669", \
-                        "0.07794624494, 0.08534132322, 0.1010446077, 0.1349165562, 0.2213430286, 0.4421559237, 1.009343005", \
-                        "0.1208835194, 0.1331048975, 0.1589345999, 0.2071541862, 0.2958567186, 0.5167599443, 1.084260307", \
-                        "0.1859070853, 0.2060130667, 0.2487291729, 0.3284647755, 0.4613138906, 0.6900061185, 1.257348805", \
-                        "0.2852205213, 0.3166665834, 0.3849189033, 0.515463115, 0.7350784964, 1.07588756, 1.658117208");
+                    values ("0.0301993119, 0.03526816253, 0.0479341357, 0.07974189501, 0.1607768624, 0.368933606, 0.9050375476", \
+                        "0.03561947134, 0.04072913032, 0.05355286474, 0.08562851964, 0.1669002546, 0.3751967676, 0.911364844", \
+                        "0.04916277811, 0.05416447567, 0.06692954289, 0.0991840185, 0.1807856437, 0.3893327291, 0.9256313611", \
+                        "0.07663309793, 0.08380713181, 0.09903965203, 0.1311985206, 0.2129454057, 0.4218307725, 0.9583658849", \
+                        "0.1198697252, 0.1317143118, 0.1567523715, 0.203496432, 0.2881392302, 0.4970369765, 1.033844261", \
+                        "0.1867848369, 0.2062551955, 0.2476181923, 0.3248465771, 0.4535726842, 0.6718073619, 1.208287682", \
+                        "0.2920697803, 0.3225650556, 0.3886872009, 0.5150579542, 0.7276832722, 1.05784804, 1.612488315");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03471726363, 0.04052710362, 0.05524717206, 0.09264097262, 0.1883809414, 0.4346811788, 1.06919852", \
-                        "0.03840228082, 0.04431565093, 0.05923397365, 0.09687512748, 0.192803838, 0.4392049516, 1.073766994", \
-                        "0.04812942643, 0.05399690328, 0.06901225543, 0.1069261898, 0.2031571923, 0.4497509275, 1.08440536", \
-                        "0.06732234398, 0.07523850766, 0.09278676796, 0.1308871985, 0.2273076992, 0.474160112, 1.108972495", \
-                        "0.09265485466, 0.104717424, 0.131157474, 0.1836587144, 0.2841295244, 0.5308150173, 1.165722351", \
-                        "0.1210345641, 0.1396894076, 0.1804293704, 0.2603853474, 0.4040105279, 0.6633081945, 1.29722164", \
-                        "0.1412912287, 0.1698175851, 0.2323699436, 0.3554757739, 0.574669614, 0.9443834364, 1.603800121");
+                    values ("0.0339897756, 0.03970114953, 0.05416960281, 0.09092339907, 0.185033088, 0.427149976, 1.050895553", \
+                        "0.03766221157, 0.04347299115, 0.05813197349, 0.09512371541, 0.1894136563, 0.4316263119, 1.055414268", \
+                        "0.04734413791, 0.05309293142, 0.06783636516, 0.1050865782, 0.1996636945, 0.4420590395, 1.065934249", \
+                        "0.06588554909, 0.07377337282, 0.09124783283, 0.1288191308, 0.2235679218, 0.4662048365, 1.09022801", \
+                        "0.08968369982, 0.1017192053, 0.128081568, 0.1803825051, 0.2797924295, 0.5222442644, 1.146345986", \
+                        "0.1144340051, 0.1330986279, 0.1738079751, 0.2535779392, 0.3966765016, 0.6532871002, 1.276378844", \
+                        "0.1260208499, 0.1546283549, 0.2173165198, 0.3404660584, 0.5592175379, 0.9275589393, 1.579545025");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02873142631, 0.0358371031, 0.05415493418, 0.1013577495, 0.2230315866, 0.5366032095, 1.344721708", \
-                        "0.0287269059, 0.03583702436, 0.05415380522, 0.1013580592, 0.2230313307, 0.5366033383, 1.344721661", \
-                        "0.03034700421, 0.03659597026, 0.05415427646, 0.1013564383, 0.2230316277, 0.5366032906, 1.344721691", \
-                        "0.04533926193, 0.04960547886, 0.06231359836, 0.1029183548, 0.223031572, 0.5366034125, 1.344721605", \
-                        "0.07648646047, 0.08343624005, 0.09847170009, 0.1294074788, 0.228917172, 0.5366034307, 1.344721621", \
-                        "0.1305668598, 0.1422390664, 0.1666182011, 0.21208693, 0.2942721348, 0.5496561739, 1.344721701", \
-                        "0.2195457194, 0.239567304, 0.2817930283, 0.3585432141, 0.4837668789, 0.6965552658, 1.367466284");
+                    values ("0.02725297217, 0.03396722706, 0.05128144944, 0.09589387587, 0.210888526, 0.5072485198, 1.271009884", \
+                        "0.02725037973, 0.03396902965, 0.05128124618, 0.09589415367, 0.2108886772, 0.5072483695, 1.271009898", \
+                        "0.0290647166, 0.03488441802, 0.05128097564, 0.0958923446, 0.2108886696, 0.5072483106, 1.27100993", \
+                        "0.04399270078, 0.04817229206, 0.05990631098, 0.09776182322, 0.2108885514, 0.5072484885, 1.27100993", \
+                        "0.07426928704, 0.08096767909, 0.09548348248, 0.1249485256, 0.2175729836, 0.5072482196, 1.271009822", \
+                        "0.1273808565, 0.1385304367, 0.1618831706, 0.205633773, 0.2842988904, 0.5221071967, 1.271009844", \
+                        "0.2162815454, 0.2353240132, 0.2755022252, 0.348751679, 0.4690206199, 0.6722538955, 1.297538982");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03166445975, 0.0390419584, 0.05800265277, 0.1067713042, 0.232352255, 0.5559203013, 1.389761388", \
-                        "0.03159242192, 0.03900755454, 0.05799795367, 0.1067711211, 0.2323525209, 0.5559200638, 1.389761074", \
-                        "0.03284139398, 0.03956829166, 0.05782627607, 0.1067680103, 0.2323525882, 0.555920293, 1.389761094", \
-                        "0.04507408678, 0.05151764463, 0.06605425444, 0.1087170276, 0.2323514672, 0.5559201535, 1.389761125", \
-                        "0.07011090389, 0.07827621035, 0.0966600211, 0.135895856, 0.240056228, 0.5559200007, 1.389761125", \
-                        "0.1152741912, 0.1274060583, 0.1536828699, 0.205967441, 0.3081269853, 0.5740560708, 1.389761124", \
-                        "0.1934318959, 0.2121318895, 0.2524915154, 0.3305052802, 0.4706299803, 0.7297350068, 1.424177717");
+                    values ("0.03128656459, 0.03855845542, 0.05724138465, 0.10529835, 0.2290397261, 0.5478721914, 1.369508152", \
+                        "0.03120733897, 0.0385198816, 0.05723460197, 0.1052977493, 0.229040359, 0.5478722266, 1.369508125", \
+                        "0.03263736353, 0.0392198691, 0.05710686754, 0.1052942967, 0.229040268, 0.5478721653, 1.369507966", \
+                        "0.04498151112, 0.05138065695, 0.06576120332, 0.1075169194, 0.2290394914, 0.5478723078, 1.369508102", \
+                        "0.06996950893, 0.07809864243, 0.0964013788, 0.1354864624, 0.2374629602, 0.5478722711, 1.369508066", \
+                        "0.1152554547, 0.1273035101, 0.1534023267, 0.2053879918, 0.3070302111, 0.5676193695, 1.369508102", \
+                        "0.1938564411, 0.2124787638, 0.2526118755, 0.3300622775, 0.4692742251, 0.7270301039, 1.407303147");
                 }
             }
             timing () {
@@ -145,46 +145,46 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04054378183, 0.04578531543, 0.05904859497, 0.09264625885, 0.178390134, 0.3985635919, 0.9654145281", \
-                        "0.04591735983, 0.05123397856, 0.06464738248, 0.09844768258, 0.1843652429, 0.4046366269, 0.9715329989", \
-                        "0.05915534806, 0.0644791931, 0.07796587071, 0.111972383, 0.1981633729, 0.4186319346, 0.985628895", \
-                        "0.0899815033, 0.0961492545, 0.1099117989, 0.1438317171, 0.2301980876, 0.4509469121, 1.018131327", \
-                        "0.1412518851, 0.151349654, 0.1736755488, 0.2177001943, 0.3049121287, 0.5257236323, 1.093132577", \
-                        "0.220023583, 0.2366706258, 0.2735528371, 0.3461295577, 0.4726583127, 0.6992005057, 1.266398979", \
-                        "0.3395341389, 0.3661249597, 0.4257978363, 0.5450282212, 0.7540364262, 1.087292841, 1.667411387");
+                    values ("0.03868927872, 0.0436524748, 0.05620713194, 0.08799395506, 0.169108185, 0.3773788939, 0.9135852026", \
+                        "0.04412456926, 0.04916133542, 0.06186179624, 0.0938472085, 0.175130379, 0.3834972547, 0.919747735", \
+                        "0.05750615416, 0.06254636567, 0.07531241468, 0.1074946553, 0.1890397562, 0.3975975639, 0.9339458641", \
+                        "0.08834219667, 0.09432077325, 0.1075772559, 0.1396485391, 0.2213411117, 0.4301597971, 0.9666858464", \
+                        "0.1396653725, 0.1494501613, 0.171085085, 0.213748815, 0.2967208192, 0.5055325309, 1.042245982", \
+                        "0.2199106862, 0.2360222432, 0.2717240542, 0.3420075764, 0.4645956908, 0.6805176314, 1.216860766", \
+                        "0.3448535043, 0.3706019288, 0.4283606723, 0.5437449177, 0.7460873903, 1.068922951, 1.621290649");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04326190482, 0.04903752671, 0.06370599293, 0.1010503564, 0.1967591508, 0.4430445936, 1.077555911", \
-                        "0.04743477107, 0.05331240751, 0.06816289548, 0.105723709, 0.2015950626, 0.4479668566, 1.082516256", \
-                        "0.05705395813, 0.06299583094, 0.07801325028, 0.1158677611, 0.2120262309, 0.4585738584, 1.093205996", \
-                        "0.07654062724, 0.08374982611, 0.100622249, 0.1390678423, 0.2357124977, 0.4826323041, 1.117461626", \
-                        "0.1062380088, 0.1169193747, 0.1406184519, 0.1891942795, 0.2900903959, 0.5378914543, 1.173237816", \
-                        "0.1426985899, 0.1597988053, 0.1971876565, 0.270663268, 0.4043097306, 0.6643726599, 1.30138061", \
-                        "0.1746312565, 0.2022713041, 0.2624130252, 0.3792382123, 0.5844434801, 0.9311294482, 1.59441076");
+                    values ("0.04242184193, 0.04809852697, 0.06251486999, 0.09921993841, 0.193299445, 0.4354018311, 1.059141923", \
+                        "0.04655824153, 0.05233269969, 0.0669233234, 0.1038358825, 0.1980701484, 0.4402546422, 1.064030489", \
+                        "0.0560524393, 0.06188853904, 0.07663885862, 0.1138323381, 0.208340737, 0.4506924439, 1.074546677", \
+                        "0.0749194437, 0.08207371034, 0.0987822884, 0.1366797386, 0.2316621071, 0.4743727774, 1.0984163", \
+                        "0.1030700986, 0.1136957702, 0.1372672344, 0.1855190227, 0.2851590081, 0.5287484196, 1.153299971", \
+                        "0.135966265, 0.1530023574, 0.1902318026, 0.2633513178, 0.396224997, 0.6531241078, 1.279361384", \
+                        "0.159215544, 0.1868694316, 0.2469745302, 0.3635146688, 0.5678667342, 0.9126280242, 1.567470759");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0348109158, 0.04194438309, 0.06032347325, 0.1076449272, 0.2294825082, 0.5432499523, 1.351573513", \
-                        "0.03481377073, 0.04194776055, 0.06032306875, 0.1076440669, 0.2294823097, 0.5432501252, 1.351573695", \
-                        "0.03503444102, 0.04193573638, 0.06032355717, 0.1076407543, 0.2294826365, 0.5432500921, 1.351573699", \
-                        "0.04594712685, 0.05106406309, 0.06564187243, 0.1083913968, 0.2294823546, 0.5432500478, 1.351573629", \
-                        "0.07710934069, 0.08400433427, 0.09906344151, 0.1314640557, 0.2341828437, 0.5432500863, 1.351573672", \
-                        "0.1319407179, 0.1432016031, 0.1671248007, 0.212513176, 0.296012274, 0.5551308374, 1.351573641", \
-                        "0.222911029, 0.2423812542, 0.2835483806, 0.3592241919, 0.4842497643, 0.6985952898, 1.37333836");
+                    values ("0.03307339274, 0.03981013837, 0.05717331805, 0.1018883491, 0.2170374575, 0.5135802823, 1.27753477", \
+                        "0.03307330511, 0.03981389328, 0.05717189251, 0.1018882644, 0.2170372432, 0.5135804728, 1.277534652", \
+                        "0.03341604384, 0.03984415779, 0.05717423655, 0.1018899763, 0.2170374866, 0.5135804871, 1.277534649", \
+                        "0.04466981328, 0.04940196702, 0.06292779779, 0.1028770014, 0.2170378207, 0.5135803355, 1.277534634", \
+                        "0.07493735324, 0.0815841376, 0.09612234924, 0.1267494776, 0.2224806683, 0.5135804654, 1.277534735", \
+                        "0.1286334924, 0.1394298064, 0.1624012552, 0.2061082561, 0.2858082957, 0.527212847, 1.277534644", \
+                        "0.2190602577, 0.2376702713, 0.2769948332, 0.3493822212, 0.4695429299, 0.6740492383, 1.303026816");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03168823051, 0.03905169152, 0.05800463932, 0.1067714128, 0.2323518844, 0.5559197521, 1.389761059", \
-                        "0.03169568448, 0.03905625134, 0.05800529498, 0.1067703442, 0.2323522097, 0.5559201776, 1.389761019", \
-                        "0.03223884746, 0.03927654323, 0.05803470815, 0.1067711123, 0.2323525379, 0.5559202717, 1.389761125", \
-                        "0.04062359336, 0.04677446329, 0.06281853515, 0.1080277057, 0.2323526273, 0.5559202707, 1.389761002", \
-                        "0.06137392537, 0.06859657502, 0.08568281985, 0.1258813866, 0.2372803838, 0.5559200531, 1.389761001", \
-                        "0.1023452844, 0.1122087975, 0.134452393, 0.1816182173, 0.2846094387, 0.5675616494, 1.389761102", \
-                        "0.1775226394, 0.191914356, 0.2241954677, 0.2897373394, 0.4154416432, 0.6776322591, 1.411774289");
+                    values ("0.0313135295, 0.03857084553, 0.05724467394, 0.1052979379, 0.229039904, 0.5478719412, 1.369507913", \
+                        "0.03132156875, 0.03857220432, 0.05724508285, 0.1052983907, 0.2290399046, 0.5478722995, 1.369508112", \
+                        "0.03198727159, 0.0388584869, 0.05728534075, 0.1052987474, 0.2290402872, 0.5478722287, 1.369508097", \
+                        "0.04054813942, 0.04670669606, 0.06238956311, 0.1067446466, 0.2290399753, 0.5478722924, 1.369508097", \
+                        "0.06130065627, 0.068481291, 0.08545243903, 0.1252704449, 0.2344724978, 0.5478722217, 1.369508085", \
+                        "0.1022364396, 0.1120276153, 0.1341282134, 0.1810212449, 0.2830858422, 0.5606578278, 1.369508099", \
+                        "0.1778417009, 0.1920913528, 0.2240658303, 0.289048543, 0.4139341071, 0.6737889743, 1.393912989");
                 }
             }
             timing () {
@@ -194,46 +194,46 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04509283604, 0.05048462406, 0.06403644, 0.09805597229, 0.1842703272, 0.4048611955, 0.9720470611", \
-                        "0.050732595, 0.05616293772, 0.06978449689, 0.1038897592, 0.1901750426, 0.4108061935, 0.9780104398", \
-                        "0.06427364107, 0.06973470704, 0.08342744741, 0.1176581655, 0.2040799504, 0.4248037065, 0.9920547787", \
-                        "0.09658181628, 0.102216533, 0.1156633195, 0.1498771832, 0.2364044733, 0.4572592452, 1.02459718", \
-                        "0.1538359071, 0.1629244942, 0.1833951707, 0.2248657999, 0.3115023255, 0.5323348628, 1.099747601", \
-                        "0.2427868668, 0.2576474719, 0.2912229046, 0.3591972459, 0.4811428765, 0.706211676, 1.273309121", \
-                        "0.3783088704, 0.4021595454, 0.4565872855, 0.5681463053, 0.7691830827, 1.096305472, 1.674728532");
+                    values ("0.04291215382, 0.04802555087, 0.06086841727, 0.09307736223, 0.1746527831, 0.3833305586, 0.9198567117", \
+                        "0.04860983871, 0.05376212, 0.06667186802, 0.09896440546, 0.1806100048, 0.3893269416, 0.925871076", \
+                        "0.06228726606, 0.06746419468, 0.08043976703, 0.1128501934, 0.1946252447, 0.4034314018, 0.9400206149", \
+                        "0.09475336153, 0.1002218187, 0.1129898089, 0.1453515954, 0.2272101872, 0.4361318542, 0.9728007985", \
+                        "0.1519047499, 0.1607090216, 0.1805431259, 0.2207279749, 0.3029578705, 0.5117957794, 1.048507139", \
+                        "0.2420297398, 0.2564100774, 0.2889068396, 0.3547294151, 0.4728658949, 0.6871635831, 1.223409072", \
+                        "0.3825436153, 0.4056209842, 0.4582799556, 0.566221861, 0.7608338744, 1.077709226, 1.628228655");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04598554961, 0.05173692015, 0.06637136145, 0.1036832621, 0.1993713908, 0.4456461964, 1.080153716", \
-                        "0.05030238692, 0.05614746423, 0.0709474244, 0.1084571861, 0.2042946752, 0.4506495936, 1.085192134", \
-                        "0.05929977612, 0.0652010566, 0.08015277477, 0.1179309429, 0.2140326665, 0.4605502752, 1.095169648", \
-                        "0.07697074058, 0.08359546089, 0.09963884949, 0.1378022335, 0.2342682883, 0.4810885625, 1.1158725", \
-                        "0.1057048302, 0.1146366117, 0.1350378866, 0.1798322546, 0.2796236724, 0.5270315862, 1.162197879", \
-                        "0.1430343384, 0.1573179738, 0.1888613136, 0.2520176805, 0.3741386099, 0.6320598421, 1.268288709", \
-                        "0.1756340187, 0.1996006819, 0.2518185583, 0.3533312195, 0.5325146576, 0.8512395862, 1.511315045");
+                    values ("0.04509223492, 0.05074460992, 0.06512658936, 0.1017999606, 0.1958600339, 0.4379520482, 1.061687986", \
+                        "0.0493498102, 0.05509173806, 0.06963258586, 0.1064954512, 0.2006972159, 0.4428659451, 1.066635152", \
+                        "0.05818181146, 0.06397651225, 0.07866129686, 0.1157796818, 0.2102329403, 0.4525557111, 1.076397729", \
+                        "0.07524477312, 0.08179661217, 0.09764621922, 0.135223918, 0.2300267951, 0.472638405, 1.096637066", \
+                        "0.1024466343, 0.1113164863, 0.1315620479, 0.1759186564, 0.2743679615, 0.5175565697, 1.141925783", \
+                        "0.1362666305, 0.1504633193, 0.181808417, 0.244550163, 0.3656267267, 0.6201843437, 1.245619322", \
+                        "0.1605896174, 0.184487288, 0.2365159038, 0.3375392471, 0.5156689689, 0.8317921469, 1.483041927");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04064092212, 0.04777706009, 0.06613669667, 0.1134195199, 0.2352822255, 0.5491740467, 1.357693693", \
-                        "0.04063565868, 0.04777635574, 0.06613568073, 0.1134196171, 0.235282334, 0.5491739895, 1.357693745", \
-                        "0.04041401515, 0.04767111583, 0.06612026721, 0.113419264, 0.2352826884, 0.5491740496, 1.357693734", \
-                        "0.04834540616, 0.05406480781, 0.06971305879, 0.1137517298, 0.2352830568, 0.5491740881, 1.357693804", \
-                        "0.07880017795, 0.0855240311, 0.1003771951, 0.1340596648, 0.2391587937, 0.5491740851, 1.357693765", \
-                        "0.1338939194, 0.1447342921, 0.168132451, 0.2132703595, 0.2979303309, 0.5601647695, 1.357693817", \
-                        "0.2267397194, 0.2453483893, 0.2852179475, 0.3598159073, 0.4847140547, 0.7005791254, 1.378693018");
+                    values ("0.03868062281, 0.04541719417, 0.06275334501, 0.1074217493, 0.2225792654, 0.5192319468, 1.283368068", \
+                        "0.03867376311, 0.04541233677, 0.06275295682, 0.107421708, 0.2225796297, 0.519231967, 1.283368129", \
+                        "0.03849245944, 0.04527646067, 0.06273151134, 0.1074217659, 0.2225798017, 0.5192319664, 1.283368158", \
+                        "0.04685219056, 0.05215743547, 0.06672032044, 0.1079317414, 0.2225802271, 0.5192319631, 1.283368157", \
+                        "0.07663785786, 0.08312161074, 0.09745944344, 0.1291076519, 0.2271497753, 0.5192318951, 1.28336811", \
+                        "0.1305229129, 0.1409313709, 0.1634203221, 0.2069013085, 0.2875166609, 0.5319287739, 1.283368156", \
+                        "0.222534673, 0.2403517842, 0.2785051668, 0.3499539576, 0.4700461753, 0.6758148023, 1.308048755");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03168950044, 0.03905582916, 0.05800547999, 0.1067711233, 0.2323522331, 0.5559199656, 1.389761124", \
-                        "0.03169614543, 0.03905498284, 0.05800382477, 0.1067715838, 0.2323521845, 0.555920322, 1.389761238", \
-                        "0.03189765415, 0.03914903122, 0.05801912668, 0.1067712836, 0.2323525775, 0.5559202628, 1.389761126", \
-                        "0.03717020283, 0.04378699, 0.06101648429, 0.1076358979, 0.2323518984, 0.5559200859, 1.389761124", \
-                        "0.05282918943, 0.05976611656, 0.07702395939, 0.1201443772, 0.2363945693, 0.5559201844, 1.389761022", \
-                        "0.08858076466, 0.09715613871, 0.1170452134, 0.1621328218, 0.2708963278, 0.5663840044, 1.389761118", \
-                        "0.1596931714, 0.1716369098, 0.1988189373, 0.2556088897, 0.3728888743, 0.6488436979, 1.411292815");
+                    values ("0.0313155398, 0.03857350258, 0.05724429209, 0.1052982041, 0.2290394431, 0.5478713253, 1.369507989", \
+                        "0.03132063591, 0.03857236123, 0.05724607639, 0.1052974722, 0.229040151, 0.5478720298, 1.369508171", \
+                        "0.03156426913, 0.03869412751, 0.05726413743, 0.105298469, 0.2290400857, 0.5478723068, 1.369508092", \
+                        "0.03703105189, 0.04359614594, 0.06048407486, 0.1062966481, 0.2290401553, 0.5478720596, 1.369508032", \
+                        "0.05276159394, 0.05963392842, 0.07671191063, 0.1193257176, 0.2334684595, 0.5478720444, 1.369508084", \
+                        "0.08843945789, 0.09694613067, 0.1166896523, 0.1614224026, 0.2689406362, 0.5592509772, 1.369508101", \
+                        "0.1596918593, 0.1715049262, 0.1984097149, 0.2547136691, 0.3711100452, 0.6439696063, 1.393032728");
                 }
             }
         }
@@ -260,7 +260,7 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.02008887151;
+            capacitance : 0.01998093515;
         }
         pin ("Y") {
             direction : "output";
@@ -275,46 +275,46 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.01656026553, 0.01777499641, 0.02198081374, 0.03601078, 0.0832113214, 0.248637746, 0.8377636673", \
-                        "0.02243359772, 0.02355766493, 0.02753769595, 0.04135834894, 0.08880205082, 0.2545706625, 0.8438489834", \
-                        "0.03414059381, 0.03584951752, 0.04108521531, 0.05493878365, 0.1021915847, 0.268314323, 0.8578710775", \
-                        "0.05151427676, 0.05436585138, 0.06305261996, 0.08490345082, 0.1342418687, 0.300312644, 0.8902337761", \
-                        "0.0773845395, 0.08210068925, 0.09653019797, 0.1328728578, 0.2069415547, 0.3750382347, 0.9650272594", \
-                        "0.1170054524, 0.1242827698, 0.1470195852, 0.2061979422, 0.3288038164, 0.5492961188, 1.138198417", \
-                        "0.1843811186, 0.1948092152, 0.2280001349, 0.3183646997, 0.5170737246, 0.8803766581, 1.539704933");
+                    values ("0.01595501383, 0.01710994117, 0.02108883526, 0.0343720606, 0.07903468525, 0.2355260378, 0.7928080438", \
+                        "0.02188443645, 0.02294888312, 0.02670898849, 0.03978846709, 0.08468500999, 0.2415083266, 0.7989386183", \
+                        "0.03346457599, 0.03512841282, 0.04021640933, 0.05350934928, 0.09820729975, 0.2553657914, 0.8130653037", \
+                        "0.05097520898, 0.05374438827, 0.06218008939, 0.08338481896, 0.1305569705, 0.2876300339, 0.8456706321", \
+                        "0.07769758807, 0.08227443525, 0.0962657821, 0.1314920831, 0.2032927193, 0.3629930044, 0.9210348736", \
+                        "0.1199919342, 0.127056588, 0.1491096043, 0.2064331642, 0.325176443, 0.5388273001, 1.095580717", \
+                        "0.1941007776, 0.2042460472, 0.2365185779, 0.3242114207, 0.5166100931, 0.8684217866, 1.500579403");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.011104451, 0.01171381969, 0.01381746053, 0.02079554327, 0.04438699656, 0.1275408561, 0.4239945483", \
-                        "0.01530004225, 0.01611498167, 0.01865566836, 0.02573421983, 0.0494964389, 0.1327522657, 0.4292409137", \
-                        "0.02092463452, 0.02221886187, 0.02623038971, 0.03667329974, 0.06141366201, 0.1447862602, 0.4413313682", \
-                        "0.02787510122, 0.02993658204, 0.0363133076, 0.05282989929, 0.08830143164, 0.1726824349, 0.4692359426", \
-                        "0.03420315072, 0.03753685016, 0.04781046536, 0.07421071458, 0.1302495746, 0.2377873049, 0.5337702411", \
-                        "0.03350885537, 0.03888880937, 0.05546034928, 0.09795887998, 0.1874139734, 0.3561662301, 0.6836154891", \
-                        "0.009346340954, 0.01779179186, 0.04397629368, 0.1118065625, 0.2553199205, 0.5234240717, 1.009182665");
+                    values ("0.01083373742, 0.01143853039, 0.01349684451, 0.02031601695, 0.04336500327, 0.1246257005, 0.414342347", \
+                        "0.01490592385, 0.01572263157, 0.01826202126, 0.02522019122, 0.04842947728, 0.1297859762, 0.4195352127", \
+                        "0.02024122587, 0.02152377827, 0.02551555496, 0.03590704231, 0.06024127701, 0.1417021299, 0.4315026365", \
+                        "0.02652691512, 0.02858036956, 0.03492595593, 0.05135207429, 0.08661283817, 0.16932689, 0.4591240241", \
+                        "0.03129011579, 0.03462422415, 0.04488486993, 0.0711832737, 0.126893799, 0.2337937234, 0.5230079498", \
+                        "0.02695014296, 0.03233994251, 0.04892932869, 0.09139289319, 0.1804653914, 0.3481869991, 0.6713685188", \
+                        "-0.005520239485, 0.002921726819, 0.02911003766, 0.09696757379, 0.2402530307, 0.5069809694, 0.9897377632");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.01015415899, 0.01159964582, 0.01676154727, 0.03521818291, 0.1011095079, 0.336367967, 1.176298789", \
-                        "0.01048988293, 0.01173773898, 0.01676951176, 0.03521685355, 0.1011092867, 0.3363680836, 1.176298803", \
-                        "0.01721068977, 0.01821216869, 0.02125428338, 0.03619734627, 0.1011094853, 0.3363678715, 1.176298805", \
-                        "0.02880898476, 0.03054027578, 0.03585912219, 0.04942084991, 0.1028942869, 0.3363678702, 1.176298656", \
-                        "0.04967274056, 0.05258065016, 0.06127505798, 0.08267251772, 0.1295550846, 0.336668488, 1.176298653", \
-                        "0.08384507404, 0.08875208871, 0.1037094773, 0.1402518434, 0.2116816364, 0.3778284523, 1.176298746", \
-                        "0.143210741, 0.1503918492, 0.1733819956, 0.2345295378, 0.3565527512, 0.5682135796, 1.214047489");
+                    values ("0.009683251112, 0.01105610434, 0.01594484382, 0.03338102653, 0.09565617461, 0.3180011865, 1.111828974", \
+                        "0.01013548265, 0.01129772119, 0.01594478403, 0.03338090973, 0.09565556053, 0.3180012698, 1.111828885", \
+                        "0.01675082864, 0.01787419438, 0.02066716142, 0.03452840791, 0.09565619548, 0.3180010431, 1.111828847", \
+                        "0.02800595293, 0.02967867936, 0.03482883207, 0.0480161265, 0.09776158759, 0.3180013602, 1.111828943", \
+                        "0.04849778152, 0.05128627007, 0.05962693913, 0.08022288294, 0.1250991464, 0.3185702625, 1.111828955", \
+                        "0.08273699306, 0.08742093007, 0.1016900647, 0.1365916589, 0.2052358638, 0.3618321928, 1.111828979", \
+                        "0.1431647268, 0.150041369, 0.1720315028, 0.2303492469, 0.3468023607, 0.5505211577, 1.15403325");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.004566628338, 0.005230372767, 0.007590875521, 0.01611729679, 0.04654778626, 0.1552198738, 0.5432138572", \
-                        "0.006624395035, 0.007099707013, 0.008789014005, 0.01625064482, 0.04654864644, 0.155220689, 0.5432140703", \
-                        "0.01120395164, 0.01202936322, 0.01455024334, 0.02124958783, 0.04705473095, 0.1552206617, 0.5432140722", \
-                        "0.01970310867, 0.02097538324, 0.02488597228, 0.03497095281, 0.05803726572, 0.1552874874, 0.5432140697", \
-                        "0.0352068472, 0.03725741066, 0.04346572229, 0.05910434805, 0.09281345045, 0.1728867653, 0.5432140312", \
-                        "0.06411376251, 0.06738105056, 0.07727375565, 0.1020133039, 0.1538232405, 0.2558394777, 0.5597510771", \
-                        "0.119624467, 0.1246655634, 0.1402055402, 0.1796347483, 0.2612094086, 0.4164368955, 0.7172850876");
+                    values ("0.004494522537, 0.005139846405, 0.007457025426, 0.01577795264, 0.04555464665, 0.1518726572, 0.5314586527", \
+                        "0.00664126849, 0.007171264177, 0.008784178901, 0.01597166878, 0.04555285582, 0.1518726184, 0.5314585715", \
+                        "0.0111852478, 0.01199657289, 0.01451614671, 0.02120456722, 0.04618373833, 0.1518727024, 0.5314586198", \
+                        "0.01963168062, 0.02090615192, 0.02478694126, 0.03482463201, 0.05764412525, 0.1520235777, 0.5314586656", \
+                        "0.03517052676, 0.03719921194, 0.04334245747, 0.05883247049, 0.09233989083, 0.1707119661, 0.5314586583", \
+                        "0.06424403287, 0.06747831028, 0.07727755338, 0.1017448789, 0.1530399436, 0.2544888628, 0.5499313822", \
+                        "0.1202209217, 0.1252005187, 0.140582147, 0.179646279, 0.2603252583, 0.414143538, 0.7126360612");
                 }
             }
         }

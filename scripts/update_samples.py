@@ -24,6 +24,7 @@ def main(run_dir: Path) -> None:
         "k": cs["k"], "k_total": cs["k_total"], "k_skew": cs["k_skew"],
         "explained_variance": cs["explained_variance"],
         "skew_explained_variance": cs["skew_explained_variance"],
+        "nominal": cs["nominal"],
         "corners": [{k: c[k] for k in keep} for c in cs["corners"]],
         # what maps x back to figures (and figures back to x)
         "mean": cs["mean"], "std": cs["std"], "loadings": cs["loadings"]}, indent=1) + "\n")

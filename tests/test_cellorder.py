@@ -105,6 +105,26 @@ def test_points_at_or_below_5ps_are_not_compared(grids):
             assert "cell_fall" in miss[0].where and miss[0].value == pytest.approx(-0.1)
 
 
+@pytest.mark.parametrize("ratio,compared", [
+    (gates.ORDER_MIN_TRANSITION_RATIO * (1 + 1e-3), True),     # just inside: compared
+    (gates.ORDER_MIN_TRANSITION_RATIO, True),                  # at the limit: compared
+    (gates.ORDER_MIN_TRANSITION_RATIO * (1 - 1e-3), False)])   # just past: ramp-set
+def test_only_points_whose_delay_the_drive_sets_are_compared(grids, ratio, compared):
+    """One point moved the wrong way, with tt's output transition there set to `ratio`
+    times the input slew: caught only where the drive sets the delay."""
+    tt = synthetic.cells(grids, corner="tt")
+    i, j = 3, 2
+    a = tt[0].arcs[0]
+    a.fall_transition.values[i][j] = ratio * a.cell_fall.index_1[i]
+    ep = _scaled(tt, 1.02, 1.02)
+    ep[0].arcs[0].cell_fall.values[i][j] = a.cell_fall.values[i][j] * 0.9   # earlier at SS
+    miss = [r for r in cellorder.check_order("SS", "epSS", ep, tt) if not r.ok]
+    assert (len(miss) == 1) == compared, [str(r) for r in miss]
+    if compared:
+        assert "cell_fall" in miss[0].where and miss[0].value == pytest.approx(-0.1)
+    assert cellorder.drive_set(ratio * 0.2, 0.2) == compared
+
+
 def test_a_cell_or_arc_missing_from_tt_is_an_error(grids):
     tt = synthetic.cells(grids, corner="tt")
     ep = _scaled(tt, 1.02, 1.02)

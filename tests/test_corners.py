@@ -233,19 +233,21 @@ def test_k_skew_on_its_boundary_and_k_is_the_larger():
 
 def test_skew_share_is_the_kept_variance_of_the_mismatch():
     """Independently of the eigen-share formula: project the dies' standardised figures
-    onto the first k components and take the variance of z(NMOS) - z(PMOS) short/wide
-    ION there, against its variance in full."""
+    onto the first k components and take the variance of the mismatch there (NMOS minus
+    PMOS ION, each the mean of short/wide and short/narrow), against its variance in full."""
     y = synth_figures(n=120, seed=4, shared=1.0, nmos_only=0.4, pmos_only=0.4)
     p = C.pca(y)
     z = (y - p.mean) / p.std
-    iN = FIGURE_KEYS.index("nmos_short_wide_ion_a")
-    iP = FIGURE_KEYS.index("pmos_short_wide_ion_a")
-    full = np.var(z[:, iN] - z[:, iP], ddof=1)
+
+    def mismatch(zz):
+        col = {k: zz[:, FIGURE_KEYS.index(k)] for k in FIGURE_KEYS}
+        return ((col["nmos_short_wide_ion_a"] + col["nmos_short_narrow_ion_a"]) / 2
+                - (col["pmos_short_wide_ion_a"] + col["pmos_short_narrow_ion_a"]) / 2)
+    full = np.var(mismatch(z), ddof=1)
     cum = np.cumsum(C.skew_explained(p))
     for k in (1, 3, 6, 18):
         zk = z @ p.vectors[:, :k] @ p.vectors[:, :k].T
-        assert np.var(zk[:, iN] - zk[:, iP], ddof=1) / full == pytest.approx(cum[k - 1],
-                                                                             abs=1e-9)
+        assert np.var(mismatch(zk), ddof=1) / full == pytest.approx(cum[k - 1], abs=1e-9)
 
 
 def test_k_beyond_grid_cap_is_a_clear_error():
@@ -371,11 +373,14 @@ def test_tie_break_deterministic_on_real_sized_data(shared):
 
 
 # -------------------------------------------------------------------- labels
-def _figs(n_shift, p_shift):
+def _figs(n_shift, p_shift, narrow=None):
+    """Figures moved on both short geometries (narrow: other (n, p) shifts for
+    short/narrow), and the base they are measured against."""
     mean = {k: 1.0 for k in FIGURE_KEYS}
     figs = dict(mean)
-    figs["nmos_short_wide_ion_a"] = 1.0 + n_shift
-    figs["pmos_short_wide_ion_a"] = 1.0 + p_shift
+    n2, p2 = narrow if narrow is not None else (n_shift, p_shift)
+    figs["nmos_short_wide_ion_a"], figs["nmos_short_narrow_ion_a"] = 1.0 + n_shift, 1.0 + n2
+    figs["pmos_short_wide_ion_a"], figs["pmos_short_narrow_ion_a"] = 1.0 + p_shift, 1.0 + p2
     return figs, mean
 
 
@@ -392,9 +397,35 @@ def test_label_from_short_wide_ion(n, p, label):
 def test_label_ignores_other_figures():
     figs, mean = _figs(0.02, -0.02)
     for k in FIGURE_KEYS:
-        if "short_wide_ion" not in k:
+        if not k.endswith("_ion_a") or "long_wide" in k:
             figs[k] = 0.5                          # everything else "slow"
     assert C.label_of(figs, mean) == "FS"
+
+
+@pytest.mark.parametrize("narrow,label", [
+    ((0.02, -0.02), "FS"),          # both short geometries agree: a skew
+    ((0.00499, -0.02), "TS"),       # NMOS short/narrow inside the band: NMOS is T
+    ((0.02, 0.00499), "FT"),        # PMOS short/narrow inside the band: PMOS is T
+    ((-0.09, -0.02), "TS"),         # NMOS fast on wide, slow on narrow: T, not F
+])
+def test_label_needs_both_short_geometries(narrow, label):
+    """The measured reason (hold-out seed 2): a point whose PMOS short/wide ION was up
+    while short/narrow was down 9 % gave cells slower than tt on the PMOS edge."""
+    figs, base = _figs(0.02, -0.02, narrow=narrow)
+    assert C.label_of(figs, base) == label
+
+
+def test_labels_are_measured_against_tt_not_the_mean(skewed):
+    """label_base is the tt library's own devices (CornerSet.nominal) when the set has
+    it: the same figures labelled against another base change label."""
+    _, cs = skewed
+    c = next(x for x in cs.corners if x.name == "FS")
+    moved = copy.deepcopy(cs)
+    # a tt whose devices are 50 % faster than the dies' mean: every corner is slower
+    moved.nominal = [m * 1.5 if k.endswith("_ion_a") else m
+                     for k, m in zip(FIGURE_KEYS, cs.mean)]
+    assert C.label_of(c.figures, C.label_base(cs)) == "FS"
+    assert C.label_of(c.figures, C.label_base(moved)) == "SS"
 
 
 def test_labels_come_from_figures_not_names(skewed):
@@ -680,11 +711,11 @@ def test_eq3_weighs_ion_only():
     z = np.vstack([np.zeros(18), np.where(ion & nmos, 1.0, 0.0) + np.where(ion & ~nmos, -0.5, 0.0),
                    np.where(ion & nmos, 0.5, 0.0) + np.where(ion & ~nmos, -1.5, 0.0)])
     y = 1.0 + 0.1 * z                        # figures; the dies' mean is 1
-    i, _, rule = C.choose("FS", levels, y, z, dies + 1.0, mean=np.ones(18))
+    i, _, rule = C.choose("FS", levels, y, z, dies + 1.0, base=np.ones(18))
     assert list(levels[i]) == [0, 1] and "tie:eq3" in rule
     # row 1 moves only NMOS: not a skew, so never an FS candidate, however it scores
     y1 = 1.0 + 0.1 * np.vstack([np.zeros(18), np.where(ion & nmos, 9.0, 0.0), z[2]])
-    i, _, rule = C.choose("FS", levels, y1, z, dies + 1.0, mean=np.ones(18))
-    assert list(levels[i]) == [0, 1] and rule.startswith("eq4[short_wide ION pair] of 1 FS")
-    with pytest.raises(C.CornersError, match="needs the dies' mean"):
+    i, _, rule = C.choose("FS", levels, y1, z, dies + 1.0, base=np.ones(18))
+    assert list(levels[i]) == [0, 1] and rule.startswith("eq4[short ION, both geometries] of 1 FS")
+    with pytest.raises(C.CornersError, match="needs the labels' base"):
         C.choose("FS", levels, y, z, dies)

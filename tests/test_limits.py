@@ -276,11 +276,12 @@ def test_skew_variance_floor(case, ok):
     total = floor_near(SKEW_VAR_FLOOR, 0.0)[case]
     lam = np.zeros(n)
     skew = C.columns(C.SKEW_FIGURES)
-    lam[skew] = total / 2
+    c = C.skew_vector()[skew]
+    lam[skew] = total / np.sum(c ** 2)      # so that sum(lambda c^2) = total
     out = C.skew_explained(C.Pca(np.zeros(n), np.ones(n), lam, np.eye(n)))
     want = np.zeros(n)
     if ok:
-        want[skew] = 0.5
+        want[skew] = c ** 2 / np.sum(c ** 2)
     else:
         want[0] = 1.0
     assert out == pytest.approx(want)
@@ -292,9 +293,10 @@ def test_skew_variance_floor(case, ok):
 def test_label_band_on_the_grid(dev, side, letter, case, ok):
     """grid_labels (the skew rules' candidates) and label_of agree at the band's edge."""
     mean = np.linspace(1.0, 2.0, len(FIGURE_KEYS))
-    i = FIGURE_KEYS.index(figure_key(dev, C.LABEL_GEOMETRY, C.LABEL_FIGURE))
     row = mean.copy()
-    row[i] = mean[i] * (1 + SIDES[side] * near(C.LABEL_BAND)[case])
+    for g in C.LABEL_GEOMETRIES:              # every label geometry moved alike
+        i = FIGURE_KEYS.index(figure_key(dev, g, C.LABEL_FIGURE))
+        row[i] = mean[i] * (1 + SIDES[side] * near(C.LABEL_BAND)[case])
     want = "T" if ok else letter
     label = C.grid_labels(row, mean)[0]
     assert label[["nmos", "pmos"].index(dev)] == want

@@ -65,18 +65,22 @@ def test_corners_file_and_radius(ci_run):
         assert all(l in (-1, 0, 1) for l in c["levels"]) and len(c["levels"]) == cs["k"]
     by = {c["name"]: c for c in cs["corners"]}
     mean = dict(zip(FIGURE_KEYS, cs["mean"]))
+    tt = dict(zip(FIGURE_KEYS, cs["nominal"]))      # the labels' base: tt's own devices
     # the slow corner is slow in ION on every geometry of both devices
     assert all(by["SS"]["figures"][k] < mean[k] for k in FIGURE_KEYS if k.endswith("_ion_a"))
-    # every corner measures as its name: the skews are real skews (short/wide ION
-    # of NMOS and PMOS moving apart, each beyond the +-0.5 % band, recomputed here)
+    # every corner measures as its name: the skews are real skews (short ION of NMOS
+    # and PMOS moving apart on both short geometries, each beyond the +-0.5 % band
+    # against tt's devices, recomputed here)
     for name in ("SS", "FF", "FS", "SF"):
         assert by[name]["label"] == name
         for dev, letter in zip(("nmos", "pmos"), name):
-            k = f"{dev}_short_wide_ion_a"
-            shift = by[name]["figures"][k] / mean[k] - 1
-            assert (shift > 0.005) if letter == "F" else (shift < -0.005), (name, dev, shift)
+            for geom in ("short_wide", "short_narrow"):
+                k = f"{dev}_{geom}_ion_a"
+                shift = by[name]["figures"][k] / tt[k] - 1
+                assert (shift > 0.005) if letter == "F" else (shift < -0.005), (name, k, shift)
         assert 0 <= by[name]["fraction"] <= by[name]["rule_fraction"] <= 1
-    assert by["FS"]["rule_figures"] == ["nmos_short_wide_ion_a", "pmos_short_wide_ion_a"]
+    assert by["FS"]["rule_figures"] == [f"{d}_{g}_ion_a" for g in ("short_wide", "short_narrow")
+                                        for d in ("nmos", "pmos")]
     assert cs["k"] == max(cs["k_total"], cs["k_skew"])
 
 
@@ -238,11 +242,14 @@ def test_committed_corners_hold_their_values():
             y = mean[key] + std[key] * sum(row[j] * x for row, x in zip(cs["loadings"], c["x"]))
             assert c["figures"][key] == pytest.approx(y, rel=1e-9, abs=1e-15), (c["name"], key)
         label = ""
+        tt = dict(zip(FIGURE_KEYS, cs["nominal"]))     # the labels' base: tt's devices
         for dev in ("nmos", "pmos"):
-            k = f"{dev}_short_wide_ion_a"
-            shift = c["figures"][k] / mean[k] - 1
-            label += "F" if shift > 0.005 else "S" if shift < -0.005 else "T"
-        assert label == c["name"], (c["name"], label)
+            shifts = [c["figures"][f"{dev}_{g}_ion_a"] / tt[f"{dev}_{g}_ion_a"] - 1
+                      for g in ("short_wide", "short_narrow")]
+            label += ("F" if all(x > 0.005 for x in shifts) else
+                      "S" if all(x < -0.005 for x in shifts) else "T")
+        assert label == c["label"], (c["name"], label)
+        assert c["name"] == "TT" or label == c["name"], (c["name"], label)
 
 
 def test_committed_fit_plays_back_the_committed_corners():

@@ -54,7 +54,7 @@ def _corners(rep: dict) -> list[str]:
              f"PMOS {_pct(sh.get('pmos', NAN))}" for name, sh in shifts.items() if name != "TT"]
     return [f"k = {p.get('k', '?')} (k_total {p.get('k_total', '?')}, "
             f"k_skew {p.get('k_skew', '?')})",
-            "corners (label, short/wide ION vs the dies' mean): " + ("; ".join(parts) or "n/a")]
+            "corners (label, short/wide ION vs tt's devices): " + ("; ".join(parts) or "n/a")]
 
 
 def _worst(infos: dict) -> str:

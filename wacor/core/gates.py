@@ -28,7 +28,7 @@ CAP_REL_TOL = 0.05               # input pin capacitance vs an independent run: 
 # Off-grid points are interpolated by the STA tool between the kit's 7x7 grid points.
 # Measured (issues #2 and #5, default job): for the x8 inverter, bilinear
 # interpolation of our own tables misses the direct runs by up to 7.5 % (epSS) ...
-# 9.6 % (epFS; tt 8.2 %) at the mid-cell point of slew 0.28..0.65 ns, load
+# 9.4 % (epFS; tt 8.2 %) at the mid-cell point of slew 0.28..0.65 ns, load
 # 0.08..0.29 pF (its delay there is not linear in input slew), while OpenSTA equals
 # that interpolation to < 0.1 %: the error is the kit grid's, not the
 # characterisation's. Every nand3_1 point stays within the point bound. So one figure for one class of arcs, the x8 inverters: twice the point
@@ -211,6 +211,13 @@ def derate_ratio(ratio: float, derate: float, kind: str, where: str) -> GateResu
 
 # --- corner order at cell level (issue #5) ------------------------------------------
 ORDER_MIN_TT_DELAY_NS = 0.005    # points where the tt delay exceeds 5 ps are compared
+# ... and where tt's output transition is at least the input transition (ratio 1):
+# there the delay is set by the drive. At slower inputs the delay is the time the ramp
+# takes to reach the switching threshold, which a change of the NMOS/PMOS ratio moves
+# either way, whatever the label (measured on a hold-out run, seed 2, 50 dies: epSS,
+# NMOS -8 % and PMOS -5 %, gave inv_8 cell_rise 6.9 % EARLIER than tt at slew 1.5 ns,
+# load 0.5 fF, where tt's output transition is 0.13 ns).
+ORDER_MIN_TRANSITION_RATIO = 1.0
 ORDER_MARGIN = 0.0               # (ep - tt) / tt must lie strictly on the expected side
 
 

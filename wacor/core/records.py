@@ -91,6 +91,7 @@ class CornerSet:
     k_total: int = 0          # components for the threshold of the total variance
     k_skew: int = 0           # ... of the NMOS - PMOS short/wide ION variance
     skew_explained_variance: list[float] = field(default_factory=list)  # per component
+    nominal: list[float] = field(default_factory=list)  # tt's device figures: the labels' base
 
 
 @dataclass

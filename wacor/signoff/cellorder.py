@@ -1,6 +1,6 @@
 """Labels mean what they say at cell level: each corner's delays against tt's.
 
-A corner's label comes from its devices' short/wide ION (wacor.corners); this check
+A corner's label comes from its devices' short ION against tt's (wacor.stats.corners); this check
 reads the Liberty files the run wrote and asks whether the cells agree. For each arc
 and each delay table (cell_rise, cell_fall), at every grid point where the tt delay
 exceeds gates.ORDER_MIN_TT_DELAY_NS (5 ps), the corner's delay must lie on its
@@ -15,6 +15,11 @@ up through the PMOS (cell_rise) and down through the NMOS (cell_fall). A
 positive_unate or non_unate arc passes through more than one stage, so each edge
 has both devices in it: the skews (FS, SF) are not checked on such arcs, SS and FF
 are. A table is one GateResult at its least-margin point (gates.corner_order).
+
+Only points whose delay the drive sets are compared: tt's output transition at least
+the input transition (gates.ORDER_MIN_TRANSITION_RATIO; at slower inputs the delay is
+the ramp's time to the switching threshold, which an NMOS/PMOS ratio change moves
+either way whatever the label: measured reason in gates.py).
 
 A mislabelled skew (epFS's models written under epSF) is caught here by values: its
 delays move the other way on both edges of every inverting arc.
@@ -43,7 +48,14 @@ def expected_sign(label: str, table: str, timing_sense: str) -> int | None:
     return _LETTER.get(label[_DRIVER[table]])
 
 
-def _table_check(ep: Table2D, tt: Table2D, expect: int, where: str) -> gates.GateResult | None:
+def drive_set(tt_transition_ns: float, slew_ns: float) -> bool:
+    """A point whose delay the drive sets: tt's output transition at least
+    gates.ORDER_MIN_TRANSITION_RATIO times the input transition (see gates.py)."""
+    return tt_transition_ns >= gates.ORDER_MIN_TRANSITION_RATIO * slew_ns
+
+
+def _table_check(ep: Table2D, tt: Table2D, tt_tr: Table2D, expect: int, where: str
+                 ) -> gates.GateResult | None:
     if ep.index_1 != tt.index_1 or ep.index_2 != tt.index_2:
         return gates.GateResult("corner_order", f"{where}: grids differ from tt's",
                                 float("nan"), gates.ORDER_MARGIN, False)
@@ -51,7 +63,7 @@ def _table_check(ep: Table2D, tt: Table2D, expect: int, where: str) -> gates.Gat
     for i, s in enumerate(tt.index_1):
         for j, c in enumerate(tt.index_2):
             t = tt.values[i][j]
-            if not t > gates.ORDER_MIN_TT_DELAY_NS:
+            if not (t > gates.ORDER_MIN_TT_DELAY_NS and drive_set(tt_tr.values[i][j], s)):
                 continue
             g = gates.corner_order(ep.values[i][j], t, expect,
                                    f"{where} at slew {s:g}, load {c:g} "
@@ -82,8 +94,9 @@ def check_order(label: str, corner: str, ep_cells: list[CellChar], tt_cells: lis
                 side = "later" if expect > 0 else "earlier"
                 where = (f"{corner} ({label}) {cell.name.split('__')[-1]} "
                          f"{a.related_pin}->{a.pin} {table} {side} than tt")
-                g = _table_check(getattr(a, table), getattr(tt_arcs[key], table), expect,
-                                 where)
+                tr = "rise_transition" if table == "cell_rise" else "fall_transition"
+                g = _table_check(getattr(a, table), getattr(tt_arcs[key], table),
+                                 getattr(tt_arcs[key], tr), expect, where)
                 if g is not None:
                     out.append(g)
     return out

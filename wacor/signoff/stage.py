@@ -102,15 +102,17 @@ def check_corners(so: Signoff) -> records.CornerSet:
     so.section("projection", corners.check_projection(cs), {})
     so.section("labels", corners.check_labels(cs),
                {"labels": {c.name: c.label for c in cs.corners}})
-    mean = dict(zip(records.FIGURE_KEYS, cs.mean))
+    base = corners.label_base(cs)
     so.report["pca"] = {
         "k": cs.k, "k_total": cs.k_total, "k_skew": cs.k_skew,
         "explained_variance": cs.explained_variance[:cs.k + 2],
         "fractions": {c.name: c.fraction for c in cs.corners},
         "rule_fractions": {c.name: c.rule_fraction for c in cs.corners},
         "rules": {c.name: c.rule for c in cs.corners},
-        "ion_shifts": {c.name: {d: corners.device_shift(c.figures, mean, d)
-                                for d in records.DEVICES} for c in cs.corners}}
+        "ion_shifts": {c.name: {d: corners.device_shift(c.figures, base, d)
+                                for d in records.DEVICES} for c in cs.corners},
+        "ion_shifts_narrow": {c.name: {d: corners.device_shifts(c.figures, base, d)[1]
+                                       for d in records.DEVICES} for c in cs.corners}}
     return cs
 
 

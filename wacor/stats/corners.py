@@ -15,8 +15,9 @@ Method
    k (`choose_k`) is the larger of k_total, the smallest count whose cumulative share
    of the total variance is >= cfg.variance_threshold (the paper's rule; 1e-12 slack
    for rounding only, see `select_k`), and k_skew, the smallest count that keeps the
-   same share of the variance of the NMOS/PMOS mismatch s = z(NMOS short/wide ION) -
-   z(PMOS short/wide ION) (component j holds lambda_j (c . v_j)^2 of it, `skew_explained`).
+   same share of the variance of the NMOS/PMOS mismatch s = z(NMOS short ION) -
+   z(PMOS short ION), each averaged over short/wide and short/narrow (component j
+   holds lambda_j (c . v_j)^2 of it, `skew_explained`).
    Why: with the kit's statistics NMOS and PMOS share most variance (tox, CD; short/wide
    ION correlate ~0.87), so the mismatch is ~4 % of the total variance and lives in
    components 2, 3, 5 and 7; on the default job's dies k_total = 4 keeps only 56 % of it
@@ -43,10 +44,11 @@ Eq. (4) over a set of figures F: the share of dies with d*y_die < d*y_corner str
 in every figure of F. `Corner.fraction` is always over all 18 figures,
 `Corner.rule_fraction` over the rule's own figures (`rule_figures`).
   FF, SS: the non-origin grid point with the largest Eq. (4) over all 18 figures.
-  FS, SF: among the grid points that MEASURE as the name (their short/wide ION label,
-      below: NMOS and PMOS apart by more than the band, each the named way), the one
-      with the largest Eq. (4) over the pair that sets a cell's relative pull-down /
-      pull-up drive, NMOS and PMOS short/wide ION (SKEW_FIGURES). Over all 18 figures
+  FS, SF: among the grid points that MEASURE as the name (their label, below: NMOS
+      and PMOS short ION apart by more than the band on both short geometries, each
+      the named way), the one with the largest Eq. (4) over the figures that set a
+      cell's relative pull-down / pull-up drive, NMOS and PMOS short/wide and
+      short/narrow ION (SKEW_FIGURES). Over all 18 figures
       a skew bounds no die (fraction 0 at every grid point: NMOS and PMOS share tox
       and CD), and over the pair alone the best point is often not a skew at all
       (PMOS -20 %, NMOS -1 %: it bounds the dies by the PMOS move alone). No grid point
@@ -57,7 +59,7 @@ only, maximise the paper's Eq. (3) single objective F = sum_f w_f d_f z_f at the
 corner, with equal weights on the rule's Eq. (3) figures: the six standardised ION
 figures for FF/SS (cell drive strength), the short/wide ION pair for FS/SF (F is then
 the NMOS-minus-PMOS speed in sigma units). rule = "eq4-tie:eq3 (N points at fraction
-F)" (FF/SS) or "eq4[short_wide ION pair] of M FS points, tie:eq3 (...)". If F also ties
+F)" (FF/SS) or "eq4[short ION, both geometries] of M FS points, tie:eq3 (...)". If F also ties
 (|dF| <= 1e-9) the lexicographically smallest levels tuple (-1 < 0 < 1) wins and the
 rule ends ":lex". TT is the origin (levels 0, x = 0, radius 0, figures = mean, rule
 "origin", fraction = its own FF-sense Eq. 4 share, for reference only); it has no
@@ -66,20 +68,24 @@ CornersError otherwise), since its Liberty is named by the label.
 
 Labels (from a corner's OWN figures, never its name or position)
 ----------------------------------------------------------------
-Per device, r = (ION_short_wide(corner) - ION_short_wide(mean)) / ION_short_wide(mean)
-over the dies' mean (the "nominal" here is CornerSet.mean, so a CornerSet can be
-checked on its own). Letter F if r > +0.5 %, S if r < -0.5 %, T otherwise (within
-+-LABEL_BAND). Label = NMOS letter + PMOS letter, e.g. "FS"; "TT" when both are within
-the band. Short/wide ION is used because it is the figure closest to cell drive
-strength (short channel, no narrow-width effects). A corner named FS may carry
-another label if its devices measure that way (reported, not hidden).
+Per device, r_g = (ION_g(corner) - ION_g(base)) / ION_g(base) for the two short
+geometries the cells' devices resemble (g = short/wide, short/narrow). The base is the
+tt library's own devices (the kit's nominal, CornerSet.nominal): a label says how the
+corner's cells compare with tt's, which is what the cell-level order gate checks
+(wacor.signoff.cellorder). Letter F if every r_g > +0.5 %, S if every r_g < -0.5 %,
+T otherwise. Label = NMOS letter + PMOS letter, e.g. "FS". Why both geometries and
+the nominal (measured on a hold-out run, seed 2, 50 dies, with short/wide ION against
+the dies' mean): the "SF" point moved PMOS short/wide ION +0.8 % against the mean
+(+3.7 % against tt) but PMOS short/narrow -9.0 % against tt, and its cells' rising
+outputs came out later than tt's, not earlier. A corner named FS that measures
+otherwise stops `corners` (require_named_labels).
 `check_labels` recomputes every label and returns one GateResult per corner and
-device (value = r, limit = LABEL_BAND); a swapped skew label shows as a miss whose
-value sits on the wrong side of nominal. It reads the stored figures with the same
-function that made the label, so it guards the file, not the pipeline:
-`check_labels_from(cs, name, simulated)` recomputes the label from figures simulated
-on the corner's FITTED models (wacor.devref on fit/models/ep<label>/models.lib.sp),
-so a mislabelled skew shows from simulation.
+device (value = the shift nearest the band, limit = LABEL_BAND); a swapped skew label
+shows as a miss whose value sits on the wrong side of tt. It reads the stored
+figures with the same function that made the label, so it guards the file, not the
+pipeline: `check_labels_from(cs, name, simulated)` recomputes the label from figures
+simulated on the corner's FITTED models (wacor.signoff.refs.devref on
+fit/models/ep<label>/models.lib.sp), so a mislabelled skew shows from simulation.
 
 Gates that do not just re-read what was stored
 ----------------------------------------------
@@ -119,12 +125,13 @@ EQ3_TIE_TOL = 1e-9         # Eq. (3) objectives closer than this are a tie
 ZERO_VAR_REL_TOL = 1e-9    # a figure whose std is not above this x |mean| did not vary
 EQ3_FIGURES = ("ion_a",)   # the figures Eq. (3) weighs (cell drive strength)
 LABEL_BAND = 0.005         # +-0.5 % of nominal short/wide ION -> letter T
-LABEL_GEOMETRY = "short_wide"
+LABEL_GEOMETRIES = ("short_wide", "short_narrow")   # the geometries the cells' devices are
 LABEL_FIGURE = "ion_a"
 PLOT_GEOMETRY = "short_wide"
 # The figures a skew rule weighs: the pair that sets a cell's relative pull-down /
 # pull-up drive (the label's own figures).
-SKEW_FIGURES = ("nmos_short_wide_ion_a", "pmos_short_wide_ion_a")
+SKEW_FIGURES = ("nmos_short_wide_ion_a", "pmos_short_wide_ion_a",
+                "nmos_short_narrow_ion_a", "pmos_short_narrow_ion_a")
 
 
 class CornersError(BadInput, ValueError):
@@ -215,11 +222,13 @@ def loadings(p: Pca, k: int) -> np.ndarray:
 
 
 def skew_vector() -> np.ndarray:
-    """c with c . z = z(NMOS short/wide ION) - z(PMOS short/wide ION): the standardised
-    NMOS/PMOS drive mismatch that the skew corners are about."""
+    """c with c . z = the NMOS minus the PMOS standardised ION, each averaged over the
+    label geometries (short/wide and short/narrow): the NMOS/PMOS drive mismatch the
+    skew corners are about."""
     c = np.zeros(len(FIGURE_KEYS))
-    c[FIGURE_KEYS.index(SKEW_FIGURES[0])] = 1.0
-    c[FIGURE_KEYS.index(SKEW_FIGURES[1])] = -1.0
+    for g in LABEL_GEOMETRIES:
+        c[FIGURE_KEYS.index(figure_key("nmos", g, LABEL_FIGURE))] = 1.0 / len(LABEL_GEOMETRIES)
+        c[FIGURE_KEYS.index(figure_key("pmos", g, LABEL_FIGURE))] = -1.0 / len(LABEL_GEOMETRIES)
     return c
 
 
@@ -334,22 +343,22 @@ def eq3_objective(corner_z: np.ndarray, d: np.ndarray,
     return np.atleast_2d(corner_z) @ (d * eq3_weights(keys))
 
 
-def grid_labels(corner_y: np.ndarray, mean: np.ndarray) -> np.ndarray:
-    """The label of every grid row (as `label_of`), vectorised."""
+def grid_labels(corner_y: np.ndarray, base: np.ndarray) -> np.ndarray:
+    """The label of every grid row (as `label_of`) against `base`, vectorised."""
     cy = np.atleast_2d(corner_y)
     out = []
     for dev in DEVICES:
-        i = FIGURE_KEYS.index(_ion_key(dev))
-        r = (cy[:, i] - mean[i]) / abs(mean[i])
-        out.append(np.where(r > LABEL_BAND, "F", np.where(r < -LABEL_BAND, "S", "T")))
+        r = np.stack([(cy[:, i] - base[i]) / abs(base[i]) for i in _ion_columns(dev)], axis=1)
+        out.append(np.where(np.all(r > LABEL_BAND, axis=1), "F",
+                            np.where(np.all(r < -LABEL_BAND, axis=1), "S", "T")))
     return np.char.add(out[0], out[1])
 
 
 def choose(name: str, levels: np.ndarray, corner_y: np.ndarray, corner_z: np.ndarray,
-           dies_y: np.ndarray, mean: np.ndarray | None = None) -> tuple[int, float, str]:
+           dies_y: np.ndarray, base: np.ndarray | None = None) -> tuple[int, float, str]:
     """Pick the grid row for a named corner: Eq. (4) over the rule's figures among its
     candidates, ties by Eq. (3), then levels. The origin is never a candidate; a skew
-    rule takes only rows that measure as `name` (needs `mean`, the dies' mean).
+    rule takes only rows that measure as `name` against `base` (the labels' base).
     Returns (row index, Eq. (4) fraction over the rule's figures, rule)."""
     rule = RULES.get(name)
     if rule is None:
@@ -357,16 +366,16 @@ def choose(name: str, levels: np.ndarray, corner_y: np.ndarray, corner_z: np.nda
     cand = np.nonzero(np.any(levels != 0, axis=1))[0]
     what = ""
     if rule.skew:
-        if mean is None:
-            raise CornersError(f"the {name} rule needs the dies' mean to label grid points")
-        cand = cand[grid_labels(corner_y[cand], np.asarray(mean)) == name]
-        what = f"eq4[short_wide ION pair] of {len(cand)} {name} points"
+        if base is None:
+            raise CornersError(f"the {name} rule needs the labels' base to label grid points")
+        cand = cand[grid_labels(corner_y[cand], np.asarray(base)) == name]
+        what = f"eq4[short ION, both geometries] of {len(cand)} {name} points"
         if not len(cand):
             raise CornersError(
                 f"no point of the 3^{levels.shape[1]} grid measures as {name} (NMOS and "
-                f"PMOS short/wide ION apart by more than {LABEL_BAND:.1%} each way): the "
-                f"kept components hold too little NMOS/PMOS mismatch; raise "
-                f"variance_threshold")
+                f"PMOS short/wide and short/narrow ION apart by more than {LABEL_BAND:.1%} "
+                f"each way): the kept components hold too little NMOS/PMOS mismatch; "
+                f"raise variance_threshold")
     cols = columns(rule.figures)
     d = direction(name)
     counts = eq4_counts(corner_y[cand][:, cols], dies_y[:, cols], d[cols])
@@ -387,45 +396,67 @@ def choose(name: str, levels: np.ndarray, corner_y: np.ndarray, corner_z: np.nda
 
 
 # --------------------------------------------------------------------- labels
-def _ion_key(dev: str) -> str:
-    return figure_key(dev, LABEL_GEOMETRY, LABEL_FIGURE)
+def _ion_columns(dev: str) -> list[int]:
+    return [FIGURE_KEYS.index(figure_key(dev, g, LABEL_FIGURE)) for g in LABEL_GEOMETRIES]
 
 
-def device_shift(figures: dict[str, float], mean: dict[str, float], dev: str) -> float:
-    """Relative short/wide ION shift of one device against the nominal (mean)."""
-    key = _ion_key(dev)
-    return (figures[key] - mean[key]) / abs(mean[key])
+def label_base(cs: CornerSet) -> dict[str, float]:
+    """What labels are measured against: the tt library's own devices (the kit's
+    nominal, `CornerSet.nominal`), so a label says how the corner's cells compare with
+    tt's; a set without it (made by hand) uses the dies' mean."""
+    return dict(zip(FIGURE_KEYS, cs.nominal or cs.mean))
 
 
-def letter(shift: float) -> str:
-    if shift > LABEL_BAND:
+def device_shifts(figures: dict[str, float], base: dict[str, float], dev: str) -> list[float]:
+    """Relative ION shift of one device on each label geometry against `base`."""
+    keys = [figure_key(dev, g, LABEL_FIGURE) for g in LABEL_GEOMETRIES]
+    return [(figures[k] - base[k]) / abs(base[k]) for k in keys]
+
+
+def device_shift(figures: dict[str, float], base: dict[str, float], dev: str) -> float:
+    """Relative short/wide ION shift of one device against `base` (reports)."""
+    return device_shifts(figures, base, dev)[0]
+
+
+def letter(shifts) -> str:
+    """F when every shift is above +LABEL_BAND, S when every one is below -LABEL_BAND,
+    else T (a float is one shift)."""
+    xs = [shifts] if isinstance(shifts, (int, float)) else list(shifts)
+    if all(x > LABEL_BAND for x in xs):
         return "F"
-    if shift < -LABEL_BAND:
+    if all(x < -LABEL_BAND for x in xs):
         return "S"
     return "T"
 
 
-def label_of(figures: dict[str, float], mean: dict[str, float]) -> str:
-    """Two letters, NMOS first, from the corner's own short/wide ION (module doc)."""
-    return "".join(letter(device_shift(figures, mean, dev)) for dev in DEVICES)
+def label_of(figures: dict[str, float], base: dict[str, float]) -> str:
+    """Two letters, NMOS first, from the corner's own short/wide and short/narrow ION
+    against `base` (module doc)."""
+    return "".join(letter(device_shifts(figures, base, dev)) for dev in DEVICES)
+
+
+def _label_gate(gate: str, where: str, shifts: list[float], given: str) -> gates.GateResult:
+    """value = the shift nearest the band's edge (the weakest evidence), limit = band."""
+    finite = all(isinstance(x, (int, float)) and math.isfinite(x) for x in shifts)
+    weakest = min(shifts, key=abs) if finite else math.nan
+    return gates.GateResult(gate, where, weakest, LABEL_BAND,
+                            finite and letter(shifts) == given)
 
 
 def check_labels(cs: CornerSet) -> list[gates.GateResult]:
     """Recompute every corner's label from its figures; one result per corner+device.
 
-    Never raises on a miss (use gates.require). value = relative ION shift against
-    the set's mean, limit = LABEL_BAND; a miss means the stored letter disagrees with
-    the side of nominal the value is on.
+    Never raises on a miss (use gates.require). value = the device's ION shift nearest
+    the band (label geometries, against `label_base`), limit = LABEL_BAND; a miss
+    means the stored letter disagrees with the side of tt the shifts are on.
     """
-    mean = dict(zip(FIGURE_KEYS, cs.mean))
+    base = label_base(cs)
     out = []
     for c in cs.corners:
         for i, dev in enumerate(DEVICES):
-            shift = device_shift(c.figures, mean, dev)
             given = c.label[i] if len(c.label) == 2 else "?"
-            out.append(gates.GateResult("label", f"{c.name} {dev} (labelled {given})",
-                                        shift, LABEL_BAND,
-                                        math.isfinite(shift) and letter(shift) == given))
+            out.append(_label_gate("label", f"{c.name} {dev} (labelled {given})",
+                                   device_shifts(c.figures, base, dev), given))
     return out
 
 
@@ -433,8 +464,7 @@ def check_labels_from(cs: CornerSet, name: str,
                       simulated_figures: dict[str, float]) -> list[gates.GateResult]:
     """The label of corner `name` recomputed from figures SIMULATED on its fitted
     models (e.g. devref.figures on fit/models/ep<label>/models.lib.sp) against the
-    set's mean; one result per device (value = relative short/wide ION shift,
-    limit = LABEL_BAND), ok when the letter equals the stored one.
+    labels' base; one result per device, ok when the letter equals the stored one.
 
     Unlike `check_labels` this does not read the stored figures, so a stored label
     that agrees with wrong stored figures (a mislabelled skew) still shows here.
@@ -443,18 +473,19 @@ def check_labels_from(cs: CornerSet, name: str,
     if name not in by:
         raise CornersError(f"no corner {name!r} in the corner set")
     c = by[name]
-    mean = dict(zip(FIGURE_KEYS, cs.mean))
+    base = label_base(cs)
     out = []
     for i, dev in enumerate(DEVICES):
         given = c.label[i] if len(c.label) == 2 else "?"
-        key = _ion_key(dev)
-        v = simulated_figures.get(key, math.nan)
-        shift = ((v - mean[key]) / abs(mean[key])
-                 if isinstance(v, (int, float)) and math.isfinite(v) else math.nan)
-        out.append(gates.GateResult("label_simulated",
-                                    f"{name} {dev} (labelled {given}, from simulation)",
-                                    shift, LABEL_BAND,
-                                    math.isfinite(shift) and letter(shift) == given))
+        shifts = []
+        for g in LABEL_GEOMETRIES:
+            k = figure_key(dev, g, LABEL_FIGURE)
+            v = simulated_figures.get(k, math.nan)
+            ok = isinstance(v, (int, float)) and math.isfinite(v)
+            shifts.append((v - base[k]) / abs(base[k]) if ok else math.nan)
+        out.append(_label_gate("label_simulated",
+                               f"{name} {dev} (labelled {given}, from simulation)",
+                               shifts, given))
     return out
 
 
@@ -501,8 +532,10 @@ def check_projection(cs: CornerSet) -> list[gates.GateResult]:
 
 
 # ---------------------------------------------------------------------- build
-def build(y: np.ndarray, threshold: float) -> CornerSet:
-    """All of the stage but file I/O: figures (n, 18) -> CornerSet (gates applied)."""
+def build(y: np.ndarray, threshold: float, nominal: Sequence[float] | None = None) -> CornerSet:
+    """All of the stage but file I/O: figures (n, 18) -> CornerSet (gates applied).
+    nominal: the tt library's device figures (FIGURE_KEYS order), the labels' base;
+    None: the dies' mean."""
     p = pca(y)
     k, k_total, k_skew = choose_k(p, threshold)
     load = loadings(p, k)
@@ -510,7 +543,8 @@ def build(y: np.ndarray, threshold: float) -> CornerSet:
     xs = scale_levels(levels)
     zs = to_standardised(xs, load)
     ys = p.mean + p.std * zs
-    mean_d = dict(zip(FIGURE_KEYS, p.mean.tolist()))
+    base = np.asarray(nominal if nominal is not None else p.mean, dtype=float)
+    base_d = dict(zip(FIGURE_KEYS, base.tolist()))
 
     def make(name: str, i: int | None, rule_frac: float, rule: str) -> Corner:
         if i is None:
@@ -519,7 +553,7 @@ def build(y: np.ndarray, threshold: float) -> CornerSet:
             lv, x, fy = levels[i].tolist(), xs[i].tolist(), ys[i]
         figs = dict(zip(FIGURE_KEYS, (float(v) for v in fy)))
         d = direction("FF" if name == "TT" else name)
-        return Corner(name=name, label=label_of(figs, mean_d), levels=[int(v) for v in lv],
+        return Corner(name=name, label=label_of(figs, base_d), levels=[int(v) for v in lv],
                       x=[float(v) for v in x], radius=math.sqrt(sum(v * v for v in x)),
                       figures=figs, fraction=float(eq4_fraction(fy, y, d)[0]), rule=rule,
                       rule_fraction=rule_frac,
@@ -528,11 +562,12 @@ def build(y: np.ndarray, threshold: float) -> CornerSet:
     corners = [make("TT", None, 0.0, "origin")]
     corners[0].rule_fraction = corners[0].fraction
     for name in SKEWED:
-        i, frac, rule = choose(name, levels, ys, zs, y, p.mean)
+        i, frac, rule = choose(name, levels, ys, zs, y, base)
         corners.append(make(name, i, frac, rule))
     cs = CornerSet(k=k, explained_variance=[float(v) for v in p.explained], corners=corners,
                    mean=p.mean.tolist(), std=p.std.tolist(), loadings=load.tolist(),
                    k_total=k_total, k_skew=k_skew,
+                   nominal=[float(v) for v in nominal] if nominal is not None else [],
                    skew_explained_variance=[float(v) for v in skew_explained(p)])
     gates.require(check_radii(cs))
     gates.require(check_projection(cs))
@@ -544,14 +579,17 @@ def build(y: np.ndarray, threshold: float) -> CornerSet:
 def require_named_labels(cs: CornerSet) -> None:
     """Every equal-probability corner must measure as its name (its Liberty is named by
     the label): a named error, never a characterised mislabel."""
-    mean = dict(zip(FIGURE_KEYS, cs.mean))
+    base = label_base(cs)
     for c in cs.corners:
         if c.name != "TT" and c.label != c.name:
+            shown_ = "; ".join(f"{dev} " + ", ".join(
+                f"{g} {v:+.2%}" for g, v in zip(LABEL_GEOMETRIES,
+                                                device_shifts(c.figures, base, dev)))
+                for dev in DEVICES)
             raise CornersError(
                 f"corner {c.name} (grid point {c.levels}, rule {c.rule}) measures as "
-                f"{c.label}: short/wide ION NMOS {device_shift(c.figures, mean, 'nmos'):+.2%}"
-                f", PMOS {device_shift(c.figures, mean, 'pmos'):+.2%} against the dies' "
-                f"mean (band +-{LABEL_BAND:.1%}); it is not characterised")
+                f"{c.label}: ION {shown_} against tt (band +-{LABEL_BAND:.1%}); it is "
+                f"not characterised")
 
 
 # ------------------------------------------------------------------ the stage
@@ -567,7 +605,7 @@ def run(cfg, run_dir: Path) -> CornerSet:
     except CornersError as exc:   # the file reads but its figures cannot be used
         raise CornersError(f"{shown(mc_path)}: {exc}; rerun "
                            f"`wacor mc --force --run {shown(run_dir)}`") from None
-    cs = build(y, cfg.variance_threshold)
+    cs = build(y, cfg.variance_threshold, [mc.nominal[k] for k in FIGURE_KEYS])
     out = run_dir / "corners"
     out.mkdir(parents=True, exist_ok=True)
     from wacor.stats.corners_report import notes, plot, variance_table

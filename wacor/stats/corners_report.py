@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from wacor.core.records import FIGURE_KEYS, CornerSet, figure_key
-from wacor.stats.corners import (PLOT_GEOMETRY, device_shift, grid_levels, scale_levels,
-                                 to_figures)
+from wacor.stats.corners import (PLOT_GEOMETRY, device_shifts, grid_levels, label_base,
+                                 scale_levels, to_figures)
 
 
 def _ellipse(a: np.ndarray, b: np.ndarray, nsig: float = 3.0, n: int = 200) -> np.ndarray:
@@ -97,15 +97,15 @@ def variance_table(cs: CornerSet, threshold: float) -> str:
         cum_s += sk
         lines.append(f"{j + 1:>4} {e:>10.4f} {cum:>11.4f} {sk:>11.4f} {cum_s:>10.4f}  "
                      f"{'*' if j < cs.k else ''}")
-    mean = dict(zip(FIGURE_KEYS, cs.mean))
-    lines += ["", "corners (ION shifts: short_wide, relative to the dies' mean; Eq. (4) "
-              "fraction over all 18 figures and over the rule's figures)",
-              f"{'name':<4} {'label':<5} {'eq4 all':>8} {'eq4 rule':>8} {'nmos_ion':>9} "
-              f"{'pmos_ion':>9}  levels  rule"]
+    base = label_base(cs)
+    lines += ["", "corners (ION shifts against tt's devices, short/wide and short/narrow; "
+              "Eq. (4) fraction over all 18 figures and over the rule's figures)",
+              f"{'name':<4} {'label':<5} {'eq4 all':>8} {'eq4 rule':>8} {'nmos sw/sn':>16} "
+              f"{'pmos sw/sn':>16}  levels  rule"]
     for c in cs.corners:
+        n, pm = (device_shifts(c.figures, base, d) for d in ("nmos", "pmos"))
         lines.append(f"{c.name:<4} {c.label:<5} {c.fraction:>8.3f} {c.rule_fraction:>8.3f} "
-                     f"{device_shift(c.figures, mean, 'nmos'):>+9.2%} "
-                     f"{device_shift(c.figures, mean, 'pmos'):>+9.2%}  "
+                     f"{n[0]:>+8.2%}/{n[1]:>+7.2%} {pm[0]:>+8.2%}/{pm[1]:>+7.2%}  "
                      f"{c.levels}  {c.rule}")
     extra = notes(cs)
     if extra:

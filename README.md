@@ -108,34 +108,44 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
 - **Corners.** The 18 figures are standardised; PCA of their correlation matrix.
   k is the larger of the count that keeps 90 % of the total variance (the paper's
   rule) and the count that keeps 90 % of the variance of the NMOS/PMOS mismatch
-  z(NMOS short/wide ION) − z(PMOS short/wide ION). Why: with the kit's statistics
-  NMOS and PMOS share most variance (tox, CD; short/wide ION correlate 0.87), so the
-  mismatch is ~4 % of the total and sits in components 2, 3, 5 and 7; the default
-  job's 4 components keep only 56 % of it, and for seeds 2, 4 and 5 no point of that
-  3^4 grid moved NMOS and PMOS apart at all. On every seed tried (1–5, 50/100/200
-  dies) k is then 5–7 (the paper kept seven). The 3^k grid, non-zero levels scaled
-  to (9/u)^1/2: radius 3 in σ units.
+  (NMOS minus PMOS standardised short ION, each the mean of short/wide and
+  short/narrow). Why: with the kit's statistics NMOS and PMOS share most variance
+  (tox, CD; short/wide ION correlate 0.87), so the mismatch is a few % of the total
+  and sits in later components; with 90 % of the total variance (4 components) no point
+  of the 3^4 grid moved NMOS and PMOS apart at all for seeds 2, 4 and 5. On every seed
+  tried (1–5, 50/100/200 dies) k is then 5–6 (the paper kept seven). The 3^k grid,
+  non-zero levels scaled to (9/u)^1/2: radius 3 in σ units.
   FF and SS: Eq. (4)'s joint cumulative proportion over all 18 figures; ties by
   Eq. (3) with equal weights on the six standardised ION figures, then
-  lexicographically. FS and SF: among the grid points that measure as the name
-  (NMOS and PMOS short/wide ION apart by more than ±0.5 % each, the named way), the one
-  with the largest Eq. (4) proportion over the pair that sets a cell's relative
-  pull-down/pull-up drive, NMOS and PMOS short/wide ION; ties by Eq. (3) on that pair
-  (NMOS minus PMOS speed). Over all 18 figures a skew bounds no die (0 at every grid
-  point), and over the pair alone the best point is often no skew (PMOS −20 %, NMOS
-  −1 %), which is why the candidates are the skew points. No grid point measuring
-  as the name, or a named corner that measures otherwise: `corners` stops with a
-  named error; nothing mislabelled is characterised. Each corner records both Eq. (4)
-  fractions (18 figures and the rule's figures) and the rule that decided. Labels
-  come from each corner's own short/wide ION against the dies' mean (±0.5 % band),
-  NMOS first, and are checked again from figures simulated on the fitted models
-  (`labels_simulated`) and at cell level (below).
-- **Labels at cell level** (`wacor/signoff/cellorder.py`, section `corner_order`): for every arc
-  and delay table, at every grid point where tt's delay exceeds 5 ps, epSS must be
-  later than tt and epFF earlier on both output edges; epFS later on the PMOS-driven
-  edge (rising output of these inverting cells) and earlier on the NMOS-driven one;
-  epSF the reverse. A skew is not checked on a non-inverting arc (both devices in
-  each edge).
+  lexicographically. FS and SF: among the grid points that measure as the name, the
+  one with the largest Eq. (4) proportion over the figures that set a cell's relative
+  pull-down/pull-up drive, NMOS and PMOS short/wide and short/narrow ION; ties by
+  Eq. (3) on those four (NMOS minus PMOS speed). Over all 18 figures a skew bounds no
+  die (0 at every grid point), and over the ION figures alone the best point is often
+  no skew (PMOS −20 %, NMOS −1 %), which is why the candidates are the skew points. No
+  grid point measuring as the name, or a named corner that measures otherwise:
+  `corners` stops with a named error; nothing mislabelled is characterised. Each corner
+  records both Eq. (4) fractions (18 figures and the rule's figures) and the rule that
+  decided.
+  Labels: per device, F when its ION on both short geometries (short/wide and
+  short/narrow, the geometries the cells' devices resemble) is above tt's devices (the
+  kit's nominal, which the tt library is characterised with) by more than 0.5 %, S
+  when both are below by more than 0.5 %, T otherwise; NMOS first. Why both geometries
+  and tt (measured on a hold-out run, seed 2, 50 dies, with short/wide ION against the
+  dies' mean): that job's "SF" point moved PMOS short/wide ION +0.8 % but short/narrow
+  −9.0 % against tt, and its cells' rising outputs were later than tt's. Labels are
+  checked again from figures simulated on the fitted models (`labels_simulated`) and
+  at cell level (below).
+- **Labels at cell level** (`wacor/signoff/cellorder.py`, section `corner_order`): for
+  every arc and delay table, at every grid point where tt's delay exceeds 5 ps and
+  the drive sets the delay (tt's output transition at least the input transition),
+  epSS must be later than tt and epFF earlier on both output edges; epFS later on the
+  PMOS-driven edge (rising output of these inverting cells) and earlier on the
+  NMOS-driven one; epSF the reverse. A skew is not checked on a non-inverting arc (both
+  devices in each edge). Why only drive-set points (measured, the same hold-out run):
+  with a slower input the delay is the ramp's time to the switching threshold, which a
+  change of the NMOS/PMOS ratio moves either way: its epSS (NMOS −8 %, PMOS −5 %)
+  gave inv_8 cell_rise 6.9 % earlier than tt at slew 1.5 ns, load 0.5 fF.
 - **Fit.** vth0, u0, a0, dvt0, pclm, lint, k3, b0, wint, shifted in every bin of the
   card (relative for u0, a0, pclm; additive otherwise), `scipy.optimize.least_squares`
   with the finite-difference Jacobian run as one batch in one ngspice process. Gate:
@@ -230,34 +240,35 @@ were defined lost its `set_load`. Sign-off also times each corner alone and requ
 ## Measured (default job)
 
 See `samples/report.md` for the full sign-off report and `samples/variance.txt` for the PCA.
-- PCA: k_total = 4 (cumulative explained variance 0.449, 0.748, 0.889, 0.957), k_skew = 7
-  (the NMOS/PMOS mismatch: 0.43, 0.56, 0.56, 0.56, 0.78, 0.78, 0.98 kept) -> k = 7;
-  every corner at radius 3 (|r − 3| < 1e-12), also when projected back from its figures.
-- Corners (short/wide ION vs the dies' mean; Eq. (4) over 18 figures / over the rule's):
-  SS −8.5 % / −14.2 % (0.41 / 0.41), FF +9.6 % / +13.9 % (0.38 / 0.38),
-  FS +4.1 % / −9.1 % (0.00 / 0.59), SF −4.1 % / +9.1 % (0.00 / 0.60).
+- PCA: k_total = 4 (cumulative explained variance 0.449, 0.748, 0.889, 0.957), k_skew = 5
+  -> k = 5; every corner at radius 3 (|r − 3| < 1e-12), also when projected back from
+  its figures.
+- Corners (ION against tt's devices, short/wide / short/narrow; Eq. (4) over 18
+  figures / over the rule's): SS NMOS −8.4 % / −24.3 %, PMOS −13.0 % / −26.5 % (0.41 /
+  0.41); FF +9.7 % / +20.9 %, +15.6 % / +19.9 % (0.38 / 0.38); FS +4.0 % / +7.4 %,
+  −4.4 % / −10.0 % (0.00 / 0.35); SF −2.3 % / −15.2 %, +9.6 % / +7.6 % (0.00 / 0.40).
 - Playback, worst of the gate (fit evaluator = independent deck): epSS 0.024, epFF 0.027,
-  epFS 0.041, epSF 0.002.
-- Labels at cell level: 32 delay tables, every point with tt delay > 5 ps on the label's
-  side; least margin 2.3 % (epFS inv_8 cell_rise at the smallest load).
+  epFS 0.012, epSF 0.030.
+- Labels at cell level: 32 delay tables, every drive-set point with tt delay > 5 ps on
+  the label's side; least margin 4.4 %. Hold-out jobs (seed 2 / 50 dies, seed 4 / 100,
+  seed 5 / 50) pass the whole sign-off too.
 - Median |error| against the kit's tt tables: our tt 6.6 % (extracted), 15.9 % (plain);
   the kit's combined tt 8.5 % and 9.2 %.
-- Every Liberty vs the independent reference at grid points: worst 4e-4 of the bound.
+- Every Liberty vs the independent reference at grid points: worst 4.2e-4 of the bound.
 - Off-grid, worst point as a share of the brief's max(5 %, 2 ps): nand3_1 0.67 (tt),
-  0.63 (epSS), 0.78 (epFF), 0.71 (epFS), 0.71 (epSF); inv_8 1.64, 1.49, 1.84, 1.92, 1.42
+  0.63 (epSS), 0.78 (epFF), 0.69 (epFS), 0.74 (epSF); inv_8 1.64, 1.49, 1.84, 1.89, 1.45
   (the x8-inverter class bound is 2; `NOT_YET_MET.md`).
 - Routed path (report_dcalc vs ngspice, worst delay / slew; write_path_spice arrival):
   tt 2.6 % / 3.9 %, +6.4 %; epSS 2.1 % / 2.9 %, +6.9 %; epFF 5.5 % / 4.3 % (within
-  2 ps), +6.3 %; epFS 4.2 % / 4.5 %, +5.9 %; epSF 2.3 % / 3.2 %, +6.9 %. SDF read back
-  with no warning at every corner; derated setup slack 2.85–3.25 ns, hold 1.57–1.89 ns.
+  2 ps), +6.3 %; epFS 2.8 % / 4.4 %, +6.0 %; epSF 2.8 % / 3.6 %, +7.0 %. SDF read back
+  with no warning at every corner; derated setup slack 2.86–3.25 ns, hold 1.57–1.89 ns.
 - Multi-corner session: worst setup slack 2.855 ns at epSS, worst hold 1.574 ns at epFF,
   each corner equal to its single-corner run.
-- Wall times (a fresh default job on 6 cores): mc 2.8 s, corners 0.8 s, fit 14.9 s
-  (four corners in parallel), char 46.5 s (8 model/netlist sets x 2 cells x 7x7),
-  liberty 0.1 s, signoff 101 s (the routed path about 15 s a corner); the whole job
-  2 min 47 s, byte-identical Liberty to an earlier run with the same seed. CI
-  (`bash .ci/run`) on 2 cores of a clean clone, empty HOME: 7 min 10 s (pipeline on
-  CI's sample 4.6 min, 663 tests).
+- Wall times (the default job on 8 cores): mc 3.5 s, corners 1.0 s, fit 15.0 s (four
+  corners in parallel), char 47.8 s (8 model/netlist sets x 2 cells x 7x7), liberty
+  0.2 s, signoff 142 s (the routed path about 17 s a corner); the whole job 3 min 30 s.
+  Two runs with the same seed write byte-identical cells.json and Liberty. CI
+  (`bash .ci/run`) on 2 cores of a clean clone, empty HOME: see the last closing note.
 
 ## Layout
 

@@ -54,6 +54,7 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.core.gates.DERATE_RATIO_TOL` | `gates.derate_ratio` (early and late, with the spec's derates) | 1e-3 | absolute, both sides | test_limits `test_derate_ratio_gate_with_the_spec_derates`; test_gates `test_derate_ratio_both_sides` |
 | `wacor.core.gates.ORDER_MARGIN` | `gates.corner_order`, strictly `>` | 0.0 | one side | test_cellorder `test_order_gate_just_inside_and_just_past` |
 | `wacor.core.gates.ORDER_MIN_TT_DELAY_NS` | `cellorder`: the points compared (`tt > 5 ps`) | 0.005 | one side (a floor) | test_cellorder `test_points_at_or_below_5ps_are_not_compared` |
+| `wacor.core.gates.ORDER_MIN_TRANSITION_RATIO` | `cellorder.drive_set`: the points compared (tt's output transition ≥ it × the input slew) | 1.0 | relative, one side (a floor) | test_cellorder `test_only_points_whose_delay_the_drive_sets_are_compared` |
 | `gates.zero_count` | no Warning/Error lines, no violators | 0 (a count) | one side | test_gates `test_zero_count` |
 
 ## Statistics (`wacor/stats`)

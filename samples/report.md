@@ -38,17 +38,17 @@ Overall: **PASS**
 
 ## Corners
 
-k = 7 (k_total 4 for the total variance, k_skew 7 for the NMOS/PMOS short/wide ION mismatch); explained variance (first components): 0.449, 0.300, 0.140, 0.068, 0.022, 0.008, 0.006, 0.003, 0.002
+k = 5 (k_total 4 for the total variance, k_skew 5 for the NMOS/PMOS short/wide ION mismatch); explained variance (first components): 0.449, 0.300, 0.140, 0.068, 0.022, 0.008, 0.006
 
 | corner | label | radius | NMOS ION | PMOS ION | Eq. 4 (18 figures) | Eq. 4 (rule's figures) | rule |
 |---|---|---|---|---|---|---|---|
-| TT | TT | 0.000000000000 | +0.00 % | +0.00 % | 0.040 | 0.040 | origin |
-| SS | SS | 3.000000000000 | -8.54 % | -14.23 % | 0.410 | 0.410 | eq4 |
-| FF | FF | 3.000000000000 | +9.59 % | +13.92 % | 0.380 | 0.380 | eq4-tie:eq3 (2 points at fraction 0.38) |
-| FS | FS | 3.000000000000 | +4.07 % | -9.09 % | 0.000 | 0.590 | eq4[short_wide ION pair] of 145 FS points |
-| SF | SF | 3.000000000000 | -4.07 % | +9.09 % | 0.000 | 0.600 | eq4[short_wide ION pair] of 145 SF points |
+| TT | TT | 0.000000000000 | +0.11 % | +1.45 % | 0.040 | 0.040 | origin |
+| SS | SS | 3.000000000000 | -8.44 % | -12.99 % | 0.410 | 0.410 | eq4 |
+| FF | FF | 3.000000000000 | +9.71 % | +15.57 % | 0.380 | 0.380 | eq4-tie:eq3 (2 points at fraction 0.38) |
+| FS | FS | 3.000000000000 | +4.02 % | -4.42 % | 0.000 | 0.350 | eq4[short ION, both geometries] of 4 FS points |
+| SF | SF | 3.000000000000 | -2.27 % | +9.61 % | 0.000 | 0.400 | eq4[short ION, both geometries] of 5 SF points |
 
-Labels at cell level: 32 delay tables (points with tt delay > 5 ps), least margin +2.32 % on the label's side of tt, 0 missed.
+Labels at cell level: 32 delay tables (points with tt delay > 5 ps), least margin +4.38 % on the label's side of tt, 0 missed.
 
 ## Playback (fitted corners, fresh ngspice run)
 
@@ -90,43 +90,43 @@ Labels at cell level: 32 delay tables (points with tt delay > 5 ps), least margi
   - pmos_short_narrow_ion_a: -0.01 %
   - pmos_short_narrow_beta: +0.01 %
   - pmos_short_narrow_vt_v: -0.002 mV
-- epFS: worst 0.041 of the gate
+- epFS: worst 0.012 of the gate
   - nmos_long_wide_ion_a: +0.00 %
   - nmos_long_wide_beta: -0.00 %
-  - nmos_long_wide_vt_v: +0.001 mV
-  - nmos_short_wide_ion_a: +0.03 %
-  - nmos_short_wide_beta: -0.04 %
-  - nmos_short_wide_vt_v: +0.014 mV
-  - nmos_short_narrow_ion_a: -0.04 %
-  - nmos_short_narrow_beta: +0.04 %
-  - nmos_short_narrow_vt_v: -0.009 mV
+  - nmos_long_wide_vt_v: -0.000 mV
+  - nmos_short_wide_ion_a: +0.01 %
+  - nmos_short_wide_beta: -0.01 %
+  - nmos_short_wide_vt_v: +0.004 mV
+  - nmos_short_narrow_ion_a: -0.01 %
+  - nmos_short_narrow_beta: +0.01 %
+  - nmos_short_narrow_vt_v: -0.001 mV
+  - pmos_long_wide_ion_a: +0.00 %
+  - pmos_long_wide_beta: -0.00 %
+  - pmos_long_wide_vt_v: -0.001 mV
+  - pmos_short_wide_ion_a: -0.00 %
+  - pmos_short_wide_beta: +0.00 %
+  - pmos_short_wide_vt_v: +0.004 mV
+  - pmos_short_narrow_ion_a: -0.00 %
+  - pmos_short_narrow_beta: +0.00 %
+  - pmos_short_narrow_vt_v: +0.005 mV
+- epSF: worst 0.030 of the gate
+  - nmos_long_wide_ion_a: +0.01 %
+  - nmos_long_wide_beta: -0.03 %
+  - nmos_long_wide_vt_v: +0.029 mV
+  - nmos_short_wide_ion_a: -0.00 %
+  - nmos_short_wide_beta: +0.03 %
+  - nmos_short_wide_vt_v: -0.036 mV
+  - nmos_short_narrow_ion_a: -0.00 %
+  - nmos_short_narrow_beta: +0.00 %
+  - nmos_short_narrow_vt_v: -0.007 mV
   - pmos_long_wide_ion_a: +0.00 %
   - pmos_long_wide_beta: +0.00 %
   - pmos_long_wide_vt_v: +0.000 mV
   - pmos_short_wide_ion_a: +0.00 %
   - pmos_short_wide_beta: -0.00 %
-  - pmos_short_wide_vt_v: +0.001 mV
+  - pmos_short_wide_vt_v: +0.002 mV
   - pmos_short_narrow_ion_a: -0.00 %
   - pmos_short_narrow_beta: +0.00 %
-  - pmos_short_narrow_vt_v: -0.000 mV
-- epSF: worst 0.002 of the gate
-  - nmos_long_wide_ion_a: +0.00 %
-  - nmos_long_wide_beta: -0.00 %
-  - nmos_long_wide_vt_v: +0.002 mV
-  - nmos_short_wide_ion_a: -0.00 %
-  - nmos_short_wide_beta: +0.00 %
-  - nmos_short_wide_vt_v: -0.002 mV
-  - nmos_short_narrow_ion_a: -0.00 %
-  - nmos_short_narrow_beta: +0.00 %
-  - nmos_short_narrow_vt_v: -0.000 mV
-  - pmos_long_wide_ion_a: +0.00 %
-  - pmos_long_wide_beta: -0.00 %
-  - pmos_long_wide_vt_v: -0.000 mV
-  - pmos_short_wide_ion_a: -0.00 %
-  - pmos_short_wide_beta: +0.00 %
-  - pmos_short_wide_vt_v: +0.000 mV
-  - pmos_short_narrow_ion_a: -0.00 %
-  - pmos_short_narrow_beta: -0.00 %
   - pmos_short_narrow_vt_v: +0.001 mV
 
 The `tt` library uses the nominal models (statistical parameters at their means, no fit); against the dies' mean figures (the TT corner) they differ by:
@@ -134,8 +134,8 @@ The `tt` library uses the nominal models (statistical parameters at their means,
 - pmos: worst pmos_short_wide_vt_v +4.99 mV (information, not a gate)
 - epSS, independent deck (wacor/signoff/refs/devref.py): worst 0.024 of the gate
 - epFF, independent deck (wacor/signoff/refs/devref.py): worst 0.027 of the gate
-- epFS, independent deck (wacor/signoff/refs/devref.py): worst 0.041 of the gate
-- epSF, independent deck (wacor/signoff/refs/devref.py): worst 0.002 of the gate
+- epFS, independent deck (wacor/signoff/refs/devref.py): worst 0.012 of the gate
+- epSF, independent deck (wacor/signoff/refs/devref.py): worst 0.030 of the gate
 
 ## Against the kit's tt tables
 
@@ -208,7 +208,7 @@ path check, corner tt: ok
   path din^->dout^: sta 868.494 ps spice 816.079 ps (+6.42 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.17 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 1.78 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 3.74 s, spice_arcs_lumped 3.88 s, spice_path 8.99 s, sdf_readback 0.07 s, total 19.00 s
+  timings: pnr_wall 1.87 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 1.32 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 3.33 s, spice_arcs_lumped 3.77 s, spice_path 6.43 s, sdf_readback 0.07 s, total 15.56 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -246,7 +246,7 @@ path check, corner epSS: ok
   path din^->dout^: sta 1090.012 ps spice 1020.025 ps (+6.86 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.02 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.66 s, or_extract 0.01 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.23 s, spice_arcs_lumped 3.92 s, spice_path 8.99 s, sdf_readback 0.07 s, total 19.37 s
+  timings: pnr_wall 1.92 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.57 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.69 s, spice_arcs_lumped 3.88 s, spice_path 7.76 s, sdf_readback 0.07 s, total 17.41 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -284,7 +284,7 @@ path check, corner epFF: ok
   path din^->dout^: sta 710.157 ps spice 667.959 ps (+6.32 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.02 s, or_read 0.10 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.68 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.64 s, spice_arcs_lumped 3.86 s, spice_path 7.81 s, sdf_readback 0.07 s, total 17.49 s
+  timings: pnr_wall 2.12 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.73 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 4.06 s, spice_arcs_lumped 4.15 s, spice_path 6.89 s, sdf_readback 0.07 s, total 17.39 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -301,78 +301,78 @@ sign-off timing, corner epFF (path6): ok
 
 ## Off-grid (epFS)
 
-16 points, 128 checks; worst 0.958 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [x8 inverter class] (class bound for interpolated points, max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.916 of the allowed error (listed in NOT_YET_MET.md).
+16 points, 128 checks; worst 0.947 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [x8 inverter class] (class bound for interpolated points, max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.895 of the allowed error (listed in NOT_YET_MET.md).
 
 ## Placed-and-routed path (epFS)
 
 ```
 path check, corner epFS: ok
-  u1 (nand3_1) A^->Yv          load  22.982 fF  delay sta  174.900 spice  174.728 ps ( +0.10 %)  slew sta  186.731 spice  188.442 ps ( -0.91 %)  [lumped C: delay -0.50 %]
-  u1 (nand3_1) Av->Y^          load  22.982 fF  delay sta  233.183 spice  233.047 ps ( +0.06 %)  slew sta  243.130 spice  245.008 ps ( -0.77 %)  [lumped C: delay -0.36 %]
-  u2 (inv_8) A^->Yv            load   6.200 fF  delay sta   12.670 spice   13.219 ps ( -4.15 %)  slew sta   37.897 spice   38.261 ps ( -0.95 %)  [lumped C: delay -4.76 %]
-  u2 (inv_8) Av->Y^            load   6.200 fF  delay sta   86.138 spice   87.628 ps ( -1.70 %)  slew sta   43.310 spice   44.395 ps ( -2.44 %)  [lumped C: delay -1.80 %]
-  u3 (nand3_1) A^->Yv          load  24.699 fF  delay sta  166.902 spice  166.749 ps ( +0.09 %)  slew sta  198.934 spice  200.901 ps ( -0.98 %)  [lumped C: delay -0.59 %]
-  u3 (nand3_1) Av->Y^          load  24.699 fF  delay sta  214.853 spice  214.770 ps ( +0.04 %)  slew sta  259.370 spice  261.406 ps ( -0.78 %)  [lumped C: delay -0.47 %]
-  u4 (inv_8) A^->Yv            load   6.005 fF  delay sta   11.424 spice   11.713 ps ( -2.47 %)  slew sta   39.414 spice   39.636 ps ( -0.56 %)  [lumped C: delay -3.07 %]
-  u4 (inv_8) Av->Y^            load   6.005 fF  delay sta   89.083 spice   90.612 ps ( -1.69 %)  slew sta   44.737 spice   45.856 ps ( -2.44 %)  [lumped C: delay -1.77 %]
-  u5 (nand3_1) A^->Yv          load  23.508 fF  delay sta  160.981 spice  160.840 ps ( +0.09 %)  slew sta  190.494 spice  192.209 ps ( -0.89 %)  [lumped C: delay -0.53 %]
-  u5 (nand3_1) Av->Y^          load  23.508 fF  delay sta  207.458 spice  207.367 ps ( +0.04 %)  slew sta  248.194 spice  249.971 ps ( -0.71 %)  [lumped C: delay -0.42 %]
-  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   33.315 spice   34.354 ps ( -3.03 %)  slew sta   51.167 spice   52.625 ps ( -2.77 %)  [lumped C: delay -5.92 %]
-  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  111.167 spice  113.700 ps ( -2.23 %)  slew sta   59.115 spice   61.895 ps ( -4.49 %)  [lumped C: delay -3.17 %]
-  path din^->dout^: sta 796.688 ps spice 752.273 ps (+5.90 %)
+  u1 (nand3_1) A^->Yv          load  23.122 fF  delay sta  180.100 spice  179.929 ps ( +0.10 %)  slew sta  193.226 spice  195.010 ps ( -0.91 %)  [lumped C: delay -0.49 %]
+  u1 (nand3_1) Av->Y^          load  23.122 fF  delay sta  238.511 spice  238.390 ps ( +0.05 %)  slew sta  251.620 spice  253.507 ps ( -0.74 %)  [lumped C: delay -0.36 %]
+  u2 (inv_8) A^->Yv            load   6.217 fF  delay sta   13.277 spice   13.663 ps ( -2.83 %)  slew sta   39.180 spice   39.460 ps ( -0.71 %)  [lumped C: delay -3.41 %]
+  u2 (inv_8) Av->Y^            load   6.217 fF  delay sta   86.844 spice   88.324 ps ( -1.68 %)  slew sta   45.051 spice   46.222 ps ( -2.53 %)  [lumped C: delay -1.77 %]
+  u3 (nand3_1) A^->Yv          load  24.838 fF  delay sta  173.013 spice  172.863 ps ( +0.09 %)  slew sta  205.852 spice  207.832 ps ( -0.95 %)  [lumped C: delay -0.58 %]
+  u3 (nand3_1) Av->Y^          load  24.838 fF  delay sta  221.598 spice  221.531 ps ( +0.03 %)  slew sta  268.340 spice  270.384 ps ( -0.76 %)  [lumped C: delay -0.46 %]
+  u4 (inv_8) A^->Yv            load   6.023 fF  delay sta   12.043 spice   12.138 ps ( -0.78 %)  slew sta   40.739 spice   40.859 ps ( -0.29 %)  [lumped C: delay -1.37 %]
+  u4 (inv_8) Av->Y^            load   6.023 fF  delay sta   89.773 spice   91.250 ps ( -1.62 %)  slew sta   46.518 spice   47.696 ps ( -2.47 %)  [lumped C: delay -1.70 %]
+  u5 (nand3_1) A^->Yv          load  23.647 fF  delay sta  166.903 spice  166.764 ps ( +0.08 %)  slew sta  197.160 spice  198.886 ps ( -0.87 %)  [lumped C: delay -0.52 %]
+  u5 (nand3_1) Av->Y^          load  23.647 fF  delay sta  213.987 spice  213.910 ps ( +0.04 %)  slew sta  256.831 spice  258.617 ps ( -0.69 %)  [lumped C: delay -0.41 %]
+  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   34.547 spice   35.352 ps ( -2.28 %)  slew sta   53.029 spice   54.367 ps ( -2.46 %)  [lumped C: delay -5.09 %]
+  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  112.813 spice  115.388 ps ( -2.23 %)  slew sta   61.764 spice   64.633 ps ( -4.44 %)  [lumped C: delay -3.15 %]
+  path din^->dout^: sta 816.992 ps spice 770.874 ps (+5.98 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.27 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.94 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.04 s, spice_arcs_lumped 3.82 s, spice_path 7.38 s, sdf_readback 0.07 s, total 17.73 s
+  timings: pnr_wall 2.12 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.76 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.36 s, spice_arcs_lumped 4.30 s, spice_path 7.24 s, sdf_readback 0.07 s, total 18.24 s
 ```
 
 ## Sign-off timing, derated (epFS)
 
-setup slack 3.163 ns, hold slack 1.684 ns, late derate ratio 1.050000, early 0.950000
+setup slack 3.142 ns, hold slack 1.704 ns, late derate ratio 1.050000, early 0.950000
 
 ```
 sign-off timing, corner epFS (path6): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3163.478 ps (din->dout, arrival 1336.522 ps, underated 1296.688 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049987)
-  hold slack 1684.464 ps (din->dout, arrival 1184.464 ps, underated 1220.489 ps; path delay ratio 0.950000)
-  worst slew 0.2706 ns (limit 1.5), worst load 0.0247 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  setup slack 3142.159 ps (din->dout, arrival 1357.841 ps, underated 1316.992 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049992)
+  hold slack 1704.416 ps (din->dout, arrival 1204.415 ps, underated 1241.490 ps; path delay ratio 0.950000)
+  worst slew 0.2799 ns (limit 1.5), worst load 0.02484 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
 ```
 
 ## Off-grid (epSF)
 
-16 points, 128 checks; worst 0.712 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [x8 inverter class] (class bound for interpolated points, max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.423 of the allowed error (listed in NOT_YET_MET.md).
+16 points, 128 checks; worst 0.739 of the allowed error at sky130_fd_sc_hd__nand3_1 A->Y slew_rise slew 0.42862 ns load 0.035408 pF (class bound for interpolated points, max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.449 of the allowed error (listed in NOT_YET_MET.md).
 
 ## Placed-and-routed path (epSF)
 
 ```
 path check, corner epSF: ok
-  u1 (nand3_1) A^->Yv          load  22.872 fF  delay sta  224.783 spice  224.646 ps ( +0.06 %)  slew sta  238.713 spice  240.442 ps ( -0.72 %)  [lumped C: delay -0.40 %]
-  u1 (nand3_1) Av->Y^          load  22.872 fF  delay sta  215.936 spice  215.848 ps ( +0.04 %)  slew sta  229.187 spice  231.095 ps ( -0.83 %)  [lumped C: delay -0.38 %]
-  u2 (inv_8) A^->Yv            load   6.186 fF  delay sta   44.056 spice   44.975 ps ( -2.04 %)  slew sta   37.839 spice   38.346 ps ( -1.32 %)  [lumped C: delay -2.22 %]
-  u2 (inv_8) Av->Y^            load   6.186 fF  delay sta   86.657 spice   87.959 ps ( -1.48 %)  slew sta   53.870 spice   54.636 ps ( -1.40 %)  [lumped C: delay -1.58 %]
-  u3 (nand3_1) A^->Yv          load  24.589 fF  delay sta  220.207 spice  220.109 ps ( +0.04 %)  slew sta  254.575 spice  256.453 ps ( -0.73 %)  [lumped C: delay -0.47 %]
-  u3 (nand3_1) Av->Y^          load  24.589 fF  delay sta  197.441 spice  197.395 ps ( +0.02 %)  slew sta  244.559 spice  246.629 ps ( -0.84 %)  [lumped C: delay -0.48 %]
-  u4 (inv_8) A^->Yv            load   5.992 fF  delay sta   44.751 spice   45.463 ps ( -1.57 %)  slew sta   39.377 spice   39.786 ps ( -1.03 %)  [lumped C: delay -1.72 %]
-  u4 (inv_8) Av->Y^            load   5.992 fF  delay sta   89.467 spice   90.431 ps ( -1.07 %)  slew sta   56.095 spice   56.695 ps ( -1.06 %)  [lumped C: delay -1.15 %]
-  u5 (nand3_1) A^->Yv          load  23.397 fF  delay sta  212.636 spice  212.532 ps ( +0.05 %)  slew sta  243.661 spice  245.299 ps ( -0.67 %)  [lumped C: delay -0.42 %]
-  u5 (nand3_1) Av->Y^          load  23.397 fF  delay sta  190.690 spice  190.638 ps ( +0.03 %)  slew sta  233.984 spice  235.790 ps ( -0.77 %)  [lumped C: delay -0.43 %]
-  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   65.334 spice   66.877 ps ( -2.31 %)  slew sta   50.862 spice   52.563 ps ( -3.24 %)  [lumped C: delay -3.82 %]
-  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  116.918 spice  119.007 ps ( -1.76 %)  slew sta   72.022 spice   74.253 ps ( -3.00 %)  [lumped C: delay -2.63 %]
-  path din^->dout^: sta 958.164 ps spice 896.437 ps (+6.89 %)
+  u1 (nand3_1) A^->Yv          load  22.764 fF  delay sta  220.276 spice  220.135 ps ( +0.06 %)  slew sta  234.310 spice  236.037 ps ( -0.73 %)  [lumped C: delay -0.41 %]
+  u1 (nand3_1) Av->Y^          load  22.764 fF  delay sta  206.532 spice  206.420 ps ( +0.05 %)  slew sta  215.729 spice  217.641 ps ( -0.88 %)  [lumped C: delay -0.40 %]
+  u2 (inv_8) A^->Yv            load   6.172 fF  delay sta   40.711 spice   41.792 ps ( -2.59 %)  slew sta   36.131 spice   36.697 ps ( -1.54 %)  [lumped C: delay -2.78 %]
+  u2 (inv_8) Av->Y^            load   6.172 fF  delay sta   85.245 spice   86.586 ps ( -1.55 %)  slew sta   51.686 spice   52.446 ps ( -1.45 %)  [lumped C: delay -1.65 %]
+  u3 (nand3_1) A^->Yv          load  24.481 fF  delay sta  214.925 spice  214.819 ps ( +0.05 %)  slew sta  249.938 spice  251.815 ps ( -0.75 %)  [lumped C: delay -0.48 %]
+  u3 (nand3_1) Av->Y^          load  24.481 fF  delay sta  186.421 spice  186.350 ps ( +0.04 %)  slew sta  230.252 spice  232.327 ps ( -0.89 %)  [lumped C: delay -0.51 %]
+  u4 (inv_8) A^->Yv            load   5.978 fF  delay sta   41.222 spice   42.164 ps ( -2.23 %)  slew sta   37.581 spice   38.082 ps ( -1.32 %)  [lumped C: delay -2.40 %]
+  u4 (inv_8) Av->Y^            load   5.978 fF  delay sta   88.087 spice   89.136 ps ( -1.18 %)  slew sta   53.827 spice   54.451 ps ( -1.15 %)  [lumped C: delay -1.26 %]
+  u5 (nand3_1) A^->Yv          load  23.289 fF  delay sta  207.454 spice  207.351 ps ( +0.05 %)  slew sta  239.186 spice  240.822 ps ( -0.68 %)  [lumped C: delay -0.43 %]
+  u5 (nand3_1) Av->Y^          load  23.289 fF  delay sta  180.043 spice  179.968 ps ( +0.04 %)  slew sta  220.265 spice  222.075 ps ( -0.82 %)  [lumped C: delay -0.45 %]
+  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   61.065 spice   62.826 ps ( -2.80 %)  slew sta   48.585 spice   50.382 ps ( -3.57 %)  [lumped C: delay -4.41 %]
+  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  114.251 spice  116.382 ps ( -1.83 %)  slew sta   68.991 spice   71.226 ps ( -3.14 %)  [lumped C: delay -2.73 %]
+  path din^->dout^: sta 937.711 ps spice 876.438 ps (+6.99 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.07 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.72 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 4.09 s, spice_arcs_lumped 4.03 s, spice_path 10.08 s, sdf_readback 0.07 s, total 20.44 s
+  timings: pnr_wall 2.17 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.81 s, or_extract 0.01 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.11 s, spice_arcs_lumped 4.12 s, spice_path 7.20 s, sdf_readback 0.07 s, total 17.82 s
 ```
 
 ## Sign-off timing, derated (epSF)
 
-setup slack 2.994 ns, hold slack 1.724 ns, late derate ratio 1.050000, early 0.950000
+setup slack 3.015 ns, hold slack 1.684 ns, late derate ratio 1.050000, early 0.950000
 
 ```
 sign-off timing, corner epSF (path6): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2993.928 ps (din->dout, arrival 1506.072 ps, underated 1458.164 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049998)
-  hold slack 1723.685 ps (din->dout, arrival 1223.685 ps, underated 1261.774 ps; path delay ratio 0.950000)
-  worst slew 0.2542 ns (limit 1.5), worst load 0.02459 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  setup slack 3015.404 ps (din->dout, arrival 1484.596 ps, underated 1437.711 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050009)
+  hold slack 1684.001 ps (din->dout, arrival 1184.001 ps, underated 1220.001 ps; path delay ratio 0.950000)
+  worst slew 0.2494 ns (limit 1.5), worst load 0.02448 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
 ```
 
 ## Multi-corner STA (one OpenSTA session, every corner)
@@ -382,8 +382,8 @@ worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
 | epFF | 3.2543 | 1.5740 |
-| epFS | 3.1635 | 1.6845 |
-| epSF | 2.9939 | 1.7237 |
+| epFS | 3.1422 | 1.7044 |
+| epSF | 3.0154 | 1.6840 |
 | epSS | 2.8555 | 1.8915 |
 | tt | 3.0881 | 1.7034 |
 
@@ -391,33 +391,33 @@ worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF
 
 | stage | s |
 |---|---|
-| mc | 6.06 |
-| corners | 1.23 |
-| fit | 24.97 |
-| char | 96.42 |
-| liberty | 0.27 |
-| signoff: corners_fit_checks | 3.48 |
-| signoff: liberty_checks | 1.52 |
-| signoff: kit_compare | 0.13 |
-| signoff: reference_tt | 4.32 |
-| signoff: reference_epSS | 4.12 |
-| signoff: reference_epFF | 3.19 |
-| signoff: reference_epFS | 4.02 |
-| signoff: reference_epSF | 3.62 |
-| signoff: corner_order | 0.07 |
-| signoff: offgrid_tt | 8.32 |
-| signoff: path_tt | 19.01 |
+| mc | 3.51 |
+| corners | 1.0 |
+| fit | 14.98 |
+| char | 47.76 |
+| liberty | 0.18 |
+| signoff: corners_fit_checks | 2.02 |
+| signoff: liberty_checks | 1.0 |
+| signoff: kit_compare | 0.07 |
+| signoff: reference_tt | 2.52 |
+| signoff: reference_epSS | 2.43 |
+| signoff: reference_epFF | 1.82 |
+| signoff: reference_epFS | 2.64 |
+| signoff: reference_epSF | 1.93 |
+| signoff: corner_order | 0.05 |
+| signoff: offgrid_tt | 5.74 |
+| signoff: path_tt | 15.56 |
 | signoff: timing_tt | 0.07 |
-| signoff: offgrid_epSS | 8.28 |
-| signoff: path_epSS | 19.37 |
+| signoff: offgrid_epSS | 7.67 |
+| signoff: path_epSS | 17.41 |
 | signoff: timing_epSS | 0.07 |
-| signoff: offgrid_epFF | 7.66 |
-| signoff: path_epFF | 17.49 |
+| signoff: offgrid_epFF | 8.33 |
+| signoff: path_epFF | 17.39 |
 | signoff: timing_epFF | 0.07 |
-| signoff: offgrid_epFS | 8.02 |
-| signoff: path_epFS | 17.73 |
+| signoff: offgrid_epFS | 9.11 |
+| signoff: path_epFS | 18.24 |
 | signoff: timing_epFS | 0.07 |
-| signoff: offgrid_epSF | 8.45 |
-| signoff: path_epSF | 20.44 |
+| signoff: offgrid_epSF | 8.9 |
+| signoff: path_epSF | 17.83 |
 | signoff: timing_epSF | 0.07 |
-| signoff: mcmm | 0.47 |
+| signoff: mcmm | 0.42 |
