@@ -69,19 +69,19 @@ library ("sky130_fd_sc_hd__epFF_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002646329433;
+            capacitance : 0.002646327539;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0027251772;
+            capacitance : 0.002725179565;
         }
         pin ("C") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002604239623;
+            capacitance : 0.002604241339;
         }
         pin ("Y") {
             direction : "output";
@@ -96,46 +96,46 @@ library ("sky130_fd_sc_hd__epFF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02831318211, 0.03310634365, 0.04505166943, 0.07487439605, 0.1505607008, 0.3447236572, 0.8446462519", \
-                        "0.0334611594, 0.03824607522, 0.05029193699, 0.0803941789, 0.1563768964, 0.3507302734, 0.850743557", \
-                        "0.04672592968, 0.05134064575, 0.06319966918, 0.0933519925, 0.1696692775, 0.3643391421, 0.864531762", \
-                        "0.07220450257, 0.07920832904, 0.09416666951, 0.124512629, 0.200747443, 0.3957352663, 0.8962188568", \
-                        "0.112677189, 0.1237975947, 0.1477465384, 0.1932970608, 0.2741084644, 0.4687337038, 0.9694046173", \
-                        "0.1807257576, 0.1973981966, 0.2341759108, 0.3063096639, 0.4310641666, 0.6393324445, 1.139014999", \
-                        "0.305881171, 0.3296917356, 0.3828863565, 0.4908201258, 0.6868248881, 1.006433337, 1.533559254");
+                    values ("0.02831193748, 0.03310486078, 0.0450495738, 0.07487068549, 0.1505528404, 0.3447051386, 0.8446002835", \
+                        "0.03345993618, 0.03824459542, 0.05028982285, 0.08039044868, 0.1563690125, 0.3507117034, 0.8506975356", \
+                        "0.0467246688, 0.05133912346, 0.06319749638, 0.09334817879, 0.169661297, 0.3643204714, 0.8644856253", \
+                        "0.07220216387, 0.07920585661, 0.09416391975, 0.1245086087, 0.2007392057, 0.3957163138, 0.8961724215", \
+                        "0.1126735079, 0.1237934745, 0.1477417063, 0.1932912398, 0.2740997106, 0.4687141274, 0.9693574983", \
+                        "0.1807226396, 0.1973937294, 0.2341690246, 0.3062997491, 0.4310511115, 0.6393116572, 1.138966363", \
+                        "0.3058856059, 0.3296934949, 0.3828826568, 0.4908076621, 0.68680294, 1.006403097, 1.533507756");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0255034515, 0.02970913725, 0.04036101079, 0.06738723691, 0.1365293876, 0.3143638143, 0.7724736309", \
-                        "0.0287403168, 0.03299985728, 0.04377335519, 0.07097381856, 0.1402587966, 0.3181722834, 0.776317438", \
-                        "0.03669617733, 0.04141954273, 0.05220377105, 0.07950358108, 0.148966578, 0.3270100566, 0.7852206892", \
-                        "0.04614739706, 0.05318061394, 0.06872871811, 0.1000648674, 0.1693998236, 0.3475087141, 0.8057887946", \
-                        "0.05169132101, 0.06221067673, 0.08549151703, 0.1320240471, 0.2174422805, 0.3953671194, 0.8534222687", \
-                        "0.04198743939, 0.05736139814, 0.09159484332, 0.1607761947, 0.2876498514, 0.5075651262, 0.9643789363", \
-                        "-0.01119244691, 0.01107532276, 0.06068365965, 0.1614228989, 0.3490952537, 0.6751615018, 1.225323726");
+                    values ("0.02550198324, 0.02970737392, 0.04035849273, 0.06738282596, 0.1365201413, 0.3143421275, 0.7724199094", \
+                        "0.02873851297, 0.0329977536, 0.04377047663, 0.07096903041, 0.1402491623, 0.3181502033, 0.7762633211", \
+                        "0.03669304458, 0.04141640306, 0.05220014622, 0.07949799181, 0.1489560915, 0.3269871066, 0.7851656951", \
+                        "0.0461403355, 0.05317344038, 0.0687214097, 0.1000572647, 0.1693874635, 0.3474838268, 0.8057318226", \
+                        "0.05167724871, 0.06219599338, 0.08547597864, 0.1320074206, 0.2174246579, 0.3953378528, 0.8533608061", \
+                        "0.04196145727, 0.05733410544, 0.09156476807, 0.1607420465, 0.2876119211, 0.5075241306, 0.9643073015", \
+                        "-0.0112402194, 0.01102504868, 0.06062820256, 0.1613580559, 0.3490179753, 0.6750739239, 1.225228017");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02521489839, 0.03143287761, 0.04744940206, 0.08872766378, 0.1951304028, 0.4693474841, 1.176043703", \
-                        "0.02521766929, 0.03143106389, 0.0474486029, 0.0887258295, 0.1951304026, 0.4693473693, 1.17604377", \
-                        "0.02785017127, 0.03299592086, 0.04761932062, 0.08872666592, 0.1951300007, 0.4693475764, 1.176043674", \
-                        "0.04324549736, 0.04772356249, 0.05804042298, 0.09174147923, 0.1951302721, 0.4693471806, 1.176043695", \
-                        "0.07062584152, 0.07777023374, 0.09292226357, 0.1219462077, 0.2046298232, 0.4693474036, 1.176043764", \
-                        "0.1142139306, 0.1258063217, 0.1508632985, 0.197807722, 0.2772339175, 0.4903153335, 1.176043795", \
-                        "0.1888560707, 0.2055944754, 0.2434129864, 0.3192811661, 0.4490118846, 0.6536616642, 1.21515242");
+                    values ("0.02521334424, 0.03143093964, 0.04744636451, 0.08872181596, 0.195117361, 0.4693157886, 1.175963879", \
+                        "0.02521615485, 0.0314291601, 0.04744561206, 0.08872005827, 0.1951173541, 0.4693156884, 1.175963956", \
+                        "0.02784896602, 0.03299425772, 0.04761642781, 0.0887208827, 0.1951169775, 0.4693158443, 1.175963913", \
+                        "0.04324424344, 0.04772211937, 0.05803822297, 0.09173614853, 0.1951171684, 0.469315517, 1.17596395", \
+                        "0.07062266099, 0.0777670883, 0.0929189934, 0.121942317, 0.2046181807, 0.4693156426, 1.175963953", \
+                        "0.1142072401, 0.1257991815, 0.1508558092, 0.1978000172, 0.2772250148, 0.4902868234, 1.175964002", \
+                        "0.1888460968, 0.2055830286, 0.2433987549, 0.3192640087, 0.4489937112, 0.653639771, 1.21507942");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02386367137, 0.02929601038, 0.04324072888, 0.07909593821, 0.1714229501, 0.4093292695, 1.022423554", \
-                        "0.02365245394, 0.0291519533, 0.04321325712, 0.07909405556, 0.1714231235, 0.4093293887, 1.022423558", \
-                        "0.02804019846, 0.03241674628, 0.04456516971, 0.07898502445, 0.1714228556, 0.4093296677, 1.022423551", \
-                        "0.0405022661, 0.04589734475, 0.05840376403, 0.08678459149, 0.1717971865, 0.4093297552, 1.022423469", \
-                        "0.0633659631, 0.07078647302, 0.08721210727, 0.121187128, 0.1936721394, 0.4104257285, 1.022423394", \
-                        "0.1030322496, 0.1137877592, 0.1375902293, 0.1853153086, 0.2750413451, 0.4606914298, 1.023708264", \
-                        "0.1752939398, 0.1907334212, 0.2249087966, 0.2940183726, 0.4222804462, 0.651042779, 1.129405756");
+                    values ("0.02386231448, 0.02929432465, 0.04323818072, 0.07909104399, 0.1714119799, 0.4093033533, 1.022358394", \
+                        "0.02365136197, 0.02915020194, 0.04321065888, 0.07908912175, 0.1714123639, 0.4093034647, 1.022358403", \
+                        "0.02804023975, 0.03241633822, 0.04456357482, 0.07898009881, 0.1714120449, 0.4093037149, 1.022358365", \
+                        "0.04050194431, 0.04589720756, 0.05840324106, 0.08678223656, 0.1717871376, 0.4093037644, 1.022358257", \
+                        "0.06336367456, 0.0707840524, 0.08721033085, 0.1211855933, 0.1936670031, 0.4104012432, 1.022358295", \
+                        "0.1030274479, 0.1137824532, 0.1375839614, 0.1853090132, 0.2750363291, 0.4606781318, 1.023645501", \
+                        "0.1752875863, 0.1907258681, 0.2248983592, 0.2940037156, 0.4222642662, 0.6510302708, 1.12936862");
                 }
             }
             timing () {
@@ -145,46 +145,46 @@ library ("sky130_fd_sc_hd__epFF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03681502045, 0.04146128927, 0.05319950344, 0.0828614288, 0.1584751617, 0.3526201347, 0.8525430551", \
-                        "0.04190231317, 0.0466124928, 0.05849603114, 0.0883927205, 0.1642361011, 0.3585197003, 0.8585087421", \
-                        "0.0549176743, 0.05957810757, 0.07144264504, 0.1014746483, 0.1776003688, 0.3721310277, 0.8722564482", \
-                        "0.08429724278, 0.09009849042, 0.1030313972, 0.132743433, 0.2088548033, 0.4036338783, 0.9039776061", \
-                        "0.1322837787, 0.1415365769, 0.162270289, 0.2038000903, 0.282377801, 0.476834607, 0.977282693", \
-                        "0.2108735554, 0.2250503968, 0.2573527266, 0.3233856462, 0.4422247527, 0.6476379939, 1.147101976", \
-                        "0.3505806188, 0.3709976477, 0.418200909, 0.5178955014, 0.7050679414, 1.017581306, 1.541886201");
+                    values ("0.03681322598, 0.04145926052, 0.05319685144, 0.08285716089, 0.1584667571, 0.3526010772, 0.8524965952", \
+                        "0.04190049409, 0.04661041313, 0.05849332667, 0.08838840932, 0.1642275843, 0.3585005886, 0.8584621804", \
+                        "0.05491580303, 0.05957596686, 0.07143985607, 0.1014702317, 0.1775918005, 0.3721117829, 0.8722097475", \
+                        "0.08429444973, 0.09009561727, 0.1030283956, 0.1327387773, 0.2088459631, 0.4036143398, 0.9039305967", \
+                        "0.1322790823, 0.1415316119, 0.1622648638, 0.2037938416, 0.2823684205, 0.4768144297, 0.9772349929", \
+                        "0.2108678075, 0.2250433939, 0.2573444135, 0.3233749524, 0.4422112817, 0.6476165829, 1.147052749", \
+                        "0.3505807329, 0.3709956078, 0.418194329, 0.5178813941, 0.7050452356, 1.017550695, 1.541834093");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03229048296, 0.03647654055, 0.04709230605, 0.07408068789, 0.1431977679, 0.3210198187, 0.7791244387", \
-                        "0.03564568694, 0.03990512082, 0.05065476489, 0.07780983528, 0.1470550502, 0.3249463149, 0.7830814276", \
-                        "0.04301187323, 0.0475806828, 0.05852232908, 0.08591860887, 0.1554049043, 0.3334460756, 0.791652318", \
-                        "0.05322650015, 0.0595189306, 0.07374045253, 0.104360044, 0.1744050891, 0.3528169452, 0.8112160536", \
-                        "0.06097700776, 0.07059381467, 0.0919161207, 0.1347950724, 0.2169590436, 0.3971243, 0.8561316689", \
-                        "0.05335617539, 0.06802986595, 0.1005647804, 0.1656982386, 0.2842635597, 0.4964564601, 0.958921573", \
-                        "0.003280437339, 0.02499727489, 0.07332273429, 0.1707440981, 0.3494361717, 0.6558996582, 1.190980362");
+                    values ("0.03228840345, 0.03647417289, 0.04708918805, 0.07407568299, 0.143187931, 0.320997543, 0.7790701337", \
+                        "0.03564307091, 0.03990218352, 0.0506510939, 0.0778042486, 0.1470446261, 0.3249234527, 0.7830265249", \
+                        "0.04300747599, 0.04757632069, 0.05851728689, 0.08591164294, 0.1553930975, 0.3334218222, 0.7915960269", \
+                        "0.05321771495, 0.05950997633, 0.0737310985, 0.1043497555, 0.1743900946, 0.3527895015, 0.8111565795", \
+                        "0.06096011348, 0.07057634112, 0.09189756659, 0.1347748286, 0.2169357343, 0.3970894797, 0.8560648509", \
+                        "0.05332564383, 0.06799745869, 0.1005298798, 0.1656587389, 0.2842183926, 0.4964028488, 0.9588376915", \
+                        "0.003226137383, 0.02494003851, 0.07325960415, 0.1706705291, 0.3493480469, 0.6557959222, 1.190854851");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03177660284, 0.03802658323, 0.05411925629, 0.09553134035, 0.2021106066, 0.4765269647, 1.183426526", \
-                        "0.03177400478, 0.03802278316, 0.05411709077, 0.09552804006, 0.2021107323, 0.4765269379, 1.183426602", \
-                        "0.03263974492, 0.03840283608, 0.05411830045, 0.09552793501, 0.2021102383, 0.4765271275, 1.183426502", \
-                        "0.04560616097, 0.0497508498, 0.06168973301, 0.09744550587, 0.2021106648, 0.476526861, 1.183426461", \
-                        "0.07469353019, 0.08131463561, 0.09571830326, 0.1246407096, 0.2101952458, 0.476527161, 1.183426595", \
-                        "0.1211082412, 0.1320571709, 0.1558178564, 0.2011326607, 0.2797761872, 0.496111873, 1.183426447", \
-                        "0.1952810187, 0.2122500168, 0.2500259477, 0.3246940419, 0.452465143, 0.6564558548, 1.221337385");
+                    values ("0.03177510443, 0.03802464695, 0.05411614386, 0.09552533746, 0.2020973565, 0.4764950325, 1.183346439", \
+                        "0.03177253692, 0.0380207494, 0.05411403009, 0.09552211761, 0.2020974077, 0.4764950084, 1.183346526", \
+                        "0.03263850907, 0.03840108206, 0.0541152256, 0.09552201494, 0.2020970091, 0.4764951442, 1.183346387", \
+                        "0.04560549129, 0.04974971242, 0.06168746284, 0.09743996942, 0.2020973745, 0.4764948456, 1.183346377", \
+                        "0.07469152593, 0.08131239662, 0.09571574178, 0.1246368234, 0.2101832781, 0.476495187, 1.183346529", \
+                        "0.1211026124, 0.1320508724, 0.1558114153, 0.2011257507, 0.2797673454, 0.4960831104, 1.183346429", \
+                        "0.1952707366, 0.2122383424, 0.2500119303, 0.3246776005, 0.4524476323, 0.6564338542, 1.221264102");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02391685862, 0.02932568786, 0.04324919691, 0.07909467903, 0.1714232089, 0.4093296933, 1.022424634", \
-                        "0.0239535091, 0.02933993448, 0.04325244551, 0.07909435855, 0.1714231083, 0.4093296873, 1.022423531", \
-                        "0.02644042179, 0.0312256537, 0.04410717603, 0.07911441152, 0.1714229976, 0.409329524, 1.022423481", \
-                        "0.03717939406, 0.04200859119, 0.05394526033, 0.08416204619, 0.1717731937, 0.4093296485, 1.022423552", \
-                        "0.05879431557, 0.06486058803, 0.07895759318, 0.1105452056, 0.1865746017, 0.4102658911, 1.022423534", \
-                        "0.0982072932, 0.1065156673, 0.1257345389, 0.1666079434, 0.2501484479, 0.4448104505, 1.023606566", \
-                        "0.1694947589, 0.1810764589, 0.2080134234, 0.2654186156, 0.3773417199, 0.5929036868, 1.096341504");
+                    values ("0.02391544386, 0.0293239572, 0.04324661504, 0.07908973895, 0.1714124251, 0.409303734, 1.022359431", \
+                        "0.02395221533, 0.0293383176, 0.04324981541, 0.07908954226, 0.1714123193, 0.4093037455, 1.022358347", \
+                        "0.02644000044, 0.03122486311, 0.04410507351, 0.07910964504, 0.171412252, 0.409303493, 1.022358361", \
+                        "0.03717933772, 0.04200811331, 0.05394432402, 0.08415875128, 0.1717630258, 0.409303702, 1.022358403", \
+                        "0.05879292595, 0.0648590528, 0.07895596703, 0.1105424302, 0.1865668926, 0.4102409615, 1.022358397", \
+                        "0.09820293262, 0.1065111845, 0.1257284493, 0.1666012248, 0.2501406419, 0.4447907413, 1.023543282", \
+                        "0.1694870009, 0.1810674643, 0.2080018572, 0.2654028881, 0.377323105, 0.5928827572, 1.09629007");
                 }
             }
             timing () {
@@ -194,46 +194,46 @@ library ("sky130_fd_sc_hd__epFF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04153291157, 0.04626550975, 0.05817560941, 0.08811097593, 0.1640427967, 0.3584492824, 0.8585400423", \
-                        "0.04694079572, 0.05171725192, 0.06371173911, 0.09376396373, 0.1698000617, 0.3642721512, 0.8643922678", \
-                        "0.06019140771, 0.06497045855, 0.07699866158, 0.1071558457, 0.1833452766, 0.3779376205, 0.8781242113", \
-                        "0.09151205843, 0.09675902221, 0.1087857993, 0.1387651989, 0.2149461847, 0.4096422135, 0.9099252119", \
-                        "0.145335857, 0.1536210933, 0.1725363446, 0.2114755758, 0.2888246766, 0.483195568, 0.9834336306", \
-                        "0.2327265473, 0.2454920898, 0.2750240711, 0.3368463704, 0.4511491269, 0.6543776555, 1.153602193", \
-                        "0.3847417387, 0.4032359742, 0.4466833083, 0.5404649821, 0.7205404321, 1.026953159, 1.548794958");
+                    values ("0.04153082279, 0.04626315285, 0.05817258226, 0.08810629452, 0.1640339456, 0.3584297665, 0.8584930723", \
+                        "0.04693865758, 0.05171484006, 0.06370864607, 0.09375921422, 0.1697911412, 0.3642525641, 0.8643452254", \
+                        "0.06018917811, 0.06496794846, 0.07699545791, 0.1071509701, 0.1833362258, 0.3779178875, 0.8780770185", \
+                        "0.09150919972, 0.09675603238, 0.1087823796, 0.1387600691, 0.2149368461, 0.4096221732, 0.9098777006", \
+                        "0.1453307619, 0.1536157593, 0.1725306034, 0.211469093, 0.2888147698, 0.4831748717, 0.9833854047", \
+                        "0.2327194298, 0.2454842927, 0.2750148838, 0.3368351589, 0.4511353247, 0.6543557033, 1.153552437", \
+                        "0.3847390708, 0.4032314239, 0.4466748027, 0.5404497242, 0.7205172314, 1.026922228, 1.548742307");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03476230353, 0.03893004678, 0.04951903956, 0.07648168622, 0.145582683, 0.3233945415, 0.7814971592", \
-                        "0.03803598724, 0.04227112356, 0.0529846707, 0.08010270091, 0.1493236991, 0.3272030639, 0.785333475", \
-                        "0.0444683874, 0.04882816716, 0.059663736, 0.08697573382, 0.1564012727, 0.334410904, 0.7926037099", \
-                        "0.05369299369, 0.05914245522, 0.07195109273, 0.1013533983, 0.1711702471, 0.3494462373, 0.8077849214", \
-                        "0.06119499689, 0.06929987868, 0.08748406001, 0.125201357, 0.20353983, 0.3832926328, 0.8420352651", \
-                        "0.05218232048, 0.06495559113, 0.09329250818, 0.1501153546, 0.2551952781, 0.4584557606, 0.9203446266", \
-                        "-0.004922987605, 0.01499021871, 0.05898871991, 0.1466093665, 0.3052989332, 0.5792130512, 1.09637235");
+                    values ("0.03475993825, 0.03892736556, 0.04951563239, 0.07647638983, 0.1455725534, 0.3233717576, 0.7814425551", \
+                        "0.03803277407, 0.04226762221, 0.05298041, 0.08009654846, 0.1493127106, 0.3271796334, 0.7852780093", \
+                        "0.04446325587, 0.04882282283, 0.05965769355, 0.08696775393, 0.1563884472, 0.3343856295, 0.792546397", \
+                        "0.05368294491, 0.05913213387, 0.07194013363, 0.1013410179, 0.1711532516, 0.349416772, 0.8077233956", \
+                        "0.06117578904, 0.06928000781, 0.08746291425, 0.12517789, 0.2035124472, 0.3832536035, 0.841964128", \
+                        "0.05214767461, 0.06491941646, 0.09325328504, 0.150070848, 0.2551431498, 0.4583929825, 0.9202514697", \
+                        "-0.004984303907, 0.01492611842, 0.05891860564, 0.1465279618, 0.3052009409, 0.5790935459, 1.096225595");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03782871831, 0.04410630399, 0.06023242313, 0.1016845005, 0.2083634562, 0.4829513893, 1.190068797", \
-                        "0.03782146741, 0.04410499942, 0.06023081328, 0.1016840534, 0.2083626317, 0.4829514223, 1.190068792", \
-                        "0.03795479163, 0.04404678933, 0.06021328628, 0.1016843775, 0.2083644687, 0.482951084, 1.190068738", \
-                        "0.04807659166, 0.05278733085, 0.06579812155, 0.1029268121, 0.2083643422, 0.4829511789, 1.190068731", \
-                        "0.0781216002, 0.08439419184, 0.09828549037, 0.1275207312, 0.2153896278, 0.4829513988, 1.190068814", \
-                        "0.1268013766, 0.1371370686, 0.159824166, 0.2039116534, 0.2822087712, 0.5014265287, 1.190068815", \
-                        "0.202743742, 0.2191759324, 0.2559390418, 0.3290368477, 0.4552437196, 0.6589770925, 1.226996928");
+                    values ("0.03782724029, 0.04410437507, 0.06022929071, 0.101678438, 0.2083499894, 0.4829192176, 1.189988459", \
+                        "0.03781992373, 0.04410301399, 0.06022763568, 0.1016779639, 0.2083492689, 0.4829192042, 1.189988451", \
+                        "0.03795342442, 0.04404492552, 0.06021012459, 0.1016783269, 0.2083510459, 0.4829189452, 1.189988471", \
+                        "0.04807607362, 0.05278633058, 0.06579574279, 0.1029211378, 0.2083508949, 0.4829190599, 1.189988466", \
+                        "0.07812022492, 0.0843925314, 0.09828340328, 0.127516725, 0.215377475, 0.482919248, 1.189988513", \
+                        "0.1267966055, 0.1371319799, 0.1598186332, 0.2039052337, 0.2821998825, 0.5013974771, 1.189988489", \
+                        "0.202733369, 0.2191643741, 0.2559254168, 0.3290211032, 0.4552267223, 0.6589550436, 1.226923378");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02392068379, 0.0293249764, 0.04324596776, 0.07909615547, 0.1714226648, 0.4093293837, 1.022423865", \
-                        "0.02393615849, 0.02933629494, 0.04325145624, 0.07909561073, 0.1714230215, 0.4093293379, 1.022423557", \
-                        "0.02525491899, 0.03031590727, 0.04367274817, 0.0791048287, 0.1714230037, 0.4093294727, 1.022423503", \
-                        "0.03293402134, 0.0377680714, 0.05014078384, 0.08243913781, 0.1717611229, 0.4093297368, 1.022423467", \
-                        "0.05168197945, 0.05706536542, 0.07010434064, 0.1016762069, 0.1824119844, 0.4104710167, 1.022423555", \
-                        "0.08918094204, 0.09612101786, 0.1125079252, 0.14897888, 0.2307123946, 0.4364098664, 1.024433319", \
-                        "0.1628124978, 0.1716266689, 0.1930028231, 0.2407351769, 0.3394649515, 0.5501380278, 1.080688418");
+                    values ("0.02391935249, 0.02932332169, 0.04324329361, 0.07909127306, 0.1714119324, 0.4093033066, 1.02235872", \
+                        "0.02393470177, 0.02933454828, 0.04324888179, 0.07909068758, 0.1714122726, 0.40930342, 1.022358404", \
+                        "0.02525415006, 0.03031470776, 0.04367040036, 0.07909987168, 0.1714122594, 0.4093034351, 1.022358376", \
+                        "0.03293351594, 0.03776724995, 0.05013939166, 0.08243527001, 0.1717508188, 0.4093037349, 1.022358251", \
+                        "0.05167985096, 0.05706332288, 0.07010163543, 0.1016722694, 0.1824033951, 0.4104461088, 1.022358404", \
+                        "0.0891756485, 0.09611525082, 0.1125005217, 0.1489698218, 0.2307013145, 0.4363884803, 1.024370401", \
+                        "0.1628028302, 0.1716154767, 0.192989523, 0.2407165524, 0.3394415981, 0.5501096813, 1.080633352");
                 }
             }
         }
@@ -260,7 +260,7 @@ library ("sky130_fd_sc_hd__epFF_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.02036356719;
+            capacitance : 0.02036355123;
         }
         pin ("Y") {
             direction : "output";
@@ -275,46 +275,46 @@ library ("sky130_fd_sc_hd__epFF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.01486674645, 0.01592325577, 0.01960525539, 0.03206335791, 0.07395934226, 0.2200633674, 0.7397737317", \
-                        "0.02074026218, 0.02170280242, 0.02514598464, 0.03726988183, 0.07927698366, 0.2257735461, 0.745690904", \
-                        "0.03132386024, 0.03294512567, 0.03793319115, 0.05074549865, 0.09232884026, 0.2390799217, 0.7593368619", \
-                        "0.04769192725, 0.05028290091, 0.05829152638, 0.07886187066, 0.1239773946, 0.2703201311, 0.7908830544", \
-                        "0.07578004503, 0.0796009759, 0.09165721668, 0.1239354894, 0.1933190184, 0.3438463996, 0.8640050307", \
-                        "0.130070054, 0.1353219876, 0.1521589779, 0.1991428447, 0.3075300265, 0.5151764021, 1.034026032", \
-                        "0.2423674965, 0.2493988517, 0.2722120708, 0.3372151457, 0.4957581425, 0.823631062, 1.430212167");
+                    values ("0.01486607453, 0.01592253699, 0.01960439413, 0.03206190713, 0.07395568607, 0.2200517093, 0.7397335465", \
+                        "0.02073965203, 0.02170217216, 0.02514515677, 0.03726842771, 0.07927329514, 0.2257618385, 0.7456506639", \
+                        "0.03132280768, 0.03294403045, 0.03793201047, 0.05074398668, 0.09232505461, 0.2390681052, 0.7592964872", \
+                        "0.04769027701, 0.05028112928, 0.05828949613, 0.07885939545, 0.123973458, 0.2703080481, 0.7908423791", \
+                        "0.07577924187, 0.07959979617, 0.09165500649, 0.1239315252, 0.1933132238, 0.3438337098, 0.8639636755", \
+                        "0.1300745277, 0.1353256761, 0.1521604038, 0.1991392934, 0.3075204753, 0.5151616971, 1.033983194", \
+                        "0.2423877885, 0.2494178831, 0.272227238, 0.3372207776, 0.4957475653, 0.8236057683, 1.430166713");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.009005792547, 0.009472088997, 0.01107448998, 0.01644752112, 0.03467137996, 0.09888454197, 0.3277880195", \
-                        "0.01138796299, 0.01214969599, 0.01452995141, 0.0207216385, 0.03903458968, 0.1033201524, 0.3322500912", \
-                        "0.01308731564, 0.01428553549, 0.01801761813, 0.02780721746, 0.04928218307, 0.1135827645, 0.3425385591", \
-                        "0.01183770208, 0.01368577242, 0.01945970501, 0.03469998952, 0.06797093086, 0.1374740072, 0.3663139762", \
-                        "0.001691542915, 0.00452015681, 0.01334501653, 0.03670633997, 0.08828881429, 0.1892946297, 0.4214499226", \
-                        "-0.03209881574, -0.02782721007, -0.0144600958, 0.02103857561, 0.1000038558, 0.2562577892, 0.5501998076", \
-                        "-0.1241234788, -0.1179005226, -0.09820285551, -0.04501843385, 0.0747123226, 0.3146080725, 0.7676994314");
+                    values ("0.009005128836, 0.00947139539, 0.01107369401, 0.0164464519, 0.03466938534, 0.09887927308, 0.3277711112", \
+                        "0.01138615974, 0.01214784849, 0.01452817735, 0.02071996266, 0.03903196327, 0.1033142524, 0.3322325404", \
+                        "0.01308339557, 0.01428167101, 0.0180135685, 0.02780311928, 0.04927818525, 0.1135754219, 0.3425195441", \
+                        "0.01183035126, 0.01367826285, 0.01945173875, 0.03469114703, 0.06796165546, 0.137463439, 0.366291612", \
+                        "0.001678110707, 0.004506379246, 0.01333015713, 0.03668894073, 0.0882684198, 0.1892737568, 0.4214199835", \
+                        "-0.03212378976, -0.02785289816, -0.01448770923, 0.02100597413, 0.09996283725, 0.2562097088, 0.5501532384", \
+                        "-0.1241715736, -0.1179497706, -0.09825549598, -0.04507963746, 0.07463466071, 0.314507926, 0.7675872582");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.008978823833, 0.0102365621, 0.0147577162, 0.03088762884, 0.08851018346, 0.294243514, 1.028759437", \
-                        "0.00988678179, 0.01088545705, 0.01480575825, 0.03088911313, 0.08851156123, 0.2942436023, 1.028759445", \
-                        "0.01658652149, 0.01770892598, 0.0205912788, 0.03274221411, 0.08851159424, 0.2942434488, 1.02875929", \
-                        "0.02679833328, 0.02855158383, 0.03389966955, 0.04747305749, 0.09179313908, 0.294243364, 1.028759415", \
-                        "0.04300764773, 0.04580981304, 0.054551144, 0.07664530955, 0.1218963932, 0.2959431806, 1.02875932", \
-                        "0.07119058146, 0.07504060427, 0.08754758784, 0.1223771627, 0.1964351399, 0.3462613472, 1.028759438", \
-                        "0.1282437075, 0.132955705, 0.1488580689, 0.1966997716, 0.3138009787, 0.5323417554, 1.085448102");
+                    values ("0.008978407426, 0.01023602268, 0.01475690461, 0.03088578695, 0.08850432501, 0.2942237213, 1.028689656", \
+                        "0.009886576983, 0.01088508782, 0.01480502429, 0.03088718712, 0.08850575639, 0.2942237912, 1.028689669", \
+                        "0.01658605793, 0.01770847529, 0.0205908138, 0.03274060988, 0.08850578765, 0.2942236864, 1.028689549", \
+                        "0.02679714423, 0.02855046536, 0.03389842349, 0.04747166374, 0.09178796987, 0.2942235152, 1.028689675", \
+                        "0.04300471536, 0.04580677936, 0.05454791351, 0.07664205744, 0.1218924443, 0.2959240597, 1.028689515", \
+                        "0.07118596833, 0.0750355587, 0.08754139532, 0.1223692551, 0.196427116, 0.3462459613, 1.028689686", \
+                        "0.1282386661, 0.1329498191, 0.1488496718, 0.1966860041, 0.3137819737, 0.5323223836, 1.085386189");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.003846612997, 0.004282750394, 0.005942611596, 0.01249143664, 0.03593873153, 0.1196962073, 0.4187310553", \
-                        "0.006367006662, 0.006881071277, 0.008500530476, 0.01350246734, 0.03594154635, 0.1196953365, 0.4187311965", \
-                        "0.01077102308, 0.01156279148, 0.01396035713, 0.0203223985, 0.03841238585, 0.1196959298, 0.4187311947", \
-                        "0.0185949946, 0.01982336578, 0.0235802849, 0.03325636214, 0.05462928408, 0.1223772823, 0.4187311971", \
-                        "0.03299323749, 0.03483944125, 0.04054432214, 0.05538068711, 0.08774127686, 0.1535280861, 0.4190120713", \
-                        "0.06089318493, 0.06363148624, 0.07214102558, 0.09442750547, 0.1436598096, 0.241525904, 0.4645787597", \
-                        "0.1175147537, 0.1212900126, 0.1335052098, 0.1668284744, 0.2409309452, 0.3898396624, 0.6754657945");
+                    values ("0.00384680577, 0.004282954296, 0.005942424475, 0.01249070105, 0.03593616477, 0.119686757, 0.4186972466", \
+                        "0.006367132116, 0.006881143765, 0.008500812085, 0.01350228446, 0.03593891863, 0.1196858342, 0.4186973416", \
+                        "0.01077082458, 0.01156259676, 0.01396000426, 0.02032252106, 0.03841081715, 0.1196864474, 0.4186973638", \
+                        "0.01859384825, 0.01982204753, 0.02357889574, 0.03325515634, 0.05462882478, 0.1223693879, 0.4186973657", \
+                        "0.03299106837, 0.0348374684, 0.04054147803, 0.05537705678, 0.08773805039, 0.1535253911, 0.4189791211", \
+                        "0.06089019576, 0.06362843965, 0.07213652436, 0.09442071795, 0.1436503446, 0.2415187111, 0.4645579781", \
+                        "0.1175123577, 0.121286809, 0.1334998726, 0.1668184528, 0.2409128907, 0.389816808, 0.6754527909");
                 }
             }
         }

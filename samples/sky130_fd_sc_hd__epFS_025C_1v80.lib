@@ -69,19 +69,19 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002643151809;
+            capacitance : 0.002643149517;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002722438362;
+            capacitance : 0.002722438392;
         }
         pin ("C") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002601744448;
+            capacitance : 0.002601744141;
         }
         pin ("Y") {
             direction : "output";
@@ -96,46 +96,46 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0349343366, 0.04100653908, 0.05611267873, 0.09381910864, 0.1895279464, 0.4350934337, 1.067389299", \
-                        "0.04007218382, 0.04615983984, 0.06143502977, 0.09952405239, 0.1956107818, 0.4414127668, 1.073819801", \
-                        "0.05358723908, 0.05950079261, 0.07461904726, 0.1128681953, 0.2094314902, 0.4556425197, 1.08827461", \
-                        "0.08383242228, 0.09134312188, 0.10729195, 0.1450496453, 0.2417058938, 0.4884142133, 1.121440446", \
-                        "0.1344618328, 0.1465472511, 0.1724043749, 0.2213115409, 0.3179035719, 0.5645383879, 1.197983899", \
-                        "0.2216519085, 0.2403204733, 0.2810514488, 0.3596236503, 0.4938309224, 0.7422335358, 1.375199979", \
-                        "0.3842840953, 0.4114748719, 0.4718737129, 0.592773159, 0.8072686831, 1.151279808, 1.786741638");
+                    values ("0.03493422383, 0.04100644644, 0.05611261379, 0.09381905415, 0.189527881, 0.4350933665, 1.067389233", \
+                        "0.04007212491, 0.04615978579, 0.06143498748, 0.09952402466, 0.1956107499, 0.4414127217, 1.073819751", \
+                        "0.05358724406, 0.05950079681, 0.07461905069, 0.1128681977, 0.2094314856, 0.4556424996, 1.088274577", \
+                        "0.0838324468, 0.09134314428, 0.1072919717, 0.1450496732, 0.2417059169, 0.4884142173, 1.12144043", \
+                        "0.1344621001, 0.1465474388, 0.1724044672, 0.221311574, 0.3179035985, 0.5645384096, 1.197983901", \
+                        "0.2216540935, 0.2403222087, 0.2810525063, 0.3596240671, 0.4938310166, 0.7422335591, 1.375199988", \
+                        "0.384293891, 0.4114834842, 0.4718800898, 0.5927765914, 0.8072698631, 1.151280037, 1.786741653");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02765612977, 0.03221540854, 0.04377973132, 0.07318595731, 0.1485013811, 0.3422800584, 0.8414977465", \
-                        "0.03088000534, 0.03550483816, 0.0472056465, 0.07678490068, 0.1522347816, 0.3460853669, 0.8453349364", \
-                        "0.03897333439, 0.04393347289, 0.05556382561, 0.08529937778, 0.1609421382, 0.3549197983, 0.8542310152", \
-                        "0.04882691122, 0.05626550546, 0.07267282521, 0.1056472479, 0.1812904239, 0.3753829337, 0.8747759177", \
-                        "0.05359786207, 0.06488736382, 0.08974439497, 0.1391028203, 0.2292628984, 0.4230006212, 0.9222943845", \
-                        "0.03880461516, 0.05562658613, 0.09288922673, 0.1673951961, 0.3023917053, 0.5347542577, 1.032677938", \
-                        "-0.03092467415, -0.006219158831, 0.04859501825, 0.1590701268, 0.3620024714, 0.709253308, 1.291098427");
+                    values ("0.02765531096, 0.0322144019, 0.04377827072, 0.0731833415, 0.1484958359, 0.3422669783, 0.8414652672", \
+                        "0.03087898116, 0.0355036333, 0.04720396969, 0.07678205861, 0.1522290044, 0.3460720517, 0.8453022209", \
+                        "0.03897156123, 0.04393171065, 0.05556168763, 0.08529604989, 0.1609358502, 0.3549059634, 0.8541977762", \
+                        "0.04882273521, 0.05626127413, 0.07266857622, 0.1056428418, 0.1812830068, 0.3753679402, 0.8747415004", \
+                        "0.05358912239, 0.06487835264, 0.08973499035, 0.1390929915, 0.229252693, 0.4229829943, 0.9222572897", \
+                        "0.03878757915, 0.05560887061, 0.09287014989, 0.1673743888, 0.3023691701, 0.534730423, 1.032634743", \
+                        "-0.03095786106, -0.006253552517, 0.04855818023, 0.1590284451, 0.3619548429, 0.7092011938, 1.291041514");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03117270745, 0.03890291956, 0.0588155461, 0.1101334985, 0.2424112302, 0.5833100067, 1.461853891", \
-                        "0.03117627636, 0.03890350837, 0.05881364395, 0.1101335658, 0.242410889, 0.5833100383, 1.461853846", \
-                        "0.03209917585, 0.03914574498, 0.05881234709, 0.1101332868, 0.2424112776, 0.5833099355, 1.461853899", \
-                        "0.04526037492, 0.05006062584, 0.06481218594, 0.1106692339, 0.242410806, 0.5833099455, 1.461853816", \
-                        "0.0744825009, 0.08195714376, 0.09791948235, 0.1322274131, 0.2452508309, 0.5833099133, 1.461853894", \
-                        "0.1205942545, 0.1331010744, 0.159640392, 0.2088321963, 0.2991376383, 0.5894354527, 1.461853899", \
-                        "0.1948161129, 0.2139838948, 0.2563819686, 0.3383527938, 0.4745571518, 0.7097671053, 1.470822638");
+                    values ("0.03117270966, 0.03890291879, 0.05881554592, 0.1101334985, 0.2424112302, 0.5833100066, 1.461853891", \
+                        "0.03117627552, 0.0389035084, 0.0588136444, 0.1101335657, 0.242410889, 0.5833100383, 1.461853846", \
+                        "0.03209917371, 0.03914574394, 0.05881234702, 0.1101332867, 0.2424112776, 0.5833099354, 1.461853899", \
+                        "0.04526034419, 0.05006060166, 0.06481216984, 0.1106692297, 0.242410806, 0.5833099454, 1.461853816", \
+                        "0.07448222943, 0.08195693554, 0.09791937679, 0.1322273808, 0.2452508246, 0.5833099132, 1.461853894", \
+                        "0.1205928607, 0.1330997844, 0.1596394275, 0.2088317468, 0.2991375464, 0.5894354474, 1.461853899", \
+                        "0.1948130872, 0.213980682, 0.2563785493, 0.3383500025, 0.4745559018, 0.7097668911, 1.470822635");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02600855441, 0.03192078518, 0.04709048519, 0.08608341731, 0.1864924783, 0.4452196618, 1.111965218", \
-                        "0.02582289267, 0.03181449202, 0.04706604475, 0.08608255814, 0.186491985, 0.4452197052, 1.111965237", \
-                        "0.02952915356, 0.03442993849, 0.04796372875, 0.08602845888, 0.1864929474, 0.4452197262, 1.11196526", \
-                        "0.04221895985, 0.04799913263, 0.06143627673, 0.09257331967, 0.1865444144, 0.4452194348, 1.111965228", \
-                        "0.06589185315, 0.07368709881, 0.09096751955, 0.1269987764, 0.2060848992, 0.4455442027, 1.11196512", \
-                        "0.1066512264, 0.1182008848, 0.1434914431, 0.1936208915, 0.2881955124, 0.4907007501, 1.112126592", \
-                        "0.1780833213, 0.1951011623, 0.2324532083, 0.3067627941, 0.4417576374, 0.6825172299, 1.205779814");
+                    values ("0.02600775852, 0.03191976141, 0.04708890309, 0.08608040609, 0.1864858467, 0.4452037384, 1.111925245", \
+                        "0.02582208799, 0.03181344708, 0.04706443497, 0.08607959878, 0.1864854155, 0.4452037769, 1.111925262", \
+                        "0.02952914325, 0.03442961085, 0.04796263394, 0.08602545294, 0.1864863526, 0.4452037811, 1.111925273", \
+                        "0.04221897823, 0.04799897679, 0.061436342, 0.09257177034, 0.1865380031, 0.4452034632, 1.111925223", \
+                        "0.0658904135, 0.07368596146, 0.09096658217, 0.1269979817, 0.2060815181, 0.4455287584, 1.111925169", \
+                        "0.1066481865, 0.1181975715, 0.1434876835, 0.1936174539, 0.2881928047, 0.4906919218, 1.112087145", \
+                        "0.178079003, 0.1950960282, 0.2324461947, 0.3067538942, 0.4417484415, 0.6825104184, 1.205755411");
                 }
             }
             timing () {
@@ -145,46 +145,46 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04589902256, 0.05175504515, 0.06656312144, 0.1040375606, 0.1996259101, 0.4451510715, 1.077437997", \
-                        "0.05100320303, 0.05695305784, 0.07196374481, 0.10974615, 0.2056209091, 0.4513165944, 1.083683691", \
-                        "0.06427345445, 0.07019220232, 0.08523693458, 0.1232552863, 0.2195232424, 0.4655381449, 1.098076455", \
-                        "0.09694713949, 0.1031041878, 0.1178423371, 0.1556158883, 0.2520296154, 0.4984390492, 1.131278505", \
-                        "0.1559521705, 0.1659183333, 0.1881935704, 0.2326962829, 0.3284770735, 0.5748273835, 1.207969133", \
-                        "0.2555350883, 0.2711980004, 0.3066168071, 0.378212708, 0.50591171, 0.7528181182, 1.385455028", \
-                        "0.43506702, 0.4582260464, 0.5115103657, 0.6226430126, 0.8270355809, 1.163306815, 1.79732349");
+                    values ("0.04589884625, 0.05175487769, 0.06656296769, 0.1040374169, 0.1996257733, 0.4451509389, 1.077437867", \
+                        "0.05100303586, 0.05695289291, 0.07196359355, 0.1097460142, 0.2056207805, 0.4513164667, 1.083683564", \
+                        "0.06427333228, 0.07019207569, 0.08523680587, 0.1232551649, 0.2195231272, 0.465538026, 1.098076331", \
+                        "0.09694701665, 0.1031040781, 0.1178422268, 0.155615784, 0.2520295168, 0.4984389445, 1.13127839", \
+                        "0.1559520682, 0.1659182167, 0.1881934425, 0.2326961721, 0.3284769731, 0.5748272883, 1.207969028", \
+                        "0.2555362018, 0.2711988882, 0.3066173181, 0.3782128396, 0.5059116548, 0.7528180202, 1.385454922", \
+                        "0.4350745577, 0.458232744, 0.5115154095, 0.6226457757, 0.8270364668, 1.163306902, 1.797323388");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03502009992, 0.03955757785, 0.05108726756, 0.08045720773, 0.1557496409, 0.3495172152, 0.8487301504", \
-                        "0.03833205715, 0.04294732421, 0.05461339996, 0.08414316097, 0.159553117, 0.3533826369, 0.8526229155", \
-                        "0.04551098597, 0.05030907873, 0.06215491245, 0.09192612671, 0.167560452, 0.3615235694, 0.8608259695", \
-                        "0.05556887377, 0.06213461394, 0.07705942381, 0.1095721259, 0.1856935011, 0.3799852983, 0.8794546394", \
-                        "0.06246010399, 0.07253609283, 0.09484080632, 0.1396707372, 0.2267033703, 0.4222458135, 0.9222312352", \
-                        "0.04984068964, 0.06550055736, 0.100093086, 0.168846654, 0.2931576141, 0.5178389286, 1.020251859", \
-                        "-0.01747491454, 0.006197742906, 0.05864316589, 0.1635089622, 0.3533694863, 0.6753023343, 1.242813349");
+                    values ("0.03501886659, 0.03955617227, 0.05108540205, 0.0804541988, 0.155743704, 0.3495037442, 0.8486972793", \
+                        "0.03833047989, 0.04294555479, 0.05461117925, 0.08413978013, 0.1595468041, 0.3533687871, 0.8525896658", \
+                        "0.04550838735, 0.05030639008, 0.06215177293, 0.0919218209, 0.1675532094, 0.3615087856, 0.860791778", \
+                        "0.05556343648, 0.06212904827, 0.07705359623, 0.1095657036, 0.1856841328, 0.3799683842, 0.8794183211", \
+                        "0.06244957296, 0.07252523762, 0.09482928875, 0.1396581213, 0.2266887816, 0.4222240242, 0.9221900251", \
+                        "0.04982061011, 0.06548024234, 0.100071112, 0.168822015, 0.2931294452, 0.5178053481, 1.020199388", \
+                        "-0.01751117587, 0.006159878359, 0.05860210699, 0.1634620062, 0.3533143853, 0.6752374977, 1.242734778");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03959887931, 0.04738235119, 0.06740651982, 0.1189161127, 0.251428769, 0.592591463, 1.471399562", \
-                        "0.03959868212, 0.04737955975, 0.06740376957, 0.1189161067, 0.2514286845, 0.5925915943, 1.471399564", \
-                        "0.03958813922, 0.04737805177, 0.06740501244, 0.1189163108, 0.2514287817, 0.5925915503, 1.471399599", \
-                        "0.04841681573, 0.05432863691, 0.07094657106, 0.1189932329, 0.2514284252, 0.5925914657, 1.471399486", \
-                        "0.07890699619, 0.0858470791, 0.1010796093, 0.1372052036, 0.2534361775, 0.5925915489, 1.471399542", \
-                        "0.1287959128, 0.1403083072, 0.1651457647, 0.2125408012, 0.3038918377, 0.5978964812, 1.471399506", \
-                        "0.2059678445, 0.2245731176, 0.2655498022, 0.3448780019, 0.4785361946, 0.7148594121, 1.479736132");
+                    values ("0.03959918798, 0.04738263977, 0.06740677703, 0.1189163319, 0.2514289579, 0.5925916318, 1.471399719", \
+                        "0.03959898975, 0.04737984676, 0.06740402497, 0.1189163263, 0.2514288733, 0.592591763, 1.471399721", \
+                        "0.0395884414, 0.04737834298, 0.06740527058, 0.1189165295, 0.2514289707, 0.5925917191, 1.471399756", \
+                        "0.04841715504, 0.05432895189, 0.07094683906, 0.1189934578, 0.2514286143, 0.5925916344, 1.471399643", \
+                        "0.07890732041, 0.08584738361, 0.1010798802, 0.1372054408, 0.2534363726, 0.5925917177, 1.471399699", \
+                        "0.1287954477, 0.1403078909, 0.1651454926, 0.2125407788, 0.3038919976, 0.5978966565, 1.471399663", \
+                        "0.2059655167, 0.2245705644, 0.2655471447, 0.3448758985, 0.4785353658, 0.7148594307, 1.479736296");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02606599656, 0.03194617072, 0.04709497829, 0.08608445718, 0.186492972, 0.4452194376, 1.111965396", \
-                        "0.02609257306, 0.03196478497, 0.04709975465, 0.08608402732, 0.1864928836, 0.4452194215, 1.11196511", \
-                        "0.02816783276, 0.0334926125, 0.04769712878, 0.08609378221, 0.1864926623, 0.4452193329, 1.111965154", \
-                        "0.03876425951, 0.04398252991, 0.05680689413, 0.09037223644, 0.1866181833, 0.4452196792, 1.111965123", \
-                        "0.06098564941, 0.06737588839, 0.08229156009, 0.1161274978, 0.1996857772, 0.4457122465, 1.111965155", \
-                        "0.1017902823, 0.1106587957, 0.1309783809, 0.1739586239, 0.2627623102, 0.4762380827, 1.112442188", \
-                        "0.174549269, 0.1871240983, 0.2161440507, 0.277206895, 0.3947839143, 0.6234314053, 1.175968472");
+                    values ("0.0260651391, 0.03194508489, 0.04709341901, 0.08608146467, 0.1864863576, 0.4452035313, 1.111925506", \
+                        "0.0260917718, 0.0319637515, 0.0470981684, 0.0860810186, 0.1864862632, 0.4452035151, 1.111925158", \
+                        "0.0281674382, 0.03349209321, 0.04769591523, 0.08609084796, 0.1864860353, 0.4452034332, 1.111925139", \
+                        "0.03876403607, 0.0439821776, 0.05680656697, 0.0903701146, 0.1866118463, 0.4452037563, 1.111925172", \
+                        "0.06098458021, 0.06737495265, 0.08229037453, 0.1161256044, 0.1996807169, 0.4456967828, 1.111925201", \
+                        "0.1017877292, 0.1106553036, 0.1309743084, 0.1739541353, 0.2627571858, 0.4762254003, 1.112402951", \
+                        "0.1745435376, 0.1871173788, 0.2161359798, 0.2771965346, 0.3947721778, 0.6234179421, 1.175935259");
                 }
             }
             timing () {
@@ -194,46 +194,46 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.05217124741, 0.0581109138, 0.07309778605, 0.110870723, 0.2068204958, 0.4526343645, 1.085102007", \
-                        "0.05770444839, 0.06370020054, 0.07879580972, 0.1167151348, 0.2127936376, 0.4586836567, 1.091186911", \
-                        "0.07135725206, 0.07737396043, 0.09254092898, 0.1306215001, 0.2269126415, 0.4729612472, 1.105548518", \
-                        "0.1045816225, 0.1104419439, 0.1254680394, 0.1634733401, 0.2598657295, 0.5061106483, 1.138843558", \
-                        "0.1700693096, 0.1789623151, 0.199236735, 0.240926181, 0.3368237159, 0.5829563911, 1.215786204", \
-                        "0.2797536837, 0.2937370685, 0.3259214173, 0.3927604051, 0.5154929675, 0.761479299, 1.393722403", \
-                        "0.4736265819, 0.4944843487, 0.5432624426, 0.6473673944, 0.8436948453, 1.173336084, 1.806145263");
+                    values ("0.05217113694, 0.05811078183, 0.073097627, 0.1108705414, 0.206820305, 0.4526341736, 1.085101817", \
+                        "0.05770432625, 0.06370005668, 0.07879563854, 0.1167149433, 0.2127934365, 0.4586834539, 1.091186708", \
+                        "0.07135714848, 0.07737382806, 0.09254076474, 0.1306213097, 0.2269124396, 0.4729610402, 1.105548307", \
+                        "0.1045815104, 0.1104418166, 0.1254678837, 0.1634731576, 0.2598655325, 0.5061104439, 1.138843346", \
+                        "0.1700691186, 0.1789621122, 0.1992365247, 0.2409259919, 0.3368235128, 0.5829561856, 1.215785993", \
+                        "0.2797543282, 0.2937375576, 0.3259216472, 0.3927603639, 0.5154928036, 0.7614790892, 1.393722182", \
+                        "0.4736327626, 0.4944898905, 0.5432666556, 0.647369708, 0.8436955304, 1.173336053, 1.806145045");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03767469601, 0.04219466469, 0.05369813154, 0.08304445977, 0.1583218622, 0.3520810137, 0.8512917416", \
-                        "0.04093954914, 0.04553120999, 0.05716245959, 0.08665651662, 0.1620445077, 0.3558631897, 0.8550990493", \
-                        "0.04717924857, 0.0518654429, 0.06362933269, 0.0933290255, 0.1689127669, 0.3628501804, 0.8621417983", \
-                        "0.05598394014, 0.06171469668, 0.07532094516, 0.1068379637, 0.1827489432, 0.3769286303, 0.8763483907", \
-                        "0.06247950263, 0.07088410579, 0.08976669062, 0.1292945526, 0.2130661537, 0.408313576, 0.9080802899", \
-                        "0.04893196022, 0.0623433311, 0.092058624, 0.1514414334, 0.2614289918, 0.4786395419, 0.9806160051", \
-                        "-0.02458257255, -0.00318094629, 0.04393457602, 0.1371513057, 0.3042972732, 0.5916398411, 1.144980911");
+                    values ("0.0376732582, 0.04219303901, 0.05369605843, 0.08304123333, 0.1583157092, 0.3520673064, 0.8512586556", \
+                        "0.04093756704, 0.04552905821, 0.05715984271, 0.08665275285, 0.1620378049, 0.3558489514, 0.8550654117", \
+                        "0.0471760763, 0.05186211081, 0.06362556315, 0.09332408631, 0.1689048815, 0.3628347527, 0.8621069724", \
+                        "0.05597759952, 0.06170817577, 0.07531403517, 0.1068302978, 0.1827383317, 0.3769104645, 0.8763108168", \
+                        "0.06246732749, 0.07087153298, 0.08975324632, 0.1292796299, 0.2130488917, 0.4082891256, 0.9080363841", \
+                        "0.04890981519, 0.06232019316, 0.09203364564, 0.1514130982, 0.2613956343, 0.4785998813, 0.9805576398", \
+                        "-0.02462276076, -0.003222965076, 0.0438890007, 0.1370990276, 0.3042345372, 0.5915633089, 1.144888156");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04722532937, 0.0550645166, 0.07516990111, 0.1267838182, 0.2594726363, 0.6008880741, 1.479994969", \
-                        "0.04722065608, 0.05506297183, 0.07516944736, 0.1267841963, 0.2594728764, 0.6008881908, 1.479995023", \
-                        "0.04717439429, 0.05504486755, 0.07516549738, 0.1267819497, 0.2594729805, 0.6008882835, 1.479995041", \
-                        "0.05291715922, 0.05949194421, 0.0772626348, 0.1267713555, 0.2594732289, 0.6008881543, 1.479994957", \
-                        "0.08266361379, 0.08927973876, 0.1038853777, 0.1422040294, 0.2609331725, 0.6008881455, 1.479994991", \
-                        "0.135120217, 0.145908697, 0.1695497307, 0.2156912471, 0.3083698522, 0.6055752153, 1.479995017", \
-                        "0.2159920222, 0.2336994675, 0.2730118013, 0.3500393754, 0.4818097669, 0.7195121148, 1.487835831");
+                    values ("0.04722595219, 0.05506510479, 0.07517043155, 0.1267842714, 0.2594730214, 0.6008884104, 1.479995274", \
+                        "0.0472212706, 0.05506356283, 0.07516997898, 0.1267846494, 0.2594732613, 0.6008885269, 1.479995338", \
+                        "0.04717500193, 0.05504544721, 0.07516602367, 0.1267824038, 0.2594733653, 0.6008886194, 1.479995347", \
+                        "0.05291781723, 0.05949257624, 0.07726319264, 0.1267718074, 0.2594736134, 0.6008884901, 1.479995262", \
+                        "0.0826643553, 0.08928043172, 0.1038859697, 0.1422045364, 0.2609335719, 0.6008884812, 1.479995297", \
+                        "0.1351204658, 0.1459089525, 0.1695500071, 0.2156915934, 0.3083702608, 0.6055755689, 1.479995322", \
+                        "0.2159903104, 0.2336976135, 0.2730098706, 0.3500378628, 0.4818092913, 0.7195123572, 1.487836152");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02606542116, 0.03195234387, 0.04709738676, 0.08608258906, 0.1864923103, 0.445219711, 1.111965804", \
-                        "0.02608442569, 0.03195742082, 0.04709555102, 0.08608391721, 0.1864926204, 0.4452197253, 1.111965249", \
-                        "0.02713880492, 0.03271846077, 0.04735849998, 0.08608968151, 0.1864929853, 0.4452196979, 1.111965257", \
-                        "0.03441362414, 0.03971286329, 0.05327141945, 0.08892982587, 0.186657717, 0.4452197094, 1.111965181", \
-                        "0.0532096214, 0.05892531042, 0.07289318963, 0.107258935, 0.1962079937, 0.4459553557, 1.111965221", \
-                        "0.09156349193, 0.09896430317, 0.1163274106, 0.1549901736, 0.2431650623, 0.4694284213, 1.113181798", \
-                        "0.1660498222, 0.1757356782, 0.1988786413, 0.2497075396, 0.3540857784, 0.580613685, 1.164060681");
+                    values ("0.02606462786, 0.03195131545, 0.0470957959, 0.08607956183, 0.1864857393, 0.4452037895, 1.111925822", \
+                        "0.02608356784, 0.03195633243, 0.04709391552, 0.08608095257, 0.1864860396, 0.4452037809, 1.111925257", \
+                        "0.02713823289, 0.03271763538, 0.04735708804, 0.0860866822, 0.1864863898, 0.4452037467, 1.111925263", \
+                        "0.0344130476, 0.03971228209, 0.05327045419, 0.08892730908, 0.1866513408, 0.4452037822, 1.11192522", \
+                        "0.05320798519, 0.05892373254, 0.07289122714, 0.1072562223, 0.196202629, 0.445939936, 1.111925253", \
+                        "0.09155950653, 0.09895965216, 0.1163224188, 0.1549843702, 0.2431581021, 0.4694150189, 1.113142927", \
+                        "0.1660421682, 0.1757271856, 0.1988688783, 0.2496943874, 0.3540698524, 0.5805954949, 1.16402661");
                 }
             }
         }
@@ -260,7 +260,7 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.02033839548;
+            capacitance : 0.02033837548;
         }
         pin ("Y") {
             direction : "output";
@@ -275,46 +275,46 @@ library ("sky130_fd_sc_hd__epFS_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.0177670108, 0.01912709539, 0.02383354795, 0.03965135544, 0.09263605908, 0.2774011984, 0.9347180636", \
-                        "0.02371526369, 0.02496885815, 0.02939768723, 0.04485481473, 0.09805850962, 0.2833333686, 0.9409053846", \
-                        "0.03664851528, 0.03838434665, 0.04371754068, 0.0586707176, 0.1114810336, 0.2971636951, 0.9551733683", \
-                        "0.05736109142, 0.0601716013, 0.06882111595, 0.09090847425, 0.144253633, 0.3296636757, 0.9881506983", \
-                        "0.09330417696, 0.09761781954, 0.1111131443, 0.1464999679, 0.221196275, 0.4062133396, 1.064566278", \
-                        "0.1625944156, 0.1687018007, 0.1881539365, 0.2414893251, 0.3605000758, 0.5856468242, 1.242110959", \
-                        "0.3058415538, 0.314272343, 0.3413083693, 0.4169852957, 0.5966101756, 0.9540845367, 1.655147231");
+                    values ("0.01776681822, 0.01912690605, 0.02383338934, 0.03965127993, 0.09263604216, 0.2774011839, 0.934718044", \
+                        "0.02371517939, 0.0249687758, 0.0293976127, 0.04485476996, 0.0980585037, 0.2833333632, 0.9409053688", \
+                        "0.03664850847, 0.03838433978, 0.04371753325, 0.05867071346, 0.1114810448, 0.2971637047, 0.9551733601", \
+                        "0.05736115905, 0.06017165399, 0.06882114052, 0.09090848025, 0.1442536454, 0.3296636983, 0.9881507029", \
+                        "0.09330523231, 0.09761874976, 0.1111137606, 0.1465001753, 0.2211962954, 0.4062133497, 1.064566293", \
+                        "0.1625995633, 0.1687066034, 0.188157766, 0.2414913239, 0.3605005599, 0.5856468549, 1.242110956", \
+                        "0.30585832, 0.3142885002, 0.3413226296, 0.4169951806, 0.5966140794, 0.9540852227, 1.655147238");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.009634698355, 0.01014270206, 0.01188111437, 0.01770806301, 0.03752748083, 0.1074821527, 0.356917734", \
-                        "0.0122643067, 0.01305496317, 0.01552905426, 0.02197308685, 0.04190441208, 0.1119317043, 0.3613924686", \
-                        "0.01406905957, 0.01533375808, 0.01926738051, 0.02952089427, 0.05213440241, 0.1222140863, 0.3717067192", \
-                        "0.01236966033, 0.01435779465, 0.02055074502, 0.03676322469, 0.07174024849, 0.1460870122, 0.3955241878", \
-                        "-1.700930834e-05, 0.0030780698, 0.01271049984, 0.03802818278, 0.09303700389, 0.199198298, 0.450667101", \
-                        "-0.04082879408, -0.03606226314, -0.02120876412, 0.01789303474, 0.1035966128, 0.2696948771, 0.5789819071", \
-                        "-0.1520711696, -0.1449226683, -0.1224980633, -0.06284621761, 0.06917641759, 0.3283307461, 0.8076181849");
+                    values ("0.009634322307, 0.01014230412, 0.01188065225, 0.01770743751, 0.0375262908, 0.1074789916, 0.3569075478", \
+                        "0.01226320598, 0.01305388498, 0.01552802361, 0.02197208692, 0.04190283761, 0.1119281557, 0.3613818982", \
+                        "0.01406666015, 0.01533139925, 0.01926497866, 0.02951846861, 0.05213198038, 0.1222096599, 0.3716952619", \
+                        "0.01236496552, 0.01435300811, 0.02054577543, 0.03675781163, 0.07173473171, 0.1460806079, 0.3955106981", \
+                        "-2.574814153e-05, 0.003069109047, 0.01270095382, 0.03801722586, 0.09302448997, 0.1991859337, 0.450648993", \
+                        "-0.0408455555, -0.03607935744, -0.02122695527, 0.01787207045, 0.1035709914, 0.2696656883, 0.5789535367", \
+                        "-0.1521045973, -0.1449567044, -0.1225339627, -0.06288670983, 0.06912662861, 0.3282686226, 0.8075508917");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.0109933093, 0.0125676025, 0.01818059003, 0.0382384182, 0.1098706182, 0.3656330275, 1.278761482", \
-                        "0.0110119155, 0.01256769283, 0.01817378503, 0.03823781522, 0.1098718931, 0.365633001, 1.278761535", \
-                        "0.01720076209, 0.01802871761, 0.02169207194, 0.03865851533, 0.1098706691, 0.3656330329, 1.27876152", \
-                        "0.0281890438, 0.03003082912, 0.0356378383, 0.04979163009, 0.1105594151, 0.365632773, 1.278761445", \
-                        "0.04549094316, 0.04854211873, 0.05787366422, 0.0809911092, 0.132235115, 0.3656327382, 1.278761539", \
-                        "0.07315721567, 0.0776797472, 0.09205625873, 0.1302067763, 0.2078617448, 0.3951472505, 1.27876153", \
-                        "0.1244315668, 0.1304509921, 0.1501236073, 0.2062916107, 0.3341660439, 0.5633295193, 1.298401544");
+                    values ("0.01099330465, 0.01256760595, 0.01818058907, 0.0382384178, 0.1098706181, 0.3656330274, 1.278761482", \
+                        "0.01101194667, 0.01256769342, 0.01817378177, 0.03823781551, 0.109871893, 0.365633001, 1.278761535", \
+                        "0.01720076478, 0.01802872096, 0.02169207612, 0.03865851614, 0.1098706689, 0.3656330329, 1.27876152", \
+                        "0.02818896616, 0.03003076598, 0.03563780138, 0.04979162038, 0.1105594127, 0.365632773, 1.278761444", \
+                        "0.04549028649, 0.04854151204, 0.05787315285, 0.08099088875, 0.1322350933, 0.3656327381, 1.278761539", \
+                        "0.07315561638, 0.07767810596, 0.09205447447, 0.1302052567, 0.2078612238, 0.39514723, 1.27876153", \
+                        "0.1244295601, 0.1304487113, 0.1501204464, 0.2062873682, 0.3341627742, 0.5633287734, 1.298401542");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.003984787545, 0.00448330331, 0.006414871792, 0.01347263791, 0.03877627449, 0.1291244913, 0.4516971773", \
-                        "0.006452955422, 0.006988707377, 0.008627358437, 0.01422192024, 0.03877717533, 0.1291247197, 0.4516973167", \
-                        "0.01093210132, 0.01174939582, 0.01423192319, 0.02085010269, 0.04070230198, 0.1291248055, 0.4516970426", \
-                        "0.01898598886, 0.02026275333, 0.0241729825, 0.03416484788, 0.05633863616, 0.1309175867, 0.4516970347", \
-                        "0.03338065951, 0.03538003144, 0.0415002584, 0.05713473776, 0.09058572858, 0.1597393274, 0.4516973218", \
-                        "0.06031156317, 0.0633824917, 0.0728000989, 0.09695198195, 0.1487937374, 0.2497664385, 0.4907570302", \
-                        "0.1122545915, 0.1168500485, 0.1312044099, 0.1685655905, 0.2486751941, 0.4042301522, 0.6987244201");
+                    values ("0.003984945917, 0.004483412019, 0.006414765409, 0.01347213333, 0.03877451285, 0.1291182147, 0.4516745892", \
+                        "0.006453012176, 0.006988749242, 0.008627624571, 0.01422170218, 0.0387754545, 0.1291184121, 0.4516747722", \
+                        "0.01093213598, 0.01174930617, 0.01423181918, 0.02085020029, 0.04070114564, 0.1291185145, 0.4516745224", \
+                        "0.0189852151, 0.02026206252, 0.02417223742, 0.03416406439, 0.05633828566, 0.1309121046, 0.4516744798", \
+                        "0.03337906668, 0.03537840174, 0.04149823735, 0.05713233891, 0.09058356196, 0.1597368311, 0.4516747422", \
+                        "0.0603092553, 0.06338022952, 0.0727968726, 0.09694721272, 0.1487875142, 0.2497616942, 0.4907416344", \
+                        "0.1122523041, 0.1168470949, 0.1312003729, 0.16855826, 0.2486626666, 0.4042153983, 0.698715533");
                 }
             }
         }

@@ -69,19 +69,19 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002598607738;
+            capacitance : 0.002598608143;
         }
         pin ("B") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002663799012;
+            capacitance : 0.002663799271;
         }
         pin ("C") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002542792486;
+            capacitance : 0.002542792759;
         }
         pin ("Y") {
             direction : "output";
@@ -96,46 +96,46 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0301993119, 0.03526816253, 0.0479341357, 0.07974189501, 0.1607768624, 0.368933606, 0.9050375476", \
-                        "0.03561947134, 0.04072913032, 0.05355286474, 0.08562851964, 0.1669002546, 0.3751967676, 0.911364844", \
-                        "0.04916277811, 0.05416447567, 0.06692954289, 0.0991840185, 0.1807856437, 0.3893327291, 0.9256313611", \
-                        "0.07663309793, 0.08380713181, 0.09903965203, 0.1311985206, 0.2129454057, 0.4218307725, 0.9583658849", \
-                        "0.1198697252, 0.1317143118, 0.1567523715, 0.203496432, 0.2881392302, 0.4970369765, 1.033844261", \
-                        "0.1867848369, 0.2062551955, 0.2476181923, 0.3248465771, 0.4535726842, 0.6718073619, 1.208287682", \
-                        "0.2920697803, 0.3225650556, 0.3886872009, 0.5150579542, 0.7276832722, 1.05784804, 1.612488315");
+                    values ("0.03019907364, 0.03526786972, 0.04793370251, 0.07974111302, 0.1607751844, 0.3689296232, 0.9050276368", \
+                        "0.03561922408, 0.04072882453, 0.05355242374, 0.08562772673, 0.1668985625, 0.375192774, 0.9113549223", \
+                        "0.04916250377, 0.05416414757, 0.06692907586, 0.09918320018, 0.1807839261, 0.3893287096, 0.9256214132", \
+                        "0.07663260809, 0.08380662057, 0.09903909054, 0.1311976527, 0.2129436347, 0.4218266938, 0.9583558766", \
+                        "0.119868749, 0.1317133066, 0.1567513008, 0.2034952253, 0.2881373461, 0.4970327709, 1.033834115", \
+                        "0.1867828705, 0.206253169, 0.2476160415, 0.3248442178, 0.4535699554, 0.6718028886, 1.208277237", \
+                        "0.2920658728, 0.3225610045, 0.3886828651, 0.515053182, 0.7276779095, 1.057841715, 1.612477249");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0339897756, 0.03970114953, 0.05416960281, 0.09092339907, 0.185033088, 0.427149976, 1.050895553", \
-                        "0.03766221157, 0.04347299115, 0.05813197349, 0.09512371541, 0.1894136563, 0.4316263119, 1.055414268", \
-                        "0.04734413791, 0.05309293142, 0.06783636516, 0.1050865782, 0.1996636945, 0.4420590395, 1.065934249", \
-                        "0.06588554909, 0.07377337282, 0.09124783283, 0.1288191308, 0.2235679218, 0.4662048365, 1.09022801", \
-                        "0.08968369982, 0.1017192053, 0.128081568, 0.1803825051, 0.2797924295, 0.5222442644, 1.146345986", \
-                        "0.1144340051, 0.1330986279, 0.1738079751, 0.2535779392, 0.3966765016, 0.6532871002, 1.276378844", \
-                        "0.1260208499, 0.1546283549, 0.2173165198, 0.3404660584, 0.5592175379, 0.9275589393, 1.579545025");
+                    values ("0.03398981601, 0.03970120015, 0.05416967757, 0.09092353035, 0.1850333594, 0.4271506053, 1.050897104", \
+                        "0.03766225095, 0.0434730411, 0.05813204847, 0.09512384856, 0.1894139309, 0.4316269451, 1.055415823", \
+                        "0.04734418399, 0.05309298769, 0.06783644579, 0.1050867177, 0.1996639774, 0.4420596826, 1.065935814", \
+                        "0.06588565069, 0.07377347686, 0.09124794454, 0.1288192889, 0.2235682249, 0.4662055019, 1.090229599", \
+                        "0.08968392742, 0.1017194355, 0.1280818056, 0.1803827604, 0.2797927802, 0.522244981, 1.146347629", \
+                        "0.1144345517, 0.1330991686, 0.17380851, 0.2535784855, 0.3966770944, 0.6532879331, 1.276380611", \
+                        "0.1260223308, 0.1546297774, 0.2173178565, 0.3404673215, 0.559218807, 0.9275603228, 1.579547068");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.02725297217, 0.03396722706, 0.05128144944, 0.09589387587, 0.210888526, 0.5072485198, 1.271009884", \
-                        "0.02725037973, 0.03396902965, 0.05128124618, 0.09589415367, 0.2108886772, 0.5072483695, 1.271009898", \
-                        "0.0290647166, 0.03488441802, 0.05128097564, 0.0958923446, 0.2108886696, 0.5072483106, 1.27100993", \
-                        "0.04399270078, 0.04817229206, 0.05990631098, 0.09776182322, 0.2108885514, 0.5072484885, 1.27100993", \
-                        "0.07426928704, 0.08096767909, 0.09548348248, 0.1249485256, 0.2175729836, 0.5072482196, 1.271009822", \
-                        "0.1273808565, 0.1385304367, 0.1618831706, 0.205633773, 0.2842988904, 0.5221071967, 1.271009844", \
-                        "0.2162815454, 0.2353240132, 0.2755022252, 0.348751679, 0.4690206199, 0.6722538955, 1.297538982");
+                    values ("0.02725264283, 0.03396680408, 0.05128080404, 0.09589263004, 0.2108857337, 0.5072417548, 1.270992882", \
+                        "0.02725006291, 0.03396862008, 0.05128059484, 0.09589290808, 0.2108858903, 0.507241613, 1.270992884", \
+                        "0.02906444109, 0.0348840351, 0.05128033151, 0.09589111068, 0.2108858786, 0.5072415555, 1.270992921", \
+                        "0.04399248365, 0.04817207238, 0.0599058154, 0.09776065804, 0.2108857688, 0.5072417273, 1.270992919", \
+                        "0.07426888138, 0.08096723831, 0.09548295402, 0.124947688, 0.2175704328, 0.5072414667, 1.270992825", \
+                        "0.1273800891, 0.1385296184, 0.1618822261, 0.2056326135, 0.2842970756, 0.5221009939, 1.270992826", \
+                        "0.2162802184, 0.2353225699, 0.2755005543, 0.3487496446, 0.4690179857, 0.6722494036, 1.29752314");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03128656459, 0.03855845542, 0.05724138465, 0.10529835, 0.2290397261, 0.5478721914, 1.369508152", \
-                        "0.03120733897, 0.0385198816, 0.05723460197, 0.1052977493, 0.229040359, 0.5478722266, 1.369508125", \
-                        "0.03263736353, 0.0392198691, 0.05710686754, 0.1052942967, 0.229040268, 0.5478721653, 1.369507966", \
-                        "0.04498151112, 0.05138065695, 0.06576120332, 0.1075169194, 0.2290394914, 0.5478723078, 1.369508102", \
-                        "0.06996950893, 0.07809864243, 0.0964013788, 0.1354864624, 0.2374629602, 0.5478722711, 1.369508066", \
-                        "0.1152554547, 0.1273035101, 0.1534023267, 0.2053879918, 0.3070302111, 0.5676193695, 1.369508102", \
-                        "0.1938564411, 0.2124787638, 0.2526118755, 0.3300622775, 0.4692742251, 0.7270301039, 1.407303147");
+                    values ("0.03128660796, 0.03855851077, 0.05724146612, 0.1052985041, 0.2290400622, 0.5478730024, 1.369510179", \
+                        "0.03120738307, 0.03851993743, 0.05723468324, 0.1052979025, 0.2290406965, 0.5478730359, 1.369510153", \
+                        "0.03263739732, 0.03921991341, 0.05710694665, 0.1052944502, 0.229040605, 0.5478729764, 1.369509993", \
+                        "0.04498153117, 0.05138068195, 0.0657612473, 0.1075170504, 0.229039828, 0.5478731179, 1.36951013", \
+                        "0.06996952711, 0.07809865904, 0.09640140896, 0.1354865212, 0.2374632356, 0.5478730805, 1.369510093", \
+                        "0.1152554347, 0.1273035027, 0.153402343, 0.2053880459, 0.307030344, 0.5676200365, 1.36951013", \
+                        "0.1938563013, 0.2124786335, 0.2526117807, 0.3300622661, 0.4692743316, 0.7270304057, 1.40730487");
                 }
             }
             timing () {
@@ -145,46 +145,46 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03868927872, 0.0436524748, 0.05620713194, 0.08799395506, 0.169108185, 0.3773788939, 0.9135852026", \
-                        "0.04412456926, 0.04916133542, 0.06186179624, 0.0938472085, 0.175130379, 0.3834972547, 0.919747735", \
-                        "0.05750615416, 0.06254636567, 0.07531241468, 0.1074946553, 0.1890397562, 0.3975975639, 0.9339458641", \
-                        "0.08834219667, 0.09432077325, 0.1075772559, 0.1396485391, 0.2213411117, 0.4301597971, 0.9666858464", \
-                        "0.1396653725, 0.1494501613, 0.171085085, 0.213748815, 0.2967208192, 0.5055325309, 1.042245982", \
-                        "0.2199106862, 0.2360222432, 0.2717240542, 0.3420075764, 0.4645956908, 0.6805176314, 1.216860766", \
-                        "0.3448535043, 0.3706019288, 0.4283606723, 0.5437449177, 0.7460873903, 1.068922951, 1.621290649");
+                    values ("0.03868893729, 0.04365208038, 0.05620660153, 0.08799307476, 0.1691064093, 0.3773748174, 0.913575199", \
+                        "0.04412421905, 0.04916093154, 0.06186125557, 0.0938463175, 0.1751285926, 0.3834931674, 0.9197377178", \
+                        "0.05750577912, 0.06254593731, 0.07531185018, 0.1074937405, 0.1890379444, 0.3975934508, 0.9339358209", \
+                        "0.08834165782, 0.0943202171, 0.1075766417, 0.1396475715, 0.221339245, 0.4301556247, 0.9666757428", \
+                        "0.1396643382, 0.1494491063, 0.1710839638, 0.2137475686, 0.2967188344, 0.5055282278, 1.042235744", \
+                        "0.2199085948, 0.2360201053, 0.2717218282, 0.342005163, 0.4645929232, 0.680513061, 1.216850224", \
+                        "0.3448493361, 0.3705976623, 0.4283561713, 0.5437400614, 0.7460819732, 1.068916588, 1.621279483");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04242184193, 0.04809852697, 0.06251486999, 0.09921993841, 0.193299445, 0.4354018311, 1.059141923", \
-                        "0.04655824153, 0.05233269969, 0.0669233234, 0.1038358825, 0.1980701484, 0.4402546422, 1.064030489", \
-                        "0.0560524393, 0.06188853904, 0.07663885862, 0.1138323381, 0.208340737, 0.4506924439, 1.074546677", \
-                        "0.0749194437, 0.08207371034, 0.0987822884, 0.1366797386, 0.2316621071, 0.4743727774, 1.0984163", \
-                        "0.1030700986, 0.1136957702, 0.1372672344, 0.1855190227, 0.2851590081, 0.5287484196, 1.153299971", \
-                        "0.135966265, 0.1530023574, 0.1902318026, 0.2633513178, 0.396224997, 0.6531241078, 1.279361384", \
-                        "0.159215544, 0.1868694316, 0.2469745302, 0.3635146688, 0.5678667342, 0.9126280242, 1.567470759");
+                    values ("0.04242189067, 0.04809858577, 0.06251495206, 0.09922007655, 0.1932997231, 0.435402467, 1.05914348", \
+                        "0.04655828993, 0.05233275852, 0.06692340686, 0.1038360235, 0.1980704305, 0.4402552828, 1.064032051", \
+                        "0.05605249474, 0.06188860414, 0.07663894765, 0.113832486, 0.2083410277, 0.4506930941, 1.074548249", \
+                        "0.07491953945, 0.08207381217, 0.09878240716, 0.1366799061, 0.2316624176, 0.4743734488, 1.098417894", \
+                        "0.1030703054, 0.1136959802, 0.1372674536, 0.1855192741, 0.2851593718, 0.5287491422, 1.153301617", \
+                        "0.1359667426, 0.1530028368, 0.1902322865, 0.2633518207, 0.3962255684, 0.6531249615, 1.279363153", \
+                        "0.1592167997, 0.1868706584, 0.2469757154, 0.3635158222, 0.5678679082, 0.91262936, 1.567472837");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03307339274, 0.03981013837, 0.05717331805, 0.1018883491, 0.2170374575, 0.5135802823, 1.27753477", \
-                        "0.03307330511, 0.03981389328, 0.05717189251, 0.1018882644, 0.2170372432, 0.5135804728, 1.277534652", \
-                        "0.03341604384, 0.03984415779, 0.05717423655, 0.1018899763, 0.2170374866, 0.5135804871, 1.277534649", \
-                        "0.04466981328, 0.04940196702, 0.06292779779, 0.1028770014, 0.2170378207, 0.5135803355, 1.277534634", \
-                        "0.07493735324, 0.0815841376, 0.09612234924, 0.1267494776, 0.2224806683, 0.5135804654, 1.277534735", \
-                        "0.1286334924, 0.1394298064, 0.1624012552, 0.2061082561, 0.2858082957, 0.527212847, 1.277534644", \
-                        "0.2190602577, 0.2376702713, 0.2769948332, 0.3493822212, 0.4695429299, 0.6740492383, 1.303026816");
+                    values ("0.03307297343, 0.03980964732, 0.0571725726, 0.1018870002, 0.2170345837, 0.513573413, 1.277517665", \
+                        "0.03307290162, 0.0398133923, 0.05717116742, 0.1018869394, 0.2170343495, 0.5135736088, 1.277517553", \
+                        "0.03341564775, 0.03984368516, 0.05717349556, 0.1018886408, 0.2170346126, 0.5135736238, 1.27751753", \
+                        "0.04466958371, 0.04940162985, 0.06292721246, 0.1028757391, 0.2170349356, 0.5135734672, 1.277517521", \
+                        "0.07493691457, 0.08158367853, 0.09612181021, 0.1267485583, 0.2224780208, 0.5135736098, 1.277517632", \
+                        "0.1286327162, 0.1394289855, 0.1624003137, 0.2061070762, 0.2858063788, 0.5272065233, 1.277517546", \
+                        "0.2190588738, 0.2376687797, 0.2769931395, 0.3493801668, 0.4695402784, 0.6740446537, 1.303010853");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0313135295, 0.03857084553, 0.05724467394, 0.1052979379, 0.229039904, 0.5478719412, 1.369507913", \
-                        "0.03132156875, 0.03857220432, 0.05724508285, 0.1052983907, 0.2290399046, 0.5478722995, 1.369508112", \
-                        "0.03198727159, 0.0388584869, 0.05728534075, 0.1052987474, 0.2290402872, 0.5478722287, 1.369508097", \
-                        "0.04054813942, 0.04670669606, 0.06238956311, 0.1067446466, 0.2290399753, 0.5478722924, 1.369508097", \
-                        "0.06130065627, 0.068481291, 0.08545243903, 0.1252704449, 0.2344724978, 0.5478722217, 1.369508085", \
-                        "0.1022364396, 0.1120276153, 0.1341282134, 0.1810212449, 0.2830858422, 0.5606578278, 1.369508099", \
-                        "0.1778417009, 0.1920913528, 0.2240658303, 0.289048543, 0.4139341071, 0.6737889743, 1.393912989");
+                    values ("0.03131357465, 0.03857089945, 0.05724475752, 0.1052980912, 0.2290402423, 0.5478727515, 1.369509942", \
+                        "0.03132161292, 0.03857226046, 0.05724516461, 0.1052985447, 0.2290402431, 0.5478731099, 1.369510141", \
+                        "0.03198730823, 0.03885853733, 0.05728542311, 0.1052989017, 0.2290406252, 0.547873038, 1.369510125", \
+                        "0.04054816703, 0.04670672669, 0.06238962729, 0.1067447886, 0.2290403116, 0.5478731019, 1.369510124", \
+                        "0.06130066794, 0.06848130583, 0.08545247772, 0.1252705409, 0.2344728028, 0.5478730326, 1.369510112", \
+                        "0.1022364339, 0.1120276119, 0.1341282298, 0.1810213098, 0.2830860485, 0.5606585632, 1.369510128", \
+                        "0.1778416284, 0.1920912866, 0.2240657824, 0.2890485524, 0.4139342428, 0.6737894676, 1.393914854");
                 }
             }
             timing () {
@@ -194,46 +194,46 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04291215382, 0.04802555087, 0.06086841727, 0.09307736223, 0.1746527831, 0.3833305586, 0.9198567117", \
-                        "0.04860983871, 0.05376212, 0.06667186802, 0.09896440546, 0.1806100048, 0.3893269416, 0.925871076", \
-                        "0.06228726606, 0.06746419468, 0.08043976703, 0.1128501934, 0.1946252447, 0.4034314018, 0.9400206149", \
-                        "0.09475336153, 0.1002218187, 0.1129898089, 0.1453515954, 0.2272101872, 0.4361318542, 0.9728007985", \
-                        "0.1519047499, 0.1607090216, 0.1805431259, 0.2207279749, 0.3029578705, 0.5117957794, 1.048507139", \
-                        "0.2420297398, 0.2564100774, 0.2889068396, 0.3547294151, 0.4728658949, 0.6871635831, 1.223409072", \
-                        "0.3825436153, 0.4056209842, 0.4582799556, 0.566221861, 0.7608338744, 1.077709226, 1.628228655");
+                    values ("0.04291172505, 0.04802506941, 0.06086780129, 0.09307639853, 0.1746509258, 0.3833263993, 0.9198466229", \
+                        "0.04860939625, 0.05376162886, 0.06667123968, 0.09896343129, 0.180608137, 0.389322772, 0.925860977", \
+                        "0.06228680339, 0.06746367827, 0.08043911546, 0.1128491944, 0.1946233514, 0.4034272064, 0.9400104899", \
+                        "0.0947527979, 0.1002212315, 0.1129891119, 0.1453505424, 0.2272082366, 0.4361275991, 0.972790613", \
+                        "0.1519036656, 0.1607079204, 0.180541975, 0.2207266973, 0.3029558, 0.5117913926, 1.048496816", \
+                        "0.2420275626, 0.2564078832, 0.288904552, 0.3547269619, 0.4728630925, 0.6871589244, 1.223398447", \
+                        "0.3825392839, 0.4056165643, 0.4582753374, 0.5662169233, 0.7608284141, 1.077702831, 1.628217401");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.04509223492, 0.05074460992, 0.06512658936, 0.1017999606, 0.1958600339, 0.4379520482, 1.061687986", \
-                        "0.0493498102, 0.05509173806, 0.06963258586, 0.1064954512, 0.2006972159, 0.4428659451, 1.066635152", \
-                        "0.05818181146, 0.06397651225, 0.07866129686, 0.1157796818, 0.2102329403, 0.4525557111, 1.076397729", \
-                        "0.07524477312, 0.08179661217, 0.09764621922, 0.135223918, 0.2300267951, 0.472638405, 1.096637066", \
-                        "0.1024466343, 0.1113164863, 0.1315620479, 0.1759186564, 0.2743679615, 0.5175565697, 1.141925783", \
-                        "0.1362666305, 0.1504633193, 0.181808417, 0.244550163, 0.3656267267, 0.6201843437, 1.245619322", \
-                        "0.1605896174, 0.184487288, 0.2365159038, 0.3375392471, 0.5156689689, 0.8317921469, 1.483041927");
+                    values ("0.04509227976, 0.05074466421, 0.06512666679, 0.1018000936, 0.1958603068, 0.4379526789, 1.061689538", \
+                        "0.0493498573, 0.05509179521, 0.06963266677, 0.1064955892, 0.2006974947, 0.4428665824, 1.066636711", \
+                        "0.05818186962, 0.06397657992, 0.07866138803, 0.1157798313, 0.210233232, 0.4525563622, 1.076399302", \
+                        "0.07524486871, 0.08179671565, 0.09764634251, 0.1352240932, 0.2300271136, 0.4726390845, 1.096638668", \
+                        "0.1024468243, 0.111316681, 0.1315622581, 0.1759189141, 0.2743683416, 0.5175573109, 1.141927448", \
+                        "0.1362670654, 0.1504637566, 0.1818088618, 0.2445506332, 0.3656273072, 0.6201852323, 1.245621132", \
+                        "0.1605907146, 0.1844883736, 0.2365169708, 0.3375403012, 0.515670062, 0.8317935069, 1.483044084");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.03868062281, 0.04541719417, 0.06275334501, 0.1074217493, 0.2225792654, 0.5192319468, 1.283368068", \
-                        "0.03867376311, 0.04541233677, 0.06275295682, 0.107421708, 0.2225796297, 0.519231967, 1.283368129", \
-                        "0.03849245944, 0.04527646067, 0.06273151134, 0.1074217659, 0.2225798017, 0.5192319664, 1.283368158", \
-                        "0.04685219056, 0.05215743547, 0.06672032044, 0.1079317414, 0.2225802271, 0.5192319631, 1.283368157", \
-                        "0.07663785786, 0.08312161074, 0.09745944344, 0.1291076519, 0.2271497753, 0.5192318951, 1.28336811", \
-                        "0.1305229129, 0.1409313709, 0.1634203221, 0.2069013085, 0.2875166609, 0.5319287739, 1.283368156", \
-                        "0.222534673, 0.2403517842, 0.2785051668, 0.3499539576, 0.4700461753, 0.6758148023, 1.308048755");
+                    values ("0.03868013421, 0.04541660693, 0.06275253299, 0.1074203358, 0.2225763068, 0.5192249955, 1.28335086", \
+                        "0.0386732687, 0.04541174499, 0.06275214277, 0.1074202948, 0.222576673, 0.5192250184, 1.283350924", \
+                        "0.03849199226, 0.04527587956, 0.06273068736, 0.1074203481, 0.2225768438, 0.5192250186, 1.283350955", \
+                        "0.04685187189, 0.05215700971, 0.06671961018, 0.1079303645, 0.2225772647, 0.5192250134, 1.283350954", \
+                        "0.07663741653, 0.08312114949, 0.09745888153, 0.1291066282, 0.2271470175, 0.519224941, 1.283350905", \
+                        "0.1305221369, 0.1409305323, 0.1634193676, 0.2069001371, 0.2875146555, 0.5319223449, 1.283350962", \
+                        "0.2225332332, 0.2403502541, 0.2785034563, 0.3499518955, 0.470043504, 0.6758101024, 1.308032689");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-                    values ("0.0313155398, 0.03857350258, 0.05724429209, 0.1052982041, 0.2290394431, 0.5478713253, 1.369507989", \
-                        "0.03132063591, 0.03857236123, 0.05724607639, 0.1052974722, 0.229040151, 0.5478720298, 1.369508171", \
-                        "0.03156426913, 0.03869412751, 0.05726413743, 0.105298469, 0.2290400857, 0.5478723068, 1.369508092", \
-                        "0.03703105189, 0.04359614594, 0.06048407486, 0.1062966481, 0.2290401553, 0.5478720596, 1.369508032", \
-                        "0.05276159394, 0.05963392842, 0.07671191063, 0.1193257176, 0.2334684595, 0.5478720444, 1.369508084", \
-                        "0.08843945789, 0.09694613067, 0.1166896523, 0.1614224026, 0.2689406362, 0.5592509772, 1.369508101", \
-                        "0.1596918593, 0.1715049262, 0.1984097149, 0.2547136691, 0.3711100452, 0.6439696063, 1.393032728");
+                    values ("0.03131558263, 0.0385735577, 0.05724437365, 0.1052983586, 0.2290397797, 0.5478721339, 1.369510016", \
+                        "0.03132068078, 0.03857241475, 0.05724615913, 0.1052976274, 0.2290404876, 0.5478728413, 1.369510199", \
+                        "0.03156431183, 0.0386941804, 0.05726422006, 0.1052986234, 0.229040424, 0.5478731164, 1.36951012", \
+                        "0.03703108634, 0.04359618864, 0.06048414606, 0.1062967965, 0.2290404936, 0.5478728682, 1.369510059", \
+                        "0.05276160388, 0.05963395092, 0.07671196474, 0.1193258409, 0.2334687759, 0.547872856, 1.369510113", \
+                        "0.08843943564, 0.09694611979, 0.1166896659, 0.1614224908, 0.2689409043, 0.5592517388, 1.369510128", \
+                        "0.1596917997, 0.1715048764, 0.1984096751, 0.2547136794, 0.371110227, 0.6439702436, 1.393034645");
                 }
             }
         }
@@ -260,7 +260,7 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.01998093515;
+            capacitance : 0.01998093838;
         }
         pin ("Y") {
             direction : "output";
@@ -275,46 +275,46 @@ library ("sky130_fd_sc_hd__epSF_025C_1v80") {
                 cell_rise ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.01595501383, 0.01710994117, 0.02108883526, 0.0343720606, 0.07903468525, 0.2355260378, 0.7928080438", \
-                        "0.02188443645, 0.02294888312, 0.02670898849, 0.03978846709, 0.08468500999, 0.2415083266, 0.7989386183", \
-                        "0.03346457599, 0.03512841282, 0.04021640933, 0.05350934928, 0.09820729975, 0.2553657914, 0.8130653037", \
-                        "0.05097520898, 0.05374438827, 0.06218008939, 0.08338481896, 0.1305569705, 0.2876300339, 0.8456706321", \
-                        "0.07769758807, 0.08227443525, 0.0962657821, 0.1314920831, 0.2032927193, 0.3629930044, 0.9210348736", \
-                        "0.1199919342, 0.127056588, 0.1491096043, 0.2064331642, 0.325176443, 0.5388273001, 1.095580717", \
-                        "0.1941007776, 0.2042460472, 0.2365185779, 0.3242114207, 0.5166100931, 0.8684217866, 1.500579403");
+                    values ("0.01595491905, 0.0171098356, 0.02108868815, 0.03437177198, 0.0790339038, 0.2355235279, 0.7927993725", \
+                        "0.02188432576, 0.02294876178, 0.02670882633, 0.03978816565, 0.08468422133, 0.2415058065, 0.7989299333", \
+                        "0.03346435909, 0.03512818836, 0.04021616957, 0.0535090253, 0.09820648568, 0.2553632459, 0.813056593", \
+                        "0.05097477986, 0.05374395401, 0.06217963189, 0.0833843032, 0.1305561063, 0.2876274306, 0.8456618611", \
+                        "0.07769673573, 0.08227357108, 0.0962648756, 0.1314910808, 0.203291512, 0.3629902801, 0.9210259701", \
+                        "0.1199902794, 0.1270548951, 0.1491078038, 0.2064311508, 0.3251740866, 0.538824275, 1.095571518", \
+                        "0.1940975522, 0.2042427522, 0.2365150819, 0.3242074284, 0.5166053568, 0.8684160451, 1.500569595");
                 }
                 cell_fall ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.01083373742, 0.01143853039, 0.01349684451, 0.02031601695, 0.04336500327, 0.1246257005, 0.414342347", \
-                        "0.01490592385, 0.01572263157, 0.01826202126, 0.02522019122, 0.04842947728, 0.1297859762, 0.4195352127", \
-                        "0.02024122587, 0.02152377827, 0.02551555496, 0.03590704231, 0.06024127701, 0.1417021299, 0.4315026365", \
-                        "0.02652691512, 0.02858036956, 0.03492595593, 0.05135207429, 0.08661283817, 0.16932689, 0.4591240241", \
-                        "0.03129011579, 0.03462422415, 0.04488486993, 0.0711832737, 0.126893799, 0.2337937234, 0.5230079498", \
-                        "0.02695014296, 0.03233994251, 0.04892932869, 0.09139289319, 0.1804653914, 0.3481869991, 0.6713685188", \
-                        "-0.005520239485, 0.002921726819, 0.02911003766, 0.09696757379, 0.2402530307, 0.5069809694, 0.9897377632");
+                    values ("0.01083373065, 0.01143852416, 0.01349683908, 0.02031601122, 0.04336498618, 0.1246256359, 0.4143421104", \
+                        "0.01490592756, 0.01572263497, 0.0182620238, 0.02522019164, 0.04842946698, 0.1297859188, 0.4195349837", \
+                        "0.02024125524, 0.02152380706, 0.0255155813, 0.03590706205, 0.06024128248, 0.1417020894, 0.4315024248", \
+                        "0.02652699777, 0.02858045157, 0.03492603586, 0.05135214637, 0.08661288551, 0.1693268878, 0.4591238521", \
+                        "0.03129033116, 0.03462443269, 0.04488507265, 0.07118346545, 0.1268939632, 0.2337938067, 0.5230078682", \
+                        "0.02695073029, 0.0323405146, 0.04892986897, 0.09139337999, 0.1804658306, 0.3481873453, 0.6713686391", \
+                        "-0.00551857149, 0.002923352436, 0.02911155433, 0.0969688873, 0.2402541491, 0.5069819473, 0.9897384231");
                 }
                 rise_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.009683251112, 0.01105610434, 0.01594484382, 0.03338102653, 0.09565617461, 0.3180011865, 1.111828974", \
-                        "0.01013548265, 0.01129772119, 0.01594478403, 0.03338090973, 0.09565556053, 0.3180012698, 1.111828885", \
-                        "0.01675082864, 0.01787419438, 0.02066716142, 0.03452840791, 0.09565619548, 0.3180010431, 1.111828847", \
-                        "0.02800595293, 0.02967867936, 0.03482883207, 0.0480161265, 0.09776158759, 0.3180013602, 1.111828943", \
-                        "0.04849778152, 0.05128627007, 0.05962693913, 0.08022288294, 0.1250991464, 0.3185702625, 1.111828955", \
-                        "0.08273699306, 0.08742093007, 0.1016900647, 0.1365916589, 0.2052358638, 0.3618321928, 1.111828979", \
-                        "0.1431647268, 0.150041369, 0.1720315028, 0.2303492469, 0.3468023607, 0.5505211577, 1.15403325");
+                    values ("0.009683171895, 0.01105600478, 0.01594467301, 0.03338062464, 0.0956549309, 0.317996955, 1.111814105", \
+                        "0.01013542743, 0.01129764582, 0.01594460755, 0.03338049652, 0.09565431177, 0.3179970406, 1.111814022", \
+                        "0.01675076081, 0.01787412818, 0.02066706039, 0.0345280591, 0.09565495759, 0.3179968092, 1.111813985", \
+                        "0.02800578625, 0.02967853228, 0.03482866144, 0.0480158903, 0.09776043186, 0.3179971369, 1.111814077", \
+                        "0.04849745601, 0.05128596333, 0.05962658085, 0.08022244416, 0.1250983311, 0.3185661084, 1.111814078", \
+                        "0.08273646716, 0.08742035943, 0.1016894169, 0.1365908414, 0.2052347227, 0.3618288544, 1.111814106", \
+                        "0.1431639271, 0.1500405036, 0.1720304293, 0.2303477565, 0.3468003058, 0.5505180659, 1.154019813");
                 }
                 fall_transition ("wacor_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00178511, 0.00637323, 0.0227538, 0.081236, 0.29003, 1.03547");
-                    values ("0.004494522537, 0.005139846405, 0.007457025426, 0.01577795264, 0.04555464665, 0.1518726572, 0.5314586527", \
-                        "0.00664126849, 0.007171264177, 0.008784178901, 0.01597166878, 0.04555285582, 0.1518726184, 0.5314585715", \
-                        "0.0111852478, 0.01199657289, 0.01451614671, 0.02120456722, 0.04618373833, 0.1518727024, 0.5314586198", \
-                        "0.01963168062, 0.02090615192, 0.02478694126, 0.03482463201, 0.05764412525, 0.1520235777, 0.5314586656", \
-                        "0.03517052676, 0.03719921194, 0.04334245747, 0.05883247049, 0.09233989083, 0.1707119661, 0.5314586583", \
-                        "0.06424403287, 0.06747831028, 0.07727755338, 0.1017448789, 0.1530399436, 0.2544888628, 0.5499313822", \
-                        "0.1202209217, 0.1252005187, 0.140582147, 0.179646279, 0.2603252583, 0.414143538, 0.7126360612");
+                    values ("0.004494520116, 0.005139843749, 0.007457022782, 0.01577794858, 0.04555463798, 0.1518726323, 0.5314585704", \
+                        "0.006641266462, 0.007171261354, 0.008784175231, 0.01597166374, 0.04555284714, 0.1518725936, 0.5314584894", \
+                        "0.01118524659, 0.01199656737, 0.01451614023, 0.02120455562, 0.04618372687, 0.1518726775, 0.5314585376", \
+                        "0.01963167285, 0.02090614363, 0.02478693209, 0.03482461819, 0.05764409699, 0.1520235508, 0.5314585833", \
+                        "0.03517050196, 0.03719919403, 0.04334244081, 0.05883245096, 0.09233985125, 0.1707119051, 0.531458576", \
+                        "0.06424398561, 0.06747825749, 0.07727750059, 0.1017448316, 0.1530398928, 0.2544887398, 0.5499312481", \
+                        "0.1202207868, 0.1252003918, 0.1405819953, 0.17964613, 0.260325146, 0.4141433848, 0.7126357098");
                 }
             }
         }

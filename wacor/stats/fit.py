@@ -41,9 +41,12 @@ SCALES = {"vth0": 0.01,   # V
           "b0": 1e-7,     # m
           "wint": 1e-8}   # m
 # Bounds on the hooks (hook units): wide, only to keep the cards physical.
+# b0 (narrow-width bulk charge, m) reaches -4e-7: measured on a hold-out job (seed 3,
+# 200 dies), its SF corner's PMOS short/wide ION up and short/narrow ION down needed
+# b0 = -3.0e-7; at a -2e-7 bound the fit stalled at 1.6x the playback gate.
 BOUNDS = {"vth0": (-0.3, 0.3), "u0": (-0.6, 1.5), "a0": (-0.9, 3.0), "dvt0": (-2.0, 10.0),
           "pclm": (-0.9, 5.0), "lint": (-4e-8, 4e-8), "k3": (-40.0, 40.0),
-          "b0": (-2e-7, 2e-6), "wint": (-1e-7, 1e-7)}
+          "b0": (-4e-7, 2e-6), "wint": (-1e-7, 1e-7)}
 FD_STEP = 1e-4           # forward-difference step, in scaled units
 MAX_NFEV = 60            # a count, not a time
 # Stop as soon as every residual is within this fraction of its gate: the fit then

@@ -70,36 +70,36 @@ Labels at cell level: 32 delay tables (points with tt delay > 5 ps), least margi
   - pmos_short_wide_vt_v: +0.000 mV
   - pmos_short_narrow_ion_a: -0.00 %
   - pmos_short_narrow_beta: -0.00 %
-  - pmos_short_narrow_vt_v: +0.002 mV
-- epFF: worst 0.027 of the gate
+  - pmos_short_narrow_vt_v: +0.001 mV
+- epFF: worst 0.016 of the gate
   - nmos_long_wide_ion_a: -0.00 %
   - nmos_long_wide_beta: +0.01 %
   - nmos_long_wide_vt_v: -0.011 mV
-  - nmos_short_wide_ion_a: +0.01 %
-  - nmos_short_wide_beta: -0.03 %
-  - nmos_short_wide_vt_v: +0.002 mV
-  - nmos_short_narrow_ion_a: -0.03 %
-  - nmos_short_narrow_beta: +0.01 %
-  - nmos_short_narrow_vt_v: +0.035 mV
+  - nmos_short_wide_ion_a: +0.00 %
+  - nmos_short_wide_beta: -0.01 %
+  - nmos_short_wide_vt_v: -0.002 mV
+  - nmos_short_narrow_ion_a: -0.01 %
+  - nmos_short_narrow_beta: +0.00 %
+  - nmos_short_narrow_vt_v: +0.033 mV
   - pmos_long_wide_ion_a: +0.00 %
   - pmos_long_wide_beta: +0.01 %
-  - pmos_long_wide_vt_v: +0.003 mV
-  - pmos_short_wide_ion_a: +0.01 %
-  - pmos_short_wide_beta: -0.02 %
-  - pmos_short_wide_vt_v: +0.004 mV
-  - pmos_short_narrow_ion_a: -0.01 %
-  - pmos_short_narrow_beta: +0.01 %
-  - pmos_short_narrow_vt_v: -0.002 mV
-- epFS: worst 0.012 of the gate
-  - nmos_long_wide_ion_a: +0.00 %
-  - nmos_long_wide_beta: -0.00 %
+  - pmos_long_wide_vt_v: +0.002 mV
+  - pmos_short_wide_ion_a: +0.00 %
+  - pmos_short_wide_beta: -0.01 %
+  - pmos_short_wide_vt_v: +0.001 mV
+  - pmos_short_narrow_ion_a: -0.00 %
+  - pmos_short_narrow_beta: +0.00 %
+  - pmos_short_narrow_vt_v: +0.001 mV
+- epFS: worst 0.004 of the gate
+  - nmos_long_wide_ion_a: -0.00 %
+  - nmos_long_wide_beta: +0.00 %
   - nmos_long_wide_vt_v: -0.000 mV
-  - nmos_short_wide_ion_a: +0.01 %
-  - nmos_short_wide_beta: -0.01 %
-  - nmos_short_wide_vt_v: +0.004 mV
-  - nmos_short_narrow_ion_a: -0.01 %
-  - nmos_short_narrow_beta: +0.01 %
-  - nmos_short_narrow_vt_v: -0.001 mV
+  - nmos_short_wide_ion_a: +0.00 %
+  - nmos_short_wide_beta: -0.00 %
+  - nmos_short_wide_vt_v: +0.000 mV
+  - nmos_short_narrow_ion_a: -0.00 %
+  - nmos_short_narrow_beta: +0.00 %
+  - nmos_short_narrow_vt_v: +0.001 mV
   - pmos_long_wide_ion_a: +0.00 %
   - pmos_long_wide_beta: -0.00 %
   - pmos_long_wide_vt_v: -0.001 mV
@@ -122,19 +122,19 @@ Labels at cell level: 32 delay tables (points with tt delay > 5 ps), least margi
   - pmos_long_wide_ion_a: +0.00 %
   - pmos_long_wide_beta: +0.00 %
   - pmos_long_wide_vt_v: +0.000 mV
-  - pmos_short_wide_ion_a: +0.00 %
+  - pmos_short_wide_ion_a: -0.00 %
   - pmos_short_wide_beta: -0.00 %
-  - pmos_short_wide_vt_v: +0.002 mV
+  - pmos_short_wide_vt_v: +0.001 mV
   - pmos_short_narrow_ion_a: -0.00 %
   - pmos_short_narrow_beta: +0.00 %
-  - pmos_short_narrow_vt_v: +0.001 mV
+  - pmos_short_narrow_vt_v: +0.002 mV
 
 The `tt` library uses the nominal models (statistical parameters at their means, no fit); against the dies' mean figures (the TT corner) they differ by:
 - nmos: worst nmos_short_narrow_vt_v -4.91 mV (information, not a gate)
 - pmos: worst pmos_short_wide_vt_v +4.99 mV (information, not a gate)
 - epSS, independent deck (wacor/signoff/refs/devref.py): worst 0.024 of the gate
-- epFF, independent deck (wacor/signoff/refs/devref.py): worst 0.027 of the gate
-- epFS, independent deck (wacor/signoff/refs/devref.py): worst 0.012 of the gate
+- epFF, independent deck (wacor/signoff/refs/devref.py): worst 0.017 of the gate
+- epFS, independent deck (wacor/signoff/refs/devref.py): worst 0.004 of the gate
 - epSF, independent deck (wacor/signoff/refs/devref.py): worst 0.030 of the gate
 
 ## Against the kit's tt tables
@@ -208,7 +208,7 @@ path check, corner tt: ok
   path din^->dout^: sta 868.494 ps spice 816.079 ps (+6.42 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.87 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 1.32 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 3.33 s, spice_arcs_lumped 3.77 s, spice_path 6.43 s, sdf_readback 0.07 s, total 15.56 s
+  timings: pnr_wall 2.27 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.90 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 4.23 s, spice_arcs_lumped 4.16 s, spice_path 9.61 s, sdf_readback 0.07 s, total 20.50 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -232,21 +232,21 @@ sign-off timing, corner tt (path6): ok
 ```
 path check, corner epSS: ok
   u1 (nand3_1) A^->Yv          load  23.017 fF  delay sta  237.697 spice  237.508 ps ( +0.08 %)  slew sta  255.938 spice  258.298 ps ( -0.91 %)  [lumped C: delay -0.52 %]
-  u1 (nand3_1) Av->Y^          load  23.017 fF  delay sta  269.596 spice  269.485 ps ( +0.04 %)  slew sta  291.745 spice  294.254 ps ( -0.85 %)  [lumped C: delay -0.44 %]
-  u2 (inv_8) A^->Yv            load   6.520 fF  delay sta   44.622 spice   45.177 ps ( -1.23 %)  slew sta   46.472 spice   46.824 ps ( -0.75 %)  [lumped C: delay -1.50 %]
+  u1 (nand3_1) Av->Y^          load  23.017 fF  delay sta  269.596 spice  269.485 ps ( +0.04 %)  slew sta  291.745 spice  294.255 ps ( -0.85 %)  [lumped C: delay -0.44 %]
+  u2 (inv_8) A^->Yv            load   6.520 fF  delay sta   44.622 spice   45.177 ps ( -1.23 %)  slew sta   46.472 spice   46.825 ps ( -0.75 %)  [lumped C: delay -1.50 %]
   u2 (inv_8) Av->Y^            load   6.520 fF  delay sta  114.713 spice  115.677 ps ( -0.83 %)  slew sta   59.072 spice   59.625 ps ( -0.93 %)  [lumped C: delay -0.94 %]
   u3 (nand3_1) A^->Yv          load  24.592 fF  delay sta  234.784 spice  234.610 ps ( +0.07 %)  slew sta  271.431 spice  273.969 ps ( -0.93 %)  [lumped C: delay -0.58 %]
   u3 (nand3_1) Av->Y^          load  24.592 fF  delay sta  255.533 spice  255.460 ps ( +0.03 %)  slew sta  309.602 spice  312.297 ps ( -0.86 %)  [lumped C: delay -0.52 %]
   u4 (inv_8) A^->Yv            load   6.284 fF  delay sta   44.029 spice   44.972 ps ( -2.10 %)  slew sta   47.881 spice   48.399 ps ( -1.07 %)  [lumped C: delay -2.34 %]
   u4 (inv_8) Av->Y^            load   6.284 fF  delay sta  118.670 spice  119.068 ps ( -0.33 %)  slew sta   61.299 spice   61.601 ps ( -0.49 %)  [lumped C: delay -0.43 %]
   u5 (nand3_1) A^->Yv          load  23.322 fF  delay sta  226.094 spice  225.922 ps ( +0.08 %)  slew sta  259.046 spice  261.289 ps ( -0.86 %)  [lumped C: delay -0.53 %]
-  u5 (nand3_1) Av->Y^          load  23.322 fF  delay sta  245.947 spice  245.860 ps ( +0.04 %)  slew sta  295.310 spice  297.694 ps ( -0.80 %)  [lumped C: delay -0.47 %]
+  u5 (nand3_1) Av->Y^          load  23.322 fF  delay sta  245.947 spice  245.861 ps ( +0.03 %)  slew sta  295.310 spice  297.695 ps ( -0.80 %)  [lumped C: delay -0.47 %]
   u6 (inv_8) A^->Yv            load  21.713 fF  delay sta   70.110 spice   71.373 ps ( -1.77 %)  slew sta   61.366 spice   63.193 ps ( -2.89 %)  [lumped C: delay -3.83 %]
-  u6 (inv_8) Av->Y^            load  21.713 fF  delay sta  147.779 spice  149.315 ps ( -1.03 %)  slew sta   78.543 spice   80.784 ps ( -2.77 %)  [lumped C: delay -2.06 %]
+  u6 (inv_8) Av->Y^            load  21.713 fF  delay sta  147.779 spice  149.316 ps ( -1.03 %)  slew sta   78.543 spice   80.785 ps ( -2.77 %)  [lumped C: delay -2.06 %]
   path din^->dout^: sta 1090.012 ps spice 1020.025 ps (+6.86 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.92 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.57 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.69 s, spice_arcs_lumped 3.88 s, spice_path 7.76 s, sdf_readback 0.07 s, total 17.41 s
+  timings: pnr_wall 2.17 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.81 s, or_extract 0.01 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.63 s, spice_arcs_lumped 4.65 s, spice_path 10.75 s, sdf_readback 0.07 s, total 22.42 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -257,7 +257,7 @@ setup slack 2.855 ns, hold slack 1.891 ns, late derate ratio 1.050000, early 0.9
 sign-off timing, corner epSS (path6): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
   setup slack 2855.487 ps (din->dout, arrival 1644.513 ps, underated 1590.012 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050009)
-  hold slack 1891.478 ps (din->dout, arrival 1391.478 ps, underated 1438.398 ps; path delay ratio 0.950000)
+  hold slack 1891.479 ps (din->dout, arrival 1391.479 ps, underated 1438.399 ps; path delay ratio 0.950000)
   worst slew 0.3203 ns (limit 1.5), worst load 0.02459 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
 ```
 
@@ -269,22 +269,22 @@ sign-off timing, corner epSS (path6): ok
 
 ```
 path check, corner epFF: ok
-  u1 (nand3_1) A^->Yv          load  23.088 fF  delay sta  167.638 spice  167.499 ps ( +0.08 %)  slew sta  177.797 spice  178.920 ps ( -0.63 %)  [lumped C: delay -0.39 %]
-  u1 (nand3_1) Av->Y^          load  23.088 fF  delay sta  196.217 spice  196.108 ps ( +0.06 %)  slew sta  202.334 spice  203.816 ps ( -0.73 %)  [lumped C: delay -0.32 %]
-  u2 (inv_8) A^->Yv            load   6.025 fF  delay sta   15.476 spice   16.371 ps ( -5.47 %)  slew sta   32.545 spice   33.089 ps ( -1.64 %)  [lumped C: delay -5.80 %]
-  u2 (inv_8) Av->Y^            load   6.025 fF  delay sta   68.819 spice   70.016 ps ( -1.71 %)  slew sta   40.360 spice   41.423 ps ( -2.57 %)  [lumped C: delay -1.80 %]
-  u3 (nand3_1) A^->Yv          load  24.343 fF  delay sta  156.089 spice  155.975 ps ( +0.07 %)  slew sta  186.014 spice  187.564 ps ( -0.83 %)  [lumped C: delay -0.50 %]
-  u3 (nand3_1) Av->Y^          load  24.343 fF  delay sta  172.504 spice  172.439 ps ( +0.04 %)  slew sta  212.116 spice  213.764 ps ( -0.77 %)  [lumped C: delay -0.45 %]
-  u4 (inv_8) A^->Yv            load   5.924 fF  delay sta   14.917 spice   15.767 ps ( -5.39 %)  slew sta   33.470 spice   33.992 ps ( -1.54 %)  [lumped C: delay -5.74 %]
-  u4 (inv_8) Av->Y^            load   5.924 fF  delay sta   70.358 spice   71.603 ps ( -1.74 %)  slew sta   41.292 spice   42.408 ps ( -2.63 %)  [lumped C: delay -1.83 %]
-  u5 (nand3_1) A^->Yv          load  23.337 fF  delay sta  151.308 spice  151.200 ps ( +0.07 %)  slew sta  179.272 spice  180.626 ps ( -0.75 %)  [lumped C: delay -0.45 %]
-  u5 (nand3_1) Av->Y^          load  23.337 fF  delay sta  167.380 spice  167.310 ps ( +0.04 %)  slew sta  204.323 spice  205.764 ps ( -0.70 %)  [lumped C: delay -0.39 %]
-  u6 (inv_8) A^->Yv            load  20.394 fF  delay sta   32.205 spice   33.862 ps ( -4.89 %)  slew sta   43.430 spice   45.103 ps ( -3.71 %)  [lumped C: delay -6.95 %]
-  u6 (inv_8) Av->Y^            load  20.394 fF  delay sta   90.214 spice   92.550 ps ( -2.52 %)  slew sta   54.717 spice   57.169 ps ( -4.29 %)  [lumped C: delay -3.34 %]
-  path din^->dout^: sta 710.157 ps spice 667.959 ps (+6.32 %)
+  u1 (nand3_1) A^->Yv          load  23.088 fF  delay sta  167.626 spice  167.486 ps ( +0.08 %)  slew sta  177.786 spice  178.908 ps ( -0.63 %)  [lumped C: delay -0.39 %]
+  u1 (nand3_1) Av->Y^          load  23.088 fF  delay sta  196.208 spice  196.099 ps ( +0.06 %)  slew sta  202.320 spice  203.802 ps ( -0.73 %)  [lumped C: delay -0.32 %]
+  u2 (inv_8) A^->Yv            load   6.025 fF  delay sta   15.465 spice   16.360 ps ( -5.47 %)  slew sta   32.542 spice   33.086 ps ( -1.64 %)  [lumped C: delay -5.80 %]
+  u2 (inv_8) Av->Y^            load   6.025 fF  delay sta   68.815 spice   70.011 ps ( -1.71 %)  slew sta   40.357 spice   41.420 ps ( -2.57 %)  [lumped C: delay -1.80 %]
+  u3 (nand3_1) A^->Yv          load  24.343 fF  delay sta  156.077 spice  155.963 ps ( +0.07 %)  slew sta  186.002 spice  187.552 ps ( -0.83 %)  [lumped C: delay -0.50 %]
+  u3 (nand3_1) Av->Y^          load  24.343 fF  delay sta  172.494 spice  172.428 ps ( +0.04 %)  slew sta  212.101 spice  213.749 ps ( -0.77 %)  [lumped C: delay -0.45 %]
+  u4 (inv_8) A^->Yv            load   5.924 fF  delay sta   14.905 spice   15.755 ps ( -5.39 %)  slew sta   33.466 spice   33.988 ps ( -1.54 %)  [lumped C: delay -5.75 %]
+  u4 (inv_8) Av->Y^            load   5.924 fF  delay sta   70.353 spice   71.599 ps ( -1.74 %)  slew sta   41.289 spice   42.405 ps ( -2.63 %)  [lumped C: delay -1.83 %]
+  u5 (nand3_1) A^->Yv          load  23.337 fF  delay sta  151.296 spice  151.188 ps ( +0.07 %)  slew sta  179.260 spice  180.614 ps ( -0.75 %)  [lumped C: delay -0.45 %]
+  u5 (nand3_1) Av->Y^          load  23.337 fF  delay sta  167.370 spice  167.300 ps ( +0.04 %)  slew sta  204.309 spice  205.750 ps ( -0.70 %)  [lumped C: delay -0.39 %]
+  u6 (inv_8) A^->Yv            load  20.394 fF  delay sta   32.191 spice   33.849 ps ( -4.90 %)  slew sta   43.425 spice   45.098 ps ( -3.71 %)  [lumped C: delay -6.95 %]
+  u6 (inv_8) Av->Y^            load  20.394 fF  delay sta   90.208 spice   92.544 ps ( -2.52 %)  slew sta   54.713 spice   57.164 ps ( -4.29 %)  [lumped C: delay -3.34 %]
+  path din^->dout^: sta 710.106 ps spice 667.909 ps (+6.32 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.12 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.73 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 4.06 s, spice_arcs_lumped 4.15 s, spice_path 6.89 s, sdf_readback 0.07 s, total 17.39 s
+  timings: pnr_wall 2.07 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.74 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 3.20 s, spice_arcs_lumped 3.83 s, spice_path 8.63 s, sdf_readback 0.07 s, total 17.93 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -294,8 +294,8 @@ setup slack 3.254 ns, hold slack 1.574 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epFF (path6): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3254.335 ps (din->dout, arrival 1245.665 ps, underated 1210.157 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049976)
-  hold slack 1574.009 ps (din->dout, arrival 1074.009 ps, underated 1104.220 ps; path delay ratio 0.950000)
+  setup slack 3254.388 ps (din->dout, arrival 1245.612 ps, underated 1210.106 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049976)
+  hold slack 1573.949 ps (din->dout, arrival 1073.949 ps, underated 1104.157 ps; path delay ratio 0.950000)
   worst slew 0.2205 ns (limit 1.5), worst load 0.02434 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
 ```
 
@@ -307,22 +307,22 @@ sign-off timing, corner epFF (path6): ok
 
 ```
 path check, corner epFS: ok
-  u1 (nand3_1) A^->Yv          load  23.122 fF  delay sta  180.100 spice  179.929 ps ( +0.10 %)  slew sta  193.226 spice  195.010 ps ( -0.91 %)  [lumped C: delay -0.49 %]
-  u1 (nand3_1) Av->Y^          load  23.122 fF  delay sta  238.511 spice  238.390 ps ( +0.05 %)  slew sta  251.620 spice  253.507 ps ( -0.74 %)  [lumped C: delay -0.36 %]
-  u2 (inv_8) A^->Yv            load   6.217 fF  delay sta   13.277 spice   13.663 ps ( -2.83 %)  slew sta   39.180 spice   39.460 ps ( -0.71 %)  [lumped C: delay -3.41 %]
-  u2 (inv_8) Av->Y^            load   6.217 fF  delay sta   86.844 spice   88.324 ps ( -1.68 %)  slew sta   45.051 spice   46.222 ps ( -2.53 %)  [lumped C: delay -1.77 %]
-  u3 (nand3_1) A^->Yv          load  24.838 fF  delay sta  173.013 spice  172.863 ps ( +0.09 %)  slew sta  205.852 spice  207.832 ps ( -0.95 %)  [lumped C: delay -0.58 %]
-  u3 (nand3_1) Av->Y^          load  24.838 fF  delay sta  221.598 spice  221.531 ps ( +0.03 %)  slew sta  268.340 spice  270.384 ps ( -0.76 %)  [lumped C: delay -0.46 %]
-  u4 (inv_8) A^->Yv            load   6.023 fF  delay sta   12.043 spice   12.138 ps ( -0.78 %)  slew sta   40.739 spice   40.859 ps ( -0.29 %)  [lumped C: delay -1.37 %]
-  u4 (inv_8) Av->Y^            load   6.023 fF  delay sta   89.773 spice   91.250 ps ( -1.62 %)  slew sta   46.518 spice   47.696 ps ( -2.47 %)  [lumped C: delay -1.70 %]
-  u5 (nand3_1) A^->Yv          load  23.647 fF  delay sta  166.903 spice  166.764 ps ( +0.08 %)  slew sta  197.160 spice  198.886 ps ( -0.87 %)  [lumped C: delay -0.52 %]
-  u5 (nand3_1) Av->Y^          load  23.647 fF  delay sta  213.987 spice  213.910 ps ( +0.04 %)  slew sta  256.831 spice  258.617 ps ( -0.69 %)  [lumped C: delay -0.41 %]
-  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   34.547 spice   35.352 ps ( -2.28 %)  slew sta   53.029 spice   54.367 ps ( -2.46 %)  [lumped C: delay -5.09 %]
-  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  112.813 spice  115.388 ps ( -2.23 %)  slew sta   61.764 spice   64.633 ps ( -4.44 %)  [lumped C: delay -3.15 %]
-  path din^->dout^: sta 816.992 ps spice 770.874 ps (+5.98 %)
+  u1 (nand3_1) A^->Yv          load  23.122 fF  delay sta  180.093 spice  179.922 ps ( +0.10 %)  slew sta  193.219 spice  195.003 ps ( -0.92 %)  [lumped C: delay -0.49 %]
+  u1 (nand3_1) Av->Y^          load  23.122 fF  delay sta  238.510 spice  238.390 ps ( +0.05 %)  slew sta  251.620 spice  253.507 ps ( -0.74 %)  [lumped C: delay -0.36 %]
+  u2 (inv_8) A^->Yv            load   6.217 fF  delay sta   13.268 spice   13.654 ps ( -2.83 %)  slew sta   39.178 spice   39.458 ps ( -0.71 %)  [lumped C: delay -3.42 %]
+  u2 (inv_8) Av->Y^            load   6.217 fF  delay sta   86.842 spice   88.322 ps ( -1.68 %)  slew sta   45.050 spice   46.221 ps ( -2.53 %)  [lumped C: delay -1.77 %]
+  u3 (nand3_1) A^->Yv          load  24.838 fF  delay sta  173.006 spice  172.855 ps ( +0.09 %)  slew sta  205.845 spice  207.824 ps ( -0.95 %)  [lumped C: delay -0.58 %]
+  u3 (nand3_1) Av->Y^          load  24.838 fF  delay sta  221.597 spice  221.530 ps ( +0.03 %)  slew sta  268.340 spice  270.384 ps ( -0.76 %)  [lumped C: delay -0.46 %]
+  u4 (inv_8) A^->Yv            load   6.023 fF  delay sta   12.034 spice   12.129 ps ( -0.78 %)  slew sta   40.737 spice   40.857 ps ( -0.29 %)  [lumped C: delay -1.37 %]
+  u4 (inv_8) Av->Y^            load   6.023 fF  delay sta   89.771 spice   91.248 ps ( -1.62 %)  slew sta   46.517 spice   47.695 ps ( -2.47 %)  [lumped C: delay -1.70 %]
+  u5 (nand3_1) A^->Yv          load  23.647 fF  delay sta  166.896 spice  166.757 ps ( +0.08 %)  slew sta  197.152 spice  198.879 ps ( -0.87 %)  [lumped C: delay -0.52 %]
+  u5 (nand3_1) Av->Y^          load  23.647 fF  delay sta  213.986 spice  213.909 ps ( +0.04 %)  slew sta  256.831 spice  258.617 ps ( -0.69 %)  [lumped C: delay -0.41 %]
+  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   34.537 spice   35.342 ps ( -2.28 %)  slew sta   53.027 spice   54.365 ps ( -2.46 %)  [lumped C: delay -5.09 %]
+  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  112.811 spice  115.386 ps ( -2.23 %)  slew sta   61.763 spice   64.632 ps ( -4.44 %)  [lumped C: delay -3.15 %]
+  path din^->dout^: sta 816.965 ps spice 770.849 ps (+5.98 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.12 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.76 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.36 s, spice_arcs_lumped 4.30 s, spice_path 7.24 s, sdf_readback 0.07 s, total 18.24 s
+  timings: pnr_wall 2.22 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.86 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 4.32 s, spice_arcs_lumped 3.90 s, spice_path 8.06 s, sdf_readback 0.07 s, total 18.67 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -332,35 +332,35 @@ setup slack 3.142 ns, hold slack 1.704 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epFS (path6): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3142.159 ps (din->dout, arrival 1357.841 ps, underated 1316.992 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049992)
-  hold slack 1704.416 ps (din->dout, arrival 1204.415 ps, underated 1241.490 ps; path delay ratio 0.950000)
+  setup slack 3142.187 ps (din->dout, arrival 1357.813 ps, underated 1316.965 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049992)
+  hold slack 1704.388 ps (din->dout, arrival 1204.387 ps, underated 1241.460 ps; path delay ratio 0.950000)
   worst slew 0.2799 ns (limit 1.5), worst load 0.02484 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
 ```
 
 ## Off-grid (epSF)
 
-16 points, 128 checks; worst 0.739 of the allowed error at sky130_fd_sc_hd__nand3_1 A->Y slew_rise slew 0.42862 ns load 0.035408 pF (class bound for interpolated points, max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.449 of the allowed error (listed in NOT_YET_MET.md).
+16 points, 128 checks; worst 0.740 of the allowed error at sky130_fd_sc_hd__nand3_1 A->Y slew_rise slew 0.42862 ns load 0.035408 pF (class bound for interpolated points, max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.449 of the allowed error (listed in NOT_YET_MET.md).
 
 ## Placed-and-routed path (epSF)
 
 ```
 path check, corner epSF: ok
-  u1 (nand3_1) A^->Yv          load  22.764 fF  delay sta  220.276 spice  220.135 ps ( +0.06 %)  slew sta  234.310 spice  236.037 ps ( -0.73 %)  [lumped C: delay -0.41 %]
-  u1 (nand3_1) Av->Y^          load  22.764 fF  delay sta  206.532 spice  206.420 ps ( +0.05 %)  slew sta  215.729 spice  217.641 ps ( -0.88 %)  [lumped C: delay -0.40 %]
+  u1 (nand3_1) A^->Yv          load  22.764 fF  delay sta  220.276 spice  220.135 ps ( +0.06 %)  slew sta  234.311 spice  236.038 ps ( -0.73 %)  [lumped C: delay -0.41 %]
+  u1 (nand3_1) Av->Y^          load  22.764 fF  delay sta  206.530 spice  206.418 ps ( +0.05 %)  slew sta  215.726 spice  217.638 ps ( -0.88 %)  [lumped C: delay -0.40 %]
   u2 (inv_8) A^->Yv            load   6.172 fF  delay sta   40.711 spice   41.792 ps ( -2.59 %)  slew sta   36.131 spice   36.697 ps ( -1.54 %)  [lumped C: delay -2.78 %]
   u2 (inv_8) Av->Y^            load   6.172 fF  delay sta   85.245 spice   86.586 ps ( -1.55 %)  slew sta   51.686 spice   52.446 ps ( -1.45 %)  [lumped C: delay -1.65 %]
-  u3 (nand3_1) A^->Yv          load  24.481 fF  delay sta  214.925 spice  214.819 ps ( +0.05 %)  slew sta  249.938 spice  251.815 ps ( -0.75 %)  [lumped C: delay -0.48 %]
-  u3 (nand3_1) Av->Y^          load  24.481 fF  delay sta  186.421 spice  186.350 ps ( +0.04 %)  slew sta  230.252 spice  232.327 ps ( -0.89 %)  [lumped C: delay -0.51 %]
-  u4 (inv_8) A^->Yv            load   5.978 fF  delay sta   41.222 spice   42.164 ps ( -2.23 %)  slew sta   37.581 spice   38.082 ps ( -1.32 %)  [lumped C: delay -2.40 %]
-  u4 (inv_8) Av->Y^            load   5.978 fF  delay sta   88.087 spice   89.136 ps ( -1.18 %)  slew sta   53.827 spice   54.451 ps ( -1.15 %)  [lumped C: delay -1.26 %]
-  u5 (nand3_1) A^->Yv          load  23.289 fF  delay sta  207.454 spice  207.351 ps ( +0.05 %)  slew sta  239.186 spice  240.822 ps ( -0.68 %)  [lumped C: delay -0.43 %]
-  u5 (nand3_1) Av->Y^          load  23.289 fF  delay sta  180.043 spice  179.968 ps ( +0.04 %)  slew sta  220.265 spice  222.075 ps ( -0.82 %)  [lumped C: delay -0.45 %]
-  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   61.065 spice   62.826 ps ( -2.80 %)  slew sta   48.585 spice   50.382 ps ( -3.57 %)  [lumped C: delay -4.41 %]
-  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  114.251 spice  116.382 ps ( -1.83 %)  slew sta   68.991 spice   71.226 ps ( -3.14 %)  [lumped C: delay -2.73 %]
-  path din^->dout^: sta 937.711 ps spice 876.438 ps (+6.99 %)
+  u3 (nand3_1) A^->Yv          load  24.481 fF  delay sta  214.925 spice  214.819 ps ( +0.05 %)  slew sta  249.939 spice  251.816 ps ( -0.75 %)  [lumped C: delay -0.48 %]
+  u3 (nand3_1) Av->Y^          load  24.481 fF  delay sta  186.419 spice  186.347 ps ( +0.04 %)  slew sta  230.249 spice  232.324 ps ( -0.89 %)  [lumped C: delay -0.51 %]
+  u4 (inv_8) A^->Yv            load   5.978 fF  delay sta   41.222 spice   42.164 ps ( -2.23 %)  slew sta   37.580 spice   38.082 ps ( -1.32 %)  [lumped C: delay -2.40 %]
+  u4 (inv_8) Av->Y^            load   5.978 fF  delay sta   88.086 spice   89.135 ps ( -1.18 %)  slew sta   53.827 spice   54.451 ps ( -1.15 %)  [lumped C: delay -1.26 %]
+  u5 (nand3_1) A^->Yv          load  23.289 fF  delay sta  207.454 spice  207.351 ps ( +0.05 %)  slew sta  239.187 spice  240.823 ps ( -0.68 %)  [lumped C: delay -0.43 %]
+  u5 (nand3_1) Av->Y^          load  23.289 fF  delay sta  180.041 spice  179.967 ps ( +0.04 %)  slew sta  220.262 spice  222.072 ps ( -0.82 %)  [lumped C: delay -0.45 %]
+  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   61.064 spice   62.826 ps ( -2.81 %)  slew sta   48.584 spice   50.382 ps ( -3.57 %)  [lumped C: delay -4.41 %]
+  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  114.250 spice  116.382 ps ( -1.83 %)  slew sta   68.990 spice   71.226 ps ( -3.14 %)  [lumped C: delay -2.73 %]
+  path din^->dout^: sta 937.709 ps spice 876.437 ps (+6.99 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.17 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.81 s, or_extract 0.01 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.11 s, spice_arcs_lumped 4.12 s, spice_path 7.20 s, sdf_readback 0.07 s, total 17.82 s
+  timings: pnr_wall 2.22 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.88 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 4.31 s, spice_arcs_lumped 4.31 s, spice_path 10.03 s, sdf_readback 0.07 s, total 21.09 s
 ```
 
 ## Sign-off timing, derated (epSF)
@@ -370,8 +370,8 @@ setup slack 3.015 ns, hold slack 1.684 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epSF (path6): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3015.404 ps (din->dout, arrival 1484.596 ps, underated 1437.711 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050009)
-  hold slack 1684.001 ps (din->dout, arrival 1184.001 ps, underated 1220.001 ps; path delay ratio 0.950000)
+  setup slack 3015.405 ps (din->dout, arrival 1484.595 ps, underated 1437.709 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050009)
+  hold slack 1683.995 ps (din->dout, arrival 1183.995 ps, underated 1219.995 ps; path delay ratio 0.950000)
   worst slew 0.2494 ns (limit 1.5), worst load 0.02448 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
 ```
 
@@ -381,7 +381,7 @@ worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| epFF | 3.2543 | 1.5740 |
+| epFF | 3.2544 | 1.5739 |
 | epFS | 3.1422 | 1.7044 |
 | epSF | 3.0154 | 1.6840 |
 | epSS | 2.8555 | 1.8915 |
@@ -391,33 +391,33 @@ worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF
 
 | stage | s |
 |---|---|
-| mc | 3.51 |
-| corners | 1.0 |
-| fit | 14.98 |
-| char | 47.76 |
-| liberty | 0.18 |
-| signoff: corners_fit_checks | 2.02 |
-| signoff: liberty_checks | 1.0 |
-| signoff: kit_compare | 0.07 |
-| signoff: reference_tt | 2.52 |
-| signoff: reference_epSS | 2.43 |
-| signoff: reference_epFF | 1.82 |
-| signoff: reference_epFS | 2.64 |
-| signoff: reference_epSF | 1.93 |
-| signoff: corner_order | 0.05 |
-| signoff: offgrid_tt | 5.74 |
-| signoff: path_tt | 15.56 |
+| mc | 5.8 |
+| corners | 1.02 |
+| fit | 21.15 |
+| char | 104.74 |
+| liberty | 0.27 |
+| signoff: corners_fit_checks | 4.03 |
+| signoff: liberty_checks | 1.53 |
+| signoff: kit_compare | 0.13 |
+| signoff: reference_tt | 4.01 |
+| signoff: reference_epSS | 3.87 |
+| signoff: reference_epFF | 3.3 |
+| signoff: reference_epFS | 4.33 |
+| signoff: reference_epSF | 3.05 |
+| signoff: corner_order | 0.08 |
+| signoff: offgrid_tt | 7.78 |
+| signoff: path_tt | 20.5 |
 | signoff: timing_tt | 0.07 |
-| signoff: offgrid_epSS | 7.67 |
-| signoff: path_epSS | 17.41 |
+| signoff: offgrid_epSS | 8.34 |
+| signoff: path_epSS | 22.42 |
 | signoff: timing_epSS | 0.07 |
-| signoff: offgrid_epFF | 8.33 |
-| signoff: path_epFF | 17.39 |
+| signoff: offgrid_epFF | 7.86 |
+| signoff: path_epFF | 17.93 |
 | signoff: timing_epFF | 0.07 |
-| signoff: offgrid_epFS | 9.11 |
-| signoff: path_epFS | 18.24 |
+| signoff: offgrid_epFS | 8.15 |
+| signoff: path_epFS | 18.67 |
 | signoff: timing_epFS | 0.07 |
-| signoff: offgrid_epSF | 8.9 |
-| signoff: path_epSF | 17.83 |
+| signoff: offgrid_epSF | 8.62 |
+| signoff: path_epSF | 21.09 |
 | signoff: timing_epSF | 0.07 |
 | signoff: mcmm | 0.42 |
