@@ -247,8 +247,8 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   figures / over the rule's): SS NMOS −8.4 % / −24.3 %, PMOS −13.0 % / −26.5 % (0.41 /
   0.41); FF +9.7 % / +20.9 %, +15.6 % / +19.9 % (0.38 / 0.38); FS +4.0 % / +7.4 %,
   −4.4 % / −10.0 % (0.00 / 0.35); SF −2.3 % / −15.2 %, +9.6 % / +7.6 % (0.00 / 0.40).
-- Playback, worst of the gate (fit evaluator = independent deck): epSS 0.024, epFF 0.027,
-  epFS 0.012, epSF 0.030.
+- Playback, worst of the gate (fit evaluator / independent deck): epSS 0.024 / 0.024,
+  epFF 0.016 / 0.017, epFS 0.004 / 0.004, epSF 0.030 / 0.030.
 - Labels at cell level: 32 delay tables, every drive-set point with tt delay > 5 ps on
   the label's side; least margin 4.4 %. Hold-out jobs (seed 2 / 50 dies, seed 3 / 200,
   seed 4 / 100, seed 5 / 50) pass the whole sign-off too.
