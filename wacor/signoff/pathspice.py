@@ -15,8 +15,12 @@ from wacor.signoff.pathrecords import ArcCheck, PathCheckError
 DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
 
 
-# ngspice accuracy options for both decks (the transient step is set per deck)
-SPICE_OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
+# ngspice accuracy options for both decks (the transient step is set per deck): ngspice's
+# own defaults, as char and the reference use. Measured: the tighter reltol=1e-4,
+# abstol=1e-14, vntol=1e-7 stopped ngspice 45 with "Timestep too small" at t = 1.3e-16 s
+# on a hold-out corner (seed 11, 50 dies: epFF, inv_8 A->Y on the routed path); with
+# these options that arc measures 32.7931 ps, and 32.7927 ps at reltol=1e-4, abstol=1e-12.
+SPICE_OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
 ARC_STEP_PS = 0.1
 ARC_MAX_STEP_PS = 0.5
 ARC_T0_NS = 0.1               # quiet time before each input ramp

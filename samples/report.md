@@ -193,22 +193,22 @@ Per arc and table (our tt):
 
 ```
 path check, corner tt: ok
-  u1 (nand3_1) A^->Yv          load  22.917 fF  delay sta  197.174 spice  197.020 ps ( +0.08 %)  slew sta  209.494 spice  211.275 ps ( -0.84 %)  [lumped C: delay -0.45 %]
-  u1 (nand3_1) Av->Y^          load  22.917 fF  delay sta  224.461 spice  224.347 ps ( +0.05 %)  slew sta  235.757 spice  237.648 ps ( -0.80 %)  [lumped C: delay -0.37 %]
-  u2 (inv_8) A^->Yv            load   6.191 fF  delay sta   28.373 spice   29.119 ps ( -2.56 %)  slew sta   37.773 spice   38.220 ps ( -1.17 %)  [lumped C: delay -2.84 %]
-  u2 (inv_8) Av->Y^            load   6.191 fF  delay sta   86.490 spice   88.088 ps ( -1.81 %)  slew sta   47.896 spice   48.920 ps ( -2.09 %)  [lumped C: delay -1.91 %]
-  u3 (nand3_1) A^->Yv          load  24.634 fF  delay sta  190.371 spice  190.242 ps ( +0.07 %)  slew sta  223.371 spice  225.295 ps ( -0.85 %)  [lumped C: delay -0.53 %]
-  u3 (nand3_1) Av->Y^          load  24.634 fF  delay sta  205.968 spice  205.901 ps ( +0.03 %)  slew sta  251.544 spice  253.594 ps ( -0.81 %)  [lumped C: delay -0.48 %]
-  u4 (inv_8) A^->Yv            load   5.997 fF  delay sta   28.091 spice   28.602 ps ( -1.79 %)  slew sta   39.299 spice   39.626 ps ( -0.82 %)  [lumped C: delay -2.03 %]
-  u4 (inv_8) Av->Y^            load   5.997 fF  delay sta   89.389 spice   90.878 ps ( -1.64 %)  slew sta   49.688 spice   50.661 ps ( -1.92 %)  [lumped C: delay -1.72 %]
-  u5 (nand3_1) A^->Yv          load  23.442 fF  delay sta  183.716 spice  183.595 ps ( +0.07 %)  slew sta  213.842 spice  215.520 ps ( -0.78 %)  [lumped C: delay -0.48 %]
-  u5 (nand3_1) Av->Y^          load  23.442 fF  delay sta  198.899 spice  198.825 ps ( +0.04 %)  slew sta  240.681 spice  242.471 ps ( -0.74 %)  [lumped C: delay -0.42 %]
-  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   49.321 spice   50.639 ps ( -2.60 %)  slew sta   50.860 spice   52.453 ps ( -3.04 %)  [lumped C: delay -4.59 %]
-  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  113.850 spice  116.432 ps ( -2.22 %)  slew sta   64.694 spice   67.331 ps ( -3.92 %)  [lumped C: delay -3.13 %]
-  path din^->dout^: sta 868.494 ps spice 816.079 ps (+6.42 %)
+  u1 (nand3_1) A^->Yv          load  22.917 fF  delay sta  197.174 spice  197.023 ps ( +0.08 %)  slew sta  209.494 spice  211.276 ps ( -0.84 %)  [lumped C: delay -0.46 %]
+  u1 (nand3_1) Av->Y^          load  22.917 fF  delay sta  224.461 spice  224.347 ps ( +0.05 %)  slew sta  235.757 spice  237.645 ps ( -0.79 %)  [lumped C: delay -0.37 %]
+  u2 (inv_8) A^->Yv            load   6.191 fF  delay sta   28.373 spice   29.120 ps ( -2.56 %)  slew sta   37.773 spice   38.219 ps ( -1.17 %)  [lumped C: delay -2.84 %]
+  u2 (inv_8) Av->Y^            load   6.191 fF  delay sta   86.490 spice   88.089 ps ( -1.81 %)  slew sta   47.896 spice   48.920 ps ( -2.09 %)  [lumped C: delay -1.91 %]
+  u3 (nand3_1) A^->Yv          load  24.634 fF  delay sta  190.371 spice  190.247 ps ( +0.07 %)  slew sta  223.371 spice  225.295 ps ( -0.85 %)  [lumped C: delay -0.54 %]
+  u3 (nand3_1) Av->Y^          load  24.634 fF  delay sta  205.968 spice  205.899 ps ( +0.03 %)  slew sta  251.544 spice  253.591 ps ( -0.81 %)  [lumped C: delay -0.48 %]
+  u4 (inv_8) A^->Yv            load   5.997 fF  delay sta   28.091 spice   28.602 ps ( -1.79 %)  slew sta   39.299 spice   39.625 ps ( -0.82 %)  [lumped C: delay -2.04 %]
+  u4 (inv_8) Av->Y^            load   5.997 fF  delay sta   89.389 spice   90.878 ps ( -1.64 %)  slew sta   49.688 spice   50.660 ps ( -1.92 %)  [lumped C: delay -1.72 %]
+  u5 (nand3_1) A^->Yv          load  23.442 fF  delay sta  183.716 spice  183.599 ps ( +0.06 %)  slew sta  213.842 spice  215.520 ps ( -0.78 %)  [lumped C: delay -0.48 %]
+  u5 (nand3_1) Av->Y^          load  23.442 fF  delay sta  198.899 spice  198.824 ps ( +0.04 %)  slew sta  240.681 spice  242.468 ps ( -0.74 %)  [lumped C: delay -0.42 %]
+  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   49.321 spice   50.640 ps ( -2.60 %)  slew sta   50.860 spice   52.453 ps ( -3.04 %)  [lumped C: delay -4.59 %]
+  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  113.850 spice  116.433 ps ( -2.22 %)  slew sta   64.694 spice   67.330 ps ( -3.92 %)  [lumped C: delay -3.13 %]
+  path din^->dout^: sta 868.494 ps spice 816.072 ps (+6.42 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.27 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.90 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 4.23 s, spice_arcs_lumped 4.16 s, spice_path 9.61 s, sdf_readback 0.07 s, total 20.50 s
+  timings: pnr_wall 1.92 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.58 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 3.32 s, spice_arcs_lumped 3.43 s, spice_path 6.14 s, sdf_readback 0.07 s, total 15.03 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -231,22 +231,22 @@ sign-off timing, corner tt (path6): ok
 
 ```
 path check, corner epSS: ok
-  u1 (nand3_1) A^->Yv          load  23.017 fF  delay sta  237.697 spice  237.508 ps ( +0.08 %)  slew sta  255.938 spice  258.298 ps ( -0.91 %)  [lumped C: delay -0.52 %]
-  u1 (nand3_1) Av->Y^          load  23.017 fF  delay sta  269.596 spice  269.485 ps ( +0.04 %)  slew sta  291.745 spice  294.255 ps ( -0.85 %)  [lumped C: delay -0.44 %]
-  u2 (inv_8) A^->Yv            load   6.520 fF  delay sta   44.622 spice   45.177 ps ( -1.23 %)  slew sta   46.472 spice   46.825 ps ( -0.75 %)  [lumped C: delay -1.50 %]
+  u1 (nand3_1) A^->Yv          load  23.017 fF  delay sta  237.697 spice  237.512 ps ( +0.08 %)  slew sta  255.938 spice  258.298 ps ( -0.91 %)  [lumped C: delay -0.53 %]
+  u1 (nand3_1) Av->Y^          load  23.017 fF  delay sta  269.596 spice  269.485 ps ( +0.04 %)  slew sta  291.745 spice  294.252 ps ( -0.85 %)  [lumped C: delay -0.44 %]
+  u2 (inv_8) A^->Yv            load   6.520 fF  delay sta   44.622 spice   45.177 ps ( -1.23 %)  slew sta   46.472 spice   46.824 ps ( -0.75 %)  [lumped C: delay -1.50 %]
   u2 (inv_8) Av->Y^            load   6.520 fF  delay sta  114.713 spice  115.677 ps ( -0.83 %)  slew sta   59.072 spice   59.625 ps ( -0.93 %)  [lumped C: delay -0.94 %]
-  u3 (nand3_1) A^->Yv          load  24.592 fF  delay sta  234.784 spice  234.610 ps ( +0.07 %)  slew sta  271.431 spice  273.969 ps ( -0.93 %)  [lumped C: delay -0.58 %]
-  u3 (nand3_1) Av->Y^          load  24.592 fF  delay sta  255.533 spice  255.460 ps ( +0.03 %)  slew sta  309.602 spice  312.297 ps ( -0.86 %)  [lumped C: delay -0.52 %]
-  u4 (inv_8) A^->Yv            load   6.284 fF  delay sta   44.029 spice   44.972 ps ( -2.10 %)  slew sta   47.881 spice   48.399 ps ( -1.07 %)  [lumped C: delay -2.34 %]
+  u3 (nand3_1) A^->Yv          load  24.592 fF  delay sta  234.784 spice  234.613 ps ( +0.07 %)  slew sta  271.431 spice  273.969 ps ( -0.93 %)  [lumped C: delay -0.58 %]
+  u3 (nand3_1) Av->Y^          load  24.592 fF  delay sta  255.533 spice  255.458 ps ( +0.03 %)  slew sta  309.602 spice  312.294 ps ( -0.86 %)  [lumped C: delay -0.52 %]
+  u4 (inv_8) A^->Yv            load   6.284 fF  delay sta   44.029 spice   44.972 ps ( -2.10 %)  slew sta   47.881 spice   48.398 ps ( -1.07 %)  [lumped C: delay -2.34 %]
   u4 (inv_8) Av->Y^            load   6.284 fF  delay sta  118.670 spice  119.068 ps ( -0.33 %)  slew sta   61.299 spice   61.601 ps ( -0.49 %)  [lumped C: delay -0.43 %]
-  u5 (nand3_1) A^->Yv          load  23.322 fF  delay sta  226.094 spice  225.922 ps ( +0.08 %)  slew sta  259.046 spice  261.289 ps ( -0.86 %)  [lumped C: delay -0.53 %]
-  u5 (nand3_1) Av->Y^          load  23.322 fF  delay sta  245.947 spice  245.861 ps ( +0.03 %)  slew sta  295.310 spice  297.695 ps ( -0.80 %)  [lumped C: delay -0.47 %]
-  u6 (inv_8) A^->Yv            load  21.713 fF  delay sta   70.110 spice   71.373 ps ( -1.77 %)  slew sta   61.366 spice   63.193 ps ( -2.89 %)  [lumped C: delay -3.83 %]
-  u6 (inv_8) Av->Y^            load  21.713 fF  delay sta  147.779 spice  149.316 ps ( -1.03 %)  slew sta   78.543 spice   80.785 ps ( -2.77 %)  [lumped C: delay -2.06 %]
-  path din^->dout^: sta 1090.012 ps spice 1020.025 ps (+6.86 %)
+  u5 (nand3_1) A^->Yv          load  23.322 fF  delay sta  226.094 spice  225.925 ps ( +0.07 %)  slew sta  259.046 spice  261.289 ps ( -0.86 %)  [lumped C: delay -0.53 %]
+  u5 (nand3_1) Av->Y^          load  23.322 fF  delay sta  245.947 spice  245.861 ps ( +0.04 %)  slew sta  295.310 spice  297.692 ps ( -0.80 %)  [lumped C: delay -0.47 %]
+  u6 (inv_8) A^->Yv            load  21.713 fF  delay sta   70.110 spice   71.376 ps ( -1.77 %)  slew sta   61.366 spice   63.190 ps ( -2.89 %)  [lumped C: delay -3.83 %]
+  u6 (inv_8) Av->Y^            load  21.713 fF  delay sta  147.779 spice  149.316 ps ( -1.03 %)  slew sta   78.543 spice   80.784 ps ( -2.77 %)  [lumped C: delay -2.06 %]
+  path din^->dout^: sta 1090.012 ps spice 1020.008 ps (+6.86 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.17 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.81 s, or_extract 0.01 s, or_write 0.01 s, sta 0.12 s, spice_arcs 4.63 s, spice_arcs_lumped 4.65 s, spice_path 10.75 s, sdf_readback 0.07 s, total 22.42 s
+  timings: pnr_wall 1.67 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.35 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 3.35 s, spice_arcs_lumped 3.09 s, spice_path 5.84 s, sdf_readback 0.07 s, total 14.10 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -269,22 +269,22 @@ sign-off timing, corner epSS (path6): ok
 
 ```
 path check, corner epFF: ok
-  u1 (nand3_1) A^->Yv          load  23.088 fF  delay sta  167.626 spice  167.486 ps ( +0.08 %)  slew sta  177.786 spice  178.908 ps ( -0.63 %)  [lumped C: delay -0.39 %]
-  u1 (nand3_1) Av->Y^          load  23.088 fF  delay sta  196.208 spice  196.099 ps ( +0.06 %)  slew sta  202.320 spice  203.802 ps ( -0.73 %)  [lumped C: delay -0.32 %]
-  u2 (inv_8) A^->Yv            load   6.025 fF  delay sta   15.465 spice   16.360 ps ( -5.47 %)  slew sta   32.542 spice   33.086 ps ( -1.64 %)  [lumped C: delay -5.80 %]
-  u2 (inv_8) Av->Y^            load   6.025 fF  delay sta   68.815 spice   70.011 ps ( -1.71 %)  slew sta   40.357 spice   41.420 ps ( -2.57 %)  [lumped C: delay -1.80 %]
-  u3 (nand3_1) A^->Yv          load  24.343 fF  delay sta  156.077 spice  155.963 ps ( +0.07 %)  slew sta  186.002 spice  187.552 ps ( -0.83 %)  [lumped C: delay -0.50 %]
-  u3 (nand3_1) Av->Y^          load  24.343 fF  delay sta  172.494 spice  172.428 ps ( +0.04 %)  slew sta  212.101 spice  213.749 ps ( -0.77 %)  [lumped C: delay -0.45 %]
-  u4 (inv_8) A^->Yv            load   5.924 fF  delay sta   14.905 spice   15.755 ps ( -5.39 %)  slew sta   33.466 spice   33.988 ps ( -1.54 %)  [lumped C: delay -5.75 %]
-  u4 (inv_8) Av->Y^            load   5.924 fF  delay sta   70.353 spice   71.599 ps ( -1.74 %)  slew sta   41.289 spice   42.405 ps ( -2.63 %)  [lumped C: delay -1.83 %]
-  u5 (nand3_1) A^->Yv          load  23.337 fF  delay sta  151.296 spice  151.188 ps ( +0.07 %)  slew sta  179.260 spice  180.614 ps ( -0.75 %)  [lumped C: delay -0.45 %]
-  u5 (nand3_1) Av->Y^          load  23.337 fF  delay sta  167.370 spice  167.300 ps ( +0.04 %)  slew sta  204.309 spice  205.750 ps ( -0.70 %)  [lumped C: delay -0.39 %]
+  u1 (nand3_1) A^->Yv          load  23.088 fF  delay sta  167.626 spice  167.489 ps ( +0.08 %)  slew sta  177.786 spice  178.909 ps ( -0.63 %)  [lumped C: delay -0.39 %]
+  u1 (nand3_1) Av->Y^          load  23.088 fF  delay sta  196.208 spice  196.099 ps ( +0.06 %)  slew sta  202.320 spice  203.800 ps ( -0.73 %)  [lumped C: delay -0.32 %]
+  u2 (inv_8) A^->Yv            load   6.025 fF  delay sta   15.465 spice   16.360 ps ( -5.47 %)  slew sta   32.542 spice   33.085 ps ( -1.64 %)  [lumped C: delay -5.80 %]
+  u2 (inv_8) Av->Y^            load   6.025 fF  delay sta   68.815 spice   70.014 ps ( -1.71 %)  slew sta   40.357 spice   41.417 ps ( -2.56 %)  [lumped C: delay -1.80 %]
+  u3 (nand3_1) A^->Yv          load  24.343 fF  delay sta  156.077 spice  155.967 ps ( +0.07 %)  slew sta  186.002 spice  187.552 ps ( -0.83 %)  [lumped C: delay -0.50 %]
+  u3 (nand3_1) Av->Y^          load  24.343 fF  delay sta  172.494 spice  172.428 ps ( +0.04 %)  slew sta  212.101 spice  213.747 ps ( -0.77 %)  [lumped C: delay -0.44 %]
+  u4 (inv_8) A^->Yv            load   5.924 fF  delay sta   14.905 spice   15.755 ps ( -5.40 %)  slew sta   33.466 spice   33.988 ps ( -1.54 %)  [lumped C: delay -5.75 %]
+  u4 (inv_8) Av->Y^            load   5.924 fF  delay sta   70.353 spice   71.601 ps ( -1.74 %)  slew sta   41.289 spice   42.402 ps ( -2.62 %)  [lumped C: delay -1.83 %]
+  u5 (nand3_1) A^->Yv          load  23.337 fF  delay sta  151.296 spice  151.192 ps ( +0.07 %)  slew sta  179.260 spice  180.614 ps ( -0.75 %)  [lumped C: delay -0.45 %]
+  u5 (nand3_1) Av->Y^          load  23.337 fF  delay sta  167.370 spice  167.299 ps ( +0.04 %)  slew sta  204.309 spice  205.748 ps ( -0.70 %)  [lumped C: delay -0.39 %]
   u6 (inv_8) A^->Yv            load  20.394 fF  delay sta   32.191 spice   33.849 ps ( -4.90 %)  slew sta   43.425 spice   45.098 ps ( -3.71 %)  [lumped C: delay -6.95 %]
-  u6 (inv_8) Av->Y^            load  20.394 fF  delay sta   90.208 spice   92.544 ps ( -2.52 %)  slew sta   54.713 spice   57.164 ps ( -4.29 %)  [lumped C: delay -3.34 %]
-  path din^->dout^: sta 710.106 ps spice 667.909 ps (+6.32 %)
+  u6 (inv_8) Av->Y^            load  20.394 fF  delay sta   90.208 spice   92.545 ps ( -2.53 %)  slew sta   54.713 spice   57.163 ps ( -4.29 %)  [lumped C: delay -3.35 %]
+  path din^->dout^: sta 710.106 ps spice 667.902 ps (+6.32 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.07 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.74 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 3.20 s, spice_arcs_lumped 3.83 s, spice_path 8.63 s, sdf_readback 0.07 s, total 17.93 s
+  timings: pnr_wall 1.47 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.21 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 2.73 s, spice_arcs_lumped 2.77 s, spice_path 4.91 s, sdf_readback 0.07 s, total 12.03 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -307,22 +307,22 @@ sign-off timing, corner epFF (path6): ok
 
 ```
 path check, corner epFS: ok
-  u1 (nand3_1) A^->Yv          load  23.122 fF  delay sta  180.093 spice  179.922 ps ( +0.10 %)  slew sta  193.219 spice  195.003 ps ( -0.92 %)  [lumped C: delay -0.49 %]
-  u1 (nand3_1) Av->Y^          load  23.122 fF  delay sta  238.510 spice  238.390 ps ( +0.05 %)  slew sta  251.620 spice  253.507 ps ( -0.74 %)  [lumped C: delay -0.36 %]
+  u1 (nand3_1) A^->Yv          load  23.122 fF  delay sta  180.093 spice  179.924 ps ( +0.09 %)  slew sta  193.219 spice  195.003 ps ( -0.92 %)  [lumped C: delay -0.50 %]
+  u1 (nand3_1) Av->Y^          load  23.122 fF  delay sta  238.510 spice  238.390 ps ( +0.05 %)  slew sta  251.620 spice  253.504 ps ( -0.74 %)  [lumped C: delay -0.36 %]
   u2 (inv_8) A^->Yv            load   6.217 fF  delay sta   13.268 spice   13.654 ps ( -2.83 %)  slew sta   39.178 spice   39.458 ps ( -0.71 %)  [lumped C: delay -3.42 %]
-  u2 (inv_8) Av->Y^            load   6.217 fF  delay sta   86.842 spice   88.322 ps ( -1.68 %)  slew sta   45.050 spice   46.221 ps ( -2.53 %)  [lumped C: delay -1.77 %]
-  u3 (nand3_1) A^->Yv          load  24.838 fF  delay sta  173.006 spice  172.855 ps ( +0.09 %)  slew sta  205.845 spice  207.824 ps ( -0.95 %)  [lumped C: delay -0.58 %]
-  u3 (nand3_1) Av->Y^          load  24.838 fF  delay sta  221.597 spice  221.530 ps ( +0.03 %)  slew sta  268.340 spice  270.384 ps ( -0.76 %)  [lumped C: delay -0.46 %]
+  u2 (inv_8) Av->Y^            load   6.217 fF  delay sta   86.842 spice   88.323 ps ( -1.68 %)  slew sta   45.050 spice   46.221 ps ( -2.53 %)  [lumped C: delay -1.78 %]
+  u3 (nand3_1) A^->Yv          load  24.838 fF  delay sta  173.006 spice  172.859 ps ( +0.08 %)  slew sta  205.845 spice  207.824 ps ( -0.95 %)  [lumped C: delay -0.58 %]
+  u3 (nand3_1) Av->Y^          load  24.838 fF  delay sta  221.597 spice  221.530 ps ( +0.03 %)  slew sta  268.340 spice  270.381 ps ( -0.76 %)  [lumped C: delay -0.46 %]
   u4 (inv_8) A^->Yv            load   6.023 fF  delay sta   12.034 spice   12.129 ps ( -0.78 %)  slew sta   40.737 spice   40.857 ps ( -0.29 %)  [lumped C: delay -1.37 %]
-  u4 (inv_8) Av->Y^            load   6.023 fF  delay sta   89.771 spice   91.248 ps ( -1.62 %)  slew sta   46.517 spice   47.695 ps ( -2.47 %)  [lumped C: delay -1.70 %]
-  u5 (nand3_1) A^->Yv          load  23.647 fF  delay sta  166.896 spice  166.757 ps ( +0.08 %)  slew sta  197.152 spice  198.879 ps ( -0.87 %)  [lumped C: delay -0.52 %]
-  u5 (nand3_1) Av->Y^          load  23.647 fF  delay sta  213.986 spice  213.909 ps ( +0.04 %)  slew sta  256.831 spice  258.617 ps ( -0.69 %)  [lumped C: delay -0.41 %]
-  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   34.537 spice   35.342 ps ( -2.28 %)  slew sta   53.027 spice   54.365 ps ( -2.46 %)  [lumped C: delay -5.09 %]
-  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  112.811 spice  115.386 ps ( -2.23 %)  slew sta   61.763 spice   64.632 ps ( -4.44 %)  [lumped C: delay -3.15 %]
-  path din^->dout^: sta 816.965 ps spice 770.849 ps (+5.98 %)
+  u4 (inv_8) Av->Y^            load   6.023 fF  delay sta   89.771 spice   91.250 ps ( -1.62 %)  slew sta   46.517 spice   47.693 ps ( -2.46 %)  [lumped C: delay -1.70 %]
+  u5 (nand3_1) A^->Yv          load  23.647 fF  delay sta  166.896 spice  166.761 ps ( +0.08 %)  slew sta  197.152 spice  198.879 ps ( -0.87 %)  [lumped C: delay -0.52 %]
+  u5 (nand3_1) Av->Y^          load  23.647 fF  delay sta  213.986 spice  213.909 ps ( +0.04 %)  slew sta  256.831 spice  258.614 ps ( -0.69 %)  [lumped C: delay -0.41 %]
+  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   34.537 spice   35.342 ps ( -2.28 %)  slew sta   53.027 spice   54.364 ps ( -2.46 %)  [lumped C: delay -5.10 %]
+  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  112.811 spice  115.387 ps ( -2.23 %)  slew sta   61.763 spice   64.631 ps ( -4.44 %)  [lumped C: delay -3.15 %]
+  path din^->dout^: sta 816.965 ps spice 770.841 ps (+5.98 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.22 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.86 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 4.32 s, spice_arcs_lumped 3.90 s, spice_path 8.06 s, sdf_readback 0.07 s, total 18.67 s
+  timings: pnr_wall 1.82 s, or_read 0.10 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.48 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 3.28 s, spice_arcs_lumped 3.24 s, spice_path 5.58 s, sdf_readback 0.07 s, total 14.08 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -345,22 +345,22 @@ sign-off timing, corner epFS (path6): ok
 
 ```
 path check, corner epSF: ok
-  u1 (nand3_1) A^->Yv          load  22.764 fF  delay sta  220.276 spice  220.135 ps ( +0.06 %)  slew sta  234.311 spice  236.038 ps ( -0.73 %)  [lumped C: delay -0.41 %]
-  u1 (nand3_1) Av->Y^          load  22.764 fF  delay sta  206.530 spice  206.418 ps ( +0.05 %)  slew sta  215.726 spice  217.638 ps ( -0.88 %)  [lumped C: delay -0.40 %]
-  u2 (inv_8) A^->Yv            load   6.172 fF  delay sta   40.711 spice   41.792 ps ( -2.59 %)  slew sta   36.131 spice   36.697 ps ( -1.54 %)  [lumped C: delay -2.78 %]
+  u1 (nand3_1) A^->Yv          load  22.764 fF  delay sta  220.276 spice  220.139 ps ( +0.06 %)  slew sta  234.311 spice  236.038 ps ( -0.73 %)  [lumped C: delay -0.41 %]
+  u1 (nand3_1) Av->Y^          load  22.764 fF  delay sta  206.530 spice  206.418 ps ( +0.05 %)  slew sta  215.726 spice  217.636 ps ( -0.88 %)  [lumped C: delay -0.40 %]
+  u2 (inv_8) A^->Yv            load   6.172 fF  delay sta   40.711 spice   41.792 ps ( -2.59 %)  slew sta   36.131 spice   36.696 ps ( -1.54 %)  [lumped C: delay -2.78 %]
   u2 (inv_8) Av->Y^            load   6.172 fF  delay sta   85.245 spice   86.586 ps ( -1.55 %)  slew sta   51.686 spice   52.446 ps ( -1.45 %)  [lumped C: delay -1.65 %]
-  u3 (nand3_1) A^->Yv          load  24.481 fF  delay sta  214.925 spice  214.819 ps ( +0.05 %)  slew sta  249.939 spice  251.816 ps ( -0.75 %)  [lumped C: delay -0.48 %]
-  u3 (nand3_1) Av->Y^          load  24.481 fF  delay sta  186.419 spice  186.347 ps ( +0.04 %)  slew sta  230.249 spice  232.324 ps ( -0.89 %)  [lumped C: delay -0.51 %]
-  u4 (inv_8) A^->Yv            load   5.978 fF  delay sta   41.222 spice   42.164 ps ( -2.23 %)  slew sta   37.580 spice   38.082 ps ( -1.32 %)  [lumped C: delay -2.40 %]
-  u4 (inv_8) Av->Y^            load   5.978 fF  delay sta   88.086 spice   89.135 ps ( -1.18 %)  slew sta   53.827 spice   54.451 ps ( -1.15 %)  [lumped C: delay -1.26 %]
-  u5 (nand3_1) A^->Yv          load  23.289 fF  delay sta  207.454 spice  207.351 ps ( +0.05 %)  slew sta  239.187 spice  240.823 ps ( -0.68 %)  [lumped C: delay -0.43 %]
-  u5 (nand3_1) Av->Y^          load  23.289 fF  delay sta  180.041 spice  179.967 ps ( +0.04 %)  slew sta  220.262 spice  222.072 ps ( -0.82 %)  [lumped C: delay -0.45 %]
-  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   61.064 spice   62.826 ps ( -2.81 %)  slew sta   48.584 spice   50.382 ps ( -3.57 %)  [lumped C: delay -4.41 %]
-  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  114.250 spice  116.382 ps ( -1.83 %)  slew sta   68.990 spice   71.226 ps ( -3.14 %)  [lumped C: delay -2.73 %]
-  path din^->dout^: sta 937.709 ps spice 876.437 ps (+6.99 %)
+  u3 (nand3_1) A^->Yv          load  24.481 fF  delay sta  214.925 spice  214.823 ps ( +0.05 %)  slew sta  249.939 spice  251.816 ps ( -0.75 %)  [lumped C: delay -0.48 %]
+  u3 (nand3_1) Av->Y^          load  24.481 fF  delay sta  186.419 spice  186.345 ps ( +0.04 %)  slew sta  230.249 spice  232.322 ps ( -0.89 %)  [lumped C: delay -0.51 %]
+  u4 (inv_8) A^->Yv            load   5.978 fF  delay sta   41.222 spice   42.165 ps ( -2.24 %)  slew sta   37.580 spice   38.081 ps ( -1.32 %)  [lumped C: delay -2.40 %]
+  u4 (inv_8) Av->Y^            load   5.978 fF  delay sta   88.086 spice   89.136 ps ( -1.18 %)  slew sta   53.827 spice   54.450 ps ( -1.14 %)  [lumped C: delay -1.26 %]
+  u5 (nand3_1) A^->Yv          load  23.289 fF  delay sta  207.454 spice  207.356 ps ( +0.05 %)  slew sta  239.187 spice  240.823 ps ( -0.68 %)  [lumped C: delay -0.43 %]
+  u5 (nand3_1) Av->Y^          load  23.289 fF  delay sta  180.041 spice  179.965 ps ( +0.04 %)  slew sta  220.262 spice  222.070 ps ( -0.81 %)  [lumped C: delay -0.45 %]
+  u6 (inv_8) A^->Yv            load  21.240 fF  delay sta   61.064 spice   62.827 ps ( -2.81 %)  slew sta   48.584 spice   50.381 ps ( -3.57 %)  [lumped C: delay -4.41 %]
+  u6 (inv_8) Av->Y^            load  21.240 fF  delay sta  114.250 spice  116.382 ps ( -1.83 %)  slew sta   68.990 spice   71.225 ps ( -3.14 %)  [lumped C: delay -2.74 %]
+  path din^->dout^: sta 937.709 ps spice 876.430 ps (+6.99 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.22 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.88 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 4.31 s, spice_arcs_lumped 4.31 s, spice_path 10.03 s, sdf_readback 0.07 s, total 21.09 s
+  timings: pnr_wall 2.02 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.66 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 3.66 s, spice_arcs_lumped 3.87 s, spice_path 6.96 s, sdf_readback 0.07 s, total 16.73 s
 ```
 
 ## Sign-off timing, derated (epSF)
@@ -391,33 +391,33 @@ worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF
 
 | stage | s |
 |---|---|
-| mc | 5.8 |
-| corners | 1.02 |
-| fit | 21.15 |
-| char | 104.74 |
-| liberty | 0.27 |
-| signoff: corners_fit_checks | 4.03 |
-| signoff: liberty_checks | 1.53 |
-| signoff: kit_compare | 0.13 |
-| signoff: reference_tt | 4.01 |
-| signoff: reference_epSS | 3.87 |
-| signoff: reference_epFF | 3.3 |
-| signoff: reference_epFS | 4.33 |
-| signoff: reference_epSF | 3.05 |
-| signoff: corner_order | 0.08 |
-| signoff: offgrid_tt | 7.78 |
-| signoff: path_tt | 20.5 |
+| mc | 3.3 |
+| corners | 0.82 |
+| fit | 15.78 |
+| char | 63.71 |
+| liberty | 0.2 |
+| signoff: corners_fit_checks | 2.47 |
+| signoff: liberty_checks | 1.36 |
+| signoff: kit_compare | 0.11 |
+| signoff: reference_tt | 3.58 |
+| signoff: reference_epSS | 3.72 |
+| signoff: reference_epFF | 2.84 |
+| signoff: reference_epFS | 3.82 |
+| signoff: reference_epSF | 2.99 |
+| signoff: corner_order | 0.06 |
+| signoff: offgrid_tt | 7.43 |
+| signoff: path_tt | 15.04 |
 | signoff: timing_tt | 0.07 |
-| signoff: offgrid_epSS | 8.34 |
-| signoff: path_epSS | 22.42 |
+| signoff: offgrid_epSS | 7.22 |
+| signoff: path_epSS | 14.11 |
 | signoff: timing_epSS | 0.07 |
-| signoff: offgrid_epFF | 7.86 |
-| signoff: path_epFF | 17.93 |
+| signoff: offgrid_epFF | 5.53 |
+| signoff: path_epFF | 12.03 |
 | signoff: timing_epFF | 0.07 |
-| signoff: offgrid_epFS | 8.15 |
-| signoff: path_epFS | 18.67 |
+| signoff: offgrid_epFS | 6.86 |
+| signoff: path_epFS | 14.08 |
 | signoff: timing_epFS | 0.07 |
-| signoff: offgrid_epSF | 8.62 |
-| signoff: path_epSF | 21.09 |
+| signoff: offgrid_epSF | 8.14 |
+| signoff: path_epSF | 16.73 |
 | signoff: timing_epSF | 0.07 |
-| signoff: mcmm | 0.42 |
+| signoff: mcmm | 0.47 |
