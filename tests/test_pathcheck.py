@@ -410,3 +410,17 @@ def _scale_table(text: str, cell: str, related: str, pin: str, table: str, k: fl
     vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
                   lambda m: repr(float(m.group(0)) * k), text[v0 + len("values ("):v1])
     return text[:v0 + len("values (")] + vals + text[v1:]
+
+
+@pytest.mark.parametrize("t_ns,want", [
+    (1.61273, 1.62),                                     # the hold-out case: rounded up
+    (1.62, 1.62),                                        # on the grid: kept
+    (1.62 + 1e-10 * pathspice.ARC_STOP_GRID_NS, 1.62),  # float noise: kept
+    (1.62 + 1e-6, 1.63)])                                # just past a grid line: next one
+def test_arc_stop_time_on_the_10ps_grid(t_ns, want):
+    """ngspice 45 ended an arc deck with 'Timestep too small' at an off-grid stop time
+    (hold-out seed 17, epFS inv_8); arc decks stop on ARC_STOP_GRID_NS."""
+    got = pathspice.arc_stop_ns(t_ns)
+    assert got == pytest.approx(want, abs=1e-12)
+    assert got >= t_ns - 1e-9 * pathspice.ARC_STOP_GRID_NS
+    assert abs(got / pathspice.ARC_STOP_GRID_NS - round(got / pathspice.ARC_STOP_GRID_NS)) < 1e-6

@@ -2,6 +2,8 @@
 load network), and write_path_spice's deck with its OpenSTA 3.1.0 quirks fixed."""
 from __future__ import annotations
 
+import math
+
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +26,15 @@ SPICE_OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
 ARC_STEP_PS = 0.1
 ARC_MAX_STEP_PS = 0.5
 ARC_T0_NS = 0.1               # quiet time before each input ramp
+# Arc decks stop on a 10 ps grid. Measured: a stop time off it (1.61273 ns; a hold-out
+# job, seed 17, 50 dies: epFS, inv_8 A->Y on the routed path) ended ngspice 45 with
+# "Timestep too small" at the stop time itself; 1.62 ns runs (as refs/reference.py).
+ARC_STOP_GRID_NS = 0.01
+
+
+def arc_stop_ns(t_ns: float) -> float:
+    """t rounded up to whole ARC_STOP_GRID_NS (float noise of 1e-9 grid units ignored)."""
+    return math.ceil(t_ns / ARC_STOP_GRID_NS - 1e-9) * ARC_STOP_GRID_NS
 
 
 # ------------------------------------------------------------------ ngspice: arcs
@@ -101,7 +112,7 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
     else:
         s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
     # long enough for any answer within a factor of several of OpenSTA's
-    tstop = t0 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns))
+    tstop = arc_stop_ns(t0 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns)))
     return render(DECKS_DIR / "path_arcs.sp", corner=corner, models=Path(models).resolve(),
                   cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
                   vdd_v=th.vdd_v, arc_index=i,
