@@ -424,3 +424,58 @@ def test_arc_stop_time_on_the_10ps_grid(t_ns, want):
     assert got == pytest.approx(want, abs=1e-12)
     assert got >= t_ns - 1e-9 * pathspice.ARC_STOP_GRID_NS
     assert abs(got / pathspice.ARC_STOP_GRID_NS - round(got / pathspice.ARC_STOP_GRID_NS)) < 1e-6
+
+
+def _deck(tmp_path, stop_ns: float) -> Path:
+    d = tmp_path / "arc.sp"
+    d.write_text(f"* arc\n.tran {pathspice.ARC_STEP_PS}p {stop_ns:g}n 0 "
+                 f"{pathspice.ARC_MAX_STEP_PS}p\n.end\n")
+    return d
+
+
+@pytest.mark.parametrize("offset_steps,at_stop", [(0.0, True), (-0.999, True),
+                                                  (-1.001, False), (1.001, False)])
+def test_ended_at_stop_within_one_maximum_step(tmp_path, offset_steps, at_stop):
+    deck = _deck(tmp_path, 1.6)
+    t = 1.6e-9 + offset_steps * pathspice.ARC_MAX_STEP_PS * 1e-12
+    msg = f"doAnalyses: TRAN:  Timestep too small; time = {t:.9e}, timestep = 6.25e-25"
+    assert pathspice.ended_at_stop(msg, deck) is at_stop
+    assert not pathspice.ended_at_stop("singular matrix", deck)
+
+
+def test_a_run_that_trips_at_its_stop_is_run_again_later(tmp_path, monkeypatch):
+    """The whole window ran but ngspice tripped at the stop time: the same deck with the
+    stop one grid step later is run (a count of tries, then the error); a failure
+    inside the window raises at once."""
+    deck, stops, calls = tmp_path / "arc.sp", [], []
+
+    def write(later):
+        stops.append(1.6 + later * pathspice.ARC_STOP_GRID_NS)
+        _deck(tmp_path, stops[-1])
+
+    def fake(path, point):
+        calls.append(stops[-1])
+        if len(calls) < 2:
+            raise pathspice.SpiceError(path, point, f"Timestep too small; time = "
+                                                    f"{stops[-1] * 1e-9:.9e}")
+        return "d = 1e-11\ns = 2e-11\n"
+    monkeypatch.setattr(pathspice, "run_ngspice", fake)
+    assert pathspice.run_arc(deck, "p", write) == "d = 1e-11\ns = 2e-11\n"
+    assert calls == pytest.approx([1.6, 1.61])
+
+    def always(path, point):
+        raise pathspice.SpiceError(path, point, f"Timestep too small; time = "
+                                                f"{stops[-1] * 1e-9:.9e}")
+    stops.clear()
+    monkeypatch.setattr(pathspice, "run_ngspice", always)
+    with pytest.raises(pathspice.SpiceError, match="too small"):
+        pathspice.run_arc(deck, "p", write)
+    assert len(stops) == pathspice.ARC_STOP_TRIES
+
+    def inside(path, point):
+        raise pathspice.SpiceError(path, point, "Timestep too small; time = 3.0e-10")
+    stops.clear()
+    monkeypatch.setattr(pathspice, "run_ngspice", inside)
+    with pytest.raises(pathspice.SpiceError, match="3.0e-10"):
+        pathspice.run_arc(deck, "p", write)
+    assert len(stops) == 1

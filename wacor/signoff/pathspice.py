@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 from wacor.liberty.kitlib import LibHeader
@@ -23,8 +24,14 @@ DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck te
 # on a hold-out corner (seed 11, 50 dies: epFF, inv_8 A->Y on the routed path); with
 # these options that arc measures 32.7931 ps, and 32.7927 ps at reltol=1e-4, abstol=1e-12.
 SPICE_OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
-ARC_STEP_PS = 0.1
-ARC_MAX_STEP_PS = 0.5
+ARC_STEP_PS = 1.0             # .tran print step
+ARC_MAX_STEP_PS = 0.5         # .tran maximum step (what sets the accuracy)
+# ngspice 45 can end a run with "Timestep too small" AT its stop time, after the whole
+# window was simulated (hold-out jobs, seeds 17 and 29: epFS/epFF inv_8 arcs; which stop
+# time and step it trips on is erratic: 1.6 ns failed with a 1 ps print step in one deck
+# and with 0.5 ps in another). Such a run is repeated with the stop time one grid step
+# later, at most ARC_STOP_TRIES runs; any other failure, or the last try, raises.
+ARC_STOP_TRIES = 3
 ARC_T0_NS = 0.1               # quiet time before each input ramp
 # Arc decks stop on a 10 ps grid. Measured: a stop time off it (1.61273 ns; a hold-out
 # job, seed 17, 50 dies: epFS, inv_8 A->Y on the routed path) ended ngspice 45 with
@@ -80,7 +87,7 @@ class Thresholds:
 
 def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: Path,
                   ports: list[str], info: LibCellInfo, side_values: dict[tuple[str, str], int],
-                  th: Thresholds, corner: str) -> str:
+                  th: Thresholds, corner: str, later_stops: int = 0) -> str:
     """The ngspice deck of one arc: its cell, a linear input ramp with the arc's input
     slew, the load `load` (spice lines hanging on node `out`, the driver pin), and .meas
     of delay (d) and output slew (s) at the driver pin."""
@@ -113,6 +120,7 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
         s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
     # long enough for any answer within a factor of several of OpenSTA's
     tstop = arc_stop_ns(t0 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns)))
+    tstop += later_stops * ARC_STOP_GRID_NS
     return render(DECKS_DIR / "path_arcs.sp", corner=corner, models=Path(models).resolve(),
                   cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
                   vdd_v=th.vdd_v, arc_index=i,
@@ -137,17 +145,15 @@ def simulate_arcs(arcs: list[ArcCheck], loads: list[list[str]], deck_dir: Path, 
         raise ValueError("one load per arc")
     deck_dir = Path(deck_dir)
     deck_dir.mkdir(parents=True, exist_ok=True)
-    decks = []
-    for i, a in enumerate(arcs):
-        d = deck_dir / f"arc{i:02d}_{_node(a.inst)}_{a.from_pin}{a.in_edge}.sp"
-        d.write_text(arc_deck_text(i, a, loads[i], models, cells_sp, ports[a.cell],
-                                   libinfo[a.cell], side_values, th, corner))
-        decks.append(d)
+    decks = [deck_dir / f"arc{i:02d}_{_node(a.inst)}_{a.from_pin}{a.in_edge}.sp"
+             for i, a in enumerate(arcs)]
 
     def one(k: int) -> tuple[float, float]:
         a = arcs[k]
         point = f"{corner}: arc {a.where}, slew {a.input_slew_ns:.4g} ns, load {a.load_pf:.4g} pF"
-        out = run_ngspice(decks[k], point=point)
+        out = run_arc(decks[k], point, lambda later: decks[k].write_text(arc_deck_text(
+            k, a, loads[k], models, cells_sp, ports[a.cell], libinfo[a.cell], side_values,
+            th, corner, later)))
         vals = _measures(out)
         if "d" not in vals or "s" not in vals:
             raise SpiceError(decks[k], point, "measurement missing")
@@ -155,6 +161,35 @@ def simulate_arcs(arcs: list[ArcCheck], loads: list[list[str]], deck_dir: Path, 
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         return list(pool.map(one, range(len(arcs))))
+
+
+_TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+_TRAN_STOP = re.compile(r"^\.tran\s+\S+\s+([0-9.eE+-]+)n\b", re.M)
+
+
+def ended_at_stop(message: str, deck: Path) -> bool:
+    """ngspice stopped with 'Timestep too small' at the deck's own stop time (within
+    one maximum step): the whole window ran, the end point tripped (see ARC_STOP_TRIES)."""
+    m, t = _TOO_SMALL.search(message), _TRAN_STOP.search(Path(deck).read_text())
+    if not (m and t):
+        return False
+    return abs(float(m.group(1)) - float(t.group(1)) * 1e-9) <= ARC_MAX_STEP_PS * 1e-12
+
+
+def run_arc(deck: Path, point: str, write) -> str:
+    """write(later) writes the deck with its stop time `later` grid steps on; run it,
+    again with a later stop while ngspice trips at the stop itself (ARC_STOP_TRIES)."""
+    for later in range(ARC_STOP_TRIES):
+        write(later)
+        try:
+            return run_ngspice(deck, point=point)
+        except SpiceError as exc:
+            if later + 1 == ARC_STOP_TRIES or not ended_at_stop(str(exc), deck):
+                raise
+            print(f"[wacor] path: {point}: ngspice tripped at the stop time of {deck.name}; "
+                  f"again with the stop {ARC_STOP_GRID_NS * 1e3:g} ps later",
+                  file=sys.stderr, flush=True)
+    raise AssertionError("unreachable")
 
 
 def _measures(out: str) -> dict[str, float]:

@@ -251,7 +251,7 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   epFF 0.016 / 0.017, epFS 0.004 / 0.004, epSF 0.030 / 0.030.
 - Labels at cell level: 32 delay tables, every drive-set point with tt delay > 5 ps on
   the label's side; least margin 4.4 %. Hold-out jobs (seeds 2, 3, 4, 5, 6, 7, 11, 13, 17, 21,
-  23; 50 to 200 dies) pass the whole sign-off too.
+  23, 29, 31, 37; 50 to 200 dies) pass the whole sign-off too.
 - Median |error| against the kit's tt tables: our tt 6.6 % (extracted), 15.9 % (plain);
   the kit's combined tt 8.5 % and 9.2 %.
 - Every Liberty vs the independent reference at grid points: worst 4.2e-4 of the bound.

@@ -208,7 +208,7 @@ path check, corner tt: ok
   path din^->dout^: sta 868.494 ps spice 816.072 ps (+6.42 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.57 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.29 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 2.68 s, spice_arcs_lumped 2.94 s, spice_path 5.73 s, sdf_readback 0.07 s, total 13.08 s
+  timings: pnr_wall 1.97 s, or_read 0.10 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.61 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 3.74 s, spice_arcs_lumped 3.59 s, spice_path 8.13 s, sdf_readback 0.07 s, total 17.64 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -246,7 +246,7 @@ path check, corner epSS: ok
   path din^->dout^: sta 1090.012 ps spice 1020.008 ps (+6.86 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.82 s, or_read 0.08 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.54 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 3.45 s, spice_arcs_lumped 3.03 s, spice_path 6.01 s, sdf_readback 0.07 s, total 14.46 s
+  timings: pnr_wall 2.02 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.65 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.63 s, spice_arcs_lumped 3.85 s, spice_path 8.68 s, sdf_readback 0.07 s, total 18.34 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -284,7 +284,7 @@ path check, corner epFF: ok
   path din^->dout^: sta 710.106 ps spice 667.902 ps (+6.32 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.47 s, or_read 0.08 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.22 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 2.74 s, spice_arcs_lumped 2.75 s, spice_path 4.84 s, sdf_readback 0.07 s, total 11.96 s
+  timings: pnr_wall 1.97 s, or_read 0.10 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.64 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 3.33 s, spice_arcs_lumped 3.22 s, spice_path 6.15 s, sdf_readback 0.07 s, total 14.88 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -322,7 +322,7 @@ path check, corner epFS: ok
   path din^->dout^: sta 816.965 ps spice 770.841 ps (+5.98 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.42 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.19 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 2.63 s, spice_arcs_lumped 3.07 s, spice_path 5.17 s, sdf_readback 0.07 s, total 12.43 s
+  timings: pnr_wall 1.87 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.55 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.33 s, spice_arcs_lumped 3.50 s, spice_path 7.87 s, sdf_readback 0.07 s, total 16.74 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -360,7 +360,7 @@ path check, corner epSF: ok
   path din^->dout^: sta 937.709 ps spice 876.430 ps (+6.99 %)
   SDF read-back: 0 warning/error lines, 0 unannotated arcs
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.77 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.43 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 3.35 s, spice_arcs_lumped 3.40 s, spice_path 6.06 s, sdf_readback 0.07 s, total 14.75 s
+  timings: pnr_wall 2.22 s, or_read 0.14 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.84 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 3.76 s, spice_arcs_lumped 3.63 s, spice_path 8.88 s, sdf_readback 0.07 s, total 18.66 s
 ```
 
 ## Sign-off timing, derated (epSF)
@@ -391,33 +391,34 @@ worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF
 
 | stage | s |
 |---|---|
-| mc | 4.33 |
-| corners | 1.04 |
-| fit | 18.11 |
-| char | 59.32 |
-| liberty | 0.25 |
-| signoff: corners_fit_checks | 2.7 |
-| signoff: liberty_checks | 1.29 |
-| signoff: kit_compare | 0.08 |
-| signoff: reference_tt | 3.38 |
-| signoff: reference_epSS | 3.07 |
-| signoff: reference_epFF | 2.27 |
-| signoff: reference_epFS | 2.91 |
-| signoff: reference_epSF | 2.12 |
-| signoff: corner_order | 0.05 |
-| signoff: offgrid_tt | 5.48 |
-| signoff: path_tt | 13.08 |
+| mc | 4.91 |
+| corners | 0.97 |
+| fit | 19.4 |
+| char | 82.91 |
+| liberty | 0.19 |
+| signoff | 140.58 |
+| signoff: corners_fit_checks | 3.03 |
+| signoff: liberty_checks | 2.03 |
+| signoff: kit_compare | 0.14 |
+| signoff: reference_tt | 0.22 |
+| signoff: reference_epSS | 0.19 |
+| signoff: reference_epFF | 0.19 |
+| signoff: reference_epFS | 0.19 |
+| signoff: reference_epSF | 0.19 |
+| signoff: corner_order | 0.07 |
+| signoff: offgrid_tt | 0.24 |
+| signoff: path_tt | 17.65 |
 | signoff: timing_tt | 0.07 |
-| signoff: offgrid_epSS | 6.72 |
-| signoff: path_epSS | 14.47 |
+| signoff: offgrid_epSS | 0.25 |
+| signoff: path_epSS | 18.35 |
 | signoff: timing_epSS | 0.07 |
-| signoff: offgrid_epFF | 5.79 |
-| signoff: path_epFF | 11.96 |
+| signoff: offgrid_epFF | 0.25 |
+| signoff: path_epFF | 14.88 |
 | signoff: timing_epFF | 0.07 |
-| signoff: offgrid_epFS | 6.24 |
-| signoff: path_epFS | 12.43 |
+| signoff: offgrid_epFS | 0.25 |
+| signoff: path_epFS | 16.75 |
 | signoff: timing_epFS | 0.07 |
-| signoff: offgrid_epSF | 7.01 |
-| signoff: path_epSF | 14.75 |
+| signoff: offgrid_epSF | 0.25 |
+| signoff: path_epSF | 18.66 |
 | signoff: timing_epSF | 0.07 |
-| signoff: mcmm | 0.42 |
+| signoff: mcmm | 0.47 |
