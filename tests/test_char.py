@@ -1,6 +1,6 @@
 """The char stage against independent simulations, planted faults and its own rules.
 
-The reference is wacor.reference (deck wacor/decks/ref_edge.sp): one ngspice process
+The reference is wacor.signoff.refs.reference (deck wacor/signoff/refs/decks/ref_edge.sp): one ngspice process
 per point, a PWL edge with explicit corner times, ngspice's .meas, the output edge from
 the measured levels and side inputs from its own function evaluator. Nothing of
 wacor.char's deck, stimulus, measurement or function parser is used for it.
@@ -102,7 +102,7 @@ def _meas(out: str) -> dict[str, float]:
 
 @pytest.fixture(scope="module")
 def independent(kit, kitlib, work, case):
-    """wacor.reference at every characterised point of every arc, both input edges
+    """wacor.signoff.refs.reference at every characterised point of every arc, both input edges
     (its own side inputs from the function; output edges from the measured levels)."""
     h = kitlib.header
     chars, models, kind = case["chars"], case["models"], case["kind"]

@@ -1,5 +1,5 @@
 """The corners stage on synthetic Monte Carlo data (no ngspice, runs in seconds), and
-the label gate from simulation (wacor.devref on model decks, a few ngspice runs)."""
+the label gate from simulation (wacor.signoff.refs.devref on model decks, a few ngspice runs)."""
 from __future__ import annotations
 
 import copy

@@ -1,4 +1,4 @@
-"""wacor.devref: the independent device-figure reference (deck wacor/decks/iv_ref.sp).
+"""wacor.signoff.refs.devref: the independent device-figure reference (deck wacor/signoff/refs/decks/iv_ref.sp).
 
 It must share no code with the Monte Carlo evaluator (mc.py + measure.py), agree
 with it tightly on a correct evaluator, and so catch a fault planted in measure.py

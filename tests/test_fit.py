@@ -87,7 +87,7 @@ def test_fit_run_writes_and_plays_back(kit, fitted, targets):
         for p, v in df.params.items():
             m = re.search(rf"^\.param {hook_name(dev, p)} = (\S+)$", text, re.M)
             assert float(m.group(1)) == pytest.approx(v, rel=1e-9, abs=1e-30)
-    # independent playback: wacor.devref (its own deck, no mc/measure code) on the
+    # independent playback: wacor.signoff.refs.devref (its own deck, no mc/measure code) on the
     # written model deck meets every target within the gate
     figs = devref.figures(kit, ep, run_dir / "independent")
     for k in FIGURE_KEYS:

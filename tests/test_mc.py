@@ -1,4 +1,4 @@
-"""The mc stage: die-global draws, the figure evaluator against wacor.devref."""
+"""The mc stage: die-global draws, the figure evaluator against wacor.signoff.refs.devref."""
 import copy
 import re
 import statistics
@@ -48,7 +48,7 @@ def test_draws_are_seeded(deck):
 
 
 def test_planted_vt_fault_is_caught_by_the_independent_deck(kit, deck, tmp_path):
-    """mc's VT without the -|Vds|/2 term (half_vds=False): wacor.devref (its own deck
+    """mc's VT without the -|Vds|/2 term (half_vds=False): wacor.signoff.refs.devref (its own deck
     and ngspice maths) at the nominal die holds the correct figures to the playback
     gate and misses the faulty VT on every geometry. The agreement of all 18 figures
     at a nominal and a drawn die, to a tenth of the gate, is
@@ -131,7 +131,7 @@ def test_late_gm_peak_die_measures(kit, deck, tmp_path, monkeypatch):
     sweep now runs to mc.VG_MAX_V: the peak is interior and the die measures."""
     die = mc.draw_dies(deck.stat_params, 42, seed=3)[41]
     (figs,) = mc.simulate_figures(kit, tmp_path, [die], labels=["seed 3 die 41"])
-    # independent computation: wacor.devref (its own sweep to the same end, 1 mV
+    # independent computation: wacor.signoff.refs.devref (its own sweep to the same end, 1 mV
     # step, ngspice maths) on the die written as numbers; every figure within the
     # playback gate, the late-peaking PMOS short/narrow ones included
     die_deck = build_model_deck(kit, tmp_path / "die", stat_values=die)

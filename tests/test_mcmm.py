@@ -1,8 +1,8 @@
-"""Multi-corner timing in one OpenSTA session (wacor/mcmm.py, wacor/sta/mcmm.tcl).
+"""Multi-corner timing in one OpenSTA session (wacor/signoff/mcmm.py, wacor/signoff/tools/sta/mcmm.tcl).
 
 On the CI run folder (every Liberty in liberty/ is a corner, with its routed path's
 SPEF): each corner's worst setup and hold slack in the one session equals that
-corner timed alone (wacor.timing.signoff_timing, its own script); the worst corner
+corner timed alone (wacor.signoff.timing.signoff_timing, its own script); the worst corner
 reported follows the files (swapping two corners' libraries, with or without their
 SPEFs, moves the name and exactly permutes the slacks); a missing file or a library
 given twice is a named error, also from the command line (no traceback); a results

@@ -3,7 +3,7 @@
 `ci_run` (tests/conftest.py) runs mc -> corners -> fit -> char -> liberty -> signoff
 into runs/ci; the sign-off stage fails the run on any gate miss. These tests then
 check the outputs themselves, and hold the written Liberty, as OpenSTA reads it, to
-the independent reference wacor.reference (its own deck and .meas, output edges and
+the independent reference wacor.signoff.refs.reference (its own deck and .meas, output edges and
 sense from the measured levels; not wacor.char's code path).
 """
 import json
@@ -121,7 +121,7 @@ POINTS = ((1, 1), (5, 5))   # (slew index, load index): small/small and large/la
 
 @pytest.fixture(scope="module")
 def reference_at_epss(ci_run, tmp_path_factory):
-    """wacor.reference.check_liberty on the written epSS Liberty with the epSS models
+    """wacor.signoff.refs.reference.check_liberty on the written epSS Liberty with the epSS models
     and the extracted netlists, at two grid points of every arc, both input edges; and
     the reference's own rows at those points (read back from its per-point cache)."""
     kit = open_kit()

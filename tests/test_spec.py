@@ -1,6 +1,6 @@
 """The SDC and STA preamble the project writes carry exactly the spec's values:
 clock, I/O delays, input transition, load, derates, limits and the corner-RC pairs.
-The spec is read here with tomllib directly (not through wacor.sdc), and the written
+The spec is read here with tomllib directly (not through wacor.signoff.sdc), and the written
 files are parsed back as Tcl words."""
 import hashlib
 import os

@@ -78,7 +78,7 @@ def test_an_inverter_where_a_nand_was_fails(mapped, written, tmp_path):
 
 def test_which_lines_count_as_yosys_warnings():
     """Any line holding "warning" or "error", in any case and at any indentation or
-    position, counts (the rule of wacor/sta.py); nothing is let through."""
+    position, counts (the rule of wacor/signoff/tools/sta.py); nothing is let through."""
     noisy = [
         "Warning: Replacing memory \\x with list of registers.",      # Yosys log_warning
         "ERROR: Found 1 unproven $equiv cells in 'equiv_status -assert'.",

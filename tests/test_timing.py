@@ -1,4 +1,4 @@
-"""Derated sign-off timing (wacor/timing.py, wacor/sta/signoff_timing.tcl).
+"""Derated sign-off timing (wacor/signoff/timing.py, wacor/signoff/tools/sta/signoff_timing.tcl).
 
 A four-stage netlist with a hand-written SPEF (tests/cases/path/timing4*), timed with
 a Wacor Liberty of the synthetic tables, the spec's SDC and its derate preamble:

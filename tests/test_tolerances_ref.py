@@ -2,7 +2,7 @@
 (passes) and from outside (fails), on each side of each limit (the model is
 tests/test_tolerances.py, which does the same for wacor.char):
 
-wacor.reference.simulate_edge (one edge, ngspice's .meas):
+wacor.signoff.refs.reference.simulate_edge (one edge, ngspice's .meas):
 * START_FRAC: out_first within 10 % of VDD of a rail (`abs(..) <= START_FRAC * vdd`;
   past it: SpiceError "not at a rail");
 * SETTLE_FRAC, end rail: out_last within 1 % of VDD of the other rail (`<=`; past it
@@ -16,9 +16,9 @@ wacor.reference.simulate_edge (one edge, ngspice's .meas):
   results (`math.isfinite`);
 * _stop_time: a stop time rounds up to the 10 ps grid, less 1e-9 grid units of float
   noise (`ceil(t / STOP_GRID_S - 1e-9)`);
-wacor.reference.check_liberty: a checked point (i, j) lies in the table
+wacor.signoff.refs.reference.check_liberty: a checked point (i, j) lies in the table
   (`0 <= i < len(index_1)`, same for j: RefError);
-wacor.devref.figures (one ngspice run of iv_ref.sp, printed values):
+wacor.signoff.refs.devref.figures (one ngspice run of iv_ref.sp, printed values):
 * gm peaks inside the sweep: VG_STEP_V < peak < VG_SPAN_V - VG_STEP_V, strict;
 * ION and beta positive (`not v > 0` fails), VT of either sign; every value finite.
 

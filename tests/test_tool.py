@@ -1,4 +1,4 @@
-"""The shared tool runner (wacor/tool.py): output streams into the log while the tool
+"""The shared tool runner (wacor/core/tool.py): output streams into the log while the tool
 runs, a hang is cut by killing the tool's process group and named by the last thing
 the log shows, a non-zero exit names the log, and every tool kind leaves its log."""
 from __future__ import annotations

@@ -232,7 +232,7 @@ def plain_netlist(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetli
     sub = kit_subckt(kit, library, cell)
     path = out_dir / f"{cell}.plain.sp"
     text = (f"* {cell}: the kit's plain netlist ({kit_spice_path(kit, library).name}), "
-            f"written by wacor.extract into the run folder\n"
+            f"written by wacor.char.extract into the run folder\n"
             f".subckt {sub.name} {' '.join(sub.ports)}\n" + "\n".join(sub.lines) + "\n.ends\n")
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
@@ -296,7 +296,7 @@ def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlis
             raise ExtractError(f"{cell}: extracted ports {ext.ports} differ from the kit's "
                                f"{ref.ports}")
         head = (f"* {cell}: extracted from {src.name} by Magic (capacitance only, "
-                f"cthresh 0), written by wacor.extract\n")
+                f"cthresh 0), written by wacor.char.extract\n")
         final.write_text(head + in_kit_port_order(ext, ref.ports))
         meta_path.write_text(json.dumps({"sources": stamp, "ports_magic": ext.ports,
                                          "ports_kit": ref.ports}, indent=1) + "\n")

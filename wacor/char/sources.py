@@ -82,7 +82,7 @@ def build_kit_combined_deck(kit: Kit, out_dir: Path, corner: str = "tt",
 
 def libcorners(cfg, run_dir: Path) -> list[str]:
     """`tt`, then `ep<label>` for every corner of cfg.characterise, the labels read from
-    run_dir/corners/corners.json (named as wacor.fit names its model folders)."""
+    run_dir/corners/corners.json (named as wacor.stats.fit names its model folders)."""
     from wacor.stats.fit import libcorner_name
 
     path = Path(run_dir) / "corners" / "corners.json"

@@ -1,11 +1,11 @@
 """Multi-corner timing of one routed design in ONE OpenSTA session, as a user of the
-corner libraries runs it: `mcmm_timing` runs `wacor/sta/mcmm.tcl` through wacor/sta.py's
+corner libraries runs it: `mcmm_timing` runs `wacor/signoff/tools/sta/mcmm.tcl` through wacor/signoff/tools/sta.py's
 `run_script` (any Warning/Error line fails it). OpenSTA reads each corner's Liberty and
 SPEF as a corner (define_corners, read_liberty -corner, read_spef -corner), the routed
-netlist, the SDC and derates wacor/sdc.py writes from the spec, and writes the worst
+netlist, the SDC and derates wacor/signoff/sdc.py writes from the spec, and writes the worst
 setup (max) and hold (min) slack over all corners with the corner that sets each to a
 results file (nothing scraped from a report). Each corner is also timed alone
-(wacor.timing.signoff_timing, its own script and session) and must give the same worst
+(wacor.signoff.timing.signoff_timing, its own script and session) and must give the same worst
 slacks, so corners are not mixed. Gates: no OpenSTA warnings, setup >= 0, hold >= 0, that
 agreement within timing.SLACK_AGREE_NS. A bad input or a tool failure raises McmmError
 (a TimingError) naming tool, file and step. From a run folder (liberty/,
@@ -84,7 +84,7 @@ def parse_results(text: str, corners: list[str]) -> dict:
     out: dict = {"max": {}, "min": {}, "path": {}, "all": {}, "worst": {}, "done": False}
     arity = {"CORNER": 4, "SLACK": 4, "PATH": 6, "ALL": 3, "WORST": 4, "NOPATH": 3}
     for line in text.splitlines():
-        w = timing._words(line)
+        w = timing.tcl_words(line)
         if w == ["DONE"] or w[:1] == ["CORNER"]:
             out["done"] |= w == ["DONE"]
             continue
@@ -141,7 +141,7 @@ def mcmm_timing(libs: dict[str, Path], verilog: Path, top: str, spefs: dict[str,
                 work_dir: Path, case_analysis: dict | None = None, *,
                 single_check: bool = True) -> McmmReport:
     """Time `top` at every corner of `libs` (corner -> Liberty; `spefs`: corner -> SPEF)
-    in one OpenSTA session; see the module doc. spec: a wacor.sdc.Spec; case_analysis:
+    in one OpenSTA session; see the module doc. spec: a wacor.signoff.sdc.Spec; case_analysis:
     port -> 0/1 for side inputs; single_check: also time each corner alone (gated).
     Writes work_dir/<top>.sdc, preamble.tcl, results.txt, checks.txt, run.tcl, sta.log,
     report.json (and single/<corner>/ for the single-corner runs)."""

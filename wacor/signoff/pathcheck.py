@@ -2,14 +2,14 @@
 
 `check_path` runs, in `run_dir` (one corner):
 
-1. OpenROAD (`wacor/flow/path_pnr.tcl`, plain Tcl): the six-stage path
+1. OpenROAD (`wacor/signoff/tools/flow/path_pnr.tcl`, plain Tcl): the six-stage path
    `wacor/designs/path6.v` (nand3_1 / inv_8, side inputs on ports held at 1) is
    floorplanned, placed, globally and detail routed and extracted with the RC rules
    the spec pairs with the corner; SPEF, DEF and the routed Verilog go to `pnr/`.
-2. OpenSTA (`wacor/sta/path_sta.tcl`) reads the Liberty, the routed Verilog, the SPEF
-   and the SDC (written by `wacor.sdc` from the spec), then
+2. OpenSTA (`wacor/signoff/tools/sta/path_sta.tcl`) reads the Liberty, the routed Verilog, the SPEF
+   and the SDC (written by `wacor.signoff.sdc` from the spec), then
    * `report_dcalc` of every cell arc on the path (both edges). Each arc is simulated
-     in ngspice (`wacor/decks/path_arcs.sp`) with the same input slew and the same
+     in ngspice (`wacor/signoff/decks/path_arcs.sp`) with the same input slew and the same
      load, held to `gates.point` for delay and output slew at the driver pin.
      The load is the output net AS THE SPEF DESCRIBES IT (its RC network, coupling caps
      grounded as OpenSTA grounds them, each receiver's Liberty pin cap for that edge at
@@ -24,7 +24,7 @@
      below 1e-3 ohm raised to 1e-3, `.temp` from the Liberty, the SDC endpoint load,
      a `.meas` of the arrival, no `.print`) runs in ngspice, held to `gates.path`.
    * `write_sdf` (after `read_spef`).
-3. A fresh OpenSTA session (`wacor/sta/path_sdf_read.tcl`) reads the SDF back:
+3. A fresh OpenSTA session (`wacor/signoff/tools/sta/path_sdf_read.tcl`) reads the SDF back:
    Warning/Error lines and unannotated arcs are held to `gates.zero_count`.
 
 OpenROAD: any line holding "error" (any case) stops the check (PathCheckError); every
@@ -39,14 +39,14 @@ copied into the repository; the run folder gets only what a tool needs.
 Tool failures raise PathCheckError naming the tool, the script and the step. Gate misses
 do not raise: they are listed in the report (`PathReport.gates`, `.misses`).
 
-OpenSTA runs through wacor/sta.py's `run_script` (any Warning/Error line or a non-zero
+OpenSTA runs through wacor/signoff/tools/sta.py's `run_script` (any Warning/Error line or a non-zero
 exit raises StaError): the main session must be clean; the SDF read-back session's
 Warning/Error lines are counted into a gate instead (`read_back_sdf`).
 
 Derates: the spec's set_timing_derate is NOT applied here. This check compares delay
 models (Liberty + SPEF in OpenSTA against transistor-level ngspice), so it uses
 underated delays; derating belongs to the sign-off timing report
-(wacor.timing.signoff_timing on the routed design this check leaves behind).
+(wacor.signoff.timing.signoff_timing on the routed design this check leaves behind).
 """
 from __future__ import annotations
 
@@ -89,7 +89,7 @@ def _section(text: str, name: str) -> str:
 
 
 def write_sdc(path: Path, sdc: SdcValues, design: PathDesign, spec) -> Path:
-    """The path's SDC, written by wacor.sdc from the spec: the same writer, and so the
+    """The path's SDC, written by wacor.signoff.sdc from the spec: the same writer, and so the
     same values, as every other sign-off step (`sdc` is what the spec gives the path)."""
     from wacor.signoff.sdc import write_sdc as spec_write_sdc
     if SdcValues.from_spec(spec) != sdc:

@@ -32,7 +32,7 @@ class SdcValues:
 
     @classmethod
     def from_spec(cls, spec) -> "SdcValues":
-        """The values a wacor.sdc.Spec (spec/signoff.toml) gives the path."""
+        """The values a wacor.signoff.sdc.Spec (spec/signoff.toml) gives the path."""
         return cls(clock_period_ns=spec.clock_period_ns,
                    input_transition_ns=spec.input_transition_ns,
                    output_load_pf=spec.output_load_pf, input_delay_ns=spec.input_delay_ns,
@@ -155,7 +155,7 @@ class PathReport(gates.GatedReport):
     sdf_unannotated: int = -1
     openroad_warning_lines: list[str] = field(default_factory=list)   # gated (not allowed)
     openroad_allowed_lines: list[str] = field(default_factory=list)   # OPENROAD_ALLOWED_WARNINGS
-    # what a sign-off timing run (wacor.timing.signoff_timing) of the routed design needs
+    # what a sign-off timing run (wacor.signoff.timing.signoff_timing) of the routed design needs
     top: str = ""
     routed_verilog: str = ""          # OpenROAD's write_verilog
     spef: str = ""                    # OpenRCX's write_spef (the corner's RC rules)

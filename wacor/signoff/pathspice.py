@@ -48,7 +48,7 @@ def arc_stop_ns(t_ns: float) -> float:
 @dataclass(frozen=True)
 class Thresholds:
     """The header's trip points as this check's ngspice decks use them. Kept apart from
-    wacor.char.Thresholds on purpose: the tables were built with char's, so measuring
+    wacor.char.waveform.Thresholds on purpose: the tables were built with char's, so measuring
     with the same code here would hide an error in it."""
     vdd_v: float
     temp_c: float

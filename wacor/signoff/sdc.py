@@ -149,7 +149,7 @@ def sdc_text(spec: Spec, inputs: list[str], outputs: list[str], clock_port: str 
     data_in = [p for p in inputs if p not in case]
     s = spec
     lines = [
-        "# written by wacor/sdc.py from spec/signoff.toml",
+        "# written by wacor/signoff/sdc.py from spec/signoff.toml",
         f"set_units -time {s.time_unit} -capacitance {s.cap_unit}",
     ]
     if clock_port:
@@ -190,7 +190,7 @@ def sta_preamble_text(spec: Spec, corner: str, check_rc: bool = True) -> str:
     Source it after the design is linked."""
     rc = spec.rc_rules(corner) if check_rc else Path(spec.rc[corner].file)
     return "\n".join([
-        "# written by wacor/sdc.py from spec/signoff.toml",
+        "# written by wacor/signoff/sdc.py from spec/signoff.toml",
         f"set wacor_corner {{{corner}}}",
         f"set wacor_rc_rules {{{rc}}}",
         f"set_timing_derate -early {spec.derate_early!r}",

@@ -1,7 +1,7 @@
 """The `signoff` stage: every gate on what the run wrote, one report, non-zero exit
 on any miss.
 
-Gates (wacor/gates.py holds the limits):
+Gates (wacor/core/gates.py holds the limits):
   radius      every equal-probability corner at 3 in component space
   labels      every corner's label agrees with its own figures
   playback    each fitted corner's model deck, played back fresh, hits its nine points

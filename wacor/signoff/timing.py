@@ -1,10 +1,10 @@
 """Derated sign-off timing of a routed design: the spec's derates and limits applied.
 
-`signoff_timing` runs `wacor/sta/signoff_timing.tcl` through wacor/sta.py's
+`signoff_timing` runs `wacor/signoff/tools/sta/signoff_timing.tcl` through wacor/signoff/tools/sta.py's
 `run_script` (any Warning/Error line or a non-zero exit fails the run): OpenSTA reads
-the Liberty, the routed netlist, its SPEF, the SDC that wacor/sdc.py writes from the
+the Liberty, the routed netlist, its SPEF, the SDC that wacor/signoff/sdc.py writes from the
 spec (clock, I/O delays, input transition, load, case analysis, set_max_transition,
-set_max_capacitance) and the preamble wacor/sdc.py writes from the spec
+set_max_capacitance) and the preamble wacor/signoff/sdc.py writes from the spec
 (set_timing_derate -early/-late), then reports
 
 * the worst setup (max) and hold (min) slack, and the worst path of each, point by
@@ -239,7 +239,8 @@ def netlist_ports(verilog: Path, top: str) -> tuple[list[str], list[str]]:
 _WORD = re.compile(r"\{([^{}]*)\}|(\S+)")
 
 
-def _words(line: str) -> list[str]:
+def tcl_words(line: str) -> list[str]:
+    """The words of one Tcl list line (braced words unbraced)."""
     return [a if b == "" else b for a, b in _WORD.findall(line)]
 
 
@@ -258,7 +259,7 @@ def parse_results(text: str) -> dict:
     worst}; anything not understood raises TimingError."""
     out: dict = {"slack": {}, "paths": {}, "violations": {}, "worst": {}, "done": False}
     for line in text.splitlines():
-        w = _words(line)
+        w = tcl_words(line)
         if not w:
             continue
         k = w[0]

@@ -1,5 +1,5 @@
 # wacor: extract one standard cell from the kit layout, capacitance only.
-# Filled by wacor.extract.render_tcl; run as
+# Filled by wacor.char.extract.render_tcl; run as
 #   magic -dnull -noconsole -rcfile <kit>/libs.tech/magic/<kit>.magicrc <this file>
 # in the cell's own run folder. Nothing here is a kit file.
 drc off

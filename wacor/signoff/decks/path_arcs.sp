@@ -1,7 +1,7 @@
 * wacor path_arcs: one cell arc of the routed sign-off path, as OpenSTA's report_dcalc
 * saw it: the cell driven by a linear ramp (the Liberty input slew, stretched from the
 * slew thresholds to 0-100 %) and loaded by the load lines below (node out = the
-* driver pin), which wacor/pathcheck.py writes from the SPEF: for the gated run, the
+* driver pin), which wacor/signoff/pathcheck.py writes from the SPEF: for the gated run, the
 * output net's RC network (SPEF resistors, ground caps, coupling caps grounded on this
 * net's side, each receiver's Liberty pin cap at its pin node, any SDC port load at
 * the port node); for the recorded comparison run, one lumped C of the same total.

@@ -7,7 +7,7 @@ tangent in Python). A fault in that path moves targets and playback alike, so a
 playback through the same code cannot see it. This module shares NO code with
 mc.py or measure.py (it imports neither; tests/test_devref.py checks that):
 
-  * its own deck, `wacor/decks/iv_ref.sp`, filled by `spice.render`: each device
+  * its own deck, `wacor/signoff/refs/decks/iv_ref.sp`, filled by `spice.render`: each device
     has its own drain source; the PMOS sit at the supply (source and body at vdd)
     with their gate swept downwards, not mirrored;
   * a 1 mV gate step; gm from ngspice's `deriv`, its peak and the current there
@@ -16,7 +16,7 @@ mc.py or measure.py (it imports neither; tests/test_devref.py checks that):
     (`meas` keeps 7 significant digits, 5e-7 relative: far below every gate);
   * ION from an operating point (`op`), not a one-point dc sweep;
   * its own copy of the bias values and the geometries (typed here, not taken
-    from wacor.mc; tests/test_devref.py checks they are the same numbers).
+    from wacor.stats.mc; tests/test_devref.py checks they are the same numbers).
 
 The model deck is used as written (a die, or a fitted corner, must be in the deck
 as plain numbers): no `alterparam`.
@@ -44,7 +44,7 @@ VG_SPAN_V = 3.5        # |Vgs| swept 0 .. 3.5 V (slow PMOS peaks past 1.8 V, rar
 VG_STEP_V = 0.001      # 1 mV gate step
 TEMP_C = 25.0
 
-# The geometries, typed here (W/L in um), not taken from wacor.mc.
+# The geometries, typed here (W/L in um), not taken from wacor.stats.mc.
 _REF_GEOMETRIES = {"long_wide": (7.0, 8.0), "short_wide": (7.0, 0.15),
                    "short_narrow": (0.42, 0.15)}
 

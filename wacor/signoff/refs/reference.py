@@ -15,7 +15,7 @@ Shared: the plumbing (wacor.core.spice render / run_ngspice / SpiceError, the Op
 runner sta.run_script), liberty-parser itself, the model deck and the extracted
 netlist it is given (the same files char used), and the gates.
 
-One edge (`simulate_edge`): one ngspice process per point, deck wacor/decks/ref_edge.sp.
+One edge (`simulate_edge`): one ngspice process per point, deck wacor/signoff/refs/decks/ref_edge.sp.
 
 * The related pin is a PWL edge: flat until T_START, then linear over the full-swing
   time  slew * slew_derate_from_library / ((upper - lower) / 100)  (Liberty: a table

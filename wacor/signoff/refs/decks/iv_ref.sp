@@ -1,4 +1,4 @@
-* wacor device-figure reference (wacor/devref.py), NOT the mc code path (mc.py, measure.py, iv.sp):
+* wacor device-figure reference (wacor/signoff/refs/devref.py), NOT the mc code path (mc.py, measure.py, iv.sp):
 * - each device has its own drain source; the PMOS sit at a ${vdd_v} V supply (source and
 *   body at vdd), their gate swept downwards from vdd, not mirrored by a VCVS;
 * - a ${vg_step_v} V gate step; gm from ngspice's deriv(), its peak and the current there

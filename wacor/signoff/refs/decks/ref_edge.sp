@@ -1,11 +1,11 @@
 * wacor reference: ${title}
 * The sign-off reference for one edge of one arc at one (slew, load) point, one
-* ngspice process per point (wacor/reference.py). Independent of wacor.char: its own
+* ngspice process per point (wacor/signoff/refs/reference.py). Independent of wacor.char: its own
 * deck, a PWL input edge with the corner times written out, and ngspice's own .meas
 * (WHEN / TRIG-TARG / FIND / INTEG) instead of a measurement in Python. The output
 * crossings are measured at the thresholds of both output edges (CROSS=LAST); which
 * edge the output made is decided from out_first / out_last, the measured levels.
-* Written by wacor.reference into the run folder; not a kit file.
+* Written by wacor.signoff.refs.reference into the run folder; not a kit file.
 ${models_line}
 .include "${netlist}"
 .temp ${temp_c}

@@ -1,6 +1,6 @@
 # Wacor: place, route and extract the sign-off path (plain OpenROAD Tcl, no flow Makefile).
 #
-# The caller (wacor/pathcheck.py) writes a driver that sets these variables and then
+# The caller (wacor/signoff/pathcheck.py) writes a driver that sets these variables and then
 # sources this file:
 #   tech_lef cell_lef liberty verilog top sdc rc_rules out_dir
 #   die_um core_llx core_lly core_urx core_ury (core area on the site grid, um)

@@ -1,6 +1,6 @@
 # Wacor: OpenSTA's interpolated delay and slew of single cell arcs.
 #
-# Set by the runner (wacor/sta.py) before this file is sourced:
+# Set by the runner (wacor/signoff/tools/sta.py) before this file is sourced:
 #   liberty   the library to read
 #   verilog   a one-cell netlist: module $top with instance u1 of $cell, one port per pin
 #   top cell  module and cell names

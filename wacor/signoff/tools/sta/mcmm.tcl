@@ -14,16 +14,16 @@
 #   set sdc sta/path6.sdc
 #   set preamble {}                ;# or a file of set_timing_derate lines
 #   set out_file mcmm.txt
-#   source /path/to/wacor/sta/mcmm.tcl
+#   source /path/to/wacor/signoff/tools/sta/mcmm.tcl
 #   EOF
 #   sta -no_init -no_splash -exit my_mcmm.tcl && cat mcmm.txt
 #
-# Set by the runner (wacor/mcmm.py) before this file is sourced:
+# Set by the runner (wacor/signoff/mcmm.py) before this file is sourced:
 #   corners                  corner names, in order (ties go to the first listed)
 #   liberties spefs          one Liberty and one SPEF per corner, in that order
 #   verilog top              the routed netlist and its top module
-#   sdc                      written by wacor/sdc.py write_sdc from the spec
-#   preamble                 written from wacor/sdc.py sta_preamble_text (the spec's
+#   sdc                      written by wacor/signoff/sdc.py write_sdc from the spec
+#   preamble                 written from wacor/signoff/sdc.py sta_preamble_text (the spec's
 #                            set_timing_derate -early/-late; they hold for every
 #                            corner); {} for none
 #   out_file                 results, one Tcl list a line (stdout is left to

@@ -1,6 +1,6 @@
 # Wacor: OpenSTA (3.1.0) on the routed sign-off path.
 #
-# The caller (wacor/pathcheck.py) writes a driver that sets these variables and then
+# The caller (wacor/signoff/pathcheck.py) writes a driver that sets these variables and then
 # sources this file:
 #   liberty verilog top spef sdc   inputs
 #   arcs                           {inst from_pin to_pin ...}: cell arcs to report_dcalc

@@ -1,7 +1,7 @@
 # Wacor: read every file written (Liberty, and optionally a netlist with its SDC,
 # SPEF and SDF) so that any warning or error OpenSTA prints is seen by the runner.
 #
-# Set by the runner (wacor/sta.py):
+# Set by the runner (wacor/signoff/tools/sta.py):
 #   liberty_files  libraries to read (each must read cleanly)
 #   verilog_files  netlists (may be empty); top: the module to link
 #   sdc_files spef_files sdf_files  (may be empty; need a linked design)

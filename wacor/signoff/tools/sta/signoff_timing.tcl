@@ -1,11 +1,11 @@
 # Wacor: derated sign-off timing of a routed design (OpenSTA 3.1.0).
 #
-# Set by the runner (wacor/timing.py) before this file is sourced:
+# Set by the runner (wacor/signoff/timing.py) before this file is sourced:
 #   liberty verilog top spef   the library, the routed netlist and its SPEF
-#   sdc                        written by wacor/sdc.py write_sdc from the spec (clock,
+#   sdc                        written by wacor/signoff/sdc.py write_sdc from the spec (clock,
 #                              I/O delays, input transition, load, case analysis,
 #                              set_max_transition, set_max_capacitance)
-#   preamble                   written by wacor/sdc.py write_sta_preamble (the spec's
+#   preamble                   written by wacor/signoff/sdc.py write_sta_preamble (the spec's
 #                              set_timing_derate -early/-late, corner, RC rules)
 #   out_file                   results, one Tcl list a line (stdout is left to
 #                              OpenSTA's own messages, which the runner counts)

@@ -1,6 +1,6 @@
 # Wacor: prove a mapped netlist equivalent to its source (Yosys Tcl mode).
 #
-# Set by the runner (wacor/synth.py):
+# Set by the runner (wacor/signoff/tools/synth.py):
 #   gold_files  the source Verilog;  gate_netlist: the mapped netlist;  top
 #   liberty     the library, read WITHOUT -lib so each cell becomes its `function`
 # equiv_status -assert fails the run (ERROR line, non-zero exit) on any unproven
