@@ -29,7 +29,7 @@ from wacor.core.errors import StageOutputError
 from wacor.char.sources import ModelSource, include_line
 from wacor.char.waveform import MeasureError, Thresholds, measure_edge
 from wacor.char.functions import parse_function
-from wacor.char.arcs import side_inputs_for
+from wacor.char.arcs import sensitising_states, side_inputs_for
 from wacor.char.stage import simulate_arc_points
 from wacor.core.config import Config
 from wacor.char.extract import cell_netlist, read_netlist
@@ -182,8 +182,7 @@ def test_sense_and_side_inputs(chars, independent, kitlib):
         func = next(p.function for p in cc.pins if p.direction == "output")
         inputs = [p.name for p in cc.pins if p.direction == "input"]
         for arc in cc.arcs:
-            assert arc.side_inputs == HAND_SIDES[(name, arc.related_pin)]
-            assert reference.side_inputs(func, arc.related_pin, inputs) == arc.side_inputs
+            assert arc.states == [HAND_SIDES[(name, arc.related_pin)]]
             for i in range(2):
                 for j in range(2):
                     rise = independent[(name, arc.related_pin, arc.pin, i, j, "rise")]
@@ -763,6 +762,31 @@ def _fake_cell(func: str, inputs: list[str]) -> KitCell:
     pins = {p: KitPin(p, "input") for p in inputs}
     pins["Y"] = KitPin("Y", "output", function=func)
     return KitCell("fake", 1.0, pins, [], {})
+
+
+def test_every_sensitising_state_from_the_function():
+    a21oi = _fake_cell("(!A1&!B1) | (!A2&!B1)", ["A1", "A2", "B1"])
+    states = [s for s, _ in sensitising_states(a21oi, "B1", "Y", "negative_unate")]
+    assert states == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    assert [s for s, _ in sensitising_states(a21oi, "A1", "Y", "negative_unate")] == [
+        {"A2": 1, "B1": 0}]
+    o22ai = _fake_cell("(!B1&!B2) | (!A1&!A2)", ["A1", "A2", "B1", "B2"])
+    states = [s for s, _ in sensitising_states(o22ai, "A1", "Y", "negative_unate")]
+    assert states == [{"A2": 0, "B1": 0, "B2": 1}, {"A2": 0, "B1": 1, "B2": 0},
+                      {"A2": 0, "B1": 1, "B2": 1}]
+    mux2 = _fake_cell("(A0&!S) | (A1&S)", ["A0", "A1", "S"])
+    assert [s for s, _ in sensitising_states(mux2, "A0", "Y", "positive_unate")] == [
+        {"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    assert [s for s, _ in sensitising_states(mux2, "S", "Y", "negative_unate")] == [
+        {"A0": 1, "A1": 0}]
+    # non_unate takes both senses' states; `when` narrows them
+    xor = _fake_cell("(A&!B) | (!A&B)", ["A", "B"])
+    assert [s for s, _ in sensitising_states(xor, "A", "Y", "non_unate")] == [{"B": 0},
+                                                                              {"B": 1}]
+    assert [s for s, _ in sensitising_states(mux2, "A0", "Y", "positive_unate",
+                                             when="A1")] == [{"A1": 1, "S": 0}]
+    with pytest.raises(CharError, match="when"):
+        sensitising_states(mux2, "A0", "Y", "positive_unate", when="Q")
 
 
 def test_side_inputs_from_the_function():

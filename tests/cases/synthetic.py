@@ -32,7 +32,7 @@ def arc(pin_in: str, pin_out: str, slews, loads, r_fall: float, r_rise: float,
         cell_fall=_table(slews, loads, 0.015 + off, 0.22, r_fall),
         rise_transition=_table(slews, loads, 0.012, 0.12, 2.1 * r_rise),
         fall_transition=_table(slews, loads, 0.009, 0.09, 1.9 * r_fall),
-        side_inputs=dict(side or {}))
+        states=[dict(side or {})])
 
 
 def cells(grids: dict[str, tuple[list[float], list[float]]], corner: str = "epSS",

@@ -1,6 +1,7 @@
-"""The combinational delay arc kind: one task per (arc, input edge, slice of the
-(slew, load) grid), and the merge that turns the measured points into a TimingArc
-(cell_rise/fall, rise/fall_transition tables; the timing_sense the edges show)."""
+"""The combinational delay arc kind: one task per (arc state, input edge, slice of the
+(slew, load) grid), and the merge that turns the measured points into one TimingArc per
+kit timing group (cell_rise/fall, rise/fall_transition tables, each the latest of the
+group's sensitising states at each point; the timing_sense the edges show)."""
 from __future__ import annotations
 
 import math
@@ -51,67 +52,116 @@ def arc_tasks(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: K
     return tasks, plans, s_sel, l_sel
 
 
-def assemble_cell(cell: str, kind: str, libcorner: str, kcell: KitCell, plans: list[ArcPlan],
-              s_sel: list[float], l_sel: list[float],
-              results: dict[tuple[str, str], list[EdgeResult]]) -> CellChar:
-    arcs = []
-    for plan in plans:
-        rr, rf = results[(plan.folder, "rise")], results[(plan.folder, "fall")]
-        # the sense from the measured output edges, point by point (each edge was held
-        # to the function in _measure; here every point's pair to the kit's sense)
-        senses = set()
-        by_point = {(b.slew, b.load): b for b in rf}
-        if len(by_point) != len(rr) or any((a.slew, a.load) not in by_point for a in rr):
-            raise CharError(f"{cell} {plan.label}: the input rise and fall runs cover "
-                            f"different points")
-        for a in rr:
-            b = by_point[(a.slew, a.load)]
-            s_ab = sense_from_edges(a.out_edge, b.out_edge)
-            senses.add(s_ab)
-            for r in (a, b):
-                exp = plan.expected_out_edge(r.in_edge)
-                if r.out_edge != exp:
-                    raise simulation_failure(CharError(
-                        f"{cell} {plan.label} ({kind}, {libcorner}), input "
-                                    f"{r.in_edge}, slew {r.slew:g}, load {r.load:g}: the "
-                        f"output {r.out_edge}s (measured), the function says {exp}"))
-            if (plan.kit_sense in ("positive_unate", "negative_unate")
-                    and s_ab != plan.kit_sense):
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _state_tables(cell: str, kind: str, libcorner: str, plan: ArcPlan, s_sel, l_sel,
+                  rr: list[EdgeResult], rf: list[EdgeResult]) -> dict[str, list[list[float]]]:
+    """One state's four tables from its input-rise and input-fall runs. Every output edge
+    must be the function's, and each point's pair must show the kit's sense."""
+    by_point = {(b.slew, b.load): b for b in rf}
+    if len(by_point) != len(rr) or any((a.slew, a.load) not in by_point for a in rr):
+        raise CharError(f"{cell} {plan.label} [{plan.state_tag}]: the input rise and fall "
+                        f"runs cover different points")
+    where = f"{cell} {plan.label} [{plan.state_tag}] ({kind}, {libcorner})"
+    for a in rr:
+        b = by_point[(a.slew, a.load)]
+        for r in (a, b):
+            exp = plan.expected_out_edge(r.in_edge)
+            if r.out_edge != exp:
                 raise simulation_failure(CharError(
-                    f"{cell} {plan.label} ({kind}, {libcorner}), slew {a.slew:g}, "
-                    f"load {a.load:g}: the measured output edges show {s_ab}, "
-                    f"the kit lists {plan.kit_sense}"))
-        if len(senses) != 1:
+                    f"{where}, input {r.in_edge}, slew {r.slew:g}, load {r.load:g}: the "
+                    f"output {r.out_edge}s (measured), the function says {exp}"))
+        s_ab = sense_from_edges(a.out_edge, b.out_edge)
+        if plan.kit_sense in ("positive_unate", "negative_unate") and s_ab != plan.kit_sense:
             raise simulation_failure(CharError(
-                f"{cell} {plan.label} ({kind}, {libcorner}): the measured sense "
-                f"differs between points: {sorted(senses)}"))
-        sense = senses.pop()
-        tabs: dict[str, list[list[float]]] = {
-            k: [[math.nan] * len(l_sel) for _ in s_sel]
-            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        for r in rr + rf:
-            i, j = s_sel.index(r.slew), l_sel.index(r.load)
-            tabs[f"cell_{r.out_edge}"][i][j] = r.delay_ns
-            tabs[f"{r.out_edge}_transition"][i][j] = r.transition_ns
-        for k, v in tabs.items():
-            if any(not math.isfinite(x) for row in v for x in row):
-                raise CharError(f"{cell} {plan.label}: table {k} is incomplete")
-        arcs.append(TimingArc(
-            related_pin=plan.related_pin, pin=plan.pin, timing_sense=sense,
-            **{k: Table2D(index_1=list(s_sel), index_2=list(l_sel), values=v)
-               for k, v in tabs.items()},
-            side_inputs=dict(plan.side_inputs), when=plan.when))
+                f"{where}, slew {a.slew:g}, load {a.load:g}: the measured output edges "
+                f"show {s_ab}, the kit lists {plan.kit_sense}"))
+    tabs = {k: [[math.nan] * len(l_sel) for _ in s_sel] for k in TABLES}
+    for r in rr + rf:
+        i, j = s_sel.index(r.slew), l_sel.index(r.load)
+        tabs[f"cell_{r.out_edge}"][i][j] = r.delay_ns
+        tabs[f"{r.out_edge}_transition"][i][j] = r.transition_ns
+    for k, v in tabs.items():
+        if any(not math.isfinite(x) for row in v for x in row):
+            raise CharError(f"{where}: table {k} is incomplete")
+    return tabs
+
+
+def _group_sense(cell: str, kind: str, libcorner: str, states: list[ArcPlan],
+                 results) -> str:
+    """The sense every point of every state of a group shows (one, or CharError)."""
+    senses = set()
+    for plan in states:
+        rr, rf = results[(plan.folder, "rise")], results[(plan.folder, "fall")]
+        for a, b in zip(rr, rf):
+            senses.add(sense_from_edges(a.out_edge, b.out_edge))
+    if len(senses) != 1:
+        raise simulation_failure(CharError(
+            f"{cell} {states[0].label} ({kind}, {libcorner}): the measured sense differs "
+            f"between points or states: {sorted(senses)}"))
+    return senses.pop()
+
+
+def latest_of_states(per_state: list[dict[str, list[list[float]]]]
+                     ) -> tuple[dict[str, list[list[float]]], dict[str, float],
+                                dict[str, float]]:
+    """Each table the latest (largest) of the states at each point, and per table the
+    largest spread between the states over the grid, relative to the latest and in ns."""
+    latest, rel, abs_ns = {}, {}, {}
+    for k in TABLES:
+        rows = len(per_state[0][k])
+        latest[k] = [[max(st[k][i][j] for st in per_state)
+                      for j in range(len(per_state[0][k][i]))] for i in range(rows)]
+        spreads = [(max(v) - min(v), max(v)) for i in range(rows)
+                   for j in range(len(per_state[0][k][i]))
+                   for v in [[st[k][i][j] for st in per_state]]]
+        abs_ns[k] = max(d for d, _ in spreads)
+        rel[k] = max((d / m if m > 0 else 0.0) for d, m in spreads)
+    return latest, rel, abs_ns
+
+
+def _pin_caps(cell: str, kcell: KitCell, plans: list[ArcPlan], results) -> list[PinChar]:
+    """Each input's capacitance: the largest over every state of every group it starts
+    of the mean of its rise and fall charge (both DC states settled, so the first
+    characterised point serves). Outputs carry their function."""
     pins = []
     for name, kp in kcell.pins.items():
-        if kp.direction == "input":
-            plan = next((p for p in plans if p.related_pin == name), None)
-            if plan is None:
-                raise NotImplementedError(f"{cell}: input {name} starts no arc; its "
-                                          f"capacitance needs its own run (not yet)")
-            first = [results[(plan.folder, e)][0] for e in ("rise", "fall")]
-            cap = sum(r.cap_pf for r in first) / 2
-            pins.append(PinChar(name=name, direction="input", capacitance_pf=cap))
-        else:
+        if kp.direction != "input":
             pins.append(PinChar(name=name, direction=kp.direction, function=kp.function))
-    return CellChar(name=cell, area=kcell.area, pins=pins, arcs=arcs, netlist_kind=kind,
-                    corner=libcorner)
+            continue
+        mine = [p for p in plans if p.related_pin == name]
+        if not mine:
+            raise NotImplementedError(f"{cell}: input {name} starts no arc; its "
+                                      f"capacitance needs its own run (not yet)")
+        cap = max(sum(results[(p.folder, e)][0].cap_pf for e in ("rise", "fall")) / 2
+                  for p in mine)
+        pins.append(PinChar(name=name, direction="input", capacitance_pf=cap))
+    return pins
+
+
+def assemble_cell(cell: str, kind: str, libcorner: str, kcell: KitCell, plans: list[ArcPlan],
+                  s_sel: list[float], l_sel: list[float],
+                  results: dict[tuple[str, str], list[EdgeResult]]) -> CellChar:
+    """The merge: one TimingArc per kit timing group, its tables the latest of its
+    sensitising states at each point, its sense the one the measured edges show."""
+    groups: dict[int, list[ArcPlan]] = {}
+    for plan in plans:
+        groups.setdefault(plan.group, []).append(plan)
+    arcs = []
+    for g in sorted(groups):
+        states = groups[g]
+        per_state = [_state_tables(cell, kind, libcorner, p, s_sel, l_sel,
+                                   results[(p.folder, "rise")], results[(p.folder, "fall")])
+                     for p in states]
+        sense = _group_sense(cell, kind, libcorner, states, results)
+        tabs, rel, abs_ns = latest_of_states(per_state)
+        first = states[0]
+        arcs.append(TimingArc(
+            related_pin=first.related_pin, pin=first.pin, timing_sense=sense,
+            **{k: Table2D(index_1=list(s_sel), index_2=list(l_sel), values=v)
+               for k, v in tabs.items()},
+            when=first.when, states=[dict(p.side_inputs) for p in states],
+            state_spread=rel, state_spread_ns=abs_ns))
+    return CellChar(name=cell, area=kcell.area, pins=_pin_caps(cell, kcell, plans, results),
+                    arcs=arcs, netlist_kind=kind, corner=libcorner)

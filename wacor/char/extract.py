@@ -40,7 +40,7 @@ MAGIC_DIR = Path(__file__).resolve().parent / "magic"
 KINDS = ("extracted", "plain")
 # version of the text written from Magic's netlist; part of the cache stamp, so a file
 # written by an older post-processing is extracted again (2: capacitors in canonical order)
-NETLIST_FORM = 2
+NETLIST_FORM = 3   # 3: Magic's "**FLOATING" tails dropped
 
 # device subckts the model decks define (wacor.models and the combined-tt deck)
 KNOWN_MODELS = (
@@ -100,10 +100,16 @@ def spice_number(text: str) -> float:
     return val
 
 
+_TAIL_COMMENT = re.compile(r"\s+\*\*.*$")
+
+
 def _logical_lines(text: str) -> list[str]:
     out: list[str] = []
     for raw in text.splitlines():
-        line = raw.rstrip()
+        # Magic ends a substrate capacitor's line with "**FLOATING"; ngspice 45 reads
+        # that as a parameter ("unknown parameter (*)"), so such a tail is dropped
+        line = _TAIL_COMMENT.sub("", raw.rstrip()) if not raw.lstrip().startswith("*") \
+            else raw.rstrip()
         if line.startswith("+") and out:
             out[-1] += " " + line[1:].strip()
         else:

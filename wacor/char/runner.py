@@ -81,7 +81,8 @@ class EdgeJob:
     load_scale: float           # the largest load of the cell's grid (window estimate)
 
     def point_name(self, p: PointSpec) -> str:
-        return (f"cell {self.cell}, arc {self.arc.label} ({self.kind}, {self.libcorner}), "
+        return (f"cell {self.cell}, arc {self.arc.label} [{self.arc.state_tag}] "
+                f"({self.kind}, {self.libcorner}), "
                 f"input {self.in_edge}, slew {p.slew:g}, load {p.load:g}")
 
     def cache_key(self) -> str:
@@ -406,5 +407,6 @@ def execute_tasks(tasks: list[Task], n_workers: int) -> dict[int, list[EdgeResul
                 reused += stats[i]["reused"]
                 log(f"{done_points}/{n_points} points ({reused} reused from an earlier run), "
                     f"task {len(out)}/{total}: {t.src.libcorner}/{t.kind} {t.cell} "
-                    f"{t.job.arc.label} input {t.job.in_edge} ({time.time() - t_start:.1f} s)")
+                    f"{t.job.arc.label} [{t.job.arc.state_tag}] input {t.job.in_edge} "
+                    f"({time.time() - t_start:.1f} s)")
     return out

@@ -103,7 +103,8 @@ def libcorners(cfg, run_dir: Path) -> list[str]:
 def model_sources(cfg, run_dir: Path, kit: Kit) -> list[ModelSource]:
     """tt and the ep* corners the config asks for, each from the fit stage's
     run_dir/fit/models/<libcorner>/models.lib.sp (no stand-ins: a missing file is a
-    CharError), then kit_tt (the kit's combined-family tt models)."""
+    CharError), then kit_tt (the kit's combined-family tt models) when
+    cfg.kit_family."""
     run_dir = Path(run_dir)
     fit_dir = run_dir / "fit" / "models"
     srcs: list[ModelSource] = []
@@ -116,6 +117,7 @@ def model_sources(cfg, run_dir: Path, kit: Kit) -> list[ModelSource]:
     for lc in wanted:
         p = fit_dir / lc / "models.lib.sp"
         srcs.append(ModelSource(lc, include_line(p), p, "legacy"))
-    kt = build_kit_combined_deck(kit, run_dir / "char" / "models" / "kit_tt", "tt")
-    srcs.append(ModelSource("kit_tt", include_line(kt), kt, "combined"))
+    if getattr(cfg, "kit_family", True):
+        kt = build_kit_combined_deck(kit, run_dir / "char" / "models" / "kit_tt", "tt")
+        srcs.append(ModelSource("kit_tt", include_line(kt), kt, "combined"))
     return srcs

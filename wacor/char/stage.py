@@ -66,7 +66,7 @@ from wacor.char.extract import cell_netlist, read_netlist
 from wacor.core.kit import Kit, open_kit
 from wacor.liberty.kitlib import KitCell, KitLibrary, LibHeader, kit_liberty_path, read_kit_library
 from wacor.core.records import CellChar
-from wacor.char.arcs import ArcPlan, side_inputs_for
+from wacor.char.arcs import ArcPlan, sensitising_states
 from wacor.char.combinational import assemble_cell, arc_tasks
 from wacor.char.common import CharError, log
 from wacor.char.runner import EdgeJob, EdgeResult, PointSpec, Task, execute_tasks, run_edge
@@ -104,9 +104,10 @@ def simulate_arc_points(cell: str, arc, points: list[tuple[float, float]],
     """Simulate arbitrary (slew, load) points of one arc of one cell directly.
 
     cell: full name (sky130_fd_sc_hd__nand3_1). arc: anything with related_pin, pin,
-    timing_sense (and optionally when): a records.TimingArc, a kitlib.KitTiming or an
-    ArcPlan; the side-input levels are derived again from the kit's function and
-    checked against arc.side_inputs when it has them. points: (slew, load) in the
+    timing_sense (and optionally when): a records.TimingArc or a kitlib.KitTiming;
+    every sensitising state is derived again from the kit's function (and checked
+    against arc.states when it has them), each simulated, and each value is the
+    latest of the states, as the tables are written. points: (slew, load) in the
     library's units (ns, pF for sky130). models_include: a model file, or a deck line
     starting with '.' (e.g. '.lib "/.../sky130.lib.spice" tt'). netlist_kind: extracted
     or plain (the netlist is written under work_dir/netlists), or pass `netlist`, a
@@ -120,12 +121,11 @@ def simulate_arc_points(cell: str, arc, points: list[tuple[float, float]],
     kcell, _ = kit_cell(kit, library, cell)
     th = Thresholds.from_header(header)
     when = getattr(arc, "when", "") or ""
-    side, out = side_inputs_for(kcell, arc.related_pin, arc.pin, arc.timing_sense, when)
-    given = getattr(arc, "side_inputs", None)
-    if given and dict(given) != side:
-        raise CharError(f"{cell} {arc.related_pin}->{arc.pin}: side inputs {given} differ "
-                        f"from the function's {side}")
-    plan = ArcPlan(arc.related_pin, arc.pin, arc.timing_sense, when, side, out)
+    states = sensitising_states(kcell, arc.related_pin, arc.pin, arc.timing_sense, when)
+    given = getattr(arc, "states", None)
+    if given and [dict(g) for g in given] != [st for st, _ in states]:
+        raise CharError(f"{cell} {arc.related_pin}->{arc.pin}: states {given} differ "
+                        f"from the function's {[st for st, _ in states]}")
     if netlist is not None:
         net = read_netlist(Path(netlist), cell, netlist_kind)
     else:
@@ -136,21 +136,28 @@ def simulate_arc_points(cell: str, arc, points: list[tuple[float, float]],
     _, loads = kcell.grid()
     pts = [PointSpec(float(s), float(c)) for s, c in points]
     tag = hashlib.sha1((str(net.path.resolve()) + inc).encode()).hexdigest()[:8]
-    res = {}
-    for edge in ("rise", "fall"):
-        job = EdgeJob(cell=cell, kind=netlist_kind, libcorner=libcorner, netlist=net,
-                      models=inc, models_digest=src.digest(), kcell=kcell, arc=plan,
-                      in_edge=edge, th=th, load_scale=max(loads))
-        res[edge] = run_edge(job, pts, work_dir / "points" / f"{cell}_{tag}" / plan.folder
-                             / f"in{edge}")
-    out_rows = []
-    for a, b in zip(res["rise"], res["fall"]):
-        by_out = {a.out_edge: a, b.out_edge: b}
-        if set(by_out) != {"rise", "fall"}:
-            raise CharError(f"{cell} {plan.label}: both input edges give an output {a.out_edge}")
-        out_rows.append((by_out["rise"].delay_ns, by_out["fall"].delay_ns,
+    per_state = []
+    for side, out in states:
+        plan = ArcPlan(arc.related_pin, arc.pin, arc.timing_sense, when, side, out)
+        res = {}
+        for edge in ("rise", "fall"):
+            job = EdgeJob(cell=cell, kind=netlist_kind, libcorner=libcorner, netlist=net,
+                          models=inc, models_digest=src.digest(), kcell=kcell, arc=plan,
+                          in_edge=edge, th=th, load_scale=max(loads))
+            res[edge] = run_edge(job, pts, work_dir / "points" / f"{cell}_{tag}"
+                                 / plan.folder / f"in{edge}")
+        rows = []
+        for a, b in zip(res["rise"], res["fall"]):
+            by_out = {a.out_edge: a, b.out_edge: b}
+            if set(by_out) != {"rise", "fall"}:
+                raise CharError(f"{cell} {plan.label} [{plan.state_tag}]: both input edges "
+                                f"give an output {a.out_edge}")
+            rows.append((by_out["rise"].delay_ns, by_out["fall"].delay_ns,
                          by_out["rise"].transition_ns, by_out["fall"].transition_ns))
-    return out_rows
+        per_state.append(rows)
+    # the latest of the states, value by value (the rule the tables are written by)
+    return [tuple(max(st[k][v] for st in per_state) for v in range(4))
+            for k in range(len(pts))]
 
 
 SIGNOFF_KIND = "extracted"   # the netlist kind the Liberty files are written from

@@ -37,6 +37,9 @@ class Config:
     netlist_kinds: list[str] = field(default_factory=lambda: ["extracted", "plain"])
     grid: str | list[int] = "full"
     workers: int = 0
+    # characterise the kit's own combined-family tt models too (the report says which
+    # family the kit's tables follow; no gate reads it)
+    kit_family: bool = True
 
     def validate(self) -> "Config":
         self._check_types()
@@ -201,7 +204,7 @@ def run_config(run_dir: Path) -> Config:
 # from there (name and workers change no result).
 FIRST_STAGE = {"kit": "mc", "n_dies": "mc", "seed": "mc", "variance_threshold": "corners",
                "characterise": "fit", "library": "char", "cells": "char",
-               "netlist_kinds": "char", "grid": "char"}
+               "netlist_kinds": "char", "grid": "char", "kit_family": "char"}
 
 
 def changed_keys(cfg: Config, stored: dict | None) -> list[str]:

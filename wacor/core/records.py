@@ -131,8 +131,13 @@ class TimingArc:
     cell_fall: Table2D
     rise_transition: Table2D
     fall_transition: Table2D
-    side_inputs: dict[str, int] = field(default_factory=dict)  # held levels while measured
     when: str = ""
+    # the sensitising states simulated (side-input levels); each table is their latest
+    states: list[dict[str, int]] = field(default_factory=list)
+    # per table, the largest spread between the states over the grid: (max - min) / max
+    # and in ns, and the state that was latest at that point (report, not Liberty)
+    state_spread: dict[str, float] = field(default_factory=dict)
+    state_spread_ns: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass

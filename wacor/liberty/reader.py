@@ -36,7 +36,7 @@ _COMMENT = re.compile(r"/\* wacor corner=(\S+) netlist_kind=(\S+?):")
 def read_back(path: Path) -> ReadBack:
     """Read a library written by write_liberty back into CellChar records.
 
-    TimingArc.side_inputs are not part of Liberty and come back empty.
+    TimingArc.states and state spreads are not part of Liberty and come back empty.
     """
     text = Path(path).read_text()
     top = parse_liberty(text)
@@ -84,9 +84,10 @@ def _read_table(g: Group, tf: float, cf: float) -> Table2D:
 
 
 def records_equal(a: list[CellChar], b: list[CellChar], rel: float = RECORDS_REL_TOL) -> bool:
-    """Records equal up to float formatting (side_inputs, not in Liberty, ignored)."""
+    """Records equal up to float formatting (states and spreads, not in Liberty, ignored)."""
     def norm(cells):
-        return [replace(c, arcs=[replace(x, side_inputs={}) for x in c.arcs]) for c in cells]
+        return [replace(c, arcs=[replace(x, states=[], state_spread={}, state_spread_ns={})
+                                 for x in c.arcs]) for c in cells]
 
     def close(x, y):
         if isinstance(x, float) or isinstance(y, float):

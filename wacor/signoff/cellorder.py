@@ -9,12 +9,14 @@ label's side of tt's:
   SS: later on both output edges;  FF: earlier on both;
   FS: later on the PMOS-driven edge and earlier on the NMOS-driven one;  SF: the reverse.
 
-Which device drives an output edge follows from the arc's timing_sense: a
-negative_unate arc of these single-stage cells (nand3, inverters) pulls its output
-up through the PMOS (cell_rise) and down through the NMOS (cell_fall). A
-positive_unate or non_unate arc passes through more than one stage, so each edge
-has both devices in it: the skews (FS, SF) are not checked on such arcs, SS and FF
-are. A table is one GateResult at its least-margin point (gates.corner_order).
+Which device drives an output edge: a cell whose every arc is negative_unate
+(inverting in every input: inv, nand, nor, aoi, oai) is one static CMOS stage, so it
+pulls its output up through the PMOS (cell_rise) and down through the NMOS
+(cell_fall). A cell with any positive_unate or non_unate arc (mux2, xor2, buffers)
+has more than one stage, and each output edge of any of its arcs may have both
+devices in it (mux2's S->X negative_unate group runs through an internal inverter and
+the output stage): the skews (FS, SF) are not checked on such cells, SS and FF are.
+Only the Liberty is read, so the rule is the cell's function as its arcs show it. A table is one GateResult at its least-margin point (gates.corner_order).
 
 Only points whose delay the drive sets are compared: tt's output transition at least
 the input transition (gates.ORDER_MIN_TRANSITION_RATIO; at slower inputs the delay is
@@ -37,13 +39,15 @@ _LETTER = {"S": 1, "F": -1}
 _DRIVER = {"cell_rise": 1, "cell_fall": 0}   # index into the label: 0 NMOS, 1 PMOS
 
 
-def expected_sign(label: str, table: str, timing_sense: str) -> int | None:
-    """+1 later, -1 earlier, None when the label says nothing about this table."""
+def expected_sign(label: str, table: str, timing_sense: str,
+                  single_stage: bool = True) -> int | None:
+    """+1 later, -1 earlier, None when the label says nothing about this table.
+    single_stage: the arc's cell is one inverting stage (every arc negative_unate)."""
     if len(label) != 2 or any(c not in "SFT" for c in label):
         raise ValueError(f"label {label!r}: two letters from S, F, T expected")
     if label[0] == label[1]:
         return _LETTER.get(label[0])
-    if timing_sense != "negative_unate":
+    if timing_sense != "negative_unate" or not single_stage:
         return None
     return _LETTER.get(label[_DRIVER[table]])
 
@@ -83,12 +87,13 @@ def check_order(label: str, corner: str, ep_cells: list[CellChar], tt_cells: lis
             raise ValueError(f"{corner}: cell {cell.name} is not in the tt library")
         tt_arcs = {(a.related_pin, a.pin, a.timing_sense, a.when): a
                    for a in tt_by[cell.name].arcs}
+        single = all(a.timing_sense == "negative_unate" for a in cell.arcs)
         for a in cell.arcs:
             key = (a.related_pin, a.pin, a.timing_sense, a.when)
             if key not in tt_arcs:
                 raise ValueError(f"{corner}: {cell.name} arc {key} is not in the tt library")
             for table in ("cell_rise", "cell_fall"):
-                expect = expected_sign(label, table, a.timing_sense)
+                expect = expected_sign(label, table, a.timing_sense, single)
                 if expect is None:
                     continue
                 side = "later" if expect > 0 else "earlier"

@@ -3,8 +3,8 @@
 For each cell, arc and table (cell_rise, cell_fall, rise_transition, fall_transition)
 the relative error (ours - kit) / kit at every grid point of our table (which must lie
 on the kit table's grid; the CI grid is a subset). The sign-off figure is the median
-|error| over all of one netlist kind's points, held to gates.kit_median (10 %
-extracted, 25 % plain). Input pin capacitances are compared too (reported, not gated).
+|error| over each cell's points of one netlist kind, held to gates.kit_median (10 %
+extracted, 25 % plain), and the same over every cell's points pooled. Input pin capacitances are compared too (reported, not gated).
 Kit values are read by kitlib and only ever compared with, never written.
 """
 from __future__ import annotations
@@ -56,7 +56,8 @@ class KitComparison:
     corner: str
     tables: list[TableErrors]
     capacitance_errors: dict[str, float] = field(default_factory=dict)   # "cell/pin" -> rel
-    gate: gates.GateResult | None = None
+    gate: gates.GateResult | None = None          # every cell's points pooled
+    cell_gates: list[gates.GateResult] = field(default_factory=list)   # one per cell
     senses: list[gates.GateResult] = field(default_factory=list)   # ours == kit, exactly
 
     def all_errors(self) -> list[float]:
@@ -80,11 +81,13 @@ class KitComparison:
             "points": len(self.all_errors()),
             "median_abs": self.gate.value if self.gate else math.nan,
             "limit": self.gate.limit if self.gate else math.nan,
-            "ok": bool(self.gate and self.gate.ok) and all(s.ok for s in self.senses),
+            "ok": (bool(self.gate and self.gate.ok) and all(g.ok for g in self.cell_gates)
+                   and all(s.ok for s in self.senses)),
             "sense_misses": [str(s) for s in self.senses if not s.ok],
             "per_cell_median_abs": self.per_cell_median(),
             "per_table_median_abs": self.per_table_kind_median(),
-            "arcs": [{"cell": t.cell, "arc": f"{t.related_pin}->{t.pin}", "table": t.table,
+            "arcs": [{"cell": t.cell, "arc": f"{t.related_pin}->{t.pin}",
+                      "timing_sense": t.timing_sense, "table": t.table,
                       "median_abs": t.median_abs, "median_signed": t.median_signed,
                       "worst": t.worst, "points": len(t.errors)} for t in self.tables],
             "capacitance": self.capacitance_errors,
@@ -167,6 +170,10 @@ def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> Ki
     out = KitComparison(kind, "/".join(sorted(corners)), tables, caps, senses=senses)
     out.gate = gates.kit_median(out.all_errors(), kind,
                                 f"{kind} {out.corner} vs kit tt ({len(out.all_errors())} points)")
+    for cell in dict.fromkeys(t.cell for t in tables):   # the brief's figure, per cell
+        errs = [e for t in tables if t.cell == cell for e in t.errors]
+        out.cell_gates.append(gates.kit_median(errs, kind, f"{kind} {out.corner} {cell} vs "
+                                                           f"kit tt ({len(errs)} points)"))
     return out
 
 

@@ -72,14 +72,46 @@ def _kit(rep: dict) -> list[str]:
     for key, cmp_ in km["comparisons"].items():
         fam, kind = key.split("/")
         lines.append(f"| {fam} | {kind} | {100 * cmp_['median_abs']:.2f} % |")
+    cells = list(next(iter(km["comparisons"].values()))["per_cell_median_abs"])
+    lines += ["", "Per cell (median |error|; the gate holds our tt to the bound per cell):", "",
+              "| cell | " + " | ".join(km["comparisons"]) + " |",
+              "|---|" + "---|" * len(km["comparisons"])]
+    lines += [f"| {c.split('__')[-1]} | " + " | ".join(
+        f"{100 * cmp_['per_cell_median_abs'].get(c, NAN):.2f} %"
+        for cmp_ in km["comparisons"].values()) + " |" for c in cells]
     lines += ["", f"The kit's tables follow more closely: {km['kit_tables_follow_more_closely']}",
               "", "Per arc and table (our tt):", "",
-              "| netlist | cell | arc | table | median | worst |", "|---|---|---|---|---|---|"]
+              "| netlist | cell | arc | sense | table | median | worst |",
+              "|---|---|---|---|---|---|---|"]
     for key, cmp_ in km["comparisons"].items():
         if key.startswith("tt/"):
             lines += [f"| {key.split('/')[1]} | {a['cell'].split('__')[-1]} | {a['arc']} | "
-                      f"{a['table']} | {_pct(a['median_signed'])} | {_pct(a['worst'])} |"
+                      f"{a.get('timing_sense', '')} | {a['table']} | "
+                      f"{_pct(a['median_signed'])} | {_pct(a['worst'])} |"
                       for a in cmp_["arcs"]]
+    return lines
+
+
+def _states(rep: dict) -> list[str]:
+    """The spread between a timing group's sensitising states (its tables are their
+    latest): the largest over the grid per table, relative to the latest and in ps."""
+    sp = rep.get("state_spread")
+    if not sp:
+        return []
+    tabs = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    lines = ["", "## Side-input states (tables are the latest state at each point)", "",
+             "Largest spread between a group's states over the grid, (max - min) / max "
+             "(ps), per corner:", "",
+             "| corner | cell | arc | sense | states | " + " | ".join(tabs) + " |",
+             "|---|---|---|---|---|" + "---|" * len(tabs)]
+    for lc, arcs in sp.items():
+        for a in arcs:
+            if len(a["states"]) < 2:
+                continue
+            lines.append(f"| {lc} | {a['cell'].split('__')[-1]} | {a['arc']} | "
+                         f"{a['timing_sense']} | {len(a['states'])} | " + " | ".join(
+                             f"{100 * a['rel'][t]:.1f} % ({1000 * a['ns'][t]:.1f})"
+                             for t in tabs) + " |")
     return lines
 
 
@@ -124,7 +156,7 @@ def _mcmm_and_times(rep: dict) -> list[str]:
 
 def markdown(rep: dict) -> str:
     """A short human report of the sign-off figures."""
-    lines = _overview(rep) + _corners(rep) + _playback(rep) + _kit(rep)
+    lines = _overview(rep) + _corners(rep) + _playback(rep) + _kit(rep) + _states(rep)
     for name, sec in rep["sections"].items():
         lines += _per_corner(name, sec)
     return "\n".join(lines + _mcmm_and_times(rep)) + "\n"

@@ -174,7 +174,8 @@ def check_kit_tables(so: Signoff, kit_lib: KitLibrary) -> None:
     """Our tt (and, for information, the kit's combined tt) against the kit's tables."""
     kinds = so.cfg.netlist_kinds
     res, info = [], {}
-    for family in ("tt", "kit_tt"):
+    families = ("tt", "kit_tt") if so.cfg.kit_family else ("tt",)
+    for family in families:
         for kind in kinds:
             p = so.run_dir / "char" / family / kind / "cells.json"
             cmp_ = compare.compare_with_kit(records.load_stage(p, list[records.CellChar], "char",
@@ -183,12 +184,27 @@ def check_kit_tables(so: Signoff, kit_lib: KitLibrary) -> None:
             info[f"{family}/{kind}"] = cmp_.summary()
             if family == "tt":  # the gate: our re-characterised tt vs the kit's tables
                 res.append(cmp_.gate)
+                res += cmp_.cell_gates
                 res += cmp_.senses
-    fam = {f: {k: info[f"{f}/{k}"]["median_abs"] for k in kinds} for f in ("tt", "kit_tt")}
-    closer = {k: ("legacy (tt)" if fam["tt"][k] < fam["kit_tt"][k] else "combined (kit_tt)")
-              for k in kinds}
+    fam = {f: {k: info[f"{f}/{k}"]["median_abs"] for k in kinds} for f in families}
+    closer = ({k: ("legacy (tt)" if fam["tt"][k] < fam["kit_tt"][k] else "combined (kit_tt)")
+               for k in kinds} if "kit_tt" in fam else "not characterised (kit_family = false)")
     so.section("kit_median", res, {"comparisons": info, "family_medians": fam,
                                    "kit_tables_follow_more_closely": closer})
+
+
+def state_spread(so: Signoff, lib_corners: dict[str, str]) -> None:
+    """For the report: each timing group's sensitising states and the largest spread
+    between them per table (char's records of the Liberty's netlist kind)."""
+    out = {}
+    for lc in lib_corners:
+        p = so.run_dir / "char" / lc / "extracted" / "cells.json"
+        cells = records.load_stage(p, list[records.CellChar], "char", so.run_dir)
+        out[lc] = [{"cell": c.name, "arc": f"{a.related_pin}->{a.pin}",
+                    "timing_sense": a.timing_sense, "states": a.states,
+                    "rel": a.state_spread, "ns": a.state_spread_ns}
+                   for c in cells for a in c.arcs]
+    so.report["state_spread"] = out
 
 
 def check_reference(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary) -> None:
@@ -279,6 +295,7 @@ def run(cfg, run_dir: Path) -> dict:
     with so.timed("kit_compare"):
         kit_lib = read_kit_library(kit_liberty_path(so.kit, cfg.library), so.cells)
         check_kit_tables(so, kit_lib)
+    state_spread(so, lib_corners)
     net_of = {c: cell_netlist(so.kit, cfg.library, c, "extracted", so.out_dir / "netlists").path
               for c in so.cells}
     lib_of = {lc: liberty.library_path(so.run_dir, cfg.library, lc, kit_lib.header)

@@ -159,8 +159,26 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   values. Liberty transition = measured 20–80 % time ÷ derate; the input ramp's
   20–80 % time equals the index slew × derate. Input capacitance = the charge into
   the pin between the settled states ÷ the swing, mean of rise and fall. 1 ps step.
-  The kit's combined-library tt is characterised too (`char/kit_tt`), to report which
-  family the kit's tables follow.
+  The kit's combined-library tt is characterised too (`char/kit_tt`, job key
+  `kit_family`), to report which family the kit's tables follow.
+- **Arcs and side-input states** (`wacor/char/arcs.py`, `combinational.py`). Every timing
+  group the kit lists for a cell (related_pin, timing_sense, timing_type, `when`) is
+  written, with our own tables. Its sensitising states are every level assignment of
+  the other inputs under which the related pin moves the output in the group's sense
+  (and `when` holds), from the output's Liberty `function`: a21oi B1 has three, o22ai
+  A1…B2 three each, mux2 A0/A1 two, the others one. Every state is simulated; hd's
+  groups carry no `when`, so the one table written stands for all of them and, as a
+  sign-off library must not be optimistic, each table (cell_rise, cell_fall,
+  rise_transition, fall_transition) is the latest of the states at each point, table
+  by table. The spread between the states is kept per arc (`cells.json`:
+  `states`, `state_spread`, `state_spread_ns`) and reported (report.md, "Side-input
+  states"). Non-unate pairs (xor2 A and B, mux2 S), which hd writes as a
+  positive_unate and a negative_unate group without `when`: each group from its own
+  states (xor2 A: positive with B = 0, negative with B = 1; mux2 S: positive with
+  A0 = 0, A1 = 1, negative with A0 = 1, A1 = 0). The measured output edges decide each
+  group's sense, which must equal the kit's (else a named error naming cell, arc,
+  state and point). Input capacitance: the largest over the pin's states of the mean
+  of its rise and fall charge.
 - **Off-grid points** are held to the brief's max(5 %, 2 ps), except one class of arcs,
   the x8 inverters (inv_8), held to max(10 %, 4 ps), twice the bound, for a measured
   reason (interpolation on the kit's grid; see `wacor/core/gates.py` and `NOT_YET_MET.md`);
