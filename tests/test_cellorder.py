@@ -10,11 +10,14 @@ import pytest
 
 from cases import synthetic
 from wacor.core import gates
+from wacor.core.config import load_config
 from wacor.signoff import cellorder
 from wacor.liberty.reader import read_back
 
 LIB = "sky130_fd_sc_hd"
-CORNERS = {"epSS": "SS", "epFF": "FF", "epFS": "FS", "epSF": "SF"}
+CORNERS = {f"ep{c}": c for c in load_config("ci").characterise}   # CI's sample
+SKEW = next(c for c in CORNERS.values() if c in ("FS", "SF"))      # CI's skew corner
+OTHER = SKEW[::-1]
 
 
 # --------------------------------------------------------------- the gate itself
@@ -77,7 +80,7 @@ def test_each_label_passes_its_own_move_and_misses_every_other(grids, label, ris
     res = cellorder.check_order(label, "ep" + label, ep, tt)
     assert len(res) == n_tables and all(r.ok for r in res), [str(r) for r in res if not r.ok]
     assert all(r.value == pytest.approx(0.01, rel=1e-6) for r in res)
-    for other in set(CORNERS.values()) - {label}:
+    for other in {"SS", "FF", "FS", "SF"} - {label}:
         bad = cellorder.check_order(other, "ep" + other, ep, tt)
         # the tables whose expected side differs miss, by the value (-1 %), no others
         wrong = [r for r in bad if not r.ok]
@@ -86,6 +89,21 @@ def test_each_label_passes_its_own_move_and_misses_every_other(grids, label, ris
                      != cellorder.expected_sign(label, t, "negative_unate"))
         assert len(wrong) == n_diff * n_tables // 2
         assert all(r.value == pytest.approx(-0.01, rel=1e-6) for r in wrong)
+
+
+def test_skews_are_not_checked_on_a_cell_with_a_non_inverting_arc(grids):
+    """A cell with any positive_unate (or non_unate) arc has more than one stage: a
+    skew says nothing about which device drives an edge of any of its arcs (mux2's
+    S->X negative_unate group runs through an internal inverter), SS/FF still do."""
+    tt = synthetic.cells(grids, corner="tt")
+    for c in tt:
+        c.arcs[0].timing_sense = "positive_unate"
+    ep = _scaled(tt, 1.01, 0.99)
+    assert cellorder.check_order("FS", "epFS", ep, tt) == []
+    assert len(cellorder.check_order("SS", "epSS", _scaled(tt, 1.01, 1.01), tt)) == \
+        2 * sum(len(c.arcs) for c in tt)
+    assert cellorder.expected_sign("FS", "cell_rise", "negative_unate", False) is None
+    assert cellorder.expected_sign("FS", "cell_rise", "negative_unate", True) == 1
 
 
 def test_points_at_or_below_5ps_are_not_compared(grids):
@@ -140,25 +158,33 @@ def _lib(run, corner):
 def test_every_written_corner_is_on_its_side_of_tt(ci_run):
     libs = {lc: (lab, _lib(ci_run, lc)) for lc, lab in CORNERS.items()}
     res = cellorder.check_libraries(_lib(ci_run, "tt"), libs)
-    n_arcs = sum(len(c.arcs) for c in read_back(_lib(ci_run, "tt")).cells)
-    assert len(res) == 2 * n_arcs * len(CORNERS)      # every arc inverts: skews too
+    cells = read_back(_lib(ci_run, "tt")).cells
+    n_single = sum(len(c.arcs) for c in cells
+                   if all(a.timing_sense == "negative_unate" for a in c.arcs))
+    n_arcs = sum(len(c.arcs) for c in cells)
+    # both delay tables of every arc at SS/FF; a skew only on the single-stage cells
+    want = sum(2 * (n_arcs if lab in ("SS", "FF") else n_single) for lab in CORNERS.values())
+    assert len(res) == want
     gates.require(res)
     assert min(r.value for r in res) > 0
 
 
 def test_planted_skew_mislabel_caught_by_delays(ci_run, tmp_path):
-    """epFS's models written under epSF: the library the char stage writes from them
-    (the epFS Liberty) read as epSF. Caught on both edges of every arc by the value,
-    the delay on the wrong side of tt's; the true epSF passes."""
-    planted = tmp_path / f"{LIB}__epSF_025C_1v80.lib"
-    shutil.copy(_lib(ci_run, "epFS"), planted)
-    res = cellorder.check_libraries(_lib(ci_run, "tt"), {"epSF": ("SF", planted)})
+    """CI's skew corner's Liberty (e.g. epFS) written under the other skew's label
+    (epSF). Caught on both edges of every single-stage arc by the value, the delay on
+    the wrong side of tt's; under its own label it passes."""
+    planted = tmp_path / f"{LIB}__ep{OTHER}_025C_1v80.lib"
+    shutil.copy(_lib(ci_run, f"ep{SKEW}"), planted)
+    res = cellorder.check_libraries(_lib(ci_run, "tt"), {f"ep{OTHER}": (OTHER, planted)})
     assert res and not any(r.ok for r in res), [str(r) for r in res if r.ok]
     assert all(r.value < 0 for r in res)
     tables = {r.where.split(" than tt")[0] for r in res}
-    assert any("A->Y cell_rise earlier" in t for t in tables)
-    assert any("A->Y cell_fall later" in t for t in tables)
-    with pytest.raises(gates.GateFailure, match="corner_order epSF"):
+    rise_side = "later" if OTHER == "FS" else "earlier"   # FS: the PMOS edge later
+    fall_side = "earlier" if OTHER == "FS" else "later"
+    assert any(f"A->Y cell_rise {rise_side}" in t for t in tables)
+    assert any(f"A->Y cell_fall {fall_side}" in t for t in tables)
+    with pytest.raises(gates.GateFailure, match=f"corner_order ep{OTHER}"):
         gates.require(res)
-    good = cellorder.check_libraries(_lib(ci_run, "tt"), {"epSF": ("SF", _lib(ci_run, "epSF"))})
-    assert all(r.ok for r in good)
+    good = cellorder.check_libraries(_lib(ci_run, "tt"),
+                                     {f"ep{SKEW}": (SKEW, _lib(ci_run, f"ep{SKEW}"))})
+    assert good and all(r.ok for r in good)

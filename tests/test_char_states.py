@@ -68,7 +68,7 @@ def test_every_table_agrees_with_the_independent_reference(states_case):
     cells, sim, _ = states_case
     res = _agreement(cells, sim)
     misses = [str(r) for r in res if not r.ok]
-    assert len(res) == (5 + 4) * 4 * 4 and not misses, misses
+    assert len(res) == (3 + 4) * 4 * 4 and not misses, misses   # 7 groups, 2x2, 4 tables
 
 
 def test_the_earliest_state_would_miss(states_case, kit, models, monkeypatch):

@@ -50,12 +50,12 @@ def test_a_stage_run_anew_marks_every_later_stage_stale(tmp_path, monkeypatch):
 import pytest
 
 from wacor.core import errors, records
-from wacor.core.config import Config, save_config
+from wacor.core.config import Config, load_config, save_config
 
 
 def _finished_run(run):
     """A run folder as a finished run leaves it, made by hand (records that load)."""
-    save_config(Config(name="ci", n_dies=50), run)
+    save_config(load_config("ci"), run)   # the CI job as stored by a finished run
     records.save(run / "mc" / "mc.json", records.McResult(
         kit="sky130A", n_dies=50, seed=1, geometries={}, vds_lin_v=0.1, vdd_v=1.8,
         temp_c=25.0, nominal={}, dies=[]))

@@ -51,6 +51,22 @@ def test_kit_median_both_sides(kind, limit):
     assert not gates.kit_median([float("nan")], kind, "arc").ok
 
 
+@pytest.mark.parametrize("kind,limit", [("extracted", 0.20), ("plain", 0.50)])
+def test_kit_median_x8_inverter_class_both_sides(kind, limit):
+    """The x8 inverter class is held to twice the brief's median (measured reason in
+    gates.py); any other cell, given or not, to the brief's."""
+    inside = [limit * 0.99, -limit * 0.99, 0.0]
+    past_hi = [limit * 1.01, limit * 1.01, 0.0]
+    past_lo = [-limit * 1.01, -limit * 1.01, 0.0]
+    cell = "sky130_fd_sc_hd__inv_8"
+    assert gates.kit_median(inside, kind, "inv_8", cell).ok
+    assert "x8 inverter class" in gates.kit_median(inside, kind, "inv_8", cell).where
+    assert not gates.kit_median(past_hi, kind, "inv_8", cell).ok
+    assert not gates.kit_median(past_lo, kind, "inv_8", cell).ok
+    for other in ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_4", ""):
+        assert not gates.kit_median(inside, kind, "arc", other).ok
+
+
 def test_point_relative_bound_both_sides():
     ref = 0.200  # ns: 5 % = 10 ps > 2 ps, the relative bound rules
     assert gates.point(ref * 1.049, ref, "p").ok

@@ -179,3 +179,96 @@ def test_char_simulator_plugs_in(kit, kitlib, tmp_path):
     v = got.values[0]
     for have, want in zip((v.delay_rise, v.delay_fall, v.slew_rise, v.slew_fall), direct):
         assert abs(gates.relative_error(have, want)) <= gates.KIT_MEDIAN_EXTRACTED, (have, want)
+
+
+# ------------------------------------------------------------------ two senses, one pair
+XOR2 = "sky130_fd_sc_hd__xor2_1"
+POS, NEG = "positive_unate", "negative_unate"
+
+
+def _lin(slews, loads, d0, ks, r):
+    from wacor.core.records import Table2D
+    return Table2D(list(slews), list(loads), [[d0 + ks * s + r * c for c in loads]
+                                              for s in slews])
+
+
+def _xor2_records(grid):
+    """xor2_1 with made-up linear tables: each pin's negative group 1.6x slower than
+    its positive one everywhere (far past the point bound), so the two groups of a
+    pair are told apart by value."""
+    from wacor.core.records import CellChar, PinChar, TimingArc
+    slews, loads = grid
+    arcs = []
+    for k, rp in enumerate(("A", "B")):
+        for sense, f in ((POS, 1.0), (NEG, 1.6)):
+            arcs.append(TimingArc(
+                rp, "X", sense,
+                cell_rise=_lin(slews, loads, f * (0.03 + 0.004 * k), f * 0.3, f * 6.0),
+                cell_fall=_lin(slews, loads, f * 0.02, f * 0.2, f * 4.0),
+                rise_transition=_lin(slews, loads, f * 0.012, f * 0.1, f * 12.0),
+                fall_transition=_lin(slews, loads, f * 0.009, f * 0.08, f * 8.0)))
+    pins = [PinChar("A", "input", 0.0044), PinChar("B", "input", 0.0043),
+            PinChar("X", "output", 0.0, "(A&!B) | (!A&B)")]
+    return [CellChar(name=XOR2, area=8.76, pins=pins, arcs=arcs, netlist_kind="extracted",
+                     corner="epSS")]
+
+
+def _by_sense_simulator(recs):
+    """A perfect direct run per timing group, keyed by its sense: the physics of the
+    positive group whatever tables a library writes under that name."""
+    by = {(c.name, a.related_pin, a.timing_sense): a for c in recs for a in c.arcs}
+
+    def simulate(cell, arc, points):
+        a = by[(cell, arc.related_pin, arc.timing_sense)]
+        return [tuple(_model(getattr(a, t), s, c) for t in DELAY_TABLES) for s, c in points]
+    return simulate
+
+
+@pytest.fixture(scope="module")
+def xor2_lib(kit, tmp_path_factory):
+    from wacor.liberty.kitlib import read_kit_library
+    kl = read_kit_library(kit_liberty_path(kit, LIB), [XOR2])
+    recs = _xor2_records(kl.cells[XOR2].grid())
+    p = tmp_path_factory.mktemp("xor2") / "sky130_fd_sc_hd__epSS_025C_1v80.lib"
+    return liberty.write_liberty(p, kl.header, recs, "epSS", LIB, kl.cells), recs
+
+
+def test_each_sense_of_a_pair_is_checked_on_its_own(xor2_lib, tmp_path):
+    """xor2 A and B: the pair as OpenSTA combines it and each sense's group alone."""
+    lib, recs = xor2_lib
+    res = offgrid.check_offgrid(lib, _by_sense_simulator(recs), tmp_path)
+    n = len(offgrid.OFFGRID_FRACTIONS)
+    assert len(res.points) == 2 * n * 3                  # 2 pairs x (pair, +, -)
+    assert sorted({p.sense for p in res.points}) == ["", NEG, POS]
+    assert res.ok and res.worst.value < 1e-3, res.summary()["misses"]
+    for p in res.points:
+        if p.sense == POS:       # the group alone, not the pair's worst
+            pair = next(q for q in res.points if not q.sense and
+                        (q.related_pin, q.slew_ns, q.load_pf) ==
+                        (p.related_pin, p.slew_ns, p.load_pf))
+            assert all(pair.sta[k] > 1.5 * p.sta[k] for k in p.sta)
+
+
+def test_groups_written_the_other_way_round_are_caught_only_by_the_group_check(xor2_lib,
+                                                                               tmp_path):
+    """xor2 A's two groups with their senses swapped: both input edges share one slew
+    off-grid, so the pair's worst is the same number and the pair check passes; each
+    sense's group against its own direct run misses by value (1.6x)."""
+    lib, recs = xor2_lib
+    text = lib.read_text()
+    i = text.index('related_pin : "A";')
+    j = text.index('related_pin : "B";')
+    part = (text[i:j].replace('"positive_unate"', '"@@"')
+            .replace('"negative_unate"', '"positive_unate"').replace('"@@"', '"negative_unate"'))
+    bad = tmp_path / lib.name
+    bad.write_text(text[:i] + part + text[j:])
+    res = offgrid.check_offgrid(bad, _by_sense_simulator(recs), tmp_path / "w")
+    misses = [g for g in res.results if not g.ok]
+    assert misses
+    pair_checks = [g for p in res.points if not p.sense for g in p.gates]
+    assert all(g.ok for g in pair_checks)
+    for g in misses:
+        assert g.gate == "interpolated" and g.where.startswith(f"{XOR2} A->X ")
+        assert " group " in g.where and g.value > 5, g
+    # OpenSTA still reads the tables as written: the sta-vs-table checks pass
+    assert all(g.ok for g in res.results if g.where.endswith("(sta vs table)"))

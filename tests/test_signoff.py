@@ -23,8 +23,12 @@ from wacor.core.config import load_config
 from wacor.core.records import FIGURE_KEYS
 
 LIB = "sky130_fd_sc_hd"
-CELLS = [f"{LIB}__nand3_1", f"{LIB}__inv_8"]
-LIBCORNERS = ("tt", "epSS", "epFF", "epFS", "epSF")
+CI = load_config("ci")
+CELLS = [CI.cell_name(c) for c in CI.cells]                  # CI's fixed sample
+LIBCORNERS = ("tt",) + tuple(f"ep{c}" for c in CI.characterise)
+# the default job's, which the committed samples come from
+SAMPLE_CELLS = [load_config().cell_name(c) for c in load_config().cells]
+SAMPLE_LIBCORNERS = ("tt",) + tuple(f"ep{c}" for c in load_config().characterise)
 
 
 def test_signoff_report_passes_every_section(ci_run):
@@ -46,7 +50,8 @@ def test_signoff_report_passes_every_section(ci_run):
     for sec in ("playback", "playback_independent"):
         assert set(rep["sections"][sec]) >= {lc for lc in LIBCORNERS if lc != "tt"}
     assert rep["sections"]["sta_read"]["checks"] == len(LIBCORNERS)
-    assert rep["sections"]["yosys"]["checks"] == len(LIBCORNERS)
+    # per library: the equivalence proof and the cell-usage check
+    assert rep["sections"]["yosys"]["checks"] == 2 * len(LIBCORNERS)
 
 
 def test_corners_file_and_radius(ci_run):
@@ -86,8 +91,8 @@ def test_corners_file_and_radius(ci_run):
 
 def test_fit_file_shape_and_playback(ci_run):
     fit = json.loads((ci_run / "fit" / "fit.json").read_text())
-    assert sorted(fit) == ["FF", "FS", "SF", "SS", "TT"]
-    for name in ("SS", "FF", "FS", "SF"):
+    assert sorted(fit) == sorted(["TT", *CI.characterise])
+    for name in CI.characterise:
         devs = fit[name]["devices"]
         for dev in ("nmos", "pmos"):
             assert set(devs[dev]["params"]) == {"vth0", "u0", "a0", "dvt0", "pclm", "lint",
@@ -149,15 +154,28 @@ def test_liberty_as_opensta_reads_it_agrees_with_the_reference(reference_at_epss
     against the independent reference: catches a factor of 2, a rise/fall swap (see
     the next test), a wrong sense, min taken for max and a unit off by 1000."""
     lib, results, _ = reference_at_epss
-    n_arcs = sum(len(c.arcs) for c in lib.cells)
+    pairs: dict[tuple[str, str, str], list[str]] = {}
+    for c in lib.cells:
+        for a in c.arcs:
+            pairs.setdefault((c.name, a.related_pin, a.pin), []).append(a.timing_sense)
+    # one check per (related pin, pin) pair, and one more per group of a pair with two
+    # senses (xor2 A/B, mux2 S: each group on its own)
+    n_checked = len(pairs) + sum(len(s) for s in pairs.values() if len(s) > 1)
     n_inputs = sum(1 for c in lib.cells for p in c.pins if p.direction == "input")
     kinds = {}
     for r in results:
         kinds[r.gate] = kinds.get(r.gate, 0) + 1
-    assert kinds == {"point": 4 * len(POINTS) * n_arcs, "sense": n_arcs,
+    assert kinds == {"point": 4 * len(POINTS) * n_checked, "sense": n_checked,
                      "capacitance": n_inputs}
-    # both cells invert: the reference measures negative_unate on every arc
-    assert all("(reference negative_unate)" in r.where for r in results if r.gate == "sense")
+    # the single-stage inverting cells measure negative_unate on every arc, and the
+    # pairs with two groups measure non_unate as a pair
+    for (cell, rp, pin), senses in pairs.items():
+        mine = [r for r in results if r.gate == "sense" and f"{cell} {rp}->{pin}" in r.where]
+        want = "negative_unate" if senses == ["negative_unate"] else None
+        if want:
+            assert all(f"(reference {want})" in r.where for r in mine), (cell, rp)
+        else:
+            assert any("(reference non_unate)" in r.where for r in mine) or len(senses) == 1
     gates.require(results)
 
 
@@ -198,7 +216,7 @@ SAMPLES = Path(__file__).resolve().parents[1] / "samples"
 
 def test_committed_samples_read_clean_and_have_the_issue_shapes(tmp_path):
     libs = sorted(SAMPLES.glob("*.lib"))
-    assert {p.name for p in libs} == {f"{LIB}__{lc}_025C_1v80.lib" for lc in LIBCORNERS}
+    assert {p.name for p in libs} == {f"{LIB}__{lc}_025C_1v80.lib" for lc in SAMPLE_LIBCORNERS}
     sta.read_check(libs, tmp_path)     # raises on any Warning/Error line
     cs = json.loads((SAMPLES / "corners.json").read_text())
     assert {"k", "explained_variance", "corners"} <= set(cs)
@@ -268,26 +286,30 @@ def test_committed_fit_plays_back_the_committed_corners():
                     gates.playback(key, pb["target"], pb["model"]).value, rel=1e-9, abs=1e-15)
 
 
-def test_committed_libraries_on_the_kit_grid_and_in_corner_order(kitlib):
-    """The committed Liberty: every table on the kit's grid (kit), and at every grid
-    point where tt's delay exceeds 5 ps (README, labels at cell level; physics: both
-    cells invert, so the rising output is the PMOS-driven edge) epSS later than tt
-    and epFF earlier on both edges, epFS later rising and earlier falling, epSF the
-    reverse."""
-    libs = {lc: {c.name: c for c in read_back(SAMPLES / f"{LIB}__{lc}_025C_1v80.lib").cells}
-            for lc in LIBCORNERS}
+def test_committed_libraries_on_the_kit_grid_and_in_corner_order(kit):
+    """The committed Liberty: every table on the kit's grid and every timing group with
+    the kit's sense (kit); at every grid point where tt's delay exceeds 5 ps (physics:
+    nand3_1 and inv_8 are one inverting stage, so the rising output is the PMOS-driven
+    edge) epSS later than tt and epFF earlier on both edges, epFS later rising and
+    earlier falling, epSF the reverse; every cell in corner order where the drive sets
+    the delay (README, labels at cell level)."""
+    from wacor.signoff import cellorder
+    kitlib = read_kit_library(kit_liberty_path(kit, LIB), SAMPLE_CELLS)
+    paths = {lc: SAMPLES / f"{LIB}__{lc}_025C_1v80.lib" for lc in SAMPLE_LIBCORNERS}
+    libs = {lc: {c.name: c for c in read_back(p).cells} for lc, p in paths.items()}
     later = {"epSS": ("cell_rise", "cell_fall"), "epFF": (), "epFS": ("cell_rise",),
              "epSF": ("cell_fall",)}
     for lc, cells in libs.items():
-        assert set(cells) == set(CELLS)
+        assert set(cells) == set(SAMPLE_CELLS)
         for name, cell in cells.items():
             grid = kitlib.cells[name].grid()
+            kit_groups = sorted((t.related_pin, t.timing_sense) for t in kitlib.cells[name].timings)
+            assert sorted((a.related_pin, a.timing_sense) for a in cell.arcs) == kit_groups
             for arc in cell.arcs:
-                assert arc.timing_sense == "negative_unate"
                 for t in DELAY_TABLES:
                     assert (getattr(arc, t).index_1, getattr(arc, t).index_2) == \
                         tuple(map(list, grid)), (lc, name, t)
-                if lc == "tt":
+                if lc == "tt" or name.split("__")[-1] not in ("nand3_1", "inv_8"):
                     continue
                 tt = next(a for a in libs["tt"][name].arcs if a.related_pin == arc.related_pin)
                 for t in ("cell_rise", "cell_fall"):
@@ -298,3 +320,6 @@ def test_committed_libraries_on_the_kit_grid_and_in_corner_order(kitlib):
                         for v, tv in zip(row, trow):
                             if tv > 0.005:
                                 assert (v > tv) == (t in later[lc]), (lc, name, t, v, tv)
+    order = cellorder.check_libraries(paths["tt"], {lc: (lc[2:], p) for lc, p in paths.items()
+                                                    if lc != "tt"})
+    assert order and all(r.ok for r in order), [str(r) for r in order if not r.ok]

@@ -1,81 +1,256 @@
-"""Yosys maps the small design onto only the cells of a written Liberty and proves it
-equivalent; a mis-mapped netlist fails the proof; any line holding "warning" or
-"error" (any case, any indentation) fails a run."""
+"""Yosys maps the small design (wacor/signoff/designs/addcmp4.v, ordinary RTL) onto
+only the cells of a written Liberty, proves the mapped netlist equivalent to the RTL
+(the cells read as the kit's functions) and uses every cell family of issue 8 the
+library holds. A swapped cell, mis-wired pins and a Liberty whose mux2 function is
+wrong each fail the proof by value: the input vector Yosys names is checked here
+against our own evaluation of the design. Any line holding "warning" or "error"
+(any case, any indentation) fails a run.
+
+The libraries are written by wacor.liberty.writer from records made up here (tables
+linear in slew and load); cell names, pins, functions and areas come from the kit's
+Liberty, read at run time."""
 import re
 
 import pytest
 
-from cases import synthetic
-from wacor.signoff.tools import synth
+from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
 from wacor.liberty import writer as liberty
-from wacor.core.kit import NoKit, open_kit
 from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
+from wacor.signoff.tools import synth
 
 LIB = "sky130_fd_sc_hd"
-NAND3 = "sky130_fd_sc_hd__nand3_1"
-INV8 = "sky130_fd_sc_hd__inv_8"
+SIX = [f"{LIB}__{c}" for c in ("nand3_1", "inv_8", "a21oi_1", "o22ai_1", "mux2_1", "xor2_1")]
+NAND3, INV8, A21OI, O22AI, MUX2, XOR2 = SIX
+EXTRA = [f"{LIB}__nor2_1", f"{LIB}__xnor2_1"]       # cells the design need not use
+WRONG_MUX2 = "(A0&S) | (A1&!S)"                     # select the other way round
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
-    try:
-        kl = read_kit_library(kit_liberty_path(open_kit("sky130A"), LIB), list(synthetic.CELLS))
-    except NoKit as exc:
-        pytest.skip(f"nokit: {exc}")
-    recs = synthetic.cells({n: kl.cells[n].grid() for n in synthetic.CELLS})
-    p = tmp_path_factory.mktemp("lib") / "sky130_fd_sc_hd__epSS_025C_1v80.lib"
-    liberty.write_liberty(p, kl.header, recs, "epSS", LIB, kl.cells)
-    return p
+def kit_path(kit):
+    return kit_liberty_path(kit, LIB)
 
 
 @pytest.fixture(scope="module")
-def mapped(written, tmp_path_factory):
-    return synth.map_and_prove(written, tmp_path_factory.mktemp("map"))
+def kl6(kit_path):
+    return read_kit_library(kit_path, SIX + EXTRA)
 
 
-def test_maps_onto_only_the_library_cells_and_proves_it(mapped):
-    assert mapped.equivalence.ok
-    assert set(mapped.cells) <= {NAND3, INV8}
-    # the and-or-invert needs a real three-input nand and an inverter
+def _records(kl, names, corner="epSS", scale=1.0, functions=None) -> list[CellChar]:
+    """Made-up records of kit cells: the kit's pins, function and area; tables linear
+    in slew and load, times `scale`."""
+    out = []
+    for n in names:
+        kc = kl.cells[n]
+        slews, loads = kc.grid()
+        (pin, ) = kc.outputs()
+
+        def table(d0):
+            return Table2D(index_1=list(slews), index_2=list(loads),
+                           values=[[scale * (d0 + 0.3 * s + 5.0 * c) for c in loads]
+                                   for s in slews])
+        arcs = [TimingArc(related_pin=t.related_pin, pin=pin, timing_sense=t.timing_sense,
+                          cell_rise=table(0.02), cell_fall=table(0.015),
+                          rise_transition=table(0.012), fall_transition=table(0.01))
+                for t in kc.timings]
+        fn = (functions or {}).get(n, kc.pins[pin].function)
+        pins = [PinChar(p, "input", 0.002) for p in kc.inputs()] + [PinChar(pin, "output", 0.0, fn)]
+        out.append(CellChar(name=n, area=kc.area, pins=pins, arcs=arcs,
+                            netlist_kind="extracted", corner=corner))
+    return out
+
+
+def _write(kl, path, names, corner="epSS", **kw):
+    return liberty.write_liberty(path, kl.header, _records(kl, names, corner, **kw), corner,
+                                 LIB, kl.cells)
+
+
+@pytest.fixture(scope="module")
+def six(kl6, tmp_path_factory):
+    return _write(kl6, tmp_path_factory.mktemp("lib") / f"{LIB}__epSS_025C_1v80.lib", SIX)
+
+
+@pytest.fixture(scope="module")
+def mapped(six, kit_path, tmp_path_factory):
+    return synth.map_and_prove(six, tmp_path_factory.mktemp("map"), reference_liberty=kit_path)
+
+
+def addcmp4(a: int, b: int, lo: int, hi: int) -> dict[str, int]:
+    """The design, evaluated here on its own (wacor/signoff/designs/addcmp4.v)."""
+    return {"s": (a + b) & 15, "cout": (a + b) >> 4, "inrange": int(lo <= a <= hi),
+            "mx": max(a, b), "mn": min(a, b)}
+
+
+def _assert_fails_by_value(exc: synth.NotEquivalent):
+    """The vector Yosys names: the source's outputs there are the design's (evaluated
+    here), and the mapped netlist's differ on at least one."""
+    cex = exc.counterexample
+    vec = {k: int(cex[f"in_{k}"], 2) for k in ("a", "b", "lo", "hi")}
+    want = addcmp4(**vec)
+    assert {o: int(cex[f"gold_{o}"], 2) for o in want} == want, cex
+    diff = synth.differing_outputs(cex)
+    assert diff and all(int(cex[f"gate_{o}"], 2) != want[o] for o in diff), cex
+
+
+# ------------------------------------------------------------------ the six cells
+def test_the_design_uses_every_cell_of_the_six_and_is_proven(mapped):
+    assert mapped.equivalence.ok and mapped.usage.ok, mapped.gates
+    assert set(mapped.cells) == set(SIX)
+    # each cell at least once with all its inputs on distinct nets (not tied)
+    assert all(mapped.full_uses.get(c, 0) >= 1 for c in SIX), mapped.full_uses
+    assert "not used" not in mapped.usage.where
+    assert mapped.map_s > 0 and mapped.prove_s > 0
+
+
+def test_the_rtl_instantiates_no_cell():
+    text = synth.SMALL_DESIGN.read_text()
+    assert f"{LIB}__" not in re.sub(r"//.*", "", text)
+    assert re.search(r"assign\s+\{cout, s\}\s*=\s*a \+ b;", text)
+
+
+def test_the_clean_logs_hold_no_noise_and_both_proofs_ran(mapped):
+    """The real map and equivalence logs of a clean run pass the any-case rule
+    untouched; the proof log holds the SAT miter's and equiv_status's verdicts."""
+    work = mapped.netlist.parent
+    for log in ("map.log", "equiv.log"):
+        text = (work / log).read_text()
+        assert text.strip() and synth.noise_lines(text) == [], log
+    text = (work / "equiv.log").read_text()
+    assert "SAT proof finished - no model found: SUCCESS!" in text
+    assert "Equivalence successfully proven!" in text
+    # the proof read the cells as the kit's functions, not the written library's
+    assert (work / "reference_cells.lib").read_text().count("cell (") == len(SIX)
+
+
+def test_the_map_is_the_same_at_every_corner(kl6, mapped, kit_path, tmp_path):
+    """Unit delays and the kit's areas: a slower library maps to the same netlist."""
+    slow = _write(kl6, tmp_path / f"{LIB}__epFF_025C_1v80.lib", SIX, corner="epFF", scale=1.7)
+    res = synth.map_and_prove(slow, tmp_path / "m", reference_liberty=kit_path)
+    assert res.cells == mapped.cells and res.full_uses == mapped.full_uses
+    assert res.netlist.read_text() == mapped.netlist.read_text()
+
+
+# ------------------------------------------------------------------ other libraries
+def test_nand3_and_inv_alone_map_and_prove(kl6, kit_path, tmp_path):
+    lib = _write(kl6, tmp_path / "two.lib", [NAND3, INV8])
+    res = synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
+    assert res.equivalence.ok and res.usage.ok, res.gates
+    assert set(res.cells) == {NAND3, INV8} and res.full_uses[NAND3] >= 1
+    # the 2-input NANDs ABC needs are nand3 cells with two inputs tied
+    assert res.cells[NAND3] > res.full_uses[NAND3]
+
+
+@pytest.mark.parametrize("drop, add", [(MUX2, []), (NAND3, []), (None, EXTRA)],
+                         ids=["no_mux2", "no_nand3", "plus_nor2_xnor2"])
+def test_a_family_the_library_lacks_or_a_cell_it_adds_is_not_required(kl6, kit_path,
+                                                                       tmp_path, drop, add):
+    names = [c for c in SIX if c != drop] + add
+    lib = _write(kl6, tmp_path / "lib.lib", names)
+    res = synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
+    assert res.equivalence.ok and res.usage.ok, res.gates
+    assert set(res.cells) <= set(names)
+    held = [c for c in SIX if c in names]
+    assert all(res.full_uses.get(c, 0) >= 1 for c in held), res.full_uses
+
+
+def test_usage_gate_just_inside_and_just_past():
+    """One full use of each family held passes (0 missing); none, or tied uses only,
+    fails with the family named; families not held are not asked for."""
+    cells = {c: synth.LibCell(c, synth.family(c), 5.0, ["A"], {"Y": "!A"}, False) for c in SIX}
+    one = {c: 1 for c in SIX}
+    assert synth.usage_gate(cells, one, "x").ok
+    assert synth.usage_gate(cells, one, "x").value == 0
+    for c in SIX:
+        r = synth.usage_gate(cells, {**one, c: 0}, "x")
+        assert not r.ok and r.value == 1 and synth.family(c) in r.where.split("not used:")[1]
+    fewer = {c: cells[c] for c in (NAND3, INV8)}
+    assert synth.usage_gate(fewer, {NAND3: 1, INV8: 1}, "x").ok
+    assert not synth.usage_gate(fewer, {NAND3: 0, INV8: 1}, "x").ok
+
+
+# ------------------------------------------------------------------ planted faults
+def _instances(text: str, cell: str):
+    return list(re.finditer(rf"{cell} (\S+) \((.*?)\);", text, re.S))
+
+
+def _pins(body: str) -> dict[str, str]:
+    return dict(re.findall(r"\.(\w+)\(([^)]*)\)", body))
+
+
+def test_a_swapped_cell_fails_by_value(mapped, six, kit_path, tmp_path):
+    """One xor2 replaced by a nand3 on the same nets (C tied to B)."""
     text = mapped.netlist.read_text()
-    nands = re.findall(rf"{NAND3} \S+ \((.*?)\);", text, re.S)
-    assert any(len(set(re.findall(r"\.[ABC]\(([^)]*)\)", n))) == 3 for n in nands)
-    assert mapped.cells.get(INV8, 0) >= 1
+    m = _instances(text, XOR2)[0]
+    p = _pins(m.group(2))
+    swap = f"{NAND3} {m.group(1)} (.A({p['A']}), .B({p['B']}), .C({p['B']}), .Y({p['X']}));"
+    bad = tmp_path / "swapped.v"
+    bad.write_text(text.replace(m.group(0), swap))
+    with pytest.raises(synth.NotEquivalent) as exc:
+        synth.prove_equivalent([synth.SMALL_DESIGN], bad, six, synth.SMALL_TOP,
+                               tmp_path / "p", reference_liberty=kit_path)
+    _assert_fails_by_value(exc.value)
 
 
-def _plant(text: str) -> str:
-    """On the first nand3 with three distinct inputs, input A moved to another
-    primary input of the design (one this nand does not see)."""
-    for m in re.finditer(rf"{NAND3} \S+ \((.*?)\);", text, re.S):
-        pins = dict(re.findall(r"\.([ABCY])\(([^)]*)\)", m.group(1)))
-        if len({pins["A"], pins["B"], pins["C"]}) == 3:
-            other = next(n for n in "abcde" if n not in pins.values())
-            body = m.group(0)
-            return text.replace(body, body.replace(f".A({pins['A']})", f".A({other})"))
-    raise AssertionError("no nand3 with three distinct inputs")
-
-
-def test_a_mis_mapped_netlist_fails_equivalence(mapped, written, tmp_path):
-    bad = tmp_path / "bad.v"
-    bad.write_text(_plant(mapped.netlist.read_text()))
-    with pytest.raises(synth.NotEquivalent, match="unproven"):
-        synth.prove_equivalent([synth.SMALL_DESIGN], bad, written, synth.SMALL_TOP, tmp_path)
-
-
-def test_an_inverter_where_a_nand_was_fails(mapped, written, tmp_path):
+def test_mux2_data_inputs_swapped_fail_by_value(mapped, six, tmp_path):
+    """Proven against the written library's own functions (no reference)."""
     text = mapped.netlist.read_text()
-    # the output y driven through one inverter too many: replace y's driver pin
-    bad = re.sub(r"\.Y\(y\)", ".Y(y_wrong)", text, count=1)
-    bad = bad.replace("endmodule", f"  {INV8} planted (.A(y_wrong), .Y(y_inv));\n"
-                      f"  {INV8} planted2 (.A(y_inv), .Y(y_x));\n"
-                      f"  {INV8} planted3 (.A(y_x), .Y(y));\n"
-                      "  wire y_wrong, y_inv, y_x;\nendmodule")
-    p = tmp_path / "bad.v"
+    m = _instances(text, MUX2)[0]
+    p = _pins(m.group(2))
+    body = m.group(0).replace(f".A0({p['A0']})", "@A0@").replace(f".A1({p['A1']})",
+                                                                  f".A0({p['A1']})")
+    bad = tmp_path / "mux.v"
+    bad.write_text(text.replace(m.group(0), body.replace("@A0@", f".A1({p['A0']})")))
+    with pytest.raises(synth.NotEquivalent, match="differs at a=") as exc:
+        synth.prove_equivalent([synth.SMALL_DESIGN], bad, six, synth.SMALL_TOP, tmp_path)
+    _assert_fails_by_value(exc.value)
+
+
+def test_a_liberty_whose_mux2_function_is_wrong_fails_by_value(kl6, kit_path, tmp_path):
+    """ABC maps by the written (wrong) function; against the kit's functions the proof
+    fails, a gate miss naming the vector, not an exception. Against its own functions
+    the netlist is consistent: it is the reference that catches the library."""
+    lib = _write(kl6, tmp_path / "wrong_mux2.lib", SIX, functions={MUX2: WRONG_MUX2})
+    assert WRONG_MUX2 in lib.read_text()
+    res = synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
+    assert res.cells.get(MUX2, 0) >= 1
+    assert not res.equivalence.ok and res.equivalence.value >= 1
+    assert "differs at a=" in res.equivalence.where
+    assert synth.prove_equivalent([synth.SMALL_DESIGN], res.netlist, lib, synth.SMALL_TOP,
+                                  tmp_path / "own").ok
+    with pytest.raises(synth.NotEquivalent) as exc:
+        synth.prove_equivalent([synth.SMALL_DESIGN], res.netlist, lib, synth.SMALL_TOP,
+                               tmp_path / "kit", reference_liberty=kit_path)
+    _assert_fails_by_value(exc.value)
+
+
+def test_one_output_inverted_fails_both_proofs(mapped, six, tmp_path):
+    """`inrange` driven through one inverter more: the SAT miter names the vector, and
+    with the miter taken out of the script equiv_status -assert fails on its own."""
+    text = mapped.netlist.read_text()
+    bad = re.sub(r"\.([XY])\(inrange\)", r".\1(inrange_n)", text, count=1)
+    assert bad != text
+    bad = bad.replace("endmodule", f"  wire inrange_n;\n  {INV8} planted (.A(inrange_n), "
+                      ".Y(inrange));\nendmodule")
+    p = tmp_path / "inv.v"
     p.write_text(bad)
-    with pytest.raises(synth.NotEquivalent):
-        synth.prove_equivalent([synth.SMALL_DESIGN], p, written, synth.SMALL_TOP, tmp_path)
+    with pytest.raises(synth.NotEquivalent) as exc:
+        synth.prove_equivalent([synth.SMALL_DESIGN], p, six, synth.SMALL_TOP, tmp_path / "a")
+    assert synth.differing_outputs(exc.value.counterexample) == ["inrange"]
+    _assert_fails_by_value(exc.value)
+    script = (synth.YOSYS_DIR / "equiv.tcl").read_text()
+    ydir = tmp_path / "ydir"
+    ydir.mkdir()
+    no_miter = r"yosys miter .*?yosys design -reset\n.*?-as gate \$top\n"
+    (ydir / "equiv.tcl").write_text(re.sub(no_miter, "", script, flags=re.S))
+    assert "yosys sat" not in (ydir / "equiv.tcl").read_text()
+    old, synth.YOSYS_DIR = synth.YOSYS_DIR, ydir
+    try:
+        with pytest.raises(synth.NotEquivalent, match="unproven"):
+            synth.prove_equivalent([synth.SMALL_DESIGN], p, six, synth.SMALL_TOP, tmp_path / "b")
+    finally:
+        synth.YOSYS_DIR = old
 
 
+# ------------------------------------------------------------------ noise and input
 def test_which_lines_count_as_yosys_warnings():
     """Any line holding "warning" or "error", in any case and at any indentation or
     position, counts (the rule of wacor/signoff/tools/sta.py); nothing is let through."""
@@ -92,50 +267,49 @@ def test_which_lines_count_as_yosys_warnings():
         "something went wrong: error",
         "-- Running command `read_verilog warning_error.v' --",     # a name: still counts
         "Number of warnings: 0",
+        "ERROR: Called with -verify and proof did fail!",
     ]
     quiet = [
         "Found and reported 0 problems.",
         "  Of those cells 2 are proven and 0 are unproven.",
-        "-- Running command `read_verilog aoi3.v' --",
+        "-- Running command `read_verilog addcmp4.v' --",
         "ABC: + &fraig -x",
         "End of script. Logfile hash: 0123abcd",
+        "Found 14 unproven $equiv cells (5 groups) in equiv:",      # equiv_simple, working
+        "SAT proof finished - no model found: SUCCESS!",
     ]
     log = "\n".join(q for pair in zip(noisy, quiet + [""] * len(noisy)) for q in pair)
     assert synth.noise_lines(log) == noisy
 
 
-def test_an_implicitly_declared_identifier_fails_the_map(written, tmp_path):
+def test_an_implicitly_declared_identifier_fails_the_map(six, tmp_path):
     """A real Yosys warning: its line starts with the file name, not with "Warning:"."""
     src = tmp_path / "implicit.v"
-    src.write_text("module aoi3 (a, b, c, d, e, y);\n  input a, b, c, d, e;\n  output y;\n"
+    src.write_text("module t1 (a, b, c, d, e, y);\n  input a, b, c, d, e;\n  output y;\n"
                    "  assign t = a & b & c;\n  assign y = ~(t | (d & e));\nendmodule\n")
     with pytest.raises(synth.YosysError) as exc:
-        synth.map_design([src], "aoi3", written, tmp_path / "m")
+        synth.map_design([src], "t1", six, tmp_path / "m")
+    assert not isinstance(exc.value, synth.NotEquivalent)
     assert any("implicitly declared" in ln and "Warning" in ln for ln in exc.value.lines), \
         exc.value.lines
 
 
-def test_the_clean_map_log_holds_no_noise(mapped):
-    """The real map and equivalence logs of a clean run pass the any-case rule
-    untouched (no line allowed through: there is none to allow)."""
-    work = mapped.netlist.parent
-    for log in ("map.log", "equiv.log"):
-        text = (work / log).read_text()
-        assert text.strip() and synth.noise_lines(text) == [], log
+def test_a_library_that_forms_no_nand_is_refused(kl6, tmp_path):
+    lib = _write(kl6, tmp_path / "inv_xor.lib", [INV8, XOR2])
+    with pytest.raises(synth.YosysError, match="2-input nand"):
+        synth.map_design([synth.SMALL_DESIGN], synth.SMALL_TOP, lib, tmp_path / "m")
 
 
-def test_genlib_function_translation():
-    assert synth.genlib_function("!(A&B&C)", ["A", "B", "C"]) == "!(A*B*C)"
-    assert synth.genlib_function("(A0&!S) | (A1&S)", ["A0", "A1", "S"]) == "(A0*!S)+(A1*S)"
-    assert synth.genlib_function("A^B", ["A", "B"]) == "A^B"
-    with pytest.raises(synth.YosysError):
-        synth.genlib_function("!(A&D)", ["A", "B"])
-    with pytest.raises(synth.YosysError):
-        synth.genlib_function("A'", ["A"])
+def test_a_reference_without_the_cell_is_a_named_error(mapped, six, tmp_path):
+    with pytest.raises(synth.YosysError, match="not in library"):
+        synth.prove_equivalent([synth.SMALL_DESIGN], mapped.netlist, six, synth.SMALL_TOP,
+                               tmp_path, reference_liberty=_one_cell_lib(six, tmp_path))
 
 
-def test_a_library_without_a_nand_is_refused(written, tmp_path):
-    text = written.read_text()
+def _one_cell_lib(six, tmp_path):
+    """The written library with every cell but nand3 removed (a reference lacking cells)."""
+    text = six.read_text()
+    keep = text[:text.index("    cell (")]
     start = text.index(f'cell ("{NAND3}")')
     depth, i = 0, text.index("{", start)
     while True:
@@ -143,7 +317,53 @@ def test_a_library_without_a_nand_is_refused(written, tmp_path):
         if depth == 0:
             break
         i += 1
-    p = tmp_path / "inv_only.lib"
-    p.write_text(text[:start] + text[i + 1:])
-    with pytest.raises(synth.YosysError, match="nand"):
-        synth.map_design([synth.SMALL_DESIGN], synth.SMALL_TOP, p, tmp_path / "m")
+    p = tmp_path / "nand3_only.lib"
+    p.write_text(keep + "    " + text[start:i + 1] + "\n}\n")
+    return p
+
+
+# ------------------------------------------------------------------ functions, helpers
+def test_function_parsing_follows_liberty_precedence():
+    pins = ["A", "B", "C"]
+    tt = synth.truth_table
+    # rows: A = bit 0, B = bit 1, C = bit 2
+    assert tt("(!A) | (!B) | (!C)", pins) == 0b01111111
+    assert tt("A B + C", pins) == tt("(A&B)|C", pins) == 0b11111000
+    assert tt("A^B&C", pins) == tt("(A^B)&C", pins)        # ^ binds tighter than &
+    assert tt("A^B&C", pins) != tt("A^(B&C)", pins)
+    assert tt("A'", ["A"]) == tt("!A", ["A"]) == 0b01
+    assert tt("(A0&!S) | (A1&S)", ["A0", "A1", "S"]) == 0b11001010
+    for bad in ("!(A&D)", "A &", "(A", "A $ B"):
+        with pytest.raises(synth.YosysError):
+            synth.truth_table(bad, pins)
+
+
+def test_genlib_function_translation():
+    assert synth.genlib_function("!(A&B&C)", ["A", "B", "C"]) == "!((A*B)*C)"
+    assert synth.genlib_function("(A0&!S) | (A1&S)", ["A0", "A1", "S"]) == "(A0*!S)+(A1*S)"
+    assert synth.genlib_function("A^B", ["A", "B"]) == "A^B"
+    assert synth.genlib_function("!(A|B)^C", ["A", "B", "C"]) == "(!(A+B))^C"
+    with pytest.raises(synth.YosysError):
+        synth.genlib_function("!(A&D)", ["A", "B"])
+
+
+def _cell(name, inputs, fn, area=5.0):
+    return synth.LibCell(name, synth.family(name), area, inputs, {"Y": fn}, False)
+
+
+def test_helpers_are_found_by_function_not_by_name():
+    nand3 = _cell("x__nand3_1", ["A", "B", "C"], "!(A&B&C)")
+    o22ai = _cell("x__o22ai_1", ["A1", "A2", "B1", "B2"], "!((A1|A2)&(B1|B2))", 6.0)
+    inv = _cell("x__inv_8", ["A"], "!A", 11.0)
+    cell, ties = synth.tied_cell({c.name: c for c in (nand3, o22ai, inv)}, ("A", "B"), 0b0111)
+    assert cell is nand3 and sorted(ties.values()) == ["A", "A", "B"]
+    cell, ties = synth.tied_cell({c.name: c for c in (o22ai, inv)}, ("A", "B"), 0b0111)
+    assert cell is o22ai and ties["A1"] == ties["A2"] != ties["B1"] == ties["B2"]
+    # no inverter cell: nand3 with every input tied is one
+    text = synth.helpers_map_text({c.name: c for c in (nand3, )})
+    assert "x__nand3_1 _TECHMAP_REPLACE_ (.A(A), .B(A), .C(A), .Y(Y))" in text
+    assert "second" in text               # BUF: two inverters
+    # a nor-only library forms no 2-input NAND without a constant
+    nor2 = _cell("x__nor2_1", ["A", "B"], "!(A|B)")
+    with pytest.raises(synth.YosysError, match="2-input nand"):
+        synth.helpers_map_text({nor2.name: nor2})

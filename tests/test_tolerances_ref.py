@@ -475,6 +475,53 @@ def test_check_liberty_point_in_table(tmp_path, monkeypatch, axis, pos, ok):
             call()
 
 
+def _sample_nets(tmp_path: Path) -> dict[str, Path]:
+    nets = {}
+    for cell, pins in (("sky130_fd_sc_hd__nand3_1", "A B C"),
+                       ("sky130_fd_sc_hd__inv_8", "A")):
+        p = tmp_path / f"{cell}.spice"
+        p.write_text(f".subckt {cell} {pins} VGND VNB VPB VPWR Y\n.ends\n")
+        nets[cell] = p
+    return nets
+
+
+@pytest.mark.parametrize("old,new,match", [
+    ('function : "(!A) | (!B) | (!C)";', 'function : "(!A) | (!B) | (!Z)";',
+     r"names \['Z'\]"),
+    ('related_pin : "B";', 'related_pin : "B";\n                when : "!A";',
+     r"no state of \['A', 'C'\] lets B toggle .* when '!A'"),
+])
+def test_check_liberty_refuses_a_group_no_state_sensitises(tmp_path, monkeypatch, old, new,
+                                                           match):
+    """A function naming an unknown pin, a `when` under which the related pin never
+    gets through: the named RefError before any simulation or OpenSTA run."""
+    text = SAMPLE.read_text()
+    assert old in text
+    bad = tmp_path / SAMPLE.name
+    bad.write_text(text.replace(old, new, 1))
+
+    def never(jobs, n_workers):
+        raise AssertionError("simulated a group with no sensitising state")
+    monkeypatch.setattr(reference, "_run_all", never)
+    with pytest.raises(RefError, match=match):
+        reference.check_liberty(bad, ".param none=0", _sample_nets(tmp_path), _header(),
+                                tmp_path / "ref", points=((0, 0),))
+
+
+def test_run_all_runs_a_shared_folder_once(tmp_path, monkeypatch):
+    """Two timing groups sharing a state at one point are one run (one folder), and
+    each job gets its own folder's result back in order."""
+    calls = []
+
+    def fake(**job):
+        calls.append(str(job["work_dir"]))
+        return str(job["work_dir"])
+    monkeypatch.setattr(reference, "simulate_edge", fake)
+    jobs = [dict(work_dir=tmp_path / d) for d in ("a", "b", "a", "c", "b")]
+    assert reference._run_all(jobs, 1) == [str(tmp_path / d) for d in "abacb"]
+    assert sorted(calls) == [str(tmp_path / d) for d in "abc"]
+
+
 # ====================================================================== devref harness
 PEAKS = [f"devref_{figure_key(d, g, 'peak_v')}" for d in DEVICES for g in GEOMETRIES]
 NOMINAL = {"ion_a": 5e-4, "beta": 300.0, "vt_v": 0.4}

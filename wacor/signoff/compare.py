@@ -173,7 +173,7 @@ def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> Ki
     for cell in dict.fromkeys(t.cell for t in tables):   # the brief's figure, per cell
         errs = [e for t in tables if t.cell == cell for e in t.errors]
         out.cell_gates.append(gates.kit_median(errs, kind, f"{kind} {out.corner} {cell} vs "
-                                                           f"kit tt ({len(errs)} points)"))
+                                                           f"kit tt ({len(errs)} points)", cell))
     return out
 
 

@@ -6,7 +6,10 @@ grids are geometric), and each is verified to lie strictly between two grid poin
 the library's own table (by at least OFFGRID_MARGIN of the gap, in log space), so no
 point is ever a table point: neither on the full 7x7 grid nor on the CI's 3x3 subset.
 Each of OpenSTA's four numbers per point and arc (delay and slew of both output
-edges) is held to gates.point (the larger of 5 % and 2 ps), worst point reported.
+edges) is held to gates.point (the larger of 5 % and 2 ps), worst point reported;
+the pair as OpenSTA combines its timing groups, and for a pair of several senses
+(xor2, mux2 S: a positive and a negative group) each group alone as well, so one
+group cannot hide behind the other's larger values.
 """
 from __future__ import annotations
 
@@ -102,6 +105,7 @@ class OffGridPoint:
     gates: list[gates.GateResult]
     table: dict[str, float] = None           # our own bilinear interpolation of the table
     brief_ratio: dict[str, float] = None     # |sta - direct| / max(5 %, 2 ps): reported
+    sense: str = ""                          # one sense's group(s) alone; "": the pair
 
 
 @dataclass
@@ -134,13 +138,64 @@ class OffGridResult:
                 "misses": [str(g) for g in self.results if not g.ok]}
 
 
+def _point(cell: str, rp: str, pin: str, sense: str, s: float, c: float, have: dict,
+           arcs: list[TimingArc], direct: dict) -> OffGridPoint:
+    """OpenSTA's four values at one point against our interpolation of the tables of
+    `arcs` (the largest) and against the direct runs (the largest)."""
+    table = {key: max(bilinear(getattr(a, TABLE_OF[key]), s, c) for a in arcs)
+             for key, _ in KEYS}
+    res = []
+    for key, _ in KEYS:
+        where = (f"{cell} {rp}->{pin} {key}{' ' + sense + ' group' if sense else ''} "
+                 f"slew {s:.5g} ns load {c:.5g} pF")
+        # OpenSTA reads and interpolates our table as written: the tight bound
+        res.append(gates.point(have[key], table[key], where + " (sta vs table)"))
+        # the interpolated value against the direct run: the class bound
+        res.append(gates.interpolated(have[key], direct[key], where, cell))
+    brief = {key: gates.point(have[key], direct[key], "").value for key, _ in KEYS}
+    return OffGridPoint(cell, rp, pin, s, c, have, direct, res, table, brief, sense)
+
+
+def _max_rows(rows_per_arc: list[list[tuple]], k: int) -> dict[str, float]:
+    return {key: max(rows[k][i] for rows in rows_per_arc) for key, i in KEYS}
+
+
+def _group_points(liberty: Path, cell: CellChar, multi: dict, direct: dict,
+                  work_dir: Path) -> list[OffGridPoint]:
+    """Pairs of several timing senses (xor2, mux2 S): each sense's group(s) alone, as
+    OpenSTA reads them (refsta: the pair's other edges disabled), against the direct
+    runs of that group and its own tables."""
+    from wacor.signoff.refs import refsta
+    queries, meta = [], []
+    for (rp, pin), pts in multi.items():
+        for k, (s, c) in enumerate(pts):
+            queries.append(refsta.Query(rp, pin, s, s, c))
+            meta.append((rp, pin, k, s, c))
+    inputs = [p.name for p in cell.pins if p.direction == "input"]
+    outputs = [p.name for p in cell.pins if p.direction == "output"]
+    got = refsta.query_cell(liberty, cell.name, inputs, outputs, queries, work_dir)
+    out = []
+    for (rp, pin, k, s, c), ans in zip(meta, got.answers):
+        arcs = [a for a in cell.arcs if (a.related_pin, a.pin) == (rp, pin)]
+        for sense in dict.fromkeys(a.timing_sense for a in arcs):
+            mine = [n for n, a in enumerate(arcs) if a.timing_sense == sense]
+            have = {key: max((getattr(g, key) for g in ans.groups if g.sense == sense),
+                             default=math.nan) for key, _ in KEYS}
+            out.append(_point(cell.name, rp, pin, sense, s, c, have, [arcs[n] for n in mine],
+                              _max_rows([direct[(rp, pin)][n] for n in mine], k)))
+    return out
+
+
 def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
                   cells: list[str] | None = None) -> OffGridResult:
     """OpenSTA's interpolated values from `liberty` vs `simulate` at the fixed points.
 
     The arcs and grids are read back from the library itself; `cells` limits the
-    check to those cells (full names). Arcs sharing (related_pin, pin) are combined
-    as OpenSTA does (largest of them).
+    check to those cells (full names). `simulate` is called once per timing group.
+    Each pair (related_pin, pin) as OpenSTA combines its groups (the largest, sta's
+    cell_timing) against the largest of its groups' direct runs; a pair whose groups
+    have several timing senses (xor2 A/B, mux2 S) also each sense's group(s) alone
+    (OffGridPoint.sense) against their own direct runs and tables.
     """
     from wacor.signoff.tools import sta
 
@@ -154,33 +209,26 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
     out: list[OffGridPoint] = []
     for cell in lib_cells:
         groups = arc_groups(cell)
-        queries, meta = [], []
+        queries, meta, direct, multi = [], [], {}, {}
         for (rp, pin), arcs in groups.items():
             tab = arcs[0].cell_rise
             pts = offgrid_points(tab.index_1, tab.index_2)
-            direct = [simulate(cell.name, a, pts) for a in arcs]
+            direct[(rp, pin)] = [simulate(cell.name, a, pts) for a in arcs]
+            if len({a.timing_sense for a in arcs}) > 1:
+                multi[(rp, pin)] = pts
             for k, (s, c) in enumerate(pts):
-                rows = [d[k] for d in direct]
-                ref = {key: max(r[i] for r in rows) for key, i in KEYS}
                 queries.append(sta.ArcQuery(rp, pin, s, s, c))
-                meta.append((rp, pin, s, c, ref))
+                meta.append((rp, pin, s, c, _max_rows(direct[(rp, pin)], k)))
         inputs = [p.name for p in cell.pins if p.direction == "input"]
         outputs = [p.name for p in cell.pins if p.direction == "output"]
         got = sta.cell_timing(liberty, cell.name, inputs, outputs, queries,
                               Path(work_dir) / cell.name)
         for (rp, pin, s, c, ref), val in zip(meta, got.values):
             have = {key: getattr(val, key) for key, _ in KEYS}
-            table = {key: max(bilinear(getattr(a, TABLE_OF[key]), s, c) for a in groups[(rp, pin)])
-                     for key, _ in KEYS}
-            res = []
-            for key, _ in KEYS:
-                where = f"{cell.name} {rp}->{pin} {key} slew {s:.5g} ns load {c:.5g} pF"
-                # OpenSTA reads and interpolates our table as written: the tight bound
-                res.append(gates.point(have[key], table[key], where + " (sta vs table)"))
-                # the interpolated value against the direct run: the class bound
-                res.append(gates.interpolated(have[key], ref[key], where, cell.name))
-            brief = {key: gates.point(have[key], ref[key], "").value for key, _ in KEYS}
-            out.append(OffGridPoint(cell.name, rp, pin, s, c, have, ref, res, table, brief))
+            out.append(_point(cell.name, rp, pin, "", s, c, have, groups[(rp, pin)], ref))
+        if multi:
+            out += _group_points(liberty, cell, multi, direct,
+                                 Path(work_dir) / cell.name / "groups")
     return OffGridResult(liberty, out)
 
 

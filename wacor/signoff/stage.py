@@ -154,7 +154,7 @@ def check_tools_read(so: Signoff) -> None:
     if not libs:
         raise StageOutputError(f"{records.shown(so.run_dir / 'liberty')} holds no Liberty: "
                                f"run `wacor liberty --run {records.shown(so.run_dir)}`")
-    sta_res, ys_res = [], []
+    sta_res, ys_res, ys_info = [], [], {}
     for lib in libs:
         try:
             sta.read_check([lib], so.out_dir / "sta_read" / lib.stem)
@@ -163,11 +163,14 @@ def check_tools_read(so: Signoff) -> None:
             sta_res.append(gates.zero_count(max(1, len(exc.lines or [])), "sta_warnings",
                                             f"{lib.name}: {exc}"))
         try:
-            ys_res.append(synth.map_and_prove(lib, so.out_dir / "yosys" / lib.stem).equivalence)
+            ys = synth.map_and_prove(lib, so.out_dir / "yosys" / lib.stem,
+                                     reference_liberty=kit_liberty_path(so.kit, so.cfg.library))
+            ys_res += ys.gates
+            ys_info[lib.name] = ys.summary()
         except synth.YosysError as exc:
             ys_res.append(gates.zero_count(1, "yosys", f"{lib.name}: {exc}"))
     so.section("sta_read", sta_res, {"libraries": [p.name for p in libs]})
-    so.section("yosys", ys_res, {})
+    so.section("yosys", ys_res, {"design": synth.SMALL_TOP, "libraries": ys_info})
 
 
 def check_kit_tables(so: Signoff, kit_lib: KitLibrary) -> None:

@@ -13,7 +13,11 @@
 # Per query one line  Q from to sense delay_rise delay_fall slew_rise slew_fall  (ps),
 # the worst over every timing group of (from, to): the pin's latest arrival (input
 # delay 0 on both edges) and its largest slew; the other inputs' arcs to `to` are
-# disabled, so nothing but this arc reaches the pin. Per input: CAP pin cap_ff.
+# disabled, so nothing but this arc reaches the pin. Then per timing group of the pair
+# (one OpenSTA edge each) one line  G from to sense delay_rise delay_fall slew_rise
+# slew_fall  (ps): the same, with the pair's other edges disabled, so each group's
+# own tables are read (two groups of one pair, e.g. xor2's positive and negative
+# ones, cannot hide each other behind the worst). Per input: CAP pin cap_ff.
 
 read_liberty $ref_lib
 set_cmd_units -time ps -capacitance fF
@@ -46,6 +50,15 @@ foreach q $ref_queries {
   set df [get_property $pin arrival_max_fall]
   set edges [get_timing_edges -from [get_pins ref_u/$from] -to $pin]
   puts $ref_fh [list Q $from $to [ref_sense $edges] $dr $df $sr $sf]
+  foreach e $edges {
+    foreach o $edges { if { $o ne $e } { set_disable_timing $o } }
+    set sr [get_property $pin slew_max_rise]
+    set sf [get_property $pin slew_max_fall]
+    set dr [get_property $pin arrival_max_rise]
+    set df [get_property $pin arrival_max_fall]
+    puts $ref_fh [list G $from $to [get_property $e sense] $dr $df $sr $sf]
+    foreach o $edges { if { $o ne $e } { unset_disable_timing $o } }
+  }
   foreach p $others { unset_disable_timing -from $p -to $to [get_cells ref_u] }
   unset_input_delay [get_ports $from]
 }

@@ -22,8 +22,8 @@ One edge (`simulate_edge`): one ngspice process per point, deck wacor/signoff/re
   transition t stands for a slew-threshold to slew-threshold time t * derate), the
   thresholds and the derate read from the kit header (refkit). ngspice's .meas
   measures the ramp again and it must equal slew * derate (RAMP_TOL).
-* The other inputs are DC sources at the levels given (`side_inputs` derives them
-  from the Liberty function); power/nwell pins at VDD, ground/pwell pins at 0.
+* The other inputs are DC sources at the levels given (one sensitising state of the
+  group, from the Liberty function); power/nwell pins at VDD, ground/pwell pins at 0.
 * ngspice's .meas gives: the input's threshold crossing, the output's level just
   before the edge (out_first) and at the end of the window (out_last), the output's
   last crossing of the delay and slew thresholds of BOTH output edges, and the
@@ -39,29 +39,23 @@ One edge (`simulate_edge`): one ngspice process per point, deck wacor/signoff/re
 * Any failed run, missing crossing or non-finite value raises SpiceError naming the
   deck and the point. Each point is cached in its folder (resumable).
 
-Side inputs (`side_inputs`): the Liberty `function` is translated token by token to
-a Python expression over 0/1 integers (! and postfix ' -> ~, & * and adjacency -> &,
-^ -> ^, | + -> |, parentheses kept; Python's precedence ~ > & > ^ > | is Liberty's),
-evaluated with no builtins, and the other inputs' assignments enumerated. Candidates
-are the assignments under which the related pin toggles the output (and `when`, if
-given, holds). An input's non-controlling value for the arc is the level under which
-the related pin toggles the output for more settings of the remaining inputs (nand:
-1, nor: 0; a mux data input or an xor input has none: a tie). The chosen assignment
-has the most other inputs at their non-controlling values; ties go to the first in
-pin order with 0 before 1.
+Side inputs: every sensitising state of each timing group (reffunction: its own
+translation of the Liberty `function` to a Python expression over 0/1 integers,
+evaluated with no builtins), and the arc rule over them (refarcs: the maximum over
+the states, per output edge, delay and transition each on its own).
 
 Public:
   simulate_edge(cell, netlist, models, related_pin, out_pin, sides, in_edge, slew_ns,
                 load_pf, header, work_dir, *, pg_pins=None) -> RefEdge
-  side_inputs(function, related_pin, inputs, when="") -> dict[pin, 0|1]
-  eval_function(function, levels) -> 0|1
+  side_inputs(function, related_pin, inputs, when="", sense="non_unate"): one state
+                                     (reffunction.sensitising_states gives them all)
   reference_simulator(models, netlists, header, work_dir, liberty_functions, *,
                       pg_pins=None, n_workers=2) -> offgrid.Simulator
   check_liberty(liberty, models, netlists, header, work_dir, points=((1, 1), (5, 5)),
                 *, n_workers=2) -> list[gates.GateResult]
   functions_of(liberty) / functions_of_cells(cells) / pg_pins_of(liberty): what
                                      reference_simulator takes
-  fall_index(n, i): the slew index the input falls with at grid point i
+  fall_index(n, i), sense_of(out_for_rise, out_for_fall): from refarcs
 `header` everywhere: the kit Liberty's path (sign-off; refkit reads its header and the
 CDL beside it), a refkit.RefKit, or a record with the trip points for synthetic cases
 (kitlib.LibHeader: its attributes, and the netlist's own port order).
@@ -77,9 +71,10 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 from wacor.core import gates
 from wacor.core.spice import SpiceError, render, run_ngspice
-from wacor.signoff.refs import refliberty, refsta
+from wacor.signoff.refs import refarcs, refliberty, refsta
+from wacor.signoff.refs.refarcs import fall_index, sense_of  # noqa: F401 (public here)
 from wacor.signoff.refs.refkit import Trip, instance_ports, ref_kit
-from wacor.signoff.refs.reffunction import RefError, side_inputs
+from wacor.signoff.refs.reffunction import RefError, side_inputs  # noqa: F401
 
 
 DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
@@ -326,29 +321,14 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
 
 
 # ====================================================================== arcs
-def sense_of(out_for_rise: str, out_for_fall: str) -> str:
-    """The timing sense the measured output edges show."""
-    if (out_for_rise, out_for_fall) == ("fall", "rise"):
-        return "negative_unate"
-    if (out_for_rise, out_for_fall) == ("rise", "fall"):
-        return "positive_unate"
-    return "non_unate"
-
-
 def _inputs(netlist: Path, cell: str, outputs, pg: dict[str, str],
             cdl: Path | None) -> list[str]:
     return [p for p in instance_ports(netlist, cell, cdl) if p not in pg and p not in outputs]
 
 
-def _folder(work_dir: Path, cell: str, rp: str, pin: str, sides: dict, edge: str,
-            s: float, c: float) -> Path:
-    tag = "".join(f"{k}{v}" for k, v in sorted(sides.items())) or "none"
-    return Path(work_dir) / cell / f"{rp}-{pin}_{tag}" / f"in{edge}_s{s:.6g}_l{c:.6g}"
-
-
 def _run_all(jobs: list[dict], n_workers: int) -> list[RefEdge]:
-    """simulate_edge for every job; jobs with one folder (two timing groups of a pair
-    with the same side inputs) are one run, never two at once in one folder."""
+    """simulate_edge for every job; jobs with one folder (one state of two timing
+    groups, one point) are one run, never two at once in one folder."""
     first: dict[str, int] = {}
     uniq: list[dict] = []
     for j in jobs:
@@ -380,18 +360,26 @@ def pg_pins_of(liberty: Path) -> dict[str, dict[str, str]]:
     return {c.name: dict(c.pg_pins) for c in refliberty.read_liberty(Path(liberty))}
 
 
+def _job(cell, net, models, kit, pg, rp, pin, state, edge, s, c, work_dir) -> dict:
+    return dict(cell=cell, netlist=net, models=models, related_pin=rp, out_pin=pin,
+                sides=state, in_edge=edge, slew_ns=float(s), load_pf=float(c), header=kit,
+                pg_pins=pg, work_dir=refarcs.folder(work_dir, cell, rp, pin, state, edge,
+                                                    s, c))
+
+
 def reference_simulator(models: Path, netlists: dict[str, Path], header, work_dir: Path,
                         liberty_functions: dict[str, dict[str, str]], *,
                         pg_pins: dict[str, dict[str, str]] | None = None, n_workers: int = 2):
-    """An offgrid.Simulator: (cell, arc, [(slew ns, load pF)]) -> per point
+    """An offgrid.Simulator: (cell, timing group, [(slew ns, load pF)]) -> per point
     (cell_rise, cell_fall, rise_transition, fall_transition) in ns, from simulate_edge.
 
     header: as simulate_edge takes it (sign-off: the kit Liberty's path).
-    liberty_functions: {cell: {output pin: Liberty function}} (functions_of(lib));
-    the side inputs come from side_inputs (arc.when respected). Both input edges of
-    every point are run at the point's slew (n_workers ngspice at once, at most
-    MAX_WORKERS); the output edges are the measured ones, and they must be one rise
-    and one fall (RefError).
+    liberty_functions: {cell: {output pin: Liberty function}} (functions_of(lib)).
+    The arc rule (refarcs): every state of the group (its timing_sense and `when`),
+    both input edges at the point's slew (n_workers ngspice at once, at most
+    MAX_WORKERS); each value the maximum over the states and input edges that gave
+    that output edge (measured). Each state's two runs must give one rise and one
+    fall (RefError).
     """
     work_dir = Path(work_dir)
     kit = ref_kit(header)
@@ -404,125 +392,68 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
         if arc.pin not in funcs or not funcs[arc.pin]:
             raise RefError(f"{cell}: output {arc.pin} has no function")
         inputs = _inputs(netlists[cell], cell, funcs, pg, kit.cdl)
-        sides = side_inputs(funcs[arc.pin], arc.related_pin, inputs,
-                            getattr(arc, "when", "") or "")
-        jobs = []
-        for s, c in points:
-            for edge in ("rise", "fall"):
-                jobs.append(dict(cell=cell, netlist=netlists[cell], models=models,
-                                 related_pin=arc.related_pin, out_pin=arc.pin, sides=sides,
-                                 in_edge=edge, slew_ns=float(s), load_pf=float(c),
-                                 header=kit, pg_pins=pg,
-                                 work_dir=_folder(work_dir, cell, arc.related_pin, arc.pin,
-                                                  sides, edge, s, c)))
-        res = _run_all(jobs, n_workers)
+        group = refarcs.Group(0, arc.related_pin, arc.pin, arc.timing_sense, arc.when or "",
+                              refarcs.group_states(funcs[arc.pin], arc.related_pin, inputs,
+                                                   arc.timing_sense, arc.when or ""))
+        keys, jobs = [], []
+        for n, (s, c) in enumerate(points):
+            for k, state in enumerate(group.states):
+                for edge in refarcs.EDGES:
+                    keys.append((0, k, n, 0, edge))
+                    jobs.append(_job(cell, netlists[cell], models, kit, pg, arc.related_pin,
+                                     arc.pin, state, edge, s, c, work_dir))
+        ref = dict(zip(keys, _run_all(jobs, n_workers)))
         rows = []
-        for k, (s, c) in enumerate(points):
-            a, b = res[2 * k], res[2 * k + 1]
-            by = {a.out_edge: a, b.out_edge: b}
-            if set(by) != {"rise", "fall"}:
-                raise RefError(f"{cell} {arc.related_pin}->{arc.pin} slew {s:g} load {c:g}: "
-                               f"both input edges give an output {a.out_edge} (measured)")
-            rows.append((by["rise"].delay_ns, by["fall"].delay_ns,
-                         by["rise"].transition_ns, by["fall"].transition_ns))
+        for n, (s, c) in enumerate(points):
+            for k, state in enumerate(group.states):
+                if ref[(0, k, n, 0, "rise")].out_edge == ref[(0, k, n, 0, "fall")].out_edge:
+                    raise RefError(f"{cell} {arc.related_pin}->{arc.pin} state {state} slew "
+                                   f"{s:g} load {c:g}: both input edges give an output "
+                                   f"{ref[(0, k, n, 0, 'rise')].out_edge} (measured)")
+            w = refarcs.worst(ref, [group], n, 0)
+            rows.append((w["delay_rise"], w["delay_fall"], w["slew_rise"], w["slew_fall"]))
         return rows
     return simulate
 
 
 # ====================================================================== a Liberty
-def fall_index(n: int, i: int) -> int:
-    """The slew index the input FALLS with at grid point i (it rises with i): the
-    mirror n-1-i (the middle of an odd grid: its first row), so the two input edges
-    have different slews and a wrong timing_sense reads other table entries."""
-    k = n - 1 - i
-    return (0 if i > 0 else 1) if k == i and n > 1 else k
-
-
-def _cell_jobs(cell: refliberty.RefCell, net: Path, models: Path, kit, pg, points,
+def _cell_jobs(cell: refliberty.RefCell, groups, net: Path, models: Path, kit, pg, points,
                work_dir: Path) -> tuple[list[dict], list[tuple]]:
-    """One reference run per (arc, grid point, input edge), each edge at its own slew."""
-    jobs, meta = [], []
-    for a_idx, arc in enumerate(cell.arcs):
-        func = cell.functions.get(arc.pin)
-        if not func:
-            raise RefError(f"{cell.name}: output {arc.pin} has no function")
-        sides = side_inputs(func, arc.related_pin, cell.inputs, arc.when)
+    """One reference run per (group, state, grid point, input edge), each input edge
+    at its own slew; a run two groups share is one folder (_run_all runs it once)."""
+    jobs, keys = [], []
+    for g in groups:
+        arc = cell.arcs[g.index]
         n1, n2 = len(arc.slews_ns), len(arc.loads_pf)
         for i, j in points:
             if not (0 <= i < n1 and 0 <= j < n2):
-                raise RefError(f"{cell.name} {arc.related_pin}->{arc.pin}: no grid point "
+                raise RefError(f"{cell.name} {g.related_pin}->{g.pin}: no grid point "
                                f"({i}, {j}) in a {n1}x{n2} table")
-            c = arc.loads_pf[j]
-            for edge, k in (("rise", i), ("fall", fall_index(n1, i))):
-                s = arc.slews_ns[k]
-                meta.append((a_idx, i, j, edge))
-                jobs.append(dict(cell=cell.name, netlist=net, models=models,
-                                 related_pin=arc.related_pin, out_pin=arc.pin,
-                                 sides=sides, in_edge=edge, slew_ns=s, load_pf=c,
-                                 header=kit, pg_pins=pg,
-                                 work_dir=_folder(work_dir, cell.name, arc.related_pin,
-                                                  arc.pin, sides, edge, s, c)))
-    return jobs, meta
+            for k, state in enumerate(g.states):
+                for edge, si in (("rise", i), ("fall", fall_index(n1, i))):
+                    keys.append((g.index, k, i, j, edge))
+                    jobs.append(_job(cell.name, net, models, kit, pg, g.related_pin, g.pin,
+                                     state, edge, arc.slews_ns[si], arc.loads_pf[j],
+                                     work_dir))
+    return jobs, keys
 
 
-def _queries(cell: refliberty.RefCell, points) -> tuple[dict, list, list]:
-    """The timing groups of each (related pin, pin) and one query per group and point."""
-    groups: dict[tuple[str, str], list[int]] = {}
-    for a_idx, arc in enumerate(cell.arcs):
-        groups.setdefault((arc.related_pin, arc.pin), []).append(a_idx)
+def _queries(cell: refliberty.RefCell, by_pair, points) -> tuple[list, list]:
+    """One OpenSTA query per pair and point (its groups must share one grid)."""
     queries, qmeta = [], []
-    for (rp, pin), idxs in groups.items():
-        arc = cell.arcs[idxs[0]]
-        grids = {(tuple(cell.arcs[a].slews_ns), tuple(cell.arcs[a].loads_pf)) for a in idxs}
+    for (rp, pin), groups in by_pair.items():
+        arc = cell.arcs[groups[0].index]
+        grids = {(tuple(cell.arcs[g.index].slews_ns), tuple(cell.arcs[g.index].loads_pf))
+                 for g in groups}
         if len(grids) != 1:
             raise RefError(f"{cell.name} {rp}->{pin}: the timing groups have other grids")
         for i, j in points:
             k = fall_index(len(arc.slews_ns), i)
             s_r, s_f, c = arc.slews_ns[i], arc.slews_ns[k], arc.loads_pf[j]
             queries.append(refsta.Query(rp, pin, s_r, s_f, c))
-            qmeta.append((rp, pin, idxs, i, k, j,
-                          f"slew_rise[{i}] {s_r:.6g} ns slew_fall[{k}] {s_f:.6g} ns "
-                          f"load[{j}] {c:.6g} pF"))
-    return groups, queries, qmeta
-
-
-def _point_results(cell, ref, got: refsta.CellAnswers, qmeta) -> list[gates.GateResult]:
-    """OpenSTA's delay and transition of both output edges against the reference's
-    measured output edges (the larger over the timing groups of a pair)."""
-    out = []
-    for (rp, pin, idxs, i, _k, j, at), ans in zip(qmeta, got.answers):
-        want: dict[str, list[float]] = {k: [] for k in refsta.KEYS}
-        for a in idxs:
-            for edge in ("rise", "fall"):
-                r = ref[(a, i, j, edge)]
-                want[f"delay_{r.out_edge}"].append(r.delay_ns)
-                want[f"slew_{r.out_edge}"].append(r.transition_ns)
-        for key, vals in want.items():
-            out.append(gates.point(getattr(ans, key), max(vals) if vals else math.nan,
-                                   f"{cell.name} {rp}->{pin} {key} {at}"))
-    return out
-
-
-def _sense_and_cap_results(cell, groups, points, ref, got) -> list[gates.GateResult]:
-    """Each pair's timing_sense (OpenSTA's) against the sense the measured edges show;
-    each input pin's capacitance against the mean charge of its rise and fall runs."""
-    out = []
-    senses = {(a.query.related_pin, a.query.pin): a.sense for a in got.answers}
-    for (rp, pin), idxs in groups.items():
-        seen = {sense_of(ref[(a, i, j, "rise")].out_edge, ref[(a, i, j, "fall")].out_edge)
-                for a in idxs for i, j in points}
-        ref_sense = seen.pop() if len(seen) == 1 else "non_unate"
-        out.append(gates.sense(senses.get((rp, pin), "missing"), ref_sense,
-                               f"{cell.name} {rp}->{pin}"))
-    i0, j0 = points[0]
-    for p in cell.inputs:
-        a = next((k for k, arc in enumerate(cell.arcs) if arc.related_pin == p), None)
-        if a is None:
-            raise RefError(f"{cell.name}: input {p} starts no arc; its capacitance "
-                           f"needs a run of its own (not yet)")
-        cap = (ref[(a, i0, j0, "rise")].cap_pf + ref[(a, i0, j0, "fall")].cap_pf) / 2
-        out.append(gates.capacitance(got.pin_caps.get(p, math.nan), cap, f"{cell.name}/{p}"))
-    return out
+            qmeta.append((rp, pin, i, k, j, f"slew_rise[{i}] {s_r:.6g} ns slew_fall[{k}] "
+                                            f"{s_f:.6g} ns load[{j}] {c:.6g} pF"))
+    return queries, qmeta
 
 
 def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header,
@@ -531,15 +462,19 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
     """Hold a written Liberty, as OpenSTA reads it, to the independent reference.
 
     header: as simulate_edge takes it (sign-off: the kit Liberty's path). For every
-    cell and arc, at each (slew index i, load index j) of the arc's own table indices,
-    the input rising with slew i and falling with slew fall_index(n, i):
-    OpenSTA's delay and transition of both output edges, the worst over the pair's
-    timing groups (refsta, ref_query.tcl), against the reference's measured output
-    edges (gates.point); the pair's timing_sense (gates.sense) against the sense the
-    measured edges show; every input pin's capacitance (gates.capacitance) against the
-    mean charge of its rise and fall runs at the first point of the first arc it
-    starts. Returns every result; a simulation failure raises SpiceError, an OpenSTA
-    warning raises sta.StaError.
+    timing group, every state of it (refarcs: the arc rule), at each (slew index i,
+    load index j) of the group's own table indices, the input rising with slew i and
+    falling with slew fall_index(n, i). gates.point: OpenSTA's delay and transition of
+    both output edges, the worst over the pair's timing groups (refsta,
+    ref_query.tcl), against the maximum over the groups' states of the measured
+    output edges; for a pair of several senses (xor2, mux2 S) also each group alone
+    against its own states. gates.sense: the pair's sense (OpenSTA's) against the
+    sense its measured states show, and for such pairs each group's declared sense
+    against its states. gates.capacitance: every input pin (OpenSTA's) against the
+    maximum over all states of all groups from the pin of the mean charge of the rise
+    and fall runs at the first point. Returns every result; a simulation failure
+    raises SpiceError, an OpenSTA warning sta.StaError, a function that names an
+    unknown pin or that no state sensitises RefError.
     """
     liberty, work_dir = Path(liberty), Path(work_dir)
     kit = ref_kit(header)
@@ -553,11 +488,17 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
         if sorted(net_inputs) != sorted(cell.inputs):
             raise RefError(f"{cell.name}: Liberty inputs {cell.inputs}, netlist inputs "
                            f"{net_inputs}")
-        jobs, meta = _cell_jobs(cell, net, models, kit, pg, points, work_dir)
-        ref = dict(zip(meta, _run_all(jobs, n_workers)))
-        groups, queries, qmeta = _queries(cell, points)
+        groups = refarcs.cell_groups(cell)
+        by_pair = refarcs.pairs(groups)
+        jobs, keys = _cell_jobs(cell, groups, net, models, kit, pg, points, work_dir)
+        queries, qmeta = _queries(cell, by_pair, points)
+        ref = dict(zip(keys, _run_all(jobs, n_workers)))
         got = refsta.query_cell(liberty, cell.name, cell.inputs, list(cell.functions),
                                 queries, work_dir / "sta" / cell.name)
-        results += _point_results(cell, ref, got, qmeta)
-        results += _sense_and_cap_results(cell, groups, points, ref, got)
+        results += refarcs.point_results(cell.name, ref, got.answers, qmeta, by_pair)
+        results += refarcs.sense_results(cell.name, ref, got.answers, by_pair, points)
+        for p in cell.inputs:
+            results.append(gates.capacitance(got.pin_caps.get(p, math.nan),
+                                             refarcs.input_cap_pf(ref, groups, p, points[0]),
+                                             f"{cell.name}/{p}"))
     return results

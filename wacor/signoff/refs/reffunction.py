@@ -1,5 +1,14 @@
 """The reference's own reading of a Liberty `function` (translated to a Python
-expression, not wacor.char's parser) and the side-input levels that sensitise an arc."""
+expression, not wacor.char's parser) and the side-input states that sensitise a
+timing group.
+
+A timing group (related_pin, timing_sense, when) is sensitised by every assignment of
+the cell's OTHER inputs under which the related pin toggles the function in the
+group's sense (positive_unate: the output follows it; negative_unate: the output
+inverts it; non_unate: either) and under which `when`, if any, holds at both levels
+of the related pin (`sensitising_states`). Assignments are listed in pin order, 0
+before 1 (the first pin the slowest-changing). A group no state shows is a RefError.
+"""
 from __future__ import annotations
 
 import itertools
@@ -99,42 +108,72 @@ def eval_function(function: str, levels: dict[str, int]) -> int:
     return int(eval(code, {"__builtins__": {}}, env))  # noqa: S307 (our own translation)
 
 
-def side_inputs(function: str, related_pin: str, inputs: list[str],
-                when: str = "") -> dict[str, int]:
-    """Levels of the other inputs under which `related_pin` toggles the output.
+SENSES = ("positive_unate", "negative_unate", "non_unate")
 
-    See the module doc for the rule (non-controlling values first, then pin order with
-    0 before 1). Raises RefError when no assignment lets the related pin through.
-    """
-    unknown = [p for p in function_pins(function) if p not in inputs]
-    if when:
-        unknown += [p for p in function_pins(when) if p not in inputs]
+
+def _check_pins(function: str, inputs: list[str], when: str) -> None:
+    """Every pin the function (and `when`) names is an input; both parse."""
+    try:
+        named = function_pins(function) + (function_pins(when) if when else [])
+    except ValueError as exc:
+        raise RefError(str(exc)) from None
+    unknown = sorted({p for p in named if p not in inputs})
     if unknown:
-        raise RefError(f"function {function!r} / when {when!r} names {sorted(set(unknown))}, "
+        raise RefError(f"function {function!r} / when {when!r} names {unknown}, "
                        f"not among the inputs {inputs}")
+
+
+def state_sense(function: str, related_pin: str, state: dict[str, int]) -> str:
+    """How `related_pin` moves the output with the other inputs at `state`:
+    positive_unate, negative_unate, or "" (the output does not toggle)."""
+    low, high = (eval_function(function, {**state, related_pin: x}) for x in (0, 1))
+    if low == high:
+        return ""
+    return "positive_unate" if high else "negative_unate"
+
+
+def sensitising_states(function: str, related_pin: str, inputs: list[str], sense: str,
+                       when: str = "") -> list[dict[str, int]]:
+    """Every state of the other inputs under which `related_pin` toggles the output
+    in `sense` and `when` holds at both levels of the related pin (module doc).
+    RefError: an unknown pin or sense, a function that does not parse, no state."""
+    if sense not in SENSES:
+        raise RefError(f"timing_sense {sense!r} is none of {SENSES}")
+    _check_pins(function, inputs, when)
     if related_pin not in inputs:
         raise RefError(f"{related_pin} is not among the inputs {inputs}")
     others = [p for p in inputs if p != related_pin]
-    cands: list[tuple[int, ...]] = []
+    states = []
     for levels in itertools.product((0, 1), repeat=len(others)):
-        env = dict(zip(others, levels))
-        out = [eval_function(function, {**env, related_pin: x}) for x in (0, 1)]
-        if out[0] == out[1]:
+        state = dict(zip(others, levels))
+        shown = state_sense(function, related_pin, state)
+        if not shown or (sense != "non_unate" and shown != sense):
             continue
-        if when and not all(eval_function(when, {**env, related_pin: x}) for x in (0, 1)):
+        if when and not all(eval_function(when, {**state, related_pin: x}) for x in (0, 1)):
             continue
-        cands.append(levels)
-    if not cands:
-        raise RefError(f"no levels of {others} let {related_pin} toggle {function!r}"
-                       + (f" when {when!r}" if when else ""))
-    nonctrl: list[int | None] = []
-    for k in range(len(others)):
-        n1 = sum(c[k] for c in cands)
-        n0 = len(cands) - n1
-        nonctrl.append(1 if n1 > n0 else 0 if n0 > n1 else None)
+        states.append(state)
+    if not states:
+        raise RefError(f"no state of {others} lets {related_pin} toggle {function!r} "
+                       f"{sense}" + (f" when {when!r}" if when else ""))
+    return states
 
-    def score(c):
-        return sum(1 for k, v in enumerate(c) if nonctrl[k] is not None and v == nonctrl[k])
-    best = max(score(c) for c in cands)
-    chosen = min(c for c in cands if score(c) == best)   # pin order, 0 before 1
-    return dict(zip(others, chosen))
+
+def state_tag(state: dict[str, int]) -> str:
+    """A state as a short name (folder names): pins in sorted order, e.g. A10B11."""
+    return "".join(f"{k}{v}" for k, v in sorted(state.items())) or "none"
+
+
+def side_inputs(function: str, related_pin: str, inputs: list[str], when: str = "",
+                sense: str = "non_unate") -> dict[str, int]:
+    """ONE state of `sensitising_states` (for single-state callers and tests): the
+    one with the most other inputs at their non-controlling values (the level under
+    which the related pin gets through for more states; a tie has none), then the
+    first in pin order, 0 before 1. The reference's checks use every state."""
+    states = sensitising_states(function, related_pin, inputs, sense, when)
+    others = [p for p in inputs if p != related_pin]
+    nonctrl: dict[str, int] = {}
+    for p in others:
+        n1 = sum(s[p] for s in states)
+        if 2 * n1 != len(states):
+            nonctrl[p] = 1 if 2 * n1 > len(states) else 0
+    return max(states, key=lambda s: sum(nonctrl.get(p) == v for p, v in s.items()))

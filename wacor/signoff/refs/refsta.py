@@ -5,7 +5,9 @@ line), with its own one-cell netlist. Not sta.cell_timing / cell_timing.tcl.
 Each query gives the related pin its own rise slew and its own fall slew (ns) at one
 load (pF); OpenSTA answers, for the output, the latest arrival and the largest slew of
 each edge over every timing group of the pair (what sign-off takes), and the pair's
-timing sense; per input pin its capacitance. Units are fixed in the script (ps, fF),
+timing sense; then the same for each timing group of the pair on its own (the
+pair's other OpenSTA edges disabled), with that group's sense; per input pin its
+capacitance. Units are fixed in the script (ps, fF),
 whatever the library says.
 """
 from __future__ import annotations
@@ -30,6 +32,15 @@ class Query:
 
 
 @dataclass
+class GroupAnswer:
+    sense: str                   # the timing group's own timing_sense
+    delay_rise: float            # output rising, ns, this group alone
+    delay_fall: float
+    slew_rise: float
+    slew_fall: float
+
+
+@dataclass
 class Answer:
     query: Query
     sense: str
@@ -37,6 +48,7 @@ class Answer:
     delay_fall: float
     slew_rise: float             # output transition, ns (largest over the groups)
     slew_fall: float
+    groups: list[GroupAnswer] = field(default_factory=list)    # one per timing group
 
 
 @dataclass
@@ -92,10 +104,16 @@ def query_cell(liberty: Path, cell: str, inputs: list[str], outputs: list[str],
             if (w[1], w[2]) != (q.related_pin, q.pin):
                 raise StaError("ref_query", f"answer {w[1]}->{w[2]} to query {q}")
             answers.append(Answer(q, w[3], *(_number(x, line) / 1e3 for x in w[4:8])))
+        elif len(w) == 8 and w[0] == "G" and answers and (w[1], w[2]) == (
+                answers[-1].query.related_pin, answers[-1].query.pin):
+            answers[-1].groups.append(GroupAnswer(w[3], *(_number(x, line) / 1e3
+                                                          for x in w[4:8])))
         elif len(w) == 3 and w[0] == "CAP":
             caps[w[1]] = _number(w[2], line) / 1e3
         else:
             raise StaError("ref_query", f"cannot read {line!r}")
+    if any(not a.groups for a in answers):
+        raise StaError("ref_query", "a query without its timing groups")
     if len(answers) != len(queries) or set(caps) != set(inputs):
         raise StaError("ref_query", f"{len(answers)} answers for {len(queries)} queries, "
                                     f"capacitances of {sorted(caps)} for inputs {inputs}")

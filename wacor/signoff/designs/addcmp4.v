@@ -1,0 +1,17 @@
+// Wacor's small mapping design (issue 8): a 4-bit adder, a window comparator and a
+// two-input sorter, written as ordinary RTL (no cell is instantiated here).
+// Yosys maps it onto the cells of each written Liberty (wacor/signoff/tools/synth.py)
+// and proves the mapped netlist equivalent to this source. Onto the six hd cells of
+// issue 8 it needs every one (measured, tt): xor2 for the sum bits, a21oi in the
+// carry and a > b chains, o22ai in the window comparator, mux2 to pick the larger and
+// the smaller input, nand3 and inv throughout.
+module addcmp4 (a, b, lo, hi, s, cout, inrange, mx, mn);
+  input  [3:0] a, b, lo, hi;
+  output [3:0] s, mx, mn;
+  output       cout, inrange;
+
+  assign {cout, s} = a + b;
+  assign inrange = (a >= lo) && (a <= hi);
+  assign mx = (a > b) ? a : b;
+  assign mn = (a > b) ? b : a;
+endmodule

@@ -14,10 +14,12 @@ wacor/
   stats/                 statistics: mc (+ measure, decks/iv*.sp), models (the legacy model
                          deck), corners (+ corners_report: variance.txt, plots), fit
   char/                  characterisation: extract (Magic, magic/extract.tcl), functions
-                         (Liberty `function`), arcs (arc planning, side inputs), sources
+                         (Liberty `function`), arcs (arc planning: every sensitising
+                         state of each kit timing group), sources
                          (model sets), waveform (measurement in one place), runner (the
                          point runner and task pool, decks/char_*.sp), combinational (the
-                         combinational delay arc kind: tasks and merge), stage
+                         combinational delay arc kind: one task per state, edge and slice
+                         of the grid; the merge takes each table's latest state), stage
   liberty/               Liberty: kitlib (the kit reader: header, cells, grids), writer,
                          the read-back of our own files
   signoff/               sign-off: stage (one function a section), report (report.md),
@@ -26,7 +28,9 @@ wacor/
                          designs/), timing, mcmm, sdc (the spec's SDC and preamble)
     refs/                the independent references: devref (devices, decks/iv_ref.sp),
                          reference (cell edges, decks/ref_edge.sp), and what the
-                         reference owns: reffunction (its reading of a Liberty function),
+                         reference owns: reffunction (its reading of a Liberty function
+                         and its own sensitising states), refarcs (the arc rule on its
+                         own: latest state, per-group and per-pair checks),
                          refliberty (its reading of a Liberty), refkit (the kit header's
                          thresholds, the CDL port order), refsta + ref_query.tcl (its
                          OpenSTA query)

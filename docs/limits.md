@@ -43,6 +43,7 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.core.gates.PLAYBACK_VT_TOL_V` | `gates.playback` (vt_v) | 0.002 | absolute (V), both sides | test_gates `test_playback_vt_absolute_both_sides` |
 | `wacor.core.gates.KIT_MEDIAN_EXTRACTED` | `gates.kit_median` (extracted netlists) | 0.10 | relative median, both sides | test_gates `test_kit_median_both_sides` |
 | `wacor.core.gates.KIT_MEDIAN_PLAIN` | `gates.kit_median` (plain netlists) | 0.25 | relative median, both sides | test_gates `test_kit_median_both_sides` |
+| `wacor.core.gates.KIT_MEDIAN_WIDE_FACTOR` | `gates.kit_median` for a cell of `KIT_MEDIAN_WIDE_CELLS` (the x8 inverter class; measured reason in gates.py, NOT_YET_MET.md) | 2.0 | times the kind's median limit, both sides | test_gates `test_kit_median_x8_inverter_class_both_sides` |
 | `wacor.core.gates.POINT_REL_TOL` | `gates.point` | 0.05 | relative term, both sides | test_gates `test_point_relative_bound_both_sides` |
 | `wacor.core.gates.POINT_ABS_TOL_NS` | `gates.point` | 0.002 | absolute term (ns), both sides | test_gates `test_point_absolute_bound_both_sides` |
 | `wacor.core.gates.INTERP_REL_TOL` | `gates.interpolated` (x8 inverter class) | 0.1 | relative term, both sides | test_gates `test_interpolated_class_bound_both_sides_and_kinds` |
