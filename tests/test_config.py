@@ -6,9 +6,10 @@ from wacor.core.config import Config, ConfigError, load_config
 def test_default_job_is_the_issue_scope():
     cfg = load_config()
     assert (cfg.kit, cfg.library, cfg.n_dies, cfg.seed) == ("sky130A", "sky130_fd_sc_hd", 100, 1)
-    assert cfg.cells == ["nand3_1", "inv_8"]
-    assert cfg.characterise == ["SS", "FF", "FS", "SF"]            # issue #5: all four
-    assert cfg.grid == "full"
+    # issue #8: the six combinational cells; issue #5: all four corners
+    assert cfg.cells == ["nand3_1", "inv_8", "a21oi_1", "o22ai_1", "mux2_1", "xor2_1"]
+    assert cfg.characterise == ["SS", "FF", "FS", "SF"]
+    assert cfg.grid == "full" and cfg.kit_family is True
 
 
 def test_libraries_need_the_extracted_kind():
@@ -19,7 +20,10 @@ def test_libraries_need_the_extracted_kind():
 
 def test_ci_job_is_the_fixed_sample():
     cfg = load_config("ci")
-    assert cfg.characterise == ["SS", "FF", "FS", "SF"]
+    # README: the six cells, tt + the slowest corner + one skew, no kit_tt
+    assert cfg.cells == load_config().cells
+    assert cfg.characterise == ["SS", "FS"] and cfg.kit_family is False
+    assert cfg.netlist_kinds == ["extracted", "plain"]
     assert cfg.n_dies == 50 and cfg.grid == "full" and cfg.seed == 1
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from wacor.char import extract
 from wacor.char.extract import (ExtractError, Subckt, canonical_body, cell_netlist,
                            check_devices, extract_cell, in_kit_port_order, parse_subckts,
                            plain_netlist, read_netlist, render_tcl, spice_number)
@@ -230,4 +231,15 @@ def test_netlist_of_an_older_post_processing_is_rewritten(kit, tmp_path):
     net.path.write_text("\n".join(old) + "\n")
     again = extract_cell(kit, LIB, cell, tmp_path)
     assert again.path.read_text() == good
-    assert json.loads(meta_path.read_text())["sources"][-1] == ["netlist_form", 2]
+    assert json.loads(meta_path.read_text())["sources"][-1] == ["netlist_form",
+                                                                extract.NETLIST_FORM]
+
+
+def test_magic_floating_tails_are_dropped():
+    """Magic ends a substrate capacitor's line with "**FLOATING" (mux2_1's layout);
+    ngspice 45 reads that as a parameter and stops, so the reader drops such a tail
+    and keeps the capacitor; a whole-line comment stays a comment."""
+    text = (".subckt c A VNB\nC52 a_505_21# VNB 0.21228f **FLOATING\n"
+            "** a comment line\nC1 A VNB 1f\n.ends\n")
+    sub = extract.parse_subckts(text)["c"]
+    assert sub.lines == ["C52 a_505_21# VNB 0.21228f", "C1 A VNB 1f"]

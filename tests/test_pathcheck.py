@@ -1,17 +1,23 @@
 """The placed-and-routed path check (wacor/signoff/pathcheck.py).
 
-End to end on the nominal corner: the two cells are characterised by the char stage
-(tt legacy models, extracted netlists, the kit's full 7x7 grid) and written as a Wacor
-Liberty; OpenROAD places, routes and extracts the six-stage path; OpenSTA's
-report_dcalc, write_path_spice and write_sdf are held against ngspice and read back.
+End to end on the nominal corner: the six cells of the hd scope are characterised by
+the char stage (tt legacy models, extracted netlists, the kit's full 7x7 grid) and
+written as a Wacor Liberty; a second Liberty holds only nand3_1 + inv_8 (older jobs).
+OpenROAD places, routes and extracts the path the Liberty's cells allow (path8 through
+all six cells, path6 through the two); OpenSTA's report_dcalc (each arc against the
+maximum over its timing group's sensitising states), write_path_spice (its side levels
+checked against the reported senses) and the SDF (both senses kept, read back arc by
+arc) are held against ngspice and OpenSTA's own values.
 Planted faults: the ngspice side without the wire capacitance, a Liberty whose
-nand3_1 A->Y cell_fall table is doubled, and a warning line planted in the SDF, each
-caught by a value outside its gate on the arc or file concerned.
+nand3_1 A->Y cell_fall table is doubled, a Liberty whose xor2_1 A->X groups are
+swapped, a write_path_spice deck with a wrong side level, OpenSTA's own SDF and a
+warning line planted in the SDF, each caught by a value outside its gate on the arc
+or file concerned.
 """
 from __future__ import annotations
 
 import dataclasses
-
+import math
 import re
 from pathlib import Path
 
@@ -23,9 +29,11 @@ from wacor.signoff.tools import pnr
 from wacor.signoff import pathspice
 from wacor.signoff import pathrecords
 from wacor.signoff import pathfiles
+from wacor.signoff import sdf as sdf_mod
 
 CASES = Path(__file__).resolve().parent / "cases" / "path"
 CELLS = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"]
+CELLS6 = list(pathrecords.PATH8.cells)
 
 
 # ------------------------------------------------------------------ unit pieces
@@ -170,31 +178,129 @@ def test_a_failed_path_measure_raises_naming_deck_and_point(tmp_path):
         pathspice.path_measures(ok.splitlines()[1], deck, "tt: worst path din->dout")
 
 
+# ------------------------------------------------------------------ deck side levels
+XOR = pathfiles.LibCellInfo(
+    pins={"A": {"direction": "input"}, "B": {"direction": "input"},
+          "X": {"direction": "output", "function": "(A&!B) | (!A&B)"}},
+    pg_pins={"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"},
+    groups=[("A", "X", "positive_unate", ""), ("A", "X", "negative_unate", ""),
+            ("B", "X", "positive_unate", ""), ("B", "X", "negative_unate", "")])
+
+
+def _xor_deck(b_level: str) -> str:
+    """The shape of a write_path_spice stage (OpenSTA 3.1.0) for xor2 u6 A -> X."""
+    return ("* Path from din ^ to dout v\n.subckt stage7 u6/A u6/X u7/B\n* Gate u6 A -> X\n"
+            "xu6 u6/A u6/B u6/VGND u6/VNB u6/VPB u6/VPWR u6/X sky130_fd_sc_hd__xor2_1\n"
+            f"v1 u6/B 0 {b_level}\nv2 u6/VGND 0 0.000\nv3 u6/VNB 0 0.000\n"
+            "v4 u6/VPB 0 1.800\nv5 u6/VPWR 0 1.800\n.ends\n")
+
+
+CELL_OF = {"u6": "xor2_1"}
+LIB = {"xor2_1": XOR}
+
+
+@pytest.mark.parametrize("out_edge,sense", [("rise", "positive_unate"),
+                                            ("fall", "negative_unate")])
+def test_deck_side_level_giving_the_reported_sense_passes(out_edge, sense):
+    level = "0.000" if sense == "positive_unate" else "1.800"
+    edges = {"u6/A": "rise", "u6/X": out_edge}
+    text, stages, corr, wrong = pathspice.check_deck_sides(_xor_deck(level), edges, CELL_OF, LIB,
+                                                           {("u6", "B"): int(level != "0.000")},
+                                                           1.8)
+    assert (corr, wrong) == ([], []) and stages[0]["sense"] == sense == stages[0]["deck_sense"]
+    assert text == _xor_deck(level)
+
+
+def test_deck_side_level_giving_the_wrong_sense_is_corrected_or_named():
+    """The reported arc is A rise -> X fall (negative_unate: B=1); OpenSTA's deck
+    holds B=0 (the output would follow A). With the design holding B at 1 the level
+    is rewritten; with B free nothing can correct it: a named wrong level."""
+    edges = {"u6/A": "rise", "u6/X": "fall"}
+    text, stages, corr, wrong = pathspice.check_deck_sides(_xor_deck("0.000"), edges, CELL_OF,
+                                                           LIB, {("u6", "B"): 1}, 1.8)
+    assert wrong == [] and "v1 u6/B 0 1.800" in text.splitlines()
+    assert corr == ["u6 (xor2_1) A->X: deck held B=0 (positive_unate), the design holds B=1 "
+                    "(reported negative_unate)"]
+    text, stages, corr, wrong = pathspice.check_deck_sides(_xor_deck("0.000"), edges, CELL_OF,
+                                                           LIB, {}, 1.8)
+    assert corr == [] and wrong == ["u6 (xor2_1) A->X: deck holds B=0 (positive_unate); "
+                                    "reported negative_unate; the design's case analysis "
+                                    "gives no level that produces it"]
+    assert stages[0]["ok"] is False
+    # the design's level is the wrong one: not corrected into another wrong deck
+    _, _, corr, wrong = pathspice.check_deck_sides(_xor_deck("1.800"), edges, CELL_OF, LIB,
+                                                   {("u6", "B"): 0}, 1.8)
+    assert corr == [] and len(wrong) == 1
+
+
+LEVEL_TOL = pathspice.LEVEL_TOL_V
+
+
+@pytest.mark.parametrize("rail", [0.0, 1.8])
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("case,ok", [("inside", True), ("past", False)])
+def test_a_side_source_must_sit_on_a_rail(rail, side, case, ok):
+    """A level within LEVEL_TOL_V of a rail is that rail; past it the stage's sense
+    cannot be read, and with B free that is a named wrong level."""
+    level = rail + side * {"inside": 0.99, "past": 1.01}[case] * LEVEL_TOL
+    edges = {"u6/A": "rise", "u6/X": "rise" if rail == 0.0 else "fall"}
+    _, stages, corr, wrong = pathspice.check_deck_sides(_xor_deck(repr(level)), edges, CELL_OF,
+                                                        LIB, {}, 1.8)
+    assert (wrong == []) is ok, (level, wrong)
+    assert stages[0]["deck"]["B"] == (int(rail > 0) if ok else -1)
+
+
+def test_a_deck_stage_off_the_reported_path_or_without_a_source_is_an_error():
+    with pytest.raises(pathrecords.PathCheckError, match="not on the reported path"):
+        pathspice.check_deck_sides(_xor_deck("0.000"), {"u6/A": "rise"}, CELL_OF, LIB, {}, 1.8)
+    no_src = _xor_deck("0.000").replace("v1 u6/B 0 0.000\n", "")
+    with pytest.raises(pathrecords.PathCheckError, match="no source holds side input B"):
+        pathspice.check_deck_sides(no_src, {"u6/A": "rise", "u6/X": "rise"}, CELL_OF, LIB, {},
+                                   1.8)
+    with pytest.raises(pathrecords.PathCheckError, match="no '\\* Gate' stage"):
+        pathspice.check_deck_sides("* empty\n", {}, CELL_OF, LIB, {}, 1.8)
+
+
 # ------------------------------------------------------------------ end to end
 @pytest.fixture(scope="module")
-def tt_inputs(tmp_path_factory):
-    """A Wacor Liberty for nand3_1 + inv_8 at tt (char stage, extracted netlists, full
-    grid) with the models and netlists it was made from."""
-    from wacor.char import stage as char
-    from wacor.char import sources as char_sources
+def tt_char(ci_run, tmp_path_factory):
+    """The six cells as CI's pipeline characterised them at tt (the char stage's own
+    records, extracted netlists, full grid, the nominal models): a Wacor Liberty of all
+    six and one of nand3_1 + inv_8 only, with the models and netlists they were made
+    from. (Read, not run again: the same 3,000 transient runs are the pipeline's.)"""
+    from wacor.core import records
     from wacor.liberty import writer as liberty
     from wacor.core.kit import open_kit
     from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
-    from wacor.stats.models import build_model_deck
 
     run = tmp_path_factory.mktemp("path_tt")
     kit = open_kit("sky130A")
-    models = build_model_deck(kit, run / "models" / "tt").path
-    src = char_sources.ModelSource("tt", char_sources.include_line(models), models, "legacy")
-    out = char.characterise(CELLS, kit, "sky130_fd_sc_hd", [src], ["extracted"], "full",
-                            run, n_workers=2)
-    lib = read_kit_library(kit_liberty_path(kit, "sky130_fd_sc_hd"), CELLS)
-    lib_path = liberty.write_liberty(run / "liberty" / "tt.lib", lib.header,
-                                     out[("tt", "extracted")], "tt", "sky130_fd_sc_hd",
-                                     lib.cells)
-    nets_dir = run / "char" / "netlists" / "sky130_fd_sc_hd"
-    netlists = [nets_dir / f"{c}.extracted.sp" for c in CELLS]
-    return {"run": run, "liberty": lib_path, "models": models, "netlists": netlists}
+    models = ci_run / "fit" / "models" / "tt" / "models.lib.sp"
+    out = records.load(ci_run / "char" / "tt" / "extracted" / "cells.json",
+                       list[records.CellChar])
+    assert {c.name for c in out} >= set(CELLS6)
+    lib = read_kit_library(kit_liberty_path(kit, "sky130_fd_sc_hd"), CELLS6)
+    libs = {name: liberty.write_liberty(run / "liberty" / f"{name}.lib", lib.header,
+                                        [c for c in out if c.name in cells], "tt",
+                                        "sky130_fd_sc_hd", {c: lib.cells[c] for c in cells})
+            for name, cells in (("tt6", CELLS6), ("tt", CELLS))}
+    nets_dir = ci_run / "char" / "netlists" / "sky130_fd_sc_hd"
+    return {"run": run, "models": models, "liberty6": libs["tt6"], "liberty2": libs["tt"],
+            "netlists": {c: nets_dir / f"{c}.extracted.sp" for c in CELLS6}}
+
+
+@pytest.fixture(scope="module")
+def tt_inputs(tt_char):
+    """The two-cell Liberty (nand3_1 + inv_8: path6) and its netlists."""
+    return {"run": tt_char["run"], "liberty": tt_char["liberty2"], "models": tt_char["models"],
+            "netlists": [tt_char["netlists"][c] for c in CELLS]}
+
+
+@pytest.fixture(scope="module")
+def tt8_inputs(tt_char):
+    """The six-cell Liberty (path8) and the six netlists."""
+    return {"run": tt_char["run"], "liberty": tt_char["liberty6"], "models": tt_char["models"],
+            "netlists": list(tt_char["netlists"].values())}
 
 
 @pytest.fixture(scope="module")
@@ -210,7 +316,70 @@ def tt_report(tt_inputs, spec):
                          "tt", spec)
 
 
+@pytest.fixture(scope="module")
+def tt8_report(tt8_inputs, spec):
+    return pc.check_path(tt8_inputs["run"] / "signoff" / "path8" / "tt", tt8_inputs["liberty"],
+                         tt8_inputs["models"], tt8_inputs["netlists"], spec.rc_rules("tt"),
+                         "tt", spec)
+
+
+# ------------------------------------------------------------------ the design
+def test_the_design_follows_the_cells_the_liberty_holds():
+    assert pathrecords.choose_design(set(CELLS6) | {"x"}) == pathrecords.PATH8
+    assert pathrecords.choose_design(set(CELLS)) == pathrecords.PATH6
+    assert pathrecords.choose_design(set(CELLS6) - {"sky130_fd_sc_hd__xor2_1"}) == pathrecords.PATH6
+    with pytest.raises(pathrecords.PathCheckError, match=r"path design.*path6 needs "
+                       r"\['sky130_fd_sc_hd__inv_8'\]"):
+        pathrecords.choose_design({"sky130_fd_sc_hd__nand3_1"}, "x.lib")
+
+
+def test_path8_side_levels_sensitise_every_stage_as_designed():
+    """Every side input of path8 is a port held by case analysis; with those levels each
+    stage passes the path in the sense the design doc names (xor2 both senses, mux2 A0
+    and S)."""
+    d = pathrecords.PATH8
+    ports, insts = pathfiles.read_verilog_netlist(d.verilog)
+    case = dict(d.case_values)
+    held = {p for p, dr in ports.items() if dr == "input"} - {d.startpoint}
+    assert held == set(case)
+    funcs = {"nand3_1": "(!A) | (!B) | (!C)", "a21oi_1": "(!A1&!B1) | (!A2&!B1)",
+             "o22ai_1": "(!B1&!B2) | (!A1&!A2)", "mux2_1": "(A0&!S) | (A1&S)",
+             "xor2_1": "(A&!B) | (!A&B)", "inv_8": "(!A)"}
+    want = {"u1": ("A", "negative_unate"), "u2": ("A", "negative_unate"),
+            "u3": ("B1", "negative_unate"), "u4": ("A1", "negative_unate"),
+            "u5": ("A0", "positive_unate"), "u6": ("S", "positive_unate"),
+            "u7": ("A", "positive_unate"), "u8": ("B", "negative_unate")}
+    for name, (pin, sense) in want.items():
+        inst = insts[name]
+        side = {p: case[n] for p, n in inst.conns.items() if n in case}
+        assert pathfiles.sense_of(funcs[inst.cell.split("__")[1]], pin, side) == sense, name
+    assert sorted(i.cell.split("__")[1] for i in insts.values()) == sorted(
+        ["nand3_1", "a21oi_1", "o22ai_1", "mux2_1", "mux2_1", "xor2_1", "xor2_1", "inv_8"])
+
+
+def test_sensitising_states_follow_the_arc_rule(tt8_inputs):
+    """The path check's own reading of the function: the states per group the arc
+    rule gives for hd (a21oi B1 3, o22ai A1 3, mux2 A0 2, S+ and S- 1 each, xor2 1)."""
+    _, info = pathfiles.read_liberty_cells(tt8_inputs["liberty"], CELLS6)
+    n = {(c.split("__")[1], r, s): len(pathfiles.sensitising_states(info[c], r, p, s))
+         for c in CELLS6 for r, p, s, _ in info[c].groups}
+    assert n[("a21oi_1", "B1", "negative_unate")] == 3
+    assert n[("a21oi_1", "A1", "negative_unate")] == 1
+    assert n[("o22ai_1", "A1", "negative_unate")] == 3
+    assert n[("mux2_1", "A0", "positive_unate")] == 2
+    assert n[("mux2_1", "S", "positive_unate")] == n[("mux2_1", "S", "negative_unate")] == 1
+    assert n[("xor2_1", "A", "positive_unate")] == n[("xor2_1", "A", "negative_unate")] == 1
+    x = info["sky130_fd_sc_hd__xor2_1"]
+    assert pathfiles.sensitising_states(x, "A", "X", "positive_unate") == [{"B": 0}]
+    assert pathfiles.sensitising_states(x, "A", "X", "negative_unate") == [{"B": 1}]
+    with pytest.raises(pathrecords.PathCheckError, match="no negative_unate group A0->X"):
+        pathfiles.sensitising_states(info["sky130_fd_sc_hd__mux2_1"], "A0", "X",
+                                     "negative_unate")
+
+
+# ------------------------------------------------------------------ end to end: path6
 def test_end_to_end_nominal_corner_holds_its_gates(tt_report):
+    """A library of nand3_1 + inv_8 only: the six-stage path, as before."""
     r = tt_report
     assert r.ok, r.summary()
     # six stages, both edges
@@ -219,7 +388,8 @@ def test_end_to_end_nominal_corner_holds_its_gates(tt_report):
     assert {(a.in_edge, a.out_edge) for a in r.arcs} == {("rise", "fall"), ("fall", "rise")}
     kinds = {g.gate for g in r.gates}
     assert {"point", "path", "no_sdf_warnings", "no_sdf_unannotated", "no_sta_warnings",
-            "no_spef_unannotated", "no_openroad_warnings"} <= kinds
+            "no_spef_unannotated", "no_openroad_warnings", "no_sdf_arc_mismatch",
+            "no_wps_side_levels"} <= kinds
     # OpenROAD printed only the tech LEF's allowed lines (two per cut layer)
     assert r.openroad_warning_lines == []
     assert len(r.openroad_allowed_lines) == 10
@@ -230,17 +400,257 @@ def test_end_to_end_nominal_corner_holds_its_gates(tt_report):
     assert sum(g.gate == "point" for g in r.gates) == 24
     assert r.path.pins[0] == "din^" and r.path.pins[-1].startswith("dout")
     assert r.sdf_warning_lines == [] and r.sdf_unannotated == 0
+    # unate cells only: nothing to rewrite, and OpenSTA's own SDF reads back whole too
+    assert r.sdf_edge_qualified == [] and r.sdf_opensta_mismatch_lines == []
+    assert r.sdf_mismatch_lines == [] and r.sdf_arcs_compared > 12
     # the routed nets carry real wire: every path net has > 1 fF from the SPEF
     for a in r.arcs:
         assert a.wire_pf > 0.001, a.where
         # our load (SPEF + Liberty pin caps) is OpenSTA's total for the same edge
         assert a.load_pf == pytest.approx(a.sta_total_pf, rel=1e-3), a.where
+        assert len(a.states) == 1 and a.on_path and a.own_delay_ns == a.spice_delay_ns
     assert (Path(r.run_dir) / "report.json").exists()
-    for k in ("pnr_wall", "sta", "spice_arcs", "spice_path", "sdf_readback", "total"):
+    for k in ("pnr_wall", "sta", "spice_arcs", "spice_path", "sdf", "total"):
         assert r.timings_s[k] > 0
     print("\n" + r.summary())
 
 
+# ------------------------------------------------------------------ end to end: path8
+def test_end_to_end_path8_through_every_cell_holds_its_gates(tt8_report):
+    """The six-cell library: the eight-stage path through a21oi_1, o22ai_1, mux2_1 (A0
+    and S), xor2_1 (both senses); every report_dcalc arc (both groups of a non-unate
+    pin pair) against the maximum over its group's sensitising states."""
+    r = tt8_report
+    assert r.ok, r.summary()
+    assert r.top == "path8" and r.case_analysis == dict(pathrecords.PATH8.case_values)
+    cells = {a.inst: a.cell.split("__")[1] for a in r.arcs}
+    assert cells == {"u1": "nand3_1", "u2": "inv_8", "u3": "a21oi_1", "u4": "o22ai_1",
+                     "u5": "mux2_1", "u6": "mux2_1", "u7": "xor2_1", "u8": "xor2_1"}
+    arcs = {(a.inst, a.from_pin, a.in_edge, a.out_edge): a for a in r.arcs}
+    # both groups of the non-unate pin pairs, each edge: 4 arcs; unate pairs 2
+    for inst, pin in (("u6", "S"), ("u7", "A"), ("u8", "B")):
+        assert {(k[2], k[3]) for k in arcs if k[:2] == (inst, pin)} == {
+            ("rise", "rise"), ("fall", "fall"), ("rise", "fall"), ("fall", "rise")}
+    assert len(r.arcs) == 22 and sum(g.gate == "point" for g in r.gates) == 44
+    n_states = {a.inst: len(a.states) for a in r.arcs}
+    assert n_states == {"u1": 1, "u2": 1, "u3": 3, "u4": 3, "u5": 2, "u6": 1, "u7": 1, "u8": 1}
+    for a in r.arcs:
+        assert a.timing_sense == ("positive_unate" if a.in_edge == a.out_edge
+                                  else "negative_unate")
+        assert a.spice_delay_ns == max(s["delay_ns"] for s in a.states)
+        assert a.spice_slew_ns == max(s["slew_ns"] for s in a.states)
+        assert a.load_pf == pytest.approx(a.sta_total_pf, rel=1e-3), a.where
+        # the design's own state is one of the group's, simulated and recorded
+        if a.on_path:
+            assert a.own_delay_ns <= a.spice_delay_ns and a.own_slew_ns <= a.spice_slew_ns
+        else:   # the other sense of xor2 / mux2 S: the design's levels do not give it
+            assert a.inst in ("u6", "u7", "u8") and math.isnan(a.own_delay_ns)
+    on = {a.inst for a in r.arcs if a.on_path}
+    assert on == set(cells)
+    # the worst path: every stage's side levels are the design's and give the
+    # reported sense
+    p = r.path
+    assert p.pins[0][:3] == "din" and p.pins[-1][:4] == "dout"
+    assert len(p.stages) == 8 and all(s["ok"] for s in p.stages), p.stages
+    assert all(s["deck_sense"] == s["sense"] for s in p.stages)
+    assert p.corrections == []
+    senses = {s["inst"]: s["sense"] for s in p.stages}
+    assert (senses["u6"], senses["u7"], senses["u8"]) == ("positive_unate", "positive_unate",
+                                                          "negative_unate")
+    # the SDF keeps both senses: six pairs rewritten (u5 S, u6 S, u7 A/B, u8 A/B), every
+    # edge read back at its value; OpenSTA's own SDF loses one sense of each pair
+    assert sorted(n.split(":")[0] for n in r.sdf_edge_qualified) == [
+        "u5 S->X", "u6 S->X", "u7 A->X", "u7 B->X", "u8 A->X", "u8 B->X"]
+    assert r.sdf_mismatch_lines == [] and r.sdf_warning_lines == [] and r.sdf_unannotated == 0
+    lost = sorted(tuple(ln.split()[1:4]) for ln in r.sdf_opensta_mismatch_lines)
+    assert lost == [("u5", "S", "X"), ("u6", "S", "X"), ("u7", "A", "X"), ("u7", "B", "X"),
+                    ("u8", "A", "X"), ("u8", "B", "X")], r.sdf_opensta_mismatch_lines
+    print("\n" + r.summary())
+
+
+def test_opensta_sdf_of_the_routed_path_fails_the_round_trip_by_value(tt8_inputs, tt8_report,
+                                                                      tmp_path):
+    """OpenSTA's raw SDF fed to the round-trip check: it misses, by value, on the
+    xor2_1 and mux2_1 S arcs (one sense of each), and nowhere else."""
+    r = tt8_report
+    raw, before, _ = sdf_mod.write_project_sdf(tt8_inputs["liberty"], Path(r.routed_verilog),
+                                              r.top, tmp_path / "p.sdf", tmp_path / "w",
+                                              Path(r.spef), Path(r.sdc_file))
+    lines, unann, n, bad = sdf_mod.round_trip(raw, before, tt8_inputs["liberty"],
+                                             Path(r.routed_verilog), r.top, tmp_path / "rb")
+    assert lines == [] and unann == 0 and n == r.sdf_arcs_compared
+    assert not gates.zero_count(len(bad), "sdf_arc_mismatch", "raw").ok
+    cells = {a.inst: a.cell for a in r.arcs}
+    for b in bad:
+        kind, inst, pin = b.split()[:3]
+        assert kind == "cell" and cells[inst].endswith(("xor2_1", "mux2_1")), b
+        assert cells[inst].endswith("xor2_1") or pin == "S", b
+        # by value: at least one delay moved by more than a picosecond
+        moved = [abs(float(x) - float(y)) for x, y in re.findall(r"([\d.]+) -> ([\d.]+)", b)]
+        assert max(moved) > 1e-3, b
+    # the written SDF itself: the same before-values, nothing off
+    assert sdf_mod.round_trip(tmp_path / "p.sdf", before, tt8_inputs["liberty"],
+                              Path(r.routed_verilog), r.top, tmp_path / "ok")[3] == []
+
+
+def _flip_source(text: str, node: str, level: str) -> str:
+    out, n = re.subn(r"^(v\S*\s+" + re.escape(node) + r"\s+0\s+)\S+$", r"\g<1>" + level, text,
+                     flags=re.M)
+    assert n == 1, node
+    return out
+
+
+def _deck_inputs(r, liberty):
+    ports, insts = pathfiles.read_verilog_netlist(Path(r.routed_verilog))
+    _, info = pathfiles.read_liberty_cells(liberty, CELLS6)
+    held = {tuple(k.split("/")): v for k, v in r.side_values.items()}
+    edges = {pin[:-1]: "rise" if pin.endswith("^") else "fall" for pin in r.path.pins}
+    return edges, {i.name: i.cell for i in insts.values()}, info, held
+
+
+def test_a_wrong_side_level_in_the_deck_is_corrected_to_the_design(tt8_inputs, tt8_report):
+    """write_path_spice's deck with xor2 u7's B flipped to 1.8 V (its output would
+    then invert A, against the reported positive_unate arc): caught and set back to
+    the design's level 0; a mux2 S side level (u6 A0) flipped likewise."""
+    r = tt8_report
+    deck = (Path(r.run_dir) / "spice" / "wps" / "path_1.sp").read_text()
+    edges, cell_of, info, held = _deck_inputs(r, tt8_inputs["liberty"])
+    planted = _flip_source(_flip_source(deck, "u7/B", "1.800"), "u6/A0", "1.800")
+    text, stages, corr, wrong = pathspice.check_deck_sides(planted, edges, cell_of, info, held,
+                                                           1.8)
+    assert wrong == []
+    assert [c.split(":")[0] for c in corr] == ["u6 (mux2_1) S->X", "u7 (xor2_1) A->X"]
+    assert "deck held B=1 (negative_unate)" in corr[1] and "holds B=0" in corr[1]
+    st = {s["inst"]: s for s in stages}
+    assert st["u7"]["corrected"] == ["B"] and st["u7"]["deck_sense"] == "negative_unate"
+    assert st["u6"]["deck_sense"] == "" and st["u6"]["corrected"] == ["A0"]  # A0=A1=1
+    assert text == deck          # corrected back to what OpenSTA wrote with case analysis
+
+
+def test_a_wrong_side_level_the_design_cannot_fix_is_a_named_failure(tt8_inputs, tt8_report,
+                                                                     spec, tmp_path):
+    """OpenSTA itself, with xor2 u7's B and u8's A left free (no case analysis):
+    write_path_spice holds u7/B at the first level that sensitises A, whatever the
+    sense of the arc it reports. Where that level moves the output the wrong way the
+    check names the stage and no design level can correct it."""
+    from wacor.signoff.tools.sta import STA_DIR, run_script
+    r = tt8_report
+    free = {"c_u7_b", "c_u8_a"}
+    sdc = tmp_path / "free.sdc"
+    sdc.write_text("\n".join(ln for ln in Path(r.sdc_file).read_text().splitlines()
+                             if not any(f in ln for f in free)) + "\n")
+    assert "set_case_analysis" in sdc.read_text() and "c_u7_b" not in sdc.read_text()
+    cells_dir = Path(r.run_dir) / "spice"
+    out = run_script(STA_DIR / "path_sta.tcl", {
+        "liberty": str(tt8_inputs["liberty"]), "verilog": r.routed_verilog, "top": r.top,
+        "spef": r.spef, "sdc": str(sdc), "arcs": [], "wps_prefix": str(tmp_path / "path"),
+        "wps_subckts": str(cells_dir / "cells_wps.sp"),
+        "wps_models": str(cells_dir / "path_models.sp"), "power": "VPWR", "ground": "VGND"},
+        tmp_path).output
+    _, pins = pathfiles.parse_path_text(pathfiles.section(out, "checks_text"))
+    edges = dict(pins)
+    _, cell_of, info, held = _deck_inputs(r, tt8_inputs["liberty"])
+    held = {k: v for k, v in held.items() if k not in (("u7", "B"), ("u8", "A"))}
+    deck = (tmp_path / "path_1.sp").read_text()
+    _, stages, corr, wrong = pathspice.check_deck_sides(deck, edges, cell_of, info, held, 1.8)
+    st = {s["inst"]: s for s in stages}
+    # each free xor2 stage: the deck's level gives the reported sense, or the stage
+    # is named as wrong (never silently accepted)
+    for inst in ("u7", "u8"):
+        assert st[inst]["ok"] == (st[inst]["deck_sense"] == st[inst]["sense"]), st[inst]
+    assert wrong, ("OpenSTA held every free side input right this time", stages)
+    assert all("the design's case analysis gives no level" in w for w in wrong)
+    assert not gates.zero_count(len(wrong), "wps_side_levels", "free").ok
+    print("\n" + "\n".join(wrong))
+
+
+def test_path8_arc_decks_reproduce_the_liberty_maximum_at_grid_points(tt8_inputs, tt8_report,
+                                                                      tmp_path):
+    """At grid points (no interpolation) the maximum over a group's states, simulated
+    here from this check's own reading of the function, equals the Liberty's table
+    (the char stage's maximum, THE ARC RULE): multi-state and non-unate groups."""
+    from wacor.liberty.kitlib import read_kit_library
+    lib = read_kit_library(tt8_inputs["liberty"], CELLS6)
+    _, info = pathfiles.read_liberty_cells(tt8_inputs["liberty"], CELLS6)
+    arcs, loads = [], []
+    pick = [("a21oi_1", "B1", "negative_unate", "u3"), ("o22ai_1", "A1", "negative_unate", "u4"),
+            ("mux2_1", "A0", "positive_unate", "u5"), ("mux2_1", "S", "negative_unate", "u6"),
+            ("xor2_1", "A", "positive_unate", "u7"), ("xor2_1", "B", "negative_unate", "u8")]
+    for short, rel, sense, inst in pick:
+        c = f"sky130_fd_sc_hd__{short}"
+        t = next(t for t in lib.cells[c].timings
+                 if (t.related_pin, t.timing_sense) == (rel, sense))
+        i, j = 3, 2
+        s, l = t.tables["cell_rise"].index_1[i], t.tables["cell_rise"].index_2[j]
+        for ie in ("rise", "fall"):
+            oe = ie if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[ie]
+            dk, sk = (("cell_rise", "rise_transition") if oe == "rise"
+                      else ("cell_fall", "fall_transition"))
+            to = t.pin
+            arcs.append(pathrecords.ArcCheck(
+                inst=inst, cell=c, from_pin=rel, to_pin=to, in_edge=ie, out_edge=oe,
+                input_slew_ns=s, load_pf=l, wire_pf=0, pin_pf=l, sta_total_pf=l,
+                sta_ceff_pf=l, sta_rpi_ohm=0, sta_delay_ns=t.tables[dk].values[i][j],
+                sta_slew_ns=t.tables[sk].values[i][j], timing_sense=sense,
+                states=[{"side": st} for st in
+                        pathfiles.sensitising_states(info[c], rel, to, sense)]))
+            loads.append([f"cload out 0 {l}p"])
+    rep = pathrecords.PathReport(**{**tt8_report.__dict__, "arcs": arcs})
+    for a, (d, sl) in zip(arcs, pc.rerun_arcs(rep, loads, tmp_path)):
+        assert abs(d / a.sta_delay_ns - 1) < 0.01, (a.where, len(a.states), d, a.sta_delay_ns)
+        assert abs(sl / a.sta_slew_ns - 1) < 0.01, (a.where, len(a.states), sl, a.sta_slew_ns)
+
+
+def test_planted_xor2_groups_swapped_misses_on_that_arc(tt8_inputs, spec, tt8_report, tmp_path):
+    """xor2_1 A->X written the other way round (the positive group's tables under
+    negative_unate and back): the dcalc gates miss on u7's A arcs, by value."""
+    text = tt8_inputs["liberty"].read_text()
+    bad = tmp_path / "tt6_swapped.lib"
+    bad.write_text(_swap_senses(text, "sky130_fd_sc_hd__xor2_1", "A"))
+    r = pc.check_path(tmp_path / "run", bad, tt8_inputs["models"], tt8_inputs["netlists"],
+                      spec.rc_rules("tt"), "tt", spec)
+    missed = {a.where for a in r.arcs if not (a.delay_gate.ok and a.slew_gate.ok)}
+    assert missed and all(w.startswith("u7 (xor2_1) A") for w in missed), r.summary()
+    assert all(a.delay_gate.ok and a.slew_gate.ok for a in r.arcs if a.inst != "u7")
+    assert not r.ok
+
+
+def test_signoff_timing_and_mcmm_of_the_routed_path8(tt8_inputs, tt8_report, spec, tmp_path):
+    """The derated sign-off run and the multi-corner session on the routed path8 with
+    its case analysis: the SDC holds every side port, the path is din->dout and its
+    underated arrival is the one the path check compared with ngspice."""
+    from wacor.signoff import mcmm, timing
+    r = tt8_report
+    rep = timing.signoff_timing(tt8_inputs["liberty"], Path(r.routed_verilog), r.top,
+                                Path(r.spef), spec, r.corner, tmp_path / "t",
+                                case_analysis=r.case_analysis)
+    assert rep.ok, rep.summary()
+    sdc_text = Path(rep.sdc).read_text()
+    for port, level in r.case_analysis.items():
+        assert re.search(rf"set_case_analysis {level} \[get_ports {{?{port}}}?\]", sdc_text), port
+    assert (rep.setup.startpoint, rep.setup.endpoint) == ("din", "dout")
+    assert rep.setup.delay_underated_ns == pytest.approx(r.path.sta_arrival_ns, abs=1e-5)
+    mm = mcmm.mcmm_timing({"tt": tt8_inputs["liberty"]}, Path(r.routed_verilog), r.top,
+                          {"tt": Path(r.spef)}, spec, tmp_path / "mm",
+                          case_analysis=r.case_analysis)
+    assert mm.ok, mm.summary()
+    assert mm.setup_slack_ns == pytest.approx(rep.setup_slack_ns, abs=1e-6)
+
+
+def _swap_senses(text: str, cell: str, related: str) -> str:
+    """A copy of a Liberty text with the timing_sense of the two groups of `related`
+    in `cell` exchanged (so each group carries the other's tables)."""
+    c0 = text.index(f'cell ("{cell}")')
+    c1 = text.find("cell (", c0 + 1)
+    c1 = len(text) if c1 < 0 else c1
+    body = text[c0:c1]
+    pat = re.compile(r'(related_pin : "' + related + r'";\s*timing_sense : ")(\w+)(")')
+    assert len(pat.findall(body)) == 2
+    swap = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+    return text[:c0] + pat.sub(lambda m: m.group(1) + swap[m.group(2)] + m.group(3), body) + text[c1:]
+
+
+# ------------------------------------------------------------------ path6 planted faults
 def test_arc_deck_reproduces_the_liberty_at_grid_points(tt_inputs, tt_report, tmp_path):
     """The arc deck measures as char characterises (same ramp, thresholds, derate): at
     grid points of the table (no interpolation) it gives the Liberty's own numbers."""
@@ -251,6 +661,7 @@ def test_arc_deck_reproduces_the_liberty_at_grid_points(tt_inputs, tt_report, tm
         t = next(t for t in lib.cells[c].timings if t.related_pin == "A")
         i, j = 4, 3
         s, l = t.tables["cell_rise"].index_1[i], t.tables["cell_rise"].index_2[j]
+        side = {"B": 1, "C": 1} if "nand3" in c else {}
         for ie, oe, dk, sk in (("rise", "fall", "cell_fall", "fall_transition"),
                                ("fall", "rise", "cell_rise", "rise_transition")):
             inst = "u1" if "nand3" in c else "u2"
@@ -258,7 +669,8 @@ def test_arc_deck_reproduces_the_liberty_at_grid_points(tt_inputs, tt_report, tm
                                     out_edge=oe, input_slew_ns=s, load_pf=l, wire_pf=0,
                                     pin_pf=l, sta_total_pf=l, sta_ceff_pf=l, sta_rpi_ohm=0,
                                     sta_delay_ns=t.tables[dk].values[i][j],
-                                    sta_slew_ns=t.tables[sk].values[i][j]))
+                                    sta_slew_ns=t.tables[sk].values[i][j],
+                                    timing_sense="negative_unate", states=[{"side": side}]))
             loads.append([f"cload out 0 {l}p"])
     rep = pathrecords.PathReport(**{**tt_report.__dict__, "arcs": arcs})
     res = pc.rerun_arcs(rep, loads, tmp_path)
@@ -302,7 +714,7 @@ def test_planted_liberty_table_x2_misses_on_that_arc(tt_inputs, spec, tt_report,
 
 
 def test_planted_sdf_warning_is_counted(tt_inputs, tt_report, tmp_path):
-    sdf = Path(tt_report.run_dir) / "sta" / "path6.sdf"
+    sdf = Path(tt_report.sdf_file)
     text = sdf.read_text()
     planted = text.rstrip()[:-1] + (
         ' (CELL\n  (CELLTYPE "sky130_fd_sc_hd__inv_8")\n  (INSTANCE u99)\n  (DELAY\n'
@@ -310,11 +722,12 @@ def test_planted_sdf_warning_is_counted(tt_inputs, tt_report, tmp_path):
     bad = tmp_path / "planted.sdf"
     bad.write_text(planted)
     routed = Path(tt_report.run_dir) / "pnr" / "path6_routed.v"
-    lines, _ = pc.read_back_sdf(bad, tt_inputs["liberty"], routed, "path6", tmp_path / "rb")
+    lines, _, _ = pc.read_back_sdf(bad, tt_inputs["liberty"], routed, "path6", tmp_path / "rb")
     assert len(lines) >= 1 and any("u99" in ln for ln in lines), lines
     assert not gates.zero_count(len(lines), "sdf_warnings", "planted").ok
     # the written SDF itself reads back clean
-    lines, unann = pc.read_back_sdf(sdf, tt_inputs["liberty"], routed, "path6", tmp_path / "ok")
+    lines, unann, _ = pc.read_back_sdf(sdf, tt_inputs["liberty"], routed, "path6",
+                                       tmp_path / "ok")
     assert lines == [] and unann == 0
 
 

@@ -2,15 +2,25 @@
 
 `check_path` runs, in `run_dir` (one corner):
 
-1. OpenROAD (`wacor/signoff/tools/flow/path_pnr.tcl`, plain Tcl): the six-stage path
-   `wacor/designs/path6.v` (nand3_1 / inv_8, side inputs on ports held at 1) is
+0. The design follows the cells the Liberty holds (pathrecords.choose_design):
+   `designs/path8.v` when it holds all six cells of the hd scope (eight stages through
+   nand3_1, a21oi_1 B1, o22ai_1 A1, mux2_1 A0 and S, xor2_1 A with B held, xor2_1 B
+   with A held, inv_8), else `designs/path6.v` (nand3_1 / inv_8 x 3), else a named
+   error. Every side input sits on a port held by the SDC's set_case_analysis
+   (pathrecords.PATH8 / PATH6 name the levels).
+1. OpenROAD (`wacor/signoff/tools/flow/path_pnr.tcl`, plain Tcl): the design is
    floorplanned, placed, globally and detail routed and extracted with the RC rules
    the spec pairs with the corner; SPEF, DEF and the routed Verilog go to `pnr/`.
 2. OpenSTA (`wacor/signoff/tools/sta/path_sta.tcl`) reads the Liberty, the routed Verilog, the SPEF
    and the SDC (written by `wacor.signoff.sdc` from the spec), then
-   * `report_dcalc` of every cell arc on the path (both edges). Each arc is simulated
-     in ngspice (`wacor/signoff/decks/path_arcs.sp`) with the same input slew and the same
-     load, held to `gates.point` for delay and output slew at the driver pin.
+   * `report_dcalc` of every cell arc on the path (both edges; for xor2 and mux2 S
+     both timing groups, the one the case analysis disables included). Each arc is
+     simulated in ngspice (`wacor/signoff/decks/path_arcs.sp`) with the same input
+     slew and the same load IN EVERY SENSITISING STATE OF ITS TIMING GROUP (THE ARC
+     RULE, read here from the Liberty function: pathfiles.sensitising_states), and
+     report_dcalc is held to `gates.point` against the MAXIMUM over the states, delay
+     and output slew each on its own, as the Liberty's tables are. The value in the
+     design's own side state is recorded beside it (`own_*`, `own_vs_max_*`).
      The load is the output net AS THE SPEF DESCRIBES IT (its RC network, coupling caps
      grounded as OpenSTA grounds them, each receiver's Liberty pin cap for that edge at
      its pin node, the SDC load at an output port), built here from the SPEF and the
@@ -20,12 +30,20 @@
      C is simulated too and recorded (`spice_*_lumped_ns`): on nets with little wire
      resistance the two agree, on the long output net (Rpi ~100 ohm) they differ by a
      few %, which is the part of the dcalc the lumped model would not see.
-   * `write_path_spice` of the worst path; a copy with its 3.1.0 quirks fixed (shorts
-     below 1e-3 ohm raised to 1e-3, `.temp` from the Liberty, the SDC endpoint load,
-     a `.meas` of the arrival, no `.print`) runs in ngspice, held to `gates.path`.
-   * `write_sdf` (after `read_spef`).
-3. A fresh OpenSTA session (`wacor/signoff/tools/sta/path_sdf_read.tcl`) reads the SDF back:
-   Warning/Error lines and unannotated arcs are held to `gates.zero_count`.
+   * `write_path_spice` of the worst path. Its side levels are read back stage by
+     stage (pathspice.check_deck_sides): evaluated with the cell function they must
+     give the sense of the arc OpenSTA reports and equal the design's case-analysis
+     levels; a level that differs is set to the design's, and one the design cannot
+     correct misses the `wps_side_levels` gate (that deck is not simulated). A copy
+     with its 3.1.0 quirks fixed (shorts below 1e-3 ohm raised to 1e-3, `.temp` from
+     the Liberty, the SDC endpoint load, a `.meas` of the arrival, no `.print`) runs in
+     ngspice, held to `gates.path`.
+3. The SDF (wacor.signoff.sdf): OpenSTA's write_sdf (after read_spef) with every pair
+   of IOPATH lines of a non-unate arc rewritten as edge-qualified IOPATHs, so both
+   senses survive read_sdf. A fresh OpenSTA session (`tools/sta/path_sdf_read.tcl`)
+   reads it back: Warning/Error lines, unannotated arcs, and every edge (per sense)
+   whose delays differ from OpenSTA's before write_sdf are held to `gates.zero_count`.
+   OpenSTA's own SDF is read back the same way and recorded (the senses it loses).
 
 OpenROAD: any line holding "error" (any case) stops the check (PathCheckError); every
 line holding "warning" (any case) is held to zero (`openroad_warnings` gate), except the
@@ -41,7 +59,7 @@ do not raise: they are listed in the report (`PathReport.gates`, `.misses`).
 
 OpenSTA runs through wacor/signoff/tools/sta.py's `run_script` (any Warning/Error line or a non-zero
 exit raises StaError): the main session must be clean; the SDF read-back session's
-Warning/Error lines are counted into a gate instead (`read_back_sdf`).
+Warning/Error lines are counted into a gate instead (`sdf.read_back`).
 
 Derates: the spec's set_timing_derate is NOT applied here. This check compares delay
 models (Liberty + SPEF in OpenSTA against transistor-level ngspice), so it uses
@@ -57,14 +75,25 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import Sequence
 from wacor.core import gates
+from wacor.liberty.kitlib import cell_names
+from wacor.signoff import sdf as sdf_mod
 from wacor.signoff.tools.sta import STA_DIR, StaError, run_script
 from wacor.core.spice import run_ngspice
-from wacor.signoff.pathfiles import LibCellInfo, VInst, _lib_eval, load_network, netlist_files, pin_cap_pf, read_liberty_cells, read_spef, read_subckts, read_verilog_netlist, write_cell_netlists
-from wacor.signoff.pathrecords import ArcCheck, FlowParams, PathArrival, PathCheckError, PathDesign, PathReport, SdcValues
-from wacor.signoff.pathspice import Thresholds, fix_path_deck, path_measures, simulate_arcs
+from wacor.signoff.pathfiles import (LibCellInfo, VInst, load_network, netlist_files,
+                                     parse_dcalc, parse_path_text, pin_cap_pf,
+                                     read_liberty_cells, read_spef, read_subckts,
+                                     read_verilog_netlist, section as _section, sense_of,
+                                     sensitising_states, write_cell_netlists)
+from wacor.signoff.pathrecords import (ArcCheck, FlowParams, PathArrival, PathCheckError,
+                                       PathDesign, PathReport, SdcValues, choose_design)
+from wacor.signoff.pathspice import (Thresholds, check_deck_sides, fix_path_deck,
+                                     path_measures, simulate_arcs)
 from wacor.signoff.tools.pnr import default_platform, openroad_gate, place_and_route, platform_lefs
 
+__all__ = ["check_path", "parse_dcalc", "parse_path_text", "path_arcs", "read_back_sdf",
+           "rerun_arcs", "write_sdc"]
 
+read_back_sdf = sdf_mod.read_back     # the SDF read-back session (wacor.signoff.sdf)
 
 
 def _sta(script: Path, params: dict, work_dir: Path, step: str) -> str:
@@ -78,14 +107,6 @@ def _sta(script: Path, params: dict, work_dir: Path, step: str) -> str:
         raise PathCheckError("OpenSTA", script, step,
                              f"script did not finish (log {Path(work_dir) / 'sta.log'})")
     return run.output
-
-
-def _section(text: str, name: str) -> str:
-    m = re.search(r"^WACOR_BEGIN " + re.escape(name) + r"\s*$(.*?)^WACOR_END\b", text,
-                  re.M | re.S)
-    if not m:
-        raise ValueError(f"section {name!r} not in tool output")
-    return m.group(1)
 
 
 def write_sdc(path: Path, sdc: SdcValues, design: PathDesign, spec) -> Path:
@@ -132,43 +153,6 @@ def path_arcs(ports: dict[str, str], insts: dict[str, VInst], libinfo: dict[str,
     return arcs
 
 
-_DCALC_HEAD = re.compile(r"^(\w+) ([\^v]) -> (\w+) ([\^v])\s*$", re.M)
-
-
-def parse_dcalc(text: str) -> list[dict]:
-    """report_dcalc output -> one dict per (input edge -> output edge) block."""
-    heads = list(_DCALC_HEAD.finditer(text))
-    out = []
-    for i, h in enumerate(heads):
-        block = text[h.end(): heads[i + 1].start() if i + 1 < len(heads) else len(text)]
-        pi = re.search(r"Pi model C2=([-\d.eE+]+) Rpi=([-\d.eE+]+) C1=([-\d.eE+]+), Ceff=([-\d.eE+]+)",
-                       block)
-        slews = re.findall(r"input_net_transition = ([-\d.eE+]+)", block)
-        delay = re.search(r"^Delay = ([-\d.eE+]+)", block, re.M)
-        slew = re.search(r"^Slew = ([-\d.eE+]+)", block, re.M)
-        if not (pi and slews and delay and slew):
-            raise ValueError(f"report_dcalc block {h.group(0)!r} not understood")
-        edge = {"^": "rise", "v": "fall"}
-        out.append(dict(from_pin=h.group(1), in_edge=edge[h.group(2)], to_pin=h.group(3),
-                        out_edge=edge[h.group(4)], c2=float(pi.group(1)), rpi=float(pi.group(2)),
-                        c1=float(pi.group(3)), ceff=float(pi.group(4)), input_slew=float(slews[0]),
-                        delay=float(delay.group(1)), slew=float(slew.group(1))))
-    return out
-
-
-def parse_path_text(text: str) -> tuple[float, list[tuple[str, str]]]:
-    """report_checks text: the data arrival time and the (pin, edge) column."""
-    m = re.search(r"^\s*([-\d.]+)\s+data arrival time", text, re.M)
-    if not m:
-        raise ValueError("no data arrival time in report_checks")
-    pins = []
-    for line in text[:m.start()].splitlines():
-        pm = re.search(r"([\^v]) (\S+) \((?!ideal)", line)
-        if pm and "external delay" not in line:
-            pins.append((pm.group(2), {"^": "rise", "v": "fall"}[pm.group(1)]))
-    return float(m.group(1)), pins
-
-
 @dataclass
 class _Run:
     """What the steps of one path check share."""
@@ -198,6 +182,8 @@ def _prepare(run_dir, liberty, models_include, netlists, rc_rules, corner, spec,
     for p, what in ((liberty, "Liberty"), (models_include, "models"), (rc_rules, "RC rules")):
         if not p.exists():
             raise PathCheckError("inputs", p, "inputs", f"{what} file does not exist")
+    if design is None:      # the design the Liberty's cells allow (path8, else path6)
+        design = choose_design(cell_names(liberty), liberty)
     if spec is None:
         from wacor.signoff.sdc import load_spec
         spec = load_spec()
@@ -206,14 +192,15 @@ def _prepare(run_dir, liberty, models_include, netlists, rc_rules, corner, spec,
     report = PathReport(corner=corner, run_dir=str(run_dir), liberty=str(liberty),
                         models=str(models_include), netlists=[str(f) for f in files],
                         rc_rules=str(rc_rules), sdc=asdict(sdc_values))
+    report.top = design.top
     header, libinfo = read_liberty_cells(liberty, design.cells)
     th = Thresholds.from_header(header)
     if abs(th.time_scale_ns - 1.0) > 1e-12:
         raise PathCheckError("liberty", liberty, "header", f"time unit {header.attrs['time_unit']}: "
                              "the SDC and report parsing here assume 1ns")
-    return _Run(run_dir, liberty, models_include, rc_rules, corner, spec, design, flow,
-                Path(platform) if platform else default_platform(), sdc_values, report,
-                header, libinfo, th), files
+    return _Run(run_dir, liberty, models_include, rc_rules, corner, spec, design,
+                flow or FlowParams(), Path(platform) if platform else default_platform(),
+                sdc_values, report, header, libinfo, th), files
 
 
 def _place_and_route(r: _Run) -> tuple[Path, Path, Path]:
@@ -233,22 +220,21 @@ def _place_and_route(r: _Run) -> tuple[Path, Path, Path]:
 
 
 def _run_sta(r: _Run, sdc: Path, spef: Path, routed_v: Path, arcs_spec, cells_wps: Path,
-             wps_models: Path) -> tuple[str, Path, Path]:
-    """2. OpenSTA: report_dcalc of the arcs, write_path_spice, write_sdf; the SPEF
-    annotation gated. Returns (its output, the write_path_spice folder, the SDF)."""
+             wps_models: Path) -> tuple[str, Path]:
+    """2. OpenSTA: report_dcalc of the arcs, write_path_spice; the SPEF annotation
+    gated. Returns (its output, the write_path_spice folder)."""
     sta_dir, wps_dir = r.run_dir / "sta", r.run_dir / "spice" / "wps"
     wps_dir.mkdir(parents=True, exist_ok=True)
     for old in wps_dir.glob("path*"):
         old.unlink()
     d = r.design
-    sdf = sta_dir / f"{d.top}.sdf"
     t0 = time.monotonic()
     sta_out = _sta(r.sta_script, {
         "liberty": str(r.liberty), "verilog": str(routed_v), "top": d.top,
         "spef": str(spef), "sdc": str(sdc), "arcs": [x for a in arcs_spec for x in a],
         "wps_prefix": str(wps_dir / "path"), "wps_subckts": str(cells_wps),
-        "wps_models": str(wps_models), "power": d.power, "ground": d.ground,
-        "sdf": str(sdf)}, sta_dir, "read Liberty/SPEF/SDC, report_dcalc, write_path_spice, write_sdf")
+        "wps_models": str(wps_models), "power": d.power, "ground": d.ground},
+        sta_dir, "read Liberty/SPEF/SDC, report_dcalc, write_path_spice")
     r.report.timings_s["sta"] = time.monotonic() - t0
     # run_script raised on any Warning/Error line: the session was clean
     r.report.gates.append(gates.zero_count(0, "sta_warnings",
@@ -262,7 +248,7 @@ def _run_sta(r: _Run, sdc: Path, spef: Path, routed_v: Path, arcs_spec, cells_wp
     r.report.gates.append(gates.zero_count(int(m_un.group(1)) + int(m_part.group(1)),
                                            "spef_unannotated",
                                            f"{r.corner}: drivers without SPEF"))
-    return sta_out, wps_dir, sdf
+    return sta_out, wps_dir
 
 
 def _side_values(r: _Run, arcs_spec, insts: dict[str, VInst]) -> dict[tuple[str, str], int]:
@@ -279,15 +265,17 @@ def _side_values(r: _Run, arcs_spec, insts: dict[str, VInst]) -> dict[tuple[str,
                 side[(inst_name, pin)] = case[net]
         func = info.pins[to_pin].get("function", "")
         vals = {p: v for (i, p), v in side.items() if i == inst_name}
-        if func and _lib_eval(func, {**vals, from_pin: 0}) == _lib_eval(func, {**vals, from_pin: 1}):
+        if func and not sense_of(func, from_pin, vals):
             raise PathCheckError("netlist", r.design.verilog, "side inputs",
                                  f"{inst_name} {from_pin}->{to_pin} is not sensitised by {vals}")
     return side
 
 
-def _arc_checks(r: _Run, sta_out: str, arcs_spec, insts: dict[str, VInst], spef: Path) -> None:
-    """Each report_dcalc arc with its load, built here from the SPEF network and the
-    Liberty pin caps (+ the SDC port load), independently of OpenSTA."""
+def _arc_checks(r: _Run, sta_out: str, arcs_spec, insts: dict[str, VInst], spef: Path,
+                side: dict[tuple[str, str], int]) -> None:
+    """Each report_dcalc arc (both groups of a non-unate pin pair) with its load, built
+    here from the SPEF network and the Liberty pin caps (+ the SDC port load),
+    independently of OpenSTA, and its timing group's sensitising states."""
     spef_nets = read_spef(spef)
     r.report.nets_pf = {n: v.total_pf for n, v in spef_nets.items()}
 
@@ -298,15 +286,19 @@ def _arc_checks(r: _Run, sta_out: str, arcs_spec, insts: dict[str, VInst], spef:
 
     for inst_name, from_pin, to_pin in arcs_spec:
         inst = insts[inst_name]
+        info = r.libinfo[inst.cell]
         out_net = inst.conns[to_pin]
         if out_net not in spef_nets:
             raise PathCheckError("SPEF", spef, "loads", f"net {out_net} has no D_NET")
         sn = spef_nets[out_net]
         port_load = r.sdc_values.output_load_pf if out_net == r.design.endpoint else 0.0
+        own = {p: v for (i, p), v in side.items() if i == inst_name}
         for d in parse_dcalc(_section(sta_out, f"dcalc {inst_name} {from_pin} {to_pin}")):
             caps = receivers(out_net, d["out_edge"])
             pins_pf = sum(caps.values()) + port_load
             driver = f"{inst_name}:{to_pin}"
+            sense = "positive_unate" if d["in_edge"] == d["out_edge"] else "negative_unate"
+            states = sensitising_states(info, d["from_pin"], d["to_pin"], sense)
             r.report.arcs.append(ArcCheck(
                 inst=inst_name, cell=inst.cell, from_pin=d["from_pin"], to_pin=d["to_pin"],
                 in_edge=d["in_edge"], out_edge=d["out_edge"], input_slew_ns=d["input_slew"],
@@ -314,27 +306,44 @@ def _arc_checks(r: _Run, sta_out: str, arcs_spec, insts: dict[str, VInst], spef:
                 sta_total_pf=d["c1"] + d["c2"], sta_ceff_pf=d["ceff"],
                 sta_rpi_ohm=d["rpi"] * 1e3, sta_delay_ns=d["delay"], sta_slew_ns=d["slew"],
                 net=out_net, rc_load=load_network(sn, driver, caps, port_load),
-                lumped_load=load_network(sn, driver, caps, port_load, lumped=True)))
+                lumped_load=load_network(sn, driver, caps, port_load, lumped=True),
+                timing_sense=sense, states=[{"side": s} for s in states],
+                on_path=own in states, own_state=own))
     if not r.report.arcs:
         raise PathCheckError("OpenSTA", r.sta_script, "report_dcalc", "no arcs reported")
 
 
-def _simulate_arc_checks(r: _Run, side, cells_sp: Path, sub_ports) -> None:
-    """ngspice on each arc with its RC network (gated) and lumped (recorded)."""
+def _run_states(arcs: list[ArcCheck], loads: list[list[str]], deck_dir: Path, models: Path,
+                cells_sp: Path, ports, libinfo, th: Thresholds, corner: str
+                ) -> list[list[tuple[float, float]]]:
+    """ngspice on every sensitising state of every arc (arc k loaded by loads[k]):
+    per arc, (delay ns, slew ns) per state, in the order of arc.states."""
+    jobs = [(a, s["side"], load) for a, load in zip(arcs, loads) for s in a.states]
+    res = iter(simulate_arcs(jobs, deck_dir, models, cells_sp, ports, libinfo, th, corner))
+    return [[next(res) for _ in a.states] for a in arcs]
+
+
+def _simulate_arc_checks(r: _Run, cells_sp: Path, sub_ports) -> None:
+    """ngspice on each arc in every sensitising state with its RC network (the maximum
+    over the states gated; the design's own state recorded) and lumped (recorded)."""
     rep, tm, spice_dir = r.report, r.report.timings_s, r.run_dir / "spice"
-    args = (r.models, cells_sp, sub_ports, r.libinfo, side, r.th, r.corner)
+    args = (r.models, cells_sp, sub_ports, r.libinfo, r.th, r.corner)
     t0 = time.monotonic()
-    res = simulate_arcs(rep.arcs, [a.rc_load for a in rep.arcs], spice_dir / "arcs_rc", *args)
-    for a, (d, sl) in zip(rep.arcs, res):
-        a.spice_delay_ns, a.spice_slew_ns = d, sl
+    rc = _run_states(rep.arcs, [a.rc_load for a in rep.arcs], spice_dir / "arcs_rc", *args)
     tm["spice_arcs"] = time.monotonic() - t0
     t0 = time.monotonic()
-    res = simulate_arcs(rep.arcs, [a.lumped_load for a in rep.arcs],
-                        spice_dir / "arcs_lumped", *args)
-    for a, (d, sl) in zip(rep.arcs, res):
-        a.spice_delay_lumped_ns, a.spice_slew_lumped_ns = d, sl
+    lumped = _run_states(rep.arcs, [a.lumped_load for a in rep.arcs],
+                         spice_dir / "arcs_lumped", *args)
     tm["spice_arcs_lumped"] = time.monotonic() - t0
-    for a in rep.arcs:
+    for a, per_rc, per_l in zip(rep.arcs, rc, lumped):
+        for s, (d, sl), (dl, sll) in zip(a.states, per_rc, per_l):
+            s.update(delay_ns=d, slew_ns=sl, delay_lumped_ns=dl, slew_lumped_ns=sll)
+            if a.on_path and s["side"] == a.own_state:
+                a.own_delay_ns, a.own_slew_ns = d, sl
+        a.spice_delay_ns = max(d for d, _ in per_rc)
+        a.spice_slew_ns = max(sl for _, sl in per_rc)
+        a.spice_delay_lumped_ns = max(d for d, _ in per_l)
+        a.spice_slew_lumped_ns = max(sl for _, sl in per_l)
         a.delay_gate = gates.point(a.sta_delay_ns, a.spice_delay_ns,
                                    f"{r.corner} dcalc delay {a.where}")
         a.slew_gate = gates.point(a.sta_slew_ns, a.spice_slew_ns,
@@ -342,8 +351,10 @@ def _simulate_arc_checks(r: _Run, side, cells_sp: Path, sub_ports) -> None:
         rep.gates += [a.delay_gate, a.slew_gate]
 
 
-def _worst_path(r: _Run, sta_out: str, wps_dir: Path) -> None:
-    """The worst path: write_path_spice's deck, its quirks fixed, in ngspice."""
+def _worst_path(r: _Run, sta_out: str, wps_dir: Path, insts: dict[str, VInst],
+                side: dict[tuple[str, str], int]) -> None:
+    """The worst path: write_path_spice's deck, its side levels checked against the
+    reported senses (and corrected to the design's), its quirks fixed, in ngspice."""
     d = r.design
     arrival, pins = parse_path_text(_section(sta_out, "checks_text"))
     if not pins or pins[0][0] != d.startpoint or pins[-1][0] != d.endpoint:
@@ -356,47 +367,71 @@ def _worst_path(r: _Run, sta_out: str, wps_dir: Path) -> None:
     if len(decks) != 1:
         raise PathCheckError("OpenSTA", r.sta_script, "write_path_spice",
                              f"expected one deck in {wps_dir}, found {len(decks)}")
-    fixed = fix_path_deck(decks[0], wps_dir / "path_fixed.sp", temp_c=r.th.temp_c,
-                          startpoint=d.startpoint, endpoint=d.endpoint,
-                          start_edge=pins[0][1], end_edge=pins[-1][1],
-                          endpoint_load_pf=r.sdc_values.output_load_pf, th=r.th)
-    point = f"{r.corner}: worst path {d.startpoint}->{d.endpoint}"
-    t0 = time.monotonic()
-    out = run_ngspice(fixed, point=point)
-    r.report.timings_s["spice_path"] = time.monotonic() - t0
-    arrival_s, end_slew_s = path_measures(out, fixed, point)
     p = PathArrival(startpoint=d.startpoint, endpoint=d.endpoint,
                     start_edge=pins[0][1], end_edge=pins[-1][1],
                     pins=[f"{n}{'^' if e == 'rise' else 'v'}" for n, e in pins],
                     sta_arrival_ns=arrival - r.sdc_values.input_delay_ns,
-                    spice_arrival_ns=arrival_s / 1e-9,
-                    spice_end_slew_ns=end_slew_s / 1e-9 / r.th.derate,
-                    sta_end_slew_ns=end_slew, deck=str(fixed))
+                    sta_end_slew_ns=end_slew)
+    r.report.path = p
+    text, p.stages, p.corrections, wrong = check_deck_sides(
+        decks[0].read_text(), dict(pins), {i.name: i.cell for i in insts.values()},
+        r.libinfo, side, r.th.vdd_v)
+    r.report.gates.append(gates.zero_count(
+        len(wrong), "wps_side_levels", f"{r.corner}: write_path_spice side levels "
+        f"({len(p.corrections)} corrected){': ' + '; '.join(wrong) if wrong else ''}"))
+    point = f"{r.corner}: worst path {d.startpoint}->{d.endpoint}"
+    if not wrong:   # a deck that moves an arc the wrong way is not simulated
+        checked = wps_dir / "path_sides.sp"
+        checked.write_text(text)
+        fixed = fix_path_deck(checked, wps_dir / "path_fixed.sp", temp_c=r.th.temp_c,
+                              startpoint=d.startpoint, endpoint=d.endpoint,
+                              start_edge=pins[0][1], end_edge=pins[-1][1],
+                              endpoint_load_pf=r.sdc_values.output_load_pf, th=r.th)
+        t0 = time.monotonic()
+        out = run_ngspice(fixed, point=point)
+        r.report.timings_s["spice_path"] = time.monotonic() - t0
+        arrival_s, end_slew_s = path_measures(out, fixed, point)
+        p.spice_arrival_ns, p.deck = arrival_s / 1e-9, str(fixed)
+        p.spice_end_slew_ns = end_slew_s / 1e-9 / r.th.derate
     p.gate = gates.path(p.sta_arrival_ns, p.spice_arrival_ns,
                         f"{r.corner} path {d.startpoint}->{d.endpoint} arrival")
-    r.report.path = p
     r.report.gates.append(p.gate)
 
 
-def _sdf_round_trip(r: _Run, sdf: Path, routed_v: Path) -> None:
-    """3. The SDF read back in a fresh OpenSTA session: no warning, nothing unannotated."""
-    if not sdf.exists():
-        raise PathCheckError("OpenSTA", r.sta_script, "write_sdf", f"{sdf} was not written")
-    rep = r.report
+def _sdf_round_trip(r: _Run, sdc: Path, spef: Path, routed_v: Path) -> None:
+    """3. The project's SDF (OpenSTA's, both senses kept: wacor.signoff.sdf) read back in
+    a fresh OpenSTA session: no warning, nothing unannotated, every edge's delays as
+    OpenSTA computed them before writing. OpenSTA's own SDF is read back too
+    (recorded: the senses it loses)."""
+    rep, top = r.report, r.design.top
+    sdf = r.run_dir / "sta" / f"{top}.sdf"
     t0 = time.monotonic()
-    rep.sdf_warning_lines, rep.sdf_unannotated = read_back_sdf(
-        sdf, r.liberty, routed_v, r.design.top, r.run_dir / "sdf")
-    rep.timings_s["sdf_readback"] = time.monotonic() - t0
+    try:
+        raw, before, rep.sdf_edge_qualified = sdf_mod.write_project_sdf(
+            r.liberty, routed_v, top, sdf, r.run_dir / "sdf_write", spef, sdc)
+    except sdf_mod.SdfError as exc:
+        raise PathCheckError("OpenSTA", STA_DIR / "path_sdf_write.tcl", "write_sdf",
+                             str(exc)) from None
+    rep.sdf_file, rep.sdf_opensta_file = str(sdf), str(raw)
+    rep.sdf_warning_lines, rep.sdf_unannotated, rep.sdf_arcs_compared, rep.sdf_mismatch_lines = \
+        sdf_mod.round_trip(sdf, before, r.liberty, routed_v, top, r.run_dir / "sdf")
+    rep.sdf_opensta_mismatch_lines = sdf_mod.round_trip(raw, before, r.liberty, routed_v, top,
+                                                        r.run_dir / "sdf_opensta")[3]
+    rep.timings_s["sdf"] = time.monotonic() - t0
     rep.gates.append(gates.zero_count(len(rep.sdf_warning_lines), "sdf_warnings",
                                       f"{r.corner}: read_sdf {sdf.name}"))
     rep.gates.append(gates.zero_count(rep.sdf_unannotated, "sdf_unannotated",
                                       f"{r.corner}: arcs read_sdf left unannotated"))
+    rep.gates.append(gates.zero_count(
+        len(rep.sdf_mismatch_lines), "sdf_arc_mismatch",
+        f"{r.corner}: {sdf.name} read back, {rep.sdf_arcs_compared} edges (per sense) against "
+        f"OpenSTA's delays before write_sdf"))
 
 
 def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | str,
                netlists: Path | str | Sequence[Path | str], rc_rules: Path | str,
                corner: str, spec: "Spec | None" = None, *,
-               design: PathDesign = PathDesign(), flow: FlowParams = FlowParams(),
+               design: PathDesign | None = None, flow: FlowParams | None = None,
                platform: Path | None = None) -> PathReport:
     """The placed-and-routed path check for one corner (see the module doc).
 
@@ -405,7 +440,8 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     file holding a `.lib ... <corner>` line); netlists: the cell netlist file(s) or a
     folder of them; rc_rules: the OpenRCX rules the spec pairs with the corner
     (spec.rc_rules(corner)); spec: the wacor.signoff.sdc.Spec the SDC is written from
-    (None loads spec/signoff.toml).
+    (None loads spec/signoff.toml); design: None = chosen from the Liberty's cells
+    (pathrecords.choose_design: path8 when it holds all six cells, else path6).
     Writes run_dir/report.json; returns the PathReport (gate misses do not raise).
     The report names what a sign-off timing run of the routed design needs
     (`top`, `routed_verilog`, `spef`, `case_analysis`; see wacor.signoff.timing).
@@ -413,6 +449,7 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     t_all = time.monotonic()
     r, files = _prepare(run_dir, liberty, models_include, netlists, rc_rules, corner, spec,
                         design, flow, platform)
+    design = r.design
     sdc, spef, routed_v = _place_and_route(r)
     # netlists for ngspice and write_path_spice
     spice_dir = r.run_dir / "spice"
@@ -423,54 +460,30 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
                           f"cores\n.include \"{r.models}\"\n.include \"{cells_core}\"\n")
     ports, insts = read_verilog_netlist(routed_v)
     arcs_spec = path_arcs(ports, insts, r.libinfo, design)
-    sta_out, wps_dir, sdf = _run_sta(r, sdc, spef, routed_v, arcs_spec, cells_wps, wps_models)
+    sta_out, wps_dir = _run_sta(r, sdc, spef, routed_v, arcs_spec, cells_wps, wps_models)
     side = _side_values(r, arcs_spec, insts)
-    _arc_checks(r, sta_out, arcs_spec, insts, spef)
+    _arc_checks(r, sta_out, arcs_spec, insts, spef, side)
     r.report.side_values = {f"{i}/{p}": v for (i, p), v in sorted(side.items())}
-    _simulate_arc_checks(r, side, cells_sp, sub_ports)
-    _worst_path(r, sta_out, wps_dir)
-    _sdf_round_trip(r, sdf, routed_v)
+    _simulate_arc_checks(r, cells_sp, sub_ports)
+    _worst_path(r, sta_out, wps_dir, insts, side)
+    _sdf_round_trip(r, sdc, spef, routed_v)
     r.report.timings_s["total"] = time.monotonic() - t_all
     (r.run_dir / "report.json").write_text(json.dumps(r.report.to_json(), indent=1))
     return r.report
 
 
-def read_back_sdf(sdf: Path, liberty: Path, verilog: Path, top: str, out_dir: Path
-                  ) -> tuple[list[str], int]:
-    """A fresh OpenSTA session reads the SDF: (Warning/Error lines, unannotated arcs)."""
-    out_dir.mkdir(parents=True, exist_ok=True)
-    script = STA_DIR / "path_sdf_read.tcl"
-    params = {"liberty": str(Path(liberty).resolve()), "verilog": str(Path(verilog).resolve()),
-              "top": top, "sdf": str(Path(sdf).resolve())}
-    try:
-        out = run_script(script, params, out_dir).output
-        lines: list[str] = []
-    except StaError as exc:
-        # Warning/Error lines are what this step counts: they become a gate, not an
-        # exception; the log holds the rest
-        lines = [ln.strip() for ln in exc.lines] or [str(exc)]
-        out = (out_dir / "sta.log").read_text() if (out_dir / "sta.log").exists() else ""
-    if "WACOR_DONE" not in out:
-        # read_sdf stopped the script: nothing was annotated
-        return lines or [f"script did not finish (log {out_dir / 'sta.log'})"], -1
-    summ = _section(out, "annotated")
-    m = re.findall(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", summ, re.M)
-    if not m:
-        raise PathCheckError("OpenSTA", script, "report_annotated_delay", "summary not understood")
-    total, annotated, not_annotated = (int(x) for x in m[-1])
-    return lines, not_annotated
-
-
-def rerun_arcs(report: PathReport, loads: list[list[str]], deck_dir: Path,
-               design: PathDesign = PathDesign()) -> list[tuple[float, float]]:
+def rerun_arcs(report: PathReport, loads: list[list[str]], deck_dir: Path
+               ) -> list[tuple[float, float]]:
     """Simulate the report's arcs again with other loads (ngspice lines on node `out`),
-    the same models, netlists, input slews and side inputs: (delay ns, slew ns) per arc.
-    For planted faults and what-ifs; the check itself uses check_path."""
-    header, libinfo = read_liberty_cells(Path(report.liberty), design.cells)
+    the same models, netlists, input slews and sensitising states: per arc, (delay ns,
+    slew ns), each the maximum over its states. For planted faults and what-ifs; the
+    check itself uses check_path."""
+    cells = sorted({a.cell for a in report.arcs})
+    header, libinfo = read_liberty_cells(Path(report.liberty), cells)
     th = Thresholds.from_header(header)
     cells_sp = Path(report.run_dir) / "spice" / "cells.sp"
     subs = read_subckts([cells_sp])
-    ports = {c: subs[c][0].split()[2:] for c in design.cells}
-    side = {tuple(k.split("/", 1)): v for k, v in report.side_values.items()}
-    return simulate_arcs(report.arcs, loads, Path(deck_dir), Path(report.models), cells_sp,
-                         ports, libinfo, side, th, report.corner)
+    ports = {c: subs[c][0].split()[2:] for c in cells}
+    res = _run_states(report.arcs, loads, Path(deck_dir), Path(report.models), cells_sp,
+                      ports, libinfo, th, report.corner)
+    return [(max(d for d, _ in per), max(s for _, s in per)) for per in res]

@@ -3,8 +3,9 @@ renamed copies write_path_spice needs), the Liberty pins, the routed Verilog, an
 SPEF, turned into each arc's RC load network."""
 from __future__ import annotations
 
+import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 from wacor.liberty.kitlib import LibHeader, read_kit_library
@@ -138,13 +139,58 @@ def write_cell_netlists(files: Sequence[Path], cells: Sequence[str], out_dir: Pa
 class LibCellInfo:
     pins: dict[str, dict[str, str]]      # pin -> attrs (direction, function, caps)
     pg_pins: dict[str, str]              # pin -> pg_type
+    # timing groups: (related_pin, pin, timing_sense, when)
+    groups: list[tuple[str, str, str, str]] = field(default_factory=list)
+
+    def inputs(self) -> list[str]:
+        return [p for p, a in self.pins.items() if a.get("direction") == "input"]
 
 
 def read_liberty_cells(liberty: Path, cells: Sequence[str]) -> tuple[LibHeader, dict[str, LibCellInfo]]:
     lib = read_kit_library(liberty, list(cells))
     info = {c: LibCellInfo(pins={n: dict(p.attrs) for n, p in lib.cells[c].pins.items()},
-                           pg_pins=dict(lib.cells[c].pg_pins)) for c in cells}
+                           pg_pins=dict(lib.cells[c].pg_pins),
+                           groups=[(t.related_pin, t.pin, t.timing_sense, t.when)
+                                   for t in lib.cells[c].timings])
+            for c in cells}
     return lib.header, info
+
+
+def sense_of(function: str, from_pin: str, side: dict[str, int]) -> str:
+    """How `function` follows from_pin with the other inputs at `side`: positive_unate
+    (output follows it), negative_unate (inverts it), or "" (not sensitised)."""
+    f0 = _lib_eval(function, {**side, from_pin: 0})
+    f1 = _lib_eval(function, {**side, from_pin: 1})
+    return {(0, 1): "positive_unate", (1, 0): "negative_unate"}.get((f0, f1), "")
+
+
+def sensitising_states(info: LibCellInfo, from_pin: str, to_pin: str,
+                       timing_sense: str) -> list[dict[str, int]]:
+    """THE ARC RULE, this check's own reading: every assignment of the cell's other
+    inputs under which from_pin moves to_pin in `timing_sense` (and under which the
+    group's `when`, if any, holds at both from_pin levels). The group must be one the
+    Liberty lists; no state is a named error."""
+    whens = [w for r, p, s, w in info.groups if (r, p, s) == (from_pin, to_pin, timing_sense)]
+    if not whens:
+        raise PathCheckError("liberty", "-", "timing groups",
+                             f"no {timing_sense} group {from_pin}->{to_pin} in the Liberty")
+    func = info.pins[to_pin].get("function", "")
+    if not func:
+        raise PathCheckError("liberty", "-", "timing groups", f"pin {to_pin} has no function")
+    others = [p for p in info.inputs() if p != from_pin]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if sense_of(func, from_pin, side) != timing_sense:
+            continue
+        if any(w and not all(_lib_eval(w, {**side, from_pin: v}) for v in (0, 1))
+               for w in whens):
+            continue
+        states.append(side)
+    if not states:
+        raise PathCheckError("liberty", "-", "timing groups", f"{timing_sense} group "
+                             f"{from_pin}->{to_pin}: no side state sensitises it ({func})")
+    return states
 
 
 def pin_cap_pf(info: LibCellInfo, pin: str, edge: str, header: LibHeader) -> float:
@@ -289,6 +335,52 @@ def read_verilog_netlist(path: Path) -> tuple[dict[str, str], dict[str, VInst]]:
         conns = {a: b.strip() for a, b in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", m.group(3))}
         insts[m.group(2)] = VInst(m.group(2), m.group(1), conns)
     return ports, insts
+
+
+# ------------------------------------------------------------------ OpenSTA's reports
+def section(text: str, name: str) -> str:
+    m = re.search(r"^WACOR_BEGIN " + re.escape(name) + r"\s*$(.*?)^WACOR_END\b", text,
+                  re.M | re.S)
+    if not m:
+        raise ValueError(f"section {name!r} not in tool output")
+    return m.group(1)
+
+
+_DCALC_HEAD = re.compile(r"^(\w+) ([\^v]) -> (\w+) ([\^v])\s*$", re.M)
+
+
+def parse_dcalc(text: str) -> list[dict]:
+    """report_dcalc output -> one dict per (input edge -> output edge) block."""
+    heads = list(_DCALC_HEAD.finditer(text))
+    out = []
+    for i, h in enumerate(heads):
+        block = text[h.end(): heads[i + 1].start() if i + 1 < len(heads) else len(text)]
+        pi = re.search(r"Pi model C2=([-\d.eE+]+) Rpi=([-\d.eE+]+) C1=([-\d.eE+]+), Ceff=([-\d.eE+]+)",
+                       block)
+        slews = re.findall(r"input_net_transition = ([-\d.eE+]+)", block)
+        delay = re.search(r"^Delay = ([-\d.eE+]+)", block, re.M)
+        slew = re.search(r"^Slew = ([-\d.eE+]+)", block, re.M)
+        if not (pi and slews and delay and slew):
+            raise ValueError(f"report_dcalc block {h.group(0)!r} not understood")
+        edge = {"^": "rise", "v": "fall"}
+        out.append(dict(from_pin=h.group(1), in_edge=edge[h.group(2)], to_pin=h.group(3),
+                        out_edge=edge[h.group(4)], c2=float(pi.group(1)), rpi=float(pi.group(2)),
+                        c1=float(pi.group(3)), ceff=float(pi.group(4)), input_slew=float(slews[0]),
+                        delay=float(delay.group(1)), slew=float(slew.group(1))))
+    return out
+
+
+def parse_path_text(text: str) -> tuple[float, list[tuple[str, str]]]:
+    """report_checks text: the data arrival time and the (pin, edge) column."""
+    m = re.search(r"^\s*([-\d.]+)\s+data arrival time", text, re.M)
+    if not m:
+        raise ValueError("no data arrival time in report_checks")
+    pins = []
+    for line in text[:m.start()].splitlines():
+        pm = re.search(r"([\^v]) (\S+) \((?!ideal)", line)
+        if pm and "external delay" not in line:
+            pins.append((pm.group(2), {"^": "rise", "v": "fall"}[pm.group(1)]))
+    return float(m.group(1)), pins
 
 
 def _lib_eval(function: str, values: dict[str, int]) -> int:

@@ -41,7 +41,12 @@ class SdcValues:
 
 @dataclass(frozen=True)
 class PathDesign:
-    """The design to place and route and the ports that carry the path."""
+    """The design to place and route and the ports that carry the path.
+
+    case_values: every side-input port and the level set_case_analysis holds it at
+    (so each arc's side state, and for xor2 / mux2 S its sense, is chosen here);
+    seed_places: (inst, x_um, y_um) where each cell starts before detailed placement
+    (FlowParams.seed_places, when given, overrides them)."""
     verilog: Path = DESIGNS_DIR / "path6.v"
     top: str = "path6"
     startpoint: str = "din"
@@ -50,15 +55,58 @@ class PathDesign:
     cells: tuple[str, ...] = ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8")
     power: str = "VPWR"
     ground: str = "VGND"
+    seed_places: tuple = (("u1", 15, 40), ("u2", 30, 60), ("u3", 45, 40),
+                          ("u4", 60, 60), ("u5", 75, 40), ("u6", 85, 60))
+
+
+PATH6 = PathDesign()
+
+# The eight-stage path through every cell of the hd scope (designs/path8.v). Side
+# levels: for each multi-state arc, the sensitising state that is the latest one at
+# the path's own points, measured with this check's state runs (PathReport.arcs[*].
+# states; six-cell job, seed 1, tt and the four ep corners: the same ranking at each;
+# ps at tt below). The worst path is din fall -> dout rise at every corner.
+#   a21oi_1 B1: A1=1 A2=0 latest for both edges (B1 fall -> Y rise: 158.9 against
+#     138.2 (A1=0 A2=1) and 107.6 (A1=A2=0));
+#   o22ai_1 A1 (A2=0): B1=1 B2=0 latest for A1 rise -> Y fall, the worst path's edge
+#     (114.3 against 105.3 and 100.3); for A1 fall -> Y rise B1=B2=1 is 5 % later
+#     (200.2 against 189.9): no one state is the latest for both edges;
+#   mux2_1 A0 (S=0): A1=1 latest (A0 fall: 306.9 against 278.5; rise within 0.4 %).
+# Single-state groups: nand3_1 A (B=C=1), mux2_1 S positive_unate (A0=0, A1=1),
+# xor2_1 A positive_unate (B=0), xor2_1 B negative_unate (A=1).
+PATH8 = PathDesign(
+    verilog=DESIGNS_DIR / "path8.v", top="path8",
+    case_values=(("c_u1_b", 1), ("c_u1_c", 1), ("c_u3_a1", 1), ("c_u3_a2", 0),
+                 ("c_u4_a2", 0), ("c_u4_b1", 1), ("c_u4_b2", 0), ("c_u5_a1", 1),
+                 ("c_u5_s", 0), ("c_u6_a0", 0), ("c_u6_a1", 1), ("c_u7_b", 0),
+                 ("c_u8_a", 1)),
+    cells=tuple(f"sky130_fd_sc_hd__{c}" for c in
+                ("nand3_1", "inv_8", "a21oi_1", "o22ai_1", "mux2_1", "xor2_1")),
+    seed_places=(("u1", 12, 40), ("u2", 23, 60), ("u3", 34, 40), ("u4", 45, 60),
+                 ("u5", 56, 40), ("u6", 67, 60), ("u7", 78, 40), ("u8", 88, 60)))
+
+DESIGNS = (PATH8, PATH6)     # the first whose cells the Liberty holds all of is used
+
+
+def choose_design(cells: set[str] | frozenset[str], where: Path | str = "-") -> PathDesign:
+    """The path design for a library holding `cells`: PATH8 when it holds all of
+    PATH8's cells, else PATH6 (older jobs: nand3_1 + inv_8); neither: a named error."""
+    for d in DESIGNS:
+        if set(d.cells) <= set(cells):
+            return d
+    raise PathCheckError("inputs", where, "path design",
+                         "the Liberty holds the cells of no path design: "
+                         + "; ".join(f"{d.top} needs {sorted(set(d.cells) - set(cells))}"
+                                     for d in DESIGNS))
 
 
 @dataclass(frozen=True)
 class FlowParams:
     """Floorplan and routing choices (OpenROAD). Coordinates in um.
 
-    The cells start spread along the die (seed_places) and detailed_placement
-    legalises them, so each path net carries some tens of um of wire; the path's
-    ports sit on opposite die edges.
+    The cells start spread along the die (seed_places: None = the design's own) and
+    detailed_placement legalises them, so each path net carries some tens of um of
+    wire; the path's ports sit on opposite die edges.
     """
     die_um: float = 100.0
     core_margin_um: float = 5.0
@@ -68,8 +116,7 @@ class FlowParams:
     min_layer: str = "met1"
     max_layer: str = "met4"
     fixed_pins: tuple = (("din", "met3", 0.0, 50.0), ("dout", "met3", 100.0, 50.0))
-    seed_places: tuple = (("u1", 15, 40), ("u2", 30, 60), ("u3", 45, 40),
-                          ("u4", 60, 60), ("u5", 75, 40), ("u6", 85, 60))
+    seed_places: tuple | None = None
     fill_cells: tuple[str, ...] = ()
     threads: int = 2
     site_w_um: float = 0.46   # unithd
@@ -98,9 +145,18 @@ class ArcCheck:
     net: str = ""                # the output net
     rc_load: list[str] = field(default_factory=list)      # ngspice lines: SPEF network
     lumped_load: list[str] = field(default_factory=list)  # ngspice lines: one C
-    spice_delay_ns: float = math.nan     # gated: the SPEF RC network load
+    # The arc's timing group (THE ARC RULE): its sense, its sensitising side states
+    # (from the Liberty function), each simulated; the gated spice value of each table
+    # is the MAXIMUM over the states (as the Liberty's tables are).
+    timing_sense: str = ""
+    states: list[dict] = field(default_factory=list)   # {"side": {pin: 0/1}, delay_ns, slew_ns, ...}
+    on_path: bool = False        # the design's own side levels sensitise this group
+    own_state: dict[str, int] = field(default_factory=dict)   # those levels
+    own_delay_ns: float = math.nan       # recorded: ngspice in the design's own state
+    own_slew_ns: float = math.nan
+    spice_delay_ns: float = math.nan     # gated: the SPEF RC network load, max over states
     spice_slew_ns: float = math.nan
-    spice_delay_lumped_ns: float = math.nan   # recorded: the lumped total C
+    spice_delay_lumped_ns: float = math.nan   # recorded: the lumped total C (max over states)
     spice_slew_lumped_ns: float = math.nan
     delay_gate: GateResult | None = None
     slew_gate: GateResult | None = None
@@ -114,6 +170,15 @@ class ArcCheck:
     @property
     def delay_err(self) -> float:
         return gates.relative_error(self.sta_delay_ns, self.spice_delay_ns)
+
+    @property
+    def own_vs_max_delay(self) -> float:
+        """The design's own state against the latest state: own / max - 1 (<= 0)."""
+        return gates.relative_error(self.own_delay_ns, self.spice_delay_ns)
+
+    @property
+    def own_vs_max_slew(self) -> float:
+        return gates.relative_error(self.own_slew_ns, self.spice_slew_ns)
 
     @property
     def slew_err(self) -> float:
@@ -132,6 +197,10 @@ class PathArrival:
     spice_end_slew_ns: float = math.nan
     sta_end_slew_ns: float = math.nan
     deck: str = ""
+    # each stage of OpenSTA's deck: its side levels checked against the reported sense
+    # (pathspice.check_deck_sides): {inst, arc, sense, deck, case, corrected, ok}
+    stages: list[dict] = field(default_factory=list)
+    corrections: list[str] = field(default_factory=list)   # side levels rewritten
     gate: GateResult | None = None
 
     @property
@@ -153,6 +222,14 @@ class PathReport(gates.GatedReport):
     sta_warning_lines: list[str] = field(default_factory=list)
     sdf_warning_lines: list[str] = field(default_factory=list)
     sdf_unannotated: int = -1
+    # the SDF round trip (wacor.signoff.sdf): every cell arc and sense read back
+    # against OpenSTA's own values before write_sdf
+    sdf_file: str = ""                # the project's SDF (edge-qualified IOPATHs)
+    sdf_opensta_file: str = ""        # OpenSTA's own write_sdf output
+    sdf_edge_qualified: list[str] = field(default_factory=list)  # IOPATH pairs rewritten
+    sdf_arcs_compared: int = 0
+    sdf_mismatch_lines: list[str] = field(default_factory=list)        # gated
+    sdf_opensta_mismatch_lines: list[str] = field(default_factory=list)  # recorded
     openroad_warning_lines: list[str] = field(default_factory=list)   # gated (not allowed)
     openroad_allowed_lines: list[str] = field(default_factory=list)   # OPENROAD_ALLOWED_WARNINGS
     # what a sign-off timing run (wacor.signoff.timing.signoff_timing) of the routed design needs
@@ -175,30 +252,46 @@ class PathReport(gates.GatedReport):
             a["where"] = rec.where
             a["delay_err"] = rec.delay_err
             a["slew_err"] = rec.slew_err
+            a["own_vs_max_delay"] = rec.own_vs_max_delay
+            a["own_vs_max_slew"] = rec.own_vs_max_slew
         if self.path is not None:
             d["path"]["err"] = self.path.err
         return finite_json(d)
 
     def summary(self) -> str:
-        lines = [f"path check, corner {self.corner}: {'ok' if self.ok else 'MISS'}"]
+        lines = [f"path check ({self.top}), corner {self.corner}: {'ok' if self.ok else 'MISS'}"]
         for a in self.arcs:
+            own = (f"  own state {_levels(a.own_state)}: delay {a.own_vs_max_delay * 100:+.2f} %"
+                   f" slew {a.own_vs_max_slew * 100:+.2f} % vs max" if a.on_path else
+                   "  (group off the design's side levels)")
             lines.append(
-                f"  {a.where:28s} load {a.load_pf * 1e3:7.3f} fF  delay sta {a.sta_delay_ns * 1e3:8.3f}"
-                f" spice {a.spice_delay_ns * 1e3:8.3f} ps ({a.delay_err * 100:+6.2f} %)"
-                f"  slew sta {a.sta_slew_ns * 1e3:8.3f} spice {a.spice_slew_ns * 1e3:8.3f} ps"
-                f" ({a.slew_err * 100:+6.2f} %)  [lumped C: delay "
-                f"{gates.relative_error(a.sta_delay_ns, a.spice_delay_lumped_ns) * 100:+.2f} %]")
+                f"  {a.where:30s} {len(a.states)} state(s) load {a.load_pf * 1e3:7.3f} fF  delay sta "
+                f"{a.sta_delay_ns * 1e3:8.3f} spice {a.spice_delay_ns * 1e3:8.3f} ps "
+                f"({a.delay_err * 100:+6.2f} %)  slew sta {a.sta_slew_ns * 1e3:8.3f} spice "
+                f"{a.spice_slew_ns * 1e3:8.3f} ps ({a.slew_err * 100:+6.2f} %)  [lumped C: delay "
+                f"{gates.relative_error(a.sta_delay_ns, a.spice_delay_lumped_ns) * 100:+.2f} %]"
+                + own)
         if self.path:
             p = self.path
             e = {"rise": "^", "fall": "v"}
             lines.append(f"  path {p.startpoint}{e[p.start_edge]}->{p.endpoint}{e[p.end_edge]}: "
                          f"sta {p.sta_arrival_ns * 1e3:.3f} ps spice {p.spice_arrival_ns * 1e3:.3f} ps"
-                         f" ({p.err * 100:+.2f} %)")
+                         f" ({p.err * 100:+.2f} %); deck side levels: "
+                         f"{sum(s['ok'] for s in p.stages)}/{len(p.stages)} stages ok, "
+                         f"{len(p.corrections)} corrected")
+            lines += [f"    corrected: {c}" for c in p.corrections]
         lines.append(f"  SDF read-back: {len(self.sdf_warning_lines)} warning/error lines, "
-                     f"{self.sdf_unannotated} unannotated arcs")
+                     f"{self.sdf_unannotated} unannotated arcs, {len(self.sdf_mismatch_lines)} of "
+                     f"{self.sdf_arcs_compared} edges off their delays ({len(self.sdf_edge_qualified)}"
+                     f" IOPATH pairs edge-qualified; OpenSTA's own SDF: "
+                     f"{len(self.sdf_opensta_mismatch_lines)} edges off)")
         lines.append(f"  OpenROAD: {len(self.openroad_warning_lines)} warning line(s) outside the "
                      f"allow-list, {len(self.openroad_allowed_lines)} allowed (tech LEF)")
         lines.append("  timings: " + ", ".join(f"{k} {v:.2f} s" for k, v in self.timings_s.items()))
         for g in self.misses:
             lines.append(f"  {g}")
         return "\n".join(lines)
+
+
+def _levels(side: dict[str, int]) -> str:
+    return ",".join(f"{p}={v}" for p, v in sorted(side.items())) or "none"

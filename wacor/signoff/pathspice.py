@@ -11,7 +11,7 @@ from pathlib import Path
 from wacor.liberty.kitlib import LibHeader
 from wacor.core.spice import SpiceError, render, run_ngspice
 from concurrent.futures import ThreadPoolExecutor
-from wacor.signoff.pathfiles import LibCellInfo, SHORT_MIN_OHM, _node
+from wacor.signoff.pathfiles import LibCellInfo, SHORT_MIN_OHM, _node, sense_of
 from wacor.signoff.pathrecords import ArcCheck, PathCheckError
 
 
@@ -86,11 +86,12 @@ class Thresholds:
 
 
 def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: Path,
-                  ports: list[str], info: LibCellInfo, side_values: dict[tuple[str, str], int],
+                  ports: list[str], info: LibCellInfo, side: dict[str, int],
                   th: Thresholds, corner: str, later_stops: int = 0) -> str:
-    """The ngspice deck of one arc: its cell, a linear input ramp with the arc's input
-    slew, the load `load` (spice lines hanging on node `out`, the driver pin), and .meas
-    of delay (d) and output slew (s) at the driver pin."""
+    """The ngspice deck of one arc in one side state (`side`: each other input pin's
+    level): its cell, a linear input ramp with the arc's input slew, the load `load`
+    (spice lines hanging on node `out`, the driver pin), and .meas of delay (d) and
+    output slew (s) at the driver pin."""
     nodes = []
     for p in ports:
         pg = info.pg_pins.get(p)
@@ -103,7 +104,10 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
         elif p == a.to_pin:
             nodes.append("out")
         elif info.pins.get(p, {}).get("direction") == "input":
-            nodes.append("wacor_vdd" if side_values[(a.inst, p)] else "wacor_vss")
+            if p not in side:
+                raise PathCheckError("netlist", cells_sp, "arc deck",
+                                     f"{a.where}: no level for side input {p}")
+            nodes.append("wacor_vdd" if side[p] else "wacor_vss")
         elif info.pins.get(p, {}).get("direction") == "output":
             nodes.append(f"open_{_node(p)}")
         else:
@@ -124,7 +128,8 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
     return render(DECKS_DIR / "path_arcs.sp", corner=corner, models=Path(models).resolve(),
                   cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
                   vdd_v=th.vdd_v, arc_index=i,
-                  arc_comment=(f"{a.where}, input slew {a.input_slew_ns:.6g} ns, net {a.net} "
+                  arc_comment=(f"{a.where}, side {_levels(side)}, "
+                               f"input slew {a.input_slew_ns:.6g} ns, net {a.net} "
                                f"total {a.load_pf:.6g} pF (pins {a.pin_pf:.6g} + wire "
                                f"{a.wire_pf:.6g})"),
                   v0=v0, v1=v1, t0=t0, t_end=f"{t0 + ramp:.9g}", nodes=" ".join(nodes),
@@ -134,25 +139,28 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
                   out_edge=a.out_edge, s_trig=f"{s_trig:.6g}", s_targ=f"{s_targ:.6g}")
 
 
-def simulate_arcs(arcs: list[ArcCheck], loads: list[list[str]], deck_dir: Path, models: Path,
-                  cells_sp: Path, ports: dict[str, list[str]], libinfo: dict[str, LibCellInfo],
-                  side_values: dict[tuple[str, str], int], th: Thresholds, corner: str,
+def _levels(side: dict[str, int]) -> str:
+    return ",".join(f"{p}={v}" for p, v in sorted(side.items())) or "none"
+
+
+def simulate_arcs(jobs: list[tuple[ArcCheck, dict[str, int], list[str]]], deck_dir: Path,
+                  models: Path, cells_sp: Path, ports: dict[str, list[str]],
+                  libinfo: dict[str, LibCellInfo], th: Thresholds, corner: str,
                   workers: int = 2) -> list[tuple[float, float]]:
-    """One ngspice run per arc (each its own deck and adaptive step), `workers` at a
-    time, arc k loaded by loads[k]; returns (delay ns, slew ns) per arc. A failed or
-    unmeasured run raises SpiceError naming the deck and the arc."""
-    if len(loads) != len(arcs):
-        raise ValueError("one load per arc")
+    """One ngspice run per job (arc, side state, load lines), each its own deck and
+    adaptive step, `workers` at a time; returns (delay ns, slew ns) per job. A failed
+    or unmeasured run raises SpiceError naming the deck and the arc."""
     deck_dir = Path(deck_dir)
     deck_dir.mkdir(parents=True, exist_ok=True)
-    decks = [deck_dir / f"arc{i:02d}_{_node(a.inst)}_{a.from_pin}{a.in_edge}.sp"
-             for i, a in enumerate(arcs)]
+    decks = [deck_dir / (f"arc{i:02d}_{_node(a.inst)}_{a.from_pin}{a.in_edge}_{a.out_edge}_"
+                         f"{_node(_levels(side))}.sp") for i, (a, side, _) in enumerate(jobs)]
 
     def one(k: int) -> tuple[float, float]:
-        a = arcs[k]
-        point = f"{corner}: arc {a.where}, slew {a.input_slew_ns:.4g} ns, load {a.load_pf:.4g} pF"
+        a, side, load = jobs[k]
+        point = (f"{corner}: arc {a.where} side {_levels(side)}, slew {a.input_slew_ns:.4g} ns, "
+                 f"load {a.load_pf:.4g} pF")
         out = run_arc(decks[k], point, lambda later: decks[k].write_text(arc_deck_text(
-            k, a, loads[k], models, cells_sp, ports[a.cell], libinfo[a.cell], side_values,
+            k, a, load, models, cells_sp, ports[a.cell], libinfo[a.cell], side,
             th, corner, later)))
         vals = _measures(out)
         if "d" not in vals or "s" not in vals:
@@ -160,7 +168,7 @@ def simulate_arcs(arcs: list[ArcCheck], loads: list[list[str]], deck_dir: Path, 
         return vals["d"] / 1e-9, vals["s"] / 1e-9 / th.derate
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(one, range(len(arcs))))
+        return list(pool.map(one, range(len(jobs))))
 
 
 _TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
@@ -251,3 +259,83 @@ def fix_path_deck(src: Path, dst: Path, *, temp_c: float, startpoint: str, endpo
     out.append(".end")
     dst.write_text("\n".join(out) + "\n")
     return dst
+
+
+# ------------------------------------------------------------------ the deck's side levels
+# OpenSTA 3.1.0's write_path_spice picks a side input's level from the cell function
+# alone and can hold a non-unate arc's side input at the level that moves the output
+# the wrong way (kit-facts; measured: xor2_1 A->X with B free, deck B=0 for a
+# negative_unate arc). Every stage's side levels are therefore read back from the deck.
+_GATE = re.compile(r"^\* Gate (\S+) (\S+) -> (\S+)\s*$")
+_VSRC = re.compile(r"^(v\S*)\s+(\S+)/(\S+)\s+0\s+(\S+)\s*$", re.I)
+LEVEL_TOL_V = 1e-6      # a side source must sit on a rail (the deck prints 3 decimals)
+
+
+def check_deck_sides(text: str, edges: dict[str, str], cell_of: dict[str, str],
+                     libinfo: dict[str, LibCellInfo], held: dict[tuple[str, str], int],
+                     vdd_v: float) -> tuple[str, list[dict], list[str], list[str]]:
+    """Each stage of a write_path_spice deck: the side inputs' levels (its voltage
+    sources), evaluated with the cell's Liberty function, must give the sense of the arc
+    OpenSTA reports (edges: "inst/pin" -> rise/fall along the path) and must be the
+    design's case-analysis levels (held: (inst, pin) -> level). A level that differs
+    from the design's is rewritten to it when the design's levels give the reported
+    sense. Returns (deck text, one record a stage, corrections, wrong levels: what
+    could not be corrected)."""
+    lines = text.splitlines()
+    stages, corrections, wrong = [], [], []
+    gate = None
+    for k, line in enumerate(lines):
+        m = _GATE.match(line)
+        if m:
+            gate = dict(inst=m.group(1), from_pin=m.group(2), to_pin=m.group(3), src={})
+            stages.append(gate)
+            continue
+        if line.lower().startswith(".ends"):
+            gate = None
+        v = _VSRC.match(line)
+        if gate is None or not v or v.group(2) != gate["inst"]:
+            continue
+        info = libinfo[cell_of[gate["inst"]]]
+        if v.group(3) in info.inputs() and v.group(3) != gate["from_pin"]:
+            gate["src"][v.group(3)] = (k, v.group(1), float(v.group(4)))
+    out = []
+    for g in stages:
+        inst, fp, tp = g.pop("inst"), g.pop("from_pin"), g.pop("to_pin")
+        info, src = libinfo[cell_of[inst]], g.pop("src")
+        where = f"{inst} ({cell_of[inst].split('__')[-1]}) {fp}->{tp}"
+        e_in, e_out = edges.get(f"{inst}/{fp}"), edges.get(f"{inst}/{tp}")
+        if e_in is None or e_out is None:
+            raise PathCheckError("OpenSTA", "write_path_spice", "deck",
+                                 f"stage {where} is not on the reported path")
+        sense = "positive_unate" if e_in == e_out else "negative_unate"
+        sides = [p for p in info.inputs() if p != fp]
+        deck, bad_level = {}, []
+        for p in sides:
+            if p not in src:
+                raise PathCheckError("OpenSTA", "write_path_spice", "deck",
+                                     f"stage {where}: no source holds side input {p}")
+            lvl = src[p][2]
+            deck[p] = 1 if abs(lvl - vdd_v) <= LEVEL_TOL_V else 0 if abs(lvl) <= LEVEL_TOL_V else -1
+            if deck[p] < 0:
+                bad_level.append(p)
+        want = {p: held.get((inst, p), deck[p]) for p in sides}
+        deck_sense = "" if bad_level else sense_of(info.pins[tp]["function"], fp, deck)
+        ok = -1 not in want.values() and sense_of(info.pins[tp]["function"], fp, want) == sense
+        fixed = []
+        if ok:
+            for p in sides:
+                if want[p] != deck[p]:
+                    k, name, _ = src[p]
+                    lines[k] = f"{name} {inst}/{p} 0 {vdd_v if want[p] else 0.0:.3f}"
+                    fixed.append(p)
+                    corrections.append(f"{where}: deck held {p}={deck[p]} ({deck_sense or 'not sensitised'}),"
+                                       f" the design holds {p}={want[p]} (reported {sense})")
+        else:
+            wrong.append(f"{where}: deck holds {_levels(deck)} ({deck_sense or 'not sensitised'}); "
+                         f"reported {sense}; the design's case analysis gives no level that "
+                         f"produces it")
+        out.append(dict(inst=inst, arc=f"{fp}->{tp}", sense=sense, deck=deck, deck_sense=deck_sense,
+                        design=want, corrected=fixed, ok=ok))
+    if not out:
+        raise PathCheckError("OpenSTA", "write_path_spice", "deck", "no '* Gate' stage in the deck")
+    return "\n".join(lines) + "\n", out, corrections, wrong

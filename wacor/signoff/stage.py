@@ -255,7 +255,14 @@ def check_path(so: Signoff, lc: str, lib: Path, nets: list[Path]) -> PathReport:
             "arcs": [{"where": a.where, "load_pf": a.load_pf, "sta_delay_ns": a.sta_delay_ns,
                       "spice_delay_ns": a.spice_delay_ns, "delay_err": a.delay_err,
                       "sta_slew_ns": a.sta_slew_ns, "spice_slew_ns": a.spice_slew_ns,
-                      "slew_err": a.slew_err} for a in pr.arcs],
+                      "slew_err": a.slew_err, "timing_sense": a.timing_sense,
+                      "states": len(a.states), "on_path": a.on_path,
+                      "own_delay_ns": a.own_delay_ns, "own_slew_ns": a.own_slew_ns}
+                     for a in pr.arcs],
+            "sdf": {"arcs_compared": pr.sdf_arcs_compared,
+                    "edge_qualified": pr.sdf_edge_qualified,
+                    "mismatches": len(pr.sdf_mismatch_lines),
+                    "opensta_own_sdf_mismatches": len(pr.sdf_opensta_mismatch_lines)},
             "path": ({"sta_arrival_ns": pr.path.sta_arrival_ns,
                       "spice_arrival_ns": pr.path.spice_arrival_ns, "err": pr.path.err}
                      if pr.path else None),

@@ -170,7 +170,8 @@ def place_and_route(out_dir: Path, liberty: Path, rc_rules: Path, sdc: Path,
         "pin_ver_layer": flow.pin_ver_layer, "min_layer": flow.min_layer,
         "max_layer": flow.max_layer, "fill_cells": list(flow.fill_cells),
         "fixed_pins": [x for t in flow.fixed_pins for x in t],
-        "seed_places": [x for t in flow.seed_places for x in t],
+        "seed_places": [x for t in (design.seed_places if flow.seed_places is None
+                                    else flow.seed_places) for x in t],
     }
     driver = out_dir / "pnr_driver.tcl"
     driver.write_text(preamble({k: (str(v) if isinstance(v, Path) else v)

@@ -5,12 +5,11 @@
 #   liberty verilog top spef sdc   inputs
 #   arcs                           {inst from_pin to_pin ...}: cell arcs to report_dcalc
 #   wps_prefix wps_subckts wps_models power ground   write_path_spice arguments
-#   sdf                            the SDF to write (after read_spef)
 # Output sections are fenced by "WACOR_BEGIN <name>" / "WACOR_END <name>" lines.
 # Any Warning or Error line is a failure (counted by the caller).
 
 foreach v {liberty verilog top spef sdc arcs wps_prefix wps_subckts wps_models
-           power ground sdf} {
+           power ground} {
   if { ![info exists $v] } {
     puts "Error: path_sta.tcl: variable $v is not set"
     exit 2
@@ -46,6 +45,4 @@ write_path_spice -path_args {-path_delay max} -spice_file $wps_prefix \
   -lib_subckt_file $wps_subckts -model_file $wps_models \
   -power $power -ground $ground -simulator ngspice
 
-# SDF from the extracted parasitics: read_spef above comes before write_sdf
-write_sdf -digits 6 $sdf
 puts "WACOR_DONE"

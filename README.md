@@ -7,8 +7,10 @@ geometries, NMOS and PMOS); PCA; corners on the 3-sigma sphere of the principal
 components; nine BSIM parameters fitted per corner; then Liberty for the cells at
 each new corner, proven with OpenSTA, Yosys and ngspice.
 
-Scope today (issues #2 and #5): kit sky130A, `sky130_fd_sc_hd`, cells `nand3_1` and
-`inv_8`; five libraries: the kit's own `tt` re-characterised and the four
+Scope today (issues #2, #5 and #8): kit sky130A, `sky130_fd_sc_hd`, the six
+combinational cells `nand3_1`, `inv_8`, `a21oi_1`, `o22ai_1`, `mux2_1`, `xor2_1` (every
+timing group the kit lists, every sensitising side-input state, the non-unate pairs of
+xor2 and mux2 S); five libraries: the kit's own `tt` re-characterised and the four
 equal-probability corners `epSS`, `epFF`, `epFS`, `epSF` (real NMOS/PMOS skews), every
 sign-off gate at every corner, and one multi-corner OpenSTA session over all five.
 
@@ -20,13 +22,20 @@ Run the main job (the embedded default: the scope above, 100 dies, seed 1) into 
     python3 -m pip install -r requirements.txt && bin/wacor run
 
 Run the tests (installs what they import, checks the EDA tools, runs the pipeline on
-CI's fixed sample into `runs/ci/`, then every test; `.ci/run` calls this). CI's fixed
-sample (`wacor/core/configs/ci.toml`): 50 dies, seed 1; cells nand3_1 and inv_8 on the
-kit's full 7x7 grids; tt and the four ep corners (extracted netlists; plain netlists
-and the kit's combined tt at tt only, for the kit-table comparison); the six-stage
-placed-and-routed path at every corner; off-grid points fixed in `wacor/signoff/offgrid.py`:
+CI's fixed sample into `runs/ci/`, then every test; `.ci/run` calls this):
 
     bash scripts/test.sh
+
+CI's fixed sample (`wacor/core/configs/ci.toml`): 50 dies, seed 1; the six cells on
+the kit's full 7x7 grids, every sensitising state; tt and two of the four ep corners, `epSS`
+(the slowest, with the kit's max RC rules) and `epFS` (an NMOS/PMOS skew); extracted
+netlists, and plain netlists at tt for the kit-table gate (the kit's combined tt is not
+characterised in CI, `kit_family = false`); the eight-stage placed-and-routed path at
+those three corners; off-grid points fixed in `wacor/signoff/offgrid.py`. Why a sample of
+the corners and not of the grid: every state of the six cells at five corners is 24,304
+transient runs (12 minutes on 4 cores), about 35 minutes of CI's 45 on 2 cores; a 4x4
+or 5x5 subset of the grid puts the path check's interpolation 2–4x the point bound off
+(dropping the 0.12 or 0.28 ns slew). The default job runs all five corners.
 
 The EDA tools come with the machine (ngspice 45, OpenSTA `sta` 3.1.0, Yosys 0.69,
 OpenROAD 26Q2, Magic 8.3, the kit under `$PDK_ROOT`); `scripts/check_tools.sh`

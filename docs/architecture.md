@@ -25,7 +25,10 @@ wacor/
   signoff/               sign-off: stage (one function a section), report (report.md),
                          one module per check: compare (kit tables), offgrid, cellorder,
                          pathcheck (+ pathrecords, pathfiles, pathspice, decks/path_*.sp,
-                         designs/), timing, mcmm, sdc (the spec's SDC and preamble)
+                         designs/: path6, path8 through the six cells), sdf (SDF that
+                         keeps both senses of a non-unate arc: edge-qualified IOPATHs,
+                         and the round-trip check per arc and sense), timing, mcmm,
+                         sdc (the spec's SDC and preamble)
     refs/                the independent references: devref (devices, decks/iv_ref.sp),
                          reference (cell edges, decks/ref_edge.sp), and what the
                          reference owns: reffunction (its reading of a Liberty function

@@ -99,6 +99,8 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.signoff.pathfiles.SPEF_CAP_REL_TOL` | `pathfiles.read_spef`: a D_NET's caps sum to its total (× max(total, 1 pF)) | 1e-6 | relative term (above 1 pF) and a 1e-6 pF floor below, both sides | test_limits `test_spef_cap_sum` |
 | `wacor.signoff.pathfiles.SPEF_CAP_ABS_TOL_PF` | same | 1e-9 | absolute (pF), added to the above | test_limits `test_spef_cap_sum` |
 | `wacor.signoff.pathfiles.SHORT_MIN_OHM` | `pathfiles.load_network`, `pathspice.fix_path_deck`: a smaller resistor is raised to it | 1e-3 | one side (a floor) | test_limits `test_short_min_ohm` |
+| `wacor.signoff.sdf.SDF_ROUND_TRIP_TOL_NS` | `sdf.compare_edges` (every arc and sense read back from the SDF against OpenSTA's delays before writing) and `sdf.write_both_senses` (which IOPATH line is which sense) | 1.5e-6 | absolute ns, both sides | test_sdf `test_compare_edges_at_the_tolerance_both_sides`, `test_value_matching_holds_to_the_round_trip_tolerance` |
+| `wacor.signoff.pathspice.LEVEL_TOL_V` | `pathspice.check_deck_sides`: a side source of the write_path_spice deck sits on a rail | 1e-6 | absolute V, both sides of both rails | test_pathcheck `test_a_side_source_must_sit_on_a_rail` |
 | `1e-12` *inline* (`TIME_UNIT_TOL` in the test) | `pathcheck._prepare`: the Liberty time unit is 1 ns | 1e-12 | relative, both sides | test_limits `test_liberty_time_unit_is_1ns` |
 | `wacor.signoff.timing.SLACK_AGREE_NS` | `timing.signoff_timing`: worst_slack vs the worst path's slack; `mcmm.parse_results` (each corner); `mcmm._single_corner_gates` (gate) | 1e-6 | absolute (ns), both sides, setup and hold | test_limits `test_slack_agree`, `test_mcmm_results_agree[…-path-…]`, `test_single_corner_gate` |
 | `wacor.signoff.timing.LISTED_WORST_TOL` | `timing._limit_counts`: the listing's worst check slack vs the API's | 1e-8 | absolute, both sides, max_slew and max_capacitance | test_limits `test_listed_worst_agrees_with_the_api` |
