@@ -76,6 +76,17 @@ MUTATIONS = (
     Mutation("vt_without_half_vds", "VT from the tangent without the -Vds/2 term",
              "wacor/stats/measure.py", "vt = v1 - (vds / 2.0 if half_vds else 0.0)",
              "vt = v1 - 0.0", ("tests/test_measure.py", "tests/test_devref.py")),
+    Mutation("earliest_state", "char writes each table from the earliest sensitising state",
+             "wacor/char/combinational.py",
+             "latest[k] = [[max(st[k][i][j] for st in per_state)",
+             "latest[k] = [[min(st[k][i][j] for st in per_state)",
+             ("tests/test_char_states.py::test_every_table_agrees_with_the_independent_reference",
+              "tests/test_states.py::test_b1_has_three_states_and_each_table_is_their_latest")),
+    Mutation("one_state_only", "char simulates only the first sensitising state of a group",
+             "wacor/char/arcs.py",
+             "        states.append((env, out))\n",
+             "        states.append((env, out))\n        break\n",
+             ("tests/test_char_states.py::test_every_table_agrees_with_the_independent_reference",)),
 )
 
 

@@ -114,16 +114,16 @@ def test_require_raises_with_every_miss_listed():
 def test_interpolated_class_bound_both_sides_and_kinds():
     inv8 = "sky130_fd_sc_hd__inv_8"
     ref = 0.200  # 10 % = 20 ps > 4 ps: relative rules
-    assert gates.interpolated(ref * 1.099, ref, "p", inv8).ok
-    assert gates.interpolated(ref * 0.901, ref, "p", inv8).ok
-    assert not gates.interpolated(ref * 1.101, ref, "p", inv8).ok
-    assert not gates.interpolated(ref * 0.899, ref, "p", inv8).ok
+    assert gates.interpolated(ref * 1.099, ref, "p", inv8, "A").ok
+    assert gates.interpolated(ref * 0.901, ref, "p", inv8, "A").ok
+    assert not gates.interpolated(ref * 1.101, ref, "p", inv8, "A").ok
+    assert not gates.interpolated(ref * 0.899, ref, "p", inv8, "A").ok
     ref = 0.020  # 10 % = 2 ps < 4 ps: absolute rules
-    assert gates.interpolated(ref + 0.0039, ref, "p", inv8).ok
-    assert gates.interpolated(ref - 0.0039, ref, "p", inv8).ok
-    assert not gates.interpolated(ref + 0.0041, ref, "p", inv8).ok
-    assert not gates.interpolated(ref - 0.0041, ref, "p", inv8).ok
-    assert not gates.interpolated(float("nan"), ref, "p", inv8).ok
+    assert gates.interpolated(ref + 0.0039, ref, "p", inv8, "A").ok
+    assert gates.interpolated(ref - 0.0039, ref, "p", inv8, "A").ok
+    assert not gates.interpolated(ref + 0.0041, ref, "p", inv8, "A").ok
+    assert not gates.interpolated(ref - 0.0041, ref, "p", inv8, "A").ok
+    assert not gates.interpolated(float("nan"), ref, "p", inv8, "A").ok
     # twice the brief's point bound, never more (the brief's ceiling for a class)
     assert gates.INTERP_REL_TOL == 2 * gates.POINT_REL_TOL
     assert gates.INTERP_ABS_TOL_NS == 2 * gates.POINT_ABS_TOL_NS
@@ -132,14 +132,20 @@ def test_interpolated_class_bound_both_sides_and_kinds():
 def test_interpolated_outside_the_class_keeps_the_point_bound():
     nand3 = "sky130_fd_sc_hd__nand3_1"
     ref = 0.200
-    assert gates.interpolated(ref * 1.049, ref, "p", nand3).ok
-    assert not gates.interpolated(ref * 1.051, ref, "p", nand3).ok
-    assert not gates.interpolated(ref * 0.949, ref, "p", nand3).ok
+    assert gates.interpolated(ref * 1.049, ref, "p", nand3, "A").ok
+    assert not gates.interpolated(ref * 1.051, ref, "p", nand3, "A").ok
+    assert not gates.interpolated(ref * 0.949, ref, "p", nand3, "A").ok
     ref = 0.020
-    assert gates.interpolated(ref + 0.0019, ref, "p", nand3).ok
-    assert not gates.interpolated(ref + 0.0021, ref, "p", nand3).ok
-    assert not gates.interpolated(ref - 0.0021, ref, "p", nand3).ok
-    assert not gates.wide_interpolation_class("sky130_fd_sc_hd__inv_1")
+    assert gates.interpolated(ref + 0.0019, ref, "p", nand3, "A").ok
+    assert not gates.interpolated(ref + 0.0021, ref, "p", nand3, "A").ok
+    assert not gates.interpolated(ref - 0.0021, ref, "p", nand3, "A").ok
+    assert not gates.wide_interpolation_class("sky130_fd_sc_hd__inv_1", "A")
+    # the class is arcs, not cells: a21oi_1 B1 is in it, its A1 and A2 are not
+    a21oi = "sky130_fd_sc_hd__a21oi_1"
+    assert gates.wide_interpolation_class(a21oi, "B1")
+    assert not gates.interpolated(ref + 0.0021, ref, "p", a21oi, "A1").ok
+    assert gates.interpolated(ref + 0.0039, ref, "p", a21oi, "B1").ok
+    assert not gates.interpolated(ref + 0.0041, ref, "p", a21oi, "B1").ok
 
 
 def test_projection_both_sides():

@@ -135,7 +135,19 @@ class OffGridResult:
                 "worst_rel_error_vs_direct": max(
                     (abs(p.sta[k] - p.direct[k]) / abs(p.direct[k]) for p in self.points
                      for k in p.sta if p.direct[k]), default=0.0),
+                "worst_by_cell": self.worst_by_cell(),
                 "misses": [str(g) for g in self.results if not g.ok]}
+
+    def worst_by_cell(self) -> dict[str, dict[str, float]]:
+        """Per cell: the worst direct-run gate value (its own bound: 1.0 at the limit)
+        and the worst against the brief's point bound max(5 %, 2 ps)."""
+        out: dict[str, dict[str, float]] = {}
+        for p in self.points:
+            w = out.setdefault(p.cell, {"of_its_bound": 0.0, "of_brief_bound": 0.0})
+            w["of_its_bound"] = max([w["of_its_bound"]] + [
+                g.value for g in p.gates if g.gate == "interpolated"])
+            w["of_brief_bound"] = max([w["of_brief_bound"]] + list((p.brief_ratio or {}).values()))
+        return out
 
 
 def _point(cell: str, rp: str, pin: str, sense: str, s: float, c: float, have: dict,
@@ -151,7 +163,7 @@ def _point(cell: str, rp: str, pin: str, sense: str, s: float, c: float, have: d
         # OpenSTA reads and interpolates our table as written: the tight bound
         res.append(gates.point(have[key], table[key], where + " (sta vs table)"))
         # the interpolated value against the direct run: the class bound
-        res.append(gates.interpolated(have[key], direct[key], where, cell))
+        res.append(gates.interpolated(have[key], direct[key], where, cell, rp))
     brief = {key: gates.point(have[key], direct[key], "").value for key, _ in KEYS}
     return OffGridPoint(cell, rp, pin, s, c, have, direct, res, table, brief, sense)
 

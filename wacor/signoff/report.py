@@ -118,13 +118,18 @@ def _states(rep: dict) -> list[str]:
 def _per_corner(name: str, sec: dict) -> list[str]:
     if name.startswith("offgrid_"):
         w = sec.get("worst", {})
-        return ["", f"## Off-grid ({name[8:]})", "",
-                f"{sec.get('points')} points, {sec['checks']} checks; worst "
-                f"{w.get('ratio_of_allowed', NAN):.3f} of the allowed error at "
-                f"{w.get('where', '')} (class bound for interpolated points, "
-                f"max(10 %, 4 ps)); against the brief's point bound max(5 %, 2 ps) "
-                f"the worst is {sec.get('worst_vs_brief_point_bound', NAN):.3f} "
-                f"of the allowed error (listed in NOT_YET_MET.md)."]
+        lines = ["", f"## Off-grid ({name[8:]})", "",
+                 f"{sec.get('points')} points, {sec['checks']} checks; worst "
+                 f"{w.get('ratio_of_allowed', NAN):.3f} of the allowed error at "
+                 f"{w.get('where', '')} (the grid-interpolation class of arcs, inv_8 A "
+                 f"and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); "
+                 f"against the brief's point bound max(5 %, 2 ps) the worst is "
+                 f"{sec.get('worst_vs_brief_point_bound', NAN):.3f} of the allowed error "
+                 f"(listed in NOT_YET_MET.md).", "",
+                 "| cell | worst, of its bound | worst, of max(5 %, 2 ps) |", "|---|---|---|"]
+        return lines + [f"| {c.split('__')[-1]} | {v['of_its_bound']:.3f} | "
+                        f"{v['of_brief_bound']:.3f} |"
+                        for c, v in sec.get("worst_by_cell", {}).items()]
     if name.startswith("timing_"):
         return ["", f"## Sign-off timing, derated ({name[7:]})", "",
                 f"setup slack {sec['setup_slack_ns']:.3f} ns, hold slack "

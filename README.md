@@ -189,8 +189,12 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   state and point). Input capacitance: the largest over the pin's states of the mean
   of its rise and fall charge.
 - **Off-grid points** are held to the brief's max(5 %, 2 ps), except one class of arcs,
-  the x8 inverters (inv_8), held to max(10 %, 4 ps), twice the bound, for a measured
-  reason (interpolation on the kit's grid; see `wacor/core/gates.py` and `NOT_YET_MET.md`);
+  the grid-interpolation arcs (inv_8 A->Y and a21oi_1 B1->Y: the output switched by a
+  device the input drives directly and alone), held to max(10 %, 4 ps), twice the
+  bound, for a measured reason (interpolation on the kit's grid: the tables equal
+  direct runs at grid points, bilinear interpolation between them does not; see
+  `wacor/core/gates.py` and `NOT_YET_MET.md`); every other arc of the six cells keeps
+  the brief's bound;
   OpenSTA's reading of each table is held to max(5 %, 2 ps) against our own bilinear
   interpolation of it.
 - **Placed-and-routed path**, at every corner (tt included). Six stages

@@ -46,8 +46,8 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.core.gates.KIT_MEDIAN_WIDE_FACTOR` | `gates.kit_median` for a cell of `KIT_MEDIAN_WIDE_CELLS` (the x8 inverter class; measured reason in gates.py, NOT_YET_MET.md) | 2.0 | times the kind's median limit, both sides | test_gates `test_kit_median_x8_inverter_class_both_sides` |
 | `wacor.core.gates.POINT_REL_TOL` | `gates.point` | 0.05 | relative term, both sides | test_gates `test_point_relative_bound_both_sides` |
 | `wacor.core.gates.POINT_ABS_TOL_NS` | `gates.point` | 0.002 | absolute term (ns), both sides | test_gates `test_point_absolute_bound_both_sides` |
-| `wacor.core.gates.INTERP_REL_TOL` | `gates.interpolated` (x8 inverter class) | 0.1 | relative term, both sides | test_gates `test_interpolated_class_bound_both_sides_and_kinds` |
-| `wacor.core.gates.INTERP_ABS_TOL_NS` | `gates.interpolated` (x8 inverter class) | 0.004 | absolute term (ns), both sides | test_gates `test_interpolated_class_bound_both_sides_and_kinds`, `test_interpolated_outside_the_class_keeps_the_point_bound` |
+| `wacor.core.gates.INTERP_REL_TOL` | `gates.interpolated` (the grid-interpolation class of arcs, `INTERP_WIDE_ARCS`: inv_8 A, a21oi_1 B1) | 0.1 | relative term, both sides | test_gates `test_interpolated_class_bound_both_sides_and_kinds` |
+| `wacor.core.gates.INTERP_ABS_TOL_NS` | `gates.interpolated` (the grid-interpolation class of arcs, `INTERP_WIDE_ARCS`: inv_8 A, a21oi_1 B1) | 0.004 | absolute term (ns), both sides | test_gates `test_interpolated_class_bound_both_sides_and_kinds`, `test_interpolated_outside_the_class_keeps_the_point_bound` |
 | `wacor.core.gates.PATH_REL_TOL` | `gates.path` | 0.10 | relative, both sides | test_gates `test_path_both_sides` |
 | `wacor.core.gates.CAP_REL_TOL` | `gates.capacitance` | 0.05 | relative, both sides | test_limits `test_capacitance_gate` |
 | `wacor.core.gates.PROJECTION_TOL` | `gates.projection`, `corners.check_projection` | 1e-9 | absolute, both sides | test_gates `test_projection_both_sides`; test_corners `test_projection_gate_just_past_limit` |
