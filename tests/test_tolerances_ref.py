@@ -451,12 +451,7 @@ class _Reached(Exception):
 def test_check_liberty_point_in_table(tmp_path, monkeypatch, axis, pos, ok):
     """A checked point must index the table: 0 <= i < len(index_1), 0 <= j < len(index_2)
     (the sample's tables are 7x7). Inside: on to the simulations (stopped there)."""
-    nets = {}
-    for cell, pins in (("sky130_fd_sc_hd__nand3_1", "A B C"),
-                       ("sky130_fd_sc_hd__inv_8", "A")):
-        p = tmp_path / f"{cell}.spice"
-        p.write_text(f".subckt {cell} {pins} VGND VNB VPB VPWR Y\n.ends\n")
-        nets[cell] = p
+    nets = _sample_nets(tmp_path)
 
     def stop(jobs, n_workers):
         raise _Reached(len(jobs))
