@@ -103,7 +103,8 @@ def test_fit_file_shape_and_playback(ci_run):
         assert (ci_run / "fit" / "models" / f"ep{name}" / "models.lib.sp").exists()
 
 
-def test_five_liberty_files_with_the_corner_named(ci_run, kitlib):
+def test_every_liberty_file_with_the_corner_named(ci_run, kit):
+    kitlib = read_kit_library(kit_liberty_path(kit, LIB), CELLS)
     assert sorted(p.name for p in (ci_run / "liberty").glob("*.lib")) == sorted(
         f"{LIB}__{lc}_025C_1v80.lib" for lc in LIBCORNERS)
     for corner in LIBCORNERS:

@@ -17,7 +17,7 @@ sign-off gate at every corner, and one multi-corner OpenSTA session over all fiv
 ## Set-up on a fresh machine
 
 Run the main job (the embedded default: the scope above, 100 dies, seed 1) into `runs/default/`
-(about 3 minutes on 8 cores):
+(about 17 minutes on 8 cores):
 
     python3 -m pip install -r requirements.txt && bin/wacor run
 
@@ -59,7 +59,7 @@ has its own `--help`. Classes and codes: `wacor/core/errors.py`.
 
 | exit | meaning | example (stderr) |
 |---|---|---|
-| 0 | every stage asked for finished; sign-off: every gate passed | `sign-off PASS: 0 of 1264 checks missed (default)` (stdout) |
+| 0 | every stage asked for finished; sign-off: every gate passed | `sign-off PASS: 0 of 5259 checks missed (default)` (stdout) |
 | 1 | a sign-off gate missed (the summary still printed) | `wacor: sign-off failed: gate(s) missed:` then one line a miss, e.g. `[MISS] playback nmos_short_wide_ion_a: 0.0123 (limit 0.01)` |
 | 2 | bad input: the job, the kit, a cell, a stage output that cannot be read; one line naming it and what to do | `` wacor: error: runs/x/mc/mc.json cannot be read (Unterminated string starting at: line 101 column 5 (char 2985)): rerun `wacor mc --force --run runs/x` `` |
 | 3 | a tool or simulation failure, naming the deck or script and the point | `wacor: tool failure: ngspice failed: deck /home/me/wacor/runs/x/mc/work_3/iv.sp, point die 17: no output lin_2.txt` |
@@ -197,14 +197,24 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   the brief's bound;
   OpenSTA's reading of each table is held to max(5 %, 2 ps) against our own bilinear
   interpolation of it.
-- **Placed-and-routed path**, at every corner (tt included). Six stages
-  (nand3_1/inv_8) placed and routed with a plain OpenROAD script (the placement and
-  routing come out identical at every corner), extracted with the RC rules
+- **Placed-and-routed path**, at every corner (tt included). Eight stages through the
+  six cells (`designs/path8.v`: nand3_1 A, inv_8, a21oi_1 B1, o22ai_1 A1, mux2_1 A0,
+  mux2_1 S, xor2_1 A with B = 0, xor2_1 B with A = 1; side inputs on ports held by case
+  analysis at the levels measured to be the latest state where one is; a library of
+  nand3_1 + inv_8 alone gets the six-stage `path6.v`) placed and routed with a plain
+  OpenROAD script (identical at every corner), extracted with the RC rules
   `spec/signoff.toml` pairs with the corner (tt, epFS, epSF: the platform's nominal
-  rules; epSS: the kit's max, epFF: its min); each
-  `report_dcalc` arc is simulated with the SPEF RC network as its load; the
-  `write_path_spice` deck is run after fixing its 3.1.0 quirks (1e-3 Ω shorts, `.temp`,
-  endpoint load, a `.meas`). SDF is written after `read_spef` and read back.
+  rules; epSS: the kit's max, epFF: its min); each `report_dcalc` arc, both groups of
+  a non-unate pair, is simulated in every sensitising state of its group with the SPEF
+  RC network as its load and held to the latest state (the Liberty's rule; the design's
+  own state is recorded); the `write_path_spice` deck is run after fixing its 3.1.0
+  quirks (1e-3 Ω shorts, `.temp`, endpoint load, a `.meas`) and after checking that its
+  side levels make each stage move the way the reported path says (corrected to the
+  design's levels, else a gate miss). SDF: OpenSTA writes two IOPATHs without COND for a
+  non-unate arc and `read_sdf` keeps the last, silently losing a sense; Wacor rewrites
+  each such pair as edge-qualified IOPATHs (`(posedge A) X` positive rise / negative
+  fall, `(negedge A) X` negative rise / positive fall; `wacor/signoff/sdf.py`), reads it
+  back and holds every arc and sense to OpenSTA's values before writing.
 - **Independent references.** Sign-off plays each fitted corner back twice: with the
   fit's own evaluator and with `wacor/signoff/refs/devref.py` (its own deck and
   ngspice-side maths, no code shared with `mc`/`measure`), and re-labels the corner from
@@ -280,26 +290,44 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   −4.4 % / −10.0 % (0.00 / 0.35); SF −2.3 % / −15.2 %, +9.6 % / +7.6 % (0.00 / 0.40).
 - Playback, worst of the gate (fit evaluator / independent deck): epSS 0.024 / 0.024,
   epFF 0.016 / 0.017, epFS 0.004 / 0.004, epSF 0.030 / 0.030.
-- Labels at cell level: 32 delay tables, every drive-set point with tt delay > 5 ps on
-  the label's side; least margin 4.4 %. Hold-out jobs (seeds 2, 3, 4, 5, 6, 7, 11, 13, 17, 21,
-  23, 29, 31, 37; 50 to 200 dies) pass the whole sign-off too.
-- Median |error| against the kit's tt tables: our tt 6.6 % (extracted), 15.9 % (plain);
-  the kit's combined tt 8.5 % and 9.2 %.
-- Every Liberty vs the independent reference at grid points: worst 4.2e-4 of the bound.
-- Off-grid, worst point as a share of the brief's max(5 %, 2 ps): nand3_1 0.67 (tt),
-  0.63 (epSS), 0.78 (epFF), 0.69 (epFS), 0.74 (epSF); inv_8 1.64, 1.49, 1.84, 1.89, 1.45
-  (the x8-inverter class bound is 2; `NOT_YET_MET.md`).
-- Routed path (report_dcalc vs ngspice, worst delay / slew; write_path_spice arrival):
-  tt 2.6 % / 3.9 %, +6.4 %; epSS 2.1 % / 2.9 %, +6.9 %; epFF 5.5 % / 4.3 % (within
-  2 ps), +6.3 %; epFS 2.8 % / 4.4 %, +6.0 %; epSF 2.8 % / 3.6 %, +7.0 %. SDF read back
-  with no warning at every corner; derated setup slack 2.86–3.25 ns, hold 1.57–1.89 ns.
-- Multi-corner session: worst setup slack 2.855 ns at epSS, worst hold 1.574 ns at epFF,
+- Labels at cell level: 120 delay tables (skews on the single-stage cells only), every
+  drive-set point with tt delay > 5 ps on the label's side; least margin 3.1 %. Hold-out
+  jobs of the spine (seeds 2, 3, 4, 5, 6, 7, 11, 13, 17, 21, 23, 29, 31, 37; 50 to 200
+  dies) passed the whole sign-off; with the six cells: seed 3 / 60 dies (see the closing
+  note of issue #8).
+- Median |error| against the kit's tt tables, per cell (our tt, extracted / plain):
+  nand3_1 5.6 / 13.9 %, inv_8 13.0 / 19.9 % (x8 inverter class, `NOT_YET_MET.md`),
+  a21oi_1 4.8 / 14.1 %, o22ai_1 8.3 / 14.8 %, mux2_1 6.7 / 20.9 %, xor2_1 2.5 / 16.9 %;
+  pooled 5.6 / 16.8 %. The kit's combined tt through the same netlists: 7.4 / 10.4 %
+  pooled (inv_8 5.3 % extracted).
+- Side-input states (largest spread between a group's states over the grid, tt):
+  a21oi_1 B1 cell_rise 40 %, o22ai_1 B2 cell_fall 44 %, A1 cell_fall 25 %, mux2_1 A0/A1
+  cell_fall 13 % (report.md lists every arc and corner).
+- Every Liberty vs the independent reference at grid points (214 checks a corner, each
+  group of xor2 and mux2 S on its own too): worst 3.2e-3 of the bound.
+- Off-grid, worst point as a share of the brief's max(5 %, 2 ps), tt / epSS / epFF /
+  epFS / epSF: nand3_1 0.67 / 0.63 / 0.78 / 0.69 / 0.74; o22ai_1 0.82 / 0.66 / 0.93 /
+  0.94 / 0.68; mux2_1 0.39 / 0.36 / 0.43 / 0.41 / 0.33; xor2_1 0.80 / 0.63 / 0.91 / 0.93
+  / 0.65; a21oi_1 0.98 / 0.90 / 1.10 / 1.12 / 0.88 and inv_8 1.64 / 1.49 / 1.84 / 1.89 /
+  1.45 (the grid-interpolation class, bound 2; `NOT_YET_MET.md`).
+- Routed eight-stage path (nand3_1, inv_8, a21oi_1 B1, o22ai_1 A1, mux2_1 A0 and S,
+  xor2_1 A positive and B negative; report_dcalc vs ngspice on every arc and group,
+  worst delay / slew; write_path_spice arrival): tt 3.0 % / 2.2 %, +0.4 %; epSS 1.3 % /
+  2.2 %, +0.7 %; epFF 6.0 % (0.9 ps, within 2 ps) / 2.7 %, +0.3 %; epFS 3.8 % / 2.7 %,
+  +0.2 %; epSF 2.8 % / 1.7 %, +0.6 %. SDF with edge-qualified IOPATHs for the six
+  non-unate arcs: 49 of 49 arcs and senses read back equal at every corner, no warning
+  (OpenSTA's own SDF loses 6); derated setup slack 1.61–2.49 ns, hold 2.00–2.57 ns.
+- Yosys: `addcmp4` (4-bit adder, window comparator, max/min) maps onto each library
+  with all six cells (a21oi 10, inv_8 26, mux2 7, nand3 12, o22ai 5, xor2 8) and is
+  proven equal to the RTL (SAT miter and equiv_induct).
+- Multi-corner session: worst setup slack 1.609 ns at epSS, worst hold 1.997 ns at epFF,
   each corner equal to its single-corner run.
-- Wall times (the default job on 8 cores): mc 3.5 s, corners 1.0 s, fit 15.0 s (four
-  corners in parallel), char 47.8 s (8 model/netlist sets x 2 cells x 7x7), liberty
-  0.2 s, signoff 142 s (the routed path about 17 s a corner); the whole job 3 min 30 s.
-  Two runs with the same seed write byte-identical cells.json and Liberty. CI
-  (`bash .ci/run`) on 2 cores of a clean clone, empty HOME: see the last closing note.
+- Wall times: char 701 s on 4 cores (24,304 transient runs: 8 model/netlist sets x 31
+  arc states x 2 edges x 7x7), signoff 10 min 22 s on 8 cores (the routed path 35–46 s
+  a corner); mc 5 s, corners 1 s, fit 21 s, liberty 0.6 s. Two runs with the same seed on
+  one machine write byte-identical cells.json and Liberty (mc's last digits can differ
+  between machines). CI (`bash .ci/run`) on 2 cores of a clean clone, empty HOME: see
+  the last closing note.
 
 ## Layout
 
