@@ -33,10 +33,6 @@ def states_case(kit, models, tmp_path_factory):
     return cells, sim, work
 
 
-def states_case_dir(case):
-    return case[2]
-
-
 def _agreement(cells, sim) -> list[gates.GateResult]:
     res = []
     for cell in cells.values():
@@ -76,7 +72,7 @@ def test_the_earliest_state_would_miss(states_case, kit, models, monkeypatch):
     run again in the same folder (every point reused from disk), it misses by value on
     a21oi B1, the only group here with more than one state."""
     from wacor.char import combinational
-    cells, sim, _ = states_case
+    cells, sim, work = states_case
     latest = combinational.latest_of_states
 
     def earliest(per_state):
@@ -88,7 +84,7 @@ def test_the_earliest_state_would_miss(states_case, kit, models, monkeypatch):
     monkeypatch.setattr(combinational, "latest_of_states", earliest)
     src = ModelSource("tt", include_line(models), models, "legacy")
     out = char.characterise([A21OI, XOR2], kit, LIB, [src], ["extracted"], GRID,
-                            states_case_dir(states_case), 2)
+                            work, 2)
     bad = {c.name: c for c in out[("tt", "extracted")]}
     misses = [r for r in _agreement(bad, sim) if not r.ok]
     assert misses and all("B1->Y" in r.where for r in misses), [str(r) for r in misses]

@@ -117,7 +117,7 @@ def model_sources(cfg, run_dir: Path, kit: Kit) -> list[ModelSource]:
     for lc in wanted:
         p = fit_dir / lc / "models.lib.sp"
         srcs.append(ModelSource(lc, include_line(p), p, "legacy"))
-    if getattr(cfg, "kit_family", True):
+    if cfg.kit_family:
         kt = build_kit_combined_deck(kit, run_dir / "char" / "models" / "kit_tt", "tt")
         srcs.append(ModelSource("kit_tt", include_line(kt), kt, "combined"))
     return srcs

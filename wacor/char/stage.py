@@ -4,13 +4,13 @@ ngspice runs, at every library corner and for both netlist kinds.
 What is simulated (every number comes from ngspice; the kit Liberty gives only the
 header, the cells' pins/functions/arc list and each table's index lists):
 
-* For each timing arc the kit lists (related_pin -> pin), the other inputs are held at
-  levels that let the related pin switch the output with the kit's timing_sense; they
-  are derived from the output's Liberty function (and its `when`, if any). The output
-  edge of every point is taken from the simulated waveform (the rail it starts at and
-  the other rail it settles at), never from the function; it must be the edge the
-  function predicts, and the timing_sense written is the one the measured edges show,
-  which must be the kit's (else CharError naming cell, arc and point).
+* For each timing group the kit lists (related_pin -> pin, timing_sense, `when`),
+  every sensitising state of the other inputs (wacor.char.arcs) is simulated, and each
+  table is the latest of the states at each point (wacor.char.combinational). The
+  output edge of every point is taken from the simulated waveform (the rail it starts
+  at and the other rail it settles at), never from the function; it must be the edge
+  the function predicts, and the timing_sense written is the one the measured edges
+  show, which must be the kit's (else CharError naming cell, arc, state and point).
 * One transient per (input edge, slew, load): the related pin is a linear ramp, the
   output drives a capacitor of `load` (library capacitance units). The ramp's
   full-swing duration is ``slew * derate / ((upper - lower) / 100)``: Liberty's
@@ -28,13 +28,14 @@ header, the cells' pins/functions/arc list and each table's index lists):
   after it, with the output loaded; the rise and fall values are averaged. Both states
   are DC, so Q is the difference of the pin's total charge between them (gate and
   wiring capacitance, Miller charge included) and does not depend on the point; the
-  first characterised (slew, load) point of the first arc from the pin is used.
+  first characterised (slew, load) point of each state is used, and the pin's value is
+  the largest over its states.
   Every point must settle: the output must end within 1 % of its final rail, or the
   point is re-run with a longer window (never extrapolated).
 * A point that fails (ngspice error, no crossing, NaN, no toggle) raises SpiceError
   naming the deck and the point (cell, arc, edge, slew, load). No defaults.
 
-Batching: one ngspice process per (arc, input edge, chunk of points), the points
+Batching: one ngspice process per (arc state, input edge, chunk of points), the points
 moved with ``alter`` (the ramp's PWL vector and the load capacitor; ngspice's own
 report of what it holds is checked against the request); tasks of at most 25 points
 run in parallel threads (cfg.n_workers, the costliest first), each in its own folder,

@@ -63,11 +63,15 @@ class KitComparison:
     def all_errors(self) -> list[float]:
         return [e for t in self.tables for e in t.errors]
 
-    def per_cell_median(self) -> dict[str, float]:
+    def errors_by_cell(self) -> dict[str, list[float]]:
         cells: dict[str, list[float]] = {}
         for t in self.tables:
             cells.setdefault(t.cell, []).extend(t.errors)
-        return {c: statistics.median(abs(e) for e in es) for c, es in cells.items()}
+        return cells
+
+    def per_cell_median(self) -> dict[str, float]:
+        return {c: statistics.median(abs(e) for e in es)
+                for c, es in self.errors_by_cell().items()}
 
     def per_table_kind_median(self) -> dict[str, float]:
         kinds: dict[str, list[float]] = {}
@@ -170,8 +174,7 @@ def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> Ki
     out = KitComparison(kind, "/".join(sorted(corners)), tables, caps, senses=senses)
     out.gate = gates.kit_median(out.all_errors(), kind,
                                 f"{kind} {out.corner} vs kit tt ({len(out.all_errors())} points)")
-    for cell in dict.fromkeys(t.cell for t in tables):   # the brief's figure, per cell
-        errs = [e for t in tables if t.cell == cell for e in t.errors]
+    for cell, errs in out.errors_by_cell().items():      # the brief's figure, per cell
         out.cell_gates.append(gates.kit_median(errs, kind, f"{kind} {out.corner} {cell} vs "
                                                            f"kit tt ({len(errs)} points)", cell))
     return out
