@@ -100,3 +100,36 @@ def test_swapped_xor_groups_would_miss(states_case):
     xa[0].states, xa[1].states = xa[1].states, xa[0].states
     misses = [r for r in _agreement(bad, sim) if not r.ok]
     assert misses and all("A->X" in r.where for r in misses)
+
+
+def test_reported_state_spread_agrees_with_independent_runs(states_case, kit, models):
+    """The spread char reports for a21oi B1 (the largest (max - min) / max between its
+    states over the characterised points) against the same figure from the reference's
+    own edge runs of each state (its deck, its states), table by table."""
+    from wacor.liberty.kitlib import kit_liberty_path
+    from wacor.signoff.refs.reffunction import sensitising_states
+    cells, _, work = states_case
+    cell = cells[A21OI]
+    arc = next(a for a in cell.arcs if a.related_pin == "B1")
+    func = next(p.function for p in cell.pins if p.direction == "output")
+    states = sensitising_states(func, "B1", ["A1", "A2", "B1"], "negative_unate")
+    header = kit_liberty_path(kit, LIB)
+    net = work / "char" / "netlists" / LIB / f"{A21OI}.extracted.sp"
+    per_state = []
+    for k, st in enumerate(states):
+        rows = {}
+        for s in arc.cell_rise.index_1:
+            for c in arc.cell_rise.index_2:
+                e = {edge: reference.simulate_edge(A21OI, net, models, "B1", "Y", st, edge, s,
+                                                   c, header, work / "spread" / f"s{k}_{edge}"
+                                                   f"_{s:g}_{c:g}") for edge in ("rise", "fall")}
+                by = {r.out_edge: r for r in e.values()}
+                rows[(s, c)] = {"cell_rise": by["rise"].delay_ns, "cell_fall": by["fall"].delay_ns,
+                                "rise_transition": by["rise"].transition_ns,
+                                "fall_transition": by["fall"].transition_ns}
+        per_state.append(rows)
+    for t in TABLES:
+        ref = max((max(v) - min(v)) / max(v) for pt in per_state[0]
+                  for v in [[st[pt][t] for st in per_state]])
+        assert arc.state_spread[t] == pytest.approx(ref, abs=0.005), t
+    assert arc.state_spread["cell_rise"] > 0.10      # the figure is not trivially zero

@@ -75,6 +75,40 @@ def test_kit_median_just_inside_and_past_each_limit(kit_cells, kind, factor, ok)
     assert res.gate.value == pytest.approx(abs(factor - 1), rel=1e-9)
 
 
+def _scaled_cell(kit_cells, cell, factor):
+    """Records exact for every cell but `cell`, whose every value is times factor."""
+    recs = from_kit(kit_cells, "extracted")
+    for c in recs:
+        if c.name == cell:
+            for a in c.arcs:
+                for tn in DELAY_TABLES:
+                    t = getattr(a, tn)
+                    t.values = [[v * factor for v in row] for row in t.values]
+    return recs
+
+
+@pytest.mark.parametrize("factor,ok", [(1.1999, True), (1.2001, False),
+                                       (0.8001, True), (0.7999, False)])
+def test_each_cell_is_held_to_its_own_median(kit_cells, factor, ok):
+    """inv_8 (a quarter of the points) off by ~20 %: the pooled median stays 0, so only
+    the per-cell gate sees it; inv_8 is the x8 inverter class, held to 2 x 10 %."""
+    res = compare.compare_with_kit(_scaled_cell(kit_cells, CELLS[1], factor), kit_cells)
+    assert res.gate.ok and res.gate.value == 0.0
+    by = {g.where.split()[2]: g for g in res.cell_gates}
+    assert set(by) == set(CELLS)
+    assert by[CELLS[1]].ok == ok and by[CELLS[1]].limit == pytest.approx(0.20)
+    assert by[CELLS[1]].value == pytest.approx(abs(factor - 1), rel=1e-9)
+    assert by[CELLS[0]].ok and by[CELLS[0]].value == 0.0
+    assert res.summary()["ok"] == ok
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0999, True), (1.1001, False)])
+def test_a_cell_outside_the_class_keeps_the_brief_median(kit_cells, factor, ok):
+    res = compare.compare_with_kit(_scaled_cell(kit_cells, CELLS[0], factor), kit_cells)
+    by = {g.where.split()[2]: g for g in res.cell_gates}
+    assert by[CELLS[0]].ok == ok and by[CELLS[0]].limit == pytest.approx(0.10)
+
+
 def test_the_median_not_the_worst(kit_cells):
     """Fewer than half the points far off: the median gate still passes, and the
     per-arc worst reports them."""
