@@ -2,7 +2,7 @@
 #   EDGE cell <inst> <from_pin> <to_pin> <sense> <min_rise> <max_rise> <min_fall> <max_fall>
 #   EDGE wire <from_pin> <to_pin> <sense> <min_rise> <max_rise> <min_fall> <max_fall>
 # (rise/fall: the edge's OUTPUT transition; a cell's timing group is one edge, so a
-# non-unate arc gives two edges, one per sense). Sourced by path_sta.tcl (before
+# non-unate arc gives two edges, one per sense). Sourced by path_sdf_write.tcl (before
 # write_sdf) and path_sdf_read.tcl (after read_sdf): wacor/signoff/sdf.py compares them.
 
 proc wacor_edge_delays { e } {
