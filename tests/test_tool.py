@@ -60,8 +60,13 @@ def test_timeout_kills_the_group_and_names_the_last_line(tmp_path):
     detail = run.hang_detail()
     assert re.match(r"hung \(no answer\) for \d+ s; last output line: 'step one' \(log ", detail)
     assert str(tmp_path / "t.log") in detail
-    # the sleep the shell started was in the tool's process group: killed with it
-    assert _gone(int((tmp_path / "child.pid").read_text()))
+    # the sleep the shell started was in the tool's process group: killed with it. SIGKILL
+    # is delivered asynchronously, so on a busy host the child may take a moment to die
+    child_pid = int((tmp_path / "child.pid").read_text())
+    t_end = time.monotonic() + 5
+    while not _gone(child_pid) and time.monotonic() < t_end:
+        time.sleep(0.05)
+    assert _gone(child_pid)
 
 
 def test_stdout_then_stderr_exactly_as_captured_before(tmp_path):
