@@ -4,30 +4,25 @@ only the cells of a written Liberty, proves the mapped netlist equivalent to the
 library holds. A swapped cell, mis-wired pins and a Liberty whose mux2 function is
 wrong each fail the proof by value: the input vector Yosys names is checked here
 against our own evaluation of the design. Any line holding "warning" or "error"
-(any case, any indentation) fails a run.
+(any case, any indentation) fails a run. The Liberty functions, the genlib and the
+helpers' techmap (wacor/signoff/tools/genlib.py) are tested here too.
 
-The libraries are written by wacor.liberty.writer from records made up here (tables
-linear in slew and load); cell names, pins, functions and areas come from the kit's
-Liberty, read at run time."""
+The libraries are written by wacor.liberty.writer from records made up in
+tests/cases/synth_libs.py (tables linear in slew and load); cell names, pins,
+functions and areas come from the kit's Liberty, read at run time. The sequential
+design (issue 9) is tested in tests/test_synth_seq.py."""
 import re
 
 import pytest
 
-from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
-from wacor.liberty import writer as liberty
-from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
-from wacor.signoff.tools import synth
+from cases.synth_libs import LIB, SIX, instances, pins, without_miter, write_lib
+from cases.synth_libs import kit_path  # noqa: F401 (a fixture the tests take)
+from wacor.liberty.kitlib import read_kit_library
+from wacor.signoff.tools import genlib, synth
 
-LIB = "sky130_fd_sc_hd"
-SIX = [f"{LIB}__{c}" for c in ("nand3_1", "inv_8", "a21oi_1", "o22ai_1", "mux2_1", "xor2_1")]
 NAND3, INV8, A21OI, O22AI, MUX2, XOR2 = SIX
 EXTRA = [f"{LIB}__nor2_1", f"{LIB}__xnor2_1"]       # cells the design need not use
 WRONG_MUX2 = "(A0&S) | (A1&!S)"                     # select the other way round
-
-
-@pytest.fixture(scope="module")
-def kit_path(kit):
-    return kit_liberty_path(kit, LIB)
 
 
 @pytest.fixture(scope="module")
@@ -35,38 +30,9 @@ def kl6(kit_path):
     return read_kit_library(kit_path, SIX + EXTRA)
 
 
-def _records(kl, names, corner="epSS", scale=1.0, functions=None) -> list[CellChar]:
-    """Made-up records of kit cells: the kit's pins, function and area; tables linear
-    in slew and load, times `scale`."""
-    out = []
-    for n in names:
-        kc = kl.cells[n]
-        slews, loads = kc.grid()
-        (pin, ) = kc.outputs()
-
-        def table(d0):
-            return Table2D(index_1=list(slews), index_2=list(loads),
-                           values=[[scale * (d0 + 0.3 * s + 5.0 * c) for c in loads]
-                                   for s in slews])
-        arcs = [TimingArc(related_pin=t.related_pin, pin=pin, timing_sense=t.timing_sense,
-                          cell_rise=table(0.02), cell_fall=table(0.015),
-                          rise_transition=table(0.012), fall_transition=table(0.01))
-                for t in kc.timings]
-        fn = (functions or {}).get(n, kc.pins[pin].function)
-        pins = [PinChar(p, "input", 0.002) for p in kc.inputs()] + [PinChar(pin, "output", 0.0, fn)]
-        out.append(CellChar(name=n, area=kc.area, pins=pins, arcs=arcs,
-                            netlist_kind="extracted", corner=corner))
-    return out
-
-
-def _write(kl, path, names, corner="epSS", **kw):
-    return liberty.write_liberty(path, kl.header, _records(kl, names, corner, **kw), corner,
-                                 LIB, kl.cells)
-
-
 @pytest.fixture(scope="module")
 def six(kl6, tmp_path_factory):
-    return _write(kl6, tmp_path_factory.mktemp("lib") / f"{LIB}__epSS_025C_1v80.lib", SIX)
+    return write_lib(kl6, tmp_path_factory.mktemp("lib") / f"{LIB}__epSS_025C_1v80.lib", SIX)
 
 
 @pytest.fixture(scope="module")
@@ -101,6 +67,11 @@ def test_the_design_uses_every_cell_of_the_six_and_is_proven(mapped):
     assert mapped.map_s > 0 and mapped.prove_s > 0
 
 
+def test_a_library_without_a_flop_maps_no_sequential_design(mapped):
+    assert mapped.sequential is None and "sequential" not in mapped.summary()
+    assert not (mapped.netlist.parent / "sequential").exists()
+
+
 def test_the_rtl_instantiates_no_cell():
     text = synth.SMALL_DESIGN.read_text()
     assert f"{LIB}__" not in re.sub(r"//.*", "", text)
@@ -123,7 +94,7 @@ def test_the_clean_logs_hold_no_noise_and_both_proofs_ran(mapped):
 
 def test_the_map_is_the_same_at_every_corner(kl6, mapped, kit_path, tmp_path):
     """Unit delays and the kit's areas: a slower library maps to the same netlist."""
-    slow = _write(kl6, tmp_path / f"{LIB}__epFF_025C_1v80.lib", SIX, corner="epFF", scale=1.7)
+    slow = write_lib(kl6, tmp_path / f"{LIB}__epFF_025C_1v80.lib", SIX, corner="epFF", scale=1.7)
     res = synth.map_and_prove(slow, tmp_path / "m", reference_liberty=kit_path)
     assert res.cells == mapped.cells and res.full_uses == mapped.full_uses
     assert res.netlist.read_text() == mapped.netlist.read_text()
@@ -131,7 +102,7 @@ def test_the_map_is_the_same_at_every_corner(kl6, mapped, kit_path, tmp_path):
 
 # ------------------------------------------------------------------ other libraries
 def test_nand3_and_inv_alone_map_and_prove(kl6, kit_path, tmp_path):
-    lib = _write(kl6, tmp_path / "two.lib", [NAND3, INV8])
+    lib = write_lib(kl6, tmp_path / "two.lib", [NAND3, INV8])
     res = synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
     assert res.equivalence.ok and res.usage.ok, res.gates
     assert set(res.cells) == {NAND3, INV8} and res.full_uses[NAND3] >= 1
@@ -144,7 +115,7 @@ def test_nand3_and_inv_alone_map_and_prove(kl6, kit_path, tmp_path):
 def test_a_family_the_library_lacks_or_a_cell_it_adds_is_not_required(kl6, kit_path,
                                                                        tmp_path, drop, add):
     names = [c for c in SIX if c != drop] + add
-    lib = _write(kl6, tmp_path / "lib.lib", names)
+    lib = write_lib(kl6, tmp_path / "lib.lib", names)
     res = synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
     assert res.equivalence.ok and res.usage.ok, res.gates
     assert set(res.cells) <= set(names)
@@ -155,32 +126,24 @@ def test_a_family_the_library_lacks_or_a_cell_it_adds_is_not_required(kl6, kit_p
 def test_usage_gate_just_inside_and_just_past():
     """One full use of each family held passes (0 missing); none, or tied uses only,
     fails with the family named; families not held are not asked for."""
-    cells = {c: synth.LibCell(c, synth.family(c), 5.0, ["A"], {"Y": "!A"}, False) for c in SIX}
+    cells = {c: genlib.LibCell(c, genlib.family(c), 5.0, ["A"], {"Y": "!A"}, False) for c in SIX}
     one = {c: 1 for c in SIX}
     assert synth.usage_gate(cells, one, "x").ok
     assert synth.usage_gate(cells, one, "x").value == 0
     for c in SIX:
         r = synth.usage_gate(cells, {**one, c: 0}, "x")
-        assert not r.ok and r.value == 1 and synth.family(c) in r.where.split("not used:")[1]
+        assert not r.ok and r.value == 1 and genlib.family(c) in r.where.split("not used:")[1]
     fewer = {c: cells[c] for c in (NAND3, INV8)}
     assert synth.usage_gate(fewer, {NAND3: 1, INV8: 1}, "x").ok
     assert not synth.usage_gate(fewer, {NAND3: 0, INV8: 1}, "x").ok
 
 
 # ------------------------------------------------------------------ planted faults
-def _instances(text: str, cell: str):
-    return list(re.finditer(rf"{cell} (\S+) \((.*?)\);", text, re.S))
-
-
-def _pins(body: str) -> dict[str, str]:
-    return dict(re.findall(r"\.(\w+)\(([^)]*)\)", body))
-
-
 def test_a_swapped_cell_fails_by_value(mapped, six, kit_path, tmp_path):
     """One xor2 replaced by a nand3 on the same nets (C tied to B)."""
     text = mapped.netlist.read_text()
-    m = _instances(text, XOR2)[0]
-    p = _pins(m.group(2))
+    m = instances(text, XOR2)[0]
+    p = pins(m.group(2))
     swap = f"{NAND3} {m.group(1)} (.A({p['A']}), .B({p['B']}), .C({p['B']}), .Y({p['X']}));"
     bad = tmp_path / "swapped.v"
     bad.write_text(text.replace(m.group(0), swap))
@@ -193,8 +156,8 @@ def test_a_swapped_cell_fails_by_value(mapped, six, kit_path, tmp_path):
 def test_mux2_data_inputs_swapped_fail_by_value(mapped, six, tmp_path):
     """Proven against the written library's own functions (no reference)."""
     text = mapped.netlist.read_text()
-    m = _instances(text, MUX2)[0]
-    p = _pins(m.group(2))
+    m = instances(text, MUX2)[0]
+    p = pins(m.group(2))
     body = m.group(0).replace(f".A0({p['A0']})", "@A0@").replace(f".A1({p['A1']})",
                                                                   f".A0({p['A1']})")
     bad = tmp_path / "mux.v"
@@ -208,7 +171,7 @@ def test_a_liberty_whose_mux2_function_is_wrong_fails_by_value(kl6, kit_path, tm
     """ABC maps by the written (wrong) function; against the kit's functions the proof
     fails, a gate miss naming the vector, not an exception. Against its own functions
     the netlist is consistent: it is the reference that catches the library."""
-    lib = _write(kl6, tmp_path / "wrong_mux2.lib", SIX, functions={MUX2: WRONG_MUX2})
+    lib = write_lib(kl6, tmp_path / "wrong_mux2.lib", SIX, functions={MUX2: WRONG_MUX2})
     assert WRONG_MUX2 in lib.read_text()
     res = synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
     assert res.cells.get(MUX2, 0) >= 1
@@ -222,7 +185,7 @@ def test_a_liberty_whose_mux2_function_is_wrong_fails_by_value(kl6, kit_path, tm
     _assert_fails_by_value(exc.value)
 
 
-def test_one_output_inverted_fails_both_proofs(mapped, six, tmp_path):
+def test_one_output_inverted_fails_both_proofs(mapped, six, tmp_path, monkeypatch):
     """`inrange` driven through one inverter more: the SAT miter names the vector, and
     with the miter taken out of the script equiv_status -assert fails on its own."""
     text = mapped.netlist.read_text()
@@ -236,18 +199,9 @@ def test_one_output_inverted_fails_both_proofs(mapped, six, tmp_path):
         synth.prove_equivalent([synth.SMALL_DESIGN], p, six, synth.SMALL_TOP, tmp_path / "a")
     assert synth.differing_outputs(exc.value.counterexample) == ["inrange"]
     _assert_fails_by_value(exc.value)
-    script = (synth.YOSYS_DIR / "equiv.tcl").read_text()
-    ydir = tmp_path / "ydir"
-    ydir.mkdir()
-    no_miter = r"yosys miter .*?yosys design -reset\n.*?-as gate \$top\n"
-    (ydir / "equiv.tcl").write_text(re.sub(no_miter, "", script, flags=re.S))
-    assert "yosys sat" not in (ydir / "equiv.tcl").read_text()
-    old, synth.YOSYS_DIR = synth.YOSYS_DIR, ydir
-    try:
-        with pytest.raises(synth.NotEquivalent, match="unproven"):
-            synth.prove_equivalent([synth.SMALL_DESIGN], p, six, synth.SMALL_TOP, tmp_path / "b")
-    finally:
-        synth.YOSYS_DIR = old
+    monkeypatch.setattr(synth, "YOSYS_DIR", without_miter("equiv", tmp_path / "ydir"))
+    with pytest.raises(synth.NotEquivalent, match="unproven"):
+        synth.prove_equivalent([synth.SMALL_DESIGN], p, six, synth.SMALL_TOP, tmp_path / "b")
 
 
 # ------------------------------------------------------------------ noise and input
@@ -295,7 +249,7 @@ def test_an_implicitly_declared_identifier_fails_the_map(six, tmp_path):
 
 
 def test_a_library_that_forms_no_nand_is_refused(kl6, tmp_path):
-    lib = _write(kl6, tmp_path / "inv_xor.lib", [INV8, XOR2])
+    lib = write_lib(kl6, tmp_path / "inv_xor.lib", [INV8, XOR2])
     with pytest.raises(synth.YosysError, match="2-input nand"):
         synth.map_design([synth.SMALL_DESIGN], synth.SMALL_TOP, lib, tmp_path / "m")
 
@@ -325,7 +279,7 @@ def _one_cell_lib(six, tmp_path):
 # ------------------------------------------------------------------ functions, helpers
 def test_function_parsing_follows_liberty_precedence():
     pins = ["A", "B", "C"]
-    tt = synth.truth_table
+    tt = genlib.truth_table
     # rows: A = bit 0, B = bit 1, C = bit 2
     assert tt("(!A) | (!B) | (!C)", pins) == 0b01111111
     assert tt("A B + C", pins) == tt("(A&B)|C", pins) == 0b11111000
@@ -335,35 +289,35 @@ def test_function_parsing_follows_liberty_precedence():
     assert tt("(A0&!S) | (A1&S)", ["A0", "A1", "S"]) == 0b11001010
     for bad in ("!(A&D)", "A &", "(A", "A $ B"):
         with pytest.raises(synth.YosysError):
-            synth.truth_table(bad, pins)
+            genlib.truth_table(bad, pins)
 
 
 def test_genlib_function_translation():
-    assert synth.genlib_function("!(A&B&C)", ["A", "B", "C"]) == "!((A*B)*C)"
-    assert synth.genlib_function("(A0&!S) | (A1&S)", ["A0", "A1", "S"]) == "(A0*!S)+(A1*S)"
-    assert synth.genlib_function("A^B", ["A", "B"]) == "A^B"
-    assert synth.genlib_function("!(A|B)^C", ["A", "B", "C"]) == "(!(A+B))^C"
+    assert genlib.genlib_function("!(A&B&C)", ["A", "B", "C"]) == "!((A*B)*C)"
+    assert genlib.genlib_function("(A0&!S) | (A1&S)", ["A0", "A1", "S"]) == "(A0*!S)+(A1*S)"
+    assert genlib.genlib_function("A^B", ["A", "B"]) == "A^B"
+    assert genlib.genlib_function("!(A|B)^C", ["A", "B", "C"]) == "(!(A+B))^C"
     with pytest.raises(synth.YosysError):
-        synth.genlib_function("!(A&D)", ["A", "B"])
+        genlib.genlib_function("!(A&D)", ["A", "B"])
 
 
 def _cell(name, inputs, fn, area=5.0):
-    return synth.LibCell(name, synth.family(name), area, inputs, {"Y": fn}, False)
+    return genlib.LibCell(name, genlib.family(name), area, inputs, {"Y": fn}, False)
 
 
 def test_helpers_are_found_by_function_not_by_name():
     nand3 = _cell("x__nand3_1", ["A", "B", "C"], "!(A&B&C)")
     o22ai = _cell("x__o22ai_1", ["A1", "A2", "B1", "B2"], "!((A1|A2)&(B1|B2))", 6.0)
     inv = _cell("x__inv_8", ["A"], "!A", 11.0)
-    cell, ties = synth.tied_cell({c.name: c for c in (nand3, o22ai, inv)}, ("A", "B"), 0b0111)
+    cell, ties = genlib.tied_cell({c.name: c for c in (nand3, o22ai, inv)}, ("A", "B"), 0b0111)
     assert cell is nand3 and sorted(ties.values()) == ["A", "A", "B"]
-    cell, ties = synth.tied_cell({c.name: c for c in (o22ai, inv)}, ("A", "B"), 0b0111)
+    cell, ties = genlib.tied_cell({c.name: c for c in (o22ai, inv)}, ("A", "B"), 0b0111)
     assert cell is o22ai and ties["A1"] == ties["A2"] != ties["B1"] == ties["B2"]
     # no inverter cell: nand3 with every input tied is one
-    text = synth.helpers_map_text({c.name: c for c in (nand3, )})
+    text = genlib.helpers_map_text({c.name: c for c in (nand3, )})
     assert "x__nand3_1 _TECHMAP_REPLACE_ (.A(A), .B(A), .C(A), .Y(Y))" in text
     assert "second" in text               # BUF: two inverters
     # a nor-only library forms no 2-input NAND without a constant
     nor2 = _cell("x__nor2_1", ["A", "B"], "!(A|B)")
     with pytest.raises(synth.YosysError, match="2-input nand"):
-        synth.helpers_map_text({nor2.name: nor2})
+        genlib.helpers_map_text({nor2.name: nor2})

@@ -363,12 +363,29 @@ def run_edge(job: EdgeJob, points: list[PointSpec], folder: Path,
 
 @dataclass
 class Task:
+    """One combinational (arc state, input edge) slice of the grid. Every task kind
+    (wacor.char.clocked, wacor.char.constraint) has the same four members: n_points,
+    label(), cost() and run(stats) -> its results."""
     src: ModelSource
     kind: str
     cell: str
     job: EdgeJob
     points: list[PointSpec]
     folder: Path
+
+    @property
+    def n_points(self) -> int:
+        return len(self.points)
+
+    def label(self) -> str:
+        return (f"{self.src.libcorner}/{self.kind} {self.cell} {self.job.arc.label} "
+                f"[{self.job.arc.state_tag}] input {self.job.in_edge}")
+
+    def cost(self) -> float:
+        return task_cost(self)
+
+    def run(self, stats: dict | None = None) -> list[EdgeResult]:
+        return run_edge(self.job, self.points, self.folder, stats)
 
 
 def task_cost(t: Task) -> float:
@@ -378,19 +395,19 @@ def task_cost(t: Task) -> float:
     return sim * len(t.job.netlist.devices)
 
 
-def execute_tasks(tasks: list[Task], n_workers: int) -> dict[int, list[EdgeResult]]:
-    """Run the tasks in parallel threads (each task: ngspice processes in its folder)."""
+def execute_tasks(tasks: list, n_workers: int) -> dict[int, list]:
+    """Run the tasks in parallel threads (each task: ngspice processes in its folder),
+    the costliest first."""
     out: dict[int, list[EdgeResult]] = {}
     t_start = time.time()
     total = len(tasks)
-    n_points = sum(len(t.points) for t in tasks)
+    n_points = sum(t.n_points for t in tasks)
     done_points = reused = 0
     stats = [dict(reused=0) for _ in tasks]
     n_workers = max(1, n_workers)
     with ThreadPoolExecutor(max_workers=n_workers) as pool:
-        order = sorted(range(total), key=lambda i: -task_cost(tasks[i]))
-        futs = {pool.submit(run_edge, tasks[i].job, tasks[i].points, tasks[i].folder,
-                            stats[i]): i for i in order}
+        order = sorted(range(total), key=lambda i: -tasks[i].cost())
+        futs = {pool.submit(tasks[i].run, stats[i]): i for i in order}
         pending = set(futs)
         while pending:
             done, pending = wait(pending, return_when=FIRST_COMPLETED)
@@ -403,10 +420,8 @@ def execute_tasks(tasks: list[Task], n_workers: int) -> dict[int, list[EdgeResul
                     raise exc
                 out[i] = f.result()
                 t = tasks[i]
-                done_points += len(t.points)
-                reused += stats[i]["reused"]
+                done_points += t.n_points
+                reused += stats[i].get("reused", 0)
                 log(f"{done_points}/{n_points} points ({reused} reused from an earlier run), "
-                    f"task {len(out)}/{total}: {t.src.libcorner}/{t.kind} {t.cell} "
-                    f"{t.job.arc.label} [{t.job.arc.state_tag}] input {t.job.in_edge} "
-                    f"({time.time() - t_start:.1f} s)")
+                    f"task {len(out)}/{total}: {t.label()} ({time.time() - t_start:.1f} s)")
     return out

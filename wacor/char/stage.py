@@ -70,6 +70,7 @@ from wacor.core.records import CellChar
 from wacor.char.arcs import ArcPlan, sensitising_states
 from wacor.char.combinational import assemble_cell, arc_tasks
 from wacor.char.common import CharError, log
+from wacor.char.flopcell import FlopPlan, assemble_flop, plan_flop
 from wacor.char.runner import EdgeJob, EdgeResult, PointSpec, Task, execute_tasks, run_edge
 from wacor.char.sources import ModelSource, include_line, model_sources
 from wacor.char.waveform import Thresholds
@@ -175,8 +176,10 @@ def kinds_for(libcorner: str, kinds: list[str]) -> list[str]:
 
 def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSource],
                  kinds: list[str], grid, run_dir: Path, n_workers: int,
-                 nets_dir: Path | None = None) -> dict[tuple[str, str], list[CellChar]]:
-    """Characterise full-named `cells` for every model source and netlist kind."""
+                 nets_dir: Path | None = None, constraint_grid="full"
+                 ) -> dict[tuple[str, str], list[CellChar]]:
+    """Characterise full-named `cells` for every model source and netlist kind (a cell
+    with an ff group as a flop: wacor.char.flopcell)."""
     run_dir = Path(run_dir)
     lib = read_kit_library(kit_liberty_path(kit, library), cells)
     th = Thresholds.from_header(lib.header)
@@ -189,19 +192,30 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
         for kind in kinds_for(src.libcorner, kinds):
             out_dir = run_dir / "char" / src.libcorner / kind
             for c in cells:
+                if lib.cells[c].ff:
+                    fp = plan_flop(src, kind, c, nets[(c, kind)], lib.cells[c], th, grid,
+                                   constraint_grid, out_dir)
+                    layout[(src.libcorner, kind, c)] = (len(all_tasks), fp)
+                    all_tasks += fp.tasks
+                    continue
                 tasks, plans, s_sel, l_sel = arc_tasks(src, kind, c, nets[(c, kind)],
                                                         lib.cells[c], th, grid, out_dir)
                 layout[(src.libcorner, kind, c)] = (len(all_tasks), tasks, plans, s_sel, l_sel)
                 all_tasks += tasks
     t0 = time.time()
-    log(f"{len(all_tasks)} tasks ({sum(len(t.points) for t in all_tasks) * 1} edge runs) "
-         f"on {n_workers} workers")
+    log(f"{len(all_tasks)} tasks ({sum(t.n_points for t in all_tasks)} points) "
+        f"on {n_workers} workers")
     results = execute_tasks(all_tasks, n_workers)
     out: dict[tuple[str, str], list[CellChar]] = {}
     for src in sources:
         for kind in kinds_for(src.libcorner, kinds):
             cc = []
             for c in cells:
+                if isinstance(layout[(src.libcorner, kind, c)][1], FlopPlan):
+                    first, fp = layout[(src.libcorner, kind, c)]
+                    cc.append(assemble_flop(fp, lib.cells[c], [
+                        results[first + n] for n in range(len(fp.tasks))]))
+                    continue
                 first, tasks, plans, s_sel, l_sel = layout[(src.libcorner, kind, c)]
                 res: dict[tuple[str, str], list[EdgeResult]] = {}
                 for n, t in enumerate(tasks):   # the parts of an arc edge, in order
@@ -229,4 +243,4 @@ def run(cfg, run_dir: Path) -> dict[tuple[str, str], list[CellChar]]:
     sources = model_sources(cfg, run_dir, kit)
     cells = [cfg.cell_name(c) for c in cfg.cells]
     return characterise(cells, kit, cfg.library, sources, list(cfg.netlist_kinds),
-                        cfg.grid, run_dir, cfg.n_workers)
+                        cfg.grid, run_dir, cfg.n_workers, constraint_grid=cfg.constraint_grid)

@@ -36,6 +36,8 @@ class Config:
     characterise: list[str] = field(default_factory=lambda: ["SS", "FF", "FS", "SF"])
     netlist_kinds: list[str] = field(default_factory=lambda: ["extracted", "plain"])
     grid: str | list[int] = "full"
+    # a flop's setup/hold/min_pulse_width grid: "full" (the kit's 3x3) or index positions
+    constraint_grid: str | list[int] = "full"
     workers: int = 0
     # characterise the kit's own combined-family tt models too (the report says which
     # family the kit's tables follow; no gate reads it)
@@ -60,6 +62,12 @@ class Config:
             if (not isinstance(self.grid, list) or not self.grid
                     or any(not isinstance(i, int) or not 0 <= i <= 6 for i in self.grid)):
                 raise ConfigError(f"grid must be 'full' or index positions 0..6, got {self.grid}")
+        if self.constraint_grid != "full":
+            cg = self.constraint_grid
+            if (not isinstance(cg, list) or not cg or len(set(cg)) != len(cg)
+                    or any(not isinstance(i, int) or not 0 <= i <= 2 for i in cg)):
+                raise ConfigError(f"constraint_grid must be 'full' or distinct index "
+                                  f"positions 0..2, got {cg}")
         if not self.cells:
             raise ConfigError("no cells")
         for key in ("cells", "characterise", "netlist_kinds"):
@@ -204,7 +212,8 @@ def run_config(run_dir: Path) -> Config:
 # from there (name and workers change no result).
 FIRST_STAGE = {"kit": "mc", "n_dies": "mc", "seed": "mc", "variance_threshold": "corners",
                "characterise": "fit", "library": "char", "cells": "char",
-               "netlist_kinds": "char", "grid": "char", "kit_family": "char"}
+               "netlist_kinds": "char", "grid": "char", "constraint_grid": "char",
+               "kit_family": "char"}
 
 
 def changed_keys(cfg: Config, stored: dict | None) -> list[str]:

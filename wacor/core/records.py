@@ -123,6 +123,13 @@ class Table2D:
 
 
 @dataclass
+class Table1D:
+    """A one-index Liberty table: index_1 = the related pin's transition (ns)."""
+    index_1: list[float]
+    values: list[float]              # ns
+
+
+@dataclass
 class TimingArc:
     related_pin: str
     pin: str
@@ -132,6 +139,9 @@ class TimingArc:
     rise_transition: Table2D
     fall_transition: Table2D
     when: str = ""
+    # combinational, or rising_edge / falling_edge for a clock-to-output arc (index_1 is
+    # then the clock pin's transition)
+    timing_type: str = "combinational"
     # the sensitising states simulated (side-input levels); each table is their latest
     states: list[dict[str, int]] = field(default_factory=list)
     # per table, the largest spread between the states over the grid: (max - min) / max
@@ -141,11 +151,46 @@ class TimingArc:
 
 
 @dataclass
+class ConstraintArc:
+    """A timing check of a data pin against its clock (setup_rising, hold_rising).
+    rise_constraint / fall_constraint: the data pin's rising / falling edge; index_1 =
+    the clock pin's transition, index_2 = the data pin's (ns), values in ns (may be < 0).
+    Each value is the bisected edge of the criterion (wacor/char/constraint.py): the
+    smallest data-to-clock (setup) or clock-to-data (hold) time at which the flop still
+    captures with its clock-to-output delay at most degrade_pct later than with the data
+    edge far away. ref_clk_q_ns: that far-edge delay per point (report, not Liberty)."""
+    related_pin: str
+    pin: str
+    timing_type: str                 # setup_rising | hold_rising
+    rise_constraint: Table2D
+    fall_constraint: Table2D
+    degrade_pct: float = 10.0
+    resolution_ns: float = 0.001     # the bisection's final bracket width (at most)
+    ref_clk_q_ns: dict[str, Table2D] = field(default_factory=dict)
+
+
+@dataclass
+class PulseWidth:
+    """min_pulse_width of a clock pin: rise_constraint = the narrowest HIGH pulse,
+    fall_constraint = the narrowest LOW pulse (50 % to 50 %) at which the flop still
+    captures within degrade_pct, never below a full-swing triangle (floor_ns); 1-D on
+    the clock pin's transition. The worst (widest) over both captured values."""
+    pin: str
+    related_output_pin: str
+    rise_constraint: Table1D
+    fall_constraint: Table1D
+    floor_ns: list[float] = field(default_factory=list)
+    degrade_pct: float = 10.0
+    resolution_ns: float = 0.001
+
+
+@dataclass
 class PinChar:
     name: str
     direction: str                   # input | output
     capacitance_pf: float = 0.0      # inputs: measured; outputs: 0
     function: str = ""               # outputs: Liberty function
+    clock: bool = False              # inputs: the pin clocks a flop (Liberty clock : true)
 
 
 @dataclass
@@ -156,6 +201,11 @@ class CellChar:
     arcs: list[TimingArc]
     netlist_kind: str                # extracted | plain
     corner: str                      # tt, epSS, ...
+    constraints: list[ConstraintArc] = field(default_factory=list)
+    pulse_widths: list[PulseWidth] = field(default_factory=list)
+    # a flop's state: {"state": "IQ", "state_n": "IQ_N", "clocked_on": "CLK",
+    # "next_state": "D"} (Liberty's ff group); empty for a combinational cell
+    ff: dict[str, str] = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------- JSON helpers

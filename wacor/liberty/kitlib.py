@@ -9,7 +9,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wacor.core.records import Table2D
+from wacor.core.records import Table1D, Table2D
 from wacor.liberty.parse import Group, LibertyParseError, floats, parse_liberty  # noqa: F401
 
 
@@ -72,7 +72,10 @@ class KitTiming:
     timing_type: str
     when: str
     tables: dict[str, Table2D]        # cell_rise, cell_fall, rise_transition, fall_transition
-    constraint_tables: dict[str, Table2D] = field(default_factory=dict)
+    # rise_constraint / fall_constraint of a timing check: Table2D (setup, hold: clock
+    # slew x data slew) or Table1D (min_pulse_width: clock slew)
+    constraint_tables: dict[str, Table2D | Table1D] = field(default_factory=dict)
+    related_output_pin: str = ""
 
 
 @dataclass
@@ -94,6 +97,23 @@ class KitCell:
     pins: dict[str, KitPin]
     timings: list[KitTiming]
     pg_pins: dict[str, str]           # name -> pg_type
+    # the ff group of a flop: state, state_n, clocked_on, next_state; {} otherwise
+    ff: dict[str, str] = field(default_factory=dict)
+
+    def checks(self, timing_type: str) -> list[KitTiming]:
+        """The timing groups of one check type (setup_rising, hold_rising,
+        min_pulse_width), in the kit's order."""
+        return [t for t in self.timings if t.timing_type == timing_type]
+
+    def constraint_grid(self) -> tuple[list[float], list[float]]:
+        """(clock slews, data slews) of the cell's setup/hold tables: one grid for all."""
+        grids = {(tuple(tab.index_1), tuple(tab.index_2)) for t in self.timings
+                 for tab in t.constraint_tables.values() if isinstance(tab, Table2D)}
+        if len(grids) != 1:
+            raise LibertyParseError(f"{self.name}: constraint tables do not share one "
+                                    f"grid: {grids or 'none'}")
+        (i1, i2), = grids
+        return list(i1), list(i2)
 
     def inputs(self) -> list[str]:
         return [p for p, v in self.pins.items() if v.direction == "input"]
@@ -105,6 +125,8 @@ class KitCell:
         """(input slews, loads) of the cell's delay tables: one grid for all arcs."""
         grids = {(tuple(t.tables[k].index_1), tuple(t.tables[k].index_2))
                  for t in self.timings for k in t.tables}
+        if not grids:
+            raise LibertyParseError(f"{self.name}: no delay tables")
         if len(grids) != 1:
             raise LibertyParseError(f"{self.name}: tables do not share one grid: {grids}")
         (i1, i2), = grids
@@ -153,18 +175,40 @@ def _kit_cell(g: Group, templates: dict) -> KitCell:
                 if tg.kind in DELAY_TABLES:
                     tables[tg.kind] = _table(tg, templates)
                 elif tg.kind in ("rise_constraint", "fall_constraint"):
-                    cons[tg.kind] = tg
+                    cons[tg.kind] = _constraint_table(tg, templates)
             timings.append(KitTiming(
                 related_pin=t.attrs.get("related_pin", ""), pin=p.name,
                 timing_sense=t.attrs.get("timing_sense", ""),
                 timing_type=t.attrs.get("timing_type", "combinational"),
-                when=t.attrs.get("when", ""), tables=tables))
+                when=t.attrs.get("when", ""), tables=tables, constraint_tables=cons,
+                related_output_pin=t.attrs.get("related_output_pin", "")))
     pg = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
+    ff = {}
+    for f in g.sub("ff"):
+        names = [x.strip().strip('"') for a in f.args for x in a.split(",")]
+        ff = {"state": names[0], "state_n": names[1] if len(names) > 1 else "",
+              "clocked_on": f.attrs.get("clocked_on", ""),
+              "next_state": f.attrs.get("next_state", "")}
     return KitCell(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
-                   timings=timings, pg_pins=pg)
+                   timings=timings, pg_pins=pg, ff=ff)
 
 
-def _cell_text(text: str, cell: str) -> str:
+def _constraint_table(group: Group, templates: dict) -> Table2D | Table1D:
+    """A rise/fall_constraint: 2-D (setup, hold) or 1-D (min_pulse_width)."""
+    tmpl = templates.get(group.name, {})
+    if group.complex.get("index_2") or tmpl.get("index_2_raw"):
+        return _table(group, templates)
+    idx1 = group.complex.get("index_1") or tmpl.get("index_1_raw")
+    if not idx1 or "values" not in group.complex:
+        raise LibertyParseError(f"table {group.kind} lacks index_1/values")
+    i1 = floats(idx1[0][0])
+    vals = [v for r in group.complex["values"][0] for v in floats(r)]
+    if len(vals) != len(i1):
+        raise LibertyParseError(f"table {group.kind}: values do not match index_1")
+    return Table1D(index_1=i1, values=vals)
+
+
+def cell_text(text: str, cell: str) -> str:
     """The text of one cell group (the kit files are 13 MB: parse only what is used)."""
     m = re.search(_CELL_HEAD + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not m:
@@ -222,7 +266,7 @@ def read_kit_library(path: Path, cells: list[str]) -> KitLibrary:
             raise LibertyParseError(f"{path}: header lacks {need}")
     out = {}
     for c in cells:
-        g = parse_liberty('library ("x") {\n' + _cell_text(text, c) + "\n}\n").sub("cell")[0]
+        g = parse_liberty('library ("x") {\n' + cell_text(text, c) + "\n}\n").sub("cell")[0]
         out[c] = _kit_cell(g, templates)
     return KitLibrary(path=path, header=header, cells=out)
 

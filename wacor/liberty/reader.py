@@ -7,7 +7,8 @@ import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from wacor.liberty.kitlib import DELAY_TABLES, Group, LibHeader, floats, parse_liberty
-from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
+from wacor.core.records import (CellChar, ConstraintArc, PinChar, PulseWidth, Table1D,
+                                Table2D, TimingArc)
 from wacor.liberty.writer import _cap_factor, _time_factor
 
 
@@ -36,7 +37,8 @@ _COMMENT = re.compile(r"/\* wacor corner=(\S+) netlist_kind=(\S+?):")
 def read_back(path: Path) -> ReadBack:
     """Read a library written by write_liberty back into CellChar records.
 
-    TimingArc.states and state spreads are not part of Liberty and come back empty.
+    TimingArc.states and state spreads, a check's far-edge delays and resolution and a
+    pulse width's floor are not part of Liberty and come back empty.
     """
     text = Path(path).read_text()
     top = parse_liberty(text)
@@ -54,27 +56,59 @@ def read_back(path: Path) -> ReadBack:
     for g in top.sub("cell"):
         pins: list[PinChar] = []
         arcs: list[TimingArc] = []
+        checks: list[ConstraintArc] = []
+        widths: list[PulseWidth] = []
         for p in g.sub("pin"):
             d = p.attrs.get("direction", "")
             pins.append(PinChar(name=p.name, direction=d,
                                 capacitance_pf=float(p.attrs.get("capacitance", 0)) / cf,
-                                function=p.attrs.get("function", "")))
+                                function=p.attrs.get("function", ""),
+                                clock=p.attrs.get("clock", "false") == "true"))
             if "max_capacitance" in p.attrs:
                 maxcap.setdefault(g.name, {})[p.name] = float(p.attrs["max_capacitance"]) / cf
             for t in p.sub("timing"):
-                tabs = {tg.kind: _read_table(tg, tf, cf) for tg in t.groups
-                        if tg.kind in DELAY_TABLES}
-                arcs.append(TimingArc(related_pin=t.attrs.get("related_pin", ""), pin=p.name,
-                                      timing_sense=t.attrs.get("timing_sense", ""),
-                                      when=t.attrs.get("when", ""), **tabs))
+                _read_timing(t, p.name, tf, cf, arcs, checks, widths)
         pgs[g.name] = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
+        ff = {}
+        for f in g.sub("ff"):
+            names = [x.strip().strip('"') for a in f.args for x in a.split(",")]
+            ff = {"state": names[0], "state_n": names[1] if len(names) > 1 else "",
+                  "clocked_on": f.attrs.get("clocked_on", ""),
+                  "next_state": f.attrs.get("next_state", "")}
         cells.append(CellChar(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
-                              arcs=arcs, netlist_kind=kind, corner=corner))
+                              arcs=arcs, netlist_kind=kind, corner=corner, constraints=checks,
+                              pulse_widths=widths, ff=ff))
     return ReadBack(
         name=top.name, attrs=dict(top.attrs), capacitive_load_unit=(float(cap[0]), cap[1]),
         operating_conditions={o.name: dict(o.attrs) for o in top.sub("operating_conditions")},
         voltage_map=[(a[0], float(a[1])) for a in top.complex.get("voltage_map", [])],
         cells=cells, max_capacitance_pf=maxcap, pg_pins=pgs)
+
+
+def _read_timing(t: Group, pin: str, tf: float, cf: float, arcs: list, checks: list,
+                 widths: list) -> None:
+    """One timing group into its record: a delay arc, a setup/hold check or a
+    min_pulse_width (degrade_pct from violation_delay_degrade_pct when written)."""
+    ttype = t.attrs.get("timing_type", "combinational")
+    rp = t.attrs.get("related_pin", "")
+    degrade = float(t.attrs.get("violation_delay_degrade_pct", 10.0))
+    cons = {tg.kind: tg for tg in t.groups if tg.kind in ("rise_constraint", "fall_constraint")}
+    if ttype == "min_pulse_width":
+        widths.append(PulseWidth(
+            pin=pin, related_output_pin=t.attrs.get("related_output_pin", ""),
+            degrade_pct=degrade, **{k: Table1D(
+                index_1=[x / tf for x in floats(g.complex["index_1"][0][0])],
+                values=[v / tf for r in g.complex["values"][0] for v in floats(r)])
+                for k, g in cons.items()}))
+    elif cons:
+        checks.append(ConstraintArc(related_pin=rp, pin=pin, timing_type=ttype,
+                                    degrade_pct=degrade, **{
+                                        k: _read_table(g, tf, tf) for k, g in cons.items()}))
+    else:
+        tabs = {tg.kind: _read_table(tg, tf, cf) for tg in t.groups if tg.kind in DELAY_TABLES}
+        arcs.append(TimingArc(related_pin=rp, pin=pin, timing_type=ttype,
+                              timing_sense=t.attrs.get("timing_sense", ""),
+                              when=t.attrs.get("when", ""), **tabs))
 
 
 def _read_table(g: Group, tf: float, cf: float) -> Table2D:
@@ -87,7 +121,11 @@ def records_equal(a: list[CellChar], b: list[CellChar], rel: float = RECORDS_REL
     """Records equal up to float formatting (states and spreads, not in Liberty, ignored)."""
     def norm(cells):
         return [replace(c, arcs=[replace(x, states=[], state_spread={}, state_spread_ns={})
-                                 for x in c.arcs]) for c in cells]
+                                 for x in c.arcs],
+                        constraints=[replace(k, ref_clk_q_ns={}, resolution_ns=0.0)
+                                     for k in c.constraints],
+                        pulse_widths=[replace(k, floor_ns=[], resolution_ns=0.0)
+                                      for k in c.pulse_widths]) for c in cells]
 
     def close(x, y):
         if isinstance(x, float) or isinstance(y, float):

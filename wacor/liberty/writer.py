@@ -22,13 +22,17 @@ import re
 from pathlib import Path
 from wacor.core.errors import BadInput
 from wacor.liberty.kitlib import DELAY_TABLES, KitCell, LibHeader
-from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
+from wacor.core.records import (CellChar, ConstraintArc, PinChar, PulseWidth, Table1D,
+                                Table2D, TimingArc)
 
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+ARC_TYPES = ("combinational", "rising_edge", "falling_edge")
+CHECK_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 
 
 # A transition is the time between an edge's two slew thresholds, so it is > 0 (a
@@ -154,6 +158,7 @@ def _validate(cell: CellChar) -> None:
                                            and p.capacitance_pf > 0):
             raise LibertyWriteError(f"{cell.name}/{p.name}: input capacitance "
                                     f"{p.capacitance_pf} (must be measured, > 0)")
+    clocks = {p.name for p in cell.pins if p.clock}
     for a in cell.arcs:
         where = f"{cell.name} {a.related_pin}->{a.pin}"
         if a.related_pin not in inputs:
@@ -162,10 +167,51 @@ def _validate(cell: CellChar) -> None:
             raise LibertyWriteError(f"{where}: pin is not an output pin")
         if a.timing_sense not in SENSES:
             raise LibertyWriteError(f"{where}: timing_sense {a.timing_sense!r}")
+        if a.timing_type not in ARC_TYPES:
+            raise LibertyWriteError(f"{where}: timing_type {a.timing_type!r}")
+        if a.timing_type != "combinational" and a.related_pin not in clocks:
+            raise LibertyWriteError(f"{where}: a {a.timing_type} arc from a pin that is not "
+                                    f"a clock")
         for t in DELAY_TABLES:
             _check_table(getattr(a, t), f"{where} {t}")
         for t in TRANSITION_TABLES:
             _check_transitions(getattr(a, t), f"{where} {t}")
+    _validate_checks(cell, inputs, clocks)
+
+
+def _validate_checks(cell: CellChar, inputs: set[str], clocks: set[str]) -> None:
+    """A flop's timing checks and ff group (nothing for a combinational cell)."""
+    if (cell.constraints or cell.pulse_widths) and not cell.ff:
+        raise LibertyWriteError(f"{cell.name}: timing checks without an ff group")
+    if cell.ff:
+        if cell.ff.get("clocked_on", "").lstrip("!") not in clocks:
+            raise LibertyWriteError(f"{cell.name}: ff clocked_on {cell.ff.get('clocked_on')!r}"
+                                    f" is not a clock pin")
+        if not _function_pins(cell.ff.get("next_state", "")) <= inputs:
+            raise LibertyWriteError(f"{cell.name}: ff next_state names unknown pins")
+    for c in cell.constraints:
+        where = f"{cell.name} {c.related_pin}->{c.pin} {c.timing_type}"
+        if c.timing_type not in CHECK_TYPES:
+            raise LibertyWriteError(f"{where}: timing_type {c.timing_type!r}")
+        if c.related_pin not in clocks or c.pin not in inputs:
+            raise LibertyWriteError(f"{where}: a check of an input against a clock pin")
+        for t in ("rise_constraint", "fall_constraint"):
+            _check_table(getattr(c, t), f"{where} {t}")
+    for w in cell.pulse_widths:
+        where = f"{cell.name} {w.pin} min_pulse_width"
+        if w.pin not in clocks:
+            raise LibertyWriteError(f"{where}: not a clock pin")
+        for t in ("rise_constraint", "fall_constraint"):
+            _check_1d(getattr(w, t), f"{where} {t}")
+
+
+def _check_1d(t: Table1D, where: str) -> None:
+    if not t.index_1 or len(t.values) != len(t.index_1):
+        raise LibertyWriteError(f"{where}: values do not match index_1")
+    if any(b <= a for a, b in zip(t.index_1, t.index_1[1:])):
+        raise LibertyWriteError(f"{where}: index_1 is not increasing {t.index_1}")
+    if any(not math.isfinite(v) or v <= 0 for v in t.values):
+        raise LibertyWriteError(f"{where}: a pulse width must be finite and > 0")
 
 
 def _output_function(cell: CellChar, pin: PinChar, kit_cell: KitCell | None) -> str:
@@ -175,6 +221,7 @@ def _output_function(cell: CellChar, pin: PinChar, kit_cell: KitCell | None) -> 
     if not fn:
         raise LibertyWriteError(f"{cell.name}/{pin.name}: output has no function")
     inputs = {p.name for p in cell.pins if p.direction == "input"}
+    inputs |= {cell.ff[k] for k in ("state", "state_n") if cell.ff.get(k)}
     unknown = _function_pins(fn) - inputs
     # OpenSTA 3.1.0 crashes on a function naming an unknown pin (kit-facts)
     if unknown:
@@ -185,6 +232,36 @@ def _output_function(cell: CellChar, pin: PinChar, kit_cell: KitCell | None) -> 
 
 def template_name(n1: int, n2: int) -> str:
     return f"wacor_delay_{n1}x{n2}"
+
+
+def constraint_template(n1: int, n2: int) -> str:
+    return f"wacor_constraint_{n1}x{n2}"
+
+
+def pulse_template(n1: int) -> str:
+    return f"wacor_pulse_{n1}"
+
+
+def _templates(w, cells: list[CellChar]) -> None:
+    """One lu_table_template per table shape the cells use."""
+    v1, v2 = DELAY_VARIABLES
+    dims = sorted({(len(getattr(a, t).index_1), len(getattr(a, t).index_2))
+                   for c in cells for a in c.arcs for t in DELAY_TABLES})
+    cdims = sorted({(len(t.index_1), len(t.index_2)) for c in cells for k in c.constraints
+                    for t in (k.rise_constraint, k.fall_constraint)})
+    pdims = sorted({len(t.index_1) for c in cells for k in c.pulse_widths
+                    for t in (k.rise_constraint, k.fall_constraint)})
+    shapes = ([(template_name(n1, n2), (v1, v2), (n1, n2)) for n1, n2 in dims]
+              + [(constraint_template(n1, n2), CONSTRAINT_VARIABLES, (n1, n2))
+                 for n1, n2 in cdims]
+              + [(pulse_template(n1), CONSTRAINT_VARIABLES[:1], (n1,)) for n1 in pdims])
+    for name, variables, ns in shapes:
+        w(f'    lu_table_template ("{name}") {{')
+        for k, v in enumerate(variables):
+            w(f'        variable_{k + 1} : "{v}";')
+        for k, n in enumerate(ns):
+            w(f'        index_{k + 1} ("{", ".join(str(i + 1) for i in range(n))}");')
+        w("    }")
 
 
 def liberty_text(header: LibHeader, cells: list[CellChar], corner: str, library_name: str,
@@ -230,16 +307,7 @@ def liberty_text(header: LibHeader, cells: list[CellChar], corner: str, library_
         w(f'        tree_type : "{oc["tree_type"]}";')
     w("    }")
     w(f'    default_operating_conditions : "{oc_name}";')
-    v1, v2 = DELAY_VARIABLES
-    dims = sorted({(len(getattr(a, t).index_1), len(getattr(a, t).index_2))
-                   for c in cells for a in c.arcs for t in DELAY_TABLES})
-    for n1, n2 in dims:
-        w(f'    lu_table_template ("{template_name(n1, n2)}") {{')
-        w(f'        variable_1 : "{v1}";')
-        w(f'        variable_2 : "{v2}";')
-        w(f'        index_1 ("{", ".join(str(i + 1) for i in range(n1))}");')
-        w(f'        index_2 ("{", ".join(str(i + 1) for i in range(n2))}");')
-        w("    }")
+    _templates(w, cells)
     for c in cells:
         _write_cell(w, c, kit_cells.get(c.name), tf, cf)
     w("}")
@@ -257,6 +325,12 @@ def _write_cell(w, c: CellChar, kit_cell: KitCell | None, tf: float, cf: float) 
         w(f'            pg_type : "{pg_type}";')
         w(f'            voltage_name : "{name}";')
         w("        }")
+    if c.ff:
+        names = ", ".join(f'"{c.ff[k]}"' for k in ("state", "state_n") if c.ff.get(k))
+        w(f"        ff ({names}) {{")
+        w(f'            clocked_on : "{c.ff["clocked_on"]}";')
+        w(f'            next_state : "{c.ff["next_state"]}";')
+        w("        }")
     for p in c.pins:
         w(f'        pin ("{p.name}") {{')
         w(f'            direction : "{p.direction}";')
@@ -264,7 +338,15 @@ def _write_cell(w, c: CellChar, kit_cell: KitCell | None, tf: float, cf: float) 
             w(f'            related_power_pin : "{power}";')
             w(f'            related_ground_pin : "{ground}";')
         if p.direction == "input":
+            if p.clock:
+                w('            clock : "true";')
             w(f"            capacitance : {_num(p.capacitance_pf * cf)};")
+            for k in c.pulse_widths:
+                if k.pin == p.name:
+                    _write_pulse_width(w, k, tf)
+            for k in c.constraints:
+                if k.pin == p.name:
+                    _write_check(w, k, tf)
         else:
             w(f'            function : "{_output_function(c, p, kit_cell)}";')
             arcs = [a for a in c.arcs if a.pin == p.name]
@@ -281,7 +363,7 @@ def _write_timing(w, a: TimingArc, tf: float, cf: float) -> None:
     w("            timing () {")
     w(f'                related_pin : "{a.related_pin}";')
     w(f'                timing_sense : "{a.timing_sense}";')
-    w('                timing_type : "combinational";')
+    w(f'                timing_type : "{a.timing_type}";')
     if a.when:
         w(f'                when : "{a.when}";')
     for t in DELAY_TABLES:
@@ -292,6 +374,39 @@ def _write_timing(w, a: TimingArc, tf: float, cf: float) -> None:
         w(f'                    index_2 ("{_list(x * cf for x in tab.index_2)}");')
         rows = [f'"{_list(v * tf for v in row)}"' for row in tab.values]
         w("                    values (" + ", \\\n                        ".join(rows) + ");")
+        w("                }")
+    w("            }")
+
+
+def _write_check(w, k: ConstraintArc, tf: float) -> None:
+    """A setup/hold group: rise/fall_constraint on (clock slew x data slew)."""
+    w("            timing () {")
+    w(f'                related_pin : "{k.related_pin}";')
+    w(f'                timing_type : "{k.timing_type}";')
+    w(f"                violation_delay_degrade_pct : {_num(k.degrade_pct)};")
+    for t in ("rise_constraint", "fall_constraint"):
+        tab: Table2D = getattr(k, t)
+        w(f'                {t} ("{constraint_template(len(tab.index_1), len(tab.index_2))}") {{')
+        w(f'                    index_1 ("{_list(x * tf for x in tab.index_1)}");')
+        w(f'                    index_2 ("{_list(x * tf for x in tab.index_2)}");')
+        rows = [f'"{_list(v * tf for v in row)}"' for row in tab.values]
+        w("                    values (" + ", \\\n                        ".join(rows) + ");")
+        w("                }")
+    w("            }")
+
+
+def _write_pulse_width(w, k: PulseWidth, tf: float) -> None:
+    """min_pulse_width: rise_constraint the high pulse, fall_constraint the low."""
+    w("            timing () {")
+    w(f'                related_pin : "{k.pin}";')
+    w(f'                related_output_pin : "{k.related_output_pin}";')
+    w('                timing_type : "min_pulse_width";')
+    w(f"                violation_delay_degrade_pct : {_num(k.degrade_pct)};")
+    for t in ("rise_constraint", "fall_constraint"):
+        tab: Table1D = getattr(k, t)
+        w(f'                {t} ("{pulse_template(len(tab.index_1))}") {{')
+        w(f'                    index_1 ("{_list(x * tf for x in tab.index_1)}");')
+        w(f'                    values ("{_list(v * tf for v in tab.values)}");')
         w("                }")
     w("            }")
 

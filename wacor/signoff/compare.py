@@ -111,7 +111,7 @@ def _positions(ours: list[float], kit: list[float], what: str) -> list[int]:
 def _kit_timing(kit_cell: KitCell, arc: TimingArc) -> KitTiming:
     cands = [t for t in kit_cell.timings
              if t.related_pin == arc.related_pin and t.pin == arc.pin
-             and t.timing_type in ("combinational", "")
+             and (t.timing_type or "combinational") == arc.timing_type
              and all(k in t.tables for k in DELAY_TABLES)]
     what = f"{kit_cell.name} {arc.related_pin}->{arc.pin} ({arc.timing_sense})"
     if arc.when:

@@ -139,10 +139,11 @@ def _check_inputs(libs: dict[str, Path], spefs: dict[str, Path], verilog: Path) 
 
 def mcmm_timing(libs: dict[str, Path], verilog: Path, top: str, spefs: dict[str, Path], spec,
                 work_dir: Path, case_analysis: dict | None = None, *,
-                single_check: bool = True) -> McmmReport:
+                single_check: bool = True, clock_port: str | None = None) -> McmmReport:
     """Time `top` at every corner of `libs` (corner -> Liberty; `spefs`: corner -> SPEF)
     in one OpenSTA session; see the module doc. spec: a wacor.signoff.sdc.Spec; case_analysis:
-    port -> 0/1 for side inputs; single_check: also time each corner alone (gated).
+    port -> 0/1 for side inputs; single_check: also time each corner alone (gated);
+    clock_port: the clock's port (a register design), else the clock is virtual.
     Writes work_dir/<top>.sdc, preamble.tcl, results.txt, checks.txt, run.tcl, sta.log,
     report.json (and single/<corner>/ for the single-corner runs)."""
     work_dir, verilog = Path(work_dir).resolve(), Path(verilog).resolve()
@@ -151,8 +152,12 @@ def mcmm_timing(libs: dict[str, Path], verilog: Path, top: str, spefs: dict[str,
     corners = list(libs)
     work_dir.mkdir(parents=True, exist_ok=True)
     inputs, outputs = timing.netlist_ports(verilog, top)
+    if clock_port and clock_port not in inputs:
+        raise _err("inputs", f"no input port {clock_port} for the clock", verilog)
+    inputs = [p for p in inputs if p != clock_port]
     case = dict(case_analysis or {})
-    sdc_file = sdc.write_sdc(spec, work_dir / f"{top}.sdc", inputs, outputs, case_analysis=case)
+    sdc_file = sdc.write_sdc(spec, work_dir / f"{top}.sdc", inputs, outputs,
+                             clock_port=clock_port or None, case_analysis=case)
     # the derates hold for every corner; the preamble's corner/RC names are unset in Tcl
     spec_corner = next((c for c in corners if c in spec.rc), next(iter(spec.rc), ""))
     preamble = work_dir / "preamble.tcl"
@@ -184,20 +189,21 @@ def mcmm_timing(libs: dict[str, Path], verilog: Path, top: str, spefs: dict[str,
         gates.slack(rep.hold_slack_ns, "hold", f"{where}: worst at {rep.hold_corner}"),
     ]
     if single_check:
-        rep.gates += _single_corner_gates(rep, spec, case, work_dir / "single", spec_corner)
+        rep.gates += _single_corner_gates(rep, spec, case, work_dir / "single", spec_corner,
+                                          clock_port or None)
     (work_dir / "report.json").write_text(json.dumps(dict(asdict(rep), ok=rep.ok), indent=1))
     return rep
 
 
 def _single_corner_gates(rep: McmmReport, spec, case: dict, work_dir: Path,
-                         spec_corner: str) -> list[GateResult]:
+                         spec_corner: str, clock_port: str | None) -> list[GateResult]:
     """Each corner timed alone by signoff_timing: the same worst slacks (a corner that
     is not one of the spec's takes the spec corner's preamble: only derates matter)."""
     out = []
     for c, cs in rep.corners.items():
         tr = timing.signoff_timing(Path(cs.liberty), Path(rep.verilog), rep.top, Path(cs.spef),
                                    spec, c if c in spec.rc else spec_corner, work_dir / c,
-                                   case_analysis=case)
+                                   case_analysis=case, clock_port=clock_port)
         cs.single_setup_ns, cs.single_hold_ns = tr.setup_slack_ns, tr.hold_slack_ns
         for kind, mine, alone in (("setup", cs.setup_slack_ns, tr.setup_slack_ns),
                                   ("hold", cs.hold_slack_ns, tr.hold_slack_ns)):
@@ -213,7 +219,8 @@ def _single_corner_gates(rep: McmmReport, spec, case: dict, work_dir: Path,
 def run_inputs(run_dir: Path) -> dict:
     """From a run folder: every Liberty in liberty/ as a corner (the name between '__'
     and the next '_'), its routed path's SPEF, the routed netlist (the same for every
-    corner), top and case analysis from signoff/path/<corner>/report.json."""
+    corner), top, case analysis and clock port ("" in reports written before register
+    designs: a virtual clock) from signoff/path/<corner>/report.json."""
     run_dir = Path(run_dir)
     libs = {p.stem.split("__", 1)[1].split("_", 1)[0]: p
             for p in sorted((run_dir / "liberty").glob("*__*.lib"))}
@@ -227,14 +234,15 @@ def run_inputs(run_dir: Path) -> dict:
         r = load_stage(rj, dict, "signoff", run_dir)
         pnr = rj.parent / "pnr"
         spefs[c], netlists[c] = pnr / f"{r['top']}.spef", pnr / f"{r['top']}_routed.v"
-        seen.add((r["top"], json.dumps(r["case_analysis"], sort_keys=True)))
+        seen.add((r["top"], json.dumps(r["case_analysis"], sort_keys=True),
+                  r.get("clock_port", "")))
     texts = {c: v.read_text() if v.is_file() else None for c, v in netlists.items()}
     if len(seen) != 1 or len(set(texts.values())) != 1 or None in texts.values():
-        raise _err("inputs", "the corners' routed netlists, tops or case analyses differ "
+        raise _err("inputs", "the corners' routed netlists, tops, case analyses or clock ports differ "
                    f"or are missing: {sorted(netlists.values())}", run_dir / "signoff" / "path")
-    top, case = seen.pop()
+    top, case, clock_port = seen.pop()
     return {"libs": libs, "verilog": netlists[next(iter(libs))], "top": top,
-            "spefs": spefs, "case_analysis": json.loads(case)}
+            "spefs": spefs, "case_analysis": json.loads(case), "clock_port": clock_port}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -69,6 +69,7 @@ underated delays; derating belongs to the sign-off timing report
 from __future__ import annotations
 
 import json
+import math
 import re
 import time
 from dataclasses import asdict, dataclass
@@ -86,8 +87,9 @@ from wacor.signoff.pathfiles import (LibCellInfo, VInst, load_network, netlist_f
                                      sensitising_states, write_cell_netlists)
 from wacor.signoff.pathrecords import (ArcCheck, FlowParams, PathArrival, PathCheckError,
                                        PathDesign, PathReport, SdcValues, choose_design)
-from wacor.signoff.pathspice import (Thresholds, check_deck_sides, fix_path_deck,
-                                     path_measures, simulate_arcs)
+from wacor.signoff.pathspice import (RegisterLaunch, Thresholds, check_deck_sides,
+                                     check_initialised, find_value, fix_path_deck,
+                                     fix_register_deck, path_measures, simulate_arcs)
 from wacor.signoff.tools.pnr import default_platform, openroad_gate, place_and_route, platform_lefs
 
 __all__ = ["check_path", "parse_dcalc", "parse_path_text", "path_arcs", "read_back_sdf",
@@ -116,18 +118,32 @@ def write_sdc(path: Path, sdc: SdcValues, design: PathDesign, spec) -> Path:
     if SdcValues.from_spec(spec) != sdc:
         raise ValueError("the path's SDC values must be the spec's")
     ports, _ = read_verilog_netlist(design.verilog)
-    inputs = [p for p, d in ports.items() if d == "input"]
+    inputs = [p for p, d in ports.items() if d == "input" and p != design.clock_port]
     outputs = [p for p, d in ports.items() if d == "output"]
-    return spec_write_sdc(spec, path, inputs, outputs, case_analysis=dict(design.case_values))
+    if design.clock_port and ports.get(design.clock_port) != "input":
+        raise PathCheckError("netlist", design.verilog, "SDC",
+                             f"no input port {design.clock_port} for the clock")
+    return spec_write_sdc(spec, path, inputs, outputs, clock_port=design.clock_port or None,
+                          case_analysis=dict(design.case_values))
 
 
 def path_arcs(ports: dict[str, str], insts: dict[str, VInst], libinfo: dict[str, LibCellInfo],
               design: PathDesign) -> list[tuple[str, str, str]]:
     """(inst, input pin, output pin) of every cell arc reachable from the startpoint
-    through pins that are not held by case analysis."""
+    through pins that are not held by case analysis. A register-to-register design
+    starts with the launch flop's clock-to-output arc and walks from its output; a
+    flop's data pin ends the walk (a timing check, not an arc)."""
     held = {p for p, _ in design.case_values}
     arcs = []
     frontier = [design.startpoint]
+    if design.registered:
+        launch = insts.get(design.launch)
+        if launch is None or launch.cell not in libinfo or not libinfo[launch.cell].sequential:
+            raise PathCheckError("netlist", design.verilog, "path",
+                                 f"launch {design.launch} is not a flop of the Liberty")
+        clk, q, _ = libinfo[launch.cell].clock_to_q()
+        arcs.append((launch.name, clk, q))
+        frontier = [launch.conns[q]]
     seen_nets = set()
     while frontier:
         net = frontier.pop(0)
@@ -139,6 +155,8 @@ def path_arcs(ports: dict[str, str], insts: dict[str, VInst], libinfo: dict[str,
             if info is None:
                 raise PathCheckError("netlist", design.verilog, "path",
                                      f"{inst.name}: cell {inst.cell} not in the Liberty cells")
+            if info.sequential:
+                continue
             for pin, n in inst.conns.items():
                 if n != net or info.pins.get(pin, {}).get("direction") != "input":
                     continue
@@ -147,7 +165,7 @@ def path_arcs(ports: dict[str, str], insts: dict[str, VInst], libinfo: dict[str,
                         arcs.append((inst.name, pin, opin))
                         if inst.conns[opin] not in held:
                             frontier.append(inst.conns[opin])
-    if not arcs:
+    if len(arcs) <= int(design.registered):
         raise PathCheckError("netlist", design.verilog, "path",
                              f"no cell arc reachable from {design.startpoint}")
     return arcs
@@ -216,6 +234,7 @@ def _place_and_route(r: _Run) -> tuple[Path, Path, Path]:
     rep.top, rep.routed_verilog, rep.spef = d.top, str(routed_v), str(spef)
     rep.sdc_file = str(sdc)
     rep.case_analysis = dict(d.case_values)
+    rep.clock_port = d.clock_port
     return sdc, spef, routed_v
 
 
@@ -233,7 +252,10 @@ def _run_sta(r: _Run, sdc: Path, spef: Path, routed_v: Path, arcs_spec, cells_wp
         "liberty": str(r.liberty), "verilog": str(routed_v), "top": d.top,
         "spef": str(spef), "sdc": str(sdc), "arcs": [x for a in arcs_spec for x in a],
         "wps_prefix": str(wps_dir / "path"), "wps_subckts": str(cells_wps),
-        "wps_models": str(wps_models), "power": d.power, "ground": d.ground},
+        "wps_models": str(wps_models), "power": d.power, "ground": d.ground,
+        # a register path is named (the worst setup path could end elsewhere)
+        "path_from": d.startpoint if d.registered else "",
+        "path_to": d.endpoint if d.registered else ""},
         sta_dir, "read Liberty/SPEF/SDC, report_dcalc, write_path_spice")
     r.report.timings_s["sta"] = time.monotonic() - t0
     # run_script raised on any Warning/Error line: the session was clean
@@ -257,6 +279,8 @@ def _side_values(r: _Run, arcs_spec, insts: dict[str, VInst]) -> dict[tuple[str,
     case = dict(r.design.case_values)
     for inst_name, from_pin, to_pin in arcs_spec:
         info = r.libinfo[insts[inst_name].cell]
+        if info.sequential:     # the launch flop: its data level is set per edge
+            continue
         for pin, net in insts[inst_name].conns.items():
             if info.pins.get(pin, {}).get("direction") == "input" and pin != from_pin:
                 if net not in case:
@@ -278,6 +302,8 @@ def _arc_checks(r: _Run, sta_out: str, arcs_spec, insts: dict[str, VInst], spef:
     independently of OpenSTA, and its timing group's sensitising states."""
     spef_nets = read_spef(spef)
     r.report.nets_pf = {n: v.total_pf for n, v in spef_nets.items()}
+    out_ports = {p for p, d in read_verilog_netlist(r.design.verilog)[0].items()
+                 if d == "output"}
 
     def receivers(net: str, edge: str) -> dict[str, float]:
         return {f"{inst.name}:{pin}": pin_cap_pf(r.libinfo[inst.cell], pin, edge, r.header)
@@ -291,14 +317,19 @@ def _arc_checks(r: _Run, sta_out: str, arcs_spec, insts: dict[str, VInst], spef:
         if out_net not in spef_nets:
             raise PathCheckError("SPEF", spef, "loads", f"net {out_net} has no D_NET")
         sn = spef_nets[out_net]
-        port_load = r.sdc_values.output_load_pf if out_net == r.design.endpoint else 0.0
+        port_load = r.sdc_values.output_load_pf if out_net in out_ports else 0.0
         own = {p: v for (i, p), v in side.items() if i == inst_name}
         for d in parse_dcalc(_section(sta_out, f"dcalc {inst_name} {from_pin} {to_pin}")):
             caps = receivers(out_net, d["out_edge"])
             pins_pf = sum(caps.values()) + port_load
             driver = f"{inst_name}:{to_pin}"
             sense = "positive_unate" if d["in_edge"] == d["out_edge"] else "negative_unate"
-            states = sensitising_states(info, d["from_pin"], d["to_pin"], sense)
+            if info.sequential:     # clock to output: D at the level the edge captures
+                sense = "rising_edge"
+                states = [{info.clock_to_q()[2]: int(d["out_edge"] == "rise")}]
+                own = states[0]
+            else:
+                states = sensitising_states(info, d["from_pin"], d["to_pin"], sense)
             r.report.arcs.append(ArcCheck(
                 inst=inst_name, cell=inst.cell, from_pin=d["from_pin"], to_pin=d["to_pin"],
                 in_edge=d["in_edge"], out_edge=d["out_edge"], input_slew_ns=d["input_slew"],
@@ -352,7 +383,7 @@ def _simulate_arc_checks(r: _Run, cells_sp: Path, sub_ports) -> None:
 
 
 def _worst_path(r: _Run, sta_out: str, wps_dir: Path, insts: dict[str, VInst],
-                side: dict[tuple[str, str], int]) -> None:
+                side: dict[tuple[str, str], int], sub_ports: dict[str, list[str]]) -> None:
     """The worst path: write_path_spice's deck, its side levels checked against the
     reported senses (and corrected to the design's), its quirks fixed, in ngspice."""
     d = r.design
@@ -367,15 +398,18 @@ def _worst_path(r: _Run, sta_out: str, wps_dir: Path, insts: dict[str, VInst],
     if len(decks) != 1:
         raise PathCheckError("OpenSTA", r.sta_script, "write_path_spice",
                              f"expected one deck in {wps_dir}, found {len(decks)}")
+    # a port startpoint's arrival holds the SDC input delay; a register's starts at
+    # the clock edge (0) at the clock port, its clock wire included (propagated clock)
     p = PathArrival(startpoint=d.startpoint, endpoint=d.endpoint,
                     start_edge=pins[0][1], end_edge=pins[-1][1],
                     pins=[f"{n}{'^' if e == 'rise' else 'v'}" for n, e in pins],
-                    sta_arrival_ns=arrival - r.sdc_values.input_delay_ns,
+                    sta_arrival_ns=arrival - (0.0 if d.registered
+                                              else r.sdc_values.input_delay_ns),
                     sta_end_slew_ns=end_slew)
     r.report.path = p
+    cell_of = {i.name: i.cell for i in insts.values()}
     text, p.stages, p.corrections, wrong = check_deck_sides(
-        decks[0].read_text(), dict(pins), {i.name: i.cell for i in insts.values()},
-        r.libinfo, side, r.th.vdd_v)
+        decks[0].read_text(), dict(pins), cell_of, r.libinfo, side, r.th.vdd_v)
     r.report.gates.append(gates.zero_count(
         len(wrong), "wps_side_levels", f"{r.corner}: write_path_spice side levels "
         f"({len(p.corrections)} corrected){': ' + '; '.join(wrong) if wrong else ''}"))
@@ -383,19 +417,49 @@ def _worst_path(r: _Run, sta_out: str, wps_dir: Path, insts: dict[str, VInst],
     if not wrong:   # a deck that moves an arc the wrong way is not simulated
         checked = wps_dir / "path_sides.sp"
         checked.write_text(text)
-        fixed = fix_path_deck(checked, wps_dir / "path_fixed.sp", temp_c=r.th.temp_c,
-                              startpoint=d.startpoint, endpoint=d.endpoint,
-                              start_edge=pins[0][1], end_edge=pins[-1][1],
-                              endpoint_load_pf=r.sdc_values.output_load_pf, th=r.th)
+        fixed, t_before = _fixed_deck(r, p, checked, dict(pins), cell_of, sub_ports)
         t0 = time.monotonic()
         out = run_ngspice(fixed, point=point)
         r.report.timings_s["spice_path"] = time.monotonic() - t0
         arrival_s, end_slew_s = path_measures(out, fixed, point)
+        if d.registered:    # the launch Q sat at the level opposite its measured edge
+            p.launch_q_before_v = check_initialised(
+                find_value(out, "wacor_q_before"), int(pins[1][1] == "fall"), r.th.vdd_v,
+                fixed, point, f"{d.launch} Q at {t_before:.4g} ns")
         p.spice_arrival_ns, p.deck = arrival_s / 1e-9, str(fixed)
         p.spice_end_slew_ns = end_slew_s / 1e-9 / r.th.derate
     p.gate = gates.path(p.sta_arrival_ns, p.spice_arrival_ns,
                         f"{r.corner} path {d.startpoint}->{d.endpoint} arrival")
     r.report.gates.append(p.gate)
+
+
+def _fixed_deck(r: _Run, p: PathArrival, checked: Path, edges: dict[str, str],
+                cell_of: dict[str, str], sub_ports: dict[str, list[str]]
+                ) -> tuple[Path, float]:
+    """OpenSTA's deck with its quirks fixed: a port-to-port path (fix_path_deck), or a
+    register launch (fix_register_deck). Returns (the deck, when the launch Q is read)."""
+    d, dst = r.design, checked.with_name("path_fixed.sp")
+    if not d.registered:
+        return fix_path_deck(checked, dst, temp_c=r.th.temp_c, startpoint=d.startpoint,
+                             endpoint=d.endpoint, start_edge=p.start_edge, end_edge=p.end_edge,
+                             endpoint_load_pf=r.sdc_values.output_load_pf, th=r.th), math.nan
+    cap = cell_of[d.capture]
+
+    def pin_cap(cell: str, pin: str, edge: str) -> float | None:
+        info = r.libinfo[cell]
+        if info.pins.get(pin, {}).get("direction") != "input":
+            return None
+        return pin_cap_pf(info, pin, edge, r.header)
+
+    reg = RegisterLaunch(clock_port=d.clock_port, launch=d.launch,
+                         launch_info=r.libinfo[cell_of[d.launch]], capture=d.capture,
+                         capture_cell=cap, capture_info=r.libinfo[cap],
+                         capture_ports=tuple(sub_ports[cap]), cell_of=cell_of,
+                         pin_cap_pf=pin_cap)
+    fixed, p.launch_fixes, t_before = fix_register_deck(
+        checked, dst, reg=reg, endpoint=d.endpoint, end_edge=p.end_edge, edges=edges,
+        sta_arrival_ns=p.sta_arrival_ns, sta_end_slew_ns=p.sta_end_slew_ns, th=r.th)
+    return fixed, t_before
 
 
 def _sdf_round_trip(r: _Run, sdc: Path, spef: Path, routed_v: Path) -> None:
@@ -417,7 +481,18 @@ def _sdf_round_trip(r: _Run, sdc: Path, spef: Path, routed_v: Path) -> None:
         sdf_mod.round_trip(sdf, before, r.liberty, routed_v, top, r.run_dir / "sdf")
     rep.sdf_opensta_mismatch_lines = sdf_mod.round_trip(raw, before, r.liberty, routed_v, top,
                                                         r.run_dir / "sdf_opensta")[3]
+    text = sdf.read_text()
+    rep.sdf_line_counts = sdf_mod.count_lines(text)
+    if rep.sdf_line_counts["setup"] + rep.sdf_line_counts["hold"]:
+        # recorded: what OpenSTA's default analysis type reads of the checks
+        rep.sdf_ocv_mismatch_lines = sdf_mod.round_trip(sdf, before, r.liberty, routed_v, top,
+                                                        r.run_dir / "sdf_ocv", "")[3]
+    rep.sdf_flop_missing = _flop_sdf_missing(r, text)
     rep.timings_s["sdf"] = time.monotonic() - t0
+    rep.gates.append(gates.zero_count(
+        len(rep.sdf_flop_missing), "sdf_flop_lines", f"{r.corner}: {sdf.name}: each flop's "
+        "edge-qualified clock-to-output IOPATH, SETUP and HOLD per data edge"
+        + (f" (missing: {'; '.join(rep.sdf_flop_missing)})" if rep.sdf_flop_missing else "")))
     rep.gates.append(gates.zero_count(len(rep.sdf_warning_lines), "sdf_warnings",
                                       f"{r.corner}: read_sdf {sdf.name}"))
     rep.gates.append(gates.zero_count(rep.sdf_unannotated, "sdf_unannotated",
@@ -426,6 +501,14 @@ def _sdf_round_trip(r: _Run, sdc: Path, spef: Path, routed_v: Path) -> None:
         len(rep.sdf_mismatch_lines), "sdf_arc_mismatch",
         f"{r.corner}: {sdf.name} read back, {rep.sdf_arcs_compared} edges (per sense) against "
         f"OpenSTA's delays before write_sdf"))
+
+
+def _flop_sdf_missing(r: _Run, text: str) -> list[str]:
+    """sdf.flop_lines_missing for every flop of the design."""
+    _, insts = read_verilog_netlist(r.design.verilog)
+    return sdf_mod.flop_lines_missing(text, {
+        i.name: r.libinfo[i.cell].clock_to_q() for i in insts.values()
+        if i.cell in r.libinfo and r.libinfo[i.cell].sequential})
 
 
 def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | str,
@@ -465,7 +548,7 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     _arc_checks(r, sta_out, arcs_spec, insts, spef, side)
     r.report.side_values = {f"{i}/{p}": v for (i, p), v in sorted(side.items())}
     _simulate_arc_checks(r, cells_sp, sub_ports)
-    _worst_path(r, sta_out, wps_dir, insts, side)
+    _worst_path(r, sta_out, wps_dir, insts, side, sub_ports)
     _sdf_round_trip(r, sdc, spef, routed_v)
     r.report.timings_s["total"] = time.monotonic() - t_all
     (r.run_dir / "report.json").write_text(json.dumps(r.report.to_json(), indent=1))

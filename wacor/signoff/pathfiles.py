@@ -141,9 +141,31 @@ class LibCellInfo:
     pg_pins: dict[str, str]              # pin -> pg_type
     # timing groups: (related_pin, pin, timing_sense, when)
     groups: list[tuple[str, str, str, str]] = field(default_factory=list)
+    # a flop's ff group (state, state_n, clocked_on, next_state); {} for a gate
+    ff: dict[str, str] = field(default_factory=dict)
+    # (related_pin, pin, timing_type) of every group that is not combinational
+    typed: list[tuple[str, str, str]] = field(default_factory=list)
 
     def inputs(self) -> list[str]:
         return [p for p, a in self.pins.items() if a.get("direction") == "input"]
+
+    @property
+    def sequential(self) -> bool:
+        return bool(self.ff)
+
+    def clock_to_q(self) -> tuple[str, str, str]:
+        """A flop's (clock pin, output pin, data pin): the clock pin is the ff's
+        clocked_on, the output the one pin with a rising_edge group from it, the data
+        pin the ff's next_state; anything else (a falling edge flop, a next_state that
+        is not one pin) is a named error."""
+        clk, nxt = self.ff.get("clocked_on", "").strip('"'), self.ff.get("next_state", "").strip('"')
+        outs = [p for r, p, t in self.typed if r == clk and t == "rising_edge"]
+        if not re.fullmatch(r"\w+", clk) or clk not in self.pins or len(outs) != 1 \
+                or nxt not in self.pins:
+            raise PathCheckError("liberty", "-", "flop", f"ff clocked_on {clk!r}, next_state "
+                                 f"{nxt!r}, rising_edge groups to {outs}: not a plain "
+                                 "rising-edge D flop")
+        return clk, outs[0], nxt
 
 
 def read_liberty_cells(liberty: Path, cells: Sequence[str]) -> tuple[LibHeader, dict[str, LibCellInfo]]:
@@ -151,7 +173,12 @@ def read_liberty_cells(liberty: Path, cells: Sequence[str]) -> tuple[LibHeader, 
     info = {c: LibCellInfo(pins={n: dict(p.attrs) for n, p in lib.cells[c].pins.items()},
                            pg_pins=dict(lib.cells[c].pg_pins),
                            groups=[(t.related_pin, t.pin, t.timing_sense, t.when)
-                                   for t in lib.cells[c].timings])
+                                   for t in lib.cells[c].timings
+                                   if t.timing_type == "combinational"],
+                           ff=dict(lib.cells[c].ff),
+                           typed=[(t.related_pin, t.pin, t.timing_type)
+                                  for t in lib.cells[c].timings
+                                  if t.timing_type != "combinational"])
             for c in cells}
     return lib.header, info
 
@@ -381,6 +408,104 @@ def parse_path_text(text: str) -> tuple[float, list[tuple[str, str]]]:
         if pm and "external delay" not in line:
             pins.append((pm.group(2), {"^": "rise", "v": "fall"}[pm.group(1)]))
     return float(m.group(1)), pins
+
+
+# ------------------------------------------------------------------ write_path_spice's deck
+@dataclass
+class ClockWave:
+    """The clock source of a write_path_spice deck (ns): each rising and falling edge at
+    half VDD, where each rising ramp starts, and the first rising ramp's 0-100 % time."""
+    rises_ns: list[float]
+    falls_ns: list[float]
+    rise_starts_ns: list[float]
+    ramp_ns: float
+
+
+_PWL_HEAD = re.compile(r"^(v\S*)\s+(\S+)\s+0\s+pwl\(\s*$", re.I)
+_DECK_VSRC = re.compile(r"^(v\S*)\s+(\S+)\s+0\s+(\S+)\s*$", re.I)
+
+
+def clock_waveform(lines: list[str], clock: str, vdd_v: float) -> ClockWave:
+    """The deck's PWL source on node `clock` (OpenSTA 3.1.0 writes one point a line,
+    `+<time s> <volts>`, closed by `+)`): it must rise twice with a fall between."""
+    heads = [i for i, ln in enumerate(lines)
+             if _PWL_HEAD.match(ln) and _PWL_HEAD.match(ln).group(2) == clock]
+    if len(heads) != 1:
+        raise PathCheckError("OpenSTA", "write_path_spice", "clock source",
+                             f"{len(heads)} PWL sources on {clock}")
+    pts = []
+    for ln in lines[heads[0] + 1:]:
+        w = ln.lstrip("+").split()
+        if not ln.startswith("+") or w == [")"]:
+            break
+        pts.append((float(w[0]) / 1e-9, float(w[1])))
+    rises, falls, starts, ramps = [], [], [], []
+    half = vdd_v / 2
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if (v0 - half) * (v1 - half) < 0 or (v1 == half != v0):
+            t = t0 + (half - v0) / (v1 - v0) * (t1 - t0)
+            (rises if v1 > v0 else falls).append(t)
+            if v1 > v0:
+                starts.append(t0)
+                ramps.append(t1 - t0)
+    if len(rises) < 2 or not any(rises[0] < f < rises[1] for f in falls):
+        raise PathCheckError("OpenSTA", "write_path_spice", "clock source",
+                             f"{clock}: rises {rises}, falls {falls}: need two rising "
+                             "edges with a fall between")
+    return ClockWave(rises, [f for f in falls if f > rises[0]], starts, ramps[0])
+
+
+def launch_data_source(lines: list[str], launch: str, clk: str, q: str, d: str) -> int:
+    """The index of the voltage source on the launch flop's data pin in its stage."""
+    gate = f"* Gate {launch} {clk} -> {q}"
+    try:
+        k0 = next(i for i, ln in enumerate(lines) if ln.strip() == gate)
+    except StopIteration:
+        raise PathCheckError("OpenSTA", "write_path_spice", "launch flop",
+                             f"no stage {gate!r}") from None
+    for k in range(k0 + 1, len(lines)):
+        if lines[k].lower().startswith(".ends"):
+            break
+        m = _DECK_VSRC.match(lines[k])
+        if m and m.group(2) == f"{launch}/{d}":
+            return k
+    raise PathCheckError("OpenSTA", "write_path_spice", "launch flop",
+                         f"no source on {launch}/{d} in stage {gate!r}")
+
+
+def bare_pins(lines: list[str], cell_of: dict[str, str], pin_cap_pf, edges: dict[str, str],
+              exclude: set[str]) -> list[tuple[int, str, float]]:
+    """Cell pins the deck's stages reach by wire but instance nowhere (OpenSTA 3.1.0
+    writes no loads for its input stage: a clock net's other flops are bare nodes).
+    Returns (index of the stage's .ends, node, its Liberty pin cap (pF) for the edge the
+    path has at the stage's load pin), last index first (insert in that order)."""
+    blocks, cur = [], None
+    for k, ln in enumerate(lines):
+        w = ln.split()
+        if w[:1] and w[0].lower() == ".subckt":
+            cur = {"ports": w[2:], "rc": [], "x": set()}
+        elif cur is not None and w[:1] and w[0].lower().startswith(".ends"):
+            blocks.append((k, cur))
+            cur = None
+        elif cur is not None and w and w[0][0] in "rRcC" and len(w) == 4:
+            cur["rc"] += [n for n in w[1:3] if n != "0"]
+        elif cur is not None and w and w[0][0] in "xX":
+            cur["x"] |= set(w[1:-1])
+    instanced = set().union(*(b["x"] for _, b in blocks)) if blocks else set()
+    out, seen = [], set(exclude)
+    for k, b in blocks:
+        for node in b["rc"]:
+            inst, _, pin = node.partition("/")
+            if node in seen or node in instanced or ":" in node or inst not in cell_of:
+                continue
+            seen.add(node)
+            edge = edges.get(b["ports"][-1]) if b["ports"] else None
+            cap = pin_cap_pf(cell_of[inst], pin, edge) if edge else None
+            if cap is None:
+                raise PathCheckError("OpenSTA", "write_path_spice", "bare pins",
+                                     f"{node}: no Liberty input pin cap for the stage's edge")
+            out.append((k, node, cap))
+    return sorted(out, key=lambda x: -x[0])
 
 
 def _lib_eval(function: str, values: dict[str, int]) -> int:

@@ -46,7 +46,11 @@ class PathDesign:
     case_values: every side-input port and the level set_case_analysis holds it at
     (so each arc's side state, and for xor2 / mux2 S its sense, is chosen here);
     seed_places: (inst, x_um, y_um) where each cell starts before detailed placement
-    (FlowParams.seed_places, when given, overrides them)."""
+    (FlowParams.seed_places, when given, overrides them).
+    A register-to-register design names its clock port (the SDC's clock is real on
+    it), its launch and capture flops; its startpoint is the launch flop's clock pin
+    and its endpoint the capture flop's data pin ("inst/pin"). A port-to-port design
+    leaves the three empty: startpoint and endpoint are ports."""
     verilog: Path = DESIGNS_DIR / "path6.v"
     top: str = "path6"
     startpoint: str = "din"
@@ -57,6 +61,13 @@ class PathDesign:
     ground: str = "VGND"
     seed_places: tuple = (("u1", 15, 40), ("u2", 30, 60), ("u3", 45, 40),
                           ("u4", 60, 60), ("u5", 75, 40), ("u6", 85, 60))
+    clock_port: str = ""
+    launch: str = ""
+    capture: str = ""
+
+    @property
+    def registered(self) -> bool:
+        return bool(self.launch)
 
 
 PATH6 = PathDesign()
@@ -85,12 +96,25 @@ PATH8 = PathDesign(
     seed_places=(("u1", 12, 40), ("u2", 23, 60), ("u3", 34, 40), ("u4", 45, 60),
                  ("u5", 56, 40), ("u6", 67, 60), ("u7", 78, 40), ("u8", 88, 60)))
 
-DESIGNS = (PATH8, PATH6)     # the first whose cells the Liberty holds all of is used
+# Register to register (designs/reg8.v): a launch dfxtp_1 (u0) whose Q runs through
+# path8's eight stages, side levels and stage order into a capture dfxtp_1 (u9); the
+# clock is the spec's, real on port clk. The checked path is u0/CLK -> u9/D.
+REG8 = PathDesign(
+    verilog=DESIGNS_DIR / "reg8.v", top="reg8", startpoint="u0/CLK", endpoint="u9/D",
+    case_values=PATH8.case_values,
+    cells=PATH8.cells + ("sky130_fd_sc_hd__dfxtp_1",),
+    seed_places=(("u0", 6, 40), ("u1", 17, 60), ("u2", 26, 40), ("u3", 35, 60),
+                 ("u4", 44, 40), ("u5", 53, 60), ("u6", 62, 40), ("u7", 71, 60),
+                 ("u8", 80, 40), ("u9", 85, 60)),
+    clock_port="clk", launch="u0", capture="u9")
+
+DESIGNS = (REG8, PATH8, PATH6)   # the first whose cells the Liberty holds all of is used
 
 
 def choose_design(cells: set[str] | frozenset[str], where: Path | str = "-") -> PathDesign:
-    """The path design for a library holding `cells`: PATH8 when it holds all of
-    PATH8's cells, else PATH6 (older jobs: nand3_1 + inv_8); neither: a named error."""
+    """The path design for a library holding `cells`: REG8 when it holds path8's six
+    cells and dfxtp_1, else PATH8 (the six), else PATH6 (older jobs: nand3_1 + inv_8);
+    none: a named error."""
     for d in DESIGNS:
         if set(d.cells) <= set(cells):
             return d
@@ -201,6 +225,11 @@ class PathArrival:
     # (pathspice.check_deck_sides): {inst, arc, sense, deck, case, corrected, ok}
     stages: list[dict] = field(default_factory=list)
     corrections: list[str] = field(default_factory=list)   # side levels rewritten
+    # a register launch: what the fixed deck does beyond OpenSTA's (the launch flop's
+    # D initialising waveform, the measured clock edge, the capture flop, bare pin
+    # caps) and the launch Q level measured just before the measured clock edge
+    launch_fixes: list[str] = field(default_factory=list)
+    launch_q_before_v: float = math.nan
     gate: GateResult | None = None
 
     @property
@@ -230,6 +259,12 @@ class PathReport(gates.GatedReport):
     sdf_arcs_compared: int = 0
     sdf_mismatch_lines: list[str] = field(default_factory=list)        # gated
     sdf_opensta_mismatch_lines: list[str] = field(default_factory=list)  # recorded
+    # flops: the SDF's IOPATH / SETUP / HOLD / WIDTH line counts; each flop's
+    # (posedge CLK) IOPATH, SETUP and HOLD lines missing (gated); what OpenSTA's default
+    # analysis type reads of the checks (recorded: it puts a check's max on its min)
+    sdf_line_counts: dict[str, int] = field(default_factory=dict)
+    sdf_flop_missing: list[str] = field(default_factory=list)
+    sdf_ocv_mismatch_lines: list[str] = field(default_factory=list)
     openroad_warning_lines: list[str] = field(default_factory=list)   # gated (not allowed)
     openroad_allowed_lines: list[str] = field(default_factory=list)   # OPENROAD_ALLOWED_WARNINGS
     # what a sign-off timing run (wacor.signoff.timing.signoff_timing) of the routed design needs
@@ -238,6 +273,7 @@ class PathReport(gates.GatedReport):
     spef: str = ""                    # OpenRCX's write_spef (the corner's RC rules)
     sdc_file: str = ""                # the SDC the path was placed and timed with
     case_analysis: dict[str, int] = field(default_factory=dict)   # side-input port -> level
+    clock_port: str = ""              # the clock's port ("": a virtual clock)
     nets_pf: dict[str, float] = field(default_factory=dict)
     side_values: dict[str, int] = field(default_factory=dict)   # "u1/B" -> held level
     timings_s: dict[str, float] = field(default_factory=dict)

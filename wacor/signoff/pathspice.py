@@ -11,7 +11,8 @@ from pathlib import Path
 from wacor.liberty.kitlib import LibHeader
 from wacor.core.spice import SpiceError, render, run_ngspice
 from concurrent.futures import ThreadPoolExecutor
-from wacor.signoff.pathfiles import LibCellInfo, SHORT_MIN_OHM, _node, sense_of
+from wacor.signoff.pathfiles import (LibCellInfo, SHORT_MIN_OHM, _node, bare_pins,
+                                     clock_waveform, launch_data_source, sense_of)
 from wacor.signoff.pathrecords import ArcCheck, PathCheckError
 
 
@@ -143,6 +144,90 @@ def _levels(side: dict[str, int]) -> str:
     return ",".join(f"{p}={v}" for p, v in sorted(side.items())) or "none"
 
 
+# ------------------------------------------------------------------ ngspice: a flop's CLK->Q
+# The clock-to-output deck (decks/path_clkq.sp): an initialising pulse whose high and
+# low phases last CLKQ_PHASE_NS each, the data pin moving CLKQ_D_AFTER_NS after the
+# initialising edge. hd dfxtp_1's setup and hold are below 0.2 ns at tt (kit table,
+# 0.01-0.5 ns slews), so the data edge sits 0.5 ns after one edge and about 2.5 ns
+# before the measured one: far from both.
+CLKQ_PHASE_NS = 1.5
+CLKQ_D_AFTER_NS = 0.5
+# An initialised flop: Q within this fraction of VDD of the initialising level just
+# before the measured edge (a flop left at its DC point can sit anywhere).
+INIT_LEVEL_TOL = 0.1
+
+
+def _flop_nodes(a: ArcCheck, info: LibCellInfo, ports: list[str], where) -> list[str]:
+    clk, q, dpin = info.clock_to_q()
+    if (a.from_pin, a.to_pin) != (clk, q):
+        raise PathCheckError("liberty", where, "clk->q deck",
+                             f"{a.where}: the flop's arc is {clk}->{q}")
+    nodes = []
+    for p in ports:
+        pg = info.pg_pins.get(p)
+        if pg in ("primary_power", "backup_power", "nwell"):
+            nodes.append("wacor_vdd")
+        elif pg in ("primary_ground", "backup_ground", "pwell"):
+            nodes.append("wacor_vss")
+        elif p in (clk, q, dpin):
+            nodes.append({clk: "in", q: "out", dpin: "wacor_d"}[p])
+        elif info.pins.get(p, {}).get("direction") == "output":
+            nodes.append(f"open_{_node(p)}")
+        else:
+            raise PathCheckError("netlist", where, "clk->q deck",
+                                 f"{a.cell}: port {p} is neither clock, data, output nor rail")
+    return nodes
+
+
+def clkq_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: Path,
+                   ports: list[str], info: LibCellInfo, side: dict[str, int],
+                   th: Thresholds, corner: str, later_stops: int = 0) -> str:
+    """The ngspice deck of a flop's clock-to-output arc (decks/path_clkq.sp): `side`
+    holds the data pin's level the measured edge captures; the load as arc_deck_text."""
+    nodes = _flop_nodes(a, info, ports, cells_sp)
+    dpin = info.clock_to_q()[2]
+    ramp = th.ramp_ns(a.input_slew_ns, "rise")
+    t1 = ARC_T0_NS
+    t1_fall = t1 + ramp + CLKQ_PHASE_NS
+    t2 = t1_fall + ramp + CLKQ_PHASE_NS
+    td = t1 + ramp + CLKQ_D_AFTER_NS
+    d1 = side[dpin]
+    vout = th.vdd_v * (th.out_rise if a.out_edge == "rise" else th.out_fall)
+    if a.out_edge == "rise":
+        s_trig, s_targ = th.vdd_v * th.slew_lo_rise, th.vdd_v * th.slew_hi_rise
+    else:
+        s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
+    tstop = arc_stop_ns(t2 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns)))
+    tstop += later_stops * ARC_STOP_GRID_NS
+    f = lambda t: f"{t:.9g}"   # noqa: E731  (times in ns)
+    return render(DECKS_DIR / "path_clkq.sp", corner=corner, models=Path(models).resolve(),
+                  cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
+                  vdd_v=th.vdd_v, arc_index=i,
+                  arc_comment=(f"{a.where}, data {_levels(side)}, clock slew "
+                               f"{a.input_slew_ns:.6g} ns, net {a.net} total {a.load_pf:.6g} pF "
+                               f"(pins {a.pin_pf:.6g} + wire {a.wire_pf:.6g})"),
+                  d_after_ns=f(CLKQ_D_AFTER_NS), d_before_ns=f(t2 - td - ramp),
+                  t1=f(t1), t1_end=f(t1 + ramp), t1_fall=f(t1_fall),
+                  t1_fall_end=f(t1_fall + ramp), t2=f(t2), t2_end=f(t2 + ramp),
+                  td=f(td), td_end=f(td + ramp), d0_v=th.vdd_v * (1 - d1), d1_v=th.vdd_v * d1,
+                  nodes=" ".join(nodes), cell=a.cell, load="\n".join(load),
+                  step_ps=ARC_STEP_PS, tstop_ns=f"{tstop:.6g}", max_step_ps=ARC_MAX_STEP_PS,
+                  v_in_th=f"{th.vdd_v * th.in_rise:.6g}", v_out_th=f"{vout:.6g}",
+                  out_edge=a.out_edge, s_trig=f"{s_trig:.6g}", s_targ=f"{s_targ:.6g}")
+
+
+def check_initialised(q_v: float | None, want_level: int, vdd_v: float, deck: Path,
+                      point: str, what: str = "Q") -> float:
+    """A flop's output just before the measured edge must sit at the initialising
+    level (INIT_LEVEL_TOL of VDD); else SpiceError naming the deck and point."""
+    if q_v is None:
+        raise SpiceError(deck, point, f"{what} before the measured edge not measured")
+    if not abs(q_v - vdd_v * want_level) <= INIT_LEVEL_TOL * vdd_v:
+        raise SpiceError(deck, point, f"the flop was not initialised: {what} at {q_v:.4g} V "
+                         f"before the measured edge, want {vdd_v * want_level:g} V")
+    return q_v
+
+
 def simulate_arcs(jobs: list[tuple[ArcCheck, dict[str, int], list[str]]], deck_dir: Path,
                   models: Path, cells_sp: Path, ports: dict[str, list[str]],
                   libinfo: dict[str, LibCellInfo], th: Thresholds, corner: str,
@@ -159,12 +244,17 @@ def simulate_arcs(jobs: list[tuple[ArcCheck, dict[str, int], list[str]]], deck_d
         a, side, load = jobs[k]
         point = (f"{corner}: arc {a.where} side {_levels(side)}, slew {a.input_slew_ns:.4g} ns, "
                  f"load {a.load_pf:.4g} pF")
-        out = run_arc(decks[k], point, lambda later: decks[k].write_text(arc_deck_text(
+        flop = libinfo[a.cell].sequential
+        text = clkq_deck_text if flop else arc_deck_text
+        out = run_arc(decks[k], point, lambda later: decks[k].write_text(text(
             k, a, load, models, cells_sp, ports[a.cell], libinfo[a.cell], side,
             th, corner, later)))
         vals = _measures(out)
         if "d" not in vals or "s" not in vals:
             raise SpiceError(decks[k], point, "measurement missing")
+        if flop:   # Q sat at the opposite of the level the measured edge gives
+            check_initialised(find_value(out, "q0"), 0 if a.out_edge == "rise" else 1,
+                              th.vdd_v, decks[k], point)
         return vals["d"] / 1e-9, vals["s"] / 1e-9 / th.derate
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -200,6 +290,12 @@ def run_arc(deck: Path, point: str, write) -> str:
     raise AssertionError("unreachable")
 
 
+def find_value(out: str, name: str) -> float | None:
+    """A `.meas ... find ... at=` result from ngspice's output (None: absent)."""
+    m = re.search(r"^" + re.escape(name) + r"\s*=\s*([-+\d.eE]+)\s*$", out, re.M | re.I)
+    return float(m.group(1)) if m else None
+
+
 def _measures(out: str) -> dict[str, float]:
     vals = {}
     for m in re.finditer(r"^(\w+)\s*=\s*([-+\d.eE]+)\s+targ", out, re.M):
@@ -218,15 +314,12 @@ def path_measures(out: str, deck: Path, point: str) -> tuple[float, float]:
     return vals["wacor_arrival"], vals["wacor_end_slew"]
 
 
-def fix_path_deck(src: Path, dst: Path, *, temp_c: float, startpoint: str, endpoint: str,
-                  start_edge: str, end_edge: str, endpoint_load_pf: float,
-                  th: Thresholds) -> Path:
-    """A copy of OpenSTA's deck with its quirks fixed (see the module doc)."""
-    text = Path(src).read_text()
-    lines = text.splitlines()
+def _common_fixes(src: Path) -> list[str]:
+    """OpenSTA 3.1.0's deck lines with its quirks fixed: shorts below SHORT_MIN_OHM
+    raised to it, the .print (and its continuations) and the closing .end dropped."""
     out = []
     skip_print = False
-    for line in lines:
+    for line in Path(src).read_text().splitlines():
         w = line.split()
         if skip_print:
             if line.startswith("+"):
@@ -245,20 +338,103 @@ def fix_path_deck(src: Path, dst: Path, *, temp_c: float, startpoint: str, endpo
         if w and w[0].lower() == ".end":
             continue
         out.append(line)
+    return out
+
+
+def _thresholds_v(th: Thresholds, start_edge: str, end_edge: str) -> dict[str, str]:
     vin = th.vdd_v * (th.in_rise if start_edge == "rise" else th.in_fall)
     vout = th.vdd_v * (th.out_rise if end_edge == "rise" else th.out_fall)
     if end_edge == "rise":
         s_trig, s_targ = th.vdd_v * th.slew_lo_rise, th.vdd_v * th.slew_hi_rise
     else:
         s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
+    return dict(vth_in_v=f"{vin:.6g}", vth_out_v=f"{vout:.6g}", slew_trig_v=f"{s_trig:.6g}",
+                slew_targ_v=f"{s_targ:.6g}")
+
+
+def fix_path_deck(src: Path, dst: Path, *, temp_c: float, startpoint: str, endpoint: str,
+                  start_edge: str, end_edge: str, endpoint_load_pf: float,
+                  th: Thresholds) -> Path:
+    """A copy of OpenSTA's deck with its quirks fixed (see the module doc)."""
+    out = _common_fixes(src)
     out.append(render(DECKS_DIR / "path_fix.sp", temp_c=temp_c, options=SPICE_OPTIONS,
                       endpoint=endpoint, endpoint_load_pf=f"{endpoint_load_pf:.9g}",
                       startpoint=startpoint, start_edge=start_edge, end_edge=end_edge,
-                      vth_in_v=f"{vin:.6g}", vth_out_v=f"{vout:.6g}",
-                      slew_trig_v=f"{s_trig:.6g}", slew_targ_v=f"{s_targ:.6g}"))
+                      **_thresholds_v(th, start_edge, end_edge)))
     out.append(".end")
     dst.write_text("\n".join(out) + "\n")
     return dst
+
+
+@dataclass(frozen=True)
+class RegisterLaunch:
+    """What fix_register_deck needs of a register-to-register path: the clock port
+    (the deck's clock source node), the launch flop (its instance, Liberty cell info),
+    the capture flop (instance, cell, its subckt port order), every design instance's
+    cell (for bare pin caps) and the Liberty pin cap of (cell, pin, edge) in pF."""
+    clock_port: str
+    launch: str
+    launch_info: LibCellInfo
+    capture: str
+    capture_cell: str
+    capture_info: LibCellInfo
+    capture_ports: tuple[str, ...]
+    cell_of: dict
+    pin_cap_pf: object          # callable(cell, pin, edge) -> pF
+
+
+def fix_register_deck(src: Path, dst: Path, *, reg: RegisterLaunch, endpoint: str,
+                      end_edge: str, edges: dict[str, str], sta_arrival_ns: float,
+                      sta_end_slew_ns: float, th: Thresholds) -> tuple[Path, list[str], float]:
+    """A copy of OpenSTA 3.1.0's deck of a path launched by a register, fixed as
+    fix_path_deck and beyond (the module doc of pathcheck): the launch flop is
+    initialised (its data pin starts at the opposite level, the first clock edge
+    captures it, the data pin moves in the middle of the first high phase), the
+    second rising clock edge is measured, the capture flop hangs on the endpoint
+    (clocked by the clock source), pins the deck leaves bare get their Liberty pin cap,
+    and the run stops after the measured edge. Returns (dst, notes, the start of the
+    measured clock ramp in ns: the launch Q is read there)."""
+    lines = _common_fixes(src)
+    clk = clock_waveform(lines, reg.clock_port, th.vdd_v)
+    notes = [f"clock source {reg.clock_port} as OpenSTA wrote it: rising edges at "
+             f"{', '.join(f'{t:.4g}' for t in clk.rises_ns)} ns; the second is measured"]
+    lck, lq, ld = reg.launch_info.clock_to_q()
+    want = 1 if edges[f"{reg.launch}/{lq}"] == "rise" else 0
+    t_sw = (clk.rises_ns[0] + clk.falls_ns[0]) / 2
+    half = clk.ramp_ns / 2
+    k = launch_data_source(lines, reg.launch, lck, lq, ld)
+    name = lines[k].split()[0]
+    v1, v0 = th.vdd_v * want, th.vdd_v * (1 - want)
+    lines[k] = (f"{name} {reg.launch}/{ld} 0 pwl(0 {v0:g} {t_sw - half:.6g}n {v0:g} "
+                f"{t_sw + half:.6g}n {v1:g})")
+    notes.append(f"launch {reg.launch}/{ld}: {1 - want} until {t_sw:.4g} ns (mid first high "
+                 f"phase), then {want}; OpenSTA held it at {want} from t=0")
+    for k, node, cap_pf in bare_pins(lines, reg.cell_of, reg.pin_cap_pf, edges, {endpoint}):
+        lines.insert(k, f"cwacor_pin_{_node(node)} {node} 0 {cap_pf:.9g}p")
+        notes.append(f"bare pin {node}: its Liberty pin cap {cap_pf * 1e3:.4g} fF")
+    stop = arc_stop_ns(clk.rises_ns[1] + 2 * (sta_arrival_ns + sta_end_slew_ns))
+    lines = [f".tran {ARC_STEP_PS}p {stop:.6g}n 0 {ARC_MAX_STEP_PS}p"
+             if ln.split()[:1] == [".tran"] else ln for ln in lines]
+    cap = reg.capture_info
+    cck, _, cd = cap.clock_to_q()
+    nodes = []
+    for p in reg.capture_ports:
+        pg = cap.pg_pins.get(p)
+        nodes.append("wacor_vdd" if pg in ("primary_power", "backup_power", "nwell") else
+                     "wacor_vss" if pg in ("primary_ground", "backup_ground", "pwell") else
+                     reg.clock_port if p == cck else endpoint if p == cd else
+                     f"wacor_open_{_node(p)}")
+    notes.append(f"capture {reg.capture} on the endpoint, clocked by {reg.clock_port}")
+    t0 = clk.rise_starts_ns[1]
+    lines.append(render(DECKS_DIR / "path_reg_fix.sp", temp_c=th.temp_c, options=SPICE_OPTIONS,
+                        vdd_v=th.vdd_v, capture=reg.capture, capture_nodes=" ".join(nodes),
+                        capture_cell=reg.capture_cell, clock=reg.clock_port,
+                        endpoint=endpoint, end_edge=end_edge, t_after=f"{t0:.6g}",
+                        launch_q=f"{reg.launch}/{lq}", stop_ns=f"{stop:.6g}",
+                        **_thresholds_v(th, "rise", end_edge)))
+    lines.append(".end")
+    dst.write_text("\n".join(lines) + "\n")
+    return dst, notes, t0
 
 
 # ------------------------------------------------------------------ the deck's side levels
@@ -308,6 +484,10 @@ def check_deck_sides(text: str, edges: dict[str, str], cell_of: dict[str, str],
             raise PathCheckError("OpenSTA", "write_path_spice", "deck",
                                  f"stage {where} is not on the reported path")
         sense = "positive_unate" if e_in == e_out else "negative_unate"
+        if info.sequential:
+            out.append(_flop_stage(lines, inst, fp, tp, e_out, info, src, where, vdd_v,
+                                   corrections, wrong))
+            continue
         sides = [p for p in info.inputs() if p != fp]
         deck, bad_level = {}, []
         for p in sides:
@@ -339,3 +519,36 @@ def check_deck_sides(text: str, edges: dict[str, str], cell_of: dict[str, str],
     if not out:
         raise PathCheckError("OpenSTA", "write_path_spice", "deck", "no '* Gate' stage in the deck")
     return "\n".join(lines) + "\n", out, corrections, wrong
+
+
+def _rail(level_v: float, vdd_v: float) -> int:
+    return 1 if abs(level_v - vdd_v) <= LEVEL_TOL_V else 0 if abs(level_v) <= LEVEL_TOL_V else -1
+
+
+def _flop_stage(lines: list[str], inst: str, fp: str, tp: str, e_out: str,
+                info: LibCellInfo, src: dict, where: str, vdd_v: float,
+                corrections: list[str], wrong: list[str]) -> dict:
+    """A launch flop's stage: its clock-to-output arc, the data pin's source at the
+    level the clock edge captures (next_state is the data pin: Q rises with D=1).
+    OpenSTA 3.1.0 holds D at that level from t=0 (WriteSpice::seqPortValues), which
+    does not by itself initialise the flop (fix_register_deck does); a level that is
+    not the captured one is rewritten to it."""
+    clk, q, dpin = info.clock_to_q()
+    if (fp, tp) != (clk, q):
+        raise PathCheckError("OpenSTA", "write_path_spice", "deck",
+                             f"stage {where}: the flop's arc is {clk}->{q}")
+    if dpin not in src:
+        raise PathCheckError("OpenSTA", "write_path_spice", "deck",
+                             f"stage {where}: no source holds data pin {dpin}")
+    want = 1 if e_out == "rise" else 0
+    k, name, lvl = src[dpin]
+    deck = _rail(lvl, vdd_v)
+    fixed = []
+    if deck != want:
+        lines[k] = f"{name} {inst}/{dpin} 0 {vdd_v if want else 0.0:.3f}"
+        fixed.append(dpin)
+        corrections.append(f"{where}: deck held {dpin} at {lvl:g} V, the {e_out} of {tp} "
+                           f"captures {dpin}={want}")
+    return dict(inst=inst, arc=f"{fp}->{tp}", sense="rising_edge", deck={dpin: deck},
+                deck_sense="rising_edge" if deck == want else "", design={dpin: want},
+                corrected=fixed, ok=True)

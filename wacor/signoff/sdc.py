@@ -139,8 +139,9 @@ def sdc_text(spec: Spec, inputs: list[str], outputs: list[str], clock_port: str 
              case_analysis: dict[str, int] | None = None) -> str:
     """SDC for a design with these data input and output ports (clock port apart).
 
-    With no clock_port the clock is virtual (same name and period). Inputs held by
-    case_analysis get no input delay or transition.
+    With no clock_port the clock is virtual (same name and period); with one it is
+    real on that port, with the spec's input transition, and propagated. Inputs held
+    by case_analysis get no input delay or transition.
     """
     case = dict(case_analysis or {})
     bad = set(case) - set(inputs)
@@ -158,7 +159,12 @@ def sdc_text(spec: Spec, inputs: list[str], outputs: list[str], clock_port: str 
     else:
         lines.append(f"create_clock -name {s.clock_name} -period {s.clock_period_ns!r}")
     if clock_port:
+        # the clock port's transition is the spec's input transition; the clock is
+        # propagated, so each clock pin sees its routed wire's delay and OpenSTA's own
+        # slew there (an ideal clock would put 0 ns, off the Liberty's grid, on every
+        # clock pin and leave the clock wire out of the arrivals)
         lines.append(f"set_input_transition {s.input_transition_ns!r} {_ports([clock_port])}")
+        lines.append(f"set_propagated_clock [get_clocks {{{s.clock_name}}}]")
     for p, v in sorted(case.items()):
         if v not in (0, 1):
             raise SpecError(f"case value {v} on {p}")

@@ -18,6 +18,21 @@ Which raw line is which sense is decided by value: each line's four numbers must
 one group's delays as OpenSTA computed them before write_sdf (`EDGE` lines of
 tools/sta/path_edges.tcl); a line that matches neither is a named error.
 
+A flop's clock-to-output arc (timing_type rising_edge / falling_edge) is written by
+OpenSTA as `(IOPATH CLK Q ...)`; `edge_qualify_clocked` makes it `(IOPATH (posedge CLK)
+Q ...)` (negedge for a falling_edge group), as the SDF standard writes an edge-triggered
+path and as read_sdf annotates it (the same arcs). Its TIMINGCHECK block (SETUP, HOLD,
+WIDTH) is kept as OpenSTA writes it; the edge listing names a check by its role.
+
+Timing checks and the analysis type. In OpenSTA's default analysis type
+(on_chip_variation) read_sdf puts a check triple's MAX on both its min and max
+(SdfReader::timingCheck1: "always use triple max value for check"), so a hold check's
+min margin (OpenSTA's value at the min data slew, the one its hold analysis uses) does
+not survive any SDF. The gated read-back session therefore reads in
+`-analysis_type single`, where read_sdf keeps every number of every triple (IOPATHs
+read the same in both); the default reading is recorded (`round_trip(..., analysis_type
+="")`): the check slots it changes.
+
 `compare_edges` is the round-trip gate's comparison: every edge (cell arcs per sense,
 and wires) read back from an SDF must carry the delays OpenSTA computed before writing,
 to SDF_ROUND_TRIP_TOL_NS.
@@ -171,6 +186,78 @@ def write_both_senses(text: str, edges: dict, what="-", tol_ns: float = SDF_ROUN
     return "\n".join(lines) + "\n", notes
 
 
+_CELLTYPE = re.compile(r'^\s*\(CELLTYPE\s+"([^"]+)"\s*\)\s*$')
+_IOPATH_PLAIN = re.compile(r"^(\s*)\(IOPATH\s+([^\s()]+)\s+(\S+)\s+(.*)$")
+CLOCKED_EDGE = {"rising_edge": "posedge", "falling_edge": "negedge"}
+
+
+def clocked_arcs(liberty: Path, cells: set[str]) -> dict[tuple[str, str, str], str]:
+    """(cell, clock pin, output pin) -> posedge / negedge for every edge-triggered
+    timing group of `cells` in the Liberty."""
+    from wacor.liberty.kitlib import cell_names, read_kit_library
+    # the SDF's CELLTYPEs hold the top module too: only library cells are read
+    lib = read_kit_library(Path(liberty), sorted(set(cells) & cell_names(Path(liberty))))
+    return {(c, t.related_pin, t.pin): CLOCKED_EDGE[t.timing_type]
+            for c, cell in lib.cells.items() for t in cell.timings
+            if t.timing_type in CLOCKED_EDGE}
+
+
+def sdf_celltypes(text: str) -> set[str]:
+    return {m.group(1) for m in map(_CELLTYPE.match, text.splitlines()) if m}
+
+
+def edge_qualify_clocked(text: str, clocked: dict[tuple[str, str, str], str], what="-"
+                         ) -> tuple[str, list[str]]:
+    """Every unqualified IOPATH of an edge-triggered arc (`clocked`, from clocked_arcs)
+    rewritten as (IOPATH (posedge CLK) Q ...); returns (text, one note a line)."""
+    lines, notes, cell, inst = text.splitlines(), [], None, None
+    for k, line in enumerate(lines):
+        m = _CELLTYPE.match(line)
+        if m:
+            cell = m.group(1)
+            continue
+        m = _INSTANCE.match(line)
+        if m:
+            inst = m.group(1)
+            continue
+        m = _IOPATH_PLAIN.match(line)
+        if m and (cell, m.group(2), m.group(3)) in clocked:
+            edge = clocked[(cell, m.group(2), m.group(3))]
+            lines[k] = f"{m.group(1)}(IOPATH ({edge} {m.group(2)}) {m.group(3)} {m.group(4)}"
+            notes.append(f"{inst} {m.group(2)}->{m.group(3)}: ({edge} {m.group(2)})")
+    return "\n".join(lines) + "\n", notes
+
+
+def count_lines(text: str) -> dict[str, int]:
+    """How many IOPATH (plain / edge-qualified) and timing-check lines an SDF holds."""
+    n = {"iopath": 0, "iopath_posedge": 0, "iopath_negedge": 0, "setup": 0, "hold": 0,
+         "width": 0}
+    for line in text.splitlines():
+        w = line.replace("(", " ( ").split()
+        if w[:2] == ["(", "IOPATH"]:
+            n["iopath_" + w[3] if w[2:3] == ["("] and w[3] in ("posedge", "negedge")
+              else "iopath"] += 1
+        elif w[:2] in (["(", "SETUP"], ["(", "HOLD"], ["(", "WIDTH"]):
+            n[w[1].lower()] += 1
+    return n
+
+
+def flop_lines_missing(text: str, flops: dict[str, tuple[str, str, str]]) -> list[str]:
+    """Each flop (instance -> (clock, output, data pin); rising-edge flops) must have in
+    the SDF its clock-to-output IOPATH qualified with the clock edge, and a SETUP and a
+    HOLD line for each data edge against that clock edge: the lines missing, as
+    "inst: line"."""
+    blocks = dict(re.findall(r"\(INSTANCE\s+(\S+?)\s*\)(.*?)(?=\(CELL\b|\Z)", text, re.S))
+    missing = []
+    for inst, (clk, q, d) in sorted(flops.items()):
+        body = " ".join(blocks.get(inst, "").split())
+        want = [f"(IOPATH (posedge {clk}) {q} "] + [
+            f"({kind} ({e} {d}) (posedge {clk}) " for kind in ("SETUP", "HOLD")
+            for e in ("posedge", "negedge")]
+        missing += [f"{inst}: {w.strip()}" for w in want if w not in body]
+    return missing
+
+
 # ------------------------------------------------------------------ OpenSTA sessions
 def _section(text: str, name: str) -> str:
     m = re.search(r"^WACOR_BEGIN " + re.escape(name) + r"\s*$(.*?)^WACOR_END\b", text,
@@ -200,25 +287,29 @@ def write_project_sdf(liberty: Path, verilog: Path, top: str, sdf: Path, work_di
                       spef: Path | None = None, sdc: Path | None = None
                       ) -> tuple[Path, dict, list[str]]:
     """The project's SDF: OpenSTA's (written beside it as <stem>_opensta.sdf) with
-    both senses of every non-unate arc kept (write_both_senses). Returns (OpenSTA's
-    SDF, the edges before writing, the notes of the pairs rewritten)."""
+    both senses of every non-unate arc kept (write_both_senses) and every flop's
+    clock-to-output IOPATH edge-qualified (edge_qualify_clocked). Returns (OpenSTA's
+    SDF, the edges before writing, the notes of the lines rewritten)."""
     sdf = Path(sdf)
     raw = sdf.with_name(f"{sdf.stem}_opensta.sdf")
     edges = opensta_sdf(liberty, verilog, top, raw, work_dir, spef, sdc)
     text, notes = write_both_senses(raw.read_text(), edges, what=raw)
+    text, clocked = edge_qualify_clocked(text, clocked_arcs(liberty, sdf_celltypes(text)), raw)
     sdf.write_text(text)
-    return raw, edges, notes
+    return raw, edges, notes + clocked
 
 
-def read_back(sdf: Path, liberty: Path, verilog: Path, top: str, out_dir: Path
-              ) -> tuple[list[str], int, str]:
+def read_back(sdf: Path, liberty: Path, verilog: Path, top: str, out_dir: Path,
+              analysis_type: str = "single") -> tuple[list[str], int, str]:
     """A fresh OpenSTA session reads the SDF: (Warning/Error lines, unannotated arcs
-    (-1: the session stopped), its EDGE lines of every edge's delays as read back)."""
+    and checks (-1: the session stopped), its EDGE lines of every edge's delays as read
+    back). analysis_type: set before read_sdf ("single" keeps both numbers of every
+    check triple, see the module doc; "" = OpenSTA's default)."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     script = STA_DIR / "path_sdf_read.tcl"
     params = {"liberty": str(Path(liberty).resolve()), "verilog": str(Path(verilog).resolve()),
-              "top": top, "sdf": str(Path(sdf).resolve())}
+              "top": top, "sdf": str(Path(sdf).resolve()), "analysis_type": analysis_type}
     try:
         out = run_script(script, params, out_dir).output
         lines: list[str] = []
@@ -231,18 +322,20 @@ def read_back(sdf: Path, liberty: Path, verilog: Path, top: str, out_dir: Path
         # read_sdf stopped the script: nothing was annotated
         return lines or [f"script did not finish (log {out_dir / 'sta.log'})"], -1, ""
     m = re.findall(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", _section(out, "annotated"), re.M)
-    if not m:
-        raise SdfError(script, "report_annotated_delay", "summary not understood")
-    return lines, int(m[-1][2]), _section(out, "edges")
+    c = re.findall(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", _section(out, "checks"), re.M)
+    if not m or not c:
+        raise SdfError(script, "report_annotated_delay/check", "summary not understood")
+    return lines, int(m[-1][2]) + int(c[-1][2]), _section(out, "edges")
 
 
 def round_trip(sdf: Path, before: dict, liberty: Path, verilog: Path, top: str,
-               out_dir: Path) -> tuple[list[str], int, int, list[str]]:
+               out_dir: Path, analysis_type: str = "single"
+               ) -> tuple[list[str], int, int, list[str]]:
     """The SDF round-trip check: read `sdf` back and compare every edge and sense with
     `before` (the delays OpenSTA computed before write_sdf). Returns (Warning/Error
     lines, unannotated arcs, edges compared, mismatch lines); an SDF the session could
     not finish reading mismatches on every edge."""
-    lines, unann, edges = read_back(sdf, liberty, verilog, top, out_dir)
+    lines, unann, edges = read_back(sdf, liberty, verilog, top, out_dir, analysis_type)
     if not edges:
         return lines, unann, len(before), [f"{sdf}: not read back ({e})" for e in
                                            sorted(" ".join(k) for k in before)]

@@ -49,6 +49,7 @@ from wacor.core.errors import StepFailure
 SCRIPT = STA_DIR / "signoff_timing.tcl"
 SLACK_AGREE_NS = 1e-6      # worst_slack (ns) and the path end's slack (s) read the same number
 LISTED_WORST_TOL = 1e-8    # the listing's worst check slack (9 digits) is the API's (float)
+REG_TAGS = ("reg2reg_max", "reg2reg_min")   # the worst register-to-register paths
 # a report_check_types row's slack is its limit - value to 1.5 units of its last printed
 # digit, or CHECK_ROW_REL_TOL of the larger of the two (OpenSTA keeps 32-bit floats)
 CHECK_ROW_DIGITS_TOL = 1.5
@@ -135,6 +136,19 @@ class LimitCheck:
 
 
 @dataclass
+class RegPath:
+    """The worst register-to-register path of one check, derated (the spec's
+    derates): launch clock pin to capture data pin, each point's arrival."""
+    check: str                     # setup / hold
+    startpoint: str
+    endpoint: str
+    slack_ns: float
+    arrival_ns: float
+    required_ns: float
+    points: list[tuple[str, str, float]] = field(default_factory=list)  # pin, edge, ns
+
+
+@dataclass
 class TimingReport(gates.GatedReport):
     corner: str
     top: str
@@ -162,6 +176,13 @@ class TimingReport(gates.GatedReport):
     worst_slew_limit_ns: float = math.nan
     worst_capacitance_pf: float = math.nan           # the largest load checked
     worst_capacitance_limit_pf: float = math.nan
+    # registers: how many, how many no clock of the SDC reaches (gated when there are
+    # registers), and the worst register-to-register setup and hold paths (recorded:
+    # the worst slacks above are gated and can only be lower)
+    registers: int = 0
+    unclocked_registers: int = 0
+    reg2reg_setup: RegPath | None = None
+    reg2reg_hold: RegPath | None = None
     gates: list[GateResult] = field(default_factory=list)
 
     @property
@@ -206,6 +227,13 @@ class TimingReport(gates.GatedReport):
                or "none")
             + f" [OpenSTA's own count: {self.sta_violation_counts}]",
         ]
+        for rp in (self.reg2reg_setup, self.reg2reg_hold):
+            if rp is not None:
+                lines.append(f"  register to register {rp.check}: slack {rp.slack_ns * 1e3:.3f} ps"
+                             f" ({rp.startpoint}->{rp.endpoint}, arrival "
+                             f"{rp.arrival_ns * 1e3:.3f} ps, required {rp.required_ns * 1e3:.3f} ps)")
+        if self.registers:
+            lines.append(f"  registers: {self.registers}, {self.unclocked_registers} unclocked")
         lines += [f"  {g}" for g in self.misses]
         return "\n".join(lines)
 
@@ -257,7 +285,8 @@ def _num(s: str, what: str) -> float:
 def parse_results(text: str) -> dict:
     """The results file -> {slack: {max, min} ns, paths: {tag: {...}}, violations,
     worst}; anything not understood raises TimingError."""
-    out: dict = {"slack": {}, "paths": {}, "violations": {}, "worst": {}, "done": False}
+    out: dict = {"slack": {}, "paths": {}, "violations": {}, "worst": {}, "done": False,
+                 "registers": None, "noreg": set(), "nopath": []}
     for line in text.splitlines():
         w = tcl_words(line)
         if not w:
@@ -275,17 +304,33 @@ def parse_results(text: str) -> dict:
             out["paths"][w[1]]["points"].append(
                 (w[2], "rise" if w[3] == "^" else "fall", _num(w[4], line)))
         elif k == "NOPATH" and len(w) == 2:
-            raise TimingError("OpenSTA", SCRIPT, "find_timing_paths",
-                              f"no constrained {w[1]} path (is the SDC read?)")
+            out["nopath"].append(w[1])
         elif k == "VIOLATIONS" and len(w) == 3:
             out["violations"][w[1]] = int(_num(w[2], line))
         elif k == "WORST" and len(w) == 4:
             out["worst"][w[1]] = (_num(w[2], line), _num(w[3], line))
+        elif k == "REGISTERS" and len(w) == 3:
+            out["registers"] = (int(_num(w[1], line)), int(_num(w[2], line)))
+        elif k == "NOREG" and len(w) == 2 and w[1] in REG_TAGS:
+            out["noreg"].add(w[1])
         elif k == "DONE" and len(w) == 1:
             out["done"] = True
         else:
             raise TimingError("OpenSTA", SCRIPT, "results", f"cannot parse {line!r}")
+    if out["nopath"]:
+        n, clocked = out["registers"] or (0, 0)
+        hint = (f"; {n - clocked} of {n} registers reached by no clock of the SDC (a "
+                "clock port timed with a virtual clock?)" if n > clocked else "")
+        raise TimingError("OpenSTA", SCRIPT, "find_timing_paths",
+                          f"no constrained {out['nopath'][0]} path (is the SDC read?){hint}")
     want_paths = {"derated_max", "derated_min", "underated_max", "underated_min"}
+    # registers: each register-to-register tag is a path or NOREG (none without registers)
+    regs = {t for t in REG_TAGS if t in out["paths"]} | out["noreg"]
+    if regs != (set(REG_TAGS) if out["registers"] and out["registers"][0] else set()) \
+            or set(out["paths"]) & out["noreg"]:
+        raise TimingError("OpenSTA", SCRIPT, "results",
+                          f"register paths {sorted(regs)} for registers {out['registers']}")
+    want_paths |= {t for t in REG_TAGS if t in out["paths"]}
     if (not out["done"] or set(out["slack"]) != {"max", "min"} or set(out["paths"]) != want_paths
             or set(out["violations"]) != {"max_slew", "max_capacitance"}
             or set(out["worst"]) != {"max_slew", "max_capacitance"}):
@@ -494,6 +539,25 @@ def signoff_timing(liberty: Path, verilog: Path, top: str, spef: Path, spec, cor
         violators=[c for c in checks if c.violated], sta_violators=sta_viols,
         worst_slew_ns=sl_lim - sl_slack, worst_slew_limit_ns=sl_lim,
         worst_capacitance_pf=cap_lim - cap_slack, worst_capacitance_limit_pf=cap_lim)
+    if res["registers"]:
+        rep.registers = res["registers"][0]
+        rep.unclocked_registers = res["registers"][0] - res["registers"][1]
+        rep.reg2reg_setup, rep.reg2reg_hold = (
+            _reg_path(check, paths.get(tag)) for check, tag in zip(("setup", "hold"), REG_TAGS))
     rep.gates = _gates(rep, spec, run)
+    if rep.registers:
+        rep.gates.append(gates.zero_count(
+            rep.unclocked_registers, "unclocked_registers",
+            f"{corner} {top}: registers no clock of the SDC reaches (clock_port "
+            f"{clock_port or 'none: a virtual clock'})"))
     (work_dir / "report.json").write_text(json.dumps(rep.to_json(), indent=1))
     return rep
+
+
+def _reg_path(check: str, p: dict | None) -> RegPath | None:
+    if p is None:
+        return None
+    return RegPath(check=check, startpoint=p["startpoint"], endpoint=p["endpoint"],
+                   slack_ns=p["slack_s"] / 1e-9, arrival_ns=p["arrival_s"] / 1e-9,
+                   required_ns=p["required_s"] / 1e-9,
+                   points=[(pin, e, a / 1e-9) for pin, e, a in p["points"]])

@@ -2,7 +2,10 @@
 #   EDGE cell <inst> <from_pin> <to_pin> <sense> <min_rise> <max_rise> <min_fall> <max_fall>
 #   EDGE wire <from_pin> <to_pin> <sense> <min_rise> <max_rise> <min_fall> <max_fall>
 # (rise/fall: the edge's OUTPUT transition; a cell's timing group is one edge, so a
-# non-unate arc gives two edges, one per sense). Sourced by path_sdf_write.tcl (before
+# non-unate arc gives two edges, one per sense). A timing check (a flop's setup, hold,
+# width: sense unknown) is named by its role instead of its sense, so its setup and
+# hold edges (both clock -> data) stay apart; its four numbers are the check's margins
+# (rise/fall: the CONSTRAINED pin's transition). Sourced by path_sdf_write.tcl (before
 # write_sdf) and path_sdf_read.tcl (after read_sdf): wacor/signoff/sdf.py compares them.
 
 proc wacor_edge_delays { e } {
@@ -13,12 +16,20 @@ proc wacor_edge_delays { e } {
   return [join $out " "]
 }
 
+proc wacor_edge_kind { e } {
+  set sense [get_property $e sense]
+  if { $sense eq "unknown" } {
+    return [string map {" " _} [$e role]]
+  }
+  return $sense
+}
+
 proc wacor_dump_edges { } {
   foreach c [get_cells *] {
     set cn [get_full_name $c]
     foreach e [join [get_timing_edges -of_objects $c]] {
       puts "EDGE cell $cn [get_property [get_property $e from_pin] lib_pin_name]\
- [get_property [get_property $e to_pin] lib_pin_name] [get_property $e sense]\
+ [get_property [get_property $e to_pin] lib_pin_name] [wacor_edge_kind $e]\
  [wacor_edge_delays $e]"
     }
   }

@@ -5,11 +5,13 @@
 #   liberty verilog top spef sdc   inputs
 #   arcs                           {inst from_pin to_pin ...}: cell arcs to report_dcalc
 #   wps_prefix wps_subckts wps_models power ground   write_path_spice arguments
+#   path_from path_to              the checked path's startpoint and endpoint pins
+#                                  ({} {}: the worst path, a port-to-port design)
 # Output sections are fenced by "WACOR_BEGIN <name>" / "WACOR_END <name>" lines.
 # Any Warning or Error line is a failure (counted by the caller).
 
 foreach v {liberty verilog top spef sdc arcs wps_prefix wps_subckts wps_models
-           power ground} {
+           power ground path_from path_to} {
   if { ![info exists $v] } {
     puts "Error: path_sta.tcl: variable $v is not set"
     exit 2
@@ -26,12 +28,18 @@ puts "WACOR_BEGIN annotation"
 report_parasitic_annotation
 puts "WACOR_END annotation"
 
+# the checked path: the worst max path, or the named register-to-register one
+set wacor_sel {}
+if { $path_from ne "" } {
+  set wacor_sel [list -from $path_from -to $path_to]
+}
+
 puts "WACOR_BEGIN checks_text"
-report_checks -path_delay max -digits 6 -fields {slew cap input_pins}
+report_checks -path_delay max -digits 6 -fields {slew cap input_pins} {*}$wacor_sel
 puts "WACOR_END checks_text"
 
 puts "WACOR_BEGIN checks_json"
-report_checks -path_delay max -format json
+report_checks -path_delay max -format json {*}$wacor_sel
 puts "WACOR_END checks_json"
 
 foreach {inst from_pin to_pin} $arcs {
@@ -41,7 +49,7 @@ foreach {inst from_pin to_pin} $arcs {
 }
 
 # the worst path as an ngspice deck (its quirks are fixed by the caller in a copy)
-write_path_spice -path_args {-path_delay max} -spice_file $wps_prefix \
+write_path_spice -path_args [concat -path_delay max $wacor_sel] -spice_file $wps_prefix \
   -lib_subckt_file $wps_subckts -model_file $wps_models \
   -power $power -ground $ground -simulator ngspice
 

@@ -19,6 +19,9 @@
 #   POINT <tag> <pin> <edge ^|v> <arrival s>       (each point of that path, in order)
 #   VIOLATIONS max_slew|max_capacitance <count>
 #   WORST max_slew|max_capacitance <slack> <limit>  (ns / pF)
+#   REGISTERS <registers> <registers clocked by a clock of the SDC>
+#   PATH/POINT reg2reg_max|reg2reg_min ...          (the worst register-to-register
+#                                                   path, derated; NOREG <tag>: none)
 #   DONE
 # <tag>: derated_max derated_min (with the preamble's derates), then, after
 # unset_timing_derate, underated_max underated_min.
@@ -45,7 +48,20 @@ proc wacor_path { fh tag min_max } {
     puts $fh [list NOPATH $tag]
     return
   }
-  set pe [lindex $ends 0]
+  wacor_path_lines $fh $tag [lindex $ends 0]
+}
+
+proc wacor_reg_path { fh tag min_max } {
+  set ends [find_timing_paths -path_delay $min_max -group_path_count 1 \
+              -from [all_registers -clock_pins] -to [all_registers -data_pins]]
+  if { [llength $ends] == 0 } {
+    puts $fh [list NOREG $tag]
+    return
+  }
+  wacor_path_lines $fh $tag [lindex $ends 0]
+}
+
+proc wacor_path_lines { fh tag pe } {
   puts $fh [list PATH $tag [$pe slack] [$pe data_arrival_time] [$pe data_required_time] \
               [get_full_name [get_property $pe startpoint]] \
               [get_full_name [get_property $pe endpoint]]]
@@ -59,6 +75,14 @@ puts $fh [list SLACK max [worst_slack -max]]
 puts $fh [list SLACK min [worst_slack -min]]
 wacor_path $fh derated_max max
 wacor_path $fh derated_min min
+# registers: a register no clock of the SDC reaches is untimed (a clock port timed
+# with a virtual clock); the worst register-to-register paths when there are any
+set regs [all_registers]
+puts $fh [list REGISTERS [llength $regs] [llength [all_registers -clock [all_clocks]]]]
+if { [llength $regs] > 0 } {
+  wacor_reg_path $fh reg2reg_max max
+  wacor_reg_path $fh reg2reg_min min
+}
 puts $fh [list VIOLATIONS max_slew [sta::max_slew_violation_count]]
 puts $fh [list VIOLATIONS max_capacitance [sta::max_capacitance_violation_count]]
 puts $fh [list WORST max_slew [sta::max_slew_check_slack] [sta::max_slew_check_limit]]

@@ -1,0 +1,277 @@
+"""The Liberty side of the Yosys map (wacor/signoff/tools/synth.py runs it): the cells
+of a written Liberty read with their `function`s, the genlib ABC maps onto, and the
+techmap that puts ABC's helpers onto library cells found by function.
+
+A Liberty of a few cells does not work with `abc -liberty` (kit-facts), so ABC gets a
+genlib written here from the library: each single-output combinational cell with its
+Liberty `function` (read by our own small parser, written out fully bracketed) and
+area, all at unit delay (the map is the same at every corner), plus the helpers ABC's
+genlib reader needs (constants, an inverter, a buffer, a 2-input NAND). They cost far
+more than any cell, so ABC uses them only where no cell fits (with nand3_1 and inv_8
+alone: every NAND2); the generated techmap puts them onto library cells found by
+FUNCTION: the cell with the fewest inputs that forms one with its inputs tied (NAND2:
+nand2, else nand3 (A, A, B), else o22ai (A, A, B, B) ...; BUF: a buffer, else two
+inverters). Constants stay unmapped (no tie cells): a design needing one fails the map.
+
+YosysError (every failure of a Yosys step, this module's included: a function it
+cannot read fails the map) is defined here and re-exported by synth.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from wacor.core.errors import ToolFailure
+from wacor.liberty.kitlib import parse_liberty
+
+# ABC's genlib reader needs constants, an inverter, a buffer and a 2-input NAND besides
+# the library's cells (HELPERS below). Area and delay far above any cell's keep ABC off
+# them wherever a library cell fits; the techmap puts those left onto library cells.
+HELPER_AREA = 1000
+HELPER_DELAY = 100
+CELL_DELAY = 1          # every library cell: unit delay (the map is the same at every corner)
+
+
+class YosysError(ToolFailure, RuntimeError):
+    """A Yosys step failed: `script` names it, `lines` holds its log's warning/error
+    lines."""
+
+    def __init__(self, script: str, detail: str, lines: list[str] | None = None):
+        self.script = script
+        self.lines = lines or []
+        super().__init__(f"Yosys {script}: {detail}")
+
+
+# ------------------------------------------------------------------ Liberty functions
+_FN_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()])")
+
+
+def _tokens(function: str) -> list[str]:
+    toks, pos = [], 0
+    text = function.rstrip()
+    while pos < len(text):
+        m = _FN_TOKEN.match(text, pos)
+        if not m:
+            raise YosysError("map", f"function {function!r}: cannot read {text[pos:]!r}")
+        toks.append(m.group(1))
+        pos = m.end()
+    return toks
+
+
+def parse_function(function: str, pins: list[str]):
+    """A Liberty function as a tree: ('pin', name) | ('const', 0/1) | ('not', x) |
+    ('and'|'or'|'xor', x, y). Precedence (Liberty): ! and ' over ^ over & (also * and
+    a space) over | (also +)."""
+    toks = _tokens(function)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take(expect=None):
+        nonlocal pos
+        tok = peek()
+        if tok is None or (expect and tok != expect):
+            raise YosysError("map", f"function {function!r}: expected {expect or 'more'}")
+        pos += 1
+        return tok
+
+    def unary():
+        tok = take()
+        if tok == "!":
+            node = ("not", unary())
+        elif tok == "(":
+            node = binary(0)
+            take(")")
+        elif tok in ("0", "1"):
+            node = ("const", int(tok))
+        elif tok in pins:
+            node = ("pin", tok)
+        else:
+            raise YosysError("map", f"function {function!r}: cannot translate {tok!r}")
+        while peek() == "'":
+            take()
+            node = ("not", node)
+        return node
+
+    levels = (("or", {"|", "+"}), ("and", {"&", "*"}), ("xor", {"^"}))
+
+    def binary(level):
+        if level == len(levels):
+            return unary()
+        kind, ops = levels[level]
+        node = binary(level + 1)
+        while True:
+            tok = peek()
+            implicit = kind == "and" and tok is not None and (tok in pins or tok in "!(01")
+            if tok not in ops and not implicit:
+                return node
+            if not implicit:
+                take()
+            node = (kind, node, binary(level + 1))
+
+    tree = binary(0)
+    if pos != len(toks):
+        raise YosysError("map", f"function {function!r}: cannot translate {toks[pos]!r}")
+    return tree
+
+
+def _eval(tree, values: dict[str, int]) -> int:
+    kind = tree[0]
+    if kind == "pin":
+        return values[tree[1]]
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - _eval(tree[1], values)
+    a, b = _eval(tree[1], values), _eval(tree[2], values)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+
+
+def truth_table(function: str, pins: list[str]) -> int:
+    """Bit r holds the function's value at row r, where pin i takes bit i of r."""
+    tree = parse_function(function, pins)
+    return sum(_eval(tree, {p: (r >> i) & 1 for i, p in enumerate(pins)}) << r
+               for r in range(1 << len(pins)))
+
+
+def genlib_function(function: str, pins: list[str]) -> str:
+    """A Liberty function in genlib syntax, fully bracketed (no precedence left to ABC)."""
+    def out(t, top=False):
+        if t[0] == "pin":
+            return t[1]
+        if t[0] == "const":
+            return f"CONST{t[1]}"
+        if t[0] == "not":
+            return "!" + out(t[1]) if top or t[1][0] in ("pin", "const") else f"(!{out(t[1])})"
+        s = {"and": "*", "or": "+", "xor": "^"}[t[0]].join((out(t[1]), out(t[2])))
+        return s if top else f"({s})"
+    return out(parse_function(function, pins), top=True)
+
+
+# ------------------------------------------------------------------ the library
+@dataclass
+class LibCell:
+    name: str
+    base: str              # the family: 'nand3' from sky130_fd_sc_hd__nand3_1
+    area: float
+    inputs: list[str]
+    outputs: dict[str, str]   # output pin -> Liberty function
+    has_ff: bool              # an ff or a latch group
+    ff: dict[str, str] | None = None   # the ff group's attributes (clocked_on, next_state)
+
+    @property
+    def clock_pins(self) -> list[str]:
+        """The inputs named in a flop's clocked_on ("CLK", "!CLK" -> ["CLK"])."""
+        names = re.findall(r"[A-Za-z_]\w*", (self.ff or {}).get("clocked_on", ""))
+        return [p for p in self.inputs if p in names]
+
+    @property
+    def combinational(self) -> bool:
+        """One output with a function and no flop or latch: a cell ABC may use."""
+        return not self.has_ff and len(self.outputs) == 1 and all(self.outputs.values())
+
+    def table(self, ties: dict[str, str] | None = None) -> int:
+        """Truth table of the output; with `ties` (input -> new pin name) over the new
+        pins, sorted by name."""
+        (fn, ) = self.outputs.values()
+        if ties is None:
+            return truth_table(fn, self.inputs)
+        tree = parse_function(fn, self.inputs)
+        new = sorted(set(ties.values()))
+        return sum(_eval(tree, {p: (r >> new.index(ties[p])) & 1 for p in self.inputs}) << r
+                   for r in range(1 << len(new)))
+
+
+def family(cell_name: str) -> str:
+    m = re.fullmatch(r"(?:.*__)?([a-z0-9]+?)(?:_\d+)?", cell_name)
+    return m.group(1) if m else cell_name
+
+
+def library_cells(liberty: Path) -> dict[str, LibCell]:
+    top = parse_liberty(Path(liberty).read_text())
+    out = {}
+    for g in top.sub("cell"):
+        pins = g.sub("pin")
+        out[g.name] = LibCell(
+            name=g.name, base=family(g.name),
+            area=float(g.attrs.get("area", 0) or 0),
+            inputs=[p.name for p in pins if p.attrs.get("direction") == "input"],
+            outputs={p.name: p.attrs.get("function", "") for p in pins
+                     if p.attrs.get("direction") == "output"},
+            has_ff=bool(g.sub("ff") or g.sub("latch")),
+            ff=dict(g.sub("ff")[0].attrs) if g.sub("ff") else None)
+    return out
+
+
+def genlib_text(cells: dict[str, LibCell]) -> str:
+    """The library's single-output combinational cells for ABC, plus the helpers."""
+    lines = ["# generated by wacor/signoff/tools/genlib.py from a written Liberty",
+             f"GATE WACOR_ZERO {HELPER_AREA} Y=CONST0;", f"GATE WACOR_ONE {HELPER_AREA} Y=CONST1;"]
+    pin = f"PIN * UNKNOWN 1 999 {HELPER_DELAY} 0 {HELPER_DELAY} 0"
+    lines += [f"GATE {h} {HELPER_AREA} Y={fn}; {pin}" for h, (_, _, fn) in HELPERS.items()]
+    for c in sorted(cells.values(), key=lambda c: c.name):
+        if not c.combinational:
+            continue
+        (pin, fn), = c.outputs.items()
+        lines.append(f"GATE {c.name} {c.area!r} {pin}={genlib_function(fn, c.inputs)}; "
+                     f"PIN * UNKNOWN 1 999 {CELL_DELAY} 0 {CELL_DELAY} 0")
+    return "\n".join(lines) + "\n"
+
+
+# ABC's helpers: name -> (pins, truth table over them, genlib function). Bit r of a
+# table is the value at row r, pin i taking bit i of r.
+HELPERS = {
+    "WACOR_INV": (("A",), 0b01, "!A"),
+    "WACOR_BUF": (("A",), 0b10, "A"),
+    "WACOR_NAND2": (("A", "B"), 0b0111, "!(A*B)"),
+}
+MAX_TIE_INPUTS = 6       # cells with more inputs are not searched for tie patterns
+
+
+def tied_cell(cells: dict[str, LibCell], pins: tuple[str, ...],
+              table: int) -> tuple[LibCell, dict[str, str]] | None:
+    """The combinational cell with the fewest inputs (then the smallest) that computes
+    `table` over `pins` with each of its inputs tied to one of them (every pin used),
+    and that pattern; None if none. An inverter is itself; a 2-input NAND may be nand3
+    (A, A, B) or o22ai (A, A, B, B)."""
+    for c in sorted((c for c in cells.values() if c.combinational),
+                    key=lambda c: (len(c.inputs), c.area, c.name)):
+        if not len(pins) <= len(c.inputs) <= MAX_TIE_INPUTS:
+            continue
+        for pattern in itertools.product(pins, repeat=len(c.inputs)):
+            if set(pattern) != set(pins):
+                continue
+            ties = dict(zip(c.inputs, pattern))
+            if c.table(ties) == table:
+                return c, ties
+    return None
+
+
+def _instance(cell: LibCell, ties: dict[str, str], out: str, name: str) -> str:
+    (pin, ) = cell.outputs
+    conns = ", ".join([f".{p}({t})" for p, t in ties.items()] + [f".{pin}({out})"])
+    return f"  {cell.name} {name} ({conns});"
+
+
+def helpers_map_text(cells: dict[str, LibCell]) -> str:
+    """Techmap of ABC's helpers onto library cells found by function (each on the
+    smallest cell that forms it with tied inputs; BUF, failing that, on two
+    inverters). YosysError if the library forms no inverter or no 2-input NAND."""
+    found = {h: tied_cell(cells, pins, table) for h, (pins, table, _) in HELPERS.items()}
+    if found["WACOR_INV"] is None or found["WACOR_NAND2"] is None:
+        raise YosysError("map", "the library needs cells that form an inverter and a "
+                         f"2-input nand (inputs may be tied); cells: {sorted(cells)}")
+    out = ["// generated by wacor/signoff/tools/genlib.py: ABC helpers -> library cells"]
+    for h, (pins, _, _) in HELPERS.items():
+        out.append(f"module {h} ({', '.join(f'input {p}' for p in pins)}, output Y);")
+        if found[h] is not None:
+            out.append(_instance(*found[h], "Y", "_TECHMAP_REPLACE_"))
+        else:      # a buffer from two inverters
+            inv = found["WACOR_INV"]
+            out += ["  wire n;", _instance(*inv, "n", "_TECHMAP_REPLACE_"),
+                    _instance(inv[0], {p: "n" for p in inv[1]}, "Y", "second")]
+        out.append("endmodule")
+    return "\n".join(out) + "\n"

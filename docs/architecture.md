@@ -37,8 +37,10 @@ wacor/
                          refliberty (its reading of a Liberty), refkit (the kit header's
                          thresholds, the CDL port order), refsta + ref_query.tcl (its
                          OpenSTA query)
-    tools/               the tool runners: sta (+ sta/*.tcl), synth (+ yosys/), pnr
-                         (OpenROAD, flow/path_pnr.tcl)
+    tools/               the tool runners: sta (+ sta/*.tcl), synth (Yosys: the map,
+                         the proofs, the usage and clock gates; + yosys/), genlib (what
+                         the map reads from a Liberty: cell functions, the genlib, the
+                         helper techmap), pnr (OpenROAD, flow/path_pnr.tcl)
 ```
 
 | stage | package | reads | writes |
