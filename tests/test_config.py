@@ -6,10 +6,11 @@ from wacor.core.config import Config, ConfigError, load_config
 def test_default_job_is_the_issue_scope():
     cfg = load_config()
     assert (cfg.kit, cfg.library, cfg.n_dies, cfg.seed) == ("sky130A", "sky130_fd_sc_hd", 100, 1)
-    # issue #8: the six combinational cells; issue #5: all four corners
-    assert cfg.cells == ["nand3_1", "inv_8", "a21oi_1", "o22ai_1", "mux2_1", "xor2_1"]
+    # issue #8: the six combinational cells, issue #9: the flop; issue #5: all four corners
+    assert cfg.cells == ["nand3_1", "inv_8", "a21oi_1", "o22ai_1", "mux2_1", "xor2_1",
+                         "dfxtp_1"]
     assert cfg.characterise == ["SS", "FF", "FS", "SF"]
-    assert cfg.grid == "full" and cfg.kit_family is True
+    assert cfg.grid == "full" and cfg.constraint_grid == "full" and cfg.kit_family is True
 
 
 def test_libraries_need_the_extracted_kind():
@@ -25,6 +26,19 @@ def test_ci_job_is_the_fixed_sample():
     assert cfg.characterise == ["SS", "FS"] and cfg.kit_family is False
     assert cfg.netlist_kinds == ["extracted", "plain"]
     assert cfg.n_dies == 50 and cfg.grid == "full" and cfg.seed == 1
+    # README: the flop's timing checks on the constraint grid's corners (2x2 of 3x3)
+    assert cfg.constraint_grid == [0, 2]
+
+
+@pytest.mark.parametrize("cg,ok", [("full", True), ([0, 2], True), ([1], True),
+                                   ([0, 3], False), ([-1], False), ([], False),
+                                   ([1, 1], False), ("all", False)])
+def test_constraint_grid_positions(cg, ok):
+    if ok:
+        assert Config(constraint_grid=cg).validate().constraint_grid == cg
+    else:
+        with pytest.raises(ConfigError, match="constraint_grid"):
+            Config(constraint_grid=cg).validate()
 
 
 @pytest.mark.parametrize("n", [49, 201])

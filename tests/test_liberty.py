@@ -135,7 +135,8 @@ def _arc(cells, cell, rp):
 FAULT_ARC = (NAND3, "B", "Y")
 
 
-@pytest.mark.parametrize("fault", lib_faults.FAULTS)
+# the combinational faults (a flop's: tests/test_flop.py and tests/test_refflop.py)
+@pytest.mark.parametrize("fault", lib_faults.FAULTS[:4])
 def test_planted_fault_caught_by_a_value_on_its_arc(fault, written, cells, tmp_path):
     cell, rp, pin = FAULT_ARC
     a = _arc(cells, cell, rp)

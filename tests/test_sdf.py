@@ -221,3 +221,187 @@ def test_an_instance_read_sdf_cannot_find_is_a_warning_and_unannotated_arcs(tiny
     assert unann == 4                       # x1: A and B, both senses
     assert not gates.zero_count(len(lines), "sdf_warnings", "x").ok
     assert not gates.zero_count(unann, "sdf_unannotated", "x").ok
+
+
+# ------------------------------------------------------------------ flops
+# A made-up flop library (scalar tables, each its own number) and two flops around an
+# inverter: the clock-to-output IOPATH and the SETUP / HOLD checks of write_sdf.
+FLOP_LIB = """library (wacor_tiny_flop) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  capacitive_load_unit (1, pf);
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  nom_voltage : 1.8;
+  nom_temperature : 25;
+  nom_process : 1;
+  cell (tiny_dff) {
+    ff (IQ, IQ_N) { clocked_on : "CK"; next_state : "D"; }
+    pin (CK) { direction : input; clock : true; capacitance : 0.002; }
+    pin (D) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) { values ("0.061"); }
+        fall_constraint (scalar) { values ("0.062"); }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("-0.031"); }
+        fall_constraint (scalar) { values ("-0.032"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (scalar) { values ("0.301"); }
+        cell_fall (scalar) { values ("0.302"); }
+        rise_transition (scalar) { values ("0.05"); }
+        fall_transition (scalar) { values ("0.05"); }
+      }
+    }
+  }
+  cell (tiny_inv) {
+    pin (A) { direction : input; capacitance : 0.003; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.121"); }
+        cell_fall (scalar) { values ("0.122"); }
+        rise_transition (scalar) { values ("0.05"); }
+        fall_transition (scalar) { values ("0.05"); }
+      }
+    }
+  }
+}
+"""
+FLOP_V = """module tflop (clk, d, q);
+  input clk, d;
+  output q;
+  wire n1, n2;
+  tiny_dff f1 (.CK(clk), .D(d), .Q(n1));
+  tiny_inv i1 (.A(n1), .Y(n2));
+  tiny_dff f2 (.CK(clk), .D(n2), .Q(q));
+endmodule
+"""
+FLOPS = {"f1": ("CK", "Q", "D"), "f2": ("CK", "Q", "D")}
+
+
+@pytest.fixture(scope="module")
+def flop(tmp_path_factory):
+    d = tmp_path_factory.mktemp("sdf_flop")
+    (d / "tiny_flop.lib").write_text(FLOP_LIB)
+    (d / "tflop.v").write_text(FLOP_V)
+    lib, v = d / "tiny_flop.lib", d / "tflop.v"
+    raw, before, notes = sdf.write_project_sdf(lib, v, "tflop", d / "tflop.sdf", d / "write")
+    return dict(dir=d, lib=lib, v=v, raw=raw, sdf=d / "tflop.sdf", before=before, notes=notes)
+
+
+def test_clock_to_output_iopaths_are_edge_qualified_from_the_liberty_timing_type():
+    text = ('(CELL\n (CELLTYPE "tiny_dff")\n (INSTANCE f1)\n (DELAY\n (ABSOLUTE\n'
+            "    (IOPATH CK Q (0.3::0.3) (0.4::0.4))\n )))\n"
+            '(CELL\n (CELLTYPE "tiny_inv")\n (INSTANCE i1)\n (DELAY\n (ABSOLUTE\n'
+            "    (IOPATH A Y (0.1::0.1) (0.2::0.2))\n )))\n")
+    out, notes = sdf.edge_qualify_clocked(text, {("tiny_dff", "CK", "Q"): "posedge"})
+    assert _iopaths(out) == ["(IOPATH (posedge CK) Q (0.3::0.3) (0.4::0.4))",
+                             "(IOPATH A Y (0.1::0.1) (0.2::0.2))"]
+    assert notes == ["f1 CK->Q: (posedge CK)"]
+    # falling_edge -> negedge; the same pins of another cell untouched
+    out, _ = sdf.edge_qualify_clocked(text, {("tiny_dff", "CK", "Q"): "negedge",
+                                            ("tiny_inv", "CK", "Q"): "posedge"})
+    assert _iopaths(out)[0].startswith("(IOPATH (negedge CK) Q")
+
+
+def test_clocked_arcs_and_line_counts_come_from_the_files(flop):
+    assert sdf.clocked_arcs(flop["lib"], {"tiny_dff", "tiny_inv", "tflop"}) == {
+        ("tiny_dff", "CK", "Q"): "posedge"}
+    n = sdf.count_lines(flop["sdf"].read_text())
+    assert n == {"iopath": 1, "iopath_posedge": 2, "iopath_negedge": 0, "setup": 4,
+                 "hold": 4, "width": 0}
+    assert sdf.count_lines(flop["raw"].read_text())["iopath"] == 3
+
+
+def test_check_edges_are_listed_by_role_each_its_own(flop):
+    """The setup and the hold edge of a flop are both clock -> data: the listing names
+    them by role, so both are kept (and compared) apart."""
+    b = flop["before"]
+    assert b[("cell", "f2", "CK", "D", "setup")] == pytest.approx((0.061, 0.061, 0.062, 0.062))
+    assert b[("cell", "f2", "CK", "D", "hold")] == pytest.approx((-0.031, -0.031, -0.032, -0.032))
+    # no timing_sense on the clock-to-output group: the edge is named by its role too
+    assert b[("cell", "f1", "CK", "Q", "Reg_Clk_to_Q")] == pytest.approx((0.301, 0.301, 0.302,
+                                                                           0.302))
+
+
+def test_the_flop_sdf_reads_back_every_iopath_and_check_with_no_warning(flop):
+    assert flop["notes"] == ["f1 CK->Q: (posedge CK)", "f2 CK->Q: (posedge CK)"]
+    text = flop["sdf"].read_text()
+    assert sdf.flop_lines_missing(text, FLOPS) == []
+    for line in ("(IOPATH (posedge CK) Q (0.301000::0.301000) (0.302000::0.302000))",
+                 "(SETUP (posedge D) (posedge CK) (0.061000::0.061000))",
+                 "(SETUP (negedge D) (posedge CK) (0.062000::0.062000))",
+                 "(HOLD (posedge D) (posedge CK) (-0.031000::-0.031000))",
+                 "(HOLD (negedge D) (posedge CK) (-0.032000::-0.032000))"):
+        assert text.count(line) == 2      # f1 and f2
+    for mode in ("single", ""):      # no check of this library has min != max
+        lines, unann, n, bad = sdf.round_trip(flop["sdf"], flop["before"], flop["lib"],
+                                              flop["v"], "tflop", flop["dir"] / f"rb{mode}",
+                                              mode)
+        assert (lines, unann, bad) == ([], 0, []) and n == len(flop["before"])
+
+
+def test_opensta_raw_flop_sdf_misses_the_edge_qualified_iopath(flop):
+    """OpenSTA writes (IOPATH CK Q ...): read_sdf annotates the same arcs (no value is
+    off), the flop-lines gate names the line the project's SDF must hold."""
+    raw = flop["raw"].read_text()
+    assert sdf.flop_lines_missing(raw, FLOPS) == ["f1: (IOPATH (posedge CK) Q",
+                                                  "f2: (IOPATH (posedge CK) Q"]
+    lines, unann, _, bad = sdf.round_trip(flop["raw"], flop["before"], flop["lib"], flop["v"],
+                                          "tflop", flop["dir"] / "rb_raw")
+    assert (lines, unann, bad) == ([], 0, [])
+
+
+def test_a_planted_hold_value_misses_the_round_trip_on_that_check(flop, tmp_path):
+    bad_sdf = tmp_path / "hold.sdf"
+    text = flop["sdf"].read_text()
+    bad_sdf.write_text(text.replace("(HOLD (negedge D) (posedge CK) (-0.032000::-0.032000))",
+                                    "(HOLD (negedge D) (posedge CK) (-0.030000::-0.030000))", 1))
+    lines, unann, _, bad = sdf.round_trip(bad_sdf, flop["before"], flop["lib"], flop["v"],
+                                          "tflop", tmp_path / "rb")
+    assert lines == [] and unann == 0
+    assert bad == ["cell f1 CK D hold: min fall -0.032000 -> -0.030000, "
+                   "max fall -0.032000 -> -0.030000"]
+
+
+def test_a_missing_setup_line_is_named_and_unannotated(flop, tmp_path):
+    """Removed, a check keeps its Liberty value in the read-back session (no value is
+    off): the flop-lines gate and the unannotated count see it."""
+    cut = tmp_path / "cut.sdf"
+    line = "(SETUP (negedge D) (posedge CK) (0.062000::0.062000))"
+    text = flop["sdf"].read_text()
+    cut.write_text(text.replace(line, "", 1))
+    assert sdf.flop_lines_missing(cut.read_text(), FLOPS) == [
+        "f1: (SETUP (negedge D) (posedge CK)"]
+    lines, unann, _, bad = sdf.round_trip(cut, flop["before"], flop["lib"], flop["v"],
+                                          "tflop", tmp_path / "rb")
+    assert lines == [] and unann == 1 and bad == []
+    assert not gates.zero_count(len(sdf.flop_lines_missing(cut.read_text(), FLOPS)),
+                                "sdf_flop_lines", "cut").ok

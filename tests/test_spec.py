@@ -34,6 +34,7 @@ def _commands(text: str) -> list[list[str]]:
         if not line or line.startswith("#"):
             continue
         line = re.sub(r"\[get_ports \{([^}]*)\}\]", lambda m: "ports:" + m.group(1).replace(" ", ","), line)
+        line = re.sub(r"\[get_clocks \{([^}]*)\}\]", lambda m: "clocks:" + m.group(1), line)
         line = line.replace("[current_design]", "design:")
         line = re.sub(r"\{([^}]*)\}", lambda m: m.group(1), line)
         out.append(line.split())
@@ -80,12 +81,20 @@ def test_sdc_carries_every_spec_value(spec, raw, tmp_path):
 
 
 def test_sdc_with_a_clock_port(spec, raw, tmp_path):
+    """A real clock on its port: the spec's input transition on it, and propagated (each
+    clock pin sees its routed wire and OpenSTA's own slew there, not an ideal 0 ns)."""
     cmds = _commands(sdc.sdc_text(spec, ["d"], ["q"], clock_port="clk"))
     (clk,) = [c for c in cmds if c[0] == "create_clock"]
     assert clk[-1] == "ports:clk" and float(_opt(clk, "-period")) == raw["clock"]["period_ns"]
     trs = {c[-1]: float(c[1]) for c in cmds if c[0] == "set_input_transition"}
     assert trs == {"ports:clk": raw["io"]["input_transition_ns"],
                    "ports:d": raw["io"]["input_transition_ns"]}
+    assert [c for c in cmds if c[0] == "set_propagated_clock"] == [
+        ["set_propagated_clock", "clocks:" + raw["clock"]["name"]]]
+    # the clock port gets no input delay; a virtual clock is never propagated
+    (ind,) = [c for c in cmds if c[0] == "set_input_delay"]
+    assert ind[-1] == "ports:d"
+    assert "set_propagated_clock" not in sdc.sdc_text(spec, ["d"], ["q"])
 
 
 @pytest.mark.parametrize("corner", ["tt", "epSS"])

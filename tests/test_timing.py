@@ -343,3 +343,83 @@ u3/Y                                    0.02    0.02   -0.00 (VIOLATED)
     with pytest.raises(timing.TimingError, match="cannot parse"):
         timing.parse_results("SLACK max 1.0 extra\n")
     assert timing.netlist_ports(VERILOG, TOP) == (["din", "en"], ["dout"])
+
+
+# ------------------------------------------------------------------ registers
+# (the routed register-to-register design itself: tests/test_pathcheck.py, reg8)
+_FAKE_LIMITS = ("max slew\nPin Limit Value Slack\n----\n"
+                "dout 1.500000000 0.100000000 1.400000000 (MET)\n"
+                "max capacitance\nPin Limit Value Slack\n----\n"
+                "dout 0.100000000 0.010000000 0.090000000 (MET)\n")
+
+
+def _fake_results(registers: str = "", reg_paths: tuple[str, ...] = ()) -> str:
+    """A results file: two-point din->dout paths (0.3 ns, derates exact), then the
+    register lines given."""
+    lines = ["SLACK max 4.0", "SLACK min 0.5"]
+    for tag, slack, k in (("derated_max", 4.0, 1.05), ("derated_min", 0.5, 0.95),
+                          ("underated_max", 4.0, 1.0), ("underated_min", 0.5, 1.0)):
+        lines += [f"PATH {tag} {slack * 1e-9!r} 8e-10 2e-9 din dout",
+                  f"POINT {tag} din ^ 5e-10", f"POINT {tag} dout v {5e-10 + 3e-10 * k!r}"]
+    if registers:
+        lines.append(registers)
+    for tag in reg_paths:
+        lines += [f"PATH {tag} 3e-09 1.8e-09 4.9e-09 u0/Q u9/D",
+                  f"POINT {tag} u0/CLK ^ 1e-12", f"POINT {tag} u9/D ^ 1.8e-09"]
+    lines += ["VIOLATIONS max_slew 0", "VIOLATIONS max_capacitance 0",
+              "WORST max_slew 1.4 1.5", "WORST max_capacitance 0.09 0.1", "DONE"]
+    return "\n".join(lines) + "\n"
+
+
+def test_register_lines_parse_and_must_be_complete():
+    both = ("reg2reg_max", "reg2reg_min")
+    r = timing.parse_results(_fake_results("REGISTERS 2 2", both))
+    assert r["registers"] == (2, 2) and set(r["paths"]) >= set(both)
+    assert timing.parse_results(_fake_results("REGISTERS 2 2\nNOREG reg2reg_max\n"
+                                              "NOREG reg2reg_min"))["noreg"] == set(both)
+    assert timing.parse_results(_fake_results())["registers"] is None   # no register lines
+    assert timing.parse_results(_fake_results("REGISTERS 0 0"))["registers"] == (0, 0)
+    for regs, paths in (("REGISTERS 2 2", ()), ("REGISTERS 2 2", ("reg2reg_max",)),
+                        ("REGISTERS 0 0", both), ("", both),
+                        ("REGISTERS 2 2\nNOREG reg2reg_max", both)):
+        with pytest.raises(timing.TimingError, match="register paths"):
+            timing.parse_results(_fake_results(regs, paths))
+    # no constrained path at all, with registers no clock reaches: the hint names them
+    with pytest.raises(timing.TimingError, match="2 of 2 registers reached by no clock"):
+        timing.parse_results("NOPATH derated_max\nREGISTERS 2 0\n")
+
+
+def _fake_run(results: str):
+    def run(liberty, verilog, top, spef, spec, corner, work_dir, case_analysis, clock_port):
+        texts = {"results": results, "violators": "", "limits": _FAKE_LIMITS, "checks": ""}
+        files = {k: work_dir / f"{k}.txt" for k in texts}
+        for k, f in files.items():
+            f.write_text(texts[k])
+        return (type("Run", (), {"gate": gates.zero_count(0, "sta_warnings", "fake")})(),
+                work_dir / "d.sdc", work_dir / "preamble.tcl", files)
+    return run
+
+
+@pytest.mark.parametrize("clocked,ok", [(2, True), (1, False)])
+def test_a_register_no_clock_reaches_misses_the_gate(tmp_path, monkeypatch, clocked, ok):
+    """Two registers, both (ok) or one (one past the zero limit) reached by a clock of
+    the SDC; the register-to-register paths are recorded."""
+    monkeypatch.setattr(timing, "_run_sta", _fake_run(_fake_results(
+        f"REGISTERS 2 {clocked}", ("reg2reg_max", "reg2reg_min"))))
+    ins = []
+    for name in ("x.lib", "x.v", "x.spef"):
+        (tmp_path / name).write_text("")
+        ins.append(tmp_path / name)
+    r = timing.signoff_timing(ins[0], ins[1], "top", ins[2], sdc.load_spec(), "tt",
+                              tmp_path / "w", clock_port="clk")
+    g = _gate(r, "no_unclocked_registers")
+    assert (g.ok, g.value) == (ok, 2 - clocked) and r.ok is ok
+    assert (r.registers, r.unclocked_registers) == (2, 2 - clocked)
+    assert r.reg2reg_setup.slack_ns == pytest.approx(3.0)
+    assert (r.reg2reg_setup.startpoint, r.reg2reg_hold.endpoint) == ("u0/Q", "u9/D")
+    assert "register to register setup: slack 3000.000 ps" in r.summary()
+
+
+def test_a_design_without_registers_gets_no_register_gate(base):
+    assert base.registers == 0 and base.reg2reg_setup is None and base.reg2reg_hold is None
+    assert "no_unclocked_registers" not in {g.gate for g in base.gates}

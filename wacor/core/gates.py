@@ -56,6 +56,9 @@ INTERP_ABS_TOL_NS = 2 * POINT_ABS_TOL_NS
 # the brief's extracted median; every other cell keeps the brief's. In NOT_YET_MET.md.
 KIT_MEDIAN_WIDE_CELLS = ("inv_8",)
 KIT_MEDIAN_WIDE_FACTOR = 2.0
+# A flop's timing checks (setup, hold, min_pulse_width) against the kit's tables, every
+# point pooled: the brief's median bound (pending the default job's measurement)
+CONSTRAINT_MEDIAN_FACTOR = 1.0
 
 
 @dataclass(frozen=True)
@@ -137,6 +140,18 @@ def kit_median(errors: list[float], netlist_kind: str, where: str,
         return GateResult(f"kit_median_{netlist_kind}", where, math.inf, limit, False)
     med = statistics.median(abs(e) for e in errors)
     return GateResult(f"kit_median_{netlist_kind}", where, med, limit, med <= limit)
+
+
+def kit_median_constraints(errors: list[float], netlist_kind: str, where: str) -> GateResult:
+    """Median |relative error| of a flop's timing checks (setup, hold, min_pulse_width:
+    every point pooled) against the kit's tt tables; the class's limit is
+    CONSTRAINT_MEDIAN_FACTOR times the brief's."""
+    limit = {"extracted": KIT_MEDIAN_EXTRACTED, "plain": KIT_MEDIAN_PLAIN}[netlist_kind]
+    limit *= CONSTRAINT_MEDIAN_FACTOR
+    if not errors or not all(_finite(e) for e in errors):
+        return GateResult(f"kit_median_checks_{netlist_kind}", where, math.inf, limit, False)
+    med = statistics.median(abs(e) for e in errors)
+    return GateResult(f"kit_median_checks_{netlist_kind}", where, med, limit, med <= limit)
 
 
 def point(value_ns: float, reference_ns: float, where: str) -> GateResult:

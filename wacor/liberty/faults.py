@@ -11,7 +11,9 @@ from wacor.liberty.writer import _num
 
 
 # ------------------------------------------------------------------ planted faults
-FAULTS = ("swap_rise_fall", "table_in_ps", "cap_in_ff", "wrong_sense")
+FAULTS = ("swap_rise_fall", "table_in_ps", "cap_in_ff", "wrong_sense",
+          # a flop's (issue 9)
+          "swap_setup_hold", "falling_edge", "swap_constraint_edges", "double_constraint")
 
 
 def _block_end(text: str, open_brace: int) -> int:
@@ -34,25 +36,69 @@ def _find_block(text: str, start: int, end: int, head: str) -> tuple[int, int]:
     return m.start(), _block_end(text, ob)
 
 
-def _timing_span(text: str, cell: str, related_pin: str, pin: str) -> tuple[int, int]:
+def _timing_span(text: str, cell: str, related_pin: str, pin: str,
+                 timing_type: str = "") -> tuple[int, int]:
+    """The first timing group of the pin with that related_pin (and timing_type)."""
     c0, c1 = _find_block(text, 0, len(text), r'cell \("' + re.escape(cell) + r'"\) \{')
     p0, p1 = _find_block(text, c0, c1, r'pin \("' + re.escape(pin) + r'"\) \{')
     pos = p0
     while True:
         t0, t1 = _find_block(text, pos, p1, r"timing \(\) \{")
-        if f'related_pin : "{related_pin}";' in text[t0:t1]:
+        blk = text[t0:t1]
+        if f'related_pin : "{related_pin}";' in blk and (
+                not timing_type or f'timing_type : "{timing_type}";' in blk):
             return t0, t1
         pos = t1
 
 
-def plant_fault(text: str, fault: str, cell: str, related_pin: str, pin: str) -> str:
+def _swap(blk: str, a: str, b: str) -> str:
+    return blk.replace(a, "@@W@@").replace(b, a).replace("@@W@@", b)
+
+
+def _plant_check_fault(text: str, fault: str, cell: str, related_pin: str, pin: str,
+                       timing_type: str) -> str:
+    """The flop faults: on the pin's timing check or on its clock-to-output arc."""
+    if fault == "swap_setup_hold":     # the two groups' tables trade places
+        c0, c1 = _find_block(text, 0, len(text), r'cell \("' + re.escape(cell) + r'"\) \{')
+        p0, p1 = _find_block(text, c0, c1, r'pin \("' + re.escape(pin) + r'"\) \{')
+        blk = _swap(text[p0:p1], 'timing_type : "setup_rising";',
+                    'timing_type : "hold_rising";')
+        return text[:p0] + blk + text[p1:]
+    t0, t1 = _timing_span(text, cell, related_pin, pin, timing_type)
+    blk = text[t0:t1]
+    if fault == "falling_edge":
+        new = blk.replace('timing_type : "rising_edge";', 'timing_type : "falling_edge";')
+    elif fault == "swap_constraint_edges":
+        new = _swap(blk, "rise_constraint (", "fall_constraint (")
+    else:                              # double_constraint: the rise_constraint doubled
+        g0, g1 = _find_block(blk, 0, len(blk), r"rise_constraint \(")
+        tab = blk[g0:g1]
+        v = tab.index("values (")
+        vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
+                      lambda m: _num(float(m.group(0)) * 2), tab[v + len("values ("):])
+        new = blk[:g0] + tab[:v + len("values (")] + vals + blk[g1:]
+    return text[:t0] + new + text[t1:]
+
+
+def plant_fault(text: str, fault: str, cell: str, related_pin: str, pin: str,
+                timing_type: str = "") -> str:
     """A copy of a written library with one fault planted on one arc.
 
     swap_rise_fall: the arc's cell_rise and cell_fall tables trade places.
     table_in_ps:    the arc's cell_rise values are written in ps (x1000) under time_unit 1ns.
     cap_in_ff:      the arc's related input pin capacitance is written in fF (x1000).
     wrong_sense:    the arc's timing_sense flipped (negative <-> positive unate).
+    A flop's (timing_type picks the group of the pin when it has several):
+    swap_setup_hold:       the pin's setup_rising and hold_rising tables trade places.
+    falling_edge:          the clock-to-output arc written as falling_edge.
+    swap_constraint_edges: a check's rise_constraint and fall_constraint trade places.
+    double_constraint:     a check's rise_constraint values doubled.
     """
+    if fault in FAULTS[4:]:
+        new = _plant_check_fault(text, fault, cell, related_pin, pin, timing_type)
+        if new == text:
+            raise ValueError(f"fault {fault} changed nothing")
+        return new
     if fault == "cap_in_ff":
         c0, c1 = _find_block(text, 0, len(text), r'cell \("' + re.escape(cell) + r'"\) \{')
         p0, p1 = _find_block(text, c0, c1, r'pin \("' + re.escape(related_pin) + r'"\) \{')
@@ -106,6 +152,8 @@ def expected_arc_values(arcs: list[TimingArc], i_rise: int, i_fall: int, j: int)
             same, other = (i_rise, i_fall) if edge == "rise" else (i_fall, i_rise)
             rows = {"positive_unate": [same], "negative_unate": [other],
                     "non_unate": [i_rise, i_fall]}[a.timing_sense]
+            if a.timing_type in ("rising_edge", "falling_edge"):   # one clock edge
+                rows = [i_rise if a.timing_type == "rising_edge" else i_fall]
             d += [getattr(a, dtab).values[i][j] for i in rows]
             s += [getattr(a, stab).values[i][j] for i in rows]
         out[f"delay_{edge}"] = max(d)
@@ -159,8 +207,9 @@ def check_liberty_against(reference_cells: list[CellChar], liberty_path: Path,
                     expect.append((rp, pin, ir, ifall, j, expected_arc_values(arcs, ir, ifall, j)))
         inputs = [p.name for p in cell.pins if p.direction == "input"]
         outputs = [p.name for p in cell.pins if p.direction == "output"]
+        clock = next((p.name for p in cell.pins if p.clock), "")
         got = sta.cell_timing(liberty_path, cell.name, inputs, outputs, queries,
-                              work_dir / cell.name)
+                              work_dir / cell.name, clock=clock)
         for (rp, pin, ir, ifall, j, exp), val in zip(expect, got.values):
             for key, ref in exp.items():
                 where = (f"{cell.name} {rp}->{pin} {key} "

@@ -51,6 +51,27 @@ class TableErrors:
 
 
 @dataclass
+class ConstraintErrors:
+    """A flop's timing check against the kit's: per point ours, kit, error in ps and
+    relative (setup and hold are small and cross zero, so both are reported)."""
+    cell: str
+    pin: str
+    timing_type: str                 # setup_rising | hold_rising | min_pulse_width
+    table: str                       # rise_constraint | fall_constraint
+    points: list[tuple]              # (clock slew ns, data slew ns) or (clock slew ns,)
+    ours_ns: list[float]
+    kit_ns: list[float]
+
+    @property
+    def errors_ps(self) -> list[float]:
+        return [(o - k) * 1e3 for o, k in zip(self.ours_ns, self.kit_ns)]
+
+    @property
+    def errors(self) -> list[float]:
+        return [gates.relative_error(o, k) for o, k in zip(self.ours_ns, self.kit_ns)]
+
+
+@dataclass
 class KitComparison:
     netlist_kind: str
     corner: str
@@ -59,6 +80,8 @@ class KitComparison:
     gate: gates.GateResult | None = None          # every cell's points pooled
     cell_gates: list[gates.GateResult] = field(default_factory=list)   # one per cell
     senses: list[gates.GateResult] = field(default_factory=list)   # ours == kit, exactly
+    constraints: list[ConstraintErrors] = field(default_factory=list)
+    constraint_gate: gates.GateResult | None = None    # every check point pooled
 
     def all_errors(self) -> list[float]:
         return [e for t in self.tables for e in t.errors]
@@ -86,7 +109,8 @@ class KitComparison:
             "median_abs": self.gate.value if self.gate else math.nan,
             "limit": self.gate.limit if self.gate else math.nan,
             "ok": (bool(self.gate and self.gate.ok) and all(g.ok for g in self.cell_gates)
-                   and all(s.ok for s in self.senses)),
+                   and all(s.ok for s in self.senses)
+                   and (self.constraint_gate is None or self.constraint_gate.ok)),
             "sense_misses": [str(s) for s in self.senses if not s.ok],
             "per_cell_median_abs": self.per_cell_median(),
             "per_table_median_abs": self.per_table_kind_median(),
@@ -95,6 +119,15 @@ class KitComparison:
                       "median_abs": t.median_abs, "median_signed": t.median_signed,
                       "worst": t.worst, "points": len(t.errors)} for t in self.tables],
             "capacitance": self.capacitance_errors,
+            "constraints": {
+                "median_abs": (self.constraint_gate.value if self.constraint_gate
+                               else math.nan),
+                "limit": self.constraint_gate.limit if self.constraint_gate else math.nan,
+                "ok": bool(self.constraint_gate.ok) if self.constraint_gate else True,
+                "tables": [{"cell": t.cell, "pin": t.pin, "timing_type": t.timing_type,
+                            "table": t.table, "points": t.points, "ours_ns": t.ours_ns,
+                            "kit_ns": t.kit_ns, "errors_ps": t.errors_ps,
+                            "errors": t.errors} for t in self.constraints]},
         }
 
 
@@ -142,6 +175,34 @@ def compare_table(ours: Table2D, kit: Table2D, what: str) -> tuple[list, list, l
     return pts, o, k, e
 
 
+def _kit_check(kit_cell: KitCell, pin: str, timing_type: str) -> KitTiming:
+    got = [t for t in kit_cell.timings if t.pin == pin and t.timing_type == timing_type]
+    if len(got) != 1:
+        raise CompareError(f"{kit_cell.name} {pin} {timing_type}: {len(got)} kit groups")
+    return got[0]
+
+
+def compare_checks(c: CellChar, kc: KitCell) -> list[ConstraintErrors]:
+    """A flop's setup/hold and min_pulse_width tables against the kit's, point by point
+    (our grid must lie on the kit's)."""
+    out = []
+    for k in c.constraints:
+        kt = _kit_check(kc, k.pin, k.timing_type)
+        for name in ("rise_constraint", "fall_constraint"):
+            what = f"{c.name} {k.pin} {k.timing_type} {name}"
+            pts, o, kv, _ = compare_table(getattr(k, name), kt.constraint_tables[name], what)
+            out.append(ConstraintErrors(c.name, k.pin, k.timing_type, name, pts, o, kv))
+    for w in c.pulse_widths:
+        kt = _kit_check(kc, w.pin, "min_pulse_width")
+        for name in ("rise_constraint", "fall_constraint"):
+            ours, kit = getattr(w, name), kt.constraint_tables[name]
+            pos = _positions(ours.index_1, kit.index_1, f"{c.name} {w.pin} {name} index_1")
+            out.append(ConstraintErrors(c.name, w.pin, "min_pulse_width", name,
+                                        [(s,) for s in ours.index_1], list(ours.values),
+                                        [kit.values[p] for p in pos]))
+    return out
+
+
 def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> KitComparison:
     """Every arc and table of `cells` (one netlist kind) against the kit's tt tables."""
     kinds = {c.netlist_kind for c in cells}
@@ -152,6 +213,7 @@ def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> Ki
     tables: list[TableErrors] = []
     caps: dict[str, float] = {}
     senses: list[gates.GateResult] = []
+    checks: list[ConstraintErrors] = []
     for c in cells:
         if c.name not in kit_cells:
             raise CompareError(f"{c.name} is not in the kit library read")
@@ -171,7 +233,13 @@ def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> Ki
             if p.direction == "input" and p.name in kc.pins:
                 caps[f"{c.name}/{p.name}"] = gates.relative_error(
                     p.capacitance_pf, kc.pins[p.name].capacitance_pf)
-    out = KitComparison(kind, "/".join(sorted(corners)), tables, caps, senses=senses)
+        checks += compare_checks(c, kc)
+    out = KitComparison(kind, "/".join(sorted(corners)), tables, caps, senses=senses,
+                        constraints=checks)
+    if checks:
+        errs = [e for t in checks for e in t.errors]
+        out.constraint_gate = gates.kit_median_constraints(
+            errs, kind, f"{kind} {out.corner} timing checks vs kit tt ({len(errs)} points)")
     out.gate = gates.kit_median(out.all_errors(), kind,
                                 f"{kind} {out.corner} vs kit tt ({len(out.all_errors())} points)")
     for cell, errs in out.errors_by_cell().items():      # the brief's figure, per cell

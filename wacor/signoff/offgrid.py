@@ -233,8 +233,9 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
                 meta.append((rp, pin, s, c, _max_rows(direct[(rp, pin)], k)))
         inputs = [p.name for p in cell.pins if p.direction == "input"]
         outputs = [p.name for p in cell.pins if p.direction == "output"]
+        clock = next((p.name for p in cell.pins if p.clock), "")
         got = sta.cell_timing(liberty, cell.name, inputs, outputs, queries,
-                              Path(work_dir) / cell.name)
+                              Path(work_dir) / cell.name, clock=clock)
         for (rp, pin, s, c, ref), val in zip(meta, got.values):
             have = {key: getattr(val, key) for key, _ in KEYS}
             out.append(_point(cell.name, rp, pin, "", s, c, have, groups[(rp, pin)], ref))

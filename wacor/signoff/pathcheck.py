@@ -421,11 +421,11 @@ def _worst_path(r: _Run, sta_out: str, wps_dir: Path, insts: dict[str, VInst],
         t0 = time.monotonic()
         out = run_ngspice(fixed, point=point)
         r.report.timings_s["spice_path"] = time.monotonic() - t0
-        arrival_s, end_slew_s = path_measures(out, fixed, point)
         if d.registered:    # the launch Q sat at the level opposite its measured edge
             p.launch_q_before_v = check_initialised(
                 find_value(out, "wacor_q_before"), int(pins[1][1] == "fall"), r.th.vdd_v,
                 fixed, point, f"{d.launch} Q at {t_before:.4g} ns")
+        arrival_s, end_slew_s = path_measures(out, fixed, point)
         p.spice_arrival_ns, p.deck = arrival_s / 1e-9, str(fixed)
         p.spice_end_slew_ns = end_slew_s / 1e-9 / r.th.derate
     p.gate = gates.path(p.sta_arrival_ns, p.spice_arrival_ns,

@@ -316,11 +316,19 @@ class PathReport(gates.GatedReport):
                          f"{sum(s['ok'] for s in p.stages)}/{len(p.stages)} stages ok, "
                          f"{len(p.corrections)} corrected")
             lines += [f"    corrected: {c}" for c in p.corrections]
+            lines += [f"    register launch: {c}" for c in p.launch_fixes]
+            if p.launch_fixes:
+                lines.append(f"    launch Q before the measured edge: {p.launch_q_before_v:.4g} V")
         lines.append(f"  SDF read-back: {len(self.sdf_warning_lines)} warning/error lines, "
-                     f"{self.sdf_unannotated} unannotated arcs, {len(self.sdf_mismatch_lines)} of "
-                     f"{self.sdf_arcs_compared} edges off their delays ({len(self.sdf_edge_qualified)}"
-                     f" IOPATH pairs edge-qualified; OpenSTA's own SDF: "
+                     f"{self.sdf_unannotated} unannotated arcs/checks, {len(self.sdf_mismatch_lines)}"
+                     f" of {self.sdf_arcs_compared} edges off their delays ({len(self.sdf_edge_qualified)}"
+                     f" IOPATH lines edge-qualified; OpenSTA's own SDF: "
                      f"{len(self.sdf_opensta_mismatch_lines)} edges off)")
+        if self.sdf_line_counts.get("setup") or self.sdf_line_counts.get("hold"):
+            lines.append(f"  SDF lines: {self.sdf_line_counts}; flop lines missing: "
+                         f"{self.sdf_flop_missing or 'none'}; read in OpenSTA's default "
+                         f"analysis type, {len(self.sdf_ocv_mismatch_lines)} check edges change "
+                         f"(a check's max on its min)")
         lines.append(f"  OpenROAD: {len(self.openroad_warning_lines)} warning line(s) outside the "
                      f"allow-list, {len(self.openroad_allowed_lines)} allowed (tech LEF)")
         lines.append("  timings: " + ", ".join(f"{k} {v:.2f} s" for k, v in self.timings_s.items()))

@@ -249,12 +249,12 @@ def simulate_arcs(jobs: list[tuple[ArcCheck, dict[str, int], list[str]]], deck_d
         out = run_arc(decks[k], point, lambda later: decks[k].write_text(text(
             k, a, load, models, cells_sp, ports[a.cell], libinfo[a.cell], side,
             th, corner, later)))
-        vals = _measures(out)
-        if "d" not in vals or "s" not in vals:
-            raise SpiceError(decks[k], point, "measurement missing")
         if flop:   # Q sat at the opposite of the level the measured edge gives
             check_initialised(find_value(out, "q0"), 0 if a.out_edge == "rise" else 1,
                               th.vdd_v, decks[k], point)
+        vals = _measures(out)
+        if "d" not in vals or "s" not in vals:
+            raise SpiceError(decks[k], point, "measurement missing")
         return vals["d"] / 1e-9, vals["s"] / 1e-9 / th.derate
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:

@@ -115,6 +115,33 @@ def _states(rep: dict) -> list[str]:
     return lines
 
 
+def _flop(rep: dict) -> list[str]:
+    """A flop's CLK->Q and timing checks against the kit's tt tables, per corner: every
+    point in ps (ours - kit) and %; setup and hold are small and cross zero."""
+    fl = rep.get("flop")
+    if not fl:
+        return []
+    lines = ["", "## Flops against the kit's tt tables (per corner)", "",
+             "CLK->Q: median |error| per cell; timing checks: ours, the kit's and the "
+             "difference per point (ns, ps, %). index: (clock slew, data slew) ns, "
+             "min_pulse_width (clock slew) ns.", ""]
+    for lc, info in fl.items():
+        lines.append(f"### {lc}")
+        lines += [f"- CLK->Q {c.split('__')[-1]}: median |error| {100 * v:.2f} %"
+                  for c, v in info["clk_q_median_abs"].items()]
+        lines += ["", "| cell | pin | check | table | index | ours (ns) | kit (ns) | "
+                  "ours - kit (ps) | % |", "|---|---|---|---|---|---|---|---|---|"]
+        for t in info["checks"]:
+            for pt, o, k, eps, e in zip(t["points"], t["ours_ns"], t["kit_ns"],
+                                        t["errors_ps"], t["errors"]):
+                lines.append(f"| {t['cell'].split('__')[-1]} | {t['pin']} | "
+                             f"{t['timing_type']} | {t['table']} | "
+                             f"{', '.join(f'{x:g}' for x in pt)} | {o:.4f} | {k:.4f} | "
+                             f"{eps:+.1f} | {_pct(e)} |")
+        lines.append("")
+    return lines
+
+
 def _per_corner(name: str, sec: dict) -> list[str]:
     if name.startswith("offgrid_"):
         w = sec.get("worst", {})
@@ -161,7 +188,8 @@ def _mcmm_and_times(rep: dict) -> list[str]:
 
 def markdown(rep: dict) -> str:
     """A short human report of the sign-off figures."""
-    lines = _overview(rep) + _corners(rep) + _playback(rep) + _kit(rep) + _states(rep)
+    lines = (_overview(rep) + _corners(rep) + _playback(rep) + _kit(rep) + _flop(rep)
+             + _states(rep))
     for name, sec in rep["sections"].items():
         lines += _per_corner(name, sec)
     return "\n".join(lines + _mcmm_and_times(rep)) + "\n"

@@ -193,13 +193,21 @@ CLOCKED_EDGE = {"rising_edge": "posedge", "falling_edge": "negedge"}
 
 def clocked_arcs(liberty: Path, cells: set[str]) -> dict[tuple[str, str, str], str]:
     """(cell, clock pin, output pin) -> posedge / negedge for every edge-triggered
-    timing group of `cells` in the Liberty."""
-    from wacor.liberty.kitlib import cell_names, read_kit_library
-    # the SDF's CELLTYPEs hold the top module too: only library cells are read
-    lib = read_kit_library(Path(liberty), sorted(set(cells) & cell_names(Path(liberty))))
-    return {(c, t.related_pin, t.pin): CLOCKED_EDGE[t.timing_type]
-            for c, cell in lib.cells.items() for t in cell.timings
-            if t.timing_type in CLOCKED_EDGE}
+    timing group of `cells` (those the Liberty holds) in the Liberty."""
+    from wacor.liberty.kitlib import cell_text
+    from wacor.liberty.parse import parse_liberty
+    text = Path(liberty).read_text()
+    out = {}
+    # the SDF's CELLTYPEs hold the top module too: only the Liberty's cells are read
+    for c in sorted(set(cells) & set(re.findall(r'\bcell\s*\(\s*"?([^"\s)]+)', text))):
+        g = parse_liberty('library ("x") {\n' + cell_text(text, c) + "\n}\n").sub("cell")[0]
+        for pin in g.sub("pin"):
+            for t in pin.sub("timing"):
+                kind = t.attrs.get("timing_type", "").strip('"')
+                if kind in CLOCKED_EDGE:
+                    out[(c, t.attrs.get("related_pin", "").strip('"'), pin.name)] = \
+                        CLOCKED_EDGE[kind]
+    return out
 
 
 def sdf_celltypes(text: str) -> set[str]:

@@ -189,6 +189,8 @@ def check_kit_tables(so: Signoff, kit_lib: KitLibrary) -> None:
                 res.append(cmp_.gate)
                 res += cmp_.cell_gates
                 res += cmp_.senses
+                if cmp_.constraint_gate is not None:
+                    res.append(cmp_.constraint_gate)
     fam = {f: {k: info[f"{f}/{k}"]["median_abs"] for k in kinds} for f in families}
     closer = ({k: ("legacy (tt)" if fam["tt"][k] < fam["kit_tt"][k] else "combined (kit_tt)")
                for k in kinds} if "kit_tt" in fam else "not characterised (kit_family = false)")
@@ -208,6 +210,27 @@ def state_spread(so: Signoff, lib_corners: dict[str, str]) -> None:
                     "rel": a.state_spread, "ns": a.state_spread_ns}
                    for c in cells for a in c.arcs]
     so.report["state_spread"] = out
+
+
+def flop_report(so: Signoff, lib_corners: dict[str, str], kit_lib: KitLibrary) -> None:
+    """For the report: each corner's flop (char's records of the Liberty's netlist kind)
+    against the kit's tt tables: CLK->Q median, every timing-check point in ps and %,
+    and the far-edge CLK->Q the criterion was taken against (the gates: kit_median at
+    tt, the reference's capture/fail checks at every corner)."""
+    out = {}
+    for lc in lib_corners:
+        p = so.run_dir / "char" / lc / "extracted" / "cells.json"
+        flops = [c for c in records.load_stage(p, list[records.CellChar], "char", so.run_dir)
+                 if c.ff]
+        if not flops:
+            continue
+        cmp_ = compare.compare_with_kit(flops, kit_lib.cells)
+        out[lc] = {"clk_q_median_abs": cmp_.per_cell_median(),
+                   "clk_q_per_table": cmp_.per_table_kind_median(),
+                   "checks": cmp_.summary()["constraints"]["tables"],
+                   "pulse_floor_ns": {c.name: w.floor_ns for c in flops for w in c.pulse_widths}}
+    if out:
+        so.report["flop"] = out
 
 
 def check_reference(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary) -> None:
@@ -306,6 +329,7 @@ def run(cfg, run_dir: Path) -> dict:
         kit_lib = read_kit_library(kit_liberty_path(so.kit, cfg.library), so.cells)
         check_kit_tables(so, kit_lib)
     state_spread(so, lib_corners)
+    flop_report(so, lib_corners, kit_lib)
     net_of = {c: cell_netlist(so.kit, cfg.library, c, "extracted", so.out_dir / "netlists").path
               for c in so.cells}
     lib_of = {lc: liberty.library_path(so.run_dir, cfg.library, lc, kit_lib.header)

@@ -183,13 +183,14 @@ def _float(s: str, what: str) -> float:
 
 
 def cell_timing(liberty: Path, cell: str, inputs: list[str], outputs: list[str],
-                queries: list[ArcQuery], work_dir: Path) -> CellTiming:
+                queries: list[ArcQuery], work_dir: Path, clock: str = "") -> CellTiming:
     """OpenSTA's delay and slew of single arcs of one cell, read from `liberty`.
 
     One process for all queries; the other inputs' arcs to the output are disabled
     while an arc is measured, so the output slew is that arc's own. Several timing
     groups of one pair give the worst of them (latest arrival, largest slew: see
-    cell_timing.tcl). Returns ns and pF.
+    cell_timing.tcl). `clock`: a flop's clock pin, whose arcs are read from its rising
+    edge (cell_timing.tcl). Returns ns and pF.
     """
     work_dir = Path(work_dir)
     verilog = one_cell_netlist(cell, inputs, outputs, work_dir / "one_cell.v")
@@ -201,7 +202,7 @@ def cell_timing(liberty: Path, cell: str, inputs: list[str], outputs: list[str],
     run = run_script("cell_timing", {
         "liberty": str(Path(liberty).resolve()), "verilog": str(verilog), "top": "wacor_one",
         "cell": cell, "inputs": list(inputs), "outputs": list(outputs), "queries": qs,
-        "out_file": str(out_file)}, work_dir)
+        "out_file": str(out_file), "clock": clock}, work_dir)
     values: list[ArcValue] = []
     senses: dict[tuple[str, str], str] = {}
     caps: dict[str, float] = {}

@@ -6,6 +6,10 @@
 #   top cell  module and cell names
 #   inputs    the cell's input pins;  outputs: its output pins
 #   queries   {from to slew_rise_ps slew_fall_ps load_ff} ...
+#   clock     a clock pin ("" for none): it gets a clock of period 1 us (propagated, so
+#             its port slew is the arc's), and an arc from it is read as the output's
+#             arrival after the clock's rising edge at 0 (a falling_edge arc then
+#             arrives half a period late: its value shows it)
 #   out_file  where the results go (stdout is kept for OpenSTA's own messages)
 # Units are fixed here (ps, fF) whatever the library says, so a library whose
 # units are wrong shows up as wrong values.
@@ -23,16 +27,25 @@ read_verilog $verilog
 link_design $top
 
 set inst [get_cells u1]
+if { $clock ne "" } {
+  create_clock -name wacor_clk -period 1000000 [get_ports $clock]
+  set_propagated_clock [all_clocks]
+}
 set fh [open $out_file w]
 foreach q $queries {
   lassign $q from to slew_rise slew_fall load
+  set disabled {}
   foreach p $inputs {
-    if { $p ne $from } { set_disable_timing -from $p -to $to $inst }
+    if { $p ne $from && [llength [get_timing_edges -from [get_pins u1/$p] \
+                                  -to [get_pins u1/$to]]] } {
+      set_disable_timing -from $p -to $to $inst
+      lappend disabled $p
+    }
   }
   set_input_transition -rise $slew_rise [get_ports $from]
   set_input_transition -fall $slew_fall [get_ports $from]
   set_load $load [get_ports $to]
-  set_input_delay 0 [get_ports $from]
+  if { $from ne $clock } { set_input_delay 0 [get_ports $from] }
   set out [get_pins u1/$to]
   set senses {}
   foreach edge [get_timing_edges -from [get_pins u1/$from] -to $out] {
@@ -46,10 +59,8 @@ foreach q $queries {
   puts $fh [list ARC $from $to $sense \
               [get_property $out arrival_max_rise] [get_property $out arrival_max_fall] \
               $slew_r $slew_f]
-  unset_input_delay [get_ports $from]
-  foreach p $inputs {
-    if { $p ne $from } { unset_disable_timing -from $p -to $to $inst }
-  }
+  if { $from ne $clock } { unset_input_delay [get_ports $from] }
+  foreach p $disabled { unset_disable_timing -from $p -to $to $inst }
 }
 foreach p $inputs {
   puts $fh [list CAP $p [get_property [get_lib_pins */$cell/$p] capacitance]]

@@ -1,0 +1,371 @@
+"""The flop arc kinds (wacor/char/flop.py, clocked.py, constraint.py, flopcell.py): the
+trial waveforms, the measurement of a trial, the bisection's criterion, bracket and
+step count, named errors, and the Liberty a flop record writes.
+
+The values against independent simulations are in tests/test_refflop.py (the
+reference's own decks) and on CI's run (tests/test_signoff.py)."""
+from __future__ import annotations
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wacor.char import constraint as cons
+from wacor.char.clocked import clk_q_trial
+from wacor.char.common import CharError
+from wacor.char.flop import FlopJob, Trial, TrialResult, flop_roles, measure_trial
+from wacor.char.flopcell import _kit_groups
+from wacor.char.waveform import Thresholds
+from wacor.core.records import (CellChar, ConstraintArc, PinChar, PulseWidth, Table1D,
+                                Table2D, TimingArc)
+from wacor.liberty import reader, writer
+from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
+from wacor.signoff.tools import sta
+
+LIB = "sky130_fd_sc_hd"
+DFXTP = f"{LIB}__dfxtp_1"
+
+
+@pytest.fixture(scope="module")
+def flop(kit):
+    lib = read_kit_library(kit_liberty_path(kit, LIB), [DFXTP, f"{LIB}__nand3_1"])
+    return lib
+
+
+@pytest.fixture(scope="module")
+def th(flop):
+    return Thresholds.from_header(flop.header)
+
+
+def _job(flop, th) -> FlopJob:
+    kc = flop.cells[DFXTP]
+    return FlopJob(DFXTP, "extracted", "tt", None, "", "", kc, th, *flop_roles(kc))
+
+
+def _at(pwl, t: float) -> float:
+    ts, vs = zip(*pwl)
+    return float(np.interp(t, ts, vs))
+
+
+def _mid_time(pwl, after: float, edge: str) -> float:
+    """When a PWL waveform crosses 0.5 in the edge's direction after `after`."""
+    for (t0, v0), (t1, v1) in zip(pwl, pwl[1:]):
+        if t1 <= after or v0 == v1:
+            continue
+        if (edge == "rise") == (v1 > v0):
+            return t0 + (0.5 - v0) / (v1 - v0) * (t1 - t0)
+    raise AssertionError("no crossing")
+
+
+def _increasing(pwl) -> bool:
+    return all(b[0] > a[0] for a, b in zip(pwl, pwl[1:]))
+
+
+# ------------------------------------------------------------------ the trials
+def test_roles_and_groups_come_from_the_kit(flop):
+    kc = flop.cells[DFXTP]
+    assert flop_roles(kc) == ("CLK", "D", "Q")
+    _kit_groups(kc, "CLK", "D", "Q")
+    with pytest.raises(CharError, match="not a D flop"):
+        flop_roles(flop.cells[f"{LIB}__nand3_1"])
+    fewer = replace(kc, timings=[t for t in kc.timings if t.timing_type != "hold_rising"])
+    with pytest.raises(NotImplementedError, match="missing.*hold_rising"):
+        _kit_groups(fewer, "CLK", "D", "Q")
+
+
+@pytest.mark.parametrize("check,edge", [(c, e) for c in ("setup", "hold")
+                                        for e in ("rise", "fall")])
+@pytest.mark.parametrize("tfc,tfd", [(0.0167e-9, 0.0167e-9), (2.5e-9, 0.833e-9)])
+def test_setup_and_hold_trials_place_the_data_edge_x_from_the_clock(check, edge, tfc, tfd):
+    sh = cons.make_shape(check, edge, 0.0167e-9, tfc, tfd, 0.0005)
+    lo, hi = cons.bracket(sh)
+    assert lo < 0 < hi
+    for x in (lo, 0.1e-9, hi):
+        tr = cons.trial(sh, x)
+        assert _increasing(tr.clk_pwl) and _increasing(tr.d_pwl)
+        t_clk = _mid_time(tr.clk_pwl, tr.t_edge_s - 1e-15, "rise")
+        new = 1 if edge == "rise" else 0
+        # the data pin's last ramp is the edge of the check, in its direction
+        (t0, v0), (t1, v1) = tr.d_pwl[-2:]
+        assert (v0, v1) == (1 - new, new)
+        t_d = (t0 + t1) / 2
+        # setup: the edge to capture x before the clock; hold: the edge away x after it
+        assert (t_clk - t_d if check == "setup" else t_d - t_clk) == pytest.approx(x, abs=1e-15)
+        # the level captured: setup the new one, hold the old one; Q starts at the other
+        assert tr.q_to == (new if check == "setup" else 1 - new) and tr.q_from == 1 - tr.q_to
+        # the data pin holds Q's first level through the initialising pulse's rise
+        init_rise = tr.clk_pwl[2][0]
+        assert _at(tr.d_pwl, init_rise + 0.1e-9) == tr.q_from
+        assert tr.tstop_s > max(tr.clk_pwl[-1][0], tr.d_pwl[-1][0])
+
+
+def test_the_near_end_has_the_data_edge_wholly_past_the_clock_ramp():
+    sh = cons.make_shape("setup", "rise", 0.0167e-9, 2.5e-9, 0.833e-9, 0.0005)
+    tr = cons.trial(sh, cons.bracket(sh)[0])
+    assert tr.d_pwl[1][0] > tr.clk_pwl[-1][0]         # data starts after the ramp ends
+    sh = cons.make_shape("hold", "fall", 0.0167e-9, 2.5e-9, 0.833e-9, 0.0005)
+    tr = cons.trial(sh, cons.bracket(sh)[0])
+    assert tr.d_pwl[-1][0] < tr.clk_pwl[-2][0]        # the edge away ends before it
+
+
+@pytest.mark.parametrize("check", ["pulse_high", "pulse_low"])
+def test_pulse_trials_are_x_wide_and_never_below_the_triangle(check):
+    tfc = 0.833e-9
+    sh = cons.make_shape(check, "rise", 0.0167e-9, tfc, 0.0167e-9, 0.0005)
+    lo, hi = cons.bracket(sh)
+    assert lo == tfc                                   # the full-swing floor
+    for x in (lo, 0.3e-9 + lo, hi):
+        tr = cons.trial(sh, x)
+        assert _increasing(tr.clk_pwl)
+        if check == "pulse_high":
+            t_r = _mid_time(tr.clk_pwl, tr.t_edge_s - 1e-15, "rise")
+            t_f = _mid_time(tr.clk_pwl, t_r, "fall")
+            assert t_f - t_r == pytest.approx(x, abs=2e-15)
+        else:
+            t_r = _mid_time(tr.clk_pwl, tr.t_edge_s - 1e-15, "rise")
+            t_f = _mid_time(tr.clk_pwl, tr.clk_pwl[2][0], "fall")
+            assert t_r - t_f == pytest.approx(x, abs=2e-15)
+        # both pulse edges reach the rails
+        assert max(v for _, v in tr.clk_pwl[5:]) == 1 and tr.clk_pwl[-1][1] in (0, 1)
+
+
+def test_clk_q_trial_moves_data_between_the_pulse_and_the_edge(flop, th):
+    job = _job(flop, th)
+    tr = clk_q_trial(job, 0.01, 1.5, 0.16, "fall", 1e-9)
+    t_fall = tr.clk_pwl[4][0]
+    assert tr.d_pwl[1][0] > t_fall and tr.d_pwl[2][0] < tr.t_edge_s
+    assert (tr.q_from, tr.q_to) == (1, 0)
+    # a large load waits longer for Q to settle after the pulse before data moves
+    assert tr.d_pwl[1][0] > clk_q_trial(job, 0.01, 1.5, 0.0005, "fall", 1e-9).d_pwl[1][0]
+
+
+# ------------------------------------------------------------------ measuring
+def _wave(th, q_points, t_end=3e-9, clk_edge_at=1e-9):
+    """A synthetic waveform: clock ramp at clk_edge_at (20 ps), Q piecewise linear."""
+    t = np.linspace(0, t_end, 30001)
+    vdd = th.vdd_v
+    clk = np.clip((t - clk_edge_at) / 20e-12, 0, 1) * vdd
+    qt, qv = zip(*q_points)
+    q = np.interp(t, qt, qv) * vdd
+    return {"time": t, "v(p_clk)": clk, "v(p_q)": q, "v(p_d)": 0 * t,
+            "i(vclk)": 0 * t, "i(vd)": 0 * t}
+
+
+def _trial(q_from=0, q_to=1, tstop=3e-9):
+    return Trial(clk_pwl=((0.0, 0), (1e-9, 0), (1.02e-9, 1)), d_pwl=((0.0, 0),),
+                 load_pf=0.0005, t_edge_s=1e-9, clk_edge="rise", q_from=q_from, q_to=q_to,
+                 tstop_s=tstop)
+
+
+NODES = {"CLK": "p_clk", "D": "p_d", "Q": "p_q"}
+
+
+def test_a_captured_trial_measures_clk_to_q_and_transition(flop, th):
+    w = _wave(th, [(0, 0), (1.2e-9, 0), (1.3e-9, 1), (3e-9, 1)])
+    r = measure_trial(_trial(), w, th, NODES, _job(flop, th), Path("d.sp"), "t")
+    assert r.captured and r.settled and r.why == ""
+    assert r.clk_q_ns == pytest.approx(1.25 - 1.01, abs=1e-4)   # Q 50 % minus CLK 50 %
+    assert r.q_transition_ns == pytest.approx(0.06, abs=1e-4)    # 20-80 of a 100 ps ramp
+
+
+@pytest.mark.parametrize("q,why", [
+    ([(0, 0), (3e-9, 0)], "did not move"),
+    ([(0, 0), (1.2e-9, 0), (1.3e-9, 1), (1.5e-9, 1), (1.6e-9, 0), (3e-9, 0)], "2 times"),
+    ([(0, 0), (1.2e-9, 0), (1.3e-9, 0.7), (3e-9, 0.7)], "ends at"),
+])
+def test_a_trial_that_does_not_capture_is_a_value_not_an_error(flop, th, q, why):
+    r = measure_trial(_trial(), _wave(th, q), th, NODES, _job(flop, th), Path("d.sp"), "t")
+    assert not r.captured and why in r.why and math.isnan(r.clk_q_ns)
+    assert not cons.passes(r, 1.0)
+
+
+def test_q_not_set_by_the_initialising_pulse_is_a_named_error(flop, th):
+    w = _wave(th, [(0, 0.5), (3e-9, 0.5)])
+    with pytest.raises(CharError, match="initialising clock pulse did not set the flop"):
+        measure_trial(_trial(), w, th, NODES, _job(flop, th), Path("d.sp"), "point x")
+
+
+def test_the_criterion_just_inside_and_just_past_the_degrade():
+    ref = 0.300
+    ok = TrialResult(True, "", 0.0, ref * 1.1, 0.02, 1.8, True)
+    assert cons.passes(ok, ref)
+    assert not cons.passes(replace(ok, clk_q_ns=ref * 1.1 + 1e-9), ref)
+    assert not cons.passes(replace(ok, captured=False), ref)
+    assert cons.DEGRADE_PCT == 10.0
+
+
+# ------------------------------------------------------------------ the bisection
+def test_steps_leave_the_bracket_at_most_one_ps():
+    assert cons.RESOLUTION_NS <= 0.001
+    for width_ns in (0.001, 0.0011, 0.5, 1.024, 1.025, 5.5):
+        n = cons.n_steps(0.0, width_ns * 1e-9)
+        assert width_ns / 2 ** n <= cons.RESOLUTION_NS + 1e-15
+        assert n == 0 or width_ns / 2 ** (n - 1) > cons.RESOLUTION_NS   # not one too many
+    assert cons.n_steps(0, 1.024e-9) == 10 and cons.n_steps(0, 1.025e-9) == 11
+
+
+class _Model:
+    """A flop whose capture is a step at x0 (s): clk->q = ref below x0 + 50 ps, then
+    rising linearly to 2 x ref at x0, no capture below x0."""
+
+    def __init__(self, x0: float, ref_ns: float = 0.3, captured_far: bool = True,
+                 near_passes: bool = False):
+        self.x0, self.ref, self.far, self.near = x0, ref_ns, captured_far, near_passes
+        self.calls = 0
+
+    def __call__(self, task, trials, step):
+        self.calls += 1
+        out = []
+        for tr in trials:
+            x = tr.x
+            if step == "far" and not self.far:
+                out.append(TrialResult(False, "Q did not move", 0, math.nan, math.nan, 0, True))
+            elif step == "near" and self.near:
+                out.append(TrialResult(True, "", 0, self.ref, 0.02, 0, True))
+            elif x >= self.x0:
+                d = max(0.0, (self.x0 + 50e-12 - x) / 50e-12)   # 1 at x0, 0 past x0+50ps
+                out.append(TrialResult(True, "", 0, self.ref * (1 + 0.2 * d), 0.02, 0, True))
+            else:
+                out.append(TrialResult(False, "Q did not move", 0, math.nan, math.nan, 0, True))
+        return out
+
+
+def _task(monkeypatch, model, check="setup"):
+    shapes = [cons.make_shape(check, "rise", 0.0167e-9, 0.0167e-9, 0.0167e-9, 0.0005),
+              cons.make_shape(check, "rise", 0.0167e-9, 2.5e-9, 0.833e-9, 0.0005)]
+    task = cons.CheckTask(None, check, "rise", [cons.Point(0, 0, s) for s in shapes],
+                          Path("/nonexistent"))
+
+    monkeypatch.setattr(cons, "trial", lambda sh, x: _X(x))   # the model reads x only
+    monkeypatch.setattr(cons.CheckTask, "_run", lambda self, trials, step: model(self, trials,
+                                                                                 step))
+    monkeypatch.setattr(cons.CheckTask, "_where", lambda self, p: "point")
+    return task
+
+
+class _X:
+    def __init__(self, x):
+        self.x = x
+
+
+def test_bisection_ends_on_the_passing_side_within_the_resolution(monkeypatch):
+    x0 = 37.3e-12
+    model = _Model(x0)
+    got = _task(monkeypatch, model).run()
+    # the criterion's edge: clk->q = 1.1 x ref where d = 0.5, i.e. 25 ps past x0
+    edge = x0 + 25e-12
+    for b in got:
+        assert edge <= b.value_ns * 1e-9 <= edge + cons.RESOLUTION_NS * 1e-9
+        assert b.ref_clk_q_ns == 0.3 and b.steps == cons.n_steps(*_bracket_of(b, got))
+    # a fixed count: far, near, then one process per step of the widest bracket
+    assert model.calls == 2 + max(b.steps for b in got)
+
+
+def _bracket_of(b, got):
+    i = got.index(b)
+    shapes = [cons.make_shape("setup", "rise", 0.0167e-9, 0.0167e-9, 0.0167e-9, 0.0005),
+              cons.make_shape("setup", "rise", 0.0167e-9, 2.5e-9, 0.833e-9, 0.0005)]
+    return cons.bracket(shapes[i])
+
+
+def test_a_far_trial_that_does_not_capture_is_a_named_error(monkeypatch):
+    with pytest.raises(CharError, match="does not bracket: the far trial does not capture"):
+        _task(monkeypatch, _Model(0.0, captured_far=False)).run()
+
+
+def test_a_near_end_that_passes_is_a_named_error_never_a_value(monkeypatch):
+    with pytest.raises(CharError, match="does not bracket: a data edge wholly past"):
+        _task(monkeypatch, _Model(0.0, near_passes=True)).run()
+
+
+def test_a_pulse_whose_floor_passes_is_the_floor(monkeypatch):
+    got = _task(monkeypatch, _Model(-1.0), check="pulse_high").run()
+    shapes = [cons.make_shape("pulse_high", "rise", 0.0167e-9, t, 0.0167e-9, 0.0005)
+              for t in (0.0167e-9, 2.5e-9)]
+    assert [b.value_ns * 1e-9 for b in got] == [cons.bracket(s)[0] for s in shapes]
+    assert all(b.steps == 0 for b in got)
+
+
+# ------------------------------------------------------------------ the Liberty
+def _flop_record() -> CellChar:
+    s, c = [0.01, 1.5], [0.0005, 0.16]
+    t2 = Table2D(s, c, [[0.25, 0.9], [0.45, 1.5]])
+    tr = Table2D(s, c, [[0.02, 0.7], [0.03, 0.8]])
+    arc = TimingArc("CLK", "Q", "non_unate", t2, replace(t2, values=[[0.26, 0.8], [0.4, 1]]),
+                    tr, replace(tr, values=[[0.02, 0.6], [0.025, 0.7]]),
+                    timing_type="rising_edge")
+    cs = Table2D([0.01, 1.5], [0.01, 1.5], [[0.07, 0.25], [-0.008, 0.13]])
+    setup = ConstraintArc("CLK", "D", "setup_rising", cs,
+                          replace(cs, values=[[0.1, 0.65], [-0.07, 0.46]]))
+    hold = ConstraintArc("CLK", "D", "hold_rising", replace(cs, values=[[-0.03, -0.16],
+                                                                        [0.03, -0.1]]),
+                         replace(cs, values=[[-0.025, -0.47], [0.135, -0.35]]))
+    pw = PulseWidth("CLK", "Q", Table1D([0.01, 1.5], [0.15, 2.5]),
+                    Table1D([0.01, 1.5], [0.21, 2.5]))
+    pins = [PinChar("CLK", "input", 0.0021, clock=True), PinChar("D", "input", 0.0019),
+            PinChar("Q", "output", function="IQ")]
+    return CellChar(DFXTP, 20.0192, pins, [arc], "extracted", "tt", [setup, hold], [pw],
+                    {"state": "IQ", "state_n": "IQ_N", "clocked_on": "CLK",
+                     "next_state": "D"})
+
+
+def test_a_flop_record_writes_the_kits_groups_and_reads_back(flop, tmp_path):
+    rec = _flop_record()
+    p = writer.write_liberty(tmp_path / "f.lib", flop.header, [rec], "tt", LIB, flop.cells)
+    text = p.read_text()
+    for needle in ('ff ("IQ", "IQ_N")', 'clocked_on : "CLK"', 'next_state : "D"',
+                   'clock : "true"', 'timing_type : "rising_edge"', 'timing_type : "setup_rising"',
+                   'timing_type : "hold_rising"', 'timing_type : "min_pulse_width"',
+                   'related_output_pin : "Q"', 'variable_1 : "related_pin_transition"',
+                   'variable_2 : "constrained_pin_transition"', 'function : "IQ"'):
+        assert needle in text, needle
+    back = reader.read_back(p)
+    assert reader.records_equal(back.cells, [rec])
+    sta.read_check([p], tmp_path / "sta")     # OpenSTA: no Warning/Error line
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda c: replace(c, ff={}), "timing checks without an ff group"),
+    (lambda c: replace(c, ff={**c.ff, "clocked_on": "D"}), "is not a clock pin"),
+    (lambda c: replace(c, pins=[replace(p, clock=False) for p in c.pins]), "not a clock"),
+    (lambda c: replace(c, pulse_widths=[replace(c.pulse_widths[0], rise_constraint=Table1D(
+        [0.01, 1.5], [0.15, 0.0]))]), "pulse width must be finite and > 0"),
+    (lambda c: replace(c, constraints=[replace(c.constraints[0], timing_type="setup")]),
+     "timing_type 'setup'"),
+    (lambda c: replace(c, arcs=[replace(c.arcs[0], timing_type="edge")]), "timing_type 'edge'"),
+])
+def test_the_writer_refuses_a_flop_it_cannot_write(flop, tmp_path, edit, match):
+    with pytest.raises(writer.LibertyWriteError, match=match):
+        writer.write_liberty(tmp_path / "f.lib", flop.header, [edit(_flop_record())], "tt",
+                             LIB, flop.cells)
+    assert not (tmp_path / "f.lib").exists()
+
+
+@pytest.fixture(scope="module")
+def flop_lib(flop, tmp_path_factory):
+    d = tmp_path_factory.mktemp("floplib")
+    return writer.write_liberty(d / "f.lib", flop.header, [_flop_record()], "tt", LIB,
+                                flop.cells)
+
+
+def test_opensta_reads_clk_to_q_as_written(flop_lib, tmp_path):
+    from wacor.liberty.faults import check_liberty_against
+    res = check_liberty_against([_flop_record()], flop_lib, tmp_path)
+    assert res and all(r.ok for r in res), [str(r) for r in res if not r.ok]
+    assert {r.gate for r in res} == {"point", "sense", "capacitance"}
+
+
+@pytest.mark.parametrize("fault,far", [("falling_edge", 100.0), ("swap_rise_fall", 1.0)])
+def test_a_clock_edge_or_q_edges_planted_wrong_miss_by_value_on_clk_to_q(flop_lib, tmp_path,
+                                                                          fault, far):
+    from wacor.liberty.faults import check_liberty_against, plant_fault
+    bad = tmp_path / "bad.lib"
+    bad.write_text(plant_fault(flop_lib.read_text(), fault, DFXTP, "CLK", "Q"))
+    res = check_liberty_against([_flop_record()], bad, tmp_path / "w")
+    miss = [r for r in res if not r.ok]
+    assert miss and all("CLK->Q" in r.where and r.gate == "point" for r in miss)
+    # falling_edge: Q arrives half the 1 us clock period late, far past the bound
+    assert max(r.value for r in miss) > far
