@@ -369,3 +369,46 @@ def test_a_clock_edge_or_q_edges_planted_wrong_miss_by_value_on_clk_to_q(flop_li
     assert miss and all("CLK->Q" in r.where and r.gate == "point" for r in miss)
     # falling_edge: Q arrives half the 1 us clock period late, far past the bound
     assert max(r.value for r in miss) > far
+
+
+@pytest.mark.parametrize("frac,ok", [(0.02 * 0.99, True), (0.02 * 1.01, False)])
+def test_q_must_be_at_its_rail_within_before_frac_when_the_edge_starts(flop, th, frac, ok):
+    from wacor.char import flop as flop_mod
+    assert flop_mod.BEFORE_FRAC == 0.02
+    w = _wave(th, [(0, frac), (1.2e-9, frac), (1.3e-9, 1), (3e-9, 1)])
+    if ok:
+        assert measure_trial(_trial(), w, th, NODES, _job(flop, th), Path("d.sp"), "t").captured
+    else:
+        with pytest.raises(CharError, match="did not set the flop"):
+            measure_trial(_trial(), w, th, NODES, _job(flop, th), Path("d.sp"), "t")
+
+
+@pytest.mark.parametrize("kind", ["extracted", "plain"])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_kit_median_of_timing_checks_just_inside_and_just_past(kind, side):
+    from wacor.core import gates
+    limit = {"extracted": gates.KIT_MEDIAN_EXTRACTED,
+             "plain": gates.KIT_MEDIAN_PLAIN}[kind] * {
+                 "extracted": gates.CONSTRAINT_MEDIAN_FACTOR_EXTRACTED,
+                 "plain": gates.CONSTRAINT_MEDIAN_FACTOR_PLAIN}[kind]
+    assert (gates.CONSTRAINT_MEDIAN_FACTOR_EXTRACTED,
+            gates.CONSTRAINT_MEDIAN_FACTOR_PLAIN) == (1.0, 2.0)
+    for scale, ok in ((1 - 1e-3, True), (1 + 1e-3, False)):
+        errs = [side * limit * scale] * 3 + [0.0, 5.0]      # the median is the third
+        g = gates.kit_median_constraints(errs, kind, "checks")
+        assert g.ok is ok and g.limit == pytest.approx(limit)
+    assert not gates.kit_median_constraints([], kind, "none").ok
+    assert not gates.kit_median_constraints([math.inf], kind, "inf").ok
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_kit_median_flop_on_plain_class_both_sides(side):
+    """dfxtp_1 on plain netlists: twice the brief's plain median (measured reason in
+    gates.py); on extracted netlists the brief's."""
+    from wacor.core import gates
+    for kind, limit in (("plain", 2 * gates.KIT_MEDIAN_PLAIN),
+                        ("extracted", gates.KIT_MEDIAN_EXTRACTED)):
+        for scale, ok in ((1 - 1e-3, True), (1 + 1e-3, False)):
+            g = gates.kit_median([side * limit * scale] * 3, kind, "w", DFXTP)
+            assert g.ok is ok and g.limit == pytest.approx(limit)
+    assert "flop on plain netlist class" in gates.kit_median([0.0], "plain", "w", DFXTP).where

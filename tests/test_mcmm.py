@@ -6,7 +6,10 @@ corner timed alone (wacor.signoff.timing.signoff_timing, its own script); the wo
 reported follows the files (swapping two corners' libraries, with or without their
 SPEFs, moves the name and exactly permutes the slacks); a missing file or a library
 given twice is a named error, also from the command line (no traceback); a results
-file whose named worst corner is not the worst is refused.
+file whose named worst corner is not the worst is refused. A register design (the
+path reports name its clock port) is timed with its clock real on that port; a run
+folder whose corners disagree on it is a named error. (The register design over
+corners of a given Liberty: tests/test_pathcheck.py, reg8.)
 """
 from __future__ import annotations
 
@@ -63,7 +66,8 @@ def test_each_corner_equals_that_corner_timed_alone(base, inputs, spec, tmp_path
     for c, cs in base.corners.items():
         alone = timing.signoff_timing(inputs["libs"][c], inputs["verilog"], inputs["top"],
                                       inputs["spefs"][c], spec, c, tmp_path / c,
-                                      case_analysis=inputs["case_analysis"])
+                                      case_analysis=inputs["case_analysis"],
+                                      clock_port=inputs["clock_port"] or None)
         assert abs(cs.setup_slack_ns - alone.setup_slack_ns) <= TOL_NS, (c, cs, alone.summary())
         assert abs(cs.hold_slack_ns - alone.hold_slack_ns) <= TOL_NS, (c, cs, alone.summary())
         # the report's own single-corner gate read the same numbers
@@ -141,3 +145,27 @@ def test_a_results_file_naming_the_wrong_worst_corner_is_refused(base):
     assert bad != text
     with pytest.raises(mcmm.McmmError, match="max: worst"):
         mcmm.parse_results(bad, list(base.corners))
+
+
+def test_the_corners_must_agree_on_the_clock_port(tmp_path):
+    """run_inputs reads each corner's report.json: a clock port named by one corner
+    and not the other is refused (as differing tops or case analyses are); reports
+    written before register designs (no clock_port) read as a virtual clock."""
+    import json
+    run = tmp_path / "run"
+    (run / "liberty").mkdir(parents=True)
+    for c, port in (("tt", "clk"), ("epSS", None)):
+        (run / "liberty" / f"sky130_fd_sc_hd__{c}_025C_1v80.lib").write_text("")
+        d = run / "signoff" / "path" / c
+        (d / "pnr").mkdir(parents=True)
+        (d / "pnr" / "reg8_routed.v").write_text("module reg8; endmodule\n")
+        rep = {"top": "reg8", "case_analysis": {"a": 1}}
+        if port:
+            rep["clock_port"] = port
+        (d / "report.json").write_text(json.dumps(rep))
+    with pytest.raises(mcmm.McmmError, match="clock ports differ"):
+        mcmm.run_inputs(run)
+    rep = json.loads((run / "signoff/path/tt/report.json").read_text())
+    del rep["clock_port"]
+    (run / "signoff/path/tt/report.json").write_text(json.dumps(rep))
+    assert mcmm.run_inputs(run)["clock_port"] == ""

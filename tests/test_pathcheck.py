@@ -1045,6 +1045,8 @@ def test_the_launch_flop_as_opensta_writes_it_is_not_initialised(reg_report, tmp
     assert asis != text
     deck = tmp_path / "asis.sp"
     deck.write_text(asis)
+    for sub in Path(p.deck).parent.glob("*.subckt"):       # the deck includes it beside it
+        (tmp_path / sub.name).write_text(sub.read_text())
     # nothing moves after the measured edge: the arrival .meas fails too (ngspice's
     # "Error: measure ..." lines let through here to read the launch Q)
     out = run_ngspice(deck, point="planted constant D", allow=("Error: measure",))
@@ -1055,18 +1057,58 @@ def test_the_launch_flop_as_opensta_writes_it_is_not_initialised(reg_report, tmp
 
 
 def test_planted_clk_to_q_table_x2_misses_on_that_arc(reg_inputs, spec, reg_report, tmp_path):
-    """dfxtp_1 CLK->Q cell_rise doubled: the delay gate misses on the launch flop's
-    CLK^->Q^ arc and on no other arc; the path gate misses if the worst path launches
-    Q rising."""
-    i = reg_inputs
+    """dfxtp_1 CLK->Q cell_rise doubled: against the same check on the Liberty as
+    given, the delay gate newly misses on the launch flop's CLK^->Q^ arc and on no
+    other arc, no slew gate moves; the path gate misses if the worst path launches Q
+    rising."""
+    i, base = reg_inputs, reg_report
     bad = tmp_path / "x2.lib"
-    bad.write_text(_scale_table(i["liberty"].read_text(), REG_CELL, "CLK", "Q", "cell_rise", 2.0))
+    bad.write_text(_scale_group_table(i["liberty"].read_text(), REG_CELL, "Q", "CLK",
+                                      "cell_rise", 2.0))
     r = pc.check_path(tmp_path / "run", bad, i["models"], i["netlists"],
                       spec.rc_rules(i["corner"]), i["corner"], spec)
-    missed = {a.where for a in r.arcs if not a.delay_gate.ok}
-    assert missed == {"u0 (dfxtp_1) CLK^->Q^"}, r.summary()
-    assert all(a.slew_gate.ok for a in r.arcs) and not r.ok
+    was = {a.where: a for a in base.arcs}
+    assert was["u0 (dfxtp_1) CLK^->Q^"].delay_gate.ok, base.summary()
+    newly = {a.where for a in r.arcs if not a.delay_gate.ok and was[a.where].delay_gate.ok}
+    assert newly == {"u0 (dfxtp_1) CLK^->Q^"}, r.summary()
+    assert {a.where: a.slew_gate.ok for a in r.arcs} == {w: a.slew_gate.ok for w, a in was.items()}
+    assert not r.ok
     assert r.path.gate.ok is (r.path.pins[1] != "u0/Q^")
+
+
+def _braced(text: str, start: int) -> int:
+    """The index just past the group whose '{' is the first at or after start."""
+    i, depth = text.index("{", start), 0
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+        if depth == 0:
+            return i
+
+
+def _scale_group_table(text: str, cell: str, pin: str, related: str, table: str,
+                       k: float) -> str:
+    """A copy of a Liberty text with one table of the timing group of `pin` related to
+    `related` multiplied by k (the group read whole, whatever comes before its
+    related_pin: the kit writes the tables first)."""
+    c0 = text.index(f'cell ("{cell}")')
+    c1 = _braced(text, c0)
+    p0 = text.index(f'pin ("{pin}")', c0, c1)
+    p1 = _braced(text, p0)
+    hits = []
+    for m in re.finditer(r"\btiming \(\)", text[p0:p1]):
+        t0 = p0 + m.start()
+        t1 = _braced(text, t0)
+        if re.search(r'related_pin : "' + related + '"', text[t0:t1]):
+            hits.append((t0, t1))
+    (t0, t1), = hits
+    g0 = text.index(f"{table} (", t0, t1)
+    m = re.compile(r"values\s*\(").search(text, g0, t1)     # Wacor: "values (", kit: "values("
+    v0 = m.end()
+    v1 = text.index(");", v0)
+    vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: repr(float(m.group(0)) * k),
+                  text[v0:v1])
+    return text[:v0] + vals + text[v1:]
 
 
 def test_signoff_timing_and_mcmm_of_the_routed_reg8(reg_inputs, reg_report, spec, tmp_path):
@@ -1085,7 +1127,9 @@ def test_signoff_timing_and_mcmm_of_the_routed_reg8(reg_inputs, reg_report, spec
     assert (rep.registers, rep.unclocked_registers) == (2, 0)
     s, h = rep.reg2reg_setup, rep.reg2reg_hold
     assert s.endpoint == h.endpoint == "u9/D" and s.slack_ns > 0 and h.slack_ns > 0
-    assert rep.setup_slack_ns <= s.slack_ns and rep.hold_slack_ns <= h.slack_ns
+    # the worst slacks (worst_slack, ns) are at most the register paths' (path ends, s)
+    assert rep.setup_slack_ns <= s.slack_ns + timing.SLACK_AGREE_NS
+    assert rep.hold_slack_ns <= h.slack_ns + timing.SLACK_AGREE_NS
     assert rep.setup.endpoint == "u9/D"
     assert rep.setup.arrival_underated_ns == pytest.approx(r.path.sta_arrival_ns, abs=1e-5)
     with pytest.raises(timing.TimingError, match="registers reached by no clock"):

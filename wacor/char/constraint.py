@@ -50,6 +50,11 @@ NEAR_S = 0.1e-9               # the near end: data starts this long after the ra
 LOW_S = 0.5e-9                # the clock's low phase before a measured edge, at least
 PULSE_HI_S = 1.0e-9           # a far pulse: the floor plus this
 SETTLE_S = 0.8e-9             # Q's allowance after the last ramp ends (smallest load)
+# The checks' maximum time step. Measured (tt, extracted, setup and hold rise at clock/
+# data slews 0.01/0.01 and 1.5/0.5 ns): the bisected values are the same to 0.01 ps at
+# 1, 4 and 10 ps; the far trial's CLK->Q moves 0.1 ps at 4 ps, 0.4 ps at 10 ps; 4 ps
+# runs in half the time of 1 ps. (The CLK->Q tables keep 1 ps: kit-facts.)
+CHECK_TSTEP_S = 4e-12
 
 
 def n_steps(lo_s: float, hi_s: float) -> int:
@@ -149,7 +154,7 @@ def trial(sh: Shape, x: float) -> Trial:
         q_from, q_to = 1 - v, v
         end = clk[-1][0]
     return Trial(clk_pwl=clk, d_pwl=d, load_pf=sh.load, t_edge_s=t_edge, clk_edge="rise",
-                 q_from=q_from, q_to=q_to, tstop_s=end + SETTLE_S)
+                 q_from=q_from, q_to=q_to, tstop_s=end + SETTLE_S, tstep_s=CHECK_TSTEP_S)
 
 
 def passes(r: TrialResult, ref_ns: float) -> bool:

@@ -59,6 +59,7 @@ class Trial:
     tstop_s: float
     # (name, source 'clk'|'d', t0, t1, dv_sign): C = Q / (dv_sign * VDD) over [t0, t1]
     charges: tuple[tuple[str, str, float, float, int], ...] = ()
+    tstep_s: float = TSTEP_S   # the transient's maximum time step
 
     def key(self) -> str:
         return hashlib.sha1(json.dumps(asdict(self), sort_keys=True).encode()).hexdigest()
@@ -68,7 +69,8 @@ class Trial:
         d = ((0.0, self.d_pwl[0][1]),) + tuple((t + dt, lvl) for t, lvl in self.d_pwl if t > 0)
         return Trial(clk_pwl=self.clk_pwl, d_pwl=d, load_pf=self.load_pf,
                      t_edge_s=self.t_edge_s, clk_edge=self.clk_edge, q_from=self.q_from,
-                     q_to=self.q_to, tstop_s=self.tstop_s, charges=self.charges)
+                     q_to=self.q_to, tstop_s=self.tstop_s, charges=self.charges,
+                     tstep_s=self.tstep_s)
 
 
 @dataclass
@@ -106,7 +108,7 @@ class FlopJob:
         for part in (self.models, self.models_digest, self.netlist.path.read_text(),
                      json.dumps(self.th.key(), sort_keys=True), self.clock_pin,
                      self.data_pin, self.out_pin, (DECKS_DIR / DECK).read_text(),
-                     (DECKS_DIR / TRIAL_DECK).read_text(), str(TSTEP_S), str(SETTLE_FRAC),
+                     (DECKS_DIR / TRIAL_DECK).read_text(), str(SETTLE_FRAC),
                      str(BEFORE_FRAC), str(MEASURE_FORM)):
             h.update(part.encode())
         return h.hexdigest()
@@ -155,7 +157,7 @@ def _render(job: FlopJob, trials: list[tuple[int, Trial]]) -> str:
     vdd = job.th.vdd_v
     runs = [render(DECKS_DIR / TRIAL_DECK, index=k, clk_pwl=_pwl_text(tr.clk_pwl, vdd),
                    d_pwl=_pwl_text(tr.d_pwl, vdd), cload_f=f"{tr.load_pf * job.th.cap_scale_f:.9e}",
-                   tstep=f"{TSTEP_S:.3e}", tstop=f"{tr.tstop_s:.6e}", clk_node=clk, d_node=d,
+                   tstep=f"{tr.tstep_s:.3e}", tstop=f"{tr.tstop_s:.6e}", clk_node=clk, d_node=d,
                    q_node=q).rstrip() for k, tr in trials]
     first = trials[0][1]
     return render(DECKS_DIR / DECK, title=f"{job.cell} trials ({job.kind}, {job.libcorner})",

@@ -2,7 +2,8 @@
 corner libraries runs it: `mcmm_timing` runs `wacor/signoff/tools/sta/mcmm.tcl` through wacor/signoff/tools/sta.py's
 `run_script` (any Warning/Error line fails it). OpenSTA reads each corner's Liberty and
 SPEF as a corner (define_corners, read_liberty -corner, read_spef -corner), the routed
-netlist, the SDC and derates wacor/signoff/sdc.py writes from the spec, and writes the worst
+netlist, the SDC (its clock real on the design's clock port, if it has one) and the
+derates wacor/signoff/sdc.py writes from the spec, and writes the worst
 setup (max) and hold (min) slack over all corners with the corner that sets each to a
 results file (nothing scraped from a report). Each corner is also timed alone
 (wacor.signoff.timing.signoff_timing, its own script and session) and must give the same worst

@@ -3,11 +3,14 @@
 `check_path` runs, in `run_dir` (one corner):
 
 0. The design follows the cells the Liberty holds (pathrecords.choose_design):
-   `designs/path8.v` when it holds all six cells of the hd scope (eight stages through
-   nand3_1, a21oi_1 B1, o22ai_1 A1, mux2_1 A0 and S, xor2_1 A with B held, xor2_1 B
-   with A held, inv_8), else `designs/path6.v` (nand3_1 / inv_8 x 3), else a named
-   error. Every side input sits on a port held by the SDC's set_case_analysis
-   (pathrecords.PATH8 / PATH6 name the levels).
+   `designs/reg8.v` when it holds dfxtp_1 and the six cells of the hd scope (a launch
+   dfxtp_1, its Q through path8's eight stages into a capture dfxtp_1; the spec's
+   clock real on port clk, propagated: the checked path is u0/CLK -> u9/D), else
+   `designs/path8.v` (the six: eight stages through nand3_1, a21oi_1 B1, o22ai_1 A1,
+   mux2_1 A0 and S, xor2_1 A with B held, xor2_1 B with A held, inv_8, port to
+   port), else `designs/path6.v` (nand3_1 / inv_8 x 3), else a named error. Every side
+   input sits on a port held by the SDC's set_case_analysis (pathrecords.REG8 / PATH8
+   / PATH6 name the levels).
 1. OpenROAD (`wacor/signoff/tools/flow/path_pnr.tcl`, plain Tcl): the design is
    floorplanned, placed, globally and detail routed and extracted with the RC rules
    the spec pairs with the corner; SPEF, DEF and the routed Verilog go to `pnr/`.
@@ -30,20 +33,44 @@
      C is simulated too and recorded (`spice_*_lumped_ns`): on nets with little wire
      resistance the two agree, on the long output net (Rpi ~100 ohm) they differ by a
      few %, which is the part of the dcalc the lumped model would not see.
-   * `write_path_spice` of the worst path. Its side levels are read back stage by
+   * A launch flop's clock-to-output arc (rising_edge, both Q edges) is held the same
+     way, in its own deck (`decks/path_clkq.sp`): the clock pin ramps at OpenSTA's
+     slew there (report_dcalc's input transition: the port's SDC transition through
+     the routed clock net), Q loaded by its SPEF network; the flop is initialised by
+     a clock pulse with D at the opposite level, D moves in that pulse's high phase,
+     the second edge is measured, and Q just before it must sit at the initialising
+     rail (pathspice.INIT_LEVEL_TOL), else a named error.
+   * `write_path_spice` of the worst path (of a register design: the worst
+     u0/CLK -> u9/D path). Its side levels are read back stage by
      stage (pathspice.check_deck_sides): evaluated with the cell function they must
      give the sense of the arc OpenSTA reports and equal the design's case-analysis
      levels; a level that differs is set to the design's, and one the design cannot
      correct misses the `wps_side_levels` gate (that deck is not simulated). A copy
      with its 3.1.0 quirks fixed (shorts below 1e-3 ohm raised to 1e-3, `.temp` from
      the Liberty, the SDC endpoint load, a `.meas` of the arrival, no `.print`) runs in
-     ngspice, held to `gates.path`.
+     ngspice, held to `gates.path`. A register launch (pathspice.fix_register_deck):
+     OpenSTA 3.1.0 drives the clock port with three clock periods (rising at period/10
+     + k periods, the port's slew) and holds the launch flop's D at the captured level
+     from t=0, so the flop is set by the first edge and the second moves nothing; the
+     copy makes D the opposite level until the middle of the first high phase, measures
+     from the clock port's SECOND rising edge to the capture flop's D (OpenSTA's
+     arrival: clock edge 0 at the port, clock wire included), checks the launch Q sat
+     at the initialising rail before that edge, hangs the capture flop (its transistor
+     netlist, clocked by the clock source) on the endpoint, gives pins the deck leaves
+     bare (the capture flop's clock pin on the clock net) their Liberty pin cap, and
+     stops the run after the measured edge with the arc decks' 0.5 ps maximum step
+     (OpenSTA's 0.1 ps over three periods took 143 s at tt; 0.5 ps moves the
+     arrival by 0.01 ps).
 3. The SDF (wacor.signoff.sdf): OpenSTA's write_sdf (after read_spef) with every pair
    of IOPATH lines of a non-unate arc rewritten as edge-qualified IOPATHs, so both
    senses survive read_sdf. A fresh OpenSTA session (`tools/sta/path_sdf_read.tcl`)
    reads it back: Warning/Error lines, unannotated arcs, and every edge (per sense)
    whose delays differ from OpenSTA's before write_sdf are held to `gates.zero_count`.
    OpenSTA's own SDF is read back the same way and recorded (the senses it loses).
+   Flops: the clock-to-output IOPATH is written edge-qualified ((posedge CLK) Q) and
+   each flop's SETUP and HOLD lines (per D edge) must be there (`sdf_flop_lines`
+   gate); the check edges are compared like the IOPATHs (the read-back session reads
+   in `single` analysis: see wacor.signoff.sdf on what the default reading keeps).
 
 OpenROAD: any line holding "error" (any case) stops the check (PathCheckError); every
 line holding "warning" (any case) is held to zero (`openroad_warnings` gate), except the

@@ -1,5 +1,7 @@
 """The path check's ngspice side: one deck per report_dcalc arc (the same slew and
-load network), and write_path_spice's deck with its OpenSTA 3.1.0 quirks fixed."""
+load network; a flop's clock-to-output arc in its own deck, the flop initialised by a
+clock pulse first), and write_path_spice's deck with its OpenSTA 3.1.0 quirks fixed
+(fix_path_deck; fix_register_deck for a path a register launches)."""
 from __future__ import annotations
 
 import math

@@ -293,7 +293,8 @@ def check_path(so: Signoff, lc: str, lib: Path, nets: list[Path]) -> PathReport:
     with so.timed(f"timing_{lc}"):
         tr = timing.signoff_timing(lib, Path(pr.routed_verilog), pr.top, Path(pr.spef),
                                    so.spec, lc, so.out_dir / "timing" / lc,
-                                   case_analysis=pr.case_analysis)
+                                   case_analysis=pr.case_analysis,
+                                   clock_port=pr.clock_port or None)
         text = tr.summary()
         so.section(f"timing_{lc}", tr.gates, {
             "text": text if isinstance(text, str) else json.dumps(text),

@@ -22,14 +22,22 @@ set_max_capacitance) and the preamble wacor/signoff/sdc.py writes from the spec
   increments are kept apart (`cell_delay_ns`, `net_delay_ns`) so each can be shown
   to scale.
 
+* registers: how many there are, how many no clock of the SDC reaches (a clock port
+  timed with a virtual clock leaves its flops untimed: gated when there are
+  registers), and the worst register-to-register setup and hold paths (launch clock
+  pin to capture data pin, derated; recorded beside the worst slacks, which are gated
+  and can only be lower). A register design passes `clock_port`: the SDC's clock is
+  then real on it, with the spec's input transition, and propagated.
+
 Gates (TimingReport.gates): no OpenSTA warnings, setup slack >= 0, hold slack >= 0,
 zero max_slew and zero max_capacitance violators, derate ratios within
-gates.DERATE_RATIO_TOL. Misses are listed, never raised; a tool failure raises
+gates.DERATE_RATIO_TOL (and, with registers, none unclocked). Misses are listed, never raised; a tool failure raises
 TimingError naming the tool, the script and the step.
 
 For the routed sign-off path, wacor.pathcheck's PathReport names the inputs:
     signoff_timing(liberty, Path(pr.routed_verilog), pr.top, Path(pr.spef), spec,
-                   pr.corner, work_dir, case_analysis=pr.case_analysis)
+                   pr.corner, work_dir, case_analysis=pr.case_analysis,
+                   clock_port=pr.clock_port or None)
 """
 from __future__ import annotations
 

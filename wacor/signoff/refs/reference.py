@@ -475,10 +475,25 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
     and fall runs at the first point. Returns every result; a simulation failure
     raises SpiceError, an OpenSTA warning sta.StaError, a function that names an
     unknown pin or that no state sensitises RefError.
+    A Liberty holding flops (cells with an `ff` group: refflop_lib.flop_names): the
+    combinational checks above read a copy without them (work_dir/comb/), the flops
+    get refflop.check_flop (CLK->Q at `points`, every constraint entry; its summary
+    in work_dir/flop/summary.json).
     """
     liberty, work_dir = Path(liberty), Path(work_dir)
     kit = ref_kit(header)
     results: list[gates.GateResult] = []
+    # imported here: refflop's deck module uses this module's helpers
+    from wacor.signoff.refs import refflop, refflop_lib
+    flops = refflop_lib.flop_names(liberty)
+    if flops:
+        flop_res, summary = refflop.check_flop(liberty, models, netlists, header,
+                                               work_dir / "flop", points=points,
+                                               n_workers=n_workers)
+        (work_dir / "flop" / "summary.json").write_text(json.dumps(summary, indent=1,
+                                                                   default=str) + "\n")
+        results += flop_res
+        liberty = refflop_lib.without_cells(liberty, flops, work_dir / "comb" / liberty.name)
     for cell in refliberty.read_liberty(liberty):
         if cell.name not in netlists:
             raise RefError(f"{liberty}: no netlist given for {cell.name}")

@@ -39,7 +39,8 @@ the slew thresholds' distance, from the kit header):
 
 The outcome (`Outcome`): captured when the output crosses its threshold exactly once
 after t_zone and ends within SETTLE_FRAC x VDD of the new rail; otherwise a failed
-capture with the reason (it stays, it crosses n times, it does not settle). The delay
+capture with the reason (it stays, it crosses n times, it does not settle, it switches
+before the capture edge's crossing: another edge captured). The delay
 is the output crossing minus the measured capture-edge crossing; the transition the
 last slew-threshold times of the output's edge / derate. The capture edge's measured
 slew-threshold time must equal slew x derate (RAMP_TOL). A missing level or edge
@@ -74,13 +75,15 @@ WINDOW_BASE_NS = 1.0         # settling window after the last event: base ...
 WINDOW_PER_PF_NS = 15.0      # ... + per pF of load
 WINDOW_GROWTH = 4.0          # an unsettled trial runs again with a 4x window ...
 MAX_RUNS = 3                 # ... at most this many runs
-# ngspice 45 can stop a transient with "Timestep too small" when a time point falls on
-# a PWL corner to within rounding (measured: a clock corner at 3.414166666667 ns, 1.0075
-# ns after the previous one with a 1 ps maximum step, failed; 3.4141666 or 3.41417 ns
-# ran). Such a trial (its run ends before the window: no final level) is run again with
-# its whole timeline SHIFT_NS later per try (the circuit starts from DC, so a shift
-# changes nothing else), at most ABORT_TRIES runs; the last raises SpiceError.
-SHIFT_NS = 0.000317
+# ngspice 45 stops a transient with "Timestep too small" at a PWL corner that lies
+# (n + 1/2) maximum steps after the previous corner with nothing moving in between
+# (measured, 1 ps maximum step, a clock corner 995..1010 ps after the previous one:
+# 15 of the 16 gaps of n + 0.5 ps failed, none of the 80 others; with a 0.9 ps maximum
+# step none of the 96 failed; shifting the whole timeline does not help). Such a trial
+# (its run ends before the window: no final level) is run again with the maximum step
+# STEP_RETRY times the last, at most ABORT_TRIES runs; the last raises SpiceError.
+# (A 0.9 ps step moves a CLK->Q delay by < 0.1 ps: measured 5 ps moves it 0.07 ps.)
+STEP_RETRY = 0.9
 ABORT_TRIES = 3
 TSTEP_S = 1e-12              # maximum time step
 TD_EARLY_S = 1e-12           # a crossing is looked for from this long before its ramp
@@ -123,7 +126,9 @@ class Outcome:
     q_end_v: float
     charges_c: dict = field(default_factory=dict)   # clkq: clk_cap, clk_ret, d (C)
     deck: str = ""
-    runs: int = 1
+    runs: int = 1              # windows tried (an unsettled run: a longer one)
+    tries: int = 1             # runs of the last window (an early stop: a shorter step)
+    window_ns: float = math.nan   # capture-edge crossing to the last measured instant
 
 
 @dataclass(frozen=True)
@@ -177,6 +182,15 @@ def _pre_ns(tp: Trip, slew_ns: float, edge: str) -> float:
     return full_ns(tp, slew_ns, edge) * (f if edge == "rise" else 1.0 - f)
 
 
+def pulse_floor_ns(tp: Trip, clk_slew_ns: float, level: str) -> float:
+    """The narrowest pulse (threshold to threshold) of `level` (high: rise then fall) a
+    clock of this slew can make: a full-swing triangle, the second edge starting where
+    the first ends (20-80 slew / 0.6 for the kit's thresholds)."""
+    first, second = ("rise", "fall") if level == "high" else ("fall", "rise")
+    return (full_ns(tp, clk_slew_ns, first) - _pre_ns(tp, clk_slew_ns, first)
+            + _pre_ns(tp, clk_slew_ns, second))
+
+
 class _Wave:
     """A PWL source built edge by edge (times in ns, levels 0/1)."""
 
@@ -224,11 +238,10 @@ class Waves:
     charges: dict = field(default_factory=dict)   # name -> (source, from ns, to ns|None)
 
 
-def _init(tr: Trial, tp: Trip, pre_high: bool, shift_ns: float
-          ) -> tuple[_Wave, _Wave, float]:
+def _init(tr: Trial, tp: Trip, pre_high: bool) -> tuple[_Wave, _Wave, float]:
     clk, d = _Wave(tp, 0, "clock"), _Wave(tp, 1 - tr.q_new, "D")
     hold = INIT_HOLD_NS + WINDOW_PER_PF_NS * max(tr.load_pf, 0.0)
-    t_init = T_INIT_NS + shift_ns
+    t_init = T_INIT_NS
     clk.add(t_init, INIT_SLEW_NS)
     clk.add(t_init + hold, INIT_SLEW_NS)
     if pre_high:
@@ -236,13 +249,13 @@ def _init(tr: Trial, tp: Trip, pre_high: bool, shift_ns: float
     return clk, d, clk.last_end + hold
 
 
-def build_waves(tr: Trial, tp: Trip, window_ns: float, shift_ns: float = 0.0) -> Waves:
+def build_waves(tr: Trial, tp: Trip, window_ns: float) -> Waves:
     """The trial's clock and D (module doc)."""
     if tr.kind == "pulse":
         pre_high = tr.pulse_level == "low"
     else:
         pre_high = tr.cap_edge == "fall"
-    clk, d, t_zone = _init(tr, tp, pre_high, shift_ns)
+    clk, d, t_zone = _init(tr, tp, pre_high)
     t0 = t_zone + ZONE_GAP_NS
     cs, ds, tau = tr.clk_slew_ns, tr.d_slew_ns, tr.offset_ns
     c_pre = _pre_ns(tp, cs, tr.cap_edge)
@@ -280,13 +293,13 @@ def build_waves(tr: Trial, tp: Trip, window_ns: float, shift_ns: float = 0.0) ->
 
 
 # ====================================================================== the deck
-def _trial_block(dut: Dut, tr: Trial, index: int, window_ns: float, shift_ns: float = 0.0
+def _trial_block(dut: Dut, tr: Trial, index: int, window_ns: float, tstep_s: float = TSTEP_S
                  ) -> tuple[str, float]:
     """One ref_flop_trial.sp block and its stop time (s)."""
     tp, v = dut.trip, dut.trip.vdd
-    w = build_waves(tr, tp, window_ns, shift_ns)
+    w = build_waves(tr, tp, window_ns)
     tstop = _stop_time((w.t_events_end_ns + window_ns) * 1e-9)
-    t_last = tstop - TSTEP_S
+    t_last = tstop - tstep_s
     ce, qe = tr.cap_edge, ("rise" if tr.q_new else "fall")
     a, b = (tp.lower_pct[ce], tp.upper_pct[ce]) if ce == "rise" else (tp.upper_pct[ce],
                                                                       tp.lower_pct[ce])
@@ -297,7 +310,7 @@ def _trial_block(dut: Dut, tr: Trial, index: int, window_ns: float, shift_ns: fl
         for name, (src, t0, t1) in sorted(w.charges.items()) if src in src_node) or "* (none)"
     text = render(DECKS_DIR / TRIAL_DECK, what=f"{tr.kind} {tr.label}", index=index,
                   cload_f=f"{tr.load_pf * 1e-12:.9e}", clk_pwl=w.clk, d_pwl=w.d,
-                  tstep=f"{TSTEP_S:.3e}", tstop=f"{tstop:.6e}", clk_node=dut.node(dut.clk_pin),
+                  tstep=f"{tstep_s:.3e}", tstop=f"{tstop:.6e}", clk_node=dut.node(dut.clk_pin),
                   q_node=dut.node(dut.q_pin), v_cap_th=f"{tp.in_pct[ce] / 100 * v:.6g}",
                   v_cap_a=f"{a / 100 * v:.6g}", v_cap_b=f"{b / 100 * v:.6g}",
                   cap_dir="RISE" if ce == "rise" else "FALL",
@@ -329,7 +342,8 @@ class _Aborted(Exception):
     """The trial's transient ended before its window (no final level)."""
 
 
-def classify(dut: Dut, tr: Trial, m: dict, deck: Path, runs: int) -> Outcome:
+def classify(dut: Dut, tr: Trial, m: dict, deck: Path, runs: int, t_last_s: float = math.nan,
+             tries: int = 1) -> Outcome:
     """The outcome of one trial from its measures (module doc); 'unsettled' in reason
     when a longer window may still decide it. _Aborted when the run ended early."""
     tp, v = dut.trip, dut.trip.vdd
@@ -350,7 +364,8 @@ def classify(dut: Dut, tr: Trial, m: dict, deck: Path, runs: int) -> Outcome:
     crossings = 0 if "t_q1" not in m else (1 if "t_q2" not in m else 2)
     q_end = m["q_end"]
     charges = {k[2:]: m[k] for k in m if k.startswith("q_") and k not in ("q_zone", "q_end")}
-    out = Outcome(tr, False, "", math.nan, math.nan, crossings, q_end, charges, str(deck), runs)
+    out = Outcome(tr, False, "", math.nan, math.nan, crossings, q_end, charges, str(deck), runs,
+                  tries, (t_last_s - m["t_cap"]) / 1e-9)
     at_target = abs(q_end - target) <= SETTLE_FRAC * v
     if crossings >= 2:
         out.reason = "Q crosses its threshold more than once"
@@ -358,6 +373,8 @@ def classify(dut: Dut, tr: Trial, m: dict, deck: Path, runs: int) -> Outcome:
         out.reason = "Q stays (no capture)"
     elif not (crossings == 1 and at_target):
         out.reason = f"unsettled: Q at {q_end:.4g} V at the end ({crossings} crossing)"
+    elif m["t_q1"] <= m["t_cap"]:
+        out.reason = "Q switches before the capture edge (another edge captured)"
     else:
         lo, hi = m.get("t_q_lower"), m.get("t_q_upper")
         if lo is None or hi is None:
@@ -389,15 +406,15 @@ class _Job:
     trial: Trial
     window_ns: float
     runs: int = 1              # window runs
-    tries: int = 1             # runs of this window (aborted ones again, shifted)
+    tries: int = 1             # runs of this window (an aborted one again, shorter step)
 
     @property
-    def shift_ns(self) -> float:
-        return SHIFT_NS * (self.tries - 1)
+    def tstep_s(self) -> float:
+        return TSTEP_S * STEP_RETRY ** (self.tries - 1)
 
 
 def _run_batch(dut: Dut, jobs: list[_Job], folder: Path) -> tuple[list[dict], str]:
-    blocks = [_trial_block(dut, j.trial, k, j.window_ns, j.shift_ns)[0]
+    blocks = [_trial_block(dut, j.trial, k, j.window_ns, j.tstep_s)[0]
               for k, j in enumerate(jobs)]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / DECK
@@ -429,7 +446,7 @@ def _key(dut: Dut, tr: Trial) -> str:
               else dut.models_line)
     return _digest(text, _deck(dut, [], ""), models, dut.netlist.read_bytes(),
                    (DECKS_DIR / TRIAL_DECK).read_text(), START_FRAC, SETTLE_FRAC, RAMP_TOL,
-                   WINDOW_GROWTH, MAX_RUNS, SHIFT_NS)
+                   WINDOW_GROWTH, MAX_RUNS, STEP_RETRY, ABORT_TRIES)
 
 
 def _cached(cache: Path, keys: list[str]) -> dict[str, Outcome]:
@@ -446,16 +463,18 @@ def _cached(cache: Path, keys: list[str]) -> dict[str, Outcome]:
 
 
 def _next(dut: Dut, job: _Job, m: dict, deck: Path, out_text: str) -> Outcome | _Job:
-    """The outcome of a run, or the job to run next (a longer window, or shifted)."""
+    """The outcome of a run, or the job to run next (a longer window, a shorter step)."""
     try:
-        o = classify(dut, job.trial, m, deck, job.runs)
+        t_last = _trial_block(dut, job.trial, 0, job.window_ns, job.tstep_s)[1] - job.tstep_s
+        o = classify(dut, job.trial, m, deck, job.runs, t_last, job.tries)
     except _Aborted:
         if job.tries < ABORT_TRIES:
             return replace(job, tries=job.tries + 1)
         stops = re.findall(r"^.*Timestep too small.*$", out_text, re.M)
         raise SpiceError(deck, _point(dut, job.trial),
-                         f"the transient ended early in {job.tries} runs, the timeline "
-                         f"shifted {SHIFT_NS:g} ns each time ({stops[:1]})") from None
+                         f"the transient ended early in {job.tries} runs, the maximum "
+                         f"step {STEP_RETRY:g} times the last each time ({stops[:1]})"
+                         ) from None
     if o.reason.startswith("unsettled"):
         if job.runs < MAX_RUNS:
             return _Job(job.key, job.trial, job.window_ns * WINDOW_GROWTH, job.runs + 1)
@@ -479,7 +498,7 @@ def run_trials(dut: Dut, trials: list[Trial], work_dir: Path, n_workers: int = 2
                for k, tr in first.items()]
     n = max(1, min(n_workers, MAX_WORKERS))
     while pending:
-        est = [_trial_block(dut, j.trial, 0, j.window_ns, j.shift_ns)[1] for j in pending]
+        est = [_trial_block(dut, j.trial, 0, j.window_ns)[1] for j in pending]
         batches = _batches(pending, est, n)
 
         def go(batch: list[_Job]):

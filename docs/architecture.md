@@ -19,13 +19,19 @@ wacor/
                          (model sets), waveform (measurement in one place), runner (the
                          point runner and task pool, decks/char_*.sp), combinational (the
                          combinational delay arc kind: one task per state, edge and slice
-                         of the grid; the merge takes each table's latest state), stage
+                         of the grid; the merge takes each table's latest state), flop (a
+                         flop's trials: clock and data PWL, several per ngspice process,
+                         decks/char_flop*.sp, kept per trial), clocked (the rising_edge
+                         CLK->Q arc kind and the flop's pin capacitance), constraint
+                         (setup_rising, hold_rising, min_pulse_width by bisection to
+                         <= 1 ps), flopcell (a flop's tasks and merge), stage
   liberty/               Liberty: kitlib (the kit reader: header, cells, grids), writer,
                          the read-back of our own files
   signoff/               sign-off: stage (one function a section), report (report.md),
                          one module per check: compare (kit tables), offgrid, cellorder,
                          pathcheck (+ pathrecords, pathfiles, pathspice, decks/path_*.sp,
-                         designs/: path6, path8 through the six cells), sdf (SDF that
+                         designs/: path6, path8 through the six cells, reg8: path8
+                         between two dfxtp_1 on the spec's clock), sdf (SDF that
                          keeps both senses of a non-unate arc: edge-qualified IOPATHs,
                          and the round-trip check per arc and sense), timing, mcmm,
                          sdc (the spec's SDC and preamble)

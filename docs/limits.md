@@ -43,7 +43,9 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.core.gates.PLAYBACK_VT_TOL_V` | `gates.playback` (vt_v) | 0.002 | absolute (V), both sides | test_gates `test_playback_vt_absolute_both_sides` |
 | `wacor.core.gates.KIT_MEDIAN_EXTRACTED` | `gates.kit_median` (extracted netlists) | 0.10 | relative median, both sides | test_gates `test_kit_median_both_sides` |
 | `wacor.core.gates.KIT_MEDIAN_PLAIN` | `gates.kit_median` (plain netlists) | 0.25 | relative median, both sides | test_gates `test_kit_median_both_sides` |
-| `wacor.core.gates.KIT_MEDIAN_WIDE_FACTOR` | `gates.kit_median` for a cell of `KIT_MEDIAN_WIDE_CELLS` (the x8 inverter class; measured reason in gates.py, NOT_YET_MET.md) | 2.0 | times the kind's median limit, both sides | test_gates `test_kit_median_x8_inverter_class_both_sides` |
+| `wacor.core.gates.KIT_MEDIAN_WIDE_FACTOR` | `gates.kit_median` for a cell of `KIT_MEDIAN_WIDE_CELLS` (the x8 inverter class) and, on plain netlists, of `KIT_MEDIAN_WIDE_PLAIN_CELLS` (the flop on plain netlist class); measured reasons in gates.py, NOT_YET_MET.md | 2.0 | times the kind's median limit, both sides | test_gates `test_kit_median_x8_inverter_class_both_sides`; test_flop `test_kit_median_flop_on_plain_class_both_sides` |
+| `wacor.core.gates.CONSTRAINT_MEDIAN_FACTOR_EXTRACTED` | `gates.kit_median_constraints`: a flop's timing checks (setup, hold, min_pulse_width) vs the kit's tt tables, extracted netlists | 1.0 | times the kind's median limit, both sides | test_flop `test_kit_median_of_timing_checks_just_inside_and_just_past` |
+| `wacor.core.gates.CONSTRAINT_MEDIAN_FACTOR_PLAIN` | `gates.kit_median_constraints`, plain netlists (the flop on plain netlist class; measured reason in gates.py, NOT_YET_MET.md) | 2.0 | times the kind's median limit, both sides | test_flop `test_kit_median_of_timing_checks_just_inside_and_just_past` |
 | `wacor.core.gates.POINT_REL_TOL` | `gates.point` | 0.05 | relative term, both sides | test_gates `test_point_relative_bound_both_sides` |
 | `wacor.core.gates.POINT_ABS_TOL_NS` | `gates.point` | 0.002 | absolute term (ns), both sides | test_gates `test_point_absolute_bound_both_sides` |
 | `wacor.core.gates.INTERP_REL_TOL` | `gates.interpolated` (the grid-interpolation class of arcs, `INTERP_WIDE_ARCS`: inv_8 A, a21oi_1 B1) | 0.1 | relative term, both sides | test_gates `test_interpolated_class_bound_both_sides_and_kinds` |
@@ -56,7 +58,10 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.core.gates.ORDER_MARGIN` | `gates.corner_order`, strictly `>` | 0.0 | one side | test_cellorder `test_order_gate_just_inside_and_just_past` |
 | `wacor.core.gates.ORDER_MIN_TT_DELAY_NS` | `cellorder`: the points compared (`tt > 5 ps`) | 0.005 | one side (a floor) | test_cellorder `test_points_at_or_below_5ps_are_not_compared` |
 | `wacor.core.gates.ORDER_MIN_TRANSITION_RATIO` | `cellorder.drive_set`: the points compared (tt's output transition ≥ it × the input slew) | 1.0 | relative, one side (a floor) | test_cellorder `test_only_points_whose_delay_the_drive_sets_are_compared` |
-| `gates.zero_count` | no Warning/Error lines, no violators | 0 (a count) | one side | test_gates `test_zero_count` |
+| `gates.zero_count` | no Warning/Error lines, no violators, no flop SDF line missing (`sdf_flop_lines`), no register that no clock reaches (`unclocked_registers`) | 0 (a count) | one side | test_gates `test_zero_count`; test_timing `test_a_register_no_clock_reaches_misses_the_gate`; test_sdf `test_a_missing_setup_line_is_named_and_unannotated` |
+| `wacor.core.gates.CAPTURE_DEGRADE` | `gates.capture_inside` / `capture_outside` (refflop: a trial captures when its CLK->Q is at most (1 + it) × the far-D CLK->Q); `refflop._worst`: a Q that stayed counts only when the run went on past that | 0.10 | relative, one side each (inside: a ceiling; outside: must lie past it) | test_refflop `test_capture_gates_at_the_limit`, `test_capture_degrade_through_the_check`, `test_a_stay_counts_only_past_the_degraded_far_delay` |
+| `wacor.core.gates.CONSTRAINT_MARGIN_NS` | `refflop`: each setup_rising, hold_rising, min_pulse_width entry is tried this far inside (must capture) and outside (must fail): the written value passes within it of the reference deck's own | 0.020 | absolute (ns), both sides, each check and table | test_refflop `test_constraint_margin_both_sides` |
+| `wacor.core.gates.PULSE_FLOOR_TOL_NS` | `gates.pulse_floor`: a min_pulse_width at the full-swing floor (refflop: where value − margin is below the floor) | 0.001 | absolute (ns), both sides | test_refflop `test_pulse_floor_gate_both_sides`, `test_pulse_at_the_floor_is_held_to_the_floor` |
 
 ## Statistics (`wacor/stats`)
 
@@ -81,6 +86,9 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.char.runner.RAMP_TOL` | `runner._measure`: measured input slew vs request (+ `1e-6` inline absolute) | 1e-3 | relative and absolute terms, both sides | test_tolerances `test_ramp_tol`, `test_ramp_tol_absolute_term_is_the_same_at_both_ends_of_the_grid` |
 | `1e-6` *inline* (`RUNNER_TSTOP_REL` in the test) | `runner._measure`, `runner._raw_complete`: the run reached tstop × (1 − it) | 1e-6 | relative, one side | test_limits `test_transient_reached_tstop` |
 | `2e-5` *inline* (+ `1e-24` F) | `runner._run_chunk`: load and ramp end that ngspice echoes back vs the request | 2e-5 | relative and absolute terms, both sides | test_tolerances `test_applied_relative`, `test_applied_absolute_floor_at_zero_load` |
+| `wacor.char.constraint.DEGRADE_PCT` | `constraint.passes`: a flop trial passes when captured with CLK->Q at most (1 + it / 100) × the far trial's | 10.0 | relative (%), one side (a ceiling) | test_flop `test_the_criterion_just_inside_and_just_past_the_degrade` |
+| `wacor.char.constraint.RESOLUTION_NS` | `constraint.n_steps`: the bisection's final bracket is at most it | 0.001 | absolute (ns), one side | test_flop `test_steps_leave_the_bracket_at_most_one_ps` |
+| `wacor.char.flop.BEFORE_FRAC` | `flop.measure_trial`: Q within it × VDD of its first rail when the measured clock edge starts | 0.02 | × VDD, one side | test_flop `test_q_must_be_at_its_rail_within_before_frac_when_the_edge_starts` |
 
 ## Liberty (`wacor/liberty`)
 
@@ -100,6 +108,7 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.signoff.pathfiles.SPEF_CAP_ABS_TOL_PF` | same | 1e-9 | absolute (pF), added to the above | test_limits `test_spef_cap_sum` |
 | `wacor.signoff.pathfiles.SHORT_MIN_OHM` | `pathfiles.load_network`, `pathspice.fix_path_deck`: a smaller resistor is raised to it | 1e-3 | one side (a floor) | test_limits `test_short_min_ohm` |
 | `wacor.signoff.sdf.SDF_ROUND_TRIP_TOL_NS` | `sdf.compare_edges` (every arc and sense read back from the SDF against OpenSTA's delays before writing) and `sdf.write_both_senses` (which IOPATH line is which sense) | 1.5e-6 | absolute ns, both sides | test_sdf `test_compare_edges_at_the_tolerance_both_sides`, `test_value_matching_holds_to_the_round_trip_tolerance` |
+| `wacor.signoff.pathspice.INIT_LEVEL_TOL` | `pathspice.check_initialised`: the launch flop's Q sits within it × VDD of the level its first clock pulse set, when the measured edge starts (CLK->Q arc decks and the register write_path_spice deck) | 0.1 | × VDD, both sides of both rails | test_pathcheck `test_an_initialised_flop_sits_within_its_tolerance_of_the_rail` |
 | `wacor.signoff.pathspice.LEVEL_TOL_V` | `pathspice.check_deck_sides`: a side source of the write_path_spice deck sits on a rail | 1e-6 | absolute V, both sides of both rails | test_pathcheck `test_a_side_source_must_sit_on_a_rail` |
 | `1e-12` *inline* (`TIME_UNIT_TOL` in the test) | `pathcheck._prepare`: the Liberty time unit is 1 ns | 1e-12 | relative, both sides | test_limits `test_liberty_time_unit_is_1ns` |
 | `wacor.signoff.timing.SLACK_AGREE_NS` | `timing.signoff_timing`: worst_slack vs the worst path's slack; `mcmm.parse_results` (each corner); `mcmm._single_corner_gates` (gate) | 1e-6 | absolute (ns), both sides, setup and hold | test_limits `test_slack_agree`, `test_mcmm_results_agree[…-path-…]`, `test_single_corner_gate` |
@@ -113,6 +122,11 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.signoff.refs.reference.RAMP_TOL` | `reference.simulate_edge`: measured ramp vs slew × derate | 1e-3 | relative, both sides | test_tolerances_ref `test_ramp_tol`, `test_ramp_limit_itself_is_inside` |
 | `wacor.signoff.refs.reference.MAX_RUNS` | `reference.simulate_edge`: runs of an unsettled point (window × `WINDOW_GROWTH`) | 4 | a count, one side | test_tolerances_ref `test_max_runs_and_window_growth` |
 | `1e-9` *inline* | `reference._stop_time`: grid units of float noise before rounding up to `STOP_GRID_S` | 1e-9 | one side per grid point | test_tolerances_ref `test_stop_time_noise_allowance` |
+| `wacor.signoff.refs.refflop_deck.START_FRAC` | `refflop_deck.classify`: Q at the zone start near the rail D held (else the deck failed) | 0.10 | × VDD, both sides, both rails | test_refflop `test_deck_start_frac` |
+| `wacor.signoff.refs.refflop_deck.SETTLE_FRAC` | `refflop_deck.classify`: Q at the end near the new rail (captured) or the old one (it stayed) | 0.01 | × VDD, one side per rail | test_refflop `test_deck_settle_frac` |
+| `wacor.signoff.refs.refflop_deck.RAMP_TOL` | `refflop_deck.classify`: the capture edge's measured slew-threshold time vs slew × derate | 1e-3 | relative, both sides | test_refflop `test_deck_ramp_tol` |
+| `wacor.signoff.refs.refflop_deck.MAX_RUNS` | `refflop_deck.run_trials`: windows of an unsettled trial (× `WINDOW_GROWTH`), then a failed capture | 3 | a count, one side | test_refflop `test_unsettled_trial_runs_again_with_a_longer_window` |
+| `wacor.signoff.refs.refflop_deck.ABORT_TRIES` | `refflop_deck.run_trials`: runs of a trial whose transient ngspice stopped early (maximum step × `STEP_RETRY` each), then SpiceError | 3 | a count, one side | test_refflop `test_early_stop_is_run_again_with_a_shorter_step` |
 | `wacor.signoff.refs.devref.VG_STEP_V` | `devref.figures`: gm peak strictly inside the sweep (`VG_STEP_V` .. `VG_SPAN_V` − step) | 0.001 | both ends | test_tolerances_ref `test_gm_peak_inside_sweep` |
 
 ## Not numeric tolerances (left out of the table)
