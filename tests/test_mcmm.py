@@ -9,7 +9,7 @@ given twice is a named error, also from the command line (no traceback); a resul
 file whose named worst corner is not the worst is refused. A register design (the
 path reports name its clock port) is timed with its clock real on that port; a run
 folder whose corners disagree on it is a named error. (The register design over
-corners of a given Liberty: tests/test_pathcheck.py, reg8.)
+corners of a given Liberty: tests/test_reg8.py.)
 """
 from __future__ import annotations
 

@@ -451,7 +451,10 @@ def calibrated(kit_dff_lib, dut, work, kit_lib_path):
     for s, v in values.items():
         pin = "CLK" if s.kind == "pulse" else "D"
         rows = read_rows(text, pin, s.group, s.table)
-        rows[s.index[0]][s.index[1] if len(s.index) > 1 else 0] = v
+        if len(s.index) > 1:
+            rows[s.index[0]][s.index[1]] = v
+        else:                                  # a 1-D table is written as one row
+            rows[0][s.index[0]] = v
         text = write_rows(text, pin, s.group, s.table, rows)
     for (_, i, j, q), o in zip(tags, outs):
         e = "rise" if q else "fall"
@@ -583,19 +586,28 @@ def test_failed_run_names_deck_and_trial(net, kit_lib_path, work):
 
 
 def test_early_stop_is_run_again_with_a_shorter_step(dut, work, monkeypatch):
-    """A clock corner (n + 1/2) maximum steps after the previous one (measured to stop
-    ngspice 45): the trial runs again with a 0.9 x step and captures; with the retry
-    step equal to the first, ABORT_TRIES runs end in a SpiceError naming the trial."""
-    tr = Trial("clkq", "rise", 0.01, 0.01, 0.0005, 0, label="gap of 1007.5 ps")
-    w = deck.build_waves(tr, dut.trip, deck.WINDOW_BASE_NS + deck.WINDOW_PER_PF_NS * 0.0005)
-    corners = [float(x) for x in w.clk.split()[0::2]]
-    gaps_ps = [(b - a) * 1e12 for a, b in zip(corners, corners[1:])]
-    assert any(abs(g - 1007.5) < 1e-6 for g in gaps_ps), gaps_ps
-    o = deck.run_trials(dut, [tr], work / "retry", 1)[0]
-    assert o.captured
+    """The clock's return edge (n + 1/2) maximum steps after the capture edge ends, with
+    nothing moving in between (measured to stop ngspice 45: the window WINDOW_BASE_NS +
+    WINDOW_PER_PF_NS x load, the load chosen for 1000.5 .. 1003.5 ps): each trial runs
+    again with a 0.9 x step and captures; with the retry step equal to the first,
+    ABORT_TRIES runs end in a SpiceError naming the trial."""
+    trials = []
+    for k in range(4):
+        gap_ps = 1000.5 + k
+        load = (gap_ps / 1e3 - deck.WINDOW_BASE_NS) / deck.WINDOW_PER_PF_NS
+        tr = Trial("clkq", "rise", 0.01, 0.01, load, 0, label=f"a gap of {gap_ps} ps")
+        w = deck.build_waves(tr, dut.trip, deck.WINDOW_BASE_NS + deck.WINDOW_PER_PF_NS * load)
+        corners = [float(x) for x in w.clk.split()[0::2]]
+        assert any(abs((b - a) * 1e12 - gap_ps) < 1e-6 for a, b in zip(corners, corners[1:]))
+        trials.append(tr)
+    outs = deck.run_trials(dut, trials, work / "retry", 1)
+    assert all(o.captured for o in outs)
+    again = [o.trial for o in outs if o.tries == 2]
+    assert again, [o.tries for o in outs]
     monkeypatch.setattr(deck, "STEP_RETRY", 1.0)
-    with pytest.raises(SpiceError, match="ended early in 3 runs.*Timestep too small"):
-        deck.run_trials(dut, [tr], work / "retry_same_step", 1)
+    with pytest.raises(SpiceError, match=f"{again[0].label}.*ended early in "
+                                         f"{deck.ABORT_TRIES} runs.*Timestep too small"):
+        deck.run_trials(dut, again[:1], work / "retry_same_step", 1)
 
 
 def test_unsettled_trial_runs_again_with_a_longer_window(dut, work, monkeypatch):
@@ -611,3 +623,23 @@ def test_unsettled_trial_runs_again_with_a_longer_window(dut, work, monkeypatch)
     o = deck.run_trials(dut, [tr], work / "window_same", 1)[0]
     assert not o.captured and o.runs == deck.MAX_RUNS
     assert o.reason.startswith("Q did not settle") and f"{deck.MAX_RUNS} runs" in o.reason
+
+
+def test_check_liberty_gives_flops_to_refflop(kit_dff_lib, kit_lib_path, tmp_path, monkeypatch):
+    """reference.check_liberty on a Liberty holding a flop: refflop.check_flop gets the
+    Liberty and its results are returned; the combinational path reads a copy without
+    the flop (here: no cell left, so no combinational result and no OpenSTA run)."""
+    seen = {}
+    mark = gates.GateResult("point", f"{DFF} stub", 0.0, 1.0, True)
+
+    def stub(liberty, models, netlists, header, work_dir, **kw):
+        seen.update(liberty=liberty, work_dir=work_dir, kw=kw)
+        return [mark], {DFF: {"trials": 0}}
+    monkeypatch.setattr(refflop, "check_flop", stub)
+    res = reference.check_liberty(kit_dff_lib, "* none", {DFF: Path("n.sp")}, kit_lib_path,
+                                  tmp_path, points=((1, 1),))
+    assert res == [mark]
+    assert seen["liberty"] == kit_dff_lib and seen["kw"]["points"] == ((1, 1),)
+    copy = tmp_path / "comb" / kit_dff_lib.name
+    assert copy.exists() and refflop_lib.flop_names(copy) == []
+    assert (tmp_path / "flop" / "summary.json").exists()

@@ -50,8 +50,10 @@ def test_signoff_report_passes_every_section(ci_run):
     for sec in ("playback", "playback_independent"):
         assert set(rep["sections"][sec]) >= {lc for lc in LIBCORNERS if lc != "tt"}
     assert rep["sections"]["sta_read"]["checks"] == len(LIBCORNERS)
-    # per library: the equivalence proof and the cell-usage check
-    assert rep["sections"]["yosys"]["checks"] == 2 * len(LIBCORNERS)
+    # per library: the equivalence proof and the cell-usage check of the combinational
+    # design, and with the flop the sequential design's proof, usage and clock checks
+    per_lib = 5 if any(c.endswith("__dfxtp_1") for c in CELLS) else 2
+    assert rep["sections"]["yosys"]["checks"] == per_lib * len(LIBCORNERS)
 
 
 def test_corners_file_and_radius(ci_run):
@@ -304,7 +306,8 @@ def test_committed_libraries_on_the_kit_grid_and_in_corner_order(kit):
         assert set(cells) == set(SAMPLE_CELLS)
         for name, cell in cells.items():
             grid = kitlib.cells[name].grid()
-            kit_groups = sorted((t.related_pin, t.timing_sense) for t in kitlib.cells[name].timings)
+            kit_groups = sorted((t.related_pin, t.timing_sense)
+                                for t in kitlib.cells[name].timings if t.tables)
             assert sorted((a.related_pin, a.timing_sense) for a in cell.arcs) == kit_groups
             for arc in cell.arcs:
                 for t in DELAY_TABLES:

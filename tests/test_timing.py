@@ -6,7 +6,8 @@ the late derate multiplies cell and net delays alike (the ratio gate), a clock p
 just below the one that leaves zero setup slack misses the setup gate (and one just
 above holds it), a max_capacitance (max_transition) just below the largest load
 (slew) makes a violator, just above none. The routed sign-off path itself is timed in
-tests/test_pathcheck.py through the PathReport's fields.
+tests/test_pathcheck.py (path6, path8) and tests/test_reg8.py (reg8) through the
+PathReport's fields.
 """
 from __future__ import annotations
 
@@ -346,7 +347,7 @@ u3/Y                                    0.02    0.02   -0.00 (VIOLATED)
 
 
 # ------------------------------------------------------------------ registers
-# (the routed register-to-register design itself: tests/test_pathcheck.py, reg8)
+# (the routed register-to-register design itself: tests/test_reg8.py)
 _FAKE_LIMITS = ("max slew\nPin Limit Value Slack\n----\n"
                 "dout 1.500000000 0.100000000 1.400000000 (MET)\n"
                 "max capacitance\nPin Limit Value Slack\n----\n"

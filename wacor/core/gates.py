@@ -300,8 +300,14 @@ CAPTURE_DEGRADE = 0.10
 # capture) and the same margin outside (must fail). A check passes when the written
 # value lies within the margin of the value the reference's own deck gives, so the
 # margin must exceed the characteriser's bisection step (1 ps) plus the two decks'
-# differences, and lie below the smallest fault it must catch. Measured with the
-# reference's deck (tt, dfxtp_1, issue #9; refflop module doc): SEE refflop.
+# differences, and lie below the faults it must catch. Measured with the reference's
+# deck (tt, nominal legacy models, extracted dfxtp_1, issue #9): its own variants (far
+# gap, windows, initialising pulse; a 2.6x load) move no value by more than 1.9 ps;
+# what each fault moves a value by at the entry that shows it most: the high and low
+# pulse widths 62 ps (clock 0.01 ns; the kit's 39 ps: the only entry off the floor),
+# setup rise/fall 401 ps and hold rise/fall 313 ps (clock 0.01, D 1.5 ns), setup vs
+# hold 1130 ps, a doubled value its own size (setup fall up to 656 ps). 20 ps sits 10x
+# above the deck's spread and below a third of the smallest of these.
 CONSTRAINT_MARGIN_NS = 0.020
 # A min_pulse_width at the full-swing floor (a triangle pulse: 20-80 slew / 0.6; no
 # narrower pulse reaches the rails) must equal the floor to the characteriser's

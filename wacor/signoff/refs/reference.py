@@ -490,6 +490,7 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
         flop_res, summary = refflop.check_flop(liberty, models, netlists, header,
                                                work_dir / "flop", points=points,
                                                n_workers=n_workers)
+        (work_dir / "flop").mkdir(parents=True, exist_ok=True)
         (work_dir / "flop" / "summary.json").write_text(json.dumps(summary, indent=1,
                                                                    default=str) + "\n")
         results += flop_res

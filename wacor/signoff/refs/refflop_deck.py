@@ -70,9 +70,14 @@ T_INIT_NS = 0.1              # the initialising clock edge's threshold crossing
 INIT_SLEW_NS = 0.01          # the initialising pulse's edges (slew-threshold time)
 INIT_HOLD_NS = 0.6           # ... each level held this long, + WINDOW_PER_PF_NS x load
 ZONE_GAP_NS = 0.05           # the trial's first event starts this long after t_zone
-FAR_GAP_NS = 1.0             # a 'far' D edge ends this long before the clock edge starts
-WINDOW_BASE_NS = 1.0         # settling window after the last event: base ...
+FAR_GAP_NS = 0.5             # a 'far' D edge ends this long before the clock edge starts
+WINDOW_BASE_NS = 0.7         # settling window after the last event: base ...
 WINDOW_PER_PF_NS = 15.0      # ... + per pF of load
+# Measured (tt, nominal legacy models, extracted dfxtp_1, all 42 constraint entries
+# bisected to 0.94 ps, load 0.5 fF): FAR_GAP_NS 0.5 instead of 1.0 ns, WINDOW_BASE_NS
+# 0.7 instead of 1.0 ns and INIT_HOLD_NS 0.4 instead of 0.6 ns move no value by more
+# than 0.94 ps (one bisection step); a 1.31 fF load instead of 0.5 fF by at most 1.9 ps;
+# the far CLK->Q is the same to 0.1 ps with D's slew 0.01 or 1.5 ns.
 WINDOW_GROWTH = 4.0          # an unsettled trial runs again with a 4x window ...
 MAX_RUNS = 3                 # ... at most this many runs
 # ngspice 45 stops a transient with "Timestep too small" at a PWL corner that lies

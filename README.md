@@ -7,12 +7,14 @@ geometries, NMOS and PMOS); PCA; corners on the 3-sigma sphere of the principal
 components; nine BSIM parameters fitted per corner; then Liberty for the cells at
 each new corner, proven with OpenSTA, Yosys and ngspice.
 
-Scope today (issues #2, #5 and #8): kit sky130A, `sky130_fd_sc_hd`, the six
+Scope today (issues #2, #5, #8 and #9): kit sky130A, `sky130_fd_sc_hd`, the six
 combinational cells `nand3_1`, `inv_8`, `a21oi_1`, `o22ai_1`, `mux2_1`, `xor2_1` (every
 timing group the kit lists, every sensitising side-input state, the non-unate pairs of
-xor2 and mux2 S); five libraries: the kit's own `tt` re-characterised and the four
-equal-probability corners `epSS`, `epFF`, `epFS`, `epSF` (real NMOS/PMOS skews), every
-sign-off gate at every corner, and one multi-corner OpenSTA session over all five.
+xor2 and mux2 S) and the flop `dfxtp_1` (CLK->Q, setup and hold by bisection,
+min_pulse_width, its ff group); five libraries: the kit's own `tt` re-characterised and
+the four equal-probability corners `epSS`, `epFF`, `epFS`, `epSF` (real NMOS/PMOS
+skews), every sign-off gate at every corner, and one multi-corner OpenSTA session over
+all five.
 
 ## Set-up on a fresh machine
 
@@ -188,6 +190,34 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   group's sense, which must equal the kit's (else a named error naming cell, arc,
   state and point). Input capacitance: the largest over the pin's states of the mean
   of its rise and fall charge.
+- **The flop** (`wacor/char/flop.py`, `clocked.py`, `constraint.py`, `flopcell.py`;
+  decks `char/decks/char_flop*.sp`). The kit's dfxtp_1 groups are written with our own
+  values: CLK->Q (`rising_edge`, `non_unate`: one clock edge moves Q either way, as
+  measured) on the kit's clock-slew x load grid; `setup_rising` and `hold_rising` on D
+  (rise_constraint / fall_constraint = D rising / falling, on the kit's 3x3 clock-slew x
+  D-slew grid); `min_pulse_width` on CLK (rise_constraint the high pulse,
+  fall_constraint the low); `clock : true`, the `ff` group, Q's function `IQ`. A flop's
+  DC operating point is bistable, so every transient starts with a capturing clock
+  pulse (D held) that sets Q, checked before the measured edge (2 % of VDD).
+  Criterion (the kit's own `violation_delay_degrade_pct : 10`): a trial passes when the
+  flop captures the level it should with CLK->Q at most 10 % later than the same trial
+  with the D edge (or pulse) far away; Q carries the grid's smallest load (the smallest
+  CLK->Q, so the tightest 10 %). Setup: the smallest D-to-CLK time (50 % to 50 %) that
+  passes, the D edge to capture before the clock. Hold: the smallest CLK-to-D time at
+  which the old level is still captured when D moves away after the clock. Both D edges.
+  min_pulse_width: the narrowest pulse (50 % to 50 %) that still captures, both captured
+  levels, the wider written, never below a full-swing triangle (20-80 slew / 0.6, the
+  kit's own values at 0.5 and 1.5 ns). Bisection: each point's bracket has a failing
+  end (the D edge wholly past the clock ramp; the triangle) and a passing end (the far
+  trial, whose CLK->Q is the reference), both run first: a far trial that does not
+  capture or a near end that passes is a named error naming the point, never a
+  default. Then a fixed count of halvings, ceil(log2(bracket / 1 ps)), 10 to 13, leaves
+  the bracket at most 1 ps wide; the passing end is written. Every step runs all points
+  of one (check, edge) in one ngspice process; every trial is kept on disk, so a run
+  resumes. Maximum time step 1 ps for CLK->Q, 4 ps for the checks (the bisected values
+  are the same to 0.01 ps at 1, 4 and 10 ps; half the time of 1 ps). Pin capacitance
+  from the charge over quiet windows: CLK rise and fall, D rise and fall while CLK is
+  low (the master latch open).
 - **Off-grid points** are held to the brief's max(5 %, 2 ps), except one class of arcs,
   the grid-interpolation arcs (inv_8 A->Y and a21oi_1 B1->Y: the output switched by a
   device the input drives directly and alone), held to max(10 %, 4 ps), twice the
