@@ -552,7 +552,8 @@ def test_single_corner_gate(tmp_path, monkeypatch, kind, side, case, ok):
         setup_slack_ns=alone["setup"], hold_slack_ns=alone["hold"]))
     rep = mcmm.McmmReport("top", "x.v", "x.sdc", "p.tcl", str(tmp_path), 1.0, "tt", 0.2, "tt",
                           corners={"tt": mcmm.CornerSlack("tt", "x.lib", "x.spef", 1.0, 0.2)})
-    res = {g.gate: g for g in mcmm._single_corner_gates(rep, sdc.load_spec(), {}, tmp_path, "tt")}
+    res = {g.gate: g for g in mcmm._single_corner_gates(rep, sdc.load_spec(), {}, tmp_path,
+                                                        "tt", None)}
     assert res[f"single_corner_{kind}"].ok is ok
     other = "hold" if kind == "setup" else "setup"
     assert res[f"single_corner_{other}"].ok

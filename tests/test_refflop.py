@@ -171,7 +171,8 @@ def test_constraint_margin_both_sides(kind, table, true_ns, side, case, ok):
     just past it, above (the outside trial captures) or below (the inside one fails),
     one gate misses on that entry."""
     s = _spec(kind, table)
-    s = dataclasses.replace(s, value_ns=true_ns + SIDES[side] * near(gates.CONSTRAINT_MARGIN_NS)[case])
+    dev = SIDES[side] * near(gates.CONSTRAINT_MARGIN_NS)[case]
+    s = dataclasses.replace(s, value_ns=true_ns + dev)
     res, summ = refflop.check_constraints("c", [s], synthetic_flop({_true_key(s): true_ns}),
                                           0.0005, TRIP)
     assert [r.gate for r in res] == ["capture_inside", "capture_outside"]
@@ -387,8 +388,8 @@ def test_liberty_axes_follow_the_template_variables(kit_dff_lib, tmp_path):
     s = next(x for x in specs if x.group == "setup_rising" and x.table == "fall_constraint"
              and x.index == (0, 2))
     assert s.value_ns == want[0][2] and (s.clk_slew_ns, s.d_slew_ns) == (0.01, 1.5)
-    swapped = re.sub(r'(lu_table_template \("vio_3_3_1"\) \{\s*variable_1 : )"related_pin_transition";'
-                     r'(\s*variable_2 : )"constrained_pin_transition";',
+    swapped = re.sub(r'(lu_table_template \("vio_3_3_1"\) \{\s*variable_1 : )'
+                     r'"related_pin_transition";(\s*variable_2 : )"constrained_pin_transition";',
                      r'\1"constrained_pin_transition";\2"related_pin_transition";', text)
     assert swapped != text
     p = tmp_path / "swapped.lib"

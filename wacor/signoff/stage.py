@@ -34,7 +34,7 @@ from wacor.liberty import writer as liberty
 from wacor.liberty.kitlib import KitLibrary, kit_liberty_path, read_kit_library
 from wacor.signoff import cellorder, compare, mcmm, offgrid, pathcheck, sdc, timing
 from wacor.signoff.pathrecords import PathReport
-from wacor.signoff.refs import devref, reference
+from wacor.signoff.refs import devref, reference, refflop, refflop_lib
 from wacor.signoff.report import markdown
 from wacor.signoff.tools import sta, synth
 from wacor.stats import corners, fit
@@ -258,12 +258,21 @@ def check_order(so: Signoff, lib_of: dict[str, Path], lib_corners: dict[str, str
 
 
 def check_offgrid(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary) -> None:
-    sim = reference.reference_simulator(so.models(lc), net_of, kit_lib.path,
-                                        so.out_dir / "offgrid" / lc,
-                                        reference.functions_of(lib),
-                                        pg_pins=reference.pg_pins_of(lib),
+    """OpenSTA's interpolation against direct runs: the combinational cells through the
+    reference's edge deck, a flop's CLK->Q through its flop deck (refflop)."""
+    work = so.out_dir / "offgrid" / lc
+    flops = refflop_lib.flop_names(lib)
+    comb = refflop_lib.without_cells(lib, flops, work / "comb.lib") if flops else lib
+    sim = reference.reference_simulator(so.models(lc), net_of, kit_lib.path, work,
+                                        reference.functions_of(comb),
+                                        pg_pins=reference.pg_pins_of(comb),
                                         n_workers=so.cfg.n_workers)
-    og = offgrid.check_offgrid(lib, sim, so.out_dir / "offgrid" / lc / "sta", cells=so.cells)
+    fsim = (refflop.flop_simulator(lib, so.models(lc), net_of, kit_lib.path, work / "flop",
+                                   n_workers=so.cfg.n_workers) if flops else None)
+
+    def simulate(cell, arc, points):
+        return (fsim if cell in flops else sim)(cell, arc, points)
+    og = offgrid.check_offgrid(lib, simulate, work / "sta", cells=so.cells)
     so.section(f"offgrid_{lc}", og.results, og.summary())
 
 

@@ -10,10 +10,11 @@ gates.point: cell_rise / rise_transition against the Q-rising run, cell_fall /
 fall_transition against the Q-falling run (delay: the named edge's threshold to Q's;
 transition: Q's slew thresholds / derate). A Liberty naming the wrong edge is off by
 the pulse width the deck holds the clock for (a value, not an error).
-Pin capacitance (gates.capacitance): at the first point, the clock's from the charge
-its source delivers over the named edge and over the return edge (mean; the larger of
-the two runs), D's from its far edge (clock idle) in the two runs (mean of its rise
-and fall).
+Pin capacitance (gates.capacitance): two runs at the first point captured on the ff's
+own edge (clocked_on; the same runs as the CLK->Q ones when the Liberty names that
+edge): the clock's from the charge its source delivers over the capture edge and over
+the return edge (mean; the larger of the Q-rising and Q-falling runs), D's from its
+far edge (the clock idle) in the two runs (mean of its rise and fall).
 
 Constraints at EVERY grid point of setup_rising / hold_rising on D (rise_constraint:
 the D edge rising; fall_constraint: falling; the indices by the template's variables,
@@ -31,17 +32,25 @@ LOW pulse; the capture edge from the ff's clocked_on), at the constraint load:
   (refflop_deck.pulse_floor_ns), the written value at the floor (within
   gates.PULSE_FLOOR_TOL_NS) passes gates.pulse_floor instead; above it, the outside
   pulse is the triangle itself.
+A Q that stayed counts as a failed capture only if the run went on past (1 +
+CAPTURE_DEGRADE) x the far CLK->Q after the capture edge (else SpiceError).
 The margin (gates.CONSTRAINT_MARGIN_NS): the check passes when the written value lies
 within the margin of the reference deck's own value (measure_constraints bisects it).
+The constraint load: the CLK->Q table's smallest load (the smallest CLK->Q: the
+tightest 10 %); measured, 1.31 fF instead of 0.5 fF moves no value by more than 1.9 ps.
 
 Public:
   check_flop(liberty, models, netlists, header, work_dir, *, points=((1, 1), (5, 5)),
              constraint_points=None, load_pf=None, n_workers=2)
-      -> (list[gates.GateResult], summary dict)
-  flop_specs(cell, constraint_points=None) -> list[Spec];  spec_trials / far_trial
-  evaluate(cell_name, specs, outcomes_of, load_pf, trip, margin_ns) (a runner given:
-      tests use a synthetic flop)
-  measure_constraints(specs, runner, load_pf, trip, ...) -> {Spec: value ns}
+      -> (list[gates.GateResult], {cell: summary dict})
+  check_cell(cell, runner, trip, ...): the same for one refflop_lib.FlopCell with a
+      runner(trials) -> outcomes (one call: every trial batched)
+  check_constraints(cell_name, specs, runner, load_pf, trip, margin_ns): the
+      constraint gates alone (tests drive it with a synthetic flop)
+  flop_specs(cell, constraint_points=None) -> list[Spec]; spec_trials, far_trial,
+      clkq_trials, cap_trials, cap_results
+  measure_constraints(specs, runner, load_pf, trip, span_ns, resolution_ns)
+      -> {Spec: the deck's own value, ns}
 `header` as reference.simulate_edge takes it (sign-off: the kit Liberty's path).
 A failed run raises SpiceError naming the deck and the trial; a Liberty the reference
 cannot read RefError.
@@ -412,6 +421,39 @@ def check_flop(liberty: Path, models, netlists: dict, header, work_dir: Path, *,
         results += res
         summary[cell.name] = summ
     return results, summary
+
+
+def flop_simulator(liberty: Path, models, netlists: dict, header, work_dir: Path, *,
+                   n_workers: int = 2):
+    """An offgrid.Simulator for the flops of a written Liberty: (cell, CLK->Q timing
+    group, [(slew ns, load pF)]) -> per point (cell_rise, cell_fall, rise_transition,
+    fall_transition) in ns from this module's deck: the clock edge the group names at
+    the point's slew, D far before it, Q rising in one run and falling in the other."""
+    kit = ref_kit(header)
+    flops = {c.name: c for c in refflop_lib.read_flops(Path(liberty))}
+
+    def simulate(cell: str, arc, points):
+        if cell not in flops or cell not in netlists:
+            raise RefError(f"{cell}: not a flop of {liberty} with a netlist")
+        fc = flops[cell]
+        ttype = getattr(arc, "timing_type", "")
+        if ttype not in EDGE_OF:
+            raise RefError(f"{cell} {arc.related_pin}->{arc.pin}: timing_type {ttype!r}")
+        dut = deck.make_dut(cell, netlists[cell], models, kit, fc.clock_pin, fc.data_pin,
+                            fc.out_pin, fc.pg_pins or None)
+        trials = [_clkq(EDGE_OF[ttype], s, c, q, n, 0) for n, (s, c) in enumerate(points)
+                  for q in (1, 0)]
+        outs = deck.run_trials(dut, trials, Path(work_dir) / cell, n_workers)
+        rows = []
+        for n, (s, c) in enumerate(points):
+            r, f = outs[2 * n], outs[2 * n + 1]
+            for o in (r, f):
+                if not o.captured:
+                    raise SpiceError(o.deck, f"{cell} CLK->Q slew {s:g} load {c:g} "
+                                     f"Q->{o.trial.q_new}", f"no capture: {o.reason}")
+            rows.append((r.delay_ns, f.delay_ns, r.transition_ns, f.transition_ns))
+        return rows
+    return simulate
 
 
 # ====================================================================== the deck's values

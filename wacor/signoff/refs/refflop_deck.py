@@ -280,7 +280,8 @@ def build_waves(tr: Trial, tp: Trip, window_ns: float) -> Waves:
     elif tr.kind == "hold":
         _, pre_end = d.add(t0 + _pre_ns(tp, ds, d_new_edge), ds)
         back = "fall" if tr.q_new else "rise"
-        t_cap = max(pre_end + FAR_GAP_NS + c_pre, pre_end + ZONE_GAP_NS + _pre_ns(tp, ds, back) - tau)
+        t_cap = max(pre_end + FAR_GAP_NS + c_pre,
+                    pre_end + ZONE_GAP_NS + _pre_ns(tp, ds, back) - tau)
         cap_start, _ = clk.add(t_cap, cs)
         d.add(t_cap + tau, ds)
     else:
@@ -337,9 +338,10 @@ def _deck(dut: Dut, blocks: list[str], title: str) -> str:
 
 
 def _point(dut: Dut, tr: Trial) -> str:
+    pulse = f", pulse {tr.pulse_level}" if tr.pulse_level else ""
     return (f"cell {dut.cell} {tr.kind} {tr.label} (capture on clock {tr.cap_edge}, clock "
             f"slew {tr.clk_slew_ns:g} ns, D slew {tr.d_slew_ns:g} ns, load {tr.load_pf:g} pF, "
-            f"Q to {tr.q_new}, offset {tr.offset_ns:.6g} ns{', pulse ' + tr.pulse_level if tr.pulse_level else ''})")
+            f"Q to {tr.q_new}, offset {tr.offset_ns:.6g} ns{pulse})")
 
 
 # ====================================================================== measurement

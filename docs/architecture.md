@@ -42,7 +42,10 @@ wacor/
                          own: latest state, per-group and per-pair checks),
                          refliberty (its reading of a Liberty), refkit (the kit header's
                          thresholds, the CDL port order), refsta + ref_query.tcl (its
-                         OpenSTA query)
+                         OpenSTA query); refflop (a flop's CLK->Q, pin capacitance and
+                         the capture/fail checks at every setup, hold and pulse-width
+                         entry), refflop_deck (its own flop deck, decks/ref_flop*.sp),
+                         refflop_lib (its own reading of a flop's Liberty groups)
     tools/               the tool runners: sta (+ sta/*.tcl), synth (Yosys: the map,
                          the proofs, the usage and clock gates; + yosys/), genlib (what
                          the map reads from a Liberty: cell functions, the genlib, the
