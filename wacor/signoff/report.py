@@ -142,7 +142,30 @@ def _flop(rep: dict) -> list[str]:
     return lines
 
 
+def _flop_reference(name: str, sec: dict) -> list[str]:
+    """The independent capture/fail checks of a flop's timing checks at one corner."""
+    lines = []
+    for cell, f in (sec.get("flop") or {}).items():
+        lines += ["", f"## Flop timing checks against the reference ({name[10:]}, "
+                  f"{cell.split('__')[-1]})", "",
+                  f"At every entry a D edge (or pulse) {1000 * f['margin_ns']:g} ps inside "
+                  f"the written value must capture with CLK->Q at most 1.1 x the far-edge "
+                  f"CLK->Q (ratio <= 1) and one {1000 * f['margin_ns']:g} ps outside must "
+                  f"not (ratio > 1; inf: no capture); Q load {1000 * f['load_pf']:g} fF. "
+                  f"Worst inside {f['worst_inside_ratio']:.3f}, least outside "
+                  f"{f['least_outside_ratio']:.3f}.", "",
+                  "| entry | written (ns) | inside | outside |", "|---|---|---|---|"]
+        for e in f["entries"]:
+            o = e["outside_ratio"]
+            lines.append(f"| {e['where'].split(' (written')[0]} | {e['value_ns']:.4f} | "
+                         f"{e['inside_ratio']:.3f} | "
+                         f"{'floor' if o is None else f'{o:.3f}'} |")
+    return lines
+
+
 def _per_corner(name: str, sec: dict) -> list[str]:
+    if name.startswith("reference_"):
+        return _flop_reference(name, sec)
     if name.startswith("offgrid_"):
         w = sec.get("worst", {})
         lines = ["", f"## Off-grid ({name[8:]})", "",

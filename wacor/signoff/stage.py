@@ -244,7 +244,28 @@ def check_reference(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitL
     so.section(f"reference_{lc}", res, {
         "checks_by_kind": kinds,
         "worst_point_of_allowed": max((r.value for r in res if r.gate == "point"),
-                                      default=float("nan"))})
+                                      default=float("nan")),
+        "flop": _flop_reference(so.out_dir / "reference" / lc / "flop" / "summary.json")})
+
+
+def _flop_reference(path: Path) -> dict:
+    """The flop checks' own record (refflop's summary), for the report: per cell the
+    capture/fail margin, the worst inside ratio and the least outside ratio (CLK->Q
+    over 1.1 x the far-edge CLK->Q: inside must be <= 1, outside > 1), per entry."""
+    if not path.is_file():
+        return {}
+    out = {}
+    for cell, s in json.loads(path.read_text()).items():
+        entries = [{"where": e["where"].split(f"{cell} ", 1)[-1], "value_ns": e["value_ns"],
+                    "inside_ratio": e.get("inside_ratio"),
+                    "outside_ratio": e.get("outside_ratio")} for e in s["constraints"]]
+        ins = [e["inside_ratio"] for e in entries if e["inside_ratio"] is not None]
+        outs = [e["outside_ratio"] for e in entries if e["outside_ratio"] is not None]
+        out[cell] = {"margin_ns": s["margin_ns"], "load_pf": s["constraint_load_pf"],
+                     "worst_inside_ratio": max(ins, default=float("nan")),
+                     "least_outside_ratio": min(outs, default=float("nan")),
+                     "entries": entries, "caps": s["caps"]}
+    return out
 
 
 def check_order(so: Signoff, lib_of: dict[str, Path], lib_corners: dict[str, str]) -> None:
