@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from wacor.signoff.tools import sta
-from wacor.signoff.refs import reference
+from wacor.signoff.refs import reference, refflop_lib
 from wacor.core import gates, records
 from wacor.char.extract import cell_netlist
 from wacor.core.kit import open_kit
@@ -140,15 +140,20 @@ def reference_at_epss(ci_run, tmp_path_factory):
     nets = {c: cell_netlist(kit, LIB, c, "extracted", work / "netlists").path for c in CELLS}
     results = reference.check_liberty(path, models, nets, kitlib.header, work / "ref",
                                       points=POINTS)
+    # the combinational cells (a flop's rows: refflop, test_flop_reference_* below)
+    flops = refflop_lib.flop_names(path)
+    comb = refflop_lib.without_cells(path, flops, work / "comb.lib")
     sim = reference.reference_simulator(models, nets, kitlib.header, work / "ref",
-                                        reference.functions_of(path),
-                                        pg_pins=reference.pg_pins_of(path))
-    lib = read_back(path)
+                                        reference.functions_of(comb),
+                                        pg_pins=reference.pg_pins_of(comb))
+    lib = read_back(comb)
     rows = {(c.name, a.related_pin): sim(c.name, a, [(a.cell_rise.index_1[i],
                                                        a.cell_rise.index_2[j])
                                                       for i, j in POINTS])
             for c in lib.cells for a in c.arcs}
-    return lib, results, rows
+    flop_res = [r for r in results if any(f"{f} " in r.where or f"{f}/" in r.where
+                                          for f in flops)]
+    return lib, [r for r in results if r not in flop_res], rows, flop_res, read_back(path)
 
 
 def test_liberty_as_opensta_reads_it_agrees_with_the_reference(reference_at_epss):
@@ -156,7 +161,7 @@ def test_liberty_as_opensta_reads_it_agrees_with_the_reference(reference_at_epss
     and every input pin capacitance of the written epSS Liberty, as OpenSTA reads it,
     against the independent reference: catches a factor of 2, a rise/fall swap (see
     the next test), a wrong sense, min taken for max and a unit off by 1000."""
-    lib, results, _ = reference_at_epss
+    lib, results, _, _, _ = reference_at_epss
     pairs: dict[tuple[str, str, str], list[str]] = {}
     for c in lib.cells:
         for a in c.arcs:
@@ -184,13 +189,36 @@ def test_liberty_as_opensta_reads_it_agrees_with_the_reference(reference_at_epss
 
 def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(reference_at_epss):
     """So the test above would catch a swapped edge on each cell."""
-    lib, _, rows = reference_at_epss
+    lib, _, rows, _, _ = reference_at_epss
     for cell in lib.cells:
         seen = False
         for arc in cell.arcs:
             for cell_rise, cell_fall, _, _ in rows[(cell.name, arc.related_pin)]:
                 seen |= not gates.point(cell_rise, cell_fall, "swap").ok
         assert seen, cell.name
+
+
+def test_flop_as_written_agrees_with_the_reference(reference_at_epss):
+    """The flop of the written epSS Liberty against the reference's own flop deck
+    (refflop): CLK->Q delay and transition of both Q edges at the POINTS, CLK and D
+    capacitance, and at EVERY setup, hold and min_pulse_width entry a D edge (pulse)
+    20 ps inside the written value captures within 10 % and one 20 ps outside does not
+    (or, for a pulse at the full-swing floor, the value is the floor)."""
+    _, _, _, flop_res, full = reference_at_epss
+    flops = [c for c in full.cells if c.ff]
+    assert [c.name for c in flops] == [c for c in CELLS if c.endswith("__dfxtp_1")]
+    kinds = {}
+    for r in flop_res:
+        kinds[r.gate] = kinds.get(r.gate, 0) + 1
+    f = flops[0]
+    n_entries = (sum(len(t.index_1) * len(t.index_2) for k in f.constraints
+                     for t in (k.rise_constraint, k.fall_constraint))
+                 + sum(len(t.index_1) for w in f.pulse_widths
+                       for t in (w.rise_constraint, w.fall_constraint)))
+    assert kinds["point"] == 4 * len(POINTS) and kinds["capacitance"] == 2
+    assert kinds["capture_inside"] == n_entries
+    assert kinds["capture_outside"] + kinds.get("pulse_floor", 0) == n_entries
+    gates.require(flop_res)
 
 
 def test_stage_timings_recorded(ci_run):

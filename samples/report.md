@@ -11,29 +11,29 @@ Overall: **PASS**
 | playback_independent | 72 | 0 |
 | labels_simulated | 8 | 0 |
 | sta_read | 5 | 0 |
-| yosys | 10 | 0 |
-| kit_median | 52 | 0 |
-| reference_tt | 214 | 0 |
-| reference_epSS | 214 | 0 |
-| reference_epFF | 214 | 0 |
-| reference_epFS | 214 | 0 |
-| reference_epSF | 214 | 0 |
-| corner_order | 120 | 0 |
-| offgrid_tt | 704 | 0 |
-| path_tt | 52 | 0 |
-| timing_tt | 7 | 0 |
-| offgrid_epSS | 704 | 0 |
-| path_epSS | 52 | 0 |
-| timing_epSS | 7 | 0 |
-| offgrid_epFF | 704 | 0 |
-| path_epFF | 52 | 0 |
-| timing_epFF | 7 | 0 |
-| offgrid_epFS | 704 | 0 |
-| path_epFS | 52 | 0 |
-| timing_epFS | 7 | 0 |
-| offgrid_epSF | 704 | 0 |
-| path_epSF | 52 | 0 |
-| timing_epSF | 7 | 0 |
+| yosys | 25 | 0 |
+| kit_median | 58 | 0 |
+| reference_tt | 308 | 0 |
+| reference_epSS | 308 | 0 |
+| reference_epFF | 308 | 0 |
+| reference_epFS | 308 | 0 |
+| reference_epSF | 308 | 0 |
+| corner_order | 124 | 0 |
+| offgrid_tt | 736 | 0 |
+| path_tt | 57 | 0 |
+| timing_tt | 8 | 0 |
+| offgrid_epSS | 736 | 0 |
+| path_epSS | 57 | 0 |
+| timing_epSS | 8 | 0 |
+| offgrid_epFF | 736 | 0 |
+| path_epFF | 57 | 0 |
+| timing_epFF | 8 | 0 |
+| offgrid_epFS | 736 | 0 |
+| path_epFS | 57 | 0 |
+| timing_epFS | 8 | 0 |
+| offgrid_epSF | 736 | 0 |
+| path_epSF | 57 | 0 |
+| timing_epSF | 8 | 0 |
 | mcmm | 13 | 0 |
 
 ## Corners
@@ -48,7 +48,7 @@ k = 5 (k_total 4 for the total variance, k_skew 5 for the NMOS/PMOS short/wide I
 | FS | FS | 3.000000000000 | +4.02 % | -4.42 % | 0.000 | 0.350 | eq4[short ION, both geometries] of 4 FS points |
 | SF | SF | 3.000000000000 | -2.27 % | +9.61 % | 0.000 | 0.400 | eq4[short ION, both geometries] of 5 SF points |
 
-Labels at cell level: 120 delay tables (points with tt delay > 5 ps), least margin +3.14 % on the label's side of tt, 0 missed.
+Labels at cell level: 124 delay tables (points with tt delay > 5 ps), least margin +3.14 % on the label's side of tt, 0 missed.
 
 ## Playback (fitted corners, fresh ngspice run)
 
@@ -141,10 +141,10 @@ The `tt` library uses the nominal models (statistical parameters at their means,
 
 | models | netlist | median abs error |
 |---|---|---|
-| tt | extracted | 5.65 % |
-| tt | plain | 16.85 % |
-| kit_tt | extracted | 7.39 % |
-| kit_tt | plain | 10.36 % |
+| tt | extracted | 5.55 % |
+| tt | plain | 17.20 % |
+| kit_tt | extracted | 7.28 % |
+| kit_tt | plain | 10.64 % |
 
 Per cell (median |error|; the gate holds our tt to the bound per cell):
 
@@ -156,6 +156,7 @@ Per cell (median |error|; the gate holds our tt to the bound per cell):
 | o22ai_1 | 8.25 % | 14.76 % | 4.81 % | 7.31 % |
 | mux2_1 | 6.72 % | 20.86 % | 9.28 % | 18.52 % |
 | xor2_1 | 2.46 % | 16.85 % | 9.18 % | 10.56 % |
+| dfxtp_1 | 3.90 % | 32.41 % | 5.06 % | 24.81 % |
 
 The kit's tables follow more closely: {'extracted': 'legacy (tt)', 'plain': 'combined (kit_tt)'}
 
@@ -239,6 +240,10 @@ Per arc and table (our tt):
 | extracted | xor2_1 | B->X | negative_unate | cell_fall | -5.19 % | -11.18 % |
 | extracted | xor2_1 | B->X | negative_unate | rise_transition | -0.77 % | -7.38 % |
 | extracted | xor2_1 | B->X | negative_unate | fall_transition | -7.48 % | -9.57 % |
+| extracted | dfxtp_1 | CLK->Q | non_unate | cell_rise | -4.68 % | -8.97 % |
+| extracted | dfxtp_1 | CLK->Q | non_unate | cell_fall | -2.48 % | -9.79 % |
+| extracted | dfxtp_1 | CLK->Q | non_unate | rise_transition | +1.12 % | -3.90 % |
+| extracted | dfxtp_1 | CLK->Q | non_unate | fall_transition | -13.55 % | -17.61 % |
 | plain | nand3_1 | A->Y | negative_unate | cell_rise | -4.32 % | -35.84 % |
 | plain | nand3_1 | A->Y | negative_unate | cell_fall | -18.56 % | -124.71 % |
 | plain | nand3_1 | A->Y | negative_unate | rise_transition | -10.83 % | -45.50 % |
@@ -315,6 +320,255 @@ Per arc and table (our tt):
 | plain | xor2_1 | B->X | negative_unate | cell_fall | -16.51 % | -79.13 % |
 | plain | xor2_1 | B->X | negative_unate | rise_transition | -14.06 % | -48.00 % |
 | plain | xor2_1 | B->X | negative_unate | fall_transition | -16.68 % | -48.07 % |
+| plain | dfxtp_1 | CLK->Q | non_unate | cell_rise | -33.38 % | -46.40 % |
+| plain | dfxtp_1 | CLK->Q | non_unate | cell_fall | -40.47 % | -50.14 % |
+| plain | dfxtp_1 | CLK->Q | non_unate | rise_transition | -7.33 % | -44.81 % |
+| plain | dfxtp_1 | CLK->Q | non_unate | fall_transition | -25.69 % | -43.93 % |
+
+## Flops against the kit's tt tables (per corner)
+
+CLK->Q: median |error| per cell; timing checks: ours, the kit's and the difference per point (ns, ps, %). index: (clock slew, data slew) ns, min_pulse_width (clock slew) ns.
+
+### tt
+- CLK->Q dfxtp_1: median |error| 3.90 %
+
+| cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0698 | 0.0508 | +19.0 | +37.31 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1816 | 0.1650 | +16.7 | +10.11 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.2538 | 0.2435 | +10.4 | +4.25 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0016 | -0.0181 | +16.5 | +91.11 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0971 | 0.0838 | +13.3 | +15.89 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.1537 | 0.1477 | +6.1 | +4.11 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.0083 | -0.0454 | +37.1 | +81.62 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0845 | 0.0504 | +34.1 | +67.57 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1346 | 0.1106 | +23.9 | +21.62 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1036 | 0.1033 | +0.3 | +0.32 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3286 | 0.3188 | +9.9 | +3.10 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6560 | 0.6207 | +35.3 | +5.68 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | -0.0042 | -0.0108 | +6.6 | +60.70 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2151 | 0.1998 | +15.3 | +7.66 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5393 | 0.4980 | +41.3 | +8.30 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.0739 | -0.0967 | +22.8 | +23.56 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.1434 | 0.1090 | +34.4 | +31.59 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.4622 | 0.4036 | +58.6 | +14.51 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0293 | -0.0285 | -0.8 | -2.73 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1235 | -0.1317 | +8.2 | +6.23 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.1619 | -0.1858 | +23.9 | +12.87 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0269 | 0.0356 | -8.6 | -24.28 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0622 | -0.0603 | -1.9 | -3.17 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.0999 | -0.1144 | +14.5 | +12.69 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0275 | 0.0579 | -30.5 | -52.58 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0596 | -0.0354 | -24.1 | -68.07 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0976 | -0.0896 | -8.1 | -9.04 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0247 | -0.0468 | +22.1 | +47.17 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2269 | -0.2513 | +24.4 | +9.72 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4730 | -0.5178 | +44.8 | +8.65 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0756 | 0.0636 | +12.0 | +18.85 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1330 | -0.1408 | +7.8 | +5.57 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4099 | -0.4147 | +4.7 | +1.14 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.1351 | 0.1409 | -5.9 | -4.16 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.0709 | -0.0598 | -11.1 | -18.50 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3526 | -0.3349 | -17.7 | -5.28 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1514 | 0.1687 | -17.3 | -10.23 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2130 | 0.2082 | +4.7 | +2.27 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+
+### epSS
+- CLK->Q dfxtp_1: median |error| 23.11 %
+
+| cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0953 | 0.0508 | +44.5 | +87.52 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2403 | 0.1650 | +75.4 | +45.68 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.3886 | 0.2435 | +145.1 | +59.61 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0075 | -0.0181 | +10.6 | +58.40 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1278 | 0.0838 | +44.0 | +52.51 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.2576 | 0.1477 | +110.0 | +74.46 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.0673 | -0.0454 | -21.9 | -48.17 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0620 | 0.0504 | +11.6 | +23.02 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1829 | 0.1106 | +72.3 | +65.31 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1484 | 0.1033 | +45.1 | +43.67 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3833 | 0.3188 | +64.6 | +20.26 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.7716 | 0.6207 | +150.9 | +24.31 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0004 | -0.0108 | +11.2 | +103.39 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2320 | 0.1998 | +32.2 | +16.14 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6114 | 0.4980 | +113.4 | +22.77 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.1439 | -0.0967 | -47.2 | -48.82 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.0873 | 0.1090 | -21.7 | -19.92 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.4582 | 0.4036 | +54.6 | +13.52 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0421 | -0.0285 | -13.5 | -47.48 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1747 | -0.1317 | -43.1 | -32.72 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.2862 | -0.1858 | -100.4 | -54.04 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0423 | 0.0356 | +6.7 | +18.98 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0841 | -0.0603 | -23.8 | -39.57 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1913 | -0.1144 | -77.0 | -67.28 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0959 | 0.0579 | +37.9 | +65.48 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0270 | -0.0354 | +8.4 | +23.81 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1337 | -0.0896 | -44.1 | -49.25 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0348 | -0.0468 | +12.1 | +25.76 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2551 | -0.2513 | -3.8 | -1.50 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.5506 | -0.5178 | -32.8 | -6.33 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0979 | 0.0636 | +34.2 | +53.76 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1261 | -0.1408 | +14.7 | +10.47 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4497 | -0.4147 | -35.0 | -8.45 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.2285 | 0.1409 | +87.6 | +62.12 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | 0.0019 | -0.0598 | +61.8 | +103.24 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3274 | -0.3349 | +7.5 | +2.25 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.2032 | 0.1687 | +34.5 | +20.45 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2891 | 0.2082 | +80.9 | +38.85 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+
+### epFF
+- CLK->Q dfxtp_1: median |error| 19.35 %
+
+| cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0552 | 0.0508 | +4.4 | +8.62 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1329 | 0.1650 | -32.1 | -19.46 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.1390 | 0.2435 | -104.5 | -42.93 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0135 | -0.0181 | +31.7 | +174.72 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0765 | 0.0838 | -7.3 | -8.73 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.0686 | 0.1477 | -79.1 | -53.56 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0543 | -0.0454 | +99.7 | +219.52 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1116 | 0.0504 | +61.2 | +121.39 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.0996 | 0.1106 | -11.0 | -9.94 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.0823 | 0.1033 | -21.0 | -20.35 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.2963 | 0.3188 | -22.4 | -7.04 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.5831 | 0.6207 | -37.6 | -6.06 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0109 | -0.0108 | +21.7 | +200.96 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2204 | 0.1998 | +20.6 | +10.31 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5131 | 0.4980 | +15.1 | +3.03 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0049 | -0.0967 | +101.6 | +105.08 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2108 | 0.1090 | +101.8 | +93.40 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5018 | 0.4036 | +98.2 | +24.33 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0229 | -0.0285 | +5.6 | +19.64 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.0816 | -0.1317 | +50.1 | +38.03 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.0551 | -0.1858 | +130.7 | +70.34 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0056 | 0.0356 | -30.0 | -84.35 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0490 | -0.0603 | +11.2 | +18.67 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.0260 | -0.1144 | +88.4 | +77.30 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0409 | 0.0579 | -98.9 | -170.63 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0937 | -0.0354 | -58.2 | -164.32 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0732 | -0.0896 | +16.4 | +18.31 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0238 | -0.0468 | +23.0 | +49.12 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2132 | -0.2513 | +38.1 | +15.16 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4421 | -0.5178 | +75.7 | +14.61 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0449 | 0.0636 | -18.8 | -29.49 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1505 | -0.1408 | -9.7 | -6.89 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4073 | -0.4147 | +7.3 | +1.77 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0475 | 0.1409 | -93.5 | -66.30 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1433 | -0.0598 | -83.4 | -139.39 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.4016 | -0.3349 | -66.7 | -19.90 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1231 | 0.1687 | -45.6 | -27.02 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.1710 | 0.2082 | -37.3 | -17.90 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+
+### epFS
+- CLK->Q dfxtp_1: median |error| 7.08 %
+
+| cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0672 | 0.0508 | +16.4 | +32.19 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1441 | 0.1650 | -20.9 | -12.66 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.1426 | 0.2435 | -100.9 | -41.42 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0215 | -0.0181 | +39.6 | +218.34 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0828 | 0.0838 | -1.0 | -1.15 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.0667 | 0.1477 | -81.0 | -54.83 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0756 | -0.0454 | +121.0 | +266.57 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1313 | 0.0504 | +80.9 | +160.37 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1097 | 0.1106 | -0.9 | -0.84 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1078 | 0.1033 | +4.5 | +4.35 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3352 | 0.3188 | +16.5 | +5.17 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6722 | 0.6207 | +51.5 | +8.30 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0379 | -0.0108 | +48.7 | +450.99 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2616 | 0.1998 | +61.9 | +30.97 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6030 | 0.4980 | +104.9 | +21.07 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0388 | -0.0967 | +135.5 | +140.13 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2614 | 0.1090 | +152.4 | +139.75 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5998 | 0.4036 | +196.2 | +48.62 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0266 | -0.0285 | +2.0 | +6.86 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.0859 | -0.1317 | +45.8 | +34.78 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.0534 | -0.1858 | +132.3 | +71.24 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0004 | 0.0356 | -35.1 | -98.76 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0528 | -0.0603 | +7.5 | +12.43 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.0198 | -0.1144 | +94.6 | +82.72 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0584 | 0.0579 | -116.4 | -200.86 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1102 | -0.0354 | -74.8 | -210.98 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0775 | -0.0896 | +12.1 | +13.48 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0384 | -0.0468 | +8.4 | +17.97 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2465 | -0.2513 | +4.8 | +1.90 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.5231 | -0.5178 | -5.3 | -1.01 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0329 | 0.0636 | -30.7 | -48.28 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1819 | -0.1408 | -41.0 | -29.14 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4838 | -0.4147 | -69.2 | -16.68 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0308 | 0.1409 | -110.1 | -78.14 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1800 | -0.0598 | -120.1 | -200.69 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.4808 | -0.3349 | -145.9 | -43.56 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1465 | 0.1687 | -22.1 | -13.12 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2130 | 0.2082 | +4.7 | +2.27 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+
+### epSF
+- CLK->Q dfxtp_1: median |error| 6.34 %
+
+| cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0766 | 0.0508 | +25.7 | +50.63 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2278 | 0.1650 | +62.8 | +38.09 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.3901 | 0.2435 | +146.6 | +60.21 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0240 | -0.0181 | -5.9 | -32.48 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1161 | 0.0838 | +32.4 | +38.62 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.2604 | 0.1477 | +112.8 | +76.36 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.1048 | -0.0454 | -59.4 | -130.92 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0302 | 0.0504 | -20.2 | -40.09 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1648 | 0.1106 | +54.1 | +48.92 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1047 | 0.1033 | +1.4 | +1.33 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3319 | 0.3188 | +13.2 | +4.13 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6663 | 0.6207 | +45.6 | +7.35 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | -0.0484 | -0.0108 | -37.6 | -347.89 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.1717 | 0.1998 | -28.1 | -14.05 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5000 | 0.4980 | +2.0 | +0.40 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.2035 | -0.0967 | -106.9 | -110.54 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.0143 | 0.1090 | -94.7 | -86.88 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.3346 | 0.4036 | -69.0 | -17.09 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0357 | -0.0285 | -7.2 | -25.11 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1713 | -0.1317 | -39.7 | -30.12 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.2953 | -0.1858 | -109.6 | -58.97 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0543 | 0.0356 | +18.7 | +52.62 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0772 | -0.0603 | -16.9 | -28.13 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.2001 | -0.1144 | -85.7 | -74.96 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.1259 | 0.0579 | +68.0 | +117.30 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0037 | -0.0354 | +31.7 | +89.44 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1272 | -0.0896 | -37.6 | -42.01 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0147 | -0.0468 | +32.1 | +68.58 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2175 | -0.2513 | +33.8 | +13.46 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4655 | -0.5178 | +52.3 | +10.10 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.1218 | 0.0636 | +58.1 | +91.36 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.0872 | -0.1408 | +53.6 | +38.06 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.3655 | -0.4147 | +49.2 | +11.86 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.2610 | 0.1409 | +120.1 | +85.20 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | 0.0505 | -0.0598 | +110.4 | +184.41 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.2359 | -0.3349 | +99.0 | +29.56 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1661 | 0.1687 | -2.6 | -1.54 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2217 | 0.2082 | +13.5 | +6.49 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
+
 
 ## Side-input states (tables are the latest state at each point)
 
@@ -360,7 +614,7 @@ Largest spread between a group's states over the grid, (max - min) / max (ps), p
 
 ## Off-grid (tt)
 
-88 points, 704 checks; worst 0.819 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.639 of the allowed error (listed in NOT_YET_MET.md).
+92 points, 736 checks; worst 0.819 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.639 of the allowed error (listed in NOT_YET_MET.md).
 
 | cell | worst, of its bound | worst, of max(5 %, 2 ps) |
 |---|---|---|
@@ -370,54 +624,66 @@ Largest spread between a group's states over the grid, (max - min) / max (ps), p
 | o22ai_1 | 0.819 | 0.819 |
 | mux2_1 | 0.389 | 0.389 |
 | xor2_1 | 0.795 | 0.795 |
+| dfxtp_1 | 0.184 | 0.184 |
 
 ## Placed-and-routed path (tt)
 
 ```
-path check (path8), corner tt: ok
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.729 fF  delay sta  196.063 spice  195.921 ps ( +0.07 %)  slew sta  208.069 spice  209.697 ps ( -0.78 %)  [lumped C: delay -0.42 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.729 fF  delay sta  223.243 spice  223.132 ps ( +0.05 %)  slew sta  234.122 spice  235.845 ps ( -0.73 %)  [lumped C: delay -0.34 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   5.707 fF  delay sta   27.423 spice   28.265 ps ( -2.98 %)  slew sta   37.002 spice   37.489 ps ( -1.30 %)  [lumped C: delay -3.19 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   5.707 fF  delay sta   84.919 spice   86.608 ps ( -1.95 %)  slew sta   46.910 spice   47.983 ps ( -2.24 %)  [lumped C: delay -2.02 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.414 fF  delay sta   44.945 spice   44.890 ps ( +0.12 %)  slew sta   36.069 spice   35.805 ps ( +0.74 %)  [lumped C: delay -0.24 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.414 fF  delay sta  159.134 spice  158.904 ps ( +0.14 %)  slew sta  171.815 spice  172.085 ps ( -0.16 %)  [lumped C: delay +0.04 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.304 fF  delay sta  112.330 spice  114.256 ps ( -1.69 %)  slew sta   64.041 spice   63.462 ps ( +0.91 %)  [lumped C: delay -1.77 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.304 fF  delay sta  200.121 spice  200.172 ps ( -0.03 %)  slew sta  199.563 spice  199.677 ps ( -0.06 %)  [lumped C: delay -0.07 %]  own state A2=0,B1=1,B2=0: delay -5.11 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.341 fF  delay sta  207.625 spice  210.405 ps ( -1.32 %)  slew sta   96.744 spice   96.693 ps ( +0.05 %)  [lumped C: delay -1.45 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.341 fF  delay sta  306.468 spice  306.946 ps ( -0.16 %)  slew sta   82.109 spice   82.911 ps ( -0.97 %)  [lumped C: delay -0.23 %]  own state A1=1,S=0: delay +0.00 % slew -7.68 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.736 fF  delay sta  334.782 spice  337.012 ps ( -0.66 %)  slew sta   73.605 spice   74.253 ps ( -0.87 %)  [lumped C: delay -0.72 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.736 fF  delay sta  247.724 spice  247.854 ps ( -0.05 %)  slew sta   89.110 spice   89.313 ps ( -0.23 %)  [lumped C: delay -0.15 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.736 fF  delay sta  177.434 spice  177.790 ps ( -0.20 %)  slew sta   89.044 spice   89.245 ps ( -0.22 %)  [lumped C: delay -0.33 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.736 fF  delay sta  335.881 spice  336.936 ps ( -0.31 %)  slew sta   73.539 spice   74.185 ps ( -0.87 %)  [lumped C: delay -0.37 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.534 fF  delay sta   89.568 spice   89.750 ps ( -0.20 %)  slew sta   67.506 spice   66.722 ps ( +1.18 %)  [lumped C: delay -0.41 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.534 fF  delay sta  221.707 spice  222.080 ps ( -0.17 %)  slew sta  201.850 spice  202.179 ps ( -0.16 %)  [lumped C: delay -0.25 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.534 fF  delay sta  205.104 spice  206.240 ps ( -0.55 %)  slew sta  186.951 spice  187.313 ps ( -0.19 %)  [lumped C: delay -0.66 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.534 fF  delay sta  185.027 spice  185.637 ps ( -0.33 %)  slew sta   52.599 spice   52.924 ps ( -0.61 %)  [lumped C: delay -0.42 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load  22.979 fF  delay sta  193.648 spice  194.530 ps ( -0.45 %)  slew sta  164.962 spice  162.502 ps ( +1.51 %)  [lumped C: delay -1.32 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load  22.979 fF  delay sta  412.754 spice  412.939 ps ( -0.04 %)  slew sta  472.758 spice  475.896 ps ( -0.66 %)  [lumped C: delay -0.49 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load  22.979 fF  delay sta  437.450 spice  439.066 ps ( -0.37 %)  slew sta  487.420 spice  491.183 ps ( -0.77 %)  [lumped C: delay -0.77 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load  22.979 fF  delay sta  214.570 spice  215.026 ps ( -0.21 %)  slew sta  104.663 spice  106.647 ps ( -1.86 %)  [lumped C: delay -0.97 %]  (group off the design's side levels)
-  path dinv->dout^: sta 1768.625 ps spice 1760.746 ps (+0.45 %); deck side levels: 8/8 stages ok, 0 corrected
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs, 0 of 49 edges off their delays (6 IOPATH pairs edge-qualified; OpenSTA's own SDF: 6 edges off)
+path check (reg8), corner tt: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.546 fF  delay sta  322.669 spice  322.990 ps ( -0.10 %)  slew sta   66.298 spice   66.293 ps ( +0.01 %)  [lumped C: delay -0.14 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.546 fF  delay sta  322.475 spice  323.151 ps ( -0.21 %)  slew sta   34.216 spice   34.442 ps ( -0.66 %)  [lumped C: delay -0.25 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) A^->Yv            1 state(s) load  22.635 fF  delay sta  183.646 spice  183.510 ps ( +0.07 %)  slew sta  207.332 spice  208.927 ps ( -0.76 %)  [lumped C: delay -0.44 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) Av->Y^            1 state(s) load  22.635 fF  delay sta  191.002 spice  190.913 ps ( +0.05 %)  slew sta  233.272 spice  234.969 ps ( -0.72 %)  [lumped C: delay -0.41 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) A^->Yv              1 state(s) load   4.789 fF  delay sta   25.632 spice   26.562 ps ( -3.50 %)  slew sta   35.809 spice   36.336 ps ( -1.45 %)  [lumped C: delay -3.64 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) Av->Y^              1 state(s) load   4.789 fF  delay sta   82.467 spice   84.236 ps ( -2.10 %)  slew sta   45.368 spice   46.496 ps ( -2.43 %)  [lumped C: delay -2.15 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.298 fF  delay sta   44.060 spice   44.001 ps ( +0.14 %)  slew sta   35.541 spice   35.237 ps ( +0.86 %)  [lumped C: delay -0.24 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.298 fF  delay sta  157.107 spice  156.863 ps ( +0.16 %)  slew sta  169.648 spice  169.917 ps ( -0.16 %)  [lumped C: delay +0.05 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.727 fF  delay sta  114.097 spice  115.855 ps ( -1.52 %)  slew sta   66.027 spice   65.321 ps ( +1.08 %)  [lumped C: delay -1.62 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.727 fF  delay sta  205.789 spice  205.793 ps ( -0.00 %)  slew sta  207.472 spice  207.609 ps ( -0.07 %)  [lumped C: delay -0.06 %]  own state A2=0,B1=1,B2=0: delay -4.96 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load   8.759 fF  delay sta  212.659 spice  215.325 ps ( -1.24 %)  slew sta  100.456 spice  100.444 ps ( +0.01 %)  [lumped C: delay -1.35 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load   8.759 fF  delay sta  309.750 spice  309.867 ps ( -0.04 %)  slew sta   84.236 spice   84.776 ps ( -0.64 %)  [lumped C: delay -0.11 %]  own state A1=1,S=0: delay +0.00 % slew -7.84 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.841 fF  delay sta  336.242 spice  338.341 ps ( -0.62 %)  slew sta   74.043 spice   74.656 ps ( -0.82 %)  [lumped C: delay -0.68 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.841 fF  delay sta  249.139 spice  249.256 ps ( -0.05 %)  slew sta   90.051 spice   90.237 ps ( -0.21 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.841 fF  delay sta  179.186 spice  179.526 ps ( -0.19 %)  slew sta   89.988 spice   90.172 ps ( -0.20 %)  [lumped C: delay -0.31 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.841 fF  delay sta  337.022 spice  338.019 ps ( -0.29 %)  slew sta   73.978 spice   74.588 ps ( -0.82 %)  [lumped C: delay -0.35 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) A^->Xv             1 state(s) load   7.614 fF  delay sta   90.213 spice   90.398 ps ( -0.20 %)  slew sta   68.008 spice   67.231 ps ( +1.16 %)  [lumped C: delay -0.42 %]  (group off the design's side levels)
+  u7 (xor2_1) Av->X^             1 state(s) load   7.614 fF  delay sta  223.052 spice  223.430 ps ( -0.17 %)  slew sta  203.340 spice  203.686 ps ( -0.17 %)  [lumped C: delay -0.25 %]  (group off the design's side levels)
+  u7 (xor2_1) A^->X^             1 state(s) load   7.614 fF  delay sta  206.467 spice  207.600 ps ( -0.55 %)  slew sta  188.437 spice  188.817 ps ( -0.20 %)  [lumped C: delay -0.66 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) Av->Xv             1 state(s) load   7.614 fF  delay sta  185.537 spice  186.165 ps ( -0.34 %)  slew sta   52.872 spice   53.214 ps ( -0.64 %)  [lumped C: delay -0.44 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->Xv             1 state(s) load   4.037 fF  delay sta   96.873 spice  100.111 ps ( -3.23 %)  slew sta   69.640 spice   70.846 ps ( -1.70 %)  [lumped C: delay -3.29 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) Bv->X^             1 state(s) load   4.037 fF  delay sta  150.595 spice  150.777 ps ( -0.12 %)  slew sta  121.869 spice  121.914 ps ( -0.04 %)  [lumped C: delay -0.16 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->X^             1 state(s) load   4.037 fF  delay sta  177.290 spice  178.653 ps ( -0.76 %)  slew sta  133.261 spice  132.818 ps ( +0.33 %)  [lumped C: delay -0.79 %]  (group off the design's side levels)
+  u8 (xor2_1) Bv->Xv             1 state(s) load   4.037 fF  delay sta  150.568 spice  150.769 ps ( -0.13 %)  slew sta   40.075 spice   40.278 ps ( -0.50 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
+  path u0/CLK^->u9/D^: sta 1797.455 ps spice 1776.390 ps (+1.19 %); deck side levels: 9/9 stages ok, 0 corrected
+    register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
+    register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
+    register launch: bare pin u9/CLK: its Liberty pin cap 2.108 fF
+    register launch: capture u9 on the endpoint, clocked by clk
+    launch Q before the measured edge: 1.8 V
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
+  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.72 s, or_read 0.08 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.33 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 9.73 s, spice_arcs_lumped 9.10 s, spice_path 13.74 s, sdf 0.20 s, total 34.68 s
+  timings: pnr_wall 3.63 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.24 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 15.93 s, spice_arcs_lumped 16.32 s, spice_path 19.07 s, sdf 0.41 s, total 55.62 s
 ```
 
 ## Sign-off timing, derated (tt)
 
-setup slack 2.143 ns, hold slack 2.230 ns, late derate ratio 1.050000, early 0.950000
+setup slack 3.030 ns, hold slack 0.536 ns, late derate ratio 1.050000, early 0.950000
 
 ```
-sign-off timing, corner tt (path8): ok
+sign-off timing, corner tt (reg8): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2142.943 ps (din->dout, arrival 2357.057 ps, underated 2268.626 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049997)
-  hold slack 2229.591 ps (din->dout, arrival 1729.591 ps, underated 1794.306 ps; path delay ratio 0.950000)
-  worst slew 0.482 ns (limit 1.5), worst load 0.02298 pF (limit 0.07691); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  setup slack 3029.782 ps (u0/Q->u9/D, arrival 1887.328 ps, underated 1797.455 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050012)
+  hold slack 535.744 ps (din->u0/D, arrival 500.480 ps, underated 500.505 ps; path delay ratio 0.950000)
+  worst slew 0.2421 ns (limit 1.5), worst load 0.005727 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3029.782 ps (u0/Q->u9/D, arrival 1887.328 ps, required 4917.110 ps)
+  register to register hold: slack 1459.037 ps (u0/Q->u9/D, arrival 1442.288 ps, required -16.749 ps)
+  registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epSS)
 
-88 points, 704 checks; worst 0.747 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.495 of the allowed error (listed in NOT_YET_MET.md).
+92 points, 736 checks; worst 0.747 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.495 of the allowed error (listed in NOT_YET_MET.md).
 
 | cell | worst, of its bound | worst, of max(5 %, 2 ps) |
 |---|---|---|
@@ -427,54 +693,66 @@ sign-off timing, corner tt (path8): ok
 | o22ai_1 | 0.663 | 0.663 |
 | mux2_1 | 0.359 | 0.359 |
 | xor2_1 | 0.630 | 0.630 |
+| dfxtp_1 | 0.165 | 0.165 |
 
 ## Placed-and-routed path (epSS)
 
 ```
-path check (path8), corner epSS: ok
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.816 fF  delay sta  236.247 spice  236.072 ps ( +0.07 %)  slew sta  254.066 spice  256.245 ps ( -0.85 %)  [lumped C: delay -0.49 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.816 fF  delay sta  268.000 spice  267.891 ps ( +0.04 %)  slew sta  289.569 spice  291.885 ps ( -0.79 %)  [lumped C: delay -0.40 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   5.962 fF  delay sta   43.341 spice   43.887 ps ( -1.24 %)  slew sta   45.505 spice   45.849 ps ( -0.75 %)  [lumped C: delay -1.48 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   5.962 fF  delay sta  112.493 spice  113.570 ps ( -0.95 %)  slew sta   57.784 spice   58.384 ps ( -1.03 %)  [lumped C: delay -1.04 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.717 fF  delay sta   56.339 spice   56.474 ps ( -0.24 %)  slew sta   43.531 spice   43.373 ps ( +0.36 %)  [lumped C: delay -0.65 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.717 fF  delay sta  203.552 spice  203.412 ps ( +0.07 %)  slew sta  216.538 spice  216.917 ps ( -0.17 %)  [lumped C: delay -0.05 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.455 fF  delay sta  143.652 spice  145.595 ps ( -1.33 %)  slew sta   77.594 spice   76.449 ps ( +1.50 %)  [lumped C: delay -1.43 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.455 fF  delay sta  251.336 spice  251.505 ps ( -0.07 %)  slew sta  244.246 spice  244.428 ps ( -0.07 %)  [lumped C: delay -0.12 %]  own state A2=0,B1=1,B2=0: delay -5.18 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.320 fF  delay sta  275.224 spice  276.825 ps ( -0.58 %)  slew sta  119.202 spice  119.274 ps ( -0.06 %)  [lumped C: delay -0.70 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.320 fF  delay sta  406.677 spice  407.139 ps ( -0.11 %)  slew sta  102.099 spice  103.095 ps ( -0.97 %)  [lumped C: delay -0.19 %]  own state A1=1,S=0: delay +0.00 % slew -8.45 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.891 fF  delay sta  451.441 spice  453.099 ps ( -0.37 %)  slew sta   91.666 spice   92.443 ps ( -0.84 %)  [lumped C: delay -0.43 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.891 fF  delay sta  328.345 spice  328.503 ps ( -0.05 %)  slew sta  112.018 spice  112.332 ps ( -0.28 %)  [lumped C: delay -0.14 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.891 fF  delay sta  233.901 spice  234.214 ps ( -0.13 %)  slew sta  111.925 spice  112.248 ps ( -0.29 %)  [lumped C: delay -0.27 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.891 fF  delay sta  448.728 spice  450.026 ps ( -0.29 %)  slew sta   91.587 spice   92.363 ps ( -0.84 %)  [lumped C: delay -0.35 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.564 fF  delay sta  112.238 spice  112.281 ps ( -0.04 %)  slew sta   80.458 spice   80.207 ps ( +0.31 %)  [lumped C: delay -0.27 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.564 fF  delay sta  277.885 spice  278.222 ps ( -0.12 %)  slew sta  247.254 spice  247.712 ps ( -0.18 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.564 fF  delay sta  258.560 spice  259.080 ps ( -0.20 %)  slew sta  229.967 spice  230.458 ps ( -0.21 %)  [lumped C: delay -0.32 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.564 fF  delay sta  232.131 spice  232.838 ps ( -0.30 %)  slew sta   62.698 spice   63.129 ps ( -0.68 %)  [lumped C: delay -0.41 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load  23.558 fF  delay sta  245.005 spice  244.990 ps ( +0.01 %)  slew sta  199.730 spice  198.724 ps ( +0.51 %)  [lumped C: delay -0.97 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load  23.558 fF  delay sta  522.462 spice  522.697 ps ( -0.04 %)  slew sta  594.242 spice  598.547 ps ( -0.72 %)  [lumped C: delay -0.53 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load  23.558 fF  delay sta  560.589 spice  561.767 ps ( -0.21 %)  slew sta  611.912 spice  616.313 ps ( -0.71 %)  [lumped C: delay -0.65 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load  23.558 fF  delay sta  266.439 spice  266.852 ps ( -0.15 %)  slew sta  126.588 spice  129.404 ps ( -2.18 %)  [lumped C: delay -1.02 %]  (group off the design's side levels)
-  path dinv->dout^: sta 2277.385 ps spice 2262.555 ps (+0.66 %); deck side levels: 8/8 stages ok, 0 corrected
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs, 0 of 49 edges off their delays (6 IOPATH pairs edge-qualified; OpenSTA's own SDF: 6 edges off)
+path check (reg8), corner epSS: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.790 fF  delay sta  415.407 spice  415.667 ps ( -0.06 %)  slew sta   84.235 spice   84.339 ps ( -0.12 %)  [lumped C: delay -0.11 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.790 fF  delay sta  416.758 spice  417.396 ps ( -0.15 %)  slew sta   41.718 spice   42.047 ps ( -0.78 %)  [lumped C: delay -0.20 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) A^->Yv            1 state(s) load  22.698 fF  delay sta  228.627 spice  228.441 ps ( +0.08 %)  slew sta  252.910 spice  255.072 ps ( -0.85 %)  [lumped C: delay -0.49 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) Av->Y^            1 state(s) load  22.698 fF  delay sta  237.621 spice  237.522 ps ( +0.04 %)  slew sta  288.238 spice  290.534 ps ( -0.79 %)  [lumped C: delay -0.46 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) A^->Yv              1 state(s) load   4.936 fF  delay sta   40.855 spice   41.525 ps ( -1.61 %)  slew sta   43.928 spice   44.322 ps ( -0.89 %)  [lumped C: delay -1.75 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) Av->Y^              1 state(s) load   4.936 fF  delay sta  108.994 spice  110.301 ps ( -1.18 %)  slew sta   55.744 spice   56.441 ps ( -1.24 %)  [lumped C: delay -1.24 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.642 fF  delay sta   55.330 spice   55.364 ps ( -0.06 %)  slew sta   42.796 spice   42.854 ps ( -0.13 %)  [lumped C: delay -0.52 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.642 fF  delay sta  201.655 spice  201.475 ps ( +0.09 %)  slew sta  214.802 spice  215.210 ps ( -0.19 %)  [lumped C: delay -0.04 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.843 fF  delay sta  145.704 spice  147.501 ps ( -1.22 %)  slew sta   79.949 spice   78.632 ps ( +1.68 %)  [lumped C: delay -1.34 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.843 fF  delay sta  257.913 spice  258.029 ps ( -0.04 %)  slew sta  253.215 spice  253.412 ps ( -0.08 %)  [lumped C: delay -0.11 %]  own state A2=0,B1=1,B2=0: delay -5.05 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load   8.577 fF  delay sta  280.485 spice  281.843 ps ( -0.48 %)  slew sta  121.988 spice  122.097 ps ( -0.09 %)  [lumped C: delay -0.59 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load   8.577 fF  delay sta  409.473 spice  409.679 ps ( -0.05 %)  slew sta  103.695 spice  104.499 ps ( -0.77 %)  [lumped C: delay -0.12 %]  own state A1=1,S=0: delay +0.00 % slew -8.55 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.816 fF  delay sta  451.760 spice  453.326 ps ( -0.35 %)  slew sta   91.302 spice   92.089 ps ( -0.85 %)  [lumped C: delay -0.41 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.816 fF  delay sta  328.164 spice  328.341 ps ( -0.05 %)  slew sta  111.217 spice  111.503 ps ( -0.26 %)  [lumped C: delay -0.15 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.816 fF  delay sta  234.113 spice  234.433 ps ( -0.14 %)  slew sta  111.123 spice  111.419 ps ( -0.27 %)  [lumped C: delay -0.27 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.816 fF  delay sta  448.544 spice  449.893 ps ( -0.30 %)  slew sta   91.224 spice   92.009 ps ( -0.85 %)  [lumped C: delay -0.36 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) A^->Xv             1 state(s) load   7.624 fF  delay sta  112.302 spice  112.347 ps ( -0.04 %)  slew sta   80.839 spice   80.575 ps ( +0.33 %)  [lumped C: delay -0.28 %]  (group off the design's side levels)
+  u7 (xor2_1) Av->X^             1 state(s) load   7.624 fF  delay sta  278.695 spice  279.034 ps ( -0.12 %)  slew sta  248.639 spice  249.111 ps ( -0.19 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
+  u7 (xor2_1) A^->X^             1 state(s) load   7.624 fF  delay sta  259.340 spice  259.890 ps ( -0.21 %)  slew sta  231.347 spice  231.855 ps ( -0.22 %)  [lumped C: delay -0.34 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) Av->Xv             1 state(s) load   7.624 fF  delay sta  232.171 spice  232.896 ps ( -0.31 %)  slew sta   62.943 spice   63.387 ps ( -0.70 %)  [lumped C: delay -0.42 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->Xv             1 state(s) load   4.180 fF  delay sta  126.618 spice  129.412 ps ( -2.16 %)  slew sta   83.648 spice   84.520 ps ( -1.03 %)  [lumped C: delay -2.22 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) Bv->X^             1 state(s) load   4.180 fF  delay sta  189.095 spice  189.270 ps ( -0.09 %)  slew sta  152.411 spice  152.525 ps ( -0.07 %)  [lumped C: delay -0.14 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->X^             1 state(s) load   4.180 fF  delay sta  229.363 spice  230.478 ps ( -0.48 %)  slew sta  165.464 spice  165.611 ps ( -0.09 %)  [lumped C: delay -0.52 %]  (group off the design's side levels)
+  u8 (xor2_1) Bv->Xv             1 state(s) load   4.180 fF  delay sta  188.853 spice  189.012 ps ( -0.08 %)  slew sta   48.322 spice   48.575 ps ( -0.52 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
+  path u0/CLK^->u9/D^: sta 2327.857 ps spice 2295.850 ps (+1.39 %); deck side levels: 9/9 stages ok, 0 corrected
+    register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
+    register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
+    register launch: bare pin u9/CLK: its Liberty pin cap 2.082 fF
+    register launch: capture u9 on the endpoint, clocked by clk
+    launch Q before the measured edge: 1.8 V
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
+  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.62 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.29 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 11.63 s, spice_arcs_lumped 13.46 s, spice_path 18.33 s, sdf 0.25 s, total 45.49 s
+  timings: pnr_wall 3.58 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.21 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 17.43 s, spice_arcs_lumped 17.44 s, spice_path 21.47 s, sdf 0.41 s, total 60.54 s
 ```
 
 ## Sign-off timing, derated (epSS)
 
-setup slack 1.609 ns, hold slack 2.565 ns, late derate ratio 1.050000, early 0.950000
+setup slack 2.436 ns, hold slack 0.550 ns, late derate ratio 1.050000, early 0.949986
 
 ```
-sign-off timing, corner epSS (path8): ok
+sign-off timing, corner epSS (reg8): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 1608.746 ps (din->dout, arrival 2891.254 ps, underated 2777.385 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049990)
-  hold slack 2565.289 ps (din->dout, arrival 2065.289 ps, underated 2147.672 ps; path delay ratio 0.950000)
-  worst slew 0.6065 ns (limit 1.5), worst load 0.02356 pF (limit 0.07691); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  setup slack 2436.088 ps (u0/Q->u9/D, arrival 2444.250 ps, underated 2327.857 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049993)
+  hold slack 550.235 ps (din->u0/D, arrival 500.736 ps, underated 500.775 ps; path delay ratio 0.949986)
+  worst slew 0.2987 ns (limit 1.5), worst load 0.005843 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 2436.088 ps (u0/Q->u9/D, arrival 2444.250 ps, required 4880.338 ps)
+  register to register hold: slack 1871.670 ps (u0/Q->u9/D, arrival 1847.015 ps, required -24.656 ps)
+  registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epFF)
 
-88 points, 704 checks; worst 0.927 of the allowed error at sky130_fd_sc_hd__o22ai_1 B2->Y delay_fall slew 0.42862 ns load 0.021055 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.839 of the allowed error (listed in NOT_YET_MET.md).
+92 points, 736 checks; worst 0.927 of the allowed error at sky130_fd_sc_hd__o22ai_1 B2->Y delay_fall slew 0.42862 ns load 0.021055 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.839 of the allowed error (listed in NOT_YET_MET.md).
 
 | cell | worst, of its bound | worst, of max(5 %, 2 ps) |
 |---|---|---|
@@ -484,54 +762,66 @@ sign-off timing, corner epSS (path8): ok
 | o22ai_1 | 0.927 | 0.927 |
 | mux2_1 | 0.431 | 0.431 |
 | xor2_1 | 0.914 | 0.914 |
+| dfxtp_1 | 0.202 | 0.202 |
 
 ## Placed-and-routed path (epFF)
 
 ```
-path check (path8), corner epFF: ok
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.884 fF  delay sta  166.624 spice  166.492 ps ( +0.08 %)  slew sta  176.451 spice  177.474 ps ( -0.58 %)  [lumped C: delay -0.37 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.884 fF  delay sta  195.104 spice  194.994 ps ( +0.06 %)  slew sta  200.769 spice  202.148 ps ( -0.68 %)  [lumped C: delay -0.29 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   5.552 fF  delay sta   14.770 spice   15.711 ps ( -5.99 %)  slew sta   31.880 spice   32.446 ps ( -1.74 %)  [lumped C: delay -6.28 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   5.552 fF  delay sta   67.562 spice   68.792 ps ( -1.79 %)  slew sta   39.512 spice   40.593 ps ( -2.66 %)  [lumped C: delay -1.86 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.174 fF  delay sta   36.896 spice   36.911 ps ( -0.04 %)  slew sta   31.432 spice   30.966 ps ( +1.50 %)  [lumped C: delay -0.40 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.174 fF  delay sta  129.788 spice  129.555 ps ( +0.18 %)  slew sta  143.029 spice  143.251 ps ( -0.16 %)  [lumped C: delay +0.07 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.001 fF  delay sta   90.233 spice   91.344 ps ( -1.22 %)  slew sta   54.436 spice   54.471 ps ( -0.06 %)  [lumped C: delay -1.30 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.001 fF  delay sta  163.385 spice  163.522 ps ( -0.08 %)  slew sta  168.027 spice  168.111 ps ( -0.05 %)  [lumped C: delay -0.12 %]  own state A2=0,B1=1,B2=0: delay -4.93 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   7.843 fF  delay sta  162.376 spice  164.955 ps ( -1.56 %)  slew sta   78.741 spice   78.847 ps ( -0.13 %)  [lumped C: delay -1.68 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   7.843 fF  delay sta  248.597 spice  249.542 ps ( -0.38 %)  slew sta   68.662 spice   69.510 ps ( -1.22 %)  [lumped C: delay -0.45 %]  own state A1=1,S=0: delay +0.00 % slew -5.40 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.630 fF  delay sta  270.366 spice  272.418 ps ( -0.75 %)  slew sta   64.493 spice   65.105 ps ( -0.94 %)  [lumped C: delay -0.81 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.630 fF  delay sta  202.314 spice  202.506 ps ( -0.10 %)  slew sta   75.050 spice   75.188 ps ( -0.18 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.630 fF  delay sta  142.375 spice  142.829 ps ( -0.32 %)  slew sta   75.023 spice   75.117 ps ( -0.12 %)  [lumped C: delay -0.45 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.630 fF  delay sta  274.435 spice  275.415 ps ( -0.36 %)  slew sta   64.423 spice   65.030 ps ( -0.93 %)  [lumped C: delay -0.41 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.317 fF  delay sta   72.929 spice   73.290 ps ( -0.49 %)  slew sta   57.345 spice   56.530 ps ( +1.44 %)  [lumped C: delay -0.69 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.317 fF  delay sta  182.704 spice  182.956 ps ( -0.14 %)  slew sta  168.721 spice  169.005 ps ( -0.17 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.317 fF  delay sta  166.876 spice  167.924 ps ( -0.62 %)  slew sta  155.074 spice  155.381 ps ( -0.20 %)  [lumped C: delay -0.73 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.317 fF  delay sta  152.927 spice  153.365 ps ( -0.29 %)  slew sta   45.233 spice   45.494 ps ( -0.57 %)  [lumped C: delay -0.38 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load  21.897 fF  delay sta  153.919 spice  155.285 ps ( -0.88 %)  slew sta  136.766 spice  134.844 ps ( +1.43 %)  [lumped C: delay -1.67 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load  21.897 fF  delay sta  332.343 spice  332.376 ps ( -0.01 %)  slew sta  382.951 spice  385.342 ps ( -0.62 %)  [lumped C: delay -0.42 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load  21.897 fF  delay sta  346.771 spice  347.968 ps ( -0.34 %)  slew sta  396.340 spice  399.332 ps ( -0.75 %)  [lumped C: delay -0.72 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load  21.897 fF  delay sta  176.510 spice  177.061 ps ( -0.31 %)  slew sta   88.139 spice   89.599 ps ( -1.63 %)  [lumped C: delay -0.99 %]  (group off the design's side levels)
-  path dinv->dout^: sta 1443.085 ps spice 1438.915 ps (+0.29 %); deck side levels: 8/8 stages ok, 0 corrected
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs, 0 of 49 edges off their delays (6 IOPATH pairs edge-qualified; OpenSTA's own SDF: 6 edges off)
+path check (reg8), corner epFF: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.380 fF  delay sta  267.554 spice  268.190 ps ( -0.24 %)  slew sta   55.380 spice   55.358 ps ( +0.04 %)  [lumped C: delay -0.28 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.380 fF  delay sta  265.807 spice  266.792 ps ( -0.37 %)  slew sta   29.436 spice   29.632 ps ( -0.66 %)  [lumped C: delay -0.41 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) A^->Yv            1 state(s) load  22.785 fF  delay sta  152.205 spice  152.115 ps ( +0.06 %)  slew sta  175.533 spice  176.812 ps ( -0.72 %)  [lumped C: delay -0.43 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) Av->Y^            1 state(s) load  22.785 fF  delay sta  162.293 spice  162.216 ps ( +0.05 %)  slew sta  200.001 spice  201.364 ps ( -0.68 %)  [lumped C: delay -0.38 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) A^->Yv              1 state(s) load   4.748 fF  delay sta   13.518 spice   14.498 ps ( -6.76 %)  slew sta   30.967 spice   31.543 ps ( -1.83 %)  [lumped C: delay -6.96 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) Av->Y^              1 state(s) load   4.748 fF  delay sta   65.761 spice   67.011 ps ( -1.87 %)  slew sta   38.280 spice   39.370 ps ( -2.77 %)  [lumped C: delay -1.91 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.108 fF  delay sta   36.332 spice   36.347 ps ( -0.04 %)  slew sta   31.080 spice   30.616 ps ( +1.52 %)  [lumped C: delay -0.41 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.108 fF  delay sta  128.723 spice  128.493 ps ( +0.18 %)  slew sta  141.986 spice  142.212 ps ( -0.16 %)  [lumped C: delay +0.07 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.301 fF  delay sta   91.430 spice   92.435 ps ( -1.09 %)  slew sta   55.590 spice   55.599 ps ( -0.02 %)  [lumped C: delay -1.20 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.301 fF  delay sta  166.768 spice  166.890 ps ( -0.07 %)  slew sta  172.747 spice  172.855 ps ( -0.06 %)  [lumped C: delay -0.13 %]  own state A2=0,B1=1,B2=0: delay -4.83 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load   8.072 fF  delay sta  164.568 spice  167.227 ps ( -1.59 %)  slew sta   80.470 spice   80.632 ps ( -0.20 %)  [lumped C: delay -1.71 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load   8.072 fF  delay sta  250.191 spice  250.995 ps ( -0.32 %)  slew sta   69.653 spice   70.434 ps ( -1.11 %)  [lumped C: delay -0.39 %]  own state A1=1,S=0: delay +0.00 % slew -5.54 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.566 fF  delay sta  270.306 spice  272.417 ps ( -0.77 %)  slew sta   64.267 spice   64.884 ps ( -0.95 %)  [lumped C: delay -0.83 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.566 fF  delay sta  202.455 spice  202.656 ps ( -0.10 %)  slew sta   74.573 spice   74.692 ps ( -0.16 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.566 fF  delay sta  142.443 spice  142.916 ps ( -0.33 %)  slew sta   74.551 spice   74.623 ps ( -0.10 %)  [lumped C: delay -0.46 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.566 fF  delay sta  274.485 spice  275.484 ps ( -0.36 %)  slew sta   64.197 spice   64.810 ps ( -0.95 %)  [lumped C: delay -0.42 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) A^->Xv             1 state(s) load   7.375 fF  delay sta   73.023 spice   73.375 ps ( -0.48 %)  slew sta   57.567 spice   56.768 ps ( +1.41 %)  [lumped C: delay -0.69 %]  (group off the design's side levels)
+  u7 (xor2_1) Av->X^             1 state(s) load   7.375 fF  delay sta  183.245 spice  183.493 ps ( -0.14 %)  slew sta  169.624 spice  169.922 ps ( -0.18 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
+  u7 (xor2_1) A^->X^             1 state(s) load   7.375 fF  delay sta  167.446 spice  168.484 ps ( -0.62 %)  slew sta  155.975 spice  156.296 ps ( -0.21 %)  [lumped C: delay -0.73 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) Av->Xv             1 state(s) load   7.375 fF  delay sta  152.987 spice  153.435 ps ( -0.29 %)  slew sta   45.402 spice   45.676 ps ( -0.60 %)  [lumped C: delay -0.39 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->Xv             1 state(s) load   3.954 fF  delay sta   75.400 spice   77.930 ps ( -3.25 %)  slew sta   60.349 spice   61.536 ps ( -1.93 %)  [lumped C: delay -3.30 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) Bv->X^             1 state(s) load   3.954 fF  delay sta  124.699 spice  124.773 ps ( -0.06 %)  slew sta  102.241 spice  102.271 ps ( -0.03 %)  [lumped C: delay -0.10 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->X^             1 state(s) load   3.954 fF  delay sta  140.985 spice  141.916 ps ( -0.66 %)  slew sta  112.512 spice  112.027 ps ( +0.43 %)  [lumped C: delay -0.69 %]  (group off the design's side levels)
+  u8 (xor2_1) Bv->Xv             1 state(s) load   3.954 fF  delay sta  123.245 spice  123.544 ps ( -0.24 %)  slew sta   34.720 spice   34.902 ps ( -0.52 %)  [lumped C: delay -0.28 %]  (group off the design's side levels)
+  path u0/CLK^->u9/D^: sta 1467.485 ps spice 1453.434 ps (+0.97 %); deck side levels: 9/9 stages ok, 0 corrected
+    register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
+    register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
+    register launch: bare pin u9/CLK: its Liberty pin cap 2.128 fF
+    register launch: capture u9 on the endpoint, clocked by clk
+    launch Q before the measured edge: 1.8 V
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
+  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.87 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.48 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 11.93 s, spice_arcs_lumped 10.87 s, spice_path 12.82 s, sdf 0.20 s, total 37.89 s
+  timings: pnr_wall 3.53 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.19 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 15.14 s, spice_arcs_lumped 14.97 s, spice_path 16.95 s, sdf 0.36 s, total 51.17 s
 ```
 
 ## Sign-off timing, derated (epFF)
 
-setup slack 2.485 ns, hold slack 1.997 ns, late derate ratio 1.050000, early 0.950000
+setup slack 3.397 ns, hold slack 0.528 ns, late derate ratio 1.050000, early 0.949941
 
 ```
-sign-off timing, corner epFF (path8): ok
+sign-off timing, corner epFF (reg8): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2484.761 ps (din->dout, arrival 2015.239 ps, underated 1943.085 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049943)
-  hold slack 1996.978 ps (din->dout, arrival 1496.978 ps, underated 1549.450 ps; path delay ratio 0.950000)
-  worst slew 0.3905 ns (limit 1.5), worst load 0.0219 pF (limit 0.07691); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  setup slack 3396.704 ps (u0/Q->u9/D, arrival 1540.858 ps, underated 1467.485 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049951)
+  hold slack 528.125 ps (din->u0/D, arrival 500.404 ps, underated 500.426 ps; path delay ratio 0.949941)
+  worst slew 0.2083 ns (limit 1.5), worst load 0.005301 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3396.704 ps (u0/Q->u9/D, arrival 1540.858 ps, required 4937.562 ps)
+  register to register hold: slack 1186.402 ps (u0/Q->u9/D, arrival 1167.058 ps, required -19.344 ps)
+  registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epFS)
 
-88 points, 704 checks; worst 0.947 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.895 of the allowed error (listed in NOT_YET_MET.md).
+92 points, 736 checks; worst 0.947 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.895 of the allowed error (listed in NOT_YET_MET.md).
 
 | cell | worst, of its bound | worst, of max(5 %, 2 ps) |
 |---|---|---|
@@ -541,54 +831,66 @@ sign-off timing, corner epFF (path8): ok
 | o22ai_1 | 0.944 | 0.944 |
 | mux2_1 | 0.412 | 0.412 |
 | xor2_1 | 0.927 | 0.927 |
+| dfxtp_1 | 0.195 | 0.195 |
 
 ## Placed-and-routed path (epFS)
 
 ```
-path check (path8), corner epFS: ok
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.933 fF  delay sta  179.093 spice  178.935 ps ( +0.09 %)  slew sta  191.927 spice  193.552 ps ( -0.84 %)  [lumped C: delay -0.45 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.933 fF  delay sta  237.206 spice  237.087 ps ( +0.05 %)  slew sta  249.884 spice  251.604 ps ( -0.68 %)  [lumped C: delay -0.33 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   5.732 fF  delay sta   12.407 spice   12.899 ps ( -3.82 %)  slew sta   38.372 spice   38.702 ps ( -0.85 %)  [lumped C: delay -4.27 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   5.732 fF  delay sta   85.347 spice   86.890 ps ( -1.78 %)  slew sta   44.101 spice   45.305 ps ( -2.66 %)  [lumped C: delay -1.85 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.451 fF  delay sta   41.446 spice   41.398 ps ( +0.12 %)  slew sta   34.842 spice   34.431 ps ( +1.19 %)  [lumped C: delay -0.27 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.451 fF  delay sta  167.819 spice  167.540 ps ( +0.17 %)  slew sta  182.168 spice  182.439 ps ( -0.15 %)  [lumped C: delay +0.07 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.316 fF  delay sta  101.568 spice  103.876 ps ( -2.22 %)  slew sta   63.594 spice   63.442 ps ( +0.24 %)  [lumped C: delay -2.31 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.316 fF  delay sta  209.051 spice  209.100 ps ( -0.02 %)  slew sta  212.727 spice  212.844 ps ( -0.05 %)  [lumped C: delay -0.06 %]  own state A2=0,B1=1,B2=0: delay -5.06 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.375 fF  delay sta  199.236 spice  202.237 ps ( -1.48 %)  slew sta  101.677 spice  101.875 ps ( -0.19 %)  [lumped C: delay -1.61 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.375 fF  delay sta  311.090 spice  311.602 ps ( -0.16 %)  slew sta   81.949 spice   82.342 ps ( -0.48 %)  [lumped C: delay -0.24 %]  own state A1=1,S=0: delay +0.00 % slew -3.57 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.787 fF  delay sta  333.958 spice  336.163 ps ( -0.66 %)  slew sta   76.636 spice   77.364 ps ( -0.94 %)  [lumped C: delay -0.72 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.787 fF  delay sta  249.552 spice  249.595 ps ( -0.02 %)  slew sta   93.930 spice   94.139 ps ( -0.22 %)  [lumped C: delay -0.11 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.787 fF  delay sta  171.956 spice  172.317 ps ( -0.21 %)  slew sta   93.881 spice   94.068 ps ( -0.20 %)  [lumped C: delay -0.35 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.787 fF  delay sta  342.087 spice  343.230 ps ( -0.33 %)  slew sta   76.534 spice   77.251 ps ( -0.93 %)  [lumped C: delay -0.39 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.557 fF  delay sta   82.246 spice   82.706 ps ( -0.56 %)  slew sta   63.959 spice   63.069 ps ( +1.41 %)  [lumped C: delay -0.78 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.557 fF  delay sta  232.462 spice  232.831 ps ( -0.16 %)  slew sta  213.220 spice  213.577 ps ( -0.17 %)  [lumped C: delay -0.24 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.557 fF  delay sta  208.649 spice  209.802 ps ( -0.55 %)  slew sta  195.658 spice  196.025 ps ( -0.19 %)  [lumped C: delay -0.66 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.557 fF  delay sta  185.307 spice  185.963 ps ( -0.35 %)  slew sta   51.417 spice   51.749 ps ( -0.64 %)  [lumped C: delay -0.45 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load  22.979 fF  delay sta  179.969 spice  182.099 ps ( -1.17 %)  slew sta  157.832 spice  155.429 ps ( +1.55 %)  [lumped C: delay -2.09 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load  22.979 fF  delay sta  431.515 spice  431.649 ps ( -0.03 %)  slew sta  493.981 spice  497.104 ps ( -0.63 %)  [lumped C: delay -0.46 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load  22.979 fF  delay sta  444.914 spice  446.457 ps ( -0.35 %)  slew sta  511.024 spice  515.141 ps ( -0.80 %)  [lumped C: delay -0.74 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load  22.979 fF  delay sta  210.406 spice  210.955 ps ( -0.26 %)  slew sta  100.171 spice  102.173 ps ( -1.96 %)  [lumped C: delay -1.04 %]  (group off the design's side levels)
-  path dinv->dout^: sta 1795.392 ps spice 1791.159 ps (+0.24 %); deck side levels: 8/8 stages ok, 0 corrected
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs, 0 of 49 edges off their delays (6 IOPATH pairs edge-qualified; OpenSTA's own SDF: 6 edges off)
+path check (reg8), corner epFS: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.572 fF  delay sta  319.063 spice  319.605 ps ( -0.17 %)  slew sta   70.171 spice   70.189 ps ( -0.03 %)  [lumped C: delay -0.21 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.572 fF  delay sta  314.012 spice  314.972 ps ( -0.30 %)  slew sta   33.530 spice   33.761 ps ( -0.68 %)  [lumped C: delay -0.35 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) A^->Yv            1 state(s) load  22.840 fF  delay sta  168.897 spice  168.742 ps ( +0.09 %)  slew sta  191.222 spice  192.851 ps ( -0.84 %)  [lumped C: delay -0.48 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) Av->Y^            1 state(s) load  22.840 fF  delay sta  204.768 spice  204.671 ps ( +0.05 %)  slew sta  248.984 spice  250.677 ps ( -0.68 %)  [lumped C: delay -0.40 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) A^->Yv              1 state(s) load   4.815 fF  delay sta   10.640 spice   11.232 ps ( -5.27 %)  slew sta   37.122 spice   37.501 ps ( -1.01 %)  [lumped C: delay -5.60 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) Av->Y^              1 state(s) load   4.815 fF  delay sta   83.033 spice   84.629 ps ( -1.89 %)  slew sta   42.576 spice   43.823 ps ( -2.85 %)  [lumped C: delay -1.94 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.335 fF  delay sta   40.624 spice   40.572 ps ( +0.13 %)  slew sta   34.301 spice   33.867 ps ( +1.28 %)  [lumped C: delay -0.27 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.335 fF  delay sta  165.696 spice  165.399 ps ( +0.18 %)  slew sta  179.903 spice  180.172 ps ( -0.15 %)  [lumped C: delay +0.08 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.739 fF  delay sta  103.427 spice  105.568 ps ( -2.03 %)  slew sta   65.316 spice   65.106 ps ( +0.32 %)  [lumped C: delay -2.15 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.739 fF  delay sta  215.026 spice  215.045 ps ( -0.01 %)  slew sta  221.002 spice  221.132 ps ( -0.06 %)  [lumped C: delay -0.06 %]  own state A2=0,B1=1,B2=0: delay -4.91 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load   8.794 fF  delay sta  203.953 spice  206.751 ps ( -1.35 %)  slew sta  105.648 spice  105.870 ps ( -0.21 %)  [lumped C: delay -1.47 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load   8.794 fF  delay sta  314.385 spice  314.476 ps ( -0.03 %)  slew sta   83.888 spice   84.194 ps ( -0.36 %)  [lumped C: delay -0.10 %]  own state A1=1,S=0: delay +0.00 % slew -3.92 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.892 fF  delay sta  335.203 spice  337.236 ps ( -0.60 %)  slew sta   77.055 spice   77.742 ps ( -0.88 %)  [lumped C: delay -0.66 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.892 fF  delay sta  250.778 spice  250.811 ps ( -0.01 %)  slew sta   94.934 spice   95.128 ps ( -0.20 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.892 fF  delay sta  173.629 spice  173.966 ps ( -0.19 %)  slew sta   94.890 spice   95.062 ps ( -0.18 %)  [lumped C: delay -0.32 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.892 fF  delay sta  343.073 spice  344.152 ps ( -0.31 %)  slew sta   76.953 spice   77.631 ps ( -0.87 %)  [lumped C: delay -0.37 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) A^->Xv             1 state(s) load   7.638 fF  delay sta   82.838 spice   83.303 ps ( -0.56 %)  slew sta   64.443 spice   63.565 ps ( +1.38 %)  [lumped C: delay -0.79 %]  (group off the design's side levels)
+  u7 (xor2_1) Av->X^             1 state(s) load   7.638 fF  delay sta  233.853 spice  234.228 ps ( -0.16 %)  slew sta  214.779 spice  215.151 ps ( -0.17 %)  [lumped C: delay -0.24 %]  (group off the design's side levels)
+  u7 (xor2_1) A^->X^             1 state(s) load   7.638 fF  delay sta  210.029 spice  211.168 ps ( -0.54 %)  slew sta  197.212 spice  197.596 ps ( -0.19 %)  [lumped C: delay -0.65 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) Av->Xv             1 state(s) load   7.638 fF  delay sta  185.799 spice  186.475 ps ( -0.36 %)  slew sta   51.675 spice   52.024 ps ( -0.67 %)  [lumped C: delay -0.46 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->Xv             1 state(s) load   4.058 fF  delay sta   85.302 spice   88.482 ps ( -3.59 %)  slew sta   70.774 spice   72.166 ps ( -1.93 %)  [lumped C: delay -3.65 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) Bv->X^             1 state(s) load   4.058 fF  delay sta  155.821 spice  155.957 ps ( -0.09 %)  slew sta  127.575 spice  127.634 ps ( -0.05 %)  [lumped C: delay -0.13 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->X^             1 state(s) load   4.058 fF  delay sta  171.852 spice  172.608 ps ( -0.44 %)  slew sta  140.181 spice  139.687 ps ( +0.35 %)  [lumped C: delay -0.47 %]  (group off the design's side levels)
+  u8 (xor2_1) Bv->Xv             1 state(s) load   4.058 fF  delay sta  148.361 spice  148.592 ps ( -0.16 %)  slew sta   39.578 spice   39.776 ps ( -0.50 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
+  path u0/CLK^->u9/D^: sta 1801.888 ps spice 1784.917 ps (+0.95 %); deck side levels: 9/9 stages ok, 0 corrected
+    register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
+    register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
+    register launch: bare pin u9/CLK: its Liberty pin cap 2.128 fF
+    register launch: capture u9 on the endpoint, clocked by clk
+    launch Q before the measured edge: 1.8 V
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
+  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.82 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.47 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 14.00 s, spice_arcs_lumped 13.74 s, spice_path 15.64 s, sdf 0.30 s, total 45.66 s
+  timings: pnr_wall 3.58 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.18 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 15.95 s, spice_arcs_lumped 15.82 s, spice_path 17.98 s, sdf 0.35 s, total 53.92 s
 ```
 
 ## Sign-off timing, derated (epFS)
 
-setup slack 2.115 ns, hold slack 2.199 ns, late derate ratio 1.050000, early 0.950000
+setup slack 3.031 ns, hold slack 0.532 ns, late derate ratio 1.050000, early 0.949940
 
 ```
-sign-off timing, corner epFS (path8): ok
+sign-off timing, corner epFS (reg8): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2114.838 ps (din->dout, arrival 2385.162 ps, underated 2295.392 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050021)
-  hold slack 2198.685 ps (din->dout, arrival 1698.685 ps, underated 1761.774 ps; path delay ratio 0.950000)
-  worst slew 0.5057 ns (limit 1.5), worst load 0.02298 pF (limit 0.07691); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  setup slack 3030.559 ps (u0/Q->u9/D, arrival 1891.982 ps, underated 1801.887 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050032)
+  hold slack 531.961 ps (din->u0/D, arrival 500.481 ps, underated 500.507 ps; path delay ratio 0.949940)
+  worst slew 0.2603 ns (limit 1.5), worst load 0.005739 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3030.559 ps (u0/Q->u9/D, arrival 1891.982 ps, required 4922.541 ps)
+  register to register hold: slack 1448.831 ps (u0/Q->u9/D, arrival 1412.827 ps, required -36.004 ps)
+  registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epSF)
 
-88 points, 704 checks; worst 0.740 of the allowed error at sky130_fd_sc_hd__nand3_1 A->Y slew_rise slew 0.42862 ns load 0.035408 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.449 of the allowed error (listed in NOT_YET_MET.md).
+92 points, 736 checks; worst 0.740 of the allowed error at sky130_fd_sc_hd__nand3_1 A->Y slew_rise slew 0.42862 ns load 0.035408 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.449 of the allowed error (listed in NOT_YET_MET.md).
 
 | cell | worst, of its bound | worst, of max(5 %, 2 ps) |
 |---|---|---|
@@ -598,94 +900,106 @@ sign-off timing, corner epFS (path8): ok
 | o22ai_1 | 0.682 | 0.682 |
 | mux2_1 | 0.335 | 0.335 |
 | xor2_1 | 0.652 | 0.652 |
+| dfxtp_1 | 0.171 | 0.171 |
 
 ## Placed-and-routed path (epSF)
 
 ```
-path check (path8), corner epSF: ok
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.576 fF  delay sta  219.009 spice  218.879 ps ( +0.06 %)  slew sta  232.693 spice  234.269 ps ( -0.67 %)  [lumped C: delay -0.37 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.576 fF  delay sta  205.426 spice  205.317 ps ( +0.05 %)  slew sta  214.228 spice  215.970 ps ( -0.81 %)  [lumped C: delay -0.36 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   5.688 fF  delay sta   39.705 spice   40.866 ps ( -2.84 %)  slew sta   35.399 spice   35.994 ps ( -1.65 %)  [lumped C: delay -2.99 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   5.688 fF  delay sta   83.592 spice   85.061 ps ( -1.73 %)  slew sta   50.647 spice   51.467 ps ( -1.59 %)  [lumped C: delay -1.80 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.388 fF  delay sta   49.951 spice   49.905 ps ( +0.09 %)  slew sta   38.697 spice   38.668 ps ( +0.07 %)  [lumped C: delay -0.23 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.388 fF  delay sta  146.645 spice  146.459 ps ( +0.13 %)  slew sta  158.942 spice  159.211 ps ( -0.17 %)  [lumped C: delay +0.01 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.281 fF  delay sta  122.808 spice  124.203 ps ( -1.12 %)  slew sta   67.103 spice   66.157 ps ( +1.43 %)  [lumped C: delay -1.20 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.281 fF  delay sta  186.845 spice  186.955 ps ( -0.06 %)  slew sta  183.911 spice  184.033 ps ( -0.07 %)  [lumped C: delay -0.11 %]  own state A2=0,B1=1,B2=0: delay -4.95 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.288 fF  delay sta  219.943 spice  221.731 ps ( -0.81 %)  slew sta   91.355 spice   91.210 ps ( +0.16 %)  [lumped C: delay -0.92 %]  own state A1=1,S=0: delay -0.11 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.288 fF  delay sta  315.083 spice  315.598 ps ( -0.16 %)  slew sta   86.238 spice   87.113 ps ( -1.00 %)  [lumped C: delay -0.24 %]  own state A1=1,S=0: delay +0.00 % slew -9.24 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.698 fF  delay sta  349.402 spice  351.666 ps ( -0.64 %)  slew sta   75.895 spice   76.590 ps ( -0.91 %)  [lumped C: delay -0.70 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.698 fF  delay sta  257.727 spice  257.982 ps ( -0.10 %)  slew sta   83.853 spice   84.064 ps ( -0.25 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.698 fF  delay sta  189.869 spice  190.283 ps ( -0.22 %)  slew sta   83.776 spice   83.988 ps ( -0.25 %)  [lumped C: delay -0.34 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.698 fF  delay sta  344.665 spice  345.762 ps ( -0.32 %)  slew sta   75.844 spice   76.537 ps ( -0.91 %)  [lumped C: delay -0.38 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.519 fF  delay sta   98.613 spice   98.694 ps ( -0.08 %)  slew sta   74.293 spice   73.614 ps ( +0.92 %)  [lumped C: delay -0.26 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.519 fF  delay sta  207.916 spice  208.290 ps ( -0.18 %)  slew sta  187.283 spice  187.601 ps ( -0.17 %)  [lumped C: delay -0.27 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.519 fF  delay sta  198.142 spice  199.128 ps ( -0.50 %)  slew sta  174.868 spice  175.232 ps ( -0.21 %)  [lumped C: delay -0.60 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.519 fF  delay sta  184.607 spice  185.170 ps ( -0.30 %)  slew sta   55.126 spice   55.432 ps ( -0.55 %)  [lumped C: delay -0.40 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load  22.979 fF  delay sta  209.386 spice  209.490 ps ( -0.05 %)  slew sta  179.048 spice  177.215 ps ( +1.03 %)  [lumped C: delay -0.85 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load  22.979 fF  delay sta  386.017 spice  386.261 ps ( -0.06 %)  slew sta  442.044 spice  445.219 ps ( -0.71 %)  [lumped C: delay -0.52 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load  22.979 fF  delay sta  418.673 spice  420.242 ps ( -0.37 %)  slew sta  454.441 spice  457.939 ps ( -0.76 %)  [lumped C: delay -0.78 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load  22.979 fF  delay sta  220.089 spice  220.414 ps ( -0.15 %)  slew sta  112.840 spice  114.780 ps ( -1.69 %)  [lumped C: delay -0.88 %]  (group off the design's side levels)
-  path dinv->dout^: sta 1751.301 ps spice 1741.148 ps (+0.58 %); deck side levels: 8/8 stages ok, 0 corrected
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs, 0 of 49 edges off their delays (6 IOPATH pairs edge-qualified; OpenSTA's own SDF: 6 edges off)
+path check (reg8), corner epSF: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.527 fF  delay sta  337.845 spice  337.961 ps ( -0.03 %)  slew sta   61.546 spice   61.487 ps ( +0.10 %)  [lumped C: delay -0.07 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.527 fF  delay sta  342.638 spice  343.114 ps ( -0.14 %)  slew sta   36.039 spice   36.245 ps ( -0.57 %)  [lumped C: delay -0.18 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) A^->Yv            1 state(s) load  22.482 fF  delay sta  204.050 spice  203.932 ps ( +0.06 %)  slew sta  231.852 spice  233.404 ps ( -0.66 %)  [lumped C: delay -0.40 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u1 (nand3_1) Av->Y^            1 state(s) load  22.482 fF  delay sta  174.252 spice  174.167 ps ( +0.05 %)  slew sta  213.447 spice  215.163 ps ( -0.80 %)  [lumped C: delay -0.44 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) A^->Yv              1 state(s) load   4.770 fF  delay sta   37.929 spice   39.166 ps ( -3.16 %)  slew sta   34.267 spice   34.891 ps ( -1.79 %)  [lumped C: delay -3.25 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u2 (inv_8) Av->Y^              1 state(s) load   4.770 fF  delay sta   80.982 spice   82.568 ps ( -1.92 %)  slew sta   49.058 spice   49.946 ps ( -1.78 %)  [lumped C: delay -1.97 %]  own state none: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.272 fF  delay sta   48.984 spice   48.933 ps ( +0.11 %)  slew sta   38.158 spice   38.072 ps ( +0.23 %)  [lumped C: delay -0.23 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.272 fF  delay sta  144.759 spice  144.561 ps ( +0.14 %)  slew sta  156.918 spice  157.186 ps ( -0.17 %)  [lumped C: delay +0.02 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.704 fF  delay sta  124.589 spice  125.810 ps ( -0.97 %)  slew sta   69.451 spice   68.515 ps ( +1.37 %)  [lumped C: delay -1.07 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
+  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.704 fF  delay sta  192.073 spice  192.138 ps ( -0.03 %)  slew sta  191.279 spice  191.427 ps ( -0.08 %)  [lumped C: delay -0.10 %]  own state A2=0,B1=1,B2=0: delay -4.81 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load   8.706 fF  delay sta  225.200 spice  226.986 ps ( -0.79 %)  slew sta   94.698 spice   94.550 ps ( +0.16 %)  [lumped C: delay -0.89 %]  own state A1=1,S=0: delay -0.10 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load   8.706 fF  delay sta  318.575 spice  318.756 ps ( -0.06 %)  slew sta   88.491 spice   89.088 ps ( -0.67 %)  [lumped C: delay -0.12 %]  own state A1=1,S=0: delay +0.00 % slew -9.29 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.803 fF  delay sta  351.114 spice  353.293 ps ( -0.62 %)  slew sta   76.376 spice   77.034 ps ( -0.85 %)  [lumped C: delay -0.67 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.803 fF  delay sta  259.222 spice  259.461 ps ( -0.09 %)  slew sta   84.705 spice   84.898 ps ( -0.23 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.803 fF  delay sta  191.662 spice  192.057 ps ( -0.21 %)  slew sta   84.630 spice   84.824 ps ( -0.23 %)  [lumped C: delay -0.32 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.803 fF  delay sta  345.936 spice  346.978 ps ( -0.30 %)  slew sta   76.325 spice   76.980 ps ( -0.85 %)  [lumped C: delay -0.35 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) A^->Xv             1 state(s) load   7.599 fF  delay sta   99.304 spice   99.387 ps ( -0.08 %)  slew sta   74.832 spice   74.159 ps ( +0.91 %)  [lumped C: delay -0.27 %]  (group off the design's side levels)
+  u7 (xor2_1) Av->X^             1 state(s) load   7.599 fF  delay sta  209.183 spice  209.562 ps ( -0.18 %)  slew sta  188.675 spice  189.009 ps ( -0.18 %)  [lumped C: delay -0.27 %]  (group off the design's side levels)
+  u7 (xor2_1) A^->X^             1 state(s) load   7.599 fF  delay sta  199.440 spice  200.434 ps ( -0.50 %)  slew sta  176.256 spice  176.637 ps ( -0.22 %)  [lumped C: delay -0.61 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u7 (xor2_1) Av->Xv             1 state(s) load   7.599 fF  delay sta  185.138 spice  185.719 ps ( -0.31 %)  slew sta   55.426 spice   55.746 ps ( -0.57 %)  [lumped C: delay -0.41 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->Xv             1 state(s) load   4.011 fF  delay sta  106.812 spice  109.990 ps ( -2.89 %)  slew sta   69.618 spice   70.403 ps ( -1.11 %)  [lumped C: delay -2.94 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) Bv->X^             1 state(s) load   4.011 fF  delay sta  143.617 spice  143.853 ps ( -0.16 %)  slew sta  113.941 spice  113.938 ps ( +0.00 %)  [lumped C: delay -0.21 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
+  u8 (xor2_1) B^->X^             1 state(s) load   4.011 fF  delay sta  177.961 spice  179.582 ps ( -0.90 %)  slew sta  124.081 spice  123.803 ps ( +0.22 %)  [lumped C: delay -0.93 %]  (group off the design's side levels)
+  u8 (xor2_1) Bv->Xv             1 state(s) load   4.011 fF  delay sta  152.149 spice  152.317 ps ( -0.11 %)  slew sta   41.444 spice   41.642 ps ( -0.48 %)  [lumped C: delay -0.14 %]  (group off the design's side levels)
+  path u0/CLK^->u9/D^: sta 1821.649 ps spice 1798.425 ps (+1.29 %); deck side levels: 9/9 stages ok, 0 corrected
+    register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
+    register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
+    register launch: bare pin u9/CLK: its Liberty pin cap 2.086 fF
+    register launch: capture u9 on the endpoint, clocked by clk
+    launch Q before the measured edge: 1.8 V
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
+  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.37 s, or_read 0.14 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.89 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 13.09 s, spice_arcs_lumped 11.06 s, spice_path 13.14 s, sdf 0.20 s, total 40.06 s
+  timings: pnr_wall 3.58 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.19 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 15.68 s, spice_arcs_lumped 15.92 s, spice_path 18.17 s, sdf 0.36 s, total 53.90 s
 ```
 
 ## Sign-off timing, derated (epSF)
 
-setup slack 2.161 ns, hold slack 2.272 ns, late derate ratio 1.050000, early 0.950000
+setup slack 2.996 ns, hold slack 0.527 ns, late derate ratio 1.050000, early 0.950028
 
 ```
-sign-off timing, corner epSF (path8): ok
+sign-off timing, corner epSF (reg8): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2161.134 ps (din->dout, arrival 2338.866 ps, underated 2251.301 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050006)
-  hold slack 2271.864 ps (din->dout, arrival 1771.864 ps, underated 1838.804 ps; path delay ratio 0.950000)
-  worst slew 0.4487 ns (limit 1.5), worst load 0.02298 pF (limit 0.07691); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  setup slack 2996.199 ps (u0/Q->u9/D, arrival 1912.731 ps, underated 1821.649 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049974)
+  hold slack 526.717 ps (din->u0/D, arrival 500.478 ps, underated 500.503 ps; path delay ratio 0.950028)
+  worst slew 0.2308 ns (limit 1.5), worst load 0.005704 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 2996.199 ps (u0/Q->u9/D, arrival 1912.731 ps, required 4908.930 ps)
+  register to register hold: slack 1490.543 ps (u0/Q->u9/D, arrival 1490.006 ps, required -0.537 ps)
+  registers: 2, 0 unclocked
 ```
 
 ## Multi-corner STA (one OpenSTA session, every corner)
 
-worst setup slack 1.609 ns at epSS, worst hold slack 1.997 ns at epFF
+worst setup slack 2.436 ns at epSS, worst hold slack 0.527 ns at epSF
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| epFF | 2.4848 | 1.9970 |
-| epFS | 2.1148 | 2.1987 |
-| epSF | 2.1611 | 2.2719 |
-| epSS | 1.6087 | 2.5653 |
-| tt | 2.1429 | 2.2296 |
+| epFF | 3.3967 | 0.5281 |
+| epFS | 3.0306 | 0.5320 |
+| epSF | 2.9962 | 0.5267 |
+| epSS | 2.4361 | 0.5502 |
+| tt | 3.0298 | 0.5357 |
 
 ## Wall times (s)
 
 | stage | s |
 |---|---|
-| mc | 5.32 |
-| corners | 1.08 |
-| fit | 21.1 |
-| char | 701.43 |
-| liberty | 0.64 |
-| signoff: corners_fit_checks | 3.82 |
-| signoff: liberty_checks | 2.91 |
-| signoff: kit_compare | 0.36 |
-| signoff: reference_tt | 0.75 |
-| signoff: reference_epSS | 0.73 |
-| signoff: reference_epFF | 0.74 |
-| signoff: reference_epFS | 0.81 |
-| signoff: reference_epSF | 0.76 |
-| signoff: corner_order | 0.35 |
-| signoff: offgrid_tt | 1.31 |
-| signoff: path_tt | 34.69 |
-| signoff: timing_tt | 0.12 |
-| signoff: offgrid_epSS | 1.24 |
-| signoff: path_epSS | 45.5 |
-| signoff: timing_epSS | 0.12 |
-| signoff: offgrid_epFF | 1.69 |
-| signoff: path_epFF | 37.89 |
-| signoff: timing_epFF | 0.07 |
-| signoff: offgrid_epFS | 1.41 |
-| signoff: path_epFS | 45.68 |
-| signoff: timing_epFS | 0.12 |
-| signoff: offgrid_epSF | 1.73 |
-| signoff: path_epSF | 40.07 |
+| mc | 7.28 |
+| corners | 1.33 |
+| fit | 26.26 |
+| char | 572.69 |
+| liberty | 1.53 |
+| signoff: corners_fit_checks | 5.18 |
+| signoff: liberty_checks | 6.11 |
+| signoff: kit_compare | 0.45 |
+| signoff: reference_tt | 26.67 |
+| signoff: reference_epSS | 27.06 |
+| signoff: reference_epFF | 26.0 |
+| signoff: reference_epFS | 26.06 |
+| signoff: reference_epSF | 28.97 |
+| signoff: corner_order | 0.39 |
+| signoff: offgrid_tt | 96.22 |
+| signoff: path_tt | 55.63 |
+| signoff: timing_tt | 0.07 |
+| signoff: offgrid_epSS | 85.2 |
+| signoff: path_epSS | 60.55 |
+| signoff: timing_epSS | 0.07 |
+| signoff: offgrid_epFF | 84.33 |
+| signoff: path_epFF | 51.18 |
+| signoff: timing_epFF | 0.08 |
+| signoff: offgrid_epFS | 85.31 |
+| signoff: path_epFS | 53.93 |
+| signoff: timing_epFS | 0.07 |
+| signoff: offgrid_epSF | 83.79 |
+| signoff: path_epSF | 53.91 |
 | signoff: timing_epSF | 0.07 |
-| signoff: mcmm | 0.48 |
+| signoff: mcmm | 0.54 |
