@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wacor.char.common import CharError
+from wacor.char.common import CharError, read_json
 from wacor.char.extract import CellNetlist
 from wacor.char.waveform import (SETTLE_FRAC, Thresholds, crossings, rail, read_raw)
 from wacor.core.spice import SpiceError, render, run_ngspice
@@ -252,12 +252,6 @@ def measure_trial(tr: Trial, w: dict[str, np.ndarray], th: Thresholds, nodes: di
 
 
 # ====================================================================== running
-def _read_json(path: Path) -> dict:
-    try:
-        got = json.loads(path.read_text())
-    except (OSError, ValueError):
-        return {}
-    return got if isinstance(got, dict) else {}
 
 
 def run_trials(job: FlopJob, trials: list[Trial], folder: Path,
@@ -273,7 +267,7 @@ def run_trials(job: FlopJob, trials: list[Trial], folder: Path,
     out: dict[int, TrialResult] = {}
     todo = []
     for n, (tr, k) in enumerate(zip(trials, keys)):
-        got = _read_json(tdir / f"{k}.json")
+        got = read_json(tdir / f"{k}.json")
         if got:       # a trial cut short by a crash reads as nothing: simulated again
             out[n] = TrialResult(**got)
         else:

@@ -19,7 +19,7 @@ from wacor.char.extract import CellNetlist
 from wacor.liberty.kitlib import KitCell
 from wacor.core.spice import SpiceError, render, run_ngspice
 from wacor.char.arcs import ArcPlan
-from wacor.char.common import CharError, log
+from wacor.char.common import CharError, log, read_json
 from wacor.char.sources import ModelSource
 from wacor.char.waveform import (SETTLE_FRAC, START_FRAC, EdgeTimes, MeasureError, Thresholds,
                                  edge_from_levels, measure_edge, rail, read_raw)
@@ -288,15 +288,6 @@ def _run_chunk(job: EdgeJob, folder: Path, pts: list[tuple[int, PointSpec, float
     return res
 
 
-def _read_json(path: Path) -> dict:
-    """A cache file's JSON object, or {} when it cannot be read (then it is redone)."""
-    try:
-        got = json.loads(path.read_text())
-    except (OSError, ValueError):
-        return {}
-    return got if isinstance(got, dict) else {}
-
-
 def run_edge(job: EdgeJob, points: list[PointSpec], folder: Path,
              stats: dict | None = None) -> list[EdgeResult]:
     """All points of one (arc, input edge), cached per point under folder/points.
@@ -305,7 +296,7 @@ def run_edge(job: EdgeJob, points: list[PointSpec], folder: Path,
     folder.mkdir(parents=True, exist_ok=True)
     key = job.cache_key()
     kf = folder / "task.json"
-    if kf.exists() and _read_json(kf).get("key") != key:   # unreadable: stale too
+    if kf.exists() and read_json(kf).get("key") != key:   # unreadable: stale too
         shutil.rmtree(folder / "points", ignore_errors=True)
     kf.write_text(json.dumps({"key": key, "cell": job.cell, "arc": job.arc.label,
                               "in_edge": job.in_edge, "kind": job.kind,
@@ -316,7 +307,7 @@ def run_edge(job: EdgeJob, points: list[PointSpec], folder: Path,
     todo: list[int] = []
     for k, p in enumerate(points):
         f = pdir / f"{p.key(job.in_edge)}.json"
-        stored = _read_json(f) if f.exists() else {}
+        stored = read_json(f) if f.exists() else {}
         if stored:   # a point cut short by a crash reads as nothing: simulated again
             r = records.from_json(EdgeResult, stored)
             try:   # the edge from the stored measured levels, as _measure derives it

@@ -71,13 +71,18 @@ def _plant_check_fault(text: str, fault: str, cell: str, related_pin: str, pin: 
     elif fault == "swap_constraint_edges":
         new = _swap(blk, "rise_constraint (", "fall_constraint (")
     else:                              # double_constraint: the rise_constraint doubled
-        g0, g1 = _find_block(blk, 0, len(blk), r"rise_constraint \(")
-        tab = blk[g0:g1]
-        v = tab.index("values (")
-        vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
-                      lambda m: _num(float(m.group(0)) * 2), tab[v + len("values ("):])
-        new = blk[:g0] + tab[:v + len("values (")] + vals + blk[g1:]
+        new = _scaled_values(blk, "rise_constraint", 2)
     return text[:t0] + new + text[t1:]
+
+
+def _scaled_values(blk: str, table: str, factor: float) -> str:
+    """The block with one table's values (not its indices) multiplied by factor."""
+    g0, g1 = _find_block(blk, 0, len(blk), re.escape(table) + r" \(")
+    tab = blk[g0:g1]
+    v = tab.index("values (") + len("values (")
+    vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
+                  lambda m: _num(float(m.group(0)) * factor), tab[v:])
+    return blk[:g0] + tab[:v] + vals + blk[g1:]
 
 
 def plant_fault(text: str, fault: str, cell: str, related_pin: str, pin: str,
@@ -120,12 +125,7 @@ def plant_fault(text: str, fault: str, cell: str, related_pin: str, pin: str,
             raise ValueError(f"cannot flip sense {m.group(1) if m else None}")
         new = blk.replace(m.group(0), f'timing_sense : "{flip[m.group(1)]}";')
     elif fault == "table_in_ps":
-        g0, g1 = _find_block(blk, 0, len(blk), r"cell_rise \(")
-        tab = blk[g0:g1]
-        v = tab.index("values (")
-        vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
-                      lambda m: _num(float(m.group(0)) * 1000), tab[v + len("values ("):])
-        new = blk[:g0] + tab[:v + len("values (")] + vals + blk[g1:]
+        new = _scaled_values(blk, "cell_rise", 1000)
     else:
         raise ValueError(f"unknown fault {fault!r}; known {FAULTS}")
     if new == blk:

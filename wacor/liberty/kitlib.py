@@ -183,14 +183,19 @@ def _kit_cell(g: Group, templates: dict) -> KitCell:
                 when=t.attrs.get("when", ""), tables=tables, constraint_tables=cons,
                 related_output_pin=t.attrs.get("related_output_pin", "")))
     pg = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
-    ff = {}
-    for f in g.sub("ff"):
+    return KitCell(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
+                   timings=timings, pg_pins=pg, ff=ff_group(g))
+
+
+def ff_group(cell: Group) -> dict[str, str]:
+    """A cell's ff group as {state, state_n, clocked_on, next_state}; {} for none."""
+    ff: dict[str, str] = {}
+    for f in cell.sub("ff"):
         names = [x.strip().strip('"') for a in f.args for x in a.split(",")]
         ff = {"state": names[0], "state_n": names[1] if len(names) > 1 else "",
               "clocked_on": f.attrs.get("clocked_on", ""),
               "next_state": f.attrs.get("next_state", "")}
-    return KitCell(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
-                   timings=timings, pg_pins=pg, ff=ff)
+    return ff
 
 
 def _constraint_table(group: Group, templates: dict) -> Table2D | Table1D:

@@ -6,7 +6,8 @@ import math
 import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
-from wacor.liberty.kitlib import DELAY_TABLES, Group, LibHeader, floats, parse_liberty
+from wacor.liberty.kitlib import (DELAY_TABLES, Group, LibHeader, ff_group, floats,
+                                  parse_liberty)
 from wacor.core.records import (CellChar, ConstraintArc, PinChar, PulseWidth, Table1D,
                                 Table2D, TimingArc)
 from wacor.liberty.writer import _cap_factor, _time_factor
@@ -69,15 +70,9 @@ def read_back(path: Path) -> ReadBack:
             for t in p.sub("timing"):
                 _read_timing(t, p.name, tf, cf, arcs, checks, widths)
         pgs[g.name] = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
-        ff = {}
-        for f in g.sub("ff"):
-            names = [x.strip().strip('"') for a in f.args for x in a.split(",")]
-            ff = {"state": names[0], "state_n": names[1] if len(names) > 1 else "",
-                  "clocked_on": f.attrs.get("clocked_on", ""),
-                  "next_state": f.attrs.get("next_state", "")}
         cells.append(CellChar(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
                               arcs=arcs, netlist_kind=kind, corner=corner, constraints=checks,
-                              pulse_widths=widths, ff=ff))
+                              pulse_widths=widths, ff=ff_group(g)))
     return ReadBack(
         name=top.name, attrs=dict(top.attrs), capacitive_load_unit=(float(cap[0]), cap[1]),
         operating_conditions={o.name: dict(o.attrs) for o in top.sub("operating_conditions")},

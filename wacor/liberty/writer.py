@@ -368,14 +368,18 @@ def _write_timing(w, a: TimingArc, tf: float, cf: float) -> None:
         w(f'                when : "{a.when}";')
     for t in DELAY_TABLES:
         tab: Table2D = getattr(a, t)
-        n1, n2 = len(tab.index_1), len(tab.index_2)
-        w(f'                {t} ("{template_name(n1, n2)}") {{')
-        w(f'                    index_1 ("{_list(x * tf for x in tab.index_1)}");')
-        w(f'                    index_2 ("{_list(x * cf for x in tab.index_2)}");')
-        rows = [f'"{_list(v * tf for v in row)}"' for row in tab.values]
-        w("                    values (" + ", \\\n                        ".join(rows) + ");")
-        w("                }")
+        _write_table(w, t, template_name(len(tab.index_1), len(tab.index_2)), tab, tf, cf)
     w("            }")
+
+
+def _write_table(w, name: str, template: str, tab: Table2D, tf: float, f2: float) -> None:
+    """One 2-D table: index_1 in time, index_2 times f2 (load or time), values in time."""
+    w(f'                {name} ("{template}") {{')
+    w(f'                    index_1 ("{_list(x * tf for x in tab.index_1)}");')
+    w(f'                    index_2 ("{_list(x * f2 for x in tab.index_2)}");')
+    rows = [f'"{_list(v * tf for v in row)}"' for row in tab.values]
+    w("                    values (" + ", \\\n                        ".join(rows) + ");")
+    w("                }")
 
 
 def _write_check(w, k: ConstraintArc, tf: float) -> None:
@@ -386,12 +390,8 @@ def _write_check(w, k: ConstraintArc, tf: float) -> None:
     w(f"                violation_delay_degrade_pct : {_num(k.degrade_pct)};")
     for t in ("rise_constraint", "fall_constraint"):
         tab: Table2D = getattr(k, t)
-        w(f'                {t} ("{constraint_template(len(tab.index_1), len(tab.index_2))}") {{')
-        w(f'                    index_1 ("{_list(x * tf for x in tab.index_1)}");')
-        w(f'                    index_2 ("{_list(x * tf for x in tab.index_2)}");')
-        rows = [f'"{_list(v * tf for v in row)}"' for row in tab.values]
-        w("                    values (" + ", \\\n                        ".join(rows) + ");")
-        w("                }")
+        _write_table(w, t, constraint_template(len(tab.index_1), len(tab.index_2)), tab, tf,
+                     tf)
     w("            }")
 
 
