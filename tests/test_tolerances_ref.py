@@ -36,7 +36,7 @@ from pathlib import Path
 
 import pytest
 
-from wacor.signoff.refs import devref, reference
+from wacor.signoff.refs import devref, reference, refflop_lib
 from wacor.liberty.kitlib import LibHeader
 from wacor.core.records import DEVICES, FIGURE_KEYS, GEOMETRIES, figure_key
 from wacor.signoff.refs.reference import RefError
@@ -460,7 +460,8 @@ def test_check_liberty_point_in_table(tmp_path, monkeypatch, axis, pos, ok):
     n = 7
     idx = {"last": n - 1, "n": n}.get(pos, pos)
     pt = (idx, 0) if axis == 0 else (0, idx)
-    call = lambda: reference.check_liberty(SAMPLE, ".param none=0", nets,  # noqa: E731
+    call = lambda: reference.check_liberty(_two_cell_sample(tmp_path), ".param none=0",  # noqa: E731
+                                           nets,
                                            _header(), tmp_path / "ref", points=(pt,))
     if ok:
         with pytest.raises(_Reached):
@@ -468,6 +469,18 @@ def test_check_liberty_point_in_table(tmp_path, monkeypatch, axis, pos, ok):
     else:
         with pytest.raises(RefError, match=r"no grid point .* in a 7x7 table"):
             call()
+
+
+def _two_cell_sample(tmp_path: Path, text: str | None = None) -> Path:
+    """The sample tt Liberty (or `text`, an edit of it) cut to nand3_1 and inv_8, the
+    cells _sample_nets gives netlists for (the sample holds every cell of the job)."""
+    text = SAMPLE.read_text() if text is None else text
+    full = tmp_path / "full" / SAMPLE.name
+    full.parent.mkdir(parents=True, exist_ok=True)
+    full.write_text(text)
+    others = [c for c in re.findall(r'\bcell \("([^"]+)"\)', text)
+              if c not in ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8")]
+    return refflop_lib.without_cells(full, others, tmp_path / SAMPLE.name)
 
 
 def _sample_nets(tmp_path: Path) -> dict[str, Path]:
@@ -492,8 +505,7 @@ def test_check_liberty_refuses_a_group_no_state_sensitises(tmp_path, monkeypatch
     gets through: the named RefError before any simulation or OpenSTA run."""
     text = SAMPLE.read_text()
     assert old in text
-    bad = tmp_path / SAMPLE.name
-    bad.write_text(text.replace(old, new, 1))
+    bad = _two_cell_sample(tmp_path, text.replace(old, new, 1))
 
     def never(jobs, n_workers):
         raise AssertionError("simulated a group with no sensitising state")

@@ -88,7 +88,7 @@ class Thresholds:
         return slew_ns * self.derate / (hi - lo)
 
 
-def _rail(info: LibCellInfo, port: str) -> str:
+def _pg_node(info: LibCellInfo, port: str) -> str:
     """The deck's rail node of a pg port ("" for any other port)."""
     pg = info.pg_pins.get(port)
     if pg in ("primary_power", "backup_power", "nwell"):
@@ -107,8 +107,8 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
     output slew (s) at the driver pin."""
     nodes = []
     for p in ports:
-        if _rail(info, p):
-            nodes.append(_rail(info, p))
+        if _pg_node(info, p):
+            nodes.append(_pg_node(info, p))
         elif p == a.from_pin:
             nodes.append("in")
         elif p == a.to_pin:
@@ -173,8 +173,8 @@ def _flop_nodes(a: ArcCheck, info: LibCellInfo, ports: list[str], where) -> list
                              f"{a.where}: the flop's arc is {clk}->{q}")
     nodes = []
     for p in ports:
-        if _rail(info, p):
-            nodes.append(_rail(info, p))
+        if _pg_node(info, p):
+            nodes.append(_pg_node(info, p))
         elif p in (clk, q, dpin):
             nodes.append({clk: "in", q: "out", dpin: "wacor_d"}[p])
         elif info.pins.get(p, {}).get("direction") == "output":
