@@ -19,7 +19,7 @@ all five.
 ## Set-up on a fresh machine
 
 Run the main job (the embedded default: the scope above, 100 dies, seed 1) into `runs/default/`
-(about 17 minutes on 8 cores):
+(about 30 minutes on 5 cores: char 12.5 min, signoff 14 min):
 
     python3 -m pip install -r requirements.txt && bin/wacor run
 
@@ -28,16 +28,20 @@ CI's fixed sample into `runs/ci/`, then every test; `.ci/run` calls this):
 
     bash scripts/test.sh
 
-CI's fixed sample (`wacor/core/configs/ci.toml`): 50 dies, seed 1; the six cells on
-the kit's full 7x7 grids, every sensitising state; tt and two of the four ep corners, `epSS`
-(the slowest, with the kit's max RC rules) and `epFS` (an NMOS/PMOS skew); extracted
+CI's fixed sample (`wacor/core/configs/ci.toml`): 50 dies, seed 1; the seven cells on
+the kit's full 7x7 grids, every sensitising state; the flop's setup and hold at the four
+corner points of the kit's 3x3 constraint grid (`constraint_grid = [0, 2]`: clock and data
+slew 0.01 and 1.5 ns; every min_pulse_width point); tt and two of the four ep corners,
+`epSS` (the slowest, with the kit's max RC rules) and `epFS` (an NMOS/PMOS skew); extracted
 netlists, and plain netlists at tt for the kit-table gate (the kit's combined tt is not
-characterised in CI, `kit_family = false`); the eight-stage placed-and-routed path at
-those three corners; off-grid points fixed in `wacor/signoff/offgrid.py`. Why a sample of
-the corners and not of the grid: every state of the six cells at five corners is 24,304
-transient runs (12 minutes on 4 cores), about 35 minutes of CI's 45 on 2 cores; a 4x4
-or 5x5 subset of the grid puts the path check's interpolation 2–4x the point bound off
-(dropping the 0.12 or 0.28 ns slew). The default job runs all five corners.
+characterised in CI, `kit_family = false`); the eight-stage placed-and-routed path and the
+register-to-register path `reg8` at those three corners; off-grid points fixed in
+`wacor/signoff/offgrid.py`. Why a sample of the corners and not of the grid: every state
+of the seven cells at five corners is 25,472 points (12.5 minutes on 5 cores), more than
+CI's 45 minutes allow on 2 cores next to sign-off; a 4x4 or 5x5 subset of the grid puts
+the path check's interpolation 2–4x the point bound off (dropping the 0.12 or 0.28 ns
+slew). The five middle points of the constraint grid would cost 1.25x the four corner
+points again. The default job runs all five corners and all nine constraint points.
 
 The EDA tools come with the machine (ngspice 45, OpenSTA `sta` 3.1.0, Yosys 0.69,
 OpenROAD 26Q2, Magic 8.3, the kit under `$PDK_ROOT`); `scripts/check_tools.sh`
@@ -320,44 +324,74 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   −4.4 % / −10.0 % (0.00 / 0.35); SF −2.3 % / −15.2 %, +9.6 % / +7.6 % (0.00 / 0.40).
 - Playback, worst of the gate (fit evaluator / independent deck): epSS 0.024 / 0.024,
   epFF 0.016 / 0.017, epFS 0.004 / 0.004, epSF 0.030 / 0.030.
-- Labels at cell level: 120 delay tables (skews on the single-stage cells only), every
-  drive-set point with tt delay > 5 ps on the label's side; least margin 3.1 %. Hold-out
+- Labels at cell level: 124 delay tables (the flop's CLK->Q included; skews on the
+  single-stage cells only), every drive-set point with tt delay > 5 ps on the label's
+  side; least margin 3.1 %. Hold-out
   jobs of the spine (seeds 2, 3, 4, 5, 6, 7, 11, 13, 17, 21, 23, 29, 31, 37; 50 to 200
   dies) passed the whole sign-off; with the six cells: seed 3 / 60 dies and seed 11 /
   150 dies, 0 of 5259 checks missed each.
 - Median |error| against the kit's tt tables, per cell (our tt, extracted / plain):
   nand3_1 5.6 / 13.9 %, inv_8 13.0 / 19.9 % (x8 inverter class, `NOT_YET_MET.md`),
-  a21oi_1 4.8 / 14.1 %, o22ai_1 8.3 / 14.8 %, mux2_1 6.7 / 20.9 %, xor2_1 2.5 / 16.9 %;
-  pooled 5.6 / 16.8 %. The kit's combined tt through the same netlists: 7.4 / 10.4 %
-  pooled (inv_8 5.3 % extracted).
+  a21oi_1 4.8 / 14.1 %, o22ai_1 8.3 / 14.8 %, mux2_1 6.7 / 20.9 %, xor2_1 2.5 / 16.9 %,
+  dfxtp_1 CLK->Q 3.9 / 32.4 % (the flop on plain netlists, `NOT_YET_MET.md`); pooled
+  5.6 / 17.2 %. The kit's combined tt through the same netlists: 7.3 / 10.6 % pooled
+  (inv_8 5.3 % extracted, dfxtp_1 5.1 / 24.8 %).
+- The flop's timing checks against the kit's tt tables (every point pooled, our tt):
+  9.4 % extracted, 31.5 % plain (the kit's combined tt: 10.6 / 28.1 %). Per point (ours
+  minus the kit's, tt, extracted): setup rise_constraint +6 … +37 ps, fall_constraint
+  +0.3 … +59 ps (ours the more cautious: later data is refused sooner), hold
+  rise_constraint −31 … +24 ps, fall_constraint −18 … +45 ps; min_pulse_width high
+  151.4 ps (kit 168.7), low 213.0 ps (kit 208.2) at 0.01 ns clock slew, and at 0.5 and
+  1.5 ns the ramp's own floor (0.833 and 2.5 ns: the narrowest pulse whose ramps reach
+  the rails, slew / 0.6), as in the kit. At the ep corners (against the kit's tt, so
+  the corner's shift shows): CLK->Q epSS 23.1 %, epFF 19.4 %, epFS 7.1 %, epSF 6.3 %;
+  every point per corner in `samples/report.md`.
 - Side-input states (largest spread between a group's states over the grid, tt):
   a21oi_1 B1 cell_rise 40 %, o22ai_1 B2 cell_fall 44 %, A1 cell_fall 25 %, mux2_1 A0/A1
   cell_fall 13 % (report.md lists every arc and corner).
-- Every Liberty vs the independent reference at grid points (214 checks a corner, each
-  group of xor2 and mux2 S on its own too): worst 3.2e-3 of the bound.
+- Every Liberty vs the independent reference at grid points (308 checks a corner, each
+  group of xor2 and mux2 S on its own too, the flop's CLK->Q and capacitance): worst
+  3.2e-3 of the bound. The flop's timing checks, every entry of every table at every
+  corner, against the reference's own deck: a D edge (or clock pulse) 20 ps inside the
+  written value captures with CLK->Q at most 1.1x its far-edge value, one 20 ps outside
+  does not: worst inside 0.983–0.986, least outside 1.018–1.020 of that limit (42
+  entries a corner; a factor of 2, setup for hold or rise for fall misses by tens of ps).
 - Off-grid, worst point as a share of the brief's max(5 %, 2 ps), tt / epSS / epFF /
   epFS / epSF: nand3_1 0.67 / 0.63 / 0.78 / 0.69 / 0.74; o22ai_1 0.82 / 0.66 / 0.93 /
   0.94 / 0.68; mux2_1 0.39 / 0.36 / 0.43 / 0.41 / 0.33; xor2_1 0.80 / 0.63 / 0.91 / 0.93
-  / 0.65; a21oi_1 0.98 / 0.90 / 1.10 / 1.12 / 0.88 and inv_8 1.64 / 1.49 / 1.84 / 1.89 /
-  1.45 (the grid-interpolation class, bound 2; `NOT_YET_MET.md`).
-- Routed eight-stage path (nand3_1, inv_8, a21oi_1 B1, o22ai_1 A1, mux2_1 A0 and S,
-  xor2_1 A positive and B negative; report_dcalc vs ngspice on every arc and group,
-  worst delay / slew; write_path_spice arrival): tt 3.0 % / 2.2 %, +0.4 %; epSS 1.3 % /
-  2.2 %, +0.7 %; epFF 6.0 % (0.9 ps, within 2 ps) / 2.7 %, +0.3 %; epFS 3.8 % / 2.7 %,
-  +0.2 %; epSF 2.8 % / 1.7 %, +0.6 %. SDF with edge-qualified IOPATHs for the six
-  non-unate arcs: 49 of 49 arcs and senses read back equal at every corner, no warning
-  (OpenSTA's own SDF loses 6); derated setup slack 1.61–2.49 ns, hold 2.00–2.57 ns.
+  / 0.65; dfxtp_1 CLK->Q 0.18 / 0.17 / 0.20 / 0.20 / 0.17; a21oi_1 0.98 / 0.90 / 1.10 /
+  1.12 / 0.88 and inv_8 1.64 / 1.49 / 1.84 / 1.89 / 1.45 (the grid-interpolation class,
+  bound 2; `NOT_YET_MET.md`).
+- Routed register-to-register path `reg8` (dfxtp_1 -> nand3_1, inv_8, a21oi_1 B1,
+  o22ai_1 A1, mux2_1 A0 and S, xor2_1 A positive and B negative -> dfxtp_1 D, on the
+  spec's 5 ns clock, derates and each corner's RC rules; report_dcalc vs ngspice on every
+  arc and group, worst delay / slew; write_path_spice from the launch flop's CLK to the
+  capture flop's D, arrival): tt 3.5 % / 2.4 %, +1.2 % (1797 vs 1776 ps); epSS 2.2 % /
+  1.7 %, +1.4 %; epFF 6.8 % (1.0 ps on inv_8's 14.5 ps, within 2 ps) / 2.8 %, +1.0 %;
+  epFS 5.3 % (within 2 ps) / 2.8 %, +1.0 %; epSF 3.2 % / 1.8 %, +1.3 %. CLK->Q alone:
+  within 0.4 % delay, 0.8 % slew at every corner. Derated setup slack 2.436 ns (epSS) …
+  3.397 ns (epFF), hold 0.527–0.550 ns (input port to the launch flop's D),
+  register-to-register hold 1.19–1.87 ns. SDF with edge-qualified IOPATHs for the
+  non-unate arcs and the flop's SETUP, HOLD and WIDTH checks: 61 of 61 edges read back
+  equal at every corner, no warning (OpenSTA's own SDF loses 6). The combinational
+  path alone (`path8`, #8): tt 3.0 % / 2.2 %, +0.4 %; derated setup 1.61–2.49 ns.
 - Yosys: `addcmp4` (4-bit adder, window comparator, max/min) maps onto each library
-  with all six cells (a21oi 10, inv_8 26, mux2 7, nand3 12, o22ai 5, xor2 8) and is
-  proven equal to the RTL (SAT miter and equiv_induct).
-- Multi-corner session: worst setup slack 1.609 ns at epSS, worst hold 1.997 ns at epFF,
-  each corner equal to its single-corner run.
-- Wall times: char 701 s on 4 cores (24,304 transient runs: 8 model/netlist sets x 31
-  arc states x 2 edges x 7x7), signoff 10 min 22 s on 8 cores (the routed path 35–46 s
-  a corner); mc 5 s, corners 1 s, fit 21 s, liberty 0.6 s. Two runs with the same seed on
-  one machine write byte-identical cells.json and Liberty (mc's last digits can differ
-  between machines). CI (`bash .ci/run`) on 2 cores of a clean clone, empty HOME: see
-  the last closing note.
+  with all six combinational cells (a21oi 10, inv_8 26, mux2 7, nand3 12, o22ai 5, xor2
+  8) and is proven equal to the RTL (SAT miter and equiv_induct); `cntlfsr4` (a 4-bit
+  up/down counter and a 4-bit LFSR with load, a registered compare flag, synchronous reset) maps with `dfflibmap` onto
+  dfxtp_1 and all six others (dfxtp 9, inv_8 22, nand3 20, a21oi 12, xor2 5, mux2 4,
+  o22ai 1) and is proven sequentially equal to the RTL (a SAT miter over clk2fflogic
+  models by temporal induction, and equiv_induct) with every library.
+- Multi-corner session (reg8): worst setup slack 2.436 ns at epSS, worst hold 0.527 ns
+  at epSF, each corner equal to its single-corner run.
+- Wall times (5 cores): char 749 s (25,472 points: 8 model/netlist sets of the six
+  combinational cells, 31 arc states x 2 edges x 7x7, and the flop's trials: CLK->Q,
+  nine setup and nine hold points per table by bisection, min_pulse_width), signoff
+  about 14 min (the routed reg8 path 36–47 s a corner, the flop's off-grid and
+  capture/fail runs 60–84 s a corner); mc 3 s, corners 1 s, fit 16 s, liberty 0.6 s.
+  Two runs with the same seed on one machine write byte-identical cells.json and Liberty
+  (mc's last digits can differ between machines). CI (`bash .ci/run`) on 2 cores of a
+  clean clone, empty HOME: see the last closing note.
 
 ## Layout
 

@@ -612,6 +612,251 @@ Largest spread between a group's states over the grid, (max - min) / max (ps), p
 | epSF | mux2_1 | A0->X | positive_unate | 2 | 4.4 % (17.3) | 12.1 % (56.3) | 21.1 % (15.4) | 14.2 % (21.4) |
 | epSF | mux2_1 | A1->X | positive_unate | 2 | 4.6 % (18.5) | 12.1 % (57.4) | 21.8 % (16.0) | 14.6 % (23.1) |
 
+## Flop timing checks against the reference (tt, dfxtp_1)
+
+At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.985, least outside 1.018.
+
+| entry | written (ns) | inside | outside |
+|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1514 | 0.916 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2130 | 0.922 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0698 | 0.951 | 1.105 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1816 | 0.952 | 1.088 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2538 | 0.956 | 1.070 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0016 | 0.920 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0971 | 0.928 | 1.197 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1537 | 0.944 | 1.070 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0083 | 0.926 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0845 | 0.936 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1346 | 0.950 | 1.087 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1036 | 0.930 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3286 | 0.927 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6560 | 0.917 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0042 | 0.937 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2151 | 0.936 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5393 | 0.930 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0739 | 0.941 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1434 | 0.942 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4622 | 0.941 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0293 | 0.905 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1235 | 0.910 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1619 | 0.922 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0269 | 0.899 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0622 | 0.899 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0999 | 0.908 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0275 | 0.892 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0596 | 0.892 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0976 | 0.897 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0247 | 0.942 | 1.103 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2269 | 0.967 | 1.053 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4730 | 0.985 | 1.018 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0756 | 0.955 | 1.087 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1330 | 0.965 | 1.063 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4099 | 0.978 | 1.028 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1351 | 0.958 | 1.088 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0709 | 0.966 | 1.064 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3526 | 0.976 | 1.033 |
+
+## Flop timing checks against the reference (epSS, dfxtp_1)
+
+At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.986, least outside 1.018.
+
+| entry | written (ns) | inside | outside |
+|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.2032 | 0.926 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2891 | 0.933 | 1.723 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.911 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0953 | 0.957 | 1.090 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2403 | 0.958 | 1.083 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3886 | 0.960 | 1.065 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0075 | 0.926 | 1.263 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1278 | 0.933 | 1.117 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2576 | 0.946 | 1.073 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0673 | 0.931 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0620 | 0.938 | 1.151 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1829 | 0.949 | 1.054 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1484 | 0.939 | 1.310 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3833 | 0.938 | 1.335 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7716 | 0.931 | 1.242 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0004 | 0.940 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2320 | 0.939 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6114 | 0.936 | 1.304 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1439 | 0.940 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0873 | 0.941 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4582 | 0.941 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0421 | 0.905 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1747 | 0.917 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2862 | 0.921 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0423 | 0.902 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0841 | 0.902 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1913 | 0.910 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0959 | 0.897 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0270 | 0.898 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1337 | 0.901 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0348 | 0.954 | 1.074 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2551 | 0.969 | 1.049 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5506 | 0.986 | 1.018 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0979 | 0.963 | 1.059 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1261 | 0.967 | 1.049 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4497 | 0.980 | 1.024 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2285 | 0.965 | 1.057 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0019 | 0.970 | 1.053 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3274 | 0.978 | 1.027 |
+
+## Flop timing checks against the reference (epFF, dfxtp_1)
+
+At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.983, least outside 1.020.
+
+| entry | written (ns) | inside | outside |
+|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1231 | 0.912 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.1710 | 0.912 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0552 | 0.947 | 1.120 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1329 | 0.948 | 1.081 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.1390 | 0.953 | 1.061 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0135 | 0.917 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0765 | 0.929 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.0686 | 0.945 | 1.072 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0543 | 0.925 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1116 | 0.940 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.0996 | 0.955 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0823 | 0.921 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2963 | 0.917 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5831 | 0.914 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0109 | 0.937 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2204 | 0.934 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5131 | 0.926 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0049 | 0.947 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2108 | 0.948 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5018 | 0.942 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0229 | 0.907 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.0816 | 0.911 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.0551 | 0.923 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0056 | 0.897 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0490 | 0.898 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0260 | 0.906 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0409 | 0.885 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0937 | 0.884 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0732 | 0.893 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0238 | 0.938 | 1.136 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2132 | 0.967 | 1.059 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4421 | 0.983 | 1.020 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0449 | 0.950 | 1.121 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1505 | 0.964 | 1.074 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4073 | 0.976 | 1.035 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0475 | 0.953 | 1.104 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1433 | 0.966 | 1.067 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4016 | 0.975 | 1.037 |
+
+## Flop timing checks against the reference (epFS, dfxtp_1)
+
+At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.985, least outside 1.020.
+
+| entry | written (ns) | inside | outside |
+|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1465 | 0.917 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2130 | 0.915 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0672 | 0.956 | 1.063 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1441 | 0.957 | 1.058 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.1426 | 0.959 | 1.050 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0215 | 0.926 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0828 | 0.937 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.0667 | 0.951 | 1.064 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0756 | 0.925 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1313 | 0.940 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1097 | 0.953 | 1.211 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1078 | 0.924 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3352 | 0.920 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6722 | 0.914 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0379 | 0.939 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2616 | 0.937 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6030 | 0.929 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0388 | 0.949 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2614 | 0.950 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5998 | 0.945 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0266 | 0.905 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.0859 | 0.909 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.0534 | 0.920 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0004 | 0.896 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0528 | 0.896 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0198 | 0.905 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0584 | 0.884 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1102 | 0.883 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0775 | 0.890 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0384 | 0.951 | 1.096 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2465 | 0.969 | 1.051 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5231 | 0.985 | 1.020 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0329 | 0.956 | 1.079 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1819 | 0.966 | 1.061 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4838 | 0.978 | 1.031 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0308 | 0.958 | 1.078 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1800 | 0.969 | 1.060 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4808 | 0.978 | 1.031 |
+
+## Flop timing checks against the reference (epSF, dfxtp_1)
+
+At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.983, least outside 1.018.
+
+| entry | written (ns) | inside | outside |
+|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1661 | 0.917 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2217 | 0.925 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0766 | 0.948 | 1.161 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2278 | 0.949 | 1.116 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3901 | 0.954 | 1.075 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0240 | 0.922 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1161 | 0.930 | 1.165 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2604 | 0.945 | 1.071 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1048 | 0.937 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0302 | 0.943 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1648 | 0.957 | 1.156 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1047 | 0.935 | 1.389 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3319 | 0.931 | 1.379 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6663 | 0.921 | 1.290 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0484 | 0.935 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1717 | 0.936 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5000 | 0.932 | 1.806 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.2035 | 0.935 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0143 | 0.936 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3346 | 0.938 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0357 | 0.906 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1713 | 0.913 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2953 | 0.926 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0543 | 0.903 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0772 | 0.904 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2001 | 0.912 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1259 | 0.899 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0037 | 0.900 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1272 | 0.904 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0147 | 0.940 | 1.110 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2175 | 0.965 | 1.057 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4655 | 0.983 | 1.018 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1218 | 0.956 | 1.083 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0872 | 0.965 | 1.061 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3655 | 0.978 | 1.027 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2610 | 0.960 | 1.091 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0505 | 0.966 | 1.070 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2359 | 0.976 | 1.034 |
+
 ## Off-grid (tt)
 
 92 points, 736 checks; worst 0.819 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.639 of the allowed error (listed in NOT_YET_MET.md).
@@ -663,7 +908,7 @@ path check (reg8), corner tt: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
   SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.63 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.24 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 15.93 s, spice_arcs_lumped 16.32 s, spice_path 19.07 s, sdf 0.41 s, total 55.62 s
+  timings: pnr_wall 2.57 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.25 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 12.05 s, spice_arcs_lumped 14.16 s, spice_path 15.41 s, sdf 0.48 s, total 44.90 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -732,7 +977,7 @@ path check (reg8), corner epSS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
   SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.58 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.21 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 17.43 s, spice_arcs_lumped 17.44 s, spice_path 21.47 s, sdf 0.41 s, total 60.54 s
+  timings: pnr_wall 3.48 s, or_read 0.14 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.02 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 14.57 s, spice_arcs_lumped 12.43 s, spice_path 15.44 s, sdf 0.56 s, total 46.73 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -801,7 +1046,7 @@ path check (reg8), corner epFF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
   SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.53 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.19 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 15.14 s, spice_arcs_lumped 14.97 s, spice_path 16.95 s, sdf 0.36 s, total 51.17 s
+  timings: pnr_wall 3.08 s, or_read 0.14 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.63 s, or_extract 0.00 s, or_write 0.02 s, sta 0.12 s, spice_arcs 11.44 s, spice_arcs_lumped 9.72 s, spice_path 10.88 s, sdf 0.32 s, total 35.68 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -870,7 +1115,7 @@ path check (reg8), corner epFS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
   SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.58 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.18 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 15.95 s, spice_arcs_lumped 15.82 s, spice_path 17.98 s, sdf 0.35 s, total 53.92 s
+  timings: pnr_wall 2.17 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.88 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 10.34 s, spice_arcs_lumped 11.30 s, spice_path 13.00 s, sdf 0.47 s, total 37.42 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -939,7 +1184,7 @@ path check (reg8), corner epSF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
   SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.58 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.19 s, or_extract 0.01 s, or_write 0.02 s, sta 0.07 s, spice_arcs 15.68 s, spice_arcs_lumped 15.92 s, spice_path 18.17 s, sdf 0.36 s, total 53.90 s
+  timings: pnr_wall 2.73 s, or_read 0.14 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.29 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 11.97 s, spice_arcs_lumped 13.14 s, spice_path 13.18 s, sdf 0.55 s, total 41.76 s
 ```
 
 ## Sign-off timing, derated (epSF)
@@ -973,33 +1218,33 @@ worst setup slack 2.436 ns at epSS, worst hold slack 0.527 ns at epSF
 
 | stage | s |
 |---|---|
-| mc | 7.28 |
-| corners | 1.33 |
-| fit | 26.26 |
-| char | 572.69 |
-| liberty | 1.53 |
-| signoff: corners_fit_checks | 5.18 |
-| signoff: liberty_checks | 6.11 |
-| signoff: kit_compare | 0.45 |
-| signoff: reference_tt | 26.67 |
-| signoff: reference_epSS | 27.06 |
-| signoff: reference_epFF | 26.0 |
-| signoff: reference_epFS | 26.06 |
-| signoff: reference_epSF | 28.97 |
-| signoff: corner_order | 0.39 |
-| signoff: offgrid_tt | 96.22 |
-| signoff: path_tt | 55.63 |
-| signoff: timing_tt | 0.07 |
-| signoff: offgrid_epSS | 85.2 |
-| signoff: path_epSS | 60.55 |
-| signoff: timing_epSS | 0.07 |
-| signoff: offgrid_epFF | 84.33 |
-| signoff: path_epFF | 51.18 |
-| signoff: timing_epFF | 0.08 |
-| signoff: offgrid_epFS | 85.31 |
-| signoff: path_epFS | 53.93 |
+| mc | 3.37 |
+| corners | 0.77 |
+| fit | 15.55 |
+| char | 749.25 |
+| liberty | 0.58 |
+| signoff: corners_fit_checks | 3.4 |
+| signoff: liberty_checks | 5.42 |
+| signoff: kit_compare | 0.29 |
+| signoff: reference_tt | 0.96 |
+| signoff: reference_epSS | 0.94 |
+| signoff: reference_epFF | 0.82 |
+| signoff: reference_epFS | 0.84 |
+| signoff: reference_epSF | 0.87 |
+| signoff: corner_order | 0.22 |
+| signoff: offgrid_tt | 1.26 |
+| signoff: path_tt | 44.91 |
+| signoff: timing_tt | 0.12 |
+| signoff: offgrid_epSS | 83.81 |
+| signoff: path_epSS | 46.74 |
+| signoff: timing_epSS | 0.12 |
+| signoff: offgrid_epFF | 76.23 |
+| signoff: path_epFF | 35.69 |
+| signoff: timing_epFF | 0.12 |
+| signoff: offgrid_epFS | 60.19 |
+| signoff: path_epFS | 37.43 |
 | signoff: timing_epFS | 0.07 |
-| signoff: offgrid_epSF | 83.79 |
-| signoff: path_epSF | 53.91 |
+| signoff: offgrid_epSF | 65.84 |
+| signoff: path_epSF | 41.77 |
 | signoff: timing_epSF | 0.07 |
-| signoff: mcmm | 0.54 |
+| signoff: mcmm | 0.65 |
