@@ -98,6 +98,20 @@ def _pg_node(info: LibCellInfo, port: str) -> str:
     return ""
 
 
+def _output_measures(a: ArcCheck, th: Thresholds, edge_end_ns: float,
+                     later_stops: int) -> tuple[float, float, float, float]:
+    """The output's delay threshold and slew trigger/target (V) for the arc's output
+    edge, and the deck's stop time (ns) after the input edge ends at edge_end_ns: long
+    enough for any answer within a factor of several of OpenSTA's."""
+    vout = th.vdd_v * (th.out_rise if a.out_edge == "rise" else th.out_fall)
+    if a.out_edge == "rise":
+        s_trig, s_targ = th.vdd_v * th.slew_lo_rise, th.vdd_v * th.slew_hi_rise
+    else:
+        s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
+    tstop = arc_stop_ns(edge_end_ns + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns)))
+    return vout, s_trig, s_targ, tstop + later_stops * ARC_STOP_GRID_NS
+
+
 def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: Path,
                   ports: list[str], info: LibCellInfo, side: dict[str, int],
                   th: Thresholds, corner: str, later_stops: int = 0) -> str:
@@ -127,14 +141,7 @@ def arc_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp: 
     v0, v1 = (0.0, th.vdd_v) if a.in_edge == "rise" else (th.vdd_v, 0.0)
     t0 = ARC_T0_NS
     vin = th.vdd_v * (th.in_rise if a.in_edge == "rise" else th.in_fall)
-    vout = th.vdd_v * (th.out_rise if a.out_edge == "rise" else th.out_fall)
-    if a.out_edge == "rise":
-        s_trig, s_targ = th.vdd_v * th.slew_lo_rise, th.vdd_v * th.slew_hi_rise
-    else:
-        s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
-    # long enough for any answer within a factor of several of OpenSTA's
-    tstop = arc_stop_ns(t0 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns)))
-    tstop += later_stops * ARC_STOP_GRID_NS
+    vout, s_trig, s_targ, tstop = _output_measures(a, th, t0 + ramp, later_stops)
     return render(DECKS_DIR / "path_arcs.sp", corner=corner, models=Path(models).resolve(),
                   cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
                   vdd_v=th.vdd_v, arc_index=i,
@@ -198,13 +205,7 @@ def clkq_deck_text(i: int, a: ArcCheck, load: list[str], models: Path, cells_sp:
     t2 = t1_fall + ramp + CLKQ_PHASE_NS
     td = t1 + ramp + CLKQ_D_AFTER_NS
     d1 = side[dpin]
-    vout = th.vdd_v * (th.out_rise if a.out_edge == "rise" else th.out_fall)
-    if a.out_edge == "rise":
-        s_trig, s_targ = th.vdd_v * th.slew_lo_rise, th.vdd_v * th.slew_hi_rise
-    else:
-        s_trig, s_targ = th.vdd_v * th.slew_hi_fall, th.vdd_v * th.slew_lo_fall
-    tstop = arc_stop_ns(t2 + ramp + max(1.0, 8 * (a.sta_delay_ns + a.sta_slew_ns)))
-    tstop += later_stops * ARC_STOP_GRID_NS
+    vout, s_trig, s_targ, tstop = _output_measures(a, th, t2 + ramp, later_stops)
     f = lambda t: f"{t:.9g}"   # noqa: E731  (times in ns)
     return render(DECKS_DIR / "path_clkq.sp", corner=corner, models=Path(models).resolve(),
                   cells=Path(cells_sp).resolve(), temp_c=th.temp_c, options=SPICE_OPTIONS,
