@@ -167,8 +167,11 @@ def assemble_clk_q(job: FlopJob, slews: list[float], loads: list[float],
                         f"{loads[j]:g}: Q's slew thresholds are not each crossed once"))
         tabs[f"cell_{edge}"] = Table2D(list(slews), list(loads), delay)
         tabs[f"{edge}_transition"] = Table2D(list(slews), list(loads), tran)
+    kit = [t for t in job.kcell.timings if (t.related_pin, t.pin, t.timing_type)
+           == (job.clock_pin, job.out_pin, "rising_edge")]    # one (flopcell._kit_groups)
     arc = TimingArc(related_pin=job.clock_pin, pin=job.out_pin, timing_sense="non_unate",
-                    timing_type="rising_edge", **tabs)
+                    timing_type="rising_edge", **tabs,
+                    sdf_cond=kit[0].sdf_cond if len(kit) == 1 else "")
     return arc, {e: results[e][0].cap_pf for e in ("rise", "fall")}
 
 

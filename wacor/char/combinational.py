@@ -162,6 +162,6 @@ def assemble_cell(cell: str, kind: str, libcorner: str, kcell: KitCell, plans: l
             **{k: Table2D(index_1=list(s_sel), index_2=list(l_sel), values=v)
                for k, v in tabs.items()},
             when=first.when, states=[dict(p.side_inputs) for p in states],
-            state_spread=rel, state_spread_ns=abs_ns))
+            state_spread=rel, state_spread_ns=abs_ns, sdf_cond=kcell.timings[g].sdf_cond))
     return CellChar(name=cell, area=kcell.area, pins=_pin_caps(cell, kcell, plans, results),
                     arcs=arcs, netlist_kind=kind, corner=libcorner)

@@ -4,7 +4,15 @@
   (``ext2spice cthresh 0``: every coupling capacitor, device ad/as/pd/ps). The Tcl
   script is the template ``wacor/magic/extract.tcl``.
 * ``plain``: the cell's ``.subckt`` block of the kit's plain netlist (no ad/as/pd/ps,
-  no wiring capacitance; kit-facts), written to the run folder as it stands.
+  no wiring capacitance; kit-facts), written to the run folder as it stands (hd); for a
+  library whose kit netlist is a CDL (hdll), the cell converted by `wacor.char.cdl`
+  (X lines with the decks' device names, one instance per m, w/l only, narrow devices
+  named special_ by the kit's rule, each such device listed in the file).
+
+hdll has no Magic layouts, only the library's GDS: Magic reads the GDS, then the CDL
+(``readspice``, which sets each cell's ports in the CDL's order), then loads the cell
+(`_load_commands`; measured: the CDL read before the GDS leaves the ports in an arbitrary
+order, mux2_1 even without its port A0; read after ``load``, another cell is written).
 
 Both use the kit's size convention (``.option scale=1.0u`` in the model decks: the
 plain file's ``w=650000u`` and Magic's ``w=0.65`` both mean 0.65 um). Both files
@@ -182,15 +190,25 @@ def kit_spice_path(kit: Kit, library: str) -> Path:
 _KIT_TEXT: dict[Path, dict[str, Subckt]] = {}
 
 
-def kit_subckt(kit: Kit, library: str, cell: str) -> Subckt:
+def kit_cell(kit: Kit, library: str, cell: str) -> tuple[Subckt, list]:
+    """The kit's subckt of `cell` in plain form, and the devices renamed on the way
+    (`wacor.char.cdl.Rename`; a CDL only, hd's spice netlist is taken as it stands)."""
     path = kit_spice_path(kit, library)
     with _LOCK:
         if path not in _KIT_TEXT:
             _KIT_TEXT[path] = parse_subckts(path.read_text())
     try:
-        return _KIT_TEXT[path][cell]
+        sub = _KIT_TEXT[path][cell]
     except KeyError:
         raise NoKit(f"{cell} is not in {path}") from None
+    if path.suffix.lower() == ".cdl":
+        from wacor.char.cdl import plain_from_cdl   # cdl imports this module
+        return plain_from_cdl(sub)
+    return sub, []
+
+
+def kit_subckt(kit: Kit, library: str, cell: str) -> Subckt:
+    return kit_cell(kit, library, cell)[0]
 
 
 def layout_source(kit: Kit, library: str, cell: str) -> tuple[str, Path]:
@@ -218,11 +236,14 @@ def render_tcl(template_name: str = "extract.tcl", **values) -> str:
 def _load_commands(kind: str, src: Path, cell: str, cdl: Path | None) -> str:
     if kind == "mag":
         return f"load {src}"
-    # GDS (hdll): the CDL first so the port order is the kit's (kit-facts), then the cell
-    lines = []
+    # GDS (hdll): the library's GDS, then the CDL, then the cell. Measured on all seven
+    # hdll cells: so, Magic's ports come out in the CDL's order; the CDL read before the
+    # GDS leaves them arbitrary (mux2_1 loses A0); read after `load`, another cell
+    # (xor3_4) is written
+    lines = ["gds readonly true", "gds rescale false", f"gds read {src}"]
     if cdl is not None:
         lines.append(f"readspice {cdl}")
-    lines += ["gds readonly true", "gds rescale false", f"gds read {src}", f"load {cell}"]
+    lines.append(f"load {cell}")
     return "\n".join(lines)
 
 
@@ -235,11 +256,20 @@ def plain_netlist(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetli
     """The kit's plain subckt of `cell`, written to out_dir/<cell>.plain.sp."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    sub = kit_subckt(kit, library, cell)
+    sub, renames = kit_cell(kit, library, cell)
     path = out_dir / f"{cell}.plain.sp"
-    text = (f"* {cell}: the kit's plain netlist ({kit_spice_path(kit, library).name}), "
-            f"written by wacor.char.extract into the run folder\n"
-            f".subckt {sub.name} {' '.join(sub.ports)}\n" + "\n".join(sub.lines) + "\n.ends\n")
+    source = kit_spice_path(kit, library)
+    if source.suffix.lower() == ".cdl":
+        from wacor.char.cdl import rename_notes
+        head = (f"* {cell}: the kit's CDL ({source.name}) as a plain netlist (wacor.char.cdl: "
+                f"one X line per m, w/l only, in um under .option scale=1.0u), written by "
+                f"wacor.char.extract into the run folder\n"
+                + "".join(n + "\n" for n in rename_notes(renames)))
+    else:
+        head = (f"* {cell}: the kit's plain netlist ({source.name}), "
+                f"written by wacor.char.extract into the run folder\n")
+    text = (head + f".subckt {sub.name} {' '.join(sub.ports)}\n" + "\n".join(sub.lines)
+            + "\n.ends\n")
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     devs = devices_of(sub)
@@ -274,10 +304,13 @@ def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlis
     ref = kit_subckt(kit, library, cell)
     src_kind, src = layout_source(kit, library, cell)
     cdl = kit_spice_path(kit, library) if src_kind == "gds" else None
+    load = _load_commands(src_kind, src, cell, cdl)
     final = out_dir / f"{cell}.extracted.sp"
     meta_path = out_dir / f"{cell}.extracted.json"
-    stamp = _source_stamp(src, kit.magicrc, MAGIC_DIR / "extract.tcl") + [
-        ["netlist_form", NETLIST_FORM]]
+    stamp = _source_stamp(src, kit.magicrc, MAGIC_DIR / "extract.tcl")
+    if cdl is not None:   # GDS: the CDL sets the ports, and the order of the reads matters
+        stamp += _source_stamp(cdl) + [["load_commands", load]]
+    stamp += [["netlist_form", NETLIST_FORM]]
     try:   # an unreadable stamp: extracted again
         meta = json.loads(meta_path.read_text()) if meta_path.exists() else None
     except (OSError, ValueError):
@@ -289,8 +322,7 @@ def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlis
         if raw.exists():
             raw.unlink()
         script = work / "extract.tcl"
-        script.write_text(render_tcl(load_commands=_load_commands(src_kind, src, cell, cdl),
-                                     out_dir=work, out_spice=raw))
+        script.write_text(render_tcl(load_commands=load, out_dir=work, out_spice=raw))
         run_magic(kit, script)
         if not raw.exists():
             raise ExtractError(f"magic wrote no netlist for {cell} ({script})")

@@ -26,6 +26,10 @@ DEVICE_CELL_NAMES = {
 }
 
 
+# the subfolders a standard-cell library folder holds (any one makes it one)
+LIBRARY_SUBDIRS = ("cdl", "gds", "lef", "nldm", "lib", "spice", "mag")
+
+
 @dataclass(frozen=True)
 class Kit:
     name: str
@@ -48,14 +52,20 @@ class Kit:
         return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
 
     def std_lib_dir(self, library: str) -> Path:
-        """libs.ref/<library>; hdll lives under its own PDK folder on these machines."""
+        """The folder of a standard-cell library: <kit>/libs.ref/<library> (hd), else a
+        folder of its own beside the kit, $PDK_ROOT/<library>: its libs.ref/<library>,
+        or the folder itself when it holds the library's subfolders directly (hdll on
+        these machines: cdl/, gds/, lef/, nldm/). Anything else is NoKit naming it."""
         p = self.root / "libs.ref" / library
         if p.is_dir():
             return p
-        alt = self.root.parent / library / "libs.ref" / library
+        beside = self.root.parent / library
+        alt = beside / "libs.ref" / library
         if alt.is_dir():
             return alt
-        raise NoKit(f"library {library} not found under {self.root}")
+        if beside.is_dir() and any((beside / d).is_dir() for d in LIBRARY_SUBDIRS):
+            return beside
+        raise NoKit(f"library {library} not found under {self.root} nor in {beside}")
 
     def pm3_card(self, device_type: str) -> Path:
         return self.fd_pr_spice / f"{DEVICE_CELL_NAMES[device_type]}.pm3.spice"

@@ -148,6 +148,10 @@ class TimingArc:
     # and in ns, and the state that was latest at that point (report, not Liberty)
     state_spread: dict[str, float] = field(default_factory=dict)
     state_spread_ns: dict[str, float] = field(default_factory=dict)
+    # the kit group's SDF condition, as the kit writes it ("B==1'b1&&C==1'b1"; hdll);
+    # "" for none (hd), and then nothing is written. Last, so that records without it
+    # (older cells.json) load and positional construction is unchanged.
+    sdf_cond: str = ""
 
 
 @dataclass

@@ -5,6 +5,7 @@ against them; they are never written into a Wacor library.
 """
 from __future__ import annotations
 
+import gzip
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -76,6 +77,7 @@ class KitTiming:
     # slew x data slew) or Table1D (min_pulse_width: clock slew)
     constraint_tables: dict[str, Table2D | Table1D] = field(default_factory=dict)
     related_output_pin: str = ""
+    sdf_cond: str = ""                # the group's SDF condition as the kit writes it
 
 
 @dataclass
@@ -181,7 +183,8 @@ def _kit_cell(g: Group, templates: dict) -> KitCell:
                 timing_sense=t.attrs.get("timing_sense", ""),
                 timing_type=t.attrs.get("timing_type", "combinational"),
                 when=t.attrs.get("when", ""), tables=tables, constraint_tables=cons,
-                related_output_pin=t.attrs.get("related_output_pin", "")))
+                related_output_pin=t.attrs.get("related_output_pin", ""),
+                sdf_cond=t.attrs.get("sdf_cond", "")))
     pg = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
     return KitCell(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
                    timings=timings, pg_pins=pg, ff=ff_group(g))
@@ -238,7 +241,7 @@ def read_kit_library(path: Path, cells: list[str]) -> KitLibrary:
     if not path.exists():
         from wacor.core.kit import NoKit
         raise NoKit(f"no Liberty file {path}")
-    text = path.read_text()
+    text = liberty_text_of(path)
     first_cell = re.search(r"\n\s*cell\s*\(", text)
     head_text = text[:first_cell.start()] + "\n}\n" if first_cell else text
     top = parse_liberty(head_text)
@@ -279,11 +282,31 @@ def read_kit_library(path: Path, cells: list[str]) -> KitLibrary:
 _CELL_HEAD = r'\n\s*cell\s*\(\s*"?'
 
 
+def liberty_text_of(path: Path) -> str:
+    """A Liberty file's text; a `.gz` one decompressed in memory (the kit keeps hdll's
+    gzipped; nothing is written beside it)."""
+    path = Path(path)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt") as f:
+            return f.read()
+    return path.read_text()
+
+
 def cell_names(path: Path) -> set[str]:
-    """The names of the cells a Liberty file holds (a text scan, ~40 ms for the kit's
-    13 MB hd library; nothing parsed)."""
-    return set(re.findall(_CELL_HEAD + r'([^"\s)]+)"?\s*\)', Path(path).read_text()))
+    """The names of the cells a Liberty file holds (a text scan, ~50 ms for the kit's
+    13 MB hd library, ~0.2 s for hdll's 17 MB gzipped one; nothing parsed)."""
+    return set(re.findall(_CELL_HEAD + r'([^"\s)]+)"?\s*\)', liberty_text_of(path)))
 
 
 def kit_liberty_path(kit, library: str, corner: str = "tt_025C_1v80") -> Path:
-    return kit.std_lib_dir(library) / "lib" / f"{library}__{corner}.lib"
+    """A library's Liberty for a corner in its folder (Kit.std_lib_dir): lib/<name>.lib
+    (hd, under libs.ref), else nldm/<name>.lib or nldm/<name>.lib.gz (hdll: gzipped, in
+    $PDK_ROOT/<library>/nldm/). None there: the lib/ path when the folder has lib/, else
+    the nldm .gz one (read_kit_library then raises NoKit naming it)."""
+    base = kit.std_lib_dir(library)
+    name = f"{library}__{corner}.lib"
+    found = [base / "lib" / name, base / "nldm" / name, base / "nldm" / f"{name}.gz"]
+    for p in found:
+        if p.is_file():
+            return p
+    return found[0] if (base / "lib").is_dir() else found[2]

@@ -11,10 +11,13 @@ gives typed values (quoted strings, numbers, `1ns` with a unit, `A[3]`, arithmet
 Measured (one core, issue #6): the kit's 13 MB hd tt file whole takes 4.6-16 s with
 liberty-parser against 1.0-2.7 s with the tokenizer it replaced, so the kit reader
 parses only the header and each cell it needs, sliced out of the text (7 cells:
-0.2-0.3 s, one cell 0.05 s). liberty-parser is stricter than that tokenizer: trailing
-text, a stray `}` or a missing `;` are errors (the tokenizer swallowed text after a
-missing `;`, a whole cell in one test). Its import pulls sympy and lark (0.6 s), so it
-is imported on first use only.
+0.2-0.3 s, one cell 0.05 s). hdll's tt file (issue #10: 3 MB gzipped, 17 MB of text,
+decompressed in memory in 0.1-0.2 s) the same way: its seven cells, with up to 12 `when`
+groups each, 0.45-0.65 s with the gunzip (o22ai_1, 99 kB, the largest: 0.05 s sliced,
+0.06-0.08 s parsed); its 324 cell names 0.2 s. liberty-parser is stricter than that
+tokenizer: trailing text, a stray `}` or a missing `;` are errors (the tokenizer
+swallowed text after a missing `;`, a whole cell in one test). Its import pulls sympy
+and lark (0.6 s), so it is imported on first use only.
 """
 from __future__ import annotations
 

@@ -103,7 +103,8 @@ def _read_timing(t: Group, pin: str, tf: float, cf: float, arcs: list, checks: l
         tabs = {tg.kind: _read_table(tg, tf, cf) for tg in t.groups if tg.kind in DELAY_TABLES}
         arcs.append(TimingArc(related_pin=rp, pin=pin, timing_type=ttype,
                               timing_sense=t.attrs.get("timing_sense", ""),
-                              when=t.attrs.get("when", ""), **tabs))
+                              when=t.attrs.get("when", ""),
+                              sdf_cond=t.attrs.get("sdf_cond", ""), **tabs))
 
 
 def _read_table(g: Group, tf: float, cf: float) -> Table2D:

@@ -169,6 +169,10 @@ def _validate(cell: CellChar) -> None:
             raise LibertyWriteError(f"{where}: timing_sense {a.timing_sense!r}")
         if a.timing_type not in ARC_TYPES:
             raise LibertyWriteError(f"{where}: timing_type {a.timing_type!r}")
+        for attr in ("when", "sdf_cond"):
+            if any(ch in getattr(a, attr) for ch in '"\\\n;'):
+                raise LibertyWriteError(f"{where}: {attr} {getattr(a, attr)!r} holds a "
+                                        f"quote, backslash, newline or ';'")
         if a.timing_type != "combinational" and a.related_pin not in clocks:
             raise LibertyWriteError(f"{where}: a {a.timing_type} arc from a pin that is not "
                                     f"a clock")
@@ -366,6 +370,8 @@ def _write_timing(w, a: TimingArc, tf: float, cf: float) -> None:
     w(f'                timing_type : "{a.timing_type}";')
     if a.when:
         w(f'                when : "{a.when}";')
+    if a.sdf_cond:   # as the kit writes it: sdf_cond : "B==1'b1&&C==1'b1";
+        w(f'                sdf_cond : "{a.sdf_cond}";')
     for t in DELAY_TABLES:
         tab: Table2D = getattr(a, t)
         _write_table(w, t, template_name(len(tab.index_1), len(tab.index_2)), tab, tf, cf)
