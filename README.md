@@ -329,7 +329,8 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   side; least margin 3.1 %. Hold-out
   jobs of the spine (seeds 2, 3, 4, 5, 6, 7, 11, 13, 17, 21, 23, 29, 31, 37; 50 to 200
   dies) passed the whole sign-off; with the six cells: seed 3 / 60 dies and seed 11 /
-  150 dies, 0 of 5259 checks missed each.
+  150 dies, 0 of 5259 checks missed each; with the seven (dfxtp_1 included): seed 3 /
+  60 dies (k = 6), 0 of 5944 missed.
 - Median |error| against the kit's tt tables, per cell (our tt, extracted / plain):
   nand3_1 5.6 / 13.9 %, inv_8 13.0 / 19.9 % (x8 inverter class, `NOT_YET_MET.md`),
   a21oi_1 4.8 / 14.1 %, o22ai_1 8.3 / 14.8 %, mux2_1 6.7 / 20.9 %, xor2_1 2.5 / 16.9 %,
