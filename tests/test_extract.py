@@ -181,6 +181,21 @@ def test_canonical_order_does_not_depend_on_magics_order():
         canonical_body(HAND_DEVICES + ["C0 Y A"])
 
 
+def test_swapped_capacitor_nodes_are_one_form_when_asked():
+    """From a GDS Magic may write a capacitor's nodes either way round (hdll): with
+    sort_nodes both orders give the same text; without it (hd's .mag) Magic's order is
+    kept, so an hd file keeps its bytes."""
+    a = _shuffled_caps(1)
+    b = [(f"{l.split()[0]} {l.split()[2]} {l.split()[1]} {l.split()[3]}"
+          if l.startswith("C") and k % 2 else l) for k, l in enumerate(_shuffled_caps(3))]
+    assert canonical_body(a) != canonical_body(b)
+    assert canonical_body(a, sort_nodes=True) == canonical_body(b, sort_nodes=True)
+    assert all(f[1] <= f[2] for f in (l.split() for l in canonical_body(b, sort_nodes=True))
+               if f[0].startswith("C"))
+    assert canonical_body(a)[2:] != canonical_body(a, sort_nodes=True)[2:]
+    assert "C7 Y A 0.82932f" in canonical_body(a)                # Magic's node order kept
+
+
 def test_written_text_is_canonical_whatever_the_order():
     """The file text (header, ports, devices kept byte for byte) from two orders."""
     ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]

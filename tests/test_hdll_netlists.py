@@ -204,6 +204,18 @@ def test_hdll_extraction_is_cached(kit, hdll_nets):
     assert (again.path.stat().st_mtime_ns, log.stat().st_mtime_ns) == before
 
 
+def test_hdll_extraction_twice_is_byte_identical(kit, tmp_path):
+    """Two extractions of one hdll cell from the GDS into fresh folders write the same
+    bytes (Magic swaps a capacitor's nodes between runs from a GDS: measured on
+    nand3_1; canonical_body(sort_nodes=True) takes that out)."""
+    cell = f"{HDLL}__nand3_1"
+    a = cell_netlist(kit, HDLL, cell, "extracted", tmp_path / "a").path.read_bytes()
+    b = cell_netlist(kit, HDLL, cell, "extracted", tmp_path / "b").path.read_bytes()
+    assert a == b
+    caps = [l.split() for l in a.decode().splitlines() if l.startswith("C")]
+    assert len(caps) > 30 and all(f[1] <= f[2] for f in caps)
+
+
 def _reads(order: list[str]):
     """A _load_commands that reads in another order (for the planted cases)."""
     def load(kind, src, cell, cdl):

@@ -557,7 +557,8 @@ def test_a_wrong_side_level_the_design_cannot_fix_is_a_named_failure(tt8_inputs,
         "liberty": str(tt8_inputs["liberty"]), "verilog": r.routed_verilog, "top": r.top,
         "spef": r.spef, "sdc": str(sdc), "arcs": [], "wps_prefix": str(tmp_path / "path"),
         "wps_subckts": str(cells_dir / "cells_wps.sp"),
-        "wps_models": str(cells_dir / "path_models.sp"), "power": "VPWR", "ground": "VGND"},
+        "wps_models": str(cells_dir / "path_models.sp"), "power": "VPWR", "ground": "VGND",
+        "path_from": "", "path_to": ""},   # path8 has no registers: the worst path
         tmp_path).output
     _, pins = pathfiles.parse_path_text(pathfiles.section(out, "checks_text"))
     edges = dict(pins)

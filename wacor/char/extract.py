@@ -309,7 +309,7 @@ def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlis
     meta_path = out_dir / f"{cell}.extracted.json"
     stamp = _source_stamp(src, kit.magicrc, MAGIC_DIR / "extract.tcl")
     if cdl is not None:   # GDS: the CDL sets the ports, and the order of the reads matters
-        stamp += _source_stamp(cdl) + [["load_commands", load]]
+        stamp += _source_stamp(cdl) + [["load_commands", load], ["capacitor_nodes", "sorted"]]
     stamp += [["netlist_form", NETLIST_FORM]]
     try:   # an unreadable stamp: extracted again
         meta = json.loads(meta_path.read_text()) if meta_path.exists() else None
@@ -335,7 +335,8 @@ def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlis
                                f"{ref.ports}")
         head = (f"* {cell}: extracted from {src.name} by Magic (capacitance only, "
                 f"cthresh 0), written by wacor.char.extract\n")
-        final.write_text(head + in_kit_port_order(ext, ref.ports))
+        final.write_text(head + in_kit_port_order(ext, ref.ports,
+                                                     sort_nodes=src_kind == "gds"))
         meta_path.write_text(json.dumps({"sources": stamp, "ports_magic": ext.ports,
                                          "ports_kit": ref.ports}, indent=1) + "\n")
     net = read_netlist(final, cell, "extracted")
@@ -343,15 +344,19 @@ def extract_cell(kit: Kit, library: str, cell: str, out_dir: Path) -> CellNetlis
     return net
 
 
-def canonical_body(lines: list[str]) -> list[str]:
+def canonical_body(lines: list[str], sort_nodes: bool = False) -> list[str]:
     """Body lines of an extracted subckt with its capacitors in a canonical order.
 
     Magic writes the same coupling capacitors in another order on each extraction (its
-    hash-table walk); devices, their order and each capacitor's node order and value
-    do not vary. The capacitor lines (C...) are sorted by (node 1, node 2, value, rest
-    of the line) and renamed C0, C1, ... in that order, into the places capacitors held.
-    Every other line stays as it is, where it is; a capacitor keeps its nodes, their
-    order, its value and any parameters as Magic wrote them (only its name changes)."""
+    hash-table walk); from a .mag layout (hd) devices, their order and each capacitor's
+    node order and value do not vary. The capacitor lines (C...) are sorted by (node 1,
+    node 2, value, rest of the line) and renamed C0, C1, ... in that order, into the
+    places capacitors held. Every other line stays as it is, where it is; a capacitor
+    keeps its nodes, their order, its value and any parameters as Magic wrote them (only
+    its name changes). From a GDS (hdll) Magic also swaps a capacitor's two nodes
+    between extractions (measured: hdll nand3_1, 'C A VGND' once, 'C VGND A' the next):
+    sort_nodes writes each capacitor's two nodes in sorted order first (the same
+    capacitor; hd's files, read from .mag, keep Magic's order and their bytes)."""
     slots, caps = [], []
     for i, line in enumerate(lines):
         if line[:1] not in "Cc":
@@ -362,6 +367,9 @@ def canonical_body(lines: list[str]) -> list[str]:
             value = spice_number(f[2])
         except (IndexError, ValueError):
             raise ExtractError(f"cannot read capacitor line {line!r}") from None
+        if sort_nodes and f[1] < f[0]:
+            f[0], f[1] = f[1], f[0]
+            rest = " ".join(f)
         slots.append(i)
         caps.append(((f[0], f[1], value, rest), rest))
     out = list(lines)
@@ -370,14 +378,14 @@ def canonical_body(lines: list[str]) -> list[str]:
     return out
 
 
-def in_kit_port_order(ext: Subckt, kit_ports: list[str]) -> str:
+def in_kit_port_order(ext: Subckt, kit_ports: list[str], sort_nodes: bool = False) -> str:
     """The extracted subckt's text with the kit's port order (capacitors in canonical
     order, `canonical_body`): as it is when the orders agree, else renamed
     <cell>__magic inside a wrapper <cell> in the kit's order."""
     if sorted(ext.ports) != sorted(kit_ports):
         raise ExtractError(f"{ext.name}: extracted ports {ext.ports} differ from the kit's "
                            f"{kit_ports}")
-    body = "\n".join(canonical_body(ext.lines))
+    body = "\n".join(canonical_body(ext.lines, sort_nodes))
     if ext.ports == list(kit_ports):
         return f".subckt {ext.name} {' '.join(ext.ports)}\n{body}\n.ends\n"
     core = f"{ext.name}__magic"
