@@ -17,7 +17,10 @@
 # (one OpenSTA edge each) one line  G from to sense delay_rise delay_fall slew_rise
 # slew_fall  (ps): the same, with the pair's other edges disabled, so each group's
 # own tables are read (two groups of one pair, e.g. xor2's positive and negative
-# ones, cannot hide each other behind the worst). Per input: CAP pin cap_ff.
+# ones, cannot hide each other behind the worst). After each G line one line
+#   C from to <the edge's full_name>  (ref_u/from -> ref_u/to role [condition]):
+# the group's `when` as OpenSTA read it, so the reference can tell which Liberty group
+# each edge is (hdll: one group per state). Per input: CAP pin cap_ff.
 
 read_liberty $ref_lib
 set_cmd_units -time ps -capacitance fF
@@ -57,6 +60,8 @@ foreach q $ref_queries {
     set dr [get_property $pin arrival_max_rise]
     set df [get_property $pin arrival_max_fall]
     puts $ref_fh [list G $from $to [get_property $e sense] $dr $df $sr $sf]
+    # the edge's name ends with its `when` as OpenSTA read it (none: nothing)
+    puts $ref_fh "C $from $to [get_property $e full_name]"
     foreach o $edges { if { $o ne $e } { unset_disable_timing $o } }
   }
   foreach p $others { unset_disable_timing -from $p -to $to [get_cells ref_u] }

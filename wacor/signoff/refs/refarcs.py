@@ -10,7 +10,13 @@ THE ARC RULE as the reference applies it (independently of wacor.char):
 * a pair (related_pin, pin) is the maximum over its groups: what OpenSTA reports
   for the pair (the latest arrival, the largest slew);
 * an input's capacitance is the maximum over every state of every group from that
-  pin of the mean of its input rise and fall runs.
+  pin of the mean of its input rise and fall runs;
+* a pair of several groups is also held group by group: groups that each have a
+  `when` and share no state (hdll: one group per side-input state) each against the
+  runs of its own states, through the one OpenSTA edge whose condition is that
+  `when` (`match_groups`: equal as functions, by the reference's own evaluator);
+  otherwise (hd's xor2 and mux2 S: no `when`) by timing sense, each sense's groups
+  against their own states.
 A group whose declared sense no state shows (a Liberty with a wrong timing_sense)
 is measured over every state in which its related pin toggles the output at all, so
 the wrong sense is caught by value and by the sense gate, not by an error.
@@ -19,14 +25,15 @@ The run key of one run: (group index in cell.arcs, state index, i, j, input edge
 """
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from wacor.core import gates
 from wacor.signoff.refs import refsta
-from wacor.signoff.refs.reffunction import (RefError, sensitising_states, state_sense,
-                                            state_tag)
+from wacor.signoff.refs.reffunction import (RefError, eval_function, function_pins,
+                                            sensitising_states, state_sense, state_tag)
 
 EDGES = ("rise", "fall")
 
@@ -84,9 +91,13 @@ def cell_groups(cell) -> list[Group]:
         func = cell.functions.get(arc.pin)
         if not func:
             raise RefError(f"{cell.name}: output {arc.pin} has no function")
-        out.append(Group(k, arc.related_pin, arc.pin, arc.sense, arc.when,
-                         group_states(func, arc.related_pin, cell.inputs, arc.sense,
-                                      arc.when)))
+        try:
+            states = group_states(func, arc.related_pin, cell.inputs, arc.sense, arc.when)
+        except RefError as exc:
+            raise RefError(f"{cell.name} {arc.related_pin}->{arc.pin} timing group {k}"
+                           + (f" (when {arc.when!r})" if arc.when else "") + f": {exc}") \
+                from None
+        out.append(Group(k, arc.related_pin, arc.pin, arc.sense, arc.when, states))
     return out
 
 
@@ -132,6 +143,50 @@ def _by_sense(groups: list[Group]) -> dict[str, list[Group]]:
     return out
 
 
+def same_condition(a: str, b: str) -> bool:
+    """Two conditions (a Liberty `when`, OpenSTA's reading of one) are one function of
+    the pins they name (the reference's evaluator; "" only equals "")."""
+    if not a or not b:
+        return not a and not b
+    try:
+        names = sorted(set(function_pins(a)) | set(function_pins(b)))
+    except ValueError as exc:
+        raise RefError(f"condition {a!r} / {b!r}: {exc}") from None
+    levels = (dict(zip(names, lv)) for lv in itertools.product((0, 1), repeat=len(names)))
+    return all(eval_function(a, lv) == eval_function(b, lv) for lv in levels)
+
+
+def match_groups(cell: str, groups: list[Group], ans: refsta.Answer
+                 ) -> list[refsta.GroupAnswer]:
+    """For each group of a pair, the one OpenSTA edge (group answer) whose condition
+    is the group's `when`. RefError: edges and groups do not pair one to one."""
+    if len(ans.groups) != len(groups):
+        raise RefError(f"{cell} {groups[0].related_pin}->{groups[0].pin}: OpenSTA has "
+                       f"{len(ans.groups)} edges for {len(groups)} timing groups")
+    out = []
+    for g in groups:
+        hits = [ga for ga in ans.groups if same_condition(g.when, ga.cond)]
+        twins = [o for o in groups if same_condition(g.when, o.when)]
+        if len(hits) != 1 or len(twins) != 1:
+            raise RefError(f"{cell} {g.related_pin}->{g.pin}: the group when {g.when!r} "
+                           f"matches {len(hits)} OpenSTA edges (conditions "
+                           f"{[ga.cond for ga in ans.groups]}) and {len(twins)} groups")
+        out.append(hits[0])
+    return out
+
+
+def _by_when(groups: list[Group]) -> bool:
+    """Is the pair held group by group through the groups' `when` (module doc)? When
+    it has several groups, each with a `when`, and no two of them share a state
+    (hdll: one group per state). Groups that share a state cannot be told apart by
+    a run: the pair's worst holds them (as before; a synthetic case writes one pair
+    twice under `when`s that sensitise the same state)."""
+    if len(groups) < 2 or not all(g.when for g in groups):
+        return False
+    states = [tuple(sorted(s.items())) for g in groups for s in g.states]
+    return len(states) == len(set(states))
+
+
 def sta_group(ans: refsta.Answer, sense: str) -> dict[str, float]:
     """OpenSTA's values of the pair's timing groups of one sense (the worst of them
     if several); NaN if OpenSTA has no group of that sense."""
@@ -141,7 +196,9 @@ def sta_group(ans: refsta.Answer, sense: str) -> dict[str, float]:
 
 def point_results(cell: str, ref: dict, answers, qmeta, by_pair) -> list[gates.GateResult]:
     """The pair's worst (OpenSTA) against the maximum over all its groups' states; for
-    a pair of several timing senses, each sense's group(s) against its own states."""
+    a pair of several groups with `when`, each group (its own OpenSTA edge) against
+    its own states; else for a pair of several timing senses, each sense's group(s)
+    against its own states."""
     out = []
     for (rp, pin, i, _k, j, at), ans in zip(qmeta, answers):
         groups = by_pair[(rp, pin)]
@@ -149,6 +206,13 @@ def point_results(cell: str, ref: dict, answers, qmeta, by_pair) -> list[gates.G
         for key in refsta.KEYS:
             out.append(gates.point(getattr(ans, key), want[key],
                                    f"{cell} {rp}->{pin} {key} {at}"))
+        if _by_when(groups):
+            for g, ga in zip(groups, match_groups(cell, groups, ans)):
+                want = worst(ref, [g], i, j)
+                for key in refsta.KEYS:
+                    out.append(gates.point(getattr(ga, key), want[key],
+                                           f"{cell} {rp}->{pin} {key} when {g.when} {at}"))
+            continue
         senses = _by_sense(groups)
         if len(senses) < 2:
             continue
@@ -162,12 +226,24 @@ def point_results(cell: str, ref: dict, answers, qmeta, by_pair) -> list[gates.G
 
 def sense_results(cell: str, ref: dict, answers, by_pair, points) -> list[gates.GateResult]:
     """The pair's sense as OpenSTA reports it against what its measured groups show;
-    for a pair of several senses, each group's declared sense against its states."""
+    for a pair of several groups with `when`, each group's sense as OpenSTA reads it
+    (its own edge) against its own states; else for a pair of several senses, each
+    group's declared sense against its states."""
     out = []
     sta_sense = {(a.query.related_pin, a.query.pin): a.sense for a in answers}
+    first = {}
+    for a in answers:
+        first.setdefault((a.query.related_pin, a.query.pin), a)
     for (rp, pin), groups in by_pair.items():
         out.append(gates.sense(sta_sense.get((rp, pin), "missing"),
                                measured_sense(ref, groups, points), f"{cell} {rp}->{pin}"))
+        if _by_when(groups):
+            if (rp, pin) not in first:
+                raise RefError(f"{cell} {rp}->{pin}: no OpenSTA answer")
+            for g, ga in zip(groups, match_groups(cell, groups, first[(rp, pin)])):
+                out.append(gates.sense(ga.sense, measured_sense(ref, [g], points),
+                                       f"{cell} {rp}->{pin} when {g.when}"))
+            continue
         senses = _by_sense(groups)
         if len(senses) < 2:
             continue

@@ -41,8 +41,9 @@ One edge (`simulate_edge`): one ngspice process per point, deck wacor/signoff/re
 
 Side inputs: every sensitising state of each timing group (reffunction: its own
 translation of the Liberty `function` to a Python expression over 0/1 integers,
-evaluated with no builtins), and the arc rule over them (refarcs: the maximum over
-the states, per output edge, delay and transition each on its own).
+evaluated with no builtins; with a `when`, only the states it holds in), and the arc
+rule over them (refarcs: the maximum over the states, per output edge, delay and
+transition each on its own; a pair of `when` groups also group by group).
 
 Public:
   simulate_edge(cell, netlist, models, related_pin, out_pin, sides, in_edge, slew_ns,
@@ -467,14 +468,22 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
     falling with slew fall_index(n, i). gates.point: OpenSTA's delay and transition of
     both output edges, the worst over the pair's timing groups (refsta,
     ref_query.tcl), against the maximum over the groups' states of the measured
-    output edges; for a pair of several senses (xor2, mux2 S) also each group alone
-    against its own states. gates.sense: the pair's sense (OpenSTA's) against the
-    sense its measured states show, and for such pairs each group's declared sense
-    against its states. gates.capacitance: every input pin (OpenSTA's) against the
-    maximum over all states of all groups from the pin of the mean charge of the rise
-    and fall runs at the first point. Returns every result; a simulation failure
+    output edges; for a pair of several groups with `when` (hdll: one group per
+    side-input state, every group) also each group alone, through the OpenSTA edge
+    whose condition is its `when`, against the runs of its own states (the state its
+    `when` names, derived by reffunction from the `when` and the function); for a pair
+    of several senses without `when` (hd's xor2, mux2 S) each sense's groups against
+    their own states. gates.sense: the pair's sense (OpenSTA's) against the sense its
+    measured states show, and for such pairs each group's sense (the `when` group's
+    as OpenSTA reads it; hd: the declared one) against its states.
+    gates.capacitance: every input pin (OpenSTA's) against the maximum over all
+    states of all groups from the pin of the mean charge of the rise and fall runs
+    at the first point. Returns every result; a simulation failure
     raises SpiceError, an OpenSTA warning sta.StaError, a function that names an
-    unknown pin or that no state sensitises RefError.
+    unknown pin or that no state sensitises RefError, and so does a `when` that holds
+    in no state or only where the related pin is blocked (naming cell and group).
+    header: a gzipped kit Liberty (hdll's nldm/*.lib.gz) is read as it is (refkit);
+    its slew_derate_from_library (hdll 0.75) sets the ramp and the transitions.
     A Liberty holding flops (cells with an `ff` group: refflop_lib.flop_names): the
     combinational checks above read a copy without them (work_dir/comb/), the flops
     get refflop.check_flop (CLK->Q at `points`, every constraint entry; its summary

@@ -7,7 +7,12 @@ the cell's OTHER inputs under which the related pin toggles the function in the
 group's sense (positive_unate: the output follows it; negative_unate: the output
 inverts it; non_unate: either) and under which `when`, if any, holds at both levels
 of the related pin (`sensitising_states`). Assignments are listed in pin order, 0
-before 1 (the first pin the slowest-changing). A group no state shows is a RefError.
+before 1 (the first pin the slowest-changing). A group no state shows is a RefError,
+named by its cause: a `when` that holds in no state of the other inputs, a `when`
+whose states all block the related pin, or (no `when`) a sense no state shows.
+hdll writes one group per state, its `when` naming every other input: the group's
+one state is then the one its `when` names, derived here from the `when` and the
+function, never taken from the characteriser.
 """
 from __future__ import annotations
 
@@ -143,18 +148,25 @@ def sensitising_states(function: str, related_pin: str, inputs: list[str], sense
     if related_pin not in inputs:
         raise RefError(f"{related_pin} is not among the inputs {inputs}")
     others = [p for p in inputs if p != related_pin]
-    states = []
+    states, held = [], []
     for levels in itertools.product((0, 1), repeat=len(others)):
         state = dict(zip(others, levels))
+        if when and not all(eval_function(when, {**state, related_pin: x}) for x in (0, 1)):
+            continue
+        held.append(state)
         shown = state_sense(function, related_pin, state)
         if not shown or (sense != "non_unate" and shown != sense):
             continue
-        if when and not all(eval_function(when, {**state, related_pin: x}) for x in (0, 1)):
-            continue
         states.append(state)
     if not states:
-        raise RefError(f"no state of {others} lets {related_pin} toggle {function!r} "
-                       f"{sense}" + (f" when {when!r}" if when else ""))
+        msg = f"no state of {others} lets {related_pin} toggle {function!r} {sense}"
+        if when and not held:
+            msg += (f" when {when!r}: the `when` holds in no state of {others} (at both "
+                    f"levels of {related_pin})")
+        elif when:
+            msg += (f" when {when!r}: the `when` holds only in {held}, none of which "
+                    f"lets {related_pin} through {sense}")
+        raise RefError(msg)
     return states
 
 

@@ -3,7 +3,9 @@ and each cell's port order from the kit's CDL, by a few lines of its own (not ki
 not wacor.char.extract).
 
 * Trip points (`read_trip`): the library-level simple attributes of the kit Liberty
-  (the text before its first `cell (`), read with a regex of their own:
+  (the text before its first `cell (`; a gzipped kit Liberty, hdll's `.lib.gz`, is
+  read through the gzip module as it streams, nothing written beside the kit),
+  read with a regex of their own:
   input/output_threshold_pct_{rise,fall}, slew_lower/upper_threshold_pct_{rise,fall},
   slew_derate_from_library (1.0 when absent), nom_voltage, nom_temperature. Each must
   appear exactly once there (RefError otherwise).
@@ -18,6 +20,7 @@ it) or, for synthetic cases, a record with the trip points (kitlib's LibHeader: 
 """
 from __future__ import annotations
 
+import gzip
 import re
 import threading
 from dataclasses import dataclass
@@ -26,6 +29,7 @@ from pathlib import Path
 from wacor.signoff.refs.reffunction import RefError
 
 HEADER_CHUNK = 1 << 18          # the kit header sits in the first few kB of a 13 MB file
+GZIP_MAGIC = b"\x1f\x8b"         # a gzipped kit Liberty (hdll: nldm/*.lib.gz)
 _EDGES = ("rise", "fall")
 _CELL = re.compile(r"\n\s*cell\s*\(")
 _LOCK = threading.Lock()
@@ -63,8 +67,18 @@ def _file_key(path: Path) -> tuple:
 
 
 # ====================================================================== trip points
+def _open_text(path: Path):
+    """The file as text: through gzip when it starts with gzip's magic bytes (the
+    name is not trusted either way), else as it is."""
+    with open(path, "rb") as fh:
+        gz = fh.read(2) == GZIP_MAGIC
+    if gz:
+        return gzip.open(path, "rt", encoding="utf-8", errors="replace")
+    return open(path, encoding="utf-8", errors="replace")
+
+
 def _header_text(path: Path) -> str:
-    with open(path, encoding="utf-8", errors="replace") as fh:
+    with _open_text(path) as fh:
         text = fh.read(HEADER_CHUNK)
         while not _CELL.search(text):
             more = fh.read(HEADER_CHUNK)

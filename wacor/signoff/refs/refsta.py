@@ -6,13 +6,15 @@ Each query gives the related pin its own rise slew and its own fall slew (ns) at
 load (pF); OpenSTA answers, for the output, the latest arrival and the largest slew of
 each edge over every timing group of the pair (what sign-off takes), and the pair's
 timing sense; then the same for each timing group of the pair on its own (the
-pair's other OpenSTA edges disabled), with that group's sense; per input pin its
-capacitance. Units are fixed in the script (ps, fF),
+pair's other OpenSTA edges disabled), with that group's sense and its condition (the
+group's `when` as OpenSTA read it, from the edge's name; "" without one); per input
+pin its capacitance. Units are fixed in the script (ps, fF),
 whatever the library says.
 """
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,6 +40,10 @@ class GroupAnswer:
     delay_fall: float
     slew_rise: float
     slew_fall: float
+    cond: str = ""               # its `when` as OpenSTA read it ("" without one)
+
+
+_EDGE_NAME = re.compile(r"C (\S+) (\S+) \S+ -> \S+ \S+(?: (.*))?")
 
 
 @dataclass
@@ -80,6 +86,14 @@ def _number(word: str, line: str) -> float:
     return v
 
 
+def _cond_line(line: str, q: Query) -> str | None:
+    """The condition a C line gives for query q's pair (None: not such a line)."""
+    m = _EDGE_NAME.fullmatch(line.strip())
+    if not m or (m.group(1), m.group(2)) != (q.related_pin, q.pin):
+        return None
+    return (m.group(3) or "").strip()
+
+
 def query_cell(liberty: Path, cell: str, inputs: list[str], outputs: list[str],
                queries: list[Query], work_dir: Path, script: Path | None = None
                ) -> CellAnswers:
@@ -108,6 +122,9 @@ def query_cell(liberty: Path, cell: str, inputs: list[str], outputs: list[str],
                 answers[-1].query.related_pin, answers[-1].query.pin):
             answers[-1].groups.append(GroupAnswer(w[3], *(_number(x, line) / 1e3
                                                           for x in w[4:8])))
+        elif w and w[0] == "C" and answers and answers[-1].groups and _cond_line(
+                line, answers[-1].query) is not None:
+            answers[-1].groups[-1].cond = _cond_line(line, answers[-1].query)
         elif len(w) == 3 and w[0] == "CAP":
             caps[w[1]] = _number(w[2], line) / 1e3
         else:

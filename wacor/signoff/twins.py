@@ -1,0 +1,472 @@
+"""hd against hdll, arc by arc (issue #10 item 5): the twin cells' delay tables compared
+at every corner, and each library's own corner shift (ep / tt) compared between them.
+
+Pairing. A twin cell is the hdll cell of the hd cell's name (TWIN_OF for the flop). Both
+sides are keyed by (related_pin, pin, timing_sense, timing_type), and each side's table
+at a key is the latest (largest) of its groups at that key, value by value. That is the
+rule Wacor writes hd by (char/combinational.latest_of_states: one group per kit group,
+each table the latest of its sensitising states), so the latest over hdll's `when`
+groups is the same quantity: hd's states of a key are exactly the union of hdll's
+`when` states of that key for the six cells (nand3 one state; a21oi B1 three; o22ai
+three per input; mux2 A0/A1 two each; xor2 and mux2 S one per sense, which hd splits
+by timing_sense as hdll does). Per-state pairing would need hd's states, which Liberty
+does not carry; where hd has one state a key, the two rules coincide.
+
+Grid. Both kits' tables share the input-slew index (0.01 .. 1.5 ns, required equal
+here); loads run from 0.5 fF to each cell's own max_capacitance, which differ, so the
+indices coincide only at the first load. The comparison grid of a twin table is the
+shared slews times the loads of the side whose last load is the smaller (from its tt
+table); the other side is interpolated linearly in load, as an STA tool reads a table
+between its points, never extrapolated. A ratio is then what an STA tool would see on
+the same net in both libraries. The interpolation error (a few % at worst between the
+widest load steps, see gates.py on a21oi B1) enters ep and tt of one library with the
+same weights, so it largely cancels in that library's shift.
+
+Figures, per twin table and corner, over the comparison grid: ratio = hdll / hd;
+shift = ep / tt of each library; disagreement d = shift_hdll / shift_hd - 1 (equal to
+ratio_ep / ratio_tt - 1). A point counts at a corner only where all four values it
+divides are at least MIN_VALUE_NS: a slow ramp into a strong cell gives delays near or
+below zero (hd inv_8 cell_fall at 1.5 ns slew: -78 ps at tt), whose ratios mean nothing
+(10 to 33 of the 3724 points a corner on the real files). The gate holds each ep
+corner's worst median |d| over the twin tables to TWIN_SHIFT_LIMIT; a twin cell's arc
+without its twin misses it too.
+"""
+from __future__ import annotations
+
+import argparse
+import copy
+import math
+import re
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from wacor.core.errors import BadInput
+from wacor.core.gates import GateResult
+from wacor.core.records import CellChar, Table2D, TimingArc
+from wacor.liberty.kitlib import DELAY_TABLES
+
+HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+TT = "tt"
+CORNERS = ("tt", "epSS", "epFF", "epFS", "epSF")
+TWIN_OF = {"dfxtp_1": "sdfxtp_1"}     # hd base name -> hdll base name, where not equal
+GRID_REL_TOL = 1e-4                   # an index equals another to this (7 digits printed)
+MIN_VALUE_NS = 0.005                  # figures only where every value divided is this
+
+# Gate: each ep corner's worst (over twin tables) median over the grid of
+# |shift_hdll / shift_hd - 1|. Measured (issue #10; hd: samples/ from the default job,
+# hdll: the same job's settings for hdll, 100 dies, seed 1, the same fitted corner
+# models to the digit; 76 twin tables, 6 cells, 19 arcs): worst epSS 0.0154 (mux2_1
+# S->X neg cell_fall), epFF 0.0226 (inv_8 A->Y cell_fall), epFS 0.0220 (inv_8 A->Y
+# cell_fall), epSF 0.0223 (a21oi_1 B1->Y cell_rise); the median table 0.008..0.014.
+# Single points go far past (up to 3.3 at epFF, a21oi_1 A2->Y cell_fall at 1.5 ns slew,
+# the smallest loads, where the delay is a few ps and its shift a small difference),
+# hence the median. The limit is 1.33x the worst: it catches 300 of the 304 single
+# mix-ups (each twin table's first hdll group written into hd at each ep corner); the
+# four it cannot are nand3_1 C->Y cell_fall, whose twin tables differ by only 2.99 %
+# at tt (at 0.035 it would miss 12 of 304, at 0.05 48). Linear interpolation in load,
+# measured on hd's tables from twice the grid step, errs 0.06 % (median) and 1.5 %
+# (95th percentile) on a shift.
+TWIN_SHIFT_LIMIT = 0.03
+
+
+class TwinError(BadInput, ValueError):
+    """The two libraries' records do not line up (grids, corners, files)."""
+
+
+@dataclass(frozen=True)
+class ArcKey:
+    cell: str                 # the hd cell's base name, e.g. nand3_1
+    related_pin: str
+    pin: str
+    timing_sense: str
+    timing_type: str = "combinational"
+
+    def label(self) -> str:
+        sense = {"positive_unate": "pos", "negative_unate": "neg"}.get(
+            self.timing_sense, self.timing_sense)
+        kind = "" if self.timing_type == "combinational" else f" {self.timing_type}"
+        return f"{self.cell} {self.related_pin}->{self.pin} {sense}{kind}"
+
+
+@dataclass
+class Pairing:
+    """One corner's twin arcs: key -> (hd groups, hdll groups)."""
+    pairs: dict[ArcKey, tuple[list[TimingArc], list[TimingArc]]]
+    unpaired: list[str]       # '<library> <arc>' of a twin cell with no twin arc
+    no_twin: list[str]        # cells with no twin cell in the other library
+
+
+@dataclass
+class TwinTable:
+    """One twin table on its comparison grid (values row-major, slew-major)."""
+    key: ArcKey
+    table: str                            # cell_rise ...
+    hdll_when: list[str]
+    slews: list[float]
+    loads: list[float]
+    hd: dict[str, list[float]] = field(default_factory=dict)     # corner -> values
+    hdll: dict[str, list[float]] = field(default_factory=dict)
+
+    def label(self) -> str:
+        return f"{self.key.label()} {self.table}"
+
+
+@dataclass
+class Spread:
+    median: float
+    lo: float
+    hi: float
+
+    def __str__(self) -> str:
+        return f"{self.median:.3f} [{self.lo:.3f}, {self.hi:.3f}]"
+
+
+def spread(values: list[float]) -> Spread:
+    if not values:
+        raise TwinError(f"no point of a twin table at or above {MIN_VALUE_NS} ns")
+    return Spread(statistics.median(values), min(values), max(values))
+
+
+# ------------------------------------------------------------------ pairing
+def base_name(cell: str) -> tuple[str, str]:
+    """'sky130_fd_sc_hdll__nand3_1' -> ('sky130_fd_sc_hdll', 'nand3_1')."""
+    lib, sep, base = cell.partition("__")
+    if not sep:
+        raise TwinError(f"cell {cell!r} has no '<library>__' prefix")
+    return lib, base
+
+
+def arc_key(cell: str, arc: TimingArc) -> ArcKey:
+    return ArcKey(cell, arc.related_pin, arc.pin, arc.timing_sense, arc.timing_type)
+
+
+def pair_arcs(hd_cells: list[CellChar], hdll_cells: list[CellChar],
+              twins: dict[str, str] | None = None) -> Pairing:
+    """Group each twin cell's arcs of both libraries by key (module docstring)."""
+    twins = TWIN_OF if twins is None else twins
+    hdll = {base_name(c.name)[1]: c for c in hdll_cells}
+    pairs: dict[ArcKey, tuple[list[TimingArc], list[TimingArc]]] = {}
+    unpaired: list[str] = []
+    no_twin: list[str] = []
+    matched: set[str] = set()
+    for c in hd_cells:
+        base = base_name(c.name)[1]
+        other = hdll.get(twins.get(base, base))
+        if other is None:
+            no_twin.append(c.name)
+            continue
+        matched.add(base_name(other.name)[1])
+        ours = {}
+        for side, cell in ((0, c), (1, other)):
+            for a in cell.arcs:
+                ours.setdefault(arc_key(base, a), ([], []))[side].append(a)
+        for k, (a, b) in ours.items():
+            if a and b:
+                pairs[k] = (a, b)
+            else:
+                unpaired.append(f"{HDLL if not a else HD} {k.label()}")
+    no_twin += [c.name for b, c in hdll.items() if b not in matched]
+    return Pairing(pairs, unpaired, no_twin)
+
+
+# ------------------------------------------------------------------ grids
+def latest(tables: list[Table2D]) -> Table2D:
+    """The largest of several tables on one grid, value by value."""
+    t0 = tables[0]
+    for t in tables[1:]:
+        if not (_same(t.index_1, t0.index_1) and _same(t.index_2, t0.index_2)):
+            raise TwinError("groups of one key do not share one grid")
+    return Table2D(index_1=list(t0.index_1), index_2=list(t0.index_2),
+                   values=[[max(t.values[i][j] for t in tables) for j in range(len(row))]
+                           for i, row in enumerate(t0.values)])
+
+
+def _same(a: list[float], b: list[float]) -> bool:
+    return len(a) == len(b) and all(math.isclose(x, y, rel_tol=GRID_REL_TOL)
+                                    for x, y in zip(a, b))
+
+
+def comparison_grid(hd: Table2D, hdll: Table2D) -> tuple[list[float], list[float]]:
+    """Shared slews x the loads of the side whose last load is the smaller, from the
+    larger first load on (module docstring)."""
+    if not _same(hd.index_1, hdll.index_1):
+        raise TwinError(f"input slews differ: hd {hd.index_1}, hdll {hdll.index_1}")
+    short = hd if hd.index_2[-1] <= hdll.index_2[-1] else hdll
+    lo = max(hd.index_2[0], hdll.index_2[0]) * (1 - GRID_REL_TOL)
+    return list(hd.index_1), [c for c in short.index_2 if c >= lo]
+
+
+def resample(t: Table2D, slews: list[float], loads: list[float]) -> list[float]:
+    """t's values at every (slew, load), slew-major: the slews must be t's own; loads are
+    interpolated linearly between t's, never extrapolated."""
+    if not _same(t.index_1, slews):
+        raise TwinError(f"input slews {t.index_1} are not the comparison grid's {slews}")
+    idx = t.index_2
+    out = []
+    for row in t.values:
+        for c in loads:
+            if not idx[0] * (1 - GRID_REL_TOL) <= c <= idx[-1] * (1 + GRID_REL_TOL):
+                raise TwinError(f"load {c} pF lies outside the table's {idx[0]}..{idx[-1]}")
+            j = next((k for k in range(len(idx) - 1) if c <= idx[k + 1]), len(idx) - 2)
+            w = min(1.0, max(0.0, (c - idx[j]) / (idx[j + 1] - idx[j])))
+            out.append(row[j] + w * (row[j + 1] - row[j]))
+    return out
+
+
+def twin_tables(hd_sets: dict[str, list[CellChar]], hdll_sets: dict[str, list[CellChar]],
+                twins: dict[str, str] | None = None) -> tuple[list[TwinTable], Pairing]:
+    """Every twin table at every corner on its comparison grid (from the tt tables).
+    hd_sets / hdll_sets: corner -> that corner's records; tt and the same corners in both."""
+    if TT not in hd_sets or set(hd_sets) != set(hdll_sets):
+        raise TwinError(f"corners differ or lack tt: hd {sorted(hd_sets)}, "
+                        f"hdll {sorted(hdll_sets)}")
+    corners = [c for c in CORNERS if c in hd_sets] + sorted(set(hd_sets) - set(CORNERS))
+    pairings = {c: pair_arcs(hd_sets[c], hdll_sets[c], twins) for c in corners}
+    base = pairings[TT]
+    for c, p in pairings.items():
+        if set(p.pairs) != set(base.pairs):
+            raise TwinError(f"{c}: twin arcs differ from tt's: "
+                            f"{sorted(k.label() for k in set(p.pairs) ^ set(base.pairs))}")
+    out = []
+    for key, (a0, b0) in base.pairs.items():
+        for tab in DELAY_TABLES:
+            slews, loads = comparison_grid(latest([getattr(a, tab) for a in a0]),
+                                           latest([getattr(b, tab) for b in b0]))
+            t = TwinTable(key, tab, [b.when for b in b0], slews, loads)
+            for c in corners:
+                a, b = pairings[c].pairs[key]
+                t.hd[c] = resample(latest([getattr(x, tab) for x in a]), slews, loads)
+                t.hdll[c] = resample(latest([getattr(x, tab) for x in b]), slews, loads)
+            out.append(t)
+    return out, base
+
+
+# ------------------------------------------------------------------ figures
+def kept(t: TwinTable, corner: str) -> list[int]:
+    """The points a corner's figures are taken over: both libraries' tt and corner
+    values at least MIN_VALUE_NS (a delay near or below zero, a slow ramp into a
+    strong cell, has no meaningful ratio)."""
+    vals = (t.hd[TT], t.hd[corner], t.hdll[TT], t.hdll[corner])
+    return [k for k in range(len(t.hd[TT])) if min(v[k] for v in vals) >= MIN_VALUE_NS]
+
+
+def ratios(t: TwinTable, corner: str) -> list[float]:
+    """hdll / hd at the kept points of the comparison grid."""
+    return [t.hdll[corner][k] / t.hd[corner][k] for k in kept(t, corner)]
+
+
+def shifts(t: TwinTable, library: str, corner: str) -> list[float]:
+    """ep / tt of one library (HD or HDLL) at the kept points."""
+    v = t.hd if library == HD else t.hdll
+    return [v[corner][k] / v[TT][k] for k in kept(t, corner)]
+
+
+def disagreement(t: TwinTable, corner: str) -> list[float]:
+    """shift_hdll / shift_hd - 1 at the kept points (signed)."""
+    return [b / a - 1 for a, b in zip(shifts(t, HD, corner), shifts(t, HDLL, corner))]
+
+
+def median_abs_disagreement(t: TwinTable, corner: str) -> float:
+    return spread([abs(d) for d in disagreement(t, corner)]).median
+
+
+def ep_corners(tables: list[TwinTable]) -> list[str]:
+    return [c for c in tables[0].hd if c != TT] if tables else []
+
+
+def worst_by_corner(tables: list[TwinTable]) -> dict[str, tuple[float, TwinTable]]:
+    """Per ep corner the twin table of the largest median |d|, and that value."""
+    out = {}
+    for c in ep_corners(tables):
+        t = max(tables, key=lambda x: median_abs_disagreement(x, c))
+        out[c] = (median_abs_disagreement(t, c), t)
+    return out
+
+
+def cell_ratio_medians(tables: list[TwinTable], kinds: tuple[str, ...] = DELAY_TABLES
+                       ) -> dict[str, dict[str, float]]:
+    """Per cell and corner the median hdll / hd over every point of its twin tables of
+    the given kinds (cell_rise ...)."""
+    pooled: dict[str, dict[str, list[float]]] = {}
+    for t in tables:
+        if t.table in kinds:
+            for c in t.hd:
+                pooled.setdefault(t.key.cell, {}).setdefault(c, []).extend(ratios(t, c))
+    return {k: {c: statistics.median(v) for c, v in d.items()} for k, d in pooled.items()}
+
+
+def shift_gate(tables: list[TwinTable], pairing: Pairing,
+               limit: float = TWIN_SHIFT_LIMIT) -> list[GateResult]:
+    """One result per ep corner (its worst median |d| and the table it is on), and one
+    for twin arcs without their twin (limit 0)."""
+    res = [GateResult("twin_shift", f"{c}: {t.label()}", v, limit, v <= limit)
+           for c, (v, t) in worst_by_corner(tables).items()]
+    n = len(pairing.unpaired)
+    res.append(GateResult("twin_pairs", "arcs without a twin: " +
+                          (", ".join(pairing.unpaired) or "none"), n, 0, n == 0))
+    return res
+
+
+# ------------------------------------------------------------------ planting
+def plant_mixup(hd_sets: dict[str, list[CellChar]], hdll_sets: dict[str, list[CellChar]],
+                key: ArcKey, table: str, corner: str, when: str | None = None
+                ) -> dict[str, list[CellChar]]:
+    """A copy of hd_sets with one hdll group's table (the first of the key's groups, or
+    the one of `when`) written, indices and values, into hd's group(s) of that key at
+    one corner: the mix-up the gate must catch."""
+    twin = TWIN_OF.get(key.cell, key.cell)
+    src = [a for c in hdll_sets[corner] if base_name(c.name)[1] == twin for a in c.arcs
+           if arc_key(key.cell, a) == key and (when is None or a.when == when)]
+    if not src:
+        raise TwinError(f"no hdll group {key.label()} (when {when!r}) at {corner}")
+    out = copy.deepcopy(hd_sets)
+    hits = 0
+    for c in out[corner]:
+        if base_name(c.name)[1] != key.cell:
+            continue
+        for a in c.arcs:
+            if arc_key(key.cell, a) == key:
+                setattr(a, table, copy.deepcopy(getattr(src[0], table)))
+                hits += 1
+    if not hits:
+        raise TwinError(f"no hd group {key.label()} at {corner}")
+    return out
+
+
+def mixup_sweep(hd_sets, hdll_sets, limit: float = TWIN_SHIFT_LIMIT
+                ) -> list[tuple[str, float, float, bool]]:
+    """Every single mix-up (each twin table at each ep corner, the key's first hdll
+    group) planted in turn: (where, its own median |d|, |hdll/hd - 1| median at tt,
+    caught by the gate on that table)."""
+    tables, _ = twin_tables(hd_sets, hdll_sets)
+    out = []
+    for t in tables:
+        tt_gap = statistics.median(abs(r - 1) for r in ratios(t, TT))
+        for c in ep_corners(tables):
+            planted, _ = twin_tables(plant_mixup(hd_sets, hdll_sets, t.key, t.table, c),
+                                     hdll_sets)
+            (p, ) = [x for x in planted if x.key == t.key and x.table == t.table]
+            v = median_abs_disagreement(p, c)
+            out.append((f"{c}: {t.label()}", v, tt_gap, v > limit))
+    return out
+
+
+# ------------------------------------------------------------------ report
+def _fmt(s: Spread) -> str:
+    return f"{s.median:.3f} [{s.lo:.3f}, {s.hi:.3f}]"
+
+
+def _n(t: TwinTable, corner: str) -> str:
+    """' (n/N)' where points were left out under MIN_VALUE_NS."""
+    n, total = len(kept(t, corner)), len(t.hd[TT])
+    return "" if n == total else f" ({n}/{total} points)"
+
+
+def report_md(tables: list[TwinTable], pairing: Pairing, gates: list[GateResult],
+              sweep: list[tuple[str, float, float, bool]] | None = None,
+              planted: list[GateResult] | None = None, planted_what: str = "",
+              sources: str = "") -> str:
+    """The twin report: headline, gate, then per twin table the ratios at each corner
+    and both libraries' shifts side by side (median [min, max] over the grid)."""
+    corners = list(tables[0].hd) if tables else []
+    eps = ep_corners(tables)
+    lines = ["# hd against hdll, arc by arc", ""]
+    if sources:
+        lines += [sources, ""]
+    lines += ["Pairing: each side's table at (related_pin, pin, timing_sense, timing_type) "
+              "is the latest of its groups there, value by value (hd: one group; hdll: "
+              "its `when` groups). Grid: the shared slews x the loads of the side with "
+              "the smaller max load; the other side interpolated linearly in load. "
+              "d = shift_hdll / shift_hd - 1, shift = ep / tt.", "",
+              "## Median hdll / hd ratio per cell: all tables (delays cell_rise/fall; "
+              "transitions)", "",
+              "| cell | " + " | ".join(corners) + " |",
+              "|---|" + "---|" * len(corners)]
+    meds = [cell_ratio_medians(tables, k) for k in (DELAY_TABLES, DELAY_TABLES[:2],
+                                                     DELAY_TABLES[2:])]
+    for cell, d in meds[0].items():
+        lines.append(f"| {cell} | " + " | ".join(
+            f"{d[c]:.3f} ({meds[1][cell][c]:.3f}; {meds[2][cell][c]:.3f})" for c in corners)
+            + " |")
+    lines += ["", f"## Gate (limit {TWIN_SHIFT_LIMIT:g} on each ep corner's worst "
+              "median |d|)", ""] + [f"- {g}" for g in gates]
+    if pairing.no_twin:
+        lines.append(f"- cells without a twin (not compared): {', '.join(pairing.no_twin)}")
+    if planted is not None:
+        lines += ["", f"## Planted mix-up: {planted_what}", ""] + [f"- {g}" for g in planted]
+    if sweep:
+        caught = [s for s in sweep if s[3]]
+        missed = sorted((s for s in sweep if not s[3]), key=lambda s: -s[2])
+        lines += ["", "## Every single mix-up planted in turn", "",
+                  f"{len(caught)} of {len(sweep)} caught on their own table. Not caught "
+                  "(the two tables' own tt gap |hdll/hd - 1| is below the limit, so the "
+                  "mix-up moves that table by less than the gate resolves):", ""]
+        lines += [f"- {w}: median |d| {v:.4f}, tt gap {g:.4f}" for w, v, g, _ in missed]
+    lines += ["", "## hdll / hd per twin table and corner", "",
+              "| arc | table | hdll when | " + " | ".join(corners) + " |",
+              "|---|---|---|" + "---|" * len(corners)]
+    for t in tables:
+        whens = "; ".join(w or "-" for w in t.hdll_when)
+        lines.append(f"| {t.key.label()} | {t.table} | {whens} | " +
+                     " | ".join(_fmt(spread(ratios(t, c))) + _n(t, c) for c in corners)
+                     + " |")
+    lines += ["", "## Shift ep / tt: hd | hdll | median |d| (max |d|)", "",
+              "| arc | table | " + " | ".join(f"{c} hd | {c} hdll | {c} d" for c in eps)
+              + " |", "|---|---|" + "---|" * (3 * len(eps))]
+    for t in tables:
+        cols = []
+        for c in eps:
+            d = disagreement(t, c)
+            cols += [_fmt(spread(shifts(t, HD, c))), _fmt(spread(shifts(t, HDLL, c))),
+                     f"{median_abs_disagreement(t, c):.3f} ({max(map(abs, d)):.3f})"
+                     + _n(t, c)]
+        lines.append(f"| {t.key.label()} | {t.table} | " + " | ".join(cols) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------ files
+_CORNER = re.compile(r"__(\w+?)_025C_1v80\.lib$")
+
+
+def read_set(folder: Path, library: str) -> dict[str, list[CellChar]]:
+    """Every `<library>__<corner>_025C_1v80.lib` in folder, read back: corner -> cells."""
+    from wacor.liberty.reader import read_back
+    out = {}
+    for p in sorted(Path(folder).glob(f"{library}__*_025C_1v80.lib")):
+        m = _CORNER.search(p.name)
+        if m and p.name.startswith(library + "__" + m.group(1)):
+            out[m.group(1)] = read_back(p).cells
+    if TT not in out:
+        raise TwinError(f"{folder}: no {library}__tt_025C_1v80.lib")
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    """python -m wacor.signoff.twins --hd DIR --hdll DIR --out twins.md [--plant ...]"""
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--hd", type=Path, required=True)
+    ap.add_argument("--hdll", type=Path, required=True)
+    ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--plant", default="mux2_1,S,X,negative_unate,cell_fall,epSS",
+                    help="cell,related_pin,pin,sense,table,corner of the shown mix-up")
+    ap.add_argument("--sweep", action="store_true", help="plant every mix-up in turn")
+    a = ap.parse_args(argv)
+    hd, hdll = read_set(a.hd, HD), read_set(a.hdll, HDLL)
+    tables, pairing = twin_tables(hd, hdll)
+    gates = shift_gate(tables, pairing)
+    cell, rp, pin, sense, tab, corner = a.plant.split(",")
+    key = ArcKey(cell, rp, pin, sense)
+    ptables, ppair = twin_tables(plant_mixup(hd, hdll, key, tab, corner), hdll)
+    planted = shift_gate(ptables, ppair)
+    sweep = mixup_sweep(hd, hdll) if a.sweep else None
+    a.out.write_text(report_md(
+        tables, pairing, gates, sweep, planted,
+        f"hdll {key.label()} {tab} written into hd at {corner}",
+        f"hd: {a.hd}; hdll: {a.hdll}"))
+    print("\n".join(str(g) for g in gates + planted))
+    return 0 if all(g.ok for g in gates) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
