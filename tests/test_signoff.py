@@ -8,6 +8,7 @@ sense from the measured levels; not wacor.char's code path).
 """
 import json
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -131,19 +132,25 @@ POINTS = ((1, 1), (5, 5))   # (slew index, load index): small/small and large/la
 def reference_at_epss(ci_run, tmp_path_factory):
     """wacor.signoff.refs.reference.check_liberty on the written epSS Liberty with the epSS models
     and the extracted netlists, at two grid points of every arc, both input edges; and
-    the reference's own rows at those points (read back from its per-point cache)."""
+    the reference's own rows at those points (read back from its per-point cache).
+    It starts from a copy of sign-off's own reference folder for epSS and sign-off's
+    netlists (the same runs at the same points, made afresh by ci_run in this session):
+    each point is run again only where its deck, models or netlist differ (the cache
+    key), so the test reads what sign-off computed rather than paying for it twice."""
     kit = open_kit()
     kitlib = read_kit_library(kit_liberty_path(kit, LIB), CELLS)
     models = ci_run / "fit" / "models" / "epSS" / "models.lib.sp"
     path = ci_run / "liberty" / f"{LIB}__epSS_025C_1v80.lib"
     work = tmp_path_factory.mktemp("ref_epss")
-    nets = {c: cell_netlist(kit, LIB, c, "extracted", work / "netlists").path for c in CELLS}
-    results = reference.check_liberty(path, models, nets, kitlib.header, work / "ref",
+    shutil.copytree(ci_run / "signoff" / "reference" / "epSS", work / "ref")
+    nets = {c: cell_netlist(kit, LIB, c, "extracted", ci_run / "signoff" / "netlists").path
+            for c in CELLS}
+    results = reference.check_liberty(path, models, nets, kitlib.path, work / "ref",
                                       points=POINTS)
     # the combinational cells (a flop's rows: refflop, test_flop_reference_* below)
     flops = refflop_lib.flop_names(path)
     comb = refflop_lib.without_cells(path, flops, work / "comb.lib")
-    sim = reference.reference_simulator(models, nets, kitlib.header, work / "ref",
+    sim = reference.reference_simulator(models, nets, kitlib.path, work / "ref",
                                         reference.functions_of(comb),
                                         pg_pins=reference.pg_pins_of(comb))
     lib = read_back(comb)
