@@ -13,7 +13,11 @@ wacor/
                          tool, output streamed to its log), errors
   stats/                 statistics: mc (+ measure, decks/iv*.sp), models (the legacy model
                          deck), corners (+ corners_report: variance.txt, plots), fit
-  char/                  characterisation: extract (Magic, magic/extract.tcl), functions
+  char/                  characterisation: extract (Magic, magic/extract.tcl; hd from its
+                         .mag layouts, hdll from its GDS), cdl (a kit CDL cell, hdll's,
+                         as the plain kind: sky130_fd_pr__ names, special_ below 0.42 um,
+                         m= expanded), modelbins (which device sizes a model card's bins
+                         cover, by ngspice's own rule), functions
                          (Liberty `function`), arcs (arc planning: every sensitising
                          state of each kit timing group), sources
                          (model sets), waveform (measurement in one place), runner (the
@@ -25,7 +29,7 @@ wacor/
                          CLK->Q arc kind and the flop's pin capacitance), constraint
                          (setup_rising, hold_rising, min_pulse_width by bisection to
                          <= 1 ps), flopcell (a flop's tasks and merge), stage
-  liberty/               Liberty: kitlib (the kit reader: header, cells, grids), writer,
+  liberty/               Liberty: kitlib (the kit reader: header, cells, grids; a .lib.gz read in memory), writer,
                          the read-back of our own files
   signoff/               sign-off: stage (one function a section), report (report.md),
                          one module per check: compare (kit tables), offgrid, cellorder,
@@ -34,7 +38,9 @@ wacor/
                          between two dfxtp_1 on the spec's clock), sdf (SDF that
                          keeps both senses of a non-unate arc: edge-qualified IOPATHs,
                          and the round-trip check per arc and sense), timing, mcmm,
-                         sdc (the spec's SDC and preamble)
+                         sdc (the spec's SDC and preamble), twins (hd against hdll arc
+                         by arc: hdll/hd ratios, each corner's shift in both, the shift
+                         agreement gate; issue 10, not yet a sign-off section)
     refs/                the independent references: devref (devices, decks/iv_ref.sp),
                          reference (cell edges, decks/ref_edge.sp), and what the
                          reference owns: reffunction (its reading of a Liberty function
