@@ -29,8 +29,8 @@ wacor/
                          CLK->Q arc kind and the flop's pin capacitance), constraint
                          (setup_rising, hold_rising, min_pulse_width by bisection to
                          <= 1 ps), flopcell (a flop's tasks and merge), stage
-  liberty/               Liberty: kitlib (the kit reader: header, cells, grids; a .lib.gz read in memory), writer,
-                         the read-back of our own files
+  liberty/               Liberty: kitlib (the kit reader: header, cells, grids; a .lib.gz
+                         read in memory), writer, the read-back of our own files
   signoff/               sign-off: stage (one function a section), report (report.md),
                          one module per check: compare (kit tables), offgrid, cellorder,
                          pathcheck (+ pathrecords, pathfiles, pathspice, decks/path_*.sp,
