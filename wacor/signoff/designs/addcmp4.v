@@ -4,7 +4,10 @@
 // and proves the mapped netlist equivalent to this source. Onto the six hd cells of
 // issue 8 it needs every one (measured, tt): xor2 for the sum bits, a21oi in the
 // carry and a > b chains, o22ai in the window comparator, mux2 to pick the larger and
-// the smaller input, nand3 and inv throughout.
+// the smaller input, nand3 and inv throughout. Onto the six hdll cells (issue 10) too,
+// each with all inputs on distinct nets (measured, Wacor's hdll tt and ep Liberty and
+// tests/cases/hdll_six_tt.lib: 26 inv, 12 nand3 (4 untied), 10 a21oi, 8 xor2,
+// 7 mux2, 5 o22ai).
 module addcmp4 (a, b, lo, hi, s, cout, inrange, mx, mn);
   input  [3:0] a, b, lo, hi;
   output [3:0] s, mx, mn;

@@ -155,7 +155,7 @@ def genlib_function(function: str, pins: list[str]) -> str:
 @dataclass
 class LibCell:
     name: str
-    base: str              # the family: 'nand3' from sky130_fd_sc_hd__nand3_1
+    base: str              # the family: 'nand3' from <library>__nand3_1 (hd, hdll)
     area: float
     inputs: list[str]
     outputs: dict[str, str]   # output pin -> Liberty function

@@ -12,22 +12,29 @@ inverter smaller than inv_8) takes a family's uses.
 
 Proof. The cells are read WITHOUT -lib, each as its `function` and a flop as its `ff`
 group (a $_DFF_P_ on clocked_on, D = next_state, "!CLK" an inverter on C): the mapped
-Liberty's own, or with `reference_liberty` (sign-off passes the kit's) those of the same
-cells in the reference, written into a small Liberty in the work folder. So a
-mis-mapped netlist and a written Liberty whose function or ff group is wrong (ABC or
-dfflibmap maps by it) both fail by value. addcmp4 (yosys/equiv.tcl): a SAT miter that
-prints the differing input vector, and equiv_make/simple/induct/status. cntlfsr4,
-mapped when the library holds a flop (yosys/seq_equiv.tcl, which states what each proof
-assumes): a SAT miter over clk2fflogic models by temporal induction from every initial
-state after one reset edge (a difference prints the trace, every port at every step),
-and the equiv_* passes over the registers.
+Liberty's own, or with `reference_liberty` (sign-off passes the kit's: hd's .lib, hdll's
+.lib.gz, read decompressed in memory) those of the same cells in the reference, written
+into a small Liberty in the work folder. So a mis-mapped netlist and a written Liberty
+whose function or ff group is wrong (ABC or dfflibmap maps by it) both fail by value.
+addcmp4 (yosys/equiv.tcl): a SAT miter that prints the differing input vector, and
+equiv_make/simple/induct/status. cntlfsr4, mapped when the library holds a flop
+(yosys/seq_equiv.tcl, which states what each proof assumes): a SAT miter over
+clk2fflogic models by temporal induction from every initial state after one reset edge
+(a difference prints the trace, every port at every step), and the equiv_* passes over
+the registers.
 
-Usage. The designs are ordinary RTL: addcmp4.v maps onto all six families of issue 8,
-cntlfsr4.v onto those and the flop (issue 9). `usage_gate`: every required family the
-library holds has an instance with all inputs on distinct nets (a nand3 with two inputs
-tied is a NAND2). A family is the cell name without library prefix and drive suffix
-(inv_8 -> inv; of two drives one must be used); families the library lacks are not
-required. `clock_gate`: every flop's clock pin on the clock input itself.
+Usage. No cell is named here: the cells come from the Liberty and a family is a name
+without library prefix, so hd and hdll map alike. The designs are ordinary RTL:
+addcmp4.v maps onto all six families of issue 8, hd and hdll (issue 10), cntlfsr4.v
+onto those and the flop (issue 9). hdll's flop sdfxtp_1 (next_state "(D&!SCE) |
+(SCD&SCE)", a scan mux) is no D flop to dfflibmap: measured, it maps no $_DFF_P_ onto
+it and the map fails ("cannot be legalized: D flip-flops are not supported"), so a
+library holding it fails the sequential map with that YosysError. `usage_gate`: every
+required family the library holds has an instance with all inputs on distinct nets (a
+nand3 with two inputs tied is a NAND2). A family is the cell name without library
+prefix and drive suffix (inv_8 -> inv; of two drives one must be used); families the
+library lacks are not required. `clock_gate`: every flop's clock pin on the clock input
+itself.
 
 Noise rule (wacor/signoff/tools/sta.py's): a non-zero exit, or any log line holding
 "warning" or "error" in any case and place (Yosys's lines and "Warnings: N" summary,
@@ -41,6 +48,7 @@ import functools
 import json
 import re
 import time
+import zlib
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -288,9 +296,12 @@ def usage_gate(cells: dict[str, LibCell], full_uses: dict[str, int], where: str,
 @functools.lru_cache(maxsize=8)
 def _reference_cells(path: str, mtime_ns: int, names: tuple[str, ...]) -> dict:
     """The named cell groups of a reference Liberty (only their text is parsed: the
-    kit's files are 13 MB)."""
-    from wacor.liberty.kitlib import LibertyParseError, cell_text
-    text = Path(path).read_text()
+    kit's files are 13 MB; hdll's, gzipped, are read decompressed in memory)."""
+    from wacor.liberty.kitlib import LibertyParseError, cell_text, liberty_text_of
+    try:
+        text = liberty_text_of(Path(path))
+    except (OSError, EOFError, UnicodeDecodeError, zlib.error) as exc:
+        raise YosysError("equiv", f"reference {path} cannot be read ({exc})") from None
     try:
         return {n: parse_liberty(f'library ("x") {{ {cell_text(text, n)} }}').sub("cell")[0]
                 for n in names}
