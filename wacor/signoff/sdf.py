@@ -37,6 +37,15 @@ read the same in both); the default reading is recorded (`round_trip(..., analys
 and wires) read back from an SDF must carry the delays OpenSTA computed before writing,
 to SDF_ROUND_TRIP_TOL_NS.
 
+Conditional groups (hdll: one timing group per state, each with `when` and `sdf_cond`):
+OpenSTA writes each as (COND <sdf_cond> (IOPATH ...)) and read_sdf lays it on its own
+group, so nothing is rewritten; the check is per group (wacor/signoff/sdfcond.py): both
+sessions also run tools/sta/path_sdf_cond.tcl, which lists each group of a pin pair with
+a `when` under its own key (sense + "when=<cond>"), a delay the SDF did not annotate as
+nan in the read-back, and round_trip adds sdfcond.cond_mismatches (each COND line states
+one group's `when` and carries that group's delays). A design without `when` (hd) lists
+and compares exactly as before.
+
 The OpenSTA sessions: `opensta_sdf` (tools/sta/path_sdf_write.tcl: the design with its
 SPEF and SDC, every edge's delays, write_sdf), `write_project_sdf` (that, then the
 rewrite), `read_back` (tools/sta/path_sdf_read.tcl, a fresh session: read_sdf, the
@@ -68,11 +77,15 @@ class SdfError(StepFailure):
 
 
 # ------------------------------------------------------------------ edges (OpenSTA)
-_EDGE = re.compile(r"^EDGE (cell \S+ \S+ \S+|wire \S+ \S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+_EDGE = re.compile(r"^EDGE (cell \S+ \S+ \S+|wire \S+ \S+) (\S+)((?: when=\S+)?)"
+                   r" (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 def parse_edges(text: str, what="-") -> dict[tuple, tuple[float, float, float, float]]:
-    """EDGE lines -> {(kind, ..., sense): (min_rise, max_rise, min_fall, max_fall) ns}."""
+    """EDGE lines -> {(kind, ..., sense): (min_rise, max_rise, min_fall, max_fall) ns};
+    a conditional group's line (tools/sta/path_sdf_cond.tcl) carries its `when`:
+    {(kind, ..., sense, "when=<cond>"): ...}. A delay the SDF did not annotate is nan
+    there (the read-back), which compares unequal to everything."""
     out: dict[tuple, tuple[float, float, float, float]] = {}
     for line in text.splitlines():
         if not line.startswith("EDGE "):
@@ -80,9 +93,9 @@ def parse_edges(text: str, what="-") -> dict[tuple, tuple[float, float, float, f
         m = _EDGE.match(line)
         if not m:
             raise SdfError(what, "edges", f"line not understood: {line!r}")
-        key = tuple(m.group(1).split()) + (m.group(2),)
+        key = tuple(m.group(1).split()) + (m.group(2),) + tuple(m.group(3).split())
         try:
-            vals = tuple(float(m.group(k)) for k in range(3, 7))
+            vals = tuple(float(m.group(k)) for k in range(4, 8))
         except ValueError:
             raise SdfError(what, "edges", f"not a number in {line!r}") from None
         if key in out:
@@ -273,6 +286,24 @@ def _section(text: str, name: str) -> str:
     return m.group(1) if m else ""
 
 
+def _listing(text: str) -> str:
+    """The session's EDGE lines, one per timing group: path_edges.tcl's, each pin pair
+    with conditional groups listed by path_sdf_cond.tcl instead (sdfcond.merge_listing;
+    a design without `when` keeps path_edges.tcl's lines as they are)."""
+    from wacor.signoff.sdfcond import merge_listing
+    cond = _section(text, "cond_edges")
+    return merge_listing(_section(text, "edges"), cond) if cond.strip() else \
+        _section(text, "edges")
+
+
+def _run_listed(script: Path, params: dict, work_dir: Path, mark_unannotated: bool):
+    """`script` (path_sdf_write.tcl / path_sdf_read.tcl) run through path_sdf_cond.tcl,
+    which lists the conditional groups after it."""
+    return run_script(STA_DIR / "path_sdf_cond.tcl",
+                      dict(params, sdf_script=script.name,
+                           mark_unannotated=int(mark_unannotated)), Path(work_dir))
+
+
 def opensta_sdf(liberty: Path, verilog: Path, top: str, raw_sdf: Path, work_dir: Path,
                 spef: Path | None = None, sdc: Path | None = None) -> dict:
     """OpenSTA's own SDF of `top` (with its SPEF and SDC) written to raw_sdf; returns
@@ -283,12 +314,12 @@ def opensta_sdf(liberty: Path, verilog: Path, top: str, raw_sdf: Path, work_dir:
               "top": top, "spef": str(Path(spef).resolve()) if spef else "",
               "sdc": str(Path(sdc).resolve()) if sdc else "", "sdf": str(Path(raw_sdf).resolve())}
     try:
-        out = run_script(script, params, Path(work_dir)).output
+        out = _run_listed(script, params, work_dir, False).output
     except StaError as exc:
         raise SdfError(script, "write_sdf", str(exc)) from None
-    if "WACOR_DONE" not in out or not Path(raw_sdf).is_file():
+    if "WACOR_COND_DONE" not in out or not Path(raw_sdf).is_file():
         raise SdfError(script, "write_sdf", f"script did not finish (log {work_dir}/sta.log)")
-    return parse_edges(_section(out, "edges"), script)
+    return parse_edges(_listing(out), script)
 
 
 def write_project_sdf(liberty: Path, verilog: Path, top: str, sdf: Path, work_dir: Path,
@@ -319,28 +350,29 @@ def read_back(sdf: Path, liberty: Path, verilog: Path, top: str, out_dir: Path,
     params = {"liberty": str(Path(liberty).resolve()), "verilog": str(Path(verilog).resolve()),
               "top": top, "sdf": str(Path(sdf).resolve()), "analysis_type": analysis_type}
     try:
-        out = run_script(script, params, out_dir).output
+        out = _run_listed(script, params, out_dir, True).output
         lines: list[str] = []
     except StaError as exc:
         # Warning/Error lines are what this step counts: they become a gate, not an
         # exception; the log holds the rest
         lines = [ln.strip() for ln in exc.lines] or [str(exc)]
         out = (out_dir / "sta.log").read_text() if (out_dir / "sta.log").exists() else ""
-    if "WACOR_DONE" not in out:
+    if "WACOR_COND_DONE" not in out:
         # read_sdf stopped the script: nothing was annotated
         return lines or [f"script did not finish (log {out_dir / 'sta.log'})"], -1, ""
     m = re.findall(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", _section(out, "annotated"), re.M)
     c = re.findall(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", _section(out, "checks"), re.M)
     if not m or not c:
         raise SdfError(script, "report_annotated_delay/check", "summary not understood")
-    return lines, int(m[-1][2]) + int(c[-1][2]), _section(out, "edges")
+    return lines, int(m[-1][2]) + int(c[-1][2]), _listing(out)
 
 
 def round_trip(sdf: Path, before: dict, liberty: Path, verilog: Path, top: str,
                out_dir: Path, analysis_type: str = "single"
                ) -> tuple[list[str], int, int, list[str]]:
-    """The SDF round-trip check: read `sdf` back and compare every edge and sense with
-    `before` (the delays OpenSTA computed before write_sdf). Returns (Warning/Error
+    """The SDF round-trip check: read `sdf` back and compare every edge and sense (and
+    conditional group) with `before` (the delays OpenSTA computed before write_sdf), then
+    the SDF's COND lines with the conditional groups (sdfcond). Returns (Warning/Error
     lines, unannotated arcs, edges compared, mismatch lines); an SDF the session could
     not finish reading mismatches on every edge."""
     lines, unann, edges = read_back(sdf, liberty, verilog, top, out_dir, analysis_type)
@@ -348,4 +380,5 @@ def round_trip(sdf: Path, before: dict, liberty: Path, verilog: Path, top: str,
         return lines, unann, len(before), [f"{sdf}: not read back ({e})" for e in
                                            sorted(" ".join(k) for k in before)]
     n, bad = compare_edges(before, parse_edges(edges, Path(out_dir) / "sta.log"))
-    return lines, unann, n, bad
+    from wacor.signoff.sdfcond import cond_mismatches
+    return lines, unann, n, bad + cond_mismatches(Path(sdf).read_text(), before, what=sdf)

@@ -37,7 +37,8 @@ wacor/
                          designs/: path6, path8 through the six cells, reg8: path8
                          between two dfxtp_1 on the spec's clock), sdf (SDF that
                          keeps both senses of a non-unate arc: edge-qualified IOPATHs,
-                         and the round-trip check per arc and sense), timing, mcmm,
+                         and the round-trip check per arc and sense; sdfcond: hdll's
+                         COND IOPATHs checked per `when` group, path_sdf_cond.tcl), timing, mcmm,
                          sdc (the spec's SDC and preamble), twins (hd against hdll arc
                          by arc: hdll/hd ratios, each corner's shift in both, the shift
                          agreement gate; issue 10, not yet a sign-off section)
