@@ -7,9 +7,18 @@ the library's own table (by at least OFFGRID_MARGIN of the gap, in log space), s
 point is ever a table point: neither on the full 7x7 grid nor on the CI's 3x3 subset.
 Each of OpenSTA's four numbers per point and arc (delay and slew of both output
 edges) is held to gates.point (the larger of 5 % and 2 ps), worst point reported;
-the pair as OpenSTA combines its timing groups, and for a pair of several senses
-(xor2, mux2 S: a positive and a negative group) each group alone as well, so one
-group cannot hide behind the other's larger values.
+the pair as OpenSTA combines its timing groups, and each group alone as well, so one
+group cannot hide behind another's larger values:
+* a pair of several combinational groups that each have a `when` and share no state
+  (hdll: one group per side-input state, e.g. a21oi_1 B1->Y's three): each group
+  through the one OpenSTA edge whose condition is its `when` (refsta's per-edge
+  answer, paired by refarcs.match_groups), against the direct runs of that group,
+  which the simulator makes in the state(s) the `when` names (reference_simulator:
+  the reference's own reading of the `when` and the function);
+* else a pair of several senses (hd's xor2, mux2 S: a positive and a negative group,
+  no `when`): each sense's group(s) alone.
+The rule for which pairs are held by `when` is the reference's (refarcs: groups that
+share a state cannot be told apart by a run; the pair's worst holds them).
 """
 from __future__ import annotations
 
@@ -106,6 +115,7 @@ class OffGridPoint:
     table: dict[str, float] = None           # our own bilinear interpolation of the table
     brief_ratio: dict[str, float] = None     # |sta - direct| / max(5 %, 2 ps): reported
     sense: str = ""                          # one sense's group(s) alone; "": the pair
+    when: str = ""                           # one `when` group alone (its sense above)
 
 
 @dataclass
@@ -151,33 +161,59 @@ class OffGridResult:
 
 
 def _point(cell: str, rp: str, pin: str, sense: str, s: float, c: float, have: dict,
-           arcs: list[TimingArc], direct: dict) -> OffGridPoint:
+           arcs: list[TimingArc], direct: dict, when: str = "") -> OffGridPoint:
     """OpenSTA's four values at one point against our interpolation of the tables of
     `arcs` (the largest) and against the direct runs (the largest)."""
     table = {key: max(bilinear(getattr(a, TABLE_OF[key]), s, c) for a in arcs)
              for key, _ in KEYS}
+    label = (f" group when {when}" if when else f" {sense} group" if sense else "")
     res = []
     for key, _ in KEYS:
-        where = (f"{cell} {rp}->{pin} {key}{' ' + sense + ' group' if sense else ''} "
-                 f"slew {s:.5g} ns load {c:.5g} pF")
+        where = f"{cell} {rp}->{pin} {key}{label} slew {s:.5g} ns load {c:.5g} pF"
         # OpenSTA reads and interpolates our table as written: the tight bound
         res.append(gates.point(have[key], table[key], where + " (sta vs table)"))
         # the interpolated value against the direct run: the class bound
         res.append(gates.interpolated(have[key], direct[key], where, cell, rp))
     brief = {key: gates.point(have[key], direct[key], "").value for key, _ in KEYS}
-    return OffGridPoint(cell, rp, pin, s, c, have, direct, res, table, brief, sense)
+    return OffGridPoint(cell, rp, pin, s, c, have, direct, res, table, brief, sense, when)
 
 
 def _max_rows(rows_per_arc: list[list[tuple]], k: int) -> dict[str, float]:
     return {key: max(rows[k][i] for rows in rows_per_arc) for key, i in KEYS}
 
 
+def when_groups(cell: CellChar) -> dict[tuple[str, str], list]:
+    """The pairs held group by group through their `when` (module doc), each as its
+    groups in the cell's order (refarcs.Group, index = position in the pair, states
+    the reference's reading of the `when`). Only combinational pairs of several
+    groups that each have a `when`; a pair whose groups share a state is left out
+    (refarcs' rule). hd (no `when`) has none, and no state is derived for it."""
+    from wacor.signoff.refs import refarcs
+    inputs = [p.name for p in cell.pins if p.direction == "input"]
+    funcs = {p.name: p.function for p in cell.pins if p.direction == "output"}
+    out = {}
+    for (rp, pin), arcs in arc_groups(cell).items():
+        if len(arcs) < 2 or not all(a.when and a.timing_type == "combinational"
+                                    for a in arcs):
+            continue
+        if not funcs.get(pin):
+            raise OffGridError(f"{cell.name}: output {pin} has no function")
+        groups = [refarcs.Group(n, rp, pin, a.timing_sense, a.when,
+                                refarcs.group_states(funcs[pin], rp, inputs,
+                                                     a.timing_sense, a.when))
+                  for n, a in enumerate(arcs)]
+        if refarcs.held_by_when(groups):
+            out[(rp, pin)] = groups
+    return out
+
+
 def _group_points(liberty: Path, cell: CellChar, multi: dict, direct: dict,
-                  work_dir: Path) -> list[OffGridPoint]:
-    """Pairs of several timing senses (xor2, mux2 S): each sense's group(s) alone, as
-    OpenSTA reads them (refsta: the pair's other edges disabled), against the direct
-    runs of that group and its own tables."""
-    from wacor.signoff.refs import refsta
+                  work_dir: Path, whens: dict) -> list[OffGridPoint]:
+    """Each group alone, as OpenSTA reads it (refsta: the pair's other edges
+    disabled), against the direct runs of that group and its own tables: a pair in
+    `whens` group by group, each through the OpenSTA edge of its `when`; any other
+    pair of several timing senses (hd's xor2, mux2 S) sense by sense."""
+    from wacor.signoff.refs import refarcs, refsta
     queries, meta = [], []
     for (rp, pin), pts in multi.items():
         for k, (s, c) in enumerate(pts):
@@ -189,6 +225,13 @@ def _group_points(liberty: Path, cell: CellChar, multi: dict, direct: dict,
     out = []
     for (rp, pin, k, s, c), ans in zip(meta, got.answers):
         arcs = [a for a in cell.arcs if (a.related_pin, a.pin) == (rp, pin)]
+        if (rp, pin) in whens:
+            for n, ga in enumerate(refarcs.match_groups(cell.name, whens[(rp, pin)], ans)):
+                have = {key: getattr(ga, key) for key, _ in KEYS}
+                out.append(_point(cell.name, rp, pin, arcs[n].timing_sense, s, c, have,
+                                  [arcs[n]], _max_rows([direct[(rp, pin)][n]], k),
+                                  when=arcs[n].when))
+            continue
         for sense in dict.fromkeys(a.timing_sense for a in arcs):
             mine = [n for n, a in enumerate(arcs) if a.timing_sense == sense]
             have = {key: max((getattr(g, key) for g in ans.groups if g.sense == sense),
@@ -199,15 +242,20 @@ def _group_points(liberty: Path, cell: CellChar, multi: dict, direct: dict,
 
 
 def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
-                  cells: list[str] | None = None) -> OffGridResult:
+                  cells: list[str] | None = None,
+                  fractions=OFFGRID_FRACTIONS) -> OffGridResult:
     """OpenSTA's interpolated values from `liberty` vs `simulate` at the fixed points.
 
     The arcs and grids are read back from the library itself; `cells` limits the
-    check to those cells (full names). `simulate` is called once per timing group.
+    check to those cells (full names); `fractions` the points to those fixed fractions
+    (a test's fewer runs; sign-off: all). `simulate` is called once per timing group.
     Each pair (related_pin, pin) as OpenSTA combines its groups (the largest, sta's
-    cell_timing) against the largest of its groups' direct runs; a pair whose groups
-    have several timing senses (xor2 A/B, mux2 S) also each sense's group(s) alone
-    (OffGridPoint.sense) against their own direct runs and tables.
+    cell_timing) against the largest of its groups' direct runs; a pair of `when`
+    groups (when_groups: hdll) also each group alone (OffGridPoint.when, .sense its
+    declared sense) against its own direct runs and tables; any other pair whose
+    groups have several timing senses (hd's xor2 A/B, mux2 S) each sense's group(s)
+    alone (OffGridPoint.sense). RefError: a pair's OpenSTA edges and `when` groups do
+    not pair one to one by condition, or a `when` holds in no sensitising state.
     """
     from wacor.signoff.tools import sta
 
@@ -221,12 +269,13 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
     out: list[OffGridPoint] = []
     for cell in lib_cells:
         groups = arc_groups(cell)
+        whens = when_groups(cell)
         queries, meta, direct, multi = [], [], {}, {}
         for (rp, pin), arcs in groups.items():
             tab = arcs[0].cell_rise
-            pts = offgrid_points(tab.index_1, tab.index_2)
+            pts = offgrid_points(tab.index_1, tab.index_2, fractions)
             direct[(rp, pin)] = [simulate(cell.name, a, pts) for a in arcs]
-            if len({a.timing_sense for a in arcs}) > 1:
+            if (rp, pin) in whens or len({a.timing_sense for a in arcs}) > 1:
                 multi[(rp, pin)] = pts
             for k, (s, c) in enumerate(pts):
                 queries.append(sta.ArcQuery(rp, pin, s, s, c))
@@ -241,7 +290,7 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
             out.append(_point(cell.name, rp, pin, "", s, c, have, groups[(rp, pin)], ref))
         if multi:
             out += _group_points(liberty, cell, multi, direct,
-                                 Path(work_dir) / cell.name / "groups")
+                                 Path(work_dir) / cell.name / "groups", whens)
     return OffGridResult(liberty, out)
 
 

@@ -175,7 +175,7 @@ def match_groups(cell: str, groups: list[Group], ans: refsta.Answer
     return out
 
 
-def _by_when(groups: list[Group]) -> bool:
+def held_by_when(groups: list[Group]) -> bool:
     """Is the pair held group by group through the groups' `when` (module doc)? When
     it has several groups, each with a `when`, and no two of them share a state
     (hdll: one group per state). Groups that share a state cannot be told apart by
@@ -206,7 +206,7 @@ def point_results(cell: str, ref: dict, answers, qmeta, by_pair) -> list[gates.G
         for key in refsta.KEYS:
             out.append(gates.point(getattr(ans, key), want[key],
                                    f"{cell} {rp}->{pin} {key} {at}"))
-        if _by_when(groups):
+        if held_by_when(groups):
             for g, ga in zip(groups, match_groups(cell, groups, ans)):
                 want = worst(ref, [g], i, j)
                 for key in refsta.KEYS:
@@ -237,7 +237,7 @@ def sense_results(cell: str, ref: dict, answers, by_pair, points) -> list[gates.
     for (rp, pin), groups in by_pair.items():
         out.append(gates.sense(sta_sense.get((rp, pin), "missing"),
                                measured_sense(ref, groups, points), f"{cell} {rp}->{pin}"))
-        if _by_when(groups):
+        if held_by_when(groups):
             if (rp, pin) not in first:
                 raise RefError(f"{cell} {rp}->{pin}: no OpenSTA answer")
             for g, ga in zip(groups, match_groups(cell, groups, first[(rp, pin)])):
