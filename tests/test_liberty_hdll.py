@@ -24,6 +24,7 @@ from wacor.liberty import reader, writer
 from wacor.liberty.kitlib import (cell_names, cell_text, kit_liberty_path,
                                   liberty_text_of, read_kit_library)
 from wacor.signoff.tools import sta
+from cases.hdll_cases import hdll_kit_path
 
 ROOT = Path(__file__).resolve().parents[1]
 HD = "sky130_fd_sc_hd"
@@ -36,27 +37,20 @@ GROUPS = {"nand3_1": 3, "inv_8": 1, "a21oi_1": 5, "o22ai_1": 12, "mux2_1": 6, "x
 COMB = [f"{HDLL}__{c}" for c in GROUPS]
 
 
-def _hdll_path(kit, corner: str = "tt_025C_1v80") -> Path:
-    try:
-        return kit_liberty_path(kit, HDLL, corner)
-    except NoKit as exc:
-        pytest.skip(f"nokit: {exc}")
-
-
 @pytest.fixture(scope="module")
 def hdll(kit):
-    return read_kit_library(_hdll_path(kit), COMB)
+    return read_kit_library(hdll_kit_path(kit), COMB)
 
 
 @pytest.fixture(scope="module")
 def hdll_text(kit):
-    return liberty_text_of(_hdll_path(kit))
+    return liberty_text_of(hdll_kit_path(kit))
 
 
 # ------------------------------------------------------------------ the kit file
 def test_kit_liberty_path_finds_the_gzipped_hdll_file_at_each_corner(kit):
     for corner in CORNERS:
-        p = _hdll_path(kit, corner)
+        p = hdll_kit_path(kit, corner)
         assert p == kit.root.parent / HDLL / "nldm" / f"{HDLL}__{corner}.lib.gz"
         assert p.is_file()
     # hd is where it was; a library the machine does not have is NoKit
@@ -67,7 +61,7 @@ def test_kit_liberty_path_finds_the_gzipped_hdll_file_at_each_corner(kit):
 
 
 def test_gz_read_in_memory_and_nothing_written_beside_it(kit, hdll_text):
-    p = _hdll_path(kit)
+    p = hdll_kit_path(kit)
     before = sorted(x.name for x in p.parent.iterdir())
     assert hdll_text == gzip.decompress(p.read_bytes()).decode()
     assert len(hdll_text) > 10_000_000            # 17 MB of text from 3 MB
@@ -92,7 +86,7 @@ def test_hdll_header_derate_thresholds_units(kit, hdll):
     assert (h.vdd_v, h.temp_c) == (1.8, 25.0)
     assert dict(h.voltage_map) == {"VPWR": 1.8, "VGND": 0.0, "VNB": 0.0, "VPB": 1.8}
     for corner, (v, t) in CORNERS.items():     # every corner: its own PVT, derate 0.75
-        hc = read_kit_library(_hdll_path(kit, corner), []).header
+        hc = read_kit_library(hdll_kit_path(kit, corner), []).header
         assert (hc.vdd_v, hc.temp_c, hc.num("slew_derate_from_library")) == (v, t, 0.75)
 
 

@@ -16,7 +16,7 @@ no sense tells them apart and before this check only their worst was held) on a 
 subset of the kit grid that is one gap of it (slew and load indices 2 and 3), so the
 fixed off-grid points fall inside one gap of the kit grid as on the full grid, with the
 interpolation error of one kit gap, not of a coarse subset's; written by
-tests/cases/make_hdll_offgrid.py with Wacor's own char and writer at tt (nominal
+tests/cases/make_hdll_samples.py with Wacor's own char and writer at tt (nominal
 legacy models, extracted netlists). The direct runs here (9
 groups x 2 of the 4 fixed points x 2 input edges = 36 ngspice runs, two at a time) use
 the same nominal model deck (the conftest `models` fixture) and the netlists extracted
@@ -25,18 +25,16 @@ afresh; the planted faults reuse them (cached), only OpenSTA runs again.
 from __future__ import annotations
 
 import dataclasses
-import re
 from pathlib import Path
 
 import pytest
 
 from wacor.char.extract import cell_netlist
-from wacor.core.kit import NoKit
-from wacor.liberty.kitlib import kit_liberty_path
 from wacor.liberty.reader import read_back
 from wacor.signoff import offgrid
 from wacor.signoff.refs import reference
 from wacor.signoff.refs.reffunction import state_tag
+from cases.hdll_cases import hdll_kit_path, timing_spans
 
 HDLL = "sky130_fd_sc_hdll"
 XOR2 = f"{HDLL}__xor2_1"
@@ -59,10 +57,7 @@ N = len(FRACTIONS)
 
 @pytest.fixture(scope="module")
 def hdll_kit(kit) -> Path:
-    try:
-        p = kit_liberty_path(kit, HDLL)
-    except NoKit as exc:
-        pytest.skip(f"nokit: {exc}")
+    p = hdll_kit_path(kit)
     if not p.is_file():
         pytest.skip(f"nokit: no {p}")
     return p
@@ -168,23 +163,10 @@ def test_every_when_group_is_checked_alone_in_its_own_state(clean, work):
 
 
 # ------------------------------------------------------------------ a planted fault
-def _timing_spans(text: str) -> list[tuple[int, int]]:
-    """Spans of the `timing () { ... }` groups of a written Liberty, in order."""
-    out = []
-    for m in re.finditer(r"timing \(\) \{", text):
-        depth = 0
-        for k in range(m.end() - 1, len(text)):
-            depth += {"{": 1, "}": -1}.get(text[k], 0)
-            if depth == 0:
-                out.append((m.start(), k + 1))
-                break
-    return out
-
-
 def swap_tables(text: str, related_pin: str, when_a: str, when_b: str) -> str:
     """Two groups' four tables exchanged; related_pin, sense, when, sdf_cond stay."""
     def find(when):
-        hits = [(a, b) for a, b in _timing_spans(text)
+        hits = [(a, b) for a, b in timing_spans(text)
                 if f'related_pin : "{related_pin}";' in text[a:b]
                 and f'when : "{when}";' in text[a:b]]
         assert len(hits) == 1, when

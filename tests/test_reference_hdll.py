@@ -18,7 +18,7 @@ reference checks each group in its own state").
 
 The library under check is tests/cases/hdll_xor2_tt.lib, a committed sample kept tiny:
 ONE cell (sky130_fd_sc_hdll__xor2_1, its four `when` groups) at a 2x2 subset of the
-kit grid (slew and load indices 1 and 5), written by tests/cases/make_hdll_xor2.py with
+kit grid (slew and load indices 1 and 5), written by tests/cases/make_hdll_samples.py with
 Wacor's own char and writer at tt (nominal legacy models, extracted netlist); run that
 script again when the models, the extraction or the writer change. The reference runs
 here (16 ngspice runs on one core, then OpenSTA only for the faults) use the same
@@ -33,11 +33,10 @@ from pathlib import Path
 import pytest
 
 from wacor.char.extract import cell_netlist
-from wacor.core import gates
-from wacor.core.kit import NoKit
 from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
 from wacor.signoff.refs import reference, refarcs, refkit, refliberty, refsta
 from wacor.signoff.refs.reffunction import (RefError, sensitising_states, state_sense)
+from cases.hdll_cases import hdll_kit_path, timing_spans
 
 HD = "sky130_fd_sc_hd"
 HDLL = "sky130_fd_sc_hdll"
@@ -51,16 +50,9 @@ POINTS = ((0, 0), (1, 1))          # both points of the sample's 2x2 tables
 TRANSITIONS = ("rise_transition", "fall_transition")
 
 
-def _hdll_path(kit, corner: str = "tt_025C_1v80") -> Path:
-    try:
-        return kit_liberty_path(kit, HDLL, corner)
-    except NoKit as exc:
-        pytest.skip(f"nokit: {exc}")
-
-
 @pytest.fixture(scope="module")
 def hdll_kit(kit) -> Path:
-    p = _hdll_path(kit)
+    p = hdll_kit_path(kit)
     if not p.is_file():
         pytest.skip(f"nokit: no {p}")
     return p
@@ -105,7 +97,7 @@ def test_refkit_reads_the_hdll_header_from_the_gz(hdll_kit, kit, tmp_path):
         assert (trip.lower_pct[e], trip.upper_pct[e]) == (20.0, 80.0)
     # the other hdll corners the same way; hd's plain .lib is read as before
     for corner, vt in (("ff_100C_1v95", (1.95, 100.0)), ("ss_n40C_1v44", (1.44, -40.0))):
-        t = refkit.read_trip(_hdll_path(kit, corner))
+        t = refkit.read_trip(hdll_kit_path(kit, corner))
         assert ((t.vdd, t.temp), t.derate) == (vt, 0.75)
     assert refkit.read_trip(kit_liberty_path(kit, HD)).derate == 1.0
     # the sign-off form: the kit Liberty's path, its CDL beside it (cdl/ of the library)
@@ -259,19 +251,6 @@ def test_check_liberty_passes_wacors_hdll_library(clean):
 
 
 # ------------------------------------------------------------------ (4) planted faults
-def _timing_blocks(text: str) -> list[tuple[int, int]]:
-    """Spans of the `timing () { ... }` groups of a written Liberty, in order."""
-    out = []
-    for m in re.finditer(r"timing \(\) \{", text):
-        depth = 0
-        for k in range(m.end() - 1, len(text)):
-            depth += {"{": 1, "}": -1}.get(text[k], 0)
-            if depth == 0:
-                out.append((m.start(), k + 1))
-                break
-    return out
-
-
 def _tables(block: str) -> str:
     """The block's four tables (everything from its first table on)."""
     return block[block.index("cell_rise ("):]
@@ -280,7 +259,7 @@ def _tables(block: str) -> str:
 def swap_when_groups(text: str, related_pin: str, when_a: str, when_b: str) -> str:
     """The two groups' tables exchanged; their related_pin, sense, when and sdf_cond
     stay where they were."""
-    blocks = _timing_blocks(text)
+    blocks = timing_spans(text)
 
     def find(when):
         hits = [(a, b) for a, b in blocks if f'related_pin : "{related_pin}";' in text[a:b]

@@ -7,7 +7,7 @@ the input vector Yosys names is checked here against our own evaluation of the d
 
 The library is tests/cases/hdll_six_tt.lib, a committed sample kept tiny: what Wacor
 writes at tt for the six cells (extracted netlists, nominal legacy models, every `when`
-group with its `sdf_cond`, 1x1 tables), written by tests/cases/make_hdll_six.py. No kit
+group with its `sdf_cond`, 1x1 tables), written by tests/cases/make_hdll_samples.py. No kit
 file is read here: the reference the proof reads the cells from is that sample, gzipped
 as the kit keeps hdll's Liberty (sign-off passes the kit's .lib.gz).
 
