@@ -34,7 +34,7 @@ from wacor.liberty.reader import read_back
 from wacor.signoff import offgrid
 from wacor.signoff.refs import reference
 from wacor.signoff.refs.reffunction import state_tag
-from cases.hdll_cases import hdll_kit_path, timing_spans
+from cases.hdll_cases import hdll_kit, timing_spans  # noqa: F401 (a fixture)
 
 HDLL = "sky130_fd_sc_hdll"
 XOR2 = f"{HDLL}__xor2_1"
@@ -53,14 +53,6 @@ OUT = {XOR2: "X", A21OI: "Y"}
 # two of offgrid's four fixed points (fewer runs; both coordinates differ)
 FRACTIONS = offgrid.OFFGRID_FRACTIONS[:2]
 N = len(FRACTIONS)
-
-
-@pytest.fixture(scope="module")
-def hdll_kit(kit) -> Path:
-    p = hdll_kit_path(kit)
-    if not p.is_file():
-        pytest.skip(f"nokit: no {p}")
-    return p
 
 
 @pytest.fixture(scope="module")

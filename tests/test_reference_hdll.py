@@ -36,7 +36,7 @@ from wacor.char.extract import cell_netlist
 from wacor.liberty.kitlib import kit_liberty_path, read_kit_library
 from wacor.signoff.refs import reference, refarcs, refkit, refliberty, refsta
 from wacor.signoff.refs.reffunction import (RefError, sensitising_states, state_sense)
-from cases.hdll_cases import hdll_kit_path, timing_spans
+from cases.hdll_cases import hdll_kit, hdll_kit_path, timing_spans  # noqa: F401 (a fixture)
 
 HD = "sky130_fd_sc_hd"
 HDLL = "sky130_fd_sc_hdll"
@@ -48,14 +48,6 @@ COMB = [f"{HDLL}__{c}" for c in GROUPS]
 SAMPLE = Path(__file__).resolve().parent / "cases" / "hdll_xor2_tt.lib"
 POINTS = ((0, 0), (1, 1))          # both points of the sample's 2x2 tables
 TRANSITIONS = ("rise_transition", "fall_transition")
-
-
-@pytest.fixture(scope="module")
-def hdll_kit(kit) -> Path:
-    p = hdll_kit_path(kit)
-    if not p.is_file():
-        pytest.skip(f"nokit: no {p}")
-    return p
 
 
 @pytest.fixture(scope="module")

@@ -21,6 +21,15 @@ def hdll_kit_path(kit, corner: str = "tt_025C_1v80") -> Path:
         pytest.skip(f"nokit: {exc}")
 
 
+@pytest.fixture(scope="module")
+def hdll_kit(kit) -> Path:
+    """The kit's hdll tt Liberty, for tests that take it as a fixture."""
+    p = hdll_kit_path(kit)
+    if not p.is_file():
+        pytest.skip(f"nokit: no {p}")
+    return p
+
+
 def timing_spans(text: str) -> list[tuple[int, int]]:
     """Spans of the `timing () { ... }` groups of a written Liberty, in order."""
     out = []
