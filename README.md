@@ -290,6 +290,29 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   OpenROAD runs (a named error), and a 180 s guard (the run takes about 2 s) names the
   last step reached if a hang ever recurs.
 
+## hdll (issue #10, in progress: not yet in the default job)
+
+What exists and is tested: the kit's hdll folder (`$PDK_ROOT/sky130_fd_sc_hdll`, Liberty
+read from its `.lib.gz` in memory); both netlist kinds (its CDL as the plain kind: bare
+device names given their `sky130_fd_pr__` subckts, `m=` expanded, transistors narrower
+than 0.42 µm named `special_` as the kit's hd netlist and Magic's extraction name them;
+the GDS extracted with Magic in the order `gds read`, `readspice`, `load`, the only order
+that keeps the CDL's ports and the right cell); `when` and `sdf_cond` carried from the
+kit's groups into our Liberty (one group per state, each characterised in its own
+state); the 0.75 slew derate of hdll's header in the stimulus and the written
+transitions; the independent reference, the off-grid check and the SDF round trip (COND
+IOPATHs as OpenSTA writes them from `sdf_cond`) each hold every `when` group on its own;
+Yosys maps and proves `addcmp4` onto hdll libraries; `wacor/signoff/twins.py` compares hd
+and hdll arc by arc (`python3 -m wacor.signoff.twins --hd DIR --hdll DIR --out F`).
+Measured on a job of the six combinational hdll cells (100 dies, seed 1, the same
+corners as the default job): median |error| against hdll's tt tables 5.2 % extracted
+(per cell 2.1–6.3 %, inv_8 14.7 %), 19.2 % plain; the reference 385 checks at tt, worst
+4.1e-4 of the bound; off-grid worst 0.84 of its bound at tt (o22ai_1 B2, one `when`
+group). Not yet: the flop twin `sdfxtp_1` (one of its PMOS, W = 0.75 µm at L = 0.18 µm,
+has no bin in the kit's Monte Carlo model card, the one that carries the process
+statistics: `wacor/char/modelbins.py` names it), a path through hdll cells, and the
+default job writing both libraries.
+
 ## Using the corners in OpenSTA or OpenROAD
 
 `wacor/signoff/tools/sta/mcmm.tcl` is the one multi-corner script sign-off runs (`python3 -m
