@@ -22,14 +22,18 @@ mean of rise and fall, the largest over the trials of the first grid point.
 """
 from __future__ import annotations
 
+import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from wacor.char.common import CharError
-from wacor.char.flop import FlopJob, Trial, TrialResult, run_trials
+from wacor.char.flop import (FlopFunction, FlopJob, PinState, Trial, TrialResult,
+                             run_trials)
+from wacor.char.functions import parse_function
 from wacor.core.errors import simulation_failure
 from wacor.core.records import PinChar, Table2D, TimingArc
+from wacor.liberty.kitlib import KitCell
 
 T0_S = 20e-12                 # the initialising pulse's ramp start
 INIT_HIGH_S = 0.5e-9          # its flat top (kit tt min_pulse_width high: 0.17 ns)
@@ -50,12 +54,17 @@ def window_s(load_f: float, growth: float) -> float:
 
 
 def clk_q_trial(job: FlopJob, init_slew: float, slew: float, load: float, q_edge: str,
-                window: float) -> Trial:
+                window: float, state: PinState | None = None) -> Trial:
+    """state (a scan flop): the moving pin (job.data_pin) and the other data inputs'
+    levels, held through the trial; the moving pin takes the level that gives Q's
+    q_edge (its inverse when the state inverts)."""
     th = job.th
     r0 = th.ramp_full_s(init_slew, "rise")
     tf = th.ramp_full_s(slew, "rise")
-    new = 1 if q_edge == "rise" else 0
+    q_new = 1 if q_edge == "rise" else 0
+    new = q_new ^ int(state.invert) if state else q_new     # the moving pin's level
     old = 1 - new
+    pin_edge = "rise" if new else "fall"
     t_fall = T0_S + r0 + INIT_HIGH_S
     # the data pin moves once the pulse's Q edge has settled, whatever the load
     t_d = max(t_fall + r0 + DATA_AFTER_FALL_S, T0_S + r0 + window_s(load * th.cap_scale_f, 1))
@@ -65,11 +74,12 @@ def clk_q_trial(job: FlopJob, init_slew: float, slew: float, load: float, q_edge
     d = ((0.0, old), (t_d, old), (t_d + r0, new))
     tstop = t_c + tf + window
     return Trial(clk_pwl=clk, d_pwl=d, load_pf=load, t_edge_s=t_c, clk_edge="rise",
-                 q_from=old, q_to=new, tstop_s=tstop,
+                 q_from=1 - q_new, q_to=q_new, tstop_s=tstop,
                  charges=(("clk_fall", "clk", t_fall - 1e-12, t_d - 1e-12, -1),
-                          (f"d_{q_edge}", "d", t_d - 1e-12, t_c - 1e-12,
+                          (f"d_{pin_edge}", "d", t_d - 1e-12, t_c - 1e-12,
                            1 if new else -1),
-                          ("clk_rise", "clk", t_c - 1e-12, tstop, 1)))
+                          ("clk_rise", "clk", t_c - 1e-12, tstop, 1)),
+                 sides=state.sides if state else ())
 
 
 @dataclass
@@ -80,14 +90,29 @@ class ClkQTask:
     points: list[tuple[float, float]]
     init_slew: float
     folder: Path
+    # a scan flop: the state (moving pin job.data_pin, the others' levels) and the kit
+    # group it stands for (index into the kit cell's timings; -1: a capacitance run)
+    state: PinState | None = None
+    group: int = -1
 
     @property
     def n_points(self) -> int:
         return len(self.points)
 
+    def levels(self) -> dict[str, int]:
+        """A scan flop's data inputs at the measured edge (the moving pin's level is
+        the one that gives Q's edge)."""
+        st = self.state
+        return {**dict(st.sides), st.pin: st.q_of(1 if self.q_edge == "rise" else 0)}
+
     def label(self) -> str:
+        where = ""
+        if self.state is not None:
+            where = (" [" + " ".join(f"{p}={v}" for p, v in sorted(self.levels().items()))
+                     + f", {self.state.pin} moves"
+                     + ("]" if self.group >= 0 else ", capacitance]"))
         return (f"{self.job.libcorner}/{self.job.kind} {self.job.cell} "
-                f"{self.job.clock_pin}->{self.job.out_pin} Q {self.q_edge}")
+                f"{self.job.clock_pin}->{self.job.out_pin} Q {self.q_edge}{where}")
 
     def cost(self) -> float:
         cf = self.job.th.cap_scale_f
@@ -101,7 +126,7 @@ class ClkQTask:
         for attempt in range(MAX_EXTENSIONS + 1):
             trials = [clk_q_trial(self.job, self.init_slew, *self.points[k], self.q_edge,
                                   window_s(self.points[k][1] * self.job.th.cap_scale_f,
-                                           growth[k]))
+                                           growth[k]), self.state)
                       for k in todo]
             got = run_trials(self.job, trials, self.folder, self._describe)
             again = []
@@ -189,6 +214,194 @@ def flop_pins(job: FlopJob, charges: dict[str, dict[str, float]]) -> list[PinCha
                                 clock=True))
         elif name == job.data_pin:
             pins.append(PinChar(name=name, direction="input", capacitance_pf=d_pf))
+        else:
+            pins.append(PinChar(name=name, direction=kp.direction, function=kp.function))
+    return pins
+
+
+# ====================================================================== a scan flop
+# Its kit CLK->Q groups each carry a `when` naming every data input's level (hdll's
+# sdfxtp_1: eight, one per (D, SCD, SCE)); each group is simulated in its own state(s):
+# the data inputs at the when's levels through the measured edge, Q set to the other
+# level by the initialising pulse. One pin moves between the pulse and the edge (as the
+# D flop's D): the functional data pin when the next state follows it in that state,
+# else the first data input (kit pin order) it follows. The measured Q edge decides the
+# group's sense, which must equal the kit's, and the group holds the tables the kit's
+# holds (a positive_unate group cell_rise and rise_transition, a negative_unate one
+# cell_fall and fall_transition).
+
+
+def when_states(fn: FlopFunction, when: str) -> list[dict[str, int]]:
+    """Every level assignment of the data inputs (0 before 1, kit pin order) that the
+    group's `when` holds for."""
+    cond = parse_function(when)
+    unknown = cond.pins - set(fn.inputs)
+    if unknown:
+        raise CharError(f"{fn.cell}: when {when!r} names {sorted(unknown)}, not data inputs")
+    out = [dict(zip(fn.inputs, lv)) for lv in itertools.product((0, 1), repeat=len(fn.inputs))
+           if cond(dict(zip(fn.inputs, lv)))]
+    if not out:
+        raise CharError(f"{fn.cell}: no data input levels satisfy when {when!r}")
+    return out
+
+
+def moving_state(fn: FlopFunction, levels: dict[str, int]) -> PinState:
+    """The pin that moves before the measured edge in the state `levels`, with the
+    others held (see above)."""
+    order = [fn.data] + [p for p in fn.inputs if p != fn.data]
+    for pin in order:
+        sides = tuple((p, levels[p]) for p in fn.inputs if p != pin)
+        q0, q1 = fn.next({**levels, pin: 0}), fn.next({**levels, pin: 1})
+        if q0 != q1:
+            return PinState(pin, sides, invert=q1 < q0)
+    raise CharError(f"{fn.cell}: in state {levels} the next state follows no data input")
+
+
+def pin_job(job: FlopJob, fn: FlopFunction, pin: str) -> FlopJob:
+    """The job whose trials move `pin` and hold the other data inputs."""
+    return replace(job, data_pin=pin, side_pins=tuple(p for p in fn.inputs if p != pin))
+
+
+def clk_q_group_tasks(job: FlopJob, fn: FlopFunction, kcell: KitCell, slews: list[float],
+                      loads: list[float], init_slew: float, out_dir: Path
+                      ) -> tuple[list[ClkQTask], list[ClkQTask]]:
+    """(the groups' tasks, the capacitance tasks): one task per (kit rising_edge group,
+    state) over the grid; then, for every data input that no group moves, one trial
+    per (state of the pin, pin edge) at the first grid point (its capacitance)."""
+    pts = [(s, c) for s in slews for c in loads]
+    tasks, moved = [], set()
+    for g, t in enumerate(kcell.timings):
+        if t.timing_type != "rising_edge":
+            continue
+        for levels in when_states(fn, t.when):
+            st = moving_state(fn, levels)
+            moved.add(st.pin)
+            q_edge = "rise" if fn.next(levels) else "fall"
+            tag = "".join(f"{p}{v}" for p, v in levels.items())
+            n_parts = max(1, math.ceil(len(pts) / TASK_POINTS))
+            size = math.ceil(len(pts) / n_parts)
+            for n in range(n_parts):
+                tasks.append(ClkQTask(pin_job(job, fn, st.pin), q_edge,
+                                      pts[n * size:(n + 1) * size], init_slew,
+                                      out_dir / f"clkq_{tag}" / f"part{n}", st, g))
+    caps = []
+    for pin in fn.inputs:
+        if pin in moved:
+            continue
+        for st in fn.states(pin):
+            for pin_edge in ("rise", "fall"):
+                q_edge = "rise" if st.q_of(1 if pin_edge == "rise" else 0) else "fall"
+                caps.append(ClkQTask(pin_job(job, fn, pin), q_edge, pts[:1], init_slew,
+                                     out_dir / f"cap_{pin}_{st.tag}_{pin_edge}", st))
+    return tasks, caps
+
+
+def _max_tables(per_state: list[list[list[float]]]) -> list[list[float]]:
+    return [[max(st[i][j] for st in per_state) for j in range(len(per_state[0][0]))]
+            for i in range(len(per_state[0]))]
+
+
+def assemble_clk_q_groups(fn: FlopFunction, kcell: KitCell, slews: list[float],
+                          loads: list[float], tasks: list[ClkQTask],
+                          results: list[list[TrialResult]], where: str) -> list[TimingArc]:
+    """One arc per kit rising_edge group, in the kit's order: its states' measured Q
+    edge gives the sense (must be the kit's; every state the same edge), its tables the
+    kit group's (the latest of its states at each point), its when and sdf_cond the
+    kit's."""
+    by_group: dict[int, dict[str, list[TrialResult]]] = {}
+    states: dict[int, dict[str, tuple[ClkQTask, dict]]] = {}
+    for t, r in zip(tasks, results):
+        lv = t.levels()
+        tag = "".join(f"{p}{lv[p]}" for p in fn.inputs)
+        by_group.setdefault(t.group, {}).setdefault(tag, []).extend(r)
+        states.setdefault(t.group, {})[tag] = (t, {p: lv[p] for p in fn.inputs})
+    n = len(slews) * len(loads)
+    arcs = []
+    for g, kt in enumerate(kcell.timings):
+        if kt.timing_type != "rising_edge":
+            continue
+        per = by_group.get(g, {})
+        tabs_per_state, edges = [], set()
+        for tag, rs in per.items():
+            task, lv = states[g][tag]
+            if len(rs) != n:
+                raise CharError(f"{where} group {kt.when}: state {lv} covers {len(rs)} "
+                                f"points, not {n}")
+            for k, r in enumerate(rs):
+                # a captured trial crossed once towards q_to from the other rail: its
+                # measured edge is the task's
+                if not r.captured or not math.isfinite(r.q_transition_ns):
+                    s, c = slews[k // len(loads)], loads[k % len(loads)]
+                    raise simulation_failure(CharError(
+                        f"{where} CLK->Q group when {kt.when!r}, state {lv}, clock slew "
+                        f"{s:g}, load {c:g}: Q did not {task.q_edge} once to its rail"))
+            edges.add(task.q_edge)
+            tabs_per_state.append((
+                [[rs[i * len(loads) + j].clk_q_ns for j in range(len(loads))]
+                 for i in range(len(slews))],
+                [[rs[i * len(loads) + j].q_transition_ns for j in range(len(loads))]
+                 for i in range(len(slews))]))
+        if len(edges) != 1:
+            raise CharError(f"{where} CLK->Q group when {kt.when!r}: its states move Q "
+                            f"{sorted(edges) or 'nowhere'}; one edge expected")
+        edge, = edges
+        sense = "positive_unate" if edge == "rise" else "negative_unate"
+        want = {f"cell_{edge}", f"{edge}_transition"}
+        if sense != kt.timing_sense or set(kt.tables) != want:
+            raise CharError(
+                f"{where} CLK->Q group when {kt.when!r}, states "
+                f"{[s[1] for s in states[g].values()]}: Q measured {edge} ({sense}, tables "
+                f"{sorted(want)}), the kit's group is {kt.timing_sense} with "
+                f"{sorted(kt.tables)}")
+        tabs = {k: None for k in ("cell_rise", "cell_fall", "rise_transition",
+                                  "fall_transition")}
+        tabs[f"cell_{edge}"] = Table2D(list(slews), list(loads),
+                                       _max_tables([d for d, _ in tabs_per_state]))
+        tabs[f"{edge}_transition"] = Table2D(list(slews), list(loads),
+                                             _max_tables([x for _, x in tabs_per_state]))
+        arcs.append(TimingArc(related_pin=fn.clock, pin=fn.out, timing_sense=sense,
+                              timing_type="rising_edge", when=kt.when, sdf_cond=kt.sdf_cond,
+                              states=[s[1] for s in states[g].values()], **tabs))
+    return arcs
+
+
+def scan_pin_caps(fn: FlopFunction, tasks: list[ClkQTask], results: list[list[TrialResult]]
+                  ) -> dict[str, float]:
+    """Pin capacitance (pF) from the first grid point's trials: the clock, the largest
+    over those trials of the mean of its rise and fall charge; each data input, the
+    largest over its states of the mean of its rise and fall charge while the clock is
+    low (the trials that move it)."""
+    first = [(t, r[0]) for t, r in zip(tasks, results)
+             if t.points and t.points[0] == tasks[0].points[0] and r]
+    caps = {fn.clock: max((r.cap_pf["clk_rise"] + r.cap_pf["clk_fall"]) / 2
+                          for _, r in first)}
+    for pin in fn.inputs:
+        by_state: dict[tuple, dict[str, float]] = {}
+        for t, r in first:
+            if t.state.pin != pin:
+                continue
+            for e in ("rise", "fall"):
+                if f"d_{e}" in r.cap_pf:
+                    by_state.setdefault(t.state.sides, {})[e] = r.cap_pf[f"d_{e}"]
+        both = [(v["rise"] + v["fall"]) / 2 for v in by_state.values() if len(v) == 2]
+        if not both:
+            raise CharError(f"{fn.cell}: no trial moves {pin} both ways while the clock is "
+                            f"low (its capacitance)")
+        caps[pin] = max(both)
+    return caps
+
+
+def scan_pins(kcell: KitCell, fn: FlopFunction, caps: dict[str, float]) -> list[PinChar]:
+    """The pins in the kit's order: the clock (clock : true), each data input with its
+    capacitance and the kit's nextstate_type, the output's function."""
+    pins = []
+    for name, kp in kcell.pins.items():
+        if name == fn.clock:
+            pins.append(PinChar(name=name, direction="input", capacitance_pf=caps[name],
+                                clock=True))
+        elif name in fn.inputs:
+            pins.append(PinChar(name=name, direction="input", capacitance_pf=caps[name],
+                                nextstate_type=kp.attrs.get("nextstate_type", "")))
         else:
             pins.append(PinChar(name=name, direction=kp.direction, function=kp.function))
     return pins

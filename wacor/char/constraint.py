@@ -37,9 +37,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from wacor.char.clocked import DATA_AFTER_FALL_S, INIT_HIGH_S, T0_S
+from wacor.char.clocked import DATA_AFTER_FALL_S, INIT_HIGH_S, T0_S, pin_job
 from wacor.char.common import CharError
-from wacor.char.flop import FlopJob, Trial, TrialResult, run_trials
+from wacor.char.flop import FlopFunction, FlopJob, PinState, Trial, TrialResult, run_trials
 from wacor.core.errors import simulation_failure
 from wacor.core.records import ConstraintArc, PulseWidth, Table1D, Table2D
 
@@ -84,6 +84,10 @@ class Shape:
     tf_d: float               # the data ramp (s; pulse: r0)
     t_c: float                # the measured clock edge's ramp start (setup, hold, high pulse)
     load: float
+    # a scan flop: the other data inputs' levels, held through every trial, and whether
+    # the next state is the pin's inverse in that state (Q levels flip)
+    sides: tuple[tuple[str, int], ...] = ()
+    invert: bool = False
 
 
 def bracket(sh: Shape) -> tuple[float, float]:
@@ -97,11 +101,13 @@ def bracket(sh: Shape) -> tuple[float, float]:
 
 
 def make_shape(check: str, edge: str, r0: float, tf_clk: float, tf_d: float,
-               load: float) -> Shape:
+               load: float, state: PinState | None = None) -> Shape:
     """The point's clock edge placed so that every trial of its bracket fits after the
-    initialising pulse (data moves DATA_AFTER_FALL_S after it at the earliest)."""
+    initialising pulse (data moves DATA_AFTER_FALL_S after it at the earliest).
+    state (a scan flop): the other data inputs' levels and the sense in that state."""
     base = _init_end(r0) + LOW_S
-    sh = Shape(check, edge, r0, tf_clk, tf_d, 0.0, load)
+    st = dict(sides=state.sides, invert=state.invert) if state else {}
+    sh = Shape(check, edge, r0, tf_clk, tf_d, 0.0, load, **st)
     lo, hi = bracket(sh)
     earliest_d = _init_end(r0) + DATA_AFTER_FALL_S
     if check == "setup":       # data ramp start t_c + tf_clk/2 - x - tf_d/2 >= earliest
@@ -110,7 +116,7 @@ def make_shape(check: str, edge: str, r0: float, tf_clk: float, tf_d: float,
         t_c = max(base, earliest_d + r0 + DATA_AFTER_FALL_S + tf_d / 2 - lo - tf_clk / 2)
     else:
         t_c = base
-    return Shape(check, edge, r0, tf_clk, tf_d, t_c, load)
+    return Shape(check, edge, r0, tf_clk, tf_d, t_c, load, **st)
 
 
 def trial(sh: Shape, x: float) -> Trial:
@@ -153,8 +159,10 @@ def trial(sh: Shape, x: float) -> Trial:
              (T0_S + 2 * r0 + DATA_AFTER_FALL_S, v))
         q_from, q_to = 1 - v, v
         end = clk[-1][0]
+    inv = int(sh.invert)          # Q holds the data level, or its inverse in that state
     return Trial(clk_pwl=clk, d_pwl=d, load_pf=sh.load, t_edge_s=t_edge, clk_edge="rise",
-                 q_from=q_from, q_to=q_to, tstop_s=end + SETTLE_S, tstep_s=CHECK_TSTEP_S)
+                 q_from=q_from ^ inv, q_to=q_to ^ inv, tstop_s=end + SETTLE_S,
+                 tstep_s=CHECK_TSTEP_S, sides=sh.sides)
 
 
 def passes(r: TrialResult, ref_ns: float) -> bool:
@@ -184,13 +192,19 @@ class CheckTask:
     edge: str
     points: list[Point]
     folder: Path
+    # a scan flop: the checked pin (job.data_pin) and the other data inputs' levels
+    state: PinState | None = None
 
     @property
     def n_points(self) -> int:
         return len(self.points)
 
     def label(self) -> str:
-        return (f"{self.job.libcorner}/{self.job.kind} {self.job.cell} {self.check} "
+        where = ""
+        if self.state is not None:
+            where = (f" {self.state.pin} [" + " ".join(f"{p}={v}" for p, v
+                                                      in self.state.sides) + "]")
+        return (f"{self.job.libcorner}/{self.job.kind} {self.job.cell}{where} {self.check} "
                 f"{self.edge}")
 
     def cost(self) -> float:
@@ -200,12 +214,17 @@ class CheckTask:
 
     def _where(self, p: Point) -> str:
         sh = p.shape
-        return (f"{self.job.where()} {self.check} {self.edge}, clock ramp "
+        pin = ""
+        if self.state is not None:
+            pin = (f" {self.state.pin} [" + " ".join(f"{k}={v}" for k, v
+                                                    in self.state.sides) + "]")
+        return (f"{self.job.where()}{pin} {self.check} {self.edge}, clock ramp "
                 f"{sh.tf_clk * 1e9:.4g} ns, data ramp {sh.tf_d * 1e9:.4g} ns full swing")
 
     def _run(self, trials: list[Trial], step: str) -> list[TrialResult]:
+        pin = f"{self.state.pin} [{self.state.tag}] " if self.state is not None else ""
         return run_trials(self.job, trials, self.folder,
-                          lambda tr: f"{self.check} {self.edge} ({step})")
+                          lambda tr: f"{pin}{self.check} {self.edge} ({step})")
 
     def run(self, stats: dict | None = None) -> list[Bisected]:
         """Bracket every point, then bisect all of them step by step."""
@@ -297,4 +316,108 @@ def assemble_checks(job: FlopJob, clk_slews: list[float], d_slews: list[float],
                                                  for i in range(len(clk_slews))])
     pw = PulseWidth(pin=job.clock_pin, related_output_pin=job.out_pin, floor_ns=floor,
                     degrade_pct=DEGRADE_PCT, resolution_ns=RESOLUTION_NS, **widths)
+    return arcs, [pw]
+
+
+# ====================================================================== a scan flop
+# Every data input the kit lists setup_rising/hold_rising for is checked in every state
+# of it: each level assignment of the other data inputs under which the next state
+# follows the pin or its inverse (wacor.char.flop.FlopFunction.states). hdll's
+# sdfxtp_1: D with SCE = 0 (SCD 0 and 1), SCD with SCE = 1 (D 0 and 1), SCE with
+# D != SCD (D = 0, SCD = 1: Q follows SCE; D = 1, SCD = 0: Q follows its inverse). The
+# kit does not say which levels it used; a check written for one state is optimistic
+# in another, so each table is the largest (the most restrictive setup, hold or pulse
+# width) over the pin's states at each point, the spread between them recorded. Both
+# edges of the pin in every state, by the same criterion and bisection as a D flop.
+# min_pulse_width: the functional data pin's states (D: SCE = 0, both SCD levels), both
+# captured levels, the widest written.
+
+
+def scan_check_tasks(job: FlopJob, fn: FlopFunction, pins: list[str], clk_slews: list[float],
+                     d_slews: list[float], init_slew: float, load: float, out_dir: Path
+                     ) -> list[CheckTask]:
+    """Setup and hold of every pin in `pins` in each of its states, each edge; pulse
+    widths in each state of the functional data pin, each captured level."""
+    th = job.th
+    r0 = th.ramp_full_s(init_slew, "rise")
+    tasks = []
+    for pin in pins:
+        pj = pin_job(job, fn, pin)
+        for st in fn.states(pin):
+            for check in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    pts = [Point(i, j, make_shape(check, edge, r0, th.ramp_full_s(sc, "rise"),
+                                                  th.ramp_full_s(sd, edge), load, st))
+                           for i, sc in enumerate(clk_slews) for j, sd in enumerate(d_slews)]
+                    tasks.append(CheckTask(pj, check, edge, pts,
+                                           out_dir / f"{pin}_{st.tag}_{check}_{edge}", st))
+    pj = pin_job(job, fn, fn.data)
+    for st in fn.states(fn.data):
+        for check in ("pulse_high", "pulse_low"):
+            for level in ("rise", "fall"):
+                pts = [Point(i, 0, make_shape(check, level, r0, th.ramp_full_s(sc, "rise"), r0,
+                                              load, st))
+                       for i, sc in enumerate(clk_slews)]
+                tasks.append(CheckTask(pj, check, level, pts,
+                                       out_dir / f"{fn.data}_{st.tag}_{check}_{level}", st))
+    return tasks
+
+
+def _spread(per_state: list[list[float]]) -> float:
+    """The largest difference between the states at one point, over the points (ns)."""
+    return max((max(v) - min(v) for v in zip(*per_state)), default=0.0)
+
+
+def assemble_scan_checks(fn: FlopFunction, pins: list[str], clk_slews: list[float],
+                         d_slews: list[float], tasks: list[CheckTask],
+                         results: list[list[Bisected]], related_output_pin: str = ""
+                         ) -> tuple[list[ConstraintArc], list[PulseWidth]]:
+    """setup_rising and hold_rising per pin (in `pins` order), then min_pulse_width on
+    the clock: each value the largest over the states (and, a pulse, the levels).
+    related_output_pin: the kit min_pulse_width group's ("" for none: hdll's)."""
+    got: dict[tuple[str, str, str], dict[str, list[Bisected]]] = {}
+    states: dict[str, list[dict[str, int]]] = {}
+    for t, r in zip(tasks, results):
+        got.setdefault((t.state.pin, t.check, t.edge), {})[t.state.tag] = r
+        sd = dict(t.state.sides)
+        if sd not in states.setdefault(t.state.pin, []):
+            states[t.state.pin].append(sd)
+    n2 = len(d_slews)
+    arcs = []
+    for pin in pins:
+        for ttype, check in CHECKS.items():
+            tabs, refs, spread = {}, {}, {}
+            for edge in ("rise", "fall"):
+                per = got[(pin, check, edge)]
+                vals = [[b.value_ns for b in rs] for rs in per.values()]
+                worst = [max(range(len(vals)), key=lambda s: vals[s][k])
+                         for k in range(len(clk_slews) * n2)]
+                rs_list = list(per.values())
+                name = f"{edge}_constraint"
+                tabs[name] = Table2D(list(clk_slews), list(d_slews), [
+                    [vals[worst[i * n2 + j]][i * n2 + j] for j in range(n2)]
+                    for i in range(len(clk_slews))])
+                refs[name] = Table2D(list(clk_slews), list(d_slews), [
+                    [rs_list[worst[i * n2 + j]][i * n2 + j].ref_clk_q_ns for j in range(n2)]
+                    for i in range(len(clk_slews))])
+                spread[name] = _spread(vals)
+            arcs.append(ConstraintArc(related_pin=fn.clock, pin=pin, timing_type=ttype,
+                                      degrade_pct=DEGRADE_PCT, resolution_ns=RESOLUTION_NS,
+                                      ref_clk_q_ns=refs, states=states[pin],
+                                      state_spread_ns=spread, **tabs))
+    widths, spread = {}, {}
+    for check, name in (("pulse_high", "rise_constraint"), ("pulse_low", "fall_constraint")):
+        per_state = []
+        for tag in got[(fn.data, check, "rise")]:
+            per_state.append([max(got[(fn.data, check, lv)][tag][i].value_ns
+                                  for lv in ("rise", "fall")) for i in range(len(clk_slews))])
+        widths[name] = Table1D(list(clk_slews), [max(v[i] for v in per_state)
+                                                 for i in range(len(clk_slews))])
+        spread[name] = _spread(per_state)
+    th = tasks[0].job.th          # (every task's job has the cell's thresholds)
+    floor = [th.ramp_full_s(s, "rise") / 1e-9 for s in clk_slews]
+    pw = PulseWidth(pin=fn.clock, related_output_pin=related_output_pin, floor_ns=floor,
+                    degrade_pct=DEGRADE_PCT, resolution_ns=RESOLUTION_NS,
+                    states=[dict(st.sides) for st in fn.states(fn.data)],
+                    state_spread_ns=spread, **widths)
     return arcs, [pw]

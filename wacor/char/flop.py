@@ -21,6 +21,7 @@ point says nothing about Q; a clock pulse with D held sets Q before the measured
 from __future__ import annotations
 
 import hashlib
+import itertools
 import json
 import math
 import re
@@ -31,6 +32,7 @@ import numpy as np
 
 from wacor.char.common import CharError, read_json
 from wacor.char.extract import CellNetlist
+from wacor.char.functions import parse_function
 from wacor.char.waveform import (SETTLE_FRAC, Thresholds, crossings, rail, read_raw)
 from wacor.core.spice import SpiceError, render, run_ngspice
 from wacor.liberty.kitlib import KitCell
@@ -38,6 +40,10 @@ from wacor.liberty.kitlib import KitCell
 DECKS_DIR = Path(__file__).resolve().parent / "decks"
 DECK = "char_flop.sp"
 TRIAL_DECK = "char_flop_trial.sp"
+# a flop with other data inputs held at DC levels (a scan flop): the same deck plus
+# their sources
+SIDES_DECK = "char_flop_sides.sp"
+SIDES_TRIAL_DECK = "char_flop_sides_trial.sp"
 TSTEP_S = 1e-12               # maximum time step (kit-facts: 5 ps errs up to 15 %)
 CHUNK_TRIALS = 49             # trials per ngspice process
 BEFORE_FRAC = 0.02            # Q within 2 % of VDD of its rail when the measured edge starts
@@ -60,9 +66,15 @@ class Trial:
     # (name, source 'clk'|'d', t0, t1, dv_sign): C = Q / (dv_sign * VDD) over [t0, t1]
     charges: tuple[tuple[str, str, float, float, int], ...] = ()
     tstep_s: float = TSTEP_S   # the transient's maximum time step
+    # the other data inputs (a scan flop), each held at a level for the whole trial:
+    # ((pin, 0|1), ...) in FlopJob.side_pins order; () for a D flop
+    sides: tuple[tuple[str, int], ...] = ()
 
     def key(self) -> str:
-        return hashlib.sha1(json.dumps(asdict(self), sort_keys=True).encode()).hexdigest()
+        d = asdict(self)
+        if not self.sides:        # a D flop's trials keep the keys they had
+            del d["sides"]
+        return hashlib.sha1(json.dumps(d, sort_keys=True).encode()).hexdigest()
 
     def data_shifted(self, dt: float) -> "Trial":
         """The same trial with the data pin's corners (after time zero) moved by dt."""
@@ -70,7 +82,7 @@ class Trial:
         return Trial(clk_pwl=self.clk_pwl, d_pwl=d, load_pf=self.load_pf,
                      t_edge_s=self.t_edge_s, clk_edge=self.clk_edge, q_from=self.q_from,
                      q_to=self.q_to, tstop_s=self.tstop_s, charges=self.charges,
-                     tstep_s=self.tstep_s)
+                     tstep_s=self.tstep_s, sides=self.sides)
 
 
 @dataclass
@@ -97,38 +109,122 @@ class FlopJob:
     kcell: KitCell
     th: Thresholds
     clock_pin: str
-    data_pin: str
+    data_pin: str              # the pin a trial moves (a scan flop: D, SCD or SCE)
     out_pin: str
+    # the other data inputs, held at DC levels by each trial (a scan flop); () for a
+    # D flop
+    side_pins: tuple[str, ...] = ()
 
     def where(self) -> str:
         return f"cell {self.cell} ({self.kind}, {self.libcorner})"
 
+    def decks(self) -> tuple[str, str]:
+        """(deck, trial) templates: a D flop's, or with the other data inputs' sources."""
+        return (SIDES_DECK, SIDES_TRIAL_DECK) if self.side_pins else (DECK, TRIAL_DECK)
+
     def cache_key(self) -> str:
         h = hashlib.sha1()
-        for part in (self.models, self.models_digest, self.netlist.path.read_text(),
-                     json.dumps(self.th.key(), sort_keys=True), self.clock_pin,
-                     self.data_pin, self.out_pin, (DECKS_DIR / DECK).read_text(),
-                     (DECKS_DIR / TRIAL_DECK).read_text(), str(SETTLE_FRAC),
-                     str(BEFORE_FRAC), str(MEASURE_FORM)):
+        deck, trial_deck = self.decks()
+        parts = [self.models, self.models_digest, self.netlist.path.read_text(),
+                 json.dumps(self.th.key(), sort_keys=True), self.clock_pin,
+                 self.data_pin, self.out_pin, (DECKS_DIR / deck).read_text(),
+                 (DECKS_DIR / trial_deck).read_text(), str(SETTLE_FRAC),
+                 str(BEFORE_FRAC), str(MEASURE_FORM)]
+        if self.side_pins:        # (a D flop's key as it was)
+            parts.append(",".join(self.side_pins))
+        for part in parts:
             h.update(part.encode())
         return h.hexdigest()
 
 
-def flop_roles(kcell: KitCell) -> tuple[str, str, str]:
-    """(clock pin, data pin, output pin) of a single-output D flop, from its ff group
-    and the output's function (CharError for anything else)."""
+@dataclass(frozen=True)
+class PinState:
+    """One state of a flop's data input `pin`: the other data inputs' levels (`sides`,
+    in the kit's pin order) under which the next state follows the pin (invert False)
+    or its inverse (invert True; a scan flop's SCE with D = 1, SCD = 0)."""
+    pin: str
+    sides: tuple[tuple[str, int], ...]
+    invert: bool
+
+    @property
+    def tag(self) -> str:
+        return "".join(f"{k}{v}" for k, v in self.sides) or "none"
+
+    def q_of(self, level: int) -> int:
+        """The level the flop captures when the pin is at `level`."""
+        return level ^ int(self.invert)
+
+
+@dataclass(frozen=True)
+class FlopFunction:
+    """A single-output rising-edge flop read from its ff group: the clock, the output,
+    every data input (the next state's pins, in the kit's pin order) and the one that
+    is the data pin in functional mode (a D flop's only one; a scan flop's is its
+    test_cell's next_state)."""
+    cell: str
+    clock: str
+    out: str
+    data: str
+    inputs: tuple[str, ...]
+    next_state: str
+
+    def next(self, levels: dict[str, int]) -> int:
+        return parse_function(self.next_state)(levels)
+
+    def states(self, pin: str) -> list[PinState]:
+        """Every state of `pin`: each level assignment of the other data inputs (0
+        before 1, kit pin order) under which the next state depends on the pin."""
+        others = [p for p in self.inputs if p != pin]
+        out = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            env = dict(zip(others, levels))
+            q0, q1 = self.next({**env, pin: 0}), self.next({**env, pin: 1})
+            if q0 != q1:
+                out.append(PinState(pin, tuple(zip(others, levels)), invert=q1 < q0))
+        if not out:
+            raise CharError(f"{self.cell}: the next state {self.next_state!r} does not "
+                            f"depend on {pin}")
+        return out
+
+
+def flop_function(kcell: KitCell) -> FlopFunction:
+    """The flop's roles from its ff group, its output's function and (a scan flop) its
+    test_cell group; CharError for anything else."""
     ff = kcell.ff
     outs = kcell.outputs()
     if not ff or not re.fullmatch(r"\w+", ff.get("clocked_on", "")) \
-            or not re.fullmatch(r"\w+", ff.get("next_state", "")):
+            or not ff.get("next_state", "").strip():
         raise CharError(f"{kcell.name}: not a D flop on one clock pin (ff {ff or 'none'})")
     if len(outs) != 1 or kcell.pins[outs[0]].function.strip() != ff["state"]:
         raise CharError(f"{kcell.name}: one output whose function is the state "
                         f"{ff['state']} is expected (outputs {outs})")
-    clk, d = ff["clocked_on"], ff["next_state"]
-    if set(kcell.inputs()) != {clk, d}:
-        raise CharError(f"{kcell.name}: inputs {kcell.inputs()}, expected {clk} and {d}")
-    return clk, d, outs[0]
+    clk, nxt = ff["clocked_on"], ff["next_state"].strip()
+    try:
+        pins = parse_function(nxt).pins
+    except ValueError as exc:
+        raise CharError(f"{kcell.name}: ff next_state {nxt!r}: {exc}") from None
+    inputs = tuple(p for p in kcell.inputs() if p != clk)
+    if clk not in kcell.inputs() or set(inputs) != pins:
+        raise CharError(f"{kcell.name}: inputs {kcell.inputs()}, expected {clk} and "
+                        f"{sorted(pins)}")
+    if re.fullmatch(r"\w+", nxt):
+        data = nxt
+    else:     # a scan flop: its test_cell names the data pin of functional mode
+        tc = kcell.test_cell
+        data = tc.ff.get("next_state", "").strip() if tc else ""
+        if data not in pins or (tc and tc.ff.get("clocked_on") != clk):
+            raise CharError(f"{kcell.name}: not a D flop: next_state {nxt!r} and no "
+                            f"test_cell whose ff names one of its pins as the data pin "
+                            f"on clock {clk}")
+    return FlopFunction(kcell.name, clk, outs[0], data, inputs, nxt)
+
+
+def flop_roles(kcell: KitCell) -> tuple[str, str, str]:
+    """(clock pin, data pin, output pin) of a single-output flop, from its ff group and
+    the output's function (a scan flop's data pin: its test_cell's; CharError for
+    anything else)."""
+    f = flop_function(kcell)
+    return f.clock, f.data, f.out
 
 
 # ====================================================================== the deck
@@ -151,23 +247,49 @@ def _pwl_text(pwl, vdd: float) -> str:
     return " ".join(f"{t:.9e} {lvl * vdd:g}" for t, lvl in pwl)
 
 
+def _side_source(pin: str) -> str:
+    return f"vs_{pin.lower()}"
+
+
+def _side_alters(job: FlopJob, k: int, tr: Trial) -> str:
+    """The trial's lines that set and echo the other data inputs' levels."""
+    if tuple(p for p, _ in tr.sides) != job.side_pins:
+        raise CharError(f"{job.where()}: a trial holds {[p for p, _ in tr.sides]}, the "
+                        f"deck's other data inputs are {list(job.side_pins)}")
+    out = []
+    for p, lvl in tr.sides:
+        v = _side_source(p)
+        out += [f"alter @{v}[dc] = {lvl * job.th.vdd_v:g}", f"let wacor_s = @{v}[dc]",
+                f"echo wacor-side {k} {p} $&wacor_s"]
+    return "\n".join(out)
+
+
 def _render(job: FlopJob, trials: list[tuple[int, Trial]]) -> str:
     nodes = _nodes(job)
     clk, d, q = nodes[job.clock_pin], nodes[job.data_pin], nodes[job.out_pin]
     vdd = job.th.vdd_v
-    runs = [render(DECKS_DIR / TRIAL_DECK, index=k, clk_pwl=_pwl_text(tr.clk_pwl, vdd),
+    deck, trial_deck = job.decks()
+    extra = {}
+    if job.side_pins:
+        extra = [{"side_alters": _side_alters(job, k, tr)} for k, tr in trials]
+    runs = [render(DECKS_DIR / trial_deck, index=k, clk_pwl=_pwl_text(tr.clk_pwl, vdd),
                    d_pwl=_pwl_text(tr.d_pwl, vdd), cload_f=f"{tr.load_pf * job.th.cap_scale_f:.9e}",
                    tstep=f"{tr.tstep_s:.3e}", tstop=f"{tr.tstop_s:.6e}", clk_node=clk, d_node=d,
-                   q_node=q).rstrip() for k, tr in trials]
+                   q_node=q, **(extra[n] if extra else {})).rstrip()
+            for n, (k, tr) in enumerate(trials)]
     first = trials[0][1]
-    return render(DECKS_DIR / DECK, title=f"{job.cell} trials ({job.kind}, {job.libcorner})",
+    sides = {}
+    if job.side_pins:
+        sides["side_sources"] = "\n".join(
+            f"{_side_source(p)} {nodes[p]} 0 dc {lvl * vdd:g}" for p, lvl in first.sides)
+    return render(DECKS_DIR / deck, title=f"{job.cell} trials ({job.kind}, {job.libcorner})",
                   models_line=job.models, netlist=job.netlist.path.resolve(),
                   temp_c=f"{job.th.temp_c:g}", vdd_node="vdd", vdd_v=f"{vdd:g}",
                   clk_node=clk, d_node=d, q_node=q, clk_pwl0=_pwl_text(first.clk_pwl, vdd),
                   d_pwl0=_pwl_text(first.d_pwl, vdd),
                   cload0=f"{first.load_pf * job.th.cap_scale_f:.9e}",
                   instance_nodes=" ".join(nodes[p] for p in job.netlist.ports),
-                  subckt=job.netlist.subckt, runs="\n".join(runs))
+                  subckt=job.netlist.subckt, runs="\n".join(runs), **sides)
 
 
 def _check_applied(job: FlopJob, out: str, trials, deck: Path, name) -> None:
@@ -183,6 +305,16 @@ def _check_applied(job: FlopJob, out: str, trials, deck: Path, name) -> None:
             if g is None or len(g) != len(want) or any(
                     abs(a - b) > 2e-5 * abs(b) + 1e-15 for a, b in zip(g, want)):
                 raise SpiceError(deck, name(tr), f"ngspice holds {tag} PWL {g}, wanted {want}")
+    if not job.side_pins:
+        return
+    got = {(int(m.group(1)), m.group(2)): float(m.group(3))
+           for m in re.finditer(r"^wacor-side (\d+) (\w+) (\S+)$", out, re.M)}
+    for k, tr in trials:
+        for p, lvl in tr.sides:
+            g = got.get((k, p))
+            if g is None or abs(g - lvl * vdd) > 1e-6:
+                raise SpiceError(deck, name(tr), f"ngspice holds {p} at {g} V, wanted "
+                                                 f"{lvl * vdd:g} V")
 
 
 # ====================================================================== measuring

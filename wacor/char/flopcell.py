@@ -2,19 +2,28 @@
 timing checks (wacor.char.constraint), the pins and the ff group, into one CellChar.
 
 The kit's cell must list exactly the groups characterised here (rising_edge
-CLK->Q, setup_rising and hold_rising on the data pin, min_pulse_width on the clock);
-any other group is a named error, never left out silently."""
+CLK->Q, setup_rising and hold_rising on each data input, min_pulse_width on the
+clock); any other group is a named error, never left out silently. Two forms:
+  a D flop (hd's dfxtp_1): one CLK->Q group without `when` (non_unate, both Q edges)
+    and the checks on its data pin;
+  a flop whose CLK->Q groups each carry a `when` (hdll's scan flop sdfxtp_1: one group
+    per (D, SCD, SCE), each simulated in its own state, with the kit's tables only),
+    the checks on every data input in each of its states (wacor.char.constraint), the
+    kit's test_cell group and each data input's nextstate_type copied."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from wacor.char.clocked import ClkQTask, assemble_clk_q, clk_q_tasks, flop_pins
+from wacor.char.clocked import (ClkQTask, assemble_clk_q, assemble_clk_q_groups,
+                                clk_q_group_tasks, clk_q_tasks, flop_pins, scan_pin_caps,
+                                scan_pins)
 from wacor.char.combinational import grid_positions
 from wacor.char.common import CharError
-from wacor.char.constraint import CheckTask, assemble_checks, check_tasks
+from wacor.char.constraint import (CheckTask, assemble_checks, assemble_scan_checks,
+                                   check_tasks, scan_check_tasks)
 from wacor.char.extract import CellNetlist
-from wacor.char.flop import FlopJob, flop_roles
+from wacor.char.flop import FlopFunction, FlopJob, flop_function
 from wacor.char.sources import ModelSource
 from wacor.char.waveform import Thresholds
 from wacor.core.records import CellChar
@@ -30,29 +39,51 @@ class FlopPlan:
     loads: list[float]
     clk_slews: list[float]     # the constraint grid's clock slews (also min_pulse_width's)
     d_slews: list[float]
+    # the `when` form (a scan flop): its roles and the capacitance runs of the data
+    # inputs no CLK->Q group moves; None / [] for a D flop
+    fn: FlopFunction | None = None
+    caps: list[ClkQTask] = field(default_factory=list)
 
     @property
     def tasks(self) -> list:
-        return [*self.clk_q, *self.checks]
+        return [*self.clk_q, *self.caps, *self.checks]
 
 
-def _kit_groups(kcell: KitCell, clk: str, d: str, q: str) -> None:
-    want = {(clk, q, "rising_edge"), (clk, d, "setup_rising"), (clk, d, "hold_rising"),
-            (clk, clk, "min_pulse_width")}
+def _kit_groups(kcell: KitCell, clk: str, d: str, q: str,
+                data_pins: list[str] | None = None) -> None:
+    """The kit's groups must be exactly the ones characterised: CLK->Q rising_edge (one
+    group, or one per `when`, every when distinct), setup_rising and hold_rising on
+    each data input (data_pins, default [d]), min_pulse_width on the clock."""
+    data_pins = data_pins or [d]
+    want = {(clk, q, "rising_edge"), (clk, clk, "min_pulse_width")} | {
+        (clk, p, t) for p in data_pins for t in ("setup_rising", "hold_rising")}
     have = [(t.related_pin, t.pin, t.timing_type) for t in kcell.timings]
     extra = [g for g in have if g not in want]
     missing = sorted(want - set(have))
-    if extra or missing or len(have) != len(set(have)):
+    edges = [t.when for t in kcell.timings if t.timing_type == "rising_edge"]
+    by_when = len(edges) > 1 and all(edges) and len(set(edges)) == len(edges)
+    rest = [g for g in have if g[2] != "rising_edge"]
+    dup = len(rest) != len(set(rest)) or (len(edges) > 1 and not by_when)
+    if extra or missing or dup:
         raise NotImplementedError(
-            f"{kcell.name}: Wacor characterises a D flop with exactly {sorted(want)}; the kit "
-            f"lists {have}" + (f" (not characterised: {extra})" if extra else "")
-            + (f" (missing: {missing})" if missing else ""))
+            f"{kcell.name}: Wacor characterises a flop with exactly {sorted(want)} (CLK->Q: "
+            f"one group, or one per distinct `when`); the kit lists {have}"
+            + (f" (not characterised: {extra})" if extra else "")
+            + (f" (missing: {missing})" if missing else "")
+            + (" (a group repeated)" if dup else ""))
 
 
 def plan_flop(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: KitCell,
               th: Thresholds, grid, constraint_grid, out_dir: Path) -> FlopPlan:
-    clk, d, q = flop_roles(kcell)
-    _kit_groups(kcell, clk, d, q)
+    fn = flop_function(kcell)
+    clk, d, q = fn.clock, fn.data, fn.out
+    _kit_groups(kcell, clk, d, q, list(fn.inputs))
+    by_when = any(t.when for t in kcell.timings if t.timing_type == "rising_edge")
+    if not by_when and len(fn.inputs) != 1:
+        raise NotImplementedError(
+            f"{cell}: one CLK->Q group without `when` for a flop with data inputs "
+            f"{list(fn.inputs)} (Wacor simulates such a flop group by group, each in the "
+            f"state its `when` names)")
     job = FlopJob(cell=cell, kind=kind, libcorner=src.libcorner, netlist=net,
                   models=src.include, models_digest=src.digest(), kcell=kcell, th=th,
                   clock_pin=clk, data_pin=d, out_pin=q)
@@ -68,13 +99,20 @@ def plan_flop(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: K
     ds_sel = [ds[i] for i in grid_positions(constraint_grid, len(ds))]
     work = out_dir / "work" / cell
     # the initialising pulse at the smallest grid slew; the checks at the smallest load
-    return FlopPlan(job, clk_q_tasks(job, s_sel, l_sel, slews[0], work),
-                    check_tasks(job, cs_sel, ds_sel, slews[0], loads[0], work),
-                    s_sel, l_sel, cs_sel, ds_sel)
+    if not by_when:
+        return FlopPlan(job, clk_q_tasks(job, s_sel, l_sel, slews[0], work),
+                        check_tasks(job, cs_sel, ds_sel, slews[0], loads[0], work),
+                        s_sel, l_sel, cs_sel, ds_sel)
+    clk_q, caps = clk_q_group_tasks(job, fn, kcell, s_sel, l_sel, slews[0], work)
+    checks = scan_check_tasks(job, fn, list(fn.inputs), cs_sel, ds_sel, slews[0], loads[0],
+                              work)
+    return FlopPlan(job, clk_q, checks, s_sel, l_sel, cs_sel, ds_sel, fn=fn, caps=caps)
 
 
 def assemble_flop(plan: FlopPlan, kcell: KitCell, results: list) -> CellChar:
     """results: each task's result, in plan.tasks order."""
+    if plan.fn is not None:
+        return _assemble_by_when(plan, kcell, results)
     n = len(plan.clk_q)
     by_edge: dict[str, list] = {}
     for t, r in zip(plan.clk_q, results[:n]):
@@ -86,3 +124,17 @@ def assemble_flop(plan: FlopPlan, kcell: KitCell, results: list) -> CellChar:
     return CellChar(name=j.cell, area=kcell.area, pins=flop_pins(j, charges), arcs=[arc],
                     netlist_kind=j.kind, corner=j.libcorner, constraints=constraints,
                     pulse_widths=widths, ff=dict(kcell.ff))
+
+
+def _assemble_by_when(plan: FlopPlan, kcell: KitCell, results: list) -> CellChar:
+    fn, j = plan.fn, plan.job
+    n, m = len(plan.clk_q), len(plan.caps)
+    arcs = assemble_clk_q_groups(fn, kcell, plan.slews, plan.loads, plan.clk_q,
+                                 results[:n], j.where())
+    caps = scan_pin_caps(fn, [*plan.clk_q, *plan.caps], results[:n + m])
+    constraints, widths = assemble_scan_checks(
+        fn, list(fn.inputs), plan.clk_slews, plan.d_slews, plan.checks, results[n + m:],
+        kcell.checks("min_pulse_width")[0].related_output_pin)
+    return CellChar(name=j.cell, area=kcell.area, pins=scan_pins(kcell, fn, caps), arcs=arcs,
+                    netlist_kind=j.kind, corner=j.libcorner, constraints=constraints,
+                    pulse_widths=widths, ff=dict(kcell.ff), test_cell=kcell.test_cell)

@@ -9,6 +9,8 @@ from __future__ import annotations
 
 import json
 import math
+import types
+import typing
 from dataclasses import asdict, dataclass, field, fields, is_dataclass
 from pathlib import Path
 from typing import Any, get_args, get_origin, get_type_hints
@@ -131,13 +133,17 @@ class Table1D:
 
 @dataclass
 class TimingArc:
+    """A delay arc. A table is None when the kit's group does not hold it (hdll's
+    sdfxtp_1 CLK->Q `when` groups: a positive_unate group holds cell_rise and
+    rise_transition only, a negative_unate one cell_fall and fall_transition); a delay
+    table always comes with its transition table."""
     related_pin: str
     pin: str
     timing_sense: str                # positive_unate | negative_unate | non_unate
-    cell_rise: Table2D
-    cell_fall: Table2D
-    rise_transition: Table2D
-    fall_transition: Table2D
+    cell_rise: Table2D | None
+    cell_fall: Table2D | None
+    rise_transition: Table2D | None
+    fall_transition: Table2D | None
     when: str = ""
     # combinational, or rising_edge / falling_edge for a clock-to-output arc (index_1 is
     # then the clock pin's transition)
@@ -171,6 +177,13 @@ class ConstraintArc:
     degrade_pct: float = 10.0
     resolution_ns: float = 0.001     # the bisection's final bracket width (at most)
     ref_clk_q_ns: dict[str, Table2D] = field(default_factory=dict)
+    # a flop with several data inputs (a scan flop): the levels of the other data inputs
+    # in each state bisected (every state in which the next state follows the pin or its
+    # inverse); each value is the largest (the most restrictive) over them. Per table,
+    # the largest difference between the states over the grid, in ns (report, not
+    # Liberty). Empty for a D flop (one state, no other data input).
+    states: list[dict[str, int]] = field(default_factory=list)
+    state_spread_ns: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass
@@ -180,12 +193,16 @@ class PulseWidth:
     captures within degrade_pct, never below a full-swing triangle (floor_ns); 1-D on
     the clock pin's transition. The worst (widest) over both captured values."""
     pin: str
-    related_output_pin: str
+    related_output_pin: str          # as the kit's group ("" for none: not written)
     rise_constraint: Table1D
     fall_constraint: Table1D
     floor_ns: list[float] = field(default_factory=list)
     degrade_pct: float = 10.0
     resolution_ns: float = 0.001
+    # as ConstraintArc.states: the other data inputs' levels of each state run (the
+    # widest written), and the largest difference between them (ns; report)
+    states: list[dict[str, int]] = field(default_factory=list)
+    state_spread_ns: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass
@@ -195,6 +212,26 @@ class PinChar:
     capacitance_pf: float = 0.0      # inputs: measured; outputs: 0
     function: str = ""               # outputs: Liberty function
     clock: bool = False              # inputs: the pin clocks a flop (Liberty clock : true)
+    # a flop's data input: the kit's nextstate_type (data, scan_in, scan_enable), as
+    # the kit writes it; "" for none (hd), and then nothing is written
+    nextstate_type: str = ""
+
+
+@dataclass
+class CellTestPin:
+    """A pin of a cell's test_cell group (the kit's, as it writes it)."""
+    name: str
+    direction: str
+    function: str = ""
+    signal_type: str = ""            # test_scan_in, test_scan_enable, test_scan_out, ...
+
+
+@dataclass
+class CellTestView:
+    """A scan flop's test_cell group: its non-scan view (ff with next_state the data
+    pin) and the pins' test signal types, copied from the kit (nothing measured)."""
+    ff: dict[str, str]               # state, state_n, clocked_on, next_state
+    pins: list[CellTestPin]
 
 
 @dataclass
@@ -210,6 +247,8 @@ class CellChar:
     # a flop's state: {"state": "IQ", "state_n": "IQ_N", "clocked_on": "CLK",
     # "next_state": "D"} (Liberty's ff group); empty for a combinational cell
     ff: dict[str, str] = field(default_factory=dict)
+    # a scan flop's test_cell group (the kit's); None for none
+    test_cell: CellTestView | None = None
 
 
 # ---------------------------------------------------------------- JSON helpers
@@ -237,6 +276,13 @@ def finite_json(x: Any) -> Any:
 def from_json(cls: Any, data: Any) -> Any:
     """Rebuild a record (or list/dict of records) from its JSON form."""
     origin = get_origin(cls)
+    if origin in (typing.Union, types.UnionType):       # X | None
+        if data is None:
+            return None
+        inner = [a for a in get_args(cls) if a is not type(None)]
+        if len(inner) != 1:
+            raise TypeError(f"cannot rebuild {cls}")
+        return from_json(inner[0], data)
     if origin is list:
         (inner,) = get_args(cls)
         return [from_json(inner, x) for x in data]

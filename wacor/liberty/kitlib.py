@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wacor.core.records import Table1D, Table2D
+from wacor.core.records import CellTestPin, CellTestView, Table1D, Table2D
 from wacor.liberty.parse import Group, LibertyParseError, floats, parse_liberty  # noqa: F401
 
 
@@ -101,6 +101,8 @@ class KitCell:
     pg_pins: dict[str, str]           # name -> pg_type
     # the ff group of a flop: state, state_n, clocked_on, next_state; {} otherwise
     ff: dict[str, str] = field(default_factory=dict)
+    # a scan flop's test_cell group (its non-scan view); None for none
+    test_cell: CellTestView | None = None
 
     def checks(self, timing_type: str) -> list[KitTiming]:
         """The timing groups of one check type (setup_rising, hold_rising,
@@ -187,7 +189,34 @@ def _kit_cell(g: Group, templates: dict) -> KitCell:
                 sdf_cond=t.attrs.get("sdf_cond", "")))
     pg = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
     return KitCell(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
-                   timings=timings, pg_pins=pg, ff=ff_group(g))
+                   timings=timings, pg_pins=pg, ff=ff_group(g), test_cell=cell_test_view(g))
+
+
+def cell_test_view(cell: Group) -> CellTestView | None:
+    """A cell's test_cell group (ff and pins: direction, function, signal_type); None
+    for none. Anything else in it is a LibertyParseError (it would be lost)."""
+    groups = cell.sub("test_cell")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyParseError(f"{cell.name}: {len(groups)} test_cell groups")
+    tc = groups[0]
+    known = {"ff", "pin"}
+    other = sorted({sg.kind for sg in tc.groups} - known) + sorted(tc.attrs)
+    pins = []
+    for p in tc.sub("pin"):
+        extra = sorted(set(p.attrs) - {"direction", "function", "signal_type"}) + sorted(
+            sg.kind for sg in p.groups)
+        if extra:
+            raise LibertyParseError(f"{cell.name} test_cell pin {p.name}: {extra} not read")
+        pins.append(CellTestPin(name=p.name, direction=p.attrs.get("direction", ""),
+                                function=p.attrs.get("function", ""),
+                                signal_type=p.attrs.get("signal_type", "")))
+    ff = ff_group(tc)
+    if other or not ff:
+        raise LibertyParseError(f"{cell.name} test_cell: "
+                                + (f"{other} not read" if other else "no ff group"))
+    return CellTestView(ff=ff, pins=pins)
 
 
 def ff_group(cell: Group) -> dict[str, str]:

@@ -6,8 +6,8 @@ import math
 import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
-from wacor.liberty.kitlib import (DELAY_TABLES, Group, LibHeader, ff_group, floats,
-                                  parse_liberty)
+from wacor.liberty.kitlib import (DELAY_TABLES, Group, LibHeader, cell_test_view, ff_group,
+                                  floats, parse_liberty)
 from wacor.core.records import (CellChar, ConstraintArc, PinChar, PulseWidth, Table1D,
                                 Table2D, TimingArc)
 from wacor.liberty.writer import _cap_factor, _time_factor
@@ -38,8 +38,9 @@ _COMMENT = re.compile(r"/\* wacor corner=(\S+) netlist_kind=(\S+?):")
 def read_back(path: Path) -> ReadBack:
     """Read a library written by write_liberty back into CellChar records.
 
-    TimingArc.states and state spreads, a check's far-edge delays and resolution and a
-    pulse width's floor are not part of Liberty and come back empty.
+    TimingArc.states and state spreads, a check's far-edge delays, resolution and
+    states and a pulse width's floor and states are not part of Liberty and come back
+    empty; a delay table a group does not hold comes back None.
     """
     text = Path(path).read_text()
     top = parse_liberty(text)
@@ -64,7 +65,8 @@ def read_back(path: Path) -> ReadBack:
             pins.append(PinChar(name=p.name, direction=d,
                                 capacitance_pf=float(p.attrs.get("capacitance", 0)) / cf,
                                 function=p.attrs.get("function", ""),
-                                clock=p.attrs.get("clock", "false") == "true"))
+                                clock=p.attrs.get("clock", "false") == "true",
+                                nextstate_type=p.attrs.get("nextstate_type", "")))
             if "max_capacitance" in p.attrs:
                 maxcap.setdefault(g.name, {})[p.name] = float(p.attrs["max_capacitance"]) / cf
             for t in p.sub("timing"):
@@ -72,7 +74,8 @@ def read_back(path: Path) -> ReadBack:
         pgs[g.name] = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
         cells.append(CellChar(name=g.name, area=float(g.attrs.get("area", 0)), pins=pins,
                               arcs=arcs, netlist_kind=kind, corner=corner, constraints=checks,
-                              pulse_widths=widths, ff=ff_group(g)))
+                              pulse_widths=widths, ff=ff_group(g),
+                              test_cell=cell_test_view(g)))
     return ReadBack(
         name=top.name, attrs=dict(top.attrs), capacitive_load_unit=(float(cap[0]), cap[1]),
         operating_conditions={o.name: dict(o.attrs) for o in top.sub("operating_conditions")},
@@ -101,6 +104,7 @@ def _read_timing(t: Group, pin: str, tf: float, cf: float, arcs: list, checks: l
                                         k: _read_table(g, tf, tf) for k, g in cons.items()}))
     else:
         tabs = {tg.kind: _read_table(tg, tf, cf) for tg in t.groups if tg.kind in DELAY_TABLES}
+        tabs = {k: tabs.get(k) for k in DELAY_TABLES}      # a table not written: None
         arcs.append(TimingArc(related_pin=rp, pin=pin, timing_type=ttype,
                               timing_sense=t.attrs.get("timing_sense", ""),
                               when=t.attrs.get("when", ""),
@@ -118,9 +122,10 @@ def records_equal(a: list[CellChar], b: list[CellChar], rel: float = RECORDS_REL
     def norm(cells):
         return [replace(c, arcs=[replace(x, states=[], state_spread={}, state_spread_ns={})
                                  for x in c.arcs],
-                        constraints=[replace(k, ref_clk_q_ns={}, resolution_ns=0.0)
-                                     for k in c.constraints],
-                        pulse_widths=[replace(k, floor_ns=[], resolution_ns=0.0)
+                        constraints=[replace(k, ref_clk_q_ns={}, resolution_ns=0.0, states=[],
+                                             state_spread_ns={}) for k in c.constraints],
+                        pulse_widths=[replace(k, floor_ns=[], resolution_ns=0.0, states=[],
+                                              state_spread_ns={})
                                       for k in c.pulse_widths]) for c in cells]
 
     def close(x, y):

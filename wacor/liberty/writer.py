@@ -22,8 +22,8 @@ import re
 from pathlib import Path
 from wacor.core.errors import BadInput
 from wacor.liberty.kitlib import DELAY_TABLES, KitCell, LibHeader
-from wacor.core.records import (CellChar, ConstraintArc, PinChar, PulseWidth, Table1D,
-                                Table2D, TimingArc)
+from wacor.core.records import (CellChar, CellTestView, ConstraintArc, PinChar, PulseWidth,
+                                Table1D, Table2D, TimingArc)
 
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -41,6 +41,14 @@ CHECK_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 # refused here, by its value, naming cell, arc, table and point.
 MIN_TRANSITION_NS = 0.0          # every transition must be strictly above this
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
+# a group holds a delay table with its transition table: both pairs (hd, and most
+# groups), or one (hdll sdfxtp_1's CLK->Q `when` groups: the Q edge of that state)
+TABLE_PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+
+
+def arc_tables(a: TimingArc) -> list[str]:
+    """The tables an arc holds (not None), in DELAY_TABLES order."""
+    return [t for t in DELAY_TABLES if getattr(a, t) is not None]
 
 
 # header attributes copied from the kit, in this order (those present in the kit)
@@ -176,11 +184,44 @@ def _validate(cell: CellChar) -> None:
         if a.timing_type != "combinational" and a.related_pin not in clocks:
             raise LibertyWriteError(f"{where}: a {a.timing_type} arc from a pin that is not "
                                     f"a clock")
-        for t in DELAY_TABLES:
+        held = arc_tables(a)
+        if not held or any((d in held) != (s in held) for d, s in TABLE_PAIRS):
+            raise LibertyWriteError(f"{where}: tables {held}: a delay table needs its "
+                                    f"transition table, and a group at least one pair")
+        for t in held:
             _check_table(getattr(a, t), f"{where} {t}")
         for t in TRANSITION_TABLES:
-            _check_transitions(getattr(a, t), f"{where} {t}")
+            if t in held:
+                _check_transitions(getattr(a, t), f"{where} {t}")
     _validate_checks(cell, inputs, clocks)
+    if cell.test_cell is not None:
+        _validate_test_cell(cell, cell.test_cell, pins)
+
+
+def _validate_test_cell(cell: CellChar, tc: CellTestView, pins: dict[str, PinChar]) -> None:
+    """A test_cell names the cell's pins with their directions; its ff a clock pin and
+    data inputs; an output's function its state."""
+    where = f"{cell.name} test_cell"
+    for p in tc.pins:
+        if p.name not in pins or pins[p.name].direction != p.direction:
+            raise LibertyWriteError(f"{where}: pin {p.name} ({p.direction}) is not a "
+                                    f"{p.direction} pin of the cell")
+        for attr in ("function", "signal_type"):
+            if any(ch in getattr(p, attr) for ch in '"\\\n;'):
+                raise LibertyWriteError(f"{where}: pin {p.name} {attr} holds a quote, "
+                                        f"backslash, newline or ';'")
+    ff = tc.ff
+    clocks = {p.name for p in pins.values() if p.clock}
+    inputs = {n for n, p in pins.items() if p.direction == "input"}
+    states = {ff[k] for k in ("state", "state_n") if ff.get(k)}
+    if ff.get("clocked_on", "") not in clocks or not ff.get("state") \
+            or not _function_pins(ff.get("next_state", "")) <= inputs:
+        raise LibertyWriteError(f"{where}: ff {ff} (clocked_on a clock pin, next_state of "
+                                f"inputs)")
+    for p in tc.pins:
+        if not _function_pins(p.function) <= states:
+            raise LibertyWriteError(f"{where}: pin {p.name} function {p.function!r} names "
+                                    f"more than the state {sorted(states)}")
 
 
 def _validate_checks(cell: CellChar, inputs: set[str], clocks: set[str]) -> None:
@@ -250,7 +291,7 @@ def _templates(w, cells: list[CellChar]) -> None:
     """One lu_table_template per table shape the cells use."""
     v1, v2 = DELAY_VARIABLES
     dims = sorted({(len(getattr(a, t).index_1), len(getattr(a, t).index_2))
-                   for c in cells for a in c.arcs for t in DELAY_TABLES})
+                   for c in cells for a in c.arcs for t in arc_tables(a)})
     cdims = sorted({(len(t.index_1), len(t.index_2)) for c in cells for k in c.constraints
                     for t in (k.rise_constraint, k.fall_constraint)})
     pdims = sorted({len(t.index_1) for c in cells for k in c.pulse_widths
@@ -330,11 +371,7 @@ def _write_cell(w, c: CellChar, kit_cell: KitCell | None, tf: float, cf: float) 
         w(f'            voltage_name : "{name}";')
         w("        }")
     if c.ff:
-        names = ", ".join(f'"{c.ff[k]}"' for k in ("state", "state_n") if c.ff.get(k))
-        w(f"        ff ({names}) {{")
-        w(f'            clocked_on : "{c.ff["clocked_on"]}";')
-        w(f'            next_state : "{c.ff["next_state"]}";')
-        w("        }")
+        _write_ff(w, c.ff, " " * 8)
     for p in c.pins:
         w(f'        pin ("{p.name}") {{')
         w(f'            direction : "{p.direction}";')
@@ -345,6 +382,8 @@ def _write_cell(w, c: CellChar, kit_cell: KitCell | None, tf: float, cf: float) 
             if p.clock:
                 w('            clock : "true";')
             w(f"            capacitance : {_num(p.capacitance_pf * cf)};")
+            if p.nextstate_type:
+                w(f'            nextstate_type : "{p.nextstate_type}";')
             for k in c.pulse_widths:
                 if k.pin == p.name:
                     _write_pulse_width(w, k, tf)
@@ -355,12 +394,37 @@ def _write_cell(w, c: CellChar, kit_cell: KitCell | None, tf: float, cf: float) 
             w(f'            function : "{_output_function(c, p, kit_cell)}";')
             arcs = [a for a in c.arcs if a.pin == p.name]
             if arcs:
-                max_cap = max(getattr(a, t).index_2[-1] for a in arcs for t in DELAY_TABLES)
+                max_cap = max(getattr(a, t).index_2[-1] for a in arcs for t in arc_tables(a))
                 w(f"            max_capacitance : {_num(max_cap * cf)};")
             for a in arcs:
                 _write_timing(w, a, tf, cf)
         w("        }")
+    if c.test_cell is not None:
+        _write_test_cell(w, c.test_cell)
     w("    }")
+
+
+def _write_ff(w, ff: dict[str, str], indent: str) -> None:
+    names = ", ".join(f'"{ff[k]}"' for k in ("state", "state_n") if ff.get(k))
+    w(f"{indent}ff ({names}) {{")
+    w(f'{indent}    clocked_on : "{ff["clocked_on"]}";')
+    w(f'{indent}    next_state : "{ff["next_state"]}";')
+    w(f"{indent}}}")
+
+
+def _write_test_cell(w, tc: CellTestView) -> None:
+    """The kit's test_cell group: its ff (the non-scan view) and pins."""
+    w("        test_cell () {")
+    _write_ff(w, tc.ff, " " * 12)
+    for p in tc.pins:
+        w(f'            pin ("{p.name}") {{')
+        w(f'                direction : "{p.direction}";')
+        if p.function:
+            w(f'                function : "{p.function}";')
+        if p.signal_type:
+            w(f'                signal_type : "{p.signal_type}";')
+        w("            }")
+    w("        }")
 
 
 def _write_timing(w, a: TimingArc, tf: float, cf: float) -> None:
@@ -372,7 +436,7 @@ def _write_timing(w, a: TimingArc, tf: float, cf: float) -> None:
         w(f'                when : "{a.when}";')
     if a.sdf_cond:   # as the kit writes it: sdf_cond : "B==1'b1&&C==1'b1";
         w(f'                sdf_cond : "{a.sdf_cond}";')
-    for t in DELAY_TABLES:
+    for t in arc_tables(a):
         tab: Table2D = getattr(a, t)
         _write_table(w, t, template_name(len(tab.index_1), len(tab.index_2)), tab, tf, cf)
     w("            }")
@@ -405,7 +469,8 @@ def _write_pulse_width(w, k: PulseWidth, tf: float) -> None:
     """min_pulse_width: rise_constraint the high pulse, fall_constraint the low."""
     w("            timing () {")
     w(f'                related_pin : "{k.pin}";')
-    w(f'                related_output_pin : "{k.related_output_pin}";')
+    if k.related_output_pin:      # (hd's kit names Q; hdll's sdfxtp_1 none)
+        w(f'                related_output_pin : "{k.related_output_pin}";')
     w('                timing_type : "min_pulse_width";')
     w(f"                violation_delay_degrade_pct : {_num(k.degrade_pct)};")
     for t in ("rise_constraint", "fall_constraint"):
