@@ -24,7 +24,7 @@ def test_ci_job_is_the_fixed_sample():
     # README: the six cells, tt + the slowest corner + one skew, no kit_tt
     assert cfg.cells == load_config().cells
     assert cfg.characterise == ["SS", "FS"] and cfg.kit_family is False
-    assert cfg.netlist_kinds == ["extracted", "plain"]
+    assert cfg.netlist_kinds == ["extracted"]      # README: plain in the default job only
     assert cfg.n_dies == 50 and cfg.grid == "full" and cfg.seed == 1
     # README: the flop's timing checks on the constraint grid's corners (2x2 of 3x3)
     assert cfg.constraint_grid == [0, 2]

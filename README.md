@@ -33,8 +33,9 @@ the kit's full 7x7 grids, every sensitising state; the flop's setup and hold at 
 corner points of the kit's 3x3 constraint grid (`constraint_grid = [0, 2]`: clock and data
 slew 0.01 and 1.5 ns; every min_pulse_width point); tt and two of the four ep corners,
 `epSS` (the slowest, with the kit's max RC rules) and `epFS` (an NMOS/PMOS skew); extracted
-netlists, and plain netlists at tt for the kit-table gate (the kit's combined tt is not
-characterised in CI, `kit_family = false`); the eight-stage placed-and-routed path and the
+netlists only (the plain kind, the kit-table gate's second figure, runs in the default job:
+at tt it would be a quarter of CI's characterisation; the kit's combined tt is not
+characterised in CI either, `kit_family = false`); the eight-stage placed-and-routed path and the
 register-to-register path `reg8` at those three corners; off-grid points fixed in
 `wacor/signoff/offgrid.py`. Why a sample of the corners and not of the grid: every state
 of the seven cells at five corners is 25,472 points (12.5 minutes on 5 cores), more than
