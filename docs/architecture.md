@@ -28,7 +28,10 @@ wacor/
                          decks/char_flop*.sp, kept per trial), clocked (the rising_edge
                          CLK->Q arc kind and the flop's pin capacitance), constraint
                          (setup_rising, hold_rising, min_pulse_width by bisection to
-                         <= 1 ps), flopcell (a flop's tasks and merge), stage
+                         <= 1 ps), flopcell (a flop's tasks and merge; a scan flop,
+                         hdll sdfxtp_1: its other data inputs held by
+                         decks/char_flop_sides*.sp, CLK->Q per `when` group, checks on
+                         D, SCD and SCE, the worst state written), stage
   liberty/               Liberty: kitlib (the kit reader: header, cells, grids; a .lib.gz
                          read in memory), writer, the read-back of our own files
   signoff/               sign-off: stage (one function a section), report (report.md),
