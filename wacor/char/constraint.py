@@ -199,13 +199,16 @@ class CheckTask:
     def n_points(self) -> int:
         return len(self.points)
 
+    def _state_text(self) -> str:
+        """' <pin> [<side>=<level> ...]' for a scan flop's checked pin, else ''."""
+        if self.state is None:
+            return ""
+        return (f" {self.state.pin} [" + " ".join(f"{p}={v}" for p, v in self.state.sides)
+                + "]")
+
     def label(self) -> str:
-        where = ""
-        if self.state is not None:
-            where = (f" {self.state.pin} [" + " ".join(f"{p}={v}" for p, v
-                                                      in self.state.sides) + "]")
-        return (f"{self.job.libcorner}/{self.job.kind} {self.job.cell}{where} {self.check} "
-                f"{self.edge}")
+        return (f"{self.job.libcorner}/{self.job.kind} {self.job.cell}{self._state_text()} "
+                f"{self.check} {self.edge}")
 
     def cost(self) -> float:
         steps = max(n_steps(*bracket(p.shape)) for p in self.points) + 2
@@ -214,11 +217,7 @@ class CheckTask:
 
     def _where(self, p: Point) -> str:
         sh = p.shape
-        pin = ""
-        if self.state is not None:
-            pin = (f" {self.state.pin} [" + " ".join(f"{k}={v}" for k, v
-                                                    in self.state.sides) + "]")
-        return (f"{self.job.where()}{pin} {self.check} {self.edge}, clock ramp "
+        return (f"{self.job.where()}{self._state_text()} {self.check} {self.edge}, clock ramp "
                 f"{sh.tf_clk * 1e9:.4g} ns, data ramp {sh.tf_d * 1e9:.4g} ns full swing")
 
     def _run(self, trials: list[Trial], step: str) -> list[TrialResult]:
