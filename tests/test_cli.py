@@ -66,7 +66,21 @@ def _finished_run(run):
     for stage in ("char", "liberty", "signoff"):
         (run / stage).mkdir(exist_ok=True)
         (run / stage / "done.json").write_text('{"stage": "%s"}\n' % stage)
+    _liberty_records(run)
     return run
+
+
+def _liberty_records(run, entries=None):
+    """The liberty stage's record of the left-out list it used, for both libraries of
+    the CI job (the committed list unless `entries`)."""
+    from wacor.core import leftout
+    entries = leftout.load() if entries is None else entries
+    cfg = load_config("ci")
+    for view, folder in ((cfg, run), (cfg.twin_view(), run / cfg.twin_library)):
+        (folder / "liberty").mkdir(parents=True, exist_ok=True)
+        (folder / "liberty" / "left_out.json").write_text(json.dumps({
+            "entries": leftout.as_records([e for e in entries if e.library == view.library]),
+            "written": [], "left_out": []}))
 
 
 def _snapshot(run):
@@ -227,8 +241,11 @@ def test_every_error_class_has_its_code():
     from wacor.signoff.timing import TimingError
     from wacor.signoff.tools.sta import StaError
     from wacor.signoff.tools.synth import NotEquivalent, YosysError
+    from wacor.core.gates import AccuracySpecError
+    from wacor.core.leftout import LeftOutError
     bad = [ConfigError("x"), NoKit("x"), CornersError("x"), FitError("x"), CharError("x"),
-           LibertyWriteError("x"), LibertyParseError("x"), errors.StageOutputError("x")]
+           LibertyWriteError("x"), LibertyParseError("x"), errors.StageOutputError("x"),
+           AccuracySpecError("x"), LeftOutError("x")]
     tool = [SpiceError("d", "p", "x"), ExtractError("x"),
             errors.simulation_failure(FitError("playback"))]
     assert all(errors.exit_code(e) == 2 for e in bad)
@@ -280,3 +297,51 @@ def test_a_changed_job_marks_stale_from_the_first_stage_it_changes(tmp_path, cap
         assert after[kept] == before[kept]
     assert not any(f"{st}/done.json" in after for st in ("char", "liberty", "signoff"))
     assert json.loads((run / "config.json").read_text())["cells"] == ["inv_8"]
+
+
+# ---------------------------------------------------------------- the left-out list
+LISTED = """
+[[left_out]]
+library = "sky130_fd_sc_hd"
+cell = "inv_8"
+netlist = "extracted"
+gate = "interpolated"
+corner = "tt"
+where = "A->Y delay_fall"
+worst = 1.5
+limit = 1.0
+run = "test"
+"""
+
+
+def test_a_garbled_left_out_list_is_one_line_and_touches_nothing(tmp_path, capsys, kit,
+                                                                  monkeypatch):
+    from wacor.core import leftout
+    run = _finished_run(tmp_path / "r")
+    before = _snapshot(run)
+    bad = tmp_path / "LEFT_OUT.toml"
+    bad.write_text(LISTED.replace("worst = 1.5", "worst = 0.5"))
+    monkeypatch.setattr(leftout, "LEFT_OUT_PATH", bad)
+    assert cli.main(["run", "--config", "ci", "--run", str(run)]) == 2
+    _one_line_error(capsys, "LEFT_OUT.toml", "entry 1 (sky130_fd_sc_hd inv_8)",
+                    "within its limit")
+    assert _snapshot(run) == before
+
+
+def test_a_changed_left_out_list_makes_the_liberty_stage_stale(tmp_path, capsys, kit,
+                                                               monkeypatch):
+    from wacor.core import leftout
+    run = _finished_run(tmp_path / "r")
+    changed = tmp_path / "LEFT_OUT.toml"
+    changed.write_text(leftout.LEFT_OUT_PATH.read_text() + LISTED)
+    monkeypatch.setattr(leftout, "LEFT_OUT_PATH", changed)
+    assert cli.main(["mc", "--config", "ci", "--run", str(run)]) == 0
+    assert "LEFT_OUT.toml lists other cells" in capsys.readouterr().err
+    marks = {st: (run / m).exists() for st, (_, m) in cli.STAGES.items()}
+    assert marks["char"] and not marks["liberty"] and not marks["signoff"]
+    # the same list as the stage used: nothing is marked
+    _liberty_records(run, leftout.load(changed))
+    for stage in ("liberty", "signoff"):
+        (run / stage / "done.json").write_text("{}")
+    assert cli.main(["mc", "--config", "ci", "--run", str(run)]) == 0
+    assert all((run / m).exists() for _, m in cli.STAGES.values())

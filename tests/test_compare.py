@@ -87,26 +87,23 @@ def _scaled_cell(kit_cells, cell, factor):
     return recs
 
 
-@pytest.mark.parametrize("factor,ok", [(1.1999, True), (1.2001, False),
-                                       (0.8001, True), (0.7999, False)])
-def test_each_cell_is_held_to_its_own_median(kit_cells, factor, ok):
-    """inv_8 (a quarter of the points) off by ~20 %: the pooled median stays 0, so only
-    the per-cell gate sees it; inv_8 is the x8 inverter class, held to 2 x 10 %."""
-    res = compare.compare_with_kit(_scaled_cell(kit_cells, CELLS[1], factor), kit_cells)
-    assert res.gate.ok and res.gate.value == 0.0
+@pytest.mark.parametrize("factor,ok", [(1.0999, True), (1.1001, False),
+                                       (0.9001, True), (0.8999, False)])
+@pytest.mark.parametrize("cell", [0, 1], ids=["nand3_1", "inv_8"])
+def test_each_cell_is_held_to_its_own_median(kit_cells, cell, factor, ok):
+    """One cell off by ~10 % and the other exact: the pooled median stays 0 when the
+    off cell holds under half the points (inv_8: a quarter), so the per-cell gate sees
+    it; every cell is held to the specification's 10 % (no wider class)."""
+    res = compare.compare_with_kit(_scaled_cell(kit_cells, CELLS[cell], factor), kit_cells)
     by = {g.where.split()[2]: g for g in res.cell_gates}
     assert set(by) == set(CELLS)
-    assert by[CELLS[1]].ok == ok and by[CELLS[1]].limit == pytest.approx(0.20)
-    assert by[CELLS[1]].value == pytest.approx(abs(factor - 1), rel=1e-9)
-    assert by[CELLS[0]].ok and by[CELLS[0]].value == 0.0
+    assert by[CELLS[cell]].ok == ok and by[CELLS[cell]].limit == pytest.approx(0.10)
+    assert by[CELLS[cell]].value == pytest.approx(abs(factor - 1), rel=1e-9)
+    other = CELLS[1 - cell]
+    assert by[other].ok and by[other].value == 0.0
+    if cell == 1:
+        assert res.gate.ok and res.gate.value == 0.0
     assert res.summary()["ok"] == ok
-
-
-@pytest.mark.parametrize("factor,ok", [(1.0999, True), (1.1001, False)])
-def test_a_cell_outside_the_class_keeps_the_brief_median(kit_cells, factor, ok):
-    res = compare.compare_with_kit(_scaled_cell(kit_cells, CELLS[0], factor), kit_cells)
-    by = {g.where.split()[2]: g for g in res.cell_gates}
-    assert by[CELLS[0]].ok == ok and by[CELLS[0]].limit == pytest.approx(0.10)
 
 
 def test_the_median_not_the_worst(kit_cells):

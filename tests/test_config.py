@@ -164,3 +164,46 @@ def test_whole_job_validation_is_cheap(kit):
     t0 = time.perf_counter()
     validate_job(Config())
     assert time.perf_counter() - t0 < 1.0
+
+
+# ------------------------------------------------------------------ plain_cells (issue 15)
+def test_plain_cells_default_to_every_cell_and_may_add_one():
+    cfg = Config(cells=["nand3_1", "inv_8"]).validate()
+    assert cfg.plain_list == ["nand3_1", "inv_8"] and cfg.kinds == ["extracted", "plain"]
+    cfg = Config(cells=["nand3_1", "inv_8"], plain_cells=["dfxtp_1", "nand3_1"]).validate()
+    assert cfg.plain_list == ["dfxtp_1", "nand3_1"]
+    assert cfg.all_cells == ["nand3_1", "inv_8", "dfxtp_1"]
+    # no plain kind: no plain cell; an empty list: no plain run
+    assert Config(netlist_kinds=["extracted"]).validate().plain_list == []
+    cfg = Config(plain_cells=[]).validate()
+    assert cfg.plain_list == [] and cfg.kinds == ["extracted"]
+
+
+def test_twin_plain_cells_are_the_twins_plain_cells():
+    cfg = Config(twin_library="sky130_fd_sc_hdll", twin_cells=["nand3_1"],
+                 plain_cells=["inv_8"], twin_plain_cells=["sdfxtp_1"]).validate()
+    (view,) = cfg.views()[1:]
+    assert view.plain_list == ["sdfxtp_1"] and view.all_cells == ["nand3_1", "sdfxtp_1"]
+    assert cfg.plain_list == ["inv_8"]
+
+
+@pytest.mark.parametrize("kw, said", [
+    (dict(plain_cells="some"), 'plain_cells must be "all" or a list'),
+    (dict(plain_cells=["inv_8", "inv_8"]), "plain_cells names"),
+    (dict(plain_cells=["inv_8"], netlist_kinds=["extracted"]), "netlist_kinds has no 'plain'"),
+    (dict(twin_plain_cells=["inv_8"]), "twin_plain_cells without a twin_library"),
+    (dict(plain_cells=3), "plain_cells must be a string or a list"),
+])
+def test_plain_keys_checked(kw, said):
+    with pytest.raises(ConfigError, match=said):
+        Config(**kw).validate()
+
+
+def test_plain_cells_are_checked_in_the_kit(kit):
+    from wacor.core.config import validate_job
+    with pytest.raises(ConfigError, match=r"cells \['nand9_9'\] are not in"):
+        validate_job(Config(plain_cells=["nand9_9"]), "j.toml")
+    with pytest.raises(ConfigError, match=r"\['dfxtp_1'\] are not in the kit's "
+                       r"sky130_fd_sc_hdll .*fix `twin_cells`"):
+        validate_job(Config(twin_library="sky130_fd_sc_hdll", twin_cells=["nand3_1"],
+                            twin_plain_cells=["dfxtp_1"]), "j")

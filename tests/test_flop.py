@@ -386,13 +386,10 @@ def test_q_must_be_at_its_rail_within_before_frac_when_the_edge_starts(flop, th,
 @pytest.mark.parametrize("kind", ["extracted", "plain"])
 @pytest.mark.parametrize("side", [+1, -1])
 def test_kit_median_of_timing_checks_just_inside_and_just_past(kind, side):
+    """A flop's timing checks are held to the specification's median of the kind."""
     from wacor.core import gates
-    limit = {"extracted": gates.KIT_MEDIAN_EXTRACTED,
-             "plain": gates.KIT_MEDIAN_PLAIN}[kind] * {
-                 "extracted": gates.CONSTRAINT_MEDIAN_FACTOR_EXTRACTED,
-                 "plain": gates.CONSTRAINT_MEDIAN_FACTOR_PLAIN}[kind]
-    assert (gates.CONSTRAINT_MEDIAN_FACTOR_EXTRACTED,
-            gates.CONSTRAINT_MEDIAN_FACTOR_PLAIN) == (1.0, 2.0)
+    limit = {"extracted": gates.KIT_MEDIAN_EXTRACTED, "plain": gates.KIT_MEDIAN_PLAIN}[kind]
+    assert limit == {"extracted": 0.10, "plain": 0.25}[kind]
     for scale, ok in ((1 - 1e-3, True), (1 + 1e-3, False)):
         errs = [side * limit * scale] * 3 + [0.0, 5.0]      # the median is the third
         g = gates.kit_median_constraints(errs, kind, "checks")
@@ -402,16 +399,15 @@ def test_kit_median_of_timing_checks_just_inside_and_just_past(kind, side):
 
 
 @pytest.mark.parametrize("side", [+1, -1])
-def test_kit_median_flop_on_plain_class_both_sides(side):
-    """dfxtp_1 on plain netlists: twice the brief's plain median (measured reason in
-    gates.py); on extracted netlists the brief's."""
+def test_kit_median_of_the_flop_is_the_specifications_on_both_kinds(side):
+    """dfxtp_1's CLK->Q tables: the specification's median of each netlist kind, as
+    every other cell (no wider bound on plain netlists)."""
     from wacor.core import gates
-    for kind, limit in (("plain", 2 * gates.KIT_MEDIAN_PLAIN),
+    for kind, limit in (("plain", gates.KIT_MEDIAN_PLAIN),
                         ("extracted", gates.KIT_MEDIAN_EXTRACTED)):
         for scale, ok in ((1 - 1e-3, True), (1 + 1e-3, False)):
-            g = gates.kit_median([side * limit * scale] * 3, kind, "w", DFXTP)
-            assert g.ok is ok and g.limit == pytest.approx(limit)
-    assert "flop on plain netlist class" in gates.kit_median([0.0], "plain", "w", DFXTP).where
+            g = gates.kit_median([side * limit * scale] * 3, kind, DFXTP)
+            assert g.ok is ok and g.limit == pytest.approx(limit) and g.where == DFXTP
 
 
 @pytest.mark.parametrize("check", ["hold", "pulse_high", "pulse_low"])

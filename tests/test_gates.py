@@ -1,7 +1,10 @@
 """Every gate in wacor/core/gates.py, with a case just inside and just past each limit,
 on each side and of each kind (relative and absolute); tests/test_limits.py adds the
 capacitance gate, the hold slack, the early derate and the radius from below, with the
-hair computed from each constant (docs/limits.md lists them all)."""
+hair computed from each constant (docs/limits.md lists them all). The accuracy limits
+are the specification's (spec/accuracy.toml; tests/test_accuracy_spec.py holds gates.py
+to the file): the values below are written out by hand, so a changed file fails here
+too. Every cell is held to the same bound: no cell or arc has a wider one."""
 import math
 
 import pytest
@@ -51,20 +54,16 @@ def test_kit_median_both_sides(kind, limit):
     assert not gates.kit_median([float("nan")], kind, "arc").ok
 
 
-@pytest.mark.parametrize("kind,limit", [("extracted", 0.20), ("plain", 0.50)])
-def test_kit_median_x8_inverter_class_both_sides(kind, limit):
-    """The x8 inverter class is held to twice the brief's median (measured reason in
-    gates.py); any other cell, given or not, to the brief's."""
-    inside = [limit * 0.99, -limit * 0.99, 0.0]
-    past_hi = [limit * 1.01, limit * 1.01, 0.0]
-    past_lo = [-limit * 1.01, -limit * 1.01, 0.0]
-    cell = "sky130_fd_sc_hd__inv_8"
-    assert gates.kit_median(inside, kind, "inv_8", cell).ok
-    assert "x8 inverter class" in gates.kit_median(inside, kind, "inv_8", cell).where
-    assert not gates.kit_median(past_hi, kind, "inv_8", cell).ok
-    assert not gates.kit_median(past_lo, kind, "inv_8", cell).ok
-    for other in ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_4", ""):
-        assert not gates.kit_median(inside, kind, "arc", other).ok
+@pytest.mark.parametrize("kind,limit", [("extracted", 0.10), ("plain", 0.25)])
+def test_kit_median_is_the_same_for_every_cell(kind, limit):
+    """The x8 inverter and the flops get the specification's median like any cell: the
+    gate takes no cell, and its where is what the caller wrote."""
+    for scale, ok in ((1 - 1e-3, True), (1 + 1e-3, False)):
+        for sign in (1, -1):
+            g = gates.kit_median([sign * limit * scale] * 3, kind, "inv_8")
+            assert g.ok is ok and g.limit == pytest.approx(limit) and g.where == "inv_8"
+    with pytest.raises(TypeError):
+        gates.kit_median([0.0], kind, "inv_8", "sky130_fd_sc_hd__inv_8")
 
 
 def test_point_relative_bound_both_sides():
@@ -111,41 +110,28 @@ def test_require_raises_with_every_miss_listed():
     assert gates.require([gates.path(1.0, 1.0, "b")])
 
 
-def test_interpolated_class_bound_both_sides_and_kinds():
-    inv8 = "sky130_fd_sc_hd__inv_8"
-    ref = 0.200  # 10 % = 20 ps > 4 ps: relative rules
-    assert gates.interpolated(ref * 1.099, ref, "p", inv8, "A").ok
-    assert gates.interpolated(ref * 0.901, ref, "p", inv8, "A").ok
-    assert not gates.interpolated(ref * 1.101, ref, "p", inv8, "A").ok
-    assert not gates.interpolated(ref * 0.899, ref, "p", inv8, "A").ok
-    ref = 0.020  # 10 % = 2 ps < 4 ps: absolute rules
-    assert gates.interpolated(ref + 0.0039, ref, "p", inv8, "A").ok
-    assert gates.interpolated(ref - 0.0039, ref, "p", inv8, "A").ok
-    assert not gates.interpolated(ref + 0.0041, ref, "p", inv8, "A").ok
-    assert not gates.interpolated(ref - 0.0041, ref, "p", inv8, "A").ok
-    assert not gates.interpolated(float("nan"), ref, "p", inv8, "A").ok
-    # twice the brief's point bound, never more (the brief's ceiling for a class)
-    assert gates.INTERP_REL_TOL == 2 * gates.POINT_REL_TOL
-    assert gates.INTERP_ABS_TOL_NS == 2 * gates.POINT_ABS_TOL_NS
-
-
-def test_interpolated_outside_the_class_keeps_the_point_bound():
-    nand3 = "sky130_fd_sc_hd__nand3_1"
-    ref = 0.200
-    assert gates.interpolated(ref * 1.049, ref, "p", nand3, "A").ok
-    assert not gates.interpolated(ref * 1.051, ref, "p", nand3, "A").ok
-    assert not gates.interpolated(ref * 0.949, ref, "p", nand3, "A").ok
-    ref = 0.020
-    assert gates.interpolated(ref + 0.0019, ref, "p", nand3, "A").ok
-    assert not gates.interpolated(ref + 0.0021, ref, "p", nand3, "A").ok
-    assert not gates.interpolated(ref - 0.0021, ref, "p", nand3, "A").ok
-    assert not gates.wide_interpolation_class("sky130_fd_sc_hd__inv_1", "A")
-    # the class is arcs, not cells: a21oi_1 B1 is in it, its A1 and A2 are not
-    a21oi = "sky130_fd_sc_hd__a21oi_1"
-    assert gates.wide_interpolation_class(a21oi, "B1")
-    assert not gates.interpolated(ref + 0.0021, ref, "p", a21oi, "A1").ok
-    assert gates.interpolated(ref + 0.0039, ref, "p", a21oi, "B1").ok
-    assert not gates.interpolated(ref + 0.0041, ref, "p", a21oi, "B1").ok
+def test_interpolated_is_the_point_bound_both_sides_and_terms():
+    """The off-grid direct-run check is the point bound for every arc (the former
+    class arcs inv_8 A and a21oi_1 B1 included), under its own gate name."""
+    ref = 0.200  # ns: 5 % = 10 ps > 2 ps, the relative term rules
+    assert gates.interpolated(ref * 1.049, ref, "p").ok
+    assert gates.interpolated(ref * 0.951, ref, "p").ok
+    assert not gates.interpolated(ref * 1.051, ref, "p").ok
+    assert not gates.interpolated(ref * 0.949, ref, "p").ok
+    ref = 0.020  # ns: 5 % = 1 ps < 2 ps, the absolute term rules
+    assert gates.interpolated(ref + 0.0019, ref, "p").ok
+    assert gates.interpolated(ref - 0.0019, ref, "p").ok
+    assert not gates.interpolated(ref + 0.0021, ref, "p").ok
+    assert not gates.interpolated(ref - 0.0021, ref, "p").ok
+    assert not gates.interpolated(float("nan"), ref, "p").ok
+    g = gates.interpolated(0.0585, 0.06, "inv_8 A->Y")
+    assert g.gate == "interpolated" and g.where == "inv_8 A->Y"
+    assert (g.value, g.limit, g.ok) == (gates.point(0.0585, 0.06, "x").value, 1.0, True)
+    for gone in ("INTERP_WIDE_ARCS", "INTERP_REL_TOL", "INTERP_ABS_TOL_NS",
+                 "wide_interpolation_class", "KIT_MEDIAN_WIDE_CELLS",
+                 "KIT_MEDIAN_WIDE_FACTOR", "KIT_MEDIAN_WIDE_PLAIN_CELLS",
+                 "CONSTRAINT_MEDIAN_FACTOR_EXTRACTED", "CONSTRAINT_MEDIAN_FACTOR_PLAIN"):
+        assert not hasattr(gates, gone), gone
 
 
 def test_projection_both_sides():
@@ -184,11 +170,10 @@ def test_bin_bracket_just_inside_and_just_past():
     assert not gates.bin_bracket(float("nan"), "x").ok
 
 
-@pytest.mark.parametrize("kind,limit", [("extracted", 0.10), ("plain", 0.50)])
+@pytest.mark.parametrize("kind,limit", [("extracted", 0.10), ("plain", 0.25)])
 def test_timing_check_median_just_inside_and_just_past(kind, limit):
-    """A flop's timing checks (every point pooled): the brief's extracted median, twice
-    the plain one (the flop on plain netlists class); just inside passes, just past
-    fails, on each side."""
+    """A flop's timing checks (every point pooled): the specification's median of the
+    kind; just inside passes, just past fails, on each side."""
     for sign in (1, -1):
         inside = gates.kit_median_constraints([sign * limit * (1 - 1e-9)] * 3, kind, "x")
         past = gates.kit_median_constraints([sign * limit * (1 + 1e-9)] * 3, kind, "x")

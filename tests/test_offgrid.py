@@ -1,23 +1,33 @@
-"""Off-grid check: fixed points strictly between grid points; OpenSTA's interpolated
-delay and slew against a direct reference, held to gates.interpolated (the class
-bound for interpolated points: the larger of 10 % and 4 ps, see gates.py for the
-measured reason), and against our own bilinear reading of the same table with
-gates.point; cases just inside and just past each kind of bound on each side.
+"""Off-grid check: fixed points strictly between grid points, in the first and the last
+interval of both indices on every arc of the kit's hd and hdll grids, and the review
+points (offgrid_points) on exactly their arcs at every corner; OpenSTA's interpolated
+delay and slew against a direct reference, held to gates.interpolated (the
+specification's point bound max(5 %, 2 ps) on every arc), and against our own
+bilinear reading of the same table with gates.point; cases just inside and just past
+each kind of bound on each side; bilinear itself against hand-computed values; the
+result's worst values (largest, in either order; none: OffGridError).
 
 The direct reference here is the synthetic model itself (bilinear, so OpenSTA's
 interpolation is exact at any point), which lets each bound be approached by a
 hair; the char stage's simulate_arc_points plugs in through char_simulator."""
 import math
+from pathlib import Path
 
 import pytest
 
 from cases import synthetic
 from wacor.core import gates
+from wacor.core.records import Table2D
 from wacor.signoff import offgrid
+from wacor.signoff.offgrid_points import REVIEW_POINTS, ReviewPoint
 from wacor.liberty import writer as liberty
+from wacor.liberty.faults import arc_groups
 from wacor.liberty.kitlib import DELAY_TABLES, kit_liberty_path
+from wacor.liberty.reader import read_back
 
 LIB = "sky130_fd_sc_hd"
+SAMPLES = Path(__file__).resolve().parent.parent / "samples"
+CORNERS = ("tt", "epSS", "epFF", "epFS", "epSF")
 
 
 
@@ -71,6 +81,170 @@ def test_a_point_on_the_grid_is_refused():
         offgrid.offgrid_points([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], fractions=((0.26, 0.49),))
 
 
+# ------------------------------------------------------------------ the kit's own grids
+def _segment(v: float, grid: list[float]) -> int:
+    """The interval of `grid` v lies strictly inside (independent computation)."""
+    (k,) = [k for k in range(len(grid) - 1) if grid[k] < v < grid[k + 1]]
+    return k
+
+
+@pytest.fixture(scope="module")
+def samples():
+    """The committed libraries, every corner of hd and hdll: {(library, corner): cells}."""
+    return {(lib, lc): read_back(SAMPLES / f"{lib}__{lc}_025C_1v80.lib").cells
+            for lib in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll") for lc in CORNERS}
+
+
+def _pairs(cells):
+    """(cell, related pin, pin, the pair's table index_1, index_2) of every arc."""
+    for cell in cells:
+        for (rp, pin), arcs in arc_groups(cell).items():
+            tab = next(t for a in arcs for t in (a.cell_rise, a.cell_fall) if t is not None)
+            yield cell.name, rp, pin, tab.index_1, tab.index_2
+
+
+@pytest.mark.parametrize("lib", ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
+def test_points_cover_the_first_and_last_interval_of_both_axes_on_every_arc(samples, lib):
+    """On the kit's geometric 7-point grids (slew 0.01 ... 1.5 ns, load 0.0005 pF ...
+    max_capacitance) of every arc of every cell: points in the first (0-1) and the last
+    (5-6) interval of the slew and of the load index, points in the middle intervals
+    of both, the last slew interval near its log middle at a small and a large load,
+    at most six fixed-fraction points, none a grid point."""
+    assert len(offgrid.OFFGRID_FRACTIONS) <= 6
+    n = 0
+    for cell, rp, pin, slews, loads in _pairs(samples[(lib, "tt")]):
+        assert len(slews) == 7 and len(loads) == 7, (cell, rp)
+        assert slews[0] == pytest.approx(0.01) and slews[-1] == pytest.approx(1.5)
+        pts, outside = offgrid.arc_points(cell, rp, slews, loads)
+        assert outside == []
+        fixed = [(s, c) for s, c, src in pts if src == offgrid.FRACTION]
+        assert len(fixed) == len(offgrid.OFFGRID_FRACTIONS)
+        for s, c, _ in pts:
+            assert _log_share(s, slews) > offgrid.OFFGRID_MARGIN, (cell, rp, s)
+            assert _log_share(c, loads) > offgrid.OFFGRID_MARGIN, (cell, rp, c)
+        seg = [(_segment(s, slews), _segment(c, loads)) for s, c in fixed]
+        assert {0, 5} <= {i for i, _ in seg} and {0, 5} <= {j for _, j in seg}, (cell, rp)
+        assert any(0 < i < 5 and 0 < j < 5 for i, j in seg), (cell, rp)
+        last = [j for i, j in seg if i == 5]
+        assert min(last) <= 1 and max(last) == 5, (cell, rp)         # small, large load
+        for s, _ in fixed:
+            if _segment(s, slews) == 5:        # near the middle of the gap in log space
+                share = math.log(s / slews[5]) / math.log(slews[6] / slews[5])
+                assert 0.4 < share < 0.6, (cell, rp, s)
+        n += 1
+    assert n >= 16, n
+
+
+# the review draws' points as the issue lists them (written out here, not read from
+# offgrid_points): (cell, related pin) -> (slew ns, load pF)
+REVIEW = {("sky130_fd_sc_hd__nand3_1", "A"): {(0.9614, 0.00221)},
+          ("sky130_fd_sc_hd__inv_8", "A"): {(0.8223, 0.00385), (0.8069, 0.57649)},
+          ("sky130_fd_sc_hd__a21oi_1", "B1"): {(0.7548, 0.00395), (0.9348, 0.00845)},
+          ("sky130_fd_sc_hdll__inv_8", "A"): {(0.3937, 0.03532), (1.2168, 0.44505),
+                                              (0.8930, 0.25895)},
+          ("sky130_fd_sc_hdll__a21oi_1", "B1"): {(0.7936, 0.00136)},
+          ("sky130_fd_sc_hdll__o22ai_1", "B1"): {(1.0264, 0.00125)}}
+
+
+def test_review_points_on_exactly_their_arcs_at_every_corner(samples):
+    """Every committed corner of hd and hdll: each review point on its own arc (cell
+    and related pin, every output), in no other arc and no other library, strictly off
+    that library's grid, none outside its span."""
+    assert {k: {(r.slew_ns, r.load_pf) for r in v} for k, v in REVIEW_POINTS.items()} \
+        == REVIEW
+    for (lib, lc), cells in samples.items():
+        got: dict[tuple[str, str], set] = {}
+        for cell, rp, pin, slews, loads in _pairs(cells):
+            pts, outside = offgrid.arc_points(cell, rp, slews, loads)
+            assert outside == [], (lib, lc, cell, rp)
+            rev = {(s, c) for s, c, src in pts if src == offgrid.REVIEW}
+            for s, c in rev:
+                assert _log_share(s, slews) > offgrid.OFFGRID_MARGIN, (lc, cell, s)
+                assert _log_share(c, loads) > offgrid.OFFGRID_MARGIN, (lc, cell, c)
+            if rev:
+                got[(cell, rp)] = rev
+        want = {k: v for k, v in REVIEW.items() if k[0].startswith(f"{lib}__")}
+        assert got == want, (lib, lc)
+
+
+def test_a_review_point_on_or_near_the_grid_is_refused():
+    slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+    for s, c in ((0.1, 0.003), (0.3, 0.01), (0.1 * 1.05, 0.003)):    # on, on, within 5 %
+        table = {("x__c", "A"): (ReviewPoint(s, c, "test"),)}
+        with pytest.raises(offgrid.OffGridError, match="review point"):
+            offgrid.review_points("x__c", "A", slews, loads, table)
+        with pytest.raises(offgrid.OffGridError, match="review point"):
+            offgrid.arc_points("x__c", "A", slews, loads, review=table)
+    # strictly between: run; past the span (a sub-grid library): not run, named
+    table = {("x__c", "A"): (ReviewPoint(0.3, 0.003, "t"), ReviewPoint(3.0, 0.003, "t"))}
+    assert offgrid.review_points("x__c", "A", slews, loads, table) == (
+        [(0.3, 0.003)], [(3.0, 0.003)])
+    assert offgrid.review_points("x__c", "B", slews, loads, table) == ([], [])
+    pts, outside = offgrid.arc_points("x__c", "A", slews, loads, review=table)
+    assert pts[-1] == (0.3, 0.003, offgrid.REVIEW) and outside == [(3.0, 0.003)]
+
+
+def test_a_review_point_on_a_pin_without_arcs_is_refused(lib_and_recs, tmp_path):
+    p, recs = lib_and_recs
+    table = {(INV8, "B"): (ReviewPoint(0.3, 0.003, "test"),)}
+    with pytest.raises(offgrid.OffGridError, match="related pin"):
+        offgrid.check_offgrid(p, simulator(recs), tmp_path, cells=[INV8], review=table)
+
+
+# ------------------------------------------------------------------ bilinear, by hand
+def test_bilinear_against_hand_computed_values():
+    """A table whose four corners differ in every cell, so the twist term (v11 - v10 -
+    v01 + v00) is not zero: a point off the grid in both axes, one in the last
+    interval, one past the last index of both (extrapolation from the last cell)."""
+    tab = Table2D([1.0, 2.0, 4.0], [10.0, 30.0], [[1.0, 2.0], [3.0, 7.0], [4.0, 12.0]])
+    # first cell: ts 0.5, tc 0.25; at load 10: 2.0, at 30: 4.5 -> 2.0 + 0.25 * 2.5
+    assert offgrid.bilinear(tab, 1.5, 15.0) == pytest.approx(2.625, abs=1e-12)
+    # (without the twist term it would be 2.25: the test tells them apart)
+    # last interval: ts 0.5, tc 0.75; at 10: 3.5, at 30: 9.5 -> 3.5 + 0.75 * 6
+    assert offgrid.bilinear(tab, 3.0, 25.0) == pytest.approx(8.0, abs=1e-12)
+    # past the end: ts 2.0, tc 1.5 on the last cell; at 10: 3 + 2 * 1 = 5, at 30:
+    # 7 + 2 * 5 = 17 -> 5 + 1.5 * 12
+    assert offgrid.bilinear(tab, 6.0, 40.0) == pytest.approx(23.0, abs=1e-12)
+    # on a grid point: the table's own value
+    assert offgrid.bilinear(tab, 2.0, 30.0) == pytest.approx(7.0, abs=1e-12)
+
+
+# ------------------------------------------------------------------ the worst values
+def _pt(cell, ratio, source=offgrid.FRACTION):
+    """A checked point whose direct-run gate and point ratio are `ratio`, its
+    sta-vs-table gate a tenth of it."""
+    g = [gates.GateResult("point", f"{cell} t", ratio / 10, 1.0, True),
+         gates.GateResult("interpolated", f"{cell} d", ratio, 1.0, ratio <= 1.0)]
+    return offgrid.OffGridPoint(cell, "A", "Y", 0.3, 0.003, {"delay_rise": 1.0},
+                                {"delay_rise": 1.0}, g, {"delay_rise": 1.0},
+                                {"delay_rise": ratio}, source=source)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_is_the_largest_in_either_order(order):
+    pts = [_pt("c__a", 0.3), _pt("c__a", 1.7, offgrid.REVIEW), _pt("c__b", 0.9),
+           _pt("c__b", 0.2)][::order]
+    res = offgrid.OffGridResult(Path("x.lib"), pts)
+    assert res.worst.value == 1.7 and res.worst.where == "c__a d"
+    assert res.worst_of_point_bound() == 1.7
+    assert res.worst_by_cell() == {"c__a": {"of_point_bound": 1.7,
+                                            "review_of_point_bound": 1.7},
+                                   "c__b": {"of_point_bound": 0.9}}
+    s = res.summary()
+    assert not s["ok"] and s["worst"]["ratio_of_allowed"] == 1.7
+    assert s["worst_of_point_bound"] == 1.7
+    assert [(r["cell"], r["of_point_bound"], r["ok"]) for r in s["review_points"]] == [
+        ("c__a", 1.7, False)]
+
+
+def test_an_empty_result_raises():
+    res = offgrid.OffGridResult(Path("x.lib"), [])
+    for what in (lambda: res.worst, res.worst_by_cell, res.worst_of_point_bound,
+                 res.summary):
+        with pytest.raises(offgrid.OffGridError, match="no off-grid points"):
+            what()
+
+
 @pytest.fixture(scope="module")
 def lib_and_recs(kitlib, tmp_path_factory):
     recs = synthetic.cells({n: kitlib.cells[n].grid() for n in synthetic.CELLS})
@@ -79,33 +253,74 @@ def lib_and_recs(kitlib, tmp_path_factory):
     return p, recs
 
 
-def test_exact_reference_passes(lib_and_recs, tmp_path):
-    p, recs = lib_and_recs
-    res = offgrid.check_offgrid(p, simulator(recs), tmp_path)
-    # 4 arcs x 4 points x 4 values x (vs table, vs direct)
-    assert len(res.points) == 16 and len(res.results) == 128
-    # exact reference: only the writer's 10 digits and OpenSTA's 32-bit floats
-    # (~1e-7 relative) remain, against a bound of 5 %: well under 1e-3 of it
-    assert res.ok and res.worst.value < 1e-3
-    assert res.summary()["ok"]
-
-
 INV8, NAND3 = "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1"
 
 
+def _sources(res):
+    return sorted((p.cell, p.related_pin, p.slew_ns, p.load_pf, p.source)
+                  for p in res.points)
+
+
+def test_exact_reference_passes(lib_and_recs, tmp_path):
+    p, recs = lib_and_recs
+    res = offgrid.check_offgrid(p, simulator(recs), tmp_path)
+    n = len(offgrid.OFFGRID_FRACTIONS)
+    # 4 arcs x n points, + the review points of nand3_1 A (1) and inv_8 A (2);
+    # x 4 values x (vs table, vs direct)
+    assert len(res.points) == 4 * n + 3 and len(res.results) == 8 * len(res.points)
+    review = [q for q in res.points if q.source == offgrid.REVIEW]
+    assert sorted((q.cell, q.related_pin, q.slew_ns, q.load_pf) for q in review) == sorted(
+        (c, rp, r.slew_ns, r.load_pf) for (c, rp), pts in REVIEW_POINTS.items()
+        if c in (INV8, NAND3) for r in pts)
+    assert all(" review point " in g.where for q in review for g in q.gates)
+    # exact reference: only the writer's 10 digits and OpenSTA's 32-bit floats
+    # (~1e-7 relative) remain, against a bound of 5 %: well under 1e-3 of it
+    assert res.ok and res.worst.value < 1e-3
+    s = res.summary()
+    assert s["ok"] and s["worst_of_point_bound"] < 1e-3
+    assert not [k for k in s if "brief" in k]
+    assert len(s["review_points"]) == 3 and all(r["ok"] for r in s["review_points"])
+    assert s["review_points_outside_table"] == []
+    assert set(s["worst_by_cell"]) == {INV8, NAND3}
+    assert all(v["review_of_point_bound"] < 1e-3 for v in s["worst_by_cell"].values())
+
+
+def test_review_points_run_at_every_corner(kitlib, lib_and_recs, tmp_path):
+    """The same records written as a tt library: the same points, review points
+    included, as at epSS (they are keyed by cell and related pin, not by corner), and
+    the simulator is asked for each review point on its own arc only."""
+    p, recs = lib_and_recs
+    asked = []
+    sim = simulator(recs)
+
+    def recording(cell, arc, points):
+        asked.extend((cell, arc.related_pin, s, c) for s, c in points)
+        return sim(cell, arc, points)
+    recs_tt = synthetic.cells({n: kitlib.cells[n].grid() for n in synthetic.CELLS},
+                              corner="tt")
+    tt = liberty.write_liberty(tmp_path / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+                               kitlib.header, recs_tt, "tt", LIB, kitlib.cells)
+    got = {lc: offgrid.check_offgrid(lib, recording, tmp_path / lc)
+           for lc, lib in (("tt", tt), ("epSS", p))}
+    assert _sources(got["tt"]) == _sources(got["epSS"])
+    for (cell, rp), pts in REVIEW_POINTS.items():
+        for r in pts:
+            hits = {(a[0], a[1]) for a in asked if (a[2], a[3]) == (r.slew_ns, r.load_pf)}
+            assert hits == ({(cell, rp)} if cell in (INV8, NAND3) else set()), (cell, r)
+
+
 @pytest.mark.parametrize("name,kind,change,ok", [
-    # the x8 inverter class: max(10 %, 4 ps)
+    # the point bound max(5 %, 2 ps) on every arc (inv_8 too: no wider class)
     # reference = OpenSTA / (1 +- e): relative error e against the reference
-    (INV8, "relative", lambda v: v / 1.0998, True),
-    (INV8, "relative", lambda v: v / 1.1002, False),
-    (INV8, "relative", lambda v: v / 0.9002, True),
-    (INV8, "relative", lambda v: v / 0.8998, False),
-    # reference = OpenSTA -+ d on values below 40 ps: the 4 ps bound
-    (INV8, "absolute", lambda v: v - 0.00399, True),
-    (INV8, "absolute", lambda v: v - 0.00401, False),
-    (INV8, "absolute", lambda v: v + 0.00399, True),
-    (INV8, "absolute", lambda v: v + 0.00401, False),
-    # every other arc: the point bound max(5 %, 2 ps)
+    (INV8, "relative", lambda v: v / 1.0498, True),
+    (INV8, "relative", lambda v: v / 1.0502, False),
+    (INV8, "relative", lambda v: v / 0.9502, True),
+    (INV8, "relative", lambda v: v / 0.9498, False),
+    # reference = OpenSTA -+ d on values below 40 ps: the 2 ps bound
+    (INV8, "absolute", lambda v: v - 0.00199, True),
+    (INV8, "absolute", lambda v: v - 0.00201, False),
+    (INV8, "absolute", lambda v: v + 0.00199, True),
+    (INV8, "absolute", lambda v: v + 0.00201, False),
     (NAND3, "relative", lambda v: v / 1.0498, True),
     (NAND3, "relative", lambda v: v / 1.0502, False),
     (NAND3, "relative", lambda v: v / 0.9502, True),
@@ -122,12 +337,12 @@ def test_point_gate_just_inside_and_past_each_bound(name, kind, change, ok, kitl
     liberty.write_liberty(p, kitlib.header, recs, "epSS", LIB, kitlib.cells)
     res = offgrid.check_offgrid(p, simulator(recs, change), tmp_path / "w")
     vals = [v for pt in res.points for v in pt.sta.values()]
-    # spec: the bounds cross at 40 ps (10 % of 40 ps = 4 ps; 5 % of 40 ps = 2 ps);
-    # every value well to one side of it, so only one kind of bound is in play
+    # spec: the two terms cross at 40 ps (5 % of 40 ps = 2 ps); every value well to
+    # one side of it, so only one kind of bound is in play
     if kind == "relative":
-        assert min(vals) > 0.045          # 10 % of the reference > 4 ps everywhere
+        assert min(vals) > 0.045          # 5 % of the reference > 2 ps everywhere
     else:
-        assert max(vals) < 0.035          # 4 ps > 10 % everywhere
+        assert max(vals) < 0.035          # 2 ps > 5 % everywhere
     assert res.ok == ok
     interp = [g for g in res.results if g.gate == "interpolated"]
     assert len(interp) == len(res.results) // 2

@@ -5,9 +5,8 @@ timing group per side-input state, each with `when` + `sdf_cond`, so offgrid hol
 refsta's per-edge answer, refarcs.match_groups) against the direct runs of that group,
 made by the reference in the state its `when` names (reference_simulator: the
 reference's own reading of the `when` and the function), at the same bound as every
-off-grid point (gates.interpolated: max(5 %, 2 ps); a21oi_1 B1, in the
-grid-interpolation class, max(10 %, 4 ps)). hd (no `when`) is unchanged
-(tests/test_offgrid.py).
+off-grid point (gates.interpolated: the specification's point bound max(5 %, 2 ps)).
+hd (no `when`) is unchanged (tests/test_offgrid.py).
 
 The library under check is tests/cases/hdll_offgrid_tt.lib, a committed sample kept
 tiny: two cells, sky130_fd_sc_hdll__xor2_1 (four `when` groups: per pin a positive and
@@ -15,7 +14,8 @@ a negative one) and sky130_fd_sc_hdll__a21oi_1 (five: B1's three all negative_un
 no sense tells them apart and before this check only their worst was held) on a 2x2
 subset of the kit grid that is one gap of it (slew and load indices 2 and 3), so the
 fixed off-grid points fall inside one gap of the kit grid as on the full grid, with the
-interpolation error of one kit gap, not of a coarse subset's; written by
+interpolation error of one kit gap, not of a coarse subset's (a21oi_1 B1's review point,
+at 0.79 ns, lies outside that gap: not run here, named in the result); written by
 tests/cases/make_hdll_samples.py with Wacor's own char and writer at tt (nominal
 legacy models, extracted netlists). The direct runs here (9
 groups x 2 of the 4 fixed points x 2 input edges = 36 ngspice runs, two at a time) use
@@ -50,7 +50,7 @@ STATES = {(XOR2, "A", "(!B)"): {"B": 0}, (XOR2, "A", "(B)"): {"B": 1},
           (A21OI, "B1", "(!A1&A2)"): {"A1": 0, "A2": 1},
           (A21OI, "B1", "(A1&!A2)"): {"A1": 1, "A2": 0}}
 OUT = {XOR2: "X", A21OI: "Y"}
-# two of offgrid's four fixed points (fewer runs; both coordinates differ)
+# two of offgrid's fixed points (fewer runs; both coordinates differ)
 FRACTIONS = offgrid.OFFGRID_FRACTIONS[:2]
 N = len(FRACTIONS)
 
@@ -103,6 +103,40 @@ def test_when_groups_are_read_by_the_reference():
     assert sorted(offgrid.when_groups(shared)) == [("B", "X")]
 
 
+# ------------------------------------------------------------------ review points
+O22AI = f"{HDLL}__o22ai_1"
+SAMPLES = Path(__file__).resolve().parent.parent / "samples"
+
+
+def _own_tables(cell, arc, points):
+    """A 'direct run' that is the group's own tables (OpenSTA's reading of them is
+    then exact): what reaches which group is under test here, not the values."""
+    tabs = (arc.cell_rise, arc.cell_fall, arc.rise_transition, arc.fall_transition)
+    return [tuple(offgrid.bilinear(t, s, c) for t in tabs) for s, c in points]
+
+
+@pytest.mark.parametrize("corner", ["tt", "epSS", "epFF", "epFS", "epSF"])
+def test_review_points_reach_every_when_group_at_every_corner(corner, tmp_path):
+    """The committed hdll library of each corner (the kit's 7x7 grids): a21oi_1 B1's
+    and o22ai_1 B1's review points are run on the pair and on each of its `when`
+    groups (the review found them on one group: every group is held there), on no
+    other arc; OpenSTA only (the direct runs are the tables themselves)."""
+    lib = SAMPLES / f"{HDLL}__{corner}_025C_1v80.lib"
+    res = offgrid.check_offgrid(lib, _own_tables, tmp_path, cells=[A21OI, O22AI])
+    assert res.ok, res.summary()["misses"]
+    review = [p for p in res.points if p.source == offgrid.REVIEW]
+    got = sorted((p.cell, p.related_pin, p.when, p.slew_ns, p.load_pf) for p in review)
+    want = []
+    for (cell, rp), pts in offgrid.REVIEW_POINTS.items():
+        if cell in (A21OI, O22AI):
+            whens = [a.when for c in read_back(lib).cells if c.name == cell
+                     for a in c.arcs if a.related_pin == rp]
+            assert len(whens) == 3, whens
+            want += [(cell, rp, w, r.slew_ns, r.load_pf) for w in [""] + whens for r in pts]
+    assert got == sorted(want)
+    assert res.review_outside == []
+
+
 # ------------------------------------------------------------------ every group alone
 def _at(points, p, **kw):
     """The points of p's cell and pair at p's (slew, load) that match kw."""
@@ -146,6 +180,12 @@ def test_every_when_group_is_checked_alone_in_its_own_state(clean, work):
         for k in p.sta:
             assert pair.sta[k] == pytest.approx(max(q.sta[k] for q in [p] + others),
                                                 rel=1e-6)
+    # a21oi_1 B1's review point lies outside the sample's one-gap grid: not run, named
+    assert not [p for p in res.points if p.source == offgrid.REVIEW]
+    assert res.review_outside == [(A21OI, "B1", r.slew_ns, r.load_pf)
+                                  for r in offgrid.REVIEW_POINTS[(A21OI, "B1")]]
+    assert res.summary()["review_points_outside_table"] == [
+        {"cell": A21OI, "related_pin": "B1", "slew_ns": 0.7936, "load_pf": 0.00136}]
     misses = [str(g) for g in res.results if not g.ok]
     w = max((g for p in groups for g in p.gates if g.gate == "interpolated"),
             key=lambda g: g.value)

@@ -1,5 +1,6 @@
 """The placed-and-routed path through the hdll twins (issue #10 item 4):
-wacor/signoff/pathcheck.py on designs/reg8_hdll.v.
+wacor/signoff/pathcheck.py on reg8_hdll (built by wacor/signoff/pathdesign.py from a
+Liberty holding the seven hdll cells; the committed designs/reg8_hdll.v).
 
 reg8_hdll: a launch sdfxtp_1 (the scan flop, hd dfxtp_1's twin) whose Q runs through
 path8's eight stages in hdll cells into a capture sdfxtp_1; each flop's SCE and SCD on
@@ -40,7 +41,7 @@ import pytest
 from cases.path_fixtures import spec  # noqa: F401 (a fixture the tests take)
 from wacor.core import gates
 from wacor.signoff import pathcheck as pc
-from wacor.signoff import pathfiles, pathrecords
+from wacor.signoff import pathdesign, pathfiles
 from wacor.signoff.pathrecords import PathCheckError
 from wacor.signoff.tools import pnr
 
@@ -48,25 +49,31 @@ HDLL = "sky130_fd_sc_hdll"
 FLOP = f"{HDLL}__sdfxtp_1"
 CASES = Path(__file__).resolve().parent / "cases"
 SAMPLE = CASES / "hdll_path_tt.lib"
-R8H, P8H = pathrecords.REG8_HDLL, pathrecords.PATH8_HDLL
+R8H, P8H = pathdesign.REG8_HDLL, pathdesign.PATH8_HDLL
 CASE_GROUPS = {"rise": "(D*!SCD)*!SCE", "fall": "(!D*!SCD)*!SCE"}   # SCE=0, SCD=0
 
 
 # ------------------------------------------------------------------ the design
-def test_reg8_hdll_is_reg8_in_hdll_cells():
+def test_reg8_hdll_is_reg8_in_hdll_cells(tmp_path):
     """reg8_hdll is reg8 with every cell its hdll twin (stages, order, side ports and
     levels), the flops sdfxtp_1 with SCE and SCD on held ports of their own (SCE=0);
-    chosen for the seven hdll cells, path8_hdll for the six, the hd designs as before."""
-    r8, p8 = pathrecords.REG8, pathrecords.PATH8
-    assert pathrecords.choose_design(set(R8H.cells)) == R8H
-    assert pathrecords.choose_design(set(R8H.cells) - {FLOP}) == P8H
-    assert pathrecords.choose_design(set(r8.cells)) == r8
-    assert pathrecords.choose_design(set(p8.cells)) == p8
-    with pytest.raises(PathCheckError, match="holds the cells of no path design"):
-        pathrecords.choose_design(set(R8H.cells) - {f"{HDLL}__xor2_1"} - {FLOP})
+    built for the seven hdll cells, path8_hdll for the six, the hd designs as before;
+    without xor2_1 path8_hdll's first six stages; the scan flop alone: a named error."""
+    r8, p8 = pathdesign.REG8, pathdesign.PATH8
+    assert pathdesign.choose_design(set(R8H.cells)) == R8H
+    assert pathdesign.choose_design(set(R8H.cells) - {FLOP}) == P8H
+    assert pathdesign.choose_design(set(r8.cells)) == r8
+    assert pathdesign.choose_design(set(p8.cells)) == p8
+    six = pathdesign.choose_design(set(R8H.cells) - {f"{HDLL}__xor2_1"} - {FLOP})
+    assert (six.top, six.library) == ("path6_hdll", HDLL)
+    assert six.case_values == P8H.case_values[:-2]          # u7's B and u8's A gone
+    with pytest.raises(PathCheckError, match="none of the path's combinational stage cells "
+                       rf"in {HDLL}.*its flop sdfxtp_1 alone makes no path"):
+        pathdesign.choose_design({FLOP})
     assert (R8H.library, P8H.library, r8.library) == (HDLL, HDLL, "sky130_fd_sc_hd")
+    r8, r8h, p8h = (pathdesign.write_design(d, tmp_path) for d in (r8, R8H, P8H))
     _, hd = pathfiles.read_verilog_netlist(r8.verilog)
-    ports, ll = pathfiles.read_verilog_netlist(R8H.verilog)
+    ports, ll = pathfiles.read_verilog_netlist(r8h.verilog)
     for k in range(1, 9):
         u = f"u{k}"
         assert ll[u].cell == hd[u].cell.replace("sky130_fd_sc_hd__", f"{HDLL}__")
@@ -81,7 +88,7 @@ def test_reg8_hdll_is_reg8_in_hdll_cells():
     assert case == dict(r8.case_values) == dict(P8H.case_values)
     assert {p for p, d in ports.items() if d == "input" and p.startswith("c_")} == \
         set(dict(R8H.case_values))
-    _, p8ll = pathfiles.read_verilog_netlist(P8H.verilog)
+    _, p8ll = pathfiles.read_verilog_netlist(p8h.verilog)
     assert {u: i.cell for u, i in p8ll.items()} == {u: ll[u].cell for u in p8ll}
 
 

@@ -2,12 +2,13 @@
 
 End to end on the nominal corner: the six cells of the hd scope are characterised by
 the char stage (tt legacy models, extracted netlists, the kit's full 7x7 grid) and
-written as a Wacor Liberty; a second Liberty holds only nand3_1 + inv_8 (older jobs).
-OpenROAD places, routes and extracts the path the Liberty's cells allow (path8 through
-all six cells, path6 through the two); OpenSTA's report_dcalc (each arc against the
-maximum over its timing group's sensitising states), write_path_spice (its side levels
-checked against the reported senses) and the SDF (both senses kept, read back arc by
-arc) are held against ngspice and OpenSTA's own values.
+written as a Wacor Liberty; a second Liberty holds only nand3_1 + inv_8 (a library
+with cells left out, issue 15). OpenROAD places, routes and extracts the path built
+from the Liberty's cells (wacor/signoff/pathdesign.py: path8 through all six cells,
+path2, path8's u1 nand3_1 and u2 inv_8, through the two); OpenSTA's report_dcalc (each
+arc against the maximum over its timing group's sensitising states), write_path_spice
+(its side levels checked against the reported senses) and the SDF (both senses kept,
+read back arc by arc) are held against ngspice and OpenSTA's own values.
 Planted faults: the ngspice side without the wire capacitance, a Liberty whose
 nand3_1 A->Y cell_fall table is doubled, a Liberty whose xor2_1 A->X groups are
 swapped, a write_path_spice deck with a wrong side level, OpenSTA's own SDF and a
@@ -27,14 +28,14 @@ from wacor.core import gates
 from wacor.signoff import pathcheck as pc
 from wacor.signoff.tools import pnr
 from wacor.signoff import pathspice
-from wacor.signoff import pathrecords
+from wacor.signoff import pathdesign, pathrecords
 from wacor.signoff import pathfiles
 from wacor.signoff import sdf as sdf_mod
 from cases.path_fixtures import spec  # noqa: F401 (a fixture the tests take)
 
 CASES = Path(__file__).resolve().parent / "cases" / "path"
 CELLS = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8"]
-CELLS6 = list(pathrecords.PATH8.cells)
+CELLS6 = list(pathdesign.PATH8.cells)
 
 
 # ------------------------------------------------------------------ unit pieces
@@ -309,7 +310,7 @@ def tt_char(ci_run, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def tt_inputs(tt_char):
-    """The two-cell Liberty (nand3_1 + inv_8: path6) and its netlists."""
+    """The two-cell Liberty (nand3_1 + inv_8: path2) and its netlists."""
     return {"run": tt_char["run"], "liberty": tt_char["liberty2"], "models": tt_char["models"],
             "netlists": [tt_char["netlists"][c] for c in CELLS]}
 
@@ -337,19 +338,23 @@ def tt8_report(tt8_inputs, spec):
 
 # ------------------------------------------------------------------ the design
 def test_the_design_follows_the_cells_the_liberty_holds():
-    assert pathrecords.choose_design(set(CELLS6) | {"x"}) == pathrecords.PATH8
-    assert pathrecords.choose_design(set(CELLS)) == pathrecords.PATH6
-    assert pathrecords.choose_design(set(CELLS6) - {"sky130_fd_sc_hd__xor2_1"}) == pathrecords.PATH6
-    with pytest.raises(pathrecords.PathCheckError, match=r"path design.*path6 needs "
-                       r"\['sky130_fd_sc_hd__inv_8'\]"):
-        pathrecords.choose_design({"sky130_fd_sc_hd__nand3_1"}, "x.lib")
+    """Built from the cells held (tests/test_pathdesign.py holds the builder): path8 for
+    the six (other cells ignored), path8's u1 and u2 for nand3_1 + inv_8; a Liberty
+    without either stage cell is a named error."""
+    assert pathdesign.choose_design(set(CELLS6) | {"x"}) == pathdesign.PATH8
+    two = pathdesign.choose_design(set(CELLS))
+    assert (two.top, two.cells, two.case_values) == ("path2", tuple(CELLS),
+                                                     (("c_u1_b", 1), ("c_u1_c", 1)))
+    with pytest.raises(pathrecords.PathCheckError, match=r"path design.*none of the path's "
+                       r"combinational stage cells"):
+        pathdesign.choose_design({"sky130_fd_sc_hd__dfxtp_1"}, "x.lib")
 
 
-def test_path8_side_levels_sensitise_every_stage_as_designed():
+def test_path8_side_levels_sensitise_every_stage_as_designed(tmp_path):
     """Every side input of path8 is a port held by case analysis; with those levels each
     stage passes the path in the sense the design doc names (xor2 both senses, mux2 A0
     and S)."""
-    d = pathrecords.PATH8
+    d = pathdesign.write_design(pathdesign.PATH8, tmp_path)
     ports, insts = pathfiles.read_verilog_netlist(d.verilog)
     case = dict(d.case_values)
     held = {p for p, dr in ports.items() if dr == "input"} - {d.startpoint}
@@ -389,14 +394,15 @@ def test_sensitising_states_follow_the_arc_rule(tt8_inputs):
                                      "negative_unate")
 
 
-# ------------------------------------------------------------------ end to end: path6
+# ------------------------------------------------------------------ end to end: path2
 def test_end_to_end_nominal_corner_holds_its_gates(tt_report):
-    """A library of nand3_1 + inv_8 only: the six-stage path, as before."""
+    """A library of nand3_1 + inv_8 only (the other four left out): path8's two stages
+    of those cells, u1 and u2, port to port."""
     r = tt_report
     assert r.ok, r.summary()
-    # six stages, both edges
-    assert len(r.arcs) == 12
-    assert {a.inst for a in r.arcs} == {f"u{i}" for i in range(1, 7)}
+    # two stages, both edges
+    assert len(r.arcs) == 4
+    assert {a.inst: a.cell for a in r.arcs} == dict(zip(("u1", "u2"), CELLS))
     assert {(a.in_edge, a.out_edge) for a in r.arcs} == {("rise", "fall"), ("fall", "rise")}
     kinds = {g.gate for g in r.gates}
     assert {"point", "path", "no_sdf_warnings", "no_sdf_unannotated", "no_sta_warnings",
@@ -407,14 +413,17 @@ def test_end_to_end_nominal_corner_holds_its_gates(tt_report):
     assert len(r.openroad_allowed_lines) == 10
     assert all("[WARNING DRT-0349]" in ln for ln in r.openroad_allowed_lines)
     # what a sign-off timing run needs is named in the report
-    assert r.top == "path6" and r.case_analysis == {"en_b": 1, "en_c": 1}
+    assert r.top == "path2" and r.case_analysis == {"c_u1_b": 1, "c_u1_c": 1}
     assert Path(r.routed_verilog).is_file() and Path(r.spef).is_file()
-    assert sum(g.gate == "point" for g in r.gates) == 24
+    # the design ran is the one written into the run folder
+    assert (Path(r.run_dir) / "design" / "path2.v").read_text() == \
+        pathdesign.choose_design(set(CELLS)).verilog_text
+    assert sum(g.gate == "point" for g in r.gates) == 8
     assert r.path.pins[0] == "din^" and r.path.pins[-1].startswith("dout")
     assert r.sdf_warning_lines == [] and r.sdf_unannotated == 0
     # unate cells only: nothing to rewrite, and OpenSTA's own SDF reads back whole too
     assert r.sdf_edge_qualified == [] and r.sdf_opensta_mismatch_lines == []
-    assert r.sdf_mismatch_lines == [] and r.sdf_arcs_compared > 12
+    assert r.sdf_mismatch_lines == [] and r.sdf_arcs_compared >= 4
     # the routed nets carry real wire: every path net has > 1 fF from the SPEF
     for a in r.arcs:
         assert a.wire_pf > 0.001, a.where
@@ -434,7 +443,7 @@ def test_end_to_end_path8_through_every_cell_holds_its_gates(tt8_report):
     pin pair) against the maximum over its group's sensitising states."""
     r = tt8_report
     assert r.ok, r.summary()
-    assert r.top == "path8" and r.case_analysis == dict(pathrecords.PATH8.case_values)
+    assert r.top == "path8" and r.case_analysis == dict(pathdesign.PATH8.case_values)
     cells = {a.inst: a.cell.split("__")[1] for a in r.arcs}
     assert cells == {"u1": "nand3_1", "u2": "inv_8", "u3": "a21oi_1", "u4": "o22ai_1",
                      "u5": "mux2_1", "u6": "mux2_1", "u7": "xor2_1", "u8": "xor2_1"}
@@ -663,7 +672,7 @@ def _swap_senses(text: str, cell: str, related: str) -> str:
     return text[:c0] + pat.sub(lambda m: m.group(1) + swap[m.group(2)] + m.group(3), body) + text[c1:]
 
 
-# ------------------------------------------------------------------ path6 planted faults
+# ------------------------------------------------------------------ path2 planted faults
 def test_arc_deck_reproduces_the_liberty_at_grid_points(tt_inputs, tt_report, tmp_path):
     """The arc deck measures as char characterises (same ramp, thresholds, derate): at
     grid points of the table (no interpolation) it gives the Liberty's own numbers."""
@@ -696,7 +705,8 @@ def test_arc_deck_reproduces_the_liberty_at_grid_points(tt_inputs, tt_report, tm
 
 def test_planted_missing_wire_cap_misses_on_that_arc(tt_report, tmp_path):
     """The ngspice side without the wire capacitance: the dcalc comparison misses on the
-    arcs whose nets carry it (the nand3_1 arcs, whose load is a quarter wire)."""
+    arcs whose nets carry it (the nand3_1 arcs, whose load is most of the die's width
+    of wire: u1 and u2 start at either end)."""
     r = tt_report
     bare = [[ln for ln in a.rc_load if not ln.startswith(("cw", "cx"))] for a in r.arcs]
     res = pc.rerun_arcs(r, bare, tmp_path)
@@ -711,8 +721,8 @@ def test_planted_missing_wire_cap_misses_on_that_arc(tt_report, tmp_path):
 
 
 def test_planted_liberty_table_x2_misses_on_that_arc(tt_inputs, spec, tt_report, tmp_path):
-    """nand3_1 A->Y cell_fall doubled: the delay gate misses on exactly the nand3 arcs
-    whose output falls, and the path (din rise -> three nand3 falls) misses too."""
+    """nand3_1 A->Y cell_fall doubled: the delay gate misses on exactly the nand3 arc
+    whose output falls, and the path (the worst now din rise -> nand3 fall) misses too."""
     text = tt_inputs["liberty"].read_text()
     bad = tmp_path / "tt_x2.lib"
     bad.write_text(_scale_table(text, CELLS[0], "A", "Y", "cell_fall", 2.0))
@@ -720,7 +730,7 @@ def test_planted_liberty_table_x2_misses_on_that_arc(tt_inputs, spec, tt_report,
                       spec.rc_rules("tt"), "tt", spec)
     missed = {a.where for a in r.arcs if not a.delay_gate.ok}
     want = {a.where for a in r.arcs if "nand3" in a.cell and a.out_edge == "fall"}
-    assert missed == want and len(want) == 3, r.summary()
+    assert missed == want and len(want) == 1, r.summary()
     assert all(a.slew_gate.ok for a in r.arcs)
     assert not r.path.gate.ok
     assert not r.ok
@@ -734,12 +744,12 @@ def test_planted_sdf_warning_is_counted(tt_inputs, tt_report, tmp_path):
         '   (ABSOLUTE\n    (IOPATH A Y (0.1::0.1) (0.1::0.1))\n   )\n  )\n )\n)\n')
     bad = tmp_path / "planted.sdf"
     bad.write_text(planted)
-    routed = Path(tt_report.run_dir) / "pnr" / "path6_routed.v"
-    lines, _, _ = pc.read_back_sdf(bad, tt_inputs["liberty"], routed, "path6", tmp_path / "rb")
+    routed, top = Path(tt_report.routed_verilog), tt_report.top
+    lines, _, _ = pc.read_back_sdf(bad, tt_inputs["liberty"], routed, top, tmp_path / "rb")
     assert len(lines) >= 1 and any("u99" in ln for ln in lines), lines
     assert not gates.zero_count(len(lines), "sdf_warnings", "planted").ok
     # the written SDF itself reads back clean
-    lines, unann, _ = pc.read_back_sdf(sdf, tt_inputs["liberty"], routed, "path6",
+    lines, unann, _ = pc.read_back_sdf(sdf, tt_inputs["liberty"], routed, top,
                                        tmp_path / "ok")
     assert lines == [] and unann == 0
 
@@ -750,8 +760,9 @@ def test_planted_liberty_warning_in_openroad_misses_the_gate(tt_inputs, spec, tm
     bad = tmp_path / "planted.lib"
     bad.write_text(tt_inputs["liberty"].read_text().replace(
         'timing_sense : "negative_unate"', 'timing_sense : "sideways_unate"', 1))
-    design, platform = pathrecords.PathDesign(), pnr.default_platform()
-    sdc = pc.write_sdc(tmp_path / "path6.sdc", pathrecords.SdcValues.from_spec(spec), design, spec)
+    design = pathdesign.write_design(pathdesign.choose_design(set(CELLS)), tmp_path)
+    platform = pnr.default_platform()
+    sdc = pc.write_sdc(tmp_path / "path2.sdc", pathrecords.SdcValues.from_spec(spec), design, spec)
     pnr.place_and_route(tmp_path / "pnr", bad, spec.rc_rules("tt"), sdc, design,
                        pathrecords.FlowParams(), platform)
     gate, gated, allowed = pnr.openroad_gate(tmp_path / "pnr" / "openroad.log",
@@ -783,7 +794,7 @@ def test_tool_failure_names_tool_and_step(tt_inputs, spec, tmp_path):
     """OpenROAD fails and exits (the design's top is not in the netlist: link_design
     stops): the error names the tool, the script and the step it reached, and the log
     it streamed. (A garbage RC rules file no longer reaches OpenROAD: see below.)"""
-    design = dataclasses.replace(pathrecords.PathDesign(), top="no_such_top")
+    design = dataclasses.replace(pathdesign.choose_design(set(CELLS)), top="no_such_top")
     with pytest.raises(pathrecords.PathCheckError) as exc:
         pc.check_path(tmp_path / "run", tt_inputs["liberty"], tt_inputs["models"],
                       tt_inputs["netlists"], spec.rc_rules("tt"), "tt", spec, design=design)
@@ -898,11 +909,37 @@ def test_a_run_that_trips_at_its_stop_is_run_again_later(tmp_path, monkeypatch):
         pathspice.run_arc(deck, "p", write)
     assert len(stops) == pathspice.ARC_STOP_TRIES
 
+    steps = []
+
     def inside(path, point):
+        steps.append(float(re.search(r"0 ([0-9.]+)p", path.read_text()).group(1)))
         raise pathspice.SpiceError(path, point, "Timestep too small; time = 3.0e-10")
     stops.clear()
     monkeypatch.setattr(pathspice, "run_ngspice", inside)
     with pytest.raises(pathspice.SpiceError, match="3.0e-10"):
         pathspice.run_arc(deck, "p", write)
+    # inside the window: the maximum step halved, a count of times, then the error
+    m = pathspice.ARC_MAX_STEP_PS
+    assert steps == pytest.approx([m / 2 ** k for k in range(pathspice.ARC_STEP_TRIES + 1)])
+    assert len(stops) == 1 + pathspice.ARC_STEP_TRIES
+
+    def other(path, point):
+        raise pathspice.SpiceError(path, point, "singular matrix")
+    stops.clear()
+    monkeypatch.setattr(pathspice, "run_ngspice", other)
+    with pytest.raises(pathspice.SpiceError, match="singular"):
+        pathspice.run_arc(deck, "p", write)
     assert len(stops) == 1
+
+
+def test_halving_the_maximum_step_rewrites_the_tran_line(tmp_path):
+    """What run_arc does to a deck that tripped inside its window: the .tran line's
+    maximum step halved, the rest of the deck as it was; a deck without one: an error."""
+    deck = tmp_path / "arc.sp"
+    deck.write_text("* arc\n.tran 1.0p 6.73n 0 0.5p\n.end\n")
+    assert pathspice.halve_max_step(deck) == 0.25
+    assert ".tran 1.0p 6.73n 0 0.25p\n" in deck.read_text()
+    deck.write_text("* arc\n.tran 1.0p 6.73n\n.end\n")
+    with pytest.raises(pathspice.SpiceError, match="no .tran line"):
+        pathspice.halve_max_step(deck)
 

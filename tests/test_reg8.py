@@ -1,4 +1,6 @@
-"""The register-to-register path check (wacor/signoff/pathcheck.py on designs/reg8.v).
+"""The register-to-register path check (wacor/signoff/pathcheck.py on reg8, the design
+wacor/signoff/pathdesign.py builds from a Liberty holding all seven hd cells, held to
+the committed designs/reg8.v by tests/test_pathdesign.py).
 
 reg8: a launch dfxtp_1 whose Q runs through path8's eight stages into a capture
 dfxtp_1, clocked by the spec's clock (real on port clk, propagated). The check holds
@@ -22,7 +24,7 @@ import pytest
 
 from cases.path_fixtures import spec  # noqa: F401 (a fixture the tests take)
 from wacor.signoff import pathcheck as pc
-from wacor.signoff import pathfiles, pathrecords, pathspice
+from wacor.signoff import pathdesign, pathfiles, pathspice
 
 
 # ------------------------------------------------------------------ register to register
@@ -50,10 +52,10 @@ def reg_inputs(kit, request, tmp_path_factory):
         run = request.getfixturevalue("ci_run")
         lib = run / "liberty" / f"sky130_fd_sc_hd__{corner}_025C_1v80.lib"
         models = run / "fit" / "models" / corner / "models.lib.sp"
-    assert set(pathrecords.REG8.cells) <= cell_names(lib), f"{lib} lacks reg8's cells"
+    assert set(pathdesign.REG8.cells) <= cell_names(lib), f"{lib} lacks reg8's cells"
     d = tmp_path_factory.mktemp("reg8")
     nets = [cell_netlist(kit, "sky130_fd_sc_hd", c, "extracted", d / "netlists").path
-            for c in pathrecords.REG8.cells]
+            for c in pathdesign.REG8.cells]
     return {"run": d, "liberty": lib, "models": models, "netlists": nets, "corner": corner}
 
 
@@ -64,13 +66,14 @@ def reg_report(reg_inputs, spec):
                          spec.rc_rules(i["corner"]), i["corner"], spec)
 
 
-def test_reg8_is_path8_between_two_flops():
-    """Chosen when the Liberty holds dfxtp_1 as well as the six; its eight stages are
+def test_reg8_is_path8_between_two_flops(tmp_path):
+    """Built when the Liberty holds dfxtp_1 as well as the six; its eight stages are
     path8's (cells, order, side ports and levels), the launch flop's D a port, the
     capture flop's Q the output, both clocked by port clk."""
-    r8, p8 = pathrecords.REG8, pathrecords.PATH8
-    assert pathrecords.choose_design(set(r8.cells)) == r8
-    assert pathrecords.choose_design(set(r8.cells) - {REG_CELL}) == p8
+    r8, p8 = pathdesign.REG8, pathdesign.PATH8
+    assert pathdesign.choose_design(set(r8.cells)) == r8
+    assert pathdesign.choose_design(set(r8.cells) - {REG_CELL}) == p8
+    r8, p8 = (pathdesign.write_design(d, tmp_path) for d in (r8, p8))
     ports, insts = pathfiles.read_verilog_netlist(r8.verilog)
     _, insts8 = pathfiles.read_verilog_netlist(p8.verilog)
     for k in range(1, 9):

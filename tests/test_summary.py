@@ -25,7 +25,7 @@ def _report(ok=True):
             "sta_read": sec(libraries=["lib__epSS_025C_1v80.lib", "lib__tt_025C_1v80.lib"]),
             "kit_median": sec(family_medians={"tt": {"extracted": 0.066, "plain": 0.159},
                                               "kit_tt": {"extracted": 0.085, "plain": 0.092}}),
-            "offgrid_tt": sec(worst={"ratio_of_allowed": 0.82}, worst_vs_brief_point_bound=1.64),
+            "offgrid_tt": sec(worst={"ratio_of_allowed": 0.82}, worst_of_point_bound=0.64),
             "path_tt": sec(arcs=[arc(0.01, -0.039), arc(-0.026, 0.02)], path={"err": 0.064}),
             "mcmm": sec(setup_slack_ns=2.855, setup_corner="epSS", hold_slack_ns=1.574,
                         hold_corner="epFF")}}
@@ -45,7 +45,7 @@ def test_summary_has_the_headline_figures(tmp_path):
     assert "SS=SS NMOS -8.5 % PMOS -14.2 %; FS=FS NMOS +4.1 % PMOS -9.1 %" in text
     assert "worst playback, share of the gate: 0.041 (epFS); independent deck 0.030 (epSS)" in text
     assert "extracted 6.6 %, plain 15.9 %" in text
-    assert "tt 0.82 / 1.64" in text
+    assert "off-grid worst, share of the point bound max(5 %, 2 ps): tt 0.64" in text
     assert "tt 2.6 % / 3.9 %, +6.4 %" in text
     assert "worst setup slack 2.855 ns at epSS, worst hold slack 1.574 ns at epFF" in text
     assert len(lines) <= 12
@@ -76,7 +76,7 @@ def test_summary_of_a_job_with_a_twin_library(tmp_path):
     rep["twin"] = {"library": lib, "ok": True, "report": "r/sky130_fd_sc_hdll/signoff/report.md"}
     rep["sections"][f"{lib}:kit_median"] = sec(family_medians={"tt": {"extracted": 0.052}})
     rep["sections"][f"{lib}:offgrid_tt"] = sec(worst={"ratio_of_allowed": 0.74},
-                                              worst_vs_brief_point_bound=1.49)
+                                              worst_of_point_bound=0.49)
     rep["sections"][f"{lib}:path_tt"] = sec(arcs=[arc(0.03, 0.01)], path={"err": -0.01})
     rep["sections"]["twins"] = sec(
         ratio_medians={"nand3_1": {"tt": 1.11, "epSS": 1.12}, "inv_8": {"tt": 1.105}},
@@ -85,10 +85,9 @@ def test_summary_of_a_job_with_a_twin_library(tmp_path):
     text = summary(rep, tmp_path / "r")
     lines = text.splitlines()
     assert lines[0] == "sign-off PASS: 0 of 24 checks missed (t)"
-    assert "extracted 6.6 %, plain 15.9 %" in text and "tt 0.82 / 1.64" in text
+    assert "extracted 6.6 %, plain 15.9 %" in text and "point bound max(5 %, 2 ps): tt 0.64" in text
     assert f"{lib}: kit median |error| vs the kit's tt tables: extracted 5.2 %" in text
-    assert f"{lib}: off-grid worst, share of its bound / of max(5 %, 2 ps): tt 0.74 / 1.49" \
-        in text
+    assert f"{lib}: off-grid worst, share of the point bound max(5 %, 2 ps): tt 0.49" in text
     assert f"{lib}: routed path vs ngspice, worst delay / slew, arrival: tt 3.0 % / 1.0 %, " \
            "-1.0 %" in text
     assert ("twins: median hdll / hd at tt nand3_1 1.110, inv_8 1.105; worst shift "
@@ -97,3 +96,19 @@ def test_summary_of_a_job_with_a_twin_library(tmp_path):
     rep["sections"][f"{lib}:offgrid_tt"]["misses"] = ["x"]
     assert summary(rep, tmp_path).startswith(
         f"sign-off FAIL: 1 of 24 checks missed (t)\nmissed: {lib}:offgrid_tt (1)")
+
+
+def test_summary_names_the_cells_written_and_left_out(tmp_path):
+    """Issue 15: each library's cells written and the cells the left-out list keeps out,
+    and what the list check missed."""
+    rep = _report()
+    hd, hdll = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+    rep["cells"] = {"written": [f"{hd}__nand3_1", f"{hd}__dfxtp_1"],
+                    "left_out": [f"{hd}__inv_8"], "entries": ["x"]}
+    rep["twin"] = {"library": hdll, "ok": True, "report": "r.md",
+                   "cells": {"written": [f"{hdll}__xor2_1"], "left_out": [], "entries": []}}
+    rep["sections"]["left_out"] = sec(misses=["[MISS] left_out hd inv_8: passes"])
+    text = summary(rep, tmp_path)
+    assert ("cells written: nand3_1, dfxtp_1; left out (LEFT_OUT.toml): inv_8; list check "
+            "missed: [MISS] left_out hd inv_8: passes") in text
+    assert f"{hdll}: cells written: xor2_1; left out (LEFT_OUT.toml): none" in text

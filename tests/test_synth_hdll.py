@@ -262,6 +262,25 @@ def test_the_scan_design_uses_all_seven_cells_and_is_proven(seven_mapped):
     assert f'clocked_on : "CLK"; next_state : "{RIGHT_NEXT}";' in ref
 
 
+def test_hdll_with_cells_left_out_maps_and_proves_the_scan_design(kit, tmp_path):
+    """The committed hdll tt sample without inv_8 and a21oi_1 (issue 15: cells that miss
+    an accuracy gate are left out of the written Liberty): addcmp4 and the scan design
+    map onto only the cells written (sdfxtp_1 on every register) and are proven against
+    the kit's gzipped hdll Liberty."""
+    from cases.liberty_cut import SAMPLE_HDLL_TT, without_cells
+    from wacor.liberty.kitlib import kit_liberty_path
+    lib = without_cells(SAMPLE_HDLL_TT, tmp_path / "cut.lib", ["inv_8", "a21oi_1"])
+    held = set(SEVEN) - {f"{LIB}__inv_8", A21OI}
+    res = synth.map_and_prove(lib, tmp_path / "m",
+                              reference_liberty=kit_liberty_path(kit, LIB))
+    seq = res.sequential
+    assert all(g.ok for g in res.gates) and len(res.gates) == 5, res.gates
+    assert seq.top == "cntlfsr4s" and set(seq.cells) == held
+    assert set(res.cells) == held - {SDFXTP}
+    assert all(seq.full_uses.get(c, 0) >= 1 for c in held), seq.full_uses
+    assert seq.cells[SDFXTP] == seq.full_uses[SDFXTP] == 9
+
+
 def test_a_scan_flop_with_sce_tied_low_is_no_full_use(seven_mapped, tmp_path):
     """The usage gate on the mapped netlist as is (all nine full uses) and with SCE tied
     low on every scan flop (a D flop's use, the other way to map): then sdfxtp is named

@@ -11,6 +11,7 @@ import re
 
 import pytest
 
+from cases.liberty_cut import SAMPLE_HD_TT, without_cells
 from cases.synth_libs import (DFXTP, LIB, SIX, instances, kit_cells_lib, pins,
                               without_miter)
 from cases.synth_libs import kit_path  # noqa: F401 (a fixture the tests take)
@@ -108,6 +109,50 @@ def test_the_sequential_design_uses_all_seven_cells_and_is_proven(seq_mapped):
     # the proof read the flop as the kit's ff group (a $_DFF_P_ on CLK, D = next_state)
     ref = (work / "reference_cells.lib").read_text()
     assert 'ff ("IQ", "IQ_N") { clocked_on : "CLK"; next_state : "D"; }' in ref
+
+
+# ------------------------------------------------------------------ cells left out (issue 15)
+@pytest.mark.parametrize("drop", [("inv_8", "a21oi_1"), ("inv_8", "a21oi_1", "nand3_1")],
+                         ids=["no_inv8_a21oi", "no_inv8_a21oi_nand3"])
+def test_a_library_with_cells_left_out_maps_and_proves_onto_what_is_written(drop, kit_path,
+                                                                            tmp_path):
+    """The committed hd tt sample with cells left out (as a cell that misses an accuracy
+    gate is left out of the written Liberty): addcmp4 and cntlfsr4 map onto only the
+    cells written, each held family used with its inputs on distinct nets, both proven
+    against the kit's functions; the inverter ABC needs is a held cell with its inputs
+    tied (nand3_1 (A, A, A), or o22ai_1 without nand3_1), found by function."""
+    lib = without_cells(SAMPLE_HD_TT, tmp_path / "cut.lib", list(drop))
+    held = set(SEVEN) - {f"{LIB}__{c}" for c in drop}
+    res = synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
+    seq = res.sequential
+    assert all(g.ok for g in res.gates) and len(res.gates) == 5, res.gates
+    assert seq.top == synth.SEQ_TOP
+    assert set(res.cells) == held - {DFXTP} and set(seq.cells) == held
+    assert all(res.full_uses.get(c, 0) >= 1 for c in held - {DFXTP}), res.full_uses
+    assert all(seq.full_uses.get(c, 0) >= 1 for c in held), seq.full_uses
+    inv = "nand3_1" if "nand3_1" not in drop else "o22ai_1"
+    helpers = (tmp_path / "m" / "helpers_map.v").read_text()
+    inv_module = helpers[helpers.index("module WACOR_INV"):helpers.index("endmodule")]
+    assert f"{LIB}__{inv} _TECHMAP_REPLACE_" in inv_module, helpers
+    assert res.cells[f"{LIB}__{inv}"] > res.full_uses[f"{LIB}__{inv}"]    # tied uses too
+    assert (tmp_path / "m" / "sequential" / "seq_equiv.log").read_text().count(
+        "Induction step proven: SUCCESS!") == 1
+
+
+def test_a_library_that_forms_no_inverter_is_a_named_error(kit_path, tmp_path):
+    """mux2_1, xor2_1 and the flop: no cell forms an inverter (or a 2-input nand) with
+    its inputs tied, and the map has no constants: a named YosysError saying so before
+    Yosys runs, never a traceback, a proof failure or a silent pass."""
+    lib = without_cells(SAMPLE_HD_TT, tmp_path / "cut.lib",
+                        ["nand3_1", "inv_8", "a21oi_1", "o22ai_1"])
+    with pytest.raises(synth.YosysError) as exc:
+        synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
+    assert not isinstance(exc.value, synth.NotEquivalent)
+    assert exc.value.script == "map"
+    assert re.search(r"no cell of the library forms an inverter or a 2-input nand with its "
+                     r"inputs tied .*cells: \['sky130_fd_sc_hd__dfxtp_1', "
+                     r"'sky130_fd_sc_hd__mux2_1', 'sky130_fd_sc_hd__xor2_1'\]", str(exc.value))
+    assert not (tmp_path / "m" / "map.log").exists()
 
 
 def test_the_sequential_rtl_is_ordinary_rtl():

@@ -13,7 +13,8 @@ absolute term):
 * compare.GRID_REL_TOL: an index of ours equals a kit index to 1e-4
   (math.isclose, relative to the larger of the two: CompareError);
 * offgrid.OFFGRID_MARGIN: an off-grid point at least 5 % of its (log) gap away from
-  the grid point below and the grid point above (strict `>`: OffGridError).
+  the grid point below and the grid point above (strict `>`: OffGridError), a fixed
+  fraction and a review point (offgrid_points) alike.
 
 No ngspice: the char checks run on synthetic piecewise-linear waveforms
 written as ngspice binary raw files (linear interpolation between samples that hold
@@ -402,6 +403,36 @@ def _fraction(grid, seg: int, at: float) -> float:
 # or just below one (its upper end); the first and last grid points and an interior one
 # from both sides
 OG_PLACES = [(0, "above"), (0, "below"), (1, "above"), (2, "below")]
+
+
+def _review_point(fr) -> tuple[float, float]:
+    """The (slew, load) of fractions `fr` of OG_SLEWS / OG_LOADS, as a review point
+    states it (an absolute point, not a fraction)."""
+    (f1, f2), = fr
+    return (OG_SLEWS[0] * (OG_SLEWS[-1] / OG_SLEWS[0]) ** f1,
+            OG_LOADS[0] * (OG_LOADS[-1] / OG_LOADS[0]) ** f2)
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+@pytest.mark.parametrize("seg,side", OG_PLACES)
+@pytest.mark.parametrize("factor,ok", [(1 + HAIR, True), (1 - HAIR, False)])
+def test_offgrid_margin_of_a_review_point(axis, seg, side, factor, ok):
+    """The same margin for a review point (offgrid_points.REVIEW_POINTS): just over it
+    is run, just under it is refused."""
+    from wacor.signoff.offgrid_points import ReviewPoint
+    m = OFFGRID_MARGIN * factor
+    at = m if side == "above" else 1 - m
+    grid = OG_SLEWS if axis == "index_1" else OG_LOADS
+    f, f_other = _fraction(grid, seg, at), _fraction(OG_LOADS if axis == "index_1"
+                                                     else OG_SLEWS, 1, 0.5)
+    s, c = _review_point(((f, f_other),) if axis == "index_1" else ((f_other, f),))
+    table = {("lib__cell", "A"): (ReviewPoint(s, c, "test"),)}
+    if ok:
+        assert offgrid.review_points("lib__cell", "A", OG_SLEWS, OG_LOADS, table) == (
+            [(s, c)], [])
+    else:
+        with pytest.raises(offgrid.OffGridError, match="not strictly between"):
+            offgrid.review_points("lib__cell", "A", OG_SLEWS, OG_LOADS, table)
 
 
 @pytest.mark.parametrize("axis", ["index_1", "index_2"])

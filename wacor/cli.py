@@ -164,8 +164,29 @@ def _check_change(args, run_dir: Path, changed: list[str]) -> str | None:
     return first
 
 
+def _list_changed(cfg: Config, run_dir: Path) -> bool:
+    """Does LEFT_OUT.toml (read and checked here: a bad list is bad input before any
+    stage runs) list other cells of a library than its finished liberty stage used?"""
+    from wacor.core import leftout
+    entries = leftout.load()
+    for view in cfg.views():
+        rec = (run_dir if view is cfg else run_dir / cfg.twin_library) / "liberty" / \
+            "left_out.json"
+        try:
+            used = json.loads(rec.read_text())["entries"]
+        except (OSError, ValueError, KeyError, TypeError):
+            return True          # no usable record: the stage writes one when it runs
+        if used != leftout.as_records([e for e in entries if e.library == view.library]):
+            return True
+    return False
+
+
 def _run(args) -> int:
+    # the specification's limits (spec/accuracy.toml): a bad file is bad input before
+    # any stage runs
+    from wacor.core import gates  # noqa: F401
     cfg, run_dir, store, stale_from = _job(args)
+    list_changed = _list_changed(cfg, run_dir)
     stages = ORDER if args.stage == "run" else [args.stage]
     first = next((st for st in stages if args.force or not _done(st, run_dir)), None)
     if first:
@@ -173,6 +194,8 @@ def _run(args) -> int:
     # every check passed: now the run folder may change
     if stale_from:
         mark_stale(ORDER[ORDER.index(stale_from):], run_dir, "the job changes what it reads")
+    if list_changed:
+        mark_stale(ORDER[ORDER.index("liberty"):], run_dir, "LEFT_OUT.toml lists other cells")
     if store:
         save_config(cfg, run_dir)
     try:

@@ -71,15 +71,29 @@ def _figures(rep: dict) -> list[str]:
     med = s.get("kit_median", {}).get("family_medians", {})
     kit = ", ".join(f"{kind} {_pct(v, False)}" for kind, v in med.get("tt", {}).items())
     comb = ", ".join(f"{kind} {_pct(v, False)}" for kind, v in med.get("kit_tt", {}).items())
-    og = "; ".join(
-        f"{lc} {sec.get('worst', {}).get('ratio_of_allowed', NAN):.2f} / "
-        f"{sec.get('worst_vs_brief_point_bound', NAN):.2f}"
-        for lc, sec in _per_corner(s, "offgrid_").items())
+    og = "; ".join(f"{lc} {sec.get('worst_of_point_bound', NAN):.2f}"
+                   for lc, sec in _per_corner(s, "offgrid_").items())
     return [f"worst playback, share of the gate: {_worst(s.get('playback', {}))}; "
             f"independent deck {_worst(s.get('playback_independent', {}))}",
             f"kit median |error| vs the kit's tt tables: {kit or 'n/a'}"
             + (f" (the kit's combined tt: {comb})" if comb else ""),
-            f"off-grid worst, share of its bound / of max(5 %, 2 ps): {og or 'n/a'}"]
+            f"off-grid worst, share of the point bound max(5 %, 2 ps): {og or 'n/a'}"]
+
+
+def _short(cell: str) -> str:
+    return cell.split("__", 1)[-1]
+
+
+def _cells(cells: dict, sections: dict) -> list[str]:
+    """The cells written and those the left-out list keeps out (report["cells"]), and
+    the list check's misses (section `left_out`)."""
+    if not cells:
+        return []
+    judged = "; ".join(sections.get("left_out", {}).get("misses", []))
+    left = ", ".join(_short(c) for c in cells.get("left_out", [])) or "none"
+    return [f"cells written: {', '.join(_short(c) for c in cells.get('written', []))}; "
+            f"left out (LEFT_OUT.toml): {left}"
+            + (f"; list check missed: {judged}" if judged else "")]
 
 
 def _path_one(sec: dict) -> str:
@@ -107,7 +121,8 @@ def summary(rep: dict, run_dir: Path) -> str:
     report = shown(Path(run_dir) / "signoff" / "report.md")
     lines = _verdict(rep) + [f"Liberty: {_libraries(run_dir, rep.get('sections', {}))}",
                              f"report: {report} (and report.json)"]
-    lines += _corners(rep) + _figures(rep) + _paths(rep) + _twin(rep, Path(run_dir))
+    lines += (_cells(rep.get("cells", {}), rep.get("sections", {})) + _corners(rep) + _figures(rep) + _paths(rep)
+              + _twin(rep, Path(run_dir)))
     return "\n".join(lines) + "\n"
 
 
@@ -123,7 +138,8 @@ def _twin(rep: dict, run_dir: Path) -> list[str]:
     lines = [f"{lib}: Liberty: {_libraries(run_dir / lib, own['sections'])}; "
              f"report: {tw['report']}"]
     # its figures but playback (the corners are the job's, shown above)
-    lines += [f"{lib}: {x}" for x in _figures(own)[1:] + _paths(own)]
+    lines += [f"{lib}: {x}" for x in _cells(tw.get("cells", {}), own["sections"])
+              + _figures(own)[1:] + _paths(own)]
     sec = rep.get("sections", {}).get("twins")
     if sec:
         meds = ", ".join(f"{c} {d['tt']:.3f}" for c, d in sec.get("ratio_medians", {}).items()

@@ -35,7 +35,7 @@ from wacor.liberty.kitlib import kit_liberty_path, read_kit_library  # noqa: E40
 
 LIB = "sky130_fd_sc_hdll"
 OUT = Path(__file__).resolve().parent / "hdll_path_tt.lib"
-# cell -> the (related pin, pin) pairs of the path's arcs (pathrecords.REG8_HDLL)
+# cell -> the (related pin, pin) pairs of the path's arcs (pathdesign.REG8_HDLL)
 KEEP = {"nand3_1": {("A", "Y")}, "inv_8": {("A", "Y")}, "a21oi_1": {("B1", "Y")},
         "o22ai_1": {("A1", "Y")}, "mux2_1": {("A0", "X"), ("S", "X")},
         "xor2_1": {("A", "X"), ("B", "X")}, "sdfxtp_1": {("CLK", "Q")}}

@@ -177,16 +177,24 @@ def kinds_for(libcorner: str, kinds: list[str]) -> list[str]:
 
 def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSource],
                  kinds: list[str], grid, run_dir: Path, n_workers: int,
-                 nets_dir: Path | None = None, constraint_grid="full"
+                 nets_dir: Path | None = None, constraint_grid="full",
+                 plain_cells: list[str] | None = None
                  ) -> dict[tuple[str, str], list[CellChar]]:
     """Characterise full-named `cells` for every model source and netlist kind (a cell
-    with an ff group as a flop: wacor.char.flopcell)."""
+    with an ff group as a flop: wacor.char.flopcell); the plain kind for `plain_cells`
+    (full names; None: `cells`), which may name cells outside `cells`."""
     run_dir = Path(run_dir)
-    lib = read_kit_library(kit_liberty_path(kit, library), cells)
+    plain = list(cells) if plain_cells is None else list(plain_cells)
+
+    def cells_of(kind: str) -> list[str]:
+        return plain if kind == "plain" else list(cells)
+    every = list(dict.fromkeys(list(cells) + plain))
+    lib = read_kit_library(kit_liberty_path(kit, library), every)
     th = Thresholds.from_header(lib.header)
     nets_dir = nets_dir or run_dir / "char" / "netlists" / library
-    nets = {(c, k): cell_netlist(kit, library, c, k, nets_dir) for c in cells
-            for k in sorted({k for src in sources for k in kinds_for(src.libcorner, kinds)})}
+    nets = {(c, k): cell_netlist(kit, library, c, k, nets_dir)
+            for k in sorted({k for src in sources for k in kinds_for(src.libcorner, kinds)})
+            for c in cells_of(k)}
     # a device size no bin of a model deck covers gets a named bin (modelbins: the
     # nearest bin at its length, copied to cover that one size), logged and recorded
     sources, subs = cover_sources(sources, [d for n in nets.values() for d in n.devices],
@@ -204,7 +212,7 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
     for src in sources:
         for kind in kinds_for(src.libcorner, kinds):
             out_dir = run_dir / "char" / src.libcorner / kind
-            for c in cells:
+            for c in cells_of(kind):
                 if lib.cells[c].ff:
                     fp = plan_flop(src, kind, c, nets[(c, kind)], lib.cells[c], th, grid,
                                    constraint_grid, out_dir)
@@ -223,7 +231,7 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
     for src in sources:
         for kind in kinds_for(src.libcorner, kinds):
             cc = []
-            for c in cells:
+            for c in cells_of(kind):
                 if isinstance(layout[(src.libcorner, kind, c)][1], FlopPlan):
                     first, fp = layout[(src.libcorner, kind, c)]
                     cc.append(assemble_flop(fp, lib.cells[c], [
@@ -261,8 +269,9 @@ def run(cfg, run_dir: Path) -> dict[tuple[str, str, str], list[CellChar]]:
         log(f"{view.library}: {len(view.cells)} cells")
         sources = model_sources(view, lib_dir, kit)
         cells = [view.cell_name(c) for c in view.cells]
-        got = characterise(cells, kit, view.library, sources, list(view.netlist_kinds),
+        got = characterise(cells, kit, view.library, sources, view.kinds,
                            view.grid, lib_dir, view.n_workers,
-                           constraint_grid=view.constraint_grid)
+                           constraint_grid=view.constraint_grid,
+                           plain_cells=[view.cell_name(c) for c in view.plain_list])
         out.update({(view.library, *k): v for k, v in got.items()})
     return out

@@ -47,6 +47,12 @@ class Config:
     # compared with `library` arc by arc (wacor.signoff.twins); "" = none
     twin_library: str = ""
     twin_cells: list[str] = field(default_factory=list)
+    # the cells characterised on plain netlists (at tt and kit_tt, for the kit-table
+    # figure of that kind; no Liberty is written from them): "all" = `cells`, or a list
+    # (which may name cells outside `cells`: a flop whose plain figure is checked
+    # without its corners); the twin library's the same
+    plain_cells: str | list[str] = "all"
+    twin_plain_cells: str | list[str] = "all"
 
     def validate(self) -> "Config":
         self._check_types()
@@ -75,11 +81,22 @@ class Config:
                                   f"positions 0..2, got {cg}")
         if not self.cells:
             raise ConfigError("no cells")
+        for key in ("plain_cells", "twin_plain_cells"):
+            v = getattr(self, key)
+            if v != "all" and not isinstance(v, list):
+                raise ConfigError(f"{key} must be \"all\" or a list of cells, got {v!r}")
+            if isinstance(v, list) and v and "plain" not in self.netlist_kinds:
+                raise ConfigError(f"{key} names cells but netlist_kinds has no 'plain'")
+        if self.twin_plain_cells != "all" and not self.twin_library:
+            raise ConfigError("twin_plain_cells without a twin_library")
         if bool(self.twin_library) != bool(self.twin_cells):
             raise ConfigError("twin_library and twin_cells go together: give both or neither")
         if self.twin_library and self.twin_library == self.library:
             raise ConfigError(f"twin_library is the library itself ({self.library})")
-        for key in ("cells", "characterise", "netlist_kinds", "twin_cells"):
+        for key in ("cells", "characterise", "netlist_kinds", "twin_cells", "plain_cells",
+                    "twin_plain_cells"):
+            if not isinstance(getattr(self, key), list):
+                continue
             twice = sorted({v for v in getattr(self, key) if getattr(self, key).count(v) > 1})
             if twice:
                 raise ConfigError(f"{key} names {twice} more than once")
@@ -111,12 +128,32 @@ class Config:
     def cell_name(self, cell: str) -> str:
         return f"{self.library}__{cell}"
 
+    @property
+    def plain_list(self) -> list[str]:
+        """The cells (short names) characterised on plain netlists: none when the job
+        has no plain kind."""
+        if "plain" not in self.netlist_kinds:
+            return []
+        return list(self.cells) if self.plain_cells == "all" else list(self.plain_cells)
+
+    @property
+    def kinds(self) -> list[str]:
+        """The netlist kinds characterised: the job's, plain only when some cell is."""
+        return [k for k in self.netlist_kinds if k != "plain" or self.plain_list]
+
+    @property
+    def all_cells(self) -> list[str]:
+        """Every cell the job characterises in this library (short names): `cells`, then
+        the plain-only ones."""
+        return list(self.cells) + [c for c in self.plain_list if c not in self.cells]
+
     def twin_view(self) -> "Config":
         """The job as the twin library's stages see it: its library and cells, no twin."""
         if not self.twin_library:
             raise ConfigError("the job has no twin_library")
         return replace(self, library=self.twin_library, cells=list(self.twin_cells),
-                       twin_library="", twin_cells=[])
+                       plain_cells=self.twin_plain_cells, twin_library="", twin_cells=[],
+                       twin_plain_cells="all")
 
     def views(self) -> list["Config"]:
         """The job once per library: itself, then its twin (if any)."""
@@ -233,7 +270,8 @@ def run_config(run_dir: Path) -> Config:
 FIRST_STAGE = {"kit": "mc", "n_dies": "mc", "seed": "mc", "variance_threshold": "corners",
                "characterise": "fit", "library": "char", "cells": "char",
                "netlist_kinds": "char", "grid": "char", "constraint_grid": "char",
-               "kit_family": "char", "twin_library": "char", "twin_cells": "char"}
+               "kit_family": "char", "twin_library": "char", "twin_cells": "char",
+               "plain_cells": "char", "twin_plain_cells": "char"}
 
 
 def changed_keys(cfg: Config, stored: dict | None) -> list[str]:
@@ -271,7 +309,7 @@ def _check_cells(kit, cfg: Config, where: str, key: str) -> None:
     except NoKit as exc:
         raise NoKit(f"{where}: {exc}: fix `{key}library` in the job") from None
     names = cell_names(lib)
-    missing = [c for c in cfg.cells if cfg.cell_name(c) not in names]
+    missing = [c for c in cfg.all_cells if cfg.cell_name(c) not in names]
     if missing:
         short = sorted(n.split("__", 1)[-1] for n in names)
         near = sorted({m for c in missing for m in difflib.get_close_matches(c, short, n=3)})

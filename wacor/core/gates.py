@@ -3,77 +3,105 @@
 Each check returns a GateResult (never raises on a miss) so that reports can list
 all misses; `require` turns a list of results into one error. tests/test_gates.py and
 tests/test_limits.py put a case just inside and just past every limit, on each side and
-of each kind. Limits on tool output and inputs (not gates) are named constants beside
-their checks; docs/limits.md lists every limit of the package with its tests.
+of each kind. The accuracy limits are the specification's, read from
+spec/accuracy.toml when this module is imported (a file that cannot give every one is
+AccuracySpecError, bad input); every cell is held to them on every arc, table and
+corner. Limits on tool output and inputs (not gates) are named constants beside their
+checks; docs/limits.md lists every limit of the package with its tests.
 """
 from __future__ import annotations
 
 import math
 import statistics
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
-from wacor.core.errors import GateMissed
+from wacor.core.errors import BadInput, GateMissed
 
-# --- limits (the brief and issue #2) -------------------------------------------
-RADIUS_TARGET = 3.0
-RADIUS_TOL = 1e-9
-PLAYBACK_REL_TOL = 0.01          # ION and beta: 1 % relative
-PLAYBACK_VT_TOL_V = 0.002        # VT: 2 mV absolute
-KIT_MEDIAN_EXTRACTED = 0.10      # median |error| vs kit tt tables, extracted netlists
-KIT_MEDIAN_PLAIN = 0.25          # ... plain netlists
-POINT_REL_TOL = 0.05             # direct transistor-level runs: worst point, 5 % ...
-POINT_ABS_TOL_NS = 0.002         # ... or 2 ps, whichever is larger
-PATH_REL_TOL = 0.10              # whole timed paths: 10 %
-CAP_REL_TOL = 0.05               # input pin capacitance vs an independent run: 5 %
-# Off-grid points are interpolated by the STA tool between the kit's 7x7 grid points.
-# Measured (issues #2 and #5, default job): for the x8 inverter, bilinear
-# interpolation of our own tables misses the direct runs by up to 7.5 % (epSS) ...
-# 9.4 % (epFS; tt 8.2 %) at the mid-cell point of slew 0.28..0.65 ns, load
-# 0.08..0.29 pF (its delay there is not linear in input slew), while OpenSTA equals
-# that interpolation to < 0.1 %: the error is the kit grid's, not the
-# characterisation's. Issue #8 (default job): a21oi_1 B1->Y delay_fall misses the same
-# way at slew 0.429 ns, load 21.3 fF, by 1.10 (epFF) and 1.12 (epFS) of the point
-# bound (tt 0.98): at epFS the tables equal direct runs at the grid points (73.59 /
-# 73.58, 119.30 / 119.30, 190.21 / 190.21 ps at slew 0.282 ns), but between the grid
-# loads 14.0 and 32.2 fF bilinear interpolation is already 2.3 % low at that grid
-# slew (147.5 vs 151.0 ps), 5.6 % low mid-way in slew (163.9 vs 173.7 ps at 0.429 ns).
-# Both arcs switch the output through a device the input drives directly and alone
-# (inv_8 A; a21oi_1 B1 pulls down through its one unstacked NMOS), the arcs whose
-# delay bends most across the kit's 2.3x index steps. So one figure for one class of
-# arcs, these grid-interpolation arcs: twice the point bound, the most the brief
-# allows; every other arc (every other point of a21oi_1 and every arc of nand3_1,
-# o22ai_1, mux2_1, xor2_1) keeps the point bound. Listed in NOT_YET_MET.md.
-INTERP_WIDE_ARCS = (("inv_8", "A"), ("a21oi_1", "B1"))   # (cell without library, related pin)
-INTERP_REL_TOL = 2 * POINT_REL_TOL
-INTERP_ABS_TOL_NS = 2 * POINT_ABS_TOL_NS
-# The kit-table median per cell (issue #8). Measured (default job, tt, extracted): every
-# cell within 10 % but the x8 inverter, at 13.0 % (cell_fall 15 %, rise_transition
-# 13 %, our tables faster), while the kit's own combined-family tt models run through
-# the same extracted inv_8 netlist and the same decks give 5.3 %: the offset is the
-# legacy model family's (which carries the kit's statistics, so the corners are built
-# on it) against the family the kit's tables came from, at this cell's device sizes,
-# not the characterisation. So one figure for the one class, the x8 inverters: twice
-# the brief's extracted median; every other cell keeps the brief's. In NOT_YET_MET.md.
-KIT_MEDIAN_WIDE_CELLS = ("inv_8",)
-KIT_MEDIAN_WIDE_FACTOR = 2.0
-# Issue #9, the flop on PLAIN netlists. Measured (default job, tt): dfxtp_1 CLK->Q median
-# 3.9 % extracted but 32.4 % plain (cell_rise 33 %, cell_fall 41 %, our tables fast),
-# its timing checks 9.4 % extracted but 31.5 % plain; the kit's own combined tt models
-# through the same plain netlist give 24.8 % and 28.1 %: the plain netlist has no
-# wiring capacitance, and a flop's clock-to-output path and its latches run through
-# internal nodes (two clock inverters, two latches, the output inverter) that the
-# load does not dominate, unlike a one-stage cell. One figure for the one class, the
-# flop on plain netlists: twice the brief's plain median, for its CLK->Q (per cell) and
-# for its timing checks; the flop on extracted netlists and every other cell keep the
-# brief's. In NOT_YET_MET.md.
-# Issue 10: hdll's scan flop sdfxtp_1 is of the class: CLK->Q 4.1 % extracted, 34.7 %
-# plain (the kit's combined tt through the same plain netlist 26.7 %); its timing
-# checks 7.7 % extracted, 23.9 % plain (default job, tt).
-KIT_MEDIAN_WIDE_PLAIN_CELLS = ("dfxtp_1", "sdfxtp_1")
-# A flop's timing checks (setup, hold, min_pulse_width; every point pooled) against the
-# kit's tables: the brief's median bound times this, per netlist kind
-CONSTRAINT_MEDIAN_FACTOR_EXTRACTED = 1.0
-CONSTRAINT_MEDIAN_FACTOR_PLAIN = KIT_MEDIAN_WIDE_FACTOR    # the flop on plain netlist class
+# --- the specification's accuracy limits (spec/accuracy.toml) ---------------------
+ACCURACY_PATH = Path(__file__).resolve().parents[2] / "spec" / "accuracy.toml"
+
+
+class AccuracySpecError(BadInput, ValueError):
+    """spec/accuracy.toml cannot give a limit: missing, unreadable, not TOML, or a
+    key missing, unknown, of the wrong type or out of its sane range."""
+
+
+# constant -> (section, key, ceiling): each value must be a number in (0, ceiling].
+# The ceilings refuse a typo, not a choice: a relative bound above 50 % or a median
+# above 100 % no longer tells a right table from a wrong one.
+ACCURACY_KEYS = {
+    "POINT_REL_TOL": ("point", "rel_tol", 0.5),
+    "POINT_ABS_TOL_NS": ("point", "abs_tol_ns", 0.1),
+    "PATH_REL_TOL": ("path", "rel_tol", 0.5),
+    "KIT_MEDIAN_EXTRACTED": ("kit_median", "extracted", 1.0),
+    "KIT_MEDIAN_PLAIN": ("kit_median", "plain", 1.0),
+    "CAP_REL_TOL": ("capacitance", "rel_tol", 0.5),
+    "PLAYBACK_REL_TOL": ("playback", "rel_tol", 0.5),
+    "PLAYBACK_VT_TOL_V": ("playback", "vt_tol_v", 0.1),
+    "RADIUS_TARGET": ("radius", "target", 10.0),
+    "RADIUS_TOL": ("radius", "tol", 1e-3),
+}
+
+
+def _read_accuracy(path: Path) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise AccuracySpecError(f"no accuracy spec {path}: restore it (it holds the "
+                                "specification's limits every gate uses)") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise AccuracySpecError(f"accuracy spec {path} cannot be read: {exc}") from None
+    except tomllib.TOMLDecodeError as exc:
+        raise AccuracySpecError(f"accuracy spec {path} is not valid TOML: {exc}") from None
+
+
+def load_accuracy(path: str | Path | None = None) -> dict[str, float]:
+    """{constant name: value} from the accuracy spec (default ACCURACY_PATH); every
+    key of ACCURACY_KEYS must be there, nothing else, each a number in (0, ceiling]."""
+    path = Path(path) if path else ACCURACY_PATH
+    data = _read_accuracy(path)
+    want: dict[str, set[str]] = {}
+    for section, key, _ in ACCURACY_KEYS.values():
+        want.setdefault(section, set()).add(key)
+    for section, table in data.items():
+        if section not in want:
+            raise AccuracySpecError(f"accuracy spec {path}: unknown entry {section!r} "
+                                    f"(sections: {sorted(want)})")
+        if not isinstance(table, dict):
+            raise AccuracySpecError(f"accuracy spec {path}: {section} must be a table "
+                                    f"[{section}], got {table!r}")
+        if set(table) - want[section]:
+            raise AccuracySpecError(f"accuracy spec {path}: [{section}] has unknown keys "
+                                    f"{sorted(set(table) - want[section])}")
+    out = {}
+    for name, (section, key, ceiling) in ACCURACY_KEYS.items():
+        where = f"accuracy spec {path}: [{section}] {key}"
+        if key not in data.get(section, {}):
+            raise AccuracySpecError(f"{where} is missing")
+        v = data[section][key]
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise AccuracySpecError(f"{where} = {v!r} is not a number")
+        if not (math.isfinite(v) and 0 < v <= ceiling):
+            raise AccuracySpecError(f"{where} = {v!r} lies outside its sane range "
+                                    f"(0, {ceiling:g}]")
+        out[name] = float(v)
+    return out
+
+
+_ACCURACY = load_accuracy()
+# (values in spec/accuracy.toml, not repeated here)
+POINT_REL_TOL = _ACCURACY["POINT_REL_TOL"]            # vs a direct run: relative term ...
+POINT_ABS_TOL_NS = _ACCURACY["POINT_ABS_TOL_NS"]      # ... or absolute, the larger
+PATH_REL_TOL = _ACCURACY["PATH_REL_TOL"]              # whole timed paths
+KIT_MEDIAN_EXTRACTED = _ACCURACY["KIT_MEDIAN_EXTRACTED"]   # vs the kit's tt tables
+KIT_MEDIAN_PLAIN = _ACCURACY["KIT_MEDIAN_PLAIN"]           # ... plain netlists
+CAP_REL_TOL = _ACCURACY["CAP_REL_TOL"]                # input pin capacitance
+PLAYBACK_REL_TOL = _ACCURACY["PLAYBACK_REL_TOL"]      # ION and beta played back
+PLAYBACK_VT_TOL_V = _ACCURACY["PLAYBACK_VT_TOL_V"]    # VT played back
+RADIUS_TARGET = _ACCURACY["RADIUS_TARGET"]            # the corners' sphere (sigma units)
+RADIUS_TOL = _ACCURACY["RADIUS_TOL"]                  # floating-point rounding only
 
 
 @dataclass(frozen=True)
@@ -143,39 +171,34 @@ def relative_error(value: float, reference: float) -> float:
     return (value - reference) / abs(reference)
 
 
-def kit_median(errors: list[float], netlist_kind: str, where: str,
-               cell: str = "") -> GateResult:
-    """Median |relative error| against the kit's tt tables for one netlist kind; for
-    one cell of the x8 inverter class (KIT_MEDIAN_WIDE_CELLS), twice the limit."""
-    limit = {"extracted": KIT_MEDIAN_EXTRACTED, "plain": KIT_MEDIAN_PLAIN}[netlist_kind]
-    if cell and cell.split("__")[-1] in KIT_MEDIAN_WIDE_CELLS:
-        limit *= KIT_MEDIAN_WIDE_FACTOR
-        where += " [x8 inverter class]"
-    elif (cell and netlist_kind == "plain"
-          and cell.split("__")[-1] in KIT_MEDIAN_WIDE_PLAIN_CELLS):
-        limit *= KIT_MEDIAN_WIDE_FACTOR
-        where += " [flop on plain netlist class]"
+def _median_limit(netlist_kind: str) -> float:
+    return {"extracted": KIT_MEDIAN_EXTRACTED, "plain": KIT_MEDIAN_PLAIN}[netlist_kind]
+
+
+def _median(errors: list[float], gate: str, limit: float, where: str) -> GateResult:
     if not errors or not all(_finite(e) for e in errors):
-        return GateResult(f"kit_median_{netlist_kind}", where, math.inf, limit, False)
+        return GateResult(gate, where, math.inf, limit, False)
     med = statistics.median(abs(e) for e in errors)
-    return GateResult(f"kit_median_{netlist_kind}", where, med, limit, med <= limit)
+    return GateResult(gate, where, med, limit, med <= limit)
+
+
+def kit_median(errors: list[float], netlist_kind: str, where: str) -> GateResult:
+    """Median |relative error| against the kit's tt tables for one netlist kind, held
+    to the specification's median for that kind (every cell alike)."""
+    return _median(errors, f"kit_median_{netlist_kind}", _median_limit(netlist_kind), where)
 
 
 def kit_median_constraints(errors: list[float], netlist_kind: str, where: str) -> GateResult:
     """Median |relative error| of a flop's timing checks (setup, hold, min_pulse_width:
-    every point pooled) against the kit's tt tables; the limit is the brief's times
-    CONSTRAINT_MEDIAN_FACTOR_<kind> (plain: the flop on plain netlist class)."""
-    limit = {"extracted": KIT_MEDIAN_EXTRACTED, "plain": KIT_MEDIAN_PLAIN}[netlist_kind]
-    limit *= {"extracted": CONSTRAINT_MEDIAN_FACTOR_EXTRACTED,
-              "plain": CONSTRAINT_MEDIAN_FACTOR_PLAIN}[netlist_kind]
-    if not errors or not all(_finite(e) for e in errors):
-        return GateResult(f"kit_median_checks_{netlist_kind}", where, math.inf, limit, False)
-    med = statistics.median(abs(e) for e in errors)
-    return GateResult(f"kit_median_checks_{netlist_kind}", where, med, limit, med <= limit)
+    every point pooled) against the kit's tt tables: the specification's median for
+    the kind."""
+    return _median(errors, f"kit_median_checks_{netlist_kind}",
+                   _median_limit(netlist_kind), where)
 
 
 def point(value_ns: float, reference_ns: float, where: str) -> GateResult:
-    """A value against a direct transistor-level run: |err| <= max(5 %, 2 ps).
+    """A value against a direct transistor-level run, held to the specification's point
+    bound: |err| <= max(POINT_REL_TOL x |reference|, POINT_ABS_TOL_NS).
 
     The reported value is the error in units of the allowed error (1.0 = at the
     limit), so one figure covers both kinds of bound.
@@ -187,36 +210,22 @@ def point(value_ns: float, reference_ns: float, where: str) -> GateResult:
     return GateResult("point", where, ratio, 1.0, ratio <= 1.0)
 
 
-def wide_interpolation_class(cell: str, related_pin: str) -> bool:
-    """Is the arc from `related_pin` of `cell` (full or short name) in the class
-    allowed the wider off-grid bound (INTERP_WIDE_ARCS)?"""
-    return (cell.split("__")[-1], related_pin) in INTERP_WIDE_ARCS
-
-
-def interpolated(value_ns: float, reference_ns: float, where: str, cell: str,
-                 related_pin: str) -> GateResult:
-    """A table-interpolated value at an off-grid point against a direct run: the
-    point bound max(5 %, 2 ps), or for the grid-interpolation class of arcs
-    max(10 %, 4 ps) (see INTERP_WIDE_ARCS). Value in units of the allowed error."""
-    if not wide_interpolation_class(cell, related_pin):
-        r = point(value_ns, reference_ns, where)
-        return GateResult("interpolated", where, r.value, r.limit, r.ok)
-    if not _finite(value_ns, reference_ns):
-        return GateResult("interpolated", where, math.inf, 1.0, False)
-    allowed = max(INTERP_REL_TOL * abs(reference_ns), INTERP_ABS_TOL_NS)
-    ratio = abs(value_ns - reference_ns) / allowed
-    return GateResult("interpolated", where + " [grid-interpolation class]", ratio, 1.0,
-                      ratio <= 1.0)
+def interpolated(value_ns: float, reference_ns: float, where: str) -> GateResult:
+    """A table-interpolated value at an off-grid point against a direct run: the point
+    bound, under its own gate name so reports tell it from OpenSTA's reading of the
+    table ("sta vs table", gates.point)."""
+    r = point(value_ns, reference_ns, where)
+    return GateResult("interpolated", where, r.value, r.limit, r.ok)
 
 
 def path(value_ns: float, reference_ns: float, where: str) -> GateResult:
-    """A whole timed path's arrival against ngspice: 10 % relative."""
+    """A whole timed path's arrival against ngspice: PATH_REL_TOL relative."""
     err = relative_error(value_ns, reference_ns)
     return GateResult("path", where, err, PATH_REL_TOL, abs(err) <= PATH_REL_TOL)
 
 
 def capacitance(value_pf: float, reference_pf: float, where: str) -> GateResult:
-    """An input pin capacitance against an independent run: 5 % relative."""
+    """An input pin capacitance against an independent run: CAP_REL_TOL relative."""
     err = relative_error(value_pf, reference_pf)
     return GateResult("capacitance", where, err, CAP_REL_TOL, abs(err) <= CAP_REL_TOL)
 

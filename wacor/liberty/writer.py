@@ -503,3 +503,10 @@ def write_liberty(path: Path, header: LibHeader, cells: list[CellChar], corner: 
 # ------------------------------------------------------------------ stage
 def library_path(run_dir: Path, library: str, corner: str, header: LibHeader) -> Path:
     return Path(run_dir) / "liberty" / f"{library_full_name(library, corner, header)}.lib"
+
+
+def left_out_path(run_dir: Path, library: str, corner: str, header: LibHeader) -> Path:
+    """The Liberty of the cells LEFT_OUT.toml leaves out of the library at `corner`:
+    written beside it for sign-off's measurement only (wacor.core.leftout)."""
+    return Path(run_dir) / "liberty" / "left_out" / library_path(
+        run_dir, library, corner, header).name

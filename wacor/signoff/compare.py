@@ -289,9 +289,9 @@ def compare_with_kit(cells: list[CellChar], kit_cells: dict[str, KitCell]) -> Ki
             errs, kind, f"{kind} {out.corner} timing checks vs kit tt ({len(errs)} points)")
     out.gate = gates.kit_median(out.all_errors(), kind,
                                 f"{kind} {out.corner} vs kit tt ({len(out.all_errors())} points)")
-    for cell, errs in out.errors_by_cell().items():      # the brief's figure, per cell
+    for cell, errs in out.errors_by_cell().items():      # the specification's, per cell
         out.cell_gates.append(gates.kit_median(errs, kind, f"{kind} {out.corner} {cell} vs "
-                                                           f"kit tt ({len(errs)} points)", cell))
+                                                           f"kit tt ({len(errs)} points)"))
     return out
 
 

@@ -2,11 +2,18 @@
 transistor-level runs at (slew, load) points the tables were never built from.
 
 The points are fixed here, as fractions of each table's span in log space (the kit
-grids are geometric), and each is verified to lie strictly between two grid points of
-the library's own table (by at least OFFGRID_MARGIN of the gap, in log space), so no
-point is ever a table point: neither on the full 7x7 grid nor on the CI's 3x3 subset.
+grids are geometric; OFFGRID_FRACTIONS: on the 7-point grid the first and the last
+interval of both indices on every arc, and middle ones), plus the review points of
+named arcs (offgrid_points.REVIEW_POINTS: where a review draw found misses); each is
+verified to lie strictly between two grid points of the library's own table (by at
+least OFFGRID_MARGIN of the gap, in log space), so no point is ever a table point
+(the fractions: neither on the full 7x7 grid nor on a 3x3 subset of it; a review
+point within the margin of a grid point is refused). A review point outside a
+table's span (a library on a sub-grid, where OpenSTA would extrapolate) is not run
+there and is named in the result (OffGridResult.review_outside).
 Each of OpenSTA's four numbers per point and arc (delay and slew of both output
-edges) is held to gates.point (the larger of 5 % and 2 ps), worst point reported;
+edges) is held to the specification's point bound (the larger of 5 % and 2 ps)
+against the direct run, worst point reported;
 the pair as OpenSTA combines its timing groups, and each group alone as well, so one
 group cannot hide behind another's larger values:
 * a pair of several combinational groups that each have a `when` and share no state
@@ -33,7 +40,7 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Sequence
 
@@ -42,15 +49,26 @@ from wacor.liberty.faults import arc_groups
 from wacor.liberty.reader import read_back
 from wacor.core.records import CellChar, TimingArc
 from wacor.core.errors import BadInput
+from wacor.signoff.offgrid_points import REVIEW_POINTS
 
-# (input slew, load) as fractions of the table's log span: fixed, never grid points
+# (input slew, load) as fractions of the table's log span: fixed, never grid points.
+# Positions on a geometric 7-point grid (0..6) in the comments; on a 3-point subset
+# (0, 3, 6) each is position / 3, none within the margin of 0, 1 or 2.
 OFFGRID_FRACTIONS: tuple[tuple[float, float], ...] = (
-    (0.25, 0.42),      # on a geometric 7-point grid: positions 1.5 / 2.5 ...
-    (0.58, 0.08),      # ... 3.5 / 0.5; on a 3-point subset 0.5 / 0.84, 1.16 / 0.16
-    (0.75, 0.75),
-    (0.42, 0.92),
+    (0.75, 0.75),            # 4.5 / 4.5: found the inv_8 miss
+    (0.25, 0.42),            # 1.5 / 2.5: middle intervals
+    (0.58, 0.08),            # 3.5 / 0.5: middle slew, first load interval
+    # the last slew interval mid-way in log space, where the bow of the falling delay
+    # between the last two grid slews is largest (measured with direct runs at
+    # positions 5.0-6.0: largest at 5.5-5.6), at a small load (where the review draws
+    # missed) and at a large one (the last load interval)
+    (5.5 / 6, 1.5 / 6),      # 5.5 / 1.5
+    (5.5 / 6, 5.5 / 6),      # 5.5 / 5.5
+    (0.5 / 6, 5.5 / 6),      # 0.5 / 5.5: the first slew interval, at a large load
 )
 OFFGRID_MARGIN = 0.05      # at least 5 % of the (log) gap away from either grid point
+
+FRACTION, REVIEW = "fraction", "review"        # OffGridPoint.source
 
 # (cell, arc, [(slew ns, load pF)]) -> per point (cell_rise, cell_fall,
 #  rise_transition, fall_transition) in ns; e.g. char.simulate_arc_points bound to
@@ -95,11 +113,15 @@ def _between(v: float, grid: Sequence[float]) -> bool:
     return False
 
 
+def _positive(index_1: Sequence[float], index_2: Sequence[float]) -> None:
+    if min(index_1) <= 0 or min(index_2) <= 0:
+        raise OffGridError("grid indices must be positive (log spacing)")
+
+
 def offgrid_points(index_1: Sequence[float], index_2: Sequence[float],
                    fractions=OFFGRID_FRACTIONS) -> list[tuple[float, float]]:
     """The fixed points for one table grid, each verified strictly off the grid."""
-    if min(index_1) <= 0 or min(index_2) <= 0:
-        raise OffGridError("grid indices must be positive (log spacing)")
+    _positive(index_1, index_2)
     pts = []
     for f1, f2 in fractions:
         s = index_1[0] * (index_1[-1] / index_1[0]) ** f1
@@ -110,6 +132,38 @@ def offgrid_points(index_1: Sequence[float], index_2: Sequence[float],
                                f"{list(index_2)}")
         pts.append((s, c))
     return pts
+
+
+def review_points(cell: str, related_pin: str, index_1: Sequence[float],
+                  index_2: Sequence[float], review=REVIEW_POINTS
+                  ) -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
+    """The review points of `cell` (full name) from `related_pin` for one table grid:
+    (those inside its span, each verified strictly off the grid; those outside it on
+    either index, where OpenSTA would extrapolate: not run, named by the caller).
+    OffGridError: a review point on a grid point or within OFFGRID_MARGIN of one."""
+    _positive(index_1, index_2)
+    inside, outside = [], []
+    for pt in review.get((cell, related_pin), ()):
+        s, c = pt.slew_ns, pt.load_pf
+        if not (index_1[0] < s < index_1[-1] and index_2[0] < c < index_2[-1]):
+            outside.append((s, c))
+        elif _between(s, index_1) and _between(c, index_2):
+            inside.append((s, c))
+        else:
+            raise OffGridError(f"{cell} {related_pin}: review point ({s:g} ns, {c:g} pF) "
+                               f"is not strictly between grid points of {list(index_1)} / "
+                               f"{list(index_2)}")
+    return inside, outside
+
+
+def arc_points(cell: str, related_pin: str, index_1: Sequence[float],
+               index_2: Sequence[float], fractions=OFFGRID_FRACTIONS, review=REVIEW_POINTS
+               ) -> tuple[list[tuple[float, float, str]], list[tuple[float, float]]]:
+    """One arc's points for its table grid: [(slew ns, load pF, FRACTION or REVIEW)],
+    the fixed fractions first, and the review points outside the table's span."""
+    inside, outside = review_points(cell, related_pin, index_1, index_2, review)
+    return ([(s, c, FRACTION) for s, c in offgrid_points(index_1, index_2, fractions)]
+            + [(s, c, REVIEW) for s, c in inside]), outside
 
 
 @dataclass
@@ -123,50 +177,99 @@ class OffGridPoint:
     direct: dict[str, float]
     gates: list[gates.GateResult]
     table: dict[str, float] = None           # our own bilinear interpolation of the table
-    brief_ratio: dict[str, float] = None     # |sta - direct| / max(5 %, 2 ps): reported
+    point_ratio: dict[str, float] = None     # |sta - direct| / max(5 %, 2 ps): reported
     sense: str = ""                          # one sense's group(s) alone; "": the pair
     when: str = ""                           # one `when` group alone (its sense above)
+    source: str = FRACTION                   # FRACTION or REVIEW (offgrid_points)
 
 
 @dataclass
 class OffGridResult:
     liberty: Path
     points: list[OffGridPoint]
+    # review points not run: (cell, related_pin, slew ns, load pF) outside their table
+    review_outside: list[tuple[str, str, float, float]] = field(default_factory=list)
 
     @property
     def results(self) -> list[gates.GateResult]:
         return [g for p in self.points for g in p.gates]
 
+    def _none(self, what: str) -> OffGridError:
+        return OffGridError(f"{self.liberty}: no off-grid points were checked, so no {what}")
+
     @property
     def worst(self) -> gates.GateResult:
+        """The largest gate value (units of its allowed error); none checked: OffGridError."""
+        if not self.results:
+            raise self._none("worst")
         return max(self.results, key=lambda g: g.value)
 
     @property
     def ok(self) -> bool:
         return all(g.ok for g in self.results)
 
+    def worst_of_point_bound(self) -> float:
+        """The largest |OpenSTA - direct| over every point and value, in units of the
+        specification's point bound max(5 %, 2 ps)."""
+        got = [v for p in self.points for v in (p.point_ratio or {}).values()]
+        if not got:
+            raise self._none("worst of the point bound")
+        return max(got)
+
+    def review_results(self) -> list[dict]:
+        """Each review point's result (offgrid_points), the pair and each group."""
+        out = []
+        for p in self.points:
+            if p.source != REVIEW:
+                continue
+            label = (f" group when {p.when}" if p.when else
+                     f" {p.sense} group" if p.sense else "")
+            out.append({"where": f"{p.cell} {p.related_pin}->{p.pin}{label} slew "
+                                 f"{p.slew_ns:.5g} ns load {p.load_pf:.5g} pF",
+                        "cell": p.cell, "related_pin": p.related_pin, "pin": p.pin,
+                        "when": p.when, "sense": p.sense, "slew_ns": p.slew_ns,
+                        "load_pf": p.load_pf,
+                        "of_point_bound": max((p.point_ratio or {}).values(),
+                                              default=math.nan),
+                        # per value: the library (OpenSTA) against the direct run, ns
+                        "values_ns": {k: {"library": p.sta[k], "direct": p.direct[k],
+                                          "of_point_bound": (p.point_ratio or {}).get(k)}
+                                      for k in p.sta},
+                        "ok": all(g.ok for g in p.gates)})
+        return out
+
     def summary(self) -> dict:
+        """The section's figures; no point checked: OffGridError (never a worst of 0)."""
         w = self.worst
+        rel = [abs(p.sta[k] - p.direct[k]) / abs(p.direct[k]) for p in self.points
+               for k in p.sta if p.direct[k]]
         return {"liberty": str(self.liberty), "points": len(self.points),
                 "checks": len(self.results), "ok": self.ok,
                 "worst": {"where": w.where, "ratio_of_allowed": w.value},
-                "worst_vs_brief_point_bound": max(
-                    (v for p in self.points for v in (p.brief_ratio or {}).values()), default=0.0),
-                "worst_rel_error_vs_direct": max(
-                    (abs(p.sta[k] - p.direct[k]) / abs(p.direct[k]) for p in self.points
-                     for k in p.sta if p.direct[k]), default=0.0),
+                "worst_of_point_bound": self.worst_of_point_bound(),
+                "worst_rel_error_vs_direct": max(rel, default=math.nan),
                 "worst_by_cell": self.worst_by_cell(),
+                "review_points": self.review_results(),
+                "review_points_outside_table": [
+                    {"cell": c, "related_pin": rp, "slew_ns": s, "load_pf": ld}
+                    for c, rp, s, ld in self.review_outside],
                 "misses": [str(g) for g in self.results if not g.ok]}
 
     def worst_by_cell(self) -> dict[str, dict[str, float]]:
-        """Per cell: the worst direct-run gate value (its own bound: 1.0 at the limit)
-        and the worst against the brief's point bound max(5 %, 2 ps)."""
+        """Per cell: the worst |OpenSTA - direct| in units of the specification's point
+        bound max(5 %, 2 ps) over all its points, and over its review points alone
+        (`review_of_point_bound`, a cell with review points only). No point checked:
+        OffGridError."""
+        if not self.points:
+            raise self._none("worst by cell")
         out: dict[str, dict[str, float]] = {}
         for p in self.points:
-            w = out.setdefault(p.cell, {"of_its_bound": 0.0, "of_brief_bound": 0.0})
-            w["of_its_bound"] = max([w["of_its_bound"]] + [
-                g.value for g in p.gates if g.gate == "interpolated"])
-            w["of_brief_bound"] = max([w["of_brief_bound"]] + list((p.brief_ratio or {}).values()))
+            vals = list((p.point_ratio or {}).values())
+            w = out.setdefault(p.cell, {"of_point_bound": -math.inf})
+            w["of_point_bound"] = max([w["of_point_bound"]] + vals)
+            if p.source == REVIEW:
+                w["review_of_point_bound"] = max([w.get("review_of_point_bound",
+                                                        -math.inf)] + vals)
         return out
 
 
@@ -183,7 +286,8 @@ def _keys(arcs: list[TimingArc]) -> list[str]:
 
 
 def _point(cell: str, rp: str, pin: str, sense: str, s: float, c: float, have: dict,
-           arcs: list[TimingArc], direct: dict, when: str = "") -> OffGridPoint:
+           arcs: list[TimingArc], direct: dict, when: str = "",
+           source: str = FRACTION) -> OffGridPoint:
     """OpenSTA's values at one point against our interpolation of the tables of `arcs`
     (the largest) and against the direct runs (the largest); each value the groups
     hold a table for (a group of one Q edge: that edge's two)."""
@@ -193,15 +297,17 @@ def _point(cell: str, rp: str, pin: str, sense: str, s: float, c: float, have: d
     have = {key: have[key] for key in keys}
     direct = {key: direct[key] for key in keys}
     label = (f" group when {when}" if when else f" {sense} group" if sense else "")
+    label += " review point" if source == REVIEW else ""
     res = []
     for key in keys:
         where = f"{cell} {rp}->{pin} {key}{label} slew {s:.5g} ns load {c:.5g} pF"
-        # OpenSTA reads and interpolates our table as written: the tight bound
+        # OpenSTA reads and interpolates our table as written (float32 noise only)
         res.append(gates.point(have[key], table[key], where + " (sta vs table)"))
-        # the interpolated value against the direct run: the class bound
-        res.append(gates.interpolated(have[key], direct[key], where, cell, rp))
-    brief = {key: gates.point(have[key], direct[key], "").value for key in keys}
-    return OffGridPoint(cell, rp, pin, s, c, have, direct, res, table, brief, sense, when)
+        # the interpolated value against the direct run: the point bound
+        res.append(gates.interpolated(have[key], direct[key], where))
+    ratio = {key: gates.point(have[key], direct[key], "").value for key in keys}
+    return OffGridPoint(cell, rp, pin, s, c, have, direct, res, table, ratio, sense, when,
+                        source)
 
 
 def _max_rows(rows_per_arc: list[list[tuple]], k: int) -> dict[str, float]:
@@ -244,28 +350,29 @@ def _group_points(liberty: Path, cell: CellChar, multi: dict, direct: dict,
     from wacor.signoff.refs import refarcs, refsta
     queries, meta = [], []
     for (rp, pin), pts in multi.items():
-        for k, (s, c) in enumerate(pts):
+        for k, (s, c, src) in enumerate(pts):
             queries.append(refsta.Query(rp, pin, s, s, c))
-            meta.append((rp, pin, k, s, c))
+            meta.append((rp, pin, k, s, c, src))
     inputs = [p.name for p in cell.pins if p.direction == "input"]
     outputs = [p.name for p in cell.pins if p.direction == "output"]
     got = refsta.query_cell(liberty, cell.name, inputs, outputs, queries, work_dir)
     out = []
-    for (rp, pin, k, s, c), ans in zip(meta, got.answers):
+    for (rp, pin, k, s, c, src), ans in zip(meta, got.answers):
         arcs = [a for a in cell.arcs if (a.related_pin, a.pin) == (rp, pin)]
         if (rp, pin) in whens:
             for n, ga in enumerate(refarcs.match_groups(cell.name, whens[(rp, pin)], ans)):
                 have = {key: getattr(ga, key) for key, _ in KEYS}
                 out.append(_point(cell.name, rp, pin, arcs[n].timing_sense, s, c, have,
                                   [arcs[n]], _max_rows([direct[(rp, pin)][n]], k),
-                                  when=arcs[n].when))
+                                  when=arcs[n].when, source=src))
             continue
         for sense in dict.fromkeys(a.timing_sense for a in arcs):
             mine = [n for n, a in enumerate(arcs) if a.timing_sense == sense]
             have = {key: max((getattr(g, key) for g in ans.groups if g.sense == sense),
                              default=math.nan) for key, _ in KEYS}
             out.append(_point(cell.name, rp, pin, sense, s, c, have, [arcs[n] for n in mine],
-                              _max_rows([direct[(rp, pin)][n] for n in mine], k)))
+                              _max_rows([direct[(rp, pin)][n] for n in mine], k),
+                              source=src))
     return out
 
 
@@ -353,12 +460,12 @@ def _flop_group_points(liberty: Path, cell: CellChar, multi: dict, direct: dict,
     from wacor.signoff.refs import refarcs, refsta
     queries, meta = [], []
     for (rp, pin), pts in multi.items():
-        for k, (s, c) in enumerate(pts):
+        for k, (s, c, src) in enumerate(pts):
             queries.append(refsta.Query(rp, pin, s, s, c))
-            meta.append((rp, pin, k, s, c))
+            meta.append((rp, pin, k, s, c, src))
     out = []
-    for (rp, pin, k, s, c), edges in zip(meta, flop_edge_answers(liberty, cell, queries,
-                                                                 work_dir)):
+    for (rp, pin, k, s, c, src), edges in zip(meta, flop_edge_answers(liberty, cell, queries,
+                                                                      work_dir)):
         arcs = groups[(rp, pin)]
         if len(edges) != len(arcs):
             raise OffGridError(f"{cell.name} {rp}->{pin}: OpenSTA has {len(edges)} edges "
@@ -370,18 +477,21 @@ def _flop_group_points(liberty: Path, cell: CellChar, multi: dict, direct: dict,
                                    f"matches {len(hits)} OpenSTA edges (conditions "
                                    f"{[cond for cond, _ in edges]})")
             out.append(_point(cell.name, rp, pin, a.timing_sense, s, c, hits[0], [a],
-                              _max_rows([direct[(rp, pin)][n]], k), when=a.when))
+                              _max_rows([direct[(rp, pin)][n]], k), when=a.when,
+                              source=src))
     return out
 
 
 def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
                   cells: list[str] | None = None,
-                  fractions=OFFGRID_FRACTIONS) -> OffGridResult:
+                  fractions=OFFGRID_FRACTIONS, review=REVIEW_POINTS) -> OffGridResult:
     """OpenSTA's interpolated values from `liberty` vs `simulate` at the fixed points.
 
     The arcs and grids are read back from the library itself; `cells` limits the
     check to those cells (full names); `fractions` the points to those fixed fractions
-    (a test's fewer runs; sign-off: all). `simulate` is called once per timing group.
+    and `review` the review points to those (a test's fewer runs; sign-off: all, at
+    every corner: the review points are keyed by cell and related pin, not corner).
+    `simulate` is called once per timing group, with each pair's points (arc_points).
     Each pair (related_pin, pin) as OpenSTA combines its groups (the largest, sta's
     cell_timing) against the largest of its groups' direct runs; a pair of `when`
     groups (when_groups: hdll) also each group alone (OffGridPoint.when, .sense its
@@ -403,8 +513,10 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
             raise OffGridError(f"{liberty}: no cells {sorted(missing)}")
         lib_cells = [c for c in lib_cells if c.name in cells]
     out: list[OffGridPoint] = []
+    outside: list[tuple[str, str, float, float]] = []
     for cell in lib_cells:
         groups = arc_groups(cell)
+        _review_pins_exist(cell, groups, review)
         whens, fwhens = when_groups(cell), flop_when_groups(cell)
         queries, meta, direct, multi, fmulti = [], [], {}, {}, {}
         for (rp, pin), arcs in groups.items():
@@ -412,30 +524,43 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
                        None)
             if tab is None:
                 raise OffGridError(f"{cell.name} {rp}->{pin}: no cell_rise or cell_fall table")
-            pts = offgrid_points(tab.index_1, tab.index_2, fractions)
-            direct[(rp, pin)] = [simulate(cell.name, a, pts) for a in arcs]
+            pts, away = arc_points(cell.name, rp, tab.index_1, tab.index_2, fractions, review)
+            outside += [(cell.name, rp, s, c) for s, c in away]
+            direct[(rp, pin)] = [simulate(cell.name, a, [(s, c) for s, c, _ in pts])
+                                 for a in arcs]
             if (rp, pin) in fwhens:
                 fmulti[(rp, pin)] = pts
             elif (rp, pin) in whens or len({a.timing_sense for a in arcs}) > 1:
                 multi[(rp, pin)] = pts
-            for k, (s, c) in enumerate(pts):
+            for k, (s, c, src) in enumerate(pts):
                 queries.append(sta.ArcQuery(rp, pin, s, s, c))
-                meta.append((rp, pin, s, c, _max_rows(direct[(rp, pin)], k)))
+                meta.append((rp, pin, s, c, src, _max_rows(direct[(rp, pin)], k)))
         inputs = [p.name for p in cell.pins if p.direction == "input"]
         outputs = [p.name for p in cell.pins if p.direction == "output"]
         clock = next((p.name for p in cell.pins if p.clock), "")
         got = sta.cell_timing(liberty, cell.name, inputs, outputs, queries,
                               Path(work_dir) / cell.name, clock=clock)
-        for (rp, pin, s, c, ref), val in zip(meta, got.values):
+        for (rp, pin, s, c, src, ref), val in zip(meta, got.values):
             have = {key: getattr(val, key) for key, _ in KEYS}
-            out.append(_point(cell.name, rp, pin, "", s, c, have, groups[(rp, pin)], ref))
+            out.append(_point(cell.name, rp, pin, "", s, c, have, groups[(rp, pin)], ref,
+                              source=src))
         if multi:
             out += _group_points(liberty, cell, multi, direct,
                                  Path(work_dir) / cell.name / "groups", whens)
         if fmulti:
             out += _flop_group_points(liberty, cell, fmulti, direct,
                                       Path(work_dir) / cell.name / "flop_groups", fwhens)
-    return OffGridResult(liberty, out)
+    return OffGridResult(liberty, out, outside)
+
+
+def _review_pins_exist(cell: CellChar, groups: dict, review) -> None:
+    """A review point keyed to a related pin the cell has no arc from would never run:
+    a slip in the table, refused (OffGridError)."""
+    pins = {rp for rp, _ in groups}
+    bad = sorted(rp for name, rp in review if name == cell.name and rp not in pins)
+    if bad:
+        raise OffGridError(f"{cell.name}: review points from related pin(s) {bad}, but "
+                           f"the cell has arcs from {sorted(pins)} only")
 
 
 def char_simulator(models_include: Path | str, netlist_kind: str, header, work_dir: Path,

@@ -2,18 +2,16 @@
 
 `check_path` runs, in `run_dir` (one corner):
 
-0. The design follows the cells the Liberty holds (pathrecords.choose_design):
-   `designs/reg8.v` when it holds dfxtp_1 and the six cells of the hd scope (a launch
-   dfxtp_1, its Q through path8's eight stages into a capture dfxtp_1; the spec's
-   clock real on port clk, propagated: the checked path is u0/CLK -> u9/D), else
-   `designs/path8.v` (the six: eight stages through nand3_1, a21oi_1 B1, o22ai_1 A1,
-   mux2_1 A0 and S, xor2_1 A with B held, xor2_1 B with A held, inv_8, port to
-   port), else `designs/path6.v` (nand3_1 / inv_8 x 3); for hdll (issue #10) the
-   twins `designs/reg8_hdll.v` (sdfxtp_1, the scan flop, as launch and capture, each
-   flop's SCE and SCD on held ports: SCE = 0, the D flop) and `designs/path8_hdll.v`;
-   else a named error. Every side input sits on a port held by the SDC's
-   set_case_analysis (pathrecords.REG8 / PATH8 / PATH6 / REG8_HDLL / PATH8_HDLL name
-   the levels); a flop's held inputs are its LibCellInfo.held (_hold_flop_pins).
+0. The design is built from the cells the Liberty holds (pathdesign.choose_design;
+   issue 15: a cell missing an accuracy gate is left out of the Liberty, and sign-off
+   runs on what is written): path8's stages whose cell is held, in path8's order with
+   its instance names, side ports and levels (pathdesign.STAGES says why), between two
+   of the library's flops when it holds one (hd dfxtp_1, hdll sdfxtp_1 with SCE = SCD
+   = 0 on held ports; the spec's clock real on port clk: u0/CLK -> u9/D), else port
+   to port; no stage cell held is a named error. With every cell held it is today's
+   reg8 / path8 / reg8_hdll / path8_hdll (designs/*.v, tests/test_pathdesign.py). Its
+   Verilog goes to `run_dir/design/`. Side inputs sit on ports held by the SDC's
+   set_case_analysis; a flop's held inputs are its LibCellInfo.held (_hold_flop_pins).
 1. OpenROAD (`wacor/signoff/tools/flow/path_pnr.tcl`, plain Tcl): the design is
    floorplanned, placed, globally and detail routed and extracted with the RC rules
    the spec pairs with the corner; SPEF, DEF and the routed Verilog go to `pnr/`.
@@ -130,9 +128,9 @@ from wacor.signoff.pathfiles import (LibCellInfo, VInst, load_network, netlist_f
                                      read_liberty_cells, read_spef, read_subckts,
                                      read_verilog_netlist, section as _section, sense_of,
                                      sensitising_states, write_cell_netlists)
+from wacor.signoff.pathdesign import choose_design, write_design
 from wacor.signoff.pathrecords import (ArcCheck, FlowParams, PathArrival, PathCheckError,
-                                       PathDesign, PathReport, SdcValues, choose_design,
-                                       path_arcs)
+                                       PathDesign, PathReport, SdcValues, path_arcs)
 from wacor.signoff.pathspice import (RegisterLaunch, Thresholds, check_deck_sides,
                                      check_initialised, find_value, fix_path_deck,
                                      fix_register_deck, path_measures, simulate_arcs)
@@ -202,8 +200,9 @@ def _prepare(run_dir, liberty, models_include, netlists, rc_rules, corner, spec,
     for p, what in ((liberty, "Liberty"), (models_include, "models"), (rc_rules, "RC rules")):
         if not p.exists():
             raise PathCheckError("inputs", p, "inputs", f"{what} file does not exist")
-    if design is None:      # the design the Liberty's cells allow (path8, else path6)
+    if design is None:      # built from the cells the Liberty holds
         design = choose_design(cell_names(liberty), liberty)
+    design = write_design(design, run_dir / "design")
     if spec is None:
         from wacor.signoff.sdc import load_spec
         spec = load_spec()
@@ -556,8 +555,8 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     file holding a `.lib ... <corner>` line); netlists: the cell netlist file(s) or a
     folder of them; rc_rules: the OpenRCX rules the spec pairs with the corner
     (spec.rc_rules(corner)); spec: the wacor.signoff.sdc.Spec the SDC is written from
-    (None loads spec/signoff.toml); design: None = chosen from the Liberty's cells
-    (pathrecords.choose_design: path8 when it holds all six cells, else path6).
+    (None loads spec/signoff.toml); design: None = built from the cells the Liberty
+    holds (pathdesign.choose_design); its Verilog is written into run_dir/design/.
     Writes run_dir/report.json; returns the PathReport (gate misses do not raise).
     The report names what a sign-off timing run of the routed design needs
     (`top`, `routed_verilog`, `spef`, `case_analysis`; see wacor.signoff.timing).

@@ -1,7 +1,12 @@
-"""The placed-and-routed path check's parameters (SDC values, the design, flow
-settings) and records (each arc, the path arrival, the report), its error, and the
-readers of OpenSTA's reports the records are filled from (report_dcalc blocks and
-their timing groups, report_checks text)."""
+"""The placed-and-routed path check's parameters (SDC values, the design record, flow
+settings) and records (each arc, the path arrival, the report), its error, the walk
+of the path's arcs, and the readers of OpenSTA's reports the records are filled from
+(report_dcalc blocks and their timing groups, report_checks text).
+
+The design itself is built by wacor.signoff.pathdesign from the cells the written
+Liberty holds (issue 15: a cell that misses an accuracy gate is left out of it): path8's
+stages whose cell is held, in path8's order, between two of the library's flops when it
+holds one, so the path check runs on exactly what is written."""
 from __future__ import annotations
 
 import math
@@ -17,8 +22,6 @@ from wacor.core.errors import StepFailure
 if TYPE_CHECKING:      # (pathfiles imports this module)
     from wacor.signoff.pathfiles import LibCellInfo, VInst
 
-
-DESIGNS_DIR = Path(__file__).resolve().parent / "designs"
 
 
 class PathCheckError(StepFailure):
@@ -48,122 +51,41 @@ class SdcValues:
 
 @dataclass(frozen=True)
 class PathDesign:
-    """The design to place and route and the ports that carry the path.
+    """The design to place and route and the ports that carry the path. Built by
+    wacor.signoff.pathdesign from the cells the Liberty holds (build_design /
+    choose_design: path8's stages that are held, between two of the library's flops
+    when it holds one); PathDesign() with no arguments is an empty record, for tool
+    tests that never read a design.
 
+    verilog_text: the design's Verilog (the path check writes it into its run folder:
+    pathdesign.write_design); verilog: that file once written, or a file given as it
+    is (verilog_text empty).
     case_values: every side-input port and the level set_case_analysis holds it at
-    (so each arc's side state, and for xor2 / mux2 S its sense, is chosen here);
+    (so each arc's side state, and for xor2 / mux2 S its sense, is chosen there);
     seed_places: (inst, x_um, y_um) where each cell starts before detailed placement
     (FlowParams.seed_places, when given, overrides them).
     A register-to-register design names its clock port (the SDC's clock is real on
     it), its launch and capture flops; its startpoint is the launch flop's clock pin
     and its endpoint the capture flop's data pin ("inst/pin"). A port-to-port design
     leaves the three empty: startpoint and endpoint are ports."""
-    verilog: Path = DESIGNS_DIR / "path6.v"
-    top: str = "path6"
+    verilog: Path = Path("path.v")
+    top: str = ""
     startpoint: str = "din"
     endpoint: str = "dout"
-    case_values: tuple[tuple[str, int], ...] = (("en_b", 1), ("en_c", 1))
-    cells: tuple[str, ...] = ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_8")
+    case_values: tuple[tuple[str, int], ...] = ()
+    cells: tuple[str, ...] = ()
     power: str = "VPWR"
     ground: str = "VGND"
-    seed_places: tuple = (("u1", 15, 40), ("u2", 30, 60), ("u3", 45, 40),
-                          ("u4", 60, 60), ("u5", 75, 40), ("u6", 85, 60))
+    seed_places: tuple = ()
     clock_port: str = ""
     launch: str = ""
     capture: str = ""
     library: str = "sky130_fd_sc_hd"   # its cells' library (the cell LEF P&R reads)
+    verilog_text: str = field(default="", repr=False)
 
     @property
     def registered(self) -> bool:
         return bool(self.launch)
-
-
-PATH6 = PathDesign()
-
-# The eight-stage path through every cell of the hd scope (designs/path8.v). Side
-# levels: for each multi-state arc, the sensitising state that is the latest one at
-# the path's own points, measured with this check's state runs (PathReport.arcs[*].
-# states; six-cell job, seed 1, tt and the four ep corners: the same ranking at each;
-# ps at tt below). The worst path is din fall -> dout rise at every corner.
-#   a21oi_1 B1: A1=1 A2=0 latest for both edges (B1 fall -> Y rise: 158.9 against
-#     138.2 (A1=0 A2=1) and 107.6 (A1=A2=0));
-#   o22ai_1 A1 (A2=0): B1=1 B2=0 latest for A1 rise -> Y fall, the worst path's edge
-#     (114.3 against 105.3 and 100.3); for A1 fall -> Y rise B1=B2=1 is 5 % later
-#     (200.2 against 189.9): no one state is the latest for both edges;
-#   mux2_1 A0 (S=0): A1=1 latest (A0 fall: 306.9 against 278.5; rise within 0.4 %).
-# Single-state groups: nand3_1 A (B=C=1), mux2_1 S positive_unate (A0=0, A1=1),
-# xor2_1 A positive_unate (B=0), xor2_1 B negative_unate (A=1).
-PATH8 = PathDesign(
-    verilog=DESIGNS_DIR / "path8.v", top="path8",
-    case_values=(("c_u1_b", 1), ("c_u1_c", 1), ("c_u3_a1", 1), ("c_u3_a2", 0),
-                 ("c_u4_a2", 0), ("c_u4_b1", 1), ("c_u4_b2", 0), ("c_u5_a1", 1),
-                 ("c_u5_s", 0), ("c_u6_a0", 0), ("c_u6_a1", 1), ("c_u7_b", 0),
-                 ("c_u8_a", 1)),
-    cells=tuple(f"sky130_fd_sc_hd__{c}" for c in
-                ("nand3_1", "inv_8", "a21oi_1", "o22ai_1", "mux2_1", "xor2_1")),
-    seed_places=(("u1", 12, 40), ("u2", 23, 60), ("u3", 34, 40), ("u4", 45, 60),
-                 ("u5", 56, 40), ("u6", 67, 60), ("u7", 78, 40), ("u8", 88, 60)))
-
-# Register to register (designs/reg8.v): a launch dfxtp_1 (u0) whose Q runs through
-# path8's eight stages, side levels and stage order into a capture dfxtp_1 (u9); the
-# clock is the spec's, real on port clk. The checked path is u0/CLK -> u9/D.
-REG8 = PathDesign(
-    verilog=DESIGNS_DIR / "reg8.v", top="reg8", startpoint="u0/CLK", endpoint="u9/D",
-    case_values=PATH8.case_values,
-    cells=PATH8.cells + ("sky130_fd_sc_hd__dfxtp_1",),
-    seed_places=(("u0", 6, 40), ("u1", 17, 60), ("u2", 26, 40), ("u3", 35, 60),
-                 ("u4", 44, 40), ("u5", 53, 60), ("u6", 62, 40), ("u7", 71, 60),
-                 ("u8", 80, 40), ("u9", 85, 60)),
-    clock_port="clk", launch="u0", capture="u9")
-
-
-def _hdll(cells: tuple[str, ...]) -> tuple[str, ...]:
-    return tuple(c.replace("sky130_fd_sc_hd__", "sky130_fd_sc_hdll__") for c in cells)
-
-
-# The hdll twins (issue #10). path8_hdll: path8's stages, order, side ports and levels in
-# sky130_fd_sc_hdll cells. hdll writes one timing group per side state (`when`); the
-# levels pick the group each arc is on the path with (every group is checked). The
-# ranking of the states is hd's (measured, reg8_hdll on Wacor's hdll Liberty at the
-# kit's combined tt, ngspice at the path's points): a21oi_1 B1 fall -> Y rise 216.4 ps
-# with A1=1 A2=0 against 190.4 and 146.8; o22ai_1 A1 rise -> Y fall 145.5 with B1=1
-# B2=0 against 133.5 and 127.4 (A1 fall -> Y rise: 246.6 against 259.9 with B1=B2=1,
-# as in hd); mux2_1 A0 fall 379.9 with A1=1 against 343.3.
-PATH8_HDLL = PathDesign(
-    verilog=DESIGNS_DIR / "path8_hdll.v", top="path8_hdll", case_values=PATH8.case_values,
-    cells=_hdll(PATH8.cells), seed_places=PATH8.seed_places, library="sky130_fd_sc_hdll")
-
-# reg8_hdll: reg8 in hdll cells; the flops are sdfxtp_1 (hd dfxtp_1's twin, the scan
-# flop: next_state (D&!SCE) | (SCD&SCE)), each with its SCE and SCD on ports of their
-# own held by case analysis: SCE = 0 (the D flop), SCD = 0. The CLK->Q groups the held
-# levels leave are (D&!SCD&!SCE) for Q rise and (!D&!SCD&!SCE) for Q fall. SCD's level
-# hardly matters (measured as above: CLK->Q 373.3 ps with SCD=0, 373.9 with SCD=1 for Q
-# rise; 378.38 both for Q fall).
-REG8_HDLL = PathDesign(
-    verilog=DESIGNS_DIR / "reg8_hdll.v", top="reg8_hdll", startpoint="u0/CLK",
-    endpoint="u9/D",
-    case_values=(("c_u0_scd", 0), ("c_u0_sce", 0)) + PATH8.case_values
-    + (("c_u9_scd", 0), ("c_u9_sce", 0)),
-    cells=_hdll(PATH8.cells) + ("sky130_fd_sc_hdll__sdfxtp_1",),
-    seed_places=REG8.seed_places, clock_port="clk", launch="u0", capture="u9",
-    library="sky130_fd_sc_hdll")
-
-# the first whose cells the Liberty holds all of is used
-DESIGNS = (REG8, PATH8, PATH6, REG8_HDLL, PATH8_HDLL)
-
-
-def choose_design(cells: set[str] | frozenset[str], where: Path | str = "-") -> PathDesign:
-    """The path design for a library holding `cells`: REG8 when it holds path8's six
-    cells and dfxtp_1, else PATH8 (the six), else PATH6 (older jobs: nand3_1 + inv_8);
-    for hdll, REG8_HDLL when it holds the six hdll cells and sdfxtp_1, else PATH8_HDLL;
-    none: a named error."""
-    for d in DESIGNS:
-        if set(d.cells) <= set(cells):
-            return d
-    raise PathCheckError("inputs", where, "path design",
-                         "the Liberty holds the cells of no path design: "
-                         + "; ".join(f"{d.top} needs {sorted(set(d.cells) - set(cells))}"
-                                     for d in DESIGNS))
 
 
 def path_arcs(ports: dict[str, str], insts: dict[str, VInst], libinfo: dict[str, LibCellInfo],

@@ -35,6 +35,12 @@ ARC_MAX_STEP_PS = 0.5         # .tran maximum step (what sets the accuracy)
 # and with 0.5 ps in another). Such a run is repeated with the stop time one grid step
 # later, at most ARC_STOP_TRIES runs; any other failure, or the last try, raises.
 ARC_STOP_TRIES = 3
+# It can also trip inside the window, at a ramp's corner (measured: reg6, hd without
+# inv_8 and a21oi_1, tt: the launch flop's CLK->Q deck at its clock's falling edge,
+# 1.76975 ns, "trouble with node vwacor_d#branch"; with the maximum step 0.25 or 0.4 ps
+# the same deck runs and measures 323.048 / 323.050 ps). Such a run is repeated with the
+# maximum step halved, at most ARC_STEP_TRIES times.
+ARC_STEP_TRIES = 2
 ARC_T0_NS = 0.1               # quiet time before each input ramp
 # Arc decks stop on a 10 ps grid. Measured: a stop time off it (1.61273 ns; a hold-out
 # job, seed 17, 50 dies: epFS, inv_8 A->Y on the routed path) ended ngspice 45 with
@@ -277,6 +283,7 @@ def simulate_arcs(jobs: list[tuple[ArcCheck, dict[str, int], list[str]]], deck_d
 
 _TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 _TRAN_STOP = re.compile(r"^\.tran\s+\S+\s+([0-9.eE+-]+)n\b", re.M)
+_TRAN_MAX = re.compile(r"^(\.tran\s+\S+\s+\S+\s+\S+\s+)([0-9.eE+-]+)p\s*$", re.M)
 
 
 def ended_at_stop(message: str, deck: Path) -> bool:
@@ -288,20 +295,41 @@ def ended_at_stop(message: str, deck: Path) -> bool:
     return abs(float(m.group(1)) - float(t.group(1)) * 1e-9) <= ARC_MAX_STEP_PS * 1e-12
 
 
+def halve_max_step(deck: Path) -> float:
+    """Rewrite the deck's .tran line with its maximum step halved; the new step (ps)."""
+    text = Path(deck).read_text()
+    m = _TRAN_MAX.search(text)
+    if not m:
+        raise SpiceError(deck, "-", "no .tran line with a maximum step to halve")
+    step_ps = float(m.group(2)) / 2
+    Path(deck).write_text(text[:m.start(2)] + f"{step_ps:g}" + text[m.end(2):])
+    return step_ps
+
+
 def run_arc(deck: Path, point: str, write) -> str:
     """write(later) writes the deck with its stop time `later` grid steps on; run it,
-    again with a later stop while ngspice trips at the stop itself (ARC_STOP_TRIES)."""
-    for later in range(ARC_STOP_TRIES):
+    again with a later stop while ngspice trips at the stop itself (ARC_STOP_TRIES),
+    and with the maximum step halved while it trips inside the window (ARC_STEP_TRIES);
+    any other failure, or a trip past its tries, raises."""
+    later = halvings = 0
+    while True:
         write(later)
+        for _ in range(halvings):
+            halve_max_step(deck)
         try:
             return run_ngspice(deck, point=point)
         except SpiceError as exc:
-            if later + 1 == ARC_STOP_TRIES or not ended_at_stop(str(exc), deck):
+            if ended_at_stop(str(exc), deck) and later + 1 < ARC_STOP_TRIES:
+                later += 1
+                what = f"at the stop time; again with the stop {ARC_STOP_GRID_NS * 1e3:g} ps later"
+            elif (_TOO_SMALL.search(str(exc)) and not ended_at_stop(str(exc), deck)
+                  and halvings < ARC_STEP_TRIES):
+                halvings += 1
+                what = "inside the window; again with the maximum step halved"
+            else:
                 raise
-            print(f"[wacor] path: {point}: ngspice tripped at the stop time of {deck.name}; "
-                  f"again with the stop {ARC_STOP_GRID_NS * 1e3:g} ps later",
+            print(f"[wacor] path: {point}: ngspice tripped {what} ({deck.name})",
                   file=sys.stderr, flush=True)
-    raise AssertionError("unreachable")
 
 
 def find_value(out: str, name: str) -> float | None:

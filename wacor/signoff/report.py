@@ -211,17 +211,23 @@ def _per_corner(name: str, sec: dict) -> list[str]:
     if name.startswith("offgrid_"):
         w = sec.get("worst", {})
         lines = ["", f"## Off-grid ({name[8:]})", "",
-                 f"{sec.get('points')} points, {sec['checks']} checks; worst "
+                 f"{sec.get('points')} points, {sec['checks']} checks (OpenSTA against our "
+                 f"own reading of the table, and against direct runs); worst "
                  f"{w.get('ratio_of_allowed', NAN):.3f} of the allowed error at "
-                 f"{w.get('where', '')} (the grid-interpolation class of arcs, inv_8 A "
-                 f"and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); "
-                 f"against the brief's point bound max(5 %, 2 ps) the worst is "
-                 f"{sec.get('worst_vs_brief_point_bound', NAN):.3f} of the allowed error "
-                 f"(listed in NOT_YET_MET.md).", "",
-                 "| cell | worst, of its bound | worst, of max(5 %, 2 ps) |", "|---|---|---|"]
-        return lines + [f"| {c.split('__')[-1]} | {v['of_its_bound']:.3f} | "
-                        f"{v['of_brief_bound']:.3f} |"
-                        for c, v in sec.get("worst_by_cell", {}).items()]
+                 f"{w.get('where', '')}; against direct runs, the worst is "
+                 f"{sec.get('worst_of_point_bound', NAN):.3f} of the specification's point "
+                 f"bound max(5 %, 2 ps).", "",
+                 "| cell | worst, of the point bound | at review points |", "|---|---|---|"]
+        lines += [f"| {c.split('__')[-1]} | {v['of_point_bound']:.3f} | "
+                  f"{v.get('review_of_point_bound', NAN):.3f} |"
+                  for c, v in sec.get("worst_by_cell", {}).items()]
+        review = sec.get("review_points", [])
+        if review:
+            lines += ["", "Review points (a review draw's misses, checked at every corner):",
+                      "", "| where | of the point bound | ok |", "|---|---|---|"]
+            lines += [f"| {r['where']} | {r['of_point_bound']:.3f} | {r['ok']} |"
+                      for r in review]
+        return lines
     if name.startswith("timing_"):
         return ["", f"## Sign-off timing, derated ({name[7:]})", "",
                 f"setup slack {sec['setup_slack_ns']:.3f} ns, hold slack "
@@ -232,6 +238,27 @@ def _per_corner(name: str, sec: dict) -> list[str]:
         return ["", f"## Placed-and-routed path ({name[5:]})", "",
                 "```", sec.get("text", ""), "```"]
     return []
+
+
+def _left_out(rep: dict) -> list[str]:
+    """The cells written, those the left-out list keeps out and how each listed cell
+    measured now (its checks are kept apart from the library's)."""
+    cells = rep.get("cells")
+    if not cells:
+        return []
+    sec = rep["sections"].get("left_out", {})
+    short = [c.split("__")[-1] for c in cells.get("written", [])]
+    left = [c.split("__")[-1] for c in cells.get("left_out", [])]
+    lines = ["", "## Cells written and left out (LEFT_OUT.toml)", "",
+             f"Written: {', '.join(short)}. Left out of every corner's Liberty: "
+             f"{', '.join(left) or 'none'} (measured on liberty/left_out/, judged here: a "
+             "listed cell must be in the job and still miss).", ""]
+    lines += [f"- {m}" for m in sec.get("misses", [])]
+    for entry, by_gate in sec.get("entries", {}).items():
+        lines += [f"- listed: {entry}"] + [
+            f"  - now: {g} worst {w['value']:.4g} (limit {w['limit']:.4g}), {w['misses']} of "
+            f"{w['checks']} missed; {w['where']}" for g, w in by_gate.items()]
+    return lines
 
 
 def _mcmm_and_times(rep: dict) -> list[str]:
@@ -255,7 +282,7 @@ def markdown(rep: dict) -> str:
     """A short human report of the sign-off figures."""
     # a twin library's report has no corner sections of its own (the job's report has)
     stats = _corners(rep) + _playback(rep) if "pca" in rep else []
-    lines = _overview(rep) + stats + _kit(rep) + _flop(rep) + _states(rep)
+    lines = _overview(rep) + _left_out(rep) + stats + _kit(rep) + _flop(rep) + _states(rep)
     for name, sec in rep["sections"].items():
         lines += _per_corner(name, sec)
     return "\n".join(lines + _mcmm_and_times(rep)) + "\n"

@@ -20,6 +20,7 @@ Gates (wacor/core/gates.py holds the limits):
 from __future__ import annotations
 
 import json
+import math
 import sys
 import time
 from contextlib import contextmanager
@@ -28,14 +29,14 @@ from pathlib import Path
 
 from wacor.char import bincheck, modelbins
 from wacor.char.extract import cell_netlist
-from wacor.core import gates, records
+from wacor.core import gates, leftout, records
 from wacor.core.config import twin_run_dir
 from wacor.core.errors import StageOutputError
 from wacor.core.kit import Kit, open_kit
-from wacor.liberty import writer as liberty
+from wacor.liberty import stage as liberty_stage, writer as liberty
 from wacor.liberty.kitlib import KitLibrary, kit_liberty_path, read_kit_library
-from wacor.signoff import (cellorder, compare, mcmm, offgrid, pathcheck, sdc, timing, twins,
-                           twins_report)
+from wacor.signoff import (cellorder, compare, listed, mcmm, offgrid, pathcheck, sdc, timing,
+                           twins, twins_report)
 from wacor.signoff.pathrecords import PathReport
 from wacor.signoff.refs import devref, reference, refflop, refflop_lib
 from wacor.signoff.report import markdown
@@ -69,6 +70,13 @@ class Signoff:
     results: list[gates.GateResult] = field(default_factory=list)
     timings: dict[str, float] = field(default_factory=dict)
     covered: dict[str, Path] = field(default_factory=dict)
+    # the left-out list (wacor.core.leftout) and what the liberty stage wrote with it:
+    # full names of the cells written and of the listed cells of the job (extracted)
+    entries: list[leftout.LeftOut] = field(default_factory=list)
+    written: list[str] = field(default_factory=list)
+    left: list[str] = field(default_factory=list)
+    # (short cell, netlist kind) -> every accuracy result of a listed cell
+    listed_results: dict[tuple[str, str], list[gates.GateResult]] = field(default_factory=dict)
 
     @property
     def out_dir(self) -> Path:
@@ -76,14 +84,47 @@ class Signoff:
 
     @property
     def cells(self) -> list[str]:
-        return [self.cfg.cell_name(c) for c in self.cfg.cells]
+        """The cells of the written library (full names)."""
+        return list(self.written)
 
-    def section(self, name: str, results: list[gates.GateResult], info: dict) -> None:
-        self.results.extend(results)
-        misses = [str(r) for r in results if not r.ok]
-        self.report["sections"][name] = {"ok": not misses, "checks": len(results),
-                                         "misses": misses, **info}
-        _log(f"{name}: {len(results)} checks, {len(misses)} missed")
+    def listed_of(self, kind: str) -> list[str]:
+        """Full names of the job's cells the list names for netlist `kind`."""
+        names = {e.cell for e in self.entries
+                 if e.library == self.cfg.library and e.netlist == kind}
+        pool = self.cfg.cells if kind == "extracted" else self.cfg.plain_list
+        return [self.cfg.cell_name(c) for c in pool if c in names]
+
+    def section(self, name: str, results: list[gates.GateResult], info: dict,
+                split: str | None = "extracted") -> None:
+        """A section's results: those naming a listed cell of netlist kind `split`
+        (None: no split) are kept for the left_out section and reported apart
+        (report["left_out_sections"]); the rest decide the verdict. A section whose
+        check ran nothing misses."""
+        if not results:
+            results = [gates.GateResult(name, "no check ran", math.nan, 0.0, False)]
+        rest, mine = listed.split_by_cell(results, self.listed_of(split) if split else [])
+        for cell, res in mine.items():
+            self.keep_listed(name, cell, split, res)
+        if rest or not any(mine.values()):
+            self.results.extend(rest)
+            misses = [str(r) for r in rest if not r.ok]
+            self.report["sections"][name] = {"ok": not misses, "checks": len(rest),
+                                             "misses": misses, **info}
+            _log(f"{name}: {len(rest)} checks, {len(misses)} missed")
+
+    def keep_listed(self, name: str, cell: str, kind: str,
+                    res: list[gates.GateResult]) -> None:
+        """A listed cell's results of one check (full name, netlist kind): judged by the
+        left_out section, reported apart."""
+        if not res:
+            return
+        short = cell.split("__", 1)[1]
+        self.listed_results.setdefault((short, kind), []).extend(res)
+        self.report.setdefault("left_out_sections", {})[f"{name} {short} ({kind})"] = {
+            "checks": len(res), "misses": [str(r) for r in res if not r.ok],
+            "worst_by_gate": listed.worst_by_gate(res)}
+        _log(f"{name} (listed {short}, {kind}): {len(res)} checks, "
+             f"{sum(not r.ok for r in res)} missed")
 
     @contextmanager
     def timed(self, name: str):
@@ -160,14 +201,18 @@ def check_tools_read(so: Signoff) -> None:
     if not libs:
         raise StageOutputError(f"{records.shown(so.run_dir / 'liberty')} holds no Liberty: "
                                f"run `wacor liberty --run {records.shown(so.run_dir)}`")
+    left = sorted((so.run_dir / "liberty" / "left_out").glob("*.lib")) if so.left else []
     sta_res, ys_res, ys_info = [], [], {}
-    for lib in libs:
+    for lib in libs + left:       # every Liberty written, the listed cells' too
+        shown = f"{lib.parent.name}/{lib.name}" if lib in left else lib.name
         try:
-            sta.read_check([lib], so.out_dir / "sta_read" / lib.stem)
-            sta_res.append(gates.zero_count(0, "sta_warnings", lib.name))
+            sta.read_check([lib], so.out_dir / "sta_read" / lib.parent.name / lib.stem)
+            sta_res.append(gates.zero_count(0, "sta_warnings", shown))
         except sta.StaError as exc:
             sta_res.append(gates.zero_count(max(1, len(exc.lines or [])), "sta_warnings",
-                                            f"{lib.name}: {exc}"))
+                                            f"{shown}: {exc}"))
+        if lib in left:
+            continue
         try:
             ys = synth.map_and_prove(lib, so.out_dir / "yosys" / lib.stem,
                                      reference_liberty=kit_liberty_path(so.kit, so.cfg.library))
@@ -175,33 +220,47 @@ def check_tools_read(so: Signoff) -> None:
             ys_info[lib.name] = ys.summary()
         except synth.YosysError as exc:
             ys_res.append(gates.zero_count(1, "yosys", f"{lib.name}: {exc}"))
-    so.section("sta_read", sta_res, {"libraries": [p.name for p in libs]})
+    so.section("sta_read", sta_res, {"libraries": [p.name for p in libs],
+                                     "left_out_libraries": [p.name for p in left]},
+               split=None)
     so.section("yosys", ys_res, {"design": synth.SMALL_TOP, "libraries": ys_info})
 
 
 def check_kit_tables(so: Signoff, kit_lib: KitLibrary) -> None:
-    """Our tt (and, for information, the kit's combined tt) against the kit's tables."""
-    kinds = so.cfg.netlist_kinds
+    """Our tt (and, for information, the kit's combined tt) against the kit's tables,
+    per netlist kind: the gates on the cells not listed for that kind (pooled and per
+    cell), each listed cell's on its own (kept for the left_out section)."""
+    kinds = so.cfg.kinds
     res, info = [], {}
     families = ("tt", "kit_tt") if so.cfg.kit_family else ("tt",)
     for family in families:
         for kind in kinds:
             p = so.run_dir / "char" / family / kind / "cells.json"
-            cmp_ = compare.compare_with_kit(records.load_stage(p, list[records.CellChar], "char",
-                                                               so.run_dir),
-                                            kit_lib.cells)
-            info[f"{family}/{kind}"] = cmp_.summary()
-            if family == "tt":  # the gate: our re-characterised tt vs the kit's tables
-                res.append(cmp_.gate)
-                res += cmp_.cell_gates
-                res += cmp_.senses
-                if cmp_.constraint_gate is not None:
-                    res.append(cmp_.constraint_gate)
+            cells = records.load_stage(p, list[records.CellChar], "char", so.run_dir)
+            left = set(so.listed_of(kind)) if family == "tt" else set()
+            mine = [c for c in cells if c.name not in left]
+            cmp_ = compare.compare_with_kit(mine, kit_lib.cells) if mine else None
+            info[f"{family}/{kind}"] = cmp_.summary() if cmp_ else {"median_abs": math.nan}
+            if family != "tt":
+                continue
+            if cmp_:  # the gate: our re-characterised tt vs the kit's tables
+                res += _kit_gates(cmp_)
+            for c in (c for c in cells if c.name in left):
+                one = compare.compare_with_kit([c], kit_lib.cells)
+                info.setdefault("left_out", {})[f"{c.name} ({kind})"] = one.summary()
+                so.keep_listed("kit_median", c.name, kind,
+                               [g for g in _kit_gates(one) if g is not one.gate])
     fam = {f: {k: info[f"{f}/{k}"]["median_abs"] for k in kinds} for f in families}
     closer = ({k: ("legacy (tt)" if fam["tt"][k] < fam["kit_tt"][k] else "combined (kit_tt)")
                for k in kinds} if "kit_tt" in fam else "not characterised (kit_family = false)")
     so.section("kit_median", res, {"comparisons": info, "family_medians": fam,
-                                   "kit_tables_follow_more_closely": closer})
+                                   "kit_tables_follow_more_closely": closer}, split=None)
+
+
+def _kit_gates(cmp_: compare.KitComparison) -> list[gates.GateResult]:
+    """A comparison's gates: pooled, per cell, senses, the flop's timing checks."""
+    return ([cmp_.gate] + cmp_.cell_gates + cmp_.senses
+            + ([cmp_.constraint_gate] if cmp_.constraint_gate is not None else []))
 
 
 def state_spread(so: Signoff, lib_corners: dict[str, str]) -> None:
@@ -240,19 +299,22 @@ def flop_report(so: Signoff, lib_corners: dict[str, str], kit_lib: KitLibrary) -
         so.report["flop"] = out
 
 
-def check_reference(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary) -> None:
+def check_reference(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary,
+                    prefix: str = "") -> None:
     """One Liberty against the independent reference (refs/reference.py: its own deck,
-    stimulus, .meas and function evaluator, nothing of wacor.char) at grid points."""
-    res = reference.check_liberty(lib, so.models(lc), net_of, kit_lib.path,
-                                  so.out_dir / "reference" / lc, n_workers=so.cfg.n_workers)
+    stimulus, .meas and function evaluator, nothing of wacor.char) at grid points
+    (prefix "left_out_": the listed cells' Liberty, its results kept for them)."""
+    work = so.out_dir / f"{prefix}reference" / lc
+    res = reference.check_liberty(lib, so.models(lc), net_of, kit_lib.path, work,
+                                  n_workers=so.cfg.n_workers)
     kinds: dict[str, int] = {}
     for r in res:
         kinds[r.gate] = kinds.get(r.gate, 0) + 1
-    so.section(f"reference_{lc}", res, {
+    so.section(f"{prefix}reference_{lc}", res, {
         "checks_by_kind": kinds,
         "worst_point_of_allowed": max((r.value for r in res if r.gate == "point"),
                                       default=float("nan")),
-        "flop": _flop_reference(so.out_dir / "reference" / lc / "flop" / "summary.json")})
+        "flop": _flop_reference(work / "flop" / "summary.json")})
 
 
 def _flop_reference(path: Path) -> dict:
@@ -285,10 +347,12 @@ def check_order(so: Signoff, lib_of: dict[str, Path], lib_corners: dict[str, str
                                                   default=float("nan"))})
 
 
-def check_offgrid(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary) -> None:
+def check_offgrid(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary,
+                  cells: list[str], prefix: str = "") -> None:
     """OpenSTA's interpolation against direct runs: the combinational cells through the
-    reference's edge deck, a flop's CLK->Q through its flop deck (refflop)."""
-    work = so.out_dir / "offgrid" / lc
+    reference's edge deck, a flop's CLK->Q through its flop deck (refflop); `cells` the
+    Liberty's (prefix "left_out_": the listed cells' Liberty)."""
+    work = so.out_dir / f"{prefix}offgrid" / lc
     flops = refflop_lib.flop_names(lib)
     comb = refflop_lib.without_cells(lib, flops, work / "comb.lib") if flops else lib
     sim = reference.reference_simulator(so.models(lc), net_of, kit_lib.path, work,
@@ -300,8 +364,8 @@ def check_offgrid(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLib
 
     def simulate(cell, arc, points):
         return (fsim if cell in flops else sim)(cell, arc, points)
-    og = offgrid.check_offgrid(lib, simulate, work / "sta", cells=so.cells)
-    so.section(f"offgrid_{lc}", og.results, og.summary())
+    og = offgrid.check_offgrid(lib, simulate, work / "sta", cells=cells)
+    so.section(f"{prefix}offgrid_{lc}", og.results, og.summary())
 
 
 def check_path(so: Signoff, lc: str, lib: Path, nets: list[Path]) -> PathReport:
@@ -374,9 +438,12 @@ def run(cfg, run_dir: Path) -> dict:
         _write_report(tw)
         for name, sec in tw.report["sections"].items():
             so.report["sections"][f"{cfg.twin_library}:{name}"] = sec
+        for name, sec in tw.report.get("left_out_sections", {}).items():
+            so.report.setdefault("left_out_sections", {})[f"{cfg.twin_library}:{name}"] = sec
         so.results += tw.results
         so.timings.update({f"{cfg.twin_library}:{k}": v for k, v in tw.timings.items()})
         so.report["twin"] = {"library": cfg.twin_library, "ok": tw.report["ok"],
+                             "cells": tw.report.get("cells", {}),
                              "report": records.shown(tw.out_dir / "report.md")}
         with so.timed("twins"):
             check_twins(so, tw, lib_corners)
@@ -384,33 +451,71 @@ def run(cfg, run_dir: Path) -> dict:
 
 
 def check_library(so: Signoff, lib_corners: dict[str, str]) -> None:
-    """Every gate of one library's Liberty files (so.cfg.library in so.run_dir)."""
+    """Every gate of one library's Liberty files (so.cfg.library in so.run_dir); the
+    cells the left-out list names measured on their own Liberty, judged at the end."""
     cfg = so.cfg
+    read_left_out(so)
     with so.timed("liberty_checks"):
         check_tools_read(so)
     with so.timed("kit_compare"):
-        kit_lib = read_kit_library(kit_liberty_path(so.kit, cfg.library), so.cells)
+        kit_lib = read_kit_library(kit_liberty_path(so.kit, cfg.library),
+                                   [cfg.cell_name(c) for c in cfg.all_cells])
         check_kit_tables(so, kit_lib)
     state_spread(so, lib_corners)
     flop_report(so, lib_corners, kit_lib)
     nets = {c: cell_netlist(so.kit, cfg.library, c, "extracted", so.out_dir / "netlists")
-            for c in so.cells}
+            for c in so.written + so.left}
     net_of = {c: n.path for c, n in nets.items()}
     with so.timed("model_cover"):
         check_model_cover(so, lib_corners, [d for n in nets.values() for d in n.devices])
     lib_of = {lc: liberty.library_path(so.run_dir, cfg.library, lc, kit_lib.header)
               for lc in lib_corners}
+    left_of = {lc: liberty.left_out_path(so.run_dir, cfg.library, lc, kit_lib.header)
+               for lc in lib_corners} if so.left else {}
     for lc in lib_corners:
         with so.timed(f"reference_{lc}"):
             check_reference(so, lc, lib_of[lc], net_of, kit_lib)
+            if so.left:
+                check_reference(so, lc, left_of[lc], net_of, kit_lib, "left_out_")
     with so.timed("corner_order"):
         check_order(so, lib_of, lib_corners)
     for lc in lib_corners:         # off-grid, path and derated timing, tt included
         with so.timed(f"offgrid_{lc}"):
-            check_offgrid(so, lc, lib_of[lc], net_of, kit_lib)
-        check_path(so, lc, lib_of[lc], list(net_of.values()))
+            check_offgrid(so, lc, lib_of[lc], net_of, kit_lib, so.written)
+            if so.left:
+                check_offgrid(so, lc, left_of[lc], net_of, kit_lib, so.left, "left_out_")
+        check_path(so, lc, lib_of[lc], [net_of[c] for c in so.written])
     with so.timed("mcmm"):
         check_mcmm(so)
+    check_listed(so)
+
+
+def read_left_out(so: Signoff) -> None:
+    """The list and what the liberty stage wrote with it: the library's entries must
+    be the ones the stage used (else its Liberty files are stale: a named error)."""
+    so.entries = leftout.load()
+    rec = liberty_stage.recorded(so.run_dir)
+    used = leftout.from_records(rec["entries"], records.shown(so.run_dir / "liberty"))
+    now = [e for e in so.entries if e.library == so.cfg.library]
+    if used != now:
+        raise StageOutputError(
+            f"{leftout.LEFT_OUT_PATH.name} lists other {so.cfg.library} cells than the "
+            f"liberty stage used: rerun `wacor liberty --force --run "
+            f"{records.shown(so.run_dir)}`")
+    so.written, so.left = list(rec["written"]), list(rec["left_out"])
+
+
+def check_listed(so: Signoff) -> None:
+    """One result per entry of the library (wacor.signoff.listed): a listed cell must be
+    in the job and still miss."""
+    in_job = {"extracted": set(so.cfg.cells), "plain": set(so.cfg.plain_list)}
+    res = listed.verdicts(so.entries, so.cfg.library, in_job, so.listed_results)
+    mine = [e for e in so.entries if e.library == so.cfg.library]
+    so.report["cells"] = {"written": so.written, "left_out": so.left,
+                          "entries": [e.line() for e in mine]}
+    if res:     # no entry of this library: nothing to judge
+        so.section("left_out", res, {"entries": {e.line(): listed.worst_by_gate(
+            so.listed_results.get((e.cell, e.netlist), [])) for e in mine}}, split=None)
 
 
 def check_model_cover(so: Signoff, lib_corners: dict[str, str], devices) -> None:

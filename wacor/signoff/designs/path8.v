@@ -1,10 +1,13 @@
+// The design wacor/signoff/pathdesign.py builds as PATH8 (every cell held) must equal
+// this file token for token (tests/test_pathdesign.py). The path check runs the
+// generated Verilog (written into its run folder), not this file.
 // Wacor sign-off path: eight stages from port `din` to port `dout` through every cell
 // of the hd scope: nand3_1 A, inv_8, a21oi_1 B1, o22ai_1 A1, mux2_1 A0 (u5) and S (u6),
 // xor2_1 A with B held (u7) and B with A held (u8).
 // Every side input comes from its own port `c_<inst>_<pin>`, held at a constant by the
-// SDC's set_case_analysis (wacor/signoff/pathrecords.py PATH8 names the levels), so the
+// SDC's set_case_analysis (wacor/signoff/pathdesign.py STAGES names the levels), so the
 // side state of each arc (and, for xor2 and mux2 S, the sense) is chosen there.
-// inv_8 follows nand3_1 (as in path6): driven by the weak xor2_1 its input ramp was
+// inv_8 follows nand3_1: driven by the weak xor2_1 its input ramp was
 // 0.4-0.6 ns, where OpenSTA's interpolation of the x8 inverter's table between the
 // 0.28 and 0.65 ns grid slews misses ngspice by 2.3 ps (measured, epFF).
 module path8 (din, c_u1_b, c_u1_c, c_u3_a1, c_u3_a2, c_u4_a2, c_u4_b1, c_u4_b2,

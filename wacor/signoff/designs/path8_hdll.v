@@ -1,9 +1,12 @@
+// The design wacor/signoff/pathdesign.py builds as PATH8_HDLL (every cell held) must equal
+// this file token for token (tests/test_pathdesign.py). The path check runs the
+// generated Verilog (written into its run folder), not this file.
 // Wacor sign-off path through the hdll twins (issue #10): path8's eight stages, stage
 // order and side ports in sky130_fd_sc_hdll cells, from port `din` to port `dout`:
 // nand3_1 A, inv_8, a21oi_1 B1, o22ai_1 A1, mux2_1 A0 (u5) and S (u6), xor2_1 A with B
 // held (u7) and B with A held (u8).
 // Every side input comes from its own port `c_<inst>_<pin>`, held at a constant by the
-// SDC's set_case_analysis (wacor/signoff/pathrecords.py PATH8_HDLL names the levels);
+// SDC's set_case_analysis (wacor/signoff/pathdesign.py STAGES names the levels);
 // hdll writes one timing group per side state (`when`), so the levels choose the group
 // each arc is timed with.
 module path8_hdll (din, c_u1_b, c_u1_c, c_u3_a1, c_u3_a2, c_u4_a2, c_u4_b1, c_u4_b2,

@@ -1,3 +1,6 @@
+// The design wacor/signoff/pathdesign.py builds as REG8 (every cell held) must equal
+// this file token for token (tests/test_pathdesign.py). The path check runs the
+// generated Verilog (written into its run folder), not this file.
 // Wacor sign-off path, register to register: a launch dfxtp_1 (u0, D from port `din`,
 // clocked by port `clk`), its Q through the eight stages of path8 (nand3_1 A, inv_8,
 // a21oi_1 B1, o22ai_1 A1, mux2_1 A0 (u5) and S (u6), xor2_1 A with B held (u7) and B
@@ -6,7 +9,7 @@
 // weak xor2_1 its input ramp fell between the x8 inverter's grid slews where OpenSTA's
 // interpolation misses ngspice); the flop's Q drives nand3_1 A, a small load.
 // Every side input comes from its own port `c_<inst>_<pin>`, held at a constant by the
-// SDC's set_case_analysis (wacor/signoff/pathrecords.py REG8 names the levels, path8's).
+// SDC's set_case_analysis (wacor/signoff/pathdesign.py STAGES names the levels, path8's).
 module reg8 (clk, din, c_u1_b, c_u1_c, c_u3_a1, c_u3_a2, c_u4_a2, c_u4_b1, c_u4_b2,
              c_u5_a1, c_u5_s, c_u6_a0, c_u6_a1, c_u7_b, c_u8_a, dout);
   input clk;

@@ -1,3 +1,6 @@
+// The design wacor/signoff/pathdesign.py builds as REG8_HDLL (every cell held) must equal
+// this file token for token (tests/test_pathdesign.py). The path check runs the
+// generated Verilog (written into its run folder), not this file.
 // Wacor sign-off path, register to register, in the hdll twins (issue #10): a launch
 // sdfxtp_1 (u0, D from port `din`, clocked by port `clk`), its Q through path8's eight
 // stages in hdll cells (nand3_1 A, inv_8, a21oi_1 B1, o22ai_1 A1, mux2_1 A0 (u5) and S
@@ -6,7 +9,7 @@
 // sdfxtp_1 is the scan flop, hd dfxtp_1's twin: next_state (D&!SCE) | (SCD&SCE). Each
 // flop's SCE and SCD come from ports of their own, held by the SDC's set_case_analysis
 // (SCE = 0: the D flop; SCD at a fixed level), as every side input of the stages
-// (`c_<inst>_<pin>`; wacor/signoff/pathrecords.py REG8_HDLL names the levels). The held
+// (`c_<inst>_<pin>`; wacor/signoff/pathdesign.py STAGES, FLOPS name the levels). The held
 // levels choose the `when` group of CLK->Q each flop is timed with.
 module reg8_hdll (clk, din, c_u0_scd, c_u0_sce, c_u1_b, c_u1_c, c_u3_a1, c_u3_a2, c_u4_a2,
                   c_u4_b1, c_u4_b2, c_u5_a1, c_u5_s, c_u6_a0, c_u6_a1, c_u7_b, c_u8_a,

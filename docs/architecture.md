@@ -37,7 +37,7 @@ wacor/
   liberty/               Liberty: kitlib (the kit reader: header, cells, grids; a .lib.gz
                          read in memory), writer, the read-back of our own files
   signoff/               sign-off: stage (one function a section), report (report.md),
-                         one module per check: compare (kit tables), offgrid, cellorder,
+                         one module per check: compare (kit tables), offgrid (+ offgrid_points: the fixed fractions and the review points), listed (the left-out list's verdicts), cellorder,
                          pathcheck (+ pathrecords, pathfiles, pathspice, decks/path_*.sp,
                          designs/: path6, path8 through the six cells, reg8: path8
                          between two dfxtp_1 on the spec's clock; path8_hdll, reg8_hdll:
@@ -72,7 +72,7 @@ wacor/
 | corners | `wacor/stats/corners.py` | `mc/mc.json` | `corners/corners.json` (`CornerSet`), `ion.png`, `vt.png`, `variance.txt` |
 | fit | `wacor/stats/fit.py` | `corners/corners.json` | `fit/fit.json` (`{corner: CornerFit}`), `fit/models/<libcorner>/models.lib.sp` |
 | char | `wacor/char/stage.py` | fit models, kit netlists and Liberty | `char/<libcorner>/<kind>/cells.json` (`list[CellChar]`) |
-| liberty | `wacor/liberty/writer.py` | char | `liberty/<library>__<libcorner>_025C_1v80.lib` |
+| liberty | `wacor/liberty/stage.py`, `writer.py` | char, `LEFT_OUT.toml` | `liberty/<library>__<libcorner>_025C_1v80.lib` without the listed cells; `liberty/left_out/` the listed cells alone (sign-off's only); `liberty/left_out.json` the list used |
 | signoff | `wacor/signoff/stage.py` | everything | `signoff/report.json`, `signoff/report.md`; exit 1 on any gate miss |
 
 `<libcorner>` is `tt` (the nominal legacy models re-characterised: statistical parameters
@@ -104,7 +104,17 @@ Shared pieces:
   (relative for u0/a0/pclm, additive otherwise). Both can be moved with
   `alterparam NAME=V` + `reset` inside one ngspice process.
 - `wacor/core/gates.py` — every sign-off gate and its limit; the tolerances that guard tool output and inputs are named constants beside their checks. `docs/limits.md` lists every limit with its just-inside and just-past tests (`tests/test_limits.py`, `test_gates.py`, `test_tolerances*.py`).
-- `wacor/core/config.py` — the job (`core/configs/default.toml`, `core/configs/ci.toml`).
+- `wacor/core/config.py` — the job (`core/configs/default.toml`, `core/configs/ci.toml`);
+  `plain_cells` / `twin_plain_cells`: the cells characterised on plain netlists (the
+  kit-table figure of that kind), which may name a cell outside `cells`.
+- `wacor/core/leftout.py` — `LEFT_OUT.toml`, the committed list of cells whose model misses
+  an accuracy gate of the specification (`spec/accuracy.toml`): library, cell, netlist
+  kind, the gate, its worst measured value and limit, the run; read and checked whole
+  (`LeftOutError`, exit 2). The liberty stage leaves each listed (extracted) cell out of
+  every corner's Liberty of its library; sign-off (`wacor/signoff/listed.py`) measures the
+  listed cells on their own Liberty with every accuracy gate, keeps their results apart,
+  and fails when a listed cell now passes or is not in the job. Designs, paths and Yosys
+  maps use the written cells only (`wacor/signoff/pathdesign.py`).
 
 Conventions: units in names; figure keys `{nmos,pmos}_{long_wide,short_wide,short_narrow}_{ion_a,beta,vt_v}`
 (magnitudes, PMOS positive); a failed simulation never gets a default; each worker has its own

@@ -6,11 +6,17 @@ each one's name, where it applies, its value, and the tests that try it just ins
 side (above and below) where a limit has two sides. Where a limit has a relative and an
 absolute term, it asks for a case for each term.
 
-The sign-off gates live in `wacor/core/gates.py`. The other limits are checks on tool
-output and inputs, not gates. Each one is a named constant beside the check that uses it.
-A few are still written as a plain number in the code (marked *inline*). Those are
-mirrored by a named constant in the test that tries them, so changing the value in the
-code makes that test fail.
+The sign-off gates live in `wacor/core/gates.py`. Their accuracy limits are the
+specification's: `spec/accuracy.toml` holds them (each with where it comes from) and
+gates.py reads it when imported; a file that cannot give every limit (missing,
+unreadable, not TOML, a key missing or unknown, a value that is not a number or lies
+outside its sane range) is `gates.AccuracySpecError`, bad input, exit 2.
+`tests/test_accuracy_spec.py` holds gates.py's constants to the file, read on its own.
+Every cell is held to them on every arc, table and corner: no cell or arc has a wider
+bound. The other limits are checks on tool output and inputs, not gates. Each one is a
+named constant beside the check that uses it. A few are still written as a plain
+number in the code (marked *inline*). Those are mirrored by a named constant in the
+test that tries them, so changing the value in the code makes that test fail.
 
 How the tests in `tests/test_limits.py` pick their cases:
 
@@ -38,20 +44,15 @@ means the limit is a ceiling or a floor, so only one side can fail.
 
 | limit | where | value | kind, sides | just inside / just past |
 |---|---|---|---|---|
-| `wacor.core.gates.RADIUS_TOL` | `gates.radius`: \|x\| − `RADIUS_TARGET` (3.0) | 1e-9 | absolute, both sides | test_gates `test_radius_inside_and_just_past_both_sides`; test_limits `test_radius_gate` |
-| `wacor.core.gates.PLAYBACK_REL_TOL` | `gates.playback` (ion_a, beta) | 0.01 | relative, both sides | test_gates `test_playback_relative_both_sides` |
-| `wacor.core.gates.PLAYBACK_VT_TOL_V` | `gates.playback` (vt_v) | 0.002 | absolute (V), both sides | test_gates `test_playback_vt_absolute_both_sides` |
-| `wacor.core.gates.KIT_MEDIAN_EXTRACTED` | `gates.kit_median` (extracted netlists) | 0.10 | relative median, both sides | test_gates `test_kit_median_both_sides` |
-| `wacor.core.gates.KIT_MEDIAN_PLAIN` | `gates.kit_median` (plain netlists) | 0.25 | relative median, both sides | test_gates `test_kit_median_both_sides` |
-| `wacor.core.gates.KIT_MEDIAN_WIDE_FACTOR` | `gates.kit_median` for a cell of `KIT_MEDIAN_WIDE_CELLS` (the x8 inverter class) and, on plain netlists, of `KIT_MEDIAN_WIDE_PLAIN_CELLS` (the flop on plain netlist class); measured reasons in gates.py, NOT_YET_MET.md | 2.0 | times the kind's median limit, both sides | test_gates `test_kit_median_x8_inverter_class_both_sides`; test_flop `test_kit_median_flop_on_plain_class_both_sides` |
-| `wacor.core.gates.CONSTRAINT_MEDIAN_FACTOR_EXTRACTED` | `gates.kit_median_constraints`: a flop's timing checks (setup, hold, min_pulse_width) vs the kit's tt tables, extracted netlists | 1.0 | times the kind's median limit, both sides | test_flop `test_kit_median_of_timing_checks_just_inside_and_just_past` |
-| `wacor.core.gates.CONSTRAINT_MEDIAN_FACTOR_PLAIN` | `gates.kit_median_constraints`, plain netlists (the flop on plain netlist class; measured reason in gates.py, NOT_YET_MET.md) | 2.0 | times the kind's median limit, both sides | test_flop `test_kit_median_of_timing_checks_just_inside_and_just_past` |
-| `wacor.core.gates.POINT_REL_TOL` | `gates.point` | 0.05 | relative term, both sides | test_gates `test_point_relative_bound_both_sides` |
-| `wacor.core.gates.POINT_ABS_TOL_NS` | `gates.point` | 0.002 | absolute term (ns), both sides | test_gates `test_point_absolute_bound_both_sides` |
-| `wacor.core.gates.INTERP_REL_TOL` | `gates.interpolated` (the grid-interpolation class of arcs, `INTERP_WIDE_ARCS`: inv_8 A, a21oi_1 B1) | 0.1 | relative term, both sides | test_gates `test_interpolated_class_bound_both_sides_and_kinds` |
-| `wacor.core.gates.INTERP_ABS_TOL_NS` | `gates.interpolated` (the grid-interpolation class of arcs, `INTERP_WIDE_ARCS`: inv_8 A, a21oi_1 B1) | 0.004 | absolute term (ns), both sides | test_gates `test_interpolated_class_bound_both_sides_and_kinds`, `test_interpolated_outside_the_class_keeps_the_point_bound` |
-| `wacor.core.gates.PATH_REL_TOL` | `gates.path` | 0.10 | relative, both sides | test_gates `test_path_both_sides` |
-| `wacor.core.gates.CAP_REL_TOL` | `gates.capacitance` | 0.05 | relative, both sides | test_limits `test_capacitance_gate` |
+| `wacor.core.gates.RADIUS_TOL` | `gates.radius`: \|x\| − `RADIUS_TARGET` (3.0, `spec/accuracy.toml` [radius] target); value from `spec/accuracy.toml` [radius] tol | 1e-9 | absolute, both sides | test_gates `test_radius_inside_and_just_past_both_sides`; test_limits `test_radius_gate` |
+| `wacor.core.gates.PLAYBACK_REL_TOL` | `gates.playback` (ion_a, beta); value from `spec/accuracy.toml` [playback] rel_tol | 0.01 | relative, both sides | test_gates `test_playback_relative_both_sides` |
+| `wacor.core.gates.PLAYBACK_VT_TOL_V` | `gates.playback` (vt_v); value from `spec/accuracy.toml` [playback] vt_tol_v | 0.002 | absolute (V), both sides | test_gates `test_playback_vt_absolute_both_sides` |
+| `wacor.core.gates.KIT_MEDIAN_EXTRACTED` | `gates.kit_median` (extracted netlists: pooled and per cell, every cell alike) and `gates.kit_median_constraints` (a flop's timing checks: setup, hold, min_pulse_width); value from `spec/accuracy.toml` [kit_median] extracted | 0.10 | relative median, both sides | test_gates `test_kit_median_both_sides`, `test_kit_median_is_the_same_for_every_cell`, `test_timing_check_median_just_inside_and_just_past`; test_flop `test_kit_median_of_timing_checks_just_inside_and_just_past`, `test_kit_median_of_the_flop_is_the_specifications_on_both_kinds` |
+| `wacor.core.gates.KIT_MEDIAN_PLAIN` | `gates.kit_median` and `gates.kit_median_constraints` (plain netlists; the flops alike); value from `spec/accuracy.toml` [kit_median] plain | 0.25 | relative median, both sides | test_gates `test_kit_median_both_sides`, `test_kit_median_is_the_same_for_every_cell`, `test_timing_check_median_just_inside_and_just_past`; test_flop `test_kit_median_of_timing_checks_just_inside_and_just_past`, `test_kit_median_of_the_flop_is_the_specifications_on_both_kinds` |
+| `wacor.core.gates.POINT_REL_TOL` | `gates.point` and `gates.interpolated` (the off-grid direct-run check, every arc); value from `spec/accuracy.toml` [point] rel_tol | 0.05 | relative term, both sides | test_gates `test_point_relative_bound_both_sides`, `test_interpolated_is_the_point_bound_both_sides_and_terms` |
+| `wacor.core.gates.POINT_ABS_TOL_NS` | `gates.point` and `gates.interpolated`; value from `spec/accuracy.toml` [point] abs_tol_ns | 0.002 | absolute term (ns), both sides | test_gates `test_point_absolute_bound_both_sides`, `test_interpolated_is_the_point_bound_both_sides_and_terms` |
+| `wacor.core.gates.PATH_REL_TOL` | `gates.path`; value from `spec/accuracy.toml` [path] rel_tol | 0.10 | relative, both sides | test_gates `test_path_both_sides` |
+| `wacor.core.gates.CAP_REL_TOL` | `gates.capacitance`; value from `spec/accuracy.toml` [capacitance] rel_tol | 0.05 | relative, both sides | test_limits `test_capacitance_gate` |
 | `wacor.core.gates.PROJECTION_TOL` | `gates.projection`, `corners.check_projection` | 1e-9 | absolute, both sides | test_gates `test_projection_both_sides`; test_corners `test_projection_gate_just_past_limit` |
 | `wacor.core.gates.SLACK_MIN_NS` | `gates.slack` (setup and hold), `>=` | 0.0 | one side (a floor) | test_limits `test_slack_gate_at_zero` (setup, hold); test_gates `test_slack_just_past_zero` |
 | `wacor.core.gates.DERATE_RATIO_TOL` | `gates.derate_ratio` (early and late, with the spec's derates) | 1e-3 | absolute, both sides | test_limits `test_derate_ratio_gate_with_the_spec_derates`; test_gates `test_derate_ratio_both_sides` |
@@ -142,6 +143,10 @@ means the limit is a ceiling or a floor, so only one side can fail.
 - **Input ranges of the job and the spec.** `n_dies` must be 50..200,
   `variance_threshold` in (0, 1], grid positions 0..6, `seed` and `workers` ≥ 0, and
   `derate_early` ≤ 1 ≤ `derate_late`. `tests/test_config.py` tries them at and past each
-  bound.
+  bound. Each value of `spec/accuracy.toml` must lie in (0, ceiling], the ceiling in
+  `gates.ACCURACY_KEYS` (0.5 for a relative bound, 1.0 for a median, 0.1 ns, 0.1 V, 10
+  for the radius, 1e-3 for its tolerance): a typo, not a choice.
+  `tests/test_accuracy_spec.py` `test_each_sane_range_at_its_ends` tries each at its
+  ceiling, at the smallest positive float, one float past the ceiling and at zero.
 - **Exact comparisons.** A threshold crossing in `waveform`, a timing sense, and
   `corner_order`'s `expect`.
