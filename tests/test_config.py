@@ -73,10 +73,13 @@ def test_ci_job_is_the_fixed_sample():
     assert cfg.characterise == ["SS"] and cfg.kit_family is False
     assert cfg.twin_library == "sky130_fd_sc_hdll"
     assert cfg.twin_cells == load_config().twin_cells[:6] == load_config().cells[:6]
-    assert cfg.netlist_kinds == ["extracted"]      # README: plain in the default job only
+    # README (issue 15): plain netlists at tt for one combinational cell and both flops
+    assert cfg.netlist_kinds == ["extracted", "plain"]
+    assert cfg.plain_list == ["nand3_1", "dfxtp_1"]
+    assert cfg.twin_view().plain_list == ["sdfxtp_1"]
     assert cfg.n_dies == 50 and cfg.grid == "full" and cfg.seed == 1
-    # README: the flop's timing checks on the constraint grid's corners (2x2 of 3x3)
-    assert cfg.constraint_grid == [0, 2]
+    # README: the flop's timing checks at one point of the constraint grid
+    assert cfg.constraint_grid == [0]
 
 
 @pytest.mark.parametrize("cg,ok", [("full", True), ([0, 2], True), ([1], True),

@@ -271,3 +271,27 @@ def test_a_section_that_ran_nothing_misses(tmp_path):
     so.section("offgrid_tt", [], {})
     (r,) = so.results
     assert not r.ok and r.where == "no check ran"
+
+
+def test_the_report_names_the_cells_written_and_left_out():
+    """report.md from a report holding listed cells: the cells line, each listed cell's
+    own kit median beside the written ones' table, the list check's entries."""
+    from wacor.signoff.report import markdown
+    inv = f"{HD}__inv_8"
+    cmp_ = {"median_abs": 0.05, "per_cell_median_abs": {f"{HD}__mux2_1": 0.05}, "arcs": []}
+    rep = {"config": "t", "ok": True, "cells": {
+        "written": [f"{HD}__mux2_1"], "left_out": [inv], "entries": ["e"]},
+        "sections": {
+            "kit_median": {"checks": 3, "misses": [], "comparisons": {"tt/extracted": cmp_},
+                           "family_medians": {"tt": {"extracted": 0.05}},
+                           "kit_tables_follow_more_closely": "x",
+                           "left_out_comparisons": {f"{inv} (extracted)": {
+                               "median_abs": 0.131}}},
+            "left_out": {"checks": 1, "misses": [], "entries": {
+                "hd inv_8 (extracted): interpolated 1.89": {"interpolated": {
+                    "checks": 64, "misses": 6, "value": 1.64, "limit": 1.0,
+                    "where": f"{inv} A->Y delay_fall"}}}}}}
+    text = markdown(rep)
+    assert "Written: mux2_1. Left out of every corner's Liberty: inv_8" in text
+    assert "Left out (LEFT_OUT.toml), each on its own, our tt: inv_8 (extracted) 13.10 %" in text
+    assert "now: interpolated worst 1.64 (limit 1), 6 of 64 missed" in text

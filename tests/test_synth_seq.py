@@ -139,19 +139,40 @@ def test_a_library_with_cells_left_out_maps_and_proves_onto_what_is_written(drop
         "Induction step proven: SUCCESS!") == 1
 
 
-def test_a_library_that_forms_no_inverter_is_a_named_error(kit_path, tmp_path):
-    """mux2_1, xor2_1 and the flop: no cell forms an inverter (or a 2-input nand) with
-    its inputs tied, and the map has no constants: a named YosysError saying so before
+def test_a_library_of_mux2_and_the_flop_maps_with_constant_ties(kit_path, tmp_path):
+    """mux2_1 and the flop alone (what issue 15 may leave of a library): no cell forms an
+    inverter with its inputs tied among themselves, so the helpers tie inputs to Verilog
+    constants as a flow's tie cells would: the inverter is mux2 (S = A, A0 = 1, A1 = 0),
+    the 2-input NAND an AND (mux2 S = A, A0 = 0, A1 = B) into it; addcmp4 and cntlfsr4
+    map onto mux2_1 and dfxtp_1 alone and are proven against the kit's functions."""
+    lib = without_cells(SAMPLE_HD_TT, tmp_path / "cut.lib",
+                        ["nand3_1", "inv_8", "a21oi_1", "o22ai_1", "xor2_1"])
+    res = synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
+    assert all(g.ok for g in res.gates) and len(res.gates) == 5, res.gates
+    assert set(res.cells) == {f"{LIB}__mux2_1"}
+    assert set(res.sequential.cells) == {f"{LIB}__mux2_1", DFXTP}
+    helpers = (tmp_path / "m" / "helpers_map.v").read_text()
+    inv = helpers[helpers.index("module WACOR_INV"):].split("endmodule")[0]
+    assert re.search(r"\.A0\(1'b1\), \.A1\(1'b0\), \.S\(A\)", inv), inv
+    nand = helpers[helpers.index("module WACOR_NAND2"):].split("endmodule")[0]
+    assert nand.count(f"{LIB}__mux2_1") == 2 and "second" in nand, nand
+    assert (tmp_path / "m" / "sequential" / "seq_equiv.log").read_text().count(
+        "Induction step proven: SUCCESS!") == 1
+
+
+def test_a_library_that_forms_no_nand_is_a_named_error(kit_path, tmp_path):
+    """xor2_1 and the flop: xor2 (A, 1) is an inverter, but no tie of one xor2, to
+    inputs or constants, forms an AND or a NAND: a named YosysError saying so before
     Yosys runs, never a traceback, a proof failure or a silent pass."""
     lib = without_cells(SAMPLE_HD_TT, tmp_path / "cut.lib",
-                        ["nand3_1", "inv_8", "a21oi_1", "o22ai_1"])
+                        ["nand3_1", "inv_8", "a21oi_1", "o22ai_1", "mux2_1"])
     with pytest.raises(synth.YosysError) as exc:
         synth.map_and_prove(lib, tmp_path / "m", reference_liberty=kit_path)
     assert not isinstance(exc.value, synth.NotEquivalent)
     assert exc.value.script == "map"
-    assert re.search(r"no cell of the library forms an inverter or a 2-input nand with its "
-                     r"inputs tied .*cells: \['sky130_fd_sc_hd__dfxtp_1', "
-                     r"'sky130_fd_sc_hd__mux2_1', 'sky130_fd_sc_hd__xor2_1'\]", str(exc.value))
+    assert re.search(r"no cell of the library forms a 2-input nand with its inputs tied to "
+                     r"each other or to a constant .*cells: \['sky130_fd_sc_hd__dfxtp_1', "
+                     r"'sky130_fd_sc_hd__xor2_1'\]", str(exc.value))
     assert not (tmp_path / "m" / "map.log").exists()
 
 

@@ -81,6 +81,10 @@ def _kit(rep: dict) -> list[str]:
     lines += [f"| {c.split('__')[-1]} | " + " | ".join(
         f"{100 * cmp_['per_cell_median_abs'].get(c, NAN):.2f} %"
         for cmp_ in km["comparisons"].values()) + " |" for c in cells]
+    left = km.get("left_out_comparisons", {})
+    if left:
+        lines += ["", "Left out (LEFT_OUT.toml), each on its own, our tt: " + ", ".join(
+            f"{name.split('__')[-1]} {100 * c['median_abs']:.2f} %" for name, c in left.items())]
     lines += ["", f"The kit's tables follow more closely: {km['kit_tables_follow_more_closely']}",
               "", "Per arc and table (our tt):", "",
               "| netlist | cell | arc | sense | table | median | worst |",
@@ -286,3 +290,25 @@ def markdown(rep: dict) -> str:
     for name, sec in rep["sections"].items():
         lines += _per_corner(name, sec)
     return "\n".join(lines + _mcmm_and_times(rep)) + "\n"
+
+
+def twin_md(rep: dict) -> str:
+    """The twin library's verdict and the twin comparison's headline, for report.md."""
+    tw, sec = rep.get("twin"), rep["sections"].get("twins")
+    if not tw:
+        return ""
+    own = {n: s for n, s in rep["sections"].items() if n.startswith(tw["library"] + ":")}
+    n_miss = sum(len(s["misses"]) for s in own.values())
+    lines = ["", f"## Twin library {tw['library']}", "",
+             f"{sum(s['checks'] for s in own.values())} checks, {n_miss} missed; its own "
+             f"report: {tw['report']}."]
+    if sec:
+        meds = sec["ratio_medians"]
+        lines += ["", f"hd against hdll arc by arc ({sec['report']}, {sec['tables']} twin "
+                  "tables): median hdll / hd ratio per cell (all tables) at tt: "
+                  + ", ".join(f"{c} {d['tt']:.3f}" for c, d in meds.items() if "tt" in d)
+                  + "; worst median |shift_hdll / shift_hd - 1| per ep corner: "
+                  + ", ".join(f"{c} {w['median_abs_d']:.4f} ({w['table']})"
+                              for c, w in sec["worst_shift_disagreement"].items())
+                  + f" (limit {sec['limit']:g})."]
+    return "\n".join(lines) + "\n"

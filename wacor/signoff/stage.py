@@ -39,7 +39,7 @@ from wacor.signoff import (cellorder, compare, listed, mcmm, offgrid, pathcheck,
                            twins, twins_report)
 from wacor.signoff.pathrecords import PathReport
 from wacor.signoff.refs import devref, reference, refflop, refflop_lib
-from wacor.signoff.report import markdown
+from wacor.signoff.report import markdown, twin_md
 from wacor.signoff.tools import sta, synth
 from wacor.stats import corners, fit
 
@@ -231,7 +231,7 @@ def check_kit_tables(so: Signoff, kit_lib: KitLibrary) -> None:
     per netlist kind: the gates on the cells not listed for that kind (pooled and per
     cell), each listed cell's on its own (kept for the left_out section)."""
     kinds = so.cfg.kinds
-    res, info = [], {}
+    res, info, listed_info = [], {}, {}
     families = ("tt", "kit_tt") if so.cfg.kit_family else ("tt",)
     for family in families:
         for kind in kinds:
@@ -247,14 +247,15 @@ def check_kit_tables(so: Signoff, kit_lib: KitLibrary) -> None:
                 res += _kit_gates(cmp_)
             for c in (c for c in cells if c.name in left):
                 one = compare.compare_with_kit([c], kit_lib.cells)
-                info.setdefault("left_out", {})[f"{c.name} ({kind})"] = one.summary()
+                listed_info[f"{c.name} ({kind})"] = one.summary()
                 so.keep_listed("kit_median", c.name, kind,
                                [g for g in _kit_gates(one) if g is not one.gate])
     fam = {f: {k: info[f"{f}/{k}"]["median_abs"] for k in kinds} for f in families}
     closer = ({k: ("legacy (tt)" if fam["tt"][k] < fam["kit_tt"][k] else "combined (kit_tt)")
                for k in kinds} if "kit_tt" in fam else "not characterised (kit_family = false)")
     so.section("kit_median", res, {"comparisons": info, "family_medians": fam,
-                                   "kit_tables_follow_more_closely": closer}, split=None)
+                                   "kit_tables_follow_more_closely": closer,
+                                   "left_out_comparisons": listed_info}, split=None)
 
 
 def _kit_gates(cmp_: compare.KitComparison) -> list[gates.GateResult]:
@@ -578,30 +579,8 @@ def _write_report(so: Signoff) -> dict:
     rep["ok"] = all(r.ok for r in so.results)
     rep["gates"] = _gate_dicts(so.results)
     records.save(so.out_dir / "report.json", rep)
-    (so.out_dir / "report.md").write_text(markdown(rep) + _twin_md(rep))
+    (so.out_dir / "report.md").write_text(markdown(rep) + twin_md(rep))
     return rep
-
-
-def _twin_md(rep: dict) -> str:
-    """The twin library's verdict and the twin comparison's headline, for report.md."""
-    tw, sec = rep.get("twin"), rep["sections"].get("twins")
-    if not tw:
-        return ""
-    own = {n: s for n, s in rep["sections"].items() if n.startswith(tw["library"] + ":")}
-    n_miss = sum(len(s["misses"]) for s in own.values())
-    lines = ["", f"## Twin library {tw['library']}", "",
-             f"{sum(s['checks'] for s in own.values())} checks, {n_miss} missed; its own "
-             f"report: {tw['report']}."]
-    if sec:
-        meds = sec["ratio_medians"]
-        lines += ["", f"hd against hdll arc by arc ({sec['report']}, {sec['tables']} twin "
-                  "tables): median hdll / hd ratio per cell (all tables) at tt: "
-                  + ", ".join(f"{c} {d['tt']:.3f}" for c, d in meds.items() if "tt" in d)
-                  + "; worst median |shift_hdll / shift_hd - 1| per ep corner: "
-                  + ", ".join(f"{c} {w['median_abs_d']:.4f} ({w['table']})"
-                              for c, w in sec["worst_shift_disagreement"].items())
-                  + f" (limit {sec['limit']:g})."]
-    return "\n".join(lines) + "\n"
 
 
 def _finish(so: Signoff) -> dict:

@@ -12,7 +12,14 @@ more than any cell, so ABC uses them only where no cell fits (with nand3_1 and i
 alone: every NAND2); the generated techmap puts them onto library cells found by
 FUNCTION: the cell with the fewest inputs that forms one with its inputs tied (NAND2:
 nand2, else nand3 (A, A, B), else o22ai (A, A, B, B) ...; BUF: a buffer, else two
-inverters). Constants stay unmapped (no tie cells): a design needing one fails the map.
+inverters). Where no cell forms a helper with its inputs tied among themselves (a
+library left with mux2_1 and a flop, say: issue 15 leaves out every cell whose model
+misses), inputs may also be tied to a constant, written as a Verilog 1'b0 / 1'b1 (what
+a flow's tie cell drives; no tie cell is in the scope): an inverter is then mux2 (S = A,
+A0 = 1, A1 = 0) or xor2 (A, 1); a 2-input NAND that no one cell forms is an AND formed
+so (mux2 (S = A, A0 = 0, A1 = B)) into the inverter. ABC's constants map to the same
+Verilog constants. A library that forms no inverter or no 2-input NAND even so fails
+the map with a named error.
 
 YosysError (every failure of a Yosys step, this module's included: a function it
 cannot read fails the map) is defined here and re-exported by synth.
@@ -176,14 +183,18 @@ class LibCell:
         return not self.has_ff and len(self.outputs) == 1 and all(self.outputs.values())
 
     def table(self, ties: dict[str, str] | None = None) -> int:
-        """Truth table of the output; with `ties` (input -> new pin name) over the new
-        pins, sorted by name."""
+        """Truth table of the output; with `ties` (input -> new pin name, or a constant
+        of CONSTANTS) over the new pins, sorted by name."""
         (fn, ) = self.outputs.values()
         if ties is None:
             return truth_table(fn, self.inputs)
         tree = parse_function(fn, self.inputs)
-        new = sorted(set(ties.values()))
-        return sum(_eval(tree, {p: (r >> new.index(ties[p])) & 1 for p in self.inputs}) << r
+        new = sorted(set(ties.values()) - set(CONSTANTS))
+
+        def value(p: str, r: int) -> int:
+            t = ties[p]
+            return CONSTANTS[t] if t in CONSTANTS else (r >> new.index(t)) & 1
+        return sum(_eval(tree, {p: value(p, r) for p in self.inputs}) << r
                    for r in range(1 << len(new)))
 
 
@@ -232,25 +243,34 @@ HELPERS = {
     "WACOR_NAND2": (("A", "B"), 0b0111, "!(A*B)"),
 }
 MAX_TIE_INPUTS = 6       # cells with more inputs are not searched for tie patterns
+CONSTANTS = {"1'b0": 0, "1'b1": 1}     # a tie to a constant, as Verilog writes it
+AND2 = 0b1000            # A & B over (A, B): half of a NAND2 no one cell forms
 
 
-def tied_cell(cells: dict[str, LibCell], pins: tuple[str, ...],
-              table: int) -> tuple[LibCell, dict[str, str]] | None:
+def tied_cell(cells: dict[str, LibCell], pins: tuple[str, ...], table: int,
+              constants: bool = False) -> tuple[LibCell, dict[str, str]] | None:
     """The combinational cell with the fewest inputs (then the smallest) that computes
-    `table` over `pins` with each of its inputs tied to one of them (every pin used),
-    and that pattern; None if none. An inverter is itself; a 2-input NAND may be nand3
-    (A, A, B) or o22ai (A, A, B, B)."""
+    `table` over `pins` with each of its inputs tied to one of them (every pin used) or,
+    with `constants`, also to 1'b0 / 1'b1, and that pattern; None if none. An inverter
+    is itself; a 2-input NAND may be nand3 (A, A, B) or o22ai (A, A, B, B)."""
+    ends = tuple(pins) + (tuple(CONSTANTS) if constants else ())
     for c in sorted((c for c in cells.values() if c.combinational),
                     key=lambda c: (len(c.inputs), c.area, c.name)):
         if not len(pins) <= len(c.inputs) <= MAX_TIE_INPUTS:
             continue
-        for pattern in itertools.product(pins, repeat=len(c.inputs)):
-            if set(pattern) != set(pins):
+        for pattern in itertools.product(ends, repeat=len(c.inputs)):
+            if not set(pins) <= set(pattern):
                 continue
             ties = dict(zip(c.inputs, pattern))
             if c.table(ties) == table:
                 return c, ties
     return None
+
+
+def _helper(cells: dict[str, LibCell], pins: tuple[str, ...], table: int
+            ) -> tuple[LibCell, dict[str, str]] | None:
+    """tied_cell among the pins alone, else with constants too."""
+    return tied_cell(cells, pins, table) or tied_cell(cells, pins, table, constants=True)
 
 
 def _instance(cell: LibCell, ties: dict[str, str], out: str, name: str) -> str:
@@ -261,25 +281,37 @@ def _instance(cell: LibCell, ties: dict[str, str], out: str, name: str) -> str:
 
 def helpers_map_text(cells: dict[str, LibCell]) -> str:
     """Techmap of ABC's helpers onto library cells found by function (each on the
-    smallest cell that forms it with tied inputs; BUF, failing that, on two
-    inverters). YosysError if the library forms no inverter or no 2-input NAND."""
-    found = {h: tied_cell(cells, pins, table) for h, (pins, table, _) in HELPERS.items()}
+    smallest cell that forms it with tied inputs, constants only where none forms it
+    without; BUF, failing that, on two inverters; NAND2, failing that, an AND into the
+    inverter) and of ABC's constants onto Verilog constants. YosysError if the library
+    forms no inverter or no 2-input NAND."""
+    found = {h: _helper(cells, pins, table) for h, (pins, table, _) in HELPERS.items()}
+    and2 = (_helper(cells, ("A", "B"), AND2)
+            if found["WACOR_NAND2"] is None and found["WACOR_INV"] else None)
     missing = [what for h, what in (("WACOR_INV", "an inverter"),
-                                    ("WACOR_NAND2", "a 2-input nand")) if found[h] is None]
+                                    ("WACOR_NAND2", "a 2-input nand")) if found[h] is None
+               and not (h == "WACOR_NAND2" and and2)]
     if missing:
         raise YosysError("map", f"no cell of the library forms {' or '.join(missing)} "
-                         "with its inputs tied (ABC's map needs both; no tie cells, so no "
-                         f"constant input either); cells: {sorted(cells)}")
+                         "with its inputs tied to each other or to a constant (ABC's map "
+                         f"needs both); cells: {sorted(cells)}")
+    inv = found["WACOR_INV"]
     out = ["// generated by wacor/signoff/tools/genlib.py: ABC helpers -> library cells"]
     for h, (pins, _, _) in HELPERS.items():
         out.append(f"module {h} ({', '.join(f'input {p}' for p in pins)}, output Y);")
         if found[h] is not None:
             out.append(_instance(*found[h], "Y", "_TECHMAP_REPLACE_"))
-        else:      # a buffer from two inverters
-            inv = found["WACOR_INV"]
+        elif h == "WACOR_BUF":      # a buffer from two inverters
             out += ["  wire n;", _instance(*inv, "n", "_TECHMAP_REPLACE_"),
-                    _instance(inv[0], {p: "n" for p in inv[1]}, "Y", "second")]
+                    _instance(inv[0], {p: ("n" if t not in CONSTANTS else t)
+                                       for p, t in inv[1].items()}, "Y", "second")]
+        else:                       # a NAND2 from an AND into the inverter
+            out += ["  wire n;", _instance(*and2, "n", "_TECHMAP_REPLACE_"),
+                    _instance(inv[0], {p: ("n" if t not in CONSTANTS else t)
+                                       for p, t in inv[1].items()}, "Y", "second")]
         out.append("endmodule")
+    for h, v in (("WACOR_ZERO", "1'b0"), ("WACOR_ONE", "1'b1")):
+        out += [f"module {h} (output Y);", f"  assign Y = {v};", "endmodule"]
     return "\n".join(out) + "\n"
 
 
