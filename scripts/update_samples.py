@@ -10,13 +10,28 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def _libraries(lib_run: Path, out: Path) -> None:
+    """One library's Liberty files, and those of the cells LEFT_OUT.toml keeps out of it
+    (liberty/left_out: what sign-off measured them on) into samples/left_out; a sample
+    of a cell no longer listed is removed."""
+    for sub, dest in (("", out), ("left_out", out / "left_out")):
+        dest.mkdir(exist_ok=True)
+        written = sorted((lib_run / "liberty" / sub).glob("*.lib"))
+        names = {p.name for p in written}
+        lib = json.loads((lib_run / "config.json").read_text())["library"]
+        for old in dest.glob(f"{lib}__*.lib"):
+            if old.name not in names:
+                old.unlink()
+        for p in written:
+            shutil.copy(p, dest / p.name)
+
+
 def main(run_dir: Path) -> None:
     out = ROOT / "samples"
     out.mkdir(exist_ok=True)
     if not (run_dir / "signoff" / "done.json").exists():
         sys.exit(f"{run_dir}: sign-off has not passed; samples are taken only from a passing run")
-    for lib in sorted((run_dir / "liberty").glob("*.lib")):
-        shutil.copy(lib, out / lib.name)
+    _libraries(run_dir, out)
     cs = json.loads((run_dir / "corners" / "corners.json").read_text())
     keep = ("name", "label", "levels", "x", "radius", "figures", "fraction", "rule",
             "rule_fraction", "rule_figures")
@@ -42,8 +57,7 @@ def main(run_dir: Path) -> None:
     cfg = json.loads((run_dir / "config.json").read_text())
     twin = cfg.get("twin_library")
     if twin:
-        for lib in sorted((run_dir / twin / "liberty").glob("*.lib")):
-            shutil.copy(lib, out / lib.name)
+        _libraries(run_dir / twin, out)
         shutil.copy(run_dir / twin / "signoff" / "report.md", out / f"report_{twin}.md")
         shutil.copy(run_dir / "signoff" / "twins.md", out / "twins.md")
     print(f"samples written from {run_dir}")

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from cases import synthetic
+from cases.liberty_cut import whole_sample
 from wacor.core import gates
 from wacor.core.config import load_config
 from wacor.signoff import cellorder
@@ -154,14 +155,23 @@ def test_a_cell_or_arc_missing_from_tt_is_an_error(grids):
 
 # ---------------------------------------------------------- the CI run's libraries
 def _lib(run, corner):
-    folder = run if run == SAMPLES else run / "liberty"
-    return folder / f"{LIB}__{corner}_025C_1v80.lib"
+    """A corner's Liberty of a run folder; of the samples, every cell the default job
+    characterised (the cells LEFT_OUT.toml keeps out merged in: their tables are the
+    corner's own measurement, and the skew check needs single-stage cells)."""
+    if run == SAMPLES:
+        return whole_sample(LIB, corner)
+    return run / "liberty" / f"{LIB}__{corner}_025C_1v80.lib"
 
 
-def test_every_written_corner_is_on_its_side_of_tt(ci_run):
-    libs = {lc: (lab, _lib(ci_run, lc)) for lc, lab in CORNERS.items()}
-    res = cellorder.check_libraries(_lib(ci_run, "tt"), libs)
-    cells = read_back(_lib(ci_run, "tt")).cells
+@pytest.mark.parametrize("folder", ["liberty", "liberty/left_out"])
+def test_every_written_corner_is_on_its_side_of_tt(ci_run, folder):
+    """The CI run's libraries, written and left out (sign-off checks both: a label is
+    the corner's): every delay table on its label's side of tt."""
+    def lib(lc):
+        return ci_run / folder / f"{LIB}__{lc}_025C_1v80.lib"
+    libs = {lc: (lab, lib(lc)) for lc, lab in CORNERS.items()}
+    res = cellorder.check_libraries(lib("tt"), libs)
+    cells = read_back(lib("tt")).cells
     n_single = sum(len(c.arcs) for c in cells
                    if all(a.timing_sense == "negative_unate" for a in c.arcs))
     n_arcs = sum(len(c.arcs) for c in cells)
@@ -169,7 +179,8 @@ def test_every_written_corner_is_on_its_side_of_tt(ci_run):
     want = sum(2 * (n_arcs if lab in ("SS", "FF") else n_single) for lab in CORNERS.values())
     assert len(res) == want
     gates.require(res)
-    assert min(r.value for r in res) > 0
+    if res:
+        assert min(r.value for r in res) > 0
 
 
 @pytest.mark.parametrize("skew", [SKEW, OTHER])

@@ -303,7 +303,7 @@ def test_a_changed_job_marks_stale_from_the_first_stage_it_changes(tmp_path, cap
 LISTED = """
 [[left_out]]
 library = "sky130_fd_sc_hd"
-cell = "inv_8"
+cell = "mux2_1"
 netlist = "extracted"
 gate = "interpolated"
 corner = "tt"
@@ -323,7 +323,7 @@ def test_a_garbled_left_out_list_is_one_line_and_touches_nothing(tmp_path, capsy
     bad.write_text(LISTED.replace("worst = 1.5", "worst = 0.5"))
     monkeypatch.setattr(leftout, "LEFT_OUT_PATH", bad)
     assert cli.main(["run", "--config", "ci", "--run", str(run)]) == 2
-    _one_line_error(capsys, "LEFT_OUT.toml", "entry 1 (sky130_fd_sc_hd inv_8)",
+    _one_line_error(capsys, "LEFT_OUT.toml", "entry 1 (sky130_fd_sc_hd mux2_1)",
                     "within its limit")
     assert _snapshot(run) == before
 

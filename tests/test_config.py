@@ -70,7 +70,8 @@ def test_ci_job_is_the_fixed_sample():
     # README: the seven hd cells, tt + the slowest corner, no kit_tt; the six
     # combinational hdll twins
     assert cfg.cells == load_config().cells
-    assert cfg.characterise == ["SS"] and cfg.kit_family is False
+    # README (issue 15): tt and epFS, where every listed cell misses
+    assert cfg.characterise == ["FS"] and cfg.kit_family is False
     assert cfg.twin_library == "sky130_fd_sc_hdll"
     assert cfg.twin_cells == load_config().twin_cells[:6] == load_config().cells[:6]
     # README (issue 15): plain netlists at tt for one combinational cell and both flops

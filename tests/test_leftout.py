@@ -173,18 +173,17 @@ def test_results_are_split_by_the_cell_they_name():
 
 # ------------------------------------------------------------------ the liberty stage
 def test_listing_a_cell_writes_the_five_libraries_without_it(tmp_path, kit):
-    """Records of two cells at five corners (read back from the committed samples); the
+    """Records of two cells at five corners (read back from the committed samples, the
+    left-out ones merged in); the
     list names one: every corner's library holds the other only, the listed cell goes
     to liberty/left_out/, the record says which, and OpenSTA reads both."""
-    from pathlib import Path
+    from cases.liberty_cut import whole_sample
     from wacor.core import records
     from wacor.liberty.reader import read_back
-    samples = Path(__file__).resolve().parents[1] / "samples"
     corners = ("tt", "epSS", "epFF", "epFS", "epSF")
     keep, drop = None, None
     for lc in corners:
-        cells = [c for c in read_back(samples / f"{HD}__{lc}_025C_1v80.lib").cells
-                 if not c.ff][:2]
+        cells = [c for c in read_back(whole_sample(HD, lc)).cells if not c.ff][:2]
         keep, drop = (c.name.split("__")[1] for c in cells)
         records.save(tmp_path / "char" / lc / "extracted" / "cells.json", cells)
     cfg = Config(cells=[keep, drop])
@@ -253,6 +252,7 @@ def test_one_arc_of_one_cell_at_one_corner_just_past_fails_sign_off_unless_liste
     signoff_stage.check_listed(so)
     gates.require(so.results)                      # passes: the list is true
     assert "left_out_offgrid_epSS" not in so.report["sections"]
+    assert "left_out_offgrid_epSS" in so.report["left_out_info"]    # its figures kept
     assert so.report["left_out_sections"]["left_out_offgrid_epSS inv_8 (extracted)"][
         "checks"] == 3
     (verdict,) = [r for r in so.results if r.gate == "left_out"]

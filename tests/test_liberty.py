@@ -298,7 +298,8 @@ def test_stage_writes_one_library_per_corner(kitlib, tmp_path):
     (tmp_path / "char" / "netlists" / LIB).mkdir(parents=True)      # not a corner
     records.save(tmp_path / "char" / "tt" / "plain" / "cells.json",
                  synthetic.cells(grids, corner="tt", kind="plain", scale=3.0))
-    written = lib_stage.run(Config(), tmp_path)
+    # no cell listed (the list's own behaviour: tests/test_leftout.py)
+    written = lib_stage.run(Config(), tmp_path, entries=[])
     assert sorted(p.name for p in written) == ["sky130_fd_sc_hd__epSS_025C_1v80.lib",
                                                "sky130_fd_sc_hd__tt_025C_1v80.lib"]
     assert all(p.parent == tmp_path / "liberty" for p in written)

@@ -23,6 +23,7 @@ import numpy as np
 import pytest
 
 from cases.synthetic import cells as synthetic_cells
+from cases.liberty_cut import whole_sample
 from wacor.char import runner
 from wacor.char.arcs import plan_arcs
 from wacor.char.extract import CellNetlist
@@ -38,7 +39,7 @@ from wacor.stats import corners as C
 from wacor.stats import fit, mc, measure
 
 ROOT = Path(__file__).resolve().parents[1]
-SAMPLE_LIB = ROOT / "samples" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+SAMPLE_LIB = whole_sample("sky130_fd_sc_hd", "tt")   # every cell the default job made
 INV8 = "sky130_fd_sc_hd__inv_8"
 
 # INLINE: limits written as numbers in code this change does not edit (runner.py's

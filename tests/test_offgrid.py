@@ -16,6 +16,7 @@ from pathlib import Path
 import pytest
 
 from cases import synthetic
+from cases.liberty_cut import whole_sample
 from wacor.core import gates
 from wacor.core.records import Table2D
 from wacor.signoff import offgrid
@@ -91,7 +92,7 @@ def _segment(v: float, grid: list[float]) -> int:
 @pytest.fixture(scope="module")
 def samples():
     """The committed libraries, every corner of hd and hdll: {(library, corner): cells}."""
-    return {(lib, lc): read_back(SAMPLES / f"{lib}__{lc}_025C_1v80.lib").cells
+    return {(lib, lc): read_back(whole_sample(lib, lc)).cells
             for lib in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll") for lc in CORNERS}
 
 

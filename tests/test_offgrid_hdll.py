@@ -29,6 +29,7 @@ from pathlib import Path
 
 import pytest
 
+from cases.liberty_cut import whole_sample
 from wacor.char.extract import cell_netlist
 from wacor.liberty.reader import read_back
 from wacor.signoff import offgrid
@@ -121,7 +122,7 @@ def test_review_points_reach_every_when_group_at_every_corner(corner, tmp_path):
     and o22ai_1 B1's review points are run on the pair and on each of its `when`
     groups (the review found them on one group: every group is held there), on no
     other arc; OpenSTA only (the direct runs are the tables themselves)."""
-    lib = SAMPLES / f"{HDLL}__{corner}_025C_1v80.lib"
+    lib = whole_sample(HDLL, corner)
     res = offgrid.check_offgrid(lib, _own_tables, tmp_path, cells=[A21OI, O22AI])
     assert res.ok, res.summary()["misses"]
     review = [p for p in res.points if p.source == offgrid.REVIEW]

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+from cases.liberty_cut import whole_sample
+from wacor.core import leftout
 from wacor.signoff.tools import sta
 from wacor.signoff.refs import reference, refflop_lib
 from wacor.core import gates, records
@@ -295,6 +297,18 @@ def test_committed_samples_read_clean_and_have_the_issue_shapes(tmp_path):
     # issue 10: the ten files, hd and hdll at each corner, and the two reports
     assert {p.name for p in libs} == {f"{lib}__{lc}_025C_1v80.lib" for lc in SAMPLE_LIBCORNERS
                                       for lib in (LIB, TWIN)}
+    # issue 15: each holds the job's cells but those LEFT_OUT.toml lists, in every corner's
+    # file alike; the listed ones are in samples/left_out, nowhere else
+    for lib, cells in ((LIB, SAMPLE_CELLS), (TWIN, SAMPLE_TWIN_CELLS)):
+        listed = {f"{lib}__{c}" for c in leftout.left_out_cells(leftout.load(), lib)}
+        for lc in SAMPLE_LIBCORNERS:
+            name = f"{lib}__{lc}_025C_1v80.lib"
+            assert [c.name for c in read_back(SAMPLES / name).cells] == [
+                c for c in cells if c not in listed], name
+            assert {c.name for c in read_back(SAMPLES / "left_out" / name).cells} == listed
+    # the left-out files carry their library's name: OpenSTA reads them in a session
+    # of their own
+    sta.read_check(sorted((SAMPLES / "left_out").glob("*.lib")), tmp_path / "left_out")
     assert (SAMPLES / f"report_{TWIN}.md").read_text().startswith("# Wacor sign-off report")
     assert (SAMPLES / "twins.md").read_text().startswith("# hd against hdll, arc by arc")
     sta.read_check(libs, tmp_path)     # raises on any Warning/Error line
@@ -375,7 +389,8 @@ def test_committed_libraries_on_the_kit_grid_and_in_corner_order(kit):
     the delay (README, labels at cell level)."""
     from wacor.signoff import cellorder
     kitlib = read_kit_library(kit_liberty_path(kit, LIB), SAMPLE_CELLS)
-    paths = {lc: SAMPLES / f"{LIB}__{lc}_025C_1v80.lib" for lc in SAMPLE_LIBCORNERS}
+    # every cell the default job made: the written ones and the left-out ones merged
+    paths = {lc: whole_sample(LIB, lc) for lc in SAMPLE_LIBCORNERS}
     libs = {lc: {c.name: c for c in read_back(p).cells} for lc, p in paths.items()}
     later = {"epSS": ("cell_rise", "cell_fall"), "epFF": (), "epFS": ("cell_rise",),
              "epSF": ("cell_fall",)}
@@ -413,7 +428,7 @@ def test_committed_twin_libraries_hold_the_kits_groups_and_corner_order(kit):
     its timing checks on D, SCD and SCE; every cell in corner order (cellorder)."""
     from wacor.signoff import cellorder
     kitlib = read_kit_library(kit_liberty_path(kit, TWIN), SAMPLE_TWIN_CELLS)
-    paths = {lc: SAMPLES / f"{TWIN}__{lc}_025C_1v80.lib" for lc in SAMPLE_LIBCORNERS}
+    paths = {lc: whole_sample(TWIN, lc) for lc in SAMPLE_LIBCORNERS}   # written + left out
     for lc, p in paths.items():
         cells = {c.name: c for c in read_back(p).cells}
         assert set(cells) == set(SAMPLE_TWIN_CELLS), lc

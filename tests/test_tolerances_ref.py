@@ -36,6 +36,7 @@ from pathlib import Path
 
 import pytest
 
+from cases.liberty_cut import whole_sample
 from wacor.signoff.refs import devref, reference, refflop_lib
 from wacor.liberty.kitlib import LibHeader
 from wacor.core.records import DEVICES, FIGURE_KEYS, GEOMETRIES, figure_key
@@ -439,7 +440,9 @@ def test_stop_time_noise_allowance(k, edge, factor, ok):
 
 
 # ====================================================================== check_liberty points
-SAMPLE = Path(__file__).resolve().parents[1] / "samples" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+# the default job's hd tt library with every cell it characterised (the left-out ones
+# merged in: tests/cases/liberty_cut.py)
+SAMPLE = whole_sample("sky130_fd_sc_hd", "tt")
 
 
 class _Reached(Exception):

@@ -1,16 +1,54 @@
-"""Liberty files with cells left out (issue 15: a cell whose model misses an accuracy
-gate is left out of the written Liberty), made at run time in a test's tmp_path from
-the committed samples (samples/*.lib), never committed: the tests of the path design
-(tests/test_pathdesign.py) and of the Yosys map (tests/test_synth*.py) run on them."""
+"""Liberty files for tests, made at run time from the committed samples, never
+committed: `whole_sample`, a corner's library with every cell the default job
+characterised (the written sample samples/<name> and, merged into it, the cells
+LEFT_OUT.toml keeps out, samples/left_out/<name>: what sign-off measured them on);
+`without_cells`, a copy with cells taken out (issue 15: a cell whose model misses an
+accuracy gate is left out of the written Liberty). The tests of the path design
+(tests/test_pathdesign.py), the Yosys map (tests/test_synth*.py), the off-grid points
+and the corner order run on them."""
 from __future__ import annotations
 
+import functools
+import os
+import tempfile
 from pathlib import Path
 
 from wacor.liberty.kitlib import cell_text
 
 ROOT = Path(__file__).resolve().parents[2]
-SAMPLE_HD_TT = ROOT / "samples" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-SAMPLE_HDLL_TT = ROOT / "samples" / "sky130_fd_sc_hdll__tt_025C_1v80.lib"
+SAMPLES = ROOT / "samples"
+HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
+
+
+@functools.lru_cache(maxsize=None)
+def whole_sample(library: str, corner: str) -> Path:
+    """The default job's `library` at `corner` with every cell it characterised: the
+    written sample with the left-out sample's cell groups added before its last brace,
+    in a folder of this process's own."""
+    name = f"{library}__{corner}_025C_1v80.lib"
+    text = (SAMPLES / name).read_text().rstrip()
+    left = SAMPLES / "left_out" / name
+    if left.is_file():
+        ltext = left.read_text()
+        groups = []
+        for full in _cell_names(ltext):
+            groups.append("    " + cell_text(ltext, full).lstrip())
+        assert text.endswith("}"), name
+        text = text[:-1].rstrip() + "\n" + "\n".join(groups) + "\n}"
+    folder = Path(tempfile.gettempdir()) / f"wacor_whole_samples_{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / name
+    out.write_text(text + "\n")
+    return out
+
+
+def _cell_names(text: str) -> list[str]:
+    import re
+    return re.findall(r'^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)', text, re.M)
+
+
+SAMPLE_HD_TT = whole_sample(HD, "tt")
+SAMPLE_HDLL_TT = whole_sample(HDLL, "tt")
 
 
 def without_cells(src: Path, dst: Path, drop: list[str]) -> Path:

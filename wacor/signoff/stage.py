@@ -19,6 +19,7 @@ Gates (wacor/core/gates.py holds the limits):
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import sys
@@ -105,6 +106,8 @@ class Signoff:
         rest, mine = listed.split_by_cell(results, self.listed_of(split) if split else [])
         for cell, res in mine.items():
             self.keep_listed(name, cell, split, res)
+        if any(mine.values()) and not rest:     # the listed cells' Liberty: its figures
+            self.report.setdefault("left_out_info", {})[name] = info
         if rest or not any(mine.values()):
             self.results.extend(rest)
             misses = [str(r) for r in rest if not r.ok]
@@ -119,6 +122,7 @@ class Signoff:
         if not res:
             return
         short = cell.split("__", 1)[1]
+        res = [dataclasses.replace(r, where=f"{name}: {r.where}") for r in res]  # corner
         self.listed_results.setdefault((short, kind), []).extend(res)
         self.report.setdefault("left_out_sections", {})[f"{name} {short} ({kind})"] = {
             "checks": len(res), "misses": [str(r) for r in res if not r.ok],
@@ -338,14 +342,20 @@ def _flop_reference(path: Path) -> dict:
     return out
 
 
-def check_order(so: Signoff, lib_of: dict[str, Path], lib_corners: dict[str, str]) -> None:
-    """Labels at cell level: each corner's delays on its label's side of tt's."""
-    order = cellorder.check_libraries(lib_of["tt"], {lc: (lab, lib_of[lc])
-                                                     for lc, lab in lib_corners.items()
-                                                     if lc != "tt"})
+def check_order(so: Signoff, lib_of: dict[str, Path], lib_corners: dict[str, str],
+                left_of: dict[str, Path]) -> None:
+    """Labels at cell level: each corner's delays on its label's side of tt's, on the
+    written Liberty and on the listed cells' (their tables are the corner's own
+    measurement too; a skew is checked on single-stage cells only, which the written
+    library may lack): the label is the corner's, so both count."""
+    order = []
+    for libs in (lib_of, left_of):
+        if libs:
+            order += cellorder.check_libraries(libs["tt"], {
+                lc: (lab, libs[lc]) for lc, lab in lib_corners.items() if lc != "tt"})
     so.section("corner_order", order, {
         "tables": len(order), "least_margin": min((r.value for r in order),
-                                                  default=float("nan"))})
+                                                  default=float("nan"))}, split=None)
 
 
 def check_offgrid(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLibrary,
@@ -439,8 +449,9 @@ def run(cfg, run_dir: Path) -> dict:
         _write_report(tw)
         for name, sec in tw.report["sections"].items():
             so.report["sections"][f"{cfg.twin_library}:{name}"] = sec
-        for name, sec in tw.report.get("left_out_sections", {}).items():
-            so.report.setdefault("left_out_sections", {})[f"{cfg.twin_library}:{name}"] = sec
+        for key in ("left_out_sections", "left_out_info"):
+            for name, sec in tw.report.get(key, {}).items():
+                so.report.setdefault(key, {})[f"{cfg.twin_library}:{name}"] = sec
         so.results += tw.results
         so.timings.update({f"{cfg.twin_library}:{k}": v for k, v in tw.timings.items()})
         so.report["twin"] = {"library": cfg.twin_library, "ok": tw.report["ok"],
@@ -479,7 +490,7 @@ def check_library(so: Signoff, lib_corners: dict[str, str]) -> None:
             if so.left:
                 check_reference(so, lc, left_of[lc], net_of, kit_lib, "left_out_")
     with so.timed("corner_order"):
-        check_order(so, lib_of, lib_corners)
+        check_order(so, lib_of, lib_corners, left_of)
     for lc in lib_corners:         # off-grid, path and derated timing, tt included
         with so.timed(f"offgrid_{lc}"):
             check_offgrid(so, lc, lib_of[lc], net_of, kit_lib, so.written)

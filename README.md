@@ -7,18 +7,35 @@ geometries, NMOS and PMOS); PCA; corners on the 3-sigma sphere of the principal
 components; nine BSIM parameters fitted per corner; then Liberty for the cells at
 each new corner, proven with OpenSTA, Yosys and ngspice.
 
-Scope today (issues #2, #5, #8, #9 and #10): kit sky130A, two libraries from the same
-fitted corners. `sky130_fd_sc_hd`: the six combinational cells `nand3_1`, `inv_8`,
+Scope today (issues #2, #5, #8, #9, #10 and #15): kit sky130A, two libraries from the
+same fitted corners. `sky130_fd_sc_hd`: the six combinational cells `nand3_1`, `inv_8`,
 `a21oi_1`, `o22ai_1`, `mux2_1`, `xor2_1` (every timing group the kit lists, every
 sensitising side-input state, the non-unate pairs of xor2 and mux2 S) and the flop
 `dfxtp_1` (CLK->Q, setup and hold by bisection, min_pulse_width, its ff group).
 `sky130_fd_sc_hdll`: their seven twins, the same six and the scan flop `sdfxtp_1` (the
 twin of dfxtp_1: CLK->Q per `when` state, setup and hold on D, SCD and SCE,
-min_pulse_width, ff and test_cell), every `when` group with its `sdf_cond`. Ten
-libraries: for each, the kit's own `tt` re-characterised and the four equal-probability
-corners `epSS`, `epFF`, `epFS`, `epSF` (real NMOS/PMOS skews); every sign-off gate at
-every corner for both, one multi-corner OpenSTA session over each library's five, and hd
-against hdll arc by arc (`signoff/twins.md`).
+min_pulse_width, ff and test_cell), every `when` group with its `sdf_cond`. Each is
+characterised at the kit's own `tt`, re-characterised, and at the four equal-probability
+corners `epSS`, `epFF`, `epFS`, `epSF` (real NMOS/PMOS skews); every sign-off gate runs
+at every corner for both libraries, with one multi-corner OpenSTA session over each
+library's five and hd against hdll arc by arc (`signoff/twins.md`).
+
+**What is written.** Every accuracy limit is the specification's (`spec/accuracy.toml`),
+and a cell whose model misses one leaves the library by name: `LEFT_OUT.toml` lists it
+(library, netlist kind, the gate, its worst measured value against the limit, the run),
+the liberty stage leaves it out of all five corners' files of its library, and
+`NOT_YET_MET.md` names it with its error. Today (default job, issue 15) the first and
+last intervals of the kit's 7-point slew index take most cells out: the falling delay
+of every cell whose output a slow input ramp switches through its pull-down bows between
+the last two grid slews (0.651 and 1.5 ns), and bilinear interpolation there misses
+direct runs by up to 2.3x the point bound, although every table equals direct runs at
+its grid points. The ten libraries written hold `mux2_1` and the flop (`dfxtp_1` in hd,
+`sdfxtp_1` in hdll); `nand3_1`, `inv_8`, `a21oi_1`, `o22ai_1` and `xor2_1` are left out
+of both (each measured and reported at every corner, below); the plain-netlist models
+of both flops, never written, miss the kit-table median and are listed the same way.
+Sign-off runs on what is written (its routed path, Yosys designs and multi-corner STA
+use the written cells only) and also measures every listed cell: it fails when a written
+cell misses, when a listed cell now passes, and when a listed cell is not in the job.
 
 ## Set-up on a fresh machine
 
@@ -33,25 +50,29 @@ CI's fixed sample into `runs/ci/`, then every test; `.ci/run` calls this):
 
     bash scripts/test.sh
 
-CI's fixed sample (`wacor/core/configs/ci.toml`): 50 dies, seed 1; tt and one of the four
-ep corners, `epSS` (the slowest, with the kit's max RC rules); the seven hd cells and the
-six combinational hdll twins (every `when` group) on the kit's full 7x7 grids, every
-sensitising state; dfxtp_1's setup and hold at the four corner points of the kit's 3x3
-constraint grid (`constraint_grid = [0, 2]`: clock and data slew 0.01 and 1.5 ns; every
-min_pulse_width point); extracted netlists only (the plain kind, the kit-table gate's
-second figure, runs in the default job; the kit's combined tt neither, `kit_family =
-false`); the routed register-to-register path `reg8` (hd) and the eight-stage path
-`path8_hdll` (hdll) at both corners; the twin gate at epSS; off-grid points fixed in
-`wacor/signoff/offgrid.py`. The scan flop sdfxtp_1 runs in the default job and in its own
-tests on small samples (`tests/cases/hdll_sdfxtp_tt.lib`: the reference's capture/fail
-checks and planted faults; `tests/cases/hdll_path_tt.lib`: the routed `reg8_hdll` at tt),
-not in CI's pipeline: one corner of it costs three times the six combinational hdll
-cells (24 bisected timing checks over D, SCD and SCE and eight CLK->Q states). The skews
-`epFS` and `epSF` run in the default job (the planted skew mislabel is tested on its
-committed samples). Why a sample of the corners and not of the grid: a 4x4 or 5x5
-subset of the grid puts the path check's interpolation 2–4x the point bound off
-(dropping the 0.12 or 0.28 ns slew), and every corner of both libraries is more than
-CI's 45 minutes allow on 2 cores.
+CI's fixed sample (`wacor/core/configs/ci.toml`, its comments give each reason): 50 dies,
+seed 1; tt and one of the four ep corners, `epFS`; the seven hd cells and the six
+combinational hdll twins (every `when` group) on the kit's full 7x7 grids, every
+sensitising state; dfxtp_1's setup and hold at one point of the kit's 3x3 constraint
+grid (`constraint_grid = [0]`: clock and data slew 0.01 ns; every min_pulse_width
+point); plain netlists at tt for `nand3_1`, `dfxtp_1` and hdll's `sdfxtp_1`
+(`plain_cells`, `twin_plain_cells`: the specification's second kit-table figure, one
+combinational cell and both flops, whose listed plain models must still miss); the
+kit's combined tt is not characterised (`kit_family = false`). Sign-off then runs every
+gate on that: the written cells (mux2_1 and the flop) through the reference, the
+off-grid points (`wacor/signoff/offgrid.py`, `offgrid_points.py`), the routed path the
+written cells make and the twin gate, and every listed cell measured at both corners.
+Why epFS and not epSS: sign-off fails when a listed cell passes, and hdll's nand3_1 and
+xor2_1 miss the point bound only at the fast-NMOS corners (epFS 1.47x / 1.36x; tt 0.97x
+/ 0.89x, epSS within); at epFS every listed cell misses and every written cell passes.
+epSS (with the kit's max RC rules), epFF and epSF run in the default job. Why a sample
+of the corners and not of the grid: a 4x4 or 5x5 subset of the grid puts the path
+check's interpolation 2–4x the point bound off (dropping the 0.12 or 0.28 ns slew), and
+every corner of both libraries is more than CI's 45 minutes allow on 2 cores. sdfxtp_1's
+extracted corners run in the default job and in its own tests on small samples
+(`tests/cases/hdll_sdfxtp_tt.lib`: the reference's capture/fail checks and planted
+faults; `tests/cases/hdll_path_tt.lib`: the routed `reg8_hdll` at tt): one corner of it
+costs three times the six combinational hdll cells.
 
 The EDA tools come with the machine (ngspice 45, OpenSTA `sta` 3.1.0, Yosys 0.69,
 OpenROAD 26Q2, Magic 8.3, the kit under `$PDK_ROOT`); `scripts/check_tools.sh`
@@ -232,21 +253,28 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   are the same to 0.01 ps at 1, 4 and 10 ps; half the time of 1 ps). Pin capacitance
   from the charge over quiet windows: CLK rise and fall, D rise and fall while CLK is
   low (the master latch open).
-- **Off-grid points** are held to the brief's max(5 %, 2 ps), except one class of arcs,
-  the grid-interpolation arcs (inv_8 A->Y and a21oi_1 B1->Y: the output switched by a
-  device the input drives directly and alone), held to max(10 %, 4 ps), twice the
-  bound, for a measured reason (interpolation on the kit's grid: the tables equal
-  direct runs at grid points, bilinear interpolation between them does not; see
-  `wacor/core/gates.py` and `NOT_YET_MET.md`); every other arc of the six cells keeps
-  the brief's bound;
-  OpenSTA's reading of each table is held to max(5 %, 2 ps) against our own bilinear
-  interpolation of it.
-- **Placed-and-routed path**, at every corner (tt included). Eight stages through the
-  six cells (`designs/path8.v`: nand3_1 A, inv_8, a21oi_1 B1, o22ai_1 A1, mux2_1 A0,
-  mux2_1 S, xor2_1 A with B = 0, xor2_1 B with A = 1; side inputs on ports held by case
-  analysis at the levels measured to be the latest state where one is; a library of
-  nand3_1 + inv_8 alone gets the six-stage `path6.v`) placed and routed with a plain
-  OpenROAD script (identical at every corner), extracted with the RC rules
+- **Off-grid points** (`wacor/signoff/offgrid.py`, `offgrid_points.py`). Six fixed
+  points an arc, as fractions of each table's log span, none on a grid point: three in
+  the middle intervals (slew/load positions 1.5/2.5, 3.5/0.5, 4.5/4.5 of the 7-point
+  indices) and three in the first and last intervals of both axes (5.5/1.5 and 5.5/5.5:
+  the last slew interval, where the falling delay bows most, measured by a sweep of
+  positions 5.0–6.0; 0.5/5.5: the first slew interval at a large load); besides, the ten
+  (cell, point) pairs a review draw of unseen points found above the bound, on their own
+  arcs, at every corner. Each of OpenSTA's values (delay and slew of both edges; a pair
+  as OpenSTA combines its groups, and each `when` group or sense alone) is held to the
+  specification's max(5 %, 2 ps) against a direct run of the independent reference;
+  OpenSTA's reading of each table is held to the same against our own bilinear
+  interpolation of it. No arc or cell has a wider bound.
+- **Placed-and-routed path**, at every corner (tt included), built from the cells the
+  Liberty holds (`wacor/signoff/pathdesign.py`): path8's stages (nand3_1 A, inv_8,
+  a21oi_1 B1, o22ai_1 A1, mux2_1 A0, mux2_1 S, xor2_1 A with B = 0, xor2_1 B with A = 1;
+  side inputs on ports held by case analysis at the levels measured to be the latest
+  state where one is) whose cell is written, chained in that order, between a launch
+  and a capture flop when the library holds its flop (hd dfxtp_1; hdll sdfxtp_1 with
+  SCE = SCD = 0 on held ports; else port to port): with every cell written it is
+  `designs/reg8.v` (hdll `reg8_hdll.v`), which a test holds it to; today, with mux2_1
+  and the flop written, `reg2` (dfxtp_1 -> mux2_1 A0 -> mux2_1 S -> dfxtp_1). It is
+  placed and routed with a plain OpenROAD script (identical at every corner), extracted with the RC rules
   `spec/signoff.toml` pairs with the corner (tt, epFS, epSF: the platform's nominal
   rules; epSS: the kit's max, epFF: its min); each `report_dcalc` arc, both groups of
   a non-unate pair, is simulated in every sensitising state of its group with the SPEF

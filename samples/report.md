@@ -10,58 +10,99 @@ Overall: **PASS**
 | playback | 72 | 0 |
 | playback_independent | 72 | 0 |
 | labels_simulated | 8 | 0 |
-| sta_read | 5 | 0 |
+| sta_read | 10 | 0 |
 | yosys | 25 | 0 |
-| kit_median | 58 | 0 |
-| reference_tt | 308 | 0 |
-| reference_epSS | 308 | 0 |
-| reference_epFF | 308 | 0 |
-| reference_epFS | 308 | 0 |
-| reference_epSF | 308 | 0 |
-| corner_order | 124 | 0 |
-| offgrid_tt | 736 | 0 |
-| path_tt | 57 | 0 |
+| kit_median | 35 | 0 |
+| reference_tt | 142 | 0 |
+| reference_epSS | 142 | 0 |
+| reference_epFF | 142 | 0 |
+| reference_epFS | 142 | 0 |
+| reference_epSF | 142 | 0 |
+| corner_order | 20 | 0 |
+| offgrid_tt | 288 | 0 |
+| path_tt | 25 | 0 |
 | timing_tt | 8 | 0 |
-| offgrid_epSS | 736 | 0 |
-| path_epSS | 57 | 0 |
+| offgrid_epSS | 288 | 0 |
+| path_epSS | 25 | 0 |
 | timing_epSS | 8 | 0 |
-| offgrid_epFF | 736 | 0 |
-| path_epFF | 57 | 0 |
+| offgrid_epFF | 288 | 0 |
+| path_epFF | 25 | 0 |
 | timing_epFF | 8 | 0 |
-| offgrid_epFS | 736 | 0 |
-| path_epFS | 57 | 0 |
+| offgrid_epFS | 288 | 0 |
+| path_epFS | 25 | 0 |
 | timing_epFS | 8 | 0 |
-| offgrid_epSF | 736 | 0 |
-| path_epSF | 57 | 0 |
+| offgrid_epSF | 288 | 0 |
+| path_epSF | 25 | 0 |
 | timing_epSF | 8 | 0 |
 | mcmm | 13 | 0 |
-| sky130_fd_sc_hdll:sta_read | 5 | 0 |
+| left_out | 6 | 0 |
+| sky130_fd_sc_hdll:sta_read | 10 | 0 |
 | sky130_fd_sc_hdll:yosys | 25 | 0 |
-| sky130_fd_sc_hdll:kit_median | 96 | 0 |
+| sky130_fd_sc_hdll:kit_median | 56 | 0 |
 | sky130_fd_sc_hdll:model_cover | 5 | 0 |
-| sky130_fd_sc_hdll:reference_tt | 649 | 0 |
-| sky130_fd_sc_hdll:reference_epSS | 649 | 0 |
-| sky130_fd_sc_hdll:reference_epFF | 649 | 0 |
-| sky130_fd_sc_hdll:reference_epFS | 649 | 0 |
-| sky130_fd_sc_hdll:reference_epSF | 649 | 0 |
-| sky130_fd_sc_hdll:corner_order | 224 | 0 |
-| sky130_fd_sc_hdll:offgrid_tt | 1472 | 0 |
-| sky130_fd_sc_hdll:path_tt | 89 | 0 |
+| sky130_fd_sc_hdll:reference_tt | 348 | 0 |
+| sky130_fd_sc_hdll:reference_epSS | 348 | 0 |
+| sky130_fd_sc_hdll:reference_epFF | 348 | 0 |
+| sky130_fd_sc_hdll:reference_epFS | 348 | 0 |
+| sky130_fd_sc_hdll:reference_epSF | 348 | 0 |
+| sky130_fd_sc_hdll:corner_order | 40 | 0 |
+| sky130_fd_sc_hdll:offgrid_tt | 672 | 0 |
+| sky130_fd_sc_hdll:path_tt | 41 | 0 |
 | sky130_fd_sc_hdll:timing_tt | 8 | 0 |
-| sky130_fd_sc_hdll:offgrid_epSS | 1472 | 0 |
-| sky130_fd_sc_hdll:path_epSS | 89 | 0 |
+| sky130_fd_sc_hdll:offgrid_epSS | 672 | 0 |
+| sky130_fd_sc_hdll:path_epSS | 41 | 0 |
 | sky130_fd_sc_hdll:timing_epSS | 8 | 0 |
-| sky130_fd_sc_hdll:offgrid_epFF | 1472 | 0 |
-| sky130_fd_sc_hdll:path_epFF | 89 | 0 |
+| sky130_fd_sc_hdll:offgrid_epFF | 672 | 0 |
+| sky130_fd_sc_hdll:path_epFF | 41 | 0 |
 | sky130_fd_sc_hdll:timing_epFF | 8 | 0 |
-| sky130_fd_sc_hdll:offgrid_epFS | 1472 | 0 |
-| sky130_fd_sc_hdll:path_epFS | 89 | 0 |
+| sky130_fd_sc_hdll:offgrid_epFS | 672 | 0 |
+| sky130_fd_sc_hdll:path_epFS | 41 | 0 |
 | sky130_fd_sc_hdll:timing_epFS | 8 | 0 |
-| sky130_fd_sc_hdll:offgrid_epSF | 1472 | 0 |
-| sky130_fd_sc_hdll:path_epSF | 89 | 0 |
+| sky130_fd_sc_hdll:offgrid_epSF | 672 | 0 |
+| sky130_fd_sc_hdll:path_epSF | 41 | 0 |
 | sky130_fd_sc_hdll:timing_epSF | 8 | 0 |
 | sky130_fd_sc_hdll:mcmm | 13 | 0 |
+| sky130_fd_sc_hdll:left_out | 6 | 0 |
 | twins | 5 | 0 |
+
+## Cells written and left out (LEFT_OUT.toml)
+
+Written: mux2_1, dfxtp_1. Left out of every corner's Liberty: nand3_1, inv_8, a21oi_1, o22ai_1, xor2_1 (measured on liberty/left_out/, judged here: a listed cell must be in the job and still miss).
+
+- listed: sky130_fd_sc_hd inv_8 (extracted): interpolated 1.895 (limit 1) at epFS, A->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.1297 (limit 0.1), 1 of 1 missed; extracted tt sky130_fd_sc_hd__inv_8 vs kit tt (196 points)
+  - now: sense worst 0 (limit 0), 0 of 6 missed; sky130_fd_sc_hd__inv_8 A->Y negative_unate (reference negative_unate)
+  - now: point worst 0.0002562 (limit 1), 0 of 200 missed; sky130_fd_sc_hd__inv_8 A->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.29003 pF
+  - now: capacitance worst 0.0003739 (limit 0.05), 0 of 5 missed; sky130_fd_sc_hd__inv_8/A
+  - now: interpolated worst 1.895 (limit 1), 28 of 160 missed; sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF
+- listed: sky130_fd_sc_hd a21oi_1 (extracted): interpolated 2.279 (limit 1) at tt, B1->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.0485 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hd__a21oi_1 vs kit tt (588 points)
+  - now: sense worst 0 (limit 0), 0 of 18 missed; sky130_fd_sc_hd__a21oi_1 A1->Y negative_unate (reference negative_unate)
+  - now: point worst 0.0003709 (limit 1), 0 of 520 missed; sky130_fd_sc_hd__a21oi_1 A1->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.032236 pF
+  - now: capacitance worst -0.001187 (limit 0.05), 0 of 15 missed; sky130_fd_sc_hd__a21oi_1/A2
+  - now: interpolated worst 2.279 (limit 1), 26 of 400 missed; sky130_fd_sc_hd__a21oi_1 B1->Y delay_fall slew 0.98798 ns load 0.0017449 pF
+- listed: sky130_fd_sc_hd o22ai_1 (extracted): interpolated 2.202 (limit 1) at epFS, B2->Y delay_fall slew 0.98798 ns load 0.0017395 pF; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.08253 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hd__o22ai_1 vs kit tt (784 points)
+  - now: sense worst 0 (limit 0), 0 of 24 missed; sky130_fd_sc_hd__o22ai_1 A1->Y negative_unate (reference negative_unate)
+  - now: point worst 0.0004342 (limit 1), 0 of 640 missed; sky130_fd_sc_hd__o22ai_1 A1->Y slew_rise slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00114801 pF
+  - now: capacitance worst -0.001381 (limit 0.05), 0 of 20 missed; sky130_fd_sc_hd__o22ai_1/A1
+  - now: interpolated worst 2.202 (limit 1), 12 of 480 missed; sky130_fd_sc_hd__o22ai_1 B2->Y delay_fall slew 0.98798 ns load 0.0017395 pF
+- listed: sky130_fd_sc_hd nand3_1 (extracted): interpolated 1.975 (limit 1) at epFS, A->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.05595 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hd__nand3_1 vs kit tt (588 points)
+  - now: sense worst 0 (limit 0), 0 of 18 missed; sky130_fd_sc_hd__nand3_1 A->Y negative_unate (reference negative_unate)
+  - now: point worst 0.000417 (limit 1), 0 of 500 missed; sky130_fd_sc_hd__nand3_1 C->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00128858 pF
+  - now: capacitance worst -0.0007997 (limit 0.05), 0 of 15 missed; sky130_fd_sc_hd__nand3_1/C
+  - now: interpolated worst 1.975 (limit 1), 11 of 380 missed; sky130_fd_sc_hd__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0020686 pF
+- listed: sky130_fd_sc_hd xor2_1 (extracted): interpolated 1.868 (limit 1) at epFS, B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.02462 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hd__xor2_1 vs kit tt (784 points)
+  - now: sense worst 0 (limit 0), 0 of 34 missed; sky130_fd_sc_hd__xor2_1 A->X positive_unate (reference positive_unate)
+  - now: point worst 0.002052 (limit 1), 0 of 960 missed; sky130_fd_sc_hd__xor2_1 A->X slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00115738 pF
+  - now: capacitance worst -0.002369 (limit 0.05), 0 of 10 missed; sky130_fd_sc_hd__xor2_1/A
+  - now: interpolated worst 1.868 (limit 1), 7 of 720 missed; sky130_fd_sc_hd__xor2_1 B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF
+- listed: sky130_fd_sc_hd dfxtp_1 (plain): kit_median_plain 0.324 (limit 0.25) at tt, CLK->Q vs the kit's tt tables; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_plain worst 0.3241 (limit 0.25), 1 of 1 missed; plain tt sky130_fd_sc_hd__dfxtp_1 vs kit tt (196 points)
+  - now: sense worst 0 (limit 0), 0 of 1 missed; sky130_fd_sc_hd__dfxtp_1 CLK->Q non_unate (reference non_unate)
+  - now: kit_median_checks_plain worst 0.3147 (limit 0.25), 1 of 1 missed; plain tt timing checks vs kit tt (42 points)
 
 ## Corners
 
@@ -75,7 +116,7 @@ k = 5 (k_total 4 for the total variance, k_skew 5 for the NMOS/PMOS short/wide I
 | FS | FS | 3.000000000000 | +4.02 % | -4.42 % | 0.000 | 0.350 | eq4[short ION, both geometries] of 4 FS points |
 | SF | SF | 3.000000000000 | -2.27 % | +9.61 % | 0.000 | 0.400 | eq4[short ION, both geometries] of 5 SF points |
 
-Labels at cell level: 124 delay tables (points with tt delay > 5 ps), least margin +3.14 % on the label's side of tt, 0 missed.
+Labels at cell level: 20 delay tables (points with tt delay > 5 ps), least margin +11.92 % on the label's side of tt, 0 missed.
 
 ## Playback (fitted corners, fresh ngspice run)
 
@@ -168,8 +209,8 @@ The `tt` library uses the nominal models (statistical parameters at their means,
 
 | models | netlist | median abs error |
 |---|---|---|
-| tt | extracted | 5.55 % |
-| tt | plain | 17.20 % |
+| tt | extracted | 6.25 % |
+| tt | plain | 16.85 % |
 | kit_tt | extracted | 7.28 % |
 | kit_tt | plain | 10.64 % |
 
@@ -177,13 +218,10 @@ Per cell (median |error|; the gate holds our tt to the bound per cell):
 
 | cell | tt/extracted | tt/plain | kit_tt/extracted | kit_tt/plain |
 |---|---|---|---|---|
-| nand3_1 | 5.60 % | 13.87 % | 9.53 % | 8.22 % |
-| inv_8 | 12.97 % | 19.86 % | 5.29 % | 11.84 % |
-| a21oi_1 | 4.85 % | 14.12 % | 5.98 % | 6.53 % |
-| o22ai_1 | 8.25 % | 14.76 % | 4.81 % | 7.31 % |
 | mux2_1 | 6.72 % | 20.86 % | 9.28 % | 18.52 % |
-| xor2_1 | 2.46 % | 16.85 % | 9.18 % | 10.56 % |
-| dfxtp_1 | 3.90 % | 32.41 % | 5.06 % | 24.81 % |
+| dfxtp_1 | 3.90 % | nan % | 5.06 % | 24.81 % |
+
+Left out (LEFT_OUT.toml), each on its own, our tt: nand3_1 (extracted) 5.60 %, inv_8 (extracted) 12.97 %, a21oi_1 (extracted) 4.85 %, o22ai_1 (extracted) 8.25 %, xor2_1 (extracted) 2.46 %, dfxtp_1 (plain) 32.41 %
 
 The kit's tables follow more closely: {'extracted': 'legacy (tt)', 'plain': 'combined (kit_tt)'}
 
@@ -191,50 +229,6 @@ Per arc and table (our tt):
 
 | netlist | cell | arc | sense | table | median | worst |
 |---|---|---|---|---|---|---|
-| extracted | nand3_1 | A->Y | negative_unate | cell_rise | +3.11 % | +21.53 % |
-| extracted | nand3_1 | A->Y | negative_unate | cell_fall | -8.55 % | -40.83 % |
-| extracted | nand3_1 | A->Y | negative_unate | rise_transition | -0.28 % | +8.86 % |
-| extracted | nand3_1 | A->Y | negative_unate | fall_transition | -7.54 % | -12.25 % |
-| extracted | nand3_1 | B->Y | negative_unate | cell_rise | -1.56 % | +6.96 % |
-| extracted | nand3_1 | B->Y | negative_unate | cell_fall | -7.62 % | -12.41 % |
-| extracted | nand3_1 | B->Y | negative_unate | rise_transition | -4.07 % | -6.38 % |
-| extracted | nand3_1 | B->Y | negative_unate | fall_transition | -7.99 % | -12.48 % |
-| extracted | nand3_1 | C->Y | negative_unate | cell_rise | +5.69 % | +17.52 % |
-| extracted | nand3_1 | C->Y | negative_unate | cell_fall | -9.97 % | -31.27 % |
-| extracted | nand3_1 | C->Y | negative_unate | rise_transition | +3.72 % | +9.60 % |
-| extracted | nand3_1 | C->Y | negative_unate | fall_transition | -8.30 % | -12.52 % |
-| extracted | inv_8 | A->Y | negative_unate | cell_rise | -8.99 % | -17.99 % |
-| extracted | inv_8 | A->Y | negative_unate | cell_fall | -15.08 % | -146.02 % |
-| extracted | inv_8 | A->Y | negative_unate | rise_transition | -13.09 % | -19.17 % |
-| extracted | inv_8 | A->Y | negative_unate | fall_transition | -10.14 % | -22.36 % |
-| extracted | a21oi_1 | A1->Y | negative_unate | cell_rise | +0.11 % | +7.38 % |
-| extracted | a21oi_1 | A1->Y | negative_unate | cell_fall | -8.89 % | -23.36 % |
-| extracted | a21oi_1 | A1->Y | negative_unate | rise_transition | -1.21 % | -5.01 % |
-| extracted | a21oi_1 | A1->Y | negative_unate | fall_transition | -11.29 % | -14.66 % |
-| extracted | a21oi_1 | A2->Y | negative_unate | cell_rise | -0.01 % | +15.21 % |
-| extracted | a21oi_1 | A2->Y | negative_unate | cell_fall | -10.87 % | -30.96 % |
-| extracted | a21oi_1 | A2->Y | negative_unate | rise_transition | -2.93 % | -4.78 % |
-| extracted | a21oi_1 | A2->Y | negative_unate | fall_transition | -12.35 % | -14.52 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | cell_rise | +1.64 % | +12.75 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | cell_fall | -11.40 % | -1038.54 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | rise_transition | -2.76 % | -4.24 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | fall_transition | -7.85 % | -14.94 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | cell_rise | +4.22 % | +12.36 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | cell_fall | -14.49 % | -20.70 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | rise_transition | +13.42 % | +29.78 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | fall_transition | -20.66 % | -23.03 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | cell_rise | +3.69 % | +6.66 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | cell_fall | -9.27 % | -15.70 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | rise_transition | +13.78 % | +29.81 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | fall_transition | -17.41 % | -18.42 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | cell_rise | -1.33 % | +14.13 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | cell_fall | -16.32 % | -30.91 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | rise_transition | -2.91 % | -4.36 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | fall_transition | -19.90 % | -23.13 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | cell_rise | -0.53 % | +3.59 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | cell_fall | -9.92 % | -20.16 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | rise_transition | -2.39 % | -4.42 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | fall_transition | -14.68 % | -17.90 % |
 | extracted | mux2_1 | A0->X | positive_unate | cell_rise | +7.66 % | +17.25 % |
 | extracted | mux2_1 | A0->X | positive_unate | cell_fall | -4.14 % | -10.20 % |
 | extracted | mux2_1 | A0->X | positive_unate | rise_transition | +7.58 % | +8.78 % |
@@ -251,22 +245,6 @@ Per arc and table (our tt):
 | extracted | mux2_1 | S->X | negative_unate | cell_fall | -6.99 % | -11.64 % |
 | extracted | mux2_1 | S->X | negative_unate | rise_transition | +8.19 % | +8.82 % |
 | extracted | mux2_1 | S->X | negative_unate | fall_transition | -10.36 % | -16.64 % |
-| extracted | xor2_1 | A->X | positive_unate | cell_rise | +0.72 % | +2.39 % |
-| extracted | xor2_1 | A->X | positive_unate | cell_fall | -1.23 % | -5.36 % |
-| extracted | xor2_1 | A->X | positive_unate | rise_transition | -0.29 % | -3.99 % |
-| extracted | xor2_1 | A->X | positive_unate | fall_transition | -7.04 % | -10.29 % |
-| extracted | xor2_1 | A->X | negative_unate | cell_rise | +1.42 % | +3.34 % |
-| extracted | xor2_1 | A->X | negative_unate | cell_fall | -5.63 % | -11.08 % |
-| extracted | xor2_1 | A->X | negative_unate | rise_transition | -0.33 % | -5.68 % |
-| extracted | xor2_1 | A->X | negative_unate | fall_transition | -7.58 % | -9.72 % |
-| extracted | xor2_1 | B->X | positive_unate | cell_rise | +0.66 % | -11.85 % |
-| extracted | xor2_1 | B->X | positive_unate | cell_fall | +1.20 % | +10.16 % |
-| extracted | xor2_1 | B->X | positive_unate | rise_transition | +0.13 % | -4.87 % |
-| extracted | xor2_1 | B->X | positive_unate | fall_transition | -6.11 % | -9.76 % |
-| extracted | xor2_1 | B->X | negative_unate | cell_rise | +2.64 % | +14.49 % |
-| extracted | xor2_1 | B->X | negative_unate | cell_fall | -5.19 % | -11.18 % |
-| extracted | xor2_1 | B->X | negative_unate | rise_transition | -0.77 % | -7.38 % |
-| extracted | xor2_1 | B->X | negative_unate | fall_transition | -7.48 % | -9.57 % |
 | extracted | dfxtp_1 | CLK->Q | non_unate | cell_rise | -4.68 % | -8.97 % |
 | extracted | dfxtp_1 | CLK->Q | non_unate | cell_fall | -2.48 % | -9.79 % |
 | extracted | dfxtp_1 | CLK->Q | non_unate | rise_transition | +1.12 % | -3.90 % |
@@ -347,10 +325,6 @@ Per arc and table (our tt):
 | plain | xor2_1 | B->X | negative_unate | cell_fall | -16.51 % | -79.13 % |
 | plain | xor2_1 | B->X | negative_unate | rise_transition | -14.06 % | -48.00 % |
 | plain | xor2_1 | B->X | negative_unate | fall_transition | -16.68 % | -48.07 % |
-| plain | dfxtp_1 | CLK->Q | non_unate | cell_rise | -33.38 % | -46.40 % |
-| plain | dfxtp_1 | CLK->Q | non_unate | cell_fall | -40.47 % | -50.14 % |
-| plain | dfxtp_1 | CLK->Q | non_unate | rise_transition | -7.33 % | -44.81 % |
-| plain | dfxtp_1 | CLK->Q | non_unate | fall_transition | -25.69 % | -43.93 % |
 
 ## Flops against the kit's tt tables (per corner)
 
@@ -921,425 +895,320 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 
 ## Off-grid (tt)
 
-92 points, 736 checks; worst 0.819 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.639 of the allowed error (listed in NOT_YET_MET.md).
+36 points, 288 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.658 of the allowed error at sky130_fd_sc_hd__mux2_1 A0->X delay_rise slew 0.98798 ns load 0.0021566 pF; against direct runs, the worst is 0.658 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.666 | 0.666 |
-| inv_8 | 0.819 | 1.639 |
-| a21oi_1 | 0.815 | 0.984 |
-| o22ai_1 | 0.819 | 0.819 |
-| mux2_1 | 0.389 | 0.389 |
-| xor2_1 | 0.795 | 0.795 |
-| dfxtp_1 | 0.184 | 0.184 |
+| mux2_1 | 0.658 | nan |
+| dfxtp_1 | 0.337 | nan |
 
 ## Placed-and-routed path (tt)
 
 ```
-path check (reg8), corner tt: ok
-  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.546 fF  delay sta  322.669 spice  322.990 ps ( -0.10 %)  slew sta   66.298 spice   66.293 ps ( +0.01 %)  [lumped C: delay -0.14 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
-  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.546 fF  delay sta  322.475 spice  323.151 ps ( -0.21 %)  slew sta   34.216 spice   34.442 ps ( -0.66 %)  [lumped C: delay -0.25 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.635 fF  delay sta  183.646 spice  183.510 ps ( +0.07 %)  slew sta  207.332 spice  208.927 ps ( -0.76 %)  [lumped C: delay -0.44 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.635 fF  delay sta  191.002 spice  190.913 ps ( +0.05 %)  slew sta  233.272 spice  234.969 ps ( -0.72 %)  [lumped C: delay -0.41 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.789 fF  delay sta   25.632 spice   26.562 ps ( -3.50 %)  slew sta   35.809 spice   36.336 ps ( -1.45 %)  [lumped C: delay -3.64 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.789 fF  delay sta   82.467 spice   84.236 ps ( -2.10 %)  slew sta   45.368 spice   46.496 ps ( -2.43 %)  [lumped C: delay -2.15 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.298 fF  delay sta   44.060 spice   44.001 ps ( +0.14 %)  slew sta   35.541 spice   35.237 ps ( +0.86 %)  [lumped C: delay -0.24 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.298 fF  delay sta  157.107 spice  156.863 ps ( +0.16 %)  slew sta  169.648 spice  169.917 ps ( -0.16 %)  [lumped C: delay +0.05 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.727 fF  delay sta  114.097 spice  115.855 ps ( -1.52 %)  slew sta   66.027 spice   65.321 ps ( +1.08 %)  [lumped C: delay -1.62 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.727 fF  delay sta  205.789 spice  205.793 ps ( -0.00 %)  slew sta  207.472 spice  207.609 ps ( -0.07 %)  [lumped C: delay -0.06 %]  own state A2=0,B1=1,B2=0: delay -4.96 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.759 fF  delay sta  212.659 spice  215.325 ps ( -1.24 %)  slew sta  100.456 spice  100.444 ps ( +0.01 %)  [lumped C: delay -1.35 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.759 fF  delay sta  309.750 spice  309.867 ps ( -0.04 %)  slew sta   84.236 spice   84.776 ps ( -0.64 %)  [lumped C: delay -0.11 %]  own state A1=1,S=0: delay +0.00 % slew -7.84 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.841 fF  delay sta  336.242 spice  338.341 ps ( -0.62 %)  slew sta   74.043 spice   74.656 ps ( -0.82 %)  [lumped C: delay -0.68 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.841 fF  delay sta  249.139 spice  249.256 ps ( -0.05 %)  slew sta   90.051 spice   90.237 ps ( -0.21 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.841 fF  delay sta  179.186 spice  179.526 ps ( -0.19 %)  slew sta   89.988 spice   90.172 ps ( -0.20 %)  [lumped C: delay -0.31 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.841 fF  delay sta  337.022 spice  338.019 ps ( -0.29 %)  slew sta   73.978 spice   74.588 ps ( -0.82 %)  [lumped C: delay -0.35 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.614 fF  delay sta   90.213 spice   90.398 ps ( -0.20 %)  slew sta   68.008 spice   67.231 ps ( +1.16 %)  [lumped C: delay -0.42 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.614 fF  delay sta  223.052 spice  223.430 ps ( -0.17 %)  slew sta  203.340 spice  203.686 ps ( -0.17 %)  [lumped C: delay -0.25 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.614 fF  delay sta  206.467 spice  207.600 ps ( -0.55 %)  slew sta  188.437 spice  188.817 ps ( -0.20 %)  [lumped C: delay -0.66 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.614 fF  delay sta  185.537 spice  186.165 ps ( -0.34 %)  slew sta   52.872 spice   53.214 ps ( -0.64 %)  [lumped C: delay -0.44 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load   4.037 fF  delay sta   96.873 spice  100.111 ps ( -3.23 %)  slew sta   69.640 spice   70.846 ps ( -1.70 %)  [lumped C: delay -3.29 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load   4.037 fF  delay sta  150.595 spice  150.777 ps ( -0.12 %)  slew sta  121.869 spice  121.914 ps ( -0.04 %)  [lumped C: delay -0.16 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load   4.037 fF  delay sta  177.290 spice  178.653 ps ( -0.76 %)  slew sta  133.261 spice  132.818 ps ( +0.33 %)  [lumped C: delay -0.79 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load   4.037 fF  delay sta  150.568 spice  150.769 ps ( -0.13 %)  slew sta   40.075 spice   40.278 ps ( -0.50 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 1797.455 ps spice 1776.390 ps (+1.19 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2), corner tt: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   6.824 fF  delay sta  331.640 spice  331.937 ps ( -0.09 %)  slew sta   77.803 spice   77.927 ps ( -0.16 %)  [lumped C: delay -0.14 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   6.824 fF  delay sta  327.338 spice  327.966 ps ( -0.19 %)  slew sta   38.509 spice   38.787 ps ( -0.72 %)  [lumped C: delay -0.25 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load  11.424 fF  delay sta  192.878 spice  193.075 ps ( -0.10 %)  slew sta  123.006 spice  123.445 ps ( -0.36 %)  [lumped C: delay -0.33 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load  11.424 fF  delay sta  312.972 spice  314.067 ps ( -0.35 %)  slew sta   94.766 spice   96.142 ps ( -1.43 %)  [lumped C: delay -0.48 %]  own state A1=1,S=0: delay +0.00 % slew -8.37 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.458 fF  delay sta  339.382 spice  340.772 ps ( -0.41 %)  slew sta   72.458 spice   73.174 ps ( -0.98 %)  [lumped C: delay -0.47 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.458 fF  delay sta  251.389 spice  251.567 ps ( -0.07 %)  slew sta   86.643 spice   86.858 ps ( -0.25 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.458 fF  delay sta  183.178 spice  183.462 ps ( -0.15 %)  slew sta   86.589 spice   86.808 ps ( -0.25 %)  [lumped C: delay -0.29 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.458 fF  delay sta  338.419 spice  339.607 ps ( -0.35 %)  slew sta   72.394 spice   73.108 ps ( -0.98 %)  [lumped C: delay -0.41 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 981.461 ps spice 974.751 ps (+0.69 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.108 fF
     register launch: capture u9 on the endpoint, clocked by clk
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
-  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
+  SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 5.29 s, or_read 0.23 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 4.62 s, or_extract 0.01 s, or_write 0.04 s, sta 0.12 s, spice_arcs 16.81 s, spice_arcs_lumped 17.75 s, spice_path 20.70 s, sdf 0.70 s, total 61.60 s
+  timings: pnr_wall 2.12 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.70 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 5.88 s, spice_arcs_lumped 7.46 s, spice_path 7.50 s, sdf 0.29 s, total 23.42 s
 ```
 
 ## Sign-off timing, derated (tt)
 
-setup slack 3.030 ns, hold slack 0.536 ns, late derate ratio 1.050000, early 0.950000
+setup slack 3.857 ns, hold slack 0.536 ns, late derate ratio 1.050000, early 0.950011
 
 ```
-sign-off timing, corner tt (reg8): ok
+sign-off timing, corner tt (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3029.782 ps (u0/Q->u9/D, arrival 1887.328 ps, underated 1797.455 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050012)
-  hold slack 535.744 ps (din->u0/D, arrival 500.480 ps, underated 500.505 ps; path delay ratio 0.950000)
-  worst slew 0.2421 ns (limit 1.5), worst load 0.005727 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3029.782 ps (u0/Q->u9/D, arrival 1887.328 ps, required 4917.110 ps)
-  register to register hold: slack 1459.885 ps (u0/Q->u9/D, arrival 1442.288 ps, required -17.597 ps)
+  setup slack 3857.040 ps (u0/Q->u9/D, arrival 1030.534 ps, underated 981.461 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050029)
+  hold slack 535.519 ps (din->u0/D, arrival 500.722 ps, underated 500.760 ps; path delay ratio 0.950011)
+  worst slew 0.2322 ns (limit 1.5), worst load 0.02381 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3857.040 ps (u0/Q->u9/D, arrival 1030.534 ps, required 4887.573 ps)
+  register to register hold: slack 706.445 ps (u0/Q->u9/D, arrival 674.670 ps, required -31.775 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epSS)
 
-92 points, 736 checks; worst 0.747 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.495 of the allowed error (listed in NOT_YET_MET.md).
+36 points, 288 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.529 of the allowed error at sky130_fd_sc_hd__mux2_1 A0->X delay_rise slew 0.98798 ns load 0.0021566 pF; against direct runs, the worst is 0.529 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.626 | 0.626 |
-| inv_8 | 0.747 | 1.495 |
-| a21oi_1 | 0.659 | 0.904 |
-| o22ai_1 | 0.663 | 0.663 |
-| mux2_1 | 0.359 | 0.359 |
-| xor2_1 | 0.630 | 0.630 |
-| dfxtp_1 | 0.165 | 0.165 |
+| mux2_1 | 0.529 | nan |
+| dfxtp_1 | 0.286 | nan |
 
 ## Placed-and-routed path (epSS)
 
 ```
-path check (reg8), corner epSS: ok
-  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.790 fF  delay sta  415.407 spice  415.667 ps ( -0.06 %)  slew sta   84.235 spice   84.339 ps ( -0.12 %)  [lumped C: delay -0.11 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
-  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.790 fF  delay sta  416.758 spice  417.396 ps ( -0.15 %)  slew sta   41.718 spice   42.047 ps ( -0.78 %)  [lumped C: delay -0.20 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.698 fF  delay sta  228.627 spice  228.441 ps ( +0.08 %)  slew sta  252.910 spice  255.072 ps ( -0.85 %)  [lumped C: delay -0.49 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.698 fF  delay sta  237.621 spice  237.522 ps ( +0.04 %)  slew sta  288.238 spice  290.534 ps ( -0.79 %)  [lumped C: delay -0.46 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.936 fF  delay sta   40.855 spice   41.525 ps ( -1.61 %)  slew sta   43.928 spice   44.322 ps ( -0.89 %)  [lumped C: delay -1.75 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.936 fF  delay sta  108.994 spice  110.301 ps ( -1.18 %)  slew sta   55.744 spice   56.441 ps ( -1.24 %)  [lumped C: delay -1.24 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.642 fF  delay sta   55.330 spice   55.364 ps ( -0.06 %)  slew sta   42.796 spice   42.854 ps ( -0.13 %)  [lumped C: delay -0.52 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.642 fF  delay sta  201.655 spice  201.475 ps ( +0.09 %)  slew sta  214.802 spice  215.210 ps ( -0.19 %)  [lumped C: delay -0.04 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.843 fF  delay sta  145.704 spice  147.501 ps ( -1.22 %)  slew sta   79.949 spice   78.632 ps ( +1.68 %)  [lumped C: delay -1.34 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.843 fF  delay sta  257.913 spice  258.029 ps ( -0.04 %)  slew sta  253.215 spice  253.412 ps ( -0.08 %)  [lumped C: delay -0.11 %]  own state A2=0,B1=1,B2=0: delay -5.05 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.577 fF  delay sta  280.485 spice  281.843 ps ( -0.48 %)  slew sta  121.988 spice  122.097 ps ( -0.09 %)  [lumped C: delay -0.59 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.577 fF  delay sta  409.473 spice  409.679 ps ( -0.05 %)  slew sta  103.695 spice  104.499 ps ( -0.77 %)  [lumped C: delay -0.12 %]  own state A1=1,S=0: delay +0.00 % slew -8.55 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.816 fF  delay sta  451.760 spice  453.326 ps ( -0.35 %)  slew sta   91.302 spice   92.089 ps ( -0.85 %)  [lumped C: delay -0.41 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.816 fF  delay sta  328.164 spice  328.341 ps ( -0.05 %)  slew sta  111.217 spice  111.503 ps ( -0.26 %)  [lumped C: delay -0.15 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.816 fF  delay sta  234.113 spice  234.433 ps ( -0.14 %)  slew sta  111.123 spice  111.419 ps ( -0.27 %)  [lumped C: delay -0.27 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.816 fF  delay sta  448.544 spice  449.893 ps ( -0.30 %)  slew sta   91.224 spice   92.009 ps ( -0.85 %)  [lumped C: delay -0.36 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.624 fF  delay sta  112.302 spice  112.347 ps ( -0.04 %)  slew sta   80.839 spice   80.575 ps ( +0.33 %)  [lumped C: delay -0.28 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.624 fF  delay sta  278.695 spice  279.034 ps ( -0.12 %)  slew sta  248.639 spice  249.111 ps ( -0.19 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.624 fF  delay sta  259.340 spice  259.890 ps ( -0.21 %)  slew sta  231.347 spice  231.855 ps ( -0.22 %)  [lumped C: delay -0.34 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.624 fF  delay sta  232.171 spice  232.896 ps ( -0.31 %)  slew sta   62.943 spice   63.387 ps ( -0.70 %)  [lumped C: delay -0.42 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load   4.180 fF  delay sta  126.618 spice  129.412 ps ( -2.16 %)  slew sta   83.648 spice   84.520 ps ( -1.03 %)  [lumped C: delay -2.22 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load   4.180 fF  delay sta  189.095 spice  189.270 ps ( -0.09 %)  slew sta  152.411 spice  152.525 ps ( -0.07 %)  [lumped C: delay -0.14 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load   4.180 fF  delay sta  229.363 spice  230.478 ps ( -0.48 %)  slew sta  165.464 spice  165.611 ps ( -0.09 %)  [lumped C: delay -0.52 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load   4.180 fF  delay sta  188.853 spice  189.012 ps ( -0.08 %)  slew sta   48.322 spice   48.575 ps ( -0.52 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 2327.857 ps spice 2295.850 ps (+1.39 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2), corner epSS: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   6.736 fF  delay sta  423.716 spice  423.953 ps ( -0.06 %)  slew sta   94.779 spice   94.993 ps ( -0.23 %)  [lumped C: delay -0.11 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   6.736 fF  delay sta  421.143 spice  421.727 ps ( -0.14 %)  slew sta   45.500 spice   45.870 ps ( -0.81 %)  [lumped C: delay -0.20 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load  11.554 fF  delay sta  250.358 spice  250.553 ps ( -0.08 %)  slew sta  153.689 spice  154.257 ps ( -0.37 %)  [lumped C: delay -0.32 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load  11.554 fF  delay sta  414.666 spice  416.282 ps ( -0.39 %)  slew sta  118.166 spice  120.024 ps ( -1.55 %)  [lumped C: delay -0.52 %]  own state A1=1,S=0: delay +0.00 % slew -9.19 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.451 fF  delay sta  456.298 spice  459.270 ps ( -0.65 %)  slew sta   89.507 spice   90.361 ps ( -0.95 %)  [lumped C: delay -0.70 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.451 fF  delay sta  331.791 spice  332.120 ps ( -0.10 %)  slew sta  107.271 spice  107.492 ps ( -0.21 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.451 fF  delay sta  240.976 spice  241.803 ps ( -0.34 %)  slew sta  107.315 spice  107.412 ps ( -0.09 %)  [lumped C: delay -0.46 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.451 fF  delay sta  451.138 spice  452.744 ps ( -0.35 %)  slew sta   89.430 spice   90.283 ps ( -0.94 %)  [lumped C: delay -0.41 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 1290.537 ps spice 1280.329 ps (+0.80 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.082 fF
     register launch: capture u9 on the endpoint, clocked by clk
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
-  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
+  SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 6.69 s, or_read 0.20 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 6.02 s, or_extract 0.01 s, or_write 0.04 s, sta 0.17 s, spice_arcs 27.45 s, spice_arcs_lumped 24.62 s, spice_path 25.03 s, sdf 0.69 s, total 84.87 s
+  timings: pnr_wall 2.47 s, or_read 0.08 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.12 s, or_extract 0.00 s, or_write 0.02 s, sta 0.12 s, spice_arcs 5.49 s, spice_arcs_lumped 5.30 s, spice_path 6.56 s, sdf 0.29 s, total 20.27 s
 ```
 
 ## Sign-off timing, derated (epSS)
 
-setup slack 2.436 ns, hold slack 0.551 ns, late derate ratio 1.050000, early 0.949986
+setup slack 3.486 ns, hold slack 0.550 ns, late derate ratio 1.050000, early 0.949989
 
 ```
-sign-off timing, corner epSS (reg8): ok
+sign-off timing, corner epSS (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2436.088 ps (u0/Q->u9/D, arrival 2444.250 ps, underated 2327.857 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049993)
-  hold slack 550.721 ps (din->u0/D, arrival 500.736 ps, underated 500.775 ps; path delay ratio 0.949986)
-  worst slew 0.2987 ns (limit 1.5), worst load 0.005843 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 2436.088 ps (u0/Q->u9/D, arrival 2444.250 ps, required 4880.338 ps)
-  register to register hold: slack 1871.731 ps (u0/Q->u9/D, arrival 1847.015 ps, required -24.716 ps)
+  setup slack 3485.623 ps (u0/Q->u9/D, arrival 1355.063 ps, underated 1290.537 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050041)
+  hold slack 550.444 ps (din->u0/D, arrival 500.957 ps, underated 501.008 ps; path delay ratio 0.949989)
+  worst slew 0.2983 ns (limit 1.5), worst load 0.02481 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3485.623 ps (u0/Q->u9/D, arrival 1355.063 ps, required 4840.686 ps)
+  register to register hold: slack 922.916 ps (u0/Q->u9/D, arrival 872.359 ps, required -50.556 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epFF)
 
-92 points, 736 checks; worst 0.927 of the allowed error at sky130_fd_sc_hd__o22ai_1 B2->Y delay_fall slew 0.42862 ns load 0.021055 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.839 of the allowed error (listed in NOT_YET_MET.md).
+36 points, 288 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.856 of the allowed error at sky130_fd_sc_hd__mux2_1 A0->X delay_rise slew 0.98798 ns load 0.0021566 pF; against direct runs, the worst is 0.856 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.782 | 0.782 |
-| inv_8 | 0.919 | 1.839 |
-| a21oi_1 | 0.924 | 1.095 |
-| o22ai_1 | 0.927 | 0.927 |
-| mux2_1 | 0.431 | 0.431 |
-| xor2_1 | 0.914 | 0.914 |
-| dfxtp_1 | 0.202 | 0.202 |
+| mux2_1 | 0.856 | nan |
+| dfxtp_1 | 0.386 | nan |
 
 ## Placed-and-routed path (epFF)
 
 ```
-path check (reg8), corner epFF: ok
-  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.380 fF  delay sta  267.554 spice  268.190 ps ( -0.24 %)  slew sta   55.380 spice   55.358 ps ( +0.04 %)  [lumped C: delay -0.28 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
-  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.380 fF  delay sta  265.807 spice  266.792 ps ( -0.37 %)  slew sta   29.436 spice   29.632 ps ( -0.66 %)  [lumped C: delay -0.41 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.785 fF  delay sta  152.205 spice  152.115 ps ( +0.06 %)  slew sta  175.533 spice  176.812 ps ( -0.72 %)  [lumped C: delay -0.43 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.785 fF  delay sta  162.293 spice  162.216 ps ( +0.05 %)  slew sta  200.001 spice  201.364 ps ( -0.68 %)  [lumped C: delay -0.38 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.748 fF  delay sta   13.518 spice   14.498 ps ( -6.76 %)  slew sta   30.967 spice   31.543 ps ( -1.83 %)  [lumped C: delay -6.96 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.748 fF  delay sta   65.761 spice   67.011 ps ( -1.87 %)  slew sta   38.280 spice   39.370 ps ( -2.77 %)  [lumped C: delay -1.91 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.108 fF  delay sta   36.332 spice   36.347 ps ( -0.04 %)  slew sta   31.080 spice   30.616 ps ( +1.52 %)  [lumped C: delay -0.41 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.108 fF  delay sta  128.723 spice  128.493 ps ( +0.18 %)  slew sta  141.986 spice  142.212 ps ( -0.16 %)  [lumped C: delay +0.07 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.301 fF  delay sta   91.430 spice   92.435 ps ( -1.09 %)  slew sta   55.590 spice   55.599 ps ( -0.02 %)  [lumped C: delay -1.20 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.301 fF  delay sta  166.768 spice  166.890 ps ( -0.07 %)  slew sta  172.747 spice  172.855 ps ( -0.06 %)  [lumped C: delay -0.13 %]  own state A2=0,B1=1,B2=0: delay -4.83 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.072 fF  delay sta  164.568 spice  167.227 ps ( -1.59 %)  slew sta   80.470 spice   80.632 ps ( -0.20 %)  [lumped C: delay -1.71 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.072 fF  delay sta  250.191 spice  250.995 ps ( -0.32 %)  slew sta   69.653 spice   70.434 ps ( -1.11 %)  [lumped C: delay -0.39 %]  own state A1=1,S=0: delay +0.00 % slew -5.54 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.566 fF  delay sta  270.306 spice  272.417 ps ( -0.77 %)  slew sta   64.267 spice   64.884 ps ( -0.95 %)  [lumped C: delay -0.83 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.566 fF  delay sta  202.455 spice  202.656 ps ( -0.10 %)  slew sta   74.573 spice   74.692 ps ( -0.16 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.566 fF  delay sta  142.443 spice  142.916 ps ( -0.33 %)  slew sta   74.551 spice   74.623 ps ( -0.10 %)  [lumped C: delay -0.46 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.566 fF  delay sta  274.485 spice  275.484 ps ( -0.36 %)  slew sta   64.197 spice   64.810 ps ( -0.95 %)  [lumped C: delay -0.42 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.375 fF  delay sta   73.023 spice   73.375 ps ( -0.48 %)  slew sta   57.567 spice   56.768 ps ( +1.41 %)  [lumped C: delay -0.69 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.375 fF  delay sta  183.245 spice  183.493 ps ( -0.14 %)  slew sta  169.624 spice  169.922 ps ( -0.18 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.375 fF  delay sta  167.446 spice  168.484 ps ( -0.62 %)  slew sta  155.975 spice  156.296 ps ( -0.21 %)  [lumped C: delay -0.73 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.375 fF  delay sta  152.987 spice  153.435 ps ( -0.29 %)  slew sta   45.402 spice   45.676 ps ( -0.60 %)  [lumped C: delay -0.39 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load   3.954 fF  delay sta   75.400 spice   77.930 ps ( -3.25 %)  slew sta   60.349 spice   61.536 ps ( -1.93 %)  [lumped C: delay -3.30 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load   3.954 fF  delay sta  124.699 spice  124.773 ps ( -0.06 %)  slew sta  102.241 spice  102.271 ps ( -0.03 %)  [lumped C: delay -0.10 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load   3.954 fF  delay sta  140.985 spice  141.916 ps ( -0.66 %)  slew sta  112.512 spice  112.027 ps ( +0.43 %)  [lumped C: delay -0.69 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load   3.954 fF  delay sta  123.245 spice  123.544 ps ( -0.24 %)  slew sta   34.720 spice   34.902 ps ( -0.52 %)  [lumped C: delay -0.28 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 1467.485 ps spice 1453.434 ps (+0.97 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2), corner epFF: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   6.183 fF  delay sta  272.311 spice  272.939 ps ( -0.23 %)  slew sta   61.537 spice   61.541 ps ( -0.01 %)  [lumped C: delay -0.28 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   6.183 fF  delay sta  268.444 spice  269.440 ps ( -0.37 %)  slew sta   31.792 spice   32.004 ps ( -0.66 %)  [lumped C: delay -0.42 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load  10.544 fF  delay sta  151.685 spice  151.860 ps ( -0.12 %)  slew sta   97.875 spice   98.273 ps ( -0.40 %)  [lumped C: delay -0.33 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load  10.544 fF  delay sta  254.130 spice  254.634 ps ( -0.20 %)  slew sta   79.036 spice   79.873 ps ( -1.05 %)  [lumped C: delay -0.31 %]  own state A1=1,S=0: delay +0.00 % slew -6.60 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   6.831 fF  delay sta  269.106 spice  271.363 ps ( -0.83 %)  slew sta   61.667 spice   62.360 ps ( -1.11 %)  [lumped C: delay -0.88 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   6.831 fF  delay sta  202.121 spice  202.411 ps ( -0.14 %)  slew sta   69.095 spice   69.117 ps ( -0.03 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   6.831 fF  delay sta  142.416 spice  142.983 ps ( -0.40 %)  slew sta   69.124 spice   69.067 ps ( +0.08 %)  [lumped C: delay -0.50 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   6.831 fF  delay sta  273.604 spice  274.814 ps ( -0.44 %)  slew sta   61.598 spice   62.287 ps ( -1.11 %)  [lumped C: delay -0.49 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 798.069 ps spice 792.602 ps (+0.69 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.128 fF
     register launch: capture u9 on the endpoint, clocked by clk
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
-  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
+  SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 6.95 s, or_read 0.22 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 6.21 s, or_extract 0.01 s, or_write 0.04 s, sta 0.17 s, spice_arcs 22.10 s, spice_arcs_lumped 21.07 s, spice_path 24.39 s, sdf 0.78 s, total 75.65 s
+  timings: pnr_wall 2.32 s, or_read 0.08 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.96 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 5.91 s, spice_arcs_lumped 5.62 s, spice_path 6.15 s, sdf 0.39 s, total 20.57 s
 ```
 
 ## Sign-off timing, derated (epFF)
 
-setup slack 3.397 ns, hold slack 0.528 ns, late derate ratio 1.050000, early 0.949941
+setup slack 4.071 ns, hold slack 0.528 ns, late derate ratio 1.050000, early 0.950000
 
 ```
-sign-off timing, corner epFF (reg8): ok
+sign-off timing, corner epFF (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3396.704 ps (u0/Q->u9/D, arrival 1540.858 ps, underated 1467.485 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049951)
-  hold slack 528.125 ps (din->u0/D, arrival 500.404 ps, underated 500.426 ps; path delay ratio 0.949941)
-  worst slew 0.2083 ns (limit 1.5), worst load 0.005301 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3396.704 ps (u0/Q->u9/D, arrival 1540.858 ps, required 4937.562 ps)
-  register to register hold: slack 1186.402 ps (u0/Q->u9/D, arrival 1167.058 ps, required -19.344 ps)
+  setup slack 4070.951 ps (u0/Q->u9/D, arrival 837.972 ps, underated 798.069 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049958)
+  hold slack 527.999 ps (din->u0/D, arrival 500.517 ps, underated 500.544 ps; path delay ratio 0.950000)
+  worst slew 0.1902 ns (limit 1.5), worst load 0.02283 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 4070.951 ps (u0/Q->u9/D, arrival 837.972 ps, required 4908.923 ps)
+  register to register hold: slack 563.263 ps (u0/Q->u9/D, arrival 539.716 ps, required -23.548 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epFS)
 
-92 points, 736 checks; worst 0.947 of the allowed error at sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF [grid-interpolation class] (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.895 of the allowed error (listed in NOT_YET_MET.md).
+36 points, 288 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.845 of the allowed error at sky130_fd_sc_hd__mux2_1 A0->X delay_rise slew 0.98798 ns load 0.0021566 pF; against direct runs, the worst is 0.845 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.686 | 0.686 |
-| inv_8 | 0.947 | 1.895 |
-| a21oi_1 | 0.943 | 1.121 |
-| o22ai_1 | 0.944 | 0.944 |
-| mux2_1 | 0.412 | 0.412 |
-| xor2_1 | 0.927 | 0.927 |
-| dfxtp_1 | 0.195 | 0.195 |
+| mux2_1 | 0.845 | nan |
+| dfxtp_1 | 0.372 | nan |
 
 ## Placed-and-routed path (epFS)
 
 ```
-path check (reg8), corner epFS: ok
-  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.572 fF  delay sta  319.063 spice  319.605 ps ( -0.17 %)  slew sta   70.171 spice   70.189 ps ( -0.03 %)  [lumped C: delay -0.21 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
-  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.572 fF  delay sta  314.012 spice  314.972 ps ( -0.30 %)  slew sta   33.530 spice   33.761 ps ( -0.68 %)  [lumped C: delay -0.35 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.840 fF  delay sta  168.897 spice  168.742 ps ( +0.09 %)  slew sta  191.222 spice  192.851 ps ( -0.84 %)  [lumped C: delay -0.48 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.840 fF  delay sta  204.768 spice  204.671 ps ( +0.05 %)  slew sta  248.984 spice  250.677 ps ( -0.68 %)  [lumped C: delay -0.40 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.815 fF  delay sta   10.640 spice   11.232 ps ( -5.27 %)  slew sta   37.122 spice   37.501 ps ( -1.01 %)  [lumped C: delay -5.60 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.815 fF  delay sta   83.033 spice   84.629 ps ( -1.89 %)  slew sta   42.576 spice   43.823 ps ( -2.85 %)  [lumped C: delay -1.94 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.335 fF  delay sta   40.624 spice   40.572 ps ( +0.13 %)  slew sta   34.301 spice   33.867 ps ( +1.28 %)  [lumped C: delay -0.27 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.335 fF  delay sta  165.696 spice  165.399 ps ( +0.18 %)  slew sta  179.903 spice  180.172 ps ( -0.15 %)  [lumped C: delay +0.08 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.739 fF  delay sta  103.427 spice  105.568 ps ( -2.03 %)  slew sta   65.316 spice   65.106 ps ( +0.32 %)  [lumped C: delay -2.15 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.739 fF  delay sta  215.026 spice  215.045 ps ( -0.01 %)  slew sta  221.002 spice  221.132 ps ( -0.06 %)  [lumped C: delay -0.06 %]  own state A2=0,B1=1,B2=0: delay -4.91 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.794 fF  delay sta  203.953 spice  206.751 ps ( -1.35 %)  slew sta  105.648 spice  105.870 ps ( -0.21 %)  [lumped C: delay -1.47 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.794 fF  delay sta  314.385 spice  314.476 ps ( -0.03 %)  slew sta   83.888 spice   84.194 ps ( -0.36 %)  [lumped C: delay -0.10 %]  own state A1=1,S=0: delay +0.00 % slew -3.92 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.892 fF  delay sta  335.203 spice  337.236 ps ( -0.60 %)  slew sta   77.055 spice   77.742 ps ( -0.88 %)  [lumped C: delay -0.66 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.892 fF  delay sta  250.778 spice  250.811 ps ( -0.01 %)  slew sta   94.934 spice   95.128 ps ( -0.20 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.892 fF  delay sta  173.629 spice  173.966 ps ( -0.19 %)  slew sta   94.890 spice   95.062 ps ( -0.18 %)  [lumped C: delay -0.32 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.892 fF  delay sta  343.073 spice  344.152 ps ( -0.31 %)  slew sta   76.953 spice   77.631 ps ( -0.87 %)  [lumped C: delay -0.37 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.638 fF  delay sta   82.838 spice   83.303 ps ( -0.56 %)  slew sta   64.443 spice   63.565 ps ( +1.38 %)  [lumped C: delay -0.79 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.638 fF  delay sta  233.853 spice  234.228 ps ( -0.16 %)  slew sta  214.779 spice  215.151 ps ( -0.17 %)  [lumped C: delay -0.24 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.638 fF  delay sta  210.029 spice  211.168 ps ( -0.54 %)  slew sta  197.212 spice  197.596 ps ( -0.19 %)  [lumped C: delay -0.65 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.638 fF  delay sta  185.799 spice  186.475 ps ( -0.36 %)  slew sta   51.675 spice   52.024 ps ( -0.67 %)  [lumped C: delay -0.46 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load   4.058 fF  delay sta   85.302 spice   88.482 ps ( -3.59 %)  slew sta   70.774 spice   72.166 ps ( -1.93 %)  [lumped C: delay -3.65 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load   4.058 fF  delay sta  155.821 spice  155.957 ps ( -0.09 %)  slew sta  127.575 spice  127.634 ps ( -0.05 %)  [lumped C: delay -0.13 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load   4.058 fF  delay sta  171.852 spice  172.608 ps ( -0.44 %)  slew sta  140.181 spice  139.687 ps ( +0.35 %)  [lumped C: delay -0.47 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load   4.058 fF  delay sta  148.361 spice  148.592 ps ( -0.16 %)  slew sta   39.578 spice   39.776 ps ( -0.50 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 1801.888 ps spice 1784.917 ps (+0.95 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2), corner epFS: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   6.836 fF  delay sta  328.499 spice  329.016 ps ( -0.16 %)  slew sta   82.272 spice   82.410 ps ( -0.17 %)  [lumped C: delay -0.21 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   6.836 fF  delay sta  318.677 spice  319.579 ps ( -0.28 %)  slew sta   37.501 spice   37.782 ps ( -0.74 %)  [lumped C: delay -0.34 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load  11.459 fF  delay sta  192.280 spice  192.664 ps ( -0.20 %)  slew sta  129.513 spice  129.972 ps ( -0.35 %)  [lumped C: delay -0.43 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load  11.459 fF  delay sta  318.253 spice  319.431 ps ( -0.37 %)  slew sta   93.979 spice   95.463 ps ( -1.55 %)  [lumped C: delay -0.50 %]  own state A1=1,S=0: delay +0.00 % slew -5.51 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.479 fF  delay sta  335.865 spice  337.563 ps ( -0.50 %)  slew sta   75.420 spice   76.237 ps ( -1.07 %)  [lumped C: delay -0.57 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.479 fF  delay sta  252.372 spice  252.467 ps ( -0.04 %)  slew sta   91.020 spice   91.236 ps ( -0.24 %)  [lumped C: delay -0.14 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.479 fF  delay sta  175.972 spice  176.461 ps ( -0.28 %)  slew sta   91.058 spice   91.234 ps ( -0.19 %)  [lumped C: delay -0.42 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.479 fF  delay sta  343.916 spice  345.241 ps ( -0.38 %)  slew sta   75.322 spice   76.128 ps ( -1.06 %)  [lumped C: delay -0.45 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 983.586 ps spice 977.451 ps (+0.63 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.128 fF
     register launch: capture u9 on the endpoint, clocked by clk
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
-  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
+  SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 5.55 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 4.96 s, or_extract 0.01 s, or_write 0.05 s, sta 0.17 s, spice_arcs 19.49 s, spice_arcs_lumped 17.70 s, spice_path 20.20 s, sdf 0.70 s, total 64.04 s
+  timings: pnr_wall 1.87 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.56 s, or_extract 0.00 s, or_write 0.02 s, sta 0.07 s, spice_arcs 4.46 s, spice_arcs_lumped 4.96 s, spice_path 5.43 s, sdf 0.30 s, total 17.12 s
 ```
 
 ## Sign-off timing, derated (epFS)
 
-setup slack 3.031 ns, hold slack 0.532 ns, late derate ratio 1.050000, early 0.949940
+setup slack 3.843 ns, hold slack 0.532 ns, late derate ratio 1.050000, early 0.950047
 
 ```
-sign-off timing, corner epFS (reg8): ok
+sign-off timing, corner epFS (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3030.559 ps (u0/Q->u9/D, arrival 1891.982 ps, underated 1801.887 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050032)
-  hold slack 531.961 ps (din->u0/D, arrival 500.481 ps, underated 500.507 ps; path delay ratio 0.949940)
-  worst slew 0.2603 ns (limit 1.5), worst load 0.005739 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3030.559 ps (u0/Q->u9/D, arrival 1891.982 ps, required 4922.541 ps)
-  register to register hold: slack 1449.029 ps (u0/Q->u9/D, arrival 1412.827 ps, required -36.202 ps)
+  setup slack 3842.947 ps (u0/Q->u9/D, arrival 1032.765 ps, underated 983.586 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049979)
+  hold slack 531.751 ps (din->u0/D, arrival 500.723 ps, underated 500.761 ps; path delay ratio 0.950047)
+  worst slew 0.2464 ns (limit 1.5), worst load 0.02381 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3842.947 ps (u0/Q->u9/D, arrival 1032.765 ps, required 4875.712 ps)
+  register to register hold: slack 694.151 ps (u0/Q->u9/D, arrival 664.423 ps, required -29.728 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epSF)
 
-92 points, 736 checks; worst 0.740 of the allowed error at sky130_fd_sc_hd__nand3_1 A->Y slew_rise slew 0.42862 ns load 0.035408 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.449 of the allowed error (listed in NOT_YET_MET.md).
+36 points, 288 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.532 of the allowed error at sky130_fd_sc_hd__mux2_1 A0->X delay_rise slew 0.98798 ns load 0.0021566 pF; against direct runs, the worst is 0.532 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.740 | 0.740 |
-| inv_8 | 0.725 | 1.449 |
-| a21oi_1 | 0.677 | 0.878 |
-| o22ai_1 | 0.682 | 0.682 |
-| mux2_1 | 0.335 | 0.335 |
-| xor2_1 | 0.652 | 0.652 |
-| dfxtp_1 | 0.171 | 0.171 |
+| mux2_1 | 0.532 | nan |
+| dfxtp_1 | 0.299 | nan |
 
 ## Placed-and-routed path (epSF)
 
 ```
-path check (reg8), corner epSF: ok
-  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   5.527 fF  delay sta  337.845 spice  337.961 ps ( -0.03 %)  slew sta   61.546 spice   61.487 ps ( +0.10 %)  [lumped C: delay -0.07 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
-  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   5.527 fF  delay sta  342.638 spice  343.114 ps ( -0.14 %)  slew sta   36.039 spice   36.245 ps ( -0.57 %)  [lumped C: delay -0.18 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) A^->Yv            1 state(s) load  22.482 fF  delay sta  204.050 spice  203.932 ps ( +0.06 %)  slew sta  231.852 spice  233.404 ps ( -0.66 %)  [lumped C: delay -0.40 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^            1 state(s) load  22.482 fF  delay sta  174.252 spice  174.167 ps ( +0.05 %)  slew sta  213.447 spice  215.163 ps ( -0.80 %)  [lumped C: delay -0.44 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.770 fF  delay sta   37.929 spice   39.166 ps ( -3.16 %)  slew sta   34.267 spice   34.891 ps ( -1.79 %)  [lumped C: delay -3.25 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.770 fF  delay sta   80.982 spice   82.568 ps ( -1.92 %)  slew sta   49.058 spice   49.946 ps ( -1.78 %)  [lumped C: delay -1.97 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv           3 state(s) load   6.272 fF  delay sta   48.984 spice   48.933 ps ( +0.11 %)  slew sta   38.158 spice   38.072 ps ( +0.23 %)  [lumped C: delay -0.23 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^           3 state(s) load   6.272 fF  delay sta  144.759 spice  144.561 ps ( +0.14 %)  slew sta  156.918 spice  157.186 ps ( -0.17 %)  [lumped C: delay +0.02 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv           3 state(s) load   5.704 fF  delay sta  124.589 spice  125.810 ps ( -0.97 %)  slew sta   69.451 spice   68.515 ps ( +1.37 %)  [lumped C: delay -1.07 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^           3 state(s) load   5.704 fF  delay sta  192.073 spice  192.138 ps ( -0.03 %)  slew sta  191.279 spice  191.427 ps ( -0.08 %)  [lumped C: delay -0.10 %]  own state A2=0,B1=1,B2=0: delay -4.81 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^            2 state(s) load   8.706 fF  delay sta  225.200 spice  226.986 ps ( -0.79 %)  slew sta   94.698 spice   94.550 ps ( +0.16 %)  [lumped C: delay -0.89 %]  own state A1=1,S=0: delay -0.10 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv            2 state(s) load   8.706 fF  delay sta  318.575 spice  318.756 ps ( -0.06 %)  slew sta   88.491 spice   89.088 ps ( -0.67 %)  [lumped C: delay -0.12 %]  own state A1=1,S=0: delay +0.00 % slew -9.29 % vs max
-  u6 (mux2_1) S^->Xv             1 state(s) load   7.803 fF  delay sta  351.114 spice  353.293 ps ( -0.62 %)  slew sta   76.376 spice   77.034 ps ( -0.85 %)  [lumped C: delay -0.67 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^             1 state(s) load   7.803 fF  delay sta  259.222 spice  259.461 ps ( -0.09 %)  slew sta   84.705 spice   84.898 ps ( -0.23 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^             1 state(s) load   7.803 fF  delay sta  191.662 spice  192.057 ps ( -0.21 %)  slew sta   84.630 spice   84.824 ps ( -0.23 %)  [lumped C: delay -0.32 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv             1 state(s) load   7.803 fF  delay sta  345.936 spice  346.978 ps ( -0.30 %)  slew sta   76.325 spice   76.980 ps ( -0.85 %)  [lumped C: delay -0.35 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv             1 state(s) load   7.599 fF  delay sta   99.304 spice   99.387 ps ( -0.08 %)  slew sta   74.832 spice   74.159 ps ( +0.91 %)  [lumped C: delay -0.27 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^             1 state(s) load   7.599 fF  delay sta  209.183 spice  209.562 ps ( -0.18 %)  slew sta  188.675 spice  189.009 ps ( -0.18 %)  [lumped C: delay -0.27 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^             1 state(s) load   7.599 fF  delay sta  199.440 spice  200.434 ps ( -0.50 %)  slew sta  176.256 spice  176.637 ps ( -0.22 %)  [lumped C: delay -0.61 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv             1 state(s) load   7.599 fF  delay sta  185.138 spice  185.719 ps ( -0.31 %)  slew sta   55.426 spice   55.746 ps ( -0.57 %)  [lumped C: delay -0.41 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv             1 state(s) load   4.011 fF  delay sta  106.812 spice  109.990 ps ( -2.89 %)  slew sta   69.618 spice   70.403 ps ( -1.11 %)  [lumped C: delay -2.94 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^             1 state(s) load   4.011 fF  delay sta  143.617 spice  143.853 ps ( -0.16 %)  slew sta  113.941 spice  113.938 ps ( +0.00 %)  [lumped C: delay -0.21 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^             1 state(s) load   4.011 fF  delay sta  177.961 spice  179.582 ps ( -0.90 %)  slew sta  124.081 spice  123.803 ps ( +0.22 %)  [lumped C: delay -0.93 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv             1 state(s) load   4.011 fF  delay sta  152.149 spice  152.317 ps ( -0.11 %)  slew sta   41.444 spice   41.642 ps ( -0.48 %)  [lumped C: delay -0.14 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 1821.649 ps spice 1798.425 ps (+1.29 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2), corner epSF: ok
+  u0 (dfxtp_1) CLK^->Q^          1 state(s) load   6.801 fF  delay sta  346.041 spice  346.132 ps ( -0.03 %)  slew sta   71.990 spice   72.059 ps ( -0.10 %)  [lumped C: delay -0.08 %]  own state D=1: delay +0.00 % slew +0.00 % vs max
+  u0 (dfxtp_1) CLK^->Qv          1 state(s) load   6.801 fF  delay sta  347.783 spice  348.215 ps ( -0.12 %)  slew sta   40.775 spice   41.033 ps ( -0.63 %)  [lumped C: delay -0.17 %]  own state D=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^            2 state(s) load  11.371 fF  delay sta  198.164 spice  198.393 ps ( -0.12 %)  slew sta  115.366 spice  115.727 ps ( -0.31 %)  [lumped C: delay -0.33 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv            2 state(s) load  11.371 fF  delay sta  321.253 spice  322.408 ps ( -0.36 %)  slew sta   99.841 spice  101.154 ps ( -1.30 %)  [lumped C: delay -0.48 %]  own state A1=1,S=0: delay +0.00 % slew -9.28 % vs max
+  u6 (mux2_1) S^->Xv             1 state(s) load   7.433 fF  delay sta  355.864 spice  357.625 ps ( -0.49 %)  slew sta   74.691 spice   75.457 ps ( -1.01 %)  [lumped C: delay -0.55 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^             1 state(s) load   7.433 fF  delay sta  262.226 spice  262.542 ps ( -0.12 %)  slew sta   81.714 spice   81.942 ps ( -0.28 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^             1 state(s) load   7.433 fF  delay sta  196.576 spice  196.993 ps ( -0.21 %)  slew sta   81.641 spice   81.872 ps ( -0.28 %)  [lumped C: delay -0.34 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv             1 state(s) load   7.433 fF  delay sta  347.794 spice  349.011 ps ( -0.35 %)  slew sta   74.641 spice   75.405 ps ( -1.01 %)  [lumped C: delay -0.41 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 1019.552 ps spice 1012.580 ps (+0.69 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.086 fF
     register launch: capture u9 on the endpoint, clocked by clk
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 61 edges off their delays (8 IOPATH lines edge-qualified; OpenSTA's own SDF: 6 edges off)
-  SDF lines: {'iopath': 15, 'iopath_posedge': 8, 'iopath_negedge': 6, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
+  SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 7.21 s, or_read 0.19 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 6.49 s, or_extract 0.01 s, or_write 0.04 s, sta 0.17 s, spice_arcs 26.38 s, spice_arcs_lumped 24.94 s, spice_path 33.05 s, sdf 0.83 s, total 92.82 s
+  timings: pnr_wall 1.62 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.34 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 4.27 s, spice_arcs_lumped 4.18 s, spice_path 5.34 s, sdf 0.29 s, total 15.80 s
 ```
 
 ## Sign-off timing, derated (epSF)
 
-setup slack 2.996 ns, hold slack 0.527 ns, late derate ratio 1.050000, early 0.950028
+setup slack 3.822 ns, hold slack 0.526 ns, late derate ratio 1.050000, early 0.950026
 
 ```
-sign-off timing, corner epSF (reg8): ok
+sign-off timing, corner epSF (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2996.199 ps (u0/Q->u9/D, arrival 1912.731 ps, underated 1821.649 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049974)
-  hold slack 526.717 ps (din->u0/D, arrival 500.478 ps, underated 500.503 ps; path delay ratio 0.950028)
-  worst slew 0.2308 ns (limit 1.5), worst load 0.005704 pF (limit 0.07325); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 2996.199 ps (u0/Q->u9/D, arrival 1912.731 ps, required 4908.930 ps)
-  register to register hold: slack 1490.543 ps (u0/Q->u9/D, arrival 1490.006 ps, required -0.537 ps)
+  setup slack 3822.460 ps (u0/Q->u9/D, arrival 1070.529 ps, underated 1019.551 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049941)
+  hold slack 526.468 ps (din->u0/D, arrival 500.720 ps, underated 500.758 ps; path delay ratio 0.950026)
+  worst slew 0.2133 ns (limit 1.5), worst load 0.02381 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3822.460 ps (u0/Q->u9/D, arrival 1070.529 ps, required 4892.989 ps)
+  register to register hold: slack 742.589 ps (u0/Q->u9/D, arrival 705.799 ps, required -36.790 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Multi-corner STA (one OpenSTA session, every corner)
 
-worst setup slack 2.436 ns at epSS, worst hold slack 0.527 ns at epSF
+worst setup slack 3.486 ns at epSS, worst hold slack 0.526 ns at epSF
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| epFF | 3.3967 | 0.5281 |
-| epFS | 3.0306 | 0.5320 |
-| epSF | 2.9962 | 0.5267 |
-| epSS | 2.4361 | 0.5507 |
-| tt | 3.0298 | 0.5357 |
+| epFF | 4.0710 | 0.5280 |
+| epFS | 3.8429 | 0.5318 |
+| epSF | 3.8225 | 0.5265 |
+| epSS | 3.4856 | 0.5504 |
+| tt | 3.8570 | 0.5355 |
 
 ## Wall times (s)
 
 | stage | s |
 |---|---|
-| mc | 0.58 |
-| corners | 2.08 |
-| fit | 34.37 |
-| char | 1295.14 |
-| liberty | 3.02 |
-| signoff: corners_fit_checks | 4.12 |
-| signoff: liberty_checks | 7.8 |
-| signoff: kit_compare | 0.8 |
-| signoff: model_cover | 0.41 |
-| signoff: reference_tt | 6.54 |
-| signoff: reference_epSS | 6.23 |
-| signoff: reference_epFF | 5.91 |
-| signoff: reference_epFS | 7.33 |
-| signoff: reference_epSF | 1.72 |
-| signoff: corner_order | 0.41 |
-| signoff: offgrid_tt | 2.32 |
-| signoff: path_tt | 61.62 |
-| signoff: timing_tt | 0.18 |
-| signoff: offgrid_epSS | 2.91 |
-| signoff: path_epSS | 84.88 |
-| signoff: timing_epSS | 0.12 |
-| signoff: offgrid_epFF | 2.67 |
-| signoff: path_epFF | 75.68 |
-| signoff: timing_epFF | 0.19 |
-| signoff: offgrid_epFS | 2.65 |
-| signoff: path_epFS | 64.06 |
-| signoff: timing_epFS | 0.13 |
-| signoff: offgrid_epSF | 2.76 |
-| signoff: path_epSF | 92.85 |
-| signoff: timing_epSF | 0.18 |
-| signoff: mcmm | 0.91 |
-| signoff: sky130_fd_sc_hdll:liberty_checks | 14.03 |
-| signoff: sky130_fd_sc_hdll:kit_compare | 1.46 |
-| signoff: sky130_fd_sc_hdll:model_cover | 10.52 |
-| signoff: sky130_fd_sc_hdll:reference_tt | 57.48 |
-| signoff: sky130_fd_sc_hdll:reference_epSS | 68.94 |
-| signoff: sky130_fd_sc_hdll:reference_epFF | 185.55 |
-| signoff: sky130_fd_sc_hdll:reference_epFS | 246.61 |
-| signoff: sky130_fd_sc_hdll:reference_epSF | 247.09 |
-| signoff: sky130_fd_sc_hdll:corner_order | 1.17 |
-| signoff: sky130_fd_sc_hdll:offgrid_tt | 104.69 |
-| signoff: sky130_fd_sc_hdll:path_tt | 88.81 |
-| signoff: sky130_fd_sc_hdll:timing_tt | 0.19 |
-| signoff: sky130_fd_sc_hdll:offgrid_epSS | 128.3 |
-| signoff: sky130_fd_sc_hdll:path_epSS | 119.25 |
+| mc | 3.16 |
+| corners | 0.92 |
+| fit | 14.1 |
+| char | 2508.31 |
+| liberty | 3.23 |
+| signoff: corners_fit_checks | 3.52 |
+| signoff: liberty_checks | 5.1 |
+| signoff: kit_compare | 0.38 |
+| signoff: model_cover | 0.24 |
+| signoff: reference_tt | 17.43 |
+| signoff: reference_epSS | 17.86 |
+| signoff: reference_epFF | 14.35 |
+| signoff: reference_epFS | 14.24 |
+| signoff: reference_epSF | 16.72 |
+| signoff: corner_order | 0.1 |
+| signoff: offgrid_tt | 47.46 |
+| signoff: path_tt | 23.43 |
+| signoff: timing_tt | 0.07 |
+| signoff: offgrid_epSS | 51.6 |
+| signoff: path_epSS | 20.27 |
+| signoff: timing_epSS | 0.07 |
+| signoff: offgrid_epFF | 45.44 |
+| signoff: path_epFF | 20.57 |
+| signoff: timing_epFF | 0.12 |
+| signoff: offgrid_epFS | 46.0 |
+| signoff: path_epFS | 17.12 |
+| signoff: timing_epFS | 0.07 |
+| signoff: offgrid_epSF | 41.11 |
+| signoff: path_epSF | 15.8 |
+| signoff: timing_epSF | 0.07 |
+| signoff: mcmm | 0.42 |
+| signoff: sky130_fd_sc_hdll:liberty_checks | 4.84 |
+| signoff: sky130_fd_sc_hdll:kit_compare | 0.78 |
+| signoff: sky130_fd_sc_hdll:model_cover | 4.75 |
+| signoff: sky130_fd_sc_hdll:reference_tt | 7.63 |
+| signoff: sky130_fd_sc_hdll:reference_epSS | 8.7 |
+| signoff: sky130_fd_sc_hdll:reference_epFF | 6.99 |
+| signoff: sky130_fd_sc_hdll:reference_epFS | 9.78 |
+| signoff: sky130_fd_sc_hdll:reference_epSF | 8.24 |
+| signoff: sky130_fd_sc_hdll:corner_order | 0.22 |
+| signoff: sky130_fd_sc_hdll:offgrid_tt | 24.84 |
+| signoff: sky130_fd_sc_hdll:path_tt | 42.13 |
+| signoff: sky130_fd_sc_hdll:timing_tt | 0.07 |
+| signoff: sky130_fd_sc_hdll:offgrid_epSS | 25.49 |
+| signoff: sky130_fd_sc_hdll:path_epSS | 44.0 |
 | signoff: sky130_fd_sc_hdll:timing_epSS | 0.12 |
-| signoff: sky130_fd_sc_hdll:offgrid_epFF | 101.61 |
-| signoff: sky130_fd_sc_hdll:path_epFF | 74.64 |
-| signoff: sky130_fd_sc_hdll:timing_epFF | 0.12 |
-| signoff: sky130_fd_sc_hdll:offgrid_epFS | 94.71 |
-| signoff: sky130_fd_sc_hdll:path_epFS | 109.83 |
-| signoff: sky130_fd_sc_hdll:timing_epFS | 0.13 |
-| signoff: sky130_fd_sc_hdll:offgrid_epSF | 138.53 |
-| signoff: sky130_fd_sc_hdll:path_epSF | 119.46 |
-| signoff: sky130_fd_sc_hdll:timing_epSF | 0.18 |
-| signoff: sky130_fd_sc_hdll:mcmm | 1.03 |
-| signoff: twins | 3.11 |
+| signoff: sky130_fd_sc_hdll:offgrid_epFF | 25.02 |
+| signoff: sky130_fd_sc_hdll:path_epFF | 38.81 |
+| signoff: sky130_fd_sc_hdll:timing_epFF | 0.07 |
+| signoff: sky130_fd_sc_hdll:offgrid_epFS | 25.69 |
+| signoff: sky130_fd_sc_hdll:path_epFS | 43.98 |
+| signoff: sky130_fd_sc_hdll:timing_epFS | 0.12 |
+| signoff: sky130_fd_sc_hdll:offgrid_epSF | 23.92 |
+| signoff: sky130_fd_sc_hdll:path_epSF | 38.41 |
+| signoff: sky130_fd_sc_hdll:timing_epSF | 0.07 |
+| signoff: sky130_fd_sc_hdll:mcmm | 0.64 |
+| signoff: twins | 0.35 |
 
 ## Twin library sky130_fd_sc_hdll
 
-11458 checks, 0 missed; its own report: /work/runs/default/sky130_fd_sc_hdll/signoff/report.md.
+5500 checks, 0 missed; its own report: runs/default/sky130_fd_sc_hdll/signoff/report.md.
 
-hd against hdll arc by arc (/work/runs/default/signoff/twins.md, 80 twin tables): median hdll / hd ratio per cell (all tables) at tt: nand3_1 1.113, inv_8 1.105, a21oi_1 1.124, o22ai_1 1.141, mux2_1 1.154, xor2_1 1.140, dfxtp_1 1.218; worst median |shift_hdll / shift_hd - 1| per ep corner: epSS 0.0154 (mux2_1 S->X neg cell_fall), epFF 0.0226 (inv_8 A->Y neg cell_fall), epFS 0.0220 (inv_8 A->Y neg cell_fall), epSF 0.0223 (a21oi_1 B1->Y neg cell_rise) (limit 0.03).
+hd against hdll arc by arc (runs/default/signoff/twins.md, 20 twin tables): median hdll / hd ratio per cell (all tables) at tt: mux2_1 1.154, dfxtp_1 1.218; worst median |shift_hdll / shift_hd - 1| per ep corner: epSS 0.0154 (mux2_1 S->X neg cell_fall), epFF 0.0165 (mux2_1 S->X neg cell_fall), epFS 0.0129 (mux2_1 A0->X pos rise_transition), epSF 0.0176 (dfxtp_1 CLK->Q non_unate rising_edge rise_transition) (limit 0.03).

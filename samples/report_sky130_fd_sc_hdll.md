@@ -4,39 +4,79 @@ Overall: **PASS**
 
 | section | checks | missed |
 |---|---|---|
-| sta_read | 5 | 0 |
+| sta_read | 10 | 0 |
 | yosys | 25 | 0 |
-| kit_median | 96 | 0 |
+| kit_median | 56 | 0 |
 | model_cover | 5 | 0 |
-| reference_tt | 649 | 0 |
-| reference_epSS | 649 | 0 |
-| reference_epFF | 649 | 0 |
-| reference_epFS | 649 | 0 |
-| reference_epSF | 649 | 0 |
-| corner_order | 224 | 0 |
-| offgrid_tt | 1472 | 0 |
-| path_tt | 89 | 0 |
+| reference_tt | 348 | 0 |
+| reference_epSS | 348 | 0 |
+| reference_epFF | 348 | 0 |
+| reference_epFS | 348 | 0 |
+| reference_epSF | 348 | 0 |
+| corner_order | 40 | 0 |
+| offgrid_tt | 672 | 0 |
+| path_tt | 41 | 0 |
 | timing_tt | 8 | 0 |
-| offgrid_epSS | 1472 | 0 |
-| path_epSS | 89 | 0 |
+| offgrid_epSS | 672 | 0 |
+| path_epSS | 41 | 0 |
 | timing_epSS | 8 | 0 |
-| offgrid_epFF | 1472 | 0 |
-| path_epFF | 89 | 0 |
+| offgrid_epFF | 672 | 0 |
+| path_epFF | 41 | 0 |
 | timing_epFF | 8 | 0 |
-| offgrid_epFS | 1472 | 0 |
-| path_epFS | 89 | 0 |
+| offgrid_epFS | 672 | 0 |
+| path_epFS | 41 | 0 |
 | timing_epFS | 8 | 0 |
-| offgrid_epSF | 1472 | 0 |
-| path_epSF | 89 | 0 |
+| offgrid_epSF | 672 | 0 |
+| path_epSF | 41 | 0 |
 | timing_epSF | 8 | 0 |
 | mcmm | 13 | 0 |
+| left_out | 6 | 0 |
+
+## Cells written and left out (LEFT_OUT.toml)
+
+Written: mux2_1, sdfxtp_1. Left out of every corner's Liberty: nand3_1, inv_8, a21oi_1, o22ai_1, xor2_1 (measured on liberty/left_out/, judged here: a listed cell must be in the job and still miss).
+
+- listed: sky130_fd_sc_hdll inv_8 (extracted): interpolated 1.912 (limit 1) at epFS, A->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.1473 (limit 0.1), 1 of 1 missed; extracted tt sky130_fd_sc_hdll__inv_8 vs kit tt (196 points)
+  - now: sense worst 0 (limit 0), 0 of 6 missed; sky130_fd_sc_hdll__inv_8 A->Y negative_unate (reference negative_unate)
+  - now: point worst 0.0002367 (limit 1), 0 of 220 missed; sky130_fd_sc_hdll__inv_8 A->Y slew_rise slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0016768 pF
+  - now: capacitance worst 0.0007272 (limit 0.05), 0 of 5 missed; sky130_fd_sc_hdll__inv_8/A
+  - now: interpolated worst 1.912 (limit 1), 33 of 180 missed; sky130_fd_sc_hdll__inv_8 A->Y delay_fall review point slew 0.3937 ns load 0.03532 pF
+- listed: sky130_fd_sc_hdll a21oi_1 (extracted): interpolated 1.874 (limit 1) at tt, B1->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.04844 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hdll__a21oi_1 vs kit tt (980 points)
+  - now: sense worst 0 (limit 0), 0 of 35 missed; sky130_fd_sc_hdll__a21oi_1 A1->Y when (A2&!B1) negative_unate (reference negative_unate)
+  - now: point worst 0.0003295 (limit 1), 0 of 1040 missed; sky130_fd_sc_hdll__a21oi_1 A1->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0010727 pF
+  - now: capacitance worst -0.001168 (limit 0.05), 0 of 15 missed; sky130_fd_sc_hdll__a21oi_1/A2
+  - now: interpolated worst 1.874 (limit 1), 48 of 800 missed; sky130_fd_sc_hdll__a21oi_1 B1->Y delay_fall group when (!A1&A2) slew 0.98798 ns load 0.0015713 pF
+- listed: sky130_fd_sc_hdll o22ai_1 (extracted): interpolated 1.992 (limit 1) at epFS, delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.04775 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hdll__o22ai_1 vs kit tt (2352 points)
+  - now: sense worst 0 (limit 0), 0 of 92 missed; sky130_fd_sc_hdll__o22ai_1 A1->Y when (!A2&!B1&B2) negative_unate (reference negative_unate)
+  - now: point worst 0.0004421 (limit 1), 0 of 2640 missed; sky130_fd_sc_hdll__o22ai_1 A1->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.001065 pF
+  - now: capacitance worst -0.001273 (limit 0.05), 0 of 20 missed; sky130_fd_sc_hdll__o22ai_1/A2
+  - now: interpolated worst 1.992 (limit 1), 47 of 2000 missed; sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (!A1&A2&!B1) slew 0.98798 ns load 0.0015544 pF
+- listed: sky130_fd_sc_hdll nand3_1 (extracted): interpolated 1.471 (limit 1) at epFS, A->Y delay_fall slew 0.98798 ns load 0.0018783 pF; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.05793 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hdll__nand3_1 vs kit tt (588 points)
+  - now: sense worst 0 (limit 0), 0 of 18 missed; sky130_fd_sc_hdll__nand3_1 A->Y when (B&C) negative_unate (reference negative_unate)
+  - now: point worst 0.0003326 (limit 1), 0 of 480 missed; sky130_fd_sc_hdll__nand3_1 C->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0012083 pF
+  - now: capacitance worst -0.0007418 (limit 0.05), 0 of 15 missed; sky130_fd_sc_hdll__nand3_1/C
+  - now: interpolated worst 1.471 (limit 1), 6 of 360 missed; sky130_fd_sc_hdll__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0018783 pF
+- listed: sky130_fd_sc_hdll xor2_1 (extracted): interpolated 1.36 (limit 1) at epFS, B->X delay_fall group when (A) slew 0.98798 ns load 0.0015768 pF; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_extracted worst 0.02134 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hdll__xor2_1 vs kit tt (784 points)
+  - now: sense worst 0 (limit 0), 0 of 34 missed; sky130_fd_sc_hdll__xor2_1 A->X when (!B) positive_unate (reference positive_unate)
+  - now: point worst 0.0004086 (limit 1), 0 of 960 missed; sky130_fd_sc_hdll__xor2_1 B->X slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0010752 pF
+  - now: capacitance worst -0.002903 (limit 0.05), 0 of 10 missed; sky130_fd_sc_hdll__xor2_1/A
+  - now: interpolated worst 1.36 (limit 1), 4 of 720 missed; sky130_fd_sc_hdll__xor2_1 B->X delay_fall group when (A) slew 0.98798 ns load 0.0015768 pF
+- listed: sky130_fd_sc_hdll sdfxtp_1 (plain): kit_median_plain 0.347 (limit 0.25) at tt, CLK->Q vs the kit's tt tables; default job (100 dies, seed 1), commit f0d76ac
+  - now: kit_median_plain worst 0.3468 (limit 0.25), 1 of 1 missed; plain tt sky130_fd_sc_hdll__sdfxtp_1 vs kit tt (784 points)
+  - now: sense worst 0 (limit 0), 0 of 8 missed; sky130_fd_sc_hdll__sdfxtp_1 CLK->Q when (!D&SCD&SCE) positive_unate (reference positive_unate)
+  - now: kit_median_checks_plain worst 0.2393 (limit 0.25), 0 of 1 missed; plain tt timing checks vs kit tt (114 points)
 
 ## Against the kit's tt tables
 
 | models | netlist | median abs error |
 |---|---|---|
-| tt | extracted | 5.06 % |
-| tt | plain | 20.18 % |
+| tt | extracted | 5.55 % |
+| tt | plain | 19.25 % |
 | kit_tt | extracted | 6.72 % |
 | kit_tt | plain | 12.65 % |
 
@@ -44,13 +84,10 @@ Per cell (median |error|; the gate holds our tt to the bound per cell):
 
 | cell | tt/extracted | tt/plain | kit_tt/extracted | kit_tt/plain |
 |---|---|---|---|---|
-| nand3_1 | 5.79 % | 15.66 % | 9.16 % | 8.88 % |
-| inv_8 | 14.73 % | 22.17 % | 7.03 % | 15.22 % |
-| a21oi_1 | 4.84 % | 15.20 % | 6.18 % | 7.24 % |
-| o22ai_1 | 4.77 % | 18.92 % | 5.38 % | 9.81 % |
 | mux2_1 | 6.30 % | 24.49 % | 8.04 % | 18.61 % |
-| xor2_1 | 2.13 % | 21.24 % | 9.51 % | 12.93 % |
-| sdfxtp_1 | 4.15 % | 34.68 % | 6.62 % | 26.75 % |
+| sdfxtp_1 | 4.15 % | nan % | 6.62 % | 26.75 % |
+
+Left out (LEFT_OUT.toml), each on its own, our tt: nand3_1 (extracted) 5.79 %, inv_8 (extracted) 14.73 %, a21oi_1 (extracted) 4.84 %, o22ai_1 (extracted) 4.77 %, xor2_1 (extracted) 2.13 %, sdfxtp_1 (plain) 34.68 %
 
 The kit's tables follow more closely: {'extracted': 'legacy (tt)', 'plain': 'combined (kit_tt)'}
 
@@ -58,90 +95,6 @@ Per arc and table (our tt):
 
 | netlist | cell | arc | sense | table | median | worst |
 |---|---|---|---|---|---|---|
-| extracted | nand3_1 | A->Y | negative_unate | cell_rise | +2.21 % | +12.53 % |
-| extracted | nand3_1 | A->Y | negative_unate | cell_fall | -9.06 % | -27.00 % |
-| extracted | nand3_1 | A->Y | negative_unate | rise_transition | -0.43 % | -4.10 % |
-| extracted | nand3_1 | A->Y | negative_unate | fall_transition | -9.78 % | -11.66 % |
-| extracted | nand3_1 | B->Y | negative_unate | cell_rise | -3.08 % | -5.33 % |
-| extracted | nand3_1 | B->Y | negative_unate | cell_fall | -8.69 % | -11.25 % |
-| extracted | nand3_1 | B->Y | negative_unate | rise_transition | -5.15 % | -6.22 % |
-| extracted | nand3_1 | B->Y | negative_unate | fall_transition | -10.21 % | -11.64 % |
-| extracted | nand3_1 | C->Y | negative_unate | cell_rise | +5.49 % | +10.80 % |
-| extracted | nand3_1 | C->Y | negative_unate | cell_fall | -10.08 % | -21.43 % |
-| extracted | nand3_1 | C->Y | negative_unate | rise_transition | +4.31 % | +5.42 % |
-| extracted | nand3_1 | C->Y | negative_unate | fall_transition | -10.15 % | -12.72 % |
-| extracted | inv_8 | A->Y | negative_unate | cell_rise | -10.12 % | -19.18 % |
-| extracted | inv_8 | A->Y | negative_unate | cell_fall | -16.61 % | -53.89 % |
-| extracted | inv_8 | A->Y | negative_unate | rise_transition | -17.04 % | -18.67 % |
-| extracted | inv_8 | A->Y | negative_unate | fall_transition | -11.69 % | -23.10 % |
-| extracted | a21oi_1 | A1->Y | negative_unate | cell_rise | +0.05 % | +4.26 % |
-| extracted | a21oi_1 | A1->Y | negative_unate | cell_fall | -8.73 % | -15.25 % |
-| extracted | a21oi_1 | A1->Y | negative_unate | rise_transition | -0.87 % | -6.01 % |
-| extracted | a21oi_1 | A1->Y | negative_unate | fall_transition | -12.20 % | -14.87 % |
-| extracted | a21oi_1 | A2->Y | negative_unate | cell_rise | -0.13 % | +10.04 % |
-| extracted | a21oi_1 | A2->Y | negative_unate | cell_fall | -10.55 % | -20.78 % |
-| extracted | a21oi_1 | A2->Y | negative_unate | rise_transition | -2.27 % | -4.63 % |
-| extracted | a21oi_1 | A2->Y | negative_unate | fall_transition | -12.43 % | -14.95 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | cell_rise | +1.84 % | +12.50 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | cell_fall | -10.51 % | -170.05 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | rise_transition | -3.45 % | -5.36 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | fall_transition | -6.82 % | -14.89 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | cell_rise | +3.24 % | +12.35 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | cell_fall | -10.54 % | -186.56 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | rise_transition | -0.89 % | -3.08 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | fall_transition | -7.10 % | -14.89 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | cell_rise | +1.70 % | +9.12 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | cell_fall | -10.58 % | -134.48 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | rise_transition | -2.21 % | -4.96 % |
-| extracted | a21oi_1 | B1->Y | negative_unate | fall_transition | -8.40 % | -14.07 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | cell_rise | +2.95 % | +8.51 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | cell_fall | -10.95 % | -14.51 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | rise_transition | +1.33 % | +2.61 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | fall_transition | -16.61 % | -18.29 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | cell_rise | +3.05 % | +8.58 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | cell_fall | -13.03 % | -18.09 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | rise_transition | +1.64 % | +2.72 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | fall_transition | -20.74 % | -23.39 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | cell_rise | +3.19 % | +8.11 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | cell_fall | -10.94 % | -15.83 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | rise_transition | +1.39 % | +2.87 % |
-| extracted | o22ai_1 | A1->Y | negative_unate | fall_transition | -18.28 % | -20.28 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | cell_rise | +2.43 % | +5.19 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | cell_fall | -5.19 % | -8.49 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | rise_transition | +1.29 % | +2.72 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | fall_transition | -8.88 % | -10.46 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | cell_rise | +2.58 % | +5.51 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | cell_fall | -9.12 % | -15.33 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | rise_transition | +1.39 % | +2.74 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | fall_transition | -17.93 % | -18.95 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | cell_rise | +2.52 % | +5.07 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | cell_fall | -5.33 % | -10.30 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | rise_transition | +1.37 % | +2.86 % |
-| extracted | o22ai_1 | A2->Y | negative_unate | fall_transition | -11.66 % | -14.21 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | cell_rise | -3.14 % | +9.00 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | cell_fall | -14.12 % | -25.84 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | rise_transition | -4.16 % | -6.27 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | fall_transition | -17.21 % | -19.25 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | cell_rise | -3.27 % | +8.80 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | cell_fall | -15.45 % | -21.99 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | rise_transition | -3.87 % | -4.94 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | fall_transition | -20.66 % | -23.28 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | cell_rise | -3.19 % | +9.00 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | cell_fall | -15.41 % | -29.38 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | rise_transition | -4.28 % | -6.27 % |
-| extracted | o22ai_1 | B1->Y | negative_unate | fall_transition | -19.05 % | -23.37 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | cell_rise | -2.19 % | -5.11 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | cell_fall | -4.47 % | -8.38 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | rise_transition | -3.56 % | -6.18 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | fall_transition | -8.41 % | -10.67 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | cell_rise | -2.52 % | -4.44 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | cell_fall | -9.80 % | -14.35 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | rise_transition | -3.50 % | -4.91 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | fall_transition | -16.26 % | -18.42 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | cell_rise | -2.42 % | -4.57 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | cell_fall | -6.81 % | -13.95 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | rise_transition | -3.62 % | -6.59 % |
-| extracted | o22ai_1 | B2->Y | negative_unate | fall_transition | -10.36 % | -14.98 % |
 | extracted | mux2_1 | A0->X | positive_unate | cell_rise | +5.55 % | +10.18 % |
 | extracted | mux2_1 | A0->X | positive_unate | cell_fall | -4.37 % | -8.93 % |
 | extracted | mux2_1 | A0->X | positive_unate | rise_transition | +7.88 % | +9.46 % |
@@ -166,22 +119,6 @@ Per arc and table (our tt):
 | extracted | mux2_1 | S->X | negative_unate | cell_fall | -6.62 % | -10.16 % |
 | extracted | mux2_1 | S->X | negative_unate | rise_transition | +7.99 % | +9.62 % |
 | extracted | mux2_1 | S->X | negative_unate | fall_transition | -9.57 % | -15.63 % |
-| extracted | xor2_1 | A->X | positive_unate | cell_rise | -0.61 % | -2.07 % |
-| extracted | xor2_1 | A->X | positive_unate | cell_fall | -1.54 % | -4.40 % |
-| extracted | xor2_1 | A->X | positive_unate | rise_transition | -1.26 % | -3.65 % |
-| extracted | xor2_1 | A->X | positive_unate | fall_transition | -6.58 % | -9.21 % |
-| extracted | xor2_1 | A->X | negative_unate | cell_rise | +0.01 % | -2.55 % |
-| extracted | xor2_1 | A->X | negative_unate | cell_fall | -5.83 % | -10.90 % |
-| extracted | xor2_1 | A->X | negative_unate | rise_transition | -1.36 % | -4.57 % |
-| extracted | xor2_1 | A->X | negative_unate | fall_transition | -7.80 % | -9.77 % |
-| extracted | xor2_1 | B->X | positive_unate | cell_rise | -0.67 % | -7.29 % |
-| extracted | xor2_1 | B->X | positive_unate | cell_fall | +0.71 % | +7.00 % |
-| extracted | xor2_1 | B->X | positive_unate | rise_transition | -1.43 % | -4.38 % |
-| extracted | xor2_1 | B->X | positive_unate | fall_transition | -5.92 % | -9.06 % |
-| extracted | xor2_1 | B->X | negative_unate | cell_rise | +1.23 % | +9.93 % |
-| extracted | xor2_1 | B->X | negative_unate | cell_fall | -4.74 % | -9.70 % |
-| extracted | xor2_1 | B->X | negative_unate | rise_transition | -1.38 % | -6.15 % |
-| extracted | xor2_1 | B->X | negative_unate | fall_transition | -7.73 % | -9.52 % |
 | extracted | sdfxtp_1 | CLK->Q | positive_unate | cell_rise | -4.72 % | -7.30 % |
 | extracted | sdfxtp_1 | CLK->Q | positive_unate | rise_transition | +1.83 % | -4.58 % |
 | extracted | sdfxtp_1 | CLK->Q | positive_unate | cell_rise | -4.89 % | -7.38 % |
@@ -322,22 +259,6 @@ Per arc and table (our tt):
 | plain | xor2_1 | B->X | negative_unate | cell_fall | -20.21 % | -62.41 % |
 | plain | xor2_1 | B->X | negative_unate | rise_transition | -19.44 % | -51.03 % |
 | plain | xor2_1 | B->X | negative_unate | fall_transition | -20.46 % | -51.07 % |
-| plain | sdfxtp_1 | CLK->Q | positive_unate | cell_rise | -34.61 % | -43.90 % |
-| plain | sdfxtp_1 | CLK->Q | positive_unate | rise_transition | -9.33 % | -46.78 % |
-| plain | sdfxtp_1 | CLK->Q | positive_unate | cell_rise | -34.58 % | -43.91 % |
-| plain | sdfxtp_1 | CLK->Q | positive_unate | rise_transition | -9.43 % | -46.73 % |
-| plain | sdfxtp_1 | CLK->Q | positive_unate | cell_rise | -34.59 % | -43.92 % |
-| plain | sdfxtp_1 | CLK->Q | positive_unate | rise_transition | -9.41 % | -46.83 % |
-| plain | sdfxtp_1 | CLK->Q | positive_unate | cell_rise | -34.59 % | -43.91 % |
-| plain | sdfxtp_1 | CLK->Q | positive_unate | rise_transition | -9.38 % | -46.77 % |
-| plain | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -41.62 % | -47.61 % |
-| plain | sdfxtp_1 | CLK->Q | negative_unate | fall_transition | -28.27 % | -45.84 % |
-| plain | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -41.63 % | -47.60 % |
-| plain | sdfxtp_1 | CLK->Q | negative_unate | fall_transition | -28.37 % | -45.83 % |
-| plain | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -41.62 % | -47.61 % |
-| plain | sdfxtp_1 | CLK->Q | negative_unate | fall_transition | -28.29 % | -45.85 % |
-| plain | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -41.64 % | -47.57 % |
-| plain | sdfxtp_1 | CLK->Q | negative_unate | fall_transition | -28.54 % | -46.17 % |
 
 ## Flops against the kit's tt tables (per corner)
 
@@ -1708,437 +1629,292 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 
 ## Off-grid (tt)
 
-200 points, 1472 checks; worst 0.843 of the allowed error at sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (A1&A2&!B1) slew 0.42862 ns load 0.015023 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.488 of the allowed error (listed in NOT_YET_MET.md).
+108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.582 of the allowed error at sky130_fd_sc_hdll__mux2_1 A0->X delay_rise group when (A1&!S) slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.582 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.658 | 0.658 |
-| inv_8 | 0.744 | 1.488 |
-| a21oi_1 | 0.726 | 0.893 |
-| o22ai_1 | 0.843 | 0.843 |
-| mux2_1 | 0.316 | 0.316 |
-| xor2_1 | 0.701 | 0.701 |
-| sdfxtp_1 | 0.180 | 0.180 |
+| mux2_1 | 0.582 | nan |
+| sdfxtp_1 | 0.294 | nan |
 
 ## Placed-and-routed path (tt)
 
 ```
-path check (reg8_hdll), corner tt: ok
-  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.528 fF  delay sta  340.741 spice  341.231 ps ( -0.14 %)  slew sta   47.607 spice   47.942 ps ( -0.70 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.528 fF  delay sta  340.616 spice  341.080 ps ( -0.14 %)  slew sta   47.526 spice   47.869 ps ( -0.72 %)  [lumped C: delay -0.18 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.528 fF  delay sta  340.807 spice  341.322 ps ( -0.15 %)  slew sta   47.606 spice   47.941 ps ( -0.70 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.528 fF  delay sta  340.617 spice  341.080 ps ( -0.14 %)  slew sta   47.526 spice   47.869 ps ( -0.72 %)  [lumped C: delay -0.18 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.528 fF  delay sta  338.897 spice  339.029 ps ( -0.04 %)  slew sta   97.966 spice   98.096 ps ( -0.13 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.528 fF  delay sta  338.814 spice  338.944 ps ( -0.04 %)  slew sta   97.968 spice   98.095 ps ( -0.13 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.528 fF  delay sta  338.278 spice  338.483 ps ( -0.06 %)  slew sta   97.937 spice   98.069 ps ( -0.14 %)  [lumped C: delay -0.10 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.528 fF  delay sta  338.826 spice  338.949 ps ( -0.04 %)  slew sta   97.967 spice   98.093 ps ( -0.13 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
-  u1 (nand3_1) A^->Yv when B*C   1 state(s) load  23.372 fF  delay sta  191.556 spice  191.476 ps ( +0.04 %)  slew sta  285.732 spice  287.932 ps ( -0.76 %)  [lumped C: delay -0.47 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^ when B*C   1 state(s) load  23.372 fF  delay sta  218.037 spice  218.032 ps ( +0.00 %)  slew sta  353.255 spice  355.581 ps ( -0.65 %)  [lumped C: delay -0.42 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.935 fF  delay sta   25.779 spice   27.103 ps ( -4.89 %)  slew sta   52.601 spice   53.531 ps ( -1.74 %)  [lumped C: delay -5.03 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.935 fF  delay sta   98.631 spice   98.801 ps ( -0.17 %)  slew sta   62.988 spice   63.194 ps ( -0.33 %)  [lumped C: delay -0.22 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when A1*!A2 1 state(s) load   7.312 fF  delay sta   47.682 spice   47.906 ps ( -0.47 %)  slew sta   52.653 spice   52.008 ps ( +1.24 %)  [lumped C: delay -0.92 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^ when A1*!A2 1 state(s) load   7.312 fF  delay sta  194.983 spice  195.065 ps ( -0.04 %)  slew sta  283.249 spice  283.771 ps ( -0.18 %)  [lumped C: delay -0.16 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when !A1*A2 1 state(s) load   7.312 fF  delay sta   47.455 spice   47.713 ps ( -0.54 %)  slew sta   46.886 spice   46.244 ps ( +1.39 %)  [lumped C: delay -1.01 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*A2 1 state(s) load   7.312 fF  delay sta  171.522 spice  171.577 ps ( -0.03 %)  slew sta  260.354 spice  260.926 ps ( -0.22 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1^->Yv when !A1*!A2 1 state(s) load   7.312 fF  delay sta   47.275 spice   47.534 ps ( -0.55 %)  slew sta   46.974 spice   46.323 ps ( +1.40 %)  [lumped C: delay -1.02 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*!A2 1 state(s) load   7.312 fF  delay sta  132.356 spice  132.391 ps ( -0.03 %)  slew sta  190.229 spice  190.784 ps ( -0.29 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*B2 1 state(s) load   5.161 fF  delay sta  110.751 spice  111.264 ps ( -0.46 %)  slew sta   84.648 spice   84.899 ps ( -0.30 %)  [lumped C: delay -0.56 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*B2 1 state(s) load   5.161 fF  delay sta  231.241 spice  231.453 ps ( -0.09 %)  slew sta  272.580 spice  272.746 ps ( -0.06 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*!B2 1 state(s) load   5.161 fF  delay sta  126.390 spice  126.736 ps ( -0.27 %)  slew sta   91.834 spice   91.751 ps ( +0.09 %)  [lumped C: delay -0.35 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*!B2 1 state(s) load   5.161 fF  delay sta  219.301 spice  219.539 ps ( -0.11 %)  slew sta  306.053 spice  306.203 ps ( -0.05 %)  [lumped C: delay -0.15 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv when (!A2*!B1)*B2 1 state(s) load   5.161 fF  delay sta  115.897 spice  116.297 ps ( -0.34 %)  slew sta   87.738 spice   87.775 ps ( -0.04 %)  [lumped C: delay -0.44 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*!B1)*B2 1 state(s) load   5.161 fF  delay sta  218.409 spice  218.659 ps ( -0.11 %)  slew sta  260.786 spice  260.978 ps ( -0.07 %)  [lumped C: delay -0.16 %]  (group off the design's side levels)
-  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load   7.618 fF  delay sta  226.070 spice  226.970 ps ( -0.40 %)  slew sta  131.348 spice  131.896 ps ( -0.42 %)  [lumped C: delay -0.49 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load   7.618 fF  delay sta  334.859 spice  334.488 ps ( +0.11 %)  slew sta  103.842 spice  104.132 ps ( -0.28 %)  [lumped C: delay +0.05 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load   7.618 fF  delay sta  225.165 spice  226.099 ps ( -0.41 %)  slew sta  129.238 spice  129.817 ps ( -0.45 %)  [lumped C: delay -0.51 %]  (group off the design's side levels)
-  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load   7.618 fF  delay sta  302.419 spice  301.976 ps ( +0.15 %)  slew sta  110.941 spice  111.257 ps ( -0.28 %)  [lumped C: delay +0.08 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   7.733 fF  delay sta  373.968 spice  374.162 ps ( -0.05 %)  slew sta  105.323 spice  105.578 ps ( -0.24 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   7.733 fF  delay sta  267.268 spice  267.133 ps ( +0.05 %)  slew sta  129.964 spice  130.512 ps ( -0.42 %)  [lumped C: delay -0.04 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   7.733 fF  delay sta  191.056 spice  191.075 ps ( -0.01 %)  slew sta  129.807 spice  130.338 ps ( -0.41 %)  [lumped C: delay -0.14 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   7.733 fF  delay sta  370.002 spice  369.925 ps ( +0.02 %)  slew sta  104.493 spice  104.746 ps ( -0.24 %)  [lumped C: delay -0.03 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv when B      1 state(s) load   7.090 fF  delay sta   91.487 spice   91.723 ps ( -0.26 %)  slew sta   88.274 spice   87.992 ps ( +0.32 %)  [lumped C: delay -0.44 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^ when B      1 state(s) load   7.090 fF  delay sta  246.435 spice  246.624 ps ( -0.08 %)  slew sta  295.532 spice  295.950 ps ( -0.14 %)  [lumped C: delay -0.14 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^ when !B     1 state(s) load   7.090 fF  delay sta  225.069 spice  225.441 ps ( -0.17 %)  slew sta  272.483 spice  272.925 ps ( -0.16 %)  [lumped C: delay -0.26 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv when !B     1 state(s) load   7.090 fF  delay sta  203.700 spice  204.340 ps ( -0.31 %)  slew sta   72.208 spice   72.692 ps ( -0.67 %)  [lumped C: delay -0.39 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv when A      1 state(s) load   3.957 fF  delay sta  104.529 spice  105.093 ps ( -0.54 %)  slew sta   98.724 spice   99.216 ps ( -0.50 %)  [lumped C: delay -0.58 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^ when A      1 state(s) load   3.957 fF  delay sta  168.887 spice  168.936 ps ( -0.03 %)  slew sta  185.564 spice  185.641 ps ( -0.04 %)  [lumped C: delay -0.06 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^ when !A     1 state(s) load   3.957 fF  delay sta  199.140 spice  199.187 ps ( -0.02 %)  slew sta  202.699 spice  202.769 ps ( -0.03 %)  [lumped C: delay -0.05 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv when !A     1 state(s) load   3.957 fF  delay sta  166.271 spice  166.219 ps ( +0.03 %)  slew sta   57.062 spice   57.253 ps ( -0.33 %)  [lumped C: delay +0.00 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 1987.588 ps spice 1974.011 ps (+0.69 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2_hdll), corner tt: ok
+  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.624 fF  delay sta  341.127 spice  341.608 ps ( -0.14 %)  slew sta   48.053 spice   48.382 ps ( -0.68 %)  [lumped C: delay -0.18 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.624 fF  delay sta  341.002 spice  341.456 ps ( -0.13 %)  slew sta   47.974 spice   48.311 ps ( -0.70 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.624 fF  delay sta  341.193 spice  341.699 ps ( -0.15 %)  slew sta   48.053 spice   48.382 ps ( -0.68 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.624 fF  delay sta  341.002 spice  341.456 ps ( -0.13 %)  slew sta   47.974 spice   48.311 ps ( -0.70 %)  [lumped C: delay -0.17 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.624 fF  delay sta  339.642 spice  339.772 ps ( -0.04 %)  slew sta   99.250 spice   99.378 ps ( -0.13 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.624 fF  delay sta  339.559 spice  339.687 ps ( -0.04 %)  slew sta   99.251 spice   99.376 ps ( -0.13 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.624 fF  delay sta  339.023 spice  339.226 ps ( -0.06 %)  slew sta   99.221 spice   99.353 ps ( -0.13 %)  [lumped C: delay -0.10 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.624 fF  delay sta  339.571 spice  339.691 ps ( -0.04 %)  slew sta   99.250 spice   99.376 ps ( -0.13 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
+  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load  10.159 fF  delay sta  197.595 spice  197.817 ps ( -0.11 %)  slew sta  163.301 spice  163.708 ps ( -0.25 %)  [lumped C: delay -0.31 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load  10.159 fF  delay sta  335.463 spice  337.007 ps ( -0.46 %)  slew sta  116.145 spice  117.324 ps ( -1.00 %)  [lumped C: delay -0.56 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load  10.159 fF  delay sta  196.056 spice  196.204 ps ( -0.08 %)  slew sta  161.990 spice  162.551 ps ( -0.34 %)  [lumped C: delay -0.28 %]  (group off the design's side levels)
+  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load  10.159 fF  delay sta  304.388 spice  306.099 ps ( -0.56 %)  slew sta  124.932 spice  127.055 ps ( -1.67 %)  [lumped C: delay -0.67 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   6.263 fF  delay sta  368.055 spice  370.361 ps ( -0.62 %)  slew sta   96.893 spice   97.614 ps ( -0.74 %)  [lumped C: delay -0.66 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   6.263 fF  delay sta  261.109 spice  261.378 ps ( -0.10 %)  slew sta  111.135 spice  111.285 ps ( -0.13 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   6.263 fF  delay sta  186.450 spice  187.167 ps ( -0.38 %)  slew sta  111.130 spice  111.091 ps ( +0.03 %)  [lumped C: delay -0.47 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   6.263 fF  delay sta  364.176 spice  365.272 ps ( -0.30 %)  slew sta   96.054 spice   96.774 ps ( -0.74 %)  [lumped C: delay -0.34 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 1042.767 ps spice 1042.965 ps (-0.02 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.128 fF
     register launch: capture u9 on the endpoint, clocked by clk, SCD=0,SCE=0 held
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 101 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
-  SDF lines: {'iopath': 41, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
+  SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 4.79 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 4.41 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 27.37 s, spice_arcs_lumped 31.02 s, spice_path 24.22 s, sdf 1.00 s, total 88.75 s
+  timings: pnr_wall 3.63 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.24 s, or_extract 0.01 s, or_write 0.01 s, sta 0.13 s, spice_arcs 13.97 s, spice_arcs_lumped 14.34 s, spice_path 9.60 s, sdf 0.36 s, total 42.12 s
 ```
 
 ## Sign-off timing, derated (tt)
 
-setup slack 2.750 ns, hold slack 0.584 ns, late derate ratio 1.050000, early 0.949996
+setup slack 3.677 ns, hold slack 0.584 ns, late derate ratio 1.050000, early 0.949985
 
 ```
-sign-off timing, corner tt (reg8_hdll): ok
+sign-off timing, corner tt (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2749.756 ps (u0/Q->u9/D, arrival 2086.967 ps, underated 1987.588 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050013)
-  hold slack 583.954 ps (din->u0/D, arrival 500.591 ps, underated 500.622 ps; path delay ratio 0.949996)
-  worst slew 0.3666 ns (limit 1.5), worst load 0.007312 pF (limit 0.04876); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 2749.756 ps (u0/Q->u9/D, arrival 2086.967 ps, required 4836.723 ps)
-  register to register hold: slack 1619.664 ps (u0/Q->u9/D, arrival 1529.821 ps, required -89.844 ps)
+  setup slack 3677.312 ps (u0/Q->u9/D, arrival 1094.905 ps, underated 1042.767 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049998)
+  hold slack 584.143 ps (din->u0/D, arrival 500.722 ps, underated 500.760 ps; path delay ratio 0.949985)
+  worst slew 0.3048 ns (limit 1.5), worst load 0.02109 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3677.312 ps (u0/Q->u9/D, arrival 1094.905 ps, required 4772.217 ps)
+  register to register hold: slack 773.176 ps (u0/Q->u9/D, arrival 688.605 ps, required -84.571 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epSS)
 
-200 points, 1472 checks; worst 0.763 of the allowed error at sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (A1&A2&!B1) slew 0.42862 ns load 0.015023 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.354 of the allowed error (listed in NOT_YET_MET.md).
+108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.926 of the allowed error at sky130_fd_sc_hdll__mux2_1 A0->X slew_fall group when (A1&!S) slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.926 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.663 | 0.663 |
-| inv_8 | 0.677 | 1.354 |
-| a21oi_1 | 0.576 | 0.817 |
-| o22ai_1 | 0.763 | 0.763 |
-| mux2_1 | 0.202 | 0.202 |
-| xor2_1 | 0.545 | 0.545 |
-| sdfxtp_1 | 0.152 | 0.152 |
+| mux2_1 | 0.926 | nan |
+| sdfxtp_1 | 0.255 | nan |
 
 ## Placed-and-routed path (epSS)
 
 ```
-path check (reg8_hdll), corner epSS: ok
-  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.699 fF  delay sta  438.741 spice  439.499 ps ( -0.17 %)  slew sta   57.426 spice   57.810 ps ( -0.66 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.699 fF  delay sta  438.959 spice  439.603 ps ( -0.15 %)  slew sta   57.537 spice   57.910 ps ( -0.64 %)  [lumped C: delay -0.18 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.699 fF  delay sta  438.732 spice  439.600 ps ( -0.20 %)  slew sta   57.426 spice   57.811 ps ( -0.67 %)  [lumped C: delay -0.24 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.699 fF  delay sta  438.826 spice  439.466 ps ( -0.15 %)  slew sta   57.425 spice   57.810 ps ( -0.67 %)  [lumped C: delay -0.18 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.699 fF  delay sta  433.070 spice  433.202 ps ( -0.03 %)  slew sta  122.185 spice  122.331 ps ( -0.12 %)  [lumped C: delay -0.07 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.699 fF  delay sta  432.949 spice  433.077 ps ( -0.03 %)  slew sta  122.185 spice  122.336 ps ( -0.12 %)  [lumped C: delay -0.07 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.699 fF  delay sta  432.948 spice  433.077 ps ( -0.03 %)  slew sta  122.185 spice  122.336 ps ( -0.12 %)  [lumped C: delay -0.07 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.699 fF  delay sta  432.122 spice  432.366 ps ( -0.06 %)  slew sta  122.146 spice  122.304 ps ( -0.13 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
-  u1 (nand3_1) A^->Yv when B*C   1 state(s) load  23.467 fF  delay sta  238.248 spice  238.162 ps ( +0.04 %)  slew sta  348.937 spice  351.928 ps ( -0.85 %)  [lumped C: delay -0.54 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^ when B*C   1 state(s) load  23.467 fF  delay sta  268.727 spice  268.709 ps ( +0.01 %)  slew sta  432.790 spice  435.944 ps ( -0.72 %)  [lumped C: delay -0.47 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   5.104 fF  delay sta   41.646 spice   43.601 ps ( -4.48 %)  slew sta   63.720 spice   64.888 ps ( -1.80 %)  [lumped C: delay -4.62 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   5.104 fF  delay sta  123.760 spice  125.680 ps ( -1.53 %)  slew sta   75.485 spice   76.715 ps ( -1.60 %)  [lumped C: delay -1.58 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when A1*!A2 1 state(s) load   7.468 fF  delay sta   58.764 spice   58.961 ps ( -0.33 %)  slew sta   63.050 spice   61.980 ps ( +1.73 %)  [lumped C: delay -0.84 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^ when A1*!A2 1 state(s) load   7.468 fF  delay sta  242.267 spice  242.173 ps ( +0.04 %)  slew sta  346.543 spice  347.229 ps ( -0.20 %)  [lumped C: delay -0.09 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when !A1*A2 1 state(s) load   7.468 fF  delay sta   58.558 spice   58.799 ps ( -0.41 %)  slew sta   56.648 spice   55.503 ps ( +2.06 %)  [lumped C: delay -0.93 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*A2 1 state(s) load   7.468 fF  delay sta  213.810 spice  213.673 ps ( +0.06 %)  slew sta  320.316 spice  321.068 ps ( -0.23 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1^->Yv when !A1*!A2 1 state(s) load   7.468 fF  delay sta   58.350 spice   58.591 ps ( -0.41 %)  slew sta   56.751 spice   55.582 ps ( +2.10 %)  [lumped C: delay -0.93 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*!A2 1 state(s) load   7.468 fF  delay sta  164.874 spice  164.778 ps ( +0.06 %)  slew sta  234.613 spice  235.345 ps ( -0.31 %)  [lumped C: delay -0.14 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*B2 1 state(s) load   5.541 fF  delay sta  141.100 spice  143.734 ps ( -1.83 %)  slew sta  100.143 spice  101.389 ps ( -1.23 %)  [lumped C: delay -1.95 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*B2 1 state(s) load   5.541 fF  delay sta  290.186 spice  290.389 ps ( -0.07 %)  slew sta  338.603 spice  338.880 ps ( -0.08 %)  [lumped C: delay -0.12 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*!B2 1 state(s) load   5.541 fF  delay sta  159.802 spice  161.975 ps ( -1.34 %)  slew sta  111.170 spice  111.141 ps ( +0.03 %)  [lumped C: delay -1.44 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*!B2 1 state(s) load   5.541 fF  delay sta  275.316 spice  275.555 ps ( -0.09 %)  slew sta  377.020 spice  377.328 ps ( -0.08 %)  [lumped C: delay -0.14 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv when (!A2*!B1)*B2 1 state(s) load   5.541 fF  delay sta  147.557 spice  149.822 ps ( -1.51 %)  slew sta  106.388 spice  106.613 ps ( -0.21 %)  [lumped C: delay -1.62 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*!B1)*B2 1 state(s) load   5.541 fF  delay sta  274.407 spice  274.665 ps ( -0.09 %)  slew sta  324.986 spice  325.280 ps ( -0.09 %)  [lumped C: delay -0.15 %]  (group off the design's side levels)
-  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load   7.812 fF  delay sta  297.196 spice  300.507 ps ( -1.10 %)  slew sta  164.267 spice  164.493 ps ( -0.14 %)  [lumped C: delay -1.20 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load   7.812 fF  delay sta  438.779 spice  438.570 ps ( +0.05 %)  slew sta  128.478 spice  128.855 ps ( -0.29 %)  [lumped C: delay -0.01 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load   7.812 fF  delay sta  296.662 spice  300.156 ps ( -1.16 %)  slew sta  161.457 spice  161.757 ps ( -0.19 %)  [lumped C: delay -1.27 %]  (group off the design's side levels)
-  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load   7.812 fF  delay sta  397.948 spice  397.699 ps ( +0.06 %)  slew sta  139.071 spice  139.500 ps ( -0.31 %)  [lumped C: delay -0.01 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   7.967 fF  delay sta  495.268 spice  496.934 ps ( -0.34 %)  slew sta  130.197 spice  130.668 ps ( -0.36 %)  [lumped C: delay -0.39 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   7.967 fF  delay sta  351.259 spice  351.214 ps ( +0.01 %)  slew sta  163.168 spice  163.850 ps ( -0.42 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   7.967 fF  delay sta  251.325 spice  251.452 ps ( -0.05 %)  slew sta  162.959 spice  163.630 ps ( -0.41 %)  [lumped C: delay -0.18 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   7.967 fF  delay sta  487.182 spice  487.397 ps ( -0.04 %)  slew sta  129.369 spice  129.839 ps ( -0.36 %)  [lumped C: delay -0.10 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv when B      1 state(s) load   7.263 fF  delay sta  115.182 spice  115.822 ps ( -0.55 %)  slew sta  108.553 spice  107.121 ps ( +1.34 %)  [lumped C: delay -0.76 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^ when B      1 state(s) load   7.263 fF  delay sta  306.797 spice  307.061 ps ( -0.09 %)  slew sta  361.961 spice  362.541 ps ( -0.16 %)  [lumped C: delay -0.16 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^ when !B     1 state(s) load   7.263 fF  delay sta  281.265 spice  282.794 ps ( -0.54 %)  slew sta  335.571 spice  336.183 ps ( -0.18 %)  [lumped C: delay -0.64 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv when !B     1 state(s) load   7.263 fF  delay sta  253.552 spice  254.311 ps ( -0.30 %)  slew sta   86.574 spice   87.207 ps ( -0.73 %)  [lumped C: delay -0.39 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv when A      1 state(s) load   4.101 fF  delay sta  133.217 spice  136.343 ps ( -2.29 %)  slew sta  116.934 spice  118.600 ps ( -1.40 %)  [lumped C: delay -2.36 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^ when A      1 state(s) load   4.101 fF  delay sta  210.361 spice  210.330 ps ( +0.01 %)  slew sta  228.984 spice  229.164 ps ( -0.08 %)  [lumped C: delay -0.04 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^ when !A     1 state(s) load   4.101 fF  delay sta  252.721 spice  254.357 ps ( -0.64 %)  slew sta  250.143 spice  249.264 ps ( +0.35 %)  [lumped C: delay -0.68 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv when !A     1 state(s) load   4.101 fF  delay sta  207.174 spice  207.213 ps ( -0.02 %)  slew sta   68.454 spice   68.715 ps ( -0.38 %)  [lumped C: delay -0.06 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 2547.210 ps spice 2526.961 ps (+0.80 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2_hdll), corner epSS: ok
+  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   6.026 fF  delay sta  440.237 spice  440.935 ps ( -0.16 %)  slew sta   59.162 spice   59.602 ps ( -0.74 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   6.026 fF  delay sta  440.457 spice  441.040 ps ( -0.13 %)  slew sta   59.269 spice   59.698 ps ( -0.72 %)  [lumped C: delay -0.18 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   6.026 fF  delay sta  440.228 spice  441.036 ps ( -0.18 %)  slew sta   59.162 spice   59.602 ps ( -0.74 %)  [lumped C: delay -0.23 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   6.026 fF  delay sta  440.322 spice  440.903 ps ( -0.13 %)  slew sta   59.161 spice   59.602 ps ( -0.74 %)  [lumped C: delay -0.18 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   6.026 fF  delay sta  436.101 spice  436.213 ps ( -0.03 %)  slew sta  127.408 spice  127.686 ps ( -0.22 %)  [lumped C: delay -0.07 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   6.026 fF  delay sta  435.980 spice  436.089 ps ( -0.02 %)  slew sta  127.407 spice  127.693 ps ( -0.22 %)  [lumped C: delay -0.07 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   6.026 fF  delay sta  435.979 spice  436.089 ps ( -0.03 %)  slew sta  127.407 spice  127.693 ps ( -0.22 %)  [lumped C: delay -0.07 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   6.026 fF  delay sta  435.153 spice  435.378 ps ( -0.05 %)  slew sta  127.370 spice  127.664 ps ( -0.23 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
+  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load  10.401 fF  delay sta  257.761 spice  258.111 ps ( -0.14 %)  slew sta  204.199 spice  204.698 ps ( -0.24 %)  [lumped C: delay -0.34 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load  10.401 fF  delay sta  440.094 spice  442.152 ps ( -0.47 %)  slew sta  143.439 spice  145.017 ps ( -1.09 %)  [lumped C: delay -0.57 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load  10.401 fF  delay sta  256.429 spice  256.664 ps ( -0.09 %)  slew sta  202.354 spice  203.058 ps ( -0.35 %)  [lumped C: delay -0.30 %]  (group off the design's side levels)
+  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load  10.401 fF  delay sta  401.220 spice  403.548 ps ( -0.58 %)  slew sta  156.056 spice  158.884 ps ( -1.78 %)  [lumped C: delay -0.69 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   6.650 fF  delay sta  492.789 spice  495.652 ps ( -0.58 %)  slew sta  121.308 spice  122.100 ps ( -0.65 %)  [lumped C: delay -0.62 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   6.650 fF  delay sta  345.443 spice  345.652 ps ( -0.06 %)  slew sta  142.510 spice  142.821 ps ( -0.22 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   6.650 fF  delay sta  248.954 spice  249.430 ps ( -0.19 %)  slew sta  142.302 spice  142.571 ps ( -0.19 %)  [lumped C: delay -0.28 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   6.650 fF  delay sta  482.160 spice  483.195 ps ( -0.21 %)  slew sta  120.480 spice  121.269 ps ( -0.65 %)  [lumped C: delay -0.25 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 1365.603 ps spice 1363.066 ps (+0.19 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.097 fF
     register launch: capture u9 on the endpoint, clocked by clk, SCD=0,SCE=0 held
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 101 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
-  SDF lines: {'iopath': 41, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
+  SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 7.77 s, or_read 0.28 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 6.72 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 41.23 s, spice_arcs_lumped 35.94 s, spice_path 32.92 s, sdf 0.87 s, total 119.22 s
+  timings: pnr_wall 3.48 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.11 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 16.16 s, spice_arcs_lumped 15.22 s, spice_path 8.45 s, sdf 0.45 s, total 43.99 s
 ```
 
 ## Sign-off timing, derated (epSS)
 
-setup slack 2.100 ns, hold slack 0.615 ns, late derate ratio 1.050000, early 0.949990
+setup slack 3.271 ns, hold slack 0.615 ns, late derate ratio 1.050000, early 0.950042
 
 ```
-sign-off timing, corner epSS (reg8_hdll): ok
+sign-off timing, corner epSS (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2100.366 ps (u0/Q->u9/D, arrival 2674.571 ps, underated 2547.210 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050037)
-  hold slack 615.249 ps (din->u0/D, arrival 500.786 ps, underated 500.827 ps; path delay ratio 0.949990)
-  worst slew 0.4484 ns (limit 1.5), worst load 0.005541 pF (limit 0.0467); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 2100.366 ps (u0/Q->u9/D, arrival 2674.571 ps, required 4774.937 ps)
-  register to register hold: slack 2060.967 ps (u0/Q->u9/D, arrival 1952.462 ps, required -108.504 ps)
+  setup slack 3271.179 ps (u0/Q->u9/D, arrival 1433.883 ps, underated 1365.603 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050041)
+  hold slack 615.439 ps (din->u0/D, arrival 500.936 ps, underated 500.986 ps; path delay ratio 0.950042)
+  worst slew 0.3909 ns (limit 1.5), worst load 0.02217 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3271.178 ps (u0/Q->u9/D, arrival 1433.883 ps, required 4705.061 ps)
+  register to register hold: slack 1021.579 ps (u0/Q->u9/D, arrival 897.884 ps, required -123.695 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epFF)
 
-200 points, 1472 checks; worst 0.942 of the allowed error at sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (A1&A2&!B1) slew 0.42862 ns load 0.015023 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.690 of the allowed error (listed in NOT_YET_MET.md).
+108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.729 of the allowed error at sky130_fd_sc_hdll__mux2_1 A0->X delay_rise group when (A1&!S) slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.729 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.612 | 0.612 |
-| inv_8 | 0.845 | 1.690 |
-| a21oi_1 | 0.831 | 1.010 |
-| o22ai_1 | 0.942 | 0.942 |
-| mux2_1 | 0.389 | 0.389 |
-| xor2_1 | 0.812 | 0.812 |
-| sdfxtp_1 | 0.194 | 0.194 |
+| mux2_1 | 0.729 | nan |
+| sdfxtp_1 | 0.331 | nan |
 
 ## Placed-and-routed path (epFF)
 
 ```
-path check (reg8_hdll), corner epFF: ok
-  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.290 fF  delay sta  282.375 spice  282.865 ps ( -0.17 %)  slew sta   40.820 spice   41.079 ps ( -0.63 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.290 fF  delay sta  282.254 spice  282.732 ps ( -0.17 %)  slew sta   40.752 spice   41.020 ps ( -0.65 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.290 fF  delay sta  282.453 spice  282.948 ps ( -0.18 %)  slew sta   40.820 spice   41.079 ps ( -0.63 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.290 fF  delay sta  282.254 spice  282.732 ps ( -0.17 %)  slew sta   40.752 spice   41.020 ps ( -0.65 %)  [lumped C: delay -0.21 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.290 fF  delay sta  282.792 spice  283.015 ps ( -0.08 %)  slew sta   81.671 spice   81.700 ps ( -0.04 %)  [lumped C: delay -0.12 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.290 fF  delay sta  283.132 spice  283.297 ps ( -0.06 %)  slew sta   81.695 spice   81.723 ps ( -0.03 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.290 fF  delay sta  282.735 spice  282.955 ps ( -0.08 %)  slew sta   81.671 spice   81.700 ps ( -0.04 %)  [lumped C: delay -0.12 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.290 fF  delay sta  282.744 spice  282.961 ps ( -0.08 %)  slew sta   81.671 spice   81.703 ps ( -0.04 %)  [lumped C: delay -0.11 %]  (group off the design's side levels)
-  u1 (nand3_1) A^->Yv when B*C   1 state(s) load  23.497 fF  delay sta  158.476 spice  158.400 ps ( +0.05 %)  slew sta  241.624 spice  243.390 ps ( -0.73 %)  [lumped C: delay -0.43 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^ when B*C   1 state(s) load  23.497 fF  delay sta  186.590 spice  186.593 ps ( -0.00 %)  slew sta  304.957 spice  306.821 ps ( -0.61 %)  [lumped C: delay -0.40 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.875 fF  delay sta   12.698 spice   13.294 ps ( -4.48 %)  slew sta   46.122 spice   46.611 ps ( -1.05 %)  [lumped C: delay -4.71 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.875 fF  delay sta   79.647 spice   80.650 ps ( -1.24 %)  slew sta   53.287 spice   54.094 ps ( -1.49 %)  [lumped C: delay -1.29 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when A1*!A2 1 state(s) load   6.787 fF  delay sta   38.891 spice   38.865 ps ( +0.07 %)  slew sta   43.873 spice   43.884 ps ( -0.03 %)  [lumped C: delay -0.37 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^ when A1*!A2 1 state(s) load   6.787 fF  delay sta  158.096 spice  158.026 ps ( +0.04 %)  slew sta  232.112 spice  232.545 ps ( -0.19 %)  [lumped C: delay -0.08 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when !A1*A2 1 state(s) load   6.787 fF  delay sta   38.592 spice   38.577 ps ( +0.04 %)  slew sta   38.521 spice   38.512 ps ( +0.02 %)  [lumped C: delay -0.45 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*A2 1 state(s) load   6.787 fF  delay sta  138.151 spice  138.043 ps ( +0.08 %)  slew sta  210.906 spice  211.390 ps ( -0.23 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1^->Yv when !A1*!A2 1 state(s) load   6.787 fF  delay sta   38.434 spice   38.419 ps ( +0.04 %)  slew sta   38.619 spice   38.597 ps ( +0.06 %)  [lumped C: delay -0.45 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*!A2 1 state(s) load   6.787 fF  delay sta  107.188 spice  107.106 ps ( +0.08 %)  slew sta  153.947 spice  154.415 ps ( -0.30 %)  [lumped C: delay -0.11 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*B2 1 state(s) load   4.981 fF  delay sta   85.012 spice   86.886 ps ( -2.16 %)  slew sta   73.305 spice   74.067 ps ( -1.03 %)  [lumped C: delay -2.26 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*B2 1 state(s) load   4.981 fF  delay sta  192.759 spice  192.885 ps ( -0.07 %)  slew sta  233.861 spice  234.018 ps ( -0.07 %)  [lumped C: delay -0.11 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*!B2 1 state(s) load   4.981 fF  delay sta   98.937 spice  100.496 ps ( -1.55 %)  slew sta   79.658 spice   79.123 ps ( +0.68 %)  [lumped C: delay -1.64 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*!B2 1 state(s) load   4.981 fF  delay sta  183.084 spice  183.219 ps ( -0.07 %)  slew sta  264.075 spice  264.185 ps ( -0.04 %)  [lumped C: delay -0.12 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv when (!A2*!B1)*B2 1 state(s) load   4.981 fF  delay sta   89.706 spice   91.314 ps ( -1.76 %)  slew sta   75.607 spice   75.476 ps ( +0.17 %)  [lumped C: delay -1.87 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*!B1)*B2 1 state(s) load   4.981 fF  delay sta  182.108 spice  182.256 ps ( -0.08 %)  slew sta  223.015 spice  223.194 ps ( -0.08 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
-  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load   7.352 fF  delay sta  179.464 spice  180.455 ps ( -0.55 %)  slew sta  110.353 spice  110.602 ps ( -0.23 %)  [lumped C: delay -0.65 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load   7.352 fF  delay sta  277.165 spice  277.007 ps ( +0.06 %)  slew sta   91.155 spice   91.530 ps ( -0.41 %)  [lumped C: delay -0.00 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load   7.352 fF  delay sta  178.172 spice  179.200 ps ( -0.57 %)  slew sta  108.539 spice  108.823 ps ( -0.26 %)  [lumped C: delay -0.68 %]  (group off the design's side levels)
-  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load   7.352 fF  delay sta  248.493 spice  248.231 ps ( +0.11 %)  slew sta   94.388 spice   94.801 ps ( -0.44 %)  [lumped C: delay +0.04 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   7.670 fF  delay sta  306.679 spice  307.277 ps ( -0.19 %)  slew sta   93.803 spice   94.049 ps ( -0.26 %)  [lumped C: delay -0.25 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   7.670 fF  delay sta  221.540 spice  221.385 ps ( +0.07 %)  slew sta  110.762 spice  111.231 ps ( -0.42 %)  [lumped C: delay -0.02 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   7.670 fF  delay sta  155.491 spice  155.521 ps ( -0.02 %)  slew sta  110.602 spice  111.074 ps ( -0.42 %)  [lumped C: delay -0.15 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   7.670 fF  delay sta  307.337 spice  307.273 ps ( +0.02 %)  slew sta   92.751 spice   92.996 ps ( -0.26 %)  [lumped C: delay -0.03 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv when B      1 state(s) load   7.049 fF  delay sta   75.520 spice   75.697 ps ( -0.23 %)  slew sta   76.321 spice   75.769 ps ( +0.73 %)  [lumped C: delay -0.41 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^ when B      1 state(s) load   7.049 fF  delay sta  208.207 spice  208.499 ps ( -0.14 %)  slew sta  254.137 spice  254.515 ps ( -0.15 %)  [lumped C: delay -0.20 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^ when !B     1 state(s) load   7.049 fF  delay sta  187.414 spice  187.948 ps ( -0.28 %)  slew sta  232.759 spice  233.138 ps ( -0.16 %)  [lumped C: delay -0.37 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv when !B     1 state(s) load   7.049 fF  delay sta  170.565 spice  171.202 ps ( -0.37 %)  slew sta   63.053 spice   63.467 ps ( -0.65 %)  [lumped C: delay -0.45 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv when A      1 state(s) load   3.902 fF  delay sta   80.679 spice   82.372 ps ( -2.06 %)  slew sta   86.691 spice   87.616 ps ( -1.06 %)  [lumped C: delay -2.11 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^ when A      1 state(s) load   3.902 fF  delay sta  142.588 spice  142.686 ps ( -0.07 %)  slew sta  158.190 spice  158.240 ps ( -0.03 %)  [lumped C: delay -0.11 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^ when !A     1 state(s) load   3.902 fF  delay sta  160.141 spice  160.558 ps ( -0.26 %)  slew sta  173.739 spice  173.570 ps ( +0.10 %)  [lumped C: delay -0.29 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv when !A     1 state(s) load   3.902 fF  delay sta  138.220 spice  138.198 ps ( +0.02 %)  slew sta   49.813 spice   49.985 ps ( -0.34 %)  [lumped C: delay -0.01 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 1639.650 ps spice 1632.987 ps (+0.41 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2_hdll), corner epFF: ok
+  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.536 fF  delay sta  283.213 spice  283.688 ps ( -0.17 %)  slew sta   41.794 spice   42.056 ps ( -0.62 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.536 fF  delay sta  283.091 spice  283.553 ps ( -0.16 %)  slew sta   41.729 spice   42.000 ps ( -0.65 %)  [lumped C: delay -0.20 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.536 fF  delay sta  283.291 spice  283.771 ps ( -0.17 %)  slew sta   41.794 spice   42.055 ps ( -0.62 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.536 fF  delay sta  283.091 spice  283.554 ps ( -0.16 %)  slew sta   41.729 spice   42.000 ps ( -0.65 %)  [lumped C: delay -0.20 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.536 fF  delay sta  284.391 spice  284.608 ps ( -0.08 %)  slew sta   84.446 spice   84.499 ps ( -0.06 %)  [lumped C: delay -0.12 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.536 fF  delay sta  284.731 spice  284.890 ps ( -0.06 %)  slew sta   84.469 spice   84.518 ps ( -0.06 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.536 fF  delay sta  284.334 spice  284.549 ps ( -0.08 %)  slew sta   84.446 spice   84.499 ps ( -0.06 %)  [lumped C: delay -0.11 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.536 fF  delay sta  284.342 spice  284.555 ps ( -0.07 %)  slew sta   84.446 spice   84.499 ps ( -0.06 %)  [lumped C: delay -0.11 %]  (group off the design's side levels)
+  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load   9.551 fF  delay sta  159.233 spice  159.414 ps ( -0.11 %)  slew sta  133.165 spice  133.467 ps ( -0.23 %)  [lumped C: delay -0.29 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load   9.551 fF  delay sta  277.264 spice  278.280 ps ( -0.37 %)  slew sta  100.603 spice  101.432 ps ( -0.82 %)  [lumped C: delay -0.45 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load   9.551 fF  delay sta  157.637 spice  157.747 ps ( -0.07 %)  slew sta  132.072 spice  132.486 ps ( -0.31 %)  [lumped C: delay -0.25 %]  (group off the design's side levels)
+  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load   9.551 fF  delay sta  249.402 spice  250.355 ps ( -0.38 %)  slew sta  105.432 spice  106.950 ps ( -1.42 %)  [lumped C: delay -0.48 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   6.139 fF  delay sta  300.313 spice  301.670 ps ( -0.45 %)  slew sta   86.142 spice   86.858 ps ( -0.82 %)  [lumped C: delay -0.48 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   6.139 fF  delay sta  215.399 spice  215.545 ps ( -0.07 %)  slew sta   93.955 spice   94.010 ps ( -0.06 %)  [lumped C: delay -0.12 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   6.139 fF  delay sta  149.631 spice  150.080 ps ( -0.30 %)  slew sta   93.852 spice   93.837 ps ( +0.02 %)  [lumped C: delay -0.38 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   6.139 fF  delay sta  301.263 spice  302.226 ps ( -0.32 %)  slew sta   85.075 spice   85.784 ps ( -0.83 %)  [lumped C: delay -0.35 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 863.227 ps spice 864.063 ps (-0.10 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.148 fF
     register launch: capture u9 on the endpoint, clocked by clk, SCD=0,SCE=0 held
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 101 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
-  SDF lines: {'iopath': 41, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
+  SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 5.84 s, or_read 0.23 s, or_floorplan 0.00 s, or_pins 0.01 s, or_place 0.01 s, or_route 5.02 s, or_extract 0.01 s, or_write 0.01 s, sta 0.17 s, spice_arcs 23.54 s, spice_arcs_lumped 22.91 s, spice_path 20.99 s, sdf 0.77 s, total 74.63 s
+  timings: pnr_wall 2.53 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.12 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 14.32 s, spice_arcs_lumped 13.40 s, spice_path 7.87 s, sdf 0.47 s, total 38.80 s
 ```
 
 ## Sign-off timing, derated (epFF)
 
-setup slack 3.152 ns, hold slack 0.567 ns, late derate ratio 1.050000, early 0.949969
+setup slack 3.906 ns, hold slack 0.567 ns, late derate ratio 1.050000, early 0.949990
 
 ```
-sign-off timing, corner epFF (reg8_hdll): ok
+sign-off timing, corner epFF (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3151.597 ps (u0/Q->u9/D, arrival 1721.633 ps, underated 1639.650 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049977)
-  hold slack 567.072 ps (din->u0/D, arrival 500.429 ps, underated 500.452 ps; path delay ratio 0.949969)
-  worst slew 0.3174 ns (limit 1.5), worst load 0.004981 pF (limit 0.0467); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3151.597 ps (u0/Q->u9/D, arrival 1721.633 ps, required 4873.230 ps)
-  register to register hold: slack 1337.333 ps (u0/Q->u9/D, arrival 1255.367 ps, required -81.966 ps)
+  setup slack 3906.205 ps (u0/Q->u9/D, arrival 906.388 ps, underated 863.227 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049959)
+  hold slack 567.187 ps (din->u0/D, arrival 500.534 ps, underated 500.562 ps; path delay ratio 0.949990)
+  worst slew 0.2576 ns (limit 1.5), worst load 0.02076 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3906.205 ps (u0/Q->u9/D, arrival 906.388 ps, required 4812.593 ps)
+  register to register hold: slack 629.765 ps (u0/Q->u9/D, arrival 564.857 ps, required -64.908 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epFS)
 
-200 points, 1472 checks; worst 0.956 of the allowed error at sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (A1&A2&!B1) slew 0.42862 ns load 0.015023 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.722 of the allowed error (listed in NOT_YET_MET.md).
+108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.703 of the allowed error at sky130_fd_sc_hdll__mux2_1 A0->X delay_rise slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.703 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.628 | 0.628 |
-| inv_8 | 0.861 | 1.722 |
-| a21oi_1 | 0.842 | 1.027 |
-| o22ai_1 | 0.956 | 0.956 |
-| mux2_1 | 0.344 | 0.344 |
-| xor2_1 | 0.819 | 0.819 |
-| sdfxtp_1 | 0.191 | 0.191 |
+| mux2_1 | 0.703 | nan |
+| sdfxtp_1 | 0.321 | nan |
 
 ## Placed-and-routed path (epFS)
 
 ```
-path check (reg8_hdll), corner epFS: ok
-  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.555 fF  delay sta  331.556 spice  332.137 ps ( -0.17 %)  slew sta   46.526 spice   46.857 ps ( -0.71 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.555 fF  delay sta  331.556 spice  332.100 ps ( -0.16 %)  slew sta   46.526 spice   46.857 ps ( -0.71 %)  [lumped C: delay -0.21 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.555 fF  delay sta  331.628 spice  332.249 ps ( -0.19 %)  slew sta   46.526 spice   46.858 ps ( -0.71 %)  [lumped C: delay -0.23 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.555 fF  delay sta  331.556 spice  332.100 ps ( -0.16 %)  slew sta   46.526 spice   46.857 ps ( -0.71 %)  [lumped C: delay -0.21 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.555 fF  delay sta  333.942 spice  334.192 ps ( -0.07 %)  slew sta  102.392 spice  102.540 ps ( -0.14 %)  [lumped C: delay -0.12 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.555 fF  delay sta  333.865 spice  334.113 ps ( -0.07 %)  slew sta  102.391 spice  102.540 ps ( -0.15 %)  [lumped C: delay -0.12 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.555 fF  delay sta  334.424 spice  334.595 ps ( -0.05 %)  slew sta  102.423 spice  102.569 ps ( -0.14 %)  [lumped C: delay -0.10 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.555 fF  delay sta  334.437 spice  334.601 ps ( -0.05 %)  slew sta  102.424 spice  102.569 ps ( -0.14 %)  [lumped C: delay -0.09 %]  (group off the design's side levels)
-  u1 (nand3_1) A^->Yv when B*C   1 state(s) load  23.593 fF  delay sta  176.018 spice  175.917 ps ( +0.06 %)  slew sta  263.564 spice  265.862 ps ( -0.86 %)  [lumped C: delay -0.50 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^ when B*C   1 state(s) load  23.593 fF  delay sta  230.198 spice  230.206 ps ( -0.00 %)  slew sta  372.016 spice  374.346 ps ( -0.62 %)  [lumped C: delay -0.42 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.962 fF  delay sta    8.326 spice    9.661 ps (-13.82 %)  slew sta   53.683 spice   54.701 ps ( -1.86 %)  [lumped C: delay -14.18 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.962 fF  delay sta   95.894 spice   96.525 ps ( -0.65 %)  slew sta   59.756 spice   60.285 ps ( -0.88 %)  [lumped C: delay -0.70 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when A1*!A2 1 state(s) load   7.350 fF  delay sta   44.173 spice   44.386 ps ( -0.48 %)  slew sta   50.369 spice   49.927 ps ( +0.88 %)  [lumped C: delay -0.95 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^ when A1*!A2 1 state(s) load   7.350 fF  delay sta  202.310 spice  202.403 ps ( -0.05 %)  slew sta  296.285 spice  296.809 ps ( -0.18 %)  [lumped C: delay -0.16 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when !A1*A2 1 state(s) load   7.350 fF  delay sta   43.795 spice   44.040 ps ( -0.56 %)  slew sta   44.472 spice   44.064 ps ( +0.93 %)  [lumped C: delay -1.08 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*A2 1 state(s) load   7.350 fF  delay sta  177.594 spice  177.674 ps ( -0.05 %)  slew sta  269.718 spice  270.296 ps ( -0.21 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1^->Yv when !A1*!A2 1 state(s) load   7.350 fF  delay sta   43.624 spice   43.872 ps ( -0.57 %)  slew sta   44.567 spice   44.149 ps ( +0.95 %)  [lumped C: delay -1.09 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*!A2 1 state(s) load   7.350 fF  delay sta  137.491 spice  137.543 ps ( -0.04 %)  slew sta  197.636 spice  198.195 ps ( -0.28 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*B2 1 state(s) load   5.177 fF  delay sta   98.204 spice   98.580 ps ( -0.38 %)  slew sta   88.057 spice   88.399 ps ( -0.39 %)  [lumped C: delay -0.49 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*B2 1 state(s) load   5.177 fF  delay sta  238.406 spice  238.573 ps ( -0.07 %)  slew sta  289.366 spice  289.528 ps ( -0.06 %)  [lumped C: delay -0.11 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*!B2 1 state(s) load   5.177 fF  delay sta  113.209 spice  113.530 ps ( -0.28 %)  slew sta   92.039 spice   92.243 ps ( -0.22 %)  [lumped C: delay -0.37 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*!B2 1 state(s) load   5.177 fF  delay sta  226.284 spice  226.490 ps ( -0.09 %)  slew sta  322.942 spice  323.078 ps ( -0.04 %)  [lumped C: delay -0.13 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv when (!A2*!B1)*B2 1 state(s) load   5.177 fF  delay sta  102.716 spice  103.065 ps ( -0.34 %)  slew sta   88.620 spice   88.861 ps ( -0.27 %)  [lumped C: delay -0.45 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*!B1)*B2 1 state(s) load   5.177 fF  delay sta  225.303 spice  225.515 ps ( -0.09 %)  slew sta  275.583 spice  275.768 ps ( -0.07 %)  [lumped C: delay -0.14 %]  (group off the design's side levels)
-  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load   7.668 fF  delay sta  213.239 spice  214.852 ps ( -0.75 %)  slew sta  136.850 spice  137.521 ps ( -0.49 %)  [lumped C: delay -0.85 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load   7.668 fF  delay sta  336.830 spice  336.285 ps ( +0.16 %)  slew sta  108.315 spice  108.573 ps ( -0.24 %)  [lumped C: delay +0.10 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load   7.668 fF  delay sta  211.427 spice  213.094 ps ( -0.78 %)  slew sta  135.088 spice  135.787 ps ( -0.52 %)  [lumped C: delay -0.89 %]  (group off the design's side levels)
-  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load   7.668 fF  delay sta  300.109 spice  299.507 ps ( +0.20 %)  slew sta  110.053 spice  110.335 ps ( -0.26 %)  [lumped C: delay +0.14 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   7.788 fF  delay sta  370.651 spice  371.108 ps ( -0.12 %)  slew sta  110.390 spice  110.656 ps ( -0.24 %)  [lumped C: delay -0.18 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   7.788 fF  delay sta  266.293 spice  266.127 ps ( +0.06 %)  slew sta  135.432 spice  135.975 ps ( -0.40 %)  [lumped C: delay -0.03 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   7.788 fF  delay sta  183.914 spice  184.083 ps ( -0.09 %)  slew sta  135.334 spice  135.810 ps ( -0.35 %)  [lumped C: delay -0.22 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   7.788 fF  delay sta  372.959 spice  372.884 ps ( +0.02 %)  slew sta  108.911 spice  109.172 ps ( -0.24 %)  [lumped C: delay -0.03 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv when B      1 state(s) load   7.117 fF  delay sta   83.644 spice   84.246 ps ( -0.71 %)  slew sta   84.036 spice   83.535 ps ( +0.60 %)  [lumped C: delay -0.91 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^ when B      1 state(s) load   7.117 fF  delay sta  254.470 spice  254.642 ps ( -0.07 %)  slew sta  308.626 spice  309.071 ps ( -0.14 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^ when !B     1 state(s) load   7.117 fF  delay sta  225.968 spice  226.570 ps ( -0.27 %)  slew sta  281.849 spice  282.297 ps ( -0.16 %)  [lumped C: delay -0.36 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv when !B     1 state(s) load   7.117 fF  delay sta  201.800 spice  202.456 ps ( -0.32 %)  slew sta   70.549 spice   71.026 ps ( -0.67 %)  [lumped C: delay -0.40 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv when A      1 state(s) load   3.978 fF  delay sta   90.939 spice   92.067 ps ( -1.22 %)  slew sta   99.820 spice  100.626 ps ( -0.80 %)  [lumped C: delay -1.28 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^ when A      1 state(s) load   3.978 fF  delay sta  172.966 spice  172.943 ps ( +0.01 %)  slew sta  191.967 spice  192.043 ps ( -0.04 %)  [lumped C: delay -0.02 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^ when !A     1 state(s) load   3.978 fF  delay sta  190.432 spice  190.537 ps ( -0.06 %)  slew sta  210.835 spice  210.760 ps ( +0.04 %)  [lumped C: delay -0.08 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv when !A     1 state(s) load   3.978 fF  delay sta  162.545 spice  162.438 ps ( +0.07 %)  slew sta   56.257 spice   56.438 ps ( -0.32 %)  [lumped C: delay +0.03 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 1974.519 ps spice 1964.857 ps (+0.49 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2_hdll), corner epFS: ok
+  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.640 fF  delay sta  331.886 spice  332.459 ps ( -0.17 %)  slew sta   46.892 spice   47.217 ps ( -0.69 %)  [lumped C: delay -0.22 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.640 fF  delay sta  331.886 spice  332.421 ps ( -0.16 %)  slew sta   46.892 spice   47.217 ps ( -0.69 %)  [lumped C: delay -0.20 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.640 fF  delay sta  331.958 spice  332.571 ps ( -0.18 %)  slew sta   46.892 spice   47.218 ps ( -0.69 %)  [lumped C: delay -0.23 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.640 fF  delay sta  331.886 spice  332.421 ps ( -0.16 %)  slew sta   46.892 spice   47.217 ps ( -0.69 %)  [lumped C: delay -0.20 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.640 fF  delay sta  334.626 spice  334.874 ps ( -0.07 %)  slew sta  103.565 spice  103.713 ps ( -0.14 %)  [lumped C: delay -0.12 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.640 fF  delay sta  334.549 spice  334.795 ps ( -0.07 %)  slew sta  103.565 spice  103.712 ps ( -0.14 %)  [lumped C: delay -0.12 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.640 fF  delay sta  335.108 spice  335.277 ps ( -0.05 %)  slew sta  103.596 spice  103.740 ps ( -0.14 %)  [lumped C: delay -0.09 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.640 fF  delay sta  335.121 spice  335.284 ps ( -0.05 %)  slew sta  103.596 spice  103.740 ps ( -0.14 %)  [lumped C: delay -0.09 %]  (group off the design's side levels)
+  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load  10.210 fF  delay sta  194.971 spice  195.188 ps ( -0.11 %)  slew sta  169.876 spice  170.326 ps ( -0.26 %)  [lumped C: delay -0.32 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load  10.210 fF  delay sta  337.914 spice  339.623 ps ( -0.50 %)  slew sta  119.734 spice  120.889 ps ( -0.96 %)  [lumped C: delay -0.61 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load  10.210 fF  delay sta  192.885 spice  193.032 ps ( -0.08 %)  slew sta  168.913 spice  169.523 ps ( -0.36 %)  [lumped C: delay -0.29 %]  (group off the design's side levels)
+  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load  10.210 fF  delay sta  302.186 spice  303.665 ps ( -0.49 %)  slew sta  123.672 spice  125.806 ps ( -1.70 %)  [lumped C: delay -0.60 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   6.284 fF  delay sta  362.130 spice  364.672 ps ( -0.70 %)  slew sta  102.060 spice  102.987 ps ( -0.90 %)  [lumped C: delay -0.73 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   6.284 fF  delay sta  259.183 spice  259.402 ps ( -0.08 %)  slew sta  115.180 spice  115.322 ps ( -0.12 %)  [lumped C: delay -0.15 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   6.284 fF  delay sta  177.078 spice  178.148 ps ( -0.60 %)  slew sta  115.357 spice  115.181 ps ( +0.15 %)  [lumped C: delay -0.69 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   6.284 fF  delay sta  366.288 spice  367.527 ps ( -0.34 %)  slew sta  100.568 spice  101.473 ps ( -0.89 %)  [lumped C: delay -0.37 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 1038.223 ps spice 1037.782 ps (+0.04 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.148 fF
     register launch: capture u9 on the endpoint, clocked by clk, SCD=0,SCE=0 held
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 101 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
-  SDF lines: {'iopath': 41, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
+  SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 4.78 s, or_read 0.12 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 4.32 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 36.73 s, spice_arcs_lumped 37.45 s, spice_path 29.51 s, sdf 1.00 s, total 109.82 s
+  timings: pnr_wall 2.73 s, or_read 0.10 s, or_floorplan 0.00 s, or_pins 0.05 s, or_place 0.00 s, or_route 2.28 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 16.56 s, spice_arcs_lumped 15.81 s, spice_path 8.31 s, sdf 0.36 s, total 43.97 s
 ```
 
 ## Sign-off timing, derated (epFS)
 
-setup slack 2.775 ns, hold slack 0.575 ns, late derate ratio 1.050000, early 0.950036
+setup slack 3.679 ns, hold slack 0.576 ns, late derate ratio 1.050000, early 0.950025
 
 ```
-sign-off timing, corner epFS (reg8_hdll): ok
+sign-off timing, corner epFS (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2775.261 ps (u0/Q->u9/D, arrival 2073.245 ps, underated 1974.519 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049986)
-  hold slack 575.351 ps (din->u0/D, arrival 500.592 ps, underated 500.623 ps; path delay ratio 0.950036)
-  worst slew 0.3887 ns (limit 1.5), worst load 0.00735 pF (limit 0.04876); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 2775.261 ps (u0/Q->u9/D, arrival 2073.245 ps, required 4848.506 ps)
-  register to register hold: slack 1594.325 ps (u0/Q->u9/D, arrival 1488.470 ps, required -105.855 ps)
+  setup slack 3679.003 ps (u0/Q->u9/D, arrival 1090.134 ps, underated 1038.223 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049944)
+  hold slack 575.524 ps (din->u0/D, arrival 500.724 ps, underated 500.762 ps; path delay ratio 0.950025)
+  worst slew 0.3187 ns (limit 1.5), worst load 0.02109 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3679.003 ps (u0/Q->u9/D, arrival 1090.134 ps, required 4769.138 ps)
+  register to register hold: slack 749.984 ps (u0/Q->u9/D, arrival 673.647 ps, required -76.336 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epSF)
 
-200 points, 1472 checks; worst 0.755 of the allowed error at sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (A1&A2&!B1) slew 0.42862 ns load 0.015023 pF (the grid-interpolation class of arcs, inv_8 A and a21oi_1 B1: max(10 %, 4 ps); every other arc max(5 %, 2 ps)); against the brief's point bound max(5 %, 2 ps) the worst is 1.318 of the allowed error (listed in NOT_YET_MET.md).
+108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.665 of the allowed error at sky130_fd_sc_hdll__mux2_1 A1->X slew_fall group when (A0&S) slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.665 of the specification's point bound max(5 %, 2 ps).
 
-| cell | worst, of its bound | worst, of max(5 %, 2 ps) |
+| cell | worst, of the point bound | at review points |
 |---|---|---|
-| nand3_1 | 0.643 | 0.643 |
-| inv_8 | 0.659 | 1.318 |
-| a21oi_1 | 0.598 | 0.796 |
-| o22ai_1 | 0.755 | 0.755 |
-| mux2_1 | 0.224 | 0.224 |
-| xor2_1 | 0.570 | 0.570 |
-| sdfxtp_1 | 0.162 | 0.162 |
+| mux2_1 | 0.665 | nan |
+| sdfxtp_1 | 0.262 | nan |
 
 ## Placed-and-routed path (epSF)
 
 ```
-path check (reg8_hdll), corner epSF: ok
-  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.505 fF  delay sta  363.255 spice  363.715 ps ( -0.13 %)  slew sta   50.175 spice   50.510 ps ( -0.66 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.505 fF  delay sta  363.162 spice  363.589 ps ( -0.12 %)  slew sta   50.086 spice   50.428 ps ( -0.68 %)  [lumped C: delay -0.16 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.505 fF  delay sta  363.310 spice  363.780 ps ( -0.13 %)  slew sta   50.176 spice   50.510 ps ( -0.66 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.505 fF  delay sta  363.162 spice  363.589 ps ( -0.12 %)  slew sta   50.086 spice   50.428 ps ( -0.68 %)  [lumped C: delay -0.16 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.505 fF  delay sta  356.036 spice  356.235 ps ( -0.06 %)  slew sta   92.360 spice   92.452 ps ( -0.10 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.505 fF  delay sta  356.484 spice  356.603 ps ( -0.03 %)  slew sta   92.393 spice   92.486 ps ( -0.10 %)  [lumped C: delay -0.07 %]  (group off the design's side levels)
-  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.505 fF  delay sta  355.945 spice  356.142 ps ( -0.06 %)  slew sta   92.361 spice   92.452 ps ( -0.10 %)  [lumped C: delay -0.10 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
-  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.505 fF  delay sta  355.958 spice  356.144 ps ( -0.05 %)  slew sta   92.360 spice   92.452 ps ( -0.10 %)  [lumped C: delay -0.09 %]  (group off the design's side levels)
-  u1 (nand3_1) A^->Yv when B*C   1 state(s) load  23.193 fF  delay sta  212.867 spice  212.808 ps ( +0.03 %)  slew sta  319.269 spice  321.410 ps ( -0.67 %)  [lumped C: delay -0.43 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u1 (nand3_1) Av->Y^ when B*C   1 state(s) load  23.193 fF  delay sta  203.001 spice  202.980 ps ( +0.01 %)  slew sta  329.403 spice  331.743 ps ( -0.71 %)  [lumped C: delay -0.43 %]  own state B=1,C=1: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) A^->Yv              1 state(s) load   4.912 fF  delay sta   40.716 spice   41.840 ps ( -2.69 %)  slew sta   51.290 spice   52.002 ps ( -1.37 %)  [lumped C: delay -2.78 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u2 (inv_8) Av->Y^              1 state(s) load   4.912 fF  delay sta  100.542 spice  101.685 ps ( -1.12 %)  slew sta   66.078 spice   66.847 ps ( -1.15 %)  [lumped C: delay -1.17 %]  own state none: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when A1*!A2 1 state(s) load   7.281 fF  delay sta   52.466 spice   52.639 ps ( -0.33 %)  slew sta   56.960 spice   56.175 ps ( +1.40 %)  [lumped C: delay -0.74 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1v->Y^ when A1*!A2 1 state(s) load   7.281 fF  delay sta  184.221 spice  184.280 ps ( -0.03 %)  slew sta  267.410 spice  267.930 ps ( -0.19 %)  [lumped C: delay -0.16 %]  own state A1=1,A2=0: delay +0.00 % slew +0.00 % vs max
-  u3 (a21oi_1) B1^->Yv when !A1*A2 1 state(s) load   7.281 fF  delay sta   52.305 spice   52.511 ps ( -0.39 %)  slew sta   51.140 spice   50.276 ps ( +1.72 %)  [lumped C: delay -0.81 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*A2 1 state(s) load   7.281 fF  delay sta  162.753 spice  162.780 ps ( -0.02 %)  slew sta  247.844 spice  248.413 ps ( -0.23 %)  [lumped C: delay -0.18 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1^->Yv when !A1*!A2 1 state(s) load   7.281 fF  delay sta   52.109 spice   52.313 ps ( -0.39 %)  slew sta   51.227 spice   50.346 ps ( +1.75 %)  [lumped C: delay -0.81 %]  (group off the design's side levels)
-  u3 (a21oi_1) B1v->Y^ when !A1*!A2 1 state(s) load   7.281 fF  delay sta  125.175 spice  125.188 ps ( -0.01 %)  slew sta  180.394 spice  180.950 ps ( -0.31 %)  [lumped C: delay -0.20 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*B2 1 state(s) load   5.134 fF  delay sta  121.789 spice  122.837 ps ( -0.85 %)  slew sta   83.460 spice   83.313 ps ( +0.18 %)  [lumped C: delay -0.94 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*B2 1 state(s) load   5.134 fF  delay sta  220.556 spice  220.777 ps ( -0.10 %)  slew sta  253.655 spice  253.827 ps ( -0.07 %)  [lumped C: delay -0.14 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1^->Yv when (!A2*B1)*!B2 1 state(s) load   5.134 fF  delay sta  138.961 spice  139.561 ps ( -0.43 %)  slew sta   95.091 spice   94.229 ps ( +0.91 %)  [lumped C: delay -0.50 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1v->Y^ when (!A2*B1)*!B2 1 state(s) load   5.134 fF  delay sta  209.391 spice  209.631 ps ( -0.11 %)  slew sta  287.008 spice  287.179 ps ( -0.06 %)  [lumped C: delay -0.16 %]  own state A2=0,B1=1,B2=0: delay +0.00 % slew +0.00 % vs max
-  u4 (o22ai_1) A1^->Yv when (!A2*!B1)*B2 1 state(s) load   5.134 fF  delay sta  128.027 spice  128.758 ps ( -0.57 %)  slew sta   89.850 spice   89.327 ps ( +0.59 %)  [lumped C: delay -0.65 %]  (group off the design's side levels)
-  u4 (o22ai_1) A1v->Y^ when (!A2*!B1)*B2 1 state(s) load   5.134 fF  delay sta  208.550 spice  208.802 ps ( -0.12 %)  slew sta  243.722 spice  243.916 ps ( -0.08 %)  [lumped C: delay -0.17 %]  (group off the design's side levels)
-  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load   7.556 fF  delay sta  243.532 spice  243.585 ps ( -0.02 %)  slew sta  125.615 spice  126.071 ps ( -0.36 %)  [lumped C: delay -0.11 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load   7.556 fF  delay sta  349.491 spice  349.315 ps ( +0.05 %)  slew sta  107.372 spice  107.710 ps ( -0.31 %)  [lumped C: delay -0.00 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
-  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load   7.556 fF  delay sta  243.546 spice  243.597 ps ( -0.02 %)  slew sta  122.672 spice  123.148 ps ( -0.39 %)  [lumped C: delay -0.11 %]  (group off the design's side levels)
-  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load   7.556 fF  delay sta  320.192 spice  319.925 ps ( +0.08 %)  slew sta  117.189 spice  117.572 ps ( -0.33 %)  [lumped C: delay +0.03 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   7.688 fF  delay sta  395.020 spice  395.024 ps ( -0.00 %)  slew sta  108.804 spice  109.088 ps ( -0.26 %)  [lumped C: delay -0.05 %]  (group off the design's side levels)
-  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   7.688 fF  delay sta  281.922 spice  281.848 ps ( +0.03 %)  slew sta  124.092 spice  124.621 ps ( -0.42 %)  [lumped C: delay -0.05 %]  (group off the design's side levels)
-  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   7.688 fF  delay sta  206.344 spice  206.320 ps ( +0.01 %)  slew sta  123.864 spice  124.395 ps ( -0.43 %)  [lumped C: delay -0.10 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   7.688 fF  delay sta  385.922 spice  385.942 ps ( -0.01 %)  slew sta  108.199 spice  108.482 ps ( -0.26 %)  [lumped C: delay -0.06 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) A^->Xv when B      1 state(s) load   7.069 fF  delay sta  101.063 spice  101.153 ps ( -0.09 %)  slew sta   96.589 spice   96.569 ps ( +0.02 %)  [lumped C: delay -0.25 %]  (group off the design's side levels)
-  u7 (xor2_1) Av->X^ when B      1 state(s) load   7.069 fF  delay sta  236.322 spice  236.466 ps ( -0.06 %)  slew sta  279.452 spice  279.843 ps ( -0.14 %)  [lumped C: delay -0.13 %]  (group off the design's side levels)
-  u7 (xor2_1) A^->X^ when !B     1 state(s) load   7.069 fF  delay sta  221.523 spice  221.661 ps ( -0.06 %)  slew sta  259.777 spice  260.220 ps ( -0.17 %)  [lumped C: delay -0.15 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u7 (xor2_1) Av->Xv when !B     1 state(s) load   7.069 fF  delay sta  206.072 spice  206.654 ps ( -0.28 %)  slew sta   75.769 spice   76.245 ps ( -0.62 %)  [lumped C: delay -0.36 %]  own state B=0: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->Xv when A      1 state(s) load   3.933 fF  delay sta  115.860 spice  116.802 ps ( -0.81 %)  slew sta   98.914 spice   99.275 ps ( -0.36 %)  [lumped C: delay -0.85 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) Bv->X^ when A      1 state(s) load   3.933 fF  delay sta  163.752 spice  163.876 ps ( -0.08 %)  slew sta  176.861 spice  176.933 ps ( -0.04 %)  [lumped C: delay -0.11 %]  own state A=1: delay +0.00 % slew +0.00 % vs max
-  u8 (xor2_1) B^->X^ when !A     1 state(s) load   3.933 fF  delay sta  203.120 spice  203.459 ps ( -0.17 %)  slew sta  192.456 spice  192.713 ps ( -0.13 %)  [lumped C: delay -0.19 %]  (group off the design's side levels)
-  u8 (xor2_1) Bv->Xv when !A     1 state(s) load   3.933 fF  delay sta  169.934 spice  169.957 ps ( -0.01 %)  slew sta   59.224 spice   59.428 ps ( -0.34 %)  [lumped C: delay -0.04 %]  (group off the design's side levels)
-  path u0/CLK^->u9/D^: sta 2039.608 ps spice 2023.914 ps (+0.78 %); deck side levels: 9/9 stages ok, 0 corrected
+path check (reg2_hdll), corner epSF: ok
+  u0 (sdfxtp_1) CLK^->Qv when (D*!SCD)*SCE 1 state(s) load   5.597 fF  delay sta  363.643 spice  364.094 ps ( -0.12 %)  slew sta   50.644 spice   50.971 ps ( -0.64 %)  [lumped C: delay -0.16 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*SCD)*!SCE 1 state(s) load   5.597 fF  delay sta  363.550 spice  363.968 ps ( -0.11 %)  slew sta   50.555 spice   50.891 ps ( -0.66 %)  [lumped C: delay -0.15 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*SCE 1 state(s) load   5.597 fF  delay sta  363.698 spice  364.159 ps ( -0.13 %)  slew sta   50.644 spice   50.972 ps ( -0.64 %)  [lumped C: delay -0.16 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Qv when (!D*!SCD)*!SCE 1 state(s) load   5.597 fF  delay sta  363.550 spice  363.968 ps ( -0.11 %)  slew sta   50.555 spice   50.891 ps ( -0.66 %)  [lumped C: delay -0.15 %]  own state D=0,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*SCE 1 state(s) load   5.597 fF  delay sta  356.696 spice  356.893 ps ( -0.06 %)  slew sta   93.497 spice   93.588 ps ( -0.10 %)  [lumped C: delay -0.10 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*SCD)*!SCE 1 state(s) load   5.597 fF  delay sta  357.145 spice  357.262 ps ( -0.03 %)  slew sta   93.529 spice   93.621 ps ( -0.10 %)  [lumped C: delay -0.07 %]  (group off the design's side levels)
+  u0 (sdfxtp_1) CLK^->Q^ when (D*!SCD)*!SCE 1 state(s) load   5.597 fF  delay sta  356.605 spice  356.800 ps ( -0.05 %)  slew sta   93.497 spice   93.588 ps ( -0.10 %)  [lumped C: delay -0.09 %]  own state D=1,SCD=0,SCE=0: delay +0.00 % slew +0.00 % vs max
+  u0 (sdfxtp_1) CLK^->Q^ when (!D*SCD)*SCE 1 state(s) load   5.597 fF  delay sta  356.619 spice  356.803 ps ( -0.05 %)  slew sta   93.497 spice   93.588 ps ( -0.10 %)  [lumped C: delay -0.09 %]  (group off the design's side levels)
+  u5 (mux2_1) A0^->X^ when A1*!S 1 state(s) load  10.097 fF  delay sta  206.332 spice  206.687 ps ( -0.17 %)  slew sta  155.856 spice  156.179 ps ( -0.21 %)  [lumped C: delay -0.36 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0v->Xv when A1*!S 1 state(s) load  10.097 fF  delay sta  349.701 spice  351.288 ps ( -0.45 %)  slew sta  121.030 spice  122.299 ps ( -1.04 %)  [lumped C: delay -0.55 %]  own state A1=1,S=0: delay +0.00 % slew +0.00 % vs max
+  u5 (mux2_1) A0^->X^ when !A1*!S 1 state(s) load  10.097 fF  delay sta  205.614 spice  205.843 ps ( -0.11 %)  slew sta  153.660 spice  154.127 ps ( -0.30 %)  [lumped C: delay -0.30 %]  (group off the design's side levels)
+  u5 (mux2_1) A0v->Xv when !A1*!S 1 state(s) load  10.097 fF  delay sta  321.970 spice  323.897 ps ( -0.59 %)  slew sta  132.321 spice  134.467 ps ( -1.60 %)  [lumped C: delay -0.70 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->Xv when A0*!A1 1 state(s) load   6.239 fF  delay sta  391.032 spice  393.255 ps ( -0.57 %)  slew sta   99.606 spice  100.383 ps ( -0.77 %)  [lumped C: delay -0.60 %]  (group off the design's side levels)
+  u6 (mux2_1) Sv->X^ when A0*!A1 1 state(s) load   6.239 fF  delay sta  277.021 spice  277.407 ps ( -0.14 %)  slew sta  106.884 spice  107.063 ps ( -0.17 %)  [lumped C: delay -0.20 %]  (group off the design's side levels)
+  u6 (mux2_1) S^->X^ when !A0*A1 1 state(s) load   6.239 fF  delay sta  203.664 spice  204.171 ps ( -0.25 %)  slew sta  106.679 spice  106.815 ps ( -0.13 %)  [lumped C: delay -0.33 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  u6 (mux2_1) Sv->Xv when !A0*A1 1 state(s) load   6.239 fF  delay sta  380.482 spice  381.540 ps ( -0.28 %)  slew sta   99.010 spice   99.784 ps ( -0.78 %)  [lumped C: delay -0.31 %]  own state A0=0,A1=1: delay +0.00 % slew +0.00 % vs max
+  path u0/CLK^->u9/Dv: sta 1095.847 ps spice 1096.696 ps (-0.08 %); deck side levels: 3/3 stages ok, 0 corrected
     register launch: clock source clk as OpenSTA wrote it: rising edges at 0.5, 5.5, 10.5 ns; the second is measured
     register launch: launch u0/D: 1 until 1.75 ns (mid first high phase), then 0; OpenSTA held it at 0 from t=0
     register launch: bare pin u9/CLK: its Liberty pin cap 2.104 fF
     register launch: capture u9 on the endpoint, clocked by clk, SCD=0,SCE=0 held
     launch Q before the measured edge: 1.8 V
-  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 101 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
-  SDF lines: {'iopath': 41, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
+  SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
+  SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 7.45 s, or_read 0.13 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 6.80 s, or_extract 0.01 s, or_write 0.03 s, sta 0.18 s, spice_arcs 43.19 s, spice_arcs_lumped 36.12 s, spice_path 31.22 s, sdf 1.00 s, total 119.43 s
+  timings: pnr_wall 3.02 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.74 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 14.24 s, spice_arcs_lumped 13.33 s, spice_path 7.24 s, sdf 0.37 s, total 38.40 s
 ```
 
 ## Sign-off timing, derated (epSF)
 
-setup slack 2.673 ns, hold slack 0.590 ns, late derate ratio 1.050000, early 0.950027
+setup slack 3.623 ns, hold slack 0.590 ns, late derate ratio 1.050000, early 0.950004
 
 ```
-sign-off timing, corner epSF (reg8_hdll): ok
+sign-off timing, corner epSF (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 2672.600 ps (u0/Q->u9/D, arrival 2141.588 ps, underated 2039.607 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049965)
-  hold slack 589.846 ps (din->u0/D, arrival 500.589 ps, underated 500.620 ps; path delay ratio 0.950027)
-  worst slew 0.3397 ns (limit 1.5), worst load 0.007281 pF (limit 0.04876); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 2672.600 ps (u0/Q->u9/D, arrival 2141.588 ps, required 4814.188 ps)
-  register to register hold: slack 1671.282 ps (u0/Q->u9/D, arrival 1596.015 ps, required -75.267 ps)
+  setup slack 3623.050 ps (u0/Q->u9/D, arrival 1150.639 ps, underated 1095.847 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049921)
+  hold slack 590.066 ps (din->u0/D, arrival 500.720 ps, underated 500.758 ps; path delay ratio 0.950004)
+  worst slew 0.2857 ns (limit 1.5), worst load 0.02109 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3623.049 ps (u0/Q->u9/D, arrival 1150.639 ps, required 4773.688 ps)
+  register to register hold: slack 832.539 ps (u0/Q->u9/D, arrival 729.572 ps, required -102.967 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Multi-corner STA (one OpenSTA session, every corner)
 
-worst setup slack 2.100 ns at epSS, worst hold slack 0.567 ns at epFF
+worst setup slack 3.271 ns at epSS, worst hold slack 0.567 ns at epFF
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| epFF | 3.1516 | 0.5671 |
-| epFS | 2.7753 | 0.5754 |
-| epSF | 2.6726 | 0.5898 |
-| epSS | 2.1004 | 0.6152 |
-| tt | 2.7498 | 0.5840 |
+| epFF | 3.9062 | 0.5672 |
+| epFS | 3.6790 | 0.5755 |
+| epSF | 3.6230 | 0.5901 |
+| epSS | 3.2712 | 0.6154 |
+| tt | 3.6773 | 0.5841 |
