@@ -295,3 +295,22 @@ def test_the_report_names_the_cells_written_and_left_out():
     assert "Written: mux2_1. Left out of every corner's Liberty: inv_8" in text
     assert "Left out (LEFT_OUT.toml), each on its own, our tt: inv_8 (extracted) 13.10 %" in text
     assert "now: interpolated worst 1.64 (limit 1), 6 of 64 missed" in text
+
+
+def test_the_report_reads_a_netlist_kind_whose_every_cell_is_listed():
+    """hdll in CI: sdfxtp_1 the only plain cell, and listed, so the plain comparison holds
+    no cell (median NaN, no per-cell figures, no arcs): report.md says so and still
+    gives the extracted cells' figures (a KeyError here once stopped CI's sign-off)."""
+    from wacor.signoff.report import markdown
+    mux = f"{HD}__mux2_1"
+    ext = {"median_abs": 0.06, "per_cell_median_abs": {mux: 0.06}, "arcs": []}
+    rep = {"config": "t", "ok": True, "sections": {"kit_median": {
+        "checks": 2, "misses": [], "comparisons": {
+            "tt/extracted": ext, "tt/plain": {"median_abs": float("nan")}},
+        "family_medians": {"tt": {"extracted": 0.06, "plain": float("nan")}},
+        "kit_tables_follow_more_closely": "x", "left_out_comparisons": {
+            f"{HD}__dfxtp_1 (plain)": {"median_abs": 0.324}}}}}
+    text = markdown(rep)
+    assert "| tt | plain | no cell (each listed, below) |" in text
+    assert "| tt | extracted | 6.00 % |" in text and "| mux2_1 | 6.00 % | - |" in text
+    assert "dfxtp_1 (plain) 32.40 %" in text

@@ -22,6 +22,7 @@ from pathlib import Path
 
 import pytest
 
+from cases.liberty_cut import run_liberty
 from cases.path_fixtures import spec  # noqa: F401 (a fixture the tests take)
 from wacor.signoff import pathcheck as pc
 from wacor.signoff import pathdesign, pathfiles, pathspice
@@ -33,7 +34,9 @@ from wacor.signoff import pathdesign, pathfiles, pathspice
 # given: $WACOR_REG_LIBERTY (a Liberty holding path8's six cells and dfxtp_1),
 # $WACOR_REG_MODELS (the models it was characterised with) and $WACOR_REG_CORNER (the
 # spec corner whose RC rules extract it; tt by default); without them, CI's pipeline
-# Liberty of that corner and its fitted models (ci_run). The netlists are the kit's
+# Liberty of that corner with the cells LEFT_OUT.toml keeps out of it merged back
+# (liberty/left_out/: the same models, the same writer; tests/cases/liberty_cut.py)
+# and its fitted models (ci_run). The netlists are the kit's
 # cells extracted at run time. The structure tests hold on any such Liberty; the gate
 # tests (test_reg8_holds_every_gate and the planted clock-to-output table) need one
 # characterised with the models given.
@@ -50,7 +53,7 @@ def reg_inputs(kit, request, tmp_path_factory):
         models = Path(os.environ["WACOR_REG_MODELS"])
     else:
         run = request.getfixturevalue("ci_run")
-        lib = run / "liberty" / f"sky130_fd_sc_hd__{corner}_025C_1v80.lib"
+        lib = run_liberty(run, "sky130_fd_sc_hd", corner, tmp_path_factory.mktemp("lib"))
         models = run / "fit" / "models" / corner / "models.lib.sp"
     assert set(pathdesign.REG8.cells) <= cell_names(lib), f"{lib} lacks reg8's cells"
     d = tmp_path_factory.mktemp("reg8")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.liberty_cut import whole_sample
+from cases.liberty_cut import run_liberty, whole_sample
 from wacor.core import leftout
 from wacor.signoff.tools import sta
 from wacor.signoff.refs import reference, refflop_lib
@@ -29,6 +29,7 @@ LIB = "sky130_fd_sc_hd"
 CI = load_config("ci")
 CELLS = [CI.cell_name(c) for c in CI.cells]                  # CI's fixed sample
 LIBCORNERS = ("tt",) + tuple(f"ep{c}" for c in CI.characterise)
+EP = LIBCORNERS[1]                                        # CI's ep corner
 # the default job's, which the committed samples come from
 SAMPLE_CELLS = [load_config().cell_name(c) for c in load_config().cells]
 SAMPLE_LIBCORNERS = ("tt",) + tuple(f"ep{c}" for c in load_config().characterise)
@@ -54,7 +55,11 @@ def test_signoff_report_passes_every_section(ci_run):
     # each corner's sta_read / yosys on its own library
     for sec in ("playback", "playback_independent"):
         assert set(rep["sections"][sec]) >= {lc for lc in LIBCORNERS if lc != "tt"}
-    assert rep["sections"]["sta_read"]["checks"] == len(LIBCORNERS)
+    # OpenSTA reads the written file and the left-out cells' file of each corner
+    left = leftout.left_out_cells(leftout.load(), LIB)
+    assert rep["sections"]["sta_read"]["checks"] == len(LIBCORNERS) * (2 if left else 1)
+    assert rep["sections"]["sta_read"]["left_out_libraries"] == (sorted(
+        f"{LIB}__{lc}_025C_1v80.lib" for lc in LIBCORNERS) if left else [])
     # per library: the equivalence proof and the cell-usage check of the combinational
     # design, and with the flop the sequential design's proof, usage and clock checks
     per_lib = 5 if any(c.endswith("__dfxtp_1") for c in CELLS) else 2
@@ -69,9 +74,13 @@ def test_twin_library_signed_off_and_compared(ci_run):
     assert twin == "sky130_fd_sc_hdll"
     rep = json.loads((ci_run / "signoff" / "report.json").read_text())
     own = json.loads((ci_run / twin / "signoff" / "report.json").read_text())
+    out = [f"{twin}__{c}" for c in leftout.left_out_cells(leftout.load(), twin)]
+    written = [f"{twin}__{c}" for c in CI.twin_cells if f"{twin}__{c}" not in out]
     assert own["ok"] is True and rep["twin"] == {
-        "library": twin, "ok": True,
+        "library": twin, "ok": True, "cells": own["cells"],
         "report": records.shown(ci_run / twin / "signoff" / "report.md")}
+    assert own["cells"]["written"] == written and sorted(own["cells"]["left_out"]) == \
+        sorted(c for c in out if c.split("__")[1] in CI.twin_cells)
     want = {"sta_read", "yosys", "kit_median", "corner_order", "mcmm"}
     want |= {f"{g}_{lc}" for g in ("reference", "offgrid", "path", "timing")
              for lc in LIBCORNERS}
@@ -85,8 +94,8 @@ def test_twin_library_signed_off_and_compared(ci_run):
     tw = rep["sections"]["twins"]
     assert tw["ok"] and tw["checks"] == len(LIBCORNERS)   # each ep corner + the pairing
     assert set(tw["worst_shift_disagreement"]) == set(LIBCORNERS[1:])
-    # CI's twins are the six combinational cells; hd's flop has none there (listed)
-    assert set(tw["ratio_medians"]) == set(CI.twin_cells)
+    # CI's twins are the written combinational hdll cells; hd's flop has none there
+    assert set(tw["ratio_medians"]) == {c.split("__")[1] for c in written}
     assert tw["no_twin"] == [f"{LIB}__dfxtp_1"]
     text = (ci_run / "signoff" / "twins.md").read_text()
     assert text.startswith("# hd against hdll, arc by arc")
@@ -94,7 +103,8 @@ def test_twin_library_signed_off_and_compared(ci_run):
     lines = summary_of_run(ci_run).splitlines()
     assert lines[0].startswith("sign-off PASS: 0 of ")
     assert any(l.startswith(f"{twin}: Liberty: ") for l in lines)
-    assert any(l.startswith("twins: median hdll / hd at tt nand3_1 ") for l in lines)
+    assert any(l.startswith(f"twins: median hdll / hd at tt {written[0].split('__')[1]} ")
+               for l in lines)
 
 
 def test_corners_file_and_radius(ci_run):
@@ -157,9 +167,13 @@ def test_every_liberty_file_with_the_corner_named(ci_run, kit):
             f"library ({LIB}__{corner}_025C_1v80)" in text
         assert f"operating_conditions (\"{corner}_025C_1v80\")" in text or \
             f"operating_conditions ({corner}_025C_1v80)" in text
+        # the cells LEFT_OUT.toml keeps out are in liberty/left_out/ alone (issue 15)
+        out = {CI.cell_name(c) for c in leftout.left_out_cells(leftout.load(), LIB)}
         lib = read_back(p)
-        assert {c.name for c in lib.cells} == set(CELLS)
-        for c in lib.cells:
+        assert {c.name for c in lib.cells} == set(CELLS) - out and out <= set(CELLS)
+        left = read_back(ci_run / "liberty" / "left_out" / p.name)
+        assert {c.name for c in left.cells} == out
+        for c in lib.cells + left.cells:
             for a in c.arcs:      # CI's grid is the kit's full 7x7 (kit)
                 assert (a.cell_rise.index_1, a.cell_rise.index_2) == \
                     tuple(map(list, kitlib.cells[c.name].grid()))
@@ -169,20 +183,26 @@ POINTS = ((1, 1), (5, 5))   # (slew index, load index): small/small and large/la
 
 
 @pytest.fixture(scope="module")
-def reference_at_epss(ci_run, tmp_path_factory):
-    """wacor.signoff.refs.reference.check_liberty on the written epSS Liberty with the epSS models
-    and the extracted netlists, at two grid points of every arc, both input edges; and
-    the reference's own rows at those points (read back from its per-point cache).
-    It starts from a copy of sign-off's own reference folder for epSS and sign-off's
-    netlists (the same runs at the same points, made afresh by ci_run in this session):
-    each point is run again only where its deck, models or netlist differ (the cache
-    key), so the test reads what sign-off computed rather than paying for it twice."""
+def reference_at_ep(ci_run, tmp_path_factory):
+    """wacor.signoff.refs.reference.check_liberty on CI's ep corner's Liberty (EP) with
+    that corner's models and the extracted netlists, at two grid points of every arc,
+    both input edges; and the reference's own rows at those points (read back from its
+    per-point cache). The Liberty is the written file with the cells LEFT_OUT.toml keeps
+    out of it merged back (liberty/left_out/, the same models and writer), so every cell
+    CI characterised is held here, written or not.
+    It starts from a copy of sign-off's own reference folders for EP (written and
+    left-out cells) and sign-off's netlists (the same runs at the same points, made
+    afresh by ci_run in this session): each point is run again only where its deck,
+    models or netlist differ (the cache key), so the test reads what sign-off computed
+    rather than paying for it twice."""
     kit = open_kit()
     kitlib = read_kit_library(kit_liberty_path(kit, LIB), CELLS)
-    models = ci_run / "fit" / "models" / "epSS" / "models.lib.sp"
-    path = ci_run / "liberty" / f"{LIB}__epSS_025C_1v80.lib"
-    work = tmp_path_factory.mktemp("ref_epss")
-    shutil.copytree(ci_run / "signoff" / "reference" / "epSS", work / "ref")
+    models = ci_run / "fit" / "models" / EP / "models.lib.sp"
+    work = tmp_path_factory.mktemp("ref_ep")
+    path = run_liberty(ci_run, LIB, EP, work / "lib")
+    for sub in ("reference", "left_out_reference"):
+        if (ci_run / "signoff" / sub / EP).is_dir():
+            shutil.copytree(ci_run / "signoff" / sub / EP, work / "ref", dirs_exist_ok=True)
     nets = {c: cell_netlist(kit, LIB, c, "extracted", ci_run / "signoff" / "netlists").path
             for c in CELLS}
     results = reference.check_liberty(path, models, nets, kitlib.path, work / "ref",
@@ -203,12 +223,13 @@ def reference_at_epss(ci_run, tmp_path_factory):
     return lib, [r for r in results if r not in flop_res], rows, flop_res, read_back(path)
 
 
-def test_liberty_as_opensta_reads_it_agrees_with_the_reference(reference_at_epss):
+def test_liberty_as_opensta_reads_it_agrees_with_the_reference(reference_at_ep):
     """Delay and transition of both output edges and the timing sense of every arc,
-    and every input pin capacitance of the written epSS Liberty, as OpenSTA reads it,
+    and every input pin capacitance of CI's ep Liberty (every cell), as OpenSTA reads it,
     against the independent reference: catches a factor of 2, a rise/fall swap (see
     the next test), a wrong sense, min taken for max and a unit off by 1000."""
-    lib, results, _, _, _ = reference_at_epss
+    lib, results, _, _, _ = reference_at_ep
+    assert {c.name for c in lib.cells} == {c for c in CELLS if not c.endswith("__dfxtp_1")}
     pairs: dict[tuple[str, str, str], list[str]] = {}
     for c in lib.cells:
         for a in c.arcs:
@@ -234,9 +255,9 @@ def test_liberty_as_opensta_reads_it_agrees_with_the_reference(reference_at_epss
     gates.require(results)
 
 
-def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(reference_at_epss):
+def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(reference_at_ep):
     """So the test above would catch a swapped edge on each cell."""
-    lib, _, rows, _, _ = reference_at_epss
+    lib, _, rows, _, _ = reference_at_ep
     for cell in lib.cells:
         seen = False
         for arc in cell.arcs:
@@ -245,13 +266,13 @@ def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(reference_at_epss):
         assert seen, cell.name
 
 
-def test_flop_as_written_agrees_with_the_reference(reference_at_epss):
-    """The flop of the written epSS Liberty against the reference's own flop deck
+def test_flop_as_written_agrees_with_the_reference(reference_at_ep):
+    """The flop of the written ep Liberty against the reference's own flop deck
     (refflop): CLK->Q delay and transition of both Q edges at the POINTS, CLK and D
     capacitance, and at EVERY setup, hold and min_pulse_width entry a D edge (pulse)
     20 ps inside the written value captures within 10 % and one 20 ps outside does not
     (or, for a pulse at the full-swing floor, the value is the floor)."""
-    _, _, _, flop_res, full = reference_at_epss
+    _, _, _, flop_res, full = reference_at_ep
     flops = [c for c in full.cells if c.ff]
     assert [c.name for c in flops] == [c for c in CELLS if c.endswith("__dfxtp_1")]
     kinds = {}

@@ -6,8 +6,8 @@ the late derate multiplies cell and net delays alike (the ratio gate), a clock p
 just below the one that leaves zero setup slack misses the setup gate (and one just
 above holds it), a max_capacitance (max_transition) just below the largest load
 (slew) makes a violator, just above none. The routed sign-off path itself is timed in
-tests/test_pathcheck.py (path6, path8) and tests/test_reg8.py (reg8) through the
-PathReport's fields.
+tests/test_pathcheck.py, tests/test_reg8.py and tests/test_pathdesign.py (the
+designs built from the written cells) through the PathReport's fields.
 """
 from __future__ import annotations
 

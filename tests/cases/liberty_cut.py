@@ -2,7 +2,8 @@
 committed: `whole_sample`, a corner's library with every cell the default job
 characterised (the written sample samples/<name> and, merged into it, the cells
 LEFT_OUT.toml keeps out, samples/left_out/<name>: what sign-off measured them on);
-`without_cells`, a copy with cells taken out (issue 15: a cell whose model misses an
+`run_liberty`, the same for a run folder (CI's pipeline); `without_cells`, a copy
+with cells taken out (issue 15: a cell whose model misses an
 accuracy gate is left out of the written Liberty). The tests of the path design
 (tests/test_pathdesign.py), the Yosys map (tests/test_synth*.py), the off-grid points
 and the corner order run on them."""
@@ -26,20 +27,31 @@ def whole_sample(library: str, corner: str) -> Path:
     written sample with the left-out sample's cell groups added before its last brace,
     in a folder of this process's own."""
     name = f"{library}__{corner}_025C_1v80.lib"
-    text = (SAMPLES / name).read_text().rstrip()
-    left = SAMPLES / "left_out" / name
-    if left.is_file():
-        ltext = left.read_text()
-        groups = []
-        for full in _cell_names(ltext):
-            groups.append("    " + cell_text(ltext, full).lstrip())
-        assert text.endswith("}"), name
-        text = text[:-1].rstrip() + "\n" + "\n".join(groups) + "\n}"
     folder = Path(tempfile.gettempdir()) / f"wacor_whole_samples_{os.getpid()}"
-    folder.mkdir(parents=True, exist_ok=True)
-    out = folder / name
-    out.write_text(text + "\n")
-    return out
+    return merged(SAMPLES / name, SAMPLES / "left_out" / name, folder / name)
+
+
+def merged(written: Path, left_out: Path, out: Path) -> Path:
+    """`written` with the cell groups of `left_out` (the liberty stage's
+    liberty/left_out/ file of the same library and corner, characterised with the same
+    models) added before its last brace, as `out`; no left-out file: a copy."""
+    text = Path(written).read_text().rstrip()
+    if Path(left_out).is_file():
+        ltext = Path(left_out).read_text()
+        groups = ["    " + cell_text(ltext, full).lstrip() for full in _cell_names(ltext)]
+        assert text.endswith("}"), written
+        text = text[:-1].rstrip() + "\n" + "\n".join(groups) + "\n}"
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text + "\n")
+    return Path(out)
+
+
+def run_liberty(run: Path, library: str, corner: str, out_dir: Path) -> Path:
+    """A run folder's `library` at `corner` with every cell it characterised: the
+    written Liberty and its left-out cells (run/liberty/left_out/) merged, in out_dir."""
+    name = f"{library}__{corner}_025C_1v80.lib"
+    return merged(Path(run) / "liberty" / name, Path(run) / "liberty" / "left_out" / name,
+                  Path(out_dir) / name)
 
 
 def _cell_names(text: str) -> list[str]:

@@ -71,16 +71,21 @@ def _kit(rep: dict) -> list[str]:
     km = rep["sections"]["kit_median"]
     lines = ["", "## Against the kit's tt tables", "",
              "| models | netlist | median abs error |", "|---|---|---|"]
+    # a comparison without per-cell figures holds no cell: every cell of that netlist
+    # kind is listed (LEFT_OUT.toml) and compared on its own below
+    per_cell = {k: c.get("per_cell_median_abs", {}) for k, c in km["comparisons"].items()}
     for key, cmp_ in km["comparisons"].items():
         fam, kind = key.split("/")
-        lines.append(f"| {fam} | {kind} | {100 * cmp_['median_abs']:.2f} % |")
-    cells = list(next(iter(km["comparisons"].values()))["per_cell_median_abs"])
+        shown = (f"{100 * cmp_['median_abs']:.2f} %" if per_cell[key]
+                 else "no cell (each listed, below)")
+        lines.append(f"| {fam} | {kind} | {shown} |")
+    cells = list(dict.fromkeys(c for pc in per_cell.values() for c in pc))
     lines += ["", "Per cell (median |error|; the gate holds our tt to the bound per cell):", "",
               "| cell | " + " | ".join(km["comparisons"]) + " |",
               "|---|" + "---|" * len(km["comparisons"])]
     lines += [f"| {c.split('__')[-1]} | " + " | ".join(
-        f"{100 * cmp_['per_cell_median_abs'].get(c, NAN):.2f} %"
-        for cmp_ in km["comparisons"].values()) + " |" for c in cells]
+        f"{100 * pc[c]:.2f} %" if c in pc else "-" for pc in per_cell.values()) + " |"
+        for c in cells]
     left = km.get("left_out_comparisons", {})
     if left:
         lines += ["", "Left out (LEFT_OUT.toml), each on its own, our tt: " + ", ".join(
@@ -94,7 +99,7 @@ def _kit(rep: dict) -> list[str]:
             lines += [f"| {key.split('/')[1]} | {a['cell'].split('__')[-1]} | {a['arc']} | "
                       f"{a.get('timing_sense', '')} | {a['table']} | "
                       f"{_pct(a['median_signed'])} | {_pct(a['worst'])} |"
-                      for a in cmp_["arcs"]]
+                      for a in cmp_.get("arcs", [])]
     return lines
 
 

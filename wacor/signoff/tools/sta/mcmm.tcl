@@ -8,10 +8,10 @@
 #   set corners   {tt epSS}
 #   set liberties {../../../liberty/sky130_fd_sc_hd__tt_025C_1v80.lib
 #                  ../../../liberty/sky130_fd_sc_hd__epSS_025C_1v80.lib}
-#   set spefs     {../tt/pnr/path6.spef pnr/path6.spef}
-#   set verilog pnr/path6_routed.v
-#   set top path6
-#   set sdc sta/path6.sdc
+#   set spefs     {../tt/pnr/reg2.spef pnr/reg2.spef}
+#   set verilog pnr/reg2_routed.v
+#   set top reg2
+#   set sdc sta/reg2.sdc
 #   set preamble {}                ;# or a file of set_timing_derate lines
 #   set out_file mcmm.txt
 #   source /path/to/wacor/signoff/tools/sta/mcmm.tcl

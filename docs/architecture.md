@@ -37,11 +37,14 @@ wacor/
   liberty/               Liberty: kitlib (the kit reader: header, cells, grids; a .lib.gz
                          read in memory), writer, the read-back of our own files
   signoff/               sign-off: stage (one function a section), report (report.md),
-                         one module per check: compare (kit tables), offgrid (+ offgrid_points: the fixed fractions and the review points), listed (the left-out list's verdicts), cellorder,
-                         pathcheck (+ pathrecords, pathfiles, pathspice, decks/path_*.sp,
-                         designs/: path6, path8 through the six cells, reg8: path8
-                         between two dfxtp_1 on the spec's clock; path8_hdll, reg8_hdll:
-                         the same in hdll cells, two sdfxtp_1 with SCE = SCD = 0), sdf (SDF that
+                         one module per check: compare (kit tables), offgrid
+                         (+ offgrid_points: the fixed fractions and the review points),
+                         listed (the left-out list's verdicts), cellorder, pathcheck
+                         (+ pathrecords, pathfiles, pathspice, decks/path_*.sp;
+                         pathdesign: the design built from the written cells, path<n>
+                         or reg<n> with the library's flop at both ends; designs/:
+                         path8, reg8, path8_hdll, reg8_hdll, the full designs it is
+                         held to), sdf (SDF that
                          keeps both senses of a non-unate arc: edge-qualified IOPATHs,
                          and the round-trip check per arc and sense; sdfcond: hdll's
                          COND IOPATHs checked per `when` group, path_sdf_cond.tcl), timing, mcmm,

@@ -113,6 +113,8 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.signoff.twins.TWIN_SHIFT_LIMIT` | `twins.shift_gate`: per ep corner, the worst over hd/hdll twin tables of the median \|shift_hdll / shift_hd − 1\| (shift = ep / tt); sign-off section `twins` (issue 10) | 0.03 | relative, both sides (d above and below zero) | test_twins `test_gate_just_inside_and_just_past_on_each_side` |
 | `wacor.signoff.pathspice.INIT_LEVEL_TOL` | `pathspice.check_initialised`: the launch flop's Q sits within it × VDD of the level its first clock pulse set, when the measured edge starts (CLK->Q arc decks and the register write_path_spice deck) | 0.1 | × VDD, both sides of both rails | test_pathcheck `test_an_initialised_flop_sits_within_its_tolerance_of_the_rail` |
 | `wacor.signoff.pathspice.LEVEL_TOL_V` | `pathspice.check_deck_sides`: a side source of the write_path_spice deck sits on a rail | 1e-6 | absolute V, both sides of both rails | test_pathcheck `test_a_side_source_must_sit_on_a_rail` |
+| `wacor.signoff.pathspice.ARC_STOP_TRIES` | `pathspice.run_arc`: a path arc deck that trips "Timestep too small" at its stop time is run again with the stop one grid step later; the last try raises | 3 | count of runs (never seconds); one side | test_pathcheck `test_a_run_that_trips_at_its_stop_is_run_again_later` (three runs, then the named error) |
+| `wacor.signoff.pathspice.ARC_STEP_TRIES` | `pathspice.run_arc`: one that trips inside the window is run again with the maximum step halved; then the error | 2 | count of halvings (never seconds); one side | test_pathcheck `test_a_run_that_trips_at_its_stop_is_run_again_later` (the steps m, m/2, m/4, then the named error) |
 | `1e-12` *inline* (`TIME_UNIT_TOL` in the test) | `pathcheck._prepare`: the Liberty time unit is 1 ns | 1e-12 | relative, both sides | test_limits `test_liberty_time_unit_is_1ns` |
 | `wacor.signoff.timing.SLACK_AGREE_NS` | `timing.signoff_timing`: worst_slack vs the worst path's slack; `mcmm.parse_results` (each corner); `mcmm._single_corner_gates` (gate) | 1e-6 | absolute (ns), both sides, setup and hold | test_limits `test_slack_agree`, `test_mcmm_results_agree[…-path-…]`, `test_single_corner_gate` |
 | `wacor.signoff.timing.LISTED_WORST_TOL` | `timing._limit_counts`: the listing's worst check slack vs the API's | 1e-8 | absolute, both sides, max_slew and max_capacitance | test_limits `test_listed_worst_agrees_with_the_api` |
