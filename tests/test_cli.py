@@ -71,12 +71,13 @@ def _finished_run(run):
 
 
 def _liberty_records(run, entries=None):
-    """The liberty stage's record of the left-out list it used, for both libraries of
+    """The liberty stage's record of the left-out list it used, for each library of
     the CI job (the committed list unless `entries`)."""
     from wacor.core import leftout
     entries = leftout.load() if entries is None else entries
     cfg = load_config("ci")
-    for view, folder in ((cfg, run), (cfg.twin_view(), run / cfg.twin_library)):
+    for view in cfg.views():
+        folder = run / view.library if view.library != cfg.library else run
         (folder / "liberty").mkdir(parents=True, exist_ok=True)
         (folder / "liberty" / "left_out.json").write_text(json.dumps({
             "entries": leftout.as_records([e for e in entries if e.library == view.library]),

@@ -67,17 +67,16 @@ def test_libraries_need_the_extracted_kind():
 
 def test_ci_job_is_the_fixed_sample():
     cfg = load_config("ci")
-    # README: the seven hd cells, tt + the slowest corner, no kit_tt; the six
-    # combinational hdll twins
+    # README: the seven hd cells, no kit_tt
     assert cfg.cells == load_config().cells
     # README (issue 15): tt and epFS, where every listed cell misses
     assert cfg.characterise == ["FS"] and cfg.kit_family is False
-    assert cfg.twin_library == "sky130_fd_sc_hdll"
-    assert cfg.twin_cells == load_config().twin_cells[:6] == load_config().cells[:6]
-    # README (issue 15): plain netlists at tt for one combinational cell and both flops
+    # README (issue 15): no twin library in CI (hdll in the default job and its samples)
+    assert cfg.twin_library == "" and cfg.twin_cells == [] and cfg.views() == [cfg]
+    assert load_config().twin_library == "sky130_fd_sc_hdll"
+    # README (issue 15): plain netlists at tt for one combinational cell and the flop
     assert cfg.netlist_kinds == ["extracted", "plain"]
     assert cfg.plain_list == ["nand3_1", "dfxtp_1"]
-    assert cfg.twin_view().plain_list == ["sdfxtp_1"]
     assert cfg.n_dies == 50 and cfg.grid == "full" and cfg.seed == 1
     # README: the flop's timing checks at one point of the constraint grid
     assert cfg.constraint_grid == [0]

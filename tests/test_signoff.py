@@ -8,6 +8,7 @@ sense from the measured levels; not wacor.char's code path).
 """
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -66,45 +67,28 @@ def test_signoff_report_passes_every_section(ci_run):
     assert rep["sections"]["yosys"]["checks"] == per_lib * len(LIBCORNERS)
 
 
-def test_twin_library_signed_off_and_compared(ci_run):
-    """Issue 10: the twin library (hdll) runs every per-library gate at every corner in
-    its own run folder, its sections are in the job's report, and hd against hdll is
-    gated arc by arc (one result per ep corner, one for unpaired arcs)."""
-    twin = CI.twin_library
-    assert twin == "sky130_fd_sc_hdll"
+def test_twin_library_left_ci_and_its_sample_signed_off(ci_run):
+    """Issue 15: CI's job has no twin library (hdll runs in the default job); the
+    committed sample of the default job's sign-off holds every per-library section of
+    hdll at every corner, each with checks and no miss, its left-out list judged, and
+    the hd/hdll twin gate at each ep corner (issue 10)."""
+    assert CI.twin_library == ""
     rep = json.loads((ci_run / "signoff" / "report.json").read_text())
-    own = json.loads((ci_run / twin / "signoff" / "report.json").read_text())
-    out = [f"{twin}__{c}" for c in leftout.left_out_cells(leftout.load(), twin)]
-    written = [f"{twin}__{c}" for c in CI.twin_cells if f"{twin}__{c}" not in out]
-    assert own["ok"] is True and rep["twin"] == {
-        "library": twin, "ok": True, "cells": own["cells"],
-        "report": records.shown(ci_run / twin / "signoff" / "report.md")}
-    assert own["cells"]["written"] == written and sorted(own["cells"]["left_out"]) == \
-        sorted(c for c in out if c.split("__")[1] in CI.twin_cells)
-    want = {"sta_read", "yosys", "kit_median", "corner_order", "mcmm"}
+    assert "twin" not in rep and "twins" not in rep["sections"]
+    assert not any(name.startswith(f"{TWIN}:") for name in rep["sections"])
+    assert not (ci_run / TWIN).exists()
+    text = (SAMPLES / "report.md").read_text()
+    rows = dict(re.findall(r"^\| (\S+) \| (\d+) \| \d+ \|$", text, re.M))
+    misses = dict(re.findall(r"^\| (\S+) \| \d+ \| (\d+) \|$", text, re.M))
+    want = {"sta_read", "yosys", "kit_median", "corner_order", "mcmm", "left_out",
+            "model_cover"}
     want |= {f"{g}_{lc}" for g in ("reference", "offgrid", "path", "timing")
-             for lc in LIBCORNERS}
-    assert want <= set(own["sections"])
-    for name in want:
-        sec = own["sections"][name]
-        assert sec["ok"] and sec["checks"] > 0 and not sec["misses"], name
-        assert rep["sections"][f"{twin}:{name}"] == sec, name
-    assert sorted(p.name for p in (ci_run / twin / "liberty").glob("*.lib")) == sorted(
-        f"{twin}__{lc}_025C_1v80.lib" for lc in LIBCORNERS)
-    tw = rep["sections"]["twins"]
-    assert tw["ok"] and tw["checks"] == len(LIBCORNERS)   # each ep corner + the pairing
-    assert set(tw["worst_shift_disagreement"]) == set(LIBCORNERS[1:])
-    # CI's twins are the written combinational hdll cells; hd's flop has none there
-    assert set(tw["ratio_medians"]) == {c.split("__")[1] for c in written}
-    assert tw["no_twin"] == [f"{LIB}__dfxtp_1"]
-    text = (ci_run / "signoff" / "twins.md").read_text()
-    assert text.startswith("# hd against hdll, arc by arc")
-    from wacor.summary import summary_of_run
-    lines = summary_of_run(ci_run).splitlines()
-    assert lines[0].startswith("sign-off PASS: 0 of ")
-    assert any(l.startswith(f"{twin}: Liberty: ") for l in lines)
-    assert any(l.startswith(f"twins: median hdll / hd at tt {written[0].split('__')[1]} ")
-               for l in lines)
+             for lc in SAMPLE_LIBCORNERS}
+    for name in sorted(want) + ["twins"]:
+        key = name if name == "twins" else f"{TWIN}:{name}"
+        assert int(rows[key]) > 0 and misses[key] == "0", key
+    assert text.splitlines()[2] == "Overall: **PASS**"
+    assert (SAMPLES / "twins.md").read_text().startswith("# hd against hdll, arc by arc")
 
 
 def test_corners_file_and_radius(ci_run):

@@ -51,28 +51,28 @@ CI's fixed sample into `runs/ci/`, then every test; `.ci/run` calls this):
     bash scripts/test.sh
 
 CI's fixed sample (`wacor/core/configs/ci.toml`, its comments give each reason): 50 dies,
-seed 1; tt and one of the four ep corners, `epFS`; the seven hd cells and the six
-combinational hdll twins (every `when` group) on the kit's full 7x7 grids, every
-sensitising state; dfxtp_1's setup and hold at one point of the kit's 3x3 constraint
-grid (`constraint_grid = [0]`: clock and data slew 0.01 ns; every min_pulse_width
-point); plain netlists at tt for `nand3_1`, `dfxtp_1` and hdll's `sdfxtp_1`
-(`plain_cells`, `twin_plain_cells`: the specification's second kit-table figure, one
-combinational cell and both flops, whose listed plain models must still miss); the
-kit's combined tt is not characterised (`kit_family = false`). Sign-off then runs every
-gate on that: the written cells (mux2_1 and the flop) through the reference, the
-off-grid points (`wacor/signoff/offgrid.py`, `offgrid_points.py`), the routed path the
-written cells make and the twin gate, and every listed cell measured at both corners.
-Why epFS and not epSS: sign-off fails when a listed cell passes, and hdll's nand3_1 and
-xor2_1 miss the point bound only at the fast-NMOS corners (epFS 1.47x / 1.36x; tt 0.97x
-/ 0.89x, epSS within); at epFS every listed cell misses and every written cell passes.
-epSS (with the kit's max RC rules), epFF and epSF run in the default job. Why a sample
-of the corners and not of the grid: a 4x4 or 5x5 subset of the grid puts the path
-check's interpolation 2–4x the point bound off (dropping the 0.12 or 0.28 ns slew), and
-every corner of both libraries is more than CI's 45 minutes allow on 2 cores. sdfxtp_1's
-extracted corners run in the default job and in its own tests on small samples
-(`tests/cases/hdll_sdfxtp_tt.lib`: the reference's capture/fail checks and planted
-faults; `tests/cases/hdll_path_tt.lib`: the routed `reg8_hdll` at tt): one corner of it
-costs three times the six combinational hdll cells.
+seed 1; tt and one of the four ep corners, `epFS`; the seven hd cells on the kit's full
+7x7 grids, every sensitising state; dfxtp_1's setup and hold at one point of the kit's
+3x3 constraint grid (`constraint_grid = [0]`: clock and data slew 0.01 ns; every
+min_pulse_width point); plain netlists at tt for `nand3_1` and `dfxtp_1` (`plain_cells`:
+the specification's second kit-table figure, one combinational cell and the flop, whose
+listed plain model must still miss); the kit's combined tt is not characterised
+(`kit_family = false`). Sign-off then runs every gate on that: the written cells
+(mux2_1 and dfxtp_1) through the reference, the off-grid points
+(`wacor/signoff/offgrid.py`, `offgrid_points.py`), the routed path they make, OpenSTA's
+reads, Yosys's maps and proofs, and every listed cell measured at both corners. Why
+epFS: sign-off fails when a listed cell passes, and some listed cells miss the point
+bound only at the fast-NMOS corners (hdll's nand3_1 and xor2_1: epFS 1.47x / 1.36x, tt
+0.97x / 0.89x); at epFS every listed cell misses and every written one passes. epSS
+(with the kit's max RC rules), epFF and epSF run in the default job. No twin library in
+CI (issue 15, CI within 45 minutes on two cores): hdll, its scan flop and the hd/hdll
+twin gate run in the default job, whose committed samples (`samples/`) the tests check,
+and in their own tests on small samples (`tests/cases/hdll_*.lib`: the reference's
+when-group and capture/fail checks, the routed `reg8_hdll` at tt, the twin report); with
+hdll, CI's characterisation took 2319 s on two cores (hdll 1138 s, 446 s of it
+sdfxtp_1's plain netlist). Why a sample of the corners and not of the grid: a 4x4 or
+5x5 subset of the grid puts the path check's interpolation 2–4x the point bound off
+(dropping the 0.12 or 0.28 ns slew).
 
 The EDA tools come with the machine (ngspice 45, OpenSTA `sta` 3.1.0, Yosys 0.69,
 OpenROAD 26Q2, Magic 8.3, the kit under `$PDK_ROOT`); `scripts/check_tools.sh`

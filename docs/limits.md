@@ -105,7 +105,7 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | limit | where | value | kind, sides | just inside / just past |
 |---|---|---|---|---|
 | `wacor.signoff.compare.GRID_REL_TOL` | `compare.compare_table`: our index equals a kit index | 1e-4 | relative (isclose), both sides | test_tolerances `test_grid_rel_tol`, `test_grid_match_is_relative_to_the_larger_value` |
-| `wacor.signoff.offgrid.OFFGRID_MARGIN` | `offgrid.offgrid_points`: share of the log gap kept from each grid point | 0.05 | one side per grid point (a floor), both neighbours | test_tolerances `test_offgrid_margin` |
+| `wacor.signoff.offgrid.OFFGRID_MARGIN` | `offgrid.offgrid_points`: share of the log gap kept from each grid point | 0.05 | one side per grid point (a floor), both neighbours; the fixed fractions and the review points alike | test_tolerances `test_offgrid_margin`, `test_offgrid_margin_of_a_review_point` |
 | `wacor.signoff.pathfiles.SPEF_CAP_REL_TOL` | `pathfiles.read_spef`: a D_NET's caps sum to its total (× max(total, 1 pF)) | 1e-6 | relative term (above 1 pF) and a 1e-6 pF floor below, both sides | test_limits `test_spef_cap_sum` |
 | `wacor.signoff.pathfiles.SPEF_CAP_ABS_TOL_PF` | same | 1e-9 | absolute (pF), added to the above | test_limits `test_spef_cap_sum` |
 | `wacor.signoff.pathfiles.SHORT_MIN_OHM` | `pathfiles.load_network`, `pathspice.fix_path_deck`: a smaller resistor is raised to it | 1e-3 | one side (a floor) | test_limits `test_short_min_ohm` |
