@@ -427,12 +427,18 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   dies) passed the whole sign-off; with the six cells: seed 3 / 60 dies and seed 11 /
   150 dies, 0 of 5259 checks missed each; with the seven (dfxtp_1 included): seed 3 /
   60 dies (k = 6), 0 of 5944 missed.
+- Cells (issue 15; default job, 100 dies, seed 1, commit 00ee29b): written mux2_1 and
+  dfxtp_1; left out of all five files, each with its worst point against the
+  specification's max(5 %, 2 ps): nand3_1 1.98x (epFS), inv_8 1.90x (epFS; and its kit
+  median 13.0 % against 10 %), a21oi_1 2.28x (tt), o22ai_1 2.20x (epFS), xor2_1 1.87x
+  (epFS); dfxtp_1's plain model (CLK->Q 32.4 % against the kit, 25 % allowed) listed the
+  same way. Every corner's figure in `NOT_YET_MET.md`.
 - Median |error| against the kit's tt tables, per cell (our tt, extracted / plain):
-  nand3_1 5.6 / 13.9 %, inv_8 13.0 / 19.9 % (x8 inverter class, `NOT_YET_MET.md`),
-  a21oi_1 4.8 / 14.1 %, o22ai_1 8.3 / 14.8 %, mux2_1 6.7 / 20.9 %, xor2_1 2.5 / 16.9 %,
-  dfxtp_1 CLK->Q 3.9 / 32.4 % (the flop on plain netlists, `NOT_YET_MET.md`); pooled
-  5.6 / 17.2 %. The kit's combined tt through the same netlists: 7.3 / 10.6 % pooled
-  (inv_8 5.3 % extracted, dfxtp_1 5.1 / 24.8 %).
+  nand3_1 5.6 / 13.9 %, inv_8 13.0 / 19.9 %, a21oi_1 4.8 / 14.1 %, o22ai_1 8.3 / 14.8 %,
+  mux2_1 6.7 / 20.9 %, xor2_1 2.5 / 16.9 %, dfxtp_1 CLK->Q 3.9 / 32.4 %. The gate pools
+  the cells written (extracted) and the plain models not listed; each listed cell is
+  judged on its own. The kit's combined tt through the same netlists: 7.3 / 10.6 %
+  pooled (inv_8 5.3 % extracted, dfxtp_1 5.1 / 24.8 %).
 - The flop's timing checks against the kit's tt tables (every point pooled, our tt):
   9.4 % extracted, 31.5 % plain (the kit's combined tt: 10.6 / 28.1 %). Per point (ours
   minus the kit's, tt, extracted): setup rise_constraint +6 … +37 ps, fall_constraint
@@ -453,13 +459,17 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   written value captures with CLK->Q at most 1.1x its far-edge value, one 20 ps outside
   does not: worst inside 0.983–0.986, least outside 1.018–1.020 of that limit (42
   entries a corner; a factor of 2, setup for hold or rise for fall misses by tens of ps).
-- Off-grid, worst point as a share of the brief's max(5 %, 2 ps), tt / epSS / epFF /
-  epFS / epSF: nand3_1 0.67 / 0.63 / 0.78 / 0.69 / 0.74; o22ai_1 0.82 / 0.66 / 0.93 /
-  0.94 / 0.68; mux2_1 0.39 / 0.36 / 0.43 / 0.41 / 0.33; xor2_1 0.80 / 0.63 / 0.91 / 0.93
-  / 0.65; dfxtp_1 CLK->Q 0.18 / 0.17 / 0.20 / 0.20 / 0.17; a21oi_1 0.98 / 0.90 / 1.10 /
-  1.12 / 0.88 and inv_8 1.64 / 1.49 / 1.84 / 1.89 / 1.45 (the grid-interpolation class,
-  bound 2; `NOT_YET_MET.md`).
-- Routed register-to-register path `reg8` (dfxtp_1 -> nand3_1, inv_8, a21oi_1 B1,
+- Off-grid (six fixed points an arc, the first and last intervals included, and the
+  review points), worst point as a share of the specification's max(5 %, 2 ps), written
+  cells, tt / epSS / epFF / epFS / epSF: 0.66 / 0.53 / 0.86 / 0.84 / 0.53 (mux2_1 sets
+  each; dfxtp_1 CLK->Q 0.34 at tt). No arc has a wider bound.
+- Routed path of the written cells, `reg2` (dfxtp_1 -> mux2_1 A0 -> mux2_1 S ->
+  dfxtp_1; report_dcalc vs ngspice on every arc and group, worst delay / slew;
+  write_path_spice arrival): tt 0.41 % / 1.43 %, +0.69 %; epSS 0.65 / 1.55 %, +0.80 %;
+  epFF 0.83 / 1.11 %, +0.69 %; epFS 0.50 / 1.55 %, +0.63 %; epSF 0.49 / 1.30 %, +0.69 %.
+  Multi-corner session: worst setup slack 3.486 ns at epSS, hold 0.526 ns at epSF. With
+  every cell written (issue 9's figures, before the list):
+  `reg8` (dfxtp_1 -> nand3_1, inv_8, a21oi_1 B1,
   o22ai_1 A1, mux2_1 A0 and S, xor2_1 A positive and B negative -> dfxtp_1 D, on the
   spec's 5 ns clock, derates and each corner's RC rules; report_dcalc vs ngspice on every
   arc and group, worst delay / slew; write_path_spice from the launch flop's CLK to the
@@ -493,11 +503,19 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
 ## Measured (default job), hdll (issue 10)
 
 See `samples/report_sky130_fd_sc_hdll.md` (hdll's own sign-off) and `samples/twins.md`.
-The default job's sign-off: PASS, 0 of 17,407 checks missed (hd and hdll together).
+Issue 15 (default job, 100 dies, seed 1, commit 00ee29b; sign-off PASS, 0 of 8,103
+checks missed, hd and hdll with the list): written mux2_1 and sdfxtp_1; left out, worst
+point against max(5 %, 2 ps): inv_8 1.91x (epFS; kit median 14.7 %), a21oi_1 1.87x
+(tt), o22ai_1 1.99x (epFS), nand3_1 1.47x (epFS), xor2_1 1.36x (epFS); sdfxtp_1's plain
+model (CLK->Q 34.7 %) listed. Written cells off the grid, tt / epSS / epFF / epFS /
+epSF: 0.58 / 0.93 / 0.73 / 0.70 / 0.67. Routed `reg2_hdll` (sdfxtp_1 -> mux2_1 A0 ->
+mux2_1 S -> sdfxtp_1): worst delay 0.45–0.70 %, slew 1.42–1.78 %, arrival −0.10 …
++0.19 %; MCMM setup 3.271 ns at epSS, hold 0.567 ns at epFF. Twin gate worst 0.0176
+(epSF). The figures below are issue 10's, with every cell written.
 - Median |error| against hdll's tt tables (our tt, extracted / plain): nand3_1 5.8 /
-  15.7 %, inv_8 14.7 / 22.2 % (x8 inverter class), a21oi_1 4.8 / 15.2 %, o22ai_1 4.8 /
+  15.7 %, inv_8 14.7 / 22.2 % (left out), a21oi_1 4.8 / 15.2 %, o22ai_1 4.8 /
   18.9 %, mux2_1 6.3 / 24.5 %, xor2_1 2.1 / 21.2 %, sdfxtp_1 CLK->Q 4.1 / 34.7 % (the
-  flop on plain netlists class); pooled 5.1 / 20.2 % (the kit's combined tt: 6.7 / 12.7
+  plain model listed); pooled 5.1 / 20.2 % (the kit's combined tt: 6.7 / 12.7
   %). sdfxtp_1's timing checks (setup and hold on D, SCD, SCE, min_pulse_width, every
   point pooled): 7.7 % extracted, 23.9 % plain (the kit's combined tt 12.2 / 20.9 %).
 - Reference at grid points (649 checks a corner: each `when` group on its own, the
@@ -506,7 +524,7 @@ The default job's sign-off: PASS, 0 of 17,407 checks missed (hd and hdll togethe
   1.013–1.016.
 - Off-grid worst, share of max(5 %, 2 ps), tt / epSS / epFF / epFS / epSF: nand3_1 0.66
   / 0.66 / 0.61 / 0.63 / 0.64; a21oi_1 0.89 / 0.82 / 1.01 / 1.03 / 0.80 and inv_8 1.49 /
-  1.35 / 1.69 / 1.72 / 1.32 (the grid-interpolation class); o22ai_1 0.84 / 0.76 / 0.94 /
+  1.35 / 1.69 / 1.72 / 1.32 (issue 10's points; issue 15's first and last intervals found more); o22ai_1 0.84 / 0.76 / 0.94 /
   0.96 / 0.76; mux2_1 0.32 / 0.20 / 0.39 / 0.34 / 0.22; xor2_1 0.70 / 0.54 / 0.81 / 0.82
   / 0.57; sdfxtp_1 CLK->Q 0.18 / 0.15 / 0.19 / 0.19 / 0.16.
 - Routed `reg8_hdll` (report_dcalc vs ngspice on every group, worst delay / slew;
