@@ -40,8 +40,9 @@ cell misses, when a listed cell now passes, and when a listed cell is not in the
 ## Set-up on a fresh machine
 
 Run the main job (the embedded default: the scope above, 100 dies, seed 1) into `runs/default/`
-(hd in `runs/default/`, hdll in `runs/default/sky130_fd_sc_hdll/`; on 7 cores about 25 min
-of characterisation, three quarters of it hdll's scan flop, and 40 min of sign-off):
+(hd in `runs/default/`, hdll in `runs/default/sky130_fd_sc_hdll/`; measured on 6 cores
+beside a CI run: 90 min of characterisation, most of it hdll's scan flop, and 71 min of
+sign-off; issue 16 is about speed):
 
     python3 -m pip install -r requirements.txt && bin/wacor run
 
@@ -427,7 +428,8 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   dies) passed the whole sign-off; with the six cells: seed 3 / 60 dies and seed 11 /
   150 dies, 0 of 5259 checks missed each; with the seven (dfxtp_1 included): seed 3 /
   60 dies (k = 6), 0 of 5944 missed.
-- Cells (issue 15; default job, 100 dies, seed 1, commit 00ee29b): written mux2_1 and
+- Cells (issue 15; default job, 100 dies, seed 1, commits 00ee29b and 4920bd0, the same
+  figures; sign-off PASS, 0 of 8,391 checks missed at 4920bd0): written mux2_1 and
   dfxtp_1; left out of all five files, each with its worst point against the
   specification's max(5 %, 2 ps): nand3_1 1.98x (epFS), inv_8 1.90x (epFS; and its kit
   median 13.0 % against 10 %), a21oi_1 2.28x (tt), o22ai_1 2.20x (epFS), xor2_1 1.87x
@@ -491,19 +493,21 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
   models by temporal induction, and equiv_induct) with every library.
 - Multi-corner session (reg8): worst setup slack 2.436 ns at epSS, worst hold 0.527 ns
   at epSF, each corner equal to its single-corner run.
-- Wall times (5 cores): char 749 s (25,472 points: 8 model/netlist sets of the six
-  combinational cells, 31 arc states x 2 edges x 7x7, and the flop's trials: CLK->Q,
-  nine setup and nine hold points per table by bisection, min_pulse_width), signoff
-  about 14 min (the routed reg8 path 36–47 s a corner, the flop's off-grid and
-  capture/fail runs 60–84 s a corner); mc 3 s, corners 1 s, fit 16 s, liberty 0.6 s.
-  Two runs with the same seed on one machine write byte-identical cells.json and Liberty
-  (mc's last digits can differ between machines). CI (`bash .ci/run`) on 2 cores of a
-  clean clone, empty HOME: see the last closing note.
+- Wall times (issue 15's run: default job, 100 dies, seed 1, commit 4920bd0, 6 cores
+  with a CI run and its tests on the other two): mc 9 s, corners 3 s, fit 35 s, char
+  5381 s (hd 1423 s, hdll 3910 s, most of it sdfxtp_1's bisected checks on D, SCD and
+  SCE), liberty 5 s, sign-off 4234 s (both libraries, every listed cell measured at
+  every corner). Issue 9's run (5 cores, the hd cells alone): char 749 s, sign-off
+  about 14 min. Two runs with the same seed on one machine write byte-identical
+  cells.json and Liberty; mc's last digits differ between machines (issue 15's run on
+  a new machine moved ep table values by at most 7e-8 ns (3e-7 relative) against the samples
+  of the same code's run at 00ee29b, and no listed figure). CI (`bash .ci/run`) on 2
+  cores of a clean clone, empty HOME: see the last closing note.
 
 ## Measured (default job), hdll (issue 10)
 
 See `samples/report_sky130_fd_sc_hdll.md` (hdll's own sign-off) and `samples/twins.md`.
-Issue 15 (default job, 100 dies, seed 1, commit 00ee29b; sign-off PASS, 0 of 8,103
+Issue 15 (default job, 100 dies, seed 1, commit 4920bd0; sign-off PASS, 0 of 8,391
 checks missed, hd and hdll with the list): written mux2_1 and sdfxtp_1; left out, worst
 point against max(5 %, 2 ps): inv_8 1.91x (epFS; kit median 14.7 %), a21oi_1 1.87x
 (tt), o22ai_1 1.99x (epFS), nand3_1 1.47x (epFS), xor2_1 1.36x (epFS); sdfxtp_1's plain
@@ -546,7 +550,11 @@ mux2_1 S -> sdfxtp_1): worst delay 0.45–0.70 %, slew 1.42–1.78 %, arrival �
 ## Layout
 
 `wacor/` the package (`core/`, `stats/`, `char/`, `liberty/`, `signoff/`; each with its
-`decks/*.sp`, Tcl or Yosys scripts beside its code); `spec/` sign-off values; `tests/`
-(inputs the project writes itself in `tests/cases/`, files taken from elsewhere in
-`tests/fixtures/`); `samples/`; `docs/architecture.md`. Nothing from the kit is copied
+`decks/*.sp`, Tcl or Yosys scripts beside its code); `spec/` the specification's values
+(`signoff.toml`: clock, derates, limits, corner-RC pairs; `accuracy.toml`: every accuracy
+limit, `docs/limits.md` lists them with their tests); `LEFT_OUT.toml` the cells left out
+of the written libraries (beside `NOT_YET_MET.md`); `tests/` (inputs the project writes
+itself in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`); `samples/`
+(the default job's ten Liberty files, its reports, and in `samples/left_out/` the Liberty
+of the left-out cells that sign-off measured); `docs/architecture.md`. Nothing from the kit is copied
 into the repository: every file a tool needs at run time is written into the run folder.

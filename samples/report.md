@@ -18,7 +18,7 @@ Overall: **PASS**
 | reference_epFF | 142 | 0 |
 | reference_epFS | 142 | 0 |
 | reference_epSF | 142 | 0 |
-| corner_order | 20 | 0 |
+| corner_order | 124 | 0 |
 | offgrid_tt | 288 | 0 |
 | path_tt | 25 | 0 |
 | timing_tt | 8 | 0 |
@@ -45,7 +45,7 @@ Overall: **PASS**
 | sky130_fd_sc_hdll:reference_epFF | 348 | 0 |
 | sky130_fd_sc_hdll:reference_epFS | 348 | 0 |
 | sky130_fd_sc_hdll:reference_epSF | 348 | 0 |
-| sky130_fd_sc_hdll:corner_order | 40 | 0 |
+| sky130_fd_sc_hdll:corner_order | 224 | 0 |
 | sky130_fd_sc_hdll:offgrid_tt | 672 | 0 |
 | sky130_fd_sc_hdll:path_tt | 41 | 0 |
 | sky130_fd_sc_hdll:timing_tt | 8 | 0 |
@@ -69,40 +69,40 @@ Overall: **PASS**
 
 Written: mux2_1, dfxtp_1. Left out of every corner's Liberty: nand3_1, inv_8, a21oi_1, o22ai_1, xor2_1 (measured on liberty/left_out/, judged here: a listed cell must be in the job and still miss).
 
-- listed: sky130_fd_sc_hd inv_8 (extracted): interpolated 1.895 (limit 1) at epFS, A->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.1297 (limit 0.1), 1 of 1 missed; extracted tt sky130_fd_sc_hd__inv_8 vs kit tt (196 points)
-  - now: sense worst 0 (limit 0), 0 of 6 missed; sky130_fd_sc_hd__inv_8 A->Y negative_unate (reference negative_unate)
-  - now: point worst 0.0002562 (limit 1), 0 of 200 missed; sky130_fd_sc_hd__inv_8 A->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.29003 pF
-  - now: capacitance worst 0.0003739 (limit 0.05), 0 of 5 missed; sky130_fd_sc_hd__inv_8/A
-  - now: interpolated worst 1.895 (limit 1), 28 of 160 missed; sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF
-- listed: sky130_fd_sc_hd a21oi_1 (extracted): interpolated 2.279 (limit 1) at tt, B1->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.0485 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hd__a21oi_1 vs kit tt (588 points)
-  - now: sense worst 0 (limit 0), 0 of 18 missed; sky130_fd_sc_hd__a21oi_1 A1->Y negative_unate (reference negative_unate)
-  - now: point worst 0.0003709 (limit 1), 0 of 520 missed; sky130_fd_sc_hd__a21oi_1 A1->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.032236 pF
-  - now: capacitance worst -0.001187 (limit 0.05), 0 of 15 missed; sky130_fd_sc_hd__a21oi_1/A2
-  - now: interpolated worst 2.279 (limit 1), 26 of 400 missed; sky130_fd_sc_hd__a21oi_1 B1->Y delay_fall slew 0.98798 ns load 0.0017449 pF
-- listed: sky130_fd_sc_hd o22ai_1 (extracted): interpolated 2.202 (limit 1) at epFS, B2->Y delay_fall slew 0.98798 ns load 0.0017395 pF; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.08253 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hd__o22ai_1 vs kit tt (784 points)
-  - now: sense worst 0 (limit 0), 0 of 24 missed; sky130_fd_sc_hd__o22ai_1 A1->Y negative_unate (reference negative_unate)
-  - now: point worst 0.0004342 (limit 1), 0 of 640 missed; sky130_fd_sc_hd__o22ai_1 A1->Y slew_rise slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00114801 pF
-  - now: capacitance worst -0.001381 (limit 0.05), 0 of 20 missed; sky130_fd_sc_hd__o22ai_1/A1
-  - now: interpolated worst 2.202 (limit 1), 12 of 480 missed; sky130_fd_sc_hd__o22ai_1 B2->Y delay_fall slew 0.98798 ns load 0.0017395 pF
-- listed: sky130_fd_sc_hd nand3_1 (extracted): interpolated 1.975 (limit 1) at epFS, A->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.05595 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hd__nand3_1 vs kit tt (588 points)
-  - now: sense worst 0 (limit 0), 0 of 18 missed; sky130_fd_sc_hd__nand3_1 A->Y negative_unate (reference negative_unate)
-  - now: point worst 0.000417 (limit 1), 0 of 500 missed; sky130_fd_sc_hd__nand3_1 C->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00128858 pF
-  - now: capacitance worst -0.0007997 (limit 0.05), 0 of 15 missed; sky130_fd_sc_hd__nand3_1/C
-  - now: interpolated worst 1.975 (limit 1), 11 of 380 missed; sky130_fd_sc_hd__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0020686 pF
-- listed: sky130_fd_sc_hd xor2_1 (extracted): interpolated 1.868 (limit 1) at epFS, B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.02462 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hd__xor2_1 vs kit tt (784 points)
-  - now: sense worst 0 (limit 0), 0 of 34 missed; sky130_fd_sc_hd__xor2_1 A->X positive_unate (reference positive_unate)
-  - now: point worst 0.002052 (limit 1), 0 of 960 missed; sky130_fd_sc_hd__xor2_1 A->X slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00115738 pF
-  - now: capacitance worst -0.002369 (limit 0.05), 0 of 10 missed; sky130_fd_sc_hd__xor2_1/A
-  - now: interpolated worst 1.868 (limit 1), 7 of 720 missed; sky130_fd_sc_hd__xor2_1 B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF
-- listed: sky130_fd_sc_hd dfxtp_1 (plain): kit_median_plain 0.324 (limit 0.25) at tt, CLK->Q vs the kit's tt tables; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_plain worst 0.3241 (limit 0.25), 1 of 1 missed; plain tt sky130_fd_sc_hd__dfxtp_1 vs kit tt (196 points)
-  - now: sense worst 0 (limit 0), 0 of 1 missed; sky130_fd_sc_hd__dfxtp_1 CLK->Q non_unate (reference non_unate)
-  - now: kit_median_checks_plain worst 0.3147 (limit 0.25), 1 of 1 missed; plain tt timing checks vs kit tt (42 points)
+- listed: sky130_fd_sc_hd inv_8 (extracted): interpolated 1.895 (limit 1) at epFS, A->Y delay_fall slew 0.42862 ns load 0.1535 pF; also the kit-table median on extracted netlists, 13.0 % (limit 10 %); default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.1297 (limit 0.1), 1 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__inv_8 vs kit tt (196 points)
+  - now: sense worst 0 (limit 0), 0 of 6 missed; kit_median: sky130_fd_sc_hd__inv_8 A->Y negative_unate (reference negative_unate)
+  - now: point worst 0.0002562 (limit 1), 0 of 200 missed; left_out_reference_epSS: sky130_fd_sc_hd__inv_8 A->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.29003 pF
+  - now: capacitance worst 0.0003739 (limit 0.05), 0 of 5 missed; left_out_reference_tt: sky130_fd_sc_hd__inv_8/A
+  - now: interpolated worst 1.895 (limit 1), 28 of 160 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF
+- listed: sky130_fd_sc_hd a21oi_1 (extracted): interpolated 2.279 (limit 1) at tt, B1->Y delay_fall slew 0.98798 ns load 0.0017449 pF; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.0485 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__a21oi_1 vs kit tt (588 points)
+  - now: sense worst 0 (limit 0), 0 of 18 missed; kit_median: sky130_fd_sc_hd__a21oi_1 A1->Y negative_unate (reference negative_unate)
+  - now: point worst 0.0003709 (limit 1), 0 of 520 missed; left_out_reference_epFF: sky130_fd_sc_hd__a21oi_1 A1->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.032236 pF
+  - now: capacitance worst -0.001187 (limit 0.05), 0 of 15 missed; left_out_reference_epSS: sky130_fd_sc_hd__a21oi_1/A2
+  - now: interpolated worst 2.279 (limit 1), 26 of 400 missed; left_out_offgrid_tt: sky130_fd_sc_hd__a21oi_1 B1->Y delay_fall slew 0.98798 ns load 0.0017449 pF
+- listed: sky130_fd_sc_hd o22ai_1 (extracted): interpolated 2.202 (limit 1) at epFS, B2->Y delay_fall slew 0.98798 ns load 0.0017395 pF; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.08253 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__o22ai_1 vs kit tt (784 points)
+  - now: sense worst 0 (limit 0), 0 of 24 missed; kit_median: sky130_fd_sc_hd__o22ai_1 A1->Y negative_unate (reference negative_unate)
+  - now: point worst 0.0004342 (limit 1), 0 of 640 missed; left_out_reference_epSS: sky130_fd_sc_hd__o22ai_1 A1->Y slew_rise slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00114801 pF
+  - now: capacitance worst -0.001381 (limit 0.05), 0 of 20 missed; left_out_reference_tt: sky130_fd_sc_hd__o22ai_1/A1
+  - now: interpolated worst 2.202 (limit 1), 12 of 480 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__o22ai_1 B2->Y delay_fall slew 0.98798 ns load 0.0017395 pF
+- listed: sky130_fd_sc_hd nand3_1 (extracted): interpolated 1.976 (limit 1) at epFS, A->Y delay_fall slew 0.98798 ns load 0.0020686 pF; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.05595 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__nand3_1 vs kit tt (588 points)
+  - now: sense worst 0 (limit 0), 0 of 18 missed; kit_median: sky130_fd_sc_hd__nand3_1 A->Y negative_unate (reference negative_unate)
+  - now: point worst 0.000417 (limit 1), 0 of 500 missed; left_out_reference_tt: sky130_fd_sc_hd__nand3_1 C->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00128858 pF
+  - now: capacitance worst -0.0007997 (limit 0.05), 0 of 15 missed; left_out_reference_epSS: sky130_fd_sc_hd__nand3_1/C
+  - now: interpolated worst 1.975 (limit 1), 11 of 380 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0020686 pF
+- listed: sky130_fd_sc_hd xor2_1 (extracted): interpolated 1.868 (limit 1) at epFS, B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.02462 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__xor2_1 vs kit tt (784 points)
+  - now: sense worst 0 (limit 0), 0 of 34 missed; kit_median: sky130_fd_sc_hd__xor2_1 A->X positive_unate (reference positive_unate)
+  - now: point worst 0.002052 (limit 1), 0 of 960 missed; left_out_reference_epSS: sky130_fd_sc_hd__xor2_1 A->X slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00115738 pF
+  - now: capacitance worst -0.002369 (limit 0.05), 0 of 10 missed; left_out_reference_epSS: sky130_fd_sc_hd__xor2_1/A
+  - now: interpolated worst 1.868 (limit 1), 7 of 720 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__xor2_1 B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF
+- listed: sky130_fd_sc_hd dfxtp_1 (plain): kit_median_plain 0.3241 (limit 0.25) at tt, CLK->Q vs the kit's tt tables (196 points); its timing checks 31.5 %; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_plain worst 0.3241 (limit 0.25), 1 of 1 missed; kit_median: plain tt sky130_fd_sc_hd__dfxtp_1 vs kit tt (196 points)
+  - now: sense worst 0 (limit 0), 0 of 1 missed; kit_median: sky130_fd_sc_hd__dfxtp_1 CLK->Q non_unate (reference non_unate)
+  - now: kit_median_checks_plain worst 0.3147 (limit 0.25), 1 of 1 missed; kit_median: plain tt timing checks vs kit tt (42 points)
 
 ## Corners
 
@@ -116,7 +116,7 @@ k = 5 (k_total 4 for the total variance, k_skew 5 for the NMOS/PMOS short/wide I
 | FS | FS | 3.000000000000 | +4.02 % | -4.42 % | 0.000 | 0.350 | eq4[short ION, both geometries] of 4 FS points |
 | SF | SF | 3.000000000000 | -2.27 % | +9.61 % | 0.000 | 0.400 | eq4[short ION, both geometries] of 5 SF points |
 
-Labels at cell level: 20 delay tables (points with tt delay > 5 ps), least margin +11.92 % on the label's side of tt, 0 missed.
+Labels at cell level: 124 delay tables (points with tt delay > 5 ps), least margin +3.14 % on the label's side of tt, 0 missed.
 
 ## Playback (fitted corners, fresh ngspice run)
 
@@ -219,7 +219,12 @@ Per cell (median |error|; the gate holds our tt to the bound per cell):
 | cell | tt/extracted | tt/plain | kit_tt/extracted | kit_tt/plain |
 |---|---|---|---|---|
 | mux2_1 | 6.72 % | 20.86 % | 9.28 % | 18.52 % |
-| dfxtp_1 | 3.90 % | nan % | 5.06 % | 24.81 % |
+| dfxtp_1 | 3.90 % | - | 5.06 % | 24.81 % |
+| nand3_1 | - | 13.87 % | 9.53 % | 8.22 % |
+| inv_8 | - | 19.86 % | 5.29 % | 11.84 % |
+| a21oi_1 | - | 14.12 % | 5.98 % | 6.53 % |
+| o22ai_1 | - | 14.76 % | 4.81 % | 7.31 % |
+| xor2_1 | - | 16.85 % | 9.18 % | 10.56 % |
 
 Left out (LEFT_OUT.toml), each on its own, our tt: nand3_1 (extracted) 5.60 %, inv_8 (extracted) 12.97 %, a21oi_1 (extracted) 4.85 %, o22ai_1 (extracted) 8.25 %, xor2_1 (extracted) 2.46 %, dfxtp_1 (plain) 32.41 %
 
@@ -923,7 +928,7 @@ path check (reg2), corner tt: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.12 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.70 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 5.88 s, spice_arcs_lumped 7.46 s, spice_path 7.50 s, sdf 0.29 s, total 23.42 s
+  timings: pnr_wall 4.33 s, or_read 0.19 s, or_floorplan 0.00 s, or_pins 0.01 s, or_place 0.00 s, or_route 3.57 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 9.44 s, spice_arcs_lumped 9.36 s, spice_path 13.29 s, sdf 0.52 s, total 37.16 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -971,7 +976,7 @@ path check (reg2), corner epSS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.47 s, or_read 0.08 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.12 s, or_extract 0.00 s, or_write 0.02 s, sta 0.12 s, spice_arcs 5.49 s, spice_arcs_lumped 5.30 s, spice_path 6.56 s, sdf 0.29 s, total 20.27 s
+  timings: pnr_wall 4.59 s, or_read 0.20 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.87 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 11.48 s, spice_arcs_lumped 11.76 s, spice_path 14.82 s, sdf 0.62 s, total 43.49 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -1019,7 +1024,7 @@ path check (reg2), corner epFF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.32 s, or_read 0.08 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.96 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 5.91 s, spice_arcs_lumped 5.62 s, spice_path 6.15 s, sdf 0.39 s, total 20.57 s
+  timings: pnr_wall 3.93 s, or_read 0.23 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.27 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 9.74 s, spice_arcs_lumped 9.28 s, spice_path 10.48 s, sdf 0.52 s, total 34.15 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -1067,7 +1072,7 @@ path check (reg2), corner epFS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.87 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.56 s, or_extract 0.00 s, or_write 0.02 s, sta 0.07 s, spice_arcs 4.46 s, spice_arcs_lumped 4.96 s, spice_path 5.43 s, sdf 0.30 s, total 17.12 s
+  timings: pnr_wall 4.55 s, or_read 0.25 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 3.71 s, or_extract 0.01 s, or_write 0.03 s, sta 0.17 s, spice_arcs 9.75 s, spice_arcs_lumped 10.19 s, spice_path 12.86 s, sdf 0.53 s, total 38.15 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -1115,7 +1120,7 @@ path check (reg2), corner epSF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 1.62 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.34 s, or_extract 0.00 s, or_write 0.01 s, sta 0.07 s, spice_arcs 4.27 s, spice_arcs_lumped 4.18 s, spice_path 5.34 s, sdf 0.29 s, total 15.80 s
+  timings: pnr_wall 5.22 s, or_read 0.21 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 4.32 s, or_extract 0.01 s, or_write 0.03 s, sta 0.17 s, spice_arcs 11.12 s, spice_arcs_lumped 10.86 s, spice_path 14.29 s, sdf 0.54 s, total 42.31 s
 ```
 
 ## Sign-off timing, derated (epSF)
@@ -1149,66 +1154,66 @@ worst setup slack 3.486 ns at epSS, worst hold slack 0.526 ns at epSF
 
 | stage | s |
 |---|---|
-| mc | 3.16 |
-| corners | 0.92 |
-| fit | 14.1 |
-| char | 2508.31 |
-| liberty | 3.23 |
-| signoff: corners_fit_checks | 3.52 |
-| signoff: liberty_checks | 5.1 |
-| signoff: kit_compare | 0.38 |
-| signoff: model_cover | 0.24 |
-| signoff: reference_tt | 17.43 |
-| signoff: reference_epSS | 17.86 |
-| signoff: reference_epFF | 14.35 |
-| signoff: reference_epFS | 14.24 |
-| signoff: reference_epSF | 16.72 |
-| signoff: corner_order | 0.1 |
-| signoff: offgrid_tt | 47.46 |
-| signoff: path_tt | 23.43 |
-| signoff: timing_tt | 0.07 |
-| signoff: offgrid_epSS | 51.6 |
-| signoff: path_epSS | 20.27 |
-| signoff: timing_epSS | 0.07 |
-| signoff: offgrid_epFF | 45.44 |
-| signoff: path_epFF | 20.57 |
+| mc | 8.93 |
+| corners | 2.51 |
+| fit | 35.43 |
+| char | 5381.28 |
+| liberty | 4.57 |
+| signoff: corners_fit_checks | 6.65 |
+| signoff: liberty_checks | 9.13 |
+| signoff: kit_compare | 0.82 |
+| signoff: model_cover | 0.75 |
+| signoff: reference_tt | 94.81 |
+| signoff: reference_epSS | 91.24 |
+| signoff: reference_epFF | 100.09 |
+| signoff: reference_epFS | 101.38 |
+| signoff: reference_epSF | 99.9 |
+| signoff: corner_order | 1.03 |
+| signoff: offgrid_tt | 161.71 |
+| signoff: path_tt | 37.17 |
+| signoff: timing_tt | 0.12 |
+| signoff: offgrid_epSS | 160.9 |
+| signoff: path_epSS | 43.5 |
+| signoff: timing_epSS | 0.18 |
+| signoff: offgrid_epFF | 157.91 |
+| signoff: path_epFF | 34.15 |
 | signoff: timing_epFF | 0.12 |
-| signoff: offgrid_epFS | 46.0 |
-| signoff: path_epFS | 17.12 |
-| signoff: timing_epFS | 0.07 |
-| signoff: offgrid_epSF | 41.11 |
-| signoff: path_epSF | 15.8 |
-| signoff: timing_epSF | 0.07 |
-| signoff: mcmm | 0.42 |
-| signoff: sky130_fd_sc_hdll:liberty_checks | 4.84 |
-| signoff: sky130_fd_sc_hdll:kit_compare | 0.78 |
-| signoff: sky130_fd_sc_hdll:model_cover | 4.75 |
-| signoff: sky130_fd_sc_hdll:reference_tt | 7.63 |
-| signoff: sky130_fd_sc_hdll:reference_epSS | 8.7 |
-| signoff: sky130_fd_sc_hdll:reference_epFF | 6.99 |
-| signoff: sky130_fd_sc_hdll:reference_epFS | 9.78 |
-| signoff: sky130_fd_sc_hdll:reference_epSF | 8.24 |
-| signoff: sky130_fd_sc_hdll:corner_order | 0.22 |
-| signoff: sky130_fd_sc_hdll:offgrid_tt | 24.84 |
-| signoff: sky130_fd_sc_hdll:path_tt | 42.13 |
-| signoff: sky130_fd_sc_hdll:timing_tt | 0.07 |
-| signoff: sky130_fd_sc_hdll:offgrid_epSS | 25.49 |
-| signoff: sky130_fd_sc_hdll:path_epSS | 44.0 |
+| signoff: offgrid_epFS | 158.26 |
+| signoff: path_epFS | 38.16 |
+| signoff: timing_epFS | 0.13 |
+| signoff: offgrid_epSF | 172.66 |
+| signoff: path_epSF | 42.32 |
+| signoff: timing_epSF | 0.13 |
+| signoff: mcmm | 0.76 |
+| signoff: sky130_fd_sc_hdll:liberty_checks | 10.31 |
+| signoff: sky130_fd_sc_hdll:kit_compare | 1.53 |
+| signoff: sky130_fd_sc_hdll:model_cover | 11.21 |
+| signoff: sky130_fd_sc_hdll:reference_tt | 288.24 |
+| signoff: sky130_fd_sc_hdll:reference_epSS | 267.95 |
+| signoff: sky130_fd_sc_hdll:reference_epFF | 266.05 |
+| signoff: sky130_fd_sc_hdll:reference_epFS | 269.11 |
+| signoff: sky130_fd_sc_hdll:reference_epSF | 246.26 |
+| signoff: sky130_fd_sc_hdll:corner_order | 1.06 |
+| signoff: sky130_fd_sc_hdll:offgrid_tt | 186.96 |
+| signoff: sky130_fd_sc_hdll:path_tt | 74.89 |
+| signoff: sky130_fd_sc_hdll:timing_tt | 0.12 |
+| signoff: sky130_fd_sc_hdll:offgrid_epSS | 194.0 |
+| signoff: sky130_fd_sc_hdll:path_epSS | 80.96 |
 | signoff: sky130_fd_sc_hdll:timing_epSS | 0.12 |
-| signoff: sky130_fd_sc_hdll:offgrid_epFF | 25.02 |
-| signoff: sky130_fd_sc_hdll:path_epFF | 38.81 |
-| signoff: sky130_fd_sc_hdll:timing_epFF | 0.07 |
-| signoff: sky130_fd_sc_hdll:offgrid_epFS | 25.69 |
-| signoff: sky130_fd_sc_hdll:path_epFS | 43.98 |
-| signoff: sky130_fd_sc_hdll:timing_epFS | 0.12 |
-| signoff: sky130_fd_sc_hdll:offgrid_epSF | 23.92 |
-| signoff: sky130_fd_sc_hdll:path_epSF | 38.41 |
-| signoff: sky130_fd_sc_hdll:timing_epSF | 0.07 |
-| signoff: sky130_fd_sc_hdll:mcmm | 0.64 |
-| signoff: twins | 0.35 |
+| signoff: sky130_fd_sc_hdll:offgrid_epFF | 181.93 |
+| signoff: sky130_fd_sc_hdll:path_epFF | 64.48 |
+| signoff: sky130_fd_sc_hdll:timing_epFF | 0.13 |
+| signoff: sky130_fd_sc_hdll:offgrid_epFS | 189.4 |
+| signoff: sky130_fd_sc_hdll:path_epFS | 76.81 |
+| signoff: sky130_fd_sc_hdll:timing_epFS | 0.13 |
+| signoff: sky130_fd_sc_hdll:offgrid_epSF | 190.78 |
+| signoff: sky130_fd_sc_hdll:path_epSF | 71.31 |
+| signoff: sky130_fd_sc_hdll:timing_epSF | 0.13 |
+| signoff: sky130_fd_sc_hdll:mcmm | 0.81 |
+| signoff: twins | 0.87 |
 
 ## Twin library sky130_fd_sc_hdll
 
-5500 checks, 0 missed; its own report: runs/default/sky130_fd_sc_hdll/signoff/report.md.
+5684 checks, 0 missed; its own report: runs/default/sky130_fd_sc_hdll/signoff/report.md.
 
 hd against hdll arc by arc (runs/default/signoff/twins.md, 20 twin tables): median hdll / hd ratio per cell (all tables) at tt: mux2_1 1.154, dfxtp_1 1.218; worst median |shift_hdll / shift_hd - 1| per ep corner: epSS 0.0154 (mux2_1 S->X neg cell_fall), epFF 0.0165 (mux2_1 S->X neg cell_fall), epFS 0.0129 (mux2_1 A0->X pos rise_transition), epSF 0.0176 (dfxtp_1 CLK->Q non_unate rising_edge rise_transition) (limit 0.03).

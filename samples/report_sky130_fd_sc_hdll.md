@@ -13,7 +13,7 @@ Overall: **PASS**
 | reference_epFF | 348 | 0 |
 | reference_epFS | 348 | 0 |
 | reference_epSF | 348 | 0 |
-| corner_order | 40 | 0 |
+| corner_order | 224 | 0 |
 | offgrid_tt | 672 | 0 |
 | path_tt | 41 | 0 |
 | timing_tt | 8 | 0 |
@@ -36,40 +36,40 @@ Overall: **PASS**
 
 Written: mux2_1, sdfxtp_1. Left out of every corner's Liberty: nand3_1, inv_8, a21oi_1, o22ai_1, xor2_1 (measured on liberty/left_out/, judged here: a listed cell must be in the job and still miss).
 
-- listed: sky130_fd_sc_hdll inv_8 (extracted): interpolated 1.912 (limit 1) at epFS, A->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.1473 (limit 0.1), 1 of 1 missed; extracted tt sky130_fd_sc_hdll__inv_8 vs kit tt (196 points)
-  - now: sense worst 0 (limit 0), 0 of 6 missed; sky130_fd_sc_hdll__inv_8 A->Y negative_unate (reference negative_unate)
-  - now: point worst 0.0002367 (limit 1), 0 of 220 missed; sky130_fd_sc_hdll__inv_8 A->Y slew_rise slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0016768 pF
-  - now: capacitance worst 0.0007272 (limit 0.05), 0 of 5 missed; sky130_fd_sc_hdll__inv_8/A
-  - now: interpolated worst 1.912 (limit 1), 33 of 180 missed; sky130_fd_sc_hdll__inv_8 A->Y delay_fall review point slew 0.3937 ns load 0.03532 pF
-- listed: sky130_fd_sc_hdll a21oi_1 (extracted): interpolated 1.874 (limit 1) at tt, B1->Y delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.04844 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hdll__a21oi_1 vs kit tt (980 points)
-  - now: sense worst 0 (limit 0), 0 of 35 missed; sky130_fd_sc_hdll__a21oi_1 A1->Y when (A2&!B1) negative_unate (reference negative_unate)
-  - now: point worst 0.0003295 (limit 1), 0 of 1040 missed; sky130_fd_sc_hdll__a21oi_1 A1->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0010727 pF
-  - now: capacitance worst -0.001168 (limit 0.05), 0 of 15 missed; sky130_fd_sc_hdll__a21oi_1/A2
-  - now: interpolated worst 1.874 (limit 1), 48 of 800 missed; sky130_fd_sc_hdll__a21oi_1 B1->Y delay_fall group when (!A1&A2) slew 0.98798 ns load 0.0015713 pF
-- listed: sky130_fd_sc_hdll o22ai_1 (extracted): interpolated 1.992 (limit 1) at epFS, delay_fall, last slew interval; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.04775 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hdll__o22ai_1 vs kit tt (2352 points)
-  - now: sense worst 0 (limit 0), 0 of 92 missed; sky130_fd_sc_hdll__o22ai_1 A1->Y when (!A2&!B1&B2) negative_unate (reference negative_unate)
-  - now: point worst 0.0004421 (limit 1), 0 of 2640 missed; sky130_fd_sc_hdll__o22ai_1 A1->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.001065 pF
-  - now: capacitance worst -0.001273 (limit 0.05), 0 of 20 missed; sky130_fd_sc_hdll__o22ai_1/A2
-  - now: interpolated worst 1.992 (limit 1), 47 of 2000 missed; sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (!A1&A2&!B1) slew 0.98798 ns load 0.0015544 pF
-- listed: sky130_fd_sc_hdll nand3_1 (extracted): interpolated 1.471 (limit 1) at epFS, A->Y delay_fall slew 0.98798 ns load 0.0018783 pF; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.05793 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hdll__nand3_1 vs kit tt (588 points)
-  - now: sense worst 0 (limit 0), 0 of 18 missed; sky130_fd_sc_hdll__nand3_1 A->Y when (B&C) negative_unate (reference negative_unate)
-  - now: point worst 0.0003326 (limit 1), 0 of 480 missed; sky130_fd_sc_hdll__nand3_1 C->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0012083 pF
-  - now: capacitance worst -0.0007418 (limit 0.05), 0 of 15 missed; sky130_fd_sc_hdll__nand3_1/C
-  - now: interpolated worst 1.471 (limit 1), 6 of 360 missed; sky130_fd_sc_hdll__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0018783 pF
-- listed: sky130_fd_sc_hdll xor2_1 (extracted): interpolated 1.36 (limit 1) at epFS, B->X delay_fall group when (A) slew 0.98798 ns load 0.0015768 pF; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_extracted worst 0.02134 (limit 0.1), 0 of 1 missed; extracted tt sky130_fd_sc_hdll__xor2_1 vs kit tt (784 points)
-  - now: sense worst 0 (limit 0), 0 of 34 missed; sky130_fd_sc_hdll__xor2_1 A->X when (!B) positive_unate (reference positive_unate)
-  - now: point worst 0.0004086 (limit 1), 0 of 960 missed; sky130_fd_sc_hdll__xor2_1 B->X slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0010752 pF
-  - now: capacitance worst -0.002903 (limit 0.05), 0 of 10 missed; sky130_fd_sc_hdll__xor2_1/A
-  - now: interpolated worst 1.36 (limit 1), 4 of 720 missed; sky130_fd_sc_hdll__xor2_1 B->X delay_fall group when (A) slew 0.98798 ns load 0.0015768 pF
-- listed: sky130_fd_sc_hdll sdfxtp_1 (plain): kit_median_plain 0.347 (limit 0.25) at tt, CLK->Q vs the kit's tt tables; default job (100 dies, seed 1), commit f0d76ac
-  - now: kit_median_plain worst 0.3468 (limit 0.25), 1 of 1 missed; plain tt sky130_fd_sc_hdll__sdfxtp_1 vs kit tt (784 points)
-  - now: sense worst 0 (limit 0), 0 of 8 missed; sky130_fd_sc_hdll__sdfxtp_1 CLK->Q when (!D&SCD&SCE) positive_unate (reference positive_unate)
-  - now: kit_median_checks_plain worst 0.2393 (limit 0.25), 0 of 1 missed; plain tt timing checks vs kit tt (114 points)
+- listed: sky130_fd_sc_hdll inv_8 (extracted): interpolated 1.912 (limit 1) at epFS, A->Y delay_fall review point slew 0.3937 ns load 0.03532 pF; also the kit-table median on extracted netlists, 14.7 % (limit 10 %); default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.1473 (limit 0.1), 1 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__inv_8 vs kit tt (196 points)
+  - now: sense worst 0 (limit 0), 0 of 6 missed; kit_median: sky130_fd_sc_hdll__inv_8 A->Y negative_unate (reference negative_unate)
+  - now: point worst 0.0002367 (limit 1), 0 of 220 missed; left_out_reference_epSF: sky130_fd_sc_hdll__inv_8 A->Y slew_rise slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0016768 pF
+  - now: capacitance worst 0.0007272 (limit 0.05), 0 of 5 missed; left_out_reference_epFF: sky130_fd_sc_hdll__inv_8/A
+  - now: interpolated worst 1.912 (limit 1), 33 of 180 missed; left_out_offgrid_epFS: sky130_fd_sc_hdll__inv_8 A->Y delay_fall review point slew 0.3937 ns load 0.03532 pF
+- listed: sky130_fd_sc_hdll a21oi_1 (extracted): interpolated 1.874 (limit 1) at tt, B1->Y delay_fall group when (!A1&A2) slew 0.98798 ns load 0.0015713 pF; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.04844 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__a21oi_1 vs kit tt (980 points)
+  - now: sense worst 0 (limit 0), 0 of 35 missed; kit_median: sky130_fd_sc_hdll__a21oi_1 A1->Y when (A2&!B1) negative_unate (reference negative_unate)
+  - now: point worst 0.0003295 (limit 1), 0 of 1040 missed; left_out_reference_epSF: sky130_fd_sc_hdll__a21oi_1 A1->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0010727 pF
+  - now: capacitance worst -0.001168 (limit 0.05), 0 of 15 missed; left_out_reference_epSS: sky130_fd_sc_hdll__a21oi_1/A2
+  - now: interpolated worst 1.874 (limit 1), 48 of 800 missed; left_out_offgrid_tt: sky130_fd_sc_hdll__a21oi_1 B1->Y delay_fall group when (!A1&A2) slew 0.98798 ns load 0.0015713 pF
+- listed: sky130_fd_sc_hdll o22ai_1 (extracted): interpolated 1.992 (limit 1) at epFS, B2->Y delay_fall group when (!A1&A2&!B1) slew 0.98798 ns load 0.0015544 pF; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.04775 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__o22ai_1 vs kit tt (2352 points)
+  - now: sense worst 0 (limit 0), 0 of 92 missed; kit_median: sky130_fd_sc_hdll__o22ai_1 A1->Y when (!A2&!B1&B2) negative_unate (reference negative_unate)
+  - now: point worst 0.0004421 (limit 1), 0 of 2640 missed; left_out_reference_epSF: sky130_fd_sc_hdll__o22ai_1 A1->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.001065 pF
+  - now: capacitance worst -0.001273 (limit 0.05), 0 of 20 missed; left_out_reference_epFF: sky130_fd_sc_hdll__o22ai_1/A2
+  - now: interpolated worst 1.992 (limit 1), 47 of 2000 missed; left_out_offgrid_epFS: sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (!A1&A2&!B1) slew 0.98798 ns load 0.0015544 pF
+- listed: sky130_fd_sc_hdll nand3_1 (extracted): interpolated 1.471 (limit 1) at epFS, A->Y delay_fall slew 0.98798 ns load 0.0018783 pF; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.05793 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__nand3_1 vs kit tt (588 points)
+  - now: sense worst 0 (limit 0), 0 of 18 missed; kit_median: sky130_fd_sc_hdll__nand3_1 A->Y when (B&C) negative_unate (reference negative_unate)
+  - now: point worst 0.0003326 (limit 1), 0 of 480 missed; left_out_reference_epSS: sky130_fd_sc_hdll__nand3_1 C->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0012083 pF
+  - now: capacitance worst -0.0007418 (limit 0.05), 0 of 15 missed; left_out_reference_epSS: sky130_fd_sc_hdll__nand3_1/C
+  - now: interpolated worst 1.471 (limit 1), 6 of 360 missed; left_out_offgrid_epFS: sky130_fd_sc_hdll__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0018783 pF
+- listed: sky130_fd_sc_hdll xor2_1 (extracted): interpolated 1.36 (limit 1) at epFS, B->X delay_fall group when (A) slew 0.98798 ns load 0.0015768 pF; default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_extracted worst 0.02134 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__xor2_1 vs kit tt (784 points)
+  - now: sense worst 0 (limit 0), 0 of 34 missed; kit_median: sky130_fd_sc_hdll__xor2_1 A->X when (!B) positive_unate (reference positive_unate)
+  - now: point worst 0.0004086 (limit 1), 0 of 960 missed; left_out_reference_epSS: sky130_fd_sc_hdll__xor2_1 B->X slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0010752 pF
+  - now: capacitance worst -0.002903 (limit 0.05), 0 of 10 missed; left_out_reference_epSS: sky130_fd_sc_hdll__xor2_1/A
+  - now: interpolated worst 1.36 (limit 1), 4 of 720 missed; left_out_offgrid_epFS: sky130_fd_sc_hdll__xor2_1 B->X delay_fall group when (A) slew 0.98798 ns load 0.0015768 pF
+- listed: sky130_fd_sc_hdll sdfxtp_1 (plain): kit_median_plain 0.3468 (limit 0.25) at tt, CLK->Q vs the kit's tt tables (784 points); default job (100 dies, seed 1), commit 00ee29b
+  - now: kit_median_plain worst 0.3468 (limit 0.25), 1 of 1 missed; kit_median: plain tt sky130_fd_sc_hdll__sdfxtp_1 vs kit tt (784 points)
+  - now: sense worst 0 (limit 0), 0 of 8 missed; kit_median: sky130_fd_sc_hdll__sdfxtp_1 CLK->Q when (!D&SCD&SCE) positive_unate (reference positive_unate)
+  - now: kit_median_checks_plain worst 0.2393 (limit 0.25), 0 of 1 missed; kit_median: plain tt timing checks vs kit tt (114 points)
 
 ## Against the kit's tt tables
 
@@ -85,7 +85,12 @@ Per cell (median |error|; the gate holds our tt to the bound per cell):
 | cell | tt/extracted | tt/plain | kit_tt/extracted | kit_tt/plain |
 |---|---|---|---|---|
 | mux2_1 | 6.30 % | 24.49 % | 8.04 % | 18.61 % |
-| sdfxtp_1 | 4.15 % | nan % | 6.62 % | 26.75 % |
+| sdfxtp_1 | 4.15 % | - | 6.62 % | 26.75 % |
+| nand3_1 | - | 15.66 % | 9.16 % | 8.88 % |
+| inv_8 | - | 22.17 % | 7.03 % | 15.22 % |
+| a21oi_1 | - | 15.20 % | 6.18 % | 7.24 % |
+| o22ai_1 | - | 18.92 % | 5.38 % | 9.81 % |
+| xor2_1 | - | 21.24 % | 9.51 % | 12.93 % |
 
 Left out (LEFT_OUT.toml), each on its own, our tt: nand3_1 (extracted) 5.79 %, inv_8 (extracted) 14.73 %, a21oi_1 (extracted) 4.84 %, o22ai_1 (extracted) 4.77 %, xor2_1 (extracted) 2.13 %, sdfxtp_1 (plain) 34.68 %
 
@@ -1665,7 +1670,7 @@ path check (reg2_hdll), corner tt: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 3.63 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.24 s, or_extract 0.01 s, or_write 0.01 s, sta 0.13 s, spice_arcs 13.97 s, spice_arcs_lumped 14.34 s, spice_path 9.60 s, sdf 0.36 s, total 42.12 s
+  timings: pnr_wall 5.84 s, or_read 0.17 s, or_floorplan 0.00 s, or_pins 0.01 s, or_place 0.00 s, or_route 5.16 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 27.35 s, spice_arcs_lumped 26.38 s, spice_path 14.43 s, sdf 0.60 s, total 74.88 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -1721,7 +1726,7 @@ path check (reg2_hdll), corner epSS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 3.48 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.11 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 16.16 s, spice_arcs_lumped 15.22 s, spice_path 8.45 s, sdf 0.45 s, total 43.99 s
+  timings: pnr_wall 5.89 s, or_read 0.17 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 5.27 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 27.86 s, spice_arcs_lumped 27.65 s, spice_path 18.57 s, sdf 0.70 s, total 80.95 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -1777,7 +1782,7 @@ path check (reg2_hdll), corner epFF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 2.53 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.12 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 14.32 s, spice_arcs_lumped 13.40 s, spice_path 7.87 s, sdf 0.47 s, total 38.80 s
+  timings: pnr_wall 5.28 s, or_read 0.17 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 4.79 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 22.88 s, spice_arcs_lumped 21.81 s, spice_path 13.53 s, sdf 0.70 s, total 64.46 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -1833,7 +1838,7 @@ path check (reg2_hdll), corner epFS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 2.73 s, or_read 0.10 s, or_floorplan 0.00 s, or_pins 0.05 s, or_place 0.00 s, or_route 2.28 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 16.56 s, spice_arcs_lumped 15.81 s, spice_path 8.31 s, sdf 0.36 s, total 43.97 s
+  timings: pnr_wall 6.20 s, or_read 0.18 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 5.62 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 26.56 s, spice_arcs_lumped 26.56 s, spice_path 16.52 s, sdf 0.69 s, total 76.80 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -1889,7 +1894,7 @@ path check (reg2_hdll), corner epSF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 3.02 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.74 s, or_extract 0.00 s, or_write 0.01 s, sta 0.12 s, spice_arcs 14.24 s, spice_arcs_lumped 13.33 s, spice_path 7.24 s, sdf 0.37 s, total 38.40 s
+  timings: pnr_wall 5.14 s, or_read 0.16 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 4.56 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 26.09 s, spice_arcs_lumped 24.22 s, spice_path 14.94 s, sdf 0.61 s, total 71.29 s
 ```
 
 ## Sign-off timing, derated (epSF)
