@@ -50,3 +50,19 @@ def models(kit, tmp_path_factory):
     """The nominal legacy model deck (statistical parameters at their means)."""
     from wacor.stats.models import build_model_deck
     return build_model_deck(kit, tmp_path_factory.mktemp("models")).path
+
+
+# The files whose tests run ngspice for minutes (pytest --durations=60 on CI's sample at
+# commit 055a965: test_path_hdll 175 s of setup, test_refflop 140 s, test_pathcheck's
+# end-to-end path8 116 s, ...), collected first: with `--dist loadfile` on CI's two
+# workers, one of them otherwise ran the last of them alone for minutes at the end.
+# The order of the files only; the tests of a file keep theirs.
+SLOW_FILES_FIRST = ("test_path_hdll.py", "test_pathcheck.py", "test_refflop.py",
+                    "test_reg8.py", "test_refstates.py", "test_refflop_scan.py",
+                    "test_flop_scan.py", "test_char.py", "test_signoff.py",
+                    "test_hdll_netlists.py", "test_modelbins_cover.py")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    rank = {name: n for n, name in enumerate(SLOW_FILES_FIRST)}
+    items.sort(key=lambda it: rank.get(Path(str(it.fspath)).name, len(rank)))

@@ -310,27 +310,20 @@ def test_review_points_run_at_every_corner(kitlib, lib_and_recs, tmp_path):
             assert hits == ({(cell, rp)} if cell in (INV8, NAND3) else set()), (cell, r)
 
 
-@pytest.mark.parametrize("name,kind,change,ok", [
-    # the point bound max(5 %, 2 ps) on every arc (inv_8 too: no wider class)
-    # reference = OpenSTA / (1 +- e): relative error e against the reference
-    (INV8, "relative", lambda v: v / 1.0498, True),
-    (INV8, "relative", lambda v: v / 1.0502, False),
-    (INV8, "relative", lambda v: v / 0.9502, True),
-    (INV8, "relative", lambda v: v / 0.9498, False),
-    # reference = OpenSTA -+ d on values below 40 ps: the 2 ps bound
-    (INV8, "absolute", lambda v: v - 0.00199, True),
-    (INV8, "absolute", lambda v: v - 0.00201, False),
-    (INV8, "absolute", lambda v: v + 0.00199, True),
-    (INV8, "absolute", lambda v: v + 0.00201, False),
-    (NAND3, "relative", lambda v: v / 1.0498, True),
-    (NAND3, "relative", lambda v: v / 1.0502, False),
-    (NAND3, "relative", lambda v: v / 0.9502, True),
-    (NAND3, "relative", lambda v: v / 0.9498, False),
-    (NAND3, "absolute", lambda v: v - 0.00199, True),
-    (NAND3, "absolute", lambda v: v - 0.00201, False),
-    (NAND3, "absolute", lambda v: v + 0.00199, True),
-    (NAND3, "absolute", lambda v: v + 0.00201, False),
-])
+# the point bound max(5 %, 2 ps) on every arc (inv_8 too: no wider class), each term
+# just inside and just past on each side:
+# reference = OpenSTA / (1 +- e): relative error e against the reference;
+# reference = OpenSTA -+ d on values below 40 ps: the 2 ps bound
+POINT_TERMS = [
+    ("relative", lambda v: v / 1.0498, True), ("relative", lambda v: v / 1.0502, False),
+    ("relative", lambda v: v / 0.9502, True), ("relative", lambda v: v / 0.9498, False),
+    ("absolute", lambda v: v - 0.00199, True), ("absolute", lambda v: v - 0.00201, False),
+    ("absolute", lambda v: v + 0.00199, True), ("absolute", lambda v: v + 0.00201, False),
+]
+
+
+@pytest.mark.parametrize("name", [INV8, NAND3])
+@pytest.mark.parametrize("kind,change,ok", POINT_TERMS)
 def test_point_gate_just_inside_and_past_each_bound(name, kind, change, ok, kitlib, tmp_path):
     grid = {name: kitlib.cells[name].grid()}
     recs = synthetic.cells(grid, scale=3.0 if kind == "relative" else 0.05)

@@ -68,8 +68,9 @@ bound only at the fast-NMOS corners (hdll's nand3_1 and xor2_1: epFS 1.47x / 1.3
 (with the kit's max RC rules), epFF and epSF run in the default job. No twin library in
 CI (issue 15, CI within 45 minutes on two cores): hdll, its scan flop and the hd/hdll
 twin gate run in the default job, whose committed samples (`samples/`) the tests check,
-and in their own tests on small samples (`tests/cases/hdll_*.lib`: the reference's
-when-group and capture/fail checks, the routed `reg8_hdll` at tt, the twin report); with
+and in their own tests (`tests/cases/hdll_*.lib`, small Liberty samples: the
+reference's `when`-group and capture/fail checks, the routed `reg8_hdll` at tt; the
+twin gate on made-up tables, `tests/test_twins.py`); with
 hdll, CI's characterisation took 2319 s on two cores (hdll 1138 s, 446 s of it
 sdfxtp_1's plain netlist). Why a sample of the corners and not of the grid: a 4x4 or
 5x5 subset of the grid puts the path check's interpolation 2–4x the point bound off
