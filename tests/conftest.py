@@ -46,10 +46,37 @@ def kitlib(kit):
 
 
 @pytest.fixture(scope="session")
-def models(kit, tmp_path_factory):
+def full_models(kit, tmp_path_factory):
     """The nominal legacy model deck (statistical parameters at their means)."""
     from wacor.stats.models import build_model_deck
     return build_model_deck(kit, tmp_path_factory.mktemp("models")).path
+
+
+@pytest.fixture(scope="session")
+def models(full_models):
+    """The nominal legacy model deck, every bin (a module of hd cell runs overrides
+    this with `hd_models`)."""
+    return full_models
+
+
+# Every device size of hd's seven scope cells, extracted and plain netlists (the kit's;
+# tests/test_modelscope.py holds this list equal to the netlists): `hd_models` is the
+# nominal deck cut to their bins, as the char stage and sign-off cut theirs.
+HD_DEVICES = (("sky130_fd_pr__nfet_01v8", 0.42, 0.15), ("sky130_fd_pr__nfet_01v8", 0.64, 0.15),
+              ("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
+              ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15),
+              ("sky130_fd_pr__pfet_01v8_hvt", 0.64, 0.15),
+              ("sky130_fd_pr__pfet_01v8_hvt", 0.75, 0.15),
+              ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15),
+              ("sky130_fd_pr__special_nfet_01v8", 0.36, 0.15))
+
+
+@pytest.fixture(scope="session")
+def hd_models(full_models, tmp_path_factory):
+    """`full_models` cut to the bins of HD_DEVICES (wacor.char.modelscope: the same results,
+    a tenth of ngspice's parse time), for tests that simulate hd's scope cells."""
+    from wacor.char.modelscope import scope_deck
+    return scope_deck(full_models, HD_DEVICES, tmp_path_factory.mktemp("hd_models") / "models.lib.sp")
 
 
 # The files whose tests run ngspice for minutes (pytest --durations=60 on CI's sample at

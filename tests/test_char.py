@@ -52,6 +52,13 @@ HAND_SIDES = {
 
 
 
+
+@pytest.fixture(scope="session")
+def models(hd_models):
+    """The nominal deck cut to hd's bins (conftest.hd_models): this module simulates
+    hd's scope cells only, and the cut deck gives the full deck's results."""
+    return hd_models
+
 @pytest.fixture(scope="module")
 def work(tmp_path_factory):
     return tmp_path_factory.mktemp("char")
@@ -75,7 +82,7 @@ def case(request, kit, work, models, combined):
     src = ModelSource(family, include_line(mfile), mfile, "legacy" if family == "tt"
                       else "combined")
     out = char.characterise([NAND3, INV8], kit, LIB, [src], [kind], GRID, work, 2)
-    return {"kind": kind, "family": family, "models": mfile,
+    return {"kind": kind, "family": family, "models": mfile, "source": src,
             "chars": {c.name: c for c in out[(family, kind)]}}
 
 
@@ -250,9 +257,8 @@ def test_results_resume_from_disk(kit, work, case, chars, monkeypatch):
     def no_run(*a, **k):
         raise AssertionError("ngspice started although every point is on disk")
     monkeypatch.setattr(char_runner, "run_ngspice", no_run)
-    m = case["models"]
-    src = ModelSource(case["family"], include_line(m), m, "?")
-    again = char.characterise([NAND3, INV8], kit, LIB, [src], [case["kind"]], GRID, work, 2)
+    again = char.characterise([NAND3, INV8], kit, LIB, [case["source"]], [case["kind"]], GRID,
+                              work, 2)
     for cc in again[(case["family"], case["kind"])]:
         assert cc.arcs[0].cell_fall.values == chars[cc.name].arcs[0].cell_fall.values
 

@@ -19,6 +19,13 @@ GRID = [0, 3]          # 2x2: the fastest input and the middle of the grid
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+
+@pytest.fixture(scope="session")
+def models(hd_models):
+    """The nominal deck cut to hd's bins (conftest.hd_models): this module simulates
+    hd's scope cells only, and the cut deck gives the full deck's results."""
+    return hd_models
+
 @pytest.fixture(scope="module")
 def states_case(kit, models, tmp_path_factory):
     work = tmp_path_factory.mktemp("char_states")

@@ -284,9 +284,10 @@ def test_a_deck_stage_off_the_reported_path_or_without_a_source_is_an_error():
 @pytest.fixture(scope="module")
 def tt_char(ci_run, tmp_path_factory):
     """The six cells as CI's pipeline characterised them at tt (the char stage's own
-    records, extracted netlists, full grid, the nominal models): a Wacor Liberty of all
-    six and one of nand3_1 + inv_8 only, with the models and netlists they were made
-    from. (Read, not run again: the same 3,000 transient runs are the pipeline's.)"""
+    records, extracted netlists, full grid, tt's models as the char stage cut them to
+    its cells' bins): a Wacor Liberty of all six and one of nand3_1 + inv_8 only, with
+    the models and netlists they were made from. (Read, not run again: the same 3,000
+    transient runs are the pipeline's.)"""
     from wacor.core import records
     from wacor.liberty import writer as liberty
     from wacor.core.kit import open_kit
@@ -294,7 +295,7 @@ def tt_char(ci_run, tmp_path_factory):
 
     run = tmp_path_factory.mktemp("path_tt")
     kit = open_kit("sky130A")
-    models = ci_run / "fit" / "models" / "tt" / "models.lib.sp"
+    models = ci_run / "char" / "models" / "scoped" / "tt" / "models.lib.sp"  # char's own
     out = records.load(ci_run / "char" / "tt" / "extracted" / "cells.json",
                        list[records.CellChar])
     assert {c.name for c in out} >= set(CELLS6)

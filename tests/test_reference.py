@@ -37,6 +37,13 @@ GRID = [1, 5]                  # char at slew/load indices 1 and 5 of the kit's 
 POINTS = ((0, 0), (1, 1))      # ... which are the written 2x2 tables' (0, 0) and (1, 1)
 
 
+
+@pytest.fixture(scope="session")
+def models(hd_models):
+    """The nominal deck cut to hd's bins (conftest.hd_models): this module simulates
+    hd's scope cells only, and the cut deck gives the full deck's results."""
+    return hd_models
+
 @pytest.fixture(scope="module")
 def work(tmp_path_factory):
     return tmp_path_factory.mktemp("reference")

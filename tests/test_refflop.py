@@ -403,6 +403,13 @@ def test_liberty_axes_follow_the_template_variables(kit_dff_lib, tmp_path):
 
 
 # ====================================================================== with ngspice
+
+@pytest.fixture(scope="session")
+def models(hd_models):
+    """The nominal deck cut to hd's bins (conftest.hd_models): this module simulates
+    hd's scope cells only, and the cut deck gives the full deck's results."""
+    return hd_models
+
 @pytest.fixture(scope="module")
 def kit_dff_lib(kit, tmp_path_factory):
     from wacor.liberty.kitlib import kit_liberty_path

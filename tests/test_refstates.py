@@ -155,6 +155,13 @@ POINTS = ((0, 0), (1, 1))       # check_liberty's points on them (every entry is
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+
+@pytest.fixture(scope="session")
+def models(hd_models):
+    """The nominal deck cut to hd's bins (conftest.hd_models): this module simulates
+    hd's scope cells only, and the cut deck gives the full deck's results."""
+    return hd_models
+
 @pytest.fixture(scope="module")
 def work(tmp_path_factory):
     return tmp_path_factory.mktemp("refstates")

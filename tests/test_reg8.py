@@ -36,8 +36,8 @@ from wacor.signoff import pathdesign, pathfiles, pathspice
 # spec corner whose RC rules extract it; tt by default); without them, CI's pipeline
 # Liberty of that corner with the cells LEFT_OUT.toml keeps out of it merged back
 # (liberty/left_out/: the same models, the same writer; tests/cases/liberty_cut.py)
-# and its fitted models (ci_run). The netlists are the kit's
-# cells extracted at run time. The structure tests hold on any such Liberty; the gate
+# and that corner's fitted models as sign-off cut them to its cells' bins (ci_run;
+# wacor.char.modelscope). The netlists are the kit's cells extracted at run time. The structure tests hold on any such Liberty; the gate
 # tests (test_reg8_holds_every_gate and the planted clock-to-output table) need one
 # characterised with the models given.
 REG_CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -54,7 +54,7 @@ def reg_inputs(kit, request, tmp_path_factory):
     else:
         run = request.getfixturevalue("ci_run")
         lib = run_liberty(run, "sky130_fd_sc_hd", corner, tmp_path_factory.mktemp("lib"))
-        models = run / "fit" / "models" / corner / "models.lib.sp"
+        models = run / "signoff" / "models" / corner / "models.lib.sp"  # sign-off's own
     assert set(pathdesign.REG8.cells) <= cell_names(lib), f"{lib} lacks reg8's cells"
     d = tmp_path_factory.mktemp("reg8")
     nets = [cell_netlist(kit, "sky130_fd_sc_hd", c, "extracted", d / "netlists").path

@@ -181,7 +181,7 @@ def reference_at_ep(ci_run, tmp_path_factory):
     rather than paying for it twice."""
     kit = open_kit()
     kitlib = read_kit_library(kit_liberty_path(kit, LIB), CELLS)
-    models = ci_run / "fit" / "models" / EP / "models.lib.sp"
+    models = ci_run / "signoff" / "models" / EP / "models.lib.sp"   # sign-off's own deck
     work = tmp_path_factory.mktemp("ref_ep")
     path = run_liberty(ci_run, LIB, EP, work / "lib")
     for sub in ("reference", "left_out_reference"):

@@ -10,6 +10,7 @@ from wacor.core import records
 from wacor.core.kit import Kit
 from wacor.char.common import CharError
 from wacor.char.modelbins import Substitution, cover_deck
+from wacor.char.modelscope import scope_deck
 
 
 # ====================================================================== model sets
@@ -159,3 +160,19 @@ def cover_sources(sources: list[ModelSource], devices, out_dir: Path
         out_srcs.append(ModelSource(src.libcorner, include_line(path), path, src.family))
         subs += made
     return out_srcs, subs
+
+
+def scope_sources(sources: list[ModelSource], devices, out_dir: Path) -> list[ModelSource]:
+    """Each legacy source cut to the bins that cover `devices` (the char run's every
+    netlist's Device records, or the CellNetlist records): out_dir/<libcorner>/
+    models.lib.sp (wacor.char.modelscope: the same bins and parameter values, a tenth
+    of the parse time); combined-family sources as they stand."""
+    devs = _devices_of(devices)
+    out: list[ModelSource] = []
+    for src in sources:
+        if src.family != "legacy" or src.path is None:
+            out.append(src)
+            continue
+        path = scope_deck(Path(src.path), devs, Path(out_dir) / src.libcorner / "models.lib.sp")
+        out.append(ModelSource(src.libcorner, include_line(path), path, src.family))
+    return out

@@ -73,7 +73,8 @@ from wacor.char.combinational import assemble_cell, arc_tasks
 from wacor.char.common import CharError, log
 from wacor.char.flopcell import FlopPlan, assemble_flop, plan_flop
 from wacor.char.runner import EdgeJob, EdgeResult, PointSpec, Task, execute_tasks, run_edge
-from wacor.char.sources import ModelSource, cover_sources, include_line, model_sources
+from wacor.char.sources import (ModelSource, cover_sources, include_line, model_sources,
+                                scope_sources)
 from wacor.char.waveform import Thresholds
 
 
@@ -197,8 +198,11 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
             for c in cells_of(k)}
     # a device size no bin of a model deck covers gets a named bin (modelbins: the
     # nearest bin at its length, copied to cover that one size), logged and recorded
-    sources, subs = cover_sources(sources, [d for n in nets.values() for d in n.devices],
-                                  run_dir / "char" / "models" / "covered")
+    devices = [d for n in nets.values() for d in n.devices]
+    sources, subs = cover_sources(sources, devices, run_dir / "char" / "models" / "covered")
+    # each legacy deck cut to the bins these devices use (modelscope: same results,
+    # a tenth of ngspice's parse time in every run)
+    sources = scope_sources(sources, devices, run_dir / "char" / "models" / "scoped")
     for sub in subs:
         log(f"model cover ({library}): {sub.note()}")
     if subs:   # the record sign-off reports (one per size; every corner's deck alike)

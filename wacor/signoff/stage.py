@@ -28,7 +28,7 @@ from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wacor.char import bincheck, modelbins
+from wacor.char import bincheck, modelbins, modelscope
 from wacor.char.extract import cell_netlist
 from wacor.core import gates, leftout, records
 from wacor.core.config import twin_run_dir
@@ -71,6 +71,7 @@ class Signoff:
     results: list[gates.GateResult] = field(default_factory=list)
     timings: dict[str, float] = field(default_factory=dict)
     covered: dict[str, Path] = field(default_factory=dict)
+    scoped: dict[str, Path] = field(default_factory=dict)
     # the left-out list (wacor.core.leftout) and what the liberty stage wrote with it:
     # full names of the cells written and of the listed cells of the job (extracted)
     entries: list[leftout.LeftOut] = field(default_factory=list)
@@ -140,6 +141,14 @@ class Signoff:
         """The corner's fitted deck, or its copy with a named bin for every device size
         it has no bin for (check_model_cover; the deck the char stage simulated)."""
         return self.covered.get(lc) or self.run_dir / "fit" / "models" / lc / "models.lib.sp"
+
+    def cell_models(self, lc: str) -> Path:
+        """models(lc) cut to the bins of the signed-off cells' devices (scope_models;
+        wacor.char.modelscope: the same results, a tenth of the parse time), for the
+        cell-level decks: reference, off-grid and path."""
+        if lc not in self.scoped:
+            raise RuntimeError(f"cell_models({lc!r}) before scope_models")
+        return self.scoped[lc]
 
 
 def check_corners(so: Signoff) -> records.CornerSet:
@@ -310,7 +319,7 @@ def check_reference(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitL
     stimulus, .meas and function evaluator, nothing of wacor.char) at grid points
     (prefix "left_out_": the listed cells' Liberty, its results kept for them)."""
     work = so.out_dir / f"{prefix}reference" / lc
-    res = reference.check_liberty(lib, so.models(lc), net_of, kit_lib.path, work,
+    res = reference.check_liberty(lib, so.cell_models(lc), net_of, kit_lib.path, work,
                                   n_workers=so.cfg.n_workers)
     kinds: dict[str, int] = {}
     for r in res:
@@ -366,11 +375,11 @@ def check_offgrid(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLib
     work = so.out_dir / f"{prefix}offgrid" / lc
     flops = refflop_lib.flop_names(lib)
     comb = refflop_lib.without_cells(lib, flops, work / "comb.lib") if flops else lib
-    sim = reference.reference_simulator(so.models(lc), net_of, kit_lib.path, work,
+    sim = reference.reference_simulator(so.cell_models(lc), net_of, kit_lib.path, work,
                                         reference.functions_of(comb),
                                         pg_pins=reference.pg_pins_of(comb),
                                         n_workers=so.cfg.n_workers)
-    fsim = (refflop.flop_simulator(lib, so.models(lc), net_of, kit_lib.path, work / "flop",
+    fsim = (refflop.flop_simulator(lib, so.cell_models(lc), net_of, kit_lib.path, work / "flop",
                                    n_workers=so.cfg.n_workers) if flops else None)
 
     def simulate(cell, arc, points):
@@ -383,7 +392,7 @@ def check_path(so: Signoff, lc: str, lib: Path, nets: list[Path]) -> PathReport:
     """The placed-and-routed path at one corner (its RC rules), then its derated
     sign-off timing (the spec's SDC, derates and limits; wacor/signoff/timing.py)."""
     with so.timed(f"path_{lc}"):
-        pr = pathcheck.check_path(so.out_dir / "path" / lc, lib, so.models(lc), nets,
+        pr = pathcheck.check_path(so.out_dir / "path" / lc, lib, so.cell_models(lc), nets,
                                   so.spec.rc_rules(lc), lc, so.spec)
         so.section(f"path_{lc}", pr.gates, {
             "text": pr.summary(),
@@ -480,6 +489,7 @@ def check_library(so: Signoff, lib_corners: dict[str, str]) -> None:
     net_of = {c: n.path for c, n in nets.items()}
     with so.timed("model_cover"):
         check_model_cover(so, lib_corners, [d for n in nets.values() for d in n.devices])
+        scope_models(so, lib_corners, [d for n in nets.values() for d in n.devices])
     lib_of = {lc: liberty.library_path(so.run_dir, cfg.library, lc, kit_lib.header)
               for lc in lib_corners}
     left_of = {lc: liberty.left_out_path(so.run_dir, cfg.library, lc, kit_lib.header)
@@ -549,6 +559,14 @@ def check_model_cover(so: Signoff, lib_corners: dict[str, str], devices) -> None
                                             "uncertainty": chk.uncertainty})
     if res:
         so.section("model_cover", res, {"substitutions": info})
+
+
+def scope_models(so: Signoff, lib_corners: dict[str, str], devices) -> None:
+    """Each corner's deck (models: covered where check_model_cover made a copy) cut to
+    the bins of `devices`, the signed-off cells' (wacor.char.modelscope)."""
+    for lc in lib_corners:
+        so.scoped[lc] = modelscope.scope_deck(so.models(lc), devices,
+                                              so.out_dir / "models" / lc / "models.lib.sp")
 
 
 def check_twins(so: Signoff, tw: Signoff, lib_corners: dict[str, str]) -> None:

@@ -207,6 +207,14 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   values. Liberty transition = measured 20–80 % time ÷ derate; the input ramp's
   20–80 % time equals the index slew × derate. Input capacitance = the charge into
   the pin between the settled states ÷ the swing, mean of rise and fall. 1 ps step.
+  Each corner's deck is simulated cut to the bins its cells' devices use
+  (`wacor/char/modelscope.py`; `char/models/scoped/<corner>/models.lib.sp`, sign-off's
+  `signoff/models/<corner>/`): the bins that cover a device, in their order, and the
+  parameters the kept text reads. ngspice parses the full deck's 131 bins and 2,900
+  parameters in 0.52 s a run, the cut one (hd's eight device sizes) in a tenth of that;
+  CI's job gave the same Liberty bytes and sign-off figures with either (commit
+  977ff08 and the change after it, 50 dies, seed 1), and a test compares ngspice's
+  results through both decks for every device size and one cell edge.
   The kit's combined-library tt is characterised too (`char/kit_tt`, job key
   `kit_family`), to report which family the kit's tables follow.
 - **Arcs and side-input states** (`wacor/char/arcs.py`, `combinational.py`). Every timing
