@@ -62,6 +62,5 @@ measurement in the run named.
 | figure | target | measured | why |
 |---|---|---|---|
 | Planted faults as switches in the product: `wacor/liberty/faults.py` (`plant_fault`), `half_vds` in `wacor/stats/measure.py` and `mc.py` (VT without the Vds/2 term), `plant_mixup` in `wacor/signoff/twins.py` | 0 fault switches in `wacor/`: each planted bug a patch a test applies to a copy (issue 18) | 3 modules with a switch (read at commit 6f7fb82) | Built before the rule; issue 18 moves them into `tests/` as patches on a copy. Not part of issue 15's change |
-| CI wall time, `.ci/run` on a clean clone, 2 cores (`taskset -c 0,1`), empty HOME, CI=true, nothing else running on the machine | under 45 min (issue 15; the brief's hard limit 60) | 45.9 min at commit fa3e0c8, green (2753 s: the pipeline on CI's sample about 28 min, char 1023 s and sign-off 633 s, PASS 0 of 905 checks; the tests in two processes 1064 s, 1619 passed); 45.0 min at 055a965 (the same sample, files collected alphabetically: tests 1079 s) | Issue 15 moved hdll out of CI's pipeline (with it, characterisation alone took 2319 s) but added the plain-netlist sample and the sign-off of every listed cell at both corners; the tests are 18 min of the run: the 13 longest test steps take 1158 s together (pytest --durations at 055a965: routed paths, the flops' capture/fail checks, extractions), and at fa3e0c8, with those files collected first, a routed-path deck of a file collected late (path_fixed.sp) still ran in the last minutes. Next: measure every file's duration and collect by it, or share those ngspice runs through module fixtures |
 | Phase 2: Latin-hypercube statistical libraries (Zhang & Liou, "Worst-case analysis and statistical simulation of MOSFET devices based on parametric test data", Section 3.2) | statistical model sets from a Latin-hypercube sample of the 5 retained principal components (the default job's k), each set's nine parameters fitted and played back (1 % / 2 mV) and its Liberty proven as the corners' are | 0 sets built (not started) | Phase 2 of the brief; the first release's accuracy, speed, adaptive index, proof machinery and the kit's nominal come first (issues 15 to 19) |
 | Phase 2: ring-oscillator delay-spread study (the same paper, Section 4) | the stage-delay spread of an inverter ring oscillator over the 100 Monte Carlo dies, against the Latin-hypercube sets and the 4 equal-probability corners | 0 rings simulated (not started) | Phase 2 of the brief, after the Latin-hypercube libraries it is compared with |

@@ -74,7 +74,12 @@ twin gate on made-up tables, `tests/test_twins.py`); with
 hdll, CI's characterisation took 2319 s on two cores (hdll 1138 s, 446 s of it
 sdfxtp_1's plain netlist). Why a sample of the corners and not of the grid: a 4x4 or
 5x5 subset of the grid puts the path check's interpolation 2–4x the point bound off
-(dropping the 0.12 or 0.28 ns slew).
+(dropping the 0.12 or 0.28 ns slew). CI's time, `.ci/run` on a clean clone on two cores
+(`taskset -c 0,1`, empty HOME, CI=true) at commit 309b5c4: 37.0 min, green (2218 s: the
+pipeline 1267 s, characterisation 923 s and sign-off 311 s, PASS 0 of 905 checks; the
+tests in two processes 944 s, 1631 passed), with other ngspice work on four of the
+machine's other six cores; before the cut model decks (commit fa3e0c8, machine quiet)
+45.9 min.
 
 The EDA tools come with the machine (ngspice 45, OpenSTA `sta` 3.1.0, Yosys 0.69,
 OpenROAD 26Q2, Magic 8.3, the kit under `$PDK_ROOT`); `scripts/check_tools.sh`
@@ -118,7 +123,12 @@ beside the code that fills them. `wacor <stage>` runs one stage, `wacor run` all
 a finished stage (and, inside `mc` and `char`, a finished chunk or point) is kept, so an
 interrupted run resumes; `--force` redoes. Progress goes to stderr (`char`: points done
 of the total, and how many were reused from an earlier run), wall times to
-`timings.json`. Two runs with the same seed write the same bytes (Magic's parasitic
+`timings.json`, and beside them (`usage`) each stage's CPU seconds and, per kind of arc
+or check (combinational, clk_q, setup_hold, pulse_width; reference, offgrid, path), the
+transients ngspice ran, its runs, their CPU seconds and the points (`wacor/core/usage.py`).
+`python3 scripts/bench.py` runs CI's sample into a fresh `runs/bench/ci` and writes
+`bench/report.md` from it (`--reuse --run DIR`: from a finished run folder), with each
+figure's ratio to the report it replaces. Two runs with the same seed write the same bytes (Magic's parasitic
 capacitors are written in a canonical order).
 
 | stage | package | writes |
@@ -212,9 +222,9 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   `signoff/models/<corner>/`): the bins that cover a device, in their order, and the
   parameters the kept text reads. ngspice parses the full deck's 131 bins and 2,900
   parameters in 0.52 s a run, the cut one (hd's eight device sizes) in a tenth of that;
-  CI's job gave the same Liberty bytes and sign-off figures with either (commit
-  977ff08 and the change after it, 50 dies, seed 1), and a test compares ngspice's
-  results through both decks for every device size and one cell edge.
+  CI's job gave the same Liberty bytes and sign-off figures with either (commits
+  977ff08 and 309b5c4, 50 dies, seed 1), and a test compares ngspice's results through
+  both decks for every device size and one cell edge.
   The kit's combined-library tt is characterised too (`char/kit_tt`, job key
   `kit_family`), to report which family the kit's tables follow.
 - **Arcs and side-input states** (`wacor/char/arcs.py`, `combinational.py`). Every timing
