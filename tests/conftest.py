@@ -73,21 +73,24 @@ HD_DEVICES = (("sky130_fd_pr__nfet_01v8", 0.42, 0.15), ("sky130_fd_pr__nfet_01v8
 
 @pytest.fixture(scope="session")
 def hd_models(full_models, tmp_path_factory):
-    """`full_models` cut to the bins of HD_DEVICES (wacor.char.modelscope: the same results,
-    a tenth of ngspice's parse time), for tests that simulate hd's scope cells."""
+    """`full_models` cut to the bins of HD_DEVICES (wacor.char.modelscope: the same
+    results, 0.02 s of parse a run instead of 0.52 s), for tests of hd's scope cells."""
     from wacor.char.modelscope import scope_deck
-    return scope_deck(full_models, HD_DEVICES, tmp_path_factory.mktemp("hd_models") / "models.lib.sp")
+    return scope_deck(full_models, HD_DEVICES,
+                      tmp_path_factory.mktemp("hd_models") / "models.lib.sp")
 
 
 # The files whose tests run ngspice for minutes (pytest --durations=60 on CI's sample at
 # commit 055a965: test_path_hdll 175 s of setup, test_refflop 140 s, test_pathcheck's
-# end-to-end path8 116 s, ...), collected first: with `--dist loadfile` on CI's two
+# end-to-end path8 116 s, ...; later test_constraint_search 133 s and test_modelscope
+# 52 s, measured alone), collected first: with `--dist loadfile` on CI's two
 # workers, one of them otherwise ran the last of them alone for minutes at the end.
 # The order of the files only; the tests of a file keep theirs.
 SLOW_FILES_FIRST = ("test_path_hdll.py", "test_pathcheck.py", "test_refflop.py",
                     "test_reg8.py", "test_refstates.py", "test_refflop_scan.py",
                     "test_flop_scan.py", "test_char.py", "test_signoff.py",
-                    "test_hdll_netlists.py", "test_modelbins_cover.py")
+                    "test_hdll_netlists.py", "test_modelbins_cover.py",
+                    "test_constraint_search.py", "test_modelscope.py")
 
 
 def pytest_collection_modifyitems(session, config, items):

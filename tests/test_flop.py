@@ -1,6 +1,6 @@
 """The flop arc kinds (wacor/char/flop.py, clocked.py, constraint.py, flopcell.py): the
-trial waveforms, the measurement of a trial, the bisection's criterion, bracket and
-step count, named errors, and the Liberty a flop record writes.
+trial waveforms, the measurement of a trial, the search's criterion, bracket and
+trial count, named errors, and the Liberty a flop record writes.
 
 The values against independent simulations are in tests/test_refflop.py (the
 reference's own decks) and on CI's run (tests/test_signoff.py)."""
@@ -197,49 +197,62 @@ def test_the_criterion_just_inside_and_just_past_the_degrade():
     assert cons.DEGRADE_PCT == 10.0
 
 
-# ------------------------------------------------------------------ the bisection
+# ------------------------------------------------------------------ the search
 def test_steps_leave_the_bracket_at_most_one_ps():
+    """The bisection the search is held to (tests/cases/bisection.py): its halvings."""
+    from cases.bisection import n_steps
     assert cons.RESOLUTION_NS <= 0.001
     for width_ns in (0.001, 0.0011, 0.5, 1.024, 1.025, 5.5):
-        n = cons.n_steps(0.0, width_ns * 1e-9)
+        n = n_steps(0.0, width_ns * 1e-9)
         assert width_ns / 2 ** n <= cons.RESOLUTION_NS + 1e-15
         assert n == 0 or width_ns / 2 ** (n - 1) > cons.RESOLUTION_NS   # not one too many
-    assert cons.n_steps(0, 1.024e-9) == 10 and cons.n_steps(0, 1.025e-9) == 11
+    assert n_steps(0, 1.024e-9) == 10 and n_steps(0, 1.025e-9) == 11
 
 
 class _Model:
-    """A flop whose capture is a step at x0 (s): clk->q = ref below x0 + 50 ps, then
-    rising linearly to 2 x ref at x0, no capture below x0."""
+    """A flop whose capture fails below x0 (s); above it CLK->Q is pushed out by
+    p(x) = exp(-(x - x0) / tau) (times ref), a smooth push-out that reaches the 10 %
+    criterion at x0 + tau * ln 10."""
 
     def __init__(self, x0: float, ref_ns: float = 0.3, captured_far: bool = True,
-                 near_passes: bool = False):
+                 near_passes: bool = False, tau: float = 12e-12):
         self.x0, self.ref, self.far, self.near = x0, ref_ns, captured_far, near_passes
-        self.calls = 0
+        self.tau = tau
+        self.calls, self.trials = 0, 0
+
+    def edge(self) -> float:
+        return self.x0 + self.tau * math.log(10)
 
     def __call__(self, task, trials, step):
         self.calls += 1
+        self.trials += len(trials)
+        n = len(task.points)
         out = []
-        for tr in trials:
+        for k, tr in enumerate(trials):
             x = tr.x
-            if step == "far" and not self.far:
+            far = step == "round 1" and k < n
+            if far and not self.far:
                 out.append(TrialResult(False, "Q did not move", 0, math.nan, math.nan, 0, True))
-            elif step == "near" and self.near:
+            elif far:                       # the far trial: no push-out, ref itself
+                out.append(TrialResult(True, "", 0, self.ref, 0.02, 0, True))
+            elif self.near and x <= tr.lo + 1e-18:
                 out.append(TrialResult(True, "", 0, self.ref, 0.02, 0, True))
             elif x >= self.x0:
-                d = max(0.0, (self.x0 + 50e-12 - x) / 50e-12)   # 1 at x0, 0 past x0+50ps
-                out.append(TrialResult(True, "", 0, self.ref * (1 + 0.2 * d), 0.02, 0, True))
+                p = math.exp(-(x - self.x0) / self.tau)
+                out.append(TrialResult(True, "", 0, self.ref * (1 + p), 0.02, 0, True))
             else:
                 out.append(TrialResult(False, "Q did not move", 0, math.nan, math.nan, 0, True))
         return out
 
 
+SHAPES = [("rise", 0.0167e-9, 0.0167e-9), ("rise", 2.5e-9, 0.833e-9)]
+
+
 def _task(monkeypatch, model, check="setup"):
-    shapes = [cons.make_shape(check, "rise", 0.0167e-9, 0.0167e-9, 0.0167e-9, 0.0005),
-              cons.make_shape(check, "rise", 0.0167e-9, 2.5e-9, 0.833e-9, 0.0005)]
+    shapes = [cons.make_shape(check, e, 0.0167e-9, tc, td, 0.0005) for e, tc, td in SHAPES]
     task = cons.CheckTask(None, check, "rise", [cons.Point(0, 0, s) for s in shapes],
                           Path("/nonexistent"))
-
-    monkeypatch.setattr(cons, "trial", lambda sh, x: _X(x))   # the model reads x only
+    monkeypatch.setattr(cons, "trial", lambda sh, x: _X(x, cons.bracket(sh)[0]))
     monkeypatch.setattr(cons.CheckTask, "_run", lambda self, trials, step: model(self, trials,
                                                                                  step))
     monkeypatch.setattr(cons.CheckTask, "_where", lambda self, p: "point")
@@ -247,28 +260,36 @@ def _task(monkeypatch, model, check="setup"):
 
 
 class _X:
-    def __init__(self, x):
-        self.x = x
+    """What the model reads of a trial: x, and the bracket's near end."""
+
+    def __init__(self, x, lo):
+        self.x, self.lo = x, lo
 
 
-def test_bisection_ends_on_the_passing_side_within_the_resolution(monkeypatch):
-    x0 = 37.3e-12
-    model = _Model(x0)
+@pytest.mark.parametrize("x0, tau", [(37.3e-12, 12e-12), (-61.7e-12, 3e-12),
+                                     (140e-12, 40e-12), (5e-12, 0.8e-12)])
+def test_search_ends_on_the_passing_side_within_the_resolution(monkeypatch, x0, tau):
+    model = _Model(x0, tau=tau)
     got = _task(monkeypatch, model).run()
-    # the criterion's edge: clk->q = 1.1 x ref where d = 0.5, i.e. 25 ps past x0
-    edge = x0 + 25e-12
+    edge = model.edge()
     for b in got:
         assert edge <= b.value_ns * 1e-9 <= edge + cons.RESOLUTION_NS * 1e-9
-        assert b.ref_clk_q_ns == 0.3 and b.steps == cons.n_steps(*_bracket_of(b, got))
-    # a fixed count: far, near, then one process per step of the widest bracket
-    assert model.calls == 2 + max(b.steps for b in got)
+        assert b.ref_clk_q_ns == 0.3
+        assert 3 <= b.steps <= 2 + 13          # far, probes; never more than a bisection
+    assert model.trials == sum(b.steps for b in got)
 
 
-def _bracket_of(b, got):
-    i = got.index(b)
-    shapes = [cons.make_shape("setup", "rise", 0.0167e-9, 0.0167e-9, 0.0167e-9, 0.0005),
-              cons.make_shape("setup", "rise", 0.0167e-9, 2.5e-9, 0.833e-9, 0.0005)]
-    return cons.bracket(shapes[i])
+def test_search_is_the_bisections_value_within_one_ps(monkeypatch):
+    """The bisection Wacor used before (tests/cases/bisection.py) on the same model:
+    both values within the resolution of the criterion's edge, so of each other, and
+    the search in fewer trials."""
+    from cases.bisection import bisect_task
+    m1, m2 = _Model(37.3e-12), _Model(37.3e-12)
+    new = _task(monkeypatch, m1).run()
+    old = bisect_task(_task(monkeypatch, m2))
+    for a, b in zip(new, old):
+        assert abs(a.value_ns - b.value_ns) <= cons.RESOLUTION_NS
+    assert m1.trials < m2.trials
 
 
 def test_a_far_trial_that_does_not_capture_is_a_named_error(monkeypatch):
@@ -277,8 +298,18 @@ def test_a_far_trial_that_does_not_capture_is_a_named_error(monkeypatch):
 
 
 def test_a_near_end_that_passes_is_a_named_error_never_a_value(monkeypatch):
+    """Every trial passes, the near end too: never a value."""
     with pytest.raises(CharError, match="does not bracket: a data edge wholly past"):
-        _task(monkeypatch, _Model(0.0, near_passes=True)).run()
+        _task(monkeypatch, _Model(-1.0, near_passes=True)).run()
+
+
+def test_a_search_that_does_not_converge_is_a_named_error(monkeypatch):
+    """A push-out too small to use (tau 0.01 ps: every pass flat, every fail uncaptured)
+    leaves the midpoint, a bisection of the bracket; with fewer rounds than that needs,
+    the search stops with a named error, never a value."""
+    monkeypatch.setattr(cons, "MAX_ROUNDS", 6)
+    with pytest.raises(CharError, match=r"the search did not converge within 6 rounds"):
+        _task(monkeypatch, _Model(37.3e-12, tau=0.01e-12)).run()
 
 
 def test_a_pulse_whose_floor_passes_is_the_floor(monkeypatch):
@@ -286,7 +317,7 @@ def test_a_pulse_whose_floor_passes_is_the_floor(monkeypatch):
     shapes = [cons.make_shape("pulse_high", "rise", 0.0167e-9, t, 0.0167e-9, 0.0005)
               for t in (0.0167e-9, 2.5e-9)]
     assert [b.value_ns * 1e-9 for b in got] == [cons.bracket(s)[0] for s in shapes]
-    assert all(b.steps == 0 for b in got)
+    assert all(b.steps == 3 for b in got)          # far, first probe, the floor
 
 
 # ------------------------------------------------------------------ the Liberty

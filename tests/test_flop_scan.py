@@ -10,7 +10,7 @@ D's) are caught by value.
 Simulations: the kit's combined-family tt models (the legacy card has no bin for one
 sdfxtp_1 PMOS, wacor/char/modelbins.py) on the plain netlist, at ONE grid point (the
 smallest clock slew and load; checks at the smallest clock and data slew), the checks
-on the rising data edge only and at a coarse bisection resolution (COARSE_NS instead
+on the rising data edge only and at a coarse search resolution (COARSE_NS instead
 of 1 ps): ~30 s on one core. The full cell on the kit's grids is measured outside the
 tests (the report of issue #10's helper)."""
 from __future__ import annotations
@@ -38,7 +38,7 @@ from cases.hdll_cases import hdll_kit_path, timing_spans
 
 HDLL = "sky130_fd_sc_hdll"
 SDF = f"{HDLL}__sdfxtp_1"
-COARSE_NS = 0.005          # the tests' bisection resolution (the job's: 0.001)
+COARSE_NS = 0.005          # the tests' search resolution (the job's: 0.001)
 MARGIN_NS = 0.006          # the capture/fail check's margin (> COARSE_NS)
 
 
@@ -286,8 +286,9 @@ def test_setup_and_hold_bracket_and_converge_on_each_pin(sim):
     for (pin, tag, check), (task, b) in sim["checks"].items():
         lo, hi = cons.bracket(task.points[0].shape)
         assert lo * 1e9 < b.value_ns < hi * 1e9 and 0.1 < b.ref_clk_q_ns < 0.5
-        # a fixed count: the halvings that take the bracket to COARSE_NS, no more
-        assert b.steps == math.ceil(math.log2((hi - lo) / 1e-9 / COARSE_NS))
+        # the search's trials (the far one included), fewer than the bisection's far,
+        # near and halvings to COARSE_NS
+        assert 3 <= b.steps < 2 + math.ceil(math.log2((hi - lo) / 1e-9 / COARSE_NS)), b
         # setup after the data edge, hold before it: the kit's signs at this point
         assert (b.value_ns > 0) if check == "setup" else (b.value_ns < 0), (pin, tag, b)
     v = {k: b.value_ns for k, (_, b) in sim["checks"].items()}

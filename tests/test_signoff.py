@@ -282,7 +282,13 @@ def test_stage_timings_recorded(ci_run):
     the little a stage does after writing its output."""
     t = json.loads((ci_run / "timings.json").read_text())
     order = ["mc", "corners", "fit", "char", "liberty", "signoff"]
-    assert set(t) == set(order)
+    assert set(t) == set(order) | {"usage"}
+    # issue 16: each stage's usage beside it (tests/test_usage.py, test_bench.py)
+    assert set(t["usage"]) == set(order)
+    assert all(t["usage"][s]["wall_s"] == t[s] for s in order)
+    assert {"combinational", "clk_q", "setup_hold", "pulse_width"} <= set(
+        t["usage"]["char"]["kinds"])
+    assert {"reference", "offgrid", "path"} <= set(t["usage"]["signoff"]["kinds"])
     for stage in ("char", "liberty", "signoff"):
         done = json.loads((ci_run / stage / "done.json").read_text())
         assert done["stage"] == stage and t[stage] == round(done["wall_s"], 2), stage

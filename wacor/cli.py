@@ -21,7 +21,7 @@ import time
 import traceback
 from pathlib import Path
 
-from wacor.core import errors
+from wacor.core import errors, usage
 from wacor.core.config import (FIRST_STAGE, Config, ConfigError, changed_keys, job_path,
                                load_config, run_config, save_config, stored_job, validate_job)
 from wacor.core.records import CellChar, CornerFit, CornerSet, McResult, load_stage, shown
@@ -80,7 +80,9 @@ def _done(stage: str, run_dir: Path) -> bool:
     return (run_dir / STAGES[stage][1]).exists()
 
 
-def _record_time(run_dir: Path, stage: str, wall_s: float) -> None:
+def _record_time(run_dir: Path, stage: str, wall_s: float, used: dict | None = None) -> None:
+    """timings.json: each stage's wall seconds under its name (as ever), and under
+    "usage" each stage's CPU and per-kind table (wacor.core.usage.StageMeter.record)."""
     path = run_dir / "timings.json"
     try:
         timings = json.loads(path.read_text()) if path.exists() else {}
@@ -89,6 +91,10 @@ def _record_time(run_dir: Path, stage: str, wall_s: float) -> None:
     if not isinstance(timings, dict):
         timings = {}
     timings[stage] = round(wall_s, 2)
+    if used is not None:
+        if not isinstance(timings.get("usage"), dict):
+            timings["usage"] = {}
+        timings["usage"][stage] = used
     path.write_text(json.dumps(timings, indent=1) + "\n")
 
 
@@ -113,7 +119,8 @@ def run_stage(stage: str, run_dir: Path, force: bool = False) -> float:
     if marker.endswith("done.json") and done.exists():
         done.unlink()            # redone: done again only when it finishes (sign-off: passes)
     t0 = time.perf_counter()
-    importlib.import_module(module_name).run(cfg, run_dir)
+    with usage.stage(stage) as meter:
+        importlib.import_module(module_name).run(cfg, run_dir)
     wall_s = time.perf_counter() - t0
     if marker.endswith("done.json"):
         done.parent.mkdir(parents=True, exist_ok=True)
@@ -121,7 +128,7 @@ def run_stage(stage: str, run_dir: Path, force: bool = False) -> float:
     # its output changed: every later stage is stale (marked only now, so a stage that
     # fails, on bad input or a tool, costs no later result)
     mark_stale(ORDER[ORDER.index(stage) + 1:], run_dir, "its input changed")
-    _record_time(run_dir, stage, wall_s)
+    _record_time(run_dir, stage, wall_s, meter.record(wall_s, cfg.n_workers))
     _log(f"{stage}: done in {wall_s:.1f} s")
     return wall_s
 

@@ -26,6 +26,7 @@ import itertools
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
+from typing import ClassVar
 
 from wacor.char.common import CharError
 from wacor.char.flop import (FlopFunction, FlopJob, PinState, Trial, TrialResult,
@@ -85,6 +86,7 @@ def clk_q_trial(job: FlopJob, init_slew: float, slew: float, load: float, q_edge
 @dataclass
 class ClkQTask:
     """One chunk of (clock slew, load) points of one Q edge."""
+    usage_kind: ClassVar[str] = "clk_q"     # wacor.core.usage's table (capacitance runs too)
     job: FlopJob
     q_edge: str
     points: list[tuple[float, float]]

@@ -1,5 +1,5 @@
 """The timing-check arc kinds of a flop: setup_rising and hold_rising on the data pin,
-min_pulse_width on the clock pin, each by bisection on trials of wacor.char.flop.
+min_pulse_width on the clock pin, each found by a search on trials of wacor.char.flop.
 
 The criterion (the kit's own `violation_delay_degrade_pct : 10`): a trial PASSES when
 the flop captures the level it should with its clock-to-Q delay at most DEGRADE_PCT %
@@ -21,20 +21,25 @@ with the smallest load of the clock-to-Q grid (the smallest delay, so the tighte
          (slew * derate / slew span) does not reach the rails: that floor is the least
          value, written when the floor itself passes.
 
-Each value is the smallest passing x (h, w): a bracket [lo, hi] with lo failing and hi
-passing (hi is the far trial, which passes by definition when it captures); BISECT
-halvings, fixed per point from its bracket width, leave it at most RESOLUTION_NS wide;
-the written value is its passing end. A point whose far trial does not capture, or
-whose near end (a data edge wholly past the clock ramp) passes, does not bracket: a
-named error, never a default. The far trial's delay is kept per point (report).
+Each value is the smallest passing x (h, w), to RESOLUTION_NS: the passing end of a
+bracket [lo, hi] with lo failing in a trial and hi passing, at most RESOLUTION_NS wide.
+The bracket starts from the far trial (hi, which passes by definition when it captures)
+and the near end (lo: a data edge wholly past the clock ramp, or the pulse's floor); the
+search ("the search" below) places each next trial from the CLK->Q push-out the trials
+measured, where the bisection Wacor used before halved the bracket 10-13 times (kept in
+tests/cases/bisection.py; on dfxtp_1's 3x3 grid the search's values are within 1 ps of
+it, in about two thirds of its trials: bench/constraint_search.md). A point whose far
+trial does not capture, or whose near end passes (a setup or hold), does not bracket: a
+named error, never a default; so is a search that has not closed its bracket in
+MAX_ROUNDS rounds. The far trial's delay is kept per point (report).
 
-One task per (check, data edge or captured level) over the constraint grid: each
-bisection step runs every point's trial in one ngspice process.
+One task per (check, data edge or captured level) over the constraint grid: each round
+of the search runs every point's trials in one ngspice process.
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from wacor.char.clocked import DATA_AFTER_FALL_S, INIT_HIGH_S, T0_S, pin_job
@@ -44,7 +49,7 @@ from wacor.core.errors import simulation_failure
 from wacor.core.records import ConstraintArc, PulseWidth, Table1D, Table2D
 
 DEGRADE_PCT = 10.0
-RESOLUTION_NS = 0.001         # the bisection's final bracket (the brief: <= 1 ps)
+RESOLUTION_NS = 0.001         # the search's final bracket (the brief: <= 1 ps)
 FAR_S = 0.4e-9                # a far data edge ends this long before the clock ramp starts
 NEAR_S = 0.1e-9               # the near end: data starts this long after the ramp ends
 LOW_S = 0.5e-9                # the clock's low phase before a measured edge, at least
@@ -64,12 +69,6 @@ LEVEL_SETTLE_S = 2.0e-9
 CHECK_TSTEP_S = 4e-12
 
 
-def n_steps(lo_s: float, hi_s: float) -> int:
-    """Halvings that take a bracket to at most RESOLUTION_NS (a count, fixed up front)."""
-    width_ns = (hi_s - lo_s) / 1e-9
-    return max(0, math.ceil(math.log2(width_ns / RESOLUTION_NS))) if width_ns > 0 else 0
-
-
 # ====================================================================== the trials
 def _init_clock(r0: float) -> tuple[tuple[float, int], ...]:
     """The initialising pulse (captures the data pin's first level)."""
@@ -83,7 +82,7 @@ def _init_end(r0: float) -> float:
 
 @dataclass(frozen=True)
 class Shape:
-    """The fixed part of one point's trials (the variable is the bisected time)."""
+    """The fixed part of one point's trials (the variable is the searched time)."""
     check: str                # setup | hold | pulse_high | pulse_low
     edge: str                 # setup/hold: the data edge; pulse: the level captured ("rise"=1)
     r0: float                 # the initialising pulse's full ramp (s)
@@ -130,7 +129,7 @@ def make_shape(check: str, edge: str, r0: float, tf_clk: float, tf_d: float,
 
 
 def trial(sh: Shape, x: float) -> Trial:
-    """One trial of the point at the bisected time x (s)."""
+    """One trial of the point at the searched time x (s)."""
     tc, tfc, tfd, r0 = sh.t_c, sh.tf_clk, sh.tf_d, sh.r0
     clk = _init_clock(r0)
     earliest_d = _init_end(r0) + DATA_AFTER_FALL_S
@@ -179,6 +178,128 @@ def passes(r: TrialResult, ref_ns: float) -> bool:
     return r.captured and r.clk_q_ns <= (1 + DEGRADE_PCT / 100) * ref_ns
 
 
+# ====================================================================== the search
+# The criterion is a threshold on CLK->Q's push-out, p(x) = CLK->Q(x) / ref - 1, which
+# grows smoothly as x shrinks until the flop no longer captures; ln p is close to a
+# straight line in x there (measured, hd dfxtp_1 setup rise at tt, clock and data slew
+# 0.01 ns: p 0.0998 / 0.0472 / 0.0222 / 0.0099 at x 70 / 90 / 110 / 130 ps, a slope of
+# -37 to -41 per ns). So each point's next trial is where the line through its two
+# captured trials nearest the 10 % crosses ln 0.1 (one trial: the measured slope
+# SLOPE0_PER_S), and once two are known, a pair 0.9 ps apart around that estimate: when
+# one fails and the other passes, the bracket is closed. A trial is only ever placed
+# strictly inside the bracket [lo failing, hi passing], so every pass lowers hi and every
+# fail raises lo; the value is hi, as the bisection's, once hi - lo <= RESOLUTION_NS and
+# lo has failed in a trial. No usable estimate (no captured trial with a push-out above
+# P_USABLE, or one outside the bracket): the bracket's midpoint.
+MAX_ROUNDS = 14               # rounds a point may take (a bisection of these brackets: 13)
+MID_SCALE_S = 30e-12         # the bracket's split: see Search.split
+P_USABLE = 2e-3               # a push-out below this is flat: no slope from it
+SLOPE0_PER_S = 150e9          # d ln(p) / dx for a one-trial step: steeper than the
+                              # measured 37-41 per ns, so that the step falls short
+                              # (a second pass, a line) rather than past the cliff
+EXPECTED_TRIALS = 6           # for the task's cost estimate only
+
+
+@dataclass
+class Search:
+    """One point's bracket and its captured trials (x s, ln push-out)."""
+    lo: float
+    hi: float
+    ref_ns: float = math.nan
+    lo_tested: bool = False
+    done: bool = False
+    trials: int = 1               # the far trial
+    near_clk_q_ns: float = math.nan
+    samples: list = field(default_factory=list)
+    _near_passed: bool = False
+    _stuck: dict = field(default_factory=dict)      # x of the end kept -> rounds kept
+
+    def __post_init__(self):
+        self.lo0 = self.lo
+
+    def first_probe(self) -> float:
+        return self.split()
+
+    def split(self) -> float:
+        """The bracket's midpoint on an asinh scale of width MID_SCALE_S: every value
+        lies within a few hundred ps of 0 while a slow point's bracket spans +-2 ns, so
+        halving it evenly spends its first steps far from any boundary."""
+        u_lo, u_hi = (math.asinh(x / MID_SCALE_S) for x in (self.lo, self.hi))
+        x = MID_SCALE_S * math.sinh((u_lo + u_hi) / 2)
+        return x if self.lo < x < self.hi else (self.lo + self.hi) / 2
+
+    def add(self, x: float, r) -> None:
+        self.trials += 1
+        if r.captured and self.ref_ns > 0:
+            push = r.clk_q_ns / self.ref_ns - 1
+            if push > P_USABLE:
+                self.samples.append((x, math.log(push)))
+        if passes(r, self.ref_ns):
+            if x <= self.lo:              # the near end passed
+                self._near_passed, self.near_clk_q_ns = True, r.clk_q_ns
+                return
+            kept = self.lo
+            self.hi = min(self.hi, x)
+        else:
+            kept = self.hi
+            self.lo, self.lo_tested = max(self.lo, x), True
+        # the end this trial did not move: kept again, its weight halves (Illinois)
+        self._stuck = {kept: self._stuck.get(kept, 0) + 1} if kept in self._stuck else {kept: 0}
+        self.done = self.lo_tested and self.hi - self.lo <= RESOLUTION_NS * 1e-9 * (1 + 1e-9)
+
+    def near_passed(self) -> bool:
+        return self._near_passed and not self.done
+
+    def take_floor(self) -> None:
+        """A pulse whose floor passes: the floor is the value."""
+        self.hi, self.done = self.lo0, True
+
+    def estimate(self) -> float | None:
+        """Where ln p crosses ln(DEGRADE_PCT / 100): regula falsi (Illinois) between the
+        captured fail and the pass nearest the boundary when both are known, else a line
+        through the two passes nearest it (one pass: SLOPE0_PER_S)."""
+        target = math.log(DEGRADE_PCT / 100)
+        fails = [(x, l - target) for x, l in self.samples if l >= target]
+        oks = [(x, l - target) for x, l in self.samples if l < target]
+        near = sorted(self.samples, key=lambda t: abs(t[1] - target))[:3]
+        if fails and oks and len({l for _, l in near}) == 3:
+            # inverse quadratic interpolation: x as a parabola in ln p through the three
+            # captured trials nearest the target (the curve bends towards the cliff)
+            est = sum(x * math.prod((target - lj) / (li - lj) for _, lj in near if lj != li)
+                      for x, li in near)
+            if self.lo < est < self.hi:
+                return est
+        if fails and oks:
+            (xf, gf), (xp, gp) = max(fails), min(oks)
+            gf *= 0.5 ** self._stuck.get(xf, 0)         # Illinois: a kept end's weight
+            gp *= 0.5 ** self._stuck.get(xp, 0)
+            return xf - gf * (xp - xf) / (gp - gf)
+        if len(oks) >= 2:
+            (x1, g1), (x2, g2) = sorted(oks)[:2]
+            if g1 != g2:
+                return x1 + (0 - g1) * (x2 - x1) / (g2 - g1)
+        if oks:
+            x1, g1 = min(oks)
+            return x1 + g1 / SLOPE0_PER_S
+        return None
+
+    def next_trials(self) -> list[float]:
+        """This round's trial (none when done): the estimate moved RESOLUTION_NS / 2
+        towards the end it is farther from, so that it lands beyond the boundary from
+        the near end and the bracket closes; the midpoint when there is no estimate."""
+        if self.done:
+            return []
+        res = RESOLUTION_NS * 1e-9
+        if self.hi - self.lo <= res * (1 + 1e-9):
+            return [self.lo]              # closed on the untested near end: test it
+        est = self.estimate()
+        if est is None or not self.lo < est < self.hi:
+            return [self.split()]
+        nudge = res / 2
+        est += nudge if est - self.lo < self.hi - est else -nudge
+        return [min(max(est, self.lo + nudge), self.hi - nudge)]
+
+
 # ====================================================================== the task
 @dataclass
 class Point:
@@ -196,7 +317,7 @@ class Bisected:
 
 @dataclass
 class CheckTask:
-    """Every point of one (check, edge) bisected together, one ngspice process a step."""
+    """Every point of one (check, edge) searched together, one ngspice process a round."""
     job: FlopJob
     check: str
     edge: str
@@ -221,9 +342,8 @@ class CheckTask:
                 f"{self.check} {self.edge}")
 
     def cost(self) -> float:
-        steps = max(n_steps(*bracket(p.shape)) for p in self.points) + 2
         sim = sum(trial(p.shape, bracket(p.shape)[1]).tstop_s for p in self.points)
-        return sim * steps * len(self.job.netlist.devices)
+        return sim * EXPECTED_TRIALS * len(self.job.netlist.devices)
 
     def _where(self, p: Point) -> str:
         sh = p.shape
@@ -235,43 +355,60 @@ class CheckTask:
         return run_trials(self.job, trials, self.folder,
                           lambda tr: f"{pin}{self.check} {self.edge} ({step})")
 
+    def _near_ends(self, srch: list[Search]) -> None:
+        """A near end that passed: a pulse's floor is its value; a setup or hold that
+        passes with the data edge wholly past the clock ramp is a named error."""
+        for k, s in enumerate(srch):
+            if not s.near_passed():
+                continue
+            if self.check.startswith("pulse"):
+                s.take_floor()
+            else:
+                raise simulation_failure(CharError(
+                    f"{self._where(self.points[k])}: does not bracket: a data edge wholly "
+                    f"past the clock ramp still passes (CLK->Q {s.near_clk_q_ns:.4g} ns, "
+                    f"far {s.ref_ns:.4g} ns)"))
+
     def run(self, stats: dict | None = None) -> list[Bisected]:
-        """Bracket every point, then bisect all of them step by step."""
-        br = [bracket(p.shape) for p in self.points]
-        far = self._run([trial(p.shape, hi) for p, (lo, hi) in zip(self.points, br)], "far")
-        for p, r in zip(self.points, far):
+        """Every point searched together (module doc, "The search"), one ngspice
+        process a round."""
+        n = len(self.points)
+        srch = [Search(*bracket(p.shape)) for p in self.points]
+        # round 1: the far trial (ref), a first probe, and a pulse's floor, which often
+        # passes (then it is the value)
+        first = [[s.first_probe()] + ([s.lo] if self.check.startswith("pulse") else [])
+                 for s in srch]
+        got = self._run([trial(p.shape, s.hi) for p, s in zip(self.points, srch)]
+                        + [trial(self.points[k].shape, x) for k in range(n) for x in first[k]],
+                        "round 1")
+        for k, (p, r) in enumerate(zip(self.points, got[:n])):
             if not r.captured:
                 raise simulation_failure(CharError(
                     f"{self._where(p)}: does not bracket: the far trial does not capture "
                     f"({r.why})"))
-        ref = [r.clk_q_ns for r in far]
-        near = self._run([trial(p.shape, lo) for p, (lo, hi) in zip(self.points, br)], "near")
-        lo = [b[0] for b in br]
-        hi = [b[1] for b in br]
-        done = [False] * len(self.points)
-        for k, (p, r) in enumerate(zip(self.points, near)):
-            if passes(r, ref[k]):
-                if self.check.startswith("pulse"):   # the floor passes: the value
-                    hi[k] = lo[k]
-                    done[k] = True
-                else:
-                    raise simulation_failure(CharError(
-                        f"{self._where(p)}: does not bracket: a data edge wholly past the "
-                        f"clock ramp still passes (CLK->Q {r.clk_q_ns:.4g} ns, far "
-                        f"{ref[k]:.4g} ns)"))
-        steps = [0 if done[k] else n_steps(lo[k], hi[k]) for k in range(len(self.points))]
-        for s in range(max(steps, default=0)):
-            live = [k for k in range(len(self.points)) if s < steps[k]]
-            mids = [(lo[k] + hi[k]) / 2 for k in live]
-            got = self._run([trial(self.points[k].shape, m) for k, m in zip(live, mids)],
-                            f"step {s + 1}")
-            for k, m, r in zip(live, mids, got):
-                if passes(r, ref[k]):
-                    hi[k] = m
-                else:
-                    lo[k] = m
-        return [Bisected(value_ns=hi[k] / 1e-9, ref_clk_q_ns=ref[k], steps=steps[k])
-                for k in range(len(self.points))]
+            srch[k].ref_ns = r.clk_q_ns
+        rest = iter(got[n:])
+        for k in range(n):
+            for x in first[k]:
+                srch[k].add(x, next(rest))
+        self._near_ends(srch)
+        for rnd in range(2, MAX_ROUNDS + 1):
+            asks = [(k, x) for k, s in enumerate(srch) if not s.done for x in s.next_trials()]
+            if not asks:
+                break
+            got = self._run([trial(self.points[k].shape, x) for k, x in asks], f"round {rnd}")
+            for (k, x), r in zip(asks, got):
+                srch[k].add(x, r)
+            self._near_ends(srch)
+        late = [k for k, s in enumerate(srch) if not s.done]
+        if late:
+            s = srch[late[0]]
+            raise simulation_failure(CharError(
+                f"{self._where(self.points[late[0]])}: the search did not converge within "
+                f"{MAX_ROUNDS} rounds ({s.trials} trials; bracket {s.lo / 1e-9:.6g} .. "
+                f"{s.hi / 1e-9:.6g} ns)"))
+        return [Bisected(value_ns=s.hi / 1e-9, ref_clk_q_ns=s.ref_ns, steps=s.trials)
+                for s in srch]
 
 
 CHECKS = {"setup_rising": "setup", "hold_rising": "hold"}
@@ -337,7 +474,7 @@ def assemble_checks(job: FlopJob, clk_slews: list[float], d_slews: list[float],
 # kit does not say which levels it used; a check written for one state is optimistic
 # in another, so each table is the largest (the most restrictive setup, hold or pulse
 # width) over the pin's states at each point, the spread between them recorded. Both
-# edges of the pin in every state, by the same criterion and bisection as a D flop.
+# edges of the pin in every state, by the same criterion and search as a D flop.
 # min_pulse_width: the functional data pin's states (D: SCE = 0, both SCD levels), both
 # captured levels, the widest written.
 

@@ -142,14 +142,12 @@ def _size(device) -> tuple[str, float, float]:
     return model, float(w_um), float(l_um)
 
 
-def uncovered(card_path_or_text: str | Path, devices) -> list[tuple[str, float, float]]:
-    """Every (model, W um, L um) among `devices` that no bin of the card covers, sorted
-    and once each. `devices`: Device records (model, w_um, l_um) or such tuples; the
-    card: a pm3 card (path or text), several cards' text, or Wacor's model deck. A
-    device the card does not define is a ValueError naming it."""
-    text = _card_text(card_path_or_text)
+def covering_bins(text: str, devices) -> dict[tuple[str, float, float], list[Bin]]:
+    """Each (model, W um, L um) of `devices` -> the bins of the card text that cover it
+    (ngspice's rule, Bin.covers), in the card's order. A device the card does not
+    define is a ValueError naming it."""
     bins, bases = read_bins(text), device_bases(text)
-    out = set()
+    out: dict[tuple[str, float, float], list[Bin]] = {}
     for dev in devices:
         model, w_um, l_um = _size(dev)
         base = bases.get(model.lower())
@@ -157,9 +155,17 @@ def uncovered(card_path_or_text: str | Path, devices) -> list[tuple[str, float, 
             raise ValueError(f"device {model} is not defined (with binned models) in the "
                              f"card given; it defines {sorted(bases)}")
         w_m, l_m = w_um * SCALE_M, l_um * SCALE_M
-        if not any(b.covers(w_m, l_m) for b in bins[base]):
-            out.add((model, w_um, l_um))
-    return sorted(out)
+        out[(model, w_um, l_um)] = [b for b in bins[base] if b.covers(w_m, l_m)]
+    return out
+
+
+def uncovered(card_path_or_text: str | Path, devices) -> list[tuple[str, float, float]]:
+    """Every (model, W um, L um) among `devices` that no bin of the card covers, sorted
+    and once each. `devices`: Device records (model, w_um, l_um) or such tuples; the
+    card: a pm3 card (path or text), several cards' text, or Wacor's model deck. A
+    device the card does not define is a ValueError naming it."""
+    cover = covering_bins(_card_text(card_path_or_text), devices)
+    return sorted(size for size, hit in cover.items() if not hit)
 
 
 def kit_cards_text(kit) -> str:

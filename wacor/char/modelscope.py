@@ -7,7 +7,7 @@ run: about 0.5 s of a one-edge reference run's 0.95 s on this machine, measured 
 CI job's tt deck (`ngspice -b` of a deck with the include and an .op only: 0.52 s).
 The cells of a library use a handful of sizes (hd's seven cells: eight), so a deck
 holding only the bins that cover them, and the parameters that the kept text reads,
-loads in a tenth of the time.
+loads in 0.02 s (the same .op deck on sign-off's cut tt deck of CI's job).
 
 What is kept, in the original order (so ngspice's choice among overlapping bins, the
 first in the list that covers a size, is the same):
@@ -29,8 +29,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from wacor.char.modelbins import (BinCoverError, SCALE_M, _size, device_bases, read_bins,
-                                  uncovered)
+from wacor.char.modelbins import BinCoverError, _size, covering_bins, read_bins, uncovered
 
 _PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\{[^{}]*\}|[-+0-9.eE]+)\s*$", re.I)
 _IDENT = re.compile(r"[a-z_]\w*")
@@ -38,19 +37,16 @@ _MODEL = re.compile(r"^\s*\.model\s+(\S+)\s", re.I)
 
 
 def _kept_bins(text: str, devices) -> set[str]:
-    bins, bases = read_bins(text), device_bases(text)
+    try:
+        cover = covering_bins(text, devices)
+    except ValueError as exc:
+        raise BinCoverError(str(exc).replace("card given", "deck")) from None
     keep: set[str] = set()
-    for dev in devices:
-        model, w_um, l_um = _size(dev)
-        base = bases.get(model.lower())
-        if base is None or base not in bins:
-            raise BinCoverError(f"device {model} is not defined (with binned models) in "
-                                f"the deck; it defines {sorted(bases)}")
-        hit = [b.model for b in bins[base] if b.covers(w_um * SCALE_M, l_um * SCALE_M)]
+    for (model, w_um, l_um), hit in cover.items():
         if not hit:
             raise BinCoverError(f"no bin covers {model} W {w_um:g} um L {l_um:g} um; "
                                 f"cover it first (wacor.char.modelbins.cover_deck)")
-        keep.update(hit)
+        keep.update(b.model for b in hit)
     return keep
 
 

@@ -14,7 +14,8 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import asdict, dataclass
 from pathlib import Path
-from wacor.core import records
+from typing import ClassVar
+from wacor.core import records, usage
 from wacor.char.extract import CellNetlist
 from wacor.liberty.kitlib import KitCell
 from wacor.core.spice import SpiceError, render, run_ngspice
@@ -356,7 +357,8 @@ def run_edge(job: EdgeJob, points: list[PointSpec], folder: Path,
 class Task:
     """One combinational (arc state, input edge) slice of the grid. Every task kind
     (wacor.char.clocked, wacor.char.constraint) has the same four members: n_points,
-    label(), cost() and run(stats) -> its results."""
+    label(), cost() and run(stats) -> its results; its usage kind: usage_kind_of."""
+    usage_kind: ClassVar[str] = "combinational"     # wacor.core.usage's table
     src: ModelSource
     kind: str
     cell: str
@@ -386,6 +388,32 @@ def task_cost(t: Task) -> float:
     return sim * len(t.job.netlist.devices)
 
 
+def usage_kind_of(task) -> str:
+    """The kind of a task's runs in wacor.core.usage: its own `usage_kind` (Task,
+    ClkQTask), or a timing check's from its check (setup, hold: setup_hold; pulse_high,
+    pulse_low: pulse_width); "other char" for anything else."""
+    own = getattr(task, "usage_kind", None)
+    if own:
+        return own
+    check = getattr(task, "check", "")
+    if check in ("setup", "hold"):
+        return "setup_hold"
+    if check.startswith("pulse"):
+        return "pulse_width"
+    return usage.OTHER_CHAR
+
+
+def _run_counted(task, stats: dict) -> list:
+    """task.run in this worker thread under the task's usage kind; its points simulated
+    (not reused from an earlier run) counted when it ran ngspice at all."""
+    name = usage_kind_of(task)
+    with usage.kind(name) as used:
+        out = task.run(stats)
+    if used.ngspice_runs:
+        usage.add_points(task.n_points - stats.get("reused", 0), name)
+    return out
+
+
 def execute_tasks(tasks: list, n_workers: int) -> dict[int, list]:
     """Run the tasks in parallel threads (each task: ngspice processes in its folder),
     the costliest first."""
@@ -398,7 +426,7 @@ def execute_tasks(tasks: list, n_workers: int) -> dict[int, list]:
     n_workers = max(1, n_workers)
     with ThreadPoolExecutor(max_workers=n_workers) as pool:
         order = sorted(range(total), key=lambda i: -tasks[i].cost())
-        futs = {pool.submit(tasks[i].run, stats[i]): i for i in order}
+        futs = {pool.submit(_run_counted, tasks[i], stats[i]): i for i in order}
         pending = set(futs)
         while pending:
             done, pending = wait(pending, return_when=FIRST_COMPLETED)

@@ -201,7 +201,7 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
     devices = [d for n in nets.values() for d in n.devices]
     sources, subs = cover_sources(sources, devices, run_dir / "char" / "models" / "covered")
     # each legacy deck cut to the bins these devices use (modelscope: same results,
-    # a tenth of ngspice's parse time in every run)
+    # 0.02 s of parse a run instead of 0.52 s)
     sources = scope_sources(sources, devices, run_dir / "char" / "models" / "scoped")
     for sub in subs:
         log(f"model cover ({library}): {sub.note()}")

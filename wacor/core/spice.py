@@ -11,6 +11,7 @@ import re
 from pathlib import Path
 from string import Template
 
+from wacor.core import usage
 from wacor.core.errors import ToolFailure
 from wacor.core.tool import run_logged
 
@@ -50,7 +51,8 @@ def run_ngspice(deck_path: Path, point: str = "-", timeout_s: float | None = Non
 
     One thread per run (OMP_NUM_THREADS=1). Returns stdout+stderr text; raises
     SpiceError if ngspice exits non-zero or prints a fatal line.
-    `timeout_s` is only a hang guard, never a work limit.
+    `timeout_s` is only a hang guard, never a work limit. Every run that started, failed
+    or not, adds its CPU seconds and transients to wacor.core.usage's table.
     """
     deck_path = Path(deck_path)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -64,9 +66,10 @@ def run_ngspice(deck_path: Path, point: str = "-", timeout_s: float | None = Non
                          deck_path.stem + ".out.txt", env=env, timeout_s=timeout_s)
     except FileNotFoundError:
         raise SpiceError(deck_path, point, "ngspice is not on PATH") from None
+    out = run.text
+    usage.record_run(run.core_s, usage.count_transients(out))
     if run.timed_out:
         raise SpiceError(deck_path, point, run.hang_detail())
-    out = run.text
     if run.returncode != 0:
         raise SpiceError(deck_path, point, f"exit code {run.returncode}: {run.tail()}")
     for m in _FATAL.finditer(out):

@@ -13,12 +13,17 @@ timeout is a hang guard only, never a work limit: when it runs out the whole pro
 group is killed and the run comes back with `timed_out` set; the caller raises its own
 error, naming the last thing the log shows (`hang_detail`, or the caller's own step
 markers in `text`). A missing executable raises FileNotFoundError, as subprocess does.
+
+The child is reaped here with os.wait4, which gives that child's own CPU seconds
+(`core_s`, user + sys): the process's RUSAGE_CHILDREN is shared by every thread, so it
+cannot tell one run from another run at the same time in another thread.
 """
 from __future__ import annotations
 
 import os
 import signal
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,6 +37,7 @@ class ToolRun:
     text: str             # stdout then stderr, as the log holds them
     timed_out: bool
     seconds: float
+    core_s: float = 0.0   # the child's own CPU seconds, user + sys (its reaped children too)
 
     def lines(self) -> list[str]:
         return self.text.strip().splitlines()
@@ -56,6 +62,41 @@ def _kill_group(proc: subprocess.Popen) -> None:
     proc.wait()
 
 
+def _wait(proc: subprocess.Popen, timeout_s: float | None) -> tuple[bool, float]:
+    """Wait for proc and reap it (os.wait4: its own rusage); at timeout_s kill its
+    process group. Returns (timed_out, core_s) and sets proc.returncode."""
+    guard = threading.Lock()
+    state = {"exited": False, "timed_out": False}
+
+    def on_timeout():
+        with guard:   # never after the exit is seen: the pid may then be reused
+            if not state["exited"]:
+                state["timed_out"] = True
+                try:
+                    os.killpg(proc.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
+    timer = threading.Timer(timeout_s, on_timeout) if timeout_s is not None else None
+    if timer:
+        timer.daemon = True
+        timer.start()
+    reaped = False
+    try:
+        # exited, not yet reaped: the pid stays ours until wait4 below
+        os.waitid(os.P_PID, proc.pid, os.WEXITED | os.WNOWAIT)
+        with guard:
+            state["exited"] = True
+        _, status, ru = os.wait4(proc.pid, 0)
+        reaped = True
+    finally:
+        if timer:
+            timer.cancel()
+        if not reaped:          # interrupted while waiting
+            _kill_group(proc)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return state["timed_out"], ru.ru_utime + ru.ru_stime
+
+
 def run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | None = None,
                timeout_s: float | None = None) -> ToolRun:
     """Run cmd in cwd, streaming its output into log_path (relative to cwd if not
@@ -65,7 +106,6 @@ def run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | None
     log.parent.mkdir(parents=True, exist_ok=True)
     err = log.with_name(log.name + ".stderr")
     t0 = time.monotonic()
-    timed_out = False
     with open(log, "wb") as out_f, open(err, "wb") as err_f:
         try:
             proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
@@ -74,17 +114,11 @@ def run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | None
             err_f.close()
             err.unlink()
             raise
-        try:
-            proc.wait(timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            timed_out = True
-        finally:
-            if proc.poll() is None:  # timed out, or interrupted while waiting
-                _kill_group(proc)
+        timed_out, core_s = _wait(proc, timeout_s)
     seconds = time.monotonic() - t0
     with open(log, "ab") as out_f:
         out_f.write(err.read_bytes())
     err.unlink()
     text = log.read_text(errors="replace")
     return ToolRun(cmd=tuple(cmd), log_path=log, returncode=proc.returncode, text=text,
-                   timed_out=timed_out, seconds=seconds)
+                   timed_out=timed_out, seconds=seconds, core_s=core_s)

@@ -30,7 +30,7 @@ from pathlib import Path
 
 from wacor.char import bincheck, modelbins, modelscope
 from wacor.char.extract import cell_netlist
-from wacor.core import gates, leftout, records
+from wacor.core import gates, leftout, records, usage
 from wacor.core.config import twin_run_dir
 from wacor.core.errors import StageOutputError
 from wacor.core.kit import Kit, open_kit
@@ -102,6 +102,8 @@ class Signoff:
         (None: no split) are kept for the left_out section and reported apart
         (report["left_out_sections"]); the rest decide the verdict. A section whose
         check ran nothing misses."""
+        # its checks are the points of the section's usage kind (wacor.core.usage)
+        usage.add_points(len(results))
         if not results:
             results = [gates.GateResult(name, "no check ran", math.nan, 0.0, False)]
         rest, mine = listed.split_by_cell(results, self.listed_of(split) if split else [])
@@ -133,8 +135,10 @@ class Signoff:
 
     @contextmanager
     def timed(self, name: str):
+        """Wall time; ngspice runs in any thread under the section's usage kind."""
         t0 = time.perf_counter()
-        yield
+        with usage.process_kind(usage.signoff_kind(name)):
+            yield
         self.timings[name] = time.perf_counter() - t0
 
     def models(self, lc: str) -> Path:
@@ -144,8 +148,8 @@ class Signoff:
 
     def cell_models(self, lc: str) -> Path:
         """models(lc) cut to the bins of the signed-off cells' devices (scope_models;
-        wacor.char.modelscope: the same results, a tenth of the parse time), for the
-        cell-level decks: reference, off-grid and path."""
+        wacor.char.modelscope: the same results, 0.02 s of parse a run instead of
+        0.52 s), for the cell-level decks: reference, off-grid and path."""
         if lc not in self.scoped:
             raise RuntimeError(f"cell_models({lc!r}) before scope_models")
         return self.scoped[lc]
@@ -602,8 +606,9 @@ def _write_report(so: Signoff) -> dict:
     rep["timings_s"] = {k: round(v, 2) for k, v in so.timings.items()}
     stage_t = so.run_dir / "timings.json"
     try:    # wall times are a record, not a stage output: an unreadable file is skipped
-        rep["stage_timings_s"] = json.loads(stage_t.read_text())
-    except (OSError, ValueError):
+        rep["stage_timings_s"] = {k: v for k, v in json.loads(stage_t.read_text()).items()
+                                  if isinstance(v, (int, float))}   # not "usage"
+    except (OSError, ValueError, AttributeError):
         pass
     rep["ok"] = all(r.ok for r in so.results)
     rep["gates"] = _gate_dicts(so.results)

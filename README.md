@@ -11,7 +11,7 @@ Scope today (issues #2, #5, #8, #9, #10 and #15): kit sky130A, two libraries fro
 same fitted corners. `sky130_fd_sc_hd`: the six combinational cells `nand3_1`, `inv_8`,
 `a21oi_1`, `o22ai_1`, `mux2_1`, `xor2_1` (every timing group the kit lists, every
 sensitising side-input state, the non-unate pairs of xor2 and mux2 S) and the flop
-`dfxtp_1` (CLK->Q, setup and hold by bisection, min_pulse_width, its ff group).
+`dfxtp_1` (CLK->Q, setup and hold by a search to 1 ps, min_pulse_width, its ff group).
 `sky130_fd_sc_hdll`: their seven twins, the same six and the scan flop `sdfxtp_1` (the
 twin of dfxtp_1: CLK->Q per `when` state, setup and hold on D, SCD and SCE,
 min_pulse_width, ff and test_cell), every `when` group with its `sdf_cond`. Each is
@@ -125,11 +125,13 @@ interrupted run resumes; `--force` redoes. Progress goes to stderr (`char`: poin
 of the total, and how many were reused from an earlier run), wall times to
 `timings.json`, and beside them (`usage`) each stage's CPU seconds and, per kind of arc
 or check (combinational, clk_q, setup_hold, pulse_width; reference, offgrid, path), the
-transients ngspice ran, its runs, their CPU seconds and the points (`wacor/core/usage.py`).
-`python3 scripts/bench.py` runs CI's sample into a fresh `runs/bench/ci` and writes
-`bench/report.md` from it (`--reuse --run DIR`: from a finished run folder), with each
-figure's ratio to the report it replaces. Two runs with the same seed write the same bytes (Magic's parasitic
-capacitors are written in a canonical order).
+transients ngspice ran, its runs, their CPU seconds and the points
+(`wacor/core/usage.py`). `python3 scripts/bench.py` runs CI's sample into a fresh
+`runs/bench/ci` and writes `bench/report.md` from it (`--reuse --run DIR`: from a
+finished run folder), with each figure's ratio to the report it replaces;
+`python3 scripts/bench_constraint.py` runs the timing-check search and the bisection
+it replaced side by side (`bench/constraint_search.md`). Two runs with the same seed
+write the same bytes (Magic's parasitic capacitors are written in a canonical order).
 
 | stage | package | writes |
 |---|---|---|
@@ -221,7 +223,7 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   (`wacor/char/modelscope.py`; `char/models/scoped/<corner>/models.lib.sp`, sign-off's
   `signoff/models/<corner>/`): the bins that cover a device, in their order, and the
   parameters the kept text reads. ngspice parses the full deck's 131 bins and 2,900
-  parameters in 0.52 s a run, the cut one (hd's eight device sizes) in a tenth of that;
+  parameters in 0.52 s a run, the cut one (hd's eight device sizes) in 0.02 s;
   CI's job gave the same Liberty bytes and sign-off figures with either (commits
   977ff08 and 309b5c4, 50 dies, seed 1), and a test compares ngspice's results through
   both decks for every device size and one cell edge.
@@ -262,15 +264,23 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   which the old level is still captured when D moves away after the clock. Both D edges.
   min_pulse_width: the narrowest pulse (50 % to 50 %) that still captures, both captured
   levels, the wider written, never below a full-swing triangle (20-80 slew / 0.6, the
-  kit's own values at 0.5 and 1.5 ns). Bisection: each point's bracket has a failing
+  kit's own values at 0.5 and 1.5 ns). The search: each point's bracket has a failing
   end (the D edge wholly past the clock ramp; the triangle) and a passing end (the far
-  trial, whose CLK->Q is the reference), both run first: a far trial that does not
-  capture or a near end that passes is a named error naming the point, never a
-  default. Then a fixed count of halvings, ceil(log2(bracket / 1 ps)), 10 to 13, leaves
-  the bracket at most 1 ps wide; the passing end is written. Every step runs all points
+  trial, whose CLK->Q is the reference, run first): a far trial that does not capture
+  or a near end that passes is a named error naming the point, never a default. Each
+  next trial is placed from the CLK->Q push-out the point's trials measured (ln of it
+  is close to a line in the checked time: inverse quadratic interpolation through the
+  three captured trials nearest 10 %, else a line, else the bracket split on an asinh
+  scale), nudged 0.5 ps past the estimate so that the bracket closes; it ends when the
+  bracket is at most 1 ps wide with its failing end run, and the passing end is
+  written; a search not closed in 14 rounds is a named error. Against the bisection it
+  replaced (10 to 13 halvings after the far and near trials; kept in
+  `tests/cases/bisection.py`): every value within 0.74 ps on dfxtp_1's 3x3 grid at tt
+  and epFS, in 0.68 / 0.69 of its trials (`bench/constraint_search.md`; a CI test
+  holds setup rise at tt and hold fall at epFS to 1 ps). Every round runs all points
   of one (check, edge) in one ngspice process; every trial is kept on disk, so a run
   resumes. Maximum time step 1 ps for CLK->Q, 4 ps for the checks (the bisected values
-  are the same to 0.01 ps at 1, 4 and 10 ps; half the time of 1 ps). Pin capacitance
+  were the same to 0.01 ps at 1, 4 and 10 ps; half the time of 1 ps). Pin capacitance
   from the charge over quiet windows: CLK rise and fall, D rise and fall while CLK is
   low (the master latch open).
 - **Off-grid points** (`wacor/signoff/offgrid.py`, `offgrid_points.py`). Six fixed

@@ -29,7 +29,7 @@ wacor/
                          flop's trials: clock and data PWL, several per ngspice process,
                          decks/char_flop*.sp, kept per trial), clocked (the rising_edge
                          CLK->Q arc kind and the flop's pin capacitance), constraint
-                         (setup_rising, hold_rising, min_pulse_width by bisection to
+                         (setup_rising, hold_rising, min_pulse_width by a search to
                          <= 1 ps), flopcell (a flop's tasks and merge; a scan flop,
                          hdll sdfxtp_1: its other data inputs held by
                          decks/char_flop_sides*.sp, CLK->Q per `when` group, checks on
@@ -96,7 +96,16 @@ against hdll arc by arc from the written Liberty files (`signoff/twins.md`).
 
 Shared pieces:
 - `wacor/core/tool.py` — `run_logged(cmd, cwd, log, env, timeout_s)`: every external tool
-  runs through it, its output streamed into the log while it runs.
+  runs through it, its output streamed into the log while it runs; it reaps the child
+  with `os.wait4`, so `ToolRun.core_s` is that child's own CPU seconds.
+- `wacor/core/usage.py` — what the simulations cost (issue 16): every ngspice run's CPU
+  seconds and transients, with the points, in one process-wide table keyed by kind
+  (char: combinational, clk_q, setup_hold, pulse_width, set per task in the executor's
+  worker thread; sign-off: reference, offgrid, path, set per timed section; else
+  "other char" / "other signoff" / the stage's name); the cli records each stage's
+  table and CPU (process and children) under `usage` in `timings.json`.
+  `scripts/bench.py` runs CI's sample into a fresh folder and writes the report
+  (`bench/report.md`), with ratios against the previous report.
 - `wacor/core/kit.py` — kit paths, `NoKit` (a test of a kit that is absent reports `nokit`).
 - `wacor/core/spice.py` — `render(template_path, **values)` fills a deck template;
   `run_ngspice(deck, point)` runs one ngspice (one thread) and raises `SpiceError` naming

@@ -89,7 +89,7 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `1e-6` *inline* (`RUNNER_TSTOP_REL` in the test) | `runner._measure`, `runner._raw_complete`: the run reached tstop × (1 − it) | 1e-6 | relative, one side | test_limits `test_transient_reached_tstop` |
 | `2e-5` *inline* (+ `1e-24` F) | `runner._run_chunk`: load and ramp end that ngspice echoes back vs the request | 2e-5 | relative and absolute terms, both sides | test_tolerances `test_applied_relative`, `test_applied_absolute_floor_at_zero_load` |
 | `wacor.char.constraint.DEGRADE_PCT` | `constraint.passes`: a flop trial passes when captured with CLK->Q at most (1 + it / 100) × the far trial's | 10.0 | relative (%), one side (a ceiling) | test_flop `test_the_criterion_just_inside_and_just_past_the_degrade` |
-| `wacor.char.constraint.RESOLUTION_NS` | `constraint.n_steps`: the bisection's final bracket is at most it | 0.001 | absolute (ns), one side | test_flop `test_steps_leave_the_bracket_at_most_one_ps` |
+| `wacor.char.constraint.RESOLUTION_NS` | `constraint.Search`: the search's final bracket is at most it (its failing end run) | 0.001 | absolute (ns), one side | test_flop `test_search_ends_on_the_passing_side_within_the_resolution`, test_constraint_search |
 | `wacor.char.flop.BEFORE_FRAC` | `flop.measure_trial`: Q within it × VDD of its first rail when the measured clock edge starts | 0.02 | × VDD, one side | test_flop `test_q_must_be_at_its_rail_within_before_frac_when_the_edge_starts` |
 
 ## Liberty (`wacor/liberty`)
