@@ -175,10 +175,10 @@ def reference_at_ep(ci_run, tmp_path_factory):
     out of it merged back (liberty/left_out/, the same models and writer), so every cell
     CI characterised is held here, written or not.
     It starts from a copy of sign-off's own reference folders for EP (written and
-    left-out cells) and sign-off's netlists (the same runs at the same points, made
-    afresh by ci_run in this session): each point is run again only where its deck,
-    models or netlist differ (the cache key), so the test reads what sign-off computed
-    rather than paying for it twice."""
+    left-out cells) and the netlists sign-off read, the char stage's (the same runs at
+    the same points, made afresh by ci_run in this session): each point is run again
+    only where its deck, models or netlist differ (the cache key), so the test reads
+    what sign-off computed rather than paying for it twice."""
     kit = open_kit()
     kitlib = read_kit_library(kit_liberty_path(kit, LIB), CELLS)
     models = ci_run / "signoff" / "models" / EP / "models.lib.sp"   # sign-off's own deck
@@ -187,7 +187,7 @@ def reference_at_ep(ci_run, tmp_path_factory):
     for sub in ("reference", "left_out_reference"):
         if (ci_run / "signoff" / sub / EP).is_dir():
             shutil.copytree(ci_run / "signoff" / sub / EP, work / "ref", dirs_exist_ok=True)
-    nets = {c: cell_netlist(kit, LIB, c, "extracted", ci_run / "signoff" / "netlists").path
+    nets = {c: cell_netlist(kit, LIB, c, "extracted", ci_run / "char" / "netlists" / LIB).path
             for c in CELLS}
     results = reference.check_liberty(path, models, nets, kitlib.path, work / "ref",
                                       points=POINTS)

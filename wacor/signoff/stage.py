@@ -488,7 +488,10 @@ def check_library(so: Signoff, lib_corners: dict[str, str]) -> None:
         check_kit_tables(so, kit_lib)
     state_spread(so, lib_corners)
     flop_report(so, lib_corners, kit_lib)
-    nets = {c: cell_netlist(so.kit, cfg.library, c, "extracted", so.out_dir / "netlists")
+    # the char stage's extractions (cached by their sources: Magic runs again only when
+    # the layout, the rule deck or the script changed)
+    nets = {c: cell_netlist(so.kit, cfg.library, c, "extracted",
+                            so.run_dir / "char" / "netlists" / cfg.library)
             for c in so.written + so.left}
     net_of = {c: n.path for c, n in nets.items()}
     with so.timed("model_cover"):
