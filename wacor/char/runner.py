@@ -418,7 +418,7 @@ def execute_tasks(tasks: list, n_workers: int) -> dict[int, list]:
     """Run the tasks in parallel threads (each task: ngspice processes in its folder),
     the costliest first."""
     out: dict[int, list[EdgeResult]] = {}
-    t_start = time.time()
+    t_start = time.monotonic()
     total = len(tasks)
     n_points = sum(t.n_points for t in tasks)
     done_points = reused = 0
@@ -442,5 +442,5 @@ def execute_tasks(tasks: list, n_workers: int) -> dict[int, list]:
                 done_points += t.n_points
                 reused += stats[i].get("reused", 0)
                 log(f"{done_points}/{n_points} points ({reused} reused from an earlier run), "
-                    f"task {len(out)}/{total}: {t.label()} ({time.time() - t_start:.1f} s)")
+                    f"task {len(out)}/{total}: {t.label()} ({time.monotonic() - t_start:.1f} s)")
     return out

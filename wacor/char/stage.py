@@ -227,7 +227,7 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
                                                         lib.cells[c], th, grid, out_dir)
                 layout[(src.libcorner, kind, c)] = (len(all_tasks), tasks, plans, s_sel, l_sel)
                 all_tasks += tasks
-    t0 = time.time()
+    t0 = time.monotonic()
     log(f"{len(all_tasks)} tasks ({sum(t.n_points for t in all_tasks)} points) "
         f"on {n_workers} workers")
     results = execute_tasks(all_tasks, n_workers)
@@ -255,7 +255,7 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
                 {"libcorner": src.libcorner, "include": src.include,
                  "path": str(src.path) if src.path else None, "family": src.family},
                 indent=1) + "\n")
-    log(f"done in {time.time() - t0:.1f} s")
+    log(f"done in {time.monotonic() - t0:.1f} s")
     return out
 
 

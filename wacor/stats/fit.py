@@ -90,7 +90,7 @@ def fit_device(kit: Kit, work_dir: Path, device: str, target: dict[str, float],
     target: figure key -> value (at least the device's nine keys). model_path: the
     nominal model deck (default: one written into work_dir/models).
     """
-    t0 = time.time()
+    t0 = time.monotonic()
     work_dir = Path(work_dir)
     if model_path is None:
         model_path = build_model_deck(kit, work_dir / "models").path
@@ -160,7 +160,7 @@ def fit_device(kit: Kit, work_dir: Path, device: str, target: dict[str, float],
     return DeviceResult(params={p: float(v) for p, v in zip(NINE_PARAMS, z * scale)},
                         model=dict(zip(keys, map(float, f))), residual=[float(x) for x in r], trace=trace,
                         n_runs=stats["runs"], n_settings=stats["settings"],
-                        seconds=time.time() - t0)
+                        seconds=time.monotonic() - t0)
 
 
 def playback(kit: Kit, work_dir: Path, shifts: dict[str, dict[str, float]],
@@ -223,14 +223,14 @@ def libcorner_name(corner: records.Corner) -> str:
 
 def _fit_one(kit: Kit, fit_dir: Path, name: str, c: records.Corner, n_workers: int
              ) -> CornerFit:
-    t0 = time.time()
+    t0 = time.monotonic()
     progress(f"fit: corner {name} (label {c.label}) ...")
     cf, info = fit_corner(kit, fit_dir / "work" / name, name, c.figures,
                           fit_dir / "models" / libcorner_name(c), n_workers)
     worst = max(abs(p.error) / (gates.PLAYBACK_VT_TOL_V if k.endswith("_vt_v")
                                 else gates.PLAYBACK_REL_TOL)
                 for d in cf.devices.values() for k, p in d.playback.items())
-    progress(f"fit: corner {name} -> {libcorner_name(c)} in {time.time() - t0:.1f} s "
+    progress(f"fit: corner {name} -> {libcorner_name(c)} in {time.monotonic() - t0:.1f} s "
              f"({info}); worst playback {worst:.3f} of the gate")
     return cf
 

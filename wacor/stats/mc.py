@@ -243,7 +243,7 @@ def run_dies(kit: Kit, mc_dir: Path, n_dies: int, seed: int, n_workers: int,
              geometries: dict[str, dict[str, Geometry]] | None = None,
              dies_per_chunk: int = DIES_PER_CHUNK) -> McResult:
     """Draw n_dies, simulate them (and the nominal die) in parallel chunks."""
-    t0 = time.time()
+    t0 = time.monotonic()
     mc_dir = Path(mc_dir)
     geometries = geometries or default_geometries()
     deck = build_model_deck(kit, mc_dir / "models")
@@ -270,7 +270,7 @@ def run_dies(kit: Kit, mc_dir: Path, n_dies: int, seed: int, n_workers: int,
             name, idx = futs[fut]
             results[name] = fut.result()  # a SpiceError stops the stage, naming the die
             progress(f"mc: {n_done}/{len(tasks)} {name} ({len(idx)} dies) done, "
-                     f"{time.time() - t0:.1f} s")
+                     f"{time.monotonic() - t0:.1f} s")
     dies = []
     for name, idx, _, _ in tasks[1:]:
         for i, figs in zip(idx, results[name]):
@@ -284,10 +284,10 @@ def run(cfg, run_dir: Path) -> McResult:
     """The mc stage: writes run_dir/mc/mc.json."""
     kit = open_kit(cfg.kit)
     mc_dir = Path(run_dir) / "mc"
-    t0 = time.time()
+    t0 = time.monotonic()
     res = run_dies(kit, mc_dir, cfg.n_dies, cfg.seed, cfg.n_workers)
     records.save(mc_dir / "mc.json", res)
-    progress(f"mc: wrote {mc_dir / 'mc.json'} in {time.time() - t0:.1f} s")
+    progress(f"mc: wrote {mc_dir / 'mc.json'} in {time.monotonic() - t0:.1f} s")
     return res
 
 

@@ -75,11 +75,12 @@ hdll, CI's characterisation took 2319 s on two cores (hdll 1138 s, 446 s of it
 sdfxtp_1's plain netlist). Why a sample of the corners and not of the grid: a 4x4 or
 5x5 subset of the grid puts the path check's interpolation 2–4x the point bound off
 (dropping the 0.12 or 0.28 ns slew). CI's time, `.ci/run` on a clean clone on two cores
-(`taskset -c 0,1`, empty HOME, CI=true) at commit 309b5c4: 37.0 min, green (2218 s: the
-pipeline 1267 s, characterisation 923 s and sign-off 311 s, PASS 0 of 905 checks; the
-tests in two processes 944 s, 1631 passed), with other ngspice work on four of the
-machine's other six cores; before the cut model decks (commit fa3e0c8, machine quiet)
-45.9 min.
+(`taskset -c 0,1`, empty HOME, CI=true), with a default job on five of the machine's
+other six cores: 32.2 min at commit 84feec6, green (1931 s: characterisation 618 s,
+sign-off 268 s, PASS 0 of 905 checks; the tests in two processes 988 s, 1661 passed;
+`bench/report.md` is that run); 35.7 min at d718d93; 37.0 min at 309b5c4 (the first
+with the cut model decks, other ngspice work on four other cores); before them
+(commit fa3e0c8, machine quiet) 45.9 min.
 
 The EDA tools come with the machine (ngspice 45, OpenSTA `sta` 3.1.0, Yosys 0.69,
 OpenROAD 26Q2, Magic 8.3, the kit under `$PDK_ROOT`); `scripts/check_tools.sh`
