@@ -244,7 +244,7 @@ class Search:
             kept = self.hi
             self.lo, self.lo_tested = max(self.lo, x), True
         # the end this trial did not move: kept again, its weight halves (Illinois)
-        self._stuck = {kept: self._stuck.get(kept, 0) + 1} if kept in self._stuck else {kept: 0}
+        self._stuck = {kept: self._stuck.get(kept, -1) + 1}
         self.done = self.lo_tested and self.hi - self.lo <= RESOLUTION_NS * 1e-9 * (1 + 1e-9)
 
     def near_passed(self) -> bool:

@@ -61,7 +61,7 @@ measurement in the run named.
 
 | figure | target | measured | why |
 |---|---|---|---|
-| Planted faults as switches in the product: `wacor/liberty/faults.py` (`plant_fault`), `half_vds` in `wacor/stats/measure.py` and `mc.py` (VT without the Vds/2 term), `plant_mixup` in `wacor/signoff/twins.py` | 0 fault switches in `wacor/`: each planted bug a patch a test applies to a copy (issue 18) | 3 modules with a switch (read at commit 6f7fb82) | Built before the rule; issue 18 moves them into `tests/` as patches on a copy. Not part of issue 15's change |
+| Planted faults as switches in the product: `wacor/liberty/faults.py` (`plant_fault`), `half_vds` in `wacor/stats/measure.py` and `mc.py` (VT without the Vds/2 term), `plant_mixup` and `mixup_sweep` in `wacor/signoff/twins.py` (and `twins_report.py`'s `main`, which plants), `with_wire=False` in `wacor/signoff/pathfiles.py` (the no-wire-cap fault), `single_check` in `wacor/signoff/mcmm.py`, `rerun_arcs` in `wacor/signoff/pathcheck.py` | 0 fault switches in `wacor/`: each planted bug a patch a test applies to a copy (issue 18) | 7 modules with a switch or test-only machinery (read at commit 47b841c) | Built before the rule; issue 18 moves them into `tests/` as patches on a copy. Not part of issue 15's change |
 | Timing-check search in at most a third of the bisection's transients a point (issue 16, speed) | trials a point <= 0.33 x the bisection's, values within 1 ps | 0.68 (tt) and 0.69 (epFS) of the bisection's trials (7.9 / 8.1 against 11.7 a point; ngspice CPU 0.69 / 0.71), worst difference 0.74 ps, dfxtp_1 on the kit's 3x3 grid, every check (bench/constraint_search.md, `scripts/bench_constraint.py`, CI's models) | The search (wacor/char/constraint.py) runs one trial a point a round: the far trial, 3 to 5 trials to reach the push-out region in brackets up to 3.8 ns wide (slow slews), 2 to 3 to close 1 ps. A third needs several trials in one transient (independent flop instances in one deck) or brackets from a neighbouring point's value: not built |
 | The default job in under 30 minutes on 8 cores, sign-off at most half of characterisation's core-seconds (issue 16, speed) | 30 min wall on 8 workers; sign-off / char core-s <= 0.5 | default job at commit d718d93 (cut model decks and the search; 5 cores, beside CI runs on two others): characterisation 4516 s wall, 22,100 core-s (hd 1443 s, hdll 3032 s; combinational 10,512 core-s, setup/hold 6,565 at 9.6 transients a point, CLK->Q 4,240, pulse width 570), so at least 46 min of characterisation alone on 8 cores; its sign-off's core-seconds not yet in this row. The default job before (commit 4920bd0, 6 cores beside a CI run): 161 min (char 5381 s, sign-off 4234 s). CI's job at 84feec6 (2 cores): sign-off 0.38 of char's core-seconds (bench/report.md) | Characterisation is bound by the flops' timing checks and CLK->Q (hdll's sdfxtp_1: three quarters of hdll's) and by the combinational grid's 49 points an arc and state; reference and off-grid points still run one ngspice process each (now 0.02 s of model parse a run, 0.3 s of simulation): not yet batched |
 | Phase 2: Latin-hypercube statistical libraries (Zhang & Liou, "Worst-case analysis and statistical simulation of MOSFET devices based on parametric test data", Section 3.2) | statistical model sets from a Latin-hypercube sample of the 5 retained principal components (the default job's k), each set's nine parameters fitted and played back (1 % / 2 mV) and its Liberty proven as the corners' are | 0 sets built (not started) | Phase 2 of the brief; the first release's accuracy, speed, adaptive index, proof machinery and the kit's nominal come first (issues 15 to 19) |
