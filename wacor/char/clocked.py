@@ -29,7 +29,7 @@ from pathlib import Path
 from typing import ClassVar
 
 from wacor.char.common import CharError
-from wacor.char.flop import (FlopFunction, FlopJob, PinState, Trial, TrialResult,
+from wacor.char.flop import (TSTEP_S, FlopFunction, FlopJob, PinState, Trial, TrialResult,
                              run_trials)
 from wacor.char.functions import parse_function
 from wacor.core.errors import simulation_failure
@@ -46,6 +46,14 @@ TASK_POINTS = 25              # trials per parallel task
 
 
 SETTLE_S_PER_F = 30e3        # Q settles to 1 % in about 4 time constants: ~26 ns/pF
+# A trial's maximum time step: its first window after the measured edge's ramp over
+# STEPS_PER_WINDOW, at least TSTEP_S (a heavy load's slow Q needs no 1 ps steps; Q's
+# edge comes from the flop's output stage, fast after a slow clock too). Measured
+# against 0.1 ps (hd dfxtp_1, tt, extracted, Q rise over 24 points of the largest clock
+# slews): CLK->Q within 0.07 ps (0.013 %, as 1 ps), transition 0.10 % (as 1 ps), the
+# clock's rising-edge charge 0.011 % (1 ps 0.004 %); in 0.58 of 1 ps's CPU
+# (tests/test_step_rule.py).
+STEPS_PER_WINDOW = 1000
 
 
 def window_s(load_f: float, growth: float) -> float:
@@ -74,8 +82,9 @@ def clk_q_trial(job: FlopJob, init_slew: float, slew: float, load: float, q_edge
            (t_c + tf, 1))
     d = ((0.0, old), (t_d, old), (t_d + r0, new))
     tstop = t_c + tf + window
+    tstep = max(TSTEP_S, window_s(load * th.cap_scale_f, 1) / STEPS_PER_WINDOW)
     return Trial(clk_pwl=clk, d_pwl=d, load_pf=load, t_edge_s=t_c, clk_edge="rise",
-                 q_from=1 - q_new, q_to=q_new, tstop_s=tstop,
+                 q_from=1 - q_new, q_to=q_new, tstop_s=tstop, tstep_s=tstep,
                  charges=(("clk_fall", "clk", t_fall - 1e-12, t_d - 1e-12, -1),
                           (f"d_{pin_edge}", "d", t_d - 1e-12, t_c - 1e-12,
                            1 if new else -1),

@@ -30,7 +30,15 @@ DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck te
 DECK = "char_arc.sp"
 POINT_DECK = "char_point.sp"     # one point of its .control block
 T0_S = 20e-12                 # ramp start (the run starts from the DC operating point)
-TSTEP_S = 1e-12               # maximum time step (kit-facts: 5 ps errs up to 15 %)
+TSTEP_S = 1e-12               # the least maximum time step (kit-facts: 5 ps errs up to 15 %)
+# A point's maximum time step: its first settling window (after the ramp: a slow input
+# can still give a fast output edge) over STEPS_PER_WINDOW, at least TSTEP_S (a slow
+# output needs no 1 ps steps). Measured against 0.1 ps, hd, extracted, 9-25 points a
+# deck: delay within 0.13 ps (inv_8 A fall tt; 0.047 %, as 1 ps), 0.12 ps (mux2_1 S fall
+# epFS), 0.07 ps (xor2_1 A rise tt), 0.01 ps (nand3_1 A fall epSS); transition and pin
+# charge as 1 ps's to 0.1 % (inv_8: 0.30 % / 0.10 %, 1 ps 0.30 % / 0.03 %); in 0.57-0.75
+# of 1 ps's CPU. 1000 erred 0.9 ps (0.11 %) on mux2_1 S at epFS (tests/test_step_rule.py).
+STEPS_PER_WINDOW = 2000
 WINDOW_GROWTH = 3.0           # a window that was too short grows by this factor
 MAX_EXTENSIONS = 5
 CHUNK_POINTS = 49             # points per ngspice process
@@ -92,6 +100,7 @@ class EdgeJob:
                      json.dumps(self.th.key(), sort_keys=True),
                      json.dumps(asdict(self.arc), sort_keys=True), self.in_edge,
                      (DECKS_DIR / DECK).read_text(), str(T0_S), str(TSTEP_S),
+                     str(STEPS_PER_WINDOW),
                      str(SETTLE_FRAC), str(MEASURE_FORM)):
             h.update(part.encode())
         return h.hexdigest()
@@ -128,6 +137,11 @@ def _window_s(job: EdgeJob, p: PointSpec, growth: float) -> float:
     return (0.3e-9 + 6e-9 * frac) * growth
 
 
+def max_step_s(job: EdgeJob, p: PointSpec) -> float:
+    """The point's maximum time step, from its first window (a longer re-run keeps it)."""
+    return max(TSTEP_S, _window_s(job, p, 1.0) / STEPS_PER_WINDOW)
+
+
 def _render_batch(job: EdgeJob, pts: list[tuple[int, PointSpec, float]]) -> str:
     vdd = job.th.vdd_v
     nodes = _nodes(job)
@@ -147,7 +161,7 @@ def _render_batch(job: EdgeJob, pts: list[tuple[int, PointSpec, float]]) -> str:
         runs.append(render(DECKS_DIR / POINT_DECK, index=k, v0=f"{v0:g}", v1=f"{v1:g}",
                            t0=f"{T0_S:.9e}", t_end=f"{T0_S + tfull:.9e}",
                            cload_f=f"{p.load * job.th.cap_scale_f:.9e}",
-                           tstep=f"{TSTEP_S:.3e}", tstop=f"{tstop:.6e}",
+                           tstep=f"{max_step_s(job, p):.3e}", tstop=f"{tstop:.6e}",
                            in_node=in_node, out_node=out_node).rstrip())
     first = pts[0][1]
     return render(
