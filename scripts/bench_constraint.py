@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""The constraint search against the bisection it replaced, side by side in one run.
+"""The constraint search as built (several trials a transient) against the bisection it
+replaced (one trial a transient), side by side in one run.
 
 hd's dfxtp_1 (extracted netlist) on the kit's full 3x3 constraint grid, every check
 (setup and hold per data edge, min_pulse_width per captured level), at each corner
 given (default tt and epFS), through a run folder's cut model decks
 (<run>/char/models/scoped/<corner>/models.lib.sp; default runs/ci). Each method runs in
-a fresh folder of its own, one after the other, one task at a time; ngspice's CPU time
-is the children's rusage over each method's tasks. Writes a short Markdown report
-(default bench/constraint_search.md) naming the commit, the cores and the run folder.
+a fresh folder of its own, one after the other, one task at a time. Per corner and per
+check: trials a point (flop instances simulated, the far trial included), transients a
+point (`tran` analyses ngspice ran, counted from its output by wacor.core.usage), ngspice
+CPU (the children's rusage over the method's tasks) and the worst |difference| of the
+values. Writes a short Markdown report (default bench/constraint_search.md) naming the
+commit, the cores and the command.
 
     python3 scripts/bench_constraint.py [--run runs/ci] [--corners tt epFS] [--out F]
 """
@@ -54,22 +58,46 @@ def _tasks(run: Path, lc: str, work: Path):
                      Thresholds.from_header(lib.header), [0], "full", work).checks
 
 
-def _measure(run: Path, lc: str, work: Path, method) -> tuple[list, float]:
-    tasks = _tasks(run, lc, work)
-    cpu0 = _children_cpu_s()
-    got = [method(t) for t in tasks]
-    return list(zip(tasks, got)), _children_cpu_s() - cpu0
+def _measure(run: Path, lc: str, work: Path, method, pack: int | None) -> list[dict]:
+    """Each task's results, trials, transients and ngspice CPU by `method`; pack: the
+    tasks' trials a transient (None: as built)."""
+    from wacor.core import usage
+    out = []
+    for t in _tasks(run, lc, work):
+        if pack is not None:
+            t.pack = pack
+        cpu0 = _children_cpu_s()
+        with usage.kind("bench_constraint") as scope:
+            got = method(t)
+        out.append(dict(task=t, got=got, trials=sum(b.steps for b in got),
+                        transients=scope.transients, cpu=_children_cpu_s() - cpu0))
+    return out
 
 
 def _commit() -> str:
     def git(*a):
         return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout
-    c = git("rev-parse", "--short", "HEAD").strip() or "unknown"
-    return c + (" (with uncommitted changes)" if git("status", "--porcelain").strip() else "")
+    c = git("rev-parse", "HEAD").strip() or "unknown"
+    return c + (" with uncommitted changes" if git("status", "--porcelain").strip() else "")
+
+
+def _row(label: str, n: int, new: dict, old: dict, worst: float) -> str:
+    third = "yes" if new["transients"] * 3 <= old["transients"] else "**no**"
+    return (f"| {label} | {n} | {new['trials'] / n:.2f} | {old['trials'] / n:.2f} | "
+            f"{new['transients'] / n:.2f} | {old['transients'] / n:.2f} | "
+            f"{new['transients'] / old['transients']:.2f} | {third} | {new['cpu']:.1f} | "
+            f"{old['cpu']:.1f} | {new['cpu'] / old['cpu']:.2f} | {worst:.3f} |")
+
+
+HEAD = ("| {what} | points | trials a point, search | bisection | transients a point, "
+        "search | bisection | ratio | at most a third | CPU s, search | bisection | ratio | "
+        "worst \\|difference\\| ps |")
+RULE = "|---|---|---|---|---|---|---|---|---|---|---|---|"
 
 
 def main(argv=None) -> int:
     from cases.bisection import bisect_task
+    from wacor.char import constraint as cons
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", type=Path, default=ROOT / "runs" / "ci")
     ap.add_argument("--corners", nargs="+", default=["tt", "epFS"])
@@ -77,35 +105,49 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     work = Path(tempfile.mkdtemp(prefix="bench_constraint_"))
     rows, summary = [], []
+    total = {"new": dict(trials=0, transients=0, cpu=0.0),
+             "old": dict(trials=0, transients=0, cpu=0.0), "n": 0, "worst": 0.0}
     try:
         for lc in a.corners:
-            new, cpu_new = _measure(a.run, lc, work / lc / "search", lambda t: t.run())
-            old, cpu_old = _measure(a.run, lc, work / lc / "bisection", bisect_task)
-            n_new = n_old = 0
-            worst = 0.0
-            for (t, rn), (_, ro) in zip(new, old):
-                d = [abs(x.value_ns - y.value_ns) * 1e3 for x, y in zip(rn, ro)]
-                tn, to = sum(x.steps for x in rn), sum(y.steps for y in ro)
-                n_new, n_old, worst = n_new + tn, n_old + to, max(worst, max(d))
-                rows.append(f"| {lc} | {t.check} {t.edge} | {len(rn)} | {tn / len(rn):.2f} | "
-                            f"{to / len(ro):.2f} | {max(d):.3f} |")
-            n_pts = sum(len(r) for _, r in new)
-            summary.append(f"| {lc} | {n_pts} | {n_new / n_pts:.2f} | {n_old / n_pts:.2f} | "
-                           f"{n_new / n_old:.2f} | {cpu_new:.1f} | {cpu_old:.1f} | "
-                           f"{cpu_new / cpu_old:.2f} | {worst:.3f} |")
+            new = _measure(a.run, lc, work / lc / "search", lambda t: t.run(), None)
+            old = _measure(a.run, lc, work / lc / "bisection", bisect_task, 1)
+            tot_new = dict(trials=0, transients=0, cpu=0.0)
+            tot_old = dict(trials=0, transients=0, cpu=0.0)
+            n_pts, worst = 0, 0.0
+            for rn, ro in zip(new, old):
+                t = rn["task"]
+                d = max(abs(x.value_ns - y.value_ns) * 1e3 for x, y in zip(rn["got"], ro["got"]))
+                n = len(rn["got"])
+                rows.append(_row(f"{lc} {t.check} {t.edge}", n, rn, ro, d))
+                for tot, r in ((tot_new, rn), (tot_old, ro)):
+                    for f in ("trials", "transients", "cpu"):
+                        tot[f] += r[f]
+                n_pts, worst = n_pts + n, max(worst, d)
+            summary.append(_row(lc, n_pts, tot_new, tot_old, worst))
+            for key, tot in (("new", tot_new), ("old", tot_old)):
+                for f in ("trials", "transients", "cpu"):
+                    total[key][f] += tot[f]
+            total["n"] += n_pts
+            total["worst"] = max(total["worst"], worst)
+        summary.append(_row("all", total["n"], total["new"], total["old"], total["worst"]))
     finally:
         shutil.rmtree(work, ignore_errors=True)
+    cmd = " ".join(["python3 scripts/bench_constraint.py",
+                    *(sys.argv[1:] if argv is None else argv)])
     text = "\n".join([
         "# Constraint search vs bisection (dfxtp_1, 3x3 grid)", "",
-        f"Run: commit {_commit()}, {len(os.sched_getaffinity(0))} cores in the affinity "
-        f"mask (one task at a time), models from `{a.run}` (its cut decks), "
-        "`python3 scripts/bench_constraint.py`. Trials: transient analyses, one flop each "
-        "(the far trial included); CPU: ngspice's, the children's rusage.", "",
-        "| corner | points | trials a point, search | bisection | ratio | CPU s, search | "
-        "bisection | ratio | worst \\|difference\\| ps |",
-        "|---|---|---|---|---|---|---|---|---|", *summary, "",
-        "| corner | check | points | trials a point, search | bisection | worst "
-        "\\|difference\\| ps |", "|---|---|---|---|---|---|", *rows, ""])
+        f"Run: base commit {_commit()}; {len(os.sched_getaffinity(0))} cores in the "
+        f"affinity mask, one task and one ngspice process at a time; models from "
+        f"`{a.run}` (its cut decks); `{cmd}`.", "",
+        f"The search as built packs up to {cons.PACK_K} trials a transient (a lone point's "
+        f"round up to {cons.PACK_ONE}) as independent flop instances "
+        "(wacor/char/floppack.py); the bisection (tests/cases/bisection.py) runs one trial "
+        "a transient, as Wacor did before. Trials: flop instances simulated (the far trial "
+        "included); transients: `tran` analyses ngspice ran (its output's count); CPU: "
+        "ngspice's, the children's rusage; \"at most a third\": the search's transients "
+        "against the bisection's.", "",
+        HEAD.format(what="corner"), RULE, *summary, "",
+        HEAD.format(what="corner, check"), RULE, *rows, ""])
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(text)
     print(text)

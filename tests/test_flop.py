@@ -268,14 +268,22 @@ class _X:
 
 @pytest.mark.parametrize("x0, tau", [(37.3e-12, 12e-12), (-61.7e-12, 3e-12),
                                      (140e-12, 40e-12), (5e-12, 0.8e-12)])
-def test_search_ends_on_the_passing_side_within_the_resolution(monkeypatch, x0, tau):
+@pytest.mark.parametrize("pack", [1, cons.PACK_K])
+def test_search_ends_on_the_passing_side_within_the_resolution(monkeypatch, x0, tau, pack):
+    """One trial a point a round (pack 1): never more trials than a bisection; packed
+    (spare instances give a point several trials a round): never more rounds."""
     model = _Model(x0, tau=tau)
-    got = _task(monkeypatch, model).run()
+    task = _task(monkeypatch, model)
+    task.pack = pack
+    got = task.run()
     edge = model.edge()
     for b in got:
         assert edge <= b.value_ns * 1e-9 <= edge + cons.RESOLUTION_NS * 1e-9
         assert b.ref_clk_q_ns == 0.3
-        assert 3 <= b.steps <= 2 + 13          # far, probes; never more than a bisection
+        assert 3 <= b.steps
+        if pack == 1:
+            assert b.steps <= 2 + 13           # far, probes; never more than a bisection
+    assert model.calls <= 2 + 13
     assert model.trials == sum(b.steps for b in got)
 
 

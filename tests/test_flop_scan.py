@@ -29,7 +29,7 @@ from wacor.char.common import CharError
 from wacor.char.flop import TrialResult, flop_function, flop_roles
 from wacor.char.flopcell import FlopPlan, _kit_groups, plan_flop
 from wacor.char.waveform import Thresholds
-from wacor.core import records
+from wacor.core import records, usage
 from wacor.core.records import CellChar, ConstraintArc, PulseWidth, Table1D, Table2D
 from wacor.liberty import reader, writer
 from wacor.liberty.kitlib import cell_text, liberty_text_of, read_kit_library
@@ -232,16 +232,19 @@ def sim(kit, kc, klib, tmp_path_factory):
     mp = pytest.MonkeyPatch()
     mp.setattr(cons, "RESOLUTION_NS", COARSE_NS)
     wanted = {("D", "SCD0SCE0"), ("SCD", "D0SCE1"), ("SCE", "D0SCD1"), ("SCE", "D1SCD0")}
-    checks = {}
+    checks, transients = {}, {}
     try:
         for t in plan.checks:
             if (t.state.pin, t.state.tag) in wanted and t.edge == "rise" \
                     and t.check in ("setup", "hold"):
-                checks[(t.state.pin, t.state.tag, t.check)] = (t, t.run()[0])
+                with usage.kind("test_flop_scan") as scope:
+                    got = t.run()[0]
+                checks[(t.state.pin, t.state.tag, t.check)] = (t, got)
+                transients[(t.state.pin, t.state.tag, t.check)] = scope.transients
     finally:
         mp.undo()
     return dict(plan=plan, clk=clk, caps=caps, arcs=arcs, pin_caps=pin_caps, checks=checks,
-                th=th, work=work)
+                transients=transients, th=th, work=work)
 
 
 def test_every_clk_to_q_group_measured_in_its_state_with_the_kits_tables(sim, kc):
@@ -286,9 +289,11 @@ def test_setup_and_hold_bracket_and_converge_on_each_pin(sim):
     for (pin, tag, check), (task, b) in sim["checks"].items():
         lo, hi = cons.bracket(task.points[0].shape)
         assert lo * 1e9 < b.value_ns < hi * 1e9 and 0.1 < b.ref_clk_q_ns < 0.5
-        # the search's trials (the far one included), fewer than the bisection's far,
-        # near and halvings to COARSE_NS
-        assert 3 <= b.steps < 2 + math.ceil(math.log2((hi - lo) / 1e-9 / COARSE_NS)), b
+        # the search's transients (several trials each, the far one included), fewer
+        # than the bisection's far, near and halvings to COARSE_NS (one trial each)
+        n_tran = sim["transients"][(pin, tag, check)]
+        assert 3 <= b.steps and 1 <= n_tran < 2 + math.ceil(
+            math.log2((hi - lo) / 1e-9 / COARSE_NS)), (b, n_tran)
         # setup after the data edge, hold before it: the kit's signs at this point
         assert (b.value_ns > 0) if check == "setup" else (b.value_ns < 0), (pin, tag, b)
     v = {k: b.value_ns for k, (_, b) in sim["checks"].items()}

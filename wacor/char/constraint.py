@@ -28,13 +28,14 @@ and the near end (lo: a data edge wholly past the clock ramp, or the pulse's flo
 search ("the search" below) places each next trial from the CLK->Q push-out the trials
 measured, where the bisection Wacor used before halved the bracket 10-13 times (kept in
 tests/cases/bisection.py; on dfxtp_1's 3x3 grid the search's values are within 1 ps of
-it, in about two thirds of its trials: bench/constraint_search.md). A point whose far
+it, in under a third of its transients: bench/constraint_search.md). A point whose far
 trial does not capture, or whose near end passes (a setup or hold), does not bracket: a
 named error, never a default; so is a search that has not closed its bracket in
 MAX_ROUNDS rounds. The far trial's delay is kept per point (report).
 
 One task per (check, data edge or captured level) over the constraint grid: each round
-of the search runs every point's trials in one ngspice process.
+of the search runs every point's trials in one ngspice process, several trials a
+transient as independent flop instances (wacor.char.floppack; PACK_K below).
 """
 from __future__ import annotations
 
@@ -42,9 +43,10 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wacor.char.clocked import DATA_AFTER_FALL_S, INIT_HIGH_S, T0_S, pin_job
+from wacor.char.clocked import DATA_AFTER_FALL_S, INIT_HIGH_S, T0_S
 from wacor.char.common import CharError
-from wacor.char.flop import FlopFunction, FlopJob, PinState, Trial, TrialResult, run_trials
+from wacor.char.flop import FlopJob, PinState, Trial, TrialResult, run_trials
+from wacor.char.floppack import run_packed
 from wacor.core.errors import simulation_failure
 from wacor.core.records import ConstraintArc, PulseWidth, Table1D, Table2D
 
@@ -65,8 +67,12 @@ LEVEL_SETTLE_S = 2.0e-9
 # The checks' maximum time step. Measured (tt, extracted, setup and hold rise at clock/
 # data slews 0.01/0.01 and 1.5/0.5 ns): the bisected values are the same to 0.01 ps at
 # 1, 4 and 10 ps; the far trial's CLK->Q moves 0.1 ps at 4 ps, 0.4 ps at 10 ps; 4 ps
-# runs in half the time of 1 ps. (The CLK->Q tables keep 1 ps: kit-facts.)
-CHECK_TSTEP_S = 4e-12
+# runs in half the time of 1 ps. Over dfxtp_1's whole 3x3 grid, every check, tt and
+# epFS, the search (packed) against the bisection at 4 ps (scripts/bench_constraint.py,
+# one run a step): worst difference 0.68 ps at 5 ps, 0.90 ps at 6 ps, 1.39 ps at 10 ps;
+# the search's ngspice CPU 0.72 of the bisection's at 5 ps (about 1.1 at 4 ps, packed
+# trials costing more). (The CLK->Q tables keep their own step: wacor.char.clocked.)
+CHECK_TSTEP_S = 5e-12
 
 
 # ====================================================================== the trials
@@ -190,7 +196,9 @@ def passes(r: TrialResult, ref_ns: float) -> bool:
 # strictly inside the bracket [lo failing, hi passing], so every pass lowers hi and every
 # fail raises lo; the value is hi, as the bisection's, once hi - lo <= RESOLUTION_NS and
 # lo has failed in a trial. No usable estimate (no captured trial with a push-out above
-# P_USABLE, or one outside the bracket): the bracket's midpoint.
+# P_USABLE, or one outside the bracket): the bracket's midpoint. A round with several
+# trials of a point (spare instances of its transients) places them around the
+# estimate, or splits the bracket into as many parts, and uses them in x order.
 MAX_ROUNDS = 14               # rounds a point may take (a bisection of these brackets: 13)
 MID_SCALE_S = 30e-12         # the bracket's split: see Search.split
 P_USABLE = 2e-3               # a push-out below this is flat: no slope from it
@@ -198,6 +206,18 @@ SLOPE0_PER_S = 150e9          # d ln(p) / dx for a one-trial step: steeper than 
                               # measured 37-41 per ns, so that the step falls short
                               # (a second pass, a line) rather than past the cliff
 EXPECTED_TRIALS = 6           # for the task's cost estimate only
+# Trials a transient (wacor.char.floppack), measured (hd dfxtp_1, tt, setup rise, a
+# round of far and mid trials over the 3x3 grid, ngspice CPU a trial): 0.319 s one a
+# transient, 0.314 / 0.397 / 0.449 / 0.494 s packed 2 / 3 / 4 / 6, the points' stop
+# times and edges differing; one point's trials a few ps apart: 0.153 / 0.189 / 0.216 s
+# at 1 / 3 / 6 (fast clock), 0.436 / 0.509 / 0.506 s (slow). 3 is the fewest that takes
+# the checks' transients a point to a third of the bisection's (2 does not: a search
+# needs 8-11 trials a point); a lone point's trials share their edges, so its round
+# fills up to PACK_ONE. Every round fills its transients: the slots are shared among
+# the live points (Search.next_trials with n > 1).
+PACK_K = 3
+PACK_ONE = 6
+PAIR_FRAC = 0.9               # several trials a round: their spacing, of RESOLUTION_NS
 
 
 @dataclass
@@ -218,15 +238,16 @@ class Search:
         self.lo0 = self.lo
 
     def first_probe(self) -> float:
-        return self.split()
+        return self.split()[0]
 
-    def split(self) -> float:
-        """The bracket's midpoint on an asinh scale of width MID_SCALE_S: every value
-        lies within a few hundred ps of 0 while a slow point's bracket spans +-2 ns, so
-        halving it evenly spends its first steps far from any boundary."""
+    def split(self, n: int = 1) -> list[float]:
+        """n points splitting the bracket evenly on an asinh scale of width MID_SCALE_S:
+        every value lies within a few hundred ps of 0 while a slow point's bracket spans
+        +-2 ns, so halving it evenly spends its first steps far from any boundary."""
         u_lo, u_hi = (math.asinh(x / MID_SCALE_S) for x in (self.lo, self.hi))
-        x = MID_SCALE_S * math.sinh((u_lo + u_hi) / 2)
-        return x if self.lo < x < self.hi else (self.lo + self.hi) / 2
+        xs = [MID_SCALE_S * math.sinh((u_lo * (n + 1 - j) + u_hi * j) / (n + 1))
+              for j in range(1, n + 1)]
+        return [x for x in xs if self.lo < x < self.hi] or [(self.lo + self.hi) / 2]
 
     def add(self, x: float, r) -> None:
         self.trials += 1
@@ -283,10 +304,13 @@ class Search:
             return x1 + g1 / SLOPE0_PER_S
         return None
 
-    def next_trials(self) -> list[float]:
-        """This round's trial (none when done): the estimate moved RESOLUTION_NS / 2
-        towards the end it is farther from, so that it lands beyond the boundary from
-        the near end and the bracket closes; the midpoint when there is no estimate."""
+    def next_trials(self, n: int = 1) -> list[float]:
+        """This round's trials, at most n (none when done). One: the estimate moved
+        RESOLUTION_NS / 2 towards the end it is farther from, so that it lands beyond
+        the boundary from the near end and the bracket closes. Several: n points
+        PAIR_FRAC * RESOLUTION_NS apart centred on the estimate (two adjacent ones on
+        either side of the boundary close the bracket in one round). No estimate: the
+        bracket split into n + 1 parts (split)."""
         if self.done:
             return []
         res = RESOLUTION_NS * 1e-9
@@ -294,10 +318,41 @@ class Search:
             return [self.lo]              # closed on the untested near end: test it
         est = self.estimate()
         if est is None or not self.lo < est < self.hi:
-            return [self.split()]
-        nudge = res / 2
-        est += nudge if est - self.lo < self.hi - est else -nudge
-        return [min(max(est, self.lo + nudge), self.hi - nudge)]
+            return self.split(n)
+        if n == 1:
+            nudge = res / 2
+            est += nudge if est - self.lo < self.hi - est else -nudge
+            return [min(max(est, self.lo + nudge), self.hi - nudge)]
+        # points PAIR_FRAC * res apart around the estimate, then gaps growing 3x: a
+        # boundary within +-1.5 gaps closes the bracket this round, a farther one
+        # shrinks it to the gap it lies in
+        gap = PAIR_FRAC * res
+        offsets = [sg * gap / 2 * 3 ** j for j in range(n) for sg in (1, -1)]
+        out: list[float] = []
+        for d in offsets:
+            x = est + d
+            if self.lo < x < self.hi and len(out) < n:
+                out.append(x)
+        return out
+
+    def add_round(self, xs: list[float], results: list) -> None:
+        """A round's trials: the passes, then the fails below the lowest pass (a fail
+        above a pass, a push-out not monotone in x, is run and not used: the bracket
+        stays [failing, passing])."""
+        if len(xs) == 1:
+            self.add(xs[0], results[0])
+            return
+        ok = [passes(r, self.ref_ns) for r in results]
+        low_pass = min([x for x, o in zip(xs, ok) if o] + [self.hi])
+        lo, hi, stuck = self.lo, self.hi, self._stuck
+        for x, r, o in sorted(zip(xs, results, ok), key=lambda t: (not t[2], t[0])):
+            if o or x < low_pass:
+                self.add(x, r)
+            else:
+                self.trials += 1
+        # Illinois: an end the whole round kept counts once
+        kept = lo if self.lo == lo else hi if self.hi == hi else None
+        self._stuck = {} if kept is None else {kept: stuck.get(kept, -1) + 1}
 
 
 # ====================================================================== the task
@@ -325,6 +380,17 @@ class CheckTask:
     folder: Path
     # a scan flop: the checked pin (job.data_pin) and the other data inputs' levels
     state: PinState | None = None
+    # trials a transient (wacor.char.floppack; 1: one a transient, wacor.char.flop)
+    pack: int = 0
+
+    def __post_init__(self):
+        self.pack = self.pack or PACK_K
+        self._live = 0                # this round's live points (0: any)
+
+    def _pack_for(self, live: int) -> int:
+        """Trials a transient for a round of `live` points: a lone point's trials (one
+        shape, their edges within a few ps) up to PACK_ONE, else `pack`."""
+        return PACK_ONE if live == 1 and self.pack > 1 else self.pack
 
     @property
     def n_points(self) -> int:
@@ -352,8 +418,11 @@ class CheckTask:
 
     def _run(self, trials: list[Trial], step: str) -> list[TrialResult]:
         pin = f"{self.state.pin} [{self.state.tag}] " if self.state is not None else ""
-        return run_trials(self.job, trials, self.folder,
-                          lambda tr: f"{pin}{self.check} {self.edge} ({step})")
+        describe = lambda tr: f"{pin}{self.check} {self.edge} ({step})"  # noqa: E731
+        k = self._pack_for(self._live)
+        if k == 1:
+            return run_trials(self.job, trials, self.folder, describe)
+        return run_packed(self.job, trials, self.folder, k, describe)
 
     def _near_ends(self, srch: list[Search]) -> None:
         """A near end that passed: a pulse's floor is its value; a setup or hold that
@@ -369,10 +438,26 @@ class CheckTask:
                     f"past the clock ramp still passes (CLK->Q {s.near_clk_q_ns:.4g} ns, "
                     f"far {s.ref_ns:.4g} ns)"))
 
+    def _asks(self, srch: list[Search]) -> list[tuple[int, list[float]]]:
+        """(point, its trials) this round: the transients one trial a live point needs
+        (`pack` trials each) are filled, the slots shared evenly among the live points
+        (list order first), so that a round of few live points runs several trials
+        each in the same number of transients."""
+        live = [k for k, s in enumerate(srch) if not s.done]
+        self._live = len(live)
+        size = self._pack_for(self._live)
+        slots = -(-len(live) // size) * size
+        asks = []
+        for m, k in enumerate(live):
+            n = slots // len(live) + (m < slots % len(live))
+            asks.append((k, srch[k].next_trials(n)))
+        return [(k, xs) for k, xs in asks if xs]
+
     def run(self, stats: dict | None = None) -> list[Bisected]:
         """Every point searched together (module doc, "The search"), one ngspice
         process a round."""
         n = len(self.points)
+        self._live = 0
         srch = [Search(*bracket(p.shape)) for p in self.points]
         # round 1: the far trial (ref), a first probe, and a pulse's floor, which often
         # passes (then it is the value)
@@ -393,12 +478,13 @@ class CheckTask:
                 srch[k].add(x, next(rest))
         self._near_ends(srch)
         for rnd in range(2, MAX_ROUNDS + 1):
-            asks = [(k, x) for k, s in enumerate(srch) if not s.done for x in s.next_trials()]
+            asks = self._asks(srch)
             if not asks:
                 break
-            got = self._run([trial(self.points[k].shape, x) for k, x in asks], f"round {rnd}")
-            for (k, x), r in zip(asks, got):
-                srch[k].add(x, r)
+            got = iter(self._run([trial(self.points[k].shape, x) for k, xs in asks for x in xs],
+                                 f"round {rnd}"))
+            for k, xs in asks:
+                srch[k].add_round(xs, [next(got) for _ in xs])
             self._near_ends(srch)
         late = [k for k, s in enumerate(srch) if not s.done]
         if late:
@@ -466,104 +552,6 @@ def assemble_checks(job: FlopJob, clk_slews: list[float], d_slews: list[float],
 
 
 # ====================================================================== a scan flop
-# Every data input the kit lists setup_rising/hold_rising for is checked in every state
-# of it: each level assignment of the other data inputs under which the next state
-# follows the pin or its inverse (wacor.char.flop.FlopFunction.states). hdll's
-# sdfxtp_1: D with SCE = 0 (SCD 0 and 1), SCD with SCE = 1 (D 0 and 1), SCE with
-# D != SCD (D = 0, SCD = 1: Q follows SCE; D = 1, SCD = 0: Q follows its inverse). The
-# kit does not say which levels it used; a check written for one state is optimistic
-# in another, so each table is the largest (the most restrictive setup, hold or pulse
-# width) over the pin's states at each point, the spread between them recorded. Both
-# edges of the pin in every state, by the same criterion and search as a D flop.
-# min_pulse_width: the functional data pin's states (D: SCE = 0, both SCD levels), both
-# captured levels, the widest written.
-
-
-def scan_check_tasks(job: FlopJob, fn: FlopFunction, pins: list[str], clk_slews: list[float],
-                     d_slews: list[float], init_slew: float, load: float, out_dir: Path
-                     ) -> list[CheckTask]:
-    """Setup and hold of every pin in `pins` in each of its states, each edge; pulse
-    widths in each state of the functional data pin, each captured level."""
-    th = job.th
-    r0 = th.ramp_full_s(init_slew, "rise")
-    tasks = []
-    for pin in pins:
-        pj = pin_job(job, fn, pin)
-        for st in fn.states(pin):
-            for check in ("setup", "hold"):
-                for edge in ("rise", "fall"):
-                    pts = [Point(i, j, make_shape(check, edge, r0, th.ramp_full_s(sc, "rise"),
-                                                  th.ramp_full_s(sd, edge), load, st))
-                           for i, sc in enumerate(clk_slews) for j, sd in enumerate(d_slews)]
-                    tasks.append(CheckTask(pj, check, edge, pts,
-                                           out_dir / f"{pin}_{st.tag}_{check}_{edge}", st))
-    pj = pin_job(job, fn, fn.data)
-    for st in fn.states(fn.data):
-        for check in ("pulse_high", "pulse_low"):
-            for level in ("rise", "fall"):
-                pts = [Point(i, 0, make_shape(check, level, r0, th.ramp_full_s(sc, "rise"), r0,
-                                              load, st))
-                       for i, sc in enumerate(clk_slews)]
-                tasks.append(CheckTask(pj, check, level, pts,
-                                       out_dir / f"{fn.data}_{st.tag}_{check}_{level}", st))
-    return tasks
-
-
-def _spread(per_state: list[list[float]]) -> float:
-    """The largest difference between the states at one point, over the points (ns)."""
-    return max((max(v) - min(v) for v in zip(*per_state)), default=0.0)
-
-
-def assemble_scan_checks(fn: FlopFunction, pins: list[str], clk_slews: list[float],
-                         d_slews: list[float], tasks: list[CheckTask],
-                         results: list[list[Bisected]], related_output_pin: str = ""
-                         ) -> tuple[list[ConstraintArc], list[PulseWidth]]:
-    """setup_rising and hold_rising per pin (in `pins` order), then min_pulse_width on
-    the clock: each value the largest over the states (and, a pulse, the levels).
-    related_output_pin: the kit min_pulse_width group's ("" for none: hdll's)."""
-    got: dict[tuple[str, str, str], dict[str, list[Bisected]]] = {}
-    states: dict[str, list[dict[str, int]]] = {}
-    for t, r in zip(tasks, results):
-        got.setdefault((t.state.pin, t.check, t.edge), {})[t.state.tag] = r
-        sd = dict(t.state.sides)
-        if sd not in states.setdefault(t.state.pin, []):
-            states[t.state.pin].append(sd)
-    n2 = len(d_slews)
-    arcs = []
-    for pin in pins:
-        for ttype, check in CHECKS.items():
-            tabs, refs, spread = {}, {}, {}
-            for edge in ("rise", "fall"):
-                per = got[(pin, check, edge)]
-                vals = [[b.value_ns for b in rs] for rs in per.values()]
-                worst = [max(range(len(vals)), key=lambda s: vals[s][k])
-                         for k in range(len(clk_slews) * n2)]
-                rs_list = list(per.values())
-                name = f"{edge}_constraint"
-                tabs[name] = Table2D(list(clk_slews), list(d_slews), [
-                    [vals[worst[i * n2 + j]][i * n2 + j] for j in range(n2)]
-                    for i in range(len(clk_slews))])
-                refs[name] = Table2D(list(clk_slews), list(d_slews), [
-                    [rs_list[worst[i * n2 + j]][i * n2 + j].ref_clk_q_ns for j in range(n2)]
-                    for i in range(len(clk_slews))])
-                spread[name] = _spread(vals)
-            arcs.append(ConstraintArc(related_pin=fn.clock, pin=pin, timing_type=ttype,
-                                      degrade_pct=DEGRADE_PCT, resolution_ns=RESOLUTION_NS,
-                                      ref_clk_q_ns=refs, states=states[pin],
-                                      state_spread_ns=spread, **tabs))
-    widths, spread = {}, {}
-    for check, name in (("pulse_high", "rise_constraint"), ("pulse_low", "fall_constraint")):
-        per_state = []
-        for tag in got[(fn.data, check, "rise")]:
-            per_state.append([max(got[(fn.data, check, lv)][tag][i].value_ns
-                                  for lv in ("rise", "fall")) for i in range(len(clk_slews))])
-        widths[name] = Table1D(list(clk_slews), [max(v[i] for v in per_state)
-                                                 for i in range(len(clk_slews))])
-        spread[name] = _spread(per_state)
-    th = tasks[0].job.th          # (every task's job has the cell's thresholds)
-    floor = [th.ramp_full_s(s, "rise") / 1e-9 for s in clk_slews]
-    pw = PulseWidth(pin=fn.clock, related_output_pin=related_output_pin, floor_ns=floor,
-                    degrade_pct=DEGRADE_PCT, resolution_ns=RESOLUTION_NS,
-                    states=[dict(st.sides) for st in fn.states(fn.data)],
-                    state_spread_ns=spread, **widths)
-    return arcs, [pw]
+# (wacor.char.constraint_scan: every state of every checked pin; imported last, as it
+# builds on the task above)
+from wacor.char.constraint_scan import assemble_scan_checks, scan_check_tasks  # noqa: E402,F401
