@@ -1,7 +1,8 @@
 """The char stage against independent simulations, planted faults and its own rules.
 
-The reference is wacor.signoff.refs.reference (deck wacor/signoff/refs/decks/ref_edge.sp): one ngspice process
-per point, a PWL edge with explicit corner times, ngspice's .meas, the output edge from
+The reference is wacor.signoff.refs.reference (decks wacor/signoff/refs/decks/ref_edge.sp and
+ref_edge_point.sp, points batched by wacor.signoff.refs.refbatch): a PWL edge with explicit
+corner times, ngspice's meas, the output edge from
 the measured levels and side inputs from its own function evaluator. Nothing of
 wacor.char's deck, stimulus, measurement or function parser is used for it.
 """

@@ -160,9 +160,10 @@ def test_every_when_group_is_checked_alone_in_its_own_state(clean, work):
     assert seen == {k: N for k in STATES if k[1] in ("A", "B", "B1")}
     assert all(p.sense for p in groups)       # .sense: the group's own declared sense
     assert all(" group when " in g.where for p in groups for g in p.gates)
-    # the direct runs were made in each group's own state, and in no other
+    # the direct runs were made in each group's own state, and in no other (one folder
+    # a state; the batches' decks beside them, each point's block naming its state)
     for cell, pin in OUT.items():
-        runs = {d.name for d in (work / "ref" / cell).iterdir()}
+        runs = {d.name for d in (work / "ref" / cell).iterdir() if d.name != "batches"}
         assert runs == {f"{rp}-{pin}_{state_tag(s)}" for (c, rp, _), s in STATES.items()
                         if c == cell}, cell
     # each group point is OpenSTA's edge of THAT group (its own table's value, far

@@ -1,4 +1,4 @@
-"""wacor.signoff.refs.reference: the independent sign-off reference (its own deck, ngspice's .meas,
+"""wacor.signoff.refs.reference: the independent sign-off reference (its own deck, ngspice's `meas`,
 output edges from the measured levels, side inputs from its own function evaluator;
 its own STA query, Liberty reading, kit-header trip points and CDL port order).
 

@@ -2,7 +2,8 @@
 (passes) and from outside (fails), on each side of each limit (the model is
 tests/test_tolerances.py, which does the same for wacor.char):
 
-wacor.signoff.refs.reference.simulate_edge (one edge, ngspice's .meas):
+wacor.signoff.refs.reference.simulate_edge (one edge: refbatch runs it as a batch of one
+point, ngspice's `meas` in .control):
 * START_FRAC: out_first within 10 % of VDD of a rail (`abs(..) <= START_FRAC * vdd`;
   past it: SpiceError "not at a rail");
 * SETTLE_FRAC, end rail: out_last within 1 % of VDD of the other rail (`<=`; past it
@@ -23,7 +24,8 @@ wacor.signoff.refs.devref.figures (one ngspice run of iv_ref.sp, printed values)
 * ION and beta positive (`not v > 0` fails), VT of either sign; every value finite.
 
 No ngspice: run_ngspice is replaced, in the module under test, by a function that
-returns the text ngspice would print (`name = value` lines), with values written by
+returns the text ngspice would print (`name = value` lines between the point's
+markers, as refbatch's decks echo them), with values written by
 repr (read back exactly), so a level or a time is placed by a hair. Where the
 comparison itself (<= vs <) matters, the last float inside the limit and the first
 past it are tried too. The kit is read only for its grid's slews (its hd tt Liberty,
@@ -129,16 +131,16 @@ class _FakeRef:
     def __call__(self, deck_path, point="-", timeout_s=None, allow=()):
         self.decks.append(Path(deck_path).read_text())
         m = self.runs[min(len(self.decks), len(self.runs)) - 1]
-        lines = ["", "  Measurements for Transient Analysis", ""]
+        lines = ["wacor-point-start 0", ""]
         for k, v in m.items():
             lines.append(f"{k:<20}=  {v if isinstance(v, str) else repr(float(v))}")
         for k in CROSSINGS:
             if k not in m:
-                lines.append(f".meas tran {k} when v(pin_y)=0.9 cross=last failed!")
-        return "\n".join(lines + [""])
+                lines.append(f" meas tran {k} when v(pin_y)=0.9 cross=last failed!")
+        return "\n".join(lines + ["wacor-point-done 0", "wacor-ref-batch-done", ""])
 
     def tstops(self) -> list[float]:
-        return [float(re.search(r"^\.tran\s+\S+\s+(\S+)", d, re.M).group(1))
+        return [float(re.search(r"^tran\s+\S+\s+(\S+)", d, re.M).group(1))
                 for d in self.decks]
 
 
@@ -516,20 +518,6 @@ def test_check_liberty_refuses_a_group_no_state_sensitises(tmp_path, monkeypatch
     with pytest.raises(RefError, match=match):
         reference.check_liberty(bad, ".param none=0", _sample_nets(tmp_path), _header(),
                                 tmp_path / "ref", points=((0, 0),))
-
-
-def test_run_all_runs_a_shared_folder_once(tmp_path, monkeypatch):
-    """Two timing groups sharing a state at one point are one run (one folder), and
-    each job gets its own folder's result back in order."""
-    calls = []
-
-    def fake(**job):
-        calls.append(str(job["work_dir"]))
-        return str(job["work_dir"])
-    monkeypatch.setattr(reference, "simulate_edge", fake)
-    jobs = [dict(work_dir=tmp_path / d) for d in ("a", "b", "a", "c", "b")]
-    assert reference._run_all(jobs, 1) == [str(tmp_path / d) for d in "abacb"]
-    assert sorted(calls) == [str(tmp_path / d) for d in "abc"]
 
 
 # ====================================================================== devref harness

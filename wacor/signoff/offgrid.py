@@ -491,7 +491,9 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
     check to those cells (full names); `fractions` the points to those fixed fractions
     and `review` the review points to those (a test's fewer runs; sign-off: all, at
     every corner: the review points are keyed by cell and related pin, not corner).
-    `simulate` is called once per timing group, with each pair's points (arc_points).
+    `simulate` is called once per timing group, with each pair's points (arc_points);
+    a simulate with a `prefetch` (reference_simulator) is first given every call's
+    points at once, so it can batch a library's points together.
     Each pair (related_pin, pin) as OpenSTA combines its groups (the largest, sta's
     cell_timing) against the largest of its groups' direct runs; a pair of `when`
     groups (when_groups: hdll) also each group alone (OffGridPoint.when, .sense its
@@ -514,17 +516,18 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
         lib_cells = [c for c in lib_cells if c.name in cells]
     out: list[OffGridPoint] = []
     outside: list[tuple[str, str, float, float]] = []
+    points_of = {cell.name: _pair_points(cell, fractions, review) for cell in lib_cells}
+    prefetch = getattr(simulate, "prefetch", None)
+    if prefetch is not None:     # every point of the library in one set of batches
+        prefetch([(cell.name, a, [(s, c) for s, c, _ in points_of[cell.name][pair][0]])
+                  for cell in lib_cells for pair, arcs in arc_groups(cell).items()
+                  for a in arcs])
     for cell in lib_cells:
         groups = arc_groups(cell)
-        _review_pins_exist(cell, groups, review)
         whens, fwhens = when_groups(cell), flop_when_groups(cell)
         queries, meta, direct, multi, fmulti = [], [], {}, {}, {}
         for (rp, pin), arcs in groups.items():
-            tab = next((t for a in arcs for t in (a.cell_rise, a.cell_fall) if t is not None),
-                       None)
-            if tab is None:
-                raise OffGridError(f"{cell.name} {rp}->{pin}: no cell_rise or cell_fall table")
-            pts, away = arc_points(cell.name, rp, tab.index_1, tab.index_2, fractions, review)
+            pts, away = points_of[cell.name][(rp, pin)]
             outside += [(cell.name, rp, s, c) for s, c in away]
             direct[(rp, pin)] = [simulate(cell.name, a, [(s, c) for s, c, _ in pts])
                                  for a in arcs]
@@ -551,6 +554,21 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
             out += _flop_group_points(liberty, cell, fmulti, direct,
                                       Path(work_dir) / cell.name / "flop_groups", fwhens)
     return OffGridResult(liberty, out, outside)
+
+
+def _pair_points(cell: CellChar, fractions, review) -> dict[tuple[str, str], tuple]:
+    """Each pair's (arc_points, review points outside its table) for its own grid."""
+    groups = arc_groups(cell)
+    _review_pins_exist(cell, groups, review)
+    out = {}
+    for (rp, pin), arcs in groups.items():
+        tab = next((t for a in arcs for t in (a.cell_rise, a.cell_fall) if t is not None),
+                   None)
+        if tab is None:
+            raise OffGridError(f"{cell.name} {rp}->{pin}: no cell_rise or cell_fall table")
+        out[(rp, pin)] = arc_points(cell.name, rp, tab.index_1, tab.index_2, fractions,
+                                    review)
+    return out
 
 
 def _review_pins_exist(cell: CellChar, groups: dict, review) -> None:

@@ -388,6 +388,8 @@ def check_offgrid(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitLib
 
     def simulate(cell, arc, points):
         return (fsim if cell in flops else sim)(cell, arc, points)
+    # the combinational cells' points in one set of batches (the job's workers busy)
+    simulate.prefetch = lambda reqs: sim.prefetch([r for r in reqs if r[0] not in flops])
     og = offgrid.check_offgrid(lib, simulate, work / "sta", cells=cells)
     so.section(f"{prefix}offgrid_{lc}", og.results, og.summary())
 

@@ -15,16 +15,21 @@ Shared: the plumbing (wacor.core.spice render / run_ngspice / SpiceError, the Op
 runner sta.run_script), liberty-parser itself, the model deck and the extracted
 netlist it is given (the same files char used), and the gates.
 
-One edge (`simulate_edge`): one ngspice process per point, deck wacor/signoff/refs/decks/ref_edge.sp.
+One edge (`simulate_edge`): one point, one block of deck
+wacor/signoff/refs/decks/ref_edge_point.sp; the points of a call run batched, several
+in one ngspice process (refbatch.py; deck head decks/ref_edge.sp), a point giving the
+same numbers in a batch as alone. A call runs n_workers ngspice processes at once
+(sign-off: the job's worker count, one ngspice thread each).
 
 * The related pin is a PWL edge: flat until T_START, then linear over the full-swing
   time  slew * slew_derate_from_library / ((upper - lower) / 100)  (Liberty: a table
   transition t stands for a slew-threshold to slew-threshold time t * derate), the
-  thresholds and the derate read from the kit header (refkit). ngspice's .meas
+  thresholds and the derate read from the kit header (refkit). ngspice's `meas`
   measures the ramp again and it must equal slew * derate (RAMP_TOL).
-* The other inputs are DC sources at the levels given (one sensitising state of the
+* The other inputs are held (flat PWL sources: each input has one source, which each
+  point writes with `alter`) at the levels given (one sensitising state of the
   group, from the Liberty function); power/nwell pins at VDD, ground/pwell pins at 0.
-* ngspice's .meas gives: the input's threshold crossing, the output's level just
+* ngspice's `meas` gives: the input's threshold crossing, the output's level just
   before the edge (out_first) and at the end of the window (out_last), the output's
   last crossing of the delay and slew thresholds of BOTH output edges, and the
   charge the input source delivers (INTEG of its current).
@@ -37,7 +42,7 @@ One edge (`simulate_edge`): one ngspice process per point, deck wacor/signoff/re
   edge / derate; input capacitance = charge / swing (both states settled DC, so it
   includes the Miller charge); check_liberty takes the mean of the rise and fall runs.
 * Any failed run, missing crossing or non-finite value raises SpiceError naming the
-  deck and the point. Each point is cached in its folder (resumable).
+  deck (the batch's) and the point. Each point is cached in its folder (resumable).
 
 Side inputs: every sensitising state of each timing group (reffunction: its own
 translation of the Liberty `function` to a Python expression over 0/1 integers,
@@ -67,11 +72,10 @@ import hashlib
 import json
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 from wacor.core import gates
-from wacor.core.spice import SpiceError, render, run_ngspice
+from wacor.core.spice import SpiceError, run_ngspice  # noqa: F401 (refbatch runs it from here)
 from wacor.signoff.refs import refarcs, refliberty, refsta
 from wacor.signoff.refs.refarcs import fall_index, sense_of  # noqa: F401 (public here)
 from wacor.signoff.refs.refkit import Trip, instance_ports, ref_kit
@@ -79,9 +83,9 @@ from wacor.signoff.refs.reffunction import RefError, side_inputs  # noqa: F401
 
 
 DECKS_DIR = Path(__file__).resolve().parent / "decks"   # this package's deck templates
-DECK = "ref_edge.sp"
+DECK = "ref_edge.sp"         # a batch's deck head (refbatch: ref_edge_point.sp a point)
 T_START_S = 50e-12           # the input edge starts here (DC operating point before)
-TSTEP_S = 1e-12              # maximum time step
+TSTEP_S = 1e-12              # maximum time step, up to a 3 ns window (refbatch: beyond)
 START_FRAC = 0.10            # the output starts within 10 % of VDD of a rail ...
 SETTLE_FRAC = 0.01           # ... and ends within 1 % of VDD of the other
 RAMP_TOL = 1e-3              # measured input slew-threshold time vs slew * derate
@@ -90,7 +94,6 @@ WINDOW_PER_PF_S = 15e-9
 WINDOW_GROWTH = 4.0          # an unsettled point is run again with a 4x window ...
 MAX_RUNS = 4                 # ... at most this many runs per point
 STOP_GRID_S = 10e-12         # stop times on a 10 ps grid (see _stop_time)
-MAX_WORKERS = 3              # never more ngspice processes at once from here
 
 
 # sky130 pg pin names, used when the caller gives no pg_pins (name -> pg_type)
@@ -175,65 +178,6 @@ def _nodes(netlist: Path, cell: str, related_pin: str, out_pin: str, sides: dict
     return ports, nodes
 
 
-def _deck_values(tp: Trip, in_edge: str, slew_ns: float, load_pf: float, ports, nodes,
-                 related_pin: str, out_pin: str, sides: dict) -> tuple[dict, float]:
-    """The ref_edge.sp values that do not depend on the stop time, and the ramp's end."""
-    vdd = tp.vdd
-    v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-    span = (tp.upper_pct[in_edge] - tp.lower_pct[in_edge]) / 100.0
-    t_end = T_START_S + slew_ns * 1e-9 * tp.derate / span
-    lo_in = tp.lower_pct[in_edge] / 100 * vdd
-    hi_in = tp.upper_pct[in_edge] / 100 * vdd
-    a_in, b_in = (lo_in, hi_in) if in_edge == "rise" else (hi_in, lo_in)
-    side_src = "\n".join(f"vside_{p.lower()} {nodes[p]} 0 dc {float(lvl) * vdd:.6g}"
-                         for p, lvl in sorted(sides.items())) or "* (none)"
-    volts = {f"v_{what}_{e}": f"{getattr(tp, f'{what}_pct')[e] / 100 * vdd:.6g}"
-             for what in ("lower", "upper") for e in ("rise", "fall")}
-    return dict(
-        temp_c=f"{tp.temp:g}", vdd_node="vdd", vdd_v=f"{vdd:.6g}", side_sources=side_src,
-        in_node=nodes[related_pin], out_node=nodes[out_pin], v0=f"{v0:.6g}",
-        v1=f"{v1:.6g}", t_start=f"{T_START_S:.6e}", t_end=f"{t_end:.9e}",
-        cload_f=f"{load_pf * 1e-12:.9e}", instance_nodes=" ".join(nodes[p] for p in ports),
-        tstep=f"{TSTEP_S:.3e}", v_in_th=f"{tp.in_pct[in_edge] / 100 * vdd:.6g}",
-        in_dir="RISE" if in_edge == "rise" else "FALL", v_in_a=f"{a_in:.6g}",
-        v_in_b=f"{b_in:.6g}", v_out_th_rise=f"{tp.out_pct['rise'] / 100 * vdd:.6g}",
-        v_out_th_fall=f"{tp.out_pct['fall'] / 100 * vdd:.6g}", **volts), t_end
-
-
-def _settled_run(deck_text, deck_path: Path, point: str, vdd: float, t_end: float,
-                 window: float) -> tuple[dict, list, float, float, float]:
-    """Run with a growing window until the output settles at the other rail.
-    Returns (measures, failed measures, start rail, end rail, stop time)."""
-    for _ in range(MAX_RUNS):
-        tstop = _stop_time(t_end + window)
-        deck_path.write_text(deck_text(tstop))
-        out = run_ngspice(deck_path, point=point, timeout_s=3600, allow=("Error: measure",))
-        m = _parse_meas(out)
-        failed = re.findall(r"\.meas\w*\s+tran\s+(\w+)\s.*failed!", out, re.I)
-        for need in ("out_first", "out_last"):
-            if need not in m:
-                raise SpiceError(deck_path, point, f"no output level ({need}); failed: {failed}")
-        first, last = m["out_first"], m["out_last"]
-        if abs(first) <= START_FRAC * vdd:
-            start_rail = 0.0
-        elif abs(first - vdd) <= START_FRAC * vdd:
-            start_rail = vdd
-        else:
-            raise SpiceError(deck_path, point, f"the output starts at {first:.4g} V, not at "
-                                               f"a rail")
-        end_rail = vdd - start_rail
-        if abs(last - end_rail) <= SETTLE_FRAC * vdd:
-            return m, failed, start_rail, end_rail, tstop
-        crossed = any(k in m for k in ("t_out_rise", "t_out_fall", "t_lower_rise",
-                                       "t_upper_rise", "t_lower_fall", "t_upper_fall"))
-        if not crossed and abs(last - start_rail) <= SETTLE_FRAC * vdd:
-            raise SpiceError(deck_path, point, f"no crossing: the output stays at "
-                                               f"{last:.4g} V (it does not toggle)")
-        window *= WINDOW_GROWTH
-    raise SpiceError(deck_path, point, f"the output did not settle at a rail: "
-                                       f"{m['out_last']:.4g} V at {tstop * 1e9:.4g} ns")
-
-
 def _edge(m: dict, failed: list, start_rail: float, end_rail: float, tp: Trip,
           in_edge: str, slew_ns: float, deck_path: Path, point: str) -> RefEdge:
     """Delay, transition and pin charge from the measures, each checked."""
@@ -278,47 +222,11 @@ def simulate_edge(cell: str, netlist: Path, models: Path, related_pin: str, out_
     pg_type (default: sky130's VPWR/VPB/VGND/VNB). Cached in work_dir/ref.json.
     Raises SpiceError naming the deck and the point on any failure or missing crossing.
     """
-    if in_edge not in ("rise", "fall"):
-        raise ValueError(f"in_edge must be rise or fall, not {in_edge!r}")
-    work_dir = Path(work_dir)
-    work_dir.mkdir(parents=True, exist_ok=True)
-    deck_path = work_dir / "ref_edge.sp"
-    kit = ref_kit(header)
-    tp = kit.trip
-    point = (f"cell {cell}, arc {related_pin}->{out_pin}, input {in_edge}, sides "
-             f"{dict(sorted(sides.items()))}, slew {slew_ns:g} ns, load {load_pf:g} pF")
-    ports, nodes = _nodes(netlist, cell, related_pin, out_pin, sides,
-                          dict(pg_pins) if pg_pins is not None else DEFAULT_PG, point,
-                          kit.cdl)
-    values, t_end = _deck_values(tp, in_edge, slew_ns, load_pf, ports, nodes, related_pin,
-                                 out_pin, sides)
-    models_line = _models_line(models)
-
-    def deck_text(tstop: float) -> str:
-        return render(DECKS_DIR / DECK, title=point, models_line=models_line,
-                      netlist=Path(netlist).resolve(), subckt=cell, tstop=f"{tstop:.6e}",
-                      t_last=f"{tstop - TSTEP_S:.6e}", **values)
-
-    window = WINDOW_BASE_S + WINDOW_PER_PF_S * max(load_pf, 0.0)
-    mtext = (Path(models).read_bytes() if models_line.startswith(".include")
-             and Path(models).is_file() else models_line)   # (a missing file: ngspice says)
-    key = _digest(deck_text(_stop_time(t_end + window)), mtext, Path(netlist).read_bytes(),
-                  (DECKS_DIR / DECK).read_text(), START_FRAC, SETTLE_FRAC, RAMP_TOL,
-                  WINDOW_GROWTH, MAX_RUNS)
-    cache = work_dir / "ref.json"
-    if cache.exists():
-        try:
-            got = json.loads(cache.read_text())
-            if got.get("key") == key:
-                return RefEdge(**got["edge"])
-        except (ValueError, TypeError, KeyError):
-            pass
-    m, failed, start_rail, end_rail, _ = _settled_run(deck_text, deck_path, point, tp.vdd,
-                                                      t_end, window)
-    edge = _edge(m, failed, start_rail, end_rail, tp, in_edge, slew_ns, deck_path, point)
-    cache.write_text(json.dumps({"key": key, "point": point, "edge": asdict(edge)},
-                                indent=1) + "\n")
-    return edge
+    from wacor.signoff.refs import refbatch      # (it imports this module)
+    return refbatch.run_edges([dict(
+        cell=cell, netlist=netlist, models=models, related_pin=related_pin, out_pin=out_pin,
+        sides=sides, in_edge=in_edge, slew_ns=slew_ns, load_pf=load_pf, header=header,
+        work_dir=work_dir, pg_pins=pg_pins)], 1)[0]
 
 
 # ====================================================================== arcs
@@ -328,21 +236,11 @@ def _inputs(netlist: Path, cell: str, outputs, pg: dict[str, str],
 
 
 def _run_all(jobs: list[dict], n_workers: int) -> list[RefEdge]:
-    """simulate_edge for every job; jobs with one folder (one state of two timing
-    groups, one point) are one run, never two at once in one folder."""
-    first: dict[str, int] = {}
-    uniq: list[dict] = []
-    for j in jobs:
-        if str(j["work_dir"]) not in first:
-            first[str(j["work_dir"])] = len(uniq)
-            uniq.append(j)
-    n = max(1, min(n_workers, MAX_WORKERS))
-    if n == 1 or len(uniq) <= 1:
-        res = [simulate_edge(**j) for j in uniq]
-    else:
-        with ThreadPoolExecutor(max_workers=n) as pool:
-            res = [f.result() for f in [pool.submit(simulate_edge, **j) for j in uniq]]
-    return [res[first[str(j["work_dir"])]] for j in jobs]
+    """simulate_edge for every job, batched (refbatch: n_workers ngspice processes at
+    once, several points each); jobs with one folder (one state of two timing groups,
+    one point) are one run."""
+    from wacor.signoff.refs import refbatch      # (it imports this module)
+    return refbatch.run_edges(jobs, n_workers)
 
 
 def functions_of(liberty: Path) -> dict[str, dict[str, str]]:
@@ -377,15 +275,18 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
     header: as simulate_edge takes it (sign-off: the kit Liberty's path).
     liberty_functions: {cell: {output pin: Liberty function}} (functions_of(lib)).
     The arc rule (refarcs): every state of the group (its timing_sense and `when`),
-    both input edges at the point's slew (n_workers ngspice at once, at most
-    MAX_WORKERS); each value the maximum over the states and input edges that gave
-    that output edge (measured). Each state's two runs must give one rise and one
-    fall (RefError).
+    both input edges at the point's slew (batched, n_workers ngspice at once); each
+    value the maximum over the states and input edges that gave that output edge
+    (measured). Each state's two runs must give one rise and one fall (RefError).
+    simulate.prefetch([(cell, timing group, points), ...]) runs every point of those
+    calls in one set of batches (offgrid.check_offgrid: all of a library's), which
+    the calls then read.
     """
     work_dir = Path(work_dir)
     kit = ref_kit(header)
+    memo: dict[str, RefEdge] = {}      # folder -> edge, of this simulator's runs
 
-    def simulate(cell: str, arc, points):
+    def jobs_of(cell: str, arc, points) -> tuple[refarcs.Group, list, list[dict]]:
         if cell not in netlists or cell not in liberty_functions:
             raise RefError(f"no netlist or function for {cell}")
         funcs = liberty_functions[cell]
@@ -403,7 +304,17 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
                     keys.append((0, k, n, 0, edge))
                     jobs.append(_job(cell, netlists[cell], models, kit, pg, arc.related_pin,
                                      arc.pin, state, edge, s, c, work_dir))
-        ref = dict(zip(keys, _run_all(jobs, n_workers)))
+        return group, keys, jobs
+
+    def run(jobs: list[dict]) -> list[RefEdge]:
+        todo = [j for j in jobs if str(j["work_dir"]) not in memo]
+        for j, e in zip(todo, _run_all(todo, n_workers)):
+            memo[str(j["work_dir"])] = e
+        return [memo[str(j["work_dir"])] for j in jobs]
+
+    def simulate(cell: str, arc, points):
+        group, keys, jobs = jobs_of(cell, arc, points)
+        ref = dict(zip(keys, run(jobs)))
         rows = []
         for n, (s, c) in enumerate(points):
             for k, state in enumerate(group.states):
@@ -414,6 +325,10 @@ def reference_simulator(models: Path, netlists: dict[str, Path], header, work_di
             w = refarcs.worst(ref, [group], n, 0)
             rows.append((w["delay_rise"], w["delay_fall"], w["slew_rise"], w["slew_fall"]))
         return rows
+
+    def prefetch(requests) -> None:
+        run([j for cell, arc, points in requests for j in jobs_of(cell, arc, points)[2]])
+    simulate.prefetch = prefetch
     return simulate
 
 
@@ -504,6 +419,7 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
                                                                    default=str) + "\n")
         results += flop_res
         liberty = refflop_lib.without_cells(liberty, flops, work_dir / "comb" / liberty.name)
+    cells = []
     for cell in refliberty.read_liberty(liberty):
         if cell.name not in netlists:
             raise RefError(f"{liberty}: no netlist given for {cell.name}")
@@ -516,8 +432,11 @@ def check_liberty(liberty: Path, models: Path, netlists: dict[str, Path], header
         groups = refarcs.cell_groups(cell)
         by_pair = refarcs.pairs(groups)
         jobs, keys = _cell_jobs(cell, groups, net, models, kit, pg, points, work_dir)
-        queries, qmeta = _queries(cell, by_pair, points)
-        ref = dict(zip(keys, _run_all(jobs, n_workers)))
+        cells.append((cell, groups, by_pair, _queries(cell, by_pair, points), jobs, keys))
+    # every cell's points in one set of batches (the workers busy across cells)
+    edges = iter(_run_all([j for *_, jobs, _ in cells for j in jobs], n_workers))
+    for cell, groups, by_pair, (queries, qmeta), jobs, keys in cells:
+        ref = dict(zip(keys, [next(edges) for _ in jobs]))
         got = refsta.query_cell(liberty, cell.name, cell.inputs, list(cell.functions),
                                 queries, work_dir / "sta" / cell.name)
         results += refarcs.point_results(cell.name, ref, got.answers, qmeta, by_pair)

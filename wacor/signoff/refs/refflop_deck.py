@@ -113,7 +113,6 @@ START_FRAC = 0.10            # the output at t_zone within 10 % of VDD of its ra
 SETTLE_FRAC = 0.01           # ... and at the end within 1 % of VDD of a rail
 RAMP_TOL = 1e-3              # measured capture-edge slew-threshold time vs slew x derate
 BATCH_MAX = 12               # trials per ngspice process at most
-MAX_WORKERS = 4              # never more ngspice processes at once from here
 KINDS = ("clkq", "setup", "hold", "pulse")
 EDGES = ("rise", "fall")
 
@@ -556,7 +555,7 @@ def run_trials(dut: Dut, trials: list[Trial], work_dir: Path, n_workers: int = 2
             first.setdefault(k, tr)
     pending = [_Job(k, tr, WINDOW_BASE_NS + WINDOW_PER_PF_NS * tr.load_pf)
                for k, tr in first.items()]
-    n = max(1, min(n_workers, MAX_WORKERS))
+    n = max(1, n_workers)          # the job's workers (one ngspice thread each)
     while pending:
         est = [_trial_block(dut, j.trial, 0, j.window_ns)[1] for j in pending]
         batches = _batches(pending, est, n)

@@ -323,7 +323,8 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   ngspice-side maths, no code shared with `mc`/`measure`), and re-labels the corner from
   the latter. Every Liberty written is read by OpenSTA and held, at grid points of every
   arc, to `wacor/signoff/refs/reference.py`, which owns what it checks against: its own
-  PWL deck (`refs/decks/ref_edge.sp`, `.meas`), its own reading of the Liberty
+  PWL decks (`refs/decks/ref_edge.sp` and `ref_edge_point.sp`: a cell's points batched
+  in one ngspice process, `meas` in its control block), its own reading of the Liberty
   (`refliberty.py`, through liberty-parser) and of the kit header's thresholds
   (`refkit.py`), the port order from the kit's CDL (a netlist with other ports, another
   order or other transistor widths is a named error), its own evaluator of the Liberty
