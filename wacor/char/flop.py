@@ -434,6 +434,19 @@ def run_trials(job: FlopJob, trials: list[Trial], folder: Path,
 SHIFTS_S = (0.0, 1e-15, -1e-15)
 
 
+def complete_wave(raw: Path, tstop_s: float) -> dict[str, np.ndarray] | None:
+    """The raw file's vectors when its transient reached tstop_s, else None (a run that
+    stopped: the caller runs it again or names it)."""
+    try:
+        w = read_raw(raw)
+    except (OSError, ValueError):
+        return None
+    t = w.get("time")
+    if t is None or t.size < 2 or t[-1] < tstop_s * (1 - 1e-6):
+        return None
+    return w
+
+
 def _run_chunk(job: FlopJob, chunk: list[tuple[int, Trial]], run_dir: Path, name
                ) -> tuple[dict[int, TrialResult], list[int], tuple[Path, str]]:
     """One ngspice process over the chunk: the measured results, the trials whose
@@ -457,13 +470,8 @@ def _run_chunk(job: FlopJob, chunk: list[tuple[int, Trial]], run_dir: Path, name
     got, failed = {}, []
     for n, tr in chunk:
         raw = run_dir / f"tr{n}.raw"
-        try:
-            w = read_raw(raw)
-        except (OSError, ValueError):
-            failed.append(n)
-            continue
-        t = w.get("time")
-        if t is None or t.size < 2 or t[-1] < tr.tstop_s * (1 - 1e-6):
+        w = complete_wave(raw, tr.tstop_s)
+        if w is None:
             failed.append(n)
             continue
         got[n] = measure_trial(tr, w, job.th, nodes, job, deck, name(tr))

@@ -31,8 +31,7 @@ import numpy as np
 
 from wacor.char.common import CharError, read_json
 from wacor.char.flop import (DECKS_DIR, SHIFTS_S, FlopJob, Trial, TrialResult, _nodes,
-                             _pwl_text, _side_source, measure_trial)
-from wacor.char.waveform import read_raw
+                             _pwl_text, _side_source, complete_wave, measure_trial)
 from wacor.core.spice import SpiceError, render, run_ngspice
 
 PACK_DECK = "char_flop_pack.sp"
@@ -278,13 +277,8 @@ def _run_chunk(job: FlopJob, packs: list[tuple[int, list[Trial]]], run_dir: Path
     got, failed = {}, []
     for m, pack in packs:
         raw = run_dir / f"tr{m}.raw"
-        try:
-            w = read_raw(raw)
-        except (OSError, ValueError):
-            failed.append(m)
-            continue
-        t = w.get("time")
-        if t is None or t.size < 2 or t[-1] < max(tr.tstop_s for tr in pack) * (1 - 1e-6):
+        w = complete_wave(raw, max(tr.tstop_s for tr in pack))
+        if w is None:
             failed.append(m)
             continue
         check_applied(job, text, [(m, pack)], deck, name)
