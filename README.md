@@ -40,9 +40,10 @@ cell misses, when a listed cell now passes, and when a listed cell is not in the
 ## Set-up on a fresh machine
 
 Run the main job (the embedded default: the scope above, 100 dies, seed 1) into `runs/default/`
-(hd in `runs/default/`, hdll in `runs/default/sky130_fd_sc_hdll/`; measured on 6 cores
-beside a CI run: 90 min of characterisation, most of it hdll's scan flop, and 71 min of
-sign-off; issue 16 is about speed):
+(hd in `runs/default/`, hdll in `runs/default/sky130_fd_sc_hdll/`; measured at commit
+817510a on 8 cores, nothing else running: 72 min in all, 45 min of characterisation (hdll
+32 min, most of it its scan flop) and 26 min of sign-off, PASS; `bench/default_job.md`;
+issue 16's 30 minutes are not yet met, NOT_YET_MET.md):
 
     python3 -m pip install -r requirements.txt && bin/wacor run
 
@@ -76,9 +77,10 @@ sdfxtp_1's plain netlist). Why a sample of the corners and not of the grid: a 4x
 5x5 subset of the grid puts the path check's interpolation 2–4x the point bound off
 (dropping the 0.12 or 0.28 ns slew). CI's time, `.ci/run` on a clean clone on two cores
 (`taskset -c 0,1`, empty HOME, CI=true), with a default job on five of the machine's
-other six cores: 32.2 min at commit 84feec6, green (1931 s: characterisation 618 s,
-sign-off 268 s, PASS 0 of 905 checks; the tests in two processes 988 s, 1661 passed;
-`bench/report.md` is that run); 35.7 min at d718d93; 37.0 min at 309b5c4 (the first
+other six cores: 40.6 min at b8b1846, green (tests 1109 s, 1661 passed; other test
+and bench work on four other cores); 32.2 min at commit 84feec6, green (1931 s:
+characterisation 618 s, sign-off 268 s, PASS 0 of 905 checks; the tests in two processes
+988 s, 1661 passed); 35.7 min at d718d93; 37.0 min at 309b5c4 (the first
 with the cut model decks, other ngspice work on four other cores); before them
 (commit fa3e0c8, machine quiet) 45.9 min.
 
