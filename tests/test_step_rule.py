@@ -11,6 +11,8 @@ the flop). A rule
 twenty times coarser must miss the budget on the same points (the test can fail)."""
 from __future__ import annotations
 
+import math
+
 import pytest
 
 from wacor.char import clocked, flop, runner
@@ -38,15 +40,17 @@ def lib(kit):
 
 
 def _misses(got, ref) -> list[str]:
-    """Each value outside max(BUDGET_PCT %, BUDGET_PS) of the fine run's (ns)."""
-    out = []
+    """Each value outside max(BUDGET_PCT %, BUDGET_PS) of the fine run's (ns); a value
+    that is not finite, or a missing one, misses."""
+    out = [] if len(got) == len(ref) else [f"{len(got)} values against {len(ref)}"]
     for k, (a, b) in enumerate(zip(got, ref)):
-        if abs(a - b) * 1e3 > max(BUDGET_PCT / 100 * abs(b) * 1e3, BUDGET_PS):
+        if not (math.isfinite(a) and math.isfinite(b)) or \
+                abs(a - b) * 1e3 > max(BUDGET_PCT / 100 * abs(b) * 1e3, BUDGET_PS):
             out.append(f"value {k}: {a:.6f} vs {b:.6f} ns ({(a - b) * 1e3:+.3f} ps)")
     return out
 
 
-def _comb(lib, cell, models, work, **rule):
+def _comb(lib, cell, models, work):
     kc = lib.cells[cell]
     slews, loads = kc.grid()
     arc = [t for t in kc.timings if t.related_pin == "A"][0]
@@ -54,6 +58,23 @@ def _comb(lib, cell, models, work, **rule):
     return [v for row in simulate_arc_points(cell, arc, pts, models, "extracted", work,
                                              lib.header)
             for v in row]
+
+
+# the budget's own edges (no ngspice): 1 ns, where 0.1 % (1 ps) is the larger term, and
+# 50 ps, where 0.1 ps is; each just inside and just past, above and below
+@pytest.mark.parametrize("ref_ns, dev_ps, miss", [
+    (1.0, 0.99, False), (1.0, 1.01, True), (1.0, -0.99, False), (1.0, -1.01, True),
+    (0.05, 0.099, False), (0.05, 0.101, True), (0.05, -0.099, False), (0.05, -0.101, True)])
+def test_the_budget_at_its_edges(ref_ns, dev_ps, miss):
+    others = [0.2, 0.3]           # values that agree: one item alone decides
+    got = [0.2, ref_ns + dev_ps * 1e-3, 0.3]
+    assert bool(_misses(got, [0.2, ref_ns, 0.3])) is miss
+    assert not _misses(others, others)
+
+
+@pytest.mark.parametrize("got", [[0.2, math.nan], [0.2, math.inf], [0.2]])
+def test_a_garbled_or_missing_value_misses(got):
+    assert _misses(got, [0.2, 0.3])
 
 
 @pytest.fixture(scope="module")
