@@ -325,7 +325,87 @@ def test_a_pulse_whose_floor_passes_is_the_floor(monkeypatch):
     shapes = [cons.make_shape("pulse_high", "rise", 0.0167e-9, t, 0.0167e-9, 0.0005)
               for t in (0.0167e-9, 2.5e-9)]
     assert [b.value_ns * 1e-9 for b in got] == [cons.bracket(s)[0] for s in shapes]
-    assert all(b.steps == 3 for b in got)          # far, first probe, the floor
+    assert all(b.steps == 2 for b in got)          # far and the floor, no probe
+
+
+def _searched(samples_x: list[float], x0: float, tau: float, lo=0.0, hi=2e-9) -> cons.Search:
+    """A Search whose trials at samples_x came from _Model(x0, tau)."""
+    srch = cons.Search(lo, hi, ref_ns=0.3)
+    for x in samples_x:
+        ok = x >= x0
+        p = math.exp(-(x - x0) / tau) if ok else math.nan
+        srch.add(x, TrialResult(ok, "", 0, 0.3 * (1 + p) if ok else math.nan, 0.02, 0, True))
+    return srch
+
+
+@pytest.mark.parametrize("tau", [6e-12, 25e-12, 50e-12])
+@pytest.mark.parametrize("n_pass", [1, 2])
+def test_a_round_of_several_trials_from_passes_alone_straddles_the_boundary(tau, n_pass):
+    """Passes alone (no captured fail): a round of six trials is a ladder of slopes from
+    SLOPE0_PER_S (or twice the line's) down to an eighth, so that it reaches the
+    boundary of a push-out three to eight times shallower than the guess; the boundary
+    lies between two of its trials or past the first; each inside the bracket."""
+    x0, edge = 100e-12, 100e-12 + tau * math.log(10)
+    far = [edge + tau * math.log(5) * (1 + k) for k in range(n_pass)]    # p 0.02, 0.004
+    srch = _searched(far, x0, tau)
+    xs = srch.next_trials(6)
+    assert 2 <= len(xs) <= 6 and xs == sorted(xs)
+    assert all(srch.lo < x < srch.hi for x in xs)
+    assert xs[0] < edge                            # the ladder reaches past it
+    # and starts on the passing side unless the push-out is steeper than the guess
+    assert edge < xs[-1] or (n_pass == 1 and 1 / tau > cons.SLOPE0_PER_S)
+    assert srch.ladder(1) == srch.ladder(1) and len(srch.next_trials(1)) == 1
+
+
+def test_a_ladder_needs_a_pass_and_stays_inside_the_bracket():
+    srch = _searched([], 100e-12, 25e-12)
+    assert srch.ladder(6) == []
+    srch = _searched([150e-12], 100e-12, 25e-12, lo=120e-12, hi=160e-12)
+    assert all(120e-12 < x < 150e-12 for x in srch.ladder(6))
+    # a captured fail and a pass known: the round is the pair around the estimate
+    srch = _searched([80e-12, 110e-12, 170e-12], 100e-12, 25e-12)
+    xs = srch.next_trials(6)
+    assert max(xs) - min(xs) <= 10 * cons.PAIR_FRAC * cons.RESOLUTION_NS * 1e-9
+
+
+def test_a_wide_round_above_a_failed_trial_starts_near_it():
+    """Several trials of one point with no usable push-out, above a trial that failed
+    inside the first bracket: distances from it growing from CLIFF_NEAR_S to 0.8 of the
+    bracket (the boundary most often a little above the cliff); at the first bracket's
+    own failing end, or with fewer than WIDE_ROUND trials, the asinh split as before."""
+    srch = cons.Search(0.0, 200e-12, ref_ns=0.3)
+    asinh = srch.split(6)
+    srch.add(50e-12, TrialResult(False, "Q did not move", 0, math.nan, math.nan, 0, True))
+    xs = srch.split(6)
+    assert xs[0] == pytest.approx(50e-12 + cons.CLIFF_NEAR_S)
+    assert xs[-1] == pytest.approx(50e-12 + 0.8 * 150e-12)
+    gaps = [b - a for a, b in zip(xs, xs[1:])]
+    assert all(g2 > g1 > 0 for g1, g2 in zip(gaps, gaps[1:]))     # growing geometrically
+    u = [math.asinh(x / cons.MID_SCALE_S) for x in
+         cons.Search(50e-12, 200e-12).split(cons.WIDE_ROUND - 1)]
+    assert u == pytest.approx([u[0] + k * (u[1] - u[0]) for k in range(len(u))])
+    assert srch.split(cons.WIDE_ROUND - 1) == cons.Search(50e-12, 200e-12).split(
+        cons.WIDE_ROUND - 1)
+    assert asinh == cons.Search(0.0, 200e-12).split(6)     # lo never raised: asinh
+
+
+def test_a_pulses_first_round_is_its_far_trial_and_its_floor(monkeypatch):
+    """Round 1 of a pulse check: two trials a point (the far pulse and the floor), the
+    far ones first; a point whose floor fails is searched from there on."""
+    model = _Model(150e-12, tau=12e-12)
+    rounds = []
+
+    def run(self, trials, step):
+        rounds.append((step, [t.x for t in trials]))
+        return model(self, trials, step)
+    task = _task(monkeypatch, model, check="pulse_high")
+    monkeypatch.setattr(cons.CheckTask, "_run", run)
+    got = task.run()
+    (los, his) = zip(*(cons.bracket(p.shape) for p in task.points))
+    assert rounds[0] == ("round 1", list(his) + list(los))
+    assert len(rounds) > 1 and got[0].steps > 2          # the fast clock's floor failed
+    edge = model.edge()
+    assert edge <= got[0].value_ns * 1e-9 <= edge + cons.RESOLUTION_NS * 1e-9
 
 
 # ------------------------------------------------------------------ the Liberty

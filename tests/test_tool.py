@@ -14,7 +14,7 @@ import pytest
 from wacor.signoff.tools import pnr
 from wacor.signoff import pathrecords
 from wacor.signoff.tools import sta, synth
-from wacor.core import spice
+from wacor.core import spice, tool
 from wacor.core.tool import run_logged
 
 
@@ -195,3 +195,27 @@ def test_magic_log(kit, tmp_path):
     script.write_text('puts "wacor-extract-done"\nquit -noprompt\n')
     out = extract.run_magic(kit, script, timeout_s=120)
     assert "wacor-extract-done" in out and (tmp_path / "magic.log").read_text() == out
+
+
+@pytest.mark.parametrize("n", [1, 2])
+def test_slots_hold_the_tools_running_at_once_to_n(tmp_path, n):
+    """tool.slots(n): six runs started from six threads at once, each recording its
+    start and end in one file; never more than n between a start and its end, and with
+    n = 2 two of them overlapped (the limit, not a lock of one)."""
+    from concurrent.futures import ThreadPoolExecutor
+    mark = tmp_path / "marks"
+    cmd = ["sh", "-c", f"echo + >> {mark}; sleep 0.2; echo - >> {mark}"]
+    with tool.slots(n), ThreadPoolExecutor(max_workers=6) as pool:
+        runs = list(pool.map(lambda k: tool.run_logged(cmd, tmp_path, f"r{k}.log"), range(6)))
+    assert all(r.returncode == 0 for r in runs)
+    level, most = 0, 0
+    for line in mark.read_text().split():
+        level += 1 if line == "+" else -1
+        most = max(most, level)
+    assert most == n
+    # outside the block: no limit
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        list(pool.map(lambda k: tool.run_logged(["sleep", "0.3"], tmp_path, f"s{k}.log"),
+                      range(4)))
+    assert time.monotonic() - t0 < 1.0

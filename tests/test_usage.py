@@ -176,7 +176,8 @@ def test_a_signoff_section_gives_its_kind_to_its_worker_threads(tmp_path):
 
     def section(name, transients, n):
         with so.timed(name), ThreadPoolExecutor(max_workers=2) as pool:
-            for f in [pool.submit(run_ngspice, _deck(tmp_path, transients, f"{name}{k}"))
+            for f in [pool.submit(usage.carry(run_ngspice),
+                                  _deck(tmp_path, transients, f"{name}{k}"))
                       for k in range(n)]:
                 f.result()
             so.section(name, result * n, {}, split=None)
@@ -191,6 +192,27 @@ def test_a_signoff_section_gives_its_kind_to_its_worker_threads(tmp_path):
     assert got == {"reference": (6, 2, 2), "offgrid": (2, 2, 2), "path": (1, 1, 1),
                    "other signoff": (2, 2, 1)}
     assert set(so.timings) == {"reference_tt", "offgrid_epFS", "path_tt", "kit_compare"}
+
+
+def test_two_sections_at_once_keep_their_workers_runs_apart(tmp_path):
+    """Sign-off's two libraries run at once (wacor.signoff.stage.both_libraries): each
+    section's pool records under its own kind, whichever thread the section runs in."""
+    so = Signoff(cfg=None, run_dir=tmp_path, kit=None, spec=None, report={"sections": {}})
+    gate = threading.Barrier(2)       # both sections open before either runs ngspice
+
+    def section(name, transients, n):
+        with so.timed(name), ThreadPoolExecutor(max_workers=2) as pool:
+            gate.wait(timeout=60)
+            for f in [pool.submit(usage.carry(run_ngspice),
+                                  _deck(tmp_path, transients, f"{name}{k}"))
+                      for k in range(n)]:
+                f.result()
+    with usage.stage("signoff"), ThreadPoolExecutor(max_workers=1) as other:
+        later = other.submit(section, "offgrid_epFS", 1, 3)
+        section("reference_tt", 3, 2)
+        later.result()
+    got = {k: (v["transients"], v["ngspice_runs"]) for k, v in usage.snapshot().items()}
+    assert got == {"reference": (6, 2), "offgrid": (3, 3)}
 
 
 def test_signoff_kind_of_each_timed_section():
@@ -263,3 +285,28 @@ def test_no_deck_uses_uic():
             if p.suffix in (".sp", ".py") and re.search(r"^\s*\.?tran\b.*\buic\b",
                                                          p.read_text(), re.I | re.M)]
     assert hits == []
+
+
+def test_both_libraries_run_at_once_and_neither_error_is_lost():
+    """wacor.signoff.stage.both_libraries: the two run at the same time (each waits for
+    the other to start), both run to their end whatever the other does, and the
+    first's error wins, else the second's."""
+    from wacor.signoff.stage import both_libraries
+    met, ran = threading.Barrier(2), []
+
+    def side(name, fail=False):
+        def run():
+            met.wait(timeout=30)          # a second side that waited for the first: stuck
+            ran.append(name)
+            if fail:
+                raise RuntimeError(name)
+        return run
+    both_libraries(side("hd"), side("hdll"))
+    assert sorted(ran) == ["hd", "hdll"]
+    for first_fails, second_fails, want in ((True, True, "hd"), (False, True, "hdll"),
+                                            (True, False, "hd")):
+        ran.clear()
+        met.reset()
+        with pytest.raises(RuntimeError, match=want):
+            both_libraries(side("hd", first_fails), side("hdll", second_fails))
+        assert sorted(ran) == ["hd", "hdll"]

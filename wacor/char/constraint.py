@@ -201,6 +201,13 @@ def passes(r: TrialResult, ref_ns: float) -> bool:
 # estimate, or splits the bracket into as many parts, and uses them in x order.
 MAX_ROUNDS = 14               # rounds a point may take (a bisection of these brackets: 13)
 MID_SCALE_S = 30e-12         # the bracket's split: see Search.split
+CLIFF_NEAR_S = 3e-12          # the nearest of several trials above a failed end (_from_cliff)
+# A round of at least this many trials of one point (a lone point's, PACK_ONE) spreads
+# them over where the boundary may be (Search.ladder, Search._from_cliff); fewer (shared
+# slots) go to the estimate or the bracket's asinh split as before: measured on the
+# synthetic push-out of tests/test_flop.py, two-trial ladders cost more trials than the
+# bisection
+WIDE_ROUND = 4
 P_USABLE = 2e-3               # a push-out below this is flat: no slope from it
 SLOPE0_PER_S = 150e9          # d ln(p) / dx for a one-trial step: steeper than the
                               # measured 37-41 per ns, so that the step falls short
@@ -214,9 +221,14 @@ EXPECTED_TRIALS = 6           # for the task's cost estimate only
 # the checks' transients a point to a third of the bisection's (2 does not: a search
 # needs 8-11 trials a point); a lone point's trials share their edges, so its round
 # fills up to PACK_ONE. Every round fills its transients: the slots are shared among
-# the live points (Search.next_trials with n > 1).
+# the live points (Search.next_trials with n > 1). Packing saves transients, not CPU:
+# the same search one trial a transient took 0.75 of the packed search's ngspice CPU
+# (dfxtp_1's 3x3 grid, every check, tt: 43.1 s against 57.5 s, 3.0x the transients).
+# PACK_ONE 8 rather than 6: a pulse check's lone point (the floor passing at the other
+# two clock slews) closes in one round fewer at both corners measured (tt and epFS,
+# every pulse check in 5 transients a task: 1.67 a point against the bisection's 5.33).
 PACK_K = 3
-PACK_ONE = 6
+PACK_ONE = 8
 PAIR_FRAC = 0.9               # several trials a round: their spacing, of RESOLUTION_NS
 
 
@@ -244,10 +256,24 @@ class Search:
         """n points splitting the bracket evenly on an asinh scale of width MID_SCALE_S:
         every value lies within a few hundred ps of 0 while a slow point's bracket spans
         +-2 ns, so halving it evenly spends its first steps far from any boundary."""
+        if n >= WIDE_ROUND and self.lo > self.lo0:   # a trial inside the bracket failed
+            return self._from_cliff(n)
         u_lo, u_hi = (math.asinh(x / MID_SCALE_S) for x in (self.lo, self.hi))
         xs = [MID_SCALE_S * math.sinh((u_lo * (n + 1 - j) + u_hi * j) / (n + 1))
               for j in range(1, n + 1)]
         return [x for x in xs if self.lo < x < self.hi] or [(self.lo + self.hi) / 2]
+
+    def _from_cliff(self, n: int) -> list[float]:
+        """n points above a failed lo at distances growing geometrically from
+        CLIFF_NEAR_S to 0.8 of the bracket: the boundary lies a little above the last
+        failing trial more often than mid-bracket (measured, dfxtp_1 pulse_low fall at
+        epFS: a bracket of 146 ps above a trial that did not capture, the boundary 9 ps
+        above it; an even split spent a round on the flat passing side)."""
+        span = 0.8 * (self.hi - self.lo)
+        if span <= CLIFF_NEAR_S:
+            return [self.lo + span * (j + 1) / n for j in range(n)]
+        xs = [self.lo + CLIFF_NEAR_S * (span / CLIFF_NEAR_S) ** (j / (n - 1)) for j in range(n)]
+        return [x for x in xs if self.lo < x < self.hi]
 
     def add(self, x: float, r) -> None:
         self.trials += 1
@@ -274,6 +300,30 @@ class Search:
     def take_floor(self) -> None:
         """A pulse whose floor passes: the floor is the value."""
         self.hi, self.done = self.lo0, True
+
+    def _between(self) -> bool:
+        """Both a captured fail and a pass are known: an estimate interpolates."""
+        target = math.log(DEGRADE_PCT / 100)
+        return (any(l >= target for _, l in self.samples)
+                and any(l < target for _, l in self.samples))
+
+    def ladder(self, n: int) -> list[float]:
+        """n trials for a round whose estimate would extrapolate from passes alone: the
+        crossing of ln p as seen from the pass nearest the boundary at n slopes, a
+        geometric ladder from twice the line's (two passes) or SLOPE0_PER_S (one) down
+        to an eighth of that. One estimate is a guess at the slope; measured (pulse_low rise at
+        epFS, six trials a round around a one-pass estimate): the boundary lay 20 ps past
+        all six, three rounds spent on one side of it. Those inside the bracket, in x
+        order; none (the caller splits the bracket) without a usable pass."""
+        target = math.log(DEGRADE_PCT / 100)
+        oks = sorted((x, l - target) for x, l in self.samples if l < target)
+        if not oks:
+            return []
+        (x1, g1), top = oks[0], SLOPE0_PER_S
+        if len(oks) >= 2 and oks[1][1] != g1:     # the line's slope, from twice it down
+            top = 2 * max((oks[1][1] - g1) / (x1 - oks[1][0]), SLOPE0_PER_S / 16)
+        xs = {x1 + g1 / (top * 8 ** (-k / max(n - 1, 1))) for k in range(n)}
+        return sorted(x for x in xs if self.lo < x < self.hi)
 
     def estimate(self) -> float | None:
         """Where ln p crosses ln(DEGRADE_PCT / 100): regula falsi (Illinois) between the
@@ -319,6 +369,10 @@ class Search:
         est = self.estimate()
         if est is None or not self.lo < est < self.hi:
             return self.split(n)
+        if n >= WIDE_ROUND and not self._between():
+            out = self.ladder(n)
+            if out:
+                return out
         if n == 1:
             nudge = res / 2
             est += nudge if est - self.lo < self.hi - est else -nudge
@@ -459,9 +513,10 @@ class CheckTask:
         n = len(self.points)
         self._live = 0
         srch = [Search(*bracket(p.shape)) for p in self.points]
-        # round 1: the far trial (ref), a first probe, and a pulse's floor, which often
-        # passes (then it is the value)
-        first = [[s.first_probe()] + ([s.lo] if self.check.startswith("pulse") else [])
+        # round 1: the far trial (ref) and a first probe; a pulse's floor instead of the
+        # probe: it often passes (then it is the value, and a probe would be wasted;
+        # measured on dfxtp_1's grid, the floor passed at two of three clock slews)
+        first = [[s.lo] if self.check.startswith("pulse") else [s.first_probe()]
                  for s in srch]
         got = self._run([trial(p.shape, s.hi) for p, s in zip(self.points, srch)]
                         + [trial(self.points[k].shape, x) for k in range(n) for x in first[k]],

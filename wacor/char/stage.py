@@ -184,6 +184,26 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
     """Characterise full-named `cells` for every model source and netlist kind (a cell
     with an ff group as a flop: wacor.char.flopcell); the plain kind for `plain_cells`
     (full names; None: `cells`), which may name cells outside `cells`."""
+    tasks, finish = plan_library(cells, kit, library, sources, kinds, grid, run_dir,
+                                 nets_dir, constraint_grid, plain_cells)
+    return finish(_execute(tasks, n_workers))
+
+
+def _execute(tasks: list[Task], n_workers: int) -> dict[int, list]:
+    t0 = time.monotonic()
+    log(f"{len(tasks)} tasks ({sum(t.n_points for t in tasks)} points) "
+        f"on {n_workers} workers")
+    results = execute_tasks(tasks, n_workers)
+    log(f"done in {time.monotonic() - t0:.1f} s")
+    return results
+
+
+def plan_library(cells: list[str], kit: Kit, library: str, sources: list[ModelSource],
+                 kinds: list[str], grid, run_dir: Path, nets_dir: Path | None = None,
+                 constraint_grid="full", plain_cells: list[str] | None = None):
+    """characterise's tasks, and finish(results by task index) -> its records (each
+    (libcorner, kind)'s cells.json written): so that several libraries' tasks run in
+    one pool (run)."""
     run_dir = Path(run_dir)
     plain = list(cells) if plain_cells is None else list(plain_cells)
 
@@ -227,10 +247,13 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
                                                         lib.cells[c], th, grid, out_dir)
                 layout[(src.libcorner, kind, c)] = (len(all_tasks), tasks, plans, s_sel, l_sel)
                 all_tasks += tasks
-    t0 = time.monotonic()
-    log(f"{len(all_tasks)} tasks ({sum(t.n_points for t in all_tasks)} points) "
-        f"on {n_workers} workers")
-    results = execute_tasks(all_tasks, n_workers)
+    return all_tasks, lambda results: _finish(results, sources, kinds, cells_of, layout, lib,
+                                             run_dir)
+
+
+def _finish(results: dict[int, list], sources, kinds, cells_of, layout, lib, run_dir: Path
+            ) -> dict[tuple[str, str], list[CellChar]]:
+    """plan_library's records from its tasks' results."""
     out: dict[tuple[str, str], list[CellChar]] = {}
     for src in sources:
         for kind in kinds_for(src.libcorner, kinds):
@@ -255,7 +278,6 @@ def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
                 {"libcorner": src.libcorner, "include": src.include,
                  "path": str(src.path) if src.path else None, "family": src.family},
                 indent=1) + "\n")
-    log(f"done in {time.monotonic() - t0:.1f} s")
     return out
 
 
@@ -267,15 +289,22 @@ def run(cfg, run_dir: Path) -> dict[tuple[str, str, str], list[CellChar]]:
     (library, libcorner, kind)."""
     run_dir = Path(run_dir)
     kit = open_kit(cfg.kit)
-    out = {}
+    plans, tasks = [], []
     for view in cfg.views():      # the library, then its twin in its own run folder
         lib_dir = run_dir if view is cfg else twin_run_dir(run_dir, cfg)
         log(f"{view.library}: {len(view.cells)} cells")
         sources = model_sources(view, lib_dir, kit)
         cells = [view.cell_name(c) for c in view.cells]
-        got = characterise(cells, kit, view.library, sources, view.kinds,
-                           view.grid, lib_dir, view.n_workers,
-                           constraint_grid=view.constraint_grid,
-                           plain_cells=[view.cell_name(c) for c in view.plain_list])
-        out.update({(view.library, *k): v for k, v in got.items()})
+        mine, finish = plan_library(cells, kit, view.library, sources, view.kinds, view.grid,
+                                    lib_dir, constraint_grid=view.constraint_grid,
+                                    plain_cells=[view.cell_name(c) for c in view.plain_list])
+        plans.append((view.library, len(tasks), len(mine), finish))
+        tasks += mine
+    # both libraries' tasks in one pool, the costliest first: no core waits at the end
+    # of the first library's for the second's to start
+    results = _execute(tasks, cfg.n_workers)
+    out = {}
+    for library, first, n, finish in plans:
+        got = finish({k: results[first + k] for k in range(n)})
+        out.update({(library, *k): v for k, v in got.items()})
     return out

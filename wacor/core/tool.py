@@ -25,6 +25,7 @@ import signal
 import subprocess
 import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -97,10 +98,39 @@ def _wait(proc: subprocess.Popen, timeout_s: float | None) -> tuple[bool, float]
     return state["timed_out"], ru.ru_utime + ru.ru_stime
 
 
+# At most this many tools running at once in the process (`slots`; None: no limit):
+# sign-off runs its checks' pools side by side (both libraries, every corner), and more
+# tools than cores at once cost CPU (measured, default job's sign-off: 3,929 core-s with
+# up to 80 ngspice at once on 8 cores against 3,475 with 16)
+_slots: threading.BoundedSemaphore | None = None
+
+
+@contextmanager
+def slots(n: int):
+    """Inside the block at most n tools run at once, whichever thread starts them; a
+    run waits for a free slot before its process starts (its timeout from then)."""
+    global _slots
+    old, _slots = _slots, threading.BoundedSemaphore(max(1, n))
+    try:
+        yield
+    finally:
+        _slots = old
+
+
 def run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | None = None,
                timeout_s: float | None = None) -> ToolRun:
     """Run cmd in cwd, streaming its output into log_path (relative to cwd if not
-    absolute); wait at most timeout_s (None: no limit), then kill its process group."""
+    absolute); wait at most timeout_s (None: no limit), then kill its process group.
+    Inside `slots(n)` it first waits for one of the n slots."""
+    gate = _slots
+    if gate is None:
+        return _run_logged(cmd, cwd, log_path, env, timeout_s)
+    with gate:
+        return _run_logged(cmd, cwd, log_path, env, timeout_s)
+
+
+def _run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | None,
+                timeout_s: float | None) -> ToolRun:
     cwd = Path(cwd)
     log = cwd / log_path
     log.parent.mkdir(parents=True, exist_ok=True)

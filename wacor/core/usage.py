@@ -6,8 +6,9 @@ check it served; the cli records each stage's table in timings.json.
 Which kind a run belongs to, first match wins:
   1. the calling thread's kind (`kind(name)`: the char executor sets each task's kind in
      the worker thread that runs it, so concurrent tasks of different kinds stay apart);
-  2. the process-wide kind (`process_kind(name)`: sign-off runs its sections one at a
-     time, and the worker threads a section starts see the section's kind);
+  2. the process-wide kind (`process_kind(name)`: every thread that has none of its own;
+     a pool's workers take their submitter's kind with `carry(fn)`, so sign-off's
+     sections, two at a time (its two libraries), keep their own runs apart);
   3. the stage's own kind, set by `stage(name)` ("other char", "other signoff", or the
      stage's name: mc, fit, ...).
 Points are added by whoever knows them (a char task's points simulated, a sign-off
@@ -106,6 +107,19 @@ def process_kind(name: str):
     finally:
         with _lock:
             _process[:] = [p for p in _process if p[0] is not token]
+
+
+def carry(fn):
+    """fn run under the kind current where carry is called (the calling thread's own,
+    else the process-wide): for a pool's worker threads, which have none of their own,
+    so that two sections running at once in two threads (sign-off's two libraries)
+    each keep their workers' runs."""
+    name = current_kind()
+
+    def run(*args, **kwargs):
+        with kind(name):
+            return fn(*args, **kwargs)
+    return run
 
 
 def record_run(core_s: float, transients: int) -> None:

@@ -189,6 +189,7 @@ class _Run:
     libinfo: dict
     th: Thresholds
     sta_script: Path = STA_DIR / "path_sta.tcl"
+    workers: int = 2          # ngspice runs at once (the job's workers at sign-off)
 
 
 def _prepare(run_dir, liberty, models_include, netlists, rc_rules, corner, spec, design,
@@ -377,12 +378,13 @@ def _arc_checks(r: _Run, sta_out: str, arcs_spec, insts: dict[str, VInst], spef:
 
 
 def _run_states(arcs: list[ArcCheck], loads: list[list[str]], deck_dir: Path, models: Path,
-                cells_sp: Path, ports, libinfo, th: Thresholds, corner: str
+                cells_sp: Path, ports, libinfo, th: Thresholds, corner: str, workers: int = 2
                 ) -> list[list[tuple[float, float]]]:
     """ngspice on every sensitising state of every arc (arc k loaded by loads[k]):
     per arc, (delay ns, slew ns) per state, in the order of arc.states."""
     jobs = [(a, s["side"], load) for a, load in zip(arcs, loads) for s in a.states]
-    res = iter(simulate_arcs(jobs, deck_dir, models, cells_sp, ports, libinfo, th, corner))
+    res = iter(simulate_arcs(jobs, deck_dir, models, cells_sp, ports, libinfo, th, corner,
+                             workers))
     return [[next(res) for _ in a.states] for a in arcs]
 
 
@@ -390,7 +392,7 @@ def _simulate_arc_checks(r: _Run, cells_sp: Path, sub_ports) -> None:
     """ngspice on each arc in every sensitising state with its RC network (the maximum
     over the states gated; the design's own state recorded) and lumped (recorded)."""
     rep, tm, spice_dir = r.report, r.report.timings_s, r.run_dir / "spice"
-    args = (r.models, cells_sp, sub_ports, r.libinfo, r.th, r.corner)
+    args = (r.models, cells_sp, sub_ports, r.libinfo, r.th, r.corner, r.workers)
     t0 = time.monotonic()
     rc = _run_states(rep.arcs, [a.rc_load for a in rep.arcs], spice_dir / "arcs_rc", *args)
     tm["spice_arcs"] = time.monotonic() - t0
@@ -547,14 +549,15 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
                netlists: Path | str | Sequence[Path | str], rc_rules: Path | str,
                corner: str, spec: "Spec | None" = None, *,
                design: PathDesign | None = None, flow: FlowParams | None = None,
-               platform: Path | None = None) -> PathReport:
+               platform: Path | None = None, n_workers: int = 2) -> PathReport:
     """The placed-and-routed path check for one corner (see the module doc).
 
     run_dir: the corner's folder (created); liberty: the corner's Liberty;
     models_include: a spice file both ngspice decks `.include` (a model deck, or a
     file holding a `.lib ... <corner>` line); netlists: the cell netlist file(s) or a
     folder of them; rc_rules: the OpenRCX rules the spec pairs with the corner
-    (spec.rc_rules(corner)); spec: the wacor.signoff.sdc.Spec the SDC is written from
+    (spec.rc_rules(corner)); n_workers: ngspice runs at once; spec: the
+    wacor.signoff.sdc.Spec the SDC is written from
     (None loads spec/signoff.toml); design: None = built from the cells the Liberty
     holds (pathdesign.choose_design); its Verilog is written into run_dir/design/.
     Writes run_dir/report.json; returns the PathReport (gate misses do not raise).
@@ -564,7 +567,7 @@ def check_path(run_dir: Path | str, liberty: Path | str, models_include: Path | 
     t_all = time.monotonic()
     r, files = _prepare(run_dir, liberty, models_include, netlists, rc_rules, corner, spec,
                         design, flow, platform)
-    design = r.design
+    design, r.workers = r.design, max(1, n_workers)
     sdc, spef, routed_v = _place_and_route(r)
     # netlists for ngspice and write_path_spice
     spice_dir = r.run_dir / "spice"

@@ -11,6 +11,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 from wacor.liberty.kitlib import LibHeader
+from wacor.core import usage
 from wacor.core.spice import SpiceError, render, run_ngspice
 from concurrent.futures import ThreadPoolExecutor
 from wacor.signoff.pathfiles import (LibCellInfo, SHORT_MIN_OHM, _node, bare_pins,
@@ -278,7 +279,7 @@ def simulate_arcs(jobs: list[tuple[ArcCheck, dict[str, int], list[str]]], deck_d
         return vals["d"] / 1e-9, vals["s"] / 1e-9 / th.derate
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(one, range(len(jobs))))
+        return list(pool.map(usage.carry(one), range(len(jobs))))
 
 
 _TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")

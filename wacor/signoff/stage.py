@@ -19,21 +19,16 @@ Gates (wacor/core/gates.py holds the limits):
 """
 from __future__ import annotations
 
-import dataclasses
 import json
 import math
-import sys
-import time
-from contextlib import contextmanager
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from wacor.char import bincheck, modelbins, modelscope
 from wacor.char.extract import cell_netlist
-from wacor.core import gates, leftout, records, usage
+from wacor.core import gates, leftout, records, tool
 from wacor.core.config import twin_run_dir
 from wacor.core.errors import StageOutputError
-from wacor.core.kit import Kit, open_kit
+from wacor.core.kit import open_kit
 from wacor.liberty import stage as liberty_stage, writer as liberty
 from wacor.liberty.kitlib import KitLibrary, kit_liberty_path, read_kit_library
 from wacor.signoff import (cellorder, compare, listed, mcmm, offgrid, pathcheck, sdc, timing,
@@ -41,12 +36,10 @@ from wacor.signoff import (cellorder, compare, listed, mcmm, offgrid, pathcheck,
 from wacor.signoff.pathrecords import PathReport
 from wacor.signoff.refs import devref, reference, refflop, refflop_lib
 from wacor.signoff.report import markdown, twin_md
+# Signoff is read here by the tests too
+from wacor.signoff.session import Signoff, both_libraries, each_corner
 from wacor.signoff.tools import sta, synth
 from wacor.stats import corners, fit
-
-
-def _log(msg: str) -> None:
-    print(f"[wacor] signoff: {msg}", file=sys.stderr, flush=True)
 
 
 def _gate_dicts(results: list[gates.GateResult]) -> list[dict]:
@@ -58,101 +51,6 @@ def _lib_corners(cs: records.CornerSet, cfg) -> dict[str, str]:
     """libcorner -> label, tt first, then the config's corners in its order."""
     by = {c.name: c for c in cs.corners}
     return {"tt": "TT", **{fit.libcorner_name(by[n]): by[n].label for n in cfg.characterise}}
-
-
-@dataclass
-class Signoff:
-    """What every section reads and where each writes its verdict."""
-    cfg: object
-    run_dir: Path
-    kit: Kit
-    spec: sdc.Spec
-    report: dict = field(default_factory=dict)
-    results: list[gates.GateResult] = field(default_factory=list)
-    timings: dict[str, float] = field(default_factory=dict)
-    covered: dict[str, Path] = field(default_factory=dict)
-    scoped: dict[str, Path] = field(default_factory=dict)
-    # the left-out list (wacor.core.leftout) and what the liberty stage wrote with it:
-    # full names of the cells written and of the listed cells of the job (extracted)
-    entries: list[leftout.LeftOut] = field(default_factory=list)
-    written: list[str] = field(default_factory=list)
-    left: list[str] = field(default_factory=list)
-    # (short cell, netlist kind) -> every accuracy result of a listed cell
-    listed_results: dict[tuple[str, str], list[gates.GateResult]] = field(default_factory=dict)
-
-    @property
-    def out_dir(self) -> Path:
-        return self.run_dir / "signoff"
-
-    @property
-    def cells(self) -> list[str]:
-        """The cells of the written library (full names)."""
-        return list(self.written)
-
-    def listed_of(self, kind: str) -> list[str]:
-        """Full names of the job's cells the list names for netlist `kind`."""
-        names = {e.cell for e in self.entries
-                 if e.library == self.cfg.library and e.netlist == kind}
-        pool = self.cfg.cells if kind == "extracted" else self.cfg.plain_list
-        return [self.cfg.cell_name(c) for c in pool if c in names]
-
-    def section(self, name: str, results: list[gates.GateResult], info: dict,
-                split: str | None = "extracted") -> None:
-        """A section's results: those naming a listed cell of netlist kind `split`
-        (None: no split) are kept for the left_out section and reported apart
-        (report["left_out_sections"]); the rest decide the verdict. A section whose
-        check ran nothing misses."""
-        # its checks are the points of the section's usage kind (wacor.core.usage)
-        usage.add_points(len(results))
-        if not results:
-            results = [gates.GateResult(name, "no check ran", math.nan, 0.0, False)]
-        rest, mine = listed.split_by_cell(results, self.listed_of(split) if split else [])
-        for cell, res in mine.items():
-            self.keep_listed(name, cell, split, res)
-        if any(mine.values()) and not rest:     # the listed cells' Liberty: its figures
-            self.report.setdefault("left_out_info", {})[name] = info
-        if rest or not any(mine.values()):
-            self.results.extend(rest)
-            misses = [str(r) for r in rest if not r.ok]
-            self.report["sections"][name] = {"ok": not misses, "checks": len(rest),
-                                             "misses": misses, **info}
-            _log(f"{name}: {len(rest)} checks, {len(misses)} missed")
-
-    def keep_listed(self, name: str, cell: str, kind: str,
-                    res: list[gates.GateResult]) -> None:
-        """A listed cell's results of one check (full name, netlist kind): judged by the
-        left_out section, reported apart."""
-        if not res:
-            return
-        short = cell.split("__", 1)[1]
-        res = [dataclasses.replace(r, where=f"{name}: {r.where}") for r in res]  # corner
-        self.listed_results.setdefault((short, kind), []).extend(res)
-        self.report.setdefault("left_out_sections", {})[f"{name} {short} ({kind})"] = {
-            "checks": len(res), "misses": [str(r) for r in res if not r.ok],
-            "worst_by_gate": listed.worst_by_gate(res)}
-        _log(f"{name} (listed {short}, {kind}): {len(res)} checks, "
-             f"{sum(not r.ok for r in res)} missed")
-
-    @contextmanager
-    def timed(self, name: str):
-        """Wall time; ngspice runs in any thread under the section's usage kind."""
-        t0 = time.perf_counter()
-        with usage.process_kind(usage.signoff_kind(name)):
-            yield
-        self.timings[name] = time.perf_counter() - t0
-
-    def models(self, lc: str) -> Path:
-        """The corner's fitted deck, or its copy with a named bin for every device size
-        it has no bin for (check_model_cover; the deck the char stage simulated)."""
-        return self.covered.get(lc) or self.run_dir / "fit" / "models" / lc / "models.lib.sp"
-
-    def cell_models(self, lc: str) -> Path:
-        """models(lc) cut to the bins of the signed-off cells' devices (scope_models;
-        wacor.char.modelscope: the same results, 0.02 s of parse a run instead of
-        0.52 s), for the cell-level decks: reference, off-grid and path."""
-        if lc not in self.scoped:
-            raise RuntimeError(f"cell_models({lc!r}) before scope_models")
-        return self.scoped[lc]
 
 
 def check_corners(so: Signoff) -> records.CornerSet:
@@ -399,7 +297,8 @@ def check_path(so: Signoff, lc: str, lib: Path, nets: list[Path]) -> PathReport:
     sign-off timing (the spec's SDC, derates and limits; wacor/signoff/timing.py)."""
     with so.timed(f"path_{lc}"):
         pr = pathcheck.check_path(so.out_dir / "path" / lc, lib, so.cell_models(lc), nets,
-                                  so.spec.rc_rules(lc), lc, so.spec)
+                                  so.spec.rc_rules(lc), lc, so.spec,
+                                  n_workers=so.cfg.n_workers)
         so.section(f"path_{lc}", pr.gates, {
             "text": pr.summary(),
             "arcs": [{"where": a.where, "load_pf": a.load_pf, "sta_delay_ns": a.sta_delay_ns,
@@ -446,7 +345,14 @@ def run(cfg, run_dir: Path) -> dict:
     """Every gate on what the run wrote; report.json and report.md; GateFailure on a
     miss. With a twin library: its own gates in run_dir/<twin_library>/signoff (its
     report there; its sections here too, named '<twin_library>:<section>'), then hd
-    against hdll arc by arc (section `twins`, signoff/twins.md)."""
+    against hdll arc by arc (section `twins`, signoff/twins.md). The two libraries' gates
+    and each check's corners run at once (wacor.signoff.session), at most the job's
+    workers' tools at a time."""
+    with tool.slots(cfg.n_workers):
+        return _run(cfg, Path(run_dir))
+
+
+def _run(cfg, run_dir: Path) -> dict:
     so = Signoff(cfg=cfg, run_dir=Path(run_dir), kit=open_kit(cfg.kit), spec=sdc.load_spec(),
                  report={"config": cfg.name, "sections": {}})
     so.out_dir.mkdir(parents=True, exist_ok=True)
@@ -454,26 +360,32 @@ def run(cfg, run_dir: Path) -> dict:
         cs = check_corners(so)
         check_playback(so, cs)
     lib_corners = _lib_corners(cs, cfg)
-    check_library(so, lib_corners)
-    if cfg.twin_library:
-        tw = Signoff(cfg=cfg.twin_view(), run_dir=twin_run_dir(so.run_dir, cfg), kit=so.kit,
-                     spec=so.spec, report={"config": f"{cfg.name} ({cfg.twin_library})",
-                                           "sections": {}})
-        tw.out_dir.mkdir(parents=True, exist_ok=True)
-        check_library(tw, lib_corners)
-        _write_report(tw)
-        for name, sec in tw.report["sections"].items():
-            so.report["sections"][f"{cfg.twin_library}:{name}"] = sec
-        for key in ("left_out_sections", "left_out_info"):
-            for name, sec in tw.report.get(key, {}).items():
-                so.report.setdefault(key, {})[f"{cfg.twin_library}:{name}"] = sec
-        so.results += tw.results
-        so.timings.update({f"{cfg.twin_library}:{k}": v for k, v in tw.timings.items()})
-        so.report["twin"] = {"library": cfg.twin_library, "ok": tw.report["ok"],
-                             "cells": tw.report.get("cells", {}),
-                             "report": records.shown(tw.out_dir / "report.md")}
-        with so.timed("twins"):
-            check_twins(so, tw, lib_corners)
+    if not cfg.twin_library:
+        check_library(so, lib_corners)
+        return _finish(so)
+    tw = Signoff(cfg=cfg.twin_view(), run_dir=twin_run_dir(so.run_dir, cfg), kit=so.kit,
+                 spec=so.spec, report={"config": f"{cfg.name} ({cfg.twin_library})",
+                                       "sections": {}}, log_prefix=f"{cfg.twin_library}: ")
+    tw.out_dir.mkdir(parents=True, exist_ok=True)
+    # the two libraries' gates at once (each its sections in order, each section's pool
+    # the job's workers): one library's serial parts and tails run beside the other's
+    # simulations (measured, default job: sign-off kept 4.4 of 8 cores busy one library
+    # after the other)
+    both_libraries(lambda: check_library(so, lib_corners),
+                   lambda: check_library(tw, lib_corners))
+    _write_report(tw)
+    for name, sec in tw.report["sections"].items():
+        so.report["sections"][f"{cfg.twin_library}:{name}"] = sec
+    for key in ("left_out_sections", "left_out_info"):
+        for name, sec in tw.report.get(key, {}).items():
+            so.report.setdefault(key, {})[f"{cfg.twin_library}:{name}"] = sec
+    so.results += tw.results
+    so.timings.update({f"{cfg.twin_library}:{k}": v for k, v in tw.timings.items()})
+    so.report["twin"] = {"library": cfg.twin_library, "ok": tw.report["ok"],
+                         "cells": tw.report.get("cells", {}),
+                         "report": records.shown(tw.out_dir / "report.md")}
+    with so.timed("twins"):
+        check_twins(so, tw, lib_corners)
     return _finish(so)
 
 
@@ -503,19 +415,24 @@ def check_library(so: Signoff, lib_corners: dict[str, str]) -> None:
               for lc in lib_corners}
     left_of = {lc: liberty.left_out_path(so.run_dir, cfg.library, lc, kit_lib.header)
                for lc in lib_corners} if so.left else {}
-    for lc in lib_corners:
-        with so.timed(f"reference_{lc}"):
-            check_reference(so, lc, lib_of[lc], net_of, kit_lib)
+
+    def reference_at(rec: Signoff, lc: str) -> None:
+        with rec.timed(f"reference_{lc}"):
+            check_reference(rec, lc, lib_of[lc], net_of, kit_lib)
             if so.left:
-                check_reference(so, lc, left_of[lc], net_of, kit_lib, "left_out_")
+                check_reference(rec, lc, left_of[lc], net_of, kit_lib, "left_out_")
+
+    def offgrid_and_path_at(rec: Signoff, lc: str) -> None:
+        with rec.timed(f"offgrid_{lc}"):
+            check_offgrid(rec, lc, lib_of[lc], net_of, kit_lib, so.written)
+            if so.left:
+                check_offgrid(rec, lc, left_of[lc], net_of, kit_lib, so.left, "left_out_")
+        check_path(rec, lc, lib_of[lc], [net_of[c] for c in so.written])
+    each_corner(so, list(lib_corners), reference_at)
     with so.timed("corner_order"):
         check_order(so, lib_of, lib_corners, left_of)
-    for lc in lib_corners:         # off-grid, path and derated timing, tt included
-        with so.timed(f"offgrid_{lc}"):
-            check_offgrid(so, lc, lib_of[lc], net_of, kit_lib, so.written)
-            if so.left:
-                check_offgrid(so, lc, left_of[lc], net_of, kit_lib, so.left, "left_out_")
-        check_path(so, lc, lib_of[lc], [net_of[c] for c in so.written])
+    # off-grid, path and derated timing, tt included
+    each_corner(so, list(lib_corners), offgrid_and_path_at)
     with so.timed("mcmm"):
         check_mcmm(so)
     check_listed(so)

@@ -49,6 +49,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from wacor.core import usage
 from wacor.core.spice import SpiceError, render
 from wacor.signoff.refs import reference
 from wacor.signoff.refs.reference import (DECK, DECKS_DIR, DEFAULT_PG, MAX_RUNS,
@@ -325,7 +326,7 @@ def run_edges(jobs: list[dict], n_workers: int) -> list[RefEdge]:
             ran = [_caught(b) for b in batches]
         else:
             with ThreadPoolExecutor(max_workers=min(n, len(batches))) as pool:
-                ran = list(pool.map(_caught, batches))
+                ran = list(pool.map(usage.carry(_caught), batches))
         got = {id(p): (m, failed, r[1]) for b, r in zip(batches, ran)
                if not isinstance(r, SpiceError) for p, (m, failed) in zip(b, r[0])}
         nxt = []

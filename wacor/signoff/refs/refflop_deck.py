@@ -63,6 +63,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
+from wacor.core import usage
 from wacor.core.spice import SpiceError, render, run_ngspice
 from wacor.signoff.refs.reference import (DEFAULT_PG, _digest, _models_line, _parse_meas,
                                           _pg_node, _stop_time)
@@ -569,7 +570,7 @@ def run_trials(dut: Dut, trials: list[Trial], work_dir: Path, n_workers: int = 2
             results = [go(b) for b in batches]
         else:
             with ThreadPoolExecutor(max_workers=n) as pool:
-                results = list(pool.map(go, batches))
+                results = list(pool.map(usage.carry(go), batches))
         pending = []
         for batch, measures, deck, text in results:
             for job, m in zip(batch, measures):

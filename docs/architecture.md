@@ -36,7 +36,9 @@ wacor/
                          D, SCD and SCE, the worst state written), stage
   liberty/               Liberty: kitlib (the kit reader: header, cells, grids; a .lib.gz
                          read in memory), writer, the read-back of our own files
-  signoff/               sign-off: stage (one function a section), report (report.md),
+  signoff/               sign-off: stage (one function a section), session (the Signoff
+                         record the sections write into; both libraries and every
+                         corner of a check run at once, joined in order), report (report.md),
                          one module per check: compare (kit tables), offgrid
                          (+ offgrid_points: the fixed fractions and the review points),
                          listed (the left-out list's verdicts), cellorder, pathcheck
@@ -89,15 +91,20 @@ A job with a `twin_library` (the default: hdll beside hd) gives that library a r
 of its own inside the job's, `runs/<name>/<twin_library>/`, holding its own `char/`,
 `liberty/` and `signoff/` and its job (`config.json`: the twin's library and cells); its
 `corners/` and `fit/` are links to the job's, so both libraries are characterised from the
-same fitted models. The char, liberty and signoff stages do both libraries in turn;
-sign-off runs every per-library section on each (the twin's report in its own folder, its
-sections also in the job's report as `<twin_library>:<section>`), then `twins`, hd
-against hdll arc by arc from the written Liberty files (`signoff/twins.md`).
+same fitted models. The char stage plans both libraries' tasks and runs them in one pool
+(the costliest first); the liberty stage writes both in turn; sign-off runs every
+per-library section on each, the two libraries at once and each check's corners at once
+(`wacor/signoff/session.py`: each corner into a record of its own, joined in corner
+order, so the report reads as a run one corner after the other writes it), at most the
+job's workers' tools at a time (`wacor/core/tool.py` `slots`); the twin's report in its
+own folder, its sections also in the job's report as `<twin_library>:<section>`; then
+`twins`, hd against hdll arc by arc from the written Liberty files (`signoff/twins.md`).
 
 Shared pieces:
 - `wacor/core/tool.py` — `run_logged(cmd, cwd, log, env, timeout_s)`: every external tool
   runs through it, its output streamed into the log while it runs; it reaps the child
-  with `os.wait4`, so `ToolRun.core_s` is that child's own CPU seconds.
+  with `os.wait4`, so `ToolRun.core_s` is that child's own CPU seconds; inside
+  `slots(n)` at most n tools run at once, whichever thread starts them.
 - `wacor/core/usage.py` — what the simulations cost (issue 16): every ngspice run's CPU
   seconds and transients, with the points, in one process-wide table keyed by kind
   (char: combinational, clk_q, setup_hold, pulse_width, set per task in the executor's
