@@ -222,8 +222,8 @@ EXPECTED_TRIALS = 6           # for the task's cost estimate only
 # needs 8-11 trials a point); a lone point's trials share their edges, so its round
 # fills up to PACK_ONE. Every round fills its transients: the slots are shared among
 # the live points (Search.next_trials with n > 1). Packing saves transients, not CPU:
-# the same search one trial a transient took 0.75 of the packed search's ngspice CPU
-# (dfxtp_1's 3x3 grid, every check, tt: 43.1 s against 57.5 s, 3.0x the transients).
+# the search as at d05a5c2, one trial a transient, took 0.75 of its packed ngspice CPU
+# (dfxtp_1's 3x3 grid, every check, tt: 43.1 s against 57.5 s, 2.85x the transients).
 # PACK_ONE 8 rather than 6: a pulse check's lone point (the floor passing at the other
 # two clock slews) closes in one round fewer at both corners measured (tt and epFS,
 # every pulse check in 5 transients a task: 1.67 a point against the bisection's 5.33).

@@ -16,7 +16,8 @@ markers in `text`). A missing executable raises FileNotFoundError, as subprocess
 
 The child is reaped here with os.wait4, which gives that child's own CPU seconds
 (`core_s`, user + sys): the process's RUSAGE_CHILDREN is shared by every thread, so it
-cannot tell one run from another run at the same time in another thread.
+cannot tell one run from another run at the same time in another thread; and its
+largest resident set (`max_rss_mb`, Linux's ru_maxrss in KiB).
 """
 from __future__ import annotations
 
@@ -39,6 +40,7 @@ class ToolRun:
     timed_out: bool
     seconds: float
     core_s: float = 0.0   # the child's own CPU seconds, user + sys (its reaped children too)
+    max_rss_mb: float = 0.0   # the child's largest resident set (or its largest child's)
 
     def lines(self) -> list[str]:
         return self.text.strip().splitlines()
@@ -65,7 +67,7 @@ def _kill_group(proc: subprocess.Popen) -> None:
 
 def _wait(proc: subprocess.Popen, timeout_s: float | None) -> tuple[bool, float]:
     """Wait for proc and reap it (os.wait4: its own rusage); at timeout_s kill its
-    process group. Returns (timed_out, core_s) and sets proc.returncode."""
+    process group. Returns (timed_out, core_s, max_rss_mb) and sets proc.returncode."""
     guard = threading.Lock()
     state = {"exited": False, "timed_out": False}
 
@@ -95,7 +97,7 @@ def _wait(proc: subprocess.Popen, timeout_s: float | None) -> tuple[bool, float]
         if not reaped:          # interrupted while waiting
             _kill_group(proc)
     proc.returncode = os.waitstatus_to_exitcode(status)
-    return state["timed_out"], ru.ru_utime + ru.ru_stime
+    return state["timed_out"], ru.ru_utime + ru.ru_stime, ru.ru_maxrss / 1024.0   # KiB
 
 
 # At most this many tools running at once in the process (`slots`; None: no limit):
@@ -144,11 +146,11 @@ def _run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | Non
             err_f.close()
             err.unlink()
             raise
-        timed_out, core_s = _wait(proc, timeout_s)
+        timed_out, core_s, rss_mb = _wait(proc, timeout_s)
     seconds = time.monotonic() - t0
     with open(log, "ab") as out_f:
         out_f.write(err.read_bytes())
     err.unlink()
     text = log.read_text(errors="replace")
     return ToolRun(cmd=tuple(cmd), log_path=log, returncode=proc.returncode, text=text,
-                   timed_out=timed_out, seconds=seconds, core_s=core_s)
+                   timed_out=timed_out, seconds=seconds, core_s=core_s, max_rss_mb=rss_mb)

@@ -44,6 +44,7 @@ class KindUsage:
     ngspice_runs: int = 0
     core_s: float = 0.0
     points: int = 0
+    max_rss_mb: float = 0.0     # the largest resident set of one of its runs
 
 
 _lock = threading.Lock()
@@ -122,7 +123,7 @@ def carry(fn):
     return run
 
 
-def record_run(core_s: float, transients: int) -> None:
+def record_run(core_s: float, transients: int, max_rss_mb: float = 0.0) -> None:
     """One ngspice run, under the current kind."""
     name = current_kind()
     own = getattr(_local, "kinds", None)
@@ -134,6 +135,7 @@ def record_run(core_s: float, transients: int) -> None:
         u.ngspice_runs += 1
         u.transients += transients
         u.core_s += core_s
+        u.max_rss_mb = max(u.max_rss_mb, max_rss_mb)
 
 
 def add_points(n: int, name: str | None = None) -> None:
@@ -145,7 +147,8 @@ def add_points(n: int, name: str | None = None) -> None:
 def snapshot() -> dict[str, dict]:
     """kind -> {transients, ngspice_runs, core_s, points}, kinds sorted."""
     with _lock:
-        return {k: {**asdict(v), "core_s": round(v.core_s, 3)}
+        return {k: {**asdict(v), "core_s": round(v.core_s, 3),
+                    "max_rss_mb": round(v.max_rss_mb, 1)}
                 for k, v in sorted(_table.items())}
 
 
@@ -176,11 +179,13 @@ class StageMeter:
         self.stage = stage
         self._start = _cpu_s()
         self._end: tuple[float, float] | None = None
+        self.self_max_rss_mb = 0.0
         self.kinds: dict[str, dict] = {}
 
     def stop(self) -> None:
         self._end = _cpu_s()
         self.kinds = snapshot()
+        self.self_max_rss_mb = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
 
     def record(self, wall_s: float, workers: int) -> dict:
         """The stage's entry of timings.json's "usage"."""
@@ -188,7 +193,10 @@ class StageMeter:
         self_s, children_s = (end[0] - self._start[0], end[1] - self._start[1])
         return {"wall_s": round(wall_s, 2), "core_s": round(self_s + children_s, 2),
                 "self_core_s": round(self_s, 2), "children_core_s": round(children_s, 2),
-                "cores": cores(), "workers": workers, "kinds": self.kinds}
+                "cores": cores(), "workers": workers, "kinds": self.kinds,
+                # the wacor process's largest resident set so far (the whole process's
+                # life up to this stage's end: Linux keeps no per-stage figure)
+                "self_max_rss_mb": round(self.self_max_rss_mb, 1)}
 
 
 @contextmanager

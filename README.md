@@ -128,7 +128,8 @@ interrupted run resumes; `--force` redoes. Progress goes to stderr (`char`: poin
 of the total, and how many were reused from an earlier run), wall times to
 `timings.json`, and beside them (`usage`) each stage's CPU seconds and, per kind of arc
 or check (combinational, clk_q, setup_hold, pulse_width; reference, offgrid, path), the
-transients ngspice ran, its runs, their CPU seconds and the points
+transients ngspice ran, its runs, their CPU seconds, the largest resident set of one
+run and the points, and the wacor process's largest resident set
 (`wacor/core/usage.py`). `python3 scripts/bench.py` runs CI's sample into a fresh
 `runs/bench/ci` and writes `bench/report.md` from it (`--reuse --run DIR`: from a
 finished run folder), with each figure's ratio to the report it replaces;
@@ -221,7 +222,8 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   grid are read from the kit's tt Liberty header and its tables' indices, never its
   values. Liberty transition = measured 20–80 % time ÷ derate; the input ramp's
   20–80 % time equals the index slew × derate. Input capacitance = the charge into
-  the pin between the settled states ÷ the swing, mean of rise and fall. 1 ps step.
+  the pin between the settled states ÷ the swing, mean of rise and fall. The maximum
+  time step follows each point's settling window (below, under the timing checks).
   Each corner's deck is simulated cut to the bins its cells' devices use
   (`wacor/char/modelscope.py`; `char/models/scoped/<corner>/models.lib.sp`, sign-off's
   `signoff/models/<corner>/`): the bins that cover a device, in their order, and the
@@ -273,17 +275,31 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   or a near end that passes is a named error naming the point, never a default. Each
   next trial is placed from the CLK->Q push-out the point's trials measured (ln of it
   is close to a line in the checked time: inverse quadratic interpolation through the
-  three captured trials nearest 10 %, else a line, else the bracket split on an asinh
-  scale), nudged 0.5 ps past the estimate so that the bracket closes; it ends when the
-  bracket is at most 1 ps wide with its failing end run, and the passing end is
-  written; a search not closed in 14 rounds is a named error. Against the bisection it
-  replaced (10 to 13 halvings after the far and near trials; kept in
-  `tests/cases/bisection.py`): every value within 0.74 ps on dfxtp_1's 3x3 grid at tt
-  and epFS, in 0.68 / 0.69 of its trials (`bench/constraint_search.md`; a CI test
-  holds setup rise at tt and hold fall at epFS to 1 ps). Every round runs all points
-  of one (check, edge) in one ngspice process; every trial is kept on disk, so a run
-  resumes. Maximum time step 1 ps for CLK->Q, 4 ps for the checks (the bisected values
-  were the same to 0.01 ps at 1, 4 and 10 ps; half the time of 1 ps). Pin capacitance
+  three captured trials nearest 10 %, else regula falsi, else a line through passes,
+  else the bracket split on an asinh scale), nudged 0.5 ps past the estimate so that
+  the bracket closes; it ends when the bracket is at most 1 ps wide with its failing
+  end run, and the passing end is written; a search not closed in 14 rounds is a named
+  error. A pulse check's first round is its far pulse and its floor (the floor is the
+  value when it passes). Trials run three a transient as independent flop instances
+  (`wacor/char/floppack.py`; a lone point's round up to eight, placed as a ladder of
+  slopes from its passes, or from just above a trial that failed). Against the
+  bisection it replaced (10 to 13 halvings after the far and near trials, one trial a
+  transient; kept in `tests/cases/bisection.py`), on dfxtp_1's 3x3 grid at tt and
+  epFS, 9.06 trials and 2.73 transients a point against its 11.67 (0.23; every
+  check at most a third: setup and hold 0.19–0.27, min_pulse_width 0.31), every value
+  within 0.675 ps of it, at 0.77 of its ngspice CPU (setup and hold 0.57–0.85,
+  min_pulse_width 1.35–1.66: most of its points are the floor, two trials either way)
+  (`bench/constraint_search.md` at commit 46e5765, `scripts/bench_constraint.py`; a
+  CI test holds setup rise at tt and hold fall at epFS to 1 ps and a third of the
+  transients). Packing saves transients, not CPU: with one trial a transient, the
+  search as it was at d05a5c2 took 0.75 of its packed ngspice CPU at 2.85x its
+  transients (tt, the 3x3 grid, every check: 43.1 s against 57.5 s, 379 against 133
+  transients; measured once beside other work, not by a committed script).
+  Every round runs all points of one (check, edge) in one ngspice process; every
+  trial is kept on disk, so a run resumes. Maximum time step: combinational points
+  max(1 ps, settling window / 2000), CLK->Q max(1 ps, window / 1000), the checks 5 ps
+  (`tests/test_step_rule.py`: within max(0.1 %, 0.1 ps) of a 0.25 ps step on the
+  largest-step points). Pin capacitance
   from the charge over quiet windows: CLK rise and fall, D rise and fall while CLK is
   low (the master latch open).
 - **Off-grid points** (`wacor/signoff/offgrid.py`, `offgrid_points.py`). Six fixed
