@@ -329,6 +329,25 @@ def test_a_garbled_left_out_list_is_one_line_and_touches_nothing(tmp_path, capsy
     assert _snapshot(run) == before
 
 
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace('library = "sky130_fd_sc_hd"', 'library = "nokit"'),
+     "library nokit is not in kit sky130A"),
+    (lambda t: t.replace("limit = 1.0", "limit = 1.2"), "differs from 1.0")])
+def test_a_left_out_entry_off_the_kit_or_the_specification_stops_before_any_stage(
+        tmp_path, capsys, kit, monkeypatch, edit, says):
+    """Checked before any stage runs (cli._list_changed): an entry whose library the
+    job's kit does not have, and one whose limit is not the specification's."""
+    from wacor.core import leftout
+    run = _finished_run(tmp_path / "r")
+    before = _snapshot(run)
+    bad = tmp_path / "LEFT_OUT.toml"
+    bad.write_text(edit(LISTED))
+    monkeypatch.setattr(leftout, "LEFT_OUT_PATH", bad)
+    assert cli.main(["run", "--config", "ci", "--run", str(run), "--force"]) == 2
+    _one_line_error(capsys, "LEFT_OUT.toml", "mux2_1", says)
+    assert _snapshot(run) == before
+
+
 def test_a_changed_left_out_list_makes_the_liberty_stage_stale(tmp_path, capsys, kit,
                                                                monkeypatch):
     from wacor.core import leftout

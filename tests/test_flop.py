@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 from wacor.char import constraint as cons
-from wacor.char.clocked import clk_q_trial
+from wacor.char.clocked import DATA_AFTER_FALL_S, clk_q_trial
 from wacor.char.common import CharError
 from wacor.char.flop import FlopJob, Trial, TrialResult, flop_roles, measure_trial
 from wacor.char.flopcell import _kit_groups
@@ -112,24 +112,103 @@ def test_the_near_end_has_the_data_edge_wholly_past_the_clock_ramp():
 
 
 @pytest.mark.parametrize("check", ["pulse_high", "pulse_low"])
-def test_pulse_trials_are_x_wide_and_never_below_the_triangle(check):
-    tfc = 0.833e-9
-    sh = cons.make_shape(check, "rise", 0.0167e-9, tfc, 0.0167e-9, 0.0005)
+@pytest.mark.parametrize("level", ["rise", "fall"])
+@pytest.mark.parametrize("tfc", [0.0167e-9, 0.833e-9, 2.5e-9])
+def test_pulse_trials_are_x_wide_and_never_below_the_triangle(check, level, tfc):
+    sh = cons.make_shape(check, level, 0.0167e-9, tfc, 0.0167e-9, 0.0005)
     lo, hi = cons.bracket(sh)
     assert lo == tfc                                   # the full-swing floor
-    for x in (lo, 0.3e-9 + lo, hi):
+    # (lo / 2: a pulse asked narrower than the floor is the floor's triangle)
+    for x in (lo / 2, lo, lo + 1e-12, 0.3e-9 + lo, hi):
         tr = cons.trial(sh, x)
         assert _increasing(tr.clk_pwl)
         if check == "pulse_high":
             t_r = _mid_time(tr.clk_pwl, tr.t_edge_s - 1e-15, "rise")
             t_f = _mid_time(tr.clk_pwl, t_r, "fall")
-            assert t_f - t_r == pytest.approx(x, abs=2e-15)
+            assert t_f - t_r == pytest.approx(max(x, tfc), abs=2e-15)
         else:
             t_r = _mid_time(tr.clk_pwl, tr.t_edge_s - 1e-15, "rise")
             t_f = _mid_time(tr.clk_pwl, tr.clk_pwl[2][0], "fall")
-            assert t_r - t_f == pytest.approx(x, abs=2e-15)
+            assert t_r - t_f == pytest.approx(max(x, tfc), abs=2e-15)
+        # the pulse is the clock's last four corners; each of its ramps lasts exactly
+        # tf_clk (a ramp a femtosecond short hides inside the 2 fs above)
+        (t0, v0), (t1, v1), (t2, v2), (t3, v3) = tr.clk_pwl[-4:]
+        assert (v0, v1, v2, v3) == ((0, 1, 1, 0) if check == "pulse_high" else (1, 0, 0, 1))
+        assert t1 - t0 == pytest.approx(tfc, abs=1e-20)
+        assert t3 - t2 == pytest.approx(tfc, abs=1e-20)
+        # 50 % to 50 %: x, at and below the floor the triangle plus the 1 fs flat top
+        # that keeps the corners' times increasing
+        assert t2 - t0 == pytest.approx(x if x > tfc else tfc + 1e-15, abs=1e-20)
+        # the measured edge is the rising ramp's start, to the float (high: the pulse's
+        # first ramp; low: its last)
+        assert tr.t_edge_s == pytest.approx(t0 if check == "pulse_high" else t2, abs=1e-21)
         # both pulse edges reach the rails
         assert max(v for _, v in tr.clk_pwl[5:]) == 1 and tr.clk_pwl[-1][1] in (0, 1)
+
+
+def _every_trial():
+    """(shape, x, trial) of every check and edge (a pulse: captured level) at a fast, a
+    middle and the slowest clock ramp, fast and slow data ramps (a pulse's: r0), two
+    initialising ramps, at the bracket's ends, 1 ps inside its near end and its middle."""
+    for check in ("setup", "hold", "pulse_high", "pulse_low"):
+        for edge in ("rise", "fall"):
+            for r0 in (0.0167e-9, 0.06e-9):
+                for tfc in (0.0167e-9, 0.3e-9, 2.5e-9):
+                    tfds = (r0,) if check.startswith("pulse") else (0.0167e-9, 0.833e-9)
+                    for tfd in tfds:
+                        sh = cons.make_shape(check, edge, r0, tfc, tfd, 0.0005)
+                        lo, hi = cons.bracket(sh)
+                        for x in (lo, lo + 1e-12, (lo + hi) / 2, hi):
+                            yield sh, x, cons.trial(sh, x)
+
+
+def test_every_trials_times_run_forward_and_its_data_edge_lands_where_the_doc_says():
+    """Every PWL's corners strictly in time order (ngspice would reject or misread a
+    waveform running backwards; no test runs a pulse trial through it), and the data
+    pin's moves where constraint.py and clocked.py place them."""
+    n = 0
+    for sh, x, tr in _every_trial():
+        what = (sh.check, sh.edge, sh.r0, sh.tf_clk, sh.tf_d, x)
+        n += 1
+        assert _increasing(tr.clk_pwl) and _increasing(tr.d_pwl), what
+        assert tr.clk_pwl[0] == (0.0, 0) and tr.d_pwl[0][0] == 0.0, what
+        assert {v for _, v in tr.clk_pwl + tr.d_pwl} <= {0, 1}, what
+        # the initialising pulse (ramps r0) captures Q's first level, which D holds
+        init = tr.clk_pwl[:5] if sh.check != "pulse_low" else tr.clk_pwl[:4]
+        assert [v for _, v in init] == [0, 0, 1, 1, 0][:len(init)], what
+        init_rise_end, init_fall = tr.clk_pwl[2][0], tr.clk_pwl[3][0]
+        assert init_rise_end - tr.clk_pwl[1][0] == pytest.approx(sh.r0, abs=1e-20), what
+        assert _at(tr.d_pwl, init_rise_end) == tr.q_from, what
+        # the data pin's last ramp lasts its full-swing ramp and ends at the level the
+        # trial's Q is meant to end on (setup, pulse) or moves away from it (hold)
+        (t0, v0), (t1, v1) = tr.d_pwl[-2:]
+        assert t1 - t0 == pytest.approx(sh.tf_d, abs=1e-20), what
+        assert v1 == (1 - tr.q_to if sh.check == "hold" else tr.q_to), what
+        if sh.check.startswith("pulse"):
+            # the level to capture, taken while the initialising pulse is high: its ramp
+            # starts DATA_AFTER_FALL_S after the pulse's rise ends, ends before it falls
+            assert len(tr.d_pwl) == 3 and v0 == tr.q_from, what
+            assert t0 == pytest.approx(init_rise_end + DATA_AFTER_FALL_S, abs=1e-20), what
+            assert t1 < init_fall, what
+        else:
+            # data moves DATA_AFTER_FALL_S after the initialising pulse's fall at the
+            # earliest; its last edge x before (setup) / after (hold) the clock's 50 %
+            assert tr.d_pwl[1][0] >= tr.clk_pwl[4][0] + DATA_AFTER_FALL_S - 1e-20, what
+            t_clk = tr.t_edge_s + sh.tf_clk / 2
+            t_d = (t0 + t1) / 2
+            assert (t_clk - t_d if sh.check == "setup" else t_d - t_clk) == pytest.approx(
+                x, abs=1e-18), what
+    assert n == 2 * 2 * 2 * 3 * (2 + 1) * 4        # setup, hold: two data ramps; pulse: one
+
+
+def test_every_trial_stops_settle_s_after_its_last_ramp():
+    """Q's allowance after the last ramp (clock or data) ends is the documented 0.8 ns
+    (constraint.SETTLE_S), for every trial kind: a shorter one cuts a late Q off, which
+    no ngspice test here would notice at the smallest load."""
+    assert cons.SETTLE_S == 0.8e-9
+    for sh, x, tr in _every_trial():
+        last = max(tr.clk_pwl[-1][0], tr.d_pwl[-1][0])
+        assert tr.tstop_s == pytest.approx(last + 0.8e-9, abs=1e-21), (sh.check, sh.edge, x)
 
 
 def test_clk_q_trial_moves_data_between_the_pulse_and_the_edge(flop, th):

@@ -113,6 +113,45 @@ def test_a_missing_or_garbled_instance_echo_is_a_named_error(hd, edit, match):
         floppack.check_applied(job, edit(text), packs, Path("d.sp"), _name)
 
 
+# check_applied's allowance on an echoed value b: ECHO_REL * |b| (ngspice prints six
+# significant digits) plus an absolute term, 1 fs or 1 fV for the PWLs, 1e-21 F the load
+ECHO_REL = 2e-5
+
+
+@pytest.mark.parametrize("tag, n, abs_tol", [
+    ("clk", 0, 1e-15),        # a time of zero: the absolute term alone
+    ("clk", 2, 1e-15),        # 1 ns: the relative term (20 fs) dominates
+    ("clk", 5, 1e-15),        # the clock's high level, VDD
+    ("d", 4, 1e-15),          # the data ramp's end
+    ("applied", 0, 1e-21)])   # the load
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("case, ok", [("inside", True), ("past", False)])
+def test_an_echo_just_inside_its_allowance_passes_and_just_past_is_a_named_error(
+        hd, tag, n, abs_tol, side, case, ok):
+    job = _fake_job(hd)
+    packs = [(0, [_trial(0.5e-9), _trial(0.6e-9)])]
+    vdd, cf = job.th.vdd_v, job.th.cap_scale_f
+    tr = packs[0][1][0]
+    want = {"clk": [x for t, lv in tr.clk_pwl for x in (t, lv * vdd)],
+            "d": [x for t, lv in tr.d_pwl for x in (t, lv * vdd)],
+            "applied": [tr.load_pf * cf]}[tag]
+    allow = ECHO_REL * abs(want[n]) + abs_tol
+    got = list(want)
+    got[n] += side * allow * (1 - 1e-3 if case == "inside" else 1 + 1e-3)
+    # instance 0's echo of `tag` written to the float, every other line as ngspice prints
+    line = f"wacor-{tag} 0 0 " + " ".join(repr(v) for v in got)
+    text = "\n".join(line if x.startswith(f"wacor-{tag} 0 0 ") else x
+                     for x in _echo(job, packs).splitlines()) + "\n"
+    assert line in text
+    if ok:
+        floppack.check_applied(job, text, packs, Path("d.sp"), _name)
+    else:
+        what = {"clk": "clk PWL", "d": "d PWL", "applied": "load"}[tag]
+        with pytest.raises(SpiceError, match=rf"ngspice holds {what} .* in transient 0 "
+                           r"instance 0, wanted"):
+            floppack.check_applied(job, text, packs, Path("d.sp"), _name)
+
+
 def test_each_instance_echoes_its_own_side_levels(hd):
     job = _fake_job(hd, side_pins=("SCD", "SCE"))
     packs = [(0, [replace(_trial(0.5e-9), sides=(("SCD", 0), ("SCE", 0))),

@@ -2,6 +2,8 @@
 stage's split of the cells, and sign-off's judgement of every entry
 (wacor.signoff.listed)."""
 import math
+import re
+import tomllib
 
 import pytest
 
@@ -35,6 +37,7 @@ def _write(tmp_path, text: str):
 def test_the_committed_list_reads():
     for e in leftout.load():
         assert e.gate in leftout.ACCURACY_GATES and abs(e.worst) > e.limit
+        assert e.limit == leftout.spec_limit(e.gate)[0]
 
 
 def test_an_entry_reads(tmp_path):
@@ -54,6 +57,8 @@ def test_an_empty_list_is_a_file_without_entries(tmp_path):
     (lambda t: t.replace('cell = "inv_8"\n', ""), "missing keys ['cell']"),
     (lambda t: t + 'colour = "red"\n', "unknown keys ['colour']"),
     (lambda t: t.replace("worst = 1.89", 'worst = "1.89"'), "worst must be a finite number"),
+    (lambda t: t.replace("limit = 1.0", 'limit = "1.0"'), "limit must be a finite number"),
+    (lambda t: t.replace("limit = 1.0", "limit = nan"), "limit must be a finite number"),
     (lambda t: t.replace('gate = "interpolated"', 'gate = "radius"'), "not an accuracy gate"),
     (lambda t: t.replace('netlist = "extracted"', 'netlist = "spef"'), "netlist must be"),
     (lambda t: t.replace('cell = "inv_8"', f'cell = "{HD}__inv_8"'), "as the job names it"),
@@ -71,6 +76,103 @@ def test_a_garbled_list_is_a_named_error(tmp_path, garble, says):
     with pytest.raises(leftout.LeftOutError, match=says.replace("[", r"\[").replace(
             "]", r"\]").replace("(", r"\(").replace(")", r"\)")):
         leftout.load(_write(tmp_path, garble(ENTRY)))
+
+
+# ------------------------------------------------------------------ the limit of an entry
+def _committed() -> list[dict]:
+    """The committed list's entries as tables, read without leftout (to parametrize
+    over: a broken list fails the tests below, not their collection)."""
+    return tomllib.loads(leftout.LEFT_OUT_PATH.read_text())["left_out"]
+
+
+def _with_limit(n: int, value: str) -> str:
+    """The committed list's text with entry n's (from 0) limit set to `value`, nothing
+    else changed."""
+    head, *blocks = leftout.LEFT_OUT_PATH.read_text().split("[[left_out]]\n")
+    blocks[n], count = re.subn(r"(?m)^limit = .*$", f"limit = {value}", blocks[n])
+    assert count == 1
+    return "[[left_out]]\n".join([head, *blocks])
+
+
+def test_a_limit_other_than_the_specifications_is_a_named_error(tmp_path):
+    """A copy of the list with 0.30 where the specification's plain kit median is 0.25:
+    the error names the entry, the gate, the value given and the specification's."""
+    n = next(i for i, e in enumerate(_committed()) if e["gate"] == "kit_median_plain")
+    e = _committed()[n]
+    assert e["limit"] == gates.KIT_MEDIAN_PLAIN == 0.25
+    with pytest.raises(leftout.LeftOutError) as exc:
+        leftout.load(_write(tmp_path, _with_limit(n, "0.30")))
+    msg = str(exc.value)
+    assert f"entry {n + 1} ({e['library']} {e['cell']}, plain): kit_median_plain limit 0.3 " \
+           "differs from 0.25, the specification's (spec/accuracy.toml [kit_median] plain)" \
+           in msg and "\n" not in msg
+
+
+@pytest.mark.parametrize("step", [1e-4, -1e-4], ids=["above", "below"])
+@pytest.mark.parametrize("n", range(len(_committed())), ids=[
+    f"{e['library'].rsplit('_', 1)[-1]}-{e['cell']}-{e['netlist']}-{e['gate']}"
+    for e in _committed()])
+def test_each_committed_entry_takes_the_specifications_limit_alone(tmp_path, n, step):
+    """Each entry's limit changed alone by 1e-4 either way fails naming it; written back
+    as the specification's value, the copy reads as the committed list does."""
+    e = _committed()[n]
+    spec, _ = leftout.spec_limit(e["gate"])
+    with pytest.raises(leftout.LeftOutError, match=re.escape(
+            f"entry {n + 1} ({e['library']} {e['cell']}, {e['netlist']}): {e['gate']} "
+            f"limit {spec + step!r} differs from {spec!r}")):
+        leftout.load(_write(tmp_path, _with_limit(n, repr(spec + step))))
+    assert leftout.load(_write(tmp_path, _with_limit(n, repr(spec)))) == leftout.load()
+
+
+def _gate_entry(gate: str, limit: float) -> str:
+    """ENTRY under `gate` (of its own netlist kind, if it names one) with `limit`, its
+    worst past it."""
+    kind = "plain" if gate.endswith("_plain") else "extracted"
+    return (ENTRY.replace('gate = "interpolated"', f'gate = "{gate}"')
+            .replace('netlist = "extracted"', f'netlist = "{kind}"')
+            .replace("limit = 1.0", f"limit = {limit!r}")
+            .replace("worst = 1.89", f"worst = {limit + 1.0!r}"))
+
+
+@pytest.mark.parametrize("gate", leftout.ACCURACY_GATES)
+def test_every_gate_takes_the_limit_sign_off_holds_it_to(tmp_path, gate):
+    spec, _ = leftout.spec_limit(gate)
+    (e,) = leftout.load(_write(tmp_path, _gate_entry(gate, spec)))
+    assert e.limit == spec
+    for step in (1e-4, -1e-4):
+        with pytest.raises(leftout.LeftOutError, match=f"{gate} limit .* differs from"):
+            leftout.load(_write(tmp_path, _gate_entry(gate, spec + step)))
+
+
+def test_the_spec_limits_are_the_gates():
+    assert leftout.spec_limit("kit_median_extracted")[0] == gates.KIT_MEDIAN_EXTRACTED
+    assert leftout.spec_limit("kit_median_checks_plain")[0] == gates.KIT_MEDIAN_PLAIN
+    assert leftout.spec_limit("capacitance")[0] == gates.CAP_REL_TOL
+    assert leftout.spec_limit("interpolated")[0] == leftout.spec_limit("point")[0] == 1.0
+    assert leftout.spec_limit("sense")[0] == 0.0
+    assert leftout.spec_limit("pulse_floor")[0] == gates.PULSE_FLOOR_TOL_NS
+
+
+def test_a_kit_median_gate_of_the_other_netlist_kind_is_a_named_error(tmp_path):
+    text = ENTRY.replace('gate = "interpolated"', 'gate = "kit_median_plain"').replace(
+        "limit = 1.0", "limit = 0.25")
+    with pytest.raises(leftout.LeftOutError, match=re.escape(
+            "(sky130_fd_sc_hd inv_8, extracted): gate kit_median_plain judges plain "
+            "netlists, not extracted")):
+        leftout.load(_write(tmp_path, text))
+
+
+# ------------------------------------------------------------------ the library of an entry
+def test_the_committed_list_names_libraries_of_the_kit(kit):
+    assert leftout.load(kit=kit) == leftout.load()
+
+
+def test_a_library_the_kit_does_not_have_is_a_named_error(tmp_path, kit):
+    path = _write(tmp_path, ENTRY.replace(f'library = "{HD}"', 'library = "nokit"'))
+    leftout.load(path)                        # without the job's kit: not checked
+    with pytest.raises(leftout.LeftOutError, match=re.escape(
+            "entry 1 (nokit inv_8, extracted): library nokit is not in kit sky130A")):
+        leftout.load(path, kit=kit)
 
 
 def test_a_missing_list_is_a_named_error(tmp_path):
@@ -154,6 +256,25 @@ def test_one_listed_cell_passing_among_several_that_miss_fails_alone():
                 ("nand3_1", "extracted"): [_point(0.9, f"{HD}__nand3_1")]}
     r_inv, r_nand = _judge(entries, measured)
     assert r_inv.ok and not r_nand.ok
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_gate_counts_checks_and_misses_and_keeps_each_gates_worst(order):
+    """The report's per-gate summary: every result counted once, each miss once, and the
+    worst (farthest past its limit, |value| / limit) kept whatever the order."""
+    pt = [gates.GateResult("point", "p1", 0.3, 1.0, True),
+          gates.GateResult("point", "p2", -1.7, 1.0, False),      # the worst: |value|
+          gates.GateResult("point", "p3", 1.2, 1.0, False),
+          gates.GateResult("point", "p4", 0.9, 1.0, True)]
+    cap = [gates.GateResult("capacitance", "c1", 0.02, 0.05, True),
+           gates.GateResult("capacitance", "c2", 0.045, 0.05, True),  # the worst: / limit
+           gates.GateResult("capacitance", "c3", 0.03, 0.04, True)]
+    res = [pt[0], cap[0], pt[1], cap[1], pt[2], cap[2], pt[3]][::order]
+    assert listed.worst_by_gate(res) == {
+        "point": {"checks": 4, "misses": 2, "value": -1.7, "limit": 1.0, "where": "p2"},
+        "capacitance": {"checks": 3, "misses": 0, "value": 0.045, "limit": 0.05,
+                        "where": "c2"}}
+    assert listed.worst_by_gate([]) == {}
 
 
 # ------------------------------------------------------------------ attribution

@@ -603,7 +603,7 @@ def test_limits_table_values_are_the_constants():
             continue
         assert got == float(value), (name, got, value)
         checked += 1
-    assert checked == len(rows) - 4     # zero_count, the 2e-5 echo, 0, the stop-time noise
+    assert checked == len(rows) - 5     # zero_count, the two 2e-5 echoes, 0, the stop noise
 
 
 def test_limits_table_names_tests_that_exist():

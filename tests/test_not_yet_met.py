@@ -1,6 +1,7 @@
 """NOT_YET_MET.md, the one list CI prints: every row holds a figure, a target, a
-measured value and a reason; every cell LEFT_OUT.toml lists stands there by name with
-its library; the brief's Phase 2 parts not built each have a row."""
+measured value and a reason; every cell LEFT_OUT.toml lists has a row naming its library
+and cell (and its netlist kind, where the row states one); the brief's Phase 2 parts not
+built each have a row."""
 import re
 from pathlib import Path
 
@@ -70,11 +71,52 @@ def test_a_row_of_another_width_is_an_error():
         rows("| figure | target | measured | why |\n|---|---|---|---|\n| a | 1 | 2 |\n")
 
 
-def test_every_listed_cell_stands_there_by_name():
-    figures = " ".join(r["figure"] for r in rows(NYM.read_text()))
-    for e in leftout.load():
-        assert re.search(rf"\b{re.escape(e.cell)}\b", figures) and e.library in figures, \
-            f"{e.line()} has no row in NOT_YET_MET.md"
+def _names(figure: str, library: str, cell: str) -> re.Match | None:
+    """`library cell` as whole words in a row's figure (hd's nand3_1 is not hdll's),
+    with the netlist kind the row states right after it, if any."""
+    return re.search(rf"(?<![\w]){re.escape(library)} {re.escape(cell)}(?![\w])"
+                     r"(?:, (extracted|plain)\b)?", figure)
+
+
+def unlisted(text: str, entries: list[leftout.LeftOut]) -> list[leftout.LeftOut]:
+    """The entries no row of `text` stands for: a row names the entry's library and cell
+    together and, where it states a netlist kind, the entry's."""
+    out = []
+    for e in entries:
+        found = [m for r in rows(text) if (m := _names(r["figure"], e.library, e.cell))]
+        if not any(m.group(1) in (None, e.netlist) for m in found):
+            out.append(e)
+    return out
+
+
+def test_every_listed_cell_stands_there_by_library_cell_and_kind():
+    assert [e.line() for e in unlisted(NYM.read_text(), leftout.load())] == []
+
+
+def _without(text: str, library: str, cell: str) -> str:
+    """`text` without the table rows whose figure names `library cell`."""
+    return "\n".join(ln for ln in text.splitlines() if not (
+        ln.startswith("|") and re.search(rf"(?<![\w]){re.escape(library)} "
+                                         rf"{re.escape(cell)}(?![\w])",
+                                         re.split(r"(?<!\\)\|", ln)[1])))
+
+
+@pytest.mark.parametrize("entry", leftout.load(), ids=lambda e: f"{e.full_name}-{e.netlist}")
+def test_a_listed_cell_whose_rows_are_gone_is_found(entry):
+    """A copy of NOT_YET_MET.md without one listed cell's rows: that entry alone has no
+    row (its twin in the other library, whose rows name the same cell, does not stand
+    for it)."""
+    text = NYM.read_text()
+    copy = _without(text, entry.library, entry.cell)
+    assert copy != text
+    assert unlisted(copy, leftout.load()) == [entry]
+
+
+def test_a_row_of_the_other_netlist_kind_does_not_stand_for_an_entry():
+    e = next(e for e in leftout.load() if e.netlist == "plain")
+    text = NYM.read_text().replace(f"{e.library} {e.cell}, plain",
+                                   f"{e.library} {e.cell}, extracted")
+    assert unlisted(text, leftout.load()) == [e]
 
 
 def test_phase_2_has_its_rows():

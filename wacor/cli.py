@@ -175,7 +175,8 @@ def _list_changed(cfg: Config, run_dir: Path) -> bool:
     """Does LEFT_OUT.toml (read and checked here: a bad list is bad input before any
     stage runs) list other cells of a library than its finished liberty stage used?"""
     from wacor.core import leftout
-    entries = leftout.load()
+    from wacor.core.kit import open_kit
+    entries = leftout.load(kit=open_kit(cfg.kit))     # every library the job's kit has
     for view in cfg.views():
         rec = (run_dir if view is cfg else run_dir / cfg.twin_library) / "liberty" / \
             "left_out.json"

@@ -15,8 +15,10 @@ with the worst measured value against that gate's limit, and the run that measur
 Sign-off (wacor.signoff.leftout) runs every accuracy gate on the listed cells too and
 fails when a written cell misses, when a listed cell now passes every gate (the list
 must stay true) and when a listed cell is not in the job. A list that cannot be read,
-an unknown key or gate, a duplicate or an entry that does not miss is a LeftOutError
-(bad input, exit 2), never a traceback.
+an unknown key or gate, a limit other than the one sign-off holds the gate to (the
+specification's, spec/accuracy.toml through wacor.core.gates), a duplicate, an entry
+that does not miss, or (given the job's kit) a library the kit does not have is a
+LeftOutError (bad input, exit 2), never a traceback.
 """
 from __future__ import annotations
 
@@ -25,7 +27,9 @@ import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from wacor.core import gates
 from wacor.core.errors import BadInput
+from wacor.core.kit import NoKit
 
 LEFT_OUT_PATH = Path(__file__).resolve().parents[2] / "LEFT_OUT.toml"
 NETLIST_KINDS = ("extracted", "plain")
@@ -40,6 +44,33 @@ _KEYS = {"library": str, "cell": str, "netlist": str, "gate": str, "corner": str
 
 class LeftOutError(BadInput, ValueError):
     """LEFT_OUT.toml cannot be read or an entry is wrong (exit 2)."""
+
+
+def spec_limit(gate: str) -> tuple[float, str]:
+    """(the limit sign-off holds `gate` to, whose it is). Read off the gate's own check
+    in wacor.core.gates on a perfect value, so an entry's limit cannot drift from the
+    one its cell is measured against (a typed-in copy could)."""
+    kind = gate.rsplit("_", 1)[-1]
+    base = gate.rsplit("_", 1)[0] if kind in NETLIST_KINDS else gate
+    share = (f"the specification's point bound, max({gates.POINT_REL_TOL:.0%}, "
+             f"{gates.POINT_ABS_TOL_NS * 1e3:g} ps), as a share of it")
+    capture = "the project's own capture criterion (gates.CAPTURE_DEGRADE), as a share of it"
+    median = f"the specification's (spec/accuracy.toml [kit_median] {kind})"
+    check, whose = {
+        "kit_median": (lambda: gates.kit_median([0.0], kind, ""), median),
+        "kit_median_checks": (lambda: gates.kit_median_constraints([0.0], kind, ""), median),
+        "point": (lambda: gates.point(1.0, 1.0, ""), share),
+        "interpolated": (lambda: gates.interpolated(1.0, 1.0, ""), share),
+        "capacitance": (lambda: gates.capacitance(1.0, 1.0, ""),
+                        "the specification's (spec/accuracy.toml [capacitance] rel_tol)"),
+        "sense": (lambda: gates.sense("x", "x", ""),
+                  "the specification's (the reference's timing_sense exactly)"),
+        "capture_inside": (lambda: gates.capture_inside(1.0, 1.0, ""), capture),
+        "capture_outside": (lambda: gates.capture_outside(1.0, 1.0, ""), capture),
+        "pulse_floor": (lambda: gates.pulse_floor(1.0, 1.0, ""),
+                        "the project's own (gates.PULSE_FLOOR_TOL_NS, ns)"),
+    }[base]
+    return check().limit, whose
 
 
 @dataclass(frozen=True)
@@ -96,14 +127,30 @@ def _entry(raw, n: int, where: str) -> LeftOut:
     if "__" in e.cell:
         raise LeftOutError(f"{where}: entry {n}: give the cell as the job names it "
                            f"(inv_8), not {e.cell!r}")
-    if not (e.limit > 0 and abs(e.worst) > e.limit):
+    named = f"{where}: entry {n} ({e.library} {e.cell}, {e.netlist})"
+    judges = e.gate.rsplit("_", 1)[-1]
+    if judges in NETLIST_KINDS and judges != e.netlist:
+        # a kit-median gate judges one netlist kind: sign-off never runs it on the other
+        raise LeftOutError(f"{named}: gate {e.gate} judges {judges} netlists, not "
+                           f"{e.netlist}")
+    spec, whose = spec_limit(e.gate)
+    if e.limit != spec:
+        # the limit is the specification's, never the list's own: a copy that differs
+        # would report a cell against a bound nothing measures it by
+        raise LeftOutError(f"{named}: {e.gate} limit {e.limit!r} differs from {spec!r}, "
+                           f"{whose}: give {spec!r}")
+    # (sense's limit is 0: a listed sense miss has worst 1 > 0)
+    if not abs(e.worst) > e.limit:
         raise LeftOutError(f"{where}: entry {n} ({e.library} {e.cell}): worst {e.worst:g} "
                            f"is within its limit {e.limit:g}; a listed cell is one that misses")
     return e
 
 
-def load(path: Path | str | None = None) -> list[LeftOut]:
-    """The list (the committed LEFT_OUT.toml unless `path`), every entry checked."""
+def load(path: Path | str | None = None, kit=None) -> list[LeftOut]:
+    """The list (the committed LEFT_OUT.toml unless `path`), every entry checked; with
+    `kit` (the job's wacor.core.kit.Kit: the list names no kit, the job does) each
+    entry's library must be one the kit has, with its Liberty, as config's check of
+    the job's library asks."""
     path = Path(path) if path else LEFT_OUT_PATH
     try:
         data = tomllib.loads(path.read_text())
@@ -126,7 +173,21 @@ def load(path: Path | str | None = None) -> list[LeftOut]:
             raise LeftOutError(f"{path}: {e.library} {e.cell} ({e.netlist}) is listed twice "
                                f"(entries {seen[e.key] + 1} and {n + 1})")
         seen[e.key] = n
+    if kit is not None:
+        for n, e in enumerate(entries):
+            _check_library(e, kit, f"{path}: entry {n + 1}")
     return entries
+
+
+def _check_library(e: LeftOut, kit, where: str) -> None:
+    # imported here, as config's library check does: liberty imports core, not back
+    from wacor.liberty.kitlib import kit_liberty_path
+    try:
+        kit.require(kit_liberty_path(kit, e.library))
+    except NoKit as exc:
+        raise LeftOutError(f"{where} ({e.library} {e.cell}, {e.netlist}): library "
+                           f"{e.library} is not in kit {kit.name} on this machine ({exc})"
+                           ) from None
 
 
 def left_out_cells(entries: list[LeftOut], library: str) -> list[str]:

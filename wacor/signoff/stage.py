@@ -441,7 +441,7 @@ def check_library(so: Signoff, lib_corners: dict[str, str]) -> None:
 def read_left_out(so: Signoff) -> None:
     """The list and what the liberty stage wrote with it: the library's entries must
     be the ones the stage used (else its Liberty files are stale: a named error)."""
-    so.entries = leftout.load()
+    so.entries = leftout.load(kit=so.kit)
     rec = liberty_stage.recorded(so.run_dir)
     used = leftout.from_records(rec["entries"], records.shown(so.run_dir / "liberty"))
     now = [e for e in so.entries if e.library == so.cfg.library]

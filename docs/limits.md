@@ -88,6 +88,7 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.char.runner.RAMP_TOL` | `runner._measure`: measured input slew vs request (+ `1e-6` inline absolute) | 1e-3 | relative and absolute terms, both sides | test_tolerances `test_ramp_tol`, `test_ramp_tol_absolute_term_is_the_same_at_both_ends_of_the_grid` |
 | `1e-6` *inline* (`RUNNER_TSTOP_REL` in the test) | `runner._measure`, `runner._raw_complete`: the run reached tstop × (1 − it) | 1e-6 | relative, one side | test_limits `test_transient_reached_tstop` |
 | `2e-5` *inline* (+ `1e-24` F) | `runner._run_chunk`: load and ramp end that ngspice echoes back vs the request | 2e-5 | relative and absolute terms, both sides | test_tolerances `test_applied_relative`, `test_applied_absolute_floor_at_zero_load` |
+| `2e-5` *inline* (+ `1e-15` s or V, `1e-21` F) | `floppack.check_applied`: each packed instance's clock and data PWL (times and levels) and load that ngspice echoes back vs its trial | 2e-5 | relative and absolute terms, both sides, each vector | test_flop_pack `test_an_echo_just_inside_its_allowance_passes_and_just_past_is_a_named_error` |
 | `wacor.char.constraint.DEGRADE_PCT` | `constraint.passes`: a flop trial passes when captured with CLK->Q at most (1 + it / 100) × the far trial's | 10.0 | relative (%), one side (a ceiling) | test_flop `test_the_criterion_just_inside_and_just_past_the_degrade` |
 | `wacor.char.constraint.RESOLUTION_NS` | `constraint.Search`: the search's final bracket is at most it (its failing end run) | 0.001 | absolute (ns), one side | test_flop `test_search_ends_on_the_passing_side_within_the_resolution`, test_constraint_search |
 | `wacor.char.flop.BEFORE_FRAC` | `flop.measure_trial`: Q within it × VDD of its first rail when the measured clock edge starts | 0.02 | × VDD, one side | test_flop `test_q_must_be_at_its_rail_within_before_frac_when_the_edge_starts` |
