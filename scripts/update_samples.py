@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 """Copy the committed samples out of a finished run folder (default runs/default):
 the tt and ep Liberty files of both libraries, corners.json and fit.json in the
-issue's shapes, the corner plots, the sign-off reports and the twin comparison."""
+issue's shapes, the corner plots, the sign-off reports and the twin comparison. Each
+Liberty sample gains a comment after its first line naming the run that wrote it: the
+job, its dies and seed (the folder's config.json) and the commit (its bench.json, which
+scripts/bench.py writes; a folder without one is refused: a sample names its run).
+
+    python3 scripts/update_samples.py [RUN_DIR]"""
 import json
 import shutil
 import sys
@@ -23,7 +28,28 @@ def _libraries(lib_run: Path, out: Path) -> None:
             if old.name not in names:
                 old.unlink()
         for p in written:
-            shutil.copy(p, dest / p.name)
+            _stamped(p, dest / p.name, run_of(lib_run))
+
+
+def run_of(run_dir: Path) -> str:
+    """'<job> job (<dies> dies, seed <seed>), commit <commit>' of a finished run folder
+    (the twin library's folder: its job's)."""
+    top = run_dir if (run_dir / "bench.json").exists() else run_dir.parent
+    info_path = top / "bench.json"
+    if not info_path.exists():
+        sys.exit(f"{top}: no bench.json naming the commit that ran it (scripts/bench.py "
+                 f"writes one; or write {{\"commit\": ...}} by hand for a run made otherwise)")
+    info = json.loads(info_path.read_text())
+    cfg = json.loads((top / "config.json").read_text())
+    dirty = " with uncommitted changes" if info.get("dirty") else ""
+    return (f"{cfg['name']} job ({cfg['n_dies']} dies, seed {cfg['seed']}), commit "
+            f"{info['commit']}{dirty}")
+
+
+def _stamped(src: Path, dest: Path, run: str) -> None:
+    """src copied to dest with a comment after its first line naming the run."""
+    first, rest = src.read_text().split("\n", 1)
+    dest.write_text(f"{first}\n    /* sample: written by the {run} */\n{rest}")
 
 
 def main(run_dir: Path) -> None:

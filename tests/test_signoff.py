@@ -317,6 +317,16 @@ def test_committed_samples_read_clean_and_have_the_issue_shapes(tmp_path):
             assert [c.name for c in read_back(SAMPLES / name).cells] == [
                 c for c in cells if c not in listed], name
             assert {c.name for c in read_back(SAMPLES / "left_out" / name).cells} == listed
+    # issue 27: every Liberty sample names the run that wrote it (job, dies, seed, commit),
+    # one run for all of them
+    stamps = set()
+    for p in libs + sorted((SAMPLES / "left_out").glob("*.lib")):
+        second = p.read_text().split("\n", 2)[1]
+        m = re.fullmatch(r"    /\* sample: written by the default job \(100 dies, seed 1\), "
+                         r"commit ([0-9a-f]{7,40}) \*/", second)
+        assert m, (p.name, second)
+        stamps.add(m.group(1))
+    assert len(stamps) == 1, stamps
     # the left-out files carry their library's name: OpenSTA reads them in a session
     # of their own
     sta.read_check(sorted((SAMPLES / "left_out").glob("*.lib")), tmp_path / "left_out")

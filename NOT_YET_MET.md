@@ -62,7 +62,5 @@ measurement in the run named.
 | figure | target | measured | why |
 |---|---|---|---|
 | Planted faults as switches in the product: `wacor/liberty/faults.py` (`plant_fault`), `half_vds` in `wacor/stats/measure.py` and `mc.py` (VT without the Vds/2 term), `plant_mixup` and `mixup_sweep` in `wacor/signoff/twins.py` (and `twins_report.py`'s `main`, which plants), `with_wire=False` in `wacor/signoff/pathfiles.py` (the no-wire-cap fault), `single_check` in `wacor/signoff/mcmm.py`, `rerun_arcs` in `wacor/signoff/pathcheck.py` | 0 fault switches in `wacor/`: each planted bug a patch a test applies to a copy (issue 18) | 7 modules with a switch or test-only machinery (read at commit 47b841c) | Built before the rule; issue 18 moves them into `tests/` as patches on a copy. Not part of issue 15's change |
-| Timing-check search in at most a third of the bisection's transients for every check (issue 16, speed): min_pulse_width | transients a point <= 0.33 x the bisection's, values within 1 ps | over dfxtp_1's 3x3 grid, every check, tt and epFS: 2.81 transients a point against the bisection's 11.67 (0.24), every value within 0.68 ps; setup and hold 0.19-0.27 in every check; min_pulse_width above a third in 5 of 8 checks: pulse_high fall 0.38 (tt) / 0.44 (epFS), pulse_low rise 0.38 / 0.44, pulse_low fall 0.38 / 0.38 (bench/constraint_search.md, `scripts/bench_constraint.py` at 7ebc12f, CI's models). The search's ngspice CPU 0.69-0.90 of the bisection's there; in the default job at 817510a the checks cost 9,680 core-s (setup/hold 8,718 at 3.28 transients a point, pulse width 962) against 7,135 at d718d93 (one trial a transient, 4 ps), on 8 busy cores against 5 | Three trials a transient (wacor/char/floppack.py): a pulse task has 3 points, of which the floor passes for two in round 1 (3 transients of the 5.33 a third allows), the third point then needs 2-3 more rounds. Packed trials cost more CPU a trial than single ones (0.40 s packed 3 against 0.32 s alone, measured on a round of mixed points); a 10 ps step would halve it but moved values 1.39 ps from the bisection, 6 ps 0.90 ps |
-| The default job in under 30 minutes on 8 cores (issue 16, speed) | 30 min wall on 8 workers, nothing else running | 72.0 min (4322 s from the pip install to the end; mc 7 s, fit 23 s, characterisation 2689 s: hd 691 s, hdll 1942 s; sign-off 1590 s), PASS 0 of 8391; 27,554 core-s: characterisation 20,424 (combinational 6,937, setup/hold 8,718, CLK->Q 3,576, pulse width 962), sign-off 6,966 (reference 4,694, off-grid 1,444, path 626): sign-off / characterisation 0.34, under the 0.5 asked; default job at commit 817510a on 8 cores, a fresh clone and empty HOME (bench/default_job.md). Before: d718d93 on 5 cores beside CI, 120 min (char 4516 s, 22,100 core-s; sign-off 2626 s, 7,730 core-s); 4920bd0 on 6 cores beside CI, 161 min | Characterisation's core-s fell less than its wall: the maximum-step rule took combinational from 10,512 to 6,937 core-s and CLK->Q from 4,240 to 3,576, but the packed timing checks cost more (row above), and hdll's scan flop sdfxtp_1 (its 24 check tasks a corner over D, SCD and SCE states, and its CLK->Q states) is most of hdll's 1942 s. Sign-off's wall is 1590 s for 6,966 core-s (4.4 of 8 cores busy): the flop reference (refs/refflop_deck.py) runs its trials at a 1 ps step and in search rounds of few trials (4,694 core-s, nearly all hdll sdfxtp_1's), and the path check runs ngspice two at a time (pathcheck.py passes no worker count to pathspice.simulate_arcs); neither changed yet |
 | Phase 2: Latin-hypercube statistical libraries (Zhang & Liou, "Worst-case analysis and statistical simulation of MOSFET devices based on parametric test data", Section 3.2) | statistical model sets from a Latin-hypercube sample of the 5 retained principal components (the default job's k), each set's nine parameters fitted and played back (1 % / 2 mV) and its Liberty proven as the corners' are | 0 sets built (not started) | Phase 2 of the brief; the first release's accuracy, speed, adaptive index, proof machinery and the kit's nominal come first (issues 15 to 19) |
 | Phase 2: ring-oscillator delay-spread study (the same paper, Section 4) | the stage-delay spread of an inverter ring oscillator over the 100 Monte Carlo dies, against the Latin-hypercube sets and the 4 equal-probability corners | 0 rings simulated (not started) | Phase 2 of the brief, after the Latin-hypercube libraries it is compared with |

@@ -40,10 +40,15 @@ cell misses, when a listed cell now passes, and when a listed cell is not in the
 ## Set-up on a fresh machine
 
 Run the main job (the embedded default: the scope above, 100 dies, seed 1) into `runs/default/`
-(hd in `runs/default/`, hdll in `runs/default/sky130_fd_sc_hdll/`; measured at commit
-817510a on 8 cores, nothing else running: 72 min in all, 45 min of characterisation (hdll
-32 min, most of it its scan flop) and 26 min of sign-off, PASS; `bench/default_job.md`;
-issue 16's 30 minutes are not yet met, NOT_YET_MET.md):
+(hd in `runs/default/`, hdll in `runs/default/sky130_fd_sc_hdll/`). Measured at commit
+a02934d on this project's 8-core machine, a fresh clone, 8 workers, nothing else
+simulating: 26.0 min in all (1562 s: characterisation 1147 s, both libraries in one
+pool; sign-off 398 s, both libraries and every check's corners at once; 11,860
+core-s), PASS, 0 of 8,391 checks missed (`bench/default_job.md`). The same job at
+d05a5c2 on the same machine took 31.1 min (characterisation 1148 s, sign-off 700 s:
+`bench/default_job_d05a5c2.md`). Cost per core differs between machines of the same
+kind: the same characterisation transients (59,940) took 8,639 core-s here at d05a5c2
+and 20,424 on another machine at 817510a, where the whole job took 72 min.
 
     python3 -m pip install -r requirements.txt && bin/wacor run
 

@@ -72,37 +72,37 @@ Written: mux2_1, dfxtp_1. Left out of every corner's Liberty: nand3_1, inv_8, a2
 - listed: sky130_fd_sc_hd inv_8 (extracted): interpolated 1.895 (limit 1) at epFS, A->Y delay_fall slew 0.42862 ns load 0.1535 pF; also the kit-table median on extracted netlists, 13.0 % (limit 10 %); default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_extracted worst 0.1297 (limit 0.1), 1 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__inv_8 vs kit tt (196 points)
   - now: sense worst 0 (limit 0), 0 of 6 missed; kit_median: sky130_fd_sc_hd__inv_8 A->Y negative_unate (reference negative_unate)
-  - now: point worst 0.0002562 (limit 1), 0 of 200 missed; left_out_reference_epSS: sky130_fd_sc_hd__inv_8 A->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.29003 pF
+  - now: point worst 0.0007593 (limit 1), 0 of 200 missed; left_out_reference_epFF: sky130_fd_sc_hd__inv_8 A->Y delay_rise slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.29003 pF
   - now: capacitance worst 0.0003739 (limit 0.05), 0 of 5 missed; left_out_reference_tt: sky130_fd_sc_hd__inv_8/A
   - now: interpolated worst 1.895 (limit 1), 28 of 160 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__inv_8 A->Y delay_fall slew 0.42862 ns load 0.1535 pF
 - listed: sky130_fd_sc_hd a21oi_1 (extracted): interpolated 2.279 (limit 1) at tt, B1->Y delay_fall slew 0.98798 ns load 0.0017449 pF; default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_extracted worst 0.0485 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__a21oi_1 vs kit tt (588 points)
   - now: sense worst 0 (limit 0), 0 of 18 missed; kit_median: sky130_fd_sc_hd__a21oi_1 A1->Y negative_unate (reference negative_unate)
-  - now: point worst 0.0003709 (limit 1), 0 of 520 missed; left_out_reference_epFF: sky130_fd_sc_hd__a21oi_1 A1->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.032236 pF
+  - now: point worst 0.0002792 (limit 1), 0 of 520 missed; left_out_reference_epFF: sky130_fd_sc_hd__a21oi_1 A2->Y slew_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.032236 pF
   - now: capacitance worst -0.001187 (limit 0.05), 0 of 15 missed; left_out_reference_epSS: sky130_fd_sc_hd__a21oi_1/A2
   - now: interpolated worst 2.279 (limit 1), 26 of 400 missed; left_out_offgrid_tt: sky130_fd_sc_hd__a21oi_1 B1->Y delay_fall slew 0.98798 ns load 0.0017449 pF
 - listed: sky130_fd_sc_hd o22ai_1 (extracted): interpolated 2.202 (limit 1) at epFS, B2->Y delay_fall slew 0.98798 ns load 0.0017395 pF; default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_extracted worst 0.08253 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__o22ai_1 vs kit tt (784 points)
   - now: sense worst 0 (limit 0), 0 of 24 missed; kit_median: sky130_fd_sc_hd__o22ai_1 A1->Y negative_unate (reference negative_unate)
-  - now: point worst 0.0004342 (limit 1), 0 of 640 missed; left_out_reference_epSS: sky130_fd_sc_hd__o22ai_1 A1->Y slew_rise slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00114801 pF
+  - now: point worst 0.0004218 (limit 1), 0 of 640 missed; left_out_reference_epFF: sky130_fd_sc_hd__o22ai_1 A1->Y delay_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.031904 pF
   - now: capacitance worst -0.001381 (limit 0.05), 0 of 20 missed; left_out_reference_tt: sky130_fd_sc_hd__o22ai_1/A1
   - now: interpolated worst 2.202 (limit 1), 12 of 480 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__o22ai_1 B2->Y delay_fall slew 0.98798 ns load 0.0017395 pF
 - listed: sky130_fd_sc_hd nand3_1 (extracted): interpolated 1.976 (limit 1) at epFS, A->Y delay_fall slew 0.98798 ns load 0.0020686 pF; default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_extracted worst 0.05595 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__nand3_1 vs kit tt (588 points)
   - now: sense worst 0 (limit 0), 0 of 18 missed; kit_median: sky130_fd_sc_hd__nand3_1 A->Y negative_unate (reference negative_unate)
-  - now: point worst 0.000417 (limit 1), 0 of 500 missed; left_out_reference_tt: sky130_fd_sc_hd__nand3_1 C->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00128858 pF
+  - now: point worst 0.000467 (limit 1), 0 of 500 missed; left_out_reference_tt: sky130_fd_sc_hd__nand3_1 A->Y delay_rise slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.0568433 pF
   - now: capacitance worst -0.0007997 (limit 0.05), 0 of 15 missed; left_out_reference_epSS: sky130_fd_sc_hd__nand3_1/C
-  - now: interpolated worst 1.975 (limit 1), 11 of 380 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0020686 pF
+  - now: interpolated worst 1.976 (limit 1), 11 of 380 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0020686 pF
 - listed: sky130_fd_sc_hd xor2_1 (extracted): interpolated 1.868 (limit 1) at epFS, B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF; default job (100 dies, seed 1), commit 00ee29b
-  - now: kit_median_extracted worst 0.02462 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__xor2_1 vs kit tt (784 points)
+  - now: kit_median_extracted worst 0.02461 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hd__xor2_1 vs kit tt (784 points)
   - now: sense worst 0 (limit 0), 0 of 34 missed; kit_median: sky130_fd_sc_hd__xor2_1 A->X positive_unate (reference positive_unate)
-  - now: point worst 0.002052 (limit 1), 0 of 960 missed; left_out_reference_epSS: sky130_fd_sc_hd__xor2_1 A->X slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.00115738 pF
+  - now: point worst 0.001484 (limit 1), 0 of 960 missed; left_out_reference_epFF: sky130_fd_sc_hd__xor2_1 B->X slew_fall positive_unate group slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.0332277 pF
   - now: capacitance worst -0.002369 (limit 0.05), 0 of 10 missed; left_out_reference_epSS: sky130_fd_sc_hd__xor2_1/A
-  - now: interpolated worst 1.868 (limit 1), 7 of 720 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__xor2_1 B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF
+  - now: interpolated worst 1.869 (limit 1), 7 of 720 missed; left_out_offgrid_epFS: sky130_fd_sc_hd__xor2_1 B->X delay_fall negative_unate group slew 0.98798 ns load 0.0017609 pF
 - listed: sky130_fd_sc_hd dfxtp_1 (plain): kit_median_plain 0.3241 (limit 0.25) at tt, CLK->Q vs the kit's tt tables (196 points); its timing checks 31.5 %; default job (100 dies, seed 1), commit 00ee29b
-  - now: kit_median_plain worst 0.3241 (limit 0.25), 1 of 1 missed; kit_median: plain tt sky130_fd_sc_hd__dfxtp_1 vs kit tt (196 points)
+  - now: kit_median_plain worst 0.3242 (limit 0.25), 1 of 1 missed; kit_median: plain tt sky130_fd_sc_hd__dfxtp_1 vs kit tt (196 points)
   - now: sense worst 0 (limit 0), 0 of 1 missed; kit_median: sky130_fd_sc_hd__dfxtp_1 CLK->Q non_unate (reference non_unate)
-  - now: kit_median_checks_plain worst 0.3147 (limit 0.25), 1 of 1 missed; kit_median: plain tt timing checks vs kit tt (42 points)
+  - now: kit_median_checks_plain worst 0.3107 (limit 0.25), 1 of 1 missed; kit_median: plain tt timing checks vs kit tt (42 points)
 
 ## Corners
 
@@ -223,10 +223,10 @@ Per cell (median |error|; the gate holds our tt to the bound per cell):
 | nand3_1 | - | 13.87 % | 9.53 % | 8.22 % |
 | inv_8 | - | 19.86 % | 5.29 % | 11.84 % |
 | a21oi_1 | - | 14.12 % | 5.98 % | 6.53 % |
-| o22ai_1 | - | 14.76 % | 4.81 % | 7.31 % |
+| o22ai_1 | - | 14.76 % | 4.81 % | 7.32 % |
 | xor2_1 | - | 16.85 % | 9.18 % | 10.56 % |
 
-Left out (LEFT_OUT.toml), each on its own, our tt: nand3_1 (extracted) 5.60 %, inv_8 (extracted) 12.97 %, a21oi_1 (extracted) 4.85 %, o22ai_1 (extracted) 8.25 %, xor2_1 (extracted) 2.46 %, dfxtp_1 (plain) 32.41 %
+Left out (LEFT_OUT.toml), each on its own, our tt: nand3_1 (extracted) 5.60 %, inv_8 (extracted) 12.97 %, a21oi_1 (extracted) 4.85 %, o22ai_1 (extracted) 8.25 %, xor2_1 (extracted) 2.46 %, dfxtp_1 (plain) 32.42 %
 
 The kit's tables follow more closely: {'extracted': 'legacy (tt)', 'plain': 'combined (kit_tt)'}
 
@@ -235,7 +235,7 @@ Per arc and table (our tt):
 | netlist | cell | arc | sense | table | median | worst |
 |---|---|---|---|---|---|---|
 | extracted | mux2_1 | A0->X | positive_unate | cell_rise | +7.66 % | +17.25 % |
-| extracted | mux2_1 | A0->X | positive_unate | cell_fall | -4.14 % | -10.20 % |
+| extracted | mux2_1 | A0->X | positive_unate | cell_fall | -4.14 % | -10.21 % |
 | extracted | mux2_1 | A0->X | positive_unate | rise_transition | +7.58 % | +8.78 % |
 | extracted | mux2_1 | A0->X | positive_unate | fall_transition | -4.19 % | -16.06 % |
 | extracted | mux2_1 | A1->X | positive_unate | cell_rise | +7.16 % | +16.27 % |
@@ -243,15 +243,15 @@ Per arc and table (our tt):
 | extracted | mux2_1 | A1->X | positive_unate | rise_transition | +7.24 % | +8.66 % |
 | extracted | mux2_1 | A1->X | positive_unate | fall_transition | -4.98 % | -16.36 % |
 | extracted | mux2_1 | S->X | positive_unate | cell_rise | +5.48 % | +9.74 % |
-| extracted | mux2_1 | S->X | positive_unate | cell_fall | -4.08 % | -10.00 % |
+| extracted | mux2_1 | S->X | positive_unate | cell_fall | -4.08 % | -10.01 % |
 | extracted | mux2_1 | S->X | positive_unate | rise_transition | +8.09 % | +8.80 % |
 | extracted | mux2_1 | S->X | positive_unate | fall_transition | -9.03 % | -16.74 % |
-| extracted | mux2_1 | S->X | negative_unate | cell_rise | +5.60 % | +9.04 % |
+| extracted | mux2_1 | S->X | negative_unate | cell_rise | +5.60 % | +9.03 % |
 | extracted | mux2_1 | S->X | negative_unate | cell_fall | -6.99 % | -11.64 % |
 | extracted | mux2_1 | S->X | negative_unate | rise_transition | +8.19 % | +8.82 % |
 | extracted | mux2_1 | S->X | negative_unate | fall_transition | -10.36 % | -16.64 % |
 | extracted | dfxtp_1 | CLK->Q | non_unate | cell_rise | -4.68 % | -8.97 % |
-| extracted | dfxtp_1 | CLK->Q | non_unate | cell_fall | -2.48 % | -9.79 % |
+| extracted | dfxtp_1 | CLK->Q | non_unate | cell_fall | -2.48 % | -9.80 % |
 | extracted | dfxtp_1 | CLK->Q | non_unate | rise_transition | +1.12 % | -3.90 % |
 | extracted | dfxtp_1 | CLK->Q | non_unate | fall_transition | -13.55 % | -17.61 % |
 | plain | nand3_1 | A->Y | negative_unate | cell_rise | -4.32 % | -35.84 % |
@@ -281,7 +281,7 @@ Per arc and table (our tt):
 | plain | a21oi_1 | B1->Y | negative_unate | cell_rise | -4.96 % | -24.29 % |
 | plain | a21oi_1 | B1->Y | negative_unate | cell_fall | -20.10 % | -2175.60 % |
 | plain | a21oi_1 | B1->Y | negative_unate | rise_transition | -12.01 % | -33.23 % |
-| plain | a21oi_1 | B1->Y | negative_unate | fall_transition | -15.24 % | -44.01 % |
+| plain | a21oi_1 | B1->Y | negative_unate | fall_transition | -15.23 % | -44.01 % |
 | plain | o22ai_1 | A1->Y | negative_unate | cell_rise | -6.51 % | -24.31 % |
 | plain | o22ai_1 | A1->Y | negative_unate | cell_fall | -24.45 % | -45.96 % |
 | plain | o22ai_1 | A1->Y | negative_unate | rise_transition | -1.34 % | -10.72 % |
@@ -290,7 +290,7 @@ Per arc and table (our tt):
 | plain | o22ai_1 | A2->Y | negative_unate | cell_fall | -21.26 % | -54.72 % |
 | plain | o22ai_1 | A2->Y | negative_unate | rise_transition | -0.55 % | -10.83 % |
 | plain | o22ai_1 | A2->Y | negative_unate | fall_transition | -19.65 % | -44.15 % |
-| plain | o22ai_1 | B1->Y | negative_unate | cell_rise | -6.55 % | -30.42 % |
+| plain | o22ai_1 | B1->Y | negative_unate | cell_rise | -6.56 % | -30.42 % |
 | plain | o22ai_1 | B1->Y | negative_unate | cell_fall | -22.59 % | -53.36 % |
 | plain | o22ai_1 | B1->Y | negative_unate | rise_transition | -10.39 % | -28.86 % |
 | plain | o22ai_1 | B1->Y | negative_unate | fall_transition | -23.27 % | -44.77 % |
@@ -341,52 +341,52 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | 18 | 17.8 | 15.20 % |
-| dfxtp_1 | D | hold_rising | 18 | 11.4 | 9.38 % |
+| dfxtp_1 | D | setup_rising | 18 | 18.1 | 15.29 % |
+| dfxtp_1 | D | hold_rising | 18 | 11.5 | 9.56 % |
 | dfxtp_1 | CLK | min_pulse_width | 6 | 0.0 | 0.00 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0698 | 0.0508 | +19.0 | +37.31 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1816 | 0.1650 | +16.7 | +10.11 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.2538 | 0.2435 | +10.4 | +4.25 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0016 | -0.0181 | +16.5 | +91.11 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0971 | 0.0838 | +13.3 | +15.89 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.1537 | 0.1477 | +6.1 | +4.11 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.0083 | -0.0454 | +37.1 | +81.62 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0845 | 0.0504 | +34.1 | +67.57 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1346 | 0.1106 | +23.9 | +21.62 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1036 | 0.1033 | +0.3 | +0.32 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3286 | 0.3188 | +9.9 | +3.10 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6560 | 0.6207 | +35.3 | +5.68 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | -0.0042 | -0.0108 | +6.6 | +60.70 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2151 | 0.1998 | +15.3 | +7.66 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0702 | 0.0508 | +19.4 | +38.10 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1817 | 0.1650 | +16.7 | +10.12 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.2542 | 0.2435 | +10.7 | +4.38 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0013 | -0.0181 | +16.8 | +92.67 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0972 | 0.0838 | +13.4 | +16.01 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.1538 | 0.1477 | +6.1 | +4.14 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.0082 | -0.0454 | +37.2 | +81.99 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0839 | 0.0504 | +33.5 | +66.43 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1340 | 0.1106 | +23.4 | +21.14 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1034 | 0.1033 | +0.1 | +0.08 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3290 | 0.3188 | +10.2 | +3.21 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6556 | 0.6207 | +34.9 | +5.63 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | -0.0044 | -0.0108 | +6.4 | +59.05 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2152 | 0.1998 | +15.5 | +7.75 % |
 | dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5393 | 0.4980 | +41.3 | +8.30 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.0739 | -0.0967 | +22.8 | +23.56 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.1434 | 0.1090 | +34.4 | +31.59 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.4622 | 0.4036 | +58.6 | +14.51 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0293 | -0.0285 | -0.8 | -2.73 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1235 | -0.1317 | +8.2 | +6.23 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.1619 | -0.1858 | +23.9 | +12.87 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0269 | 0.0356 | -8.6 | -24.28 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0622 | -0.0603 | -1.9 | -3.17 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.0999 | -0.1144 | +14.5 | +12.69 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0275 | 0.0579 | -30.5 | -52.58 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0596 | -0.0354 | -24.1 | -68.07 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0976 | -0.0896 | -8.1 | -9.04 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0257 | -0.0468 | +21.2 | +45.22 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2269 | -0.2513 | +24.4 | +9.72 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4730 | -0.5178 | +44.8 | +8.65 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0748 | 0.0636 | +11.1 | +17.51 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1330 | -0.1408 | +7.8 | +5.57 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4104 | -0.4147 | +4.2 | +1.02 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.1351 | 0.1409 | -5.9 | -4.16 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.0714 | -0.0598 | -11.6 | -19.37 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3526 | -0.3349 | -17.7 | -5.28 % |
-| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1524 | 0.1687 | -16.3 | -9.65 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.0741 | -0.0967 | +22.5 | +23.30 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.1435 | 0.1090 | +34.5 | +31.61 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.4625 | 0.4036 | +58.9 | +14.58 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0292 | -0.0285 | -0.7 | -2.49 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1238 | -0.1317 | +7.9 | +6.00 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.1617 | -0.1858 | +24.1 | +12.97 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0269 | 0.0356 | -8.6 | -24.29 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0624 | -0.0603 | -2.1 | -3.51 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1001 | -0.1144 | +14.3 | +12.48 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0277 | 0.0579 | -30.2 | -52.12 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0593 | -0.0354 | -23.8 | -67.28 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0981 | -0.0896 | -8.5 | -9.54 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0254 | -0.0468 | +21.4 | +45.78 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2272 | -0.2513 | +24.1 | +9.59 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4729 | -0.5178 | +44.9 | +8.67 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0755 | 0.0636 | +11.8 | +18.57 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1335 | -0.1408 | +7.3 | +5.21 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4100 | -0.4147 | +4.6 | +1.12 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.1355 | 0.1409 | -5.5 | -3.90 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.0710 | -0.0598 | -11.1 | -18.58 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3532 | -0.3349 | -18.3 | -5.47 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1521 | 0.1687 | -16.6 | -9.84 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
-| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2130 | 0.2082 | +4.7 | +2.27 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2127 | 0.2082 | +4.5 | +2.14 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
 
@@ -396,52 +396,52 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | 18 | 46.2 | 46.93 % |
-| dfxtp_1 | D | hold_rising | 18 | 33.5 | 36.14 % |
+| dfxtp_1 | D | setup_rising | 18 | 46.2 | 47.09 % |
+| dfxtp_1 | D | hold_rising | 18 | 34.0 | 35.77 % |
 | dfxtp_1 | CLK | min_pulse_width | 6 | 0.0 | 0.00 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0953 | 0.0508 | +44.5 | +87.52 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2403 | 0.1650 | +75.4 | +45.68 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.3886 | 0.2435 | +145.1 | +59.61 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0075 | -0.0181 | +10.6 | +58.40 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1278 | 0.0838 | +44.0 | +52.51 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.2576 | 0.1477 | +110.0 | +74.46 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.0673 | -0.0454 | -21.9 | -48.17 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0620 | 0.0504 | +11.6 | +23.02 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1829 | 0.1106 | +72.3 | +65.31 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0956 | 0.0508 | +44.8 | +88.13 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2406 | 0.1650 | +75.6 | +45.85 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.3885 | 0.2435 | +145.0 | +59.54 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0077 | -0.0181 | +10.4 | +57.40 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1276 | 0.0838 | +43.8 | +52.25 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.2573 | 0.1477 | +109.6 | +74.25 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.0673 | -0.0454 | -21.9 | -48.33 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0623 | 0.0504 | +11.9 | +23.62 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1829 | 0.1106 | +72.2 | +65.28 % |
 | dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1484 | 0.1033 | +45.1 | +43.67 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3833 | 0.3188 | +64.6 | +20.26 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.7716 | 0.6207 | +150.9 | +24.31 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0004 | -0.0108 | +11.2 | +103.39 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3837 | 0.3188 | +64.9 | +20.36 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.7719 | 0.6207 | +151.2 | +24.36 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0005 | -0.0108 | +11.3 | +104.68 % |
 | dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2320 | 0.1998 | +32.2 | +16.14 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6114 | 0.4980 | +113.4 | +22.77 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.1439 | -0.0967 | -47.2 | -48.82 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.0873 | 0.1090 | -21.7 | -19.92 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6110 | 0.4980 | +113.0 | +22.69 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.1440 | -0.0967 | -47.3 | -48.93 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.0877 | 0.1090 | -21.3 | -19.54 % |
 | dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.4582 | 0.4036 | +54.6 | +13.52 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0430 | -0.0285 | -14.5 | -50.67 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1747 | -0.1317 | -43.1 | -32.72 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.2862 | -0.1858 | -100.4 | -54.04 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0423 | 0.0356 | +6.7 | +18.98 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0841 | -0.0603 | -23.8 | -39.57 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1913 | -0.1144 | -77.0 | -67.28 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0959 | 0.0579 | +37.9 | +65.48 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0270 | -0.0354 | +8.4 | +23.81 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1337 | -0.0896 | -44.1 | -49.25 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0348 | -0.0468 | +12.1 | +25.76 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2559 | -0.2513 | -4.6 | -1.84 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.5506 | -0.5178 | -32.8 | -6.33 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0979 | 0.0636 | +34.2 | +53.76 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1267 | -0.1408 | +14.1 | +10.02 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4497 | -0.4147 | -35.0 | -8.45 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.2285 | 0.1409 | +87.6 | +62.12 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | 0.0019 | -0.0598 | +61.8 | +103.24 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3274 | -0.3349 | +7.5 | +2.25 % |
-| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.2042 | 0.1687 | +35.5 | +21.03 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0429 | -0.0285 | -14.4 | -50.54 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1746 | -0.1317 | -42.9 | -32.58 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.2861 | -0.1858 | -100.3 | -53.99 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0424 | 0.0356 | +6.9 | +19.33 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0837 | -0.0603 | -23.5 | -38.95 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1910 | -0.1144 | -76.6 | -66.98 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0959 | 0.0579 | +38.0 | +65.51 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0273 | -0.0354 | +8.2 | +23.07 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1337 | -0.0896 | -44.1 | -49.26 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0344 | -0.0468 | +12.5 | +26.60 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2556 | -0.2513 | -4.3 | -1.70 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.5510 | -0.5178 | -33.2 | -6.41 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0985 | 0.0636 | +34.9 | +54.79 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1262 | -0.1408 | +14.6 | +10.35 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4500 | -0.4147 | -35.3 | -8.52 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.2282 | 0.1409 | +87.3 | +61.93 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | 0.0021 | -0.0598 | +61.9 | +103.50 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3279 | -0.3349 | +7.0 | +2.10 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.2038 | 0.1687 | +35.1 | +20.81 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
-| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2891 | 0.2082 | +80.9 | +38.85 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2892 | 0.2082 | +81.0 | +38.90 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
 
@@ -451,107 +451,107 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | 18 | 31.9 | 22.34 % |
-| dfxtp_1 | D | hold_rising | 18 | 44.1 | 33.76 % |
+| dfxtp_1 | D | setup_rising | 18 | 31.7 | 22.14 % |
+| dfxtp_1 | D | hold_rising | 18 | 44.2 | 33.47 % |
 | dfxtp_1 | CLK | min_pulse_width | 6 | 0.0 | 0.00 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0552 | 0.0508 | +4.4 | +8.62 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1329 | 0.1650 | -32.1 | -19.46 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.1390 | 0.2435 | -104.5 | -42.93 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0135 | -0.0181 | +31.7 | +174.72 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0765 | 0.0838 | -7.3 | -8.73 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.0686 | 0.1477 | -79.1 | -53.56 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0543 | -0.0454 | +99.7 | +219.52 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1116 | 0.0504 | +61.2 | +121.39 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.0996 | 0.1106 | -11.0 | -9.94 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.0823 | 0.1033 | -21.0 | -20.35 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.2963 | 0.3188 | -22.4 | -7.04 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.5831 | 0.6207 | -37.6 | -6.06 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0109 | -0.0108 | +21.7 | +200.96 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2204 | 0.1998 | +20.6 | +10.31 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5131 | 0.4980 | +15.1 | +3.03 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0049 | -0.0967 | +101.6 | +105.08 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2108 | 0.1090 | +101.8 | +93.40 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5018 | 0.4036 | +98.2 | +24.33 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0229 | -0.0285 | +5.6 | +19.64 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.0816 | -0.1317 | +50.1 | +38.03 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.0551 | -0.1858 | +130.7 | +70.34 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0056 | 0.0356 | -30.0 | -84.35 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0490 | -0.0603 | +11.2 | +18.67 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.0260 | -0.1144 | +88.4 | +77.30 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0409 | 0.0579 | -98.9 | -170.63 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0937 | -0.0354 | -58.2 | -164.32 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0732 | -0.0896 | +16.4 | +18.31 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0238 | -0.0468 | +23.0 | +49.12 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2132 | -0.2513 | +38.1 | +15.16 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4430 | -0.5178 | +74.8 | +14.45 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0449 | 0.0636 | -18.8 | -29.49 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1505 | -0.1408 | -9.7 | -6.89 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4079 | -0.4147 | +6.8 | +1.64 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0475 | 0.1409 | -93.5 | -66.30 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1438 | -0.0598 | -83.9 | -140.25 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.4016 | -0.3349 | -66.7 | -19.90 % |
-| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1231 | 0.1687 | -45.6 | -27.02 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0554 | 0.0508 | +4.5 | +8.94 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1330 | 0.1650 | -32.0 | -19.37 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.1388 | 0.2435 | -104.7 | -42.99 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0134 | -0.0181 | +31.5 | +173.77 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0762 | 0.0838 | -7.6 | -9.04 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.0682 | 0.1477 | -79.5 | -53.81 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0537 | -0.0454 | +99.1 | +218.25 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1110 | 0.0504 | +60.6 | +120.09 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.0999 | 0.1106 | -10.8 | -9.75 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.0827 | 0.1033 | -20.6 | -19.95 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.2963 | 0.3188 | -22.5 | -7.06 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.5831 | 0.6207 | -37.6 | -6.05 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0108 | -0.0108 | +21.6 | +199.80 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2204 | 0.1998 | +20.7 | +10.36 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5131 | 0.4980 | +15.0 | +3.02 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0047 | -0.0967 | +101.4 | +104.86 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2111 | 0.1090 | +102.0 | +93.61 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5018 | 0.4036 | +98.2 | +24.32 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0230 | -0.0285 | +5.5 | +19.23 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.0814 | -0.1317 | +50.3 | +38.18 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.0554 | -0.1858 | +130.4 | +70.19 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0056 | 0.0356 | -30.0 | -84.37 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0489 | -0.0603 | +11.3 | +18.78 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.0255 | -0.1144 | +88.9 | +77.71 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0404 | 0.0579 | -98.4 | -169.80 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0939 | -0.0354 | -58.5 | -165.02 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0729 | -0.0896 | +16.6 | +18.54 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0242 | -0.0468 | +22.7 | +48.38 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2131 | -0.2513 | +38.2 | +15.20 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4427 | -0.5178 | +75.1 | +14.50 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0453 | 0.0636 | -18.3 | -28.76 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1512 | -0.1408 | -10.3 | -7.35 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4075 | -0.4147 | +7.2 | +1.74 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0472 | 0.1409 | -93.7 | -66.50 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1434 | -0.0598 | -83.6 | -139.65 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.4020 | -0.3349 | -67.1 | -20.02 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1231 | 0.1687 | -45.6 | -27.03 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
-| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.1710 | 0.2082 | -37.3 | -17.90 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.1715 | 0.2082 | -36.7 | -17.64 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
 
 ### epFS
 - CLK->Q dfxtp_1: median |error| 7.08 %
-- CLK->Q per table (median |error|): cell_rise 6.58 %, cell_fall 8.20 %, rise_transition 7.05 %, fall_transition 16.41 %
+- CLK->Q per table (median |error|): cell_rise 6.57 %, cell_fall 8.20 %, rise_transition 7.05 %, fall_transition 16.41 %
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | 18 | 56.7 | 36.80 % |
-| dfxtp_1 | D | hold_rising | 18 | 43.7 | 39.28 % |
+| dfxtp_1 | D | setup_rising | 18 | 57.0 | 37.07 % |
+| dfxtp_1 | D | hold_rising | 18 | 43.4 | 39.23 % |
 | dfxtp_1 | CLK | min_pulse_width | 6 | 0.0 | 0.00 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0672 | 0.0508 | +16.4 | +32.19 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1441 | 0.1650 | -20.9 | -12.66 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.1426 | 0.2435 | -100.9 | -41.42 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0215 | -0.0181 | +39.6 | +218.34 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0828 | 0.0838 | -1.0 | -1.15 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.0667 | 0.1477 | -81.0 | -54.83 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0675 | 0.0508 | +16.7 | +32.84 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1442 | 0.1650 | -20.8 | -12.61 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.1429 | 0.2435 | -100.6 | -41.30 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0213 | -0.0181 | +39.5 | +217.58 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.0829 | 0.0838 | -0.9 | -1.08 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.0663 | 0.1477 | -81.3 | -55.08 % |
 | dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0756 | -0.0454 | +121.0 | +266.57 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1313 | 0.0504 | +80.9 | +160.37 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1097 | 0.1106 | -0.9 | -0.84 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1078 | 0.1033 | +4.5 | +4.35 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3352 | 0.3188 | +16.5 | +5.17 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6722 | 0.6207 | +51.5 | +8.30 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0379 | -0.0108 | +48.7 | +450.99 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2616 | 0.1998 | +61.9 | +30.97 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6030 | 0.4980 | +104.9 | +21.07 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0388 | -0.0967 | +135.5 | +140.13 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2614 | 0.1090 | +152.4 | +139.75 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5998 | 0.4036 | +196.2 | +48.62 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0266 | -0.0285 | +2.0 | +6.86 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.0859 | -0.1317 | +45.8 | +34.78 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.0534 | -0.1858 | +132.3 | +71.24 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0004 | 0.0356 | -35.1 | -98.76 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0528 | -0.0603 | +7.5 | +12.43 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.0198 | -0.1144 | +94.6 | +82.72 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0584 | 0.0579 | -116.4 | -200.86 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1102 | -0.0354 | -74.8 | -210.98 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0775 | -0.0896 | +12.1 | +13.48 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0384 | -0.0468 | +8.4 | +17.97 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2474 | -0.2513 | +3.9 | +1.56 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.5231 | -0.5178 | -5.3 | -1.01 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0321 | 0.0636 | -31.6 | -49.63 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1825 | -0.1408 | -41.7 | -29.58 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4838 | -0.4147 | -69.2 | -16.68 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0308 | 0.1409 | -110.1 | -78.14 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1800 | -0.0598 | -120.1 | -200.69 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.4815 | -0.3349 | -146.6 | -43.77 % |
-| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1475 | 0.1687 | -21.2 | -12.54 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1316 | 0.0504 | +81.2 | +161.10 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1097 | 0.1106 | -0.9 | -0.81 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1082 | 0.1033 | +4.9 | +4.73 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3351 | 0.3188 | +16.4 | +5.13 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6726 | 0.6207 | +51.9 | +8.37 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0382 | -0.0108 | +49.0 | +453.67 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2619 | 0.1998 | +62.1 | +31.11 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6031 | 0.4980 | +105.1 | +21.10 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0391 | -0.0967 | +135.8 | +140.48 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2617 | 0.1090 | +152.7 | +140.03 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.6003 | 0.4036 | +196.7 | +48.74 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0265 | -0.0285 | +2.0 | +6.92 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.0860 | -0.1317 | +45.6 | +34.67 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.0537 | -0.1858 | +132.1 | +71.09 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0001 | 0.0356 | -35.4 | -99.63 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0528 | -0.0603 | +7.4 | +12.36 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.0195 | -0.1144 | +94.9 | +82.98 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0588 | 0.0579 | -116.8 | -201.50 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1102 | -0.0354 | -74.8 | -211.05 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.0775 | -0.0896 | +12.1 | +13.47 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0382 | -0.0468 | +8.7 | +18.47 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2470 | -0.2513 | +4.3 | +1.69 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.5229 | -0.5178 | -5.1 | -0.99 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0321 | 0.0636 | -31.5 | -49.50 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1821 | -0.1408 | -41.2 | -29.29 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4836 | -0.4147 | -69.0 | -16.63 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0305 | 0.1409 | -110.4 | -78.34 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1798 | -0.0598 | -119.9 | -200.38 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.4815 | -0.3349 | -146.6 | -43.78 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1471 | 0.1687 | -21.6 | -12.81 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
-| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2130 | 0.2082 | +4.7 | +2.27 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2126 | 0.2082 | +4.4 | +2.09 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
 
@@ -561,52 +561,52 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | 18 | 41.6 | 39.35 % |
-| dfxtp_1 | D | hold_rising | 18 | 50.7 | 47.31 % |
+| dfxtp_1 | D | setup_rising | 18 | 41.6 | 39.93 % |
+| dfxtp_1 | D | hold_rising | 18 | 50.9 | 47.07 % |
 | dfxtp_1 | CLK | min_pulse_width | 6 | 0.0 | 0.00 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0766 | 0.0508 | +25.7 | +50.63 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2278 | 0.1650 | +62.8 | +38.09 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.3901 | 0.2435 | +146.6 | +60.21 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0240 | -0.0181 | -5.9 | -32.48 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1161 | 0.0838 | +32.4 | +38.62 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.2604 | 0.1477 | +112.8 | +76.36 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.1048 | -0.0454 | -59.4 | -130.92 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0302 | 0.0504 | -20.2 | -40.09 % |
-| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1648 | 0.1106 | +54.1 | +48.92 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1047 | 0.1033 | +1.4 | +1.33 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3319 | 0.3188 | +13.2 | +4.13 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.0768 | 0.0508 | +26.0 | +51.18 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2278 | 0.1650 | +62.8 | +38.07 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.3899 | 0.2435 | +146.4 | +60.12 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | -0.0245 | -0.0181 | -6.4 | -35.36 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1164 | 0.0838 | +32.6 | +38.96 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.2600 | 0.1477 | +112.3 | +76.05 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.1046 | -0.0454 | -59.2 | -130.45 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.0298 | 0.0504 | -20.6 | -40.90 % |
+| dfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.1651 | 0.1106 | +54.5 | +49.26 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1043 | 0.1033 | +1.0 | +0.93 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3316 | 0.3188 | +12.9 | +4.04 % |
 | dfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6663 | 0.6207 | +45.6 | +7.35 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | -0.0484 | -0.0108 | -37.6 | -347.89 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.1717 | 0.1998 | -28.1 | -14.05 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5000 | 0.4980 | +2.0 | +0.40 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | -0.0485 | -0.0108 | -37.7 | -348.47 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.1719 | 0.1998 | -27.9 | -13.95 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5004 | 0.4980 | +2.4 | +0.47 % |
 | dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.2035 | -0.0967 | -106.9 | -110.54 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.0143 | 0.1090 | -94.7 | -86.88 % |
-| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.3346 | 0.4036 | -69.0 | -17.09 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0357 | -0.0285 | -7.2 | -25.11 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1713 | -0.1317 | -39.7 | -30.12 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.2953 | -0.1858 | -109.6 | -58.97 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0543 | 0.0356 | +18.7 | +52.62 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0772 | -0.0603 | -16.9 | -28.13 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.2001 | -0.1144 | -85.7 | -74.96 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.1259 | 0.0579 | +68.0 | +117.30 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0037 | -0.0354 | +31.7 | +89.44 % |
-| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1272 | -0.0896 | -37.6 | -42.01 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0147 | -0.0468 | +32.1 | +68.58 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2175 | -0.2513 | +33.8 | +13.46 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4655 | -0.5178 | +52.3 | +10.10 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.1218 | 0.0636 | +58.1 | +91.36 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.0872 | -0.1408 | +53.6 | +38.06 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.3655 | -0.4147 | +49.2 | +11.86 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.2610 | 0.1409 | +120.1 | +85.20 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | 0.0505 | -0.0598 | +110.4 | +184.41 % |
-| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.2359 | -0.3349 | +99.0 | +29.56 % |
-| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1661 | 0.1687 | -2.6 | -1.54 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.0139 | 0.1090 | -95.1 | -87.25 % |
+| dfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.3347 | 0.4036 | -68.9 | -17.07 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0361 | -0.0285 | -7.6 | -26.67 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1714 | -0.1317 | -39.7 | -30.19 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.2951 | -0.1858 | -109.4 | -58.87 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | 0.0541 | 0.0356 | +18.6 | +52.19 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.0774 | -0.0603 | -17.2 | -28.51 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1999 | -0.1144 | -85.6 | -74.82 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.1254 | 0.0579 | +67.5 | +116.49 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0034 | -0.0354 | +32.0 | +90.37 % |
+| dfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1271 | -0.0896 | -37.6 | -41.95 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0142 | -0.0468 | +32.6 | +69.63 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2175 | -0.2513 | +33.8 | +13.44 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4656 | -0.5178 | +52.2 | +10.08 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.1220 | 0.0636 | +58.4 | +91.71 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.0873 | -0.1408 | +53.6 | +38.04 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.3651 | -0.4147 | +49.6 | +11.95 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.2611 | 0.1409 | +120.2 | +85.27 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | 0.0507 | -0.0598 | +110.6 | +184.74 % |
+| dfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.2357 | -0.3349 | +99.2 | +29.62 % |
+| dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1665 | 0.1687 | -2.2 | -1.28 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
-| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2217 | 0.2082 | +13.5 | +6.49 % |
+| dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2211 | 0.2082 | +12.8 | +6.16 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.8333 | 0.8333 | +0.0 | +0.00 % |
 | dfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 2.5000 | 2.5000 | +0.0 | +0.00 % |
 
@@ -633,7 +633,7 @@ Largest spread between a group's states over the grid, (max - min) / max (ps), p
 | epSS | mux2_1 | A1->X | positive_unate | 2 | 3.1 % (12.8) | 13.0 % (68.1) | 18.9 % (13.6) | 13.1 % (25.7) |
 | epFF | a21oi_1 | B1->Y | negative_unate | 3 | 45.5 % (250.8) | 56.0 % (14.8) | 47.4 % (322.8) | 30.5 % (41.9) |
 | epFF | o22ai_1 | A1->Y | negative_unate | 3 | 10.2 % (21.9) | 78.2 % (71.1) | 26.7 % (46.1) | 26.3 % (92.2) |
-| epFF | o22ai_1 | A2->Y | negative_unate | 3 | 11.3 % (24.1) | 307.3 % (69.6) | 26.7 % (58.4) | 29.1 % (91.0) |
+| epFF | o22ai_1 | A2->Y | negative_unate | 3 | 11.3 % (24.1) | 307.3 % (69.7) | 26.7 % (58.4) | 29.1 % (91.0) |
 | epFF | o22ai_1 | B1->Y | negative_unate | 3 | 2.7 % (4.2) | 172.8 % (80.5) | 35.2 % (54.8) | 37.6 % (81.4) |
 | epFF | o22ai_1 | B2->Y | negative_unate | 3 | 3.4 % (5.0) | 1049.7 % (79.6) | 35.2 % (71.7) | 43.4 % (80.4) |
 | epFF | mux2_1 | A0->X | positive_unate | 2 | 2.7 % (6.1) | 13.4 % (49.7) | 11.8 % (8.0) | 11.0 % (17.7) |
@@ -659,97 +659,97 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 
 | entry | written (ns) | inside | outside |
 |---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1524 | 0.916 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1521 | 0.916 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2130 | 0.922 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2127 | 0.922 | inf |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0698 | 0.951 | 1.105 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1816 | 0.952 | 1.088 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2538 | 0.956 | 1.070 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0016 | 0.920 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0971 | 0.928 | 1.197 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1537 | 0.944 | 1.070 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0083 | 0.926 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0845 | 0.936 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1346 | 0.950 | 1.087 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1036 | 0.930 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3286 | 0.927 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6560 | 0.917 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0042 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2151 | 0.936 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0702 | 0.951 | 1.101 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1817 | 0.952 | 1.088 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2542 | 0.956 | 1.069 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0013 | 0.919 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0972 | 0.928 | 1.190 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1538 | 0.944 | 1.070 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0082 | 0.925 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0839 | 0.937 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1340 | 0.951 | 1.099 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1034 | 0.930 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3290 | 0.926 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6556 | 0.918 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0044 | 0.937 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2152 | 0.936 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5393 | 0.930 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0739 | 0.941 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1434 | 0.942 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4622 | 0.941 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0293 | 0.905 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1235 | 0.909 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1619 | 0.922 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0741 | 0.941 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1435 | 0.942 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4625 | 0.940 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0292 | 0.905 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1238 | 0.909 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1617 | 0.922 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0269 | 0.899 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0622 | 0.899 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0999 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0275 | 0.892 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0596 | 0.892 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0976 | 0.897 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0257 | 0.944 | 1.110 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2269 | 0.967 | 1.053 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4730 | 0.985 | 1.018 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0748 | 0.956 | 1.091 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1330 | 0.965 | 1.063 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4104 | 0.978 | 1.029 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1351 | 0.958 | 1.088 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0714 | 0.967 | 1.065 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3526 | 0.976 | 1.033 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0624 | 0.900 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1001 | 0.908 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0277 | 0.892 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0593 | 0.892 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0981 | 0.897 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0254 | 0.944 | 1.108 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2272 | 0.968 | 1.055 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4729 | 0.985 | 1.018 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0755 | 0.955 | 1.087 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1335 | 0.966 | 1.065 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4100 | 0.978 | 1.028 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1355 | 0.958 | 1.085 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0710 | 0.966 | 1.064 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3532 | 0.977 | 1.035 |
 
 ## Flop timing checks against the reference (epSS, dfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.986, least outside 1.018.
+At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.986, least outside 1.019.
 
 | entry | written (ns) | inside | outside |
 |---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.2042 | 0.925 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.2038 | 0.926 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2891 | 0.933 | 1.722 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2892 | 0.933 | 1.689 |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.911 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0953 | 0.957 | 1.090 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2403 | 0.958 | 1.083 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3886 | 0.960 | 1.065 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0075 | 0.926 | 1.263 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1278 | 0.933 | 1.117 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2576 | 0.946 | 1.073 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0956 | 0.957 | 1.088 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2406 | 0.958 | 1.081 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3885 | 0.960 | 1.066 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0077 | 0.927 | 1.287 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1276 | 0.933 | 1.120 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2573 | 0.946 | 1.074 |
 | CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0673 | 0.931 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0620 | 0.938 | 1.151 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0623 | 0.937 | 1.137 |
 | CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1829 | 0.949 | 1.054 |
 | CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1484 | 0.939 | 1.310 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3833 | 0.938 | 1.335 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7716 | 0.931 | 1.242 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0004 | 0.940 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3837 | 0.938 | 1.318 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7719 | 0.931 | 1.235 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0005 | 0.940 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2320 | 0.939 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6114 | 0.936 | 1.304 |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1439 | 0.940 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0873 | 0.941 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6110 | 0.937 | 1.329 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1440 | 0.940 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0877 | 0.940 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4582 | 0.941 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0430 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1747 | 0.908 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2862 | 0.921 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0423 | 0.901 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0841 | 0.902 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1913 | 0.910 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0429 | 0.903 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1746 | 0.908 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2861 | 0.921 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0424 | 0.901 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0837 | 0.902 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1910 | 0.910 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0959 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0270 | 0.898 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0273 | 0.898 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1337 | 0.901 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0348 | 0.955 | 1.074 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2559 | 0.970 | 1.052 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5506 | 0.986 | 1.018 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0979 | 0.963 | 1.058 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1267 | 0.968 | 1.051 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4497 | 0.980 | 1.024 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2285 | 0.965 | 1.057 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0019 | 0.970 | 1.052 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3274 | 0.978 | 1.027 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0344 | 0.954 | 1.072 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2556 | 0.970 | 1.050 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5510 | 0.986 | 1.019 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0985 | 0.962 | 1.056 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1262 | 0.968 | 1.049 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4500 | 0.980 | 1.025 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2282 | 0.966 | 1.058 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0021 | 0.970 | 1.052 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3279 | 0.979 | 1.028 |
 
 ## Flop timing checks against the reference (epFF, dfxtp_1)
 
@@ -760,93 +760,93 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 | CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1231 | 0.912 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.1710 | 0.912 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.1715 | 0.911 | inf |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0552 | 0.947 | 1.120 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1329 | 0.948 | 1.081 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.1390 | 0.953 | 1.061 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0135 | 0.917 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0765 | 0.929 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.0686 | 0.945 | 1.072 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0543 | 0.925 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1116 | 0.940 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.0996 | 0.955 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0823 | 0.921 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0554 | 0.947 | 1.117 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1330 | 0.948 | 1.081 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.1388 | 0.953 | 1.061 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0134 | 0.917 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0762 | 0.929 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.0682 | 0.946 | 1.075 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0537 | 0.927 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1110 | 0.942 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.0999 | 0.955 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0827 | 0.921 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2963 | 0.917 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5831 | 0.914 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0109 | 0.937 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0108 | 0.937 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2204 | 0.934 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5131 | 0.926 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0049 | 0.947 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2108 | 0.948 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0047 | 0.948 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2111 | 0.948 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5018 | 0.942 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0229 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.0816 | 0.911 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.0551 | 0.923 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0230 | 0.907 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.0814 | 0.911 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.0554 | 0.924 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0056 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0490 | 0.898 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0260 | 0.906 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0409 | 0.885 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0937 | 0.884 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0732 | 0.893 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0238 | 0.938 | 1.136 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2132 | 0.967 | 1.059 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4430 | 0.983 | 1.021 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0449 | 0.950 | 1.120 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1505 | 0.964 | 1.073 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4079 | 0.976 | 1.036 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0475 | 0.953 | 1.104 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1438 | 0.967 | 1.069 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4016 | 0.975 | 1.036 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0489 | 0.897 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0255 | 0.906 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0404 | 0.884 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0939 | 0.885 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0729 | 0.892 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0242 | 0.939 | 1.139 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2131 | 0.967 | 1.058 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4427 | 0.983 | 1.021 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0453 | 0.950 | 1.115 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1512 | 0.965 | 1.076 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4075 | 0.976 | 1.035 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0472 | 0.953 | 1.107 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1434 | 0.966 | 1.068 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4020 | 0.976 | 1.037 |
 
 ## Flop timing checks against the reference (epFS, dfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.985, least outside 1.020.
+At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.984, least outside 1.020.
 
 | entry | written (ns) | inside | outside |
 |---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1475 | 0.917 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1471 | 0.917 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2130 | 0.916 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2126 | 0.916 | inf |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0672 | 0.956 | 1.063 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1441 | 0.957 | 1.058 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.1426 | 0.959 | 1.050 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0215 | 0.926 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0828 | 0.937 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.0667 | 0.951 | 1.064 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0675 | 0.956 | 1.061 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1442 | 0.957 | 1.057 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.1429 | 0.959 | 1.049 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0213 | 0.926 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0829 | 0.937 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.0663 | 0.951 | 1.066 |
 | CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0756 | 0.925 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1313 | 0.940 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1097 | 0.953 | 1.211 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1078 | 0.924 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3352 | 0.920 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6722 | 0.914 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0379 | 0.939 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2616 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6030 | 0.929 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0388 | 0.949 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2614 | 0.950 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5998 | 0.945 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0266 | 0.905 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.0859 | 0.908 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.0534 | 0.920 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0004 | 0.896 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1316 | 0.939 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1097 | 0.953 | 1.208 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1082 | 0.923 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3351 | 0.920 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6726 | 0.913 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0382 | 0.939 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2619 | 0.937 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6031 | 0.929 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0391 | 0.949 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2617 | 0.950 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.6003 | 0.945 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0265 | 0.905 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.0860 | 0.908 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.0537 | 0.921 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0001 | 0.896 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0528 | 0.896 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0198 | 0.905 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0584 | 0.884 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0195 | 0.905 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0588 | 0.884 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1102 | 0.883 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0775 | 0.890 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0384 | 0.951 | 1.096 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2474 | 0.970 | 1.054 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5231 | 0.985 | 1.020 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0382 | 0.951 | 1.094 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2470 | 0.970 | 1.053 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5229 | 0.984 | 1.020 |
 | CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0321 | 0.957 | 1.082 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1825 | 0.967 | 1.064 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4838 | 0.978 | 1.031 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0308 | 0.958 | 1.078 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1800 | 0.969 | 1.060 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1821 | 0.966 | 1.062 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4836 | 0.978 | 1.030 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0305 | 0.959 | 1.079 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1798 | 0.969 | 1.059 |
 | CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4815 | 0.978 | 1.033 |
 
 ## Flop timing checks against the reference (epSF, dfxtp_1)
@@ -855,48 +855,48 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 
 | entry | written (ns) | inside | outside |
 |---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1661 | 0.917 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1665 | 0.916 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2217 | 0.925 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2211 | 0.926 | inf |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0766 | 0.948 | 1.161 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0768 | 0.948 | 1.157 |
 | CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2278 | 0.949 | 1.116 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3901 | 0.954 | 1.075 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0240 | 0.922 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1161 | 0.930 | 1.165 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2604 | 0.945 | 1.071 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1048 | 0.937 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0302 | 0.943 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1648 | 0.957 | 1.156 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1047 | 0.935 | 1.389 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3319 | 0.931 | 1.379 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3899 | 0.955 | 1.076 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0245 | 0.923 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1164 | 0.930 | 1.155 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2600 | 0.946 | 1.073 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1046 | 0.936 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0298 | 0.944 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1651 | 0.956 | 1.139 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1043 | 0.935 | 1.422 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3316 | 0.931 | 1.400 |
 | CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6663 | 0.921 | 1.290 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0484 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1717 | 0.936 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5000 | 0.932 | 1.806 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0485 | 0.935 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1719 | 0.935 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5004 | 0.932 | 1.560 |
 | CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.2035 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0143 | 0.936 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3346 | 0.938 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0357 | 0.906 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1713 | 0.912 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2953 | 0.926 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0543 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0772 | 0.904 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2001 | 0.912 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1259 | 0.898 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0037 | 0.900 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1272 | 0.904 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0147 | 0.940 | 1.110 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0139 | 0.936 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3347 | 0.938 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0361 | 0.906 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1714 | 0.912 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2951 | 0.926 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0541 | 0.903 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0774 | 0.904 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1999 | 0.912 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1254 | 0.899 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0034 | 0.900 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1271 | 0.904 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0142 | 0.939 | 1.107 |
 | CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2175 | 0.965 | 1.057 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4655 | 0.983 | 1.018 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1218 | 0.956 | 1.083 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0872 | 0.965 | 1.061 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3655 | 0.978 | 1.027 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2610 | 0.960 | 1.091 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0505 | 0.965 | 1.070 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2359 | 0.976 | 1.034 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4656 | 0.983 | 1.018 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1220 | 0.956 | 1.081 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0873 | 0.965 | 1.061 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3651 | 0.977 | 1.027 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2611 | 0.960 | 1.090 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0507 | 0.965 | 1.068 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2357 | 0.975 | 1.033 |
 
 ## Off-grid (tt)
 
@@ -928,7 +928,7 @@ path check (reg2), corner tt: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 4.33 s, or_read 0.19 s, or_floorplan 0.00 s, or_pins 0.01 s, or_place 0.00 s, or_route 3.57 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 9.44 s, spice_arcs_lumped 9.36 s, spice_path 13.29 s, sdf 0.52 s, total 37.16 s
+  timings: pnr_wall 3.43 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.82 s, or_extract 0.00 s, or_write 0.01 s, sta 0.05 s, spice_arcs 7.36 s, spice_arcs_lumped 3.68 s, spice_path 7.69 s, sdf 5.59 s, total 27.84 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -938,11 +938,11 @@ setup slack 3.857 ns, hold slack 0.536 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner tt (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3857.040 ps (u0/Q->u9/D, arrival 1030.534 ps, underated 981.461 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050029)
-  hold slack 535.519 ps (din->u0/D, arrival 500.722 ps, underated 500.760 ps; path delay ratio 0.950011)
+  setup slack 3857.199 ps (u0/Q->u9/D, arrival 1030.534 ps, underated 981.461 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050029)
+  hold slack 535.526 ps (din->u0/D, arrival 500.722 ps, underated 500.760 ps; path delay ratio 0.950011)
   worst slew 0.2322 ns (limit 1.5), worst load 0.02381 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3857.040 ps (u0/Q->u9/D, arrival 1030.534 ps, required 4887.573 ps)
-  register to register hold: slack 706.445 ps (u0/Q->u9/D, arrival 674.670 ps, required -31.775 ps)
+  register to register setup: slack 3857.199 ps (u0/Q->u9/D, arrival 1030.534 ps, required 4887.732 ps)
+  register to register hold: slack 706.440 ps (u0/Q->u9/D, arrival 674.670 ps, required -31.770 ps)
   registers: 2, 0 unclocked
 ```
 
@@ -976,7 +976,7 @@ path check (reg2), corner epSS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 4.59 s, or_read 0.20 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.87 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 11.48 s, spice_arcs_lumped 11.76 s, spice_path 14.82 s, sdf 0.62 s, total 43.49 s
+  timings: pnr_wall 7.16 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.69 s, or_extract 0.00 s, or_write 0.01 s, sta 0.34 s, spice_arcs 2.42 s, spice_arcs_lumped 6.44 s, spice_path 8.40 s, sdf 7.11 s, total 32.01 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -986,21 +986,21 @@ setup slack 3.486 ns, hold slack 0.550 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epSS (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3485.623 ps (u0/Q->u9/D, arrival 1355.063 ps, underated 1290.537 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050041)
-  hold slack 550.444 ps (din->u0/D, arrival 500.957 ps, underated 501.008 ps; path delay ratio 0.949989)
+  setup slack 3485.559 ps (u0/Q->u9/D, arrival 1355.063 ps, underated 1290.537 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050041)
+  hold slack 550.015 ps (din->u0/D, arrival 500.957 ps, underated 501.008 ps; path delay ratio 0.949989)
   worst slew 0.2983 ns (limit 1.5), worst load 0.02481 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3485.623 ps (u0/Q->u9/D, arrival 1355.063 ps, required 4840.686 ps)
-  register to register hold: slack 922.916 ps (u0/Q->u9/D, arrival 872.359 ps, required -50.556 ps)
+  register to register setup: slack 3485.559 ps (u0/Q->u9/D, arrival 1355.063 ps, required 4840.622 ps)
+  register to register hold: slack 922.830 ps (u0/Q->u9/D, arrival 872.359 ps, required -50.471 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epFF)
 
-36 points, 288 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.856 of the allowed error at sky130_fd_sc_hd__mux2_1 A0->X delay_rise slew 0.98798 ns load 0.0021566 pF; against direct runs, the worst is 0.856 of the specification's point bound max(5 %, 2 ps).
+36 points, 288 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.855 of the allowed error at sky130_fd_sc_hd__mux2_1 A0->X delay_rise slew 0.98798 ns load 0.0021566 pF; against direct runs, the worst is 0.855 of the specification's point bound max(5 %, 2 ps).
 
 | cell | worst, of the point bound | at review points |
 |---|---|---|
-| mux2_1 | 0.856 | nan |
+| mux2_1 | 0.855 | nan |
 | dfxtp_1 | 0.386 | nan |
 
 ## Placed-and-routed path (epFF)
@@ -1024,7 +1024,7 @@ path check (reg2), corner epFF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.93 s, or_read 0.23 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 3.27 s, or_extract 0.01 s, or_write 0.02 s, sta 0.12 s, spice_arcs 9.74 s, spice_arcs_lumped 9.28 s, spice_path 10.48 s, sdf 0.52 s, total 34.15 s
+  timings: pnr_wall 2.14 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.80 s, or_extract 0.00 s, or_write 0.01 s, sta 0.05 s, spice_arcs 6.96 s, spice_arcs_lumped 3.37 s, spice_path 6.51 s, sdf 11.75 s, total 30.89 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -1034,11 +1034,11 @@ setup slack 4.071 ns, hold slack 0.528 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epFF (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 4070.951 ps (u0/Q->u9/D, arrival 837.972 ps, underated 798.069 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049958)
-  hold slack 527.999 ps (din->u0/D, arrival 500.517 ps, underated 500.544 ps; path delay ratio 0.950000)
+  setup slack 4070.677 ps (u0/Q->u9/D, arrival 837.972 ps, underated 798.069 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049958)
+  hold slack 528.046 ps (din->u0/D, arrival 500.517 ps, underated 500.544 ps; path delay ratio 0.950000)
   worst slew 0.1902 ns (limit 1.5), worst load 0.02283 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 4070.951 ps (u0/Q->u9/D, arrival 837.972 ps, required 4908.923 ps)
-  register to register hold: slack 563.263 ps (u0/Q->u9/D, arrival 539.716 ps, required -23.548 ps)
+  register to register setup: slack 4070.677 ps (u0/Q->u9/D, arrival 837.972 ps, required 4908.649 ps)
+  register to register hold: slack 563.328 ps (u0/Q->u9/D, arrival 539.716 ps, required -23.613 ps)
   registers: 2, 0 unclocked
 ```
 
@@ -1072,7 +1072,7 @@ path check (reg2), corner epFS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 4.55 s, or_read 0.25 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 3.71 s, or_extract 0.01 s, or_write 0.03 s, sta 0.17 s, spice_arcs 9.75 s, spice_arcs_lumped 10.19 s, spice_path 12.86 s, sdf 0.53 s, total 38.15 s
+  timings: pnr_wall 3.83 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.01 s, or_place 0.00 s, or_route 2.21 s, or_extract 0.00 s, or_write 0.01 s, sta 0.05 s, spice_arcs 8.35 s, spice_arcs_lumped 6.21 s, spice_path 7.88 s, sdf 2.95 s, total 29.31 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -1082,11 +1082,11 @@ setup slack 3.843 ns, hold slack 0.532 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epFS (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3842.947 ps (u0/Q->u9/D, arrival 1032.765 ps, underated 983.586 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049979)
-  hold slack 531.751 ps (din->u0/D, arrival 500.723 ps, underated 500.761 ps; path delay ratio 0.950047)
+  setup slack 3842.629 ps (u0/Q->u9/D, arrival 1032.765 ps, underated 983.586 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049979)
+  hold slack 531.811 ps (din->u0/D, arrival 500.723 ps, underated 500.761 ps; path delay ratio 0.950047)
   worst slew 0.2464 ns (limit 1.5), worst load 0.02381 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3842.947 ps (u0/Q->u9/D, arrival 1032.765 ps, required 4875.712 ps)
-  register to register hold: slack 694.151 ps (u0/Q->u9/D, arrival 664.423 ps, required -29.728 ps)
+  register to register setup: slack 3842.629 ps (u0/Q->u9/D, arrival 1032.765 ps, required 4875.394 ps)
+  register to register hold: slack 694.208 ps (u0/Q->u9/D, arrival 664.423 ps, required -29.785 ps)
   registers: 2, 0 unclocked
 ```
 
@@ -1120,21 +1120,21 @@ path check (reg2), corner epSF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 5.22 s, or_read 0.21 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.01 s, or_route 4.32 s, or_extract 0.01 s, or_write 0.03 s, sta 0.17 s, spice_arcs 11.12 s, spice_arcs_lumped 10.86 s, spice_path 14.29 s, sdf 0.54 s, total 42.31 s
+  timings: pnr_wall 3.51 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.79 s, or_extract 0.00 s, or_write 0.01 s, sta 3.11 s, spice_arcs 5.98 s, spice_arcs_lumped 7.64 s, spice_path 9.95 s, sdf 2.09 s, total 32.32 s
 ```
 
 ## Sign-off timing, derated (epSF)
 
-setup slack 3.822 ns, hold slack 0.526 ns, late derate ratio 1.050000, early 0.950026
+setup slack 3.823 ns, hold slack 0.526 ns, late derate ratio 1.050000, early 0.950026
 
 ```
 sign-off timing, corner epSF (reg2): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3822.460 ps (u0/Q->u9/D, arrival 1070.529 ps, underated 1019.551 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049941)
-  hold slack 526.468 ps (din->u0/D, arrival 500.720 ps, underated 500.758 ps; path delay ratio 0.950026)
-  worst slew 0.2133 ns (limit 1.5), worst load 0.02381 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3822.460 ps (u0/Q->u9/D, arrival 1070.529 ps, required 4892.989 ps)
-  register to register hold: slack 742.589 ps (u0/Q->u9/D, arrival 705.799 ps, required -36.790 ps)
+  setup slack 3822.783 ps (u0/Q->u9/D, arrival 1070.529 ps, underated 1019.551 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049941)
+  hold slack 526.123 ps (din->u0/D, arrival 500.720 ps, underated 500.758 ps; path delay ratio 0.950026)
+  worst slew 0.2134 ns (limit 1.5), worst load 0.02381 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
+  register to register setup: slack 3822.783 ps (u0/Q->u9/D, arrival 1070.529 ps, required 4893.312 ps)
+  register to register hold: slack 742.940 ps (u0/Q->u9/D, arrival 705.799 ps, required -37.141 ps)
   registers: 2, 0 unclocked
 ```
 
@@ -1144,73 +1144,73 @@ worst setup slack 3.486 ns at epSS, worst hold slack 0.526 ns at epSF
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| epFF | 4.0710 | 0.5280 |
-| epFS | 3.8429 | 0.5318 |
-| epSF | 3.8225 | 0.5265 |
-| epSS | 3.4856 | 0.5504 |
-| tt | 3.8570 | 0.5355 |
+| epFF | 4.0707 | 0.5280 |
+| epFS | 3.8426 | 0.5318 |
+| epSF | 3.8228 | 0.5261 |
+| epSS | 3.4856 | 0.5500 |
+| tt | 3.8572 | 0.5355 |
 
 ## Wall times (s)
 
 | stage | s |
 |---|---|
-| mc | 8.93 |
-| corners | 2.51 |
-| fit | 35.43 |
-| char | 5381.28 |
-| liberty | 4.57 |
-| signoff: corners_fit_checks | 6.65 |
-| signoff: liberty_checks | 9.13 |
-| signoff: kit_compare | 0.82 |
-| signoff: model_cover | 0.75 |
-| signoff: reference_tt | 94.81 |
-| signoff: reference_epSS | 91.24 |
-| signoff: reference_epFF | 100.09 |
-| signoff: reference_epFS | 101.38 |
-| signoff: reference_epSF | 99.9 |
-| signoff: corner_order | 1.03 |
-| signoff: offgrid_tt | 161.71 |
-| signoff: path_tt | 37.17 |
-| signoff: timing_tt | 0.12 |
-| signoff: offgrid_epSS | 160.9 |
-| signoff: path_epSS | 43.5 |
-| signoff: timing_epSS | 0.18 |
-| signoff: offgrid_epFF | 157.91 |
-| signoff: path_epFF | 34.15 |
-| signoff: timing_epFF | 0.12 |
-| signoff: offgrid_epFS | 158.26 |
-| signoff: path_epFS | 38.16 |
-| signoff: timing_epFS | 0.13 |
-| signoff: offgrid_epSF | 172.66 |
-| signoff: path_epSF | 42.32 |
-| signoff: timing_epSF | 0.13 |
-| signoff: mcmm | 0.76 |
-| signoff: sky130_fd_sc_hdll:liberty_checks | 10.31 |
-| signoff: sky130_fd_sc_hdll:kit_compare | 1.53 |
-| signoff: sky130_fd_sc_hdll:model_cover | 11.21 |
-| signoff: sky130_fd_sc_hdll:reference_tt | 288.24 |
-| signoff: sky130_fd_sc_hdll:reference_epSS | 267.95 |
-| signoff: sky130_fd_sc_hdll:reference_epFF | 266.05 |
-| signoff: sky130_fd_sc_hdll:reference_epFS | 269.11 |
-| signoff: sky130_fd_sc_hdll:reference_epSF | 246.26 |
-| signoff: sky130_fd_sc_hdll:corner_order | 1.06 |
-| signoff: sky130_fd_sc_hdll:offgrid_tt | 186.96 |
-| signoff: sky130_fd_sc_hdll:path_tt | 74.89 |
-| signoff: sky130_fd_sc_hdll:timing_tt | 0.12 |
-| signoff: sky130_fd_sc_hdll:offgrid_epSS | 194.0 |
-| signoff: sky130_fd_sc_hdll:path_epSS | 80.96 |
-| signoff: sky130_fd_sc_hdll:timing_epSS | 0.12 |
-| signoff: sky130_fd_sc_hdll:offgrid_epFF | 181.93 |
-| signoff: sky130_fd_sc_hdll:path_epFF | 64.48 |
-| signoff: sky130_fd_sc_hdll:timing_epFF | 0.13 |
-| signoff: sky130_fd_sc_hdll:offgrid_epFS | 189.4 |
-| signoff: sky130_fd_sc_hdll:path_epFS | 76.81 |
-| signoff: sky130_fd_sc_hdll:timing_epFS | 0.13 |
-| signoff: sky130_fd_sc_hdll:offgrid_epSF | 190.78 |
-| signoff: sky130_fd_sc_hdll:path_epSF | 71.31 |
-| signoff: sky130_fd_sc_hdll:timing_epSF | 0.13 |
-| signoff: sky130_fd_sc_hdll:mcmm | 0.81 |
-| signoff: twins | 0.87 |
+| mc | 2.64 |
+| corners | 0.89 |
+| fit | 10.07 |
+| char | 1147.27 |
+| liberty | 1.6 |
+| signoff: corners_fit_checks | 3.29 |
+| signoff: liberty_checks | 3.57 |
+| signoff: kit_compare | 0.32 |
+| signoff: model_cover | 2.23 |
+| signoff: reference_tt | 260.18 |
+| signoff: reference_epSS | 260.45 |
+| signoff: reference_epFF | 260.61 |
+| signoff: reference_epFS | 221.35 |
+| signoff: reference_epSF | 258.72 |
+| signoff: corner_order | 0.24 |
+| signoff: offgrid_tt | 45.26 |
+| signoff: path_tt | 27.85 |
+| signoff: timing_tt | 1.6 |
+| signoff: offgrid_epSS | 35.77 |
+| signoff: path_epSS | 32.03 |
+| signoff: timing_epSS | 2.86 |
+| signoff: offgrid_epFF | 34.22 |
+| signoff: path_epFF | 30.92 |
+| signoff: timing_epFF | 5.47 |
+| signoff: offgrid_epFS | 45.29 |
+| signoff: path_epFS | 29.32 |
+| signoff: timing_epFS | 1.03 |
+| signoff: offgrid_epSF | 45.04 |
+| signoff: path_epSF | 32.32 |
+| signoff: timing_epSF | 2.7 |
+| signoff: mcmm | 2.3 |
+| signoff: sky130_fd_sc_hdll:liberty_checks | 5.34 |
+| signoff: sky130_fd_sc_hdll:kit_compare | 1.92 |
+| signoff: sky130_fd_sc_hdll:model_cover | 35.88 |
+| signoff: sky130_fd_sc_hdll:reference_tt | 253.69 |
+| signoff: sky130_fd_sc_hdll:reference_epSS | 256.85 |
+| signoff: sky130_fd_sc_hdll:reference_epFF | 250.78 |
+| signoff: sky130_fd_sc_hdll:reference_epFS | 244.33 |
+| signoff: sky130_fd_sc_hdll:reference_epSF | 256.81 |
+| signoff: sky130_fd_sc_hdll:corner_order | 0.42 |
+| signoff: sky130_fd_sc_hdll:offgrid_tt | 63.45 |
+| signoff: sky130_fd_sc_hdll:path_tt | 28.46 |
+| signoff: sky130_fd_sc_hdll:timing_tt | 0.07 |
+| signoff: sky130_fd_sc_hdll:offgrid_epSS | 64.17 |
+| signoff: sky130_fd_sc_hdll:path_epSS | 28.21 |
+| signoff: sky130_fd_sc_hdll:timing_epSS | 0.05 |
+| signoff: sky130_fd_sc_hdll:offgrid_epFF | 64.54 |
+| signoff: sky130_fd_sc_hdll:path_epFF | 28.09 |
+| signoff: sky130_fd_sc_hdll:timing_epFF | 0.05 |
+| signoff: sky130_fd_sc_hdll:offgrid_epFS | 63.18 |
+| signoff: sky130_fd_sc_hdll:path_epFS | 25.2 |
+| signoff: sky130_fd_sc_hdll:timing_epFS | 0.05 |
+| signoff: sky130_fd_sc_hdll:offgrid_epSF | 63.53 |
+| signoff: sky130_fd_sc_hdll:path_epSF | 28.42 |
+| signoff: sky130_fd_sc_hdll:timing_epSF | 0.07 |
+| signoff: sky130_fd_sc_hdll:mcmm | 0.33 |
+| signoff: twins | 0.25 |
 
 ## Twin library sky130_fd_sc_hdll
 

@@ -39,44 +39,44 @@ Written: mux2_1, sdfxtp_1. Left out of every corner's Liberty: nand3_1, inv_8, a
 - listed: sky130_fd_sc_hdll inv_8 (extracted): interpolated 1.912 (limit 1) at epFS, A->Y delay_fall review point slew 0.3937 ns load 0.03532 pF; also the kit-table median on extracted netlists, 14.7 % (limit 10 %); default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_extracted worst 0.1473 (limit 0.1), 1 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__inv_8 vs kit tt (196 points)
   - now: sense worst 0 (limit 0), 0 of 6 missed; kit_median: sky130_fd_sc_hdll__inv_8 A->Y negative_unate (reference negative_unate)
-  - now: point worst 0.0002367 (limit 1), 0 of 220 missed; left_out_reference_epSF: sky130_fd_sc_hdll__inv_8 A->Y slew_rise slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0016768 pF
+  - now: point worst 0.0003568 (limit 1), 0 of 220 missed; left_out_reference_epFF: sky130_fd_sc_hdll__inv_8 A->Y delay_rise slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.212118 pF
   - now: capacitance worst 0.0007272 (limit 0.05), 0 of 5 missed; left_out_reference_epFF: sky130_fd_sc_hdll__inv_8/A
   - now: interpolated worst 1.912 (limit 1), 33 of 180 missed; left_out_offgrid_epFS: sky130_fd_sc_hdll__inv_8 A->Y delay_fall review point slew 0.3937 ns load 0.03532 pF
 - listed: sky130_fd_sc_hdll a21oi_1 (extracted): interpolated 1.874 (limit 1) at tt, B1->Y delay_fall group when (!A1&A2) slew 0.98798 ns load 0.0015713 pF; default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_extracted worst 0.04844 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__a21oi_1 vs kit tt (980 points)
   - now: sense worst 0 (limit 0), 0 of 35 missed; kit_median: sky130_fd_sc_hdll__a21oi_1 A1->Y when (A2&!B1) negative_unate (reference negative_unate)
-  - now: point worst 0.0003295 (limit 1), 0 of 1040 missed; left_out_reference_epSF: sky130_fd_sc_hdll__a21oi_1 A1->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0010727 pF
+  - now: point worst 0.0005773 (limit 1), 0 of 1040 missed; left_out_reference_epFF: sky130_fd_sc_hdll__a21oi_1 A2->Y delay_fall slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.022728 pF
   - now: capacitance worst -0.001168 (limit 0.05), 0 of 15 missed; left_out_reference_epSS: sky130_fd_sc_hdll__a21oi_1/A2
   - now: interpolated worst 1.874 (limit 1), 48 of 800 missed; left_out_offgrid_tt: sky130_fd_sc_hdll__a21oi_1 B1->Y delay_fall group when (!A1&A2) slew 0.98798 ns load 0.0015713 pF
 - listed: sky130_fd_sc_hdll o22ai_1 (extracted): interpolated 1.992 (limit 1) at epFS, B2->Y delay_fall group when (!A1&A2&!B1) slew 0.98798 ns load 0.0015544 pF; default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_extracted worst 0.04775 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__o22ai_1 vs kit tt (2352 points)
   - now: sense worst 0 (limit 0), 0 of 92 missed; kit_median: sky130_fd_sc_hdll__o22ai_1 A1->Y when (!A2&!B1&B2) negative_unate (reference negative_unate)
-  - now: point worst 0.0004421 (limit 1), 0 of 2640 missed; left_out_reference_epSF: sky130_fd_sc_hdll__o22ai_1 A1->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.001065 pF
+  - now: point worst 0.0008269 (limit 1), 0 of 2640 missed; left_out_reference_tt: sky130_fd_sc_hdll__o22ai_1 A1->Y delay_rise slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.021925 pF
   - now: capacitance worst -0.001273 (limit 0.05), 0 of 20 missed; left_out_reference_epFF: sky130_fd_sc_hdll__o22ai_1/A2
   - now: interpolated worst 1.992 (limit 1), 47 of 2000 missed; left_out_offgrid_epFS: sky130_fd_sc_hdll__o22ai_1 B2->Y delay_fall group when (!A1&A2&!B1) slew 0.98798 ns load 0.0015544 pF
 - listed: sky130_fd_sc_hdll nand3_1 (extracted): interpolated 1.471 (limit 1) at epFS, A->Y delay_fall slew 0.98798 ns load 0.0018783 pF; default job (100 dies, seed 1), commit 00ee29b
-  - now: kit_median_extracted worst 0.05793 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__nand3_1 vs kit tt (588 points)
+  - now: kit_median_extracted worst 0.05792 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__nand3_1 vs kit tt (588 points)
   - now: sense worst 0 (limit 0), 0 of 18 missed; kit_median: sky130_fd_sc_hdll__nand3_1 A->Y when (B&C) negative_unate (reference negative_unate)
-  - now: point worst 0.0003326 (limit 1), 0 of 480 missed; left_out_reference_epSS: sky130_fd_sc_hdll__nand3_1 C->Y slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0012083 pF
+  - now: point worst 0.0005226 (limit 1), 0 of 480 missed; left_out_reference_epFF: sky130_fd_sc_hdll__nand3_1 A->Y delay_rise slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.0412049 pF
   - now: capacitance worst -0.0007418 (limit 0.05), 0 of 15 missed; left_out_reference_epSS: sky130_fd_sc_hdll__nand3_1/C
   - now: interpolated worst 1.471 (limit 1), 6 of 360 missed; left_out_offgrid_epFS: sky130_fd_sc_hdll__nand3_1 A->Y delay_fall slew 0.98798 ns load 0.0018783 pF
 - listed: sky130_fd_sc_hdll xor2_1 (extracted): interpolated 1.36 (limit 1) at epFS, B->X delay_fall group when (A) slew 0.98798 ns load 0.0015768 pF; default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_extracted worst 0.02134 (limit 0.1), 0 of 1 missed; kit_median: extracted tt sky130_fd_sc_hdll__xor2_1 vs kit tt (784 points)
   - now: sense worst 0 (limit 0), 0 of 34 missed; kit_median: sky130_fd_sc_hdll__xor2_1 A->X when (!B) positive_unate (reference positive_unate)
-  - now: point worst 0.0004086 (limit 1), 0 of 960 missed; left_out_reference_epSS: sky130_fd_sc_hdll__xor2_1 B->X slew_fall slew_rise[1] 0.0230506 ns slew_fall[5] 0.650743 ns load[1] 0.0010752 pF
+  - now: point worst 0.002201 (limit 1), 0 of 960 missed; left_out_reference_tt: sky130_fd_sc_hdll__xor2_1 A->X slew_fall when (!B) slew_rise[5] 0.650743 ns slew_fall[1] 0.0230506 ns load[5] 0.0229944 pF
   - now: capacitance worst -0.002903 (limit 0.05), 0 of 10 missed; left_out_reference_epSS: sky130_fd_sc_hdll__xor2_1/A
   - now: interpolated worst 1.36 (limit 1), 4 of 720 missed; left_out_offgrid_epFS: sky130_fd_sc_hdll__xor2_1 B->X delay_fall group when (A) slew 0.98798 ns load 0.0015768 pF
 - listed: sky130_fd_sc_hdll sdfxtp_1 (plain): kit_median_plain 0.3468 (limit 0.25) at tt, CLK->Q vs the kit's tt tables (784 points); default job (100 dies, seed 1), commit 00ee29b
   - now: kit_median_plain worst 0.3468 (limit 0.25), 1 of 1 missed; kit_median: plain tt sky130_fd_sc_hdll__sdfxtp_1 vs kit tt (784 points)
   - now: sense worst 0 (limit 0), 0 of 8 missed; kit_median: sky130_fd_sc_hdll__sdfxtp_1 CLK->Q when (!D&SCD&SCE) positive_unate (reference positive_unate)
-  - now: kit_median_checks_plain worst 0.2393 (limit 0.25), 0 of 1 missed; kit_median: plain tt timing checks vs kit tt (114 points)
+  - now: kit_median_checks_plain worst 0.2382 (limit 0.25), 0 of 1 missed; kit_median: plain tt timing checks vs kit tt (114 points)
 
 ## Against the kit's tt tables
 
 | models | netlist | median abs error |
 |---|---|---|
 | tt | extracted | 5.55 % |
-| tt | plain | 19.25 % |
+| tt | plain | 19.24 % |
 | kit_tt | extracted | 6.72 % |
 | kit_tt | plain | 12.65 % |
 
@@ -89,7 +89,7 @@ Per cell (median |error|; the gate holds our tt to the bound per cell):
 | nand3_1 | - | 15.66 % | 9.16 % | 8.88 % |
 | inv_8 | - | 22.17 % | 7.03 % | 15.22 % |
 | a21oi_1 | - | 15.20 % | 6.18 % | 7.24 % |
-| o22ai_1 | - | 18.92 % | 5.38 % | 9.81 % |
+| o22ai_1 | - | 18.91 % | 5.38 % | 9.81 % |
 | xor2_1 | - | 21.24 % | 9.51 % | 12.93 % |
 
 Left out (LEFT_OUT.toml), each on its own, our tt: nand3_1 (extracted) 5.79 %, inv_8 (extracted) 14.73 %, a21oi_1 (extracted) 4.84 %, o22ai_1 (extracted) 4.77 %, xor2_1 (extracted) 2.13 %, sdfxtp_1 (plain) 34.68 %
@@ -100,28 +100,28 @@ Per arc and table (our tt):
 
 | netlist | cell | arc | sense | table | median | worst |
 |---|---|---|---|---|---|---|
-| extracted | mux2_1 | A0->X | positive_unate | cell_rise | +5.55 % | +10.18 % |
-| extracted | mux2_1 | A0->X | positive_unate | cell_fall | -4.37 % | -8.93 % |
+| extracted | mux2_1 | A0->X | positive_unate | cell_rise | +5.55 % | +10.16 % |
+| extracted | mux2_1 | A0->X | positive_unate | cell_fall | -4.37 % | -8.94 % |
 | extracted | mux2_1 | A0->X | positive_unate | rise_transition | +7.88 % | +9.46 % |
 | extracted | mux2_1 | A0->X | positive_unate | fall_transition | -9.28 % | -15.28 % |
 | extracted | mux2_1 | A0->X | positive_unate | cell_rise | +5.53 % | +10.14 % |
-| extracted | mux2_1 | A0->X | positive_unate | cell_fall | -4.50 % | -8.98 % |
+| extracted | mux2_1 | A0->X | positive_unate | cell_fall | -4.50 % | -9.00 % |
 | extracted | mux2_1 | A0->X | positive_unate | rise_transition | +7.46 % | +9.59 % |
 | extracted | mux2_1 | A0->X | positive_unate | fall_transition | -9.08 % | -15.56 % |
-| extracted | mux2_1 | A1->X | positive_unate | cell_rise | +6.65 % | +10.91 % |
-| extracted | mux2_1 | A1->X | positive_unate | cell_fall | -4.98 % | -9.26 % |
+| extracted | mux2_1 | A1->X | positive_unate | cell_rise | +6.65 % | +10.90 % |
+| extracted | mux2_1 | A1->X | positive_unate | cell_fall | -4.98 % | -9.27 % |
 | extracted | mux2_1 | A1->X | positive_unate | rise_transition | +8.15 % | +9.47 % |
 | extracted | mux2_1 | A1->X | positive_unate | fall_transition | -9.85 % | -15.34 % |
-| extracted | mux2_1 | A1->X | positive_unate | cell_rise | +6.54 % | +10.29 % |
-| extracted | mux2_1 | A1->X | positive_unate | cell_fall | -5.40 % | -9.35 % |
+| extracted | mux2_1 | A1->X | positive_unate | cell_rise | +6.54 % | +10.28 % |
+| extracted | mux2_1 | A1->X | positive_unate | cell_fall | -5.40 % | -9.36 % |
 | extracted | mux2_1 | A1->X | positive_unate | rise_transition | +7.41 % | +9.61 % |
 | extracted | mux2_1 | A1->X | positive_unate | fall_transition | -9.39 % | -15.57 % |
-| extracted | mux2_1 | S->X | positive_unate | cell_rise | +5.47 % | +10.87 % |
-| extracted | mux2_1 | S->X | positive_unate | cell_fall | -3.75 % | -8.39 % |
+| extracted | mux2_1 | S->X | positive_unate | cell_rise | +5.47 % | +10.86 % |
+| extracted | mux2_1 | S->X | positive_unate | cell_fall | -3.75 % | -8.41 % |
 | extracted | mux2_1 | S->X | positive_unate | rise_transition | +8.12 % | +9.51 % |
 | extracted | mux2_1 | S->X | positive_unate | fall_transition | -9.70 % | -15.51 % |
-| extracted | mux2_1 | S->X | negative_unate | cell_rise | +4.71 % | +9.46 % |
-| extracted | mux2_1 | S->X | negative_unate | cell_fall | -6.62 % | -10.16 % |
+| extracted | mux2_1 | S->X | negative_unate | cell_rise | +4.71 % | +9.45 % |
+| extracted | mux2_1 | S->X | negative_unate | cell_fall | -6.62 % | -10.17 % |
 | extracted | mux2_1 | S->X | negative_unate | rise_transition | +7.99 % | +9.62 % |
 | extracted | mux2_1 | S->X | negative_unate | fall_transition | -9.57 % | -15.63 % |
 | extracted | sdfxtp_1 | CLK->Q | positive_unate | cell_rise | -4.72 % | -7.30 % |
@@ -132,13 +132,13 @@ Per arc and table (our tt):
 | extracted | sdfxtp_1 | CLK->Q | positive_unate | rise_transition | +1.74 % | -4.67 % |
 | extracted | sdfxtp_1 | CLK->Q | positive_unate | cell_rise | -4.70 % | -7.30 % |
 | extracted | sdfxtp_1 | CLK->Q | positive_unate | rise_transition | +1.79 % | -4.70 % |
-| extracted | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -1.85 % | -7.80 % |
+| extracted | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -1.85 % | -7.82 % |
 | extracted | sdfxtp_1 | CLK->Q | negative_unate | fall_transition | -13.35 % | -17.23 % |
-| extracted | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -1.84 % | -7.82 % |
+| extracted | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -1.84 % | -7.83 % |
 | extracted | sdfxtp_1 | CLK->Q | negative_unate | fall_transition | -13.37 % | -17.30 % |
 | extracted | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -1.86 % | -7.79 % |
 | extracted | sdfxtp_1 | CLK->Q | negative_unate | fall_transition | -13.37 % | -17.21 % |
-| extracted | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -1.88 % | -7.87 % |
+| extracted | sdfxtp_1 | CLK->Q | negative_unate | cell_fall | -1.88 % | -7.88 % |
 | extracted | sdfxtp_1 | CLK->Q | negative_unate | fall_transition | -13.59 % | -17.20 % |
 | plain | nand3_1 | A->Y | negative_unate | cell_rise | -7.24 % | -40.72 % |
 | plain | nand3_1 | A->Y | negative_unate | cell_fall | -21.80 % | -101.59 % |
@@ -164,10 +164,10 @@ Per arc and table (our tt):
 | plain | a21oi_1 | A2->Y | negative_unate | cell_fall | -20.82 % | -54.27 % |
 | plain | a21oi_1 | A2->Y | negative_unate | rise_transition | -12.35 % | -34.23 % |
 | plain | a21oi_1 | A2->Y | negative_unate | fall_transition | -19.48 % | -45.37 % |
-| plain | a21oi_1 | B1->Y | negative_unate | cell_rise | -6.56 % | -31.41 % |
+| plain | a21oi_1 | B1->Y | negative_unate | cell_rise | -6.57 % | -31.41 % |
 | plain | a21oi_1 | B1->Y | negative_unate | cell_fall | -20.95 % | -486.59 % |
 | plain | a21oi_1 | B1->Y | negative_unate | rise_transition | -13.62 % | -40.23 % |
-| plain | a21oi_1 | B1->Y | negative_unate | fall_transition | -17.17 % | -47.57 % |
+| plain | a21oi_1 | B1->Y | negative_unate | fall_transition | -17.16 % | -47.57 % |
 | plain | a21oi_1 | B1->Y | negative_unate | cell_rise | -5.34 % | -29.26 % |
 | plain | a21oi_1 | B1->Y | negative_unate | cell_fall | -20.56 % | -552.24 % |
 | plain | a21oi_1 | B1->Y | negative_unate | rise_transition | -13.24 % | -37.56 % |
@@ -175,7 +175,7 @@ Per arc and table (our tt):
 | plain | a21oi_1 | B1->Y | negative_unate | cell_rise | -6.43 % | -25.46 % |
 | plain | a21oi_1 | B1->Y | negative_unate | cell_fall | -20.61 % | -375.16 % |
 | plain | a21oi_1 | B1->Y | negative_unate | rise_transition | -14.48 % | -34.16 % |
-| plain | a21oi_1 | B1->Y | negative_unate | fall_transition | -15.92 % | -45.23 % |
+| plain | a21oi_1 | B1->Y | negative_unate | fall_transition | -15.91 % | -45.23 % |
 | plain | o22ai_1 | A1->Y | negative_unate | cell_rise | -12.14 % | -32.33 % |
 | plain | o22ai_1 | A1->Y | negative_unate | cell_fall | -25.30 % | -52.17 % |
 | plain | o22ai_1 | A1->Y | negative_unate | rise_transition | -17.49 % | -39.36 % |
@@ -271,7 +271,7 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 ### tt
 - CLK->Q sdfxtp_1: median |error| 4.15 %
-- CLK->Q per table (median |error|): cell_rise 4.72 %, cell_fall 1.86 %, rise_transition 2.52 %, fall_transition 13.41 %
+- CLK->Q per table (median |error|): cell_rise 4.72 %, cell_fall 1.85 %, rise_transition 2.52 %, fall_transition 13.41 %
 
 | cell | when | sense | table | median | worst |
 |---|---|---|---|---|---|
@@ -283,139 +283,139 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 | sdfxtp_1 | (D&SCD&!SCE) | positive_unate | rise_transition | +1.74 % | -4.67 % |
 | sdfxtp_1 | (D&SCD&SCE) | positive_unate | cell_rise | -4.70 % | -7.30 % |
 | sdfxtp_1 | (D&SCD&SCE) | positive_unate | rise_transition | +1.79 % | -4.70 % |
-| sdfxtp_1 | (!D&!SCD&!SCE) | negative_unate | cell_fall | -1.85 % | -7.80 % |
+| sdfxtp_1 | (!D&!SCD&!SCE) | negative_unate | cell_fall | -1.85 % | -7.82 % |
 | sdfxtp_1 | (!D&!SCD&!SCE) | negative_unate | fall_transition | -13.35 % | -17.23 % |
-| sdfxtp_1 | (!D&!SCD&SCE) | negative_unate | cell_fall | -1.84 % | -7.82 % |
+| sdfxtp_1 | (!D&!SCD&SCE) | negative_unate | cell_fall | -1.84 % | -7.83 % |
 | sdfxtp_1 | (!D&!SCD&SCE) | negative_unate | fall_transition | -13.37 % | -17.30 % |
 | sdfxtp_1 | (!D&SCD&!SCE) | negative_unate | cell_fall | -1.86 % | -7.79 % |
 | sdfxtp_1 | (!D&SCD&!SCE) | negative_unate | fall_transition | -13.37 % | -17.21 % |
-| sdfxtp_1 | (D&!SCD&SCE) | negative_unate | cell_fall | -1.88 % | -7.87 % |
+| sdfxtp_1 | (D&!SCD&SCE) | negative_unate | cell_fall | -1.88 % | -7.88 % |
 | sdfxtp_1 | (D&!SCD&SCE) | negative_unate | fall_transition | -13.59 % | -17.20 % |
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | 18 | 14.5 | 10.74 % |
-| sdfxtp_1 | D | hold_rising | 18 | 22.5 | 16.83 % |
-| sdfxtp_1 | SCD | setup_rising | 18 | 16.7 | 5.93 % |
-| sdfxtp_1 | SCD | hold_rising | 18 | 12.7 | 7.44 % |
-| sdfxtp_1 | SCE | setup_rising | 18 | 15.8 | 4.38 % |
-| sdfxtp_1 | SCE | hold_rising | 18 | 36.5 | 17.76 % |
+| sdfxtp_1 | D | setup_rising | 18 | 14.4 | 11.10 % |
+| sdfxtp_1 | D | hold_rising | 18 | 22.4 | 16.80 % |
+| sdfxtp_1 | SCD | setup_rising | 18 | 16.7 | 5.98 % |
+| sdfxtp_1 | SCD | hold_rising | 18 | 12.6 | 7.34 % |
+| sdfxtp_1 | SCE | setup_rising | 18 | 15.9 | 4.38 % |
+| sdfxtp_1 | SCE | hold_rising | 18 | 36.4 | 17.73 % |
 | sdfxtp_1 | CLK | min_pulse_width | 6 | 2.0 | 0.32 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1356 | 0.1058 | +29.9 | +28.26 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2461 | 0.2121 | +34.0 | +16.02 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.3563 | 0.3122 | +44.1 | +14.14 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0584 | 0.0434 | +15.0 | +34.59 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1645 | 0.1436 | +20.9 | +14.57 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.2643 | 0.2303 | +34.0 | +14.76 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0462 | 0.0189 | +27.3 | +144.13 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1485 | 0.1167 | +31.8 | +27.23 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.2403 | 0.1985 | +41.7 | +21.02 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.2187 | 0.2327 | -14.0 | -6.02 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3727 | 0.3842 | -11.5 | -2.99 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6688 | 0.6809 | -12.1 | -1.78 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.1239 | 0.1325 | -8.6 | -6.47 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2790 | 0.2864 | -7.4 | -2.58 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5733 | 0.5806 | -7.3 | -1.25 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0544 | 0.0507 | +3.7 | +7.35 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2101 | 0.2046 | +5.4 | +2.65 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5002 | 0.4952 | +5.0 | +1.01 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0738 | -0.0725 | -1.3 | -1.78 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1782 | -0.1739 | -4.3 | -2.47 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.2617 | -0.2533 | -8.4 | -3.32 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0266 | -0.0223 | -4.3 | -19.34 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1274 | -0.1201 | -7.3 | -6.12 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.2106 | -0.1994 | -11.2 | -5.63 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0187 | -0.0015 | -17.2 | -1136.13 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1177 | -0.0981 | -19.6 | -19.96 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1998 | -0.1762 | -23.5 | -13.35 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0900 | -0.1445 | +54.5 | +37.70 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2405 | -0.2972 | +56.7 | +19.07 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4516 | -0.5682 | +116.7 | +20.53 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | -0.0213 | -0.0589 | +37.6 | +63.80 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1747 | -0.2141 | +39.4 | +18.41 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4298 | -0.4887 | +58.9 | +12.06 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0371 | 0.0131 | +23.9 | +182.27 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1193 | -0.1408 | +21.5 | +15.26 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3842 | -0.4216 | +37.3 | +8.86 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.1623 | 0.1375 | +24.8 | +18.04 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.2661 | 0.2426 | +23.5 | +9.67 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.3884 | 0.3684 | +20.0 | +5.44 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.0845 | 0.0739 | +10.6 | +14.33 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.1867 | 0.1778 | +9.0 | +5.04 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.3009 | 0.2950 | +5.9 | +2.00 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.0719 | 0.0495 | +22.4 | +45.35 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.1734 | 0.1521 | +21.3 | +13.99 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.2844 | 0.2669 | +17.5 | +6.55 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.2879 | 0.2974 | -9.5 | -3.19 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.4344 | 0.4355 | -1.1 | -0.26 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.7102 | 0.6931 | +17.1 | +2.47 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.1928 | 0.1984 | -5.6 | -2.83 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3406 | 0.3365 | +4.1 | +1.21 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.6166 | 0.5940 | +22.5 | +3.79 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.1249 | 0.1166 | +8.3 | +7.15 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.2723 | 0.2559 | +16.4 | +6.41 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.5469 | 0.5135 | +33.4 | +6.51 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.0945 | -0.0993 | +4.8 | +4.82 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.1917 | -0.1983 | +6.6 | +3.33 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.2903 | -0.3045 | +14.3 | +4.69 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0491 | -0.0503 | +1.2 | +2.48 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1468 | -0.1494 | +2.5 | +1.69 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.2472 | -0.2568 | +9.6 | +3.75 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | -0.0419 | -0.0308 | -11.1 | -35.90 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1401 | -0.1311 | -9.0 | -6.89 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2418 | -0.2397 | -2.1 | -0.86 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1216 | -0.1860 | +64.4 | +34.60 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.2661 | -0.3253 | +59.2 | +18.21 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.4795 | -0.5560 | +76.5 | +13.77 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.0656 | -0.1114 | +45.8 | +41.09 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.2114 | -0.2507 | +39.3 | +15.67 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4530 | -0.4924 | +39.4 | +7.99 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | -0.0208 | -0.0467 | +25.9 | +55.49 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.1675 | -0.1848 | +17.3 | +9.36 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.4194 | -0.4301 | +10.7 | +2.49 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.2905 | 0.2962 | -5.7 | -1.93 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.3638 | 0.3757 | -11.8 | -3.15 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.3966 | 0.4147 | -18.2 | -4.38 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.1961 | 0.1972 | -1.1 | -0.54 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.2705 | 0.2767 | -6.2 | -2.23 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.3031 | 0.3169 | -13.9 | -4.37 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.1273 | 0.1178 | +9.4 | +8.02 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.2020 | 0.1961 | +5.9 | +3.01 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.2704 | 0.2364 | +34.0 | +14.38 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.2295 | 0.2547 | -25.2 | -9.90 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.3777 | 0.3977 | -19.9 | -5.01 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.6361 | 0.6577 | -21.5 | -3.27 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1383 | 0.1544 | -16.1 | -10.43 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.2995 | 0.2974 | +2.1 | +0.71 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.5418 | 0.5574 | -15.6 | -2.79 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.1255 | 0.0702 | +55.3 | +78.77 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.2862 | 0.2132 | +73.0 | +34.27 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.4992 | 0.4744 | +24.7 | +5.21 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.0828 | -0.0859 | +3.1 | +3.61 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.1910 | -0.1922 | +1.3 | +0.65 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.2576 | -0.2862 | +28.6 | +10.00 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0371 | -0.0369 | -0.2 | -0.46 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1358 | 0.1058 | +30.0 | +28.40 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2466 | 0.2121 | +34.5 | +16.27 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.3569 | 0.3122 | +44.7 | +14.32 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0583 | 0.0434 | +15.0 | +34.58 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1640 | 0.1436 | +20.4 | +14.22 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.2641 | 0.2303 | +33.8 | +14.70 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0463 | 0.0189 | +27.4 | +144.40 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1490 | 0.1167 | +32.2 | +27.61 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.2406 | 0.1985 | +42.1 | +21.20 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.2189 | 0.2327 | -13.8 | -5.95 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3731 | 0.3842 | -11.1 | -2.89 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6693 | 0.6809 | -11.6 | -1.70 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.1243 | 0.1325 | -8.2 | -6.19 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2794 | 0.2864 | -7.1 | -2.47 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5732 | 0.5806 | -7.4 | -1.28 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0547 | 0.0507 | +4.0 | +7.98 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2107 | 0.2046 | +6.1 | +2.98 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5004 | 0.4952 | +5.2 | +1.05 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0741 | -0.0725 | -1.7 | -2.31 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1785 | -0.1739 | -4.5 | -2.61 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.2618 | -0.2533 | -8.5 | -3.37 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0265 | -0.0223 | -4.2 | -18.88 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1276 | -0.1201 | -7.5 | -6.28 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.2111 | -0.1994 | -11.6 | -5.84 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0184 | -0.0015 | -16.9 | -1116.29 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1180 | -0.0981 | -19.9 | -20.26 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1997 | -0.1762 | -23.5 | -13.34 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0905 | -0.1445 | +54.0 | +37.36 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2408 | -0.2972 | +56.4 | +18.98 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4513 | -0.5682 | +116.9 | +20.58 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | -0.0213 | -0.0589 | +37.6 | +63.91 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1746 | -0.2141 | +39.5 | +18.44 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4300 | -0.4887 | +58.7 | +12.02 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0372 | 0.0131 | +24.1 | +183.63 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1195 | -0.1408 | +21.3 | +15.16 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3842 | -0.4216 | +37.4 | +8.87 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.1623 | 0.1375 | +24.8 | +18.01 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.2664 | 0.2426 | +23.7 | +9.78 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.3886 | 0.3684 | +20.2 | +5.50 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.0845 | 0.0739 | +10.6 | +14.37 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.1865 | 0.1778 | +8.8 | +4.92 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.3007 | 0.2950 | +5.8 | +1.95 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.0716 | 0.0495 | +22.1 | +44.78 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.1735 | 0.1521 | +21.4 | +14.05 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.2845 | 0.2669 | +17.6 | +6.58 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.2882 | 0.2974 | -9.2 | -3.10 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.4350 | 0.4355 | -0.5 | -0.12 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.7099 | 0.6931 | +16.8 | +2.43 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.1932 | 0.1984 | -5.2 | -2.64 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3408 | 0.3365 | +4.3 | +1.29 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.6168 | 0.5940 | +22.7 | +3.83 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.1249 | 0.1166 | +8.3 | +7.11 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.2725 | 0.2559 | +16.6 | +6.47 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.5470 | 0.5135 | +33.5 | +6.53 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.0947 | -0.0993 | +4.6 | +4.60 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.1922 | -0.1983 | +6.1 | +3.09 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.2900 | -0.3045 | +14.5 | +4.76 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0486 | -0.0503 | +1.8 | +3.55 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1470 | -0.1494 | +2.4 | +1.59 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.2470 | -0.2568 | +9.8 | +3.82 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | -0.0415 | -0.0308 | -10.7 | -34.81 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1399 | -0.1311 | -8.8 | -6.73 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2416 | -0.2397 | -2.0 | -0.81 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1222 | -0.1860 | +63.8 | +34.30 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.2659 | -0.3253 | +59.4 | +18.26 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.4794 | -0.5560 | +76.6 | +13.77 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.0664 | -0.1114 | +45.0 | +40.36 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.2111 | -0.2507 | +39.6 | +15.80 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4532 | -0.4924 | +39.2 | +7.96 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | -0.0209 | -0.0467 | +25.8 | +55.22 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.1677 | -0.1848 | +17.1 | +9.26 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.4197 | -0.4301 | +10.5 | +2.43 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.2909 | 0.2962 | -5.3 | -1.78 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.3640 | 0.3757 | -11.7 | -3.12 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.3965 | 0.4147 | -18.2 | -4.39 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.1961 | 0.1972 | -1.1 | -0.56 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.2701 | 0.2767 | -6.5 | -2.37 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.3031 | 0.3169 | -13.8 | -4.36 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.1276 | 0.1178 | +9.8 | +8.29 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.2021 | 0.1961 | +6.0 | +3.05 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.2706 | 0.2364 | +34.2 | +14.46 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.2294 | 0.2547 | -25.2 | -9.91 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.3781 | 0.3977 | -19.5 | -4.91 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.6361 | 0.6577 | -21.6 | -3.28 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1384 | 0.1544 | -16.0 | -10.37 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.2998 | 0.2974 | +2.4 | +0.81 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.5416 | 0.5574 | -15.8 | -2.83 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.1255 | 0.0702 | +55.3 | +78.69 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.2863 | 0.2132 | +73.2 | +34.32 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.4996 | 0.4744 | +25.1 | +5.30 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.0829 | -0.0859 | +3.0 | +3.46 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.1911 | -0.1922 | +1.1 | +0.58 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.2572 | -0.2862 | +29.0 | +10.14 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0369 | -0.0369 | +0.1 | +0.17 % |
 | sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1421 | -0.1408 | -1.3 | -0.92 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.1957 | -0.2324 | +36.7 | +15.78 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | -0.0283 | -0.0198 | -8.4 | -42.55 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.1094 | -0.1213 | +11.9 | +9.82 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1447 | -0.2104 | +65.7 | +31.23 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.0972 | -0.1665 | +69.2 | +41.58 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2390 | -0.3094 | +70.4 | +22.75 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.4414 | -0.5499 | +108.6 | +19.74 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | -0.0273 | -0.0784 | +51.1 | +65.15 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.1699 | -0.2214 | +51.5 | +23.24 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.4016 | -0.4716 | +70.1 | +14.86 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | 0.0323 | -0.0040 | +36.3 | +916.42 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.1144 | -0.1469 | +32.6 | +22.17 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.3530 | -0.3996 | +46.6 | +11.66 % |
-| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1639 | 0.1278 | +36.1 | +28.21 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.1958 | -0.2324 | +36.6 | +15.74 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | -0.0286 | -0.0198 | -8.8 | -44.16 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.1089 | -0.1213 | +12.4 | +10.20 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1448 | -0.2104 | +65.6 | +31.19 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.0977 | -0.1665 | +68.7 | +41.28 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2386 | -0.3094 | +70.8 | +22.88 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.4415 | -0.5499 | +108.4 | +19.71 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | -0.0271 | -0.0784 | +51.3 | +65.40 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.1702 | -0.2214 | +51.2 | +23.11 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.4019 | -0.4716 | +69.7 | +14.78 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | 0.0322 | -0.0040 | +36.2 | +914.14 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.1143 | -0.1469 | +32.7 | +22.22 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.3529 | -0.3996 | +46.8 | +11.70 % |
+| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1631 | 0.1278 | +35.3 | +27.63 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
-| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2674 | 0.2695 | -2.1 | -0.79 % |
+| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2668 | 0.2695 | -2.8 | -1.03 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
 
@@ -431,7 +431,7 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 | sdfxtp_1 | (D&!SCD&!SCE) | positive_unate | rise_transition | +24.07 % | +25.74 % |
 | sdfxtp_1 | (D&SCD&!SCE) | positive_unate | cell_rise | +22.38 % | +27.03 % |
 | sdfxtp_1 | (D&SCD&!SCE) | positive_unate | rise_transition | +24.09 % | +25.73 % |
-| sdfxtp_1 | (D&SCD&SCE) | positive_unate | cell_rise | +22.41 % | +27.14 % |
+| sdfxtp_1 | (D&SCD&SCE) | positive_unate | cell_rise | +22.41 % | +27.15 % |
 | sdfxtp_1 | (D&SCD&SCE) | positive_unate | rise_transition | +24.15 % | +25.90 % |
 | sdfxtp_1 | (!D&!SCD&!SCE) | negative_unate | cell_fall | +27.38 % | +32.28 % |
 | sdfxtp_1 | (!D&!SCD&!SCE) | negative_unate | fall_transition | +2.96 % | +11.85 % |
@@ -444,128 +444,128 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | 18 | 51.9 | 24.91 % |
-| sdfxtp_1 | D | hold_rising | 18 | 41.2 | 38.06 % |
-| sdfxtp_1 | SCD | setup_rising | 18 | 62.1 | 20.01 % |
-| sdfxtp_1 | SCD | hold_rising | 18 | 33.2 | 24.42 % |
-| sdfxtp_1 | SCE | setup_rising | 18 | 68.2 | 21.96 % |
-| sdfxtp_1 | SCE | hold_rising | 18 | 47.2 | 27.26 % |
+| sdfxtp_1 | D | setup_rising | 18 | 52.1 | 25.81 % |
+| sdfxtp_1 | D | hold_rising | 18 | 41.5 | 37.89 % |
+| sdfxtp_1 | SCD | setup_rising | 18 | 62.3 | 19.97 % |
+| sdfxtp_1 | SCD | hold_rising | 18 | 32.9 | 24.36 % |
+| sdfxtp_1 | SCE | setup_rising | 18 | 67.9 | 21.95 % |
+| sdfxtp_1 | SCE | hold_rising | 18 | 47.2 | 27.24 % |
 | sdfxtp_1 | CLK | min_pulse_width | 6 | 2.0 | 0.32 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1828 | 0.1058 | +77.1 | +72.86 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.3138 | 0.2121 | +101.7 | +47.97 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.4857 | 0.3122 | +173.5 | +55.58 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0795 | 0.0434 | +36.1 | +83.27 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.2073 | 0.1436 | +63.6 | +44.32 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.3690 | 0.2303 | +138.7 | +60.24 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0229 | 0.0189 | +4.0 | +21.05 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1493 | 0.1167 | +32.5 | +27.86 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.3010 | 0.1985 | +102.4 | +51.60 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.2838 | 0.2327 | +51.1 | +21.96 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.4399 | 0.3842 | +55.7 | +14.50 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.7626 | 0.6809 | +81.8 | +12.01 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.1550 | 0.1325 | +22.5 | +17.01 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.3124 | 0.2864 | +25.9 | +9.05 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6334 | 0.5806 | +52.8 | +9.09 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0270 | 0.0507 | -23.7 | -46.70 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.1844 | 0.2046 | -20.2 | -9.88 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5002 | 0.4952 | +5.0 | +1.01 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.1054 | -0.0725 | -32.9 | -45.41 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.2323 | -0.1739 | -58.3 | -33.55 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.3794 | -0.2533 | -126.1 | -49.81 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0348 | -0.0223 | -12.6 | -56.43 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1610 | -0.1201 | -40.9 | -34.10 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.3044 | -0.1994 | -105.0 | -52.67 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0146 | -0.0015 | +16.1 | +1064.09 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1094 | -0.0981 | -11.3 | -11.50 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.2503 | -0.1762 | -74.1 | -42.02 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.1099 | -0.1445 | +34.6 | +23.94 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2653 | -0.2972 | +31.9 | +10.74 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.5094 | -0.5682 | +58.8 | +10.35 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | -0.0176 | -0.0589 | +41.3 | +70.17 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1731 | -0.2141 | +41.0 | +19.14 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4572 | -0.4887 | +31.5 | +6.45 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0929 | 0.0131 | +79.7 | +607.19 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.0662 | -0.1408 | +74.6 | +52.98 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3593 | -0.4216 | +62.3 | +14.78 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.2177 | 0.1375 | +80.2 | +58.31 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.3400 | 0.2426 | +97.3 | +40.11 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.5207 | 0.3684 | +152.4 | +41.36 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.1139 | 0.0739 | +40.0 | +54.18 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.2346 | 0.1778 | +56.8 | +31.96 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.4085 | 0.2950 | +113.6 | +38.50 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.0573 | 0.0495 | +7.9 | +15.89 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.1778 | 0.1521 | +25.7 | +16.88 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.3492 | 0.2669 | +82.3 | +30.85 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.3648 | 0.2974 | +67.4 | +22.67 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.5221 | 0.4355 | +86.6 | +19.89 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.8186 | 0.6931 | +125.5 | +18.11 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.2383 | 0.1984 | +39.9 | +20.12 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3927 | 0.3365 | +56.2 | +16.70 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.6913 | 0.5940 | +97.2 | +16.37 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1831 | 0.1058 | +77.4 | +73.17 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.3139 | 0.2121 | +101.8 | +48.01 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.4854 | 0.3122 | +173.2 | +55.49 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0791 | 0.0434 | +35.8 | +82.46 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.2077 | 0.1436 | +64.1 | +44.62 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.3691 | 0.2303 | +138.8 | +60.29 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0234 | 0.0189 | +4.5 | +23.75 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1493 | 0.1167 | +32.5 | +27.88 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.3012 | 0.1985 | +102.7 | +51.72 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.2840 | 0.2327 | +51.2 | +22.02 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.4402 | 0.3842 | +55.9 | +14.56 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.7627 | 0.6809 | +81.8 | +12.02 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.1548 | 0.1325 | +22.3 | +16.86 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.3121 | 0.2864 | +25.7 | +8.96 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6335 | 0.5806 | +52.9 | +9.12 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0268 | 0.0507 | -23.9 | -47.08 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.1843 | 0.2046 | -20.4 | -9.95 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5004 | 0.4952 | +5.3 | +1.06 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.1049 | -0.0725 | -32.4 | -44.78 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.2325 | -0.1739 | -58.5 | -33.66 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.3795 | -0.2533 | -126.2 | -49.84 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0349 | -0.0223 | -12.6 | -56.76 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1607 | -0.1201 | -40.7 | -33.87 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.3040 | -0.1994 | -104.6 | -52.47 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0148 | -0.0015 | +16.4 | +1079.71 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1092 | -0.0981 | -11.1 | -11.28 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.2501 | -0.1762 | -73.9 | -41.91 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.1098 | -0.1445 | +34.6 | +23.97 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2656 | -0.2972 | +31.6 | +10.62 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.5095 | -0.5682 | +58.8 | +10.34 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | -0.0170 | -0.0589 | +41.9 | +71.10 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1730 | -0.2141 | +41.1 | +19.18 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4573 | -0.4887 | +31.4 | +6.42 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.0934 | 0.0131 | +80.2 | +611.02 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.0660 | -0.1408 | +74.8 | +53.11 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.3588 | -0.4216 | +62.8 | +14.89 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.2181 | 0.1375 | +80.6 | +58.60 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.3404 | 0.2426 | +97.8 | +40.31 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.5209 | 0.3684 | +152.5 | +41.41 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.1142 | 0.0739 | +40.3 | +54.53 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.2348 | 0.1778 | +57.1 | +32.09 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.4088 | 0.2950 | +113.8 | +38.58 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.0576 | 0.0495 | +8.1 | +16.43 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.1783 | 0.1521 | +26.2 | +17.20 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.3493 | 0.2669 | +82.4 | +30.88 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.3650 | 0.2974 | +67.6 | +22.74 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.5223 | 0.4355 | +86.8 | +19.94 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.8191 | 0.6931 | +126.0 | +18.18 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.2381 | 0.1984 | +39.7 | +20.00 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3928 | 0.3365 | +56.3 | +16.73 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.6906 | 0.5940 | +96.5 | +16.25 % |
 | sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.1121 | 0.1166 | -4.5 | -3.85 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.2657 | 0.2559 | +9.8 | +3.84 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.5604 | 0.5135 | +46.9 | +9.13 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.1325 | -0.0993 | -33.2 | -33.38 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.2503 | -0.1983 | -52.0 | -26.19 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.4080 | -0.3045 | -103.5 | -33.97 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0641 | -0.0503 | -13.8 | -27.35 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1825 | -0.1494 | -33.2 | -22.20 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.3410 | -0.2568 | -84.2 | -32.78 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | -0.0153 | -0.0308 | +15.5 | +50.24 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1334 | -0.1311 | -2.4 | -1.82 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.2661 | 0.2559 | +10.2 | +3.98 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.5605 | 0.5135 | +47.0 | +9.16 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.1324 | -0.0993 | -33.1 | -33.30 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.2501 | -0.1983 | -51.7 | -26.07 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.4082 | -0.3045 | -103.7 | -34.04 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0644 | -0.0503 | -14.1 | -27.91 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1822 | -0.1494 | -32.8 | -21.95 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.3412 | -0.2568 | -84.4 | -32.86 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | -0.0152 | -0.0308 | +15.7 | +50.81 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1331 | -0.1311 | -2.1 | -1.57 % |
 | sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2940 | -0.2397 | -54.3 | -22.65 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1496 | -0.1860 | +36.4 | +19.55 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.3021 | -0.3253 | +23.2 | +7.13 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.5468 | -0.5560 | +9.2 | +1.65 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.0694 | -0.1114 | +42.0 | +37.72 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.2214 | -0.2507 | +29.3 | +11.69 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4904 | -0.4924 | +2.0 | +0.41 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | 0.0248 | -0.0467 | +71.5 | +153.17 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.1285 | -0.1848 | +56.3 | +30.47 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.4052 | -0.4301 | +24.9 | +5.79 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.3694 | 0.2962 | +73.2 | +24.73 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.4771 | 0.3757 | +101.5 | +27.01 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.5633 | 0.4147 | +148.5 | +35.81 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.2450 | 0.1972 | +47.8 | +24.25 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.3491 | 0.2767 | +72.4 | +26.18 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.4356 | 0.3169 | +118.7 | +37.45 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.1168 | 0.1178 | -1.0 | -0.89 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.2210 | 0.1961 | +25.0 | +12.73 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.3357 | 0.2364 | +99.4 | +42.03 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.2966 | 0.2547 | +41.9 | +16.47 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.4616 | 0.3977 | +63.9 | +16.08 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.7370 | 0.6577 | +79.3 | +12.06 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1833 | 0.1544 | +28.9 | +18.70 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.3559 | 0.2974 | +58.5 | +19.68 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.6085 | 0.5574 | +51.1 | +9.16 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.1261 | 0.0702 | +55.9 | +79.60 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.2979 | 0.2132 | +84.8 | +39.76 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.5469 | 0.4744 | +72.5 | +15.28 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.1171 | -0.0859 | -31.2 | -36.35 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.2465 | -0.1922 | -54.3 | -28.25 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.3774 | -0.2862 | -91.1 | -31.84 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0491 | -0.0369 | -12.2 | -33.00 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1778 | -0.1408 | -37.0 | -26.26 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.2912 | -0.2324 | -58.8 | -25.30 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | 0.0126 | -0.0198 | +32.4 | +163.40 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.0986 | -0.1213 | +22.7 | +18.72 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1890 | -0.2104 | +21.4 | +10.19 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.1180 | -0.1665 | +48.4 | +29.10 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2683 | -0.3094 | +41.1 | +13.29 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.5033 | -0.5499 | +46.6 | +8.48 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | -0.0243 | -0.0784 | +54.1 | +68.98 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.1736 | -0.2214 | +47.8 | +21.58 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.4331 | -0.4716 | +38.5 | +8.17 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | 0.0867 | -0.0040 | +90.7 | +2292.30 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.0662 | -0.1469 | +80.7 | +54.94 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.3314 | -0.3996 | +68.2 | +17.06 % |
-| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.2166 | 0.1278 | +88.8 | +69.47 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1487 | -0.1860 | +37.3 | +20.04 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.3019 | -0.3253 | +23.4 | +7.20 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.5466 | -0.5560 | +9.4 | +1.70 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.0696 | -0.1114 | +41.8 | +37.50 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.2213 | -0.2507 | +29.4 | +11.74 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4901 | -0.4924 | +2.3 | +0.47 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | 0.0251 | -0.0467 | +71.8 | +153.81 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.1284 | -0.1848 | +56.4 | +30.51 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.4050 | -0.4301 | +25.2 | +5.85 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.3698 | 0.2962 | +73.6 | +24.86 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.4773 | 0.3757 | +101.7 | +27.06 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.5634 | 0.4147 | +148.7 | +35.85 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.2446 | 0.1972 | +47.4 | +24.05 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.3487 | 0.2767 | +72.0 | +26.03 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.4360 | 0.3169 | +119.1 | +37.58 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.1169 | 0.1178 | -0.9 | -0.78 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.2209 | 0.1961 | +24.8 | +12.66 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.3354 | 0.2364 | +99.0 | +41.88 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.2968 | 0.2547 | +42.1 | +16.54 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.4614 | 0.3977 | +63.7 | +16.03 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.7375 | 0.6577 | +79.8 | +12.13 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1833 | 0.1544 | +28.9 | +18.71 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.3564 | 0.2974 | +59.0 | +19.84 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.6083 | 0.5574 | +50.9 | +9.13 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.1262 | 0.0702 | +56.0 | +79.77 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.2984 | 0.2132 | +85.2 | +39.97 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.5472 | 0.4744 | +72.8 | +15.35 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.1169 | -0.0859 | -31.0 | -36.05 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.2469 | -0.1922 | -54.7 | -28.46 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.3773 | -0.2862 | -91.0 | -31.80 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0489 | -0.0369 | -12.0 | -32.49 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1775 | -0.1408 | -36.7 | -26.03 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.2913 | -0.2324 | -58.9 | -25.34 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | 0.0126 | -0.0198 | +32.4 | +163.34 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.0987 | -0.1213 | +22.6 | +18.66 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1890 | -0.2104 | +21.4 | +10.16 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.1186 | -0.1665 | +47.9 | +28.78 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2680 | -0.3094 | +41.4 | +13.38 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.5034 | -0.5499 | +46.5 | +8.46 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | -0.0240 | -0.0784 | +54.5 | +69.44 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.1734 | -0.2214 | +48.0 | +21.68 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.4327 | -0.4716 | +38.9 | +8.26 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | 0.0866 | -0.0040 | +90.6 | +2289.30 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.0665 | -0.1469 | +80.5 | +54.76 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.3313 | -0.3996 | +68.3 | +17.09 % |
+| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.2163 | 0.1278 | +88.5 | +69.23 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
-| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.3484 | 0.2695 | +78.9 | +29.28 % |
+| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.3484 | 0.2695 | +78.9 | +29.26 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
 
@@ -594,128 +594,128 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | 18 | 45.2 | 13.87 % |
-| sdfxtp_1 | D | hold_rising | 18 | 35.8 | 25.27 % |
-| sdfxtp_1 | SCD | setup_rising | 18 | 38.2 | 11.68 % |
-| sdfxtp_1 | SCD | hold_rising | 18 | 37.0 | 22.80 % |
-| sdfxtp_1 | SCE | setup_rising | 18 | 57.9 | 19.64 % |
-| sdfxtp_1 | SCE | hold_rising | 18 | 44.5 | 25.53 % |
+| sdfxtp_1 | D | setup_rising | 18 | 44.9 | 13.94 % |
+| sdfxtp_1 | D | hold_rising | 18 | 35.7 | 25.21 % |
+| sdfxtp_1 | SCD | setup_rising | 18 | 38.3 | 11.65 % |
+| sdfxtp_1 | SCD | hold_rising | 18 | 36.9 | 22.78 % |
+| sdfxtp_1 | SCE | setup_rising | 18 | 57.6 | 19.57 % |
+| sdfxtp_1 | SCE | hold_rising | 18 | 44.6 | 25.55 % |
 | sdfxtp_1 | CLK | min_pulse_width | 6 | 2.0 | 0.32 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1080 | 0.1058 | +2.2 | +2.08 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1961 | 0.2121 | -16.0 | -7.55 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.2508 | 0.3122 | -61.4 | -19.66 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0561 | 0.0434 | +12.8 | +29.47 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1372 | 0.1436 | -6.4 | -4.47 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.1822 | 0.2303 | -48.0 | -20.86 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0847 | 0.0189 | +65.8 | +347.21 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1625 | 0.1167 | +45.7 | +39.15 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.2008 | 0.1985 | +2.3 | +1.16 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1080 | 0.1058 | +2.3 | +2.13 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.1967 | 0.2121 | -15.4 | -7.27 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.2512 | 0.3122 | -61.0 | -19.53 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0564 | 0.0434 | +13.0 | +30.04 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1378 | 0.1436 | -5.8 | -4.07 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.1823 | 0.2303 | -48.0 | -20.84 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.0842 | 0.0189 | +65.3 | +344.60 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1622 | 0.1167 | +45.5 | +38.96 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.2007 | 0.1985 | +2.1 | +1.08 % |
 | sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.1767 | 0.2327 | -56.1 | -24.09 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3283 | 0.3842 | -55.9 | -14.56 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.5942 | 0.6809 | -86.7 | -12.73 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.1150 | 0.1325 | -17.5 | -13.18 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2671 | 0.2864 | -19.4 | -6.76 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5360 | 0.5806 | -44.6 | -7.69 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0981 | 0.0507 | +47.4 | +93.61 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2511 | 0.2046 | +46.4 | +22.69 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5178 | 0.4952 | +22.7 | +4.58 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0575 | -0.0725 | +15.0 | +20.66 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1369 | -0.1739 | +37.0 | +21.27 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.1651 | -0.2533 | +88.2 | +34.83 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0318 | -0.0223 | -9.6 | -42.94 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1075 | -0.1201 | +12.6 | +10.49 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1376 | -0.1994 | +61.8 | +31.00 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0637 | -0.0015 | -62.1 | -4099.69 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1376 | -0.0981 | -39.5 | -40.27 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1674 | -0.1762 | +8.8 | +5.01 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0801 | -0.1445 | +64.4 | +44.58 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2248 | -0.2972 | +72.5 | +24.38 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4196 | -0.5682 | +148.6 | +26.16 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | -0.0341 | -0.0589 | +24.8 | +42.12 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1836 | -0.2141 | +30.5 | +14.24 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4190 | -0.4887 | +69.7 | +14.27 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | -0.0215 | 0.0131 | -34.6 | -263.38 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1733 | -0.1408 | -32.5 | -23.06 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3282 | 0.3842 | -56.0 | -14.57 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.5947 | 0.6809 | -86.1 | -12.65 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.1148 | 0.1325 | -17.6 | -13.32 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2670 | 0.2864 | -19.4 | -6.79 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5363 | 0.5806 | -44.3 | -7.64 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.0980 | 0.0507 | +47.3 | +93.39 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2507 | 0.2046 | +46.1 | +22.51 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5181 | 0.4952 | +23.0 | +4.63 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0574 | -0.0725 | +15.0 | +20.77 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1370 | -0.1739 | +36.9 | +21.22 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.1653 | -0.2533 | +88.0 | +34.75 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0316 | -0.0223 | -9.3 | -41.92 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1073 | -0.1201 | +12.8 | +10.67 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1375 | -0.1994 | +61.9 | +31.03 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0633 | -0.0015 | -61.7 | -4073.40 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1376 | -0.0981 | -39.5 | -40.31 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1676 | -0.1762 | +8.6 | +4.91 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0810 | -0.1445 | +63.5 | +43.93 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2250 | -0.2972 | +72.2 | +24.29 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4197 | -0.5682 | +148.5 | +26.13 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | -0.0338 | -0.0589 | +25.0 | +42.53 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1835 | -0.2141 | +30.5 | +14.27 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4189 | -0.4887 | +69.8 | +14.29 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | -0.0214 | 0.0131 | -34.6 | -263.26 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.1741 | -0.1408 | -33.3 | -23.61 % |
 | sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.4166 | -0.4216 | +5.0 | +1.18 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.1300 | 0.1375 | -7.5 | -5.45 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.2139 | 0.2426 | -28.8 | -11.85 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.2811 | 0.3684 | -87.2 | -23.67 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.0778 | 0.0739 | +3.9 | +5.31 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.1585 | 0.1778 | -19.2 | -10.82 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.2174 | 0.2950 | -77.6 | -26.30 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.1057 | 0.0495 | +56.2 | +113.71 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.1859 | 0.1521 | +33.7 | +22.18 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.2413 | 0.2669 | -25.6 | -9.59 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.2366 | 0.2974 | -60.8 | -20.43 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.3772 | 0.4355 | -58.3 | -13.39 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.6268 | 0.6931 | -66.3 | -9.56 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.1755 | 0.1984 | -22.8 | -11.51 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3166 | 0.3365 | -19.8 | -5.90 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.5704 | 0.5940 | -23.6 | -3.98 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.1599 | 0.1166 | +43.3 | +37.14 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.3016 | 0.2559 | +45.7 | +17.86 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.5562 | 0.5135 | +42.7 | +8.32 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.0747 | -0.0993 | +24.7 | +24.83 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.1504 | -0.1983 | +47.9 | +24.15 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.1923 | -0.3045 | +112.3 | +36.87 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0506 | -0.0503 | -0.3 | -0.51 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1264 | -0.1494 | +23.0 | +15.40 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.1725 | -0.2568 | +84.3 | +32.84 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | -0.0827 | -0.0308 | -51.9 | -168.42 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1592 | -0.1311 | -28.1 | -21.46 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2071 | -0.2397 | +32.6 | +13.59 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1081 | -0.1860 | +77.9 | +41.89 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.2435 | -0.3253 | +81.8 | +25.13 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.4379 | -0.5560 | +118.1 | +21.23 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.0746 | -0.1114 | +36.8 | +33.00 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.2135 | -0.2507 | +37.2 | +14.83 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4348 | -0.4924 | +57.6 | +11.70 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | -0.0725 | -0.0467 | -25.8 | -55.30 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.2123 | -0.1848 | -27.5 | -14.90 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.4444 | -0.4301 | -14.3 | -3.32 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.2377 | 0.2962 | -58.5 | -19.76 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.2833 | 0.3757 | -92.4 | -24.59 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.2753 | 0.4147 | -139.4 | -33.62 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.1767 | 0.1972 | -20.5 | -10.40 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.2226 | 0.2767 | -54.0 | -19.53 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.2101 | 0.3169 | -106.9 | -33.72 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.1611 | 0.1178 | +43.3 | +36.71 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.2079 | 0.1961 | +11.8 | +6.00 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.2278 | 0.2364 | -8.6 | -3.62 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.1864 | 0.2547 | -68.3 | -26.81 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.3250 | 0.3977 | -72.7 | -18.28 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.5574 | 0.6577 | -100.2 | -15.24 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1239 | 0.1544 | -30.5 | -19.78 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.2722 | 0.2974 | -25.2 | -8.48 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.5001 | 0.5574 | -57.3 | -10.28 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.1506 | 0.0702 | +80.4 | +114.47 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.3001 | 0.2132 | +87.0 | +40.79 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.4909 | 0.4744 | +16.4 | +3.47 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.1302 | 0.1375 | -7.3 | -5.29 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.2140 | 0.2426 | -28.7 | -11.81 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.2811 | 0.3684 | -87.3 | -23.69 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.0780 | 0.0739 | +4.1 | +5.56 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.1586 | 0.1778 | -19.2 | -10.79 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.2174 | 0.2950 | -77.5 | -26.29 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.1059 | 0.0495 | +56.4 | +114.03 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.1859 | 0.1521 | +33.8 | +22.20 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.2410 | 0.2669 | -25.9 | -9.69 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.2368 | 0.2974 | -60.7 | -20.39 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.3774 | 0.4355 | -58.1 | -13.35 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.6272 | 0.6931 | -65.9 | -9.51 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.1756 | 0.1984 | -22.8 | -11.49 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3170 | 0.3365 | -19.4 | -5.78 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.5708 | 0.5940 | -23.2 | -3.91 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.1602 | 0.1166 | +43.6 | +37.35 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.3020 | 0.2559 | +46.1 | +18.00 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.5562 | 0.5135 | +42.8 | +8.33 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.0749 | -0.0993 | +24.4 | +24.60 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.1502 | -0.1983 | +48.2 | +24.28 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.1925 | -0.3045 | +112.1 | +36.80 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0502 | -0.0503 | +0.1 | +0.25 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1267 | -0.1494 | +22.7 | +15.20 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.1724 | -0.2568 | +84.4 | +32.86 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | -0.0823 | -0.0308 | -51.5 | -167.13 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1589 | -0.1311 | -27.9 | -21.27 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2067 | -0.2397 | +33.0 | +13.75 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1086 | -0.1860 | +77.4 | +41.60 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.2435 | -0.3253 | +81.8 | +25.14 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.4377 | -0.5560 | +118.3 | +21.28 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.0748 | -0.1114 | +36.6 | +32.87 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.2134 | -0.2507 | +37.3 | +14.86 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4350 | -0.4924 | +57.4 | +11.66 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | -0.0721 | -0.0467 | -25.4 | -54.43 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.2126 | -0.1848 | -27.9 | -15.08 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.4445 | -0.4301 | -14.3 | -3.33 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.2378 | 0.2962 | -58.4 | -19.70 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.2837 | 0.3757 | -92.0 | -24.50 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.2755 | 0.4147 | -139.3 | -33.58 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.1768 | 0.1972 | -20.3 | -10.31 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.2229 | 0.2767 | -53.8 | -19.44 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.2098 | 0.3169 | -107.1 | -33.81 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.1611 | 0.1178 | +43.2 | +36.70 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.2076 | 0.1961 | +11.5 | +5.85 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.2279 | 0.2364 | -8.5 | -3.59 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.1864 | 0.2547 | -68.3 | -26.80 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.3257 | 0.3977 | -72.0 | -18.10 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.5577 | 0.6577 | -99.9 | -15.19 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1238 | 0.1544 | -30.7 | -19.85 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.2727 | 0.2974 | -24.8 | -8.32 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.5005 | 0.5574 | -56.9 | -10.21 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.1503 | 0.0702 | +80.1 | +114.03 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.2998 | 0.2132 | +86.6 | +40.63 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.4910 | 0.4744 | +16.6 | +3.50 % |
 | sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.0647 | -0.0859 | +21.2 | +24.65 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.1489 | -0.1922 | +43.3 | +22.52 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.1651 | -0.2862 | +121.2 | +42.34 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0408 | -0.0369 | -3.9 | -10.63 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1206 | -0.1408 | +20.2 | +14.36 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.1260 | -0.2324 | +106.4 | +45.79 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | -0.0732 | -0.0198 | -53.4 | -269.10 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.1301 | -0.1213 | -8.8 | -7.28 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1192 | -0.2104 | +91.2 | +43.37 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.0873 | -0.1665 | +79.2 | +47.55 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2195 | -0.3094 | +89.9 | +29.06 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.4046 | -0.5499 | +145.3 | +26.42 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | -0.0393 | -0.0784 | +39.1 | +49.84 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.1757 | -0.2214 | +45.7 | +20.63 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.3875 | -0.4716 | +84.2 | +17.85 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | -0.0255 | -0.0040 | -21.6 | -545.44 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.1642 | -0.1469 | -17.2 | -11.73 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.3825 | -0.3996 | +17.1 | +4.27 % |
-| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1346 | 0.1278 | +6.8 | +5.29 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.1490 | -0.1922 | +43.2 | +22.49 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.1652 | -0.2862 | +121.0 | +42.28 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0407 | -0.0369 | -3.8 | -10.32 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1205 | -0.1408 | +20.3 | +14.41 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.1258 | -0.2324 | +106.6 | +45.86 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | -0.0735 | -0.0198 | -53.6 | -270.49 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.1301 | -0.1213 | -8.8 | -7.22 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1191 | -0.2104 | +91.3 | +43.37 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.0876 | -0.1665 | +78.8 | +47.37 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2198 | -0.3094 | +89.6 | +28.97 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.4044 | -0.5499 | +145.5 | +26.46 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | -0.0396 | -0.0784 | +38.8 | +49.45 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.1755 | -0.2214 | +45.9 | +20.75 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.3877 | -0.4716 | +83.9 | +17.80 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | -0.0256 | -0.0040 | -21.7 | -548.21 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.1646 | -0.1469 | -17.6 | -12.01 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.3824 | -0.3996 | +17.2 | +4.30 % |
+| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1344 | 0.1278 | +6.6 | +5.13 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
-| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2166 | 0.2695 | -52.9 | -19.63 % |
+| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2170 | 0.2695 | -52.6 | -19.50 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
 
@@ -744,128 +744,128 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | 18 | 23.8 | 14.92 % |
-| sdfxtp_1 | D | hold_rising | 18 | 43.3 | 15.22 % |
-| sdfxtp_1 | SCD | setup_rising | 18 | 35.8 | 13.90 % |
-| sdfxtp_1 | SCD | hold_rising | 18 | 44.7 | 18.53 % |
-| sdfxtp_1 | SCE | setup_rising | 18 | 31.0 | 11.10 % |
-| sdfxtp_1 | SCE | hold_rising | 18 | 45.6 | 25.02 % |
+| sdfxtp_1 | D | setup_rising | 18 | 23.9 | 14.88 % |
+| sdfxtp_1 | D | hold_rising | 18 | 42.9 | 15.45 % |
+| sdfxtp_1 | SCD | setup_rising | 18 | 35.8 | 13.92 % |
+| sdfxtp_1 | SCD | hold_rising | 18 | 44.5 | 18.15 % |
+| sdfxtp_1 | SCE | setup_rising | 18 | 31.3 | 11.13 % |
+| sdfxtp_1 | SCE | hold_rising | 18 | 45.9 | 25.02 % |
 | sdfxtp_1 | CLK | min_pulse_width | 6 | 2.0 | 0.32 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1274 | 0.1058 | +21.7 | +20.50 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2161 | 0.2121 | +4.0 | +1.88 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.2683 | 0.3122 | -43.9 | -14.05 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0684 | 0.0434 | +25.0 | +57.65 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1500 | 0.1436 | +6.4 | +4.46 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.1939 | 0.2303 | -36.3 | -15.78 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.1028 | 0.0189 | +83.8 | +442.60 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1808 | 0.1167 | +64.0 | +54.83 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.2154 | 0.1985 | +16.8 | +8.48 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.2151 | 0.2327 | -17.6 | -7.56 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3688 | 0.3842 | -15.4 | -4.01 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6688 | 0.6809 | -12.1 | -1.78 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.1550 | 0.1325 | +22.5 | +17.01 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.3089 | 0.2864 | +22.5 | +7.86 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6122 | 0.5806 | +31.5 | +5.43 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.1424 | 0.0507 | +91.7 | +181.01 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2979 | 0.2046 | +93.3 | +45.60 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5988 | 0.4952 | +103.6 | +20.92 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0656 | -0.0725 | +6.8 | +9.44 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1467 | -0.1739 | +27.2 | +15.66 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.1746 | -0.2533 | +78.7 | +31.07 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0393 | -0.0223 | -17.1 | -76.66 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1159 | -0.1201 | +4.2 | +3.50 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1426 | -0.1994 | +56.8 | +28.50 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0779 | -0.0015 | -76.4 | -5042.64 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1525 | -0.0981 | -54.4 | -55.50 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1776 | -0.1762 | -1.4 | -0.79 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.1018 | -0.1445 | +42.7 | +29.57 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2533 | -0.2972 | +43.9 | +14.78 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1278 | 0.1058 | +22.0 | +20.81 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2164 | 0.2121 | +4.3 | +2.00 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.2686 | 0.3122 | -43.6 | -13.96 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0684 | 0.0434 | +25.0 | +57.70 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1505 | 0.1436 | +6.9 | +4.77 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.1939 | 0.2303 | -36.4 | -15.80 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | 0.1024 | 0.0189 | +83.4 | +440.39 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1806 | 0.1167 | +63.9 | +54.72 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.2156 | 0.1985 | +17.1 | +8.61 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.2154 | 0.2327 | -17.3 | -7.43 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3691 | 0.3842 | -15.1 | -3.94 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6687 | 0.6809 | -12.2 | -1.79 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.1545 | 0.1325 | +22.0 | +16.59 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.3092 | 0.2864 | +22.8 | +7.96 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.6118 | 0.5806 | +31.2 | +5.37 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | 0.1424 | 0.0507 | +91.7 | +181.00 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.2980 | 0.2046 | +93.4 | +45.64 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.5987 | 0.4952 | +103.5 | +20.91 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0655 | -0.0725 | +7.0 | +9.65 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.1459 | -0.1739 | +28.0 | +16.12 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.1746 | -0.2533 | +78.6 | +31.05 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0393 | -0.0223 | -17.1 | -76.60 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1158 | -0.1201 | +4.3 | +3.59 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.1423 | -0.1994 | +57.1 | +28.63 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | -0.0782 | -0.0015 | -76.6 | -5057.19 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.1524 | -0.0981 | -54.3 | -55.35 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.1774 | -0.1762 | -1.2 | -0.68 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.1024 | -0.1445 | +42.1 | +29.16 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2536 | -0.2972 | +43.6 | +14.68 % |
 | sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4842 | -0.5682 | +84.0 | +14.78 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | -0.0566 | -0.0589 | +2.3 | +3.88 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.2098 | -0.2141 | +4.2 | +1.98 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4788 | -0.4887 | +10.0 | +2.04 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | -0.0460 | 0.0131 | -59.1 | -449.94 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.2023 | -0.1408 | -61.5 | -43.69 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | -0.0567 | -0.0589 | +2.2 | +3.75 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.2099 | -0.2141 | +4.2 | +1.96 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.4786 | -0.4887 | +10.1 | +2.07 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | -0.0459 | 0.0131 | -59.1 | -449.79 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.2022 | -0.1408 | -61.4 | -43.58 % |
 | sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.4785 | -0.4216 | -56.9 | -13.49 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.1515 | 0.1375 | +14.0 | +10.21 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.2322 | 0.2426 | -10.4 | -4.30 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.2951 | 0.3684 | -73.2 | -19.88 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.0917 | 0.0739 | +17.8 | +24.10 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.1697 | 0.1778 | -8.1 | -4.57 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.2247 | 0.2950 | -70.3 | -23.82 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.1261 | 0.0495 | +76.6 | +154.95 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.2027 | 0.1521 | +50.6 | +33.25 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.2527 | 0.2669 | -14.2 | -5.31 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.2895 | 0.2974 | -8.0 | -2.68 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.4344 | 0.4355 | -1.1 | -0.26 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.7061 | 0.6931 | +13.0 | +1.88 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.2300 | 0.1984 | +31.6 | +15.93 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3764 | 0.3365 | +40.0 | +11.88 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.6517 | 0.5940 | +57.7 | +9.71 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.2194 | 0.1166 | +102.8 | +88.13 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.3661 | 0.2559 | +110.2 | +43.05 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.1518 | 0.1375 | +14.3 | +10.37 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.2324 | 0.2426 | -10.2 | -4.20 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.2953 | 0.3684 | -73.0 | -19.82 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.0917 | 0.0739 | +17.8 | +24.09 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.1692 | 0.1778 | -8.6 | -4.84 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.2246 | 0.2950 | -70.4 | -23.85 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.1259 | 0.0495 | +76.4 | +154.51 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.2030 | 0.1521 | +50.8 | +33.41 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.2526 | 0.2669 | -14.3 | -5.35 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.2896 | 0.2974 | -7.9 | -2.64 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.4350 | 0.4355 | -0.5 | -0.12 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.7062 | 0.6931 | +13.2 | +1.90 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.2302 | 0.1984 | +31.9 | +16.06 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3761 | 0.3365 | +39.6 | +11.78 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.6519 | 0.5940 | +57.8 | +9.73 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.2191 | 0.1166 | +102.5 | +87.93 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.3658 | 0.2559 | +109.9 | +42.94 % |
 | sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.6423 | 0.5135 | +128.9 | +25.10 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.0846 | -0.0993 | +14.7 | +14.82 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.1580 | -0.1983 | +40.4 | +20.36 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.1970 | -0.3045 | +107.5 | +35.30 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0604 | -0.0503 | -10.0 | -19.89 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1332 | -0.1494 | +16.2 | +10.83 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.1733 | -0.2568 | +83.5 | +32.52 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | -0.0997 | -0.0308 | -68.9 | -223.63 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1725 | -0.1311 | -41.4 | -31.59 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2145 | -0.2397 | +25.2 | +10.51 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1343 | -0.1860 | +51.7 | +27.80 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.2773 | -0.3253 | +48.0 | +14.75 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.4978 | -0.5560 | +58.2 | +10.46 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.1024 | -0.1114 | +9.0 | +8.06 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.2466 | -0.2507 | +4.1 | +1.64 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4912 | -0.4924 | +1.2 | +0.24 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | -0.1052 | -0.0467 | -58.5 | -125.28 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.2497 | -0.1848 | -64.9 | -35.12 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.5040 | -0.4301 | -73.9 | -17.18 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.0849 | -0.0993 | +14.5 | +14.56 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.1578 | -0.1983 | +40.5 | +20.42 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.1972 | -0.3045 | +107.3 | +35.25 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0600 | -0.0503 | -9.7 | -19.20 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1330 | -0.1494 | +16.4 | +10.98 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.1735 | -0.2568 | +83.3 | +32.45 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | -0.0992 | -0.0308 | -68.4 | -221.91 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1725 | -0.1311 | -41.4 | -31.62 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2141 | -0.2397 | +25.6 | +10.70 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1348 | -0.1860 | +51.2 | +27.52 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.2777 | -0.3253 | +47.6 | +14.63 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.4981 | -0.5560 | +57.9 | +10.41 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.1020 | -0.1114 | +9.4 | +8.43 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.2462 | -0.2507 | +4.4 | +1.77 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4914 | -0.4924 | +1.0 | +0.20 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | -0.1047 | -0.0467 | -58.1 | -124.37 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.2497 | -0.1848 | -64.9 | -35.14 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.5037 | -0.4301 | -73.6 | -17.10 % |
 | sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.2879 | 0.2962 | -8.3 | -2.79 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.3333 | 0.3757 | -42.4 | -11.28 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.3126 | 0.4147 | -102.1 | -24.62 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.2283 | 0.1972 | +31.1 | +15.80 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.2748 | 0.2767 | -1.9 | -0.69 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.2540 | 0.3169 | -62.9 | -19.86 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.2182 | 0.1178 | +100.4 | +85.20 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.3332 | 0.3757 | -42.5 | -11.30 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.3130 | 0.4147 | -101.7 | -24.53 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.2287 | 0.1972 | +31.5 | +16.00 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.2749 | 0.2767 | -1.8 | -0.64 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.2542 | 0.3169 | -62.7 | -19.79 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.2182 | 0.1178 | +100.3 | +85.16 % |
 | sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.2643 | 0.1961 | +68.2 | +34.76 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.2439 | 0.2364 | +7.5 | +3.18 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.2269 | 0.2547 | -27.8 | -10.91 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.3722 | 0.3977 | -25.5 | -6.41 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.6268 | 0.6577 | -30.9 | -4.69 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1656 | 0.1544 | +11.1 | +7.19 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.3124 | 0.2974 | +14.9 | +5.02 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.5711 | 0.5574 | +13.7 | +2.46 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.1844 | 0.0702 | +114.2 | +162.62 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.3456 | 0.2132 | +132.4 | +62.09 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.5692 | 0.4744 | +94.8 | +19.98 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.0738 | -0.0859 | +12.1 | +14.13 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.1587 | -0.1922 | +33.5 | +17.44 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.1875 | -0.2862 | +98.7 | +34.49 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0491 | -0.0369 | -12.2 | -33.00 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1300 | -0.1408 | +10.8 | +7.66 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.1509 | -0.2324 | +81.5 | +35.07 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | -0.0888 | -0.0198 | -69.0 | -348.05 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.1658 | -0.1213 | -44.5 | -36.71 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.2442 | 0.2364 | +7.8 | +3.31 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.2268 | 0.2547 | -27.9 | -10.97 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.3726 | 0.3977 | -25.1 | -6.31 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.6266 | 0.6577 | -31.1 | -4.73 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1657 | 0.1544 | +11.2 | +7.27 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.3121 | 0.2974 | +14.7 | +4.95 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.5711 | 0.5574 | +13.6 | +2.45 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.1843 | 0.0702 | +114.1 | +162.46 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.3457 | 0.2132 | +132.5 | +62.15 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.5695 | 0.4744 | +95.1 | +20.04 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.0737 | -0.0859 | +12.2 | +14.17 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.1585 | -0.1922 | +33.7 | +17.55 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.1872 | -0.2862 | +99.1 | +34.61 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0489 | -0.0369 | -12.0 | -32.51 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1298 | -0.1408 | +11.0 | +7.81 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.1507 | -0.2324 | +81.6 | +35.13 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | -0.0887 | -0.0198 | -68.9 | -347.51 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.1663 | -0.1213 | -45.0 | -37.13 % |
 | sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1475 | -0.2104 | +62.9 | +29.88 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.1099 | -0.1665 | +56.6 | +33.98 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2495 | -0.3094 | +59.9 | +19.35 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.4611 | -0.5499 | +88.8 | +16.15 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | -0.0626 | -0.0784 | +15.8 | +20.16 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.2041 | -0.2214 | +17.3 | +7.83 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.4406 | -0.4716 | +31.1 | +6.58 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | -0.0507 | -0.0040 | -46.8 | -1181.78 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.1949 | -0.1469 | -47.9 | -32.63 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.4365 | -0.3996 | -36.8 | -9.22 % |
-| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1570 | 0.1278 | +29.2 | +22.86 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.1101 | -0.1665 | +56.4 | +33.85 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2498 | -0.3094 | +59.7 | +19.29 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.4609 | -0.5499 | +89.0 | +16.18 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | -0.0626 | -0.0784 | +15.8 | +20.17 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.2037 | -0.2214 | +17.7 | +8.00 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.4403 | -0.4716 | +31.3 | +6.65 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | -0.0508 | -0.0040 | -46.8 | -1183.86 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.1945 | -0.1469 | -47.6 | -32.38 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.4365 | -0.3996 | -36.9 | -9.23 % |
+| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1570 | 0.1278 | +29.2 | +22.82 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
-| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2615 | 0.2695 | -8.0 | -2.97 % |
+| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2617 | 0.2695 | -7.8 | -2.91 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
 
@@ -894,128 +894,128 @@ CLK->Q: median |error| per cell and per table; timing checks: the median per con
 
 | cell | pin | check | points | median |ours - kit| (ps) | median |error| |
 |---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | 18 | 46.7 | 33.51 % |
-| sdfxtp_1 | D | hold_rising | 18 | 70.8 | 34.10 % |
-| sdfxtp_1 | SCD | setup_rising | 18 | 42.3 | 22.49 % |
-| sdfxtp_1 | SCD | hold_rising | 18 | 74.2 | 23.54 % |
-| sdfxtp_1 | SCE | setup_rising | 18 | 23.0 | 7.63 % |
-| sdfxtp_1 | SCE | hold_rising | 18 | 79.7 | 28.04 % |
+| sdfxtp_1 | D | setup_rising | 18 | 46.2 | 33.03 % |
+| sdfxtp_1 | D | hold_rising | 18 | 71.0 | 34.10 % |
+| sdfxtp_1 | SCD | setup_rising | 18 | 42.2 | 22.46 % |
+| sdfxtp_1 | SCD | hold_rising | 18 | 74.2 | 23.55 % |
+| sdfxtp_1 | SCE | setup_rising | 18 | 22.9 | 7.56 % |
+| sdfxtp_1 | SCE | hold_rising | 18 | 79.4 | 28.07 % |
 | sdfxtp_1 | CLK | min_pulse_width | 6 | 2.0 | 0.32 % |
 
 | cell | pin | check | table | index | ours (ns) | kit (ns) | ours - kit (ps) | % |
 |---|---|---|---|---|---|---|---|---|
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1556 | 0.1058 | +49.9 | +47.16 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2900 | 0.2121 | +77.9 | +36.71 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.4700 | 0.3122 | +157.8 | +50.54 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0584 | 0.0434 | +15.0 | +34.59 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1902 | 0.1436 | +46.6 | +32.42 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.3580 | 0.2303 | +127.7 | +55.47 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.0097 | 0.0189 | -28.7 | -151.26 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1200 | 0.1167 | +3.2 | +2.76 % |
-| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.2802 | 0.1985 | +81.7 | +41.14 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.2223 | 0.2327 | -10.4 | -4.48 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3777 | 0.3842 | -6.5 | -1.69 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6682 | 0.6809 | -12.7 | -1.86 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0900 | 0.1325 | -42.5 | -32.05 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2457 | 0.2864 | -40.7 | -14.22 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5338 | 0.5806 | -46.8 | -8.06 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.0476 | 0.0507 | -98.3 | -193.92 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.1090 | 0.2046 | -95.7 | -46.74 % |
-| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.3902 | 0.4952 | -105.0 | -21.20 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0927 | -0.0725 | -20.3 | -27.96 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.2233 | -0.1739 | -49.3 | -28.37 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.3767 | -0.2533 | -123.4 | -48.73 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0206 | -0.0223 | +1.7 | +7.63 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1495 | -0.1201 | -29.4 | -24.48 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.3011 | -0.1994 | -101.7 | -51.00 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0418 | -0.0015 | +43.3 | +2860.19 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0861 | -0.0981 | +12.0 | +12.20 % |
-| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.2367 | -0.1762 | -60.4 | -34.29 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0801 | -0.1445 | +64.4 | +44.58 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2315 | -0.2972 | +65.7 | +22.10 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4345 | -0.5682 | +133.7 | +23.52 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0170 | -0.0589 | +75.9 | +128.81 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1358 | -0.2141 | +78.2 | +36.55 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.3850 | -0.4887 | +103.8 | +21.23 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.1357 | 0.0131 | +122.6 | +933.66 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.0214 | -0.1408 | +119.4 | +84.81 % |
-| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.2787 | -0.4216 | +142.9 | +33.90 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.1874 | 0.1375 | +49.9 | +36.31 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.3166 | 0.2426 | +74.0 | +30.50 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.5091 | 0.3684 | +140.7 | +38.20 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.0900 | 0.0739 | +16.1 | +21.85 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.2184 | 0.1778 | +40.6 | +22.82 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.4034 | 0.2950 | +108.4 | +36.77 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.0212 | 0.0495 | -28.3 | -57.17 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.1500 | 0.1521 | -2.1 | -1.41 % |
-| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.3331 | 0.2669 | +66.2 | +24.82 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.2889 | 0.2974 | -8.5 | -2.85 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.4372 | 0.4355 | +1.7 | +0.38 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.7125 | 0.6931 | +19.4 | +2.80 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.1544 | 0.1984 | -43.9 | -22.15 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3038 | 0.3365 | -32.7 | -9.71 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.5785 | 0.5940 | -15.6 | -2.62 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.0200 | 0.1166 | -96.6 | -82.83 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.1690 | 0.2559 | -86.9 | -33.94 % |
-| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.4405 | 0.5135 | -72.9 | -14.21 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.1171 | -0.0993 | -17.8 | -17.92 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.2420 | -0.1983 | -43.7 | -22.03 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.4121 | -0.3045 | -107.5 | -35.31 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0468 | -0.0503 | +3.5 | +6.95 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1726 | -0.1494 | -23.2 | -15.53 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.3443 | -0.2568 | -87.5 | -34.07 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | 0.0139 | -0.0308 | +44.7 | +145.21 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1110 | -0.1311 | +20.0 | +15.28 % |
-| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2855 | -0.2397 | -45.8 | -19.09 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1126 | -0.1860 | +73.4 | +39.46 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.2578 | -0.3253 | +67.5 | +20.75 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 0.1557 | 0.1058 | +49.9 | +47.21 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 0.5 | 0.2900 | 0.2121 | +77.9 | +36.72 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.01, 1.5 | 0.4700 | 0.3122 | +157.8 | +50.55 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.01 | 0.0581 | 0.0434 | +14.8 | +34.03 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 0.5 | 0.1896 | 0.1436 | +46.0 | +32.04 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 0.5, 1.5 | 0.3583 | 0.2303 | +128.0 | +55.61 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.01 | -0.0099 | 0.0189 | -28.8 | -152.08 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 0.5 | 0.1200 | 0.1167 | +3.3 | +2.80 % |
+| sdfxtp_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 0.2803 | 0.1985 | +81.8 | +41.21 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 0.2226 | 0.2327 | -10.1 | -4.35 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 0.5 | 0.3779 | 0.3842 | -6.4 | -1.66 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.01, 1.5 | 0.6689 | 0.6809 | -12.0 | -1.76 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.01 | 0.0902 | 0.1325 | -42.3 | -31.92 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 0.5 | 0.2461 | 0.2864 | -40.3 | -14.08 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 0.5, 1.5 | 0.5342 | 0.5806 | -46.4 | -7.99 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.01 | -0.0473 | 0.0507 | -98.0 | -193.31 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 0.5 | 0.1086 | 0.2046 | -96.1 | -46.95 % |
+| sdfxtp_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 0.3905 | 0.4952 | -104.7 | -21.14 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -0.0927 | -0.0725 | -20.2 | -27.93 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 0.5 | -0.2232 | -0.1739 | -49.2 | -28.31 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.01, 1.5 | -0.3764 | -0.2533 | -123.1 | -48.61 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.01 | -0.0206 | -0.0223 | +1.7 | +7.55 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 0.5 | -0.1490 | -0.1201 | -29.0 | -24.12 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 0.5, 1.5 | -0.3013 | -0.1994 | -101.8 | -51.07 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.01 | 0.0419 | -0.0015 | +43.4 | +2863.37 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 0.5 | -0.0857 | -0.0981 | +12.4 | +12.63 % |
+| sdfxtp_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -0.2368 | -0.1762 | -60.5 | -34.35 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -0.0802 | -0.1445 | +64.3 | +44.50 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 0.5 | -0.2314 | -0.2972 | +65.8 | +22.15 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.01, 1.5 | -0.4343 | -0.5682 | +134.0 | +23.57 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.01 | 0.0172 | -0.0589 | +76.1 | +129.28 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -0.1357 | -0.2141 | +78.3 | +36.60 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 0.5, 1.5 | -0.3852 | -0.4887 | +103.5 | +21.18 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.01 | 0.1359 | 0.0131 | +122.7 | +934.55 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 0.5 | -0.0210 | -0.1408 | +119.8 | +85.10 % |
+| sdfxtp_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -0.2789 | -0.4216 | +142.7 | +33.85 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.01 | 0.1879 | 0.1375 | +50.4 | +36.67 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 0.5 | 0.3167 | 0.2426 | +74.1 | +30.55 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.01, 1.5 | 0.5094 | 0.3684 | +141.1 | +38.29 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.01 | 0.0902 | 0.0739 | +16.4 | +22.14 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 0.5 | 0.2182 | 0.1778 | +40.4 | +22.73 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 0.5, 1.5 | 0.4035 | 0.2950 | +108.6 | +36.81 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.01 | 0.0217 | 0.0495 | -27.8 | -56.11 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 0.5 | 0.1496 | 0.1521 | -2.5 | -1.64 % |
+| sdfxtp_1 | SCD | setup_rising | rise_constraint | 1.5, 1.5 | 0.3336 | 0.2669 | +66.7 | +24.99 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.01 | 0.2896 | 0.2974 | -7.8 | -2.63 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 0.5 | 0.4377 | 0.4355 | +2.2 | +0.49 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.01, 1.5 | 0.7131 | 0.6931 | +20.0 | +2.89 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.01 | 0.1544 | 0.1984 | -44.0 | -22.18 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 0.5 | 0.3037 | 0.3365 | -32.7 | -9.73 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 0.5, 1.5 | 0.5784 | 0.5940 | -15.6 | -2.63 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.01 | 0.0197 | 0.1166 | -96.9 | -83.07 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 0.5 | 0.1684 | 0.2559 | -87.5 | -34.19 % |
+| sdfxtp_1 | SCD | setup_rising | fall_constraint | 1.5, 1.5 | 0.4405 | 0.5135 | -73.0 | -14.21 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.01 | -0.1175 | -0.0993 | -18.2 | -18.29 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 0.5 | -0.2421 | -0.1983 | -43.8 | -22.06 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.01, 1.5 | -0.4119 | -0.3045 | -107.4 | -35.25 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.01 | -0.0473 | -0.0503 | +3.0 | +6.05 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 0.5 | -0.1723 | -0.1494 | -23.0 | -15.39 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 0.5, 1.5 | -0.3445 | -0.2568 | -87.7 | -34.16 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.01 | 0.0143 | -0.0308 | +45.2 | +146.56 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 0.5 | -0.1113 | -0.1311 | +19.8 | +15.10 % |
+| sdfxtp_1 | SCD | hold_rising | rise_constraint | 1.5, 1.5 | -0.2858 | -0.2397 | -46.1 | -19.25 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.01 | -0.1127 | -0.1860 | +73.3 | +39.42 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 0.5 | -0.2580 | -0.3253 | +67.3 | +20.68 % |
 | sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.01, 1.5 | -0.4740 | -0.5560 | +82.0 | +14.75 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.0273 | -0.1114 | +84.1 | +75.47 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.1736 | -0.2507 | +77.1 | +30.75 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4173 | -0.4924 | +75.1 | +15.24 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | 0.0793 | -0.0467 | +125.9 | +269.80 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.0695 | -0.1848 | +115.2 | +62.37 % |
-| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.3224 | -0.4301 | +107.8 | +25.05 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.2966 | 0.2962 | +0.4 | +0.15 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.4022 | 0.3757 | +26.5 | +7.05 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.5015 | 0.4147 | +86.7 | +20.91 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.1633 | 0.1972 | -33.8 | -17.16 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.2705 | 0.2767 | -6.2 | -2.23 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.3880 | 0.3169 | +71.1 | +22.43 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.0264 | 0.1178 | -91.4 | -77.57 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.1412 | 0.1961 | -54.9 | -27.99 % |
-| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.3134 | 0.2364 | +77.0 | +32.60 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.2351 | 0.2547 | -19.6 | -7.69 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.3972 | 0.3977 | -0.5 | -0.12 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.6443 | 0.6577 | -13.4 | -2.03 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1372 | 0.1544 | -17.2 | -11.15 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.2987 | 0.2974 | +1.3 | +0.43 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.01 | -0.0275 | -0.1114 | +83.9 | +75.31 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 0.5 | -0.1734 | -0.2507 | +77.3 | +30.82 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 0.5, 1.5 | -0.4173 | -0.4924 | +75.1 | +15.25 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.01 | 0.0791 | -0.0467 | +125.8 | +269.47 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 0.5 | -0.0695 | -0.1848 | +115.2 | +62.36 % |
+| sdfxtp_1 | SCD | hold_rising | fall_constraint | 1.5, 1.5 | -0.3224 | -0.4301 | +107.7 | +25.05 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.01 | 0.2966 | 0.2962 | +0.4 | +0.14 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 0.5 | 0.4024 | 0.3757 | +26.7 | +7.11 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.01, 1.5 | 0.5017 | 0.4147 | +87.0 | +20.98 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.01 | 0.1632 | 0.1972 | -33.9 | -17.21 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 0.5 | 0.2701 | 0.2767 | -6.6 | -2.38 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 0.5, 1.5 | 0.3879 | 0.3169 | +70.9 | +22.38 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.01 | 0.0267 | 0.1178 | -91.1 | -77.34 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 0.5 | 0.1412 | 0.1961 | -54.9 | -28.00 % |
+| sdfxtp_1 | SCE | setup_rising | rise_constraint | 1.5, 1.5 | 0.3132 | 0.2364 | +76.8 | +32.51 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.01 | 0.2356 | 0.2547 | -19.1 | -7.49 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 0.5 | 0.3975 | 0.3977 | -0.1 | -0.03 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.01, 1.5 | 0.6450 | 0.6577 | -12.6 | -1.92 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.01 | 0.1373 | 0.1544 | -17.1 | -11.07 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 0.5 | 0.2987 | 0.2974 | +1.3 | +0.42 % |
 | sdfxtp_1 | SCE | setup_rising | fall_constraint | 0.5, 1.5 | 0.5104 | 0.5574 | -47.1 | -8.44 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.0684 | 0.0702 | -1.8 | -2.59 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.2291 | 0.2132 | +15.9 | +7.47 % |
-| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.4385 | 0.4744 | -36.0 | -7.58 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.1036 | -0.0859 | -17.7 | -20.58 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.2368 | -0.1922 | -44.5 | -23.17 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.3508 | -0.2862 | -64.6 | -22.57 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0333 | -0.0369 | +3.6 | +9.71 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1573 | -0.1408 | -16.5 | -11.73 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.2588 | -0.2324 | -26.4 | -11.37 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | 0.0684 | -0.0198 | +88.2 | +444.87 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.0438 | -0.1213 | +77.5 | +63.89 % |
-| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1464 | -0.2104 | +64.0 | +30.42 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.0864 | -0.1665 | +80.1 | +48.09 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.01 | 0.0686 | 0.0702 | -1.6 | -2.27 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 0.5 | 0.2293 | 0.2132 | +16.2 | +7.58 % |
+| sdfxtp_1 | SCE | setup_rising | fall_constraint | 1.5, 1.5 | 0.4386 | 0.4744 | -35.8 | -7.54 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.01 | -0.1037 | -0.0859 | -17.8 | -20.74 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 0.5 | -0.2372 | -0.1922 | -45.0 | -23.40 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.01, 1.5 | -0.3510 | -0.2862 | -64.8 | -22.64 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.01 | -0.0333 | -0.0369 | +3.6 | +9.84 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 0.5 | -0.1570 | -0.1408 | -16.2 | -11.48 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 0.5, 1.5 | -0.2583 | -0.2324 | -26.0 | -11.17 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.01 | 0.0681 | -0.0198 | +87.9 | +443.42 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 0.5 | -0.0444 | -0.1213 | +76.9 | +63.38 % |
+| sdfxtp_1 | SCE | hold_rising | rise_constraint | 1.5, 1.5 | -0.1463 | -0.2104 | +64.1 | +30.47 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.01 | -0.0870 | -0.1665 | +79.4 | +47.71 % |
 | sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 0.5 | -0.2300 | -0.3094 | +79.4 | +25.66 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.4352 | -0.5499 | +114.7 | +20.85 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | 0.0117 | -0.0784 | +90.1 | +114.94 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.1327 | -0.2214 | +88.7 | +40.08 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.01, 1.5 | -0.4353 | -0.5499 | +114.6 | +20.85 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.01 | 0.0114 | -0.0784 | +89.8 | +114.51 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 0.5 | -0.1325 | -0.2214 | +88.9 | +40.17 % |
 | sdfxtp_1 | SCE | hold_rising | fall_constraint | 0.5, 1.5 | -0.3650 | -0.4716 | +106.6 | +22.60 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | 0.1310 | -0.0040 | +134.9 | +3410.20 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.0172 | -0.1469 | +129.7 | +88.27 % |
-| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.2565 | -0.3996 | +143.1 | +35.81 % |
-| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1805 | 0.1278 | +52.7 | +41.20 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.01 | 0.1310 | -0.0040 | +135.0 | +3411.72 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 0.5 | -0.0173 | -0.1469 | +129.7 | +88.25 % |
+| sdfxtp_1 | SCE | hold_rising | fall_constraint | 1.5, 1.5 | -0.2561 | -0.3996 | +143.5 | +35.91 % |
+| sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.01 | 0.1806 | 0.1278 | +52.8 | +41.28 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | rise_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
-| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2762 | 0.2695 | +6.7 | +2.47 % |
+| sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.01 | 0.2760 | 0.2695 | +6.5 | +2.39 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 0.5 | 0.6250 | 0.6270 | -2.0 | -0.32 % |
 | sdfxtp_1 | CLK | min_pulse_width | fall_constraint | 1.5 | 1.8750 | 1.8770 | -2.0 | -0.11 % |
 
@@ -1033,120 +1033,120 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 
 | entry | written (ns) | inside | outside |
 |---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1639 | 0.919 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1631 | 0.920 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2674 | 0.927 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2668 | 0.928 | inf |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.907 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1356 | 0.958 | 1.075 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2461 | 0.959 | 1.074 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3563 | 0.960 | 1.068 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0584 | 0.936 | 1.284 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1645 | 0.940 | 1.134 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2643 | 0.950 | 1.083 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0462 | 0.926 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1485 | 0.929 | 1.265 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2403 | 0.940 | 1.077 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2187 | 0.926 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3727 | 0.927 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6688 | 0.922 | 2.094 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1239 | 0.931 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2790 | 0.930 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5733 | 0.926 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0544 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2101 | 0.934 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5002 | 0.932 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0738 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1782 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2617 | 0.917 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0266 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1274 | 0.898 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2106 | 0.904 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0187 | 0.891 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1177 | 0.892 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1998 | 0.896 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0900 | 0.971 | 1.045 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2405 | 0.977 | 1.038 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4516 | 0.987 | 1.015 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0213 | 0.968 | 1.049 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1747 | 0.971 | 1.047 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4298 | 0.982 | 1.023 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0371 | 0.970 | 1.051 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1193 | 0.970 | 1.050 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1358 | 0.957 | 1.074 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2466 | 0.958 | 1.072 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3569 | 0.959 | 1.065 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0583 | 0.936 | 1.284 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1640 | 0.940 | 1.143 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2641 | 0.950 | 1.083 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0463 | 0.926 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1490 | 0.929 | 1.211 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2406 | 0.940 | 1.075 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2189 | 0.926 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3731 | 0.927 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6693 | 0.922 | 1.646 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1243 | 0.931 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2794 | 0.929 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5732 | 0.926 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0547 | 0.935 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2107 | 0.934 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5004 | 0.932 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0741 | 0.903 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1785 | 0.907 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2618 | 0.917 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0265 | 0.897 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1276 | 0.898 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2111 | 0.904 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0184 | 0.891 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1180 | 0.892 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1997 | 0.896 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0905 | 0.971 | 1.046 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2408 | 0.977 | 1.038 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4513 | 0.987 | 1.015 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0213 | 0.968 | 1.048 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1746 | 0.971 | 1.047 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4300 | 0.982 | 1.024 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0372 | 0.969 | 1.050 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1195 | 0.970 | 1.050 |
 | CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3842 | 0.978 | 1.031 |
 | CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1623 | 0.958 | 1.074 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2661 | 0.958 | 1.072 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3884 | 0.959 | 1.067 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0845 | 0.937 | 1.249 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1867 | 0.938 | 1.171 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3009 | 0.947 | 1.105 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0719 | 0.927 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1734 | 0.928 | 1.425 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2844 | 0.934 | 1.116 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2879 | 0.927 | 1.877 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4344 | 0.928 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7102 | 0.926 | 1.632 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1928 | 0.930 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3406 | 0.929 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6166 | 0.926 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2664 | 0.958 | 1.071 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3886 | 0.959 | 1.066 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0845 | 0.937 | 1.246 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1865 | 0.938 | 1.180 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3007 | 0.947 | 1.106 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0716 | 0.927 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1735 | 0.927 | 1.388 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2845 | 0.934 | 1.114 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2882 | 0.927 | 1.669 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4350 | 0.927 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7099 | 0.926 | 1.738 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1932 | 0.930 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3408 | 0.929 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6168 | 0.925 | inf |
 | CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1249 | 0.933 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2723 | 0.933 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5469 | 0.931 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0945 | 0.906 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1917 | 0.908 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2903 | 0.915 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0491 | 0.898 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1468 | 0.898 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2472 | 0.902 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0419 | 0.892 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1401 | 0.892 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2418 | 0.894 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1216 | 0.975 | 1.033 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2661 | 0.978 | 1.032 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4795 | 0.985 | 1.017 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0656 | 0.972 | 1.037 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2114 | 0.975 | 1.038 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4530 | 0.982 | 1.024 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0208 | 0.972 | 1.045 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1675 | 0.973 | 1.045 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4194 | 0.979 | 1.032 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2905 | 0.927 | 1.905 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3638 | 0.928 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3966 | 0.943 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2725 | 0.933 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5470 | 0.931 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0947 | 0.906 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1922 | 0.908 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2900 | 0.915 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0486 | 0.897 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1470 | 0.898 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2470 | 0.902 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0415 | 0.892 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1399 | 0.892 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2416 | 0.894 | inf |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1222 | 0.976 | 1.035 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2659 | 0.978 | 1.032 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4794 | 0.985 | 1.017 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0664 | 0.973 | 1.039 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2111 | 0.974 | 1.037 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4532 | 0.982 | 1.024 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0209 | 0.972 | 1.045 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1677 | 0.973 | 1.046 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4197 | 0.979 | 1.032 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2909 | 0.927 | 1.620 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3640 | 0.928 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3965 | 0.943 | inf |
 | CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1961 | 0.929 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2705 | 0.929 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2701 | 0.929 | inf |
 | CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3031 | 0.935 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1273 | 0.933 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2020 | 0.933 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2704 | 0.938 | 1.085 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2295 | 0.942 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3777 | 0.958 | 1.353 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6361 | 0.924 | 1.558 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1383 | 0.937 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2995 | 0.937 | 1.258 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5418 | 0.927 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1276 | 0.933 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2021 | 0.933 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2706 | 0.938 | 1.083 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2294 | 0.942 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3781 | 0.957 | 1.324 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6361 | 0.924 | 1.572 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1384 | 0.937 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2998 | 0.936 | 1.229 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5416 | 0.927 | inf |
 | CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1255 | 0.927 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2862 | 0.927 | 1.816 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4992 | 0.928 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0828 | 0.938 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1910 | 0.954 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2576 | 0.977 | 1.035 |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0371 | 0.941 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2863 | 0.927 | 1.558 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4996 | 0.927 | 1.519 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0829 | 0.938 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1911 | 0.954 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2572 | 0.976 | 1.035 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0369 | 0.941 | inf |
 | CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1421 | 0.954 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1957 | 0.970 | 1.044 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0283 | 0.971 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1094 | 0.971 | 1.051 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1447 | 0.970 | 1.052 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0972 | 0.971 | 1.043 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2390 | 0.976 | 1.040 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4414 | 0.984 | 1.018 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0273 | 0.968 | 1.048 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1699 | 0.971 | 1.045 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4016 | 0.980 | 1.028 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0323 | 0.970 | 1.048 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1144 | 0.972 | 1.049 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3530 | 0.978 | 1.034 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1958 | 0.970 | 1.045 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0286 | 0.971 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1089 | 0.970 | 1.050 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1448 | 0.970 | 1.052 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0977 | 0.971 | 1.044 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2386 | 0.975 | 1.039 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4415 | 0.984 | 1.018 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0271 | 0.968 | 1.047 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1702 | 0.971 | 1.046 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4019 | 0.980 | 1.028 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0322 | 0.970 | 1.048 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1143 | 0.971 | 1.049 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3529 | 0.978 | 1.034 |
 
 ## Flop timing checks against the reference (epSS, sdfxtp_1)
 
@@ -1154,241 +1154,241 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 
 | entry | written (ns) | inside | outside |
 |---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.2166 | 0.928 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.2163 | 0.928 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.3484 | 0.940 | 1.274 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.3484 | 0.940 | 1.276 |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.896 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1828 | 0.965 | 1.065 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3138 | 0.963 | 1.062 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.4857 | 0.964 | 1.056 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0795 | 0.944 | 1.126 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2073 | 0.946 | 1.123 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3690 | 0.955 | 1.086 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0229 | 0.935 | 1.117 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1831 | 0.964 | 1.064 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3139 | 0.963 | 1.061 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.4854 | 0.965 | 1.057 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0791 | 0.945 | 1.129 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2077 | 0.946 | 1.120 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3691 | 0.955 | 1.086 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0234 | 0.934 | 1.109 |
 | CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1493 | 0.935 | 1.101 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3010 | 0.944 | 1.074 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2838 | 0.940 | 1.199 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4399 | 0.941 | 1.214 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7626 | 0.940 | 1.215 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1550 | 0.937 | 1.635 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3124 | 0.936 | 1.506 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6334 | 0.935 | 1.366 |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0270 | 0.938 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1844 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5002 | 0.937 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1054 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2323 | 0.909 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3794 | 0.917 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0348 | 0.899 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1610 | 0.900 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3044 | 0.905 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0146 | 0.896 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1094 | 0.896 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2503 | 0.900 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1099 | 0.974 | 1.037 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2653 | 0.976 | 1.034 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5094 | 0.987 | 1.013 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0176 | 0.972 | 1.040 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1731 | 0.973 | 1.038 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4572 | 0.982 | 1.022 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0929 | 0.974 | 1.037 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0662 | 0.973 | 1.037 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3593 | 0.979 | 1.027 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2177 | 0.965 | 1.066 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3400 | 0.964 | 1.062 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5207 | 0.965 | 1.058 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1139 | 0.945 | 1.126 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2346 | 0.945 | 1.125 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4085 | 0.952 | 1.104 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0573 | 0.935 | 1.108 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1778 | 0.935 | 1.108 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3492 | 0.939 | 1.086 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.3648 | 0.949 | 1.269 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.5221 | 0.943 | 1.189 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.8186 | 0.946 | 1.230 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2383 | 0.936 | 1.594 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3927 | 0.936 | 1.468 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6913 | 0.934 | 1.377 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3012 | 0.944 | 1.073 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2840 | 0.940 | 1.195 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4402 | 0.940 | 1.208 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7627 | 0.940 | 1.214 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1548 | 0.937 | 1.751 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3121 | 0.936 | 1.571 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6335 | 0.935 | 1.354 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0268 | 0.938 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1843 | 0.937 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5004 | 0.937 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1049 | 0.907 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2325 | 0.909 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3795 | 0.918 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0349 | 0.899 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1607 | 0.900 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3040 | 0.905 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0148 | 0.895 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1092 | 0.896 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2501 | 0.899 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1098 | 0.974 | 1.037 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2656 | 0.976 | 1.035 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5095 | 0.987 | 1.013 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0170 | 0.971 | 1.038 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1730 | 0.973 | 1.038 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4573 | 0.982 | 1.022 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0934 | 0.973 | 1.036 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0660 | 0.973 | 1.037 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3588 | 0.979 | 1.026 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2181 | 0.964 | 1.065 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3404 | 0.963 | 1.060 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5209 | 0.965 | 1.057 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1142 | 0.945 | 1.124 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2348 | 0.945 | 1.123 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4088 | 0.951 | 1.102 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0576 | 0.934 | 1.105 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1783 | 0.934 | 1.102 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3493 | 0.939 | 1.085 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.3650 | 0.948 | 1.263 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.5223 | 0.943 | 1.185 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.8191 | 0.945 | 1.219 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2381 | 0.937 | 1.700 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3928 | 0.935 | 1.454 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6906 | 0.935 | 1.459 |
 | CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1121 | 0.937 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2657 | 0.937 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5604 | 0.936 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1325 | 0.912 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2503 | 0.914 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4080 | 0.919 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0641 | 0.899 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1825 | 0.900 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3410 | 0.903 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0153 | 0.896 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1334 | 0.896 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2661 | 0.936 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5605 | 0.936 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1324 | 0.912 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2501 | 0.914 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4082 | 0.919 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0644 | 0.899 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1822 | 0.899 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3412 | 0.903 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0152 | 0.896 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1331 | 0.896 | inf |
 | CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2940 | 0.898 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1496 | 0.979 | 1.030 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.3021 | 0.981 | 1.031 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5468 | 0.988 | 1.018 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0694 | 0.975 | 1.031 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2214 | 0.977 | 1.032 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4904 | 0.984 | 1.024 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0248 | 0.976 | 1.032 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1285 | 0.976 | 1.034 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4052 | 0.981 | 1.027 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.3694 | 0.951 | 1.319 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4771 | 0.945 | 1.208 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5633 | 0.946 | 1.232 |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2450 | 0.936 | 1.532 |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3491 | 0.935 | 1.418 |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4356 | 0.936 | 1.539 |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1168 | 0.937 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2210 | 0.936 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3357 | 0.942 | 1.075 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2966 | 0.954 | 1.205 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4616 | 0.963 | 1.062 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7370 | 0.942 | 1.219 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1487 | 0.979 | 1.028 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.3019 | 0.981 | 1.030 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5466 | 0.988 | 1.018 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0696 | 0.976 | 1.031 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2213 | 0.977 | 1.032 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4901 | 0.983 | 1.023 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0251 | 0.975 | 1.032 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1284 | 0.976 | 1.034 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4050 | 0.980 | 1.027 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.3698 | 0.951 | 1.304 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4773 | 0.945 | 1.204 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5634 | 0.946 | 1.228 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2446 | 0.936 | 1.662 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3487 | 0.936 | 1.481 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4360 | 0.935 | 1.462 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1169 | 0.937 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2209 | 0.936 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3354 | 0.943 | 1.077 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2968 | 0.954 | 1.201 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4614 | 0.964 | 1.062 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7375 | 0.941 | 1.209 |
 | CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1833 | 0.946 | 1.127 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3559 | 0.946 | 1.128 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6085 | 0.940 | 1.329 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1261 | 0.935 | 1.114 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2979 | 0.936 | 1.111 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5469 | 0.935 | 1.108 |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1171 | 0.946 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2465 | 0.956 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3774 | 0.979 | 1.030 |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0491 | 0.946 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1778 | 0.955 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2912 | 0.974 | 1.036 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3564 | 0.945 | 1.124 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6083 | 0.940 | 1.343 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1262 | 0.935 | 1.112 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2984 | 0.935 | 1.105 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5472 | 0.935 | 1.103 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1169 | 0.945 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2469 | 0.956 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3773 | 0.979 | 1.030 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0489 | 0.946 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1775 | 0.955 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2913 | 0.974 | 1.036 |
 | CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0126 | 0.974 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0986 | 0.974 | 1.036 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0987 | 0.974 | 1.036 |
 | CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1890 | 0.973 | 1.036 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1180 | 0.974 | 1.036 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2683 | 0.977 | 1.035 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5033 | 0.986 | 1.018 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0243 | 0.972 | 1.039 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1736 | 0.974 | 1.038 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4331 | 0.981 | 1.027 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0867 | 0.974 | 1.036 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0662 | 0.974 | 1.037 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3314 | 0.979 | 1.029 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1186 | 0.975 | 1.037 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2680 | 0.976 | 1.035 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5034 | 0.986 | 1.018 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0240 | 0.972 | 1.038 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1734 | 0.973 | 1.038 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4327 | 0.981 | 1.026 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0866 | 0.974 | 1.036 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0665 | 0.974 | 1.037 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3313 | 0.979 | 1.029 |
 
 ## Flop timing checks against the reference (epFF, sdfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.985, least outside 1.016.
+At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.986, least outside 1.016.
 
 | entry | written (ns) | inside | outside |
 |---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1346 | 0.914 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1344 | 0.915 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2166 | 0.916 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2170 | 0.915 | inf |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.910 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
 | CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1080 | 0.954 | 1.071 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1961 | 0.955 | 1.070 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2508 | 0.957 | 1.063 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0561 | 0.931 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1372 | 0.938 | 1.490 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1822 | 0.949 | 1.076 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0847 | 0.922 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1625 | 0.927 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2008 | 0.941 | 1.097 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1967 | 0.954 | 1.068 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2512 | 0.956 | 1.062 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0564 | 0.931 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1378 | 0.937 | 1.280 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1823 | 0.949 | 1.076 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0842 | 0.923 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1622 | 0.928 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2007 | 0.941 | 1.101 |
 | CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1767 | 0.914 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3283 | 0.914 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5942 | 0.911 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1150 | 0.926 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2671 | 0.924 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5360 | 0.919 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0981 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2511 | 0.933 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5178 | 0.929 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0575 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1369 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1651 | 0.918 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0318 | 0.895 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1075 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1376 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0637 | 0.886 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3282 | 0.914 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5947 | 0.910 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1148 | 0.927 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2670 | 0.924 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5363 | 0.918 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0980 | 0.935 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2507 | 0.934 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5181 | 0.929 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0574 | 0.903 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1370 | 0.907 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1653 | 0.918 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0316 | 0.895 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1073 | 0.897 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1375 | 0.903 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0633 | 0.885 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1376 | 0.887 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1674 | 0.892 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0801 | 0.968 | 1.049 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2248 | 0.977 | 1.037 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4196 | 0.985 | 1.016 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0341 | 0.966 | 1.061 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1836 | 0.970 | 1.055 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4190 | 0.981 | 1.027 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0215 | 0.967 | 1.064 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1733 | 0.969 | 1.059 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1676 | 0.892 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0810 | 0.969 | 1.052 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2250 | 0.977 | 1.038 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4197 | 0.986 | 1.016 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0338 | 0.966 | 1.060 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1835 | 0.970 | 1.055 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4189 | 0.981 | 1.026 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0214 | 0.967 | 1.064 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1741 | 0.970 | 1.062 |
 | CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4166 | 0.977 | 1.036 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1300 | 0.954 | 1.072 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2139 | 0.954 | 1.069 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1302 | 0.954 | 1.071 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2140 | 0.954 | 1.069 |
 | CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2811 | 0.956 | 1.065 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0778 | 0.932 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1585 | 0.935 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2174 | 0.945 | 1.107 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1057 | 0.924 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0780 | 0.932 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1586 | 0.934 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2174 | 0.944 | 1.107 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1059 | 0.924 | inf |
 | CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1859 | 0.925 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2413 | 0.933 | 1.479 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2366 | 0.913 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3772 | 0.914 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6268 | 0.912 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1755 | 0.924 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3166 | 0.924 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5704 | 0.919 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1599 | 0.934 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3016 | 0.933 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2410 | 0.934 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2368 | 0.913 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3774 | 0.914 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6272 | 0.912 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1756 | 0.924 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3170 | 0.923 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5708 | 0.918 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1602 | 0.933 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3020 | 0.933 | inf |
 | CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5562 | 0.928 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0747 | 0.904 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1504 | 0.907 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1923 | 0.916 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0506 | 0.896 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1264 | 0.896 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1725 | 0.901 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0827 | 0.887 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1592 | 0.888 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2071 | 0.891 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1081 | 0.974 | 1.039 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0749 | 0.904 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1502 | 0.907 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1925 | 0.916 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0502 | 0.896 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1267 | 0.897 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1724 | 0.901 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0823 | 0.887 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1589 | 0.887 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2067 | 0.891 | inf |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1086 | 0.974 | 1.040 |
 | CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2435 | 0.978 | 1.034 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4379 | 0.985 | 1.019 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0746 | 0.971 | 1.048 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2135 | 0.974 | 1.046 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4348 | 0.982 | 1.026 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0725 | 0.970 | 1.055 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.2123 | 0.971 | 1.053 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4444 | 0.978 | 1.036 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2377 | 0.913 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2833 | 0.914 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2753 | 0.956 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1767 | 0.924 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2226 | 0.925 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2101 | 0.944 | inf |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4377 | 0.985 | 1.019 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0748 | 0.971 | 1.048 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2134 | 0.974 | 1.046 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4350 | 0.982 | 1.026 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0721 | 0.970 | 1.054 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.2126 | 0.972 | 1.054 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4445 | 0.978 | 1.036 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2378 | 0.913 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2837 | 0.914 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2755 | 0.956 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1768 | 0.924 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2229 | 0.924 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2098 | 0.945 | inf |
 | CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1611 | 0.932 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2079 | 0.932 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2278 | 0.939 | 1.143 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2076 | 0.932 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2279 | 0.939 | 1.139 |
 | CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1864 | 0.939 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3250 | 0.954 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5574 | 0.919 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1239 | 0.931 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2722 | 0.932 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5001 | 0.920 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1506 | 0.927 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3001 | 0.925 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4909 | 0.927 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3257 | 0.953 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5577 | 0.919 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1238 | 0.931 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2727 | 0.931 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5005 | 0.920 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1503 | 0.927 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2998 | 0.925 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4910 | 0.927 | inf |
 | CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0647 | 0.932 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1489 | 0.953 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1651 | 0.975 | 1.040 |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0408 | 0.939 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1206 | 0.953 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1260 | 0.969 | 1.057 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0732 | 0.964 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1490 | 0.953 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1652 | 0.975 | 1.041 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0407 | 0.939 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1205 | 0.953 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1258 | 0.969 | 1.056 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0735 | 0.964 | inf |
 | CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1301 | 0.968 | 1.062 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1192 | 0.967 | 1.064 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0873 | 0.968 | 1.048 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2195 | 0.974 | 1.039 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4046 | 0.983 | 1.019 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0393 | 0.966 | 1.059 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1757 | 0.970 | 1.055 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3875 | 0.979 | 1.030 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0255 | 0.969 | 1.060 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1642 | 0.971 | 1.057 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3825 | 0.978 | 1.038 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1191 | 0.967 | 1.064 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0876 | 0.969 | 1.049 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2198 | 0.974 | 1.040 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4044 | 0.983 | 1.019 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0396 | 0.967 | 1.060 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1755 | 0.970 | 1.054 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3877 | 0.979 | 1.031 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0256 | 0.969 | 1.060 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1646 | 0.971 | 1.059 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3824 | 0.978 | 1.037 |
 
 ## Flop timing checks against the reference (epFS, sdfxtp_1)
 
@@ -1399,116 +1399,116 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 | CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1570 | 0.920 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2615 | 0.919 | inf |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2617 | 0.919 | inf |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.906 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1274 | 0.960 | 1.054 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2161 | 0.960 | 1.054 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2683 | 0.962 | 1.052 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0684 | 0.941 | 1.570 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1500 | 0.948 | 1.115 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1939 | 0.956 | 1.059 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1028 | 0.927 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1808 | 0.931 | 1.409 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2154 | 0.943 | 1.075 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2151 | 0.916 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3688 | 0.916 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6688 | 0.912 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1550 | 0.928 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3089 | 0.927 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6122 | 0.921 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1278 | 0.960 | 1.054 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2164 | 0.960 | 1.053 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2686 | 0.961 | 1.051 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0684 | 0.941 | 1.542 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1505 | 0.947 | 1.108 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1939 | 0.956 | 1.060 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1024 | 0.928 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1806 | 0.931 | 1.502 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2156 | 0.942 | 1.073 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2154 | 0.915 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3691 | 0.916 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6687 | 0.912 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1545 | 0.929 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3092 | 0.927 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6118 | 0.921 | inf |
 | CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1424 | 0.939 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2979 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5988 | 0.933 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0656 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1467 | 0.906 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2980 | 0.937 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5987 | 0.933 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0655 | 0.903 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1459 | 0.906 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1746 | 0.918 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0393 | 0.894 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1159 | 0.896 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1426 | 0.902 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0779 | 0.885 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1525 | 0.886 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1776 | 0.891 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1018 | 0.974 | 1.038 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2533 | 0.978 | 1.034 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1158 | 0.896 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1423 | 0.902 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0782 | 0.885 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1524 | 0.886 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1774 | 0.891 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1024 | 0.974 | 1.040 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2536 | 0.978 | 1.035 |
 | CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4842 | 0.987 | 1.015 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0566 | 0.971 | 1.047 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2098 | 0.973 | 1.044 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4788 | 0.983 | 1.023 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0460 | 0.971 | 1.049 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.2023 | 0.972 | 1.049 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0567 | 0.971 | 1.047 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2099 | 0.973 | 1.044 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4786 | 0.983 | 1.023 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0459 | 0.971 | 1.049 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.2022 | 0.972 | 1.048 |
 | CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4785 | 0.980 | 1.030 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1515 | 0.961 | 1.053 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2322 | 0.961 | 1.052 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2951 | 0.961 | 1.050 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0917 | 0.943 | 1.750 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1697 | 0.945 | 1.156 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2247 | 0.953 | 1.075 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1261 | 0.928 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2027 | 0.930 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2527 | 0.937 | 1.125 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2895 | 0.916 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4344 | 0.917 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7061 | 0.914 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2300 | 0.926 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3764 | 0.924 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6517 | 0.921 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2194 | 0.937 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3661 | 0.936 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1518 | 0.961 | 1.053 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2324 | 0.960 | 1.051 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2953 | 0.961 | 1.050 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0917 | 0.943 | 1.802 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1692 | 0.946 | 1.185 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2246 | 0.953 | 1.075 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1259 | 0.929 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2030 | 0.929 | inf |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2526 | 0.937 | 1.129 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2896 | 0.916 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4350 | 0.916 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7062 | 0.914 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2302 | 0.926 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3761 | 0.925 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6519 | 0.920 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2191 | 0.937 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3658 | 0.936 | inf |
 | CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.6423 | 0.932 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0846 | 0.905 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1580 | 0.908 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1970 | 0.917 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0604 | 0.895 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1332 | 0.895 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1733 | 0.899 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0997 | 0.886 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0849 | 0.905 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1578 | 0.908 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1972 | 0.918 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0600 | 0.895 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1330 | 0.895 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1735 | 0.900 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0992 | 0.886 | inf |
 | CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1725 | 0.886 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2145 | 0.890 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1343 | 0.977 | 1.028 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2773 | 0.980 | 1.028 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4978 | 0.985 | 1.016 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.1024 | 0.976 | 1.035 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2466 | 0.977 | 1.035 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4912 | 0.984 | 1.022 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1052 | 0.975 | 1.041 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2141 | 0.890 | inf |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1348 | 0.978 | 1.029 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2777 | 0.980 | 1.028 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4981 | 0.985 | 1.017 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.1020 | 0.975 | 1.034 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2462 | 0.977 | 1.034 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4914 | 0.984 | 1.022 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1047 | 0.974 | 1.040 |
 | CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.2497 | 0.976 | 1.041 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.5040 | 0.982 | 1.029 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.5037 | 0.981 | 1.028 |
 | CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2879 | 0.916 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3333 | 0.917 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3126 | 0.940 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2283 | 0.926 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2748 | 0.926 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2540 | 0.926 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3332 | 0.917 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3130 | 0.940 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2287 | 0.925 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2749 | 0.925 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2542 | 0.926 | inf |
 | CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2182 | 0.935 | inf |
 | CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2643 | 0.936 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2439 | 0.941 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2269 | 0.940 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3722 | 0.960 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6268 | 0.930 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1656 | 0.930 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3124 | 0.942 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2442 | 0.940 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2268 | 0.940 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3726 | 0.960 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6266 | 0.930 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1657 | 0.930 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3121 | 0.942 | inf |
 | CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5711 | 0.922 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1844 | 0.928 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3456 | 0.928 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5692 | 0.929 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0738 | 0.932 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1587 | 0.948 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1875 | 0.980 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0491 | 0.938 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1300 | 0.947 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1509 | 0.974 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0888 | 0.955 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1658 | 0.972 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1843 | 0.929 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3457 | 0.928 | inf |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5695 | 0.928 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0737 | 0.932 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1585 | 0.947 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1872 | 0.980 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0489 | 0.938 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1298 | 0.947 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1507 | 0.974 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0887 | 0.955 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1663 | 0.973 | inf |
 | CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1475 | 0.972 | 1.049 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1099 | 0.974 | 1.038 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2495 | 0.978 | 1.035 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4611 | 0.985 | 1.019 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1101 | 0.974 | 1.038 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2498 | 0.978 | 1.035 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4609 | 0.985 | 1.019 |
 | CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0626 | 0.972 | 1.046 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2041 | 0.974 | 1.044 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4406 | 0.982 | 1.027 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0507 | 0.973 | 1.046 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1949 | 0.975 | 1.047 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2037 | 0.974 | 1.043 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4403 | 0.982 | 1.027 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0508 | 0.973 | 1.046 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1945 | 0.974 | 1.046 |
 | CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4365 | 0.980 | 1.031 |
 
 ## Flop timing checks against the reference (epSF, sdfxtp_1)
@@ -1517,120 +1517,120 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 
 | entry | written (ns) | inside | outside |
 |---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1805 | 0.921 | inf |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1806 | 0.920 | inf |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
 | CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2762 | 0.931 | 1.346 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2760 | 0.932 | 1.357 |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.908 | floor |
 | CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1556 | 0.957 | 1.086 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1557 | 0.957 | 1.086 |
 | CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2900 | 0.957 | 1.084 |
 | CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.4700 | 0.960 | 1.071 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0584 | 0.935 | 1.179 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1902 | 0.937 | 1.144 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3580 | 0.949 | 1.097 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0097 | 0.935 | 1.303 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1200 | 0.936 | 1.183 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2802 | 0.946 | 1.077 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2223 | 0.932 | 1.245 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3777 | 0.932 | 1.251 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6682 | 0.931 | 1.242 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0900 | 0.933 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2457 | 0.932 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5338 | 0.931 | 1.475 |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0476 | 0.933 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1090 | 0.932 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3902 | 0.932 | inf |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0581 | 0.936 | 1.187 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1896 | 0.937 | 1.153 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3583 | 0.948 | 1.095 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0099 | 0.935 | 1.331 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1200 | 0.936 | 1.180 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2803 | 0.946 | 1.076 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2226 | 0.932 | 1.237 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3779 | 0.932 | 1.247 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6689 | 0.930 | 1.225 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0902 | 0.933 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2461 | 0.932 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5342 | 0.930 | 1.419 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0473 | 0.932 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1086 | 0.932 | inf |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3905 | 0.932 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0927 | 0.906 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2233 | 0.909 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3767 | 0.918 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2232 | 0.909 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3764 | 0.918 | inf |
 | CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0206 | 0.901 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1495 | 0.902 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3011 | 0.908 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0418 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0861 | 0.898 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2367 | 0.901 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0801 | 0.968 | 1.051 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2315 | 0.975 | 1.043 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4345 | 0.987 | 1.015 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0170 | 0.966 | 1.050 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1358 | 0.969 | 1.047 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3850 | 0.980 | 1.026 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1357 | 0.969 | 1.048 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0214 | 0.970 | 1.049 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2787 | 0.977 | 1.031 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1874 | 0.958 | 1.088 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3166 | 0.957 | 1.084 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5091 | 0.960 | 1.075 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0900 | 0.936 | 1.169 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2184 | 0.936 | 1.157 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4034 | 0.944 | 1.121 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0212 | 0.936 | 1.293 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1500 | 0.935 | 1.193 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3331 | 0.941 | 1.121 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2889 | 0.932 | 1.226 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4372 | 0.933 | 1.238 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7125 | 0.932 | 1.226 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1490 | 0.902 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3013 | 0.908 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0419 | 0.897 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0857 | 0.898 | inf |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2368 | 0.902 | inf |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0802 | 0.969 | 1.051 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2314 | 0.975 | 1.043 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4343 | 0.987 | 1.015 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0172 | 0.966 | 1.050 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1357 | 0.969 | 1.047 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3852 | 0.980 | 1.026 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1359 | 0.969 | 1.048 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0210 | 0.970 | 1.048 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2789 | 0.977 | 1.032 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1879 | 0.957 | 1.085 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3167 | 0.957 | 1.083 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5094 | 0.960 | 1.073 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0902 | 0.935 | 1.164 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2182 | 0.936 | 1.161 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4035 | 0.944 | 1.120 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0217 | 0.935 | 1.231 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1496 | 0.936 | 1.220 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3336 | 0.940 | 1.110 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2896 | 0.931 | 1.211 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4377 | 0.932 | 1.226 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7131 | 0.931 | 1.213 |
 | CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1544 | 0.932 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3038 | 0.931 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5785 | 0.930 | 1.562 |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0200 | 0.931 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1690 | 0.931 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3037 | 0.931 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5784 | 0.930 | 1.576 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0197 | 0.932 | inf |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1684 | 0.932 | inf |
 | CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4405 | 0.931 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1171 | 0.908 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2420 | 0.910 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4121 | 0.916 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0468 | 0.901 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1726 | 0.902 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3443 | 0.905 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0139 | 0.898 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1110 | 0.898 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2855 | 0.900 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1126 | 0.974 | 1.040 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2578 | 0.977 | 1.037 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1175 | 0.908 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2421 | 0.910 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4119 | 0.916 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0473 | 0.902 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1723 | 0.902 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3445 | 0.905 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0143 | 0.898 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1113 | 0.898 | inf |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2858 | 0.900 | inf |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1127 | 0.974 | 1.040 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2580 | 0.977 | 1.037 |
 | CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4740 | 0.986 | 1.019 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0273 | 0.970 | 1.041 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1736 | 0.973 | 1.041 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0275 | 0.970 | 1.041 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1734 | 0.973 | 1.040 |
 | CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4173 | 0.981 | 1.027 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0793 | 0.971 | 1.044 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0791 | 0.971 | 1.044 |
 | CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0695 | 0.972 | 1.046 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3224 | 0.977 | 1.033 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3224 | 0.977 | 1.034 |
 | CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2966 | 0.932 | 1.216 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4022 | 0.934 | 1.247 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5015 | 0.955 | 1.255 |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1633 | 0.932 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2705 | 0.932 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3880 | 0.947 | 1.098 |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0264 | 0.931 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1412 | 0.935 | 1.298 |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3134 | 0.944 | 1.085 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2351 | 0.958 | 1.176 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3972 | 0.958 | 1.086 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6443 | 0.932 | 1.238 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1372 | 0.936 | 1.181 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4024 | 0.934 | 1.241 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5017 | 0.955 | 1.247 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1632 | 0.932 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2701 | 0.932 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3879 | 0.947 | 1.098 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0267 | 0.931 | inf |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1412 | 0.935 | 1.301 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3132 | 0.944 | 1.088 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2356 | 0.958 | 1.167 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3975 | 0.957 | 1.084 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6450 | 0.931 | 1.220 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1373 | 0.936 | 1.177 |
 | CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2987 | 0.936 | 1.177 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5104 | 0.933 | 1.452 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0684 | 0.936 | 1.297 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2291 | 0.936 | 1.252 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4385 | 0.936 | 1.232 |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1036 | 0.951 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2368 | 0.966 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3508 | 0.974 | 1.043 |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0333 | 0.956 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1573 | 0.969 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2588 | 0.968 | 1.049 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0684 | 0.969 | 1.047 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0438 | 0.969 | 1.048 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1464 | 0.969 | 1.049 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0864 | 0.968 | 1.048 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5104 | 0.933 | 1.451 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0686 | 0.935 | 1.267 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2293 | 0.935 | 1.227 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4386 | 0.935 | 1.216 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1037 | 0.951 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2372 | 0.966 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3510 | 0.974 | 1.044 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0333 | 0.955 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1570 | 0.968 | inf |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2583 | 0.968 | 1.048 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0681 | 0.970 | 1.047 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0444 | 0.970 | 1.050 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1463 | 0.969 | 1.049 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0870 | 0.969 | 1.050 |
 | CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2300 | 0.973 | 1.044 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4352 | 0.984 | 1.019 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0117 | 0.966 | 1.049 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1327 | 0.969 | 1.048 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4353 | 0.984 | 1.019 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0114 | 0.967 | 1.050 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1325 | 0.969 | 1.048 |
 | CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3650 | 0.978 | 1.031 |
 | CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1310 | 0.969 | 1.047 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0172 | 0.970 | 1.048 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2565 | 0.977 | 1.035 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0173 | 0.970 | 1.048 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2561 | 0.976 | 1.034 |
 
 ## Off-grid (tt)
 
@@ -1670,7 +1670,7 @@ path check (reg2_hdll), corner tt: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 5.84 s, or_read 0.17 s, or_floorplan 0.00 s, or_pins 0.01 s, or_place 0.00 s, or_route 5.16 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 27.35 s, spice_arcs_lumped 26.38 s, spice_path 14.43 s, sdf 0.60 s, total 74.88 s
+  timings: pnr_wall 2.00 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.76 s, or_extract 0.00 s, or_write 0.01 s, sta 1.59 s, spice_arcs 8.26 s, spice_arcs_lumped 10.43 s, spice_path 5.81 s, sdf 0.27 s, total 28.46 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -1680,21 +1680,21 @@ setup slack 3.677 ns, hold slack 0.584 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner tt (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3677.312 ps (u0/Q->u9/D, arrival 1094.905 ps, underated 1042.767 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049998)
-  hold slack 584.143 ps (din->u0/D, arrival 500.722 ps, underated 500.760 ps; path delay ratio 0.949985)
+  setup slack 3677.077 ps (u0/Q->u9/D, arrival 1094.905 ps, underated 1042.767 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049998)
+  hold slack 584.423 ps (din->u0/D, arrival 500.722 ps, underated 500.760 ps; path delay ratio 0.949985)
   worst slew 0.3048 ns (limit 1.5), worst load 0.02109 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3677.312 ps (u0/Q->u9/D, arrival 1094.905 ps, required 4772.217 ps)
-  register to register hold: slack 773.176 ps (u0/Q->u9/D, arrival 688.605 ps, required -84.571 ps)
+  register to register setup: slack 3677.077 ps (u0/Q->u9/D, arrival 1094.905 ps, required 4771.982 ps)
+  register to register hold: slack 773.456 ps (u0/Q->u9/D, arrival 688.605 ps, required -84.850 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epSS)
 
-108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.926 of the allowed error at sky130_fd_sc_hdll__mux2_1 A0->X slew_fall group when (A1&!S) slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.926 of the specification's point bound max(5 %, 2 ps).
+108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.925 of the allowed error at sky130_fd_sc_hdll__mux2_1 A0->X slew_fall group when (A1&!S) slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.925 of the specification's point bound max(5 %, 2 ps).
 
 | cell | worst, of the point bound | at review points |
 |---|---|---|
-| mux2_1 | 0.926 | nan |
+| mux2_1 | 0.925 | nan |
 | sdfxtp_1 | 0.255 | nan |
 
 ## Placed-and-routed path (epSS)
@@ -1726,7 +1726,7 @@ path check (reg2_hdll), corner epSS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 5.89 s, or_read 0.17 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 5.27 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 27.86 s, spice_arcs_lumped 27.65 s, spice_path 18.57 s, sdf 0.70 s, total 80.95 s
+  timings: pnr_wall 2.13 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.91 s, or_extract 0.00 s, or_write 0.01 s, sta 0.71 s, spice_arcs 7.96 s, spice_arcs_lumped 9.30 s, spice_path 7.78 s, sdf 0.27 s, total 28.20 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -1736,11 +1736,11 @@ setup slack 3.271 ns, hold slack 0.615 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epSS (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3271.179 ps (u0/Q->u9/D, arrival 1433.883 ps, underated 1365.603 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050041)
-  hold slack 615.439 ps (din->u0/D, arrival 500.936 ps, underated 500.986 ps; path delay ratio 0.950042)
+  setup slack 3271.084 ps (u0/Q->u9/D, arrival 1433.883 ps, underated 1365.603 ps; path delay ratio 1.050000: cells 1.050000, nets 1.050041)
+  hold slack 615.168 ps (din->u0/D, arrival 500.936 ps, underated 500.986 ps; path delay ratio 0.950042)
   worst slew 0.3909 ns (limit 1.5), worst load 0.02217 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3271.178 ps (u0/Q->u9/D, arrival 1433.883 ps, required 4705.061 ps)
-  register to register hold: slack 1021.579 ps (u0/Q->u9/D, arrival 897.884 ps, required -123.695 ps)
+  register to register setup: slack 3271.084 ps (u0/Q->u9/D, arrival 1433.883 ps, required 4704.967 ps)
+  register to register hold: slack 1021.342 ps (u0/Q->u9/D, arrival 897.884 ps, required -123.458 ps)
   registers: 2, 0 unclocked
 ```
 
@@ -1782,7 +1782,7 @@ path check (reg2_hdll), corner epFF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 5.28 s, or_read 0.17 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 4.79 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 22.88 s, spice_arcs_lumped 21.81 s, spice_path 13.53 s, sdf 0.70 s, total 64.46 s
+  timings: pnr_wall 2.26 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.05 s, or_extract 0.00 s, or_write 0.01 s, sta 0.43 s, spice_arcs 14.89 s, spice_arcs_lumped 4.69 s, spice_path 5.47 s, sdf 0.28 s, total 28.09 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -1792,11 +1792,11 @@ setup slack 3.906 ns, hold slack 0.567 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epFF (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3906.205 ps (u0/Q->u9/D, arrival 906.388 ps, underated 863.227 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049959)
-  hold slack 567.187 ps (din->u0/D, arrival 500.534 ps, underated 500.562 ps; path delay ratio 0.949990)
+  setup slack 3906.242 ps (u0/Q->u9/D, arrival 906.388 ps, underated 863.227 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049959)
+  hold slack 567.105 ps (din->u0/D, arrival 500.534 ps, underated 500.562 ps; path delay ratio 0.949990)
   worst slew 0.2576 ns (limit 1.5), worst load 0.02076 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3906.205 ps (u0/Q->u9/D, arrival 906.388 ps, required 4812.593 ps)
-  register to register hold: slack 629.765 ps (u0/Q->u9/D, arrival 564.857 ps, required -64.908 ps)
+  register to register setup: slack 3906.242 ps (u0/Q->u9/D, arrival 906.388 ps, required 4812.630 ps)
+  register to register hold: slack 629.680 ps (u0/Q->u9/D, arrival 564.857 ps, required -64.823 ps)
   registers: 2, 0 unclocked
 ```
 
@@ -1838,31 +1838,31 @@ path check (reg2_hdll), corner epFS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 6.20 s, or_read 0.18 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 5.62 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 26.56 s, spice_arcs_lumped 26.56 s, spice_path 16.52 s, sdf 0.69 s, total 76.80 s
+  timings: pnr_wall 2.01 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.77 s, or_extract 0.00 s, or_write 0.01 s, sta 0.06 s, spice_arcs 8.57 s, spice_arcs_lumped 6.14 s, spice_path 8.08 s, sdf 0.26 s, total 25.19 s
 ```
 
 ## Sign-off timing, derated (epFS)
 
-setup slack 3.679 ns, hold slack 0.576 ns, late derate ratio 1.050000, early 0.950025
+setup slack 3.679 ns, hold slack 0.575 ns, late derate ratio 1.050000, early 0.950025
 
 ```
 sign-off timing, corner epFS (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3679.003 ps (u0/Q->u9/D, arrival 1090.134 ps, underated 1038.223 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049944)
-  hold slack 575.524 ps (din->u0/D, arrival 500.724 ps, underated 500.762 ps; path delay ratio 0.950025)
+  setup slack 3678.831 ps (u0/Q->u9/D, arrival 1090.134 ps, underated 1038.223 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049944)
+  hold slack 575.293 ps (din->u0/D, arrival 500.724 ps, underated 500.762 ps; path delay ratio 0.950025)
   worst slew 0.3187 ns (limit 1.5), worst load 0.02109 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3679.003 ps (u0/Q->u9/D, arrival 1090.134 ps, required 4769.138 ps)
-  register to register hold: slack 749.984 ps (u0/Q->u9/D, arrival 673.647 ps, required -76.336 ps)
+  register to register setup: slack 3678.831 ps (u0/Q->u9/D, arrival 1090.134 ps, required 4768.965 ps)
+  register to register hold: slack 749.742 ps (u0/Q->u9/D, arrival 673.647 ps, required -76.095 ps)
   registers: 2, 0 unclocked
 ```
 
 ## Off-grid (epSF)
 
-108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.665 of the allowed error at sky130_fd_sc_hdll__mux2_1 A1->X slew_fall group when (A0&S) slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.665 of the specification's point bound max(5 %, 2 ps).
+108 points, 672 checks (OpenSTA against our own reading of the table, and against direct runs); worst 0.668 of the allowed error at sky130_fd_sc_hdll__mux2_1 A1->X slew_fall group when (A0&S) slew 0.98798 ns load 0.0019631 pF; against direct runs, the worst is 0.668 of the specification's point bound max(5 %, 2 ps).
 
 | cell | worst, of the point bound | at review points |
 |---|---|---|
-| mux2_1 | 0.665 | nan |
+| mux2_1 | 0.668 | nan |
 | sdfxtp_1 | 0.262 | nan |
 
 ## Placed-and-routed path (epSF)
@@ -1894,7 +1894,7 @@ path check (reg2_hdll), corner epSF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 5.14 s, or_read 0.16 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 4.56 s, or_extract 0.01 s, or_write 0.03 s, sta 0.12 s, spice_arcs 26.09 s, spice_arcs_lumped 24.22 s, spice_path 14.94 s, sdf 0.61 s, total 71.29 s
+  timings: pnr_wall 2.08 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.86 s, or_extract 0.00 s, or_write 0.01 s, sta 1.28 s, spice_arcs 8.01 s, spice_arcs_lumped 9.20 s, spice_path 7.41 s, sdf 0.27 s, total 28.41 s
 ```
 
 ## Sign-off timing, derated (epSF)
@@ -1904,11 +1904,11 @@ setup slack 3.623 ns, hold slack 0.590 ns, late derate ratio 1.050000, early 0.9
 ```
 sign-off timing, corner epSF (reg2_hdll): ok
   derates early 0.95 late 1.05; clock 5 ns; limits max_transition 1.5 ns, max_capacitance 0.1 pF
-  setup slack 3623.050 ps (u0/Q->u9/D, arrival 1150.639 ps, underated 1095.847 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049921)
+  setup slack 3622.794 ps (u0/Q->u9/D, arrival 1150.639 ps, underated 1095.847 ps; path delay ratio 1.050000: cells 1.050000, nets 1.049921)
   hold slack 590.066 ps (din->u0/D, arrival 500.720 ps, underated 500.758 ps; path delay ratio 0.950004)
   worst slew 0.2857 ns (limit 1.5), worst load 0.02109 pF (limit 0.1); violators: none [OpenSTA's own count: {'max_slew': 0, 'max_capacitance': 0}]
-  register to register setup: slack 3623.049 ps (u0/Q->u9/D, arrival 1150.639 ps, required 4773.688 ps)
-  register to register hold: slack 832.539 ps (u0/Q->u9/D, arrival 729.572 ps, required -102.967 ps)
+  register to register setup: slack 3622.794 ps (u0/Q->u9/D, arrival 1150.639 ps, required 4773.433 ps)
+  register to register hold: slack 832.495 ps (u0/Q->u9/D, arrival 729.572 ps, required -102.923 ps)
   registers: 2, 0 unclocked
 ```
 
@@ -1918,8 +1918,8 @@ worst setup slack 3.271 ns at epSS, worst hold slack 0.567 ns at epFF
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| epFF | 3.9062 | 0.5672 |
-| epFS | 3.6790 | 0.5755 |
-| epSF | 3.6230 | 0.5901 |
-| epSS | 3.2712 | 0.6154 |
-| tt | 3.6773 | 0.5841 |
+| epFF | 3.9062 | 0.5671 |
+| epFS | 3.6788 | 0.5753 |
+| epSF | 3.6228 | 0.5901 |
+| epSS | 3.2711 | 0.6152 |
+| tt | 3.6771 | 0.5844 |
