@@ -55,6 +55,8 @@ wacor/
                          agreement gate, sign-off section `twins`; twins_report: its
                          twins.md and command line)
     refs/                the independent references: devref (devices, decks/iv_ref.sp),
+                         refchecks (OpenSTA's reading of a flop's timing-check tables at
+                         given clock and data slews, ref_checks.tcl),
                          reference (cell edges, decks/ref_edge.sp), and what the
                          reference owns: reffunction (its reading of a Liberty function
                          and its own sensitising states), refarcs (the arc rule on its
