@@ -219,3 +219,35 @@ def test_slots_hold_the_tools_running_at_once_to_n(tmp_path, n):
         list(pool.map(lambda k: tool.run_logged(["sleep", "0.3"], tmp_path, f"s{k}.log"),
                       range(4)))
     assert time.monotonic() - t0 < 1.0
+
+
+def test_stop_all_kills_every_running_tool_and_starts_none_after(tmp_path):
+    """wacor.core.tool.stop_all (a first Ctrl-C): the tools running in four threads are
+    killed and each thread gets KeyboardInterrupt within a second; a run asked for
+    afterwards raises at once and leaves no log; clear_stop lets tools run again."""
+    from concurrent.futures import ThreadPoolExecutor
+    started = threading.Barrier(5)
+
+    def long(k):
+        started.wait(timeout=30)
+        return tool.run_logged(["sleep", "30"], tmp_path, f"long{k}.log")
+    try:
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            futures = [pool.submit(long, k) for k in range(4)]
+            started.wait(timeout=30)
+            deadline = time.monotonic() + 10
+            while len(tool._running) < 4 and time.monotonic() < deadline:
+                time.sleep(0.01)
+            assert len(tool._running) == 4
+            t0 = time.monotonic()
+            tool.stop_all()
+            for f in futures:
+                assert isinstance(f.exception(timeout=5), KeyboardInterrupt)
+            assert time.monotonic() - t0 < 1.0
+        assert not tool._running
+        with pytest.raises(KeyboardInterrupt):
+            tool.run_logged(["true"], tmp_path, "after.log")
+        assert not (tmp_path / "after.log").exists()
+    finally:
+        tool.clear_stop()
+    assert tool.run_logged(["true"], tmp_path, "again.log").returncode == 0

@@ -16,12 +16,14 @@ from __future__ import annotations
 import argparse
 import importlib
 import json
+import signal
 import sys
+import threading
 import time
 import traceback
 from pathlib import Path
 
-from wacor.core import errors, usage
+from wacor.core import errors, tool, usage
 from wacor.core.config import (FIRST_STAGE, Config, ConfigError, changed_keys, job_path,
                                load_config, run_config, save_config, stored_job, validate_job)
 from wacor.core.records import CellChar, CornerFit, CornerSet, McResult, load_stage, shown
@@ -267,15 +269,36 @@ def _report(exc: BaseException, debug: bool) -> int:
     return code
 
 
+def _on_stop_signal(signum, frame) -> None:
+    """A first Ctrl-C (SIGINT) or SIGTERM: every tool the job runs killed, none started
+    again, KeyboardInterrupt here (the pools drain at once, wacor.core.tool.stop_all);
+    another while it unwinds only kills again (no traceback)."""
+    first = not tool.stopping()
+    tool.stop_all()
+    if first:
+        raise KeyboardInterrupt
+
+
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
+    tool.clear_stop()
+    main_thread = threading.current_thread() is threading.main_thread()
+    old = ({s: signal.signal(s, _on_stop_signal) for s in (signal.SIGINT, signal.SIGTERM)}
+           if main_thread else {})
     try:
         return _run(args)
     except KeyboardInterrupt:
+        tool.stop_all()
         _log("interrupted; the same command resumes")
         return 130
     except Exception as exc:  # every error ends in one line and its exit code
+        if tool.stopping():   # a tool killed by the stop, seen as its own failure
+            _log("interrupted; the same command resumes")
+            return 130
         return _report(exc, args.debug)
+    finally:
+        for s, h in old.items():
+            signal.signal(s, h)
 
 
 if __name__ == "__main__":

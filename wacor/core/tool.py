@@ -65,9 +65,11 @@ def _kill_group(proc: subprocess.Popen) -> None:
     proc.wait()
 
 
-def _wait(proc: subprocess.Popen, timeout_s: float | None) -> tuple[bool, float]:
+def _wait(proc: subprocess.Popen, timeout_s: float | None, on_exit=None
+          ) -> tuple[bool, float, float]:
     """Wait for proc and reap it (os.wait4: its own rusage); at timeout_s kill its
-    process group. Returns (timed_out, core_s, max_rss_mb) and sets proc.returncode."""
+    process group. on_exit() runs once it has exited, before it is reaped (its pid is
+    still ours). Returns (timed_out, core_s, max_rss_mb) and sets proc.returncode."""
     guard = threading.Lock()
     state = {"exited": False, "timed_out": False}
 
@@ -89,6 +91,8 @@ def _wait(proc: subprocess.Popen, timeout_s: float | None) -> tuple[bool, float]
         os.waitid(os.P_PID, proc.pid, os.WEXITED | os.WNOWAIT)
         with guard:
             state["exited"] = True
+        if on_exit is not None:
+            on_exit()
         _, status, ru = os.wait4(proc.pid, 0)
         reaped = True
     finally:
@@ -119,11 +123,43 @@ def slots(n: int):
         _slots = old
 
 
+# Stopping (a first Ctrl-C or SIGTERM, wacor.cli): every tool running is killed and no
+# other starts; a run that was or would be started raises KeyboardInterrupt in its own
+# thread, so every pool drains at once (what finished before stays on disk). A tool is
+# in _running from its start until it has exited and before it is reaped, so stop_all
+# never signals a reaped pid.
+_stop = threading.Event()
+_running: set[subprocess.Popen] = set()
+_running_lock = threading.Lock()
+
+
+def stop_all() -> None:
+    """Kill every tool this process is running (its process group) and start no other
+    until clear_stop()."""
+    with _running_lock:
+        _stop.set()
+        for proc in _running:
+            try:
+                os.killpg(proc.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+
+def stopping() -> bool:
+    return _stop.is_set()
+
+
+def clear_stop() -> None:
+    """Tools may start again (a command's start: wacor.cli.main)."""
+    _stop.clear()
+
+
 def run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | None = None,
                timeout_s: float | None = None) -> ToolRun:
     """Run cmd in cwd, streaming its output into log_path (relative to cwd if not
     absolute); wait at most timeout_s (None: no limit), then kill its process group.
-    Inside `slots(n)` it first waits for one of the n slots."""
+    Inside `slots(n)` it first waits for one of the n slots. After stop_all() it
+    raises KeyboardInterrupt instead of starting, and when it was killed by it."""
     gate = _slots
     if gate is None:
         return _run_logged(cmd, cwd, log_path, env, timeout_s)
@@ -139,14 +175,32 @@ def _run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | Non
     err = log.with_name(log.name + ".stderr")
     t0 = time.monotonic()
     with open(log, "wb") as out_f, open(err, "wb") as err_f:
+        stopped = False
         try:
-            proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-                                    stdout=out_f, stderr=err_f, start_new_session=True)
+            with _running_lock:
+                stopped = _stop.is_set()
+                if stopped:
+                    raise KeyboardInterrupt
+                proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                                        stdout=out_f, stderr=err_f, start_new_session=True)
+                _running.add(proc)
         except BaseException:
             err_f.close()
             err.unlink()
+            if stopped:              # never started: no log of it either
+                out_f.close()
+                log.unlink()
             raise
-        timed_out, core_s, rss_mb = _wait(proc, timeout_s)
+
+        def exited():
+            with _running_lock:
+                _running.discard(proc)
+        try:
+            timed_out, core_s, rss_mb = _wait(proc, timeout_s, exited)
+        finally:
+            exited()
+    if _stop.is_set():            # killed by stop_all, or finished as it came: not used
+        raise KeyboardInterrupt
     seconds = time.monotonic() - t0
     with open(log, "ab") as out_f:
         out_f.write(err.read_bytes())

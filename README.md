@@ -104,7 +104,8 @@ gives the same `wacor` command.
 ## Exit codes and errors
 
 The whole job is checked before any stage runs (types and ranges of every key, the
-kit, every cell in the kit's Liberty), and the outputs the first stage reads are read;
+kit, every cell in the kit's Liberty; `LEFT_OUT.toml`: each entry's library in the
+job's kit and its limit the specification's), and the outputs the first stage reads are read;
 a job or an output that fails changes nothing in the run folder (`--force` included).
 `wacor run` and `wacor signoff` end with a short summary on stdout; every sub-command
 has its own `--help`. Classes and codes: `wacor/core/errors.py`.
@@ -115,6 +116,14 @@ has its own `--help`. Classes and codes: `wacor/core/errors.py`.
 | 1 | a sign-off gate missed (the summary still printed) | `wacor: sign-off failed: gate(s) missed:` then one line a miss, e.g. `[MISS] playback nmos_short_wide_ion_a: 0.0123 (limit 0.01)` |
 | 2 | bad input: the job, the kit, a cell, a stage output that cannot be read; one line naming it and what to do | `` wacor: error: runs/x/mc/mc.json cannot be read (Unterminated string starting at: line 101 column 5 (char 2985)): rerun `wacor mc --force --run runs/x` `` |
 | 3 | a tool or simulation failure, naming the deck or script and the point | `wacor: tool failure: ngspice failed: deck /home/me/wacor/runs/x/mc/work_3/iv.sp, point die 17: no output lin_2.txt` |
+
+A first Ctrl-C (SIGINT) or SIGTERM kills every tool the job is running and starts no
+other, keeps every point, pack and stage finished before it, prints
+`wacor: interrupted; the same command resumes` and exits 130; pressing again only kills
+again (`tests/test_interrupt.py` at the commit that added it, on two cores: a small job
+from CI's fitted models in characterisation and CI's finished run in sign-off, exit
+0.27–0.28 s after the signal, no tool begun after it; the reruns gave the same
+cells.json bytes and the same sign-off sections).
 
 Anything else is an internal error: one line ending "please report it", exit 4;
 `--debug` shows the traceback.

@@ -106,7 +106,9 @@ Shared pieces:
 - `wacor/core/tool.py` — `run_logged(cmd, cwd, log, env, timeout_s)`: every external tool
   runs through it, its output streamed into the log while it runs; it reaps the child
   with `os.wait4`, so `ToolRun.core_s` is that child's own CPU seconds; inside
-  `slots(n)` at most n tools run at once, whichever thread starts them.
+  `slots(n)` at most n tools run at once, whichever thread starts them; `stop_all()`
+  (the cli's handler of a first SIGINT or SIGTERM) kills every running tool and makes
+  every later start raise KeyboardInterrupt, so every pool drains at once.
 - `wacor/core/usage.py` — what the simulations cost (issue 16): every ngspice run's CPU
   seconds and transients, with the points, in one process-wide table keyed by kind
   (char: combinational, clk_q, setup_hold, pulse_width, set per task in the executor's
