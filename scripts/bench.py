@@ -99,7 +99,7 @@ def _stage_usage(path: Path, stage: str, u) -> dict:
         raise BenchError(f"{where} is not a stage's usage record (wall_s, core_s, cores, "
                          f"kinds)")
     out = {k: _number(u.get(k), f"{where}.{k}") for k in ("wall_s", "core_s", "cores")}
-    # memory: recorded from commit 46e5765's successor on; absent (None) before
+    # memory: recorded from commit d7bae2e on; absent (None) before
     out["self_max_rss_mb"] = _optional(u, "self_max_rss_mb", where)
     out["kinds"] = {}
     for name, rec in u["kinds"].items():
@@ -107,7 +107,6 @@ def _stage_usage(path: Path, stage: str, u) -> dict:
             raise BenchError(f"{where}.kinds.{name} is not a record")
         got = {f: _number(rec.get(f), f"{where}.kinds.{name}.{f}") for f in KIND_FIELDS}
         out["kinds"][name] = {f: v if f == "core_s" else int(v) for f, v in got.items()}
-        out["kinds"][name]["max_rss_mb"] = _optional(rec, "max_rss_mb", f"{where}.kinds.{name}")
     return out
 
 
@@ -171,17 +170,14 @@ def stage_rows(run: dict) -> list[dict]:
         rows.append({"stage": s, "wall_s": u["wall_s"], "core_s": u["core_s"],
                      "ngspice core_s": ng,
                      "wall x cores / CPU": _per(u["wall_s"] * u["cores"], u["core_s"]),
-                     "wacor RSS MB": u.get("self_max_rss_mb"),
-                     "largest run RSS MB": _most(k.get("max_rss_mb")
-                                                 for k in u["kinds"].values())})
+                     "wacor RSS MB": u.get("self_max_rss_mb")})
     wall = sum(r["wall_s"] for r in rows)
     core = sum(r["core_s"] for r in rows)
     core_wall = sum(run["stages"][s]["wall_s"] * run["stages"][s]["cores"] for s in STAGES)
     rows.append({"stage": "total", "wall_s": wall, "core_s": core,
                  "ngspice core_s": sum(r["ngspice core_s"] for r in rows),
                  "wall x cores / CPU": _per(core_wall, core),
-                 "wacor RSS MB": _most(r["wacor RSS MB"] for r in rows),
-                 "largest run RSS MB": _most(r["largest run RSS MB"] for r in rows)})
+                 "wacor RSS MB": _most(r["wacor RSS MB"] for r in rows)})
     return rows
 
 
@@ -195,7 +191,6 @@ def kind_rows(run: dict) -> list[dict]:
     for s in STAGES:
         for name, k in sorted(run["stages"][s]["kinds"].items()):
             rows.append({"stage": s, "kind": name, **k,
-                         "largest run RSS MB": k.get("max_rss_mb"),
                          "transients/point": _per(k["transients"], k["points"]),
                          "core_s/transient": _per(k["core_s"], k["transients"]),
                          "core_s/point": _per(k["core_s"], k["points"])})
@@ -213,9 +208,9 @@ def signoff_over_char(run: dict) -> tuple[float | None, float | None]:
 
 # ------------------------------------------------------------------ the report
 STAGE_COLS = ("stage", "wall_s", "core_s", "ngspice core_s", "wall x cores / CPU",
-              "wacor RSS MB", "largest run RSS MB")
+              "wacor RSS MB")
 KIND_COLS = ("stage", "kind", "transients", "ngspice_runs", "points", "transients/point",
-             "core_s", "core_s/transient", "core_s/point", "largest run RSS MB")
+             "core_s", "core_s/transient", "core_s/point")
 
 
 def _fmt(v) -> str:
@@ -265,8 +260,9 @@ def report(run: dict, previous: dict | None = None, previous_path: str = "") -> 
               "during the stage; ngspice core_s: of its ngspice runs alone; wall x cores / "
               "CPU: 1 when every core was busy the whole stage; wacor RSS MB: the wacor "
               "process's largest resident set up to the stage's end (its whole life so "
-              "far); largest run RSS MB: the largest of one ngspice run of the stage "
-              "(wait4's ru_maxrss); '-': not recorded by that run's commit.", ""]
+              "far; '-': not recorded by that run's commit). A tool's own memory is not "
+              "measured (a child's ru_maxrss counts the forking process's before the "
+              "exec).", ""]
     lines += _table(STAGE_COLS, stage_rows(run), STAGE_RATIOS,
                     previous and previous["stages"], ("stage",))
     lines += ["", "## Kinds", "",

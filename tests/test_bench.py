@@ -96,29 +96,26 @@ def test_the_figures_of_a_run(tmp_path, capsys):
             f"(stage CPU); {ng[0] / ng[1]:.4g} (ngspice runs only)") in text
 
 
-def test_memory_figures_and_runs_that_did_not_record_them(tmp_path, capsys):
-    """The largest resident sets: per kind its largest run, per stage the largest of
-    its kinds and the wacor process's; the total the largest of the stages, never a sum
-    (unequal values in both orders); a run without them ('-', its commit's timings)."""
+def test_memory_figure_and_runs_that_did_not_record_it(tmp_path, capsys):
+    """The wacor process's largest resident set per stage; the total the largest of the
+    stages, never a sum (unequal values in both orders); a run without it ('-', its
+    commit's timings)."""
     def rss(t, first, second):
-        for k, v in t["usage"]["char"]["kinds"].items():
-            v["max_rss_mb"] = first if k == "setup_hold" else 10.0
-        for v in t["usage"]["signoff"]["kinds"].values():
-            v["max_rss_mb"] = second
-        t["usage"]["char"]["self_max_rss_mb"], t["usage"]["signoff"]["self_max_rss_mb"] = (
-            first + 1, second + 1)
+        t["usage"]["char"]["self_max_rss_mb"] = first
+        t["usage"]["signoff"]["self_max_rss_mb"] = second
     for first, second in ((55.5, 33.3), (33.3, 55.5)):
         text = _report(_run_copy(tmp_path, f"m{first}", lambda t: rss(t, first, second)),
                        tmp_path / f"m{first}.md", capsys)
-        assert float(_row(text, "char", "setup_hold")["largest run RSS MB"]) == first
-        assert float(_row(text, "char", "clk_q")["largest run RSS MB"]) == 10.0
-        assert float(_row(text, "char")["largest run RSS MB"]) == first
-        assert float(_row(text, "signoff")["largest run RSS MB"]) == second
-        assert float(_row(text, "total")["largest run RSS MB"]) == max(first, second)
-        assert float(_row(text, "total")["wacor RSS MB"]) == max(first, second) + 1
-    text = _report(FIXTURE, tmp_path / "old.md", capsys)        # recorded before them
-    assert _row(text, "char")["largest run RSS MB"] == "-"
-    assert _row(text, "char", "combinational")["largest run RSS MB"] == "-"
+        assert float(_row(text, "char")["wacor RSS MB"]) == first
+        assert float(_row(text, "signoff")["wacor RSS MB"]) == second
+        assert float(_row(text, "total")["wacor RSS MB"]) == max(first, second)
+    text = _report(FIXTURE, tmp_path / "old.md", capsys)        # recorded before it
+    assert _row(text, "char")["wacor RSS MB"] == "-"
+    assert _row(text, "total")["wacor RSS MB"] == "-"
+    bad = _run_copy(tmp_path, "bad", lambda t: t["usage"]["char"].update(
+        self_max_rss_mb="lots"))
+    assert bench.main(["--reuse", "--run", str(bad), "--out", str(tmp_path / "b.md")]) == 1
+    assert "self_max_rss_mb" in capsys.readouterr().err
 
 
 def _double_comb(t):

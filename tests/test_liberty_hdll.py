@@ -286,14 +286,17 @@ def test_records_without_sdf_cond_still_load(tmp_path):
                          ids=lambda p: p.name)
 def test_hd_samples_written_again_are_byte_identical(sample, kit):
     """No sdf_cond in hd's kit, so nothing new: each hd sample read back and written
-    again from its records is the same text, byte for byte."""
+    again from its records is the same text, byte for byte, but for the line
+    scripts/update_samples.py adds after the first, naming the run."""
     back = reader.read_back(sample)
     kl = read_kit_library(kit_liberty_path(kit, HD), [c.name for c in back.cells])
     assert all(a.sdf_cond == "" for c in back.cells for a in c.arcs)
     corner = back.cells[0].corner
     text = writer.liberty_text(kl.header, back.cells, corner, HD, kl.cells)
     assert "sdf_cond" not in text
-    assert text == sample.read_text()
+    first, stamp, rest = sample.read_text().split("\n", 2)
+    assert stamp.startswith("    /* sample: written by the ")
+    assert text == f"{first}\n{rest}"
 
 
 def test_the_hd_samples_are_the_five_corners():

@@ -62,7 +62,6 @@ def test_one_ngspice_run_records_its_cpu_and_transients(tmp_path, transients):
     rec = table["combinational"]
     assert (rec["transients"], rec["ngspice_runs"], rec["points"]) == (transients, 1, 0)
     assert rec["core_s"] > 0
-    assert 1 < rec["max_rss_mb"] < 2000        # ngspice's own resident set, in MB
 
 
 def test_a_failed_run_still_counts(tmp_path):
@@ -275,8 +274,7 @@ def test_timings_json_round_trip_to_the_bench(tmp_path):
         kind = usage.STAGE_KINDS.get(stage, stage)
         assert back["kinds"] == {kind: {"transients": 3 if k % 2 == 0 else 1,
                                         "ngspice_runs": 1, "points": k,
-                                        "core_s": rec["kinds"][kind]["core_s"],
-                                        "max_rss_mb": rec["kinds"][kind]["max_rss_mb"]}}
+                                        "core_s": rec["kinds"][kind]["core_s"]}}
         assert back["self_max_rss_mb"] == rec["self_max_rss_mb"] > 1
     assert got["job"] == {"name": "ci", "seed": 1, "n_dies": 50}
 

@@ -67,7 +67,7 @@ def run_ngspice(deck_path: Path, point: str = "-", timeout_s: float | None = Non
     except FileNotFoundError:
         raise SpiceError(deck_path, point, "ngspice is not on PATH") from None
     out = run.text
-    usage.record_run(run.core_s, usage.count_transients(out), run.max_rss_mb)
+    usage.record_run(run.core_s, usage.count_transients(out))
     if run.timed_out:
         raise SpiceError(deck_path, point, run.hang_detail())
     if run.returncode != 0:

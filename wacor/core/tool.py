@@ -16,8 +16,9 @@ markers in `text`). A missing executable raises FileNotFoundError, as subprocess
 
 The child is reaped here with os.wait4, which gives that child's own CPU seconds
 (`core_s`, user + sys): the process's RUSAGE_CHILDREN is shared by every thread, so it
-cannot tell one run from another run at the same time in another thread; and its
-largest resident set (`max_rss_mb`, Linux's ru_maxrss in KiB).
+cannot tell one run from another run at the same time in another thread. (Its
+ru_maxrss is not the tool's memory: Linux counts the forking process's resident set
+before the exec in it.)
 """
 from __future__ import annotations
 
@@ -40,7 +41,6 @@ class ToolRun:
     timed_out: bool
     seconds: float
     core_s: float = 0.0   # the child's own CPU seconds, user + sys (its reaped children too)
-    max_rss_mb: float = 0.0   # the child's largest resident set (or its largest child's)
 
     def lines(self) -> list[str]:
         return self.text.strip().splitlines()
@@ -66,10 +66,10 @@ def _kill_group(proc: subprocess.Popen) -> None:
 
 
 def _wait(proc: subprocess.Popen, timeout_s: float | None, on_exit=None
-          ) -> tuple[bool, float, float]:
+          ) -> tuple[bool, float]:
     """Wait for proc and reap it (os.wait4: its own rusage); at timeout_s kill its
     process group. on_exit() runs once it has exited, before it is reaped (its pid is
-    still ours). Returns (timed_out, core_s, max_rss_mb) and sets proc.returncode."""
+    still ours). Returns (timed_out, core_s) and sets proc.returncode."""
     guard = threading.Lock()
     state = {"exited": False, "timed_out": False}
 
@@ -101,7 +101,7 @@ def _wait(proc: subprocess.Popen, timeout_s: float | None, on_exit=None
         if not reaped:          # interrupted while waiting
             _kill_group(proc)
     proc.returncode = os.waitstatus_to_exitcode(status)
-    return state["timed_out"], ru.ru_utime + ru.ru_stime, ru.ru_maxrss / 1024.0   # KiB
+    return state["timed_out"], ru.ru_utime + ru.ru_stime
 
 
 # At most this many tools running at once in the process (`slots`; None: no limit):
@@ -196,7 +196,7 @@ def _run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | Non
             with _running_lock:
                 _running.discard(proc)
         try:
-            timed_out, core_s, rss_mb = _wait(proc, timeout_s, exited)
+            timed_out, core_s = _wait(proc, timeout_s, exited)
         finally:
             exited()
     if _stop.is_set():            # killed by stop_all, or finished as it came: not used
@@ -207,4 +207,4 @@ def _run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | Non
     err.unlink()
     text = log.read_text(errors="replace")
     return ToolRun(cmd=tuple(cmd), log_path=log, returncode=proc.returncode, text=text,
-                   timed_out=timed_out, seconds=seconds, core_s=core_s, max_rss_mb=rss_mb)
+                   timed_out=timed_out, seconds=seconds, core_s=core_s)

@@ -44,7 +44,6 @@ class KindUsage:
     ngspice_runs: int = 0
     core_s: float = 0.0
     points: int = 0
-    max_rss_mb: float = 0.0     # the largest resident set of one of its runs
 
 
 _lock = threading.Lock()
@@ -123,7 +122,7 @@ def carry(fn):
     return run
 
 
-def record_run(core_s: float, transients: int, max_rss_mb: float = 0.0) -> None:
+def record_run(core_s: float, transients: int) -> None:
     """One ngspice run, under the current kind."""
     name = current_kind()
     own = getattr(_local, "kinds", None)
@@ -135,7 +134,6 @@ def record_run(core_s: float, transients: int, max_rss_mb: float = 0.0) -> None:
         u.ngspice_runs += 1
         u.transients += transients
         u.core_s += core_s
-        u.max_rss_mb = max(u.max_rss_mb, max_rss_mb)
 
 
 def add_points(n: int, name: str | None = None) -> None:
@@ -147,8 +145,7 @@ def add_points(n: int, name: str | None = None) -> None:
 def snapshot() -> dict[str, dict]:
     """kind -> {transients, ngspice_runs, core_s, points}, kinds sorted."""
     with _lock:
-        return {k: {**asdict(v), "core_s": round(v.core_s, 3),
-                    "max_rss_mb": round(v.max_rss_mb, 1)}
+        return {k: {**asdict(v), "core_s": round(v.core_s, 3)}
                 for k, v in sorted(_table.items())}
 
 

@@ -142,9 +142,9 @@ interrupted run resumes; `--force` redoes. Progress goes to stderr (`char`: poin
 of the total, and how many were reused from an earlier run), wall times to
 `timings.json`, and beside them (`usage`) each stage's CPU seconds and, per kind of arc
 or check (combinational, clk_q, setup_hold, pulse_width; reference, offgrid, path), the
-transients ngspice ran, its runs, their CPU seconds, the largest resident set of one
-run and the points, and the wacor process's largest resident set
-(`wacor/core/usage.py`). `python3 scripts/bench.py` runs CI's sample into a fresh
+transients ngspice ran, its runs, their CPU seconds and the points, and the wacor
+process's largest resident set (a tool's own is not measured: a child's ru_maxrss
+counts the forking process's memory before the exec) (`wacor/core/usage.py`). `python3 scripts/bench.py` runs CI's sample into a fresh
 `runs/bench/ci` and writes `bench/report.md` from it (`--reuse --run DIR`: from a
 finished run folder), with each figure's ratio to the report it replaces;
 `python3 scripts/bench_constraint.py` runs the timing-check search and the bisection
