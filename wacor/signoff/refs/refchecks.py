@@ -21,7 +21,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wacor.signoff.refs.refsta import one_cell_verilog
+from wacor.signoff.refs.refsta import finite_number, one_cell_verilog
 from wacor.signoff.tools.sta import StaError, run_script
 
 CHECKS_TCL = Path(__file__).resolve().parent / "ref_checks.tcl"
@@ -46,14 +46,8 @@ class CheckAnswer:
     width_low_ns: float = math.nan       # min_pulse_width fall_constraint (the LOW pulse)
 
 
-def _number(word: str, line: str) -> float:
-    try:
-        v = float(word)
-    except ValueError:
-        v = math.nan
-    if not math.isfinite(v):
-        raise StaError("ref_checks", f"not a finite number {word!r} in {line!r}")
-    return v / 1e3
+def _ns(word: str, line: str) -> float:
+    return finite_number(word, line, "ref_checks") / 1e3      # ps -> ns
 
 
 def query_checks(liberty: Path, cell: str, clock: str, inputs: list[str],
@@ -96,11 +90,11 @@ def query_checks(liberty: Path, cell: str, clock: str, inputs: list[str],
                 if key in got:
                     raise StaError("ref_checks", f"two {m.group(1)} edges {key} for "
                                                  f"{answers[-1].query}")
-                got[key] = _number(word, line)
+                got[key] = _ns(word, line)
         elif len(w) == 3 and w[0] == "W" and answers:
             # the width arc's value ending in a rise is the LOW pulse's (measured)
-            answers[-1].width_low_ns = _number(w[1], line)
-            answers[-1].width_high_ns = _number(w[2], line)
+            answers[-1].width_low_ns = _ns(w[1], line)
+            answers[-1].width_high_ns = _ns(w[2], line)
         else:
             raise StaError("ref_checks", f"cannot read {line!r}")
     if len(answers) != len(queries):

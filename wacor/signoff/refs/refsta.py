@@ -76,13 +76,14 @@ def one_cell_verilog(cell: str, inputs: list[str], outputs: list[str], path: Pat
     return path
 
 
-def _number(word: str, line: str) -> float:
+def finite_number(word: str, line: str, script: str = "ref_query") -> float:
+    """A word of an answer line as a finite number (the script's StaError otherwise)."""
     try:
         v = float(word)
     except ValueError:
         v = math.nan
     if not math.isfinite(v):
-        raise StaError("ref_query", f"not a finite number {word!r} in {line!r}")
+        raise StaError(script, f"not a finite number {word!r} in {line!r}")
     return v
 
 
@@ -117,16 +118,16 @@ def query_cell(liberty: Path, cell: str, inputs: list[str], outputs: list[str],
             q = queries[len(answers)]
             if (w[1], w[2]) != (q.related_pin, q.pin):
                 raise StaError("ref_query", f"answer {w[1]}->{w[2]} to query {q}")
-            answers.append(Answer(q, w[3], *(_number(x, line) / 1e3 for x in w[4:8])))
+            answers.append(Answer(q, w[3], *(finite_number(x, line) / 1e3 for x in w[4:8])))
         elif len(w) == 8 and w[0] == "G" and answers and (w[1], w[2]) == (
                 answers[-1].query.related_pin, answers[-1].query.pin):
-            answers[-1].groups.append(GroupAnswer(w[3], *(_number(x, line) / 1e3
+            answers[-1].groups.append(GroupAnswer(w[3], *(finite_number(x, line) / 1e3
                                                           for x in w[4:8])))
         elif w and w[0] == "C" and answers and answers[-1].groups and _cond_line(
                 line, answers[-1].query) is not None:
             answers[-1].groups[-1].cond = _cond_line(line, answers[-1].query)
         elif len(w) == 3 and w[0] == "CAP":
-            caps[w[1]] = _number(w[2], line) / 1e3
+            caps[w[1]] = finite_number(w[2], line) / 1e3
         else:
             raise StaError("ref_query", f"cannot read {line!r}")
     if any(not a.groups for a in answers):
