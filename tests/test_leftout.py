@@ -150,7 +150,9 @@ def test_the_spec_limits_are_the_gates():
     assert leftout.spec_limit("capacitance")[0] == gates.CAP_REL_TOL
     assert leftout.spec_limit("interpolated")[0] == leftout.spec_limit("point")[0] == 1.0
     assert leftout.spec_limit("sense")[0] == 0.0
-    assert leftout.spec_limit("pulse_floor")[0] == gates.PULSE_FLOOR_TOL_NS
+    # the capture/fail and floor gates are gone (issue 27): a flop's checks are points
+    assert not {"capture_inside", "capture_outside", "pulse_floor"} & set(
+        leftout.ACCURACY_GATES)
 
 
 def test_a_kit_median_gate_of_the_other_netlist_kind_is_a_named_error(tmp_path):

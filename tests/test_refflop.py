@@ -2,9 +2,10 @@
 item 3): its own deck (refflop_deck, decks/ref_flop*.sp), its own reading of the
 Liberty (refflop_lib), nothing from wacor.char.
 
-Without ngspice: the gates it adds (gates.CAPTURE_DEGRADE, CONSTRAINT_MARGIN_NS,
-PULSE_FLOOR_TOL_NS) just inside and just past on each side, through a synthetic flop
-where a trial captures exactly when its offset reaches a true value; the deck's own
+Without ngspice: the reference's own search of a constraint value (to 0.2 ps) and its
+verdict on the specification's point bound just inside and just past on each side and
+term, and gates.CAPTURE_DEGRADE, through a synthetic flop where a trial captures
+exactly when its offset reaches a true value; the deck's own
 limits on its measures (START_FRAC, SETTLE_FRAC, RAMP_TOL) through `classify`; the
 stimulus (offsets and pulse widths as written, threshold to threshold); the Liberty
 reading (axes by the template's variables, not by position).
@@ -34,6 +35,7 @@ from wacor.signoff.refs import refflop, refflop_lib, reference
 from wacor.signoff.refs import refflop_deck as deck
 from wacor.signoff.refs.refflop_deck import Outcome, Trial
 from wacor.signoff.refs.refkit import Trip
+from wacor.signoff.refs.reffunction import RefError
 
 LIB = "sky130_fd_sc_hd"
 DFF = f"{LIB}__dfxtp_1"
@@ -158,42 +160,78 @@ def _true_key(s: refflop.Spec):
     return (s.kind, s.q_news[0] if s.kind != "pulse" else s.pulse_level)
 
 
-@pytest.mark.parametrize("kind,table,true_ns", [("setup", "rise_constraint", 0.15),
-                                                ("setup", "fall_constraint", -0.05),
-                                                ("hold", "rise_constraint", -0.12),
-                                                ("hold", "fall_constraint", 0.07),
-                                                ("pulse", "rise_constraint", 0.17),
-                                                ("pulse", "fall_constraint", 0.21)])
-@pytest.mark.parametrize("side", SIDES)
-@pytest.mark.parametrize("case,ok", CASES)
-def test_constraint_margin_both_sides(kind, table, true_ns, side, case, ok):
-    """A written value within CONSTRAINT_MARGIN_NS of the true one passes both trials;
-    just past it, above (the outside trial captures) or below (the inside one fails),
-    one gate misses on that entry."""
-    s = _spec(kind, table)
-    dev = SIDES[side] * near(gates.CONSTRAINT_MARGIN_NS)[case]
-    s = dataclasses.replace(s, value_ns=true_ns + dev)
+ENTRIES = [("setup", "rise_constraint", 0.15), ("setup", "fall_constraint", -0.05),
+           ("hold", "rise_constraint", -0.12), ("hold", "fall_constraint", 0.07),
+           ("pulse", "rise_constraint", 0.17), ("pulse", "fall_constraint", 0.21)]
+
+
+def _bound(true_ns: float) -> float:
+    return max(gates.POINT_REL_TOL * abs(true_ns), gates.POINT_ABS_TOL_NS)
+
+
+@pytest.mark.parametrize("kind,table,true_ns", ENTRIES)
+@pytest.mark.parametrize("written", [0.0, 0.00005, -0.0004, 0.0031, -0.045, 0.6])
+def test_the_search_finds_the_true_value_to_its_resolution(kind, table, true_ns, written):
+    """From a written value on the true one, a hair off it, a few ps off and far off on
+    either side: the reference's value is the smallest offset that captures, within
+    SEARCH_RESOLUTION_NS above the true value, in few trials when written is close."""
+    s = dataclasses.replace(_spec(kind, table), value_ns=true_ns + written)
     res, summ = refflop.check_constraints("c", [s], synthetic_flop({_true_key(s): true_ns}),
                                           0.0005, TRIP)
-    assert [r.gate for r in res] == ["capture_inside", "capture_outside"]
-    assert all(r.ok for r in res) is ok
-    if not ok:
-        missed = [r for r in res if not r.ok]
-        assert missed[0].gate == ("capture_outside" if side == "above" else "capture_inside")
-        assert f"{s.group} {table}" in missed[0].where
-    assert summ["constraints"][0]["value_ns"] == s.value_ns
+    row = summ["constraints"][0]
+    assert true_ns <= row["reference_ns"] <= true_ns + refflop.SEARCH_RESOLUTION_NS + 1e-12
+    assert refflop.SEARCH_RESOLUTION_NS <= 0.1 * gates.POINT_ABS_TOL_NS     # issue 27
+    assert [r.gate for r in res] == ["point"] and row["value_ns"] == s.value_ns
+    if 0 < abs(written) < refflop.SEARCH_RESOLUTION_NS / 2:    # the pair straddles it
+        assert row["trials"] == 2
+    elif abs(written) < 0.005:          # a pair, a step or three out, a few halvings
+        assert row["trials"] <= 12
+
+
+# the absolute term decides under 40 ps: setup and hold only (a pulse over its floor,
+# 17 ps at this slew, is held by the relative term at 0.17 ns and more)
+TERMS = [(k, t, v, term) for k, t, v in ENTRIES for term in ("rel", "abs")
+         if term == "rel" or k != "pulse"]
+
+
+@pytest.mark.parametrize("kind,table,true_ns,term", TERMS)
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("case,ok", CASES)
+def test_the_verdict_is_the_point_bound_on_each_side_and_term(kind, table, true_ns, term,
+                                                              side, case, ok):
+    """The written value just inside / just past max(5 % of |reference|, 2 ps) from the
+    reference, above and below, with the relative term deciding (a true value over
+    40 ps) and the absolute one (under 40 ps); the reference is found to 0.2 ps, so
+    the hair is 0.5 ps past the bound (and 0.5 ps inside it)."""
+    true = (abs(true_ns) + 0.3) * (1 if true_ns >= 0 else -1) if term == "rel" else 0.0123
+    s0 = _spec(kind, table)
+    bound = _bound(true)
+    assert (bound > gates.POINT_ABS_TOL_NS) is (term == "rel")
+    dev = SIDES[side] * (bound - 0.0005 if case == "inside" else bound + 0.0005)
+    s = dataclasses.replace(s0, value_ns=true + dev)
+    res, summ = refflop.check_constraints("c", [s], synthetic_flop({_true_key(s): true}),
+                                          0.0005, TRIP)
+    (r,) = res
+    assert r.gate == "point" and r.ok is ok, (r, summ)
+    assert f"{s.group} {table}" in r.where and "reference" in r.where
 
 
 @pytest.mark.parametrize("case,ok", CASES)
-def test_capture_degrade_through_the_check(case, ok):
-    """The inside trial's CLK->Q just inside / just past (1 + CAPTURE_DEGRADE) x far."""
+def test_capture_degrade_through_the_search(case, ok):
+    """A flop whose every capture is CLK->Q just inside / just past (1 + CAPTURE_DEGRADE)
+    x far: inside, the search finds the true value; past, no trial captures within the
+    criterion and the search steps out until its rounds run out (a named RefError,
+    never a value)."""
     s = dataclasses.replace(_spec("setup"), value_ns=0.1)
     degrade = near(gates.CAPTURE_DEGRADE)[case]
-    res, _ = refflop.check_constraints("c", [s], synthetic_flop({_true_key(s): 0.1}, degrade),
-                                       0.0005, TRIP)
-    assert res[0].gate == "capture_inside" and res[0].ok is ok
-    assert res[0].value == pytest.approx((1 + degrade) / (1 + gates.CAPTURE_DEGRADE))
-    assert res[1].gate == "capture_outside" and res[1].ok        # it does not capture
+    run = synthetic_flop({_true_key(s): 0.1}, degrade)
+    if ok:
+        res, summ = refflop.check_constraints("c", [s], run, 0.0005, TRIP)
+        assert res[0].ok and summ["constraints"][0]["reference_ns"] == pytest.approx(
+            0.1, abs=refflop.SEARCH_RESOLUTION_NS)
+    else:
+        with pytest.raises(RefError, match="did not close within"):
+            refflop.check_constraints("c", [s], run, 0.0005, TRIP)
 
 
 @pytest.mark.parametrize("case,ok", CASES)
@@ -214,49 +252,71 @@ def test_a_stay_counts_only_past_the_degraded_far_delay(case, ok):
 
 
 @pytest.mark.parametrize("case,ok", CASES)
-def test_capture_gates_at_the_limit(case, ok):
+def test_capture_ratio_at_the_limit(case, ok):
     far = 0.25
     at = far * (1 + gates.CAPTURE_DEGRADE)
     d = {"inside": at * (1 - HAIR), "past": at * (1 + HAIR)}[case]
-    assert gates.capture_inside(d, far, "p").ok is ok
-    assert gates.capture_outside(d, far, "p").ok is not ok
-    assert gates.capture_outside(math.nan, far, "p").ok          # no capture: it fails
-    assert not gates.capture_inside(math.nan, far, "p").ok
-    for bad_far in (math.nan, 0.0, -0.1):                        # no far run: both miss
-        assert not gates.capture_inside(0.1, bad_far, "p").ok
-        assert not gates.capture_outside(0.1, bad_far, "p").ok
+    assert (gates.capture_ratio(d, far) <= 1.0) is ok
+    assert gates.capture_ratio(math.nan, far) == math.inf        # no capture
+    for bad_far in (math.nan, 0.0, -0.1):                        # no far run: never passes
+        assert not gates.capture_ratio(0.1, bad_far) <= 1.0
 
 
-@pytest.mark.parametrize("side", SIDES)
-@pytest.mark.parametrize("case,ok", CASES)
-def test_pulse_floor_gate_both_sides(side, case, ok):
-    floor = 0.5 / 0.6
-    v = floor + SIDES[side] * near(gates.PULSE_FLOOR_TOL_NS)[case]
-    assert gates.pulse_floor(v, floor, "p").ok is ok
-    assert not gates.pulse_floor(math.nan, floor, "p").ok
-
-
-def test_pulse_at_the_floor_is_held_to_the_floor():
-    """At 0.5 ns the floor is the triangle (0.8333 ns): a written floor passes the floor
-    gate and its inside pulse; one a tolerance below misses; one between the floor and
-    floor + margin is tried outside AT the floor (the triangle must fail)."""
+def test_a_pulse_whose_floor_captures_is_the_floor():
+    """At 0.5 ns the floor is the triangle (0.8333 ns): where it captures, the reference
+    is the floor; a written floor passes, a value a bound and a hair above it misses;
+    a true width above the floor is found above it."""
     floor = deck.pulse_floor_ns(TRIP, 0.5, "high")
     assert floor == pytest.approx(0.5 / 0.6)
     base = _spec("pulse", clk_slew=0.5)
-    true = {("pulse", "high"): floor}
-    for value, gates_seen, ok in (
-            (floor, ["capture_inside", "pulse_floor"], True),
-            (floor - 2 * gates.PULSE_FLOOR_TOL_NS, ["capture_inside", "pulse_floor"], False),
-            (floor + gates.CONSTRAINT_MARGIN_NS / 2, ["capture_inside", "capture_outside"],
-             False)):
+    true = {("pulse", "high"): floor - 0.05}         # anything at or above the floor captures
+    for value, ok in ((floor, True), (floor + _bound(floor) + 0.0005, False),
+                      (floor + _bound(floor) - 0.0005, True)):
         s = dataclasses.replace(base, value_ns=value)
         res, summ = refflop.check_constraints("c", [s], synthetic_flop(true), 0.0005, TRIP)
-        assert [r.gate for r in res] == gates_seen and all(r.ok for r in res) is ok, res
-    assert summ["constraints"][0]["outside_ns"] == pytest.approx(floor)
-    # the true width above the floor: the same written value passes
-    true = {("pulse", "high"): floor + gates.CONSTRAINT_MARGIN_NS / 4}
-    res, _ = refflop.check_constraints("c", [s], synthetic_flop(true), 0.0005, TRIP)
-    assert all(r.ok for r in res)
+        assert summ["constraints"][0]["reference_ns"] == pytest.approx(floor)
+        assert res[0].ok is ok, res
+    true = {("pulse", "high"): floor + 0.02}
+    res, summ = refflop.check_constraints("c", [s], synthetic_flop(true), 0.0005, TRIP)
+    assert summ["constraints"][0]["reference_ns"] == pytest.approx(
+        floor + 0.02, abs=refflop.SEARCH_RESOLUTION_NS)
+    # never a trial narrower than the floor
+    seen = []
+    run = synthetic_flop({("pulse", "high"): floor})
+
+    def spy(trials):
+        seen.extend(tr.offset_ns for tr in trials if tr.kind == "pulse")
+        return run(trials)
+    refflop.check_constraints("c", [dataclasses.replace(base, value_ns=floor - 0.01)], spy,
+                              0.0005, TRIP)
+    assert seen and min(seen) >= floor
+
+
+@pytest.mark.parametrize("planted", range(len(ENTRIES)))
+@pytest.mark.parametrize("side", SIDES)
+def test_one_value_planted_past_the_bound_is_the_one_miss(planted, side):
+    """Six entries checked together, each on its true value but one planted a hair past
+    the bound (above or below): that one misses, by name, and every other passes."""
+    specs, true = [], {}
+    for k, (kind, table, v) in enumerate(ENTRIES):
+        s0 = _spec(kind, table)
+        dev = SIDES[side] * (_bound(v) + 0.0005) if k == planted else 0.0
+        specs.append(dataclasses.replace(s0, value_ns=v + dev))
+        true[_true_key(s0)] = v
+    res, _ = refflop.check_constraints("c", specs, synthetic_flop(true), 0.0005, TRIP)
+    assert len(res) == len(ENTRIES)
+    missed = [r for r in res if not r.ok]
+    assert len(missed) == 1 and 1.0 < missed[0].value < 1.5
+    kind, table, _ = ENTRIES[planted]
+    assert f"{specs[planted].group} {table}" in missed[0].where
+
+
+def test_a_search_that_cannot_close_is_a_named_error(monkeypatch):
+    """Fewer rounds than a far-off written value needs: RefError naming the entry."""
+    monkeypatch.setattr(refflop, "MAX_ROUNDS", 3)
+    s = dataclasses.replace(_spec("setup"), value_ns=0.5)
+    with pytest.raises(RefError, match=r"setup_rising rise_constraint .*did not close within 3"):
+        refflop.check_constraints("c", [s], synthetic_flop({_true_key(s): 0.1}), 0.0005, TRIP)
 
 
 def _measures(tr: Trial, **over) -> dict:
@@ -445,12 +505,12 @@ def _runner(dut, work):
 @pytest.fixture(scope="module")
 def calibrated(kit_dff_lib, dut, work, kit_lib_path):
     """The kit's dfxtp_1 with the reference deck's own values at the checked entries
-    (bisected to 2 ps), CLK->Q points and pin capacitances (its own runs)."""
+    (its own search to 2 ps), CLK->Q points and pin capacitances (its own runs)."""
     cell = refflop_lib.read_flops(kit_dff_lib)[0]
     runner = _runner(dut, work)
     specs = refflop.flop_specs(cell, CPOINTS)
     load = min(refflop._edge_groups(cell)[0].tables["cell_rise"].axis("load"))
-    values = refflop.measure_constraints(specs, runner, load, dut.trip, resolution_ns=0.002)
+    values = refflop.measure_constraints(specs, runner, load, dut.trip)
     tags, trials = refflop.clkq_trials(cell, QPOINTS)
     outs = runner(trials)
     _, caps = refflop.cap_results(cell, runner(refflop.cap_trials(cell, QPOINTS[0])),
@@ -489,9 +549,12 @@ def test_calibrated_liberty_passes_every_check(calibrated, net, models, kit_lib_
     s = summ[DFF]
     n_specs = 4 * 3 + 2 * 2
     assert len(s["constraints"]) == n_specs
-    assert sum(r.gate == "point" for r in res) == 4 * len(QPOINTS)
+    # CLK->Q at the points, and one verdict an entry against the reference's own search
+    assert sum(r.gate == "point" for r in res) == 4 * len(QPOINTS) + n_specs
     assert sum(r.gate == "capacitance" for r in res) == 2
-    assert sum(r.gate == "pulse_floor" for r in res) == 2          # slew 0.5: the floor
+    floors = [e for e in s["constraints"] if "min_pulse_width" in e["where"]
+              and "clk_slew[1]" in e["where"]]
+    assert len(floors) == 2 and all(e["ratio"] < 1 for e in floors)   # slew 0.5: the floor
     # the deck's values as a sanity look against the kit's (not a gate): same sign and
     # within 0.1 ns (the bisection's bracket) at every entry bisected
     assert all(abs(v - s0.value_ns) < 0.1 for s0, v in calibrated[1].items())
@@ -528,20 +591,20 @@ def _doubled(text: str) -> str:
 
 FAULTS = {
     "setup_hold_swapped": (lambda t: _swap_types(t, "setup_rising", "hold_rising"),
-                           ["setup_rising", "hold_rising"], "capture"),
+                           ["setup_rising", "hold_rising"], "point"),
     "setup_rise_fall_swapped": (_swap_tables("D", "setup_rising", "rise_constraint",
                                              "fall_constraint"),
                                 ["setup_rising rise_constraint",
-                                 "setup_rising fall_constraint"], "capture"),
+                                 "setup_rising fall_constraint"], "point"),
     "hold_rise_fall_swapped": (_swap_tables("D", "hold_rising", "rise_constraint",
                                             "fall_constraint"),
                                ["hold_rising rise_constraint",
-                                "hold_rising fall_constraint"], "capture"),
+                                "hold_rising fall_constraint"], "point"),
     "pulse_rise_fall_swapped": (_swap_tables("CLK", "min_pulse_width", "rise_constraint",
                                              "fall_constraint"),
                                 ["min_pulse_width rise_constraint",
-                                 "min_pulse_width fall_constraint"], "capture"),
-    "setup_fall_doubled": (_doubled, ["setup_rising fall_constraint"], "capture"),
+                                 "min_pulse_width fall_constraint"], "point"),
+    "setup_fall_doubled": (_doubled, ["setup_rising fall_constraint"], "point"),
     "cell_rise_fall_swapped": (_swap_tables("Q", "rising_edge", "cell_rise", "cell_fall"),
                                ["cell_rise", "cell_fall"], "point"),
     "falling_edge": (lambda t: t.replace('timing_type : "rising_edge"',
@@ -596,9 +659,12 @@ def test_failed_run_names_deck_and_trial(net, kit_lib_path, work):
 def test_early_stop_is_run_again_with_a_shorter_step(dut, work, monkeypatch):
     """The clock's return edge (n + 1/2) maximum steps after the capture edge ends, with
     nothing moving in between (measured to stop ngspice 45: the window WINDOW_BASE_NS +
-    WINDOW_PER_PF_NS x load, the load chosen for 1000.5 .. 1003.5 ps): each trial runs
+    WINDOW_PER_PF_NS x load, the load chosen for 1000.5 .. 1003.5 ps at a 1 ps maximum
+    step): each trial runs
     again with a 0.9 x step and captures; with the retry step equal to the first,
     ABORT_TRIES runs end in a SpiceError naming the trial."""
+    # the trap as measured, at a 1 ps maximum step (the retry does not depend on it)
+    monkeypatch.setattr(deck, "TSTEP_S", 1e-12)
     trials = []
     for k in range(4):
         gap_ps = 1000.5 + k

@@ -121,31 +121,36 @@ TRUE = {SCE_STATES[0].sides: 0.10, SCE_STATES[1].sides: 0.16}     # the second i
 @pytest.mark.parametrize("side", ["above", "below"])
 @pytest.mark.parametrize("case,ok", [("inside", True), ("past", False)])
 def test_several_states_rule_both_sides(side, case, ok):
-    """Written the worst state's value within the margin: both gates pass; just past
-    it above, the outside trial captures in every state (outside misses); below, the
-    inside trial fails in the worst state (inside misses, naming that state)."""
-    m = gates.CONSTRAINT_MARGIN_NS * (1 - HAIR if case == "inside" else 1 + HAIR)
-    v = TRUE[SCE_STATES[1].sides] + (m if side == "above" else -m)
+    """The reference of an entry of several states is the worst (largest) state's own
+    value: written within the point bound of it passes, a hair (0.5 ps, over the search's
+    0.2 ps) past the bound above or below misses; each verdict names the worst state and
+    the search found every state's value."""
+    worst = TRUE[SCE_STATES[1].sides]
+    bound = max(gates.POINT_REL_TOL * worst, gates.POINT_ABS_TOL_NS)
+    m = bound - 0.0005 if case == "inside" else bound + 0.0005
+    v = worst + (m if side == "above" else -m)
     res, summ = refflop.check_constraints(CELL, [_spec(v)], state_flop(TRUE), 0.001, TRIP)
-    assert [r.gate for r in res] == ["capture_inside", "capture_outside"]
-    assert all(r.ok for r in res) is ok
+    (r,) = res
+    assert r.gate == "point" and r.ok is ok
+    assert "in state D=1 SCD=0" in r.where
     row = summ["constraints"][0]
-    if not ok and side == "below":
+    assert row["state"] == "in state D=1 SCD=0"
+    assert row["reference_ns"] == pytest.approx(worst, abs=refflop.SEARCH_RESOLUTION_NS)
+    # the better state's search stops once it is known below the worst's (60 ps under)
+    better = row["states_ns"][0]
+    assert TRUE[SCE_STATES[0].sides] <= better < TRUE[SCE_STATES[1].sides]
+
+
+def test_a_value_from_a_better_state_misses():
+    """The best state's own value (60 ps under the worst's) misses against the worst
+    state's reference, the verdict naming that state; in both orders of the states
+    (the worst first, or last), so max and min cannot trade places."""
+    for order in (SCE_STATES, SCE_STATES[::-1]):
+        spec = dataclasses.replace(_spec(TRUE[SCE_STATES[0].sides]), states=order)
+        res, summ = refflop.check_constraints(CELL, [spec], state_flop(TRUE), 0.001, TRIP)
         assert not res[0].ok and "in state D=1 SCD=0" in res[0].where
-        assert row["inside_state"] == "in state D=1 SCD=0"
-    if not ok and side == "above":
-        assert not res[1].ok and res[0].ok
-    if ok:       # the outside verdict comes from the worst state
-        assert "in state D=1 SCD=0" in res[1].where
-
-
-def test_a_value_from_a_better_state_misses_inside():
-    """The best state's own value (60 ps under the worst's) passes its own state but
-    misses inside in the worst one."""
-    res, _ = refflop.check_constraints(CELL, [_spec(TRUE[SCE_STATES[0].sides])],
-                                       state_flop(TRUE), 0.001, TRIP)
-    assert not res[0].ok and "in state D=1 SCD=0" in res[0].where and res[1].ok
-    assert res[0].value == math.inf
+        assert res[0].value == pytest.approx(
+            0.06 / max(gates.POINT_REL_TOL * 0.16, gates.POINT_ABS_TOL_NS), rel=1e-2)
 
 
 def _fake_dut() -> deck.Dut:
@@ -215,10 +220,11 @@ def test_sample_passes_every_check(sample_check):
     misses = [str(r) for r in res if not r.ok]
     assert not misses, misses
     s = summ[CELL]
-    assert sum(r.gate == "point" for r in res) == 8 * len(QPOINTS) * 2
     assert sorted(s["caps"]) == ["CLK", "D", "SCD", "SCE"]
     assert len(s["constraints"]) == 3 * 2 * 2 + 2          # setup/hold x pins, pulses
-    assert sum(r.gate.startswith("capture") for r in res) == 2 * len(s["constraints"])
+    # CLK->Q at the points, and one verdict an entry against the reference's own search
+    assert sum(r.gate == "point" for r in res) == 8 * len(QPOINTS) * 2 + len(s["constraints"])
+    assert all(len(e["states_ns"]) == 2 for e in s["constraints"])   # every state searched
     for row in s["clkq"]:                                   # one run, in the when's state
         when = re.search(r"when (\S+)", row["where"]).group(1)
         assert len(row["states"]) == 1 and refflop_lib.eval_function(
@@ -289,12 +295,12 @@ SETUP = ('timing_type : "setup_rising"',)
 FAULTS = {
     "scd_setup_hold_swapped": (
         lambda t: _swap_types(t, "SCD", "setup_rising", "hold_rising"),
-        ["CLK->SCD setup_rising", "CLK->SCD hold_rising"], "capture"),
+        ["CLK->SCD setup_rising", "CLK->SCD hold_rising"], "point"),
     "sce_setup_rise_fall_swapped": (
         lambda t: _swap_values(t, ("SCE", SETUP, "rise_constraint"),
                                ("SCE", SETUP, "fall_constraint")),
         ["CLK->SCE setup_rising rise_constraint", "CLK->SCE setup_rising fall_constraint"],
-        "capture"),
+        "point"),
     "when_group_tables_exchanged": (
         lambda t: _swap_values(_swap_values(
             t, ("Q", (f'when : "{RISE_WHEN}"',), "cell_rise"),
@@ -304,7 +310,7 @@ FAULTS = {
         [f"when {RISE_WHEN}", f"when {FALL_WHEN}"], "point"),
     "scd_setup_fall_doubled": (
         lambda t: _scaled(t, ("SCD", SETUP, "fall_constraint"), 2.0),
-        ["CLK->SCD setup_rising fall_constraint"], "capture"),
+        ["CLK->SCD setup_rising fall_constraint"], "point"),
 }
 
 

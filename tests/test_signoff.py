@@ -253,9 +253,10 @@ def test_rise_and_fall_differ_beyond_the_tolerance_somewhere(reference_at_ep):
 def test_flop_as_written_agrees_with_the_reference(reference_at_ep):
     """The flop of the written ep Liberty against the reference's own flop deck
     (refflop): CLK->Q delay and transition of both Q edges at the POINTS, CLK and D
-    capacitance, and at EVERY setup, hold and min_pulse_width entry a D edge (pulse)
-    20 ps inside the written value captures within 10 % and one 20 ps outside does not
-    (or, for a pulse at the full-swing floor, the value is the floor)."""
+    capacitance, and at EVERY setup, hold and min_pulse_width entry
+    the written value within the specification's point bound of the reference deck's own
+    value, found by its own search to 0.2 ps (the worst state's; a pulse whose
+    full-swing floor captures: the floor)."""
     _, _, _, flop_res, full = reference_at_ep
     flops = [c for c in full.cells if c.ff]
     assert [c.name for c in flops] == [c for c in CELLS if c.endswith("__dfxtp_1")]
@@ -267,9 +268,8 @@ def test_flop_as_written_agrees_with_the_reference(reference_at_ep):
                      for t in (k.rise_constraint, k.fall_constraint))
                  + sum(len(t.index_1) for w in f.pulse_widths
                        for t in (w.rise_constraint, w.fall_constraint)))
-    assert kinds["point"] == 4 * len(POINTS) and kinds["capacitance"] == 2
-    assert kinds["capture_inside"] == n_entries
-    assert kinds["capture_outside"] + kinds.get("pulse_floor", 0) == n_entries
+    # CLK->Q at the points, and one verdict an entry against the reference's own search
+    assert kinds["point"] == 4 * len(POINTS) + n_entries and kinds["capacitance"] == 2
     gates.require(flop_res)
 
 

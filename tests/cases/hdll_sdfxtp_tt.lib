@@ -87,11 +87,11 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("wacor_pulse_1") {
                     index_1 ("0.01");
-                    values ("0.1794921875");
+                    values ("0.1790012789");
                 }
                 fall_constraint ("wacor_pulse_1") {
                     index_1 ("0.01");
-                    values ("0.3044921875");
+                    values ("0.3045425217");
                 }
             }
         }
@@ -108,12 +108,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 rise_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.1530761719");
+                    values ("0.1532087292");
                 }
                 fall_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.2515136719");
+                    values ("0.251676082");
                 }
             }
             timing () {
@@ -123,12 +123,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 rise_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.07646484375");
+                    values ("-0.08357739003");
                 }
                 fall_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.1107910156");
+                    values ("-0.1107254238");
                 }
             }
         }
@@ -147,14 +147,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_rise ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.3154073958, 0.6733131318", \
-                        "0.44064948, 0.7985524393");
+                    values ("0.3154073958, 0.6733030901", \
+                        "0.44064948, 0.7985563834");
                 }
                 rise_transition ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.04728676765, 0.698206499", \
-                        "0.04731491126, 0.698211976");
+                    values ("0.04728676765, 0.6981755963", \
+                        "0.04731491126, 0.6982117132");
                 }
             }
             timing () {
@@ -166,14 +166,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_rise ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.3147297059, 0.6728206521", \
-                        "0.4402058338, 0.7981900322");
+                    values ("0.3147297059, 0.6728105743", \
+                        "0.4402058338, 0.7981930706");
                 }
                 rise_transition ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.04724118566, 0.698208493", \
-                        "0.0472698583, 0.6982118423");
+                    values ("0.04724118566, 0.6981914519", \
+                        "0.0472698583, 0.6982113912");
                 }
             }
             timing () {
@@ -185,14 +185,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_rise ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.3153870036, 0.6732926884", \
-                        "0.4406480375, 0.7985511662");
+                    values ("0.3153870036, 0.6732832237", \
+                        "0.4406480375, 0.7985541337");
                 }
                 rise_transition ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.04728642325, 0.6982060896", \
-                        "0.04731491235, 0.6982119297");
+                    values ("0.04728642325, 0.6981755435", \
+                        "0.04731491235, 0.6982118761");
                 }
             }
             timing () {
@@ -204,14 +204,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_rise ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.3148649021, 0.6729564285", \
-                        "0.4402122353, 0.7981963759");
+                    values ("0.3148649021, 0.6729454524", \
+                        "0.4402122353, 0.7981992399");
                 }
                 rise_transition ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.04724009602, 0.6982072154", \
-                        "0.04726970709, 0.6982118978");
+                    values ("0.04724009602, 0.6981905924", \
+                        "0.04726970709, 0.6982116727");
                 }
             }
             timing () {
@@ -223,14 +223,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_fall ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.3356876578, 0.4911989343", \
-                        "0.4590430355, 0.6145472032");
+                    values ("0.3356876578, 0.4911755559", \
+                        "0.4590430355, 0.6145380583");
                 }
                 fall_transition ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.03044841642, 0.2672854087", \
-                        "0.03045290905, 0.2672855049");
+                    values ("0.03044841642, 0.2672881464", \
+                        "0.03045290905, 0.2672865764");
                 }
             }
             timing () {
@@ -242,14 +242,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_fall ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.3356867903, 0.4912440236", \
-                        "0.4592640666, 0.6148234663");
+                    values ("0.3356867903, 0.4912164462", \
+                        "0.4592640666, 0.6148168239");
                 }
                 fall_transition ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.03058975242, 0.2672918257", \
-                        "0.03058066867, 0.2672915275");
+                    values ("0.03058975242, 0.2672965259", \
+                        "0.03058066867, 0.2672954931");
                 }
             }
             timing () {
@@ -261,14 +261,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_fall ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.3356896608, 0.4912009313", \
-                        "0.4590435002, 0.6145479114");
+                    values ("0.3356896608, 0.4911760253", \
+                        "0.4590435002, 0.6145378275");
                 }
                 fall_transition ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.03044840524, 0.267285408", \
-                        "0.03045290438, 0.2672855985");
+                    values ("0.03044840524, 0.2672884544", \
+                        "0.03045290438, 0.2672865746");
                 }
             }
             timing () {
@@ -280,14 +280,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_fall ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.3356846434, 0.4912425286", \
-                        "0.4591439156, 0.6147026525");
+                    values ("0.3356846434, 0.4912139443", \
+                        "0.4591439156, 0.6146951043");
                 }
                 fall_transition ("wacor_delay_2x2") {
                     index_1 ("0.0230506, 0.650743");
                     index_2 ("0.0012308, 0.0451927");
-                    values ("0.0305890177, 0.2672917814", \
-                        "0.03058411341, 0.2672913018");
+                    values ("0.0305890177, 0.2672954525", \
+                        "0.03058411341, 0.2672941683");
                 }
             }
         }
@@ -304,12 +304,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 rise_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.1817871094");
+                    values ("0.1814987083");
                 }
                 fall_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.3309814453");
+                    values ("0.3312653599");
                 }
             }
             timing () {
@@ -319,12 +319,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 rise_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.09091796875");
+                    values ("-0.1062434235");
                 }
                 fall_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.1451171875");
+                    values ("-0.1477076372");
                 }
             }
         }
@@ -341,12 +341,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 rise_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.33046875");
+                    values ("0.3310149823");
                 }
                 fall_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.2633056641");
+                    values ("0.2641357915");
                 }
             }
             timing () {
@@ -356,12 +356,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 rise_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.08459472656");
+                    values ("-0.09394957334");
                 }
                 fall_constraint ("wacor_constraint_1x1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.1171142578");
+                    values ("-0.1195604668");
                 }
             }
         }

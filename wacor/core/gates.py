@@ -326,23 +326,9 @@ def corner_order(ep_ns: float, tt_ns: float, expect: int, where: str) -> GateRes
 # hold and pulse-width rule): a trial captures when Q takes the wanted value with a
 # CLK->Q at most (1 + CAPTURE_DEGRADE) x the CLK->Q with the D edge far from the clock.
 CAPTURE_DEGRADE = 0.10
-# Each written setup, hold and min_pulse_width value is tried a margin inside (must
-# capture) and the same margin outside (must fail). A check passes when the written
-# value lies within the margin of the value the reference's own deck gives, so the
-# margin must exceed the characteriser's bisection step (1 ps) plus the two decks'
-# differences, and lie below the faults it must catch. Measured with the reference's
-# deck (tt, nominal legacy models, extracted dfxtp_1, issue #9): its own variants (far
-# gap, windows, initialising pulse; a 2.6x load) move no value by more than 1.9 ps;
-# what each fault moves a value by at the entry that shows it most: the high and low
-# pulse widths 62 ps (clock 0.01 ns; the kit's 39 ps: the only entry off the floor),
-# setup rise/fall 401 ps and hold rise/fall 313 ps (clock 0.01, D 1.5 ns), setup vs
-# hold 1130 ps, a doubled value its own size (setup fall up to 656 ps). 20 ps sits 10x
-# above the deck's spread and below a third of the smallest of these.
-CONSTRAINT_MARGIN_NS = 0.020
-# A min_pulse_width at the full-swing floor (a triangle pulse: 20-80 slew / 0.6; no
-# narrower pulse reaches the rails) must equal the floor to the characteriser's
-# bisection resolution.
-PULSE_FLOOR_TOL_NS = 0.001
+# Each written setup, hold and min_pulse_width value is held to the specification's point
+# bound (`point`) against the reference's own search (refflop, issue 27); the 20 ps
+# margin a capture/fail pair of trials was once held to is gone.
 
 
 def capture_ratio(delay_ns: float, far_ns: float) -> float:
@@ -354,24 +340,3 @@ def capture_ratio(delay_ns: float, far_ns: float) -> float:
     if not _finite(delay_ns):
         return math.inf
     return delay_ns / (far_ns * (1.0 + CAPTURE_DEGRADE))
-
-
-def capture_inside(delay_ns: float, far_ns: float, where: str) -> GateResult:
-    """A trial a margin inside a written constraint must capture: ratio <= 1."""
-    r = capture_ratio(delay_ns, far_ns)
-    return GateResult("capture_inside", where, r, 1.0, r <= 1.0)
-
-
-def capture_outside(delay_ns: float, far_ns: float, where: str) -> GateResult:
-    """A trial the same margin outside must fail: ratio > 1 (or no capture at all)."""
-    r = capture_ratio(delay_ns, far_ns)
-    return GateResult("capture_outside", where, r, 1.0, r > 1.0)
-
-
-def pulse_floor(value_ns: float, floor_ns: float, where: str) -> GateResult:
-    """A min_pulse_width at the full-swing floor: |value - floor| <= PULSE_FLOOR_TOL_NS."""
-    if not _finite(value_ns, floor_ns):
-        return GateResult("pulse_floor", where, math.inf, PULSE_FLOOR_TOL_NS, False)
-    err = value_ns - floor_ns
-    return GateResult("pulse_floor", where, err, PULSE_FLOOR_TOL_NS,
-                      abs(err) <= PULSE_FLOOR_TOL_NS)

@@ -36,8 +36,7 @@ NETLIST_KINDS = ("extracted", "plain")
 # the gates an entry may name: those that judge a cell's model (sign-off's per-cell
 # accuracy checks: kit tables, the reference at grid points, unseen off-grid points)
 ACCURACY_GATES = ("kit_median_extracted", "kit_median_plain", "kit_median_checks_extracted",
-                  "kit_median_checks_plain", "interpolated", "point", "capacitance", "sense",
-                  "capture_inside", "capture_outside", "pulse_floor")
+                  "kit_median_checks_plain", "interpolated", "point", "capacitance", "sense")
 _KEYS = {"library": str, "cell": str, "netlist": str, "gate": str, "corner": str,
          "where": str, "worst": float, "limit": float, "run": str}
 
@@ -54,7 +53,6 @@ def spec_limit(gate: str) -> tuple[float, str]:
     base = gate.rsplit("_", 1)[0] if kind in NETLIST_KINDS else gate
     share = (f"the specification's point bound, max({gates.POINT_REL_TOL:.0%}, "
              f"{gates.POINT_ABS_TOL_NS * 1e3:g} ps), as a share of it")
-    capture = "the project's own capture criterion (gates.CAPTURE_DEGRADE), as a share of it"
     median = f"the specification's (spec/accuracy.toml [kit_median] {kind})"
     check, whose = {
         "kit_median": (lambda: gates.kit_median([0.0], kind, ""), median),
@@ -65,10 +63,6 @@ def spec_limit(gate: str) -> tuple[float, str]:
                         "the specification's (spec/accuracy.toml [capacitance] rel_tol)"),
         "sense": (lambda: gates.sense("x", "x", ""),
                   "the specification's (the reference's timing_sense exactly)"),
-        "capture_inside": (lambda: gates.capture_inside(1.0, 1.0, ""), capture),
-        "capture_outside": (lambda: gates.capture_outside(1.0, 1.0, ""), capture),
-        "pulse_floor": (lambda: gates.pulse_floor(1.0, 1.0, ""),
-                        "the project's own (gates.PULSE_FLOOR_TOL_NS, ns)"),
     }[base]
     return check().limit, whose
 

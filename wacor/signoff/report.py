@@ -194,23 +194,22 @@ def _flop(rep: dict) -> list[str]:
 
 
 def _flop_reference(name: str, sec: dict) -> list[str]:
-    """The independent capture/fail checks of a flop's timing checks at one corner."""
+    """A flop's timing checks against the reference's own search at one corner."""
     lines = []
     for cell, f in (sec.get("flop") or {}).items():
         lines += ["", f"## Flop timing checks against the reference ({name[10:]}, "
                   f"{cell.split('__')[-1]})", "",
-                  f"At every entry a D edge (or pulse) {1000 * f['margin_ns']:g} ps inside "
-                  f"the written value must capture with CLK->Q at most 1.1 x the far-edge "
-                  f"CLK->Q (ratio <= 1) and one {1000 * f['margin_ns']:g} ps outside must "
-                  f"not (ratio > 1; inf: no capture); Q load {1000 * f['load_pf']:g} fF. "
-                  f"Worst inside {f['worst_inside_ratio']:.3f}, least outside "
-                  f"{f['least_outside_ratio']:.3f}.", "",
-                  "| entry | written (ns) | inside | outside |", "|---|---|---|---|"]
+                  f"Each entry's reference: the smallest D offset (pulse width) at which the "
+                  f"flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the "
+                  f"reference's own search to {1000 * f['resolution_ns']:g} ps in every "
+                  f"state, the worst (largest) state's standing for the entry; Q load "
+                  f"{1000 * f['load_pf']:g} fF; {f['trials']} trials. The error as a share "
+                  f"of the point bound max(5 %, 2 ps): worst {f['worst_ratio']:.3f}.", "",
+                  "| entry | written (ns) | reference (ns) | state | share of the bound |",
+                  "|---|---|---|---|---|"]
         for e in f["entries"]:
-            o = e["outside_ratio"]
-            lines.append(f"| {e['where'].split(' (written')[0]} | {e['value_ns']:.4f} | "
-                         f"{e['inside_ratio']:.3f} | "
-                         f"{'floor' if o is None else f'{o:.3f}'} |")
+            lines.append(f"| {e['where']} | {e['value_ns']:.4f} | {e['reference_ns']:.4f} | "
+                         f"{e['state'] or '-'} | {e['ratio']:.3f} |")
     return lines
 
 

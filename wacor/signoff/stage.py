@@ -235,21 +235,20 @@ def check_reference(so: Signoff, lc: str, lib: Path, net_of: dict, kit_lib: KitL
 
 def _flop_reference(path: Path) -> dict:
     """The flop checks' own record (refflop's summary), for the report: per cell the
-    capture/fail margin, the worst inside ratio and the least outside ratio (CLK->Q
-    over 1.1 x the far-edge CLK->Q: inside must be <= 1, outside > 1), per entry."""
+    search's resolution, the worst entry's error against the reference as a share of
+    the point bound, and per entry the written value, the reference (the worst state's)
+    and that share."""
     if not path.is_file():
         return {}
     out = {}
     for cell, s in json.loads(path.read_text()).items():
         entries = [{"where": e["where"].split(f"{cell} ", 1)[-1], "value_ns": e["value_ns"],
-                    "inside_ratio": e.get("inside_ratio"),
-                    "outside_ratio": e.get("outside_ratio")} for e in s["constraints"]]
-        ins = [e["inside_ratio"] for e in entries if e["inside_ratio"] is not None]
-        outs = [e["outside_ratio"] for e in entries if e["outside_ratio"] is not None]
-        out[cell] = {"margin_ns": s["margin_ns"], "load_pf": s["constraint_load_pf"],
-                     "worst_inside_ratio": max(ins, default=float("nan")),
-                     "least_outside_ratio": min(outs, default=float("nan")),
-                     "entries": entries, "caps": s["caps"]}
+                    "reference_ns": e["reference_ns"], "state": e["state"],
+                    "ratio": e["ratio"]} for e in s["constraints"]]
+        out[cell] = {"resolution_ns": s["resolution_ns"], "load_pf": s["constraint_load_pf"],
+                     "worst_ratio": max((e["ratio"] for e in entries), default=float("nan")),
+                     "trials": s.get("constraint_trials"), "entries": entries,
+                     "caps": s["caps"]}
     return out
 
 

@@ -38,28 +38,23 @@ input (SCD: SCE = 1, D either; SCE: D != SCD, Q following SCE or its inverse; D:
 SCE = 0, SCD either; a D flop: one), at the constraint load:
 * the capture criterion (gates.CAPTURE_DEGRADE): Q takes the wanted value with
   CLK->Q <= 1.1 x the CLK->Q of the far-D run at the same clock slew, Q edge and load;
-* setup: the D edge (threshold) value + margin before the clock's must capture
-  (gates.capture_inside), value - margin must not (gates.capture_outside); hold: the D
-  edge that would overwrite the captured value value + margin after the clock's must
-  leave the old value captured, value - margin must not; pulse width: a pulse value +
-  margin wide (both D values) must capture, value - margin must not (one D value
-  failing is a fail). Where value - margin is narrower than the full-swing triangle
-  (refflop_deck.pulse_floor_ns), the written value at the floor (within
-  gates.PULSE_FLOOR_TOL_NS) passes gates.pulse_floor instead; above it, the outside
-  pulse is the triangle itself.
-* several states (the rule): the inside trials must capture in EVERY state and the
-  outside trials must fail in AT LEAST ONE. Why: a characteriser writes one value per
-  entry for all states, which must be the worst (the largest) of the states' own
-  values or a state violates it (Wacor writes the largest); a value a margin above the
-  worst state's captures in every state, and one a margin below it fails in the worst
-  state: "inside and outside in the worst state" without having to know which state
-  is the worst (a capture gets easier with a wider window in every state). A value
-  from a better state misses inside, one looser than the worst outside; each verdict
-  names its state.
+* the trials: setup, the D edge (threshold) `offset` before the clock's; hold, the D
+  edge that would overwrite the captured value `offset` after the clock's (the old
+  value must stay captured); pulse width, a pulse `offset` wide (both D values must
+  capture; never narrower than the full-swing triangle, refflop_deck.pulse_floor_ns).
+* the reference's own value in each state: the smallest offset that captures, found
+  by its own search to SEARCH_RESOLUTION_NS (0.2 ps, a tenth of the point bound's 2 ps
+  term; issue 27): a pair of trials around the written value, steps out growing 4x a
+  round while the bracket is open, then halving (a pulse whose floor captures: the
+  floor); every entry and state in lock-step, one runner call a round; a search not
+  closed in MAX_ROUNDS rounds is a RefError naming the entry.
+* the verdict: gates.point(written, reference), the specification's point bound
+  max(5 % of |reference|, 2 ps), the reference being the WORST (largest) state's value:
+  a characteriser writes one value an entry for all states, which must be the worst
+  state's or that state is violated; a value from a better state misses. Each
+  verdict names the worst state and the reference value.
 A Q that stayed counts as a failed capture only if the run went on past (1 +
 CAPTURE_DEGRADE) x the far CLK->Q after the capture edge (else SpiceError).
-The margin (gates.CONSTRAINT_MARGIN_NS): the check passes when the written value lies
-within the margin of the reference deck's own value (measure_constraints bisects it).
 The constraint load: the CLK->Q table's smallest load (the smallest CLK->Q: the
 tightest 10 %); measured, 1.31 fF instead of 0.5 fF moves no value by more than 1.9 ps.
 
@@ -67,12 +62,13 @@ Public:
   check_flop(liberty, models, netlists, header, work_dir, *, points=((1, 1), (5, 5)),
              constraint_points=None, load_pf=None, n_workers=2) -> (results, {cell: summary})
   check_cell(cell, runner, trip, ...): the same for one refflop_lib.FlopCell with a
-      runner(trials) -> outcomes (one call: every trial batched)
-  check_constraints(cell_name, specs, runner, load_pf, trip, margin_ns): the
+      runner(trials) -> outcomes (CLK->Q, caps and far runs in one call, then a call
+      a round of the constraint search)
+  check_constraints(cell_name, specs, runner, load_pf, trip, far=None): the
       constraint gates alone (tests drive it with a synthetic flop)
   flop_specs(cell, constraint_points=None) -> list[Spec]; spec_trials, far_trial,
       clkq_trials, cap_trials, cap_results
-  measure_constraints(specs, runner, load_pf, trip, span_ns, resolution_ns)
+  measure_constraints(specs, runner, load_pf, trip, resolution_ns)
       -> {Spec: the deck's own value, ns} (a Spec of several states: the worst)
   flop_simulator(...): offgrid's direct runs of a CLK->Q group in its own state(s)
 `header` as reference.simulate_edge takes it (sign-off: the kit Liberty's path).
@@ -186,12 +182,18 @@ def spec_trials(spec: Spec, offset_ns: float, load_pf: float, label: str = "") -
     per level captured (a pulse: both)."""
     out = []
     for st in spec.states or (None,):
-        tag = f" [{st.tag()}]" if st is not None and st.sides else ""
-        inv = int(st.invert) if st is not None else 0
-        out += [Trial(spec.kind, spec.cap_edge, spec.clk_slew_ns, spec.d_slew_ns, load_pf,
-                      lv ^ inv, offset_ns, spec.pulse_level, label + tag, **_held(st))
-                for lv in spec.q_news]
+        out += state_trials(spec, st, offset_ns, load_pf, label)
     return out
+
+
+def state_trials(spec: Spec, st, offset_ns: float, load_pf: float, label: str = ""
+                 ) -> list[Trial]:
+    """spec_trials of one state (None: the Dut's data pin, nothing held)."""
+    tag = f" [{st.tag()}]" if st is not None and st.sides else ""
+    inv = int(st.invert) if st is not None else 0
+    return [Trial(spec.kind, spec.cap_edge, spec.clk_slew_ns, spec.d_slew_ns, load_pf,
+                  lv ^ inv, offset_ns, spec.pulse_level, label + tag, **_held(st))
+            for lv in spec.q_news]
 
 
 def far_trial(tr: Trial) -> Trial:
@@ -211,25 +213,99 @@ def _fars(specs: list[Spec], load_pf: float) -> list[Trial]:
 
 
 # ====================================================================== constraints
+# The reference's own value of each entry in each state: the smallest offset (pulse
+# width) at which the input's move still lets the flop capture within the criterion
+# (gates.capture_ratio <= 1), found by its own search to SEARCH_RESOLUTION_NS: a pair of
+# trials around the written value, then steps out growing STEP_GROWTH times a round
+# while the bracket is open (a pulse never below its full-swing floor; a floor that
+# passes is the value), then halving; a state found below another state's value (its
+# passing end at or under the other's failing end) is left there, not the worst. Every
+# item of every entry in lock-step, one runner call a round. The verdict:
+# gates.point(written, reference), the worst (the largest) state's value standing for
+# the entry (a value from a better state misses).
+SEARCH_RESOLUTION_NS = 0.0002    # a tenth of the point bound's 2 ps term (issue 27)
+FIRST_STEP_NS = 0.0005
+STEP_GROWTH = 4.0
+MAX_ROUNDS = 24                  # steps out to 2 ns and halvings back: a named error past
+
+
 @dataclass
-class _Plan:
+class _Item:
+    """One (entry, state) searched: [lo, hi], lo failing and hi passing in a trial."""
     spec: Spec
-    inside_ns: float
-    outside_ns: float | None       # None: the written value is the pulse floor
-    floor_ns: float
+    state: object                # refflop_lib.PinState, or None (the Dut's data pin)
+    floor: float = -math.inf     # a pulse's full-swing floor (never narrower)
+    lo: float = -math.inf
+    hi: float = math.inf
+    step: float = FIRST_STEP_NS
+    trials: int = 0
+    below: bool = False          # known below another state's value: not the worst
+
+    def done(self, res: float) -> bool:
+        return self.below or self.hi <= self.floor or (
+            math.isfinite(self.lo) and self.hi - self.lo <= res * (1 + 1e-9))
+
+    def next_offset(self, res: float) -> list[float]:
+        """This round's offsets (ns): none when done."""
+        if self.done(res):
+            return []
+        if not self.trials:
+            w = self.spec.value_ns
+            return sorted({max(w - res / 2, self.floor), max(w + res / 2, self.floor)})
+        if math.isfinite(self.lo) and math.isfinite(self.hi):
+            return [(self.lo + self.hi) / 2]
+        x = max(self.hi - self.step, self.floor) if math.isfinite(self.hi) else \
+            self.lo + self.step
+        self.step *= STEP_GROWTH
+        return [x]
+
+    def add(self, x: float, passed: bool) -> None:
+        self.trials += 1
+        if passed:
+            self.hi = min(self.hi, x)
+        else:
+            self.lo = max(self.lo, x)
 
 
-def _plan(spec: Spec, margin_ns: float, tp: Trip) -> _Plan:
-    v = spec.value_ns
-    if spec.kind != "pulse":
-        return _Plan(spec, v + margin_ns, v - margin_ns, math.nan)
-    floor = deck.pulse_floor_ns(tp, spec.clk_slew_ns, spec.pulse_level)
-    inside = max(v + margin_ns, floor)
-    if v - margin_ns >= floor:
-        return _Plan(spec, inside, v - margin_ns, floor)
-    if v - floor <= gates.PULSE_FLOOR_TOL_NS:
-        return _Plan(spec, inside, None, floor)
-    return _Plan(spec, inside, floor, floor)
+def _prune(items: list[_Item]) -> None:
+    """A state whose value lies below another state's of the same entry (its passing end
+    at or under the other's failing end) cannot be the worst: searched no further."""
+    lows: dict = {}
+    for it in items:
+        lows[it.spec] = max(lows.get(it.spec, -math.inf), it.lo)
+    for it in items:
+        if it.hi <= lows[it.spec] and not it.hi <= it.floor:
+            it.below = True
+
+
+def search_constraints(specs: list[Spec], runner: Runner, load_pf: float, tp: Trip,
+                       far: dict, resolution_ns: float = SEARCH_RESOLUTION_NS
+                       ) -> list[_Item]:
+    """Every (entry, state) searched to resolution_ns (see the section's head); far:
+    {_far_key: the far-D CLK->Q}. A bracket not closed in MAX_ROUNDS is a RefError."""
+    items = [_Item(s, st, deck.pulse_floor_ns(tp, s.clk_slew_ns, s.pulse_level)
+                   if s.kind == "pulse" else -math.inf)
+             for s in specs for st in (s.states or (None,))]
+    for _ in range(MAX_ROUNDS):
+        asks = [(it, x) for it in items for x in it.next_offset(resolution_ns)]
+        if not asks:
+            return items
+        trials, owner = [], []
+        for it, x in asks:
+            tt = state_trials(it.spec, it.state, x, load_pf,
+                              f"{it.spec.where('')} search {x:.7g}")
+            owner.append((it, x, len(tt)))
+            trials += tt
+        outs, k = runner(trials), 0
+        for it, x, n in owner:
+            o, f = _worst(outs[k:k + n], far)
+            k += n
+            it.add(x, gates.capture_ratio(o.delay_ns, f) <= 1.0)
+        _prune(items)
+    it = next(it for it in items if not it.done(resolution_ns))
+    st = f" [{it.state.tag()}]" if it.state is not None and it.state.sides else ""
+    raise RefError(f"{it.spec.where('')}{st}: the reference's search did not close within "
+                   f"{MAX_ROUNDS} rounds (bracket {it.lo:.6g} .. {it.hi:.6g} ns)")
 
 
 def _far_of(o: Outcome, far: dict) -> float:
@@ -257,83 +333,60 @@ def _state_of(o: Outcome) -> str:
             if o.trial.sides else "")
 
 
-def evaluate(cell: str, plans: list[_Plan], outcomes: dict, far: dict
-             ) -> tuple[list[gates.GateResult], list[dict]]:
-    """The gates of every planned entry from its trials' outcomes.
-    outcomes: {(spec, 'inside'|'outside'): [Outcome]}; far: {_far_key: delay ns}."""
+def _state_text(st) -> str:
+    return (" in state " + " ".join(f"{p}={v}" for p, v in st.sides)
+            if st is not None and st.sides else "")
+
+
+def verdicts(cell: str, items: list[_Item]) -> tuple[list[gates.GateResult], list[dict]]:
+    """Per entry the point gate of its written value against the worst state's
+    reference value; a row per entry for the report."""
+    by_spec: dict = {}
+    for it in items:
+        by_spec.setdefault(it.spec, []).append(it)
     results, rows = [], []
-    for p in plans:
-        where = p.spec.where(cell)
-        row = {"where": where, "value_ns": p.spec.value_ns, "inside_ns": p.inside_ns,
-               "outside_ns": p.outside_ns, "floor_ns": p.floor_ns}
-        o, f = _worst(outcomes[(p.spec, "inside")], far)
-        results.append(gates.capture_inside(o.delay_ns, f, f"{where}: inside, "
-                                            f"{p.inside_ns:.6g} ns{_state_of(o)}"))
-        row.update(inside_ratio=results[-1].value, inside_reason=o.reason,
-                   inside_state=_state_of(o).strip())
-        if p.outside_ns is None:
-            results.append(gates.pulse_floor(p.spec.value_ns, p.floor_ns,
-                                             f"{where}: the full-swing floor"))
-            row.update(outside_ratio=None, outside_reason="the written value is the floor")
-        else:
-            o, f = _worst(outcomes[(p.spec, "outside")], far)
-            results.append(gates.capture_outside(o.delay_ns, f, f"{where}: outside, "
-                                                 f"{p.outside_ns:.6g} ns{_state_of(o)}"))
-            row.update(outside_ratio=results[-1].value, outside_reason=o.reason,
-                       outside_state=_state_of(o).strip())
-        rows.append(row)
+    for spec, its in by_spec.items():
+        worst = max((it for it in its if not it.below), key=lambda it: it.hi)
+        where = f"{spec.where(cell)}: reference {worst.hi:.6g} ns{_state_text(worst.state)}"
+        results.append(gates.point(spec.value_ns, worst.hi, where))
+        rows.append({"where": spec.where(cell), "value_ns": spec.value_ns,
+                     "reference_ns": worst.hi, "state": _state_text(worst.state).strip(),
+                     "ratio": results[-1].value, "trials": sum(it.trials for it in its),
+                     # per state: its value, or (a state below the worst's, searched no
+                     # further) the passing end it was left at, an upper bound
+                     "states_ns": [it.hi for it in its]})
     return results, rows
 
 
-def constraint_trials(specs: list[Spec], load_pf: float, margin_ns: float, tp: Trip
-                      ) -> tuple[list[_Plan], list[tuple], list[Trial]]:
-    """The plans, and (spec, side) per trial (the far runs: ('far', key))."""
-    plans = [_plan(s, margin_ns, tp) for s in specs]
-    tags, trials = [], []
-    for p in plans:
-        for side, x in (("inside", p.inside_ns), ("outside", p.outside_ns)):
-            if x is None:
-                continue
-            for tr in spec_trials(p.spec, x, load_pf, f"{p.spec.where('')} {side}"):
-                tags.append((p.spec, side))
-                trials.append(tr)
-    for tr in _fars(specs, load_pf):
-        tags.append(("far", _far_key(tr)))
-        trials.append(tr)
-    return plans, tags, trials
-
-
-def _far_delays(cell: str, tags: list, outs: list[Outcome]) -> dict:
+def _far_delays(cell: str, fars: list[Trial], outs: list[Outcome]) -> dict:
     far = {}
-    for tag, o in zip(tags, outs):
-        if tag[0] == "far":
-            if not o.captured:
-                raise SpiceError(o.deck, f"{cell} far-D CLK->Q {tag[1]}",
-                                 f"no capture with D far from the clock: {o.reason}")
-            far[tag[1]] = o.delay_ns
+    for tr, o in zip(fars, outs):
+        if not o.captured:
+            raise SpiceError(o.deck, f"{cell} far-D CLK->Q {_far_key(tr)}",
+                             f"no capture with D far from the clock: {o.reason}")
+        far[_far_key(tr)] = o.delay_ns
     return far
 
 
-def _constraint_part(cell: str, plans: list[_Plan], tags: list, outs: list[Outcome]
-                     ) -> tuple[list[gates.GateResult], dict]:
-    far = _far_delays(cell, tags, outs)
-    grouped: dict = {}
-    for tag, o in zip(tags, outs):
-        if tag[0] != "far":
-            grouped.setdefault(tag, []).append(o)
-    results, rows = evaluate(cell, plans, grouped, far)
-    return results, {"far_clkq_ns": {
-        f"{k[0]} clk_slew {k[1]:g} Q->{k[2]}"
-        + (f" {k[4]} moving [{' '.join(f'{p}={v}' for p, v in k[5])}]" if k[5] else ""): v
-        for k, v in sorted(far.items())}, "constraints": rows}
+def _far_rows(far: dict) -> dict:
+    return {f"{k[0]} clk_slew {k[1]:g} Q->{k[2]}"
+            + (f" {k[4]} moving [{' '.join(f'{p}={v}' for p, v in k[5])}]" if k[5] else ""): v
+            for k, v in sorted(far.items())}
 
 
 def check_constraints(cell: str, specs: list[Spec], runner: Runner, load_pf: float,
-                      tp: Trip, margin_ns: float = gates.CONSTRAINT_MARGIN_NS
+                      tp: Trip, far: dict | None = None
                       ) -> tuple[list[gates.GateResult], dict]:
-    """Every entry's inside/outside (or floor) gates; runner(trials) -> outcomes."""
-    plans, tags, trials = constraint_trials(specs, load_pf, margin_ns, tp)
-    return _constraint_part(cell, plans, tags, runner(trials))
+    """Every entry's point gate against the reference's own search; runner(trials) ->
+    outcomes (the far runs first, unless `far` is given)."""
+    if far is None:
+        fars = _fars(specs, load_pf)
+        far = _far_delays(cell, fars, runner(fars))
+    items = search_constraints(specs, runner, load_pf, tp, far)
+    results, rows = verdicts(cell, items)
+    return results, {"far_clkq_ns": _far_rows(far), "constraints": rows,
+                     "resolution_ns": SEARCH_RESOLUTION_NS,
+                     "constraint_trials": sum(it.trials for it in items)}
 
 
 # ====================================================================== CLK->Q, caps
@@ -464,24 +517,25 @@ def cap_results(cell: refflop_lib.FlopCell, outs: list[Outcome], vdd: float
 
 # ====================================================================== a Liberty
 def check_cell(cell: refflop_lib.FlopCell, runner: Runner, tp: Trip, *,
-               points=DEFAULT_POINTS, constraint_points=None, load_pf: float | None = None,
-               margin_ns: float = gates.CONSTRAINT_MARGIN_NS
+               points=DEFAULT_POINTS, constraint_points=None, load_pf: float | None = None
                ) -> tuple[list[gates.GateResult], dict]:
-    """Every check of one flop with one runner call (all trials batched together)."""
+    """Every check of one flop: its CLK->Q points, capacitances and far runs in one
+    runner call, then the constraint search's rounds."""
     if load_pf is None:
         load_pf = min(_grid(_edge_groups(cell)[0]).axis("load"))
     specs = flop_specs(cell, constraint_points)
     q_tags, q_trials = clkq_trials(cell, points)
     k_trials = cap_trials(cell, points[0])
-    plans, c_tags, c_trials = constraint_trials(specs, load_pf, margin_ns, tp)
-    outs = runner(q_trials + k_trials + c_trials)
+    fars = _fars(specs, load_pf)
+    outs = runner(q_trials + k_trials + fars)
     nq, nk = len(q_trials), len(k_trials)
-    q_outs, k_outs, c_outs = outs[:nq], outs[nq:nq + nk], outs[nq + nk:]
+    q_outs, k_outs, f_outs = outs[:nq], outs[nq:nq + nk], outs[nq + nk:]
     results, clkq_rows = clkq_results(cell, q_tags, q_outs)
     cap_res, caps = cap_results(cell, k_outs, tp.vdd)
-    c_res, part = _constraint_part(cell.name, plans, c_tags, c_outs)
-    summary = {"cell": cell.name, "constraint_load_pf": load_pf, "margin_ns": margin_ns,
-               "clkq": clkq_rows, "caps": caps, **part, "trials": len(outs)}
+    c_res, part = check_constraints(cell.name, specs, runner, load_pf, tp,
+                                    _far_delays(cell.name, fars, f_outs))
+    summary = {"cell": cell.name, "constraint_load_pf": load_pf, "clkq": clkq_rows,
+               "caps": caps, **part, "trials": len(outs) + part["constraint_trials"]}
     return results + cap_res + c_res, summary
 
 
@@ -563,44 +617,13 @@ def passes(outs: list[Outcome], far: dict) -> bool:
 
 
 def measure_constraints(specs: list[Spec], runner: Runner, load_pf: float, tp: Trip, *,
-                        span_ns: float = 0.1, resolution_ns: float = 0.001
-                        ) -> dict[Spec, float]:
-    """The reference deck's own value of each entry: the smallest offset that captures
-    (gates.capture_ratio <= 1), bisected to resolution_ns in lock-step over the entries
-    (one runner call a step) from [written - span, written + span] (each end checked:
-    RefError when the bracket does not hold). A pulse whose floor captures: the floor."""
-    far_tr = _fars(specs, load_pf)
-    far = {_far_key(t): o.delay_ns for t, o in zip(far_tr, runner(far_tr))}
-    lo, hi = {}, {}
-    for s in specs:
-        lo[s] = s.value_ns - span_ns
-        if s.kind == "pulse":
-            lo[s] = max(lo[s], deck.pulse_floor_ns(tp, s.clk_slew_ns, s.pulse_level))
-        hi[s] = s.value_ns + span_ns
-    first = True
-    while True:
-        todo = [(s, x) for s in specs for x in ((lo[s], hi[s]) if first else
-                                                ((lo[s] + hi[s]) / 2,))
-                if hi[s] - lo[s] > resolution_ns or first]
-        if not todo:
-            return dict(hi)
-        trials, owner = [], []
-        for s, x in todo:
-            tt = spec_trials(s, x, load_pf, f"bisect {x:.6g}")
-            trials += tt
-            owner.append((s, x, len(tt)))
-        outs, k = runner(trials), 0
-        for s, x, n in owner:
-            good = passes(outs[k:k + n], far)
-            k += n
-            if first and x == lo[s] and good:
-                if s.kind == "pulse" and x == deck.pulse_floor_ns(tp, s.clk_slew_ns,
-                                                                  s.pulse_level):
-                    hi[s] = x
-                    continue
-                raise RefError(f"{s.where('')}: {x:.6g} ns already captures")
-            if first and x == hi[s] and not good:
-                raise RefError(f"{s.where('')}: {x:.6g} ns does not capture")
-            if not first:
-                (hi if good else lo)[s] = x
-        first = False
+                        resolution_ns: float = SEARCH_RESOLUTION_NS) -> dict[Spec, float]:
+    """The reference deck's own value of each entry (a Spec of several states: the
+    worst), by the search from its value_ns (search_constraints)."""
+    fars = _fars(specs, load_pf)
+    far = _far_delays("", fars, runner(fars))
+    out: dict[Spec, float] = {}
+    for it in search_constraints(specs, runner, load_pf, tp, far, resolution_ns):
+        if not it.below:
+            out[it.spec] = max(out.get(it.spec, -math.inf), it.hi)
+    return out

@@ -105,10 +105,15 @@ MAX_RUNS = 3                 # ... at most this many runs
 # step none of the 96 failed; shifting the whole timeline does not help). Such a trial
 # (its run ends before the window: no final level) is run again with the maximum step
 # STEP_RETRY times the last, at most ABORT_TRIES runs; the last raises SpiceError.
-# (A 0.9 ps step moves a CLK->Q delay by < 0.1 ps: measured 5 ps moves it 0.07 ps.)
+# (A 0.9x step moves a CLK->Q delay by < 0.1 ps: measured 5 ps moves it 0.07 ps.)
 STEP_RETRY = 0.9
 ABORT_TRIES = 3
-TSTEP_S = 1e-12              # maximum time step
+# The maximum time step. Measured (issue 27, the reference's own search of every
+# constraint entry to 0.2 ps): on hd dfxtp_1's 3x3 grid at tt (the default job's fitted
+# tt, a02934d's Liberty) 2 ps instead of 1 ps moves no searched value by more than one
+# step of the search (0.200 ps, a tenth of the point bound's 2 ps term) and no CLK->Q by
+# more than 0.055 ps, in 0.54 of the CPU (73 s against 135 s).
+TSTEP_S = 2e-12
 TD_EARLY_S = 1e-12           # a crossing is looked for from this long before its ramp
 START_FRAC = 0.10            # the output at t_zone within 10 % of VDD of its rail
 SETTLE_FRAC = 0.01           # ... and at the end within 1 % of VDD of a rail

@@ -61,7 +61,7 @@ measurement in the run named.
 
 | figure | target | measured | why |
 |---|---|---|---|
-| Timing checks (setup, hold, min_pulse_width) of both flops held to the point bound at unseen points, and at grid points by a reference search (issue 27) | max(5 %, 2 ps), the specification's point bound (1.00 of it), at every corner, check, pin and state; a flop that misses left out | not judged by sign-off: the reference accepts a written value within gates.CONSTRAINT_MARGIN_NS = 20 ps of its own deck's (a margin set to catch faults, ten times the 2 ps term), and no constraint table is checked between its grid points. A review with an independent deck at d05a5c2 (default job, 100 dies, seed 1; issue 27's measurement) found grid points within 0.36 of the bound, and at unseen points hd dfxtp_1 10 of 20 values above the bound at tt (worst setup rise at clock 0.103 / data 0.028 ns, library 60.6 ps vs direct 44.0 ps: 7.5x) and 9 of 20 at epFS (8.7x), hdll sdfxtp_1 5 of 20 at each (5.2x at epFS); built so far: OpenSTA's reading of the constraint tables at given slews (wacor/signoff/refs/refchecks.py, tests/test_refchecks.py: the bilinear reading, clock slew first, off the grid in both axes and in the last interval) | The reference's own search to 0.2 ps, the unseen points for constraint tables and the flops' leaving the library are not built: a search per entry and state at the reference's 1 ps step would add about 2,700 core-s to the default job's sign-off (3,020 at a02934d), past issue 16's 30 minutes (an estimate, not a measurement: about 1,140 entries and states over both flops and five corners, 8 trials each, 0.3 core-s a trial); the kit's 3-point constraint grid bends between its points (issue 17 refines it) |
+| Timing checks (setup, hold, min_pulse_width) of both flops held to the point bound at unseen points between their grid points (issue 27) | max(5 %, 2 ps), the specification's point bound (1.00 of it), at every corner, check, pin and state; a flop that misses left out | not judged: at their grid points they are (the reference's own search to 0.2 ps: worst share of the bound hd dfxtp_1 0.226–0.362, hdll sdfxtp_1 0.300–0.363 over the five corners; sign-off of the default job's characterisation at a02934d, 100 dies, seed 1, run at the commit that brought the search), but no constraint table is checked between its points. A review with an independent deck at d05a5c2 (issue 27's measurement) found at unseen points hd dfxtp_1 10 of 20 values above the bound at tt (worst setup rise at clock 0.103 / data 0.028 ns, library 60.6 ps vs direct 44.0 ps: 7.5x) and 9 of 20 at epFS (8.7x), hdll sdfxtp_1 5 of 20 at each (5.2x at epFS); built for it so far: OpenSTA's reading of the constraint tables at given slews (wacor/signoff/refs/refchecks.py, tests/test_refchecks.py) | The unseen points for constraint tables, their searches and the flops' leaving the library are not built; the kit's 3-point constraint grid bends between its points (issue 17 refines it); the reference's search at grid points already costs the default job's sign-off 499 s against 398 s without it (2,759 reference core-s against 2,087) |
 | Planted faults as switches in the product: `wacor/liberty/faults.py` (`plant_fault`), `half_vds` in `wacor/stats/measure.py` and `mc.py` (VT without the Vds/2 term), `plant_mixup` and `mixup_sweep` in `wacor/signoff/twins.py` (and `twins_report.py`'s `main`, which plants), `with_wire=False` in `wacor/signoff/pathfiles.py` (the no-wire-cap fault), `single_check` in `wacor/signoff/mcmm.py`, `rerun_arcs` in `wacor/signoff/pathcheck.py` | 0 fault switches in `wacor/`: each planted bug a patch a test applies to a copy (issue 18) | 7 modules with a switch or test-only machinery (read at commit 47b841c) | Built before the rule; issue 18 moves them into `tests/` as patches on a copy. Not part of issue 15's change |
 | Phase 2: Latin-hypercube statistical libraries (Zhang & Liou, "Worst-case analysis and statistical simulation of MOSFET devices based on parametric test data", Section 3.2) | statistical model sets from a Latin-hypercube sample of the 5 retained principal components (the default job's k), each set's nine parameters fitted and played back (1 % / 2 mV) and its Liberty proven as the corners' are | 0 sets built (not started) | Phase 2 of the brief; the first release's accuracy, speed, adaptive index, proof machinery and the kit's nominal come first (issues 15 to 19) |
 | Phase 2: ring-oscillator delay-spread study (the same paper, Section 4) | the stage-delay spread of an inverter ring oscillator over the 100 Monte Carlo dies, against the Latin-hypercube sets and the 4 equal-probability corners | 0 rings simulated (not started) | Phase 2 of the brief, after the Latin-hypercube libraries it is compared with |

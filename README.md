@@ -327,7 +327,10 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   as OpenSTA combines its groups, and each `when` group or sense alone) is held to the
   specification's max(5 %, 2 ps) against a direct run of the independent reference;
   OpenSTA's reading of each table is held to the same against our own bilinear
-  interpolation of it. No arc or cell has a wider bound.
+  interpolation of it. No arc or cell has a wider bound. A flop's timing checks
+  (setup, hold, min_pulse_width) are held to it at their grid points (the reference's
+  own search, below); at unseen points between them they are not yet judged
+  (NOT_YET_MET.md, issue 27).
 - **Placed-and-routed path**, at every corner (tt included), built from the cells the
   Liberty holds (`wacor/signoff/pathdesign.py`): path8's stages (nand3_1 A, inv_8,
   a21oi_1 B1, o22ai_1 A1, mux2_1 A0, mux2_1 S, xor2_1 A with B = 0, xor2_1 B with A = 1;
@@ -428,8 +431,8 @@ its run folder is `runs/<job>/sky130_fd_sc_hdll/` (its own `char/`, `liberty/`,
   each (one output edge), as the kit's.
 - **The scan flop.** Setup and hold on D (SCE = 0), SCD (SCE = 1) and SCE (the select
   moving between D and SCD values that differ): the worst state written, the spread
-  kept; the reference checks every entry in every state (inside must capture in all,
-  outside must fail in one).
+  kept; the reference finds every entry's value in every state with its own search
+  and holds the written value to the worst state's.
 - **Yosys.** `cntlfsr4s` (cntlfsr4 with a scan chain, ordinary RTL) maps onto hdll with
   every register's D-mux absorbed into sdfxtp_1 (`extract` on a mux feeding a flop, then
   a techmap; the scan flop found by its ff group), all seven cells used, proven
@@ -520,10 +523,12 @@ See `samples/report.md` for the full sign-off report and `samples/variance.txt` 
 - Every Liberty vs the independent reference at grid points (308 checks a corner, each
   group of xor2 and mux2 S on its own too, the flop's CLK->Q and capacitance): worst
   3.2e-3 of the bound. The flop's timing checks, every entry of every table at every
-  corner, against the reference's own deck: a D edge (or clock pulse) 20 ps inside the
-  written value captures with CLK->Q at most 1.1x its far-edge value, one 20 ps outside
-  does not: worst inside 0.983–0.986, least outside 1.018–1.020 of that limit (42
-  entries a corner; a factor of 2, setup for hold or rise for fall misses by tens of ps).
+  corner, against the reference's own deck and its own search to 0.2 ps (the smallest
+  D offset or pulse width that captures with CLK->Q at most 1.1x its far-edge value):
+  the written value's error as a share of max(5 %, 2 ps), worst over the 42 entries, tt
+  / epSS / epFF / epFS / epSF 0.300 / 0.226 / 0.312 / 0.362 / 0.239 (sign-off of the
+  default job's characterisation at a02934d, run again at the commit that brought the
+  search; a factor of 2, setup for hold or rise for fall misses by tens of ps).
 - Off-grid (six fixed points an arc, the first and last intervals included, and the
   review points), worst point as a share of the specification's max(5 %, 2 ps), written
   cells, tt / epSS / epFF / epFS / epSF: 0.66 / 0.53 / 0.86 / 0.84 / 0.53 (mux2_1 sets
@@ -587,8 +592,9 @@ mux2_1 S -> sdfxtp_1): worst delay 0.45–0.70 %, slew 1.42–1.78 %, arrival �
   point pooled): 7.7 % extracted, 23.9 % plain (the kit's combined tt 12.2 / 20.9 %).
 - Reference at grid points (649 checks a corner: each `when` group on its own, the
   scan flop's CLK->Q per group, every setup/hold/pulse entry in every state): worst
-  0.17 of the bound (epSS); capture/fail worst inside 0.985–0.988, least outside
-  1.013–1.016.
+  0.17 of the bound (epSS); the scan flop's 114 timing-check entries against the
+  reference's own search (the worst state's value), worst share of the bound tt / epSS
+  / epFF / epFS / epSF 0.300 / 0.362 / 0.363 / 0.300 / 0.300 (the same run as hd's).
 - Off-grid worst, share of max(5 %, 2 ps), tt / epSS / epFF / epFS / epSF: nand3_1 0.66
   / 0.66 / 0.61 / 0.63 / 0.64; a21oi_1 0.89 / 0.82 / 1.01 / 1.03 / 0.80 and inv_8 1.49 /
   1.35 / 1.69 / 1.72 / 1.32 (issue 10's points; issue 15's first and last intervals found more); o22ai_1 0.84 / 0.76 / 0.94 /

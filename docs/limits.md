@@ -60,9 +60,8 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | `wacor.core.gates.ORDER_MIN_TT_DELAY_NS` | `cellorder`: the points compared (`tt > 5 ps`) | 0.005 | one side (a floor) | test_cellorder `test_points_at_or_below_5ps_are_not_compared` |
 | `wacor.core.gates.ORDER_MIN_TRANSITION_RATIO` | `cellorder.drive_set`: the points compared (tt's output transition ≥ it × the input slew) | 1.0 | relative, one side (a floor) | test_cellorder `test_only_points_whose_delay_the_drive_sets_are_compared` |
 | `gates.zero_count` | no Warning/Error lines, no violators, no flop SDF line missing (`sdf_flop_lines`), no register that no clock reaches (`unclocked_registers`) | 0 (a count) | one side | test_gates `test_zero_count`; test_timing `test_a_register_no_clock_reaches_misses_the_gate`; test_sdf `test_a_missing_setup_line_is_named_and_unannotated` |
-| `wacor.core.gates.CAPTURE_DEGRADE` | `gates.capture_inside` / `capture_outside` (refflop: a trial captures when its CLK->Q is at most (1 + it) × the far-D CLK->Q); `refflop._worst`: a Q that stayed counts only when the run went on past that | 0.10 | relative, one side each (inside: a ceiling; outside: must lie past it) | test_refflop `test_capture_gates_at_the_limit`, `test_capture_degrade_through_the_check`, `test_a_stay_counts_only_past_the_degraded_far_delay` |
-| `wacor.core.gates.CONSTRAINT_MARGIN_NS` | `refflop`: each setup_rising, hold_rising, min_pulse_width entry is tried this far inside (must capture) and outside (must fail): the written value passes within it of the reference deck's own | 0.020 | absolute (ns), both sides, each check and table | test_refflop `test_constraint_margin_both_sides` |
-| `wacor.core.gates.PULSE_FLOOR_TOL_NS` | `gates.pulse_floor`: a min_pulse_width at the full-swing floor (refflop: where value − margin is below the floor) | 0.001 | absolute (ns), both sides | test_refflop `test_pulse_floor_gate_both_sides`, `test_pulse_at_the_floor_is_held_to_the_floor` |
+| `wacor.core.gates.CAPTURE_DEGRADE` | `gates.capture_ratio` (refflop's search: a trial captures when its CLK->Q is at most (1 + it) × the far-D CLK->Q); `refflop._worst`: a Q that stayed counts only when the run went on past that | 0.10 | relative, one side (a ceiling) | test_refflop `test_capture_ratio_at_the_limit`, `test_capture_degrade_through_the_search`, `test_a_stay_counts_only_past_the_degraded_far_delay` |
+| `wacor.signoff.refs.refflop.SEARCH_RESOLUTION_NS` | `refflop.search_constraints`: the reference's own value of each setup_rising, hold_rising and min_pulse_width entry in each state, to within it (a tenth of the point bound's 2 ps term, issue 27); the verdict is `gates.point` against it | 0.0002 | absolute (ns), one side (its bracket's passing end) | test_refflop `test_the_search_finds_the_true_value_to_its_resolution`, `test_the_verdict_is_the_point_bound_on_each_side_and_term` |
 
 ## Statistics (`wacor/stats`)
 
