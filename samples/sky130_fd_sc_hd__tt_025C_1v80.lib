@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    /* sample: written by the default job (100 dies, seed 1), commit a02934d */
+    /* sample: written by the default job (100 dies, seed 1), commit b947d51 */
     /* wacor corner=tt netlist_kind=extracted: written by wacor.liberty from Wacor's own characterisation; header from sky130_fd_sc_hd__tt_025C_1v80 */
     technology ("cmos");
     delay_model : "table_lookup";

@@ -41,12 +41,14 @@ cell misses, when a listed cell now passes, and when a listed cell is not in the
 
 Run the main job (the embedded default: the scope above, 100 dies, seed 1) into `runs/default/`
 (hd in `runs/default/`, hdll in `runs/default/sky130_fd_sc_hdll/`). Measured at commit
-a02934d on this project's 8-core machine, a fresh clone, 8 workers, nothing else
-simulating: 26.0 min in all (1562 s: characterisation 1147 s, both libraries in one
-pool; sign-off 398 s, both libraries and every check's corners at once; 11,860
-core-s), PASS, 0 of 8,391 checks missed (`bench/default_job.md`). The same job at
-d05a5c2 on the same machine took 31.1 min (characterisation 1148 s, sign-off 700 s:
-`bench/default_job_d05a5c2.md`). Cost per core differs between machines of the same
+b947d51 on this project's 8-core machine, a fresh clone, 8 workers, nothing else
+simulating: 26.4 min in all (1584 s: characterisation 1150 s, both libraries in one
+pool; sign-off 419 s, both libraries and every check's corners at once, every timing
+check held to the point bound against the reference's own search; 12,251 core-s,
+sign-off over characterisation 0.36), PASS, 0 of 7,611 checks missed, the wacor
+process at most 290 MB resident (`bench/default_job.md`). At a02934d, before that
+search: 26.0 min (sign-off 398 s). The same job at d05a5c2 on the same machine took
+31.1 min (characterisation 1148 s, sign-off 700 s: `bench/default_job_d05a5c2.md`). Cost per core differs between machines of the same
 kind: the same characterisation transients (59,940) took 8,639 core-s here at d05a5c2
 and 20,424 on another machine at 817510a, where the whole job took 72 min.
 

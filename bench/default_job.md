@@ -1,42 +1,42 @@
 # Wacor benchmark
 
-- run: `/tmp/def1/w/runs/default`, started 2026-12-18 23:34 UTC
-- commit: a02934d (from the run folder's bench.json)
+- run: `/tmp/def2/w/runs/default`, started 2026-12-19 01:17 UTC
+- commit: b947d51 (from the run folder's bench.json)
 - cores the run could use (os.sched_getaffinity): 8
 - job: default, seed 1, 100 dies
-- note: the default job as a new user runs it at a02934d: fresh clone, empty HOME, `bin/wacor run`, 8 workers on the machine's 8 cores; beside it only file edits and two helpers' runs of single test files at nice 19 on one core each (no ngspice); 1562 s from start to end (26:02, /usr/bin/time), peak RSS of the wacor process 547 MB; bench.json written after the run. Previous: the same job at d05a5c2 on this machine (31:05)
+- note: the default job as a new user runs it at b947d51: fresh clone, empty HOME, `bin/wacor run`, 8 workers on the machine's 8 cores, nothing else simulating (file edits only beside it); 1584 s from start to end (26:24, /usr/bin/time), peak RSS of the wacor process 544 MB; bench.json written after the run. Since a02934d (26:02) sign-off holds every timing-check entry to the point bound against the reference's own search (issue 27): its wall 419 s against 398 s
 
 Ratios are new / previous. The previous figures (bench/default_job_d05a5c2.md) were measured in a different run (commit d05a5c2, 8 cores), not side by side with this one: the machine's other load may differ between the two.
 
 ## Stages
 
-core_s: CPU seconds (user + sys) of the wacor process and every tool it ran during the stage; ngspice core_s: of its ngspice runs alone; wall x cores / CPU: 1 when every core was busy the whole stage; wacor RSS MB: the wacor process's largest resident set up to the stage's end (its whole life so far); largest run RSS MB: the largest of one ngspice run of the stage (wait4's ru_maxrss); '-': not recorded by that run's commit.
+core_s: CPU seconds (user + sys) of the wacor process and every tool it ran during the stage; ngspice core_s: of its ngspice runs alone; wall x cores / CPU: 1 when every core was busy the whole stage; wacor RSS MB: the wacor process's largest resident set up to the stage's end (its whole life so far; '-': not recorded by that run's commit). A tool's own memory is not measured (a child's ru_maxrss counts the forking process's before the exec).
 
-| stage | wall_s | core_s | ngspice core_s | wall x cores / CPU | wacor RSS MB | largest run RSS MB | wall_s new/prev | core_s new/prev |
-|---|---|---|---|---|---|---|---|---|
-| mc | 2.64 | 16.41 | 14.84 | 1.287 | - | - | 1.019 | 1.033 |
-| corners | 0.89 | 0.85 | 0 | 8.376 | - | - | 1.072 | 1.049 |
-| fit | 10.07 | 54.82 | 50.64 | 1.47 | - | - | 1.052 | 1.073 |
-| char | 1147.27 | 8765.57 | 8672.10 | 1.047 | - | - | 0.999 | 1.015 |
-| liberty | 1.6 | 1.6 | 0 | 8 | - | - | 0.941 | 0.947 |
-| signoff | 397.94 | 3020.27 | 2937.98 | 1.054 | - | - | 0.568 | 0.973 |
-| total | 1560.41 | 11859.52 | 11675.56 | 1.053 | - | - | 0.837 | 1.004 |
+| stage | wall_s | core_s | ngspice core_s | wall x cores / CPU | wacor RSS MB | wall_s new/prev | core_s new/prev |
+|---|---|---|---|---|---|---|---|
+| mc | 2.46 | 15.46 | 13.98 | 1.273 | 75.3 | 0.950 | 0.973 |
+| corners | 0.75 | 0.74 | 0 | 8.108 | 94.6 | 0.904 | 0.914 |
+| fit | 9.26 | 49.97 | 46.31 | 1.482 | 176.30 | 0.968 | 0.978 |
+| char | 1149.59 | 8972.42 | 8877.62 | 1.025 | 246.70 | 1.001 | 1.039 |
+| liberty | 1.66 | 1.65 | 0 | 8.048 | 268.60 | 0.976 | 0.976 |
+| signoff | 419.12 | 3210.62 | 3116.41 | 1.044 | 290.20 | 0.599 | 1.034 |
+| total | 1582.84 | 12250.86 | 12054.33 | 1.034 | 290.20 | 0.850 | 1.037 |
 
 ## Kinds
 
 Each kind's ngspice runs: transients ngspice ran, core_s their own CPU seconds. points: char, the grid points simulated (not reused); sign-off, the checks its sections made.
 
-| stage | kind | transients | ngspice_runs | points | transients/point | core_s | core_s/transient | core_s/point | largest run RSS MB | transients/point new/prev | core_s new/prev | core_s/point new/prev |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mc | mc | 0 | 21 | 0 | - | 14.84 | - | - | - | - | 1.041 | - |
-| fit | fit | 0 | 75 | 0 | - | 50.64 | - | - | - | - | 1.074 | - |
-| char | clk_q | 3952 | 192 | 3952 | 1 | 1508.38 | 0.3817 | 0.3817 | - | 1.000 | 0.995 | 0.995 |
-| char | combinational | 48829 | 2032 | 48608 | 1.005 | 3080.24 | 0.06308 | 0.06337 | - | 1.000 | 1.044 | 1.044 |
-| char | pulse_width | 477 | 381 | 288 | 1.656 | 450.62 | 0.9447 | 1.565 | - | 0.877 | 1.130 | 1.131 |
-| char | setup_hold | 6614 | 2338 | 2016 | 3.281 | 3632.86 | 0.5493 | 1.802 | - | 1.000 | 0.986 | 0.986 |
-| signoff | offgrid | 4955 | 641 | 17200 | 0.2881 | 584.40 | 0.1179 | 0.03398 | - | 1.000 | 0.929 | 0.929 |
-| signoff | other signoff | 0 | 18 | 811 | 0 | 6.137 | - | 0.007567 | - | - | 1.035 | 1.035 |
-| signoff | path | 270 | 270 | 330 | 0.8182 | 260.08 | 0.9633 | 0.7881 | - | 1.000 | 0.951 | 0.951 |
-| signoff | reference | 4576 | 537 | 4785 | 0.9563 | 2087.36 | 0.4562 | 0.4362 | - | 1.000 | 0.986 | 0.986 |
+| stage | kind | transients | ngspice_runs | points | transients/point | core_s | core_s/transient | core_s/point | transients/point new/prev | core_s new/prev | core_s/point new/prev |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| mc | mc | 0 | 21 | 0 | - | 13.98 | - | - | - | 0.981 | - |
+| fit | fit | 0 | 75 | 0 | - | 46.31 | - | - | - | 0.982 | - |
+| char | clk_q | 3952 | 192 | 3952 | 1 | 1491.50 | 0.3774 | 0.3774 | 1.000 | 0.984 | 0.984 |
+| char | combinational | 48829 | 2032 | 48608 | 1.005 | 2944.13 | 0.06029 | 0.06057 | 1.000 | 0.998 | 0.998 |
+| char | pulse_width | 477 | 381 | 288 | 1.656 | 440.12 | 0.9227 | 1.528 | 0.877 | 1.104 | 1.104 |
+| char | setup_hold | 6614 | 2338 | 2016 | 3.281 | 4001.87 | 0.6051 | 1.985 | 1.000 | 1.086 | 1.086 |
+| signoff | offgrid | 4955 | 641 | 17200 | 0.2881 | 496.17 | 0.1001 | 0.02885 | 1.000 | 0.789 | 0.789 |
+| signoff | other signoff | 0 | 18 | 811 | 0 | 5.769 | - | 0.007113 | - | 0.973 | 0.973 |
+| signoff | path | 270 | 270 | 330 | 0.8182 | 272.97 | 1.011 | 0.8272 | 1.000 | 0.998 | 0.998 |
+| signoff | reference | 8204 | 1160 | 4005 | 2.048 | 2341.50 | 0.2854 | 0.5846 | 2.142 | 1.106 | 1.322 |
 
-Sign-off core_s over characterisation core_s: 0.3446 (stage CPU); 0.3388 (ngspice runs only).
+Sign-off core_s over characterisation core_s: 0.3578 (stage CPU); 0.351 (ngspice runs only).

@@ -13,11 +13,11 @@ Overall: **PASS**
 | sta_read | 10 | 0 |
 | yosys | 25 | 0 |
 | kit_median | 35 | 0 |
-| reference_tt | 142 | 0 |
-| reference_epSS | 142 | 0 |
-| reference_epFF | 142 | 0 |
-| reference_epFS | 142 | 0 |
-| reference_epSF | 142 | 0 |
+| reference_tt | 100 | 0 |
+| reference_epSS | 100 | 0 |
+| reference_epFF | 100 | 0 |
+| reference_epFS | 100 | 0 |
+| reference_epSF | 100 | 0 |
 | corner_order | 124 | 0 |
 | offgrid_tt | 288 | 0 |
 | path_tt | 25 | 0 |
@@ -40,11 +40,11 @@ Overall: **PASS**
 | sky130_fd_sc_hdll:yosys | 25 | 0 |
 | sky130_fd_sc_hdll:kit_median | 56 | 0 |
 | sky130_fd_sc_hdll:model_cover | 5 | 0 |
-| sky130_fd_sc_hdll:reference_tt | 348 | 0 |
-| sky130_fd_sc_hdll:reference_epSS | 348 | 0 |
-| sky130_fd_sc_hdll:reference_epFF | 348 | 0 |
-| sky130_fd_sc_hdll:reference_epFS | 348 | 0 |
-| sky130_fd_sc_hdll:reference_epSF | 348 | 0 |
+| sky130_fd_sc_hdll:reference_tt | 234 | 0 |
+| sky130_fd_sc_hdll:reference_epSS | 234 | 0 |
+| sky130_fd_sc_hdll:reference_epFF | 234 | 0 |
+| sky130_fd_sc_hdll:reference_epFS | 234 | 0 |
+| sky130_fd_sc_hdll:reference_epSF | 234 | 0 |
 | sky130_fd_sc_hdll:corner_order | 224 | 0 |
 | sky130_fd_sc_hdll:offgrid_tt | 672 | 0 |
 | sky130_fd_sc_hdll:path_tt | 41 | 0 |
@@ -655,248 +655,248 @@ Largest spread between a group's states over the grid, (max - min) / max (ps), p
 
 ## Flop timing checks against the reference (tt, dfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.985, least outside 1.018.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 216 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.300.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1521 | 0.916 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2127 | 0.922 | inf |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0702 | 0.951 | 1.101 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1817 | 0.952 | 1.088 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2542 | 0.956 | 1.069 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0013 | 0.919 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0972 | 0.928 | 1.190 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1538 | 0.944 | 1.070 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0082 | 0.925 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0839 | 0.937 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1340 | 0.951 | 1.099 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1034 | 0.930 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3290 | 0.926 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6556 | 0.918 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0044 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2152 | 0.936 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5393 | 0.930 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0741 | 0.941 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1435 | 0.942 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4625 | 0.940 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0292 | 0.905 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1238 | 0.909 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1617 | 0.922 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0269 | 0.899 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0624 | 0.900 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1001 | 0.908 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0277 | 0.892 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0593 | 0.892 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0981 | 0.897 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0254 | 0.944 | 1.108 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2272 | 0.968 | 1.055 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4729 | 0.985 | 1.018 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0755 | 0.955 | 1.087 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1335 | 0.966 | 1.065 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4100 | 0.978 | 1.028 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1355 | 0.958 | 1.085 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0710 | 0.966 | 1.064 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3532 | 0.977 | 1.035 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.152081 ns) | 0.1521 | 0.1517 | - | 0.046 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.21269 ns) | 0.2127 | 0.2134 | - | 0.068 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.0701947 ns) | 0.0702 | 0.0696 | - | 0.172 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.181655 ns) | 0.1817 | 0.1812 | - | 0.052 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.254158 ns) | 0.2542 | 0.2537 | - | 0.037 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.00132942 ns) | -0.0013 | -0.0017 | - | 0.175 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.0971977 ns) | 0.0972 | 0.0967 | - | 0.098 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.153789 ns) | 0.1538 | 0.1533 | - | 0.062 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.00817484 ns) | -0.0082 | -0.0085 | - | 0.175 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.0839161 ns) | 0.0839 | 0.0840 | - | 0.024 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.134035 ns) | 0.1340 | 0.1341 | - | 0.015 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.103399 ns) | 0.1034 | 0.1032 | - | 0.044 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.328996 ns) | 0.3290 | 0.3283 | - | 0.044 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.655607 ns) | 0.6556 | 0.6555 | - | 0.003 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.00442664 ns) | -0.0044 | -0.0043 | - | 0.050 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.215235 ns) | 0.2152 | 0.2151 | - | 0.009 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.539349 ns) | 0.5393 | 0.5391 | - | 0.008 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0741375 ns) | -0.0741 | -0.0740 | - | 0.027 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.143476 ns) | 0.1435 | 0.1431 | - | 0.049 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.462469 ns) | 0.4625 | 0.4622 | - | 0.010 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0292273 ns) | -0.0292 | -0.0297 | - | 0.237 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.123758 ns) | -0.1238 | -0.1240 | - | 0.036 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.161673 ns) | -0.1617 | -0.1621 | - | 0.059 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0269237 ns) | 0.0269 | 0.0263 | - | 0.300 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.0623694 ns) | -0.0624 | -0.0625 | - | 0.032 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.100098 ns) | -0.1001 | -0.1003 | - | 0.045 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0277417 ns) | 0.0277 | 0.0271 | - | 0.300 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0592745 ns) | -0.0593 | -0.0597 | - | 0.159 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.0980984 ns) | -0.0981 | -0.0980 | - | 0.020 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0253894 ns) | -0.0254 | -0.0255 | - | 0.050 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.227201 ns) | -0.2272 | -0.2274 | - | 0.020 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.472926 ns) | -0.4729 | -0.4740 | - | 0.046 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0754549 ns) | 0.0755 | 0.0747 | - | 0.194 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.13349 ns) | -0.1335 | -0.1336 | - | 0.015 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.41003 ns) | -0.4100 | -0.4115 | - | 0.072 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.135457 ns) | 0.1355 | 0.1349 | - | 0.089 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0709703 ns) | -0.0710 | -0.0717 | - | 0.202 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.353227 ns) | -0.3532 | -0.3543 | - | 0.062 |
 
 ## Flop timing checks against the reference (epSS, dfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.986, least outside 1.019.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 207 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.226.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.2038 | 0.926 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2892 | 0.933 | 1.689 |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.911 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0956 | 0.957 | 1.088 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2406 | 0.958 | 1.081 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3885 | 0.960 | 1.066 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0077 | 0.927 | 1.287 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1276 | 0.933 | 1.120 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2573 | 0.946 | 1.074 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0673 | 0.931 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0623 | 0.937 | 1.137 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1829 | 0.949 | 1.054 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1484 | 0.939 | 1.310 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3837 | 0.938 | 1.318 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7719 | 0.931 | 1.235 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0005 | 0.940 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2320 | 0.939 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6110 | 0.937 | 1.329 |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1440 | 0.940 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0877 | 0.940 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4582 | 0.941 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0429 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1746 | 0.908 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2861 | 0.921 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0424 | 0.901 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0837 | 0.902 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1910 | 0.910 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0959 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0273 | 0.898 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1337 | 0.901 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0344 | 0.954 | 1.072 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2556 | 0.970 | 1.050 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5510 | 0.986 | 1.019 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0985 | 0.962 | 1.056 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1262 | 0.968 | 1.049 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4500 | 0.980 | 1.025 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2282 | 0.966 | 1.058 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0021 | 0.970 | 1.052 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3279 | 0.979 | 1.028 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.203791 ns) | 0.2038 | 0.2039 | - | 0.010 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.289231 ns) | 0.2892 | 0.2900 | - | 0.050 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.0956227 ns) | 0.0956 | 0.0950 | - | 0.126 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.240592 ns) | 0.2406 | 0.2401 | - | 0.040 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.38847 ns) | 0.3885 | 0.3881 | - | 0.018 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.00772541 ns) | -0.0077 | -0.0081 | - | 0.175 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.127568 ns) | 0.1276 | 0.1277 | - | 0.016 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.257319 ns) | 0.2573 | 0.2568 | - | 0.037 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.067335 ns) | -0.0673 | -0.0674 | - | 0.030 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.0623319 ns) | 0.0623 | 0.0621 | - | 0.072 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.182868 ns) | 0.1829 | 0.1826 | - | 0.025 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.148434 ns) | 0.1484 | 0.1481 | - | 0.047 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.383667 ns) | 0.3837 | 0.3831 | - | 0.031 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.771871 ns) | 0.7719 | 0.7714 | - | 0.012 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.000505536 ns) | 0.0005 | 0.0006 | - | 0.050 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.232002 ns) | 0.2320 | 0.2317 | - | 0.030 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.610988 ns) | 0.6110 | 0.6106 | - | 0.011 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.143966 ns) | -0.1440 | -0.1437 | - | 0.031 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.0877103 ns) | 0.0877 | 0.0874 | - | 0.080 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.458178 ns) | 0.4582 | 0.4578 | - | 0.015 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0429304 ns) | -0.0429 | -0.0432 | - | 0.104 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.174555 ns) | -0.1746 | -0.1747 | - | 0.011 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.286068 ns) | -0.2861 | -0.2863 | - | 0.016 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0424351 ns) | 0.0424 | 0.0420 | - | 0.226 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.0837273 ns) | -0.0837 | -0.0842 | - | 0.113 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.190977 ns) | -0.1910 | -0.1915 | - | 0.050 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0958963 ns) | 0.0959 | 0.0955 | - | 0.073 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0272608 ns) | -0.0273 | -0.0275 | - | 0.112 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.133666 ns) | -0.1337 | -0.1341 | - | 0.071 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0343734 ns) | -0.0344 | -0.0346 | - | 0.113 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.255557 ns) | -0.2556 | -0.2553 | - | 0.018 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.550999 ns) | -0.5510 | -0.5509 | - | 0.004 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0985056 ns) | 0.0985 | 0.0977 | - | 0.174 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.126244 ns) | -0.1262 | -0.1267 | - | 0.075 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.45001 ns) | -0.4500 | -0.4509 | - | 0.038 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.228245 ns) | 0.2282 | 0.2276 | - | 0.053 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.00209454 ns) | 0.0021 | 0.0017 | - | 0.175 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.327873 ns) | -0.3279 | -0.3288 | - | 0.059 |
 
 ## Flop timing checks against the reference (epFF, dfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.983, least outside 1.021.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 219 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.312.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1231 | 0.912 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.1715 | 0.911 | inf |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0554 | 0.947 | 1.117 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1330 | 0.948 | 1.081 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.1388 | 0.953 | 1.061 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0134 | 0.917 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0762 | 0.929 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.0682 | 0.946 | 1.075 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0537 | 0.927 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1110 | 0.942 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.0999 | 0.955 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0827 | 0.921 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2963 | 0.917 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5831 | 0.914 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0108 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2204 | 0.934 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5131 | 0.926 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0047 | 0.948 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2111 | 0.948 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5018 | 0.942 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0230 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.0814 | 0.911 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.0554 | 0.924 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0056 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0489 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0255 | 0.906 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0404 | 0.884 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0939 | 0.885 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0729 | 0.892 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0242 | 0.939 | 1.139 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2131 | 0.967 | 1.058 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4427 | 0.983 | 1.021 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0453 | 0.950 | 1.115 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1512 | 0.965 | 1.076 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4075 | 0.976 | 1.035 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0472 | 0.953 | 1.107 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1434 | 0.966 | 1.068 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4020 | 0.976 | 1.037 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.123084 ns) | 0.1231 | 0.1229 | - | 0.037 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.171508 ns) | 0.1715 | 0.1716 | - | 0.012 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.0553722 ns) | 0.0554 | 0.0548 | - | 0.219 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.132999 ns) | 0.1330 | 0.1325 | - | 0.072 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.138806 ns) | 0.1388 | 0.1383 | - | 0.069 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0133764 ns) | 0.0134 | 0.0135 | - | 0.050 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.0762108 ns) | 0.0762 | 0.0760 | - | 0.059 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.0682074 ns) | 0.0682 | 0.0681 | - | 0.029 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0536814 ns) | 0.0537 | 0.0536 | - | 0.037 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.110971 ns) | 0.1110 | 0.1111 | - | 0.018 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.0998545 ns) | 0.0999 | 0.0996 | - | 0.045 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.0827051 ns) | 0.0827 | 0.0825 | - | 0.055 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.296265 ns) | 0.2963 | 0.2957 | - | 0.041 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.583116 ns) | 0.5831 | 0.5825 | - | 0.021 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0107881 ns) | 0.0108 | 0.0111 | - | 0.175 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.220442 ns) | 0.2204 | 0.2201 | - | 0.032 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.513056 ns) | 0.5131 | 0.5127 | - | 0.014 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.00469648 ns) | 0.0047 | 0.0049 | - | 0.112 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.211064 ns) | 0.2111 | 0.2107 | - | 0.033 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.501766 ns) | 0.5018 | 0.5014 | - | 0.014 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0230337 ns) | -0.0230 | -0.0229 | - | 0.050 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.0813915 ns) | -0.0814 | -0.0816 | - | 0.055 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.0553821 ns) | -0.0554 | -0.0556 | - | 0.081 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.00555723 ns) | 0.0056 | 0.0050 | - | 0.300 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.0489377 ns) | -0.0489 | -0.0492 | - | 0.092 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.0254958 ns) | -0.0255 | -0.0260 | - | 0.237 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0404398 ns) | -0.0404 | -0.0410 | - | 0.292 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0939089 ns) | -0.0939 | -0.0940 | - | 0.021 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.0729457 ns) | -0.0729 | -0.0732 | - | 0.062 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0241734 ns) | -0.0242 | -0.0243 | - | 0.050 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.213088 ns) | -0.2131 | -0.2134 | - | 0.033 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.44274 ns) | -0.4427 | -0.4440 | - | 0.055 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0453332 ns) | 0.0453 | 0.0447 | - | 0.268 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.151172 ns) | -0.1512 | -0.1513 | - | 0.013 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.407467 ns) | -0.4075 | -0.4091 | - | 0.078 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0472183 ns) | 0.0472 | 0.0465 | - | 0.312 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.143431 ns) | -0.1434 | -0.1440 | - | 0.083 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.401964 ns) | -0.4020 | -0.4032 | - | 0.061 |
 
 ## Flop timing checks against the reference (epFS, dfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.984, least outside 1.020.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 219 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.362.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1471 | 0.917 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2126 | 0.916 | inf |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0675 | 0.956 | 1.061 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1442 | 0.957 | 1.057 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.1429 | 0.959 | 1.049 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0213 | 0.926 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.0829 | 0.937 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.0663 | 0.951 | 1.066 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0756 | 0.925 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1316 | 0.939 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1097 | 0.953 | 1.208 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1082 | 0.923 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3351 | 0.920 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6726 | 0.913 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0382 | 0.939 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2619 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6031 | 0.929 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0391 | 0.949 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2617 | 0.950 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.6003 | 0.945 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0265 | 0.905 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.0860 | 0.908 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.0537 | 0.921 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0001 | 0.896 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0528 | 0.896 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.0195 | 0.905 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0588 | 0.884 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1102 | 0.883 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.0775 | 0.890 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0382 | 0.951 | 1.094 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2470 | 0.970 | 1.053 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5229 | 0.984 | 1.020 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0321 | 0.957 | 1.082 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1821 | 0.966 | 1.062 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4836 | 0.978 | 1.030 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0305 | 0.959 | 1.079 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1798 | 0.969 | 1.059 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4815 | 0.978 | 1.033 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.147078 ns) | 0.1471 | 0.1467 | - | 0.048 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.212583 ns) | 0.2126 | 0.2133 | - | 0.068 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.0675192 ns) | 0.0675 | 0.0669 | - | 0.179 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.14415 ns) | 0.1442 | 0.1438 | - | 0.049 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.14292 ns) | 0.1429 | 0.1426 | - | 0.049 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0213219 ns) | 0.0213 | 0.0210 | - | 0.175 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.0828849 ns) | 0.0829 | 0.0824 | - | 0.115 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.0663406 ns) | 0.0663 | 0.0661 | - | 0.068 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.075618 ns) | 0.0756 | 0.0753 | - | 0.093 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.131649 ns) | 0.1316 | 0.1312 | - | 0.072 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.109745 ns) | 0.1097 | 0.1095 | - | 0.041 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.108205 ns) | 0.1082 | 0.1079 | - | 0.065 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.335124 ns) | 0.3351 | 0.3349 | - | 0.013 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.67263 ns) | 0.6726 | 0.6718 | - | 0.025 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0382294 ns) | 0.0382 | 0.0381 | - | 0.050 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.261904 ns) | 0.2619 | 0.2616 | - | 0.027 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.60311 ns) | 0.6031 | 0.6028 | - | 0.012 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0391345 ns) | 0.0391 | 0.0390 | - | 0.050 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.261674 ns) | 0.2617 | 0.2613 | - | 0.027 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.600338 ns) | 0.6003 | 0.5999 | - | 0.016 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0265443 ns) | -0.0265 | -0.0269 | - | 0.175 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.0860144 ns) | -0.0860 | -0.0864 | - | 0.081 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.0537077 ns) | -0.0537 | -0.0541 | - | 0.129 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.000129818 ns) | 0.0001 | -0.0003 | - | 0.237 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.0528074 ns) | -0.0528 | -0.0532 | - | 0.132 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.0194632 ns) | -0.0195 | -0.0199 | - | 0.237 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0588099 ns) | -0.0588 | -0.0592 | - | 0.118 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.11022 ns) | -0.1102 | -0.1101 | - | 0.018 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.0774926 ns) | -0.0775 | -0.0777 | - | 0.058 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0381775 ns) | -0.0382 | -0.0384 | - | 0.113 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.247036 ns) | -0.2470 | -0.2471 | - | 0.008 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.522924 ns) | -0.5229 | -0.5236 | - | 0.028 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0321378 ns) | 0.0321 | 0.0319 | - | 0.113 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.182071 ns) | -0.1821 | -0.1825 | - | 0.052 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.483621 ns) | -0.4836 | -0.4850 | - | 0.056 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0305259 ns) | 0.0305 | 0.0298 | - | 0.362 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.179772 ns) | -0.1798 | -0.1804 | - | 0.067 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.48155 ns) | -0.4815 | -0.4826 | - | 0.046 |
 
 ## Flop timing checks against the reference (epSF, dfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.983, least outside 1.018.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 219 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.239.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1665 | 0.916 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2211 | 0.926 | inf |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.8333 | 0.910 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 2.5000 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.0768 | 0.948 | 1.157 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2278 | 0.949 | 1.116 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3899 | 0.955 | 1.076 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0245 | 0.923 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1164 | 0.930 | 1.155 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2600 | 0.946 | 1.073 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1046 | 0.936 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0298 | 0.944 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.1651 | 0.956 | 1.139 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1043 | 0.935 | 1.422 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3316 | 0.931 | 1.400 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6663 | 0.921 | 1.290 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0485 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1719 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5004 | 0.932 | 1.560 |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.2035 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0139 | 0.936 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3347 | 0.938 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0361 | 0.906 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1714 | 0.912 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2951 | 0.926 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0541 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0774 | 0.904 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1999 | 0.912 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1254 | 0.899 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0034 | 0.900 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1271 | 0.904 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0142 | 0.939 | 1.107 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2175 | 0.965 | 1.057 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4656 | 0.983 | 1.018 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1220 | 0.956 | 1.081 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.0873 | 0.965 | 1.061 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3651 | 0.977 | 1.027 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2611 | 0.960 | 1.090 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.0507 | 0.965 | 1.068 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2357 | 0.975 | 1.033 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.166531 ns) | 0.1665 | 0.1661 | - | 0.057 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.221051 ns) | 0.2211 | 0.2218 | - | 0.065 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.833333 ns) | 0.8333 | 0.8333 | - | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 2.5 ns) | 2.5000 | 2.5000 | - | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.0768443 ns) | 0.0768 | 0.0765 | - | 0.092 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.227762 ns) | 0.2278 | 0.2272 | - | 0.053 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.389875 ns) | 0.3899 | 0.3892 | - | 0.037 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0245455 ns) | -0.0245 | -0.0243 | - | 0.112 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.116433 ns) | 0.1164 | 0.1160 | - | 0.082 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.259979 ns) | 0.2600 | 0.2595 | - | 0.037 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.104615 ns) | -0.1046 | -0.1048 | - | 0.043 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.0297975 ns) | 0.0298 | 0.0294 | - | 0.175 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.165143 ns) | 0.1651 | 0.1648 | - | 0.042 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.104278 ns) | 0.1043 | 0.1046 | - | 0.067 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.331644 ns) | 0.3316 | 0.3314 | - | 0.014 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.666297 ns) | 0.6663 | 0.6658 | - | 0.014 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0484755 ns) | -0.0485 | -0.0484 | - | 0.041 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.171881 ns) | 0.1719 | 0.1715 | - | 0.041 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.500377 ns) | 0.5004 | 0.5000 | - | 0.014 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.203521 ns) | -0.2035 | -0.2034 | - | 0.010 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.0138965 ns) | 0.0139 | 0.0134 | - | 0.237 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.3347 ns) | 0.3347 | 0.3346 | - | 0.006 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0361222 ns) | -0.0361 | -0.0363 | - | 0.113 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.171402 ns) | -0.1714 | -0.1715 | - | 0.012 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.295136 ns) | -0.2951 | -0.2954 | - | 0.015 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0541199 ns) | 0.0541 | 0.0535 | - | 0.224 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.0774331 ns) | -0.0774 | -0.0773 | - | 0.026 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.199949 ns) | -0.1999 | -0.2004 | - | 0.047 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.125439 ns) | 0.1254 | 0.1250 | - | 0.076 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.00341335 ns) | -0.0034 | -0.0038 | - | 0.175 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.127123 ns) | -0.1271 | -0.1276 | - | 0.074 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0142237 ns) | -0.0142 | -0.0147 | - | 0.237 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.217525 ns) | -0.2175 | -0.2179 | - | 0.032 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.465604 ns) | -0.4656 | -0.4678 | - | 0.095 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.121997 ns) | 0.1220 | 0.1211 | - | 0.140 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.0872592 ns) | -0.0873 | -0.0875 | - | 0.051 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.365112 ns) | -0.3651 | -0.3668 | - | 0.094 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.261133 ns) | 0.2611 | 0.2603 | - | 0.065 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.0507175 ns) | 0.0507 | 0.0501 | - | 0.239 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.235712 ns) | -0.2357 | -0.2373 | - | 0.135 |
 
 ## Off-grid (tt)
 
@@ -905,7 +905,7 @@ At every entry a D edge (or pulse) 20 ps inside the written value must capture w
 | cell | worst, of the point bound | at review points |
 |---|---|---|
 | mux2_1 | 0.658 | nan |
-| dfxtp_1 | 0.337 | nan |
+| dfxtp_1 | 0.338 | nan |
 
 ## Placed-and-routed path (tt)
 
@@ -928,7 +928,7 @@ path check (reg2), corner tt: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.43 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.82 s, or_extract 0.00 s, or_write 0.01 s, sta 0.05 s, spice_arcs 7.36 s, spice_arcs_lumped 3.68 s, spice_path 7.69 s, sdf 5.59 s, total 27.84 s
+  timings: pnr_wall 3.03 s, or_read 0.17 s, or_floorplan 0.01 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.50 s, or_extract 0.00 s, or_write 0.01 s, sta 1.28 s, spice_arcs 4.95 s, spice_arcs_lumped 4.36 s, spice_path 4.95 s, sdf 5.62 s, total 24.25 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -953,7 +953,7 @@ sign-off timing, corner tt (reg2): ok
 | cell | worst, of the point bound | at review points |
 |---|---|---|
 | mux2_1 | 0.529 | nan |
-| dfxtp_1 | 0.286 | nan |
+| dfxtp_1 | 0.287 | nan |
 
 ## Placed-and-routed path (epSS)
 
@@ -976,7 +976,7 @@ path check (reg2), corner epSS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 7.16 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.69 s, or_extract 0.00 s, or_write 0.01 s, sta 0.34 s, spice_arcs 2.42 s, spice_arcs_lumped 6.44 s, spice_path 8.40 s, sdf 7.11 s, total 32.01 s
+  timings: pnr_wall 2.48 s, or_read 0.08 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.10 s, or_extract 0.00 s, or_write 0.02 s, sta 1.53 s, spice_arcs 6.05 s, spice_arcs_lumped 4.54 s, spice_path 5.60 s, sdf 3.01 s, total 23.29 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -1001,7 +1001,7 @@ sign-off timing, corner epSS (reg2): ok
 | cell | worst, of the point bound | at review points |
 |---|---|---|
 | mux2_1 | 0.855 | nan |
-| dfxtp_1 | 0.386 | nan |
+| dfxtp_1 | 0.387 | nan |
 
 ## Placed-and-routed path (epFF)
 
@@ -1024,7 +1024,7 @@ path check (reg2), corner epFF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 2.14 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.80 s, or_extract 0.00 s, or_write 0.01 s, sta 0.05 s, spice_arcs 6.96 s, spice_arcs_lumped 3.37 s, spice_path 6.51 s, sdf 11.75 s, total 30.89 s
+  timings: pnr_wall 2.99 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.56 s, or_extract 0.00 s, or_write 0.01 s, sta 1.18 s, spice_arcs 5.86 s, spice_arcs_lumped 3.58 s, spice_path 4.49 s, sdf 5.55 s, total 23.74 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -1049,7 +1049,7 @@ sign-off timing, corner epFF (reg2): ok
 | cell | worst, of the point bound | at review points |
 |---|---|---|
 | mux2_1 | 0.845 | nan |
-| dfxtp_1 | 0.372 | nan |
+| dfxtp_1 | 0.373 | nan |
 
 ## Placed-and-routed path (epFS)
 
@@ -1072,7 +1072,7 @@ path check (reg2), corner epFS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.83 s, or_read 0.09 s, or_floorplan 0.00 s, or_pins 0.01 s, or_place 0.00 s, or_route 2.21 s, or_extract 0.00 s, or_write 0.01 s, sta 0.05 s, spice_arcs 8.35 s, spice_arcs_lumped 6.21 s, spice_path 7.88 s, sdf 2.95 s, total 29.31 s
+  timings: pnr_wall 5.12 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.97 s, or_extract 0.00 s, or_write 0.02 s, sta 2.44 s, spice_arcs 4.27 s, spice_arcs_lumped 5.17 s, spice_path 4.93 s, sdf 4.53 s, total 26.54 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -1097,7 +1097,7 @@ sign-off timing, corner epFS (reg2): ok
 | cell | worst, of the point bound | at review points |
 |---|---|---|
 | mux2_1 | 0.532 | nan |
-| dfxtp_1 | 0.299 | nan |
+| dfxtp_1 | 0.300 | nan |
 
 ## Placed-and-routed path (epSF)
 
@@ -1120,7 +1120,7 @@ path check (reg2), corner epSF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 27 edges off their delays (4 IOPATH lines edge-qualified; OpenSTA's own SDF: 2 edges off)
   SDF lines: {'iopath': 4, 'iopath_posedge': 4, 'iopath_negedge': 2, 'setup': 4, 'hold': 4, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF)
-  timings: pnr_wall 3.51 s, or_read 0.07 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.79 s, or_extract 0.00 s, or_write 0.01 s, sta 3.11 s, spice_arcs 5.98 s, spice_arcs_lumped 7.64 s, spice_path 9.95 s, sdf 2.09 s, total 32.32 s
+  timings: pnr_wall 2.92 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.22 s, or_extract 0.00 s, or_write 0.01 s, sta 1.73 s, spice_arcs 4.91 s, spice_arcs_lumped 4.27 s, spice_path 5.64 s, sdf 4.70 s, total 24.20 s
 ```
 
 ## Sign-off timing, derated (epSF)
@@ -1154,66 +1154,66 @@ worst setup slack 3.486 ns at epSS, worst hold slack 0.526 ns at epSF
 
 | stage | s |
 |---|---|
-| mc | 2.64 |
-| corners | 0.89 |
-| fit | 10.07 |
-| char | 1147.27 |
-| liberty | 1.6 |
-| signoff: corners_fit_checks | 3.29 |
-| signoff: liberty_checks | 3.57 |
-| signoff: kit_compare | 0.32 |
+| mc | 2.46 |
+| corners | 0.75 |
+| fit | 9.26 |
+| char | 1149.59 |
+| liberty | 1.66 |
+| signoff: corners_fit_checks | 3.14 |
+| signoff: liberty_checks | 3.51 |
+| signoff: kit_compare | 0.28 |
 | signoff: model_cover | 2.23 |
-| signoff: reference_tt | 260.18 |
-| signoff: reference_epSS | 260.45 |
-| signoff: reference_epFF | 260.61 |
-| signoff: reference_epFS | 221.35 |
-| signoff: reference_epSF | 258.72 |
-| signoff: corner_order | 0.24 |
-| signoff: offgrid_tt | 45.26 |
-| signoff: path_tt | 27.85 |
-| signoff: timing_tt | 1.6 |
-| signoff: offgrid_epSS | 35.77 |
-| signoff: path_epSS | 32.03 |
-| signoff: timing_epSS | 2.86 |
-| signoff: offgrid_epFF | 34.22 |
-| signoff: path_epFF | 30.92 |
-| signoff: timing_epFF | 5.47 |
-| signoff: offgrid_epFS | 45.29 |
-| signoff: path_epFS | 29.32 |
-| signoff: timing_epFS | 1.03 |
-| signoff: offgrid_epSF | 45.04 |
-| signoff: path_epSF | 32.32 |
-| signoff: timing_epSF | 2.7 |
-| signoff: mcmm | 2.3 |
-| signoff: sky130_fd_sc_hdll:liberty_checks | 5.34 |
-| signoff: sky130_fd_sc_hdll:kit_compare | 1.92 |
-| signoff: sky130_fd_sc_hdll:model_cover | 35.88 |
-| signoff: sky130_fd_sc_hdll:reference_tt | 253.69 |
-| signoff: sky130_fd_sc_hdll:reference_epSS | 256.85 |
-| signoff: sky130_fd_sc_hdll:reference_epFF | 250.78 |
-| signoff: sky130_fd_sc_hdll:reference_epFS | 244.33 |
-| signoff: sky130_fd_sc_hdll:reference_epSF | 256.81 |
-| signoff: sky130_fd_sc_hdll:corner_order | 0.42 |
-| signoff: sky130_fd_sc_hdll:offgrid_tt | 63.45 |
-| signoff: sky130_fd_sc_hdll:path_tt | 28.46 |
-| signoff: sky130_fd_sc_hdll:timing_tt | 0.07 |
-| signoff: sky130_fd_sc_hdll:offgrid_epSS | 64.17 |
-| signoff: sky130_fd_sc_hdll:path_epSS | 28.21 |
+| signoff: reference_tt | 144.01 |
+| signoff: reference_epSS | 160.93 |
+| signoff: reference_epFF | 133.02 |
+| signoff: reference_epFS | 162.96 |
+| signoff: reference_epSF | 148.44 |
+| signoff: corner_order | 0.25 |
+| signoff: offgrid_tt | 157.72 |
+| signoff: path_tt | 24.26 |
+| signoff: timing_tt | 0.64 |
+| signoff: offgrid_epSS | 157.92 |
+| signoff: path_epSS | 23.31 |
+| signoff: timing_epSS | 0.75 |
+| signoff: offgrid_epFF | 157.84 |
+| signoff: path_epFF | 23.75 |
+| signoff: timing_epFF | 0.42 |
+| signoff: offgrid_epFS | 154.3 |
+| signoff: path_epFS | 26.55 |
+| signoff: timing_epFS | 0.41 |
+| signoff: offgrid_epSF | 157.29 |
+| signoff: path_epSF | 24.2 |
+| signoff: timing_epSF | 0.46 |
+| signoff: mcmm | 7.57 |
+| signoff: sky130_fd_sc_hdll:liberty_checks | 4.76 |
+| signoff: sky130_fd_sc_hdll:kit_compare | 2.38 |
+| signoff: sky130_fd_sc_hdll:model_cover | 45.74 |
+| signoff: sky130_fd_sc_hdll:reference_tt | 287.8 |
+| signoff: sky130_fd_sc_hdll:reference_epSS | 289.35 |
+| signoff: sky130_fd_sc_hdll:reference_epFF | 287.97 |
+| signoff: sky130_fd_sc_hdll:reference_epFS | 285.05 |
+| signoff: sky130_fd_sc_hdll:reference_epSF | 287.91 |
+| signoff: sky130_fd_sc_hdll:corner_order | 0.49 |
+| signoff: sky130_fd_sc_hdll:offgrid_tt | 41.02 |
+| signoff: sky130_fd_sc_hdll:path_tt | 29.72 |
+| signoff: sky130_fd_sc_hdll:timing_tt | 0.08 |
+| signoff: sky130_fd_sc_hdll:offgrid_epSS | 40.73 |
+| signoff: sky130_fd_sc_hdll:path_epSS | 30.96 |
 | signoff: sky130_fd_sc_hdll:timing_epSS | 0.05 |
-| signoff: sky130_fd_sc_hdll:offgrid_epFF | 64.54 |
-| signoff: sky130_fd_sc_hdll:path_epFF | 28.09 |
-| signoff: sky130_fd_sc_hdll:timing_epFF | 0.05 |
-| signoff: sky130_fd_sc_hdll:offgrid_epFS | 63.18 |
-| signoff: sky130_fd_sc_hdll:path_epFS | 25.2 |
-| signoff: sky130_fd_sc_hdll:timing_epFS | 0.05 |
-| signoff: sky130_fd_sc_hdll:offgrid_epSF | 63.53 |
-| signoff: sky130_fd_sc_hdll:path_epSF | 28.42 |
-| signoff: sky130_fd_sc_hdll:timing_epSF | 0.07 |
-| signoff: sky130_fd_sc_hdll:mcmm | 0.33 |
+| signoff: sky130_fd_sc_hdll:offgrid_epFF | 40.57 |
+| signoff: sky130_fd_sc_hdll:path_epFF | 30.03 |
+| signoff: sky130_fd_sc_hdll:timing_epFF | 0.06 |
+| signoff: sky130_fd_sc_hdll:offgrid_epFS | 40.36 |
+| signoff: sky130_fd_sc_hdll:path_epFS | 29.62 |
+| signoff: sky130_fd_sc_hdll:timing_epFS | 0.06 |
+| signoff: sky130_fd_sc_hdll:offgrid_epSF | 41.76 |
+| signoff: sky130_fd_sc_hdll:path_epSF | 29.52 |
+| signoff: sky130_fd_sc_hdll:timing_epSF | 0.06 |
+| signoff: sky130_fd_sc_hdll:mcmm | 0.34 |
 | signoff: twins | 0.25 |
 
 ## Twin library sky130_fd_sc_hdll
 
-5684 checks, 0 missed; its own report: runs/default/sky130_fd_sc_hdll/signoff/report.md.
+5114 checks, 0 missed; its own report: runs/default/sky130_fd_sc_hdll/signoff/report.md.
 
 hd against hdll arc by arc (runs/default/signoff/twins.md, 20 twin tables): median hdll / hd ratio per cell (all tables) at tt: mux2_1 1.154, dfxtp_1 1.218; worst median |shift_hdll / shift_hd - 1| per ep corner: epSS 0.0154 (mux2_1 S->X neg cell_fall), epFF 0.0165 (mux2_1 S->X neg cell_fall), epFS 0.0129 (mux2_1 A0->X pos rise_transition), epSF 0.0176 (dfxtp_1 CLK->Q non_unate rising_edge rise_transition) (limit 0.03).

@@ -8,11 +8,11 @@ Overall: **PASS**
 | yosys | 25 | 0 |
 | kit_median | 56 | 0 |
 | model_cover | 5 | 0 |
-| reference_tt | 348 | 0 |
-| reference_epSS | 348 | 0 |
-| reference_epFF | 348 | 0 |
-| reference_epFS | 348 | 0 |
-| reference_epSF | 348 | 0 |
+| reference_tt | 234 | 0 |
+| reference_epSS | 234 | 0 |
+| reference_epFF | 234 | 0 |
+| reference_epFS | 234 | 0 |
+| reference_epSF | 234 | 0 |
 | corner_order | 224 | 0 |
 | offgrid_tt | 672 | 0 |
 | path_tt | 41 | 0 |
@@ -1029,608 +1029,608 @@ Largest spread between a group's states over the grid, (max - min) / max (ps), p
 
 ## Flop timing checks against the reference (tt, sdfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.987, least outside 1.015.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 1007 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.300.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1631 | 0.920 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2668 | 0.928 | inf |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.907 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1358 | 0.957 | 1.074 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2466 | 0.958 | 1.072 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3569 | 0.959 | 1.065 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0583 | 0.936 | 1.284 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1640 | 0.940 | 1.143 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2641 | 0.950 | 1.083 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0463 | 0.926 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1490 | 0.929 | 1.211 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2406 | 0.940 | 1.075 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2189 | 0.926 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3731 | 0.927 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6693 | 0.922 | 1.646 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1243 | 0.931 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2794 | 0.929 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5732 | 0.926 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0547 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2107 | 0.934 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5004 | 0.932 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0741 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1785 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2618 | 0.917 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0265 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1276 | 0.898 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2111 | 0.904 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0184 | 0.891 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1180 | 0.892 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1997 | 0.896 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0905 | 0.971 | 1.046 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2408 | 0.977 | 1.038 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4513 | 0.987 | 1.015 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0213 | 0.968 | 1.048 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1746 | 0.971 | 1.047 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4300 | 0.982 | 1.024 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0372 | 0.969 | 1.050 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1195 | 0.970 | 1.050 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3842 | 0.978 | 1.031 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1623 | 0.958 | 1.074 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2664 | 0.958 | 1.071 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3886 | 0.959 | 1.066 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0845 | 0.937 | 1.246 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1865 | 0.938 | 1.180 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3007 | 0.947 | 1.106 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0716 | 0.927 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1735 | 0.927 | 1.388 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2845 | 0.934 | 1.114 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2882 | 0.927 | 1.669 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4350 | 0.927 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7099 | 0.926 | 1.738 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1932 | 0.930 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3408 | 0.929 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6168 | 0.925 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1249 | 0.933 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2725 | 0.933 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5470 | 0.931 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0947 | 0.906 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1922 | 0.908 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2900 | 0.915 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0486 | 0.897 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1470 | 0.898 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2470 | 0.902 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0415 | 0.892 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1399 | 0.892 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2416 | 0.894 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1222 | 0.976 | 1.035 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2659 | 0.978 | 1.032 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4794 | 0.985 | 1.017 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0664 | 0.973 | 1.039 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2111 | 0.974 | 1.037 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4532 | 0.982 | 1.024 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0209 | 0.972 | 1.045 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1677 | 0.973 | 1.046 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4197 | 0.979 | 1.032 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2909 | 0.927 | 1.620 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3640 | 0.928 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3965 | 0.943 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1961 | 0.929 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2701 | 0.929 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3031 | 0.935 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1276 | 0.933 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2021 | 0.933 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2706 | 0.938 | 1.083 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2294 | 0.942 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3781 | 0.957 | 1.324 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6361 | 0.924 | 1.572 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1384 | 0.937 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2998 | 0.936 | 1.229 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5416 | 0.927 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1255 | 0.927 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2863 | 0.927 | 1.558 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4996 | 0.927 | 1.519 |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0829 | 0.938 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1911 | 0.954 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.2572 | 0.976 | 1.035 |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0369 | 0.941 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1421 | 0.954 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1958 | 0.970 | 1.045 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0286 | 0.971 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1089 | 0.970 | 1.050 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1448 | 0.970 | 1.052 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0977 | 0.971 | 1.044 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2386 | 0.975 | 1.039 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4415 | 0.984 | 1.018 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0271 | 0.968 | 1.047 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1702 | 0.971 | 1.046 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4019 | 0.980 | 1.028 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0322 | 0.970 | 1.048 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1143 | 0.971 | 1.049 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3529 | 0.978 | 1.034 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.16313 ns) | 0.1631 | 0.1629 | in state SCD=1 SCE=0 | 0.028 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.266757 ns) | 0.2668 | 0.2677 | in state SCD=0 SCE=0 | 0.073 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.135796 ns) | 0.1358 | 0.1353 | in state SCD=1 SCE=0 | 0.070 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.246622 ns) | 0.2466 | 0.2460 | in state SCD=0 SCE=0 | 0.049 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.356918 ns) | 0.3569 | 0.3563 | in state SCD=0 SCE=0 | 0.034 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0583499 ns) | 0.0583 | 0.0580 | in state SCD=0 SCE=0 | 0.121 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.164021 ns) | 0.1640 | 0.1638 | in state SCD=0 SCE=0 | 0.027 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.264112 ns) | 0.2641 | 0.2636 | in state SCD=0 SCE=0 | 0.036 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0462985 ns) | 0.0463 | 0.0459 | in state SCD=0 SCE=0 | 0.152 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.14898 ns) | 0.1490 | 0.1485 | in state SCD=0 SCE=0 | 0.064 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.240621 ns) | 0.2406 | 0.2401 | in state SCD=0 SCE=0 | 0.040 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.218866 ns) | 0.2189 | 0.2180 | in state SCD=0 SCE=0 | 0.078 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.373116 ns) | 0.3731 | 0.3725 | in state SCD=0 SCE=0 | 0.032 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.669282 ns) | 0.6693 | 0.6689 | in state SCD=0 SCE=0 | 0.010 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.124262 ns) | 0.1243 | 0.1242 | in state SCD=0 SCE=0 | 0.016 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.279356 ns) | 0.2794 | 0.2790 | in state SCD=0 SCE=0 | 0.025 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.573202 ns) | 0.5732 | 0.5730 | in state SCD=0 SCE=0 | 0.008 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0547259 ns) | 0.0547 | 0.0546 | in state SCD=0 SCE=0 | 0.037 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.210735 ns) | 0.2107 | 0.2101 | in state SCD=0 SCE=0 | 0.057 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.500384 ns) | 0.5004 | 0.5000 | in state SCD=0 SCE=0 | 0.014 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0741383 ns) | -0.0741 | -0.0742 | in state SCD=0 SCE=0 | 0.027 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.178464 ns) | -0.1785 | -0.1784 | in state SCD=0 SCE=0 | 0.011 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.26181 ns) | -0.2618 | -0.2619 | in state SCD=0 SCE=0 | 0.008 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0264707 ns) | -0.0265 | -0.0267 | in state SCD=0 SCE=0 | 0.112 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.12761 ns) | -0.1276 | -0.1277 | in state SCD=0 SCE=0 | 0.016 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.211061 ns) | -0.2111 | -0.2112 | in state SCD=0 SCE=0 | 0.009 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0184341 ns) | -0.0184 | -0.0189 | in state SCD=0 SCE=0 | 0.237 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.117971 ns) | -0.1180 | -0.1183 | in state SCD=0 SCE=0 | 0.059 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.199725 ns) | -0.1997 | -0.2001 | in state SCD=0 SCE=0 | 0.035 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0905029 ns) | -0.0905 | -0.0900 | in state SCD=0 SCE=0 | 0.106 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.240795 ns) | -0.2408 | -0.2406 | in state SCD=0 SCE=0 | 0.019 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.451288 ns) | -0.4513 | -0.4516 | in state SCD=0 SCE=0 | 0.015 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0212512 ns) | -0.0213 | -0.0217 | in state SCD=0 SCE=0 | 0.237 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.174592 ns) | -0.1746 | -0.1745 | in state SCD=0 SCE=0 | 0.011 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.429992 ns) | -0.4300 | -0.4310 | in state SCD=0 SCE=0 | 0.045 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0372487 ns) | 0.0372 | 0.0366 | in state SCD=0 SCE=0 | 0.300 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.119476 ns) | -0.1195 | -0.1200 | in state SCD=0 SCE=0 | 0.079 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.384208 ns) | -0.3842 | -0.3853 | in state SCD=0 SCE=0 | 0.057 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.162265 ns) | 0.1623 | 0.1620 | in state D=0 SCE=1 | 0.028 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.26635 ns) | 0.2664 | 0.2658 | in state D=0 SCE=1 | 0.045 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.388607 ns) | 0.3886 | 0.3880 | in state D=0 SCE=1 | 0.031 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0844914 ns) | 0.0845 | 0.0841 | in state D=0 SCE=1 | 0.083 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.186536 ns) | 0.1865 | 0.1861 | in state D=0 SCE=1 | 0.051 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.300729 ns) | 0.3007 | 0.3006 | in state D=0 SCE=1 | 0.007 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0716074 ns) | 0.0716 | 0.0717 | in state D=0 SCE=1 | 0.028 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.17353 ns) | 0.1735 | 0.1732 | in state D=0 SCE=1 | 0.040 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.284467 ns) | 0.2845 | 0.2840 | in state D=0 SCE=1 | 0.033 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.2882 ns) | 0.2882 | 0.2871 | in state D=1 SCE=1 | 0.077 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.434974 ns) | 0.4350 | 0.4345 | in state D=1 SCE=1 | 0.022 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.709907 ns) | 0.7099 | 0.7101 | in state D=1 SCE=1 | 0.006 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.193157 ns) | 0.1932 | 0.1933 | in state D=1 SCE=1 | 0.010 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.3408 ns) | 0.3408 | 0.3404 | in state D=1 SCE=1 | 0.021 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.616788 ns) | 0.6168 | 0.6162 | in state D=1 SCE=1 | 0.019 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.12489 ns) | 0.1249 | 0.1250 | in state D=0 SCE=1 | 0.016 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.272467 ns) | 0.2725 | 0.2722 | in state D=0 SCE=1 | 0.017 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.547009 ns) | 0.5470 | 0.5467 | in state D=1 SCE=1 | 0.013 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0947493 ns) | -0.0947 | -0.0950 | in state D=1 SCE=1 | 0.047 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.192222 ns) | -0.1922 | -0.1920 | in state D=1 SCE=1 | 0.023 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.290039 ns) | -0.2900 | -0.2896 | in state D=1 SCE=1 | 0.033 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0485567 ns) | -0.0486 | -0.0492 | in state D=1 SCE=1 | 0.244 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.146993 ns) | -0.1470 | -0.1469 | in state D=1 SCE=1 | 0.014 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.246969 ns) | -0.2470 | -0.2471 | in state D=1 SCE=1 | 0.008 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0415387 ns) | -0.0415 | -0.0420 | in state D=1 SCE=1 | 0.226 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.13988 ns) | -0.1399 | -0.1401 | in state D=1 SCE=1 | 0.032 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.241649 ns) | -0.2416 | -0.2419 | in state D=1 SCE=1 | 0.019 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.122202 ns) | -0.1222 | -0.1223 | in state D=0 SCE=1 | 0.016 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.265906 ns) | -0.2659 | -0.2660 | in state D=0 SCE=1 | 0.008 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.479426 ns) | -0.4794 | -0.4798 | in state D=0 SCE=1 | 0.015 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0664268 ns) | -0.0664 | -0.0667 | in state D=0 SCE=1 | 0.068 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.211086 ns) | -0.2111 | -0.2113 | in state D=0 SCE=1 | 0.021 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.453208 ns) | -0.4532 | -0.4536 | in state D=0 SCE=1 | 0.015 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0209039 ns) | -0.0209 | -0.0211 | in state D=0 SCE=1 | 0.112 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.167651 ns) | -0.1677 | -0.1676 | in state D=0 SCE=1 | 0.012 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.419657 ns) | -0.4197 | -0.4198 | in state D=0 SCE=1 | 0.005 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.290906 ns) | 0.2909 | 0.2897 | in state D=1 SCD=0 | 0.085 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.363969 ns) | 0.3640 | 0.3637 | in state D=1 SCD=0 | 0.012 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.396516 ns) | 0.3965 | 0.3967 | in state D=1 SCD=0 | 0.011 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.196063 ns) | 0.1961 | 0.1960 | in state D=1 SCD=0 | 0.010 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.270112 ns) | 0.2701 | 0.2698 | in state D=1 SCD=0 | 0.026 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.303113 ns) | 0.3031 | 0.3028 | in state D=1 SCD=0 | 0.023 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.127593 ns) | 0.1276 | 0.1274 | in state D=1 SCD=0 | 0.035 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.20207 ns) | 0.2021 | 0.2017 | in state D=1 SCD=0 | 0.035 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.270553 ns) | 0.2706 | 0.2702 | in state D=0 SCD=1 | 0.026 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.229442 ns) | 0.2294 | 0.2288 | in state D=0 SCD=1 | 0.052 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.378112 ns) | 0.3781 | 0.3775 | in state D=1 SCD=0 | 0.032 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.636062 ns) | 0.6361 | 0.6360 | in state D=0 SCD=1 | 0.003 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.138433 ns) | 0.1384 | 0.1383 | in state D=1 SCD=0 | 0.014 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.299819 ns) | 0.2998 | 0.2993 | in state D=1 SCD=0 | 0.032 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.541624 ns) | 0.5416 | 0.5413 | in state D=0 SCD=1 | 0.013 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.125465 ns) | 0.1255 | 0.1254 | in state D=1 SCD=0 | 0.016 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.286341 ns) | 0.2863 | 0.2859 | in state D=1 SCD=0 | 0.033 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.499558 ns) | 0.4996 | 0.4992 | in state D=1 SCD=0 | 0.014 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0829196 ns) | -0.0829 | -0.0831 | in state D=0 SCD=1 | 0.054 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.191121 ns) | -0.1911 | -0.1910 | in state D=0 SCD=1 | 0.010 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.257219 ns) | -0.2572 | -0.2574 | in state D=1 SCD=0 | 0.017 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.036852 ns) | -0.0369 | -0.0375 | in state D=0 SCD=1 | 0.300 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.142112 ns) | -0.1421 | -0.1425 | in state D=0 SCD=1 | 0.049 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.195805 ns) | -0.1958 | -0.1962 | in state D=1 SCD=0 | 0.036 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0285812 ns) | -0.0286 | -0.0285 | in state D=1 SCD=0 | 0.050 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.10892 ns) | -0.1089 | -0.1093 | in state D=1 SCD=0 | 0.064 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.144782 ns) | -0.1448 | -0.1449 | in state D=1 SCD=0 | 0.014 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0977448 ns) | -0.0977 | -0.0978 | in state D=0 SCD=1 | 0.020 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.238626 ns) | -0.2386 | -0.2389 | in state D=0 SCD=1 | 0.019 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.441494 ns) | -0.4415 | -0.4421 | in state D=0 SCD=1 | 0.027 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0271357 ns) | -0.0271 | -0.0277 | in state D=0 SCD=1 | 0.300 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.170225 ns) | -0.1702 | -0.1701 | in state D=0 SCD=1 | 0.012 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.401937 ns) | -0.4019 | -0.4023 | in state D=0 SCD=1 | 0.017 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0322156 ns) | 0.0322 | 0.0316 | in state D=0 SCD=1 | 0.300 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.114272 ns) | -0.1143 | -0.1145 | in state D=0 SCD=1 | 0.039 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.352858 ns) | -0.3529 | -0.3533 | in state D=0 SCD=1 | 0.027 |
 
 ## Flop timing checks against the reference (epSS, sdfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.988, least outside 1.013.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 1012 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.362.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.2163 | 0.928 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.3484 | 0.940 | 1.276 |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.896 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1831 | 0.964 | 1.064 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3139 | 0.963 | 1.061 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.4854 | 0.965 | 1.057 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0791 | 0.945 | 1.129 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2077 | 0.946 | 1.120 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3691 | 0.955 | 1.086 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0234 | 0.934 | 1.109 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1493 | 0.935 | 1.101 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3012 | 0.944 | 1.073 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2840 | 0.940 | 1.195 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4402 | 0.940 | 1.208 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7627 | 0.940 | 1.214 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1548 | 0.937 | 1.751 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3121 | 0.936 | 1.571 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6335 | 0.935 | 1.354 |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0268 | 0.938 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1843 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5004 | 0.937 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1049 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2325 | 0.909 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3795 | 0.918 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0349 | 0.899 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1607 | 0.900 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3040 | 0.905 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0148 | 0.895 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1092 | 0.896 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2501 | 0.899 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1098 | 0.974 | 1.037 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2656 | 0.976 | 1.035 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5095 | 0.987 | 1.013 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0170 | 0.971 | 1.038 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1730 | 0.973 | 1.038 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4573 | 0.982 | 1.022 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0934 | 0.973 | 1.036 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0660 | 0.973 | 1.037 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3588 | 0.979 | 1.026 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2181 | 0.964 | 1.065 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3404 | 0.963 | 1.060 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5209 | 0.965 | 1.057 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1142 | 0.945 | 1.124 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2348 | 0.945 | 1.123 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4088 | 0.951 | 1.102 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0576 | 0.934 | 1.105 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1783 | 0.934 | 1.102 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3493 | 0.939 | 1.085 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.3650 | 0.948 | 1.263 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.5223 | 0.943 | 1.185 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.8191 | 0.945 | 1.219 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2381 | 0.937 | 1.700 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3928 | 0.935 | 1.454 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6906 | 0.935 | 1.459 |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1121 | 0.937 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2661 | 0.936 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5605 | 0.936 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1324 | 0.912 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2501 | 0.914 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4082 | 0.919 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0644 | 0.899 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1822 | 0.899 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3412 | 0.903 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0152 | 0.896 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1331 | 0.896 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2940 | 0.898 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1487 | 0.979 | 1.028 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.3019 | 0.981 | 1.030 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5466 | 0.988 | 1.018 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0696 | 0.976 | 1.031 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2213 | 0.977 | 1.032 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4901 | 0.983 | 1.023 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0251 | 0.975 | 1.032 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1284 | 0.976 | 1.034 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4050 | 0.980 | 1.027 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.3698 | 0.951 | 1.304 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4773 | 0.945 | 1.204 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5634 | 0.946 | 1.228 |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2446 | 0.936 | 1.662 |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3487 | 0.936 | 1.481 |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4360 | 0.935 | 1.462 |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1169 | 0.937 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2209 | 0.936 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3354 | 0.943 | 1.077 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2968 | 0.954 | 1.201 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4614 | 0.964 | 1.062 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7375 | 0.941 | 1.209 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1833 | 0.946 | 1.127 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3564 | 0.945 | 1.124 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6083 | 0.940 | 1.343 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1262 | 0.935 | 1.112 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2984 | 0.935 | 1.105 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5472 | 0.935 | 1.103 |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1169 | 0.945 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2469 | 0.956 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3773 | 0.979 | 1.030 |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0489 | 0.946 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1775 | 0.955 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2913 | 0.974 | 1.036 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0126 | 0.974 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0987 | 0.974 | 1.036 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1890 | 0.973 | 1.036 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1186 | 0.975 | 1.037 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2680 | 0.976 | 1.035 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.5034 | 0.986 | 1.018 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0240 | 0.972 | 1.038 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1734 | 0.973 | 1.038 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4327 | 0.981 | 1.026 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0866 | 0.974 | 1.036 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0665 | 0.974 | 1.037 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3313 | 0.979 | 1.029 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.216295 ns) | 0.2163 | 0.2157 | in state SCD=0 SCE=0 | 0.056 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.348396 ns) | 0.3484 | 0.3492 | in state SCD=0 SCE=0 | 0.049 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.183149 ns) | 0.1831 | 0.1832 | in state SCD=0 SCE=0 | 0.011 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.313943 ns) | 0.3139 | 0.3133 | in state SCD=0 SCE=0 | 0.038 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.485437 ns) | 0.4854 | 0.4851 | in state SCD=0 SCE=0 | 0.014 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.079109 ns) | 0.0791 | 0.0792 | in state SCD=0 SCE=0 | 0.025 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.207672 ns) | 0.2077 | 0.2072 | in state SCD=0 SCE=0 | 0.046 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.369106 ns) | 0.3691 | 0.3686 | in state SCD=0 SCE=0 | 0.026 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0234417 ns) | 0.0234 | 0.0231 | in state SCD=0 SCE=0 | 0.175 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.149289 ns) | 0.1493 | 0.1491 | in state SCD=0 SCE=0 | 0.030 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.301205 ns) | 0.3012 | 0.3009 | in state SCD=0 SCE=0 | 0.023 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.283962 ns) | 0.2840 | 0.2830 | in state SCD=0 SCE=0 | 0.069 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.440157 ns) | 0.4402 | 0.4398 | in state SCD=0 SCE=0 | 0.016 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.762665 ns) | 0.7627 | 0.7630 | in state SCD=0 SCE=0 | 0.009 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.154797 ns) | 0.1548 | 0.1551 | in state SCD=1 SCE=0 | 0.045 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.312094 ns) | 0.3121 | 0.3120 | in state SCD=1 SCE=0 | 0.006 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.633546 ns) | 0.6335 | 0.6334 | in state SCD=1 SCE=0 | 0.003 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0268183 ns) | 0.0268 | 0.0267 | in state SCD=1 SCE=0 | 0.050 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.184266 ns) | 0.1843 | 0.1840 | in state SCD=1 SCE=0 | 0.024 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.500424 ns) | 0.5004 | 0.5001 | in state SCD=1 SCE=0 | 0.014 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.104908 ns) | -0.1049 | -0.1051 | in state SCD=0 SCE=0 | 0.043 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.232474 ns) | -0.2325 | -0.2324 | in state SCD=0 SCE=0 | 0.009 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.379517 ns) | -0.3795 | -0.3793 | in state SCD=0 SCE=0 | 0.012 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0349064 ns) | -0.0349 | -0.0355 | in state SCD=0 SCE=0 | 0.300 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.160739 ns) | -0.1607 | -0.1611 | in state SCD=0 SCE=0 | 0.043 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.304044 ns) | -0.3040 | -0.3044 | in state SCD=0 SCE=0 | 0.023 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0148485 ns) | 0.0148 | 0.0145 | in state SCD=0 SCE=0 | 0.175 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.109164 ns) | -0.1092 | -0.1095 | in state SCD=0 SCE=0 | 0.064 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.250078 ns) | -0.2501 | -0.2504 | in state SCD=0 SCE=0 | 0.028 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.10985 ns) | -0.1098 | -0.1099 | in state SCD=0 SCE=0 | 0.018 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.265644 ns) | -0.2656 | -0.2659 | in state SCD=0 SCE=0 | 0.017 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.509457 ns) | -0.5095 | -0.5107 | in state SCD=0 SCE=0 | 0.048 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0170218 ns) | -0.0170 | -0.0176 | in state SCD=0 SCE=0 | 0.300 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.173011 ns) | -0.1730 | -0.1729 | in state SCD=0 SCE=0 | 0.012 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.457347 ns) | -0.4573 | -0.4584 | in state SCD=0 SCE=0 | 0.048 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0933773 ns) | 0.0934 | 0.0928 | in state SCD=0 SCE=0 | 0.129 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0660299 ns) | -0.0660 | -0.0664 | in state SCD=0 SCE=0 | 0.105 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.358799 ns) | -0.3588 | -0.3596 | in state SCD=1 SCE=0 | 0.047 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.218066 ns) | 0.2181 | 0.2184 | in state D=0 SCE=1 | 0.032 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.340434 ns) | 0.3404 | 0.3398 | in state D=0 SCE=1 | 0.035 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.520882 ns) | 0.5209 | 0.5205 | in state D=0 SCE=1 | 0.013 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.114156 ns) | 0.1142 | 0.1137 | in state D=0 SCE=1 | 0.084 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.234835 ns) | 0.2348 | 0.2341 | in state D=0 SCE=1 | 0.062 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.408782 ns) | 0.4088 | 0.4083 | in state D=0 SCE=1 | 0.023 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0575875 ns) | 0.0576 | 0.0572 | in state D=0 SCE=1 | 0.122 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.178312 ns) | 0.1783 | 0.1778 | in state D=0 SCE=1 | 0.053 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.349296 ns) | 0.3493 | 0.3488 | in state D=0 SCE=1 | 0.027 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.365034 ns) | 0.3650 | 0.3685 | in state D=0 SCE=1 | 0.189 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.522317 ns) | 0.5223 | 0.5224 | in state D=0 SCE=1 | 0.004 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.819056 ns) | 0.8191 | 0.8203 | in state D=1 SCE=1 | 0.030 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.238071 ns) | 0.2381 | 0.2385 | in state D=1 SCE=1 | 0.040 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.392768 ns) | 0.3928 | 0.3924 | in state D=1 SCE=1 | 0.018 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.690553 ns) | 0.6906 | 0.6907 | in state D=1 SCE=1 | 0.003 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.112106 ns) | 0.1121 | 0.1122 | in state D=0 SCE=1 | 0.018 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.266084 ns) | 0.2661 | 0.2657 | in state D=0 SCE=1 | 0.026 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.560522 ns) | 0.5605 | 0.5602 | in state D=0 SCE=1 | 0.012 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.132393 ns) | -0.1324 | -0.1322 | in state D=1 SCE=1 | 0.034 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.250056 ns) | -0.2501 | -0.2496 | in state D=1 SCE=1 | 0.038 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.408223 ns) | -0.4082 | -0.4071 | in state D=1 SCE=1 | 0.054 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0643959 ns) | -0.0644 | -0.0645 | in state D=1 SCE=1 | 0.031 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.182155 ns) | -0.1822 | -0.1825 | in state D=1 SCE=1 | 0.038 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.34116 ns) | -0.3412 | -0.3411 | in state D=1 SCE=1 | 0.006 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0151574 ns) | -0.0152 | -0.0154 | in state D=1 SCE=1 | 0.112 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.133113 ns) | -0.1331 | -0.1335 | in state D=1 SCE=1 | 0.052 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.293987 ns) | -0.2940 | -0.2941 | in state D=1 SCE=1 | 0.007 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.148716 ns) | -0.1487 | -0.1492 | in state D=0 SCE=1 | 0.064 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.30187 ns) | -0.3019 | -0.3010 | in state D=0 SCE=1 | 0.056 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.546571 ns) | -0.5466 | -0.5445 | in state D=0 SCE=1 | 0.077 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0696111 ns) | -0.0696 | -0.0702 | in state D=0 SCE=1 | 0.171 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.221255 ns) | -0.2213 | -0.2212 | in state D=0 SCE=1 | 0.009 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.49008 ns) | -0.4901 | -0.4895 | in state D=0 SCE=1 | 0.025 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0251187 ns) | 0.0251 | 0.0244 | in state D=0 SCE=1 | 0.362 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.128395 ns) | -0.1284 | -0.1282 | in state D=0 SCE=1 | 0.035 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.404974 ns) | -0.4050 | -0.4047 | in state D=0 SCE=1 | 0.011 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.369827 ns) | 0.3698 | 0.3738 | in state D=1 SCD=0 | 0.213 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.477341 ns) | 0.4773 | 0.4777 | in state D=1 SCD=0 | 0.015 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.563445 ns) | 0.5634 | 0.5649 | in state D=1 SCD=0 | 0.052 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.244587 ns) | 0.2446 | 0.2449 | in state D=1 SCD=0 | 0.029 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.348666 ns) | 0.3487 | 0.3484 | in state D=1 SCD=0 | 0.013 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.436039 ns) | 0.4360 | 0.4357 | in state D=1 SCD=0 | 0.016 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.116896 ns) | 0.1169 | 0.1170 | in state D=1 SCD=0 | 0.017 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.22092 ns) | 0.2209 | 0.2208 | in state D=1 SCD=0 | 0.009 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.335369 ns) | 0.3354 | 0.3355 | in state D=0 SCD=1 | 0.006 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.296803 ns) | 0.2968 | 0.2962 | in state D=0 SCD=1 | 0.041 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.461394 ns) | 0.4614 | 0.4612 | in state D=1 SCD=0 | 0.010 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.737453 ns) | 0.7375 | 0.7381 | in state D=0 SCD=1 | 0.016 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.183337 ns) | 0.1833 | 0.1832 | in state D=1 SCD=0 | 0.011 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.356415 ns) | 0.3564 | 0.3559 | in state D=1 SCD=0 | 0.027 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.608298 ns) | 0.6083 | 0.6079 | in state D=0 SCD=1 | 0.012 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.126219 ns) | 0.1262 | 0.1261 | in state D=1 SCD=0 | 0.016 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.2984 ns) | 0.2984 | 0.2980 | in state D=1 SCD=0 | 0.023 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.547229 ns) | 0.5472 | 0.5468 | in state D=1 SCD=0 | 0.017 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.116852 ns) | -0.1169 | -0.1171 | in state D=0 SCD=1 | 0.038 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.246945 ns) | -0.2469 | -0.2468 | in state D=0 SCD=1 | 0.008 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.377261 ns) | -0.3773 | -0.3775 | in state D=1 SCD=0 | 0.012 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0489102 ns) | -0.0489 | -0.0496 | in state D=0 SCD=1 | 0.292 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.17748 ns) | -0.1775 | -0.1778 | in state D=0 SCD=1 | 0.039 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.291251 ns) | -0.2913 | -0.2916 | in state D=1 SCD=0 | 0.024 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0125581 ns) | 0.0126 | 0.0121 | in state D=1 SCD=0 | 0.237 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0986618 ns) | -0.0987 | -0.0986 | in state D=1 SCD=0 | 0.020 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.18903 ns) | -0.1890 | -0.1894 | in state D=1 SCD=0 | 0.037 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.118556 ns) | -0.1186 | -0.1183 | in state D=0 SCD=1 | 0.038 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.268027 ns) | -0.2680 | -0.2683 | in state D=0 SCD=1 | 0.017 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.503361 ns) | -0.5034 | -0.5030 | in state D=0 SCD=1 | 0.014 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0239635 ns) | -0.0240 | -0.0247 | in state D=0 SCD=1 | 0.362 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.173394 ns) | -0.1734 | -0.1735 | in state D=0 SCD=1 | 0.012 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.432691 ns) | -0.4327 | -0.4326 | in state D=0 SCD=1 | 0.005 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0866307 ns) | 0.0866 | 0.0865 | in state D=0 SCD=1 | 0.023 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.066475 ns) | -0.0665 | -0.0666 | in state D=0 SCD=1 | 0.030 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.33131 ns) | -0.3313 | -0.3314 | in state D=0 SCD=1 | 0.006 |
 
 ## Flop timing checks against the reference (epFF, sdfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.986, least outside 1.016.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 1022 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.363.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1344 | 0.915 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2170 | 0.915 | inf |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.910 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1080 | 0.954 | 1.071 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.1967 | 0.954 | 1.068 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2512 | 0.956 | 1.062 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0564 | 0.931 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1378 | 0.937 | 1.280 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1823 | 0.949 | 1.076 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0842 | 0.923 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1622 | 0.928 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2007 | 0.941 | 1.101 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1767 | 0.914 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3282 | 0.914 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5947 | 0.910 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1148 | 0.927 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2670 | 0.924 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5363 | 0.918 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0980 | 0.935 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2507 | 0.934 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5181 | 0.929 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0574 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1370 | 0.907 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1653 | 0.918 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0316 | 0.895 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1073 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1375 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0633 | 0.885 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1376 | 0.887 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1676 | 0.892 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0810 | 0.969 | 1.052 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2250 | 0.977 | 1.038 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4197 | 0.986 | 1.016 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0338 | 0.966 | 1.060 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1835 | 0.970 | 1.055 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4189 | 0.981 | 1.026 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0214 | 0.967 | 1.064 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1741 | 0.970 | 1.062 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4166 | 0.977 | 1.036 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1302 | 0.954 | 1.071 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2140 | 0.954 | 1.069 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2811 | 0.956 | 1.065 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0780 | 0.932 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1586 | 0.934 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2174 | 0.944 | 1.107 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1059 | 0.924 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1859 | 0.925 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2410 | 0.934 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2368 | 0.913 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3774 | 0.914 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6272 | 0.912 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1756 | 0.924 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3170 | 0.923 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5708 | 0.918 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1602 | 0.933 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3020 | 0.933 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5562 | 0.928 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0749 | 0.904 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1502 | 0.907 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1925 | 0.916 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0502 | 0.896 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1267 | 0.897 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1724 | 0.901 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0823 | 0.887 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1589 | 0.887 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2067 | 0.891 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1086 | 0.974 | 1.040 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2435 | 0.978 | 1.034 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4377 | 0.985 | 1.019 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0748 | 0.971 | 1.048 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2134 | 0.974 | 1.046 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4350 | 0.982 | 1.026 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0721 | 0.970 | 1.054 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.2126 | 0.972 | 1.054 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4445 | 0.978 | 1.036 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2378 | 0.913 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2837 | 0.914 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2755 | 0.956 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1768 | 0.924 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2229 | 0.924 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2098 | 0.945 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1611 | 0.932 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2076 | 0.932 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2279 | 0.939 | 1.139 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1864 | 0.939 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3257 | 0.953 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5577 | 0.919 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1238 | 0.931 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2727 | 0.931 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5005 | 0.920 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1503 | 0.927 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2998 | 0.925 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4910 | 0.927 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0647 | 0.932 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1490 | 0.953 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1652 | 0.975 | 1.041 |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0407 | 0.939 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1205 | 0.953 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1258 | 0.969 | 1.056 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0735 | 0.964 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1301 | 0.968 | 1.062 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1191 | 0.967 | 1.064 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0876 | 0.969 | 1.049 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2198 | 0.974 | 1.040 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4044 | 0.983 | 1.019 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0396 | 0.967 | 1.060 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1755 | 0.970 | 1.054 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3877 | 0.979 | 1.031 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0256 | 0.969 | 1.060 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1646 | 0.971 | 1.059 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3824 | 0.978 | 1.037 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.134376 ns) | 0.1344 | 0.1337 | in state SCD=1 SCE=0 | 0.108 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.216969 ns) | 0.2170 | 0.2177 | in state SCD=0 SCE=0 | 0.067 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.108017 ns) | 0.1080 | 0.1075 | in state SCD=0 SCE=0 | 0.088 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.19668 ns) | 0.1967 | 0.1958 | in state SCD=0 SCE=0 | 0.087 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.251228 ns) | 0.2512 | 0.2506 | in state SCD=0 SCE=0 | 0.048 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0563802 ns) | 0.0564 | 0.0560 | in state SCD=0 SCE=0 | 0.125 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.137758 ns) | 0.1378 | 0.1372 | in state SCD=0 SCE=0 | 0.087 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.182294 ns) | 0.1823 | 0.1819 | in state SCD=0 SCE=0 | 0.038 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0842216 ns) | 0.0842 | 0.0843 | in state SCD=0 SCE=0 | 0.024 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.162225 ns) | 0.1622 | 0.1618 | in state SCD=0 SCE=0 | 0.059 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.200683 ns) | 0.2007 | 0.2008 | in state SCD=0 SCE=0 | 0.010 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.17666 ns) | 0.1767 | 0.1762 | in state SCD=0 SCE=0 | 0.054 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.328242 ns) | 0.3282 | 0.3278 | in state SCD=0 SCE=0 | 0.029 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.594742 ns) | 0.5947 | 0.5941 | in state SCD=0 SCE=0 | 0.020 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.114828 ns) | 0.1148 | 0.1149 | in state SCD=0 SCE=0 | 0.017 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.266989 ns) | 0.2670 | 0.2666 | in state SCD=0 SCE=0 | 0.026 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.536274 ns) | 0.5363 | 0.5360 | in state SCD=0 SCE=0 | 0.008 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0980127 ns) | 0.0980 | 0.0978 | in state SCD=0 SCE=0 | 0.046 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.250695 ns) | 0.2507 | 0.2505 | in state SCD=0 SCE=0 | 0.018 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.518114 ns) | 0.5181 | 0.5178 | in state SCD=0 SCE=0 | 0.014 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0574152 ns) | -0.0574 | -0.0578 | in state SCD=0 SCE=0 | 0.121 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.13702 ns) | -0.1370 | -0.1372 | in state SCD=0 SCE=0 | 0.033 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.165253 ns) | -0.1653 | -0.1656 | in state SCD=0 SCE=0 | 0.042 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0316033 ns) | -0.0316 | -0.0321 | in state SCD=0 SCE=0 | 0.238 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.107254 ns) | -0.1073 | -0.1076 | in state SCD=0 SCE=0 | 0.065 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.13754 ns) | -0.1375 | -0.1379 | in state SCD=0 SCE=0 | 0.051 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0632521 ns) | -0.0633 | -0.0639 | in state SCD=0 SCE=0 | 0.188 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.137641 ns) | -0.1376 | -0.1380 | in state SCD=0 SCE=0 | 0.051 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.167577 ns) | -0.1676 | -0.1678 | in state SCD=0 SCE=0 | 0.027 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0810188 ns) | -0.0810 | -0.0805 | in state SCD=0 SCE=0 | 0.118 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.22501 ns) | -0.2250 | -0.2249 | in state SCD=0 SCE=0 | 0.009 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.419744 ns) | -0.4197 | -0.4206 | in state SCD=0 SCE=0 | 0.040 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0338439 ns) | -0.0338 | -0.0346 | in state SCD=0 SCE=0 | 0.363 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.183519 ns) | -0.1835 | -0.1840 | in state SCD=0 SCE=0 | 0.052 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.418906 ns) | -0.4189 | -0.4201 | in state SCD=0 SCE=0 | 0.058 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0214406 ns) | -0.0214 | -0.0218 | in state SCD=0 SCE=0 | 0.175 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.174075 ns) | -0.1741 | -0.1742 | in state SCD=0 SCE=0 | 0.011 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.416591 ns) | -0.4166 | -0.4177 | in state SCD=0 SCE=0 | 0.053 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.130226 ns) | 0.1302 | 0.1299 | in state D=0 SCE=1 | 0.054 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.213959 ns) | 0.2140 | 0.2134 | in state D=0 SCE=1 | 0.056 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.281095 ns) | 0.2811 | 0.2809 | in state D=0 SCE=1 | 0.016 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0779805 ns) | 0.0780 | 0.0778 | in state D=0 SCE=1 | 0.058 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.158597 ns) | 0.1586 | 0.1581 | in state D=0 SCE=1 | 0.060 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.217431 ns) | 0.2174 | 0.2170 | in state D=0 SCE=1 | 0.044 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.105859 ns) | 0.1059 | 0.1056 | in state D=0 SCE=1 | 0.043 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.18593 ns) | 0.1859 | 0.1855 | in state D=0 SCE=1 | 0.051 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.241028 ns) | 0.2410 | 0.2409 | in state D=0 SCE=1 | 0.008 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.236756 ns) | 0.2368 | 0.2362 | in state D=1 SCE=1 | 0.051 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.377363 ns) | 0.3774 | 0.3771 | in state D=1 SCE=1 | 0.012 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.627182 ns) | 0.6272 | 0.6267 | in state D=1 SCE=1 | 0.015 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.175592 ns) | 0.1756 | 0.1757 | in state D=1 SCE=1 | 0.011 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.317029 ns) | 0.3170 | 0.3167 | in state D=1 SCE=1 | 0.022 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.570836 ns) | 0.5708 | 0.5704 | in state D=1 SCE=1 | 0.017 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.160154 ns) | 0.1602 | 0.1601 | in state D=1 SCE=1 | 0.012 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.301962 ns) | 0.3020 | 0.3016 | in state D=1 SCE=1 | 0.023 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.556249 ns) | 0.5562 | 0.5559 | in state D=1 SCE=1 | 0.013 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0748883 ns) | -0.0749 | -0.0751 | in state D=1 SCE=1 | 0.060 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.150188 ns) | -0.1502 | -0.1503 | in state D=1 SCE=1 | 0.013 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.192458 ns) | -0.1925 | -0.1924 | in state D=1 SCE=1 | 0.010 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0502203 ns) | -0.0502 | -0.0509 | in state D=1 SCE=1 | 0.285 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.126663 ns) | -0.1267 | -0.1266 | in state D=1 SCE=1 | 0.016 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.172407 ns) | -0.1724 | -0.1725 | in state D=1 SCE=1 | 0.012 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0823098 ns) | -0.0823 | -0.0833 | in state D=1 SCE=1 | 0.234 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.158934 ns) | -0.1589 | -0.1593 | in state D=1 SCE=1 | 0.044 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.206746 ns) | -0.2067 | -0.2070 | in state D=1 SCE=1 | 0.022 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.108613 ns) | -0.1086 | -0.1080 | in state D=0 SCE=1 | 0.111 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.24353 ns) | -0.2435 | -0.2432 | in state D=0 SCE=1 | 0.029 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.437707 ns) | -0.4377 | -0.4376 | in state D=0 SCE=1 | 0.005 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0747694 ns) | -0.0748 | -0.0749 | in state D=0 SCE=1 | 0.027 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.213429 ns) | -0.2134 | -0.2133 | in state D=0 SCE=1 | 0.009 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.43495 ns) | -0.4350 | -0.4357 | in state D=0 SCE=1 | 0.033 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0720896 ns) | -0.0721 | -0.0728 | in state D=0 SCE=1 | 0.199 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.212638 ns) | -0.2126 | -0.2129 | in state D=0 SCE=1 | 0.021 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.444472 ns) | -0.4445 | -0.4449 | in state D=0 SCE=1 | 0.021 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.237828 ns) | 0.2378 | 0.2370 | in state D=1 SCD=0 | 0.072 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.283658 ns) | 0.2837 | 0.2831 | in state D=1 SCD=0 | 0.042 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.275487 ns) | 0.2755 | 0.2749 | in state D=0 SCD=1 | 0.044 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.176835 ns) | 0.1768 | 0.1766 | in state D=1 SCD=0 | 0.025 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.222867 ns) | 0.2229 | 0.2224 | in state D=1 SCD=0 | 0.043 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.209793 ns) | 0.2098 | 0.2094 | in state D=1 SCD=0 | 0.033 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.161062 ns) | 0.1611 | 0.1612 | in state D=1 SCD=0 | 0.012 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.207563 ns) | 0.2076 | 0.2073 | in state D=1 SCD=0 | 0.022 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.227883 ns) | 0.2279 | 0.2275 | in state D=0 SCD=1 | 0.031 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.186422 ns) | 0.1864 | 0.1858 | in state D=0 SCD=1 | 0.065 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.325668 ns) | 0.3257 | 0.3248 | in state D=0 SCD=1 | 0.052 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.557735 ns) | 0.5577 | 0.5573 | in state D=0 SCD=1 | 0.017 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.123778 ns) | 0.1238 | 0.1239 | in state D=0 SCD=1 | 0.016 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.272653 ns) | 0.2727 | 0.2722 | in state D=1 SCD=0 | 0.035 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.500506 ns) | 0.5005 | 0.5002 | in state D=0 SCD=1 | 0.014 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.150276 ns) | 0.1503 | 0.1506 | in state D=1 SCD=0 | 0.046 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.299794 ns) | 0.2998 | 0.2996 | in state D=1 SCD=0 | 0.015 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.491016 ns) | 0.4910 | 0.4909 | in state D=1 SCD=0 | 0.004 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0647214 ns) | -0.0647 | -0.0651 | in state D=0 SCD=1 | 0.108 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.149003 ns) | -0.1490 | -0.1489 | in state D=0 SCD=1 | 0.013 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.165209 ns) | -0.1652 | -0.1646 | in state D=1 SCD=0 | 0.073 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0407255 ns) | -0.0407 | -0.0408 | in state D=0 SCD=1 | 0.049 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.120526 ns) | -0.1205 | -0.1210 | in state D=0 SCD=1 | 0.079 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.125798 ns) | -0.1258 | -0.1260 | in state D=1 SCD=0 | 0.036 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0734531 ns) | -0.0735 | -0.0739 | in state D=0 SCD=1 | 0.129 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.130051 ns) | -0.1301 | -0.1304 | in state D=1 SCD=0 | 0.054 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.119142 ns) | -0.1191 | -0.1192 | in state D=1 SCD=0 | 0.017 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0876145 ns) | -0.0876 | -0.0878 | in state D=0 SCD=1 | 0.051 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.219794 ns) | -0.2198 | -0.2201 | in state D=0 SCD=1 | 0.032 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.404407 ns) | -0.4044 | -0.4056 | in state D=0 SCD=1 | 0.060 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0396402 ns) | -0.0396 | -0.0400 | in state D=0 SCD=1 | 0.175 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.175452 ns) | -0.1755 | -0.1758 | in state D=0 SCD=1 | 0.040 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.387704 ns) | -0.3877 | -0.3887 | in state D=0 SCD=1 | 0.050 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0256497 ns) | -0.0256 | -0.0260 | in state D=0 SCD=1 | 0.175 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.164572 ns) | -0.1646 | -0.1647 | in state D=0 SCD=1 | 0.012 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.382415 ns) | -0.3824 | -0.3833 | in state D=0 SCD=1 | 0.044 |
 
 ## Flop timing checks against the reference (epFS, sdfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.987, least outside 1.015.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 998 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.300.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1570 | 0.920 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2617 | 0.919 | inf |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.906 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1278 | 0.960 | 1.054 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2164 | 0.960 | 1.053 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2686 | 0.961 | 1.051 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0684 | 0.941 | 1.542 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1505 | 0.947 | 1.108 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.1939 | 0.956 | 1.060 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1024 | 0.928 | inf |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1806 | 0.931 | 1.502 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2156 | 0.942 | 1.073 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2154 | 0.915 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3691 | 0.916 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6687 | 0.912 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1545 | 0.929 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3092 | 0.927 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6118 | 0.921 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1424 | 0.939 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2980 | 0.937 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5987 | 0.933 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0655 | 0.903 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1459 | 0.906 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1746 | 0.918 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0393 | 0.894 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1158 | 0.896 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1423 | 0.902 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0782 | 0.885 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1524 | 0.886 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1774 | 0.891 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1024 | 0.974 | 1.040 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2536 | 0.978 | 1.035 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4842 | 0.987 | 1.015 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0567 | 0.971 | 1.047 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2099 | 0.973 | 1.044 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4786 | 0.983 | 1.023 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0459 | 0.971 | 1.049 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.2022 | 0.972 | 1.048 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4785 | 0.980 | 1.030 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1518 | 0.961 | 1.053 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2324 | 0.960 | 1.051 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.2953 | 0.961 | 1.050 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0917 | 0.943 | 1.802 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1692 | 0.946 | 1.185 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2246 | 0.953 | 1.075 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1259 | 0.929 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2030 | 0.929 | inf |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2526 | 0.937 | 1.129 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2896 | 0.916 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4350 | 0.916 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7062 | 0.914 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2302 | 0.926 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3761 | 0.925 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.6519 | 0.920 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2191 | 0.937 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3658 | 0.936 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.6423 | 0.932 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0849 | 0.905 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1578 | 0.908 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1972 | 0.918 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0600 | 0.895 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1330 | 0.895 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1735 | 0.900 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0992 | 0.886 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1725 | 0.886 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2141 | 0.890 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1348 | 0.978 | 1.029 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2777 | 0.980 | 1.028 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4981 | 0.985 | 1.017 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.1020 | 0.975 | 1.034 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2462 | 0.977 | 1.034 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4914 | 0.984 | 1.022 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.1047 | 0.974 | 1.040 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.2497 | 0.976 | 1.041 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.5037 | 0.981 | 1.028 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2879 | 0.916 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3332 | 0.917 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.3130 | 0.940 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.2287 | 0.925 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2749 | 0.925 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.2542 | 0.926 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.2182 | 0.935 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2643 | 0.936 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2442 | 0.940 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2268 | 0.940 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3726 | 0.960 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6266 | 0.930 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1657 | 0.930 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3121 | 0.942 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5711 | 0.922 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1843 | 0.929 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.3457 | 0.928 | inf |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.5695 | 0.928 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0737 | 0.932 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.1585 | 0.947 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.1872 | 0.980 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0489 | 0.938 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1298 | 0.947 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.1507 | 0.974 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0887 | 0.955 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1663 | 0.973 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1475 | 0.972 | 1.049 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1101 | 0.974 | 1.038 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2498 | 0.978 | 1.035 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4609 | 0.985 | 1.019 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0626 | 0.972 | 1.046 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.2037 | 0.974 | 1.043 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4403 | 0.982 | 1.027 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0508 | 0.973 | 1.046 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1945 | 0.974 | 1.046 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.4365 | 0.980 | 1.031 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.156985 ns) | 0.1570 | 0.1564 | in state SCD=0 SCE=0 | 0.077 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.261679 ns) | 0.2617 | 0.2627 | in state SCD=0 SCE=0 | 0.074 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.127769 ns) | 0.1278 | 0.1272 | in state SCD=0 SCE=0 | 0.094 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.216359 ns) | 0.2164 | 0.2158 | in state SCD=1 SCE=0 | 0.056 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.268615 ns) | 0.2686 | 0.2681 | in state SCD=1 SCE=0 | 0.035 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0683748 ns) | 0.0684 | 0.0680 | in state SCD=1 SCE=0 | 0.103 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.150458 ns) | 0.1505 | 0.1500 | in state SCD=1 SCE=0 | 0.063 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.19389 ns) | 0.1939 | 0.1934 | in state SCD=1 SCE=0 | 0.049 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.102368 ns) | 0.1024 | 0.1025 | in state SCD=1 SCE=0 | 0.020 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.180631 ns) | 0.1806 | 0.1803 | in state SCD=1 SCE=0 | 0.039 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.215629 ns) | 0.2156 | 0.2153 | in state SCD=1 SCE=0 | 0.033 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.215431 ns) | 0.2154 | 0.2147 | in state SCD=0 SCE=0 | 0.068 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.369079 ns) | 0.3691 | 0.3686 | in state SCD=0 SCE=0 | 0.026 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.668698 ns) | 0.6687 | 0.6683 | in state SCD=0 SCE=0 | 0.010 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.154451 ns) | 0.1545 | 0.1547 | in state SCD=0 SCE=0 | 0.029 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.309219 ns) | 0.3092 | 0.3089 | in state SCD=0 SCE=0 | 0.023 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.611778 ns) | 0.6118 | 0.6117 | in state SCD=0 SCE=0 | 0.003 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.142415 ns) | 0.1424 | 0.1423 | in state SCD=0 SCE=0 | 0.014 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.29803 ns) | 0.2980 | 0.2977 | in state SCD=0 SCE=0 | 0.024 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.598701 ns) | 0.5987 | 0.5985 | in state SCD=0 SCE=0 | 0.008 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0654683 ns) | -0.0655 | -0.0657 | in state SCD=0 SCE=0 | 0.069 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.145891 ns) | -0.1459 | -0.1465 | in state SCD=0 SCE=0 | 0.082 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.174643 ns) | -0.1746 | -0.1747 | in state SCD=0 SCE=0 | 0.011 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0393253 ns) | -0.0393 | -0.0399 | in state SCD=0 SCE=0 | 0.300 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.115761 ns) | -0.1158 | -0.1161 | in state SCD=0 SCE=0 | 0.060 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.142321 ns) | -0.1423 | -0.1428 | in state SCD=0 SCE=0 | 0.067 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0781624 ns) | -0.0782 | -0.0785 | in state SCD=0 SCE=0 | 0.089 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.15239 ns) | -0.1524 | -0.1527 | in state SCD=0 SCE=0 | 0.046 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.177427 ns) | -0.1774 | -0.1779 | in state SCD=0 SCE=0 | 0.053 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.102356 ns) | -0.1024 | -0.1019 | in state SCD=1 SCE=0 | 0.093 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.253591 ns) | -0.2536 | -0.2534 | in state SCD=1 SCE=0 | 0.018 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.484241 ns) | -0.4842 | -0.4843 | in state SCD=1 SCE=0 | 0.004 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0566786 ns) | -0.0567 | -0.0568 | in state SCD=1 SCE=0 | 0.035 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.209867 ns) | -0.2099 | -0.2102 | in state SCD=1 SCE=0 | 0.033 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.478618 ns) | -0.4786 | -0.4796 | in state SCD=1 SCE=0 | 0.041 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0459372 ns) | -0.0459 | -0.0464 | in state SCD=1 SCE=0 | 0.205 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.20219 ns) | -0.2022 | -0.2027 | in state SCD=1 SCE=0 | 0.047 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.478464 ns) | -0.4785 | -0.4794 | in state SCD=1 SCE=0 | 0.041 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.151756 ns) | 0.1518 | 0.1517 | in state D=0 SCE=1 | 0.013 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.232443 ns) | 0.2324 | 0.2318 | in state D=0 SCE=1 | 0.052 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.295341 ns) | 0.2953 | 0.2947 | in state D=0 SCE=1 | 0.041 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0916707 ns) | 0.0917 | 0.0918 | in state D=0 SCE=1 | 0.022 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.169181 ns) | 0.1692 | 0.1693 | in state D=0 SCE=1 | 0.012 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.224613 ns) | 0.2246 | 0.2243 | in state D=0 SCE=1 | 0.031 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.125882 ns) | 0.1259 | 0.1258 | in state D=0 SCE=1 | 0.016 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.202975 ns) | 0.2030 | 0.2025 | in state D=0 SCE=1 | 0.047 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.252616 ns) | 0.2526 | 0.2524 | in state D=0 SCE=1 | 0.018 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.289557 ns) | 0.2896 | 0.2892 | in state D=1 SCE=1 | 0.024 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.43496 ns) | 0.4350 | 0.4345 | in state D=1 SCE=1 | 0.022 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.706232 ns) | 0.7062 | 0.7061 | in state D=1 SCE=1 | 0.003 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.230248 ns) | 0.2302 | 0.2305 | in state D=1 SCE=1 | 0.020 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.376117 ns) | 0.3761 | 0.3758 | in state D=1 SCE=1 | 0.019 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.651868 ns) | 0.6519 | 0.6515 | in state D=1 SCE=1 | 0.011 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.219128 ns) | 0.2191 | 0.2196 | in state D=1 SCE=1 | 0.043 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.365785 ns) | 0.3658 | 0.3656 | in state D=1 SCE=1 | 0.012 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.642348 ns) | 0.6423 | 0.6421 | in state D=1 SCE=1 | 0.007 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0848618 ns) | -0.0849 | -0.0850 | in state D=1 SCE=1 | 0.024 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.157836 ns) | -0.1578 | -0.1575 | in state D=1 SCE=1 | 0.044 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.197194 ns) | -0.1972 | -0.1968 | in state D=1 SCE=1 | 0.036 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0600086 ns) | -0.0600 | -0.0606 | in state D=1 SCE=1 | 0.198 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.132961 ns) | -0.1330 | -0.1333 | in state D=1 SCE=1 | 0.053 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.173463 ns) | -0.1735 | -0.1736 | in state D=1 SCE=1 | 0.012 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0991899 ns) | -0.0992 | -0.0998 | in state D=1 SCE=1 | 0.120 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.172494 ns) | -0.1725 | -0.1728 | in state D=1 SCE=1 | 0.040 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.21405 ns) | -0.2141 | -0.2143 | in state D=1 SCE=1 | 0.021 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.134804 ns) | -0.1348 | -0.1352 | in state D=0 SCE=1 | 0.052 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.277692 ns) | -0.2777 | -0.2776 | in state D=0 SCE=1 | 0.007 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.498147 ns) | -0.4981 | -0.4986 | in state D=0 SCE=1 | 0.019 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.101991 ns) | -0.1020 | -0.1028 | in state D=0 SCE=1 | 0.165 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.246249 ns) | -0.2462 | -0.2465 | in state D=0 SCE=1 | 0.018 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.491404 ns) | -0.4914 | -0.4920 | in state D=0 SCE=1 | 0.024 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.104738 ns) | -0.1047 | -0.1056 | in state D=0 SCE=1 | 0.161 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.249701 ns) | -0.2497 | -0.2499 | in state D=0 SCE=1 | 0.018 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.503681 ns) | -0.5037 | -0.5042 | in state D=0 SCE=1 | 0.019 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.287915 ns) | 0.2879 | 0.2871 | in state D=1 SCD=0 | 0.059 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.33323 ns) | 0.3332 | 0.3333 | in state D=1 SCD=0 | 0.006 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.313015 ns) | 0.3130 | 0.3129 | in state D=1 SCD=0 | 0.006 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.22871 ns) | 0.2287 | 0.2285 | in state D=1 SCD=0 | 0.020 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.274895 ns) | 0.2749 | 0.2745 | in state D=1 SCD=0 | 0.025 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.254215 ns) | 0.2542 | 0.2537 | in state D=1 SCD=0 | 0.037 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.218158 ns) | 0.2182 | 0.2179 | in state D=1 SCD=0 | 0.021 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.264252 ns) | 0.2643 | 0.2640 | in state D=1 SCD=0 | 0.017 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.2442 ns) | 0.2442 | 0.2437 | in state D=0 SCD=1 | 0.039 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.226751 ns) | 0.2268 | 0.2264 | in state D=0 SCD=1 | 0.031 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.37256 ns) | 0.3726 | 0.3721 | in state D=1 SCD=0 | 0.026 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.626568 ns) | 0.6266 | 0.6265 | in state D=0 SCD=1 | 0.003 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.165665 ns) | 0.1657 | 0.1658 | in state D=0 SCD=1 | 0.012 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.31214 ns) | 0.3121 | 0.3117 | in state D=1 SCD=0 | 0.030 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.571054 ns) | 0.5711 | 0.5707 | in state D=0 SCD=1 | 0.012 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.184277 ns) | 0.1843 | 0.1844 | in state D=1 SCD=0 | 0.011 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.345676 ns) | 0.3457 | 0.3452 | in state D=1 SCD=0 | 0.028 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.569479 ns) | 0.5695 | 0.5691 | in state D=1 SCD=0 | 0.012 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0737182 ns) | -0.0737 | -0.0736 | in state D=0 SCD=1 | 0.027 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.158501 ns) | -0.1585 | -0.1586 | in state D=0 SCD=1 | 0.013 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.187172 ns) | -0.1872 | -0.1866 | in state D=1 SCD=0 | 0.064 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0489157 ns) | -0.0489 | -0.0495 | in state D=0 SCD=1 | 0.242 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.129829 ns) | -0.1298 | -0.1302 | in state D=0 SCD=1 | 0.054 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.150748 ns) | -0.1507 | -0.1508 | in state D=1 SCD=0 | 0.013 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0887239 ns) | -0.0887 | -0.0893 | in state D=0 SCD=1 | 0.134 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.166322 ns) | -0.1663 | -0.1662 | in state D=1 SCD=0 | 0.012 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.147534 ns) | -0.1475 | -0.1479 | in state D=1 SCD=0 | 0.047 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.110105 ns) | -0.1101 | -0.1099 | in state D=0 SCD=1 | 0.041 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.249753 ns) | -0.2498 | -0.2493 | in state D=0 SCD=1 | 0.038 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.460905 ns) | -0.4609 | -0.4604 | in state D=0 SCD=1 | 0.021 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0626028 ns) | -0.0626 | -0.0628 | in state D=0 SCD=1 | 0.072 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.203678 ns) | -0.2037 | -0.2038 | in state D=0 SCD=1 | 0.010 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.440286 ns) | -0.4403 | -0.4406 | in state D=0 SCD=1 | 0.016 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0508022 ns) | -0.0508 | -0.0514 | in state D=0 SCD=1 | 0.233 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.1945 ns) | -0.1945 | -0.1949 | in state D=0 SCD=1 | 0.036 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.436506 ns) | -0.4365 | -0.4371 | in state D=0 SCD=1 | 0.027 |
 
 ## Flop timing checks against the reference (epSF, sdfxtp_1)
 
-At every entry a D edge (or pulse) 20 ps inside the written value must capture with CLK->Q at most 1.1 x the far-edge CLK->Q (ratio <= 1) and one 20 ps outside must not (ratio > 1; inf: no capture); Q load 0.5 fF. Worst inside 0.987, least outside 1.015.
+Each entry's reference: the smallest D offset (pulse width) at which the flop captures with CLK->Q at most 1.1 x the far-edge CLK->Q, found by the reference's own search to 0.2 ps in every state, the worst (largest) state's standing for the entry; Q load 0.5 fF; 948 trials. The error as a share of the point bound max(5 %, 2 ps): worst 0.300.
 
-| entry | written (ns) | inside | outside |
-|---|---|---|---|
-| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns | 0.1806 | 0.920 | inf |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.909 | floor |
-| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns | 0.2760 | 0.932 | 1.357 |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns | 0.6250 | 0.908 | floor |
-| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns | 1.8750 | 0.909 | floor |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1557 | 0.957 | 1.086 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.2900 | 0.957 | 1.084 |
-| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.4700 | 0.960 | 1.071 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0581 | 0.936 | 1.187 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.1896 | 0.937 | 1.153 |
-| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3583 | 0.948 | 1.095 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0099 | 0.935 | 1.331 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1200 | 0.936 | 1.180 |
-| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.2803 | 0.946 | 1.076 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2226 | 0.932 | 1.237 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3779 | 0.932 | 1.247 |
-| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6689 | 0.930 | 1.225 |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0902 | 0.933 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2461 | 0.932 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5342 | 0.930 | 1.419 |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | -0.0473 | 0.932 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1086 | 0.932 | inf |
-| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3905 | 0.932 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0927 | 0.906 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2232 | 0.909 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3764 | 0.918 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0206 | 0.901 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1490 | 0.902 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3013 | 0.908 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0419 | 0.897 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0857 | 0.898 | inf |
-| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2368 | 0.902 | inf |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0802 | 0.969 | 1.051 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2314 | 0.975 | 1.043 |
-| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4343 | 0.987 | 1.015 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0172 | 0.966 | 1.050 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1357 | 0.969 | 1.047 |
-| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3852 | 0.980 | 1.026 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1359 | 0.969 | 1.048 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0210 | 0.970 | 1.048 |
-| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2789 | 0.977 | 1.032 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.1879 | 0.957 | 1.085 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3167 | 0.957 | 1.083 |
-| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5094 | 0.960 | 1.073 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0902 | 0.935 | 1.164 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2182 | 0.936 | 1.161 |
-| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.4035 | 0.944 | 1.120 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0217 | 0.935 | 1.231 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1496 | 0.936 | 1.220 |
-| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3336 | 0.940 | 1.110 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2896 | 0.931 | 1.211 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4377 | 0.932 | 1.226 |
-| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.7131 | 0.931 | 1.213 |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1544 | 0.932 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.3037 | 0.931 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5784 | 0.930 | 1.576 |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0197 | 0.932 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1684 | 0.932 | inf |
-| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4405 | 0.931 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1175 | 0.908 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2421 | 0.910 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4119 | 0.916 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0473 | 0.902 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1723 | 0.902 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3445 | 0.905 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0143 | 0.898 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.1113 | 0.898 | inf |
-| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2858 | 0.900 | inf |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1127 | 0.974 | 1.040 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2580 | 0.977 | 1.037 |
-| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4740 | 0.986 | 1.019 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0275 | 0.970 | 1.041 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1734 | 0.973 | 1.040 |
-| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.4173 | 0.981 | 1.027 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0791 | 0.971 | 1.044 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0695 | 0.972 | 1.046 |
-| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.3224 | 0.977 | 1.034 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2966 | 0.932 | 1.216 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.4024 | 0.934 | 1.241 |
-| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.5017 | 0.955 | 1.247 |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1632 | 0.932 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2701 | 0.932 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.3879 | 0.947 | 1.098 |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0267 | 0.931 | inf |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.1412 | 0.935 | 1.301 |
-| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.3132 | 0.944 | 1.088 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | 0.2356 | 0.958 | 1.167 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | 0.3975 | 0.957 | 1.084 |
-| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | 0.6450 | 0.931 | 1.220 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.1373 | 0.936 | 1.177 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | 0.2987 | 0.936 | 1.177 |
-| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | 0.5104 | 0.933 | 1.451 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0686 | 0.935 | 1.267 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | 0.2293 | 0.935 | 1.227 |
-| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | 0.4386 | 0.935 | 1.216 |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.1037 | 0.951 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2372 | 0.966 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.3510 | 0.974 | 1.044 |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | -0.0333 | 0.955 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1570 | 0.968 | inf |
-| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.2583 | 0.968 | 1.048 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.0681 | 0.970 | 1.047 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0444 | 0.970 | 1.050 |
-| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.1463 | 0.969 | 1.049 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns | -0.0870 | 0.969 | 1.050 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns | -0.2300 | 0.973 | 1.044 |
-| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns | -0.4353 | 0.984 | 1.019 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns | 0.0114 | 0.967 | 1.050 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns | -0.1325 | 0.969 | 1.048 |
-| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns | -0.3650 | 0.978 | 1.031 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns | 0.1310 | 0.969 | 1.047 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns | -0.0173 | 0.970 | 1.048 |
-| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns | -0.2561 | 0.976 | 1.034 |
+| entry | written (ns) | reference (ns) | state | share of the bound |
+|---|---|---|---|---|
+| CLK->CLK min_pulse_width rise_constraint clk_slew[0] 0.01 ns (written 0.180572 ns) | 0.1806 | 0.1803 | in state SCD=1 SCE=0 | 0.025 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width rise_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[0] 0.01 ns (written 0.275977 ns) | 0.2760 | 0.2768 | in state SCD=0 SCE=0 | 0.061 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[1] 0.5 ns (written 0.625 ns) | 0.6250 | 0.6250 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->CLK min_pulse_width fall_constraint clk_slew[2] 1.5 ns (written 1.875 ns) | 1.8750 | 1.8750 | in state SCD=0 SCE=0 | 0.000 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.155693 ns) | 0.1557 | 0.1552 | in state SCD=0 SCE=0 | 0.061 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.289986 ns) | 0.2900 | 0.2895 | in state SCD=0 SCE=0 | 0.033 |
+| CLK->D setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.470035 ns) | 0.4700 | 0.4698 | in state SCD=0 SCE=0 | 0.010 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0581098 ns) | 0.0581 | 0.0582 | in state SCD=0 SCE=0 | 0.034 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.18961 ns) | 0.1896 | 0.1897 | in state SCD=0 SCE=0 | 0.011 |
+| CLK->D setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.358321 ns) | 0.3583 | 0.3578 | in state SCD=0 SCE=0 | 0.027 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.00986596 ns) | -0.0099 | -0.0100 | in state SCD=0 SCE=0 | 0.050 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.120014 ns) | 0.1200 | 0.1195 | in state SCD=0 SCE=0 | 0.079 |
+| CLK->D setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.280345 ns) | 0.2803 | 0.2801 | in state SCD=0 SCE=0 | 0.016 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.222589 ns) | 0.2226 | 0.2217 | in state SCD=0 SCE=0 | 0.077 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.377851 ns) | 0.3779 | 0.3774 | in state SCD=0 SCE=0 | 0.025 |
+| CLK->D setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.668879 ns) | 0.6689 | 0.6684 | in state SCD=0 SCE=0 | 0.014 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0901834 ns) | 0.0902 | 0.0900 | in state SCD=0 SCE=0 | 0.050 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.246097 ns) | 0.2461 | 0.2457 | in state SCD=0 SCE=0 | 0.028 |
+| CLK->D setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.534204 ns) | 0.5342 | 0.5339 | in state SCD=0 SCE=0 | 0.013 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written -0.0472898 ns) | -0.0473 | -0.0475 | in state SCD=0 SCE=0 | 0.095 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.108561 ns) | 0.1086 | 0.1085 | in state SCD=0 SCE=0 | 0.018 |
+| CLK->D setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.390464 ns) | 0.3905 | 0.3902 | in state SCD=0 SCE=0 | 0.012 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0926998 ns) | -0.0927 | -0.0929 | in state SCD=0 SCE=0 | 0.048 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.223167 ns) | -0.2232 | -0.2233 | in state SCD=0 SCE=0 | 0.009 |
+| CLK->D hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.376379 ns) | -0.3764 | -0.3765 | in state SCD=0 SCE=0 | 0.005 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0205873 ns) | -0.0206 | -0.0208 | in state SCD=0 SCE=0 | 0.112 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.149035 ns) | -0.1490 | -0.1494 | in state SCD=1 SCE=0 | 0.047 |
+| CLK->D hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.301256 ns) | -0.3013 | -0.3015 | in state SCD=0 SCE=0 | 0.015 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0418816 ns) | 0.0419 | 0.0413 | in state SCD=0 SCE=0 | 0.291 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0857055 ns) | -0.0857 | -0.0861 | in state SCD=0 SCE=0 | 0.081 |
+| CLK->D hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.236753 ns) | -0.2368 | -0.2369 | in state SCD=0 SCE=0 | 0.008 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.080183 ns) | -0.0802 | -0.0798 | in state SCD=0 SCE=0 | 0.088 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.231373 ns) | -0.2314 | -0.2313 | in state SCD=0 SCE=0 | 0.009 |
+| CLK->D hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.434261 ns) | -0.4343 | -0.4345 | in state SCD=0 SCE=0 | 0.010 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0172453 ns) | 0.0172 | 0.0168 | in state SCD=0 SCE=0 | 0.237 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.135718 ns) | -0.1357 | -0.1359 | in state SCD=0 SCE=0 | 0.033 |
+| CLK->D hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.385231 ns) | -0.3852 | -0.3860 | in state SCD=0 SCE=0 | 0.038 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.135865 ns) | 0.1359 | 0.1354 | in state SCD=0 SCE=0 | 0.070 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0209808 ns) | -0.0210 | -0.0213 | in state SCD=0 SCE=0 | 0.175 |
+| CLK->D hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.278886 ns) | -0.2789 | -0.2794 | in state SCD=0 SCE=0 | 0.034 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.187915 ns) | 0.1879 | 0.1876 | in state D=0 SCE=1 | 0.037 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.316736 ns) | 0.3167 | 0.3161 | in state D=0 SCE=1 | 0.038 |
+| CLK->SCD setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.509419 ns) | 0.5094 | 0.5089 | in state D=0 SCE=1 | 0.019 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0902294 ns) | 0.0902 | 0.0898 | in state D=0 SCE=1 | 0.106 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.218187 ns) | 0.2182 | 0.2177 | in state D=0 SCE=1 | 0.044 |
+| CLK->SCD setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.403545 ns) | 0.4035 | 0.4034 | in state D=0 SCE=1 | 0.005 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0217093 ns) | 0.0217 | 0.0214 | in state D=0 SCE=1 | 0.175 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.149646 ns) | 0.1496 | 0.1494 | in state D=0 SCE=1 | 0.030 |
+| CLK->SCD setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.333586 ns) | 0.3336 | 0.3331 | in state D=0 SCE=1 | 0.029 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.289591 ns) | 0.2896 | 0.2885 | in state D=0 SCE=1 | 0.076 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.437651 ns) | 0.4377 | 0.4372 | in state D=0 SCE=1 | 0.022 |
+| CLK->SCD setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.713064 ns) | 0.7131 | 0.7127 | in state D=0 SCE=1 | 0.010 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.154378 ns) | 0.1544 | 0.1546 | in state D=0 SCE=1 | 0.029 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.303735 ns) | 0.3037 | 0.3034 | in state D=0 SCE=1 | 0.023 |
+| CLK->SCD setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.578421 ns) | 0.5784 | 0.5781 | in state D=0 SCE=1 | 0.012 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0197362 ns) | 0.0197 | 0.0200 | in state D=0 SCE=1 | 0.112 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.168417 ns) | 0.1684 | 0.1685 | in state D=0 SCE=1 | 0.012 |
+| CLK->SCD setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.440497 ns) | 0.4405 | 0.4403 | in state D=0 SCE=1 | 0.010 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.117484 ns) | -0.1175 | -0.1176 | in state D=1 SCE=1 | 0.017 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.242101 ns) | -0.2421 | -0.2420 | in state D=1 SCE=1 | 0.008 |
+| CLK->SCD hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.411902 ns) | -0.4119 | -0.4116 | in state D=1 SCE=1 | 0.017 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0472991 ns) | -0.0473 | -0.0474 | in state D=1 SCE=1 | 0.042 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.172348 ns) | -0.1723 | -0.1727 | in state D=1 SCE=1 | 0.041 |
+| CLK->SCD hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.344496 ns) | -0.3445 | -0.3443 | in state D=1 SCE=1 | 0.013 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.014346 ns) | 0.0143 | 0.0137 | in state D=1 SCE=1 | 0.300 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.111273 ns) | -0.1113 | -0.1116 | in state D=1 SCE=1 | 0.063 |
+| CLK->SCD hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.285841 ns) | -0.2858 | -0.2856 | in state D=1 SCE=1 | 0.016 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.112666 ns) | -0.1127 | -0.1124 | in state D=0 SCE=1 | 0.040 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.258034 ns) | -0.2580 | -0.2576 | in state D=0 SCE=1 | 0.037 |
+| CLK->SCD hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.474023 ns) | -0.4740 | -0.4728 | in state D=0 SCE=1 | 0.052 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0274989 ns) | -0.0275 | -0.0281 | in state D=0 SCE=1 | 0.300 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.173429 ns) | -0.1734 | -0.1733 | in state D=0 SCE=1 | 0.012 |
+| CLK->SCD hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.417282 ns) | -0.4173 | -0.4171 | in state D=0 SCE=1 | 0.011 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0791092 ns) | 0.0791 | 0.0789 | in state D=0 SCE=1 | 0.057 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0695488 ns) | -0.0695 | -0.0692 | in state D=0 SCE=1 | 0.101 |
+| CLK->SCD hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.322398 ns) | -0.3224 | -0.3223 | in state D=0 SCE=1 | 0.006 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.296618 ns) | 0.2966 | 0.2953 | in state D=1 SCD=0 | 0.091 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.402374 ns) | 0.4024 | 0.4020 | in state D=1 SCD=0 | 0.017 |
+| CLK->SCE setup_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.501746 ns) | 0.5017 | 0.5016 | in state D=1 SCD=0 | 0.004 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.163233 ns) | 0.1632 | 0.1633 | in state D=1 SCD=0 | 0.012 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.27008 ns) | 0.2701 | 0.2697 | in state D=1 SCD=0 | 0.026 |
+| CLK->SCE setup_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.387863 ns) | 0.3879 | 0.3874 | in state D=0 SCD=1 | 0.025 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0266956 ns) | 0.0267 | 0.0265 | in state D=1 SCD=0 | 0.112 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.141178 ns) | 0.1412 | 0.1407 | in state D=0 SCD=1 | 0.068 |
+| CLK->SCE setup_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.313219 ns) | 0.3132 | 0.3131 | in state D=0 SCD=1 | 0.006 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written 0.235607 ns) | 0.2356 | 0.2355 | in state D=1 SCD=0 | 0.008 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written 0.397526 ns) | 0.3975 | 0.3969 | in state D=1 SCD=0 | 0.030 |
+| CLK->SCE setup_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written 0.645042 ns) | 0.6450 | 0.6446 | in state D=0 SCD=1 | 0.015 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.137348 ns) | 0.1373 | 0.1372 | in state D=1 SCD=0 | 0.015 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written 0.298662 ns) | 0.2987 | 0.2988 | in state D=1 SCD=0 | 0.007 |
+| CLK->SCE setup_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written 0.510357 ns) | 0.5104 | 0.5100 | in state D=0 SCD=1 | 0.014 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0686158 ns) | 0.0686 | 0.0684 | in state D=1 SCD=0 | 0.066 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written 0.229348 ns) | 0.2293 | 0.2289 | in state D=1 SCD=0 | 0.042 |
+| CLK->SCE setup_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written 0.438649 ns) | 0.4386 | 0.4382 | in state D=1 SCD=0 | 0.022 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.103704 ns) | -0.1037 | -0.1038 | in state D=0 SCD=1 | 0.019 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.23722 ns) | -0.2372 | -0.2369 | in state D=0 SCD=1 | 0.030 |
+| CLK->SCE hold_rising rise_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.351038 ns) | -0.3510 | -0.3503 | in state D=1 SCD=0 | 0.041 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written -0.0332832 ns) | -0.0333 | -0.0339 | in state D=0 SCD=1 | 0.300 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.156993 ns) | -0.1570 | -0.1572 | in state D=1 SCD=0 | 0.029 |
+| CLK->SCE hold_rising rise_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.258331 ns) | -0.2583 | -0.2586 | in state D=1 SCD=0 | 0.017 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.0680881 ns) | 0.0681 | 0.0679 | in state D=1 SCD=0 | 0.066 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0444115 ns) | -0.0444 | -0.0443 | in state D=1 SCD=0 | 0.045 |
+| CLK->SCE hold_rising rise_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.146289 ns) | -0.1463 | -0.1466 | in state D=1 SCD=0 | 0.048 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[0] 0.01 ns (written -0.0870474 ns) | -0.0870 | -0.0868 | in state D=0 SCD=1 | 0.052 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[1] 0.5 ns (written -0.230025 ns) | -0.2300 | -0.2299 | in state D=0 SCD=1 | 0.009 |
+| CLK->SCE hold_rising fall_constraint clk_slew[0] 0.01 ns d_slew[2] 1.5 ns (written -0.435255 ns) | -0.4353 | -0.4356 | in state D=0 SCD=1 | 0.016 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[0] 0.01 ns (written 0.0113755 ns) | 0.0114 | 0.0112 | in state D=0 SCD=1 | 0.112 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[1] 0.5 ns (written -0.13246 ns) | -0.1325 | -0.1324 | in state D=0 SCD=1 | 0.015 |
+| CLK->SCE hold_rising fall_constraint clk_slew[1] 0.5 ns d_slew[2] 1.5 ns (written -0.365032 ns) | -0.3650 | -0.3651 | in state D=0 SCD=1 | 0.005 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[0] 0.01 ns (written 0.131045 ns) | 0.1310 | 0.1304 | in state D=0 SCD=1 | 0.092 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[1] 0.5 ns (written -0.0172631 ns) | -0.0173 | -0.0175 | in state D=0 SCD=1 | 0.112 |
+| CLK->SCE hold_rising fall_constraint clk_slew[2] 1.5 ns d_slew[2] 1.5 ns (written -0.256125 ns) | -0.2561 | -0.2565 | in state D=0 SCD=1 | 0.027 |
 
 ## Off-grid (tt)
 
@@ -1670,7 +1670,7 @@ path check (reg2_hdll), corner tt: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 2.00 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.76 s, or_extract 0.00 s, or_write 0.01 s, sta 1.59 s, spice_arcs 8.26 s, spice_arcs_lumped 10.43 s, spice_path 5.81 s, sdf 0.27 s, total 28.46 s
+  timings: pnr_wall 3.02 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.78 s, or_extract 0.00 s, or_write 0.01 s, sta 0.64 s, spice_arcs 7.19 s, spice_arcs_lumped 9.95 s, spice_path 8.49 s, sdf 0.34 s, total 29.71 s
 ```
 
 ## Sign-off timing, derated (tt)
@@ -1695,7 +1695,7 @@ sign-off timing, corner tt (reg2_hdll): ok
 | cell | worst, of the point bound | at review points |
 |---|---|---|
 | mux2_1 | 0.925 | nan |
-| sdfxtp_1 | 0.255 | nan |
+| sdfxtp_1 | 0.256 | nan |
 
 ## Placed-and-routed path (epSS)
 
@@ -1726,7 +1726,7 @@ path check (reg2_hdll), corner epSS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 2.13 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.91 s, or_extract 0.00 s, or_write 0.01 s, sta 0.71 s, spice_arcs 7.96 s, spice_arcs_lumped 9.30 s, spice_path 7.78 s, sdf 0.27 s, total 28.20 s
+  timings: pnr_wall 3.09 s, or_read 0.10 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.77 s, or_extract 0.00 s, or_write 0.01 s, sta 0.77 s, spice_arcs 12.50 s, spice_arcs_lumped 7.54 s, spice_path 6.64 s, sdf 0.28 s, total 30.94 s
 ```
 
 ## Sign-off timing, derated (epSS)
@@ -1782,7 +1782,7 @@ path check (reg2_hdll), corner epFF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 2.26 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.05 s, or_extract 0.00 s, or_write 0.01 s, sta 0.43 s, spice_arcs 14.89 s, spice_arcs_lumped 4.69 s, spice_path 5.47 s, sdf 0.28 s, total 28.09 s
+  timings: pnr_wall 2.89 s, or_read 0.11 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.55 s, or_extract 0.00 s, or_write 0.01 s, sta 1.29 s, spice_arcs 12.41 s, spice_arcs_lumped 7.47 s, spice_path 5.58 s, sdf 0.31 s, total 30.02 s
 ```
 
 ## Sign-off timing, derated (epFF)
@@ -1807,7 +1807,7 @@ sign-off timing, corner epFF (reg2_hdll): ok
 | cell | worst, of the point bound | at review points |
 |---|---|---|
 | mux2_1 | 0.703 | nan |
-| sdfxtp_1 | 0.321 | nan |
+| sdfxtp_1 | 0.322 | nan |
 
 ## Placed-and-routed path (epFS)
 
@@ -1838,7 +1838,7 @@ path check (reg2_hdll), corner epFS: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 2.01 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.77 s, or_extract 0.00 s, or_write 0.01 s, sta 0.06 s, spice_arcs 8.57 s, spice_arcs_lumped 6.14 s, spice_path 8.08 s, sdf 0.26 s, total 25.19 s
+  timings: pnr_wall 2.27 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.98 s, or_extract 0.00 s, or_write 0.01 s, sta 0.06 s, spice_arcs 7.50 s, spice_arcs_lumped 10.12 s, spice_path 9.19 s, sdf 0.34 s, total 29.61 s
 ```
 
 ## Sign-off timing, derated (epFS)
@@ -1863,7 +1863,7 @@ sign-off timing, corner epFS (reg2_hdll): ok
 | cell | worst, of the point bound | at review points |
 |---|---|---|
 | mux2_1 | 0.668 | nan |
-| sdfxtp_1 | 0.262 | nan |
+| sdfxtp_1 | 0.263 | nan |
 
 ## Placed-and-routed path (epSF)
 
@@ -1894,7 +1894,7 @@ path check (reg2_hdll), corner epSF: ok
   SDF read-back: 0 warning/error lines, 0 unannotated arcs/checks, 0 of 57 edges off their delays (16 IOPATH lines edge-qualified; OpenSTA's own SDF: 0 edges off)
   SDF lines: {'iopath': 12, 'iopath_posedge': 16, 'iopath_negedge': 0, 'setup': 12, 'hold': 12, 'width': 4}; flop lines missing: none; read in OpenSTA's default analysis type, 2 check edges change (a check's max on its min)
   OpenROAD: 0 warning line(s) outside the allow-list, 10 allowed (tech LEF), 1 allowed (cell LEF)
-  timings: pnr_wall 2.08 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 1.86 s, or_extract 0.00 s, or_write 0.01 s, sta 1.28 s, spice_arcs 8.01 s, spice_arcs_lumped 9.20 s, spice_path 7.41 s, sdf 0.27 s, total 28.41 s
+  timings: pnr_wall 2.54 s, or_read 0.06 s, or_floorplan 0.00 s, or_pins 0.00 s, or_place 0.00 s, or_route 2.30 s, or_extract 0.00 s, or_write 0.01 s, sta 0.41 s, spice_arcs 12.51 s, spice_arcs_lumped 7.59 s, spice_path 6.08 s, sdf 0.32 s, total 29.51 s
 ```
 
 ## Sign-off timing, derated (epSF)
