@@ -4,7 +4,7 @@
 - commit: b947d51 (from the run folder's bench.json)
 - cores the run could use (os.sched_getaffinity): 8
 - job: default, seed 1, 100 dies
-- note: the default job as a new user runs it at b947d51: fresh clone, empty HOME, `bin/wacor run`, 8 workers on the machine's 8 cores, nothing else simulating (file edits only beside it); 1584 s from start to end (26:24, /usr/bin/time), peak RSS of the wacor process 544 MB; bench.json written after the run. Since a02934d (26:02) sign-off holds every timing-check entry to the point bound against the reference's own search (issue 27): its wall 419 s against 398 s
+- note: the default job as a new user runs it at b947d51: fresh clone, empty HOME, `bin/wacor run`, 8 workers on the machine's 8 cores, nothing else simulating (file edits only beside it); 1584 s from start to end (26:24, /usr/bin/time), largest resident set of any one process of the job 544 MB (/usr/bin/time: the wacor process or one of the tools it waited for; the wacor process alone 290 MB, the table below); bench.json written after the run. Since a02934d (26:02) sign-off holds every timing-check entry to the point bound against the reference's own search (issue 27): its wall 419 s against 398 s
 
 Ratios are new / previous. The previous figures (bench/default_job_d05a5c2.md) were measured in a different run (commit d05a5c2, 8 cores), not side by side with this one: the machine's other load may differ between the two.
 
