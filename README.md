@@ -86,7 +86,7 @@ sdfxtp_1's plain netlist). Why a sample of the corners and not of the grid: a 4x
 (`taskset -c 0,1`, empty HOME, CI=true), on this project's current machine: 17.3 min at
 bb9e898, green (1,874 passed; the tests 674 s in two processes, `tests/test_interrupt.py`
 and the flop reference's search among them; nothing else simulating); 16.0 min at
-bd8de54 (1,816 passed, with two benchmark runs on four other cores). On the machine
+bd8de54 (1,816 passed, with single test files run on two other cores meanwhile). On the machine
 before it, with a default job on five of the other six cores: 40.6 min at b8b1846, green (tests 1109 s, 1661 passed; other test
 and bench work on four other cores); 32.2 min at commit 84feec6, green (1931 s:
 characterisation 618 s, sign-off 268 s, PASS 0 of 905 checks; the tests in two processes
