@@ -612,10 +612,6 @@ def flop_simulator(liberty: Path, models, netlists: dict, header, work_dir: Path
 
 
 # ====================================================================== the deck's values
-def passes(outs: list[Outcome], far: dict) -> bool:
-    return all(gates.capture_ratio(o.delay_ns, far[_far_key(o.trial)]) <= 1.0 for o in outs)
-
-
 def measure_constraints(specs: list[Spec], runner: Runner, load_pf: float, tp: Trip, *,
                         resolution_ns: float = SEARCH_RESOLUTION_NS) -> dict[Spec, float]:
     """The reference deck's own value of each entry (a Spec of several states: the
