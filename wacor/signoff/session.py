@@ -135,30 +135,29 @@ class Signoff:
         return self.scoped[lc]
 
 
+def at_once(calls: list) -> None:
+    """Every call in a thread of its own, at once; all run to their end, then the first
+    error (in the calls' order) is raised."""
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(c) for c in calls]
+        errors = [f.exception() for f in futures]
+    err = next((e for e in errors if e is not None), None)
+    if err is not None:
+        raise err
+
+
 def each_corner(so: Signoff, corners: list[str], work) -> None:
     """work(rec, corner) for every corner at once, each into a Signoff of its own
     (Signoff.apart); then their sections, results and timings joined into so corner by
     corner, as one corner after the other writes them. Every corner runs to its end;
     the first corner's error (in corner order) is raised."""
     recs = [so.apart() for _ in corners]
-    with ThreadPoolExecutor(max_workers=max(1, len(corners))) as pool:
-        futures = [pool.submit(work, rec, lc) for rec, lc in zip(recs, corners)]
-        errors = [f.exception() for f in futures]
-    err = next((e for e in errors if e is not None), None)
-    if err is not None:
-        raise err
+    at_once([lambda rec=rec, lc=lc: work(rec, lc) for rec, lc in zip(recs, corners)])
     for rec in recs:
         so.join(rec)
 
 
 def both_libraries(first, second) -> None:
-    """first() here and second() in a thread of its own, at once; both run to their end,
-    then the first's error (else the second's) is raised."""
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        other = pool.submit(second)
-        try:
-            first()
-        finally:
-            err = other.exception()
-    if err is not None:
-        raise err
+    """first() and second() at once; both run to their end, then the first's error
+    (else the second's) is raised."""
+    at_once([first, second])

@@ -327,15 +327,14 @@ def _worst(outs: list[Outcome], far: dict) -> tuple[Outcome, float]:
     return o, _far_of(o, far)
 
 
-def _state_of(o: Outcome) -> str:
-    """' in state SCD=1 SCE=0' for a trial that held other inputs, else ''."""
-    return (" in state " + " ".join(f"{p}={v}" for p, v in o.trial.sides)
-            if o.trial.sides else "")
-
-
 def _state_text(st) -> str:
+    """' in state SCD=1 SCE=0' for a state (or trial) that holds other inputs, else ''."""
     return (" in state " + " ".join(f"{p}={v}" for p, v in st.sides)
             if st is not None and st.sides else "")
+
+
+def _state_of(o: Outcome) -> str:
+    return _state_text(o.trial)
 
 
 def verdicts(cell: str, items: list[_Item]) -> tuple[list[gates.GateResult], list[dict]]:
