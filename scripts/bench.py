@@ -101,6 +101,12 @@ def _stage_usage(path: Path, stage: str, u) -> dict:
     out = {k: _number(u.get(k), f"{where}.{k}") for k in ("wall_s", "core_s", "cores")}
     # memory: recorded from commit d7bae2e on; absent (None) before
     out["self_max_rss_mb"] = _optional(u, "self_max_rss_mb", where)
+    out["subjects"] = {}
+    for name, rec in (u.get("subjects") or {}).items():
+        if not isinstance(rec, dict) or name.count("|") != 3:
+            raise BenchError(f"{where}.subjects.{name} is not a cell|corner|kind|phase record")
+        got = {f: _number(rec.get(f), f"{where}.subjects.{name}.{f}") for f in KIND_FIELDS}
+        out["subjects"][name] = {f: v if f == "core_s" else int(v) for f, v in got.items()}
     out["kinds"] = {}
     for name, rec in u["kinds"].items():
         if not isinstance(rec, dict):
@@ -197,6 +203,32 @@ def kind_rows(run: dict) -> list[dict]:
     return rows
 
 
+def cell_rows(run: dict) -> list[dict]:
+    """Per (cell, model set, netlist kind) of the char stage: the kit grid's points and
+    core-seconds (what the characterisation ran before the adaptive index, issue 17)
+    and, with the refinement's probes and added lines, in all; their ratio. From the
+    same run, side by side."""
+    by: dict[tuple, dict] = {}
+    for name, rec in run["stages"]["char"].get("subjects", {}).items():
+        cell, corner, kind, phase = name.split("|")
+        row = by.setdefault((cell.split("__")[0], cell.split("__")[-1], corner, kind),
+                            {"grid_points": 0, "grid_core_s": 0.0, "points": 0,
+                             "core_s": 0.0})
+        row["points"] += rec["points"]
+        row["core_s"] += rec["core_s"]
+        if phase == "grid":
+            row["grid_points"] += rec["points"]
+            row["grid_core_s"] += rec["core_s"]
+    out = []
+    for (lib, cell, corner, kind), r in sorted(by.items()):
+        out.append({"library": lib, "cell": cell, "corner": corner, "kind": kind,
+                    "grid_points": r["grid_points"], "points": r["points"],
+                    "grid_core_s": round(r["grid_core_s"], 1),
+                    "core_s": round(r["core_s"], 1),
+                    "core_s all/grid": _per(r["core_s"], r["grid_core_s"])})
+    return out
+
+
 def signoff_over_char(run: dict) -> tuple[float | None, float | None]:
     """(stage CPU, ngspice CPU) of sign-off over characterisation's."""
     st = run["stages"]
@@ -273,7 +305,22 @@ def report(run: dict, previous: dict | None = None, previous_path: str = "") -> 
                     previous and previous["kinds"], ("stage", "kind"))
     lines += ["", f"Sign-off core_s over characterisation core_s: {_fmt(so_stage)} "
               f"(stage CPU); {_fmt(so_ng)} (ngspice runs only).", ""]
+    cells = cell_rows(run)
+    if cells:
+        lines += ["## Cells", "",
+                  "Per cell, model set and netlist kind, the char stage's ngspice runs "
+                  "(points simulated, not reused; core_s their own CPU seconds): on the "
+                  "kit's grid alone (grid_), which is what the characterisation ran before "
+                  "the adaptive index (issue 17), and in all, with the index's probes and "
+                  "added lines (kinds that are not written have no refinement). Both from "
+                  "this run.", ""]
+        lines += _table(CELL_COLS, cells, (), None, ("library", "cell", "corner", "kind"))
+        lines += [""]
     return "\n".join(lines)
+
+
+CELL_COLS = ("library", "cell", "corner", "kind", "grid_points", "points", "grid_core_s",
+             "core_s", "core_s all/grid")
 
 
 def _read_table(lines: list[str], head: tuple, n_key: int) -> dict | None:

@@ -206,3 +206,31 @@ def test_a_run_folder_in_the_way_runs_nothing(tmp_path, capsys, monkeypatch):
     err = capsys.readouterr().err
     assert rc == 1 and "is not empty" in err and "Traceback" not in err
     assert not (tmp_path / "r.md").exists()
+
+
+def _subjects(t):
+    t["usage"]["char"]["subjects"] = {
+        "lib__c|tt|extracted|grid": {"transients": 4, "ngspice_runs": 2, "core_s": 3.0,
+                                     "points": 49},
+        "lib__c|tt|extracted|refine": {"transients": 6, "ngspice_runs": 3, "core_s": 6.0,
+                                       "points": 80},
+        "lib__c|tt|plain|grid": {"transients": 2, "ngspice_runs": 1, "core_s": 2.5,
+                                 "points": 49}}
+
+
+def test_the_cells_section_sets_the_grid_beside_the_refined(tmp_path, capsys):
+    run = _run_copy(tmp_path, "run", _subjects)
+    text = _report(run, tmp_path / "r.md", capsys)
+    section = text.split("## Cells", 1)[1]
+    rows = [ln for ln in section.splitlines() if ln.startswith("| lib ")]
+    cells = [[c.strip() for c in r.strip().strip("|").split("|")] for r in rows]
+    assert cells == [["lib", "c", "tt", "extracted", "49", "129", "3", "9", "3"],
+                     ["lib", "c", "tt", "plain", "49", "49", "2.5", "2.5", "1"]]
+
+
+def test_a_garbled_subject_is_named(tmp_path, capsys):
+    def edit(t):
+        _subjects(t)
+        t["usage"]["char"]["subjects"]["lib__c|tt"] = {"transients": 1}
+    run = _run_copy(tmp_path, "run", edit)
+    _bad(tmp_path, capsys, run, "subjects.lib__c|tt")

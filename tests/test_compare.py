@@ -127,6 +127,42 @@ def test_ci_subset_grid_compares_at_the_same_points(kit_cells):
     assert sorted({round(abs(e), 9) for e in res.all_errors()}) == [0.0, 0.03, 0.06]
 
 
+def _refined(tab, s_new, c_new, value):
+    """tab with a slew line and a load line added (value everywhere on them)."""
+    i1 = sorted(tab.index_1 + [s_new])
+    i2 = sorted(tab.index_2 + [c_new])
+    old = {(s, c): tab.values[i][j] for i, s in enumerate(tab.index_1)
+           for j, c in enumerate(tab.index_2)}
+    return Table2D(i1, i2, [[old.get((s, c), value) for c in i2] for s in i1])
+
+
+def test_refined_table_compares_at_the_kit_points_alone(kit_cells):
+    """A table with lines added between kit points (the adaptive index): the kit
+    comparison takes the kit's 49 points, never the added lines (a wild value on them
+    changes nothing)."""
+    recs = from_kit(kit_cells, "extracted")
+    for a in recs[0].arcs:
+        for tn in DELAY_TABLES:
+            t = getattr(a, tn)
+            s_new = (t.index_1[5] + t.index_1[6]) / 2
+            c_new = (t.index_2[0] + t.index_2[1]) / 2
+            setattr(a, tn, _refined(t, s_new, c_new, 99.0))
+    res = compare.compare_with_kit(recs, kit_cells)
+    assert res.gate.ok and res.gate.value == 0.0
+    assert len(res.all_errors()) == 4 * 4 * 49
+
+
+def test_added_line_with_a_kit_point_missing_is_refused(kit_cells):
+    recs = from_kit(kit_cells, "extracted")
+    t = recs[0].arcs[0].cell_rise
+    s_new = (t.index_1[5] + t.index_1[6]) / 2
+    t2 = _refined(t, s_new, (t.index_2[0] + t.index_2[1]) / 2, 0.1)
+    t2.index_1[3] *= 1.01           # kit point 3 garbled: neither a kit point nor added
+    recs[0].arcs[0].cell_rise = t2
+    with pytest.raises(compare.CompareError, match="not a point of the kit grid"):
+        compare.compare_with_kit(recs, kit_cells)
+
+
 def test_off_grid_point_is_refused(kit_cells):
     recs = from_kit(kit_cells, "extracted")
     recs[0].arcs[0].cell_rise.index_2[2] *= 1.01

@@ -23,7 +23,7 @@ from pathlib import Path
 import pytest
 
 from wacor.char import constraint as cons
-from wacor.char.clocked import (assemble_clk_q_groups, clk_q_trial, scan_pin_caps,
+from wacor.char.clocked import (assemble_clk_q_groups, by_stream, clk_q_trial, scan_pin_caps,
                                 when_states)
 from wacor.char.common import CharError
 from wacor.char.flop import TrialResult, flop_function, flop_roles
@@ -126,7 +126,8 @@ def test_a_measured_edge_that_is_not_the_kits_sense_is_a_named_error(kc, fn, kli
     th = Thresholds.from_header(klib.header)
     plan = _plan(kc, th, Path("/nonexistent"), net=None)
     res = [[TrialResult(True, "", 0.0, 0.3, 0.05, 1.8, True)] for _ in plan.clk_q]
-    arcs = assemble_clk_q_groups(fn, kc, plan.slews, plan.loads, plan.clk_q, res, "t")
+    arcs = assemble_clk_q_groups(fn, kc, plan.slews, plan.loads, by_stream(plan.clk_q, res),
+                                 "t")
     assert [a.timing_sense for a in arcs] == [t.timing_sense for t in kc.timings
                                               if t.timing_type == "rising_edge"]
     g = next(k for k, t in enumerate(kc.timings) if t.when == "(D&!SCD&!SCE)")
@@ -137,7 +138,8 @@ def test_a_measured_edge_that_is_not_the_kits_sense_is_a_named_error(kc, fn, kli
         flipped = replace(kc, timings=[bad if k == g else t
                                        for k, t in enumerate(kc.timings)])
         with pytest.raises(CharError, match=r"\(D&!SCD&!SCE\).*Q measured rise"):
-            assemble_clk_q_groups(fn, flipped, plan.slews, plan.loads, plan.clk_q, res, "t")
+            assemble_clk_q_groups(fn, flipped, plan.slews, plan.loads,
+                                  by_stream(plan.clk_q, res), "t")
 
 
 def test_check_trials_hold_the_states_and_invert_q_where_the_state_does(kc, fn, klib):
@@ -227,7 +229,8 @@ def sim(kit, kc, klib, tmp_path_factory):
     fn = plan.fn
     clk = [t.run() for t in plan.clk_q]
     caps = [t.run() for t in plan.caps]
-    arcs = assemble_clk_q_groups(fn, kc, plan.slews, plan.loads, plan.clk_q, clk, "test")
+    arcs = assemble_clk_q_groups(fn, kc, plan.slews, plan.loads, by_stream(plan.clk_q, clk),
+                                 "test")
     pin_caps = scan_pin_caps(fn, [*plan.clk_q, *plan.caps], clk + caps)
     mp = pytest.MonkeyPatch()
     mp.setattr(cons, "RESOLUTION_NS", COARSE_NS)

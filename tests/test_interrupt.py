@@ -17,6 +17,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -72,15 +73,19 @@ def _interrupt(cmd: list[str], run: Path, after: str, seen: int, times: int = 1
             pytest.fail(f"`{after}` seen {count} times before the run ended: "
                         f"{''.join(lines[-5:])}")
         before = _logs(run)
+        rest: list[str] = []       # the rest of stderr, read beside: a hung process
+        reader = threading.Thread(target=lambda: rest.extend(proc.stderr), daemon=True)
+        reader.start()             # must fail the test by the timeout, not hang it
         t0 = time.monotonic()
         for k in range(times):
             if k:
                 time.sleep(0.02)
             if proc.poll() is None:
                 proc.send_signal(signal.SIGINT)
-        lines += list(proc.stderr)            # to its end: the process has exited
         proc.wait(timeout=600)
         took = time.monotonic() - t0
+        reader.join(60)
+        lines += rest
     finally:
         if proc.poll() is None:
             proc.kill()

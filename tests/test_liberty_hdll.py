@@ -183,7 +183,9 @@ def test_clock_to_q_arc_copies_the_kit_groups_sdf_cond(kit):
                                   else t for t in kc.timings])
     for cell, want in ((kc, ""), (marked, cond)):
         job = FlopJob(dff, "plain", "tt", None, "", "", cell, None, "CLK", "D", "Q")
-        arc, _ = assemble_clk_q(job, slews, loads, {"rise": trials, "fall": trials})
+        pts = dict(zip([(s, c) for s in slews for c in loads], trials))
+        arc, _ = assemble_clk_q(job, slews, loads, {(-1, (), "rise"): (None, pts),
+                                                    (-1, (), "fall"): (None, pts)})
         assert arc.sdf_cond == want
 
 

@@ -78,8 +78,21 @@ def test_points_are_strictly_between_grid_points(kitlib):
 def test_a_point_on_the_grid_is_refused():
     with pytest.raises(offgrid.OffGridError):
         offgrid.offgrid_points([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], fractions=((0.5, 0.25),))
-    with pytest.raises(offgrid.OffGridError):     # too close (within the 5 % margin)
-        offgrid.offgrid_points([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], fractions=((0.26, 0.49),))
+    with pytest.raises(offgrid.OffGridError):     # past the span
+        offgrid.offgrid_points([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], fractions=((1.2, 0.25),))
+
+
+def test_a_point_near_a_grid_point_is_placed_on_an_odd_32nd():
+    """A fraction 1 % of the log gap from a grid point ends 3/32 of the gap inside (at
+    either end); one mid-way ends on 15/32; each is an odd 32nd of its interval."""
+    (pt,) = offgrid.offgrid_points([0.01, 0.1, 1.0], [0.001, 0.01, 0.1],
+                                   fractions=((0.505, 0.25),))
+    assert math.log10(pt[0] / 0.1) == pytest.approx(3 / 32)
+    assert math.log10(pt[1] / 0.001) == pytest.approx(15 / 32)
+    (pt,) = offgrid.offgrid_points([0.01, 0.1, 1.0], [0.001, 0.01, 0.1],
+                                   fractions=((0.495, 0.995),))
+    assert math.log10(pt[0] / 0.01) == pytest.approx(29 / 32)
+    assert math.log10(pt[1] / 0.01) == pytest.approx(29 / 32)
 
 
 # ------------------------------------------------------------------ the kit's own grids
@@ -155,6 +168,7 @@ def test_review_points_on_exactly_their_arcs_at_every_corner(samples):
         == REVIEW
     for (lib, lc), cells in samples.items():
         got: dict[tuple[str, str], set] = {}
+        want: dict[tuple[str, str], set] = {}
         for cell, rp, pin, slews, loads in _pairs(cells):
             pts, outside = offgrid.arc_points(cell, rp, slews, loads)
             assert outside == [], (lib, lc, cell, rp)
@@ -164,25 +178,30 @@ def test_review_points_on_exactly_their_arcs_at_every_corner(samples):
                 assert _log_share(c, loads) > offgrid.OFFGRID_MARGIN, (lc, cell, c)
             if rev:
                 got[(cell, rp)] = rev
-        want = {k: v for k, v in REVIEW.items() if k[0].startswith(f"{lib}__")}
+            if (cell, rp) in REVIEW:     # each placed on its interval's odd sixteenth
+                want[(cell, rp)] = {(offgrid.snap(s, slews), offgrid.snap(c, loads))
+                                    for s, c in REVIEW[(cell, rp)]}
+        assert set(want) == {k for k in REVIEW if k[0].startswith(f"{lib}__")}, (lib, lc)
         assert got == want, (lib, lc)
 
 
-def test_a_review_point_on_or_near_the_grid_is_refused():
+def test_a_review_point_on_the_grid_is_refused():
     slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
-    for s, c in ((0.1, 0.003), (0.3, 0.01), (0.1 * 1.05, 0.003)):    # on, on, within 5 %
+    for s, c in ((0.1, 0.003), (0.3, 0.01), (0.1 * 1.00005, 0.003)):    # on, on, within 0.01 %
         table = {("x__c", "A"): (ReviewPoint(s, c, "test"),)}
         with pytest.raises(offgrid.OffGridError, match="review point"):
             offgrid.review_points("x__c", "A", slews, loads, table)
         with pytest.raises(offgrid.OffGridError, match="review point"):
             offgrid.arc_points("x__c", "A", slews, loads, review=table)
-    # strictly between: run; past the span (a sub-grid library): not run, named
+    # strictly between: run, on the odd sixteenth of its interval nearest to it; past
+    # the span (a sub-grid library): not run, named
     table = {("x__c", "A"): (ReviewPoint(0.3, 0.003, "t"), ReviewPoint(3.0, 0.003, "t"))}
-    assert offgrid.review_points("x__c", "A", slews, loads, table) == (
-        [(0.3, 0.003)], [(3.0, 0.003)])
+    near = (offgrid.snap(0.3, slews), offgrid.snap(0.003, loads))
+    assert near == pytest.approx((10 ** (-1 + 15 / 32), 10 ** (-3 + 15 / 32)))
+    assert offgrid.review_points("x__c", "A", slews, loads, table) == ([near], [(3.0, 0.003)])
     assert offgrid.review_points("x__c", "B", slews, loads, table) == ([], [])
     pts, outside = offgrid.arc_points("x__c", "A", slews, loads, review=table)
-    assert pts[-1] == (0.3, 0.003, offgrid.REVIEW) and outside == [(3.0, 0.003)]
+    assert pts[-1] == (*near, offgrid.REVIEW) and outside == [(3.0, 0.003)]
 
 
 def test_a_review_point_on_a_pin_without_arcs_is_refused(lib_and_recs, tmp_path):
@@ -270,9 +289,11 @@ def test_exact_reference_passes(lib_and_recs, tmp_path):
     # x 4 values x (vs table, vs direct)
     assert len(res.points) == 4 * n + 3 and len(res.results) == 8 * len(res.points)
     review = [q for q in res.points if q.source == offgrid.REVIEW]
+    grids = {c.name: (c.arcs[0].cell_rise.index_1, c.arcs[0].cell_rise.index_2)
+             for c in recs}
     assert sorted((q.cell, q.related_pin, q.slew_ns, q.load_pf) for q in review) == sorted(
-        (c, rp, r.slew_ns, r.load_pf) for (c, rp), pts in REVIEW_POINTS.items()
-        if c in (INV8, NAND3) for r in pts)
+        (c, rp, offgrid.snap(r.slew_ns, grids[c][0]), offgrid.snap(r.load_pf, grids[c][1]))
+        for (c, rp), pts in REVIEW_POINTS.items() if c in (INV8, NAND3) for r in pts)
     assert all(" review point " in g.where for q in review for g in q.gates)
     # exact reference: only the writer's 10 digits and OpenSTA's 32-bit floats
     # (~1e-7 relative) remain, against a bound of 5 %: well under 1e-3 of it
@@ -305,8 +326,11 @@ def test_review_points_run_at_every_corner(kitlib, lib_and_recs, tmp_path):
            for lc, lib in (("tt", tt), ("epSS", p))}
     assert _sources(got["tt"]) == _sources(got["epSS"])
     for (cell, rp), pts in REVIEW_POINTS.items():
+        slews, loads = kitlib.cells[cell].grid() if cell in kitlib.cells else ([1], [1])
         for r in pts:
-            hits = {(a[0], a[1]) for a in asked if (a[2], a[3]) == (r.slew_ns, r.load_pf)}
+            at = ((offgrid.snap(r.slew_ns, slews), offgrid.snap(r.load_pf, loads))
+                  if cell in kitlib.cells else (r.slew_ns, r.load_pf))
+            hits = {(a[0], a[1]) for a in asked if (a[2], a[3]) == at}
             assert hits == ({(cell, rp)} if cell in (INV8, NAND3) else set()), (cell, r)
 
 

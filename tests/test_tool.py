@@ -251,3 +251,37 @@ def test_stop_all_kills_every_running_tool_and_starts_none_after(tmp_path):
     finally:
         tool.clear_stop()
     assert tool.run_logged(["true"], tmp_path, "again.log").returncode == 0
+
+
+def test_a_stop_signal_while_the_lock_is_held_never_waits(tmp_path):
+    """The signal handler's stop (tool.stop_from_signal) in a thread that holds the
+    tools' lock, as a second Ctrl-C inside the first's stop_all, or a Ctrl-C while a
+    tool starts: it returns at once; the running tool is killed once the lock is
+    free; no tool starts after it; clear_stop() lets tools start again."""
+    tool.clear_stop()
+    started = threading.Event()
+    box = {}
+
+    def long_tool():
+        started.set()
+        try:
+            run_logged(["sleep", "30"], tmp_path, "sleep.log")
+        except KeyboardInterrupt:
+            box["stopped"] = True
+    t = threading.Thread(target=long_tool)
+    t.start()
+    started.wait(5)
+    time.sleep(0.3)
+    t0 = time.monotonic()
+    with tool._running_lock:             # as the interrupted thread may hold it
+        assert tool.stop_from_signal() is True
+        assert tool.stop_from_signal() is False     # a second signal: no wait either
+        assert time.monotonic() - t0 < 1.0
+        assert tool.stopping()
+    t.join(10)
+    assert not t.is_alive() and box.get("stopped")
+    with pytest.raises(KeyboardInterrupt):
+        run_logged(["true"], tmp_path, "true.log")
+    tool.clear_stop()
+    assert not tool.stopping()
+    assert run_logged(["true"], tmp_path, "true.log").returncode == 0

@@ -159,6 +159,22 @@ def test_comparison_grid_takes_the_shorter_loads_and_interpolates_the_other():
                                  table(HD_LOADS, "cell_fall"))[1] == HDLL_LOADS
 
 
+def test_comparison_grid_takes_the_slews_both_refined_tables_hold():
+    """Each side with its own added slews (the adaptive index): the slews compared are
+    the ones both hold (the kit's); a table's rows are taken at them."""
+    hd_s = sorted(SLEWS + [(SLEWS[5] + SLEWS[6]) / 2])
+    hdll_s = sorted(SLEWS + [(SLEWS[4] + SLEWS[5]) / 2])
+    hd, hdll = table(HD_LOADS, "cell_fall", slews=hd_s), table(HDLL_LOADS, "cell_fall",
+                                                                 slews=hdll_s)
+    slews, loads = twins.comparison_grid(hd, hdll)
+    assert slews == SLEWS and loads == HDLL_LOADS
+    v = twins.resample(hd, slews, loads)
+    assert v[7 * 6 + 5] == pytest.approx(model("cell_fall", SLEWS[6], HDLL_LOADS[5]), rel=1e-12)
+    # the same ends on both sides are required
+    with pytest.raises(TwinError, match="slews"):
+        twins.comparison_grid(hd, table(HDLL_LOADS, "cell_fall", slews=SLEWS[:-1]))
+
+
 def test_grid_refuses_other_slews_and_extrapolation():
     other = [s * 1.01 for s in SLEWS]
     with pytest.raises(TwinError, match="slews"):

@@ -311,3 +311,40 @@ def test_both_libraries_run_at_once_and_neither_error_is_lost():
         with pytest.raises(RuntimeError, match=want):
             both_libraries(side("hd", first_fails), side("hdll", second_fails))
         assert sorted(ran) == ["hd", "hdll"]
+
+
+def test_subjects_count_a_threads_runs_apart_from_another_threads():
+    """Two threads, two subjects (a cell's grid and its refinement): each run and point
+    lands under its own subject and under the kind both share; none under the other."""
+    usage.reset()
+
+    def work(subj, n, core_s):
+        with usage.kind("combinational"), usage.subject(subj):
+            for _ in range(n):
+                usage.record_run(core_s, 2)
+            usage.add_points(10 * n)
+    a = threading.Thread(target=work, args=("x|tt|extracted|grid", 3, 1.0))
+    b = threading.Thread(target=work, args=("x|tt|extracted|refine", 5, 0.5))
+    a.start(), b.start()
+    a.join(), b.join()
+    usage.record_run(7.0, 1)            # no subject: the kind table only
+    subj = usage.subjects()
+    assert subj == {
+        "x|tt|extracted|grid": {"transients": 6, "ngspice_runs": 3, "core_s": 3.0,
+                                "points": 30},
+        "x|tt|extracted|refine": {"transients": 10, "ngspice_runs": 5, "core_s": 2.5,
+                                  "points": 50}}
+    assert usage.snapshot()["combinational"]["ngspice_runs"] == 8
+    usage.reset()
+    assert usage.subjects() == {}
+
+
+def test_task_subject_names_cell_corner_kind_and_phase():
+    class J:
+        cell, libcorner, kind = "lib__c", "epFS", "extracted"
+
+    class T:
+        job = J()
+        phase = "refine"
+    assert runner.task_subject(T()) == "lib__c|epFS|extracted|refine"
+    assert runner.task_subject(object()) is None

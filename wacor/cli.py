@@ -271,11 +271,10 @@ def _report(exc: BaseException, debug: bool) -> int:
 
 def _on_stop_signal(signum, frame) -> None:
     """A first Ctrl-C (SIGINT) or SIGTERM: every tool the job runs killed, none started
-    again, KeyboardInterrupt here (the pools drain at once, wacor.core.tool.stop_all);
-    another while it unwinds only kills again (no traceback)."""
-    first = not tool.stopping()
-    tool.stop_all()
-    if first:
+    again, KeyboardInterrupt here (the pools drain at once, wacor.core.tool.stop_all,
+    run in a thread of its own: a handler takes no lock); another while it unwinds
+    only kills again (no traceback)."""
+    if tool.stop_from_signal():
         raise KeyboardInterrupt
 
 

@@ -105,10 +105,21 @@ class ClkQTask:
     # group it stands for (index into the kit cell's timings; -1: a capacitance run)
     state: PinState | None = None
     group: int = -1
+    phase: str = "grid"         # grid: the kit's grid; refine: the adaptive index's
 
     @property
     def n_points(self) -> int:
         return len(self.points)
+
+    def more(self, points: list[tuple[float, float]], tag: str, phase: str = "refine"
+             ) -> list["ClkQTask"]:
+        """Tasks of this task's stream at other points, in folders <tag><n> beside
+        this task's (the adaptive index's probes and lines)."""
+        n_parts = max(1, math.ceil(len(points) / TASK_POINTS))
+        size = math.ceil(len(points) / n_parts)
+        return [ClkQTask(self.job, self.q_edge, points[n * size:(n + 1) * size],
+                         self.init_slew, self.folder.parent / f"{tag}{n}", self.state,
+                         self.group, phase) for n in range(n_parts)]
 
     def levels(self) -> dict[str, int]:
         """A scan flop's data inputs at the measured edge (the moving pin's level is
@@ -181,20 +192,47 @@ def clk_q_tasks(job: FlopJob, slews: list[float], loads: list[float], init_slew:
     return tasks
 
 
+def stream_key(t: ClkQTask) -> tuple:
+    """A CLK->Q task's stream: (kit group, the data inputs' levels, Q edge); every task
+    of one stream (grid parts, the adaptive index's probes and lines) adds points to
+    it."""
+    return (t.group, tuple(sorted(t.levels().items())) if t.state is not None else (),
+            t.q_edge)
+
+
+def by_stream(tasks: list[ClkQTask], results: list[list[TrialResult]]
+              ) -> dict[tuple, tuple[ClkQTask, dict[tuple[float, float], TrialResult]]]:
+    """Each stream's first task and its results by (clock slew, load) point."""
+    out: dict[tuple, tuple[ClkQTask, dict]] = {}
+    for t, r in zip(tasks, results):
+        if len(r) != len(t.points):
+            raise CharError(f"{t.job.where()} {t.label()}: {len(r)} results for "
+                            f"{len(t.points)} points")
+        first, pts = out.setdefault(stream_key(t), (t, {}))
+        pts.update(zip(t.points, r))
+    return out
+
+
+def _on_grid(where: str, pts: dict, slews: list[float], loads: list[float], attr: str
+             ) -> list[list[float]]:
+    try:
+        return [[getattr(pts[(s, c)], attr) for c in loads] for s in slews]
+    except KeyError as exc:
+        raise CharError(f"{where}: no result at clock slew, load {exc}") from None
+
+
 def assemble_clk_q(job: FlopJob, slews: list[float], loads: list[float],
-                   results: dict[str, list[TrialResult]]) -> tuple[TimingArc, dict]:
-    """The rising_edge arc (sense non_unate: one clock edge moves Q either way, as
-    measured) and the charges of the first point's trials."""
-    tabs = {}
+                   streams: dict[tuple, tuple[ClkQTask, dict]]) -> tuple[TimingArc, dict]:
+    """The rising_edge arc on slews x loads (sense non_unate: one clock edge moves Q
+    either way, as measured) and the charges of the first grid point's trials."""
+    tabs, first = {}, {}
     for edge in ("rise", "fall"):
-        rs = results[edge]
-        if len(rs) != len(slews) * len(loads):
-            raise CharError(f"{job.where()}: Q {edge} covers {len(rs)} points, not "
-                            f"{len(slews) * len(loads)}")
-        delay = [[rs[i * len(loads) + j].clk_q_ns for j in range(len(loads))]
-                 for i in range(len(slews))]
-        tran = [[rs[i * len(loads) + j].q_transition_ns for j in range(len(loads))]
-                for i in range(len(slews))]
+        got = [pts for (g, lv, e), (_, pts) in streams.items() if e == edge]
+        if len(got) != 1:
+            raise CharError(f"{job.where()}: {len(got)} result streams of Q {edge}")
+        pts = got[0]
+        delay = _on_grid(f"{job.where()} Q {edge}", pts, slews, loads, "clk_q_ns")
+        tran = _on_grid(f"{job.where()} Q {edge}", pts, slews, loads, "q_transition_ns")
         for i, row in enumerate(tran):
             for j, v in enumerate(row):
                 if not math.isfinite(v):
@@ -203,12 +241,28 @@ def assemble_clk_q(job: FlopJob, slews: list[float], loads: list[float],
                         f"{loads[j]:g}: Q's slew thresholds are not each crossed once"))
         tabs[f"cell_{edge}"] = Table2D(list(slews), list(loads), delay)
         tabs[f"{edge}_transition"] = Table2D(list(slews), list(loads), tran)
+        first[edge] = pts[(slews[0], loads[0])].cap_pf
     kit = [t for t in job.kcell.timings if (t.related_pin, t.pin, t.timing_type)
            == (job.clock_pin, job.out_pin, "rising_edge")]    # one (flopcell._kit_groups)
     arc = TimingArc(related_pin=job.clock_pin, pin=job.out_pin, timing_sense="non_unate",
                     timing_type="rising_edge", **tabs,
                     sdf_cond=kit[0].sdf_cond if len(kit) == 1 else "")
-    return arc, {e: results[e][0].cap_pf for e in ("rise", "fall")}
+    return arc, first
+
+
+def clk_q_values(streams: dict[tuple, tuple[ClkQTask, dict]]
+                 ) -> list[tuple[str, dict[tuple[float, float], dict[str, float]]]]:
+    """Per kit group (a D flop: its one), each table's value at every simulated point:
+    the latest of the group's states (the adaptive index's view of the tables)."""
+    groups: dict[int, dict] = {}
+    for (g, _, edge), (t, pts) in streams.items():
+        vals = groups.setdefault(g, {})
+        for p, r in pts.items():
+            v = vals.setdefault(p, {})
+            for k, x in ((f"cell_{edge}", r.clk_q_ns), (f"{edge}_transition",
+                                                           r.q_transition_ns)):
+                v[k] = max(v.get(k, -math.inf), x)
+    return [(f"group {g}" if g >= 0 else "", vals) for g, vals in sorted(groups.items())]
 
 
 def flop_pins(job: FlopJob, charges: dict[str, dict[str, float]]) -> list[PinChar]:
@@ -313,45 +367,36 @@ def _max_tables(per_state: list[list[list[float]]]) -> list[list[float]]:
 
 
 def assemble_clk_q_groups(fn: FlopFunction, kcell: KitCell, slews: list[float],
-                          loads: list[float], tasks: list[ClkQTask],
-                          results: list[list[TrialResult]], where: str) -> list[TimingArc]:
-    """One arc per kit rising_edge group, in the kit's order: its states' measured Q
-    edge gives the sense (must be the kit's; every state the same edge), its tables the
-    kit group's (the latest of its states at each point), its when and sdf_cond the
-    kit's."""
-    by_group: dict[int, dict[str, list[TrialResult]]] = {}
-    states: dict[int, dict[str, tuple[ClkQTask, dict]]] = {}
-    for t, r in zip(tasks, results):
-        lv = t.levels()
-        tag = "".join(f"{p}{lv[p]}" for p in fn.inputs)
-        by_group.setdefault(t.group, {}).setdefault(tag, []).extend(r)
-        states.setdefault(t.group, {})[tag] = (t, {p: lv[p] for p in fn.inputs})
-    n = len(slews) * len(loads)
+                          loads: list[float], streams: dict[tuple, tuple[ClkQTask, dict]],
+                          where: str) -> list[TimingArc]:
+    """One arc per kit rising_edge group, in the kit's order, on slews x loads: its
+    states' measured Q edge gives the sense (must be the kit's; every state the same
+    edge), its tables the kit group's (the latest of its states at each point), its
+    when and sdf_cond the kit's."""
     arcs = []
     for g, kt in enumerate(kcell.timings):
         if kt.timing_type != "rising_edge":
             continue
-        per = by_group.get(g, {})
-        tabs_per_state, edges = [], set()
-        for tag, rs in per.items():
-            task, lv = states[g][tag]
-            if len(rs) != n:
-                raise CharError(f"{where} group {kt.when}: state {lv} covers {len(rs)} "
-                                f"points, not {n}")
-            for k, r in enumerate(rs):
-                # a captured trial crossed once towards q_to from the other rail: its
-                # measured edge is the task's
-                if not r.captured or not math.isfinite(r.q_transition_ns):
-                    s, c = slews[k // len(loads)], loads[k % len(loads)]
-                    raise simulation_failure(CharError(
-                        f"{where} CLK->Q group when {kt.when!r}, state {lv}, clock slew "
-                        f"{s:g}, load {c:g}: Q did not {task.q_edge} once to its rail"))
+        mine = [(t, pts) for (gg, _, _), (t, pts) in streams.items() if gg == g]
+        tabs_per_state, edges, states = [], set(), []
+        for task, pts in mine:
+            lv = {p: task.levels()[p] for p in fn.inputs}
+            states.append(lv)
+            for s in slews:
+                for c in loads:
+                    r = pts.get((s, c))
+                    # a captured trial crossed once towards q_to from the other rail:
+                    # its measured edge is the task's
+                    if r is None or not r.captured or not math.isfinite(r.q_transition_ns):
+                        raise simulation_failure(CharError(
+                            f"{where} CLK->Q group when {kt.when!r}, state {lv}, clock "
+                            f"slew {s:g}, load {c:g}: Q did not {task.q_edge} once to its "
+                            f"rail" if r is not None else
+                            f"{where} CLK->Q group when {kt.when!r}, state {lv}: no result "
+                            f"at clock slew {s:g}, load {c:g}"))
             edges.add(task.q_edge)
-            tabs_per_state.append((
-                [[rs[i * len(loads) + j].clk_q_ns for j in range(len(loads))]
-                 for i in range(len(slews))],
-                [[rs[i * len(loads) + j].q_transition_ns for j in range(len(loads))]
-                 for i in range(len(slews))]))
+            tabs_per_state.append((_on_grid(where, pts, slews, loads, "clk_q_ns"),
+                                   _on_grid(where, pts, slews, loads, "q_transition_ns")))
         if len(edges) != 1:
             raise CharError(f"{where} CLK->Q group when {kt.when!r}: its states move Q "
                             f"{sorted(edges) or 'nowhere'}; one edge expected")
@@ -360,10 +405,9 @@ def assemble_clk_q_groups(fn: FlopFunction, kcell: KitCell, slews: list[float],
         want = {f"cell_{edge}", f"{edge}_transition"}
         if sense != kt.timing_sense or set(kt.tables) != want:
             raise CharError(
-                f"{where} CLK->Q group when {kt.when!r}, states "
-                f"{[s[1] for s in states[g].values()]}: Q measured {edge} ({sense}, tables "
-                f"{sorted(want)}), the kit's group is {kt.timing_sense} with "
-                f"{sorted(kt.tables)}")
+                f"{where} CLK->Q group when {kt.when!r}, states {states}: Q measured "
+                f"{edge} ({sense}, tables {sorted(want)}), the kit's group is "
+                f"{kt.timing_sense} with {sorted(kt.tables)}")
         tabs = {k: None for k in ("cell_rise", "cell_fall", "rise_transition",
                                   "fall_transition")}
         tabs[f"cell_{edge}"] = Table2D(list(slews), list(loads),
@@ -372,7 +416,7 @@ def assemble_clk_q_groups(fn: FlopFunction, kcell: KitCell, slews: list[float],
                                              _max_tables([x for _, x in tabs_per_state]))
         arcs.append(TimingArc(related_pin=fn.clock, pin=fn.out, timing_sense=sense,
                               timing_type="rising_edge", when=kt.when, sdf_cond=kt.sdf_cond,
-                              states=[s[1] for s in states[g].values()], **tabs))
+                              states=states, **tabs))
     return arcs
 
 

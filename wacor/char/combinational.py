@@ -9,6 +9,7 @@ from pathlib import Path
 from wacor.char.extract import CellNetlist
 from wacor.liberty.kitlib import KitCell
 from wacor.core.records import CellChar, PinChar, Table2D, TimingArc
+from wacor.char import refine
 from wacor.char.arcs import ArcPlan, plan_arcs, sense_from_edges
 from wacor.char.common import CharError
 from wacor.char.runner import EdgeJob, EdgeResult, PointSpec, TASK_POINTS, Task
@@ -29,41 +30,54 @@ def grid_positions(grid, n: int) -> list[int]:
 
 
 def arc_tasks(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: KitCell,
-               th: Thresholds, grid, out_dir: Path) -> tuple[list[Task], list[ArcPlan],
-                                                               list[float], list[float]]:
+               th: Thresholds, grid, out_dir: Path, probe: bool = False
+               ) -> tuple[list[Task], list[ArcPlan], list[float], list[float]]:
+    """Round 0 of every arc: the grid's points, and with `probe` the centre of each of
+    its cells (wacor.char.refine: the adaptive index's first probes)."""
     slews, loads = kcell.grid()
     i1 = grid_positions(grid, len(slews))
     i2 = grid_positions(grid, len(loads))
     s_sel, l_sel = [slews[i] for i in i1], [loads[j] for j in i2]
-    pts = [PointSpec(s, c) for s in s_sel for c in l_sel]
+    pts = [(s, c) for s in s_sel for c in l_sel]
     plans = plan_arcs(kcell)
     tasks = []
     for plan in plans:
-        for edge in ("rise", "fall"):
-            job = EdgeJob(cell=cell, kind=kind, libcorner=src.libcorner, netlist=net,
-                          models=src.include, models_digest=src.digest(), kcell=kcell,
-                          arc=plan, in_edge=edge, th=th, load_scale=max(loads))
-            n_parts = max(1, math.ceil(len(pts) / TASK_POINTS))
-            size = math.ceil(len(pts) / n_parts)
-            for n in range(n_parts):
-                tasks.append(Task(src, kind, cell, job, pts[n * size:(n + 1) * size],
-                                   out_dir / "work" / cell / plan.folder / f"in{edge}"
-                                   / f"part{n}"))
+        tasks += point_tasks(src, kind, cell, net, kcell, th, plan, pts, out_dir, "part")
+        if probe:    # the probes in tasks of their own: the grid's cost stays apart
+            tasks += point_tasks(src, kind, cell, net, kcell, th, plan,
+                                 refine.centres(s_sel, l_sel), out_dir, "probe", "refine")
     return tasks, plans, s_sel, l_sel
 
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+def point_tasks(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: KitCell,
+                th: Thresholds, plan: ArcPlan, pts: list[tuple[float, float]],
+                out_dir: Path, tag: str, phase: str = "grid") -> list[Task]:
+    """Both input edges of one arc state at `pts` ((slew, load)), in tasks of at most
+    TASK_POINTS points, each in its folder <tag><n> (a refinement round: its own tag;
+    phase: the usage subject's, wacor.char.runner.task_subject)."""
+    _, loads = kcell.grid()
+    tasks = []
+    for edge in ("rise", "fall"):
+        job = EdgeJob(cell=cell, kind=kind, libcorner=src.libcorner, netlist=net,
+                      models=src.include, models_digest=src.digest(), kcell=kcell,
+                      arc=plan, in_edge=edge, th=th, load_scale=max(loads))
+        n_parts = max(1, math.ceil(len(pts) / TASK_POINTS))
+        size = math.ceil(len(pts) / n_parts)
+        for n in range(n_parts):
+            tasks.append(Task(src, kind, cell, job,
+                              [PointSpec(s, c) for s, c in pts[n * size:(n + 1) * size]],
+                              out_dir / "work" / cell / plan.folder / f"in{edge}"
+                              / f"{tag}{n}", phase))
+    return tasks
 
 
-def _state_tables(cell: str, kind: str, libcorner: str, plan: ArcPlan, s_sel, l_sel,
-                  rr: list[EdgeResult], rf: list[EdgeResult]) -> dict[str, list[list[float]]]:
-    """One state's four tables from its input-rise and input-fall runs. Every output edge
-    must be the function's, and each point's pair must show the kit's sense."""
+def _check_point_edges(where: str, plan: ArcPlan, rr: list[EdgeResult],
+                       rf: list[EdgeResult]) -> None:
+    """Every output edge must be the function's, and each point's pair must show the
+    kit's sense (grid points and probes alike)."""
     by_point = {(b.slew, b.load): b for b in rf}
     if len(by_point) != len(rr) or any((a.slew, a.load) not in by_point for a in rr):
-        raise CharError(f"{cell} {plan.label} [{plan.state_tag}]: the input rise and fall "
-                        f"runs cover different points")
-    where = f"{cell} {plan.label} [{plan.state_tag}] ({kind}, {libcorner})"
+        raise CharError(f"{where}: the input rise and fall runs cover different points")
     for a in rr:
         b = by_point[(a.slew, a.load)]
         for r in (a, b):
@@ -77,9 +91,39 @@ def _state_tables(cell: str, kind: str, libcorner: str, plan: ArcPlan, s_sel, l_
             raise simulation_failure(CharError(
                 f"{where}, slew {a.slew:g}, load {a.load:g}: the measured output edges "
                 f"show {s_ab}, the kit lists {plan.kit_sense}"))
+
+
+def latest_at(states: list[ArcPlan], results) -> dict[tuple[float, float], dict[str, float]]:
+    """Per simulated point of a group, each table's value: the latest of the states
+    (results: (state folder, input edge) -> EdgeResults)."""
+    out: dict[tuple[float, float], dict[str, float]] = {}
+    for plan in states:
+        for edge in ("rise", "fall"):
+            for r in results[(plan.folder, edge)]:
+                vals = out.setdefault((r.slew, r.load), {})
+                for k, v in ((f"cell_{r.out_edge}", r.delay_ns),
+                             (f"{r.out_edge}_transition", r.transition_ns)):
+                    vals[k] = max(vals.get(k, -math.inf), v)
+    return out
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _state_tables(cell: str, kind: str, libcorner: str, plan: ArcPlan, s_sel, l_sel,
+                  rr: list[EdgeResult], rf: list[EdgeResult]) -> dict[str, list[list[float]]]:
+    """One state's four tables on s_sel x l_sel from its input-rise and input-fall runs
+    (probes off that grid are checked, not written). Every output edge must be the
+    function's, and each point's pair must show the kit's sense."""
+    where = f"{cell} {plan.label} [{plan.state_tag}] ({kind}, {libcorner})"
+    _check_point_edges(where, plan, rr, rf)
+    pos1 = {s: i for i, s in enumerate(s_sel)}
+    pos2 = {c: j for j, c in enumerate(l_sel)}
     tabs = {k: [[math.nan] * len(l_sel) for _ in s_sel] for k in TABLES}
     for r in rr + rf:
-        i, j = s_sel.index(r.slew), l_sel.index(r.load)
+        if r.slew not in pos1 or r.load not in pos2:
+            continue                      # a probe of the adaptive index
+        i, j = pos1[r.slew], pos2[r.load]
         tabs[f"cell_{r.out_edge}"][i][j] = r.delay_ns
         tabs[f"{r.out_edge}_transition"][i][j] = r.transition_ns
     for k, v in tabs.items():
@@ -142,16 +186,21 @@ def _pin_caps(cell: str, kcell: KitCell, plans: list[ArcPlan], results) -> list[
 
 def assemble_cell(cell: str, kind: str, libcorner: str, kcell: KitCell, plans: list[ArcPlan],
                   s_sel: list[float], l_sel: list[float],
-                  results: dict[tuple[str, str], list[EdgeResult]]) -> CellChar:
+                  results: dict[tuple[str, str], list[EdgeResult]],
+                  grids: dict[int, tuple[list[float], list[float]]] | None = None,
+                  probes: dict[int, list[tuple[float, float]]] | None = None) -> CellChar:
     """The merge: one TimingArc per kit timing group, its tables the latest of its
-    sensitising states at each point, its sense the one the measured edges show."""
+    sensitising states at each point, its sense the one the measured edges show.
+    grids: a group's own (slews, loads) (the adaptive index), else s_sel x l_sel;
+    probes: the group's probe points (recorded on the arc, never written)."""
     groups: dict[int, list[ArcPlan]] = {}
     for plan in plans:
         groups.setdefault(plan.group, []).append(plan)
     arcs = []
     for g in sorted(groups):
         states = groups[g]
-        per_state = [_state_tables(cell, kind, libcorner, p, s_sel, l_sel,
+        g_s, g_l = (grids or {}).get(g, (s_sel, l_sel))
+        per_state = [_state_tables(cell, kind, libcorner, p, g_s, g_l,
                                    results[(p.folder, "rise")], results[(p.folder, "fall")])
                      for p in states]
         sense = _group_sense(cell, kind, libcorner, states, results)
@@ -159,9 +208,10 @@ def assemble_cell(cell: str, kind: str, libcorner: str, kcell: KitCell, plans: l
         first = states[0]
         arcs.append(TimingArc(
             related_pin=first.related_pin, pin=first.pin, timing_sense=sense,
-            **{k: Table2D(index_1=list(s_sel), index_2=list(l_sel), values=v)
+            **{k: Table2D(index_1=list(g_s), index_2=list(g_l), values=v)
                for k, v in tabs.items()},
             when=first.when, states=[dict(p.side_inputs) for p in states],
-            state_spread=rel, state_spread_ns=abs_ns, sdf_cond=kcell.timings[g].sdf_cond))
+            state_spread=rel, state_spread_ns=abs_ns, sdf_cond=kcell.timings[g].sdf_cond,
+            probes=[list(p) for p in (probes or {}).get(g, [])]))
     return CellChar(name=cell, area=kcell.area, pins=_pin_caps(cell, kcell, plans, results),
                     arcs=arcs, netlist_kind=kind, corner=libcorner)

@@ -15,9 +15,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wacor.char.clocked import (ClkQTask, assemble_clk_q, assemble_clk_q_groups,
+from wacor.char import refine
+from wacor.char.clocked import (ClkQTask, assemble_clk_q, assemble_clk_q_groups, by_stream,
                                 clk_q_group_tasks, clk_q_tasks, flop_pins, scan_pin_caps,
-                                scan_pins)
+                                scan_pins, stream_key)
 from wacor.char.combinational import grid_positions
 from wacor.char.common import CharError
 from wacor.char.constraint import (CheckTask, assemble_checks, assemble_scan_checks,
@@ -43,10 +44,19 @@ class FlopPlan:
     # inputs no CLK->Q group moves; None / [] for a D flop
     fn: FlopFunction | None = None
     caps: list[ClkQTask] = field(default_factory=list)
+    # the adaptive index's first probes of CLK->Q (wacor.char.refine), last
+    probes: list[ClkQTask] = field(default_factory=list)
 
     @property
     def tasks(self) -> list:
-        return [*self.clk_q, *self.caps, *self.checks]
+        return [*self.clk_q, *self.caps, *self.checks, *self.probes]
+
+    def streams(self) -> list[ClkQTask]:
+        """The first task of each CLK->Q stream (wacor.char.clocked.stream_key)."""
+        firsts: dict[tuple, ClkQTask] = {}
+        for t in self.clk_q:
+            firsts.setdefault(stream_key(t), t)
+        return list(firsts.values())
 
 
 def _kit_groups(kcell: KitCell, clk: str, d: str, q: str,
@@ -74,7 +84,19 @@ def _kit_groups(kcell: KitCell, clk: str, d: str, q: str,
 
 
 def plan_flop(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: KitCell,
-              th: Thresholds, grid, constraint_grid, out_dir: Path) -> FlopPlan:
+              th: Thresholds, grid, constraint_grid, out_dir: Path, probe: bool = False
+              ) -> FlopPlan:
+    """The flop's round-0 tasks; with `probe` the CLK->Q grid's first probes too (the
+    adaptive index, wacor.char.refine)."""
+    fp = _plan_flop(src, kind, cell, net, kcell, th, grid, constraint_grid, out_dir)
+    if probe:
+        fp.probes = [p for t in fp.streams()
+                     for p in t.more(refine.centres(fp.slews, fp.loads), "probe")]
+    return fp
+
+
+def _plan_flop(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: KitCell,
+               th: Thresholds, grid, constraint_grid, out_dir: Path) -> FlopPlan:
     fn = flop_function(kcell)
     clk, d, q = fn.clock, fn.data, fn.out
     _kit_groups(kcell, clk, d, q, list(fn.inputs))
@@ -109,32 +131,36 @@ def plan_flop(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: K
     return FlopPlan(job, clk_q, checks, s_sel, l_sel, cs_sel, ds_sel, fn=fn, caps=caps)
 
 
-def assemble_flop(plan: FlopPlan, kcell: KitCell, results: list) -> CellChar:
-    """results: each task's result, in plan.tasks order."""
-    if plan.fn is not None:
-        return _assemble_by_when(plan, kcell, results)
-    n = len(plan.clk_q)
-    by_edge: dict[str, list] = {}
-    for t, r in zip(plan.clk_q, results[:n]):
-        by_edge.setdefault(t.q_edge, []).extend(r)
-    arc, charges = assemble_clk_q(plan.job, plan.slews, plan.loads, by_edge)
-    by_check = {(t.check, t.edge): r for t, r in zip(plan.checks, results[n:])}
-    constraints, widths = assemble_checks(plan.job, plan.clk_slews, plan.d_slews, by_check)
+def assemble_flop(plan: FlopPlan, kcell: KitCell, results: list,
+                  extra: list[tuple[ClkQTask, list]] = (),
+                  grid: tuple[list[float], list[float]] | None = None,
+                  probes: list[tuple[float, float]] | None = None) -> CellChar:
+    """results: each task's result, in plan.tasks order; extra: the adaptive index's
+    later CLK->Q tasks with their results; grid: CLK->Q's (slews, loads), else the
+    plan's; probes: recorded on the CLK->Q arcs."""
+    n, m, k = len(plan.clk_q), len(plan.caps), len(plan.checks)
+    pairs = (list(zip(plan.clk_q, results[:n])) + list(zip(plan.probes, results[n + m + k:]))
+             + list(extra))
+    streams = by_stream([t for t, _ in pairs], [r for _, r in pairs])
+    slews, loads = grid or (plan.slews, plan.loads)
+    check_res = results[n + m:n + m + k]
     j = plan.job
-    return CellChar(name=j.cell, area=kcell.area, pins=flop_pins(j, charges), arcs=[arc],
-                    netlist_kind=j.kind, corner=j.libcorner, constraints=constraints,
-                    pulse_widths=widths, ff=dict(kcell.ff))
-
-
-def _assemble_by_when(plan: FlopPlan, kcell: KitCell, results: list) -> CellChar:
-    fn, j = plan.fn, plan.job
-    n, m = len(plan.clk_q), len(plan.caps)
-    arcs = assemble_clk_q_groups(fn, kcell, plan.slews, plan.loads, plan.clk_q,
-                                 results[:n], j.where())
-    caps = scan_pin_caps(fn, [*plan.clk_q, *plan.caps], results[:n + m])
-    constraints, widths = assemble_scan_checks(
-        fn, list(fn.inputs), plan.clk_slews, plan.d_slews, plan.checks, results[n + m:],
-        kcell.checks("min_pulse_width")[0].related_output_pin)
-    return CellChar(name=j.cell, area=kcell.area, pins=scan_pins(kcell, fn, caps), arcs=arcs,
-                    netlist_kind=j.kind, corner=j.libcorner, constraints=constraints,
-                    pulse_widths=widths, ff=dict(kcell.ff), test_cell=kcell.test_cell)
+    if plan.fn is not None:
+        fn = plan.fn
+        arcs = assemble_clk_q_groups(fn, kcell, slews, loads, streams, j.where())
+        caps = scan_pin_caps(fn, [*plan.clk_q, *plan.caps], results[:n + m])
+        constraints, widths = assemble_scan_checks(
+            fn, list(fn.inputs), plan.clk_slews, plan.d_slews, plan.checks, check_res,
+            kcell.checks("min_pulse_width")[0].related_output_pin)
+        pins, extra_kw = scan_pins(kcell, fn, caps), {"test_cell": kcell.test_cell}
+    else:
+        arc, charges = assemble_clk_q(j, slews, loads, streams)
+        arcs = [arc]
+        by_check = {(t.check, t.edge): r for t, r in zip(plan.checks, check_res)}
+        constraints, widths = assemble_checks(j, plan.clk_slews, plan.d_slews, by_check)
+        pins, extra_kw = flop_pins(j, charges), {}
+    for a in arcs:
+        a.probes = [list(p) for p in probes or []]
+    return CellChar(name=j.cell, area=kcell.area, pins=pins, arcs=arcs, netlist_kind=j.kind,
+                    corner=j.libcorner, constraints=constraints, pulse_widths=widths,
+                    ff=dict(kcell.ff), **extra_kw)

@@ -5,6 +5,7 @@ pool of threads, the costliest first, one folder and one ngspice thread each."""
 from __future__ import annotations
 
 import hashlib
+from contextlib import nullcontext
 import json
 import math
 import numpy as np
@@ -379,6 +380,7 @@ class Task:
     job: EdgeJob
     points: list[PointSpec]
     folder: Path
+    phase: str = "grid"         # grid: the kit's grid; refine: the adaptive index's
 
     @property
     def n_points(self) -> int:
@@ -417,11 +419,22 @@ def usage_kind_of(task) -> str:
     return usage.OTHER_CHAR
 
 
+def task_subject(task) -> str | None:
+    """The task's subject in wacor.core.usage: cell|model set|netlist kind|phase (grid:
+    the kit's grid; refine: the adaptive index's probes and added lines); None for a
+    task without a job."""
+    j = getattr(task, "job", None)
+    if j is None:
+        return None
+    return f"{j.cell}|{j.libcorner}|{j.kind}|{getattr(task, 'phase', 'grid')}"
+
+
 def _run_counted(task, stats: dict) -> list:
-    """task.run in this worker thread under the task's usage kind; its points simulated
-    (not reused from an earlier run) counted when it ran ngspice at all."""
+    """task.run in this worker thread under the task's usage kind and subject; its
+    points simulated (not reused from an earlier run) counted when it ran ngspice."""
     name = usage_kind_of(task)
-    with usage.kind(name) as used:
+    subj = task_subject(task)
+    with usage.kind(name) as used, (usage.subject(subj) if subj else nullcontext()):
         out = task.run(stats)
     if used.ngspice_runs:
         usage.add_points(task.n_points - stats.get("reused", 0), name)

@@ -35,6 +35,15 @@ header, the cells' pins/functions/arc list and each table's index lists):
 * A point that fails (ngspice error, no crossing, NaN, no toggle) raises SpiceError
   naming the deck and the point (cell, arc, edge, slew, load). No defaults.
 
+The adaptive index (issue 17, wacor.char.refine, wacor.char.rounds): the tables that are
+written (tt and the ep corners, extracted) keep the kit's grid and gain lines between
+its points where their own bilinear interpolation misses REFINE_FRACTION of the
+specification's point bound at probe points; round 0 simulates the grid and the first
+probes, each further round the points the rule asks for, until none (or a count limit,
+named in the log and char/refine.json). Every pin pair's tables share one grid at every
+written corner. The kit_tt and plain kinds (compared with the kit's tables at its own
+points) keep the kit's grid.
+
 Batching: one ngspice process per (arc state, input edge, chunk of points), the points
 moved with ``alter`` (the ramp's PWL vector and the load capacitor; ngspice's own
 report of what it holds is checked against the request); tasks of at most 25 points
@@ -49,7 +58,8 @@ stand-ins), and kit_tt, the kit's combined-family tt models reduced to the cells
 devices.
 
 Public:
-  run(cfg, run_dir)                  the stage (tt, ep*, kit_tt) x kinds -> cells.json
+  run(cfg, run_dir)                  the stage (tt, ep*, kit_tt) x kinds -> cells.json,
+                                     and char/refine.json (the adaptive index's grids)
   characterise(cells, kit, library, sources, kinds, grid, run_dir, n_workers)
   simulate_arc_points(...)           arbitrary (slew, load) points of one arc (sign-off)
   build_kit_combined_deck(kit, dir)  the kit's combined-family tt models, two devices only
@@ -72,7 +82,9 @@ from wacor.char.arcs import ArcPlan, sensitising_states
 from wacor.char.combinational import assemble_cell, arc_tasks
 from wacor.char.common import CharError, log
 from wacor.char.flopcell import FlopPlan, assemble_flop, plan_flop
-from wacor.char.runner import EdgeJob, EdgeResult, PointSpec, Task, execute_tasks, run_edge
+from wacor.char.refine import REFINE_FRACTION
+from wacor.char.rounds import CombCell, FlopMember, Refiner
+from wacor.char.runner import EdgeJob, PointSpec, Task, execute_tasks, run_edge
 from wacor.char.sources import (ModelSource, cover_sources, include_line, model_sources,
                                 scope_sources)
 from wacor.char.waveform import Thresholds
@@ -179,17 +191,19 @@ def kinds_for(libcorner: str, kinds: list[str]) -> list[str]:
 def characterise(cells: list[str], kit: Kit, library: str, sources: list[ModelSource],
                  kinds: list[str], grid, run_dir: Path, n_workers: int,
                  nets_dir: Path | None = None, constraint_grid="full",
-                 plain_cells: list[str] | None = None
+                 plain_cells: list[str] | None = None, refine_written: bool = False
                  ) -> dict[tuple[str, str], list[CellChar]]:
     """Characterise full-named `cells` for every model source and netlist kind (a cell
     with an ff group as a flop: wacor.char.flopcell); the plain kind for `plain_cells`
-    (full names; None: `cells`), which may name cells outside `cells`."""
-    tasks, finish = plan_library(cells, kit, library, sources, kinds, grid, run_dir,
-                                 nets_dir, constraint_grid, plain_cells)
-    return finish(_execute(tasks, n_workers))
+    (full names; None: `cells`), which may name cells outside `cells`. refine_written:
+    the adaptive index (wacor.char.refine) on the tables that are written."""
+    lp = plan_library(cells, kit, library, sources, kinds, grid, run_dir, nets_dir,
+                      constraint_grid, plain_cells, refine_written)
+    run_rounds([lp], n_workers)
+    return lp.finish()
 
 
-def _execute(tasks: list[Task], n_workers: int) -> dict[int, list]:
+def _execute(tasks: list, n_workers: int) -> dict[int, list]:
     t0 = time.monotonic()
     log(f"{len(tasks)} tasks ({sum(t.n_points for t in tasks)} points) "
         f"on {n_workers} workers")
@@ -198,12 +212,100 @@ def _execute(tasks: list[Task], n_workers: int) -> dict[int, list]:
     return results
 
 
+def run_rounds(plans: list[LibraryPlan], n_workers: int) -> None:
+    """Round 0 of every library's tasks in one pool (the costliest first: no core waits
+    at the end of the first library's for the second's to start), then the refinement
+    rounds, each in one pool, until no library has a point more to simulate."""
+    owners = [(t, lp, own) for lp in plans for t, own in lp.round0]
+    r = 0
+    while owners:
+        results = _execute([t for t, _, _ in owners], n_workers)
+        for k, (t, lp, own) in enumerate(owners):
+            lp.absorb(own, t, results[k])
+        r += 1
+        owners = [(t, lp, own) for lp in plans for t, own in lp.next_round()]
+        if owners:
+            log(f"refinement round {r}: {len(owners)} tasks")
+
+
+def is_written(libcorner: str, kind: str) -> bool:
+    """Whether a model set's tables of a netlist kind are written into a Liberty file
+    (tt and the ep corners on the sign-off kind; kit_tt and plain are compared only)."""
+    return kind == SIGNOFF_KIND and libcorner != "kit_tt"
+
+
+class LibraryPlan:
+    """One library's characterisation: round 0's tasks (each with its owner: a
+    CombCell, or a flop's (key, index) slot), its refinement, and its records."""
+
+    def __init__(self, library: str, sources, kinds, cells_of, lib, run_dir: Path):
+        self.library, self.sources, self.kinds = library, sources, kinds
+        self.cells_of, self.lib, self.run_dir = cells_of, lib, run_dir
+        self.round0: list[tuple[Task, object]] = []
+        self.combs: dict[tuple[str, str, str], CombCell] = {}
+        self.flops: dict[tuple[str, str, str], tuple[FlopPlan, dict[int, list]]] = {}
+        self.flop_members: dict[tuple[str, str, str], FlopMember] = {}
+        self.refiner = Refiner(library)
+
+    def absorb(self, owner, task, got: list) -> None:
+        if isinstance(owner, (CombCell, FlopMember)):
+            owner.absorb(task, got)
+            return
+        key, n = owner
+        self.flops[key][1][n] = got
+        fp, fm = self.flops[key][0], self.flop_members.get(key)
+        if fm is not None and any(task is t for t in [*fp.clk_q, *fp.probes]):
+            fm.absorb(task, got)
+
+    def next_round(self) -> list[tuple[Task, CombCell]]:
+        return self.refiner.next_tasks()
+
+    def finish(self) -> dict[tuple[str, str], list[CellChar]]:
+        """Every (libcorner, kind)'s records, each cells.json written."""
+        out: dict[tuple[str, str], list[CellChar]] = {}
+        for src in self.sources:
+            for kind in kinds_for(src.libcorner, self.kinds):
+                cc = []
+                for c in self.cells_of(kind):
+                    key = (src.libcorner, kind, c)
+                    if key in self.flops:
+                        fp, res = self.flops[key]
+                        fm = self.flop_members.get(key)
+                        got = (self.refiner.grid_of(c, (fp.job.clock_pin, fp.job.out_pin))
+                               if fm is not None else None)
+                        cc.append(assemble_flop(
+                            fp, self.lib.cells[c], [res[n] for n in range(len(fp.tasks))],
+                            extra=fm.done if fm is not None else (),
+                            grid=got[:2] if got else None, probes=got[2] if got else None))
+                        continue
+                    comb = self.combs[key]
+                    refined = is_written(src.libcorner, kind) and any(
+                        k[0] == c for k in self.refiner.units)
+                    cc.append(assemble_cell(
+                        c, kind, src.libcorner, self.lib.cells[c], comb.plans, comb.s_sel,
+                        comb.l_sel, comb.results,
+                        self.refiner.grids(c) if refined else None,
+                        self.refiner.probes(c) if refined else None))
+                out[(src.libcorner, kind)] = cc
+                odir = self.run_dir / "char" / src.libcorner / kind
+                records.save(odir / "cells.json", cc)
+                (self.run_dir / "char" / src.libcorner / "models.json").write_text(
+                    json.dumps({"libcorner": src.libcorner, "include": src.include,
+                                "path": str(src.path) if src.path else None,
+                                "family": src.family}, indent=1) + "\n")
+        if self.refiner.units:
+            (self.run_dir / "char" / "refine.json").write_text(json.dumps(
+                {"library": self.library, "fraction": REFINE_FRACTION,
+                 "units": self.refiner.summary()}, indent=1) + "\n")
+        return out
+
+
 def plan_library(cells: list[str], kit: Kit, library: str, sources: list[ModelSource],
                  kinds: list[str], grid, run_dir: Path, nets_dir: Path | None = None,
-                 constraint_grid="full", plain_cells: list[str] | None = None):
-    """characterise's tasks, and finish(results by task index) -> its records (each
-    (libcorner, kind)'s cells.json written): so that several libraries' tasks run in
-    one pool (run)."""
+                 constraint_grid="full", plain_cells: list[str] | None = None,
+                 refine_written: bool = False) -> LibraryPlan:
+    """characterise's plan: its round-0 tasks and their owners, run by run_rounds;
+    finish() -> its records (each (libcorner, kind)'s cells.json written)."""
     run_dir = Path(run_dir)
     plain = list(cells) if plain_cells is None else list(plain_cells)
 
@@ -231,54 +333,32 @@ def plan_library(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
         cover.parent.mkdir(parents=True, exist_ok=True)
         cover.write_text(json.dumps({"library": library, "substitutions": notes},
                                     indent=1) + "\n")
-    all_tasks: list[Task] = []
-    layout = {}
+    lp = LibraryPlan(library, sources, kinds, cells_of, lib, run_dir)
     for src in sources:
         for kind in kinds_for(src.libcorner, kinds):
             out_dir = run_dir / "char" / src.libcorner / kind
             for c in cells_of(kind):
+                key = (src.libcorner, kind, c)
+                probe = refine_written and is_written(src.libcorner, kind)
                 if lib.cells[c].ff:
                     fp = plan_flop(src, kind, c, nets[(c, kind)], lib.cells[c], th, grid,
-                                   constraint_grid, out_dir)
-                    layout[(src.libcorner, kind, c)] = (len(all_tasks), fp)
-                    all_tasks += fp.tasks
+                                   constraint_grid, out_dir, probe=probe)
+                    lp.flops[key] = (fp, {})
+                    lp.round0 += [(t, (key, n)) for n, t in enumerate(fp.tasks)]
+                    if probe:
+                        lp.flop_members[key] = FlopMember(fp)
+                        lp.refiner.add_flop(lp.flop_members[key])
                     continue
                 tasks, plans, s_sel, l_sel = arc_tasks(src, kind, c, nets[(c, kind)],
-                                                        lib.cells[c], th, grid, out_dir)
-                layout[(src.libcorner, kind, c)] = (len(all_tasks), tasks, plans, s_sel, l_sel)
-                all_tasks += tasks
-    return all_tasks, lambda results: _finish(results, sources, kinds, cells_of, layout, lib,
-                                             run_dir)
-
-
-def _finish(results: dict[int, list], sources, kinds, cells_of, layout, lib, run_dir: Path
-            ) -> dict[tuple[str, str], list[CellChar]]:
-    """plan_library's records from its tasks' results."""
-    out: dict[tuple[str, str], list[CellChar]] = {}
-    for src in sources:
-        for kind in kinds_for(src.libcorner, kinds):
-            cc = []
-            for c in cells_of(kind):
-                if isinstance(layout[(src.libcorner, kind, c)][1], FlopPlan):
-                    first, fp = layout[(src.libcorner, kind, c)]
-                    cc.append(assemble_flop(fp, lib.cells[c], [
-                        results[first + n] for n in range(len(fp.tasks))]))
-                    continue
-                first, tasks, plans, s_sel, l_sel = layout[(src.libcorner, kind, c)]
-                res: dict[tuple[str, str], list[EdgeResult]] = {}
-                for n, t in enumerate(tasks):   # the parts of an arc edge, in order
-                    res.setdefault((t.job.arc.folder, t.job.in_edge), []).extend(
-                        results[first + n])
-                cc.append(assemble_cell(c, kind, src.libcorner, lib.cells[c], plans, s_sel,
-                                    l_sel, res))
-            out[(src.libcorner, kind)] = cc
-            odir = run_dir / "char" / src.libcorner / kind
-            records.save(odir / "cells.json", cc)
-            (run_dir / "char" / src.libcorner / "models.json").write_text(json.dumps(
-                {"libcorner": src.libcorner, "include": src.include,
-                 "path": str(src.path) if src.path else None, "family": src.family},
-                indent=1) + "\n")
-    return out
+                                                        lib.cells[c], th, grid, out_dir,
+                                                        probe=probe)
+                comb = CombCell(src, kind, c, nets[(c, kind)], lib.cells[c], th, out_dir,
+                                plans, s_sel, l_sel)
+                lp.combs[key] = comb
+                lp.round0 += [(t, comb) for t in tasks]
+                if probe:
+                    lp.refiner.add(comb)
+    return lp
 
 
 def run(cfg, run_dir: Path) -> dict[tuple[str, str, str], list[CellChar]]:
@@ -289,22 +369,18 @@ def run(cfg, run_dir: Path) -> dict[tuple[str, str, str], list[CellChar]]:
     (library, libcorner, kind)."""
     run_dir = Path(run_dir)
     kit = open_kit(cfg.kit)
-    plans, tasks = [], []
+    plans = []
     for view in cfg.views():      # the library, then its twin in its own run folder
         lib_dir = run_dir if view is cfg else twin_run_dir(run_dir, cfg)
         log(f"{view.library}: {len(view.cells)} cells")
         sources = model_sources(view, lib_dir, kit)
         cells = [view.cell_name(c) for c in view.cells]
-        mine, finish = plan_library(cells, kit, view.library, sources, view.kinds, view.grid,
-                                    lib_dir, constraint_grid=view.constraint_grid,
-                                    plain_cells=[view.cell_name(c) for c in view.plain_list])
-        plans.append((view.library, len(tasks), len(mine), finish))
-        tasks += mine
-    # both libraries' tasks in one pool, the costliest first: no core waits at the end
-    # of the first library's for the second's to start
-    results = _execute(tasks, cfg.n_workers)
+        plans.append(plan_library(cells, kit, view.library, sources, view.kinds, view.grid,
+                                  lib_dir, constraint_grid=view.constraint_grid,
+                                  plain_cells=[view.cell_name(c) for c in view.plain_list],
+                                  refine_written=True))
+    run_rounds(plans, cfg.n_workers)
     out = {}
-    for library, first, n, finish in plans:
-        got = finish({k: results[first + k] for k in range(n)})
-        out.update({(library, *k): v for k, v in got.items()})
+    for lp in plans:
+        out.update({(lp.library, *k): v for k, v in lp.finish().items()})
     return out

@@ -158,6 +158,10 @@ class TimingArc:
     # "" for none (hd), and then nothing is written. Last, so that records without it
     # (older cells.json) load and positional construction is unchanged.
     sdf_cond: str = ""
+    # the adaptive index's probes (wacor.char.refine): (slew, load) points simulated to
+    # judge the tables' interpolation and not written; sign-off's unseen points must lie
+    # on none of them. [] for a table on the kit's grid alone.
+    probes: list[list[float]] = field(default_factory=list)
 
 
 @dataclass

@@ -145,12 +145,27 @@ def stop_all() -> None:
                 pass
 
 
+_signalled = [False]      # a stop signal has come (set in the handler, no lock taken)
+
+
+def stop_from_signal() -> bool:
+    """For a signal handler: stop_all in a thread of its own, so that the handler never
+    waits for a lock (the interrupted thread may hold one, or be inside another stop:
+    a second Ctrl-C while the first is handled once hung here on _running_lock).
+    Returns whether this is the first stop signal since clear_stop()."""
+    first = not _signalled[0]
+    _signalled[0] = True
+    threading.Thread(target=stop_all, name="wacor-stop", daemon=True).start()
+    return first
+
+
 def stopping() -> bool:
-    return _stop.is_set()
+    return _stop.is_set() or _signalled[0]
 
 
 def clear_stop() -> None:
     """Tools may start again (a command's start: wacor.cli.main)."""
+    _signalled[0] = False
     _stop.clear()
 
 
@@ -178,7 +193,7 @@ def _run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | Non
         stopped = False
         try:
             with _running_lock:
-                stopped = _stop.is_set()
+                stopped = stopping()
                 if stopped:
                     raise KeyboardInterrupt
                 proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
@@ -199,7 +214,7 @@ def _run_logged(cmd: list[str], cwd: Path, log_path: Path | str, env: dict | Non
             timed_out, core_s = _wait(proc, timeout_s, exited)
         finally:
             exited()
-    if _stop.is_set():            # killed by stop_all, or finished as it came: not used
+    if stopping():            # killed by stop_all, or finished as it came: not used
         raise KeyboardInterrupt
     seconds = time.monotonic() - t0
     with open(log, "ab") as out_f:

@@ -48,6 +48,10 @@ class KindUsage:
 
 _lock = threading.Lock()
 _table: dict[str, KindUsage] = {}
+# the same figures per subject (a char task's cell, model set, netlist kind and phase:
+# "grid" the kit's grid, "refine" the adaptive index's probes and added lines), for the
+# cost of the adaptive index cell by cell and corner by corner (issue 17)
+_subjects: dict[str, KindUsage] = {}
 _local = threading.local()
 _process: list[tuple[object, str]] = []   # process-wide kinds set (innermost last)
 
@@ -122,24 +126,40 @@ def carry(fn):
     return run
 
 
+@contextmanager
+def subject(name: str):
+    """The calling thread's runs and points are also counted under subject `name`."""
+    prev = getattr(_local, "subject", None)
+    _local.subject = name
+    try:
+        yield
+    finally:
+        _local.subject = prev
+
+
 def record_run(core_s: float, transients: int) -> None:
-    """One ngspice run, under the current kind."""
+    """One ngspice run, under the current kind (and the thread's subject, if any)."""
     name = current_kind()
     own = getattr(_local, "kinds", None)
     if own:                     # the thread's innermost scope is the kind recorded
         own[-1].ngspice_runs += 1
         own[-1].transients += transients
+    subj = getattr(_local, "subject", None)
     with _lock:
-        u = _table.setdefault(name, KindUsage())
-        u.ngspice_runs += 1
-        u.transients += transients
-        u.core_s += core_s
+        for u in [_table.setdefault(name, KindUsage())] + (
+                [_subjects.setdefault(subj, KindUsage())] if subj else []):
+            u.ngspice_runs += 1
+            u.transients += transients
+            u.core_s += core_s
 
 
 def add_points(n: int, name: str | None = None) -> None:
     name = name or current_kind()
+    subj = getattr(_local, "subject", None)
     with _lock:
         _table.setdefault(name, KindUsage()).points += n
+        if subj:
+            _subjects.setdefault(subj, KindUsage()).points += n
 
 
 def snapshot() -> dict[str, dict]:
@@ -149,9 +169,17 @@ def snapshot() -> dict[str, dict]:
                 for k, v in sorted(_table.items())}
 
 
+def subjects() -> dict[str, dict]:
+    """subject -> {transients, ngspice_runs, core_s, points}, sorted."""
+    with _lock:
+        return {k: {**asdict(v), "core_s": round(v.core_s, 3)}
+                for k, v in sorted(_subjects.items())}
+
+
 def reset() -> None:
     with _lock:
         _table.clear()
+        _subjects.clear()
 
 
 def _cpu_s() -> tuple[float, float]:
@@ -178,10 +206,12 @@ class StageMeter:
         self._end: tuple[float, float] | None = None
         self.self_max_rss_mb = 0.0
         self.kinds: dict[str, dict] = {}
+        self.subjects: dict[str, dict] = {}
 
     def stop(self) -> None:
         self._end = _cpu_s()
         self.kinds = snapshot()
+        self.subjects = subjects()
         self.self_max_rss_mb = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
 
     def record(self, wall_s: float, workers: int) -> dict:
@@ -193,7 +223,8 @@ class StageMeter:
                 "cores": cores(), "workers": workers, "kinds": self.kinds,
                 # the wacor process's largest resident set so far (the whole process's
                 # life up to this stage's end: Linux keeps no per-stage figure)
-                "self_max_rss_mb": round(self.self_max_rss_mb, 1)}
+                "self_max_rss_mb": round(self.self_max_rss_mb, 1),
+                **({"subjects": self.subjects} if self.subjects else {})}
 
 
 @contextmanager

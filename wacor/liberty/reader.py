@@ -38,7 +38,7 @@ _COMMENT = re.compile(r"/\* wacor corner=(\S+) netlist_kind=(\S+?):")
 def read_back(path: Path) -> ReadBack:
     """Read a library written by write_liberty back into CellChar records.
 
-    TimingArc.states and state spreads, a check's far-edge delays, resolution and
+    TimingArc.states, state spreads and probes, a check's far-edge delays, resolution and
     states and a pulse width's floor and states are not part of Liberty and come back
     empty; a delay table a group does not hold comes back None.
     """
@@ -118,9 +118,11 @@ def _read_table(g: Group, tf: float, cf: float) -> Table2D:
 
 
 def records_equal(a: list[CellChar], b: list[CellChar], rel: float = RECORDS_REL_TOL) -> bool:
-    """Records equal up to float formatting (states and spreads, not in Liberty, ignored)."""
+    """Records equal up to float formatting (states, spreads and the adaptive index's
+    probes, not in Liberty, ignored)."""
     def norm(cells):
-        return [replace(c, arcs=[replace(x, states=[], state_spread={}, state_spread_ns={})
+        return [replace(c, arcs=[replace(x, states=[], state_spread={}, state_spread_ns={},
+                                         probes=[])
                                  for x in c.arcs],
                         constraints=[replace(k, ref_clk_q_ns={}, resolution_ns=0.0, states=[],
                                              state_spread_ns={}) for k in c.constraints],

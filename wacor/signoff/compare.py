@@ -180,12 +180,39 @@ def _kit_timing(kit_cell: KitCell, arc: TimingArc) -> KitTiming:
     return cands[0]
 
 
+def _kit_lines(ours: list[float], kit: list[float], what: str) -> list[tuple[int, int]]:
+    """(our position, the kit's) of each of our index points that is a kit point. An
+    index on a subset of the kit's points (CI's grid) has only kit points; a refined one
+    (wacor.char.refine) holds every kit point of its span and lines added between them.
+    Any other index (a point off the kit's grid where a kit point is missing) is an
+    error."""
+    out, added = [], []
+    for i, v in enumerate(ours):
+        hits = [k for k, kv in enumerate(kit) if math.isclose(v, kv, rel_tol=GRID_REL_TOL)]
+        if len(hits) == 1:
+            out.append((i, hits[0]))
+        else:
+            added.append(v)
+    spanned = [k for k, kv in enumerate(kit) if ours[0] <= kv * (1 + GRID_REL_TOL)
+               and kv <= ours[-1] * (1 + GRID_REL_TOL)]
+    if added and ({k for _, k in out} != set(spanned)
+                  or any(not kit[0] < v < kit[-1] for v in added)):
+        raise CompareError(f"{what}: {added[0]} is not a point of the kit grid {kit}, and "
+                           f"{ours} is no refinement of it (a kit point of its span is "
+                           f"missing)")
+    if not out:
+        raise CompareError(f"{what}: no point of {ours} is a point of the kit grid {kit}")
+    return out
+
+
 def compare_table(ours: Table2D, kit: Table2D, what: str) -> tuple[list, list, list, list]:
-    p1 = _positions(ours.index_1, kit.index_1, f"{what} index_1")
-    p2 = _positions(ours.index_2, kit.index_2, f"{what} index_2")
+    """Our table against the kit's at the kit's points (our added lines are not the
+    kit's: not compared)."""
+    p1 = _kit_lines(ours.index_1, kit.index_1, f"{what} index_1")
+    p2 = _kit_lines(ours.index_2, kit.index_2, f"{what} index_2")
     pts, o, k, e = [], [], [], []
-    for i, ki in enumerate(p1):
-        for j, kj in enumerate(p2):
+    for i, ki in p1:
+        for j, kj in p2:
             pts.append((ours.index_1[i], ours.index_2[j]))
             o.append(ours.values[i][j])
             k.append(kit.values[ki][kj])

@@ -67,6 +67,18 @@ OFFGRID_FRACTIONS: tuple[tuple[float, float], ...] = (
     (0.5 / 6, 5.5 / 6),      # 0.5 / 5.5: the first slew interval, at a large load
 )
 OFFGRID_MARGIN = 0.05      # at least 5 % of the (log) gap away from either grid point
+# Each coordinate is then placed at the nearest odd 32nd (in log space) of the written
+# interval it lies in, from 3/32 to 29/32: never a written index point (at least 3/32 of
+# the interval from either end, past OFFGRID_MARGIN), and never a probe of the adaptive
+# index (wacor.char.refine): the only probe inside a written interval is its linear
+# midpoint (a deeper one would have split it), which lies at 1/2 in log space on a
+# narrow interval and near 0.60 on a kit interval (2.3x), so at least 1/32 of the
+# interval's log gap from an odd 32nd: above PROBE_REL on any interval the rule can make
+# (six halvings of a 2.3x interval: a log gap of 0.013, 1/32 of it 4e-4). So a refined
+# grid never puts a line or a probe on an unseen point.
+SNAP_STEPS = 32
+SNAP_LO, SNAP_HI = 3, 29
+PROBE_REL = 1e-4      # this close (relative) to a grid point or a probe is on it
 
 FRACTION, REVIEW = "fraction", "review"        # OffGridPoint.source
 
@@ -118,37 +130,56 @@ def _positive(index_1: Sequence[float], index_2: Sequence[float]) -> None:
         raise OffGridError("grid indices must be positive (log spacing)")
 
 
+def snap(v: float, grid: Sequence[float]) -> float:
+    """v moved to the nearest odd 32nd (log space, 3/32 .. 29/32) of the grid
+    interval it lies strictly inside (the constants above say why)."""
+    lv = math.log(v)
+    for a, b in zip(grid, grid[1:]):
+        la, lb = math.log(a), math.log(b)
+        if la < lv < lb:
+            u = (lv - la) / (lb - la) * SNAP_STEPS
+            k = min(SNAP_HI, max(SNAP_LO, 2 * math.floor(u / 2) + 1))
+            return math.exp(la + (lb - la) * k / SNAP_STEPS)
+    raise OffGridError(f"{v:g} is not strictly inside the grid {list(grid)}")
+
+
 def offgrid_points(index_1: Sequence[float], index_2: Sequence[float],
                    fractions=OFFGRID_FRACTIONS) -> list[tuple[float, float]]:
-    """The fixed points for one table grid, each verified strictly off the grid."""
+    """The fixed points for one table grid, each verified strictly off the grid and
+    then placed on an odd 32nd of its interval (snap)."""
     _positive(index_1, index_2)
     pts = []
     for f1, f2 in fractions:
         s = index_1[0] * (index_1[-1] / index_1[0]) ** f1
         c = index_2[0] * (index_2[-1] / index_2[0]) ** f2
-        if not (_between(s, index_1) and _between(c, index_2)):
+        if not (_strictly_inside(s, index_1) and _strictly_inside(c, index_2)):
             raise OffGridError(f"point ({s:g}, {c:g}) from fractions ({f1}, {f2}) is not "
                                f"strictly between grid points of {list(index_1)} / "
                                f"{list(index_2)}")
-        pts.append((s, c))
+        pts.append((snap(s, index_1), snap(c, index_2)))
     return pts
+
+
+def _strictly_inside(v: float, grid: Sequence[float]) -> bool:
+    """Inside the span and on no grid point (PROBE_REL): a point on one is a slip."""
+    return grid[0] < v < grid[-1] and all(abs(v / g - 1) >= PROBE_REL for g in grid)
 
 
 def review_points(cell: str, related_pin: str, index_1: Sequence[float],
                   index_2: Sequence[float], review=REVIEW_POINTS
                   ) -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
     """The review points of `cell` (full name) from `related_pin` for one table grid:
-    (those inside its span, each verified strictly off the grid; those outside it on
-    either index, where OpenSTA would extrapolate: not run, named by the caller).
-    OffGridError: a review point on a grid point or within OFFGRID_MARGIN of one."""
+    (those inside its span, each on no grid point and placed on an odd 32nd of its
+    interval (snap); those outside it on either index, where OpenSTA would extrapolate:
+    not run, named by the caller). OffGridError: a review point on a grid point."""
     _positive(index_1, index_2)
     inside, outside = [], []
     for pt in review.get((cell, related_pin), ()):
         s, c = pt.slew_ns, pt.load_pf
         if not (index_1[0] < s < index_1[-1] and index_2[0] < c < index_2[-1]):
             outside.append((s, c))
-        elif _between(s, index_1) and _between(c, index_2):
-            inside.append((s, c))
+        elif _strictly_inside(s, index_1) and _strictly_inside(c, index_2):
+            inside.append((snap(s, index_1), snap(c, index_2)))
         else:
             raise OffGridError(f"{cell} {related_pin}: review point ({s:g} ns, {c:g} pF) "
                                f"is not strictly between grid points of {list(index_1)} / "
@@ -566,9 +597,25 @@ def _pair_points(cell: CellChar, fractions, review) -> dict[tuple[str, str], tup
                    None)
         if tab is None:
             raise OffGridError(f"{cell.name} {rp}->{pin}: no cell_rise or cell_fall table")
-        out[(rp, pin)] = arc_points(cell.name, rp, tab.index_1, tab.index_2, fractions,
-                                    review)
+        for a in arcs:
+            for t in (a.cell_rise, a.cell_fall, a.rise_transition, a.fall_transition):
+                if t is not None and (t.index_1 != tab.index_1 or t.index_2 != tab.index_2):
+                    raise OffGridError(f"{cell.name} {rp}->{pin}: its tables do not share "
+                                       f"one grid")
+        pts = arc_points(cell.name, rp, tab.index_1, tab.index_2, fractions, review)
+        _off_probes(cell.name, rp, pts[0], [p for a in arcs for p in a.probes])
+        out[(rp, pin)] = pts
     return out
+
+
+def _off_probes(cell: str, related_pin: str, pts, probes) -> None:
+    """Unseen means unseen: no point may lie on a probe the adaptive index simulated
+    (wacor.char.refine; recorded on the arc) to judge the tables (OffGridError)."""
+    for s, c, _ in pts:
+        for ps, pc in probes:
+            if abs(s / ps - 1) < PROBE_REL and abs(c / pc - 1) < PROBE_REL:
+                raise OffGridError(f"{cell} {related_pin}: unseen point ({s:g} ns, {c:g} pF) "
+                                   f"is a probe of the adaptive index ({ps:g}, {pc:g})")
 
 
 def _review_pins_exist(cell: CellChar, groups: dict, review) -> None:

@@ -24,8 +24,9 @@ and checks on pins hd has not (SCD, SCE) have no twin: listed, not a miss. The c
 cross zero, so their figures are differences in ps (hdll - hd; each library's ep - tt
 and their difference), reported, not gated (no measured basis yet).
 
-Grid. Both kits' tables share the input-slew index (0.01 .. 1.5 ns, required equal
-here); loads run from 0.5 fF to each cell's own max_capacitance, which differ, so the
+Grid. Both kits' tables share the input-slew index (0.01 .. 1.5 ns, its ends required
+equal here; the slews compared are those both sides' tables hold, the kit's and any line
+the adaptive index added on both, wacor.char.refine); loads run from 0.5 fF to each cell's own max_capacitance, which differ, so the
 indices coincide only at the first load. The comparison grid of a twin table is the
 shared slews times the loads of the side whose last load is the smaller (from its tt
 table); the other side is interpolated linearly in load, as an STA tool reads a table
@@ -281,21 +282,35 @@ def _same(a: list[float], b: list[float]) -> bool:
 def comparison_grid(hd: Table2D, hdll: Table2D) -> tuple[list[float], list[float]]:
     """Shared slews x the loads of the side whose last load is the smaller, from the
     larger first load on (module docstring)."""
-    if not _same(hd.index_1, hdll.index_1):
+    slews = [a for a in hd.index_1
+             if any(math.isclose(a, b, rel_tol=GRID_REL_TOL) for b in hdll.index_1)]
+    if len(slews) < 2 or not (_close(slews[0], hd.index_1[0])
+                              and _close(slews[0], hdll.index_1[0])
+                              and _close(slews[-1], hd.index_1[-1])
+                              and _close(slews[-1], hdll.index_1[-1])):
         raise TwinError(f"input slews differ: hd {hd.index_1}, hdll {hdll.index_1}")
     short = hd if hd.index_2[-1] <= hdll.index_2[-1] else hdll
     lo = max(hd.index_2[0], hdll.index_2[0]) * (1 - GRID_REL_TOL)
-    return list(hd.index_1), [c for c in short.index_2 if c >= lo]
+    return slews, [c for c in short.index_2 if c >= lo]
+
+
+def _close(a: float, b: float) -> bool:
+    return math.isclose(a, b, rel_tol=GRID_REL_TOL)
 
 
 def resample(t: Table2D, slews: list[float], loads: list[float]) -> list[float]:
-    """t's values at every (slew, load), slew-major: the slews must be t's own; loads are
+    """t's values at every (slew, load), slew-major: the slews must be among t's; loads are
     interpolated linearly between t's, never extrapolated."""
-    if not _same(t.index_1, slews):
-        raise TwinError(f"input slews {t.index_1} are not the comparison grid's {slews}")
+    rows = []
+    for a in slews:
+        hit = [i for i, b in enumerate(t.index_1) if _close(a, b)]
+        if len(hit) != 1:
+            raise TwinError(f"input slew {a} of the comparison grid is not one of the "
+                            f"table's {t.index_1}")
+        rows.append(t.values[hit[0]])
     idx = t.index_2
     out = []
-    for row in t.values:
+    for row in rows:
         for c in loads:
             if not idx[0] * (1 - GRID_REL_TOL) <= c <= idx[-1] * (1 + GRID_REL_TOL):
                 raise TwinError(f"load {c} pF lies outside the table's {idx[0]}..{idx[-1]}")
