@@ -53,7 +53,7 @@ from wacor.core import errors, records
 from wacor.core.config import Config, load_config, save_config
 
 
-def _finished_run(run):
+def _finished_run(run, spec=True):
     """A run folder as a finished run leaves it, made by hand (records that load)."""
     save_config(load_config("ci"), run)   # the CI job as stored by a finished run
     records.save(run / "mc" / "mc.json", records.McResult(
@@ -67,6 +67,9 @@ def _finished_run(run):
         (run / stage).mkdir(exist_ok=True)
         (run / stage / "done.json").write_text('{"stage": "%s"}\n' % stage)
     _liberty_records(run)
+    if spec:          # what each stage was judged by, as a finished run records it
+        for st in cli.SPEC_READS:
+            cli._record_spec(run, st, cli.spec_digests())
     return run
 
 
@@ -365,3 +368,63 @@ def test_a_changed_left_out_list_makes_the_liberty_stage_stale(tmp_path, capsys,
         (run / stage / "done.json").write_text("{}")
     assert cli.main(["mc", "--config", "ci", "--run", str(run)]) == 0
     assert all((run / m).exists() for _, m in cli.STAGES.values())
+
+
+# ---------------------------------------------------------------- issue 28 item 2
+def _spec_copy(tmp_path, edit=None):
+    import shutil
+    spec = tmp_path / "spec"
+    shutil.copytree(cli.SPEC_DIR, spec)
+    if edit:
+        name, old, new = edit
+        text = (spec / name).read_text()
+        assert old in text
+        (spec / name).write_text(text.replace(old, new, 1))
+    return spec
+
+
+@pytest.mark.parametrize("edit, first", [
+    (("accuracy.toml", "rel_tol = 0.10             # 10 %", "rel_tol = 0.11"), "signoff"),
+    (("accuracy.toml", "rel_tol = 0.10             # 10 %", "rel_tol = 0.09"), "signoff"),
+    (("accuracy.toml", "abs_tol_ns = 0.002", "abs_tol_ns = 0.0025"), "char"),
+    (("accuracy.toml", "abs_tol_ns = 0.002", "abs_tol_ns = 0.0015"), "char"),
+    (("accuracy.toml", "vt_tol_v = 0.002", "vt_tol_v = 0.003"), "fit"),
+])
+def test_a_changed_limit_makes_the_stage_that_reads_it_stale(tmp_path, capsys, kit,
+                                                             monkeypatch, edit, first):
+    """A limit loosened or tightened: the first stage that reads it and every later one
+    are stale; the stages before keep their results. The same spec: nothing is marked."""
+    run = _finished_run(tmp_path / "r")
+    monkeypatch.setattr(cli, "SPEC_DIR", _spec_copy(tmp_path / "same"))
+    for st in cli.SPEC_READS:
+        cli._record_spec(run, st, cli.spec_digests())
+    assert cli.main(["mc", "--config", "ci", "--run", str(run)]) == 0
+    assert all((run / m).exists() for _, m in cli.STAGES.values())
+    monkeypatch.setattr(cli, "SPEC_DIR", _spec_copy(tmp_path / "changed", edit))
+    assert cli.main(["mc", "--config", "ci", "--run", str(run)]) == 0
+    assert f"spec/ differs from what {first} was judged by" in capsys.readouterr().err
+    marks = {st: (run / m).exists() for st, (_, m) in cli.STAGES.items()}
+    at = cli.ORDER.index(first)
+    assert all(marks[st] for st in cli.ORDER[:at]), marks
+    assert not any(marks[st] for st in cli.ORDER[at:]), marks
+
+
+def test_a_stage_without_a_record_of_its_spec_is_stale(tmp_path, capsys, kit):
+    run = _finished_run(tmp_path / "r", spec=False)
+    assert cli.main(["mc", "--config", "ci", "--run", str(run)]) == 0
+    assert "spec/ differs from what fit was judged by" in capsys.readouterr().err
+    assert (run / "corners" / "corners.json").exists()
+    assert not (run / "fit" / "fit.json").exists()
+
+
+def test_a_spec_that_is_no_toml_is_one_line_and_touches_nothing(tmp_path, capsys, kit,
+                                                                  monkeypatch):
+    run = _finished_run(tmp_path / "r")
+    spec = _spec_copy(tmp_path)
+    (spec / "signoff.toml").write_text("[units\n")
+    monkeypatch.setattr(cli, "SPEC_DIR", spec)
+    before = sorted(p for p in run.rglob("*"))
+    assert cli.main(["mc", "--config", "ci", "--run", str(run)]) == errors.EXIT_BAD_INPUT
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "signoff.toml cannot be read as TOML" in err[0]
+    assert sorted(p for p in run.rglob("*")) == before

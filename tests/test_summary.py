@@ -112,3 +112,26 @@ def test_summary_names_the_cells_written_and_left_out(tmp_path):
     assert ("cells written: nand3_1, dfxtp_1; left out (LEFT_OUT.toml): inv_8; list check "
             "missed: [MISS] left_out hd inv_8: passes") in text
     assert f"{hdll}: cells written: xor2_1; left out (LEFT_OUT.toml): none" in text
+
+
+def test_the_adaptive_index_line_names_the_largest_grid_and_any_pair_stopped(tmp_path):
+    from pathlib import Path
+    import json
+    from wacor.summary import refine_line
+    (tmp_path / "char").mkdir()
+    units = [{"cell": "lib__nand3_1", "arc": "A->Y", "grid": [9, 9], "added": [2, 2],
+              "unmet": []},
+             {"cell": "lib__inv_8", "arc": "A->Y", "grid": [14, 16], "added": [7, 9],
+              "unmet": [{"slew": 1.0, "load": 0.1, "share": 0.8, "where": "tt cell_fall"}]},
+             {"cell": "lib__mux2_1", "arc": "S->X", "grid": [7, 7], "added": [0, 0],
+              "unmet": []}]
+    for order in (units, units[::-1]):
+        (tmp_path / "char" / "refine.json").write_text(json.dumps({"units": order}))
+        (line,) = refine_line(Path(tmp_path))
+        assert "2 of 3 pin pairs refined" in line
+        assert "largest grid 14x16 (inv_8 A->Y)" in line
+        assert "stopped at a count limit: inv_8 A->Y" in line
+    (tmp_path / "char" / "refine.json").write_text("{garbled")
+    assert "cannot be read" in refine_line(Path(tmp_path))[0]
+    (tmp_path / "char" / "refine.json").unlink()
+    assert refine_line(Path(tmp_path)) == []

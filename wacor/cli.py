@@ -130,6 +130,7 @@ def run_stage(stage: str, run_dir: Path, force: bool = False) -> float:
     # its output changed: every later stage is stale (marked only now, so a stage that
     # fails, on bad input or a tool, costs no later result)
     mark_stale(ORDER[ORDER.index(stage) + 1:], run_dir, "its input changed")
+    _record_spec(run_dir, stage, spec_digests())    # what it was judged by
     _record_time(run_dir, stage, wall_s, meter.record(wall_s, cfg.n_workers))
     _log(f"{stage}: done in {wall_s:.1f} s")
     return wall_s
@@ -173,6 +174,70 @@ def _check_change(args, run_dir: Path, changed: list[str]) -> str | None:
     return first
 
 
+# The specification (spec/) each stage judges by (issue 28 item 2): fit plays its corners
+# back to [playback], char refines its tables to [point] (wacor.char.refine), sign-off
+# reads all of it; mc, corners and liberty read none (liberty's left-out list is held
+# to the specification before any stage, and keyed by _list_changed). A stage that
+# finished under other values of what it reads is stale, and every stage after it.
+SPEC_DIR = Path(__file__).resolve().parents[1] / "spec"
+SPEC_READS = {"fit": ("accuracy.playback",), "char": ("accuracy.point",),
+              "signoff": ("accuracy", "signoff")}
+SPEC_RECORD = "spec_read.json"
+
+
+def spec_digests(spec_dir: Path | None = None) -> dict[str, str]:
+    """Per stage of SPEC_READS, a digest of the spec values it reads (the files parsed:
+    a comment or a re-ordering changes nothing). Bad input (exit 2) when a file cannot
+    be read as TOML."""
+    import hashlib
+    import tomllib
+    spec_dir = Path(spec_dir or SPEC_DIR)
+    spec = {}
+    for name in ("accuracy", "signoff"):
+        path = spec_dir / f"{name}.toml"
+        try:
+            spec[name] = tomllib.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as exc:
+            raise ConfigError(f"{shown(path)} cannot be read as TOML ({exc}); restore it "
+                              f"(the specification every gate uses)") from None
+    out = {}
+    for stage, parts in SPEC_READS.items():
+        picked = {}
+        for part in parts:
+            name, _, section = part.partition(".")
+            picked[part] = spec[name].get(section) if section else spec[name]
+        out[stage] = hashlib.sha256(json.dumps(picked, sort_keys=True).encode()).hexdigest()
+    return out
+
+
+def _spec_stale_from(run_dir: Path, now: dict[str, str]) -> str | None:
+    """The first finished stage that was judged by other spec values than `now` (or
+    whose record is missing: nothing says what it was judged by)."""
+    try:
+        used = json.loads((run_dir / SPEC_RECORD).read_text())
+    except (OSError, ValueError):
+        used = {}
+    if not isinstance(used, dict):
+        used = {}
+    for st in ORDER:
+        if st in SPEC_READS and _done(st, run_dir) and used.get(st) != now[st]:
+            return st
+    return None
+
+
+def _record_spec(run_dir: Path, stage: str, now: dict[str, str]) -> None:
+    if stage not in SPEC_READS:
+        return
+    path = run_dir / SPEC_RECORD
+    try:
+        used = json.loads(path.read_text()) if path.exists() else {}
+    except (OSError, ValueError):
+        used = {}
+    used = used if isinstance(used, dict) else {}
+    used[stage] = now[stage]
+    path.write_text(json.dumps(used, indent=1, sort_keys=True) + "\n")
+
+
 def _list_changed(cfg: Config, run_dir: Path) -> bool:
     """Does LEFT_OUT.toml (read and checked here: a bad list is bad input before any
     stage runs) list other cells of a library than its finished liberty stage used?"""
@@ -197,6 +262,8 @@ def _run(args) -> int:
     from wacor.core import gates  # noqa: F401
     cfg, run_dir, store, stale_from = _job(args)
     list_changed = _list_changed(cfg, run_dir)
+    spec_now = spec_digests()
+    spec_from = _spec_stale_from(run_dir, spec_now)
     stages = ORDER if args.stage == "run" else [args.stage]
     first = next((st for st in stages if args.force or not _done(st, run_dir)), None)
     if first:
@@ -206,6 +273,9 @@ def _run(args) -> int:
         mark_stale(ORDER[ORDER.index(stale_from):], run_dir, "the job changes what it reads")
     if list_changed:
         mark_stale(ORDER[ORDER.index("liberty"):], run_dir, "LEFT_OUT.toml lists other cells")
+    if spec_from:
+        mark_stale(ORDER[ORDER.index(spec_from):], run_dir,
+                   f"spec/ differs from what {spec_from} was judged by")
     if store:
         save_config(cfg, run_dir)
     try:

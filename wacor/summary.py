@@ -2,6 +2,7 @@
 verdict, what was written, and the headline figures, from signoff/report.json."""
 from __future__ import annotations
 
+import json
 import math
 import os
 from pathlib import Path
@@ -116,13 +117,49 @@ def _paths(rep: dict) -> list[str]:
     return lines
 
 
+def refine_line(run_dir: Path, label: str = "") -> list[str]:
+    """The adaptive index (char/refine.json, wacor.char.rounds): pin pairs refined,
+    the largest grid, lines added, and any pair its count limits stopped (named)."""
+    path = Path(run_dir) / "char" / "refine.json"
+    if not path.exists():
+        return []
+    try:
+        units = json.loads(path.read_text())["units"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return [f"{label}adaptive index: {shown(path)} cannot be read"]
+    if not units:
+        return []
+    grown = [u for u in units if any(u["added"])]
+    big = max(units, key=lambda u: u["grid"][0] * u["grid"][1])
+    stopped = [f"{_short(u['cell'])} {u['arc']}" for u in units if u["unmet"]]
+    return [f"{label}adaptive index: {len(grown)} of {len(units)} pin pairs refined, "
+            f"largest grid {big['grid'][0]}x{big['grid'][1]} ({_short(big['cell'])} "
+            f"{big['arc']}); stopped at a count limit: {', '.join(stopped) or 'none'}"]
+
+
+def passed_line(lib_run: Path, label: str = "") -> list[str]:
+    """Which Liberty files in liberty/ passed sign-off (wacor.signoff.passed), and where
+    the last passing set is kept."""
+    from wacor.signoff import passed
+    st = passed.state(lib_run)
+    folder = shown(Path(lib_run) / "liberty" / passed.FOLDER)
+    if not st["passed"] and not st["not_passed"]:
+        return []
+    if not st["not_passed"]:
+        return [f"{label}signed off: every Liberty file in liberty/ (kept in {folder})"]
+    last = (f"the last that passed: {folder} ({len(st['last']['files'])} files, "
+            f"{st['last']['utc']} UTC)" if st["last"] else
+            "no Liberty of this run folder has passed sign-off")
+    return [f"{label}NOT signed off: {', '.join(st['not_passed'])}; {last}"]
+
+
 def summary(rep: dict, run_dir: Path) -> str:
     """The end-of-run summary of a sign-off report (a dict as in report.json)."""
     report = shown(Path(run_dir) / "signoff" / "report.md")
-    lines = _verdict(rep) + [f"Liberty: {_libraries(run_dir, rep.get('sections', {}))}",
-                             f"report: {report} (and report.json)"]
+    lines = _verdict(rep) + [f"Liberty: {_libraries(run_dir, rep.get('sections', {}))}"]
+    lines += passed_line(Path(run_dir)) + [f"report: {report} (and report.json)"]
     lines += (_cells(rep.get("cells", {}), rep.get("sections", {})) + _corners(rep) + _figures(rep) + _paths(rep)
-              + _twin(rep, Path(run_dir)))
+              + refine_line(Path(run_dir)) + _twin(rep, Path(run_dir)))
     return "\n".join(lines) + "\n"
 
 
@@ -136,10 +173,10 @@ def _twin(rep: dict, run_dir: Path) -> list[str]:
     own = {"sections": {n.split(":", 1)[1]: s for n, s in rep.get("sections", {}).items()
                         if n.startswith(lib + ":")}}
     lines = [f"{lib}: Liberty: {_libraries(run_dir / lib, own['sections'])}; "
-             f"report: {tw['report']}"]
+             f"report: {tw['report']}"] + passed_line(run_dir / lib, f"{lib}: ")
     # its figures but playback (the corners are the job's, shown above)
     lines += [f"{lib}: {x}" for x in _cells(tw.get("cells", {}), own["sections"])
-              + _figures(own)[1:] + _paths(own)]
+              + _figures(own)[1:] + _paths(own) + refine_line(run_dir / lib)]
     sec = rep.get("sections", {}).get("twins")
     if sec:
         meds = ", ".join(f"{c} {d['tt']:.3f}" for c, d in sec.get("ratio_medians", {}).items()

@@ -37,6 +37,7 @@ from wacor.signoff.pathrecords import PathReport
 from wacor.signoff.refs import devref, reference, refflop, refflop_lib
 from wacor.signoff.report import markdown, twin_md
 # Signoff is read here by the tests too
+from wacor.signoff import passed
 from wacor.signoff.session import Signoff, both_libraries, each_corner
 from wacor.signoff.tools import sta, synth
 from wacor.stats import corners, fit
@@ -541,4 +542,7 @@ def _write_report(so: Signoff) -> dict:
 def _finish(so: Signoff) -> dict:
     rep = _write_report(so)
     gates.require(so.results)  # only a passing sign-off marks the stage done (cli)
+    for d in [so.run_dir] + ([twin_run_dir(so.run_dir, so.cfg)] if so.cfg.twin_library
+                             else []):
+        passed.keep(d, so.out_dir / "report.json")
     return rep

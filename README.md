@@ -125,7 +125,10 @@ has its own `--help`. Classes and codes: `wacor/core/errors.py`.
 A first Ctrl-C (SIGINT) or SIGTERM kills every tool the job is running and starts no
 other, keeps every point, pack and stage finished before it, prints
 `wacor: interrupted; the same command resumes` and exits 130; pressing again only kills
-again (`tests/test_interrupt.py` at the commit that added it, on two cores: a small job
+again, from a thread of its own (a handler that took the tools' lock hung sign-off when a
+second Ctrl-C came while the first was handled: CI at d26efd4, `tests/test_interrupt.py`,
+which now fails by its timeout instead of waiting on the process)
+(`tests/test_interrupt.py` at the commit that added it, on two cores: a small job
 from CI's fitted models in characterisation and CI's finished run in sign-off, exit
 0.27–0.28 s after the signal, no tool begun after it; the reruns gave the same
 cells.json bytes and the same sign-off sections).
@@ -143,7 +146,12 @@ the OpenSTA/Yosys/OpenROAD runners). Plain typed records (`wacor/core/records.py
 pass between them as JSON in the run folder. Deck templates, Tcl and Yosys scripts sit
 beside the code that fills them. `wacor <stage>` runs one stage, `wacor run` all of them;
 a finished stage (and, inside `mc` and `char`, a finished chunk or point) is kept, so an
-interrupted run resumes; `--force` redoes. Progress goes to stderr (`char`: points done
+interrupted run resumes; `--force` redoes. What a verdict was judged by keys it: a
+stage is redone (and every later one) when the job changes a key it reads, when
+`LEFT_OUT.toml` lists other cells (from `liberty` on), and when the specification's
+values it reads differ from those it ran with (`spec_read.json` in the run folder:
+`fit` reads `[playback]`, `char` `[point]` (the adaptive index), `signoff` all of
+`spec/`; a stage with no record is redone). Progress goes to stderr (`char`: points done
 of the total, and how many were reused from an earlier run), wall times to
 `timings.json`, and beside them (`usage`) each stage's CPU seconds and, per kind of arc
 or check (combinational, clk_q, setup_hold, pulse_width; reference, offgrid, path), the
@@ -163,7 +171,7 @@ write the same bytes (Magic's parasitic capacitors are written in a canonical or
 | `fit` | `wacor/stats/fit.py` (evaluator in `mc.py`) | `fit/fit.json`, `fit/models/<corner>/models.lib.sp` |
 | `char` | `wacor/char/` (extract: Magic; arcs, runner, combinational, waveform; decks `char/decks`) | `char/<corner>/<extracted|plain>/cells.json` (ep corners: extracted only) |
 | `liberty` | `wacor/liberty/` (kitlib: the kit's header and grids; writer; reader; parse: liberty-parser) | `liberty/<library>__<corner>_025C_1v80.lib` (the twin library's in `<twin_library>/liberty/`) |
-| `signoff` | `wacor/signoff/` (one module a check; `refs/`, `tools/`; Tcl in `tools/sta`, `tools/flow`, `tools/yosys`) | `signoff/report.json`, `report.md`, `twins.md` (the twin's own report in `<twin_library>/signoff/`); exit 1 on any gate miss |
+| `signoff` | `wacor/signoff/` (one module a check; `refs/`, `tools/`; Tcl in `tools/sta`, `tools/flow`, `tools/yosys`) | `signoff/report.json`, `report.md`, `twins.md` (the twin's own report in `<twin_library>/signoff/`); on a pass, the Liberty files it passed copied to `liberty/passed/` with `verdict.json` (a failing sign-off leaves the last passing set there, and the summary names the files in `liberty/` that did not pass); exit 1 on any gate miss |
 
 Every tool (ngspice, OpenSTA, Yosys, OpenROAD, Magic) runs through `wacor/core/tool.py`,
 which streams its output into a log in the run folder while it runs, so a tool that
@@ -321,21 +329,46 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   largest-step points). Pin capacitance
   from the charge over quiet windows: CLK rise and fall, D rise and fall while CLK is
   low (the master latch open).
+- **Adaptive index** (`wacor/char/refine.py`, `rounds.py`; issue 17). Every written
+  table (tt and the four ep corners, extracted: every combinational pin pair and every
+  CLK->Q) keeps the kit's 7x7 index points (the kit-table comparison stays at them) and
+  gains lines between them where its own bilinear interpolation misses: round 0
+  simulates the grid and the centre of each of its cells (a probe, never written); a
+  probe whose direct value lies more than 0.75 of the point bound max(5 %, 2 ps) from
+  the bilinear reading of its cell (any table, any written corner, any `when` group of
+  the pair) asks for the cell's four edge midpoints, and an edge midpoint above the
+  fraction adds a line through it along the axis it tells about (a centre whose edges
+  are all within splits both axes); each round simulates the new points and the centres
+  of the parts of each bent cell, until no probe is above the fraction, at most 6 rounds
+  and 16 lines an axis (limits by count; a pair that stops at one is named in the log,
+  `char/refine.json` and the run's summary). Lines sit at linear midpoints of (parts
+  of) the kit intervals. All groups of a pin pair at all written corners share one
+  index, so every corner's Liberty holds the same grid for an arc. Decided from dense
+  direct lines through eight arcs (hd and hdll, tt and epFS): the kit's grid reads up to
+  2.1x the bound along slew (the falling delay between the last two slews) and 4.4x
+  along load (inv_8 at the largest slews); the rule at 0.75 brought every line of hd
+  inv_8, a21oi_1 and nand3_1 to 0.68 of the bound or less (0.5 stopped inv_8 at a
+  limit of 10 lines). The kit_tt and plain kinds, compared with the kit's tables at its
+  points and never written, keep the kit's grid. Timing-check tables (setup, hold,
+  min_pulse_width) are not refined yet (NOT_YET_MET.md, issues 17 and 27).
 - **Off-grid points** (`wacor/signoff/offgrid.py`, `offgrid_points.py`). Six fixed
-  points an arc, as fractions of each table's log span, none on a grid point: three in
-  the middle intervals (slew/load positions 1.5/2.5, 3.5/0.5, 4.5/4.5 of the 7-point
-  indices) and three in the first and last intervals of both axes (5.5/1.5 and 5.5/5.5:
-  the last slew interval, where the falling delay bows most, measured by a sweep of
-  positions 5.0–6.0; 0.5/5.5: the first slew interval at a large load); besides, the ten
-  (cell, point) pairs a review draw of unseen points found above the bound, on their own
-  arcs, at every corner. Each of OpenSTA's values (delay and slew of both edges; a pair
-  as OpenSTA combines its groups, and each `when` group or sense alone) is held to the
-  specification's max(5 %, 2 ps) against a direct run of the independent reference;
-  OpenSTA's reading of each table is held to the same against our own bilinear
-  interpolation of it. No arc or cell has a wider bound. A flop's timing checks
-  (setup, hold, min_pulse_width) are held to it at their grid points (the reference's
-  own search, below); at unseen points between them they are not yet judged
-  (NOT_YET_MET.md, issue 27).
+  points an arc, as fractions of each table's log span: three in the middle intervals
+  (slew/load positions 1.5/2.5, 3.5/0.5, 4.5/4.5 of the 7-point indices) and three in
+  the first and last intervals of both axes (5.5/1.5 and 5.5/5.5: the last slew
+  interval, where the falling delay bows most, measured by a sweep of positions
+  5.0–6.0; 0.5/5.5: the first slew interval at a large load); besides, the (cell, point)
+  pairs a review draw of unseen points found above the bound, on their own arcs, at
+  every corner. Each coordinate is then placed on the nearest odd 32nd, in log space,
+  of the written interval it lies in (3/32 to 29/32): never an index line or a probe of
+  the adaptive index (the only probe inside a written interval is its linear midpoint),
+  and sign-off refuses a point on a probe the records name (`tests/test_unseen.py`).
+  Each of OpenSTA's values (delay and slew of both edges; a pair as OpenSTA combines
+  its groups, and each `when` group or sense alone) is held to the specification's
+  max(5 %, 2 ps) against a direct run of the independent reference; OpenSTA's reading
+  of each table is held to the same against our own bilinear interpolation of it. No
+  arc or cell has a wider bound. A flop's timing checks (setup, hold, min_pulse_width)
+  are held to it at their grid points (the reference's own search, below); at unseen
+  points between them they are not yet judged (NOT_YET_MET.md, issue 27).
 - **Placed-and-routed path**, at every corner (tt included), built from the cells the
   Liberty holds (`wacor/signoff/pathdesign.py`): path8's stages (nand3_1 A, inv_8,
   a21oi_1 B1, o22ai_1 A1, mux2_1 A0, mux2_1 S, xor2_1 A with B = 0, xor2_1 B with A = 1;
