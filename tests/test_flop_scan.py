@@ -120,13 +120,18 @@ def test_each_clk_to_q_group_is_planned_in_its_own_state(kc, fn, klib):
         ("SCE", "D1SCD0", "fall"), ("SCE", "D1SCD0", "rise")}
 
 
+def _grids(plan):
+    """Both Q edges on the plan's grid (no adaptive index)."""
+    return {e: (plan.slews, plan.loads) for e in ("rise", "fall")}
+
+
 def test_a_measured_edge_that_is_not_the_kits_sense_is_a_named_error(kc, fn, klib):
     """Made-up captured trials (each Q edge as planned from the function) against a
     kit group whose sense, or tables, say the other edge."""
     th = Thresholds.from_header(klib.header)
     plan = _plan(kc, th, Path("/nonexistent"), net=None)
     res = [[TrialResult(True, "", 0.0, 0.3, 0.05, 1.8, True)] for _ in plan.clk_q]
-    arcs = assemble_clk_q_groups(fn, kc, plan.slews, plan.loads, by_stream(plan.clk_q, res),
+    arcs = assemble_clk_q_groups(fn, kc, _grids(plan), by_stream(plan.clk_q, res),
                                  "t")
     assert [a.timing_sense for a in arcs] == [t.timing_sense for t in kc.timings
                                               if t.timing_type == "rising_edge"]
@@ -138,8 +143,8 @@ def test_a_measured_edge_that_is_not_the_kits_sense_is_a_named_error(kc, fn, kli
         flipped = replace(kc, timings=[bad if k == g else t
                                        for k, t in enumerate(kc.timings)])
         with pytest.raises(CharError, match=r"\(D&!SCD&!SCE\).*Q measured rise"):
-            assemble_clk_q_groups(fn, flipped, plan.slews, plan.loads,
-                                  by_stream(plan.clk_q, res), "t")
+            assemble_clk_q_groups(fn, flipped, _grids(plan), by_stream(plan.clk_q, res),
+                                  "t")
 
 
 def test_check_trials_hold_the_states_and_invert_q_where_the_state_does(kc, fn, klib):
@@ -229,7 +234,7 @@ def sim(kit, kc, klib, tmp_path_factory):
     fn = plan.fn
     clk = [t.run() for t in plan.clk_q]
     caps = [t.run() for t in plan.caps]
-    arcs = assemble_clk_q_groups(fn, kc, plan.slews, plan.loads, by_stream(plan.clk_q, clk),
+    arcs = assemble_clk_q_groups(fn, kc, _grids(plan), by_stream(plan.clk_q, clk),
                                  "test")
     pin_caps = scan_pin_caps(fn, [*plan.clk_q, *plan.caps], clk + caps)
     mp = pytest.MonkeyPatch()

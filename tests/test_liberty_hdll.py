@@ -184,7 +184,8 @@ def test_clock_to_q_arc_copies_the_kit_groups_sdf_cond(kit):
     for cell, want in ((kc, ""), (marked, cond)):
         job = FlopJob(dff, "plain", "tt", None, "", "", cell, None, "CLK", "D", "Q")
         pts = dict(zip([(s, c) for s in slews for c in loads], trials))
-        arc, _ = assemble_clk_q(job, slews, loads, {(-1, (), "rise"): (None, pts),
+        arc, _ = assemble_clk_q(job, {e: (slews, loads) for e in ("rise", "fall")},
+                                {(-1, (), "rise"): (None, pts),
                                                     (-1, (), "fall"): (None, pts)})
         assert arc.sdf_cond == want
 

@@ -23,7 +23,7 @@ from wacor.signoff import offgrid
 from wacor.signoff.offgrid_points import REVIEW_POINTS, ReviewPoint
 from wacor.liberty import writer as liberty
 from wacor.liberty.faults import arc_groups
-from wacor.liberty.kitlib import DELAY_TABLES, kit_liberty_path
+from wacor.liberty.kitlib import DELAY_TABLES, kit_liberty_path, read_kit_library
 from wacor.liberty.reader import read_back
 
 LIB = "sky130_fd_sc_hd"
@@ -118,24 +118,30 @@ def _pairs(cells):
 
 
 @pytest.mark.parametrize("lib", ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
-def test_points_cover_the_first_and_last_interval_of_both_axes_on_every_arc(samples, lib):
+def test_points_cover_the_first_and_last_interval_of_both_axes_on_every_arc(samples, lib,
+                                                                              kit):
     """On the kit's geometric 7-point grids (slew 0.01 ... 1.5 ns, load 0.0005 pF ...
-    max_capacitance) of every arc of every cell: points in the first (0-1) and the last
-    (5-6) interval of the slew and of the load index, points in the middle intervals
-    of both, the last slew interval near its log middle at a small and a large load,
-    at most six fixed-fraction points, none a grid point."""
+    max_capacitance) of every arc of every cell, which every written table holds (the
+    adaptive index adds lines between them): points in the first (0-1) and the last
+    (5-6) interval of the kit's slew and load index, points in its middle intervals,
+    the last slew interval near its log middle at a small and a large load, at most six
+    fixed-fraction points, none on a line of the written table."""
     assert len(offgrid.OFFGRID_FRACTIONS) <= 6
+    cells = samples[(lib, "tt")]
+    klib = read_kit_library(kit_liberty_path(kit, lib), [c.name for c in cells])
     n = 0
-    for cell, rp, pin, slews, loads in _pairs(samples[(lib, "tt")]):
+    for cell, rp, pin, idx_s, idx_c in _pairs(cells):
+        slews, loads = klib.cells[cell].grid()
         assert len(slews) == 7 and len(loads) == 7, (cell, rp)
+        assert set(slews) <= set(idx_s) and set(loads) <= set(idx_c), (cell, rp)
         assert slews[0] == pytest.approx(0.01) and slews[-1] == pytest.approx(1.5)
-        pts, outside = offgrid.arc_points(cell, rp, slews, loads)
+        pts, outside = offgrid.arc_points(cell, rp, idx_s, idx_c)
         assert outside == []
         fixed = [(s, c) for s, c, src in pts if src == offgrid.FRACTION]
         assert len(fixed) == len(offgrid.OFFGRID_FRACTIONS)
         for s, c, _ in pts:
-            assert _log_share(s, slews) > offgrid.OFFGRID_MARGIN, (cell, rp, s)
-            assert _log_share(c, loads) > offgrid.OFFGRID_MARGIN, (cell, rp, c)
+            assert _log_share(s, idx_s) > offgrid.OFFGRID_MARGIN, (cell, rp, s)
+            assert _log_share(c, idx_c) > offgrid.OFFGRID_MARGIN, (cell, rp, c)
         seg = [(_segment(s, slews), _segment(c, loads)) for s, c in fixed]
         assert {0, 5} <= {i for i, _ in seg} and {0, 5} <= {j for _, j in seg}, (cell, rp)
         assert any(0 < i < 5 and 0 < j < 5 for i, j in seg), (cell, rp)

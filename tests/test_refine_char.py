@@ -44,13 +44,23 @@ def test_lines_are_added_between_the_kit_points_and_the_kit_points_stay(refined,
     assert added, "inv_8's falling delay bends here: the rule must add lines"
     assert all(kit_s[0] < s < kit_s[-1] for s in t.index_1 if s not in kit_s)
     assert all(kit_c[0] < c < kit_c[-1] for c in t.index_2 if c not in kit_c)
-    for tab in (arc.cell_rise, arc.rise_transition, arc.fall_transition):
-        assert (tab.index_1, tab.index_2) == (t.index_1, t.index_2)
-    assert arc.probes and all(p[0] not in t.index_1 or p[1] not in t.index_2
+    # each output edge's delay and transition share one grid (the edges their own)
+    assert (arc.fall_transition.index_1, arc.fall_transition.index_2) == (t.index_1,
+                                                                          t.index_2)
+    r = arc.cell_rise
+    assert (arc.rise_transition.index_1, arc.rise_transition.index_2) == (r.index_1,
+                                                                          r.index_2)
+    assert set(kit_s) <= set(r.index_1) and set(kit_c) <= set(r.index_2)
+    # every probe (both edges' together) lies off the grid of the edge it probed
+    assert arc.probes and all(not (p[0] in t.index_1 and p[1] in t.index_2)
+                              or not (p[0] in r.index_1 and p[1] in r.index_2)
                               for p in arc.probes)
     rec = json.loads((work / "char" / "refine.json").read_text())
-    (unit,) = rec["units"]
-    assert unit["grid"] == [len(t.index_1), len(t.index_2)] and unit["unmet"] == []
+    units = {u["edge"]: u for u in rec["units"]}
+    assert set(units) == {"rise", "fall"}
+    assert units["fall"]["grid"] == [len(t.index_1), len(t.index_2)]
+    assert units["rise"]["grid"] == [len(r.index_1), len(r.index_2)]
+    assert all(u["unmet"] == [] for u in units.values())
 
 
 def test_unseen_points_are_within_the_bound_against_the_independent_reference(
@@ -60,8 +70,8 @@ def test_unseen_points_are_within_the_bound_against_the_independent_reference(
     the reference's direct run, both input edges."""
     work, _, cell = refined
     (arc,) = cell.arcs
-    t = arc.cell_fall
-    pts = offgrid.offgrid_points(t.index_1, t.index_2)
+    ((pts, _),) = offgrid._pair_points(cell, offgrid.OFFGRID_FRACTIONS, {}).values()
+    pts = [(s, c) for s, c, _ in pts]
     net = cell_netlist(kit, LIB, INV8, "extracted", work / "ref_nets")
     worst = 0.0
     for k, (s, c) in enumerate(pts):

@@ -77,9 +77,21 @@ def test_a_point_on_a_recorded_probe_is_refused():
         offgrid._pair_points(_cell([[s * (1 + 1e-6), c]]), offgrid.OFFGRID_FRACTIONS, {})
 
 
-def test_tables_of_one_pair_on_different_grids_are_refused():
+def test_points_lie_off_the_lines_of_every_table_of_the_pair():
+    """Each output edge with its own added lines (the adaptive index): the points lie
+    strictly between the lines of both; tables that span other ends are refused."""
     cell = _cell([])
     arc = cell.arcs[0]
-    arc.cell_fall = Table2D(SLEWS[:-1] + [1.4], list(LOADS), arc.cell_fall.values)
+    fall_s = sorted(SLEWS + [1.0755, 0.863])
+    rise_c = sorted(LOADS + [0.0008, 0.06])
+    arc.cell_fall = Table2D(fall_s, list(LOADS), [[0.1] * len(LOADS) for _ in fall_s])
+    arc.fall_transition = arc.cell_fall
+    arc.cell_rise = Table2D(list(SLEWS), rise_c, [[0.1] * len(rise_c) for _ in SLEWS])
+    arc.rise_transition = arc.cell_rise
+    (pts, _), = offgrid._pair_points(cell, offgrid.OFFGRID_FRACTIONS, {}).values()
+    for s, c, _ in pts:
+        for t in (arc.cell_fall, arc.cell_rise):
+            assert offgrid._between(s, t.index_1) and offgrid._between(c, t.index_2)
+    arc.cell_fall = Table2D(SLEWS[:-1] + [1.4], list(LOADS), arc.cell_fall.values[:7])
     with pytest.raises(offgrid.OffGridError, match="one grid"):
         offgrid._pair_points(cell, offgrid.OFFGRID_FRACTIONS, {})

@@ -221,12 +221,17 @@ def _on_grid(where: str, pts: dict, slews: list[float], loads: list[float], attr
         raise CharError(f"{where}: no result at clock slew, load {exc}") from None
 
 
-def assemble_clk_q(job: FlopJob, slews: list[float], loads: list[float],
-                   streams: dict[tuple, tuple[ClkQTask, dict]]) -> tuple[TimingArc, dict]:
-    """The rising_edge arc on slews x loads (sense non_unate: one clock edge moves Q
-    either way, as measured) and the charges of the first grid point's trials."""
+Grids = dict[str, tuple[list[float], list[float]]]     # Q edge -> (clock slews, loads)
+
+
+def assemble_clk_q(job: FlopJob, grids: Grids, streams: dict[tuple, tuple[ClkQTask, dict]]
+                   ) -> tuple[TimingArc, dict]:
+    """The rising_edge arc, each Q edge's two tables on grids[edge] (sense non_unate:
+    one clock edge moves Q either way, as measured) and the charges of the first grid
+    point's trials."""
     tabs, first = {}, {}
     for edge in ("rise", "fall"):
+        slews, loads = grids[edge]
         got = [pts for (g, lv, e), (_, pts) in streams.items() if e == edge]
         if len(got) != 1:
             raise CharError(f"{job.where()}: {len(got)} result streams of Q {edge}")
@@ -250,12 +255,15 @@ def assemble_clk_q(job: FlopJob, slews: list[float], loads: list[float],
     return arc, first
 
 
-def clk_q_values(streams: dict[tuple, tuple[ClkQTask, dict]]
+def clk_q_values(streams: dict[tuple, tuple[ClkQTask, dict]], q_edge: str
                  ) -> list[tuple[str, dict[tuple[float, float], dict[str, float]]]]:
-    """Per kit group (a D flop: its one), each table's value at every simulated point:
-    the latest of the group's states (the adaptive index's view of the tables)."""
+    """Per kit group (a D flop: its one) that moves Q `q_edge`, that edge's two tables'
+    values at every simulated point: the latest of the group's states (the adaptive
+    index's view of the tables)."""
     groups: dict[int, dict] = {}
     for (g, _, edge), (t, pts) in streams.items():
+        if edge != q_edge:
+            continue
         vals = groups.setdefault(g, {})
         for p, r in pts.items():
             v = vals.setdefault(p, {})
@@ -366,10 +374,10 @@ def _max_tables(per_state: list[list[list[float]]]) -> list[list[float]]:
             for i in range(len(per_state[0]))]
 
 
-def assemble_clk_q_groups(fn: FlopFunction, kcell: KitCell, slews: list[float],
-                          loads: list[float], streams: dict[tuple, tuple[ClkQTask, dict]],
+def assemble_clk_q_groups(fn: FlopFunction, kcell: KitCell, grids: Grids,
+                          streams: dict[tuple, tuple[ClkQTask, dict]],
                           where: str) -> list[TimingArc]:
-    """One arc per kit rising_edge group, in the kit's order, on slews x loads: its
+    """One arc per kit rising_edge group, in the kit's order, on grids[its Q edge]: its
     states' measured Q edge gives the sense (must be the kit's; every state the same
     edge), its tables the kit group's (the latest of its states at each point), its
     when and sdf_cond the kit's."""
@@ -380,6 +388,7 @@ def assemble_clk_q_groups(fn: FlopFunction, kcell: KitCell, slews: list[float],
         mine = [(t, pts) for (gg, _, _), (t, pts) in streams.items() if gg == g]
         tabs_per_state, edges, states = [], set(), []
         for task, pts in mine:
+            slews, loads = grids[task.q_edge]
             lv = {p: task.levels()[p] for p in fn.inputs}
             states.append(lv)
             for s in slews:
@@ -410,6 +419,7 @@ def assemble_clk_q_groups(fn: FlopFunction, kcell: KitCell, slews: list[float],
                 f"{kt.timing_sense} with {sorted(kt.tables)}")
         tabs = {k: None for k in ("cell_rise", "cell_fall", "rise_transition",
                                   "fall_transition")}
+        slews, loads = grids[edge]
         tabs[f"cell_{edge}"] = Table2D(list(slews), list(loads),
                                        _max_tables([d for d, _ in tabs_per_state]))
         tabs[f"{edge}_transition"] = Table2D(list(slews), list(loads),

@@ -51,13 +51,14 @@ def arc_tasks(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: K
 
 def point_tasks(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: KitCell,
                 th: Thresholds, plan: ArcPlan, pts: list[tuple[float, float]],
-                out_dir: Path, tag: str, phase: str = "grid") -> list[Task]:
-    """Both input edges of one arc state at `pts` ((slew, load)), in tasks of at most
-    TASK_POINTS points, each in its folder <tag><n> (a refinement round: its own tag;
-    phase: the usage subject's, wacor.char.runner.task_subject)."""
+                out_dir: Path, tag: str, phase: str = "grid",
+                in_edges: tuple[str, ...] = ("rise", "fall")) -> list[Task]:
+    """The input edges `in_edges` of one arc state at `pts` ((slew, load)), in tasks of
+    at most TASK_POINTS points, each in its folder <tag><n> (a refinement round: its own
+    tag; phase: the usage subject's, wacor.char.runner.task_subject)."""
     _, loads = kcell.grid()
     tasks = []
-    for edge in ("rise", "fall"):
+    for edge in in_edges:
         job = EdgeJob(cell=cell, kind=kind, libcorner=src.libcorner, netlist=net,
                       models=src.include, models_digest=src.digest(), kcell=kcell,
                       arc=plan, in_edge=edge, th=th, load_scale=max(loads))
@@ -73,19 +74,20 @@ def point_tasks(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell:
 
 def _check_point_edges(where: str, plan: ArcPlan, rr: list[EdgeResult],
                        rf: list[EdgeResult]) -> None:
-    """Every output edge must be the function's, and each point's pair must show the
-    kit's sense (grid points and probes alike)."""
+    """Every output edge must be the function's (grid points and probes alike), and at
+    every point both input edges ran, the pair must show the kit's sense (the kit's
+    grid: the adaptive index refines each output edge on its own)."""
     by_point = {(b.slew, b.load): b for b in rf}
-    if len(by_point) != len(rr) or any((a.slew, a.load) not in by_point for a in rr):
-        raise CharError(f"{where}: the input rise and fall runs cover different points")
-    for a in rr:
-        b = by_point[(a.slew, a.load)]
-        for r in (a, b):
-            exp = plan.expected_out_edge(r.in_edge)
-            if r.out_edge != exp:
-                raise simulation_failure(CharError(
-                    f"{where}, input {r.in_edge}, slew {r.slew:g}, load {r.load:g}: the "
-                    f"output {r.out_edge}s (measured), the function says {exp}"))
+    for r in rr + rf:
+        exp = plan.expected_out_edge(r.in_edge)
+        if r.out_edge != exp:
+            raise simulation_failure(CharError(
+                f"{where}, input {r.in_edge}, slew {r.slew:g}, load {r.load:g}: the "
+                f"output {r.out_edge}s (measured), the function says {exp}"))
+    pairs = [(a, by_point[(a.slew, a.load)]) for a in rr if (a.slew, a.load) in by_point]
+    if not pairs:
+        raise CharError(f"{where}: the input rise and fall runs share no point")
+    for a, b in pairs:
         s_ab = sense_from_edges(a.out_edge, b.out_edge)
         if plan.kit_sense in ("positive_unate", "negative_unate") and s_ab != plan.kit_sense:
             raise simulation_failure(CharError(
@@ -93,13 +95,17 @@ def _check_point_edges(where: str, plan: ArcPlan, rr: list[EdgeResult],
                 f"show {s_ab}, the kit lists {plan.kit_sense}"))
 
 
-def latest_at(states: list[ArcPlan], results) -> dict[tuple[float, float], dict[str, float]]:
+def latest_at(states: list[ArcPlan], results, out_edge: str | None = None
+              ) -> dict[tuple[float, float], dict[str, float]]:
     """Per simulated point of a group, each table's value: the latest of the states
-    (results: (state folder, input edge) -> EdgeResults)."""
+    (results: (state folder, input edge) -> EdgeResults); with out_edge, only the
+    tables of that output edge."""
     out: dict[tuple[float, float], dict[str, float]] = {}
     for plan in states:
         for edge in ("rise", "fall"):
             for r in results[(plan.folder, edge)]:
+                if out_edge is not None and r.out_edge != out_edge:
+                    continue
                 vals = out.setdefault((r.slew, r.load), {})
                 for k, v in ((f"cell_{r.out_edge}", r.delay_ns),
                              (f"{r.out_edge}_transition", r.transition_ns)):
@@ -110,20 +116,27 @@ def latest_at(states: list[ArcPlan], results) -> dict[tuple[float, float], dict[
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def _state_tables(cell: str, kind: str, libcorner: str, plan: ArcPlan, s_sel, l_sel,
-                  rr: list[EdgeResult], rf: list[EdgeResult]) -> dict[str, list[list[float]]]:
-    """One state's four tables on s_sel x l_sel from its input-rise and input-fall runs
-    (probes off that grid are checked, not written). Every output edge must be the
-    function's, and each point's pair must show the kit's sense."""
+Grid = tuple[list[float], list[float]]
+
+
+def _state_tables(cell: str, kind: str, libcorner: str, plan: ArcPlan,
+                  grids: dict[str, Grid], rr: list[EdgeResult], rf: list[EdgeResult]
+                  ) -> dict[str, list[list[float]]]:
+    """One state's four tables from its input-rise and input-fall runs, each output
+    edge's two on grids[edge] (slews, loads); probes off a grid are checked, not
+    written. Every output edge must be the function's, and each point's pair must show
+    the kit's sense."""
     where = f"{cell} {plan.label} [{plan.state_tag}] ({kind}, {libcorner})"
     _check_point_edges(where, plan, rr, rf)
-    pos1 = {s: i for i, s in enumerate(s_sel)}
-    pos2 = {c: j for j, c in enumerate(l_sel)}
-    tabs = {k: [[math.nan] * len(l_sel) for _ in s_sel] for k in TABLES}
+    pos = {e: ({s: i for i, s in enumerate(g[0])}, {c: j for j, c in enumerate(g[1])})
+           for e, g in grids.items()}
+    tabs = {k: [[math.nan] * len(grids[_edge(k)][1]) for _ in grids[_edge(k)][0]]
+            for k in TABLES}
     for r in rr + rf:
-        if r.slew not in pos1 or r.load not in pos2:
+        p1, p2 = pos[r.out_edge]
+        if r.slew not in p1 or r.load not in p2:
             continue                      # a probe of the adaptive index
-        i, j = pos1[r.slew], pos2[r.load]
+        i, j = p1[r.slew], p2[r.load]
         tabs[f"cell_{r.out_edge}"][i][j] = r.delay_ns
         tabs[f"{r.out_edge}_transition"][i][j] = r.transition_ns
     for k, v in tabs.items():
@@ -132,14 +145,20 @@ def _state_tables(cell: str, kind: str, libcorner: str, plan: ArcPlan, s_sel, l_
     return tabs
 
 
+def _edge(table: str) -> str:
+    """The output edge a delay or transition table is of."""
+    return "rise" if table in ("cell_rise", "rise_transition") else "fall"
+
+
 def _group_sense(cell: str, kind: str, libcorner: str, states: list[ArcPlan],
                  results) -> str:
     """The sense every point of every state of a group shows (one, or CharError)."""
     senses = set()
     for plan in states:
-        rr, rf = results[(plan.folder, "rise")], results[(plan.folder, "fall")]
-        for a, b in zip(rr, rf):
-            senses.add(sense_from_edges(a.out_edge, b.out_edge))
+        rf = {(b.slew, b.load): b for b in results[(plan.folder, "fall")]}
+        for a in results[(plan.folder, "rise")]:      # the points both edges ran at
+            if (a.slew, a.load) in rf:
+                senses.add(sense_from_edges(a.out_edge, rf[(a.slew, a.load)].out_edge))
     if len(senses) != 1:
         raise simulation_failure(CharError(
             f"{cell} {states[0].label} ({kind}, {libcorner}): the measured sense differs "
@@ -187,20 +206,21 @@ def _pin_caps(cell: str, kcell: KitCell, plans: list[ArcPlan], results) -> list[
 def assemble_cell(cell: str, kind: str, libcorner: str, kcell: KitCell, plans: list[ArcPlan],
                   s_sel: list[float], l_sel: list[float],
                   results: dict[tuple[str, str], list[EdgeResult]],
-                  grids: dict[int, tuple[list[float], list[float]]] | None = None,
+                  grids: dict[tuple[int, str], Grid] | None = None,
                   probes: dict[int, list[tuple[float, float]]] | None = None) -> CellChar:
     """The merge: one TimingArc per kit timing group, its tables the latest of its
     sensitising states at each point, its sense the one the measured edges show.
-    grids: a group's own (slews, loads) (the adaptive index), else s_sel x l_sel;
-    probes: the group's probe points (recorded on the arc, never written)."""
+    grids: (group, output edge) -> that edge's two tables' (slews, loads) (the adaptive
+    index), else s_sel x l_sel; probes: the group's probe points (recorded on the arc,
+    never written)."""
     groups: dict[int, list[ArcPlan]] = {}
     for plan in plans:
         groups.setdefault(plan.group, []).append(plan)
     arcs = []
     for g in sorted(groups):
         states = groups[g]
-        g_s, g_l = (grids or {}).get(g, (s_sel, l_sel))
-        per_state = [_state_tables(cell, kind, libcorner, p, g_s, g_l,
+        mine = {e: (grids or {}).get((g, e), (s_sel, l_sel)) for e in ("rise", "fall")}
+        per_state = [_state_tables(cell, kind, libcorner, p, mine,
                                    results[(p.folder, "rise")], results[(p.folder, "fall")])
                      for p in states]
         sense = _group_sense(cell, kind, libcorner, states, results)
@@ -208,8 +228,8 @@ def assemble_cell(cell: str, kind: str, libcorner: str, kcell: KitCell, plans: l
         first = states[0]
         arcs.append(TimingArc(
             related_pin=first.related_pin, pin=first.pin, timing_sense=sense,
-            **{k: Table2D(index_1=list(g_s), index_2=list(g_l), values=v)
-               for k, v in tabs.items()},
+            **{k: Table2D(index_1=list(mine[_edge(k)][0]), index_2=list(mine[_edge(k)][1]),
+                          values=v) for k, v in tabs.items()},
             when=first.when, states=[dict(p.side_inputs) for p in states],
             state_spread=rel, state_spread_ns=abs_ns, sdf_cond=kcell.timings[g].sdf_cond,
             probes=[list(p) for p in (probes or {}).get(g, [])]))

@@ -133,28 +133,28 @@ def _plan_flop(src: ModelSource, kind: str, cell: str, net: CellNetlist, kcell: 
 
 def assemble_flop(plan: FlopPlan, kcell: KitCell, results: list,
                   extra: list[tuple[ClkQTask, list]] = (),
-                  grid: tuple[list[float], list[float]] | None = None,
+                  grids: dict[str, tuple[list[float], list[float]]] | None = None,
                   probes: list[tuple[float, float]] | None = None) -> CellChar:
     """results: each task's result, in plan.tasks order; extra: the adaptive index's
-    later CLK->Q tasks with their results; grid: CLK->Q's (slews, loads), else the
-    plan's; probes: recorded on the CLK->Q arcs."""
+    later CLK->Q tasks with their results; grids: each Q edge's (slews, loads), else
+    the plan's; probes: recorded on the CLK->Q arcs."""
     n, m, k = len(plan.clk_q), len(plan.caps), len(plan.checks)
     pairs = (list(zip(plan.clk_q, results[:n])) + list(zip(plan.probes, results[n + m + k:]))
              + list(extra))
     streams = by_stream([t for t, _ in pairs], [r for _, r in pairs])
-    slews, loads = grid or (plan.slews, plan.loads)
+    grids = {e: (grids or {}).get(e, (plan.slews, plan.loads)) for e in ("rise", "fall")}
     check_res = results[n + m:n + m + k]
     j = plan.job
     if plan.fn is not None:
         fn = plan.fn
-        arcs = assemble_clk_q_groups(fn, kcell, slews, loads, streams, j.where())
+        arcs = assemble_clk_q_groups(fn, kcell, grids, streams, j.where())
         caps = scan_pin_caps(fn, [*plan.clk_q, *plan.caps], results[:n + m])
         constraints, widths = assemble_scan_checks(
             fn, list(fn.inputs), plan.clk_slews, plan.d_slews, plan.checks, check_res,
             kcell.checks("min_pulse_width")[0].related_output_pin)
         pins, extra_kw = scan_pins(kcell, fn, caps), {"test_cell": kcell.test_cell}
     else:
-        arc, charges = assemble_clk_q(j, slews, loads, streams)
+        arc, charges = assemble_clk_q(j, grids, streams)
         arcs = [arc]
         by_check = {(t.check, t.edge): r for t, r in zip(plan.checks, check_res)}
         constraints, widths = assemble_checks(j, plan.clk_slews, plan.d_slews, by_check)

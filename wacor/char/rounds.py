@@ -2,11 +2,13 @@
 probes on the tables that are written), then the refinement rounds of
 wacor.char.refine until no arc group splits a cell (or its count limits stop it).
 
-One Refinement per (cell, related pin, pin) serves every timing group of that pin pair
-(hdll's `when` groups, hd's two senses of xor2) and every written corner of the library
-at once: the split is decided from all of them, so every group and every corner's
-table of a pin pair carries the same index (ep vs tt cell order, the latest over a
-pair's groups, and the unseen points chosen from one table's index all read one grid).
+One Refinement per (cell, related pin, pin, output edge) serves every timing group of
+that pin pair (hdll's `when` groups, hd's two senses of xor2) and every written corner
+of the library at once: the split is decided from all of them, so every group and every
+corner's two tables of that output edge (delay and transition) carry the same index (ep
+vs tt cell order and the latest over a pair's groups read one grid). Each output edge
+is refined on its own: its lines cost only the runs of the input edge that makes it
+(measured on CI's job: the falling output bends, the rising one mostly not).
 """
 from __future__ import annotations
 
@@ -59,31 +61,43 @@ class CombCell:
 
 @dataclass
 class CombMember:
-    """One pin pair of a combinational cell at one corner, as a refinement sees it."""
+    """One output edge of one pin pair of a combinational cell at one corner, as a
+    refinement sees it."""
     cc: CombCell
     groups: list[int]
+    edge: str
 
     @property
     def libcorner(self) -> str:
         return self.cc.src.libcorner
 
     def values(self) -> list[tuple[str, dict]]:
-        """Per timing group: its tag and each table's value at every simulated point."""
+        """Per timing group: its tag and its two tables' values of this output edge at
+        every simulated point."""
         return [(self.cc.states(g)[0].when if len(self.groups) > 1 else "",
-                 latest_at(self.cc.states(g), self.cc.results)) for g in self.groups]
+                 latest_at(self.cc.states(g), self.cc.results, self.edge))
+                for g in self.groups]
 
     def tasks_for(self, pts: list[tuple[float, float]], tag: str) -> list[tuple[Task, object]]:
+        """The runs of each state's input edge that makes this output edge."""
         cc = self.cc
-        return [(t, cc) for g in self.groups for plan in cc.states(g)
-                for t in point_tasks(cc.src, cc.kind, cc.cell, cc.net, cc.kcell, cc.th, plan,
-                                     pts, cc.out_dir, tag, "refine")]
+        out = []
+        for plan in (p for g in self.groups for p in cc.states(g)):
+            ins = tuple(e for e in ("rise", "fall") if plan.expected_out_edge(e) == self.edge)
+            out += [(t, cc) for t in point_tasks(cc.src, cc.kind, cc.cell, cc.net, cc.kcell,
+                                                 cc.th, plan, pts, cc.out_dir,
+                                                 f"{tag}{self.edge[0]}", "refine", ins)]
+        return out
 
 
 @dataclass
 class FlopMember:
-    """A flop's CLK->Q at one corner, as a refinement sees it: its round-0 tasks (grid
-    and probes) and the later ones, each with its results."""
+    """One Q edge of a flop's CLK->Q at one corner, as a refinement sees it: the
+    flop's CLK->Q tasks (grid, probes, later rounds) with their results, shared by
+    its two edges' members."""
     plan: FlopPlan
+    edge: str
+    plan_key: tuple = ()      # the library plan's key of the flop (its members')
     done: list[tuple[ClkQTask, list]] = field(default_factory=list)
 
     @property
@@ -95,10 +109,11 @@ class FlopMember:
 
     def values(self) -> list[tuple[str, dict]]:
         streams = by_stream([t for t, _ in self.done], [r for _, r in self.done])
-        return clk_q_values(streams)
+        return clk_q_values(streams, self.edge)
 
     def tasks_for(self, pts: list[tuple[float, float]], tag: str) -> list[tuple[Task, object]]:
-        return [(t, self) for first in self.plan.streams() for t in first.more(pts, tag)]
+        return [(t, self) for first in self.plan.streams() if first.q_edge == self.edge
+                for t in first.more(pts, f"{tag}{self.edge[0]}")]
 
 
 @dataclass
@@ -106,6 +121,7 @@ class Unit:
     """One pin pair of one cell (all its groups), refined over every written corner."""
     cell: str
     pair: tuple[str, str]
+    edge: str                # the output edge its tables are of
     groups: list[int]
     ref: refine.Refinement
     corners: list            # CombMember | FlopMember, one a written corner
@@ -117,44 +133,63 @@ class Refiner:
 
     def __init__(self, library: str):
         self.library = library
-        self.units: dict[tuple[str, int], Unit] = {}
+        self.units: dict[tuple[str, tuple[str, str], str], Unit] = {}
 
     def add(self, cc: CombCell) -> None:
         for pair, groups in cc.groups().items():
-            self._unit(cc.cell, pair, groups, cc.s_sel, cc.l_sel).corners.append(
-                CombMember(cc, groups))
+            for edge in ("rise", "fall"):
+                self._unit(cc.cell, pair, edge, groups, cc.s_sel, cc.l_sel).corners.append(
+                    CombMember(cc, groups, edge))
 
-    def add_flop(self, fm: FlopMember) -> None:
-        j = fm.plan.job
-        groups = sorted({t.group for t in fm.plan.clk_q})
-        self._unit(j.cell, (j.clock_pin, j.out_pin), groups, fm.plan.slews,
-                   fm.plan.loads).corners.append(fm)
+    def add_flop(self, plan: FlopPlan, key: tuple) -> list[FlopMember]:
+        """A flop's CLK->Q: one member a Q edge its groups make (returned: they take its
+        CLK->Q results)."""
+        j = plan.job
+        out = []
+        for edge in sorted({t.q_edge for t in plan.clk_q}):
+            groups = sorted({t.group for t in plan.clk_q if t.q_edge == edge})
+            fm = FlopMember(plan, edge, key)
+            self._unit(j.cell, (j.clock_pin, j.out_pin), edge, groups, plan.slews,
+                       plan.loads).corners.append(fm)
+            out.append(fm)
+        return out
 
-    def _unit(self, cell: str, pair: tuple[str, str], groups: list[int], slews, loads) -> Unit:
-        u = self.units.get((cell, pair))
+    def _unit(self, cell: str, pair: tuple[str, str], edge: str, groups: list[int], slews,
+              loads) -> Unit:
+        u = self.units.get((cell, pair, edge))
         if u is None:
-            u = self.units[(cell, pair)] = Unit(cell, pair, groups, refine.Refinement(
-                list(slews), list(loads)), [])
+            u = self.units[(cell, pair, edge)] = Unit(cell, pair, edge, groups,
+                                                      refine.Refinement(list(slews),
+                                                                        list(loads)), [])
         return u
 
-    def grid_of(self, cell: str, pair: tuple[str, str]):
-        u = self.units.get((cell, pair))
-        return (u.ref.slews, u.ref.loads, list(u.ref.probed)) if u else None
+    def edge_grids(self, cell: str, pair: tuple[str, str]):
+        """(each output edge's (slews, loads), the probes of both) of a refined pair;
+        None when it is not refined."""
+        got = {e: u for (c, p, e), u in self.units.items() if (c, p) == (cell, pair)}
+        if not got:
+            return None
+        return ({e: (u.ref.slews, u.ref.loads) for e, u in got.items()},
+                sorted({q for u in got.values() for q in u.ref.probed}))
 
-    def grids(self, cell: str) -> dict[int, tuple[list[float], list[float]]]:
-        """Each timing group's (slews, loads): its pin pair's."""
-        return {g: (u.ref.slews, u.ref.loads) for (c, _), u in self.units.items()
+    def grids(self, cell: str) -> dict[tuple[int, str], tuple[list[float], list[float]]]:
+        """(timing group, output edge) -> (slews, loads): its pin pair's edge's."""
+        return {(g, e): (u.ref.slews, u.ref.loads) for (c, _, e), u in self.units.items()
                 if c == cell for g in u.groups}
 
     def probes(self, cell: str) -> dict[int, list[tuple[float, float]]]:
-        return {g: list(u.ref.probed) for (c, _), u in self.units.items() if c == cell
-                for g in u.groups}
+        out: dict[int, set] = {}
+        for (c, _, e), u in self.units.items():
+            if c == cell:
+                for g in u.groups:
+                    out.setdefault(g, set()).update(u.ref.probed)
+        return {g: sorted(v) for g, v in out.items()}
 
     def next_tasks(self) -> list[tuple[Task, object]]:
         """Judge every unit's probes on the results so far; the tasks (with their
         owners) of the new points of every unit that splits (none: done)."""
         out: list[tuple[Task, object]] = []
-        for (cell, pair), u in sorted(self.units.items()):
+        for (cell, pair, edge), u in sorted(self.units.items()):
             if u.ref.unmet:
                 continue
             tables, probes = [], []
@@ -174,7 +209,8 @@ class Refiner:
                         probes.append((f"{tag} {name}", pv))
             above = refine.judge(u.ref, tables, probes)
             new = refine.split(u.ref, above)
-            label = f"{self.library} {cell.split('__')[-1]} {pair[0]}->{pair[1]}"
+            label = (f"{self.library} {cell.split('__')[-1]} {pair[0]}->{pair[1]} "
+                     f"({edge} output)")
             if new:
                 worst = max(above, key=lambda p: p.share)
                 log(f"refine round {u.ref.rounds}: {label}: {len(above)} probes above "
@@ -194,11 +230,12 @@ class Refiner:
 
     def summary(self) -> list[dict]:
         """Per unit: the grid it ended with, points added, rounds, unmet probes."""
-        return [{"cell": cell, "arc": f"{pair[0]}->{pair[1]}", "groups": u.groups,
+        return [{"cell": cell, "arc": f"{pair[0]}->{pair[1]}", "edge": edge,
+                 "groups": u.groups,
                  "corners": [m.libcorner for m in u.corners],
                  "grid": [len(u.ref.slews), len(u.ref.loads)],
                  "added": list(u.ref.added()), "rounds": u.ref.rounds,
                  "probes": len(u.ref.probed),
                  "unmet": [{"slew": p.slew, "load": p.load, "share": p.share,
                             "where": p.where} for p in u.ref.unmet]}
-                for (cell, pair), u in sorted(self.units.items())]
+                for (cell, pair, edge), u in sorted(self.units.items())]

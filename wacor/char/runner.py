@@ -436,8 +436,8 @@ def _run_counted(task, stats: dict) -> list:
     subj = task_subject(task)
     with usage.kind(name) as used, (usage.subject(subj) if subj else nullcontext()):
         out = task.run(stats)
-    if used.ngspice_runs:
-        usage.add_points(task.n_points - stats.get("reused", 0), name)
+        if used.ngspice_runs:
+            usage.add_points(task.n_points - stats.get("reused", 0), name)
     return out
 
 

@@ -244,18 +244,23 @@ class LibraryPlan:
         self.round0: list[tuple[Task, object]] = []
         self.combs: dict[tuple[str, str, str], CombCell] = {}
         self.flops: dict[tuple[str, str, str], tuple[FlopPlan, dict[int, list]]] = {}
-        self.flop_members: dict[tuple[str, str, str], FlopMember] = {}
+        self.flop_members: dict[tuple[str, str, str], list[FlopMember]] = {}
         self.refiner = Refiner(library)
 
     def absorb(self, owner, task, got: list) -> None:
-        if isinstance(owner, (CombCell, FlopMember)):
+        if isinstance(owner, CombCell):
             owner.absorb(task, got)
+            return
+        if isinstance(owner, FlopMember):     # both Q edges' members see every run
+            for fm in self.flop_members[owner.plan_key]:
+                fm.absorb(task, got)
             return
         key, n = owner
         self.flops[key][1][n] = got
-        fp, fm = self.flops[key][0], self.flop_members.get(key)
-        if fm is not None and any(task is t for t in [*fp.clk_q, *fp.probes]):
-            fm.absorb(task, got)
+        fp = self.flops[key][0]
+        if any(task is t for t in [*fp.clk_q, *fp.probes]):
+            for fm in self.flop_members.get(key, []):
+                fm.absorb(task, got)
 
     def next_round(self) -> list[tuple[Task, CombCell]]:
         return self.refiner.next_tasks()
@@ -270,13 +275,13 @@ class LibraryPlan:
                     key = (src.libcorner, kind, c)
                     if key in self.flops:
                         fp, res = self.flops[key]
-                        fm = self.flop_members.get(key)
-                        got = (self.refiner.grid_of(c, (fp.job.clock_pin, fp.job.out_pin))
-                               if fm is not None else None)
+                        fms = self.flop_members.get(key, [])
+                        got = (self.refiner.edge_grids(c, (fp.job.clock_pin, fp.job.out_pin))
+                               if fms else None)
                         cc.append(assemble_flop(
                             fp, self.lib.cells[c], [res[n] for n in range(len(fp.tasks))],
-                            extra=fm.done if fm is not None else (),
-                            grid=got[:2] if got else None, probes=got[2] if got else None))
+                            extra=fms[0].done if fms else (),
+                            grids=got[0] if got else None, probes=got[1] if got else None))
                         continue
                     comb = self.combs[key]
                     refined = is_written(src.libcorner, kind) and any(
@@ -346,8 +351,7 @@ def plan_library(cells: list[str], kit: Kit, library: str, sources: list[ModelSo
                     lp.flops[key] = (fp, {})
                     lp.round0 += [(t, (key, n)) for n, t in enumerate(fp.tasks)]
                     if probe:
-                        lp.flop_members[key] = FlopMember(fp)
-                        lp.refiner.add_flop(lp.flop_members[key])
+                        lp.flop_members[key] = lp.refiner.add_flop(fp, key)
                     continue
                 tasks, plans, s_sel, l_sel = arc_tasks(src, kind, c, nets[(c, kind)],
                                                         lib.cells[c], th, grid, out_dir,

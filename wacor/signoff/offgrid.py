@@ -588,21 +588,24 @@ def check_offgrid(liberty: Path, simulate: Simulator, work_dir: Path,
 
 
 def _pair_points(cell: CellChar, fractions, review) -> dict[tuple[str, str], tuple]:
-    """Each pair's (arc_points, review points outside its table) for its own grid."""
+    """Each pair's (arc_points, review points outside its table) on the union of its
+    tables' indices (the adaptive index gives each output edge its own lines): a point
+    strictly inside an interval of the union lies on no line of any of its tables."""
     groups = arc_groups(cell)
     _review_pins_exist(cell, groups, review)
     out = {}
     for (rp, pin), arcs in groups.items():
-        tab = next((t for a in arcs for t in (a.cell_rise, a.cell_fall) if t is not None),
-                   None)
-        if tab is None:
+        tabs = [t for a in arcs for t in (a.cell_rise, a.cell_fall, a.rise_transition,
+                                          a.fall_transition) if t is not None]
+        if not any(t is not None for a in arcs for t in (a.cell_rise, a.cell_fall)):
             raise OffGridError(f"{cell.name} {rp}->{pin}: no cell_rise or cell_fall table")
-        for a in arcs:
-            for t in (a.cell_rise, a.cell_fall, a.rise_transition, a.fall_transition):
-                if t is not None and (t.index_1 != tab.index_1 or t.index_2 != tab.index_2):
-                    raise OffGridError(f"{cell.name} {rp}->{pin}: its tables do not share "
-                                       f"one grid")
-        pts = arc_points(cell.name, rp, tab.index_1, tab.index_2, fractions, review)
+        ends = {(t.index_1[0], t.index_1[-1], t.index_2[0], t.index_2[-1]) for t in tabs}
+        if len(ends) != 1:
+            raise OffGridError(f"{cell.name} {rp}->{pin}: its tables do not span one grid "
+                               f"({sorted(ends)})")
+        idx_1 = sorted({x for t in tabs for x in t.index_1})
+        idx_2 = sorted({x for t in tabs for x in t.index_2})
+        pts = arc_points(cell.name, rp, idx_1, idx_2, fractions, review)
         _off_probes(cell.name, rp, pts[0], [p for a in arcs for p in a.probes])
         out[(rp, pin)] = pts
     return out
