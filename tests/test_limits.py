@@ -447,14 +447,24 @@ def test_slack_agree(tmp_path, monkeypatch, kind, mm, side, case, ok):
             timing.signoff_timing(*args)
 
 
-@pytest.mark.parametrize("check,worst", [("max_slew", 1.4), ("max_capacitance", 0.09)])
+# the relative term (two float ulps) rules at 1.4 and 0.09; the last-digit term at 0.01
+@pytest.mark.parametrize("check,worst", [("max_slew", 1.4), ("max_capacitance", 0.09),
+                                         ("max_capacitance", 0.01)])
 @pytest.mark.parametrize("side", SIDES)
 @pytest.mark.parametrize("case,ok", CASES)
 def test_listed_worst_agrees_with_the_api(check, worst, side, case, ok):
-    checks = timing.parse_check_types(_LIMITS)
+    limits = (_LIMITS.replace("dout 0.100000000 0.010000000 0.090000000",
+                              "dout 0.100000000 0.090000000 0.010000000")
+              if worst == 0.01 else _LIMITS)
+    checks = timing.parse_check_types(limits)
     res = {"violations": {"max_slew": 0, "max_capacitance": 0},
-           "worst": {"max_slew": (1.4, 1.5), "max_capacitance": (0.09, 0.1)}}
-    api = worst + SIDES[side] * near(timing.LISTED_WORST_TOL, worst)[case]
+           "worst": {"max_slew": (1.4, 1.5), "max_capacitance": (worst if check ==
+                                                                 "max_capacitance" else
+                                                                 0.09, 0.1)}}
+    tol = max(timing.LISTED_WORST_TOL, timing.LISTED_WORST_REL * worst)
+    assert timing.listed_worst_tol(worst) == tol
+    assert (tol == timing.LISTED_WORST_TOL) == (worst == 0.01)
+    api = worst + SIDES[side] * near(tol, worst)[case]
     res["worst"][check] = (api, res["worst"][check][1])
     if ok:
         assert timing._limit_counts(res, [], checks) == {"max_slew": 0, "max_capacitance": 0}

@@ -56,7 +56,15 @@ from wacor.core.errors import StepFailure
 
 SCRIPT = STA_DIR / "signoff_timing.tcl"
 SLACK_AGREE_NS = 1e-6      # worst_slack (ns) and the path end's slack (s) read the same number
-LISTED_WORST_TOL = 1e-8    # the listing's worst check slack (9 digits) is the API's (float)
+# the listing's worst check slack (9 digits) is the API's: the listing's last digit, or
+# two ulps of OpenSTA's 32-bit float (2 x 2^-23 of the value), the larger: CI's job at
+# 3f3b8f9 listed 1.28992188 where the API gave 1.2899219989776611 (one float ulp)
+LISTED_WORST_TOL = 1e-8
+LISTED_WORST_REL = 2.0 * 2.0 ** -23
+
+
+def listed_worst_tol(slack_ns: float) -> float:
+    return max(LISTED_WORST_TOL, LISTED_WORST_REL * abs(slack_ns))
 REG_TAGS = ("reg2reg_max", "reg2reg_min")   # the worst register-to-register paths
 # a report_check_types row's slack is its limit - value to 1.5 units of its last printed
 # digit, or CHECK_ROW_REL_TOL of the larger of the two (OpenSTA keeps 32-bit floats)
@@ -466,7 +474,7 @@ def _limit_counts(res: dict, sta_viols: list, checks: list) -> dict[str, int]:
                               f"no pin has a {check} check (is the SDC read?)")
         # the listing's worst is the one OpenSTA's API reports (9 digits vs float)
         api_slack = res["worst"][check][0]
-        if abs(min(c.slack for c in mine) - api_slack) > LISTED_WORST_TOL:
+        if abs(min(c.slack for c in mine) - api_slack) > listed_worst_tol(api_slack):
             raise TimingError("OpenSTA", SCRIPT, "report_check_types",
                               f"{check}: worst listed slack {min(c.slack for c in mine)} "
                               f"is not the worst {api_slack}")

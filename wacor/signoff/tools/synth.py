@@ -25,8 +25,9 @@ passes over the registers.
 
 Usage. No cell is named here: the cells come from the Liberty and a family is a name
 without library prefix, so hd and hdll map alike. The designs are ordinary RTL:
-addcmp4.v maps onto all six families of issue 8, hd and hdll (issue 10), cntlfsr4.v
-onto those and the flop (issue 9). hdll's flop sdfxtp_1 (next_state "(D&!SCE) |
+addcmp4.v maps onto all six families of issue 8, hd and hdll (issue 10) and is required to
+use each the library holds; cntlfsr4.v onto the flop (issue 9) and whichever of those
+ABC takes, required to use the flop. hdll's flop sdfxtp_1 (next_state "(D&!SCE) |
 (SCD&SCE)", a scan mux) is no D flop to dfflibmap (measured: "cannot be legalized: D
 flip-flops are not supported"). So a library holding a scan flop (genlib.scan_flop,
 found by its ff group) maps, instead of cntlfsr4, the same design with a scan chain as
@@ -476,6 +477,12 @@ def map_and_prove_sequential(liberty: Path, work_dir: Path,
                               held_low=d.held_low)
     _prove_into(seq, prove, [d.path], liberty, d.top, work_dir, reference_liberty)
     where = f"{Path(liberty).name} {d.top}"
-    seq.usage = usage_gate(cells, seq.full_uses, where, REQUIRED_FAMILIES + d.families)
+    # its flop families: what the design uses by construction (every register onto a
+    # flop); the six combinational families are required of addcmp4, and ABC's choice
+    # among them here follows the tables (CI at 3f3b8f9, every hd cell but inv_8
+    # written: cntlfsr4 took a21oi and o22ai where it had taken mux2), so requiring
+    # them here would judge ABC, not the library; the sequential proof covers what it
+    # uses
+    seq.usage = usage_gate(cells, seq.full_uses, where, d.families)
     seq.clocking = clock_gate(cells, seq.netlist.with_suffix(".json"), d.top, d.clock, where)
     return seq

@@ -7,7 +7,7 @@ geometries, NMOS and PMOS); PCA; corners on the 3-sigma sphere of the principal
 components; nine BSIM parameters fitted per corner; then Liberty for the cells at
 each new corner, proven with OpenSTA, Yosys and ngspice.
 
-Scope today (issues #2, #5, #8, #9, #10 and #15): kit sky130A, two libraries from the
+Scope today (issues #2, #5, #8, #9, #10, #15 and #17): kit sky130A, two libraries from the
 same fitted corners. `sky130_fd_sc_hd`: the six combinational cells `nand3_1`, `inv_8`,
 `a21oi_1`, `o22ai_1`, `mux2_1`, `xor2_1` (every timing group the kit lists, every
 sensitising side-input state, the non-unate pairs of xor2 and mux2 S) and the flop
@@ -24,16 +24,17 @@ library's five and hd against hdll arc by arc (`signoff/twins.md`).
 and a cell whose model misses one leaves the library by name: `LEFT_OUT.toml` lists it
 (library, netlist kind, the gate, its worst measured value against the limit, the run),
 the liberty stage leaves it out of all five corners' files of its library, and
-`NOT_YET_MET.md` names it with its error. Today (default job, issue 15) the first and
-last intervals of the kit's 7-point slew index take most cells out: the falling delay
-of every cell whose output a slow input ramp switches through its pull-down bows between
-the last two grid slews (0.651 and 1.5 ns), and bilinear interpolation there misses
-direct runs by up to 2.3x the point bound, although every table equals direct runs at
-its grid points. The ten libraries written hold `mux2_1` and the flop (`dfxtp_1` in hd,
-`sdfxtp_1` in hdll); `nand3_1`, `inv_8`, `a21oi_1`, `o22ai_1` and `xor2_1` are left out
-of both (each measured and reported at every corner, below); the plain-netlist models
-of both flops, never written, miss the kit-table median and are listed the same way.
-Sign-off runs on what is written (its routed path, Yosys designs and multi-corner STA
+`NOT_YET_MET.md` names it with its error. The kit's 7-point indices step by 2.3x, and
+the falling delay of every cell whose output a slow input ramp switches bows between
+them: on the kit's grid alone bilinear interpolation missed direct runs by up to 2.3x
+the point bound (issue 15), although every table equals direct runs at its grid
+points. Since issue 17 every written table keeps the kit's points and gains lines where
+its own interpolation bends (the adaptive index, below), and every combinational cell
+but `inv_8` is written again: <WRITTEN>. `inv_8` stays out of both libraries for the
+kit-table median (13.0 % hd, 14.7 % hdll against 10 %: the model family, issue 19); the
+plain-netlist models of both flops, never written, miss the kit-table median and are
+listed the same way. A flop's timing checks are held to the point bound at their grid
+points only (issue 27). Sign-off runs on what is written (its routed path, Yosys designs and multi-corner STA
 use the written cells only) and also measures every listed cell: it fails when a written
 cell misses, when a listed cell now passes, and when a listed cell is not in the job.
 
