@@ -105,6 +105,8 @@ def _char_run(ci_run: Path, run: Path) -> Path:
     for st in ("mc", "corners", "fit"):
         shutil.copytree(ci_run / st, run / st)
     shutil.copy(ci_run / "config.json", run / "config.json")
+    # what fit was judged by (cli.SPEC_RECORD): without it the finished fit is stale
+    shutil.copy(ci_run / "spec_read.json", run / "spec_read.json")
     job = run.parent / f"{run.name}.toml"
     job.write_text(JOB)
     return job

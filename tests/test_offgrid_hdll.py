@@ -130,10 +130,15 @@ def test_review_points_reach_every_when_group_at_every_corner(corner, tmp_path):
     want = []
     for (cell, rp), pts in offgrid.REVIEW_POINTS.items():
         if cell in (A21OI, O22AI):
-            whens = [a.when for c in read_back(lib).cells if c.name == cell
-                     for a in c.arcs if a.related_pin == rp]
+            arcs = [a for c in read_back(lib).cells if c.name == cell
+                    for a in c.arcs if a.related_pin == rp]
+            whens = [a.when for a in arcs]
             assert len(whens) == 3, whens
-            want += [(cell, rp, w, r.slew_ns, r.load_pf) for w in [""] + whens for r in pts]
+            # each placed on an odd 32nd of its interval of the pair's lines (offgrid)
+            i1 = sorted({x for a in arcs for t in (a.cell_rise, a.cell_fall) for x in t.index_1})
+            i2 = sorted({x for a in arcs for t in (a.cell_rise, a.cell_fall) for x in t.index_2})
+            want += [(cell, rp, w, offgrid.snap(r.slew_ns, i1), offgrid.snap(r.load_pf, i2))
+                     for w in [""] + whens for r in pts]
     assert got == sorted(want)
     assert res.review_outside == []
 

@@ -47,3 +47,13 @@ def test_a_garbled_verdict_counts_nothing_as_passed(tmp_path):
     st = passed.state(run)
     assert st["passed"] == [] and st["last"] is None
     assert "no Liberty of this run folder has passed" in passed_line(run)[0]
+
+
+def test_ci_s_passing_sign_off_kept_what_it_passed(ci_run):
+    """CI's own run: sign-off passed, so liberty/passed/ holds exactly the files in
+    liberty/ (same bytes), with its verdict naming the report."""
+    st = passed.state(ci_run)
+    assert st["passed"] and st["not_passed"] == [], st
+    assert st["last"]["verdict"] == "PASS"
+    assert st["last"]["report"].endswith("signoff/report.json")
+    assert sorted(st["last"]["files"]) == sorted(st["passed"])

@@ -604,11 +604,13 @@ def test_path8_arc_decks_reproduce_the_liberty_maximum_at_grid_points(tt8_inputs
         t = next(t for t in lib.cells[c].timings
                  if (t.related_pin, t.timing_sense) == (rel, sense))
         i, j = 3, 2
-        s, l = t.tables["cell_rise"].index_1[i], t.tables["cell_rise"].index_2[j]
         for ie in ("rise", "fall"):
             oe = ie if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[ie]
             dk, sk = (("cell_rise", "rise_transition") if oe == "rise"
                       else ("cell_fall", "fall_transition"))
+            # a grid point of this output edge's own tables (the adaptive index gives
+            # each edge its own lines)
+            s, l = t.tables[dk].index_1[i], t.tables[dk].index_2[j]
             to = t.pin
             arcs.append(pathrecords.ArcCheck(
                 inst=inst, cell=c, from_pin=rel, to_pin=to, in_edge=ie, out_edge=oe,
@@ -683,10 +685,10 @@ def test_arc_deck_reproduces_the_liberty_at_grid_points(tt_inputs, tt_report, tm
     for c in CELLS:
         t = next(t for t in lib.cells[c].timings if t.related_pin == "A")
         i, j = 4, 3
-        s, l = t.tables["cell_rise"].index_1[i], t.tables["cell_rise"].index_2[j]
         side = {"B": 1, "C": 1} if "nand3" in c else {}
         for ie, oe, dk, sk in (("rise", "fall", "cell_fall", "fall_transition"),
                                ("fall", "rise", "cell_rise", "rise_transition")):
+            s, l = t.tables[dk].index_1[i], t.tables[dk].index_2[j]   # the edge's own grid
             inst = "u1" if "nand3" in c else "u2"
             arcs.append(pathrecords.ArcCheck(inst=inst, cell=c, from_pin="A", to_pin="Y", in_edge=ie,
                                     out_edge=oe, input_slew_ns=s, load_pf=l, wire_pf=0,

@@ -158,9 +158,14 @@ def test_every_liberty_file_with_the_corner_named(ci_run, kit):
         left = read_back(ci_run / "liberty" / "left_out" / p.name)
         assert {c.name for c in left.cells} == out
         for c in lib.cells + left.cells:
-            for a in c.arcs:      # CI's grid is the kit's full 7x7 (kit)
-                assert (a.cell_rise.index_1, a.cell_rise.index_2) == \
-                    tuple(map(list, kitlib.cells[c.name].grid()))
+            kit_s, kit_c = kitlib.cells[c.name].grid()
+            for a in c.arcs:      # CI's grid is the kit's full 7x7 (kit), refined
+                for t in (a.cell_rise, a.cell_fall, a.rise_transition, a.fall_transition):
+                    if t is None:
+                        continue
+                    assert set(kit_s) <= set(t.index_1) and set(kit_c) <= set(t.index_2)
+                    assert (t.index_1[0], t.index_1[-1]) == (kit_s[0], kit_s[-1])
+                    assert (t.index_2[0], t.index_2[-1]) == (kit_c[0], kit_c[-1])
 
 
 POINTS = ((1, 1), (5, 5))   # (slew index, load index): small/small and large/large

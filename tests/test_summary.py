@@ -128,7 +128,7 @@ def test_the_adaptive_index_line_names_the_largest_grid_and_any_pair_stopped(tmp
     for order in (units, units[::-1]):
         (tmp_path / "char" / "refine.json").write_text(json.dumps({"units": order}))
         (line,) = refine_line(Path(tmp_path))
-        assert "2 of 3 pin pairs refined" in line
+        assert "2 of 3 pin pairs' output edges refined" in line
         assert "largest grid 14x16 (inv_8 A->Y)" in line
         assert "stopped at a count limit: inv_8 A->Y" in line
     (tmp_path / "char" / "refine.json").write_text("{garbled")

@@ -413,23 +413,38 @@ def _review_point(fr) -> tuple[float, float]:
             OG_LOADS[0] * (OG_LOADS[-1] / OG_LOADS[0]) ** f2)
 
 
+def _near(grid, seg: int, side: str, rel: float) -> float:
+    """A value `rel` (relative) above the segment's lower end or below its upper end."""
+    return grid[seg] * (1 + rel) if side == "above" else grid[seg + 1] * (1 - rel)
+
+
+def _placed_share(v: float, grid) -> float:
+    """v's place in its log gap (0 at the lower end, 1 at the upper)."""
+    (k,) = [k for k in range(len(grid) - 1) if grid[k] < v < grid[k + 1]]
+    return (math.log(v) - math.log(grid[k])) / (math.log(grid[k + 1]) - math.log(grid[k]))
+
+
 @pytest.mark.parametrize("axis", ["index_1", "index_2"])
 @pytest.mark.parametrize("seg,side", OG_PLACES)
 @pytest.mark.parametrize("factor,ok", [(1 + HAIR, True), (1 - HAIR, False)])
-def test_offgrid_margin_of_a_review_point(axis, seg, side, factor, ok):
-    """The same margin for a review point (offgrid_points.REVIEW_POINTS): just over it
-    is run, just under it is refused."""
+def test_offgrid_on_a_grid_point_of_a_review_point(axis, seg, side, factor, ok):
+    """A review point (offgrid_points.REVIEW_POINTS) within PROBE_REL of a grid point is
+    on it and refused; just past it, it is run, placed on an odd 32nd of its interval at
+    least 3/32 of the log gap (past OFFGRID_MARGIN) from either end."""
     from wacor.signoff.offgrid_points import ReviewPoint
-    m = OFFGRID_MARGIN * factor
-    at = m if side == "above" else 1 - m
     grid = OG_SLEWS if axis == "index_1" else OG_LOADS
-    f, f_other = _fraction(grid, seg, at), _fraction(OG_LOADS if axis == "index_1"
-                                                     else OG_SLEWS, 1, 0.5)
-    s, c = _review_point(((f, f_other),) if axis == "index_1" else ((f_other, f),))
+    other = OG_LOADS if axis == "index_1" else OG_SLEWS
+    v = _near(grid, seg, side, offgrid.PROBE_REL * factor)
+    w = math.sqrt(other[1] * other[2])                 # mid-gap on the other axis
+    s, c = (v, w) if axis == "index_1" else (w, v)
     table = {("lib__cell", "A"): (ReviewPoint(s, c, "test"),)}
     if ok:
-        assert offgrid.review_points("lib__cell", "A", OG_SLEWS, OG_LOADS, table) == (
-            [(s, c)], [])
+        ((ps, pc),), outside = offgrid.review_points("lib__cell", "A", OG_SLEWS, OG_LOADS,
+                                                     table)
+        assert outside == []
+        share = _placed_share(ps if axis == "index_1" else pc, grid)
+        assert share == pytest.approx(3 / 32 if side == "above" else 29 / 32, abs=1e-9)
+        assert min(share, 1 - share) > OFFGRID_MARGIN
     else:
         with pytest.raises(offgrid.OffGridError, match="not strictly between"):
             offgrid.review_points("lib__cell", "A", OG_SLEWS, OG_LOADS, table)
@@ -437,10 +452,11 @@ def test_offgrid_margin_of_a_review_point(axis, seg, side, factor, ok):
 
 @pytest.mark.parametrize("axis", ["index_1", "index_2"])
 @pytest.mark.parametrize("seg,side", OG_PLACES)
-@pytest.mark.parametrize("factor,ok", [(1 + HAIR, True), (1 - HAIR, False)])
-def test_offgrid_margin(axis, seg, side, factor, ok):
-    """factor x the margin away from the grid point. The margin is a minimum distance:
-    just over it is inside (a valid point), just under it is past (refused)."""
+@pytest.mark.parametrize("factor", [1 + HAIR, 1 - HAIR])
+def test_offgrid_margin(axis, seg, side, factor):
+    """A fixed fraction just past or just inside OFFGRID_MARGIN of a grid point: either
+    way the point is placed on the odd 32nd of its interval nearest to it, 3/32 of the
+    log gap from the grid point (OFFGRID_MARGIN is a floor the placement keeps)."""
     m = OFFGRID_MARGIN * factor
     at = m if side == "above" else 1 - m
     grid = OG_SLEWS if axis == "index_1" else OG_LOADS
@@ -448,13 +464,26 @@ def test_offgrid_margin(axis, seg, side, factor, ok):
     f = _fraction(grid, seg, at)
     f_other = _fraction(other, 1, 0.5)                  # mid-gap on the other axis
     fr = ((f, f_other),) if axis == "index_1" else ((f_other, f),)
+    (pt,) = offgrid.offgrid_points(OG_SLEWS, OG_LOADS, fractions=fr)
+    share = _placed_share(pt[0] if axis == "index_1" else pt[1], grid)
+    assert share == pytest.approx(3 / 32 if side == "above" else 29 / 32, abs=1e-9)
+    assert min(share, 1 - share) > OFFGRID_MARGIN
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+@pytest.mark.parametrize("seg,side", OG_PLACES)
+@pytest.mark.parametrize("factor,ok", [(1 + HAIR, True), (1 - HAIR, False)])
+def test_offgrid_fraction_on_a_grid_point(axis, seg, side, factor, ok):
+    """A fixed fraction within PROBE_REL of a grid point is on it (a slip in the
+    fractions): refused; just past it, placed."""
+    grid = OG_SLEWS if axis == "index_1" else OG_LOADS
+    other = OG_LOADS if axis == "index_1" else OG_SLEWS
+    v = _near(grid, seg, side, offgrid.PROBE_REL * factor)
+    f = math.log(v / grid[0]) / math.log(grid[-1] / grid[0])
+    f_other = _fraction(other, 1, 0.5)
+    fr = ((f, f_other),) if axis == "index_1" else ((f_other, f),)
     if ok:
-        (pt,) = offgrid.offgrid_points(OG_SLEWS, OG_LOADS, fractions=fr)
-        v = pt[0] if axis == "index_1" else pt[1]
-        g = grid[seg] if side == "above" else grid[seg + 1]
-        gap = math.log(grid[seg + 1]) - math.log(grid[seg])
-        assert abs(math.log(v) - math.log(g)) == pytest.approx(
-            OFFGRID_MARGIN * factor * gap, rel=1e-9)
+        assert len(offgrid.offgrid_points(OG_SLEWS, OG_LOADS, fractions=fr)) == 1
     else:
         with pytest.raises(offgrid.OffGridError, match="not strictly between"):
             offgrid.offgrid_points(OG_SLEWS, OG_LOADS, fractions=fr)

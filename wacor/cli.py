@@ -343,7 +343,7 @@ def _on_stop_signal(signum, frame) -> None:
     """A first Ctrl-C (SIGINT) or SIGTERM: every tool the job runs killed, none started
     again, KeyboardInterrupt here (the pools drain at once, wacor.core.tool.stop_all,
     run in a thread of its own: a handler takes no lock); another while it unwinds
-    only kills again (no traceback)."""
+    does nothing more (every tool is killed and none starts; no traceback)."""
     if tool.stop_from_signal():
         raise KeyboardInterrupt
 
@@ -366,7 +366,9 @@ def main(argv: list[str] | None = None) -> int:
             return 130
         return _report(exc, args.debug)
     finally:
-        for s, h in old.items():
+        # after a stop our handler stays: a further Ctrl-C on the way out only kills
+        # again (restored, Python's own would end the process by the signal: exit -2)
+        for s, h in (old.items() if not tool.stopping() else ()):
             signal.signal(s, h)
 
 

@@ -132,7 +132,7 @@ def refine_line(run_dir: Path, label: str = "") -> list[str]:
     grown = [u for u in units if any(u["added"])]
     big = max(units, key=lambda u: u["grid"][0] * u["grid"][1])
     stopped = [f"{_short(u['cell'])} {u['arc']}" for u in units if u["unmet"]]
-    return [f"{label}adaptive index: {len(grown)} of {len(units)} pin pairs refined, "
+    return [f"{label}adaptive index: {len(grown)} of {len(units)} pin pairs' output edges refined, "
             f"largest grid {big['grid'][0]}x{big['grid'][1]} ({_short(big['cell'])} "
             f"{big['arc']}); stopped at a count limit: {', '.join(stopped) or 'none'}"]
 

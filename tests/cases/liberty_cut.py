@@ -40,6 +40,7 @@ def merged(written: Path, left_out: Path, out: Path) -> Path:
         ltext = Path(left_out).read_text()
         groups = ["    " + cell_text(ltext, full).lstrip() for full in _cell_names(ltext)]
         assert text.endswith("}"), written
+        text = _with_templates(text, ltext)
         text = text[:-1].rstrip() + "\n" + "\n".join(groups) + "\n}"
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text + "\n")
@@ -52,6 +53,26 @@ def run_liberty(run: Path, library: str, corner: str, out_dir: Path) -> Path:
     name = f"{library}__{corner}_025C_1v80.lib"
     return merged(Path(run) / "liberty" / name, Path(run) / "liberty" / "left_out" / name,
                   Path(out_dir) / name)
+
+
+def _templates(text: str) -> dict[str, str]:
+    """Every lu_table_template group of a Liberty text (name -> its text, one level of
+    braces: a template holds attributes only)."""
+    import re
+    return {m.group(1): m.group(0) for m in re.finditer(
+        r'[ \t]*lu_table_template\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{[^{}]*\}\n?', text)}
+
+
+def _with_templates(text: str, other: str) -> str:
+    """`text` with the templates of `other` it lacks added after its last template (the
+    adaptive index gives each file the table shapes of its own cells)."""
+    have, more = _templates(text), _templates(other)
+    add = [t for name, t in more.items() if name not in have]
+    if not add:
+        return text
+    last = list(have.values())[-1]
+    at = text.index(last) + len(last)
+    return text[:at] + "".join(t if t.endswith("\n") else t + "\n" for t in add) + text[at:]
 
 
 def _cell_names(text: str) -> list[str]:

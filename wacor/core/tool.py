@@ -155,7 +155,8 @@ def stop_from_signal() -> bool:
     Returns whether this is the first stop signal since clear_stop()."""
     first = not _signalled[0]
     _signalled[0] = True
-    threading.Thread(target=stop_all, name="wacor-stop", daemon=True).start()
+    if first:     # a later signal: every tool is killed and none starts (stopping())
+        threading.Thread(target=stop_all, name="wacor-stop", daemon=True).start()
     return first
 
 

@@ -125,11 +125,12 @@ has its own `--help`. Classes and codes: `wacor/core/errors.py`.
 
 A first Ctrl-C (SIGINT) or SIGTERM kills every tool the job is running and starts no
 other, keeps every point, pack and stage finished before it, prints
-`wacor: interrupted; the same command resumes` and exits 130; pressing again only kills
-again, from a thread of its own (a handler that took the tools' lock hung sign-off when a
-second Ctrl-C came while the first was handled: CI at d26efd4, `tests/test_interrupt.py`,
-which now fails by its timeout instead of waiting on the process)
-(`tests/test_interrupt.py` at the commit that added it, on two cores: a small job
+`wacor: interrupted; the same command resumes` and exits 130; pressing again changes
+nothing. The stop runs in a thread of its own: a handler that took the tools' lock hung
+sign-off when a second Ctrl-C came while the first was handled (CI at d26efd4;
+`tests/test_interrupt.py` now fails by its timeout instead of waiting on the process),
+and the handler stays installed on the way out, so a late Ctrl-C cannot end the process
+by the signal instead of exit 130 (`tests/test_interrupt.py` at the commit that added it, on two cores: a small job
 from CI's fitted models in characterisation and CI's finished run in sign-off, exit
 0.27–0.28 s after the signal, no tool begun after it; the reruns gave the same
 cells.json bytes and the same sign-off sections).

@@ -33,7 +33,11 @@ wacor/
                          <= 1 ps), flopcell (a flop's tasks and merge; a scan flop,
                          hdll sdfxtp_1: its other data inputs held by
                          decks/char_flop_sides*.sp, CLK->Q per `when` group, checks on
-                         D, SCD and SCE, the worst state written), stage
+                         D, SCD and SCE, the worst state written), refine (the adaptive
+                         index's rule, pure: probes, the share of the bound, splits,
+                         count limits), rounds (its rounds over a library: one
+                         refinement a cell, pin pair and output edge over every written
+                         corner), stage
   liberty/               Liberty: kitlib (the kit reader: header, cells, grids; a .lib.gz
                          read in memory), writer, the read-back of our own files
   signoff/               sign-off: stage (one function a section), session (the Signoff
@@ -41,7 +45,8 @@ wacor/
                          corner of a check run at once, joined in order), report (report.md),
                          one module per check: compare (kit tables), offgrid
                          (+ offgrid_points: the fixed fractions and the review points),
-                         listed (the left-out list's verdicts), cellorder, pathcheck
+                         listed (the left-out list's verdicts), passed (the last
+                         Liberty files that passed, liberty/passed/), cellorder, pathcheck
                          (+ pathrecords, pathfiles, pathspice, decks/path_*.sp;
                          pathdesign: the design built from the written cells, path<n>
                          or reg<n> with the library's flop at both ends; designs/:
