@@ -382,7 +382,7 @@ def run(cfg, run_dir: Path) -> dict[tuple[str, str, str], list[CellChar]]:
         plans.append(plan_library(cells, kit, view.library, sources, view.kinds, view.grid,
                                   lib_dir, constraint_grid=view.constraint_grid,
                                   plain_cells=[view.cell_name(c) for c in view.plain_list],
-                                  refine_written=True))
+                                  refine_written=cfg.refine))
     run_rounds(plans, cfg.n_workers)
     out = {}
     for lp in plans:

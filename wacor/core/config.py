@@ -42,6 +42,10 @@ class Config:
     # characterise the kit's own combined-family tt models too (the report says which
     # family the kit's tables follow; no gate reads it)
     kit_family: bool = True
+    # the adaptive table index (wacor.char.refine, issue 17): lines added to every
+    # written table where its own interpolation bends. Off by default: it takes CI's job
+    # past its 45 minutes on two cores (README, NOT_YET_MET.md)
+    refine: bool = False
     # a second library of the same kit, characterised at the same corners from the same
     # fitted models (its own char/liberty/signoff under run_dir/<twin_library>), and
     # compared with `library` arc by arc (wacor.signoff.twins); "" = none
@@ -270,7 +274,7 @@ def run_config(run_dir: Path) -> Config:
 FIRST_STAGE = {"kit": "mc", "n_dies": "mc", "seed": "mc", "variance_threshold": "corners",
                "characterise": "fit", "library": "char", "cells": "char",
                "netlist_kinds": "char", "grid": "char", "constraint_grid": "char",
-               "kit_family": "char", "twin_library": "char", "twin_cells": "char",
+               "kit_family": "char", "refine": "char", "twin_library": "char", "twin_cells": "char",
                "plain_cells": "char", "twin_plain_cells": "char"}
 
 

@@ -7,7 +7,7 @@ geometries, NMOS and PMOS); PCA; corners on the 3-sigma sphere of the principal
 components; nine BSIM parameters fitted per corner; then Liberty for the cells at
 each new corner, proven with OpenSTA, Yosys and ngspice.
 
-Scope today (issues #2, #5, #8, #9, #10, #15 and #17): kit sky130A, two libraries from the
+Scope today (issues #2, #5, #8, #9, #10 and #15): kit sky130A, two libraries from the
 same fitted corners. `sky130_fd_sc_hd`: the six combinational cells `nand3_1`, `inv_8`,
 `a21oi_1`, `o22ai_1`, `mux2_1`, `xor2_1` (every timing group the kit lists, every
 sensitising side-input state, the non-unate pairs of xor2 and mux2 S) and the flop
@@ -24,17 +24,20 @@ library's five and hd against hdll arc by arc (`signoff/twins.md`).
 and a cell whose model misses one leaves the library by name: `LEFT_OUT.toml` lists it
 (library, netlist kind, the gate, its worst measured value against the limit, the run),
 the liberty stage leaves it out of all five corners' files of its library, and
-`NOT_YET_MET.md` names it with its error. The kit's 7-point indices step by 2.3x, and
-the falling delay of every cell whose output a slow input ramp switches bows between
-them: on the kit's grid alone bilinear interpolation missed direct runs by up to 2.3x
-the point bound (issue 15), although every table equals direct runs at its grid
-points. Since issue 17 every written table keeps the kit's points and gains lines where
-its own interpolation bends (the adaptive index, below), and every combinational cell
-but `inv_8` is written again: <WRITTEN>. `inv_8` stays out of both libraries for the
-kit-table median (13.0 % hd, 14.7 % hdll against 10 %: the model family, issue 19); the
-plain-netlist models of both flops, never written, miss the kit-table median and are
-listed the same way. A flop's timing checks are held to the point bound at their grid
-points only (issue 27). Sign-off runs on what is written (its routed path, Yosys designs and multi-corner STA
+`NOT_YET_MET.md` names it with its error. Today (default job, issue 15) the first and
+last intervals of the kit's 7-point slew index take most cells out: the falling delay
+of every cell whose output a slow input ramp switches through its pull-down bows between
+the last two grid slews (0.651 and 1.5 ns), and bilinear interpolation there misses
+direct runs by up to 2.3x the point bound, although every table equals direct runs at
+its grid points. The ten libraries written hold `mux2_1` and the flop (`dfxtp_1` in hd,
+`sdfxtp_1` in hdll); `nand3_1`, `inv_8`, `a21oi_1`, `o22ai_1` and `xor2_1` are left out
+of both (each measured and reported at every corner, below); the plain-netlist models
+of both flops, never written, miss the kit-table median and are listed the same way. The adaptive index
+(issue 17: lines added to every written table where its own interpolation bends) is
+built and brings the cells back (CI's job with it on at 7d25ca6: every hd cell but
+`inv_8` written, sign-off PASS, off-grid worst 0.69 of the bound), but it is off by
+default (`refine = true` turns it on): with it CI's job takes about 50 minutes on two
+cores, past the 45 allowed (NOT_YET_MET.md). Sign-off runs on what is written (its routed path, Yosys designs and multi-corner STA
 use the written cells only) and also measures every listed cell: it fails when a written
 cell misses, when a listed cell now passes, and when a listed cell is not in the job.
 
@@ -331,9 +334,11 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   largest-step points). Pin capacitance
   from the charge over quiet windows: CLK rise and fall, D rise and fall while CLK is
   low (the master latch open).
-- **Adaptive index** (`wacor/char/refine.py`, `rounds.py`; issue 17). Every written
-  table (tt and the four ep corners, extracted: every combinational pin pair and every
-  CLK->Q) keeps the kit's 7x7 index points (the kit-table comparison stays at them) and
+- **Adaptive index** (`wacor/char/refine.py`, `rounds.py`; issue 17; off by default, the
+  job key `refine = true` turns it on; with it the cells `LEFT_OUT.toml` lists for an
+  off-grid miss pass, and sign-off says so until they are taken off the list). Every
+  written table (tt and the ep corners, extracted: every combinational pin pair and every
+  CLK->Q, each output edge on its own) keeps the kit's 7x7 index points (the kit-table comparison stays at them) and
   gains lines between them where its own bilinear interpolation misses: round 0
   simulates the grid and the centre of each of its cells (a probe, never written); a
   probe whose direct value lies more than 0.75 of the point bound max(5 %, 2 ps) from
@@ -345,7 +350,8 @@ Samples of a passing default run are committed in `samples/` (`scripts/update_sa
   and 16 lines an axis (limits by count; a pair that stops at one is named in the log,
   `char/refine.json` and the run's summary). Lines sit at linear midpoints of (parts
   of) the kit intervals. All groups of a pin pair at all written corners share one
-  index, so every corner's Liberty holds the same grid for an arc. Decided from dense
+  index (each output edge its own), so every corner's Liberty holds the same grid for an
+  arc. Decided from dense
   direct lines through eight arcs (hd and hdll, tt and epFS): the kit's grid reads up to
   2.1x the bound along slew (the falling delay between the last two slews) and 4.4x
   along load (inv_8 at the largest slews); the rule at 0.75 brought every line of hd

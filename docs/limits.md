@@ -105,7 +105,9 @@ means the limit is a ceiling or a floor, so only one side can fail.
 | limit | where | value | kind, sides | just inside / just past |
 |---|---|---|---|---|
 | `wacor.signoff.compare.GRID_REL_TOL` | `compare.compare_table`: our index equals a kit index | 1e-4 | relative (isclose), both sides | test_tolerances `test_grid_rel_tol`, `test_grid_match_is_relative_to_the_larger_value` |
-| `wacor.signoff.offgrid.OFFGRID_MARGIN` | `offgrid.offgrid_points`: share of the log gap kept from each grid point | 0.05 | one side per grid point (a floor), both neighbours; the fixed fractions and the review points alike | test_tolerances `test_offgrid_margin`, `test_offgrid_margin_of_a_review_point` |
+| `wacor.signoff.offgrid.OFFGRID_MARGIN` | `offgrid.offgrid_points`: share of the log gap kept from each grid point | 0.05 | a floor the placement keeps: each unseen point sits on an odd 32nd of its interval, 3/32 to 29/32 (`offgrid.snap`); the fixed fractions and the review points alike | test_tolerances `test_offgrid_margin` |
+| `wacor.signoff.offgrid.PROBE_REL` | `offgrid`: a point this close (relative) to a grid point, or to a probe of the adaptive index, is on it | 1e-4 | refused (a slip in the fractions or the review points; a point on a probe) | test_tolerances `test_offgrid_on_a_grid_point_of_a_review_point`, `test_offgrid_fraction_on_a_grid_point`; test_unseen `test_a_point_on_a_recorded_probe_is_refused` |
+| `wacor.char.refine.REFINE_FRACTION` | the adaptive index: a probe above this share of the point bound splits its cell | 0.75 | a characterisation setting, not an accuracy bound (sign-off's unseen points hold the specification's) | test_refine `test_judge_at_the_fraction_each_term_and_side` |
 | `wacor.signoff.pathfiles.SPEF_CAP_REL_TOL` | `pathfiles.read_spef`: a D_NET's caps sum to its total (× max(total, 1 pF)) | 1e-6 | relative term (above 1 pF) and a 1e-6 pF floor below, both sides | test_limits `test_spef_cap_sum` |
 | `wacor.signoff.pathfiles.SPEF_CAP_ABS_TOL_PF` | same | 1e-9 | absolute (pF), added to the above | test_limits `test_spef_cap_sum` |
 | `wacor.signoff.pathfiles.SHORT_MIN_OHM` | `pathfiles.load_network`, `pathspice.fix_path_deck`: a smaller resistor is raised to it | 1e-3 | one side (a floor) | test_limits `test_short_min_ohm` |
