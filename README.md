@@ -87,7 +87,10 @@ hdll, CI's characterisation took 2319 s on two cores (hdll 1138 s, 446 s of it
 sdfxtp_1's plain netlist). Why a sample of the corners and not of the grid: a 4x4 or
 5x5 subset of the grid puts the path check's interpolation 2–4x the point bound off
 (dropping the 0.12 or 0.28 ns slew). CI's time, `.ci/run` on a clean clone on two cores
-(`taskset -c 0,1`, empty HOME, CI=true), on this project's current machine: 17.3 min at
+(`taskset -c 0,1`, empty HOME, CI=true), on this project's current machine: 41.0 min at
+e4518b4, green (1,934 passed; the tests 1,520 s in two processes; nothing else running;
+the same machine gave this session's characterisation about half the speed it gave
+bb9e898's: d26efd4's CI, red on the Ctrl-C hang, took 46 min); 17.3 min at
 bb9e898, green (1,874 passed; the tests 674 s in two processes, `tests/test_interrupt.py`
 and the flop reference's search among them; nothing else simulating); 16.0 min at
 bd8de54 (1,816 passed, with single test files run on two other cores meanwhile). On the machine
@@ -132,8 +135,9 @@ other, keeps every point, pack and stage finished before it, prints
 nothing. The stop runs in a thread of its own: a handler that took the tools' lock hung
 sign-off when a second Ctrl-C came while the first was handled (CI at d26efd4;
 `tests/test_interrupt.py` now fails by its timeout instead of waiting on the process),
-and the handler stays installed on the way out, so a late Ctrl-C cannot end the process
-by the signal instead of exit 130 (`tests/test_interrupt.py` at the commit that added it, on two cores: a small job
+and a stopped run leaves by `os._exit(130)` with the handler still installed, so a late
+Ctrl-C during the interpreter's finalisation cannot end it by the signal instead of exit
+130 (`tests/test_interrupt.py` at the commit that added it, on two cores: a small job
 from CI's fitted models in characterisation and CI's finished run in sign-off, exit
 0.27–0.28 s after the signal, no tool begun after it; the reruns gave the same
 cells.json bytes and the same sign-off sections).
