@@ -89,8 +89,9 @@ sdfxtp_1's plain netlist). Why a sample of the corners and not of the grid: a 4x
 (dropping the 0.12 or 0.28 ns slew). CI's time, `.ci/run` on a clean clone on two cores
 (`taskset -c 0,1`, empty HOME, CI=true), on this project's current machine: 41.0 min at
 e4518b4, green (1,934 passed; the tests 1,520 s in two processes; nothing else running;
-the same machine gave this session's characterisation about half the speed it gave
-bb9e898's: d26efd4's CI, red on the Ctrl-C hang, took 46 min); 17.3 min at
+not compared with bb9e898's figures below in one run: the machine may have changed);
+d26efd4 red after 46 min (the Ctrl-C hang held one test process 22 min, others running
+beside it); 17.3 min at
 bb9e898, green (1,874 passed; the tests 674 s in two processes, `tests/test_interrupt.py`
 and the flop reference's search among them; nothing else simulating); 16.0 min at
 bd8de54 (1,816 passed, with single test files run on two other cores meanwhile). On the machine
